@@ -1,0 +1,63 @@
+# Ugari: everything is driven from here.
+#   make deps       pip: scipy, matplotlib, pytest
+#   make netlists   xschem leaf cells -> build/NAME.spice (subcircuits)
+#   make test       measurement-code tests (pytest) and the whole sign-off run
+#   make tuning     tuning bench at typical, through signoff
+#   make loop       loop bench at typical, through signoff, and the lock-transient plot
+#   make plots      PNG plots from the latest runs
+#   make clean      remove build/
+
+SHELL     := /bin/bash
+PYTHON    ?= python3
+PDK_ROOT  ?= /opt/pdk
+XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS     := ugari_delay ugari_injsw ugari_pulse ugari_pfd ugari_cp ugari_lf \
+             ugari_bias ugari_div8 ugari_buf
+NETLISTS  := $(patsubst %,build/%.spice,$(CELLS))
+TT        := tt_025C_1v80
+
+.PHONY: deps netlists test pytest signoff tuning loop plots clean model
+
+# Python packages the scripts import (numpy comes with the machine).
+deps:
+	$(PYTHON) -m pip install -q scipy matplotlib pytest
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 with no netlist where HOME has no .xschem; runs started together
+# need the in-memory undo buffer.
+build/%.spice: cells/%.sch
+	@mkdir -p build "$$HOME/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build $<
+	@test -s $@ || { echo "error: xschem wrote no netlist for $<" >&2; exit 1; }
+	@grep -q '^\.subckt $*' $@ || { echo "error: $@ holds no .subckt $*" >&2; exit 1; }
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	signoff run signoff/ugari.toml
+
+test: netlists pytest signoff
+
+tuning: netlists
+	signoff sim signoff/ugari.toml tuning --corner $(TT)
+
+loop: netlists
+	signoff sim signoff/ugari.toml loop --corner $(TT)
+	$(PYTHON) scripts/plot_lock.py build/signoff/ugari.sim.loop/spec/loop/$(TT) docs/img/lock_transient.png
+
+model:
+	$(PYTHON) model/loop_design.py
+
+# From `make tuning` and `make loop` (signoff sim); after a whole `signoff run`, give
+# TUNING_RUNS=build/signoff/ugari/spec/tuning LOOP_RUN=build/signoff/ugari/spec/loop/$(TT)
+TUNING_RUNS ?= build/signoff/ugari.sim.tuning/spec/tuning
+LOOP_RUN    ?= build/signoff/ugari.sim.loop/spec/loop/$(TT)
+plots:
+	$(PYTHON) scripts/plot_tuning.py $(TUNING_RUNS) docs/img/tuning.png
+	$(PYTHON) scripts/plot_lock.py $(LOOP_RUN) docs/img/lock_transient.png
+
+clean:
+	rm -rf build

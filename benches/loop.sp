@@ -1,0 +1,88 @@
+* Ugari loop bench: ugari_core locks at REF = 100 MHz, 800 MHz out, from preset codes.
+*
+* Run by benches/loop.py (signoff bench "loop", a command bench): it puts the kit header, the
+* leaf-cell netlists, the SPICE levels and the corner's presets (.param band_pre, vctrl_pre,
+* tdel_ref and the .ic lines) ahead of this deck, runs ngspice and measures loop.dat.
+*
+* Sources and loads:
+* - the IP's supply VDDA alone feeds ugari_core: its current is the IP's power;
+* - REF: a 0..vdd source with 100 ps edges through 50 ohm (the reference buffer's output
+*   impedance), on its own supply; it also loads the REF pin's PFD and pulse inputs;
+* - each of I, IB, Q, QB into 50 fF of distribution load; FB into 5 fF (the logic's input);
+* - static controls through 1 kohm; CP_EN rises at t_cp and INJ_EN at t_inj, each with a
+*   200 ps edge (the logic, not built yet, is stood in for by these sources);
+* - quadrature-stage pins (not built yet): QT0..4 and IQ_CLK held low, IQ_OUT into 1 Mohm.
+*
+* Start: band and VCTRL preset (VCTRL and C1 through .ic) at the corner's lock value, one
+* kick on each ring's tap 0 (.ic, 0.2 V either side of vdd/2) so that both start at a known
+* phase, and the loop open (CP_EN low): the rings and the divider run freely at the preset.
+* loop.py finds the free-running FB edges in a short first run with REF held low and puts
+* REF's edges on them (tdel_ref), so that the replica starts near its locked phase and
+* settles once the loop closes at t_cp. The main ring is kicked
+* with the sign that loop.py gives: when injection is enabled at t_inj it is 90 output degrees or more from its
+* locked phase, and the pulses pull it in (loop.py prints both starting errors). Trap
+* integration with at most 25 ps a step (50 steps an
+* output cycle); the hold window is the last 50 reference cycles (0.55 to 1.05 us): the
+* replica's VCTRL dips by about 10 mV in the first cycles after the loop closes (failure
+* note 65) and takes about 0.45 us to settle back.
+
+.param fref=100e6
+.param tref={1/fref}
+* defaults for typical; benches/loop.py rewrites these lines for the corner
+.param band_pre=2
+.param vctrl_pre=0.811
+.param tdel_ref=7.2n
+.param t_cp=50n
+.param t_inj=100n
+.param tstop=1.05u
+
+VDDA VDD 0 {vdd}
+
+VREFS REFS 0 PULSE(0 {vdd} {tdel_ref} 100p 100p {tref/2-100p} {tref})
+RREF REFS REF 50
+
+VEN   ENS 0 {vdd}
+REN   ENS EN 1k
+VCPEN CPENS 0 PWL(0 0 {t_cp} 0 {t_cp+200p} {vdd})
+RCPEN CPENS CP_EN 1k
+VPRE  PRES 0 0
+RPRE  PRES LF_PRE 1k
+VINJ  INJS 0 PWL(0 0 {t_inj} 0 {t_inj+200p} {vdd})
+RINJ  INJS INJ_EN 1k
+
+VB0 B0S 0 {vdd*(floor(band_pre/1) - 2*floor(band_pre/2))}
+VB1 B1S 0 {vdd*(floor(band_pre/2) - 2*floor(band_pre/4))}
+VB2 B2S 0 {vdd*(floor(band_pre/4) - 2*floor(band_pre/8))}
+VB3 B3S 0 {vdd*(floor(band_pre/8) - 2*floor(band_pre/16))}
+RB0 B0S BAND0 1k
+RB1 B1S BAND1 1k
+RB2 B2S BAND2 1k
+RB3 B3S BAND3 1k
+
+VQT QTS 0 0
+RQT0 QTS QT0 1k
+RQT1 QTS QT1 1k
+RQT2 QTS QT2 1k
+RQT3 QTS QT3 1k
+RQT4 QTS QT4 1k
+RIQC QTS IQ_CLK 1k
+RIQO IQ_OUT 0 1meg
+
+xdut REF I IB Q QB FB EN CP_EN INJ_EN LF_PRE BAND0 BAND1 BAND2 BAND3
++ QT0 QT1 QT2 QT3 QT4 IQ_CLK IQ_OUT VDD 0 ugari_core
+
+CLI  I  0 50f
+CLIB IB 0 50f
+CLQ  Q  0 50f
+CLQB QB 0 50f
+CLFB FB 0 5f
+
+.options method=trap
+.tran 25p {tstop} 0 25p
+
+.control
+set num_threads=1
+run
+wrdata loop.dat v(REF) v(FB) v(I) v(IB) v(xdut.VCTRL) i(VDDA)
+.endc
+.end

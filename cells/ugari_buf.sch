@@ -1,0 +1,183 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {ugari_buf: differential-to-CMOS output buffer with cross-coupled restoring latches.
+TOPOLOGY: INP -> MIM CCA -> GA, INN -> MIM CCB -> GB (AC coupling); RBA, RBB bias GA and GB from
+VMID, the middle of the divider RDP/RDN (decoupled by CMID), so each input inverter slices its
+tap at the tap's own mean, whatever the ring's common mode.
+GA -> inverter MP1A/MN1A -> XA;  GB -> inverter MP1B/MN1B -> XB.
+Cross-coupled inverter pair MPLA/MNLA (XA -> XB) and MPLB/MNLB (XB -> XA) ties XA and XB in
+antiphase, so both switch together at the INP/INN crossing, not each at its own inverter threshold:
+each XA/XB edge is one NMOS pull-down plus one PMOS pull-up, the same for both edges, so the duty
+cycle follows the differential input. XA -> MP2A/MN2A -> YA, XB -> MP2B/MN2B -> YB, with a second
+cross-coupled pair MPYA/MNYA, MPYB/MNYB on YA/YB that restores the complementary edges again.
+Drivers: YB -> MP3A/MN3A -> OUT, YA -> MP3B/MN3B -> OUTB (three inversions from INN: OUT in phase with INP).
+AC COUPLING: CCA, CCB MIM 4.5 x 4.5 um (about 40 fF), ten times the inverter input, so the taps'
+swing reaches GA/GB almost whole; RBA, RBB xhigh_po 0.35 x 35 um (about 200 kOhm): time constant
+about 12 ns: its corner (about 13 MHz) is far below the 640 MHz clock, and it is short against band steps; a shorter RB lets more current through
+during an edge (input charge 5.9 fF with L=10 um). RDP, RDN 0.35 x 35 um: 4.5 uA from VDD; CMID
+4 x 4 um MIM. With the ring taps directly on the inverters, the ring's tap common modes
+(0.65 V and 0.91 V on alternate stages at tt, early ring version) put alternate outputs at 52.6 %;
+the coupling makes the buffer independent of the tap common mode (stand-in: no change from -0.25 V
+to +0.1 V about VDD/2). Settling: about 150 ns after the ring starts.
+SIZES (L = 0.15 um unless given):
+ input inverters Wn=0.84 Wp=2.4: twice the minimum, for matching: with Wn=0.42 Wp=1.2 the mismatch
+   run gave up to 2.9 % duty error; at this size 1.5 % (tt) and 2.1 % (ss) in 20 samples. Each ring tap
+   sees about 4.7 fF through the coupling capacitor, equal on INP and INN.
+ XA/XB latch Wn=0.42 Wp=1 L=0.15: about half the input inverter. A latch as strong as or stronger
+   than the input inverter gave hysteresis (failed with a 0.9 Vpp or a slow 1.3 GHz input at ss) and
+   amplified mismatch; a much weaker one (L=0.5) let XA/XB switch apart: duty 2-3 % off at ss and ff.
+ second stage Wn=1 Wp=2.9 (nf=2); YA/YB latch Wn=0.42 Wp=1 L=0.15, about a third
+   of the second stage: it narrowed the spread of the duty cycle over corners and temperature
+   from 2.1 to 1.3 points.
+ drivers Wn=3 (nf=2) Wp=8.6 (nf=4): a taper of about 3 a stage to 50 fF load + 10 fF wire
+   on each output: 20-80 % edges of 60-85 ps; Wp/Wn=2.87 centres the duty cycle over the corners.
+ Wp/Wn of 2.4-2.9 elsewhere: the input inverters and the latches use the ratio of the second stage,
+   so the level at which XA and XB cross sits at the next stage's threshold at every corner.
+ CWXA..CWYB: estimated wire loads (0.5 fF each) of the internal nets, plain capacitors by intent.} -200 -700 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -250 -200 0 0 {name=CCA model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} -250 -230 0 0 {name=l1 lab=INP}
+C {lab_pin.sym} -250 -170 0 0 {name=l2 lab=GA}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -150 -200 0 0 {name=RBA L=35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -150 -230 0 0 {name=l3 lab=VMID}
+C {lab_pin.sym} -150 -170 0 0 {name=l4 lab=GA}
+C {lab_pin.sym} -170 -200 0 0 {name=l5 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -250 200 0 0 {name=CCB model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} -250 170 0 0 {name=l6 lab=INN}
+C {lab_pin.sym} -250 230 0 0 {name=l7 lab=GB}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -150 200 0 0 {name=RBB L=35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -150 170 0 0 {name=l8 lab=VMID}
+C {lab_pin.sym} -150 230 0 0 {name=l9 lab=GB}
+C {lab_pin.sym} -170 200 0 0 {name=l10 lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -400 -200 0 0 {name=RDP L=35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -400 -230 0 0 {name=l11 lab=VDD}
+C {lab_pin.sym} -400 -170 0 0 {name=l12 lab=VMID}
+C {lab_pin.sym} -420 -200 0 0 {name=l13 lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -400 200 0 0 {name=RDN L=35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -400 170 0 0 {name=l14 lab=VMID}
+C {lab_pin.sym} -400 230 0 0 {name=l15 lab=VSS}
+C {lab_pin.sym} -420 200 0 0 {name=l16 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -400 0 0 0 {name=CMID model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {lab_pin.sym} -400 -30 0 0 {name=l17 lab=VMID}
+C {lab_pin.sym} -400 30 0 0 {name=l18 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -240 0 0 {name=MP1A L=0.15 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -210 0 0 {name=l19 lab=XA}
+C {lab_pin.sym} -20 -240 0 0 {name=l20 lab=GA}
+C {lab_pin.sym} 20 -270 0 0 {name=l21 lab=VDD}
+C {lab_pin.sym} 20 -240 0 0 {name=l22 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -160 0 0 {name=MN1A L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -190 0 0 {name=l23 lab=XA}
+C {lab_pin.sym} -20 -160 0 0 {name=l24 lab=GA}
+C {lab_pin.sym} 20 -130 0 0 {name=l25 lab=VSS}
+C {lab_pin.sym} 20 -160 0 0 {name=l26 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -240 0 0 {name=MP2A L=0.15 W=2.9 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 -210 0 0 {name=l27 lab=YA}
+C {lab_pin.sym} 480 -240 0 0 {name=l28 lab=XA}
+C {lab_pin.sym} 520 -270 0 0 {name=l29 lab=VDD}
+C {lab_pin.sym} 520 -240 0 0 {name=l30 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -160 0 0 {name=MN2A L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 -190 0 0 {name=l31 lab=YA}
+C {lab_pin.sym} 480 -160 0 0 {name=l32 lab=XA}
+C {lab_pin.sym} 520 -130 0 0 {name=l33 lab=VSS}
+C {lab_pin.sym} 520 -160 0 0 {name=l34 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 160 0 0 {name=MP1B L=0.15 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 190 0 0 {name=l35 lab=XB}
+C {lab_pin.sym} -20 160 0 0 {name=l36 lab=GB}
+C {lab_pin.sym} 20 130 0 0 {name=l37 lab=VDD}
+C {lab_pin.sym} 20 160 0 0 {name=l38 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=MN1B L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 210 0 0 {name=l39 lab=XB}
+C {lab_pin.sym} -20 240 0 0 {name=l40 lab=GB}
+C {lab_pin.sym} 20 270 0 0 {name=l41 lab=VSS}
+C {lab_pin.sym} 20 240 0 0 {name=l42 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 500 160 0 0 {name=MP2B L=0.15 W=2.9 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 190 0 0 {name=l43 lab=YB}
+C {lab_pin.sym} 480 160 0 0 {name=l44 lab=XB}
+C {lab_pin.sym} 520 130 0 0 {name=l45 lab=VDD}
+C {lab_pin.sym} 520 160 0 0 {name=l46 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 500 240 0 0 {name=MN2B L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 210 0 0 {name=l47 lab=YB}
+C {lab_pin.sym} 480 240 0 0 {name=l48 lab=XB}
+C {lab_pin.sym} 520 270 0 0 {name=l49 lab=VSS}
+C {lab_pin.sym} 520 240 0 0 {name=l50 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -240 0 0 {name=MP3A L=0.15 W=8.6 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -210 0 0 {name=l51 lab=OUT}
+C {lab_pin.sym} 980 -240 0 0 {name=l52 lab=YB}
+C {lab_pin.sym} 1020 -270 0 0 {name=l53 lab=VDD}
+C {lab_pin.sym} 1020 -240 0 0 {name=l54 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -160 0 0 {name=MN3A L=0.15 W=3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -190 0 0 {name=l55 lab=OUT}
+C {lab_pin.sym} 980 -160 0 0 {name=l56 lab=YB}
+C {lab_pin.sym} 1020 -130 0 0 {name=l57 lab=VSS}
+C {lab_pin.sym} 1020 -160 0 0 {name=l58 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 160 0 0 {name=MP3B L=0.15 W=8.6 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 190 0 0 {name=l59 lab=OUTB}
+C {lab_pin.sym} 980 160 0 0 {name=l60 lab=YA}
+C {lab_pin.sym} 1020 130 0 0 {name=l61 lab=VDD}
+C {lab_pin.sym} 1020 160 0 0 {name=l62 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 240 0 0 {name=MN3B L=0.15 W=3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 210 0 0 {name=l63 lab=OUTB}
+C {lab_pin.sym} 980 240 0 0 {name=l64 lab=YA}
+C {lab_pin.sym} 1020 270 0 0 {name=l65 lab=VSS}
+C {lab_pin.sym} 1020 240 0 0 {name=l66 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 250 -240 0 0 {name=MPLA L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 270 -210 0 0 {name=l67 lab=XB}
+C {lab_pin.sym} 230 -240 0 0 {name=l68 lab=XA}
+C {lab_pin.sym} 270 -270 0 0 {name=l69 lab=VDD}
+C {lab_pin.sym} 270 -240 0 0 {name=l70 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 250 -160 0 0 {name=MNLA L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 270 -190 0 0 {name=l71 lab=XB}
+C {lab_pin.sym} 230 -160 0 0 {name=l72 lab=XA}
+C {lab_pin.sym} 270 -130 0 0 {name=l73 lab=VSS}
+C {lab_pin.sym} 270 -160 0 0 {name=l74 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 250 160 0 0 {name=MPLB L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 270 190 0 0 {name=l75 lab=XA}
+C {lab_pin.sym} 230 160 0 0 {name=l76 lab=XB}
+C {lab_pin.sym} 270 130 0 0 {name=l77 lab=VDD}
+C {lab_pin.sym} 270 160 0 0 {name=l78 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 250 240 0 0 {name=MNLB L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 270 210 0 0 {name=l79 lab=XA}
+C {lab_pin.sym} 230 240 0 0 {name=l80 lab=XB}
+C {lab_pin.sym} 270 270 0 0 {name=l81 lab=VSS}
+C {lab_pin.sym} 270 240 0 0 {name=l82 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 750 -240 0 0 {name=MPYA L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 770 -210 0 0 {name=l83 lab=YB}
+C {lab_pin.sym} 730 -240 0 0 {name=l84 lab=YA}
+C {lab_pin.sym} 770 -270 0 0 {name=l85 lab=VDD}
+C {lab_pin.sym} 770 -240 0 0 {name=l86 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 750 -160 0 0 {name=MNYA L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 770 -190 0 0 {name=l87 lab=YB}
+C {lab_pin.sym} 730 -160 0 0 {name=l88 lab=YA}
+C {lab_pin.sym} 770 -130 0 0 {name=l89 lab=VSS}
+C {lab_pin.sym} 770 -160 0 0 {name=l90 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 750 160 0 0 {name=MPYB L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 770 190 0 0 {name=l91 lab=YA}
+C {lab_pin.sym} 730 160 0 0 {name=l92 lab=YB}
+C {lab_pin.sym} 770 130 0 0 {name=l93 lab=VDD}
+C {lab_pin.sym} 770 160 0 0 {name=l94 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 750 240 0 0 {name=MNYB L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 770 210 0 0 {name=l95 lab=YA}
+C {lab_pin.sym} 730 240 0 0 {name=l96 lab=YB}
+C {lab_pin.sym} 770 270 0 0 {name=l97 lab=VSS}
+C {lab_pin.sym} 770 240 0 0 {name=l98 lab=VSS}
+C {capa.sym} 0 400 0 0 {name=CWXA m=1 value=0.5f footprint=1206 device="estimated wire load: estimated wire load of net XA"}
+C {lab_pin.sym} 0 370 0 0 {name=l99 lab=XA}
+C {lab_pin.sym} 0 430 0 0 {name=l100 lab=VSS}
+C {capa.sym} 250 400 0 0 {name=CWXB m=1 value=0.5f footprint=1206 device="estimated wire load: estimated wire load of net XB"}
+C {lab_pin.sym} 250 370 0 0 {name=l101 lab=XB}
+C {lab_pin.sym} 250 430 0 0 {name=l102 lab=VSS}
+C {capa.sym} 500 400 0 0 {name=CWYA m=1 value=0.5f footprint=1206 device="estimated wire load: estimated wire load of net YA"}
+C {lab_pin.sym} 500 370 0 0 {name=l103 lab=YA}
+C {lab_pin.sym} 500 430 0 0 {name=l104 lab=VSS}
+C {capa.sym} 750 400 0 0 {name=CWYB m=1 value=0.5f footprint=1206 device="estimated wire load: estimated wire load of net YB"}
+C {lab_pin.sym} 750 370 0 0 {name=l105 lab=YB}
+C {lab_pin.sym} 750 430 0 0 {name=l106 lab=VSS}
+C {ipin.sym} -300 -400 0 0 {name=p1 lab=INP}
+C {ipin.sym} -300 -370 0 0 {name=p2 lab=INN}
+C {opin.sym} 1300 -400 0 0 {name=p3 lab=OUT}
+C {opin.sym} 1300 -370 0 0 {name=p4 lab=OUTB}
+C {iopin.sym} 1300 -330 0 0 {name=p5 lab=VDD}
+C {iopin.sym} 1300 -300 0 0 {name=p6 lab=VSS}

@@ -1,0 +1,58 @@
+#!/usr/bin/env python3
+"""Draw the lock transient of one loop run: VCTRL, the replica's phase at the PFD and the main
+ring's I phase, per reference cycle, with the hold window shaded.
+
+Usage: plot_lock.py RUN_FOLDER OUT.png   (RUN_FOLDER holds loop.dat of benches/loop.py)
+"""
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from ugari_meas import MeasureError, loop  # noqa: E402
+from ugari_meas.waveform import crossings, read_columns  # noqa: E402
+
+
+def main(argv):
+    if len(argv) != 2:
+        print(__doc__, file=sys.stderr)
+        return 2
+    path = os.path.join(argv[0], "loop.dat")
+    vdd = float(os.environ.get("VDD", "1.8"))
+    try:
+        data = read_columns(path, loop.COLUMNS)
+        fb_t, fb_p, m_t, m_p = loop.series(data, vdd)
+        ref = crossings(data["t"], data["ref"], vdd / 2)
+    except MeasureError as error:
+        print(f"plot_lock: error: {error}", file=sys.stderr)
+        return 1
+    hold0 = ref[-(loop.HOLD_CYCLES + 1)]
+    t_us = data["t"] * 1e6
+    fig, axes = plt.subplots(3, 1, figsize=(7, 6.5), sharex=True)
+    axes[0].plot(t_us, data["vctrl"], lw=0.8)
+    axes[0].set_ylabel("VCTRL (V)")
+    axes[1].plot(fb_t * 1e6, fb_p - np.mean(fb_p[fb_t >= hold0]), ".-", ms=2, lw=0.6)
+    axes[1].set_ylabel("replica phase\n(output deg)")
+    axes[2].plot(m_t * 1e6, m_p - np.mean(m_p[m_t >= hold0]), ".-", ms=2, lw=0.6, color="C3")
+    axes[2].set_ylabel("main I phase\n(output deg)")
+    axes[2].set_xlabel("time (us)")
+    for ax in axes:
+        ax.axvspan(hold0 * 1e6, t_us[-1], color="0.9", zorder=0)
+        ax.grid(alpha=0.3)
+    for ax in axes[1:]:
+        ax.axhline(2.5, color="k", lw=0.5, ls=":")
+        ax.axhline(-2.5, color="k", lw=0.5, ls=":")
+    fig.suptitle(f"Ugari lock transient (schematic, loop bench): {os.path.basename(os.path.normpath(argv[0]))}\n"
+                 "phase against its hold-window mean; grey: hold window", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(argv[1], dpi=80)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

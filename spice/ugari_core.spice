@@ -1,0 +1,44 @@
+* ugari_core: the whole Ugari receive-clock PLL (every analog block), hand-written SPICE.
+*
+* Topology (blocks and ports as in the block list of the project):
+*   REF -> ugari_pfd <- FB;  UP/DN -> ugari_cp -> VCTRL (ugari_lf: R + C1 || C2, LF_PRE preset)
+*   VCTRL -> ugari_bias -> fine starve biases VBNF/VBPF; resistor-referenced VBNC/VBPC (offset
+*   and band units) and CPB (charge-pump reference); EN low is standby.
+*   ugari_rings: the replica ring (dummy switch held off) and the matched main ring (pulse
+*   switch on PULSE), one set of bias nets and one band code for both.
+*   Replica: tap 0 -> ugari_buf -> ugari_div8 -> FB, closing the loop at the PFD.
+*   Main: REF -> ugari_pulse (INJ_EN gated) -> PULSE; tap 0 -> ugari_buf -> I/IB, tap 2 (90
+*   degrees later in a four-stage differential ring) -> ugari_buf -> Q/QB.
+*   Every ring tap pair drives one ugari_buf, so that all eight stages of both rings carry the
+*   same load; the buffers on taps 1 and 3, and on the replica's taps 1-3, are dummies whose
+*   outputs go nowhere (their input capacitance is the load that matters to the ring).
+*
+* Not built yet (pending): the quadrature stage. QT0..QT4 and IQ_CLK are not connected inside,
+* and nothing drives IQ_OUT.
+.subckt ugari_core REF I IB Q QB FB EN CP_EN INJ_EN LF_PRE BAND0 BAND1 BAND2 BAND3
++ QT0 QT1 QT2 QT3 QT4 IQ_CLK IQ_OUT VDD VSS
+
+* replica loop
+xpfd   REF FB UP UPB DN DNB VDD VSS ugari_pfd
+xcp    UP UPB DN DNB VCTRL CP_EN CPB VDD VSS ugari_cp
+xlf    VCTRL LF_PRE VDD VSS ugari_lf
+xbias  VCTRL EN VBNF VBPF VBNC VBPC CPB VDD VSS ugari_bias
+
+* the two rings, drawn together later so that their parasitics match
+xrings MP0 MN0 MP1 MN1 MP2 MN2 MP3 MN3 RP0 RN0 RP1 RN1 RP2 RN2 RP3 RN3 PULSE
++      VBNF VBPF VBNC VBPC BAND0 BAND1 BAND2 BAND3 VDD VSS ugari_rings
+
+* replica: buffer and divider close the loop; dummy buffers on the other taps
+xbr0   RP0 RN0 RCK RCKB VDD VSS ugari_buf
+xbr1   RP1 RN1 RD1P RD1N VDD VSS ugari_buf
+xbr2   RP2 RN2 RD2P RD2N VDD VSS ugari_buf
+xbr3   RP3 RN3 RD3P RD3N VDD VSS ugari_buf
+xdiv   RCK FB VDD VSS ugari_div8
+
+* main: injection pulse, I and Q buffers, dummy buffers on taps 1 and 3
+xpulse REF INJ_EN PULSE VDD VSS ugari_pulse
+xbi    MP0 MN0 I IB VDD VSS ugari_buf
+xbm1   MP1 MN1 MD1P MD1N VDD VSS ugari_buf
+xbq    MP2 MN2 Q QB VDD VSS ugari_buf
+xbm3   MP3 MN3 MD3P MD3N VDD VSS ugari_buf
+.ends ugari_core

@@ -1,0 +1,167 @@
+import numpy as np
+import pytest
+
+from ugari_meas import MeasureError
+from ugari_meas import loop
+
+VDD = 1.8
+T_REF = 10e-9
+T_OUT = T_REF / 8
+RAMP = 30e-12
+DT = 2e-12
+
+
+def square(edges_up, edges_down, grid):
+    """A 0..VDD square wave with linear RAMP-long edges, centred on the given crossing times."""
+    points = []
+    for e in edges_up:
+        points += [(e - RAMP / 2, 0.0), (e + RAMP / 2, VDD)]
+    for e in edges_down:
+        points += [(e - RAMP / 2, VDD), (e + RAMP / 2, 0.0)]
+    points.sort()
+    t = np.array([p[0] for p in points])
+    v = np.array([p[1] for p in points])
+    first = 0.0 if points[0][1] == VDD else VDD
+    return np.interp(grid, t, v, left=first, right=v[-1])
+
+
+def waves(cycles=60, fb_delay=None, main_phase_deg=None, within_cycle_deg=0.0, i_extra=None, ivdd=-5e-3):
+    grid = np.arange(0, cycles * T_REF + 2e-9, DT)
+    ref_up = 1e-9 + np.arange(cycles) * T_REF
+    ref = square(ref_up, ref_up + T_REF / 2, grid)
+    d = np.zeros(cycles) if fb_delay is None else fb_delay(np.arange(cycles))
+    fb = square(ref_up + d, ref_up + d + T_REF / 2, grid)
+    ph = np.zeros(cycles) if main_phase_deg is None else main_phase_deg(np.arange(cycles))
+    i_up = []
+    for k in range(cycles):
+        for j in range(8):
+            saw = within_cycle_deg * (j - 3.5) / 3.5
+            i_up.append(ref_up[k] + (j + (ph[k] + saw) / 360.0 + 0.25) * T_OUT)
+    i_up = np.array(i_up)
+    i = square(i_up, i_up + T_OUT / 2, grid)
+    if i_extra is not None:
+        i = i_extra(grid)
+    return {"t": grid, "ref": ref, "fb": fb, "i": i, "ib": VDD - i,
+            "vctrl": np.full(grid.size, 0.9), "ivdd": np.full(grid.size, ivdd)}
+
+
+def test_replica_phase_sign_and_scale():
+    ref = np.arange(5) * T_REF
+    t, p = loop.replica_phases(ref, ref + 100e-12, T_OUT)
+    assert np.allclose(p, 360 * 100e-12 / T_OUT)  # FB late is positive: +28.8 degrees
+    t, p = loop.replica_phases(ref, ref - 100e-12, T_OUT)
+    assert np.allclose(p, -28.8)
+
+
+def test_replica_wander_known_answer():
+    amp = 5e-12
+    delay = lambda k: 10e-12 + amp * np.sin(2 * np.pi * k / 10)
+    data = waves(fb_delay=delay)
+    got = loop.figures(data, VDD)["replica_wander_deg"]
+    held = delay(np.arange(9, 60))  # the hold window: the last 51 REF edges of 60
+    assert got == pytest.approx(360 * (held.max() - held.min()) / T_OUT, rel=0.01)  # 2.74 degrees
+    assert got == pytest.approx(2.74, abs=0.02)
+
+
+def test_main_wander_known_answer_and_edge_pattern():
+    ph = lambda k: 3.0 * np.sin(2 * np.pi * k / 7.0)
+    data = waves(main_phase_deg=ph, within_cycle_deg=4.0)
+    values = loop.figures(data, VDD)
+    last = ph(np.arange(60))[-50:]
+    assert values["main_wander_deg"] == pytest.approx(last.max() - last.min(), abs=0.05)
+    # single edges add the +/-4 degree pattern within each cycle
+    assert values["main_edge_pp_deg"] == pytest.approx(last.max() - last.min() + 8.0, abs=0.3)
+    assert "main_lock_us" not in values  # a +/-3 degree wander never settles within 2.5 degrees
+
+
+def test_lock_time_of_a_decaying_phase_error():
+    # replica error 90 output degrees decaying with a 5-cycle time constant; the hold window
+    # (edges 9..59) has a mean of 1.61 degrees, so the error is within 2.5 degrees of it from
+    # 90 exp(-k/5) <= 4.11, k = 15.4: from the REF edge of cycle 16 on
+    tau = 5.0
+    delay = lambda k: 90.0 / 360.0 * T_OUT * np.exp(-k / tau)
+    values = loop.figures(waves(fb_delay=delay), VDD)
+    assert np.mean(90.0 * np.exp(-np.arange(9, 60) / tau)) == pytest.approx(1.61, abs=0.01)
+    assert values["replica_lock_us"] == pytest.approx((1e-9 + 16 * T_REF) * 1e6, abs=1e-4)
+
+
+def test_main_phase_wraps_across_zero():
+    # phases that wander around 0 / 360 must not read as a 360 degree jump
+    ph = lambda k: -180.0 - 90.0 + 2.0 * np.sin(2 * np.pi * k / 9)
+    data = waves(main_phase_deg=ph)
+    assert loop.figures(data, VDD)["main_wander_deg"] < 4.5
+
+
+@pytest.mark.parametrize("upper, lower", [(0.01, 0.003), (0.003, 0.03)])
+def test_spur_picks_the_larger_side_in_either_order(upper, lower):
+    f0, fr = 8 / T_REF, 1 / T_REF
+    extra = lambda t: (0.9 + 0.9 * np.sin(2 * np.pi * f0 * t) + 0.9 * upper * np.sin(2 * np.pi * (f0 + fr) * t)
+                       + 0.9 * lower * np.sin(2 * np.pi * (f0 - fr) * t + 1.0))
+    data = waves(i_extra=extra)
+    got = loop.spur_dbc(data["t"], data["i"], 1e-9 + 5 * T_REF, T_REF, 50)
+    assert got == pytest.approx(20 * np.log10(max(upper, lower)), abs=0.2)
+
+
+def test_power_known_answer_and_sign():
+    data = waves(ivdd=-5e-3)
+    assert loop.figures(data, VDD)["power_mw"] == pytest.approx(9.0, rel=1e-6)
+    with pytest.raises(MeasureError):
+        loop.figures(waves(ivdd=+5e-3), VDD)
+
+
+def test_a_run_too_short_for_the_hold_window_fails():
+    with pytest.raises(MeasureError):
+        loop.figures(waves(cycles=40), VDD)
+
+
+def test_missing_fb_fails():
+    data = waves()
+    data["fb"] = np.zeros_like(data["fb"])
+    with pytest.raises(MeasureError):
+        loop.figures(data, VDD)
+
+
+def test_main_reads_a_wrdata_file(tmp_path, capsys):
+    data = waves()
+    cols = []
+    for name in loop.COLUMNS:
+        cols += [data["t"], data[name]]
+    path = tmp_path / "loop.dat"
+    np.savetxt(path, np.column_stack(cols)[::2])
+    assert loop.main([str(path), "--vdd", "1.8"]) == 0
+    out = capsys.readouterr().out
+    assert "replica_wander_deg = " in out and "power_mw = 9" in out
+
+
+def test_main_fails_on_a_garbled_file(tmp_path):
+    path = tmp_path / "loop.dat"
+    path.write_text("0 1 0 2\nnot numbers\n")
+    assert loop.main([str(path), "--vdd", "1.8"]) == 1
+
+
+def test_main_refuses_a_short_hold_window(tmp_path):
+    assert loop.main([str(tmp_path / "x.dat"), "--vdd", "1.8", "--cycles", "20"]) == 1
+
+
+def test_start_errors_known_answer():
+    # replica 120 output degrees late at the REF edge of cycle 2 (the first after the loop closes at 15 ns),
+    # then settling; main at +100 degrees until the REF cycle that starts at 51 ns (injection
+    # at 51 ns), then at 0
+    delay = lambda k: np.where(k < 2, 0.0, 120.0 / 360.0 * T_OUT * np.exp(-(k - 2) / 3.0))
+    main = lambda k: np.where(k < 5, 100.0, 0.0)
+    data = waves(fb_delay=delay, main_phase_deg=main)
+    errors = loop.start_errors(data, VDD, t_close=15e-9, t_inj=1e-9 + 5 * T_REF)
+    held = 360.0 / T_OUT * np.mean(delay(np.arange(9, 60)))  # hold-window mean, 0.81 degrees
+    assert errors["replica_start_error_deg"] == pytest.approx(120.0 - held, abs=0.05)
+    assert errors["main_start_error_deg"] == pytest.approx(100.0, abs=0.5)
+    # a main ring 100 degrees early reads the same magnitude; a replica early too
+    early = lambda k: -delay(k)
+    data = waves(fb_delay=early, main_phase_deg=lambda k: np.where(k < 5, -100.0, 0.0))
+    errors = loop.start_errors(data, VDD, t_close=15e-9, t_inj=1e-9 + 5 * T_REF)
+    assert errors["main_start_error_deg"] == pytest.approx(100.0, abs=0.5)
+    assert errors["replica_start_error_deg"] == pytest.approx(120.0 - held, abs=0.05)
+
+
+def test_start_errors_need_a_cycle_before_injection():
+    with pytest.raises(MeasureError):
+        loop.start_errors(waves(), VDD, t_close=15e-9, t_inj=0.5e-9)

@@ -1,0 +1,69 @@
+"""Reading ngspice `wrdata` files and finding threshold crossings."""
+import math
+import os
+
+import numpy as np
+
+from . import MeasureError
+
+
+def read_columns(path, names):
+    """Read an ngspice `wrdata` file written as `wrdata FILE v(a) v(b) ...`.
+
+    ngspice writes a time column before every vector, so a row holds 2*len(names) numbers:
+    t a t b ... . Returns {"t": t, name: values, ...}. Raises MeasureError on a missing or
+    empty file, a line that is not numbers, a row of the wrong width, or time that goes back.
+    """
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            try:
+                values = [float(word) for word in words]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]!r}") from None
+            if len(values) != 2 * len(names):
+                raise MeasureError(f"{path}:{number}: {len(values)} columns, expected {2 * len(names)}")
+            rows.append(values)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: holds nan or inf")
+    t = data[:, 0]
+    if np.any(np.diff(t) < 0):
+        raise MeasureError(f"{path}: time goes backwards")
+    out = {"t": t}
+    for k, name in enumerate(names):
+        out[name] = data[:, 2 * k + 1]
+    return out
+
+
+def crossings(t, v, level, rising=True):
+    """Times where v crosses level (rising or falling), by linear interpolation between samples."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float) - level
+    if t.shape != v.shape or t.size < 2:
+        raise MeasureError("crossings: time and value must be equal arrays of two or more samples")
+    if rising:
+        idx = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    else:
+        idx = np.nonzero((v[:-1] > 0) & (v[1:] <= 0))[0]
+    dv = v[idx + 1] - v[idx]
+    frac = -v[idx] / np.where(dv == 0, 1.0, dv)
+    return t[idx] + frac * (t[idx + 1] - t[idx])
+
+
+def wrap_deg(x):
+    """Wrap degrees into [-180, 180)."""
+    return (np.asarray(x, dtype=float) + 180.0) % 360.0 - 180.0
+
+
+def finite(name, value):
+    if value is None or not math.isfinite(value):
+        raise MeasureError(f"{name} is not a finite number")
+    return value
