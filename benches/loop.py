@@ -13,9 +13,11 @@ Two runs, both of the same deck:
    VCTRL preset at its lock value, starts near its locked phase and settles in a few cycles
    (FB and REF run at nearly the same rate until the loop closes at t_cp, 3 ns before that
    edge, and nothing of REF reaches the rings before then); the main ring starts with the
-   kick sign of PRESETS, so that it is 90 output degrees or more from its locked phase when
-   injection is enabled at t_inj, and the injection pulls it in. The run prints both
-   starting errors.
+   kick sign of PRESETS, away from its injection-locked phase when injection is enabled at
+   t_inj, and the injection pulls it in. The run prints both starting errors. The aim is 90
+   output degrees or more on the main ring; with two lock points half a period apart it
+   starts at most 90 degrees from the one it locks to, and the present kick gives 24-35
+   degrees (failure note 66).
 
 Presets: the band that holds 800 MHz at that corner and the VCTRL that gives 800 MHz in it,
 read off the tuning bench at the same corner (schematic); they stand in for the band search
@@ -41,8 +43,7 @@ from ugari_meas.waveform import crossings, read_columns  # noqa: E402
 # bench at that corner. VCTRL: the locked loop's mean VCTRL over the hold window of an earlier
 # loop run at tt and ss (0.811 V, 0.804 V), and the tuning bench's 800 MHz point at ff, -40 C
 # (0.94 V); the run prints vctrl_hold_v, to be compared with it. Kick: the sign of the main
-# ring's start against the replica's; +1 put the main ring's starting phase about 150 output
-# degrees from its injection-locked phase at tt and ss in earlier runs (-1 gave 35 and 24).
+# ring's start against the replica's (+1 and -1 both gave 35 degrees at tt, failure note 66).
 PRESETS = {
     "tt_025C_1v80": (2, 0.811, 1),
     "ss_105C_1v71": (5, 0.804, 1),

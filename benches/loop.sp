@@ -19,8 +19,9 @@
 * loop.py finds the free-running FB edges in a short first run with REF held low and puts
 * REF's edges on them (tdel_ref), so that the replica starts near its locked phase and
 * settles once the loop closes at t_cp. The main ring is kicked
-* with the sign that loop.py gives: when injection is enabled at t_inj it is 90 output degrees or more from its
-* locked phase, and the pulses pull it in (loop.py prints both starting errors). Trap
+* with the sign that loop.py gives, away from its locked phase when injection is enabled at
+* t_inj, and the pulses pull it in (loop.py prints both starting errors; the aim of 90 output
+* degrees or more is not reached: failure note 66). Trap
 * integration with at most 25 ps a step (50 steps an
 * output cycle); the hold window is the last 50 reference cycles (0.55 to 1.05 us): the
 * replica's VCTRL dips by about 10 mV in the first cycles after the loop closes (failure

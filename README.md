@@ -33,7 +33,49 @@ reference edge.
 
 ## Results
 
-RESULTS_TABLE
+Two runs made these figures; every figure is from the **schematic** (transistor-level
+ngspice runs of the xschem cells with junction areas and estimated wire loads), none from an
+extracted layout or from the model.
+
+- Loop rows: `signoff run signoff/ugari.toml`, run by `.ci/run` on a clean clone of commit
+  9b82106 with an empty HOME, 2026-12-19 (its `build/signoff/ugari/spec/table.md`; per-corner
+  figures from each corner's `command.log`). In that run the tuning rows did not run (the cells
+  were listed under `netlist`, and signoff asked for a `schematic` view; now `schematic`).
+- Tuning rows: `signoff sim signoff/ugari.toml tuning --corner C` at each corner, 2026-12-18/19,
+  with the same ring, bias and buffer netlists (`spec/table.md` of each).
+
+| row (specification) | limit | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | status |
+|---|---|---|---|---|---|
+| lock_typical_main: main ring I phase, p-p over 50 REF cycles | at most 5 deg | 1.80 | | | met |
+| lock_typical_replica: divided replica at the PFD, p-p | at most 5 deg | 3.13 | | | met |
+| lock_main (every corner) | at most 5 deg | 1.80 | 0.52 | did not finish in 45 min | open |
+| lock_replica (every corner) | at most 5 deg | 3.13 | 15.8 | did not finish in 45 min | open |
+| ref_spur: largest spur at one REF offset | at most -30 dBc | -53.2 | -48.5 | did not finish in 45 min | open |
+| power, 800 MHz, 50 fF loads | at most 20 mW | 4.34 | (3.83, not judged) | | met |
+| band_low: lowest band's lowest frequency (-40/25/105 C) | at most 640 MHz | 335-359 | 204-249 | 511-540 | met |
+| band_high: highest band's highest frequency (-40/25/105 C) | at least 800 MHz | 1628-1760 | 999-1310 | 2311-2366 | met |
+| band_overlap: least overlap in 640-800 MHz (-40/25/105 C) | at least 3 % | 17.5 | 6.27 | 25.5 | met |
+
+Loop run details (same run): the main ring started 35 degrees (tt) and 24 degrees (ss) from
+its injection-locked phase when injection was enabled at 100 ns and was within 2.5 degrees of
+it from 0.40 us (tt) and 0.31 us (ss); the replica started 13 and 11 degrees from lock, with
+VCTRL preset at 0.811 V (tt) and 0.804 V (ss) against 0.812 V and 0.800 V held; each run took
+21 and 19 minutes, over the 15 minutes aimed at (failure note 60). The bench aims at a
+starting error of 90 degrees or more on the main ring, but the shorting switch gives the ring
+two lock points half an output period apart, so 90 degrees is the most it can start from the
+point it locks to, and these starts were short of it (failure note 66). Every other row of the
+specification stands in `signoff/pending`.
+
+![Lock transient at tt](docs/img/lock_transient.png)
+
+Lock transient at tt_025C_1v80 (schematic; the loop run of the results above): VCTRL, the
+replica's phase at the PFD and the main ring's I phase per reference cycle. Injection starts at
+0.1 us; the grey band is the 50-cycle hold window.
+
+![Tuning curves at tt](docs/img/tuning.png)
+
+Tuning of every band at tt_025C_1v80, -40, 25 and 105 C (schematic; `signoff sim signoff/ugari.toml
+tuning --corner tt_025C_1v80`, 2026-12-19). `make plots` redraws both from the latest runs.
 
 ## Set-up and use
 

@@ -59,7 +59,28 @@ MHz/V at ff band 0 from the tuning bench's secants), so the loop's bandwidth mov
 
 ## Performance
 
-PERFORMANCE_TABLE
+Schematic figures; the runs that made them are named in the README's results section
+(`signoff run signoff/ugari.toml` in `.ci/run` on a clean clone for the loop, `signoff sim`
+for the tuning bench).
+
+| row (specification) | limit | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | status |
+|---|---|---|---|---|---|
+| lock_typical_main: main ring I phase, p-p over 50 REF cycles | at most 5 deg | 1.80 | | | met |
+| lock_typical_replica: divided replica at the PFD, p-p | at most 5 deg | 3.13 | | | met |
+| lock_main (every corner) | at most 5 deg | 1.80 | 0.52 | did not finish in 45 min | open |
+| lock_replica (every corner) | at most 5 deg | 3.13 | 15.8 | did not finish in 45 min | open |
+| ref_spur: largest spur at one REF offset | at most -30 dBc | -53.2 | -48.5 | did not finish in 45 min | open |
+| power, 800 MHz, 50 fF loads | at most 20 mW | 4.34 | (3.83, not judged) | | met |
+| band_low: lowest band's lowest frequency (-40/25/105 C) | at most 640 MHz | 335-359 | 204-249 | 511-540 | met |
+| band_high: highest band's highest frequency (-40/25/105 C) | at least 800 MHz | 1628-1760 | 999-1310 | 2311-2366 | met |
+| band_overlap: least overlap in 640-800 MHz (-40/25/105 C) | at least 3 % | 17.5 | 6.27 | 25.5 | met |
+
+Other measured figures (schematic, block notes): replica K_VCO at 800 MHz 411 MHz/V at tt
+(band 2), 170-190 MHz/V at ss (band 5), 560-1100 MHz/V at ff (band 0); ring power 0.38 mW per
+ring plus 0.18 mW bias at tt; buffer duty cycle 49.0-51.0 % over corners and temperatures with
+sine, trapezoid and triangle inputs (scratch runs, docs/clock_cells.md; the buffers bench is not
+built); injection pulse 153 ps at tt, 201 ps at ss, 121 ps at ff; divider correct to at least
+1.6 GHz at every corner; main ring injection lock range about -0.5 % to +1 % at tt.
 
 ## Not yet measured or built
 

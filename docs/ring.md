@@ -227,8 +227,9 @@ block.
 
 ## Runs not made
 
-- The tuning bench has not yet been run through `signoff sim` (it is not listed in the
-  sign-off configuration yet); all corners above are plain ngspice runs of the same deck.
+- The tables above are plain ngspice runs of the same deck; the deck has since run through
+  `signoff sim signoff/ugari.toml tuning` at every corner and temperature (figures in the
+  README's results section).
 - The injection lock range at ss and ff, and with the ugari_pulse cell's own pulse.
 - Temperatures other than those in the tables (tt at -40/105 C, ff at 25/105 C, ss at 25 C)
   were not run.
