@@ -10,18 +10,18 @@ Two runs, both of the same deck:
 1. open loop, REF held low, PRE_NS long: the rings and the divider run freely at the preset,
    and the FB rising edges are read off;
 2. the bench itself: REF's edges placed on a free-running FB edge, so that the replica, with
-   VCTRL preset at its lock value, starts near its locked phase and settles in a few cycles
-   (FB and REF run at nearly the same rate until the loop closes at t_cp, 3 ns before that
-   edge, and nothing of REF reaches the rings before then); the main ring starts with the
+   VCTRL preset at its lock value, starts near its locked phase (it still takes about 0.45 us
+   to settle after a VCTRL dip when the loop closes, failure note 65). FB and REF run at
+   nearly the same rate until the loop closes at t_cp, 3 ns before that edge, and nothing of REF reaches the rings before then); the main ring starts with the
    kick sign of PRESETS, away from its injection-locked phase when injection is enabled at
    t_inj, and the injection pulls it in. The run prints both starting errors. The aim is 90
    output degrees or more on the main ring; with two lock points half a period apart it
    starts at most 90 degrees from the one it locks to, and the present kick gives 24-35
    degrees (failure note 66).
 
-Presets: the band that holds 800 MHz at that corner and the VCTRL that gives 800 MHz in it,
-read off the tuning bench at the same corner (schematic); they stand in for the band search
-of the logic, which is not built yet.
+Presets (PRESETS below): the band that holds 800 MHz at that corner on the tuning bench, and
+VCTRL at its lock value (from earlier loop runs at tt and ss, from the tuning bench at ff);
+they stand in for the band search of the logic, which is not built yet.
 """
 import os
 import re

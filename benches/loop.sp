@@ -21,10 +21,9 @@
 * settles once the loop closes at t_cp. The main ring is kicked
 * with the sign that loop.py gives, away from its locked phase when injection is enabled at
 * t_inj, and the pulses pull it in (loop.py prints both starting errors; the aim of 90 output
-* degrees or more is not reached: failure note 66). Trap
-* integration with at most 25 ps a step (50 steps an
-* output cycle); the hold window is the last 50 reference cycles (0.55 to 1.05 us): the
-* replica's VCTRL dips by about 10 mV in the first cycles after the loop closes (failure
+* degrees or more is not reached: failure note 66).
+* Trap integration with at most 25 ps a step (50 steps an output cycle); the hold window is
+* the last 50 reference cycles (0.55 to 1.05 us): the replica's VCTRL dips by about 10 mV in the first cycles after the loop closes (failure
 * note 65) and takes about 0.45 us to settle back.
 
 .param fref=100e6

@@ -41,6 +41,8 @@ extracted layout or from the model.
   9b82106 with an empty HOME, 2026-12-19 (its `build/signoff/ugari/spec/table.md`; per-corner
   figures from each corner's `command.log`). In that run the tuning rows did not run (the cells
   were listed under `netlist`, and signoff asked for a `schematic` view; now `schematic`).
+  With the `schematic` key, `signoff sim signoff/ugari.toml loop --corner tt_025C_1v80` gave
+  the same tt figures (23.9 minutes); the whole `.ci/run` has not been run again since.
 - Tuning rows: `signoff sim signoff/ugari.toml tuning --corner C` at each corner, 2026-12-18/19,
   with the same ring, bias and buffer netlists (`spec/table.md` of each).
 
