@@ -12,8 +12,8 @@ Two runs, both of the same deck:
 2. the bench itself: REF's edges placed on a free-running FB edge, so that the replica, with
    VCTRL preset at its lock value, starts near its locked phase (it still takes about 0.45 us
    to settle after a VCTRL dip when the loop closes, failure note 65). FB and REF run at
-   nearly the same rate until the loop closes at t_cp, 3 ns before that edge, and nothing of REF reaches the rings before then); the main ring starts with the
-   kick sign of PRESETS, away from its injection-locked phase when injection is enabled at
+   nearly the same rate until the loop closes at t_cp, 3 ns before that edge, and nothing
+   of REF reaches the rings before then. The main ring starts with the kick sign of PRESETS, away from its injection-locked phase when injection is enabled at
    t_inj, and the injection pulls it in. The run prints both starting errors. The aim is 90
    output degrees or more on the main ring; with two lock points half a period apart it
    starts at most 90 degrees from the one it locks to, and the present kick gives 24-35
