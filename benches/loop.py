@@ -1,27 +1,31 @@
 #!/usr/bin/env python3
 """Command of the signoff bench `loop`: ugari_core locking at 800 MHz from preset codes.
 
-It writes the run decks in $SIGNOFF_DIR from the kit header ($SIGNOFF_HEADER), the leaf cells
-($SIGNOFF_NETLIST), the SPICE levels in spice/ and benches/loop.sp, with the corner's preset
-band and VCTRL, runs ngspice on one thread, and prints the figures of ugari_meas.loop, the
-starting phase errors and the run's minutes. Exits non-zero when ngspice or a measure fails.
+Everything it presets comes from its own runs at the corner it is given; nothing is carried
+over from earlier runs. It writes its decks in $SIGNOFF_DIR from the kit header
+($SIGNOFF_HEADER), the leaf cells ($SIGNOFF_NETLIST), the SPICE levels in spice/ and the decks
+benches/loop_search.sp and benches/loop.sp, runs ngspice on one thread for each, and prints
+the figures of ugari_meas.loop, the presets, both starting errors and the minutes it took.
+It exits non-zero when ngspice or a measure fails.
 
-Two runs, both of the same deck:
-1. open loop, REF held low, PRE_NS long: the rings and the divider run freely at the preset,
-   and the FB rising edges are read off;
-2. the bench itself: REF's edges placed on a free-running FB edge, so that the replica, with
-   VCTRL preset at its lock value, starts near its locked phase (it still takes about 0.45 us
-   to settle after a VCTRL dip when the loop closes, failure note 65). FB and REF run at
-   nearly the same rate until the loop closes at t_cp, 3 ns before that edge, and nothing
-   of REF reaches the rings before then. The main ring starts with the kick sign of PRESETS, away from its injection-locked phase when injection is enabled at
-   t_inj, and the injection pulls it in. The run prints both starting errors. The aim is 90
-   output degrees or more on the main ring; with two lock points half a period apart it
-   starts at most 90 degrees from the one it locks to, and the present kick gives 24-35
-   degrees (failure note 66).
-
-Presets (PRESETS below): the band that holds 800 MHz at that corner on the tuning bench, and
-VCTRL at its lock value (from earlier loop runs at tt and ss, from the tuning bench at ff);
-they stand in for the band search of the logic, which is not built yet.
+Four runs, in order:
+1. band search (loop_search.sp: the replica ring with its bias and buffers): the band code
+   stepped 0..15 at mid-range VCTRL (vdd/2, where LF_PRE puts it); the band whose frequency
+   is nearest 8 x REF is taken, as the logic's band search will (not built yet);
+2. VCTRL search (the same deck): that band at five VCTRL values around mid-range, each held
+   16 ns; the VCTRL for 8 x REF by interpolation, and the local K_VCO;
+3. an open-loop run of ugari_core itself (loop.sp, REF held low, CP_EN and INJ_EN low) with
+   VCTRL preset at that value: the replica's frequency, read from its taps over the run's
+   last 12 ns, corrects the preset by (8 x REF - f) / K_VCO, and the FB rising edges are read
+   off (the search deck and the core agreed within 0.02 % at tt and ss);
+4. the loop run (loop.sp): VCTRL preset at that value, REF's rising edges placed
+   REPLICA_START_DEG output degrees ahead of the free-running FB edges (scaled to the target
+   frequency), the loop closed at t_cp, 3 ns before such an edge, injection enabled
+   INJ_AFTER_CP_NS later. The run lasts the settling time of the linear loop for that start
+   (model/loop_design.py, with the searched K_VCO and the loop's drawn values), within SETTLE_MIN_US .. SETTLE_MAX_US, plus the hold window of HOLD_CYCLES
+   reference cycles. The main ring, kicked as the replica, starts wherever that puts it
+   against its injection lock point (at most 90 degrees from the nearer of its two: failure
+   note 66); both starting errors are printed.
 """
 import os
 import re
@@ -33,30 +37,44 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "model"))
 
 from ugari_meas import MeasureError  # noqa: E402
-from ugari_meas import loop  # noqa: E402
+from ugari_meas import loop, presets  # noqa: E402
 from ugari_meas.waveform import crossings, read_columns  # noqa: E402
+import loop_design  # noqa: E402
 
-# corner: (band code, VCTRL in volts, sign of the main ring's kick against the replica's).
-# Band: the band that holds 800 MHz nearest the middle of the control range on the tuning
-# bench at that corner. VCTRL: the locked loop's mean VCTRL over the hold window of an earlier
-# loop run at tt and ss (0.811 V, 0.804 V), and the tuning bench's 800 MHz point at ff, -40 C
-# (0.94 V); the run prints vctrl_hold_v, to be compared with it. Kick: the sign of the main
-# ring's start against the replica's (+1 and -1 both gave 35 degrees at tt, failure note 66).
-PRESETS = {
-    "tt_025C_1v80": (2, 0.811, 1),
-    "ss_105C_1v71": (5, 0.804, 1),
-    "ff_n40C_1v89": (0, 0.94, 1),
-}
 LEVELS = ["ugari_ring.spice", "ugari_rings.spice", "ugari_core.spice"]
-PRE_NS = 70.0            # length of the open-loop first run
-FB_AFTER_NS = 50.0       # the FB edge that REF is placed against comes after this time
-REPLICA_START_NS = 0.0   # REF on that FB edge: the replica starts near its locked phase
-CLOSE_BEFORE_NS = 3.0    # the loop closes this long before that FB edge
-KICK_V = 0.2             # each ring's tap 0 starts this far either side of vdd/2
-T_INJ_NS = 100.0
-TREF_NS = 10.0
+FREF = 100e6
+F_TARGET = loop.DIVIDE * FREF
+BANDS = 16
+# Search runs: start-up, then segments, each measured over its last part. The ring's
+# frequency rises about 1.5 % over its first 40 ns (failure note 67); after a band step it
+# creeps for about 10 ns (0.25 % at 3 ns), after a VCTRL step for 10 to 30 ns (failure note
+# 68). The band search only ranks the bands (short segments); the VCTRL search gives the
+# preset and K_VCO (long ones).
+SEARCH_START_NS = 40.0
+BAND_SEG_NS, BAND_READ_NS = 6.0, 4.5
+VCTRL_SEG_NS, VCTRL_READ_NS = 16.0, 6.0
+VCTRL_STEPS_V = (-0.24, -0.12, 0.0, 0.12, 0.24)   # around vdd/2, inside the chosen band
+# Open-loop run of the core: its length, the window over which the replica's frequency is
+# read (the last PRE_FREQ_NS), and the earliest FB edge that REF is placed against.
+PRE_NS = 80.0                # at ff_n40C_1v89 the first FB edge after 45 ns came at 61.5 ns
+PRE_FREQ_NS = 12.0
+FB_AFTER_NS = 45.0
+# The loop run.
+REPLICA_START_DEG = 100.0   # REF this far ahead of the free-running FB edges, output degrees
+CLOSE_BEFORE_NS = 3.0       # the loop closes this long before that FB edge
+INJ_AFTER_CP_NS = 50.0      # injection enabled this long after the loop closes
+SETTLED_DEG = 3.0           # the linear loop's error within this: the hold window may start
+SETTLE_MIN_US = 0.4
+SETTLE_MAX_US = 1.1
+# The loop's drawn values, for the run length only: pump units of ugari_cp, and R, C1, C2 of
+# ugari_lf (14 um of high-sheet poly, 11 MIM squares of 30 um, one MIM of 30 x 25 um).
+CP_UNITS = 2
+FILTER = (14.89e3, 20.10e-12, 1.52e-12)
+KICK_V = 0.2                # each ring's tap 0 starts this far either side of vdd/2
+TREF_NS = 1e9 / FREF
 
 
 def env(name):
@@ -66,78 +84,194 @@ def env(name):
     return value
 
 
-def set_param(text, name, value):
+def set_param(text, name, value, deck="benches/loop.sp"):
     """Rewrite the deck's own `.param NAME=...` line."""
     new, count = re.subn(rf"(?m)^\.param {name}=\S+$", f".param {name}={value}", text)
     if count != 1:
-        raise SystemExit(f"loop: error: benches/loop.sp has {count} lines '.param {name}=...', expected one")
+        raise SystemExit(f"loop: error: {deck} has {count} lines '.param {name}=...', expected one")
     return new
 
 
-def deck_text(corner, vdd, header, netlist, params):
-    if corner not in PRESETS:
-        raise SystemExit(f"loop: error: no preset band and VCTRL for corner {corner!r}; known: {', '.join(PRESETS)}")
-    band, vctrl, kick = PRESETS[corner]
-    mid = 0.5 * vdd
-    main_p, main_n = mid + kick * KICK_V, mid - kick * KICK_V
-    body = open(os.path.join(ROOT, "benches", "loop.sp")).read().split("\n", 1)[1]
-    body = set_param(body, "band_pre", band)
-    body = set_param(body, "vctrl_pre", vctrl)
-    for name, value in params.items():
-        body = set_param(body, name, value)
-    lines = [
-        f"* Ugari loop bench at {corner} (written by benches/loop.py from benches/loop.sp)",
+def body_of(name):
+    return open(os.path.join(ROOT, "benches", name)).read().split("\n", 1)[1]
+
+
+def head(title, header, netlist, vdd, levels):
+    return [
+        f"* {title} (written by benches/loop.py)",
         f'.include "{header}"',
         f'.include "{netlist}"',
-        *(f'.include "{os.path.join(ROOT, "spice", name)}"' for name in LEVELS),
+        *(f'.include "{os.path.join(ROOT, "spice", name)}"' for name in levels),
         f".param vdd={vdd}",
-        f".ic v(xdut.VCTRL)={vctrl} v(xdut.xlf.VC1)={vctrl}",
-        f".ic v(xdut.RP0)={mid + KICK_V:.3f} v(xdut.RN0)={mid - KICK_V:.3f} v(xdut.MP0)={main_p:.3f} v(xdut.MN0)={main_n:.3f}",
+    ]
+
+
+def pwl(levels, start_ns, seg_ns, edge_ns=0.1):
+    """PWL points: levels[0] until start_ns, then levels[k] from start_ns + k*seg_ns on."""
+    points = [(0.0, levels[0])]
+    for k in range(1, len(levels)):
+        t = start_ns + k * seg_ns
+        points += [(t, levels[k - 1]), (t + edge_ns, levels[k])]
+    return "PWL(" + " ".join(f"{t:.4f}n {v:.4f}" for t, v in points) + ")"
+
+
+def search_deck(corner, vdd, header, netlist, segments, seg_ns):
+    """The search deck for [(band, vctrl), ...], one segment of seg_ns each after the start-up."""
+    bands = [b for b, _ in segments]
+    vctrls = [v for _, v in segments]
+    stim = [f"VCS VCS 0 {pwl(vctrls, SEARCH_START_NS, seg_ns)}"]
+    for bit in range(4):
+        levels = [vdd * ((b >> bit) & 1) for b in bands]
+        stim.append(f"VB{bit} B{bit}S 0 {pwl(levels, SEARCH_START_NS, seg_ns)}")
+    body = body_of("loop_search.sp")
+    if body.count("* STIMULUS\n") != 1:
+        raise SystemExit("loop: error: benches/loop_search.sp must hold one line '* STIMULUS'")
+    body = body.replace("* STIMULUS\n", "\n".join(stim) + "\n")
+    tstop = SEARCH_START_NS + len(segments) * seg_ns + 0.5
+    body = set_param(body, "tstop", f"{tstop:.4f}n", "benches/loop_search.sp")
+    mid = 0.5 * vdd
+    lines = head(f"Ugari loop preset search at {corner}", header, netlist, vdd, ["ugari_ring.spice"])
+    lines.append(f".ic v(P0)={mid + KICK_V:.3f} v(N0)={mid - KICK_V:.3f}")
+    return "\n".join(lines) + "\n" + body
+
+
+def search(folder, name, corner, vdd, header, netlist, segments, seg_ns, read_ns):
+    """The ring's frequency (Hz) in each segment, over the last read_ns of it."""
+    data = ngspice(folder, name, search_deck(corner, vdd, header, netlist, segments, seg_ns),
+                   {"search.dat": ["p0", "n0"]})["search.dat"]
+    d = data["p0"] - data["n0"]
+    freqs = []
+    for k in range(len(segments)):
+        t1 = (SEARCH_START_NS + (k + 1) * seg_ns) * 1e-9
+        freqs.append(presets.segment_frequency(data["t"], d, t1 - read_ns * 1e-9, t1))
+    return np.array(freqs)
+
+
+def loop_deck(corner, vdd, header, netlist, band, vctrl, params):
+    mid = 0.5 * vdd
+    body = body_of("loop.sp")
+    body = set_param(body, "band_pre", band)
+    body = set_param(body, "vctrl_pre", f"{vctrl:.5f}")
+    for name, value in params.items():
+        body = set_param(body, name, value)
+    lines = head(f"Ugari loop bench at {corner}", header, netlist, vdd, LEVELS)
+    lines += [
+        f".ic v(xdut.VCTRL)={vctrl:.5f} v(xdut.xlf.VC1)={vctrl:.5f}",
+        f".ic v(xdut.RP0)={mid + KICK_V:.3f} v(xdut.RN0)={mid - KICK_V:.3f} "
+        f"v(xdut.MP0)={mid + KICK_V:.3f} v(xdut.MN0)={mid - KICK_V:.3f}",
     ]
     return "\n".join(lines) + "\n" + body
 
 
-def ngspice(folder, name, text):
+def ngspice(folder, name, text, outputs):
+    """Run one deck; outputs maps each wrdata file it writes to its column names. The files
+    are renamed NAME.FILE so that each run's data stays in the folder."""
     deck = os.path.join(folder, f"{name}.sp")
     with open(deck, "w") as handle:
         handle.write(text)
     log_path = os.path.join(folder, f"{name}.log")
+    for data_name in outputs:
+        if os.path.exists(os.path.join(folder, data_name)):
+            os.remove(os.path.join(folder, data_name))
     with open(log_path, "w") as log:
         done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     log_text = open(log_path, errors="replace").read()
     bad = [line for line in log_text.splitlines() if line.lower().startswith(("error", "fatal"))]
     if done.returncode != 0 or bad:
         raise MeasureError(f"ngspice failed on {name}.sp (exit {done.returncode}): {bad[:2]}; see {log_path}")
-    data_path = os.path.join(folder, f"{name}.dat")
-    os.replace(os.path.join(folder, "loop.dat"), data_path)
-    return read_columns(data_path, loop.COLUMNS)
+    result = {}
+    for data_name, columns in outputs.items():
+        kept = os.path.join(folder, f"{name}.{data_name}")
+        src = os.path.join(folder, data_name)
+        if not os.path.isfile(src):
+            raise MeasureError(f"{name}.sp wrote no {data_name}; see {log_path}")
+        os.replace(src, kept)
+        result[data_name] = read_columns(kept, columns)
+    return result
+
+
+def open_loop(folder, name, corner, vdd, header, netlist, band, vctrl):
+    """ugari_core with the loop open (REF held low, CP_EN and INJ_EN low) and VCTRL preset:
+    the replica's frequency (Hz) over the run's last PRE_FREQ_NS, and the FB rising edges
+    after FB_AFTER_NS."""
+    run = ngspice(folder, name, loop_deck(corner, vdd, header, netlist, band, vctrl, {
+        "tdel_ref": "1", "t_cp": "1", "t_inj": "1", "tstop": f"{PRE_NS}n"}),
+        {"loop.dat": loop.COLUMNS, "ring.dat": ["rp0", "rn0"]})
+    ring = run["ring.dat"]
+    f = presets.segment_frequency(ring["t"], ring["rp0"] - ring["rn0"],
+                                  (PRE_NS - PRE_FREQ_NS) * 1e-9, PRE_NS * 1e-9)
+    if f <= 0:
+        raise MeasureError(f"the replica ring did not oscillate in {name}")
+    fb = crossings(run["loop.dat"]["t"], run["loop.dat"]["fb"], 0.5 * vdd)
+    fb = fb[fb > FB_AFTER_NS * 1e-9]
+    if fb.size < 1:
+        raise MeasureError(f"the divider gave no FB edge between {FB_AFTER_NS} and {PRE_NS} ns in {name}")
+    return f, fb
+
+
+def settle_us(kvco_hz_per_v):
+    """Settling time of the linear loop after a REPLICA_START_DEG step, within SETTLED_DEG:
+    the loop equations of model/loop_design.py with this corner's measured K_VCO, the pump's
+    CP_UNITS units and the filter's drawn values (FILTER)."""
+    icp = loop_design.I_CP_EFF_PER_UNIT * CP_UNITS
+    t = loop_design.closed_loop_step(icp, kvco_hz_per_v, *FILTER,
+                                     phase_step_out_deg=REPLICA_START_DEG, tol_out_deg=SETTLED_DEG)
+    return float(np.clip(t * 1e6, SETTLE_MIN_US, SETTLE_MAX_US))
 
 
 def main():
     corner, vdd = env("SIGNOFF_CORNER"), float(env("SIGNOFF_VDD"))
     folder, header, netlist = env("SIGNOFF_DIR"), env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     start = time.monotonic()
+    mid = 0.5 * vdd
+    values = {}
     try:
-        pre = ngspice(folder, "open_loop", deck_text(corner, vdd, header, netlist, {
-            "tdel_ref": "1", "t_cp": "1", "t_inj": "1", "tstop": f"{PRE_NS}n"}))
-        fb = crossings(pre["t"], pre["fb"], 0.5 * vdd)
-        fb = fb[fb > FB_AFTER_NS * 1e-9]
-        if fb.size < 2:
-            raise MeasureError(f"the divider gave no FB edge between {FB_AFTER_NS} and {PRE_NS} ns with the loop open")
-        first_ref = fb[0] + REPLICA_START_NS * 1e-9
+        # 1. band search at mid-range VCTRL
+        f_bands = search(folder, "search_band", corner, vdd, header, netlist, [(b, mid) for b in range(BANDS)],
+                         BAND_SEG_NS, BAND_READ_NS)
+        band = presets.choose_band(f_bands, F_TARGET)
+        # 2. VCTRL search inside that band
+        v_points = [mid + dv for dv in VCTRL_STEPS_V]
+        f_points = search(folder, "search_vctrl", corner, vdd, header, netlist, [(band, v) for v in v_points],
+                          VCTRL_SEG_NS, VCTRL_READ_NS)
+        v_search, kvco = presets.vctrl_for(v_points, f_points, F_TARGET)
+        # 3. the core, open loop, at that VCTRL; the replica's frequency corrects the preset
+        f_open, fb = open_loop(folder, "open_loop", corner, vdd, header, netlist, band, v_search)
+        vctrl = v_search + (F_TARGET - f_open) / kvco
+        # 4. the loop run: FB's edge moves with the corrected frequency (phase from t = 0)
+        fb_edge = fb[0] * f_open / F_TARGET
+        t_out = 1.0 / F_TARGET
+        first_ref = fb_edge - REPLICA_START_DEG / 360.0 * t_out
         while first_ref > (1.0 + TREF_NS) * 1e-9:
             first_ref -= TREF_NS * 1e-9
-        t_cp = fb[0] - CLOSE_BEFORE_NS * 1e-9
-        run = ngspice(folder, "loop", deck_text(corner, vdd, header, netlist, {
-            "tdel_ref": f"{first_ref * 1e9:.4f}n", "t_cp": f"{t_cp * 1e9:.4f}n", "t_inj": f"{T_INJ_NS}n"}))
-        values = loop.figures(run, vdd)
-        values.update(loop.start_errors(run, vdd, t_cp, T_INJ_NS * 1e-9))
-        values["fb_free_mhz"] = float(1e-6 / np.mean(np.diff(fb)))
+        t_cp = fb_edge - CLOSE_BEFORE_NS * 1e-9
+        t_inj = t_cp + INJ_AFTER_CP_NS * 1e-9
+        settle = settle_us(kvco)
+        tstop = t_cp + settle * 1e-6 + (loop.HOLD_CYCLES + 0.6) * TREF_NS * 1e-9
+        run = ngspice(folder, "loop", loop_deck(corner, vdd, header, netlist, band, vctrl, {
+            "tdel_ref": f"{first_ref * 1e9:.4f}n", "t_cp": f"{t_cp * 1e9:.4f}n",
+            "t_inj": f"{t_inj * 1e9:.4f}n", "tstop": f"{tstop * 1e9:.2f}n"}),
+            {"loop.dat": loop.COLUMNS, "ring.dat": ["rp0", "rn0"]})["loop.dat"]
+        values.update(loop.figures(run, vdd))
+        values.update(loop.start_errors(run, vdd, t_cp, t_inj))
     except MeasureError as error:
         print(f"loop: error: {error}", file=sys.stderr)
         return 1
-    values["vctrl_preset_v"] = PRESETS[corner][1]
-    values["sim_minutes"] = (time.monotonic() - start) / 60.0
+    for b, f in enumerate(f_bands):
+        print(f"loop: band search: band {b:2d} at {mid:.3f} V: {f / 1e6:8.2f} MHz")
+    for v, f in zip(v_points, f_points):
+        print(f"loop: VCTRL search: band {band} at {v:.3f} V: {f / 1e6:8.2f} MHz")
+    values.update({
+        "band_preset": float(band),
+        "vctrl_search_v": v_search,
+        "kvco_mhz_per_v": kvco / 1e6,
+        "f_open_loop_mhz": f_open / 1e6,
+        "vctrl_preset_v": vctrl,
+        "settle_us": settle,
+        "t_cp_ns": t_cp * 1e9,
+        "t_inj_ns": t_inj * 1e9,
+        "sim_minutes": (time.monotonic() - start) / 60.0,
+    })
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0

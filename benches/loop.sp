@@ -13,28 +13,27 @@
 *   200 ps edge (the logic, not built yet, is stood in for by these sources);
 * - quadrature-stage pins (not built yet): QT0..4 and IQ_CLK held low, IQ_OUT into 1 Mohm.
 *
-* Start: band and VCTRL preset (VCTRL and C1 through .ic) at the corner's lock value, one
-* kick on each ring's tap 0 (.ic, 0.2 V either side of vdd/2) so that both start at a known
-* phase, and the loop open (CP_EN low): the rings and the divider run freely at the preset.
-* loop.py finds the free-running FB edges in a short first run with REF held low and puts
-* REF's edges on them (tdel_ref), so that the replica starts near its locked phase and
-* settles once the loop closes at t_cp. The main ring is kicked
-* with the sign that loop.py gives, away from its locked phase when injection is enabled at
-* t_inj, and the pulses pull it in (loop.py prints both starting errors; the aim of 90 output
-* degrees or more is not reached: failure note 66).
+* Start: band and VCTRL preset (VCTRL and C1 through .ic) at the lock value that loop.py
+* finds in its own runs at this corner (a search on the replica ring and an open-loop run of
+* this deck), one kick on each ring's tap 0 (.ic, 0.2 V either side of vdd/2) so that both
+* start at a known phase, and the loop open (CP_EN low): the rings and the divider run freely
+* at the preset. loop.py finds the free-running FB edges in its open-loop run (REF held low)
+* and puts REF's edges a set phase (100 output degrees) ahead of them (tdel_ref): the replica
+* starts that far from lock when the loop closes at t_cp, and the loop pulls it in. The main
+* ring starts wherever the shared bias and its kick put it against the injection's lock
+* point; injection is enabled at t_inj and pulls it in (loop.py prints both starting errors).
 * Trap integration with at most 25 ps a step (50 steps an output cycle); the hold window is
-* the last 50 reference cycles (0.55 to 1.05 us): the replica's VCTRL dips by about 10 mV in the first cycles after the loop closes (failure
-* note 65) and takes about 0.45 us to settle back.
+* the last 50 reference cycles, after the settling time that loop.py gives the run.
 
 .param fref=100e6
 .param tref={1/fref}
-* defaults for typical; benches/loop.py rewrites these lines for the corner
-.param band_pre=2
-.param vctrl_pre=0.811
-.param tdel_ref=7.2n
-.param t_cp=50n
-.param t_inj=100n
-.param tstop=1.05u
+* benches/loop.py rewrites each of these lines from its own runs at the corner
+.param band_pre=0
+.param vctrl_pre=0
+.param tdel_ref=1n
+.param t_cp=1n
+.param t_inj=1n
+.param tstop=10n
 
 VDDA VDD 0 {vdd}
 
@@ -84,5 +83,6 @@ CLFB FB 0 5f
 set num_threads=1
 run
 wrdata loop.dat v(REF) v(FB) v(I) v(IB) v(xdut.VCTRL) i(VDDA)
+wrdata ring.dat v(xdut.RP0) v(xdut.RN0)
 .endc
 .end

@@ -14,8 +14,11 @@ Ugari tuning bench: one ring with its four tap buffers, every band over the cont
 * Timing: 30 ns start-up, then 16 x 6 steps of 10 ns each (3 ns settling, 7 ns
 *   window: 2 periods measured down to 430 MHz, 1 period down to 290 MHz, half a
 *   period below); the ring is never restarted, so start-up is paid once. Time
-*   step at most 15 ps: more than 80 steps a cycle in the 640-800 MHz output range
-*   and 50 a cycle up to 1.33 GHz (above that the points only show coverage).
+*   step at most 25 ps: 50 to 62 steps a cycle in the 640-800 MHz output range that
+*   the overlap is judged in, more below it (above 800 MHz the points only show
+*   coverage: 23 steps a cycle at 1.7 GHz, where the frequency reads about 0.2 % low).
+*   Settling: 3 ns after a step is short where the fine bias is nearly off (failure
+*   note 68); the judged figures are close, the inner points are not.
 * Supply {vdd} and the temperature come from the sign-off header of each corner.
 
 .include $ROOT/spice/ugari_ring.spice
@@ -89,7 +92,7 @@ set num_threads=1
 shell rm -f tuning.dat
 save P0 N0
 * 16 bands x 6 steps x 10 ns after 30 ns start-up, 8 ns after the last step
-tran 15p 998n 0 15p
+tran 25p 998n 0 25p
 let d = v(p0) - v(n0)
 let fprev = 0
 let b = 0

@@ -4,29 +4,41 @@ K {}
 V {}
 S {}
 E {}
-T {ugari_cp: current-steering charge pump with cascoded, always-on mirrors.
-TOPOLOGY: CPB (gate of the 10 uA NMOS diode in the bias cell, nfet W 2 L 1) reaches
-NB through a transmission gate (MNT, MPT) opened by CP_EN; NB is pulled to VSS and VBP to
-VDD while CP_EN is low, so no current flows either way.  Down: mirror MNCS (x2) -> node
-NC -> switch MNSO (DN) -> cascode MNCO -> VCTRL, or switch MNSD (DNB) -> cascode MNCD -> VDD
-(dump).  Up: mirror MPCS (x2) -> PC -> switch MPSO (UPB) -> cascode MPCO -> VCTRL, or switch
-MPSD (UP) -> cascode MPCD -> VSS (dump).  The mirrors never switch and the two paths from
-NC (PC) are equal, so the mirror drain and gate nodes stay still; the switches sit below
-the cascodes, which shield VCTRL from their charge.  PMOS reference: unit NMOS copy MNR,
-with the same switch (MNRS) and cascode (MNRC) as the down path, feeds a cascoded PMOS
-diode MPD, MPRS, MPRC, equal to one up unit, so up and down see equal drain voltages.
-Cascode gates: VNC from RN (xhigh poly, 8 um) into MNCB, VBPC from MPCB into RP (8 um),
-both switched off with CP_EN.  A source-switched first version was dropped: its mirror
-gates were kicked by the source node (failure notes).
-SIZES: unit = 10 uA.  M = 2 units per direction (I_CP about 18.3 uA DC and 17.7 uA
-effective charge gain at tt, half of the 4-unit figures measured before), the loop
-design's choice for the ring's K_VCO of 411 MHz/V.  N mirror units equal to the bias
-cell's CPB diode (W 2 L 1, mult 2 for the output), so the ratio holds; P mirror W 24 L 2 nf 4:
-overdrive about 0.15 V for headroom, matching and flicker noise.  Cascodes L 0.5 (N W 4, P W 8): small source capacitance (the
-charge they share at each switching event sets the CP's gain loss) at about 0.1 V
-overdrive; wider P for the top of the range at ss.  Switches W 1 L 0.15: a few mV drop,
-little charge.  Bias diodes W 1 L 2 set the mirrors' drain voltages (NC near 0.3 V,
-PC near VDD - 0.37 V at tt).} -600 -1400 0 0 0.3 0.3 {}
+T {ugari_cp: current-steering charge pump with cascoded mirrors that stay on while EN is high.
+TOPOLOGY: the NMOS mirror gates sit on CPB itself (the gate of the bias cell's 10 uA diode,
+nfet W 2 L 1), so the mirrors, the PMOS reference and the cascode biases run whenever the
+bias cell does (EN high) and carry no current when EN is low (the bias cell pulls CPB to
+VSS).  CP_EN gates only the steering: each of the four switch gates is driven from the
+PFD through a transmission gate (MNGD/MPGD DN -> DNS, MNGDB/MPGDB DNB -> DNBS, MNGU/MPGU
+UP -> UPS, MNGUB/MPGUB UPB -> UPBS) that CP_EN opens; with CP_EN low the gates are held
+(MNHD, MNHU to VSS; MPHDB, MPHUB to VDD) so both directions run into their dump branches
+and VCTRL sees no current, while the mirror and cascode nodes stay at their operating
+point.  Down: mirror MNCS (x2) -> NC -> switch MNSO (DNS) -> cascode MNCO -> VCTRL, or switch
+MNSD (DNBS) -> cascode MNCD -> VDD (dump).  Up: mirror MPCS (x2) -> PC -> switch MPSO (UPBS)
+-> cascode MPCO -> VCTRL, or switch MPSD (UPS) -> cascode MPCD -> VSS (dump).  The mirrors
+never switch and the two paths from NC (PC) are equal, so the mirror drain and gate nodes
+stay still; the switches sit below the cascodes, which shield VCTRL from their charge.
+PMOS reference: unit NMOS copy MNR, with a switch equal to the down path's held on (MNRS,
+gate VDD) and the same cascode (MNRC), feeds a cascoded PMOS diode MPD, MPRS (gate VSS),
+MPRC, equal to one up unit, so up and down see equal drain voltages.  Cascode gates: VBPC
+from MPCB into RP (8 um) and MNBS (gate CPB), VNC from MPBS (gate NPB, the foot of RP)
+through RN (xhigh poly, 8 um) into MNCB: a chain fed forward from CPB, no loop (failure
+note 22), off when CPB is at VSS.  Before, CP_EN switched NB, VBP and the cascode biases
+off: after CP_EN rose, the PMOS mirror gate VBP (1.3 pF of gate) slewed from VDD on the
+10 uA reference for about 100 ns while the NMOS side was up in 5 ns, so the pump gave
+about 7 fC of net down charge a cycle for five cycles (failure note 65).
+SIZES: unit = 10 uA.  M = 2 units per direction (17.1 uA DC at tt into 0.4..1.4 V, about 17
+uA effective charge gain), the loop design's choice for the ring's K_VCO of 411 MHz/V.  N
+mirror units equal to the bias cell's CPB diode (W 2 L 1, mult 2 for the output), so the
+ratio holds; P mirror W 24 L 2 nf 4: overdrive about 0.15 V for headroom, matching and
+flicker noise.  Cascodes L 0.5 (N W 4, P W 8): small source capacitance (the charge they
+share at each switching event sets the CP's gain loss) at about 0.1 V overdrive; wider P
+for the top of the range at ss.  Switches W 1 L 0.15: a few mV drop, little charge.  Gate
+transmission gates N 1 / P 2 um: a few kohm into the 4 fF of a switch pair, a few ps,
+equal in all four paths so UP/UPB and DN/DNB still cross together; holds W 0.42 (they
+only hold a static level).  MNBS W 2: on with CPB (0.78 V) at its gate, it drops a few mV
+of RP's 0.29 V.  Bias diodes W 1 L 2 set the mirrors' drain voltages (NC near 0.26 V,
+PC near VDD - 0.3 V at tt).} -600 -1400 0 0 0.3 0.3 {}
 C {ipin.sym} -600 -400 0 0 {name=p1 lab=UP}
 C {ipin.sym} -600 -370 0 0 {name=p2 lab=UPB}
 C {ipin.sym} -600 -340 0 0 {name=p3 lab=DN}
@@ -46,26 +58,6 @@ C {lab_pin.sym} 20 -280 0 0 {name=l5 lab=ENB}
 C {lab_pin.sym} -20 -250 0 0 {name=l6 lab=CP_EN}
 C {lab_pin.sym} 20 -220 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 -250 0 0 {name=l8 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -400 0 0 {name=MNT L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 -430 0 0 {name=l9 lab=CPB}
-C {lab_pin.sym} 180 -400 0 0 {name=l10 lab=CP_EN}
-C {lab_pin.sym} 220 -370 0 0 {name=l11 lab=NB}
-C {lab_pin.sym} 220 -400 0 0 {name=l12 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -250 0 0 {name=MPT L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 -220 0 0 {name=l13 lab=NB}
-C {lab_pin.sym} 180 -250 0 0 {name=l14 lab=ENB}
-C {lab_pin.sym} 220 -280 0 0 {name=l15 lab=CPB}
-C {lab_pin.sym} 220 -250 0 0 {name=l16 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=MNO L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 -130 0 0 {name=l17 lab=NB}
-C {lab_pin.sym} 180 -100 0 0 {name=l18 lab=ENB}
-C {lab_pin.sym} 220 -70 0 0 {name=l19 lab=VSS}
-C {lab_pin.sym} 220 -100 0 0 {name=l20 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=MPO L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 -370 0 0 {name=l21 lab=VBP}
-C {lab_pin.sym} 380 -400 0 0 {name=l22 lab=CP_EN}
-C {lab_pin.sym} 420 -430 0 0 {name=l23 lab=VDD}
-C {lab_pin.sym} 420 -400 0 0 {name=l24 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -700 0 0 {name=MPD L=2 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -670 0 0 {name=l25 lab=PR}
 C {lab_pin.sym} 580 -700 0 0 {name=l26 lab=VBP}
@@ -73,7 +65,7 @@ C {lab_pin.sym} 620 -730 0 0 {name=l27 lab=VDD}
 C {lab_pin.sym} 620 -700 0 0 {name=l28 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -550 0 0 {name=MPRS L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -520 0 0 {name=l29 lab=PRS}
-C {lab_pin.sym} 580 -550 0 0 {name=l30 lab=ENB}
+C {lab_pin.sym} 580 -550 0 0 {name=l30 lab=VSS}
 C {lab_pin.sym} 620 -580 0 0 {name=l31 lab=PR}
 C {lab_pin.sym} 620 -550 0 0 {name=l32 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=MPRC L=0.5 W=8.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -88,17 +80,17 @@ C {lab_pin.sym} 620 -220 0 0 {name=l39 lab=NRS}
 C {lab_pin.sym} 620 -250 0 0 {name=l40 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=MNRS L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -130 0 0 {name=l41 lab=NRS}
-C {lab_pin.sym} 580 -100 0 0 {name=l42 lab=CP_EN}
+C {lab_pin.sym} 580 -100 0 0 {name=l42 lab=VDD}
 C {lab_pin.sym} 620 -70 0 0 {name=l43 lab=NRC}
 C {lab_pin.sym} 620 -100 0 0 {name=l44 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 600 50 0 0 {name=MNR L=1.0 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 20 0 0 {name=l45 lab=NRC}
-C {lab_pin.sym} 580 50 0 0 {name=l46 lab=NB}
+C {lab_pin.sym} 580 50 0 0 {name=l46 lab=CPB}
 C {lab_pin.sym} 620 80 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 620 50 0 0 {name=l48 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=MPBS L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -370 0 0 {name=l49 lab=NRB}
-C {lab_pin.sym} 780 -400 0 0 {name=l50 lab=ENB}
+C {lab_pin.sym} 780 -400 0 0 {name=l50 lab=NPB}
 C {lab_pin.sym} 820 -430 0 0 {name=l51 lab=VDD}
 C {lab_pin.sym} 820 -400 0 0 {name=l52 lab=VDD}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 800 -250 0 0 {name=RN L=8.0 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
@@ -119,9 +111,9 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1000 -250 0 0 {name=RP L=8.0 model=res_xh
 C {lab_pin.sym} 1000 -280 0 0 {name=l64 lab=VBPC}
 C {lab_pin.sym} 1000 -220 0 0 {name=l65 lab=NPB}
 C {lab_pin.sym} 980 -250 0 0 {name=l66 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -100 0 0 {name=MNBS L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -100 0 0 {name=MNBS L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -130 0 0 {name=l67 lab=NPB}
-C {lab_pin.sym} 980 -100 0 0 {name=l68 lab=CP_EN}
+C {lab_pin.sym} 980 -100 0 0 {name=l68 lab=CPB}
 C {lab_pin.sym} 1020 -70 0 0 {name=l69 lab=VSS}
 C {lab_pin.sym} 1020 -100 0 0 {name=l70 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -400 0 0 {name=MPCS L=2 W=24 nf=4 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -131,7 +123,7 @@ C {lab_pin.sym} 1420 -430 0 0 {name=l73 lab=VDD}
 C {lab_pin.sym} 1420 -400 0 0 {name=l74 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -250 0 0 {name=MPSO L=0.15 W=1.0 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -220 0 0 {name=l75 lab=PSO}
-C {lab_pin.sym} 1380 -250 0 0 {name=l76 lab=UPB}
+C {lab_pin.sym} 1380 -250 0 0 {name=l76 lab=UPBS}
 C {lab_pin.sym} 1420 -280 0 0 {name=l77 lab=PC}
 C {lab_pin.sym} 1420 -250 0 0 {name=l78 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -100 0 0 {name=MPCO L=0.5 W=8.0 nf=2 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -141,7 +133,7 @@ C {lab_pin.sym} 1420 -130 0 0 {name=l81 lab=PSO}
 C {lab_pin.sym} 1420 -100 0 0 {name=l82 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -250 0 0 {name=MPSD L=0.15 W=1.0 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -220 0 0 {name=l83 lab=PSD}
-C {lab_pin.sym} 1580 -250 0 0 {name=l84 lab=UP}
+C {lab_pin.sym} 1580 -250 0 0 {name=l84 lab=UPS}
 C {lab_pin.sym} 1620 -280 0 0 {name=l85 lab=PC}
 C {lab_pin.sym} 1620 -250 0 0 {name=l86 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -100 0 0 {name=MPCD L=0.5 W=8.0 nf=2 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -156,7 +148,7 @@ C {lab_pin.sym} 1420 130 0 0 {name=l93 lab=NSO}
 C {lab_pin.sym} 1420 100 0 0 {name=l94 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 250 0 0 {name=MNSO L=0.15 W=1.0 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 220 0 0 {name=l95 lab=NSO}
-C {lab_pin.sym} 1380 250 0 0 {name=l96 lab=DN}
+C {lab_pin.sym} 1380 250 0 0 {name=l96 lab=DNS}
 C {lab_pin.sym} 1420 280 0 0 {name=l97 lab=NC}
 C {lab_pin.sym} 1420 250 0 0 {name=l98 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 100 0 0 {name=MNCD L=0.5 W=4.0 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -166,11 +158,71 @@ C {lab_pin.sym} 1620 130 0 0 {name=l101 lab=NSD}
 C {lab_pin.sym} 1620 100 0 0 {name=l102 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 250 0 0 {name=MNSD L=0.15 W=1.0 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 220 0 0 {name=l103 lab=NSD}
-C {lab_pin.sym} 1580 250 0 0 {name=l104 lab=DNB}
+C {lab_pin.sym} 1580 250 0 0 {name=l104 lab=DNBS}
 C {lab_pin.sym} 1620 280 0 0 {name=l105 lab=NC}
 C {lab_pin.sym} 1620 250 0 0 {name=l106 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=MNCS L=1.0 W=2.0 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 370 0 0 {name=l107 lab=NC}
-C {lab_pin.sym} 1380 400 0 0 {name=l108 lab=NB}
+C {lab_pin.sym} 1380 400 0 0 {name=l108 lab=CPB}
 C {lab_pin.sym} 1420 430 0 0 {name=l109 lab=VSS}
 C {lab_pin.sym} 1420 400 0 0 {name=l110 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MNGD L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 570 0 0 {name=l200 lab=DNS}
+C {lab_pin.sym} 180 600 0 0 {name=l201 lab=CP_EN}
+C {lab_pin.sym} 220 630 0 0 {name=l202 lab=DN}
+C {lab_pin.sym} 220 600 0 0 {name=l203 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 200 750 0 0 {name=MPGD L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 780 0 0 {name=l204 lab=DNS}
+C {lab_pin.sym} 180 750 0 0 {name=l205 lab=ENB}
+C {lab_pin.sym} 220 720 0 0 {name=l206 lab=DN}
+C {lab_pin.sym} 220 750 0 0 {name=l207 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MNHD L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 570 0 0 {name=l208 lab=DNS}
+C {lab_pin.sym} 380 600 0 0 {name=l209 lab=ENB}
+C {lab_pin.sym} 420 630 0 0 {name=l210 lab=VSS}
+C {lab_pin.sym} 420 600 0 0 {name=l211 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MNGDB L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 570 0 0 {name=l212 lab=DNBS}
+C {lab_pin.sym} 580 600 0 0 {name=l213 lab=CP_EN}
+C {lab_pin.sym} 620 630 0 0 {name=l214 lab=DNB}
+C {lab_pin.sym} 620 600 0 0 {name=l215 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 600 750 0 0 {name=MPGDB L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 780 0 0 {name=l216 lab=DNBS}
+C {lab_pin.sym} 580 750 0 0 {name=l217 lab=ENB}
+C {lab_pin.sym} 620 720 0 0 {name=l218 lab=DNB}
+C {lab_pin.sym} 620 750 0 0 {name=l219 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=MPHDB L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 630 0 0 {name=l220 lab=DNBS}
+C {lab_pin.sym} 780 600 0 0 {name=l221 lab=CP_EN}
+C {lab_pin.sym} 820 570 0 0 {name=l222 lab=VDD}
+C {lab_pin.sym} 820 600 0 0 {name=l223 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=MNGU L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 570 0 0 {name=l224 lab=UPS}
+C {lab_pin.sym} 980 600 0 0 {name=l225 lab=CP_EN}
+C {lab_pin.sym} 1020 630 0 0 {name=l226 lab=UP}
+C {lab_pin.sym} 1020 600 0 0 {name=l227 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 750 0 0 {name=MPGU L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 780 0 0 {name=l228 lab=UPS}
+C {lab_pin.sym} 980 750 0 0 {name=l229 lab=ENB}
+C {lab_pin.sym} 1020 720 0 0 {name=l230 lab=UP}
+C {lab_pin.sym} 1020 750 0 0 {name=l231 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MNHU L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 570 0 0 {name=l232 lab=UPS}
+C {lab_pin.sym} 1180 600 0 0 {name=l233 lab=ENB}
+C {lab_pin.sym} 1220 630 0 0 {name=l234 lab=VSS}
+C {lab_pin.sym} 1220 600 0 0 {name=l235 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 600 0 0 {name=MNGUB L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 570 0 0 {name=l236 lab=UPBS}
+C {lab_pin.sym} 1380 600 0 0 {name=l237 lab=CP_EN}
+C {lab_pin.sym} 1420 630 0 0 {name=l238 lab=UPB}
+C {lab_pin.sym} 1420 600 0 0 {name=l239 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 750 0 0 {name=MPGUB L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 780 0 0 {name=l240 lab=UPBS}
+C {lab_pin.sym} 1380 750 0 0 {name=l241 lab=ENB}
+C {lab_pin.sym} 1420 720 0 0 {name=l242 lab=UPB}
+C {lab_pin.sym} 1420 750 0 0 {name=l243 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 600 0 0 {name=MPHUB L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 630 0 0 {name=l244 lab=UPBS}
+C {lab_pin.sym} 1580 600 0 0 {name=l245 lab=CP_EN}
+C {lab_pin.sym} 1620 570 0 0 {name=l246 lab=VDD}
+C {lab_pin.sym} 1620 600 0 0 {name=l247 lab=VDD}

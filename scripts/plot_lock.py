@@ -2,7 +2,7 @@
 """Draw the lock transient of one loop run: VCTRL, the replica's phase at the PFD and the main
 ring's I phase, per reference cycle, with the hold window shaded.
 
-Usage: plot_lock.py RUN_FOLDER OUT.png   (RUN_FOLDER holds loop.dat of benches/loop.py)
+Usage: plot_lock.py RUN_FOLDER OUT.png   (RUN_FOLDER holds loop.loop.dat, the loop run of benches/loop.py)
 """
 import os
 import sys
@@ -22,7 +22,7 @@ def main(argv):
     if len(argv) != 2:
         print(__doc__, file=sys.stderr)
         return 2
-    path = os.path.join(argv[0], "loop.dat")
+    path = os.path.join(argv[0], "loop.loop.dat")
     vdd = float(os.environ.get("VDD", "1.8"))
     try:
         data = read_columns(path, loop.COLUMNS)

@@ -1,0 +1,51 @@
+* Ugari loop-bench preset search: the replica ring with its bias and tap buffers, stepped
+*
+* Run by benches/loop.py (bench "loop") ahead of the loop run at the same corner, twice: once
+* with the band code stepped 0..15 at mid-range VCTRL (the band search of the logic, which is
+* not built yet, does the same with LF_PRE), then with VCTRL stepped inside the chosen band.
+* loop.py puts the kit header, the leaf cells and ugari_ring ahead of this deck and replaces
+* the line "* STIMULUS" with the piecewise-linear VCTRL and band-bit sources of its segments.
+*
+* Circuit: as the replica in ugari_core. One ugari_bias feeding one ugari_ring (its
+* ugari_injsw held off, as the replica's dummy switch), one ugari_buf on each tap pair; the
+* tap-0 buffer drives the divider's input (5 fF, the estimate used in the loop bench for the
+* logic's input), the other buffers drive nothing, as the replica's dummies. VCTRL through
+* 14.9 kohm (the loop filter's resistor) into the bias cell's gate; the band bits through
+* 1 kohm, as in the loop bench. EN high. The ring starts from a kick on tap 0 (.ic 0.2 V
+* either side of vdd/2), as in the loop bench.
+*
+* Output: search.dat (time, P0 - N0 tap voltages); loop.py measures the frequency in each
+* segment (ugari_meas.presets). Trap, at most 25 ps a step (50 steps a cycle at 800 MHz).
+
+.param tstop=100n
+
+VDDA VDD 0 {vdd}
+VEN ENS 0 {vdd}
+REN ENS EN 1k
+
+* STIMULUS
+
+RVC VCS VCTRL 14.9k
+RB0 B0S BAND0 1k
+RB1 B1S BAND1 1k
+RB2 B2S BAND2 1k
+RB3 B3S BAND3 1k
+
+XBIAS VCTRL EN VBNF VBPF VBNC VBPC CPB VDD 0 ugari_bias
+XRING P0 N0 P1 N1 P2 N2 P3 N3 0 VBNF VBPF VBNC VBPC BAND0 BAND1 BAND2 BAND3 VDD 0 ugari_ring
+XB0 P0 N0 O0 OB0 VDD 0 ugari_buf
+XB1 P1 N1 O1 OB1 VDD 0 ugari_buf
+XB2 P2 N2 O2 OB2 VDD 0 ugari_buf
+XB3 P3 N3 O3 OB3 VDD 0 ugari_buf
+CL0 O0 0 5f
+
+.options method=trap
+.tran 25p {tstop} 0 25p
+
+.control
+set num_threads=1
+save P0 N0
+run
+wrdata search.dat v(P0) v(N0)
+.endc
+.end

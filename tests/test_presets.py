@@ -1,0 +1,98 @@
+import numpy as np
+import pytest
+
+from ugari_meas import MeasureError
+from ugari_meas import presets
+
+DT = 5e-12
+
+
+def sine(f, t0=0.0, t1=20e-9, phase=0.3):
+    t = np.arange(t0, t1, DT)
+    return t, 0.25 * np.sin(2 * np.pi * f * t + phase)
+
+
+def test_segment_frequency_known_answer():
+    t, d = sine(800e6)
+    assert presets.segment_frequency(t, d, 2e-9, 8e-9) == pytest.approx(800e6, rel=1e-4)
+    t, d = sine(400e6)
+    assert presets.segment_frequency(t, d, 2e-9, 8e-9) == pytest.approx(400e6, rel=1e-4)
+
+
+def test_segment_frequency_reads_only_its_window():
+    t = np.arange(0, 20e-9, DT)
+    f = np.where(t < 10e-9, 500e6, 900e6)
+    d = np.sin(2 * np.pi * np.cumsum(f) * DT)
+    assert presets.segment_frequency(t, d, 1e-9, 9e-9) == pytest.approx(500e6, rel=2e-3)
+    assert presets.segment_frequency(t, d, 11e-9, 19e-9) == pytest.approx(900e6, rel=2e-3)
+
+
+def test_segment_frequency_slow_ring_from_half_periods():
+    # 250 MHz in a 4.5 ns window: fewer than three rising crossings, half periods serve
+    t, d = sine(250e6, phase=0.0)
+    got = presets.segment_frequency(t, d, 1.2e-9, 5.7e-9)
+    assert got == pytest.approx(250e6, rel=1e-3)
+
+
+def test_segment_frequency_flat_is_zero():
+    t = np.arange(0, 10e-9, DT)
+    assert presets.segment_frequency(t, np.full(t.size, 0.1), 1e-9, 9e-9) == 0.0
+
+
+def test_segment_frequency_window_outside_fails():
+    t, d = sine(800e6, t1=10e-9)
+    with pytest.raises(MeasureError):
+        presets.segment_frequency(t, d, 5e-9, 12e-9)
+    with pytest.raises(MeasureError):
+        presets.segment_frequency(t, d, 5e-9, 5e-9)
+
+
+def test_choose_band_nearest_both_orders():
+    freqs = [300e6, 520e6, 790e6, 830e6, 1100e6]
+    assert presets.choose_band(freqs, 800e6) == 2
+    assert presets.choose_band(freqs[::-1], 800e6) == 2   # reversed list: index of 790 is 2
+    assert presets.choose_band([300e6, 810e6, 795e6], 800e6) == 2
+    assert presets.choose_band([300e6, 795e6, 810e6], 800e6) == 1
+
+
+def test_choose_band_garbled_fails():
+    with pytest.raises(MeasureError):
+        presets.choose_band([], 800e6)
+    with pytest.raises(MeasureError):
+        presets.choose_band([0.0, 0.0], 800e6)
+    with pytest.raises(MeasureError):
+        presets.choose_band([700e6, float("nan")], 800e6)
+
+
+def test_vctrl_for_known_answer_and_slope():
+    v = [0.66, 0.78, 0.90, 1.02, 1.14]
+    f = [700e6, 750e6, 790e6, 820e6, 840e6]
+    got_v, k = presets.vctrl_for(v, f, 800e6)
+    assert got_v == pytest.approx(0.90 + 10 / 30 * 0.12)
+    assert k == pytest.approx(30e6 / 0.12)
+    # the same points in another order give the same answer
+    got_v2, k2 = presets.vctrl_for(v[::-1], f[::-1], 800e6)
+    assert (got_v2, k2) == pytest.approx((got_v, k))
+
+
+def test_vctrl_for_extrapolates_a_little_only():
+    v = [0.8, 0.9, 1.0]
+    f = [780e6, 790e6, 795e6]
+    got, k = presets.vctrl_for(v, f, 797e6)
+    assert got == pytest.approx(1.04)     # from the end piece: 2 MHz at 50 MHz/V
+    assert k == pytest.approx(50e6)
+    with pytest.raises(MeasureError):
+        presets.vctrl_for(v, f, 800e6)    # 0.1 V past the end: more than a quarter of the span
+
+
+def test_vctrl_for_garbled_fails():
+    with pytest.raises(MeasureError):
+        presets.vctrl_for([0.9], [800e6], 800e6)
+    with pytest.raises(MeasureError):
+        presets.vctrl_for([0.8, 0.9, 1.0], [800e6, 790e6, 810e6], 800e6)   # falls with VCTRL
+    with pytest.raises(MeasureError):
+        presets.vctrl_for([0.8, 0.8], [790e6, 810e6], 800e6)
+    with pytest.raises(MeasureError):
+        presets.vctrl_for([0.8, 0.9], [790e6], 800e6)
+    with pytest.raises(MeasureError):
+        presets.vctrl_for([0.8, float("nan")], [790e6, 810e6], 800e6)

@@ -102,10 +102,10 @@ is signed off; SIGNOFF OPEN means that everything that failed is on the open lis
 |---|---|
 | `cells/` | leaf cells, hand-written xschem schematics (`make netlists` writes `build/NAME.spice`) |
 | `spice/` | the levels above: `ugari_ring`, `ugari_rings`, `ugari_core` (hand-written SPICE) |
-| `benches/` | ngspice benches: `tuning.sp`, `loop.sp` (run by `loop.py`), `ring_startup.sp` |
+| `benches/` | ngspice benches: `tuning.sp`; `loop.sp` and `loop_search.sp` (run by `loop.py`); `ring_startup.sp` |
 | `ugari_meas/` | measurement code of the benches (Python), tested in `tests/` |
 | `model/` | the behavioural loop (ngspice) and the loop-filter design script |
-| `signoff/` | `ugari.limits.toml` (the specification's locked rows, unchanged), `ugari.toml`, `pending` |
+| `signoff/` | `ugari.limits.toml` and `rings.limits.toml` (the specification's locked rows, unchanged; the second is included once the rings are drawn), `ugari.toml`, `pending` |
 | `docs/` | datasheet, block notes, design-failure notes (`docs/failures/`), plots (`docs/img/`) |
 
 ## Package substitutions

@@ -11,7 +11,9 @@ the project's sign-off benches yet.
 **Committed values.** The measurements below were made with a 4-unit charge pump (40 uA
 nominal) and the filter for a K_VCO of 227 MHz/V. The ring's final K_VCO at tt is 411 MHz/V
 (docs/ring.md), so the committed cells carry the loop design for that gain (model/README.md):
-2 units (about 18.3 uA DC, 17.7 uA effective: the 4-unit figures halved, not re-measured),
+2 units (17.7 uA effective in the loop design: the 4-unit figure halved; the 2-unit pump with the
+bias cell measures 17.1 uA DC and a charge gain of 17.1 uA at tt, 15.0 at ss, 21.1 at ff, in the
+section on start-up from CP_EN below),
 R1 14.9 kohm (L 14 um), C1 20.1 pF (11 squares), C2 1.52 pF (30 x 25 um). The PFD is unchanged.
 
 Corners: tt 1.8 V 25 C (also -40 and 105 C where temperature matters), ss 1.71 V 105 C with
@@ -76,35 +78,53 @@ and restarted at 0.07 after the cycle slip; DN stayed at the 0.03 .. 0.05 of the
 
 ## ugari_cp: current-steering charge pump
 
-**Topology.** CPB (gate of the bias cell's 10 uA NMOS diode, nfet W 2 L 1) reaches the local
-mirror gate NB through a transmission gate opened by CP_EN; with CP_EN low NB is pulled to VSS
-and the PMOS mirror gate VBP to VDD, so no current flows either way.
-- Down: NMOS mirror (4 units, always on) -> node NC -> switch (gate DN) -> cascode -> VCTRL,
-  or switch (gate DNB) -> equal cascode -> VDD (dump).
-- Up: PMOS mirror (4 units, always on) -> node PC -> switch (gate UPB) -> cascode -> VCTRL,
-  or switch (gate UP) -> equal cascode -> VSS (dump).
-- PMOS reference: one NMOS unit (with the down path's switch and cascode) feeds a PMOS
-  diode built like one up unit (mirror, switch, cascode; diode taken at the cascode's drain),
-  so up and down units see equal drain voltages (failure note 24).
-- Cascode gates: VNC from a kit resistor (xhigh poly 0.35 x 8 um) into an NMOS diode W 1 L 2,
-  VBPC from a PMOS diode W 1 L 2 into an equal resistor; both switched off by CP_EN. No
-  self-biased loop (failure note 22).
+**Topology.** The NMOS mirror gates sit on CPB itself (gate of the bias cell's 10 uA NMOS
+diode, nfet W 2 L 1). The mirrors, the PMOS reference and the cascode biases therefore run
+whenever the bias cell runs (EN high) and carry no current in standby (EN low: the bias cell
+pulls CPB to VSS). CP_EN gates only the steering: each of the four switch gates is driven
+from the PFD through a transmission gate that CP_EN opens (N 1 / P 2 um); with CP_EN low the
+gates are held (output switches off, dump switches on), so both directions run into their
+dump branches and VCTRL gets no current, while every mirror and cascode node stays at its
+operating point.
+- Down: NMOS mirror (2 units, always on) -> node NC -> switch (gate DNS, from DN) -> cascode
+  -> VCTRL, or switch (gate DNBS, from DNB) -> equal cascode -> VDD (dump).
+- Up: PMOS mirror (2 units, always on) -> node PC -> switch (gate UPBS, from UPB) -> cascode
+  -> VCTRL, or switch (gate UPS, from UP) -> equal cascode -> VSS (dump).
+- PMOS reference: one NMOS unit (with a switch like the down path's, held on, and its
+  cascode) feeds a PMOS diode built like one up unit (mirror, switch held on, cascode; diode
+  taken at the cascode's drain), so up and down units see equal drain voltages (failure
+  note 24).
+- Cascode gates: VBPC from a PMOS diode W 1 L 2 into a kit resistor (xhigh poly 0.35 x 8 um)
+  and an NMOS (W 2) gated by CPB; VNC from a PMOS (W 0.42) gated by that resistor's foot
+  (NPB, near VSS when the branch runs, near VDD when it does not) through an equal resistor
+  into an NMOS diode W 1 L 2. The chain is fed forward from CPB: no loop (failure note 22),
+  no current when CPB is at VSS.
+
+Before this change (failure note 65) CP_EN switched the whole pump: NB (the mirror gates)
+through a transmission gate from CPB and pulled to VSS, VBP pulled to VDD and both cascode
+biases off. After CP_EN rose, VBP (the gates of the PMOS diode and both up units, about 1.3 pF)
+slewed down from VDD on the 10 uA reference and took about 100 ns, while the NMOS side was
+up in about 5 ns: the pump gave about 7 fC of net down charge a cycle for five cycles.
 
 **Why current steering.** The first version switched the mirrors' sources: each switching
 event moved the source node by 0.55 V and dragged the mirror gates through their 1 pF of
 gate capacitance; the charge slope was 2 uA instead of 37 uA (failure note 20). Steering keeps
 the mirrors always on and their drain and gate nodes still; the switches sit below cascodes,
-which shield VCTRL from their charge.
+which shield VCTRL from their charge. CP_EN now acts on the switch gates only, for the same
+reason: the mirrors' nodes never start from zero when the loop closes.
 
-**Sizes.** Unit 10 uA; 4 units per direction (the loop design's choice). N mirror = the CPB
-diode (W 2 L 1; x4 output, x1 reference) so the ratio holds (failure note 26); P mirror
+**Sizes.** Unit 10 uA; 2 units per direction (the loop design's choice). N mirror = the CPB
+diode (W 2 L 1; x2 output, x1 reference) so the ratio holds (failure note 26); P mirror
 W 24 L 2 nf 4 (overdrive about 0.15 V, long for matching and flicker noise). Cascodes L 0.5,
-N W 4, P W 8 (x4): small source capacitance, since the charge the cascode's source shares at
+N W 4, P W 8 (x2): small source capacitance, since the charge the cascode's source shares at
 each switching event sets the gain loss and the zero-offset charge (failure note 23); the
-wider P keeps the top of the range at ss. Switches W 1 L 0.15: a few mV of drop. Bias diodes
-W 1 L 2 place NC near 0.3 V and PC near VDD - 0.37 V at tt.
+wider P keeps the top of the range at ss. Switches W 1 L 0.15: a few mV of drop. Gate
+transmission gates N 1 / P 2 um: a few kohm into the few fF of a switch pair, equal in all
+four paths so UP/UPB and DN/DNB still cross together; holds W 0.42. Bias diodes W 1 L 2 place
+NC near 0.26 V and PC near VDD - 0.3 V at tt.
 
-**DC up/down currents** (deck `/tmp/run_loopctl/cp_dc_<corner>.sp`: UP or DN held on, VCTRL
+**DC up/down currents, 4-unit pump with an ideal 10 uA reference** (older figures, see
+"Committed values"; deck `/tmp/run_loopctl/cp_dc_<corner>.sp`: UP or DN held on, VCTRL
 swept 0.2..1.6 V by a source; "mismatch" = (up - dn) / mean):
 
 | corner | at 0.40 V up / dn | at 0.90 V up / dn | at 1.40 V up / dn | mismatch over 0.40..1.40 V |
@@ -134,6 +154,55 @@ diode's 0.75 V.
 So the control range VCTRL = 0.40 .. 1.40 V is confirmed at every corner, with the least margin
 at ss 105 C at the top (20 mV) and at 105 C at the bottom (80 mV). Above 1.42 V at ss the up
 current falls (PMOS headroom: 1.71 V - VCTRL for mirror, switch and cascode).
+
+**Start-up from CP_EN and 2-unit figures** (bench `/tmp/work/cp/{b,a}_<corner>.sp`, written
+by `gen.py`: ugari_bias + ugari_pfd + ugari_cp + ugari_lf as connected in
+spice/ugari_core.spice, three instances with FB 0, +50 and -50 ps from REF (pulse sources,
+100 MHz, 100 ps edges, 50 ohm), VCTRL = VC1 = 0.81 V by .ic, EN high, CP_EN rising at 50 ns
+(200 ps edge, 1 kohm), 200 ns, trap, 5 ps step; charge from an ammeter in the pump's output,
+per cycle from 0.5 ns before each REF edge; b = before this change, a = after). "Step" is
+VCTRL from 49 to 54.5 ns (CP_EN alone); "cycles 1-5" the VCTRL change per cycle from 49 ns to
+the sixth edge; "q" the net charge per cycle (up positive); slope = (q(+50) - q(-50)) / 100
+ps and q at 0 ps from cycles 11-14 (after VBP has settled in the old pump too).
+
+| corner | pump | step at CP_EN | VCTRL, cycles 1-5 (0 / +50 / -50 ps) | q, cycles 1-10, mean (0 / +50 / -50) | slope | q at 0 ps | static offset |
+|---|---|---|---|---|---|---|---|
+| tt 25 C 1.8 V | before | -0.03 mV | -1.63 / -1.56 / -1.81 mV a cycle | -3.56 / -3.06 / -4.38 fC | 16.7 uA | +0.08 fC | -4.5 ps |
+| tt 25 C 1.8 V | after | 0.00 mV | +0.19 / +0.39 / -0.02 mV a cycle | +0.53 / +1.34 / -0.34 fC | 17.1 uA | +0.57 fC | -34 ps |
+| ss 105 C 1.71 V | before | +0.17 mV | -1.74 / -1.67 / -1.88 mV a cycle | -3.57 / -3.12 / -4.23 fC | 14.5 uA | +0.51 fC | -35 ps |
+| ss 105 C 1.71 V | after | 0.00 mV | +0.21 / +0.39 / +0.03 mV a cycle | +0.63 / +1.35 / -0.12 fC | 15.0 uA | +0.64 fC | -43 ps |
+| ff -40 C 1.89 V | before | -0.23 mV | -1.92 / -1.84 / -2.16 mV a cycle | -4.68 / -4.05 / -5.75 fC | 20.9 uA | -1.06 fC | +51 ps |
+| ff -40 C 1.89 V | after | 0.00 mV | +0.08 / +0.32 / -0.18 mV a cycle | +0.05 / +1.04 / -1.04 fC | 21.1 uA | +0.12 fC | -5.6 ps |
+
+Before: cycles 1 to 5 each gave -7 to -9 fC whatever the offset (the reset overlap's down
+current with the up side still off), VCTRL fell 11 to 15 mV below its preset (lowest near
+105 ns) and the charge turned normal from about 115 ns; after the change VCTRL stays within
+0.5 to 3.5 mV of its preset (the per-cycle ripple on C2). VBP at tt: 1.80 V at 50 ns, 1.75 V at 54 ns, 1.23 V at 75 ns, 0.77 V
+at 95 ns, 0.64 V after about 110 ns; NB, VNC and VBPC settled within 5 ns. After: VBP within
+0.1 mV of 0.641 V throughout, each cycle's charge within 0.4 fC of the steady value from the
+first cycle (the first cycle is 0.4 fC lower at 0 ps: the output cascodes' source nodes start
+from their long-off levels, NSO 0.76 V and PSO 0.91 V at tt). The PFD's UP and DN widths are
+the same in the first and the later cycles (tt: 375 / 390 ps before, 390 / 390 ps after; the
+transmission gates load UP slightly differently). The zero-offset charge moved by +0.5 fC at
+tt, +0.13 fC at ss and +1.2 fC at ff (to +0.57, +0.64, +0.12 fC), inside the +-1.7 fC of the
+table below. The charge gain follows the bias cell's CPB current over corners (14.5 .. 21 uA),
+not the pump.
+
+DC currents with the bias cell's CPB (deck `/tmp/work/cp/dc_<corner>_{orig,new}.sp`, UP or DN held
+on, CP_EN high, VCTRL from a source; mismatch = (up - dn) / mean): before / after within
+0.005 uA of each other at every point.
+
+| corner | 0.40 V up / dn | 0.90 V up / dn | 1.40 V up / dn | mismatch 0.4 / 0.9 / 1.4 V |
+|---|---|---|---|---|
+| tt 25 C | 17.12 / 17.08 uA | 17.12 / 17.14 uA | 17.08 / 17.16 uA | +0.23 / -0.11 / -0.44 % |
+| ss 105 C | 15.22 / 15.16 uA | 15.22 / 15.24 uA | 15.03 / 15.26 uA | +0.44 / -0.10 / -1.53 % |
+| ff -40 C | 19.60 / 19.57 uA | 19.60 / 19.62 uA | 19.59 / 19.65 uA | +0.19 / -0.12 / -0.32 % |
+
+Both switches off, or CP_EN low with UP and DN on: below 0.02 nA into VCTRL at 0.4 .. 1.4 V.
+Supply current of the pump (deck `/tmp/work/cp/sb_*.sp`): EN high and CP_EN low 59 uA at
+tt (the pump's bias now runs while the filter is preset; before, about 0); EN low 26 nA at
+tt 25 C, 39 nA at ss 105 C, 0.9 uA at ff 105 C (before: below 1 nA): in standby the cascode
+bias's PMOS MPBS sees the 0.48 V that the unpowered diode MPCB settles to.
 
 ## PFD + CP together: dead zone and matching in time
 
@@ -173,14 +242,17 @@ PMOS branch also has the least headroom. The DC mismatch explains only 0.4 fC of
 
 ## ugari_lf: loop filter with preset
 
-**Topology.** R1 (res_high_po_0p35, L 12.6 um, 13.5 kohm) from VCTRL to VC1, C1 (MIM, 12 squares
-of 30 x 30 um, 21.9 pF) from VC1 to VSS, C2 (MIM 30 x 28 um, 1.71 pF) from VCTRL to VSS. Preset:
+**Topology.** R1 (res_high_po_0p35, L 14 um, 14.9 kohm) from VCTRL to VC1, C1 (MIM, 11 squares
+of 30 x 30 um, 20.1 pF) from VC1 to VSS, C2 (MIM 30 x 25 um, 1.52 pF) from VCTRL to VSS. Preset:
 LF_PRE high switches on a divider of two equal poly resistors (0.35 x 21 um, 22 kohm each)
 between VDD and VSS and connects its midpoint to VCTRL and to VC1 through transmission gates
 (N 2 / P 4 um); LF_PRE low opens the gates and both ends of the divider, which then draws no
-current. C1 + C2 = 23.6 pF of MIM (about 11,600 um2).
+current. C1 + C2 = 21.6 pF of MIM (about 10,650 um2). These are the committed values, from
+`model/loop_design.py` with K_VCO = 411 MHz/V (model/README.md); the figures that follow were
+measured on the earlier filter (R1 12.6 um, 13.5 kohm; C1 12 squares, 21.9 pF; C2 30 x 28 um,
+1.71 pF) and have not been rerun on the committed one.
 
-**Values** from `model/loop_design.py` with K_VCO = 227 MHz/V (the replica ring's gain at tt,
+**Earlier values** from `model/loop_design.py` with K_VCO = 227 MHz/V (the replica ring's gain at tt,
 band 3, lock point VCTRL = 0.96 V, from the ring's tuning bench `benches/tuning.sp` at tt) and
 the effective I_CP = 35.4 uA: bandwidth 2.00 MHz, phase margin 59.9 deg, zero 0.54 MHz, third
 pole 7.45 MHz (model).
@@ -222,6 +294,7 @@ charge of each corner. The ripple is the zero-offset charge and the pulse shapes
 | dead-zone check, fine step | /tmp/run_loopctl/dzfine_tt_25_0.4.sp | tt 0.4 V |
 | PFD + CP + LF | /tmp/run_loopctl/lf_loop_{tt,ss,ff}.sp (writer loopctl_lf.py) | tt, ss, ff |
 | LF preset | /tmp/run_loopctl/lf_pre_{tt,ss,ff}.sp | tt, ss, ff |
+| CP start-up from CP_EN, charge gain, 2-unit DC currents, supply current | /tmp/work/cp/{b,a}_{tt,ss,ff}.sp, dc_*_{orig,new}.sp, sb_*.sp (writers gen.py, gen_dc.py; summary summ.py, ana.py) | tt 25 C, ss 105 C, ff -40 C (standby also ff 105 C) |
 | loop design | model/loop_design.py | (model) |
 | behavioural step | model/loop_behav.sp | (model) |
 
@@ -229,6 +302,11 @@ Not run: mismatch (Monte Carlo) of the charge pump's units; the ss corner at -40
 corner at 105 C; the cells inside the whole loop (that is the loop bench's).
 
 ## Open points
+
+- Standby leakage of the pump rose from below 1 nA to 26 nA at tt and 0.9 uA at ff 105 C
+  (MPBS, see "Start-up from CP_EN"); a longer or stacked MPBS, or a standby pull-up of NPB,
+  would bring it back.
+- The whole-loop bench of failure note 65 has not been rerun with the new pump.
 
 - The zero-offset charge at the top of the range at ss (-5.7 fC) would shrink if the output
   cascode's source node were held at its on voltage while off (cascode gate switched to the

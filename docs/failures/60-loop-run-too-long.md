@@ -11,8 +11,14 @@ first drove the phase error to 245 degrees. With about 700 devices the transient
 1 ns of circuit time per second, so 0.6 us of settling plus 0.5 us of hold does not fit 15
 minutes.
 
-**Fix.** The replica starts at its locked state (VCTRL preset at its lock value, REF's edges put
-on the free-running FB edges) and the starting error of 90 degrees or more is the main ring's,
-which the injection pulls in within tens of reference cycles; the run is 0.8 us.
+**Fix.** First, the replica was started at its locked state and the main ring given the
+large start (failure note 66 shows why that caps it at 90 degrees). Now the replica starts
+100 output degrees from lock again, with VCTRL preset at its lock value from the bench's own
+runs (a band and VCTRL search on the replica ring and two open-loop runs of the core, so the
+preset lands within a few mV), and the run lasts the linear loop's settling time for that
+step at the corner's measured K_VCO plus the hold window: about 1.27 us at tt. That is over
+15 minutes (about 25 minutes alone on a core, more beside other runs); at the measured speed
+of the whole loop (0.9 to 1.2 ns of circuit time a second at tt, about 0.4 at ff_n40C_1v89) a
+start of 90 degrees or more, its settling and a 50-cycle hold do not fit 15 minutes.
 
 **Run.** signoff sim signoff/ugari.toml loop (all corners), schematic.

@@ -11,8 +11,11 @@ ring locks with that stage crossing upwards or downwards at the pulse, two lock 
 output period apart, and it goes to the nearer one. The error from the point it locks to is
 therefore never more than 90 degrees.
 
-**Fix.** Not yet: the start has to be set between the two lock points (for instance a kick on
-two taps whose sum lands about 90 degrees from both) and the lock then takes longer; or the
-bench judges the error against a fixed reference phase. Open for the next loop bench.
+**Fix.** The loop bench's starting error of 90 degrees or more is the replica's (100 output
+degrees at the PFD, failure note 60), which the tristate PFD and the loop pull in from any
+phase. The main ring is kicked as the replica, so it starts offset from its lock point by its
+fixed offset plus the replica's start: 85 degrees at tt_025C_1v80 and 42 at ss_105C_1v71 in
+`signoff sim signoff/ugari.toml loop`; it is printed, not aimed at.
 
-**Run.** build/signoff/ugari/spec/loop/*/command.log of that run; /tmp/run_kick (schematic).
+**Run.** build/signoff/ugari/spec/loop/*/command.log of that run; /tmp/run_kick (schematic);
+signoff sim signoff/ugari.toml loop (all corners), schematic.
