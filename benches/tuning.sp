@@ -16,7 +16,8 @@ Ugari tuning bench: one ring with its four tap buffers, every band over the cont
 *   period below); the ring is never restarted, so start-up is paid once. Time
 *   step at most 25 ps: 50 to 62 steps a cycle in the 640-800 MHz output range that
 *   the overlap is judged in, more below it (above 800 MHz the points only show
-*   coverage: 23 steps a cycle at 1.7 GHz, where the frequency reads about 0.2 % low).
+*   coverage: 23 steps a cycle at 1.7 GHz, where the frequency reads about 0.3 % low:
+*   1722 against 1727 MHz at 15 ps, tt, 25 C).
 *   Settling: 3 ns after a step is short where the fine bias is nearly off (failure
 *   note 68); the judged figures are close, the inner points are not.
 * Supply {vdd} and the temperature come from the sign-off header of each corner.

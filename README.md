@@ -33,51 +33,73 @@ reference edge.
 
 ## Results
 
-Two runs made these figures; every figure is from the **schematic** (transistor-level
-ngspice runs of the xschem cells with junction areas and estimated wire loads), none from an
-extracted layout or from the model.
-
-- Loop rows: `signoff run signoff/ugari.toml`, run by `.ci/run` on a clean clone of commit
-  9b82106 with an empty HOME, 2026-12-19 (its `build/signoff/ugari/spec/table.md`; per-corner
-  figures from each corner's `command.log`). In that run the tuning rows did not run (the cells
-  were listed under `netlist`, and signoff asked for a `schematic` view; now `schematic`).
-  With the `schematic` key, `signoff sim signoff/ugari.toml loop --corner tt_025C_1v80` gave
-  the same tt figures (23.9 minutes); the whole `.ci/run` has not been run again since.
-- Tuning rows: `signoff sim signoff/ugari.toml tuning --corner C` at each corner, 2026-12-18/19,
-  with the same ring, bias and buffer netlists (`spec/table.md` of each).
+One run made these figures: `signoff run signoff/ugari.toml`, run by `.ci/run` on a clean
+clone of commit 4616147 with an empty HOME, 2026-12-19 (its `build/signoff/ugari/spec/table.md`;
+per-corner figures from each bench's `command.log` and `post.log`). Every figure is from the
+**schematic** (transistor-level ngspice runs of the xschem cells with junction areas and
+estimated wire loads), none from an extracted layout or from the model. That `.ci/run` took
+88 minutes on 8 cores, over the 30 minutes aimed at: the loop bench at ff_n40C_1v89 ran to its
+75-minute time-out (below), and the fault's nine tuning runs (13 minutes) came after it. It
+ended SIGNOFF OPEN: everything that failed is on `signoff/pending`.
 
 | row (specification) | limit | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | status |
 |---|---|---|---|---|---|
-| lock_typical_main: main ring I phase, p-p over 50 REF cycles | at most 5 deg | 1.80 | | | met |
-| lock_typical_replica: divided replica at the PFD, p-p | at most 5 deg | 3.13 | | | met |
-| lock_main (every corner) | at most 5 deg | 1.80 | 0.52 | did not finish in 45 min | open |
-| lock_replica (every corner) | at most 5 deg | 3.13 | 15.8 | did not finish in 45 min | open |
-| ref_spur: largest spur at one REF offset | at most -30 dBc | -53.2 | -48.5 | did not finish in 45 min | open |
-| power, 800 MHz, 50 fF loads | at most 20 mW | 4.34 | (3.83, not judged) | | met |
+| lock_typical_main: main ring I phase, p-p over 50 REF cycles | at most 5 deg | 0.83 | | | met |
+| lock_typical_replica: divided replica at the PFD, p-p | at most 5 deg | 2.68 | | | met |
+| lock_main (every corner) | at most 5 deg | 0.83 | 0.51 | not finished in 75 min | open |
+| lock_replica (every corner) | at most 5 deg | 2.68 | 9.95 | not finished in 75 min | open |
+| ref_spur: largest spur at one REF offset | at most -30 dBc | -53.2 | -48.3 | not finished in 75 min | open |
+| power, 800 MHz, 50 fF loads | at most 20 mW | 4.34 | (3.83, not judged) | not finished | met |
 | band_low: lowest band's lowest frequency (-40/25/105 C) | at most 640 MHz | 335-359 | 204-249 | 511-540 | met |
-| band_high: highest band's highest frequency (-40/25/105 C) | at least 800 MHz | 1628-1760 | 999-1310 | 2311-2366 | met |
-| band_overlap: least overlap in 640-800 MHz (-40/25/105 C) | at least 3 % | 17.5 | 6.27 | 25.5 | met |
+| band_high: highest band's highest frequency (-40/25/105 C) | at least 800 MHz | 1625-1754 | 998-1308 | 2299-2361 | met |
+| band_overlap: least overlap in 640-800 MHz (-40/25/105 C) | at least 3 % | 17.2 | 6.25 | 25.6 | met |
 
-Loop run details (same run): the main ring started 35 degrees (tt) and 24 degrees (ss) from
-its injection-locked phase when injection was enabled at 100 ns and was within 2.5 degrees of
-it from 0.40 us (tt) and 0.31 us (ss); the replica started 13 and 11 degrees from lock, with
-VCTRL preset at 0.811 V (tt) and 0.804 V (ss) against 0.812 V and 0.800 V held; each run took
-21 and 19 minutes, over the 15 minutes aimed at (failure note 60). The bench aims at a
-starting error of 90 degrees or more on the main ring, but the shorting switch gives the ring
-two lock points half an output period apart, so 90 degrees is the most it can start from the
-point it locks to, and these starts were short of it (failure note 66). Every other row of the
-specification stands in `signoff/pending`.
+The loop bench finds its own presets at each corner (benches/loop.py): a band search and a
+VCTRL search on the replica ring, then an open-loop run of ugari_core that corrects the VCTRL
+preset from the replica's own frequency. It then starts the replica 100 output degrees from
+lock and runs for the linear loop's settling time plus the 50-cycle hold window.
+
+| loop run (same run) | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| band found; K_VCO of the VCTRL search | 2; 359 MHz/V | 5; 206 MHz/V | 0 (its loop deck; K_VCO not printed) |
+| VCTRL preset / held in the hold window | 0.8134 / 0.8119 V | 0.8006 / 0.7999 V | 0.9006 V (its loop deck) / not finished |
+| replica start error at the first REF edge of the closed loop | 96.1 deg | 103.4 deg | not finished |
+| main ring start error when injection is enabled (50 ns later) | 91.3 deg | 68.3 deg | not finished |
+| replica / main within 2.5 deg of the hold mean from | 0.79 / 0.28 us | not within / 0.38 us | not finished |
+| simulated time; minutes of the bench's command | 1.29 us; 44.7 | 1.51 us; 45.9 | 1.04 us; stopped at the 75-minute time-out |
+
+- The starting error of 90 degrees or more is the replica's: the tristate PFD pulls it in from
+  any phase. The main ring's error is at most 90 degrees from the nearer of its two lock points
+  (failure note 66); it is kicked as the replica is, so it starts wherever that puts it (at tt,
+  91 degrees from the lock point it reached, just past the middle between the two).
+- At ss_105C_1v71 the replica is still settling in the hold window (9.95 degrees). The ring's
+  K_VCO there is lower (206 against 359 MHz/V) and so is the pump's current, so the loop is
+  slower than at tt, and `lock_replica` stays pending.
+- One loop run at tt took 45 minutes beside the other runs of CI. An earlier version of the
+  bench (1.28 us simulated), run outside signoff with two or three other ngspice runs on the
+  machine, took 23 minutes (failure note 60). Both are over the 15 minutes aimed at: at the
+  whole loop's measured speed, a start of 90 degrees or more, its settling and a 50-cycle hold
+  do not fit them.
+- At ff_n40C_1v89 the loop run (1.04 us) did not finish within the bench's 75 minutes: ngspice
+  needs about three times as many iterations a step there, from the buffers' first latch
+  (failure note 69), and for its first 20 minutes it shared the 8 cores with the two other
+  corners and the nine tuning runs. `lock_main`, `lock_replica` and `ref_spur` stay pending.
+- Every other row of the specification stands in `signoff/pending`.
 
 ![Lock transient at tt](docs/img/lock_transient.png)
 
 Lock transient at tt_025C_1v80 (schematic; the loop run of the results above): VCTRL, the
-replica's phase at the PFD and the main ring's I phase per reference cycle. Injection starts at
-0.1 us; the grey band is the 50-cycle hold window.
+replica's phase at the PFD and the main ring's I phase per reference cycle, against their
+hold-window means. The loop closes at 46 ns and injection starts at 96 ns; the grey band is
+the 50-cycle hold window.
 
-![Tuning curves at tt](docs/img/tuning.png)
+![Tuning curves](docs/img/tuning.png)
 
-Tuning of every band at tt_025C_1v80, -40, 25 and 105 C (schematic; `signoff sim signoff/ugari.toml
-tuning --corner tt_025C_1v80`, 2026-12-19). `make plots` redraws both from the latest runs.
+Tuning of every band at each corner, at -40, 25 and 105 C (schematic; the nine tuning runs of
+the same `signoff run`). The points inside each band are read before the ring has fully
+settled, which flattens the curves between 0.4 and 0.6 V (failure note 68); the judged
+figures are close. `make plots` redraws both from the latest
+runs.
 
 ## Set-up and use
 

@@ -48,35 +48,41 @@ pump, filter), `docs/clock_cells.md` (buffer, divider, pulse), `model/README.md`
 
 | quantity | value | from |
 |---|---|---|
-| K_VCO at 800 MHz, tt, band 2 | 411 MHz/V (VCTRL 0.84 V) | tuning bench, tt, schematic (secant of the 0.8-1.0 V step) |
-| I_CP (effective) | 17.7 uA | 4-unit PFD + CP measurement halved (not re-measured with 2 units) |
+| K_VCO at 800 MHz, tt, band 2 | 359 MHz/V (VCTRL 0.81 V) | loop bench's VCTRL search, tt (schematic; the README's run) |
+| K_VCO the loop was designed for | 411 MHz/V | tuning bench's band 2 secant, 0.8-1.0 V, read before the ring settled (failure note 68) |
+| I_CP (effective) | 17.7 uA designed; 17.1 uA at tt, 15.0 at ss, 21.1 at ff | 4-unit figure halved; 2-unit pump with the bias cell, scratch bench (docs/loopctl.md) |
 | R, C1, C2 | 14.9 kohm, 20.1 pF, 1.52 pF | model/loop_design.py |
-| loop bandwidth, phase margin | 2.00 MHz, 60.3 degrees | model/loop_design.py (model) |
+| loop bandwidth, phase margin | 2.00 MHz, 60.3 degrees | model/loop_design.py (model, K_VCO 411 MHz/V) |
 | lock time from a 90-degree reference step | 0.593 us | model/loop_behav.sp (model) |
 
-K_VCO at the lock point differs by corner (about 170 MHz/V at ss_105C_1v71 band 5, 560-1100
-MHz/V at ff band 0 from the tuning bench's secants), so the loop's bandwidth moves with it.
+K_VCO at the lock point differs by corner: 206 MHz/V at ss_105C_1v71 (band 5) and (the loop bench did not finish there; the tuning bench's secants give 566-1229 MHz/V) at
+ff_n40C_1v89 (band 0) in the loop bench's VCTRL search, so the loop's bandwidth moves with it.
+With the measured K_VCO and pump current the design's equations (model/loop_design.py) give
+1.72 MHz and 60.0 degrees at tt (359 MHz/V, 17.1 uA) and 0.96 MHz and 53.9 degrees at ss
+(206 MHz/V, 15.0 uA; below the 55 degrees aimed at): the loop has not been designed again for
+the measured gains (model).
 
 ## Performance
 
 Schematic figures; the runs that made them are named in the README's results section
-(`signoff run signoff/ugari.toml` in `.ci/run` on a clean clone for the loop, `signoff sim`
-for the tuning bench).
+(`signoff run signoff/ugari.toml` in `.ci/run` on a clean clone of commit 4616147, for both
+the loop and the tuning rows).
 
 | row (specification) | limit | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | status |
 |---|---|---|---|---|---|
-| lock_typical_main: main ring I phase, p-p over 50 REF cycles | at most 5 deg | 1.80 | | | met |
-| lock_typical_replica: divided replica at the PFD, p-p | at most 5 deg | 3.13 | | | met |
-| lock_main (every corner) | at most 5 deg | 1.80 | 0.52 | did not finish in 45 min | open |
-| lock_replica (every corner) | at most 5 deg | 3.13 | 15.8 | did not finish in 45 min | open |
-| ref_spur: largest spur at one REF offset | at most -30 dBc | -53.2 | -48.5 | did not finish in 45 min | open |
-| power, 800 MHz, 50 fF loads | at most 20 mW | 4.34 | (3.83, not judged) | | met |
+| lock_typical_main: main ring I phase, p-p over 50 REF cycles | at most 5 deg | 0.83 | | | met |
+| lock_typical_replica: divided replica at the PFD, p-p | at most 5 deg | 2.68 | | | met |
+| lock_main (every corner) | at most 5 deg | 0.83 | 0.51 | not finished in 75 min | open |
+| lock_replica (every corner) | at most 5 deg | 2.68 | 9.95 | not finished in 75 min | open |
+| ref_spur: largest spur at one REF offset | at most -30 dBc | -53.2 | -48.3 | not finished in 75 min | open |
+| power, 800 MHz, 50 fF loads | at most 20 mW | 4.34 | (3.83, not judged) | not finished | met |
 | band_low: lowest band's lowest frequency (-40/25/105 C) | at most 640 MHz | 335-359 | 204-249 | 511-540 | met |
-| band_high: highest band's highest frequency (-40/25/105 C) | at least 800 MHz | 1628-1760 | 999-1310 | 2311-2366 | met |
-| band_overlap: least overlap in 640-800 MHz (-40/25/105 C) | at least 3 % | 17.5 | 6.27 | 25.5 | met |
+| band_high: highest band's highest frequency (-40/25/105 C) | at least 800 MHz | 1625-1754 | 998-1308 | 2299-2361 | met |
+| band_overlap: least overlap in 640-800 MHz (-40/25/105 C) | at least 3 % | 17.2 | 6.25 | 25.6 | met |
 
-Other measured figures (schematic, block notes): replica K_VCO at 800 MHz 411 MHz/V at tt
-(band 2), 170-190 MHz/V at ss (band 5), 560-1100 MHz/V at ff (band 0); ring power 0.38 mW per
+Other measured figures (schematic, block notes): replica K_VCO at 800 MHz from the tuning
+bench's secants 411 MHz/V at tt (band 2), 170-190 MHz/V at ss (band 5), 560-1100 MHz/V at ff
+(band 0), read before the ring settled (failure note 68); ring power 0.38 mW per
 ring plus 0.18 mW bias at tt; buffer duty cycle 49.0-51.0 % over corners and temperatures with
 sine, trapezoid and triangle inputs (scratch runs, docs/clock_cells.md; the buffers bench is not
 built); injection pulse 153 ps at tt, 201 ps at ss, 121 ps at ff; divider correct to at least

@@ -16,9 +16,12 @@ large start (failure note 66 shows why that caps it at 90 degrees). Now the repl
 100 output degrees from lock again, with VCTRL preset at its lock value from the bench's own
 runs (a band and VCTRL search on the replica ring and two open-loop runs of the core, so the
 preset lands within a few mV), and the run lasts the linear loop's settling time for that
-step at the corner's measured K_VCO plus the hold window: about 1.27 us at tt. That is over
-15 minutes (about 25 minutes alone on a core, more beside other runs); at the measured speed
-of the whole loop (0.9 to 1.2 ns of circuit time a second at tt, about 0.4 at ff_n40C_1v89) a
-start of 90 degrees or more, its settling and a 50-cycle hold do not fit 15 minutes.
+step at the corner's measured K_VCO plus the hold window: 1.29 us at tt. That is over 15
+minutes: 45 minutes in `.ci/run` beside the other runs, 23 minutes for an earlier version of
+1.28 us outside signoff with two or three other runs on the machine. At the measured speed of
+the whole loop (about 1 ns of circuit time a second at tt with few runs beside it, about 0.3 at
+ff_n40C_1v89, failure note 69) a start of 90 degrees or more, its settling and a 50-cycle hold
+do not fit 15 minutes.
 
-**Run.** signoff sim signoff/ugari.toml loop (all corners), schematic.
+**Run.** signoff sim signoff/ugari.toml loop (all corners); signoff run signoff/ugari.toml
+in .ci/run on a clean clone of commit 4616147; schematic.

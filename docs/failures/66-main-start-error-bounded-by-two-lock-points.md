@@ -14,8 +14,8 @@ therefore never more than 90 degrees.
 **Fix.** The loop bench's starting error of 90 degrees or more is the replica's (100 output
 degrees at the PFD, failure note 60), which the tristate PFD and the loop pull in from any
 phase. The main ring is kicked as the replica, so it starts offset from its lock point by its
-fixed offset plus the replica's start: 85 degrees at tt_025C_1v80 and 42 at ss_105C_1v71 in
-`signoff sim signoff/ugari.toml loop`; it is printed, not aimed at.
+fixed offset plus the replica's start: 91 degrees at tt_025C_1v80 and 68 at ss_105C_1v71
+in .ci/run (commit 4616147); it is printed, not aimed at.
 
 **Run.** build/signoff/ugari/spec/loop/*/command.log of that run; /tmp/run_kick (schematic);
 signoff sim signoff/ugari.toml loop (all corners), schematic.

@@ -2,7 +2,8 @@
 
 **Seen.** Loop bench at ff_n40C_1v89: the loop run of 0.98 us had not finished after 60
 minutes (`signoff sim signoff/ugari.toml loop`, all three corners at once, beside other
-runs), while tt_025C_1v80 ran 1.27 us in about 35 minutes. ngspice's statistics (`rusage all`)
+runs), and in .ci/run (commit 4616147) the run of 1.04 us had not finished after the bench's
+75 minutes, while tt_025C_1v80 ran 1.29 us in 45. ngspice's statistics (`rusage all`)
 of the loop bench's search deck (one ring, its bias and four ugari_buf) at ff_n40C_1v89, 120
 ns: 9.1 Newton iterations a time point and 482 rejected time points (109 s). The same deck
 without the four buffers: 3.1 iterations a point, none rejected (15 s); with the buffers but
