@@ -219,6 +219,11 @@ def settle_us(kvco_hz_per_v):
     return float(np.clip(t * 1e6, SETTLE_MIN_US, SETTLE_MAX_US))
 
 
+def report(values):
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
+
 def main():
     corner, vdd = env("SIGNOFF_CORNER"), float(env("SIGNOFF_VDD"))
     folder, header, netlist = env("SIGNOFF_DIR"), env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
@@ -248,6 +253,22 @@ def main():
         t_inj = t_cp + INJ_AFTER_CP_NS * 1e-9
         settle = settle_us(kvco)
         tstop = t_cp + settle * 1e-6 + (loop.HOLD_CYCLES + 0.6) * TREF_NS * 1e-9
+        # the presets go out before the long run, so that a run stopped by its time-out
+        # still leaves them in its log
+        for b, f in enumerate(f_bands):
+            print(f"loop: band search: band {b:2d} at {mid:.3f} V: {f / 1e6:8.2f} MHz")
+        for v, f in zip(v_points, f_points):
+            print(f"loop: VCTRL search: band {band} at {v:.3f} V: {f / 1e6:8.2f} MHz")
+        report({
+            "band_preset": float(band),
+            "vctrl_search_v": v_search,
+            "kvco_mhz_per_v": kvco / 1e6,
+            "f_open_loop_mhz": f_open / 1e6,
+            "vctrl_preset_v": vctrl,
+            "settle_us": settle,
+            "t_cp_ns": t_cp * 1e9,
+            "t_inj_ns": t_inj * 1e9,
+        })
         run = ngspice(folder, "loop", loop_deck(corner, vdd, header, netlist, band, vctrl, {
             "tdel_ref": f"{first_ref * 1e9:.4f}n", "t_cp": f"{t_cp * 1e9:.4f}n",
             "t_inj": f"{t_inj * 1e9:.4f}n", "tstop": f"{tstop * 1e9:.2f}n"}),
@@ -257,23 +278,8 @@ def main():
     except MeasureError as error:
         print(f"loop: error: {error}", file=sys.stderr)
         return 1
-    for b, f in enumerate(f_bands):
-        print(f"loop: band search: band {b:2d} at {mid:.3f} V: {f / 1e6:8.2f} MHz")
-    for v, f in zip(v_points, f_points):
-        print(f"loop: VCTRL search: band {band} at {v:.3f} V: {f / 1e6:8.2f} MHz")
-    values.update({
-        "band_preset": float(band),
-        "vctrl_search_v": v_search,
-        "kvco_mhz_per_v": kvco / 1e6,
-        "f_open_loop_mhz": f_open / 1e6,
-        "vctrl_preset_v": vctrl,
-        "settle_us": settle,
-        "t_cp_ns": t_cp * 1e9,
-        "t_inj_ns": t_inj * 1e9,
-        "sim_minutes": (time.monotonic() - start) / 60.0,
-    })
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    values["sim_minutes"] = (time.monotonic() - start) / 60.0
+    report(values)
     return 0
 
 
