@@ -5,6 +5,7 @@
 #   make tuning     tuning bench at typical, through signoff
 #   make loop       loop bench at typical, through signoff, and the lock-transient plot
 #   make plots      PNG plots from the latest runs
+#   make loopdesign loop filter from measured tuning (TUNING) and pump gain (ICP_TABLE)
 #   make clean      remove build/
 
 SHELL     := /bin/bash
@@ -16,7 +17,7 @@ CELLS     := ugari_delay ugari_injsw ugari_pulse ugari_pfd ugari_cp ugari_lf \
 NETLISTS  := $(patsubst %,build/%.spice,$(CELLS))
 TT        := tt_025C_1v80
 
-.PHONY: deps netlists test pytest signoff tuning loop plots clean model
+.PHONY: deps netlists test pytest signoff tuning loop plots clean model loopdesign
 
 # Python packages the scripts import (numpy comes with the machine).
 deps:
@@ -59,5 +60,26 @@ plots:
 	$(PYTHON) scripts/plot_tuning.py $(TUNING_RUNS) docs/img/tuning.png
 	$(PYTHON) scripts/plot_lock.py $(LOOP_RUN) docs/img/lock_transient.png
 
+# Loop filter for every corner at 640 and 800 MHz: TUNING is a folder of CORNER/tuning.dat
+# (benches/tuning.sp runs), ICP_TABLE the pump's measured charge gain, rows
+# "corner band vctrl_v icp_ua" (python3 -m ugari_meas.pump ... --table). Add --drawn through
+# LOOPDESIGN_FLAGS to evaluate the drawn filter instead of designing one.
+TUNING    ?= $(TUNING_RUNS)
+ICP_TABLE ?= model/pump_icp.dat
+loopdesign:
+	$(PYTHON) model/loop_design.py --tuning $(TUNING) --icp-table $(ICP_TABLE) $(LOOPDESIGN_FLAGS)
+
 clean:
 	rm -rf build
+
+# The logic (rtl/, ugari_ctrl): lint alone (Verilator -Wall; Yosys read_slang, check -assert,
+# synth), and the logic bench (benches/logic.py: lint, self-checking bench, reset test) at
+# typical through signoff.
+.PHONY: lint logic
+RTL := $(sort $(wildcard rtl/*.sv))
+lint:
+	TMPDIR=/tmp verilator --lint-only -Wall --top-module ugari_ctrl $(RTL)
+	TMPDIR=/tmp yosys -q -p "read_slang $(RTL) --top ugari_ctrl; hierarchy -check -top ugari_ctrl; proc; check -assert; synth -top ugari_ctrl; check -assert"
+
+logic:
+	signoff sim signoff/ugari.toml logic --corner $(TT)

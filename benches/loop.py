@@ -8,24 +8,34 @@ benches/loop_search.sp and benches/loop.sp, runs ngspice on one thread for each,
 the figures of ugari_meas.loop, the presets, both starting errors and the minutes it took.
 It exits non-zero when ngspice or a measure fails.
 
-Four runs, in order:
-1. band search (loop_search.sp: the replica ring with its bias and buffers): the band code
-   stepped 0..15 at mid-range VCTRL (vdd/2, where LF_PRE puts it); the band whose frequency
-   is nearest 8 x REF is taken, as the logic's band search will (not built yet);
+Five runs, in order:
+1. band search (loop_search.sp: one ring with its bias, buffers and pulse generator, REF held
+   low so that its switch stays off, as the replica's dummy): the band code stepped 0..15 at
+   mid-range VCTRL (vdd/2, where LF_PRE puts it); the band whose frequency is nearest
+   8 x REF is taken;
 2. VCTRL search (the same deck): that band at five VCTRL values around mid-range, each held
    16 ns; the VCTRL for 8 x REF by interpolation, and the local K_VCO;
-3. an open-loop run of ugari_core itself (loop.sp, REF held low, CP_EN and INJ_EN low) with
-   VCTRL preset at that value: the replica's frequency, read from its taps over the run's
-   last 12 ns, corrects the preset by (8 x REF - f) / K_VCO, and the FB rising edges are read
-   off (the search deck and the core agreed within 0.02 % at tt and ss);
-4. the loop run (loop.sp): VCTRL preset at that value, REF's rising edges placed
-   REPLICA_START_DEG output degrees ahead of the free-running FB edges (scaled to the target
-   frequency), the loop closed at t_cp, 3 ns before such an edge, injection enabled
-   INJ_AFTER_CP_NS later. The run lasts the settling time of the linear loop for that start
-   (model/loop_design.py, with the searched K_VCO and the loop's drawn values), within SETTLE_MIN_US .. SETTLE_MAX_US, plus the hold window of HOLD_CYCLES
-   reference cycles. The main ring, kicked as the replica, starts wherever that puts it
-   against its injection lock point (at most 90 degrees from the nearer of its two: failure
-   note 66); both starting errors are printed.
+3. two open-loop runs of ugari_core itself (loop.sp, REF held low, CP_EN and INJ_EN low):
+   with VCTRL preset at that value, the replica's frequency, read from its taps over the
+   run's last 12 ns, corrects the preset by (8 x REF - f) / K_VCO (the search deck and the
+   core agreed within 0.02 % at tt and ss); then at the corrected preset, up to the time the
+   loop will close, the FB rising edges and the main ring's tap-0 crossings are read off
+   (the loop run is this run until it closes);
+4. the lock-point run (loop_search.sp again, REF running and injecting from 40 ns on, at the
+   corrected preset): the phase of the ring's tap 0 against REF once injection-locked, which
+   places the main ring's two lock points (180 degrees apart) against REF;
+5. the loop run (loop.sp): VCTRL preset at the corrected value, REF's rising edges placed
+   ahead of the free-running FB edges by the replica's start,
+   the loop closed and injection enabled together at t_cp, 3 ns before such an edge. Both
+   rings are kicked alike, so REF's placement sets both starting errors: the replica's start
+   is chosen at REPLICA_START_MIN_DEG or up to 180 degrees more, so that the main ring's tap,
+   predicted from the open-loop run, starts MAIN_START_DEG past one of its two lock points
+   (near midway; the midpoint itself is the injection's unstable balance, from which the
+   pull-in would start arbitrarily slowly). The run lasts the settling time of the linear loop for the replica's start
+   (model/loop_design.py, with the searched K_VCO and the loop's drawn values), within
+   SETTLE_MIN_US .. SETTLE_MAX_US, plus the hold window of HOLD_CYCLES reference cycles.
+   Both starting errors are measured in the run and printed (the main ring's also against
+   the nearer lock point, failure note 66).
 """
 import os
 import re
@@ -61,19 +71,26 @@ VCTRL_STEPS_V = (-0.24, -0.12, 0.0, 0.12, 0.24)   # around vdd/2, inside the cho
 # read (the last PRE_FREQ_NS), and the earliest FB edge that REF is placed against.
 PRE_NS = 80.0                # at ff_n40C_1v89 the first FB edge after 45 ns came at 61.5 ns
 PRE_FREQ_NS = 12.0
-FB_AFTER_NS = 45.0
+PRESET_RUN_NS = 70.0         # the second open-loop run, at the corrected preset: past FB_AFTER_NS + TREF
+FB_AFTER_NS = 55.0
+# The lock-point run: the search deck's ring injection-locked to REF at the preset, read over
+# its last cycles (it must hold within LOCK_MAX_PP_DEG there).
+LOCK_RUN_NS = 200.0
+LOCK_READ_CYCLES = 4
+LOCK_MAX_PP_DEG = 6.0
 # The loop run.
-REPLICA_START_DEG = 100.0   # REF this far ahead of the free-running FB edges, output degrees
+REPLICA_START_MIN_DEG = 55.0  # REF at least this far ahead of the free-running FB edges, output degrees
+MAIN_START_DEG = 87.0       # the main ring's start past its lock point: near midway between its two
 CLOSE_BEFORE_NS = 3.0       # the loop closes this long before that FB edge
-INJ_AFTER_CP_NS = 50.0      # injection enabled this long after the loop closes
+INJ_AFTER_CP_NS = 0.0       # injection enabled with the loop (its start error is then the kick's)
 SETTLED_DEG = 3.0           # the linear loop's error within this: the hold window may start
 SETTLE_MIN_US = 0.4
 SETTLE_MAX_US = 1.1
-# The loop's drawn values, for the run length only: pump units of ugari_cp, and R, C1, C2 of
-# ugari_lf (14 um of high-sheet poly, 11 MIM squares of 30 um, one MIM of 30 x 25 um).
-CP_UNITS = 2
-FILTER = (14.89e3, 20.10e-12, 1.52e-12)
+# The loop's drawn values, for the run length only, come from model/loop_design.py: the pump's
+# units at the band (PUMP_OFFSET_UNITS + BAND, I_CP_EFF_PER_UNIT each) and the filter's R, C1
+# and C2 (drawn()).
 KICK_V = 0.2                # each ring's tap 0 starts this far either side of vdd/2
+RING_COLUMNS = ["rp0", "rn0", "mp0", "mn0"]
 TREF_NS = 1e9 / FREF
 
 
@@ -115,19 +132,25 @@ def pwl(levels, start_ns, seg_ns, edge_ns=0.1):
     return "PWL(" + " ".join(f"{t:.4f}n {v:.4f}" for t, v in points) + ")"
 
 
-def search_deck(corner, vdd, header, netlist, segments, seg_ns):
-    """The search deck for [(band, vctrl), ...], one segment of seg_ns each after the start-up."""
+def search_deck(corner, vdd, header, netlist, segments, seg_ns, ref_start_ns=None, tstop_ns=None):
+    """The search deck for [(band, vctrl), ...], one segment of seg_ns each after the start-up.
+    REF is held low, unless ref_start_ns is given: then REF runs at FREF from that time on and
+    the ring's pulse generator injects (the lock-point run)."""
     bands = [b for b, _ in segments]
     vctrls = [v for _, v in segments]
     stim = [f"VCS VCS 0 {pwl(vctrls, SEARCH_START_NS, seg_ns)}"]
     for bit in range(4):
         levels = [vdd * ((b >> bit) & 1) for b in bands]
         stim.append(f"VB{bit} B{bit}S 0 {pwl(levels, SEARCH_START_NS, seg_ns)}")
+    if ref_start_ns is None:
+        stim.append("VREFS REFS 0 0")
+    else:
+        stim.append(f"VREFS REFS 0 PULSE(0 {vdd} {ref_start_ns:.4f}n 100p 100p {TREF_NS / 2 - 0.1:.4f}n {TREF_NS:.4f}n)")
     body = body_of("loop_search.sp")
     if body.count("* STIMULUS\n") != 1:
         raise SystemExit("loop: error: benches/loop_search.sp must hold one line '* STIMULUS'")
     body = body.replace("* STIMULUS\n", "\n".join(stim) + "\n")
-    tstop = SEARCH_START_NS + len(segments) * seg_ns + 0.5
+    tstop = tstop_ns if tstop_ns is not None else SEARCH_START_NS + len(segments) * seg_ns + 0.5
     body = set_param(body, "tstop", f"{tstop:.4f}n", "benches/loop_search.sp")
     mid = 0.5 * vdd
     lines = head(f"Ugari loop preset search at {corner}", header, netlist, vdd, ["ugari_ring.spice"])
@@ -138,13 +161,33 @@ def search_deck(corner, vdd, header, netlist, segments, seg_ns):
 def search(folder, name, corner, vdd, header, netlist, segments, seg_ns, read_ns):
     """The ring's frequency (Hz) in each segment, over the last read_ns of it."""
     data = ngspice(folder, name, search_deck(corner, vdd, header, netlist, segments, seg_ns),
-                   {"search.dat": ["p0", "n0"]})["search.dat"]
+                   {"search.dat": ["p0", "n0", "ref"]})["search.dat"]
     d = data["p0"] - data["n0"]
     freqs = []
     for k in range(len(segments)):
         t1 = (SEARCH_START_NS + (k + 1) * seg_ns) * 1e-9
         freqs.append(presets.segment_frequency(data["t"], d, t1 - read_ns * 1e-9, t1))
     return np.array(freqs)
+
+
+def lock_point(folder, name, corner, vdd, header, netlist, band, vctrl):
+    """The main ring's tap-0 phase (output degrees against REF, in [0, 360)) when it is
+    injection-locked at this band and VCTRL: the search deck's ring with REF running from
+    SEARCH_START_NS on, read over the last LOCK_READ_CYCLES reference cycles of LOCK_RUN_NS.
+    Its other lock point is 180 degrees away (the short's other zero crossing)."""
+    tstop = SEARCH_START_NS + LOCK_RUN_NS
+    data = ngspice(folder, name, search_deck(corner, vdd, header, netlist, [(band, vctrl)], LOCK_RUN_NS,
+                                             ref_start_ns=SEARCH_START_NS, tstop_ns=tstop),
+                   {"search.dat": ["p0", "n0", "ref"]})["search.dat"]
+    ref = crossings(data["t"], data["ref"], 0.5 * vdd)
+    tap = crossings(data["t"], data["p0"] - data["n0"], 0.0)
+    lock_deg, pp = presets.lock_phase(ref, tap, TREF_NS * 1e-9 / loop.DIVIDE, LOCK_READ_CYCLES, LOCK_MAX_PP_DEG)
+    # REF's mid-supply crossing lags its source's start by half its edge and the 50 ohm's delay
+    starts = (SEARCH_START_NS + TREF_NS * np.arange(ref.size)) * 1e-9
+    lag = ref - starts
+    if ref.size < 2 or np.ptp(lag) > 2e-12 or not 0.0 < lag.mean() < 0.5e-9:
+        raise MeasureError(f"REF's edges in {name} do not follow its source (lags {lag[:3]} s)")
+    return lock_deg, pp, float(lag.mean())
 
 
 def loop_deck(corner, vdd, header, netlist, band, vctrl, params):
@@ -190,32 +233,61 @@ def ngspice(folder, name, text, outputs):
     return result
 
 
-def open_loop(folder, name, corner, vdd, header, netlist, band, vctrl):
+def open_loop(folder, name, corner, vdd, header, netlist, band, vctrl, tstop_ns=None):
     """ugari_core with the loop open (REF held low, CP_EN and INJ_EN low) and VCTRL preset:
-    the replica's frequency (Hz) over the run's last PRE_FREQ_NS, and the FB rising edges
-    after FB_AFTER_NS."""
+    the replica's frequency (Hz) over the run's last PRE_FREQ_NS, the FB rising edges after
+    FB_AFTER_NS, and the main ring's tap-0 rising zero crossings (MP0 - MN0). The run lasts
+    PRE_NS, or tstop_ns."""
+    tstop_ns = PRE_NS if tstop_ns is None else tstop_ns
     run = ngspice(folder, name, loop_deck(corner, vdd, header, netlist, band, vctrl, {
-        "tdel_ref": "1", "t_cp": "1", "t_inj": "1", "tstop": f"{PRE_NS}n"}),
-        {"loop.dat": loop.COLUMNS, "ring.dat": ["rp0", "rn0"]})
+        "tdel_ref": "1", "t_cp": "1", "t_inj": "1", "tstop": f"{tstop_ns}n"}),
+        {"loop.dat": loop.COLUMNS, "ring.dat": RING_COLUMNS})
     ring = run["ring.dat"]
     f = presets.segment_frequency(ring["t"], ring["rp0"] - ring["rn0"],
-                                  (PRE_NS - PRE_FREQ_NS) * 1e-9, PRE_NS * 1e-9)
+                                  (tstop_ns - PRE_FREQ_NS) * 1e-9, tstop_ns * 1e-9)
     if f <= 0:
         raise MeasureError(f"the replica ring did not oscillate in {name}")
     fb = crossings(run["loop.dat"]["t"], run["loop.dat"]["fb"], 0.5 * vdd)
     fb = fb[fb > FB_AFTER_NS * 1e-9]
     if fb.size < 1:
-        raise MeasureError(f"the divider gave no FB edge between {FB_AFTER_NS} and {PRE_NS} ns in {name}")
-    return f, fb
+        raise MeasureError(f"the divider gave no FB edge between {FB_AFTER_NS} and {tstop_ns} ns in {name}")
+    main_tap = crossings(ring["t"], ring["mp0"] - ring["mn0"], 0.0)
+    if main_tap.size < 8:
+        raise MeasureError(f"the main ring did not oscillate in {name}")
+    return f, fb, main_tap
 
 
-def settle_us(kvco_hz_per_v):
-    """Settling time of the linear loop after a REPLICA_START_DEG step, within SETTLED_DEG:
-    the loop equations of model/loop_design.py with this corner's measured K_VCO, the pump's
-    CP_UNITS units and the filter's drawn values (FILTER)."""
-    icp = loop_design.I_CP_EFF_PER_UNIT * CP_UNITS
-    t = loop_design.closed_loop_step(icp, kvco_hz_per_v, *FILTER,
-                                     phase_step_out_deg=REPLICA_START_DEG, tol_out_deg=SETTLED_DEG)
+def main_phase_at(main_tap, first_ref, t_end):
+    """The main ring's tap phase against the loop run's REF edges (first_ref + k TREF) in the
+    last whole reference cycle before t_end, predicted from the open-loop run at the same
+    preset (the loop run is that run until the loop closes)."""
+    t_ref = TREF_NS * 1e-9
+    edges = np.asarray(main_tap)
+    refs = first_ref + t_ref * np.arange(int((t_end - first_ref) / t_ref) + 1)
+    refs = refs[refs <= t_end]
+    if refs.size < 2:
+        raise MeasureError("fewer than two REF edges before injection starts")
+    _, phases = presets.tap_phase(refs, edges[edges < t_end], t_ref / loop.DIVIDE)
+    return float(phases[-1] % 360.0)
+
+
+def place_ref(fb_edge, start_deg):
+    """The first REF edge (s) of the loop run when REF leads the FB edge at fb_edge by start_deg
+    output degrees, moved back by whole reference periods to the run's first nanoseconds."""
+    first_ref = fb_edge - start_deg / 360.0 * (1.0 / F_TARGET)
+    while first_ref > (1.0 + TREF_NS) * 1e-9:
+        first_ref -= TREF_NS * 1e-9
+    return first_ref
+
+
+def settle_us(kvco_hz_per_v, band, start_deg):
+    """Settling time of the linear loop after a start_deg step, within SETTLED_DEG: the loop
+    equations of model/loop_design.py with this corner's measured K_VCO, the pump's units at
+    this band and the filter's drawn values."""
+    icp = loop_design.I_CP_EFF_PER_UNIT * loop_design.pump_units(band)
+    rc = loop_design.drawn()
+    t = loop_design.closed_loop_step(icp, kvco_hz_per_v, rc["r"], rc["c1"], rc["c2"],
+                                     phase_step_out_deg=start_deg, tol_out_deg=SETTLED_DEG)
     return float(np.clip(t * 1e6, SETTLE_MIN_US, SETTLE_MAX_US))
 
 
@@ -241,17 +313,25 @@ def main():
                           VCTRL_SEG_NS, VCTRL_READ_NS)
         v_search, kvco = presets.vctrl_for(v_points, f_points, F_TARGET)
         # 3. the core, open loop, at that VCTRL; the replica's frequency corrects the preset
-        f_open, fb = open_loop(folder, "open_loop", corner, vdd, header, netlist, band, v_search)
+        f_open, _, _ = open_loop(folder, "open_loop", corner, vdd, header, netlist, band, v_search)
         vctrl = v_search + (F_TARGET - f_open) / kvco
-        # 4. the loop run: FB's edge moves with the corrected frequency (phase from t = 0)
-        fb_edge = fb[0] * f_open / F_TARGET
-        t_out = 1.0 / F_TARGET
-        first_ref = fb_edge - REPLICA_START_DEG / 360.0 * t_out
-        while first_ref > (1.0 + TREF_NS) * 1e-9:
-            first_ref -= TREF_NS * 1e-9
+        # ... and again at the corrected preset, up to the loop's closing: the loop run is this
+        # run until then (at ff_n40C_1v89 the divider's count at start-up moved by one ring
+        # cycle between presets 5 mV apart, so FB's edges are not scaled from another preset)
+        f_preset, fb, main_tap = open_loop(folder, "open_loop_preset", corner, vdd, header, netlist, band, vctrl,
+                                           tstop_ns=PRESET_RUN_NS)
+        # 4. where the main ring's tap sits against REF when injection-locked at that preset
+        lock_deg, lock_pp, ref_lag = lock_point(folder, "lock_point", corner, vdd, header, netlist, band, vctrl)
+        # 5. the loop run; the replica's start (at least REPLICA_START_MIN_DEG) is chosen so that
+        # the main ring, kicked as the replica, starts near midway between its two lock points
+        fb_edge = fb[0]
         t_cp = fb_edge - CLOSE_BEFORE_NS * 1e-9
         t_inj = t_cp + INJ_AFTER_CP_NS * 1e-9
-        settle = settle_us(kvco)
+        main_at_floor = main_phase_at(main_tap, place_ref(fb_edge, REPLICA_START_MIN_DEG), t_inj)
+        start_deg = presets.replica_start_for(main_at_floor, lock_deg, REPLICA_START_MIN_DEG, MAIN_START_DEG)
+        first_ref = place_ref(fb_edge, start_deg)
+        main_pred = main_phase_at(main_tap, first_ref, t_inj)
+        settle = settle_us(kvco, band, start_deg)
         tstop = t_cp + settle * 1e-6 + (loop.HOLD_CYCLES + 0.6) * TREF_NS * 1e-9
         # the presets go out before the long run, so that a run stopped by its time-out
         # still leaves them in its log
@@ -264,17 +344,26 @@ def main():
             "vctrl_search_v": v_search,
             "kvco_mhz_per_v": kvco / 1e6,
             "f_open_loop_mhz": f_open / 1e6,
+            "f_preset_mhz": f_preset / 1e6,
             "vctrl_preset_v": vctrl,
+            "main_lock_phase_deg": lock_deg,
+            "main_lock_point_pp_deg": lock_pp,
+            "ref_lag_ps": ref_lag * 1e12,
+            "replica_start_set_deg": start_deg,
+            "main_start_predicted_deg": presets.nearer_lock_distance(main_pred, lock_deg),
             "settle_us": settle,
             "t_cp_ns": t_cp * 1e9,
             "t_inj_ns": t_inj * 1e9,
         })
         run = ngspice(folder, "loop", loop_deck(corner, vdd, header, netlist, band, vctrl, {
-            "tdel_ref": f"{first_ref * 1e9:.4f}n", "t_cp": f"{t_cp * 1e9:.4f}n",
+            "tdel_ref": f"{(first_ref - ref_lag) * 1e9:.4f}n", "t_cp": f"{t_cp * 1e9:.4f}n",
             "t_inj": f"{t_inj * 1e9:.4f}n", "tstop": f"{tstop * 1e9:.2f}n"}),
-            {"loop.dat": loop.COLUMNS, "ring.dat": ["rp0", "rn0"]})["loop.dat"]
+            {"loop.dat": loop.COLUMNS, "ring.dat": RING_COLUMNS})["loop.dat"]
         values.update(loop.figures(run, vdd))
         values.update(loop.start_errors(run, vdd, t_cp, t_inj))
+        # against the nearer of the main ring's two lock points (180 degrees apart)
+        error = values["main_start_error_deg"]
+        values["main_start_nearer_deg"] = min(error, 180.0 - error)
     except MeasureError as error:
         print(f"loop: error: {error}", file=sys.stderr)
         return 1

@@ -10,18 +10,20 @@
 *   impedance), on its own supply; it also loads the REF pin's PFD and pulse inputs;
 * - each of I, IB, Q, QB into 50 fF of distribution load; FB into 5 fF (the logic's input);
 * - static controls through 1 kohm; CP_EN rises at t_cp and INJ_EN at t_inj, each with a
-*   200 ps edge (the logic, not built yet, is stood in for by these sources);
+*   200 ps edge (the logic's sequencer is stood in for by these sources: this bench starts
+*   from preset codes, as the specification's loop run does);
 * - quadrature-stage pins (not built yet): QT0..4 and IQ_CLK held low, IQ_OUT into 1 Mohm.
 *
 * Start: band and VCTRL preset (VCTRL and C1 through .ic) at the lock value that loop.py
-* finds in its own runs at this corner (a search on the replica ring and an open-loop run of
-* this deck), one kick on each ring's tap 0 (.ic, 0.2 V either side of vdd/2) so that both
-* start at a known phase, and the loop open (CP_EN low): the rings and the divider run freely
-* at the preset. loop.py finds the free-running FB edges in its open-loop run (REF held low)
-* and puts REF's edges a set phase (100 output degrees) ahead of them (tdel_ref): the replica
-* starts that far from lock when the loop closes at t_cp, and the loop pulls it in. The main
-* ring starts wherever the shared bias and its kick put it against the injection's lock
-* point; injection is enabled at t_inj and pulls it in (loop.py prints both starting errors).
+* finds in its own runs at this corner (a search on one ring, an open-loop run of this deck
+* and a lock-point run of the search deck), one kick on each ring's tap 0 (.ic, 0.2 V either
+* side of vdd/2) so that both start at a known phase, and the loop open (CP_EN low): the rings
+* and the divider run freely at the preset. loop.py puts REF's edges (tdel_ref) ahead of the
+* free-running FB edges by the replica's start (at least 55 output degrees), chosen so that
+* the main ring's tap, predicted from the open-loop run, sits 87 degrees past one of its two
+* injection lock points (near midway) when the loop closes and injection is enabled together at t_cp
+* (= t_inj); the loop pulls the replica in and the pulses pull the main ring in (loop.py
+* prints both starting errors as measured here).
 * Trap integration with at most 25 ps a step (50 steps an output cycle); the hold window is
 * the last 50 reference cycles, after the settling time that loop.py gives the run.
 
@@ -82,7 +84,9 @@ CLFB FB 0 5f
 .control
 set num_threads=1
 run
+* ngspice's own statistics (time points, rejected steps, iterations) go to the run's log
+rusage all
 wrdata loop.dat v(REF) v(FB) v(I) v(IB) v(xdut.VCTRL) i(VDDA)
-wrdata ring.dat v(xdut.RP0) v(xdut.RN0)
+wrdata ring.dat v(xdut.RP0) v(xdut.RN0) v(xdut.MP0) v(xdut.MN0)
 .endc
 .end

@@ -5,64 +5,68 @@ V {}
 S {}
 E {}
 T {ugari_buf: differential-to-CMOS output buffer with cross-coupled restoring latches.
-TOPOLOGY: INP -> MIM CCA -> GA, INN -> MIM CCB -> GB (AC coupling); RBA, RBB bias GA and GB from
-VMID, the middle of the divider RDP/RDN (decoupled by CMID), so each input inverter slices its
-tap at the tap's own mean, whatever the ring's common mode.
+TOPOLOGY: INP -> MIM CCA -> GA, INN -> MIM CCB -> GB (AC coupling); RBA from XA to GA and RBB
+from XB to GB self-bias each input inverter at its own switching threshold, so each slices its
+tap at the tap's own mean, whatever the ring's common mode, and its own threshold mismatch does
+not move the slicing point.
 GA -> inverter MP1A/MN1A -> XA;  GB -> inverter MP1B/MN1B -> XB.
-Cross-coupled inverter pair MPLA/MNLA (XA -> XB) and MPLB/MNLB (XB -> XA) ties XA and XB in
+Cross-coupled inverter pair MPLA/MNLA (XA -> XB) and MPLB/MNLB (XB -> XA) pulls XA and XB into
 antiphase, so both switch together at the INP/INN crossing, not each at its own inverter threshold:
 each XA/XB edge is one NMOS pull-down plus one PMOS pull-up, the same for both edges, so the duty
 cycle follows the differential input. XA -> MP2A/MN2A -> YA, XB -> MP2B/MN2B -> YB, with a second
 cross-coupled pair MPYA/MNYA, MPYB/MNYB on YA/YB that restores the complementary edges again.
 Drivers: YB -> MP3A/MN3A -> OUT, YA -> MP3B/MN3B -> OUTB (three inversions from INN: OUT in phase with INP).
 AC COUPLING: CCA, CCB MIM 4.5 x 4.5 um (about 40 fF), ten times the inverter input, so the taps'
-swing reaches GA/GB almost whole; RBA, RBB xhigh_po 0.35 x 35 um (about 200 kOhm): time constant
-about 12 ns: its corner (about 13 MHz) is far below the 640 MHz clock, and it is short against band steps; a shorter RB lets more current through
-during an edge (input charge 5.9 fF with L=10 um). RDP, RDN 0.35 x 35 um: 4.5 uA from VDD; CMID
-4 x 4 um MIM. With the ring taps directly on the inverters, the ring's tap common modes
-(0.65 V and 0.91 V on alternate stages at tt, early ring version) put alternate outputs at 52.6 %;
-the coupling makes the buffer independent of the tap common mode (stand-in: no change from -0.25 V
-to +0.1 V about VDD/2). Settling: about 150 ns after the ring starts.
+swing reaches GA/GB almost whole; RBA, RBB xhigh_po 0.35 x 140 um (about 800 kOhm) from each
+inverter's output to its input: the DC feedback holds the mean of XA at the mean of GA, so a
+threshold offset of the inverter hardly moves its slicing point. 800 kOhm, not 200: through
+200 kOhm the inverted, delayed XA current cancelled part of the inverter's Miller capacitance and
+the ring ran 25 % faster (band 0 at tt: 740 against 589 MHz); with 800 kOhm 586 MHz. The loop's
+corner, R/(1 + gain) against CCA, lies near 50 MHz by estimate, far below the clock. With the ring taps directly
+on the inverters, the ring's tap common modes (0.65 V and 0.91 V on alternate stages at tt, early
+ring version) put alternate outputs at 52.6 %; the coupling makes the buffer independent of the tap
+common mode (stand-in: no change from -0.25 V to +0.1 V about VDD/2). Settling: about 150 ns after
+the ring starts.
+SELF-BIAS in place of a fixed VMID: with GA and GB biased from a resistor divider at VDD/2 (and
+also from a diode-connected replica of the input inverter), the ring's small swing (about 0.25 to
+0.45 V peak-to-peak a side) turned the input inverters' threshold mismatch into 4.5 to 11 points
+of duty-cycle error in single mismatch samples at tt; self-biased with 800 kOhm, 1.1 and 2.0 points
+(seeds 1 and 3), and 0.57 to 2.64 points in the buffers bench's ten mismatch samples.
 SIZES (L = 0.15 um unless given):
  input inverters Wn=0.84 Wp=2.4: twice the minimum, for matching: with Wn=0.42 Wp=1.2 the mismatch
-   run gave up to 2.9 % duty error; at this size 1.5 % (tt) and 2.1 % (ss) in 20 samples. Each ring tap
-   sees about 4.7 fF through the coupling capacitor, equal on INP and INN.
- XA/XB latch Wn=0.42 Wp=1 L=0.15: about half the input inverter. A latch as strong as or stronger
-   than the input inverter gave hysteresis (failed with a 0.9 Vpp or a slow 1.3 GHz input at ss) and
-   amplified mismatch; a much weaker one (L=0.5) let XA/XB switch apart: duty 2-3 % off at ss and ff.
+   run gave up to 2.9 % duty error. Each ring tap sees the inverter through the coupling capacitor:
+   5.1 fF (INP) and 5.8 fF (INN) of charge per full-swing 250 ps edge at tt, against 3.9 and 4.6 fF
+   with the earlier fixed bias; on the ring itself the tap load moved band 0 by -0.6 % at tt.
+ XA/XB latch Wn=0.42 Wp=1 L=0.3: weak against the input inverter. At ff, -40 C the ring's taps swing
+   only about 0.25 V a side; with L=0.15 the latch held XA/XB until the input had passed its peak and
+   the buffer missed an edge after each injection pulse. A latch as strong as the input inverter
+   gave hysteresis also at tt and ss and amplified mismatch.
  second stage Wn=1 Wp=2.9 (nf=2); YA/YB latch Wn=0.42 Wp=1 L=0.15, about a third
    of the second stage: it narrowed the spread of the duty cycle over corners and temperature
-   from 2.1 to 1.3 points.
- drivers Wn=3 (nf=2) Wp=8.6 (nf=4): a taper of about 3 a stage to 50 fF load + 10 fF wire
-   on each output: 20-80 % edges of 60-85 ps; Wp/Wn=2.87 centres the duty cycle over the corners.
- Wp/Wn of 2.4-2.9 elsewhere: the input inverters and the latches use the ratio of the second stage,
-   so the level at which XA and XB cross sits at the next stage's threshold at every corner.
- CWXA..CWYB: estimated wire loads (0.5 fF each) of the internal nets, plain capacitors by intent.} -200 -700 0 0 0.3 0.3 {}
+   from 2.1 to 1.3 points (earlier stand-in runs).
+ drivers Wn=3 (nf=2) Wp=8.6 (nf=4): 50 fF load + wire on each output; Wp/Wn=2.87 centres the duty
+   cycle on the injection-locked ring with the self-biased input stage (Wp=11.4, needed with a
+   replica-biased VMID, put every output 0.9 to 1.3 points high at ff and ss).
+ CWXA..CWYB: estimated wire loads (0.5 fF each) of the internal nets, plain capacitors by intent.
+ CWO, CWOB: estimated wire loads (3 fF each) of OUT and OUTB: the drain strap of the four-finger
+   driver and its route to the pin, taken at the upper end of the estimate. The dummy buffers of
+   ugari_core drive nothing else; at ff, -40 C such a bare output edge (a few ps) made ngspice fail
+   Newton after each edge: 11.5 Newton iterations a time point with 2 fF, 5.1 with 3 fF (tt: 4.5).
+   The extraction of the drawn cell replaces the estimate.} -200 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -250 -200 0 0 {name=CCA model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} -250 -230 0 0 {name=l1 lab=INP}
 C {lab_pin.sym} -250 -170 0 0 {name=l2 lab=GA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} -150 -200 0 0 {name=RBA L=35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} -150 -230 0 0 {name=l3 lab=VMID}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -150 -200 0 0 {name=RBA L=140 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -150 -230 0 0 {name=l3 lab=XA}
 C {lab_pin.sym} -150 -170 0 0 {name=l4 lab=GA}
 C {lab_pin.sym} -170 -200 0 0 {name=l5 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -250 200 0 0 {name=CCB model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} -250 170 0 0 {name=l6 lab=INN}
 C {lab_pin.sym} -250 230 0 0 {name=l7 lab=GB}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} -150 200 0 0 {name=RBB L=35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} -150 170 0 0 {name=l8 lab=VMID}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -150 200 0 0 {name=RBB L=140 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -150 170 0 0 {name=l8 lab=XB}
 C {lab_pin.sym} -150 230 0 0 {name=l9 lab=GB}
 C {lab_pin.sym} -170 200 0 0 {name=l10 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} -400 -200 0 0 {name=RDP L=35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} -400 -230 0 0 {name=l11 lab=VDD}
-C {lab_pin.sym} -400 -170 0 0 {name=l12 lab=VMID}
-C {lab_pin.sym} -420 -200 0 0 {name=l13 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} -400 200 0 0 {name=RDN L=35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} -400 170 0 0 {name=l14 lab=VMID}
-C {lab_pin.sym} -400 230 0 0 {name=l15 lab=VSS}
-C {lab_pin.sym} -420 200 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -400 0 0 0 {name=CMID model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-C {lab_pin.sym} -400 -30 0 0 {name=l17 lab=VMID}
-C {lab_pin.sym} -400 30 0 0 {name=l18 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -240 0 0 {name=MP1A L=0.15 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -210 0 0 {name=l19 lab=XA}
 C {lab_pin.sym} -20 -240 0 0 {name=l20 lab=GA}
@@ -123,22 +127,22 @@ C {lab_pin.sym} 1020 210 0 0 {name=l63 lab=OUTB}
 C {lab_pin.sym} 980 240 0 0 {name=l64 lab=YA}
 C {lab_pin.sym} 1020 270 0 0 {name=l65 lab=VSS}
 C {lab_pin.sym} 1020 240 0 0 {name=l66 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 250 -240 0 0 {name=MPLA L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 250 -240 0 0 {name=MPLA L=0.3 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 270 -210 0 0 {name=l67 lab=XB}
 C {lab_pin.sym} 230 -240 0 0 {name=l68 lab=XA}
 C {lab_pin.sym} 270 -270 0 0 {name=l69 lab=VDD}
 C {lab_pin.sym} 270 -240 0 0 {name=l70 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 250 -160 0 0 {name=MNLA L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 250 -160 0 0 {name=MNLA L=0.3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 270 -190 0 0 {name=l71 lab=XB}
 C {lab_pin.sym} 230 -160 0 0 {name=l72 lab=XA}
 C {lab_pin.sym} 270 -130 0 0 {name=l73 lab=VSS}
 C {lab_pin.sym} 270 -160 0 0 {name=l74 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 250 160 0 0 {name=MPLB L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 250 160 0 0 {name=MPLB L=0.3 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 270 190 0 0 {name=l75 lab=XA}
 C {lab_pin.sym} 230 160 0 0 {name=l76 lab=XB}
 C {lab_pin.sym} 270 130 0 0 {name=l77 lab=VDD}
 C {lab_pin.sym} 270 160 0 0 {name=l78 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 250 240 0 0 {name=MNLB L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 250 240 0 0 {name=MNLB L=0.3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 270 210 0 0 {name=l79 lab=XA}
 C {lab_pin.sym} 230 240 0 0 {name=l80 lab=XB}
 C {lab_pin.sym} 270 270 0 0 {name=l81 lab=VSS}
@@ -175,6 +179,12 @@ C {lab_pin.sym} 500 430 0 0 {name=l104 lab=VSS}
 C {capa.sym} 750 400 0 0 {name=CWYB m=1 value=0.5f footprint=1206 device="estimated wire load: estimated wire load of net YB"}
 C {lab_pin.sym} 750 370 0 0 {name=l105 lab=YB}
 C {lab_pin.sym} 750 430 0 0 {name=l106 lab=VSS}
+C {capa.sym} 1000 400 0 0 {name=CWO m=1 value=3f footprint=1206 device="estimated wire load: estimated wire load of net OUT"}
+C {lab_pin.sym} 1000 370 0 0 {name=l109 lab=OUT}
+C {lab_pin.sym} 1000 430 0 0 {name=l110 lab=VSS}
+C {capa.sym} 1250 400 0 0 {name=CWOB m=1 value=3f footprint=1206 device="estimated wire load: estimated wire load of net OUTB"}
+C {lab_pin.sym} 1250 370 0 0 {name=l111 lab=OUTB}
+C {lab_pin.sym} 1250 430 0 0 {name=l112 lab=VSS}
 C {ipin.sym} -300 -400 0 0 {name=p1 lab=INP}
 C {ipin.sym} -300 -370 0 0 {name=p2 lab=INN}
 C {opin.sym} 1300 -400 0 0 {name=p3 lab=OUT}

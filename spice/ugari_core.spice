@@ -20,7 +20,8 @@
 
 * replica loop
 xpfd   REF FB UP UPB DN DNB VDD VSS ugari_pfd
-xcp    UP UPB DN DNB VCTRL CP_EN CPB VDD VSS ugari_cp
+* the pump's current follows the band code: 0.75 + BAND units (ugari_cp)
+xcp    UP UPB DN DNB VCTRL CP_EN CPB BAND0 BAND1 BAND2 BAND3 VDD VSS ugari_cp
 xlf    VCTRL LF_PRE VDD VSS ugari_lf
 xbias  VCTRL EN VBNF VBPF VBNC VBPC CPB VDD VSS ugari_bias
 

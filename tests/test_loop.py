@@ -1,8 +1,10 @@
+import re
+
 import numpy as np
 import pytest
 
 from ugari_meas import MeasureError
-from ugari_meas import loop
+from ugari_meas import loop, spur
 
 VDD = 1.8
 T_REF = 10e-9
@@ -93,13 +95,48 @@ def test_main_phase_wraps_across_zero():
 
 
 @pytest.mark.parametrize("upper, lower", [(0.01, 0.003), (0.003, 0.03)])
-def test_spur_picks_the_larger_side_in_either_order(upper, lower):
+def test_spur_of_a_sine_with_unequal_sidebands_reads_its_timing_part(upper, lower):
+    # sin(w0 t) + upper sin((w0 + wr) t) + lower sin((w0 - wr) t + 1): its crossings carry the
+    # phase u sin(wr t) - l sin(wr t - 1), of peak |u - l exp(-j)|; the edge-time spur is half of
+    # that on each side (-47.2 and -36.9 dBc); the amplitude part moves no crossing and is not
+    # seen (the figure is the spectrum of the clock sliced at its mid level: ugari_meas.spur)
     f0, fr = 8 / T_REF, 1 / T_REF
     extra = lambda t: (0.9 + 0.9 * np.sin(2 * np.pi * f0 * t) + 0.9 * upper * np.sin(2 * np.pi * (f0 + fr) * t)
                        + 0.9 * lower * np.sin(2 * np.pi * (f0 - fr) * t + 1.0))
     data = waves(i_extra=extra)
-    got = loop.spur_dbc(data["t"], data["i"], 1e-9 + 5 * T_REF, T_REF, 50)
-    assert got == pytest.approx(20 * np.log10(max(upper, lower)), abs=0.2)
+    got = spur.ref_spur(data["t"], data["i"], 0.9, 1e-9 + 5 * T_REF, T_REF, 50)
+    want = 20 * np.log10(abs(upper - lower * np.exp(-1j)) / 2)
+    assert got.dbc == pytest.approx(want, abs=0.05)
+    assert got.lower_dbc == pytest.approx(want, abs=0.05) and got.upper_dbc == pytest.approx(want, abs=0.05)
+
+
+def test_spur_figure_of_a_pattern_within_the_reference_cycle(capsys):
+    # the eight I edges of each reference cycle shifted by 0.4 (j - 3.5) / 3.5 degrees, rising and
+    # falling alike; to first order each spur is |P1| |1 + exp(-j pi / 8)| / 2 with P1 the
+    # pattern's first Fourier coefficient (1/8) sum_j p_j exp(-j 2 pi j / 8) in radians: -51.85 dBc
+    data = waves(within_cycle_deg=0.4)
+    p = np.deg2rad(0.4 * (np.arange(8) - 3.5) / 3.5)
+    p1 = abs(np.sum(p * np.exp(-2j * np.pi * np.arange(8) / 8))) / 8
+    want = 20 * np.log10(p1 * abs(1 + np.exp(-1j * np.pi / 8)) / 2)
+    assert loop.figures(data, VDD)["ref_spur_dbc"] == pytest.approx(want, abs=0.1)
+    assert "floor" not in capsys.readouterr().out
+
+
+def test_spur_figure_of_a_clean_clock_is_the_floor_and_says_so(tmp_path, capsys):
+    data = waves()
+    cols = []
+    for name in loop.COLUMNS:
+        cols += [data["t"], data[name]]
+    path = tmp_path / "loop.dat"
+    np.savetxt(path, np.column_stack(cols)[::2])
+    assert loop.main([str(path), "--vdd", "1.8"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    figure = [line for line in lines if line.startswith("ref_spur_dbc = ")]
+    words = [line for line in lines if "ref_spur_dbc is the floor" in line]
+    assert len(figure) == 1 and len(words) == 1 and " = " not in words[0]
+    floor = float(re.search(r"(-\d+\.\d) dBc", words[0]).group(1))
+    assert float(figure[0].split(" = ")[1]) == pytest.approx(floor, abs=0.05)
+    assert -140 < floor < -90
 
 
 def test_power_known_answer_and_sign():

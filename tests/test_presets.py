@@ -96,3 +96,85 @@ def test_vctrl_for_garbled_fails():
         presets.vctrl_for([0.8, 0.9], [790e6], 800e6)
     with pytest.raises(MeasureError):
         presets.vctrl_for([0.8, float("nan")], [790e6, 810e6], 800e6)
+
+
+# --- phases against REF: tap_phase, lock_phase, replica_start_for, nearer_lock_distance ---
+
+T_REF = 10e-9
+T_OUT = T_REF / 8
+
+
+def edges(phase_deg, cycles=10, drift_deg_per_cycle=0.0):
+    """Rising tap edges at phase_deg (output degrees) after each REF edge at k T_REF,
+    drifting by drift_deg_per_cycle a reference cycle."""
+    refs = T_REF * np.arange(cycles + 1)
+    taps = []
+    for k in range(cycles):
+        ph = phase_deg + drift_deg_per_cycle * k
+        taps += list(refs[k] + ((ph / 360.0) % 1.0) * T_OUT + T_OUT * np.arange(8))
+    return refs, np.array(taps)
+
+
+def test_tap_phase_known_answer_and_sign():
+    refs, taps = edges(30.0)
+    _, ph = presets.tap_phase(refs, taps, T_OUT)
+    assert ph == pytest.approx(np.full(10, 30.0), abs=1e-6)
+    # later edges read as a larger phase
+    refs, taps = edges(120.0)
+    _, ph = presets.tap_phase(refs, taps, T_OUT)
+    assert ph[0] == pytest.approx(120.0, abs=1e-6)
+
+
+def test_tap_phase_unwraps_a_drift():
+    refs, taps = edges(350.0, drift_deg_per_cycle=5.0)
+    _, ph = presets.tap_phase(refs, taps, T_OUT)
+    assert np.diff(ph) == pytest.approx(np.full(9, 5.0), abs=1e-6)
+
+
+def test_lock_phase_locked_and_not_locked():
+    refs, taps = edges(200.0)
+    deg, pp = presets.lock_phase(refs, taps, T_OUT, 4, 6.0)
+    assert deg == pytest.approx(200.0, abs=1e-6) and pp == pytest.approx(0.0, abs=1e-6)
+    refs, taps = edges(200.0, drift_deg_per_cycle=3.0)   # 9 degrees over the last four cycles
+    with pytest.raises(MeasureError):
+        presets.lock_phase(refs, taps, T_OUT, 4, 6.0)
+
+
+def test_lock_phase_needs_its_cycles_and_rising_times():
+    refs, taps = edges(10.0, cycles=3)
+    with pytest.raises(MeasureError):
+        presets.lock_phase(refs, taps, T_OUT, 4, 6.0)
+    refs, taps = edges(10.0)
+    with pytest.raises(MeasureError):
+        presets.tap_phase(refs[::-1], taps, T_OUT)
+    with pytest.raises(MeasureError):
+        presets.tap_phase(refs, np.array([]), T_OUT)
+
+
+def test_replica_start_puts_main_midway():
+    # main at 100 deg against REF with the replica at its floor of 55, lock point at 30:
+    # it is 70 past the lock point; 20 more degrees of replica start make it 90
+    start = presets.replica_start_for(100.0, 30.0, 55.0)
+    assert start == pytest.approx(75.0)
+    assert presets.nearer_lock_distance(100.0 + (start - 55.0), 30.0) == pytest.approx(90.0)
+    # past the midway point: the next solution is up to 180 degrees on, never below the floor
+    start = presets.replica_start_for(130.0, 30.0, 55.0)
+    assert start == pytest.approx(55.0 + 170.0)
+    for main in np.linspace(0.0, 359.0, 37):
+        s = presets.replica_start_for(main, 250.0, 55.0)
+        assert 55.0 <= s < 235.0
+        assert presets.nearer_lock_distance(main + s - 55.0, 250.0) == pytest.approx(90.0)
+
+
+def test_nearer_lock_distance_both_sides():
+    assert presets.nearer_lock_distance(40.0, 30.0) == pytest.approx(10.0)
+    assert presets.nearer_lock_distance(20.0, 30.0) == pytest.approx(10.0)
+    assert presets.nearer_lock_distance(200.0, 30.0) == pytest.approx(10.0)   # the other lock point
+    assert presets.nearer_lock_distance(120.0, 30.0) == pytest.approx(90.0)
+
+
+def test_replica_start_rejects_bad_input():
+    with pytest.raises(MeasureError):
+        presets.replica_start_for(float("nan"), 30.0, 55.0)
+    with pytest.raises(MeasureError):
+        presets.replica_start_for(10.0, 30.0, 55.0, target_deg=180.0)

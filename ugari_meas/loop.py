@@ -12,8 +12,10 @@ The hold window is the last HOLD_CYCLES whole reference cycles of the run (risin
   main_edge_pp_deg    peak-to-peak of the phase of every single rising I edge in the window on
                       that grid (the pattern within a reference cycle included; reported only)
   ref_spur_dbc        largest of the two spurs at one reference offset from the carrier, in the
-                      spectrum of I over the hold window (coherent: a whole number of reference
-                      cycles), against the carrier
+                      spectrum of I sliced at VDD/2 over the hold window (whole reference cycles
+                      of edges), against the carrier, from the edge times (ugari_meas.spur); where
+                      both lie below the floor the edge times resolve, it is that floor and a
+                      words line says so
   power_mw            mean supply power of the IP over the hold window
   replica_lock_us / main_lock_us
                       the time after which the per-cycle phase stays within 2.5 output degrees
@@ -27,6 +29,7 @@ import sys
 import numpy as np
 
 from . import MeasureError
+from .spur import ref_spur
 from .waveform import crossings, finite, read_columns, wrap_deg
 
 COLUMNS = ["ref", "fb", "i", "ib", "vctrl", "ivdd"]
@@ -100,25 +103,6 @@ def settle_time(times, phases, hold_start):
     return float(times[last + 1]) if last + 1 < len(times) else float("inf")
 
 
-def spur_dbc(t, v, t0, t_ref, cycles, per_output=32):
-    """Largest spur at +/- one reference offset from the carrier at DIVIDE x fref, in dBc,
-    over [t0, t0 + cycles * t_ref], from a uniform resampling of v (coherent window)."""
-    t1 = t0 + cycles * t_ref
-    if t0 < t[0] or t1 > t[-1] * (1 + 1e-12):
-        raise MeasureError("the spur window lies outside the waveform")
-    n = cycles * DIVIDE * per_output
-    grid = t0 + np.arange(n) * (t1 - t0) / n
-    x = np.interp(grid, t, v)
-    spectrum = np.abs(np.fft.rfft(x - x.mean()))
-    carrier = spectrum[DIVIDE * cycles]
-    if carrier <= 0:
-        raise MeasureError("no carrier in the spur window")
-    spur = max(spectrum[(DIVIDE - 1) * cycles], spectrum[(DIVIDE + 1) * cycles])
-    if spur <= 0:
-        return -400.0
-    return float(20.0 * np.log10(spur / carrier))
-
-
 def power_mw(t, i_vdd, vdd, t0, t1):
     """Mean power delivered by the supply source (ngspice's source current is negative when
     the source delivers power), mW."""
@@ -153,11 +137,14 @@ def figures(data, vdd, cycles=HOLD_CYCLES):
     all_starts, all_main, _ = main_phases(ref_edges, crossings(t, data["i"], half), t_out)
     all_main = all_main - all_main[all_starts >= hold_start][0] + main_phase[0]
 
+    spur = ref_spur(t, data["i"], half, hold_start, t_ref, cycles, DIVIDE)
+    if spur.at_floor:
+        print(f"loop: {spur.note()}")
     values = {
         "replica_wander_deg": peak_to_peak(fb_phase[in_hold]),
         "main_wander_deg": peak_to_peak(main_phase),
         "main_edge_pp_deg": peak_to_peak(singles),
-        "ref_spur_dbc": spur_dbc(t, data["i"], hold_start, t_ref, cycles),
+        "ref_spur_dbc": spur.dbc,
         "power_mw": power_mw(t, data["ivdd"], vdd, hold_start, hold_end),
         "hold_cycles": float(cycles),
         "fref_mhz": 1e-6 / t_ref,

@@ -2,8 +2,7 @@
 stepped run, the band whose frequency at mid-range VCTRL is nearest the target, and the VCTRL
 at which a band gives the target frequency (with the local tuning gain K_VCO).
 
-These stand in for the band search of the logic (not built yet): they read transistor runs of
-the corner at hand and nothing else.
+They read transistor runs of the corner at hand and nothing else.
 
   segment_frequency  frequency of a differential ring signal inside a time window, from its
                      rising zero crossings (three or more), else from rising and falling ones
@@ -11,6 +10,12 @@ the corner at hand and nothing else.
   choose_band        the band whose measured frequency is nearest the target
   vctrl_for          piecewise-linear inverse of a measured tuning curve: VCTRL for the target
                      and the slope of the piece used (Hz/V)
+  tap_phase          per reference cycle, the circular mean phase (output degrees) of a ring
+                     tap's rising zero crossings on the grid of N x REF started at each REF edge
+  lock_phase         the mean of the last cycles' tap phases of an injection-locked ring, and
+                     their peak-to-peak (a ring that has not locked fails)
+  replica_start_for  the replica's start (REF ahead of FB, output degrees, at least a floor)
+                     that puts the main ring's tap midway between its two lock points
 """
 import numpy as np
 
@@ -75,3 +80,67 @@ def vctrl_for(vctrl, freqs, f_target):
         raise MeasureError(f"{f_target / 1e6:.1f} MHz lies outside the measured curve "
                            f"({f[0] / 1e6:.1f}-{f[-1] / 1e6:.1f} MHz over {v[0]:.3f}-{v[-1]:.3f} V)")
     return finite("vctrl", float(v_target)), finite("slope", float(slope))
+
+
+def tap_phase(ref_edges, tap_edges, t_out):
+    """Per reference cycle [r_k, r_k+1): the circular mean of 360 (e - r_k) / t_out over the
+    tap's rising crossings e inside it, in degrees, unwrapped from cycle to cycle.
+    Returns (cycle start times, phases)."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    tap_edges = np.asarray(tap_edges, dtype=float)
+    if ref_edges.size < 2 or tap_edges.size < 1 or not t_out > 0:
+        raise MeasureError("tap phase needs two or more REF edges, one or more tap edges and a period")
+    if np.any(np.diff(ref_edges) <= 0) or np.any(np.diff(tap_edges) <= 0):
+        raise MeasureError("edge times do not rise")
+    starts, phases = [], []
+    for r0, r1 in zip(ref_edges[:-1], ref_edges[1:]):
+        inside = tap_edges[(tap_edges >= r0) & (tap_edges < r1)]
+        if inside.size == 0:
+            continue
+        vector = np.mean(np.exp(1j * np.deg2rad(360.0 * (inside - r0) / t_out)))
+        if abs(vector) < 1e-6:
+            raise MeasureError("a reference cycle's tap edges have no mean phase")
+        starts.append(r0)
+        phases.append(np.rad2deg(np.angle(vector)))
+    if not phases:
+        raise MeasureError("no reference cycle holds a tap edge")
+    phases = np.array(phases)
+    steps = (np.diff(phases) + 180.0) % 360.0 - 180.0
+    return np.array(starts), phases[0] + np.concatenate([[0.0], np.cumsum(steps)])
+
+
+def lock_phase(ref_edges, tap_edges, t_out, cycles, max_pp_deg):
+    """Phase (degrees, in [0, 360)) of an injection-locked ring's tap against REF: the mean over
+    the last `cycles` reference cycles, and the peak-to-peak of those cycles' phases, which must
+    stay within max_pp_deg (else the ring is not locked and this fails)."""
+    _, phases = tap_phase(ref_edges, tap_edges, t_out)
+    if phases.size < cycles:
+        raise MeasureError(f"{phases.size} reference cycles hold tap edges; {cycles} are needed")
+    last = phases[-cycles:]
+    pp = float(last.max() - last.min())
+    if pp > max_pp_deg:
+        raise MeasureError(f"the ring is not injection-locked: its phase moves {pp:.1f} degrees "
+                           f"over the last {cycles} reference cycles (at most {max_pp_deg} allowed)")
+    return float(np.mean(last) % 360.0), pp
+
+
+def replica_start_for(main_deg_at_floor, lock_deg, floor_deg, target_deg=90.0):
+    """The replica's start (output degrees, REF ahead of FB) at or above floor_deg, within 180
+    degrees of it, that puts the main ring target_deg past one of its two lock points (lock_deg
+    and lock_deg + 180, the short's two zero crossings). main_deg_at_floor is the main ring's
+    predicted tap phase against REF when the replica starts at floor_deg: moving REF earlier
+    by one more output degree of replica start raises the main ring's phase against REF by
+    one degree, so the main ring's distance past its lock point is
+    (main_deg_at_floor + (start - floor_deg) - lock_deg) mod 180."""
+    for name, value in (("main phase", main_deg_at_floor), ("lock phase", lock_deg), ("floor", floor_deg),
+                        ("target", target_deg)):
+        finite(name, value)
+    if not 0.0 < target_deg < 180.0:
+        raise MeasureError("the target lies between the two lock points: 0 to 180 degrees")
+    return float(floor_deg + (target_deg + lock_deg - main_deg_at_floor) % 180.0)
+
+
+def nearer_lock_distance(main_deg, lock_deg):
+    """Distance (degrees, 0..90) of a main-ring phase from the nearer of its two lock points."""
+    d = (float(main_deg) - float(lock_deg)) % 180.0
+    return float(min(d, 180.0 - d))

@@ -1,0 +1,186 @@
+Ugari buffers bench: untrimmed duty cycle of I, IB, Q, QB on the injection-locked main ring
+* What it does (sign-off bench "buffers"; post script ugari_meas.duty)
+*   Circuit: as the main ring in ugari_core. One ugari_bias feeding one ugari_ring whose
+*   ugari_injsw is driven by a real ugari_pulse; REF from a pulse source (100 ps edges)
+*   through 50 ohm into the pulse generator, INJ_EN through 1 kohm. One ugari_buf on each of
+*   the four tap pairs (taps 0 and 2 give I/IB and Q/QB, taps 1 and 3 carry equal buffers
+*   as in the core); 50 fF on each of the eight buffer outputs. VCTRL through 14.9 kohm (the
+*   loop filter's resistor), band bits and EN through 1 kohm. The ring starts from a kick
+*   on tap 0 (0.2 V either side of vdd/2, failure note on the hard start kick).
+*   Four transients in one deck; a run keeps its mismatch sample across alterparam/reset:
+*   1. band search, injection off, VCTRL at vdd/2: band 0 for the first 150 ns (the ring's
+*      frequency moves by several percent over its first 150 ns: failure notes on the buffers
+*      bench presets), then the band code counts 1..15, one 6 ns segment each; the frequency
+*      of P0-N0 over the last 4.5 ns of each segment; the band nearest 800 MHz is kept.
+*   2. VCTRL search in that band, injection off: vdd/2 until 200 ns, then 0.1 V towards
+*      800 MHz until 300 ns, each read over its last 20 ns; the VCTRL for 800 MHz by linear
+*      interpolation (extrapolated at most 0.3 V from vdd/2).
+*   3. free run at that VCTRL, injection off, 200 ns: the settled frequency f_ring over
+*      180-200 ns (the ring at ff, -40 C rose from 794 to 838 MHz between 40 and 200 ns and
+*      by 0.01 % over the last 20 ns).
+*   4. the duty run: REF = f_ring/8, so that the ring locks with no frequency offset,
+*      injection on from the start; 210 ns, of which the last 50 ns (about 40 output cycles)
+*      are written to buffers.dat (REF, I, IB, Q, QB). The buffers' AC coupling needs about
+*      150 ns after the ring starts (failure note on the ring run length), and the ring's
+*      own settling is as long.
+*   The deck prints the band, the VCTRL and f_ring as figures; ugari_meas.duty prints the
+*   duty cycles, duty_err_pct and the lock of the outputs to 8 x REF (it fails a run that is
+*   not locked).
+* Time step at most 25 ps (about 50 steps an output cycle); crossings are interpolated.
+* Supply {vdd} and the temperature come from the sign-off header of each corner.
+
+.include $ROOT/spice/ugari_ring.spice
+
+.param tref=10n
+* mode: 0 band search (band bits count), 1 fixed band; inj: injection enable (0/1)
+.param mode=0 band=0 inj=0 vca={vdd/2} vcb={vdd/2}
+.csparam vddc={vdd}
+.param bb0={band-2*floor(band/2)} bb1={floor(band/2)-2*floor(band/4)}
+.param bb2={floor(band/4)-2*floor(band/8)} bb3={floor(band/8)}
+.param t0=144n tseg=6n
+
+VDDA VDD 0 {vdd}
+VENS ENS 0 {vdd}
+REN ENS EN 1k
+
+* VCTRL: vca until 200 ns, then vcb (the two points of the VCTRL search), 100 ps step
+VCS VCS 0 PWL(0 {vca} 200n {vca} 200.1n {vcb})
+RVC VCS VCTRL 14.9k
+
+* band bits: in mode 0 a binary count, band k from t0 + k x tseg (band 0 from t = 0),
+* 100 ps edges; in mode 1 each bit held at its level for band `band`
+VB0 B0S 0 PULSE({mode*bb0*vdd} {mode*bb0*vdd+(1-mode)*vdd} {t0+tseg} 100p 100p {tseg-100p} {2*tseg})
+VB1 B1S 0 PULSE({mode*bb1*vdd} {mode*bb1*vdd+(1-mode)*vdd} {t0+2*tseg} 100p 100p {2*tseg-100p} {4*tseg})
+VB2 B2S 0 PULSE({mode*bb2*vdd} {mode*bb2*vdd+(1-mode)*vdd} {t0+4*tseg} 100p 100p {4*tseg-100p} {8*tseg})
+VB3 B3S 0 PULSE({mode*bb3*vdd} {mode*bb3*vdd+(1-mode)*vdd} {t0+8*tseg} 100p 100p {8*tseg-100p} {16*tseg})
+RB0 B0S BAND0 1k
+RB1 B1S BAND1 1k
+RB2 B2S BAND2 1k
+RB3 B3S BAND3 1k
+
+* REF: period tref, 100 ps edges through 50 ohm, first rising edge at 2 ns; INJ_EN through 1 kohm
+VREF REFS 0 PULSE(0 {vdd} 2n 100p 100p {0.5*tref-100p} {tref})
+RREF REFS REF 50
+VINJ INJS 0 {inj*vdd}
+RINJ INJS INJ_EN 1k
+
+XBIAS VCTRL EN VBNF VBPF VBNC VBPC CPB VDD 0 ugari_bias
+XPULSE REF INJ_EN PULSE VDD 0 ugari_pulse
+XRING P0 N0 P1 N1 P2 N2 P3 N3 PULSE VBNF VBPF VBNC VBPC BAND0 BAND1 BAND2 BAND3 VDD 0 ugari_ring
+XBI P0 N0 I IB VDD 0 ugari_buf
+XB1 P1 N1 D1P D1N VDD 0 ugari_buf
+XBQ P2 N2 Q QB VDD 0 ugari_buf
+XB3 P3 N3 D3P D3N VDD 0 ugari_buf
+CLI I 0 50f
+CLIB IB 0 50f
+CL1P D1P 0 50f
+CL1N D1N 0 50f
+CLQ Q 0 50f
+CLQB QB 0 50f
+CL3P D3P 0 50f
+CL3N D3N 0 50f
+
+.ic v(P0)={vdd/2+0.2} v(N0)={vdd/2-0.2}
+
+.control
+set num_threads=1
+shell rm -f buffers.dat
+let ftarget = 800e6
+* ---- 1. band search: injection off, VCTRL at vdd/2, band code counting ----
+save P0 N0
+tran 25p 240.5n 0 25p
+let d = v(p0) - v(n0)
+let best = -1
+let bestdf = 1e12
+let bestf = 0
+let b = 0
+while b < 16
+  let ts = 144n + b*6n + 1.5n
+  let te = 144n + (b + 1)*6n
+  let bs_t1 = 0
+  let bs_t2 = 0
+* one period inside the 4.5 ns window (down to 444 MHz); a band slower than that reads 0
+  meas tran bs_t1 when d=0 rise=1 from=$&ts to=$&te > /dev/null
+  meas tran bs_t2 when d=0 rise=2 from=$&ts to=$&te > /dev/null
+  let fb = 0
+  if bs_t2 > bs_t1
+    let fb = 1/(bs_t2 - bs_t1)
+  end
+  let df = abs(fb - ftarget)
+  if df < bestdf
+    let bestdf = df
+    let best = b
+    let bestf = fb
+  end
+  echo "buffers: band search: band $&b at vdd/2: $&fb Hz"
+  let b = b + 1
+end
+* vectors stay in their run's plot: what the next runs need is kept in variables
+set bandv = "$&best"
+let mid = vddc/2
+let va = mid
+* the second point lies 0.1 V towards 800 MHz
+let vb = mid - 0.1
+if bestf < ftarget
+  let vb = mid + 0.1
+end
+set midv = "$&mid"
+set vav = "$&va"
+set vbv = "$&vb"
+* ---- 2. VCTRL search in that band, injection off: vdd/2 until 200 ns, then the second
+* point until 300 ns; each read over its last 20 ns ----
+alterparam mode=1
+alterparam band=$bandv
+alterparam vca=$vav
+alterparam vcb=$vbv
+reset
+save P0 N0
+tran 25p 300.5n 0 25p
+let d = v(p0) - v(n0)
+* ten periods inside each 20 ns window (down to 500 MHz)
+meas tran vs_a1 when d=0 rise=1 from=180n to=200n > /dev/null
+meas tran vs_a2 when d=0 rise=11 from=180n to=200n > /dev/null
+meas tran vs_b1 when d=0 rise=1 from=280n to=300n > /dev/null
+meas tran vs_b2 when d=0 rise=11 from=280n to=300n > /dev/null
+let fa = 10/(vs_a2 - vs_a1)
+let fbb = 10/(vs_b2 - vs_b1)
+let vc = $vav + (800e6 - fa)*($vbv - $vav)/(fbb - fa)
+if vc < $midv - 0.3
+  let vc = $midv - 0.3
+end
+if vc > $midv + 0.3
+  let vc = $midv + 0.3
+end
+set vcv = "$&vc"
+let f_mid_mhz = fa/1e6
+let f_second_mhz = fbb/1e6
+print f_mid_mhz
+print f_second_mhz
+* ---- 3. free run at that VCTRL: the settled frequency f_ring over 180-200 ns ----
+alterparam vca=$vcv
+alterparam vcb=$vcv
+reset
+save P0 N0
+tran 25p 200.5n 0 25p
+let d = v(p0) - v(n0)
+meas tran fr_t1 when d=0 rise=1 from=180n to=200n > /dev/null
+meas tran fr_t2 when d=0 rise=11 from=180n to=200n > /dev/null
+let fring = 10/(fr_t2 - fr_t1)
+let tr = 8/fring
+set trefv = "$&tr"
+let band_preset = $bandv
+let vctrl_preset_v = $vcv
+let f_ring_mhz = fring/1e6
+print band_preset
+print vctrl_preset_v
+print f_ring_mhz
+* ---- 4. the duty run: REF = f_ring/8, injection on, written from 160 ns on ----
+alterparam tref=$trefv
+alterparam inj=1
+reset
+save REF I IB Q QB
+tran 25p 210n 160n 25p
+wrdata buffers.dat v(REF) v(I) v(IB) v(Q) v(QB)
+rusage all
+.endc
+.end

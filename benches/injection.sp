@@ -1,0 +1,64 @@
+* Ugari ring injection bench: the main ring with its loads, the real pulse cell and a reference
+*
+* Run by benches/injection.py (bench "injection") several times at one corner. injection.py
+* puts the kit header, the leaf cells and ugari_ring ahead of this deck, sets the .param lines
+* below and replaces the line "* STIMULUS" with the VCTRL and band-bit sources of the run
+* (piecewise-linear steps for the band and VCTRL searches, constants for a lock run).
+*
+* Circuit: as the main ring in ugari_core. One ugari_bias feeding one ugari_ring, one ugari_buf
+* on each tap pair with 50 fF on each buffer output (the distribution load); ugari_pulse makes
+* PULSE from REF and INJ_EN and drives the ring's ugari_injsw (the short across stage 3).
+* REF comes from a source through 50 ohm with 100 ps edges; INJ_EN through 1 kohm (a logic
+* output). VCTRL through 14.9 kohm (the loop filter's resistor), band bits through 1 kohm.
+* The ring starts from a kick on tap 0 (.ic 0.2 V either side of vdd/2, set by injection.py).
+*
+* Output: inj.dat (time, P0, N0, REF); injection.py measures it (ugari_meas.presets for the
+* searches, ugari_meas.injection for lock). Trap, at most 25 ps a step (50 steps a cycle at
+* 800 MHz, 62 at 640 MHz).
+
+.param tstop=100n tref=10n tdel=20n inj_en=0
+
+VDDA VDD 0 {vdd}
+VEN ENS 0 {vdd}
+REN ENS EN 1k
+VIE IES 0 {inj_en*vdd}
+RIE IES INJ_EN 1k
+
+* reference: 100 ps edges, half period high, from tdel on, through 50 ohm
+VREF REFS 0 PULSE(0 {vdd} {tdel} 100p 100p {tref/2-100p} {tref})
+RREF REFS REF 50
+
+* STIMULUS
+
+RVC VCS VCTRL 14.9k
+RB0 B0S BAND0 1k
+RB1 B1S BAND1 1k
+RB2 B2S BAND2 1k
+RB3 B3S BAND3 1k
+
+XBIAS VCTRL EN VBNF VBPF VBNC VBPC CPB VDD 0 ugari_bias
+XPUL REF INJ_EN PULSE VDD 0 ugari_pulse
+XRING P0 N0 P1 N1 P2 N2 P3 N3 PULSE VBNF VBPF VBNC VBPC BAND0 BAND1 BAND2 BAND3 VDD 0 ugari_ring
+XB0 P0 N0 O0 OB0 VDD 0 ugari_buf
+XB1 P1 N1 O1 OB1 VDD 0 ugari_buf
+XB2 P2 N2 O2 OB2 VDD 0 ugari_buf
+XB3 P3 N3 O3 OB3 VDD 0 ugari_buf
+CL0 O0 0 50f
+CLB0 OB0 0 50f
+CL1 O1 0 50f
+CLB1 OB1 0 50f
+CL2 O2 0 50f
+CLB2 OB2 0 50f
+CL3 O3 0 50f
+CLB3 OB3 0 50f
+
+.options method=trap
+.tran 25p {tstop} 0 25p
+
+.control
+set num_threads=1
+save P0 N0 REF
+run
+wrdata inj.dat v(P0) v(N0) v(REF)
+.endc
+.end

@@ -1,0 +1,508 @@
+#!/usr/bin/env python3
+"""Command of the signoff bench `model`: the blocks measured at the corner, then the
+behavioural loop model (model/) run with those parameters.
+
+Usage (through signoff, which sets $SIGNOFF_CORNER, $SIGNOFF_VDD, $SIGNOFF_DIR,
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST):  python3 benches/model.py model
+
+The one argument names the bench. `model` is built: block measurements, then the model's
+relock and cold-lock runs. `agreement` (the same, then the corner's whole transistor deck and
+the comparison of the two step responses) is a later step: its name is reserved here and it
+fails until built.
+
+Block measurements, each a short transistor-level run of the leaf cells at this corner, in
+$SIGNOFF_DIR (every parameter of the model comes from these runs; nothing is carried over):
+1. tuning points (benches/loop_search.sp through benches/loop.py's search, the replica ring
+   with its bias and tap buffers): every band at mid-range VCTRL, then five VCTRL points in
+   the band nearest 800 MHz and in the band nearest 640 MHz, 24 ns each, each set after one
+   extra segment at its first point; the VCTRL of each target and K_VCO there
+   (ugari_meas.presets);
+2. the charge pump: ugari_meas.pump.run_cp_gain (the pump-gain bench benches/cp_gain.sp) at the 800 MHz band and VCTRL gives I_CP; the own pump deck (ugari_bias +
+   ugari_pfd + ugari_cp into a source at that VCTRL; REF from a source through 50 ohm, FB from
+   a source whose edges are set per cycle at -60..+60 ps from REF) gives the charge at zero
+   offset, the PFD's reset overlap (UP's width at zero offset) and its own least-squares I_CP,
+   which stands in (and says so) when run_cp_gain is not there or fails;
+3. the loop filter (ugari_lf at the lock point): R, C1, C2 from its admittance at 1 kHz and
+   1 GHz with LF_PRE low; the preset voltage (operating point, LF_PRE high, VCTRL open) and
+   the preset's resistance (admittance at 1 kHz with LF_PRE high);
+4. the pulse (ugari_pulse driven by REF from a source through 50 ohm, INJ_EN high, loading a
+   ugari_injsw): its width and its delay from REF;
+5. the divider (ugari_div8 clocked by a ugari_buf driven by an 800 MHz differential sine, FB
+   loading a ugari_pfd and 5 fF): the delay of FB's rising edge from the clock edge that
+   launched it;
+6. the injection lock range: benches/injection.py's Bench at the 800 MHz band and VCTRL (a
+   free run of the main ring with its loads, then its search of the furthest locked REF offset
+   on each side); without that bench it is reported as not measured, no figure is printed for
+   it, and the model's lock figures, which need it, are not printed (the bench fails). A range
+   that is empty on one side leaves the main ring without a lock point there: the model then
+   prints the replica's lock times (replica_relock_us, replica_cold_lock_us) and not
+   relock_us or cold_lock_us, and the bench fails.
+
+Model runs (model/ugari_model.sp written with these parameters, model/ring_phase.va compiled
+by openvaf into $SIGNOFF_DIR): see model/README.md.
+
+Figures (`name = value`): the measured parameters, bw_mhz and pm_deg (model/loop_design.py's
+bw_pm with the measured K_VCO and I_CP at 800 MHz and the filter's measured R, C1, C2),
+bw_640_mhz and pm_640_deg (K_VCO at 640 MHz), inj_low_pct, inj_high_pct, relock_us and
+cold_lock_us (the worst of the model's runs with the logic, model/model_run.py), block_minutes
+and sim_minutes.
+"""
+import importlib.util
+import os
+import re
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+from ugari_meas import MeasureError  # noqa: E402
+from ugari_meas import blocks, presets  # noqa: E402
+from ugari_meas.waveform import crossings, read_columns  # noqa: E402
+import loop_design  # noqa: E402
+
+
+def load_bench(name):
+    """A sibling bench script as a module (benches/NAME.py), or None when it is not there."""
+    path = os.path.join(ROOT, "benches", f"{name}.py")
+    if not os.path.isfile(path):
+        return None
+    spec = importlib.util.spec_from_file_location(f"ugari_bench_{name}", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+LOOP = load_bench("loop")          # its search decks and ngspice runner
+
+FREF = 100e6                       # Hz, the 800 MHz case (the top of the reference range)
+FREF_640 = 80e6                    # Hz, the 640 MHz case
+N_DIV = 8
+F_TARGET = N_DIV * FREF
+F_LOW = N_DIV * FREF_640
+BANDS = 16
+VCTRL_STEPS_V = (-0.24, -0.12, 0.0, 0.12, 0.24)   # around vdd/2
+# VCTRL search segments: at ff_n40C_1v89 the same band and VCTRL read 735 MHz after the
+# start-up and 773 MHz after a step down with 16 ns segments (failure note 101)
+VCTRL_SEG_NS, VCTRL_READ_NS = 24.0, 6.0
+# pump deck: REF-FB offsets (ps) per reference cycle, each held two cycles; the second is read
+PUMP_OFFSETS_PS = (0, 0, -60, -60, -30, -30, 0, 0, 30, 30, 60, 60, 30, 30, 0, 0)
+PUMP_T0_NS = 5.0
+# divider deck: clock frequency and swing of the differential sine into the buffer
+DIV_F = F_TARGET
+DIV_SWING_V = 0.4
+DIV_NS, DIV_AFTER_NS = 40.0, 12.0
+# pulse deck
+PULSE_CYCLES, PULSE_AFTER_NS = 5, 15.0
+# filter admittance frequencies
+LF_F_LOW, LF_F_HIGH = 1e3, 1e9
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"model: error: ${name} is not set (run this through signoff)")
+    return value
+
+
+def head(title, header, netlist, vdd):
+    return [f"* {title} (written by benches/model.py)", f'.include "{header}"',
+            f'.include "{netlist}"', f".param vdd={vdd}"]
+
+
+def ngspice(folder, name, text, outputs):
+    return LOOP.ngspice(folder, name, text, outputs)
+
+
+# --- 1. tuning points ---------------------------------------------------------------------
+
+def tuning(folder, corner, vdd, header, netlist):
+    mid = 0.5 * vdd
+    f_bands = LOOP.search(folder, "model_band", corner, vdd, header, netlist,
+                          [(b, mid) for b in range(BANDS)], LOOP.BAND_SEG_NS, LOOP.BAND_READ_NS)
+    band = presets.choose_band(f_bands, F_TARGET)
+    band_low = presets.choose_band(f_bands, F_LOW)
+    v_points = [mid + dv for dv in VCTRL_STEPS_V]
+    # each set starts with its first point held one segment more (read and dropped): the
+    # ring's start-up, and the step from the other set's last point, settle there
+    n = len(v_points)
+    segs = ([(band, v_points[0])] + [(band, v) for v in v_points]
+            + [(band_low, v_points[0])] + [(band_low, v) for v in v_points])
+    f_all = LOOP.search(folder, "model_vctrl", corner, vdd, header, netlist, segs,
+                        VCTRL_SEG_NS, VCTRL_READ_NS)
+    f_hi, f_lo = f_all[1:n + 1], f_all[n + 2:]
+    v_hi, k_hi = presets.vctrl_for(v_points, f_hi, F_TARGET)
+    try:
+        v_lo, k_lo = presets.vctrl_for(v_points, f_lo, F_LOW)
+    except MeasureError as error:
+        # the 640 MHz pair is printed beside the rows, not judged: said, and left out
+        print(f"model: the 640 MHz point is not reached in band {band_low}: {error}")
+        v_lo, k_lo = None, None
+    return dict(f_bands=np.asarray(f_bands), band=band, band_low=band_low, v_points=v_points,
+                f_hi=np.asarray(f_hi), f_lo=np.asarray(f_lo), vctrl=v_hi, kvco=k_hi,
+                vctrl_low=v_lo, kvco_low=k_lo)
+
+
+# --- 2. charge pump -----------------------------------------------------------------------
+
+def ports_of(netlist, cell):
+    """The port names of a subcircuit in a netlist file (continuation lines joined)."""
+    text = open(netlist).read().replace("\n+", " ")
+    found = re.search(rf"(?im)^\.subckt\s+{cell}\s+(.*)$", text)
+    if not found:
+        raise MeasureError(f"{netlist} holds no subcircuit {cell}")
+    return [w for w in found.group(1).split() if "=" not in w]
+
+
+def instance(netlist, cell, name, nets=None):
+    """An instance line that connects each port of the cell to the net of the same name
+    (VSS to 0), or to nets[port]."""
+    nets = nets or {}
+    ports = ports_of(netlist, cell)
+    return f"{name} " + " ".join(nets.get(q, "0" if q == "VSS" else q) for q in ports) + f" {cell}"
+
+
+def pump_deck(corner, vdd, header, netlist, vctrl, band):
+    tref = 1e9 / FREF
+    n = len(PUMP_OFFSETS_PS)
+    fb = ["0 0"]
+    for k, off in enumerate(PUMP_OFFSETS_PS):
+        t_up = PUMP_T0_NS + k * tref + off * 1e-3
+        t_dn = t_up + 0.5 * tref
+        fb += [f"{t_up:.4f}n 0", f"{t_up + 0.1:.4f}n {vdd}", f"{t_dn:.4f}n {vdd}", f"{t_dn + 0.1:.4f}n 0"]
+    tstop = PUMP_T0_NS + (n + 0.5) * tref
+    lines = head(f"Ugari model bench: PFD and charge pump at {corner}", header, netlist, vdd) + [
+        "VDDA VDD 0 {vdd}",
+        f"VREFS REFS 0 PULSE(0 {vdd} {PUMP_T0_NS}n 100p 100p {tref / 2 - 0.1:.4f}n {tref}n)",
+        "RREF REFS REF 50",
+        "VFBS FBS 0 PWL(" + " ".join(fb) + ")",
+        "RFB FBS FB 50",
+        "VEN ENS 0 {vdd}", "REN ENS EN 1k",
+        "VCPEN CPS 0 {vdd}", "RCPEN CPS CP_EN 1k",
+        f"VVC VCTRL 0 {vctrl:.5f}",
+        "XBIAS VCTRL EN VBNF VBPF VBNC VBPC CPB VDD 0 ugari_bias",
+        "XPFD REF FB UP UPB DN DNB VDD 0 ugari_pfd",
+        instance(netlist, "ugari_cp", "XCP"),
+        *(f"VB{k} BAND{k} 0 {vdd * ((band >> k) & 1)}" for k in range(4)),
+        ".options method=trap",
+        f".tran 5p {tstop:.4f}n 0 5p",
+        ".control", "set num_threads=1", "run",
+        "wrdata pump.dat v(REF) v(UP) v(DN) i(VVC)",
+        ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def own_pump(folder, corner, vdd, header, netlist, vctrl, band):
+    """Effective I_CP (A), zero-offset charge (C) and PFD reset overlap (s) from the pump deck."""
+    run = ngspice(folder, "model_pump", pump_deck(corner, vdd, header, netlist, vctrl, band),
+                  {"pump.dat": ["ref", "up", "dn", "i"]})["pump.dat"]
+    tref = 1.0 / FREF
+    ref_edges = crossings(run["t"], run["ref"], 0.5 * vdd)
+    if ref_edges.size < len(PUMP_OFFSETS_PS):
+        raise MeasureError(f"the pump deck gave {ref_edges.size} REF edges, {len(PUMP_OFFSETS_PS)} expected")
+    read = list(range(1, len(PUMP_OFFSETS_PS), 2))          # the second cycle of each pair
+    starts = ref_edges[read] - 0.5 * tref
+    # the source's current flows out of the pump into VVC: a positive charge raises VCTRL
+    q = blocks.cycle_charges(run["t"], run["i"], starts, tref)
+    offsets = np.array([PUMP_OFFSETS_PS[k] for k in read]) * 1e-12
+    icp, q0 = blocks.pump_gain(offsets, q)
+    if not icp > 0:
+        raise MeasureError(f"the pump's charge falls with REF leading FB (slope {icp:.3g} A): "
+                           "UP and DN swapped or the pump's sign is wrong")
+    zero = [k for k in read if PUMP_OFFSETS_PS[k] == 0]
+    overlap = np.mean([blocks.pulse_width(run["t"], run["up"], 0.5 * vdd,
+                                          ref_edges[k] - 1e-9, ref_edges[k] + 1e-9, least=1)
+                       for k in zero])
+    return icp, q0, float(overlap)
+
+
+def pump_gain(folder, corner, vdd, header, netlist, band, vctrl):
+    """I_CP (A): ugari_meas.pump's run_cp_gain (the pump-gain bench,
+    benches/cp_gain.sp) when it is there, else the own pump deck's slope.  The zero-offset
+    charge and the PFD's reset overlap come from the own pump deck (its I_CP is printed beside
+    for comparison)."""
+    icp_own, q0, overlap = own_pump(folder, corner, vdd, header, netlist, vctrl, band)
+    try:
+        from ugari_meas import pump
+    except ImportError:
+        pump = None
+    icp = icp_own
+    if pump is not None and callable(getattr(pump, "run_cp_gain", None)):
+        try:
+            result = pump.run_cp_gain(folder, header, netlist, vdd, band, vctrl, name="model_cp_gain")
+            icp = float(result["icp"])
+            print("model: I_CP from ugari_meas.pump.run_cp_gain (benches/cp_gain.sp)")
+        except MeasureError as error:
+            # the pump-gain bench and the cells disagree (a port list in change): say so and
+            # take the own deck's slope, a transistor run of the same cells at this corner
+            print(f"model: ugari_meas.pump.run_cp_gain failed ({str(error)[:160]}); "
+                  "I_CP from the own pump deck")
+    else:
+        print("model: I_CP from the own pump deck (ugari_meas.pump is not there)")
+    return icp, icp_own, q0, overlap
+
+
+# --- 3. loop filter -----------------------------------------------------------------------
+
+def filter_deck(corner, vdd, header, netlist, vctrl, preset):
+    pre = vdd if preset else 0.0
+    lines = head(f"Ugari model bench: loop filter at {corner}, LF_PRE {'high' if preset else 'low'}",
+                 header, netlist, vdd) + [
+        "VDDA VDD 0 {vdd}",
+        f"VPRE LF_PRE 0 {pre}",
+        f"VVC VCS 0 {vctrl:.5f} AC 1",
+        "VAM VCS VCTRL 0",
+        "XLF VCTRL LF_PRE VDD 0 ugari_lf",
+        ".control", "set num_threads=1",
+        f"ac lin 1 {LF_F_LOW} {LF_F_LOW}",
+        "wrdata lf_low.dat real(i(VAM)) imag(i(VAM))",
+        f"ac lin 1 {LF_F_HIGH} {LF_F_HIGH}",
+        "wrdata lf_high.dat real(i(VAM)) imag(i(VAM))",
+        ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def open_deck(corner, vdd, header, netlist):
+    lines = head(f"Ugari model bench: loop filter preset voltage at {corner}", header, netlist, vdd) + [
+        "VDDA VDD 0 {vdd}", "VPRE LF_PRE 0 {vdd}", "RLEAK VCTRL 0 1e12",
+        "XLF VCTRL LF_PRE VDD 0 ugari_lf",
+        ".control", "set num_threads=1", "op",
+        "let vpre = v(VCTRL)", "wrdata lf_op.dat vpre", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def loop_filter(folder, corner, vdd, header, netlist, vctrl):
+    out = {}
+    for preset in (False, True):
+        name = "model_lf_pre" if preset else "model_lf"
+        # one-point ac files hold a single row: read them without read_columns' two-row rule
+        run = ngspice_rows(folder, name, filter_deck(corner, vdd, header, netlist, vctrl, preset),
+                           ["lf_low.dat", "lf_high.dat"], 4)
+        # i(VAM) flows from the source into the filter: Y = i / 1 V
+        y_low = complex(run["lf_low.dat"][1], run["lf_low.dat"][3])
+        y_high = complex(run["lf_high.dat"][1], run["lf_high.dat"][3])
+        out[preset] = (y_low, y_high)
+    r, c1, c2 = blocks.filter_values(LF_F_LOW, out[False][0], LF_F_HIGH, out[False][1])
+    g_pre = out[True][0].real
+    if not g_pre > 0:
+        raise MeasureError("the filter's preset path shows no conductance with LF_PRE high")
+    op = ngspice_rows(folder, "model_lf_op", open_deck(corner, vdd, header, netlist), ["lf_op.dat"], 2)
+    return dict(r=r, c1=c1, c2=c2, r_pre=1.0 / g_pre, v_pre=float(op["lf_op.dat"][1]))
+
+
+def ngspice_rows(folder, name, text, files, width):
+    """Run a deck whose wrdata files each hold one row of `width` numbers."""
+    deck = os.path.join(folder, f"{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    log_path = os.path.join(folder, f"{name}.log")
+    for f in files:
+        if os.path.exists(os.path.join(folder, f)):
+            os.remove(os.path.join(folder, f))
+    with open(log_path, "w") as log:
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    log_text = open(log_path, errors="replace").read()
+    bad = [line for line in log_text.splitlines() if line.lower().startswith(("error", "fatal"))]
+    if done.returncode != 0 or bad:
+        raise MeasureError(f"ngspice failed on {name}.sp (exit {done.returncode}): {bad[:2]}; see {log_path}")
+    out = {}
+    for f in files:
+        src = os.path.join(folder, f)
+        if not os.path.isfile(src):
+            raise MeasureError(f"{name}.sp wrote no {f}; see {log_path}")
+        kept = os.path.join(folder, f"{name}.{f}")
+        os.replace(src, kept)
+        words = open(kept).read().split()
+        try:
+            values = [float(w) for w in words]
+        except ValueError:
+            raise MeasureError(f"{kept}: not numbers") from None
+        if len(values) != width or not np.all(np.isfinite(values)):
+            raise MeasureError(f"{kept}: {len(values)} numbers, expected {width} finite ones")
+        out[f] = values
+    return out
+
+
+# --- 4. pulse -----------------------------------------------------------------------------
+
+def pulse_deck(corner, vdd, header, netlist):
+    tref = 1e9 / FREF
+    tstop = 2.0 + PULSE_CYCLES * tref
+    lines = head(f"Ugari model bench: injection pulse at {corner}", header, netlist, vdd) + [
+        "VDDA VDD 0 {vdd}",
+        f"VREFS REFS 0 PULSE(0 {vdd} 2n 100p 100p {tref / 2 - 0.1:.4f}n {tref}n)",
+        "RREF REFS REF 50",
+        "VIE IES 0 {vdd}", "RIE IES INJ_EN 1k",
+        "VMID MID 0 {vdd/2}",
+        "XPUL REF INJ_EN PULSE VDD 0 ugari_pulse",
+        "XSW MID MID PULSE VDD 0 ugari_injsw",
+        ".options method=trap",
+        f".tran 2p {tstop:.4f}n 0 2p",
+        ".control", "set num_threads=1", "run",
+        "wrdata pulse.dat v(REF) v(PULSE)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pulse(folder, corner, vdd, header, netlist):
+    run = ngspice(folder, "model_pulse", pulse_deck(corner, vdd, header, netlist),
+                  {"pulse.dat": ["ref", "pulse"]})["pulse.dat"]
+    t0 = PULSE_AFTER_NS * 1e-9
+    width = blocks.pulse_width(run["t"], run["pulse"], 0.5 * vdd, t0=t0)
+    delay = blocks.divider_delay(run["t"], run["ref"], run["pulse"], 0.5 * vdd, t0=t0)
+    return width, delay
+
+
+# --- 5. divider ---------------------------------------------------------------------------
+
+def divider_deck(corner, vdd, header, netlist):
+    a = DIV_SWING_V
+    lines = head(f"Ugari model bench: divider at {corner}", header, netlist, vdd) + [
+        "VDDA VDD 0 {vdd}",
+        f"VP INP 0 SIN({vdd / 2} {a} {DIV_F:.6g} 0 0 0)",
+        f"VN INN 0 SIN({vdd / 2} {-a} {DIV_F:.6g} 0 0 0)",
+        "XB INP INN CLK CLKB VDD 0 ugari_buf",
+        "XDIV CLK FB VDD 0 ugari_div8",
+        "XPFD 0 FB UP UPB DN DNB VDD 0 ugari_pfd",
+        "CFB FB 0 5f",
+        ".options method=trap",
+        f".tran 10p {DIV_NS}n 0 10p",
+        ".control", "set num_threads=1", "run",
+        "wrdata div.dat v(CLK) v(FB)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def divider(folder, corner, vdd, header, netlist):
+    run = ngspice(folder, "model_div", divider_deck(corner, vdd, header, netlist),
+                  {"div.dat": ["clk", "fb"]})["div.dat"]
+    fb = crossings(run["t"], run["fb"], 0.5 * vdd)
+    fb = fb[fb > DIV_AFTER_NS * 1e-9]
+    if fb.size >= 2:
+        ratio = np.mean(np.diff(fb)) * DIV_F
+        if abs(ratio - N_DIV) > 0.05:
+            raise MeasureError(f"the divider divides by {ratio:.2f}, not {N_DIV}")
+    return blocks.divider_delay(run["t"], run["clk"], run["fb"], 0.5 * vdd, t0=DIV_AFTER_NS * 1e-9)
+
+
+# --- 6. injection lock range --------------------------------------------------------------
+
+def lock_range(folder, corner, vdd, header, netlist, band, vctrl):
+    """(inj_low_pct, inj_high_pct, f_free) at the 800 MHz preset from benches/injection.py's
+    measurement (its Bench: a free run of the main ring with its loads at this band and VCTRL,
+    then its binary search of the furthest locked REF offset on each side), or None when that
+    bench is not there.  inj_low_pct: REF x 8 below the free-running ring (the ring is pulled
+    down); inj_high_pct: above."""
+    bench_module = load_bench("injection")
+    cls = getattr(bench_module, "Bench", None) if bench_module is not None else None
+    if cls is None:
+        return None
+    bench = cls(folder, header, netlist, corner, vdd, log=lambda s: print(s, flush=True))
+    f_free = bench.search("inj_free_run", [(band, vctrl)], bench_module.FREE_NS,
+                          bench_module.FREE_READ_NS)[0]
+    if not f_free > 0:
+        raise MeasureError(f"the main ring did not oscillate at band {band}, VCTRL {vctrl:.3f} V")
+    low, _ = bench.side("800", band, vctrl, f_free, -1)
+    high, _ = bench.side("800", band, vctrl, f_free, +1)
+    return float(low), float(high), float(f_free)
+
+
+# --- loop equations -----------------------------------------------------------------------
+
+def bw_pm(icp, kvco, r, c1, c2):
+    """Bandwidth (Hz) and phase margin (deg): model/loop_design.py's bw_pm where it exists,
+    else its crossover_and_margin (the same equations)."""
+    func = getattr(loop_design, "bw_pm", None)
+    if callable(func):
+        return func(icp, kvco, r, c1, c2)
+    return loop_design.crossover_and_margin(icp, kvco, r, c1, c2)
+
+
+def report(values):
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
+
+def measure_blocks(folder, corner, vdd, header, netlist):
+    p = {}
+    tun = tuning(folder, corner, vdd, header, netlist)
+    for b, f in enumerate(tun["f_bands"]):
+        print(f"model: band search: band {b:2d} at {0.5 * vdd:.3f} V: {f / 1e6:8.2f} MHz", flush=True)
+    p.update(tun)
+    icp, icp_own, q0, overlap = pump_gain(folder, corner, vdd, header, netlist, tun["band"], tun["vctrl"])
+    p.update(icp=icp, icp_own=icp_own, q0=q0, pfd_overlap=overlap)
+    p.update(loop_filter(folder, corner, vdd, header, netlist, tun["vctrl"]))
+    p["pulse_width"], p["pulse_delay"] = pulse(folder, corner, vdd, header, netlist)
+    p["div_delay"] = divider(folder, corner, vdd, header, netlist)
+    inj = lock_range(folder, corner, vdd, header, netlist, tun["band"], tun["vctrl"])
+    p["inj"] = None if inj is None else inj[:2]
+    p["f_free_main"] = None if inj is None else inj[2]
+    return p
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in ("model", "agreement"):
+        print("model: error: usage: benches/model.py model|agreement", file=sys.stderr)
+        return 2
+    if argv[0] == "agreement":
+        print("model: error: the agreement bench is not built yet", file=sys.stderr)
+        return 1
+    corner, vdd = env("SIGNOFF_CORNER"), float(env("SIGNOFF_VDD"))
+    folder, header, netlist = env("SIGNOFF_DIR"), env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    start = time.monotonic()
+    try:
+        p = measure_blocks(folder, corner, vdd, header, netlist)
+        t_blocks = (time.monotonic() - start) / 60.0
+        bw, pm = bw_pm(p["icp"], p["kvco"], p["r"], p["c1"], p["c2"])
+        for v, fh, fl in zip(p["v_points"], p["f_hi"], p["f_lo"]):
+            print(f"model: VCTRL search at {v:.3f} V: band {p['band']} {fh / 1e6:8.2f} MHz, "
+                  f"band {p['band_low']} {fl / 1e6:8.2f} MHz")
+        low = {}
+        if p["kvco_low"] is not None:
+            bw_lo, pm_lo = bw_pm(p["icp"], p["kvco_low"], p["r"], p["c1"], p["c2"])
+            low = {"vctrl_640_v": p["vctrl_low"], "kvco_640_mhz_per_v": p["kvco_low"] / 1e6,
+                   "bw_640_mhz": bw_lo / 1e6, "pm_640_deg": pm_lo}
+        report({
+            "band_800": float(p["band"]), "vctrl_800_v": p["vctrl"], "kvco_mhz_per_v": p["kvco"] / 1e6,
+            "band_640": float(p["band_low"]),
+            "icp_ua": p["icp"] * 1e6, "icp_own_deck_ua": p["icp_own"] * 1e6, "cp_zero_charge_fc": p["q0"] * 1e15,
+            "pfd_overlap_ps": p["pfd_overlap"] * 1e12,
+            "lf_r_kohm": p["r"] / 1e3, "lf_c1_pf": p["c1"] * 1e12, "lf_c2_pf": p["c2"] * 1e12,
+            "lf_preset_v": p["v_pre"], "lf_preset_kohm": p["r_pre"] / 1e3,
+            "pulse_width_ps": p["pulse_width"] * 1e12, "pulse_delay_ps": p["pulse_delay"] * 1e12,
+            "div_delay_ps": p["div_delay"] * 1e12,
+            "bw_mhz": bw / 1e6, "pm_deg": pm, **low,
+            "block_minutes": t_blocks,
+        })
+        if p["inj"] is None:
+            print("model: error: the injection lock range is not measured (benches/injection.py "
+                  "is not there); the main ring's lock can't be modelled, so relock and "
+                  "cold lock are not printed", file=sys.stderr)
+            return 1
+        report({"inj_low_pct": p["inj"][0], "inj_high_pct": p["inj"][1],
+                "f_free_main_mhz": p["f_free_main"] / 1e6})
+        import model_run  # noqa: E402  (model/model_run.py)
+        figures = model_run.run_all(folder, corner, vdd, p)
+        report(figures)
+        if "relock_us" not in figures and model_run.lock_range_ok(p):
+            print("model: error: rtl/ugari_ctrl.sv is not there: relock_us and cold_lock_us need "
+                  "the logic's sequence and are not printed", file=sys.stderr)
+            return 1
+        if "relock_us" not in figures:
+            print(f"model: error: the injection lock range is empty on one side "
+                  f"(inj_low_pct {p['inj'][0]}, inj_high_pct {p['inj'][1]}): the main ring has no "
+                  "lock point there, so its lock can't be judged; relock_us and cold_lock_us are "
+                  "not printed (the replica's lock times are)", file=sys.stderr)
+            return 1
+    except MeasureError as error:
+        print(f"model: error: {error}", file=sys.stderr)
+        return 1
+    report({"sim_minutes": (time.monotonic() - start) / 60.0})
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,112 @@
+// Ugari ring, behavioural: the phase of a ring that integrates its frequency.
+//
+//   f_free(band, VCTRL) = FB_band * r(VCTRL)                                       [Hz]
+//   d(theta)/dt = en * (f_free - FNOM - inj * (K_HIGH * max(s, 0) + K_LOW * min(s, 0)))
+//                 - (1 - en) * F_OFF
+//   s = sin(2 pi LOCKS (theta - THETA0))
+//
+// theta (node TH, volts = output cycles) is the ring's phase against the grid FNOM * t, FNOM
+// being N times the reference: theta stays small and constant once the ring is locked.
+// FB_band is the measured frequency of each band at mid-range VCTRL (parameters F0..F15), r
+// the measured tuning curve of one band normalised to its value at VMID (five points
+// V1..V5, R1..R5, piecewise linear, end pieces extended).  The band code is read from four
+// inputs against half the supply (VDD).  en (input EN, 0..1) is the enable: while it is low
+// the ring is stopped, and theta moves at -F_OFF against the grid.  A stopped ring restarts at
+// no particular phase; F_OFF lets a bench set where (F_OFF = 0: it restarts where it stopped).
+//
+// Injection (main ring only): the phase-averaged Adler equation with separate strengths on
+// the two sides of the lock point.  A free-running offset f_free - FNOM in (-K_LOW, +K_HIGH)
+// locks; K_LOW and K_HIGH (Hz) are the measured lock range below and above N x REF.  The
+// switch shorts one differential stage, so the ring locks at either zero crossing: LOCKS = 2
+// lock points an output cycle (THETA0 and THETA0 + 1/2).  inj (input INJ, 0..1) is the
+// injection enable.  The replica ring has INJ tied to 0.
+//
+// Output DF (volts = Hz / 1e6): the free-running offset f_free - FNOM, for the lock point's
+// reading.
+//
+// Continuous time only (no cross, timer, transition, idtmod or absdelay).
+`include "constants.vams"
+`include "disciplines.vams"
+
+module ugari_ring_phase(vctrl, b0, b1, b2, b3, en, inj, th, df);
+    input vctrl, b0, b1, b2, b3, en, inj;
+    output th, df;
+    electrical vctrl, b0, b1, b2, b3, en, inj, th, df;
+
+    parameter real FNOM = 800e6;
+    parameter real VDD = 1.8;
+    parameter real VMID = 0.9;
+    parameter real F0 = 800e6;
+    parameter real F1 = 800e6;
+    parameter real F2 = 800e6;
+    parameter real F3 = 800e6;
+    parameter real F4 = 800e6;
+    parameter real F5 = 800e6;
+    parameter real F6 = 800e6;
+    parameter real F7 = 800e6;
+    parameter real F8 = 800e6;
+    parameter real F9 = 800e6;
+    parameter real F10 = 800e6;
+    parameter real F11 = 800e6;
+    parameter real F12 = 800e6;
+    parameter real F13 = 800e6;
+    parameter real F14 = 800e6;
+    parameter real F15 = 800e6;
+    parameter real V1 = 0.66;
+    parameter real V2 = 0.78;
+    parameter real V3 = 0.90;
+    parameter real V4 = 1.02;
+    parameter real V5 = 1.14;
+    parameter real R1 = 0.8;
+    parameter real R2 = 0.9;
+    parameter real R3 = 1.0;
+    parameter real R4 = 1.1;
+    parameter real R5 = 1.2;
+    parameter real K_LOW = 0.0;
+    parameter real K_HIGH = 0.0;
+    parameter real LOCKS = 2.0;
+    parameter real THETA0 = 0.0;
+    parameter real F_OFF = 0.0;
+
+    real code, fb, v, r, ffree, s, pull;
+
+    analog begin
+        code = 0.0;
+        if (V(b0) > 0.5 * VDD) code = code + 1.0;
+        if (V(b1) > 0.5 * VDD) code = code + 2.0;
+        if (V(b2) > 0.5 * VDD) code = code + 4.0;
+        if (V(b3) > 0.5 * VDD) code = code + 8.0;
+        if (code < 0.5) fb = F0;
+        else if (code < 1.5) fb = F1;
+        else if (code < 2.5) fb = F2;
+        else if (code < 3.5) fb = F3;
+        else if (code < 4.5) fb = F4;
+        else if (code < 5.5) fb = F5;
+        else if (code < 6.5) fb = F6;
+        else if (code < 7.5) fb = F7;
+        else if (code < 8.5) fb = F8;
+        else if (code < 9.5) fb = F9;
+        else if (code < 10.5) fb = F10;
+        else if (code < 11.5) fb = F11;
+        else if (code < 12.5) fb = F12;
+        else if (code < 13.5) fb = F13;
+        else if (code < 14.5) fb = F14;
+        else fb = F15;
+
+        v = V(vctrl);
+        if (v < V2) r = R1 + (R2 - R1) * (v - V1) / (V2 - V1);
+        else if (v < V3) r = R2 + (R3 - R2) * (v - V2) / (V3 - V2);
+        else if (v < V4) r = R3 + (R4 - R3) * (v - V3) / (V4 - V3);
+        else r = R4 + (R5 - R4) * (v - V4) / (V5 - V4);
+        if (r < 0.05) r = 0.05;
+
+        ffree = fb * r;
+        s = sin(2.0 * `M_PI * LOCKS * (V(th) - THETA0));
+        pull = V(inj) * (K_HIGH * max(s, 0.0) + K_LOW * min(s, 0.0));
+
+        // theta' as a 1 F capacitor charged by that current
+        I(th) <+ ddt(V(th));
+        I(th) <+ -(V(en) * (ffree - FNOM - pull) - (1.0 - V(en)) * F_OFF);
+        V(df) <+ (ffree - FNOM) * 1e-6;
+    end
+endmodule

@@ -1,0 +1,133 @@
+`timescale 1ns/1ps
+// ugari_regs: register block of ugari_ctrl, on a plain synchronous port in the REF domain:
+// reg_addr (4 bits), reg_wdata (8 bits), reg_we (write at the REF edge where it is high),
+// reg_rdata (8 bits, registered: the register at reg_addr, one REF cycle later).
+// Map (rtl/README.md has the same table):
+//   0x0 ID         ro  0x55
+//   0x1 BAND_OVR   rw  [7] override enable, [3:0] override band             reset 0x00
+//   0x2 START_BAND rw  [3:0] first band of a cold search                    reset 0x08
+//   0x3 KWIN       rw  [3:0] k_min, [7:4] k_max: search windows of 2^k REF  reset 0x84
+//                      cycles; a write is clamped to 2 <= k_min <= k_max <= 10
+//   0x4 LOCKCFG    rw  [3:0] k_lock (clamped to 3..10), [6:4] lock windows  reset 0x25
+//                      in a row (0 is taken as 1)
+//   0x5 QTRIM      rw  [4:0] Q trim code (drives qtrim until the quadrature  reset 0x10
+//                      integrator is built)
+//   0x6 STATUS     ro  [3:0] sequencer state, [4] locked, [5] cal_fail, [6] band valid,
+//                      [7] iq_out (synchronised)
+//   0x7 BAND       ro  [3:0] band in use, [7:4] window exponent in use
+//   0x8 LAST_D     ro  last window's count difference FB - REF, signed, saturated to 8 bits
+//   0x9 CMD        wo  write [0] = 1: restart (a cold start with a new band search); reads 0
+//   others         ro  0x00
+module ugari_regs (
+  input  logic              clk,
+  input  logic              rst_n,
+  input  logic [3:0]        reg_addr,
+  input  logic [7:0]        reg_wdata,
+  input  logic              reg_we,
+  output logic [7:0]        reg_rdata,
+  // configuration
+  output logic              ovr_en,
+  output logic [3:0]        ovr_band,
+  output logic [3:0]        start_band,
+  output logic [3:0]        k_min,
+  output logic [3:0]        k_max,
+  output logic [3:0]        k_lock,
+  output logic [2:0]        lock_n,
+  output logic [4:0]        qtrim,
+  output logic              restart,
+  // status
+  input  logic [3:0]        state,
+  input  logic              locked,
+  input  logic              cal_fail,
+  input  logic              band_valid,
+  input  logic              iq_sync,
+  input  logic [3:0]        band,
+  input  logic [3:0]        k_use,
+  input  logic signed [7:0] last_d
+);
+  localparam logic [3:0] A_ID    = 4'h0;
+  localparam logic [3:0] A_OVR   = 4'h1;
+  localparam logic [3:0] A_START = 4'h2;
+  localparam logic [3:0] A_KWIN  = 4'h3;
+  localparam logic [3:0] A_LOCK  = 4'h4;
+  localparam logic [3:0] A_QTRIM = 4'h5;
+  localparam logic [3:0] A_STAT  = 4'h6;
+  localparam logic [3:0] A_BAND  = 4'h7;
+  localparam logic [3:0] A_LASTD = 4'h8;
+  localparam logic [3:0] A_CMD   = 4'h9;
+
+  logic [3:0] kmin_w, kmax_w, klock_w;
+  logic [7:0] rdata_n;
+  logic [3:0] wd_lo, wd_hi;
+
+  assign wd_lo = reg_wdata[3:0];
+  assign wd_hi = reg_wdata[7:4];
+
+  // clamped write values
+  always_comb begin
+    kmin_w = wd_lo;
+    if (kmin_w < 4'd2)  kmin_w = 4'd2;
+    if (kmin_w > 4'd10) kmin_w = 4'd10;
+    kmax_w = wd_hi;
+    if (kmax_w > 4'd10)  kmax_w = 4'd10;
+    if (kmax_w < kmin_w) kmax_w = kmin_w;
+    klock_w = wd_lo;
+    if (klock_w < 4'd3)  klock_w = 4'd3;
+    if (klock_w > 4'd10) klock_w = 4'd10;
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      ovr_en     <= 1'b0;
+      ovr_band   <= 4'd0;
+      start_band <= 4'd8;
+      k_min      <= 4'd4;
+      k_max      <= 4'd8;
+      k_lock     <= 4'd5;
+      lock_n     <= 3'd2;
+      qtrim      <= 5'd16;
+      restart    <= 1'b0;
+    end else begin
+      restart <= reg_we && (reg_addr == A_CMD) && reg_wdata[0];
+      if (reg_we) begin
+        case (reg_addr)
+          A_OVR: begin
+            ovr_en   <= reg_wdata[7];
+            ovr_band <= reg_wdata[3:0];
+          end
+          A_START: start_band <= reg_wdata[3:0];
+          A_KWIN: begin
+            k_min <= kmin_w;
+            k_max <= kmax_w;
+          end
+          A_LOCK: begin
+            k_lock <= klock_w;
+            lock_n <= (reg_wdata[6:4] == 3'd0) ? 3'd1 : reg_wdata[6:4];
+          end
+          A_QTRIM: qtrim <= reg_wdata[4:0];
+          default: ;
+        endcase
+      end
+    end
+  end
+
+  always_comb begin
+    case (reg_addr)
+      A_ID:    rdata_n = 8'h55;
+      A_OVR:   rdata_n = {ovr_en, 3'd0, ovr_band};
+      A_START: rdata_n = {4'd0, start_band};
+      A_KWIN:  rdata_n = {k_max, k_min};
+      A_LOCK:  rdata_n = {1'b0, lock_n, k_lock};
+      A_QTRIM: rdata_n = {3'd0, qtrim};
+      A_STAT:  rdata_n = {iq_sync, band_valid, cal_fail, locked, state};
+      A_BAND:  rdata_n = {k_use, band};
+      A_LASTD: rdata_n = last_d;
+      default: rdata_n = 8'h00;
+    endcase
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) reg_rdata <= 8'h00;
+    else        reg_rdata <= rdata_n;
+  end
+endmodule

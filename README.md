@@ -27,9 +27,17 @@ reference edge.
                                                    ugari_buf (I, IB)  ugari_buf (Q, QB, Q trim)
                                                             |          |
                                                      I IB Q QB, 50 fF each, 640-800 MHz
- ugari_ctrl (SystemVerilog, not built yet): sequencer, band search, lock / loss of lock,
- injection enable, standby, registers, quadrature integrator; clocked by REF, counts FB.
+ ugari_ctrl (SystemVerilog, rtl/): sequencer, counter band search with metastable-range
+ detection, lock / loss of lock, injection enable, standby, registers (the quadrature
+ integrator is not built yet); clocked by REF, counts FB in its own clock domain.
+       REF, FB, standby, iq_out, register port --> ugari_ctrl --> EN, CP_EN, LF_PRE, INJ_EN,
+                                                               BAND[3:0], QT[4:0], IQ_CLK, locked, cal_fail
 ```
+
+The charge pump's current follows the band code (0.75 + BAND units): in a current-starved
+ring the frequency follows the total starve current, so K_VCO at a given frequency falls as the
+band's share of that current rises, and a pump current that rises with the band holds the loop
+gain, and so the bandwidth, close to constant over corners (docs/loopctl.md).
 
 ## Results
 
@@ -111,12 +119,24 @@ kit and `signoff` come with it):
 
 `.ci/run` installs what the project uses (apt: make, patch; pip: scipy, matplotlib, pytest) and
 then runs `make deps test`. Other targets: `make netlists` (xschem leaf cells into `build/`),
-`make tuning`, `make model` (the behavioural loop design), `make plots`, `make clean`.
+`make tuning`, `make lint` and `make logic` (the logic: lint, then its bench through signoff),
+`make model` (the loop design), `make loopdesign` (the filter from measured tuning and pump
+gain), `make plots`, `make clean`.
 
 The project needs `signoff`, the sign-off command of this machine: it judges every row of the
 specification on the project's benches. Its last line is the verdict, and only **SIGNOFF PASS**
 is signed off; SIGNOFF OPEN means that everything that failed is on the open list
 `signoff/pending`, which CI prints.
+
+## Pins and ports
+
+`ugari_core`'s pins are those of the block list (docs/datasheet.md). Ports changed against the
+block list, with their reasons:
+
+| block | port | change | reason |
+|---|---|---|---|
+| `ugari_cp` | `BAND0..BAND3` | added after `CPB`, before the supplies | the pump's current follows the band code (0.75 + BAND units), so that the loop bandwidth holds over corners |
+| `ugari_ctrl` | all | as the block list gives them; `reg_addr` 4 bits, `reg_wdata`/`reg_rdata` 8 bits | register map in `rtl/README.md` |
 
 ## Layout of the repository
 
@@ -124,9 +144,10 @@ is signed off; SIGNOFF OPEN means that everything that failed is on the open lis
 |---|---|
 | `cells/` | leaf cells, hand-written xschem schematics (`make netlists` writes `build/NAME.spice`) |
 | `spice/` | the levels above: `ugari_ring`, `ugari_rings`, `ugari_core` (hand-written SPICE) |
-| `benches/` | ngspice benches: `tuning.sp`; `loop.sp` and `loop_search.sp` (run by `loop.py`); `ring_startup.sp` |
+| `benches/` | ngspice benches: `tuning.sp`; `loop.sp` and `loop_search.sp` (run by `loop.py`); `injection.sp` (run by `injection.py`); `buffers.sp`; `cp_gain.sp`; `model.py` (the model bench); `logic.py` (the logic bench); `ring_startup.sp` |
+| `rtl/` | the logic `ugari_ctrl` (SystemVerilog, one module a file) and its benches in `rtl/tb/` |
 | `ugari_meas/` | measurement code of the benches (Python), tested in `tests/` |
-| `model/` | the behavioural loop (ngspice) and the loop-filter design script |
+| `model/` | the behavioural loop (ngspice, Verilog-A rings, the logic through d_cosim), its runner, and the loop-filter design script |
 | `signoff/` | `ugari.limits.toml` and `rings.limits.toml` (the specification's locked rows, unchanged; the second is included once the rings are drawn), `ugari.toml`, `pending` |
 | `docs/` | datasheet, block notes, design-failure notes (`docs/failures/`), plots (`docs/img/`) |
 

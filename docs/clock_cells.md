@@ -9,12 +9,12 @@ each size in its text block. Netlists: `make netlists` writes `build/ugari_buf.s
 
 Every figure below comes from the schematic: transistor-level ngspice 45 simulation of the
 netlisted schematic, with the kit's device models, the junction-area expressions of the kit
-symbols and the cells' estimated wire loads (CW*). All of them are **scratch runs** in
-`/tmp/run_clk/` (decks in `/tmp/run_clk/decks/`, the scripts that wrote them in `/tmp/run_clk/*.py`,
-printed results in `/tmp/run_clk/results/`). None of them is a sign-off bench: the `buffers`
-bench that judges the specification's duty-cycle rows is not written yet, so the specification's
-duty-cycle rows are not yet judged by `signoff`. The scratch runs are not kept by the project and
-have to be re-run to be checked.
+symbols and the cells' estimated wire loads (CW*). Apart from the `buffers` bench (section
+"ugari_buf"), which judges the specification's duty-cycle rows through `signoff`, they are
+**scratch runs**: the present buffer's in `/tmp/work/buf/`, all others in `/tmp/run_clk/` (decks
+in `/tmp/run_clk/decks/`, the scripts that wrote them in `/tmp/run_clk/*.py`, printed results in
+`/tmp/run_clk/results/`). The scratch runs are not kept by the project and have to be re-run to
+be checked.
 
 ## How the scratch runs were made
 
@@ -41,36 +41,122 @@ have to be re-run to be checked.
 
 ## ugari_buf
 
-**Topology.** Each input is AC-coupled: INP -> MIM capacitor CCA -> GA, INN -> CCB -> GB, and a
-200 kOhm kit resistor from each of GA and GB to VMID, the middle of a resistor divider (RDP/RDN,
-4.5 uA from VDD, decoupled by the MIM capacitor CMID). Each input inverter therefore slices its
-tap at the tap's own mean, whatever the ring's common mode. GA and GB drive the input inverters
-(XA, XB). A cross-coupled inverter pair ties XA and XB in antiphase, so they switch together at the
+**Topology.** Each input is AC-coupled: INP -> MIM capacitor CCA -> GA, INN -> CCB -> GB, and
+each input inverter is self-biased by an 800 kOhm kit resistor from its output to its input
+(RBA from XA to GA, RBB from XB to GB), so each slices its tap at the tap's own mean, whatever
+the ring's common mode, and at its own switching threshold, so that its threshold mismatch
+hardly moves the slicing point. GA and GB drive the input inverters (XA, XB). A weak
+cross-coupled inverter pair pulls XA and XB into antiphase, so they switch together at the
 INP/INN crossing; each XA/XB edge is then one NMOS pull-down plus one PMOS pull-up, the same for
 rising and falling input, so the duty cycle follows the differential input rather than one
-inverter's threshold. A second stage (YA, YB) carries a second, weaker cross-coupled pair, then
-driver inverters give OUT (from the INN side, three inversions: in phase with INP) and OUTB.
+inverter's threshold. A second stage (YA, YB) carries a second cross-coupled pair, then driver
+inverters give OUT (from the INN side, three inversions: in phase with INP) and OUTB.
 
-| devices | size (um), L=0.15 um for MOS | why |
+| devices | size (um), L=0.15 um for MOS unless given | why |
 |---|---|---|
 | CCA, CCB (cap_mim_m3_1) | 4.5 x 4.5 (about 40 fF) | ten times the inverter input: the tap swing reaches GA/GB almost whole |
-| RBA, RBB (res_xhigh_po_0p35) | L = 35 (about 200 kOhm) | time constant about 12 ns: far below the clock, short against band steps; L=10 um let more current through during an edge (input charge 5.9 fF) |
-| RDP, RDN (res_xhigh_po_0p35), CMID (cap_mim_m3_1) | L = 35; 4 x 4 | VMID at VDD/2 for 4.5 uA; CMID holds it |
+| RBA, RBB (res_xhigh_po_0p35) | L = 140 (about 800 kOhm), XA to GA and XB to GB | self-bias: with GA and GB at a fixed VMID (a resistor divider, then a replica inverter) the inverters' threshold mismatch gave 4.5 to 11 points in single mismatch samples at the ring's swing (failure note on mismatch at the ring's swing); 200 kOhm cancelled part of the inverter's Miller capacitance and made the ring 25 % faster; the loop's corner lies near 50 MHz |
 | input inverters MN1x/MP1x | 0.84 / 2.4 | twice the minimum, for matching (failure note on input mismatch) |
-| XA/XB latch MNLx/MPLx | 0.42 / 1.0 | about half the input inverter: strong enough to hold XA/XB together over corners (failure note on the duty cycle over corners), weak enough for no hysteresis at a 0.9 Vpp input (failure note on latch hysteresis) |
+| XA/XB latch MNLx/MPLx | 0.42 / 1.0, L = 0.3 | weak against the input inverter: with L=0.15 it held XA/XB past the input's peak at the ring's small swing at ff and the buffer missed an edge after each injection pulse (failure note on missed edges at ff); a latch as strong as the input inverter gave hysteresis at tt and ss too (failure note on latch hysteresis) |
 | second stage MN2x/MP2x | 1.0 / 2.9 (nf=1/2) | taper of about 3 |
-| YA/YB latch MNYx/MPYx | 0.42 / 1.0 | narrows the duty-cycle spread over corners and temperature from 2.1 to 1.3 points |
-| drivers MN3x/MP3x | 3.0 (nf=2) / 8.6 (nf=4) | 60 fF per output with 60-85 ps 20-80 % edges; Wp/Wn=2.87 centres the duty cycle |
+| YA/YB latch MNYx/MPYx | 0.42 / 1.0 | narrowed the duty-cycle spread over corners and temperature from 2.1 to 1.3 points (earlier stand-in runs) |
+| drivers MN3x/MP3x | 3.0 (nf=2) / 8.6 (nf=4) | 50 fF load per output; Wp/Wn = 2.87 centres the duty cycle on the injection-locked ring with the self-biased input stage (11.4, needed with a replica-biased VMID, put every output 0.9 to 1.3 points high at ff and ss) |
 | CWXA, CWXB, CWYA, CWYB | 0.5 fF each | estimated wire loads |
+| CWO, CWOB | 3 fF each | estimated wire loads of OUT and OUTB (the four-finger driver's drain strap and its route to the pin, at the upper end of the estimate); a bare output at ff, -40 C otherwise made ngspice fail Newton at each of its edges (11.5 Newton iterations a time point with 2 fF, 5.1 with 3 fF; failure note on the buffers slowing ff) |
 
-The same Wp/Wn (about 2.9) in the input inverters, the latches and the second stage puts the
-level at which XA and XB cross at the second stage's threshold at every corner. The AC coupling
-was added after the ring itself showed tap means of 0.65 V and 0.91 V on alternate stages
-(failure note on the ring-tap common mode).
+The buffer and the ring need about 150 ns after the ring starts to reach their figures (failure
+notes on the ring run length and on the buffers bench presets).
 
-Because of the coupling time constant, every buffer run below lasts 80 clock cycles and is
-measured over the last 8 (`BUF_NCYC=80` in the scripts); after the ring starts, the buffer needs
-about 60 ns (tt stand-in) to 150 ns (ring at ss, with the ring's own start) to reach its figures.
+### The buffers bench (sign-off)
+
+`benches/buffers.sp` with the post script `ugari_meas.duty` (bench `buffers` in
+`signoff/ugari.toml`) judges the specification's duty-cycle rows. The main ring (`ugari_ring`
+with its `ugari_injsw`) is driven by the real `ugari_pulse` from a REF source (100 ps
+edges, 50 Ohm), biased by `ugari_bias`, VCTRL through 14.9 kOhm, band bits and EN through
+1 kOhm; one `ugari_buf` on each tap pair and 50 fF on each of the eight outputs. One deck makes
+its own presets at the corner (and in each mismatch sample): a band search at VCTRL = vdd/2
+(band code counting, 6 ns a band, which only ranks the bands), a two-point VCTRL search in the
+nearest band read on the settled ring (vdd/2 for 200 ns, then 0.1 V towards 800 MHz for 100 ns),
+a free run at the interpolated VCTRL whose settled frequency f_ring (180-200 ns) sets
+REF = f_ring/8, then the duty run with injection on, 210 ns, of which 160-210 ns (about 40
+output cycles) are measured: the duty cycle of I, IB, Q and QB at vdd/2 crossings over whole
+cycles, the largest distance from 50 % (`duty_err_pct`), and the lock of the outputs to 8 x REF
+(the post script fails a run whose outputs are not locked, or with fewer than 20 cycles). The
+ring needs about 150 ns to settle (failure note on the buffers bench presets).
+
+**Results** (`signoff sim signoff/ugari.toml buffers -j 2`, the three corners and the
+10-sample fixed-seed mismatch run at tt, schematic, ring cells and ugari_bias as netlisted
+at 10:45 UTC; figures from each run's `run.log` and `post.log`; minutes are ngspice's
+elapsed time of each run on one core, beside other runs on the machine):
+
+| run | band, VCTRL, f_ring | I / IB / Q / QB (%) | duty_err_pct | lock (ppm) | single-core minutes |
+|---|---|---|---|---|---|
+| ff_n40C_1v89 | 0, 0.832 V, 799.7 MHz | 49.97 / 49.98 / 49.98 / 49.94 | 0.06 | 303 | 3.3 |
+| ss_105C_1v71 | 4, 0.825 V, 799.9 MHz | 50.11 / 50.17 / 50.12 / 50.15 | 0.17 | 102 | 3.3 |
+| tt_025C_1v80 | 1, 1.020 V, 798.9 MHz | 49.72 / 49.78 / 49.73 / 49.75 | 0.28 | 412 | 3.5 |
+| tt_025C_1v80_sample_1 | 2, 0.989 V, 800.4 MHz | 51.24 / 49.51 / 49.77 / 49.28 | 1.24 | 1905 | 2.9 |
+| tt_025C_1v80_sample_2 | 2, 0.600 V, 808.9 MHz | 50.13 / 49.08 / 49.05 / 49.96 | 0.95 | 349 | 3.2 |
+| tt_025C_1v80_sample_3 | 4, 0.600 V, 973.1 MHz | 48.85 / 50.62 / 50.16 / 50.32 | 1.15 | 41 | 3.2 |
+| tt_025C_1v80_sample_4 | 2, 1.016 V, 800.1 MHz | 51.22 / 49.92 / 49.81 / 51.21 | 1.22 | 13 | 3.3 |
+| tt_025C_1v80_sample_5 | 1, 0.972 V, 800.9 MHz | 49.08 / 51.04 / 50.04 / 49.32 | 1.04 | 112 | 3.2 |
+| tt_025C_1v80_sample_6 | 7, 0.600 V, 1375.5 MHz | 48.71 / 49.70 / 49.93 / 49.40 | 1.29 | 132 | 2.4 |
+| tt_025C_1v80_sample_7 | 2, 0.923 V, 800.1 MHz | 49.43 / 50.36 / 50.05 / 50.17 | 0.57 | 2 | 2.3 |
+| tt_025C_1v80_sample_8 | 2, 1.181 V, 807.6 MHz | 50.03 / 47.36 / 48.92 / 49.56 | 2.64 | 218 | 2.7 |
+| tt_025C_1v80_sample_9 | 2, 0.763 V, 798.5 MHz | 49.20 / 50.11 / 49.08 / 49.86 | 0.92 | 466 | 2.7 |
+| tt_025C_1v80_sample_10 | 4, 0.600 V, 1034.2 MHz | 49.47 / 49.31 / 48.93 / 49.05 | 1.07 | 32 | 2.3 |
+
+Both rows are met on the schematic: duty_cycle 0.06 to 0.28 points over the three corners,
+duty_cycle_mismatch 0.57 to 2.64 points over the ten samples (worst: sample 8, IB at 47.36 %).
+About 38 single-core minutes for the 13 runs. Not in order yet: in samples 3, 6 and 10 the band
+search chose bands 4, 7 and 4, whose VCTRL search then stopped at its lower limit (0.6 V), so
+those three samples were measured at 973, 1376 and 1034 MHz instead of near 800 MHz (the band
+search reads one period of P0-N0 in each 4.5 ns segment; why it misread those samples was not
+found). Sample 1 was locked to within 1905 ppm over the window, near the post script's
+2000 ppm limit.
+
+### Scratch runs of the present buffer
+
+Scratch decks in `/tmp/work/buf/` (not kept by the project), schematic, ngspice 45, one
+thread, trap:
+
+- **Convergence** (ring, bias and four buffers, 120 ns, at most 25 ps a step, ring cells as
+  copied at 09:15 UTC; decks `prof/prof_<corner>_<case>.sp`): with 50 fF on each output, 4.04
+  Newton iterations a time point at ff_n40C_1v89 and 4.06 at tt_025C_1v80 (3.87 and 3.97 with
+  the earlier sizes; these two with a 2 fF output wire load); with the outputs driving nothing,
+  as the dummy buffers of `ugari_core`, 5.09 at ff (3 fF) and 4.49 at tt (2 fF), against 10.2 and
+  4.50 with the earlier sizes. Failure note on the buffers slowing ff gives the runs, the
+  seconds and the cause.
+- **Ring loading** (band 0, VCTRL 0.9 V, tt, free-running, 100-120 ns; decks
+  `mmc/nom_<case>/quick.sp`): 585.8 MHz with the present buffer against 589.4 MHz with the
+  replica-biased one of the same sizes otherwise (-0.6 %); with 200 kOhm self-bias 739.8 MHz
+  (driver Wp=11.4 in these three runs; the driver does not load the taps).
+- **Input charge** (a full-swing 250 ps edge on INP and the opposite one on INN from ideal
+  sources, charge over the edge divided by VDD, 60 fF loads, tt; decks `cin/cin_tt_<case>.sp`):
+  5.11 fF into INP and 5.78 fF into INN, against 3.91 and 4.61 fF for the earlier sizes with the
+  same deck (+31 % and +25 %); the ring's own swing is far smaller, and there the tap load moved
+  the ring's frequency by -0.6 % (above).
+- **Static current** (inputs held at 0.84 V, operating point; decks `cin/st_<corner>_<case>.sp`):
+  0.36 mA tt, 0.26 mA ss, 0.51 mA ff (earlier sizes 0.37, 0.20, 0.50 mA); GA self-biased at
+  0.867 V tt, 0.867 V ss, 0.878 V ff.
+- **Mismatch, free-running** (mismatch models, seeds 1 to 3, band 1, VCTRL 0.925 V, tt, 160-210 ns;
+  decks `mmc/<case>_s<seed>/quick.sp`): worst of I, IB, Q, QB 1.09 and 2.04 points (seeds 1 and
+  3); replica-biased buffer 11.3 and 5.8 points (seeds 1 and 2); the earlier sizes 4.7 points
+  (seed 1). Each seed is a different draw for each buffer version, so only the sizes of the
+  errors compare.
+- **Missed edges at ff** (injection on, band 0, VCTRL 0.915 V, 100 ns, ring cells as copied at
+  09:15 UTC; decks `quick/<case>_ff/quick.sp`): with the earlier sizes every output missed one
+  edge a reference period and I rose 595 ps after the tap-0 zero crossing; with the latch at
+  L=0.3 (replica bias, driver 8.6 um) no edge was missed and the delay was 450 ps (448-453 ps).
+  The present buffer was not run in this deck; its bench run at ff (table above) missed no
+  edge.
+
+### Earlier sizes (stand-in runs, not re-run with the present buffer)
+
+The figures below were taken with the earlier sizes (first latch L=0.15, VMID from a resistor
+divider RDP/RDN of 2 x 35 um xhigh_po with 4.5 uA, drivers Wp=8.6) from the ring-tap stand-in
+described above (1.7 Vpp per side unless given, far more than the ring's own swing of 0.25 to
+0.41 V peak-to-peak a side), in `/tmp/run_clk/`. They are kept as the record of those sizes; the
+buffers bench above is the judged figure.
 
 **Duty cycle of OUT / OUTB** (%, one figure where the two agree to 0.02). Decks
 `/tmp/run_clk/decks/buf_<corner>_<MHz>_<sine|trap|tri>.cir`.
@@ -231,12 +317,13 @@ Mismatch, 20 samples (seeds 1-20, decks `pul_mm_<corner>.cir`): tt 138-164 ps (m
 
 ## Not done
 
-- No sign-off bench: the `buffers` bench (duty cycle, mismatch run) is not written; the figures
-  above are scratch runs only.
-- The buffer was run on the ring's own taps in four snapshots (one band and VCTRL = 0.9 V at each
-  corner, ring cells under revision); every other buffer figure comes from the ring-tap stand-in
-  (sources through 1 kOhm). The ring with the final buffers should be rerun once the ring is fixed.
-- The buffers' standby current (0.37 mA each with the ring stopped) is not addressed.
+- The buffer's duty cycle is judged by the `buffers` bench at 800 MHz only, at the three corners'
+  own temperatures; the other temperature ends, 640 MHz, delay, edges, power and the replica
+  buffer were run only with the earlier sizes and the ring-tap stand-in, not with the present
+  buffer.
+- The buffers' standby current (0.26-0.51 mA each with the ring stopped) is not addressed.
+- The convergence of a buffer whose outputs drive nothing (the dummy buffers of `ugari_core`)
+  rests on the 3 fF output wire estimate, which the extraction will replace.
 - The divider's maximum frequency is bounded from below by the inverter-driven bench, not
   characterised to its limit.
 - Mismatch runs have 20 samples each.

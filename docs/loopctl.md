@@ -8,13 +8,13 @@ junction areas; no estimated wire loads in these three cells) unless it says "mo
 are scratch benches in `/tmp/run_loopctl/` (decks named with each table); they are not part of
 the project's sign-off benches yet.
 
-**Committed values.** The measurements below were made with a 4-unit charge pump (40 uA
-nominal) and the filter for a K_VCO of 227 MHz/V. The ring's final K_VCO at tt is 411 MHz/V
-(docs/ring.md), so the committed cells carry the loop design for that gain (model/README.md):
-2 units (17.7 uA effective in the loop design: the 4-unit figure halved; the 2-unit pump with the
-bias cell measures 17.1 uA DC and a charge gain of 17.1 uA at tt, 15.0 at ss, 21.1 at ff, in the
-section on start-up from CP_EN below),
-R1 14.9 kohm (L 14 um), C1 20.1 pF (11 squares), C2 1.52 pF (30 x 25 um). The PFD is unchanged.
+**Committed values.** The charge pump's current follows the band code, (0.75 + BAND) units of
+the bias cell's CPB current per direction, and the filter is R1 16.9 kohm (L 16 um), C1 14.6 pF
+(8 squares), C2 1.83 pF (30 x 30 um), designed for every corner at 640 and 800 MHz from the
+measured K_VCO and I_CP: next section. The sections after it were measured on earlier states of
+the cells and say which: a 4-unit pump (40 uA nominal) with the filter for 227 MHz/V, and the
+2-unit pump (17.1 uA of charge gain at tt, 15.0 at ss, 21.1 at ff) with the filter for
+411 MHz/V (R1 14.9 kohm, C1 20.1 pF, C2 1.52 pF). The PFD is unchanged.
 
 Corners: tt 1.8 V 25 C (also -40 and 105 C where temperature matters), ss 1.71 V 105 C with
 high resistors and capacitors, ff 1.89 V -40 C with low resistors and capacitors; models as the
@@ -25,6 +25,101 @@ two-inverter driver of kit transistors (P 2 um, N 1 um). The bias cell is stood 
 ideal 10 uA into an NMOS diode equal to the bias cell's CPB diode (nfet W 2 L 1); this source
 is the bench's, not the IP's. The CP drives either a voltage source through an ammeter (charge
 and current benches) or the loop filter cell (loop bench).
+
+## Band-weighted charge pump and the loop per corner (current design)
+
+**What changed.** ugari_cp's current follows the band code: I_CP = (0.75 + BAND) units, an
+always-on offset of 0.75 unit and 1, 2, 4, 8 units per direction switched by BAND0..3 (band
+switches in the mirrors' drains, complements made by local inverters), each unit a copy of
+the bias cell's CPB current (port list UP UPB DN DNB VCTRL CP_EN CPB BAND0 BAND1 BAND2 BAND3
+VDD VSS; spice/ugari_core.spice passes the core's band code). The mirrors, cascode biases
+and CP_EN's gating of the steering only (failure note 65) are as before. ugari_lf now holds
+R1 16.9 kohm (L 16 um), C1 14.6 pF (8 squares), C2 1.83 pF (30 x 30 um), from
+model/loop_design.py for the six points below (model/README.md, "Loop design"). Why: with one
+pump current the ring's K_VCO alone spread the loop gain by about 9 over the corners (failure
+note 50); in the starved ring a slow corner holds a frequency only in a higher band, and its
+K_VCO is lower by nearly the factor that the band raises the starve current, so a pump current
+that follows the band keeps I_CP K_VCO within a factor of 2.0 over the corners and both
+frequencies.
+
+**Oscillator gain per band** (tuning runs: benches/tuning.sp as scratch copies with plain
+ngspice and the corner's models, `.temp` and `.param vdd` in front, ring cells as netlisted
+at 09:10 UTC of the run day, before the ring's later changes; schematic; K_VCO the local slope of the 0.2 V points at that VCTRL).
+Every band that holds 640 or 800 MHz within 0.4..1.4 V:
+
+| corner | band | f at vdd/2 | 640 MHz: VCTRL / K_VCO | 800 MHz: VCTRL / K_VCO |
+|---|---|---|---|---|
+| tt_025C_1v80 | 0 | 539 MHz | 1.070 V / 490 MHz/V | - |
+| tt_025C_1v80 | 1 | 709 MHz | 0.716 V / 344 MHz/V | 1.134 V / 366 MHz/V |
+| tt_025C_1v80 | 2 | 823 MHz | - | 0.846 V / 403 MHz/V |
+| ss_105C_1v71 | 2 | 574 MHz | 1.059 V / 281 MHz/V | - |
+| ss_105C_1v71 | 3 | 670 MHz | 0.719 V / 205 MHz/V | - |
+| ss_105C_1v71 | 4 | 738 MHz | - | 1.118 V / 209 MHz/V |
+| ss_105C_1v71 | 5 | 813 MHz | - | 0.788 V / 184 MHz/V |
+| ff_n40C_1v89 | 0 | 791 MHz | 0.839 V / 1067 MHz/V | 0.951 V / 1229 MHz/V |
+
+The band search takes the band whose frequency at vdd/2 is nearest the target: tt band 1
+(640) and 2 (800), ss_105C_1v71 band 3 and 5, ff_n40C_1v89 band 0 for both.
+
+**Charge gain per band** (benches/cp_gain.sp through ugari_meas/pump.py; schematic; three
+slices of ugari_bias + ugari_pfd + ugari_cp + ugari_lf, FB on REF and +-50 ps, REF and FB
+from pulse sources through 50 ohm into two-inverter drivers, VCTRL and C1 preset by .ic,
+CP_EN rising at 20 ns; I_CP = (q(+50) - q(-50)) / 100 ps over cycles 3-8; q0 the zero-offset
+charge per cycle):
+
+| corner | band | VCTRL | I_CP (0.75 + BAND) | per unit | q0 | I_CP, ring weights (1 + BAND) |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 1 | 0.716 V | 13.06 uA | 7.46 uA | +1.18 fC | 15.61 uA |
+| tt_025C_1v80 | 2 | 0.846 V | 22.60 uA (22.61) | 8.22 uA | +1.33 fC | 25.19 uA |
+| ss_105C_1v71 | 3 | 0.719 V | 24.58 uA | 6.55 uA | +1.75 fC | not run |
+| ss_105C_1v71 | 5 | 0.788 V | 37.64 uA (37.65) | 6.55 uA | +2.16 fC | 39.21 uA |
+| ff_n40C_1v89 | 0 | 0.839 V | 6.59 uA | 8.79 uA | +0.54 fC | not run |
+| ff_n40C_1v89 | 0 | 0.951 V | 6.59 uA (6.60) | 8.79 uA | +0.52 fC | 9.64 uA (at 0.95 V) |
+
+The 800 MHz rows are runs against the committed netlists (build/ after `make netlists`, the
+drawn filter), the figures in brackets the same points with the same pump netlist and the
+earlier filter; the 640 MHz rows ran with the earlier filter (the filter moves I_CP by less
+than 0.1 %). The 1 + BAND column is the pump with the ring's own weights (offset unit equal to
+the others), before the offset was cut to 0.75.
+
+The per-unit gain falls at the lowest currents (7.5 uA a unit at tt band 1, 8.2 at band 2):
+the charge each switching event shares with the cascodes' sources (failure note 23) is a
+larger share of a small pulse. The 0.75 offset unit (N W 1.5 against the unit's 2, P three of
+the unit's four fingers) gives 0.68 of the 1 + BAND figure at ff band 0, not 0.75.
+
+**Bandwidth and phase margin** (model: model/loop_design.py's bw_pm with each corner's K_VCO
+and I_CP above and the drawn filter at nominal kit values):
+
+| corner | f | band | VCTRL | K_VCO | I_CP | bandwidth | phase margin |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 640 MHz | 1 | 0.716 V | 343.9 MHz/V | 13.06 uA | 1.429 MHz | 51.9 deg |
+| tt_025C_1v80 | 800 MHz | 2 | 0.846 V | 403.5 MHz/V | 22.60 uA | 2.567 MHz | 52.0 deg |
+| ss_105C_1v71 | 640 MHz | 3 | 0.719 V | 205.3 MHz/V | 24.58 uA | 1.572 MHz | 52.5 deg |
+| ss_105C_1v71 | 800 MHz | 5 | 0.788 V | 183.9 MHz/V | 37.64 uA | 2.044 MHz | 53.1 deg |
+| ff_n40C_1v89 | 640 MHz | 0 | 0.839 V | 1066.6 MHz/V | 6.59 uA | 2.070 MHz | 53.1 deg |
+| ff_n40C_1v89 | 800 MHz | 0 | 0.951 V | 1228.9 MHz/V | 6.59 uA | 2.330 MHz | 52.7 deg |
+
+Every point is within 2 MHz +-30 % (worst 28.6 %, tt 640 MHz) with at least 51.9 degrees.
+The ring's own weights (1 + BAND) leave 31.9 % at best with the same search (model, from the
+1 + BAND column above, the two points not run taken from the same corner's per-unit gain:
+ss band 3 as 4 x 6.53 uA, ff 640 MHz as at 0.95 V); the remaining spread is the band code's step between 640
+and 800 MHz at one corner. Not included: the corners' spread of the filter's R and C (ss has
+high, ff low resistors and capacitors: the drawn values were taken at nominal), the main
+ring's tuning (the replica's is used), other temperatures, and mismatch.
+
+**Start-up after CP_EN** (same bench, zero-offset slice, VCTRL against its preset over the
+first five cycles after CP_EN rises; runs against the committed netlists):
+
+| corner | band, VCTRL | largest departure from the preset, cycles 1-5 | VCTRL change a cycle, cycles 1-5 | first five cycles' charge against the steady charge |
+|---|---|---|---|---|
+| tt_025C_1v80 | 2, 0.846 V | 1.99 mV | +0.39 mV | within 0.02 fC |
+| ss_105C_1v71 | 5, 0.788 V | 3.28 mV | +0.64 mV | within 0.57 fC |
+| ff_n40C_1v89 | 0, 0.951 V | 0.75 mV | +0.15 mV | within 0.83 fC |
+
+No dip: VCTRL rises slowly from the first cycle on, carried by the zero-offset charge (+0.5 to
++2.2 fC a cycle, up), which first sits on C2 and then spreads to C1 (R1 C1 C2 / (C1 + C2) =
+28 ns); the largest departure is that rise plus the per-cycle ripple on C2. Before the fix of
+failure note 65 VCTRL fell 1.6 to 1.9 mV a cycle for five cycles.
 
 ## Design reference
 
@@ -113,7 +208,9 @@ the mirrors always on and their drain and gate nodes still; the switches sit bel
 which shield VCTRL from their charge. CP_EN now acts on the switch gates only, for the same
 reason: the mirrors' nodes never start from zero when the loop closes.
 
-**Sizes.** Unit 10 uA; 2 units per direction (the loop design's choice). N mirror = the CPB
+**Sizes.** (This paragraph describes the 2-unit pump before the band weights; the section
+"Band-weighted charge pump" gives the units now.) Unit 10 uA; 2 units per direction (the loop
+design's choice then). N mirror = the CPB
 diode (W 2 L 1; x2 output, x1 reference) so the ratio holds (failure note 26); P mirror
 W 24 L 2 nf 4 (overdrive about 0.15 V, long for matching and flicker noise). Cascodes L 0.5,
 N W 4, P W 8 (x2): small source capacitance, since the charge the cascode's source shares at
@@ -242,8 +339,10 @@ PMOS branch also has the least headroom. The DC mismatch explains only 0.4 fC of
 
 ## ugari_lf: loop filter with preset
 
-**Topology.** R1 (res_high_po_0p35, L 14 um, 14.9 kohm) from VCTRL to VC1, C1 (MIM, 11 squares
-of 30 x 30 um, 20.1 pF) from VC1 to VSS, C2 (MIM 30 x 25 um, 1.52 pF) from VCTRL to VSS. Preset:
+**Topology.** R1 (res_high_po_0p35, L 16 um, 16.9 kohm) from VCTRL to VC1, C1 (MIM, 8 squares
+of 30 x 30 um, 14.6 pF) from VC1 to VSS, C2 (MIM 30 x 30 um, 1.83 pF) from VCTRL to VSS (the
+values of the section "Band-weighted charge pump"; the rest of this section was measured on
+the earlier R1 14 um, C1 11 squares, C2 30 x 25 um and before that). Preset:
 LF_PRE high switches on a divider of two equal poly resistors (0.35 x 21 um, 22 kohm each)
 between VDD and VSS and connects its midpoint to VCTRL and to VC1 through transmission gates
 (N 2 / P 4 um); LF_PRE low opens the gates and both ends of the divider, which then draws no
@@ -295,7 +394,10 @@ charge of each corner. The ripple is the zero-offset charge and the pulse shapes
 | PFD + CP + LF | /tmp/run_loopctl/lf_loop_{tt,ss,ff}.sp (writer loopctl_lf.py) | tt, ss, ff |
 | LF preset | /tmp/run_loopctl/lf_pre_{tt,ss,ff}.sp | tt, ss, ff |
 | CP start-up from CP_EN, charge gain, 2-unit DC currents, supply current | /tmp/work/cp/{b,a}_{tt,ss,ff}.sp, dc_*_{orig,new}.sp, sb_*.sp (writers gen.py, gen_dc.py; summary summ.py, ana.py) | tt 25 C, ss 105 C, ff -40 C (standby also ff 105 C) |
-| loop design | model/loop_design.py | (model) |
+| tuning per band, K_VCO at 640 / 800 MHz | /tmp/work/pump/tun/{tt,ss,ff}/tuning.sp (benches/tuning.sp with the corner's header) | tt_025C_1v80, ss_105C_1v71, ff_n40C_1v89 |
+| band-weighted pump: charge gain, zero-offset charge, start-up after CP_EN | benches/cp_gain.sp via ugari_meas/pump.py: /tmp/work/pump/cpg/*/cp_gain.sp (design points), /tmp/work/pump/final/*/cp_gain.sp (committed netlists) | tt_025C_1v80, ss_105C_1v71, ff_n40C_1v89 |
+| loop design per corner | python3 model/loop_design.py --tuning (those tuning runs) --icp-table model/pump_icp.dat | (model) |
+| loop design, one point | model/loop_design.py | (model) |
 | behavioural step | model/loop_behav.sp | (model) |
 
 Not run: mismatch (Monte Carlo) of the charge pump's units; the ss corner at -40 C and the ff
@@ -306,7 +408,28 @@ corner at 105 C; the cells inside the whole loop (that is the loop bench's).
 - Standby leakage of the pump rose from below 1 nA to 26 nA at tt and 0.9 uA at ff 105 C
   (MPBS, see "Start-up from CP_EN"); a longer or stacked MPBS, or a standby pull-up of NPB,
   would bring it back.
-- The whole-loop bench of failure note 65 has not been rerun with the new pump.
+- The whole-loop bench of failure note 65 has not been rerun with the new pump, nor with the
+  band-weighted pump and the new filter.
+- Up/down match of the band-weighted pump (DC, UP or DN held on, VCTRL from a source, CP_EN
+  high, ugari_bias for CPB; scratch decks /tmp/work/pump/dc/dc_{tt,ss,ff}.sp against the
+  committed netlists; schematic; mismatch = (up - dn) / mean):
+  tt band 2: 23.42 / 22.95, 23.41 / 23.05, 23.32 / 23.09 uA at 0.4 / 0.9 / 1.4 V (+2.0, +1.6,
+  +1.0 %); ss_105C_1v71 band 5: 38.32 / 35.93, 38.19 / 36.47, 34.34 / 36.64 uA (+6.4, +4.6,
+  -6.5 %); ff_n40C_1v89 band 0: 8.29 / 8.11 .. 8.13 uA (+2.0 .. +2.3 %). The 2-unit pump
+  matched within 0.5 % (section "Start-up from CP_EN"). Two causes, not separated yet: the
+  0.75 offset unit (N W 1.5 against the CPB diode's W 2, P three fingers of four) and the
+  cascodes and steering switches still sized for 2 units, whose higher Vgs at 5.75 units lowers
+  the NMOS mirrors' drain voltage; at ss band 5 the up current also falls above 1.3 V (34.3 uA
+  at 1.4 V). The lock points (0.72 .. 0.95 V) are inside the range. Fix to try: cascodes and
+  steering switches scaled to the current, and the offset built of whole unit devices (finer
+  units throughout) if area allows. Standby current not rerun.
+- The design holds for the band that the band search takes (nearest at vdd/2). In the
+  neighbouring band that also holds the frequency (model, drawn filter, I_CP estimated from
+  the same corner's per-unit gain, not run): tt 640 MHz in band 0 gives 0.97 MHz and 46.9 deg
+  (outside), tt 800 MHz in band 1 1.50 MHz, ss 640 MHz in band 2 1.58 MHz, ss 800 MHz in band
+  4 1.94 MHz (52 to 53 deg). The logic's band search must keep the nearest-at-mid-range rule.
+- The loop design's margins are thin (28.6 % of the 30 % bandwidth window at tt 640 MHz); it
+  used nominal R and C and coarse (0.2 V) tuning points.
 
 - The zero-offset charge at the top of the range at ss (-5.7 fC) would shrink if the output
   cascode's source node were held at its on voltage while off (cascode gate switched to the

@@ -234,3 +234,29 @@ block.
 - Temperatures other than those in the tables (tt at -40/105 C, ff at 25/105 C, ss at 25 C)
   were not run.
 - No mismatch run of the two rings.
+
+## Injection lock range (schematic)
+
+Bench `injection` (benches/injection.py with benches/injection.sp, lock judged by
+ugari_meas.injection): the main ring with its four buffers (50 fF on each output) and the bias
+cell, the real ugari_pulse driven by REF through 50 ohm with 100 ps edges, INJ_EN high. It finds
+the band and VCTRL for 640 and 800 MHz in its own runs at the corner (band search at vdd/2,
+VCTRL search of five points, then a 100 ns free run read over its last 30 ns), then puts REF at
+(1 + offset) x f_free / 8 and judges lock over the last 12 of 24 reference periods (phase at
+each REF edge within 30 degrees peak-to-peak, drift under 10 degrees); two lock runs on each
+side of each frequency (1 %, then 2 % or 0.5 %). Figures: inj_low_pct / inj_high_pct (the worse
+of 640 and 800 MHz; "low" is REF x 8 below the free-running ring), each frequency's pair, and an
+edge-phase spur estimate of the locked runs (it follows the offset: 2 pi x 8 x offset radians of
+correction a reference period). The figures of the stage as drawn, at every corner, are those of
+the README's named run.
+
+Earlier runs of the bench (schematic, tt_025C_1v80):
+- stage as drawn (standard NMOS), a scratch copy of the bench stopped after the 640 MHz search:
+  640 MHz -1 % not locked, -0.5 %, +1 % locked, +2 % not locked; 800 MHz -1 % not locked;
+- a stage with lvt NMOS (failure note 14, not kept), `signoff sim ... injection --corner
+  tt_025C_1v80`: 640 and 800 MHz both -1 % and -0.5 % not locked, +1 % and +2 % locked
+  (11.6 minutes on one core beside other runs).
+
+The range is one-sided or narrow: the short advances the ring by up to about one stage delay
+(30-50 ring degrees measured) and retards it only as long as it holds the stage (failure
+note 13), and +/-2 % needs 57.6 degrees of correction at every reference edge.

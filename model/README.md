@@ -1,82 +1,251 @@
-# Replica-loop model and loop design
+# Loop model and loop design
 
-Two files, the seed of the loop model:
+Files:
 
-- `loop_design.py`: the linear equations of the type-II, third-order charge-pump PLL (PFD + CP
-  gain I_CP/2pi, passive second-order filter, ring K_VCO/s, divider 1/N) that pick I_CP, R, C1
-  and C2 for the loop bandwidth and phase margin, round them to what the kit draws, and
-  recompute bandwidth, phase margin and the linear lock time from the rounded values. It
-  prints every result as `name = value`. Run: `make model` or `python3 model/loop_design.py
-  [--kvco MHZ_PER_V] [--icp UA]` (numpy, scipy).
-- `loop_behav.sp`: the behavioural loop in ngspice. The ring is a phase that integrates its
-  frequency f = f0 + K_VCO (VCTRL - V0), the divider divides that phase by 8, the PFD is the
-  clipped difference of the REF and FB edge counts and the CP a current of +-I_CP; the filter
-  is R, C1, C2. It applies a reference phase step of 90 output degrees and prints the lock
-  time. Run: `ngspice -b model/loop_behav.sp`. B-sources are used here only: this is the
-  model, not the IP.
+- `ring_phase.va`: a ring as a phase that integrates its frequency (Verilog-A, continuous time
+  only, compiled by OpenVAF at run time into the run folder; never committed as `.osdi`).
+- `ugari_model.sp`: the behavioural loop in ngspice: two rings, divider, PFD, charge pump,
+  filter, and the control block (the logic through d_cosim, or sources set by the bench).
+- `ugari_ctrl_cosim.sv`: the wrapper that gives the logic (`rtl/ugari_ctrl.sv`) one input
+  vector and one output vector for d_cosim (Icarus, `simulation="ivlng"`).
+- `model_run.py`: writes the model decks with the block parameters of one corner, runs them
+  and reads the lock times.
+- `loop_design.py`: the linear equations of the loop (bandwidth, phase margin, filter values).
+- `loop_behav.sp`: the first behavioural step-response deck (edge-count PFD, no logic, no
+  injection), kept for reference.
 
-The equations follow "Study on Phase Locked Loop using Injection-Locked Ring Oscillator"
-(J. Han, Tokyo Institute of Technology, 2018), sections 2.3.2 (PFD + CP gain, eq. 2.34),
-2.3.3 (passive second-order filter, eq. 2.37) and 2.3.5 (open loop, eq. 2.43); the loop is the
-replica loop of its section 4.3.
+The bench `model` (`benches/model.py`, command bench of `signoff/ugari.toml`) measures the
+blocks at a corner, then runs the model with those parameters; see its docstring for the
+decks. The model is not the IP: B-sources and XSPICE are used only here.
+
+## The model's equations
+
+**Rings.** Each ring's phase is held as theta (output cycles) against the grid FNOM t, with
+FNOM = N f_REF (N = 8), so that theta stays small once locked:
+
+    f_free(band, VCTRL) = F_band * r(VCTRL)
+    d(theta)/dt = en * (f_free - FNOM - inj * (K_HIGH * max(s, 0) + K_LOW * min(s, 0)))
+                  - (1 - en) * F_OFF
+    s = sin(2 pi LOCKS (theta - THETA0)),   LOCKS = 2
+
+F_band is each band's measured frequency at mid-range VCTRL, r the measured tuning curve of
+the band in use normalised to its mid-range value (five points, piecewise linear). en is EN
+(0 stops the ring; F_OFF only places the phase at which a stopped ring restarts, which a real
+ring does not keep). The replica has inj = 0. The main ring shares VCTRL and the band and is
+pulled by the reference through the phase-averaged Adler equation ("Fast Hopping Frequency
+Synthesis Techniques Using Injection Locking", N. Lanka, sections 3.2.1 and 3.2.3 for the
+ring form, sections 4.1-4.4 for its transient and lock time) with a separate strength on each
+side of the lock point, because the lock range of a pulse-injected ring is asymmetric ("Study
+on Phase Locked Loop using Injection-Locked Ring Oscillator", J. Han, sections 3.2-3.3): a
+free-running offset f_free - FNOM in (-K_LOW, +K_HIGH) locks, at
+
+    theta* = THETA0 + asin((f_free - FNOM) / K) / (2 pi LOCKS),   K = K_HIGH above, K_LOW below,
+
+modulo 1/LOCKS: the switch shorts one differential stage, so the ring locks at either zero
+crossing, two lock points half an output cycle apart. THETA0 = 0 (the pulse's delay only moves
+the lock point, not the lock time).
+
+**Divider.** FB's analog phase is sin(2 pi (f_REF t + theta_r / N)) while EN is high; an
+adc_bridge makes its edge and a d_buffer delays it by the measured divider delay.
+
+**PFD.** Two D flip-flops clocked by REF and FB (data high), reset by their AND after the
+measured reset overlap. **Charge pump.** I = I_CP (UP - DN) CP_EN into VCTRL, plus the measured
+zero-offset charge Q0 once a reference cycle as a steady current Q0 f_REF while CP_EN is high.
+**Filter.** R from VCTRL to C1, C2 on VCTRL. LF_PRE holds C1 at the measured preset voltage
+through R_PRE (VCTRL follows through R). Every XSPICE gate and bridge has its delay set
+(1 ps, 10 ps for d_cosim, the divider and the reset overlap as measured).
+
+**Logic.** rtl/ugari_ctrl.sv runs in the model through d_cosim: clocked by REF, counting FB;
+its EN, CP_EN, INJ_EN, LF_PRE and BAND drive the model. The register port is idle (reset
+values: start band 8, search windows 2^4..2^8, lock windows 2^5, two good windows).
+
+**Lock.** The replica's lock point: FB's edge, late by the divider delay, on REF's edge, moved
+by the time Q0 / I_CP in which the pump cancels its zero-offset charge (static offset). The main
+ring's: theta* above for its free-running offset at that moment. A ring is locked when its
+phase stays within 5 output degrees of its lock point; the lock time is when both are and
+stay so to the end of the segment (at least 0.4 us of hold after it).
+
+**Runs of the bench.** Four runs with the logic, each: reset released at 20 ns with VCTRL and
+C1 at 0 V and the rings stopped at a cold starting phase, the cold start (band search from
+band 8, LF_PRE, loop closing, lock windows, injection enable), standby at 12 us for 0.5 us
+(EN low: rings, pump off; VCTRL held; band kept), the restart at a second starting phase, and
+2.4 us after it. Starting phases: the replica's divider at 1/8, 3/8, 5/8 and 7/8 of a
+reference cycle from its lock point, the main ring 80 degrees either side of its nearer lock
+point (next to the unstable point at 90 degrees, where Adler's lock time grows without
+bound). `cold_lock_us` is the worst lock time after reset, `relock_us` the worst after standby.
+Time step at most 10 ps (an FB edge is placed within one step).
+
+## Parameters and where each comes from (at every corner, from that corner's runs)
+
+| parameter | from |
+|---|---|
+| F_band, band 0..15 at vdd/2 | band search of the replica ring with its bias and tap buffers (benches/loop_search.sp, 6 ns a band) |
+| r(VCTRL), band nearest 800 MHz (and 640 MHz) | VCTRL search, five points vdd/2 - 0.24 .. + 0.24 V, 24 ns each (read over the last 6 ns) after one extra segment at the first point, same deck; F_band scaled so that the band in use meets its VCTRL search at vdd/2 |
+| VCTRL at 800 / 640 MHz, K_VCO | ugari_meas.presets.vctrl_for on those points |
+| I_CP | ugari_meas.pump.run_cp_gain (benches/cp_gain.sp) at the 800 MHz band and VCTRL when it runs; else the own pump deck's least-squares slope of charge per cycle against REF-FB offsets of -60..+60 ps |
+| Q0, reset overlap | own pump deck (ugari_bias + ugari_pfd + ugari_cp into a source at the lock VCTRL): charge per cycle at zero offset, UP's width at zero offset |
+| R, C1, C2 | ugari_lf's admittance at 1 kHz and 1 GHz at the lock VCTRL, LF_PRE low |
+| V_PRE, R_PRE | ugari_lf with LF_PRE high: operating point with VCTRL open; admittance at 1 kHz |
+| K_HIGH, K_LOW | benches/injection.py's Bench at the 800 MHz band and VCTRL: a free run of the main ring with its loads, then the furthest locked REF offset on each side. inj_low_pct (REF x 8 below the ring: the ring is pulled down) gives K_HIGH, inj_high_pct gives K_LOW, each times 800 MHz |
+| pulse width and delay | ugari_pulse driven by REF from a source through 50 ohm, INJ_EN high, loading a ugari_injsw (printed; the phase-averaged equation takes the lock range, which holds the pulse's effect) |
+| divider delay | ugari_div8 clocked by a ugari_buf from an 800 MHz differential sine, FB loading a ugari_pfd and 5 fF: FB's rising edge after the clock edge that launched it |
+| bw_mhz, pm_deg (and the 640 MHz pair) | model/loop_design.py's equations with I_CP, K_VCO at 800 (640) MHz and the measured R, C1, C2 |
+
+## What was run
+
+Bench `model` through `signoff sim signoff/ugari.toml model --corner C`: block figures from
+transistor-level runs of the schematics (no extracted layout) at that corner, lock times from
+the model with those parameters. Run folder build/signoff/ugari.sim.model/spec/model/C/.
+
+| figure | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | source |
+|---|---|---|---|---|
+| band at 800 / 640 MHz | 2 / 1 | 4 / 2 | 0 / 0 | model_band.sp, model_vctrl.sp (schematic) |
+| VCTRL at 800 / 640 MHz | 0.814 / 0.735 V | 0.652 / 0.803 V | 0.840 / 0.626 V (640: extrapolated below 0.705 V) | model_vctrl.sp (schematic) |
+| K_VCO at 800 / 640 MHz | 358.6 / 386.9 MHz/V | 239.0 / 290.5 MHz/V | 831.4 / 777.1 MHz/V | model_vctrl.sp (schematic) |
+| I_CP | 17.07 uA (own pump deck) | 31.37 uA (cp_gain.sp; own deck 31.40) | 6.59 uA (cp_gain.sp; own deck 6.59) | schematic |
+| zero-offset charge Q0 | +0.54 fC a cycle | +2.06 fC a cycle | +0.54 fC a cycle | model_pump.sp (schematic) |
+| PFD reset overlap | 389 ps | 491 ps | 338 ps | model_pump.sp (schematic) |
+| R, C1, C2 | 14.87 kohm, 20.00 pF, 1.520 pF | 19.41 kohm, 16.32 pF, 2.044 pF | 14.49 kohm, 12.87 pF, 1.611 pF | model_lf.sp (schematic, ac) |
+| preset voltage, resistance | 0.890 V, 12.4 kohm | 0.847 V, 13.6 kohm | 0.933 V, 10.3 kohm | model_lf_op.sp, model_lf_pre.sp (schematic) |
+| pulse width, delay from REF | 155 ps, 187 ps | 202 ps, 244 ps | 123 ps, 148 ps | model_pulse.sp (schematic) |
+| divider delay | 279 ps | 368 ps | 220 ps | model_div.sp (schematic) |
+| main ring free-running at the 800 MHz preset | 800.39 MHz | 801.55 MHz | 803.90 MHz | inj_free_run.sp (schematic) |
+| inj_low_pct / inj_high_pct | 0 / 1 % (-0.5 % and +1.5 % do not lock) | 0 / 2.5 % (-0.5 % and +3 % do not lock) | 0 / 1 % (-0.5 % and +2 % do not lock) | lock_800_m0..2.sp, lock_800_p0..2.sp (schematic) |
+| bw_mhz, pm_deg at 800 MHz | 1.719 MHz, 59.9 deg | 2.337 MHz, 50.5 deg | 1.566 MHz, 49.9 deg | loop_design.py's bw_pm with the figures above |
+| bw, pm at 640 MHz | 1.838 MHz, 60.1 deg | 2.724 MHz, 48.4 deg | 1.485 MHz, 49.1 deg | the same with K_VCO at 640 MHz |
+| band the logic chose (all four runs) | 2 | 3 | 0 | model_logic_s0..s3.sp (model, with the logic) |
+| replica_relock_us (worst of 4) | 1.229 us | 1.326 us | 1.301 us | model_logic_s0..s3.sp (model, with the logic) |
+| replica_cold_lock_us (worst of 4) | 6.015 us | 5.742 us | 5.495 us | model_logic_s0..s3.sp (model, with the logic) |
+| relock_us, cold_lock_us | not printed | not printed | not printed | the main ring has no measured lock range on its fast side (failure note 100) |
+| block measurements / whole bench | 10.3 / 15.2 single-core minutes | 12.8 / about 18 | 12.4 / about 16 | |
+
+The ss I_CP (31.4 uA against 17.1 at tt) and filter are those of the cells as netlisted at
+the time of each run: between the two runs the pump gained band inputs (its current now
+follows the band code) and the filter's values changed. Each corner's figures come from its
+own run. The model takes I_CP at the tuning search's band (band 4 at ss) for every band,
+also for band 3, which the logic chose there.
+
+At tt the logic's band search (from band 8 down, one step back up) chose the tuning search's
+band 2. At ss it chose band 3 and locked there with VCTRL at 1.04 V: the band search's short
+segments read band 4 at 836 MHz and band 3 at 742 MHz at vdd/2, but settled (the VCTRL search's
+16 ns segments) band 4 reads 1.8 % higher, and the model scales every band by that ratio, so
+at the preset voltage band 3 is the nearer (-5.6 % against +6.2 %). In band 3 the model uses
+band 4's tuning curve scaled (see the limits below). The replica's lock times are those of the
+replica alone: the logic enables injection 128 reference cycles after standby ends (1.28 us),
+so a main ring that locked would add at least that wait and its own Adler settling.
+
+ff_n40C_1v89 is the bench's second run there, after the change of failure note 101 (VCTRL
+search segments of 24 ns, one extra segment before each set); tt and ss were run before it
+(16 ns, no extra segment). The cells changed between the runs (the pump gained band inputs,
+the filter changed and the ring's band frequencies moved), so the columns are three states of the design, each
+measured in its own run. At ff the lowest band is too fast for 640 MHz within the searched
+VCTRL range (685.8 MHz at 0.705 V): its VCTRL is extrapolated.
+
+The model's time step was checked once on a scratch case (the tt block figures above, with a
+two-sided lock range of 1 % and 1.5 % assumed for that check only, one logic run): a largest
+step of 10 ps gave a cold lock of 6.465 us and a relock of 1.3512 us, 5 ps gave 6.465 us and
+1.3514 us (model; 73 s and 162 s of one core).
+
+## Limits of this model
+
+- Phase-averaged injection: the main ring's phase moves continuously, not once a reference
+  cycle; the pattern within a reference cycle (spur) is not modelled.
+- The main ring's free-running frequency equals the replica's (no mismatch between them).
+- No noise; VCTRL does not droop in standby (no leakage); the rings start at once with EN.
+- The preset path is held by one resistance fitted to the cell's 1 kHz admittance; its
+  settling from 0 V is faster in the model than in the cell, inside the logic's fixed preset
+  wait either way.
+- The tuning curve is one band's: the other bands are scaled copies of it at their own
+  mid-range frequency (this matters only while the band search passes them).
+- I_CP is one number, measured at the band nearest 800 MHz; the pump's current now follows
+  the band code, so in another band (ss: the logic's band 3) the model's loop gain is off by
+  that band's ratio.
+- The bench `agreement` (the model against the whole transistor loop) is not built yet.
+
+# Loop design (model/loop_design.py)
 
 ## Specification of the loop
 
 | quantity | value |
 |---|---|
-| reference | 100 MHz (top of 80-100 MHz: the 800 MHz case) |
+| reference | 80 to 100 MHz (640 and 800 MHz out) |
 | divider N | 8 |
-| loop bandwidth (unity gain of the open loop) | 2 MHz |
-| phase margin | at least 55 deg; designed for 60 deg |
-| C1 + C2 | under 30 pF of kit MIM (about 2 fF/um2); aimed at 20 pF or less |
+| loop bandwidth (unity gain of the open loop) | 2 MHz within +-30 % at every corner, at 640 and at 800 MHz |
+| phase margin | at least 50 deg at every corner, at 640 and at 800 MHz |
+| C1 + C2 | under 30 pF of kit MIM (about 2 fF/um2); aimed at 25 pF or less |
+
+## The pump follows the band
+
+The loop gain is I_CP K_VCO. With one pump current the ring's K_VCO alone spread the gain by
+about 9 over the corners (failure note 50). In the starved ring f rises with the starve
+current, (1 + BAND) units of the bias cell's reference plus the fine current, and at a given
+frequency K_VCO is lower by nearly the factor that the band raises that current; so ugari_cp
+makes its current from the band code with the ring's binary weights, I_CP = (0.75 + BAND) I_u,
+I_u one copy of the bias cell's CPB current (about 8 uA of charge gain at tt). The offset of
+0.75 unit rather than the ring's 1 comes from the measured points: at ff the ring holds
+640-800 MHz in band 0, where much of its current comes from the fine branch and K_VCO is
+highest; with 1 + BAND the design's worst bandwidth error was 32 %, with 0.75 + BAND it is
+29 % (model, same K_VCO; the 1 + BAND pump measured 25.2 uA at tt band 2, 39.2 uA at ss band 5,
+15.6 uA at tt band 1 and 9.6 uA at ff band 0). What is left is the step of the band code
+between 640 and 800 MHz at one corner (tt: band 1 at 640, band 2 at 800 MHz).
 
 ## Inputs, and where they come from
 
-| input | value | source |
-|---|---|---|
-| K_VCO | 411 MHz/V | replica ring at tt, band 2, secant of the 0.8-1.0 V step around its lock point VCTRL = 0.84 V, from the ring's tuning bench (benches/tuning.sp, tt; transistor-level simulation of the schematic; docs/ring.md) |
-| V0 (lock point of the model) | 0.84 V | same run |
-| I_CP, effective (charge per phase error) | 17.7 uA (2 units of 8.85 uA) | PFD + CP bench with 4 units, tt, VCTRL 0.9 V: least-squares slope of the net charge over one reference cycle against REF-FB offsets of -50..+50 ps, 35.4 uA (deck /tmp/run_loopctl/dzh_tt_25_0.9.sp; transistor-level simulation of the schematic; docs/loopctl.md), halved for 2 units; the 2-unit pump itself has not been measured on that bench |
-| I_CP, DC | 18.3 uA (2 units of 9.15 uA) | CP DC bench with 4 units, tt, VCTRL 0.9 V (deck /tmp/run_loopctl/cp_dc_tt.sp), halved for 2 units |
-| MIM density | 2.03 fF/um2 | kit model, tt: 20 x 20 um gives 0.812 pF |
-| poly resistor | 995 ohm/um + 963 ohm | sky130_fd_pr__res_high_po_0p35, tt: 10 um 10.91 kohm, 30 um 30.81 kohm |
+| input | source |
+|---|---|
+| band, VCTRL and K_VCO at 640 and 800 MHz, per corner | the corner's tuning run (benches/tuning.sp: 16 bands x 0.4..1.4 V in 0.2 V steps; schematic). Band: the one whose frequency at vdd/2 is nearest the target (the band search's rule); VCTRL by interpolation; K_VCO the local slope (secants of the neighbouring points interpolated at that VCTRL) |
+| I_CP at that band and VCTRL | benches/cp_gain.sp through ugari_meas/pump.py (ugari_bias + ugari_pfd + ugari_cp + ugari_lf, FB +-50 ps from REF, net charge per reference cycle; schematic), rows of model/pump_icp.dat |
+| MIM density | 2.03 fF/um2 (kit model, tt: 20 x 20 um gives 0.812 pF) |
+| poly resistor | 995 ohm/um + 963 ohm (sky130_fd_pr__res_high_po_0p35, tt: 10 um 10.91 kohm, 30 um 30.81 kohm) |
 
-The effective I_CP is what sets the loop gain. Over the corners and the control range the
-transistor PFD + CP give 34 .. 41 uA (docs/loopctl.md), so the bandwidth moves by about -4 ..
-+15 % around 2 MHz at fixed K_VCO. The loop was first designed with a K_VCO of 150 MHz/V,
-before the ring's measured gain existed (R 23.2 kohm, C1 12.8 pF, C2 0.97 pF, with an
-effective I_CP of 31.2 uA from an earlier PFD); it was redone with a measured 227 MHz/V
-(an earlier ring stage with 2 fine units: 4 CP units, R 13.5 kohm, C1 21.9 pF, C2 1.71 pF), and
-again with the committed ring's 411 MHz/V (3 fine units). When the ring's measured gain changes, rerun
-`python3 model/loop_design.py --kvco <measured>` and set ugari_cp (units) and ugari_lf (R1
-length, C1 squares, C2 length) to its output; the choice rule takes the most 10 uA units
-whose C1 + C2 stays within 25 pF (5 pF under the 30 pF budget).
+The filter is chosen for all six points together: a grid over b = 1 + C1/C2 (6 .. 30) and
+over the centre gain (the geometric mean of I_CP K_VCO over the points, times 0.6 .. 1.65),
+each candidate put at 2 MHz with its peak phase there, rounded to what the kit draws; kept is
+the one with the least worst bandwidth error whose phase margins are all at least 50 deg and
+whose C1 + C2 stays within 25 pF (the smaller total on a tie).
 
-## Chosen values (model/loop_design.py, K_VCO 411 MHz/V)
+Rerun when the ring or the pump changes: `make loopdesign TUNING=<folder of CORNER/tuning.dat>
+ICP_TABLE=model/pump_icp.dat` (add `LOOPDESIGN_FLAGS=--drawn` to evaluate the drawn filter
+instead). A band or VCTRL that the I_CP table does not hold fails with the pump command to
+run (`python3 -m ugari_meas.pump --header H --netlist build/ugari_bias.spice
+build/ugari_pfd.spice build/ugari_cp.spice build/ugari_lf.spice --vdd V --band B --vctrl V
+--corner C --table model/pump_icp.dat`, about 2 to 4 minutes a point on one core).
+
+## Chosen values (model/loop_design.py --tuning, --icp-table model/pump_icp.dat)
 
 | name | value |
 |---|---|
-| I_CP units (10 uA each) | 2 |
-| I_CP effective / DC | 17.7 uA / 18.3 uA |
-| b = 1 + C1/C2 | 13.93 (60 deg) |
-| R | 14.89 kohm: res_high_po_0p35, L = 14 um |
-| C1 | 20.10 pF: 11 MIM squares of 30 x 30 um |
-| C2 | 1.52 pF: one MIM of 30 x 25 um |
-| C1 + C2 | 21.62 pF |
-| zero / third pole | 0.532 MHz / 7.55 MHz |
-| bandwidth (unity gain) | 2.004 MHz |
-| phase margin | 60.3 deg |
-| lock time, linear model | 0.578 us |
+| pump | 0.75 + BAND units (ugari_cp) |
+| R | 16.88 kohm: res_high_po_0p35, L = 16 um |
+| C1 | 14.62 pF: 8 MIM squares of 30 x 30 um |
+| C2 | 1.83 pF: one MIM of 30 x 30 um |
+| C1 + C2 | 16.44 pF |
+| zero / third pole | 0.645 MHz / 5.80 MHz (b = 9.0) |
 
-The ring's K_VCO at the lock point differs by corner (docs/ring.md: 172 MHz/V at ss_105C_1v71
-band 5, 506 MHz/V at ff_n40C_1v89 band 0 with an earlier stage): with the same filter the
-bandwidth is about 0.8 MHz at ss and 2.5 MHz at ff. Choosing the band for a narrower spread of
-K_VCO is the band search's job (not built yet).
+Bandwidth and phase margin at each point (model, from the measured K_VCO and I_CP of each
+corner; tuning runs: benches/tuning.sp scratch copies, plain ngspice, schematic; I_CP:
+benches/cp_gain.sp, schematic):
+
+| corner | f | band | VCTRL | K_VCO | I_CP | bandwidth | phase margin |
+|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 640 MHz | 1 | 0.716 V | 343.9 MHz/V | 13.06 uA | 1.429 MHz | 51.9 deg |
+| tt_025C_1v80 | 800 MHz | 2 | 0.846 V | 403.5 MHz/V | 22.61 uA | 2.568 MHz | 52.0 deg |
+| ss_105C_1v71 | 640 MHz | 3 | 0.719 V | 205.3 MHz/V | 24.58 uA | 1.572 MHz | 52.5 deg |
+| ss_105C_1v71 | 800 MHz | 5 | 0.788 V | 183.9 MHz/V | 37.65 uA | 2.045 MHz | 53.1 deg |
+| ff_n40C_1v89 | 640 MHz | 0 | 0.839 V | 1066.6 MHz/V | 6.59 uA | 2.070 MHz | 53.1 deg |
+| ff_n40C_1v89 | 800 MHz | 0 | 0.951 V | 1228.9 MHz/V | 6.60 uA | 2.330 MHz | 52.7 deg |
+
+Worst bandwidth error 28.6 % (tt, 640 MHz, low side), least phase margin 51.9 deg (tt,
+640 MHz). The margins are thin: a K_VCO read 5 % off at tt moves the worst error past 30 %.
+The tuning points are 0.2 V apart, so K_VCO is a local slope of coarse points; the points in
+640-800 MHz sit at 0.72 to 0.95 V. benches/loop.py takes its run length from CP_UNITS x
+I_CP_EFF_PER_UNIT and its own FILTER; with the band-weighted pump these mean (0.75 + BAND) and
+the filter above, which that bench does not use yet.
 
 ## Behavioural step response (model/loop_behav.sp)
 
-Reference phase step of 90 output degrees (1/32 of a reference cycle) at 1 us, loop values
-above, K_VCO 411 MHz/V, V0 0.84 V, time step 2 ps, trap: the output phase error stays within
+Run with the earlier design (2-unit pump, R 14.89 kohm, C1 20.10 pF, C2 1.52 pF; not rerun
+with the values above). Reference phase step of 90 output degrees (1/32 of a reference cycle) at 1 us, K_VCO 411 MHz/V, V0 0.84 V, time step 2 ps, trap: the output phase error stays within
 5 output degrees from **0.593 us** after the step (`lock_time_us`); at the end of the run it is
 -0.36 degrees (`err_end`), the residue of the 2 ps time step on the edge-count PFD, and VCTRL
 is back at 0.840 V. That agrees with the linear model (0.578 us). Run: ngspice -b model/loop_behav.sp (model figure,

@@ -14,3 +14,8 @@ corners, duty cycle 49.8-51.1 % (decks /tmp/run_clk/decks/buf_rb_*.cir).
 
 **Runs.** /tmp/run_clk/decks/fail42_buf_tt_800_amp0.45.cir (tt),
 /tmp/run_clk/decks/fail42_buf_ss_800_amp0.45.cir and fail42_buf_ss_1300_amp0.6.cir (ss).
+
+**Later.** On the ring's own taps, whose swing at ff_n40C_1v89 is only about 0.25 V peak-to-peak
+a side, the latch of this fix (L=0.15) still held XA/XB past the input's peak and the buffer
+missed an edge after each injection pulse; the latch is now L=0.3 (failure note on missed edges
+at ff).

@@ -12,3 +12,7 @@ pF (2.00 MHz, 60.3 degrees, model); ugari_cp and ugari_lf set to those values.
 
 **Run.** signoff sim signoff/ugari.toml tuning --corner tt_025C_1v80 (schematic);
 python3 model/loop_design.py --kvco 411 (model).
+
+**Later.** A single design point left the bandwidth 0.8 to 2.6 MHz over the corners; the pump
+now follows the band and the filter is chosen for every corner at 640 and 800 MHz (failure
+note 50).

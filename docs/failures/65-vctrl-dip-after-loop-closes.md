@@ -36,3 +36,7 @@ zero-offset charge within the figures of docs/loopctl.md ("Start-up from CP_EN")
 /tmp/work/cp/gen.py, figures from /tmp/work/cp/summ.py and ana.py; DC currents
 /tmp/work/cp/dc_{tt,ss,ff}_{orig,new}.sp (gen_dc.py). The loop bench of the Seen paragraph
 has not been rerun with the fixed pump.
+
+**Rechecked** after the pump was made band-weighted (failure note 50): benches/cp_gain.sp
+(ugari_meas/pump.py) at tt_025C_1v80 band 2, ss_105C_1v71 band 5 and ff_n40C_1v89 band 0, each
+at its 800 MHz VCTRL: no dip after CP_EN (docs/loopctl.md, "Start-up after CP_EN"; schematic).
