@@ -44,7 +44,7 @@ frequencies.
 
 **Oscillator gain per band** (tuning runs: benches/tuning.sp as scratch copies with plain
 ngspice and the corner's models, `.temp` and `.param vdd` in front, ring cells as netlisted
-at 09:10 UTC of the run day, before the ring's later changes; schematic; K_VCO the local slope of the 0.2 V points at that VCTRL).
+at 09:10 UTC of the run day: the ring as drawn, ugari_buf with its earlier input bias; schematic; K_VCO the local slope of the 0.2 V points at that VCTRL).
 Every band that holds 640 or 800 MHz within 0.4..1.4 V:
 
 | corner | band | f at vdd/2 | 640 MHz: VCTRL / K_VCO | 800 MHz: VCTRL / K_VCO |

@@ -150,8 +150,8 @@ the bench through signoff. Its parsing is tested in `tests/test_logic.py`.
 f(band, VCTRL) = scale x the measured tuning table of one ring at tt_025C_1v80 (schematic,
 `benches/tuning.sp`, as tabulated in docs/ring.md), interpolated in VCTRL over 0.4 to 1.4 V and
 flat outside; a divide-by-8 whose start phase the bench sets when EN rises; an ideal tristate
-PFD; while CP_EN is high a pump of 17.1 uA into R1 14.9 kohm and C1 + C2 21.6 pF (the committed
-values); LF_PRE pulls VCTRL to 0.9 V with a 240 ns time constant; EN low stops the ring and
+PFD; while CP_EN is high a pump of 17.1 uA into R1 14.9 kohm and C1 + C2 21.6 pF (the loop's
+values before the band-weighted pump and its filter; the bench judges the logic, not the loop); LF_PRE pulls VCTRL to 0.9 V with a 240 ns time constant; EN low stops the ring and
 the PFD, CP_EN low holds VCTRL (no leakage). Its phase advances in 20 ps steps. It is not the
 specification's ngspice model and is not judged against the transistors.
 
@@ -171,7 +171,7 @@ restart, a search with k_min 6 and k_max 9).
 `signoff sim signoff/ugari.toml logic --corner tt_025C_1v80`: lint clean, `failures = 0`,
 `reset_unknowns = 0`, rows logic_bench and logic_reset met (RTL), about 80 s on one core.
 From the bench's own lines: cold lock after 7.08 / 8.59 / 6.42 us at REF 80 / 90 / 100 MHz
-(bands 1, 1, 2; the stretch row cold_lock asks 20 us, in the model bench, not built); the two
+(bands 1, 1, 2; the stretch row cold_lock asks 20 us of the ngspice model bench, not of this one); the two
 metastable starts locked in band 1 after 9.57 us; cal_fail after 50.5 us (30 MHz) and 6.0 us
 (250 MHz); loss of lock seen 0.61 us after the REF step; INJ_EN 1.48 us after standby ended
 at 90 MHz; the model's PFD pulse at each rising INJ_EN within 0.012 ns.
@@ -185,9 +185,9 @@ faults check, on a scratch configuration holding only the logic bench and this f
 spec:logic_bench: 16 (at most 0). The whole `signoff run` of signoff/ugari.toml was not run
 here.
 
-**Not run or not built:** the quadrature integrator; the OpenROAD flow (bench `flow`); the
-co-simulation in ngspice through d_cosim; no formal proof; the model holds the tt tuning
-table only (a scale factor stands for drift), and its PFD has no reset delay or dead zone.
+**Not run or not built:** the quadrature integrator; the OpenROAD flow (bench `flow`); a
+formal proof. (The co-simulation in ngspice through d_cosim is the model bench's:
+model/README.md.) The bench's loop model holds the tt tuning table only (a scale factor stands for drift), and its PFD has no reset delay or dead zone.
 For a co-simulation: `rst_n` may start low with no falling edge (failure note 70: the FB
 counter is cleared by the sequencer while the ring starts), and the ports stay as in the
 block list.

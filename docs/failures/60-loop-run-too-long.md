@@ -25,3 +25,23 @@ do not fit 15 minutes.
 
 **Run.** signoff sim signoff/ugari.toml loop (all corners); signoff run signoff/ugari.toml
 in .ci/run on a clean clone of commit 4616147; schematic.
+
+**Later (statistics of the run).** With the loop's pump and filter of failure note 50 the
+settling time for the replica's start falls to 0.49-0.53 us at tt and ss (model/loop_design.py
+with the searched K_VCO), and 1.1 us (the cap) at ff_n40C_1v89, where the searched K_VCO at
+band 0 is half the figure the pump was sized with. ngspice's own statistics of the loop run
+(`rusage all` in benches/loop.sp; `signoff sim signoff/ugari.toml loop`, all three corners at
+once beside the buffers bench, schematic):
+
+| corner | simulated | time points | a ns | iterations a point | rejected | analysis time | device load |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 1049 ns | 43740 | 41.7 | 4.88 | 277 | 1005 s (1.04 ns/s) | 74 % |
+| ss_105C_1v71 | 1091 ns | 44978 | 41.2 | 4.47 | 5 | 940 s (1.16 ns/s) | 74 % |
+
+The time points are the 25 ps step's 40 a nanosecond and little more; about three quarters of
+the time goes to evaluating the devices, at 4.5 to 4.9 Newton iterations a point. A 1 us run
+therefore costs about 15 minutes of one core on its own, and the presets' runs (band and
+VCTRL search, two open-loop runs, the lock-point run) add about 4 minutes: the bench took 21
+minutes at tt and 20 at ss. Within 15 minutes would need fewer devices (the dummy buffers on
+the replica's taps and the main ring's taps 1 and 3 are whole buffers) or a shorter run; the
+specification's 50 hold cycles and 50 steps a cycle are kept.
