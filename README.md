@@ -42,72 +42,103 @@ gain, and so the bandwidth, close to constant over corners (docs/loopctl.md).
 ## Results
 
 One run made these figures: `signoff run signoff/ugari.toml`, run by `.ci/run` on a clean
-clone of commit 4616147 with an empty HOME, 2026-12-19 (its `build/signoff/ugari/spec/table.md`;
+clone of commit 76d9d7b with an empty HOME, 2026-12-19 (its `build/signoff/ugari/spec/table.md`;
 per-corner figures from each bench's `command.log` and `post.log`). Every figure is from the
 **schematic** (transistor-level ngspice runs of the xschem cells with junction areas and
-estimated wire loads), none from an extracted layout or from the model. That `.ci/run` took
-88 minutes on 8 cores, over the 30 minutes aimed at: the loop bench at ff_n40C_1v89 ran to its
-75-minute time-out (below), and the fault's nine tuning runs (13 minutes) came after it. It
-ended SIGNOFF OPEN: everything that failed is on `signoff/pending`.
+estimated wire loads), except those marked **model** (the behavioural loop of `model/`, with
+parameters measured on the schematic at the same corner) and **RTL** (the logic in Icarus).
+None is from an extracted layout: no block is drawn yet. That `.ci/run` took 79.7 minutes on 8
+cores (the aim is 30) and ended SIGNOFF OPEN: everything that failed is on `signoff/pending`.
 
 | row (specification) | limit | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | status |
 |---|---|---|---|---|---|
-| lock_typical_main: main ring I phase, p-p over 50 REF cycles | at most 5 deg | 0.83 | | | met |
-| lock_typical_replica: divided replica at the PFD, p-p | at most 5 deg | 2.68 | | | met |
-| lock_main (every corner) | at most 5 deg | 0.83 | 0.51 | not finished in 75 min | open |
-| lock_replica (every corner) | at most 5 deg | 2.68 | 9.95 | not finished in 75 min | open |
-| ref_spur: largest spur at one REF offset | at most -30 dBc | -53.2 | -48.3 | not finished in 75 min | open |
-| power, 800 MHz, 50 fF loads | at most 20 mW | 4.34 | (3.83, not judged) | not finished | met |
-| band_low: lowest band's lowest frequency (-40/25/105 C) | at most 640 MHz | 335-359 | 204-249 | 511-540 | met |
-| band_high: highest band's highest frequency (-40/25/105 C) | at least 800 MHz | 1625-1754 | 998-1308 | 2299-2361 | met |
-| band_overlap: least overlap in 640-800 MHz (-40/25/105 C) | at least 3 % | 17.2 | 6.25 | 25.6 | met |
+| lock_typical_main: main ring I phase, p-p over 50 REF cycles | at most 5 deg | 0.97 | | | met |
+| lock_typical_replica: divided replica at the PFD, p-p | at most 5 deg | 3.06 | | | met |
+| lock_main (every corner) | at most 5 deg | 0.97 | 0.18 | 1.03 | met |
+| lock_replica (every corner) | at most 5 deg | 3.06 | 4.49 | 13.1 | open (ff) |
+| ref_spur: largest spur at one REF offset (edge times) | at most -30 dBc | -54.6 (floor) | -50.7 | -54.0 (floor) | met |
+| power, 800 MHz, 50 fF loads | at most 20 mW | 4.36 | (4.12, not judged) | (5.08, not judged) | met |
+| band_low: lowest band's lowest frequency (-40/25/105 C) | at most 640 MHz | 357.6-373.3 | 186.0-251.1 | 506.3-575.8 | met |
+| band_high: highest band's highest frequency (-40/25/105 C) | at least 800 MHz | 1556.6-1687.1 | 958.9-1250.9 | 2223.2-2276.5 | met |
+| band_overlap: least overlap in 640-800 MHz (-40/25/105 C) | at least 3 % | 15.07 | 4.56 | 24.43 | met |
+| duty_cycle: largest distance from 50 % of I, IB, Q, QB | at most 3 % | 0.36 | 0.14 | 0.24 | met |
+| duty_cycle_mismatch (10 fixed-seed samples at tt) | at most 3 % | worst 2.13 (0.56-2.13) | | | met |
+| relock from standby (model) | at most 2 us | not printed | not printed | not printed | open |
+| logic_bench: failed checks of the logic's bench (RTL) | 0 | 0 | | | met |
+| logic_reset: outputs unknown after reset (Icarus, RTL) | 0 | 0 | | | met |
+| injection_range_low / _high (project stretch rows; aim +/-2 %) | printed | 0 / 1 % | 0 / 1 % | 0 / 1 % | printed |
 
-The loop bench finds its own presets at each corner (benches/loop.py): a band search and a
-VCTRL search on the replica ring, then an open-loop run of ugari_core that corrects the VCTRL
-preset from the replica's own frequency. It then starts the replica 100 output degrees from
-lock and runs for the linear loop's settling time plus the 50-cycle hold window.
+The loop bench finds its presets in its own runs at each corner (benches/loop.py): a band and
+VCTRL search on one ring, two open-loop runs of ugari_core (the second at the corrected
+preset, up to the time the loop closes) and a lock-point run (the ring injection-locked at the
+preset, which places the main ring's two lock points against REF). Both rings are kicked
+alike, so REF's placement sets both starting errors: the replica's start is chosen at 55
+output degrees or up to 180 more, so that the main ring starts 87 degrees past one of its two
+lock points (near midway; failure note 66). The loop closes and injection starts together.
 
 | loop run (same run) | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| band found; K_VCO of the VCTRL search | 2; 359 MHz/V | 5; 206 MHz/V | 0 (its loop deck; K_VCO not printed) |
-| VCTRL preset / held in the hold window | 0.8134 / 0.8119 V | 0.8006 / 0.7999 V | 0.9006 V (its loop deck) / not finished |
-| replica start error at the first REF edge of the closed loop | 96.1 deg | 103.4 deg | not finished |
-| main ring start error when injection is enabled (50 ns later) | 91.3 deg | 68.3 deg | not finished |
-| replica / main within 2.5 deg of the hold mean from | 0.79 / 0.28 us | not within / 0.38 us | not finished |
-| simulated time; minutes of the bench's command | 1.29 us; 44.7 | 1.51 us; 45.9 | 1.04 us; stopped at the 75-minute time-out |
+| band found; K_VCO of the VCTRL search | 2; 336 MHz/V | 5; 196 MHz/V | 0; 653 MHz/V |
+| VCTRL preset / held in the hold window | 0.9114 / 0.9106 V | 0.9613 / 0.9607 V | 0.9305 / 0.9302 V |
+| main ring's lock point against REF (lock-point run) | 305.8 deg | 332.3 deg | 110.8 deg |
+| replica start set; measured against its hold mean | 61.3; 78.8 deg | 109.6; 129.4 deg | 219.3; 240.5 deg |
+| main start from the nearer lock point: aimed, measured | 87; 86.4 deg | 87; 88.5 deg | 85.7; 88.2 deg |
+| replica / main within 2.5 deg of the hold mean from | 0.55 / 0.25 us | 0.62 / 0.36 us | not within / 0.82 us |
+| settling time given (model); simulated time | 0.49 us; 1.05 us | 0.53 us; 1.09 us | 1.1 us (cap); 1.66 us |
+| minutes of the bench's command | 31.5 | 29.9 | 68.5 |
 
-- The starting error of 90 degrees or more is the replica's: the tristate PFD pulls it in from
-  any phase. The main ring's error is at most 90 degrees from the nearer of its two lock points
-  (failure note 66); it is kicked as the replica is, so it starts wherever that puts it (at tt,
-  91 degrees from the lock point it reached, just past the middle between the two).
-- At ss_105C_1v71 the replica is still settling in the hold window (9.95 degrees). The ring's
-  K_VCO there is lower (206 against 359 MHz/V) and so is the pump's current, so the loop is
-  slower than at tt, and `lock_replica` stays pending.
-- One loop run at tt took 45 minutes beside the other runs of CI. An earlier version of the
-  bench (1.28 us simulated), run outside signoff with two or three other ngspice runs on the
-  machine, took 23 minutes (failure note 60). Both are over the 15 minutes aimed at: at the
-  whole loop's measured speed, a start of 90 degrees or more, its settling and a 50-cycle hold
-  do not fit them.
-- At ff_n40C_1v89 the loop run (1.04 us) did not finish within the bench's 75 minutes: ngspice
-  needs about three times as many iterations a step there, from the buffers' first latch
-  (failure note 69), and for its first 20 minutes it shared the 8 cores with the two other
-  corners and the nine tuning runs. `lock_main`, `lock_replica` and `ref_spur` stay pending.
-- Every other row of the specification stands in `signoff/pending`.
+- The main ring starts 86-88 degrees from the nearer of its two lock points at every corner,
+  as aimed, and locks within 0.25 us (tt) to 0.82 us (ff); its wander in the hold window is
+  0.2-1.0 degrees.
+- At ff_n40C_1v89 the replica had not settled in the hold window (13.1 degrees). Its
+  start was 219 degrees (the start that puts the main ring midway), and the loop there runs at
+  about 1.3 MHz and 47 degrees of margin (model bench, below): the VCTRL search's K_VCO at band
+  0 (653 MHz/V) is about half the figure the band-weighted pump was sized with, and band 0 gets
+  the pump's least current. `lock_replica` stays pending.
+- The reference spur is measured from the edge times of I (ugari_meas.spur). At tt and ff both
+  spurs lie below what the edge times resolve, and the figure printed is that floor.
+- One loop bench took 31.5 and 29.9 minutes at tt and ss and 68.5 at ff in this run (20-21 at tt
+  and ss, 54 at ff, in an earlier `signoff sim` of the same commit's bench), over the 15 minutes aimed at
+  (failure note 60 gives ngspice's statistics: about 42 time points and 4.5-4.9 Newton
+  iterations a nanosecond, three quarters of the time in the devices).
+
+Model bench (benches/model.py: block parameters measured on the schematic at the corner, then
+the behavioural loop with the logic through d_cosim; same run):
+
+| figure | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| band; K_VCO at 800 MHz; I_CP | 2; 335 MHz/V; 22.6 uA | 5; 196 MHz/V; 37.6 uA | 0; 647 MHz/V; 6.59 uA |
+| loop bandwidth / phase margin at 800 MHz (model) | 2.20 MHz / 52.9 deg | 2.31 MHz / 50.6 deg | 1.29 MHz / 47.0 deg |
+| the same at 640 MHz (model) | 2.51 MHz / 52.2 deg | 2.67 MHz / 48.7 deg | 1.26 MHz / 46.6 deg |
+| pulse width / delay; divider delay | 155 / 187 ps; 281 ps | 202 / 244 ps; 370 ps | 123 / 148 ps; 220 ps |
+| injection lock range used (low / high) | 0 / 1 % | 0 / 1 % | 0 / 1 % |
+| replica alone: relock / cold lock, worst of the model's runs (model) | 1.06 / 9.17 us | 1.35 / 5.78 us | 1.89 / 10.40 us |
+
+The model bench prints no `relock_us` or `cold_lock_us`: with the measured injection range,
+empty below 8 x REF at the injection bench's resolution, the model's main ring has no lock
+point when it free-runs even slightly fast, so its lock can't be judged (failure note 100); the
+bench says so and exits non-zero. The loop's bandwidth is within 2 MHz +/-30 % with 48.7 to
+52.9 degrees at tt and ss, and below both at ff (the pending row `loop_bandwidth`).
+
+Injection bench (benches/injection.py; same run): the main ring locks with REF up to 1 % above
+its free-running frequency / 8 and not 0.5 % below it, at 640 and 800 MHz, at every corner:
+`inj_low_pct` = 0, `inj_high_pct` = 1, far from the +/-2 % aimed at (failure note 13). In the
+loop the main ring free-runs at the replica's frequency (the two rings match on the
+schematic), so it holds lock there; the drawn rings' matching decides it after layout.
 
 ![Lock transient at tt](docs/img/lock_transient.png)
 
 Lock transient at tt_025C_1v80 (schematic; the loop run of the results above): VCTRL, the
 replica's phase at the PFD and the main ring's I phase per reference cycle, against their
-hold-window means. The loop closes at 46 ns and injection starts at 96 ns; the grey band is
-the 50-cycle hold window.
+hold-window means. The loop closes and injection starts at 55 ns; the grey band is the
+50-cycle hold window.
 
 ![Tuning curves](docs/img/tuning.png)
 
 Tuning of every band at each corner, at -40, 25 and 105 C (schematic; the nine tuning runs of
 the same `signoff run`). The points inside each band are read before the ring has fully
 settled, which flattens the curves between 0.4 and 0.6 V (failure note 68); the judged
-figures are close. `make plots` redraws both from the latest
-runs.
+figures are close. `make plots` redraws both from the latest runs.
 
 ## Set-up and use
 

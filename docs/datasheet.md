@@ -1,14 +1,16 @@
-# Ugari datasheet (first cut)
+# Ugari datasheet (second cut)
 
 Ugari is the shared receive-clock PLL of a four-lane 3.2 Gb/s quarter-rate receiver on SKY130:
 an injection-locked charge-pump PLL with a replica ring, giving I, Q, IB and QB at 640-800 MHz
 from an 80-100 MHz reference (N = 8), each into 50 fF.
 
 **Status of this cut.** Every analog block is a transistor-level schematic (xschem leaf cells,
-hand-written SPICE above them); no block is drawn yet, so every figure here is from the
+hand-written SPICE above them); no block is drawn yet, so every analog figure here is from the
 **schematic** (estimated wire loads, junction areas), or from the **model** where it says so.
-The logic (band search, lock detection, injection enable, standby, registers), the quadrature
-stage and the layout are not built; `signoff/pending` lists every open row and part.
+The logic `ugari_ctrl` is built (sequencer, band search, lock detection, standby, registers;
+RTL figures from its Icarus bench); its quadrature integrator, the quadrature stage, the
+layout, the jitter estimate and the logic's flow are not built. `signoff/pending` lists every
+open row and part.
 
 ## Pins (`ugari_core`)
 
@@ -21,10 +23,31 @@ stage and the layout are not built; `signoff/pending` lists every open row and p
 | CP_EN | in | charge pump enable |
 | INJ_EN | in | injection pulses enable (the logic raises it once the replica locks) |
 | LF_PRE | in | presets VCTRL and the filter's C1 to VDD/2 (band search) |
-| BAND0..BAND3 | in | band code, BAND0 the LSB; a larger code is a higher frequency |
+| BAND0..BAND3 | in | band code, BAND0 the LSB; a larger code is a higher frequency; it also sets the pump's current (0.75 + BAND units) |
 | QT0..QT4, IQ_CLK | in | Q trim and I/Q comparator clock: not built yet, tie low |
 | IQ_OUT | out | I/Q comparator decision: not built yet, not driven |
 | VDD, VSS | supply | 1.8 V +/-5 %, -40 to 105 C |
+
+The logic `ugari_ctrl` (rtl/) drives EN, CP_EN, LF_PRE, INJ_EN, BAND0..3 and QT0..4 and counts
+FB: in clk (REF), rst_n, fb, standby, iq_out, reg_addr[3:0], reg_wdata[7:0], reg_we; out
+reg_rdata[7:0], en, cp_en, inj_en, lf_pre, band[3:0], qtrim[4:0], iq_clk (held low), locked,
+cal_fail. Register map and states: rtl/README.md.
+
+## Start-up sequence (logic, in REF cycles; RTL)
+
+| step | outputs | wait |
+|---|---|---|
+| reset released | all low | reset synchroniser |
+| EN | en | T_EN 16 cycles (bias and ring start) |
+| preset | en, lf_pre | T_PRE 128 cycles (the preset's 240 ns time constant, five of them) |
+| band search | en, lf_pre, band | windows of 2^k REF cycles, k 4 to 8; FB - REF within +/-1 undecided: the window is lengthened (the metastable range); 8 cycles after each band step |
+| loop closed | en, cp_en | T_LOCK 128 cycles, then lock windows of 32 cycles, two good in a row |
+| locked | en, cp_en, inj_en, locked | a window off by more than one count or a cycle slip: loss of lock, new search |
+| standby | all low, band and VCTRL kept | on leaving: en, then cp_en after T_EN, lock check after T_RELOCK 48 cycles, then inj_en |
+| calibration fails | en, lf_pre, cal_fail | no band reaches the reference; inj_en never raised |
+
+From the logic bench (RTL, around its SystemVerilog loop stand-in): cold lock 7.08 / 8.59 /
+6.42 us at REF 80 / 90 / 100 MHz; INJ_EN 1.48 us after standby ends (90 MHz).
 
 ## Architecture
 
@@ -33,66 +56,80 @@ stage and the layout are not built; `signoff/pending` lists every open row and p
 | `ugari_delay` | pseudo-differential current-starved stage: two starved inverters, a cross-coupled pair and diode-connected loads between starve nodes; starve current = offset + binary band (1, 2, 4, 8 units) + fine (3 units from VCTRL) |
 | `ugari_ring` / `ugari_rings` | four stages, one crossed connection, taps 45 degrees apart; main ring with the pulse switch on stage 3, replica with the same switch held off, one bias and one band code for both |
 | `ugari_injsw` | transmission gate across stage 3's outputs, 2/4 um |
-| `ugari_pulse` | REF AND NOT(delayed REF) AND INJ_EN: 153 ps at tt |
+| `ugari_pulse` | REF AND NOT(delayed REF) AND INJ_EN: about 150 ps at tt |
 | `ugari_pfd` | tristate PFD, dynamic arming/state nodes with keepers, NOR reset with a deliberate delay (no dead zone) |
-| `ugari_cp` | current-steering cascoded charge pump, 2 units of 10 uA mirrored from the bias cell, CP_EN gated |
-| `ugari_lf` | R 14.9 kohm (high-sheet poly) + C1 20.1 pF, C2 1.52 pF (MIM), LF_PRE preset to VDD/2 |
+| `ugari_cp` | current-steering cascoded charge pump, (0.75 + BAND) units of the bias cell's CPB current (the pump follows the band, so the loop gain holds over corners), CP_EN gates the steering only |
+| `ugari_lf` | R1 16.9 kohm (high-sheet poly, L 16 um) + C1 14.6 pF (8 MIM squares of 30 um), C2 1.83 pF (MIM 30 x 30 um), LF_PRE preset to VDD/2 |
 | `ugari_bias` | resistor-referenced mirror for the offset/band units and the charge pump; source-degenerated V-to-I for the fine units; EN off state |
 | `ugari_div8` | three TSPC divide-by-2 stages |
-| `ugari_buf` | AC-coupled input inverters with cross-coupled restoring latches, driver into 50 fF; one on every tap pair of both rings |
+| `ugari_buf` | input inverters self-biased through 800 kohm, a cross-coupled restoring latch (L 0.3 um), driver into 50 fF; one on every tap pair of both rings |
+| `ugari_ctrl` | SystemVerilog: FB counted in its own clock domain (Gray code, two-flop synchroniser), windows of 2^k REF cycles, sequencer, lock detector, registers |
 
-Block notes: `docs/ring.md` (delay stage, rings, switch, bias), `docs/loopctl.md` (PFD, charge
-pump, filter), `docs/clock_cells.md` (buffer, divider, pulse), `model/README.md` (loop design).
+Block notes: `docs/ring.md` (delay stage, rings, switch, bias, injection bench),
+`docs/loopctl.md` (PFD, charge pump, filter, the loop per corner), `docs/clock_cells.md`
+(buffer, divider, pulse), `rtl/README.md` (logic), `model/README.md` (the behavioural model
+and the loop design).
 
-## Loop (model, from the ring's measured gain)
+## Loop per corner (model, from the blocks measured at that corner)
 
-| quantity | value | from |
-|---|---|---|
-| K_VCO at 800 MHz, tt, band 2 | 359 MHz/V (VCTRL 0.81 V) | loop bench's VCTRL search, tt (schematic; the README's run) |
-| K_VCO the loop was designed for | 411 MHz/V | tuning bench's band 2 secant, 0.8-1.0 V, read before the ring settled (failure note 68) |
-| I_CP (effective) | 17.7 uA designed; 17.1 uA at tt, 15.0 at ss, 21.1 at ff | 4-unit figure halved; 2-unit pump with the bias cell, scratch bench (docs/loopctl.md) |
-| R, C1, C2 | 14.9 kohm, 20.1 pF, 1.52 pF | model/loop_design.py |
-| loop bandwidth, phase margin | 2.00 MHz, 60.3 degrees | model/loop_design.py (model, K_VCO 411 MHz/V) |
-| lock time from a 90-degree reference step | 0.593 us | model/loop_behav.sp (model) |
+The charge pump's current follows the band code, (0.75 + BAND) units: in the starved ring a
+slow corner holds a frequency only in a higher band, where K_VCO is lower by about the factor
+the band raises the starve current, so the loop gain I_CP x K_VCO holds closer over corners
+(docs/loopctl.md, failure note 50). From the model bench of the README's named run (K_VCO and
+I_CP measured on the schematic at the corner, model/loop_design.py's equations, the filter as
+drawn at the corner's resistor and capacitor values):
 
-K_VCO at the lock point differs by corner: 206 MHz/V at ss_105C_1v71 (band 5) and (the loop bench did not finish there; the tuning bench's secants give 566-1229 MHz/V) at
-ff_n40C_1v89 (band 0) in the loop bench's VCTRL search, so the loop's bandwidth moves with it.
-With the measured K_VCO and pump current the design's equations (model/loop_design.py) give
-1.72 MHz and 60.0 degrees at tt (359 MHz/V, 17.1 uA) and 0.96 MHz and 53.9 degrees at ss
-(206 MHz/V, 15.0 uA; below the 55 degrees aimed at): the loop has not been designed again for
-the measured gains (model).
+| corner | 800 MHz: band, K_VCO, I_CP | bandwidth / margin | 640 MHz: K_VCO | bandwidth / margin |
+|---|---|---|---|---|
+| tt_025C_1v80 | 2, 335 MHz/V, 22.6 uA | 2.20 MHz / 52.9 deg | 393 MHz/V | 2.51 MHz / 52.2 deg |
+| ss_105C_1v71 | 5, 196 MHz/V, 37.6 uA | 2.31 MHz / 50.6 deg | 236 MHz/V | 2.67 MHz / 48.7 deg |
+| ff_n40C_1v89 | 0, 647 MHz/V, 6.59 uA | 1.29 MHz / 47.0 deg | 629 MHz/V | 1.26 MHz / 46.6 deg |
+
+2 MHz +/-30 % and 50 degrees are met at tt, at ss at 800 MHz, and not at ss at 640 MHz (48.7
+degrees) nor at ff (pending row `loop_bandwidth`).
+
+## Injection
+
+The main ring's injection lock range (injection bench, schematic, README's named run): with
+REF x 8 up to 1 % above the free-running ring it locks, 0.5 % below it does not, at 640 and
+800 MHz at every corner (`inj_low_pct` 0, `inj_high_pct` 1). The aim is +/-2 %; failure note 13
+records the attempts. Locked in the loop (the two rings matched on the schematic), the main
+ring's I output wanders 0.2-1.0 degrees peak-to-peak and the reference spur is -50.7 dBc or
+below.
 
 ## Performance
 
-Schematic figures; the runs that made them are named in the README's results section
-(`signoff run signoff/ugari.toml` in `.ci/run` on a clean clone of commit 4616147, for both
-the loop and the tuning rows).
+Schematic figures unless marked; the run that made them is named in the README's results
+section (`signoff run signoff/ugari.toml` in `.ci/run` on a clean clone).
 
 | row (specification) | limit | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | status |
 |---|---|---|---|---|---|
-| lock_typical_main: main ring I phase, p-p over 50 REF cycles | at most 5 deg | 0.83 | | | met |
-| lock_typical_replica: divided replica at the PFD, p-p | at most 5 deg | 2.68 | | | met |
-| lock_main (every corner) | at most 5 deg | 0.83 | 0.51 | not finished in 75 min | open |
-| lock_replica (every corner) | at most 5 deg | 2.68 | 9.95 | not finished in 75 min | open |
-| ref_spur: largest spur at one REF offset | at most -30 dBc | -53.2 | -48.3 | not finished in 75 min | open |
-| power, 800 MHz, 50 fF loads | at most 20 mW | 4.34 | (3.83, not judged) | not finished | met |
-| band_low: lowest band's lowest frequency (-40/25/105 C) | at most 640 MHz | 335-359 | 204-249 | 511-540 | met |
-| band_high: highest band's highest frequency (-40/25/105 C) | at least 800 MHz | 1625-1754 | 998-1308 | 2299-2361 | met |
-| band_overlap: least overlap in 640-800 MHz (-40/25/105 C) | at least 3 % | 17.2 | 6.25 | 25.6 | met |
+| lock_typical_main: main ring I phase, p-p over 50 REF cycles | at most 5 deg | 0.97 | | | met |
+| lock_typical_replica: divided replica at the PFD, p-p | at most 5 deg | 3.06 | | | met |
+| lock_main (every corner) | at most 5 deg | 0.97 | 0.18 | 1.03 | met |
+| lock_replica (every corner) | at most 5 deg | 3.06 | 4.49 | 13.1 | open (ff) |
+| ref_spur: largest spur at one REF offset (edge times) | at most -30 dBc | -54.6 (floor) | -50.7 | -54.0 (floor) | met |
+| power, 800 MHz, 50 fF loads | at most 20 mW | 4.36 | (4.12, not judged) | (5.08, not judged) | met |
+| band_low: lowest band's lowest frequency (-40/25/105 C) | at most 640 MHz | 357.6-373.3 | 186.0-251.1 | 506.3-575.8 | met |
+| band_high: highest band's highest frequency (-40/25/105 C) | at least 800 MHz | 1556.6-1687.1 | 958.9-1250.9 | 2223.2-2276.5 | met |
+| band_overlap: least overlap in 640-800 MHz (-40/25/105 C) | at least 3 % | 15.07 | 4.56 | 24.43 | met |
+| duty_cycle: largest distance from 50 % of I, IB, Q, QB | at most 3 % | 0.36 | 0.14 | 0.24 | met |
+| duty_cycle_mismatch (10 fixed-seed samples at tt) | at most 3 % | worst 2.13 (0.56-2.13) | | | met |
+| relock from standby (model) | at most 2 us | not printed | not printed | not printed | open |
+| logic_bench: failed checks of the logic's bench (RTL) | 0 | 0 | | | met |
+| logic_reset: outputs unknown after reset (Icarus, RTL) | 0 | 0 | | | met |
+| injection_range_low / _high (project stretch rows; aim +/-2 %) | printed | 0 / 1 % | 0 / 1 % | 0 / 1 % | printed |
 
-Other measured figures (schematic, block notes): replica K_VCO at 800 MHz from the tuning
-bench's secants 411 MHz/V at tt (band 2), 170-190 MHz/V at ss (band 5), 560-1100 MHz/V at ff
-(band 0), read before the ring settled (failure note 68); ring power 0.38 mW per
-ring plus 0.18 mW bias at tt; buffer duty cycle 49.0-51.0 % over corners and temperatures with
-sine, trapezoid and triangle inputs (scratch runs, docs/clock_cells.md; the buffers bench is not
-built); injection pulse 153 ps at tt, 201 ps at ss, 121 ps at ff; divider correct to at least
-1.6 GHz at every corner; main ring injection lock range about -0.5 % to +1 % at tt.
+Other figures (schematic): power 4.36 mW at tt in the loop (the specification's case), 4.12
+mW at ss, 5.08 mW at ff; ring tuning, band plan and K_VCO per band in docs/ring.md; pump
+gain per band in docs/loopctl.md; buffer duty cycle, input charge and static current in
+docs/clock_cells.md; injection pulse 155 ps at tt, 202 ps at ss, 123 ps at ff and divider delay
+281 / 370 / 220 ps (model bench's block runs).
 
 ## Not yet measured or built
 
-Everything in `signoff/pending`: the rings bench (main free-running error), the buffers bench
-(duty cycle), the quadrature stage, the jitter estimate, the behavioural model with its logic
-(relock, cold lock, agreement), the logic and its flow, the layout of the rings, and lock at
-ss and ff. The main ring's injection lock range measured on `benches/ring_startup.sp` at tt is
-about -0.5 % to +1 % of 8 x fref (schematic, failure note 13), short of what the main ring's
-free-running error allowance (1.5 %) needs: this is the open design item of the rings.
+Everything in `signoff/pending`: the agreement bench, relock and cold lock of the model (the
+main ring's injection range), the rings bench (main free-running error), the quadrature stage,
+the jitter estimate, the logic's flow and the quadrature integrator, the layout of the rings,
+the replica's lock at ff, the loop's bandwidth at ff, the injection range of +/-2 % and the top
+band of 1.33 GHz at ss, -40 C.
