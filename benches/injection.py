@@ -17,8 +17,9 @@ the corner it is given:
    WINDOW of them (bounded phase against REF). On each side of 0 a search of SEARCH_STEPS runs:
    first FIRST_PCT, then STEP_PCT further out while locked, and bisection between the furthest
    locked offset (0 at first) and the nearest failed one after a failure (1 % -> 2 % or
-   0.5 %); the figure is the furthest locked offset of that side (every nearer offset tried
-   locked too). Eight lock runs a corner.
+   0.5 % -> 3 %, 1.5 %, 0.75 % or 0.25 %: a quarter of a percent near 0, where the ring's
+   range on its slow side ends); the figure is the furthest locked offset of that side (every
+   nearer offset tried locked too). Twelve lock runs a corner.
 
 Figures: inj_low_pct / inj_high_pct (the magnitudes of the furthest locked offsets below and
 above, the worse of 640 and 800 MHz), each target's pair (inj_low_640_pct, ...), the presets,
@@ -31,7 +32,6 @@ other scripts (the model's parameters).
 """
 import os
 import re
-import subprocess
 import sys
 import time
 
@@ -41,7 +41,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from ugari_meas import MeasureError  # noqa: E402
-from ugari_meas import injection, presets  # noqa: E402
+from ugari_meas import injection, presets, spice  # noqa: E402
 from ugari_meas.waveform import read_columns  # noqa: E402
 
 TARGETS_MHZ = (640.0, 800.0)
@@ -55,7 +55,7 @@ START_NS = 40.0          # start-up before the first reference edge is counted (
 RUN_REF = 24             # reference periods after the start-up
 FIRST_PCT = 1.0          # the first offset tried on each side
 STEP_PCT = 1.0           # then this far out while locked; after a failure, bisection
-SEARCH_STEPS = 2         # runs on each side of each target
+SEARCH_STEPS = 3         # runs on each side of each target (0.25 % resolution near 0)
 KICK_V = 0.2
 COLUMNS = ["p0", "n0", "ref"]
 
@@ -107,24 +107,8 @@ def constant(vdd, band, vctrl):
 
 
 def ngspice(folder, name, text):
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    log_path = os.path.join(folder, f"{name}.log")
-    data = os.path.join(folder, "inj.dat")
-    if os.path.exists(data):
-        os.remove(data)
-    with open(log_path, "w") as log:
-        done = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = open(log_path, errors="replace").read()
-    bad = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal"))]
-    if done.returncode != 0 or bad:
-        raise MeasureError(f"ngspice failed on {name}.sp (exit {done.returncode}): {bad[:2]}; see {log_path}")
-    if not os.path.isfile(data):
-        raise MeasureError(f"{name}.sp wrote no inj.dat; see {log_path}")
-    kept = os.path.join(folder, f"{name}.dat")
-    os.replace(data, kept)
-    return read_columns(kept, COLUMNS)
+    kept = spice.run_deck(folder, name, text, ["inj.dat"], kept={"inj.dat": f"{name}.dat"})
+    return read_columns(kept["inj.dat"], COLUMNS)
 
 
 class Bench:

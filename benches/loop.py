@@ -39,7 +39,6 @@ Five runs, in order:
 """
 import os
 import re
-import subprocess
 import sys
 import time
 
@@ -50,7 +49,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 from ugari_meas import MeasureError  # noqa: E402
-from ugari_meas import loop, presets  # noqa: E402
+from ugari_meas import loop, presets, spice  # noqa: E402
 from ugari_meas.waveform import crossings, read_columns  # noqa: E402
 import loop_design  # noqa: E402
 
@@ -83,7 +82,11 @@ REPLICA_START_MIN_DEG = 55.0  # REF at least this far ahead of the free-running 
 MAIN_START_DEG = 87.0       # the main ring's start past its lock point: near midway between its two
 CLOSE_BEFORE_NS = 3.0       # the loop closes this long before that FB edge
 INJ_AFTER_CP_NS = 0.0       # injection enabled with the loop (its start error is then the kick's)
-SETTLED_DEG = 3.0           # the linear loop's error within this: the hold window may start
+SETTLED_DEG = 1.0           # the linear loop's error within this: the hold window may start. The
+                            # measured start is the set one plus the replica's static lock offset
+                            # (about 20 degrees at tt), and the transistor loop's tail after the
+                            # overshoot is slower than the linear loop's: with 3 degrees the tt
+                            # replica still moved 5.06 degrees over the hold window (note 60)
 SETTLE_MIN_US = 0.4
 SETTLE_MAX_US = 1.1
 # The loop's drawn values, for the run length only, come from model/loop_design.py: the pump's
@@ -209,28 +212,8 @@ def loop_deck(corner, vdd, header, netlist, band, vctrl, params):
 def ngspice(folder, name, text, outputs):
     """Run one deck; outputs maps each wrdata file it writes to its column names. The files
     are renamed NAME.FILE so that each run's data stays in the folder."""
-    deck = os.path.join(folder, f"{name}.sp")
-    with open(deck, "w") as handle:
-        handle.write(text)
-    log_path = os.path.join(folder, f"{name}.log")
-    for data_name in outputs:
-        if os.path.exists(os.path.join(folder, data_name)):
-            os.remove(os.path.join(folder, data_name))
-    with open(log_path, "w") as log:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    log_text = open(log_path, errors="replace").read()
-    bad = [line for line in log_text.splitlines() if line.lower().startswith(("error", "fatal"))]
-    if done.returncode != 0 or bad:
-        raise MeasureError(f"ngspice failed on {name}.sp (exit {done.returncode}): {bad[:2]}; see {log_path}")
-    result = {}
-    for data_name, columns in outputs.items():
-        kept = os.path.join(folder, f"{name}.{data_name}")
-        src = os.path.join(folder, data_name)
-        if not os.path.isfile(src):
-            raise MeasureError(f"{name}.sp wrote no {data_name}; see {log_path}")
-        os.replace(src, kept)
-        result[data_name] = read_columns(kept, columns)
-    return result
+    kept = spice.run_deck(folder, name, text, list(outputs))
+    return {data_name: read_columns(kept[data_name], columns) for data_name, columns in outputs.items()}
 
 
 def open_loop(folder, name, corner, vdd, header, netlist, band, vctrl, tstop_ns=None):

@@ -5,10 +5,10 @@ behavioural loop model (model/) run with those parameters.
 Usage (through signoff, which sets $SIGNOFF_CORNER, $SIGNOFF_VDD, $SIGNOFF_DIR,
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST):  python3 benches/model.py model
 
-The one argument names the bench. `model` is built: block measurements, then the model's
-relock and cold-lock runs. `agreement` (the same, then the corner's whole transistor deck and
-the comparison of the two step responses) is a later step: its name is reserved here and it
-fails until built.
+The one argument names the bench. `model`: block measurements, then the model's relock and
+cold-lock runs. `agreement`: the same block measurements, then benches/agreement.py's run
+(the corner's whole transistor loop and the model, each with one reference phase step, and
+the comparison of the two step responses) in place of the model's lock runs.
 
 Block measurements, each a short transistor-level run of the leaf cells at this corner, in
 $SIGNOFF_DIR (every parameter of the model comes from these runs; nothing is carried over):
@@ -21,7 +21,8 @@ $SIGNOFF_DIR (every parameter of the model comes from these runs; nothing is car
    ugari_pfd + ugari_cp into a source at that VCTRL; REF from a source through 50 ohm, FB from
    a source whose edges are set per cycle at -60..+60 ps from REF) gives the charge at zero
    offset, the PFD's reset overlap (UP's width at zero offset) and its own least-squares I_CP,
-   which stands in (and says so) when run_cp_gain is not there or fails;
+   which stands in (and says so) when run_cp_gain is not there or fails; the same again at
+   the 640 MHz band and VCTRL when that band differs (the pump's current follows the band);
 3. the loop filter (ugari_lf at the lock point): R, C1, C2 from its admittance at 1 kHz and
    1 GHz with LF_PRE low; the preset voltage (operating point, LF_PRE high, VCTRL open) and
    the preset's resistance (admittance at 1 kHz with LF_PRE high);
@@ -43,14 +44,13 @@ by openvaf into $SIGNOFF_DIR): see model/README.md.
 
 Figures (`name = value`): the measured parameters, bw_mhz and pm_deg (model/loop_design.py's
 bw_pm with the measured K_VCO and I_CP at 800 MHz and the filter's measured R, C1, C2),
-bw_640_mhz and pm_640_deg (K_VCO at 640 MHz), inj_low_pct, inj_high_pct, relock_us and
+bw_640_mhz and pm_640_deg (K_VCO and I_CP at 640 MHz, icp_640_ua), inj_low_pct, inj_high_pct, relock_us and
 cold_lock_us (the worst of the model's runs with the logic, model/model_run.py), block_minutes
 and sim_minutes.
 """
 import importlib.util
 import os
 import re
-import subprocess
 import sys
 import time
 
@@ -61,7 +61,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 from ugari_meas import MeasureError  # noqa: E402
-from ugari_meas import blocks, presets  # noqa: E402
+from ugari_meas import blocks, presets, spice  # noqa: E402
 from ugari_meas.waveform import crossings, read_columns  # noqa: E402
 import loop_design  # noqa: E402
 
@@ -196,9 +196,9 @@ def pump_deck(corner, vdd, header, netlist, vctrl, band):
     return "\n".join(lines) + "\n"
 
 
-def own_pump(folder, corner, vdd, header, netlist, vctrl, band):
+def own_pump(folder, corner, vdd, header, netlist, vctrl, band, tag=""):
     """Effective I_CP (A), zero-offset charge (C) and PFD reset overlap (s) from the pump deck."""
-    run = ngspice(folder, "model_pump", pump_deck(corner, vdd, header, netlist, vctrl, band),
+    run = ngspice(folder, f"model_pump{tag}", pump_deck(corner, vdd, header, netlist, vctrl, band),
                   {"pump.dat": ["ref", "up", "dn", "i"]})["pump.dat"]
     tref = 1.0 / FREF
     ref_edges = crossings(run["t"], run["ref"], 0.5 * vdd)
@@ -220,12 +220,12 @@ def own_pump(folder, corner, vdd, header, netlist, vctrl, band):
     return icp, q0, float(overlap)
 
 
-def pump_gain(folder, corner, vdd, header, netlist, band, vctrl):
+def pump_gain(folder, corner, vdd, header, netlist, band, vctrl, tag=""):
     """I_CP (A): ugari_meas.pump's run_cp_gain (the pump-gain bench,
     benches/cp_gain.sp) when it is there, else the own pump deck's slope.  The zero-offset
     charge and the PFD's reset overlap come from the own pump deck (its I_CP is printed beside
     for comparison)."""
-    icp_own, q0, overlap = own_pump(folder, corner, vdd, header, netlist, vctrl, band)
+    icp_own, q0, overlap = own_pump(folder, corner, vdd, header, netlist, vctrl, band, tag)
     try:
         from ugari_meas import pump
     except ImportError:
@@ -233,7 +233,7 @@ def pump_gain(folder, corner, vdd, header, netlist, band, vctrl):
     icp = icp_own
     if pump is not None and callable(getattr(pump, "run_cp_gain", None)):
         try:
-            result = pump.run_cp_gain(folder, header, netlist, vdd, band, vctrl, name="model_cp_gain")
+            result = pump.run_cp_gain(folder, header, netlist, vdd, band, vctrl, name=f"model_cp_gain{tag}")
             icp = float(result["icp"])
             print("model: I_CP from ugari_meas.pump.run_cp_gain (benches/cp_gain.sp)")
         except MeasureError as error:
@@ -295,34 +295,18 @@ def loop_filter(folder, corner, vdd, header, netlist, vctrl):
 
 
 def ngspice_rows(folder, name, text, files, width):
-    """Run a deck whose wrdata files each hold one row of `width` numbers."""
-    deck = os.path.join(folder, f"{name}.sp")
-    with open(deck, "w") as handle:
-        handle.write(text)
-    log_path = os.path.join(folder, f"{name}.log")
-    for f in files:
-        if os.path.exists(os.path.join(folder, f)):
-            os.remove(os.path.join(folder, f))
-    with open(log_path, "w") as log:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    log_text = open(log_path, errors="replace").read()
-    bad = [line for line in log_text.splitlines() if line.lower().startswith(("error", "fatal"))]
-    if done.returncode != 0 or bad:
-        raise MeasureError(f"ngspice failed on {name}.sp (exit {done.returncode}): {bad[:2]}; see {log_path}")
+    """Run a deck whose wrdata files each hold one row of `width` numbers
+    (ugari_meas.spice.run_deck; each file kept as NAME.FILE)."""
+    kept = spice.run_deck(folder, name, text, files)
     out = {}
     for f in files:
-        src = os.path.join(folder, f)
-        if not os.path.isfile(src):
-            raise MeasureError(f"{name}.sp wrote no {f}; see {log_path}")
-        kept = os.path.join(folder, f"{name}.{f}")
-        os.replace(src, kept)
-        words = open(kept).read().split()
+        words = open(kept[f]).read().split()
         try:
             values = [float(w) for w in words]
         except ValueError:
-            raise MeasureError(f"{kept}: not numbers") from None
+            raise MeasureError(f"{kept[f]}: not numbers") from None
         if len(values) != width or not np.all(np.isfinite(values)):
-            raise MeasureError(f"{kept}: {len(values)} numbers, expected {width} finite ones")
+            raise MeasureError(f"{kept[f]}: {len(values)} numbers, expected {width} finite ones")
         out[f] = values
     return out
 
@@ -433,6 +417,12 @@ def measure_blocks(folder, corner, vdd, header, netlist):
     p.update(tun)
     icp, icp_own, q0, overlap = pump_gain(folder, corner, vdd, header, netlist, tun["band"], tun["vctrl"])
     p.update(icp=icp, icp_own=icp_own, q0=q0, pfd_overlap=overlap)
+    # the pump's current follows the band: the 640 MHz point has its own I_CP when its band differs
+    if tun["kvco_low"] is not None and tun["band_low"] != tun["band"]:
+        p["icp_low"] = pump_gain(folder, corner, vdd, header, netlist, tun["band_low"],
+                                 tun["vctrl_low"], tag="_640")[0]
+    else:
+        p["icp_low"] = icp
     p.update(loop_filter(folder, corner, vdd, header, netlist, tun["vctrl"]))
     p["pulse_width"], p["pulse_delay"] = pulse(folder, corner, vdd, header, netlist)
     p["div_delay"] = divider(folder, corner, vdd, header, netlist)
@@ -447,9 +437,7 @@ def main(argv=None):
     if len(argv) != 1 or argv[0] not in ("model", "agreement"):
         print("model: error: usage: benches/model.py model|agreement", file=sys.stderr)
         return 2
-    if argv[0] == "agreement":
-        print("model: error: the agreement bench is not built yet", file=sys.stderr)
-        return 1
+    mode = argv[0]
     corner, vdd = env("SIGNOFF_CORNER"), float(env("SIGNOFF_VDD"))
     folder, header, netlist = env("SIGNOFF_DIR"), env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     start = time.monotonic()
@@ -462,8 +450,9 @@ def main(argv=None):
                   f"band {p['band_low']} {fl / 1e6:8.2f} MHz")
         low = {}
         if p["kvco_low"] is not None:
-            bw_lo, pm_lo = bw_pm(p["icp"], p["kvco_low"], p["r"], p["c1"], p["c2"])
+            bw_lo, pm_lo = bw_pm(p["icp_low"], p["kvco_low"], p["r"], p["c1"], p["c2"])
             low = {"vctrl_640_v": p["vctrl_low"], "kvco_640_mhz_per_v": p["kvco_low"] / 1e6,
+                   "icp_640_ua": p["icp_low"] * 1e6,
                    "bw_640_mhz": bw_lo / 1e6, "pm_640_deg": pm_lo}
         report({
             "band_800": float(p["band"]), "vctrl_800_v": p["vctrl"], "kvco_mhz_per_v": p["kvco"] / 1e6,
@@ -484,6 +473,17 @@ def main(argv=None):
             return 1
         report({"inj_low_pct": p["inj"][0], "inj_high_pct": p["inj"][1],
                 "f_free_main_mhz": p["f_free_main"] / 1e6})
+        if mode == "agreement":
+            # the transistor loop with a reference phase step and the model's same step,
+            # compared (benches/agreement.py)
+            agreement_bench = load_bench("agreement")
+            if agreement_bench is None:
+                print("model: error: benches/agreement.py is not there", file=sys.stderr)
+                return 1
+            report(agreement_bench.run(folder, corner, vdd, header, netlist, p,
+                                       log=lambda s: print(s, flush=True)))
+            report({"sim_minutes": (time.monotonic() - start) / 60.0})
+            return 0
         import model_run  # noqa: E402  (model/model_run.py)
         figures = model_run.run_all(folder, corner, vdd, p)
         report(figures)

@@ -27,32 +27,39 @@ note 22), off when CPB is at VSS.  Before, CP_EN switched NB, VBP and the cascod
 off: after CP_EN rose, the PMOS mirror gate VBP (1.3 pF of gate) slewed from VDD on the
 10 uA reference for about 100 ns while the NMOS side was up in 5 ns, so the pump gave
 about 7 fC of net down charge a cycle for five cycles (failure note 65).
-BAND WEIGHTS: the current per direction follows the band code, I_CP = (0.75 + BAND) units:
-an offset of 0.75 unit (MNCS W 1.5, MPCS W 18 nf 3: three of the four 6 um fingers of a P
-unit) always on, and 1, 2, 4, 8 units (MNCS1..8 on CPB, MPCS1..8 on VBP) switched into NC and
-PC by MNSB1..8 (gate BAND0..3) and MPSB1..8 (gate B0B..B3B, local inverters MPI/MNI).  In the
+BAND WEIGHTS: the current per direction follows the band code, I_CP = (1 + 0.75 BAND) units:
+one whole unit always on (MNCS W 2 L 1, the CPB diode's own size; MPCS W 24 L 2 nf 4, the P
+unit), and 0.75, 1.5, 3, 6 units (MNCS1, MNCS2, MNCS4, MNCS8 on CPB; MPCS1..8 on VBP) switched
+into NC and PC by MNSB1..8 (gate BAND0..3) and MPSB1..8 (gate B0B..B3B, local inverters
+MPI/MNI).  The 0.75-unit weights (x1 for BAND0, x2 for BAND1): P W 18 nf 3, three of the P
+unit's four 6 um fingers; N W 1.54 L 1, since a W 1.5 copy of the W 2 unit gives only 0.727 ..
+0.735 of its current over the corners (narrow-width effect) and W 1.54 gives 0.747 .. 0.756
+(DC, drain at 0.3 V, schematic); the 3 and 6 unit weights are whole units (x3, x6).  In the
 starved ring f rises with the starve current, (1 + BAND) units plus the fine current, and at
 a given frequency K_VCO is lower by nearly the factor that the band raises that current, so a
-pump current that follows the band holds I_CP K_VCO nearly constant over the corners (the loop
-design, model/loop_design.py, and docs/loopctl.md give the measured table).  The offset is
-0.75 rather than the ring's 1 unit: at ff the ring holds 640-800 MHz in band 0 with much of its
-current from the fine branch, where K_VCO is highest; 0.75 brings the worst bandwidth error over
-the corners from 32 % to 29 % (model, from the measured K_VCO and I_CP).  The band switches
-sit in the mirrors' drains (no change of the mirror's current, failure note 21); a unit that is
-switched off has its drain pulled to its own rail and carries no current.  The band code is
-static while the loop runs (the band search runs with CP_EN low).
-SIZES: unit = one copy of the bias cell's CPB diode (nfet W 2 L 1, 10 uA at tt): 8.4 uA of
+pump current that follows the band holds I_CP K_VCO nearly constant over the corners.  The
+weights fit the pump current that puts each corner's measured point at 2 MHz (K_VCO from the
+model bench's settled VCTRL search, the filter as measured at that corner): about 1.2 units at
+band 0 (ff), 2.2 and 2.5 at bands 1 and 2 (tt), 4.0 and 4.8 at bands 3 and 5 (ss); the earlier
+0.75 + BAND gave ff 1.3 MHz and 47 deg (docs/loopctl.md gives the measured table).  The band
+switches sit in the mirrors' drains (no change of the mirror's current, failure note 21); a
+unit that is switched off has its drain pulled to its own rail and carries no current.  The
+band code is static while the loop runs (the band search runs with CP_EN low).
+SIZES: unit = one copy of the bias cell's CPB diode (nfet W 2 L 1, 10 uA at tt): about 8 uA of
 charge gain per unit at tt (benches/cp_gain.sp).  N mirror units equal to the CPB diode, so the
 ratio holds (failure note 26); P mirror units W 24 L 2 nf 4: overdrive about 0.15 V for headroom,
-matching and flicker noise.  Band switches N W 1, P W 2 per unit (L 0.15): a few mV.  Cascodes
-L 0.5 (N W 4, P W 8, mult 2): small source capacitance (the charge they share at each switching
-event sets the CP's gain loss) at about 0.1 V overdrive at 2 units, more at the higher bands;
-wider P for the top of the range at ss.  Steering switches W 1 L 0.15 (mult 2): a few mV drop,
-little charge.  Gate transmission gates N 1 / P 2 um: a few kohm into the 4 fF of a switch
-pair, a few ps, equal in all four paths so UP/UPB and DN/DNB still cross together; holds W 0.42
-(they only hold a static level).  MNBS W 2: on with CPB (0.78 V) at its gate, it drops a few mV
-of RP's 0.29 V.  Bias diodes W 1 L 2 set the mirrors' drain voltages (NC near 0.26 V, PC near
-VDD - 0.3 V at tt, 2 units).  Band inverters P 1 / N 0.42 (static).} -600 -1400 0 0 0.3 0.3 {}
+matching and flicker noise.  Band switches N W 1, P W 2 per unit (L 0.15): a few mV.  Output
+cascodes L 0.5 (N W 4, P W 8 nf 2) and steering switches W 1 L 0.15, each mult 3: with mult 2
+(sized for 2 units) the output cascode's Vgs at ss band 5 (4.75 units) put NC 63 mV below the
+reference branch's NRC and the down current 3.8 % below up at 0.9 V (5.1 % at 0.4 V); mult 3
+brings the up/down match within 2.5 % in the bands in use (DC, 0.4 .. 1.4 V, tt, ss_105C_1v71,
+ff_n40C_1v89); more would share more charge at each switching event (failure note 23) and
+lift the 1-unit band 0 further above its reference (mult 1, one unit).  Gate transmission
+gates N 1 / P 2 um: a few kohm into the few fF of a switch pair, a few ps, equal in all
+four paths so UP/UPB and DN/DNB still cross together; holds W 0.42 (they only hold a static
+level).  MNBS W 2: on with CPB (0.78 V) at its gate, it drops a few mV of RP's 0.29 V.  Bias
+diodes W 1 L 2 set the mirrors' drain voltages (NC near 0.26 V, PC near VDD - 0.3 V at tt,
+2 units).  Band inverters P 1 / N 0.42 (static).} -600 -1400 0 0 0.3 0.3 {}
 C {ipin.sym} -600 -400 0 0 {name=p1 lab=UP}
 C {ipin.sym} -600 -370 0 0 {name=p2 lab=UPB}
 C {ipin.sym} -600 -340 0 0 {name=p3 lab=DN}
@@ -134,52 +141,52 @@ C {lab_pin.sym} 1020 -130 0 0 {name=l67 lab=NPB}
 C {lab_pin.sym} 980 -100 0 0 {name=l68 lab=CPB}
 C {lab_pin.sym} 1020 -70 0 0 {name=l69 lab=VSS}
 C {lab_pin.sym} 1020 -100 0 0 {name=l70 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -400 0 0 {name=MPCS L=2 W=18 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -400 0 0 {name=MPCS L=2 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -370 0 0 {name=l71 lab=PC}
 C {lab_pin.sym} 1380 -400 0 0 {name=l72 lab=VBP}
 C {lab_pin.sym} 1420 -430 0 0 {name=l73 lab=VDD}
 C {lab_pin.sym} 1420 -400 0 0 {name=l74 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -250 0 0 {name=MPSO L=0.15 W=1.0 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -250 0 0 {name=MPSO L=0.15 W=1.0 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -220 0 0 {name=l75 lab=PSO}
 C {lab_pin.sym} 1380 -250 0 0 {name=l76 lab=UPBS}
 C {lab_pin.sym} 1420 -280 0 0 {name=l77 lab=PC}
 C {lab_pin.sym} 1420 -250 0 0 {name=l78 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -100 0 0 {name=MPCO L=0.5 W=8.0 nf=2 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -100 0 0 {name=MPCO L=0.5 W=8.0 nf=2 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -70 0 0 {name=l79 lab=VCTRL}
 C {lab_pin.sym} 1380 -100 0 0 {name=l80 lab=VBPC}
 C {lab_pin.sym} 1420 -130 0 0 {name=l81 lab=PSO}
 C {lab_pin.sym} 1420 -100 0 0 {name=l82 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -250 0 0 {name=MPSD L=0.15 W=1.0 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -250 0 0 {name=MPSD L=0.15 W=1.0 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -220 0 0 {name=l83 lab=PSD}
 C {lab_pin.sym} 1580 -250 0 0 {name=l84 lab=UPS}
 C {lab_pin.sym} 1620 -280 0 0 {name=l85 lab=PC}
 C {lab_pin.sym} 1620 -250 0 0 {name=l86 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -100 0 0 {name=MPCD L=0.5 W=8.0 nf=2 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -100 0 0 {name=MPCD L=0.5 W=8.0 nf=2 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -70 0 0 {name=l87 lab=VSS}
 C {lab_pin.sym} 1580 -100 0 0 {name=l88 lab=VBPC}
 C {lab_pin.sym} 1620 -130 0 0 {name=l89 lab=PSD}
 C {lab_pin.sym} 1620 -100 0 0 {name=l90 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 100 0 0 {name=MNCO L=0.5 W=4.0 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 100 0 0 {name=MNCO L=0.5 W=4.0 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 70 0 0 {name=l91 lab=VCTRL}
 C {lab_pin.sym} 1380 100 0 0 {name=l92 lab=VNC}
 C {lab_pin.sym} 1420 130 0 0 {name=l93 lab=NSO}
 C {lab_pin.sym} 1420 100 0 0 {name=l94 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 250 0 0 {name=MNSO L=0.15 W=1.0 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 250 0 0 {name=MNSO L=0.15 W=1.0 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 220 0 0 {name=l95 lab=NSO}
 C {lab_pin.sym} 1380 250 0 0 {name=l96 lab=DNS}
 C {lab_pin.sym} 1420 280 0 0 {name=l97 lab=NC}
 C {lab_pin.sym} 1420 250 0 0 {name=l98 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 100 0 0 {name=MNCD L=0.5 W=4.0 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 100 0 0 {name=MNCD L=0.5 W=4.0 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 70 0 0 {name=l99 lab=VDD}
 C {lab_pin.sym} 1580 100 0 0 {name=l100 lab=VNC}
 C {lab_pin.sym} 1620 130 0 0 {name=l101 lab=NSD}
 C {lab_pin.sym} 1620 100 0 0 {name=l102 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 250 0 0 {name=MNSD L=0.15 W=1.0 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 250 0 0 {name=MNSD L=0.15 W=1.0 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 220 0 0 {name=l103 lab=NSD}
 C {lab_pin.sym} 1580 250 0 0 {name=l104 lab=DNBS}
 C {lab_pin.sym} 1620 280 0 0 {name=l105 lab=NC}
 C {lab_pin.sym} 1620 250 0 0 {name=l106 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=MNCS L=1.0 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=MNCS L=1.0 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 370 0 0 {name=l107 lab=NC}
 C {lab_pin.sym} 1380 400 0 0 {name=l108 lab=CPB}
 C {lab_pin.sym} 1420 430 0 0 {name=l109 lab=VSS}
@@ -254,7 +261,7 @@ C {lab_pin.sym} 2020 -810 0 0 {name=lb5 lab=B0B}
 C {lab_pin.sym} 1980 -780 0 0 {name=lb6 lab=BAND0}
 C {lab_pin.sym} 2020 -750 0 0 {name=lb7 lab=VSS}
 C {lab_pin.sym} 2020 -780 0 0 {name=lb8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -400 0 0 {name=MPCS1 L=2 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -400 0 0 {name=MPCS1 L=2 W=18 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -430 0 0 {name=lb9 lab=VDD}
 C {lab_pin.sym} 1980 -400 0 0 {name=lb10 lab=VBP}
 C {lab_pin.sym} 2020 -370 0 0 {name=lb11 lab=PC1}
@@ -269,7 +276,7 @@ C {lab_pin.sym} 2020 220 0 0 {name=lb17 lab=NC}
 C {lab_pin.sym} 1980 250 0 0 {name=lb18 lab=BAND0}
 C {lab_pin.sym} 2020 280 0 0 {name=lb19 lab=NC1}
 C {lab_pin.sym} 2020 250 0 0 {name=lb20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 400 0 0 {name=MNCS1 L=1.0 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 400 0 0 {name=MNCS1 L=1.0 W=1.54 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 370 0 0 {name=lb21 lab=NC1}
 C {lab_pin.sym} 1980 400 0 0 {name=lb22 lab=CPB}
 C {lab_pin.sym} 2020 430 0 0 {name=lb23 lab=VSS}
@@ -284,7 +291,7 @@ C {lab_pin.sym} 2420 -810 0 0 {name=lb29 lab=B1B}
 C {lab_pin.sym} 2380 -780 0 0 {name=lb30 lab=BAND1}
 C {lab_pin.sym} 2420 -750 0 0 {name=lb31 lab=VSS}
 C {lab_pin.sym} 2420 -780 0 0 {name=lb32 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -400 0 0 {name=MPCS2 L=2 W=24 nf=4 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -400 0 0 {name=MPCS2 L=2 W=18 nf=3 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 -430 0 0 {name=lb33 lab=VDD}
 C {lab_pin.sym} 2380 -400 0 0 {name=lb34 lab=VBP}
 C {lab_pin.sym} 2420 -370 0 0 {name=lb35 lab=PC2}
@@ -299,7 +306,7 @@ C {lab_pin.sym} 2420 220 0 0 {name=lb41 lab=NC}
 C {lab_pin.sym} 2380 250 0 0 {name=lb42 lab=BAND1}
 C {lab_pin.sym} 2420 280 0 0 {name=lb43 lab=NC2}
 C {lab_pin.sym} 2420 250 0 0 {name=lb44 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 400 0 0 {name=MNCS2 L=1.0 W=2.0 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 400 0 0 {name=MNCS2 L=1.0 W=1.54 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 370 0 0 {name=lb45 lab=NC2}
 C {lab_pin.sym} 2380 400 0 0 {name=lb46 lab=CPB}
 C {lab_pin.sym} 2420 430 0 0 {name=lb47 lab=VSS}
@@ -314,22 +321,22 @@ C {lab_pin.sym} 2820 -810 0 0 {name=lb53 lab=B2B}
 C {lab_pin.sym} 2780 -780 0 0 {name=lb54 lab=BAND2}
 C {lab_pin.sym} 2820 -750 0 0 {name=lb55 lab=VSS}
 C {lab_pin.sym} 2820 -780 0 0 {name=lb56 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 -400 0 0 {name=MPCS4 L=2 W=24 nf=4 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 -400 0 0 {name=MPCS4 L=2 W=24 nf=4 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 -430 0 0 {name=lb57 lab=VDD}
 C {lab_pin.sym} 2780 -400 0 0 {name=lb58 lab=VBP}
 C {lab_pin.sym} 2820 -370 0 0 {name=lb59 lab=PC4}
 C {lab_pin.sym} 2820 -400 0 0 {name=lb60 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 -250 0 0 {name=MPSB4 L=0.15 W=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 -250 0 0 {name=MPSB4 L=0.15 W=2 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 -280 0 0 {name=lb61 lab=PC4}
 C {lab_pin.sym} 2780 -250 0 0 {name=lb62 lab=B2B}
 C {lab_pin.sym} 2820 -220 0 0 {name=lb63 lab=PC}
 C {lab_pin.sym} 2820 -250 0 0 {name=lb64 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 250 0 0 {name=MNSB4 L=0.15 W=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 250 0 0 {name=MNSB4 L=0.15 W=1 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 220 0 0 {name=lb65 lab=NC}
 C {lab_pin.sym} 2780 250 0 0 {name=lb66 lab=BAND2}
 C {lab_pin.sym} 2820 280 0 0 {name=lb67 lab=NC4}
 C {lab_pin.sym} 2820 250 0 0 {name=lb68 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 400 0 0 {name=MNCS4 L=1.0 W=2.0 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 400 0 0 {name=MNCS4 L=1.0 W=2.0 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 370 0 0 {name=lb69 lab=NC4}
 C {lab_pin.sym} 2780 400 0 0 {name=lb70 lab=CPB}
 C {lab_pin.sym} 2820 430 0 0 {name=lb71 lab=VSS}
@@ -344,22 +351,22 @@ C {lab_pin.sym} 3220 -810 0 0 {name=lb77 lab=B3B}
 C {lab_pin.sym} 3180 -780 0 0 {name=lb78 lab=BAND3}
 C {lab_pin.sym} 3220 -750 0 0 {name=lb79 lab=VSS}
 C {lab_pin.sym} 3220 -780 0 0 {name=lb80 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 -400 0 0 {name=MPCS8 L=2 W=24 nf=4 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 -400 0 0 {name=MPCS8 L=2 W=24 nf=4 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 -430 0 0 {name=lb81 lab=VDD}
 C {lab_pin.sym} 3180 -400 0 0 {name=lb82 lab=VBP}
 C {lab_pin.sym} 3220 -370 0 0 {name=lb83 lab=PC8}
 C {lab_pin.sym} 3220 -400 0 0 {name=lb84 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 -250 0 0 {name=MPSB8 L=0.15 W=2 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 -250 0 0 {name=MPSB8 L=0.15 W=2 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 -280 0 0 {name=lb85 lab=PC8}
 C {lab_pin.sym} 3180 -250 0 0 {name=lb86 lab=B3B}
 C {lab_pin.sym} 3220 -220 0 0 {name=lb87 lab=PC}
 C {lab_pin.sym} 3220 -250 0 0 {name=lb88 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 250 0 0 {name=MNSB8 L=0.15 W=1 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 250 0 0 {name=MNSB8 L=0.15 W=1 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 220 0 0 {name=lb89 lab=NC}
 C {lab_pin.sym} 3180 250 0 0 {name=lb90 lab=BAND3}
 C {lab_pin.sym} 3220 280 0 0 {name=lb91 lab=NC8}
 C {lab_pin.sym} 3220 250 0 0 {name=lb92 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 400 0 0 {name=MNCS8 L=1.0 W=2.0 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 400 0 0 {name=MNCS8 L=1.0 W=2.0 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 370 0 0 {name=lb93 lab=NC8}
 C {lab_pin.sym} 3180 400 0 0 {name=lb94 lab=CPB}
 C {lab_pin.sym} 3220 430 0 0 {name=lb95 lab=VSS}

@@ -5,16 +5,18 @@ V {}
 S {}
 E {}
 T {ugari_lf: passive second-order loop filter with preset.
-TOPOLOGY: R1 (high-sheet poly 0.35 x 16 um, 16.9 kohm) from VCTRL to VC1, C1 (MIM 8 x
-30 x 30 um, 14.6 pF) from VC1 to VSS, C2 (MIM 30 x 30 um, 1.83 pF) from VCTRL to VSS.
+TOPOLOGY: R1 (high-sheet poly 0.35 x 18.4 um, 19.3 kohm) from VCTRL to VC1, C1 (MIM 8 x
+30 x 30 um, 14.6 pF) from VC1 to VSS, C2 (MIM 30 x 23 um, 1.40 pF) from VCTRL to VSS.
 LF_PRE high: a divider of two equal poly resistors RT, RB (0.35 x 21 um, 22 kohm each)
 switched at both ends (MPD, MND) gives VMID = VDD / 2, and transmission gates MNT1/MPT1,
 MNT2/MPT2 connect VMID to VCTRL and VC1; LF_PRE low: the divider draws no current and the
 gates are open.  Inverter MPI/MNI gives PREB.
 SIZES: R1, C1, C2 from the loop design for all corners at 640 and 800 MHz (model/loop_design.py
---tuning --icp-table: the measured K_VCO of each corner and the band-weighted pump's measured
-I_CP; bandwidth within 2 MHz +-30 % and phase margin above 50 deg at each point, table in
-docs/loopctl.md).  Divider 44 kohm: 41 uA
+--point: each corner's K_VCO from the model bench's settled VCTRL search, the (1 + 0.75 BAND)
+pump's measured I_CP and the filter's spread at that corner as the model bench measured it;
+bandwidth 1.74 .. 2.25 MHz and phase margin at least 54.8 deg at the six points, table in
+docs/loopctl.md).  C1 kept at 8 squares; C2 cut from 30 to 23 um raises b = 1 + C1 / C2 from
+9 to 11.4 for phase margin; R1 from 16 to 18.4 um centres the bandwidth.  Divider 44 kohm: 41 uA
 while presetting, 11 kohm source: VCTRL and VC1 reach 1 % of VDD / 2 in 1.2 us at tt, 1.6 us at ss.
 Gates N 2 / P 4 um: a few hundred ohm, small against the divider; their junction leakage
 on VCTRL at 105 C is far below the CP's current.} -600 -1400 0 0 0.3 0.3 {}
@@ -22,14 +24,14 @@ C {iopin.sym} -600 -400 0 0 {name=p1 lab=VCTRL}
 C {ipin.sym} -600 -370 0 0 {name=p2 lab=LF_PRE}
 C {iopin.sym} -600 -340 0 0 {name=p3 lab=VDD}
 C {iopin.sym} -600 -310 0 0 {name=p4 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 -250 0 0 {name=R1 L=16 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 -250 0 0 {name=R1 L=18.4 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -280 0 0 {name=l1 lab=VCTRL}
 C {lab_pin.sym} 0 -220 0 0 {name=l2 lab=VC1}
 C {lab_pin.sym} -20 -250 0 0 {name=l3 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=8 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l4 lab=VC1}
 C {lab_pin.sym} 0 30 0 0 {name=l5 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=23 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 0 {name=l6 lab=VCTRL}
 C {lab_pin.sym} 200 30 0 0 {name=l7 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -400 0 0 {name=MPI L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

@@ -23,18 +23,22 @@ Placing the unity gain there, |Z(j w_c)| = sqrt(b) / (w_c (C1 + C2)), so
     C2 = (C1 + C2) / b,                         R  = sqrt(b) / (w_c C1).
 
 The loop gain is the product I_CP K_VCO.  The charge pump's current follows the band code
-with the ring's binary weights (ugari_cp):
+(ugari_cp):
 
-    I_CP = (0.75 + BAND) I_u,
+    I_CP = (1 + 0.75 BAND) I_u,
 
-I_u being one unit of the pump (a copy of the bias cell's CPB current per direction), as the
-ring's starve current is (1 + BAND) units of the bias cell's reference plus the fine current.
-In a current-starved ring f rises with the starve current I, and K_VCO = (df/dI)(dI_fine/dV):
-at a given frequency a slow corner needs a higher band, that is more current, and its K_VCO
-is lower by nearly that factor, so K_VCO I_CP stays nearly the same over the corners at a
-given frequency.  Between 640 and 800 MHz it still moves: the band steps by whole codes.
-The offset is 0.75 unit, not the ring's 1: at ff the ring holds 640-800 MHz in band 0, with
-much of its current from the fine branch and the highest K_VCO (model/README.md).
+I_u being one unit of the pump (a copy of the bias cell's CPB current per direction): an
+always-on unit and binary weights of 0.75 unit switched by BAND0..3.  The ring's starve
+current is (1 + BAND) units of the bias cell's reference plus the fine current.  In a
+current-starved ring f rises with the starve current I, and K_VCO = (df/dI)(dI_fine/dV): at a
+given frequency a slow corner needs a higher band, that is more current, and its K_VCO is
+lower by nearly that factor, so K_VCO I_CP stays nearly the same over the corners at a given
+frequency.  Between 640 and 800 MHz it still moves: the band steps by whole codes.  The
+weights follow the pump current that puts each corner's measured point (K_VCO from the
+settled VCTRL search of the model bench, the filter as measured at that corner) at 2 MHz:
+about 1.2 units at band 0 (ff), 2.2 and 2.5 at bands 1 and 2 (tt), 4.0 and 4.8 at bands 3
+and 5 (ss), a line of slope near 0.75 unit a band through about 1.1 units at band 0
+(model/README.md, "Loop design").
 
 The filter is then chosen for the whole set of operating points, (I_CP, K_VCO) measured at
 each corner at 640 and 800 MHz: a grid over b and over the design's centre gain, each
@@ -60,6 +64,11 @@ Prints every result as a `name = value` line; other lines carry no ` = `.  Usage
         rows "corner band vctrl_v icp_ua" (python3 -m ugari_meas.pump).  Designs the filter
         for all corners at 640 and 800 MHz and prints the table; exits 1 when a point
         misses the bandwidth window or the phase margin.
+    python3 model/loop_design.py --point NAME:KVCO:ICP[:R_KOHM:C1_PF:C2_PF] ... [--design]
+        Operating points given directly (K_VCO in MHz/V, I_CP in uA, and optionally the
+        filter as measured at that corner, e.g. by the model bench): the drawn filter at
+        each point (its nominal values scaled by the measured ones' ratio to nominal where
+        given), or with --design the filter chosen for those points.  Exits 1 as above.
 """
 import argparse
 import glob
@@ -80,27 +89,29 @@ PM_TARGET = 60.0       # deg, designed phase margin of the one-point design
 F_TARGETS = (640e6, 800e6)   # Hz, output frequencies the table is made at
 
 # --- Nominal point: tt_025C_1v80, 800 MHz (the one-point design and the loop bench) ---------
-# K_VCO of the replica ring at tt, 800 MHz: band 2, VCTRL 0.846 V, local slope of the tuning
-# bench (benches/tuning.sp, tt_025C_1v80, schematic); see model/README.md.
-KVCO_MHZ_PER_V = 403.0
+# K_VCO of the replica ring at tt, 800 MHz: band 2, VCTRL 0.911 V, from the model bench's
+# settled VCTRL search (benches/model.py, tt_025C_1v80, schematic; the tuning bench's coarser
+# points gave 403 MHz/V at 0.846 V); see model/README.md.
+KVCO_MHZ_PER_V = 335.0
 BAND_NOMINAL = 2
 
-# --- Charge pump: (PUMP_OFFSET_UNITS + BAND) units, each a copy of the bias cell's CPB ----
-# The loop gain is the charge the CP delivers per unit of phase error, measured on the
-# transistor bias + PFD + CP + filter (benches/cp_gain.sp: FB +-50 ps from REF, net charge
+# --- Charge pump: (PUMP_OFFSET_UNITS + PUMP_STEP_UNITS BAND) units, each a copy of the bias
+# cell's CPB.  The loop gain is the charge the CP delivers per unit of phase error, measured on
+# the transistor bias + PFD + CP + filter (benches/cp_gain.sp: FB +-50 ps from REF, net charge
 # per reference cycle, divided by the offset): per unit, I_CP_EFF_PER_UNIT at tt, band 2,
-# VCTRL 0.846 V (22.6 uA / 2.75 units, ugari_meas/pump.py, schematic).  The design itself
+# VCTRL 0.911 V (18.90 uA / 2.5 units, ugari_meas/pump.py, schematic).  The design itself
 # takes I_CP measured at each corner, band and VCTRL (model/pump_icp.dat), not this figure.
-PUMP_OFFSET_UNITS = 0.75       # the pump's always-on units (ugari_cp: MNCS W 1.5, MPCS nf 3)
+PUMP_OFFSET_UNITS = 1.0        # the pump's always-on unit (ugari_cp: MNCS and MPCS, one unit)
+PUMP_STEP_UNITS = 0.75         # units per band code step (ugari_cp: binary weights of 0.75 unit)
 I_CP_UNIT = 10e-6              # A, CPB reference current of the bias cell at tt
-I_CP_EFF_PER_UNIT = 8.22e-6    # A, charge per phase error per unit, tt
+I_CP_EFF_PER_UNIT = 7.56e-6    # A, charge per phase error per unit, tt
 C_TOTAL_MAX = 30e-12   # F, area budget of C1 + C2 (kit MIM, about 2 fF/um^2)
 C_TOTAL_AIM = 25e-12   # F, largest total that is chosen, 5 pF below the budget
 
 # --- Drawn filter (cells/ugari_lf.sch) -------------------------------------------------------
-R_LEN_UM = 16.0        # um, R1: res_high_po_0p35
+R_LEN_UM = 18.4        # um, R1: res_high_po_0p35
 C1_MF = 8             # C1: MIM squares of 30 x 30 um
-C2_L_UM = 30.0         # um, C2: one MIM of 30 um x C2_L_UM
+C2_L_UM = 23.0         # um, C2: one MIM of 30 um x C2_L_UM
 
 # --- Kit devices (tt, transistor-level runs of single devices) ---------------------------
 MIM_F_PER_UM2 = 2.03e-15     # F/um^2, sky130_fd_pr__cap_mim_m3_1 (20 x 20 um -> 0.812 pF)
@@ -110,8 +121,11 @@ RES_END_OHM = 963.0          # ohm      30 um -> 30.81 kohm: 995 ohm/um plus 963
 
 
 def pump_units(band):
-    """Units of the band-weighted pump at a band code: PUMP_OFFSET_UNITS + BAND."""
-    return PUMP_OFFSET_UNITS + int(band)
+    """Units of the band-weighted pump at a band code: PUMP_OFFSET_UNITS + PUMP_STEP_UNITS BAND."""
+    band = int(band)
+    if not 0 <= band <= 15:
+        raise ValueError(f"band code {band} outside 0..15")
+    return PUMP_OFFSET_UNITS + PUMP_STEP_UNITS * band
 
 
 def loop_filter(s, r, c1, c2):
@@ -304,12 +318,36 @@ def table_points(tuning_dir, icp_path, f_targets=F_TARGETS):
 
 
 def evaluate(points, rz):
-    """Bandwidth and phase margin of the filter rz at each point (added to copies)."""
+    """Bandwidth and phase margin of the filter rz at each point (added to copies).  A point
+    may carry r_scale, c1_scale, c2_scale: its corner's R, C1, C2 over their nominal values."""
     out = []
     for p in points:
-        bw, pm = bw_pm(p["icp"], p["kvco"], rz["r"], rz["c1"], rz["c2"])
+        bw, pm = bw_pm(p["icp"], p["kvco"], rz["r"] * p.get("r_scale", 1.0),
+                       rz["c1"] * p.get("c1_scale", 1.0), rz["c2"] * p.get("c2_scale", 1.0))
         out.append(dict(p, bw=bw, pm=pm))
     return out
+
+
+def parse_point(text):
+    """A point 'NAME:KVCO_MHZ_PER_V:ICP_UA[:R_KOHM:C1_PF:C2_PF]' as a dict of corner (the
+    name), kvco (Hz/V), icp (A) and, with the measured filter, its scales against the drawn
+    filter's nominal values."""
+    words = text.split(":")
+    if len(words) not in (3, 6):
+        raise ValueError(f"point {text!r}: expected NAME:KVCO:ICP or NAME:KVCO:ICP:R:C1:C2")
+    try:
+        nums = [float(w) for w in words[1:]]
+    except ValueError:
+        raise ValueError(f"point {text!r}: not numbers") from None
+    if not all(np.isfinite(x) and x > 0 for x in nums):
+        raise ValueError(f"point {text!r}: every value must be a positive number")
+    p = dict(corner=words[0], f=float("nan"), band=-1, vctrl=float("nan"),
+             kvco=nums[0] * 1e6, icp=nums[1] * 1e-6)
+    if len(nums) == 5:
+        d = drawn()
+        p.update(r_scale=nums[2] * 1e3 / d["r"], c1_scale=nums[3] * 1e-12 / d["c1"],
+                 c2_scale=nums[4] * 1e-12 / d["c2"])
+    return p
 
 
 def worst_bw_error(evaluated):
@@ -355,8 +393,8 @@ def print_filter(rz):
         print(f"{name} = {val:.6g}")
 
 
-def main_table(tuning_dir, icp_path, check_drawn):
-    points = table_points(tuning_dir, icp_path)
+def main_table(tuning_dir, icp_path, check_drawn, points=None):
+    points = table_points(tuning_dir, icp_path) if points is None else points
     if check_drawn:
         rz = drawn()
         ev = evaluate(points, rz)
@@ -367,10 +405,14 @@ def main_table(tuning_dir, icp_path, check_drawn):
     print_filter(rz)
     print("corner | f MHz | band | VCTRL V | K_VCO MHz/V | I_CP uA | bandwidth MHz | PM deg")
     for e in ev:
-        print(f"{e['corner']} | {e['f'] / 1e6:.0f} | {e['band']} | {e['vctrl']:.3f} | "
+        f = f"{e['f'] / 1e6:.0f}" if np.isfinite(e["f"]) else "-"
+        band = str(e["band"]) if e["band"] >= 0 else "-"
+        vctrl = f"{e['vctrl']:.3f}" if np.isfinite(e["vctrl"]) else "-"
+        print(f"{e['corner']} | {f} | {band} | {vctrl} | "
               f"{e['kvco'] / 1e6:.1f} | {e['icp'] * 1e6:.2f} | {e['bw'] / 1e6:.3f} | {e['pm']:.1f}")
     for e in ev:
-        tag = f"{e['corner'].split('_')[0]}_{e['f'] / 1e6:.0f}"
+        tag = (e["corner"] if not np.isfinite(e["f"])
+               else f"{e['corner'].split('_')[0]}_{e['f'] / 1e6:.0f}")
         print(f"bandwidth_mhz_{tag} = {e['bw'] / 1e6:.4g}")
         print(f"phase_margin_deg_{tag} = {e['pm']:.4g}")
     err = worst_bw_error(ev)
@@ -392,8 +434,20 @@ def main(argv=None):
     ap.add_argument("--icp-table", default=None, help="measured I_CP rows 'corner band vctrl_v icp_ua'")
     ap.add_argument("--drawn", action="store_true",
                     help="with --tuning: evaluate the drawn filter instead of designing one")
+    ap.add_argument("--point", action="append", default=None,
+                    help="operating point NAME:KVCO_MHZ_PER_V:ICP_UA[:R_KOHM:C1_PF:C2_PF] (repeat)")
+    ap.add_argument("--design", action="store_true",
+                    help="with --point: design the filter for the points instead of the drawn one")
     a = ap.parse_args(argv)
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+    if a.point:
+        if a.tuning or a.icp_table or a.kvco is not None or a.icp is not None:
+            ap.error("--point goes alone (with --design)")
+        try:
+            return main_table(None, None, not a.design, [parse_point(t) for t in a.point])
+        except ValueError as error:
+            print(f"loop_design: error: {error}", file=sys.stderr)
+            return 1
     if a.tuning or a.icp_table:
         if not (a.tuning and a.icp_table):
             ap.error("--tuning and --icp-table go together")

@@ -16,6 +16,9 @@ parameters that benches/model.py measured at one corner, and the lock times read
   bench_relock    relock with the sequence set by the bench (no logic): EN and CP_EN at 0,
                   INJ_EN INJ_AFTER_CYCLES reference cycles later
   run_all         the figures of bench `model`
+  step_controls   controls of the reference-step run (bench `agreement`): the loop closed and
+                  injecting, EN's short dip that moves both rings' phases
+  step_run        the model's reference phase step, started at lock (bench `agreement`)
 
 Lock: both rings within LOCK_DEG of their lock points from that time to the end of the
 segment, which goes on for at least HOLD_US after it.
@@ -27,6 +30,7 @@ import numpy as np
 
 from ugari_meas import MeasureError
 from ugari_meas import blocks
+from ugari_meas.spice import run_deck
 from ugari_meas.waveform import read_columns
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -166,19 +170,11 @@ def compile_logic(folder):
 
 
 def run_model(folder, name, deck):
-    log_path = os.path.join(folder, f"{name}.log")
-    data = os.path.join(folder, "model.dat")
-    if os.path.exists(data):
-        os.remove(data)
-    with open(log_path, "w") as log:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = open(log_path, errors="replace").read()
-    bad = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal"))]
-    if done.returncode != 0 or bad or not os.path.isfile(data):
-        raise MeasureError(f"ngspice failed on {name}.sp (exit {done.returncode}): {bad[:2]}; see {log_path}")
-    kept = os.path.join(folder, f"{name}.dat")
-    os.replace(data, kept)
-    return read_columns(kept, COLUMNS)
+    """ngspice on one model deck (ugari_meas.spice.run_deck); model.dat kept as NAME.dat."""
+    own = os.path.join(folder, f"{name}.sp")
+    text = None if os.path.abspath(deck) == os.path.abspath(own) else open(deck).read()
+    kept = run_deck(folder, name, text, ["model.dat"], kept={"model.dat": f"{name}.dat"})
+    return read_columns(kept["model.dat"], COLUMNS)
 
 
 def replica_lock_theta(p, fref=FREF):
@@ -315,6 +311,65 @@ def bench_relock(folder, p, vdd):
         times[name] = lock_time(run, p, 0.0, RELOCK_US * 1e-6)
         print(f"model: {name}: relock {times[name] * 1e6:.3f} us (bench sequence)")
     return times
+
+
+# --- reference phase step (bench `agreement`) ----------------------------------------------
+
+STEP_DIP_EDGE = 10e-12      # EN's edges in the model's phase move (s)
+STEP_DIP_HOLD = 20e-12      # EN held low between them (s)
+
+
+def step_controls(p, vdd, t_move, step):
+    """Controls of the step run: CP_EN and INJ_EN high, LF_PRE low, the band of the tuning
+    search, and EN high but for a dip of STEP_DIP_HOLD + 2 STEP_DIP_EDGE centred on t_move.
+    While EN is low each ring's theta moves at -F_OFF; over the dip the integral of (1 - EN)
+    is STEP_DIP_HOLD + STEP_DIP_EDGE, so F_OFF = step / that moves both rings back by `step`
+    output cycles (trap integrates the piecewise-linear EN exactly). Returns (controls,
+    F_OFF)."""
+    e, h = STEP_DIP_EDGE, STEP_DIP_HOLD
+    t_a = t_move - 0.5 * (h + 2 * e)
+    en = pwl([(0, 1), (t_a, 1), (t_a + e, 0), (t_a + e + h, 0), (t_a + 2 * e + h, 1)])
+    controls = [f"VEN EN 0 {en}", "VCPEN CPEN 0 DC 1", "VINJ INJ 0 DC 1", "VLFPRE LFPRE 0 DC 0"]
+    controls += [f"VB{k} B{k} 0 DC {vdd * ((p['band'] >> k) & 1)}" for k in range(4)]
+    return controls, step / (h + e)
+
+
+def step_run(folder, p, vdd, k_step, step, window_cycles, name="model_step"):
+    """The model's reference phase step of `step` output cycles (REF earlier) at REF's rising
+    edge k_step, read for window_cycles reference cycles after it.
+
+    Start at lock: the replica at replica_lock_theta, the main ring at its Adler lock point
+    for a free-running offset of zero (THETA0, whatever the two strengths: in the model both
+    rings share f_free, so once the replica holds N x REF the main ring's offset is zero),
+    VCTRL and C1 at the VCTRL of the tuning search, where f_free is N x REF.
+
+    The step: the model's rings are phases against REF's grid (FNOM t), and REF's edges
+    enter only through that grid and the PFD; REF moving earlier by D output cycles is, from
+    the moved grid, both rings' phases and FB's edges moved back by D. So REF keeps its grid
+    here and both rings are moved back by D in EN's dip (step_controls), a quarter of a
+    reference cycle before REF's edge k_step less the divider delay: there the divider's
+    sine is at its minimum, FB stays low through the dip and the move (D / N of a
+    reference cycle), and FB's next edge and REF's edge k_step are the first that the PFD
+    sees moved. Returns (record, t_move)."""
+    t_ref = 1.0 / FREF
+    t_move = TREF0 + k_step * t_ref - 0.25 * t_ref - p["div_delay"]
+    controls, f_move = step_controls(p, vdd, t_move, step)
+    ic = {"THR": replica_lock_theta(p), "THM": 0.0, "VCTRL": p["vctrl"], "VC1": p["vctrl"]}
+    tstop = TREF0 + (k_step + window_cycles + 1) * t_ref
+    deck = write_deck(folder, name, p, vdd, controls, ic, tstop, f_off=(f_move, f_move))
+    run = run_model(folder, name, deck)
+    # the move must be the step: theta either side of the dip, 1 ns out (in lock the loop
+    # moves the replica by well under 1e-3 output cycles in 2 ns; the main ring's injection
+    # may move it by up to its two strengths times 2 ns)
+    f_nom = N_DIV * FREF
+    k_sum = (p["inj"][0] + p["inj"][1]) / 100.0 * f_nom
+    for ring, slack in (("thr", 0.0), ("thm", k_sum * 2e-9)):
+        before = float(np.interp(t_move - 1e-9, run["t"], run[ring]))
+        after = float(np.interp(t_move + 1e-9, run["t"], run[ring]))
+        if abs((before - after) - step) > 0.02 * step + slack:
+            raise MeasureError(f"{name}: the model's {ring} moved by {before - after:.4f} output "
+                               f"cycles in the step, not {step:.4f}")
+    return run, t_move
 
 
 def run_all(folder, corner, vdd, p):

@@ -18,11 +18,11 @@ slices swapped or the pump's directions crossed).
 """
 import os
 import re
-import subprocess
 
 import numpy as np
 
 from . import MeasureError
+from .spice import run_deck
 from .waveform import crossings, finite, read_columns
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -162,24 +162,8 @@ def run_cp_gain(folder, header, netlist, vdd, band, vctrl=None, toff=TOFF, tstop
              "(written by ugari_meas/pump.py)",
              f'.include "{header}"', *(f'.include "{p}"' for p in netlists),
              f".param vdd={vdd}", f".ic {ic}"]
-    deck = os.path.join(folder, f"{name}.sp")
-    with open(deck, "w") as handle:
-        handle.write("\n".join(lines) + "\n" + body)
-    data = os.path.join(folder, "cp_gain.dat")
-    if os.path.exists(data):
-        os.remove(data)
-    log_path = os.path.join(folder, f"{name}.log")
-    with open(log_path, "w") as log:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT)
-    text = open(log_path, errors="replace").read()
-    bad = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal"))]
-    if done.returncode != 0 or bad:
-        raise MeasureError(f"ngspice failed on {deck} (exit {done.returncode}): {bad[:2]}")
-    if not os.path.isfile(data):
-        raise MeasureError(f"{deck} wrote no cp_gain.dat; see {log_path}")
-    kept = os.path.join(folder, f"{name}.dat")
-    os.replace(data, kept)
+    kept = run_deck(folder, name, "\n".join(lines) + "\n" + body, ["cp_gain.dat"],
+                    kept={"cp_gain.dat": f"{name}.dat"})["cp_gain.dat"]
     return measure(kept, vctrl, toff=toff)
 
 

@@ -1,0 +1,50 @@
+"""One ngspice batch run of a deck, as every bench script of the project runs it.
+
+run_deck(folder, name, text, files) writes the deck FOLDER/NAME.sp (or takes the one already
+there when text is None), removes stale copies of the data files it will write, runs
+`ngspice -b` on it in FOLDER with its output in NAME.log, and fails (MeasureError) when ngspice
+exits non-zero, when its log has a line starting with "error" or "fatal", or when a data file
+is not written. Each data file is then renamed so that every run's data stays in the folder:
+to NAME.FILE, or to the name that `kept` gives it. It returns {file: kept path}.
+
+The thread count is ngspice's own setting (the decks and signoff's .spiceinit set one thread).
+"""
+import os
+import subprocess
+
+from . import MeasureError
+
+
+def run_deck(folder, name, text, files, kept=None):
+    deck = os.path.join(folder, f"{name}.sp")
+    if text is not None:
+        with open(deck, "w") as handle:
+            handle.write(text)
+    elif not os.path.isfile(deck):
+        raise MeasureError(f"there is no deck {deck}")
+    kept = dict(kept or {})
+    for data_name in files:
+        stale = os.path.join(folder, data_name)
+        if os.path.exists(stale):
+            os.remove(stale)
+    log_path = os.path.join(folder, f"{name}.log")
+    with open(log_path, "w") as log:
+        try:
+            done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
+                                  stderr=subprocess.STDOUT)
+        except FileNotFoundError:
+            raise MeasureError("ngspice is not on the PATH") from None
+    log_text = open(log_path, errors="replace").read()
+    bad = [line for line in log_text.splitlines() if line.lower().startswith(("error", "fatal"))]
+    if done.returncode != 0 or bad:
+        raise MeasureError(f"ngspice failed on {name}.sp (exit {done.returncode}): {bad[:2]}; "
+                           f"see {log_path}")
+    out = {}
+    for data_name in files:
+        src = os.path.join(folder, data_name)
+        if not os.path.isfile(src):
+            raise MeasureError(f"{name}.sp wrote no {data_name}; see {log_path}")
+        dst = os.path.join(folder, kept.get(data_name, f"{name}.{data_name}"))
+        os.replace(src, dst)
+        out[data_name] = dst
+    return out

@@ -8,13 +8,15 @@ junction areas; no estimated wire loads in these three cells) unless it says "mo
 are scratch benches in `/tmp/run_loopctl/` (decks named with each table); they are not part of
 the project's sign-off benches yet.
 
-**Committed values.** The charge pump's current follows the band code, (0.75 + BAND) units of
-the bias cell's CPB current per direction, and the filter is R1 16.9 kohm (L 16 um), C1 14.6 pF
-(8 squares), C2 1.83 pF (30 x 30 um), designed for every corner at 640 and 800 MHz from the
-measured K_VCO and I_CP: next section. The sections after it were measured on earlier states of
-the cells and say which: a 4-unit pump (40 uA nominal) with the filter for 227 MHz/V, and the
-2-unit pump (17.1 uA of charge gain at tt, 15.0 at ss, 21.1 at ff) with the filter for
-411 MHz/V (R1 14.9 kohm, C1 20.1 pF, C2 1.52 pF). The PFD is unchanged.
+**Committed values.** The charge pump's current follows the band code, (1 + 0.75 BAND) units of
+the bias cell's CPB current per direction, with output cascodes and steering switches at mult 3,
+and the filter is R1 19.3 kohm (L 18.4 um), C1 14.6 pF (8 squares), C2 1.40 pF (30 x 23 um),
+designed for every corner at 640 and 800 MHz from the model bench's K_VCO and the pump's
+measured I_CP: next section. The sections after it were measured on earlier states of the
+cells and say which: a 4-unit pump (40 uA nominal) with the filter for 227 MHz/V, the 2-unit
+pump (17.1 uA of charge gain at tt, 15.0 at ss, 21.1 at ff) with the filter for 411 MHz/V
+(R1 14.9 kohm, C1 20.1 pF, C2 1.52 pF), and the (0.75 + BAND) pump with R1 16.9 kohm, C1
+14.6 pF, C2 1.83 pF. The PFD is unchanged.
 
 Corners: tt 1.8 V 25 C (also -40 and 105 C where temperature matters), ss 1.71 V 105 C with
 high resistors and capacitors, ff 1.89 V -40 C with low resistors and capacitors; models as the
@@ -28,98 +30,111 @@ and current benches) or the loop filter cell (loop bench).
 
 ## Band-weighted charge pump and the loop per corner (current design)
 
-**What changed.** ugari_cp's current follows the band code: I_CP = (0.75 + BAND) units, an
-always-on offset of 0.75 unit and 1, 2, 4, 8 units per direction switched by BAND0..3 (band
-switches in the mirrors' drains, complements made by local inverters), each unit a copy of
-the bias cell's CPB current (port list UP UPB DN DNB VCTRL CP_EN CPB BAND0 BAND1 BAND2 BAND3
-VDD VSS; spice/ugari_core.spice passes the core's band code). The mirrors, cascode biases
-and CP_EN's gating of the steering only (failure note 65) are as before. ugari_lf now holds
-R1 16.9 kohm (L 16 um), C1 14.6 pF (8 squares), C2 1.83 pF (30 x 30 um), from
-model/loop_design.py for the six points below (model/README.md, "Loop design"). Why: with one
-pump current the ring's K_VCO alone spread the loop gain by about 9 over the corners (failure
-note 50); in the starved ring a slow corner holds a frequency only in a higher band, and its
-K_VCO is lower by nearly the factor that the band raises the starve current, so a pump current
-that follows the band keeps I_CP K_VCO within a factor of 2.0 over the corners and both
-frequencies.
+**What changed.** ugari_cp's current follows the band code: I_CP = (1 + 0.75 BAND) units per
+direction, one whole unit always on (built as the bias cell's CPB diode, N W 2 L 1, and the P
+unit, W 24 L 2 nf 4) and binary weights of 0.75 unit (0.75, 1.5, 3, 6 units) switched by
+BAND0..3 (band switches in the mirrors' drains, complements made by local inverters; port list
+UP UPB DN DNB VCTRL CP_EN CPB BAND0 BAND1 BAND2 BAND3 VDD VSS, unchanged). The 0.75-unit
+weights are N W 1.54 L 1 (a W 1.5 copy gives only 0.727 .. 0.735 of a unit over the corners,
+W 1.54 gives 0.747 .. 0.756; DC, drain at 0.3 V, scratch decks /tmp/work/pumpw/dcn/, schematic)
+and P three of the unit's four 6 um fingers; the 3 and 6 unit weights are whole units. The
+output cascodes and steering switches went from mult 2 to mult 3 (failure note 51). ugari_lf
+now holds R1 19.3 kohm (L 18.4 um), C1 14.6 pF (8 squares, as before), C2 1.40 pF (30 x 23 um).
+The mirrors, cascode biases and CP_EN's gating of the steering only (failure note 65) are as
+before.
 
-**Oscillator gain per band** (tuning runs: benches/tuning.sp as scratch copies with plain
-ngspice and the corner's models, `.temp` and `.param vdd` in front, ring cells as netlisted
-at 09:10 UTC of the run day: the ring as drawn, ugari_buf with its earlier input bias; schematic; K_VCO the local slope of the 0.2 V points at that VCTRL).
-Every band that holds 640 or 800 MHz within 0.4..1.4 V:
+Why: the earlier (0.75 + BAND) weights were sized with the tuning bench's K_VCO, which at ff
+band 0 (1229 MHz/V at 800 MHz) is about twice what the model bench's settled VCTRL search
+measures (647 MHz/V); band 0 got the least current and ff gave 1.29 MHz and 47.0 deg (failure
+note 50). With the settled K_VCO and each corner's filter as the model bench measured it, the
+pump current for 2 MHz (model: loop_design.py's bw_pm solved for I_CP; clean CI run's K_VCO
+and filter, schematic) is 11.5 uA at ff band 0 (about 1.2 units), 17.2 and 20.1 uA at tt bands
+1 and 2 (2.2 and 2.5 units), 26.2 and 31.5 uA at ss bands 3 and 5 (4.0 and 4.8 units): a line
+of about 0.75 unit a band through about 1 unit. What is left is the band code's step between
+640 and 800 MHz at one corner (tt: band 1 needs 2.2 units and gets 1.75, band 2 needs 2.5 and
+gets 2.5).
 
-| corner | band | f at vdd/2 | 640 MHz: VCTRL / K_VCO | 800 MHz: VCTRL / K_VCO |
-|---|---|---|---|---|
-| tt_025C_1v80 | 0 | 539 MHz | 1.070 V / 490 MHz/V | - |
-| tt_025C_1v80 | 1 | 709 MHz | 0.716 V / 344 MHz/V | 1.134 V / 366 MHz/V |
-| tt_025C_1v80 | 2 | 823 MHz | - | 0.846 V / 403 MHz/V |
-| ss_105C_1v71 | 2 | 574 MHz | 1.059 V / 281 MHz/V | - |
-| ss_105C_1v71 | 3 | 670 MHz | 0.719 V / 205 MHz/V | - |
-| ss_105C_1v71 | 4 | 738 MHz | - | 1.118 V / 209 MHz/V |
-| ss_105C_1v71 | 5 | 813 MHz | - | 0.788 V / 184 MHz/V |
-| ff_n40C_1v89 | 0 | 791 MHz | 0.839 V / 1067 MHz/V | 0.951 V / 1229 MHz/V |
+**Charge gain per band** (benches/cp_gain.sp through ugari_meas/pump.py's run_cp_gain;
+schematic; three slices of ugari_bias + ugari_pfd + ugari_cp + ugari_lf, FB on REF and +-50 ps,
+REF and FB from pulse sources through 50 ohm into two-inverter drivers, VCTRL and C1 preset by
+.ic, CP_EN rising at 20 ns; I_CP = (q(+50) - q(-50)) / 100 ps over cycles 3-8; q0 the
+zero-offset charge per cycle; static offset -q0 / I_CP; start-up: the zero-offset slice's
+largest departure from its preset over the first five cycles after CP_EN. Scratch copies in
+/tmp/work/pumpw/cpg/final_hsa/, with the committed netlists copied from build/ after `make
+netlists`; corners with the header's models, `.temp` and seed; ngspice with signoff's start-up
+settings, so that the 800 and 640 MHz rows equal the model bench's own run_cp_gain figures):
 
-The band search takes the band whose frequency at vdd/2 is nearest the target: tt band 1
-(640) and 2 (800), ss_105C_1v71 band 3 and 5, ff_n40C_1v89 band 0 for both.
+| corner | band | VCTRL | units | I_CP | per unit | q0 | static offset | start-up departure, cycles 1-5 | VCTRL change a cycle |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 2 | 0.911 V | 2.50 | 18.88 uA | 7.55 uA | +1.41 fC | -75 ps | 2.57 mV | +0.51 mV |
+| tt_025C_1v80 | 1 | 0.803 V | 1.75 | 12.48 uA | 7.13 uA | +1.13 fC | -91 ps | 2.00 mV | +0.40 mV |
+| ss_105C_1v71 | 5 | 0.961 V | 4.75 | 30.53 uA | 6.43 uA | +1.94 fC | -63 ps | 4.04 mV | +0.80 mV |
+| ss_105C_1v71 | 3 | 0.840 V | 3.25 | 19.82 uA | 6.10 uA | +1.69 fC | -85 ps | 3.18 mV | +0.63 mV |
+| ff_n40C_1v89 | 0 | 0.930 V | 1.00 | 9.53 uA | 9.53 uA | +0.38 fC | -40 ps | 1.71 mV | +0.15 mV |
+| ff_n40C_1v89 | 0 | 0.679 V | 1.00 | 9.52 uA | 9.52 uA | +0.42 fC | -44 ps | 1.67 mV | +0.16 mV |
 
-**Charge gain per band** (benches/cp_gain.sp through ugari_meas/pump.py; schematic; three
-slices of ugari_bias + ugari_pfd + ugari_cp + ugari_lf, FB on REF and +-50 ps, REF and FB
-from pulse sources through 50 ohm into two-inverter drivers, VCTRL and C1 preset by .ic,
-CP_EN rising at 20 ns; I_CP = (q(+50) - q(-50)) / 100 ps over cycles 3-8; q0 the zero-offset
-charge per cycle):
+The earlier pump (0.75 + BAND, mult 2 cascodes) gave 22.60 uA at tt band 2, 13.06 at tt band
+1, 37.64 at ss band 5, 24.58 at ss band 3 and 6.59 uA at ff band 0 (at the tuning bench's
+VCTRL points). These weights with the mult 2 cascodes gave 20.50, 13.39, 31.64, 21.26 and
+10.10 uA (/tmp/work/pumpw/cpg/w1/, 640 MHz points at 0.716, 0.719 and 0.839 V, ngspice without
+signoff's start-up settings; with mult 3 the same runs gave 18.90, 12.48, 30.62, 19.88 and
+9.68 uA, /tmp/work/pumpw/cpg/d/, the figures the filter was designed with: ngbehavior=hsa
+moves them by 0.1 % at tt and 1.6 % at ff). The wider cascodes share more charge at each
+switching event and cost 3 to 8 % of the gain (failure note 23) and raise q0 by 0.1 to
+0.2 fC. The per-unit gain falls at the lowest currents (tt: 7.1 uA a unit at band 1, 7.6 at
+band 2).
 
-| corner | band | VCTRL | I_CP (0.75 + BAND) | per unit | q0 | I_CP, ring weights (1 + BAND) |
-|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 | 0.716 V | 13.06 uA | 7.46 uA | +1.18 fC | 15.61 uA |
-| tt_025C_1v80 | 2 | 0.846 V | 22.60 uA (22.61) | 8.22 uA | +1.33 fC | 25.19 uA |
-| ss_105C_1v71 | 3 | 0.719 V | 24.58 uA | 6.55 uA | +1.75 fC | not run |
-| ss_105C_1v71 | 5 | 0.788 V | 37.64 uA (37.65) | 6.55 uA | +2.16 fC | 39.21 uA |
-| ff_n40C_1v89 | 0 | 0.839 V | 6.59 uA | 8.79 uA | +0.54 fC | not run |
-| ff_n40C_1v89 | 0 | 0.951 V | 6.59 uA (6.60) | 8.79 uA | +0.52 fC | 9.64 uA (at 0.95 V) |
+Start-up after CP_EN: no dip; VCTRL rises slowly from the first cycle on, carried by the
+zero-offset charge (+0.4 to +1.9 fC a cycle, up), first on C2 and then on C1; the largest
+departure is that rise plus the per-cycle ripple on C2 (now 1.40 pF). The first five cycles'
+charge stays within 0.4 to 1.3 fC of the steady charge except at ss band 5 (2.7 fC: the
+output cascodes' source nodes start from their long-off levels, three cascodes wide now).
+Before the fix of failure note 65 VCTRL fell 1.6 to 1.9 mV a cycle for five cycles.
 
-The 800 MHz rows are runs against the committed netlists (build/ after `make netlists`, the
-drawn filter), the figures in brackets the same points with the same pump netlist and the
-earlier filter; the 640 MHz rows ran with the earlier filter (the filter moves I_CP by less
-than 0.1 %). The 1 + BAND column is the pump with the ring's own weights (offset unit equal to
-the others), before the offset was cut to 0.75.
+**Up/down match** (DC, UP or DN held on, CP_EN high, VCTRL from a source, ugari_bias for CPB;
+scratch decks /tmp/work/pumpw/dc/final_{tt,ss,ff}.sp, committed netlists; schematic; mismatch =
+(up - dn) / mean):
 
-The per-unit gain falls at the lowest currents (7.5 uA a unit at tt band 1, 8.2 at band 2):
-the charge each switching event shares with the cascodes' sources (failure note 23) is a
-larger share of a small pulse. The 0.75 offset unit (N W 1.5 against the unit's 2, P three of
-the unit's four fingers) gives 0.68 of the 1 + BAND figure at ff band 0, not 0.75.
+| corner | band | 0.4 V up / dn | 0.9 V up / dn | 1.4 V up / dn | mismatch 0.4 / 0.9 / 1.4 V |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 1 | 15.02 / 15.10 uA | 15.02 / 15.14 uA | 14.99 / 15.15 uA | -0.5 / -0.8 / -1.1 % |
+| tt_025C_1v80 | 2 | 21.42 / 21.39 uA | 21.41 / 21.45 uA | 21.36 / 21.48 uA | +0.1 / -0.2 / -0.5 % |
+| ss_105C_1v71 | 3 | 22.49 / 22.41 uA | 22.49 / 22.52 uA | 22.17 / 22.56 uA | +0.4 / -0.2 / -1.7 % |
+| ss_105C_1v71 | 5 | 32.71 / 31.93 uA | 32.69 / 32.15 uA | 31.84 / 32.23 uA | +2.4 / +1.7 / -1.2 % |
+| ff_n40C_1v89 | 0 | 11.06 / 11.20 uA | 11.05 / 11.22 uA | 11.05 / 11.23 uA | -1.3 / -1.5 / -1.6 % |
 
-**Bandwidth and phase margin** (model: model/loop_design.py's bw_pm with each corner's K_VCO
-and I_CP above and the drawn filter at nominal kit values):
+The earlier pump (0.75 + BAND, mult 2 cascodes) gave up to +6.5 % at ss band 5 (0.4 V) and
+-6.2 % at 1.4 V in the same decks (failure note 51). What is left: at ss band 5 the output
+cascodes still run at 1.6 times the reference cascode's current density (NC below NRC), at
+ff band 0 at a third of it (down above up); at 1.4 V the up side's headroom at ss.
 
-| corner | f | band | VCTRL | K_VCO | I_CP | bandwidth | phase margin |
-|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 640 MHz | 1 | 0.716 V | 343.9 MHz/V | 13.06 uA | 1.429 MHz | 51.9 deg |
-| tt_025C_1v80 | 800 MHz | 2 | 0.846 V | 403.5 MHz/V | 22.60 uA | 2.567 MHz | 52.0 deg |
-| ss_105C_1v71 | 640 MHz | 3 | 0.719 V | 205.3 MHz/V | 24.58 uA | 1.572 MHz | 52.5 deg |
-| ss_105C_1v71 | 800 MHz | 5 | 0.788 V | 183.9 MHz/V | 37.64 uA | 2.044 MHz | 53.1 deg |
-| ff_n40C_1v89 | 640 MHz | 0 | 0.839 V | 1066.6 MHz/V | 6.59 uA | 2.070 MHz | 53.1 deg |
-| ff_n40C_1v89 | 800 MHz | 0 | 0.951 V | 1228.9 MHz/V | 6.59 uA | 2.330 MHz | 52.7 deg |
+**Bandwidth and phase margin** (model bench: `signoff sim signoff/ugari.toml model --corner C`
+with the committed netlists; K_VCO from its settled VCTRL search, I_CP from run_cp_gain at each
+frequency's band and VCTRL, R, C1, C2 from ugari_lf's admittance at that corner; bw_pm of
+model/loop_design.py; block figures from the schematic, bandwidth and phase margin model):
 
-Every point is within 2 MHz +-30 % (worst 28.6 %, tt 640 MHz) with at least 51.9 degrees.
-The ring's own weights (1 + BAND) leave 31.9 % at best with the same search (model, from the
-1 + BAND column above, the two points not run taken from the same corner's per-unit gain:
-ss band 3 as 4 x 6.53 uA, ff 640 MHz as at 0.95 V); the remaining spread is the band code's step between 640
-and 800 MHz at one corner. Not included: the corners' spread of the filter's R and C (ss has
-high, ff low resistors and capacitors: the drawn values were taken at nominal), the main
-ring's tuning (the replica's is used), other temperatures, and mismatch.
+| corner | f | band | VCTRL | K_VCO | I_CP | R / C1 / C2 | bandwidth | phase margin |
+|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 640 MHz | 1 | 0.803 V | 393.1 MHz/V | 12.48 uA | 19.24 k / 14.55 p / 1.400 p | 1.740 MHz | 56.9 deg |
+| tt_025C_1v80 | 800 MHz | 2 | 0.911 V | 335.3 MHz/V | 18.88 uA | 19.24 k / 14.55 p / 1.400 p | 2.167 MHz | 56.8 deg |
+| ss_105C_1v71 | 640 MHz | 3 | 0.840 V | 236.3 MHz/V | 19.82 uA | 22.16 k / 16.32 p / 1.572 p | 1.821 MHz | 56.4 deg |
+| ss_105C_1v71 | 800 MHz | 5 | 0.961 V | 196.3 MHz/V | 30.53 uA | 22.16 k / 16.32 p / 1.572 p | 2.242 MHz | 54.8 deg |
+| ff_n40C_1v89 | 640 MHz | 0 | 0.679 V | 629.2 MHz/V | 9.53 uA | 16.53 k / 12.87 p / 1.237 p | 1.889 MHz | 55.9 deg |
+| ff_n40C_1v89 | 800 MHz | 0 | 0.930 V | 647.3 MHz/V | 9.53 uA | 16.53 k / 12.87 p / 1.237 p | 1.935 MHz | 56.1 deg |
 
-**Start-up after CP_EN** (same bench, zero-offset slice, VCTRL against its preset over the
-first five cycles after CP_EN rises; runs against the committed netlists):
+The same runs gave inj_low_pct 0.25 and inj_high_pct 1.5 % at each corner, relock_us 1.496 /
+1.507 / 1.501 us and cold_lock_us 10.14 / 7.12 / 10.66 us at tt / ss / ff (model with the
+logic, four runs each; ss ran with `--out /tmp/work/pumpw/so_ss`, tt and ff in
+build/signoff/ugari.sim.model, where the ff run emptied the tt folder: the tt figures are
+those signoff printed at the end of its run).
 
-| corner | band, VCTRL | largest departure from the preset, cycles 1-5 | VCTRL change a cycle, cycles 1-5 | first five cycles' charge against the steady charge |
-|---|---|---|---|---|
-| tt_025C_1v80 | 2, 0.846 V | 1.99 mV | +0.39 mV | within 0.02 fC |
-| ss_105C_1v71 | 5, 0.788 V | 3.28 mV | +0.64 mV | within 0.57 fC |
-| ff_n40C_1v89 | 0, 0.951 V | 0.75 mV | +0.15 mV | within 0.83 fC |
-
-No dip: VCTRL rises slowly from the first cycle on, carried by the zero-offset charge (+0.5 to
-+2.2 fC a cycle, up), which first sits on C2 and then spreads to C1 (R1 C1 C2 / (C1 + C2) =
-28 ns); the largest departure is that rise plus the per-cycle ripple on C2. Before the fix of
-failure note 65 VCTRL fell 1.6 to 1.9 mV a cycle for five cycles.
+Every point is within 1.6 .. 2.4 MHz and has at least 52 degrees (the specification's window:
+1.4 .. 2.6 MHz, 50 degrees). The filter came from `python3 model/loop_design.py --design
+--point ...` with the six points of the clean CI run's model bench (K_VCO, filter spread per
+corner) and the pump's I_CP above from the scratch runs with the mult 3 cascodes (worst
+bandwidth error 13.0 %, least phase margin 54.9 deg, model). Not included: other temperatures
+of each corner, mismatch, the extracted layout, and the main ring's own tuning (the replica's
+is used).
 
 ## Design reference
 
@@ -339,10 +354,12 @@ PMOS branch also has the least headroom. The DC mismatch explains only 0.4 fC of
 
 ## ugari_lf: loop filter with preset
 
-**Topology.** R1 (res_high_po_0p35, L 16 um, 16.9 kohm) from VCTRL to VC1, C1 (MIM, 8 squares
-of 30 x 30 um, 14.6 pF) from VC1 to VSS, C2 (MIM 30 x 30 um, 1.83 pF) from VCTRL to VSS (the
-values of the section "Band-weighted charge pump"; the rest of this section was measured on
-the earlier R1 14 um, C1 11 squares, C2 30 x 25 um and before that). Preset:
+**Topology.** R1 (res_high_po_0p35, L 18.4 um, 19.3 kohm) from VCTRL to VC1, C1 (MIM, 8 squares
+of 30 x 30 um, 14.6 pF) from VC1 to VSS, C2 (MIM 30 x 23 um, 1.40 pF) from VCTRL to VSS (the
+values of the section "Band-weighted charge pump"; measured at each corner by the model bench:
+tt 19.24 kohm / 14.55 / 1.400 pF, ss 22.16 / 16.32 / 1.572, ff 16.53 / 12.87 / 1.237; the rest
+of this section was measured on the earlier R1 14 um, C1 11 squares, C2 30 x 25 um and before
+that). Preset:
 LF_PRE high switches on a divider of two equal poly resistors (0.35 x 21 um, 22 kohm each)
 between VDD and VSS and connects its midpoint to VCTRL and to VC1 through transmission gates
 (N 2 / P 4 um); LF_PRE low opens the gates and both ends of the divider, which then draws no
@@ -396,7 +413,11 @@ charge of each corner. The ripple is the zero-offset charge and the pulse shapes
 | CP start-up from CP_EN, charge gain, 2-unit DC currents, supply current | /tmp/work/cp/{b,a}_{tt,ss,ff}.sp, dc_*_{orig,new}.sp, sb_*.sp (writers gen.py, gen_dc.py; summary summ.py, ana.py) | tt 25 C, ss 105 C, ff -40 C (standby also ff 105 C) |
 | tuning per band, K_VCO at 640 / 800 MHz | /tmp/work/pump/tun/{tt,ss,ff}/tuning.sp (benches/tuning.sp with the corner's header) | tt_025C_1v80, ss_105C_1v71, ff_n40C_1v89 |
 | band-weighted pump: charge gain, zero-offset charge, start-up after CP_EN | benches/cp_gain.sp via ugari_meas/pump.py: /tmp/work/pump/cpg/*/cp_gain.sp (design points), /tmp/work/pump/final/*/cp_gain.sp (committed netlists) | tt_025C_1v80, ss_105C_1v71, ff_n40C_1v89 |
-| loop design per corner | python3 model/loop_design.py --tuning (those tuning runs) --icp-table model/pump_icp.dat | (model) |
+| (1 + 0.75 BAND) pump: charge gain, zero-offset charge, start-up after CP_EN | benches/cp_gain.sp via ugari_meas/pump.py: /tmp/work/pumpw/cpg/{w1,d}/ (mult 2 and mult 3 cascodes, design points), /tmp/work/pumpw/cpg/final_hsa/ (committed netlists, signoff's start-up settings; driver cpg_final.py) | tt_025C_1v80, ss_105C_1v71, ff_n40C_1v89 |
+| (1 + 0.75 BAND) pump: DC up/down, N weight widths | /tmp/work/pumpw/dc/{old,w1,c3,c4,final}_{tt,ss,ff}.sp (writer gen.py, summary summ.py), /tmp/work/pumpw/dcn/n_*.sp, w_*.sp | tt_025C_1v80, ss_105C_1v71, ff_n40C_1v89 |
+| model bench with the drawn cells | signoff sim signoff/ugari.toml model --corner C (ss with --out /tmp/work/pumpw/so_ss) | tt_025C_1v80, ss_105C_1v71, ff_n40C_1v89 |
+| loop design per corner (earlier pump) | python3 model/loop_design.py --tuning (those tuning runs) --icp-table (the earlier model/pump_icp.dat) | (model) |
+| filter for the (1 + 0.75 BAND) pump | python3 model/loop_design.py --design --point (six points, K_VCO and filter of the clean CI run's model bench, I_CP of /tmp/work/pumpw/cpg/d/) | (model) |
 | loop design, one point | model/loop_design.py | (model) |
 | behavioural step | model/loop_behav.sp | (model) |
 
@@ -410,26 +431,21 @@ corner at 105 C; the cells inside the whole loop (that is the loop bench's).
   would bring it back.
 - The whole-loop bench of failure note 65 has not been rerun with the new pump, nor with the
   band-weighted pump and the new filter.
-- Up/down match of the band-weighted pump (DC, UP or DN held on, VCTRL from a source, CP_EN
-  high, ugari_bias for CPB; scratch decks /tmp/work/pump/dc/dc_{tt,ss,ff}.sp against the
-  committed netlists; schematic; mismatch = (up - dn) / mean):
-  tt band 2: 23.42 / 22.95, 23.41 / 23.05, 23.32 / 23.09 uA at 0.4 / 0.9 / 1.4 V (+2.0, +1.6,
-  +1.0 %); ss_105C_1v71 band 5: 38.32 / 35.93, 38.19 / 36.47, 34.34 / 36.64 uA (+6.4, +4.6,
-  -6.5 %); ff_n40C_1v89 band 0: 8.29 / 8.11 .. 8.13 uA (+2.0 .. +2.3 %). The 2-unit pump
-  matched within 0.5 % (section "Start-up from CP_EN"). Two causes, not separated yet: the
-  0.75 offset unit (N W 1.5 against the CPB diode's W 2, P three fingers of four) and the
-  cascodes and steering switches still sized for 2 units, whose higher Vgs at 5.75 units lowers
-  the NMOS mirrors' drain voltage; at ss band 5 the up current also falls above 1.3 V (34.3 uA
-  at 1.4 V). The lock points (0.72 .. 0.95 V) are inside the range. Fix to try: cascodes and
-  steering switches scaled to the current, and the offset built of whole unit devices (finer
-  units throughout) if area allows. Standby current not rerun.
-- The design holds for the band that the band search takes (nearest at vdd/2). In the
-  neighbouring band that also holds the frequency (model, drawn filter, I_CP estimated from
-  the same corner's per-unit gain, not run): tt 640 MHz in band 0 gives 0.97 MHz and 46.9 deg
+- Up/down match of the (1 + 0.75 BAND) pump (section "Band-weighted charge pump"): within
+  2.4 % in the bands in use over 0.4 .. 1.4 V (worst ss band 5 at 0.4 V, +2.4 %; ff band 0
+  -1.3 .. -1.6 %), against 6.5 % for the earlier pump (failure note 51). The output cascodes
+  run at 1.6 times the reference cascode's current density at ss band 5 and at a third of it
+  at ff band 0; cascodes switched with the band would hold it equal. Not run: the bands above
+  5 (up to 12.25 units at band 15), the standby current with the mult 3 cascodes.
+- The design holds for the band that the band search takes (nearest at vdd/2). For the
+  earlier (0.75 + BAND) pump and filter, in the neighbouring band that also holds the
+  frequency (model, I_CP estimated from the same corner's per-unit gain, not run; not redone
+  for the current pump): tt 640 MHz in band 0 gives 0.97 MHz and 46.9 deg
   (outside), tt 800 MHz in band 1 1.50 MHz, ss 640 MHz in band 2 1.58 MHz, ss 800 MHz in band
   4 1.94 MHz (52 to 53 deg). The logic's band search must keep the nearest-at-mid-range rule.
-- The loop design's margins are thin (28.6 % of the 30 % bandwidth window at tt 640 MHz); it
-  used nominal R and C and coarse (0.2 V) tuning points.
+- The loop design's margins: the model bench gives 1.74 .. 2.24 MHz and at least 54.8 deg at the
+  six points (13 % of the 30 % window used at worst); other temperatures of each corner and
+  mismatch are not included.
 
 - The zero-offset charge at the top of the range at ss (-5.7 fC) would shrink if the output
   cascode's source node were held at its on voltage while off (cascode gate switched to the

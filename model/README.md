@@ -146,10 +146,91 @@ two-sided lock range of 1 % and 1.5 % assumed for that check only, one logic run
 step of 10 ps gave a cold lock of 6.465 us and a relock of 1.3512 us, 5 ps gave 6.465 us and
 1.3514 us (model; 73 s and 162 s of one core).
 
+## Agreement with the transistor loop (bench `agreement`)
+
+`python3 benches/model.py agreement` (the signoff bench `agreement`) makes the block
+measurements above at the corner and then runs benches/agreement.py: the corner's whole
+transistor loop and the model, each given the same reference phase step, and the two
+output-phase responses compared.
+
+**Transistor run.** ugari_core on benches/loop.sp (every block in transistors, 25 ps steps:
+50 an output cycle), presets from the bench's own runs at the corner through benches/loop.py's
+functions: band, VCTRL and K_VCO from the tuning search above, an open-loop run of the core
+that corrects VCTRL, the lock-point run (the main ring's two lock points against REF), and an
+open-loop run at the corrected preset (repeated while the replica runs more than 0.03 % off
+8 x REF, or while the main ring would start outside -5..70 output degrees behind its lock
+point; each repeat with the preset corrected again or the main ring kicked on other taps).
+REF's edges are placed Q0 / I_CP behind the free-running FB edges, the replica's lock point
+(failure note 110), and the main ring is kicked so that it starts a little behind one of its
+lock points. The loop closes and injection starts together; 250 ns later REF's source (a PWL
+of every edge, 100 ps edges, through the 50 ohm) moves every edge 90 output degrees (312.5
+ps) earlier, and the run goes on 60 reference cycles.
+
+Why REF earlier, and why 90 degrees: the main ring's two lock points are 180 degrees apart,
+so a 90-degree step leaves it midway between them. Its injection advances it far harder than
+it holds it back (REF x 8 up to 1-1.5 % above the ring locks, 0.25 % below), and after an
+earlier REF the loop itself speeds both rings up, so both push the main ring to the lock
+point ahead. A later REF would leave the choice to the weak side.
+
+**Model run** (model_run.step_run). The same controls held (EN, CP_EN, INJ_EN high, LF_PRE
+low, the same band), started at lock (the replica at its lock phase, the main ring at THETA0,
+VCTRL and C1 at the searched VCTRL), and the same step as many reference cycles after the
+start as the transistors' after the loop closes. The model's rings are phases against REF's
+grid, so REF moving earlier by D output cycles is, seen from the moved grid, both rings moved
+back by D: REF keeps its grid and EN dips for 40 ps (10 ps edges) with F_OFF = D / 30 ps in
+both rings, a quarter of a reference cycle (less the divider delay) before REF's edge, where
+FB is low; the bench checks that both phases moved by D.
+
+**Comparison** (ugari_meas/agreement.py). Each ring's phase once a reference cycle against
+REF's pre-step grid: transistors, the circular mean of I's rising edges in the cycle and the
+rising FB edge nearest the grid time; model, the main ring's theta averaged over the cycle
+and the replica's theta at the grid time. Each minus its own mean over ten cycles before the
+step (a ring that moves more than 5 output degrees there fails the run: not locked), divided
+by the step. `step_err_pct` is 100 times the largest |model - transistors| of the main ring
+over the 60 cycles after the step, `replica_step_err_pct` the same for the replica at the
+PFD; both settled values (mean of the last five cycles) are printed, and agreement.png is
+drawn in the run folder (docs/img/agreement_tt.png at tt).
+
+| figure | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| step_err_pct (main ring, I; at most 20) | 51.6 (cycle 1) | 45.7 (cycle 1) | 52.9 (cycle 1) |
+| replica_step_err_pct | 9.4 (cycle 7) | 7.9 (cycle 7) | 13.5 (cycle 10) |
+| main ring settled: model / transistors | 99.8 / 99.6 % | 99.7 / 100.0 % | 99.8 / 98.6 % |
+| replica settled: model / transistors | 103.8 / 97.9 % | 104.1 / 102.2 % | 105.1 / 92.9 % |
+| step measured on REF | 90.00 deg | 90.00 deg | 90.00 deg |
+| before the step, p-p: main / replica (transistors) | 0.69 / 0.84 deg | 0.10 / 1.66 deg | 0.89 / 1.74 deg |
+| main ring's start behind its lock point; replica's start | 32.2 deg; at its lock (-21.3 deg) | 3.5 deg ahead (third kick tried); at its lock (-18.3 deg) | 37.8 deg; at its lock (-11.4 deg) |
+| loop run; whole bench | 909 ns; 34.8 minutes (32.6 in a second run, the same figures) | 907 ns; 31.2 minutes | 908 ns; 42.6 minutes |
+
+Runs: `signoff sim signoff/ugari.toml agreement --corner C` (transistor figures from the
+schematic, model figures from the model with that run's block parameters; no extracted
+layout). tt and ff_n40C_1v89 were run together with other benches on the machine, ss_105C_1v71
+after them (its first run was stopped: failure note 112); each corner's blocks and presets come from its own run.
+
+![Agreement at tt](../docs/img/agreement_tt.png)
+
+Where they differ: at every corner the largest difference is the main ring's in the first
+reference cycle after the step. At tt the transistors' main ring follows 28 % of the step in
+the step's cycle, 81 % in the next and 100 % in the third; the model's 4 %, 29 %, 77 %, 100 %
+a cycle later (ss and ff alike). The model's sine-shaped pull puts its unstable point midway
+between the lock points, where a 90-degree step leaves the ring with no pull; the
+pulse-injected ring's unstable point lies near its weak side, and its first pulse after the
+step already advances it by 25 degrees. The overshoot while the replica catches up is 129-132 %
+in the model against 114-117 %: the model's weak side is the injection bench's lower bracket
+(locked at 0.25 %, not at 0.5 %). Failure note 111 proposes a pull of two half sines that meet
+at the lock point with one slope (no fitted parameter): in scratch runs of the model with it
+and a weak side inside that bracket (0.375 or 0.5 %) the main ring's difference is 7.5-17.4 %
+at the three corners; at the measured 0.25 % the model's ring slips to its other lock point
+at ss. The replicas agree within 7.9-13.5 %; at ff the transistors' replica falls back to
+92.9 % by the end of the window while the model's settles from above (105.1 %).
+
 ## Limits of this model
 
 - Phase-averaged injection: the main ring's phase moves continuously, not once a reference
   cycle; the pattern within a reference cycle (spur) is not modelled.
+- The injection's pull is a sine on each side of the lock point with that side's measured
+  strength, so its unstable point is midway between the two lock points; the pulse-injected
+  ring's lies much nearer its weak side (bench `agreement`, failure note 111).
 - The main ring's free-running frequency equals the replica's (no mismatch between them).
 - No noise; VCTRL does not droop in standby (no leakage); the rings start at once with EN.
 - The preset path is held by one resistance fitted to the cell's 1 kHz admittance; its
@@ -160,7 +241,6 @@ step of 10 ps gave a cold lock of 6.465 us and a relock of 1.3512 us, 5 ps gave 
 - I_CP is one number, measured at the band nearest 800 MHz; the pump's current now follows
   the band code, so in another band (ss: the logic's band 3) the model's loop gain is off by
   that band's ratio.
-- The bench `agreement` (the model against the whole transistor loop) is not built yet.
 
 # Loop design (model/loop_design.py)
 
@@ -180,14 +260,16 @@ The loop gain is I_CP K_VCO. With one pump current the ring's K_VCO alone spread
 about 9 over the corners (failure note 50). In the starved ring f rises with the starve
 current, (1 + BAND) units of the bias cell's reference plus the fine current, and at a given
 frequency K_VCO is lower by nearly the factor that the band raises that current; so ugari_cp
-makes its current from the band code with the ring's binary weights, I_CP = (0.75 + BAND) I_u,
-I_u one copy of the bias cell's CPB current (about 8 uA of charge gain at tt). The offset of
-0.75 unit rather than the ring's 1 comes from the measured points: at ff the ring holds
-640-800 MHz in band 0, where much of its current comes from the fine branch and K_VCO is
-highest; with 1 + BAND the design's worst bandwidth error was 32 %, with 0.75 + BAND it is
-29 % (model, same K_VCO; the 1 + BAND pump measured 25.2 uA at tt band 2, 39.2 uA at ss band 5,
-15.6 uA at tt band 1 and 9.6 uA at ff band 0). What is left is the step of the band code
-between 640 and 800 MHz at one corner (tt: band 1 at 640, band 2 at 800 MHz).
+makes its current from the band code, I_CP = (1 + 0.75 BAND) I_u: one whole unit always on
+and binary weights of 0.75 unit, I_u one copy of the bias cell's CPB current (7.6 uA of charge
+gain at tt band 2, benches/cp_gain.sp, schematic). The weights come from the current that puts
+each corner's measured point at 2 MHz (bw_pm solved for I_CP with the model bench's settled
+K_VCO and each corner's measured filter, clean CI run, schematic): about 1.2 units at ff band
+0, 2.2 and 2.5 at tt bands 1 and 2, 4.0 and 4.8 at ss bands 3 and 5, a line of about 0.75
+unit a band through about 1 unit. The earlier 0.75 + BAND had been sized with the tuning
+bench's K_VCO, twice the settled one at ff, and gave ff 1.29 MHz and 47.0 deg. What is left is
+the step of the band code between 640 and 800 MHz at one corner (tt: band 1 at 640, band 2 at
+800 MHz).
 
 ## Inputs, and where they come from
 
@@ -211,36 +293,53 @@ run (`python3 -m ugari_meas.pump --header H --netlist build/ugari_bias.spice
 build/ugari_pfd.spice build/ugari_cp.spice build/ugari_lf.spice --vdd V --band B --vctrl V
 --corner C --table model/pump_icp.dat`, about 2 to 4 minutes a point on one core).
 
-## Chosen values (model/loop_design.py --tuning, --icp-table model/pump_icp.dat)
+The tuning bench's K_VCO (0.2 V steps) is not what the loop sees at ff: the model bench's
+settled VCTRL search gives about half of it there (failure note 50). The drawn filter was
+therefore chosen with `python3 model/loop_design.py --design --point NAME:KVCO:ICP:R:C1:C2
+...`, one point per corner and frequency with the model bench's K_VCO (MHz/V) and filter
+(kohm, pF) and the pump's I_CP (uA); the measured R, C1 and C2 enter each candidate as their
+ratio to drawn()'s nominal values, so the points must come from a bench run of the filter that
+drawn() holds (the values below were designed from a run of the earlier filter while drawn()
+still held it). Without `--design` the same points are evaluated on the drawn filter.
+
+## Chosen values (model/loop_design.py --design --point)
 
 | name | value |
 |---|---|
-| pump | 0.75 + BAND units (ugari_cp) |
-| R | 16.88 kohm: res_high_po_0p35, L = 16 um |
+| pump | 1 + 0.75 BAND units (ugari_cp) |
+| R | 19.27 kohm: res_high_po_0p35, L = 18.4 um |
 | C1 | 14.62 pF: 8 MIM squares of 30 x 30 um |
-| C2 | 1.83 pF: one MIM of 30 x 30 um |
-| C1 + C2 | 16.44 pF |
-| zero / third pole | 0.645 MHz / 5.80 MHz (b = 9.0) |
+| C2 | 1.40 pF: one MIM of 30 x 23 um |
+| C1 + C2 | 16.02 pF |
+| zero / third pole | 0.565 MHz / 6.46 MHz (b = 11.4), nominal kit values |
 
-Bandwidth and phase margin at each point (model, from the measured K_VCO and I_CP of each
-corner; tuning runs: benches/tuning.sp scratch copies, plain ngspice, schematic; I_CP:
-benches/cp_gain.sp, schematic):
+The design's points: K_VCO and the filter's spread at each corner from the clean CI run's model
+bench (settled VCTRL search; filter measured before this change: tt 16.86 kohm / 14.55 pF /
+1.82 pF, ss 19.41 / 16.32 / 2.04, ff 14.49 / 12.87 / 1.61, taken as ratios to the then drawn
+filter), I_CP from benches/cp_gain.sp with the (1 + 0.75 BAND) pump and mult 3 cascodes
+(scratch runs, schematic): tt 800 MHz 335 MHz/V and 18.90 uA, tt 640 MHz 393 MHz/V and
+12.48 uA, ss 800 MHz 196 MHz/V and 30.62 uA, ss 640 MHz 236 MHz/V and 19.88 uA, ff 800 MHz
+647 MHz/V and 9.68 uA, ff 640 MHz 629 MHz/V and 9.68 uA. Over C1 of 6 .. 8 squares, C2 of 18
+.. 30 um and R of 15 .. 23 um, the least worst bandwidth error was 12.3 % (C1 7 squares, C2
+24 um, R 18.8 um, 52.6 deg); the drawn values keep C1 and give 13.0 % and at least 54.9 deg
+(model), the phase margin's margin being the better buy.
 
-| corner | f | band | VCTRL | K_VCO | I_CP | bandwidth | phase margin |
-|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 640 MHz | 1 | 0.716 V | 343.9 MHz/V | 13.06 uA | 1.429 MHz | 51.9 deg |
-| tt_025C_1v80 | 800 MHz | 2 | 0.846 V | 403.5 MHz/V | 22.61 uA | 2.568 MHz | 52.0 deg |
-| ss_105C_1v71 | 640 MHz | 3 | 0.719 V | 205.3 MHz/V | 24.58 uA | 1.572 MHz | 52.5 deg |
-| ss_105C_1v71 | 800 MHz | 5 | 0.788 V | 183.9 MHz/V | 37.65 uA | 2.045 MHz | 53.1 deg |
-| ff_n40C_1v89 | 640 MHz | 0 | 0.839 V | 1066.6 MHz/V | 6.59 uA | 2.070 MHz | 53.1 deg |
-| ff_n40C_1v89 | 800 MHz | 0 | 0.951 V | 1228.9 MHz/V | 6.60 uA | 2.330 MHz | 52.7 deg |
+The model bench with the drawn cells (`signoff sim signoff/ugari.toml model --corner C`,
+schematic; bandwidth and phase margin from bw_pm, model) gives:
 
-Worst bandwidth error 28.6 % (tt, 640 MHz, low side), least phase margin 51.9 deg (tt,
-640 MHz). The margins are thin: a K_VCO read 5 % off at tt moves the worst error past 30 %.
-The tuning points are 0.2 V apart, so K_VCO is a local slope of coarse points; the points in
-640-800 MHz sit at 0.72 to 0.95 V. benches/loop.py takes its run length from CP_UNITS x
-I_CP_EFF_PER_UNIT and its own FILTER; with the band-weighted pump these mean (0.75 + BAND) and
-the filter above, which that bench does not use yet.
+| corner | 800 MHz: band, K_VCO, I_CP, bandwidth, PM | 640 MHz: band, K_VCO, I_CP, bandwidth, PM | R / C1 / C2 measured |
+|---|---|---|---|
+| tt_025C_1v80 | 2, 335.3 MHz/V, 18.88 uA, 2.167 MHz, 56.8 deg | 1, 393.1 MHz/V, 12.48 uA, 1.740 MHz, 56.9 deg | 19.24 kohm / 14.55 pF / 1.400 pF |
+| ss_105C_1v71 | 5, 196.3 MHz/V, 30.53 uA, 2.242 MHz, 54.8 deg | 3, 236.3 MHz/V, 19.82 uA, 1.821 MHz, 56.4 deg | 22.16 kohm / 16.32 pF / 1.572 pF |
+| ff_n40C_1v89 | 0, 647.3 MHz/V, 9.53 uA, 1.935 MHz, 56.1 deg | 0, 629.2 MHz/V, 9.53 uA, 1.889 MHz, 55.9 deg | 16.53 kohm / 12.87 pF / 1.237 pF |
+
+Worst bandwidth error 13.0 % (tt, 640 MHz, low side), least phase margin 54.8 deg (ss,
+800 MHz), against the specification's 30 % and 50 deg. Not included: other temperatures of
+each corner, mismatch, the extracted layout.
+
+docs/loopctl.md has the pump's own runs. benches/loop.py takes its run length from
+pump_units(band) x I_CP_EFF_PER_UNIT and drawn(), which now mean (1 + 0.75 BAND) x 7.56 uA and
+the filter above.
 
 ## Behavioural step response (model/loop_behav.sp)
 

@@ -29,3 +29,14 @@ both sides; the injection search also resolves only 0.5 % steps near 0, so a ran
 ss_105C_1v71` (decks inj_free_run.sp, lock_800_m0..m2.sp, lock_800_p0..p2.sp of
 benches/injection.py in the bench's run folder; schematic; the logs of both runs kept in
 /tmp/work/model/tt_command_run1.log and ss_command_run1.log).
+
+**Later.** The injection search now bisects one step further (three lock runs on each side of
+each frequency: 1 %, then 2 % or 0.5 %, then 3 %, 1.5 %, 0.75 % or 0.25 %). `signoff sim
+signoff/ugari.toml injection --corner tt_025C_1v80` (schematic, 15.0 minutes): at 640 MHz
+(band 1, VCTRL 0.805 V, free run 640.82 MHz) -0.25 % locks (span 1.6 degrees over the judged
+window), -0.5 % does not (233 degrees), +1.5 % locks and +2 % does not; at 800 MHz (band 2,
+VCTRL 0.911 V, free run 800.11 MHz) the same: inj_low_pct 0.25 and inj_high_pct 1.5. The range
+is narrow on the slow side, not empty: at -0.5 % the unlocked ring runs 0.5-0.7 % above its own
+free-running frequency (f / (8 f_ref) 1.0053-1.0068), so the pulses push it forward on average
+whatever their phase. With a range on both sides the model's main ring has a lock point when it
+matches the replica, and the model bench prints relock_us and cold_lock_us.

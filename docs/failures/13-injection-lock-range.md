@@ -100,3 +100,10 @@ scratch runs above read about 0.3 % lower offsets (their free-running frequency 
 50 ns run; the ring creeps, note 67; the bench now reads it over 70-100 ns). The best pulse
 tried, 500 ps, reached +2 % but not -2 %; +/-2 % together was not reached in the attempts
 recorded here, and the row stays open (see the ring document).
+
+**Measured with a finer search (the ring and pulse as drawn now).** With one more bisection
+step on each side (0.25 % near 0), `signoff sim signoff/ugari.toml injection --corner
+tt_025C_1v80` (schematic): -0.25 % to +1.5 % at 640 MHz and at 800 MHz (-0.5 % and +2 % do not
+lock); the spur estimates of the locked runs at the edges are -30.7 dBc (-0.25 %) and -19.5 dBc
+(+1.5 %): a ring held at the edge of its range is corrected by a large step every reference
+cycle, so the range that keeps the spur within the specification's -30 dBc is narrower still.

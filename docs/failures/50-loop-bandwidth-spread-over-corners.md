@@ -23,7 +23,32 @@ weight (1 + BAND) left a worst bandwidth error of 31.9 %; 0.75 brings it to 28.6
 least 51.9 degrees of phase margin (model).
 ugari_lf was redrawn for that design; docs/loopctl.md has the table.
 
-**Run.** Tuning: benches/tuning.sp as scratch copies with plain ngspice at tt_025C_1v80,
+**Seen again.** The model bench (clean CI run, schematic) measured K_VCO from its settled VCTRL
+search (24 ns a point): at ff_n40C_1v89 band 0 647 MHz/V at 800 MHz and 629 MHz/V at 640 MHz,
+about half the tuning bench's 1229 and 1067 MHz/V that the 0.75 + BAND pump had been sized
+with. Band 0 gets that pump's least current (6.59 uA): ff gave 1.29 MHz and 47.0 deg at
+800 MHz, 1.26 MHz and 46.6 deg at 640 MHz (model, bench's K_VCO and I_CP); tt and ss held
+1.6 to 2.3 MHz.
+
+**Cause.** The design used the tuning bench's K_VCO, read from 0.2 V steps with short
+segments; at ff its local slope was about twice the settled one. With the settled K_VCO and
+each corner's measured filter, 2 MHz needs about 1.2 pump units at band 0 (ff), 2.2 and 2.5
+at bands 1 and 2 (tt), 4.0 and 4.8 at bands 3 and 5 (ss): a line of about 0.75 unit a band
+through about 1 unit at band 0, not 0.75 + BAND.
+
+**Fix.** ugari_cp's weights are now 1 + 0.75 BAND units: one whole unit always on, built as
+the CPB diode's own device, and binary weights of 0.75 unit (N W 1.54 L 1, P three 6 um
+fingers; 3 and 6 whole units); output cascodes and steering switches at mult 3 (failure note
+51). ugari_lf: R1 18.4 um (19.3 kohm), C1 8 squares (14.6 pF), C2 30 x 23 um (1.40 pF),
+chosen by model/loop_design.py --design --point for the six points with each corner's
+measured filter spread (worst bandwidth error 13 %, least phase margin 54.9 deg, model).
+The model bench's figures with the drawn cells are in docs/loopctl.md.
+
+**Run.** Second fix: benches/cp_gain.sp through ugari_meas/pump.py at tt_025C_1v80 bands 1
+and 2, ss_105C_1v71 bands 3 and 5, ff_n40C_1v89 band 0 (schematic, /tmp/work/pumpw/cpg/);
+python3 model/loop_design.py --design --point ... (model); the model bench, signoff sim
+signoff/ugari.toml model at the three corners (schematic). First fix: tuning:
+benches/tuning.sp as scratch copies with plain ngspice at tt_025C_1v80,
 ss_105C_1v71 and ff_n40C_1v89 (schematic; ring cells as netlisted at 09:10 UTC of the run
 day). Pump: benches/cp_gain.sp through ugari_meas/pump.py at each corner, band and VCTRL
 of the table (schematic). Design: python3 model/loop_design.py --tuning DIR --icp-table

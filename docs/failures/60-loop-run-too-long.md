@@ -45,3 +45,14 @@ VCTRL search, two open-loop runs, the lock-point run) add about 4 minutes: the b
 minutes at tt and 20 at ss. Within 15 minutes would need fewer devices (the dummy buffers on
 the replica's taps and the main ring's taps 1 and 3 are whole buffers) or a shorter run; the
 specification's 50 hold cycles and 50 steps a cycle are kept.
+
+**Later (the replica's tail).** With the pump of (1 + 0.75 BAND) units and the filter of
+failure note 50 (19.3 kohm, 14.6 pF, 1.40 pF; phase margin about 56 degrees), `signoff sim
+signoff/ugari.toml loop --corner tt_025C_1v80,ss_105C_1v71,ff_n40C_1v89 -j 3` (schematic) gave
+at tt a replica wander of 5.06 degrees, over the 5-degree limit, with the run sized for 3
+degrees of the linear loop (0.54 us): the replica, started 83.6 degrees from lock (61.3 set,
+plus its static lock offset of about 21 degrees), overshot to 23 degrees past lock at 0.29 us
+and then crept back with a time constant of about 0.2 us, still 5.6 degrees off when the hold
+window began at 0.59 us. ss_105C_1v71 gave 4.25 degrees in the same run (22.0 minutes at tt,
+21.6 at ss). The run is now sized for 1 degree of the linear loop (tt 0.75 us, ss 0.84 us, ff
+0.95 us for the same starts), about 0.2 us longer at tt.
