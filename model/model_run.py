@@ -45,11 +45,14 @@ TOUT = 1e-9                 # the record's grid (the phases are smooth at this s
 TREF0 = 5e-9                # REF's first rising edge
 COLUMNS = ["thr", "thm", "dfm", "vctrl", "inj", "cpen", "en", "lfpre", "b0", "b1", "b2", "b3"]
 # logic runs: reset released at T_RST; standby from T_SB_ON for T_SB; the run ends T_AFTER
-# after standby
+# after standby. Each segment is long enough that a lock time past its limit is measured, not
+# refused for want of record (HOLD_US after it): cold lock up to 20.1 us (the stretch row's
+# 20 us), relock up to 4 us (twice the specification's 2 us). With 12 and 2.4 us, a loop at
+# half its pump current (the fault cpb_diode_doubled) at ff_n40C_1v89 ran out of record.
 T_RST = 20e-9
-T_SB_ON = 12e-6
+T_SB_ON = 20.5e-6
 T_SB = 0.5e-6
-T_AFTER = 2.4e-6
+T_AFTER = 4.4e-6
 # starting phases: the replica's divider against REF (reference cycles) and the main ring's
 # start against its nearer lock point (output degrees), one pair for the cold start and one
 # for the restart after standby in each run

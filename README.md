@@ -34,7 +34,7 @@ reference edge.
                                                                BAND[3:0], QT[4:0], IQ_CLK, locked, cal_fail
 ```
 
-The charge pump's current follows the band code (0.75 + BAND units): in a current-starved
+The charge pump's current follows the band code (1 + 0.75 BAND units): in a current-starved
 ring the frequency follows the total starve current, so K_VCO at a given frequency falls as the
 band's share of that current rises, and a pump current that rises with the band holds the loop
 gain, and so the bandwidth, close to constant over corners (docs/loopctl.md).
@@ -42,31 +42,50 @@ gain, and so the bandwidth, close to constant over corners (docs/loopctl.md).
 ## Results
 
 One run made these figures: `signoff run signoff/ugari.toml`, run by `.ci/run` on a clean
-clone of commit 76d9d7b with an empty HOME, 2026-12-19 (its `build/signoff/ugari/spec/table.md`;
+clone of commit dda3bcb with an empty HOME, 2026-12-19 (its `build/signoff/ugari/spec/table.md`;
 per-corner figures from each bench's `command.log` and `post.log`). Every figure is from the
 **schematic** (transistor-level ngspice runs of the xschem cells with junction areas and
 estimated wire loads), except those marked **model** (the behavioural loop of `model/`, with
 parameters measured on the schematic at the same corner) and **RTL** (the logic in Icarus).
-None is from an extracted layout: no block is drawn yet. That `.ci/run` took 79.7 minutes on 8
-cores (the aim is 30) and ended SIGNOFF OPEN: everything that failed is on `signoff/pending`.
+None is from an extracted layout: no block is drawn yet. That `.ci/run` took 98.2 minutes on 8
+cores (the aim is 30; 436 single-core minutes of user time) and ended **SIGNOFF FAIL**: every
+row that failed is on `signoff/pending` (spec stage OPEN, 18 of 28 items passed), but the fault
+stage failed: the new fault cpb_diode_doubled was not counted as caught (below). The lock
+check passed.
 
 | row (specification) | limit | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | status |
 |---|---|---|---|---|---|
-| lock_typical_main: main ring I phase, p-p over 50 REF cycles | at most 5 deg | 0.97 | | | met |
-| lock_typical_replica: divided replica at the PFD, p-p | at most 5 deg | 3.06 | | | met |
-| lock_main (every corner) | at most 5 deg | 0.97 | 0.18 | 1.03 | met |
-| lock_replica (every corner) | at most 5 deg | 3.06 | 4.49 | 13.1 | open (ff) |
-| ref_spur: largest spur at one REF offset (edge times) | at most -30 dBc | -54.6 (floor) | -50.7 | -54.0 (floor) | met |
-| power, 800 MHz, 50 fF loads | at most 20 mW | 4.36 | (4.12, not judged) | (5.08, not judged) | met |
+| lock_typical_main: main ring I phase, p-p over 50 REF cycles | at most 5 deg | 0.36 | | | met |
+| lock_typical_replica: divided replica at the PFD, p-p | at most 5 deg | 2.15 | | | met |
+| lock_main (every corner) | at most 5 deg | 0.36 | 0.16 | 1.04 | met |
+| lock_replica (every corner) | at most 5 deg | 2.15 | 1.86 | 2.92 | met |
+| ref_spur: largest spur at one REF offset (edge times) | at most -30 dBc | -53.8 | -50.8 | -58.7 | met |
+| power, 800 MHz, 50 fF loads | at most 20 mW | 4.35 | (4.11, not judged) | (5.08, not judged) | met |
 | band_low: lowest band's lowest frequency (-40/25/105 C) | at most 640 MHz | 357.6-373.3 | 186.0-251.1 | 506.3-575.8 | met |
 | band_high: highest band's highest frequency (-40/25/105 C) | at least 800 MHz | 1556.6-1687.1 | 958.9-1250.9 | 2223.2-2276.5 | met |
 | band_overlap: least overlap in 640-800 MHz (-40/25/105 C) | at least 3 % | 15.07 | 4.56 | 24.43 | met |
 | duty_cycle: largest distance from 50 % of I, IB, Q, QB | at most 3 % | 0.36 | 0.14 | 0.24 | met |
 | duty_cycle_mismatch (10 fixed-seed samples at tt) | at most 3 % | worst 2.13 (0.56-2.13) | | | met |
-| relock from standby (model) | at most 2 us | not printed | not printed | not printed | open |
+| relock from standby (model) | at most 2 us | 1.50 | 1.51 | 1.50 | met |
+| cold_lock (stretch; model) | printed (at most 20 us) | 10.14 | 7.12 | 10.66 | printed |
+| model_agreement: 90-degree REF step, main ring I, largest difference of the responses (model and schematic) | at most 20 % | 51.6 | 45.7 | 52.9 | open |
 | logic_bench: failed checks of the logic's bench (RTL) | 0 | 0 | | | met |
 | logic_reset: outputs unknown after reset (Icarus, RTL) | 0 | 0 | | | met |
-| injection_range_low / _high (project stretch rows; aim +/-2 %) | printed | 0 / 1 % | 0 / 1 % | 0 / 1 % | printed |
+| loop_bandwidth / _640 (project rows: 2 MHz +/-30 %; model) | 1.4 to 2.6 MHz | 2.17 / 1.74 | 2.24 / 1.82 | 1.94 / 1.89 | met |
+| loop_phase_margin / _640 (project rows; model) | at least 50 deg | 56.8 / 56.9 | 54.8 / 56.4 | 56.1 / 55.9 | met |
+| injection_range_low / _high (project stretch rows; aim +/-2 %) | printed | 0.25 / 1.5 % | 0.25 / 1.5 % | 0.25 / 1.5 % | printed |
+
+Faults (patches applied to a copy; `fails` names the row that must catch them):
+band_bits_swapped (the delay stage's band bits 0 and 3 crossed) caught by band_overlap;
+inj_en_before_lock (INJ_EN decoded from the loop-closing states, RTL) caught by logic_bench;
+cpb_diode_doubled (the bias cell's charge-pump reference diode at mult 2, every pump unit
+mirrors about half) **not counted**: on the patched copy I_CP fell to 8.2, 13.4 and 4.5 uA and
+the loop bandwidth to 1.07 and 1.11 MHz at tt and ss, under 1.4 (relock 1.88 and 1.69 us, still
+within 2), but at ff_n40C_1v89 the model bench stopped with an error: a lock time ran out of the
+model's record (the logic runs' segments were 12 us for the cold lock and 2.4 us for the relock,
+each with 0.4 us of record needed after the lock), so that corner gave no value and signoff
+did not count the fault. After the run the segments were lengthened (20.5 and 4.4 us,
+model/model_run.py); @FAULTRERUN@
 
 The loop bench finds its presets in its own runs at each corner (benches/loop.py): a band and
 VCTRL search on one ring, two open-loop runs of ugari_core (the second at the corrected
@@ -75,56 +94,74 @@ preset, which places the main ring's two lock points against REF). Both rings ar
 alike, so REF's placement sets both starting errors: the replica's start is chosen at 55
 output degrees or up to 180 more, so that the main ring starts 87 degrees past one of its two
 lock points (near midway; failure note 66). The loop closes and injection starts together.
+The run lasts the linear loop's settling time for the replica's start, to 1 degree, plus the
+50-cycle hold window.
 
 | loop run (same run) | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
 | band found; K_VCO of the VCTRL search | 2; 336 MHz/V | 5; 196 MHz/V | 0; 653 MHz/V |
-| VCTRL preset / held in the hold window | 0.9114 / 0.9106 V | 0.9613 / 0.9607 V | 0.9305 / 0.9302 V |
+| VCTRL preset / held in the hold window | 0.9114 / 0.9106 V | 0.9613 / 0.9608 V | 0.9305 / 0.9301 V |
 | main ring's lock point against REF (lock-point run) | 305.8 deg | 332.3 deg | 110.8 deg |
-| replica start set; measured against its hold mean | 61.3; 78.8 deg | 109.6; 129.4 deg | 219.3; 240.5 deg |
-| main start from the nearer lock point: aimed, measured | 87; 86.4 deg | 87; 88.5 deg | 85.7; 88.2 deg |
-| replica / main within 2.5 deg of the hold mean from | 0.55 / 0.25 us | 0.62 / 0.36 us | not within / 0.82 us |
-| settling time given (model); simulated time | 0.49 us; 1.05 us | 0.53 us; 1.09 us | 1.1 us (cap); 1.66 us |
-| minutes of the bench's command | 31.5 | 29.9 | 68.5 |
+| replica start set; measured against its hold mean | 61.3; 82.6 deg | 109.6; 130.4 deg | 219.3; 227.4 deg |
+| main start from the nearer lock point: aimed, measured | 87; 86.7 deg | 87; 88.4 deg | 85.7; 87.0 deg |
+| replica / main within 2.5 deg of the hold mean from | 0.66 / 0.25 us | 0.81 / 0.26 us | 0.78 / 0.33 us |
+| settling time given (model); simulated time | 0.75 us; 1.25 us | 0.84 us; 1.35 us | 0.95 us; 1.46 us |
+| minutes of the bench's command | 23.7 | 24.1 | 42.2 |
 
-- The main ring starts 86-88 degrees from the nearer of its two lock points at every corner,
-  as aimed, and locks within 0.25 us (tt) to 0.82 us (ff); its wander in the hold window is
-  0.2-1.0 degrees.
-- At ff_n40C_1v89 the replica had not settled in the hold window (13.1 degrees). Its
-  start was 219 degrees (the start that puts the main ring midway), and the loop there runs at
-  about 1.3 MHz and 47 degrees of margin (model bench, below): the VCTRL search's K_VCO at band
-  0 (653 MHz/V) is about half the figure the band-weighted pump was sized with, and band 0 gets
-  the pump's least current. `lock_replica` stays pending.
-- The reference spur is measured from the edge times of I (ugari_meas.spur). At tt and ff both
-  spurs lie below what the edge times resolve, and the figure printed is that floor.
-- One loop bench took 31.5 and 29.9 minutes at tt and ss and 68.5 at ff in this run (20-21 at tt
-  and ss, 54 at ff, in an earlier `signoff sim` of the same commit's bench), over the 15 minutes aimed at
-  (failure note 60 gives ngspice's statistics: about 42 time points and 4.5-4.9 Newton
-  iterations a nanosecond, three quarters of the time in the devices).
+- Every lock row is met at every corner: the replica wanders 1.9-2.9 degrees and the main
+  ring 0.2-1.0 degrees in the hold window, from starts of 83-227 degrees (replica) and
+  87-88 degrees from the nearer lock point (main).
+- The reference spur is measured from the edge times of I (ugari_meas.spur): -50.8 dBc or
+  below at every corner.
+- One loop bench took 23.7 and 24.1 minutes at tt and ss and 42.2 at ff in this run, over the
+  15 minutes aimed at (failure note 60 gives ngspice's statistics: about 42 time points and
+  4.5-4.9 Newton iterations a nanosecond, three quarters of the time in the devices).
 
 Model bench (benches/model.py: block parameters measured on the schematic at the corner, then
-the behavioural loop with the logic through d_cosim; same run):
+the behavioural loop with the logic through d_cosim; same run; all of its figures in
+model/README.md):
 
 | figure | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| band; K_VCO at 800 MHz; I_CP | 2; 335 MHz/V; 22.6 uA | 5; 196 MHz/V; 37.6 uA | 0; 647 MHz/V; 6.59 uA |
-| loop bandwidth / phase margin at 800 MHz (model) | 2.20 MHz / 52.9 deg | 2.31 MHz / 50.6 deg | 1.29 MHz / 47.0 deg |
-| the same at 640 MHz (model) | 2.51 MHz / 52.2 deg | 2.67 MHz / 48.7 deg | 1.26 MHz / 46.6 deg |
+| band; K_VCO at 800 MHz; I_CP | 2; 335 MHz/V; 18.9 uA | 5; 196 MHz/V; 30.5 uA | 0; 647 MHz/V; 9.53 uA |
+| band; K_VCO at 640 MHz; I_CP | 1; 393 MHz/V; 12.5 uA | 3; 236 MHz/V; 19.8 uA | 0; 629 MHz/V; 9.53 uA |
+| loop bandwidth / phase margin at 800 MHz (model) | 2.17 MHz / 56.8 deg | 2.24 MHz / 54.8 deg | 1.94 MHz / 56.1 deg |
+| the same at 640 MHz (model) | 1.74 MHz / 56.9 deg | 1.82 MHz / 56.4 deg | 1.89 MHz / 55.9 deg |
 | pulse width / delay; divider delay | 155 / 187 ps; 281 ps | 202 / 244 ps; 370 ps | 123 / 148 ps; 220 ps |
-| injection lock range used (low / high) | 0 / 1 % | 0 / 1 % | 0 / 1 % |
-| replica alone: relock / cold lock, worst of the model's runs (model) | 1.06 / 9.17 us | 1.35 / 5.78 us | 1.89 / 10.40 us |
+| injection lock range used (low / high) | 0.25 / 1.5 % | 0.25 / 1.5 % | 0.25 / 1.5 % |
+| relock from standby / cold lock, worst of four runs (model) | 1.50 / 10.14 us | 1.51 / 7.12 us | 1.50 / 10.66 us |
 
-The model bench prints no `relock_us` or `cold_lock_us`: with the measured injection range,
-empty below 8 x REF at the injection bench's resolution, the model's main ring has no lock
-point when it free-runs even slightly fast, so its lock can't be judged (failure note 100); the
-bench says so and exits non-zero. The loop's bandwidth is within 2 MHz +/-30 % with 48.7 to
-52.9 degrees at tt and ss, and below both at ff (the pending row `loop_bandwidth`).
+The charge pump now gives (1 + 0.75 BAND) units, with its output cascodes and switches sized
+for three units, and the filter is 19.3 kohm, 14.6 pF and 1.40 pF (docs/loopctl.md, failure
+notes 50 and 51): every bandwidth lies within 1.74-2.24 MHz with at least 54.8 degrees.
+Relock from standby is mostly the logic's wait: it enables injection 128 reference cycles
+(1.28 us) after standby ends.
 
-Injection bench (benches/injection.py; same run): the main ring locks with REF up to 1 % above
-its free-running frequency / 8 and not 0.5 % below it, at 640 and 800 MHz, at every corner:
-`inj_low_pct` = 0, `inj_high_pct` = 1, far from the +/-2 % aimed at (failure note 13). In the
-loop the main ring free-runs at the replica's frequency (the two rings match on the
-schematic), so it holds lock there; the drawn rings' matching decides it after layout.
+Agreement bench (benches/agreement.py through benches/model.py; same run): the model bench's
+block figures, then one transistor loop run of ugari_core from near lock in which every REF
+edge moves 90 output degrees (312.5 ps) earlier 250 ns after the loop closes, read for 60
+reference cycles, and the model's same step. The divided replica's
+responses agree within 9.4, 7.9 and 13.5 % at tt, ss and ff; the main ring's do not (51.6,
+45.7 and 52.9 %, each in the first reference cycle after the step): on transistors the first
+pulse after the step already advances the ring 17-37 degrees, while the model's sine-shaped
+pull leaves it near its unstable midpoint a cycle longer (failure note 111). At the end of the
+60 cycles the main ring's responses agree within 1.2 points of the step; the replica's within
+6 points at tt and ss and 12 at ff, where the transistor replica is still settling (92.9 %
+against 105.1 %). The bench took 33.9, 32.9 and 38.6 minutes.
+
+![Agreement at tt](docs/img/agreement_tt.png)
+
+Reference phase step at tt_025C_1v80 (agreement bench of the same run): the main ring's I
+phase and the divided replica's phase per reference cycle, as a share of the step, on the
+schematic and in the model.
+
+Injection bench (benches/injection.py; same run): the main ring locks with REF x 8 up to
+1.5 % above its free-running frequency and 0.25 % below it (2 % above and 0.5 % below do not
+lock), at 640 and 800 MHz, at every corner: `inj_low_pct` = 0.25, `inj_high_pct` = 1.5,
+far from the +/-2 % aimed at (failure note 13). The search now bisects to 0.25 % near 0
+(failure note 100). In the loop the main ring free-runs at the replica's frequency (the two
+rings match on the schematic), so it holds lock there; the drawn rings' matching decides it
+after layout.
 
 ![Lock transient at tt](docs/img/lock_transient.png)
 
@@ -166,7 +203,7 @@ block list, with their reasons:
 
 | block | port | change | reason |
 |---|---|---|---|
-| `ugari_cp` | `BAND0..BAND3` | added after `CPB`, before the supplies | the pump's current follows the band code (0.75 + BAND units), so that the loop bandwidth holds over corners |
+| `ugari_cp` | `BAND0..BAND3` | added after `CPB`, before the supplies | the pump's current follows the band code (1 + 0.75 BAND units), so that the loop bandwidth holds over corners |
 | `ugari_ctrl` | all | as the block list gives them; `reg_addr` 4 bits, `reg_wdata`/`reg_rdata` 8 bits | register map in `rtl/README.md` |
 
 ## Layout of the repository
@@ -175,9 +212,9 @@ block list, with their reasons:
 |---|---|
 | `cells/` | leaf cells, hand-written xschem schematics (`make netlists` writes `build/NAME.spice`) |
 | `spice/` | the levels above: `ugari_ring`, `ugari_rings`, `ugari_core` (hand-written SPICE) |
-| `benches/` | ngspice benches: `tuning.sp`; `loop.sp` and `loop_search.sp` (run by `loop.py`); `injection.sp` (run by `injection.py`); `buffers.sp`; `cp_gain.sp`; `model.py` (the model bench); `logic.py` (the logic bench); `ring_startup.sp` |
+| `benches/` | ngspice benches: `tuning.sp`; `loop.sp` and `loop_search.sp` (run by `loop.py`); `injection.sp` (run by `injection.py`); `buffers.sp`; `cp_gain.sp`; `model.py` (the model bench, and with `agreement.py` the agreement bench); `logic.py` (the logic bench); `ring_startup.sp` |
 | `rtl/` | the logic `ugari_ctrl` (SystemVerilog, one module a file) and its benches in `rtl/tb/` |
-| `ugari_meas/` | measurement code of the benches (Python), tested in `tests/` |
+| `ugari_meas/` | measurement code of the benches (Python), tested in `tests/`; `ugari_meas.spice` runs every ngspice deck of the bench scripts |
 | `model/` | the behavioural loop (ngspice, Verilog-A rings, the logic through d_cosim), its runner, and the loop-filter design script |
 | `signoff/` | `ugari.limits.toml` and `rings.limits.toml` (the specification's locked rows, unchanged; the second is included once the rings are drawn), `ugari.toml`, `pending` |
 | `docs/` | datasheet, block notes, design-failure notes (`docs/failures/`), plots (`docs/img/`) |

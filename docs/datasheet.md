@@ -23,7 +23,7 @@ open row and part.
 | CP_EN | in | charge pump enable |
 | INJ_EN | in | injection pulses enable (the logic raises it once the replica locks) |
 | LF_PRE | in | presets VCTRL and the filter's C1 to VDD/2 (band search) |
-| BAND0..BAND3 | in | band code, BAND0 the LSB; a larger code is a higher frequency; it also sets the pump's current (0.75 + BAND units) |
+| BAND0..BAND3 | in | band code, BAND0 the LSB; a larger code is a higher frequency; it also sets the pump's current (1 + 0.75 BAND units) |
 | QT0..QT4, IQ_CLK | in | Q trim and I/Q comparator clock: not built yet, tie low |
 | IQ_OUT | out | I/Q comparator decision: not built yet, not driven |
 | VDD, VSS | supply | 1.8 V +/-5 %, -40 to 105 C |
@@ -58,8 +58,8 @@ From the logic bench (RTL, around its SystemVerilog loop stand-in): cold lock 7.
 | `ugari_injsw` | transmission gate across stage 3's outputs, 2/4 um |
 | `ugari_pulse` | REF AND NOT(delayed REF) AND INJ_EN: about 150 ps at tt |
 | `ugari_pfd` | tristate PFD, dynamic arming/state nodes with keepers, NOR reset with a deliberate delay (no dead zone) |
-| `ugari_cp` | current-steering cascoded charge pump, (0.75 + BAND) units of the bias cell's CPB current (the pump follows the band, so the loop gain holds over corners), CP_EN gates the steering only |
-| `ugari_lf` | R1 16.9 kohm (high-sheet poly, L 16 um) + C1 14.6 pF (8 MIM squares of 30 um), C2 1.83 pF (MIM 30 x 30 um), LF_PRE preset to VDD/2 |
+| `ugari_cp` | current-steering cascoded charge pump, (1 + 0.75 BAND) units of the bias cell's CPB current (one whole unit always on, binary weights of 0.75 unit; the pump follows the band, so the loop gain holds over corners), output cascodes and switches sized for three units, CP_EN gates the steering only |
+| `ugari_lf` | R1 19.3 kohm (high-sheet poly, L 18.4 um) + C1 14.6 pF (8 MIM squares of 30 um), C2 1.40 pF (MIM 30 x 23 um), LF_PRE preset to VDD/2 |
 | `ugari_bias` | resistor-referenced mirror for the offset/band units and the charge pump; source-degenerated V-to-I for the fine units; EN off state |
 | `ugari_div8` | three TSPC divide-by-2 stages |
 | `ugari_buf` | input inverters self-biased through 800 kohm, a cross-coupled restoring latch (L 0.3 um), driver into 50 fF; one on every tap pair of both rings |
@@ -72,30 +72,32 @@ and the loop design).
 
 ## Loop per corner (model, from the blocks measured at that corner)
 
-The charge pump's current follows the band code, (0.75 + BAND) units: in the starved ring a
+The charge pump's current follows the band code, (1 + 0.75 BAND) units: in the starved ring a
 slow corner holds a frequency only in a higher band, where K_VCO is lower by about the factor
 the band raises the starve current, so the loop gain I_CP x K_VCO holds closer over corners
-(docs/loopctl.md, failure note 50). From the model bench of the README's named run (K_VCO and
-I_CP measured on the schematic at the corner, model/loop_design.py's equations, the filter as
-drawn at the corner's resistor and capacitor values):
+(docs/loopctl.md, failure notes 50 and 51). From the model bench of the README's named run
+(K_VCO and I_CP measured on the schematic at the corner, I_CP at each frequency's own band,
+model/loop_design.py's equations, the filter as measured at the corner):
 
-| corner | 800 MHz: band, K_VCO, I_CP | bandwidth / margin | 640 MHz: K_VCO | bandwidth / margin |
+| corner | 800 MHz: band, K_VCO, I_CP | bandwidth / margin | 640 MHz: band, K_VCO, I_CP | bandwidth / margin |
 |---|---|---|---|---|
-| tt_025C_1v80 | 2, 335 MHz/V, 22.6 uA | 2.20 MHz / 52.9 deg | 393 MHz/V | 2.51 MHz / 52.2 deg |
-| ss_105C_1v71 | 5, 196 MHz/V, 37.6 uA | 2.31 MHz / 50.6 deg | 236 MHz/V | 2.67 MHz / 48.7 deg |
-| ff_n40C_1v89 | 0, 647 MHz/V, 6.59 uA | 1.29 MHz / 47.0 deg | 629 MHz/V | 1.26 MHz / 46.6 deg |
+| tt_025C_1v80 | 2, 335 MHz/V, 18.9 uA | 2.17 MHz / 56.8 deg | 1, 393 MHz/V, 12.5 uA | 1.74 MHz / 56.9 deg |
+| ss_105C_1v71 | 5, 196 MHz/V, 30.5 uA | 2.24 MHz / 54.8 deg | 3, 236 MHz/V, 19.8 uA | 1.82 MHz / 56.4 deg |
+| ff_n40C_1v89 | 0, 647 MHz/V, 9.53 uA | 1.94 MHz / 56.1 deg | 0, 629 MHz/V, 9.53 uA | 1.89 MHz / 55.9 deg |
 
-2 MHz +/-30 % and 50 degrees are met at tt, at ss at 800 MHz, and not at ss at 640 MHz (48.7
-degrees) nor at ff (pending row `loop_bandwidth`).
+2 MHz +/-30 % and 50 degrees are met at every corner at both frequencies (the project's rows
+loop_bandwidth and loop_phase_margin). Not run: other temperatures (at ss, -40 C the tuning
+bench puts 800 MHz in band 10), mismatch, and the neighbouring band that also holds a
+frequency. Relock from standby takes 1.50-1.51 us and cold lock 7.1-10.7 us (model).
 
 ## Injection
 
 The main ring's injection lock range (injection bench, schematic, README's named run): with
-REF x 8 up to 1 % above the free-running ring it locks, 0.5 % below it does not, at 640 and
-800 MHz at every corner (`inj_low_pct` 0, `inj_high_pct` 1). The aim is +/-2 %; failure note 13
-records the attempts. Locked in the loop (the two rings matched on the schematic), the main
-ring's I output wanders 0.2-1.0 degrees peak-to-peak and the reference spur is -50.7 dBc or
-below.
+REF x 8 up to 1.5 % above the free-running ring it locks, 2 % above does not; 0.25 % below
+locks, 0.5 % below does not; at 640 and 800 MHz at every corner (`inj_low_pct` 0.25,
+`inj_high_pct` 1.5). The aim is +/-2 %; failure note 13 records the attempts. Locked in the
+loop (the two rings matched on the schematic), the main ring's I output wanders 0.2-1.0
+degrees peak-to-peak and the reference spur is -50.8 dBc or below.
 
 ## Performance
 
@@ -104,23 +106,27 @@ section (`signoff run signoff/ugari.toml` in `.ci/run` on a clean clone).
 
 | row (specification) | limit | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | status |
 |---|---|---|---|---|---|
-| lock_typical_main: main ring I phase, p-p over 50 REF cycles | at most 5 deg | 0.97 | | | met |
-| lock_typical_replica: divided replica at the PFD, p-p | at most 5 deg | 3.06 | | | met |
-| lock_main (every corner) | at most 5 deg | 0.97 | 0.18 | 1.03 | met |
-| lock_replica (every corner) | at most 5 deg | 3.06 | 4.49 | 13.1 | open (ff) |
-| ref_spur: largest spur at one REF offset (edge times) | at most -30 dBc | -54.6 (floor) | -50.7 | -54.0 (floor) | met |
-| power, 800 MHz, 50 fF loads | at most 20 mW | 4.36 | (4.12, not judged) | (5.08, not judged) | met |
+| lock_typical_main: main ring I phase, p-p over 50 REF cycles | at most 5 deg | 0.36 | | | met |
+| lock_typical_replica: divided replica at the PFD, p-p | at most 5 deg | 2.15 | | | met |
+| lock_main (every corner) | at most 5 deg | 0.36 | 0.16 | 1.04 | met |
+| lock_replica (every corner) | at most 5 deg | 2.15 | 1.86 | 2.92 | met |
+| ref_spur: largest spur at one REF offset (edge times) | at most -30 dBc | -53.8 | -50.8 | -58.7 | met |
+| power, 800 MHz, 50 fF loads | at most 20 mW | 4.35 | (4.11, not judged) | (5.08, not judged) | met |
 | band_low: lowest band's lowest frequency (-40/25/105 C) | at most 640 MHz | 357.6-373.3 | 186.0-251.1 | 506.3-575.8 | met |
 | band_high: highest band's highest frequency (-40/25/105 C) | at least 800 MHz | 1556.6-1687.1 | 958.9-1250.9 | 2223.2-2276.5 | met |
 | band_overlap: least overlap in 640-800 MHz (-40/25/105 C) | at least 3 % | 15.07 | 4.56 | 24.43 | met |
 | duty_cycle: largest distance from 50 % of I, IB, Q, QB | at most 3 % | 0.36 | 0.14 | 0.24 | met |
 | duty_cycle_mismatch (10 fixed-seed samples at tt) | at most 3 % | worst 2.13 (0.56-2.13) | | | met |
-| relock from standby (model) | at most 2 us | not printed | not printed | not printed | open |
+| relock from standby (model) | at most 2 us | 1.50 | 1.51 | 1.50 | met |
+| cold_lock (stretch; model) | printed (at most 20 us) | 10.14 | 7.12 | 10.66 | printed |
+| model_agreement: 90-degree REF step, main ring I, largest difference of the responses (model and schematic) | at most 20 % | 51.6 | 45.7 | 52.9 | open |
 | logic_bench: failed checks of the logic's bench (RTL) | 0 | 0 | | | met |
 | logic_reset: outputs unknown after reset (Icarus, RTL) | 0 | 0 | | | met |
-| injection_range_low / _high (project stretch rows; aim +/-2 %) | printed | 0 / 1 % | 0 / 1 % | 0 / 1 % | printed |
+| loop_bandwidth / _640 (project rows: 2 MHz +/-30 %; model) | 1.4 to 2.6 MHz | 2.17 / 1.74 | 2.24 / 1.82 | 1.94 / 1.89 | met |
+| loop_phase_margin / _640 (project rows; model) | at least 50 deg | 56.8 / 56.9 | 54.8 / 56.4 | 56.1 / 55.9 | met |
+| injection_range_low / _high (project stretch rows; aim +/-2 %) | printed | 0.25 / 1.5 % | 0.25 / 1.5 % | 0.25 / 1.5 % | printed |
 
-Other figures (schematic): power 4.36 mW at tt in the loop (the specification's case), 4.12
+Other figures (schematic): power 4.35 mW at tt in the loop (the specification's case), 4.11
 mW at ss, 5.08 mW at ff; ring tuning, band plan and K_VCO per band in docs/ring.md; pump
 gain per band in docs/loopctl.md; buffer duty cycle, input charge and static current in
 docs/clock_cells.md; injection pulse 155 ps at tt, 202 ps at ss, 123 ps at ff and divider delay
@@ -128,8 +134,8 @@ docs/clock_cells.md; injection pulse 155 ps at tt, 202 ps at ss, 123 ps at ff an
 
 ## Not yet measured or built
 
-Everything in `signoff/pending`: the agreement bench, relock and cold lock of the model (the
-main ring's injection range), the rings bench (main free-running error), the quadrature stage,
-the jitter estimate, the logic's flow and the quadrature integrator, the layout of the rings,
-the replica's lock at ff, the loop's bandwidth at ff, the injection range of +/-2 % and the top
-band of 1.33 GHz at ss, -40 C.
+Everything in `signoff/pending`: the model's agreement with the transistor loop (built, not
+met), the rings bench (main free-running error), the quadrature stage, the jitter estimate, the
+logic's flow and the quadrature integrator, the layout of the rings, the injection range of
++/-2 %, the top band of 1.33 GHz at ss, -40 C, and the run times (one loop run within 15
+minutes, CI within 30).

@@ -244,7 +244,8 @@ the band and VCTRL for 640 and 800 MHz in its own runs at the corner (band searc
 VCTRL search of five points, then a 100 ns free run read over its last 30 ns), then puts REF at
 (1 + offset) x f_free / 8 and judges lock over the last 12 of 24 reference periods (phase at
 each REF edge within 30 degrees peak-to-peak, drift under 10 degrees); two lock runs on each
-side of each frequency (1 %, then 2 % or 0.5 %). Figures: inj_low_pct / inj_high_pct (the worse
+side of each frequency (1 %, then 2 % or 0.5 %, then one more bisection step, to 0.25 % near
+0). Figures: inj_low_pct / inj_high_pct (the worse
 of 640 and 800 MHz; "low" is REF x 8 below the free-running ring), each frequency's pair, and an
 edge-phase spur estimate of the locked runs (it follows the offset: 2 pi x 8 x offset radians of
 correction a reference period). The figures of the stage as drawn, at every corner, are those of
@@ -257,6 +258,11 @@ Earlier runs of the bench (schematic, tt_025C_1v80):
   tt_025C_1v80`: 640 and 800 MHz both -1 % and -0.5 % not locked, +1 % and +2 % locked
   (11.6 minutes on one core beside other runs).
 
-The range is one-sided or narrow: the short advances the ring by up to about one stage delay
+In the README's named run (the clean-clone CI run of dda3bcb) the ring locked from -0.25 % to
++1.5 % at 640 and 800 MHz at every corner (-0.5 % and +2 % do not lock); a lock run at -0.375 %
+at 800 MHz, run alone from that run's deck, locked at every corner near its edge (failure note
+111).
+
+The range is narrow on the slow side: the short advances the ring by up to about one stage delay
 (30-50 ring degrees measured) and retards it only as long as it holds the stage (failure
 note 13), and +/-2 % needs 57.6 degrees of correction at every reference edge.

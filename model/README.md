@@ -67,9 +67,11 @@ stay so to the end of the segment (at least 0.4 us of hold after it).
 
 **Runs of the bench.** Four runs with the logic, each: reset released at 20 ns with VCTRL and
 C1 at 0 V and the rings stopped at a cold starting phase, the cold start (band search from
-band 8, LF_PRE, loop closing, lock windows, injection enable), standby at 12 us for 0.5 us
+band 8, LF_PRE, loop closing, lock windows, injection enable), standby at 20.5 us for 0.5 us
 (EN low: rings, pump off; VCTRL held; band kept), the restart at a second starting phase, and
-2.4 us after it. Starting phases: the replica's divider at 1/8, 3/8, 5/8 and 7/8 of a
+4.4 us after it (long enough to measure a cold lock up to 20.1 us and a relock up to 4 us with
+0.4 us of record after each; the named run used 12 and 2.4 us, and the fault cpb_diode_doubled
+ran out of record at ff there). Starting phases: the replica's divider at 1/8, 3/8, 5/8 and 7/8 of a
 reference cycle from its lock point, the main ring 80 degrees either side of its nearer lock
 point (next to the unstable point at 90 degrees, where Adler's lock time grows without
 bound). `cold_lock_us` is the worst lock time after reset, `relock_us` the worst after standby.
@@ -93,53 +95,38 @@ Time step at most 10 ps (an FB edge is placed within one step).
 
 ## What was run
 
-Bench `model` through `signoff sim signoff/ugari.toml model --corner C`: block figures from
-transistor-level runs of the schematics (no extracted layout) at that corner, lock times from
-the model with those parameters. Run folder build/signoff/ugari.sim.model/spec/model/C/.
+Bench `model` in `signoff run signoff/ugari.toml` (`.ci/run` on a clean clone of commit
+dda3bcb, 2026-12-19; the README's named run): block figures from transistor-level runs of the
+schematics (no extracted layout) at that corner, lock times from the model with those
+parameters. Run folder build/signoff/ugari/spec/model/C/.
 
 | figure | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | source |
 |---|---|---|---|---|
-| band at 800 / 640 MHz | 2 / 1 | 4 / 2 | 0 / 0 | model_band.sp, model_vctrl.sp (schematic) |
-| VCTRL at 800 / 640 MHz | 0.814 / 0.735 V | 0.652 / 0.803 V | 0.840 / 0.626 V (640: extrapolated below 0.705 V) | model_vctrl.sp (schematic) |
-| K_VCO at 800 / 640 MHz | 358.6 / 386.9 MHz/V | 239.0 / 290.5 MHz/V | 831.4 / 777.1 MHz/V | model_vctrl.sp (schematic) |
-| I_CP | 17.07 uA (own pump deck) | 31.37 uA (cp_gain.sp; own deck 31.40) | 6.59 uA (cp_gain.sp; own deck 6.59) | schematic |
-| zero-offset charge Q0 | +0.54 fC a cycle | +2.06 fC a cycle | +0.54 fC a cycle | model_pump.sp (schematic) |
-| PFD reset overlap | 389 ps | 491 ps | 338 ps | model_pump.sp (schematic) |
-| R, C1, C2 | 14.87 kohm, 20.00 pF, 1.520 pF | 19.41 kohm, 16.32 pF, 2.044 pF | 14.49 kohm, 12.87 pF, 1.611 pF | model_lf.sp (schematic, ac) |
-| preset voltage, resistance | 0.890 V, 12.4 kohm | 0.847 V, 13.6 kohm | 0.933 V, 10.3 kohm | model_lf_op.sp, model_lf_pre.sp (schematic) |
+| band at 800 / 640 MHz | 2 / 1 | 5 / 3 | 0 / 0 | model_band.sp, model_vctrl.sp (schematic) |
+| VCTRL at 800 / 640 MHz | 0.911 / 0.803 V | 0.961 / 0.840 V | 0.930 / 0.679 V | model_vctrl.sp (schematic) |
+| K_VCO at 800 / 640 MHz | 335.3 / 393.1 MHz/V | 196.3 / 236.3 MHz/V | 647.3 / 629.2 MHz/V | model_vctrl.sp (schematic) |
+| I_CP at 800 / 640 MHz | 18.88 / 12.48 uA | 30.53 / 19.82 uA | 9.53 / 9.53 uA | model_cp_gain.sp, model_cp_gain_640.sp (schematic) |
+| zero-offset charge Q0 | +1.40 fC a cycle | +1.94 fC a cycle | +0.38 fC a cycle | model_pump.sp (schematic) |
+| PFD reset overlap | 387 ps | 489 ps | 337 ps | model_pump.sp (schematic) |
+| R, C1, C2 | 19.24 kohm, 14.55 pF, 1.400 pF | 22.16 kohm, 16.32 pF, 1.572 pF | 16.53 kohm, 12.87 pF, 1.237 pF | model_lf.sp (schematic, ac) |
+| preset voltage, resistance | 0.890 V, 15.5 kohm | 0.847 V, 16.4 kohm | 0.933 V, 11.4 kohm | model_lf_op.sp, model_lf_pre.sp (schematic) |
 | pulse width, delay from REF | 155 ps, 187 ps | 202 ps, 244 ps | 123 ps, 148 ps | model_pulse.sp (schematic) |
-| divider delay | 279 ps | 368 ps | 220 ps | model_div.sp (schematic) |
-| main ring free-running at the 800 MHz preset | 800.39 MHz | 801.55 MHz | 803.90 MHz | inj_free_run.sp (schematic) |
-| inj_low_pct / inj_high_pct | 0 / 1 % (-0.5 % and +1.5 % do not lock) | 0 / 2.5 % (-0.5 % and +3 % do not lock) | 0 / 1 % (-0.5 % and +2 % do not lock) | lock_800_m0..2.sp, lock_800_p0..2.sp (schematic) |
-| bw_mhz, pm_deg at 800 MHz | 1.719 MHz, 59.9 deg | 2.337 MHz, 50.5 deg | 1.566 MHz, 49.9 deg | loop_design.py's bw_pm with the figures above |
-| bw, pm at 640 MHz | 1.838 MHz, 60.1 deg | 2.724 MHz, 48.4 deg | 1.485 MHz, 49.1 deg | the same with K_VCO at 640 MHz |
-| band the logic chose (all four runs) | 2 | 3 | 0 | model_logic_s0..s3.sp (model, with the logic) |
-| replica_relock_us (worst of 4) | 1.229 us | 1.326 us | 1.301 us | model_logic_s0..s3.sp (model, with the logic) |
-| replica_cold_lock_us (worst of 4) | 6.015 us | 5.742 us | 5.495 us | model_logic_s0..s3.sp (model, with the logic) |
-| relock_us, cold_lock_us | not printed | not printed | not printed | the main ring has no measured lock range on its fast side (failure note 100) |
-| block measurements / whole bench | 10.3 / 15.2 single-core minutes | 12.8 / about 18 | 12.4 / about 16 | |
+| divider delay | 281 ps | 370 ps | 220 ps | model_div.sp (schematic) |
+| main ring free-running at the 800 MHz preset | 800.2 MHz | 800.1 MHz | 800.2 MHz | inj_free_run.sp (schematic) |
+| inj_low_pct / inj_high_pct | 0.25 / 1.5 % | 0.25 / 1.5 % | 0.25 / 1.5 % | lock_800_m0..2.sp, lock_800_p0..2.sp (schematic; -0.5 % and +2 % do not lock) |
+| bw_mhz, pm_deg at 800 MHz | 2.167 MHz, 56.8 deg | 2.242 MHz, 54.8 deg | 1.935 MHz, 56.1 deg | loop_design.py's bw_pm with the figures above |
+| bw, pm at 640 MHz | 1.740 MHz, 56.9 deg | 1.821 MHz, 56.4 deg | 1.889 MHz, 55.9 deg | the same with K_VCO and I_CP at 640 MHz |
+| relock_us, cold_lock_us (worst of the model's runs) | 1.496 / 10.14 us | 1.507 / 7.12 us | 1.501 / 10.66 us | model_logic_s0..s3.sp (model, with the logic) |
+| block measurements / whole bench | 15.0 / 18.0 single-core minutes | 14.4 / 17.4 | 13.6 / 16.7 | |
 
-The ss I_CP (31.4 uA against 17.1 at tt) and filter are those of the cells as netlisted at
-the time of each run: between the two runs the pump gained band inputs (its current now
-follows the band code) and the filter's values changed. Each corner's figures come from its
-own run. The model takes I_CP at the tuning search's band (band 4 at ss) for every band,
-also for band 3, which the logic chose there.
-
-At tt the logic's band search (from band 8 down, one step back up) chose the tuning search's
-band 2. At ss it chose band 3 and locked there with VCTRL at 1.04 V: the band search's short
-segments read band 4 at 836 MHz and band 3 at 742 MHz at vdd/2, but settled (the VCTRL search's
-16 ns segments) band 4 reads 1.8 % higher, and the model scales every band by that ratio, so
-at the preset voltage band 3 is the nearer (-5.6 % against +6.2 %). In band 3 the model uses
-band 4's tuning curve scaled (see the limits below). The replica's lock times are those of the
-replica alone: the logic enables injection 128 reference cycles after standby ends (1.28 us),
-so a main ring that locked would add at least that wait and its own Adler settling.
-
-ff_n40C_1v89 is the bench's second run there, after the change of failure note 101 (VCTRL
-search segments of 24 ns, one extra segment before each set); tt and ss were run before it
-(16 ns, no extra segment). The cells changed between the runs (the pump gained band inputs,
-the filter changed and the ring's band frequencies moved), so the columns are three states of the design, each
-measured in its own run. At ff the lowest band is too fast for 640 MHz within the searched
-VCTRL range (685.8 MHz at 0.705 V): its VCTRL is extrapolated.
+In all four runs with the logic at each corner the logic's band search (from band 8 down, one
+step back up) chose the VCTRL search's band: 2 at tt, 5 at ss, 0 at ff. Relock from standby
+took 1.35-1.50 us at every corner, most of it the logic's wait: it enables injection 128
+reference cycles (1.28 us) after standby ends, and the main ring then locks within a few
+reference cycles; the cold
+lock, band search included, 5.8-10.7 us. The relock's spread over the four starts is the
+replica's pull-in from where its phase restarts. At ff the lowest band is too fast for 640 MHz
+within the searched VCTRL range: its VCTRL (0.679 V) is extrapolated below the first point.
 
 The model's time step was checked once on a scratch case (the tt block figures above, with a
 two-sided lock range of 1 % and 1.5 % assumed for that check only, one logic run): a largest

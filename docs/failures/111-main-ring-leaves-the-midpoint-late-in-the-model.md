@@ -55,3 +55,12 @@ judged, and the model bench's lock times would move with it (not rerun).
 ss_105C_1v71` and `--corner ff_n40C_1v89` (decks agree_loop.sp and model_step.sp in each run
 folder, agreement_responses.dat the responses; schematic and model); the scratch model runs
 as above (model).
+
+**Later (the bracket narrowed by one step).** The 800 MHz lock run at -0.375 % (the injection
+bench's deck lock_800_m2.sp of the clean-clone CI run of dda3bcb with REF's period for -0.375 %,
+run alone; schematic) locks at all three corners: phase span over the judged window 6.3
+degrees at tt, 1.9 at ss, 9.4 at ff (drift 3.6, 1.0, 4.9 degrees; REF x 8 against the ring
+1.0001-1.0003), close to the edge. The weak side therefore lies between 0.375 % and 0.5 %, the
+range in which the two-half-sine pull gave 7.5-17.4 % in the scratch runs above. A fourth
+bisection step in the injection search (0.125 % near 0) and that equation in
+model/ring_phase.va are the next step; neither is made yet.
