@@ -85,7 +85,13 @@ within 2), but at ff_n40C_1v89 the model bench stopped with an error: a lock tim
 model's record (the logic runs' segments were 12 us for the cold lock and 2.4 us for the relock,
 each with 0.4 us of record needed after the lock), so that corner gave no value and signoff
 did not count the fault. After the run the segments were lengthened (20.5 and 4.4 us,
-model/model_run.py); @FAULTRERUN@
+model/model_run.py). On a patched copy of that commit (dd386d6), `signoff sim
+signoff/ugari.toml model --corner ff_n40C_1v89` gives I_CP 4.54 uA, a bandwidth of 1.07 MHz
+(under 1.4) and a relock of 2.24 us (over 2), and prints every figure; the same bench on the
+unpatched commit gives 1.94 MHz, a relock of 1.505 us and a cold lock of 10.66 us at ff (1.501
+and 10.66 us in the named run). signoff's fault stage itself was not rerun on dd386d6 (a
+faults-only `signoff run` first repeats the whole spec stage, about an hour), so the fault
+stays on `signoff/pending` as not shown caught by signoff.
 
 The loop bench finds its presets in its own runs at each corner (benches/loop.py): a band and
 VCTRL search on one ring, two open-loop runs of ugari_core (the second at the corrected
