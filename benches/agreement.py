@@ -70,7 +70,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 from ugari_meas import MeasureError  # noqa: E402
-from ugari_meas import agreement, loop, presets  # noqa: E402
+from ugari_meas import agreement, loop  # noqa: E402
 from ugari_meas.waveform import crossings  # noqa: E402
 import model_run  # noqa: E402
 
@@ -168,19 +168,7 @@ def open_run(folder, name, corner, vdd, header, netlist, band, vctrl, kicks, tst
     run = LOOP.ngspice(folder, name, core_deck(corner, vdd, header, netlist, band, vctrl, {
         "tdel_ref": "1", "t_cp": "1", "t_inj": "1", "tstop": f"{tstop_ns}n"}, kicks),
         {"loop.dat": loop.COLUMNS, "ring.dat": LOOP.RING_COLUMNS})
-    ring = run["ring.dat"]
-    f = presets.segment_frequency(ring["t"], ring["rp0"] - ring["rn0"],
-                                  (tstop_ns - LOOP.PRE_FREQ_NS) * 1e-9, tstop_ns * 1e-9)
-    if not f > 0:
-        raise MeasureError(f"the replica ring did not oscillate in {name}")
-    fb = crossings(run["loop.dat"]["t"], run["loop.dat"]["fb"], 0.5 * vdd)
-    fb = fb[fb > LOOP.FB_AFTER_NS * 1e-9]
-    if fb.size < 1:
-        raise MeasureError(f"the divider gave no FB edge after {LOOP.FB_AFTER_NS} ns in {name}")
-    main_tap = crossings(ring["t"], ring["mp0"] - ring["mn0"], 0.0)
-    if main_tap.size < 8:
-        raise MeasureError(f"the main ring did not oscillate in {name}")
-    return f, fb, main_tap
+    return LOOP.open_loop_figures(run, name, vdd, tstop_ns)
 
 
 def behind_lock(main_deg, lock_deg):

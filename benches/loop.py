@@ -225,10 +225,17 @@ def open_loop(folder, name, corner, vdd, header, netlist, band, vctrl, tstop_ns=
     run = ngspice(folder, name, loop_deck(corner, vdd, header, netlist, band, vctrl, {
         "tdel_ref": "1", "t_cp": "1", "t_inj": "1", "tstop": f"{tstop_ns}n"}),
         {"loop.dat": loop.COLUMNS, "ring.dat": RING_COLUMNS})
+    return open_loop_figures(run, name, vdd, tstop_ns)
+
+
+def open_loop_figures(run, name, vdd, tstop_ns):
+    """From an open-loop run of the core (its loop.dat and ring.dat): the replica's frequency
+    (Hz) over the run's last PRE_FREQ_NS, the FB rising edges after FB_AFTER_NS, and the main
+    ring's tap-0 rising zero crossings (MP0 - MN0)."""
     ring = run["ring.dat"]
     f = presets.segment_frequency(ring["t"], ring["rp0"] - ring["rn0"],
                                   (tstop_ns - PRE_FREQ_NS) * 1e-9, tstop_ns * 1e-9)
-    if f <= 0:
+    if not f > 0:
         raise MeasureError(f"the replica ring did not oscillate in {name}")
     fb = crossings(run["loop.dat"]["t"], run["loop.dat"]["fb"], 0.5 * vdd)
     fb = fb[fb > FB_AFTER_NS * 1e-9]
