@@ -5,14 +5,20 @@ calls run() here.
 
 Transistor run (ugari_core on benches/loop.sp, every block in transistors, the loop bench's
 25 ps step: 50 steps an output cycle). Its presets come from this bench's own runs at the
-corner, through benches/loop.py's functions:
+corner, through benches/loop.py's functions and the kick deck:
 1. band, VCTRL and K_VCO: the model bench's tuning search (its first block measurement);
 2. an open-loop run of the core at that VCTRL (REF low, CP_EN and INJ_EN low): the
    replica's frequency corrects the preset by (8 x REF - f) / K_VCO;
 3. the lock-point run (the search deck's ring injection-locked at the corrected preset):
    where the main ring's tap 0 sits against REF in lock (two lock points 180 degrees apart),
    and REF's lag from its source to its mid-supply crossing;
-4. an open-loop run at the corrected preset, up to the loop's closing (the loop run is this
+4. the kick deck (kick_deck, at the corrected preset): the core's two rings, open loop, once
+   for each kick of MAIN_KICKS (the main ring kicked so, the replica on tap 0, each pair with
+   its own bias cell, the core's buffers and loads): each kick's shift, how far the main
+   ring's tap 0 comes after its replica's on their first rising crossings after KICK_READ_NS,
+   less the same with the tap-0 kick (printed as kick_shift_K_deg, K the kick's place in
+   MAIN_KICKS);
+5. an open-loop run at the corrected preset, up to the loop's closing (the loop run is this
    run until then), with the main ring kicked on the taps that start_kick chooses; repeated
    (at most OPEN_TRIES runs) with the preset corrected again while the replica runs more than
    PRESET_TOL from 8 x REF, or with another kick while the main ring starts outside
@@ -21,18 +27,20 @@ Placement: REF's rising edges are put Q0 / I_CP behind the free-running FB edges
 replica's lock point: FB leads by the time in which the pump's gain cancels its zero-offset
 charge, both from the model bench's pump deck), and the main ring, whose phase against REF
 is then fixed by the two rings' kicks, is kicked on the taps (MAIN_KICKS) that put it a
-little behind one of its lock points (at least MAIN_AIM_DEG): behind, so that it locks by
+little behind one of its lock points (at least MAIN_AIM_DEG; guessed from the first open-loop
+run, with the tap-0 kick, and the kick's measured shift): behind, so that it locks by
 advancing, the direction in which its injection pulls hard (failure notes 13 and 100: REF x 8
-up to 1-1.5 % above the free-running ring locks, 0.25 % below). The loop closes and
+up to 1.5-1.75 % above the free-running ring locks, 0.375 % below). The loop closes and
 injection starts together 3 ns before that FB edge.
-5. The loop run: REF from a PWL of every edge (0..vdd, 100 ps edges, the same 50 ohm), the
+6. The loop run: REF from a PWL of every edge (0..vdd, 100 ps edges, the same 50 ohm), the
    pre-step grid until REF's rising edge k_step, PRE_SETTLE_NS after the loop closes; from
    that edge on every edge STEP_DEG output degrees earlier (REF leads: both rings must
    advance). Why earlier: the main ring's two lock points are 180 degrees apart, so a
    90-degree step leaves it at the midpoint; its injection pulls it forward far harder than
    back, and the loop itself speeds the rings up after an earlier REF, so both push it to the
-   lock point ahead. A later REF would leave it to the weak side at the midpoint, where the
-   model's phase-averaged pull and the transistors' could choose different lock points.
+   lock point ahead. A later REF would leave it on the weak side, near the unstable point
+   (w of a lock period ahead of the lock point in the model's half-sine pull), where the
+   model and the transistors could choose different lock points.
    The run lasts WINDOW_CYCLES reference cycles after the step: the loop (about 2 MHz, phase
    margin 55-57 degrees in the model bench's figures) is past its overshoot by then and the
    main ring within 1.5 % of the step (measured at the three corners; the replica within 8 %).
@@ -52,8 +60,8 @@ replica at the PFD. A run with a ring not steady before the step, a missing edge
 ngspice run exits non-zero.
 
 Figures: step_err_pct, replica_step_err_pct, step_deg (REF's measured step), the settled
-values of the four responses (share of the step, %), the presets and placements, the
-pre-step steadiness of both rings in both runs, loop_run_ns, agree_minutes (the transistor and
+values of the four responses (share of the step, %), the presets and placements, the kicks'
+shifts, the pre-step steadiness of both rings in both runs, loop_run_ns, agree_minutes (the transistor and
 model runs of this bench) and, from benches/model.py, sim_minutes. Plot: agreement.png in the
 run folder (a copy in docs/img/agreement_tt.png at tt_025C_1v80).
 """
@@ -71,7 +79,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 
 from ugari_meas import MeasureError  # noqa: E402
 from ugari_meas import agreement, loop  # noqa: E402
-from ugari_meas.waveform import crossings  # noqa: E402
+from ugari_meas.waveform import crossings, wrap_deg  # noqa: E402
 import model_run  # noqa: E402
 
 
@@ -101,30 +109,48 @@ MAIN_LEAST_DEG = -5.0        # ... and at least this (a start further ahead trie
                              # and after the last try is moved behind by REF, below)
 REPLICA_MOVE_MAX_DEG = 45.0  # ... by putting REF up to this far ahead of the replica's FB edge
 # Kicks of the main ring's taps at t = 0 (.ic, KICK_V either side of vdd/2 on tap k's pair,
-# sign -1 the other way round) and how far each moves its tap 0 against the replica's (kicked
-# on tap 0 as benches/loop.py does), output degrees, later positive: measured on the first
-# rising crossings after 50 ns of open-loop runs of the core at tt_025C_1v80, band 2, VCTRL
-# 0.91 V (scratch runs, schematic). The ring's start-up is not linear in the kick: modulo 180
-# degrees these eight cover 0..117 degrees, and none lands in 117..180. Only a choice rests on
-# these numbers: the open-loop run with the chosen kick measures where the main ring starts,
-# and that is what places REF and what is printed.
+# sign -1 the other way round). How far each moves the main ring's tap 0 against the
+# replica's (kicked on tap 0, as benches/loop.py kicks both rings), less the same with the
+# tap-0 kick, its shift, is measured in this bench's own run at the corner (kick_shifts, at
+# the corrected preset): the ring's start-up is not linear in the kick and not the same at
+# every corner (failure note 112). Only a choice rests on the shifts: the open-loop run with
+# the chosen kick measures where the main ring starts, and that is what places REF and what
+# is printed. The first kick is the reference.
 MAIN_KICKS = {
-    "tap0": ([(0, +1)], 0.0),
-    "tap3": ([(3, +1)], -154.7),
-    "tap0+tap1": ([(0, +1), (1, +1)], -117.5),
-    "tap0+tap3": ([(0, +1), (3, +1)], -103.0),
-    "tap0+tap2": ([(0, +1), (2, +1)], 88.3),
-    "tap2": ([(2, +1)], -85.7),
-    "tap1": ([(1, +1)], -70.9),
-    "tap0-tap3": ([(0, +1), (3, -1)], -62.7),
+    "tap0": [(0, +1)],
+    "tap3": [(3, +1)],
+    "tap0+tap1": [(0, +1), (1, +1)],
+    "tap0+tap3": [(0, +1), (3, +1)],
+    "tap0+tap2": [(0, +1), (2, +1)],
+    "tap2": [(2, +1)],
+    "tap1": [(1, +1)],
+    "tap0-tap3": [(0, +1), (3, -1)],
 }
 KICK_V = LOOP.KICK_V
+# The kick deck (kick_deck, kick_shifts): the core's two rings once for each kick. A kick of
+# the main ring also moves the replica that shares its bias cell, and REF is placed against
+# the replica's FB, so each main ring is read against its own replica: in open-loop runs of
+# the core at tt_025C_1v80 (band 2, the corrected preset 0.9114 V; scratch runs, schematic)
+# three of the kicks moved the replica's tap 0 by 19.5-20.3 degrees at 52 ns against the run
+# with the tap-0 kick, and one by 7.0. Read on the first rising crossings of tap 0 after
+# KICK_READ_NS, the earliest closing of the loop, near which the open-loop runs give the main
+# ring's phase (benches/loop.py's main_phase_at); the run lasts KICK_RUN_NS. At that preset
+# the deck's shifts and those of the eight open-loop runs agreed within 0.1 degrees, where
+# eight main rings two to a bias cell, without replicas, missed six of the seven by 7-37
+# degrees. With KLU the deck took 9.2 single-core minutes at tt_025C_1v80, 8.1 at
+# ss_105C_1v71 and 14.5 at ff_n40C_1v89, with the default sparse solver 16.9, 15.1 and 26.7
+# for the same shifts within 0.05 degrees (scratch runs of kick_shifts at the model bench's
+# tuning and the corrected preset, schematic).
+KICK_READ_NS = LOOP.FB_AFTER_NS - LOOP.CLOSE_BEFORE_NS
+KICK_RUN_NS = KICK_READ_NS + 4.0     # three output cycles and more
 
 
-def kick_ic(vdd, kicks):
+def kick_ic(vdd, kicks, ring="xdut.M", copy=""):
+    """.ic of a kick on the taps of the ring whose tap nets are {ring}P{tap}{copy} and
+    {ring}N{tap}{copy}."""
     mid = 0.5 * vdd
-    return " ".join(f"v(xdut.MP{tap})={mid + sign * KICK_V:.3f} v(xdut.MN{tap})={mid - sign * KICK_V:.3f}"
-                    for tap, sign in kicks)
+    return " ".join(f"v({ring}P{tap}{copy})={mid + sign * KICK_V:.3f} "
+                    f"v({ring}N{tap}{copy})={mid - sign * KICK_V:.3f}" for tap, sign in kicks)
 
 
 def ref_pwl(vdd, first_source, k_step, n_edges, shift):
@@ -171,20 +197,89 @@ def open_run(folder, name, corner, vdd, header, netlist, band, vctrl, kicks, tst
     return LOOP.open_loop_figures(run, name, vdd, tstop_ns)
 
 
+def kick_deck(corner, vdd, header, netlist, band, vctrl):
+    """The rings of ugari_core, open loop at this band and VCTRL (held by a source, as the
+    loop filter holds it with the pump off), once for each kick of MAIN_KICKS: pair k is a
+    ugari_rings whose main ring (taps MPt_k / MNt_k) is kicked as the k-th kick and whose
+    replica (RPt_k / RNt_k) on tap 0, as benches/loop.py kicks it, with its own ugari_bias (EN
+    high through 1 kohm) and band bits through 1 kohm, as in the core. PULSE is held low (the
+    pulse generator with INJ_EN low); a ugari_buf on each tap pair, 50 fF on each output of
+    the main ring's buffers of taps 0 and 2 (I, IB, Q, QB), the replica's buffers unloaded
+    (the divider's input is left out)."""
+    lines = [f"* Ugari agreement bench: the main ring's kicks at {corner} (written by benches/agreement.py)",
+             f'.include "{header}"', f'.include "{netlist}"',
+             *(f'.include "{os.path.join(ROOT, "spice", name)}"'
+               for name in ("ugari_ring.spice", "ugari_rings.spice")),
+             f".param vdd={vdd}", "VDDA VDD 0 {vdd}", f"VVC VCTRL 0 {vctrl:.5f}", "VEN ENS 0 {vdd}",
+             *(f"VB{bit} B{bit}S 0 {vdd * ((band >> bit) & 1)}" for bit in range(4))]
+    for k, kicks in enumerate(MAIN_KICKS.values()):
+        bias = f"VBNF_{k} VBPF_{k} VBNC_{k} VBPC_{k}"
+        bits = " ".join(f"BAND{bit}_{k}" for bit in range(4))
+        taps = " ".join(f"{ring}P{t}_{k} {ring}N{t}_{k}" for ring in "MR" for t in range(4))
+        lines += [f"REN_{k} ENS EN_{k} 1k",
+                  *(f"RB{bit}_{k} B{bit}S BAND{bit}_{k} 1k" for bit in range(4)),
+                  f"XBIAS_{k} VCTRL EN_{k} {bias} CPB_{k} VDD 0 ugari_bias",
+                  f"XRINGS_{k} {taps} 0 {bias} {bits} VDD 0 ugari_rings"]
+        lines += [f"XB{r}{t}_{k} {r}P{t}_{k} {r}N{t}_{k} {r}O{t}_{k} {r}OB{t}_{k} VDD 0 ugari_buf"
+                  for r in "MR" for t in range(4)]
+        lines += [f"CM{o}{t}_{k} M{o}{t}_{k} 0 50f" for t in (0, 2) for o in ("O", "OB")]
+        lines.append(f".ic {kick_ic(vdd, kicks, 'M', f'_{k}')} {kick_ic(vdd, [(0, +1)], 'R', f'_{k}')}")
+    taps0 = " ".join(f"v({ring}P0_{k}) v({ring}N0_{k})" for k in range(len(MAIN_KICKS)) for ring in "MR")
+    lines += [".options method=trap klu", f".tran 25p {KICK_RUN_NS}n 0 25p", ".control", "set num_threads=1",
+              f"save {taps0}", "run", "rusage all", f"wrdata kicks.dat {taps0}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def shifts_from(pairs, t_read):
+    """The kicks' shifts (output degrees, -180..180, later positive) from the tap-0 rising
+    crossings of each pair's (replica, main ring), the first pair the reference: how far
+    the main ring's first crossing after t_read comes after its replica's, over the
+    replica's period there, less the same of the first pair."""
+    offsets = []
+    for k, pair in enumerate(pairs):
+        firsts = []
+        for ring, ups in zip(("replica", "main ring"), pair):
+            ups = np.asarray(ups)[np.asarray(ups) > t_read]
+            if ups.size < 2:
+                raise MeasureError(f"the {ring} of pair {k} has {ups.size} rising crossings after "
+                                   f"{t_read * 1e9:.1f} ns; two are needed")
+            firsts.append(ups[:2])
+        (rep, rep_next), (main, _) = firsts
+        offsets.append(360.0 * (main - rep) / (rep_next - rep))
+    return [float(wrap_deg(offset - offsets[0])) for offset in offsets]
+
+
+def kick_shifts(folder, corner, vdd, header, netlist, band, vctrl, log=print):
+    """Each kick's shift at this band and VCTRL, {name: output degrees}: how far (later
+    positive) it moves the main ring's tap 0 (MP0 - MN0) against its replica's, less the
+    same with the first kick, from the kick deck's pairs."""
+    names = list(MAIN_KICKS)
+    columns = [f"{ring}{side}{k}" for k in range(len(names)) for ring in "mr" for side in "pn"]
+    run = LOOP.ngspice(folder, "agree_kicks", kick_deck(corner, vdd, header, netlist, band, vctrl),
+                       {"kicks.dat": columns})["kicks.dat"]
+    pairs = [[crossings(run["t"], run[f"{ring}p{k}"] - run[f"{ring}n{k}"], 0.0) for ring in "rm"]
+             for k in range(len(names))]
+    shifts = dict(zip(names, shifts_from(pairs, KICK_READ_NS * 1e-9)))
+    for name, shift in shifts.items():
+        log(f"agreement: agree_kicks: the kick {name} moves the main ring's tap 0 by {shift:+.1f} "
+            f"degrees against the kick {names[0]} (later positive)")
+    return shifts
+
+
 def behind_lock(main_deg, lock_deg):
     """How far (output degrees, -90..90) the main ring's tap lies behind the nearer of its
     two lock points (later positive)."""
     return float((main_deg - lock_deg + 90.0) % 180.0 - 90.0)
 
 
-def start_kick(main_deg, lock_deg, exclude=()):
-    """The kick of MAIN_KICKS (those not in exclude) that puts the main ring the least
-    distance beyond MAIN_AIM_DEG behind a lock point (behind: it then locks by advancing),
-    from its phase with the tap-0 kick."""
+def start_kick(main_deg, lock_deg, shifts, exclude=()):
+    """The kick of `shifts` ({name: shift}, kick_shifts; those not in exclude) that puts the
+    main ring the least distance beyond MAIN_AIM_DEG behind a lock point (behind: it then
+    locks by advancing), from its phase with the tap-0 kick."""
     def excess(shift):
         return (behind_lock(main_deg + shift, lock_deg) - MAIN_AIM_DEG) % 180.0
-    names = [name for name in MAIN_KICKS if name not in exclude]
-    return min(names, key=lambda name: excess(MAIN_KICKS[name][1]))
+    names = [name for name in shifts if name not in exclude]
+    return min(names, key=lambda name: excess(shifts[name]))
 
 
 def transistor_run(folder, corner, vdd, header, netlist, p, log):
@@ -197,6 +292,8 @@ def transistor_run(folder, corner, vdd, header, netlist, p, log):
     # 3. the main ring's lock points against REF at the corrected preset
     lock_deg, lock_pp, ref_lag = LOOP.lock_point(folder, "agree_lock_point", corner, vdd, header,
                                                  netlist, band, vctrl)
+    # 4. each kick's shift at the corrected preset (the kick deck)
+    shifts = kick_shifts(folder, corner, vdd, header, netlist, band, vctrl, log)
     # the kick: from the first open-loop run, its edges' times scaled to the corrected preset's
     # frequency (the rings run 8 x REF / f_open faster or slower there)
     scale = f_open / F_TARGET
@@ -204,23 +301,24 @@ def transistor_run(folder, corner, vdd, header, netlist, p, log):
     t_close = fb_s[0] - LOOP.CLOSE_BEFORE_NS * 1e-9
     main_guess = LOOP.main_phase_at(tap_s, LOOP.place_ref(fb_s[0], -360.0 * (p["q0"] / p["icp"]) / T_OUT),
                                     t_close)
-    # 4. open loop at the corrected preset with the chosen kick, up to the loop's closing.
+    # 5. open loop at the corrected preset with the chosen kick, up to the loop's closing.
     # Repeated (at most OPEN_TRIES runs in all) while the replica runs further than
     # PRESET_TOL from 8 x REF (the preset is corrected again: a replica that starts off in
     # frequency drifts from its lock point through the pre-step window), or while the main
-    # ring starts outside MAIN_LEAST_DEG .. MAIN_MOST_DEG behind its lock point (the kicks'
-    # shifts are tt's: the kick's measured miss at this corner moves the other kicks' guesses
-    # by as much, and the best untried one is run).
+    # ring starts outside MAIN_LEAST_DEG .. MAIN_MOST_DEG behind its lock point (the guess
+    # rests on the first open-loop run, scaled to the corrected preset, and on the kicks'
+    # shifts from the kick deck: the kick's measured miss moves the other kicks' guesses by
+    # as much, and the best untried one is run).
     # The replica starts at its lock point: FB's edge ahead of REF's by the time Q0 / I_CP in
     # which the pump's gain cancels its zero-offset charge (the model bench's pump deck at
     # this corner; model_run.replica_lock_theta), i.e. REF that far behind FB.
     rep_lock = -360.0 * (p["q0"] / p["icp"]) / T_OUT
-    kick = start_kick(main_guess, lock_deg)
+    kick = start_kick(main_guess, lock_deg, shifts)
     tried, miss = {}, 0.0
     for attempt in range(OPEN_TRIES):
         name = "agree_open_loop_preset" + (f"_{attempt}" if attempt else "")
         f_preset, fb, tap = open_run(folder, name, corner, vdd, header, netlist, band, vctrl,
-                                     MAIN_KICKS[kick][0], LOOP.PRESET_RUN_NS)
+                                     MAIN_KICKS[kick], LOOP.PRESET_RUN_NS)
         last = attempt == OPEN_TRIES - 1
         if abs(f_preset / F_TARGET - 1.0) > PRESET_TOL and not last:
             vctrl += (F_TARGET - f_preset) / kvco
@@ -234,11 +332,11 @@ def transistor_run(folder, corner, vdd, header, netlist, p, log):
         tried[kick] = main_at_lock
         if MAIN_LEAST_DEG <= main_at_lock <= MAIN_MOST_DEG or last or len(tried) == len(MAIN_KICKS):
             break
-        miss = behind_lock(main_at_lock - (main_guess + MAIN_KICKS[kick][1]), 0.0)
+        miss = behind_lock(main_at_lock - (main_guess + shifts[kick]), 0.0)
         log(f"agreement: {name}: kicked as {kick} the main ring starts {main_at_lock:.1f} degrees "
             f"behind its lock point ({miss:+.1f} from the guess); trying another kick")
-        kick = start_kick(main_guess + miss, lock_deg, exclude=tried)
-    kicks = MAIN_KICKS[kick][0]
+        kick = start_kick(main_guess + miss, lock_deg, shifts, exclude=tried)
+    kicks = MAIN_KICKS[kick]
     # a main ring that still starts ahead of its lock point (its weak side) is moved behind
     # by REF up to REPLICA_MOVE_MAX_DEG further ahead (the replica then starts that far from
     # its lock point)
@@ -258,16 +356,17 @@ def transistor_run(folder, corner, vdd, header, netlist, p, log):
         "main_lock_phase_deg": lock_deg, "main_lock_point_pp_deg": lock_pp,
         "ref_lag_ps": ref_lag * 1e12, "main_kick": float(list(MAIN_KICKS).index(kick)),
         "replica_start_set_deg": rep_start, "replica_lock_offset_deg": rep_lock,
-        "main_start_guess_deg": behind_lock(main_guess + MAIN_KICKS[kick][1], lock_deg),
+        "main_start_guess_deg": behind_lock(main_guess + shifts[kick], lock_deg),
         "main_start_predicted_deg": main_start, "main_kick_runs": float(len(tried)),
         "t_cp_ns": t_cp * 1e9,
         "t_step_ns": (first_ref + k_step * T_REF) * 1e9, "loop_run_ns": tstop * 1e9,
+        **{f"kick_shift_{k}_deg": shifts[name] for k, name in enumerate(MAIN_KICKS)},
     }
     log(f"agreement: main ring kicked as {kick} ({kicks}); the loop run lasts {tstop * 1e9:.1f} ns")
     # the presets go out before the long run
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)
-    # 5. the loop run with the step
+    # 6. the loop run with the step
     run = LOOP.ngspice(folder, "agree_loop", core_deck(corner, vdd, header, netlist, band, vctrl, {
         "tdel_ref": "1n", "t_cp": f"{t_cp * 1e9:.4f}n", "t_inj": f"{t_cp * 1e9:.4f}n",
         "tstop": f"{tstop * 1e9:.2f}n"}, kicks, ref_source=source),

@@ -17,9 +17,10 @@ the corner it is given:
    WINDOW of them (bounded phase against REF). On each side of 0 a search of SEARCH_STEPS runs:
    first FIRST_PCT, then STEP_PCT further out while locked, and bisection between the furthest
    locked offset (0 at first) and the nearest failed one after a failure (1 % -> 2 % or
-   0.5 % -> 3 %, 1.5 %, 0.75 % or 0.25 %: a quarter of a percent near 0, where the ring's
-   range on its slow side ends); the figure is the furthest locked offset of that side (every
-   nearer offset tried locked too). Twelve lock runs a corner.
+   0.5 % -> 3 %, 1.5 %, 0.75 % or 0.25 % -> 4 %, 2.5 %, 1.75 %, 1.25 %, 0.875 %, 0.625 %,
+   0.375 % or 0.125 %: an eighth of a percent near 0, where the ring's range on its weak side
+   ends, and a quarter above 1 %); the figure is the furthest locked offset of that side
+   (every nearer offset tried locked too). Sixteen lock runs a corner.
 
 Figures: inj_low_pct / inj_high_pct (the magnitudes of the furthest locked offsets below and
 above, the worse of 640 and 800 MHz), each target's pair (inj_low_640_pct, ...), the presets,
@@ -55,7 +56,7 @@ START_NS = 40.0          # start-up before the first reference edge is counted (
 RUN_REF = 24             # reference periods after the start-up
 FIRST_PCT = 1.0          # the first offset tried on each side
 STEP_PCT = 1.0           # then this far out while locked; after a failure, bisection
-SEARCH_STEPS = 3         # runs on each side of each target (0.25 % resolution near 0)
+SEARCH_STEPS = 4         # runs on each side of each target (0.125 % resolution near 0)
 KICK_V = 0.2
 COLUMNS = ["p0", "n0", "ref"]
 

@@ -189,13 +189,18 @@ def replica_lock_theta(p, fref=FREF):
 
 
 def main_lock_theta(dfm_mhz, p, f_nom=N_DIV * FREF):
-    """The main ring's Adler lock phase (output cycles, modulo 1/LOCKS) for a free-running
-    offset (MHz): theta = asin(offset / K) / (2 pi LOCKS), K the strength on that side; an
-    offset outside the lock range is clipped to the edge of lock."""
+    """The main ring's lock phase (output cycles, modulo 1/LOCKS) for a free-running offset
+    (MHz), where the ring model's half-sine pull (model/ring_phase.va) equals the offset on its
+    stable side: theta = w asin(offset / K_HIGH) / (pi LOCKS) ahead of the lock point for an
+    offset above 0, (1 - w) asin(offset / K_LOW) / (pi LOCKS) behind it below 0, with
+    w = K_HIGH / (K_LOW + K_HIGH); an offset outside the lock range is clipped to the edge of
+    lock."""
     k_high, k_low = injection_strengths(p, f_nom)
+    w = k_high / (k_low + k_high)
     df = np.asarray(dfm_mhz, dtype=float) * 1e6
     s = np.where(df > 0, df / k_high, df / k_low)
-    return np.arcsin(np.clip(s, -1.0, 1.0)) / (2 * np.pi * LOCKS)
+    share = np.where(df > 0, w, 1.0 - w)
+    return share * np.arcsin(np.clip(s, -1.0, 1.0)) / (np.pi * LOCKS)
 
 
 def wrap(x, period):

@@ -1,9 +1,10 @@
 // Ugari ring, behavioural: the phase of a ring that integrates its frequency.
 //
 //   f_free(band, VCTRL) = FB_band * r(VCTRL)                                       [Hz]
-//   d(theta)/dt = en * (f_free - FNOM - inj * (K_HIGH * max(s, 0) + K_LOW * min(s, 0)))
-//                 - (1 - en) * F_OFF
-//   s = sin(2 pi LOCKS (theta - THETA0))
+//   d(theta)/dt = en * (f_free - FNOM - inj * g(x)) - (1 - en) * F_OFF
+//   x = LOCKS (theta - THETA0), wrapped into [w - 1, w),   w = K_HIGH / (K_LOW + K_HIGH)
+//   g(x) = K_HIGH sin(pi x / w)         for x >= 0   (ahead of the lock point)
+//   g(x) = K_LOW  sin(pi x / (1 - w))   for x <  0   (behind it)
 //
 // theta (node TH, volts = output cycles) is the ring's phase against the grid FNOM * t, FNOM
 // being N times the reference: theta stays small and constant once the ring is locked.
@@ -14,12 +15,18 @@
 // the ring is stopped, and theta moves at -F_OFF against the grid.  A stopped ring restarts at
 // no particular phase; F_OFF lets a bench set where (F_OFF = 0: it restarts where it stopped).
 //
-// Injection (main ring only): the phase-averaged Adler equation with separate strengths on
-// the two sides of the lock point.  A free-running offset f_free - FNOM in (-K_LOW, +K_HIGH)
-// locks; K_LOW and K_HIGH (Hz) are the measured lock range below and above N x REF.  The
-// switch shorts one differential stage, so the ring locks at either zero crossing: LOCKS = 2
-// lock points an output cycle (THETA0 and THETA0 + 1/2).  inj (input INJ, 0..1) is the
-// injection enable.  The replica ring has INJ tied to 0.
+// Injection (main ring only): Adler's equation with the ring's asymmetric pull.  A
+// free-running offset f_free - FNOM in (-K_LOW, +K_HIGH) locks; K_LOW and K_HIGH (Hz) are the
+// measured lock range below and above N x REF.  The switch shorts one differential stage, so
+// the ring locks at either zero crossing: LOCKS = 2 lock points an output cycle (THETA0 and
+// THETA0 + 1/2).  Over one lock period the pull g is a half sine on each side of the lock
+// point, each reaching its side's strength, the two meeting at the lock point with one slope
+// (pi (K_LOW + K_HIGH) per lock period): the unstable point then lies w of a lock period
+// ahead of the lock point, not midway, as the pulse-injected ring's does (a short advances
+// the ring by up to about a stage delay and retards it only while it holds the stage: "Study
+// on Phase Locked Loop using Injection-Locked Ring Oscillator", J. Han, sections 3.2-3.3).
+// g is continuous (zero at x = 0, w and w - 1), so the wrap does not jump.  inj (input INJ,
+// 0..1) is the injection enable.  The replica ring has INJ tied to 0.
 //
 // Output DF (volts = Hz / 1e6): the free-running offset f_free - FNOM, for the lock point's
 // reading.
@@ -68,7 +75,7 @@ module ugari_ring_phase(vctrl, b0, b1, b2, b3, en, inj, th, df);
     parameter real THETA0 = 0.0;
     parameter real F_OFF = 0.0;
 
-    real code, fb, v, r, ffree, s, pull;
+    real code, fb, v, r, ffree, w, x, g, pull;
 
     analog begin
         code = 0.0;
@@ -101,8 +108,19 @@ module ugari_ring_phase(vctrl, b0, b1, b2, b3, en, inj, th, df);
         if (r < 0.05) r = 0.05;
 
         ffree = fb * r;
-        s = sin(2.0 * `M_PI * LOCKS * (V(th) - THETA0));
-        pull = V(inj) * (K_HIGH * max(s, 0.0) + K_LOW * min(s, 0.0));
+        // the half-sine pull; with a side of zero strength its half is zero (w = 0 or 1)
+        if (K_LOW + K_HIGH > 0.0) w = K_HIGH / (K_LOW + K_HIGH);
+        else w = 0.5;
+        x = LOCKS * (V(th) - THETA0);
+        x = x - floor(x - w) - 1.0;
+        if (x >= 0.0) begin
+            if (w > 0.0) g = K_HIGH * sin(`M_PI * x / w);
+            else g = 0.0;
+        end else begin
+            if (w < 1.0) g = K_LOW * sin(`M_PI * x / (1.0 - w));
+            else g = 0.0;
+        end
+        pull = V(inj) * g;
 
         // theta' as a 1 F capacitor charged by that current
         I(th) <+ ddt(V(th));

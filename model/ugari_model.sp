@@ -4,7 +4,8 @@
 *
 * Rings (model/ring_phase.va, OpenVAF): replica TR and main TM, phases against the grid
 *   FNOM * t (FNOM = N * FREF), each integrating f(band, VCTRL); the main ring is pulled to
-*   the reference by the phase-averaged Adler equation with the measured lock range.
+*   the reference by Adler's equation with the measured asymmetric lock range (a half sine on
+*   each side of the lock point, model/ring_phase.va).
 * Divider: FB's analog phase is sin(2 pi (FREF t + theta_r / N)) while EN is high (held low
 *   while the ring is stopped); an adc_bridge makes its edge, a buffer with the measured
 *   divider delay gives FB.

@@ -216,10 +216,15 @@ P = dict(inj=(1.0, 2.0), div_delay=280e-12, q0=0.5e-15, icp=17e-6)
 
 
 def test_main_lock_point_sides():
-    # a ring 4 MHz fast (0.5 % of 800 MHz) against K_HIGH = 1 % (8 MHz): asin(0.5) / (4 pi)
-    assert model_run.main_lock_theta(4.0, P) == pytest.approx(np.arcsin(0.5) / (4 * np.pi))
-    # the same offset slow uses K_LOW = 2 % (16 MHz): asin(-0.25) / (4 pi)
-    assert model_run.main_lock_theta(-4.0, P) == pytest.approx(np.arcsin(-0.25) / (4 * np.pi))
+    # K_HIGH = 1 % (8 MHz), K_LOW = 2 % (16 MHz): w = 8 / 24 of the lock period (half an
+    # output cycle) on the ahead side, 2/3 behind
+    # a ring 4 MHz fast (0.5 % of 800 MHz) locks ahead: (1/3) asin(0.5) / (2 pi)
+    assert model_run.main_lock_theta(4.0, P) == pytest.approx(np.arcsin(0.5) / (6 * np.pi))
+    # the same offset slow locks behind on K_LOW: (2/3) asin(-0.25) / (2 pi)
+    assert model_run.main_lock_theta(-4.0, P) == pytest.approx(np.arcsin(-0.25) / (3 * np.pi))
+    # the edges of lock: half of each side's share of the lock period (the half sine's peak)
+    assert model_run.main_lock_theta(8.0, P) == pytest.approx(1.0 / 12)
+    assert model_run.main_lock_theta(-20.0, P) == pytest.approx(-1.0 / 6)
 
 
 def test_main_lock_point_empty_side():

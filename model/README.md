@@ -24,25 +24,36 @@ decks. The model is not the IP: B-sources and XSPICE are used only here.
 FNOM = N f_REF (N = 8), so that theta stays small once locked:
 
     f_free(band, VCTRL) = F_band * r(VCTRL)
-    d(theta)/dt = en * (f_free - FNOM - inj * (K_HIGH * max(s, 0) + K_LOW * min(s, 0)))
-                  - (1 - en) * F_OFF
-    s = sin(2 pi LOCKS (theta - THETA0)),   LOCKS = 2
+    d(theta)/dt = en * (f_free - FNOM - inj * g(x)) - (1 - en) * F_OFF
+    x = LOCKS (theta - THETA0) wrapped into [w - 1, w),   w = K_HIGH / (K_LOW + K_HIGH),   LOCKS = 2
+    g(x) = K_HIGH sin(pi x / w) for x >= 0,   K_LOW sin(pi x / (1 - w)) for x < 0
 
 F_band is each band's measured frequency at mid-range VCTRL, r the measured tuning curve of
 the band in use normalised to its mid-range value (five points, piecewise linear). en is EN
 (0 stops the ring; F_OFF only places the phase at which a stopped ring restarts, which a real
 ring does not keep). The replica has inj = 0. The main ring shares VCTRL and the band and is
-pulled by the reference through the phase-averaged Adler equation ("Fast Hopping Frequency
-Synthesis Techniques Using Injection Locking", N. Lanka, sections 3.2.1 and 3.2.3 for the
-ring form, sections 4.1-4.4 for its transient and lock time) with a separate strength on each
-side of the lock point, because the lock range of a pulse-injected ring is asymmetric ("Study
-on Phase Locked Loop using Injection-Locked Ring Oscillator", J. Han, sections 3.2-3.3): a
-free-running offset f_free - FNOM in (-K_LOW, +K_HIGH) locks, at
+pulled by the reference through Adler's equation ("Fast Hopping Frequency Synthesis
+Techniques Using Injection Locking", N. Lanka, sections 3.2.1 and 3.2.3 for the ring form,
+sections 4.1-4.4 for its transient and lock time) with a separate strength on each side of
+the lock point, because the lock range of a pulse-injected ring is asymmetric ("Study on Phase
+Locked Loop using Injection-Locked Ring Oscillator", J. Han, sections 3.2-3.3): a free-running
+offset f_free - FNOM in (-K_LOW, +K_HIGH) locks. Over one lock period the pull g is a half
+sine on each side of the lock point, each reaching its side's strength, the two meeting at
+the lock point with one slope (pi (K_LOW + K_HIGH) a lock period): the stiffness near lock is
+that of the whole range, and the unstable point lies w of a lock period ahead of the lock
+point, not midway. That is the pulse-injected ring's shape: a short of one stage advances the
+ring by up to about one stage delay and retards it only while it holds the stage, so the
+stronger side's half is the wider. With a sine on each side (the model's earlier form) the
+unstable point sat midway, where a 90-degree step leaves the ring, and the model's ring left
+it a reference cycle late against the transistors (failure note 111). No parameter is fitted:
+K_LOW and K_HIGH are the injection bench's furthest locked offsets. The ring locks at
 
-    theta* = THETA0 + asin((f_free - FNOM) / K) / (2 pi LOCKS),   K = K_HIGH above, K_LOW below,
+    theta* = THETA0 + w asin((f_free - FNOM) / K_HIGH) / (pi LOCKS)         (f_free above FNOM),
+    theta* = THETA0 + (1 - w) asin((f_free - FNOM) / K_LOW) / (pi LOCKS)   (below),
 
 modulo 1/LOCKS: the switch shorts one differential stage, so the ring locks at either zero
-crossing, two lock points half an output cycle apart. THETA0 = 0 (the pulse's delay only moves
+crossing, two lock points half an output cycle apart (tests/test_ring_model.py runs the
+compiled model at known offsets and starts on both sides of the unstable point). THETA0 = 0 (the pulse's delay only moves
 the lock point, not the lock time).
 
 **Divider.** FB's analog phase is sin(2 pi (f_REF t + theta_r / N)) while EN is high; an
@@ -89,7 +100,7 @@ Time step at most 10 ps (an FB edge is placed within one step).
 | R, C1, C2 | ugari_lf's admittance at 1 kHz and 1 GHz at the lock VCTRL, LF_PRE low |
 | V_PRE, R_PRE | ugari_lf with LF_PRE high: operating point with VCTRL open; admittance at 1 kHz |
 | K_HIGH, K_LOW | benches/injection.py's Bench at the 800 MHz band and VCTRL: a free run of the main ring with its loads, then the furthest locked REF offset on each side. inj_low_pct (REF x 8 below the ring: the ring is pulled down) gives K_HIGH, inj_high_pct gives K_LOW, each times 800 MHz |
-| pulse width and delay | ugari_pulse driven by REF from a source through 50 ohm, INJ_EN high, loading a ugari_injsw (printed; the phase-averaged equation takes the lock range, which holds the pulse's effect) |
+| pulse width and delay | ugari_pulse driven by REF from a source through 50 ohm, INJ_EN high, loading a ugari_injsw (printed; the pull equation takes the lock range, which holds the pulse's effect) |
 | divider delay | ugari_div8 clocked by a ugari_buf from an 800 MHz differential sine, FB loading a ugari_pfd and 5 fF: FB's rising edge after the clock edge that launched it |
 | bw_mhz, pm_deg (and the 640 MHz pair) | model/loop_design.py's equations with I_CP, K_VCO at 800 (640) MHz and the measured R, C1, C2 |
 
@@ -143,8 +154,10 @@ output-phase responses compared.
 **Transistor run.** ugari_core on benches/loop.sp (every block in transistors, 25 ps steps:
 50 an output cycle), presets from the bench's own runs at the corner through benches/loop.py's
 functions: band, VCTRL and K_VCO from the tuning search above, an open-loop run of the core
-that corrects VCTRL, the lock-point run (the main ring's two lock points against REF), and an
-open-loop run at the corrected preset (repeated while the replica runs more than 0.03 % off
+that corrects VCTRL, the lock-point run (the main ring's two lock points against REF), the
+kick run (one pair of rings for each of eight kicks of the main ring's taps at t = 0, each main
+ring read against its own replica 52 ns after the start: how far each kick moves the main
+ring, measured at the corner; failure note 112), and an open-loop run at the corrected preset (repeated while the replica runs more than 0.03 % off
 8 x REF, or while the main ring would start outside -5..70 output degrees behind its lock
 point; each repeat with the preset corrected again or the main ring kicked on other taps).
 REF's edges are placed Q0 / I_CP behind the free-running FB edges, the replica's lock point
@@ -215,9 +228,13 @@ at ss. The replicas agree within 7.9-13.5 %; at ff the transistors' replica fall
 
 - Phase-averaged injection: the main ring's phase moves continuously, not once a reference
   cycle; the pattern within a reference cycle (spur) is not modelled.
-- The injection's pull is a sine on each side of the lock point with that side's measured
-  strength, so its unstable point is midway between the two lock points; the pulse-injected
-  ring's lies much nearer its weak side (bench `agreement`, failure note 111).
+- The injection's pull is a half sine on each side of the lock point with that side's
+  measured strength; its shape between the lock point and the peaks is assumed, not
+  measured, and the strengths are the injection bench's furthest locked offsets (an eighth
+  of a percent resolution on the weak side, a quarter above 1 %), so the true range is up to
+  one step wider. The pulse-injected ring moves once a reference cycle: in the step's own
+  cycle the model moves 36 % of a 90-degree step at tt and ss, the transistors 28 and 19 %
+  (bench `agreement`, failure note 111).
 - The main ring's free-running frequency equals the replica's (no mismatch between them).
 - No noise; VCTRL does not droop in standby (no leakage); the rings start at once with EN.
 - The preset path is held by one resistance fitted to the cell's 1 kHz admittance; its

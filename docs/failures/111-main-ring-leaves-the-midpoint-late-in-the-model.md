@@ -21,8 +21,7 @@ Oscillator", J. Han, sections 3.2-3.3), so its advancing range (REF x 8 up to 1.
 the ring, 0.25 % below, at tt) is the wider one and its unstable point lies far from midway.
 The transistors' first pulse after the step already advanced the ring by 25 degrees.
 
-**Fix (proposed; not made: it is a change of the ring model and of the injection bench's
-resolution).** Adler's equation with the ring's asymmetric phase response ("Fast Hopping
+**Fix (made, see "Fix measured" below).** Adler's equation with the ring's asymmetric phase response ("Fast Hopping
 Frequency Synthesis Techniques Using Injection Locking", N. Lanka, sections 4.1-4.2 for the
 equation's graphical reading): over one lock period (1/LOCKS of an output cycle) a half sine
 on each side of the lock point, each reaching its side's measured strength (K_HIGH ahead of
@@ -63,4 +62,25 @@ degrees at tt, 1.9 at ss, 9.4 at ff (drift 3.6, 1.0, 4.9 degrees; REF x 8 agains
 1.0001-1.0003), close to the edge. The weak side therefore lies between 0.375 % and 0.5 %, the
 range in which the two-half-sine pull gave 7.5-17.4 % in the scratch runs above. A fourth
 bisection step in the injection search (0.125 % near 0) and that equation in
-model/ring_phase.va are the next step; neither is made yet.
+model/ring_phase.va were then made.
+
+**Fix measured.** model/ring_phase.va pulls the main ring with the two half sines above
+(tests/test_ring_model.py runs the compiled model at known offsets and on both sides of the
+unstable point; the sine pull fails three of its four cases), model_run.main_lock_theta
+inverts that pull, and the injection search takes a fourth bisection step (benches/injection.py,
+SEARCH_STEPS = 4). Bench `agreement` at each corner (`signoff sim signoff/ugari.toml agreement
+--corner C`, the three corners run together beside other runs; schematic and model):
+
+| figure | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| injection lock range measured (low / high) | 0.375 / 1.5 % | 0.375 / 1.5 % | 0.375 / 1.75 % |
+| step_err_pct (main ring, at most 20) | 7.5 (cycle 0) | 17.1 (cycle 0) | 6.4 (cycle 10) |
+| replica_step_err_pct | 9.3 | 7.9 | 13.5 |
+| main ring, cycles 0-3 after the step: transistors / model | 28, 81, 100, 107 / 36, 76, 96, 105 % | 19, 71, 96, 105 / 36, 75, 95, 105 % | 41, 85, 99, 105 / 41, 81, 99, 106 % |
+| main ring's overshoot: transistors / model | 117.4 / 112.1 % | 117.1 / 112.4 % | 114.2 / 110.1 % |
+| bench minutes (block measurements and the agreement runs) | 67.9 | 68.2 | 84.6 |
+
+The largest difference is now in the step's own cycle at tt and ss (the model's ring moves
+36 % of the step in it, the transistors' 28 and 19 %) and in the overshoot at ff. ss has the
+least margin (17.1 against 20). The bench's minutes include the loaded machine (eight and
+more ngspice runs at once).

@@ -24,3 +24,29 @@ over the ten cycles before the step.
 
 **Run.** `signoff sim signoff/ugari.toml agreement --corner ss_105C_1v71`, twice (decks
 agree_open_loop_preset*.sp; schematic).
+
+**Later (the table replaced by a measurement).** The retry loop above still rested on tt's
+table. The bench now measures every kick's shift in its own run at the corner, at the
+corrected preset (benches/agreement.py, kick_shifts): one deck with one pair of rings
+(ugari_rings, every tap buffered, 50 fF on the main ring's outputs, its own bias cell) per
+kick, the main ring kicked, the replica kicked on tap 0, each main ring read against its own
+replica (the main ring's kick also moves the replica through the shared bias: by 7.0-20.3
+degrees at 52 ns for four of the kicks in open-loop runs of the core at tt), 52 ns after the
+start. Measured (output degrees, later positive; schematic; run folders of the scratch driver
+that calls kick_shifts at the model bench's presets):
+
+| kick | table from tt | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|---|
+| tap3 | -154.7 | -154.2 | -143.5 | -133.3 |
+| tap0+tap1 | -117.5 | -116.7 | -46.6 | -139.5 |
+| tap0+tap3 | -103.0 | -102.3 | -36.7 | -162.2 |
+| tap0+tap2 | 88.3 | 87.9 | -31.1 | -60.3 |
+| tap2 | -85.7 | -85.5 | -88.4 | -96.4 |
+| tap1 | -70.9 | -70.2 | -53.2 | -59.1 |
+| tap0-tap3 | -62.7 | -61.8 | +0.7 | -83.8 |
+
+At tt eight open-loop runs of the whole core, read the same way, agree with the deck within
+0.05 degrees; at ss two core runs agree within 0.01 degrees. With the ss shifts, the two kicks
+that the first ss run tried would have been guessed within 1.4 and 0.9 degrees of where they
+started (the tt table missed by about 72). The deck costs 9.2, 8.1 and 14.5 single-core
+minutes at tt, ss and ff (KLU solver; the machine loaded), added to the bench.
