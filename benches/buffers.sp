@@ -5,19 +5,36 @@ Ugari buffers bench: untrimmed duty cycle of I, IB, Q, QB on the injection-locke
 *   through 50 ohm into the pulse generator, INJ_EN through 1 kohm. One ugari_buf on each of
 *   the four tap pairs (taps 0 and 2 give I/IB and Q/QB, taps 1 and 3 carry equal buffers
 *   as in the core); 50 fF on each of the eight buffer outputs. VCTRL through 14.9 kohm (the
-*   loop filter's resistor), band bits and EN through 1 kohm. The ring starts from a kick
-*   on tap 0 (0.2 V either side of vdd/2, failure note on the hard start kick).
+*   loop filter's resistor), band bits and EN through 1 kohm. Every transient starts the
+*   ring at band 15 from a kick on tap 0 (0.2 V either side of vdd/2, failure note on the
+*   hard start kick): started by the kick alone at the lowest currents, the ring may stay
+*   still for over 150 ns, and at band 0 it may stop again (failure notes on the forced
+*   latch at the lowest current and on this bench's band search); at band 15 it ran from
+*   the first nanosecond in every run tried. The band search holds band 15 for 40 ns, the
+*   other transients for 10 ns before their own band.
 *   Four transients in one deck; a run keeps its mismatch sample across alterparam/reset:
-*   1. band search, injection off, VCTRL at vdd/2: band 0 for the first 150 ns (the ring's
-*      frequency moves by several percent over its first 150 ns: failure notes on the buffers
-*      bench presets), then the band code counts 1..15, one 6 ns segment each; the frequency
-*      of P0-N0 over the last 4.5 ns of each segment; the band nearest 800 MHz is kept.
+*   1. band search, injection off, VCTRL at vdd/2: band 15 until 40 ns, then the band code
+*      counts down 14..0, one 6 ns segment each, so that the ring never has to start at a
+*      low band. Band 15 is read over 20-40 ns (ten periods; it settled to 0.1 % within
+*      30 ns at tt_025C_1v80 and ff_n40C_1v89 and 40 ns at ss_105C_1v71), each later band
+*      over the last 4.5 ns of its segment (one period: a band at 444 MHz or more always
+*      reads, a slower one may read 0). The band nearest 800 MHz is kept. The stepped figures
+*      only rank the bands: that of the band kept lay 0.3 % above its settled figure at vdd/2
+*      in the nominal run at tt_025C_1v80 (799.2 against 796.4 MHz) and up to 10.9 % above it
+*      in the mismatch samples (sample 5, band 3: 870.3 against 784.6 MHz). Figures from the
+*      runs of the failure note on the band search, schematic. The search refuses
+*      the run (exit 1 with no presets, a line "buffers: error:" for each fault) when band 15
+*      reads no period or the figures do not fall with the band code: a band not below every
+*      higher one, a band at 444 MHz or more below one that read 0, or a 0 below a band read
+*      at 666 MHz or more (the ring stopped).
 *   2. VCTRL search in that band, injection off: vdd/2 until 200 ns, then 0.1 V towards
-*      800 MHz until 300 ns, each read over its last 20 ns; the VCTRL for 800 MHz by linear
-*      interpolation (extrapolated at most 0.3 V from vdd/2).
+*      800 MHz (by the band search's figure) until 300 ns, each read over its last 20 ns; run
+*      again with the second point on the other side where the settled figure at vdd/2 lies
+*      on the other side of 800 MHz; the VCTRL for 800 MHz by linear interpolation
+*      (extrapolated at most 0.3 V from vdd/2).
 *   3. free run at that VCTRL, injection off, 200 ns: the settled frequency f_ring over
-*      180-200 ns (the ring at ff, -40 C rose from 794 to 838 MHz between 40 and 200 ns and
-*      by 0.01 % over the last 20 ns).
+*      180-200 ns (started by the kick alone at band 0, the ring at ff, -40 C rose from 794
+*      to 838 MHz between 40 and 200 ns and by 0.01 % over the last 20 ns).
 *   4. the duty run: REF = f_ring/8, so that the ring locks with no frequency offset,
 *      injection on from the start; 210 ns, of which the last 50 ns (about 40 output cycles)
 *      are written to buffers.dat (REF, I, IB, Q, QB). The buffers' AC coupling needs about
@@ -32,12 +49,13 @@ Ugari buffers bench: untrimmed duty cycle of I, IB, Q, QB on the injection-locke
 .include $ROOT/spice/ugari_ring.spice
 
 .param tref=10n
-* mode: 0 band search (band bits count), 1 fixed band; inj: injection enable (0/1)
+* mode: 0 band search (band bits count down), 1 fixed band; inj: injection enable (0/1)
 .param mode=0 band=0 inj=0 vca={vdd/2} vcb={vdd/2}
 .csparam vddc={vdd}
 .param bb0={band-2*floor(band/2)} bb1={floor(band/2)-2*floor(band/4)}
 .param bb2={floor(band/4)-2*floor(band/8)} bb3={floor(band/8)}
-.param t0=144n tseg=6n
+* t0 + tseg: end of band 15 in the band search; tstart: end of the start at band 15 in mode 1
+.param t0=34n tseg=6n tstart=10n
 
 VDDA VDD 0 {vdd}
 VENS ENS 0 {vdd}
@@ -47,12 +65,17 @@ REN ENS EN 1k
 VCS VCS 0 PWL(0 {vca} 200n {vca} 200.1n {vcb})
 RVC VCS VCTRL 14.9k
 
-* band bits: in mode 0 a binary count, band k from t0 + k x tseg (band 0 from t = 0),
-* 100 ps edges; in mode 1 each bit held at its level for band `band`
-VB0 B0S 0 PULSE({mode*bb0*vdd} {mode*bb0*vdd+(1-mode)*vdd} {t0+tseg} 100p 100p {tseg-100p} {2*tseg})
-VB1 B1S 0 PULSE({mode*bb1*vdd} {mode*bb1*vdd+(1-mode)*vdd} {t0+2*tseg} 100p 100p {2*tseg-100p} {4*tseg})
-VB2 B2S 0 PULSE({mode*bb2*vdd} {mode*bb2*vdd+(1-mode)*vdd} {t0+4*tseg} 100p 100p {4*tseg-100p} {8*tseg})
-VB3 B3S 0 PULSE({mode*bb3*vdd} {mode*bb3*vdd+(1-mode)*vdd} {t0+8*tseg} 100p 100p {8*tseg-100p} {16*tseg})
+* band bits: in mode 0 a binary count down, band 15 - k from t0 + k x tseg (band 15 from
+* t = 0), 100 ps edges; in mode 1 each bit held at its level for band `band`, and in series
+* with it the start: the bit raised to vdd until tstart (band 15), then 0
+VB0 B0S B0K PULSE({mode*bb0*vdd+(1-mode)*vdd} {mode*bb0*vdd} {t0+tseg} 100p 100p {tseg-100p} {2*tseg})
+VB1 B1S B1K PULSE({mode*bb1*vdd+(1-mode)*vdd} {mode*bb1*vdd} {t0+2*tseg} 100p 100p {2*tseg-100p} {4*tseg})
+VB2 B2S B2K PULSE({mode*bb2*vdd+(1-mode)*vdd} {mode*bb2*vdd} {t0+4*tseg} 100p 100p {4*tseg-100p} {8*tseg})
+VB3 B3S B3K PULSE({mode*bb3*vdd+(1-mode)*vdd} {mode*bb3*vdd} {t0+8*tseg} 100p 100p {8*tseg-100p} {16*tseg})
+VK0 B0K 0 PWL(0 {mode*(1-bb0)*vdd} {tstart} {mode*(1-bb0)*vdd} {tstart+100p} 0)
+VK1 B1K 0 PWL(0 {mode*(1-bb1)*vdd} {tstart} {mode*(1-bb1)*vdd} {tstart+100p} 0)
+VK2 B2K 0 PWL(0 {mode*(1-bb2)*vdd} {tstart} {mode*(1-bb2)*vdd} {tstart+100p} 0)
+VK3 B3K 0 PWL(0 {mode*(1-bb3)*vdd} {tstart} {mode*(1-bb3)*vdd} {tstart+100p} 0)
 RB0 B0S BAND0 1k
 RB1 B1S BAND1 1k
 RB2 B2S BAND2 1k
@@ -86,34 +109,91 @@ CL3N D3N 0 50f
 set num_threads=1
 shell rm -f buffers.dat
 let ftarget = 800e6
-* ---- 1. band search: injection off, VCTRL at vdd/2, band code counting ----
+* ---- 1. band search: injection off, VCTRL at vdd/2, band 15 to 40 ns, then the band code
+* counting down from t0 + tseg = 40 ns, 6 ns a band: band b from 34 ns + (15 - b) x 6 ns ----
 save P0 N0
-tran 25p 240.5n 0 25p
+tran 25p 130.5n 0 25p
 let d = v(p0) - v(n0)
 let best = -1
 let bestdf = 1e12
 let bestf = 0
-let b = 0
-while b < 16
-  let ts = 144n + b*6n + 1.5n
-  let te = 144n + (b + 1)*6n
+* fmin: the lowest figure above 0 so far; fprev: the figure of the band above; zseen: a band
+* above read 0; refuse: set when the figures are not fit to choose from
+let fmin = 1e12
+let fprev = 0
+let zseen = 0
+let refuse = 0
+let b = 15
+while b > -1
   let bs_t1 = 0
   let bs_t2 = 0
-* one period inside the 4.5 ns window (down to 444 MHz); a band slower than that reads 0
-  meas tran bs_t1 when d=0 rise=1 from=$&ts to=$&te > /dev/null
-  meas tran bs_t2 when d=0 rise=2 from=$&ts to=$&te > /dev/null
   let fb = 0
-  if bs_t2 > bs_t1
-    let fb = 1/(bs_t2 - bs_t1)
-  end
-  let df = abs(fb - ftarget)
-  if df < bestdf
-    let bestdf = df
-    let best = b
-    let bestf = fb
+  if b eq 15
+* ten periods inside the last 20 ns of band 15 (down to 500 MHz)
+    meas tran bs_t1 when d=0 rise=1 from=20n to=40n > /dev/null
+    meas tran bs_t2 when d=0 rise=11 from=20n to=40n > /dev/null
+    if bs_t2 > bs_t1
+      let fb = 10/(bs_t2 - bs_t1)
+    end
+  else
+    let ts = 34n + (15 - b)*6n + 1.5n
+    let te = 34n + (16 - b)*6n
+* one period inside the 4.5 ns window: a band at 444 MHz or more always reads; a slower one
+* may read 0
+    meas tran bs_t1 when d=0 rise=1 from=$&ts to=$&te > /dev/null
+    meas tran bs_t2 when d=0 rise=2 from=$&ts to=$&te > /dev/null
+    if bs_t2 > bs_t1
+      let fb = 1/(bs_t2 - bs_t1)
+    end
   end
   echo "buffers: band search: band $&b at vdd/2: $&fb Hz"
-  let b = b + 1
+* the figures must fall with the band code: band 15 must run; a band above 0 must read below
+* every higher one, and below 444 MHz if a higher one read 0; a band may read 0 only below a
+* band read under 666 MHz (adjacent bands differ by less than 1.5 times; the most, 1.37 times,
+* was 650.6 / 475.4 MHz at the bottom of tt_025C_1v80 sample 6, schematic, sign-off run of the
+* failure note on the band search), else the ring stopped
+  if b eq 15
+    if fb eq 0
+      echo "buffers: error: band search: no period at band 15 over 20-40 ns: the ring is not running"
+      let refuse = 1
+    end
+  else
+    if fb > 0
+      if fb >= fmin
+        echo "buffers: error: band search: band $&b reads $&fb Hz, not below the $&fmin Hz of a higher band"
+        let refuse = 1
+      end
+      if zseen > 0
+        if fb >= 444.4e6
+          echo "buffers: error: band search: band $&b reads $&fb Hz below a higher band that read no period"
+          let refuse = 1
+        end
+      end
+    else
+      let zseen = 1
+      if fprev >= 666.7e6
+        echo "buffers: error: band search: band $&b reads no period below a band read at $&fprev Hz: the ring stopped"
+        let refuse = 1
+      end
+    end
+  end
+  let fprev = fb
+  if fb > 0
+    if fb < fmin
+      let fmin = fb
+    end
+    let df = abs(fb - ftarget)
+    if df < bestdf
+      let bestdf = df
+      let best = b
+      let bestf = fb
+    end
+  end
+  let b = b - 1
+end
+if refuse > 0
+  echo "buffers: error: band search refused (the lines above): no band is chosen from these figures"
+  quit 1
 end
 * vectors stay in their run's plot: what the next runs need is kept in variables
 set bandv = "$&best"
@@ -144,6 +224,29 @@ meas tran vs_b1 when d=0 rise=1 from=280n to=300n > /dev/null
 meas tran vs_b2 when d=0 rise=11 from=280n to=300n > /dev/null
 let fa = 10/(vs_a2 - vs_a1)
 let fbb = 10/(vs_b2 - vs_b1)
+* the second point lies on the side of 800 MHz that the band search's stepped figure showed;
+* where the settled figure at vdd/2 lies on the other side, the search runs again with the
+* second point mirrored about vdd/2, so that the VCTRL is interpolated, not extrapolated past
+* vdd/2 (tt_025C_1v80 sample 5: band 3 stepped 870.3 MHz, settled 784.6 MHz; the secant of
+* 0.8 and 0.9 V then set 1.009 V and the free run read 807.9 MHz; schematic, sign-off run of
+* the failure note on the band search)
+let side = (fa - 800e6)*($vbv - $vav)
+if side > 0
+  let vb = 2*$vav - $vbv
+  set vbv = "$&vb"
+  echo "buffers: VCTRL search: the ring at vdd/2 lies on the other side of 800 MHz from the band search figure; run again with the second point at $vbv V"
+  alterparam vcb=$vbv
+  reset
+  save P0 N0
+  tran 25p 300.5n 0 25p
+  let d = v(p0) - v(n0)
+  meas tran vs_a1 when d=0 rise=1 from=180n to=200n > /dev/null
+  meas tran vs_a2 when d=0 rise=11 from=180n to=200n > /dev/null
+  meas tran vs_b1 when d=0 rise=1 from=280n to=300n > /dev/null
+  meas tran vs_b2 when d=0 rise=11 from=280n to=300n > /dev/null
+  let fa = 10/(vs_a2 - vs_a1)
+  let fbb = 10/(vs_b2 - vs_b1)
+end
 let vc = $vav + (800e6 - fa)*($vbv - $vav)/(fbb - fa)
 if vc < $midv - 0.3
   let vc = $midv - 0.3

@@ -75,14 +75,23 @@ with its `ugari_injsw`) is driven by the real `ugari_pulse` from a REF source (1
 edges, 50 Ohm), biased by `ugari_bias`, VCTRL through 14.9 kOhm, band bits and EN through
 1 kOhm; one `ugari_buf` on each tap pair and 50 fF on each of the eight outputs. One deck makes
 its own presets at the corner (and in each mismatch sample): a band search at VCTRL = vdd/2
-(band code counting, 6 ns a band, which only ranks the bands), a two-point VCTRL search in the
-nearest band read on the settled ring (vdd/2 for 200 ns, then 0.1 V towards 800 MHz for 100 ns),
+(the ring started at band 15, then the band code counting down, 6 ns a band, which only ranks
+the bands; the run is refused when the figures do not fall with the band code), a two-point
+VCTRL search in the nearest band read on the settled ring (vdd/2 for 200 ns, then 0.1 V towards
+800 MHz for 100 ns, again on the other side when the settled figure at vdd/2 contradicts the
+band search),
 a free run at the interpolated VCTRL whose settled frequency f_ring (180-200 ns) sets
 REF = f_ring/8, then the duty run with injection on, 210 ns, of which 160-210 ns (about 40
 output cycles) are measured: the duty cycle of I, IB, Q and QB at vdd/2 crossings over whole
 cycles, the largest distance from 50 % (`duty_err_pct`), and the lock of the outputs to 8 x REF
 (the post script fails a run whose outputs are not locked, or with fewer than 20 cycles). The
 ring needs about 150 ns to settle (failure note on the buffers bench presets).
+
+**Later.** The search described in these results counted the band code up from band 0,
+where a mismatch sample's ring may not start, or may stop again (samples 1 and 6 in a later
+CI run); failure note 93 gives the count-down search now in the deck and its figures at the
+three corners and in the ten samples at tt (duty_cycle_mismatch 0.58 to 2.01 points, every run
+near 800 MHz; schematic). The table below is the first version's.
 
 **Results** (`signoff sim signoff/ugari.toml buffers -j 2`, the three corners and the
 10-sample fixed-seed mismatch run at tt, schematic, ring cells and ugari_bias as netlisted
