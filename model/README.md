@@ -191,6 +191,10 @@ over the 60 cycles after the step, `replica_step_err_pct` the same for the repli
 PFD; both settled values (mean of the last five cycles) are printed, and agreement.png is
 drawn in the run folder (docs/img/agreement_tt.png at tt).
 
+The table and the paragraph after it are from the model with the earlier sine pull. With the
+half-sine pull now in model/ring_phase.va the same bench gave step_err_pct 7.5, 17.1 and 6.4 %
+at tt, ss and ff (signoff sim at each corner, schematic and model; failure note 111).
+
 | figure | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
 | step_err_pct (main ring, I; at most 20) | 51.6 (cycle 1) | 45.7 (cycle 1) | 52.9 (cycle 1) |
