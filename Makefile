@@ -4,6 +4,8 @@
 #   make test       measurement-code tests (pytest) and the whole sign-off run
 #   make tuning     tuning bench at typical, through signoff
 #   make loop       loop bench at typical, through signoff, and the lock-transient plot
+#   make injection  injection-lock-range bench at every corner, through signoff sim (no row of
+#                   `signoff run` names it: the model bench's search gives the 800 MHz rows)
 #   make plots      PNG plots from the latest runs
 #   make loopdesign loop filter from measured tuning (TUNING) and pump gain (ICP_TABLE)
 #   make clean      remove build/
@@ -17,7 +19,7 @@ CELLS     := ugari_delay ugari_injsw ugari_pulse ugari_pfd ugari_cp ugari_lf \
 NETLISTS  := $(patsubst %,build/%.spice,$(CELLS))
 TT        := tt_025C_1v80
 
-.PHONY: deps netlists test pytest signoff tuning loop plots clean model loopdesign
+.PHONY: deps netlists test pytest signoff tuning loop injection plots clean model loopdesign
 
 # Python packages the scripts import (numpy comes with the machine).
 deps:
@@ -48,6 +50,9 @@ tuning: netlists
 loop: netlists
 	signoff sim signoff/ugari.toml loop --corner $(TT)
 	$(PYTHON) scripts/plot_lock.py build/signoff/ugari.sim.loop/spec/loop/$(TT) docs/img/lock_transient.png
+
+injection: netlists
+	signoff sim signoff/ugari.toml injection --corner tt_025C_1v80,ss_105C_1v71,ff_n40C_1v89
 
 model:
 	$(PYTHON) model/loop_design.py

@@ -78,7 +78,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 from ugari_meas import MeasureError  # noqa: E402
-from ugari_meas import agreement, loop  # noqa: E402
+from ugari_meas import agreement, loop, spice  # noqa: E402
 from ugari_meas.waveform import crossings, wrap_deg  # noqa: E402
 import model_run  # noqa: E402
 
@@ -140,7 +140,8 @@ KICK_V = LOOP.KICK_V
 # degrees. With KLU the deck took 9.2 single-core minutes at tt_025C_1v80, 8.1 at
 # ss_105C_1v71 and 14.5 at ff_n40C_1v89, with the default sparse solver 16.9, 15.1 and 26.7
 # for the same shifts within 0.05 degrees (scratch runs of kick_shifts at the model bench's
-# tuning and the corrected preset, schematic).
+# tuning and the corrected preset, schematic; one deck of eight pairs). The pairs now run as
+# KICK_DECKS decks side by side, beside the lock-point run.
 KICK_READ_NS = LOOP.FB_AFTER_NS - LOOP.CLOSE_BEFORE_NS
 KICK_RUN_NS = KICK_READ_NS + 4.0     # three output cycles and more
 
@@ -197,9 +198,16 @@ def open_run(folder, name, corner, vdd, header, netlist, band, vctrl, kicks, tst
     return LOOP.open_loop_figures(run, name, vdd, tstop_ns)
 
 
-def kick_deck(corner, vdd, header, netlist, band, vctrl):
+def kick_data(which):
+    """The data file of the kick deck of these kicks (decks side by side write files of their
+    own)."""
+    return "kicks_" + "_".join(str(k) for k in which) + ".dat"
+
+
+def kick_deck(corner, vdd, header, netlist, band, vctrl, which=None):
     """The rings of ugari_core, open loop at this band and VCTRL (held by a source, as the
-    loop filter holds it with the pump off), once for each kick of MAIN_KICKS: pair k is a
+    loop filter holds it with the pump off), once for each kick of MAIN_KICKS whose index is in
+    `which` (every kick when None): pair k is a
     ugari_rings whose main ring (taps MPt_k / MNt_k) is kicked as the k-th kick and whose
     replica (RPt_k / RNt_k) on tap 0, as benches/loop.py kicks it, with its own ugari_bias (EN
     high through 1 kohm) and band bits through 1 kohm, as in the core. PULSE is held low (the
@@ -212,7 +220,10 @@ def kick_deck(corner, vdd, header, netlist, band, vctrl):
                for name in ("ugari_ring.spice", "ugari_rings.spice")),
              f".param vdd={vdd}", "VDDA VDD 0 {vdd}", f"VVC VCTRL 0 {vctrl:.5f}", "VEN ENS 0 {vdd}",
              *(f"VB{bit} B{bit}S 0 {vdd * ((band >> bit) & 1)}" for bit in range(4))]
+    which = list(range(len(MAIN_KICKS))) if which is None else list(which)
     for k, kicks in enumerate(MAIN_KICKS.values()):
+        if k not in which:
+            continue
         bias = f"VBNF_{k} VBPF_{k} VBNC_{k} VBPC_{k}"
         bits = " ".join(f"BAND{bit}_{k}" for bit in range(4))
         taps = " ".join(f"{ring}P{t}_{k} {ring}N{t}_{k}" for ring in "MR" for t in range(4))
@@ -224,9 +235,9 @@ def kick_deck(corner, vdd, header, netlist, band, vctrl):
                   for r in "MR" for t in range(4)]
         lines += [f"CM{o}{t}_{k} M{o}{t}_{k} 0 50f" for t in (0, 2) for o in ("O", "OB")]
         lines.append(f".ic {kick_ic(vdd, kicks, 'M', f'_{k}')} {kick_ic(vdd, [(0, +1)], 'R', f'_{k}')}")
-    taps0 = " ".join(f"v({ring}P0_{k}) v({ring}N0_{k})" for k in range(len(MAIN_KICKS)) for ring in "MR")
+    taps0 = " ".join(f"v({ring}P0_{k}) v({ring}N0_{k})" for k in which for ring in "MR")
     lines += [".options method=trap klu", f".tran 25p {KICK_RUN_NS}n 0 25p", ".control", "set num_threads=1",
-              f"save {taps0}", "run", "rusage all", f"wrdata kicks.dat {taps0}", ".endc", ".end"]
+              f"save {taps0}", "run", "rusage all", f"wrdata {kick_data(which)} {taps0}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -249,16 +260,29 @@ def shifts_from(pairs, t_read):
     return [float(wrap_deg(offset - offsets[0])) for offset in offsets]
 
 
+# The kick deck's pairs are split into KICK_DECKS decks of consecutive kicks, run side by side
+# (each pair is a circuit of its own: how the pairs are grouped changes only the time steps)
+KICK_DECKS = 4
+
+
 def kick_shifts(folder, corner, vdd, header, netlist, band, vctrl, log=print):
     """Each kick's shift at this band and VCTRL, {name: output degrees}: how far (later
     positive) it moves the main ring's tap 0 (MP0 - MN0) against its replica's, less the
-    same with the first kick, from the kick deck's pairs."""
+    same with the first kick, from the kick decks' pairs."""
     names = list(MAIN_KICKS)
-    columns = [f"{ring}{side}{k}" for k in range(len(names)) for ring in "mr" for side in "pn"]
-    run = LOOP.ngspice(folder, "agree_kicks", kick_deck(corner, vdd, header, netlist, band, vctrl),
-                       {"kicks.dat": columns})["kicks.dat"]
-    pairs = [[crossings(run["t"], run[f"{ring}p{k}"] - run[f"{ring}n{k}"], 0.0) for ring in "rm"]
-             for k in range(len(names))]
+    groups = [list(g) for g in np.array_split(np.arange(len(names)), KICK_DECKS) if len(g)]
+
+    def one(d, which):
+        columns = [f"{ring}{side}{k}" for k in which for ring in "mr" for side in "pn"]
+        run = LOOP.ngspice(folder, f"agree_kicks_{d}",
+                           kick_deck(corner, vdd, header, netlist, band, vctrl, which),
+                           {kick_data(which): columns})[kick_data(which)]
+        return [[crossings(run["t"], run[f"{ring}p{k}"] - run[f"{ring}n{k}"], 0.0) for ring in "rm"]
+                for k in which]
+
+    pairs = [pair for found in spice.side_by_side(
+        [lambda d=d, which=which: one(d, which) for d, which in enumerate(groups)], workers=KICK_DECKS)
+        for pair in found]
     shifts = dict(zip(names, shifts_from(pairs, KICK_READ_NS * 1e-9)))
     for name, shift in shifts.items():
         log(f"agreement: agree_kicks: the kick {name} moves the main ring's tap 0 by {shift:+.1f} "
@@ -289,11 +313,11 @@ def transistor_run(folder, corner, vdd, header, netlist, p, log):
     f_open, fb0, tap0 = open_run(folder, "agree_open_loop", corner, vdd, header, netlist, band,
                                  v_search, [(0, +1)], LOOP.PRE_NS)
     vctrl = v_search + (F_TARGET - f_open) / kvco
-    # 3. the main ring's lock points against REF at the corrected preset
-    lock_deg, lock_pp, ref_lag = LOOP.lock_point(folder, "agree_lock_point", corner, vdd, header,
-                                                 netlist, band, vctrl)
-    # 4. each kick's shift at the corrected preset (the kick deck)
-    shifts = kick_shifts(folder, corner, vdd, header, netlist, band, vctrl, log)
+    # 3. the main ring's lock points against REF at the corrected preset, and 4. each kick's
+    # shift there (the kick decks), side by side: neither needs the other
+    (lock_deg, lock_pp, ref_lag), shifts = spice.side_by_side([
+        lambda: LOOP.lock_point(folder, "agree_lock_point", corner, vdd, header, netlist, band, vctrl),
+        lambda: kick_shifts(folder, corner, vdd, header, netlist, band, vctrl, log)], workers=2)
     # the kick: from the first open-loop run, its edges' times scaled to the corrected preset's
     # frequency (the rings run 8 x REF / f_open faster or slower there)
     scale = f_open / F_TARGET

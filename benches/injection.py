@@ -108,8 +108,14 @@ def constant(vdd, band, vctrl):
 
 
 def ngspice(folder, name, text):
-    kept = spice.run_deck(folder, name, text, ["inj.dat"], kept={"inj.dat": f"{name}.dat"})
-    return read_columns(kept["inj.dat"], COLUMNS)
+    # each run writes a data file of its own name, so that runs side by side (the model
+    # bench's two sides) do not share one
+    data = f"{name}.inj.dat"
+    text, count = re.subn(r"(?m)^wrdata inj\.dat ", f"wrdata {data} ", text)
+    if count != 1:
+        raise MeasureError(f"benches/injection.sp has {count} lines 'wrdata inj.dat ...', expected one")
+    kept = spice.run_deck(folder, name, text, [data], kept={data: f"{name}.dat"})
+    return read_columns(kept[data], COLUMNS)
 
 
 class Bench:

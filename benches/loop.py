@@ -22,7 +22,7 @@ Five runs, in order:
    loop will close, the FB rising edges and the main ring's tap-0 crossings are read off
    (the loop run is this run until it closes);
 4. the lock-point run (loop_search.sp again, REF running and injecting from 40 ns on, at the
-   corrected preset): the phase of the ring's tap 0 against REF once injection-locked, which
+   corrected preset; side by side with the second open-loop run of 3): the phase of the ring's tap 0 against REF once injection-locked, which
    places the main ring's two lock points (180 degrees apart) against REF;
 5. the loop run (loop.sp): VCTRL preset at the corrected value, REF's rising edges placed
    ahead of the free-running FB edges by the replica's start,
@@ -308,10 +308,12 @@ def main():
         # ... and again at the corrected preset, up to the loop's closing: the loop run is this
         # run until then (at ff_n40C_1v89 the divider's count at start-up moved by one ring
         # cycle between presets 5 mV apart, so FB's edges are not scaled from another preset)
-        f_preset, fb, main_tap = open_loop(folder, "open_loop_preset", corner, vdd, header, netlist, band, vctrl,
-                                           tstop_ns=PRESET_RUN_NS)
-        # 4. where the main ring's tap sits against REF when injection-locked at that preset
-        lock_deg, lock_pp, ref_lag = lock_point(folder, "lock_point", corner, vdd, header, netlist, band, vctrl)
+        # 4. where the main ring's tap sits against REF when injection-locked at that preset:
+        # side by side with the open-loop run (neither needs the other)
+        (f_preset, fb, main_tap), (lock_deg, lock_pp, ref_lag) = spice.side_by_side([
+            lambda: open_loop(folder, "open_loop_preset", corner, vdd, header, netlist, band, vctrl,
+                              tstop_ns=PRESET_RUN_NS),
+            lambda: lock_point(folder, "lock_point", corner, vdd, header, netlist, band, vctrl)], workers=2)
         # 5. the loop run; the replica's start (at least REPLICA_START_MIN_DEG) is chosen so that
         # the main ring, kicked as the replica, starts near midway between its two lock points
         fb_edge = fb[0]

@@ -3,15 +3,19 @@
 behavioural loop model (model/) run with those parameters.
 
 Usage (through signoff, which sets $SIGNOFF_CORNER, $SIGNOFF_VDD, $SIGNOFF_DIR,
-$SIGNOFF_HEADER and $SIGNOFF_NETLIST):  python3 benches/model.py model
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST):  python3 benches/model.py model|agreement|loopgain
 
 The one argument names the bench. `model`: block measurements, then the model's relock and
 cold-lock runs. `agreement`: the same block measurements, then benches/agreement.py's run
 (the corner's whole transistor loop and the model, each with one reference phase step, and
-the comparison of the two step responses) in place of the model's lock runs.
+the comparison of the two step responses) in place of the model's lock runs. `loopgain`:
+steps 1-3 alone (tuning points, pump, filter) and the loop's bandwidth and phase margin from
+them, for the rows that judge the loop's design; no model run.
 
 Block measurements, each a short transistor-level run of the leaf cells at this corner, in
-$SIGNOFF_DIR (every parameter of the model comes from these runs; nothing is carried over):
+$SIGNOFF_DIR (every parameter of the model comes from these runs; nothing is carried over);
+step 1 first, then the others side by side (ugari_meas.spice.side_by_side), each run on one
+thread and writing data files of its own:
 1. tuning points (benches/loop_search.sp through benches/loop.py's search, the replica ring
    with its bias and tap buffers): every band at mid-range VCTRL, then five VCTRL points in
    the band nearest 800 MHz and in the band nearest 640 MHz, 24 ns each, each set after one
@@ -46,7 +50,7 @@ Figures (`name = value`): the measured parameters, bw_mhz and pm_deg (model/loop
 bw_pm with the measured K_VCO and I_CP at 800 MHz and the filter's measured R, C1, C2),
 bw_640_mhz and pm_640_deg (K_VCO and I_CP at 640 MHz, icp_640_ua), inj_low_pct, inj_high_pct, relock_us and
 cold_lock_us (the worst of the model's runs with the logic, model/model_run.py), block_minutes
-and sim_minutes.
+and sim_minutes; each step's minutes on a line of its own ("model: the pulse took ... minutes").
 """
 import importlib.util
 import os
@@ -166,7 +170,7 @@ def instance(netlist, cell, name, nets=None):
     return f"{name} " + " ".join(nets.get(q, "0" if q == "VSS" else q) for q in ports) + f" {cell}"
 
 
-def pump_deck(corner, vdd, header, netlist, vctrl, band):
+def pump_deck(corner, vdd, header, netlist, vctrl, band, data="pump.dat"):
     tref = 1e9 / FREF
     n = len(PUMP_OFFSETS_PS)
     fb = ["0 0"]
@@ -191,15 +195,16 @@ def pump_deck(corner, vdd, header, netlist, vctrl, band):
         ".options method=trap",
         f".tran 5p {tstop:.4f}n 0 5p",
         ".control", "set num_threads=1", "run",
-        "wrdata pump.dat v(REF) v(UP) v(DN) i(VVC)",
+        f"wrdata {data} v(REF) v(UP) v(DN) i(VVC)",
         ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def own_pump(folder, corner, vdd, header, netlist, vctrl, band, tag=""):
     """Effective I_CP (A), zero-offset charge (C) and PFD reset overlap (s) from the pump deck."""
-    run = ngspice(folder, f"model_pump{tag}", pump_deck(corner, vdd, header, netlist, vctrl, band),
-                  {"pump.dat": ["ref", "up", "dn", "i"]})["pump.dat"]
+    data = f"pump{tag}.dat"      # its own name: the pumps of the two bands run side by side
+    run = ngspice(folder, f"model_pump{tag}", pump_deck(corner, vdd, header, netlist, vctrl, band, data),
+                  {data: ["ref", "up", "dn", "i"]})[data]
     tref = 1.0 / FREF
     ref_edges = crossings(run["t"], run["ref"], 0.5 * vdd)
     if ref_edges.size < len(PUMP_OFFSETS_PS):
@@ -388,8 +393,10 @@ def lock_range(folder, corner, vdd, header, netlist, band, vctrl):
                           bench_module.FREE_READ_NS)[0]
     if not f_free > 0:
         raise MeasureError(f"the main ring did not oscillate at band {band}, VCTRL {vctrl:.3f} V")
-    low, _ = bench.side("800", band, vctrl, f_free, -1)
-    high, _ = bench.side("800", band, vctrl, f_free, +1)
+    # the two sides' searches are independent: run side by side (two ngspice runs at once)
+    (low, _), (high, _) = spice.side_by_side(
+        [lambda: bench.side("800", band, vctrl, f_free, -1),
+         lambda: bench.side("800", band, vctrl, f_free, +1)], workers=2)
     return float(low), float(high), float(f_free)
 
 
@@ -409,40 +416,77 @@ def report(values):
         print(f"{name} = {value:.6g}", flush=True)
 
 
-def measure_blocks(folder, corner, vdd, header, netlist):
+def measure_blocks(folder, corner, vdd, header, netlist, parts=("pulse", "divider", "injection")):
+    """The block measurements: step 1 (the tuning points), then steps 2-3 and those of `parts`
+    among 4-6 side by side (each needs only the tuning points, or nothing; each is one ngspice
+    run at a time on one thread, the injection search's two sides two). Each step's minutes
+    are printed as it ends."""
     p = {}
+    start = time.monotonic()
+
+    def took(step, since):
+        print(f"model: {step} took {(time.monotonic() - since) / 60.0:.2f} minutes", flush=True)
+
     tun = tuning(folder, corner, vdd, header, netlist)
     for b, f in enumerate(tun["f_bands"]):
         print(f"model: band search: band {b:2d} at {0.5 * vdd:.3f} V: {f / 1e6:8.2f} MHz", flush=True)
     p.update(tun)
-    icp, icp_own, q0, overlap = pump_gain(folder, corner, vdd, header, netlist, tun["band"], tun["vctrl"])
-    p.update(icp=icp, icp_own=icp_own, q0=q0, pfd_overlap=overlap)
+    took("the tuning points", start)
     # the pump's current follows the band: the 640 MHz point has its own I_CP when its band differs
-    if tun["kvco_low"] is not None and tun["band_low"] != tun["band"]:
-        p["icp_low"] = pump_gain(folder, corner, vdd, header, netlist, tun["band_low"],
-                                 tun["vctrl_low"], tag="_640")[0]
-    else:
-        p["icp_low"] = icp
-    p.update(loop_filter(folder, corner, vdd, header, netlist, tun["vctrl"]))
-    p["pulse_width"], p["pulse_delay"] = pulse(folder, corner, vdd, header, netlist)
-    p["div_delay"] = divider(folder, corner, vdd, header, netlist)
-    inj = lock_range(folder, corner, vdd, header, netlist, tun["band"], tun["vctrl"])
-    p["inj"] = None if inj is None else inj[:2]
-    p["f_free_main"] = None if inj is None else inj[2]
+    own_640 = tun["kvco_low"] is not None and tun["band_low"] != tun["band"]
+
+    def timed(step, call):
+        def run():
+            since = time.monotonic()
+            out = call()
+            took(step, since)
+            return out
+        return run
+
+    jobs = {
+        "pump": timed("the charge pump at the 800 MHz band", lambda: pump_gain(
+            folder, corner, vdd, header, netlist, tun["band"], tun["vctrl"])),
+        "filter": timed("the loop filter", lambda: loop_filter(
+            folder, corner, vdd, header, netlist, tun["vctrl"])),
+    }
+    if own_640:
+        jobs["pump_640"] = timed("the charge pump at the 640 MHz band", lambda: pump_gain(
+            folder, corner, vdd, header, netlist, tun["band_low"], tun["vctrl_low"], tag="_640"))
+    if "pulse" in parts:
+        jobs["pulse"] = timed("the pulse", lambda: pulse(folder, corner, vdd, header, netlist))
+    if "divider" in parts:
+        jobs["divider"] = timed("the divider", lambda: divider(folder, corner, vdd, header, netlist))
+    if "injection" in parts:
+        jobs["injection"] = timed("the injection lock range", lambda: lock_range(
+            folder, corner, vdd, header, netlist, tun["band"], tun["vctrl"]))
+    done = dict(zip(jobs, spice.side_by_side(list(jobs.values()), workers=len(jobs))))
+    icp, icp_own, q0, overlap = done["pump"]
+    p.update(icp=icp, icp_own=icp_own, q0=q0, pfd_overlap=overlap)
+    p["icp_low"] = done["pump_640"][0] if own_640 else icp
+    p.update(done["filter"])
+    if "pulse" in parts:
+        p["pulse_width"], p["pulse_delay"] = done["pulse"]
+    if "divider" in parts:
+        p["div_delay"] = done["divider"]
+    if "injection" in parts:
+        inj = done["injection"]
+        p["inj"] = None if inj is None else inj[:2]
+        p["f_free_main"] = None if inj is None else inj[2]
     return p
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in ("model", "agreement"):
-        print("model: error: usage: benches/model.py model|agreement", file=sys.stderr)
+    if len(argv) != 1 or argv[0] not in ("model", "agreement", "loopgain"):
+        print("model: error: usage: benches/model.py model|agreement|loopgain", file=sys.stderr)
         return 2
     mode = argv[0]
     corner, vdd = env("SIGNOFF_CORNER"), float(env("SIGNOFF_VDD"))
     folder, header, netlist = env("SIGNOFF_DIR"), env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     start = time.monotonic()
     try:
-        p = measure_blocks(folder, corner, vdd, header, netlist)
+        p = measure_blocks(folder, corner, vdd, header, netlist,
+                           parts=() if mode == "loopgain" else ("pulse", "divider", "injection"))
         t_blocks = (time.monotonic() - start) / 60.0
         bw, pm = bw_pm(p["icp"], p["kvco"], p["r"], p["c1"], p["c2"])
         for v, fh, fl in zip(p["v_points"], p["f_hi"], p["f_lo"]):
@@ -454,18 +498,21 @@ def main(argv=None):
             low = {"vctrl_640_v": p["vctrl_low"], "kvco_640_mhz_per_v": p["kvco_low"] / 1e6,
                    "icp_640_ua": p["icp_low"] * 1e6,
                    "bw_640_mhz": bw_lo / 1e6, "pm_640_deg": pm_lo}
-        report({
+        loop_figures = {
             "band_800": float(p["band"]), "vctrl_800_v": p["vctrl"], "kvco_mhz_per_v": p["kvco"] / 1e6,
             "band_640": float(p["band_low"]),
             "icp_ua": p["icp"] * 1e6, "icp_own_deck_ua": p["icp_own"] * 1e6, "cp_zero_charge_fc": p["q0"] * 1e15,
             "pfd_overlap_ps": p["pfd_overlap"] * 1e12,
             "lf_r_kohm": p["r"] / 1e3, "lf_c1_pf": p["c1"] * 1e12, "lf_c2_pf": p["c2"] * 1e12,
             "lf_preset_v": p["v_pre"], "lf_preset_kohm": p["r_pre"] / 1e3,
-            "pulse_width_ps": p["pulse_width"] * 1e12, "pulse_delay_ps": p["pulse_delay"] * 1e12,
-            "div_delay_ps": p["div_delay"] * 1e12,
-            "bw_mhz": bw / 1e6, "pm_deg": pm, **low,
-            "block_minutes": t_blocks,
-        })
+            "bw_mhz": bw / 1e6, "pm_deg": pm, **low}
+        if mode == "loopgain":
+            report({**loop_figures, "block_minutes": t_blocks})
+            return 0
+        report({**loop_figures,
+                "pulse_width_ps": p["pulse_width"] * 1e12, "pulse_delay_ps": p["pulse_delay"] * 1e12,
+                "div_delay_ps": p["div_delay"] * 1e12,
+                "block_minutes": t_blocks})
         if p["inj"] is None:
             print("model: error: the injection lock range is not measured (benches/injection.py "
                   "is not there); the main ring's lock can't be modelled, so relock and "

@@ -1,12 +1,12 @@
 """ugari_meas.spice.run_deck: a deck that writes its data, one that writes none, one that ngspice
-rejects, and a missing deck."""
+rejects, a missing deck; side_by_side's order, its errors and runs side by side."""
 import os
 
 import numpy as np
 import pytest
 
 from ugari_meas import MeasureError
-from ugari_meas.spice import run_deck
+from ugari_meas.spice import run_deck, side_by_side
 from ugari_meas.waveform import read_columns
 
 DIVIDER = """* divider: 1.8 V across 1 k over 3 k gives 1.35 V
@@ -58,3 +58,64 @@ def test_rejected_deck_fails(tmp_path):
 def test_missing_deck_fails(tmp_path):
     with pytest.raises(MeasureError, match="no deck"):
         run_deck(str(tmp_path), "absent", None, ["out.dat"])
+
+
+def test_side_by_side_keeps_the_order_given_whichever_ends_first():
+    import time
+
+    def after(seconds, value):
+        def call():
+            time.sleep(seconds)
+            return value
+        return call
+
+    assert side_by_side([after(0.2, "slow"), after(0.0, "fast")], workers=2) == ["slow", "fast"]
+    assert side_by_side([after(0.0, "fast"), after(0.2, "slow")], workers=2) == ["fast", "slow"]
+    assert side_by_side([], workers=2) == []
+
+
+def test_side_by_side_runs_at_once_and_raises_after_every_call_has_ended(tmp_path):
+    import threading
+    import time
+
+    barrier = threading.Barrier(2, timeout=5)   # both calls must be running at once
+    ended = []
+
+    def waits(value):
+        def call():
+            barrier.wait()
+            time.sleep(0.1)
+            ended.append(value)
+            return value
+        return call
+
+    assert side_by_side([waits(1), waits(2)], workers=2) == [1, 2]
+
+    def fails():
+        raise MeasureError("first run failed")
+
+    def slow():
+        time.sleep(0.2)
+        ended.append("slow")
+        return 3
+
+    with pytest.raises(MeasureError, match="first run failed"):
+        side_by_side([fails, slow], workers=2)
+    assert "slow" in ended
+
+
+def test_two_decks_side_by_side_give_their_own_data(tmp_path):
+    other = DIVIDER.replace("R2 b 0 3k", "R2 b 0 1k").replace("out.dat", "half.dat")  # 0.9 V
+    a, b = side_by_side([lambda: run_deck(str(tmp_path), "div3", DIVIDER, ["out.dat"]),
+                         lambda: run_deck(str(tmp_path), "div1", other, ["half.dat"])], workers=2)
+    assert np.allclose(read_columns(a["out.dat"], ["b"])["b"], 1.35, rtol=1e-6)
+    assert np.allclose(read_columns(b["half.dat"], ["b"])["b"], 0.9, rtol=1e-6)
+
+
+def test_two_decks_side_by_side_writing_one_file_fail(tmp_path):
+    slow = DIVIDER.replace("tran 1n 10n", "tran 1p 400n")    # long enough to overlap
+    other = DIVIDER.replace("R2 b 0 3k", "R2 b 0 1k")
+    with pytest.raises(MeasureError, match="another running deck"):
+        side_by_side([lambda: run_deck(str(tmp_path), "div3", slow, ["out.dat"]),
+                      lambda: (__import__("time").sleep(0.2),
+                               run_deck(str(tmp_path), "div1", other, ["out.dat"]))], workers=2)

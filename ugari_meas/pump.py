@@ -162,8 +162,13 @@ def run_cp_gain(folder, header, netlist, vdd, band, vctrl=None, toff=TOFF, tstop
              "(written by ugari_meas/pump.py)",
              f'.include "{header}"', *(f'.include "{p}"' for p in netlists),
              f".param vdd={vdd}", f".ic {ic}"]
-    kept = run_deck(folder, name, "\n".join(lines) + "\n" + body, ["cp_gain.dat"],
-                    kept={"cp_gain.dat": f"{name}.dat"})["cp_gain.dat"]
+    # each run writes a data file of its own name, so that runs side by side do not share one
+    data = f"{name}.cp_gain.dat"
+    body, count = re.subn(r"(?m)^wrdata cp_gain\.dat ", f"wrdata {data} ", body)
+    if count != 1:
+        raise MeasureError(f"{DECK} has {count} lines 'wrdata cp_gain.dat ...', expected one")
+    kept = run_deck(folder, name, "\n".join(lines) + "\n" + body, [data],
+                    kept={data: f"{name}.dat"})[data]
     return measure(kept, vctrl, toff=toff)
 
 

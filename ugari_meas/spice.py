@@ -8,14 +8,35 @@ is not written. Each data file is then renamed so that every run's data stays in
 to NAME.FILE, or to the name that `kept` gives it. It returns {file: kept path}.
 
 The thread count is ngspice's own setting (the decks and signoff's .spiceinit set one thread).
+side_by_side(calls, workers) runs independent runs at once, each on its own thread. Runs
+side by side in one folder must write data files of different names: a run that would write a
+file that another running deck of this process is writing fails at once (MeasureError).
 """
 import os
 import subprocess
+import threading
 
 from . import MeasureError
 
+_WRITING = set()          # data files that running decks of this process are writing
+_WRITING_LOCK = threading.Lock()
+
 
 def run_deck(folder, name, text, files, kept=None):
+    paths = {os.path.abspath(os.path.join(folder, data_name)) for data_name in files}
+    with _WRITING_LOCK:
+        if paths & _WRITING:
+            raise MeasureError(f"{name}.sp would write {sorted(paths & _WRITING)}, which another "
+                               "running deck is writing: runs side by side need data files of their own")
+        _WRITING.update(paths)
+    try:
+        return _run_deck(folder, name, text, files, kept)
+    finally:
+        with _WRITING_LOCK:
+            _WRITING.difference_update(paths)
+
+
+def _run_deck(folder, name, text, files, kept=None):
     deck = os.path.join(folder, f"{name}.sp")
     if text is not None:
         with open(deck, "w") as handle:
@@ -48,3 +69,15 @@ def run_deck(folder, name, text, files, kept=None):
         os.replace(src, dst)
         out[data_name] = dst
     return out
+
+
+def side_by_side(calls, workers=4):
+    """Each zero-argument callable of `calls` (typically one ngspice run each, on one thread)
+    in a thread of its own, at most `workers` at once; their results in the order given. The
+    first error is raised once every call has ended, so no run is left behind its bench."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    calls = list(calls)
+    with ThreadPoolExecutor(max(1, min(workers, len(calls) or 1))) as pool:
+        futures = [pool.submit(call) for call in calls]
+    return [future.result() for future in futures]
