@@ -6,7 +6,8 @@ calls run() here.
 Transistor run (ugari_core on benches/loop.sp, every block in transistors, the loop bench's
 25 ps step: 50 steps an output cycle). Its presets come from this bench's own runs at the
 corner, through benches/loop.py's functions and the kick deck:
-1. band, VCTRL and K_VCO: the model bench's tuning search (its first block measurement);
+1. band, VCTRL and K_VCO: the model bench's tuning search (its first block measurement; only
+   the band nearest 800 MHz is searched in VCTRL here);
 2. an open-loop run of the core at that VCTRL (REF low, CP_EN and INJ_EN low): the
    replica's frequency corrects the preset by (8 x REF - f) / K_VCO;
 3. the lock-point run (the search deck's ring injection-locked at the corrected preset):
@@ -44,6 +45,10 @@ injection starts together 3 ns before that FB edge.
    The run lasts WINDOW_CYCLES reference cycles after the step: the loop (about 2 MHz, phase
    margin 55-57 degrees in the model bench's figures) is past its overshoot by then and the
    main ring within 1.5 % of the step (measured at the three corners; the replica within 8 %).
+
+Steps 2-4 (prepare) need only step 1: benches/model.py runs them side by side with its other
+block measurements; steps 5 and 6 (transistor_run) follow them. The model's step runs beside
+the loop run of step 6.
 
 Model run (model/model_run.py step_run): the model with this corner's block parameters,
 started at lock, the same controls held (EN, CP_EN, INJ_EN high, the same band), the same step
@@ -306,8 +311,10 @@ def start_kick(main_deg, lock_deg, shifts, exclude=()):
     return min(names, key=lambda name: excess(shifts[name]))
 
 
-def transistor_run(folder, corner, vdd, header, netlist, p, log):
-    band, v_search, kvco = p["band"], p["vctrl"], p["kvco"]
+def prepare(folder, corner, vdd, header, netlist, tun, log=print):
+    """Steps 2-4, which need only the tuning points tun (band, VCTRL and K_VCO at 800 MHz):
+    benches/model.py runs them side by side with its other block measurements."""
+    band, v_search, kvco = tun["band"], tun["vctrl"], tun["kvco"]
     # 2. open loop at the searched VCTRL: the preset's correction (and the main ring's phase
     # against the replica's with the tap-0 kick)
     f_open, fb0, tap0 = open_run(folder, "agree_open_loop", corner, vdd, header, netlist, band,
@@ -318,6 +325,16 @@ def transistor_run(folder, corner, vdd, header, netlist, p, log):
     (lock_deg, lock_pp, ref_lag), shifts = spice.side_by_side([
         lambda: LOOP.lock_point(folder, "agree_lock_point", corner, vdd, header, netlist, band, vctrl),
         lambda: kick_shifts(folder, corner, vdd, header, netlist, band, vctrl, log)], workers=2)
+    return dict(f_open=f_open, fb0=fb0, tap0=tap0, vctrl=vctrl, lock_deg=lock_deg,
+                lock_pp=lock_pp, ref_lag=ref_lag, shifts=shifts)
+
+
+def transistor_run(folder, corner, vdd, header, netlist, p, pre, log):
+    """Steps 5 and 6 after prepare's pre: the open-loop runs with the chosen kick, then the
+    loop run, which is returned as a call (run side by side with the model's step)."""
+    band, kvco = p["band"], p["kvco"]
+    f_open, fb0, tap0, vctrl = pre["f_open"], pre["fb0"], pre["tap0"], pre["vctrl"]
+    lock_deg, lock_pp, ref_lag, shifts = pre["lock_deg"], pre["lock_pp"], pre["ref_lag"], pre["shifts"]
     # the kick: from the first open-loop run, its edges' times scaled to the corrected preset's
     # frequency (the rings run 8 x REF / f_open faster or slower there)
     scale = f_open / F_TARGET
@@ -391,11 +408,12 @@ def transistor_run(folder, corner, vdd, header, netlist, p, log):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)
     # 6. the loop run with the step
-    run = LOOP.ngspice(folder, "agree_loop", core_deck(corner, vdd, header, netlist, band, vctrl, {
-        "tdel_ref": "1n", "t_cp": f"{t_cp * 1e9:.4f}n", "t_inj": f"{t_cp * 1e9:.4f}n",
-        "tstop": f"{tstop * 1e9:.2f}n"}, kicks, ref_source=source),
-        {"loop.dat": loop.COLUMNS, "ring.dat": LOOP.RING_COLUMNS})["loop.dat"]
-    return run, dict(k_step=k_step, k_cp=k_cp, first_ref=first_ref, figures=figures)
+    def loop_run():
+        return LOOP.ngspice(folder, "agree_loop", core_deck(corner, vdd, header, netlist, band, vctrl, {
+            "tdel_ref": "1n", "t_cp": f"{t_cp * 1e9:.4f}n", "t_inj": f"{t_cp * 1e9:.4f}n",
+            "tstop": f"{tstop * 1e9:.2f}n"}, kicks, ref_source=source),
+            {"loop.dat": loop.COLUMNS, "ring.dat": LOOP.RING_COLUMNS})["loop.dat"]
+    return loop_run, dict(k_step=k_step, k_cp=k_cp, first_ref=first_ref, figures=figures)
 
 
 def transistor_responses(run, vdd, k_step, first_ref):
@@ -447,15 +465,19 @@ def plot(path, tr, mo, corner):
     plt.close(fig)
 
 
-def run(folder, corner, vdd, header, netlist, p, log=print):
-    """The agreement bench after the block measurements p (benches/model.py); returns its
-    figures. Raises MeasureError where a run can't be measured."""
+def run(folder, corner, vdd, header, netlist, p, pre=None, log=print):
+    """The agreement bench after the block measurements p (benches/model.py) and prepare's
+    pre (run here when None); returns its figures. Raises MeasureError where a run can't be
+    measured."""
     start = time.monotonic()
-    trun, info = transistor_run(folder, corner, vdd, header, netlist, p, log)
-    tr = transistor_responses(trun, vdd, info["k_step"], info["first_ref"])
+    if pre is None:
+        pre = prepare(folder, corner, vdd, header, netlist, p, log)
+    loop_run, info = transistor_run(folder, corner, vdd, header, netlist, p, pre, log)
     # the model's step comes as many reference cycles after its start (at lock) as the
-    # transistors' after the loop closes
-    mo = model_responses(folder, p, vdd, info["k_step"] - info["k_cp"])
+    # transistors' after the loop closes; it runs beside the transistor loop run
+    trun, mo = spice.side_by_side(
+        [loop_run, lambda: model_responses(folder, p, vdd, info["k_step"] - info["k_cp"])], workers=2)
+    tr = transistor_responses(trun, vdd, info["k_step"], info["first_ref"])
     err, k_err, set_m, set_t = agreement.compare(mo["main"], tr["main"])
     rerr, rk_err, rset_m, rset_t = agreement.compare(mo["rep"], tr["rep"])
     path = os.path.join(folder, "agreement.png")

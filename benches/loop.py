@@ -135,10 +135,12 @@ def pwl(levels, start_ns, seg_ns, edge_ns=0.1):
     return "PWL(" + " ".join(f"{t:.4f}n {v:.4f}" for t, v in points) + ")"
 
 
-def search_deck(corner, vdd, header, netlist, segments, seg_ns, ref_start_ns=None, tstop_ns=None):
+def search_deck(corner, vdd, header, netlist, segments, seg_ns, ref_start_ns=None, tstop_ns=None,
+                data="search.dat"):
     """The search deck for [(band, vctrl), ...], one segment of seg_ns each after the start-up.
     REF is held low, unless ref_start_ns is given: then REF runs at FREF from that time on and
-    the ring's pulse generator injects (the lock-point run)."""
+    the ring's pulse generator injects (the lock-point run). It writes the data file `data`
+    (runs side by side need files of their own)."""
     bands = [b for b, _ in segments]
     vctrls = [v for _, v in segments]
     stim = [f"VCS VCS 0 {pwl(vctrls, SEARCH_START_NS, seg_ns)}"]
@@ -153,6 +155,9 @@ def search_deck(corner, vdd, header, netlist, segments, seg_ns, ref_start_ns=Non
     if body.count("* STIMULUS\n") != 1:
         raise SystemExit("loop: error: benches/loop_search.sp must hold one line '* STIMULUS'")
     body = body.replace("* STIMULUS\n", "\n".join(stim) + "\n")
+    if body.count("\nwrdata search.dat ") != 1:
+        raise SystemExit("loop: error: benches/loop_search.sp must hold one line 'wrdata search.dat ...'")
+    body = body.replace("\nwrdata search.dat ", f"\nwrdata {data} ")
     tstop = tstop_ns if tstop_ns is not None else SEARCH_START_NS + len(segments) * seg_ns + 0.5
     body = set_param(body, "tstop", f"{tstop:.4f}n", "benches/loop_search.sp")
     mid = 0.5 * vdd
@@ -163,8 +168,9 @@ def search_deck(corner, vdd, header, netlist, segments, seg_ns, ref_start_ns=Non
 
 def search(folder, name, corner, vdd, header, netlist, segments, seg_ns, read_ns):
     """The ring's frequency (Hz) in each segment, over the last read_ns of it."""
-    data = ngspice(folder, name, search_deck(corner, vdd, header, netlist, segments, seg_ns),
-                   {"search.dat": ["p0", "n0", "ref"]})["search.dat"]
+    file = f"{name}.search.dat"
+    data = ngspice(folder, name, search_deck(corner, vdd, header, netlist, segments, seg_ns, data=file),
+                   {file: ["p0", "n0", "ref"]}, kept={file: file})[file]
     d = data["p0"] - data["n0"]
     freqs = []
     for k in range(len(segments)):
@@ -179,9 +185,10 @@ def lock_point(folder, name, corner, vdd, header, netlist, band, vctrl):
     SEARCH_START_NS on, read over the last LOCK_READ_CYCLES reference cycles of LOCK_RUN_NS.
     Its other lock point is 180 degrees away (the short's other zero crossing)."""
     tstop = SEARCH_START_NS + LOCK_RUN_NS
+    file = f"{name}.search.dat"
     data = ngspice(folder, name, search_deck(corner, vdd, header, netlist, [(band, vctrl)], LOCK_RUN_NS,
-                                             ref_start_ns=SEARCH_START_NS, tstop_ns=tstop),
-                   {"search.dat": ["p0", "n0", "ref"]})["search.dat"]
+                                             ref_start_ns=SEARCH_START_NS, tstop_ns=tstop, data=file),
+                   {file: ["p0", "n0", "ref"]}, kept={file: file})[file]
     ref = crossings(data["t"], data["ref"], 0.5 * vdd)
     tap = crossings(data["t"], data["p0"] - data["n0"], 0.0)
     lock_deg, pp = presets.lock_phase(ref, tap, TREF_NS * 1e-9 / loop.DIVIDE, LOCK_READ_CYCLES, LOCK_MAX_PP_DEG)
@@ -209,10 +216,11 @@ def loop_deck(corner, vdd, header, netlist, band, vctrl, params):
     return "\n".join(lines) + "\n" + body
 
 
-def ngspice(folder, name, text, outputs):
+def ngspice(folder, name, text, outputs, kept=None):
     """Run one deck; outputs maps each wrdata file it writes to its column names. The files
-    are renamed NAME.FILE so that each run's data stays in the folder."""
-    kept = spice.run_deck(folder, name, text, list(outputs))
+    are renamed NAME.FILE (or as `kept` names them) so that each run's data stays in the
+    folder."""
+    kept = spice.run_deck(folder, name, text, list(outputs), kept)
     return {data_name: read_columns(kept[data_name], columns) for data_name, columns in outputs.items()}
 
 

@@ -18,15 +18,16 @@ step 1 first, then the others side by side (ugari_meas.spice.side_by_side), each
 thread and writing data files of its own:
 1. tuning points (benches/loop_search.sp through benches/loop.py's search, the replica ring
    with its bias and tap buffers): every band at mid-range VCTRL, then five VCTRL points in
-   the band nearest 800 MHz and in the band nearest 640 MHz, 24 ns each, each set after one
-   extra segment at its first point; the VCTRL of each target and K_VCO there
-   (ugari_meas.presets);
-2. the charge pump: ugari_meas.pump.run_cp_gain (the pump-gain bench benches/cp_gain.sp) at the 800 MHz band and VCTRL gives I_CP; the own pump deck (ugari_bias +
-   ugari_pfd + ugari_cp into a source at that VCTRL; REF from a source through 50 ohm, FB from
-   a source whose edges are set per cycle at -60..+60 ps from REF) gives the charge at zero
-   offset, the PFD's reset overlap (UP's width at zero offset) and its own least-squares I_CP,
-   which stands in (and says so) when run_cp_gain is not there or fails; the same again at
-   the 640 MHz band and VCTRL when that band differs (the pump's current follows the band);
+   the band nearest 800 MHz and (not for the agreement bench) in the band nearest 640 MHz,
+   24 ns each, each set after one extra segment at its first point; the VCTRL of each target
+   and K_VCO there (ugari_meas.presets);
+2. the charge pump at the 800 MHz band and VCTRL: the own pump deck (ugari_bias + ugari_pfd +
+   ugari_cp into a source at that VCTRL; REF from a source through 50 ohm, FB from a source
+   whose edges are set per cycle at -60..+60 ps from REF) gives the charge at zero offset, the
+   PFD's reset overlap (UP's width at zero offset) and its least-squares I_CP, the model's;
+   for the loopgain bench I_CP is the pump-gain bench's (ugari_meas.pump.run_cp_gain,
+   benches/cp_gain.sp), and the pump is measured again at the 640 MHz band and VCTRL when
+   that band differs (the pump's current follows the band);
 3. the loop filter (ugari_lf at the lock point): R, C1, C2 from its admittance at 1 kHz and
    1 GHz with LF_PRE low; the preset voltage (operating point, LF_PRE high, VCTRL open) and
    the preset's resistance (admittance at 1 kHz with LF_PRE high);
@@ -48,7 +49,8 @@ by openvaf into $SIGNOFF_DIR): see model/README.md.
 
 Figures (`name = value`): the measured parameters, bw_mhz and pm_deg (model/loop_design.py's
 bw_pm with the measured K_VCO and I_CP at 800 MHz and the filter's measured R, C1, C2),
-bw_640_mhz and pm_640_deg (K_VCO and I_CP at 640 MHz, icp_640_ua), inj_low_pct, inj_high_pct, relock_us and
+bw_640_mhz and pm_640_deg (loopgain: K_VCO and I_CP at 640 MHz, icp_640_ua), inj_low_pct,
+inj_high_pct, relock_us and
 cold_lock_us (the worst of the model's runs with the logic, model/model_run.py), block_minutes
 and sim_minutes; each step's minutes on a line of its own ("model: the pulse took ... minutes").
 """
@@ -124,7 +126,10 @@ def ngspice(folder, name, text, outputs):
 
 # --- 1. tuning points ---------------------------------------------------------------------
 
-def tuning(folder, corner, vdd, header, netlist):
+def tuning(folder, corner, vdd, header, netlist, with_640=True):
+    """The tuning points: every band at mid-range VCTRL, then the VCTRL points in the band
+    nearest 800 MHz and, with_640, in the band nearest 640 MHz (the agreement bench's step at
+    800 MHz needs only the first)."""
     mid = 0.5 * vdd
     f_bands = LOOP.search(folder, "model_band", corner, vdd, header, netlist,
                           [(b, mid) for b in range(BANDS)], LOOP.BAND_SEG_NS, LOOP.BAND_READ_NS)
@@ -132,18 +137,28 @@ def tuning(folder, corner, vdd, header, netlist):
     band_low = presets.choose_band(f_bands, F_LOW)
     v_points = [mid + dv for dv in VCTRL_STEPS_V]
     # each set starts with its first point held one segment more (read and dropped): the
-    # ring's start-up, and the step from the other set's last point, settle there
+    # ring's start-up settles there
     n = len(v_points)
-    segs = ([(band, v_points[0])] + [(band, v) for v in v_points]
-            + [(band_low, v_points[0])] + [(band_low, v) for v in v_points])
-    f_all = LOOP.search(folder, "model_vctrl", corner, vdd, header, netlist, segs,
-                        VCTRL_SEG_NS, VCTRL_READ_NS)
-    f_hi, f_lo = f_all[1:n + 1], f_all[n + 2:]
+    # the two bands' sets in decks of their own, side by side
+    sets = {"model_vctrl": band}
+    if with_640:
+        sets["model_vctrl_640"] = band_low
+    found = spice.side_by_side(
+        [lambda name=name, b=b: LOOP.search(folder, name, corner, vdd, header, netlist,
+                                            [(b, v_points[0])] + [(b, v) for v in v_points],
+                                            VCTRL_SEG_NS, VCTRL_READ_NS)
+         for name, b in sets.items()], workers=2)
+    f_hi = found[0][1:n + 1]
+    f_lo = found[1][1:n + 1] if with_640 else None
     v_hi, k_hi = presets.vctrl_for(v_points, f_hi, F_TARGET)
+    if not with_640:
+        return dict(f_bands=np.asarray(f_bands), band=band, band_low=band_low, v_points=v_points,
+                    f_hi=np.asarray(f_hi), f_lo=None, vctrl=v_hi, kvco=k_hi,
+                    vctrl_low=None, kvco_low=None)
     try:
         v_lo, k_lo = presets.vctrl_for(v_points, f_lo, F_LOW)
     except MeasureError as error:
-        # the 640 MHz pair is printed beside the rows, not judged: said, and left out
+        # said, and left out: bw_640_mhz is then not printed (its row has no value and fails)
         print(f"model: the 640 MHz point is not reached in band {band_low}: {error}")
         v_lo, k_lo = None, None
     return dict(f_bands=np.asarray(f_bands), band=band, band_low=band_low, v_points=v_points,
@@ -225,30 +240,24 @@ def own_pump(folder, corner, vdd, header, netlist, vctrl, band, tag=""):
     return icp, q0, float(overlap)
 
 
-def pump_gain(folder, corner, vdd, header, netlist, band, vctrl, tag=""):
-    """I_CP (A): ugari_meas.pump's run_cp_gain (the pump-gain bench,
-    benches/cp_gain.sp) when it is there, else the own pump deck's slope.  The zero-offset
-    charge and the PFD's reset overlap come from the own pump deck (its I_CP is printed beside
-    for comparison)."""
-    icp_own, q0, overlap = own_pump(folder, corner, vdd, header, netlist, vctrl, band, tag)
-    try:
-        from ugari_meas import pump
-    except ImportError:
-        pump = None
-    icp = icp_own
-    if pump is not None and callable(getattr(pump, "run_cp_gain", None)):
-        try:
-            result = pump.run_cp_gain(folder, header, netlist, vdd, band, vctrl, name=f"model_cp_gain{tag}")
-            icp = float(result["icp"])
-            print("model: I_CP from ugari_meas.pump.run_cp_gain (benches/cp_gain.sp)")
-        except MeasureError as error:
-            # the pump-gain bench and the cells disagree (a port list in change): say so and
-            # take the own deck's slope, a transistor run of the same cells at this corner
-            print(f"model: ugari_meas.pump.run_cp_gain failed ({str(error)[:160]}); "
-                  "I_CP from the own pump deck")
-    else:
-        print("model: I_CP from the own pump deck (ugari_meas.pump is not there)")
-    return icp, icp_own, q0, overlap
+def pump_gain(folder, corner, vdd, header, netlist, band, vctrl, tag="", with_bench=True):
+    """I_CP (A), the own pump deck's I_CP, its zero-offset charge and the PFD's reset overlap.
+    With with_bench, I_CP is the pump-gain bench's (ugari_meas.pump.run_cp_gain,
+    benches/cp_gain.sp: three pump and filter slices), which must run; without, it is the own
+    pump deck's least-squares slope (within 0.4 % of the pump-gain bench's at tt, ss and ff in
+    the CI run of 5b72426, schematic), for the model's parameters."""
+    if not with_bench:
+        icp_own, q0, overlap = own_pump(folder, corner, vdd, header, netlist, vctrl, band, tag)
+        print(f"model: I_CP{tag} from the own pump deck")
+        return icp_own, icp_own, q0, overlap
+    from ugari_meas import pump
+    # the two decks side by side (each writes data files of its own)
+    (icp_own, q0, overlap), result = spice.side_by_side([
+        lambda: own_pump(folder, corner, vdd, header, netlist, vctrl, band, tag),
+        lambda: pump.run_cp_gain(folder, header, netlist, vdd, band, vctrl, name=f"model_cp_gain{tag}")],
+        workers=2)
+    print(f"model: I_CP{tag} from ugari_meas.pump.run_cp_gain (benches/cp_gain.sp)")
+    return float(result["icp"]), icp_own, q0, overlap
 
 
 # --- 3. loop filter -----------------------------------------------------------------------
@@ -416,24 +425,35 @@ def report(values):
         print(f"{name} = {value:.6g}", flush=True)
 
 
-def measure_blocks(folder, corner, vdd, header, netlist, parts=("pulse", "divider", "injection")):
+MODEL_PARTS = ("pulse", "divider", "injection")
+LOOPGAIN_PARTS = ("pump_bench", "pump_640")
+
+
+def measure_blocks(folder, corner, vdd, header, netlist, parts=MODEL_PARTS, with_640=True,
+                   extra=None):
     """The block measurements: step 1 (the tuning points), then steps 2-3 and those of `parts`
     among 4-6 side by side (each needs only the tuning points, or nothing; each is one ngspice
     run at a time on one thread, the injection search's two sides two). Each step's minutes
-    are printed as it ends."""
+    are printed as it ends. With "pump_bench" in parts, I_CP is the pump-gain bench's, else
+    the own pump deck's; with "pump_640", the pump is measured at the 640 MHz band too (when
+    that band differs): the loop's rows need both, the model neither (its runs take I_CP at
+    the 800 MHz band). extra(tun), when given, runs side by side with them (the agreement
+    bench's runs that need only the tuning points); its result is p["pre"]."""
     p = {}
     start = time.monotonic()
 
     def took(step, since):
         print(f"model: {step} took {(time.monotonic() - since) / 60.0:.2f} minutes", flush=True)
 
-    tun = tuning(folder, corner, vdd, header, netlist)
+    tun = tuning(folder, corner, vdd, header, netlist, with_640)
     for b, f in enumerate(tun["f_bands"]):
         print(f"model: band search: band {b:2d} at {0.5 * vdd:.3f} V: {f / 1e6:8.2f} MHz", flush=True)
     p.update(tun)
     took("the tuning points", start)
     # the pump's current follows the band: the 640 MHz point has its own I_CP when its band differs
-    own_640 = tun["kvco_low"] is not None and tun["band_low"] != tun["band"]
+    own_640 = ("pump_640" in parts and tun["kvco_low"] is not None
+               and tun["band_low"] != tun["band"])
+    bench = "pump_bench" in parts
 
     def timed(step, call):
         def run():
@@ -445,13 +465,14 @@ def measure_blocks(folder, corner, vdd, header, netlist, parts=("pulse", "divide
 
     jobs = {
         "pump": timed("the charge pump at the 800 MHz band", lambda: pump_gain(
-            folder, corner, vdd, header, netlist, tun["band"], tun["vctrl"])),
+            folder, corner, vdd, header, netlist, tun["band"], tun["vctrl"], with_bench=bench)),
         "filter": timed("the loop filter", lambda: loop_filter(
             folder, corner, vdd, header, netlist, tun["vctrl"])),
     }
     if own_640:
         jobs["pump_640"] = timed("the charge pump at the 640 MHz band", lambda: pump_gain(
-            folder, corner, vdd, header, netlist, tun["band_low"], tun["vctrl_low"], tag="_640"))
+            folder, corner, vdd, header, netlist, tun["band_low"], tun["vctrl_low"], tag="_640",
+            with_bench=bench))
     if "pulse" in parts:
         jobs["pulse"] = timed("the pulse", lambda: pulse(folder, corner, vdd, header, netlist))
     if "divider" in parts:
@@ -459,10 +480,16 @@ def measure_blocks(folder, corner, vdd, header, netlist, parts=("pulse", "divide
     if "injection" in parts:
         jobs["injection"] = timed("the injection lock range", lambda: lock_range(
             folder, corner, vdd, header, netlist, tun["band"], tun["vctrl"]))
+    if extra is not None:
+        jobs["extra"] = timed("the agreement bench's first open-loop, lock-point and kick runs",
+                              lambda: extra(tun))
     done = dict(zip(jobs, spice.side_by_side(list(jobs.values()), workers=len(jobs))))
+    if extra is not None:
+        p["pre"] = done["extra"]
     icp, icp_own, q0, overlap = done["pump"]
     p.update(icp=icp, icp_own=icp_own, q0=q0, pfd_overlap=overlap)
-    p["icp_low"] = done["pump_640"][0] if own_640 else icp
+    if "pump_640" in parts:
+        p["icp_low"] = done["pump_640"][0] if own_640 else icp
     p.update(done["filter"])
     if "pulse" in parts:
         p["pulse_width"], p["pulse_delay"] = done["pulse"]
@@ -485,15 +512,27 @@ def main(argv=None):
     folder, header, netlist = env("SIGNOFF_DIR"), env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     start = time.monotonic()
     try:
+        agreement_bench, extra = None, None
+        if mode == "agreement":
+            # the transistor loop with a reference phase step and the model's same step,
+            # compared (benches/agreement.py); its runs that need only the tuning points go
+            # side by side with the block measurements
+            agreement_bench = load_bench("agreement")
+            if agreement_bench is None:
+                print("model: error: benches/agreement.py is not there", file=sys.stderr)
+                return 1
+            extra = lambda tun: agreement_bench.prepare(  # noqa: E731
+                folder, corner, vdd, header, netlist, tun, log=lambda s: print(s, flush=True))
         p = measure_blocks(folder, corner, vdd, header, netlist,
-                           parts=() if mode == "loopgain" else ("pulse", "divider", "injection"))
+                           parts=LOOPGAIN_PARTS if mode == "loopgain" else MODEL_PARTS,
+                           with_640=mode != "agreement", extra=extra)
         t_blocks = (time.monotonic() - start) / 60.0
         bw, pm = bw_pm(p["icp"], p["kvco"], p["r"], p["c1"], p["c2"])
-        for v, fh, fl in zip(p["v_points"], p["f_hi"], p["f_lo"]):
-            print(f"model: VCTRL search at {v:.3f} V: band {p['band']} {fh / 1e6:8.2f} MHz, "
-                  f"band {p['band_low']} {fl / 1e6:8.2f} MHz")
+        for k, (v, fh) in enumerate(zip(p["v_points"], p["f_hi"])):
+            other = "" if p["f_lo"] is None else f", band {p['band_low']} {p['f_lo'][k] / 1e6:8.2f} MHz"
+            print(f"model: VCTRL search at {v:.3f} V: band {p['band']} {fh / 1e6:8.2f} MHz{other}")
         low = {}
-        if p["kvco_low"] is not None:
+        if p["kvco_low"] is not None and "icp_low" in p:
             bw_lo, pm_lo = bw_pm(p["icp_low"], p["kvco_low"], p["r"], p["c1"], p["c2"])
             low = {"vctrl_640_v": p["vctrl_low"], "kvco_640_mhz_per_v": p["kvco_low"] / 1e6,
                    "icp_640_ua": p["icp_low"] * 1e6,
@@ -521,13 +560,7 @@ def main(argv=None):
         report({"inj_low_pct": p["inj"][0], "inj_high_pct": p["inj"][1],
                 "f_free_main_mhz": p["f_free_main"] / 1e6})
         if mode == "agreement":
-            # the transistor loop with a reference phase step and the model's same step,
-            # compared (benches/agreement.py)
-            agreement_bench = load_bench("agreement")
-            if agreement_bench is None:
-                print("model: error: benches/agreement.py is not there", file=sys.stderr)
-                return 1
-            report(agreement_bench.run(folder, corner, vdd, header, netlist, p,
+            report(agreement_bench.run(folder, corner, vdd, header, netlist, p, pre=p.pop("pre"),
                                        log=lambda s: print(s, flush=True)))
             report({"sim_minutes": (time.monotonic() - start) / 60.0})
             return 0

@@ -10,7 +10,10 @@ Ugari tuning bench: one ring with its four tap buffers, every band over the cont
 *   step (1 period where 2 do not fit the window); freq_mhz = 0 where the P0-N0 peak-to-peak stays under 0.3 V (no
 *   oscillation).
 *   Output: tuning.dat in the run folder, one line per point "band vctrl_v freq_mhz".
-*   The deck prints no figure itself; the post script reads tuning.dat.
+*   The deck prints no figure itself. benches/tuning.py (the bench's command) runs it as
+*   four decks of four bands side by side, rewriting the band sources BAND2/BAND3, the
+*   transient, the band loop and the data file's name, and joins their tables for
+*   ugari_meas.tuning: keep those lines as they are written here.
 * Timing: 30 ns start-up, then 16 x 6 steps of 10 ns each (3 ns settling, 7 ns
 *   window: 2 periods measured down to 430 MHz, 1 period down to 290 MHz, half a
 *   period below); the ring is never restarted, so start-up is paid once. Time

@@ -271,7 +271,7 @@ def logic_figures(run, p, vdd, name, starts):
     return cold, relock, band_end
 
 
-def run_models(folder, decks, parallel=2):
+def run_models(folder, decks, parallel=4):
     """Run [(name, deck), ...], `parallel` ngspice processes at a time (behavioural runs, one
     thread each); returns {name: record}."""
     out = {}
