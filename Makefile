@@ -7,6 +7,8 @@
 #   make injection  injection-lock-range bench at every corner, through signoff sim (no row of
 #                   `signoff run` names it: the model bench's search gives the 800 MHz rows)
 #   make plots      PNG plots from the latest runs
+#   make layout     the drawn rings (layout/ugari_rings.tcl): draw, Magic and KLayout DRC, extraction,
+#                   netgen LVS and tap capacitances into build/layout/, then the layout's PNG
 #   make loopdesign loop filter from measured tuning (TUNING) and pump gain (ICP_TABLE)
 #   make clean      remove build/
 
@@ -19,7 +21,7 @@ CELLS     := ugari_delay ugari_injsw ugari_pulse ugari_pfd ugari_cp ugari_lf \
 NETLISTS  := $(patsubst %,build/%.spice,$(CELLS))
 TT        := tt_025C_1v80
 
-.PHONY: deps netlists test pytest signoff tuning loop injection plots clean model loopdesign
+.PHONY: deps netlists test pytest signoff tuning loop injection plots clean model loopdesign layout
 
 # Python packages the scripts import (numpy comes with the machine).
 deps:
@@ -50,6 +52,10 @@ tuning: netlists
 loop: netlists
 	signoff sim signoff/ugari.toml loop --corner $(TT)
 	$(PYTHON) scripts/plot_lock.py build/signoff/ugari.sim.loop/spec/loop/$(TT) docs/img/lock_transient.png
+
+layout: netlists
+	sh layout/check.sh
+	$${PYTHON_EXE:-python3} layout/render.py
 
 injection: netlists
 	signoff sim signoff/ugari.toml injection --corner tt_025C_1v80,ss_105C_1v71,ff_n40C_1v89
