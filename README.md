@@ -42,118 +42,106 @@ gain, and so the bandwidth, close to constant over corners (docs/loopctl.md).
 ## Results
 
 One run made these figures: `signoff run signoff/ugari.toml`, run by `.ci/run` on a clean
-clone of commit dda3bcb with an empty HOME, 2026-12-19 (its `build/signoff/ugari/spec/table.md`;
-per-corner figures from each bench's `command.log` and `post.log`). Every figure is from the
-**schematic** (transistor-level ngspice runs of the xschem cells with junction areas and
-estimated wire loads), except those marked **model** (the behavioural loop of `model/`, with
-parameters measured on the schematic at the same corner) and **RTL** (the logic in Icarus).
-None is from an extracted layout: no block is drawn yet. That `.ci/run` took 98.2 minutes on 8
-cores (the aim is 30; 436 single-core minutes of user time) and ended **SIGNOFF FAIL**: every
-row that failed is on `signoff/pending` (spec stage OPEN, 18 of 28 items passed), but the fault
-stage failed: the new fault cpb_diode_doubled was not counted as caught (below). The lock
-check passed.
+clone of commit ad2f7dd with an empty HOME, 2026-12-20 (its `build/signoff/ugari/spec/table.md`;
+per-corner figures from each bench's `command.log`). Every figure is from the **schematic**
+(transistor-level ngspice runs of the xschem cells with junction areas and estimated wire
+loads), except those marked **model** (the behavioural loop of `model/`, with parameters
+measured on the schematic at the same corner) and **RTL** (the logic in Icarus). None is from
+an extracted layout: the rings are drawn (`layout/`, below) but not yet put back into the
+loop. That `.ci/run` took 104.8 minutes on 8 cores (6285 s; the aim is 30 minutes on 8 cores,
+and the hard limit 120; its single-core minutes were not counted: the counter of the run's CPU
+time read 0) and ended **SIGNOFF OPEN**: every row that failed is on `signoff/pending` (spec stage
+OPEN, 19 of 28 items passed, 5448 s: the nine rows whose benches are not built), and the three
+faults were caught (792 s). The lock check passed.
 
 | row (specification) | limit | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | status |
 |---|---|---|---|---|---|
 | lock_typical_main: main ring I phase, p-p over 50 REF cycles | at most 5 deg | 0.36 | | | met |
 | lock_typical_replica: divided replica at the PFD, p-p | at most 5 deg | 2.15 | | | met |
-| lock_main (every corner) | at most 5 deg | 0.36 | 0.16 | 1.04 | met |
-| lock_replica (every corner) | at most 5 deg | 2.15 | 1.86 | 2.92 | met |
-| ref_spur: largest spur at one REF offset (edge times) | at most -30 dBc | -53.8 | -50.8 | -58.7 | met |
+| lock_main (every corner) | at most 5 deg | 0.36 | 0.16 | 1.03 | met |
+| lock_replica (every corner) | at most 5 deg | 2.15 | 1.86 | 3.52 | met |
+| ref_spur: largest spur at one REF offset (edge times) | at most -30 dBc | -53.8 | -50.8 | -57.1 | met |
 | power, 800 MHz, 50 fF loads | at most 20 mW | 4.35 | (4.11, not judged) | (5.08, not judged) | met |
-| band_low: lowest band's lowest frequency (-40/25/105 C) | at most 640 MHz | 357.6-373.3 | 186.0-251.1 | 506.3-575.8 | met |
-| band_high: highest band's highest frequency (-40/25/105 C) | at least 800 MHz | 1556.6-1687.1 | 958.9-1250.9 | 2223.2-2276.5 | met |
-| band_overlap: least overlap in 640-800 MHz (-40/25/105 C) | at least 3 % | 15.07 | 4.56 | 24.43 | met |
+| band_low: lowest band's lowest frequency (-40/25/105 C) | at most 640 MHz | 358.0-372.9 | 173.6-253.5 | 506.2-575.8 | met |
+| band_high: highest band's highest frequency (-40/25/105 C) | at least 800 MHz | 1556.6-1687.0 | 957.5-1250.9 | 2223.3-2276.6 | met |
+| band_overlap: least overlap in 640-800 MHz (-40/25/105 C) | at least 3 % | 15.17 | 5.69 | 24.62 | met |
 | duty_cycle: largest distance from 50 % of I, IB, Q, QB | at most 3 % | 0.36 | 0.14 | 0.24 | met |
-| duty_cycle_mismatch (10 fixed-seed samples at tt) | at most 3 % | worst 2.13 (0.56-2.13) | | | met |
-| relock from standby (model) | at most 2 us | 1.50 | 1.51 | 1.50 | met |
-| cold_lock (stretch; model) | printed (at most 20 us) | 10.14 | 7.12 | 10.66 | printed |
-| model_agreement: 90-degree REF step, main ring I, largest difference of the responses (model and schematic) | at most 20 % | 51.6 | 45.7 | 52.9 | open |
+| duty_cycle_mismatch (10 fixed-seed samples at tt) | at most 3 % | worst 2.01 (0.58-2.01, 10 samples) | | | met |
+| relock from standby (model) | at most 2 us | 1.36 | 1.50 | 1.36 | met |
+| cold_lock (stretch; model) | printed (at most 20 us) | 10.13 | 7.09 | 10.64 | printed |
+| model_agreement: 90-degree REF step, main ring I, largest difference of the responses (model and schematic) | at most 20 % | 7.5 | 17.2 | 6.3 | met |
 | logic_bench: failed checks of the logic's bench (RTL) | 0 | 0 | | | met |
 | logic_reset: outputs unknown after reset (Icarus, RTL) | 0 | 0 | | | met |
-| loop_bandwidth / _640 (project rows: 2 MHz +/-30 %; model) | 1.4 to 2.6 MHz | 2.17 / 1.74 | 2.24 / 1.82 | 1.94 / 1.89 | met |
-| loop_phase_margin / _640 (project rows; model) | at least 50 deg | 56.8 / 56.9 | 54.8 / 56.4 | 56.1 / 55.9 | met |
-| injection_range_low / _high (project stretch rows; aim +/-2 %) | printed | 0.25 / 1.5 % | 0.25 / 1.5 % | 0.25 / 1.5 % | printed |
+| loop_bandwidth / _640 (project rows: 2 MHz +/-30 %; loopgain bench, loop equations with parameters from transistors) | 1.4 to 2.6 MHz | 2.17 / 1.74 | 2.24 / 1.83 | 1.94 / 1.90 | met |
+| loop_phase_margin / _640 (project rows; loopgain bench) | at least 50 deg | 56.8 / 56.9 | 54.8 / 56.4 | 56.1 / 55.9 | met |
+| injection_range_low / _high at 800 MHz (project stretch rows, model bench's search; aim +/-2 %) | printed | 0.375 / 1.50 % | 0.375 / 1.50 % | 0.375 / 1.75 % | printed |
 
-Faults (patches applied to a copy; `fails` names the row that must catch them):
-band_bits_swapped (the delay stage's band bits 0 and 3 crossed) caught by band_overlap;
-inj_en_before_lock (INJ_EN decoded from the loop-closing states, RTL) caught by logic_bench;
-cpb_diode_doubled (the bias cell's charge-pump reference diode at mult 2, every pump unit
-mirrors about half) **not counted**: on the patched copy I_CP fell to 8.2, 13.4 and 4.5 uA and
-the loop bandwidth to 1.07 and 1.11 MHz at tt and ss, under 1.4 (relock 1.88 and 1.69 us, still
-within 2), but at ff_n40C_1v89 the model bench stopped with an error: a lock time ran out of the
-model's record (the logic runs' segments were 12 us for the cold lock and 2.4 us for the relock,
-each with 0.4 us of record needed after the lock), so that corner gave no value and signoff
-did not count the fault. After the run the segments were lengthened (20.5 and 4.4 us,
-model/model_run.py). On a patched copy of that commit (dd386d6), `signoff sim
-signoff/ugari.toml model --corner ff_n40C_1v89` gives I_CP 4.54 uA, a bandwidth of 1.07 MHz
-(under 1.4) and a relock of 2.24 us (over 2), and prints every figure; the same bench on the
-unpatched commit gives 1.94 MHz, a relock of 1.505 us and a cold lock of 10.66 us at ff (1.501
-and 10.66 us in the named run). signoff's fault stage itself was not rerun on dd386d6 (a
-faults-only `signoff run` first repeats the whole spec stage, about an hour), so the fault
-stays on `signoff/pending` as not shown caught by signoff.
+Faults (patches applied to a copy; `fails` names the row that must catch them; signoff reruns
+that row alone on the copy): band_bits_swapped (the delay stage's band bits 0 and 3 crossed) caught by band_overlap (-51.3 % at ss, 105 C; 7 of its 9 corners and temperatures out); cpb_diode_doubled (the bias cell's charge-pump reference diode at mult 2, so that every pump unit mirrors about half) caught by loop_bandwidth on the loopgain bench (I_CP 8.18, 13.4 and 4.54 uA; bandwidth 1.07, 1.11 and 1.07 MHz at tt, ss and ff, under 1.4); inj_en_before_lock (INJ_EN decoded from the loop-closing states, RTL) caught by logic_bench (16 failed checks). The fault stage took 792 s: signoff gives each fault's rerun 8 / 3 = 2 cores (failure note 113).
 
 The loop bench finds its presets in its own runs at each corner (benches/loop.py): a band and
 VCTRL search on one ring, two open-loop runs of ugari_core (the second at the corrected
 preset, up to the time the loop closes) and a lock-point run (the ring injection-locked at the
-preset, which places the main ring's two lock points against REF). Both rings are kicked
-alike, so REF's placement sets both starting errors: the replica's start is chosen at 55
-output degrees or up to 180 more, so that the main ring starts 87 degrees past one of its two
-lock points (near midway; failure note 66). The loop closes and injection starts together.
-The run lasts the linear loop's settling time for the replica's start, to 1 degree, plus the
-50-cycle hold window.
+preset, which places the main ring's two lock points against REF; beside the second open-loop
+run). Both rings are kicked alike, so REF's placement sets both starting errors: the replica's
+start is chosen at 55 output degrees or up to 180 more, so that the main ring starts 87 degrees
+past one of its two lock points (near midway; failure note 66). The loop closes and injection
+starts together. The run lasts the linear loop's settling time for the replica's start, to 1
+degree, plus the 50-cycle hold window.
 
 | loop run (same run) | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
 | band found; K_VCO of the VCTRL search | 2; 336 MHz/V | 5; 196 MHz/V | 0; 653 MHz/V |
 | VCTRL preset / held in the hold window | 0.9114 / 0.9106 V | 0.9613 / 0.9608 V | 0.9305 / 0.9301 V |
 | main ring's lock point against REF (lock-point run) | 305.8 deg | 332.3 deg | 110.8 deg |
-| replica start set; measured against its hold mean | 61.3; 82.6 deg | 109.6; 130.4 deg | 219.3; 227.4 deg |
-| main start from the nearer lock point: aimed, measured | 87; 86.7 deg | 87; 88.4 deg | 85.7; 87.0 deg |
-| replica / main within 2.5 deg of the hold mean from | 0.66 / 0.25 us | 0.81 / 0.26 us | 0.78 / 0.33 us |
-| settling time given (model); simulated time | 0.75 us; 1.25 us | 0.84 us; 1.35 us | 0.95 us; 1.46 us |
-| minutes of the bench's command | 23.7 | 24.1 | 42.2 |
+| replica start set; measured against its hold mean | 61.3; 82.6 deg | 109.6; 130.4 deg | 219.2; 227.4 deg |
+| main start from the nearer lock point: aimed, measured | 87.0; 86.7 deg | 87.0; 88.4 deg | 85.7; 87.0 deg |
+| replica / main within 2.5 deg of the hold mean from | 0.66 / 0.25 us | 0.81 / 0.26 us | 0.79 / 0.33 us |
+| settling time given (model); simulated time | 0.75 us; 1.31 us | 0.84 us; 1.40 us | 0.95 us; 1.51 us |
+| minutes of the bench's command (beside the other runs) | 54.1 | 52.6 | 73.8 |
 
-- Every lock row is met at every corner: the replica wanders 1.9-2.9 degrees and the main
+- Every lock row is met at every corner: the replica wanders 1.9-3.5 degrees and the main
   ring 0.2-1.0 degrees in the hold window, from starts of 83-227 degrees (replica) and
   87-88 degrees from the nearer lock point (main).
 - The reference spur is measured from the edge times of I (ugari_meas.spur): -50.8 dBc or
   below at every corner.
-- One loop bench took 23.7 and 24.1 minutes at tt and ss and 42.2 at ff in this run, over the
-  15 minutes aimed at (failure note 60 gives ngspice's statistics: about 42 time points and
+- One loop bench took 54.1, 52.6, 73.8 minutes at tt, ss and ff in this run, beside the other
+  benches (up to about 20 ngspice processes on 8 cores in the run's first hour), over the 15
+  minutes aimed at (failure note 60 gives ngspice's statistics: about 42 time points and
   4.5-4.9 Newton iterations a nanosecond, three quarters of the time in the devices).
 
 Model bench (benches/model.py: block parameters measured on the schematic at the corner, then
 the behavioural loop with the logic through d_cosim; same run; all of its figures in
-model/README.md):
+model/README.md) and loopgain bench (the same script's first three steps, for the loop's
+rows; same run):
 
 | figure | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| band; K_VCO at 800 MHz; I_CP | 2; 335 MHz/V; 18.9 uA | 5; 196 MHz/V; 30.5 uA | 0; 647 MHz/V; 9.53 uA |
-| band; K_VCO at 640 MHz; I_CP | 1; 393 MHz/V; 12.5 uA | 3; 236 MHz/V; 19.8 uA | 0; 629 MHz/V; 9.53 uA |
-| loop bandwidth / phase margin at 800 MHz (model) | 2.17 MHz / 56.8 deg | 2.24 MHz / 54.8 deg | 1.94 MHz / 56.1 deg |
-| the same at 640 MHz (model) | 1.74 MHz / 56.9 deg | 1.82 MHz / 56.4 deg | 1.89 MHz / 55.9 deg |
+| band; K_VCO at 800 MHz; I_CP (pump-gain bench) | 2; 335 MHz/V; 18.88 uA | 5; 196 MHz/V; 30.53 uA | 0; 647 MHz/V; 9.53 uA |
+| band; K_VCO at 640 MHz; I_CP | 1; 394 MHz/V; 12.48 uA | 3; 237 MHz/V; 19.82 uA | 0; 632 MHz/V; 9.53 uA |
+| loop bandwidth / phase margin at 800 MHz (loop equations) | 2.17 MHz / 56.8 deg | 2.24 MHz / 54.8 deg | 1.94 MHz / 56.1 deg |
+| the same at 640 MHz | 1.74 MHz / 56.9 deg | 1.83 MHz / 56.4 deg | 1.90 MHz / 55.9 deg |
+| I_CP of the model bench's own pump deck (the model's) | 18.96 uA | 30.66 uA | 9.54 uA |
 | pulse width / delay; divider delay | 155 / 187 ps; 281 ps | 202 / 244 ps; 370 ps | 123 / 148 ps; 220 ps |
-| injection lock range used (low / high) | 0.25 / 1.5 % | 0.25 / 1.5 % | 0.25 / 1.5 % |
-| relock from standby / cold lock, worst of four runs (model) | 1.50 / 10.14 us | 1.51 / 7.12 us | 1.50 / 10.66 us |
+| injection lock range used (low / high, 800 MHz) | 0.375 / 1.50 % | 0.375 / 1.50 % | 0.375 / 1.75 % |
+| relock from standby / cold lock, worst of four runs (model) | 1.36 / 10.13 us | 1.50 / 7.09 us | 1.36 / 10.64 us |
+| minutes: loopgain; model bench (its block measurements) | 10.4; 22.2 (17.5) | 9.6; 22.7 (17.7) | 9.9; 26.5 (23.5) |
 
-The charge pump now gives (1 + 0.75 BAND) units, with its output cascodes and switches sized
-for three units, and the filter is 19.3 kohm, 14.6 pF and 1.40 pF (docs/loopctl.md, failure
-notes 50 and 51): every bandwidth lies within 1.74-2.24 MHz with at least 54.8 degrees.
-Relock from standby is mostly the logic's wait: it enables injection 128 reference cycles
-(1.28 us) after standby ends.
+The charge pump gives (1 + 0.75 BAND) units, with its output cascodes and switches sized for
+three units, and the filter is 19.3 kohm, 14.6 pF and 1.40 pF (docs/loopctl.md, failure notes
+50 and 51): every bandwidth lies within 1.74-2.24 MHz with at least 54.8 degrees. Relock from
+standby is mostly the logic's wait: it enables injection 128 reference cycles (1.28 us) after
+standby ends. The model and agreement benches take I_CP from their own pump deck, which
+read within 0.4 % of the pump-gain bench at every corner in the CI run of 5b72426.
 
 Agreement bench (benches/agreement.py through benches/model.py; same run): the model bench's
 block figures, then one transistor loop run of ugari_core from near lock in which every REF
 edge moves 90 output degrees (312.5 ps) earlier 250 ns after the loop closes, read for 60
-reference cycles, and the model's same step. The divided replica's
-responses agree within 9.4, 7.9 and 13.5 % at tt, ss and ff; the main ring's do not (51.6,
-45.7 and 52.9 %, each in the first reference cycle after the step): on transistors the first
-pulse after the step already advances the ring 17-37 degrees, while the model's sine-shaped
-pull leaves it near its unstable midpoint a cycle longer (failure note 111). At the end of the
-60 cycles the main ring's responses agree within 1.2 points of the step; the replica's within
-6 points at tt and ss and 12 at ff, where the transistor replica is still settling (92.9 %
-against 105.1 %). The bench took 33.9, 32.9 and 38.6 minutes.
+reference cycles, and the model's same step. The main ring's responses agree within
+7.5, 17.2 and 6.3 % of the step at tt, ss and ff (the row's limit is 20 %), the largest
+difference in the step's own reference cycle at tt and ss and ten cycles after it at ff; the
+divided replica's within 9.3, 7.8 and 13.5 %. The model pulls the main ring with two half sines that meet at the lock point
+(model/ring_phase.va; failure note 111). The bench took 45.8, 40.8 and 46.0 minutes.
 
 ![Agreement at tt](docs/img/agreement_tt.png)
 
@@ -161,13 +149,15 @@ Reference phase step at tt_025C_1v80 (agreement bench of the same run): the main
 phase and the divided replica's phase per reference cycle, as a share of the step, on the
 schematic and in the model.
 
-Injection bench (benches/injection.py; same run): the main ring locks with REF x 8 up to
-1.5 % above its free-running frequency and 0.25 % below it (2 % above and 0.5 % below do not
-lock), at 640 and 800 MHz, at every corner: `inj_low_pct` = 0.25, `inj_high_pct` = 1.5,
-far from the +/-2 % aimed at (failure note 13). The search now bisects to 0.25 % near 0
-(failure note 100). In the loop the main ring free-runs at the replica's frequency (the two
-rings match on the schematic), so it holds lock there; the drawn rings' matching decides it
-after layout.
+Injection lock range: the model bench's search at 800 MHz (benches/injection.py's search: a
+free run of the main ring with its loads, then four lock runs on each side, an eighth of a
+percent near 0; same run) locks with REF x 8 up to 1.5 % above the free-running ring at tt
+and ss and 1.75 % at ff, and 0.375 % below it at every corner, far from the +/-2 % aimed at
+(failure note 13). At 640 MHz the injection
+bench (`make injection`; both frequencies) gave 0.25 / 1.75 % at tt and 0.25 / 1.5 % at ss and
+ff in the CI run of a41ddd9 (schematic), before the injection rows moved to the model bench.
+In the loop the main ring free-runs at the replica's frequency (the two rings match on the
+schematic), so it holds lock there; the drawn rings' matching decides it after layout.
 
 ![Lock transient at tt](docs/img/lock_transient.png)
 
@@ -183,6 +173,16 @@ the same `signoff run`). The points inside each band are read before the ring ha
 settled, which flattens the curves between 0.4 and 0.6 V (failure note 68); the judged
 figures are close. `make plots` redraws both from the latest runs.
 
+The rings are drawn (`layout/ugari_rings.tcl`, `make layout`; layout/README.md): main and
+replica ring side by side, stage beside twin stage, 119.0 x 123.3 um (14,674 um2). In one run
+of `sh layout/check.sh` on the working tree of ad2f7dd (extracted layout): Magic's full DRC 0
+errors, the kit's KLayout deck 0 items, netgen LVS against spice/ugari_rings.spice
+"Circuits match uniquely" (328 devices, 141 nets, after dropping 40 shorted dummies); the tap
+wires carry 20.7 to 39.2 fF, main and replica within 0.15 % (capacitance-only extraction of
+a flattened copy). The extracted block is not yet simulated or put back into the loop.
+
+![Rings layout](docs/img/ugari_rings_layout.png)
+
 ## Set-up and use
 
 Two commands set up and run everything on a fresh machine of this kind (the EDA tools, the
@@ -194,8 +194,10 @@ kit and `signoff` come with it):
 `.ci/run` installs what the project uses (apt: make, patch; pip: scipy, matplotlib, pytest) and
 then runs `make deps test`. Other targets: `make netlists` (xschem leaf cells into `build/`),
 `make tuning`, `make lint` and `make logic` (the logic: lint, then its bench through signoff),
-`make model` (the loop design), `make loopdesign` (the filter from measured tuning and pump
-gain), `make plots`, `make clean`.
+`make injection` (the injection bench at 640 and 800 MHz at every corner, through `signoff sim`;
+no row of `signoff run` names it), `make layout` (the drawn rings: draw, both DRCs, extraction,
+LVS, tap capacitances, the picture), `make model` (the loop design), `make loopdesign` (the
+filter from measured tuning and pump gain), `make plots`, `make clean`.
 
 The project needs `signoff`, the sign-off command of this machine: it judges every row of the
 specification on the project's benches. Its last line is the verdict, and only **SIGNOFF PASS**
@@ -218,11 +220,12 @@ block list, with their reasons:
 |---|---|
 | `cells/` | leaf cells, hand-written xschem schematics (`make netlists` writes `build/NAME.spice`) |
 | `spice/` | the levels above: `ugari_ring`, `ugari_rings`, `ugari_core` (hand-written SPICE) |
-| `benches/` | ngspice benches: `tuning.sp`; `loop.sp` and `loop_search.sp` (run by `loop.py`); `injection.sp` (run by `injection.py`); `buffers.sp`; `cp_gain.sp`; `model.py` (the model bench, and with `agreement.py` the agreement bench); `logic.py` (the logic bench); `ring_startup.sp` |
+| `benches/` | ngspice benches: `tuning.sp` (run by `tuning.py` as four decks side by side); `loop.sp` and `loop_search.sp` (run by `loop.py`); `injection.sp` (run by `injection.py`); `buffers.sp`; `cp_gain.sp`; `model.py` (the model and loopgain benches, and with `agreement.py` the agreement bench); `logic.py` (the logic bench); `ring_startup.sp` |
+| `layout/` | the drawn rings: `ugari_rings.tcl` (Magic Tcl), `check.sh` (DRC, extraction, LVS, tap capacitances), `render.py` (the picture), `README.md` (floorplan and results); everything they write goes to `build/layout/` |
 | `rtl/` | the logic `ugari_ctrl` (SystemVerilog, one module a file) and its benches in `rtl/tb/` |
 | `ugari_meas/` | measurement code of the benches (Python), tested in `tests/`; `ugari_meas.spice` runs every ngspice deck of the bench scripts |
 | `model/` | the behavioural loop (ngspice, Verilog-A rings, the logic through d_cosim), its runner, and the loop-filter design script |
-| `signoff/` | `ugari.limits.toml` and `rings.limits.toml` (the specification's locked rows, unchanged; the second is included once the rings are drawn), `ugari.toml`, `pending` |
+| `signoff/` | `ugari.limits.toml` and `rings.limits.toml` (the specification's locked rows, unchanged; the second is to be included by `rings.toml`, the drawn rings' configuration, not written yet), `ugari.toml`, `pending` |
 | `docs/` | datasheet, block notes, design-failure notes (`docs/failures/`), plots (`docs/img/`) |
 
 ## Package substitutions

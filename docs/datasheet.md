@@ -5,8 +5,9 @@ an injection-locked charge-pump PLL with a replica ring, giving I, Q, IB and QB 
 from an 80-100 MHz reference (N = 8), each into 50 fF.
 
 **Status of this cut.** Every analog block is a transistor-level schematic (xschem leaf cells,
-hand-written SPICE above them); no block is drawn yet, so every analog figure here is from the
-**schematic** (estimated wire loads, junction areas), or from the **model** where it says so.
+hand-written SPICE above them). The rings are drawn (layout/README.md: DRC and LVS clean) but
+not yet extracted into the loop, so every analog figure here is from the **schematic**
+(estimated wire loads, junction areas), or from the **model** where it says so.
 The logic `ugari_ctrl` is built (sequencer, band search, lock detection, standby, registers;
 RTL figures from its Icarus bench); its quadrature integrator, the quadrature stage, the
 layout, the jitter estimate and the logic's flow are not built. `signoff/pending` lists every
@@ -75,29 +76,31 @@ and the loop design).
 The charge pump's current follows the band code, (1 + 0.75 BAND) units: in the starved ring a
 slow corner holds a frequency only in a higher band, where K_VCO is lower by about the factor
 the band raises the starve current, so the loop gain I_CP x K_VCO holds closer over corners
-(docs/loopctl.md, failure notes 50 and 51). From the model bench of the README's named run
-(K_VCO and I_CP measured on the schematic at the corner, I_CP at each frequency's own band,
-model/loop_design.py's equations, the filter as measured at the corner):
+(docs/loopctl.md, failure notes 50 and 51). From the loopgain bench of the README's named run
+(K_VCO and I_CP measured on the schematic at the corner, I_CP from the pump-gain bench at each
+frequency's own band, model/loop_design.py's equations, the filter as measured at the corner):
 
 | corner | 800 MHz: band, K_VCO, I_CP | bandwidth / margin | 640 MHz: band, K_VCO, I_CP | bandwidth / margin |
 |---|---|---|---|---|
-| tt_025C_1v80 | 2, 335 MHz/V, 18.9 uA | 2.17 MHz / 56.8 deg | 1, 393 MHz/V, 12.5 uA | 1.74 MHz / 56.9 deg |
-| ss_105C_1v71 | 5, 196 MHz/V, 30.5 uA | 2.24 MHz / 54.8 deg | 3, 236 MHz/V, 19.8 uA | 1.82 MHz / 56.4 deg |
-| ff_n40C_1v89 | 0, 647 MHz/V, 9.53 uA | 1.94 MHz / 56.1 deg | 0, 629 MHz/V, 9.53 uA | 1.89 MHz / 55.9 deg |
+| tt_025C_1v80 | 2, 335 MHz/V, 18.88 uA | 2.17 MHz / 56.8 deg | 1, 394 MHz/V, 12.48 uA | 1.74 MHz / 56.9 deg |
+| ss_105C_1v71 | 5, 196 MHz/V, 30.53 uA | 2.24 MHz / 54.8 deg | 3, 237 MHz/V, 19.82 uA | 1.83 MHz / 56.4 deg |
+| ff_n40C_1v89 | 0, 647 MHz/V, 9.53 uA | 1.94 MHz / 56.1 deg | 0, 632 MHz/V, 9.53 uA | 1.90 MHz / 55.9 deg |
 
 2 MHz +/-30 % and 50 degrees are met at every corner at both frequencies (the project's rows
 loop_bandwidth and loop_phase_margin). Not run: other temperatures (at ss, -40 C the tuning
 bench puts 800 MHz in band 10), mismatch, and the neighbouring band that also holds a
-frequency. Relock from standby takes 1.50-1.51 us and cold lock 7.1-10.7 us (model).
+frequency. Relock from standby takes 1.36-1.50 us and cold lock 7.1-10.6 us (model).
 
 ## Injection
 
-The main ring's injection lock range (injection bench, schematic, README's named run): with
-REF x 8 up to 1.5 % above the free-running ring it locks, 2 % above does not; 0.25 % below
-locks, 0.5 % below does not; at 640 and 800 MHz at every corner (`inj_low_pct` 0.25,
-`inj_high_pct` 1.5). The aim is +/-2 %; failure note 13 records the attempts. Locked in the
-loop (the two rings matched on the schematic), the main ring's I output wanders 0.2-1.0
-degrees peak-to-peak and the reference spur is -50.8 dBc or below.
+The main ring's injection lock range at 800 MHz (the model bench's search, schematic,
+README's named run): with REF x 8 up to 1.5 % above the free-running ring it locks at tt and
+ss and up to 1.75 % at ff (1.75 % and 2 % do not), and up to 0.375 % below at every corner
+(0.5 % does not). At 640 MHz the injection bench gave 0.25 % below and 1.75 / 1.5 / 1.5 %
+above at tt / ss / ff (the CI run of a41ddd9; `make injection` runs it). The aim is +/-2 %;
+failure note 13 records the attempts. Locked in the loop (the two rings matched on the
+schematic), the main ring's I output wanders 0.2-1.0 degrees peak-to-peak and the reference
+spur is -50.8 dBc or below.
 
 ## Performance
 
@@ -108,23 +111,23 @@ section (`signoff run signoff/ugari.toml` in `.ci/run` on a clean clone).
 |---|---|---|---|---|---|
 | lock_typical_main: main ring I phase, p-p over 50 REF cycles | at most 5 deg | 0.36 | | | met |
 | lock_typical_replica: divided replica at the PFD, p-p | at most 5 deg | 2.15 | | | met |
-| lock_main (every corner) | at most 5 deg | 0.36 | 0.16 | 1.04 | met |
-| lock_replica (every corner) | at most 5 deg | 2.15 | 1.86 | 2.92 | met |
-| ref_spur: largest spur at one REF offset (edge times) | at most -30 dBc | -53.8 | -50.8 | -58.7 | met |
+| lock_main (every corner) | at most 5 deg | 0.36 | 0.16 | 1.03 | met |
+| lock_replica (every corner) | at most 5 deg | 2.15 | 1.86 | 3.52 | met |
+| ref_spur: largest spur at one REF offset (edge times) | at most -30 dBc | -53.8 | -50.8 | -57.1 | met |
 | power, 800 MHz, 50 fF loads | at most 20 mW | 4.35 | (4.11, not judged) | (5.08, not judged) | met |
-| band_low: lowest band's lowest frequency (-40/25/105 C) | at most 640 MHz | 357.6-373.3 | 186.0-251.1 | 506.3-575.8 | met |
-| band_high: highest band's highest frequency (-40/25/105 C) | at least 800 MHz | 1556.6-1687.1 | 958.9-1250.9 | 2223.2-2276.5 | met |
-| band_overlap: least overlap in 640-800 MHz (-40/25/105 C) | at least 3 % | 15.07 | 4.56 | 24.43 | met |
+| band_low: lowest band's lowest frequency (-40/25/105 C) | at most 640 MHz | 358.0-372.9 | 173.6-253.5 | 506.2-575.8 | met |
+| band_high: highest band's highest frequency (-40/25/105 C) | at least 800 MHz | 1556.6-1687.0 | 957.5-1250.9 | 2223.3-2276.6 | met |
+| band_overlap: least overlap in 640-800 MHz (-40/25/105 C) | at least 3 % | 15.17 | 5.69 | 24.62 | met |
 | duty_cycle: largest distance from 50 % of I, IB, Q, QB | at most 3 % | 0.36 | 0.14 | 0.24 | met |
-| duty_cycle_mismatch (10 fixed-seed samples at tt) | at most 3 % | worst 2.13 (0.56-2.13) | | | met |
-| relock from standby (model) | at most 2 us | 1.50 | 1.51 | 1.50 | met |
-| cold_lock (stretch; model) | printed (at most 20 us) | 10.14 | 7.12 | 10.66 | printed |
-| model_agreement: 90-degree REF step, main ring I, largest difference of the responses (model and schematic) | at most 20 % | 51.6 | 45.7 | 52.9 | open |
+| duty_cycle_mismatch (10 fixed-seed samples at tt) | at most 3 % | worst 2.01 (0.58-2.01, 10 samples) | | | met |
+| relock from standby (model) | at most 2 us | 1.36 | 1.50 | 1.36 | met |
+| cold_lock (stretch; model) | printed (at most 20 us) | 10.13 | 7.09 | 10.64 | printed |
+| model_agreement: 90-degree REF step, main ring I, largest difference of the responses (model and schematic) | at most 20 % | 7.5 | 17.2 | 6.3 | met |
 | logic_bench: failed checks of the logic's bench (RTL) | 0 | 0 | | | met |
 | logic_reset: outputs unknown after reset (Icarus, RTL) | 0 | 0 | | | met |
-| loop_bandwidth / _640 (project rows: 2 MHz +/-30 %; model) | 1.4 to 2.6 MHz | 2.17 / 1.74 | 2.24 / 1.82 | 1.94 / 1.89 | met |
-| loop_phase_margin / _640 (project rows; model) | at least 50 deg | 56.8 / 56.9 | 54.8 / 56.4 | 56.1 / 55.9 | met |
-| injection_range_low / _high (project stretch rows; aim +/-2 %) | printed | 0.25 / 1.5 % | 0.25 / 1.5 % | 0.25 / 1.5 % | printed |
+| loop_bandwidth / _640 (project rows: 2 MHz +/-30 %; loopgain bench, loop equations with parameters from transistors) | 1.4 to 2.6 MHz | 2.17 / 1.74 | 2.24 / 1.83 | 1.94 / 1.90 | met |
+| loop_phase_margin / _640 (project rows; loopgain bench) | at least 50 deg | 56.8 / 56.9 | 54.8 / 56.4 | 56.1 / 55.9 | met |
+| injection_range_low / _high at 800 MHz (project stretch rows, model bench's search; aim +/-2 %) | printed | 0.375 / 1.50 % | 0.375 / 1.50 % | 0.375 / 1.75 % | printed |
 
 Other figures (schematic): power 4.35 mW at tt in the loop (the specification's case), 4.11
 mW at ss, 5.08 mW at ff; ring tuning, band plan and K_VCO per band in docs/ring.md; pump
@@ -134,8 +137,7 @@ docs/clock_cells.md; injection pulse 155 ps at tt, 202 ps at ss, 123 ps at ff an
 
 ## Not yet measured or built
 
-Everything in `signoff/pending`: the model's agreement with the transistor loop (built, not
-met), the rings bench (main free-running error), the quadrature stage, the jitter estimate, the
-logic's flow and the quadrature integrator, the layout of the rings, the injection range of
-+/-2 %, the top band of 1.33 GHz at ss, -40 C, and the run times (one loop run within 15
-minutes, CI within 30).
+Everything in `signoff/pending`: the rings bench (main free-running error) and the drawn rings
+put back into the loop, the quadrature stage, the jitter estimate, the logic's flow and the
+quadrature integrator, the injection range of +/-2 %, the top band of 1.33 GHz at ss, -40 C,
+and the run times (one loop run within 15 minutes, CI within 30).

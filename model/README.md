@@ -93,42 +93,42 @@ Time step at most 10 ps (an FB edge is placed within one step).
 | parameter | from |
 |---|---|
 | F_band, band 0..15 at vdd/2 | band search of the replica ring with its bias and tap buffers (benches/loop_search.sp, 6 ns a band) |
-| r(VCTRL), band nearest 800 MHz (and 640 MHz) | VCTRL search, five points vdd/2 - 0.24 .. + 0.24 V, 24 ns each (read over the last 6 ns) after one extra segment at the first point, same deck; F_band scaled so that the band in use meets its VCTRL search at vdd/2 |
+| r(VCTRL), band nearest 800 MHz (and 640 MHz) | VCTRL search, five points vdd/2 - 0.24 .. + 0.24 V, 24 ns each (read over the last 6 ns) after one extra segment at the first point, one deck a band, the two side by side (the agreement bench searches only the 800 MHz band); F_band scaled so that the band in use meets its VCTRL search at vdd/2 |
 | VCTRL at 800 / 640 MHz, K_VCO | ugari_meas.presets.vctrl_for on those points |
-| I_CP | ugari_meas.pump.run_cp_gain (benches/cp_gain.sp) at the 800 MHz band and VCTRL when it runs; else the own pump deck's least-squares slope of charge per cycle against REF-FB offsets of -60..+60 ps |
+| I_CP | the own pump deck's least-squares slope of charge per cycle against REF-FB offsets of -60..+60 ps, at the 800 MHz band and VCTRL (within 0.4 % of the pump-gain bench, benches/cp_gain.sp, at tt, ss and ff in the CI run of 5b72426, schematic); the loopgain bench, which serves the loop-bandwidth rows, takes the pump-gain bench's, at the 800 and the 640 MHz band |
 | Q0, reset overlap | own pump deck (ugari_bias + ugari_pfd + ugari_cp into a source at the lock VCTRL): charge per cycle at zero offset, UP's width at zero offset |
 | R, C1, C2 | ugari_lf's admittance at 1 kHz and 1 GHz at the lock VCTRL, LF_PRE low |
 | V_PRE, R_PRE | ugari_lf with LF_PRE high: operating point with VCTRL open; admittance at 1 kHz |
 | K_HIGH, K_LOW | benches/injection.py's Bench at the 800 MHz band and VCTRL: a free run of the main ring with its loads, then the furthest locked REF offset on each side. inj_low_pct (REF x 8 below the ring: the ring is pulled down) gives K_HIGH, inj_high_pct gives K_LOW, each times 800 MHz |
 | pulse width and delay | ugari_pulse driven by REF from a source through 50 ohm, INJ_EN high, loading a ugari_injsw (printed; the pull equation takes the lock range, which holds the pulse's effect) |
 | divider delay | ugari_div8 clocked by a ugari_buf from an 800 MHz differential sine, FB loading a ugari_pfd and 5 fF: FB's rising edge after the clock edge that launched it |
-| bw_mhz, pm_deg (and the 640 MHz pair) | model/loop_design.py's equations with I_CP, K_VCO at 800 (640) MHz and the measured R, C1, C2 |
+| bw_mhz, pm_deg (the loopgain bench: and the 640 MHz pair) | model/loop_design.py's equations with I_CP, K_VCO at 800 (640) MHz and the measured R, C1, C2 |
 
 ## What was run
 
 Bench `model` in `signoff run signoff/ugari.toml` (`.ci/run` on a clean clone of commit
-dda3bcb, 2026-12-19; the README's named run): block figures from transistor-level runs of the
+ad2f7dd, 2026-12-20; the README's named run): block figures from transistor-level runs of the
 schematics (no extracted layout) at that corner, lock times from the model with those
-parameters. Run folder build/signoff/ugari/spec/model/C/.
+parameters. Run folder build/signoff/ugari/spec/model/C/. The 640 MHz pump and the loop's
+figures at 640 MHz are the loopgain bench's (same run).
 
 | figure | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | source |
 |---|---|---|---|---|
-| band at 800 / 640 MHz | 2 / 1 | 5 / 3 | 0 / 0 | model_band.sp, model_vctrl.sp (schematic) |
-| VCTRL at 800 / 640 MHz | 0.911 / 0.803 V | 0.961 / 0.840 V | 0.930 / 0.679 V | model_vctrl.sp (schematic) |
-| K_VCO at 800 / 640 MHz | 335.3 / 393.1 MHz/V | 196.3 / 236.3 MHz/V | 647.3 / 629.2 MHz/V | model_vctrl.sp (schematic) |
-| I_CP at 800 / 640 MHz | 18.88 / 12.48 uA | 30.53 / 19.82 uA | 9.53 / 9.53 uA | model_cp_gain.sp, model_cp_gain_640.sp (schematic) |
-| zero-offset charge Q0 | +1.40 fC a cycle | +1.94 fC a cycle | +0.38 fC a cycle | model_pump.sp (schematic) |
-| PFD reset overlap | 387 ps | 489 ps | 337 ps | model_pump.sp (schematic) |
+| band at 800 / 640 MHz | 2 / 1 | 5 / 3 | 0 / 0 | model_band.sp (schematic) |
+| VCTRL at 800 MHz | 0.911 V | 0.961 V | 0.930 V | model_vctrl.sp (schematic) |
+| K_VCO at 800 MHz | 335.3 MHz/V | 196.3 MHz/V | 647.4 MHz/V | model_vctrl.sp (schematic) |
+| I_CP at 800 MHz (own pump deck) | 18.96 uA | 30.66 uA | 9.54 uA | model_pump.sp (schematic) |
+| zero-offset charge Q0 | +1.40 fC a cycle | +1.93 fC a cycle | +0.38 fC a cycle | model_pump.sp (schematic) |
+| PFD reset overlap | 387 ps | 489 ps | 336 ps | model_pump.sp (schematic) |
 | R, C1, C2 | 19.24 kohm, 14.55 pF, 1.400 pF | 22.16 kohm, 16.32 pF, 1.572 pF | 16.53 kohm, 12.87 pF, 1.237 pF | model_lf.sp (schematic, ac) |
 | preset voltage, resistance | 0.890 V, 15.5 kohm | 0.847 V, 16.4 kohm | 0.933 V, 11.4 kohm | model_lf_op.sp, model_lf_pre.sp (schematic) |
 | pulse width, delay from REF | 155 ps, 187 ps | 202 ps, 244 ps | 123 ps, 148 ps | model_pulse.sp (schematic) |
 | divider delay | 281 ps | 370 ps | 220 ps | model_div.sp (schematic) |
 | main ring free-running at the 800 MHz preset | 800.2 MHz | 800.1 MHz | 800.2 MHz | inj_free_run.sp (schematic) |
-| inj_low_pct / inj_high_pct | 0.25 / 1.5 % | 0.25 / 1.5 % | 0.25 / 1.5 % | lock_800_m0..2.sp, lock_800_p0..2.sp (schematic; -0.5 % and +2 % do not lock) |
-| bw_mhz, pm_deg at 800 MHz | 2.167 MHz, 56.8 deg | 2.242 MHz, 54.8 deg | 1.935 MHz, 56.1 deg | loop_design.py's bw_pm with the figures above |
-| bw, pm at 640 MHz | 1.740 MHz, 56.9 deg | 1.821 MHz, 56.4 deg | 1.889 MHz, 55.9 deg | the same with K_VCO and I_CP at 640 MHz |
-| relock_us, cold_lock_us (worst of the model's runs) | 1.496 / 10.14 us | 1.507 / 7.12 us | 1.501 / 10.66 us | model_logic_s0..s3.sp (model, with the logic) |
-| block measurements / whole bench | 15.0 / 18.0 single-core minutes | 14.4 / 17.4 | 13.6 / 16.7 | |
+| inj_low_pct / inj_high_pct | 0.375 / 1.5 % | 0.375 / 1.5 % | 0.375 / 1.75 % | lock_800_m0..3.sp, lock_800_p0..3.sp (schematic; 0.5 % below does not lock; 1.75 % above does not at tt and ss, 2 % does not at ff) |
+| bw_mhz, pm_deg at 800 MHz | 2.175 MHz, 56.8 deg | 2.250 MHz, 54.7 deg | 1.937 MHz, 56.1 deg | loop_design.py's bw_pm with the figures above |
+| relock_us, cold_lock_us (worst of the model's runs) | 1.364 / 10.13 us | 1.499 / 7.09 us | 1.358 / 10.64 us | model_logic_s0..s3.sp (model, with the logic) |
+| block measurements / whole bench, beside the other runs of `signoff run` | 17.5 / 22.2 minutes | 17.7 / 22.7 | 23.5 / 26.5 | |
 
 In all four runs with the logic at each corner the logic's band search (from band 8 down, one
 step back up) chose the VCTRL search's band: 2 at tt, 5 at ss, 0 at ff. Relock from standby
@@ -155,9 +155,11 @@ output-phase responses compared.
 50 an output cycle), presets from the bench's own runs at the corner through benches/loop.py's
 functions: band, VCTRL and K_VCO from the tuning search above, an open-loop run of the core
 that corrects VCTRL, the lock-point run (the main ring's two lock points against REF), the
-kick run (one pair of rings for each of eight kicks of the main ring's taps at t = 0, each main
-ring read against its own replica 52 ns after the start: how far each kick moves the main
-ring, measured at the corner; failure note 112), and an open-loop run at the corrected preset (repeated while the replica runs more than 0.03 % off
+kick runs (one pair of rings for each of eight kicks of the main ring's taps at t = 0, in four
+decks of two pairs, each main ring read against its own replica 52 ns after the start: how far
+each kick moves the main ring, measured at the corner; failure note 112; the first open-loop
+run, the lock-point run and the kick runs go side by side with the block measurements after
+the tuning search), and an open-loop run at the corrected preset (repeated while the replica runs more than 0.03 % off
 8 x REF, or while the main ring would start outside -5..70 output degrees behind its lock
 point; each repeat with the preset corrected again or the main ring kicked on other taps).
 REF's edges are placed Q0 / I_CP behind the free-running FB edges, the replica's lock point
@@ -191,42 +193,35 @@ over the 60 cycles after the step, `replica_step_err_pct` the same for the repli
 PFD; both settled values (mean of the last five cycles) are printed, and agreement.png is
 drawn in the run folder (docs/img/agreement_tt.png at tt).
 
-The table and the paragraph after it are from the model with the earlier sine pull. With the
-half-sine pull now in model/ring_phase.va the same bench gave step_err_pct 7.5, 17.1 and 6.4 %
-at tt, ss and ff (signoff sim at each corner, schematic and model; failure note 111).
+From the README's named run (`signoff run` in `.ci/run` on a clean clone of commit ad2f7dd;
+transistor figures from the schematic, model figures from the model with that run's block
+parameters at the corner; no extracted layout). The model pulls the main ring with two half
+sines that meet at the lock point (model/ring_phase.va; failure note 111).
 
 | figure | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| step_err_pct (main ring, I; at most 20) | 51.6 (cycle 1) | 45.7 (cycle 1) | 52.9 (cycle 1) |
-| replica_step_err_pct | 9.4 (cycle 7) | 7.9 (cycle 7) | 13.5 (cycle 10) |
-| main ring settled: model / transistors | 99.8 / 99.6 % | 99.7 / 100.0 % | 99.8 / 98.6 % |
-| replica settled: model / transistors | 103.8 / 97.9 % | 104.1 / 102.2 % | 105.1 / 92.9 % |
-| step measured on REF | 90.00 deg | 90.00 deg | 90.00 deg |
-| before the step, p-p: main / replica (transistors) | 0.69 / 0.84 deg | 0.10 / 1.66 deg | 0.89 / 1.74 deg |
-| main ring's start behind its lock point; replica's start | 32.2 deg; at its lock (-21.3 deg) | 3.5 deg ahead (third kick tried); at its lock (-18.3 deg) | 37.8 deg; at its lock (-11.4 deg) |
-| loop run; whole bench | 909 ns; 34.8 minutes (32.6 in a second run, the same figures) | 907 ns; 31.2 minutes | 908 ns; 42.6 minutes |
-
-Runs: `signoff sim signoff/ugari.toml agreement --corner C` (transistor figures from the
-schematic, model figures from the model with that run's block parameters; no extracted
-layout). tt and ff_n40C_1v89 were run together with other benches on the machine, ss_105C_1v71
-after them (its first run was stopped: failure note 112); each corner's blocks and presets come from its own run.
+| step_err_pct (main ring, I; at most 20) | 7.5 (cycle 0 after the step) | 17.2 (cycle 0) | 6.3 (cycle 10) |
+| replica_step_err_pct | 9.3 (cycle 7) | 7.8 (cycle 7) | 13.5 (cycle 10) |
+| main ring settled: model / transistors | 99.7 / 99.6 % | 99.8 / 100.0 % | 99.7 / 98.7 % |
+| replica settled: model / transistors | 103.9 / 97.9 % | 103.8 / 102.1 % | 105.0 / 93.6 % |
+| step measured on REF | 90.0 deg | 90.0 deg | 90.0 deg |
+| before the step, p-p: main / replica (transistors) | 0.70 / 0.84 deg | 0.11 / 1.69 deg | 0.70 / 1.13 deg |
+| main ring's start behind its lock point (predicted); replica's start | 32.3 deg; at its lock (-21.2 deg) | 50.7 deg; at its lock (-18.2 deg) | 37.8 deg; at its lock (-11.4 deg) |
+| kick of the main ring (its place in MAIN_KICKS); open-loop runs with a kick | 1 (tap3); 1 | 5 (tap2); 1 | 0 (tap0); 1 |
+| loop run; whole bench (beside the other runs) | 909 ns; 45.8 minutes | 907 ns; 40.8 minutes | 908 ns; 46.0 minutes |
 
 ![Agreement at tt](../docs/img/agreement_tt.png)
 
-Where they differ: at every corner the largest difference is the main ring's in the first
-reference cycle after the step. At tt the transistors' main ring follows 28 % of the step in
-the step's cycle, 81 % in the next and 100 % in the third; the model's 4 %, 29 %, 77 %, 100 %
-a cycle later (ss and ff alike). The model's sine-shaped pull puts its unstable point midway
-between the lock points, where a 90-degree step leaves the ring with no pull; the
-pulse-injected ring's unstable point lies near its weak side, and its first pulse after the
-step already advances it by 25 degrees. The overshoot while the replica catches up is 129-132 %
-in the model against 114-117 %: the model's weak side is the injection bench's lower bracket
-(locked at 0.25 %, not at 0.5 %). Failure note 111 proposes a pull of two half sines that meet
-at the lock point with one slope (no fitted parameter): in scratch runs of the model with it
-and a weak side inside that bracket (0.375 or 0.5 %) the main ring's difference is 7.5-17.4 %
-at the three corners; at the measured 0.25 % the model's ring slips to its other lock point
-at ss. The replicas agree within 7.9-13.5 %; at ff the transistors' replica falls back to
-92.9 % by the end of the window while the model's settles from above (105.1 %).
+Where they differ: at tt and ss the largest difference of the main ring's responses is in the
+step's own reference cycle, where the pulse-injected ring moves once a cycle and the model's
+phase moves continuously; at ff it is ten cycles on, while the replica catches up. At the end of
+the 60 cycles the main ring's responses agree within 1.0 points of the step; the replica's
+within 1.7 points at ss, 6.0 at tt and 11.4 at ff, where the transistors' replica falls back to
+93.6 % by the end of the window while the model's settles from above (105.0 %). With the
+earlier sine-shaped pull, whose unstable point lies midway between the lock points, the main
+ring's difference was 51.6, 45.7 and 52.9 % (the CI run of dda3bcb): a 90-degree step left the
+model's ring with no pull for a cycle, while the pulse-injected ring's first pulse after the
+step already advanced it by about 25 degrees (failure note 111).
 
 ## Limits of this model
 

@@ -45,4 +45,43 @@ agreement benches a corner).
   writing (the first test of two decks side by side, both writing out.dat in one folder,
   failed on it; such a pair now fails at once with that reason).
 
-**Run.** See the README's named CI run for the minutes that this gives.
+**Seen again, after that fix.** `.ci/run` on a clean clone of 5b72426 (the fix above), on 8
+cores, beside scratch runs (up to seven more ngspice processes) in its second hour: the spec
+stage took 5555 s (92.6 minutes), and
+the run was stopped at 121 minutes, in its fault stage, which had run about 27 minutes and was
+not near its end. Its figures agreed with the earlier runs' (model_agreement 7.5, 17.2 and 6.9
+% at tt, ss and ff; the faulted loopgain bench 1.07 and 1.11 MHz at tt and ss).
+- The spec stage: signoff runs the benches in the order of the specification's rows, eight at
+  a time on 8 cores. The agreement bench comes after the loop (three runs of 40-62 minutes),
+  tuning (nine), buffers (thirteen) and model benches, so its run at ff_n40C_1v89 started 38
+  minutes in, when the first model run ended, and took 53.9 minutes (16.5 of block
+  measurements, then its open-loop, lock-point and kick runs one after another, then its
+  0.91 us loop run). Until about 60 minutes the machine ran 14 to 20 ngspice processes at
+  once, so each run took about twice its time alone (the pump-gain deck 9-11 minutes against
+  about 4 in signoff sim).
+- The fault stage: signoff reruns each fault's row with `-j` of its cores divided by the
+  number of faults (the runs' `run.log.cmd`: `-j 2` for each of the three faults on 8 cores),
+  so the band-weight fault's nine tuning runs (5-6 minutes each) went two at a time, five
+  waves, and the pump fault's three loopgain runs (8-12 minutes each) two at a time.
+
+**Fix, second part.** The model and agreement benches take I_CP from the own pump deck
+(within 0.4 % of the pump-gain bench's at tt, ss and ff in that run; the loopgain bench keeps
+the pump-gain bench for the rows) and measure no pump at the 640 MHz band, which their model
+runs do not use; the agreement bench's first open-loop run, lock-point run and kick decks run
+beside the block measurements (they need only the tuning points) and the model's step beside
+the loop run; the VCTRL searches of the two bands run as two decks side by side; the model's
+four runs with the logic run at once; the tuning bench runs as four decks of four bands side
+by side (benches/tuning.py; at tt_025C_1v80 at -40, 25 and 105 C it gave the one deck's
+f_low, f_high and overlap within 0.2 MHz and 0.001 points, `signoff sim signoff/ugari.toml
+tuning --corner tt_025C_1v80`, schematic); the loopgain fault is listed first.
+
+**Run.** `.ci/run` on a clean clone of ad2f7dd (both parts of the fix), 8 cores, an empty HOME,
+nothing else running (the README's named run): 104.8 minutes, exit 0, SIGNOFF OPEN; spec stage
+5448 s (90.8 minutes), fault stage 792 s (13.2 minutes, against about 27 and unfinished
+before). The spec stage is still set by the agreement bench at ff_n40C_1v89: it started 44
+minutes in, its block measurements took 17.3 minutes and its loop run about 25, so the second
+part of the fix gave the spec stage 1.8 minutes and the fault stage about half its time; with
+14-23 ngspice processes on the 8 cores for the first 65 minutes the loop bench at ff took 73.8
+minutes (62.4 before). Still open (signoff/pending, ci_minutes): 30 minutes on 8 cores and
+120 on 2; what sets them now is the work of the loop and agreement benches' long runs and the
+order in which signoff starts the benches.
