@@ -248,8 +248,9 @@ side of each frequency (1 %, then 2 % or 0.5 %, then one more bisection step, to
 0). Figures: inj_low_pct / inj_high_pct (the worse
 of 640 and 800 MHz; "low" is REF x 8 below the free-running ring), each frequency's pair, and an
 edge-phase spur estimate of the locked runs (it follows the offset: 2 pi x 8 x offset radians of
-correction a reference period). The figures of the stage as drawn, at every corner, are those of
-the README's named run.
+correction a reference period). The bench now searches four steps on each side (to 0.125 % near
+0) and runs through `make injection` (signoff sim at every corner); `signoff run` no longer runs
+it: its stretch rows read the model bench's same search at 800 MHz.
 
 Earlier runs of the bench (schematic, tt_025C_1v80):
 - stage as drawn (standard NMOS), a scratch copy of the bench stopped after the 640 MHz search:
@@ -258,10 +259,11 @@ Earlier runs of the bench (schematic, tt_025C_1v80):
   tt_025C_1v80`: 640 and 800 MHz both -1 % and -0.5 % not locked, +1 % and +2 % locked
   (11.6 minutes on one core beside other runs).
 
-In the README's named run (the clean-clone CI run of dda3bcb) the ring locked from -0.25 % to
-+1.5 % at 640 and 800 MHz at every corner (-0.5 % and +2 % do not lock); a lock run at -0.375 %
-at 800 MHz, run alone from that run's deck, locked at every corner near its edge (failure note
-111).
+In the clean-clone CI run of dda3bcb (three steps a side) the ring locked from -0.25 % to +1.5 %
+at 640 and 800 MHz at every corner (-0.5 % and +2 % do not lock). With four steps a side: at 640
+MHz from -0.25 % to +1.75 % at tt and to +1.5 % at ss and ff (the injection bench in the CI run
+of a41ddd9), and at 800 MHz from -0.375 % to +1.5 % at tt and ss and to +1.75 % at ff (the model
+bench's search in the README's named run, the CI run of ad2f7dd); all schematic.
 
 The range is narrow on the slow side: the short advances the ring by up to about one stage delay
 (30-50 ring degrees measured) and retards it only as long as it holds the stage (failure
