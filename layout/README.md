@@ -116,10 +116,22 @@ What the figures say beyond the match:
 The layout (KLayout, the kit's layer colours; `layout/render.py` from the same run's GDS): main
 ring left, replica right, the shared-net strip on top, the switches in the gaps under stage 1.
 
+## First look at the extracted block's speed
+
+A scratch ngspice deck (not a bench of the project): the block with ugari_bias from VCTRL =
+0.9 V, band 2, injection off, a ugari_buf on each of its eight tap pairs and 50 fF on the main
+ring's I, IB, Q, QB, at tt_025C_1v80, read over five periods of tap 0 from 40 ns, once on the
+netlist that `signoff extract` wrote from this layout (capacitance only; signoff's own match
+passed) and once on the schematic. The schematic rings ran at 795.6 MHz, the extracted ones at
+400.5 MHz (main) and 400.5 MHz (replica, within 0.01 %): **0.50 of the schematic's speed**,
+inside the 0.45 to 0.8 that the project's notes give, and far enough that the band plan must be
+re-centred (the drawn taps' 20.7-39.2 fF against the 3 fF estimate).
+
 ## Not done
 
-- No simulation of the extracted block, and the sign-off's own extraction and LVS were not run;
-  `signoff/ugari.toml` has no `layout` key for this block yet.
+- No bench of the project runs the extracted block yet (the scratch runs above only); the
+  configuration of kind analog (`signoff/rings.toml`) is not written, and `signoff/ugari.toml`
+  has no `layout` key for this block yet.
 - The taps are reachable on their metal3 lines inside the gaps; no route to the block's edge for
   the tap buffers is drawn.
 - The delay stage's rows are not mirrored about OUTP/OUTN (the P/N difference above).
