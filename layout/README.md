@@ -120,9 +120,10 @@ ring left, replica right, the shared-net strip on top, the switches in the gaps 
 
 A scratch ngspice deck (not a bench of the project): the block with ugari_bias from VCTRL =
 0.9 V, band 2, injection off, a ugari_buf on each of its eight tap pairs and 50 fF on the main
-ring's I, IB, Q, QB, at tt_025C_1v80, read over five periods of tap 0 from 40 ns, once on the
-netlist that `signoff extract` wrote from this layout (capacitance only; signoff's own match
-passed) and once on the schematic. The schematic rings ran at 795.6 MHz, the extracted ones at
+ring's I, IB, Q, QB, at tt_025C_1v80, read on tap 0 from 40 ns, once on the netlist that
+`signoff extract` wrote from this layout (over 5 periods; a configuration of the block written
+for that run and not kept; capacitance only; `signoff extract` runs its match before it writes
+the netlist) and once on the schematic (over 20 periods). The schematic rings ran at 795.6 MHz, the extracted ones at
 400.5 MHz (main) and 400.5 MHz (replica, within 0.01 %): **0.50 of the schematic's speed**,
 inside the 0.45 to 0.8 that the project's notes give, and far enough that the band plan must be
 re-centred (the drawn taps' 20.7-39.2 fF against the 3 fF estimate).
