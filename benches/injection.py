@@ -110,10 +110,7 @@ def constant(vdd, band, vctrl):
 def ngspice(folder, name, text):
     # each run writes a data file of its own name, so that runs side by side (the model
     # bench's two sides) do not share one
-    data = f"{name}.inj.dat"
-    text, count = re.subn(r"(?m)^wrdata inj\.dat ", f"wrdata {data} ", text)
-    if count != 1:
-        raise MeasureError(f"benches/injection.sp has {count} lines 'wrdata inj.dat ...', expected one")
+    text, data = spice.own_data(text, "inj.dat", name)
     kept = spice.run_deck(folder, name, text, [data], kept={data: f"{name}.dat"})
     return read_columns(kept[data], COLUMNS)
 

@@ -136,11 +136,11 @@ def pwl(levels, start_ns, seg_ns, edge_ns=0.1):
 
 
 def search_deck(corner, vdd, header, netlist, segments, seg_ns, ref_start_ns=None, tstop_ns=None,
-                data="search.dat"):
+                name=None):
     """The search deck for [(band, vctrl), ...], one segment of seg_ns each after the start-up.
     REF is held low, unless ref_start_ns is given: then REF runs at FREF from that time on and
-    the ring's pulse generator injects (the lock-point run). It writes the data file `data`
-    (runs side by side need files of their own)."""
+    the ring's pulse generator injects (the lock-point run). Given the run's name, it writes
+    NAME.search.dat (runs side by side need files of their own; ugari_meas.spice.own_data)."""
     bands = [b for b, _ in segments]
     vctrls = [v for _, v in segments]
     stim = [f"VCS VCS 0 {pwl(vctrls, SEARCH_START_NS, seg_ns)}"]
@@ -155,9 +155,8 @@ def search_deck(corner, vdd, header, netlist, segments, seg_ns, ref_start_ns=Non
     if body.count("* STIMULUS\n") != 1:
         raise SystemExit("loop: error: benches/loop_search.sp must hold one line '* STIMULUS'")
     body = body.replace("* STIMULUS\n", "\n".join(stim) + "\n")
-    if body.count("\nwrdata search.dat ") != 1:
-        raise SystemExit("loop: error: benches/loop_search.sp must hold one line 'wrdata search.dat ...'")
-    body = body.replace("\nwrdata search.dat ", f"\nwrdata {data} ")
+    if name is not None:
+        body, _ = spice.own_data(body, "search.dat", name)
     tstop = tstop_ns if tstop_ns is not None else SEARCH_START_NS + len(segments) * seg_ns + 0.5
     body = set_param(body, "tstop", f"{tstop:.4f}n", "benches/loop_search.sp")
     mid = 0.5 * vdd
@@ -169,7 +168,7 @@ def search_deck(corner, vdd, header, netlist, segments, seg_ns, ref_start_ns=Non
 def search(folder, name, corner, vdd, header, netlist, segments, seg_ns, read_ns):
     """The ring's frequency (Hz) in each segment, over the last read_ns of it."""
     file = f"{name}.search.dat"
-    data = ngspice(folder, name, search_deck(corner, vdd, header, netlist, segments, seg_ns, data=file),
+    data = ngspice(folder, name, search_deck(corner, vdd, header, netlist, segments, seg_ns, name=name),
                    {file: ["p0", "n0", "ref"]}, kept={file: file})[file]
     d = data["p0"] - data["n0"]
     freqs = []
@@ -187,7 +186,7 @@ def lock_point(folder, name, corner, vdd, header, netlist, band, vctrl):
     tstop = SEARCH_START_NS + LOCK_RUN_NS
     file = f"{name}.search.dat"
     data = ngspice(folder, name, search_deck(corner, vdd, header, netlist, [(band, vctrl)], LOCK_RUN_NS,
-                                             ref_start_ns=SEARCH_START_NS, tstop_ns=tstop, data=file),
+                                             ref_start_ns=SEARCH_START_NS, tstop_ns=tstop, name=name),
                    {file: ["p0", "n0", "ref"]}, kept={file: file})[file]
     ref = crossings(data["t"], data["ref"], 0.5 * vdd)
     tap = crossings(data["t"], data["p0"] - data["n0"], 0.0)

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from ugari_meas import MeasureError
-from ugari_meas.spice import run_deck, side_by_side
+from ugari_meas.spice import own_data, run_deck, side_by_side
 from ugari_meas.waveform import read_columns
 
 DIVIDER = """* divider: 1.8 V across 1 k over 3 k gives 1.35 V
@@ -119,3 +119,24 @@ def test_two_decks_side_by_side_writing_one_file_fail(tmp_path):
         side_by_side([lambda: run_deck(str(tmp_path), "div3", slow, ["out.dat"]),
                       lambda: (__import__("time").sleep(0.2),
                                run_deck(str(tmp_path), "div1", other, ["out.dat"]))], workers=2)
+
+
+def test_own_data_renames_the_one_data_file_and_refuses_none_or_two():
+    text, own = own_data(DIVIDER, "out.dat", "div3")
+    assert own == "div3.out.dat" and "wrdata div3.out.dat v(b)" in text.splitlines()
+    assert "wrdata out.dat" not in text
+    with pytest.raises(MeasureError, match="0 lines"):
+        own_data(DIVIDER, "other.dat", "div3")
+    with pytest.raises(MeasureError, match="2 lines"):
+        own_data(DIVIDER.replace("wrdata out.dat v(b)", "wrdata out.dat v(b)\nwrdata out.dat v(a)"),
+                 "out.dat", "div3")
+
+
+def test_own_data_decks_side_by_side_in_one_folder(tmp_path):
+    runs = []
+    for name, text in (("div3", DIVIDER), ("div1", DIVIDER.replace("R2 b 0 3k", "R2 b 0 1k"))):
+        deck, own = own_data(text, "out.dat", name)
+        runs.append(lambda name=name, deck=deck, own=own: run_deck(str(tmp_path), name, deck, [own], kept={own: own})[own])
+    a, b = side_by_side(runs, workers=2)
+    assert np.allclose(read_columns(a, ["b"])["b"], 1.35, rtol=1e-6)
+    assert np.allclose(read_columns(b, ["b"])["b"], 0.9, rtol=1e-6)

@@ -22,7 +22,7 @@ import re
 import numpy as np
 
 from . import MeasureError
-from .spice import run_deck
+from .spice import own_data, run_deck
 from .waveform import crossings, finite, read_columns
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -163,10 +163,7 @@ def run_cp_gain(folder, header, netlist, vdd, band, vctrl=None, toff=TOFF, tstop
              f'.include "{header}"', *(f'.include "{p}"' for p in netlists),
              f".param vdd={vdd}", f".ic {ic}"]
     # each run writes a data file of its own name, so that runs side by side do not share one
-    data = f"{name}.cp_gain.dat"
-    body, count = re.subn(r"(?m)^wrdata cp_gain\.dat ", f"wrdata {data} ", body)
-    if count != 1:
-        raise MeasureError(f"{DECK} has {count} lines 'wrdata cp_gain.dat ...', expected one")
+    body, data = own_data(body, "cp_gain.dat", name)
     kept = run_deck(folder, name, "\n".join(lines) + "\n" + body, [data],
                     kept={data: f"{name}.dat"})[data]
     return measure(kept, vctrl, toff=toff)

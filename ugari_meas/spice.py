@@ -9,10 +9,12 @@ to NAME.FILE, or to the name that `kept` gives it. It returns {file: kept path}.
 
 The thread count is ngspice's own setting (the decks and signoff's .spiceinit set one thread).
 side_by_side(calls, workers) runs independent runs at once, each on its own thread. Runs
-side by side in one folder must write data files of different names: a run that would write a
-file that another running deck of this process is writing fails at once (MeasureError).
+side by side in one folder must write data files of different names (own_data renames a deck's
+one data file after the run): a run that would write a file that another running deck of this
+process is writing fails at once (MeasureError).
 """
 import os
+import re
 import subprocess
 import threading
 
@@ -20,6 +22,17 @@ from . import MeasureError
 
 _WRITING = set()          # data files that running decks of this process are writing
 _WRITING_LOCK = threading.Lock()
+
+
+def own_data(text, file, name):
+    """The deck text with its one line `wrdata FILE ...` writing NAME.FILE instead, and that
+    name: runs side by side in one folder then write files of their own. A deck without
+    exactly one such line fails (MeasureError)."""
+    own = f"{name}.{file}"
+    text, count = re.subn(rf"(?m)^wrdata {re.escape(file)} ", f"wrdata {own} ", text)
+    if count != 1:
+        raise MeasureError(f"{name}.sp has {count} lines 'wrdata {file} ...', expected one")
+    return text, own
 
 
 def run_deck(folder, name, text, files, kept=None):
