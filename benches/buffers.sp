@@ -106,6 +106,8 @@ CL3N D3N 0 50f
 .ic v(P0)={vdd/2+0.2} v(N0)={vdd/2-0.2}
 
 .control
+* ngspice's statistics (rusage) are printed before every reset, which starts them afresh, and
+* at the end: the run's CPU time is their sum (scripts/ci_cost.py, the cost of a run)
 set num_threads=1
 shell rm -f buffers.dat
 let ftarget = 800e6
@@ -213,6 +215,7 @@ alterparam mode=1
 alterparam band=$bandv
 alterparam vca=$vav
 alterparam vcb=$vbv
+rusage time
 reset
 save P0 N0
 tran 25p 300.5n 0 25p
@@ -236,6 +239,7 @@ if side > 0
   set vbv = "$&vb"
   echo "buffers: VCTRL search: the ring at vdd/2 lies on the other side of 800 MHz from the band search figure; run again with the second point at $vbv V"
   alterparam vcb=$vbv
+  rusage time
   reset
   save P0 N0
   tran 25p 300.5n 0 25p
@@ -262,6 +266,7 @@ print f_second_mhz
 * ---- 3. free run at that VCTRL: the settled frequency f_ring over 180-200 ns ----
 alterparam vca=$vcv
 alterparam vcb=$vcv
+rusage time
 reset
 save P0 N0
 tran 25p 200.5n 0 25p
@@ -280,6 +285,7 @@ print f_ring_mhz
 * ---- 4. the duty run: REF = f_ring/8, injection on, written from 160 ns on ----
 alterparam tref=$trefv
 alterparam inj=1
+rusage time
 reset
 save REF I IB Q QB
 tran 25p 210n 160n 25p

@@ -255,6 +255,7 @@ def main():
         print(f"injection: error: {error}", file=sys.stderr)
         return 1
     figures["sim_minutes"] = (time.monotonic() - start) / 60.0
+    figures["cpu_minutes"] = spice.cpu_minutes()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)
     return 0

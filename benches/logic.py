@@ -128,6 +128,9 @@ def main():
         return 1
     print("failures = %d" % failures)
     print("reset_unknowns = %d" % unknowns)
+    # the bench's cost: this process and every tool it ran (user + system CPU)
+    t = os.times()
+    print("cpu_minutes = %.6g" % ((t.user + t.system + t.children_user + t.children_system) / 60.0))
     return 0
 
 

@@ -1,44 +1,64 @@
 #!/usr/bin/env python3
-"""Command of the signoff bench `loop`: ugari_core locking at 800 MHz from preset codes.
+"""Command of the signoff bench `loop`: ugari_core locking at 800 MHz from preset codes, then a
+reference phase step, and the loop model against it on that step.
 
 Everything it presets comes from its own runs at the corner it is given; nothing is carried
 over from earlier runs. It writes its decks in $SIGNOFF_DIR from the kit header
 ($SIGNOFF_HEADER), the leaf cells ($SIGNOFF_NETLIST), the SPICE levels in spice/ and the decks
 benches/loop_search.sp and benches/loop.sp, runs ngspice on one thread for each, and prints
-the figures of ugari_meas.loop, the presets, both starting errors and the minutes it took.
-It exits non-zero when ngspice or a measure fails.
+the figures of ugari_meas.loop and ugari_meas.agreement, the presets, both starting errors,
+the minutes and the CPU minutes it took. It exits non-zero when ngspice or a measure fails.
 
-Five runs, in order:
-1. band search (loop_search.sp: one ring with its bias, buffers and pulse generator, REF held
-   low so that its switch stays off, as the replica's dummy): the band code stepped 0..15 at
-   mid-range VCTRL (vdd/2, where LF_PRE puts it); the band whose frequency is nearest
-   8 x REF is taken;
-2. VCTRL search (the same deck): that band at five VCTRL values around mid-range, each held
-   16 ns; the VCTRL for 8 x REF by interpolation, and the local K_VCO;
+Runs, each block once (benches/model.py's block measurements are the model's parameters):
+1. the model bench's tuning points (loop_search.sp: one ring with its bias, buffers and pulse
+   generator, REF held low so that its switch stays off, as the replica's dummy): the band
+   code stepped 0..15 at mid-range VCTRL (vdd/2, where LF_PRE puts it), the band whose
+   frequency is nearest 8 x REF; that band at five VCTRL values around mid-range, 24 ns each;
+   the VCTRL for 8 x REF by interpolation, and the local K_VCO; the pulse and the divider
+   beside it;
+2. the model's other blocks (pump, filter, injection lock range), side by side with 3-5;
 3. two open-loop runs of ugari_core itself (loop.sp, REF held low, CP_EN and INJ_EN low):
    with VCTRL preset at that value, the replica's frequency, read from its taps over the
-   run's last 12 ns, corrects the preset by (8 x REF - f) / K_VCO (the search deck and the
-   core agreed within 0.02 % at tt and ss); then at the corrected preset, up to the time the
-   loop will close, the FB rising edges and the main ring's tap-0 crossings are read off
-   (the loop run is this run until it closes);
+   run's last 12 ns, corrects the preset by (8 x REF - f) / K_VCO; then at the corrected
+   preset, up to the time the loop will close, the FB rising edges and the main ring's tap-0
+   crossings are read off (the loop run is this run until it closes);
 4. the lock-point run (loop_search.sp again, REF running and injecting from 40 ns on, at the
-   corrected preset; side by side with the second open-loop run of 3): the phase of the ring's tap 0 against REF once injection-locked, which
-   places the main ring's two lock points (180 degrees apart) against REF;
-5. the loop run (loop.sp): VCTRL preset at the corrected value, REF's rising edges placed
-   ahead of the free-running FB edges by the replica's start,
-   the loop closed and injection enabled together at t_cp, 3 ns before such an edge. Both
-   rings are kicked alike, so REF's placement sets both starting errors: the replica's start
-   is chosen at REPLICA_START_MIN_DEG or up to 180 degrees more, so that the main ring's tap,
-   predicted from the open-loop run, starts MAIN_START_DEG past one of its two lock points
-   (near midway; the midpoint itself is the injection's unstable balance, from which the
-   pull-in would start arbitrarily slowly). The run lasts the settling time of the linear loop for the replica's start
-   (model/loop_design.py, with the searched K_VCO and the loop's drawn values), within
-   SETTLE_MIN_US .. SETTLE_MAX_US, plus the hold window of HOLD_CYCLES reference cycles.
-   Both starting errors are measured in the run and printed (the main ring's also against
-   the nearer lock point, failure note 66).
+   corrected preset; side by side with the second open-loop run of 3): the phase of the ring's
+   tap 0 against REF once injection-locked, which places the main ring's two lock points (180
+   degrees apart) against REF;
+5. the loop run (loop.sp, REF's source a PWL of every edge): first the lock run. VCTRL preset
+   at the corrected value, REF's rising edges placed ahead of the free-running FB edges by the
+   replica's start, the loop closed and injection enabled together at t_cp, 3 ns before such
+   an edge. Both rings are kicked alike, so REF's placement sets both starting errors: the
+   replica's start is chosen at REPLICA_START_MIN_DEG or up to 180 degrees more, so that the
+   main ring's tap, predicted from the open-loop run, starts MAIN_START_DEG past one of its two
+   lock points (near midway; the midpoint itself is the injection's unstable balance). It lasts
+   the settling time of the linear loop for the replica's start (model/loop_design.py, with the
+   searched K_VCO and the loop's drawn values), within SETTLE_MIN_US .. SETTLE_MAX_US, plus the
+   hold window of HOLD_CYCLES reference cycles, from which the lock rows are read (both
+   starting errors too, the main ring's also against the nearer lock point, failure note 66).
+   Then the step: from REF's first edge after the hold window every edge comes STEP_DEG
+   output degrees earlier, and the run goes on WINDOW_CYCLES reference cycles;
+6. the model's same step (model/model_run.py step_run, beside the loop run): the model with
+   this corner's block parameters, started at lock, both rings moved back by the step after
+   MODEL_PRE_CYCLES reference cycles, read for WINDOW_CYCLES;
+7. the comparison (ugari_meas.agreement): each ring's phase once a reference cycle against
+   REF's pre-step grid (transistors: the main ring's I, the circular mean of its rising edges in
+   the cycle, and the divided replica's FB edge; model: the main ring's theta averaged over the
+   cycle, the replica's theta at the grid time), less its mean over the cycles before the step,
+   as a share of the step. step_err_pct = 100 x the largest |model - transistors| of the main
+   ring's I over the WINDOW_CYCLES after the step; replica_step_err_pct the same for the
+   replica at the PFD. Plot: agreement.png in the run folder (a copy in
+   docs/img/agreement_tt.png at tt_025C_1v80).
+Why a REF step after the hold window, and why earlier: the step of the phase error that the
+loop closes with was tried and failed (failure note 116). A 90-degree step leaves the main
+ring midway between its two lock points; its injection advances it far harder than it holds
+it back (REF x 8 up to 1.5-1.75 % above the ring locks, 0.375 % below), and after an earlier
+REF the loop itself speeds both rings up, so both push it to the lock point ahead.
 """
 import os
 import re
+import shutil
 import sys
 import time
 
@@ -57,15 +77,14 @@ LEVELS = ["ugari_ring.spice", "ugari_rings.spice", "ugari_core.spice"]
 FREF = 100e6
 F_TARGET = loop.DIVIDE * FREF
 BANDS = 16
-# Search runs: start-up, then segments, each measured over its last part. The ring's
-# frequency rises about 1.5 % over its first 40 ns (failure note 67); after a band step it
-# creeps for about 10 ns (0.25 % at 3 ns), after a VCTRL step for 10 to 30 ns (failure note
-# 68). The band search only ranks the bands (short segments); the VCTRL search gives the
-# preset and K_VCO (long ones).
+# Search runs (search_deck, run by benches/model.py's tuning points and by the band-code
+# bench): start-up, then segments, each measured over its last part. The ring's frequency
+# rises about 1.5 % over its first 40 ns (failure note 67); after a band step it creeps for
+# about 10 ns (0.25 % at 3 ns), after a VCTRL step for 10 to 30 ns (failure note 68). The band
+# search only ranks the bands (short segments); the VCTRL points give the preset and K_VCO
+# (benches/model.py's long segments).
 SEARCH_START_NS = 40.0
 BAND_SEG_NS, BAND_READ_NS = 6.0, 4.5
-VCTRL_SEG_NS, VCTRL_READ_NS = 16.0, 6.0
-VCTRL_STEPS_V = (-0.24, -0.12, 0.0, 0.12, 0.24)   # around vdd/2, inside the chosen band
 # Open-loop run of the core: its length, the window over which the replica's frequency is
 # read (the last PRE_FREQ_NS), and the earliest FB edge that REF is placed against.
 PRE_NS = 80.0                # at ff_n40C_1v89 the first FB edge after 45 ns came at 61.5 ns
@@ -80,6 +99,12 @@ LOCK_MAX_PP_DEG = 6.0
 # The loop run.
 REPLICA_START_MIN_DEG = 55.0  # REF at least this far ahead of the free-running FB edges, output degrees
 MAIN_START_DEG = 87.0       # the main ring's start past its lock point: near midway between its two
+# The reference phase step after the hold window (the model's comparison): every REF edge from
+# the first after the hold window on comes STEP_DEG output degrees (312.5 ps) earlier, and the
+# run goes on WINDOW_CYCLES reference cycles; the model runs MODEL_PRE_CYCLES at lock first.
+STEP_DEG = 90.0
+WINDOW_CYCLES = 40
+MODEL_PRE_CYCLES = 12
 CLOSE_BEFORE_NS = 3.0       # the loop closes this long before that FB edge
 INJ_AFTER_CP_NS = 0.0       # injection enabled with the loop (its start error is then the kick's)
 SETTLED_DEG = 1.0           # the linear loop's error within this: the hold window may start. The
@@ -199,9 +224,15 @@ def lock_point(folder, name, corner, vdd, header, netlist, band, vctrl):
     return lock_deg, pp, float(lag.mean())
 
 
-def loop_deck(corner, vdd, header, netlist, band, vctrl, params):
+def loop_deck(corner, vdd, header, netlist, band, vctrl, params, ref_source=None):
+    """The loop deck at this preset; ref_source, when given, replaces REF's source line."""
     mid = 0.5 * vdd
     body = body_of("loop.sp")
+    if ref_source is not None:
+        lines = [line for line in body.splitlines() if line.startswith("VREFS ")]
+        if len(lines) != 1:
+            raise MeasureError(f"benches/loop.sp holds {len(lines)} lines 'VREFS ...', expected one")
+        body = body.replace(lines[0], ref_source)
     body = set_param(body, "band_pre", band)
     body = set_param(body, "vctrl_pre", f"{vctrl:.5f}")
     for name, value in params.items():
@@ -293,80 +324,218 @@ def report(values):
         print(f"{name} = {value:.6g}", flush=True)
 
 
+def load_model():
+    """benches/model.py as a module (its block measurements, the model's parameters)."""
+    import importlib.util
+    path = os.path.join(ROOT, "benches", "model.py")
+    spec = importlib.util.spec_from_file_location("ugari_bench_model_for_loop", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def presets_from(folder, corner, vdd, header, netlist, band, v_search, kvco):
+    """Steps 3 and 4: the open-loop runs of the core and the lock-point run; the loop run's
+    placement from them. Returns its presets as a dict."""
+    # 3. the core, open loop, at the searched VCTRL; the replica's frequency corrects the preset
+    f_open, _, _ = open_loop(folder, "open_loop", corner, vdd, header, netlist, band, v_search)
+    vctrl = v_search + (F_TARGET - f_open) / kvco
+    # ... and again at the corrected preset, up to the loop's closing: the loop run is this
+    # run until then (at ff_n40C_1v89 the divider's count at start-up moved by one ring
+    # cycle between presets 5 mV apart, so FB's edges are not scaled from another preset)
+    # 4. where the main ring's tap sits against REF when injection-locked at that preset:
+    # side by side with the open-loop run (neither needs the other)
+    (f_preset, fb, main_tap), (lock_deg, lock_pp, ref_lag) = spice.side_by_side([
+        lambda: open_loop(folder, "open_loop_preset", corner, vdd, header, netlist, band, vctrl,
+                          tstop_ns=PRESET_RUN_NS),
+        lambda: lock_point(folder, "lock_point", corner, vdd, header, netlist, band, vctrl)], workers=2)
+    # 5. the replica's start (at least REPLICA_START_MIN_DEG) is chosen so that the main ring,
+    # kicked as the replica, starts MAIN_START_DEG past one of its two lock points
+    fb_edge = fb[0]
+    t_cp = fb_edge - CLOSE_BEFORE_NS * 1e-9
+    t_inj = t_cp + INJ_AFTER_CP_NS * 1e-9
+    main_at_floor = main_phase_at(main_tap, place_ref(fb_edge, REPLICA_START_MIN_DEG), t_inj)
+    start_deg = presets.replica_start_for(main_at_floor, lock_deg, REPLICA_START_MIN_DEG, MAIN_START_DEG)
+    first_ref = place_ref(fb_edge, start_deg)
+    main_pred = main_phase_at(main_tap, first_ref, t_inj)
+    settle = settle_us(kvco, band, start_deg)
+    # the lock run ends with the hold window; REF's step comes at its first edge after that,
+    # edge k_step counted from first_ref
+    t_ref = TREF_NS * 1e-9
+    t_hold_end = t_cp + settle * 1e-6 + (loop.HOLD_CYCLES + 0.6) * t_ref
+    k_step = int(np.ceil((t_hold_end - first_ref) / t_ref))
+    return dict(f_open=f_open, f_preset=f_preset, vctrl=vctrl, lock_deg=lock_deg, lock_pp=lock_pp,
+                ref_lag=ref_lag, start_deg=start_deg,
+                main_pred=presets.nearer_lock_distance(main_pred, lock_deg), settle=settle,
+                t_cp=t_cp, t_inj=t_inj, first_ref=first_ref, k_step=k_step,
+                t_split=first_ref + (k_step - 0.5) * t_ref,
+                t_step=first_ref + k_step * t_ref,
+                tstop=first_ref + (k_step + WINDOW_CYCLES) * t_ref + 1e-9)
+
+
+def ref_pwl(vdd, first_source, k_step, n_edges, shift):
+    """PWL of REF's source: rising edges at first_source + k T_REF (k = 0 .. n_edges - 1),
+    each 100 ps, high for half a period less 100 ps, then a 100 ps fall (benches/loop.sp's
+    PULSE), every edge from rising edge k_step on `shift` seconds earlier."""
+    t_ref = TREF_NS * 1e-9
+    points = [(0.0, 0.0)]
+    for k in range(n_edges):
+        t0 = first_source + k * t_ref - (shift if k >= k_step else 0.0)
+        points += [(t0, 0.0), (t0 + 100e-12, vdd), (t0 + 0.5 * t_ref, vdd), (t0 + 0.5 * t_ref + 100e-12, 0.0)]
+    if points[1][0] <= 0.0:
+        raise MeasureError("REF's first edge would start before t = 0")
+    words = [f"{t * 1e9:.5f}n {v:.4f}" for t, v in points]
+    lines = ["VREFS REFS 0 PWL("]
+    for k in range(0, len(words), 8):
+        lines.append("+ " + " ".join(words[k:k + 8]))
+    lines.append("+ )")
+    return "\n".join(lines)
+
+
+def transistor_responses(run, vdd, pre):
+    """Both rings' responses to REF's step in the transistor run (ugari_meas.agreement), the
+    measured step (output cycles) and the pre-step steadiness (p-p output degrees)."""
+    from ugari_meas import agreement
+    t_ref = TREF_NS * 1e-9
+    ref = crossings(run["t"], run["ref"], 0.5 * vdd)
+    g0, t_ref, step = agreement.ref_grid(ref, pre["t_split"], t_ref)
+    if abs(step * 360.0 - STEP_DEG) > 0.02 * STEP_DEG:
+        raise MeasureError(f"REF moved by {step * 360:.2f} output degrees at the step, "
+                           f"not the {STEP_DEG} set")
+    j, main, rep = agreement.transistor_phases(run["t"], run["fb"], run["i"], 0.5 * vdd, g0, t_ref,
+                                               pre["t_split"], agreement.PRE_CYCLES, WINDOW_CYCLES)
+    r_main, pp_main = agreement.response(j, main, step, "transistors, main ring (I)")
+    r_rep, pp_rep = agreement.response(j, rep, step, "transistors, replica (FB)")
+    return dict(main=r_main, rep=r_rep, step=step, pp_main=pp_main, pp_rep=pp_rep)
+
+
+def model_responses(folder, p, vdd):
+    """Both rings' responses to the same step in the model (model/model_run.py step_run)."""
+    from ugari_meas import agreement
+    import model_run  # noqa: E402  (model/model_run.py)
+    step = STEP_DEG / 360.0
+    model_run.compile_ring(folder)
+    rec, _ = model_run.step_run(folder, p, vdd, MODEL_PRE_CYCLES, step, WINDOW_CYCLES)
+    j, main, rep = agreement.model_phases(rec["t"], rec["thr"], rec["thm"], model_run.TREF0,
+                                          TREF_NS * 1e-9, MODEL_PRE_CYCLES, step,
+                                          agreement.PRE_CYCLES, WINDOW_CYCLES)
+    r_main, pp_main = agreement.response(j, main, step, "model, main ring")
+    r_rep, pp_rep = agreement.response(j, rep, step, "model, replica")
+    return dict(main=r_main, rep=r_rep, pp_main=pp_main, pp_rep=pp_rep)
+
+
+def comparison(tr, mo):
+    """The figures of the model against the transistors on the step."""
+    from ugari_meas import agreement
+    t_ref = TREF_NS * 1e-9
+    err, k_err, set_m, set_t = agreement.compare(mo["main"], tr["main"])
+    rerr, rk_err, rset_m, rset_t = agreement.compare(mo["rep"], tr["rep"])
+    return {
+        "step_deg": tr["step"] * 360.0,
+        "step_err_pct": 100.0 * err, "replica_step_err_pct": 100.0 * rerr,
+        "step_err_at_us": k_err * t_ref * 1e6, "replica_step_err_at_us": rk_err * t_ref * 1e6,
+        "main_settled_model_pct": 100.0 * set_m, "main_settled_transistors_pct": 100.0 * set_t,
+        "replica_settled_model_pct": 100.0 * rset_m, "replica_settled_transistors_pct": 100.0 * rset_t,
+        "main_pre_pp_transistors_deg": tr["pp_main"], "replica_pre_pp_transistors_deg": tr["pp_rep"],
+        "main_pre_pp_model_deg": mo["pp_main"], "replica_pre_pp_model_deg": mo["pp_rep"],
+    }
+
+
+def plot_agreement(path, tr, mo, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    t_us = np.arange(len(tr["main"])) * TREF_NS * 1e-3
+    fig, axes = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
+    for ax, key, title in ((axes[0], "main", "main ring, I (the IP's output)"),
+                           (axes[1], "rep", "replica, divided, at the PFD")):
+        ax.plot(t_us, 100 * tr[key], "o-", ms=2.5, lw=1, label="transistors (schematic)")
+        ax.plot(t_us, 100 * mo[key], "s-", ms=2.5, lw=1, label="model")
+        ax.axhline(100, color="grey", lw=0.6)
+        ax.set_ylabel("phase, % of the step")
+        ax.set_title(title, fontsize=9)
+        ax.grid(alpha=0.3)
+    axes[0].legend(fontsize=8)
+    axes[1].set_xlabel("time after REF's step (us), one point a reference cycle")
+    fig.suptitle(f"Reference phase step of {STEP_DEG:.0f} output degrees (REF earlier) after the "
+                 f"hold window, {corner}", fontsize=10)
+    fig.tight_layout()
+    fig.savefig(path, dpi=110)
+    plt.close(fig)
+
+
 def main():
     corner, vdd = env("SIGNOFF_CORNER"), float(env("SIGNOFF_VDD"))
     folder, header, netlist = env("SIGNOFF_DIR"), env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     start = time.monotonic()
-    mid = 0.5 * vdd
     values = {}
+    model = load_model()
+    from concurrent.futures import ThreadPoolExecutor
     try:
-        # 1. band search at mid-range VCTRL
-        f_bands = search(folder, "search_band", corner, vdd, header, netlist, [(b, mid) for b in range(BANDS)],
-                         BAND_SEG_NS, BAND_READ_NS)
-        band = presets.choose_band(f_bands, F_TARGET)
-        # 2. VCTRL search inside that band
-        v_points = [mid + dv for dv in VCTRL_STEPS_V]
-        f_points = search(folder, "search_vctrl", corner, vdd, header, netlist, [(band, v) for v in v_points],
-                          VCTRL_SEG_NS, VCTRL_READ_NS)
-        v_search, kvco = presets.vctrl_for(v_points, f_points, F_TARGET)
-        # 3. the core, open loop, at that VCTRL; the replica's frequency corrects the preset
-        f_open, _, _ = open_loop(folder, "open_loop", corner, vdd, header, netlist, band, v_search)
-        vctrl = v_search + (F_TARGET - f_open) / kvco
-        # ... and again at the corrected preset, up to the loop's closing: the loop run is this
-        # run until then (at ff_n40C_1v89 the divider's count at start-up moved by one ring
-        # cycle between presets 5 mV apart, so FB's edges are not scaled from another preset)
-        # 4. where the main ring's tap sits against REF when injection-locked at that preset:
-        # side by side with the open-loop run (neither needs the other)
-        (f_preset, fb, main_tap), (lock_deg, lock_pp, ref_lag) = spice.side_by_side([
-            lambda: open_loop(folder, "open_loop_preset", corner, vdd, header, netlist, band, vctrl,
-                              tstop_ns=PRESET_RUN_NS),
-            lambda: lock_point(folder, "lock_point", corner, vdd, header, netlist, band, vctrl)], workers=2)
-        # 5. the loop run; the replica's start (at least REPLICA_START_MIN_DEG) is chosen so that
-        # the main ring, kicked as the replica, starts near midway between its two lock points
-        fb_edge = fb[0]
-        t_cp = fb_edge - CLOSE_BEFORE_NS * 1e-9
-        t_inj = t_cp + INJ_AFTER_CP_NS * 1e-9
-        main_at_floor = main_phase_at(main_tap, place_ref(fb_edge, REPLICA_START_MIN_DEG), t_inj)
-        start_deg = presets.replica_start_for(main_at_floor, lock_deg, REPLICA_START_MIN_DEG, MAIN_START_DEG)
-        first_ref = place_ref(fb_edge, start_deg)
-        main_pred = main_phase_at(main_tap, first_ref, t_inj)
-        settle = settle_us(kvco, band, start_deg)
-        tstop = t_cp + settle * 1e-6 + (loop.HOLD_CYCLES + 0.6) * TREF_NS * 1e-9
-        # the presets go out before the long run, so that a run stopped by its time-out
-        # still leaves them in its log
-        for b, f in enumerate(f_bands):
-            print(f"loop: band search: band {b:2d} at {mid:.3f} V: {f / 1e6:8.2f} MHz")
-        for v, f in zip(v_points, f_points):
-            print(f"loop: VCTRL search: band {band} at {v:.3f} V: {f / 1e6:8.2f} MHz")
-        report({
-            "band_preset": float(band),
-            "vctrl_search_v": v_search,
-            "kvco_mhz_per_v": kvco / 1e6,
-            "f_open_loop_mhz": f_open / 1e6,
-            "f_preset_mhz": f_preset / 1e6,
-            "vctrl_preset_v": vctrl,
-            "main_lock_phase_deg": lock_deg,
-            "main_lock_point_pp_deg": lock_pp,
-            "ref_lag_ps": ref_lag * 1e12,
-            "replica_start_set_deg": start_deg,
-            "main_start_predicted_deg": presets.nearer_lock_distance(main_pred, lock_deg),
-            "settle_us": settle,
-            "t_cp_ns": t_cp * 1e9,
-            "t_inj_ns": t_inj * 1e9,
-        })
-        run = ngspice(folder, "loop", loop_deck(corner, vdd, header, netlist, band, vctrl, {
-            "tdel_ref": f"{(first_ref - ref_lag) * 1e9:.4f}n", "t_cp": f"{t_cp * 1e9:.4f}n",
-            "t_inj": f"{t_inj * 1e9:.4f}n", "tstop": f"{tstop * 1e9:.2f}n"}),
-            {"loop.dat": loop.COLUMNS, "ring.dat": RING_COLUMNS})["loop.dat"]
-        values.update(loop.figures(run, vdd))
-        values.update(loop.start_errors(run, vdd, t_cp, t_inj))
+        with ThreadPoolExecutor(4) as pool:
+            # 1-2. the model bench's tuning points (band search at mid-range VCTRL, then five
+            # VCTRL points in the band nearest 800 MHz), the pulse and the divider beside them
+            early = model.start_early(pool, folder, corner, vdd, header, netlist, model.MODEL_PARTS)
+            tun = model.tuning(folder, corner, vdd, header, netlist, with_640=False)
+            model.print_bands(tun, vdd)
+            band, v_search, kvco = tun["band"], tun["vctrl"], tun["kvco"]
+            # the model's other blocks beside the presets' runs and the loop run
+            blocks = pool.submit(model.after_tuning, folder, corner, vdd, header, netlist, tun,
+                                 model.MODEL_PARTS, early)
+            pre = presets_from(folder, corner, vdd, header, netlist, band, v_search, kvco)
+            # the presets go out before the long run, so that a run stopped by its time-out
+            # still leaves them in its log
+            report({
+                "band_preset": float(band), "vctrl_search_v": v_search, "kvco_mhz_per_v": kvco / 1e6,
+                "f_open_loop_mhz": pre["f_open"] / 1e6, "f_preset_mhz": pre["f_preset"] / 1e6,
+                "vctrl_preset_v": pre["vctrl"], "main_lock_phase_deg": pre["lock_deg"],
+                "main_lock_point_pp_deg": pre["lock_pp"], "ref_lag_ps": pre["ref_lag"] * 1e12,
+                "replica_start_set_deg": pre["start_deg"], "main_start_predicted_deg": pre["main_pred"],
+                "settle_us": pre["settle"], "t_cp_ns": pre["t_cp"] * 1e9, "t_inj_ns": pre["t_inj"] * 1e9,
+                "t_step_ns": pre["t_step"] * 1e9, "loop_run_ns": pre["tstop"] * 1e9,
+            })
+            # 5. the loop run: the lock run, then REF's step (its source a PWL of every edge)
+            shift = STEP_DEG / 360.0 / F_TARGET
+            source = ref_pwl(vdd, pre["first_ref"] - pre["ref_lag"], pre["k_step"],
+                             pre["k_step"] + WINDOW_CYCLES + 2, shift)
+            loop_run = pool.submit(ngspice, folder, "loop", loop_deck(
+                corner, vdd, header, netlist, band, pre["vctrl"], {
+                    "t_cp": f"{pre['t_cp'] * 1e9:.4f}n", "t_inj": f"{pre['t_inj'] * 1e9:.4f}n",
+                    "tstop": f"{pre['tstop'] * 1e9:.2f}n"}, ref_source=source),
+                {"loop.dat": loop.COLUMNS, "ring.dat": RING_COLUMNS})
+            # 6. the model's blocks, then its run of the same step beside the loop run
+            p = dict(tun)
+            p.update(blocks.result())
+            model.print_vctrl(p)
+            report({**model.block_figures(p), "block_minutes": (time.monotonic() - start) / 60.0})
+            if p["inj"] is None:
+                raise MeasureError("the injection lock range is not measured (benches/injection.py "
+                                   "is not there): the model's main ring can't be run")
+            report({"inj_low_pct": p["inj"][0], "inj_high_pct": p["inj"][1]})
+            mo = model_responses(folder, p, vdd)
+            run = loop_run.result()["loop.dat"]
+        # the lock rows: the hold window of the lock run, the 50 cycles before REF's step
+        values.update(loop.figures(run, vdd, t_end=pre["t_split"]))
+        values.update(loop.start_errors(run, vdd, pre["t_cp"], pre["t_inj"], t_end=pre["t_split"]))
         # against the nearer of the main ring's two lock points (180 degrees apart)
         error = values["main_start_error_deg"]
         values["main_start_nearer_deg"] = min(error, 180.0 - error)
+        # 7. the model against the transistors on REF's step
+        tr = transistor_responses(run, vdd, pre)
+        values.update(comparison(tr, mo))
+        path = os.path.join(folder, "agreement.png")
+        plot_agreement(path, tr, mo, corner)
+        if corner.startswith("tt_"):
+            shutil.copyfile(path, os.path.join(ROOT, "docs", "img", "agreement_tt.png"))
+        np.savetxt(os.path.join(folder, "agreement_responses.dat"),
+                   np.column_stack([np.arange(WINDOW_CYCLES), tr["main"], mo["main"], tr["rep"], mo["rep"]]),
+                   header="cycle_after_step main_transistors main_model replica_transistors "
+                          "replica_model (share of the step)")
     except MeasureError as error:
         print(f"loop: error: {error}", file=sys.stderr)
         return 1
     values["sim_minutes"] = (time.monotonic() - start) / 60.0
+    values["cpu_minutes"] = spice.cpu_minutes()
     report(values)
     return 0
 

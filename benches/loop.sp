@@ -7,7 +7,10 @@
 * Sources and loads:
 * - the IP's supply VDDA alone feeds ugari_core: its current is the IP's power;
 * - REF: a 0..vdd source with 100 ps edges through 50 ohm (the reference buffer's output
-*   impedance), on its own supply; it also loads the REF pin's PFD and pulse inputs;
+*   impedance), on its own supply; it also loads the REF pin's PFD and pulse inputs. In the
+*   loop run loop.py replaces this PULSE by a PWL of the same edges, every edge from the
+*   first after the hold window on 90 output degrees (312.5 ps) earlier (the reference phase
+*   step on which the model is compared), and the run goes on 40 reference cycles;
 * - each of I, IB, Q, QB into 50 fF of distribution load; FB into 5 fF (the logic's input);
 * - static controls through 1 kohm; CP_EN rises at t_cp and INJ_EN at t_inj, each with a
 *   200 ps edge (the logic's sequencer is stood in for by these sources: this bench starts
@@ -25,7 +28,7 @@
 * (= t_inj); the loop pulls the replica in and the pulses pull the main ring in (loop.py
 * prints both starting errors as measured here).
 * Trap integration with at most 25 ps a step (50 steps an output cycle); the hold window is
-* the last 50 reference cycles, after the settling time that loop.py gives the run.
+* the 50 reference cycles before the step, after the settling time that loop.py gives the run.
 
 .param fref=100e6
 .param tref={1/fref}

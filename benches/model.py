@@ -1,33 +1,38 @@
 #!/usr/bin/env python3
-"""Command of the signoff bench `model`: the blocks measured at the corner, then the
-behavioural loop model (model/) run with those parameters.
+"""Command of the signoff benches `model`, `loopgain` and `bands`: the blocks measured at the
+corner, then the behavioural loop model (model/) run with those parameters. benches/loop.py
+(bench `loop`) makes the same block measurements through this module's functions.
 
 Usage (through signoff, which sets $SIGNOFF_CORNER, $SIGNOFF_VDD, $SIGNOFF_DIR,
-$SIGNOFF_HEADER and $SIGNOFF_NETLIST):  python3 benches/model.py model|agreement|loopgain
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST):  python3 benches/model.py model|loopgain|bands
 
 The one argument names the bench. `model`: block measurements, then the model's relock and
-cold-lock runs. `agreement`: the same block measurements, then benches/agreement.py's run
-(the corner's whole transistor loop and the model, each with one reference phase step, and
-the comparison of the two step responses) in place of the model's lock runs. `loopgain`:
-steps 1-3 alone (tuning points, pump, filter) and the loop's bandwidth and phase margin from
-them, for the rows that judge the loop's design; no model run.
+cold-lock runs. `loopgain`: steps 1-3 alone (tuning points with the 640 MHz point, the
+own pump deck at each frequency's band, the filter) and the loop's bandwidth and phase
+margin from them, for the rows that judge the loop's design; no model run. `bands`: the
+tuning points' first search alone (every band code at mid-range VCTRL), for the row on the
+order of the bands.
 
 Block measurements, each a short transistor-level run of the leaf cells at this corner, in
-$SIGNOFF_DIR (every parameter of the model comes from these runs; nothing is carried over);
-step 1 first, then the others side by side (ugari_meas.spice.side_by_side), each run on one
-thread and writing data files of its own:
+$SIGNOFF_DIR (every parameter of the model comes from these runs; nothing is carried over).
+Each block is measured once in a bench, each run on one thread and writing data files of its
+own: the pulse and the divider beside step 1, then steps 2, 3 and 6 side by side
+(ugari_meas.spice.side_by_side):
 1. tuning points (benches/loop_search.sp through benches/loop.py's search, the replica ring
    with its bias and tap buffers): every band at mid-range VCTRL, then five VCTRL points in
-   the band nearest 800 MHz and (not for the agreement bench) in the band nearest 640 MHz,
-   24 ns each, each set after one extra segment at its first point; the VCTRL of each target
-   and K_VCO there (ugari_meas.presets);
-2. the charge pump at the 800 MHz band and VCTRL: the own pump deck (ugari_bias + ugari_pfd +
-   ugari_cp into a source at that VCTRL; REF from a source through 50 ohm, FB from a source
-   whose edges are set per cycle at -60..+60 ps from REF) gives the charge at zero offset, the
-   PFD's reset overlap (UP's width at zero offset) and its least-squares I_CP, the model's;
-   for the loopgain bench I_CP is the pump-gain bench's (ugari_meas.pump.run_cp_gain,
-   benches/cp_gain.sp), and the pump is measured again at the 640 MHz band and VCTRL when
-   that band differs (the pump's current follows the band);
+   the band nearest 800 MHz and (loopgain only) in the band nearest 640 MHz, 24 ns each, each
+   set after one extra segment at its first point; the VCTRL of each target and K_VCO there
+   (ugari_meas.presets);
+2. the charge pump at the 800 MHz band and VCTRL: for the model, the own pump deck
+   (ugari_bias + ugari_pfd + ugari_cp into a source at that VCTRL; REF from a source through
+   50 ohm, FB from a source whose edges are set per cycle at -60..+60 ps from REF) gives the
+   charge at zero offset, the PFD's reset overlap (UP's width at zero offset) and its
+   least-squares I_CP (the model's and the loop rows'); for the loopgain bench the same deck
+   is run again at the 640 MHz band
+   and VCTRL when that band differs (the pump's current follows the band). The pump-gain
+   bench (ugari_meas.pump.run_cp_gain, benches/cp_gain.sp: three pump and filter slices, 3.4
+   times the own deck's CPU time at tt_025C_1v80) is no longer run here: the own deck's I_CP
+   was within 0.4 % of it at tt, ss and ff in the CI run of 5b72426 (schematic);
 3. the loop filter (ugari_lf at the lock point): R, C1, C2 from its admittance at 1 kHz and
    1 GHz with LF_PRE low; the preset voltage (operating point, LF_PRE high, VCTRL open) and
    the preset's resistance (admittance at 1 kHz with LF_PRE high);
@@ -38,11 +43,11 @@ thread and writing data files of its own:
    launched it;
 6. the injection lock range: benches/injection.py's Bench at the 800 MHz band and VCTRL (a
    free run of the main ring with its loads, then its search of the furthest locked REF offset
-   on each side); without that bench it is reported as not measured, no figure is printed for
-   it, and the model's lock figures, which need it, are not printed (the bench fails). A range
-   that is empty on one side leaves the main ring without a lock point there: the model then
-   prints the replica's lock times (replica_relock_us, replica_cold_lock_us) and not
-   relock_us or cold_lock_us, and the bench fails.
+   on each side, the two sides side by side); without that bench it is reported as not
+   measured, no figure is printed for it, and the model's lock figures, which need it, are not
+   printed (the bench fails). A range that is empty on one side leaves the main ring without a
+   lock point there: the model then prints the replica's lock times (replica_relock_us,
+   replica_cold_lock_us) and not relock_us or cold_lock_us, and the bench fails.
 
 Model runs (model/ugari_model.sp written with these parameters, model/ring_phase.va compiled
 by openvaf into $SIGNOFF_DIR): see model/README.md.
@@ -50,9 +55,10 @@ by openvaf into $SIGNOFF_DIR): see model/README.md.
 Figures (`name = value`): the measured parameters, bw_mhz and pm_deg (model/loop_design.py's
 bw_pm with the measured K_VCO and I_CP at 800 MHz and the filter's measured R, C1, C2),
 bw_640_mhz and pm_640_deg (loopgain: K_VCO and I_CP at 640 MHz, icp_640_ua), inj_low_pct,
-inj_high_pct, relock_us and
-cold_lock_us (the worst of the model's runs with the logic, model/model_run.py), block_minutes
-and sim_minutes; each step's minutes on a line of its own ("model: the pulse took ... minutes").
+inj_high_pct, relock_us and cold_lock_us (the worst of the model's runs with the logic,
+model/model_run.py), the bands' frequencies and step_min_pct (bands), block_minutes,
+sim_minutes and cpu_minutes (the CPU minutes of the bench's command and every run it waited
+for); each step's minutes on a line of its own ("model: the pulse took ... minutes").
 """
 import importlib.util
 import os
@@ -68,7 +74,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 
 from ugari_meas import MeasureError  # noqa: E402
 from ugari_meas import blocks, presets, spice  # noqa: E402
-from ugari_meas.waveform import crossings, read_columns  # noqa: E402
+from ugari_meas.waveform import crossings  # noqa: E402
 import loop_design  # noqa: E402
 
 
@@ -128,8 +134,8 @@ def ngspice(folder, name, text, outputs):
 
 def tuning(folder, corner, vdd, header, netlist, with_640=True):
     """The tuning points: every band at mid-range VCTRL, then the VCTRL points in the band
-    nearest 800 MHz and, with_640, in the band nearest 640 MHz (the agreement bench's step at
-    800 MHz needs only the first)."""
+    nearest 800 MHz and, with_640, in the band nearest 640 MHz (the model and the loop bench
+    work at 800 MHz and need only the first)."""
     mid = 0.5 * vdd
     f_bands = LOOP.search(folder, "model_band", corner, vdd, header, netlist,
                           [(b, mid) for b in range(BANDS)], LOOP.BAND_SEG_NS, LOOP.BAND_READ_NS)
@@ -240,24 +246,12 @@ def own_pump(folder, corner, vdd, header, netlist, vctrl, band, tag=""):
     return icp, q0, float(overlap)
 
 
-def pump_gain(folder, corner, vdd, header, netlist, band, vctrl, tag="", with_bench=True):
-    """I_CP (A), the own pump deck's I_CP, its zero-offset charge and the PFD's reset overlap.
-    With with_bench, I_CP is the pump-gain bench's (ugari_meas.pump.run_cp_gain,
-    benches/cp_gain.sp: three pump and filter slices), which must run; without, it is the own
-    pump deck's least-squares slope (within 0.4 % of the pump-gain bench's at tt, ss and ff in
-    the CI run of 5b72426, schematic), for the model's parameters."""
-    if not with_bench:
-        icp_own, q0, overlap = own_pump(folder, corner, vdd, header, netlist, vctrl, band, tag)
-        print(f"model: I_CP{tag} from the own pump deck")
-        return icp_own, icp_own, q0, overlap
-    from ugari_meas import pump
-    # the two decks side by side (each writes data files of its own)
-    (icp_own, q0, overlap), result = spice.side_by_side([
-        lambda: own_pump(folder, corner, vdd, header, netlist, vctrl, band, tag),
-        lambda: pump.run_cp_gain(folder, header, netlist, vdd, band, vctrl, name=f"model_cp_gain{tag}")],
-        workers=2)
-    print(f"model: I_CP{tag} from ugari_meas.pump.run_cp_gain (benches/cp_gain.sp)")
-    return float(result["icp"]), icp_own, q0, overlap
+def pump_gain(folder, corner, vdd, header, netlist, band, vctrl, tag=""):
+    """(I_CP (A), the zero-offset charge (C), the PFD's reset overlap (s)) from the own pump
+    deck at this band and VCTRL, measured once."""
+    icp, q0, overlap = own_pump(folder, corner, vdd, header, netlist, vctrl, band, tag)
+    print(f"model: I_CP{tag} from the own pump deck")
+    return icp, q0, overlap
 
 
 # --- 3. loop filter -----------------------------------------------------------------------
@@ -426,68 +420,60 @@ def report(values):
 
 
 MODEL_PARTS = ("pulse", "divider", "injection")
-LOOPGAIN_PARTS = ("pump_bench", "pump_640")
+LOOPGAIN_PARTS = ("pump_640",)
 
 
-def measure_blocks(folder, corner, vdd, header, netlist, parts=MODEL_PARTS, with_640=True,
-                   extra=None):
-    """The block measurements: step 1 (the tuning points), then steps 2-3 and those of `parts`
-    among 4-6 side by side (each needs only the tuning points, or nothing; each is one ngspice
-    run at a time on one thread, the injection search's two sides two). Each step's minutes
-    are printed as it ends. With "pump_bench" in parts, I_CP is the pump-gain bench's, else
-    the own pump deck's; with "pump_640", the pump is measured at the 640 MHz band too (when
-    that band differs): the loop's rows need both, the model neither (its runs take I_CP at
-    the 800 MHz band). extra(tun), when given, runs side by side with them (the agreement
-    bench's runs that need only the tuning points); its result is p["pre"]."""
+def _took(step, since):
+    print(f"model: {step} took {(time.monotonic() - since) / 60.0:.2f} minutes", flush=True)
+
+
+def _timed(step, call):
+    def run():
+        since = time.monotonic()
+        out = call()
+        _took(step, since)
+        return out
+    return run
+
+
+def early_jobs(folder, corner, vdd, header, netlist, parts):
+    """The block measurements of `parts` that need no tuning point (the pulse, the divider),
+    as {name: call}: they run side by side with the tuning points."""
+    jobs = {}
+    if "pulse" in parts:
+        jobs["pulse"] = _timed("the pulse", lambda: pulse(folder, corner, vdd, header, netlist))
+    if "divider" in parts:
+        jobs["divider"] = _timed("the divider", lambda: divider(folder, corner, vdd, header, netlist))
+    return jobs
+
+
+def after_tuning(folder, corner, vdd, header, netlist, tun, parts=MODEL_PARTS, early=None):
+    """Steps 2-6 after the tuning points tun, side by side, each block once: the pump (the
+    own pump deck's I_CP, zero-offset charge and PFD reset overlap), the filter, and those of `parts` among
+    the pump at the 640 MHz band ("pump_640", when that band differs), the pulse, the divider
+    and the injection lock range. `early` ({name: future}) holds the ones already started
+    beside the tuning points (early_jobs). Returns the parameters as a dict."""
     p = {}
-    start = time.monotonic()
-
-    def took(step, since):
-        print(f"model: {step} took {(time.monotonic() - since) / 60.0:.2f} minutes", flush=True)
-
-    tun = tuning(folder, corner, vdd, header, netlist, with_640)
-    for b, f in enumerate(tun["f_bands"]):
-        print(f"model: band search: band {b:2d} at {0.5 * vdd:.3f} V: {f / 1e6:8.2f} MHz", flush=True)
-    p.update(tun)
-    took("the tuning points", start)
     # the pump's current follows the band: the 640 MHz point has its own I_CP when its band differs
     own_640 = ("pump_640" in parts and tun["kvco_low"] is not None
                and tun["band_low"] != tun["band"])
-    bench = "pump_bench" in parts
-
-    def timed(step, call):
-        def run():
-            since = time.monotonic()
-            out = call()
-            took(step, since)
-            return out
-        return run
-
     jobs = {
-        "pump": timed("the charge pump at the 800 MHz band", lambda: pump_gain(
-            folder, corner, vdd, header, netlist, tun["band"], tun["vctrl"], with_bench=bench)),
-        "filter": timed("the loop filter", lambda: loop_filter(
+        "pump": _timed("the charge pump at the 800 MHz band", lambda: pump_gain(
+            folder, corner, vdd, header, netlist, tun["band"], tun["vctrl"])),
+        "filter": _timed("the loop filter", lambda: loop_filter(
             folder, corner, vdd, header, netlist, tun["vctrl"])),
     }
     if own_640:
-        jobs["pump_640"] = timed("the charge pump at the 640 MHz band", lambda: pump_gain(
-            folder, corner, vdd, header, netlist, tun["band_low"], tun["vctrl_low"], tag="_640",
-            with_bench=bench))
-    if "pulse" in parts:
-        jobs["pulse"] = timed("the pulse", lambda: pulse(folder, corner, vdd, header, netlist))
-    if "divider" in parts:
-        jobs["divider"] = timed("the divider", lambda: divider(folder, corner, vdd, header, netlist))
+        jobs["pump_640"] = _timed("the charge pump at the 640 MHz band", lambda: pump_gain(
+            folder, corner, vdd, header, netlist, tun["band_low"], tun["vctrl_low"], tag="_640"))
     if "injection" in parts:
-        jobs["injection"] = timed("the injection lock range", lambda: lock_range(
+        jobs["injection"] = _timed("the injection lock range", lambda: lock_range(
             folder, corner, vdd, header, netlist, tun["band"], tun["vctrl"]))
-    if extra is not None:
-        jobs["extra"] = timed("the agreement bench's first open-loop, lock-point and kick runs",
-                              lambda: extra(tun))
     done = dict(zip(jobs, spice.side_by_side(list(jobs.values()), workers=len(jobs))))
-    if extra is not None:
-        p["pre"] = done["extra"]
-    icp, icp_own, q0, overlap = done["pump"]
-    p.update(icp=icp, icp_own=icp_own, q0=q0, pfd_overlap=overlap)
+    for name, future in (early or {}).items():
+        done[name] = future.result()
+    icp, q0, overlap = done["pump"]
+    p.update(icp=icp, q0=q0, pfd_overlap=overlap)
     if "pump_640" in parts:
         p["icp_low"] = done["pump_640"][0] if own_640 else icp
     p.update(done["filter"])
@@ -502,56 +488,109 @@ def measure_blocks(folder, corner, vdd, header, netlist, parts=MODEL_PARTS, with
     return p
 
 
+def start_early(pool, folder, corner, vdd, header, netlist, parts):
+    """early_jobs started in the pool: {name: future}."""
+    return {name: pool.submit(call)
+            for name, call in early_jobs(folder, corner, vdd, header, netlist, parts).items()}
+
+
+def print_bands(tun, vdd):
+    for b, f in enumerate(tun["f_bands"]):
+        print(f"model: band search: band {b:2d} at {0.5 * vdd:.3f} V: {f / 1e6:8.2f} MHz", flush=True)
+
+
+def measure_blocks(folder, corner, vdd, header, netlist, parts=MODEL_PARTS, with_640=True):
+    """The block measurements, each once: step 1 (the tuning points) with the pulse and the
+    divider beside it (they need no tuning point), then steps 2-3 and the injection lock range
+    side by side (after_tuning). Each step's minutes are printed as it ends. Each is one
+    ngspice run at a time on one thread (the injection search's two sides two)."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    start = time.monotonic()
+    with ThreadPoolExecutor(2) as pool:
+        early = start_early(pool, folder, corner, vdd, header, netlist, parts)
+        tun = tuning(folder, corner, vdd, header, netlist, with_640)
+        print_bands(tun, vdd)
+        _took("the tuning points", start)
+        p = dict(tun)
+        p.update(after_tuning(folder, corner, vdd, header, netlist, tun, parts, early))
+    return p
+
+
+def loop_gain_figures(p):
+    """The loop-gain figures of the block parameters p: the searched band, VCTRL and K_VCO,
+    the pump, the filter, and bandwidth and phase margin at 800 (and, where measured, 640) MHz
+    from the loop equations."""
+    bw, pm = bw_pm(p["icp"], p["kvco"], p["r"], p["c1"], p["c2"])
+    low = {}
+    if p["kvco_low"] is not None and "icp_low" in p:
+        bw_lo, pm_lo = bw_pm(p["icp_low"], p["kvco_low"], p["r"], p["c1"], p["c2"])
+        low = {"vctrl_640_v": p["vctrl_low"], "kvco_640_mhz_per_v": p["kvco_low"] / 1e6,
+               "icp_640_ua": p["icp_low"] * 1e6,
+               "bw_640_mhz": bw_lo / 1e6, "pm_640_deg": pm_lo}
+    own = {"cp_zero_charge_fc": p["q0"] * 1e15, "pfd_overlap_ps": p["pfd_overlap"] * 1e12}
+    return {
+        "band_800": float(p["band"]), "vctrl_800_v": p["vctrl"], "kvco_mhz_per_v": p["kvco"] / 1e6,
+        "band_640": float(p["band_low"]), "icp_ua": p["icp"] * 1e6, **own,
+        "lf_r_kohm": p["r"] / 1e3, "lf_c1_pf": p["c1"] * 1e12, "lf_c2_pf": p["c2"] * 1e12,
+        "lf_preset_v": p["v_pre"], "lf_preset_kohm": p["r_pre"] / 1e3,
+        "bw_mhz": bw / 1e6, "pm_deg": pm, **low}
+
+
+def print_vctrl(p):
+    for k, (v, fh) in enumerate(zip(p["v_points"], p["f_hi"])):
+        other = "" if p["f_lo"] is None else f", band {p['band_low']} {p['f_lo'][k] / 1e6:8.2f} MHz"
+        print(f"model: VCTRL search at {v:.3f} V: band {p['band']} {fh / 1e6:8.2f} MHz{other}")
+
+
+def block_figures(p):
+    """The model's block figures (the loop bench prints them too)."""
+    return {**loop_gain_figures(p),
+            "pulse_width_ps": p["pulse_width"] * 1e12, "pulse_delay_ps": p["pulse_delay"] * 1e12,
+            "div_delay_ps": p["div_delay"] * 1e12}
+
+
+def bands(folder, corner, vdd, header, netlist):
+    """The band-code bench: every band code's frequency at mid-range VCTRL (the tuning points'
+    first search, at this corner's temperature) and the least rise from one code to the next."""
+    mid = 0.5 * vdd
+    f_bands = LOOP.search(folder, "bands", corner, vdd, header, netlist,
+                          [(b, mid) for b in range(BANDS)], LOOP.BAND_SEG_NS, LOOP.BAND_READ_NS)
+    for b, f in enumerate(f_bands):
+        print(f"bands: band {b:2d} at {mid:.3f} V: {f / 1e6:8.2f} MHz", flush=True)
+    out = {f"f_band_{b:02d}_mhz": f / 1e6 for b, f in enumerate(f_bands)}
+    least, code = presets.band_step_least(f_bands)
+    out.update(step_min_pct=least, step_min_from_band=float(code))
+    return out
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in ("model", "agreement", "loopgain"):
-        print("model: error: usage: benches/model.py model|agreement|loopgain", file=sys.stderr)
+    if len(argv) != 1 or argv[0] not in ("model", "loopgain", "bands"):
+        print("model: error: usage: benches/model.py model|loopgain|bands", file=sys.stderr)
         return 2
     mode = argv[0]
     corner, vdd = env("SIGNOFF_CORNER"), float(env("SIGNOFF_VDD"))
     folder, header, netlist = env("SIGNOFF_DIR"), env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     start = time.monotonic()
     try:
-        agreement_bench, extra = None, None
-        if mode == "agreement":
-            # the transistor loop with a reference phase step and the model's same step,
-            # compared (benches/agreement.py); its runs that need only the tuning points go
-            # side by side with the block measurements
-            agreement_bench = load_bench("agreement")
-            if agreement_bench is None:
-                print("model: error: benches/agreement.py is not there", file=sys.stderr)
-                return 1
-            extra = lambda tun: agreement_bench.prepare(  # noqa: E731
-                folder, corner, vdd, header, netlist, tun, log=lambda s: print(s, flush=True))
+        if mode == "bands":
+            report(bands(folder, corner, vdd, header, netlist))
+            report({"sim_minutes": (time.monotonic() - start) / 60.0,
+                    "cpu_minutes": spice.cpu_minutes()})
+            return 0
+        # the model's runs take I_CP at the 800 MHz band and need no 640 MHz point
         p = measure_blocks(folder, corner, vdd, header, netlist,
                            parts=LOOPGAIN_PARTS if mode == "loopgain" else MODEL_PARTS,
-                           with_640=mode != "agreement", extra=extra)
+                           with_640=mode == "loopgain")
         t_blocks = (time.monotonic() - start) / 60.0
-        bw, pm = bw_pm(p["icp"], p["kvco"], p["r"], p["c1"], p["c2"])
-        for k, (v, fh) in enumerate(zip(p["v_points"], p["f_hi"])):
-            other = "" if p["f_lo"] is None else f", band {p['band_low']} {p['f_lo'][k] / 1e6:8.2f} MHz"
-            print(f"model: VCTRL search at {v:.3f} V: band {p['band']} {fh / 1e6:8.2f} MHz{other}")
-        low = {}
-        if p["kvco_low"] is not None and "icp_low" in p:
-            bw_lo, pm_lo = bw_pm(p["icp_low"], p["kvco_low"], p["r"], p["c1"], p["c2"])
-            low = {"vctrl_640_v": p["vctrl_low"], "kvco_640_mhz_per_v": p["kvco_low"] / 1e6,
-                   "icp_640_ua": p["icp_low"] * 1e6,
-                   "bw_640_mhz": bw_lo / 1e6, "pm_640_deg": pm_lo}
-        loop_figures = {
-            "band_800": float(p["band"]), "vctrl_800_v": p["vctrl"], "kvco_mhz_per_v": p["kvco"] / 1e6,
-            "band_640": float(p["band_low"]),
-            "icp_ua": p["icp"] * 1e6, "icp_own_deck_ua": p["icp_own"] * 1e6, "cp_zero_charge_fc": p["q0"] * 1e15,
-            "pfd_overlap_ps": p["pfd_overlap"] * 1e12,
-            "lf_r_kohm": p["r"] / 1e3, "lf_c1_pf": p["c1"] * 1e12, "lf_c2_pf": p["c2"] * 1e12,
-            "lf_preset_v": p["v_pre"], "lf_preset_kohm": p["r_pre"] / 1e3,
-            "bw_mhz": bw / 1e6, "pm_deg": pm, **low}
+        print_vctrl(p)
         if mode == "loopgain":
-            report({**loop_figures, "block_minutes": t_blocks})
+            report({**loop_gain_figures(p), "block_minutes": t_blocks,
+                    "sim_minutes": (time.monotonic() - start) / 60.0,
+                    "cpu_minutes": spice.cpu_minutes()})
             return 0
-        report({**loop_figures,
-                "pulse_width_ps": p["pulse_width"] * 1e12, "pulse_delay_ps": p["pulse_delay"] * 1e12,
-                "div_delay_ps": p["div_delay"] * 1e12,
-                "block_minutes": t_blocks})
+        report({**block_figures(p), "block_minutes": t_blocks})
         if p["inj"] is None:
             print("model: error: the injection lock range is not measured (benches/injection.py "
                   "is not there); the main ring's lock can't be modelled, so relock and "
@@ -559,11 +598,6 @@ def main(argv=None):
             return 1
         report({"inj_low_pct": p["inj"][0], "inj_high_pct": p["inj"][1],
                 "f_free_main_mhz": p["f_free_main"] / 1e6})
-        if mode == "agreement":
-            report(agreement_bench.run(folder, corner, vdd, header, netlist, p, pre=p.pop("pre"),
-                                       log=lambda s: print(s, flush=True)))
-            report({"sim_minutes": (time.monotonic() - start) / 60.0})
-            return 0
         import model_run  # noqa: E402  (model/model_run.py)
         figures = model_run.run_all(folder, corner, vdd, p)
         report(figures)
@@ -580,7 +614,7 @@ def main(argv=None):
     except MeasureError as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1
-    report({"sim_minutes": (time.monotonic() - start) / 60.0})
+    report({"sim_minutes": (time.monotonic() - start) / 60.0, "cpu_minutes": spice.cpu_minutes()})
     return 0
 
 

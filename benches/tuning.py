@@ -104,7 +104,10 @@ def main():
     except MeasureError as error:
         print(f"tuning: error: {error}", file=sys.stderr)
         return 1
-    return tuning_meas.main([os.path.join(folder, "tuning.dat")])
+    status = tuning_meas.main([os.path.join(folder, "tuning.dat")])
+    # the bench's cost: this process and its four decks (ugari_meas.spice.cpu_minutes)
+    print(f"cpu_minutes = {spice.cpu_minutes():.6g}")
+    return status
 
 
 if __name__ == "__main__":

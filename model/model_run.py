@@ -16,9 +16,9 @@ parameters that benches/model.py measured at one corner, and the lock times read
   bench_relock    relock with the sequence set by the bench (no logic): EN and CP_EN at 0,
                   INJ_EN INJ_AFTER_CYCLES reference cycles later
   run_all         the figures of bench `model`
-  step_controls   controls of the reference-step run (bench `agreement`): the loop closed and
+  step_controls   controls of the reference-step run (bench `loop`): the loop closed and
                   injecting, EN's short dip that moves both rings' phases
-  step_run        the model's reference phase step, started at lock (bench `agreement`)
+  step_run        the model's reference phase step, started at lock (bench `loop`)
 
 Lock: both rings within LOCK_DEG of their lock points from that time to the end of the
 segment, which goes on for at least HOLD_US after it.
@@ -30,7 +30,7 @@ import numpy as np
 
 from ugari_meas import MeasureError
 from ugari_meas import blocks
-from ugari_meas.spice import run_deck
+from ugari_meas.spice import run_deck, wait_cpu
 from ugari_meas.waveform import read_columns
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -291,7 +291,8 @@ def run_models(folder, decks, parallel=4):
                           subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log,
                                            stderr=subprocess.STDOUT)))
         for name, deck, data, log, proc in procs:
-            rc = proc.wait()
+            rc, cpu_s = wait_cpu(proc)
+            log.write(f"\ncpu seconds of this run (ngspice, user + system): {cpu_s:.2f}\n")
             log.close()
             text = open(log.name, errors="replace").read()
             bad = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal"))]
@@ -321,7 +322,7 @@ def bench_relock(folder, p, vdd):
     return times
 
 
-# --- reference phase step (bench `agreement`) ----------------------------------------------
+# --- reference phase step (bench `loop`) ----------------------------------------------
 
 STEP_DIP_EDGE = 10e-12      # EN's edges in the model's phase move (s)
 STEP_DIP_HOLD = 20e-12      # EN held low between them (s)

@@ -1,5 +1,5 @@
-"""Comparison of the agreement bench (ugari_meas.agreement): REF's grid and step, the rings'
-phases once a reference cycle in a transistor record and in a model record, the responses
+"""Comparison of the model with the transistor loop in the loop bench (ugari_meas.agreement):
+REF's grid and step, the rings' phases once a reference cycle in a transistor record and in a model record, the responses
 and their largest difference. Known-answer signals: sines whose phase follows a set
 response, so that each ring's rising crossings carry a known phase."""
 import numpy as np

@@ -202,3 +202,22 @@ def test_start_errors_known_answer():
 def test_start_errors_need_a_cycle_before_injection():
     with pytest.raises(MeasureError):
         loop.start_errors(waves(), VDD, t_close=15e-9, t_inj=0.5e-9)
+
+
+def test_hold_window_ends_before_t_end():
+    # 90 cycles: a steady lock for 60, then the main ring and the replica move (a step); with
+    # t_end before the move the figures are those of the first 60 cycles alone
+    move = lambda k: np.where(k >= 62, 40.0, 0.0)
+    wobble = lambda k: 2.0 * np.sin(2 * np.pi * k / 9.0)
+    data = waves(cycles=90, main_phase_deg=lambda k: wobble(k) + move(k),
+                 fb_delay=lambda k: 10e-12 + 30e-12 * (k >= 62))
+    t_end = 1e-9 + 61.5 * T_REF
+    held = loop.figures(data, VDD, t_end=t_end)
+    first = waves(cycles=61, main_phase_deg=wobble, fb_delay=lambda k: np.full(np.shape(k), 10e-12))
+    alone = loop.figures(first, VDD)
+    assert held["main_wander_deg"] == pytest.approx(alone["main_wander_deg"], abs=0.05)
+    assert held["replica_wander_deg"] == pytest.approx(0.0, abs=0.05)
+    # read to the end, the move is in the hold window
+    assert loop.figures(data, VDD)["main_wander_deg"] > 35.0
+    with pytest.raises(MeasureError):
+        loop.figures(data, VDD, t_end=0.0)

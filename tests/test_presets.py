@@ -178,3 +178,29 @@ def test_replica_start_rejects_bad_input():
         presets.replica_start_for(float("nan"), 30.0, 55.0)
     with pytest.raises(MeasureError):
         presets.replica_start_for(10.0, 30.0, 55.0, target_deg=180.0)
+
+
+# --- band_step_least -------------------------------------------------------------------
+
+def test_band_step_least_known_answer():
+    f = [500e6, 600e6, 690e6, 706e6, 800e6]      # rises 20, 15, 2.3188..., 13.31 %
+    least, code = presets.band_step_least(f)
+    assert code == 2
+    assert least == pytest.approx(100 * (706 / 690 - 1), rel=1e-9)
+
+
+def test_band_step_least_sees_a_fall_in_either_place():
+    # bands 0 and 3 crossed (a fall) is the least step wherever it lies
+    least, code = presets.band_step_least([500e6, 900e6, 600e6, 700e6])
+    assert code == 1 and least == pytest.approx(-100 / 3)
+    least, code = presets.band_step_least([500e6, 600e6, 900e6, 700e6])
+    assert code == 2 and least == pytest.approx(-100 * 2 / 9)
+
+
+def test_band_step_least_refuses_a_dead_band_or_garbage():
+    with pytest.raises(MeasureError):
+        presets.band_step_least([500e6, 0.0, 700e6])
+    with pytest.raises(MeasureError):
+        presets.band_step_least([500e6, float("nan")])
+    with pytest.raises(MeasureError):
+        presets.band_step_least([500e6])

@@ -1,7 +1,9 @@
 """Loop bench figures: lock of the replica and of the main ring, reference spur, power.
 
 Input: the `wrdata` file of benches/loop.sp with the vectors COLUMNS (time column before each).
-The hold window is the last HOLD_CYCLES whole reference cycles of the run (rising REF edges).
+The hold window is the last HOLD_CYCLES whole reference cycles of the run (rising REF edges),
+or, where the run goes on past the lock run with a reference phase step (the loop bench), the
+last of them before t_end: what follows is not read.
 
   replica_wander_deg  peak-to-peak over the hold window of the divided replica's phase at the
                       PFD: each rising FB edge against the nearest rising REF edge, in output
@@ -116,7 +118,18 @@ def power_mw(t, i_vdd, vdd, t0, t1):
     return float(p)
 
 
-def figures(data, vdd, cycles=HOLD_CYCLES):
+def _before(data, t_end):
+    """The record up to t_end (all of it when t_end is None)."""
+    if t_end is None:
+        return data
+    keep = data["t"] <= t_end
+    if keep.sum() < 2:
+        raise MeasureError(f"the run holds no record before {t_end:.4g} s")
+    return {name: np.asarray(values)[keep] for name, values in data.items()}
+
+
+def figures(data, vdd, cycles=HOLD_CYCLES, t_end=None):
+    data = _before(data, t_end)
     t = data["t"]
     half = 0.5 * vdd
     ref_edges = crossings(t, data["ref"], half)
@@ -197,11 +210,13 @@ if __name__ == "__main__":
     sys.exit(main())
 
 
-def start_errors(data, vdd, t_close, t_inj, cycles=HOLD_CYCLES):
+def start_errors(data, vdd, t_close, t_inj, cycles=HOLD_CYCLES, t_end=None):
     """Starting phase errors against the locked phase (the hold-window mean), output degrees:
     replica_start_error_deg  at the first REF edge after the loop closes at t_close;
     main_start_error_deg     the main ring's per-cycle phase in the last whole reference cycle
-                             before injection starts at t_inj, wrapped to +/-180 degrees."""
+                             before injection starts at t_inj, wrapped to +/-180 degrees.
+    The hold window ends before t_end, as in figures."""
+    data = _before(data, t_end)
     t = data["t"]
     half = 0.5 * vdd
     ref_edges = crossings(t, data["ref"], half)

@@ -14,7 +14,9 @@ They read transistor runs of the corner at hand and nothing else.
                      tap's rising zero crossings on the grid of N x REF started at each REF edge
   lock_phase         the mean of the last cycles' tap phases of an injection-locked ring, and
                      their peak-to-peak (a ring that has not locked fails)
-  replica_start_for  the replica's start (REF ahead of FB, output degrees, at least a floor)
+  band_step_least    the least rise of frequency from one band code to the next (percent of
+                     the lower), and the code it rises from
+  replica_start_for  the replica's start (REF ahead of FB positive, output degrees, from a floor)
                      that puts the main ring's tap midway between its two lock points
 """
 import numpy as np
@@ -53,6 +55,21 @@ def choose_band(freqs, f_target):
     if not np.any(freqs > 0):
         raise MeasureError("no band oscillated in the band search")
     return int(np.argmin(np.abs(freqs - f_target)))
+
+
+def band_step_least(freqs):
+    """(least rise in percent, band code it rises from) over the steps from code b to b + 1 of
+    freqs[b] (Hz, codes 0..n-1 at one VCTRL): 100 (f[b+1] / f[b] - 1), negative where the
+    frequency falls. A band that did not oscillate (0) or a non-finite value fails."""
+    f = np.asarray(freqs, dtype=float)
+    if f.ndim != 1 or f.size < 2:
+        raise MeasureError("band steps need two or more band frequencies")
+    if not np.all(np.isfinite(f)) or np.any(f <= 0):
+        raise MeasureError("a band did not oscillate or its frequency is not finite: "
+                           + ", ".join(f"{x:.4g}" for x in f))
+    rise = 100.0 * (f[1:] / f[:-1] - 1.0)
+    k = int(np.argmin(rise))
+    return float(rise[k]), k
 
 
 def vctrl_for(vctrl, freqs, f_target):

@@ -7,6 +7,11 @@ exits non-zero, when its log has a line starting with "error" or "fatal", or whe
 is not written. Each data file is then renamed so that every run's data stays in the folder:
 to NAME.FILE, or to the name that `kept` gives it. It returns {file: kept path}.
 
+Each run's CPU time (user and system, from the kernel's account of the finished process,
+os.wait4) is added to the line "cpu seconds of this run (ngspice, user + system): X" at the
+end of its log. cpu_minutes() gives the CPU minutes of this process and of every child it has
+waited for (os.times): what a bench's command has cost, all its ngspice runs included.
+
 The thread count is ngspice's own setting (the decks and signoff's .spiceinit set one thread).
 side_by_side(calls, workers) runs independent runs at once, each on its own thread. Runs
 side by side in one folder must write data files of different names (own_data renames a deck's
@@ -64,14 +69,17 @@ def _run_deck(folder, name, text, files, kept=None):
     log_path = os.path.join(folder, f"{name}.log")
     with open(log_path, "w") as log:
         try:
-            done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
-                                  stderr=subprocess.STDOUT)
+            proc = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT)
         except FileNotFoundError:
             raise MeasureError("ngspice is not on the PATH") from None
+        returncode, cpu_s = wait_cpu(proc)
+    with open(log_path, "a") as log:
+        log.write(f"\ncpu seconds of this run (ngspice, user + system): {cpu_s:.2f}\n")
     log_text = open(log_path, errors="replace").read()
     bad = [line for line in log_text.splitlines() if line.lower().startswith(("error", "fatal"))]
-    if done.returncode != 0 or bad:
-        raise MeasureError(f"ngspice failed on {name}.sp (exit {done.returncode}): {bad[:2]}; "
+    if returncode != 0 or bad:
+        raise MeasureError(f"ngspice failed on {name}.sp (exit {returncode}): {bad[:2]}; "
                            f"see {log_path}")
     out = {}
     for data_name in files:
@@ -82,6 +90,20 @@ def _run_deck(folder, name, text, files, kept=None):
         os.replace(src, dst)
         out[data_name] = dst
     return out
+
+
+def wait_cpu(proc):
+    """Wait for a started process; (its exit code, its CPU seconds, user + system)."""
+    _, status, usage = os.wait4(proc.pid, 0)
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    return proc.returncode, usage.ru_utime + usage.ru_stime
+
+
+def cpu_minutes():
+    """CPU minutes (user + system) of this process and of every child process it has waited
+    for: a bench command's whole cost, its ngspice runs included."""
+    t = os.times()
+    return (t.user + t.system + t.children_user + t.children_system) / 60.0
 
 
 def side_by_side(calls, workers=4):

@@ -220,10 +220,11 @@ block list, with their reasons:
 |---|---|
 | `cells/` | leaf cells, hand-written xschem schematics (`make netlists` writes `build/NAME.spice`) |
 | `spice/` | the levels above: `ugari_ring`, `ugari_rings`, `ugari_core` (hand-written SPICE) |
-| `benches/` | ngspice benches: `tuning.sp` (run by `tuning.py` as four decks side by side); `loop.sp` and `loop_search.sp` (run by `loop.py`); `injection.sp` (run by `injection.py`); `buffers.sp`; `cp_gain.sp`; `model.py` (the model and loopgain benches, and with `agreement.py` the agreement bench); `logic.py` (the logic bench); `ring_startup.sp` |
+| `benches/` | ngspice benches: `tuning.sp` (run by `tuning.py` as four decks side by side); `loop.sp` and `loop_search.sp` (run by `loop.py`); `injection.sp` (run by `injection.py`); `buffers.sp`; `cp_gain.sp` (the pump-gain bench, for `make loopdesign`); `model.py` (the model, loopgain and band-code benches, and the block measurements of the loop bench); `logic.py` (the logic bench); `ring_startup.sp` |
 | `layout/` | the drawn rings: `ugari_rings.tcl` (Magic Tcl), `check.sh` (DRC, extraction, LVS, tap capacitances), `render.py` (the picture), `README.md` (floorplan and results); everything they write goes to `build/layout/` |
 | `rtl/` | the logic `ugari_ctrl` (SystemVerilog, one module a file) and its benches in `rtl/tb/` |
 | `ugari_meas/` | measurement code of the benches (Python), tested in `tests/`; `ugari_meas.spice` runs every ngspice deck of the bench scripts |
+| `scripts/` | the plots (`plot_tuning.py`, `plot_lock.py`) and the cost of a run (`ci_cost.py`: wall and single-core CPU minutes of each bench and fault from signoff's run folders, and of the whole run from GNU time; `.ci/run` prints it), tested in `tests/` |
 | `model/` | the behavioural loop (ngspice, Verilog-A rings, the logic through d_cosim), its runner, and the loop-filter design script |
 | `signoff/` | `ugari.limits.toml` and `rings.limits.toml` (the specification's locked rows, unchanged; the second is to be included by `rings.toml`, the drawn rings' configuration, not written yet), `ugari.toml`, `pending` |
 | `docs/` | datasheet, block notes, design-failure notes (`docs/failures/`), plots (`docs/img/`) |

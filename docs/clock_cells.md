@@ -159,6 +159,25 @@ thread, trap:
   The present buffer was not run in this deck; its bench run at ff (table above) missed no
   edge.
 
+### The dummy buffers of ugari_core
+
+Five of the eight ugari_buf in ugari_core drive nothing (the main ring's taps 1 and 3, the
+replica's taps 1-3): they are there so that every tap of both rings carries the same load.
+They are 100 of the core's 667 FETs and, with outputs that drive only the 3 fF wire estimate,
+the cause of a sixth of the closed loop's Newton iterations at ff_n40C_1v89 (failure note on
+the ff rejected time points). A dummy of the buffer's input half (12 FETs: coupling
+capacitors, bias resistors, first inverters, first latch and second inverters, 20 fF on the
+second inverters' outputs for the drivers' gates) gave a ring loaded by it the frequency of
+the ring loaded by whole buffers within 0.006 % at tt_025C_1v80, ss_105C_1v71 and
+ff_n40C_1v89 (scratch one-ring runs of that note, schematic), against the 0.1 % that a dummy
+must hold. The dummies stay whole buffers for now, because:
+- that equivalence has not been run in the mismatch samples, where a dummy's own devices set
+  its tap's load and so the two rings' match, which matters more than the run time;
+- the cheaper dummy has no schematic cell and no layout (its layout must be the buffer's own
+  input half, so that the extracted loads stay alike);
+- the ring stage is to be redesigned for matching and speed, which changes the load that a
+  dummy must equal; the equivalence is to be shown again on that stage.
+
 ### Earlier sizes (stand-in runs, not re-run with the present buffer)
 
 The figures below were taken with the earlier sizes (first latch L=0.15, VMID from a resistor
@@ -332,7 +351,8 @@ Mismatch, 20 samples (seeds 1-20, decks `pul_mm_<corner>.cir`): tt 138-164 ps (m
   buffer.
 - The buffers' standby current (0.26-0.51 mA each with the ring stopped) is not addressed.
 - The convergence of a buffer whose outputs drive nothing (the dummy buffers of `ugari_core`)
-  rests on the 3 fF output wire estimate, which the extraction will replace.
+  rests on the 3 fF output wire estimate, which the extraction will replace; the cheaper
+  dummy above is not built.
 - The divider's maximum frequency is bounded from below by the inverter-driven bench, not
   characterised to its limit.
 - Mismatch runs have 20 samples each.

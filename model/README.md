@@ -93,9 +93,9 @@ Time step at most 10 ps (an FB edge is placed within one step).
 | parameter | from |
 |---|---|
 | F_band, band 0..15 at vdd/2 | band search of the replica ring with its bias and tap buffers (benches/loop_search.sp, 6 ns a band) |
-| r(VCTRL), band nearest 800 MHz (and 640 MHz) | VCTRL search, five points vdd/2 - 0.24 .. + 0.24 V, 24 ns each (read over the last 6 ns) after one extra segment at the first point, one deck a band, the two side by side (the agreement bench searches only the 800 MHz band); F_band scaled so that the band in use meets its VCTRL search at vdd/2 |
+| r(VCTRL), band nearest 800 MHz (and, for the loopgain bench, 640 MHz) | VCTRL search, five points vdd/2 - 0.24 .. + 0.24 V, 24 ns each (read over the last 6 ns) after one extra segment at the first point, one deck a band, the two side by side; F_band scaled so that the band in use meets its VCTRL search at vdd/2 |
 | VCTRL at 800 / 640 MHz, K_VCO | ugari_meas.presets.vctrl_for on those points |
-| I_CP | the own pump deck's least-squares slope of charge per cycle against REF-FB offsets of -60..+60 ps, at the 800 MHz band and VCTRL (within 0.4 % of the pump-gain bench, benches/cp_gain.sp, at tt, ss and ff in the CI run of 5b72426, schematic); the loopgain bench, which serves the loop-bandwidth rows, takes the pump-gain bench's, at the 800 and the 640 MHz band |
+| I_CP | the own pump deck's least-squares slope of charge per cycle against REF-FB offsets of -60..+60 ps, at the 800 MHz band and VCTRL (within 0.4 % of the pump-gain bench, benches/cp_gain.sp, at tt, ss and ff in the CI run of 5b72426, schematic); the loopgain bench, which serves the loop-bandwidth rows, runs the same deck at the 800 and the 640 MHz band |
 | Q0, reset overlap | own pump deck (ugari_bias + ugari_pfd + ugari_cp into a source at the lock VCTRL): charge per cycle at zero offset, UP's width at zero offset |
 | R, C1, C2 | ugari_lf's admittance at 1 kHz and 1 GHz at the lock VCTRL, LF_PRE low |
 | V_PRE, R_PRE | ugari_lf with LF_PRE high: operating point with VCTRL open; admittance at 1 kHz |
@@ -144,84 +144,57 @@ two-sided lock range of 1 % and 1.5 % assumed for that check only, one logic run
 step of 10 ps gave a cold lock of 6.465 us and a relock of 1.3512 us, 5 ps gave 6.465 us and
 1.3514 us (model; 73 s and 162 s of one core).
 
-## Agreement with the transistor loop (bench `agreement`)
+## Agreement with the transistor loop (bench `loop`)
 
-`python3 benches/model.py agreement` (the signoff bench `agreement`) makes the block
-measurements above at the corner and then runs benches/agreement.py: the corner's whole
-transistor loop and the model, each given the same reference phase step, and the two
-output-phase responses compared.
+The loop bench (`python3 benches/loop.py`) makes the block measurements above at the corner
+(each once; benches/model.py's functions), runs the corner's whole transistor loop, and runs
+the model beside it on the same step: the phase error that the transistor loop closes with.
 
-**Transistor run.** ugari_core on benches/loop.sp (every block in transistors, 25 ps steps:
-50 an output cycle), presets from the bench's own runs at the corner through benches/loop.py's
-functions: band, VCTRL and K_VCO from the tuning search above, an open-loop run of the core
-that corrects VCTRL, the lock-point run (the main ring's two lock points against REF), the
-kick runs (one pair of rings for each of eight kicks of the main ring's taps at t = 0, in four
-decks of two pairs, each main ring read against its own replica 52 ns after the start: how far
-each kick moves the main ring, measured at the corner; failure note 112; the first open-loop
-run, the lock-point run and the kick runs go side by side with the block measurements after
-the tuning search), and an open-loop run at the corrected preset (repeated while the replica runs more than 0.03 % off
-8 x REF, or while the main ring would start outside -5..70 output degrees behind its lock
-point; each repeat with the preset corrected again or the main ring kicked on other taps).
-REF's edges are placed Q0 / I_CP behind the free-running FB edges, the replica's lock point
-(failure note 110), and the main ring is kicked so that it starts a little behind one of its
-lock points. The loop closes and injection starts together; 250 ns later REF's source (a PWL
-of every edge, 100 ps edges, through the 50 ohm) moves every edge 90 output degrees (312.5
-ps) earlier, and the run goes on 60 reference cycles.
+**Transistor run.** ugari_core on benches/loop.sp (every block in transistors, 25 ps steps: 50
+an output cycle), the loop bench's own run for the lock rows: the rings free-run at the
+preset (VCTRL at its lock value, from the tuning points and an open-loop run of the core) until
+the loop closes and injection starts together, REF placed ahead of the replica's FB by 55
+output degrees or up to 180 more, so that the main ring, kicked as the replica, starts 95
+degrees behind one of its two lock points (85 ahead of the other). A locked loop whose REF
+moved earlier by those errors is the same loop: this is the reference phase step, and each
+ring's step is its own closing error, measured on the run (its phase in the reference cycle
+before the closing against its mean over the 50-cycle hold window at the end). The main
+ring's, the row's step, must be at least 90 output degrees, else the bench fails.
 
-Why REF earlier, and why 90 degrees: the main ring's two lock points are 180 degrees apart,
-so a 90-degree step leaves it midway between them. Its injection advances it far harder than
-it holds it back (REF x 8 up to 1-1.5 % above the ring locks, 0.25 % below), and after an
-earlier REF the loop itself speeds both rings up, so both push the main ring to the lock
-point ahead. A later REF would leave the choice to the weak side.
+Why this step and not a REF step after the hold window: the lock rows need this run anyway,
+from a start error of this size, so the comparison costs no more transistor time (a step
+after the hold window would add 0.4-0.6 us of closed-loop run a corner, a third of the run);
+and why 95 degrees behind: the injection advances the main ring far harder than it holds it
+back (REF x 8 up to 1.5-1.75 % above the ring locks, 0.375 % below), so the ring placed behind
+a lock point is pulled forward to it on its strong side, as the loop speeds both rings up
+after REF moved ahead.
 
-**Model run** (model_run.step_run). The same controls held (EN, CP_EN, INJ_EN high, LF_PRE
+**Model run** (model_run.closing_run). The same controls held (EN, CP_EN, INJ_EN high, LF_PRE
 low, the same band), started at lock (the replica at its lock phase, the main ring at THETA0,
-VCTRL and C1 at the searched VCTRL), and the same step as many reference cycles after the
-start as the transistors' after the loop closes. The model's rings are phases against REF's
-grid, so REF moving earlier by D output cycles is, seen from the moved grid, both rings moved
-back by D: REF keeps its grid and EN dips for 40 ps (10 ps edges) with F_OFF = D / 30 ps in
-both rings, a quarter of a reference cycle (less the divider delay) before REF's edge, where
-FB is low; the bench checks that both phases moved by D.
+VCTRL and C1 at the searched VCTRL) for 12 reference cycles; then both rings moved back by the
+errors that the transistor loop closes with, as predicted before its run: the replica by its
+start set plus the model's own static lock offset (Q0 / I_CP), the main ring by its predicted
+distance behind its lock point. The model's rings are phases against REF's grid: EN dips for
+40 ps (10 ps edges) with F_OFF = move / 30 ps in each ring, a quarter of a reference cycle (less
+the divider delay) before REF's edge, where FB is low; the bench checks that each phase moved
+by its move. It runs for as many reference cycles as the transistor run has after closing.
 
 **Comparison** (ugari_meas/agreement.py). Each ring's phase once a reference cycle against
-REF's pre-step grid: transistors, the circular mean of I's rising edges in the cycle and the
-rising FB edge nearest the grid time; model, the main ring's theta averaged over the cycle
-and the replica's theta at the grid time. Each minus its own mean over ten cycles before the
-step (a ring that moves more than 5 output degrees there fails the run: not locked), divided
-by the step. `step_err_pct` is 100 times the largest |model - transistors| of the main ring
-over the 60 cycles after the step, `replica_step_err_pct` the same for the replica at the
-PFD; both settled values (mean of the last five cycles) are printed, and agreement.png is
-drawn in the run folder (docs/img/agreement_tt.png at tt).
+REF's grid: transistors, the circular mean of I's rising edges in the cycle and the rising FB
+edge nearest the grid time; model, the main ring's theta averaged over the cycle and the
+replica's theta at the grid time. Each from its start (transistors: the cycle before the
+closing; model: its locked phase less its move), divided by the transistor ring's measured
+closing error, so that both responses are shares of the same step and a model that settles
+elsewhere ends away from 1. `step_err_pct` is 100 times the largest |model - transistors| of
+the main ring over every cycle from the closing to the run's end, `replica_step_err_pct` the
+same for the replica at the PFD; both settled values (mean of the last five cycles) are
+printed, and agreement.png is drawn in the run folder (docs/img/agreement_tt.png at tt).
 
-From the README's named run (`signoff run` in `.ci/run` on a clean clone of commit ad2f7dd;
-transistor figures from the schematic, model figures from the model with that run's block
-parameters at the corner; no extracted layout). The model pulls the main ring with two half
-sines that meet at the lock point (model/ring_phase.va; failure note 111).
-
-| figure | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 |
-|---|---|---|---|
-| step_err_pct (main ring, I; at most 20) | 7.5 (cycle 0 after the step) | 17.2 (cycle 0) | 6.3 (cycle 10) |
-| replica_step_err_pct | 9.3 (cycle 7) | 7.8 (cycle 7) | 13.5 (cycle 10) |
-| main ring settled: model / transistors | 99.7 / 99.6 % | 99.8 / 100.0 % | 99.7 / 98.7 % |
-| replica settled: model / transistors | 103.9 / 97.9 % | 103.8 / 102.1 % | 105.0 / 93.6 % |
-| step measured on REF | 90.0 deg | 90.0 deg | 90.0 deg |
-| before the step, p-p: main / replica (transistors) | 0.70 / 0.84 deg | 0.11 / 1.69 deg | 0.70 / 1.13 deg |
-| main ring's start behind its lock point (predicted); replica's start | 32.3 deg; at its lock (-21.2 deg) | 50.7 deg; at its lock (-18.2 deg) | 37.8 deg; at its lock (-11.4 deg) |
-| kick of the main ring (its place in MAIN_KICKS); open-loop runs with a kick | 1 (tap3); 1 | 5 (tap2); 1 | 0 (tap0); 1 |
-| loop run; whole bench (beside the other runs) | 909 ns; 45.8 minutes | 907 ns; 40.8 minutes | 908 ns; 46.0 minutes |
+AGREEMENT_TABLE
 
 ![Agreement at tt](../docs/img/agreement_tt.png)
 
-Where they differ: at tt and ss the largest difference of the main ring's responses is in the
-step's own reference cycle, where the pulse-injected ring moves once a cycle and the model's
-phase moves continuously; at ff it is ten cycles on, while the replica catches up. At the end of
-the 60 cycles the main ring's responses agree within 1.0 points of the step; the replica's
-within 1.7 points at ss, 6.0 at tt and 11.4 at ff, where the transistors' replica falls back to
-93.6 % by the end of the window while the model's settles from above (105.0 %). With the
-earlier sine-shaped pull, whose unstable point lies midway between the lock points, the main
-ring's difference was 51.6, 45.7 and 52.9 % (the CI run of dda3bcb): a 90-degree step left the
-model's ring with no pull for a cycle, while the pulse-injected ring's first pulse after the
-step already advanced it by about 25 degrees (failure note 111).
+AGREEMENT_TEXT
 
 ## Limits of this model
 
