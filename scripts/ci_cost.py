@@ -22,7 +22,10 @@ How a run is counted:
   printed (user + system minutes of the command and every child it waited for).
 - CPU time, deck bench (run.log): ngspice's own statistics (`rusage all` at the end of the
   deck's control section), the last "Total analysis time (seconds) = X" plus the last
-  "Netlist loading time = Y", in seconds. They add up over the analyses of one circuit, but a
+  "Netlist loading time = Y", in seconds. ngspice reads that as elapsed time, so on a shared
+  machine it is more than the run's CPU time (a loop run of ugari_core at tt_025C_1v80 beside
+  other runs: 2702 s of analysis against 2154 s of CPU by the kernel's account); a note says
+  so. They add up over the analyses of one circuit, but a
   reset (or source, remcirc, setcirc) starts them afresh. A deck whose control section (run.sp,
   as signoff ran it) restarts them after an analysis prints them (`rusage`) right before each
   restart, and the pieces are added up; one that restarts them without a `rusage` just before,
@@ -78,6 +81,7 @@ class Run:
         self.start = self.end = self.cpu = None
         self.problem = ""
         self.post_cpu_missing = False
+        self.deck = False
 
     @property
     def counted(self):
@@ -174,6 +178,7 @@ def read_run(path, bench):
             run.start = mtime(path, "command.log.cmd", "the start")
             run.end = mtime(path, "command.log", "the end")
         elif any(os.path.exists(os.path.join(path, name)) for name in ("run.log", "run.log.cmd")):
+            run.deck = True
             text = read_text(path, "run.log")
             deck = read_text(path, "run.sp")
             analysis = last_figure(ANALYSIS, text, "run.log", "Total analysis time (seconds)")
@@ -338,6 +343,12 @@ def report(root, spec, faults, whole, out):
                 print("  note: the counted runs exceed the whole run's CPU, so the whole figure missed some children",
                       file=out)
 
+    decks = [run for run in everything if run.counted and run.deck]
+    if decks:
+        print(file=out)
+        print(f"note: the CPU of {count_runs(len(decks)).replace('run', 'deck run')} is ngspice's own analysis and"
+              " loading time, which ngspice reads as elapsed time: on a shared machine it is more than the CPU"
+              " time (a loop run at tt read 2702 s of analysis against 2154 s of CPU from the kernel)", file=out)
     lacking = [run for run in everything if run.counted and run.post_cpu_missing]
     if lacking:
         print(file=out)

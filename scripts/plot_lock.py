@@ -1,10 +1,14 @@
 #!/usr/bin/env python3
 """Draw the lock transient of one loop run: VCTRL, the replica's phase at the PFD and the main
-ring's I phase, per reference cycle, with the hold window shaded.
+ring's I phase, per reference cycle, with the hold window shaded. The lock run ends where REF's
+step begins (the bench's printed t_step_ns, less half a reference period); the step after it
+is not drawn.
 
-Usage: plot_lock.py RUN_FOLDER OUT.png   (RUN_FOLDER holds loop.loop.dat, the loop run of benches/loop.py)
+Usage: plot_lock.py RUN_FOLDER OUT.png   (RUN_FOLDER holds loop.loop.dat, the loop run of
+benches/loop.py, and command.log, the bench's output)
 """
 import os
+import re
 import sys
 
 import matplotlib
@@ -25,7 +29,15 @@ def main(argv):
     path = os.path.join(argv[0], "loop.loop.dat")
     vdd = float(os.environ.get("VDD", "1.8"))
     try:
+        log = open(os.path.join(argv[0], "command.log")).read() if os.path.isfile(
+            os.path.join(argv[0], "command.log")) else ""
+        found = re.findall(r"(?m)^t_step_ns = (\S+)$", log)
+        if not found:
+            raise MeasureError(f"{argv[0]}/command.log gives no t_step_ns: where the lock run ends is unknown")
+        t_end = float(found[-1]) * 1e-9 - 0.5 / 100e6   # half a period of the bench's 100 MHz REF
         data = read_columns(path, loop.COLUMNS)
+        keep = data["t"] <= t_end
+        data = {name: values[keep] for name, values in data.items()}
         fb_t, fb_p, m_t, m_p = loop.series(data, vdd)
         ref = crossings(data["t"], data["ref"], vdd / 2)
     except MeasureError as error:

@@ -42,25 +42,25 @@ gain, and so the bandwidth, close to constant over corners (docs/loopctl.md).
 ## Results
 
 One run made these figures: `signoff run signoff/ugari.toml`, run by `.ci/run` on a clean
-clone of commit ad2f7dd with an empty HOME, 2026-12-20 (its `build/signoff/ugari/spec/table.md`;
-per-corner figures from each bench's `command.log`). Every figure is from the **schematic**
-(transistor-level ngspice runs of the xschem cells with junction areas and estimated wire
-loads), except those marked **model** (the behavioural loop of `model/`, with parameters
-measured on the schematic at the same corner) and **RTL** (the logic in Icarus). None is from
-an extracted layout: the rings are drawn (`layout/`, below) but not yet put back into the
-loop. That `.ci/run` took 104.8 minutes on 8 cores (6285 s; the aim is 30 minutes on 8 cores,
-and the hard limit 120; its single-core minutes were not counted: the counter of the run's CPU
-time read 0) and ended **SIGNOFF OPEN**: every row that failed is on `signoff/pending` (spec stage
-OPEN, 19 of 28 items passed, 5448 s: the nine rows whose benches are not built), and the three
-faults were caught (792 s). The lock check passed.
+clone of commit 823d9ac with an empty HOME and only ../shared beside it, 2026-12-20 (its
+`build/signoff/ugari/spec/table.md`; per-corner figures from each bench's `command.log`).
+Every figure is from the **schematic** (transistor-level ngspice runs of the xschem cells with
+junction areas and estimated wire loads), except those marked **model** (the behavioural loop
+of `model/`, with parameters measured on the schematic at the same corner) and **RTL** (the
+logic in Icarus). None is from an extracted layout: the rings are drawn (`layout/`, below) but
+not yet put back into the loop. That `.ci/run` took 92.0 minutes on 8 cores and 466.3
+single-core CPU minutes (GNU time of `make test`, every process it waited for; the aim is 30
+minutes on 8 cores, the hard limit 120) and ended **SIGNOFF OPEN**: every row that failed is on
+`signoff/pending` (spec stage OPEN, 20 of 29 items passed, 5086 s: the nine rows whose benches are not built),
+and the three faults were caught (388 s). The lock check passed.
 
 | row (specification) | limit | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | status |
 |---|---|---|---|---|---|
 | lock_typical_main: main ring I phase, p-p over 50 REF cycles | at most 5 deg | 0.36 | | | met |
 | lock_typical_replica: divided replica at the PFD, p-p | at most 5 deg | 2.15 | | | met |
-| lock_main (every corner) | at most 5 deg | 0.36 | 0.16 | 1.03 | met |
-| lock_replica (every corner) | at most 5 deg | 2.15 | 1.86 | 3.52 | met |
-| ref_spur: largest spur at one REF offset (edge times) | at most -30 dBc | -53.8 | -50.8 | -57.1 | met |
+| lock_main (every corner) | at most 5 deg | 0.36 | 0.16 | 0.91 | met |
+| lock_replica (every corner) | at most 5 deg | 2.15 | 1.88 | 4.05 | met |
+| ref_spur: largest spur at one REF offset (edge times) | at most -30 dBc | -53.8 | -50.8 | -55.3 | met |
 | power, 800 MHz, 50 fF loads | at most 20 mW | 4.35 | (4.11, not judged) | (5.08, not judged) | met |
 | band_low: lowest band's lowest frequency (-40/25/105 C) | at most 640 MHz | 358.0-372.9 | 173.6-253.5 | 506.2-575.8 | met |
 | band_high: highest band's highest frequency (-40/25/105 C) | at least 800 MHz | 1556.6-1687.0 | 957.5-1250.9 | 2223.3-2276.6 | met |
@@ -69,46 +69,94 @@ faults were caught (792 s). The lock check passed.
 | duty_cycle_mismatch (10 fixed-seed samples at tt) | at most 3 % | worst 2.01 (0.58-2.01, 10 samples) | | | met |
 | relock from standby (model) | at most 2 us | 1.36 | 1.50 | 1.36 | met |
 | cold_lock (stretch; model) | printed (at most 20 us) | 10.13 | 7.09 | 10.64 | printed |
-| model_agreement: 90-degree REF step, main ring I, largest difference of the responses (model and schematic) | at most 20 % | 7.5 | 17.2 | 6.3 | met |
+| model_agreement: 90-degree REF step after the hold window of the loop bench's run, main ring I, largest difference of the responses (model and schematic) | at most 20 % | 7.5 | 13.7 | 8.4 | met |
 | logic_bench: failed checks of the logic's bench (RTL) | 0 | 0 | | | met |
 | logic_reset: outputs unknown after reset (Icarus, RTL) | 0 | 0 | | | met |
-| loop_bandwidth / _640 (project rows: 2 MHz +/-30 %; loopgain bench, loop equations with parameters from transistors) | 1.4 to 2.6 MHz | 2.17 / 1.74 | 2.24 / 1.83 | 1.94 / 1.90 | met |
-| loop_phase_margin / _640 (project rows; loopgain bench) | at least 50 deg | 56.8 / 56.9 | 54.8 / 56.4 | 56.1 / 55.9 | met |
+| loop_bandwidth / _640 (project rows: 2 MHz +/-30 %; loopgain bench, loop equations with parameters from transistors) | 1.4 to 2.6 MHz | 2.18 / 1.75 | 2.25 / 1.84 | 1.94 / 1.90 | met |
+| loop_phase_margin / _640 (project rows; loopgain bench) | at least 50 deg | 56.8 / 56.9 | 54.7 / 56.4 | 56.1 / 55.9 | met |
+| band_order (project row: least rise from one band code to the next at mid-range VCTRL; band-code bench) | at least 0.5 % | 2.44 | 2.66 | 2.21 | met |
 | injection_range_low / _high at 800 MHz (project stretch rows, model bench's search; aim +/-2 %) | printed | 0.375 / 1.50 % | 0.375 / 1.50 % | 0.375 / 1.75 % | printed |
 
-Faults (patches applied to a copy; `fails` names the row that must catch them; signoff reruns
-that row alone on the copy): band_bits_swapped (the delay stage's band bits 0 and 3 crossed) caught by band_overlap (-51.3 % at ss, 105 C; 7 of its 9 corners and temperatures out); cpb_diode_doubled (the bias cell's charge-pump reference diode at mult 2, so that every pump unit mirrors about half) caught by loop_bandwidth on the loopgain bench (I_CP 8.18, 13.4 and 4.54 uA; bandwidth 1.07, 1.11 and 1.07 MHz at tt, ss and ff, under 1.4); inj_en_before_lock (INJ_EN decoded from the loop-closing states, RTL) caught by logic_bench (16 failed checks). The fault stage took 792 s: signoff gives each fault's rerun 8 / 3 = 2 cores (failure note 113).
+Against the named run of ad2f7dd: the figures of tt and ss are the same within 0.02 (tt's
+lock, spur and power to the last digit shown; ss's replica 1.86 before, 1.88 now), and so are
+the band, duty, relock and cold-lock figures at every corner. At ff_n40C_1v89 the lock run
+moved: replica 3.52 before, now 4.05 degrees, main ring 1.03 now 0.91, spur -57.1 now -55.3
+dBc. Its presets now come from the model bench's tuning points (VCTRL points of 24 ns, where
+the loop bench had searched with 16 ns: K_VCO 647 against 653 MHz/V, replica start measured
+228.0 against 227.4 degrees), and at ff the replica is still settling in the hold window, so
+its peak-to-peak follows small changes of the start; 4.05 is within the limit of 5, with less
+margin than before. model_agreement: 7.5, 13.7 and 8.4 % now against 7.5, 17.2 and 6.3 % (its
+step now comes after the loop bench's hold window, read over 40 cycles instead of 60 and from
+a loop that has held lock for 50 cycles, below). The loop rows' 640 MHz bandwidth is 1.75 and
+1.84 MHz at tt and ss (1.74 and 1.83 before), with I_CP from the own pump deck in place of the
+pump-gain bench (within 0.4 % of it).
 
-The loop bench finds its presets in its own runs at each corner (benches/loop.py): a band and
-VCTRL search on one ring, two open-loop runs of ugari_core (the second at the corrected
-preset, up to the time the loop closes) and a lock-point run (the ring injection-locked at the
-preset, which places the main ring's two lock points against REF; beside the second open-loop
-run). Both rings are kicked alike, so REF's placement sets both starting errors: the replica's
-start is chosen at 55 output degrees or up to 180 more, so that the main ring starts 87 degrees
-past one of its two lock points (near midway; failure note 66). The loop closes and injection
-starts together. The run lasts the linear loop's settling time for the replica's start, to 1
-degree, plus the 50-cycle hold window.
+Faults (patches applied to a copy; `fails` names the row that must catch them; signoff reruns
+that row alone at every corner on the copy): band_bits_swapped (the delay stage's band bits 0 and 3 crossed) caught by band_order on the band-code bench (the frequency falls from code 7 to code 8 by 55.4, 58.6 and 52.3 % at tt, ss and ff, against a least rise of 0.5 %; 3.1 CPU minutes in all, where the tuning bench's nine runs took about 67); cpb_diode_doubled (the bias cell's charge-pump reference diode at mult 2, so that every pump unit mirrors about half) caught by loop_bandwidth on the loopgain bench (I_CP 8.25, 13.5 and 4.52 uA; bandwidth 1.08, 1.12 and 1.07 MHz at tt, ss and ff, under 1.4); inj_en_before_lock (INJ_EN decoded from the loop-closing states, RTL) caught by logic_bench (16 failed checks). The fault stage took 388 s: signoff gives each fault's rerun 8 / 3 = 2 cores (failure note 113).
+
+**Cost** (scripts/ci_cost.py on the run's folders, printed by `.ci/run`: CPU minutes are
+single-core minutes, each command bench's own count of itself and every ngspice run it waited
+for, and ngspice's own statistics for the buffers deck; wall minutes from the logs' times, the
+benches running side by side). Before: the named run of ad2f7dd, whose CPU time was not counted
+(the single-core figures are the estimate made from rates and bench times on scratch runs of
+95c4669).
+
+| bench (runs) | single-core CPU minutes, before (estimate) | after (counted) | wall minutes of its longest run, before | after |
+|---|---|---|---|---|
+| loop (3) | 115 | 200.5 (58.4, 56.9, 85.1) | 73.8 | 84.8 |
+| agreement (3) | 180 | gone: the loop bench's step | 46.0 | - |
+| model (3) | 118 | 93.2 | 26.5 | 22.3 |
+| loopgain (3) | 35 | 18.7 | 10.4 | 7.1 |
+| tuning (9) | 67 | 69.6 | | 7.9 |
+| buffers (13) | 63 | 85.9 (ngspice's analysis time, an elapsed time: more than its CPU on the shared machine) | | 11.1 |
+| bands (3) | - | 3.9 | - | 2.7 |
+| logic (1) | | 1.9 | | 2.3 |
+| faults: cpb_diode_doubled (loopgain x 3), band_bits_swapped (tuning x 9, now bands x 3), inj_en_before_lock (logic) | 105 | 21.0 (15.4, 3.1, 2.5) | 13.2 (the stage) | 6.5 (the stage) |
+| the whole `make test` (GNU time: every process waited for) | not counted (650-700 estimated) | **466.3** | 104.8 (the `.ci/run`) | **92.0** (the `.ci/run`; spec stage 84.8, fault stage 6.5) |
+
+The benches' own counts add up to 494.7 minutes, 6 % over GNU time's whole-run figure: the
+buffers deck's count is ngspice's analysis time, which reads elapsed time (the loop run at tt
+read 2702 s of analysis against 2154 s of CPU by the kernel's account). The targets of this
+change were 330 single-core minutes and 60 minutes on 8 cores: neither is met (466.3 and 92.0;
+signoff/pending, ci_minutes).
+
+What sets the run's end is one run: the loop bench's closed-loop transistor run at
+ff_n40C_1v89 (1917 ns, ngspice being single-threaded), which ran alone on the machine for
+its last 24 minutes while the fault stage waited for the spec stage to end. On 2 cores the
+run could not take less than 233 minutes (its CPU minutes over two), over the hard limit of
+120 (signoff/pending, ci_minutes).
+
+The loop bench (benches/loop.py) measures the model's blocks at its corner (benches/model.py's
+functions: tuning points, pump, filter, pulse, divider, injection lock range; each once, side by
+side), takes its presets from the tuning points and its own runs (two open-loop runs of
+ugari_core, the second at the corrected preset up to the time the loop closes, and a
+lock-point run that places the main ring's two lock points against REF), and makes one
+closed-loop transistor run: the lock run, then a reference phase step. Both rings are kicked
+alike, so REF's placement sets both starting errors: the replica's start is chosen at 55 output
+degrees or up to 180 more, so that the main ring starts 87 degrees past one of its two lock
+points (near midway; failure note 66). The loop closes and injection starts together; the lock
+run lasts the linear loop's settling time for the replica's start, to 1 degree, plus the
+50-cycle hold window, from which the lock rows are read. Then every REF edge comes 90 output
+degrees (312.5 ps) earlier and the run goes on 40 reference cycles; the model's same step runs
+beside it.
 
 | loop run (same run) | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| band found; K_VCO of the VCTRL search | 2; 336 MHz/V | 5; 196 MHz/V | 0; 653 MHz/V |
+| band found; K_VCO of the tuning points | 2; 335 MHz/V | 5; 196 MHz/V | 0; 647 MHz/V |
 | VCTRL preset / held in the hold window | 0.9114 / 0.9106 V | 0.9613 / 0.9608 V | 0.9305 / 0.9301 V |
 | main ring's lock point against REF (lock-point run) | 305.8 deg | 332.3 deg | 110.8 deg |
-| replica start set; measured against its hold mean | 61.3; 82.6 deg | 109.6; 130.4 deg | 219.2; 227.4 deg |
+| replica start set; measured against its hold mean | 61.2; 82.6 deg | 109.6; 130.4 deg | 219.2; 228.0 deg |
 | main start from the nearer lock point: aimed, measured | 87.0; 86.7 deg | 87.0; 88.4 deg | 85.7; 87.0 deg |
-| replica / main within 2.5 deg of the hold mean from | 0.66 / 0.25 us | 0.81 / 0.26 us | 0.79 / 0.33 us |
-| settling time given (model); simulated time | 0.75 us; 1.31 us | 0.84 us; 1.40 us | 0.95 us; 1.51 us |
-| minutes of the bench's command (beside the other runs) | 54.1 | 52.6 | 73.8 |
+| replica / main within 2.5 deg of the hold mean from | 0.66 / 0.25 us | 0.81 / 0.26 us | 0.76 / 0.33 us |
+| settling time given (model); REF's step at; run length | 0.75 us; 1.31 us; 1.71 us | 0.84 us; 1.41 us; 1.81 us | 0.95 us; 1.52 us; 1.92 us |
+| bench: wall minutes (beside the other runs); single-core CPU minutes | 60.3; 58.4 | 59.3; 56.9 | 84.7; 85.1 |
 
-- Every lock row is met at every corner: the replica wanders 1.9-3.5 degrees and the main
-  ring 0.2-1.0 degrees in the hold window, from starts of 83-227 degrees (replica) and
+- Every lock row is met at every corner: the replica wanders 1.9-4.0 degrees and the main
+  ring 0.2-0.9 degrees in the hold window, from starts of 83-228 degrees (replica) and
   87-88 degrees from the nearer lock point (main).
 - The reference spur is measured from the edge times of I (ugari_meas.spur): -50.8 dBc or
   below at every corner.
-- One loop bench took 54.1, 52.6, 73.8 minutes at tt, ss and ff in this run, beside the other
-  benches (up to about 20 ngspice processes on 8 cores in the run's first hour), over the 15
-  minutes aimed at (failure note 60 gives ngspice's statistics: about 42 time points and
-  4.5-4.9 Newton iterations a nanosecond, three quarters of the time in the devices).
+- ngspice's own statistics of the loop runs (`rusage all` in benches/loop.sp): 41.4, 41.2 and 44.5 accepted time points a nanosecond at tt, ss and ff, 4.91, 4.47 and 6.52 Newton iterations a point, 0.16, 0.01 and 6.6 rejected time points a nanosecond, and 1.26, 1.17 and 1.84 single-core CPU seconds a nanosecond (the kernel's account of each run): ff costs 1.46 times tt a nanosecond. Failure note 114 finds what makes ff slower: the four outputs' edges into 50 fF (the rejected points) and the five dummy buffers' drivers (the extra iterations).
 
 Model bench (benches/model.py: block parameters measured on the schematic at the corner, then
 the behavioural loop with the logic through d_cosim; same run; all of its figures in
@@ -117,37 +165,39 @@ rows; same run):
 
 | figure | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| band; K_VCO at 800 MHz; I_CP (pump-gain bench) | 2; 335 MHz/V; 18.88 uA | 5; 196 MHz/V; 30.53 uA | 0; 647 MHz/V; 9.53 uA |
-| band; K_VCO at 640 MHz; I_CP | 1; 394 MHz/V; 12.48 uA | 3; 237 MHz/V; 19.82 uA | 0; 632 MHz/V; 9.53 uA |
-| loop bandwidth / phase margin at 800 MHz (loop equations) | 2.17 MHz / 56.8 deg | 2.24 MHz / 54.8 deg | 1.94 MHz / 56.1 deg |
-| the same at 640 MHz | 1.74 MHz / 56.9 deg | 1.83 MHz / 56.4 deg | 1.90 MHz / 55.9 deg |
-| I_CP of the model bench's own pump deck (the model's) | 18.96 uA | 30.66 uA | 9.54 uA |
+| band; K_VCO at 800 MHz; I_CP (own pump deck) | 2; 335 MHz/V; 18.96 uA | 5; 196 MHz/V; 30.66 uA | 0; 647 MHz/V; 9.54 uA |
+| band; K_VCO at 640 MHz; I_CP | 1; 394 MHz/V; 12.54 uA | 3; 237 MHz/V; 19.94 uA | 0; 632 MHz/V; 9.54 uA |
+| loop bandwidth / phase margin at 800 MHz (loop equations) | 2.18 MHz / 56.8 deg | 2.25 MHz / 54.7 deg | 1.94 MHz / 56.1 deg |
+| the same at 640 MHz | 1.75 MHz / 56.9 deg | 1.84 MHz / 56.4 deg | 1.90 MHz / 55.9 deg |
 | pulse width / delay; divider delay | 155 / 187 ps; 281 ps | 202 / 244 ps; 370 ps | 123 / 148 ps; 220 ps |
 | injection lock range used (low / high, 800 MHz) | 0.375 / 1.50 % | 0.375 / 1.50 % | 0.375 / 1.75 % |
 | relock from standby / cold lock, worst of four runs (model) | 1.36 / 10.13 us | 1.50 / 7.09 us | 1.36 / 10.64 us |
-| minutes: loopgain; model bench (its block measurements) | 10.4; 22.2 (17.5) | 9.6; 22.7 (17.7) | 9.9; 26.5 (23.5) |
+| minutes, wall (CPU): loopgain; model bench | 5.9 (6.4); 19.1 (29.1) | 5.6 (5.9); 17.8 (28.8) | 7.0 (6.5); 22.3 (35.3) |
 
 The charge pump gives (1 + 0.75 BAND) units, with its output cascodes and switches sized for
 three units, and the filter is 19.3 kohm, 14.6 pF and 1.40 pF (docs/loopctl.md, failure notes
-50 and 51): every bandwidth lies within 1.74-2.24 MHz with at least 54.8 degrees. Relock from
+50 and 51): every bandwidth lies within 1.75-2.25 MHz with at least 54.7 degrees. Relock from
 standby is mostly the logic's wait: it enables injection 128 reference cycles (1.28 us) after
-standby ends. The model and agreement benches take I_CP from their own pump deck, which
-read within 0.4 % of the pump-gain bench at every corner in the CI run of 5b72426.
+standby ends. The loop, model and loopgain benches take I_CP from the own pump deck, which read
+within 0.4 % of the pump-gain bench (benches/cp_gain.sp) at every corner in the CI run of
+5b72426.
 
-Agreement bench (benches/agreement.py through benches/model.py; same run): the model bench's
-block figures, then one transistor loop run of ugari_core from near lock in which every REF
-edge moves 90 output degrees (312.5 ps) earlier 250 ns after the loop closes, read for 60
-reference cycles, and the model's same step. The main ring's responses agree within
-7.5, 17.2 and 6.3 % of the step at tt, ss and ff (the row's limit is 20 %), the largest
-difference in the step's own reference cycle at tt and ss and ten cycles after it at ff; the
-divided replica's within 9.3, 7.8 and 13.5 %. The model pulls the main ring with two half sines that meet at the lock point
-(model/ring_phase.va; failure note 111). The bench took 45.8, 40.8 and 46.0 minutes.
+Model against transistors (the loop bench; same run): the loop bench's block figures, its
+transistor run's REF step of 90 output degrees earlier after the hold window, read for 40
+reference cycles, and the model's same step from lock. The main ring's responses agree within
+7.5, 13.7 and 8.4 % of the step at tt, ss and ff (the row's limit is 20 %); the divided
+replica's within 7.2, 8.3 and 10.8 %. Which step and why: a REF step after the hold
+window, not the phase error that the loop closes with (which would have cost no transistor time
+more): that was tried, and the model's main ring either slipped a lock point where the closing
+left both rings running fast, or was pulled far harder than the transistors' ring near its
+unstable balance, 22.9 % at ss (failure note 116). The model pulls the main ring with two half
+sines that meet at the lock point (model/ring_phase.va; failure note 111).
 
 ![Agreement at tt](docs/img/agreement_tt.png)
 
-Reference phase step at tt_025C_1v80 (agreement bench of the same run): the main ring's I
-phase and the divided replica's phase per reference cycle, as a share of the step, on the
-schematic and in the model.
+Reference phase step at tt_025C_1v80 (the loop bench of the same run): the main ring's I phase
+and the divided replica's phase per reference cycle, as a share of the step, on the schematic
+and in the model.
 
 Injection lock range: the model bench's search at 800 MHz (benches/injection.py's search: a
 free run of the main ring with its loads, then four lock runs on each side, an eighth of a
@@ -161,10 +211,10 @@ schematic), so it holds lock there; the drawn rings' matching decides it after l
 
 ![Lock transient at tt](docs/img/lock_transient.png)
 
-Lock transient at tt_025C_1v80 (schematic; the loop run of the results above): VCTRL, the
-replica's phase at the PFD and the main ring's I phase per reference cycle, against their
-hold-window means. The loop closes and injection starts at 55 ns; the grey band is the
-50-cycle hold window.
+Lock transient at tt_025C_1v80 (schematic; the loop run of the results above, up to REF's
+step): VCTRL, the replica's phase at the PFD and the main ring's I phase per reference cycle,
+against their hold-window means. The loop closes and injection starts at 55 ns; the grey band
+is the 50-cycle hold window.
 
 ![Tuning curves](docs/img/tuning.png)
 

@@ -107,7 +107,7 @@ Time step at most 10 ps (an FB edge is placed within one step).
 ## What was run
 
 Bench `model` in `signoff run signoff/ugari.toml` (`.ci/run` on a clean clone of commit
-ad2f7dd, 2026-12-20; the README's named run): block figures from transistor-level runs of the
+823d9ac, 2026-12-20; the README's named run): block figures from transistor-level runs of the
 schematics (no extracted layout) at that corner, lock times from the model with those
 parameters. Run folder build/signoff/ugari/spec/model/C/. The 640 MHz pump and the loop's
 figures at 640 MHz are the loopgain bench's (same run).
@@ -128,7 +128,7 @@ figures at 640 MHz are the loopgain bench's (same run).
 | inj_low_pct / inj_high_pct | 0.375 / 1.5 % | 0.375 / 1.5 % | 0.375 / 1.75 % | lock_800_m0..3.sp, lock_800_p0..3.sp (schematic; 0.5 % below does not lock; 1.75 % above does not at tt and ss, 2 % does not at ff) |
 | bw_mhz, pm_deg at 800 MHz | 2.175 MHz, 56.8 deg | 2.250 MHz, 54.7 deg | 1.937 MHz, 56.1 deg | loop_design.py's bw_pm with the figures above |
 | relock_us, cold_lock_us (worst of the model's runs) | 1.364 / 10.13 us | 1.499 / 7.09 us | 1.358 / 10.64 us | model_logic_s0..s3.sp (model, with the logic) |
-| block measurements / whole bench, beside the other runs of `signoff run` | 17.5 / 22.2 minutes | 17.7 / 22.7 | 23.5 / 26.5 | |
+| block measurements / whole bench, wall minutes beside the other runs of `signoff run`; single-core CPU minutes of the bench | 15.8 / 19.1; 29.1 | 14.3 / 17.8; 28.8 | 19.0 / 22.3; 35.3 | |
 
 In all four runs with the logic at each corner the logic's band search (from band 8 down, one
 step back up) chose the VCTRL search's band: 2 at tt, 5 at ss, 0 at ff. Relock from standby
@@ -147,54 +147,67 @@ step of 10 ps gave a cold lock of 6.465 us and a relock of 1.3512 us, 5 ps gave 
 ## Agreement with the transistor loop (bench `loop`)
 
 The loop bench (`python3 benches/loop.py`) makes the block measurements above at the corner
-(each once; benches/model.py's functions), runs the corner's whole transistor loop, and runs
-the model beside it on the same step: the phase error that the transistor loop closes with.
+(each once; benches/model.py's functions), runs the corner's whole transistor loop, which
+locks and then takes a reference phase step, and runs the model beside it on the same step:
+one closed-loop transistor run a corner serves the lock rows and this comparison.
 
 **Transistor run.** ugari_core on benches/loop.sp (every block in transistors, 25 ps steps: 50
-an output cycle), the loop bench's own run for the lock rows: the rings free-run at the
-preset (VCTRL at its lock value, from the tuning points and an open-loop run of the core) until
-the loop closes and injection starts together, REF placed ahead of the replica's FB by 55
-output degrees or up to 180 more, so that the main ring, kicked as the replica, starts 95
-degrees behind one of its two lock points (85 ahead of the other). A locked loop whose REF
-moved earlier by those errors is the same loop: this is the reference phase step, and each
-ring's step is its own closing error, measured on the run (its phase in the reference cycle
-before the closing against its mean over the 50-cycle hold window at the end). The main
-ring's, the row's step, must be at least 90 output degrees, else the bench fails.
+an output cycle), the loop bench's own run: the lock run from its presets (failure notes 60
+and 66; its hold window gives the lock rows), then, from REF's first edge after the hold
+window, every edge 90 output degrees (312.5 ps) earlier (REF's source a PWL of every edge,
+100 ps edges, through the same 50 ohm), read for 40 reference cycles.
 
-Why this step and not a REF step after the hold window: the lock rows need this run anyway,
-from a start error of this size, so the comparison costs no more transistor time (a step
-after the hold window would add 0.4-0.6 us of closed-loop run a corner, a third of the run);
-and why 95 degrees behind: the injection advances the main ring far harder than it holds it
-back (REF x 8 up to 1.5-1.75 % above the ring locks, 0.375 % below), so the ring placed behind
-a lock point is pulled forward to it on its strong side, as the loop speeds both rings up
-after REF moved ahead.
+Why a REF step after the hold window, and not the phase error that the loop closes with (no
+transistor time added): that was tried, and the model's main ring slipped a lock point where
+the closing left the rings running fast, or was pulled far harder than the transistors' near
+their unstable balance (failure note 116). Why REF earlier, and why 90 degrees: the main
+ring's two lock points are 180 degrees apart, so a 90-degree step leaves it midway between
+them. Its injection advances it far harder than it holds it back (REF x 8 up to 1.5-1.75 %
+above the ring locks, 0.375 % below), and after an earlier REF the loop itself speeds both
+rings up, so both push the main ring to the lock point ahead.
 
-**Model run** (model_run.closing_run). The same controls held (EN, CP_EN, INJ_EN high, LF_PRE
+**Model run** (model_run.step_run). The same controls held (EN, CP_EN, INJ_EN high, LF_PRE
 low, the same band), started at lock (the replica at its lock phase, the main ring at THETA0,
-VCTRL and C1 at the searched VCTRL) for 12 reference cycles; then both rings moved back by the
-errors that the transistor loop closes with, as predicted before its run: the replica by its
-start set plus the model's own static lock offset (Q0 / I_CP), the main ring by its predicted
-distance behind its lock point. The model's rings are phases against REF's grid: EN dips for
-40 ps (10 ps edges) with F_OFF = move / 30 ps in each ring, a quarter of a reference cycle (less
-the divider delay) before REF's edge, where FB is low; the bench checks that each phase moved
-by its move. It runs for as many reference cycles as the transistor run has after closing.
+VCTRL and C1 at the searched VCTRL), and the same step after 12 reference cycles. The model's
+rings are phases against REF's grid, so REF moving earlier by D output cycles is, seen from
+the moved grid, both rings moved back by D: REF keeps its grid and EN dips for 40 ps (10 ps
+edges) with F_OFF = D / 30 ps in both rings, a quarter of a reference cycle (less the divider
+delay) before REF's edge, where FB is low; the bench checks that both phases moved by D.
 
 **Comparison** (ugari_meas/agreement.py). Each ring's phase once a reference cycle against
-REF's grid: transistors, the circular mean of I's rising edges in the cycle and the rising FB
-edge nearest the grid time; model, the main ring's theta averaged over the cycle and the
-replica's theta at the grid time. Each from its start (transistors: the cycle before the
-closing; model: its locked phase less its move), divided by the transistor ring's measured
-closing error, so that both responses are shares of the same step and a model that settles
-elsewhere ends away from 1. `step_err_pct` is 100 times the largest |model - transistors| of
-the main ring over every cycle from the closing to the run's end, `replica_step_err_pct` the
-same for the replica at the PFD; both settled values (mean of the last five cycles) are
-printed, and agreement.png is drawn in the run folder (docs/img/agreement_tt.png at tt).
+REF's pre-step grid: transistors, the circular mean of I's rising edges in the cycle and the
+rising FB edge nearest the grid time; model, the main ring's theta averaged over the cycle
+and the replica's theta at the grid time. Each minus its own mean over ten cycles before the
+step (a ring that moves more than 5 output degrees there fails the run: not locked), divided
+by the step. `step_err_pct` is 100 times the largest |model - transistors| of the main ring
+over the 40 cycles after the step, `replica_step_err_pct` the same for the replica at the
+PFD; both settled values (mean of the last five cycles) are printed, and agreement.png is
+drawn in the run folder (docs/img/agreement_tt.png at tt).
 
-AGREEMENT_TABLE
+From the README's named run (`signoff run` in `.ci/run` on a clean clone of commit 823d9ac;
+transistor figures from the schematic, model figures from the model with that run's block
+parameters at the corner; no extracted layout):
+
+| figure | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| step_err_pct (main ring, I; at most 20) | 7.5 (at 0.01 us after the step) | 13.7 (at 0) | 8.4 (at 0.10 us) |
+| replica_step_err_pct | 7.2 (at 0.05 us) | 8.3 (at 0.08 us) | 10.8 (at 0.06 us) |
+| main ring settled: model / transistors | 99.2 / 98.8 % | 99.3 / 99.2 % | 99.2 / 99.4 % |
+| replica settled: model / transistors (40 cycles: still overshooting) | 112.0 / 110.6 % | 109.8 / 108.1 % | 118.1 / 120.0 % |
+| step measured on REF | 90.0 deg | 90.0 deg | 90.0 deg |
+| before the step, p-p: main / replica (transistors) | 0.04 / 0.07 deg | 0.00 / 0.13 deg | 0.19 / 1.61 deg |
+| REF's step at; loop run | 1.31 us; 1.71 us | 1.41 us; 1.81 us | 1.52 us; 1.92 us |
 
 ![Agreement at tt](../docs/img/agreement_tt.png)
 
-AGREEMENT_TEXT
+Where they differ: at tt and ss the largest difference of the main ring's responses is in the
+step's first reference cycles, where the pulse-injected ring moves once a cycle and the model's
+phase moves continuously; at ff it is ten cycles on, while the replica catches up. At the end
+of the 40 cycles the main ring's responses agree within 0.4 points of the step; the replica is
+still past its overshoot at 108-120 % in both, the model within 2 points of the transistors.
+Against the agreement bench of the named run of ad2f7dd (a step 250 ns after the loop closed,
+60 cycles): 7.5, 17.2 and 6.3 % there, 7.5, 13.7 and 8.4 % here. The phase error that the
+loop closes with was tried first as the step, and failed (failure note 116).
 
 ## Limits of this model
 
@@ -205,8 +218,12 @@ AGREEMENT_TEXT
   measured, and the strengths are the injection bench's furthest locked offsets (an eighth
   of a percent resolution on the weak side, a quarter above 1 %), so the true range is up to
   one step wider. The pulse-injected ring moves once a reference cycle: in the step's own
-  cycle the model moves 36 % of a 90-degree step at tt and ss, the transistors 28 and 19 %
-  (bench `agreement`, failure note 111).
+  cycle the model moved 36 % of a 90-degree step at tt and ss, the transistors 28 and 19 %
+  (the agreement bench of ad2f7dd, failure note 111). Near its unstable balance (95-99 degrees
+  behind a lock point) the transistors' ring moved 7 % of its error in the first cycle, the
+  model's 30 %; and where both rings ran fast after a large replica start the model's main ring
+  slipped a lock point where the transistors' held, its weak side's unstable point being only
+  0.2 of a lock period ahead of the lock point (failure note 116).
 - The main ring's free-running frequency equals the replica's (no mismatch between them).
 - No noise; VCTRL does not droop in standby (no leakage); the rings start at once with EN.
 - The preset path is held by one resistance fitted to the cell's 1 kHz admittance; its

@@ -85,3 +85,14 @@ part of the fix gave the spec stage 1.8 minutes and the fault stage about half i
 minutes (62.4 before). Still open (signoff/pending, ci_minutes): 30 minutes on 8 cores and
 120 on 2; what sets them now is the work of the loop and agreement benches' long runs and the
 order in which signoff starts the benches.
+
+**Corrected later.** The named run of ad2f7dd counted no CPU time (its counter read 0): its
+650-700 single-core minutes are an estimate from rates and bench times, not a measurement, and
+the benches' long wall times at ff_n40C_1v89 were mostly the runs beside them (ff costs about
+1.45 times tt's CPU a nanosecond, not three times; failure notes 60, 69 and 114). The cost is
+now counted (failure note 115). The one agreement bench and the one loop bench of each corner
+became one bench (the loop bench's run locks, then takes the model's reference step), the
+band fault moved to a bench of one ring run a corner, and the loopgain bench measures its pump
+once: the CI run of 823d9ac took 92.0 minutes on 8 cores and 466.3 single-core minutes (GNU
+time), its fault stage 388 s; its end is set by the loop bench's closed-loop run at ff, which
+starts first but runs 85 minutes (README).

@@ -22,12 +22,18 @@ transients.
   for (os.times; ugari_meas.spice.cpu_minutes), and each deck run's log ends with that run's
   CPU seconds from the kernel's account of the finished process (os.wait4).
 - The buffers deck prints ngspice's statistics (`rusage time`) right before each `reset` and at
-  its end (`rusage all`); the pieces add up.
+  its end (`rusage all`); the pieces add up. They are ngspice's analysis time, which it reads as
+  elapsed time: on the shared machine of the CI run of 823d9ac the loop run at tt read 2702 s
+  of analysis against 2154 s of CPU by the kernel's account, so the buffers bench's 85.9 minutes
+  there are more than its CPU, and the benches' counts add up to 494.7 minutes against GNU
+  time's 466.3 for the whole run. A command bench for the buffers deck would count it exactly;
+  it is not built.
 - scripts/ci_cost.py reads them from signoff's run folders (each bench and each fault's reruns,
   wall minutes from the logs' times) and GNU time's file, and `.ci/run` prints the table. A run
   whose cost can't be read is listed, and the script then fails: a count that can't be made is
   never a zero. A deck that restarts the statistics without printing them first is not counted.
 
-**Run.** `signoff sim signoff/ugari.toml logic --corner tt_025C_1v80` under GNU time: 1.94
+**Run.** `.ci/run` on a clean clone of 823d9ac (the README's cost table); `signoff sim
+signoff/ugari.toml logic --corner tt_025C_1v80` under GNU time: 1.94
 CPU minutes in all, 1.90 of them in the bench's own figure (98.4 %); the buffers run above;
 tests/test_ci_cost.py (made-up run folders in tests/cases/ci_cost/).

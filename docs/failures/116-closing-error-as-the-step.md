@@ -31,7 +31,8 @@ against 36 % (the agreement bench of ad2f7dd: 7.5 and 17.2 % at tt and ss).
 read for the lock rows), then every REF edge 90 output degrees earlier and 40 more reference
 cycles, the model's same step beside it from lock. It costs about 0.4 us of closed-loop run a
 corner, and one closed-loop transistor run a corner serves both the lock rows and the model's
-comparison.
+comparison: 7.5, 13.7 and 8.4 % at tt, ss and ff in the CI run of 823d9ac (the README's named
+run; schematic and model).
 
 **Run.** `signoff sim signoff/ugari.toml loop --corner tt_025C_1v80` and `--corner
 ss_105C_1v71,ff_n40C_1v89 --out /tmp/ssff/loop` (REF ahead), `--corner

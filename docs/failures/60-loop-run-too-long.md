@@ -56,3 +56,11 @@ and then crept back with a time constant of about 0.2 us, still 5.6 degrees off 
 window began at 0.59 us. ss_105C_1v71 gave 4.25 degrees in the same run (22.0 minutes at tt,
 21.6 at ss). The run is now sized for 1 degree of the linear loop (tt 0.75 us, ss 0.84 us, ff
 0.95 us for the same starts), about 0.2 us longer at tt.
+
+**Corrected later.** "About 0.3 [ns a second] at ff_n40C_1v89" above is wrong: measured alone
+on one core, ugari_core's closed loop costs about 1.3 CPU seconds a nanosecond at tt and ss and
+1.65-2.1 at ff_n40C_1v89 (50 ns windows through signoff's header, scratch runs on 95c4669;
+schematic), about 1.45 times tt's, not three times; in the scratch runs of failure note 114 the
+ff-to-tt ratio of Newton iterations a nanosecond was 1.41. The longer wall times at ff came
+from the runs beside it on a shared machine. The loop bench's own CPU minutes are now counted
+(failure note 115) and given in the README with their run.

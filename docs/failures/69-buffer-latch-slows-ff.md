@@ -67,3 +67,11 @@ loop bench itself was not rerun at ff.
 (10.3 and 4.4 iterations a point with the buffer as it was); schematic. The seconds depend on
 the machine's load (eight cores shared with other runs, 09:15 to 10:45 UTC): the iterations are
 the comparable figure.
+
+**Corrected later.** The title's "three times slower" holds for the small bench with bare
+buffer outputs before the fix (10.2 against 4.5 iterations a point), not for the loop: with the
+3 fF output load the closed loop of ugari_core at ff_n40C_1v89 costs about 1.45 times tt's CPU
+a nanosecond (1.65-2.1 against 1.3 s, 50 ns windows alone on one core, scratch runs on 95c4669;
+schematic). What is left of the ff cost is the subject of failure note 114: the rejected time
+points come from the edges of the four outputs into 50 fF, the extra iterations from the
+dummy buffers' drivers.
