@@ -24,6 +24,8 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from ugari_meas.spice import cpu_minutes  # noqa: E402
 TOP = "ugari_ctrl"
 TOOLS = ["verilator", "yosys", "iverilog", "vvp"]
 RUN_TIMEOUT_S = 1800
@@ -129,8 +131,7 @@ def main():
     print("failures = %d" % failures)
     print("reset_unknowns = %d" % unknowns)
     # the bench's cost: this process and every tool it ran (user + system CPU)
-    t = os.times()
-    print("cpu_minutes = %.6g" % ((t.user + t.system + t.children_user + t.children_system) / 60.0))
+    print("cpu_minutes = %.6g" % cpu_minutes())
     return 0
 
 
