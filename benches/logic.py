@@ -25,7 +25,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from ugari_meas.spice import cpu_minutes  # noqa: E402
+from ugari_meas.spice import cpu_minutes, yield_priority  # noqa: E402
 TOP = "ugari_ctrl"
 TOOLS = ["verilator", "yosys", "iverilog", "vvp"]
 RUN_TIMEOUT_S = 1800
@@ -113,6 +113,8 @@ def main():
     if missing:
         print("logic bench: missing tools: %s" % " ".join(missing), file=sys.stderr)
         return 2
+    # not on the loop bench's chain of runs: its tools yield to it (ugari_meas.spice)
+    yield_priority()
     work = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "logic")
     os.makedirs(work, exist_ok=True)
     env = dict(os.environ)

@@ -120,6 +120,11 @@ SETTLE_MAX_US = 1.1
 KICK_V = 0.2                # each ring's tap 0 starts this far either side of vdd/2
 RING_COLUMNS = ["rp0", "rn0", "mp0", "mn0"]
 TREF_NS = 1e9 / FREF
+# The chain of runs that ends the sign-off (ugari_meas.spice's priority): the tuning points,
+# the open-loop runs and the lock-point run, then the loop run. These keep the bench's
+# priority; its other decks (pulse, divider, pump, filter, the injection search, the model's
+# step), whose results the loop run does not wait for, and every other bench yield to them.
+CHAIN_DECKS = ("model_band", "model_vctrl", "open_loop", "open_loop_preset", "lock_point", "loop")
 
 
 def env(name):
@@ -470,6 +475,7 @@ def main():
     start = time.monotonic()
     values = {}
     model = load_model()
+    spice.urgent_only(CHAIN_DECKS)
     from concurrent.futures import ThreadPoolExecutor
     try:
         with ThreadPoolExecutor(4) as pool:

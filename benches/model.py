@@ -573,6 +573,8 @@ def main(argv=None):
     corner, vdd = env("SIGNOFF_CORNER"), float(env("SIGNOFF_VDD"))
     folder, header, netlist = env("SIGNOFF_DIR"), env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     start = time.monotonic()
+    # not on the loop bench's chain of runs: this bench's runs yield to it (ugari_meas.spice)
+    spice.yield_priority()
     try:
         if mode == "bands":
             report(bands(folder, corner, vdd, header, netlist))

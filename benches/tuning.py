@@ -90,6 +90,8 @@ def main():
     folder, header, netlist = env("SIGNOFF_DIR"), env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     vdd = float(env("SIGNOFF_VDD"))
     body = open(DECK).read().split("\n", 1)[1]
+    # not on the loop bench's chain of runs: this bench's runs yield to it (ugari_meas.spice)
+    spice.yield_priority()
     try:
         decks = [group_deck(body, header, netlist, vdd, g) for g in range(BANDS // GROUP)]
 

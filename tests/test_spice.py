@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from ugari_meas import MeasureError
+from ugari_meas import spice
 from ugari_meas.spice import own_data, run_deck, side_by_side
 from ugari_meas.waveform import read_columns
 
@@ -140,3 +141,48 @@ def test_own_data_decks_side_by_side_in_one_folder(tmp_path):
     a, b = side_by_side(runs, workers=2)
     assert np.allclose(read_columns(a, ["b"])["b"], 1.35, rtol=1e-6)
     assert np.allclose(read_columns(b, ["b"])["b"], 0.9, rtol=1e-6)
+
+
+# --- priority: the loop bench's chain at the process's own priority, every other deck lower ---
+
+NICE_DECK = """* prints its own niceness (the shell that ngspice starts inherits it)
+V1 a 0 1
+R1 a 0 1k
+.control
+set num_threads=1
+op
+shell 'nice > {file}'
+wrdata out.dat v(a)
+.endc
+.end
+"""
+
+
+def _deck_niceness(folder, name):
+    nice_file = f"{name}.nice.txt"
+    run_deck(folder, name, NICE_DECK.format(file=nice_file), ["out.dat"])
+    return int(open(os.path.join(folder, nice_file)).read().split()[0])
+
+
+def test_without_urgent_names_every_deck_runs_at_the_process_priority(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "_URGENT", None)
+    base = os.getpriority(os.PRIO_PROCESS, 0)
+    assert spice.deck_nice("anything") == 0
+    assert _deck_niceness(str(tmp_path), "plain") == base
+
+
+def test_urgent_deck_keeps_the_priority_and_every_other_deck_is_lowered(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "_URGENT", None)
+    base = os.getpriority(os.PRIO_PROCESS, 0)
+    spice.urgent_only(["loop", "open_loop"])
+    assert spice.deck_nice("loop") == 0 and spice.deck_nice("open_loop") == 0
+    assert spice.deck_nice("lock_800_p0") == spice.BACKGROUND_NICE == 10
+    assert _deck_niceness(str(tmp_path), "loop") == base
+    assert _deck_niceness(str(tmp_path), "model_pump") == min(19, base + 10)
+
+
+def test_urgent_only_with_no_names_fails(monkeypatch):
+    monkeypatch.setattr(spice, "_URGENT", None)
+    with pytest.raises(MeasureError, match="names of the decks"):
+        spice.urgent_only([])
+    assert spice._URGENT is None

@@ -17,6 +17,16 @@ side_by_side(calls, workers) runs independent runs at once, each on its own thre
 side by side in one folder must write data files of different names (own_data renames a deck's
 one data file after the run): a run that would write a file that another running deck of this
 process is writing fails at once (MeasureError).
+
+Priority. signoff starts one bench run a core, and the benches run decks side by side inside
+their runs, so the machine holds more ngspice runs than cores; the sign-off ends when the
+loop bench's chain of runs ends (its tuning points, open-loop and lock-point runs, then its
+one closed-loop run; failure note on the cost of the sign-off). Every other run yields to that
+chain: a bench that is not on it calls yield_priority() first, which lowers its own priority
+(and so its children's) by BACKGROUND_NICE; the loop bench names its chain with
+urgent_only(names), and every other deck that it runs is lowered by BACKGROUND_NICE as it
+starts. Priority moves only the order in which the kernel serves runnable processes: no run's
+result depends on it.
 """
 import os
 import re
@@ -27,6 +37,34 @@ from . import MeasureError
 
 _WRITING = set()          # data files that running decks of this process are writing
 _WRITING_LOCK = threading.Lock()
+
+# Nice increment of the runs that are not on the loop bench's chain: at 10 a runnable process
+# gets about a tenth of the CPU share of one at 0 when the two share a core, so the chain's
+# runs (at most one each per loop bench) keep a core each while any are free.
+BACKGROUND_NICE = 10
+_URGENT = None            # None: every deck at this process's priority; else the urgent names
+
+
+def yield_priority():
+    """Lower this process's priority (and that of every child it starts) by BACKGROUND_NICE:
+    for a bench whose runs are not on the loop bench's chain. Returns the new niceness."""
+    return os.nice(BACKGROUND_NICE)
+
+
+def urgent_only(names):
+    """From now on the decks of this process named in `names` run at its own priority and
+    every other deck is lowered by BACKGROUND_NICE as it starts. An empty `names` fails: it
+    would lower every run, the chain's too."""
+    global _URGENT
+    names = frozenset(names)
+    if not names:
+        raise MeasureError("urgent_only needs the names of the decks on the chain")
+    _URGENT = names
+
+
+def deck_nice(name):
+    """The nice increment that run_deck gives the deck `name` as it starts (0 or BACKGROUND_NICE)."""
+    return 0 if _URGENT is None or name in _URGENT else BACKGROUND_NICE
 
 
 def own_data(text, file, name):
@@ -73,6 +111,13 @@ def _run_deck(folder, name, text, files, kept=None):
                                     stderr=subprocess.STDOUT)
         except FileNotFoundError:
             raise MeasureError("ngspice is not on the PATH") from None
+        lower = deck_nice(name)
+        if lower:
+            try:
+                os.setpriority(os.PRIO_PROCESS, proc.pid,
+                               os.getpriority(os.PRIO_PROCESS, 0) + lower)
+            except ProcessLookupError:
+                pass      # it has ended already; wait_cpu reads its status
         returncode, cpu_s = wait_cpu(proc)
     with open(log_path, "a") as log:
         log.write(f"\ncpu seconds of this run (ngspice, user + system): {cpu_s:.2f}\n")
