@@ -2,9 +2,9 @@ Ugari buffers bench: untrimmed duty cycle of I, IB, Q, QB on the injection-locke
 * What it does (sign-off bench "buffers"; post script ugari_meas.duty)
 *   Circuit: as the main ring in ugari_core. One ugari_bias feeding one ugari_ring whose
 *   ugari_injsw is driven by a real ugari_pulse; REF from a pulse source (100 ps edges)
-*   through 50 ohm into the pulse generator, INJ_EN through 1 kohm. One ugari_buf on each of
-*   the four tap pairs (taps 0 and 2 give I/IB and Q/QB, taps 1 and 3 carry equal buffers
-*   as in the core); 50 fF on each of the eight buffer outputs. VCTRL through 14.9 kohm (the
+*   through 50 ohm into the pulse generator, INJ_EN through 1 kohm. A ugari_buf on taps 0
+*   and 2 (I/IB and Q/QB), 50 fF on each of their four outputs, and the dummy tap load
+*   ugari_bufdum on taps 1 and 3, as in the core. VCTRL through 14.9 kohm (the
 *   loop filter's resistor), band bits and EN through 1 kohm. Every transient starts the
 *   ring at band 15 from a kick on tap 0 (0.2 V either side of vdd/2, failure note on the
 *   hard start kick): started by the kick alone at the lowest currents, the ring may stay
@@ -91,17 +91,13 @@ XBIAS VCTRL EN VBNF VBPF VBNC VBPC CPB VDD 0 ugari_bias
 XPULSE REF INJ_EN PULSE VDD 0 ugari_pulse
 XRING P0 N0 P1 N1 P2 N2 P3 N3 PULSE VBNF VBPF VBNC VBPC BAND0 BAND1 BAND2 BAND3 VDD 0 ugari_ring
 XBI P0 N0 I IB VDD 0 ugari_buf
-XB1 P1 N1 D1P D1N VDD 0 ugari_buf
+XB1 P1 N1 VDD 0 ugari_bufdum
 XBQ P2 N2 Q QB VDD 0 ugari_buf
-XB3 P3 N3 D3P D3N VDD 0 ugari_buf
+XB3 P3 N3 VDD 0 ugari_bufdum
 CLI I 0 50f
 CLIB IB 0 50f
-CL1P D1P 0 50f
-CL1N D1N 0 50f
 CLQ Q 0 50f
 CLQB QB 0 50f
-CL3P D3P 0 50f
-CL3N D3N 0 50f
 
 .ic v(P0)={vdd/2+0.2} v(N0)={vdd/2-0.2}
 

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Command of the signoff bench `injection`: injection lock range of the main ring.
 
-The main ring (ugari_ring with its four ugari_buf loads, 50 fF on each buffer output, and
-ugari_bias), injected by the real ugari_pulse from a reference through 50 ohm with 100 ps
+The main ring (ugari_ring with its tap loads as in ugari_core: ugari_buf on taps 0 and 2,
+50 fF on each buffer output, ugari_bufdum on taps 1 and 3; and ugari_bias), injected by the real ugari_pulse from a reference through 50 ohm with 100 ps
 edges, INJ_EN high (benches/injection.sp). Everything it presets comes from its own runs at
 the corner it is given:
 

@@ -5,8 +5,9 @@
 * below and replaces the line "* STIMULUS" with the VCTRL and band-bit sources of the run
 * (piecewise-linear steps for the band and VCTRL searches, constants for a lock run).
 *
-* Circuit: as the main ring in ugari_core. One ugari_bias feeding one ugari_ring, one ugari_buf
-* on each tap pair with 50 fF on each buffer output (the distribution load); ugari_pulse makes
+* Circuit: as the main ring in ugari_core. One ugari_bias feeding one ugari_ring, a ugari_buf
+* on taps 0 and 2 (I and Q) with 50 fF on each buffer output (the distribution load) and the
+* dummy tap load ugari_bufdum on taps 1 and 3, as in the core; ugari_pulse makes
 * PULSE from REF and INJ_EN and drives the ring's ugari_injsw (the short across stage 3).
 * REF comes from a source through 50 ohm with 100 ps edges; INJ_EN through 1 kohm (a logic
 * output). VCTRL through 14.9 kohm (the loop filter's resistor), band bits through 1 kohm.
@@ -40,17 +41,13 @@ XBIAS VCTRL EN VBNF VBPF VBNC VBPC CPB VDD 0 ugari_bias
 XPUL REF INJ_EN PULSE VDD 0 ugari_pulse
 XRING P0 N0 P1 N1 P2 N2 P3 N3 PULSE VBNF VBPF VBNC VBPC BAND0 BAND1 BAND2 BAND3 VDD 0 ugari_ring
 XB0 P0 N0 O0 OB0 VDD 0 ugari_buf
-XB1 P1 N1 O1 OB1 VDD 0 ugari_buf
+XB1 P1 N1 VDD 0 ugari_bufdum
 XB2 P2 N2 O2 OB2 VDD 0 ugari_buf
-XB3 P3 N3 O3 OB3 VDD 0 ugari_buf
+XB3 P3 N3 VDD 0 ugari_bufdum
 CL0 O0 0 50f
 CLB0 OB0 0 50f
-CL1 O1 0 50f
-CLB1 OB1 0 50f
 CL2 O2 0 50f
 CLB2 OB2 0 50f
-CL3 O3 0 50f
-CLB3 OB3 0 50f
 
 .options method=trap
 .tran 25p {tstop} 0 25p

@@ -11,9 +11,9 @@
 *
 * Circuit: as either ring in ugari_core. One ugari_bias feeding one ugari_ring, its
 * ugari_injsw driven by one ugari_pulse from REF (REF through 50 ohm with 100 ps edges, as in
-* the loop bench; INJ_EN high through 1 kohm), one ugari_buf on each tap pair; the
-* tap-0 buffer drives the divider's input (5 fF, the estimate used in the loop bench for the
-* logic's input), the other buffers drive nothing, as the replica's dummies. VCTRL through
+* the loop bench; INJ_EN high through 1 kohm), a ugari_buf on tap 0 and the dummy tap load
+* ugari_bufdum on taps 1-3, as the replica; the tap-0 buffer drives the divider's input (5 fF,
+* the estimate used in the loop bench for the logic's input). VCTRL through
 * 14.9 kohm (the loop filter's resistor) into the bias cell's gate; the band bits through
 * 1 kohm, as in the loop bench. EN high. The ring starts from a kick on tap 0 (.ic 0.2 V
 * either side of vdd/2), as in the loop bench.
@@ -43,9 +43,9 @@ RREF REFS REF 50
 XPUL REF INJ_EN PULSE VDD 0 ugari_pulse
 XRING P0 N0 P1 N1 P2 N2 P3 N3 PULSE VBNF VBPF VBNC VBPC BAND0 BAND1 BAND2 BAND3 VDD 0 ugari_ring
 XB0 P0 N0 O0 OB0 VDD 0 ugari_buf
-XB1 P1 N1 O1 OB1 VDD 0 ugari_buf
-XB2 P2 N2 O2 OB2 VDD 0 ugari_buf
-XB3 P3 N3 O3 OB3 VDD 0 ugari_buf
+XB1 P1 N1 VDD 0 ugari_bufdum
+XB2 P2 N2 VDD 0 ugari_bufdum
+XB3 P3 N3 VDD 0 ugari_bufdum
 CL0 O0 0 5f
 
 .options method=trap

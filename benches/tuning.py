@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Command of the signoff bench `tuning`: benches/tuning.sp in four decks side by side.
 
-benches/tuning.sp steps one ring (with its four tap buffers and their 50 fF loads, biased by
+benches/tuning.sp steps one ring (with its tap loads as the main ring's: buffers on taps 0 and 2
+into 50 fF, the dummy tap load on taps 1 and 3; biased by
 ugari_bias from VCTRL through 10 kohm) through every band code, six VCTRL points in each, in
 one transient. This command runs it as four decks of four bands each (bands 4g .. 4g + 3 in
 deck g), side by side, each ngspice run on one thread, and joins their tuning.dat lines in

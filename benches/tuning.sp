@@ -1,8 +1,9 @@
-Ugari tuning bench: one ring with its four tap buffers, every band over the control range
+Ugari tuning bench: one ring with its tap loads as the main ring's, every band over the control range
 * What it does
-*   One ugari_ring (four ugari_delay stages, its ugari_injsw held off), loaded on each
-*   of its four tap pairs by one ugari_buf (each buffer output with the 50 fF
-*   distribution load), biased by ugari_bias from VCTRL. One transient steps the band
+*   One ugari_ring (four ugari_delay stages, its ugari_injsw held off), loaded as the
+*   main ring in ugari_core: a ugari_buf on tap pairs 0 and 2 (each buffer output with the
+*   50 fF distribution load) and the dummy tap load ugari_bufdum on taps 1 and 3, biased
+*   by ugari_bias from VCTRL. One transient steps the band
 *   code 0..15 (binary-weighted pulse sources, 100 ps edges) and, inside each band,
 *   VCTRL over 0.40 .. 1.40 V in 0.20 V steps (6 points, both ends included); VCTRL is
 *   driven through 10 kohm, the order of the loop filter's resistor.
@@ -76,19 +77,16 @@ XBIAS VCTRL EN VBNF VBPF VBNC VBPC CPB VDDB 0 ugari_bias
 * the ring, injection switch off (PULSE at VSS)
 XRING P0 N0 P1 N1 P2 N2 P3 N3 0 VBNF VBPF VBNC VBPC BAND0 BAND1 BAND2 BAND3 VDDR 0 ugari_ring
 
-* one buffer on each tap pair, each output with the 50 fF distribution load
+* as the main ring in ugari_core: a buffer on taps 0 and 2, each output with the 50 fF
+* distribution load, and the dummy tap load ugari_bufdum on taps 1 and 3
 XB0 P0 N0 O0 OB0 VDDO 0 ugari_buf
-XB1 P1 N1 O1 OB1 VDDO 0 ugari_buf
+XB1 P1 N1 VDDO 0 ugari_bufdum
 XB2 P2 N2 O2 OB2 VDDO 0 ugari_buf
-XB3 P3 N3 O3 OB3 VDDO 0 ugari_buf
+XB3 P3 N3 VDDO 0 ugari_bufdum
 CL0 O0 0 50f
 CLB0 OB0 0 50f
-CL1 O1 0 50f
-CLB1 OB1 0 50f
 CL2 O2 0 50f
 CLB2 OB2 0 50f
-CL3 O3 0 50f
-CLB3 OB3 0 50f
 
 .options method=trap
 .control

@@ -49,13 +49,13 @@ SIZES (L = 0.15 um unless given):
    replica-biased VMID, put every output 0.9 to 1.3 points high at ff and ss).
  CWXA..CWYB: estimated wire loads (0.5 fF each) of the internal nets, plain capacitors by intent.
  CWO, CWOB: estimated wire loads (3 fF each) of OUT and OUTB: the drain strap of the four-finger
-   driver and its route to the pin, taken at the upper end of the estimate. The dummy buffers of
-   ugari_core drive nothing else; at ff, -40 C such a bare output edge (a few ps) made ngspice fail
-   Newton after each edge: 11.5 Newton iterations a time point with 2 fF, 5.1 with 3 fF (tt: 4.5).
+   driver and its route to the pin, taken at the upper end of the estimate. A buffer whose
+   outputs drive nothing else (the dummy buffers that ugari_core had) at ff, -40 C made ngspice fail
+   Newton after each such bare edge (a few ps): 11.5 Newton iterations a time point with 2 fF, 5.1
+   with 3 fF (tt: 4.5).
    The extraction of the drawn cell replaces the estimate.
- The five dummies in ugari_core stay whole buffers: a 12-FET input half loaded the ring alike
-   within 0.006 % at the three corners, but not yet shown in the mismatch run, with no cell or
-   layout of its own, and the ring stage is to be redesigned (docs/clock_cells.md).} -200 -700 0 0 0.3 0.3 {}
+ The five taps of ugari_core whose buffers would drive nothing carry ugari_bufdum, this cell's
+   input half (its notes; bench dummyload), not whole buffers.} -200 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -250 -200 0 0 {name=CCA model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} -250 -230 0 0 {name=l1 lab=INP}
 C {lab_pin.sym} -250 -170 0 0 {name=l2 lab=GA}

@@ -9,9 +9,14 @@
 *   Replica: tap 0 -> ugari_buf -> ugari_div8 -> FB, closing the loop at the PFD.
 *   Main: REF -> ugari_pulse (INJ_EN gated) -> PULSE; tap 0 -> ugari_buf -> I/IB, tap 2 (90
 *   degrees later in a four-stage differential ring) -> ugari_buf -> Q/QB.
-*   Every ring tap pair drives one ugari_buf, so that all eight stages of both rings carry the
-*   same load; the buffers on taps 1 and 3, and on the replica's taps 1-3, are dummies whose
-*   outputs go nowhere (their input capacitance is the load that matters to the ring).
+*   Every ring tap pair carries the same load, so that all eight stages of both rings match:
+*   a ugari_buf on the taps whose outputs are used (main ring taps 0 and 2, replica tap 0),
+*   and on every other tap (main ring taps 1 and 3, replica taps 1-3) ugari_bufdum, the
+*   buffer's input half: what a tap sees of a buffer is its input half, and the left-out
+*   second latch and drivers of the five dummies cost a sixth of the closed loop's Newton
+*   iterations at ff_n40C_1v89 (failure note on the ff rejected time points). The dummy gives
+*   the ring the frequency of a whole buffer within 0.1 % at every corner and in the mismatch
+*   run (bench dummyload, row dummy_load).
 *
 * Not built yet (pending): the quadrature stage. QT0..QT4 and IQ_CLK are not connected inside,
 * and nothing drives IQ_OUT.
@@ -31,15 +36,15 @@ xrings MP0 MN0 MP1 MN1 MP2 MN2 MP3 MN3 RP0 RN0 RP1 RN1 RP2 RN2 RP3 RN3 PULSE
 
 * replica: buffer and divider close the loop; dummy buffers on the other taps
 xbr0   RP0 RN0 RCK RCKB VDD VSS ugari_buf
-xbr1   RP1 RN1 RD1P RD1N VDD VSS ugari_buf
-xbr2   RP2 RN2 RD2P RD2N VDD VSS ugari_buf
-xbr3   RP3 RN3 RD3P RD3N VDD VSS ugari_buf
+xbr1   RP1 RN1 VDD VSS ugari_bufdum
+xbr2   RP2 RN2 VDD VSS ugari_bufdum
+xbr3   RP3 RN3 VDD VSS ugari_bufdum
 xdiv   RCK FB VDD VSS ugari_div8
 
 * main: injection pulse, I and Q buffers, dummy buffers on taps 1 and 3
 xpulse REF INJ_EN PULSE VDD VSS ugari_pulse
 xbi    MP0 MN0 I IB VDD VSS ugari_buf
-xbm1   MP1 MN1 MD1P MD1N VDD VSS ugari_buf
+xbm1   MP1 MN1 VDD VSS ugari_bufdum
 xbq    MP2 MN2 Q QB VDD VSS ugari_buf
-xbm3   MP3 MN3 MD3P MD3N VDD VSS ugari_buf
+xbm3   MP3 MN3 VDD VSS ugari_bufdum
 .ends ugari_core

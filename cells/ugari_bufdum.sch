@@ -1,0 +1,123 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {ugari_bufdum: dummy tap load, the input half of ugari_buf, on the ring taps whose buffers drive nothing.
+PURPOSE: every tap of both rings carries the same load (main ring taps 1 and 3, replica taps 1-3 in
+ugari_core; taps 0 and 2 of the main ring and tap 0 of the replica carry whole ugari_buf). What a ring
+tap sees of a buffer is its input half: the coupling capacitor into the self-biased first inverter,
+whose gain (the Miller multiplication of its gate-drain capacitance) follows what its output drives,
+the XA/XB latch and the second inverters. The second latch and the output drivers sit two stages
+further on and do not reach the tap; in a dummy they only cost simulation time: the drivers of the
+five dummies, whose outputs drive nothing but their wire, made a sixth of the closed loop's Newton
+iterations at ff_n40C_1v89 (failure note on the ff rejected time points).
+TOPOLOGY AND SIZES: those of ugari_buf, device for device and in its order (its notes give the reasons):
+INP -> MIM CCA 4.5 x 4.5 um -> GA, RBA xhigh_po 0.35 x 140 um from XA to GA; inverter MP1A W=2.4 /
+MN1A W=0.84 -> XA; the same on INN -> GB -> XB; latch MPLA/MNLA, MPLB/MNLB W=1 / 0.42 L=0.3; second
+inverters MP2A/MN2A, MP2B/MN2B W=2.9 (nf=2) / 1 -> YA, YB; wire estimates CWXA..CWYB 0.5 fF.
+CGYA, CGYB: 20 fF each on YA and YB in place of the left-out drivers' gates (MP3 W=8.6 nf=4 and MN3
+W=3 nf=2) and the YA/YB latch, plain capacitors by intent, as the wire estimates: the figure that
+gave a ring loaded by this dummy the frequency of the ring loaded by whole buffers within 0.006 % at
+tt_025C_1v80, ss_105C_1v71 and ff_n40C_1v89 (15 fF: within 0.014 %; nothing on YA/YB without the
+drivers: up to 0.059 %), scratch one-ring runs of that failure note, schematic. The mismatch run
+of the dummyload bench holds it to 0.1 % (README). 12 FETs against the buffer's 20.
+LAYOUT: not drawn (nor is ugari_buf). Its drawing must be the buffer's own input half, with the
+drivers' gates drawn as in the buffer, so that the extracted tap loads stay alike.} -200 -700 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -250 -200 0 0 {name=CCA model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} -250 -230 0 0 {name=l1 lab=INP}
+C {lab_pin.sym} -250 -170 0 0 {name=l2 lab=GA}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -150 -200 0 0 {name=RBA L=140 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -150 -230 0 0 {name=l3 lab=XA}
+C {lab_pin.sym} -150 -170 0 0 {name=l4 lab=GA}
+C {lab_pin.sym} -170 -200 0 0 {name=l5 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -250 200 0 0 {name=CCB model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} -250 170 0 0 {name=l6 lab=INN}
+C {lab_pin.sym} -250 230 0 0 {name=l7 lab=GB}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -150 200 0 0 {name=RBB L=140 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -150 170 0 0 {name=l8 lab=XB}
+C {lab_pin.sym} -150 230 0 0 {name=l9 lab=GB}
+C {lab_pin.sym} -170 200 0 0 {name=l10 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -240 0 0 {name=MP1A L=0.15 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -210 0 0 {name=l19 lab=XA}
+C {lab_pin.sym} -20 -240 0 0 {name=l20 lab=GA}
+C {lab_pin.sym} 20 -270 0 0 {name=l21 lab=VDD}
+C {lab_pin.sym} 20 -240 0 0 {name=l22 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -160 0 0 {name=MN1A L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -190 0 0 {name=l23 lab=XA}
+C {lab_pin.sym} -20 -160 0 0 {name=l24 lab=GA}
+C {lab_pin.sym} 20 -130 0 0 {name=l25 lab=VSS}
+C {lab_pin.sym} 20 -160 0 0 {name=l26 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -240 0 0 {name=MP2A L=0.15 W=2.9 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 -210 0 0 {name=l27 lab=YA}
+C {lab_pin.sym} 480 -240 0 0 {name=l28 lab=XA}
+C {lab_pin.sym} 520 -270 0 0 {name=l29 lab=VDD}
+C {lab_pin.sym} 520 -240 0 0 {name=l30 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -160 0 0 {name=MN2A L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 -190 0 0 {name=l31 lab=YA}
+C {lab_pin.sym} 480 -160 0 0 {name=l32 lab=XA}
+C {lab_pin.sym} 520 -130 0 0 {name=l33 lab=VSS}
+C {lab_pin.sym} 520 -160 0 0 {name=l34 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 160 0 0 {name=MP1B L=0.15 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 190 0 0 {name=l35 lab=XB}
+C {lab_pin.sym} -20 160 0 0 {name=l36 lab=GB}
+C {lab_pin.sym} 20 130 0 0 {name=l37 lab=VDD}
+C {lab_pin.sym} 20 160 0 0 {name=l38 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=MN1B L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 210 0 0 {name=l39 lab=XB}
+C {lab_pin.sym} -20 240 0 0 {name=l40 lab=GB}
+C {lab_pin.sym} 20 270 0 0 {name=l41 lab=VSS}
+C {lab_pin.sym} 20 240 0 0 {name=l42 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 500 160 0 0 {name=MP2B L=0.15 W=2.9 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 190 0 0 {name=l43 lab=YB}
+C {lab_pin.sym} 480 160 0 0 {name=l44 lab=XB}
+C {lab_pin.sym} 520 130 0 0 {name=l45 lab=VDD}
+C {lab_pin.sym} 520 160 0 0 {name=l46 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 500 240 0 0 {name=MN2B L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 210 0 0 {name=l47 lab=YB}
+C {lab_pin.sym} 480 240 0 0 {name=l48 lab=XB}
+C {lab_pin.sym} 520 270 0 0 {name=l49 lab=VSS}
+C {lab_pin.sym} 520 240 0 0 {name=l50 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 250 -240 0 0 {name=MPLA L=0.3 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 270 -210 0 0 {name=l67 lab=XB}
+C {lab_pin.sym} 230 -240 0 0 {name=l68 lab=XA}
+C {lab_pin.sym} 270 -270 0 0 {name=l69 lab=VDD}
+C {lab_pin.sym} 270 -240 0 0 {name=l70 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 250 -160 0 0 {name=MNLA L=0.3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 270 -190 0 0 {name=l71 lab=XB}
+C {lab_pin.sym} 230 -160 0 0 {name=l72 lab=XA}
+C {lab_pin.sym} 270 -130 0 0 {name=l73 lab=VSS}
+C {lab_pin.sym} 270 -160 0 0 {name=l74 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 250 160 0 0 {name=MPLB L=0.3 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 270 190 0 0 {name=l75 lab=XA}
+C {lab_pin.sym} 230 160 0 0 {name=l76 lab=XB}
+C {lab_pin.sym} 270 130 0 0 {name=l77 lab=VDD}
+C {lab_pin.sym} 270 160 0 0 {name=l78 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 250 240 0 0 {name=MNLB L=0.3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 270 210 0 0 {name=l79 lab=XA}
+C {lab_pin.sym} 230 240 0 0 {name=l80 lab=XB}
+C {lab_pin.sym} 270 270 0 0 {name=l81 lab=VSS}
+C {lab_pin.sym} 270 240 0 0 {name=l82 lab=VSS}
+C {capa.sym} 0 400 0 0 {name=CWXA m=1 value=0.5f footprint=1206 device="estimated wire load: estimated wire load of net XA"}
+C {lab_pin.sym} 0 370 0 0 {name=l99 lab=XA}
+C {lab_pin.sym} 0 430 0 0 {name=l100 lab=VSS}
+C {capa.sym} 250 400 0 0 {name=CWXB m=1 value=0.5f footprint=1206 device="estimated wire load: estimated wire load of net XB"}
+C {lab_pin.sym} 250 370 0 0 {name=l101 lab=XB}
+C {lab_pin.sym} 250 430 0 0 {name=l102 lab=VSS}
+C {capa.sym} 500 400 0 0 {name=CWYA m=1 value=0.5f footprint=1206 device="estimated wire load: estimated wire load of net YA"}
+C {lab_pin.sym} 500 370 0 0 {name=l103 lab=YA}
+C {lab_pin.sym} 500 430 0 0 {name=l104 lab=VSS}
+C {capa.sym} 750 400 0 0 {name=CWYB m=1 value=0.5f footprint=1206 device="estimated wire load: estimated wire load of net YB"}
+C {lab_pin.sym} 750 370 0 0 {name=l105 lab=YB}
+C {lab_pin.sym} 750 430 0 0 {name=l106 lab=VSS}
+C {capa.sym} 1000 400 0 0 {name=CGYA m=1 value=20f footprint=1206 device="gates of the left-out drivers on net YA"}
+C {lab_pin.sym} 1000 370 0 0 {name=l201 lab=YA}
+C {lab_pin.sym} 1000 430 0 0 {name=l202 lab=VSS}
+C {capa.sym} 1250 400 0 0 {name=CGYB m=1 value=20f footprint=1206 device="gates of the left-out drivers on net YB"}
+C {lab_pin.sym} 1250 370 0 0 {name=l203 lab=YB}
+C {lab_pin.sym} 1250 430 0 0 {name=l204 lab=VSS}
+C {ipin.sym} -300 -400 0 0 {name=p1 lab=INP}
+C {ipin.sym} -300 -370 0 0 {name=p2 lab=INN}
+C {iopin.sym} 1300 -330 0 0 {name=p5 lab=VDD}
+C {iopin.sym} 1300 -300 0 0 {name=p6 lab=VSS}

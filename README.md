@@ -34,6 +34,11 @@ reference edge.
                                                                BAND[3:0], QT[4:0], IQ_CLK, locked, cal_fail
 ```
 
+Every tap pair of both rings carries the same load: a ugari_buf where its outputs are used
+(main ring taps 0 and 2, replica tap 0), and ugari_bufdum, the buffer's input half, on the
+other five (docs/clock_cells.md; the bench `dummyload` holds its ring frequency to a whole
+buffer's).
+
 The charge pump's current follows the band code (1 + 0.75 BAND units): in a current-starved
 ring the frequency follows the total starve current, so K_VCO at a given frequency falls as the
 band's share of that current rises, and a pump current that rises with the band holds the loop
@@ -270,7 +275,7 @@ block list, with their reasons:
 |---|---|
 | `cells/` | leaf cells, hand-written xschem schematics (`make netlists` writes `build/NAME.spice`) |
 | `spice/` | the levels above: `ugari_ring`, `ugari_rings`, `ugari_core` (hand-written SPICE) |
-| `benches/` | ngspice benches: `tuning.sp` (run by `tuning.py` as four decks side by side); `loop.sp` and `loop_search.sp` (run by `loop.py`); `injection.sp` (run by `injection.py`); `buffers.sp`; `cp_gain.sp` (the pump-gain bench, for `make loopdesign`); `model.py` (the model, loopgain and band-code benches, and the block measurements of the loop bench); `logic.py` (the logic bench); `ring_startup.sp` |
+| `benches/` | ngspice benches: `tuning.sp` (run by `tuning.py` as four decks side by side); `loop.sp` and `loop_search.sp` (run by `loop.py`); `injection.sp` (run by `injection.py`); `buffers.sp`; `dummyload.sp` (the dummy tap load against whole buffers); `cp_gain.sp` (the pump-gain bench, for `make loopdesign`); `model.py` (the model, loopgain and band-code benches, and the block measurements of the loop bench); `logic.py` (the logic bench); `ring_startup.sp` |
 | `layout/` | the drawn rings: `ugari_rings.tcl` (Magic Tcl), `check.sh` (DRC, extraction, LVS, tap capacitances), `render.py` (the picture), `README.md` (floorplan and results); everything they write goes to `build/layout/` |
 | `rtl/` | the logic `ugari_ctrl` (SystemVerilog, one module a file) and its benches in `rtl/tb/` |
 | `ugari_meas/` | measurement code of the benches (Python), tested in `tests/`; `ugari_meas.spice` runs every ngspice deck of the bench scripts |

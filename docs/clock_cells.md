@@ -159,24 +159,48 @@ thread, trap:
   The present buffer was not run in this deck; its bench run at ff (table above) missed no
   edge.
 
-### The dummy buffers of ugari_core
+### The dummy tap load of ugari_core (ugari_bufdum)
 
-Five of the eight ugari_buf in ugari_core drive nothing (the main ring's taps 1 and 3, the
-replica's taps 1-3): they are there so that every tap of both rings carries the same load.
-They are 100 of the core's 667 FETs and, with outputs that drive only the 3 fF wire estimate,
-the cause of a sixth of the closed loop's Newton iterations at ff_n40C_1v89 (failure note on
-the ff rejected time points). A dummy of the buffer's input half (12 FETs: coupling
-capacitors, bias resistors, first inverters, first latch and second inverters, 20 fF on the
-second inverters' outputs for the drivers' gates) gave a ring loaded by it the frequency of
-the ring loaded by whole buffers within 0.006 % at tt_025C_1v80, ss_105C_1v71 and
-ff_n40C_1v89 (scratch one-ring runs of that note, schematic), against the 0.1 % that a dummy
-must hold. The dummies stay whole buffers for now, because:
-- that equivalence has not been run in the mismatch samples, where a dummy's own devices set
-  its tap's load and so the two rings' match, which matters more than the run time;
-- the cheaper dummy has no schematic cell and no layout (its layout must be the buffer's own
-  input half, so that the extracted loads stay alike);
-- the ring stage is to be redesigned for matching and speed, which changes the load that a
-  dummy must equal; the equivalence is to be shown again on that stage.
+Five tap pairs of ugari_core carry a buffer whose outputs would drive nothing (the main ring's
+taps 1 and 3, the replica's taps 1-3): it is there so that every tap of both rings carries the
+same load. As whole ugari_buf they were 100 of the core's 667 FETs and, with outputs that drive
+only the 3 fF wire estimate, the cause of a sixth of the closed loop's Newton iterations at
+ff_n40C_1v89 (failure note on the ff rejected time points). They are now ugari_bufdum, the
+buffer's input half (12 FETs: coupling capacitors, bias resistors, first inverters, first
+latch and second inverters, device for device as in the buffer, with 20 fF on the second
+inverters' outputs for the drivers' gates); the core has 627 FETs.
+
+What a ring tap sees of a buffer is its input half: the coupling capacitor into the
+self-biased first inverter, whose Miller capacitance follows that inverter's gain and so what
+it drives. The bench `dummyload` (benches/dummyload.sp, ugari_meas.dummyload) holds the
+dummy to it: one ring as the replica, its taps 1-3 wired to both a whole buffer and a dummy
+through resistors (1 ohm to the load in use, 1 Tohm to the other), the band code counted down
+at mid-range VCTRL, run once with each load in one deck (alterparam and reset keep the
+netlist and a mismatch sample's every draw). `signoff sim signoff/ugari.toml dummyload`
+(schematic, 2026-12-20), frequency with the dummies against whole buffers:
+
+| corner | band nearest 800 MHz | difference | band nearest 640 MHz | difference | largest over all 16 bands |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 2 (798.87 MHz) | -0.0036 % | 1 (680.28 MHz) | -0.0075 % | 0.0075 % |
+| ss_105C_1v71 | 5 (782.60 MHz) | -0.0089 % | 3 (646.79 MHz) | -0.0076 % | 0.0095 % |
+| ff_n40C_1v89 | 0 (811.64 MHz) | +0.020 % | 0 | +0.020 % | 0.156 % (band 15, 2.22 GHz) |
+
+In the ten mismatch samples at tt the difference at the band nearest 800 MHz was +0.059,
++0.170, -0.019, +0.253, +0.295, +0.053, -0.064, -0.046, +0.029 and -0.072 % (mean +0.066 %,
+sigma 0.132 %), and at the band nearest 640 MHz +0.079, +0.065, -0.031, +0.229, -0.077,
++0.052, -0.167, -0.001, +0.149 and -0.126 % (mean +0.017 %, sigma 0.123 %). In a single sample
+the difference is set by the loads' own devices, which are other devices with other draws: the
+same deck with a second set of whole buffers in place of the dummies (a scratch copy of the
+deck, the same runs) gave exactly the first set's frequency at the three corners (within
+3e-5 %) and, in the ten samples, -0.027 to +0.563 % at 800 MHz (sigma 0.175 %) and -0.261 to
++0.376 % at 640 MHz (sigma 0.160 %): two sets of whole buffers differ by more than a set of
+whole buffers and a set of dummies. So in the mismatch run the rows hold the dummy's own
+offset, the mean of the signed difference over the samples, within 0.1 %
+(dummy_load_mismatch_800 and _640), and each corner's difference within 0.1 % (dummy_load).
+
+The dummy has no layout (nor has the buffer): its drawing must be the buffer's own input half
+with the drivers' gates drawn as in the buffer, so that the extracted tap loads stay alike.
+When the ring stage is redesigned, the rows rerun the equivalence on the new stage.
 
 ### Earlier sizes (stand-in runs, not re-run with the present buffer)
 

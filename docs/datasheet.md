@@ -63,7 +63,8 @@ From the logic bench (RTL, around its SystemVerilog loop stand-in): cold lock 7.
 | `ugari_lf` | R1 19.3 kohm (high-sheet poly, L 18.4 um) + C1 14.6 pF (8 MIM squares of 30 um), C2 1.40 pF (MIM 30 x 23 um), LF_PRE preset to VDD/2 |
 | `ugari_bias` | resistor-referenced mirror for the offset/band units and the charge pump; source-degenerated V-to-I for the fine units; EN off state |
 | `ugari_div8` | three TSPC divide-by-2 stages |
-| `ugari_buf` | input inverters self-biased through 800 kohm, a cross-coupled restoring latch (L 0.3 um), driver into 50 fF; one on every tap pair of both rings |
+| `ugari_buf` | input inverters self-biased through 800 kohm, a cross-coupled restoring latch (L 0.3 um), driver into 50 fF; on the tap pairs whose outputs are used (main ring taps 0 and 2, replica tap 0) |
+| `ugari_bufdum` | the buffer's input half (coupling capacitors, self-biased inverters, first latch, second inverters, 20 fF for the drivers' gates; 12 FETs against 20): the same tap load on every other tap pair of both rings (main ring taps 1 and 3, replica taps 1-3), at a fraction of the simulation time |
 | `ugari_ctrl` | SystemVerilog: FB counted in its own clock domain (Gray code, two-flop synchroniser), windows of 2^k REF cycles, sequencer, lock detector, registers |
 
 Block notes: `docs/ring.md` (delay stage, rings, switch, bias, injection bench),

@@ -54,7 +54,7 @@ drive nothing 5.62 and 4.59 (1.92 rejected a ns at ff); with 50 fF on every outp
 4.13 (6.58 rejected a ns at ff, none at tt); with buffers without drivers 4.63 at ff, none
 rejected.
 
-**Fix (found, not built yet).** A cheaper dummy, the input half of the buffer (ugari_bufdum, a
+**Fix.** A cheaper dummy, the input half of the buffer (ugari_bufdum, a
 scratch subcircuit): the coupling capacitors, the bias resistors, the self-biased first
 inverters, the first latch and the second inverters, with 20 fF on YA and YB for the drivers'
 gates; the second latch and the output drivers are left out (12 FETs instead of 20). The ring
@@ -97,14 +97,14 @@ buffer drives nothing load the ring alike within 0.01 % (the main-ring layout ag
 replica layout above). The replica buffer's RCKB still drives nothing; loading it gained
 nothing measurable (281.7 against 280.6 iterations a ns).
 
-It is not built: the dummies stay whole ugari_buf (docs/clock_cells.md gives the reason). The
-equivalence has not been shown in the mismatch run, which the two rings' match needs (a dummy
-whose own devices differ from a full buffer's moves its tap's load), the cheaper dummy has no
-schematic cell or layout (its layout must be the buffer's own input half, so that the
-extraction of both loads stays alike), and the ring stage is to be redesigned for matching,
-which changes the load the dummies must equal. No loop, model or tuning run was made with it.
-The rest of the rejected points at ff comes from the specification's 50 fF load on the four
-outputs, which stays.
+Built after this note's runs: ugari_bufdum (cells/ugari_bufdum.sch) is the dummy tap load of
+ugari_core and of the loop bench's search deck (docs/clock_cells.md). The equivalence was then
+run in the mismatch samples as well, by the bench `dummyload` (rows dummy_load,
+dummy_load_mismatch_800 and _640): within 0.02 % at the three corners, and a mean difference of
++0.066 % and +0.017 % over the ten samples at the bands nearest 800 and 640 MHz, while a second
+set of whole buffers differs from the first by up to 0.56 % in single samples. The rest of the
+rejected points at ff comes from the specification's 50 fF load on the four outputs, which
+stays. The figures of the closed loop with the dummy are in the README's named run.
 
 **Run.** Scratch core decks /tmp/h1/runs/{ff,tt}_base.sp, ff_base_r.sp, tt_base_r.sp,
 {ff,tt}_open.sp, ff_{noinj,nocp,divhold,pfdhold,io3,dum50,dum50r,bm1c,bm3c,brc,dumc,dumnone,dumd,dumd_r,dumd_io3}.sp,

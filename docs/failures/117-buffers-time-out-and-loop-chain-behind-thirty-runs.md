@@ -44,4 +44,13 @@ logic bench's CPU count) and the whole run 99.1 minutes with 538.0 single-core C
 ci_minutes row of signoff/pending keeps the figures):
 1. One closed-loop run a corner, each block measured once a bench, faults on short benches
    (the CI run of 823d9ac): 466.3 single-core minutes, 92.0 minutes on 8 cores.
-2. Priority for the loop bench's chain (this note): RESULT-OF-THE-CI-RUN.
+2. Priority for the loop bench's chain (this note).
+3. The dummy tap load ugari_bufdum in place of the five whole buffers that drive nothing in
+   ugari_core, and on the same taps of the benches' one-ring decks (the search deck as the
+   replica; the tuning, injection and buffers decks as the main ring), held to a whole buffer's
+   ring frequency by the dummyload bench (failure note on the ff rejected time points). In
+   `signoff sim` at tt_025C_1v80 (schematic, other runs beside it) the loop run cost 0.85 CPU
+   seconds a nanosecond against 1.26 in the CI run of 823d9ac, and the loop bench 44.1 CPU
+   minutes against 58.4.
+
+Attempts 2 and 3 went into one CI run: RESULT-OF-THE-CI-RUN.
