@@ -81,8 +81,8 @@ shell rm -f dummyload_a.dat dummyload_b.dat
 save P0 N0
 tran 25p 130.5n 0 25p
 wrdata dummyload_a.dat v(P0) v(N0)
-rusage time
 alterparam dum=1
+rusage time
 reset
 save P0 N0
 tran 25p 130.5n 0 25p
