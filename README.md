@@ -47,89 +47,104 @@ gain, and so the bandwidth, close to constant over corners (docs/loopctl.md).
 ## Results
 
 One run made these figures: `signoff run signoff/ugari.toml`, run by `.ci/run` on a clean
-clone of commit 823d9ac with an empty HOME and only ../shared beside it, 2026-12-20 (its
+clone of commit bb352fd with an empty HOME and only ../shared beside it, 2026-12-20 (its
 `build/signoff/ugari/spec/table.md`; per-corner figures from each bench's `command.log`).
 Every figure is from the **schematic** (transistor-level ngspice runs of the xschem cells with
 junction areas and estimated wire loads), except those marked **model** (the behavioural loop
 of `model/`, with parameters measured on the schematic at the same corner) and **RTL** (the
 logic in Icarus). None is from an extracted layout: the rings are drawn (`layout/`, below) but
-not yet put back into the loop. That `.ci/run` took 92.0 minutes on 8 cores and 466.3
+not yet put back into the loop. That `.ci/run` took 51.4 minutes on 8 cores and 380.4
 single-core CPU minutes (GNU time of `make test`, every process it waited for; the aim is 30
 minutes on 8 cores, the hard limit 120) and ended **SIGNOFF OPEN**: every row that failed is on
-`signoff/pending` (spec stage OPEN, 20 of 29 items passed, 5086 s: the nine rows whose benches are not built),
-and the three faults were caught (388 s). The lock check passed.
+`signoff/pending` (spec stage OPEN, 23 of 32 items passed, 2792 s: the nine rows whose benches are not built),
+and the three faults were caught (246 s). The lock check passed.
 
 | row (specification) | limit | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | status |
 |---|---|---|---|---|---|
-| lock_typical_main: main ring I phase, p-p over 50 REF cycles | at most 5 deg | 0.36 | | | met |
-| lock_typical_replica: divided replica at the PFD, p-p | at most 5 deg | 2.15 | | | met |
-| lock_main (every corner) | at most 5 deg | 0.36 | 0.16 | 0.91 | met |
-| lock_replica (every corner) | at most 5 deg | 2.15 | 1.88 | 4.05 | met |
-| ref_spur: largest spur at one REF offset (edge times) | at most -30 dBc | -53.8 | -50.8 | -55.3 | met |
-| power, 800 MHz, 50 fF loads | at most 20 mW | 4.35 | (4.11, not judged) | (5.08, not judged) | met |
-| band_low: lowest band's lowest frequency (-40/25/105 C) | at most 640 MHz | 358.0-372.9 | 173.6-253.5 | 506.2-575.8 | met |
-| band_high: highest band's highest frequency (-40/25/105 C) | at least 800 MHz | 1556.6-1687.0 | 957.5-1250.9 | 2223.3-2276.6 | met |
-| band_overlap: least overlap in 640-800 MHz (-40/25/105 C) | at least 3 % | 15.17 | 5.69 | 24.62 | met |
-| duty_cycle: largest distance from 50 % of I, IB, Q, QB | at most 3 % | 0.36 | 0.14 | 0.24 | met |
-| duty_cycle_mismatch (10 fixed-seed samples at tt) | at most 3 % | worst 2.01 (0.58-2.01, 10 samples) | | | met |
-| relock from standby (model) | at most 2 us | 1.36 | 1.50 | 1.36 | met |
+| lock_typical_main: main ring I phase, p-p over 50 REF cycles | at most 5 deg | 0.27 | | | met |
+| lock_typical_replica: divided replica at the PFD, p-p | at most 5 deg | 3.12 | | | met |
+| lock_main (every corner) | at most 5 deg | 0.27 | 0.16 | 0.14 | met |
+| lock_replica (every corner) | at most 5 deg | 3.12 | 1.97 | 0.56 | met |
+| ref_spur: largest spur at one REF offset (edge times) | at most -30 dBc | -57.7 | -50.5 | -50.5 | met |
+| power, 800 MHz, 50 fF loads | at most 20 mW | 4.02 | (3.83, not judged) | (4.66, not judged) | met |
+| band_low: lowest band's lowest frequency (-40/25/105 C) | at most 640 MHz | 357.9-373.2 | 183.7-251.8 | 506.4-575.8 | met |
+| band_high: highest band's highest frequency (-40/25/105 C) | at least 800 MHz | 1556.0-1687.0 | 955.5-1250.8 | 2220.3-2271.2 | met |
+| band_overlap: least overlap in 640-800 MHz (-40/25/105 C) | at least 3 % | 15.01 | 5.10 | 24.53 | met |
+| duty_cycle: largest distance from 50 % of I, IB, Q, QB | at most 3 % | 0.34 | 0.13 | 0.25 | met |
+| duty_cycle_mismatch (10 fixed-seed samples at tt) | at most 3 % | worst 1.88 (0.58-1.88, 10 samples) | | | met |
+| relock from standby (model) | at most 2 us | 1.36 | 1.49 | 1.36 | met |
 | cold_lock (stretch; model) | printed (at most 20 us) | 10.13 | 7.09 | 10.64 | printed |
-| model_agreement: 90-degree REF step after the hold window of the loop bench's run, main ring I, largest difference of the responses (model and schematic) | at most 20 % | 7.5 | 13.7 | 8.4 | met |
+| model_agreement: 90-degree REF step after the hold window of the loop bench's run, main ring I, largest difference of the responses (model and schematic) | at most 20 % | 8.1 | 13.4 | 9.8 | met |
 | logic_bench: failed checks of the logic's bench (RTL) | 0 | 0 | | | met |
 | logic_reset: outputs unknown after reset (Icarus, RTL) | 0 | 0 | | | met |
-| loop_bandwidth / _640 (project rows: 2 MHz +/-30 %; loopgain bench, loop equations with parameters from transistors) | 1.4 to 2.6 MHz | 2.18 / 1.75 | 2.25 / 1.84 | 1.94 / 1.90 | met |
-| loop_phase_margin / _640 (project rows; loopgain bench) | at least 50 deg | 56.8 / 56.9 | 54.7 / 56.4 | 56.1 / 55.9 | met |
-| band_order (project row: least rise from one band code to the next at mid-range VCTRL; band-code bench) | at least 0.5 % | 2.44 | 2.66 | 2.21 | met |
+| loop_bandwidth / _640 (project rows: 2 MHz +/-30 %; loopgain bench, loop equations with parameters from transistors) | 1.4 to 2.6 MHz | 2.17 / 1.75 | 2.25 / 1.84 | 1.94 / 1.90 | met |
+| loop_phase_margin / _640 (project rows; loopgain bench) | at least 50 deg | 56.8 / 56.9 | 54.8 / 56.4 | 56.1 / 55.9 | met |
+| band_order (project row: least rise from one band code to the next at mid-range VCTRL; band-code bench) | at least 0.5 % | 2.44 | 2.66 | 2.17 | met |
+| dummy_load (project row: ring frequency with ugari_bufdum on taps 1-3 against whole buffers, the worse of the bands nearest 800 and 640 MHz; dummy-load bench) | at most 0.1 % | 0.0075 | 0.0089 | 0.020 | met |
+| dummy_load_mismatch_800 / _640 (project rows: the signed difference, mean of 10 samples at tt) | within +/-0.1 % | +0.066 / +0.017 | | | met |
 | injection_range_low / _high at 800 MHz (project stretch rows, model bench's search; aim +/-2 %) | printed | 0.375 / 1.50 % | 0.375 / 1.50 % | 0.375 / 1.75 % | printed |
 
-Against the named run of ad2f7dd: the figures of tt and ss are the same within 0.02 (tt's
-lock, spur and power to the last digit shown; ss's replica 1.86 before, 1.88 now), and so are
-the band, duty, relock and cold-lock figures at every corner. At ff_n40C_1v89 the lock run
-moved: replica 3.52 before, now 4.05 degrees, main ring 1.03 now 0.91, spur -57.1 now -55.3
-dBc. Its presets now come from the model bench's tuning points (VCTRL points of 24 ns, where
-the loop bench had searched with 16 ns: K_VCO 647 against 653 MHz/V, replica start measured
-228.0 against 227.4 degrees), and at ff the replica is still settling in the hold window, so
-its peak-to-peak follows small changes of the start; 4.05 is within the limit of 5, with less
-margin than before. model_agreement: 7.5, 13.7 and 8.4 % now against 7.5, 17.2 and 6.3 % (its
-step now comes after the loop bench's hold window, read over 40 cycles instead of 60 and from
-a loop that has held lock for 50 cycles, below). The loop rows' 640 MHz bandwidth is 1.75 and
-1.84 MHz at tt and ss (1.74 and 1.83 before), with I_CP from the own pump deck in place of the
-pump-gain bench (within 0.4 % of it).
+Against the named run before it (the CI run of 823d9ac): the five dummy buffers of ugari_core
+are now ugari_bufdum, and the benches' one-ring decks carry it on the same taps (docs/clock_cells.md).
+The ring's load is the same (within 0.02 % at every corner, row dummy_load), so the figures of
+the band, duty, loop-gain, relock and cold-lock rows are the same within rounding or within
+0.15 (duty's mismatch worst 2.01 before, 1.88 now), and the injection lock range is unchanged.
+The tuning bench's band_overlap moved more: 15.17, 5.69 and 24.62 % before, 15.01, 5.10 and
+24.53 % now, at -40 C at every corner. That deck reads each point 3 ns after its step, before
+the ring and its loads have settled (failure note 68), and its taps 1 and 3 drove 50 fF through
+whole buffers before. Power falls by the five dummies' drivers (4.35 to 4.02 mW at tt). The loop
+run starts from nearly the same presets (replica start 62.9 against 61.2 degrees at tt), and
+its lock figures moved: tt replica 2.15 before, 3.12 now (still settling through the hold
+window: it moves 2.9 degrees over its first 25 cycles and 0.26 over its last 20),
+ff replica 4.05 before, 0.56 now, main ring 0.36 / 0.16 / 0.91 before, 0.27 / 0.16 / 0.14
+now; spur -53.8 / -50.8 / -55.3 before, -57.7 / -50.5 / -50.5 now (at tt and ff both spurs lie at or below the floor that the edge times resolve, which is the figure printed); model_agreement 7.5 / 13.7
+/ 8.4 before, 8.1 / 13.4 / 9.8 % now.
 
-Faults (patches applied to a copy; `fails` names the row that must catch them; signoff reruns
-that row alone at every corner on the copy): band_bits_swapped (the delay stage's band bits 0 and 3 crossed) caught by band_order on the band-code bench (the frequency falls from code 7 to code 8 by 55.4, 58.6 and 52.3 % at tt, ss and ff, against a least rise of 0.5 %; 3.1 CPU minutes in all, where the tuning bench's nine runs took about 67); cpb_diode_doubled (the bias cell's charge-pump reference diode at mult 2, so that every pump unit mirrors about half) caught by loop_bandwidth on the loopgain bench (I_CP 8.25, 13.5 and 4.52 uA; bandwidth 1.08, 1.12 and 1.07 MHz at tt, ss and ff, under 1.4); inj_en_before_lock (INJ_EN decoded from the loop-closing states, RTL) caught by logic_bench (16 failed checks). The fault stage took 388 s: signoff gives each fault's rerun 8 / 3 = 2 cores (failure note 113).
+Faults (patches applied to a copy; `fails` names the row that must catch them; signoff reruns that row alone at every corner on the copy): band_bits_swapped (the delay stage's band bits 0 and 3 crossed) caught by band_order on the band-code bench (the frequency falls from code 7 to code 8 by 55.4, 58.6 and 52.2 % at tt, ss and ff, against a least rise of 0.5 %); cpb_diode_doubled (the bias cell's charge-pump reference diode at mult 2, so that every pump unit mirrors about half) caught by loop_bandwidth on the loopgain bench (I_CP 8.25, 13.5 and 4.52 uA; bandwidth 1.08, 1.12 and 1.07 MHz at tt, ss and ff, under 1.4); inj_en_before_lock (INJ_EN decoded from the loop-closing states, RTL) caught by logic_bench (16 failed checks). The fault stage took 246 s: signoff gives each fault's rerun 8 / 3 = 2 cores (failure note 113).
 
 **Cost** (scripts/ci_cost.py on the run's folders, printed by `.ci/run`: CPU minutes are
 single-core minutes, each command bench's own count of itself and every ngspice run it waited
-for, and ngspice's own statistics for the buffers deck; wall minutes from the logs' times, the
-benches running side by side). Before: the named run of ad2f7dd, whose CPU time was not counted
-(the single-core figures are the estimate made from rates and bench times on scratch runs of
-95c4669).
+for, and ngspice's own statistics for the deck benches, buffers and dummyload; wall minutes
+from the logs' times, the benches running side by side). Before: the CI run of 823d9ac (the
+named run before this one, counted the same way) and the named run of ad2f7dd, whose CPU
+time was not counted (its single-core figures are the estimate made from rates and bench
+times on scratch runs of 95c4669).
 
-| bench (runs) | single-core CPU minutes, before (estimate) | after (counted) | wall minutes of its longest run, before | after |
-|---|---|---|---|---|
-| loop (3) | 115 | 200.5 (58.4, 56.9, 85.1) | 73.8 | 84.8 |
-| agreement (3) | 180 | gone: the loop bench's step | 46.0 | - |
-| model (3) | 118 | 93.2 | 26.5 | 22.3 |
-| loopgain (3) | 35 | 18.7 | 10.4 | 7.1 |
-| tuning (9) | 67 | 69.6 | | 7.9 |
-| buffers (13) | 63 | 85.9 (ngspice's analysis time, an elapsed time: more than its CPU on the shared machine) | | 11.1 |
-| bands (3) | - | 3.9 | - | 2.7 |
-| logic (1) | | 1.9 | | 2.3 |
-| faults: cpb_diode_doubled (loopgain x 3), band_bits_swapped (tuning x 9, now bands x 3), inj_en_before_lock (logic) | 105 | 21.0 (15.4, 3.1, 2.5) | 13.2 (the stage) | 6.5 (the stage) |
-| the whole `make test` (GNU time: every process waited for) | not counted (650-700 estimated) | **466.3** | 104.8 (the `.ci/run`) | **92.0** (the `.ci/run`; spec stage 84.8, fault stage 6.5) |
+| bench (runs) | single-core CPU minutes: ad2f7dd (estimate); 823d9ac; bb352fd | wall minutes of its longest run: ad2f7dd; 823d9ac; bb352fd |
+|---|---|---|
+| loop (3) | 115; 200.5 (58.4, 56.9, 85.1); **153.4** (46.3, 46.6, 60.4) | 73.8; 84.8; **44.0** |
+| agreement (3) | 180; gone (the loop bench's step) | 46.0; -; - |
+| model (3) | 118; 93.2; **76.9** | 26.5; 22.3; **22.1** |
+| loopgain (3) | 35; 18.7; **12.8** | 10.4; 7.1; **7.0** |
+| tuning (9) | 67; 69.6; **53.1** | -; 7.9; **10.7** |
+| buffers (13) | 63; 85.9; **46.4** (ngspice's analysis time, an elapsed time: more than its CPU on a shared machine) | -; 11.1; **5.1** |
+| dummyload (13, new) | -; -; **19.8** (the same kind of count) | -; -; **1.9** |
+| bands (3) | -; 3.9; **2.1** | -; 2.7; **1.3** |
+| logic (1) | -; 1.9; **1.6** | -; 2.3; **4.1** |
+| faults: cpb_diode_doubled (loopgain x 3), band_bits_swapped (bands x 3), inj_en_before_lock (logic) | 105; 21.0; **13.7** (9.9, 1.8, 2.0) | 13.2; 6.5; **4.1** (the stage) |
+| the whole `make test` (GNU time: every process waited for) | 650-700 (estimate); 466.3; **380.4** | 104.8; 92.0; **51.4** (the `.ci/run`; spec stage 46.5, fault stage 4.1) |
 
-The benches' own counts add up to 494.7 minutes, 6 % over GNU time's whole-run figure: the
-buffers deck's count is ngspice's analysis time, which reads elapsed time (the loop run at tt
-read 2702 s of analysis against 2154 s of CPU by the kernel's account). The targets of this
-change were 330 single-core minutes and 60 minutes on 8 cores: neither is met (466.3 and 92.0;
-signoff/pending, ci_minutes).
+The benches' own counts add up to 379.8 minutes, 99.8 % of GNU time's whole-run figure. What
+changed since 823d9ac:
+- the dummy tap load ugari_bufdum in place of the five whole buffers that drive nothing, in
+  ugari_core and on the same taps of the one-ring decks: the loop run costs 0.93, 0.92 and
+  1.20 CPU seconds a nanosecond at tt, ss and ff against 1.26, 1.17 and 1.84 (failure note
+  114), and the buffers, tuning and search decks less as well;
+- priority: the loop bench's chain of runs (its tuning points, open-loop and lock-point runs,
+  then its closed-loop run) keeps the default priority, and every other deck of the loop
+  bench and every other command bench runs 10 nice steps lower (ugari_meas.spice). In the run
+  of 823d9ac the ff chain took 18 minutes to reach its closed-loop run (thirty ngspice runs on
+  8 cores), here 5.2 (4.2 at tt and ss), and its closed-loop run took 38.8 minutes of wall time
+  for its 38.2 of CPU (failure note 117);
+- the time-outs of the buffers and tuning benches are 30 minutes: in the CI run of 9b1d798
+  two buffers runs passed their time-out of 15 (failure note 117).
 
-What sets the run's end is one run: the loop bench's closed-loop transistor run at
-ff_n40C_1v89 (1917 ns, ngspice being single-threaded), which ran alone on the machine for
-its last 24 minutes while the fault stage waited for the spec stage to end. On 2 cores the
-run could not take less than 233 minutes (its CPU minutes over two), over the hard limit of
-120 (signoff/pending, ci_minutes).
+The targets of this work were 330 single-core minutes and 60 minutes on 8 cores: the wall time
+is met (51.4), the CPU is not (380.4; signoff/pending, ci_minutes). What sets the run's end is
+still one run: the loop bench's closed-loop transistor run at ff_n40C_1v89 (1917 ns, 38.2 CPU
+minutes, ngspice being single-threaded), then the fault stage. On 2 cores the run could not
+take less than 190 minutes (its CPU minutes over two), over the hard limit of 120
+(signoff/pending, ci_minutes).
 
 The loop bench (benches/loop.py) measures the model's blocks at its corner (benches/model.py's
 functions: tuning points, pump, filter, pulse, divider, injection lock range; each once, side by
@@ -147,21 +162,28 @@ beside it.
 
 | loop run (same run) | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| band found; K_VCO of the tuning points | 2; 335 MHz/V | 5; 196 MHz/V | 0; 647 MHz/V |
-| VCTRL preset / held in the hold window | 0.9114 / 0.9106 V | 0.9613 / 0.9608 V | 0.9305 / 0.9301 V |
-| main ring's lock point against REF (lock-point run) | 305.8 deg | 332.3 deg | 110.8 deg |
-| replica start set; measured against its hold mean | 61.2; 82.6 deg | 109.6; 130.4 deg | 219.2; 228.0 deg |
-| main start from the nearer lock point: aimed, measured | 87.0; 86.7 deg | 87.0; 88.4 deg | 85.7; 87.0 deg |
-| replica / main within 2.5 deg of the hold mean from | 0.66 / 0.25 us | 0.81 / 0.26 us | 0.76 / 0.33 us |
-| settling time given (model); REF's step at; run length | 0.75 us; 1.31 us; 1.71 us | 0.84 us; 1.41 us; 1.81 us | 0.95 us; 1.52 us; 1.92 us |
-| bench: wall minutes (beside the other runs); single-core CPU minutes | 60.3; 58.4 | 59.3; 56.9 | 84.7; 85.1 |
+| band found; K_VCO of the tuning points | 2; 335 MHz/V | 5; 196 MHz/V | 0; 648 MHz/V |
+| VCTRL preset / held in the hold window | 0.9114 / 0.9107 V | 0.9616 / 0.9611 V | 0.9306 / 0.9302 V |
+| main ring's lock point against REF (lock-point run) | 306.6 deg | 332.2 deg | 110.8 deg |
+| replica start set; measured against its hold mean | 62.9; 82.6 deg | 109.5; 130.5 deg | 220.6; 228.1 deg |
+| main start from the nearer lock point: aimed, measured | 87.0; 86.3 deg | 87.0; 88.4 deg | 85.7; 86.7 deg |
+| replica / main within 2.5 deg of the hold mean from | 0.78 / 0.25 us | 0.82 / 0.26 us | 0.85 / 0.48 us |
+| settling time given (model); REF's step at; run length | 0.75 us; 1.32 us; 1.72 us | 0.84 us; 1.41 us; 1.81 us | 0.95 us; 1.52 us; 1.92 us |
+| bench: wall minutes (beside the other runs); single-core CPU minutes | 33.2; 46.3 | 32.8; 46.6 | 44.0; 60.4 |
 
-- Every lock row is met at every corner: the replica wanders 1.9-4.0 degrees and the main
-  ring 0.2-0.9 degrees in the hold window, from starts of 83-228 degrees (replica) and
-  87-88 degrees from the nearer lock point (main).
-- The reference spur is measured from the edge times of I (ugari_meas.spur): -50.8 dBc or
+- Every lock row is met at every corner: the replica wanders 0.6-3.1 degrees and the main
+  ring 0.1-0.3 degrees in the hold window, from starts of 83-228 degrees (replica) and
+  86-88 degrees from the nearer lock point (main).
+- The reference spur is measured from the edge times of I (ugari_meas.spur): -50.5 dBc or
   below at every corner.
-- ngspice's own statistics of the loop runs (`rusage all` in benches/loop.sp): 41.4, 41.2 and 44.5 accepted time points a nanosecond at tt, ss and ff, 4.91, 4.47 and 6.52 Newton iterations a point, 0.16, 0.01 and 6.6 rejected time points a nanosecond, and 1.26, 1.17 and 1.84 single-core CPU seconds a nanosecond (the kernel's account of each run): ff costs 1.46 times tt a nanosecond. Failure note 114 finds what makes ff slower: the four outputs' edges into 50 fF (the rejected points) and the five dummy buffers' drivers (the extra iterations).
+- ngspice's own statistics of the loop runs (`rusage all` in benches/loop.sp): 41.2, 41.2 and
+  43.2 accepted time points a nanosecond at tt, ss and ff, 4.48, 4.24 and 5.42 Newton
+  iterations an accepted point, 0.002, 0 and 3.8 rejected time points a nanosecond, and
+  0.93, 0.92 and 1.20 single-core CPU seconds a nanosecond (the kernel's account of each run), against
+  1.26, 1.17 and 1.84 with whole dummy buffers in the CI run of 823d9ac. Failure note 114 finds
+  what made ff slower: the four outputs' edges into 50 fF (the rejected points, which stay: they
+  are the specification's load) and the five dummy buffers' drivers (the extra iterations,
+  gone with ugari_bufdum).
 
 Model bench (benches/model.py: block parameters measured on the schematic at the corner, then
 the behavioural loop with the logic through d_cosim; same run; all of its figures in
@@ -170,18 +192,18 @@ rows; same run):
 
 | figure | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| band; K_VCO at 800 MHz; I_CP (own pump deck) | 2; 335 MHz/V; 18.96 uA | 5; 196 MHz/V; 30.66 uA | 0; 647 MHz/V; 9.54 uA |
+| band; K_VCO at 800 MHz; I_CP (own pump deck) | 2; 335 MHz/V; 18.96 uA | 5; 196 MHz/V; 30.66 uA | 0; 648 MHz/V; 9.54 uA |
 | band; K_VCO at 640 MHz; I_CP | 1; 394 MHz/V; 12.54 uA | 3; 237 MHz/V; 19.94 uA | 0; 632 MHz/V; 9.54 uA |
-| loop bandwidth / phase margin at 800 MHz (loop equations) | 2.18 MHz / 56.8 deg | 2.25 MHz / 54.7 deg | 1.94 MHz / 56.1 deg |
+| loop bandwidth / phase margin at 800 MHz (loop equations) | 2.17 MHz / 56.8 deg | 2.25 MHz / 54.8 deg | 1.94 MHz / 56.1 deg |
 | the same at 640 MHz | 1.75 MHz / 56.9 deg | 1.84 MHz / 56.4 deg | 1.90 MHz / 55.9 deg |
 | pulse width / delay; divider delay | 155 / 187 ps; 281 ps | 202 / 244 ps; 370 ps | 123 / 148 ps; 220 ps |
 | injection lock range used (low / high, 800 MHz) | 0.375 / 1.50 % | 0.375 / 1.50 % | 0.375 / 1.75 % |
-| relock from standby / cold lock, worst of four runs (model) | 1.36 / 10.13 us | 1.50 / 7.09 us | 1.36 / 10.64 us |
-| minutes, wall (CPU): loopgain; model bench | 5.9 (6.4); 19.1 (29.1) | 5.6 (5.9); 17.8 (28.8) | 7.0 (6.5); 22.3 (35.3) |
+| relock from standby / cold lock, worst of four runs (model) | 1.36 / 10.13 us | 1.49 / 7.09 us | 1.36 / 10.64 us |
+| minutes, wall (CPU): loopgain; model bench | 6.9 (4.6); 22.0 (25.2) | 6.1 (4.5); 21.2 (24.7) | 5.4 (3.8); 21.8 (27.0) |
 
 The charge pump gives (1 + 0.75 BAND) units, with its output cascodes and switches sized for
 three units, and the filter is 19.3 kohm, 14.6 pF and 1.40 pF (docs/loopctl.md, failure notes
-50 and 51): every bandwidth lies within 1.75-2.25 MHz with at least 54.7 degrees. Relock from
+50 and 51): every bandwidth lies within 1.75-2.25 MHz with at least 54.8 degrees. Relock from
 standby is mostly the logic's wait: it enables injection 128 reference cycles (1.28 us) after
 standby ends. The loop, model and loopgain benches take I_CP from the own pump deck, which read
 within 0.4 % of the pump-gain bench (benches/cp_gain.sp) at every corner in the CI run of
@@ -190,8 +212,8 @@ within 0.4 % of the pump-gain bench (benches/cp_gain.sp) at every corner in the 
 Model against transistors (the loop bench; same run): the loop bench's block figures, its
 transistor run's REF step of 90 output degrees earlier after the hold window, read for 40
 reference cycles, and the model's same step from lock. The main ring's responses agree within
-7.5, 13.7 and 8.4 % of the step at tt, ss and ff (the row's limit is 20 %); the divided
-replica's within 7.2, 8.3 and 10.8 %. Which step and why: a REF step after the hold
+8.1, 13.4 and 9.8 % of the step at tt, ss and ff (the row's limit is 20 %); the divided
+replica's within 6.5, 8.1 and 8.8 %. Which step and why: a REF step after the hold
 window, not the phase error that the loop closes with (which would have cost no transistor time
 more): that was tried, and the model's main ring either slipped a lock point where the closing
 left both rings running fast, or was pulled far harder than the transistors' ring near its

@@ -84,14 +84,14 @@ measured at the corner):
 
 | corner | 800 MHz: band, K_VCO, I_CP | bandwidth / margin | 640 MHz: band, K_VCO, I_CP | bandwidth / margin |
 |---|---|---|---|---|
-| tt_025C_1v80 | 2, 335 MHz/V, 18.96 uA | 2.18 MHz / 56.8 deg | 1, 394 MHz/V, 12.54 uA | 1.75 MHz / 56.9 deg |
-| ss_105C_1v71 | 5, 196 MHz/V, 30.66 uA | 2.25 MHz / 54.7 deg | 3, 237 MHz/V, 19.94 uA | 1.84 MHz / 56.4 deg |
-| ff_n40C_1v89 | 0, 647 MHz/V, 9.54 uA | 1.94 MHz / 56.1 deg | 0, 632 MHz/V, 9.54 uA | 1.90 MHz / 55.9 deg |
+| tt_025C_1v80 | 2, 335 MHz/V, 18.96 uA | 2.17 MHz / 56.8 deg | 1, 394 MHz/V, 12.54 uA | 1.75 MHz / 56.9 deg |
+| ss_105C_1v71 | 5, 196 MHz/V, 30.66 uA | 2.25 MHz / 54.8 deg | 3, 237 MHz/V, 19.94 uA | 1.84 MHz / 56.4 deg |
+| ff_n40C_1v89 | 0, 648 MHz/V, 9.54 uA | 1.94 MHz / 56.1 deg | 0, 632 MHz/V, 9.54 uA | 1.90 MHz / 55.9 deg |
 
 2 MHz +/-30 % and 50 degrees are met at every corner at both frequencies (the project's rows
 loop_bandwidth and loop_phase_margin). Not run: other temperatures (at ss, -40 C the tuning
 bench puts 800 MHz in band 10), mismatch, and the neighbouring band that also holds a
-frequency. Relock from standby takes 1.36-1.50 us and cold lock 7.1-10.6 us (model).
+frequency. Relock from standby takes 1.36-1.49 us and cold lock 7.1-10.6 us (model).
 
 ## Injection
 
@@ -101,8 +101,8 @@ ss and up to 1.75 % at ff (1.75 % and 2 % do not), and up to 0.375 % below at ev
 (0.5 % does not). At 640 MHz the injection bench gave 0.25 % below and 1.75 / 1.5 / 1.5 %
 above at tt / ss / ff (the CI run of a41ddd9; `make injection` runs it). The aim is +/-2 %;
 failure note 13 records the attempts. Locked in the loop (the two rings matched on the
-schematic), the main ring's I output wanders 0.2-0.9 degrees peak-to-peak and the reference
-spur is -50.8 dBc or below.
+schematic), the main ring's I output wanders 0.1-0.3 degrees peak-to-peak and the reference
+spur is -50.5 dBc or below.
 
 ## Performance
 
@@ -111,29 +111,31 @@ section (`signoff run signoff/ugari.toml` in `.ci/run` on a clean clone).
 
 | row (specification) | limit | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | status |
 |---|---|---|---|---|---|
-| lock_typical_main: main ring I phase, p-p over 50 REF cycles | at most 5 deg | 0.36 | | | met |
-| lock_typical_replica: divided replica at the PFD, p-p | at most 5 deg | 2.15 | | | met |
-| lock_main (every corner) | at most 5 deg | 0.36 | 0.16 | 0.91 | met |
-| lock_replica (every corner) | at most 5 deg | 2.15 | 1.88 | 4.05 | met |
-| ref_spur: largest spur at one REF offset (edge times) | at most -30 dBc | -53.8 | -50.8 | -55.3 | met |
-| power, 800 MHz, 50 fF loads | at most 20 mW | 4.35 | (4.11, not judged) | (5.08, not judged) | met |
-| band_low: lowest band's lowest frequency (-40/25/105 C) | at most 640 MHz | 358.0-372.9 | 173.6-253.5 | 506.2-575.8 | met |
-| band_high: highest band's highest frequency (-40/25/105 C) | at least 800 MHz | 1556.6-1687.0 | 957.5-1250.9 | 2223.3-2276.6 | met |
-| band_overlap: least overlap in 640-800 MHz (-40/25/105 C) | at least 3 % | 15.17 | 5.69 | 24.62 | met |
-| duty_cycle: largest distance from 50 % of I, IB, Q, QB | at most 3 % | 0.36 | 0.14 | 0.24 | met |
-| duty_cycle_mismatch (10 fixed-seed samples at tt) | at most 3 % | worst 2.01 (0.58-2.01, 10 samples) | | | met |
-| relock from standby (model) | at most 2 us | 1.36 | 1.50 | 1.36 | met |
+| lock_typical_main: main ring I phase, p-p over 50 REF cycles | at most 5 deg | 0.27 | | | met |
+| lock_typical_replica: divided replica at the PFD, p-p | at most 5 deg | 3.12 | | | met |
+| lock_main (every corner) | at most 5 deg | 0.27 | 0.16 | 0.14 | met |
+| lock_replica (every corner) | at most 5 deg | 3.12 | 1.97 | 0.56 | met |
+| ref_spur: largest spur at one REF offset (edge times) | at most -30 dBc | -57.7 | -50.5 | -50.5 | met |
+| power, 800 MHz, 50 fF loads | at most 20 mW | 4.02 | (3.83, not judged) | (4.66, not judged) | met |
+| band_low: lowest band's lowest frequency (-40/25/105 C) | at most 640 MHz | 357.9-373.2 | 183.7-251.8 | 506.4-575.8 | met |
+| band_high: highest band's highest frequency (-40/25/105 C) | at least 800 MHz | 1556.0-1687.0 | 955.5-1250.8 | 2220.3-2271.2 | met |
+| band_overlap: least overlap in 640-800 MHz (-40/25/105 C) | at least 3 % | 15.01 | 5.10 | 24.53 | met |
+| duty_cycle: largest distance from 50 % of I, IB, Q, QB | at most 3 % | 0.34 | 0.13 | 0.25 | met |
+| duty_cycle_mismatch (10 fixed-seed samples at tt) | at most 3 % | worst 1.88 (0.58-1.88, 10 samples) | | | met |
+| relock from standby (model) | at most 2 us | 1.36 | 1.49 | 1.36 | met |
 | cold_lock (stretch; model) | printed (at most 20 us) | 10.13 | 7.09 | 10.64 | printed |
-| model_agreement: 90-degree REF step after the loop bench's hold window, main ring I, largest difference of the responses (model and schematic) | at most 20 % | 7.5 | 13.7 | 8.4 | met |
+| model_agreement: 90-degree REF step after the hold window of the loop bench's run, main ring I, largest difference of the responses (model and schematic) | at most 20 % | 8.1 | 13.4 | 9.8 | met |
 | logic_bench: failed checks of the logic's bench (RTL) | 0 | 0 | | | met |
 | logic_reset: outputs unknown after reset (Icarus, RTL) | 0 | 0 | | | met |
-| loop_bandwidth / _640 (project rows: 2 MHz +/-30 %; loopgain bench, loop equations with parameters from transistors) | 1.4 to 2.6 MHz | 2.18 / 1.75 | 2.25 / 1.84 | 1.94 / 1.90 | met |
-| band_order (project row: least rise from one band code to the next at mid-range VCTRL; band-code bench) | at least 0.5 % | 2.44 | 2.66 | 2.21 | met |
-| loop_phase_margin / _640 (project rows; loopgain bench) | at least 50 deg | 56.8 / 56.9 | 54.7 / 56.4 | 56.1 / 55.9 | met |
+| loop_bandwidth / _640 (project rows: 2 MHz +/-30 %; loopgain bench, loop equations with parameters from transistors) | 1.4 to 2.6 MHz | 2.17 / 1.75 | 2.25 / 1.84 | 1.94 / 1.90 | met |
+| loop_phase_margin / _640 (project rows; loopgain bench) | at least 50 deg | 56.8 / 56.9 | 54.8 / 56.4 | 56.1 / 55.9 | met |
+| band_order (project row: least rise from one band code to the next at mid-range VCTRL; band-code bench) | at least 0.5 % | 2.44 | 2.66 | 2.17 | met |
+| dummy_load (project row: ring frequency with ugari_bufdum on taps 1-3 against whole buffers, the worse of the bands nearest 800 and 640 MHz; dummy-load bench) | at most 0.1 % | 0.0075 | 0.0089 | 0.020 | met |
+| dummy_load_mismatch_800 / _640 (project rows: the signed difference, mean of 10 samples at tt) | within +/-0.1 % | +0.066 / +0.017 | | | met |
 | injection_range_low / _high at 800 MHz (project stretch rows, model bench's search; aim +/-2 %) | printed | 0.375 / 1.50 % | 0.375 / 1.50 % | 0.375 / 1.75 % | printed |
 
-Other figures (schematic): power 4.35 mW at tt in the loop (the specification's case), 4.11
-mW at ss, 5.08 mW at ff; ring tuning, band plan and K_VCO per band in docs/ring.md; pump
+Other figures (schematic): power 4.02 mW at tt in the loop (the specification's case), 3.83
+mW at ss, 4.66 mW at ff; ring tuning, band plan and K_VCO per band in docs/ring.md; pump
 gain per band in docs/loopctl.md; buffer duty cycle, input charge and static current in
 docs/clock_cells.md; injection pulse 155 ps at tt, 202 ps at ss, 123 ps at ff and divider delay
 281 / 370 / 220 ps (model bench's block runs).

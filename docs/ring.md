@@ -263,7 +263,8 @@ In the clean-clone CI run of dda3bcb (three steps a side) the ring locked from -
 at 640 and 800 MHz at every corner (-0.5 % and +2 % do not lock). With four steps a side: at 640
 MHz from -0.25 % to +1.75 % at tt and to +1.5 % at ss and ff (the injection bench in the CI run
 of a41ddd9), and at 800 MHz from -0.375 % to +1.5 % at tt and ss and to +1.75 % at ff (the model
-bench's search in the README's named run, the CI run of ad2f7dd); all schematic.
+bench's search in the CI runs of ad2f7dd and 823d9ac, and in the README's named run, the CI run
+of bb352fd, with ugari_bufdum on taps 1 and 3); all schematic.
 
 The range is narrow on the slow side: the short advances the ring by up to about one stage delay
 (30-50 ring degrees measured) and retards it only as long as it holds the stage (failure

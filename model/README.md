@@ -81,8 +81,8 @@ C1 at 0 V and the rings stopped at a cold starting phase, the cold start (band s
 band 8, LF_PRE, loop closing, lock windows, injection enable), standby at 20.5 us for 0.5 us
 (EN low: rings, pump off; VCTRL held; band kept), the restart at a second starting phase, and
 4.4 us after it (long enough to measure a cold lock up to 20.1 us and a relock up to 4 us with
-0.4 us of record after each; the named run used 12 and 2.4 us, and the fault cpb_diode_doubled
-ran out of record at ff there). Starting phases: the replica's divider at 1/8, 3/8, 5/8 and 7/8 of a
+0.4 us of record after each; an earlier version of the bench used 12 and 2.4 us, and the fault
+cpb_diode_doubled ran out of record at ff there). Starting phases: the replica's divider at 1/8, 3/8, 5/8 and 7/8 of a
 reference cycle from its lock point, the main ring 80 degrees either side of its nearer lock
 point (next to the unstable point at 90 degrees, where Adler's lock time grows without
 bound). `cold_lock_us` is the worst lock time after reset, `relock_us` the worst after standby.
@@ -107,7 +107,7 @@ Time step at most 10 ps (an FB edge is placed within one step).
 ## What was run
 
 Bench `model` in `signoff run signoff/ugari.toml` (`.ci/run` on a clean clone of commit
-823d9ac, 2026-12-20; the README's named run): block figures from transistor-level runs of the
+bb352fd, 2026-12-20; the README's named run): block figures from transistor-level runs of the
 schematics (no extracted layout) at that corner, lock times from the model with those
 parameters. Run folder build/signoff/ugari/spec/model/C/. The 640 MHz pump and the loop's
 figures at 640 MHz are the loopgain bench's (same run).
@@ -116,7 +116,7 @@ figures at 640 MHz are the loopgain bench's (same run).
 |---|---|---|---|---|
 | band at 800 / 640 MHz | 2 / 1 | 5 / 3 | 0 / 0 | model_band.sp (schematic) |
 | VCTRL at 800 MHz | 0.911 V | 0.961 V | 0.930 V | model_vctrl.sp (schematic) |
-| K_VCO at 800 MHz | 335.3 MHz/V | 196.3 MHz/V | 647.4 MHz/V | model_vctrl.sp (schematic) |
+| K_VCO at 800 MHz | 335.3 MHz/V | 196.1 MHz/V | 647.7 MHz/V | model_vctrl.sp (schematic) |
 | I_CP at 800 MHz (own pump deck) | 18.96 uA | 30.66 uA | 9.54 uA | model_pump.sp (schematic) |
 | zero-offset charge Q0 | +1.40 fC a cycle | +1.93 fC a cycle | +0.38 fC a cycle | model_pump.sp (schematic) |
 | PFD reset overlap | 387 ps | 489 ps | 336 ps | model_pump.sp (schematic) |
@@ -124,10 +124,10 @@ figures at 640 MHz are the loopgain bench's (same run).
 | preset voltage, resistance | 0.890 V, 15.5 kohm | 0.847 V, 16.4 kohm | 0.933 V, 11.4 kohm | model_lf_op.sp, model_lf_pre.sp (schematic) |
 | pulse width, delay from REF | 155 ps, 187 ps | 202 ps, 244 ps | 123 ps, 148 ps | model_pulse.sp (schematic) |
 | divider delay | 281 ps | 370 ps | 220 ps | model_div.sp (schematic) |
-| main ring free-running at the 800 MHz preset | 800.2 MHz | 800.1 MHz | 800.2 MHz | inj_free_run.sp (schematic) |
+| main ring free-running at the 800 MHz preset | 800.1 MHz | 800.1 MHz | 800.1 MHz | inj_free_run.sp (schematic) |
 | inj_low_pct / inj_high_pct | 0.375 / 1.5 % | 0.375 / 1.5 % | 0.375 / 1.75 % | lock_800_m0..3.sp, lock_800_p0..3.sp (schematic; 0.5 % below does not lock; 1.75 % above does not at tt and ss, 2 % does not at ff) |
-| bw_mhz, pm_deg at 800 MHz | 2.175 MHz, 56.8 deg | 2.250 MHz, 54.7 deg | 1.937 MHz, 56.1 deg | loop_design.py's bw_pm with the figures above |
-| relock_us, cold_lock_us (worst of the model's runs) | 1.364 / 10.13 us | 1.499 / 7.09 us | 1.358 / 10.64 us | model_logic_s0..s3.sp (model, with the logic) |
+| bw_mhz, pm_deg at 800 MHz | 2.175 MHz, 56.8 deg | 2.248 MHz, 54.8 deg | 1.938 MHz, 56.1 deg | loop_design.py's bw_pm with the figures above |
+| relock_us, cold_lock_us (worst of the model's runs) | 1.364 / 10.13 us | 1.487 / 7.09 us | 1.358 / 10.64 us | model_logic_s0..s3.sp (model, with the logic) |
 | block measurements / whole bench, wall minutes beside the other runs of `signoff run`; single-core CPU minutes of the bench | 15.8 / 19.1; 29.1 | 14.3 / 17.8; 28.8 | 19.0 / 22.3; 35.3 | |
 
 In all four runs with the logic at each corner the logic's band search (from band 8 down, one
@@ -184,29 +184,30 @@ over the 40 cycles after the step, `replica_step_err_pct` the same for the repli
 PFD; both settled values (mean of the last five cycles) are printed, and agreement.png is
 drawn in the run folder (docs/img/agreement_tt.png at tt).
 
-From the README's named run (`signoff run` in `.ci/run` on a clean clone of commit 823d9ac;
+From the README's named run (`signoff run` in `.ci/run` on a clean clone of commit bb352fd;
 transistor figures from the schematic, model figures from the model with that run's block
 parameters at the corner; no extracted layout):
 
 | figure | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| step_err_pct (main ring, I; at most 20) | 7.5 (at 0.01 us after the step) | 13.7 (at 0) | 8.4 (at 0.10 us) |
-| replica_step_err_pct | 7.2 (at 0.05 us) | 8.3 (at 0.08 us) | 10.8 (at 0.06 us) |
-| main ring settled: model / transistors | 99.2 / 98.8 % | 99.3 / 99.2 % | 99.2 / 99.4 % |
-| replica settled: model / transistors (40 cycles: still overshooting) | 112.0 / 110.6 % | 109.8 / 108.1 % | 118.1 / 120.0 % |
+| step_err_pct (main ring, I; at most 20) | 8.1 (at 0.10 us after the step) | 13.4 (at 0) | 9.8 (at 0.11 us) |
+| replica_step_err_pct | 6.5 (at 0.05 us) | 8.1 (at 0.08 us) | 8.8 (at 0.07 us) |
+| main ring settled: model / transistors | 99.2 / 99.2 % | 99.3 / 99.2 % | 99.2 / 99.4 % |
+| replica settled: model / transistors (40 cycles: still overshooting) | 112.0 / 111.1 % | 109.8 / 108.2 % | 118.2 / 123.4 % |
 | step measured on REF | 90.0 deg | 90.0 deg | 90.0 deg |
-| before the step, p-p: main / replica (transistors) | 0.04 / 0.07 deg | 0.00 / 0.13 deg | 0.19 / 1.61 deg |
-| REF's step at; loop run | 1.31 us; 1.71 us | 1.41 us; 1.81 us | 1.52 us; 1.92 us |
+| before the step, p-p: main / replica (transistors) | 0.01 / 0.11 deg | 0.00 / 0.12 deg | 0.09 / 0.36 deg |
+| REF's step at; loop run | 1.32 us; 1.72 us | 1.41 us; 1.81 us | 1.52 us; 1.92 us |
 
 ![Agreement at tt](../docs/img/agreement_tt.png)
 
-Where they differ: at tt and ss the largest difference of the main ring's responses is in the
-step's first reference cycles, where the pulse-injected ring moves once a cycle and the model's
-phase moves continuously; at ff it is ten cycles on, while the replica catches up. At the end
-of the 40 cycles the main ring's responses agree within 0.4 points of the step; the replica is
-still past its overshoot at 108-120 % in both, the model within 2 points of the transistors.
-Against the agreement bench of the named run of ad2f7dd (a step 250 ns after the loop closed,
-60 cycles): 7.5, 17.2 and 6.3 % there, 7.5, 13.7 and 8.4 % here. The phase error that the
+Where they differ: at ss the largest difference of the main ring's responses is in the
+step's first reference cycle, where the pulse-injected ring moves once a cycle and the model's
+phase moves continuously; at tt and ff it is ten cycles on, while the replica catches up. At
+the end of the 40 cycles the main ring's responses agree within 0.3 points of the step; the
+replica is still past its overshoot at 108-123 % in both, the model within 5 points of the
+transistors. Against the agreement bench of the named run of ad2f7dd (a step 250 ns after the
+loop closed, 60 cycles): 7.5, 17.2 and 6.3 % there; 7.5, 13.7 and 8.4 % in the CI run of
+823d9ac (whole dummy buffers); 8.1, 13.4 and 9.8 % here. The phase error that the
 loop closes with was tried first as the step, and failed (failure note 116).
 
 ## Limits of this model

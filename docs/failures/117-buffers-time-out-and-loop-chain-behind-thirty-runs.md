@@ -53,4 +53,11 @@ ci_minutes row of signoff/pending keeps the figures):
    seconds a nanosecond against 1.26 in the CI run of 823d9ac, and the loop bench 44.1 CPU
    minutes against 58.4.
 
-Attempts 2 and 3 went into one CI run: RESULT-OF-THE-CI-RUN.
+Attempts 2 and 3 went into one CI run, that of bb352fd on a clean clone (the README's named
+run): 51.4 minutes on 8 cores and 380.4 single-core CPU minutes (GNU time of `make test`),
+SIGNOFF OPEN with the three faults caught. The ff chain reached its closed-loop run 5.2 minutes
+after the bench started (4.2 at tt and ss; 18 in the CI run of 823d9ac), and that run took 38.8
+minutes of wall time for its 38.2 of CPU; every buffers run ended within 5.1 minutes. The wall
+target of 60 minutes is met, the CPU target of 330 is not: the loop bench takes 153.4 minutes
+(three corners), the model bench 76.9, tuning 53.1, buffers 46.4 and the new dummy-load bench
+19.8. On 2 cores the run would take at least 190 minutes.
