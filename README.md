@@ -290,6 +290,7 @@ block list, with their reasons:
 |---|---|---|---|
 | `ugari_cp` | `BAND0..BAND3` | added after `CPB`, before the supplies | the pump's current follows the band code (1 + 0.75 BAND units), so that the loop bandwidth holds over corners |
 | `ugari_ctrl` | all | as the block list gives them; `reg_addr` 4 bits, `reg_wdata`/`reg_rdata` 8 bits | register map in `rtl/README.md` |
+| `ugari_bufdum` | INP, INN, VDD, VSS | a leaf cell the block list does not name: ugari_buf's input half, with no outputs | the tap load of the five ring taps whose buffers would drive nothing; a whole buffer there cost a sixth of the closed loop's Newton iterations at ff, and the dummy gives the ring the same frequency (row dummy_load; docs/clock_cells.md) |
 
 ## Layout of the repository
 
