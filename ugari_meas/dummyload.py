@@ -22,7 +22,7 @@ import sys
 
 import numpy as np
 
-from . import MeasureError
+from . import MeasureError, print_figures
 from .presets import choose_band, segment_frequency
 from .waveform import read_columns
 
@@ -89,8 +89,7 @@ def main():
     except MeasureError as error:
         print(f"dummyload: error: {error}", file=sys.stderr)
         return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(values)
     return 0
 
 

@@ -21,7 +21,7 @@ import sys
 
 import numpy as np
 
-from . import MeasureError
+from . import MeasureError, print_figures
 from .waveform import crossings, finite, read_columns
 
 OUTPUTS = ("i", "ib", "q", "qb")
@@ -106,8 +106,7 @@ def main():
     except (MeasureError, ValueError) as error:
         print(f"duty: error: {error}", file=sys.stderr)
         return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(values)
     return 0
 
 

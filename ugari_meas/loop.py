@@ -30,7 +30,7 @@ import sys
 
 import numpy as np
 
-from . import MeasureError
+from . import MeasureError, print_figures
 from .spur import ref_spur
 from .waveform import crossings, finite, read_columns, wrap_deg
 
@@ -198,8 +198,7 @@ def main(argv=None):
     except MeasureError as error:
         print(f"loop: error: {error}", file=sys.stderr)
         return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(values)
     for name in ("replica_lock_us", "main_lock_us"):
         if name not in values:
             print(f"loop: {name[:-3]} not reported: the phase did not stay within {SETTLED_DEG} degrees of its hold mean")

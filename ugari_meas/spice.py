@@ -21,8 +21,8 @@ process is writing fails at once (MeasureError).
 Priority. signoff starts one bench run a core, and the benches run decks side by side inside
 their runs, so the machine holds more ngspice runs than cores; the sign-off ends when the
 loop bench's chain of runs ends (its tuning points, open-loop and lock-point runs, then its
-one closed-loop run; failure note on the cost of the sign-off). Every other run yields to that
-chain: a bench that is not on it calls yield_priority() first, which lowers its own priority
+one closed-loop run; failure note on the loop bench's chain waiting behind thirty runs). Every
+other run yields to that chain: a bench that is not on it calls yield_priority() first, which lowers its own priority
 (and so its children's) by BACKGROUND_NICE; the loop bench names its chain with
 urgent_only(names), and every other deck that it runs is lowered by BACKGROUND_NICE as it
 starts. Priority moves only the order in which the kernel serves runnable processes: no run's

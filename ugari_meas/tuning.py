@@ -19,7 +19,7 @@ import sys
 
 import numpy as np
 
-from . import MeasureError
+from . import MeasureError, print_figures
 
 BAND_EDGE_LOW_MHZ = 640.0
 BAND_EDGE_HIGH_MHZ = 800.0
@@ -132,8 +132,7 @@ def main(argv=None):
     except MeasureError as error:
         print(f"tuning: error: {error}", file=sys.stderr)
         return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(values)
     return 0
 
 
