@@ -61,3 +61,10 @@ minutes of wall time for its 38.2 of CPU; every buffers run ended within 5.1 min
 target of 60 minutes is met, the CPU target of 330 is not: the loop bench takes 153.4 minutes
 (three corners), the model bench 76.9, tuning 53.1, buffers 46.4 and the new dummy-load bench
 19.8. On 2 cores the run would take at least 190 minutes.
+
+**A slip on the way.** The first CI run with the dummy tap load (7cf29dd, clean clone) signed
+off OPEN with every figure of the later runs, but `.ci/run` exited 1: scripts/ci_cost.py could
+not count the thirteen dummyload runs, because the deck printed its statistics (`rusage time`)
+before its `alterparam` instead of right before its `reset`, so the count of the first
+transient would have been lost. The deck now prints them right before the reset, as the
+buffers deck does (bb352fd); the counter was right to refuse.
