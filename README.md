@@ -58,6 +58,9 @@ single-core CPU minutes (GNU time of `make test`, every process it waited for; t
 minutes on 8 cores, the hard limit 120) and ended **SIGNOFF OPEN**: every row that failed is on
 `signoff/pending` (spec stage OPEN, 23 of 32 items passed, 2792 s: the nine rows whose benches are not built),
 and the three faults were caught (246 s). The lock check passed.
+`.ci/run` was run once more, on a clean clone of f50c5a3 (the same circuits and benches; one
+`print_figures` for the figure lines of the measurement code): exit 0, SIGNOFF OPEN, the same
+figures at every row, 51.7 minutes on 8 cores (make test) and 382.1 single-core CPU minutes.
 
 | row (specification) | limit | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | status |
 |---|---|---|---|---|---|
