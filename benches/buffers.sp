@@ -87,13 +87,13 @@ RREF REFS REF 50
 VINJ INJS 0 {inj*vdd}
 RINJ INJS INJ_EN 1k
 
-XBIAS VCTRL EN VBNF VBPF VBNC VBPC CPB VDD 0 ugari_bias
+XBIAS VCTRL EN BAND0 BAND1 BAND2 BAND3 VBNR CPB VDD 0 ugari_bias
 XPULSE REF INJ_EN PULSE VDD 0 ugari_pulse
-XRING P0 N0 P1 N1 P2 N2 P3 N3 PULSE VBNF VBPF VBNC VBPC BAND0 BAND1 BAND2 BAND3 VDD 0 ugari_ring
-XBI P0 N0 I IB VDD 0 ugari_buf
-XB1 P1 N1 VDD 0 ugari_bufdum
-XBQ P2 N2 Q QB VDD 0 ugari_buf
-XB3 P3 N3 VDD 0 ugari_bufdum
+XRING P0 N0 P1 N1 P2 N2 P3 N3 PULSE VBNR 0 0 0 0 0 0 VDD VDD 0 ugari_ring
+XBI P0 N0 I IB VDD VDD 0 ugari_buf
+XB1 P1 N1 VDD VDD 0 ugari_bufdum
+XBQ P2 N2 Q QB VDD VDD 0 ugari_buf
+XB3 P3 N3 VDD VDD 0 ugari_bufdum
 CLI I 0 50f
 CLIB IB 0 50f
 CLQ Q 0 50f

@@ -80,7 +80,7 @@ XDF FBR FB VDDX VSS drv
 xpfd  REF FB UP UPB DN DNB VDD VSS ugari_pfd
 xcp   UP UPB DN DNB VCP CP_EN CPB BAND0 BAND1 BAND2 BAND3 VDD VSS ugari_cp
 xlf   VCTRL LF_PRE VDD VSS ugari_lf
-xbias VCTRL EN VBNF VBPF VBNC VBPC CPB VDD VSS ugari_bias
+xbias VCTRL EN BAND0 BAND1 BAND2 BAND3 VBNR CPB VDD VSS ugari_bias
 .ends slice
 
 * the ammeters VM0, VMP, VMM: i(VMx) is the pump's current into filter x (positive: up)

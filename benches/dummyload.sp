@@ -48,30 +48,30 @@ RB2 B2S BAND2 1k
 RB3 B3S BAND3 1k
 VPUL PULSE 0 0
 
-XBIAS VCTRL EN VBNF VBPF VBNC VBPC CPB VDD 0 ugari_bias
-XRING P0 N0 P1 N1 P2 N2 P3 N3 PULSE VBNF VBPF VBNC VBPC BAND0 BAND1 BAND2 BAND3 VDD 0 ugari_ring
-XB0 P0 N0 O0 OB0 VDD 0 ugari_buf
+XBIAS VCTRL EN BAND0 BAND1 BAND2 BAND3 VBNR CPB VDD 0 ugari_bias
+XRING P0 N0 P1 N1 P2 N2 P3 N3 PULSE VBNR 0 0 0 0 0 0 VDD VDD 0 ugari_ring
+XB0 P0 N0 O0 OB0 VDD VDD 0 ugari_buf
 CL0 O0 0 5f
 
 RW1P P1 W1P {rwhole}
 RW1N N1 W1N {rwhole}
-XW1 W1P W1N WO1 WOB1 VDD 0 ugari_buf
+XW1 W1P W1N WO1 WOB1 VDD VDD 0 ugari_buf
 RW2P P2 W2P {rwhole}
 RW2N N2 W2N {rwhole}
-XW2 W2P W2N WO2 WOB2 VDD 0 ugari_buf
+XW2 W2P W2N WO2 WOB2 VDD VDD 0 ugari_buf
 RW3P P3 W3P {rwhole}
 RW3N N3 W3N {rwhole}
-XW3 W3P W3N WO3 WOB3 VDD 0 ugari_buf
+XW3 W3P W3N WO3 WOB3 VDD VDD 0 ugari_buf
 
 RD1P P1 D1P {rdummy}
 RD1N N1 D1N {rdummy}
-XD1 D1P D1N VDD 0 ugari_bufdum
+XD1 D1P D1N VDD VDD 0 ugari_bufdum
 RD2P P2 D2P {rdummy}
 RD2N N2 D2N {rdummy}
-XD2 D2P D2N VDD 0 ugari_bufdum
+XD2 D2P D2N VDD VDD 0 ugari_bufdum
 RD3P P3 D3P {rdummy}
 RD3N N3 D3N {rdummy}
-XD3 D3P D3N VDD 0 ugari_bufdum
+XD3 D3P D3N VDD VDD 0 ugari_bufdum
 
 .ic v(P0)={vdd/2+0.2} v(N0)={vdd/2-0.2}
 

@@ -37,13 +37,13 @@ RB1 B1S BAND1 1k
 RB2 B2S BAND2 1k
 RB3 B3S BAND3 1k
 
-XBIAS VCTRL EN VBNF VBPF VBNC VBPC CPB VDD 0 ugari_bias
+XBIAS VCTRL EN BAND0 BAND1 BAND2 BAND3 VBNR CPB VDD 0 ugari_bias
 XPUL REF INJ_EN PULSE VDD 0 ugari_pulse
-XRING P0 N0 P1 N1 P2 N2 P3 N3 PULSE VBNF VBPF VBNC VBPC BAND0 BAND1 BAND2 BAND3 VDD 0 ugari_ring
-XB0 P0 N0 O0 OB0 VDD 0 ugari_buf
-XB1 P1 N1 VDD 0 ugari_bufdum
-XB2 P2 N2 O2 OB2 VDD 0 ugari_buf
-XB3 P3 N3 VDD 0 ugari_bufdum
+XRING P0 N0 P1 N1 P2 N2 P3 N3 PULSE VBNR 0 0 0 0 0 0 VDD VDD 0 ugari_ring
+XB0 P0 N0 O0 OB0 VDD VDD 0 ugari_buf
+XB1 P1 N1 VDD VDD 0 ugari_bufdum
+XB2 P2 N2 O2 OB2 VDD VDD 0 ugari_buf
+XB3 P3 N3 VDD VDD 0 ugari_bufdum
 CL0 O0 0 50f
 CLB0 OB0 0 50f
 CL2 O2 0 50f

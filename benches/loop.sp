@@ -11,7 +11,7 @@
 *   loop run loop.py replaces this PULSE by a PWL of the same edges, every edge from the
 *   first after the hold window on 90 output degrees (312.5 ps) earlier (the reference phase
 *   step on which the model is compared), and the run goes on 40 reference cycles;
-* - each of I, IB, Q, QB into 50 fF of distribution load; FB into 5 fF (the logic's input);
+* - each of I, IB, Q, QB into 50 fF of distribution load; FB and MFB into 5 fF (the logic's inputs);
 * - static controls through 1 kohm; CP_EN rises at t_cp and INJ_EN at t_inj, each with a
 *   200 ps edge (the logic's sequencer is stood in for by these sources: this bench starts
 *   from preset codes, as the specification's loop run does);
@@ -34,6 +34,7 @@
 .param tref={1/fref}
 * benches/loop.py rewrites each of these lines from its own runs at the corner
 .param band_pre=0
+.param mtrim=64
 .param vctrl_pre=0
 .param tdel_ref=1n
 .param t_cp=1n
@@ -63,6 +64,24 @@ RB1 B1S BAND1 1k
 RB2 B2S BAND2 1k
 RB3 B3S BAND3 1k
 
+* the main ring's trim code: the middle code 64 (the reset value of the logic's trim register;
+* the calibration that sets it with injection off is the logic's, and the loop run has no
+* mismatch), through 1 kohm as the logic's outputs
+VMT0 MT0S 0 {vdd*(floor(mtrim/1) - 2*floor(mtrim/2))}
+RMT0 MT0S MT0 1k
+VMT1 MT1S 0 {vdd*(floor(mtrim/2) - 2*floor(mtrim/4))}
+RMT1 MT1S MT1 1k
+VMT2 MT2S 0 {vdd*(floor(mtrim/4) - 2*floor(mtrim/8))}
+RMT2 MT2S MT2 1k
+VMT3 MT3S 0 {vdd*(floor(mtrim/8) - 2*floor(mtrim/16))}
+RMT3 MT3S MT3 1k
+VMT4 MT4S 0 {vdd*(floor(mtrim/16) - 2*floor(mtrim/32))}
+RMT4 MT4S MT4 1k
+VMT5 MT5S 0 {vdd*(floor(mtrim/32) - 2*floor(mtrim/64))}
+RMT5 MT5S MT5 1k
+VMT6 MT6S 0 {vdd*(floor(mtrim/64) - 2*floor(mtrim/128))}
+RMT6 MT6S MT6 1k
+
 VQT QTS 0 0
 RQT0 QTS QT0 1k
 RQT1 QTS QT1 1k
@@ -72,14 +91,15 @@ RQT4 QTS QT4 1k
 RIQC QTS IQ_CLK 1k
 RIQO IQ_OUT 0 1meg
 
-xdut REF I IB Q QB FB EN CP_EN INJ_EN LF_PRE BAND0 BAND1 BAND2 BAND3
-+ QT0 QT1 QT2 QT3 QT4 IQ_CLK IQ_OUT VDD 0 ugari_core
+xdut REF I IB Q QB FB MFB EN CP_EN INJ_EN LF_PRE BAND0 BAND1 BAND2 BAND3
++ MT0 MT1 MT2 MT3 MT4 MT5 MT6 QT0 QT1 QT2 QT3 QT4 IQ_CLK IQ_OUT VDD 0 ugari_core
 
 CLI  I  0 50f
 CLIB IB 0 50f
 CLQ  Q  0 50f
 CLQB QB 0 50f
 CLFB FB 0 5f
+CLMFB MFB 0 5f
 
 .options method=trap
 .tran 25p {tstop} 0 25p

@@ -39,12 +39,12 @@ RVC VCS VCTRL 10k
 VPUL PS0 0 PULSE(0 {inj*vdd} {tref} 50p 50p 100p {tref})
 RPUL PS0 PULSE 50
 
-XBIAS VCTRL EN VBNF VBPF VBNC VBPC CPB VDDB 0 ugari_bias
-XRING P0 N0 P1 N1 P2 N2 P3 N3 PULSE VBNF VBPF VBNC VBPC BAND0 BAND1 BAND2 BAND3 VDDR 0 ugari_ring
-XB0 P0 N0 O0 OB0 VDDO 0 ugari_buf
-XB1 P1 N1 O1 OB1 VDDO 0 ugari_buf
-XB2 P2 N2 O2 OB2 VDDO 0 ugari_buf
-XB3 P3 N3 O3 OB3 VDDO 0 ugari_buf
+XBIAS VCTRL EN BAND0 BAND1 BAND2 BAND3 VBNR CPB VDDB 0 ugari_bias
+XRING P0 N0 P1 N1 P2 N2 P3 N3 PULSE VBNR 0 0 0 0 0 0 VDDR VDDR 0 ugari_ring
+XB0 P0 N0 O0 OB0 VDDO VDDO 0 ugari_buf
+XB1 P1 N1 O1 OB1 VDDO VDDO 0 ugari_buf
+XB2 P2 N2 O2 OB2 VDDO VDDO 0 ugari_buf
+XB3 P3 N3 O3 OB3 VDDO VDDO 0 ugari_buf
 CL0 O0 0 50f
 CLB0 OB0 0 50f
 CL1 O1 0 50f

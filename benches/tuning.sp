@@ -71,18 +71,18 @@ VB1 BAND1 0 PULSE(0 {vdd} {tstart+2*tband+450p} 100p 100p {2*tband-100p} {4*tban
 VB2 BAND2 0 PULSE(0 {vdd} {tstart+4*tband+450p} 100p 100p {4*tband-100p} {8*tband})
 VB3 BAND3 0 PULSE(0 {vdd} {tstart+8*tband+450p} 100p 100p {8*tband-100p} {16*tband})
 
-XBIAS VCTRL EN VBNF VBPF VBNC VBPC CPB VDDB 0 ugari_bias
+XBIAS VCTRL EN BAND0 BAND1 BAND2 BAND3 VBNR CPB VDDB 0 ugari_bias
 * CPB loaded by nothing here (the charge pump's mirror gate only)
 
 * the ring, injection switch off (PULSE at VSS)
-XRING P0 N0 P1 N1 P2 N2 P3 N3 0 VBNF VBPF VBNC VBPC BAND0 BAND1 BAND2 BAND3 VDDR 0 ugari_ring
+XRING P0 N0 P1 N1 P2 N2 P3 N3 0 VBNR 0 0 0 0 0 0 VDDR VDDR 0 ugari_ring
 
 * as the main ring in ugari_core: a buffer on taps 0 and 2, each output with the 50 fF
 * distribution load, and the dummy tap load ugari_bufdum on taps 1 and 3
-XB0 P0 N0 O0 OB0 VDDO 0 ugari_buf
-XB1 P1 N1 VDDO 0 ugari_bufdum
-XB2 P2 N2 O2 OB2 VDDO 0 ugari_buf
-XB3 P3 N3 VDDO 0 ugari_bufdum
+XB0 P0 N0 O0 OB0 VDDO VDDO 0 ugari_buf
+XB1 P1 N1 VDDO VDDO 0 ugari_bufdum
+XB2 P2 N2 O2 OB2 VDDO VDDO 0 ugari_buf
+XB3 P3 N3 VDDO VDDO 0 ugari_bufdum
 CL0 O0 0 50f
 CLB0 OB0 0 50f
 CL2 O2 0 50f

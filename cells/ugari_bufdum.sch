@@ -13,7 +13,12 @@ the XA/XB latch and the second inverters. The second latch and the output driver
 further on and do not reach the tap; in a dummy they only cost simulation time: the drivers of the
 five dummies, whose outputs drive nothing but their wire, made a sixth of the closed loop's Newton
 iterations at ff_n40C_1v89 (failure note on the ff rejected time points).
-TOPOLOGY AND SIZES: those of ugari_buf, device for device and in its order (its notes give the reasons):
+TOPOLOGY AND STANDBY (EN low): the ring stops and each self-biased input inverter would sit at its trip point, 0.26-0.51 mA a buffer.
+Each feedback resistor is split in two halves (RBA1/RBA2, RBB1/RBB2, 70 um each) with an NMOS switch MNRA/MNRB (0.42/0.15, gate EN)
+between them, at the resistor's middle, away from the fast nodes; EN low opens it, MNSA (0.42/0.15, gate ENB) pulls GA to VSS and
+MPSB (0.42/0.15, gate EN) pulls GB to VDD, so XA is high and XB low, the state that the XA/XB latch holds: no path but leakage.
+ENB from the local inverter MPE/MNE (0.84/0.42). The switches' on-resistance (some kohm) is nothing against 800 kohm.
+SIZES: those of ugari_buf, device for device and in its order (its notes give the reasons):
 INP -> MIM CCA 4.5 x 4.5 um -> GA, RBA xhigh_po 0.35 x 140 um from XA to GA; inverter MP1A W=2.4 /
 MN1A W=0.84 -> XA; the same on INN -> GB -> XB; latch MPLA/MNLA, MPLB/MNLB W=1 / 0.42 L=0.3; second
 inverters MP2A/MN2A, MP2B/MN2B W=2.9 (nf=2) / 1 -> YA, YB; wire estimates CWXA..CWYB 0.5 fF.
@@ -28,17 +33,45 @@ drivers' gates drawn as in the buffer, so that the extracted tap loads stay alik
 C {sky130_fd_pr/cap_mim_m3_1.sym} -250 -200 0 0 {name=CCA model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} -250 -230 0 0 {name=l1 lab=INP}
 C {lab_pin.sym} -250 -170 0 0 {name=l2 lab=GA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} -150 -200 0 0 {name=RBA L=140 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} -150 -230 0 0 {name=l3 lab=XA}
-C {lab_pin.sym} -150 -170 0 0 {name=l4 lab=GA}
-C {lab_pin.sym} -170 -200 0 0 {name=l5 lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -150 -200 0 0 {name=RBA1 L=70 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -150 -230 0 0 {name=lsA1 lab=XA}
+C {lab_pin.sym} -150 -170 0 0 {name=lsA2 lab=RMA}
+C {lab_pin.sym} -170 -200 0 0 {name=lsA3 lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -550 -200 0 0 {name=RBA2 L=70 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -550 -230 0 0 {name=lsA4 lab=RNA}
+C {lab_pin.sym} -550 -170 0 0 {name=lsA5 lab=GA}
+C {lab_pin.sym} -570 -200 0 0 {name=lsA6 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -350 -200 0 0 {name=MNRA L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -330 -230 0 0 {name=lsA7 lab=RMA}
+C {lab_pin.sym} -370 -200 0 0 {name=lsA8 lab=EN}
+C {lab_pin.sym} -330 -170 0 0 {name=lsA9 lab=RNA}
+C {lab_pin.sym} -330 -200 0 0 {name=lsA10 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -750 -200 0 0 {name=MNSA L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -730 -230 0 0 {name=lsA11 lab=GA}
+C {lab_pin.sym} -770 -200 0 0 {name=lsA12 lab=ENB}
+C {lab_pin.sym} -730 -170 0 0 {name=lsA13 lab=VSS}
+C {lab_pin.sym} -730 -200 0 0 {name=lsA14 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -250 200 0 0 {name=CCB model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} -250 170 0 0 {name=l6 lab=INN}
 C {lab_pin.sym} -250 230 0 0 {name=l7 lab=GB}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} -150 200 0 0 {name=RBB L=140 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} -150 170 0 0 {name=l8 lab=XB}
-C {lab_pin.sym} -150 230 0 0 {name=l9 lab=GB}
-C {lab_pin.sym} -170 200 0 0 {name=l10 lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -150 200 0 0 {name=RBB1 L=70 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -150 170 0 0 {name=lsB1 lab=XB}
+C {lab_pin.sym} -150 230 0 0 {name=lsB2 lab=RMB}
+C {lab_pin.sym} -170 200 0 0 {name=lsB3 lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -550 200 0 0 {name=RBB2 L=70 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -550 170 0 0 {name=lsB4 lab=RNB}
+C {lab_pin.sym} -550 230 0 0 {name=lsB5 lab=GB}
+C {lab_pin.sym} -570 200 0 0 {name=lsB6 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -350 200 0 0 {name=MNRB L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -330 170 0 0 {name=lsB7 lab=RMB}
+C {lab_pin.sym} -370 200 0 0 {name=lsB8 lab=EN}
+C {lab_pin.sym} -330 230 0 0 {name=lsB9 lab=RNB}
+C {lab_pin.sym} -330 200 0 0 {name=lsB10 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -750 200 0 0 {name=MPSB L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -730 170 0 0 {name=lsB11 lab=VDD}
+C {lab_pin.sym} -770 200 0 0 {name=lsB12 lab=EN}
+C {lab_pin.sym} -730 230 0 0 {name=lsB13 lab=GB}
+C {lab_pin.sym} -730 200 0 0 {name=lsB14 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -240 0 0 {name=MP1A L=0.15 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -210 0 0 {name=l19 lab=XA}
 C {lab_pin.sym} -20 -240 0 0 {name=l20 lab=GA}
@@ -119,5 +152,16 @@ C {lab_pin.sym} 1250 370 0 0 {name=l203 lab=YB}
 C {lab_pin.sym} 1250 430 0 0 {name=l204 lab=VSS}
 C {ipin.sym} -300 -400 0 0 {name=p1 lab=INP}
 C {ipin.sym} -300 -370 0 0 {name=p2 lab=INN}
+C {ipin.sym} -300 -340 0 0 {name=p7 lab=EN}
 C {iopin.sym} 1300 -330 0 0 {name=p5 lab=VDD}
 C {iopin.sym} 1300 -300 0 0 {name=p6 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -900 -600 0 0 {name=MPE L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -880 -630 0 0 {name=lsE0 lab=VDD}
+C {lab_pin.sym} -920 -600 0 0 {name=lsE1 lab=EN}
+C {lab_pin.sym} -880 -570 0 0 {name=lsE2 lab=ENB}
+C {lab_pin.sym} -880 -600 0 0 {name=lsE3 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -900 -450 0 0 {name=MNE L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -880 -480 0 0 {name=lsF0 lab=ENB}
+C {lab_pin.sym} -920 -450 0 0 {name=lsF1 lab=EN}
+C {lab_pin.sym} -880 -420 0 0 {name=lsF2 lab=VSS}
+C {lab_pin.sym} -880 -450 0 0 {name=lsF3 lab=VSS}

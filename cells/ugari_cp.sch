@@ -27,26 +27,26 @@ note 22), off when CPB is at VSS.  Before, CP_EN switched NB, VBP and the cascod
 off: after CP_EN rose, the PMOS mirror gate VBP (1.3 pF of gate) slewed from VDD on the
 10 uA reference for about 100 ns while the NMOS side was up in 5 ns, so the pump gave
 about 7 fC of net down charge a cycle for five cycles (failure note 65).
-BAND WEIGHTS: the current per direction follows the band code, I_CP = (1 + 0.75 BAND) units:
-one whole unit always on (MNCS W 2 L 1, the CPB diode's own size; MPCS W 24 L 2 nf 4, the P
-unit), and 0.75, 1.5, 3, 6 units (MNCS1, MNCS2, MNCS4, MNCS8 on CPB; MPCS1..8 on VBP) switched
+BAND WEIGHTS: the current per direction follows the band code, I_CP = (2 + 0.75 BAND) units:
+two whole units always on (MNCS and MNCSH, W 2 L 1 each, the CPB diode's own size; MPCS and MPCSH,
+W 24 L 2 nf 4 each, the P unit), and 0.75, 1.5, 3, 6 units (MNCS1, MNCS2, MNCS4, MNCS8 on CPB; MPCS1..8 on VBP) switched
 into NC and PC by MNSB1..8 (gate BAND0..3) and MPSB1..8 (gate B0B..B3B, local inverters
 MPI/MNI).  The 0.75-unit weights (x1 for BAND0, x2 for BAND1): P W 18 nf 3, three of the P
 unit's four 6 um fingers; N W 1.54 L 1, since a W 1.5 copy of the W 2 unit gives only 0.727 ..
 0.735 of its current over the corners (narrow-width effect) and W 1.54 gives 0.747 .. 0.756
 (DC, drain at 0.3 V, schematic); the 3 and 6 unit weights are whole units (x3, x6).  In the
-starved ring f rises with the starve current, (1 + BAND) units plus the fine current, and at
-a given frequency K_VCO is lower by nearly the factor that the band raises that current, so a
-pump current that follows the band holds I_CP K_VCO nearly constant over the corners.  The
-weights fit the pump current that puts each corner's measured point at 2 MHz (K_VCO from the
-model bench's settled VCTRL search, the filter as measured at that corner): about 1.2 units at
-band 0 (ff), 2.2 and 2.5 at bands 1 and 2 (tt), 4.0 and 4.8 at bands 3 and 5 (ss); the earlier
-0.75 + BAND gave ff 1.3 MHz and 47 deg (docs/loopctl.md gives the measured table).  The band
+sink-fed rings the current is (2 + BAND) units of the bias cell plus the fine current, and at a
+given frequency K_VCO is lower by nearly the factor that the band raises that current, so a
+pump current in proportion to (2 + BAND) holds I_CP K_VCO nearly constant over the corners and
+bands. Measured (loopgain bench, signoff sim at each corner, schematic, R1 18.4 um): with the
+earlier (1 + 0.75 BAND) pump the loop bandwidth spread 1.49 .. 3.08 MHz over the 640 and 800 MHz
+points of the three corners (ff at band 0 lowest), with 1.5 + 0.75 BAND 1.59 .. 2.80 MHz, with
+2 + 0.75 BAND 1.69 .. 2.64 MHz (docs/loopctl.md). The band
 switches sit in the mirrors' drains (no change of the mirror's current, failure note 21); a
 unit that is switched off has its drain pulled to its own rail and carries no current.  The
 band code is static while the loop runs (the band search runs with CP_EN low).
-SIZES: unit = one copy of the bias cell's CPB diode (nfet W 2 L 1, 10 uA at tt): about 8 uA of
-charge gain per unit at tt (benches/cp_gain.sp).  N mirror units equal to the CPB diode, so the
+SIZES: unit = one copy of the bias cell's CPB diode (nfet W 2 L 1): about 5.4 uA of charge gain
+per unit at tt (loopgain bench, 31.2 uA at band 5).  N mirror units equal to the CPB diode, so the
 ratio holds (failure note 26); P mirror units W 24 L 2 nf 4: overdrive about 0.15 V for headroom,
 matching and flicker noise.  Band switches N W 1, P W 2 per unit (L 0.15): a few mV.  Output
 cascodes L 0.5 (N W 4, P W 8 nf 2) and steering switches W 1 L 0.15, each mult 3: with mult 2
@@ -371,3 +371,13 @@ C {lab_pin.sym} 3220 370 0 0 {name=lb93 lab=NC8}
 C {lab_pin.sym} 3180 400 0 0 {name=lb94 lab=CPB}
 C {lab_pin.sym} 3220 430 0 0 {name=lb95 lab=VSS}
 C {lab_pin.sym} 3220 400 0 0 {name=lb96 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 700 0 0 {name=MNCSH L=1.0 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 670 0 0 {name=lh1 lab=NC}
+C {lab_pin.sym} 1380 700 0 0 {name=lh2 lab=CPB}
+C {lab_pin.sym} 1420 730 0 0 {name=lh3 lab=VSS}
+C {lab_pin.sym} 1420 700 0 0 {name=lh4 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -700 0 0 {name=MPCSH L=2 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 -670 0 0 {name=lh5 lab=PC}
+C {lab_pin.sym} 1380 -700 0 0 {name=lh6 lab=VBP}
+C {lab_pin.sym} 1420 -730 0 0 {name=lh7 lab=VDD}
+C {lab_pin.sym} 1420 -700 0 0 {name=lh8 lab=VDD}

@@ -11,17 +11,17 @@ TOPOLOGY
   at ss and a lone PMOS at ff).
 - In the replica ring the same cell sits on the same stage with PULSE tied to VSS: the same junction load, never conducting.
 SIZES AND WHY
-- MNSW 2/0.15, MPSW 4/0.15: on-resistance far below the stage's output resistance; P3-N3 falls to a few mV within a 150 ps
-  pulse. The lock range this gives is small (between +/-0.5 and +/-1 % at 843 MHz, tt, benches/ring_startup.sp); a switch 3x wider did not
-  widen it (the limit is the ring, not the switch) and only adds junction load to one stage of both rings.
+- MNSW 4/0.15 (nf 2), MPSW 8/0.15 (nf 2), twice the switch of the starved stage before, as the stage's main devices are twice as
+  wide: on the sink-fed stage the 2/4 switch held 640 MHz injection-locked from -0.625 % to at least +1 % at tt, the 4/8 switch from
+  -0.75 % to at least +1 % (injection bench, signoff sim at tt_025C_1v80, schematic); it adds junction load to stage 3 of both rings.
 - Inverter 0.5/1.0: drives the PMOS gate in a few tens of ps.
 } -900 -700 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNSW L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNSW L=0.15 W=4.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=P}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=PULSE}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=N}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MPSW L=0.15 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MPSW L=0.15 W=8.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=P}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=PULSEB}
 C {lab_pin.sym} 220 30 0 0 {name=l7 lab=N}

@@ -5,18 +5,20 @@ V {}
 S {}
 E {}
 T {ugari_lf: passive second-order loop filter with preset.
-TOPOLOGY: R1 (high-sheet poly 0.35 x 18.4 um, 19.3 kohm) from VCTRL to VC1, C1 (MIM 8 x
+TOPOLOGY: R1 (high-sheet poly 0.35 x 15.5 um, 16.4 kohm) from VCTRL to VC1, C1 (MIM 8 x
 30 x 30 um, 14.6 pF) from VC1 to VSS, C2 (MIM 30 x 23 um, 1.40 pF) from VCTRL to VSS.
 LF_PRE high: a divider of two equal poly resistors RT, RB (0.35 x 21 um, 22 kohm each)
 switched at both ends (MPD, MND) gives VMID = VDD / 2, and transmission gates MNT1/MPT1,
 MNT2/MPT2 connect VMID to VCTRL and VC1; LF_PRE low: the divider draws no current and the
 gates are open.  Inverter MPI/MNI gives PREB.
-SIZES: R1, C1, C2 from the loop design for all corners at 640 and 800 MHz (model/loop_design.py
---point: each corner's K_VCO from the model bench's settled VCTRL search, the (1 + 0.75 BAND)
-pump's measured I_CP and the filter's spread at that corner as the model bench measured it;
-bandwidth 1.74 .. 2.25 MHz and phase margin at least 54.8 deg at the six points, table in
-docs/loopctl.md).  C1 kept at 8 squares; C2 cut from 30 to 23 um raises b = 1 + C1 / C2 from
-9 to 11.4 for phase margin; R1 from 16 to 18.4 um centres the bandwidth.  Divider 44 kohm: 41 uA
+SIZES: R1, C1, C2 from the loop design for all corners at 640 and 800 MHz. C1 8 squares and
+C2 30 x 23 um (b = 1 + C1 / C2 = 11.4 for phase margin) as first designed with model/loop_design.py
+(docs/loopctl.md). On the sink-fed rings with the (2 + 0.75 BAND) pump, R1 from 18.4 to 15.5 um
+centres the bandwidth: the loopgain bench (signoff sim at each corner, schematic) gave 2.05-2.64 MHz
+at 800 MHz and 1.69-2.13 MHz at 640 MHz with 18.4 um on the first sink-fed stage, and 2.38-2.57 /
+1.86-2.14 MHz with 17.1 um on the kept stage (half-size diode loads); 15.5 um scales them by about
+0.91 (failure note 120).
+Divider 44 kohm: 41 uA
 while presetting, 11 kohm source: VCTRL and VC1 reach 1 % of VDD / 2 in 1.2 us at tt, 1.6 us at ss.
 Gates N 2 / P 4 um: a few hundred ohm, small against the divider; their junction leakage
 on VCTRL at 105 C is far below the CP's current.} -600 -1400 0 0 0.3 0.3 {}
@@ -24,7 +26,7 @@ C {iopin.sym} -600 -400 0 0 {name=p1 lab=VCTRL}
 C {ipin.sym} -600 -370 0 0 {name=p2 lab=LF_PRE}
 C {iopin.sym} -600 -340 0 0 {name=p3 lab=VDD}
 C {iopin.sym} -600 -310 0 0 {name=p4 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 -250 0 0 {name=R1 L=18.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 -250 0 0 {name=R1 L=15.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -280 0 0 {name=l1 lab=VCTRL}
 C {lab_pin.sym} 0 -220 0 0 {name=l2 lab=VC1}
 C {lab_pin.sym} -20 -250 0 0 {name=l3 lab=VSS}

@@ -25,11 +25,11 @@ Placing the unity gain there, |Z(j w_c)| = sqrt(b) / (w_c (C1 + C2)), so
 The loop gain is the product I_CP K_VCO.  The charge pump's current follows the band code
 (ugari_cp):
 
-    I_CP = (1 + 0.75 BAND) I_u,
+    I_CP = (2 + 0.75 BAND) I_u,
 
-I_u being one unit of the pump (a copy of the bias cell's CPB current per direction): an
-always-on unit and binary weights of 0.75 unit switched by BAND0..3.  The ring's starve
-current is (1 + BAND) units of the bias cell's reference plus the fine current.  In a
+I_u being one unit of the pump (a copy of the bias cell's CPB current per direction): two
+always-on units and binary weights of 0.75 unit switched by BAND0..3.  The rings' current is
+(2 + BAND) units of the bias cell's reference plus the fine current, times the sinks' ratio.  In a
 current-starved ring f rises with the starve current I, and K_VCO = (df/dI)(dI_fine/dV): at a
 given frequency a slow corner needs a higher band, that is more current, and its K_VCO is
 lower by nearly that factor, so K_VCO I_CP stays nearly the same over the corners at a given
@@ -89,27 +89,27 @@ PM_TARGET = 60.0       # deg, designed phase margin of the one-point design
 F_TARGETS = (640e6, 800e6)   # Hz, output frequencies the table is made at
 
 # --- Nominal point: tt_025C_1v80, 800 MHz (the one-point design and the loop bench) ---------
-# K_VCO of the replica ring at tt, 800 MHz: band 2, VCTRL 0.911 V, from the model bench's
-# settled VCTRL search (benches/model.py, tt_025C_1v80, schematic; the tuning bench's coarser
-# points gave 403 MHz/V at 0.846 V); see model/README.md.
-KVCO_MHZ_PER_V = 335.0
-BAND_NOMINAL = 2
+# K_VCO of the replica ring at tt, 800 MHz: band 5, VCTRL 0.949 V, from the loopgain bench's
+# settled VCTRL search on the sink-fed rings (benches/model.py, tt_025C_1v80, schematic).
+KVCO_MHZ_PER_V = 216.0
+BAND_NOMINAL = 5
 
 # --- Charge pump: (PUMP_OFFSET_UNITS + PUMP_STEP_UNITS BAND) units, each a copy of the bias
 # cell's CPB.  The loop gain is the charge the CP delivers per unit of phase error, measured on
 # the transistor bias + PFD + CP + filter (benches/cp_gain.sp: FB +-50 ps from REF, net charge
-# per reference cycle, divided by the offset): per unit, I_CP_EFF_PER_UNIT at tt, band 2,
-# VCTRL 0.911 V (18.90 uA / 2.5 units, ugari_meas/pump.py, schematic).  The design itself
+# per reference cycle, divided by the offset): per unit, I_CP_EFF_PER_UNIT at tt (schematic).
+# It sets only the loop bench's run length (its settling estimate).  The design itself
 # takes I_CP measured at each corner, band and VCTRL (model/pump_icp.dat), not this figure.
-PUMP_OFFSET_UNITS = 1.0        # the pump's always-on unit (ugari_cp: MNCS and MPCS, one unit)
+PUMP_OFFSET_UNITS = 2.0        # the pump's always-on units (ugari_cp: MNCS, MNCSH and MPCS, MPCSH)
 PUMP_STEP_UNITS = 0.75         # units per band code step (ugari_cp: binary weights of 0.75 unit)
 I_CP_UNIT = 10e-6              # A, CPB reference current of the bias cell at tt
-I_CP_EFF_PER_UNIT = 7.56e-6    # A, charge per phase error per unit, tt
+I_CP_EFF_PER_UNIT = 5.42e-6    # A, charge per phase error per unit, tt (31.19 uA / 5.75 units at
+                               # band 5, loopgain bench at tt_025C_1v80 on the sink-fed rings)
 C_TOTAL_MAX = 30e-12   # F, area budget of C1 + C2 (kit MIM, about 2 fF/um^2)
 C_TOTAL_AIM = 25e-12   # F, largest total that is chosen, 5 pF below the budget
 
 # --- Drawn filter (cells/ugari_lf.sch) -------------------------------------------------------
-R_LEN_UM = 18.4        # um, R1: res_high_po_0p35
+R_LEN_UM = 15.5        # um, R1: res_high_po_0p35
 C1_MF = 8             # C1: MIM squares of 30 x 30 um
 C2_L_UM = 23.0         # um, C2: one MIM of 30 um x C2_L_UM
 

@@ -8,11 +8,17 @@
 * a period: the taps P0/N0 .. P3/N3 are spaced 45 degrees, I is taken from
 * stage 0 and Q from stage 2 (two stages = 90 degrees).
 *
-* All four stages share the same starve biases (VBNF/VBPF fine from VCTRL,
-* VBNC/VBPC offset and band unit) and the same band code BAND0..3, so the four
-* delays are equal; each tap pair drives one ugari_buf outside this subcircuit
-* (the I and Q buffers on stages 0 and 2, equal buffers on stages 1 and 3), so
-* every stage is equally loaded.
+* Current: the four stages' NMOS sources share the node NS, and one ugari_sink (a large
+* saturated NMOS mirrored from the bias cell's VBNR, and the trim T0..T5) sinks the whole ring's
+* current from it: the ring runs at the frequency at which it draws that current. The band code
+* and VCTRL act in the bias cell (ugari_bias), which sums the band and fine currents once for both
+* rings; each ring's own devices are its four stages, its sink and its switch. Each tap pair drives
+* one buffer outside this subcircuit (ugari_buf where its outputs are used, ugari_bufdum
+* elsewhere), so every stage is equally loaded.
+*
+* Trim: T0..T6 add 0..127 codes of 0.15 % each to the sink's current (ugari_sink). The main ring's
+* code comes from calibration against REF with injection off; the replica ring carries the same
+* sink at the fixed code 64 (ugari_rings), so that both rings carry the same devices.
 *
 * Injection: one ugari_injsw shorts P3 and N3 (stage 3's outputs) while PULSE
 * is high. Stage 3 is chosen because its outputs are not the I or Q taps: the
@@ -22,14 +28,16 @@
 * replica ring the same switch sits on the same stage with PULSE tied to VSS,
 * so both rings carry the same junction load.
 *
-* Ports: taps, PULSE, bias nets, band code, supplies.
-.subckt ugari_ring P0 N0 P1 N1 P2 N2 P3 N3 PULSE VBNF VBPF VBNC VBPC BAND0 BAND1 BAND2 BAND3 VDD VSS
+* Ports: taps, PULSE, the sink bias VBNR, the trim code T0..T6 (T0 the LSB), supplies.
+.subckt ugari_ring P0 N0 P1 N1 P2 N2 P3 N3 PULSE VBNR T0 T1 T2 T3 T4 T5 T6 VDD VSS
 * stage 0: the crossed connection (INP <- N3, INN <- P3)
-XD0 N3 P3 P0 N0 BAND0 BAND1 BAND2 BAND3 VBNF VBPF VBNC VBPC VDD VSS ugari_delay
+XD0 N3 P3 P0 N0 NS VDD VSS ugari_delay
 * stages 1..3: straight connections
-XD1 P0 N0 P1 N1 BAND0 BAND1 BAND2 BAND3 VBNF VBPF VBNC VBPC VDD VSS ugari_delay
-XD2 P1 N1 P2 N2 BAND0 BAND1 BAND2 BAND3 VBNF VBPF VBNC VBPC VDD VSS ugari_delay
-XD3 P2 N2 P3 N3 BAND0 BAND1 BAND2 BAND3 VBNF VBPF VBNC VBPC VDD VSS ugari_delay
+XD1 P0 N0 P1 N1 NS VDD VSS ugari_delay
+XD2 P1 N1 P2 N2 NS VDD VSS ugari_delay
+XD3 P2 N2 P3 N3 NS VDD VSS ugari_delay
 * injection switch across stage 3's outputs
 XSW P3 N3 PULSE VDD VSS ugari_injsw
+* the ring's current sink and trim
+XSINK NS VBNR T0 T1 T2 T3 T4 T5 T6 VSS ugari_sink
 .ends ugari_ring

@@ -1,0 +1,348 @@
+"""ugari_meas.rings: synthetic records of the rings deck (band count-down, VCTRL search, trim
+search, trim range) with known frequencies, in a tmp folder. Known answers for a main ring
+slower and faster than 8 x REF (the sign of untrimmed_err_pct and the two ways of the search),
+one faster at every code (final code 0, read from the range's code-0 reading), for the 7-bit
+trim and a 6-bit one; the band kept
+from above and from below 800 MHz; the reading's edge and period count; and a missing or
+garbled input, a decision against the rule, a figure the waveform does not give and inputs not
+at their logged levels, which must fail."""
+import numpy as np
+import pytest
+
+from ugari_meas import MeasureError
+from ugari_meas import rings
+
+VDD = 1.8
+DT = 10e-12
+F_T = 800e6
+V_FINAL = 0.9 + 10e6 / 120e6             # the replica reaches 800 MHz here (see replica_f)
+STEP = 6e-4                              # the synthetic trim step: 0.06 % of f a code
+BITS = 7                                 # the trim of ugari_sink: codes 0..127, the replica at 64
+
+# band frequencies of the count-down (Hz, indexed by band); 800 MHz between bands 7 and 6
+BAND_F = np.array([560, 600, 640, 680, 720, 760, 776, 806, 850, 900, 950, 1000, 1040, 1070,
+                   1090, 1110], dtype=float) * 1e6
+
+
+def replica_f(vc):
+    """The replica in the band kept: 790 MHz at 0.9 V, 120 MHz/V."""
+    return 790e6 + 120e6 * (vc - 0.9)
+
+
+def main_f(code, offset, vc=V_FINAL, bits=BITS):
+    """The main ring: the replica's frequency times 1 + offset + STEP (code - middle code)."""
+    return replica_f(vc) * (1.0 + offset + STEP * (code - (1 << (bits - 1))))
+
+
+class Record:
+    """Segments of constant frequencies and input levels, written as the deck writes them."""
+
+    def __init__(self, bits=BITS):
+        self.segments = []      # (duration, f_rep, f_main, band, code, vctrl)
+        self.lines = []
+        self.t = 0.0
+        self.bits = bits
+
+    def segment(self, duration, f_rep, f_main, band, code, vc):
+        start = self.t
+        self.segments.append((duration, f_rep, f_main, band, code, vc))
+        self.t += duration
+        return start
+
+    def write(self, folder, seg_lines=None, data_edit=None):
+        n = int(round(self.t / DT)) + 1
+        t = np.arange(n) * DT
+        f_r = np.empty(n)
+        f_m = np.empty(n)
+        levels = np.empty((n, 5 + self.bits))
+        edge = 0.0
+        for duration, fr, fm, band, code, vc in self.segments:
+            sel = (t >= edge - DT / 2) & (t < edge + duration - DT / 2)
+            f_r[sel], f_m[sel] = fr, fm
+            bits = [(band >> k) & 1 for k in range(4)] + [(code >> k) & 1 for k in range(self.bits)]
+            levels[sel] = [vc] + [VDD * b for b in bits]
+            edge += duration
+        f_r[-1], f_m[-1], levels[-1] = f_r[-2], f_m[-2], levels[-2]
+        ph_r = 2 * np.pi * np.concatenate([[0.0], np.cumsum(f_r[:-1]) * DT])
+        ph_m = 2 * np.pi * np.concatenate([[0.0], np.cumsum(f_m[:-1]) * DT]) + 1.0
+        d_r, d_m = 0.4 * np.sin(ph_r), 0.4 * np.sin(ph_m)
+        cols = [0.9 + d_m / 2, 0.9 - d_m / 2, 0.9 + d_r / 2, 0.9 - d_r / 2] + list(levels.T)
+        if data_edit:
+            data_edit(t, cols)
+        rows = np.column_stack([c for col in cols for c in (t, col)])
+        np.savetxt(folder / rings.DATA, rows, fmt="%.10e")
+        lines = self.lines if seg_lines is None else seg_lines(list(self.lines))
+        (folder / rings.SEGMENTS).write_text("\n".join(lines) + "\n")
+
+
+def deck(offset, band_f=BAND_F, flip_bit=None, pick_shift=0, log_scale=1.0, main_dev=None,
+         rep_dev=None, bits=BITS, early=0.0):
+    """A record as the deck makes it: count-down from band 15 (3 ns a code above 1 GHz, 6 ns
+    below, read over each code's last 3 ns) to the first code under 800 MHz, the nearer band,
+    a VCTRL search of three points (0.9 V, 0.95 V, V_FINAL), the trim search by the rule on
+    the known main-ring frequencies, then the range's codes (M - 1, M, T, 0 with M the middle
+    code and T the top; 0, M - 1, M, T after a final 0). flip_bit: the deck decides that bit
+    against the rule; pick_shift: the deck keeps a band that many codes off; log_scale: the
+    deck logs its main-ring figures scaled by that; main_dev, rep_dev: {code: share of 800 MHz}
+    added to the main ring and the replica in the trim readings at that code; early: a share of
+    800 MHz added to the main ring in the VCTRL search's readings alone (a slow drift)."""
+    main_dev = main_dev or {}
+    rep_dev = rep_dev or {}
+    mid, top = 1 << (bits - 1), (1 << bits) - 1
+
+    def fm_true(code, vc=V_FINAL):
+        return main_f(code, offset, vc, bits) + F_T * main_dev.get(code, 0.0)
+
+    rec = Record(bits)
+    prev = None
+    band = 15
+    while True:
+        f = band_f[band]
+        long = prev is not None and prev < rings.SLOW_BELOW * F_T
+        length = 6e-9 if long or band == 15 else 3e-9
+        if band == 15:
+            length = 10e-9
+        t0 = rec.segment(length, f, f, band, mid, 0.9)
+        rec.lines.append(f"band {band} {t0 + length - 3e-9:.6e} {t0 + length - 1e-12:.6e} {f:.7e}")
+        if (f < F_T and band < 15) or band == 0:
+            break
+        prev = f
+        band -= 1
+    if band_f[band] < F_T and band < 15 and abs(band_f[band + 1] - F_T) < abs(band_f[band] - F_T):
+        pick = band + 1
+    else:
+        pick = band
+    rec.lines.append(f"pick {pick + pick_shift}")
+    hold = 3e-9
+
+    def reading(code, vc, length=10e-9, drift=0.0):
+        fr, fm = replica_f(vc) + F_T * rep_dev.get(code, 0.0), fm_true(code, vc) + F_T * drift
+        t0 = rec.segment(length, fr, fm, pick, code, vc)
+        return t0 + hold, fr, fm * log_scale
+
+    for n, vc in enumerate((0.9, 0.95, V_FINAL), 1):
+        ts, fr, fm = reading(mid, vc, 14e-9, early)
+        rec.lines.append(f"vctrl {n} {pick} {mid} {vc:.9g} {ts:.6e} 3 {fr:.7e} {fm:.7e}")
+    prefix = 0
+    for bit in range(bits - 1, -1, -1):
+        code = prefix | (1 << bit)
+        if bit == bits - 1:
+            fr, fm = replica_f(V_FINAL), (fm_true(mid) + F_T * early) * log_scale
+        else:
+            ts, fr, fm = reading(code, V_FINAL)
+        keep = int(not (fm_true(code) + (F_T * early if bit == bits - 1 else 0.0)) / 8 > 100e6)
+        if bit == flip_bit:
+            keep = 1 - keep
+        rec.lines.append(f"trim {bit} {pick} {code} {V_FINAL:.9g} {ts:.6e} 3 {fr:.7e} {fm:.7e} {keep}")
+        if keep:
+            prefix = code
+    rec.lines.append(f"final {prefix}")
+    for c in ((0, mid - 1, mid, top) if prefix == 0 else (mid - 1, mid, top, 0)):
+        ts, fr, fm = reading(c, V_FINAL)
+        rec.lines.append(f"char {pick} {c} {V_FINAL:.9g} {ts:.6e} 3 {fr:.7e} {fm:.7e}")
+    rec.segment(2e-9, replica_f(V_FINAL), fm_true(0), pick, 0, V_FINAL)
+    rec.lines.append(f"end {rec.t:.6e}")
+    return rec, prefix
+
+
+def run(folder, rec, **kw):
+    rec.write(folder, **kw)
+    rows = rings.read_segments(folder / rings.SEGMENTS)
+    data = rings.read_columns(folder / rings.DATA, rings.columns(rings.trim_bits(rows)))
+    return rings.figures(data, rows)
+
+
+def expected(offset, final, bits=BITS):
+    mid, top = 1 << (bits - 1), (1 << bits) - 1
+    f = {c: main_f(c, offset, bits=bits) for c in (0, mid - 1, mid, top, final)}
+    fm = f[mid]
+    return {
+        "trim_bits": bits,
+        "untrimmed_err_pct": 100 * (fm / F_T - 1),
+        "trim_code": final,
+        "free_run_err_pct": 100 * abs(f[final] / F_T - 1),
+        "f_main_mhz": f[final] / 1e6,
+        "trim_low_pct": 100 * (f[0] / fm - 1),
+        "trim_high_pct": 100 * (f[top] / fm - 1),
+        "trim_step_pct": 100 * (f[top] - f[0]) / top / fm,
+        "trim_msb_step_pct": 100 * (fm - f[mid - 1]) / fm,
+    }
+
+
+# the boundary code (where the main ring reaches 800 MHz) lies at M - offset / STEP: 79.5 and
+# 48.5 for the 7-bit trim, 47.5 for the 6-bit one; the search keeps the code below it
+@pytest.mark.parametrize("offset, final, bits", [(-0.0093, 79, 7), (0.0093, 48, 7), (0.045, 0, 7),
+                                                 (-0.0093, 47, 6)])
+def test_known_answers_both_ways_and_every_bit_cleared(tmp_path, offset, final, bits):
+    rec, prefix = deck(offset, bits=bits)
+    assert prefix == final                      # the synthetic deck's own path
+    out = run(tmp_path, rec)
+    want = expected(offset, final, bits)
+    for name, value in want.items():
+        assert out[name] == pytest.approx(value, abs=2e-4), name
+    # tight enough for a factor of 2 or a swapped sign
+    assert np.sign(out["untrimmed_err_pct"]) == np.sign(offset)
+    assert out["free_run_err_pct"] >= 0
+    assert out["band"] == 7 and out["vctrl_v"] == pytest.approx(V_FINAL, abs=1e-6)
+    assert out["f_replica_mhz"] == pytest.approx(800.0, abs=1e-3)
+    assert out["main_replica_pct"] == pytest.approx(100 * offset, abs=2e-4)
+    assert out["replica_err_pct"] == pytest.approx(0.0, abs=1e-3)
+    # the steps are shares of f(M) = 800 MHz (1 + offset)
+    assert out["trim_step_pct"] == pytest.approx(100 * STEP / (1 + offset), rel=1e-3)
+    assert out["trim_step_min_pct"] == pytest.approx(100 * STEP / (1 + offset), rel=1e-3)
+
+
+def test_the_band_kept_from_above_and_from_below(tmp_path):
+    # band 7 reads 806 MHz, band 6 776 MHz: band 7 is nearer
+    rec, _ = deck(-0.0093)
+    assert run(tmp_path, rec)["band"] == 7
+    # band 6 at 797 MHz: now the lower band is nearer
+    nearer_below = BAND_F.copy()
+    nearer_below[6] = 797e6
+    rec, _ = deck(-0.0093, band_f=nearer_below)
+    assert "pick 6" in rec.lines
+    assert run(tmp_path, rec)["band"] == 6
+    # a deck that keeps the other band fails, either way
+    for band_f in (BAND_F, nearer_below):
+        rec, _ = deck(-0.0093, band_f=band_f, pick_shift=1 if band_f is nearer_below else -1)
+        with pytest.raises(MeasureError, match="kept band"):
+            run(tmp_path, rec)
+
+
+@pytest.mark.parametrize("where", [63, 78])
+def test_the_least_one_code_step_wherever_it_lies(tmp_path, where):
+    # the 63 -> 64 step or the 78 -> 79 step halved (f(63) or f(78) 0.03 % of 800 MHz higher)
+    rec, final = deck(-0.0093, main_dev={where: 3e-4})
+    assert final == 79
+    out = run(tmp_path, rec)
+    share = 100 * STEP / (1 - 0.0093)            # a step as a share of f(64)
+    assert out["trim_step_min_pct"] == pytest.approx(share / 2, rel=2e-3)
+    msb = out["trim_msb_step_pct"]
+    assert msb == pytest.approx(share / (2 if where == 63 else 1), rel=2e-3)
+
+
+@pytest.mark.parametrize("devs", [{96: 2e-4, 72: -5e-4}, {96: -5e-4, 72: 2e-4}])
+def test_the_replica_worst_over_the_trim_readings_in_both_orders(tmp_path, devs):
+    rec, _ = deck(-0.0093, rep_dev=devs)
+    out = run(tmp_path, rec)
+    assert out["replica_err_max_pct"] == pytest.approx(0.05, abs=1e-4)
+    assert out["replica_err_pct"] == pytest.approx(0.0, abs=1e-4)   # at the final code, 79
+
+
+def test_the_trim_figures_drop_what_both_rings_share(tmp_path):
+    # both rings 0.2 % fast in the code-0 reading and 0.1 % slow in the code-127 reading (VBNR
+    # still moving): the trim's range is that of the quiet rings
+    rec, _ = deck(-0.0093, main_dev={0: 2e-3 * (1 - 0.0093 - 64 * STEP), 127: -1e-3 * (1 - 0.0093 + 63 * STEP)},
+                  rep_dev={0: 2e-3, 127: -1e-3})
+    out = run(tmp_path, rec)
+    want = expected(-0.0093, 79)
+    for name in ("trim_low_pct", "trim_high_pct", "trim_step_pct"):
+        assert out[name] == pytest.approx(want[name], abs=2e-4), name
+
+
+def test_the_carry_step_reads_the_middle_code_next_to_the_one_below(tmp_path):
+    # the main ring 0.04 % high in the VCTRL search alone: the untrimmed figures show it, the
+    # trim's steps do not
+    rec, final = deck(-0.0093, early=4e-4)
+    assert final == 79
+    out = run(tmp_path, rec)
+    assert out["main_replica_pct"] == pytest.approx(100 * (-0.0093 + 4e-4), abs=2e-4)
+    share = 100 * STEP / (1 - 0.0093)
+    assert out["trim_msb_step_pct"] == pytest.approx(share, rel=2e-3)
+    assert out["trim_step_min_pct"] == pytest.approx(share, rel=2e-3)
+
+
+def test_a_top_band_under_800_mhz_is_kept_after_band_14(tmp_path):
+    slow = BAND_F * 0.7                         # band 15 at 777 MHz, band 14 at 763 MHz
+    rec, _ = deck(-0.0093, band_f=slow)
+    assert [line.split()[1] for line in rec.lines if line.startswith("band")] == ["15", "14"]
+    assert "pick 15" in rec.lines
+    assert run(tmp_path, rec)["band"] == 15
+
+
+def test_a_count_down_that_does_not_fall_fails_where_codes_are_held_6_ns(tmp_path):
+    rising = BAND_F.copy()
+    rising[7] = 860e6                            # above band 8's 850 MHz, both held 6 ns
+    rec, _ = deck(-0.0093, band_f=rising)
+    with pytest.raises(MeasureError, match="not below"):
+        run(tmp_path, rec)
+    # a 3 ns code above 1 GHz may read above the one before it (the ring's start-up creeps)
+    creep = BAND_F.copy()
+    creep[14] = 1115e6
+    rec, _ = deck(-0.0093, band_f=creep)
+    assert run(tmp_path, rec)["band"] == 7
+
+
+@pytest.mark.parametrize("bit", [6, 3, 0])
+def test_a_decision_against_the_rule_fails(tmp_path, bit):
+    rec, _ = deck(-0.0093, flip_bit=bit)
+    # the final code in the log follows the flipped path; the post must refuse at that bit
+    with pytest.raises(MeasureError, match=f"bit {bit} at code .*against the rule"):
+        run(tmp_path, rec)
+
+
+def test_a_figure_the_waveform_does_not_give_fails(tmp_path):
+    for scale in (2.0, 0.5, 1.0001):
+        rec, _ = deck(-0.0093, log_scale=scale)
+        with pytest.raises(MeasureError, match="the waveform gives"):
+            run(tmp_path, rec)
+
+
+def test_inputs_not_at_their_logged_code_fail(tmp_path):
+    rec, _ = deck(-0.0093)
+
+    def stuck_bit(t, cols):
+        cols[4 + 1 + 4 + 3][:] = 0.0            # MT3 never rises
+
+    with pytest.raises(MeasureError, match="code"):
+        run(tmp_path, rec, data_edit=stuck_bit)
+
+
+def test_the_reading_starts_on_a_rising_edge_and_counts_whole_periods():
+    f = 800e6
+    t = np.arange(0, 20e-9, DT)
+    d = -np.sin(2 * np.pi * f * t)               # falls through 0 at 0, rises at half a period
+    got, first, last = rings.period_frequency(t, d, 0.1e-9, 4)
+    assert got == pytest.approx(f, rel=1e-6)
+    # the second rising crossing after the start, then four whole periods
+    assert first == pytest.approx(1.5 / f, abs=1e-13)
+    assert last == pytest.approx(5.5 / f, abs=1e-13)
+    assert rings.one_period(t, d, 0.1e-9, 3e-9) == pytest.approx(f, rel=1e-6)
+    assert rings.one_period(t, d, 0.1e-9, 1.5e-9) == 0.0
+    with pytest.raises(MeasureError, match="rising crossings"):
+        rings.period_frequency(t, d, 15e-9, 3)
+
+
+def test_main_prints_and_fails_on_missing_or_garbled_files(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert rings.main() == 1                     # nothing there
+    assert "no such file" in capsys.readouterr().err
+    rec, _ = deck(0.0093)
+    rec.write(tmp_path)
+    assert rings.main() == 0
+    out = capsys.readouterr().out
+    assert "free_run_err_pct = " in out and "trim_code = 48" in out and "trim_bits = 7" in out
+    for line in out.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            float(value)
+    # garbled log: a word where a number stands, an unknown line, a short line, no end line
+    text = (tmp_path / rings.SEGMENTS).read_text()
+    for bad, message in ((text.replace("final 48", "final forty-eight"), "not a row of numbers"),
+                         (text + "what 1 2\n", "unknown line"),
+                         (text.replace("pick 7", "pick"), "fields"),
+                         (text.replace("pick 7", "pick 7.5"), "whole number"),
+                         (text.rsplit("end", 1)[0], "no end line")):
+        (tmp_path / rings.SEGMENTS).write_text(bad)
+        assert rings.main() == 1
+        assert message in capsys.readouterr().err
+    (tmp_path / rings.SEGMENTS).write_text(text)
+    # garbled or missing waveform: a line of words, a short row
+    good = (tmp_path / rings.DATA).read_text().splitlines()
+    for line, message in (("not numbers", "not a row of numbers"), (good[100][:40], "columns")):
+        (tmp_path / rings.DATA).write_text("\n".join(good[:100] + [line] + good[101:]) + "\n")
+        assert rings.main() == 1
+        assert message in capsys.readouterr().err
+    (tmp_path / rings.DATA).unlink()
+    assert rings.main() == 1
+    assert "no such file" in capsys.readouterr().err

@@ -1,0 +1,430 @@
+"""The main ring free-running under the replica's control, and its trim search (post script of
+the bench `rings`).
+
+The deck benches/rings.sp runs both rings of ugari_rings in one transient of segments (band
+search on the replica, VCTRL search on the replica, the main ring's binary trim search, then
+the trim's range) and writes:
+
+  rings.dat      MP0, MN0, RP0, RN0 (tap 0 of the main ring and the replica), VCTRL, BAND0..3
+                 and MT0..MT(n-1) (the control inputs after their source resistors; n trim
+                 bits, n taken from the log's first trim line, bit n - 1)
+  rings_seg.txt  one line per reading:
+                   band  BAND TS TW F              band count-down: one period of the replica
+                                                   over [TS, TW], TW the run's end then
+                                                   (F = 0: no period)
+                   pick  BAND                      the band kept
+                   vctrl N BAND CODE VC TS K FR FM VCTRL search point N
+                   trim  BIT BAND CODE VC TS K FR FM KEEP
+                                                   trim search: BIT set, code CODE; KEEP 1 where
+                                                   the bit stays, 0 where it was cleared
+                   final CODE                      the trim search's final code
+                   char  BAND CODE VC TS K FR FM   the trim's range: codes M - 1, M, T, 0
+                                                   (0, M - 1, M, T after a final code 0)
+                   end   T                         the run reached its end at T
+                 (FR, FM: the replica's and the main ring's frequency, K periods from the
+                 second rising zero crossing of tap 0 after TS; Hz, V, s; M = 2^(n-1) the
+                 replica's code, T = 2^n - 1 the top code)
+
+This module recomputes every reading from rings.dat (rising zero crossings of P0 - N0,
+interpolated), checks that the deck read what it logged (each frequency within 5 ppm, 0.1 % for
+the band search's one-period figures, the
+control inputs at the logged band, code and VCTRL over each window), that the band kept is the
+nearer to 800 MHz of the last two codes of a count-down that fell with the code (where a code
+was held 6 ns: below 1 GHz), that the VCTRL
+search ended at its first point within 0.05 % of 800 MHz, and that every trim decision follows
+the rule (bit k set; cleared where f_main / 8 - f_ref > 0), and prints, as `name = number`
+(M the replica's code, T the top code):
+
+  band, vctrl_v           the replica's band and VCTRL
+  f_replica_mhz           the replica at the VCTRL search's last point
+  trim_bits               n
+  untrimmed_err_pct       100 (f_main / (8 f_ref) - 1) at code M (the replica's code), signed
+  main_replica_pct        100 (f_main / f_replica - 1) in that reading: the rings' own mismatch
+  trim_code               the final code
+  f_main_mhz              the main ring at the final code
+  free_run_err_pct        100 |f_main / (8 f_ref) - 1| at the final code (row main_free_run)
+  replica_err_pct         100 |f_replica / (8 f_ref) - 1| in that same reading
+  replica_err_max_pct     the largest of those over the trim search's readings (the
+                          replica must stay put while the main ring's trim moves)
+  trim_low_pct, trim_high_pct   100 (f(0) / f(M) - 1), 100 (f(T) / f(M) - 1), f(M) the range's
+  trim_step_pct           100 (f(T) - f(0)) / T / f(M), the mean step
+  trim_msb_step_pct       100 (f(M) - f(M - 1)) / f(M), the carry step of the top bit
+  trim_step_min_pct       the least step, 100 (f(c + 1) - f(c)) / f(M), over the pairs of
+                          codes one apart that the readings hold (M - 1 and M always)
+                          (in the trim's figures f(c) is the main ring at code c over the
+                          replica in the same reading: what both rings share drops out)
+
+A missing or garbled file, a reading that can't be made, a value that differs from the deck's,
+or a decision against the rule raises MeasureError, and the script exits non-zero with no figure.
+"""
+import os
+import sys
+
+import numpy as np
+
+from . import MeasureError, print_figures
+from .waveform import crossings, read_columns
+
+DATA = "rings.dat"
+SEGMENTS = "rings_seg.txt"
+BASE_COLUMNS = ["mp0", "mn0", "rp0", "rn0", "vctrl", "band0", "band1", "band2", "band3"]
+F_REF = 100e6
+N_DIV = 8
+F_TARGET = N_DIV * F_REF
+VCTRL_TOL = 5e-4           # the VCTRL search ends within 0.05 % of 8 x REF
+AGREE = 5e-6               # the deck's frequencies (printed to 6 digits) against the recomputed ones
+AGREE_BAND = 1e-3          # the same for the band search's one-period figures, whose first crossing
+                           # ngspice may place up to 0.25 ps late (see period_frequency); they rank
+TIE = 2e-6                 # a main-ring figure this close to 8 x REF may be decided either way
+VCTRL_LEVEL_V = 2e-3       # VCTRL at its logged level over a window
+SLOW_BELOW = 1.25          # the count-down holds a code 6 ns below 1.25 x 800 MHz, else 3 ns
+MAX_BITS = 10
+
+# fields after the kind, and the kind's converters
+FIELDS = {
+    "band": (int, float, float, float),
+    "pick": (int,),
+    "vctrl": (int, int, int, float, float, int, float, float),
+    "trim": (int, int, int, float, float, int, float, float, int),
+    "final": (int,),
+    "char": (int, int, float, float, int, float, float),
+    "end": (float,),
+}
+
+
+def read_segments(path):
+    """The deck's log as a list of (kind, fields); MeasureError on a missing or garbled file."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    out = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            kind = words[0]
+            if kind not in FIELDS:
+                raise MeasureError(f"{path}:{number}: unknown line {line.strip()[:60]!r}")
+            types = FIELDS[kind]
+            if len(words) - 1 != len(types):
+                raise MeasureError(f"{path}:{number}: {kind} line with {len(words) - 1} fields, "
+                                   f"expected {len(types)}")
+            try:
+                numbers = [float(word) for word in words[1:]]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]!r}") from None
+            if not all(np.isfinite(v) for v in numbers):
+                raise MeasureError(f"{path}:{number}: holds nan or inf")
+            if any(conv is int and v != round(v) for conv, v in zip(types, numbers)):
+                raise MeasureError(f"{path}:{number}: a band, code, count or decision that is not "
+                                   f"a whole number: {line.strip()[:60]!r}")
+            values = tuple(int(round(v)) if conv is int else v for conv, v in zip(types, numbers))
+            out.append((kind, values))
+    if not out:
+        raise MeasureError(f"{path}: empty")
+    if out[-1][0] != "end":
+        raise MeasureError(f"{path}: no end line: the deck did not reach its end")
+    return out
+
+
+def rising_after(t, d, ts, t_end=None):
+    """Rising zero crossings of d counted as ngspice's `meas ... td=ts` counts them: between
+    samples at or after ts (and at or before t_end), interpolated."""
+    t = np.asarray(t, dtype=float)
+    d = np.asarray(d, dtype=float)
+    sel = t >= ts
+    if t_end is not None:
+        sel &= t <= t_end
+    if np.count_nonzero(sel) < 2:
+        return np.array([])
+    return crossings(t[sel], d[sel], 0.0, rising=True)
+
+
+def period_frequency(t, d, ts, k):
+    """Frequency (Hz) of d over k periods from its second rising zero crossing after ts (the
+    deck's reading: ngspice's measure places a first crossing that lies between the first two
+    samples after its delay by the next pair of samples, so the deck starts at the second);
+    also the first and last crossing's times."""
+    if k < 1:
+        raise MeasureError("a reading needs one period or more")
+    up = rising_after(t, d, ts)
+    if up.size < k + 2:
+        raise MeasureError(f"fewer than {k + 2} rising crossings after {ts * 1e9:.2f} ns")
+    return float(k / (up[k + 1] - up[1])), float(up[1]), float(up[k + 1])
+
+
+def one_period(t, d, t0, t1):
+    """The band search's reading: one period from the first two rising crossings inside
+    [t0, t1] (Hz), 0 where the window holds fewer than two."""
+    up = rising_after(t, d, t0, t1)
+    if up.size < 2:
+        return 0.0
+    return float(1.0 / (up[1] - up[0]))
+
+
+def agree(name, deck, post, tol=AGREE):
+    if deck == 0.0 and post == 0.0:
+        return
+    if not abs(deck - post) <= tol * max(abs(deck), abs(post)):
+        raise MeasureError(f"{name}: the deck read {deck:.7g} Hz, the waveform gives {post:.7g} Hz")
+
+
+def trim_bits(rows):
+    """The number of trim bits: the first trim line's bit plus one."""
+    bits = [v[0] for kind, v in rows if kind == "trim"]
+    if not bits:
+        raise MeasureError("the trim search holds no reading")
+    n = bits[0] + 1
+    if not 1 <= n <= MAX_BITS:
+        raise MeasureError(f"the trim search starts at bit {bits[0]}: not a trim of 1 to {MAX_BITS} bits")
+    return n
+
+
+def columns(n):
+    """The columns of rings.dat for a trim of n bits."""
+    return BASE_COLUMNS + [f"mt{k}" for k in range(n)]
+
+
+def levels(data, t0, t1, high):
+    """(band code, trim code, VCTRL min, VCTRL max) over [t0, t1]; MeasureError where a bit
+    changes inside the window."""
+    sel = (data["t"] >= t0) & (data["t"] <= t1)
+    if not np.any(sel):
+        raise MeasureError(f"no sample inside [{t0 * 1e9:.2f}, {t1 * 1e9:.2f}] ns")
+
+    def code(names):
+        value = 0
+        for k, name in enumerate(names):
+            bits = data[name][sel] > 0.5 * high
+            if bits.min() != bits.max():
+                raise MeasureError(f"{name} changes inside [{t0 * 1e9:.2f}, {t1 * 1e9:.2f}] ns")
+            value += int(bits[0]) << k
+        return value
+
+    band = code(["band0", "band1", "band2", "band3"])
+    trim = code(sorted((name for name in data if name.startswith("mt")), key=lambda name: int(name[2:])))
+    vc = data["vctrl"][sel]
+    return band, trim, float(vc.min()), float(vc.max())
+
+
+class Reading:
+    """One precise reading of both rings, recomputed from the waveforms and checked against
+    the deck's line."""
+
+    def __init__(self, data, high, kind, band, code, vc, ts, k, fr_deck, fm_deck):
+        self.kind, self.band, self.code, self.vc, self.ts, self.k = kind, band, code, vc, ts, k
+        t = data["t"]
+        self.fr, r0, r1 = period_frequency(t, data["rp0"] - data["rn0"], ts, k)
+        self.fm, m0, m1 = period_frequency(t, data["mp0"] - data["mn0"], ts, k)
+        where = f"{kind} reading at {ts * 1e9:.2f} ns"
+        agree(f"{where}, replica", fr_deck, self.fr)
+        agree(f"{where}, main ring", fm_deck, self.fm)
+        got_band, got_code, vmin, vmax = levels(data, ts, max(r1, m1), high)
+        if got_band != band or got_code != code:
+            raise MeasureError(f"{where}: the inputs read band {got_band} and code {got_code}, "
+                               f"the deck logged band {band} and code {code}")
+        if vmin < vc - VCTRL_LEVEL_V or vmax > vc + VCTRL_LEVEL_V:
+            raise MeasureError(f"{where}: VCTRL lies at {vmin:.4f}-{vmax:.4f} V, the deck logged {vc:.4f} V")
+
+
+def err_pct(f):
+    return 100.0 * (f / F_TARGET - 1.0)
+
+
+def check_band_search(data, rows):
+    """The band kept, from the count-down's readings (recomputed); MeasureError where the deck's
+    count or choice does not follow the search."""
+    bands = [v for kind, v in rows if kind == "band"]
+    picks = [v[0] for kind, v in rows if kind == "pick"]
+    if not bands or len(picks) != 1:
+        raise MeasureError("the band search holds no reading or not one pick line")
+    d = data["rp0"] - data["rn0"]
+    freqs = []
+    for n, (band, t0, t1, f_deck) in enumerate(bands):
+        if band != 15 - n:
+            raise MeasureError(f"band search: reading {n + 1} is band {band}, the count-down reads {15 - n}")
+        f = one_period(data["t"], d, t0, t1)
+        agree(f"band search, band {band}", f_deck, f, AGREE_BAND)
+        freqs.append(f)
+        # the band bits at the window's end (the window of a 3 ns code starts on its edge)
+        i = max(int(np.searchsorted(data["t"], t1, side="right")) - 1, 0)
+        code = sum(int(data[f"band{k}"][i] > 0.5 * data["high"]) << k for k in range(4))
+        if code != band:
+            raise MeasureError(f"band search: the band bits read {code} at the end of band {band}'s window")
+    if freqs[0] <= 0:
+        raise MeasureError("band search: band 15 reads no period: the ring is not running")
+    for n in range(1, len(freqs)):
+        # the deck holds a code 6 ns where the band above read under 1 GHz, and judges the
+        # order there (a 3 ns code's figure lags the ring)
+        if freqs[n] > 0 and freqs[n - 1] < SLOW_BELOW * F_TARGET and freqs[n] >= freqs[n - 1]:
+            raise MeasureError(f"band search: band {15 - n} reads {freqs[n] / 1e6:.2f} MHz, not below "
+                               f"the band above ({freqs[n - 1] / 1e6:.2f} MHz)")
+    # the count goes on while a code reads 800 MHz or more; band 14 is always read (the deck's
+    # first decision comes after it)
+    for n in range(1, len(freqs) - 1):
+        if not freqs[n] >= F_TARGET:
+            raise MeasureError(f"band search: the count went on below band {15 - n}, which reads under 800 MHz")
+    last = len(freqs) - 1
+    band_last = 15 - last
+    if freqs[last] >= F_TARGET and band_last != 0:
+        raise MeasureError(f"band search: the count stopped at band {band_last}, above 800 MHz and not at band 0")
+    if freqs[last] >= F_TARGET or last == 0:
+        expect = band_last
+    elif freqs[last] > 0 and abs(freqs[last] - F_TARGET) < abs(freqs[last - 1] - F_TARGET):
+        expect = band_last
+    else:
+        expect = band_last + 1
+    if picks[0] != expect:
+        raise MeasureError(f"band search: the deck kept band {picks[0]}, the readings give band {expect}")
+    return expect, freqs
+
+
+def trim_path(readings, n):
+    """Check the binary search's decisions (bit n - 1..0; each bit set, then cleared where the
+    main ring runs faster than 8 x REF) and return the final code."""
+    if [r.bit for r in readings] != list(range(n - 1, -1, -1)):
+        raise MeasureError(f"the trim search does not read bits {n - 1} to 0 in that order")
+    prefix = 0
+    for r in readings:
+        expect = prefix | (1 << r.bit)
+        if r.code != expect:
+            raise MeasureError(f"trim search: bit {r.bit} read at code {r.code}, the search sets {expect}")
+        diff = r.fm / N_DIV - F_REF            # the count difference's sign the logic sees
+        faster = diff > 0
+        tie = abs(r.fm / F_TARGET - 1.0) < TIE
+        if not tie and r.keep == int(faster):
+            raise MeasureError(
+                f"trim search: bit {r.bit} at code {r.code}: the main ring runs at {r.fm / 1e6:.4f} MHz, "
+                f"{'faster' if faster else 'not faster'} than 8 x REF, and the deck "
+                f"{'kept' if r.keep else 'cleared'} the bit: against the rule")
+        prefix = expect if r.keep else prefix
+    return prefix
+
+
+def figures(data, rows):
+    """The printed figures from the waveforms and the deck's log (see the module's text)."""
+    n = trim_bits(rows)
+    mid, top = 1 << (n - 1), (1 << n) - 1
+    data = dict(data)
+    missing = [name for name in columns(n) if name not in data]
+    if missing:
+        raise MeasureError(f"the record holds no {', '.join(missing)}")
+    data["high"] = max(float(np.max(data[name])) for name in columns(n)[5:])
+    if not data["high"] > 0.5:
+        raise MeasureError("the band and trim inputs never go high: not this deck's record")
+    band, _ = check_band_search(data, rows)
+
+    vpoints = []
+    for kind, v in rows:
+        if kind == "vctrl":
+            point, b, code, vc, ts, k, fr, fm = v
+            r = Reading(data, data["high"], "vctrl", b, code, vc, ts, k, fr, fm)
+            r.n = point
+            vpoints.append(r)
+    if not vpoints:
+        raise MeasureError("the VCTRL search holds no point")
+    if [r.n for r in vpoints] != list(range(1, len(vpoints) + 1)):
+        raise MeasureError("the VCTRL search's points are not numbered 1, 2, ...")
+    for r in vpoints:
+        if r.band != band or r.code != mid:
+            raise MeasureError(f"VCTRL search point {r.n}: band {r.band}, code {r.code}; "
+                               f"the search runs at band {band} with the main ring at code {mid}")
+    for r in vpoints[:-1]:
+        if abs(r.fr / F_TARGET - 1.0) <= VCTRL_TOL:
+            raise MeasureError(f"VCTRL search: point {r.n} already lies within 0.05 % of 800 MHz, "
+                               "and the search went on")
+    last = vpoints[-1]
+    if abs(last.fr / F_TARGET - 1.0) > VCTRL_TOL:
+        raise MeasureError(f"VCTRL search: its last point reads {last.fr / 1e6:.4f} MHz, "
+                           "not within 0.05 % of 800 MHz")
+
+    trims = []
+    for kind, v in rows:
+        if kind == "trim":
+            bit, b, code, vc, ts, k, fr, fm, keep = v
+            if keep not in (0, 1):
+                raise MeasureError(f"trim search: bit {bit} has decision {keep}, not 0 or 1")
+            r = Reading(data, data["high"], "trim", b, code, vc, ts, k, fr, fm)
+            r.bit, r.keep = bit, keep
+            trims.append(r)
+    if not trims:
+        raise MeasureError("the trim search holds no reading")
+    if trims[0].ts != last.ts:
+        raise MeasureError(f"trim search: bit {n - 1}'s reading is not the VCTRL search's last point")
+    for r in trims:
+        if r.band != band or abs(r.vc - last.vc) > 1e-9:
+            raise MeasureError(f"trim search: bit {r.bit} at band {r.band} and {r.vc:.4f} V, not at the "
+                               f"replica's band {band} and {last.vc:.4f} V")
+    final = trim_path(trims, n)
+    finals = [v[0] for kind, v in rows if kind == "final"]
+    if finals != [final]:
+        raise MeasureError(f"trim search: the deck's final code {finals} is not the search's {final}")
+
+    chars = {}
+    for kind, v in rows:
+        if kind == "char":
+            b, code, vc, ts, k, fr, fm = v
+            r = Reading(data, data["high"], "char", b, code, vc, ts, k, fr, fm)
+            if r.band != band or abs(r.vc - last.vc) > 1e-9:
+                raise MeasureError(f"trim range: code {code} not at the replica's band and VCTRL")
+            chars[code] = r
+    order = [v[1] for kind, v in rows if kind == "char"]
+    expect = [0, mid - 1, mid, top] if final == 0 else [mid - 1, mid, top, 0]
+    if order != expect:
+        raise MeasureError(f"trim range: codes {order} read, {expect} expected after a final code {final}")
+
+    # the final code's reading: the search's latest at that code, else the range's
+    at_final = [r for r in trims if r.code == final] or ([chars[final]] if final in chars else [])
+    if not at_final:
+        raise MeasureError(f"no reading at the final code {final}")
+    fin = at_final[-1]
+    # the trim's figures compare the main ring at different codes, each reading as its ratio
+    # to the replica in the same window (the replica's code stays M): what both rings share,
+    # the sinks' gate VBNR and VCTRL, drops out (a trim step moves both rings alike for a few
+    # ns, and VCTRL settles with a tail). They take the trim search's readings after its first
+    # (that one is the VCTRL search's last point, about 100 ns earlier) and the range's, which
+    # read M again next to M - 1
+    q = {r.code: r.fm / r.fr for r in trims[1:]}
+    q.update({code: r.fm / r.fr for code, r in chars.items()})
+    qm = q[mid]
+    out = {
+        "band": float(band),
+        "vctrl_v": last.vc,
+        "f_replica_mhz": last.fr / 1e6,
+        "trim_bits": float(n),
+        "untrimmed_err_pct": err_pct(trims[0].fm),
+        "main_replica_pct": 100.0 * (trims[0].fm / trims[0].fr - 1.0),
+        "trim_code": float(final),
+        "f_main_mhz": fin.fm / 1e6,
+        "free_run_err_pct": abs(err_pct(fin.fm)),
+        "replica_err_pct": abs(err_pct(fin.fr)),
+        "replica_err_max_pct": max(abs(err_pct(r.fr)) for r in trims),
+        "trim_low_pct": 100.0 * (q[0] / qm - 1.0),
+        "trim_high_pct": 100.0 * (q[top] / qm - 1.0),
+        "trim_step_pct": 100.0 * (q[top] - q[0]) / top / qm,
+        "trim_msb_step_pct": 100.0 * (qm - q[mid - 1]) / qm,
+    }
+    # steps of one code among the codes read (M - 1 and M always; the search's last bits')
+    steps = [100.0 * (q[c + 1] - q[c]) / qm for c in sorted(q) if c + 1 in q]
+    out["trim_step_min_pct"] = min(steps)
+    return out
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR") or "."
+    try:
+        rows = read_segments(os.path.join(folder, SEGMENTS))
+        data = read_columns(os.path.join(folder, DATA), columns(trim_bits(rows)))
+        values = figures(data, rows)
+    except MeasureError as error:
+        print(f"rings: error: {error}", file=sys.stderr)
+        return 1
+    print(f"rings: band {values['band']:.0f}, VCTRL {values['vctrl_v']:.4f} V, replica "
+          f"{values['f_replica_mhz']:.4f} MHz; main ring {values['f_main_mhz']:.4f} MHz at code "
+          f"{values['trim_code']:.0f}")
+    print_figures(values)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -294,6 +294,13 @@ block list, with their reasons:
 | `ugari_cp` | `BAND0..BAND3` | added after `CPB`, before the supplies | the pump's current follows the band code (1 + 0.75 BAND units), so that the loop bandwidth holds over corners |
 | `ugari_ctrl` | all | as the block list gives them; `reg_addr` 4 bits, `reg_wdata`/`reg_rdata` 8 bits | register map in `rtl/README.md` |
 | `ugari_bufdum` | INP, INN, VDD, VSS | a leaf cell the block list does not name: ugari_buf's input half, with no outputs | the tap load of the five ring taps whose buffers would drive nothing; a whole buffer there cost a sixth of the closed loop's Newton iterations at ff, and the dummy gives the ring the same frequency (row dummy_load; docs/clock_cells.md) |
+| `ugari_core` | `MFB` after `FB`; `MT0..MT6` after `BAND3` | added | `MFB`: the main ring's divided clock (tap 1 through a ugari_buf and a second ugari_div8), which the logic counts against REF to calibrate the main ring's trim with injection off; `MT0..MT5`: that trim code, from the logic |
+| `ugari_rings` | `VBNR`, `MT0..MT6` in place of `VBNF VBPF VBNC VBPC BAND0..BAND3` | changed | the rings are fed by one current sink each, whose gate VBNR the bias cell makes from the band code and VCTRL once for both rings (the band code acts in the bias cell); the main ring's trim code |
+| `ugari_ring` | `VBNR`, `T0..T6` in place of the four starve biases and the band code | changed | as above; the replica's `T0..T6` are tied to code 64 inside `ugari_rings` |
+| `ugari_bias` | `BAND0..BAND3` in, `VBNR` out, in place of the outputs `VBNF VBPF VBNC VBPC` | changed | the band and fine currents are summed in the bias cell into the diode that sets both rings' sinks |
+| `ugari_delay` | `NS` in place of `BAND0..BAND3 VBNF VBPF VBNC VBPC` | changed | the stage holds no current-setting device; its NMOS sources share the ring's sink node NS |
+| `ugari_sink` | NS, VBNR, T0..T6, VSS | a leaf cell the block list does not name | one ring's current sink (a large saturated NMOS on VBNR) and its 7-bit trim; the two rings match to the sinks' area (docs/ring.md) |
+| `ugari_buf`, `ugari_bufdum` | `EN` before the supplies | added | standby: EN low opens each self-biased input's feedback resistor and pulls its input to a rail, so that a stopped ring leaves no buffer at its trip point (leakage only, in place of 0.26-0.51 mA a buffer) |
 
 ## Layout of the repository
 

@@ -20,11 +20,13 @@ open row and part.
 | REF | in | reference, 80-100 MHz CMOS |
 | I, IB, Q, QB | out | four-phase clock, 640-800 MHz, 50 fF each |
 | FB | out | divided replica (REF rate), to the PFD and to the logic's counters |
-| EN | in | low: standby (bias, rings and charge pump off, filter holds VCTRL) |
+| MFB | out | divided main ring (tap 1 through its own buffer and divider, REF rate): the logic counts it against REF to calibrate the main ring's trim with injection off |
+| EN | in | low: standby (bias, rings, charge pump and buffers off, filter holds VCTRL) |
 | CP_EN | in | charge pump enable |
 | INJ_EN | in | injection pulses enable (the logic raises it once the replica locks) |
 | LF_PRE | in | presets VCTRL and the filter's C1 to VDD/2 (band search) |
-| BAND0..BAND3 | in | band code, BAND0 the LSB; a larger code is a higher frequency; it also sets the pump's current (1 + 0.75 BAND units) |
+| BAND0..BAND3 | in | band code, BAND0 the LSB; a larger code is a higher frequency (the bias cell's band current, for both rings); it also sets the pump's current (2 + 0.75 BAND units) |
+| MT0..MT6 | in | the main ring's trim code, MT0 the LSB: 0.15 % of the ring's current a code, code 64 the replica's; until the logic calibrates it (not built yet) it comes from a register or the bench |
 | QT0..QT4, IQ_CLK | in | Q trim and I/Q comparator clock: not built yet, tie low |
 | IQ_OUT | out | I/Q comparator decision: not built yet, not driven |
 | VDD, VSS | supply | 1.8 V +/-5 %, -40 to 105 C |
@@ -54,17 +56,18 @@ From the logic bench (RTL, around its SystemVerilog loop stand-in): cold lock 7.
 
 | block | topology (details in the block notes) |
 |---|---|
-| `ugari_delay` | pseudo-differential current-starved stage: two starved inverters, a cross-coupled pair and diode-connected loads between starve nodes; starve current = offset + binary band (1, 2, 4, 8 units) + fine (3 units from VCTRL) |
-| `ugari_ring` / `ugari_rings` | four stages, one crossed connection, taps 45 degrees apart; main ring with the pulse switch on stage 3, replica with the same switch held off, one bias and one band code for both |
+| `ugari_delay` | pseudo-differential stage: two CMOS inverters (lvt NMOS 4 um, PMOS 8 um), a cross-coupled pair and diode-connected loads; NMOS sources on the ring's sink node NS; no current-setting device of its own |
+| `ugari_sink` | one ring's current sink: a saturated NMOS of 480 um2 (24 x 20/1) on VBNR, 4 x the bias cell's diode, with a 7-bit trim of 0.15 % a code; the replica's at code 64 |
+| `ugari_ring` / `ugari_rings` | four stages, one crossed connection, taps 45 degrees apart, one sink; main ring with the pulse switch on stage 3 and its trim, replica with the same switch held off and its trim at code 32, one VBNR for both |
 | `ugari_injsw` | transmission gate across stage 3's outputs, 2/4 um |
 | `ugari_pulse` | REF AND NOT(delayed REF) AND INJ_EN: about 150 ps at tt |
 | `ugari_pfd` | tristate PFD, dynamic arming/state nodes with keepers, NOR reset with a deliberate delay (no dead zone) |
-| `ugari_cp` | current-steering cascoded charge pump, (1 + 0.75 BAND) units of the bias cell's CPB current (one whole unit always on, binary weights of 0.75 unit; the pump follows the band, so the loop gain holds over corners), output cascodes and switches sized for three units, CP_EN gates the steering only |
-| `ugari_lf` | R1 19.3 kohm (high-sheet poly, L 18.4 um) + C1 14.6 pF (8 MIM squares of 30 um), C2 1.40 pF (MIM 30 x 23 um), LF_PRE preset to VDD/2 |
-| `ugari_bias` | resistor-referenced mirror for the offset/band units and the charge pump; source-degenerated V-to-I for the fine units; EN off state |
-| `ugari_div8` | three TSPC divide-by-2 stages |
-| `ugari_buf` | input inverters self-biased through 800 kohm, a cross-coupled restoring latch (L 0.3 um), driver into 50 fF; on the tap pairs whose outputs are used (main ring taps 0 and 2, replica tap 0) |
-| `ugari_bufdum` | the buffer's input half (coupling capacitors, self-biased inverters, first latch, second inverters, 20 fF for the drivers' gates; 12 FETs against 20): the same tap load on every other tap pair of both rings (main ring taps 1 and 3, replica taps 1-3), at a fraction of the simulation time |
+| `ugari_cp` | current-steering cascoded charge pump, (2 + 0.75 BAND) units of the bias cell's CPB current (two whole units always on, binary weights of 0.75 unit; the pump follows the rings' (2 + BAND) current, so the loop gain holds over corners), output cascodes and switches sized for three units, CP_EN gates the steering only |
+| `ugari_lf` | R1 18.0 kohm (high-sheet poly, L 17.1 um) + C1 14.6 pF (8 MIM squares of 30 um), C2 1.40 pF (MIM 30 x 23 um), LF_PRE preset to VDD/2 |
+| `ugari_bias` | resistor-referenced mirror; offset (2 units) and band (1, 2, 4, 8 units) PMOS units and the fine current of a source-degenerated V-to-I, summed once for both rings into the diode VBNR; the charge pump's CPB; EN off state |
+| `ugari_div8` | three TSPC divide-by-2 stages; one on the replica (FB), one on the main ring (MFB) |
+| `ugari_buf` | input inverters self-biased through 800 kohm, a cross-coupled restoring latch (L 0.3 um), driver into 50 fF; EN low opens the bias resistors and pulls the inputs to the rails; on the tap pairs whose outputs are used (main ring taps 0, 1 and 2, replica tap 0) |
+| `ugari_bufdum` | the buffer's input half (coupling capacitors, self-biased inverters, first latch, second inverters, 20 fF for the drivers' gates; 12 FETs against 20): the same tap load on every other tap pair of both rings (main ring tap 3, replica taps 1-3), at a fraction of the simulation time |
 | `ugari_ctrl` | SystemVerilog: FB counted in its own clock domain (Gray code, two-flop synchroniser), windows of 2^k REF cycles, sequencer, lock detector, registers |
 
 Block notes: `docs/ring.md` (delay stage, rings, switch, bias, injection bench),

@@ -269,3 +269,133 @@ of bb352fd, with ugari_bufdum on taps 1 and 3); all schematic.
 The range is narrow on the slow side: the short advances the ring by up to about one stage delay
 (30-50 ring degrees measured) and retards it only as long as it holds the stage (failure
 note 13), and +/-2 % needs 57.6 degrees of correction at every reference edge.
+
+## Mismatch budget
+
+All figures in this section come from the schematic (the xschem cells' netlists in `build/`, with
+their junction areas and estimated wire loads; the sink-fed stage: lvt NMOS 4/0.15 and PMOS 8/0.15
+inverters, pair and diode loads, one `ugari_sink` a ring) at tt_025C_1v80, kit combined models,
+plain ngspice 45, one thread, method=trap. The decks are scratch decks outside the repository:
+
+- **Two-ring deck**: `ugari_bias` + `ugari_rings` with the tap loads of `ugari_core` (main taps 0
+  and 2: `ugari_buf` with 50 fF on each output; main tap 1: `ugari_buf` -> `ugari_div8`, 5 fF on
+  the divider's output; main tap 3: `ugari_bufdum`; replica tap 0: `ugari_buf` -> `ugari_div8`,
+  5 fF on the divider's output;
+  replica taps 1-3: `ugari_bufdum`), PULSE at VSS (injection off), EN high through 1 kohm, band
+  8 (band bits through 1 kohm), VCTRL 1.01 V through 14.9 kohm, both trims at code 32, both rings
+  started by an .ic kick (tap 0 at vdd/2 +/- 0.2 V), max step 20 ps, 160 ns. Each ring's
+  frequency comes from the interpolated rising zero crossings of its tap 0 (P0 - N0) over
+  40-100 ns and over 100-160 ns; the figures are the 100-160 ns ones, and the two windows agree
+  within 0.008 % of f_main/f_replica in every run (settled).
+- **Band**: at VCTRL 0.9 V the replica ran at 426.8, 487.1, 543.7, 786.9, 830.2, 872.3 and
+  954.0 MHz in bands 1, 2, 3, 8, 9, 10 and 12 (two-ring deck, mismatch off); band 8 at
+  0.95 V 792.7 MHz, at 1.01 V 799.82 MHz, the point used here. These band figures belong to the
+  bias cell as it was for these runs (offset 3 units, fine 3 units, VBNR diode 8 x 20/1); the
+  cell has since changed (2 offset units, 4 fine units, a 6 x 20/1 diode), so band 8 at 1.01 V is
+  no longer the 800 MHz point. The budget depends on the bias cell only through VBNR, common to
+  both rings; `ugari_delay`, `ugari_sink`, `ugari_injsw`, the buffers and the ring netlists are
+  the ones run.
+- **Mismatch runs**: the two-ring deck with `MC_MM_SWITCH=1`, `.option seed=1` .. `10`, one
+  ngspice run a seed. Error = f_main / f_replica - 1.
+- **Sensitivity runs**: the two-ring deck with mismatch off and a copy of the cells in the main
+  ring only, where a DC source in series with one device's gate shifts that device's threshold
+  by +/-5 mV (stage 0 of the main ring for the stage devices, stage 2 as well for the inverters;
+  the main ring's sink, trim and switch; the tap-0 `ugari_buf` and the tap-3 `ugari_bufdum` for
+  the buffer inputs); for the coupling capacitor its width +/-2 %, for the feedback resistor its
+  length +/-10 %, for the sink's current factor its width +/-1 %. Sensitivity = central
+  difference of the error. The kit's FET mismatch is a threshold shift alone (`delvto`, no
+  current-factor or oxide term), so the series source is the same shift.
+- **Device runs**: each device alone at a DC point near its operating point in the ring, 100 seeds
+  with `MC_MM_SWITCH=1` (one short run a seed), sigma(Vt) = sigma(Id) / gm with gm from +/-1 mV on
+  the gate with mismatch off: the gate-voltage equivalent of each device's shift, which is what a
+  sensitivity per mV of gate voltage multiplies. Against the kit's own law (A / sqrt(W L m), A =
+  5.456 mV um for lvt NMOS and 5.856 mV um for PMOS; for the standard NMOS 3.356 mV um times the
+  kit's size factor, 1.03 for the sink, 2.6 for a 0.84/0.15 device) the NMOS agree within 6 % (the
+  sampling error of 100 seeds is +/-7 %), except where the table gives the law's figure; the PMOS
+  come out 5-18 % below it. The table uses the measured figures.
+
+### Total (mismatch runs, seeds 1-10)
+
+| seed | f_main (MHz) | f_replica (MHz) | f_main / f_replica - 1 |
+|---:|---:|---:|---:|
+| 1 | 791.17 | 806.64 | -1.918 % |
+| 2 | 765.68 | 782.97 | -2.208 % |
+| 3 | 764.80 | 804.11 | -4.888 % |
+| 4 | 825.39 | 802.53 | +2.849 % |
+| 5 | 795.15 | 808.12 | -1.605 % |
+| 6 | 796.81 | 796.54 | +0.034 % |
+| 7 | 767.19 | 744.30 | +3.076 % |
+| 8 | 830.20 | 827.25 | +0.357 % |
+| 9 | 844.55 | 887.79 | -4.870 % |
+| 10 | 831.67 | 808.47 | +2.869 % |
+
+Mean -0.63 %, sigma 2.99 % (from 10 seeds: 90 % interval 2.2-4.9 %), rms 2.91 %, worst -4.89 %
+(seed 3). With mismatch off the error is +0.0018 % (the two rings' different tap loads). Every
+ring started and oscillated (P0 - N0 1.19-1.40 V peak-to-peak, tap common mode 1.09-1.12 V); no
+common-mode latched state. Eight of ten seeds lie outside the specification's 1.5 % before trim.
+
+### Budget (sensitivity runs and device runs; 1 sigma of the two rings' difference)
+
+Contribution = |sensitivity| x device sigma x sqrt(devices per ring) x sqrt(2). Sensitivity: %
+of the main ring's frequency per mV of threshold (a larger |Vt|, the device weaker), or per % of
+the value for the capacitor and resistor.
+
+| group | devices | devices per ring | device sigma | sensitivity | contribution | share of variance |
+|---|---|---:|---:|---:|---:|---:|
+| (a) sink | MNS, 24 x 20/1 (one instance, m = 24) | 1 | 0.151 mV | -1.04 %/mV | 0.222 % | 0.5 % |
+| (a) trim at code 32 | MNT5, 32 x 0.5/1 | 1 | 1.27 mV (kit law 1.43) | -0.029 %/mV | 0.052 % | 0.03 % |
+| (a) trim switch | MNTS5, 32 x 0.42/0.15 (on, triode) | 1 | 12.7 mV (kit law 9.8) | < 1e-5 %/mV | < 0.001 % | 0 |
+| (b) inverter NMOS | MN1/MN2, lvt 4/0.15 | 8 | 6.95 mV | +0.0178 %/mV | 0.494 % | 2.7 % |
+| (c) inverter PMOS | MP1/MP2, 8/0.15 | 8 | 5.06 mV | +0.0123 %/mV | 0.248 % | 0.7 % |
+| (d) cross-coupled NMOS | MN3/MN4, lvt 1.4/0.15 | 8 | 11.5 mV | +0.0374 %/mV | 1.73 % | 32.5 % |
+| (d) cross-coupled PMOS | MP3/MP4, 2.8/0.15 | 8 | 7.98 mV | +0.0234 %/mV | 0.748 % | 6.1 % |
+| (e) diode NMOS | MN5/MN6, lvt 2.8/0.15 | 8 | 8.81 mV | -0.0598 %/mV | **2.11 %** | **48.4 %** |
+| (e) diode PMOS | MP5/MP6, 5.6/0.15 | 8 | 5.96 mV | -0.0381 %/mV | 0.910 % | 9.0 % |
+| (f) injection / dummy switch | MNSW 2/0.15, MPSW 4/0.15 (off) | 1 + 1 | 11.8 / 7.11 mV | < 1e-5 %/mV | < 0.001 % | 0 |
+| (g) buffer / dummy input inverters | MN1A/MN1B 0.84/0.15 | 8 | 26.7 mV (kit law 24.3) | +0.00064 %/mV | 0.068 % | 0.1 % |
+| (g) | MP1A/MP1B 2.4/0.15 | 8 | 7.99 mV | +0.00062 %/mV | 0.020 % | 0.004 % |
+| (g) coupling MIM | CCA/CCB 4.5 x 4.5 (43 fF) | 8 | 0.090 % | -0.0011 %/% | < 0.001 % | 0 |
+| (g) feedback resistors | RBA1/2, RBB1/2, xhigh 0.35 x 70 (0.52 Mohm) | 16 | 0.99 % | +0.0002 %/% | 0.001 % | 0 |
+| root-sum-square | | | | | **3.03 %** | |
+| total, mismatch runs | seeds 1-10 | | | | **2.99 %** | |
+
+- The root-sum-square of the groups (3.03 %) agrees with the ten seeds' sigma (2.99 %). A per-seed
+  check: each device's `delvto` read back from the same seed (an operating-point run of the same
+  deck) times its group's sensitivity, summed over both rings (replica with the opposite sign),
+  predicts each seed's error with correlation 0.991 and slope 0.875; residual 0.31 % rms over the
+  nine seeds other than seed 9. Seed 9 is the far one: -6.55 % predicted, -4.87 % run, its diode
+  NMOS term alone -4.5 %: the response compresses at large shifts (in the sensitivity runs, MN1 at
+  +/-20 mV gave the same slope as at +/-5 mV within 1 %, and an even part of -0.016 %).
+- (h) Nothing else shows: the devices that were not perturbed (buffers' second stages and latches,
+  dividers, enable switches) can account for no more than about the 0.3 % residual of the per-seed
+  check; the bias cell is common to both rings and cancels in the ratio (it moves both: the
+  replica ran at 744-888 MHz over the seeds).
+- Current factor of the sink: +0.677 % of frequency per % of MNS's current factor (width +/-1 %; at
+  gm/Id = 15.9 the threshold figure, -1.04 %/mV, is 0.65 % per % of current). The kit's mismatch
+  model has no current-factor term, so the runs above carry none; every 0.1 % of current-factor
+  mismatch between the two sinks would add 0.068 %.
+- Stage position: the inverters' sensitivity in stage 2 is 6-10 % above stage 0's (NMOS 0.0183
+  against 0.0173 %/mV, PMOS 0.0128 against 0.0117); the table uses their mean. The pair and
+  diodes were perturbed in stage 0 only, and the P and N halves of a stage are taken as equal.
+- The largest part, the diode NMOS MN5/MN6 (with the cross-coupled NMOS MN3/MN4, 81 % of the
+  variance): these devices share each stage's NS current with the inverters, so at the sink's
+  fixed current their thresholds move the stage's delay (a reading of the sensitivities, not
+  analysed further); they are the stage's smallest lvt devices and run near weak inversion
+  (gm/Id 19-24 in the device runs). Halving that part takes four times their gate area
+  (sigma(Vt) follows 1/sqrt(W L); for instance 5.6/0.3 at the same W/L) or half their
+  sensitivity at the same area; either changes the stage's load and tuning and was not run.
+  Halving it alone leaves 2.42 %; halving every stage group (b)-(e) leaves 1.53 %.
+
+### Trim range against the spread (two-ring deck, mismatch off)
+
+Main trim at code 0: -1.891 %, code 63: +1.816 % (code 32: +0.0018 %): 0.059 % of frequency a
+code, +/-1.85 % in all. Seven of the ten seeds (1, 2, 3, 4, 7, 9, 10) lie outside that range;
+adding the nominal trim range to each seed's error (an estimate, not run with mismatch) leaves
+seeds 3 and 9 at about -3.1 % at code 63, outside the specification's 1.5 %; seeds 1 and 2 at
+-0.10 and -0.39 % at code 63 and seeds 4, 7 and 10 at +0.96 to +1.18 % at code 0.
+
+### Runs not made
+
+Other corners and temperatures; more than ten seeds of the two rings; the pair and diode
+devices in other stages and the P/N halves separately; the trim range in the mismatch seeds;
+any extracted layout.

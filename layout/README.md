@@ -1,5 +1,12 @@
 # Layout of ugari_rings
 
+**This layout draws the stage before the sink-fed rings**: ugari_delay with its own starve and
+band devices in every stage (docs/failures, note 118). The present ugari_delay, ugari_sink and
+the main ring's trim are not drawn, so `make layout`'s LVS against spice/ugari_rings.spice no
+longer matches; everything below describes the drawing of the earlier stage and the runs made
+on it. Its measured wire loads (about 33.8 fF a tap, P-N coupling counted twice) are what the
+present schematic's wire estimate is scaled from (docs/ring.md).
+
 The layout of `ugari_rings` (spice/ugari_rings.spice): the main ring and the replica ring, each
 four `ugari_delay` stages with one crossed connection and one `ugari_injsw` across stage 3's
 outputs; the replica's switch has its gate tied to VSS. One Magic Tcl script,
