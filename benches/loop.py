@@ -247,11 +247,14 @@ def loop_deck(corner, vdd, header, netlist, band, vctrl, params, ref_source=None
         f".ic v(xdut.VCTRL)={vctrl:.5f} v(xdut.xlf.VC1)={vctrl:.5f}",
         f".ic v(xdut.RP0)={mid + KICK_V:.3f} v(xdut.RN0)={mid - KICK_V:.3f} "
         f"v(xdut.MP0)={mid + KICK_V:.3f} v(xdut.MN0)={mid - KICK_V:.3f}",
-        # the PFD starts in its reset state (both state nodes high, UP and DN off): the DC
-        # operating point may leave a tristate PFD in either latched state, and at
-        # ff_n40C_1v89 it left DN on, so that the PFD paired every REF edge with the FB edge
-        # before it and the loop closed on a 335-degree error (failure note 121)
-        f".ic v(xdut.xpfd.BU)={vdd:.3f} v(xdut.xpfd.BD)={vdd:.3f}",
+        # the PFD starts with UP pending (its state node BU low, BD high): the DC operating
+        # point may leave a tristate PFD in either latched state, and a DN latched by an FB
+        # edge before the first REF edge pairs every REF edge with the FB edge before it, so
+        # that the loop closes on a 335-degree error (ff_n40C_1v89: DN from the operating point;
+        # tt_025C_1v80: FB's first edge 9 ns before REF's). With UP pending, the first FB edge
+        # resets it, whether it comes before or after the first REF edge, and every REF edge
+        # then pairs with the FB edge after it (failure note 121)
+        f".ic v(xdut.xpfd.BU)=0 v(xdut.xpfd.BD)={vdd:.3f}",
     ]
     return "\n".join(lines) + "\n" + body
 

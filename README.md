@@ -7,26 +7,28 @@ to 105 C.
 
 It is an injection-locked charge-pump PLL with a replica ring. A tristate PFD, a charge pump and
 a passive second-order loop filter lock a replica four-stage differential current-starved ring to
-8 x the reference with a 2 MHz loop bandwidth. The same control voltage and band code drive a
-matched main ring that sits outside the tracking loop: at each rising reference edge a pulse
+8 x the reference with a 2 MHz loop bandwidth. Each ring is fed by one large saturated current
+sink, and the bias cell sums the band and fine (VCTRL) currents once for both, so the same
+control voltage and band code drive a matched main ring that sits outside the tracking loop: at each rising reference edge a pulse
 switch shorts one of its stages, pulling its phase to the reference (injection locking). The
 loop sets the frequency; the injection removes the main ring's accumulated phase error at every
 reference edge.
 
 ```
             +------------------------------- replica loop --------------------------------+
- REF --+--> ugari_pfd --UP/DN--> ugari_cp --> ugari_lf --VCTRL--> ugari_bias --bias--+    |
+ REF --+--> ugari_pfd --UP/DN--> ugari_cp --> ugari_lf --VCTRL--> ugari_bias --VBNR--+    |
        |      ^                                  ^ LF_PRE                            |    |
        |      |                                                                      v    |
        |      +--FB-- ugari_div8 (TSPC /8) <-- ugari_buf <-- replica ring: 4 x ugari_delay |
-       |                                                     (dummy ugari_injsw, off)      |
-       |                                    BAND[3:0] --------------+----------------------+
+       |                                              (dummy ugari_injsw, off; ugari_sink, |
+       |                                               trim at code 64)                    |
+       |                      BAND[3:0] --> ugari_bias (and the pump)   VBNR -------------+
        |                                                            v
-       +--> ugari_pulse --PULSE--> ugari_injsw on one stage of the main ring: 4 x ugari_delay
-              ^ INJ_EN                                      |          |
-                                                   ugari_buf (I, IB)  ugari_buf (Q, QB, Q trim)
-                                                            |          |
-                                                     I IB Q QB, 50 fF each, 640-800 MHz
+       +--> ugari_pulse --PULSE--> ugari_injsw on one stage of the main ring: 4 x ugari_delay,
+              ^ INJ_EN                    ugari_sink with trim MT[6:0] |     |          |
+                                  MFB <-- ugari_div8 <-- ugari_buf (tap 1)  ugari_buf (I, IB)  ugari_buf (Q, QB)
+                                                                            |          |
+                                                                     I IB Q QB, 50 fF each, 640-800 MHz
  ugari_ctrl (SystemVerilog, rtl/): sequencer, counter band search with metastable-range
  detection, lock / loss of lock, injection enable, standby, registers (the quadrature
  integrator is not built yet); clocked by REF, counts FB in its own clock domain.
@@ -35,16 +37,66 @@ reference edge.
 ```
 
 Every tap pair of both rings carries the same load: a ugari_buf where its outputs are used
-(main ring taps 0 and 2, replica tap 0), and ugari_bufdum, the buffer's input half, on the
-other five (docs/clock_cells.md; the bench `dummyload` holds its ring frequency to a whole
+(main ring taps 0, 1 and 2, replica tap 0), and ugari_bufdum, the buffer's input half, on the
+other four (docs/clock_cells.md; the bench `dummyload` holds its ring frequency to a whole
 buffer's).
 
-The charge pump's current follows the band code (1 + 0.75 BAND units): in a current-starved
-ring the frequency follows the total starve current, so K_VCO at a given frequency falls as the
-band's share of that current rises, and a pump current that rises with the band holds the loop
-gain, and so the bandwidth, close to constant over corners (docs/loopctl.md).
+The charge pump's current follows the band code (2 + 0.75 BAND units, in proportion to the
+rings' 2 + BAND units of band current): the ring's frequency follows its current, so K_VCO at a
+given frequency falls as the band's share of that current rises, and a pump current that rises
+with the band holds the loop gain, and so the bandwidth, close to constant over corners
+(docs/loopctl.md).
+
+The two rings match to their sinks and stages, not to their band devices: the main ring's
+free-running error against the replica is about 1 % (sigma, ten mismatch samples at tt,
+schematic, docs/ring.md), and the main ring's own seven-bit trim (MT0..MT6, 0.15 % of its
+current a code) takes it out; the logic is to calibrate it by counting MFB, the main ring's
+divided clock, against REF with injection off (the bench `rings` does that search today).
 
 ## Results
+
+### The sink-fed rings: the CI run of 00fd7ed (SIGNOFF FAIL)
+
+`.ci/run` on a clean clone of commit 00fd7ed (the sink-fed twin rings, with an empty HOME and only
+../shared beside it, 2026-12-21; per-corner figures from each bench's `command.log` and
+`post.log`). Every figure is from the **schematic** except those marked **model** and **RTL**;
+none is from an extracted layout. It ended **SIGNOFF FAIL**: the loop bench's replica did not
+hold lock at tt and ff, and the model's main ring does not agree with the transistors' on REF's
+step at tt and ss (below). These rows were met before and are not on the pending list: the
+failures stand as failures. The causes found after the run: the loop bench closed its loop on a
+PFD that paired every REF edge with the FB edge before it (failure note 121; the bench's PFD
+start is changed after this run and checked in 110 ns reruns only), and the model's main ring
+answers the step a cycle earlier than the sink-fed transistor ring (failure note 124, not yet
+fixed).
+
+| row (specification or project) | limit | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | status in this run |
+|---|---|---|---|---|---|
+| lock_typical_main / lock_main: main ring I, p-p over 50 REF cycles | at most 5 deg | 2.84 | 0.05 | 0.66 | met |
+| lock_typical_replica / lock_replica: divided replica, p-p | at most 5 deg | **37.2** | 1.74 | **9.64** | **failed at tt and ff** (the loop closed on a PFD paired one edge late: cycle slips, then the slow tail in the hold window; failure note 121) |
+| ref_spur | at most -30 dBc | -53.1 | -56.7 (edge-time floor) | -53.5 (edge-time floor) | met |
+| power, 800 MHz | at most 20 mW | 6.13 | (5.84) | (6.31) | met |
+| band_low (-40/25/105 C) | at most 640 MHz | 234.5-261.2 | 158.9-188.6 | 344.8-376.0 | met |
+| band_high (-40/25/105 C) | at least 800 MHz | 1268.5-1465.2 | 928.9-1122.7 | 1722.4-1907.6 | met |
+| band_overlap (-40/25/105 C) | at least 3 % | 12.7 | 7.8 | 17.4 | met |
+| main_free_run: main ring against 8 x REF after its trim, injection off (rings bench) | at most 1.5 % | 0.103 | 0.079 | 0.009 | met |
+| main_free_run_mismatch (10 samples at tt) | at most 1.5 % | worst 0.123 (untrimmed -1.245 to +0.825 %, sigma 0.72 %) | | | met |
+| duty_cycle | at most 3 % | 0.18 | 0.50 | 0.33 | met |
+| duty_cycle_mismatch (10 samples) | at most 3 % | worst 1.73 | | | met |
+| model_agreement: REF step, main ring I (model against schematic) | at most 20 % | **38.3** | **55.2** | 15.0 | **failed at tt and ss** (failure note 124) |
+| loop_bandwidth / _640 (loopgain bench) | 1.4 to 2.6 MHz | 2.53 / 1.98 | 2.18 / 1.97 | 2.21 / 1.74 | met |
+| loop_phase_margin / _640 | at least 50 deg | 56.8 / 56.8 | 56.3 / 56.8 | 55.9 / 53.3 | met |
+| band_order (bands bench) | at least 0.5 % | 4.19 | 4.28 | 4.04 | met |
+| dummy_load | at most 0.1 % | 0.0041 | 0.0004 | 0.087 | met |
+| dummy_load_mismatch_800 / _640 (mean of 10 samples) | within +/-0.1 % | -0.003 / -0.010 | | | met |
+| logic_bench / logic_reset (RTL) | 0 / 0 | 0 / 0 | | | met |
+| injection_range_low / _high at 800 MHz (stretch; model bench's search) | printed | 0.875 / 1.25 % | 0.875 / 1.00 % | 0.75 / 1.25 % | printed |
+| relock from standby / cold lock (model) | at most 2 us / printed | 1.38 / 6.19 | 1.38 / 6.55 | 1.37 / 6.31 | met / printed |
+
+The rings bench's trim figures and its ten samples are in docs/ring.md. Cost of this run:
+CI_COST.
+
+### The starved rings before: the CI run of bb352fd
+
 
 One run made these figures: `signoff run signoff/ugari.toml`, run by `.ci/run` on a clean
 clone of commit bb352fd with an empty HOME and only ../shared beside it, 2026-12-20 (its

@@ -67,6 +67,22 @@ inverters give OUT (from the INN side, three inversions: in phase with INP) and 
 The buffer and the ring need about 150 ns after the ring starts to reach their figures (failure
 notes on the ring run length and on the buffers bench presets).
 
+**Standby (EN).** With the ring stopped, each self-biased input inverter settles at its own
+switching threshold through its 800 kOhm resistor and conducts: 0.26-0.51 mA a buffer, 2-4 mA
+for the eight of ugari_core, against the datasheet's standby. Each feedback resistor is now split
+in two halves (RBA1/RBA2, RBB1/RBB2, 70 um each) with an NMOS switch (MNRA, MNRB, 0.42/0.15 um,
+gate EN) at its middle, away from the fast nodes XA/XB and GA/GB. EN low opens the switches,
+MNSA (0.42/0.15, gate ENB from the local inverter MPE/MNE) pulls GA to VSS and MPSB (0.42/0.15,
+gate EN) pulls GB to VDD, so that XA is high and XB low: the state the XA/XB latch holds, with no
+path but leakage. ugari_bufdum carries the same devices, so every tap still sees the same load.
+Operating points of the whole ugari_core with EN low (scratch runs, schematic, REF and the codes
+low, the main ring's trim at its middle code): 54 nA at tt_025C_1v80, 214 nA at ss_105C_1v71,
+10.7 uA at ff, 1.89 V, 105 C. At ff_n40C_1v89 the DC solution draws 81 uA, in the inverters of
+both TSPC dividers, whose dynamic nodes a DC operating point leaves at mid-rail; a transient of a
+long standby is not run (signoff/pending). With EN high the same points draw 2.2-6.9 mA (the
+rings at rest at their DC point). The switches' on-resistance (some kohm) is nothing against the
+800 kOhm; the buffers bench's duty cycle at tt after the change: 0.18 % (signoff sim, schematic).
+
 ### The buffers bench (sign-off)
 
 `benches/buffers.sp` with the post script `ugari_meas.duty` (bench `buffers` in

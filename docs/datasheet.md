@@ -5,9 +5,10 @@ an injection-locked charge-pump PLL with a replica ring, giving I, Q, IB and QB 
 from an 80-100 MHz reference (N = 8), each into 50 fF.
 
 **Status of this cut.** Every analog block is a transistor-level schematic (xschem leaf cells,
-hand-written SPICE above them). The rings are drawn (layout/README.md: DRC and LVS clean) but
-not yet extracted into the loop, so every analog figure here is from the **schematic**
-(estimated wire loads, junction areas), or from the **model** where it says so.
+hand-written SPICE above them). The rings are the sink-fed stage (docs/ring.md), not drawn yet:
+the layout in layout/ draws the stage before. Every analog figure here is from the
+**schematic** (estimated wire loads of the compact drawing, junction areas), or from the
+**model** where it says so.
 The logic `ugari_ctrl` is built (sequencer, band search, lock detection, standby, registers;
 RTL figures from its Icarus bench); its quadrature integrator, the quadrature stage, the
 layout, the jitter estimate and the logic's flow are not built. `signoff/pending` lists every
@@ -77,6 +78,13 @@ and the loop design).
 
 ## Loop per corner (model, from the blocks measured at that corner)
 
+**The figures of this section, of Injection and of Performance below are those of the starved
+rings before (the CI run of bb352fd).** The sink-fed rings' figures, from the CI run of 00fd7ed,
+are in the README's results section: loop bandwidth 1.74-2.53 MHz and phase margin 53.3-56.8
+deg over the 640 and 800 MHz points of the three corners (pump 2 + 0.75 BAND units, R1 16.4
+kohm), injection lock range at 800 MHz -0.75 to -0.875 % and +1.0 to +1.25 %, and two rows
+failed in that run (the replica's lock at tt and ff, the model's agreement at tt and ss).
+
 The charge pump's current follows the band code, (1 + 0.75 BAND) units: in the starved ring a
 slow corner holds a frequency only in a higher band, where K_VCO is lower by about the factor
 the band raises the starve current, so the loop gain I_CP x K_VCO holds closer over corners
@@ -145,7 +153,8 @@ docs/clock_cells.md; injection pulse 155 ps at tt, 202 ps at ss, 123 ps at ff an
 
 ## Not yet measured or built
 
-Everything in `signoff/pending`: the rings bench (main free-running error) and the drawn rings
-put back into the loop, the quadrature stage, the jitter estimate, the logic's flow and the
-quadrature integrator, the injection range of +/-2 %, the top band of 1.33 GHz at ss, -40 C,
-and the run times (one loop run within 15 minutes, CI within 30).
+Everything in `signoff/pending`: the drawing of the sink-fed rings and their extraction back
+into the loop, the logic's calibration of the main ring's trim (today the bench `rings` runs the
+same search), the quadrature stage, the jitter estimate, the logic's flow and the quadrature
+integrator, the injection range of +/-2 %, the dividers' state in a long standby, and the run
+times (one loop run within 15 minutes, CI within 30).

@@ -8,10 +8,11 @@ junction areas; no estimated wire loads in these three cells) unless it says "mo
 are scratch benches in `/tmp/run_loopctl/` (decks named with each table); they are not part of
 the project's sign-off benches yet.
 
-**Committed values.** The charge pump's current follows the band code, (1 + 0.75 BAND) units of
-the bias cell's CPB current per direction, with output cascodes and steering switches at mult 3,
-and the filter is R1 19.3 kohm (L 18.4 um), C1 14.6 pF (8 squares), C2 1.40 pF (30 x 23 um),
-designed for every corner at 640 and 800 MHz from the model bench's K_VCO and the pump's
+**Committed values.** The charge pump's current follows the band code, (2 + 0.75 BAND) units of
+the bias cell's CPB current per direction (MPCP 0.52/0.3 um), with output cascodes and steering
+switches at mult 3, and the filter is R1 16.4 kohm (L 15.5 um), C1 14.6 pF (8 squares), C2
+1.40 pF (30 x 23 um), centred on the sink-fed rings (next section, failure note 120); C1 and C2 as
+first designed for every corner at 640 and 800 MHz from the model bench's K_VCO and the pump's
 measured I_CP: next section. The sections after it were measured on earlier states of the
 cells and say which: a 4-unit pump (40 uA nominal) with the filter for 227 MHz/V, the 2-unit
 pump (17.1 uA of charge gain at tt, 15.0 at ss, 21.1 at ff) with the filter for 411 MHz/V
@@ -28,7 +29,17 @@ ideal 10 uA into an NMOS diode equal to the bias cell's CPB diode (nfet W 2 L 1)
 is the bench's, not the IP's. The CP drives either a voltage source through an ammeter (charge
 and current benches) or the loop filter cell (loop bench).
 
-## Band-weighted charge pump and the loop per corner (current design)
+## Band-weighted charge pump and the loop per corner (on the sink-fed rings)
+
+**What changed with the sink-fed rings.** The rings' current is now (2 + BAND) band units plus
+the fine current (failure notes 118, 119), so the pump follows (2 + BAND): I_CP = (2 + 0.75
+BAND) units per direction, two whole units always on (MNCS with MNCSH, MPCS with MPCSH, each
+equal to the unit) and the binary weights of 0.75 unit as before. The bias cell's MPCP (the
+pump's reference) is 0.52/0.3 um (0.86 before) and the filter's R1 15.5 um (16.4 kohm; 18.4 um
+before); C1 and C2 are unchanged. The attempts and the loopgain bench's figures on the way are
+in failure note 120; the kept design's loop per corner is in the README's named run.
+
+## Band-weighted charge pump on the starved rings (the design before)
 
 **What changed.** ugari_cp's current follows the band code: I_CP = (1 + 0.75 BAND) units per
 direction, one whole unit always on (built as the bias cell's CPB diode, N W 2 L 1, and the P

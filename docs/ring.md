@@ -1,10 +1,11 @@
-# Ugari ring: main and replica ring, delay stage, injection switch, bias cell
+# Ugari ring: main and replica ring, delay stage, current sink and trim, injection switch, bias cell
 
 All figures below come from the schematic (transistor-level simulation of the xschem cells with
-their junction areas and estimated wire loads, ngspice 45, method=trap, one thread). Each one
-names its run: deck and corner. The tuning tables come from `benches/tuning.sp`; start-up,
-injection, lock range and power come from `benches/ring_startup.sp` (both run with plain ngspice
-and the corner's models, `.param vdd` and `.temp` put in front of the deck).
+their junction areas and estimated wire loads, ngspice 45, method=trap, one thread), none from an
+extracted layout. Each one names its run: bench or scratch deck, and corner. Scratch decks are
+plain ngspice runs of the committed cells with the corner's kit models (the header that signoff
+writes for that corner) and `ng_nomodcheck`, as signoff's start-up file sets it; they are not in
+the repository.
 
 ## Topology
 
@@ -15,262 +16,202 @@ and the corner's models, `.param vdd` and `.temp` put in front of the deck).
   Q is stage 2. One `ugari_injsw` shorts P3 to N3 while PULSE is high: stage 3 is not an I or Q
   tap, so the shorted waveform does not reach the I/Q buffers directly, and the corrected edge
   reaches the I tap one stage (45 degrees) later.
-- `ugari_rings` (`spice/ugari_rings.spice`): main ring (switch on PULSE) and replica ring (the
-  same switch on the same stage, gate tied to VSS) on the same bias nets and band code. The tap
-  buffers are outside it (one `ugari_buf` per tap pair of each ring).
-- `ugari_delay` (`cells/ugari_delay.sch`): two current-starved inverters, a cross-coupled pair
-  and a diode-connected inverter on each output, all between the starve nodes PS and NS. Starve
-  current (NMOS into NS, PMOS out of PS, equal by construction) = offset (1 unit) + band
-  (binary 1, 2, 4, 8 units switched by BAND0..3, BAND0 the LSB, complements made locally) +
-  fine (3 units of the fine gates from VCTRL). Offset and band units take VBNC/VBPC. CWP/CWN:
-  3 fF estimated wire load on each output.
+- **Current.** The four stages' NMOS sources share the ring's node NS, and one `ugari_sink` a
+  ring sinks the whole ring's current from it: a large saturated NMOS (MNS, 24 x 20/1 um) on the
+  gate VBNR. The ring runs at the frequency at which it draws that current; its supply span
+  VDD - NS settles where it does. The stage itself holds no current-setting device.
+- **Band and VCTRL** act once, in `ugari_bias`, for both rings: PMOS units (2/0.3 um, about half
+  the reference current each) for an offset of 2 units and the band (1, 2, 4, 8 units, switched
+  by BAND0..3), and the fine current from VCTRL (a source-degenerated V-to-I into a PMOS diode,
+  copied 4 times), all summed into the NMOS diode MNR (6 x 20/1 um) = VBNR. Each ring's sink
+  is 4 x MNR. A mismatch of the band weights or of the V-to-I moves both rings alike.
+- **Trim.** `ugari_sink` adds seven binary bits (T0..T6, 2^k copies of 0.8/1 um on VBNR, each
+  switched at its drain): 0.15 % of the ring's current a code. The main ring's code MT0..MT6
+  comes from calibration against REF with injection off (the logic counts MFB, the main ring's
+  divided clock); the replica's sink sits at the fixed code 64, so that both rings carry the
+  same devices. The trim is a share of the whole ring current, so its step in frequency is the
+  same share at every band.
+- `ugari_rings` (`spice/ugari_rings.spice`): main ring (switch on PULSE, trim MT0..MT6) and
+  replica ring (the same switch on the same stage, gate tied to VSS; trim at code 64) on one
+  VBNR. The tap buffers are outside it.
+- `ugari_delay` (`cells/ugari_delay.sch`): two CMOS inverters (INP -> OUTN, INN -> OUTP), a
+  cross-coupled pair and a diode-connected inverter on each output, PMOS sources on VDD, NMOS
+  sources on NS. CWP/CWN (10 fF to VSS) and CPN (2 fF between OUTP and OUTN): the estimated
+  wire load of a tap (below).
 - `ugari_injsw` (`cells/ugari_injsw.sch`): transmission gate between P and N with a local
-  inverter, so it conducts at the ring's common mode (about 0.8 V) at every corner.
+  inverter.
 - `ugari_bias` (`cells/ugari_bias.sch`): resistor-referenced mirror (kit xhigh poly resistor
-  from VDD into an NMOS diode) for VBNC, a PMOS diode copy for VBPC, a PMOS copy into the
-  charge pump's NMOS diode CPB (W 2 L 1, 10.0 uA at tt), and a source-degenerated V-to-I
-  (NMOS 8/1 with a kit resistor in its source, gate VCTRL) for VBPF/VBNF. EN low opens the
-  reference and V-to-I branches and pulls VBN* to VSS, VBP* to VDD and CPB to VSS. A
-  resistor-referenced mirror rather than a beta multiplier: no start-up circuit and no second
-  operating point, and its current rises with VDD, which cancels part of the ring's fall of
-  frequency with supply; its process spread is covered by the bands.
+  from VDD into an NMOS diode, VBNC; its PMOS copy VBPC), the band units and V-to-I above, the
+  charge pump's CPB (MPCP 0.52/0.3 on VBPC into the 2/1 diode MNCPB). EN low opens the
+  reference and V-to-I branches and pulls VBNC, VBNR and CPB to VSS and VBPC, VBPF to VDD: the
+  sinks turn off and the rings stop.
 
 ## Sizes and why (um; L = 0.15 unless given)
 
 | device | size | why |
 |---|---|---|
-| main inverters MN1/MN2, MP1/MP2 | 2 / 4 | minimum L for speed, 2:1 for equal edges; large against the buffer input and the 3 fF wire estimate; no lvt needed (top band 1.29 GHz at ss_105C_1v71) |
-| cross-coupled pair MN3/MN4, MP3/MP4 | 0.7 / 1.4 | keeps P/N complementary; weak, a stronger pair fights every edge and cuts the top band |
-| diode inverters MN5/MN6, MP5/MP6 | 1.4 / 2.8 | common-mode load: pair + diodes (2.1/4.2) exceed the main inverter, so the four-stage common-mode loop has gain below 1 and no latched state (failure notes 01, 06) |
-| starve units MNO/MNB*/MNF, MPO/MPB*/MPF | 1/0.3 NMOS, 2/0.3 PMOS | 2x minimum L: lower flicker noise, better matching; same unit as the bias diodes, ratios by device count |
-| offset / band / fine | 1 / 1,2,4,8 / 3 units | lowest band below 600 MHz at ff_n40C_1v89; fine range (about 1.9 units over 0.4-1.4 V at tt) well above the band step, >= 5 % overlap also at ss, -40 C (2 units gave 2.8 %, note 12) |
-| band switches MNS*/MPS* | 1 / 2 (x 2^k) | full gate drive, small drop |
-| injection switch MNSW/MPSW | 2 / 4 | on-resistance far below the stage's: P3-N3 falls to 3 mV within the 150 ps pulse; a wider switch (6/12) did not widen the lock range (note 13), it only adds junction load to stage 3 of both rings |
-| RREF, RVI | xhigh poly 0.35 wide, L 2.85 / 5.9 | 17.9 uA per NMOS band unit, 11.5 uA per fine diode at VCTRL 1.4 V (tt) |
-| MNVI | 8/1 | long and wide: low flicker noise in the VCTRL path, Vgs near threshold |
-| MPCP / MNCPB | 0.86/0.3 / 2/1 | CPB diode current 10.0 uA at tt (8.0 uA ss_105C_1v71, 13.0 uA ff_n40C_1v89, scratch DC run of the bias cell) |
+| main inverters MN1/MN2 (lvt), MP1/MP2 | 4 (nf 2) / 8 (nf 4) | the top band must reach 880 MHz at ss, 1.71 V, -40 C with the sink 100 mV past saturation: the ring's span VDD - NS at a given frequency is set by the standard-threshold PMOS and the NMOS threshold at ss, cold (failure note 118); lvt NMOS here only |
+| cross-coupled pair MN3/MN4, MP3/MP4 | 1.4 / 2.8 | 0.35 x the main inverter: keeps P/N complementary |
+| diode inverters MN5/MN6 (lvt), MP5/MP6 | 1.4 / 2.8 | 0.35 x the main inverter: their static current comes out of the ring's fixed current, so their thresholds set most of the rings' mismatch (0.7 x gave sigma 2.99 %, 0.35 x 1.02 %; failure note 122); lvt, so that they still pull the common-mode latched pattern apart at ss, 105 C (standard-threshold ones held it; checked below) |
+| ring sink MNS | 24 x 20/1 (nf 4) | 480 um2: its area sets the rings' match; W/L 480 keeps it 0.17 V past saturation at the top band at ss, 1.71 V, -40 C; L 1 for flicker noise and output resistance |
+| trim MNT0..6 / switches MNTS0..6 | 2^k x 0.8/1 / 2^k x 0.42/0.15 | 0.15 % of the ring's current a code (code 0..127, the replica at 64: -9.6 % to +9.5 %), the same L and current density as MNS; binary copies of one LSB device, so the steps stay monotonic |
+| band units MPO, MPB0..3 (bias) | 2/0.3 x 2, 1, 2, 4, 8 | offset 2 units: the lowest band stays under 580 MHz at ff, 1.89 V, 105 C; L 0.3 for matching and flicker noise |
+| fine MPDF / MPF (bias) | 2/0.3 x 1 / x 4 | fine range about 2.6 band units at VCTRL 1.4 V at tt: above one band step, for the bands' overlap at every corner (failure note 119) |
+| MNR (bias) | 6 x 20/1 | the sinks' unit, so the ratio 4 holds over corners |
+| MNVI, RVI (bias) | 8/1, xhigh poly 0.35 x 5.9 | long and wide V-to-I for low flicker noise (the VCTRL-referred noise of both rings) |
+| injection switch MNSW/MPSW | 4 / 8 (nf 2) | twice the switch of the stage before, as the stage is twice as wide: 640 MHz locked from -0.75 % against -0.625 % with 2/4 (injection bench at tt) |
+| stage switching devices' length | 0.15 | twice the minimum (0.3) gave 517 against 955 MHz at 1 mA, ss, 1.71 V, -40 C (scratch runs of one ring): the speed does not allow it here; the sink, the band units and the V-to-I, whose noise sets the ring's current, are long |
 
-Swing: the common-mode load costs differential swing; each ring output swings about 0.4 V
-peak-to-peak around 0.82 V at tt, 843 MHz (P0-N0 0.84 V peak-to-peak, `benches/ring_startup.sp`,
-tt_025C_1v80), less in the lowest band at ff. The stage common modes agree within 10 mV (scratch
-start-up runs, tt/ss/ff), so all four buffers see the same level.
+## Band coverage (tuning bench, the README's named run)
 
-## Measured tuning (schematic)
+`benches/tuning.sp` (one ring, its tap loads as the main ring's in ugari_core, every band over
+VCTRL 0.4-1.4 V), in the CI run of the README's results section, schematic, with the wire
+estimate below:
 
-Run: `benches/tuning.sp` (ring + four `ugari_buf` loads with 50 fF outputs, `ugari_bias`,
-VCTRL through 10 kohm), one transient per corner, plain ngspice in a scratch folder with the
-corner's models, `.param vdd` and `.temp` in front of the deck. freq in MHz. Run time of one
-corner: 5.0 min (ss, -40 C) to 8.5 min (tt) on the shared machine with 3-4 other simulations
-running.
+| corner | temperature | lowest band's lowest | highest band's highest | least overlap in 640-800 MHz |
+|---|---:|---:|---:|---:|
+| tt_025C_1v80 | -40 C | 236.6 MHz | 1268.5 MHz | 12.7 % |
+| tt_025C_1v80 | 25 C | 234.5 MHz | 1362.2 MHz | 13.3 % |
+| tt_025C_1v80 | 105 C | 261.2 MHz | 1465.2 MHz | 16.1 % |
+| ss_105C_1v71 (1.71 V) | -40 C | 158.9 MHz | **928.9 MHz** | 7.8 % |
+| ss_105C_1v71 | 25 C | 164.6 MHz | 1020.8 MHz | 9.6 % |
+| ss_105C_1v71 | 105 C | 188.6 MHz | 1122.7 MHz | 11.3 % |
+| ff_n40C_1v89 (1.89 V) | -40 C | 358.9 MHz | 1722.4 MHz | 17.4 % |
+| ff_n40C_1v89 | 25 C | 344.8 MHz | 1813.6 MHz | 18.2 % |
+| ff_n40C_1v89 | 105 C | **376.0 MHz** | 1907.6 MHz | 19.2 % |
 
-### tt_025C_1v80 (cells as committed: 3 fine units)
+The design margins on this schematic: the top band at ss, 1.71 V, -40 C reaches 928.9 MHz (at
+least 880), the bottom band at ff, 1.89 V, 105 C starts at 376.0 MHz (at most 580), adjacent
+bands overlap by 7.8 % or more (at least 3). The drawn ring will be slower than this schematic
+by the difference between its wire and the estimate; the estimate is scaled from a drawn stage.
 
-| band | 0.4 V | 0.6 V | 0.8 V | 1.0 V | 1.2 V | 1.4 V |
-|---:|---:|---:|---:|---:|---:|---:|
-| 0 | 355.9 | 356.0 | 414.9 | 606.5 | 699.5 | 768.4 |
-| 1 | 576.5 | 599.7 | 668.3 | 749.6 | 825.8 | 884.8 |
-| 2 | 710.6 | 712.0 | 784.0 | 866.3 | 933.0 | 983.4 |
-| 3 | 842.8 | 860.9 | 910.8 | 972.1 | 1030.0 | 1074.2 |
-| 4 | 940.8 | 942.5 | 997.9 | 1061.7 | 1114.5 | 1154.2 |
-| 5 | 1044.2 | 1059.4 | 1098.5 | 1146.9 | 1193.4 | 1228.5 |
-| 6 | 1120.5 | 1122.0 | 1167.1 | 1220.2 | 1263.2 | 1295.8 |
-| 7 | 1205.9 | 1217.7 | 1251.0 | 1290.8 | 1329.7 | 1358.0 |
-| 8 | 1268.3 | 1269.5 | 1308.1 | 1352.6 | 1388.5 | 1415.2 |
-| 9 | 1340.6 | 1350.3 | 1378.6 | 1413.1 | 1445.7 | 1469.4 |
-| 10 | 1393.3 | 1394.1 | 1424.2 | 1465.9 | 1496.7 | 1519.8 |
-| 11 | 1455.3 | 1464.8 | 1489.0 | 1518.5 | 1546.5 | 1566.3 |
-| 12 | 1500.9 | 1501.8 | 1528.5 | 1564.5 | 1590.8 | 1610.2 |
-| 13 | 1555.3 | 1564.0 | 1585.2 | 1610.7 | 1634.4 | 1651.4 |
-| 14 | 1594.7 | 1595.5 | 1618.8 | 1650.9 | 1673.7 | 1690.5 |
-| 15 | 1643.1 | 1650.2 | 1669.2 | 1691.7 | 1712.4 | 1726.9 |
+## Wire loads (estimate for the compact drawing)
 
-### ss, 1.71 V, -40 C (cells as committed)
+Each tap: 10 fF to VSS (CWP, CWN) and 2 fF between OUTP and OUTN (CPN), 14 fF effective for the
+differential swing, since the P-N coupling counts twice. Scaled from the first drawn stage, whose
+taps carried about 33.8 fF of drawn wire (P-N coupling counted twice), 95 % of it inside a 58 um
+wide stage with 22-device rows running past OUTP and OUTN: the present stage has 12 devices in
+rows of 6 (about 14 um of NMOS and 28 um of PMOS width in fingers, under 20 um wide), the sink
+and trim lie apart from the taps, and the rows are mirrored about OUTP/OUTN, so 20/58 x 32 fF +
+1.7 fF outside the stage = about 12.7 fF; 14 fF is kept as margin. The schematic before carried
+3 fF, about ten times low against the drawing.
 
-| band | 0.4 V | 0.6 V | 0.8 V | 1.0 V | 1.2 V | 1.4 V |
-|---:|---:|---:|---:|---:|---:|---:|
-| 0 | 203.7 | 203.6 | 228.5 | 350.7 | 403.9 | 422.1 |
-| 1 | 314.6 | 331.9 | 370.7 | 427.1 | 475.2 | 489.4 |
-| 2 | 389.4 | 388.0 | 421.2 | 490.3 | 531.0 | 540.0 |
-| 3 | 464.3 | 477.1 | 508.0 | 550.1 | 587.6 | 598.4 |
-| 4 | 518.4 | 517.3 | 534.0 | 599.7 | 632.6 | 642.0 |
-| 5 | 576.3 | 584.4 | 612.7 | 648.3 | 680.6 | 687.0 |
-| 6 | 620.7 | 619.8 | 640.3 | 687.4 | 714.5 | 722.4 |
-| 7 | 668.9 | 677.1 | 699.5 | 728.1 | 754.4 | 760.9 |
-| 8 | 704.7 | 704.0 | 721.1 | 762.0 | 785.4 | 791.4 |
-| 9 | 744.9 | 750.4 | 771.7 | 797.2 | 821.2 | 826.9 |
-| 10 | 775.3 | 774.6 | 789.3 | 827.3 | 850.2 | 858.3 |
-| 11 | 810.6 | 820.3 | 839.9 | 867.0 | 886.5 | 891.9 |
-| 12 | 838.1 | 837.3 | 848.4 | 888.4 | 910.1 | 916.3 |
-| 13 | 874.6 | 881.9 | 901.2 | 922.7 | 943.3 | 947.1 |
-| 14 | 898.9 | 898.1 | 910.5 | 946.2 | 966.6 | 971.9 |
-| 15 | 933.0 | 942.9 | 959.2 | 978.9 | 995.7 | 999.2 |
+## Headroom at 1.71 V, -40 C (ss)
 
-### ss_105C_1v71 (cells as committed)
+Scratch transients of one ring with its bias cell and tap loads as in the tuning bench (40 ns,
+averages over the last 20 ns; vds and vdsat of the kit's BSIM4 model) and operating points of
+the bias cell, ss corner at 1.71 V and -40 C:
 
-| band | 0.4 V | 0.6 V | 0.8 V | 1.0 V | 1.2 V | 1.4 V |
-|---:|---:|---:|---:|---:|---:|---:|
-| 0 | 249.1 | 253.7 | 361.0 | 436.1 | 504.3 | 551.7 |
-| 1 | 395.1 | 418.9 | 474.1 | 537.2 | 596.7 | 639.4 |
-| 2 | 491.5 | 493.1 | 559.9 | 625.4 | 678.0 | 714.5 |
-| 3 | 596.9 | 615.9 | 656.7 | 706.0 | 752.9 | 785.4 |
-| 4 | 668.6 | 671.2 | 725.7 | 775.8 | 818.7 | 847.7 |
-| 5 | 751.7 | 768.5 | 803.0 | 842.9 | 881.2 | 907.2 |
-| 6 | 811.2 | 813.3 | 859.8 | 900.5 | 936.2 | 960.7 |
-| 7 | 882.1 | 896.1 | 924.5 | 958.6 | 989.9 | 1011.3 |
-| 8 | 930.5 | 932.3 | 971.2 | 1007.5 | 1037.3 | 1057.2 |
-| 9 | 991.9 | 1004.1 | 1028.3 | 1056.7 | 1083.7 | 1101.4 |
-| 10 | 1032.6 | 1034.8 | 1066.8 | 1099.2 | 1124.7 | 1141.5 |
-| 11 | 1085.1 | 1095.7 | 1118.4 | 1142.6 | 1165.9 | 1180.2 |
-| 12 | 1121.1 | 1122.9 | 1151.2 | 1179.5 | 1201.1 | 1215.2 |
-| 13 | 1168.1 | 1176.7 | 1195.8 | 1217.7 | 1237.2 | 1249.6 |
-| 14 | 1198.5 | 1199.8 | 1224.7 | 1249.3 | 1268.6 | 1281.1 |
-| 15 | 1240.1 | 1248.2 | 1265.1 | 1283.2 | 1300.2 | 1310.8 |
-### ff_n40C_1v89 (2 fine units: the stage before note 12; not re-run with 3 units)
+| device | band 0, VCTRL 0.4 V | band 0, 1.4 V | band 7, 0.4 V | band 7, 1.4 V | band 15, 0.4 V | band 15, 1.4 V |
+|---|---:|---:|---:|---:|---:|---:|
+| ring frequency | 159.4 MHz | 307.5 MHz | 497.7 MHz | 621.2 MHz | 826.0 MHz | 933.4 MHz |
+| NS | 0.553 V | 0.559 V | 0.508 V | 0.473 V | 0.414 V | 0.383 V |
+| MNS vds - vdsat | 0.505 V | 0.497 V | 0.433 V | 0.390 V | 0.318 V | **0.281 V** |
+| MNT6 (trim MSB, on at code 64) vds - vdsat | 0.506 V | 0.499 V | 0.436 V | 0.393 V | 0.322 V | 0.285 V |
 
-| band | 0.4 V | 0.6 V | 0.8 V | 1.0 V | 1.2 V | 1.4 V |
-|---:|---:|---:|---:|---:|---:|---:|
-| 0 | 547.0 | 548.1 | 629.0 | 783.3 | 881.8 | 966.3 |
-| 1 | 854.2 | 865.3 | 928.9 | 1008.5 | 1085.6 | 1151.9 |
-| 2 | 1052.4 | 1055.3 | 1115.8 | 1186.6 | 1251.2 | 1308.1 |
-| 3 | 1232.6 | 1241.3 | 1283.4 | 1339.3 | 1394.6 | 1441.5 |
-| 4 | 1370.0 | 1372.0 | 1418.1 | 1469.5 | 1518.1 | 1560.9 |
-| 5 | 1503.6 | 1510.5 | 1543.2 | 1586.4 | 1629.2 | 1664.8 |
-| 6 | 1609.4 | 1611.4 | 1645.6 | 1689.0 | 1727.5 | 1761.1 |
-| 7 | 1716.2 | 1722.0 | 1748.2 | 1783.2 | 1817.8 | 1845.8 |
-| 8 | 1801.7 | 1803.4 | 1831.0 | 1867.5 | 1899.0 | 1926.5 |
-| 9 | 1890.0 | 1895.2 | 1916.6 | 1945.9 | 1974.5 | 1997.3 |
-| 10 | 1960.8 | 1962.6 | 1987.3 | 2016.7 | 2043.2 | 2065.8 |
-| 11 | 2035.7 | 2039.8 | 2058.5 | 2083.6 | 2107.6 | 2126.4 |
-| 12 | 2095.8 | 2097.5 | 2117.4 | 2144.2 | 2166.6 | 2185.6 |
-| 13 | 2160.2 | 2164.3 | 2180.4 | 2201.8 | 2222.2 | 2238.0 |
-| 14 | 2211.2 | 2213.7 | 2231.8 | 2254.4 | 2273.6 | 2289.8 |
-| 15 | 2268.0 | 2271.6 | 2285.9 | 2304.5 | 2322.1 | 2335.7 |
+In the bias cell at band 15 (operating points of the first sink-fed stage, whose bias cell is the same): MPB3 0.315 V past saturation (its switch MPS3 saturated too), MPO
+0.74 V, MPF 0.78 V, MNR 0.65 V (VBNR 0.74-0.75 V). Every current-setting device of the rings'
+path keeps at least 100 mV to spare at every band. The exception is the V-to-I MNVI at the top
+of the control range: 0.32 V to spare at VCTRL 0.9 V, in triode above about 1.2 V (its PMOS
+diode takes 1.2 V at ss, cold), which ends the fine range near 1.2 V at that corner, as it did
+in the stage before.
 
-### Summary per corner (benches/tuning.sp)
+## Start-up
 
-| corner | fine units | f_low (band 0, MHz) | f_high (band 15, MHz) | least overlap of adjacent bands in 640-800 MHz | monotonic |
-|---|---:|---:|---:|---|---|
-| tt_025C_1v80 | 3 | 355.9 | 1726.9 | 24.5 % (bands 1/2) | yes |
-| ss_105C_1v71 | 3 | 249.1 | 1310.8 | 12.8 % (bands 4/5) | yes |
-| ss, 1.71 V, -40 C | 3 | 203.6 | 999.2 | 6.2 % (bands 8/9) | yes |
-| ss_105C_1v71 | 2 | 248.2 | 1286.4 | 6.0 % (bands 4/5) | yes |
-| ss, 1.71 V, -40 C | 2 | 203.8 | 975.0 | 2.8 % (bands 8/9): the reason for 3 units (note 12) | yes |
-| ff_n40C_1v89 | 2 | 547.0 | 2335.7 | no band edge in 640-800 MHz: band 0 alone covers 547-966 MHz | yes |
+Scratch transients of one ring with its bias and tap loads, 60 ns, read over the last 20 ns,
+started from the common-mode latched pattern (P0 = N0 = 0.3 V, P1 = N1 = VDD, P2 = N2 = 0.3 V,
+P3 = N3 = VDD) and, separately, from the DC operating point with no initial condition, band 0,
+VCTRL 0.4 V (the least current):
 
-Overlap = (upper edge of band b - lower edge of band b+1) / lower edge of band b+1, for pairs
-whose shared range touches 640-800 MHz. f_low sits at VCTRL = 0.4 V where the fine current is
-near zero, so it does not depend on the number of fine units; more fine units only widen each
-band (higher f_high, more overlap), so the 2-unit ff figures bound the 3-unit ones.
-Not run: tt at -40/105 C, ff at 25/105 C, ss at 25 C, ff with 3 fine units.
+| corner | from the latched pattern | from the operating point |
+|---|---|---|
+| ss_105C_1v71 (105 C) | 185.5 MHz, P0-N0 1.48 V p-p | 185.2 MHz |
+| ss, 1.71 V, -40 C | 159.4 MHz, 1.49 V | 159.7 MHz |
+| tt_025C_1v80 | 231.1 MHz, 1.46 V | 231.1 MHz |
+| ff, 1.89 V, -40 C | 369.2 MHz, 1.07 V | 369.2 MHz |
+| ff, 1.89 V, 105 C | 384.4 MHz, 1.27 V | 384.4 MHz |
 
-Margin for extraction: the extracted ring will run at 0.45 to 0.8 of these frequencies. The top
-band at ss, -40 C (999 MHz) times 0.8 still reaches 800 MHz, times 0.45 does not; the design
-target of >= 1.2 GHz in every corner is met at tt and ss_105C_1v71 but not at ss, -40 C (note 14).
+In the ten fixed-seed mismatch samples at tt_025C_1v80 (seeds 1-10), from the latched pattern
+at band 0, VCTRL 0.4 V: every sample oscillates, 218.7-244.1 MHz, 1.39-1.50 V peak-to-peak. Band 0 carries the least current; higher bands were not run from the pattern. The
+stage before held the latched pattern at ss_105C_1v71, band 0 (failure note 81), and one sample
+stopped at band 0 (failure note 93).
 
-### K_VCO at 800 MHz (schematic)
+## Supply sensitivity of the bias cell
 
-| corner | fine units | band holding 800 MHz | VCTRL at 800 MHz | K_VCO (MHz/V) | from |
-|---|---:|---:|---:|---:|---|
-| tt_025C_1v80 | 3 | 1 | 1.13 V | 381 | secant 1.0-1.2 V, tuning table |
-| tt_025C_1v80 | 3 | 2 | 0.84 V | 411 | secant 0.8-1.0 V, tuning table |
-| ss, 1.71 V, -40 C | 3 | 9 | 1.02 V | 120 | secant 1.0-1.2 V, tuning table |
-| ss, 1.71 V, -40 C | 3 | 10 | 0.86 V | 190 | secant 0.8-1.0 V, tuning table |
-| ss_105C_1v71 | 3 | 4 | 1.11 V | 214 | secant 1.0-1.2 V, tuning table |
-| ss_105C_1v71 | 3 | 5 | 0.78 V | 172 | secant 0.6-0.8 V, tuning table |
-| tt_025C_1v80 | 2 | 2 | 0.93 V | 246 | local, static points 0.88/0.98 V (scratch run) |
-| ss_105C_1v71 | 2 | 5 | 0.92 V | 142 | local, static points 0.87/0.97 V (scratch run) |
-| ff_n40C_1v89 | 2 | 0 | 1.03 V | 506 | local, static points 0.99/1.09 V (scratch run) |
+The reference current (VDD - Vgs)/R follows VDD, and the rings, fed by current, follow the
+reference. Scratch transients of one ring at about 800 MHz, VDD +/-50 mV:
 
-With 3 fine units K_VCO is about 1.5 to 1.7 times the 2-unit value at the same point. At tt
-the band that holds 800 MHz nearest the middle of the range is band 2 (0.84 V). Below about
-0.55 V the V-to-I transistor is in weak inversion and the fine current is near zero: K_VCO
-falls towards 0 at the bottom of the range in every band.
+| corner | band, VCTRL | f at VDD - 50 mV / VDD / + 50 mV | df/dVDD |
+|---|---|---|---|
+| tt_025C_1v80 | 7, 0.90 V | 788.9 / 828.3 / 867.6 MHz | 787 MHz/V (95 %/V) |
+| ss_105C_1v71 | 9, 0.91 V | 758.5 / 796.5 / 834.4 MHz | 758 MHz/V (95 %/V) |
+| ff_n40C_1v89 | 4, 0.87 V | 790.3 / 824.6 / 859.0 MHz | 687 MHz/V (83 %/V) |
 
-## Power (schematic)
+The replica loop takes out what is slower than its bandwidth, and the injection corrects the
+main ring's phase at each reference edge; supply noise faster than the loop moves both rings'
+frequency by this much. A reference that does not follow VDD (a constant-gm or bandgap-derived
+current) is not built; the jitter estimate takes this figure.
 
-`benches/ring_startup.sp`, tt_025C_1v80, band 2, VCTRL 0.93 V (842.8 MHz with the committed
-3-unit stage): one ring 0.379 mW, bias cell 0.178 mW; both rings + bias = 2 x 0.379 + 0.178 =
-0.94 mW. With the 2-unit stage at 800.9 MHz: one ring 0.348 mW; a scratch run of `ugari_rings`
-(both rings on one bias cell, each tap pair with its buffer) gave 0.696 mW for the two rings and
-0.178 mW for the bias, main 800.5 MHz, replica 800.5 MHz.
+## Main ring against the replica, and its trim (rings bench, the README's named run)
 
-## Start-up and injection (schematic)
+Bench `rings` (benches/rings.sp, measured by ugari_meas.rings): ugari_bias and ugari_rings, every
+tap loaded as in ugari_core, injection off; the replica held at 8 x REF = 800 MHz by the bench's
+own band and VCTRL search (to within 0.05 %), the main ring free-running at the same VBNR and
+band; then the main ring's trim search as the logic is to make it on its counts (binary, MSB
+first, a bit kept where the main ring is not faster than 8 x REF), and codes 63, 64, 127 and 0
+for the trim's range and steps. Schematic, the CI run of the README's results section:
 
-`benches/ring_startup.sp`, tt_025C_1v80, band 2, VCTRL 0.93 V, all supplies and EN ramped from 0
-in 2 ns, transient from zero volts (uic, no initial condition on any node):
+| run | band, VCTRL | untrimmed (main at code 64 against 8 x REF) | code found | trimmed | trim range (code 0 / 127 against 64) | mean step | carry step 63 -> 64 |
+|---|---|---:|---:|---:|---|---:|---:|
+| tt_025C_1v80 | 6, 1.066 V | +0.006 % | 63 | 0.103 % | -6.91 / +6.63 % | 0.107 % | 0.109 % |
+| ss_105C_1v71 | 9, 0.986 V | +0.019 % | 63 | 0.079 % | -6.42 / +6.13 % | 0.099 % | 0.099 % |
+| ff_n40C_1v89 | 3, 1.119 V | -0.009 % | 64 | 0.009 % | -6.60 / +6.36 % | 0.102 % | 0.145 % |
+| tt sample 1 | 6, 1.017 V | +0.503 % | 56 | 0.068 % | -6.71 / +6.69 % | 0.105 % | **-0.162 %** |
+| tt sample 2 | 6, 1.016 V | -0.562 % | 69 | 0.035 % | -6.78 / +6.57 % | 0.105 % | 0.024 % |
+| tt sample 3 | 5, 1.058 V | +0.335 % | 61 | 0.008 % | -6.94 / +6.63 % | 0.107 % | 0.126 % |
+| tt sample 4 | 7, 0.974 V | +0.057 % | 63 | 0.123 % | -6.96 / +6.62 % | 0.107 % | 0.179 % |
+| tt sample 5 | 6, 0.874 V | -1.245 % | 75 | 0.057 % | -6.92 / +6.87 % | 0.109 % | **-0.128 %** |
+| tt sample 6 | 5, 1.123 V | +0.708 % | 57 | 0.099 % | -6.91 / +6.59 % | 0.106 % | 0.141 % |
+| tt sample 7 | 6, 1.099 V | +0.795 % | 56 | 0.016 % | -6.79 / +6.57 % | 0.105 % | 0.065 % |
+| tt sample 8 | 8, 0.915 V | +0.825 % | 57 | 0.009 % | -6.94 / +6.55 % | 0.106 % | 0.210 % |
+| tt sample 9 | 6, 0.881 V | -0.504 % | 68 | 0.069 % | -6.80 / +6.70 % | 0.106 % | **-0.071 %** |
+| tt sample 10 | 6, 0.886 V | +0.784 % | 57 | 0.013 % | -6.82 / +6.47 % | 0.105 % | 0.170 % |
 
-- Without injection the ring starts by itself: P0-N0 swings 0.68 V peak-to-peak at 20-40 ns and
-  0.84 V at 180-200 ns, 842.8 MHz; it does not stop or latch over the 200 ns.
-- With injection pulses from t = 0 (150 ps, every 8 ring periods): 0.68 V at 20-40 ns, 0.84 V at
-  180-200 ns, ring frequency / (8 x fref) = 1.00003.
-- The common-mode latched state of the earlier stage (note 01) was checked separately: forced by
-  an initial condition (P0 = N0 = 0.3 V, P1 = N1 = vdd - 0.3 V, ...), the committed sizing leaves
-  it and oscillates (scratch start-up runs at tt, ss and ff, bands 0, 4 and 15; note 01, 06).
-  Stage common modes agree within 10 mV.
+Untrimmed over the ten samples: mean +0.17 %, sigma 0.72 %, worst -1.25 % (sample 5); the
+replica within 0.001-0.023 % of 800 MHz at the reading. Trimmed: 0.123 % at worst, against the
+specification's 1.5 % (rows main_free_run and main_free_run_mismatch). The injection lock range
+beside it (the model bench's search at 800 MHz, README) is narrower than the untrimmed spread on
+its low side: the trim is what puts every sample inside it. The trim's range (+/-6.1 % or more)
+exceeds +/-4 sigma of both mismatch figures (0.72 % here, 1.02 % in the scratch study below) and
++/-2 %; its mean step is 0.099-0.109 %, under 0.15 %; it is **not monotonic** at the MSB's carry in
+samples 1, 5 and 9 (failure note 123, signoff/pending).
 
-Injection lock range (same deck, reference offset against f_free/8, locked when the ring's
-frequency over both 130-180 ns and 190-240 ns equals 8 x fref):
+## Mismatch of the kept stage
 
-| reference offset | ring vs 8 x fref, 130-180 ns | 190-240 ns | locked |
-|---:|---:|---:|---|
-| -2 % | +2.06 % | +2.28 % | no |
-| -1 % | +1.13 % | +1.11 % | no |
-| -0.5 % | +0.040 % | +0.029 % | yes (still settling: the error falls) |
-| +0.5 % | +0.003 % | +0.0001 % | yes |
-| +1 % | -0.003 % | +0.0001 % | yes |
-| +2 % | -1.35 % | -1.41 % | no |
+Scratch two-ring deck as in the budget below (bias cell, ugari_rings, the IP's tap loads,
+injection off, both trims at the middle code, about 800 MHz at tt_025C_1v80, ten fixed seeds,
+MC_MM_SWITCH=1), for the stage as first drawn and for variants of its loads (failure note 122):
 
-The lock range is asymmetric: it reaches at least +1 % (reference above the free-running frequency) but less than -1 % (between -0.5 % and -1 %), well below the +/-2 % aimed at (note 13): the main ring's free-running
-frequency must then match the replica's to better than that by matching alone, and the
-injection corrects only phase drift within its narrow range. This is the open item of this
-block.
+| variant | sigma of f_main / f_replica - 1 | worst sample | top band at ss, 1.71 V, -40 C | latched pattern at band 0 |
+|---|---:|---:|---:|---|
+| diode loads 0.7 x (first sink-fed stage) | 2.98 % | -4.90 % | 965.4 MHz | starts |
+| **diode loads 0.35 x, lvt (kept)** | **1.02 %** | **+2.05 %** | 911.9 MHz | starts |
+| pair and diode NMOS standard-threshold | 0.77 % | +1.56 % | 881.8 MHz | held at ss_105C_1v71 |
+| both of the above | 0.55 % | +1.05 % | 959.3 MHz | held at ss_105C_1v71 |
+| pair and diodes at L 0.3 | 0.66 % | -1.14 % | 864.6 MHz | held at ss_105C_1v71 and ff, -40 C |
+| kept stage with standard-threshold pair NMOS | 0.60 % | +1.16 % | 963.0 MHz | oscillates in a mixed state (alternate taps at different common modes) for 150 ns at ss_105C_1v71, for the whole 200 ns at ff, -40 C |
 
-## Runs not made
+The kept stage's ten samples: -0.155, +0.102, -0.905, -1.397, -0.607, +1.202, +0.359, +0.063,
+-0.671, +2.048 %. The trim (seven bits of 0.15 % of the ring's current; about 0.105 % of
+frequency a code, -6.7 % to +6.7 % in all at tt in the rings bench) spans more than +/-4 sigma
+(+/-4.1 %). The rings bench measures the untrimmed and trimmed figures in each of its own
+mismatch samples (README, results).
 
-- The tables above are plain ngspice runs of the same deck; the deck has since run through
-  `signoff sim signoff/ugari.toml tuning` at every corner and temperature (figures in the
-  README's results section).
-- The injection lock range at ss and ff, and with the ugari_pulse cell's own pulse.
-- Temperatures other than those in the tables (tt at -40/105 C, ff at 25/105 C, ss at 25 C)
-  were not run.
-- No mismatch run of the two rings.
+## Mismatch budget of the first sink-fed stage (diode loads 0.7 x)
 
-## Injection lock range (schematic)
-
-Bench `injection` (benches/injection.py with benches/injection.sp, lock judged by
-ugari_meas.injection): the main ring with its four buffers (50 fF on each output) and the bias
-cell, the real ugari_pulse driven by REF through 50 ohm with 100 ps edges, INJ_EN high. It finds
-the band and VCTRL for 640 and 800 MHz in its own runs at the corner (band search at vdd/2,
-VCTRL search of five points, then a 100 ns free run read over its last 30 ns), then puts REF at
-(1 + offset) x f_free / 8 and judges lock over the last 12 of 24 reference periods (phase at
-each REF edge within 30 degrees peak-to-peak, drift under 10 degrees); two lock runs on each
-side of each frequency (1 %, then 2 % or 0.5 %, then one more bisection step, to 0.25 % near
-0). Figures: inj_low_pct / inj_high_pct (the worse
-of 640 and 800 MHz; "low" is REF x 8 below the free-running ring), each frequency's pair, and an
-edge-phase spur estimate of the locked runs (it follows the offset: 2 pi x 8 x offset radians of
-correction a reference period). The bench now searches four steps on each side (to 0.125 % near
-0) and runs through `make injection` (signoff sim at every corner); `signoff run` no longer runs
-it: its stretch rows read the model bench's same search at 800 MHz.
-
-Earlier runs of the bench (schematic, tt_025C_1v80):
-- stage as drawn (standard NMOS), a scratch copy of the bench stopped after the 640 MHz search:
-  640 MHz -1 % not locked, -0.5 %, +1 % locked, +2 % not locked; 800 MHz -1 % not locked;
-- a stage with lvt NMOS (failure note 14, not kept), `signoff sim ... injection --corner
-  tt_025C_1v80`: 640 and 800 MHz both -1 % and -0.5 % not locked, +1 % and +2 % locked
-  (11.6 minutes on one core beside other runs).
-
-In the clean-clone CI run of dda3bcb (three steps a side) the ring locked from -0.25 % to +1.5 %
-at 640 and 800 MHz at every corner (-0.5 % and +2 % do not lock). With four steps a side: at 640
-MHz from -0.25 % to +1.75 % at tt and to +1.5 % at ss and ff (the injection bench in the CI run
-of a41ddd9), and at 800 MHz from -0.375 % to +1.5 % at tt and ss and to +1.75 % at ff (the model
-bench's search in the CI runs of ad2f7dd and 823d9ac, and in the README's named run, the CI run
-of bb352fd, with ugari_bufdum on taps 1 and 3); all schematic.
-
-The range is narrow on the slow side: the short advances the ring by up to about one stage delay
-(30-50 ring degrees measured) and retards it only as long as it holds the stage (failure
-note 13), and +/-2 % needs 57.6 degrees of correction at every reference edge.
-
-## Mismatch budget
+This budget was made on the first sink-fed stage, whose diode loads were 0.7 x the main
+inverter (2.8/5.6 um) and whose trim had six bits; it shows where that stage's mismatch came
+from and led to the kept stage (failure note 122).
 
 All figures in this section come from the schematic (the xschem cells' netlists in `build/`, with
 their junction areas and estimated wire loads; the sink-fed stage: lvt NMOS 4/0.15 and PMOS 8/0.15

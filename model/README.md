@@ -298,6 +298,12 @@ still held it). Without `--design` the same points are evaluated on the drawn fi
 
 ## Chosen values (model/loop_design.py --design --point)
 
+**On the sink-fed rings** (failure notes 118-120) the pump is (2 + 0.75 BAND) units with MPCP
+0.52/0.3 um, and R1 is 16.4 kohm (L 15.5 um); C1 and C2 are as below. They were set from the
+loopgain bench's measured bandwidths (signoff sim at each corner, schematic), not by a new run
+of the design script; the kept design's bandwidths per corner are in the README's named run.
+The table and text below are the design for the starved rings before.
+
 | name | value |
 |---|---|
 | pump | 1 + 0.75 BAND units (ugari_cp) |
@@ -332,8 +338,8 @@ Worst bandwidth error 13.0 % (tt, 640 MHz, low side), least phase margin 54.8 de
 each corner, mismatch, the extracted layout.
 
 docs/loopctl.md has the pump's own runs. benches/loop.py takes its run length from
-pump_units(band) x I_CP_EFF_PER_UNIT and drawn(), which now mean (1 + 0.75 BAND) x 7.56 uA and
-the filter above.
+pump_units(band) x I_CP_EFF_PER_UNIT and drawn(), which now mean (2 + 0.75 BAND) x 5.42 uA and
+the filter with R1 15.5 um.
 
 ## Behavioural step response (model/loop_behav.sp)
 

@@ -13,7 +13,16 @@ the next FB edge set DN again, so the PFD paired every REF edge with the FB edge
 DN on for 9.3 of every 10 ns, which the loop read as FB leading by 335 degrees the moment
 CP_EN rose.
 
-**Fix.** The loop bench starts the PFD in its reset state, as the logic's sequence leaves it
-after any reset: `.ic` of both state nodes at VDD beside the existing initial conditions of
-VCTRL, VC1 and the ring kicks (benches/loop.py, loop_deck). The same 75 ns rerun: UP from
-REF, DN from FB, reset after both from the first edges on, VCTRL rising after the loop closes.
+**First fix (not enough).** The loop bench started the PFD in its reset state (`.ic` of both
+state nodes at VDD). The 75 ns rerun at ff was then clean, but in the CI run of 00fd7ed the tt
+loop closed the same way (replica wander 37.2 degrees; VCTRL from its preset 0.782 V down to
+0.28 V within 50 ns): there the replica's divider gave its first FB edge at 1.33 ns, before
+REF's first edge at 10.5 ns, so DN latched from that lone edge and the PFD again paired every
+REF edge with the FB edge before it.
+
+**Fix.** The bench starts the PFD with UP pending (`.ic` BU = 0, BD = VDD, benches/loop.py,
+loop_deck): the first FB edge resets it, whether it comes before or after the first REF edge,
+and every REF edge then pairs with the FB edge after it. 110 ns reruns of the CI run's tt deck
+and of the earlier ff deck: UP from each REF edge, DN from the FB edge after it, reset after
+both, VCTRL rising after the loop closes (0.782 -> 0.805 V at tt by 100 ns, 0.869 -> 0.877 V at
+ff by 75 ns). Not yet run in a whole loop run.
