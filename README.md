@@ -92,8 +92,14 @@ fixed).
 | injection_range_low / _high at 800 MHz (stretch; model bench's search) | printed | 0.875 / 1.25 % | 0.875 / 1.00 % | 0.75 / 1.25 % | printed |
 | relock from standby / cold lock (model) | at most 2 us / printed | 1.38 / 6.19 | 1.38 / 6.55 | 1.37 / 6.31 | met / printed |
 
-The rings bench's trim figures and its ten samples are in docs/ring.md. Cost of this run:
-CI_COST.
+The rings bench's trim figures and its ten samples are in docs/ring.md. The fault stage ended
+ERROR: cpb_diode_doubled and inj_en_before_lock were caught, and band_bits_swapped's patch did not
+build (it swapped a label into a name that no device drives). The patch is rewritten after the
+run: on a patched copy `make netlists` builds, and `signoff sim` of the bands bench at tt_025C_1v80
+reads band_order -51.0 % (at least 0.5): caught. The whole fault stage is not rerun. Cost of this run: 85.5 minutes on 8 cores and 565.7
+single-core CPU minutes (GNU time of `make test`): loop 198.4, model 98.5, tuning 65.4, buffers
+65.5, rings 65.3, dummyload 30.8, loopgain 21.1, bands 3.0, logic 2.7, faults 17.6 (the spec
+stage 78.3 minutes; scripts/ci_cost.py).
 
 ### The starved rings before: the CI run of bb352fd
 
