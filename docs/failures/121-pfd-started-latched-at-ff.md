@@ -25,4 +25,7 @@ loop_deck): the first FB edge resets it, whether it comes before or after the fi
 and every REF edge then pairs with the FB edge after it. 110 ns reruns of the CI run's tt deck
 and of the earlier ff deck: UP from each REF edge, DN from the FB edge after it, reset after
 both, VCTRL rising after the loop closes (0.782 -> 0.805 V at tt by 100 ns, 0.869 -> 0.877 V at
-ff by 75 ns). Not yet run in a whole loop run.
+ff by 75 ns). The first 600 ns of the CI run's tt and ff loop decks with this start (scratch
+reruns): no cycle slip; the replica from 186 degrees to -23 degrees by 0.55 us at tt (overshoot to
+-83), to -6 degrees by 0.55 us at ff, VCTRL within 0.78-0.82 V. Not yet run as a whole loop run
+(the hold window and the step).
