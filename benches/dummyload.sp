@@ -1,7 +1,7 @@
 Ugari dummy-load bench: a ring loaded by ugari_bufdum against the same ring loaded by whole buffers
 * What it does (sign-off bench "dummyload"; post script ugari_meas.dummyload)
 *   The dummy tap load ugari_bufdum (the input half of ugari_buf) stands in ugari_core for the
-*   five buffers that drive nothing (main ring taps 1 and 3, replica taps 1-3). It may do so
+*   four buffers that drive nothing (main ring tap 3, replica taps 1-3). It may do so
 *   only while a ring loaded by it runs at the frequency of the ring loaded by whole buffers,
 *   within 0.1 %, at every corner and in the mismatch run (row dummy_load).
 *   Circuit: as the replica in ugari_core (and the search deck of the loop bench). One

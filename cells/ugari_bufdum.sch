@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {ugari_bufdum: dummy tap load, the input half of ugari_buf, on the ring taps whose buffers drive nothing.
-PURPOSE: every tap of both rings carries the same load (main ring taps 1 and 3, replica taps 1-3 in
-ugari_core; taps 0 and 2 of the main ring and tap 0 of the replica carry whole ugari_buf). What a ring
+PURPOSE: every tap of both rings carries the same load (main ring tap 3, replica taps 1-3 in
+ugari_core; taps 0, 1 and 2 of the main ring and tap 0 of the replica carry whole ugari_buf). What a ring
 tap sees of a buffer is its input half: the coupling capacitor into the self-biased first inverter,
 whose gain (the Miller multiplication of its gate-drain capacitance) follows what its output drives,
 the XA/XB latch and the second inverters. The second latch and the output drivers sit two stages

@@ -9,7 +9,7 @@
 * stage 0 and Q from stage 2 (two stages = 90 degrees).
 *
 * Current: the four stages' NMOS sources share the node NS, and one ugari_sink (a large
-* saturated NMOS mirrored from the bias cell's VBNR, and the trim T0..T5) sinks the whole ring's
+* saturated NMOS mirrored from the bias cell's VBNR, and the trim T0..T6) sinks the whole ring's
 * current from it: the ring runs at the frequency at which it draws that current. The band code
 * and VCTRL act in the bias cell (ugari_bias), which sums the band and fine currents once for both
 * rings; each ring's own devices are its four stages, its sink and its switch. Each tap pair drives

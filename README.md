@@ -99,7 +99,9 @@ run: on a patched copy `make netlists` builds, and `signoff sim` of the bands be
 reads band_order -51.0 % (at least 0.5): caught. The whole fault stage is not rerun. Cost of this run: 85.5 minutes on 8 cores and 565.7
 single-core CPU minutes (GNU time of `make test`): loop 198.4, model 98.5, tuning 65.4, buffers
 65.5, rings 65.3, dummyload 30.8, loopgain 21.1, bands 3.0, logic 2.7, faults 17.6 (the spec
-stage 78.3 minutes; scripts/ci_cost.py).
+stage 78.3 minutes; scripts/ci_cost.py). On 2 cores that CPU is at least 283 minutes, past CI's
+hard limit of 120 (signoff/pending, ci_minutes). No `.ci/run` has been made of the commits after
+00fd7ed (the PFD start, the fault patch, documents).
 
 ### The starved rings before: the CI run of bb352fd
 
