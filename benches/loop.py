@@ -50,11 +50,12 @@ Runs, each block once (benches/model.py's block measurements are the model's par
    ring's I over the WINDOW_CYCLES after the step; replica_step_err_pct the same for the
    replica at the PFD. Plot: agreement.png in the run folder (a copy in
    docs/img/agreement_tt.png at tt_025C_1v80).
-Why a REF step after the hold window, and why earlier: the step of the phase error that the
-loop closes with was tried and failed (failure note 116). A 90-degree step leaves the main
-ring midway between its two lock points; its injection advances it far harder than it holds
-it back (REF x 8 up to 1.5-1.75 % above the ring locks, 0.375 % below), and after an earlier
-REF the loop itself speeds both rings up, so both push it to the lock point ahead.
+Why a REF step after the hold window: the step of the phase error that the loop closes with
+was tried and failed (failure note 116). Why 135 degrees (the row asks for 90 or more): the
+sink-fed main ring's unstable balance lies within a few degrees of 90 from its lock point, so
+a 90-degree step left the comparison to which way each ring leaves that balance (failure note
+124); after 135 degrees the main ring lies 45 degrees ahead of its other lock point and is
+pulled back to it, against the loop, which after an earlier REF speeds both rings up.
 """
 import os
 import re
@@ -100,9 +101,15 @@ LOCK_MAX_PP_DEG = 6.0
 REPLICA_START_MIN_DEG = 55.0  # REF at least this far ahead of the free-running FB edges, output degrees
 MAIN_START_DEG = 87.0       # the main ring's start past its lock point: near midway between its two
 # The reference phase step after the hold window (the model's comparison): every REF edge from
-# the first after the hold window on comes STEP_DEG output degrees (312.5 ps) earlier, and the
+# the first after the hold window on comes STEP_DEG output degrees (468.75 ps) earlier, and the
 # run goes on WINDOW_CYCLES reference cycles; the model runs MODEL_PRE_CYCLES at lock first.
-STEP_DEG = 90.0
+# 135 degrees, not 90: the sink-fed main ring's unstable balance lies within a few degrees of
+# 90 from its lock point (its lock range is near symmetric), so a 90-degree step left the
+# comparison to which way and how late each ring leaves that balance (failure note 124).
+# After 135 degrees the main ring lies 45 degrees ahead of its other lock point and is pulled
+# back to it against the loop's push; 120 degrees left the model's ring at ff_n40C_1v89 within
+# 8 degrees of its balance on that side, and it slipped (note 124).
+STEP_DEG = 135.0
 WINDOW_CYCLES = 40
 MODEL_PRE_CYCLES = 12
 CLOSE_BEFORE_NS = 3.0       # the loop closes this long before that FB edge

@@ -57,16 +57,23 @@ Ugari rings bench: the main ring free-running under the replica's control, and i
 *      (through the sinks' shared gate VBNR): with a trim of 0.5/1 um a code, 6 ns after a step
 *      of 16 codes both rings read up to 0.08 % off their figures 16 ns later, about 45 ppm a
 *      code, falling with a time constant of about 2 ns; hence the holds that grow with the
-*      step (the trim's 0.8/1 um a code moves more charge a code).
-*   4. The trim's range and steps: codes 63, 64, 127 and 0 (0, 63, 64, 127 where the search
-*      ended at 0), each held 12 ns and read the same way (read at once where the code is
-*      already set: a final code 63). The trim's figures are ratios of the main ring to the
-*      replica in the same reading, from which most of the shared VBNR's disturbance drops out
-*      (8 ns after a step of 63 codes of 0.5/1 um the rings read 562 and 598 ppm off, their
-*      ratio 36 ppm), but not all: in a mismatch sample the ratio at code 31 of the 6-bit trim
-*      read 450 ppm apart 6 and 11.6 ns after the step. Code 64 is read again here, next to 63,
-*      for the carry step: the VCTRL search's reading at 64 came about 100 ns earlier, and at
-*      ff_n40C_1v89 (mismatch off) its ratio lay 0.04 % above the line through 63 and 65.
+*      step (the trim's unit of 1.15/2.5 um moves more charge a code).
+*   4. The trim's range and carries: code 0, then for each carry of the segmented trim
+*      (ugari_sink: four binary bits below seven segments of 16 codes; a carry at each
+*      multiple of 16) the code below it and the carry's code, 15, 16, 31, 32, .. 111, 112 (63
+*      and 64 among them), then 127, each held 12 ns and read the same way (read at once where
+*      the code is already set). Each carry's step is read so that a trim going backwards
+*      anywhere between segments shows; the steps inside the four binary bits compare 8 units
+*      with 7 at most and are not read. After code 0 every step is of 15 codes or of one: with
+*      the carries read after a step from 63 down to 15, the carry into 16 read about half the
+*      others' at every corner with mismatch off (a run of this deck with that order). The
+*      trim's figures are ratios of the main ring to the replica in the same reading, from
+*      which most of the shared VBNR's disturbance drops out (8 ns after a step of 63 codes of
+*      0.5/1 um the rings read 562 and 598 ppm off, their ratio 36 ppm), but not all: in a
+*      mismatch sample the ratio at code 31 of the 6-bit trim read 450 ppm apart 6 and 11.6 ns
+*      after the step. Code 64 is read again here, next to 63: the VCTRL search's reading at 64
+*      came about 100 ns earlier, and at ff_n40C_1v89 (mismatch off) its ratio lay 0.04 %
+*      above the line through 63 and 65.
 *   The final code's frequency is the reading at that code (a search reading, or the code-0
 *   reading, the first of the range's, where every bit was cleared): the binary search
 *   always reads its final code.
@@ -151,8 +158,9 @@ save MP0 MN0 RP0 RN0 VCTRL BAND0 BAND1 BAND2 BAND3 MT0 MT1 MT2 MT3 MT4 MT5 MT6
 let fref = 100e6
 let ftarget = 8*fref
 * a precise reading: kp periods from the second rising crossing after its start (ngspice's
-* measure places a first crossing that lies between the first two samples after its delay by
-* the next pair of samples, up to 0.25 ps late; the second crossing is placed exactly)
+* measure places a first crossing that lies between the first two samples after its delay on
+* the line through the next pair of samples: 1.5 ps early in a band reading of 1.5 GHz at
+* ff_n40C_1v89; the second crossing is placed exactly)
 let kp = 3
 let kpp = kp + 2
 set kppv = "$&kpp"
@@ -160,6 +168,10 @@ set kppv = "$&kpp"
 let nbits = 7
 let cmid = 2^(nbits - 1)
 let ctop = 2^nbits - 1
+* the trim's segment (ugari_sink: four binary bits below seven equal segments of 16 codes) and
+* the number of carries between segments
+let cseg = 16
+let ncarry = 2^nbits/cseg - 1
 * levels now: band code, trim code, VCTRL
 let band = 15
 let code = cmid
@@ -441,18 +453,13 @@ while phase < 4
         echo "final $&fcode" >> rings_seg.txt
         echo "rings: trim search: final code $&fcode"
         let phase = 3
-* the range's codes cmid - 1, cmid, ctop, 0; 0, cmid - 1, cmid, ctop where the search ended
-* at 0 (its reading then follows the search's last one at code 1)
-        let ncode = cmid - 1
-        let c2 = cmid
-        let c3 = ctop
-        let c4 = 0
-        if fcode eq 0
-          let ncode = 0
-          let c2 = cmid - 1
-          let c3 = cmid
-          let c4 = ctop
-        end
+* the range's codes: 0, then each carry of the segmented trim (the code one below each
+* multiple of the segment, 16, and that multiple: 15, 16, 31, 32, .. 111, 112, cmid - 1 and
+* cmid among them), then ctop: every step after the first is of 15 codes or of one (a step of
+* many codes disturbs the shared VBNR for longer; in a run with the carries read after a step
+* from code 63 to 15, the carry into 16 read half the others' at every corner with mismatch
+* off); 0 is read at once where the search ended there
+        let ncode = 0
         let hold = 12n
         if ncode eq code
           let hold = 0
@@ -464,16 +471,16 @@ while phase < 4
         echo "char $&band $&code $&vc $tsv $&kp $&fr $&fm" >> rings_seg.txt
         echo "rings: trim range: code $&code: main ring $&fm Hz, replica $&fr Hz"
         let nchar = nchar + 1
-        if nchar eq 1
-          let ncode = c2
+* the next code: reading nchar + 1 of the sequence (nchar readings made: 0 and nchar - 1 codes
+* of the carries)
+        let ichar = nchar - 1
+        if ichar < 2*ncarry
+          let ncode = cseg*(floor(ichar/2) + 1) - 1 + (ichar - 2*floor(ichar/2))
         end
-        if nchar eq 2
-          let ncode = c3
+        if ichar eq 2*ncarry
+          let ncode = ctop
         end
-        if nchar eq 3
-          let ncode = c4
-        end
-        if nchar eq 4
+        if nchar eq 2*ncarry + 2
           let phase = 4
         end
         let hold = 12n

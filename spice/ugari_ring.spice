@@ -16,9 +16,11 @@
 * one buffer outside this subcircuit (ugari_buf where its outputs are used, ugari_bufdum
 * elsewhere), so every stage is equally loaded.
 *
-* Trim: T0..T6 add 0..127 codes of 0.15 % each to the sink's current (ugari_sink). The main ring's
-* code comes from calibration against REF with injection off; the replica ring carries the same
-* sink at the fixed code 64 (ugari_rings), so that both rings carry the same devices.
+* Trim: T0..T6 add 0..127 codes of about 0.15 % each to the sink's current (ugari_sink: four
+* binary bits below seven equal segments of 16 codes, decoded in the cell, which takes VDD for
+* its decoder). The main ring's code comes from calibration against REF with injection off; the
+* replica ring carries the same sink at the fixed code 64 (ugari_rings), so that both rings
+* carry the same devices.
 *
 * Injection: one ugari_injsw shorts P3 and N3 (stage 3's outputs) while PULSE
 * is high. Stage 3 is chosen because its outputs are not the I or Q taps: the
@@ -39,5 +41,5 @@ XD3 P2 N2 P3 N3 NS VDD VSS ugari_delay
 * injection switch across stage 3's outputs
 XSW P3 N3 PULSE VDD VSS ugari_injsw
 * the ring's current sink and trim
-XSINK NS VBNR T0 T1 T2 T3 T4 T5 T6 VSS ugari_sink
+XSINK NS VBNR T0 T1 T2 T3 T4 T5 T6 VDD VSS ugari_sink
 .ends ugari_ring

@@ -75,13 +75,21 @@ class Record:
         (folder / rings.SEGMENTS).write_text("\n".join(lines) + "\n")
 
 
+def range_order(bits):
+    """The deck's range codes: 0, then c - 1 and c for each carry c of the segmented trim
+    (multiples of 16 below 2^bits, and the middle code), then the top code."""
+    mid, top = 1 << (bits - 1), (1 << bits) - 1
+    carries = sorted(set(range(16, top + 1, 16)) | {mid})
+    return [0] + [c for k in carries for c in (k - 1, k)] + [top]
+
+
 def deck(offset, band_f=BAND_F, flip_bit=None, pick_shift=0, log_scale=1.0, main_dev=None,
          rep_dev=None, bits=BITS, early=0.0):
     """A record as the deck makes it: count-down from band 15 (3 ns a code above 1 GHz, 6 ns
     below, read over each code's last 3 ns) to the first code under 800 MHz, the nearer band,
     a VCTRL search of three points (0.9 V, 0.95 V, V_FINAL), the trim search by the rule on
-    the known main-ring frequencies, then the range's codes (M - 1, M, T, 0 with M the middle
-    code and T the top; 0, M - 1, M, T after a final 0). flip_bit: the deck decides that bit
+    the known main-ring frequencies, then the range's codes (range_order: 0, each carry of the
+    segmented trim and the code below it, then the top code T). flip_bit: the deck decides that bit
     against the rule; pick_shift: the deck keeps a band that many codes off; log_scale: the
     deck logs its main-ring figures scaled by that; main_dev, rep_dev: {code: share of 800 MHz}
     added to the main ring and the replica in the trim readings at that code; early: a share of
@@ -137,7 +145,7 @@ def deck(offset, band_f=BAND_F, flip_bit=None, pick_shift=0, log_scale=1.0, main
         if keep:
             prefix = code
     rec.lines.append(f"final {prefix}")
-    for c in ((0, mid - 1, mid, top) if prefix == 0 else (mid - 1, mid, top, 0)):
+    for c in range_order(bits):
         ts, fr, fm = reading(c, V_FINAL)
         rec.lines.append(f"char {pick} {c} {V_FINAL:.9g} {ts:.6e} 3 {fr:.7e} {fm:.7e}")
     rec.segment(2e-9, replica_f(V_FINAL), fm_true(0), pick, 0, V_FINAL)
@@ -250,6 +258,71 @@ def test_the_carry_step_reads_the_middle_code_next_to_the_one_below(tmp_path):
     share = 100 * STEP / (1 - 0.0093)
     assert out["trim_msb_step_pct"] == pytest.approx(share, rel=2e-3)
     assert out["trim_step_min_pct"] == pytest.approx(share, rel=2e-3)
+
+
+def test_the_first_crossing_is_placed_as_ngspice_places_it():
+    # a 1.5 GHz wave sampled every 25 ps, crossing zero where it bends (a sine less 0.6): its
+    # first rising crossing after t0 (at 20 ps) lies between the first two samples (t0 + 1 ps
+    # and t0 + 26 ps); ngspice puts it on the line through the next two samples, which the
+    # bend moves earlier (19.12 ps)
+    f = 1.5e9
+
+    def wave(t):
+        return np.sin(2 * np.pi * f * (t - 20e-12) + np.arcsin(0.6)) - 0.6   # rising zeros at 20 ps + k / f
+
+    t0 = 0.0
+    t = np.arange(-10, 200) * 25e-12 + 1e-12
+    d = wave(t)
+    s1, s2 = 26e-12, 51e-12
+    want = s1 - wave(s1) * (s2 - s1) / (wave(s2) - wave(s1))
+    got = rings.first_rise_as_ngspice(t, d, t0)
+    assert got == pytest.approx(want, abs=1e-16)
+    assert got == pytest.approx(19.117e-12, abs=0.01e-12)   # 0.9 ps earlier than the true crossing
+    # the period from there to the next crossing (interpolated between its own samples)
+    second = rings.rising_after(t, d, t0)[1]
+    assert rings.one_period(t, d, t0, 3e-9) == pytest.approx(1.0 / (second - want), rel=1e-12)
+    # a window whose first crossing lies further in: plain interpolation
+    t0 = 100e-12
+    plain = rings.rising_after(t, d, t0)[0]
+    assert rings.first_rise_as_ngspice(t, d, t0) == pytest.approx(plain, abs=1e-16)
+    assert plain == pytest.approx(20e-12 + 1 / f, abs=1e-12)     # linear between its own samples
+    # no crossing: None, and one_period 0
+    assert rings.first_rise_as_ngspice(t[:3], d[:3], 0.0) is None
+    assert rings.one_period(t[:3], d[:3], 0.0, 1e-9) == 0.0
+
+
+def test_the_range_reads_every_carry_of_the_segments():
+    assert rings.range_codes(7) == [0, 15, 16, 31, 32, 47, 48, 63, 64, 79, 80, 95, 96, 111, 112,
+                                    127]
+    assert rings.range_codes(6) == [0, 15, 16, 31, 32, 47, 48, 63]
+
+
+@pytest.mark.parametrize("back, high", [(32, 96), (96, 32)])
+def test_a_carry_that_goes_backwards_and_the_largest_step_in_both_orders(tmp_path, back, high):
+    # f(back - 1) 1.5 steps high: the carry into `back` is -0.5 step; f(high) 0.5 step high:
+    # the step into `high` is 1.5 steps
+    rec, final = deck(-0.0093, main_dev={back - 1: 1.5 * STEP, high: 0.5 * STEP})
+    assert final == 79
+    out = run(tmp_path, rec)
+    share = 100 * STEP / (1 - 0.0093)            # a step as a share of f(64)
+    assert out["trim_carry_min_pct"] == pytest.approx(-0.5 * share, rel=5e-3)
+    assert out["trim_step_min_pct"] == pytest.approx(-0.5 * share, rel=5e-3)
+    assert out["trim_step_max_pct"] == pytest.approx(1.5 * share, rel=5e-3)
+    assert out["trim_msb_step_pct"] == pytest.approx(share, rel=5e-3)
+
+
+def test_a_range_without_the_carries_fails(tmp_path):
+    # the earlier deck's four range codes (M - 1, M, T, 0) are not this trim's record
+    def four_codes(lines):
+        chars = [line for line in lines if line.startswith("char")]
+        keep = [line for line in chars if line.split()[2] in ("63", "64", "127", "0")]
+        return [line for line in lines if not line.startswith("char") or line in keep]
+    rec, _ = deck(-0.0093)
+    rec.write(tmp_path, seg_lines=four_codes)
+    rows = rings.read_segments(tmp_path / rings.SEGMENTS)
+    data = rings.read_columns(tmp_path / rings.DATA, rings.columns(rings.trim_bits(rows)))
+    with pytest.raises(MeasureError, match="trim range: codes"):
+        rings.figures(data, rows)
 
 
 def test_a_top_band_under_800_mhz_is_kept_after_band_14(tmp_path):

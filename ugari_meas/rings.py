@@ -18,8 +18,9 @@ the trim's range) and writes:
                                                    trim search: BIT set, code CODE; KEEP 1 where
                                                    the bit stays, 0 where it was cleared
                    final CODE                      the trim search's final code
-                   char  BAND CODE VC TS K FR FM   the trim's range: codes M - 1, M, T, 0
-                                                   (0, M - 1, M, T after a final code 0)
+                   char  BAND CODE VC TS K FR FM   the trim's range and carries: range_codes()
+                                                   (0, each segment carry c - 1, c for c a
+                                                   multiple of SEGMENT below 2^n, then T)
                    end   T                         the run reached its end at T
                  (FR, FM: the replica's and the main ring's frequency, K periods from the
                  second rising zero crossing of tap 0 after TS; Hz, V, s; M = 2^(n-1) the
@@ -48,9 +49,15 @@ the rule (bit k set; cleared where f_main / 8 - f_ref > 0), and prints, as `name
                           replica must stay put while the main ring's trim moves)
   trim_low_pct, trim_high_pct   100 (f(0) / f(M) - 1), 100 (f(T) / f(M) - 1), f(M) the range's
   trim_step_pct           100 (f(T) - f(0)) / T / f(M), the mean step
-  trim_msb_step_pct       100 (f(M) - f(M - 1)) / f(M), the carry step of the top bit
+  trim_msb_step_pct       100 (f(M) - f(M - 1)) / f(M), the carry step into the replica's code
+  trim_carry_min_pct      the least carry step, 100 (f(c) - f(c - 1)) / f(M) over the segment
+                          carries c (multiples of SEGMENT below 2^n; M among them): where a
+                          segmented trim can go backwards, since a carry replaces the binary
+                          bits below by one more segment
   trim_step_min_pct       the least step, 100 (f(c + 1) - f(c)) / f(M), over the pairs of
-                          codes one apart that the readings hold (M - 1 and M always)
+                          codes one apart that the readings hold (every carry; the search's
+                          last bits')
+  trim_step_max_pct       the largest of those steps
                           (in the trim's figures f(c) is the main ring at code c over the
                           replica in the same reading: what both rings share drops out)
 
@@ -73,12 +80,14 @@ N_DIV = 8
 F_TARGET = N_DIV * F_REF
 VCTRL_TOL = 5e-4           # the VCTRL search ends within 0.05 % of 8 x REF
 AGREE = 5e-6               # the deck's frequencies (printed to 6 digits) against the recomputed ones
-AGREE_BAND = 1e-3          # the same for the band search's one-period figures, whose first crossing
-                           # ngspice may place up to 0.25 ps late (see period_frequency); they rank
+AGREE_BAND = 1e-3          # the same for the band search's one-period figures (their first
+                           # crossing placed as ngspice places it: first_rise_as_ngspice); they
+                           # only rank the bands
 TIE = 2e-6                 # a main-ring figure this close to 8 x REF may be decided either way
 VCTRL_LEVEL_V = 2e-3       # VCTRL at its logged level over a window
 SLOW_BELOW = 1.25          # the count-down holds a code 6 ns below 1.25 x 800 MHz, else 3 ns
 MAX_BITS = 10
+SEGMENT = 16               # ugari_sink: four binary bits below equal segments of 16 codes
 
 # fields after the kind, and the kind's converters
 FIELDS = {
@@ -90,6 +99,18 @@ FIELDS = {
     "char": (int, int, float, float, int, float, float),
     "end": (float,),
 }
+
+
+def carry_codes(n):
+    """The carries of an n-bit segmented trim: the multiples of SEGMENT below 2^n, and the
+    replica's code M = 2^(n - 1) (a carry of the binary bits where n is small)."""
+    return sorted(set(range(SEGMENT, 1 << n, SEGMENT)) | {1 << (n - 1)})
+
+
+def range_codes(n):
+    """The codes of the trim's range readings, in the deck's order: 0, then for each carry c
+    (carry_codes) c - 1 and c, then the top code."""
+    return [0] + [c for k in carry_codes(n) for c in (k - 1, k)] + [(1 << n) - 1]
 
 
 def read_segments(path):
@@ -153,13 +174,35 @@ def period_frequency(t, d, ts, k):
     return float(k / (up[k + 1] - up[1])), float(up[1]), float(up[k + 1])
 
 
+def first_rise_as_ngspice(t, d, ts, t_end=None):
+    """The first rising zero crossing of d at or after ts as ngspice's `meas ... td=ts rise=1`
+    places it: where it lies between the first two samples at or after ts, on the line through
+    the next two samples (the second and third), else interpolated between its own two.
+    None where there is no crossing."""
+    t = np.asarray(t, dtype=float)
+    d = np.asarray(d, dtype=float)
+    sel = t >= ts
+    if t_end is not None:
+        sel &= t <= t_end
+    tt, dd = t[sel], d[sel]
+    rise = np.nonzero((dd[:-1] < 0.0) & (dd[1:] >= 0.0))[0]
+    if rise.size == 0:
+        return None
+    i = int(rise[0])
+    if i == 0 and tt.size >= 3:
+        i = 1
+    return float(tt[i] - dd[i] * (tt[i + 1] - tt[i]) / (dd[i + 1] - dd[i]))
+
+
 def one_period(t, d, t0, t1):
     """The band search's reading: one period from the first two rising crossings inside
-    [t0, t1] (Hz), 0 where the window holds fewer than two."""
+    [t0, t1] (Hz), the first placed as ngspice's measure places it (first_rise_as_ngspice),
+    0 where the window holds fewer than two."""
     up = rising_after(t, d, t0, t1)
     if up.size < 2:
         return 0.0
-    return float(1.0 / (up[1] - up[0]))
+    first = first_rise_as_ngspice(t, d, t0, t1)
+    return float(1.0 / (up[1] - first))
 
 
 def agree(name, deck, post, tol=AGREE):
@@ -369,7 +412,7 @@ def figures(data, rows):
                 raise MeasureError(f"trim range: code {code} not at the replica's band and VCTRL")
             chars[code] = r
     order = [v[1] for kind, v in rows if kind == "char"]
-    expect = [0, mid - 1, mid, top] if final == 0 else [mid - 1, mid, top, 0]
+    expect = range_codes(n)
     if order != expect:
         raise MeasureError(f"trim range: codes {order} read, {expect} expected after a final code {final}")
 
@@ -404,9 +447,12 @@ def figures(data, rows):
         "trim_step_pct": 100.0 * (q[top] - q[0]) / top / qm,
         "trim_msb_step_pct": 100.0 * (qm - q[mid - 1]) / qm,
     }
-    # steps of one code among the codes read (M - 1 and M always; the search's last bits')
+    # the carries between segments, and steps of one code among the codes read (every carry;
+    # the search's last bits')
+    out["trim_carry_min_pct"] = min(100.0 * (q[c] - q[c - 1]) / qm for c in carry_codes(n))
     steps = [100.0 * (q[c + 1] - q[c]) / qm for c in sorted(q) if c + 1 in q]
     out["trim_step_min_pct"] = min(steps)
+    out["trim_step_max_pct"] = max(steps)
     return out
 
 

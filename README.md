@@ -359,7 +359,7 @@ block list, with their reasons:
 | `ugari_ring` | `VBNR`, `T0..T6` in place of the four starve biases and the band code | changed | as above; the replica's `T0..T6` are tied to code 64 inside `ugari_rings` |
 | `ugari_bias` | `BAND0..BAND3` in, `VBNR` out, in place of the outputs `VBNF VBPF VBNC VBPC` | changed | the band and fine currents are summed in the bias cell into the diode that sets both rings' sinks |
 | `ugari_delay` | `NS` in place of `BAND0..BAND3 VBNF VBPF VBNC VBPC` | changed | the stage holds no current-setting device; its NMOS sources share the ring's sink node NS |
-| `ugari_sink` | NS, VBNR, T0..T6, VSS | a leaf cell the block list does not name | one ring's current sink (a large saturated NMOS on VBNR) and its 7-bit trim; the two rings match to the sinks' area (docs/ring.md) |
+| `ugari_sink` | NS, VBNR, T0..T6, VDD, VSS | a leaf cell the block list does not name | one ring's current sink (a large saturated NMOS on VBNR) and its 7-bit segmented trim (four binary bits below seven segments of 16 codes; VDD feeds the segments' decoder, static CMOS); the two rings match to the sinks' area (docs/ring.md) |
 | `ugari_buf`, `ugari_bufdum` | `EN` before the supplies | added | standby: EN low opens each self-biased input's feedback resistor and pulls its input to a rail, so that a stopped ring leaves no buffer at its trip point (leakage only, in place of 0.26-0.51 mA a buffer) |
 
 ## Layout of the repository

@@ -58,7 +58,7 @@ From the logic bench (RTL, around its SystemVerilog loop stand-in): cold lock 7.
 | block | topology (details in the block notes) |
 |---|---|
 | `ugari_delay` | pseudo-differential stage: two CMOS inverters (lvt NMOS 4 um, PMOS 8 um), a cross-coupled pair and diode-connected loads; NMOS sources on the ring's sink node NS; no current-setting device of its own |
-| `ugari_sink` | one ring's current sink: a saturated NMOS of 480 um2 (24 x 20/1) on VBNR, 4 x the bias cell's diode, with a 7-bit trim of 0.15 % a code; the replica's at code 64 |
+| `ugari_sink` | one ring's current sink: a saturated NMOS of 480 um2 (24 x 20/1) on VBNR, 4 x the bias cell's diode, with a 7-bit segmented trim (four binary bits below seven segments of 16 codes, decoded in the cell) of about 0.115 % of the sink's current a code; the replica's at code 64 |
 | `ugari_ring` / `ugari_rings` | four stages, one crossed connection, taps 45 degrees apart, one sink; main ring with the pulse switch on stage 3 and its trim, replica with the same switch held off and its trim at code 32, one VBNR for both |
 | `ugari_injsw` | transmission gate across stage 3's outputs, 2/4 um |
 | `ugari_pulse` | REF AND NOT(delayed REF) AND INJ_EN: about 150 ps at tt |

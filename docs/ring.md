@@ -25,12 +25,16 @@ the repository.
   by BAND0..3), and the fine current from VCTRL (a source-degenerated V-to-I into a PMOS diode,
   copied 4 times), all summed into the NMOS diode MNR (6 x 20/1 um) = VBNR. Each ring's sink
   is 4 x MNR. A mismatch of the band weights or of the V-to-I moves both rings alike.
-- **Trim.** `ugari_sink` adds seven binary bits (T0..T6, 2^k copies of 0.8/1 um on VBNR, each
-  switched at its drain): 0.15 % of the ring's current a code. The main ring's code MT0..MT6
+- **Trim.** `ugari_sink` adds 0..127 units (1.15/2.5 um on VBNR, each switched at its drain) to
+  the sink, about 0.115 % of its current a code: the four low bits T0..T3 binary (2^k units),
+  the three high bits T4..T6 decoded in the cell to a thermometer of seven equal segments of
+  16 units, so that a carry between segments replaces 15 units by 16 (not 63 by 64, as the
+  binary trim of 0.8/1 um units did: failure note 123). The main ring's code MT0..MT6
   comes from calibration against REF with injection off (the logic counts MFB, the main ring's
   divided clock); the replica's sink sits at the fixed code 64, so that both rings carry the
-  same devices. The trim is a share of the whole ring current, so its step in frequency is the
-  same share at every band.
+  same devices. The trim units mirror the sink's VBNR, so the trim follows the ring's current at every band;
+  its share falls from 0.130 to 0.102 % of the sink's current a code as that current rises
+  from 174 uA to 2.9 mA (DC operating points at tt).
 - `ugari_rings` (`spice/ugari_rings.spice`): main ring (switch on PULSE, trim MT0..MT6) and
   replica ring (the same switch on the same stage, gate tied to VSS; trim at code 64) on one
   VBNR. The tap buffers are outside it.
@@ -108,6 +112,12 @@ the bias cell, ss corner at 1.71 V and -40 C:
 | NS | 0.553 V | 0.559 V | 0.508 V | 0.473 V | 0.414 V | 0.383 V |
 | MNS vds - vdsat | 0.505 V | 0.497 V | 0.433 V | 0.390 V | 0.318 V | **0.281 V** |
 | MNT6 (trim MSB, on at code 64) vds - vdsat | 0.506 V | 0.499 V | 0.436 V | 0.393 V | 0.322 V | 0.285 V |
+
+The table is of the binary trim of 0.8/1 um units, at code 64. The segmented trim (1.15/2.5 um
+units) was run the same way at code 127, every unit on (scratch, schematic): band 15, VCTRL
+1.4 V: 973.9 MHz, NS 0.371 V, MNS 0.270 V to spare, the last segment's unit MNH7 vds 0.366 V
+against vdsat 0.112 V (0.254 V to spare); band 15, 0.4 V: MNS 0.308 V; band 0, 0.4 V: MNS
+0.510 V, MNH7 0.505 V.
 
 In the bias cell at band 15 (operating points of the first sink-fed stage, whose bias cell is the same): MPB3 0.315 V past saturation (its switch MPS3 saturated too), MPO
 0.74 V, MPF 0.78 V, MNR 0.65 V (VBNR 0.74-0.75 V). Every current-setting device of the rings'

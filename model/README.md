@@ -154,17 +154,26 @@ one closed-loop transistor run a corner serves the lock rows and this comparison
 **Transistor run.** ugari_core on benches/loop.sp (every block in transistors, 25 ps steps: 50
 an output cycle), the loop bench's own run: the lock run from its presets (failure notes 60
 and 66; its hold window gives the lock rows), then, from REF's first edge after the hold
-window, every edge 90 output degrees (312.5 ps) earlier (REF's source a PWL of every edge,
+window, every edge 135 output degrees (468.75 ps) earlier (REF's source a PWL of every edge,
 100 ps edges, through the same 50 ohm), read for 40 reference cycles.
 
 Why a REF step after the hold window, and not the phase error that the loop closes with (no
 transistor time added): that was tried, and the model's main ring slipped a lock point where
 the closing left the rings running fast, or was pulled far harder than the transistors' near
-their unstable balance (failure note 116). Why REF earlier, and why 90 degrees: the main
-ring's two lock points are 180 degrees apart, so a 90-degree step leaves it midway between
-them. Its injection advances it far harder than it holds it back (REF x 8 up to 1.5-1.75 %
-above the ring locks, 0.375 % below), and after an earlier REF the loop itself speeds both
-rings up, so both push the main ring to the lock point ahead.
+their unstable balance (failure note 116). Why 135 degrees: the main ring's two lock points
+are 180 degrees apart, and the row asks for a step of at least 90 degrees. The starved ring's
+injection advanced it far harder than it held it back (REF x 8 up to 1.5-1.75 % above the ring
+locked, 0.375 % below), so its unstable balance lay some 140 degrees behind a lock point and a
+90-degree step left it well inside the lock point ahead. The sink-fed ring's range is near
+symmetric (-0.75..-0.875 / +1.0..+1.25 % in the CI run of 00fd7ed), and its unstable balance
+lies within a few degrees of 90: a 90-degree step then tested which way and how late each
+ring leaves that balance, which a shift of the model's balance by 1-2 degrees turns either
+way (failure note 124). After 135 degrees (REF earlier) the main ring is 45 degrees ahead of
+its other lock point and its injection pulls it back there against the loop, which after an
+earlier REF speeds both rings up for some 20 reference cycles: a test of the pull and of the
+loop together, away from the balance. At 120 degrees the model's ring at ff_n40C_1v89 started
+within 8 degrees of its balance on that side (67.5 degrees ahead of the lock point, from the
+lock range) and slipped.
 
 **Model run** (model_run.step_run). The same controls held (EN, CP_EN, INJ_EN high, LF_PRE
 low, the same band), started at lock (the replica at its lock phase, the main ring at THETA0,
