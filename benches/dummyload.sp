@@ -16,7 +16,7 @@ Ugari dummy-load bench: a ring loaded by ugari_bufdum against the same ring load
 *   netlist and, in a mismatch sample, every device's draw (a run keeps its sample across
 *   alterparam and reset): what differs is only which load the taps see.
 *   Stimulus (the band-code bench's): VCTRL at vdd/2 through 14.9 kohm, band 15 until 40 ns,
-*   then the band code counts down 14..0, 6 ns a code (band bits through 1 kohm; each code
+*   then the band code counts down 14..0, 12 ns a code (band bits through 1 kohm; each code
 *   with 100 ps edges), EN high through 1 kohm; the ring starts from a kick on tap 0 (0.2 V
 *   either side of vdd/2). Each transient writes tap 0 (P0, N0) to its own file:
 *   dummyload_a.dat (whole buffers) and dummyload_b.dat (dummies); ugari_meas.dummyload reads
@@ -37,11 +37,11 @@ REN ENS EN 1k
 VCS VCS 0 {vdd/2}
 RVC VCS VCTRL 14.9k
 
-* band bits: band 15 until 40 ns, then a binary count down 14..0, 6 ns a code
-VB0 B0S 0 PULSE({vdd} 0 40n 100p 100p 5.9n 12n)
-VB1 B1S 0 PULSE({vdd} 0 46n 100p 100p 11.9n 24n)
-VB2 B2S 0 PULSE({vdd} 0 58n 100p 100p 23.9n 48n)
-VB3 B3S 0 PULSE({vdd} 0 82n 100p 100p 47.9n 96n)
+* band bits: band 15 until 40 ns, then a binary count down 14..0, 12 ns a code
+VB0 B0S 0 PULSE({vdd} 0 40n 100p 100p 11.9n 24n)
+VB1 B1S 0 PULSE({vdd} 0 52n 100p 100p 23.9n 48n)
+VB2 B2S 0 PULSE({vdd} 0 76n 100p 100p 47.9n 96n)
+VB3 B3S 0 PULSE({vdd} 0 124n 100p 100p 95.9n 192n)
 RB0 B0S BAND0 1k
 RB1 B1S BAND1 1k
 RB2 B2S BAND2 1k
@@ -79,13 +79,13 @@ XD3 D3P D3N VDD VDD 0 ugari_bufdum
 set num_threads=1
 shell rm -f dummyload_a.dat dummyload_b.dat
 save P0 N0
-tran 25p 130.5n 0 25p
+tran 25p 220.5n 0 25p
 wrdata dummyload_a.dat v(P0) v(N0)
 alterparam dum=1
 rusage time
 reset
 save P0 N0
-tran 25p 130.5n 0 25p
+tran 25p 220.5n 0 25p
 wrdata dummyload_b.dat v(P0) v(N0)
 rusage all
 .endc

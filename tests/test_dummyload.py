@@ -14,7 +14,7 @@ BASE = np.array([536, 676, 793, 896, 987, 1069, 1143, 1211, 1274, 1331, 1385, 14
                  1566, 1604], dtype=float) * 1e6
 
 
-def record(freqs, dt=2e-12, t_end=130.5e-9):
+def record(freqs, dt=2e-12, t_end=220.5e-9):
     """P0 and N0 of a ring whose frequency is freqs[band] over each band's segment."""
     t = np.arange(0.0, t_end, dt)
     f = np.empty_like(t)

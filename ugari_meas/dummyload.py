@@ -2,7 +2,7 @@
 bench `dummyload`).
 
 The deck benches/dummyload.sp runs one ring twice with one band-code count-down (band 15
-until 40 ns, then 14..0, 6 ns a code): its taps 1-3 loaded by whole ugari_buf
+until 40 ns, then 14..0, 12 ns a code): its taps 1-3 loaded by whole ugari_buf
 (dummyload_a.dat) and by ugari_bufdum (dummyload_b.dat), tap 0's P0 and N0 in each. This
 module reads both and prints, as `name = number` lines:
 
@@ -30,7 +30,9 @@ FILES = ("dummyload_a.dat", "dummyload_b.dat")   # whole buffers, dummies
 COLUMNS = ["p0", "n0"]
 BANDS = 16
 START_NS = 40.0          # band 15 until then, then one code each SEG_NS
-SEG_NS = 6.0
+SEG_NS = 12.0             # a code's hold: with 6 ns the ring still fell by 1-2 % a period at
+                         # the end of a band step at ff_n40C_1v89 (the segmented trim's gate
+                         # area on VBNR), and the two decks' windows read 0.52 % apart
 READ_NS = 4.5
 FIRST_READ_NS = (20.0, 40.0)
 TARGETS_HZ = {"800": 800e6, "640": 640e6}

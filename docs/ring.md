@@ -74,19 +74,22 @@ estimate below:
 
 | corner | temperature | lowest band's lowest | highest band's highest | least overlap in 640-800 MHz |
 |---|---:|---:|---:|---:|
-| tt_025C_1v80 | -40 C | 236.6 MHz | 1268.5 MHz | 12.7 % |
-| tt_025C_1v80 | 25 C | 234.5 MHz | 1362.2 MHz | 13.3 % |
-| tt_025C_1v80 | 105 C | 261.2 MHz | 1465.2 MHz | 16.1 % |
-| ss_105C_1v71 (1.71 V) | -40 C | 158.9 MHz | **928.9 MHz** | 7.8 % |
-| ss_105C_1v71 | 25 C | 164.6 MHz | 1020.8 MHz | 9.6 % |
-| ss_105C_1v71 | 105 C | 188.6 MHz | 1122.7 MHz | 11.3 % |
-| ff_n40C_1v89 (1.89 V) | -40 C | 358.9 MHz | 1722.4 MHz | 17.4 % |
-| ff_n40C_1v89 | 25 C | 344.8 MHz | 1813.6 MHz | 18.2 % |
-| ff_n40C_1v89 | 105 C | **376.0 MHz** | 1907.6 MHz | 19.2 % |
+| tt_025C_1v80 | -40 C | 236.1 MHz | 1254.4 MHz | 11.8 % |
+| tt_025C_1v80 | 25 C | 232.4 MHz | 1341.9 MHz | 12.7 % |
+| tt_025C_1v80 | 105 C | 258.3 MHz | 1440.7 MHz | 14.8 % |
+| ss_105C_1v71 (1.71 V) | -40 C | 159.6 MHz | **925.0 MHz** | 7.6 % |
+| ss_105C_1v71 | 25 C | 163.8 MHz | 1010.1 MHz | 9.1 % |
+| ss_105C_1v71 | 105 C | 187.9 MHz | 1108.3 MHz | 11.2 % |
+| ff_n40C_1v89 (1.89 V) | -40 C | 356.8 MHz | 1699.4 MHz | 16.4 % |
+| ff_n40C_1v89 | 25 C | 339.4 MHz | 1781.3 MHz | 17.7 % |
+| ff_n40C_1v89 | 105 C | **368.6 MHz** | 1871.7 MHz | 18.2 % |
 
-The design margins on this schematic: the top band at ss, 1.71 V, -40 C reaches 928.9 MHz (at
-least 880), the bottom band at ff, 1.89 V, 105 C starts at 376.0 MHz (at most 580), adjacent
-bands overlap by 7.8 % or more (at least 3). The drawn ring will be slower than this schematic
+The design margins on this schematic: the top band at ss, 1.71 V, -40 C reaches 925.0 MHz (at
+least 880), the bottom band at ff, 1.89 V, 105 C starts at 368.6 MHz (at most 580), adjacent
+bands overlap by 7.6 % or more (at least 3). Against the CI run of 00fd7ed (binary trim of
+0.8/1 um units, 928.9 MHz, 376.0 MHz and 7.8 %): the segmented trim's 64 units at the replica's
+code carry about a tenth less current than the 0.8/1 units did, so every band is about 0.5-2 %
+slower. The drawn ring will be slower than this schematic
 by the difference between its wire and the estimate; the estimate is scaled from a drawn stage.
 
 ## Wire loads (estimate for the compact drawing)
@@ -168,33 +171,38 @@ Bench `rings` (benches/rings.sp, measured by ugari_meas.rings): ugari_bias and u
 tap loaded as in ugari_core, injection off; the replica held at 8 x REF = 800 MHz by the bench's
 own band and VCTRL search (to within 0.05 %), the main ring free-running at the same VBNR and
 band; then the main ring's trim search as the logic is to make it on its counts (binary, MSB
-first, a bit kept where the main ring is not faster than 8 x REF), and codes 63, 64, 127 and 0
-for the trim's range and steps. Schematic, the CI run of the README's results section:
+first, a bit kept where the main ring is not faster than 8 x REF), and code 0, the codes either
+side of every carry between the segments (15/16, 31/32, .. 111/112) and code 127 for the trim's
+range and steps. Schematic, the CI run of the README's results section (commit 647a695):
 
-| run | band, VCTRL | untrimmed (main at code 64 against 8 x REF) | code found | trimmed | trim range (code 0 / 127 against 64) | mean step | carry step 63 -> 64 |
-|---|---|---:|---:|---:|---|---:|---:|
-| tt_025C_1v80 | 6, 1.066 V | +0.006 % | 63 | 0.103 % | -6.91 / +6.63 % | 0.107 % | 0.109 % |
-| ss_105C_1v71 | 9, 0.986 V | +0.019 % | 63 | 0.079 % | -6.42 / +6.13 % | 0.099 % | 0.099 % |
-| ff_n40C_1v89 | 3, 1.119 V | -0.009 % | 64 | 0.009 % | -6.60 / +6.36 % | 0.102 % | 0.145 % |
-| tt sample 1 | 6, 1.017 V | +0.503 % | 56 | 0.068 % | -6.71 / +6.69 % | 0.105 % | **-0.162 %** |
-| tt sample 2 | 6, 1.016 V | -0.562 % | 69 | 0.035 % | -6.78 / +6.57 % | 0.105 % | 0.024 % |
-| tt sample 3 | 5, 1.058 V | +0.335 % | 61 | 0.008 % | -6.94 / +6.63 % | 0.107 % | 0.126 % |
-| tt sample 4 | 7, 0.974 V | +0.057 % | 63 | 0.123 % | -6.96 / +6.62 % | 0.107 % | 0.179 % |
-| tt sample 5 | 6, 0.874 V | -1.245 % | 75 | 0.057 % | -6.92 / +6.87 % | 0.109 % | **-0.128 %** |
-| tt sample 6 | 5, 1.123 V | +0.708 % | 57 | 0.099 % | -6.91 / +6.59 % | 0.106 % | 0.141 % |
-| tt sample 7 | 6, 1.099 V | +0.795 % | 56 | 0.016 % | -6.79 / +6.57 % | 0.105 % | 0.065 % |
-| tt sample 8 | 8, 0.915 V | +0.825 % | 57 | 0.009 % | -6.94 / +6.55 % | 0.106 % | 0.210 % |
-| tt sample 9 | 6, 0.881 V | -0.504 % | 68 | 0.069 % | -6.80 / +6.70 % | 0.106 % | **-0.071 %** |
-| tt sample 10 | 6, 0.886 V | +0.784 % | 57 | 0.013 % | -6.82 / +6.47 % | 0.105 % | 0.170 % |
+| run | band, VCTRL | untrimmed (main at code 64 against 8 x REF) | code found | trimmed | trim range (code 0 / 127 against 64) | mean step | least carry step | largest step read |
+|---|---|---:|---:|---:|---|---:|---:|---:|
+| tt_025C_1v80 | 6, 1.106 V | +0.026 % | 63 | 0.039 % | -5.79 / +5.64 % | 0.090 % | +0.073 % | 0.098 % |
+| ss_105C_1v71 | 9, 1.028 V | +0.037 % | 63 | 0.038 % | -5.46 / +5.30 % | 0.085 % | +0.064 % | 0.095 % |
+| ff_n40C_1v89 | 3, 1.144 V | +0.027 % | 63 | 0.072 % | -5.67 / +5.52 % | 0.088 % | +0.069 % | 0.117 % |
+| tt sample 1 | 6, 1.102 V | +0.831 % | 54 | 0.028 % | -5.76 / +5.61 % | 0.090 % | +0.066 % | 0.117 % |
+| tt sample 2 | 6, 1.078 V | +0.201 % | 61 | 0.082 % | -5.77 / +5.61 % | 0.090 % | +0.065 % | 0.113 % |
+| tt sample 3 | 5, 1.083 V | +0.667 % | 57 | 0.001 % | -5.80 / +5.61 % | 0.090 % | +0.087 % | 0.117 % |
+| tt sample 4 | 6, 1.132 V | -1.016 % | 75 | 0.006 % | -5.84 / +5.69 % | 0.091 % | +0.068 % | 0.133 % |
+| tt sample 5 | 6, 1.097 V | -0.576 % | 69 | 0.128 % | -5.92 / +5.71 % | 0.092 % | +0.044 % | 0.095 % |
+| tt sample 6 | 6, 0.979 V | +1.823 % | 43 | 0.074 % | -5.79 / +5.62 % | 0.090 % | +0.080 % | 0.114 % |
+| tt sample 7 | 6, 1.141 V | +0.030 % | 63 | 0.024 % | -5.72 / +5.61 % | 0.089 % | +0.079 % | 0.116 % |
+| tt sample 8 | 8, 0.984 V | +0.058 % | 63 | 0.056 % | -5.81 / +5.58 % | 0.090 % | +0.056 % | 0.140 % |
+| tt sample 9 | 6, 0.989 V | +0.481 % | 58 | 0.109 % | -5.86 / +5.64 % | 0.090 % | +0.060 % | 0.113 % |
+| tt sample 10 | 5, 1.113 V | +0.895 % | 53 | 0.123 % | -5.74 / +5.60 % | 0.089 % | +0.090 % | 0.116 % |
 
-Untrimmed over the ten samples: mean +0.17 %, sigma 0.72 %, worst -1.25 % (sample 5); the
-replica within 0.001-0.023 % of 800 MHz at the reading. Trimmed: 0.123 % at worst, against the
-specification's 1.5 % (rows main_free_run and main_free_run_mismatch). The injection lock range
-beside it (the model bench's search at 800 MHz, README) is narrower than the untrimmed spread on
-its low side: the trim is what puts every sample inside it. The trim's range (+/-6.1 % or more)
-exceeds +/-4 sigma of both mismatch figures (0.72 % here, 1.02 % in the scratch study below) and
-+/-2 %; its mean step is 0.099-0.109 %, under 0.15 %; it is **not monotonic** at the MSB's carry in
-samples 1, 5 and 9 (failure note 123, signoff/pending).
+Untrimmed over the ten samples: mean +0.34 %, sigma 0.76 % (0.80 % with n - 1), worst +1.82 %
+(sample 6); these samples differ from those of the CI run of 00fd7ed (sigma 0.72 %, worst
+-1.25 %), whose trim devices were others and drew other random values. Trimmed: 0.128 % at worst,
+against the specification's 1.5 % (rows main_free_run and main_free_run_mismatch). The injection
+lock range beside it (the model bench's search at 800 MHz, README) is narrower than the
+untrimmed spread: samples 4 (-1.02 %) and 6 (+1.82 %) lie outside it untrimmed, and the trim is
+what puts every sample inside it. The trim's range (-5.5 / +5.3 % or more) exceeds +/-4 sigma of
+both mismatch figures (0.76 % here, 1.02 % in the scratch study below) and +/-2 %; its mean step
+is 0.085-0.092 %, every step read is at most 0.140 % (under 0.15 %), and every carry between
+segments reads a step of +0.044 % or more at every corner and in every sample: monotonic where
+it was read (the steps inside the four binary bits are not read). Not run: the other bands and
+both temperature ends (signoff/pending, trim_every_band).
 
 ## Mismatch of the kept stage
 
@@ -212,9 +220,8 @@ MC_MM_SWITCH=1), for the stage as first drawn and for variants of its loads (fai
 | kept stage with standard-threshold pair NMOS | 0.60 % | +1.16 % | 963.0 MHz | oscillates in a mixed state (alternate taps at different common modes) for 150 ns at ss_105C_1v71, for the whole 200 ns at ff, -40 C |
 
 The kept stage's ten samples: -0.155, +0.102, -0.905, -1.397, -0.607, +1.202, +0.359, +0.063,
--0.671, +2.048 %. The trim (seven bits of 0.15 % of the ring's current; about 0.105 % of
-frequency a code, -6.7 % to +6.7 % in all at tt in the rings bench) spans more than +/-4 sigma
-(+/-4.1 %). The rings bench measures the untrimmed and trimmed figures in each of its own
+-0.671, +2.048 %. The trim (seven bits, segmented; about 0.090 % of frequency a code, -5.8 % to +5.6 % in all at tt
+in the rings bench of the README's named run) spans more than +/-4 sigma (+/-4.1 %). The rings bench measures the untrimmed and trimmed figures in each of its own
 mismatch samples (README, results).
 
 ## Mismatch budget of the first sink-fed stage (diode loads 0.7 x)
