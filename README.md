@@ -55,7 +55,60 @@ divided clock, against REF with injection off (the bench `rings` does that searc
 
 ## Results
 
-### The sink-fed rings: the CI run of 00fd7ed (SIGNOFF FAIL)
+### The sink-fed rings with the segmented trim: the CI run of 647a695 (SIGNOFF FAIL)
+
+`.ci/run` on a clean clone of commit 647a695 (the segmented main-ring trim, the 135-degree REF
+step of the model's comparison), with an empty HOME and only ../shared beside it, 2026-12-21;
+per-corner figures from each bench's `command.log` and `post.log`. Every figure is from the
+**schematic** except those marked **model** and **RTL**; none is from an extracted layout. It
+ended **SIGNOFF FAIL** on one row that was met before and is not on the pending list: dummy_load
+at ff_n40C_1v89, 0.52 % against at most 0.1 %. The bench held each band code 6 ns, and at ff the
+ring was still falling 1-2 % a period when it was read (failure note 125). The bench now holds a
+code 12 ns; in a signoff sim of that bench (commit f223726, schematic, mismatch samples not run)
+it reads 0.023 % at ff_n40C_1v89 and 0.0025 % at tt_025C_1v80. No whole `.ci/run` of f223726 or later has finished: one was started on a clean clone and had
+not ended when this was written.
+
+| row (specification or project) | limit | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | status in this run |
+|---|---|---|---|---|---|
+| lock_typical_main / lock_main: main ring I, p-p over 50 REF cycles | at most 5 deg | 0.04 | 0.05 | 0.27 | met |
+| lock_typical_replica / lock_replica: divided replica, p-p | at most 5 deg | 0.32 | 1.77 | 0.78 | met |
+| ref_spur | at most -30 dBc | -53.9 | -56.7 | -56.6 | met |
+| power, 800 MHz | at most 20 mW | 6.14 | 5.84 | 6.31 | met |
+| band_low (-40/25/105 C) | at most 640 MHz | 232.4-258.3 | 159.6-187.9 | 339.4-368.6 | met |
+| band_high (-40/25/105 C) | at least 800 MHz | 1254.4-1440.7 | 925.0-1108.3 | 1699.4-1871.7 | met |
+| band_overlap (least over -40/25/105 C) | at least 3 % | 11.8 | 7.6 | 16.4 | met |
+| main_free_run: main ring against 8 x REF after its trim, injection off (rings bench) | at most 1.5 % | 0.039 | 0.038 | 0.072 | met |
+| main_free_run_mismatch (10 samples at tt) | at most 1.5 % | worst 0.128 (untrimmed -1.016 to +1.823 %, sigma 0.76 %) | | | met |
+| duty_cycle | at most 3 % | 0.19 | 0.48 | 0.33 | met |
+| duty_cycle_mismatch (10 samples) | at most 3 % | worst 1.11 | | | met |
+| model_agreement: 135-degree REF step, main ring I (model against schematic) | at most 20 % | 7.5 | 8.7 | 7.8 | met |
+| loop_bandwidth / _640 (loopgain bench) | 1.4 to 2.6 MHz | 2.49 / 1.94 | 2.38 / 1.83 | 2.33 / 1.72 | met |
+| loop_phase_margin / _640 | at least 50 deg | 56.9 / 56.7 | 55.8 / 57.0 | 56.3 / 53.2 | met |
+| band_order (bands bench) | at least 0.5 % | 4.16 | 4.25 | 4.14 | met |
+| dummy_load | at most 0.1 % | 0.0028 | 0.0019 | **0.5229** | **failed at ff** (the bench compared two rings still settling after a band step; failure note 125, fixed after the run) |
+| dummy_load_mismatch_800 / _640 (mean of 10 samples) | within +/-0.1 % | +0.032 / -0.037 | | | met |
+| logic_bench / logic_reset (RTL) | 0 / 0 | 0 / 0 | | | met |
+| injection_range_low / _high at 800 MHz (stretch; model bench's search) | printed | 0.875 / 1.250 % | 0.875 / 1.000 % | 0.750 / 1.250 % | printed |
+| relock from standby / cold lock (model) | at most 2 us / printed | 1.38 / 7.20 | 1.39 / 7.53 | 1.37 / 7.26 | met / printed |
+
+Main ring against 8 x REF, untrimmed (rings bench, 10 samples at tt): +0.831, +0.201, +0.667,
+-1.016, -0.576, +1.823, +0.030, +0.058, +0.481, +0.895 %, beside the injection lock range of
+-0.875 / +1.25 % at tt: samples 4 and 6 lie outside it untrimmed, and all lie within 0.128 %
+trimmed. The trim reads a positive step at every carry between its segments at every corner and
+in every sample (the least +0.044 %), its largest step read is 0.140 % and its mean step
+0.085-0.092 % (docs/ring.md; failure note 123). The model's comparison (135-degree step, failure
+note 124): 7.5 / 8.7 / 7.8 %.
+
+The fault stage caught all three faults (band_bits_swapped, cpb_diode_doubled,
+inj_en_before_lock); the lock check passed. Cost of this run: 126.7 minutes of wall time, which
+is not this run's alone (scratch benches and, for its last 40 minutes, a second `.ci/run` ran on
+the same 8 cores), and 666.8 single-core CPU minutes (GNU time of `make test`): loop 217.8,
+rings 130.7 (every carry now read), model 100.9, tuning 75.6, buffers 65.4, dummyload 32.8,
+loopgain 20.5, bands 3.1, logic 2.4, faults 22.0 (scripts/ci_cost.py). On 2 cores that CPU is
+at least 333 minutes, past CI's hard limit of 120 (signoff/pending, ci_minutes). The dummy-load
+bench's longer codes add about 23 single-core minutes to that.
+
+### The sink-fed rings before: the CI run of 00fd7ed (SIGNOFF FAIL)
 
 `.ci/run` on a clean clone of commit 00fd7ed (the sink-fed twin rings, with an empty HOME and only
 ../shared beside it, 2026-12-21; per-corner figures from each bench's `command.log` and

@@ -79,11 +79,11 @@ and the loop design).
 ## Loop per corner (model, from the blocks measured at that corner)
 
 **The figures of this section, of Injection and of Performance below are those of the starved
-rings before (the CI run of bb352fd).** The sink-fed rings' figures, from the CI run of 00fd7ed,
-are in the README's results section: loop bandwidth 1.74-2.53 MHz and phase margin 53.3-56.8
-deg over the 640 and 800 MHz points of the three corners (pump 2 + 0.75 BAND units, R1 16.4
-kohm), injection lock range at 800 MHz -0.75 to -0.875 % and +1.0 to +1.25 %, and two rows
-failed in that run (the replica's lock at tt and ff, the model's agreement at tt and ss).
+rings before (the CI run of bb352fd).** The sink-fed rings' figures, from the CI run of 647a695,
+are in the README's results section and under Performance below: loop bandwidth 1.72-2.49 MHz
+and phase margin 53.2-57.0 deg over the 640 and 800 MHz points of the three corners (pump 2 +
+0.75 BAND units, R1 16.4 kohm), injection lock range at 800 MHz -0.75 to -0.875 % and +1.0 to
++1.25 %.
 
 The charge pump's current follows the band code, (1 + 0.75 BAND) units: in the starved ring a
 slow corner holds a frequency only in a higher band, where K_VCO is lower by about the factor
@@ -117,36 +117,40 @@ spur is -50.5 dBc or below.
 
 ## Performance
 
-Schematic figures unless marked; the run that made them is named in the README's results
-section (`signoff run signoff/ugari.toml` in `.ci/run` on a clean clone).
+Schematic figures unless marked, from the CI run of 647a695 (the sink-fed rings with the
+segmented trim; `signoff run signoff/ugari.toml` in `.ci/run` on a clean clone, the README's
+results section). That run ended SIGNOFF FAIL on dummy_load at ff_n40C_1v89 (0.52 %), a bench
+that read two rings still settling after a band step; the bench now holds each code 12 ns and
+reads 0.023 % there (signoff sim of that bench, failure note 125).
 
-| row (specification) | limit | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | status |
+| row (specification or project) | limit | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | status in this run |
 |---|---|---|---|---|---|
-| lock_typical_main: main ring I phase, p-p over 50 REF cycles | at most 5 deg | 0.27 | | | met |
-| lock_typical_replica: divided replica at the PFD, p-p | at most 5 deg | 3.12 | | | met |
-| lock_main (every corner) | at most 5 deg | 0.27 | 0.16 | 0.14 | met |
-| lock_replica (every corner) | at most 5 deg | 3.12 | 1.97 | 0.56 | met |
-| ref_spur: largest spur at one REF offset (edge times) | at most -30 dBc | -57.7 | -50.5 | -50.5 | met |
-| power, 800 MHz, 50 fF loads | at most 20 mW | 4.02 | (3.83, not judged) | (4.66, not judged) | met |
-| band_low: lowest band's lowest frequency (-40/25/105 C) | at most 640 MHz | 357.9-373.2 | 183.7-251.8 | 506.4-575.8 | met |
-| band_high: highest band's highest frequency (-40/25/105 C) | at least 800 MHz | 1556.0-1687.0 | 955.5-1250.8 | 2220.3-2271.2 | met |
-| band_overlap: least overlap in 640-800 MHz (-40/25/105 C) | at least 3 % | 15.01 | 5.10 | 24.53 | met |
-| duty_cycle: largest distance from 50 % of I, IB, Q, QB | at most 3 % | 0.34 | 0.13 | 0.25 | met |
-| duty_cycle_mismatch (10 fixed-seed samples at tt) | at most 3 % | worst 1.88 (0.58-1.88, 10 samples) | | | met |
-| relock from standby (model) | at most 2 us | 1.36 | 1.49 | 1.36 | met |
-| cold_lock (stretch; model) | printed (at most 20 us) | 10.13 | 7.09 | 10.64 | printed |
-| model_agreement: 90-degree REF step after the hold window of the loop bench's run, main ring I, largest difference of the responses (model and schematic) | at most 20 % | 8.1 | 13.4 | 9.8 | met |
-| logic_bench: failed checks of the logic's bench (RTL) | 0 | 0 | | | met |
-| logic_reset: outputs unknown after reset (Icarus, RTL) | 0 | 0 | | | met |
-| loop_bandwidth / _640 (project rows: 2 MHz +/-30 %; loopgain bench, loop equations with parameters from transistors) | 1.4 to 2.6 MHz | 2.17 / 1.75 | 2.25 / 1.84 | 1.94 / 1.90 | met |
-| loop_phase_margin / _640 (project rows; loopgain bench) | at least 50 deg | 56.8 / 56.9 | 54.8 / 56.4 | 56.1 / 55.9 | met |
-| band_order (project row: least rise from one band code to the next at mid-range VCTRL; band-code bench) | at least 0.5 % | 2.44 | 2.66 | 2.17 | met |
-| dummy_load (project row: ring frequency with ugari_bufdum on taps 1-3 against whole buffers, the worse of the bands nearest 800 and 640 MHz; dummy-load bench) | at most 0.1 % | 0.0075 | 0.0089 | 0.020 | met |
-| dummy_load_mismatch_800 / _640 (project rows: the signed difference, mean of 10 samples at tt) | within +/-0.1 % | +0.066 / +0.017 | | | met |
-| injection_range_low / _high at 800 MHz (project stretch rows, model bench's search; aim +/-2 %) | printed | 0.375 / 1.50 % | 0.375 / 1.50 % | 0.375 / 1.75 % | printed |
+| lock_typical_main / lock_main: main ring I, p-p over 50 REF cycles | at most 5 deg | 0.04 | 0.05 | 0.27 | met |
+| lock_typical_replica / lock_replica: divided replica, p-p | at most 5 deg | 0.32 | 1.77 | 0.78 | met |
+| ref_spur | at most -30 dBc | -53.9 | -56.7 | -56.6 | met |
+| power, 800 MHz | at most 20 mW | 6.14 | 5.84 | 6.31 | met |
+| band_low (-40/25/105 C) | at most 640 MHz | 232.4-258.3 | 159.6-187.9 | 339.4-368.6 | met |
+| band_high (-40/25/105 C) | at least 800 MHz | 1254.4-1440.7 | 925.0-1108.3 | 1699.4-1871.7 | met |
+| band_overlap (least over -40/25/105 C) | at least 3 % | 11.8 | 7.6 | 16.4 | met |
+| main_free_run: main ring against 8 x REF after its trim, injection off (rings bench) | at most 1.5 % | 0.039 | 0.038 | 0.072 | met |
+| main_free_run_mismatch (10 samples at tt) | at most 1.5 % | worst 0.128 (untrimmed -1.016 to +1.823 %, sigma 0.76 %) | | | met |
+| duty_cycle | at most 3 % | 0.19 | 0.48 | 0.33 | met |
+| duty_cycle_mismatch (10 samples) | at most 3 % | worst 1.11 | | | met |
+| model_agreement: 135-degree REF step, main ring I (model against schematic) | at most 20 % | 7.5 | 8.7 | 7.8 | met |
+| loop_bandwidth / _640 (loopgain bench) | 1.4 to 2.6 MHz | 2.49 / 1.94 | 2.38 / 1.83 | 2.33 / 1.72 | met |
+| loop_phase_margin / _640 | at least 50 deg | 56.9 / 56.7 | 55.8 / 57.0 | 56.3 / 53.2 | met |
+| band_order (bands bench) | at least 0.5 % | 4.16 | 4.25 | 4.14 | met |
+| dummy_load | at most 0.1 % | 0.0028 | 0.0019 | **0.5229** | **failed at ff** (the bench compared two rings still settling after a band step; failure note 125, fixed after the run) |
+| dummy_load_mismatch_800 / _640 (mean of 10 samples) | within +/-0.1 % | +0.032 / -0.037 | | | met |
+| logic_bench / logic_reset (RTL) | 0 / 0 | 0 / 0 | | | met |
+| injection_range_low / _high at 800 MHz (stretch; model bench's search) | printed | 0.875 / 1.250 % | 0.875 / 1.000 % | 0.750 / 1.250 % | printed |
+| relock from standby / cold lock (model) | at most 2 us / printed | 1.38 / 7.20 | 1.39 / 7.53 | 1.37 / 7.26 | met / printed |
 
-Other figures (schematic): power 4.02 mW at tt in the loop (the specification's case), 3.83
-mW at ss, 4.66 mW at ff; ring tuning, band plan and K_VCO per band in docs/ring.md; pump
+The starved rings' figures before (the CI run of bb352fd) are in the README.
+
+Other figures (schematic; starved rings, the CI run of bb352fd, except where the table above
+gives them): power 4.02 mW at tt in the loop (the specification's case), 3.83 mW at ss, 4.66
+mW at ff; ring tuning, band plan and K_VCO per band in docs/ring.md; pump
 gain per band in docs/loopctl.md; buffer duty cycle, input charge and static current in
 docs/clock_cells.md; injection pulse 155 ps at tt, 202 ps at ss, 123 ps at ff and divider delay
 281 / 370 / 220 ps (model bench's block runs).

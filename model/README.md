@@ -209,6 +209,22 @@ parameters at the corner; no extracted layout):
 
 ![Agreement at tt](../docs/img/agreement_tt.png)
 
+On the sink-fed rings with the segmented trim (the CI run of 647a695; transistor figures from
+the schematic, model figures from the model with that run's block parameters; the 135-degree
+step, after which the main ring goes back 45 degrees to its other lock point):
+
+| figure | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| step_err_pct (main ring, I; at most 20) | 7.5 (in the step's own cycle) | 8.7 (the same) | 7.8 (the same) |
+| replica_step_err_pct | 12.1 | 10.8 | 11.7 |
+| main ring settled: model / transistors | -33.9 / -33.8 % | -33.9 / -33.6 % | -34.3 / -35.1 % |
+| replica settled: model / transistors (40 cycles) | 109.6 / 108.0 % | 109.6 / 108.8 % | 110.9 / 111.9 % |
+
+In the step's own cycle the transistors' main ring moves further than the model's (at tt
+-0.19 against -0.08 of the 120-degree step in the scratch run of failure note 124): the pulse
+corrects the ring within one cycle, the phase-averaged model over several.
+
+
 Where they differ: at ss the largest difference of the main ring's responses is in the
 step's first reference cycle, where the pulse-injected ring moves once a cycle and the model's
 phase moves continuously; at tt and ff it is ten cycles on, while the replica catches up. At
