@@ -15,5 +15,8 @@ the two runs by up to a period. The bench measured that, not the load.
 
 **Fix.** 12 ns a code (the deck's band bits and the post's SEG_NS), read over the last 4.5 ns:
 signoff sim of the bench at ff_n40C_1v89 (schematic, mismatch samples not run): err_pct 0.023 %,
-the largest difference over every band 0.077 %; at tt_025C_1v80 0.0025 % and 0.011 %. The bench
+the largest difference over every band 0.077 %; at tt_025C_1v80 0.0025 % and 0.011 %, and
+with its ten mismatch samples (a second signoff sim at tt) dummy_load_mismatch_800 / _640
++0.012 / +0.020 % (means), the samples' 800 MHz differences -0.041 to +0.059 % (in the CI run
+of 647a695, with 6 ns, one sample's 640 MHz difference read -0.74 %). The bench
 costs about 1.7 times its single-core minutes (220 ns a run against 130).
