@@ -94,3 +94,11 @@ lint:
 
 logic:
 	signoff sim signoff/ugari.toml logic --corner $(TT)
+
+# The logic bench's loop-model parameters (rtl/tb/ugari_loop_params.svh) from a run of the
+# model bench at typical: `signoff sim signoff/ugari.toml model --corner $(TT)` first, or give
+# MODEL_RUN=build/signoff/ugari/spec/model/$(TT) after a whole `signoff run`.
+.PHONY: tbparams
+MODEL_RUN ?= build/signoff/ugari.sim.model/spec/model/$(TT)
+tbparams:
+	$(PYTHON) scripts/tb_params.py $(MODEL_RUN)

@@ -96,7 +96,8 @@ def lint(work, env):
 
 def build_and_run(work, env, name, tb_files, figure):
     exe = os.path.join(work, name + ".vvp")
-    run(["iverilog", "-g2012", "-Wall", "-o", exe] + rtl_files() + tb_files,
+    # -I rtl/tb: the loop model's generated parameters (rtl/tb/ugari_loop_params.svh)
+    run(["iverilog", "-g2012", "-Wall", "-I", "rtl/tb", "-o", exe] + rtl_files() + tb_files,
         os.path.join(work, name + "_build.log"), env=env)
     out = run(["vvp", "-n", exe], os.path.join(work, name + ".log"), env=env,
               timeout=RUN_TIMEOUT_S)

@@ -16,8 +16,8 @@ order of the bands.
 Block measurements, each a short transistor-level run of the leaf cells at this corner, in
 $SIGNOFF_DIR (every parameter of the model comes from these runs; nothing is carried over).
 Each block is measured once in a bench, each run on one thread and writing data files of its
-own: the pulse and the divider beside step 1, then steps 2, 3 and 6 side by side
-(ugari_meas.spice.side_by_side):
+own: the pulse and the divider beside step 1, then steps 2, 3 (and 7 after it, bench `model`) and
+6 side by side (ugari_meas.spice.side_by_side), at most four ngspice runs at once:
 1. tuning points (benches/loop_search.sp through benches/loop.py's search, the replica ring
    with its bias and tap buffers): every band at mid-range VCTRL, then five VCTRL points in
    the band nearest 800 MHz and (loopgain only) in the band nearest 640 MHz, 24 ns each, each
@@ -47,16 +47,27 @@ own: the pulse and the divider beside step 1, then steps 2, 3 and 6 side by side
    measured, no figure is printed for it, and the model's lock figures, which need it, are not
    printed (the bench fails). A range that is empty on one side leaves the main ring without a
    lock point there: the model then prints the replica's lock times (replica_relock_us,
-   replica_cold_lock_us) and not relock_us or cold_lock_us, and the bench fails.
+   replica_cold_lock_us) and not relock_us or cold_lock_us, and the bench fails;
+7. (bench `model` only, after step 3 in its thread, beside steps 2 and 6) the trim's step: the search deck's ring
+   (benches/loop_search.sp, the replica ring with its bias and tap buffers, as in step 1) at
+   the 800 MHz band and VCTRL with its trim inputs T0..T6 driven through 1 kohm, one
+   transient in segments of VCTRL_SEG_NS at codes 64 (start-up, dropped), 48, 64 and 80,
+   each read over its last VCTRL_READ_NS: trim_step = (f_80 - f_48) / (32 f_64), the relative
+   frequency step a code around the replica's code 64 (48 and 80 are whole segments of
+   ugari_sink's segmented trim, so no binary bit's error enters), the model's TSTEP.
 
 Model runs (model/ugari_model.sp written with these parameters, model/ring_phase.va compiled
-by openvaf into $SIGNOFF_DIR): see model/README.md.
+by openvaf and the logic by Verilator into $SIGNOFF_DIR): four runs with the logic (cold lock
+with the trim search of a main ring MOFF +-2 % off, standby, relock) and five disturbances of
+REF after lock, four at a time; see model/README.md.
 
 Figures (`name = value`): the measured parameters, bw_mhz and pm_deg (model/loop_design.py's
 bw_pm with the measured K_VCO and I_CP at 800 MHz and the filter's measured R, C1, C2),
 bw_640_mhz and pm_640_deg (loopgain: K_VCO and I_CP at 640 MHz, icp_640_ua), inj_low_pct,
-inj_high_pct, relock_us and cold_lock_us (the worst of the model's runs with the logic,
-model/model_run.py), the bands' frequencies and step_min_pct (bands), block_minutes,
+inj_high_pct, trim_step_pct (step 7, percent a code), relock_us and cold_lock_us (the worst of
+the model's runs with the logic, model/model_run.py), the disturbances' recover_<case>_us,
+locked_fell_<case> and slip_<case>_deg (model/model_run.py disturb_figures; no row judges
+them), the bands' frequencies and step_min_pct (bands), block_minutes,
 sim_minutes and cpu_minutes (the CPU minutes of the bench's command and every run it waited
 for); each step's minutes on a line of its own ("model: the pulse took ... minutes").
 """
@@ -403,6 +414,78 @@ def lock_range(folder, corner, vdd, header, netlist, band, vctrl):
     return float(low), float(high), float(f_free)
 
 
+# --- 7. the trim's step ---------------------------------------------------------------------
+
+TRIM_CODES = (64, 48, 64, 80)      # the first segment is the ring's start-up, read and dropped
+TRIM_RING_LINE = "PULSE VBNR 0 0 0 0 0 0 VDD VDD 0 ugari_ring"
+
+
+def trim_step_from(codes, freqs, mid=64):
+    """The relative frequency step a code (1/code) from readings at codes below and above
+    `mid` and at `mid`: (f_hi - f_lo) / ((c_hi - c_lo) f_mid), c_lo and c_hi the lowest and
+    highest codes. A higher code sinks more current and must run faster."""
+    codes = [int(c) for c in codes]
+    freqs = np.asarray(freqs, dtype=float)
+    if len(codes) != freqs.size or freqs.size < 3:
+        raise MeasureError(f"the trim step needs three or more readings, one a code "
+                           f"({len(codes)} codes, {freqs.size} frequencies)")
+    if not np.all(np.isfinite(freqs)) or not np.all(freqs > 0):
+        raise MeasureError(f"a trim reading did not oscillate or is not finite: {freqs}")
+    if mid not in codes:
+        raise MeasureError(f"no reading at code {mid}")
+    lo, hi = min(codes), max(codes)
+    if not lo < mid < hi:
+        raise MeasureError(f"the trim readings ({codes}) do not lie either side of code {mid}")
+    f_mid = float(np.mean([f for c, f in zip(codes, freqs) if c == mid]))
+    f_lo = float(np.mean([f for c, f in zip(codes, freqs) if c == lo]))
+    f_hi = float(np.mean([f for c, f in zip(codes, freqs) if c == hi]))
+    step = (f_hi - f_lo) / ((hi - lo) * f_mid)
+    if not step > 0:
+        raise MeasureError(f"the ring runs slower at trim code {hi} ({f_hi / 1e6:.3f} MHz) than at "
+                           f"{lo} ({f_lo / 1e6:.3f} MHz): the trim bits are swapped or inverted")
+    return step
+
+
+def trim_deck(corner, vdd, header, netlist, band, vctrl, name):
+    """The search deck (benches/loop_search.sp through benches/loop.py's search_deck) at one
+    band and VCTRL with the ring's trim inputs T0..T6 driven through 1 kohm, a code a segment
+    (TRIM_CODES)."""
+    segments = [(band, vctrl)] * len(TRIM_CODES)
+    text = LOOP.search_deck(corner, vdd, header, netlist, segments, VCTRL_SEG_NS, name=name)
+    if text.count(TRIM_RING_LINE) != 1:
+        raise MeasureError(f"benches/loop_search.sp holds no ring line ending '{TRIM_RING_LINE}' "
+                           "(the replica's trim at code 64): the trim can't be driven")
+    text = text.replace(TRIM_RING_LINE, "PULSE VBNR " + " ".join(f"TRIM{k}" for k in range(7))
+                        + " VDD 0 ugari_ring")
+    sources = []
+    for k in range(7):
+        levels = [vdd * ((c >> k) & 1) for c in TRIM_CODES]
+        sources += [f"VTRIM{k} TRIMS{k} 0 {LOOP.pwl(levels, LOOP.SEARCH_START_NS, VCTRL_SEG_NS)}",
+                    f"RTRIM{k} TRIMS{k} TRIM{k} 1k"]
+    marker = "XBIAS "
+    if text.count(marker) != 1:
+        raise MeasureError("benches/loop_search.sp holds no single XBIAS line")
+    return text.replace(marker, "\n".join(sources) + "\n" + marker)
+
+
+def trim_step(folder, corner, vdd, header, netlist, band, vctrl):
+    """(trim_step, {code: f (Hz)}) from the trim deck: each segment read over its last
+    VCTRL_READ_NS (the VCTRL search's reading), the start-up segment dropped."""
+    name = "model_trim"
+    file = f"{name}.search.dat"
+    data = LOOP.ngspice(folder, name, trim_deck(corner, vdd, header, netlist, band, vctrl, name),
+                        {file: ["p0", "n0", "ref"]}, kept={file: file})[file]
+    d = data["p0"] - data["n0"]
+    freqs = []
+    for k in range(len(TRIM_CODES)):
+        t1 = (LOOP.SEARCH_START_NS + (k + 1) * VCTRL_SEG_NS) * 1e-9
+        freqs.append(presets.segment_frequency(data["t"], d, t1 - VCTRL_READ_NS * 1e-9, t1))
+    codes, freqs = list(TRIM_CODES[1:]), freqs[1:]
+    for c, f in zip(codes, freqs):
+        print(f"model: trim step: code {c:3d}: {f / 1e6:9.3f} MHz", flush=True)
+    return trim_step_from(codes, freqs), dict(zip(codes, freqs))
+
+
 # --- loop equations -----------------------------------------------------------------------
 
 def bw_pm(icp, kvco, r, c1, c2):
@@ -420,6 +503,7 @@ def report(values):
 
 
 MODEL_PARTS = ("pulse", "divider", "injection")
+MODEL_BENCH_PARTS = MODEL_PARTS + ("trim",)      # bench `model` alone: the trim step too
 LOOPGAIN_PARTS = ("pump_640",)
 
 
@@ -469,7 +553,15 @@ def after_tuning(folder, corner, vdd, header, netlist, tun, parts=MODEL_PARTS, e
     if "injection" in parts:
         jobs["injection"] = _timed("the injection lock range", lambda: lock_range(
             folder, corner, vdd, header, netlist, tun["band"], tun["vctrl"]))
+    if "trim" in parts:
+        # after the filter's short runs, in its thread: at most four ngspice runs at once
+        trim = _timed("the trim step", lambda: trim_step(
+            folder, corner, vdd, header, netlist, tun["band"], tun["vctrl"]))
+        lf = jobs["filter"]
+        jobs["filter"] = lambda: (lf(), trim())
     done = dict(zip(jobs, spice.side_by_side(list(jobs.values()), workers=len(jobs))))
+    if "trim" in parts:
+        done["filter"], done["trim"] = done["filter"]
     for name, future in (early or {}).items():
         done[name] = future.result()
     icp, q0, overlap = done["pump"]
@@ -485,6 +577,8 @@ def after_tuning(folder, corner, vdd, header, netlist, tun, parts=MODEL_PARTS, e
         inj = done["injection"]
         p["inj"] = None if inj is None else inj[:2]
         p["f_free_main"] = None if inj is None else inj[2]
+    if "trim" in parts:
+        p["trim_step"], p["trim_freqs"] = done["trim"]
     return p
 
 
@@ -545,9 +639,10 @@ def print_vctrl(p):
 
 def block_figures(p):
     """The model's block figures (the loop bench prints them too)."""
+    trim = {"trim_step_pct": p["trim_step"] * 100.0} if "trim_step" in p else {}
     return {**loop_gain_figures(p),
             "pulse_width_ps": p["pulse_width"] * 1e12, "pulse_delay_ps": p["pulse_delay"] * 1e12,
-            "div_delay_ps": p["div_delay"] * 1e12}
+            "div_delay_ps": p["div_delay"] * 1e12, **trim}
 
 
 def bands(folder, corner, vdd, header, netlist):
@@ -583,7 +678,7 @@ def main(argv=None):
             return 0
         # the model's runs take I_CP at the 800 MHz band and need no 640 MHz point
         p = measure_blocks(folder, corner, vdd, header, netlist,
-                           parts=LOOPGAIN_PARTS if mode == "loopgain" else MODEL_PARTS,
+                           parts=LOOPGAIN_PARTS if mode == "loopgain" else MODEL_BENCH_PARTS,
                            with_640=mode == "loopgain")
         t_blocks = (time.monotonic() - start) / 60.0
         print_vctrl(p)

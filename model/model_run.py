@@ -4,15 +4,21 @@ parameters that benches/model.py measured at one corner, and the lock times read
   ring_params     the two rings' Verilog-A parameters from the tuning points
   write_deck      the model deck: parameters, ring models, control block, run length
   compile_ring    openvaf: model/ring_phase.va into the run folder
-  compile_logic   iverilog: rtl/*.sv and model/ugari_ctrl_cosim.sv into the run folder
+  compile_logic   Verilator (ngspice's vlnggen) or iverilog: rtl/*.sv and
+                  model/ugari_ctrl_cosim.sv into the run folder
   run_model       ngspice on one deck; model.dat read back
   lock_points     the rings' lock phases for these blocks (replica: FB's edge on REF's,
                   moved by the divider delay and the pump's zero-offset charge; main ring:
                   the Adler lock point for its free-running offset at that moment)
   errors          both rings' phase errors (output degrees) against those lock points
-  logic_deck      one run with the logic: reset, cold lock, standby, relock
-  logic_figures   its cold-lock and relock times
-  run_models      two behavioural runs at a time
+  logic_deck      one run with the logic: reset, cold lock (band search, trim search of the
+                  main ring's free-running offset MOFF, injection), standby, relock
+  logic_figures   its cold-lock and relock times and the trim code the logic chose
+  reference_wave  REF's edges as a PWL for a REF phase phi_ref(t) (a phase move, a frequency
+                  step) or a REF that stops for a while
+  disturb_deck    one run with the logic: cold lock, then a disturbance of REF
+  disturb_figures its recovery time, whether `locked` fell, the main ring's net slip
+  run_models      behavioural runs, four at a time
   bench_relock    relock with the sequence set by the bench (no logic): EN and CP_EN at 0,
                   INJ_EN INJ_AFTER_CYCLES reference cycles later
   run_all         the figures of bench `model`
@@ -22,8 +28,14 @@ parameters that benches/model.py measured at one corner, and the lock times read
 
 Lock: both rings within LOCK_DEG of their lock points from that time to the end of the
 segment, which goes on for at least HOLD_US after it.
+
+The main ring's free-running offset MOFF of each logic run (LOGIC_MOFF, DISTURB_MOFF) is a
+parameter of the model, a mismatch that the logic's trim search has to correct (about 2.6
+times the untrimmed sigma of the schematic's mismatch run), not a measured figure; the trim's
+step a code (p["trim_step"]) is measured (benches/model.py, trim_step_pct).
 """
 import os
+import shutil
 import subprocess
 
 import numpy as np
@@ -40,17 +52,22 @@ N_DIV = 8
 LOCKS = 2.0                 # lock points of the injected ring an output cycle
 LOCK_DEG = 5.0              # the specification's lock tolerance (output degrees)
 HOLD_US = 0.4               # a lock time needs this much record after it, within tolerance
-TSTEP = 10e-12              # largest time step: an FB edge is placed within one step
+T_MAX_STEP = 10e-12         # largest time step: an FB edge is placed within one step
 TOUT = 1e-9                 # the record's grid (the phases are smooth at this scale)
 TREF0 = 5e-9                # REF's first rising edge
-COLUMNS = ["thr", "thm", "dfm", "vctrl", "inj", "cpen", "en", "lfpre", "b0", "b1", "b2", "b3"]
+COLUMNS = ["thr", "thm", "dfm", "vctrl", "inj", "cpen", "en", "lfpre", "b0", "b1", "b2", "b3",
+           "mt0", "mt1", "mt2", "mt3", "mt4", "mt5", "mt6", "locked", "refon", "phr"]
+TRIM_MID = 64               # the replica's trim code (the main ring's before its trim search)
 # logic runs: reset released at T_RST; standby from T_SB_ON for T_SB; the run ends T_AFTER
 # after standby. Each segment is long enough that a lock time past its limit is measured, not
-# refused for want of record (HOLD_US after it): cold lock up to 20.1 us (the stretch row's
-# 20 us), relock up to 4 us (twice the specification's 2 us). With 12 and 2.4 us, a loop at
-# half its pump current (the fault cpb_diode_doubled) at ff_n40C_1v89 ran out of record.
+# refused for want of record (HOLD_US after it): cold lock up to 40.1 us (the band search, the
+# trim search, the lock windows: in a scratch run at tt with MOFF +2 % the trim search ran from
+# 7.4 us and was still on its last bit at 22 us, each of its last bits up to 512 reference
+# cycles; without the trim search the cold lock ended by 20.5 us), relock up to 4 us (twice the
+# specification's 2 us). With 12 and 2.4 us, a loop at half its pump current (the fault
+# cpb_diode_doubled) at ff_n40C_1v89 ran out of record.
 T_RST = 20e-9
-T_SB_ON = 20.5e-6
+T_SB_ON = 40.5e-6
 T_SB = 0.5e-6
 T_AFTER = 4.4e-6
 # starting phases: the replica's divider against REF (reference cycles) and the main ring's
@@ -58,6 +75,31 @@ T_AFTER = 4.4e-6
 # for the restart after standby in each run
 LOGIC_STARTS = ((0.125, 80.0, 0.625, -80.0), (0.375, -80.0, 0.875, 80.0),
                 (0.625, 80.0, 0.125, -80.0), (0.875, -80.0, 0.375, 80.0))
+# the main ring's free-running offset (relative) in each logic run: +-2 %, about 2.6 times the
+# untrimmed sigma (0.76 %) of the schematic's mismatch run, beyond the injection's lock range
+# (about -0.9 / +1.25 % at 800 MHz), so that the cold lock needs the trim search
+LOGIC_MOFF = (+0.02, -0.02, +0.02, -0.02)
+# disturbances of REF after the cold lock (each one logic run, no standby), at the first rising
+# edge of REF from T_DIST on; the run goes on T_RECOVER after the disturbance's end.
+#   ref_late / ref_early: REF's phase moves by -/+ half a reference cycle over half a cycle
+#     (REF frozen for half a cycle, or at twice its frequency: no glitch; every later edge
+#     comes half a cycle late or early), a ramp of phi_ref;
+#   ref_up1 / ref_dn1: REF's frequency steps by +/-FSTEP (phi_ref ramps at +/-FSTEP FREF);
+#   ref_stop: REF held low for T_STOP from the falling edge after T_DIST, back on its own grid
+#     at its first rising edge after that (no injection while it is stopped); its recovery is
+#     read from REF's return.
+T_DIST = T_SB_ON
+T_RECOVER = 6e-6
+T_STOP = 2e-6
+FSTEP = 0.01
+DISTURB_CASES = ("ref_late", "ref_early", "ref_up1", "ref_dn1", "ref_stop")
+DISTURB_MOFF = {"ref_late": +0.02, "ref_early": -0.02, "ref_up1": +0.02, "ref_dn1": -0.02,
+                "ref_stop": +0.02}
+DISTURB_STARTS = (0.125, 80.0)
+# the disturbances run at the typical corner only: their figures gate nothing (no row), and
+# at every corner their five runs would add about 55 single-core minutes to a CI run (326 to
+# 335 CPU s each at tt in signoff sim of the model bench)
+DISTURB_CORNERS = ("tt_025C_1v80",)
 # bench-sequenced relock (no logic)
 INJ_AFTER_CYCLES = 64
 RELOCK_US = 3.0
@@ -112,24 +154,49 @@ def pwl(points):
     return "PWL(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in points) + ")"
 
 
-def write_deck(folder, name, p, vdd, controls, ic, tstop, f_off=(0.0, 0.0), fref=FREF):
+V_SAT = 0.1                 # the pump's current falls to zero over this much of each rail (assumed)
+
+
+def default_reference():
+    """REF as a pulse from TREF0 on, its phase PHR at 0, REFON high."""
+    return ["VREF REFA 0 PULSE(0 1 {TREF0} 1p 1p {0.5/FREF - 1p} {1/FREF})",
+            "VPHR PHR 0 DC 0", "VREFON REFON 0 DC 1"]
+
+
+def trim_sources(vdd, code=TRIM_MID):
+    """Sources that hold the main ring's trim inputs MT0..MT6 at a code (0 or VDD each)."""
+    if not 0 <= int(code) <= 127:
+        raise MeasureError(f"trim code {code} outside 0..127")
+    return [f"VMT{k} MT{k} 0 DC {vdd * ((int(code) >> k) & 1)}" for k in range(7)]
+
+
+def write_deck(folder, name, p, vdd, controls, ic, tstop, f_off=(0.0, 0.0), fref=FREF,
+               moff=0.0, reference=None, trim_step=None):
+    """The model deck NAME.sp: the parameters of p, the two rings' model lines (the main ring
+    with the free-running offset moff and the trim step trim_step, or p["trim_step"]; 0 when
+    p holds none, for the runs whose trim stays at TRIM_MID), the control lines and REF's
+    lines (default_reference when None)."""
     f_nom = N_DIV * fref
     ringr = ring_params(p, vdd, f_nom)
-    ringr["F_OFF"] = f_off[0]
+    step = trim_step if trim_step is not None else p.get("trim_step", 0.0)
+    ringr.update(F_OFF=f_off[0], TSTEP=step, TMID=float(TRIM_MID), MOFF=0.0, N=float(N_DIV))
     ringm = dict(ringr)
     # an empty side leaves the main ring unpulled there (K = 0): the model still runs, and
     # only the replica's lock is read from it
     low, high = p["inj"]
     ringm.update(K_LOW=high / 100.0 * f_nom, K_HIGH=low / 100.0 * f_nom, LOCKS=LOCKS, THETA0=0.0,
-                 F_OFF=f_off[1])
+                 F_OFF=f_off[1], MOFF=moff)
     r_pre = max(p["r_pre"] - p["r"], 100.0)
     params = dict(FREF=fref, N=N_DIV, VDD=vdd, TREF0=TREF0, T_DIV=p["div_delay"],
                   T_RST=p["pfd_overlap"], CP_I=p["icp"], Q0=p["q0"], R_LF=p["r"], C1_LF=p["c1"],
-                  C2_LF=p["c2"], V_PRE=p["v_pre"], R_PRE=r_pre, TSTEP=TSTEP, TOUT=TOUT, TSTOP=tstop)
+                  C2_LF=p["c2"], V_PRE=p["v_pre"], R_PRE=r_pre, V_SAT=V_SAT, T_MAX_STEP=T_MAX_STEP,
+                  TOUT=TOUT, TSTOP=tstop)
     body = open(os.path.join(HERE, "ugari_model.sp")).read()
-    if body.count("* CONTROL\n") != 1:
-        raise MeasureError("model/ugari_model.sp must hold one line '* CONTROL'")
+    for mark in ("* CONTROL\n", "* REFERENCE\n"):
+        if body.count(mark) != 1:
+            raise MeasureError(f"model/ugari_model.sp must hold one line '{mark.strip()}'")
     body = body.replace("* CONTROL\n", "\n".join(controls) + "\n")
+    body = body.replace("* REFERENCE\n", "\n".join(reference or default_reference()) + "\n")
     lines = [f"* Ugari loop model run {name} (written by model/model_run.py)",
              ".control", "pre_osdi ring_phase.osdi", ".endc",
              *(f".param {k}={v:.12g}" for k, v in params.items()),
@@ -160,16 +227,41 @@ def logic_sources():
     return [os.path.join(HERE, "ugari_ctrl_cosim.sv")] + files
 
 
+LOGIC_SO = "ugari_ctrl_cosim.so"
+
+
 def compile_logic(folder):
+    """The logic for d_cosim, built in the run folder: with Verilator through ngspice's
+    vlnggen script (LOGIC_SO, loaded by d_cosim in the model's own thread) where verilator is
+    on the PATH, else with Icarus (iverilog, "ivlng": the logic in a thread of its own, each
+    input event a hand-over between the two threads). One logic deck of 6.5 us (tt, MOFF
+    +2 %) took 81.8 CPU s with the Icarus build and 35.8 with the Verilator build, and gave
+    the same record (the rings' phases within 7e-5 output cycles) but for the outputs' levels
+    before REF's first edge. Returns (the ctrl model line's simulation arguments, the built
+    file)."""
     files = logic_sources()
     if files is None:
         raise MeasureError("rtl/ugari_ctrl.sv is not there")
+    if shutil.which("verilator") is not None:
+        # vlnggen names its library after the first .v file among its arguments
+        wrapper = os.path.join(folder, "ugari_ctrl_cosim.v")
+        shutil.copyfile(files[0], wrapper)
+        so = os.path.join(folder, LOGIC_SO)
+        if os.path.exists(so):
+            os.remove(so)
+        done = subprocess.run(["ngspice", "vlnggen", os.path.join(HERE, "ugari_ctrl_cosim.vlt"),
+                               "ugari_ctrl_cosim.v", *files[1:]], cwd=folder, capture_output=True,
+                              text=True, stdin=subprocess.DEVNULL)
+        if done.returncode != 0 or not os.path.isfile(so):
+            raise MeasureError(f"verilator (ngspice vlnggen) failed on the logic: "
+                               f"{(done.stdout + done.stderr).strip()[-400:]}")
+        return f'simulation="./{LOGIC_SO}"', so
     out = os.path.join(folder, "ugari_ctrl")
     done = subprocess.run(["iverilog", "-g2012", "-s", "ugari_ctrl_cosim", "-o", out, *files],
                           capture_output=True, text=True)
     if done.returncode != 0 or not os.path.isfile(out):
         raise MeasureError(f"iverilog failed on the logic: {(done.stdout + done.stderr).strip()[-400:]}")
-    return out
+    return 'simulation="ivlng" sim_args=["ugari_ctrl"]', out
 
 
 def run_model(folder, name, deck):
@@ -180,12 +272,17 @@ def run_model(folder, name, deck):
     return read_columns(kept["model.dat"], COLUMNS)
 
 
-def replica_lock_theta(p, fref=FREF):
-    """The replica's lock phase (output cycles, modulo N): FB's edge, late by the divider
-    delay, on REF's edge at TREF0; moved earlier by the time in which the pump's charge gain
-    cancels its zero-offset charge (Q0 / I_CP)."""
+def replica_lock_theta(p, fref=FREF, rate=0.0):
+    """The replica's lock phase (output cycles against REF's grid, modulo N): FB's edge, late
+    by the divider delay, on REF's edge at TREF0; moved earlier by the time in which the pump's
+    charge gain cancels its zero-offset charge (Q0 / I_CP). rate (Hz, scalar or array) is
+    d(phi_ref)/dt, REF's frequency above fref: over those two times the ring then runs
+    N x rate faster than the nominal grid."""
     f_nom = N_DIV * fref
-    return float(f_nom * (p["div_delay"] - TREF0) + f_nom * p["q0"] / p["icp"]) % N_DIV
+    t_lead = p["div_delay"] + p["q0"] / p["icp"]
+    out = (f_nom * (p["div_delay"] - TREF0) + f_nom * p["q0"] / p["icp"]
+           + N_DIV * np.asarray(rate, dtype=float) * t_lead) % N_DIV
+    return float(out) if np.ndim(out) == 0 else out
 
 
 def main_lock_theta(dfm_mhz, p, f_nom=N_DIV * FREF):
@@ -207,45 +304,102 @@ def wrap(x, period):
     return (np.asarray(x, dtype=float) + 0.5 * period) % period - 0.5 * period
 
 
-def errors(run, p):
+def errors(run, p, rate=0.0):
     """Output-degree errors of the replica (modulo a reference cycle) and of the main ring
-    (modulo 1/LOCKS of an output cycle: against the nearer of its lock points)."""
-    e_r = 360.0 * wrap(run["thr"] - replica_lock_theta(p), float(N_DIV))
-    e_m = 360.0 * wrap(run["thm"] - main_lock_theta(run["dfm"], p), 1.0 / LOCKS)
+    (modulo 1/LOCKS of an output cycle: against the nearer of its lock points). The rings'
+    phases are against REF's grid; rate (Hz, d(phi_ref)/dt, scalar or one a sample) is REF's
+    frequency above FREF: the main ring's offset against N x REF is DFM less N x rate."""
+    rate = np.asarray(rate, dtype=float)
+    e_r = 360.0 * wrap(run["thr"] - replica_lock_theta(p, rate=rate), float(N_DIV))
+    e_m = 360.0 * wrap(run["thm"] - main_lock_theta(run["dfm"] - N_DIV * rate * 1e-6, p), 1.0 / LOCKS)
     return e_r, e_m
 
 
-def lock_time(run, p, t0, t1, main=True):
+def lock_error(run, p, main=True, rate=0.0):
+    """The larger of the two rings' |errors| (output degrees), or the replica's alone."""
+    e_r, e_m = errors(run, p, rate)
+    return np.maximum(np.abs(e_r), np.abs(e_m)) if main else np.abs(e_r)
+
+
+def lock_time(run, p, t0, t1, main=True, rate=0.0):
     """Lock time (s, from t0) inside the segment [t0, t1] of a run: both rings, or the replica
     alone (main=False)."""
     t = run["t"]
     sel = (t >= t0) & (t <= t1)
-    if main:
-        e_r, e_m = errors(run, p)
-        e = np.maximum(np.abs(e_r), np.abs(e_m))
-    else:
-        e = np.abs(360.0 * wrap(run["thr"] - replica_lock_theta(p), float(N_DIV)))
+    e = lock_error(run, p, main, rate)
     return blocks.settle_time(t[sel], e[sel], LOCK_DEG, t_start=t0, hold=HOLD_US * 1e-6)
 
 
-def logic_controls():
+def lock_time_or_best(run, p, t0, t1, main=True, rate=0.0):
+    """(lock time (s, from t0) or None, and a reading when there is none): the reading says
+    how the segment ends (the error at its end, the longest stretch within LOCK_DEG and when
+    it began), for a record that does not settle."""
+    try:
+        return lock_time(run, p, t0, t1, main, rate), ""
+    except MeasureError as error:
+        t = run["t"]
+        sel = (t >= t0) & (t <= t1)
+        e = lock_error(run, p, main, rate)[sel]
+        ts = t[sel]
+        inside = e <= LOCK_DEG
+        best, best_at, k = 0.0, None, 0
+        while k < inside.size:
+            if inside[k]:
+                j = k
+                while j < inside.size and inside[j]:
+                    j += 1
+                if ts[j - 1] - ts[k] > best:
+                    best, best_at = ts[j - 1] - ts[k], ts[k]
+                k = j
+            else:
+                k += 1
+        where = (f"longest stretch within {LOCK_DEG:g} deg {best * 1e6:.3f} us from "
+                 f"{(best_at - t0) * 1e6:.3f} us" if best_at is not None
+                 else f"never within {LOCK_DEG:g} deg")
+        end = float(e[-1]) if e.size else float("nan")
+        return None, f"not settled ({error}); error at the end {end:.1f} deg, {where}"
+
+
+ICARUS_SIM = 'simulation="ivlng" sim_args=["ugari_ctrl"]'
+
+
+def logic_controls(standby=True, sim=ICARUS_SIM):
+    """The logic's lines: reset released at T_RST, standby from T_SB_ON for T_SB (none when
+    standby is False), d_cosim on din = {REF, rst_n, FB, MFB, standby, iq_out} and dout =
+    {en, cp_en, inj_en, lf_pre, band[3:0], mtrim[6:0], locked, cal_fail}, the bridges to the
+    model's controls (mtrim to the main ring's trim inputs MT0..MT6, 0 or VDD like the band).
+    sim: the ctrl model's simulation arguments (compile_logic's first result)."""
     t_off = T_SB_ON + T_SB
+    sb = ([(0, 0), (T_SB_ON, 0), (T_SB_ON + 100e-12, 1), (t_off, 1), (t_off + 100e-12, 0)]
+          if standby else [(0, 0), (1e-9, 0)])
+    trim_d = " ".join(f"MT{k}D" for k in range(6, -1, -1))
     return [
         f"VRST RSTA 0 {pwl([(0, 0), (T_RST, 0), (T_RST + 100e-12, 1)])}",
-        f"VSB SBA 0 {pwl([(0, 0), (T_SB_ON, 0), (T_SB_ON + 100e-12, 1), (t_off, 1), (t_off + 100e-12, 0)])}",
+        f"VSB SBA 0 {pwl(sb)}",
         "ACTLIN [RSTA SBA] [RSTD SBD] adch",
-        "ACTRL [REFD RSTD FBD SBD LO] [END CPEND INJD LFPRED B3D B2D B1D B0D LOCKD CALFD] null ctrl",
-        '.model ctrl d_cosim simulation="ivlng" sim_args=["ugari_ctrl"] delay=10e-12',
+        f"ACTRL [REFD RSTD FBD MFBD SBD LO] [END CPEND INJD LFPRED B3D B2D B1D B0D {trim_d} "
+        "LOCKD CALFD] null ctrl",
+        f".model ctrl d_cosim {sim} delay=10e-12",
         "ACTLOUT [END CPEND INJD LFPRED LOCKD CALFD] [EN CPEN INJ LFPRE LOCKED CALFAIL] dacb",
         "ABAND [B0D B1D B2D B3D] [B0 B1 B2 B3] dacv",
+        "AMTRIM [" + " ".join(f"MT{k}D" for k in range(7)) + "] ["
+        + " ".join(f"MT{k}" for k in range(7)) + "] dacv",
     ]
 
 
-def logic_deck(folder, p, vdd, starts, tag):
+def need_trim_step(p):
+    step = p.get("trim_step")
+    if step is None or not np.isfinite(step) or not step > 0:
+        raise MeasureError(f"the logic runs need the main ring's measured trim step a code "
+                           f"(p['trim_step'] = {step}): a higher code must run faster")
+    return float(step)
+
+
+def logic_deck(folder, p, vdd, starts, tag, moff=0.0, sim=ICARUS_SIM):
     """The deck of one run with the logic: reset released at T_RST (VCTRL and C1 empty, rings
-    stopped at the cold starting phases), cold lock, standby from T_SB_ON for T_SB, relock.
-    The rings restart after standby at the second pair of starting phases (F_OFF moves them
-    there during standby)."""
+    stopped at the cold starting phases, the main ring with the free-running offset moff),
+    cold lock, standby from T_SB_ON for T_SB, relock. The rings restart after standby at the
+    second pair of starting phases (F_OFF moves them there during standby)."""
     u_c, m_c, u_r, m_r = starts
     theta_r = replica_lock_theta(p)
     # during standby theta moves at -F_OFF: from the lock point to the restart phase
@@ -253,53 +407,237 @@ def logic_deck(folder, p, vdd, starts, tag):
     ic = {"THR": theta_r + u_c * N_DIV, "THM": m_c / 360.0, "VCTRL": 0.0, "VC1": 0.0}
     t_end = T_SB_ON + T_SB + T_AFTER
     name = f"model_logic_{tag}"
-    return name, write_deck(folder, name, p, vdd, logic_controls(), ic, t_end, f_off)
+    return name, write_deck(folder, name, p, vdd, logic_controls(sim=sim), ic, t_end, f_off, moff=moff,
+                            trim_step=need_trim_step(p))
 
 
-def logic_figures(run, p, vdd, name, starts):
-    """(cold lock, relock) times (s) and the band in use at the end of one logic run."""
+def trim_code(run, vdd, at=None):
+    """The main ring's trim code in the record (MT0..MT6 against vdd/2) at time `at`, or at
+    the record's end."""
+    k = -1 if at is None else int(np.searchsorted(run["t"], at))
+    k = min(k, run["t"].size - 1)
+    return sum(int(run[f"mt{b}"][k] > 0.5 * vdd) << b for b in range(7))
+
+
+def trim_expected(p, moff):
+    """The trim code that cancels a free-running offset moff (relative), unrounded."""
+    return TRIM_MID - moff / p["trim_step"]
+
+
+def logic_figures(run, p, vdd, name, starts, moff=0.0):
+    """(cold lock, relock) times (s; None where the segment does not settle, with its best
+    reading printed), the band and the trim code at the end of one logic run."""
     t_end = T_SB_ON + T_SB + T_AFTER
-    if np.max(run["inj"][run["t"] < T_SB_ON]) < 0.5:
-        raise MeasureError(f"{name}: the logic did not enable injection before standby "
-                           f"({T_SB_ON * 1e6:.1f} us)")
     main = lock_range_ok(p)
-    cold = lock_time(run, p, T_RST, T_SB_ON, main)
-    relock = lock_time(run, p, T_SB_ON + T_SB, t_end, main)
     band_end = sum(int(run[f"b{k}"][-1] > 0.5 * vdd) << k for k in range(4))
-    print(f"model: {name}: starts {starts}: band {band_end}, cold lock {cold * 1e6:.3f} us, "
-          f"relock {relock * 1e6:.3f} us", flush=True)
-    return cold, relock, band_end
+    code_cold, code_end = trim_code(run, vdd, T_SB_ON), trim_code(run, vdd)
+    trim = (f"trim {code_cold} before standby, {code_end} at the end (MOFF {moff * 100:+.2f} %: "
+            f"{trim_expected(p, moff):.1f} would cancel it)")
+    if np.max(run["inj"][run["t"] < T_SB_ON]) < 0.5:
+        print(f"model: {name}: the logic did not enable injection before standby "
+              f"({T_SB_ON * 1e6:.1f} us); {trim}", flush=True)
+        return None, None, band_end, code_end
+    cold, why_c = lock_time_or_best(run, p, T_RST, T_SB_ON, main)
+    relock, why_r = lock_time_or_best(run, p, T_SB_ON + T_SB, t_end, main)
+    text_c = f"{cold * 1e6:.3f} us" if cold is not None else why_c
+    text_r = f"{relock * 1e6:.3f} us" if relock is not None else why_r
+    print(f"model: {name}: starts {starts}: band {band_end}, {trim}, cold lock {text_c}, "
+          f"relock {text_r}", flush=True)
+    return cold, relock, band_end, code_end
+
+
+# --- disturbances of REF after lock ---------------------------------------------------
+
+def disturb_times(case, fref=FREF):
+    """(t_k, t_end of the disturbance): t_k the first rising edge of REF from T_DIST on."""
+    t_ref = 1.0 / fref
+    k = int(np.ceil((T_DIST - TREF0) * fref - 1e-9))
+    t_k = TREF0 + k * t_ref
+    if case in ("ref_late", "ref_early"):
+        return t_k, t_k + 0.5 * t_ref
+    if case in ("ref_up1", "ref_dn1"):
+        return t_k, t_k
+    if case == "ref_stop":
+        return t_k, None            # REF's return: from its edges (reference_wave)
+    raise MeasureError(f"unknown disturbance {case!r}")
+
+
+def phase_points(case, tstop, fref=FREF):
+    """phi_ref(t) (reference cycles) of a disturbance as PWL points [(t, phi), ...]."""
+    t_k, t_e = disturb_times(case, fref)
+    if case == "ref_late":
+        return [(0.0, 0.0), (t_k, 0.0), (t_e, -0.5), (tstop, -0.5)]
+    if case == "ref_early":
+        return [(0.0, 0.0), (t_k, 0.0), (t_e, 0.5), (tstop, 0.5)]
+    if case in ("ref_up1", "ref_dn1"):
+        sign = 1.0 if case == "ref_up1" else -1.0
+        return [(0.0, 0.0), (t_k, 0.0), (tstop, sign * FSTEP * fref * (tstop - t_k))]
+    return [(0.0, 0.0), (tstop, 0.0)]
+
+
+def ref_transitions(points, tstop, fref=FREF):
+    """REF's level changes [(t, level), ...] for the phase phi_ref given as PWL points: REF is
+    high while frac(FREF (t - TREF0) + phi_ref) < 1/2 (a rising edge where that phase passes an
+    integer). The phase must not fall (phi_ref may fall by at most FREF a second)."""
+    pts = [(float(t), float(v)) for t, v in points]
+    if any(b[0] < a[0] for a, b in zip(pts, pts[1:])):
+        raise MeasureError("phi_ref's points must be in time order")
+    out = []
+    for (a, pa), (b, pb) in zip(pts, pts[1:]):
+        if b <= a:
+            continue
+        ph_a, ph_b = fref * (a - TREF0) + pa, fref * (b - TREF0) + pb
+        if ph_b < ph_a - 1e-12:
+            raise MeasureError(f"REF's phase falls between {a:.4g} and {b:.4g} s: no edge order")
+        if ph_b <= ph_a:
+            continue
+        for m in range(int(np.floor(2 * ph_a)) + 1, int(np.floor(2 * ph_b + 1e-12)) + 1):
+            t = a + (0.5 * m - ph_a) / (ph_b - ph_a) * (b - a)
+            if t <= tstop:
+                out.append((t, 1 if m % 2 == 0 else 0))
+    return out
+
+
+def reference_wave(case, tstop, fref=FREF):
+    """REF's lines for a disturbance (REFA as a PWL of its edges, 1 ps each as the pulse's,
+    PHR as the PWL of phi_ref, REFON) and (t_dist, t_from, phi_move): the disturbance's start,
+    the time its recovery is read from (its end; REF's return for ref_stop) and the phase
+    move (reference cycles) that the rings need not follow (half a cycle is four output cycles,
+    a whole number of the main ring's lock periods)."""
+    points = phase_points(case, tstop, fref)
+    edges = ref_transitions(points, tstop, fref)
+    t_k, t_e = disturb_times(case, fref)
+    refon = "VREFON REFON 0 DC 1"
+    if case == "ref_stop":
+        t_s = next(t for t, lv in edges if lv == 0 and t > t_k)
+        t_r = next(t for t, lv in edges if lv == 1 and t >= t_s + T_STOP)
+        edges = [(t, lv) for t, lv in edges if not t_s < t < t_r]
+        refon = f"VREFON REFON 0 {pwl([(0, 1), (t_s, 1), (t_s + 100e-12, 0), (t_r, 0), (t_r + 100e-12, 1)])}"
+        t_e = t_r
+    wave = [(0.0, 0.0)]
+    level = 0
+    for t, lv in edges:
+        if lv == level:
+            raise MeasureError(f"REF's edges do not alternate at {t:.6g} s")
+        wave += [(t, level), (t + 1e-12, lv)]
+        level = lv
+    chunks = [wave[k:k + 8] for k in range(0, len(wave), 8)]
+    lines = ["VREF REFA 0 PWL(" + " ".join(f"{t:.12e} {v}" for t, v in chunks[0])]
+    lines += ["+ " + " ".join(f"{t:.12e} {v}" for t, v in c) for c in chunks[1:]]
+    lines[-1] += ")"
+    lines += [f"VPHR PHR 0 PWL(" + " ".join(f"{t:.12e} {v:.9g}" for t, v in points) + ")", refon]
+    move = {"ref_late": -0.5, "ref_early": 0.5}.get(case, 0.0)
+    return lines, (t_k, t_e, move), points
+
+
+def phase_rate(points, t):
+    """d(phi_ref)/dt (Hz) at the times t of PWL points (the slope of the piece each time lies in)."""
+    tp = np.array([q[0] for q in points])
+    vp = np.array([q[1] for q in points])
+    slope = np.diff(vp) / np.maximum(np.diff(tp), 1e-30)
+    k = np.clip(np.searchsorted(tp, t, side="right") - 1, 0, slope.size - 1)
+    return slope[k]
+
+
+def disturb_deck(folder, p, vdd, case, sim=ICARUS_SIM):
+    """The deck of one disturbance run: the cold lock from reset (DISTURB_STARTS, the main
+    ring at DISTURB_MOFF[case]), no standby, the disturbance from T_DIST on, T_RECOVER of
+    record after its end. Returns (name, deck, (t_dist, t_from, phi_move), phi points)."""
+    u_c, m_c = DISTURB_STARTS
+    t_ref = 1.0 / FREF
+    tstop = T_DIST + t_ref + (T_STOP if case == "ref_stop" else 0.0) + T_RECOVER
+    reference, times, points = reference_wave(case, tstop)
+    ic = {"THR": replica_lock_theta(p) + u_c * N_DIV, "THM": m_c / 360.0, "VCTRL": 0.0, "VC1": 0.0}
+    name = f"model_{case}"
+    deck = write_deck(folder, name, p, vdd, logic_controls(standby=False, sim=sim), ic, tstop,
+                      moff=DISTURB_MOFF[case], reference=reference, trim_step=need_trim_step(p))
+    return name, deck, times, points
+
+
+def disturb_figures(run, p, vdd, case, times, points):
+    """The figures of one disturbance run, {name: value}: recover_<case>_us (from the
+    disturbance's end, REF's return for ref_stop, until both rings stay within LOCK_DEG of
+    their lock points, HOLD_US held; not given where the record does not settle: its best
+    reading is printed), locked_fell_<case> (1 where `locked` fell after the disturbance's
+    start, 0 where it stayed high) and slip_<case>_deg (the main ring's net move against its
+    lock point, its phase against REF's actual grid, from 10 ns before the disturbance to the
+    end of the record, output degrees: near 0 where it came back to the lock point it held
+    against REF's edges, near a multiple of 180 where it slipped lock points; a move of REF by
+    half a reference cycle is four output cycles, a whole number of lock periods, so the lock
+    point that a ring keeps through it is the one it held)."""
+    t_d, t_from, move = times
+    t = run["t"]
+    main = lock_range_ok(p)
+    tag = case
+    rate = phase_rate(points, t)
+    out = {}
+    pre, why_pre = lock_time_or_best(run, p, T_RST, t_d - 1e-9, main, rate)
+    code = trim_code(run, vdd, t_d)
+    if pre is None:
+        print(f"model: {case}: not locked before the disturbance at {t_d * 1e6:.3f} us ({why_pre}); "
+              f"trim {code}", flush=True)
+    rec, why = lock_time_or_best(run, p, t_from, t[-1], main, rate)
+    sel_before = (t >= t_d - 20e-9) & (t < t_d)
+    locked_before = bool(np.all(run["locked"][sel_before] > 0.5)) if np.any(sel_before) else False
+    after = t >= t_d
+    low = np.nonzero(run["locked"][after] < 0.5)[0]
+    fell = locked_before and low.size > 0
+    if fell:
+        t_fell = t[after][low[0]]
+        back = np.nonzero((t > t_fell) & (run["locked"] > 0.5))[0]
+        text_l = (f"locked fell {(t_fell - t_d) * 1e6:.3f} us after the disturbance's start"
+                  + (f", high again {(t[back[0]] - t_d) * 1e6:.3f} us after it" if back.size
+                     else ", not high again by the end"))
+    elif locked_before:
+        text_l = "locked stayed high"
+    else:
+        text_l = "locked was low before the disturbance"
+    # the main ring's unwrapped error against its lock point, against REF's actual grid
+    e_m = run["thm"] - main_lock_theta(run["dfm"] - N_DIV * rate * 1e-6, p)
+    k0 = int(np.searchsorted(t, t_d - 10e-9))
+    slip = 360.0 * (e_m[-1] - e_m[k0])
+    if rec is not None:
+        out[f"recover_{tag}_us"] = rec * 1e6
+        text_r = f"recovered {rec * 1e6:.3f} us after {'REF returned' if case == 'ref_stop' else 'the disturbance'}"
+    else:
+        text_r = f"best reading: {why}"
+    out[f"locked_fell_{tag}"] = 1.0 if fell else 0.0
+    out[f"slip_{tag}_deg"] = slip
+    print(f"model: {case}: MOFF {DISTURB_MOFF[case] * 100:+.1f} %, trim {code}, REF moved by "
+          f"{N_DIV * move:+g} output cycles, {text_r}; {text_l}; main ring's net move against its "
+          f"lock point {slip:+.1f} output degrees ({slip / 180.0:+.2f} lock periods)", flush=True)
+    return out
 
 
 def run_models(folder, decks, parallel=4):
-    """Run [(name, deck), ...], `parallel` ngspice processes at a time (behavioural runs, one
-    thread each); returns {name: record}."""
-    out = {}
-    pending = list(decks)
-    while pending:
-        batch, pending = pending[:parallel], pending[parallel:]
-        procs = []
-        for name, deck in batch:
-            data = os.path.join(folder, f"{name}.out.dat")
-            text = open(deck).read().replace("wrdata model.dat", f"wrdata {name}.out.dat")
-            with open(deck, "w") as handle:
-                handle.write(text)
-            if os.path.exists(data):
-                os.remove(data)
-            log = open(os.path.join(folder, f"{name}.log"), "w")
-            procs.append((name, deck, data, log,
-                          subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log,
-                                           stderr=subprocess.STDOUT)))
-        for name, deck, data, log, proc in procs:
+    """Run [(name, deck), ...], at most `parallel` ngspice processes at a time (behavioural
+    runs, one thread each; a run starts as soon as one ends); returns {name: record}. Each
+    run's CPU seconds end its log NAME.log and are printed."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    def one(name, deck):
+        data = os.path.join(folder, f"{name}.out.dat")
+        text = open(deck).read().replace("wrdata model.dat", f"wrdata {name}.out.dat")
+        with open(deck, "w") as handle:
+            handle.write(text)
+        if os.path.exists(data):
+            os.remove(data)
+        with open(os.path.join(folder, f"{name}.log"), "w") as log:
+            proc = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT)
             rc, cpu_s = wait_cpu(proc)
             log.write(f"\ncpu seconds of this run (ngspice, user + system): {cpu_s:.2f}\n")
-            log.close()
-            text = open(log.name, errors="replace").read()
-            bad = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal"))]
-            if rc != 0 or bad or not os.path.isfile(data):
-                raise MeasureError(f"ngspice failed on {name}.sp (exit {rc}): {bad[:2]}; see {log.name}")
-            out[name] = read_columns(data, COLUMNS)
-    return out
+        text = open(log.name, errors="replace").read()
+        bad = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal"))]
+        if rc != 0 or bad or not os.path.isfile(data):
+            raise MeasureError(f"ngspice failed on {name}.sp (exit {rc}): {bad[:2]}; see {log.name}")
+        print(f"model: {name} took {cpu_s:.1f} CPU seconds", flush=True)
+        return read_columns(data, COLUMNS)
+
+    decks = list(decks)
+    with ThreadPoolExecutor(max(1, min(parallel, len(decks) or 1))) as pool:
+        futures = [(name, pool.submit(one, name, deck)) for name, deck in decks]
+    return {name: future.result() for name, future in futures}
 
 
 def bench_relock(folder, p, vdd):
@@ -310,6 +648,7 @@ def bench_relock(folder, p, vdd):
     controls = ["VEN EN 0 DC 1", "VCPEN CPEN 0 DC 1",
                 f"VINJ INJ 0 {pwl([(0, 0), (t_inj, 0), (t_inj + 100e-12, 1)])}", "VLFPRE LFPRE 0 DC 0"]
     controls += [f"VB{k} B{k} 0 DC {vdd * ((band >> k) & 1)}" for k in range(4)]
+    controls += trim_sources(vdd)
     theta_r = replica_lock_theta(p)
     times = {}
     for u, m in RELOCK_STARTS:
@@ -340,6 +679,7 @@ def step_controls(p, vdd, t_move, step):
     en = pwl([(0, 1), (t_a, 1), (t_a + e, 0), (t_a + e + h, 0), (t_a + 2 * e + h, 1)])
     controls = [f"VEN EN 0 {en}", "VCPEN CPEN 0 DC 1", "VINJ INJ 0 DC 1", "VLFPRE LFPRE 0 DC 0"]
     controls += [f"VB{k} B{k} 0 DC {vdd * ((p['band'] >> k) & 1)}" for k in range(4)]
+    controls += trim_sources(vdd)
     return controls, step / (h + e)
 
 
@@ -383,8 +723,11 @@ def step_run(folder, p, vdd, k_step, step, window_cycles, name="model_step"):
 
 def run_all(folder, corner, vdd, p):
     """Figures of bench `model`: with the logic when rtl/ugari_ctrl.sv is there (relock_us and
-    cold_lock_us, the worst over LOGIC_STARTS), else the bench-sequenced relock alone
-    (bench_relock_us; relock_us and cold_lock_us need the logic and are not printed)."""
+    cold_lock_us, the worst over LOGIC_STARTS with the main ring at LOGIC_MOFF, and each
+    disturbance's figures, disturb_figures), else the bench-sequenced relock alone
+    (bench_relock_us; relock_us and cold_lock_us need the logic and are not printed). Where a
+    logic run's cold lock or relock does not settle, the disturbances' figures are printed
+    and MeasureError is raised (relock_us and cold_lock_us are not printed)."""
     compile_ring(folder)
     out = {}
     if logic_sources() is None:
@@ -392,15 +735,34 @@ def run_all(folder, corner, vdd, p):
         name, t = blocks.worst(bench_relock(folder, p, vdd))
         out["bench_relock_us"] = t * 1e6
         return out
-    compile_logic(folder)
-    colds, relocks = {}, {}
-    decks = [logic_deck(folder, p, vdd, starts, f"s{k}") for k, starts in enumerate(LOGIC_STARTS)]
-    runs = run_models(folder, decks)
-    for (name, _), starts in zip(decks, LOGIC_STARTS):
-        cold, relock, band = logic_figures(runs[name], p, vdd, name, starts)
+    sim, built = compile_logic(folder)
+    print(f"model: the logic for d_cosim: {os.path.basename(built)}", flush=True)
+    colds, relocks, unsettled = {}, {}, []
+    decks = [logic_deck(folder, p, vdd, starts, f"s{k}", LOGIC_MOFF[k], sim)
+             for k, starts in enumerate(LOGIC_STARTS)]
+    if corner in DISTURB_CORNERS:
+        disturbs = {case: disturb_deck(folder, p, vdd, case, sim) for case in DISTURB_CASES}
+    else:
+        disturbs = {}
+        print(f"model: the disturbances of REF are not run at {corner} (they run at "
+              f"{', '.join(DISTURB_CORNERS)} only)", flush=True)
+    runs = run_models(folder, decks + [(d[0], d[1]) for d in disturbs.values()])
+    for (name, _), starts, moff in zip(decks, LOGIC_STARTS, LOGIC_MOFF):
+        cold, relock, band, _ = logic_figures(runs[name], p, vdd, name, starts, moff)
         if band != p["band"]:
             print(f"model: the logic chose band {band}; the tuning search's band is {p['band']}")
+        if cold is None or relock is None:
+            unsettled.append(name)
+            continue
         colds[name], relocks[name] = cold, relock
+    figures = {}
+    for case, (name, _, times, points) in disturbs.items():
+        figures.update(disturb_figures(runs[name], p, vdd, case, times, points))
+    if unsettled:
+        for key, value in figures.items():
+            print(f"{key} = {value:.6g}", flush=True)
+        raise MeasureError(f"the cold lock or the relock did not settle in {', '.join(unsettled)}: "
+                           "relock_us and cold_lock_us are not printed")
     name_c, t_cold = blocks.worst(colds)
     name_r, t_relock = blocks.worst(relocks)
     print(f"model: worst cold lock in run {name_c}, worst relock in run {name_r}")
@@ -412,4 +774,5 @@ def run_all(folder, corner, vdd, p):
         # no relock_us or cold_lock_us (the rows stay unmeasured and the bench fails)
         out["replica_relock_us"] = t_relock * 1e6
         out["replica_cold_lock_us"] = t_cold * 1e6
+    out.update(figures)
     return out

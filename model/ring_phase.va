@@ -1,7 +1,7 @@
 // Ugari ring, behavioural: the phase of a ring that integrates its frequency.
 //
-//   f_free(band, VCTRL) = FB_band * r(VCTRL)                                       [Hz]
-//   d(theta)/dt = en * (f_free - FNOM - inj * g(x)) - (1 - en) * F_OFF
+//   f_free(band, VCTRL, code) = FB_band * r(VCTRL) * (1 + MOFF + TSTEP * (code - TMID))   [Hz]
+//   d(theta + N * phi_ref)/dt = en * (f_free - FNOM - inj * g(x)) - (1 - en) * F_OFF
 //   x = LOCKS (theta - THETA0), wrapped into [w - 1, w),   w = K_HIGH / (K_LOW + K_HIGH)
 //   g(x) = K_HIGH sin(pi x / w)         for x >= 0   (ahead of the lock point)
 //   g(x) = K_LOW  sin(pi x / (1 - w))   for x <  0   (behind it)
@@ -14,6 +14,18 @@
 // inputs against half the supply (VDD).  en (input EN, 0..1) is the enable: while it is low
 // the ring is stopped, and theta moves at -F_OFF against the grid.  A stopped ring restarts at
 // no particular phase; F_OFF lets a bench set where (F_OFF = 0: it restarts where it stopped).
+//
+// Trim: the code (0..127) is read from seven inputs t0..t6 against half the supply, as the
+// band bits; TSTEP is the measured relative frequency step a code, TMID the code at which the
+// ring runs at its band's frequency but for MOFF, the ring's own relative free-running offset
+// (a mismatch that the trim corrects).  The replica has its trim inputs at code TMID and
+// MOFF = 0.
+//
+// Reference phase: phi_ref (input PHR, volts = reference cycles) is REF's phase against the
+// grid FREF * t.  theta is held against REF's actual grid, N (FNOM / FREF) times that phase
+// ahead of FNOM * t, so a move of REF (a phase jump, a frequency step as a ramp of phi_ref)
+// moves theta by -N * phi_ref and the lock points follow REF.  phi_ref = 0 leaves the grid
+// FNOM * t.
 //
 // Injection (main ring only): Adler's equation with the ring's asymmetric pull.  A
 // free-running offset f_free - FNOM in (-K_LOW, +K_HIGH) locks; K_LOW and K_HIGH (Hz) are the
@@ -29,16 +41,17 @@
 // 0..1) is the injection enable.  The replica ring has INJ tied to 0.
 //
 // Output DF (volts = Hz / 1e6): the free-running offset f_free - FNOM, for the lock point's
-// reading.
+// reading (against N x REF's nominal frequency: a bench that ramps phi_ref subtracts
+// N * d(phi_ref)/dt itself).
 //
 // Continuous time only (no cross, timer, transition, idtmod or absdelay).
 `include "constants.vams"
 `include "disciplines.vams"
 
-module ugari_ring_phase(vctrl, b0, b1, b2, b3, en, inj, th, df);
-    input vctrl, b0, b1, b2, b3, en, inj;
+module ugari_ring_phase(vctrl, b0, b1, b2, b3, t0, t1, t2, t3, t4, t5, t6, en, inj, phr, th, df);
+    input vctrl, b0, b1, b2, b3, t0, t1, t2, t3, t4, t5, t6, en, inj, phr;
     output th, df;
-    electrical vctrl, b0, b1, b2, b3, en, inj, th, df;
+    electrical vctrl, b0, b1, b2, b3, t0, t1, t2, t3, t4, t5, t6, en, inj, phr, th, df;
 
     parameter real FNOM = 800e6;
     parameter real VDD = 1.8;
@@ -74,8 +87,12 @@ module ugari_ring_phase(vctrl, b0, b1, b2, b3, en, inj, th, df);
     parameter real LOCKS = 2.0;
     parameter real THETA0 = 0.0;
     parameter real F_OFF = 0.0;
+    parameter real TSTEP = 0.0;
+    parameter real TMID = 64.0;
+    parameter real MOFF = 0.0;
+    parameter real N = 8.0;
 
-    real code, fb, v, r, ffree, w, x, g, pull;
+    real code, tcode, fb, v, r, ffree, w, x, g, pull;
 
     analog begin
         code = 0.0;
@@ -107,7 +124,16 @@ module ugari_ring_phase(vctrl, b0, b1, b2, b3, en, inj, th, df);
         else r = R4 + (R5 - R4) * (v - V4) / (V5 - V4);
         if (r < 0.05) r = 0.05;
 
-        ffree = fb * r;
+        tcode = 0.0;
+        if (V(t0) > 0.5 * VDD) tcode = tcode + 1.0;
+        if (V(t1) > 0.5 * VDD) tcode = tcode + 2.0;
+        if (V(t2) > 0.5 * VDD) tcode = tcode + 4.0;
+        if (V(t3) > 0.5 * VDD) tcode = tcode + 8.0;
+        if (V(t4) > 0.5 * VDD) tcode = tcode + 16.0;
+        if (V(t5) > 0.5 * VDD) tcode = tcode + 32.0;
+        if (V(t6) > 0.5 * VDD) tcode = tcode + 64.0;
+
+        ffree = fb * r * (1.0 + MOFF + TSTEP * (tcode - TMID));
         // the half-sine pull; with a side of zero strength its half is zero (w = 0 or 1)
         if (K_LOW + K_HIGH > 0.0) w = K_HIGH / (K_LOW + K_HIGH);
         else w = 0.5;
@@ -122,8 +148,9 @@ module ugari_ring_phase(vctrl, b0, b1, b2, b3, en, inj, th, df);
         end
         pull = V(inj) * g;
 
-        // theta' as a 1 F capacitor charged by that current
-        I(th) <+ ddt(V(th));
+        // theta' as a 1 F capacitor charged by that current; theta + N phi_ref is the phase
+        // against the grid FNOM * t
+        I(th) <+ ddt(V(th) + N * V(phr));
         I(th) <+ -(V(en) * (ffree - FNOM - pull) - (1.0 - V(en)) * F_OFF);
         V(df) <+ (ffree - FNOM) * 1e-6;
     end

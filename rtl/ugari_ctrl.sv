@@ -3,8 +3,15 @@
 //
 //   fb --> ugari_fb_gray (FB domain, Gray count) --> ugari_sync (2 flops, REF) --> ugari_fcmp
 //   (windows of 2^k REF cycles: d = FB - REF counts) --> ugari_seq (sequencer, band search,
-//   lock / loss of lock, standby) --> en, cp_en, lf_pre, inj_en, band, locked, cal_fail
-//   reg_* <--> ugari_regs (override, start band, k, lock windows, qtrim, status, restart)
+//   lock / loss of lock of both rings, trim search, standby) --> en, cp_en, lf_pre, inj_en,
+//   band, mtrim, locked, cal_fail
+//   mfb --> two ugari_fb_gray (its rising and its falling edges) --> ugari_sync --> two
+//   ugari_fcmp (the same windows): md = MFB - REF in half MFB cycles, for the trim search and
+//   the main ring's lock
+//   REF --> a toggle --> ugari_refwd (clocked by FB): REF missing for two FB cycles drops
+//   cp_en, inj_en and locked at once, from the FB domain
+//   reg_* <--> ugari_regs (override, start band, k, lock windows, trim, qtrim, status, flags,
+//   restart)
 //
 // standby and iq_out are asynchronous inputs: each passes a two-flop synchroniser. rst_n is
 // asynchronous: it resets at once, and its release is synchronised to REF (ugari_rst_sync).
@@ -13,11 +20,13 @@
 // it is built, qtrim is driven from the QTRIM register (reset value 16, mid-code), iq_clk is
 // held low, and iq_out is only synchronised and readable in the status register.
 //
-// Ports are those of the block list (a later stage co-simulates this module in ngspice).
+// Ports are those of the block list, with mfb and mtrim for the main ring's trim (a later
+// stage co-simulates this module in ngspice).
 module ugari_ctrl (
   input  logic       clk,        // REF
   input  logic       rst_n,      // asynchronous, active low
   input  logic       fb,         // divided replica, asynchronous to clk
+  input  logic       mfb,        // divided main ring, asynchronous to clk
   input  logic       standby,    // high: standby
   input  logic       iq_out,     // I/Q detector's comparator decision
   input  logic [3:0] reg_addr,
@@ -29,6 +38,7 @@ module ugari_ctrl (
   output logic       inj_en,
   output logic       lf_pre,
   output logic [3:0] band,
+  output logic [6:0] mtrim,      // main ring's trim code (MT0..MT6), 64 the replica's
   output logic [4:0] qtrim,
   output logic       iq_clk,
   output logic       locked,
@@ -44,6 +54,19 @@ module ugari_ctrl (
   logic [3:0]  ovr_band, start_band, k_min, k_max, k_lock, state;
   logic [2:0]  lock_n;
   logic signed [7:0] last_d;
+  // main ring: its divided clock counted on both edges
+  logic [11:0] mr_gray, mf_gray, mr_gray_ref, mf_gray_ref;
+  logic        mwin_run, mr_done, mf_done;
+  logic [3:0]  mwin_k;
+  logic signed [12:0] mr_d, mf_d;
+  logic signed [13:0] mwin_d;
+  logic        mfb_n;
+  // trim, flags, watchdog
+  logic        tovr_en, clr_flags, trim_valid, trim_fail, ref_loss, main_loss, rep_loss;
+  logic [6:0]  tovr_code;
+  logic [3:0]  k_tmin, k_tmax;
+  logic        ref_tgl, wd_arm, ref_ack, wd_lost, wd_lost_g, wd_lost_ref;
+  logic        cp_en_s, inj_en_s, locked_s;
 
   ugari_rst_sync u_rst (
     .clk(clk), .rst_n_in(rst_n), .rst_n_out(rst_n_ref)
@@ -62,6 +85,55 @@ module ugari_ctrl (
     .clk(clk), .rst_n(rst_n_ref), .d({iq_out, standby}), .q({iq_ref, standby_ref})
   );
 
+  // MFB's rising and falling edges in two counters (the falling edge's counter is clocked by
+  // MFB inverted), each Gray-coded into the REF domain and compared over the same windows:
+  // their differences add up to the main ring's count in half MFB cycles
+  assign mfb_n = ~mfb;
+
+  ugari_fb_gray #(.WIDTH(12)) u_mrcnt (
+    .fb(mfb), .rst_n(rst_n), .clr(fb_clr), .gray(mr_gray)
+  );
+
+  ugari_fb_gray #(.WIDTH(12)) u_mfcnt (
+    .fb(mfb_n), .rst_n(rst_n), .clr(fb_clr), .gray(mf_gray)
+  );
+
+  ugari_sync #(.WIDTH(24)) u_mfbsync (
+    .clk(clk), .rst_n(rst_n_ref), .d({mr_gray, mf_gray}), .q({mr_gray_ref, mf_gray_ref})
+  );
+
+  ugari_fcmp #(.WIDTH(12)) u_mrcmp (
+    .clk(clk), .rst_n(rst_n_ref), .run(mwin_run), .k(mwin_k), .fb_gray(mr_gray_ref),
+    .done(mr_done), .d(mr_d)
+  );
+
+  ugari_fcmp #(.WIDTH(12)) u_mfcmp (
+    .clk(clk), .rst_n(rst_n_ref), .run(mwin_run), .k(mwin_k), .fb_gray(mf_gray_ref),
+    .done(mf_done), .d(mf_d)
+  );
+
+  assign mwin_d = 14'(mr_d) + 14'(mf_d);
+
+  // the reference watchdog, clocked by FB
+  always_ff @(posedge clk or negedge rst_n_ref) begin
+    if (!rst_n_ref) ref_tgl <= 1'b0;
+    else            ref_tgl <= ~ref_tgl;
+  end
+
+  ugari_refwd u_refwd (
+    .fb(fb), .rst_n(rst_n), .ref_tgl(ref_tgl), .arm(wd_arm), .ack(ref_ack), .lost(wd_lost)
+  );
+
+  // the flag counts only while the REF domain arms the watchdog (a REF-domain flop that holds
+  // when REF stops): the FB-domain flops have no reset edge when rst_n starts low and FB is
+  // still, so until FB has run while disarmed their flag may be unknown, and this gate keeps
+  // it out of the outputs
+  assign wd_lost_g = wd_lost & wd_arm;
+
+  ugari_sync #(.WIDTH(1)) u_wdsync (
+    .clk(clk), .rst_n(rst_n_ref), .d(wd_lost_g), .q(wd_lost_ref)
+  );
+
   ugari_fcmp #(.WIDTH(16)) u_fcmp (
     .clk(clk), .rst_n(rst_n_ref), .run(win_run), .k(win_k), .fb_gray(fb_gray_ref),
     .done(win_done), .d(win_d)
@@ -71,19 +143,34 @@ module ugari_ctrl (
     .clk(clk), .rst_n(rst_n_ref), .standby(standby_ref), .restart(restart),
     .ovr_en(ovr_en), .ovr_band(ovr_band), .start_band(start_band),
     .k_min(k_min), .k_max(k_max), .k_lock(k_lock), .lock_n(lock_n),
+    .tovr_en(tovr_en), .tovr_code(tovr_code), .k_tmin(k_tmin), .k_tmax(k_tmax),
+    .ref_lost(wd_lost_ref), .clr_flags(clr_flags),
     .win_run(win_run), .fb_clr(fb_clr), .win_k(win_k), .win_done(win_done), .win_d(win_d),
-    .en(en), .cp_en(cp_en), .inj_en(inj_en), .lf_pre(lf_pre), .band(band),
-    .locked(locked), .cal_fail(cal_fail), .band_valid(band_valid), .state(state),
-    .last_d(last_d)
+    .mwin_run(mwin_run), .mwin_k(mwin_k), .mwin_done(mr_done && mf_done), .mwin_d(mwin_d),
+    .en(en), .cp_en(cp_en_s), .inj_en(inj_en_s), .lf_pre(lf_pre), .band(band), .mtrim(mtrim),
+    .locked(locked_s), .cal_fail(cal_fail), .band_valid(band_valid),
+    .trim_valid(trim_valid), .trim_fail(trim_fail), .ref_loss(ref_loss),
+    .main_loss(main_loss), .rep_loss(rep_loss), .wd_arm(wd_arm), .ref_ack(ref_ack),
+    .state(state), .last_d(last_d)
   );
+
+  // a lost reference drops CP_EN, INJ_EN and locked at once, from the FB domain (REF's
+  // domain is stopped); both inputs of each gate are flops, so no glitch is made
+  assign cp_en  = cp_en_s  & ~wd_lost_g;
+  assign inj_en = inj_en_s & ~wd_lost_g;
+  assign locked = locked_s & ~wd_lost_g;
 
   ugari_regs u_regs (
     .clk(clk), .rst_n(rst_n_ref), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
     .reg_we(reg_we), .reg_rdata(reg_rdata),
     .ovr_en(ovr_en), .ovr_band(ovr_band), .start_band(start_band), .k_min(k_min),
     .k_max(k_max), .k_lock(k_lock), .lock_n(lock_n), .qtrim(qtrim), .restart(restart),
+    .clr_flags(clr_flags), .tovr_en(tovr_en), .tovr_code(tovr_code), .k_tmin(k_tmin),
+    .k_tmax(k_tmax),
     .state(state), .locked(locked), .cal_fail(cal_fail), .band_valid(band_valid),
-    .iq_sync(iq_ref), .band(band), .k_use(win_k), .last_d(last_d)
+    .iq_sync(iq_ref), .band(band), .k_use(win_k), .last_d(last_d),
+    .mtrim(mtrim), .trim_valid(trim_valid), .trim_fail(trim_fail), .ref_loss(ref_loss),
+    .main_loss(main_loss), .rep_loss(rep_loss), .ref_lost_now(wd_lost_ref)
   );
 
   assign iq_clk = 1'b0;

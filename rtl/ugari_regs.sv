@@ -8,15 +8,26 @@
 //   0x2 START_BAND rw  [3:0] first band of a cold search                    reset 0x08
 //   0x3 KWIN       rw  [3:0] k_min, [7:4] k_max: search windows of 2^k REF  reset 0x84
 //                      cycles; a write is clamped to 2 <= k_min <= k_max <= 10
-//   0x4 LOCKCFG    rw  [3:0] k_lock (clamped to 3..10), [6:4] lock windows  reset 0x25
-//                      in a row (0 is taken as 1)
+//   0x4 LOCKCFG    rw  [3:0] k_lock, [6:4] lock windows in a row           reset 0x25
+//                      a write is clamped to 3 <= k_lock <= 6 and 1 <= lock windows <=
+//                      64 / 2^k_lock (at most 7): at most 64 REF cycles of lock windows, so
+//                      that relock from standby stays within 2 us at 80 MHz (133 cycles)
 //   0x5 QTRIM      rw  [4:0] Q trim code (drives qtrim until the quadrature  reset 0x10
 //                      integrator is built)
 //   0x6 STATUS     ro  [3:0] sequencer state, [4] locked, [5] cal_fail, [6] band valid,
 //                      [7] iq_out (synchronised)
 //   0x7 BAND       ro  [3:0] band in use, [7:4] window exponent in use
 //   0x8 LAST_D     ro  last window's count difference FB - REF, signed, saturated to 8 bits
-//   0x9 CMD        wo  write [0] = 1: restart (a cold start with a new band search); reads 0
+//   0x9 CMD        wo  write [0] = 1: restart (a cold start with a new band search);
+//                      [1] = 1: clear the sticky flags of FLAGS [3:1]; reads 0
+//   0xA FLAGS      ro  [0] trim_fail (no trim code brings the main ring to 8 x REF),
+//                      [1] ref_loss, [2] main_loss, [3] rep_loss (sticky: REF was lost,
+//                      the main ring / the replica lost its lock), [4] trim valid,
+//                      [5] REF lost now (the watchdog's flag, synchronised)
+//   0xB TRIM       rw  write [7] trim override enable, [6:0] override code;         reset 0x40
+//                      read [7] override enable, [6:0] the code on mtrim
+//   0xC TRIMCFG    rw  [3:0] k_tmin, [7:4] k_tmax: trim windows of 2^k_tmin REF       reset 0x94
+//                      cycles, spans up to 2^k_tmax; clamped to 2 <= k_tmin <= k_tmax <= 10
 //   others         ro  0x00
 module ugari_regs (
   input  logic              clk,
@@ -35,6 +46,11 @@ module ugari_regs (
   output logic [2:0]        lock_n,
   output logic [4:0]        qtrim,
   output logic              restart,
+  output logic              clr_flags,
+  output logic              tovr_en,
+  output logic [6:0]        tovr_code,
+  output logic [3:0]        k_tmin,
+  output logic [3:0]        k_tmax,
   // status
   input  logic [3:0]        state,
   input  logic              locked,
@@ -43,7 +59,14 @@ module ugari_regs (
   input  logic              iq_sync,
   input  logic [3:0]        band,
   input  logic [3:0]        k_use,
-  input  logic signed [7:0] last_d
+  input  logic signed [7:0] last_d,
+  input  logic [6:0]        mtrim,
+  input  logic              trim_valid,
+  input  logic              trim_fail,
+  input  logic              ref_loss,
+  input  logic              main_loss,
+  input  logic              rep_loss,
+  input  logic              ref_lost_now
 );
   localparam logic [3:0] A_ID    = 4'h0;
   localparam logic [3:0] A_OVR   = 4'h1;
@@ -55,13 +78,18 @@ module ugari_regs (
   localparam logic [3:0] A_BAND  = 4'h7;
   localparam logic [3:0] A_LASTD = 4'h8;
   localparam logic [3:0] A_CMD   = 4'h9;
+  localparam logic [3:0] A_FLAGS = 4'hA;
+  localparam logic [3:0] A_TRIM  = 4'hB;
+  localparam logic [3:0] A_TCFG  = 4'hC;
 
-  logic [3:0] kmin_w, kmax_w, klock_w;
+  logic [3:0] kmin_w, kmax_w, klock_w, ktmin_w, ktmax_w;
+  logic [2:0] lockn_w, lockn_max, wd_n;
   logic [7:0] rdata_n;
   logic [3:0] wd_lo, wd_hi;
 
   assign wd_lo = reg_wdata[3:0];
   assign wd_hi = reg_wdata[7:4];
+  assign wd_n  = reg_wdata[6:4];
 
   // clamped write values
   always_comb begin
@@ -72,8 +100,24 @@ module ugari_regs (
     if (kmax_w > 4'd10)  kmax_w = 4'd10;
     if (kmax_w < kmin_w) kmax_w = kmin_w;
     klock_w = wd_lo;
-    if (klock_w < 4'd3)  klock_w = 4'd3;
-    if (klock_w > 4'd10) klock_w = 4'd10;
+    if (klock_w < 4'd3) klock_w = 4'd3;
+    if (klock_w > 4'd6) klock_w = 4'd6;
+    // at most 64 REF cycles of lock windows: 7, 4, 2, 1 windows at k_lock 3, 4, 5, 6
+    case (klock_w)
+      4'd3:    lockn_max = 3'd7;
+      4'd4:    lockn_max = 3'd4;
+      4'd5:    lockn_max = 3'd2;
+      default: lockn_max = 3'd1;
+    endcase
+    lockn_w = wd_n;
+    if (lockn_w == 3'd0)      lockn_w = 3'd1;
+    if (lockn_w > lockn_max)  lockn_w = lockn_max;
+    ktmin_w = wd_lo;
+    if (ktmin_w < 4'd2)  ktmin_w = 4'd2;
+    if (ktmin_w > 4'd10) ktmin_w = 4'd10;
+    ktmax_w = wd_hi;
+    if (ktmax_w > 4'd10)   ktmax_w = 4'd10;
+    if (ktmax_w < ktmin_w) ktmax_w = ktmin_w;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -87,8 +131,14 @@ module ugari_regs (
       lock_n     <= 3'd2;
       qtrim      <= 5'd16;
       restart    <= 1'b0;
+      clr_flags  <= 1'b0;
+      tovr_en    <= 1'b0;
+      tovr_code  <= 7'd64;
+      k_tmin     <= 4'd4;
+      k_tmax     <= 4'd9;
     end else begin
-      restart <= reg_we && (reg_addr == A_CMD) && reg_wdata[0];
+      restart   <= reg_we && (reg_addr == A_CMD) && reg_wdata[0];
+      clr_flags <= reg_we && (reg_addr == A_CMD) && reg_wdata[1];
       if (reg_we) begin
         case (reg_addr)
           A_OVR: begin
@@ -102,9 +152,17 @@ module ugari_regs (
           end
           A_LOCK: begin
             k_lock <= klock_w;
-            lock_n <= (reg_wdata[6:4] == 3'd0) ? 3'd1 : reg_wdata[6:4];
+            lock_n <= lockn_w;
           end
           A_QTRIM: qtrim <= reg_wdata[4:0];
+          A_TRIM: begin
+            tovr_en   <= reg_wdata[7];
+            tovr_code <= reg_wdata[6:0];
+          end
+          A_TCFG: begin
+            k_tmin <= ktmin_w;
+            k_tmax <= ktmax_w;
+          end
           default: ;
         endcase
       end
@@ -122,6 +180,9 @@ module ugari_regs (
       A_STAT:  rdata_n = {iq_sync, band_valid, cal_fail, locked, state};
       A_BAND:  rdata_n = {k_use, band};
       A_LASTD: rdata_n = last_d;
+      A_FLAGS: rdata_n = {2'd0, ref_lost_now, trim_valid, rep_loss, main_loss, ref_loss, trim_fail};
+      A_TRIM:  rdata_n = {tovr_en, mtrim};
+      A_TCFG:  rdata_n = {k_tmax, k_tmin};
       default: rdata_n = 8'h00;
     endcase
   end

@@ -1,15 +1,17 @@
 `timescale 1ns/1ps
-// ugari_seq: start-up sequencer, band search, lock and loss-of-lock detection, injection
-// enable and standby of Ugari. Clocked by REF (80 to 100 MHz: one cycle is 10 to 12.5 ns).
+// ugari_seq: start-up sequencer, band search, lock and loss-of-lock detection of both rings,
+// the main ring's trim calibration, injection enable, standby and the reaction to a lost
+// reference. Clocked by REF (80 to 100 MHz: one cycle is 10 to 12.5 ns).
 //
 // Cold start (rst_n released, or a restart):
 //   OFF -> EN (EN high, T_EN cycles) -> PRE (EN, LF_PRE: VCTRL preset to VDD/2, T_PRE cycles)
 //   -> SEARCH / SETTLE (band search, LF_PRE still high) -> CLOSE (LF_PRE low, CP_EN high,
-//   T_LOCK cycles) -> LOCKCHK (lock windows) -> LOCKED (INJ_EN high, locked high).
-// Loss of lock in LOCKED: INJ_EN and CP_EN low at once, then PRE and a new band search from
-// the band in use. Standby (input high, from any state): everything off, band kept; on its
-// release with a band found: WAKE (EN, T_EN) -> CLOSE (T_RELOCK) -> LOCKCHK -> LOCKED, no
-// band search. A reference that no band reaches: FAIL (cal_fail high, INJ_EN never high).
+//   T_LOCK cycles) -> LOCKCHK (replica lock windows) -> TRIM / TSET (the main ring's trim
+//   search, injection off) -> LOCKED (INJ_EN high, locked high).
+// Standby (input high, from any state): everything off, band and trim kept; on its release
+// with a band found: WAKE (EN, T_EN) -> CLOSE (T_RELOCK) -> LOCKCHK -> LOCKED, with no band
+// search and no trim search. A reference that no band reaches, or a main ring that no trim
+// code brings to 8 x REF: FAIL (cal_fail high, INJ_EN never high).
 //
 // Waits, in REF cycles, from the analog loop (docs/loopctl.md, docs/datasheet.md):
 //   T_EN = 16 (160-200 ns): the bias cell's mirrors and the charge pump's bias must settle
@@ -23,18 +25,19 @@
 //     and LF_PRE stays high through the search.
 //   T_BAND = 8 (80-100 ns): after a band change the starve bias nodes and the ring settle
 //     (tens of ns) and the divider's count of the old band is out of the synchroniser.
-//   T_LOCK = 128 (1.28-1.6 us): the replica loop has a 2 MHz bandwidth (1.72 MHz at tt,
-//     0.96 MHz at ss by the design's equations): pulling in from mid-range VCTRL to the lock
-//     point (up to half a band step, a few percent of frequency) and settling the phase takes
-//     about 1 to 2 us; the lock windows that follow confirm it.
+//   T_LOCK = 128 (1.28-1.6 us): the replica loop has a 2 MHz bandwidth: pulling in from
+//     mid-range VCTRL to the lock point (up to half a band step, a few percent of frequency)
+//     and settling the phase takes about 1 to 2 us; the lock windows that follow confirm it.
 //   T_RELOCK = 48 (0.48-0.6 us): after standby VCTRL was held and the band kept, so only the
 //     phase (at most one FB cycle) is left to settle: about 3.6 / (zeta * wn) = 0.36 us for
-//     180 to 5 degrees with zeta 0.8 at 2 MHz, with margin. With T_EN, two lock windows of
-//     32 cycles and the synchronisers, INJ_EN rises about 133 REF cycles after standby ends
-//     (1.48 us at 90 MHz in the bench): 1.33 us at 100 MHz, 1.66 us at 80 MHz, inside the
-//     2 us relock of the specification.
-//   LOCK_TIMEOUT = 16 lock windows after T_LOCK (5.1-6.4 us with k_lock = 5) without lock:
-//     the lock attempt has failed.
+//     180 to 5 degrees with zeta 0.8 at 2 MHz, with margin. With T_EN, the lock windows and
+//     the synchronisers, INJ_EN rises about 133 REF cycles after standby ends with the
+//     default lock setting; the register block admits only lock settings of at most 64
+//     cycles of lock windows, so that this stays inside the 2 us relock at 80 MHz.
+//   T_TSET = 8 (80-100 ns): after a trim code change the main ring's sink current and the
+//     ring settle (the sink's bias node takes about 12 ns at ff, failure note 125), and the
+//     divided main ring's count of the old code leaves the synchroniser.
+//   LOCK_TIMEOUT = 16 lock windows after T_LOCK without lock: the lock attempt has failed.
 //
 // Band search (REF and FB counts over windows of 2^k REF cycles, ugari_fcmp, LF_PRE high):
 //   d > +1: FB faster than REF: band too fast: one band lower;
@@ -50,24 +53,63 @@
 //   (the fine range may still reach the target); if that does not lock: FAIL.
 //   With the band override on (register), the search is skipped and the override band used.
 //
-// Lock (LOCKCHK, windows of 2^k_lock REF cycles back to back): a window is good when |d| <= 1
+// Replica lock (windows of 2^k_lock REF cycles back to back): a window is good when |d| <= 1
 // and the sum of d since the first good window stays within +/-1 (a phase-locked FB never
 // slips a cycle against REF; each sample is off by at most one count). lock_n good windows in
-// a row: LOCKED. In LOCKED, a window with |d| > 1 or a running sum outside +/-1 (a cycle slip)
-// is loss of lock. A lock attempt that times out starts one new band search; a second failure
-// in a row, or a failure at an end band tried as above, is FAIL.
+// a row: the replica is locked. In TRIM and LOCKED, a window with |d| > 1 or a running sum
+// outside +/-1 (a cycle slip) is the replica's loss of lock: INJ_EN and CP_EN fall and a new
+// band search starts (PRE). A lock attempt that times out starts one new band search; a
+// second failure in a row, or a failure at an end band tried as above, is FAIL.
+//
+// Trim search (TRIM, TSET; CP_EN high so that the replica holds 8 x REF, INJ_EN low): the
+// main ring's divided clock MFB is counted on both edges (ugari_ctrl: two counters, two
+// ugari_fcmp), so md is in half MFB cycles: md = (MFB edges in 2^k_tmin REF cycles) - 2^(k_tmin+1).
+// Successive approximation, MSB first, from code 64 (a higher code gives the main ring more
+// current: faster). For each trial code the windows run back to back and their md add up
+// (the sum telescopes to the count over the whole span):
+//   sum > +1: the main ring is fast: the trial bit is cleared; sum < -1: slow: the bit kept;
+//   |sum| <= 1: undecided, as in the band search: the span is lengthened by one more window,
+//     up to 2^k_tmax REF cycles; undecided there, the trial code holds 8 x REF within one
+//     half count in 2^k_tmax cycles (1/2^(k_tmax+1)), and it is taken: the search ends.
+// After each decision the next bit's trial code is set, T_TSET cycles pass with the windows
+// stopped, and a new span starts. A search that ends at code 127 with the ring still slow, or
+// at code 0 with the ring still fast (code 0 is measured once at the end), has no code that
+// brings the main ring to 8 x REF: trim_fail and cal_fail, FAIL, INJ_EN never high. With the
+// trim override on (register) the search is skipped and the override code used.
+//
+// Main ring lock (LOCKED): md over windows of 2^k_lock REF cycles, good when |md| <= 1 and
+// its running sum stays within +/-1 (half MFB cycles). A window outside that is the main
+// ring's loss of lock (its lock is lost when the ring beats against the injection: a slip of
+// half an MFB cycle or more, 8 of its lock points). Policy: INJ_EN and locked fall, CP_EN
+// stays (the replica is still locked), and the trim is searched again (TRIM), then INJ_EN.
+// The sticky flag main_loss records it.
+//
+// Lost reference: ugari_refwd, clocked by FB (which runs on with CP_EN low), sees REF
+// missing for two FB cycles and drops CP_EN, INJ_EN and locked at once (ugari_ctrl gates
+// them with its flag), so that the filter holds VCTRL. This block sees the flag when REF
+// returns (ref_lost, synchronised), records it in the sticky flag ref_loss, waits in REFWAIT
+// (EN high, CP_EN and INJ_EN low) with ref_ack high until the watchdog has seen REF back for
+// four FB cycles, then relocks from the kept band and trim: CLOSE (T_RELOCK) -> LOCKCHK ->
+// LOCKED (TRIM first if no trim code is valid), or PRE when no band was found yet.
+//
+// Outputs to the analog blocks (en, cp_en, inj_en, lf_pre, locked) are decoded from the next
+// state at REF's rising edge and registered again at its falling edge, so that they change
+// half a REF cycle away from the rising edge, outside ugari_pulse's window (its pulse starts
+// 160 to 470 ps after the rising edge): no pulse is cut short by INJ_EN.
 module ugari_seq #(
   parameter int T_EN         = 16,
   parameter int T_PRE        = 128,
   parameter int T_BAND       = 8,
   parameter int T_LOCK       = 128,
   parameter int T_RELOCK     = 48,
+  parameter int T_TSET       = 8,
   parameter int LOCK_TIMEOUT = 16
 ) (
   input  logic               clk,
   input  logic               rst_n,       // synchronised to clk
   input  logic               standby,     // synchronised to clk
   input  logic               restart,     // one-cycle pulse from the register block
+  input  logic               clr_flags,   // one-cycle pulse: clear the sticky flags
   input  logic               ovr_en,      // band override
   input  logic [3:0]         ovr_band,
   input  logic [3:0]         start_band,  // first band of a cold search
@@ -75,21 +117,39 @@ module ugari_seq #(
   input  logic [3:0]         k_max,
   input  logic [3:0]         k_lock,      // lock window exponent
   input  logic [2:0]         lock_n,      // good lock windows needed, >= 1
-  // window comparator (ugari_fcmp)
+  input  logic               tovr_en,     // trim override
+  input  logic [6:0]         tovr_code,
+  input  logic [3:0]         k_tmin,      // trim window exponent and longest span,
+  input  logic [3:0]         k_tmax,      //   2 <= k_tmin <= k_tmax <= 10
+  input  logic               ref_lost,    // the watchdog's flag, synchronised to clk
+  // replica window comparator (ugari_fcmp on FB)
   output logic               win_run,
-  output logic               fb_clr,      // clears the FB counter while the ring starts
+  output logic               fb_clr,      // clears the FB and MFB counters while the rings start
   output logic [3:0]         win_k,
   input  logic               win_done,
   input  logic signed [16:0] win_d,
+  // main ring window comparator (two ugari_fcmp on MFB's edges): md in half MFB cycles
+  output logic               mwin_run,
+  output logic [3:0]         mwin_k,
+  input  logic               mwin_done,
+  input  logic signed [13:0] mwin_d,
   // controls and status
   output logic               en,
   output logic               cp_en,
   output logic               inj_en,
   output logic               lf_pre,
   output logic [3:0]         band,
+  output logic [6:0]         mtrim,
   output logic               locked,
   output logic               cal_fail,
   output logic               band_valid,
+  output logic               trim_valid,
+  output logic               trim_fail,
+  output logic               ref_loss,    // sticky: REF was lost
+  output logic               main_loss,   // sticky: the main ring lost its lock
+  output logic               rep_loss,    // sticky: the replica lost its lock
+  output logic               wd_arm,      // the watchdog may act (rings near 8 x REF)
+  output logic               ref_ack,     // REFWAIT: the watchdog may clear its flag
   output logic [3:0]         state,
   output logic signed [7:0]  last_d       // last window difference, saturated
 );
@@ -105,6 +165,9 @@ module ugari_seq #(
   localparam logic [3:0] S_STANDBY = 4'd8;
   localparam logic [3:0] S_WAKE    = 4'd9;
   localparam logic [3:0] S_FAIL    = 4'd10;
+  localparam logic [3:0] S_TRIM    = 4'd11;
+  localparam logic [3:0] S_TSET    = 4'd12;
+  localparam logic [3:0] S_REFWAIT = 4'd13;
 
   localparam logic [1:0] DIR_NONE = 2'd0;
   localparam logic [1:0] DIR_DOWN = 2'd1;
@@ -115,6 +178,7 @@ module ugari_seq #(
   localparam logic [7:0] TM_BAND   = 8'(T_BAND - 1);
   localparam logic [7:0] TM_LOCK   = 8'(T_LOCK - 1);
   localparam logic [7:0] TM_RELOCK = 8'(T_RELOCK - 1);
+  localparam logic [7:0] TM_TSET   = 8'(T_TSET - 1);
   localparam logic [4:0] WIN_LIMIT = 5'(LOCK_TIMEOUT - 1);
 
   // registered state
@@ -129,16 +193,28 @@ module ugari_seq #(
   logic [2:0]  good;        // good lock windows in a row
   logic signed [2:0] cum;   // sum of d over the good windows, within +/-1
   logic [4:0]  wins;        // lock windows since LOCKCHK began
+  logic [6:0]  tcode;       // trim code (the trial code during the search)
+  logic [2:0]  tbit;        // the bit on trial
+  logic        tzero;       // code 0 on trial, after the search
+  logic signed [13:0] tacc; // sum of md over the trial's span
+  logic [8:0]  twin;        // windows in the trial's span so far
+  logic signed [2:0] mcum;  // sum of md in LOCKED, within +/-1
+  logic        en_p, cp_en_p, inj_en_p, lf_pre_p, locked_p;   // rising-edge decode
 
   // next values
   logic [3:0]  state_n, band_n, kc_n, pk_n;
   logic [1:0]  dir_n;
   logic [15:0] pm_n;
-  logic        end_band_n, fail_once_n, valid_n, fail_n, run_n;
+  logic        end_band_n, fail_once_n, valid_n, fail_n, run_n, mrun_n;
   logic [7:0]  timer_n;
   logic [2:0]  good_n;
-  logic signed [2:0] cum_n;
+  logic signed [2:0] cum_n, mcum_n;
   logic [4:0]  wins_n;
+  logic [6:0]  tcode_n;
+  logic [2:0]  tbit_n;
+  logic        tzero_n, tvalid_n, tfail_n, refl_n, mainl_n, repl_n;
+  logic signed [13:0] tacc_n;
+  logic [8:0]  twin_n;
 
   // window evaluation
   logic               fast, slow;
@@ -147,19 +223,40 @@ module ugari_seq #(
   logic               sum_ok;
   logic [25:0]        cmp_prev, cmp_cur;
   logic               prev_better;
+  logic               rep_good;          // replica window good (lock criterion)
+  logic signed [14:0] tsum;              // trial span's sum with this window
+  logic               tfast, tslow, tfull;
+  logic signed [14:0] msum;
+  logic               main_good;
+  logic [8:0]         tspan;             // windows in a full span: 2^(k_tmax - k_tmin)
+  logic [6:0]         tbit_mask, tnext;
 
   assign fast   = win_d > 17'sd1;
   assign slow   = win_d < -17'sd1;
   assign mag    = win_d[16] ? 16'(-win_d) : win_d[15:0];
   assign sum    = 18'(win_d) + 18'(cum);
   assign sum_ok = (sum >= -18'sd1) && (sum <= 18'sd1);
+  assign rep_good = !fast && !slow && sum_ok;
   // relative errors |d| / 2^k of the band left and the band in hand, cross-multiplied
   assign cmp_prev    = {10'd0, pm}  << kc;
   assign cmp_cur     = {10'd0, mag} << pk;
   assign prev_better = cmp_prev < cmp_cur;
 
-  assign win_k = (state == S_SEARCH) ? kc : k_lock;
-  assign band  = ovr_en ? ovr_band : band_r;
+  assign tsum  = 15'(tacc) + 15'(mwin_d);
+  assign tfast = tsum > 15'sd1;
+  assign tslow = tsum < -15'sd1;
+  assign tspan = 9'd1 << (k_tmax - k_tmin);
+  assign tfull = (twin + 9'd1) >= tspan;
+  assign tbit_mask = 7'd1 << tbit;
+  assign tnext = tfast ? (tcode & ~tbit_mask) : tcode;     // the code after this decision
+  assign msum  = 15'(mwin_d) + 15'(mcum);
+  assign main_good = (mwin_d >= -14'sd1) && (mwin_d <= 14'sd1) &&
+                     (msum >= -15'sd1) && (msum <= 15'sd1);
+
+  assign win_k  = (state == S_SEARCH) ? kc : k_lock;
+  assign mwin_k = (state == S_LOCKED) ? k_lock : k_tmin;
+  assign band   = ovr_en ? ovr_band : band_r;
+  assign mtrim  = tovr_en ? tovr_code : tcode;
 
   always_comb begin
     state_n     = state;
@@ -173,17 +270,31 @@ module ugari_seq #(
     valid_n     = band_valid;
     fail_n      = cal_fail;
     run_n       = 1'b0;
+    mrun_n      = 1'b0;
     timer_n     = (timer != 8'd0) ? timer - 8'd1 : 8'd0;
     good_n      = good;
     cum_n       = cum;
+    mcum_n      = mcum;
     wins_n      = wins;
+    tcode_n     = tcode;
+    tbit_n      = tbit;
+    tzero_n     = tzero;
+    tacc_n      = tacc;
+    twin_n      = twin;
+    tvalid_n    = trim_valid;
+    tfail_n     = trim_fail;
+    refl_n      = ref_loss;
+    mainl_n     = main_loss;
+    repl_n      = rep_loss;
 
     case (state)
       S_OFF: begin
-        // cold start: forget any band found, start from the start band
+        // cold start: forget any band and trim found, start from the start band
         band_n      = start_band;
         valid_n     = 1'b0;
+        tvalid_n    = 1'b0;
         fail_n      = 1'b0;
+        tfail_n     = 1'b0;
         fail_once_n = 1'b0;
         state_n     = S_EN;
         timer_n     = TM_EN;
@@ -195,6 +306,7 @@ module ugari_seq #(
         end
       end
       S_PRE: begin
+        tvalid_n = 1'b0;                      // a new band: the trim is searched again
         if (timer == 8'd0) begin
           end_band_n = 1'b0;
           valid_n    = 1'b0;
@@ -281,13 +393,22 @@ module ugari_seq #(
         run_n = 1'b1;
         if (win_done) begin
           wins_n = wins + 5'd1;
-          if (!fast && !slow && sum_ok) begin
+          if (rep_good) begin
             good_n = good + 3'd1;
             cum_n  = 3'(sum);
             if (good + 3'd1 >= lock_n) begin
-              state_n     = S_LOCKED;
               valid_n     = 1'b1;
               fail_once_n = 1'b0;
+              if (trim_valid || tovr_en) begin
+                state_n = S_LOCKED;
+                mcum_n  = 3'sd0;
+              end else begin
+                state_n = S_TSET;             // the trim search, code 64 first
+                timer_n = TM_TSET;
+                tcode_n = 7'd64;
+                tbit_n  = 3'd6;
+                tzero_n = 1'b0;
+              end
             end
           end else begin
             good_n = 3'd0;
@@ -306,16 +427,78 @@ module ugari_seq #(
           end
         end
       end
-      S_LOCKED: begin
-        run_n = 1'b1;
-        if (win_done) begin
-          if (!fast && !slow && sum_ok) begin
-            cum_n = 3'(sum);
+      S_TSET: begin
+        run_n = 1'b1;                         // the replica's windows go on
+        if (timer == 8'd0) begin
+          state_n = S_TRIM;
+          mrun_n  = 1'b1;
+          tacc_n  = 14'sd0;
+          twin_n  = 9'd0;
+        end
+      end
+      S_TRIM: begin
+        run_n  = 1'b1;
+        mrun_n = 1'b1;
+        if (mwin_done) begin
+          if (!tfast && !tslow && !tfull) begin
+            tacc_n = 14'(tsum);               // undecided: the span goes on
+            twin_n = twin + 9'd1;
           end else begin
-            run_n   = 1'b0;                   // loss of lock: new band search
-            state_n = S_PRE;
-            timer_n = TM_PRE;
+            mrun_n = 1'b0;
+            if (tzero) begin
+              // code 0, measured after the search: still fast is out of range
+              if (tfast) begin
+                state_n = S_FAIL;
+                fail_n  = 1'b1;
+                tfail_n = 1'b1;
+              end else begin
+                tvalid_n = 1'b1;
+                state_n  = S_LOCKED;
+                mcum_n   = 3'sd0;
+              end
+            end else if (!tfast && !tslow) begin
+              // undecided over the longest span: this code holds 8 x REF within resolution
+              tvalid_n = 1'b1;
+              state_n  = S_LOCKED;
+              mcum_n   = 3'sd0;
+            end else if (tbit == 3'd0) begin
+              if (tslow && tcode == 7'd127) begin
+                state_n = S_FAIL;             // slow at the highest code
+                fail_n  = 1'b1;
+                tfail_n = 1'b1;
+              end else if (tnext == 7'd0) begin
+                tcode_n = 7'd0;               // fast down to code 1: measure code 0
+                tzero_n = 1'b1;
+                state_n = S_TSET;
+                timer_n = TM_TSET;
+              end else begin
+                tcode_n  = tnext;
+                tvalid_n = 1'b1;
+                state_n  = S_LOCKED;
+                mcum_n   = 3'sd0;
+              end
+            end else begin
+              tcode_n = tnext | (tbit_mask >> 1);   // the next bit on trial
+              tbit_n  = tbit - 3'd1;
+              state_n = S_TSET;
+              timer_n = TM_TSET;
+            end
           end
+        end
+      end
+      S_LOCKED: begin
+        run_n  = 1'b1;
+        mrun_n = 1'b1;
+        if (mwin_done && main_good) mcum_n = 3'(msum);
+        if (mwin_done && !main_good) begin
+          mainl_n = 1'b1;                     // main ring's loss of lock: the trim again
+          mrun_n  = 1'b0;
+          state_n = S_TSET;
+          timer_n = TM_TSET;
+          tcode_n = 7'd64;
+          tbit_n  = 3'd6;
+          tzero_n = 1'b0;
+          tvalid_n = 1'b0;
         end
       end
       S_STANDBY: begin
@@ -334,6 +517,18 @@ module ugari_seq #(
           timer_n  = TM_RELOCK;
         end
       end
+      S_REFWAIT: begin
+        // REF is back; wait until the watchdog has cleared its flag, then relock
+        if (!ref_lost) begin
+          if (band_valid) begin
+            state_n = S_CLOSE;
+            timer_n = TM_RELOCK;
+          end else begin
+            state_n = S_PRE;
+            timer_n = TM_PRE;
+          end
+        end
+      end
       S_FAIL: begin
         // stays until a restart, a standby or a reset
       end
@@ -342,14 +537,41 @@ module ugari_seq #(
       end
     endcase
 
+    // the replica's windows while the trim is searched and in LOCKED: a window outside the
+    // lock criterion is the replica's loss of lock, and a new band search starts
+    if ((state == S_TSET || state == S_TRIM || state == S_LOCKED) && win_done) begin
+      if (rep_good) begin
+        cum_n = 3'(sum);
+      end else begin
+        repl_n  = 1'b1;
+        run_n   = 1'b0;
+        mrun_n  = 1'b0;
+        state_n = S_PRE;
+        timer_n = TM_PRE;
+      end
+    end
+    // a lost reference (seen once REF is back) leaves any armed state for REFWAIT
+    if (ref_lost && wd_arm && state != S_REFWAIT) begin
+      state_n = S_REFWAIT;
+      run_n   = 1'b0;
+      mrun_n  = 1'b0;
+      refl_n  = 1'b1;
+    end
+    if (clr_flags) begin
+      refl_n  = 1'b0;
+      mainl_n = 1'b0;
+      repl_n  = 1'b0;
+    end
     // a restart command or standby overrides everything above
     if (restart && state != S_STANDBY) begin
       state_n = S_OFF;
       run_n   = 1'b0;
+      mrun_n  = 1'b0;
     end
     if (standby && state != S_STANDBY) begin
       state_n = S_STANDBY;
       run_n   = 1'b0;
+      mrun_n  = 1'b0;
     end
   end
 
@@ -366,17 +588,31 @@ module ugari_seq #(
       band_valid <= 1'b0;
       cal_fail   <= 1'b0;
       win_run    <= 1'b0;
+      mwin_run   <= 1'b0;
       fb_clr     <= 1'b0;
       timer      <= 8'd0;
       good       <= 3'd0;
       cum        <= 3'sd0;
+      mcum       <= 3'sd0;
       wins       <= 5'd0;
       last_d     <= 8'sd0;
-      en         <= 1'b0;
-      cp_en      <= 1'b0;
-      inj_en     <= 1'b0;
-      lf_pre     <= 1'b0;
-      locked     <= 1'b0;
+      tcode      <= 7'd64;
+      tbit       <= 3'd6;
+      tzero      <= 1'b0;
+      tacc       <= 14'sd0;
+      twin       <= 9'd0;
+      trim_valid <= 1'b0;
+      trim_fail  <= 1'b0;
+      ref_loss   <= 1'b0;
+      main_loss  <= 1'b0;
+      rep_loss   <= 1'b0;
+      wd_arm     <= 1'b0;
+      ref_ack    <= 1'b0;
+      en_p       <= 1'b0;
+      cp_en_p    <= 1'b0;
+      inj_en_p   <= 1'b0;
+      lf_pre_p   <= 1'b0;
+      locked_p   <= 1'b0;
     end else begin
       state      <= state_n;
       band_r     <= band_n;
@@ -389,21 +625,57 @@ module ugari_seq #(
       band_valid <= valid_n;
       cal_fail   <= fail_n;
       win_run    <= run_n;
+      mwin_run   <= mrun_n;
       fb_clr     <= (state_n == S_EN);
       timer      <= timer_n;
       good       <= good_n;
       cum        <= cum_n;
+      mcum       <= mcum_n;
       wins       <= wins_n;
+      tcode      <= tcode_n;
+      tbit       <= tbit_n;
+      tzero      <= tzero_n;
+      tacc       <= tacc_n;
+      twin       <= twin_n;
+      trim_valid <= tvalid_n;
+      trim_fail  <= tfail_n;
+      ref_loss   <= refl_n;
+      main_loss  <= mainl_n;
+      rep_loss   <= repl_n;
       if (win_done) begin
         last_d <= (win_d > 17'sd127) ? 8'sd127 : (win_d < -17'sd128) ? -8'sd128 : 8'(win_d);
       end
-      // outputs registered from the next state: no decoding glitch reaches the analog blocks
-      en     <= (state_n != S_OFF) && (state_n != S_STANDBY);
-      lf_pre <= (state_n == S_PRE) || (state_n == S_SEARCH) || (state_n == S_SETTLE) ||
-                (state_n == S_FAIL);
-      cp_en  <= (state_n == S_CLOSE) || (state_n == S_LOCKCHK) || (state_n == S_LOCKED);
-      inj_en <= (state_n == S_LOCKED);
-      locked <= (state_n == S_LOCKED);
+      // the watchdog acts where both rings run near 8 x REF (not during the band search,
+      // nor at an end band tried with the loop closed, where FB may run at twice REF or more)
+      wd_arm   <= !end_band_n && ((state_n == S_CLOSE) || (state_n == S_LOCKCHK) ||
+                  (state_n == S_TSET) || (state_n == S_TRIM) || (state_n == S_LOCKED) ||
+                  (state_n == S_REFWAIT));
+      ref_ack  <= (state_n == S_REFWAIT);
+      // outputs decoded from the next state: no decoding glitch reaches the analog blocks
+      en_p     <= (state_n != S_OFF) && (state_n != S_STANDBY);
+      lf_pre_p <= (state_n == S_PRE) || (state_n == S_SEARCH) || (state_n == S_SETTLE) ||
+                  (state_n == S_FAIL);
+      cp_en_p  <= (state_n == S_CLOSE) || (state_n == S_LOCKCHK) || (state_n == S_TSET) ||
+                  (state_n == S_TRIM) || (state_n == S_LOCKED);
+      inj_en_p <= (state_n == S_LOCKED);
+      locked_p <= (state_n == S_LOCKED);
+    end
+  end
+
+  // the same outputs, registered at REF's falling edge (away from the injection pulse)
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      en     <= 1'b0;
+      cp_en  <= 1'b0;
+      inj_en <= 1'b0;
+      lf_pre <= 1'b0;
+      locked <= 1'b0;
+    end else begin
+      en     <= en_p;
+      cp_en  <= cp_en_p;
+      inj_en <= inj_en_p;
+      lf_pre <= lf_pre_p;
+      locked <= locked_p;
     end
   end
 endmodule

@@ -274,3 +274,195 @@ def test_ring_params_bad_curve():
     p["v_points"] = [0.66, 0.78, 0.95, 1.02, 1.14]              # middle point not at vdd/2
     with pytest.raises(MeasureError):
         model_run.ring_params(p, 1.8, 800e6)
+
+
+# --- the trim's step (benches/model.py trim_step_from) ---------------------------------------
+
+def bench_model():
+    import importlib.util
+    path = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "model.py")
+    spec = importlib.util.spec_from_file_location("ugari_bench_model_test", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def trim_readings(step, codes=(48, 64, 80), f64=802e6):
+    return list(codes), [f64 * (1.0 + step * (c - 64)) for c in codes]
+
+
+def test_trim_step_known():
+    model = bench_model()
+    codes, freqs = trim_readings(0.00088)
+    assert model.trim_step_from(codes, freqs) == pytest.approx(0.00088, rel=1e-9)
+    # the mean of two readings at the middle code; a factor of 2 in the step shows
+    codes, freqs = trim_readings(0.0017, codes=(48, 64, 64, 80))
+    assert model.trim_step_from(codes, freqs) == pytest.approx(0.0017, rel=1e-9)
+
+
+def test_trim_step_swapped_or_garbled():
+    model = bench_model()
+    codes, freqs = trim_readings(-0.00088)                # a higher code slower: swapped bits
+    with pytest.raises(MeasureError):
+        model.trim_step_from(codes, freqs)
+    codes, freqs = trim_readings(0.00088)
+    with pytest.raises(MeasureError):
+        model.trim_step_from(codes, freqs[:2])             # a reading missing
+    with pytest.raises(MeasureError):
+        model.trim_step_from(codes, [freqs[0], 0.0, freqs[2]])    # no oscillation
+    with pytest.raises(MeasureError):
+        model.trim_step_from(codes, [freqs[0], float("nan"), freqs[2]])
+    with pytest.raises(MeasureError):
+        model.trim_step_from([48, 56, 80], freqs)           # no reading at 64
+    with pytest.raises(MeasureError):
+        model.trim_step_from([64, 72, 80], freqs)           # not either side of 64
+
+
+# --- the model's trim, controls and disturbed reference ------------------------------------
+
+def test_trim_sources_and_code():
+    levels = {c.split()[0]: float(c.split()[-1]) for c in model_run.trim_sources(1.8, 64 + 5)}
+    assert levels == {"VMT0": 1.8, "VMT1": 0.0, "VMT2": 1.8, "VMT3": 0.0, "VMT4": 0.0,
+                      "VMT5": 0.0, "VMT6": 1.8}
+    run = {"t": np.array([0.0, 1.0, 2.0])}
+    for b in range(7):
+        run[f"mt{b}"] = np.array([0.0, 1.8 * ((41 >> b) & 1), 1.8 * ((87 >> b) & 1)])
+    assert model_run.trim_code(run, 1.8, at=1.0) == 41
+    assert model_run.trim_code(run, 1.8) == 87
+    with pytest.raises(MeasureError):
+        model_run.trim_sources(1.8, 128)
+
+
+def test_logic_vectors_match_the_wrapper():
+    import re
+    line = [c for c in model_run.logic_controls() if c.startswith("ACTRL ")][0]
+    din, dout = re.findall(r"\[([^\]]*)\]", line)
+    assert din.split() == ["REFD", "RSTD", "FBD", "MFBD", "SBD", "LO"]
+    dout = dout.split()
+    assert len(dout) == 17 and dout[:4] == ["END", "CPEND", "INJD", "LFPRED"]
+    assert dout[4:8] == ["B3D", "B2D", "B1D", "B0D"]
+    assert dout[8:15] == [f"MT{k}D" for k in range(6, -1, -1)]      # mtrim, MSB first
+    assert dout[15:] == ["LOCKD", "CALFD"]
+    wrapper = open(os.path.join(os.path.dirname(model_run.__file__), "ugari_ctrl_cosim.sv")).read()
+    assert "input  logic [5:0]  din" in wrapper and "output logic [16:0] dout" in wrapper
+    assert ".mtrim(dout[8:2])" in wrapper and ".mfb(din[2])" in wrapper
+
+
+def rising(edges):
+    return np.array([t for t, level in edges if level == 1])
+
+
+@pytest.mark.parametrize("case,shift", [("ref_late", +0.5), ("ref_early", -0.5)])
+def test_reference_half_cycle_moves(case, shift):
+    tref = 1.0 / model_run.FREF
+    tstop = model_run.T_DIST + 200e-9
+    points = model_run.phase_points(case, tstop)
+    up = rising(model_run.ref_transitions(points, tstop))
+    t_k, _ = model_run.disturb_times(case)
+    k = int(np.argmin(np.abs(up - t_k)))
+    assert up[k] == pytest.approx(t_k, abs=1e-15)
+    # before: the grid; after: every edge half a cycle later (late) or earlier (early)
+    assert np.allclose(np.diff(up[:k + 1]), tref, atol=1e-15)
+    assert up[k + 1] - t_k == pytest.approx((1.0 + shift) * tref, abs=1e-15)
+    assert np.allclose(np.diff(up[k + 1:]), tref, atol=1e-15)
+    # no glitch: every level lasts at least a quarter cycle
+    t_all = np.array([t for t, _ in model_run.ref_transitions(points, tstop)])
+    assert np.min(np.diff(t_all)) > 0.24 * tref
+
+
+@pytest.mark.parametrize("case,sign", [("ref_up1", +1.0), ("ref_dn1", -1.0)])
+def test_reference_frequency_step(case, sign):
+    tstop = model_run.T_DIST + 500e-9
+    points = model_run.phase_points(case, tstop)
+    up = rising(model_run.ref_transitions(points, tstop))
+    t_k, _ = model_run.disturb_times(case)
+    after = up[up > t_k + 1e-12]
+    f = 1.0 / np.mean(np.diff(after))
+    assert f == pytest.approx(model_run.FREF * (1.0 + sign * model_run.FSTEP), rel=1e-9)
+    rate = model_run.phase_rate(points, np.array([t_k - 1e-9, t_k + 1e-9]))
+    assert rate[0] == 0.0 and rate[1] == pytest.approx(sign * model_run.FSTEP * model_run.FREF)
+
+
+def test_reference_stop_and_return():
+    tstop = model_run.T_DIST + model_run.T_STOP + 300e-9
+    lines, (t_d, t_back, move), _ = model_run.reference_wave("ref_stop", tstop)
+    assert move == 0.0
+    words = " ".join(l.lstrip("+ ") for l in lines if l.startswith(("VREF ", "+ ")))
+    nums = [float(w) for w in words.split("PWL(")[1].rstrip(")").split()]
+    t, v = np.array(nums[0::2]), np.array(nums[1::2])
+    gap = (t > t_d + 0.6e-8) & (t < t_back - 1e-12)
+    assert not np.any(gap)                                       # held low, no edge
+    assert t_back - t_d >= model_run.T_STOP
+    # back on its own grid: the first rising edge after the gap is a grid edge
+    grid = (t_back - model_run.TREF0) * model_run.FREF
+    assert grid == pytest.approx(round(grid), abs=1e-6)
+    assert any(l.startswith("VREFON REFON 0 PWL(") for l in lines)
+
+
+def test_reference_phase_must_not_fall():
+    with pytest.raises(MeasureError):
+        model_run.ref_transitions([(0.0, 0.0), (1e-9, -1.0)], 2e-9)   # 1 cycle in 1 ns back
+
+
+def test_errors_follow_the_reference_frequency():
+    # REF 1 % fast: the main ring's offset against N x REF is DFM less 8 MHz; a ring with DFM
+    # 8 MHz locks at the zero-offset lock point
+    run = {"thr": np.array([model_run.replica_lock_theta(P, rate=1e6)]),
+           "thm": np.array([0.0]), "dfm": np.array([8.0])}
+    e_r, e_m = model_run.errors(run, P, rate=1e6)
+    assert e_r[0] == pytest.approx(0.0, abs=1e-9) and e_m[0] == pytest.approx(0.0, abs=1e-9)
+    e_r0, e_m0 = model_run.errors(run, P)
+    assert abs(e_m0[0]) > 10.0                                   # without the rate: off by asin
+    # the replica's lock point moves by N x rate over the divider delay and Q0 / I_CP
+    shift = model_run.replica_lock_theta(P, rate=1e6) - model_run.replica_lock_theta(P)
+    assert shift == pytest.approx(8 * 1e6 * (280e-12 + 0.5e-15 / 17e-6), rel=1e-6)
+
+
+def test_lock_time_or_best_unsettled():
+    t = np.arange(0, 3e-6, 1e-9)
+    run = {"t": t, "thr": np.full(t.size, model_run.replica_lock_theta(P)),
+           "thm": np.where(t < 1e-6, 0.0, 0.2), "dfm": np.zeros(t.size)}
+    got, why = model_run.lock_time_or_best(run, P, 0.0, t[-1])
+    assert got is None and "not settled" in why and "0.999 us from 0.000 us" in why
+    run["thm"] = np.where(t < 1e-6, 0.2, 0.0)
+    got, why = model_run.lock_time_or_best(run, P, 0.0, t[-1])
+    assert got == pytest.approx(1e-6, abs=2e-9) and why == ""
+
+
+def test_deck_carries_trim_offset_and_reference(tmp_path):
+    p = dict(tuning_points(), inj=(0.875, 1.25), r_pre=12e3, r=16e3, c1=14e-12, c2=1.4e-12,
+             v_pre=0.89, div_delay=280e-12, pfd_overlap=390e-12, icp=40e-6, q0=2e-15,
+             trim_step=0.00088)
+    path = model_run.write_deck(str(tmp_path), "d", p, 1.8, ["* controls"], {"THR": 0.0}, 1e-6,
+                                moff=0.02)
+    text = open(path).read()
+    ringm = [l for l in text.splitlines() if l.startswith(".model ringm ")][0]
+    ringr = [l for l in text.splitlines() if l.startswith(".model ringr ")][0]
+    assert " MOFF=0.02 " in ringm + " " and " TSTEP=0.00088 " in ringm + " "
+    assert " MOFF=0 " in ringr + " " and " TMID=64 " in ringr + " "
+    assert "VREF REFA 0 PULSE(" in text and "* REFERENCE" not in text and "* CONTROL" not in text
+
+
+def test_disturb_figures_slip_and_locked(capsys):
+    # a record locked before a REF move of +1/2 cycle at t_d, the main ring half an output
+    # cycle (one lock period) on at the end, locked low for 100 ns: slip 180 deg, locked fell
+    p = dict(P, inj=(0.875, 1.25))
+    t_d, t_from = 1e-6, 1.005e-6
+    t = np.arange(0, 3e-6, 1e-9)
+    run = {"t": t, "thr": np.full(t.size, model_run.replica_lock_theta(p)),
+           "thm": np.where(t < 1.2e-6, 0.0, 0.5), "dfm": np.zeros(t.size),
+           "locked": np.where((t > 1.1e-6) & (t < 1.2e-6), 0.0, 1.8)}
+    for b in range(7):
+        run[f"mt{b}"] = np.full(t.size, 1.8 * ((64 >> b) & 1))
+    points = [(0.0, 0.0), (t[-1], 0.0)]
+    out = model_run.disturb_figures(run, p, 1.8, "ref_early", (t_d, t_from, 0.5), points)
+    assert out["slip_ref_early_deg"] == pytest.approx(180.0, abs=1e-6)
+    assert out["locked_fell_ref_early"] == 1.0
+    assert out["recover_ref_early_us"] == pytest.approx(0.0, abs=1e-3)   # within 5 deg throughout
+    assert "locked fell 0.101 us after" in capsys.readouterr().out
+    # the ring back where it was: no slip; locked high throughout
+    run["thm"] = np.zeros(t.size)
+    run["locked"] = np.full(t.size, 1.8)
+    out = model_run.disturb_figures(run, p, 1.8, "ref_early", (t_d, t_from, 0.5), points)
+    assert out["slip_ref_early_deg"] == pytest.approx(0.0, abs=1e-6)
+    assert out["locked_fell_ref_early"] == 0.0

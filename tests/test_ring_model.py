@@ -2,7 +2,9 @@
 and run in ngspice): four rings with known free-running offsets and starting phases, injection
 on, 300 ns. K_HIGH = 8 MHz (1 % of 800 MHz) ahead of the lock point, K_LOW = 16 MHz behind it:
 w = 1/3 of the lock period (half an output cycle), so the unstable point lies 1/6 of an
-output cycle ahead of the lock point at 0 (a sine pull would put it at 1/4, midway)."""
+output cycle ahead of the lock point at 0 (a sine pull would put it at 1/4, midway).
+The trim and REF's phase input: free-running rings (no injection) at known trim codes,
+offsets MOFF and a ramp of phi_ref run at the frequency of the ring model's equation."""
 import os
 import shutil
 
@@ -28,12 +30,13 @@ CASES = [(+4.0, 0.0, float(model_run.main_lock_theta(4.0, P))),
 
 def deck(osdi):
     lines = ["* ring model pull test", ".control", f"pre_osdi {osdi}", ".endc",
-             "VC VC 0 0.9", "VB B 0 0", "VEN EN 0 1", "VINJ INJ 0 1"]
+             "VC VC 0 0.9", "VB B 0 0", "VHI HI 0 1.8", "VEN EN 0 1", "VINJ INJ 0 1"]
     ic = []
     for k, (df, th0, _) in enumerate(CASES):
         f = FNOM + df * 1e6
         bands = " ".join(f"F{b}={f:.9g}" for b in range(16))
-        lines += [f"N{k} VC B B B B EN INJ TH{k} DF{k} ring{k}", f"R{k} TH{k} 0 1e12", f"RD{k} DF{k} 0 1e6",
+        lines += [f"N{k} VC B B B B B B B B B B HI EN INJ B TH{k} DF{k} ring{k}", f"R{k} TH{k} 0 1e12",
+                  f"RD{k} DF{k} 0 1e6",
                   f".model ring{k} ugari_ring_phase FNOM={FNOM:.9g} VDD=1.8 VMID=0.9 {bands} "
                   f"K_HIGH=8e6 K_LOW=16e6 LOCKS=2 THETA0=0"]
         ic.append(f"v(TH{k})={th0:.9g}")
@@ -60,3 +63,59 @@ def test_ring_model_reaches_its_lock_point(record, k):
     # settled: the last 50 ns within 1e-4 of an output cycle of the lock point
     last = record["t"] > 250e-9
     assert np.max(np.abs(th[last] - want)) < 1e-4, (df, th0, th[last][-1], want)
+
+
+# --- trim code, MOFF and REF's phase (no injection) -------------------------------------------
+
+# (trim code, MOFF, d(phi_ref)/dt in Hz): theta' = FNOM (MOFF + TSTEP (code - 64)) - N rate
+TSTEP = 0.001
+FREE = [(64, 0.0, 0.0), (64 + 10, 0.0, 0.0), (64 - 20, 0.02, 0.0), (64 + 10, 0.0, 1e6), (127, 0.0, 0.0)]
+
+
+def free_deck(osdi, k):
+    """One free-running ring of FREE[k] (a deck each: in one deck the five rings' time step,
+    set by the fastest, left the ring at rest crawling at about 63 ns)."""
+    code, moff, rate = FREE[k]
+    lines = ["* ring model trim test", ".control", f"pre_osdi {osdi}", ".endc",
+             "VC VC 0 0.9", "VB B 0 0", "VEN EN 0 1", "VINJ INJ 0 0"]
+    bands = " ".join(f"F{b}={FNOM:.9g}" for b in range(16))
+    trims = []
+    for bit in range(7):
+        lines.append(f"VT{bit} T{bit} 0 {1.8 * ((code >> bit) & 1)}")
+        trims.append(f"T{bit}")
+    lines += [f"VP P 0 PWL(0 0 100n {rate * 100e-9:.9g})",
+              f"N0 VC B B B B {' '.join(trims)} EN INJ P TH DF free",
+              "R0 TH 0 1e12", "RD DF 0 1e6",
+              f".model free ugari_ring_phase FNOM={FNOM:.9g} VDD=1.8 VMID=0.9 {bands} "
+              f"K_HIGH=8e6 K_LOW=16e6 LOCKS=2 THETA0=0 TSTEP={TSTEP} TMID=64 MOFF={moff} N=8"]
+    # the model deck's tolerances (with reltol 1e-6, and with these at code 64 under REF's ramp,
+    # where theta + N phi_ref stays exactly constant while theta ramps, the run crawled: a
+    # case that the model's loop, whose rings follow VCTRL, does not hold for long)
+    lines += [".options method=trap reltol=1e-5 abstol=1e-15 vntol=1e-9", ".tran 0.1n 100n 0 0.1n uic",
+              ".control", "set num_threads=1", "run", "wrdata free.dat v(TH) v(DF)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture(scope="module")
+def free_records(tmp_path_factory):
+    if shutil.which("openvaf") is None or shutil.which("ngspice") is None:
+        pytest.fail("openvaf and ngspice are needed for the ring model's test")
+    folder = str(tmp_path_factory.mktemp("ring_free"))
+    osdi = model_run.compile_ring(folder)
+    out = []
+    for k in range(len(FREE)):
+        kept = run_deck(folder, f"free{k}", free_deck(os.path.basename(osdi), k), ["free.dat"])
+        out.append(read_columns(kept["free.dat"], ["th", "df"]))
+    return out
+
+
+@pytest.mark.parametrize("k", range(len(FREE)))
+def test_ring_model_trim_offset_and_reference_phase(free_records, k):
+    code, moff, rate = FREE[k]
+    rec = free_records[k]
+    sel = rec["t"] > 20e-9
+    slope = np.polyfit(rec["t"][sel], rec["th"][sel], 1)[0]
+    want = FNOM * (moff + TSTEP * (code - 64)) - 8 * rate
+    assert slope == pytest.approx(want, abs=1e3), (code, moff, rate, slope, want)
+    # DF is the offset against FNOM (the trim and MOFF in it, REF's ramp not)
+    assert rec["df"][-1] == pytest.approx((want + 8 * rate) * 1e-6, abs=1e-6)

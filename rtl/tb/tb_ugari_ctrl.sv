@@ -1,12 +1,16 @@
 `timescale 1ns/1ps
 // tb_ugari_ctrl: self-checking bench of ugari_ctrl, the loops closed around ugari_loop_model
-// (the behavioural replica loop: tuning-table ring, divide-by-8, PFD, pump, filter, preset,
-// standby). Each case checks its outcome; at the end it prints one line "failures = N" and
-// nothing else with an equals sign: one words-only line per case, and one per failed check.
+// (the behavioural loop: both rings from the measured tuning, dividers, PFD, pump, filter,
+// preset, injection, trim, standby; its parameters generated from a model-bench run). Each
+// case checks its outcome; at the end it prints one line "failures = N" and nothing else
+// with an equals sign: one words-only line per case, and one per failed check.
 //
 // Checks that hold in every case (monitors):
-//   - at every rising INJ_EN, the replica is locked in the model: the last PFD pulse is under
-//     5 % of a REF period and the last FB period within 1 % of REF's;
+//   - at every rising INJ_EN, the replica is locked in the model (the last PFD pulse under
+//     5 % of a REF period and the last FB period within 1 % of REF's) and, unless the trim
+//     is overridden, the main ring's free-running frequency is within TRIM_TOL of 8 x REF;
+//   - every INJ_EN edge comes with REF low, at least 1 ns after REF's rising edge (outside
+//     ugari_pulse's window, 160 to 470 ps after that edge);
 //   - INJ_EN is never high without CP_EN and EN, nor while LF_PRE is high;
 //   - iq_clk stays low.
 module tb_ugari_ctrl;
@@ -18,31 +22,55 @@ module tb_ugari_ctrl;
   logic [7:0] reg_wdata = 8'h00;
   logic       reg_we = 1'b0;
   logic [7:0] reg_rdata;
-  logic       en, cp_en, inj_en, lf_pre, iq_clk, locked, cal_fail, fb;
+  logic       en, cp_en, inj_en, lf_pre, iq_clk, locked, cal_fail, fb, mfb;
   logic [3:0] band;
   logic [4:0] qtrim;
+  logic [6:0] mtrim;
 
   real tref_ns = 10.0;
+  real ref_dt = 0.0;                   // one REF period lengthened by this (ns): a phase jump
+  bit  ref_stop = 1'b0;                // REF held low while set
+  real t_ref_last = -1.0e9;            // last rising REF edge, ns
 
   ugari_ctrl dut (
-    .clk(clk), .rst_n(rst_n), .fb(fb), .standby(standby), .iq_out(iq_out),
+    .clk(clk), .rst_n(rst_n), .fb(fb), .mfb(mfb), .standby(standby), .iq_out(iq_out),
     .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
-    .en(en), .cp_en(cp_en), .inj_en(inj_en), .lf_pre(lf_pre), .band(band), .qtrim(qtrim),
-    .iq_clk(iq_clk), .locked(locked), .cal_fail(cal_fail)
+    .en(en), .cp_en(cp_en), .inj_en(inj_en), .lf_pre(lf_pre), .band(band), .mtrim(mtrim),
+    .qtrim(qtrim), .iq_clk(iq_clk), .locked(locked), .cal_fail(cal_fail)
   );
 
   ugari_loop_model model (
-    .ref_clk(clk), .en(en), .cp_en(cp_en), .lf_pre(lf_pre), .band(band), .fb(fb)
+    .ref_clk(clk), .en(en), .cp_en(cp_en), .lf_pre(lf_pre), .inj_en(inj_en), .band(band),
+    .mtrim(mtrim), .fb(fb), .mfb(mfb)
   );
 
-  // REF
-  always #(tref_ns / 2.0) clk = ~clk;
+  // REF: half periods of tref_ns / 2; one period stretched or shrunk by ref_dt (a phase jump
+  // of ref_dt), and held low while ref_stop is set
+  initial begin
+    real h;
+    forever begin
+      h = 0.5 * (tref_ns + ref_dt);
+      ref_dt = 0.0;
+      #(h) clk = 1'b1;
+      t_ref_last = $realtime;
+      #(h) clk = 1'b0;
+      if (ref_stop) wait (!ref_stop);
+    end
+  end
+
+  `include "ugari_loop_params.svh"
+
+  // the main ring's trim after calibration: 8 x REF within two half counts of MFB over the
+  // longest span (2^9 REF cycles at the reset setting) and one trim step
+  localparam real TRIM_TOL = 2.0 / 1024.0 + P_TSTEP;
 
   // ---------------------------------------------------------------- bookkeeping
   int    failures = 0;
   int    case_fail = 0;
   string case_name = "";
-  int    inj_rises = 0, lfpre_rises = 0, band_changes = 0, locked_falls = 0;
+  int    inj_rises = 0, lfpre_rises = 0, band_changes = 0, locked_falls = 0, trim_runs = 0;
+  real   main_err_at_inj = 0.0;         // the main ring's free-running error at the last rising INJ_EN
+  real   main_err_max = 0.0;            // its largest magnitude over the bench
   int    band_min = 15, band_max = 0;
   real   t_inj_rise = 0.0;
   real   perr_at_inj = 0.0;            // the model's last PFD pulse at the last rising INJ_EN
@@ -62,6 +90,7 @@ module tb_ugari_ctrl;
     lfpre_rises = 0;
     band_changes = 0;
     locked_falls = 0;
+    trim_runs = 0;
     band_min = band;
     band_max = band;
   endtask
@@ -80,12 +109,47 @@ module tb_ugari_ctrl;
     model_locked = (e < 0.05 * tref_ns) && (p < 0.01 * tref_ns);
   endfunction
 
+  // the main ring's free-running error against 8 x REF (relative), the replica at 8 x REF
+  function automatic real main_err();
+    main_err = model.mfactor(mtrim) - 1.0;
+  endfunction
+
   always @(posedge inj_en) begin
+    real e;
     inj_rises++;
     t_inj_rise = $realtime;
     perr_at_inj = model.perr_ns;
     check(model_locked(), $sformatf("injection enabled before the replica locked (PFD pulse %0.3f ns, FB period %0.3f ns, REF %0.3f ns)",
                                     model.perr_ns, model.fb_period_ns, tref_ns));
+    e = main_err();
+    main_err_at_inj = e;
+    if (dut.u_regs.tovr_en !== 1'b1) begin
+      if (e < 0.0) e = -e;
+      if (e > main_err_max) main_err_max = e;
+      check(e <= TRIM_TOL, $sformatf("injection enabled with the main ring %0.3f %% off 8 x REF (trim code %0d)",
+                                     100.0 * main_err_at_inj, mtrim));
+    end
+  end
+  // INJ_EN changes away from ugari_pulse's window
+  always @(inj_en) begin
+    if (rst_n === 1'b1 && $realtime > 0.0)
+      check(clk === 1'b0 && ($realtime - t_ref_last) >= 1.0,
+            $sformatf("INJ_EN changed %0.3f ns after REF's rising edge, with REF %b",
+                      $realtime - t_ref_last, clk));
+  end
+  // trim searches: their count in a case, and the length of the last one (TSET with bit 6 on
+  // trial until LOCKED or FAIL)
+  real   t_trim0 = 0.0, t_trim_len = 0.0;
+  bit    in_trim = 1'b0;
+  always @(dut.u_seq.state) begin
+    if (dut.u_seq.state == 4'd12 && dut.u_seq.tbit == 3'd6 && !dut.u_seq.tzero && !in_trim) begin
+      trim_runs++;
+      t_trim0 = $realtime;
+      in_trim = 1'b1;
+    end else if (in_trim && dut.u_seq.state != 4'd12 && dut.u_seq.state != 4'd11) begin
+      t_trim_len = $realtime - t_trim0;
+      in_trim = 1'b0;
+    end
   end
   always @(posedge lf_pre) lfpre_rises++;
   always @(negedge locked) locked_falls++;
@@ -127,13 +191,16 @@ module tb_ugari_ctrl;
   endtask
 
   // reset ugari_ctrl and the model: filter at v0 (0 V: discharged), divider start phase ph
-  task automatic cold(input real tref, input real scl, input real ph, input real v0);
+  task automatic cold(input real tref, input real scl, input real ph, input real v0,
+                      input real moff = 0.0);
     rst_n = 1'b0;
     standby = 1'b0;
     reg_we = 1'b0;
     tref_ns = tref;
     model.scale = scl;
     model.phi0 = ph;
+    model.mphi0 = ph + 0.37;
+    model.moff = moff;
     cycles(4);
     model.init(v0);
     cycles(4);
@@ -141,6 +208,22 @@ module tb_ugari_ctrl;
     cycles(4);
     band_min = band;
     band_max = band;
+  endtask
+
+  // leave standby at a falling REF edge; t0 is that time, tw the time to INJ_EN's rise (ns,
+  // at most tmax_ns), or -1
+  task automatic leave_standby(input real tmax_ns, output real t0, output real tw);
+    @(negedge clk);
+    standby = 1'b0;
+    t0 = $realtime;
+    tw = -1.0;
+    while ($realtime - t0 < tmax_ns) begin
+      @(posedge clk);
+      if (inj_en === 1'b1) begin
+        tw = $realtime - t0;
+        break;
+      end
+    end
   endtask
 
   // wait for locked high, at most tmax_ns; returns the time waited (ns), or -1
@@ -174,6 +257,22 @@ module tb_ugari_ctrl;
     end
   endfunction
 
+  // The band search's choice: the band nearest 8 x REF at mid-range VCTRL, or the band on the
+  // other side of the target when the search can't tell the two apart: at a reversal it
+  // compares |d| / 2^k of the two bands, each read at the shortest window that gave |d| >= 2,
+  // so errors less than one count of a 2^5 window apart (3.1 %) may rank either way.
+  function automatic bit band_ok(input real tref, input int b);
+    real target, eb, ebest;
+    int  best;
+    target = 1000.0 / tref;
+    best = best_band(tref);
+    eb = (model.f_fb_mhz(4'(b), 0.9) - target) / target;
+    ebest = (model.f_fb_mhz(4'(best), 0.9) - target) / target;
+    if (b == best) band_ok = 1'b1;
+    else if (b < 0 || b > 15 || (b != best - 1 && b != best + 1) || eb * ebest > 0.0) band_ok = 1'b0;
+    else band_ok = ((eb < 0.0 ? -eb : eb) - (ebest < 0.0 ? -ebest : ebest)) < 1.0 / 32.0;
+  endfunction
+
   // ---------------------------------------------------------------- cases
   task automatic case_cold(input string name, input real tref, input real ph);
     real t;
@@ -181,19 +280,19 @@ module tb_ugari_ctrl;
     begin_case(name);
     cold(tref, 1.0, ph, 0.0);
     exp_band = best_band(tref);
-    wait_locked(30000.0, t);
-    check(t > 0.0, "no lock within 30 us");
+    wait_locked(60000.0, t);
+    check(t > 0.0, "no lock within 60 us");
     cycles(400);                       // held lock
     check(locked === 1'b1 && inj_en === 1'b1 && cp_en === 1'b1 && en === 1'b1 && lf_pre === 1'b0,
           "outputs after lock not EN, CP_EN, INJ_EN high and LF_PRE low");
-    check(band == 4'(exp_band), $sformatf("band %0d, expected %0d", band, exp_band));
+    check(band_ok(tref, band), $sformatf("band %0d, expected %0d", band, exp_band));
     check(band_max == 8 && band < 8, "search did not run down from the start band 8");
     check(cal_fail === 1'b0, "cal_fail set");
     check(inj_rises == 1, $sformatf("INJ_EN rose %0d times", inj_rises));
     check(model_locked(), "replica not locked at the end");
     check(model.vint > 0.4 && model.vint < 1.4, "VCTRL out of the control range at lock");
-    end_case($sformatf("REF %0.1f MHz, band %0d, locked after %0.2f us, VCTRL %0.3f V, PFD pulse %0.3f ns at INJ_EN",
-                       1000.0 / tref, band, t / 1000.0, model.vint, perr_at_inj));
+    end_case($sformatf("REF %0.1f MHz, band %0d, locked after %0.2f us (the trim search %0.2f us of it), VCTRL %0.3f V, PFD pulse %0.3f ns at INJ_EN",
+                       1000.0 / tref, band, t / 1000.0, t_trim_len / 1000.0, model.vint, perr_at_inj));
   endtask
 
   task automatic case_search_up();
@@ -206,12 +305,12 @@ module tb_ugari_ctrl;
     reg_write(4'h9, 8'h01);            // restart
     cycles(3);
     band_min = band; band_max = band;
-    wait_locked(30000.0, t);
-    check(t > 0.0, "no lock within 30 us");
+    wait_locked(60000.0, t);
+    check(t > 0.0, "no lock within 60 us");
     reg_read(4'h2, d);
     check(d == 8'h00, "START_BAND did not read back 0");
     check(band_min == 0, "search did not start at band 0");
-    check(band == 4'(best_band(10.0)), $sformatf("band %0d, expected %0d", band, best_band(10.0)));
+    check(band_ok(10.0, band), $sformatf("band %0d, expected %0d", band, best_band(10.0)));
     check(band_max <= band + 1, "search went past the band above the target");
     end_case($sformatf("REF 100 MHz, search from band %0d up to band %0d, locked after %0.2f us",
                        band_min, band, t / 1000.0));
@@ -229,8 +328,8 @@ module tb_ugari_ctrl;
     reg_write(4'h9, 8'h01);
     cycles(3);
     band_changes = 0; band_min = band; band_max = band;
-    wait_locked(30000.0, t);
-    check(t > 0.0, "no lock within 30 us");
+    wait_locked(60000.0, t);
+    check(t > 0.0, "no lock within 60 us");
     check(band == 4'd1, $sformatf("band %0d, expected 1", band));
     check(band_min == 1 && band_max == 1, "the search left band 1: a one-count flip was trusted");
     reg_read(4'h8, d);
@@ -263,8 +362,8 @@ module tb_ugari_ctrl;
     int  i;
     begin_case("drift_tracked");
     cold(10.0, 1.0, 0.7, 0.0);
-    wait_locked(30000.0, t);
-    check(t > 0.0, "no lock within 30 us");
+    wait_locked(60000.0, t);
+    check(t > 0.0, "no lock within 60 us");
     cycles(100);
     locked_falls = 0; inj_rises = 0;
     // the ring slows by 2 % over 8 us (a temperature drift): the loop follows, lock holds
@@ -291,11 +390,11 @@ module tb_ugari_ctrl;
       end
     end
     check(tl > 0.0, "loss of lock not detected within 3 us");
-    wait_locked(30000.0, t);
-    check(t > 0.0, "no relock within 30 us");
+    wait_locked(60000.0, t);
+    check(t > 0.0, "no relock within 60 us");
     cycles(400);
     check(lfpre_rises >= 1, "no new band search (LF_PRE) after loss of lock");
-    check(band == 4'(best_band(12.5)), $sformatf("band %0d, expected %0d", band, best_band(12.5)));
+    check(band_ok(12.5, band), $sformatf("band %0d, expected %0d", band, best_band(12.5)));
     check(locked === 1'b1 && inj_en === 1'b1 && cal_fail === 1'b0, "not locked with injection after relock");
     end_case($sformatf("REF 100 to 80 MHz, INJ_EN and locked low after %0.2f us, band %0d, locked again %0.2f us later, PFD pulse %0.3f ns at INJ_EN",
                        tl / 1000.0, band, t / 1000.0, perr_at_inj));
@@ -303,13 +402,14 @@ module tb_ugari_ctrl;
 
   task automatic case_standby();
     real t, t0, v0, v1, tw;
-    int  b0;
+    int  b0, c0;
     begin_case("standby_and_fast_relock");
-    cold(11.111, 1.0, 0.1, 0.0);
-    wait_locked(30000.0, t);
-    check(t > 0.0, "no lock within 30 us");
+    cold(11.111, 1.0, 0.1, 0.0, 0.02);
+    wait_locked(60000.0, t);
+    check(t > 0.0, "no lock within 60 us");
     cycles(200);
     b0 = band;
+    c0 = mtrim;
     standby = 1'b1;
     cycles(4);
     check(en === 1'b0 && cp_en === 1'b0 && lf_pre === 1'b0 && inj_en === 1'b0 && locked === 1'b0,
@@ -319,37 +419,42 @@ module tb_ugari_ctrl;
     v1 = model.vint;
     check(band == 4'(b0), "band not kept in standby");
     check((model.vint - v0) < 0.001 && (v0 - model.vint) < 0.001, "VCTRL not held in standby");
-    lfpre_rises = 0; band_changes = 0; inj_rises = 0;
-    model.phi0 = 0.6;                  // the divider restarts at another phase
-    @(negedge clk);
-    standby = 1'b0;
-    t0 = $realtime;
-    tw = -1.0;
-    while ($realtime - t0 < 5000.0) begin
-      @(posedge clk);
-      if (inj_en === 1'b1) begin
-        tw = $realtime - t0;
-        break;
-      end
-    end
+    lfpre_rises = 0; band_changes = 0; inj_rises = 0; trim_runs = 0;
+    model.phi0 = 0.6;                  // the dividers restart at other phases
+    model.mphi0 = 0.15;
+    leave_standby(5000.0, t0, tw);
     check(tw > 0.0, "INJ_EN not raised within 5 us of leaving standby");
     check(tw < 2000.0, "INJ_EN later than 2 us after leaving standby");
     check(lfpre_rises == 0 && band_changes == 0, "a band search ran after standby");
     cycles(200);
     check(locked === 1'b1 && band == 4'(b0), "not locked in the kept band after standby");
-    end_case($sformatf("band %0d before standby and %0d after, VCTRL moved %0.2f mV in 5 us, INJ_EN %0.2f us after standby ended, LF_PRE rose %0d times, PFD pulse %0.3f ns at INJ_EN",
-                       b0, band, 1000.0 * (v1 - v0), tw / 1000.0, lfpre_rises, perr_at_inj));
+    check(trim_runs == 0 && mtrim == 7'(c0), "trim code not kept, or a trim search ran after standby");
+    end_case($sformatf("band %0d before standby and %0d after, trim code %0d before and %0d after, VCTRL moved %0.2f mV in 5 us, INJ_EN %0.2f us after standby ended, LF_PRE rose %0d times, PFD pulse %0.3f ns at INJ_EN",
+                       b0, band, c0, mtrim, 1000.0 * (v1 - v0), tw / 1000.0, lfpre_rises, perr_at_inj));
   endtask
 
   task automatic case_registers();
     logic [7:0] d;
-    real t;
+    real t, tref;
+    int  ob, OVR_LO;
     begin_case("register_access");
     cold(10.0, 1.0, 0.4, 0.0);
     cycles(4);
     reg_read(4'h0, d);  check(d == 8'h55, "ID does not read 0x55");
     reg_read(4'h3, d);  check(d == 8'h84, "KWIN reset value not k_min 4, k_max 8");
     reg_read(4'h4, d);  check(d == 8'h25, "LOCKCFG reset value not k_lock 5, two windows");
+    reg_read(4'hB, d);  check(d[7] == 1'b0, "TRIM override on after reset");
+    reg_read(4'hC, d);  check(d == 8'h94, "TRIMCFG reset value not k_tmin 4, k_tmax 9");
+    reg_write(4'hC, 8'hB1);
+    reg_read(4'hC, d);  check(d == 8'hA2, "TRIMCFG write not clamped to k_tmin 2, k_tmax 10");
+    reg_write(4'hC, 8'h94);
+    reg_write(4'h4, 8'h38);
+    reg_read(4'h4, d);  check(d == 8'h16, "LOCKCFG write k_lock 8, three windows not clamped to k_lock 6, one window");
+    reg_write(4'h4, 8'h45);
+    reg_read(4'h4, d);  check(d == 8'h25, "LOCKCFG write k_lock 5, four windows not clamped to two windows");
+    reg_write(4'h4, 8'h73);
+    reg_read(4'h4, d);  check(d == 8'h73, "LOCKCFG k_lock 3, seven windows did not read back");
+    reg_write(4'h4, 8'h25);
     reg_read(4'h5, d);  check(d == 8'h10 && qtrim == 5'd16, "QTRIM reset value not 16");
     reg_write(4'h5, 8'h07);
     reg_read(4'h5, d);  check(d == 8'h07 && qtrim == 5'd7, "QTRIM write not on qtrim");
@@ -361,49 +466,331 @@ module tb_ugari_ctrl;
     cycles(4);
     reg_read(4'h6, d);  check(d[7] == 1'b1, "iq_out not seen in STATUS");
     iq_out = 1'b0;
-    // band override: band 1 also reaches 800 MHz (VCTRL near 1.13 V); the search would take 2
-    reg_write(4'h1, 8'h81);
+    OVR_LO = $rtoi(P_BAND_800) - 1;
+    // band override: a REF that two adjacent bands reach within the tuning curve's points;
+    // the search takes the one nearer at mid-range VCTRL, the override the other
+    tref = 8000.0 / (0.5 * (model.fring(4'(OVR_LO + 1), P_V1) + model.fring(4'(OVR_LO), P_V5)));
+    tref_ns = tref;
+    ob = (best_band(tref) == OVR_LO) ? OVR_LO + 1 : OVR_LO;
+    reg_write(4'h1, 8'h80 | 8'(ob));
     reg_write(4'h9, 8'h01);
     cycles(3);
     band_min = band; band_max = band;
-    check(band == 4'd1, "override band not on the band output");
-    wait_locked(30000.0, t);
-    check(t > 0.0, "no lock with the override band within 30 us");
-    check(band_min == 1 && band_max == 1, "band moved away from the override");
+    check(band == 4'(ob), "override band not on the band output");
+    wait_locked(60000.0, t);
+    check(t > 0.0, "no lock with the override band within 60 us");
+    check(band_min == ob && band_max == ob, "band moved away from the override");
     reg_read(4'h6, d);  check(d[3:0] == 4'd7 && d[4] == 1'b1 && d[5] == 1'b0 && d[6] == 1'b1,
                               "STATUS not LOCKED, locked, band valid");
-    reg_read(4'h7, d);  check(d == 8'h51, "BAND register not band 1 with k 5 in use");
-    reg_read(4'h1, d);  check(d == 8'h81, "BAND_OVR did not read back");
+    reg_read(4'h7, d);  check(d == (8'h50 | 8'(ob)), "BAND register not the override band with k 5 in use");
+    reg_read(4'h1, d);  check(d == (8'h80 | 8'(ob)), "BAND_OVR did not read back");
     // override off, restart: the search (windows 2^6 .. 2^9) finds band 2
     reg_write(4'h1, 8'h00);
     reg_write(4'h9, 8'h01);
     cycles(3);
-    wait_locked(30000.0, t);
+    wait_locked(60000.0, t);
     check(t > 0.0, "no lock after the override was cleared");
-    check(band == 4'(best_band(10.0)), $sformatf("band %0d after the search, expected %0d", band, best_band(10.0)));
-    end_case("ID, reset values, QTRIM, KWIN clamp and read-back, iq_out, override, STATUS, BAND, restart");
+    check(band_ok(tref, band), $sformatf("band %0d after the search, expected %0d", band, best_band(tref)));
+    end_case($sformatf("ID, reset values, QTRIM, KWIN clamp and read-back, iq_out, override band %0d at REF %0.2f MHz, STATUS, BAND, restart",
+                       ob, 1000.0 / tref));
   endtask
 
-  initial begin
+
+  // ---------------------------------------------------------------- main ring cases
+  // the trim code the search should find: the one nearest the main ring's offset
+  function automatic int ideal_code(input real moff);
+    real c;
+    c = 64.0 - moff / P_TSTEP;
+    ideal_code = $rtoi(c + 0.5);
+    if (ideal_code < 0) ideal_code = 0;
+    if (ideal_code > 127) ideal_code = 127;
+  endfunction
+
+  // the main ring held at a lock point: |x| within 5 output degrees at REF's edge
+  function automatic bit main_locked();
+    real x;
+    x = model.mx;
+    if (x < 0.0) x = -x;
+    main_locked = inj_en === 1'b1 && (x < 5.0 / 360.0);
+  endfunction
+
+  // wait for the main ring to be held within 5 degrees for 20 REF cycles; time or -1
+  task automatic wait_main_locked(input real tmax_ns, output real t);
+    real t0, tin;
+    int  n;
+    t0 = $realtime;
+    t = -1.0;
+    n = 0;
+    tin = 0.0;
+    while ($realtime - t0 < tmax_ns) begin
+      @(posedge clk);
+      #1;
+      if (main_locked()) begin
+        if (n == 0) tin = $realtime - t0;
+        n++;
+        if (n >= 20) begin
+          t = tin;
+          break;
+        end
+      end else begin
+        n = 0;
+      end
+    end
+  endtask
+
+  task automatic case_trim(input string name, input real moff);
+    real t, tl, t0;
+    int  want;
+    logic [7:0] d;
+    begin_case(name);
+    cold(10.0, 1.0, 0.35, 0.0, moff);
+    t0 = $realtime;
+    wait_locked(60000.0, t);
+    check(t > 0.0, "no lock within 60 us");
+    want = ideal_code(moff);
+    check(mtrim >= want - 2 && mtrim <= want + 2,
+          $sformatf("trim code %0d, the main ring's offset wants %0d", mtrim, want));
+    check(trim_runs == 1, $sformatf("%0d trim searches", trim_runs));
+    wait_main_locked(2000.0, tl);
+    check(tl >= 0.0, "the main ring not held at a lock point within 2 us of lock");
+    cycles(300);
+    check(locked === 1'b1 && inj_en === 1'b1 && cal_fail === 1'b0, "not locked with injection after the trim");
+    reg_read(4'hB, d);  check(d == {1'b0, mtrim}, "TRIM register does not read the code in use");
+    reg_read(4'hA, d);  check(d[4] == 1'b1 && d[0] == 1'b0, "FLAGS not trim valid without trim_fail");
+    end_case($sformatf("main ring offset %0.2f %%, trim code %0d (nearest %0d) after a search of %0.2f us, main ring %0.3f %% off 8 x REF at INJ_EN, locked after %0.2f us, main ring held %0.2f us later",
+                       100.0 * moff, mtrim, want, t_trim_len / 1000.0, 100.0 * main_err_at_inj, t / 1000.0, tl / 1000.0));
+  endtask
+
+  task automatic case_trim_fail(input string name, input real moff);
+    real t0;
+    logic [7:0] d;
+    begin_case(name);
+    cold(10.0, 1.0, 0.35, 0.0, moff);
+    t0 = $realtime;
+    while ($realtime - t0 < 80000.0 && cal_fail !== 1'b1) @(posedge clk);
+    check(cal_fail === 1'b1, "cal_fail not set within 80 us");
+    cycles(500);
+    check(cal_fail === 1'b1 && locked === 1'b0, "cal_fail not held, or locked high");
+    check(inj_rises == 0 && inj_en === 1'b0, "INJ_EN raised for a main ring that no trim code reaches");
+    check((moff > 0.0) ? (mtrim == 7'd0) : (mtrim == 7'd127),
+          $sformatf("trim code %0d at the failure, not the end code", mtrim));
+    reg_read(4'hA, d);  check(d[0] == 1'b1, "FLAGS does not show trim_fail");
+    reg_read(4'h6, d);  check(d[5] == 1'b1 && d[3:0] == 4'd10, "STATUS does not show FAIL and cal_fail");
+    end_case($sformatf("main ring offset %0.2f %% beyond the trim's range, trim_fail and cal_fail after %0.2f us at code %0d, INJ_EN rose %0d times",
+                       100.0 * moff, ($realtime - t0) / 1000.0, mtrim, inj_rises));
+  endtask
+
+  // the trim override: the code from the register, no search
+  task automatic case_trim_override();
+    real t;
+    logic [7:0] d;
+    begin_case("trim_override");
+    cold(10.0, 1.0, 0.35, 0.0, 0.01);
     cycles(2);
-    case_cold("cold_start_80MHz", 12.5, 0.3);
-    case_cold("cold_start_90MHz", 11.111, 0.8);
-    case_cold("cold_start_100MHz", 10.0, 0.55);
-    case_search_up();
-    case_metastable("metastable_fb_early", 0.15);
-    case_metastable("metastable_fb_late", 0.65);
-    case_cal_fail("cal_fail_reference_too_low", 33.333, 0);
-    case_cal_fail("cal_fail_reference_too_high", 4.0, 15);
-    case_drift_and_loss();
-    case_standby();
-    case_registers();
+    reg_write(4'hB, 8'h80 | 8'(ideal_code(0.01)));
+    reg_write(4'h9, 8'h01);
+    cycles(3);
+    trim_runs = 0;
+    wait_locked(60000.0, t);
+    check(t > 0.0, "no lock within 60 us");
+    check(trim_runs == 0, "a trim search ran with the override on");
+    check(mtrim == 7'(ideal_code(0.01)), "the override code is not on mtrim");
+    reg_read(4'hB, d);  check(d == (8'h80 | 8'(ideal_code(0.01))), "TRIM did not read back the override");
+    reg_write(4'hB, 8'h40);
+    end_case($sformatf("override code %0d on mtrim, no search, locked after %0.2f us", mtrim, t / 1000.0));
+  endtask
+
+  // a disturbance of REF after lock: the loop must come back locked with injection and the
+  // main ring held; what the logic flagged is reported
+  task automatic case_ref_disturb(input string name, input int kind);
+    real t, tl, t0, tback, tloss;
+    int  slips0, b0;
+    logic [7:0] d;
+    begin_case(name);
+    cold(10.0, 1.0, 0.45, 0.0, 0.012);
+    wait_locked(60000.0, t);
+    check(t > 0.0, "no lock within 60 us");
+    cycles(300);
+    reg_write(4'h9, 8'h02);            // clear the sticky flags
+    locked_falls = 0; inj_rises = 0; lfpre_rises = 0; trim_runs = 0;
+    slips0 = model.mslips;
+    b0 = band;
+    @(negedge clk);
+    t0 = $realtime;
+    case (kind)
+      0: ref_dt = 0.5 * tref_ns;        // REF 180 degrees later
+      1: ref_dt = -0.5 * tref_ns;       // REF 180 degrees earlier
+      2: tref_ns = tref_ns / 1.01;      // REF +1 %
+      3: tref_ns = tref_ns / 0.99;      // REF -1 %
+      default: ;
+    endcase
+    tloss = -1.0;
+    tback = -1.0;
+    tl = -1.0;
+    fork
+      begin
+        // the first REF edge from which the main ring stays held for 20 cycles
+        #(3.0 * tref_ns);
+        wait_main_locked(40000.0, tl);
+        if (tl >= 0.0) tl = tl + 3.0 * tref_ns;
+      end
+      begin
+        while ($realtime - t0 < 40000.0) begin
+          @(posedge clk);
+          if (tloss < 0.0 && locked !== 1'b1) tloss = $realtime - t0;
+          if (tloss >= 0.0 && locked === 1'b1) begin
+            tback = $realtime - t0;
+            break;
+          end
+          if (tloss < 0.0 && $realtime - t0 > 5000.0) break;   // not flagged: it holds on
+        end
+      end
+    join
+    check(tl >= 0.0, "the main ring not held at a lock point after the disturbance");
+    cycles(300);
+    check(locked === 1'b1 && inj_en === 1'b1 && cal_fail === 1'b0, "not locked with injection after the disturbance");
+    check(model_locked(), "replica not locked after the disturbance");
+    reg_read(4'hA, d);
+    if (tloss >= 0.0)
+      end_case($sformatf("flagged: locked fell %0d times, first %0.2f us after the disturbance, high again after %0.2f us, flags main_loss %b rep_loss %b; main ring slipped %0d lock points, held again %0.2f us after the disturbance, band %0d to %0d, trim searches %0d",
+                         locked_falls, tloss / 1000.0, tback / 1000.0, d[2], d[3],
+                         model.mslips - slips0, tl / 1000.0, b0, band, trim_runs));
+    else
+      end_case($sformatf("not flagged: locked stayed high, flags main_loss %b rep_loss %b; main ring slipped %0d lock points, held again %0.2f us after the disturbance, band %0d to %0d, trim searches %0d",
+                         d[2], d[3], model.mslips - slips0, tl / 1000.0, b0, band, trim_runs));
+  endtask
+
+  // REF stopped for 2 us after lock: the watchdog drops CP_EN, INJ_EN and locked, VCTRL holds;
+  // when REF returns the loop relocks from the kept band and trim
+  task automatic case_ref_stop();
+    real t, t0, v0, v1, tw, tl, vs;
+    int  b0, c0;
+    logic [7:0] d;
+    begin_case("ref_stopped_2us");
+    cold(10.0, 1.0, 0.2, 0.0, -0.015);
+    wait_locked(60000.0, t);
+    check(t > 0.0, "no lock within 60 us");
+    cycles(300);
+    reg_write(4'h9, 8'h02);
+    b0 = band; c0 = mtrim;
+    lfpre_rises = 0; trim_runs = 0; band_changes = 0;
+    @(posedge clk);
+    ref_stop = 1'b1;                    // REF stays low after its next falling edge
+    @(negedge clk);
+    t0 = $realtime;
+    vs = model.vint;
+    #(150.0);
+    check(cp_en === 1'b0 && inj_en === 1'b0 && locked === 1'b0,
+          "CP_EN, INJ_EN and locked not all low 150 ns after REF stopped");
+    v0 = model.vint;
+    #(2000.0 - 150.0);
+    v1 = model.vint;
+    check((v1 - v0) < 0.001 && (v0 - v1) < 0.001, "VCTRL not held while REF was stopped");
+    ref_stop = 1'b0;
+    tw = -1.0;
+    while ($realtime - t0 < 12000.0) begin
+      @(posedge clk);
+      if (locked === 1'b1 && inj_en === 1'b1) begin
+        tw = $realtime - t0 - 2000.0;
+        break;
+      end
+    end
+    check(tw > 0.0, "no relock within 10 us of REF's return");
+    wait_main_locked(5000.0, tl);
+    check(tl >= 0.0, "the main ring not held at a lock point after REF's return");
+    check(lfpre_rises == 0 && band == 4'(b0), "a band search ran after REF returned");
+    check(trim_runs == 0 && mtrim == 7'(c0), "a trim search ran after REF returned");
+    reg_read(4'hA, d);  check(d[1] == 1'b1, "FLAGS does not show ref_loss");
+    reg_read(4'h6, d);  check(d[3:0] == 4'd7 && d[5] == 1'b0, "STATUS not LOCKED after REF's return");
+    end_case($sformatf("REF stopped 2 us: CP_EN, INJ_EN, locked low within 150 ns, VCTRL moved %0.2f mV before CP_EN fell and %0.2f mV after, band %0d and trim %0d kept, locked with INJ_EN %0.2f us after REF returned",
+                       1000.0 * (v0 - vs), 1000.0 * (v1 - v0), band, mtrim, tw / 1000.0));
+  endtask
+
+  // relock from standby at every lock setting that LOCKCFG accepts, at REF 80 MHz
+  task automatic case_relock_settings();
+    real t, t0, tw, tl, worst;
+    int  k, n, nmax, wk, wn;
+    logic [7:0] d;
+    begin_case("relock_every_lock_setting");
+    cold(12.5, 1.0, 0.6, 0.0, 0.008);
+    wait_locked(60000.0, t);
+    check(t > 0.0, "no lock within 60 us");
+    worst = 0.0; wk = 0; wn = 0;
+    for (k = 3; k <= 6; k++) begin
+      nmax = (k == 3) ? 7 : (64 >> k);
+      for (n = 1; n <= nmax; n++) begin
+        reg_write(4'h4, 8'((n << 4) | k));
+        reg_read(4'h4, d);
+        check(d == 8'((n << 4) | k), $sformatf("LOCKCFG k_lock %0d, %0d windows not accepted", k, n));
+        cycles(100);
+        standby = 1'b1;
+        wait_ns(1000.0);
+        model.phi0 = 0.1 + 0.07 * n + 0.13 * k;   // the dividers restart at other phases
+        model.mphi0 = 0.5 + 0.11 * n;
+        trim_runs = 0; lfpre_rises = 0;
+        leave_standby(6000.0, t0, tw);
+        wait_main_locked(3000.0, tl);
+        t = (tw > 0.0 && tl >= 0.0) ? $realtime - t0 - 20.0 * tref_ns : -1.0;
+        check(tw > 0.0 && tl >= 0.0, $sformatf("k_lock %0d, %0d windows: no relock", k, n));
+        check(t < 2000.0, $sformatf("k_lock %0d, %0d windows: main ring held %0.2f us after standby", k, n, t / 1000.0));
+        check(trim_runs == 0 && lfpre_rises == 0, "a band or trim search ran after standby");
+        if (t > worst) begin worst = t; wk = k; wn = n; end
+      end
+    end
+    reg_write(4'h4, 8'h25);
+    end_case($sformatf("14 lock settings at REF 80 MHz, the main ring held within 5 degrees after standby at worst %0.2f us (k_lock %0d, %0d windows)",
+                       worst / 1000.0, wk, wn));
+  endtask
+
+  // +trace prints every state change of the sequencer (a developer's run)
+  bit trace = 1'b0;
+  always @(dut.u_seq.state) if (trace)
+    $display("trace %0.3f us: state %0d, band %0d, trim %0d, last d %0d, VCTRL %0.3f V",
+             $realtime / 1000.0, dut.u_seq.state, band, mtrim, $signed(dut.u_seq.last_d), model.vint);
+
+  // +only=TASK runs the cases of that task alone (a developer's run; the bench runs all)
+  string only = "";
+  function automatic bit run_case(input string task_name);
+    run_case = (only == "") || (only == task_name);
+  endfunction
+
+  initial begin
+    void'($value$plusargs("only=%s", only));
+    trace = $test$plusargs("trace");
+    cycles(2);
+    if (run_case("case_cold")) case_cold("cold_start_80MHz", 12.5, 0.3);
+    if (run_case("case_cold")) case_cold("cold_start_90MHz", 11.111, 0.8);
+    if (run_case("case_cold")) case_cold("cold_start_100MHz", 10.0, 0.55);
+    if (run_case("case_search_up")) case_search_up();
+    if (run_case("case_metastable")) case_metastable("metastable_fb_early", 0.15);
+    if (run_case("case_metastable")) case_metastable("metastable_fb_late", 0.65);
+    if (run_case("case_cal_fail")) case_cal_fail("cal_fail_reference_too_low", 33.333, 0);
+    if (run_case("case_cal_fail")) case_cal_fail("cal_fail_reference_too_high", 4.0, 15);
+    if (run_case("case_drift_and_loss")) case_drift_and_loss();
+    if (run_case("case_standby")) case_standby();
+    if (run_case("case_registers")) case_registers();
+    if (run_case("case_trim")) case_trim("trim_main_ring_fast", 0.03);
+    if (run_case("case_trim")) case_trim("trim_main_ring_slow", -0.03);
+    // the trim's range from the measured step: codes 0..127 take out +64 to -63 steps
+    if (run_case("case_trim")) case_trim("trim_range_low_end", 61.0 * P_TSTEP);
+    if (run_case("case_trim")) case_trim("trim_range_high_end", -60.0 * P_TSTEP);
+    if (run_case("case_trim_fail")) case_trim_fail("trim_out_of_range_fast", 72.0 * P_TSTEP);
+    if (run_case("case_trim_fail")) case_trim_fail("trim_out_of_range_slow", -71.0 * P_TSTEP);
+    if (run_case("case_trim_override")) case_trim_override();
+    if (run_case("case_ref_disturb")) case_ref_disturb("ref_180deg_later", 0);
+    if (run_case("case_ref_disturb")) case_ref_disturb("ref_180deg_earlier", 1);
+    if (run_case("case_ref_disturb")) case_ref_disturb("ref_step_up_1pct", 2);
+    if (run_case("case_ref_disturb")) case_ref_disturb("ref_step_down_1pct", 3);
+    if (run_case("case_ref_stop")) case_ref_stop();
+    if (run_case("case_relock_settings")) case_relock_settings();
+    $display("main ring at rising INJ_EN with the trim searched: at most %0.3f %% off 8 x REF", 100.0 * main_err_max);
     $display("failures = %0d", failures);
     $finish;
   end
 
   initial begin
-    #(2.0e6);
-    $display("bench time-out at 2 ms of simulated time");
+    #(5.0e6);
+    $display("bench time-out at 5 ms of simulated time");
     $display("failures = %0d", failures + 1);
     $finish;
   end

@@ -1,17 +1,18 @@
 `timescale 1ns/1ps
 // tb_ugari_reset: Icarus reset test of ugari_ctrl. rst_n is low from the first instant (no
 // falling edge is ever seen, as when a co-simulation starts with the input low), every other
-// input is driven to a known level, and FB, asynchronous to REF, toggles only while EN is high
-// (the replica ring runs only then): no FB edge comes while reset is held. rst_n is held low
+// input is driven to a known level, and FB and MFB, asynchronous to REF, toggle only while EN
+// is high (the rings run only then): no FB or MFB edge comes while reset is held. rst_n is held low
 // for 20 REF cycles and released; later it is asserted again, between REF edges, for 10 cycles
 // in the middle of a band search and released. From the second REF edge of each reset on, every
-// output bit of ugari_ctrl (24 bits) is sampled at each falling REF edge, and each bit that is
+// output bit of ugari_ctrl (31 bits) is sampled at each falling REF edge, and each bit that is
 // X or Z counts one unknown. reg_addr steps through all 16 addresses so that reg_rdata shows
 // every register. Prints "reset_unknowns = N" and words-only lines.
 module tb_ugari_reset;
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       fb = 1'b0;
+  logic       mfb = 1'b0;
   logic       standby = 1'b0;
   logic       iq_out = 1'b0;
   logic [3:0] reg_addr = 4'h0;
@@ -21,19 +22,21 @@ module tb_ugari_reset;
   logic       en, cp_en, inj_en, lf_pre, iq_clk, locked, cal_fail;
   logic [3:0] band;
   logic [4:0] qtrim;
-  logic [23:0] outs;
+  logic [6:0] mtrim;
+  logic [30:0] outs;
 
   ugari_ctrl dut (
-    .clk(clk), .rst_n(rst_n), .fb(fb), .standby(standby), .iq_out(iq_out),
+    .clk(clk), .rst_n(rst_n), .fb(fb), .mfb(mfb), .standby(standby), .iq_out(iq_out),
     .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
-    .en(en), .cp_en(cp_en), .inj_en(inj_en), .lf_pre(lf_pre), .band(band), .qtrim(qtrim),
+    .en(en), .cp_en(cp_en), .inj_en(inj_en), .lf_pre(lf_pre), .band(band), .mtrim(mtrim), .qtrim(qtrim),
     .iq_clk(iq_clk), .locked(locked), .cal_fail(cal_fail)
   );
 
-  assign outs = {reg_rdata, en, cp_en, inj_en, lf_pre, band, qtrim, iq_clk, locked, cal_fail};
+  assign outs = {reg_rdata, en, cp_en, inj_en, lf_pre, band, mtrim, qtrim, iq_clk, locked, cal_fail};
 
   always #5.0 clk = ~clk;              // REF 100 MHz
   always #5.37 if (en === 1'b1) fb = ~fb;   // FB near 93 MHz while the ring runs
+  always #5.61 if (en === 1'b1) mfb = ~mfb; // MFB near 89 MHz while the ring runs
 
   int  unknowns = 0;
   int  samples = 0;
@@ -42,7 +45,7 @@ module tb_ugari_reset;
   always @(negedge clk) begin
     if (counting) begin
       samples++;
-      for (int i = 0; i < 24; i++) begin
+      for (int i = 0; i < 31; i++) begin
         if (outs[i] !== 1'b0 && outs[i] !== 1'b1) unknowns++;
       end
     end
@@ -64,7 +67,7 @@ module tb_ugari_reset;
     repeat (8) @(posedge clk);
     rst_n = 1'b1;
     repeat (3000) @(posedge clk);
-    $display("reset test sampled %0d REF cycles of 24 output bits after two resets", samples);
+    $display("reset test sampled %0d REF cycles of 31 output bits after two resets", samples);
     $display("reset_unknowns = %0d", unknowns);
     $finish;
   end

@@ -30,10 +30,11 @@ reference edge.
                                                                             |          |
                                                                      I IB Q QB, 50 fF each, 640-800 MHz
  ugari_ctrl (SystemVerilog, rtl/): sequencer, counter band search with metastable-range
- detection, lock / loss of lock, injection enable, standby, registers (the quadrature
- integrator is not built yet); clocked by REF, counts FB in its own clock domain.
-       REF, FB, standby, iq_out, register port --> ugari_ctrl --> EN, CP_EN, LF_PRE, INJ_EN,
-                                                               BAND[3:0], QT[4:0], IQ_CLK, locked, cal_fail
+ detection, lock / loss of lock of both rings, the main ring's trim search, injection enable,
+ a watchdog of REF, standby, registers (the quadrature integrator is not built yet); clocked
+ by REF, counts FB and MFB in their own clock domains.
+       REF, FB, MFB, standby, iq_out, register port --> ugari_ctrl --> EN, CP_EN, LF_PRE, INJ_EN,
+                                                 BAND[3:0], MT[6:0], QT[4:0], IQ_CLK, locked, cal_fail
 ```
 
 Every tap pair of both rings carries the same load: a ugari_buf where its outputs are used
@@ -49,9 +50,10 @@ with the band holds the loop gain, and so the bandwidth, close to constant over 
 
 The two rings match to their sinks and stages, not to their band devices: the main ring's
 free-running error against the replica is about 1 % (sigma, ten mismatch samples at tt,
-schematic, docs/ring.md), and the main ring's own seven-bit trim (MT0..MT6, 0.15 % of its
-current a code) takes it out; the logic is to calibrate it by counting MFB, the main ring's
-divided clock, against REF with injection off (the bench `rings` does that search today).
+schematic, docs/ring.md), and the main ring's own seven-bit trim (MT0..MT6, about 0.115 % of
+its sink current a code) takes it out: the logic calibrates it after the replica locks and
+before it raises INJ_EN, by counting MFB, the main ring's divided clock, against REF with
+injection off (rtl/README.md; the bench `rings` makes the same search on transistors).
 
 ## Results
 
@@ -407,8 +409,9 @@ block list, with their reasons:
 |---|---|---|---|
 | `ugari_cp` | `BAND0..BAND3` | added after `CPB`, before the supplies | the pump's current follows the band code (1 + 0.75 BAND units), so that the loop bandwidth holds over corners |
 | `ugari_ctrl` | all | as the block list gives them; `reg_addr` 4 bits, `reg_wdata`/`reg_rdata` 8 bits | register map in `rtl/README.md` |
+| `ugari_ctrl` | `mfb` after `fb`; `mtrim[6:0]` after `band[3:0]` | added | `mfb`: the main ring's divided clock, counted on both edges against REF for the trim search and the main ring's lock; `mtrim`: the trim code on ugari_core's `MT0..MT6` |
 | `ugari_bufdum` | INP, INN, VDD, VSS | a leaf cell the block list does not name: ugari_buf's input half, with no outputs | the tap load of the five ring taps whose buffers would drive nothing; a whole buffer there cost a sixth of the closed loop's Newton iterations at ff, and the dummy gives the ring the same frequency (row dummy_load; docs/clock_cells.md) |
-| `ugari_core` | `MFB` after `FB`; `MT0..MT6` after `BAND3` | added | `MFB`: the main ring's divided clock (tap 1 through a ugari_buf and a second ugari_div8), which the logic counts against REF to calibrate the main ring's trim with injection off; `MT0..MT5`: that trim code, from the logic |
+| `ugari_core` | `MFB` after `FB`; `MT0..MT6` after `BAND3` | added | `MFB`: the main ring's divided clock (tap 1 through a ugari_buf and a second ugari_div8), which the logic counts against REF to calibrate the main ring's trim with injection off; `MT0..MT6`: that trim code, from the logic |
 | `ugari_rings` | `VBNR`, `MT0..MT6` in place of `VBNF VBPF VBNC VBPC BAND0..BAND3` | changed | the rings are fed by one current sink each, whose gate VBNR the bias cell makes from the band code and VCTRL once for both rings (the band code acts in the bias cell); the main ring's trim code |
 | `ugari_ring` | `VBNR`, `T0..T6` in place of the four starve biases and the band code | changed | as above; the replica's `T0..T6` are tied to code 64 inside `ugari_rings` |
 | `ugari_bias` | `BAND0..BAND3` in, `VBNR` out, in place of the outputs `VBNF VBPF VBNC VBPC` | changed | the band and fine currents are summed in the bias cell into the diode that sets both rings' sinks |

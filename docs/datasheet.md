@@ -24,18 +24,19 @@ open row and part.
 | MFB | out | divided main ring (tap 1 through its own buffer and divider, REF rate): the logic counts it against REF to calibrate the main ring's trim with injection off |
 | EN | in | low: standby (bias, rings, charge pump and buffers off, filter holds VCTRL) |
 | CP_EN | in | charge pump enable |
-| INJ_EN | in | injection pulses enable (the logic raises it once the replica locks) |
+| INJ_EN | in | injection pulses enable (the logic raises it once the replica locks and the main ring's trim is set; it changes at REF's falling edge, away from the pulse) |
 | LF_PRE | in | presets VCTRL and the filter's C1 to VDD/2 (band search) |
 | BAND0..BAND3 | in | band code, BAND0 the LSB; a larger code is a higher frequency (the bias cell's band current, for both rings); it also sets the pump's current (2 + 0.75 BAND units) |
-| MT0..MT6 | in | the main ring's trim code, MT0 the LSB: 0.15 % of the ring's current a code, code 64 the replica's; until the logic calibrates it (not built yet) it comes from a register or the bench |
+| MT0..MT6 | in | the main ring's trim code, MT0 the LSB: about 0.115 % of the ring's sink current a code (0.130 to 0.102 % at VBNR 0.6 to 0.8 V, DC operating points at tt), code 64 the replica's; from the logic's calibration (`mtrim`) or its TRIM register's override |
 | QT0..QT4, IQ_CLK | in | Q trim and I/Q comparator clock: not built yet, tie low |
 | IQ_OUT | out | I/Q comparator decision: not built yet, not driven |
 | VDD, VSS | supply | 1.8 V +/-5 %, -40 to 105 C |
 
-The logic `ugari_ctrl` (rtl/) drives EN, CP_EN, LF_PRE, INJ_EN, BAND0..3 and QT0..4 and counts
-FB: in clk (REF), rst_n, fb, standby, iq_out, reg_addr[3:0], reg_wdata[7:0], reg_we; out
-reg_rdata[7:0], en, cp_en, inj_en, lf_pre, band[3:0], qtrim[4:0], iq_clk (held low), locked,
-cal_fail. Register map and states: rtl/README.md.
+The logic `ugari_ctrl` (rtl/) drives EN, CP_EN, LF_PRE, INJ_EN, BAND0..3, MT0..6 and QT0..4
+and counts FB and MFB: in clk (REF), rst_n, fb, mfb, standby, iq_out, reg_addr[3:0],
+reg_wdata[7:0], reg_we; out reg_rdata[7:0], en, cp_en, inj_en, lf_pre, band[3:0], mtrim[6:0],
+qtrim[4:0], iq_clk (held low), locked, cal_fail. Register map, states and flags:
+rtl/README.md.
 
 ## Start-up sequence (logic, in REF cycles; RTL)
 
@@ -46,12 +47,22 @@ cal_fail. Register map and states: rtl/README.md.
 | preset | en, lf_pre | T_PRE 128 cycles (the preset's 240 ns time constant, five of them) |
 | band search | en, lf_pre, band | windows of 2^k REF cycles, k 4 to 8; FB - REF within +/-1 undecided: the window is lengthened (the metastable range); 8 cycles after each band step |
 | loop closed | en, cp_en | T_LOCK 128 cycles, then lock windows of 32 cycles, two good in a row |
-| locked | en, cp_en, inj_en, locked | a window off by more than one count or a cycle slip: loss of lock, new search |
-| standby | all low, band and VCTRL kept | on leaving: en, then cp_en after T_EN, lock check after T_RELOCK 48 cycles, then inj_en |
-| calibration fails | en, lf_pre, cal_fail | no band reaches the reference; inj_en never raised |
+| trim search | en, cp_en, mtrim | the main ring's trim, MSB first from code 64: MFB's count on both edges against REF over windows of 16 cycles added up until the sum passes +/-1 half count, at most 512 cycles a code (8 x REF within 0.1 %); 8 cycles after each code |
+| locked | en, cp_en, inj_en, locked | the replica: a window off by more than one count or a cycle slip: loss of lock, new search; the main ring: a window or running sum of MFB beyond one half count: inj_en low, the trim searched again |
+| REF missing | en; cp_en, inj_en, locked low within about 4 FB cycles (the watchdog, clocked by FB) | when REF is back: the lock check after T_RELOCK from the kept band and trim code |
+| standby | all low, band, trim code and VCTRL kept | on leaving: en, then cp_en after T_EN, lock check after T_RELOCK 48 cycles, then inj_en |
+| calibration fails | en, lf_pre, cal_fail | no band reaches the reference, or no trim code brings the main ring to 8 x REF (trim_fail); inj_en never raised |
 
-From the logic bench (RTL, around its SystemVerilog loop stand-in): cold lock 7.08 / 8.59 /
-6.42 us at REF 80 / 90 / 100 MHz; INJ_EN 1.48 us after standby ends (90 MHz).
+From the logic bench (RTL, around its SystemVerilog loop stand-in with the model bench's tt
+parameters; `signoff sim signoff/ugari.toml logic --corner tt_025C_1v80`): cold lock 14.01 /
+11.42 / 12.00 us at REF 80 / 90 / 100 MHz with the main ring at its replica's frequency, of
+which the trim search 6.53 / 5.80 / 5.22 us; over main-ring offsets of -5.4 to +5.5 % the search
+took 5.6 to 9.3 us at 100 MHz; the main ring within 0.19 % of 8 x REF at every rising INJ_EN;
+INJ_EN 1.48 us after standby ends (90 MHz), and the main ring held within 5 degrees at most
+1.68 us after standby at 80 MHz over every accepted lock setting; REF stopped
+for 2 us: CP_EN, INJ_EN and locked low within 150 ns, relock 1.25 us after REF returns. A REF
+phase jump of half a cycle or a 1 % REF step is recovered from but not flagged (signoff/pending
+main_slip_flag).
 
 ## Architecture
 
@@ -59,7 +70,7 @@ From the logic bench (RTL, around its SystemVerilog loop stand-in): cold lock 7.
 |---|---|
 | `ugari_delay` | pseudo-differential stage: two CMOS inverters (lvt NMOS 4 um, PMOS 8 um), a cross-coupled pair and diode-connected loads; NMOS sources on the ring's sink node NS; no current-setting device of its own |
 | `ugari_sink` | one ring's current sink: a saturated NMOS of 480 um2 (24 x 20/1) on VBNR, 4 x the bias cell's diode, with a 7-bit segmented trim (four binary bits below seven segments of 16 codes, decoded in the cell) of about 0.115 % of the sink's current a code; the replica's at code 64 |
-| `ugari_ring` / `ugari_rings` | four stages, one crossed connection, taps 45 degrees apart, one sink; main ring with the pulse switch on stage 3 and its trim, replica with the same switch held off and its trim at code 32, one VBNR for both |
+| `ugari_ring` / `ugari_rings` | four stages, one crossed connection, taps 45 degrees apart, one sink; main ring with the pulse switch on stage 3 and its trim, replica with the same switch held off and its trim at code 64, one VBNR for both |
 | `ugari_injsw` | transmission gate across stage 3's outputs, 2/4 um |
 | `ugari_pulse` | REF AND NOT(delayed REF) AND INJ_EN: about 150 ps at tt |
 | `ugari_pfd` | tristate PFD, dynamic arming/state nodes with keepers, NOR reset with a deliberate delay (no dead zone) |
@@ -69,7 +80,7 @@ From the logic bench (RTL, around its SystemVerilog loop stand-in): cold lock 7.
 | `ugari_div8` | three TSPC divide-by-2 stages; one on the replica (FB), one on the main ring (MFB) |
 | `ugari_buf` | input inverters self-biased through 800 kohm, a cross-coupled restoring latch (L 0.3 um), driver into 50 fF; EN low opens the bias resistors and pulls the inputs to the rails; on the tap pairs whose outputs are used (main ring taps 0, 1 and 2, replica tap 0) |
 | `ugari_bufdum` | the buffer's input half (coupling capacitors, self-biased inverters, first latch, second inverters, 20 fF for the drivers' gates; 12 FETs against 20): the same tap load on every other tap pair of both rings (main ring tap 3, replica taps 1-3), at a fraction of the simulation time |
-| `ugari_ctrl` | SystemVerilog: FB counted in its own clock domain (Gray code, two-flop synchroniser), windows of 2^k REF cycles, sequencer, lock detector, registers |
+| `ugari_ctrl` | SystemVerilog: FB and both edges of MFB counted in their own clock domains (Gray code, two-flop synchronisers), windows of 2^k REF cycles, sequencer, band search, lock detectors of both rings, the main ring's trim search (successive approximation on MFB's count), a watchdog of REF clocked by FB, registers |
 
 Block notes: `docs/ring.md` (delay stage, rings, switch, bias, injection bench),
 `docs/loopctl.md` (PFD, charge pump, filter, the loop per corner), `docs/clock_cells.md`

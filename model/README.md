@@ -7,7 +7,9 @@ Files:
 - `ugari_model.sp`: the behavioural loop in ngspice: two rings, divider, PFD, charge pump,
   filter, and the control block (the logic through d_cosim, or sources set by the bench).
 - `ugari_ctrl_cosim.sv`: the wrapper that gives the logic (`rtl/ugari_ctrl.sv`) one input
-  vector and one output vector for d_cosim (Icarus, `simulation="ivlng"`).
+  vector and one output vector for d_cosim (Icarus, `simulation="ivlng"`), most significant
+  bit first: din = {REF, rst_n, FB, MFB, standby, iq_out}, dout = {en, cp_en, inj_en, lf_pre,
+  band[3:0], mtrim[6:0], locked, cal_fail}.
 - `model_run.py`: writes the model decks with the block parameters of one corner, runs them
   and reads the lock times.
 - `loop_design.py`: the linear equations of the loop (bandwidth, phase margin, filter values).
@@ -20,16 +22,25 @@ decks. The model is not the IP: B-sources and XSPICE are used only here.
 
 ## The model's equations
 
-**Rings.** Each ring's phase is held as theta (output cycles) against the grid FNOM t, with
-FNOM = N f_REF (N = 8), so that theta stays small once locked:
+**Rings.** Each ring's phase is held as theta (output cycles) against REF's grid, FNOM t +
+N phi_ref, with FNOM = N f_REF (N = 8), so that theta stays small once locked:
 
-    f_free(band, VCTRL) = F_band * r(VCTRL)
-    d(theta)/dt = en * (f_free - FNOM - inj * g(x)) - (1 - en) * F_OFF
+    f_free(band, VCTRL, code) = F_band * r(VCTRL) * (1 + MOFF + TSTEP (code - TMID))
+    d(theta + N phi_ref)/dt = en * (f_free - FNOM - inj * refon * g(x)) - (1 - en) * F_OFF
     x = LOCKS (theta - THETA0) wrapped into [w - 1, w),   w = K_HIGH / (K_LOW + K_HIGH),   LOCKS = 2
     g(x) = K_HIGH sin(pi x / w) for x >= 0,   K_LOW sin(pi x / (1 - w)) for x < 0
 
 F_band is each band's measured frequency at mid-range VCTRL, r the measured tuning curve of
-the band in use normalised to its mid-range value (five points, piecewise linear). en is EN
+the band in use normalised to its mid-range value (five points, piecewise linear). code is the
+ring's trim code (seven inputs read against VDD/2, as the band bits), TSTEP the measured
+relative frequency step a code (trim_step_pct, below), TMID = 64; MOFF is the ring's own
+relative free-running offset against the replica (its mismatch, which the logic's trim search
+corrects). The replica's trim inputs are tied to code 64 and its MOFF is 0; the main ring's
+come from the logic's mtrim (dac_bridges to 0 / VDD) and MOFF is a parameter of each run.
+phi_ref (node PHR, reference cycles) is REF's phase against f_REF t: 0 but in the disturbance
+runs, where a move of REF (a phase move, a frequency step as a ramp) moves theta by -N
+phi_ref, so that the lock points follow REF's actual edges; refon (node REFON) is 0 while REF
+is stopped (no injection pulse). en is EN
 (0 stops the ring; F_OFF only places the phase at which a stopped ring restarts, which a real
 ring does not keep). The replica has inj = 0. The main ring shares VCTRL and the band and is
 pulled by the reference through Adler's equation ("Fast Hopping Frequency Synthesis
@@ -53,40 +64,91 @@ K_LOW and K_HIGH are the injection bench's furthest locked offsets. The ring loc
 
 modulo 1/LOCKS: the switch shorts one differential stage, so the ring locks at either zero
 crossing, two lock points half an output cycle apart (tests/test_ring_model.py runs the
-compiled model at known offsets and starts on both sides of the unstable point). THETA0 = 0 (the pulse's delay only moves
+compiled model at known offsets and starts on both sides of the unstable point, and free
+rings at known trim codes, offsets MOFF and a ramp of phi_ref). THETA0 = 0 (the pulse's delay only moves
 the lock point, not the lock time).
 
-**Divider.** FB's analog phase is sin(2 pi (f_REF t + theta_r / N)) while EN is high; an
-adc_bridge makes its edge and a d_buffer delays it by the measured divider delay.
+**Dividers.** FB's analog phase is sin(2 pi (f_REF t + phi_ref + theta_r / N)) while EN is
+high; an adc_bridge makes its edge and a d_buffer delays it by the measured divider delay. MFB,
+the main ring's divided clock, is made from theta_m the same way, with the same delay.
+**Reference.** REF is a pulse train (rising edges at TREF0 + k / f_REF, 1 ps edges) or, in the
+disturbance runs, a PWL of its edges: high while frac(f_REF (t - TREF0) + phi_ref) < 1/2, with
+phi_ref the same PWL as node PHR, and held low while stopped.
 
 **PFD.** Two D flip-flops clocked by REF and FB (data high), reset by their AND after the
 measured reset overlap. **Charge pump.** I = I_CP (UP - DN) CP_EN into VCTRL, plus the measured
 zero-offset charge Q0 once a reference cycle as a steady current Q0 f_REF while CP_EN is high.
+UP's current falls linearly to zero over the last V_SAT = 0.1 V below VDD and DN's over the
+last 0.1 V above 0 (assumed, not measured: the pump's output leaving saturation; it acts only
+where VCTRL runs to a rail, as when REF stops and the pump stays on).
 **Filter.** R from VCTRL to C1, C2 on VCTRL. LF_PRE holds C1 at the measured preset voltage
 through R_PRE (VCTRL follows through R). Every XSPICE gate and bridge has its delay set
 (1 ps, 10 ps for d_cosim, the divider and the reset overlap as measured).
 
-**Logic.** rtl/ugari_ctrl.sv runs in the model through d_cosim: clocked by REF, counting FB;
-its EN, CP_EN, INJ_EN, LF_PRE and BAND drive the model. The register port is idle (reset
-values: start band 8, search windows 2^4..2^8, lock windows 2^5, two good windows).
+**Logic.** rtl/ugari_ctrl.sv runs in the model through d_cosim: clocked by REF, counting FB
+and MFB; its EN, CP_EN, INJ_EN, LF_PRE, BAND and MTRIM drive the model, and LOCKED is in the
+record. The register port is idle (reset values). The logic is built in the run folder with
+Verilator through ngspice's vlnggen script (model/ugari_ctrl_cosim.vlt: lint warnings do not
+stop the build), or with Icarus where verilator is not on the PATH. Icarus runs the logic in
+a thread of its own, and each of REF's, FB's and MFB's edges is a hand-over between the two
+threads: one logic deck of 6.5 us (tt, MOFF +2 %, scratch run) took 81.8 CPU s with the
+Icarus build and 35.8 with the Verilator build, with the same record (the rings' phases
+within 7e-5 output cycles) but for the outputs' levels before REF's first edge.
 
 **Lock.** The replica's lock point: FB's edge, late by the divider delay, on REF's edge, moved
 by the time Q0 / I_CP in which the pump cancels its zero-offset charge (static offset). The main
-ring's: theta* above for its free-running offset at that moment. A ring is locked when its
+ring's: theta* above for its free-running offset at that moment (DFM, the trim and MOFF in
+it; in the frequency-step runs less N d(phi_ref)/dt, the offset against N x REF, and the
+replica's point moved by N d(phi_ref)/dt times the divider delay plus Q0 / I_CP). A ring is locked when its
 phase stays within 5 output degrees of its lock point; the lock time is when both are and
 stay so to the end of the segment (at least 0.4 us of hold after it).
 
 **Runs of the bench.** Four runs with the logic, each: reset released at 20 ns with VCTRL and
-C1 at 0 V and the rings stopped at a cold starting phase, the cold start (band search from
-band 8, LF_PRE, loop closing, lock windows, injection enable), standby at 20.5 us for 0.5 us
-(EN low: rings, pump off; VCTRL held; band kept), the restart at a second starting phase, and
-4.4 us after it (long enough to measure a cold lock up to 20.1 us and a relock up to 4 us with
-0.4 us of record after each; an earlier version of the bench used 12 and 2.4 us, and the fault
-cpb_diode_doubled ran out of record at ff there). Starting phases: the replica's divider at 1/8, 3/8, 5/8 and 7/8 of a
+C1 at 0 V and the rings stopped at a cold starting phase, the main ring with a free-running
+offset MOFF of +2 %, -2 %, +2 % and -2 % (runs s0..s3), the cold start (band search from
+band 8, LF_PRE, loop closing, lock windows, the trim search of the main ring with injection
+off, injection enable), standby at 40.5 us for 0.5 us (EN low: rings, pump off; VCTRL held;
+band and trim kept), the restart at a second starting phase, and 4.4 us after it (long enough
+to measure a cold lock up to 40.1 us and a relock up to 4 us with 0.4 us of record after each;
+in a scratch run at tt with MOFF +2 % the trim search ran from 7.4 us and was still on its
+last bit at 22 us, each of the last bits taking up to 512 reference cycles; without the trim
+search 20.5 us served, and before that 12 and 2.4 us, after which the fault cpb_diode_doubled
+ran out of record at ff). MOFF is a parameter of the model, not a measured
+figure: about 2.6 times the untrimmed sigma (0.76 %) of the schematic's mismatch run, beyond
+the injection's lock range (about -0.9 / +1.25 % at 800 MHz), so that the cold lock needs
+the trim; the code that cancels it is 64 - MOFF / TSTEP. Each run prints the trim code that
+the logic chose (from MT0..MT6 in the record). Starting phases: the replica's divider at 1/8, 3/8, 5/8 and 7/8 of a
 reference cycle from its lock point, the main ring 80 degrees either side of its nearer lock
 point (next to the unstable point at 90 degrees, where Adler's lock time grows without
-bound). `cold_lock_us` is the worst lock time after reset, `relock_us` the worst after standby.
+bound). `cold_lock_us` is the worst lock time after reset, `relock_us` the worst after standby;
+a segment that does not settle prints its best reading (the error at its end, its longest
+stretch within 5 degrees) and the two figures are not printed.
 Time step at most 10 ps (an FB edge is placed within one step).
+
+**Disturbances after lock** (model_run.disturb_deck, one logic run each, no standby; the cold
+lock as above from the first starting pair, MOFF +2 % or -2 %), at the first rising edge of
+REF from 40.5 us on, each read for 6 us after the disturbance's end. They run at
+tt_025C_1v80 only (model_run.DISTURB_CORNERS): their figures gate nothing, and at every corner
+their five runs would add about 55 single-core minutes to a CI run; the model bench prints at
+ss and ff that they were not run.
+
+| case | REF | figure (us) |
+|---|---|---|
+| ref_late | phi_ref falls by 1/2 over half a cycle (REF frozen): every later edge half a cycle late | recover_ref_late_us |
+| ref_early | phi_ref rises by 1/2 over half a cycle (REF at twice its rate): every later edge half a cycle early | recover_ref_early_us |
+| ref_up1 / ref_dn1 | phi_ref ramps at +/-0.01 f_REF: REF 1 % faster / slower from then on | recover_ref_up1_us, recover_ref_dn1_us |
+| ref_stop | held low for 2 us from a falling edge, back on its own grid at its next rising edge; no injection while stopped | recover_ref_stop_us (from REF's return) |
+
+The recovery time is read from the disturbance's end until both rings stay within 5 output
+degrees of their lock points (0.4 us held, to the end of the record). Each case also prints
+`locked_fell_<case>` (1 when the logic's locked fell after the disturbance's start) and
+`slip_<case>_deg`, the main ring's net move against its lock point, its phase against REF's
+actual grid, from 10 ns before the disturbance to the end of the record in output degrees:
+near 0 when it came back to the lock point it held against REF's edges, near a multiple of
+180 where it slipped lock points (180: I and IB swapped against REF). REF's half-cycle move is
+four output cycles, a whole number of lock periods, so a ring that keeps its lock point
+through it shows 0. A case that does not settle prints its best reading instead of its
+recovery time. No row judges these figures.
 
 ## Parameters and where each comes from (at every corner, from that corner's runs)
 
@@ -103,6 +165,8 @@ Time step at most 10 ps (an FB edge is placed within one step).
 | pulse width and delay | ugari_pulse driven by REF from a source through 50 ohm, INJ_EN high, loading a ugari_injsw (printed; the pull equation takes the lock range, which holds the pulse's effect) |
 | divider delay | ugari_div8 clocked by a ugari_buf from an 800 MHz differential sine, FB loading a ugari_pfd and 5 fF: FB's rising edge after the clock edge that launched it |
 | bw_mhz, pm_deg (the loopgain bench: and the 640 MHz pair) | model/loop_design.py's equations with I_CP, K_VCO at 800 (640) MHz and the measured R, C1, C2 |
+| TSTEP (trim_step_pct, bench `model` only) | the search deck's ring (benches/loop_search.sp, the replica ring with its bias and tap buffers) at the 800 MHz band and VCTRL with its trim inputs T0..T6 driven through 1 kohm: one transient, 24 ns a code (read over the last 6 ns) at codes 64 (start-up, dropped), 48, 64, 80: (f_80 - f_48) / (32 f_64). 48 and 80 are whole segments of ugari_sink's trim (no binary bit's error enters); the model's trim is linear in the code |
+| MOFF | a parameter of each logic run (+2 % or -2 %), not measured |
 
 ## What was run
 
@@ -143,6 +207,52 @@ The model's time step was checked once on a scratch case (the tt block figures a
 two-sided lock range of 1 % and 1.5 % assumed for that check only, one logic run): a largest
 step of 10 ps gave a cold lock of 6.465 us and a relock of 1.3512 us, 5 ps gave 6.465 us and
 1.3514 us (model; 73 s and 162 s of one core).
+
+### The trim search and REF's disturbances (tt_025C_1v80)
+
+`signoff sim signoff/ugari.toml model --corner tt_025C_1v80` in a scratch copy of the working
+tree on 2026-12-21 (the model bench of this README with the logic's trim search and REF-loss
+watchdog in rtl/; schematic, no extracted layout; run folder
+build/signoff/ugari.sim.model/spec/model/tt_025C_1v80/; the same figures in an earlier run of
+the same tree but for the slip's definition, which then added REF's half-cycle move back). Block figures as in the CI run of an
+older commit (band 7, VCTRL 0.825 V, K_VCO 211.4 MHz/V, I_CP 40.40 uA, lock range 0.875 /
+1.25 %), and the trim step from model_trim.sp (transistors): 788.242, 799.821 and 811.384 MHz
+at codes 48, 64 and 80, **trim_step_pct = 0.0904** % a code (model_trim.sp, 45.6 CPU s). The rest is the
+model with those parameters:
+
+| run | MOFF | trim chosen (cancelling code) | cold lock | relock | CPU s |
+|---|---|---|---|---|---|
+| model_logic_s0 | +2 % | 42 (41.9) | 21.046 us | 1.351 us | 216.0 |
+| model_logic_s1 | -2 % | 84 (86.1) | 18.107 us | 1.379 us | 210.8 |
+| model_logic_s2 | +2 % | 44 (41.9) | 18.898 us | 1.359 us | 214.4 |
+| model_logic_s3 | -2 % | 86 (86.1) | 20.888 us | 1.352 us | 212.1 |
+
+relock_us = 1.379 (the row's 2 us met), cold_lock_us = 21.05 (the row's 20 us missed: the trim
+search ran from 7.3-7.9 us after reset to INJ_EN at 18.1-21.0 us, its last bits taking up to
+512 reference cycles each; in s1 and s2 it stopped two codes short of the cancelling code,
+undecided at its longest span, within the lock range). The main ring locked within a few
+reference cycles of INJ_EN in every run.
+
+| case | recovery | locked | main ring's net move against its lock point | CPU s |
+|---|---|---|---|---|
+| ref_late (MOFF +2 %, trim 42) | 0.869 us | stayed high | -0.9 deg | 330.4 |
+| ref_early (MOFF -2 %, trim 84) | 0.893 us | stayed high | +179.1 deg (one lock period: I and IB swapped against REF) | 326.1 |
+| ref_up1 (MOFF +2 %, trim 42) | 0.660 us | stayed high | -0.6 deg | 334.6 |
+| ref_dn1 (MOFF -2 %, trim 84) | 0.719 us | stayed high | -0.6 deg | 326.3 |
+| ref_stop (MOFF +2 %, trim 42) | 1.269 us after REF's return | fell 0.049 us after REF stopped, high again 3.246 us after it (1.24 us after REF's return) | -17100.6 deg (the drift of the free-running rings while REF was away; modulo 360 it is 179.4: the other lock point) | 333.6 |
+
+After half a reference cycle's move of REF the replica's loop moves both rings by four output
+cycles (VCTRL down to 0.554 V for REF late, up to 1.086 V for REF early: both rings far outside
+the injection's range for a few hundred ns); the main ring came back to the lock point it held
+when REF was late and one lock period on when REF was early. A 1 % step of REF moves VCTRL by
+about 0.04 V (0.05 V at its overshoot) and the main ring stays locked throughout. When REF stops, the PFD holds DN (FB's
+edges with no REF edge) until the watchdog drops CP_EN 49 ns later: VCTRL fell by 96 mV in that
+time and the rings ran 2.4 % slow until REF came back, after which the loop relocked from the
+kept band and trim. The bench took 24.4 minutes of wall time (block measurements 9.0) and
+59.7 single-core CPU minutes, 41.7 of them the nine logic runs (four at a time, each with the
+Verilator build of the logic), against 32.6 for the whole bench in the CI run of an older
+commit, whose four logic runs of 25.4 us without the trim search took about 160 CPU s each
+with the Icarus build.
 
 ## Agreement with the transistor loop (bench `loop`)
 
@@ -250,7 +360,14 @@ loop closes with was tried first as the step, and failed (failure note 116).
   model's 30 %; and where both rings ran fast after a large replica start the model's main ring
   slipped a lock point where the transistors' held, its weak side's unstable point being only
   0.2 of a lock period ahead of the lock point (failure note 116).
-- The main ring's free-running frequency equals the replica's (no mismatch between them).
+- The main ring's free-running offset against the replica is the run's MOFF (+-2 %, a
+  parameter), constant: it does not follow VCTRL, the band or the temperature. The trim is
+  linear in its code with the one measured step around code 64 (the segmented trim's steps
+  at its carries, and the step's change over the code range, are not modelled). A trim step
+  acts at once on the main ring (the transistors' sink node takes about 12 ns at ff), and does
+  not disturb the replica through the shared VBNR.
+- A REF disturbance is a phase input: the injection's lock points follow REF at once; the
+  PFD sees REF's edges as they come.
 - No noise; VCTRL does not droop in standby (no leakage); the rings start at once with EN.
 - The preset path is held by one resistance fitted to the cell's 1 kHz admittance; its
   settling from 0 V is faster in the model than in the cell, inside the logic's fixed preset
