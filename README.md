@@ -57,6 +57,75 @@ injection off (rtl/README.md; the bench `rings` makes the same search on transis
 
 ## Results
 
+### The logic holds the main ring: the CI run of 44a7fca (SIGNOFF OPEN)
+
+`.ci/run` on a clean clone of commit 44a7fca (the logic's trim calibration of the main ring, its
+lock detection of both rings, the REF watchdog, INJ_EN at REF's falling edge; the model's main
+ring with its offset and trim; the dummy-load bench at 12 ns a code), with an empty HOME and
+only ../shared beside it, 2026-12-21; per-corner figures from each bench's `command.log` and
+`post.log`. Every figure is from the **schematic** except those marked **model** and **RTL**;
+none is from an extracted layout. The transistor benches' figures repeat those of the CI run of
+647a695 below, where the circuits did not change, to the digits printed; dummy_load now reads
+0.0235 % at ff (0.523 % there). It ended **SIGNOFF OPEN** (exit 0): spec stage 25 of 32 items
+passed, and the seven failed items are the unbuilt rows on signoff/pending (quad_error,
+quad_error_mismatch, jitter and the logic's four flow rows); lock check passed; fault stage 3
+of 3 caught. The stretch row cold_lock, which gates nothing, reads 21.05 / 16.27 / 22.93 us
+with the trim search (at most 20: missed at tt and ff; signoff/pending cold_lock_stretch).
+
+| row (specification or project) | limit | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | status in this run |
+|---|---|---|---|---|---|
+| lock_typical_main / lock_main: main ring I, p-p over 50 REF cycles | at most 5 deg | 0.04 | 0.05 | 0.27 | met |
+| lock_typical_replica / lock_replica: divided replica, p-p | at most 5 deg | 0.32 | 1.77 | 0.78 | met |
+| ref_spur | at most -30 dBc | -53.9 | -56.7 | -56.6 | met |
+| power, 800 MHz | at most 20 mW | 6.14 | 5.84 | 6.31 | met |
+| band_low (-40/25/105 C) | at most 640 MHz | 232.4-258.3 | 159.6-187.9 | 339.4-368.6 | met |
+| band_high (-40/25/105 C) | at least 800 MHz | 1254.4-1440.7 | 925.0-1108.3 | 1699.4-1871.7 | met |
+| band_overlap (least over -40/25/105 C) | at least 3 % | 11.8 | 7.6 | 16.4 | met |
+| main_free_run: main ring against 8 x REF after its trim, injection off (rings bench) | at most 1.5 % | 0.039 | 0.038 | 0.072 | met |
+| main_free_run_mismatch (10 samples at tt) | at most 1.5 % | worst 0.128 (untrimmed -1.016 to +1.823 %, sigma 0.76 %) | | | met |
+| duty_cycle | at most 3 % | 0.19 | 0.48 | 0.33 | met |
+| duty_cycle_mismatch (10 samples) | at most 3 % | worst 1.11 | | | met |
+| model_agreement: 135-degree REF step, main ring I (model against schematic) | at most 20 % | 7.5 | 8.7 | 7.8 | met |
+| loop_bandwidth / _640 (loopgain bench) | 1.4 to 2.6 MHz | 2.49 / 1.94 | 2.38 / 1.83 | 2.33 / 1.72 | met |
+| loop_phase_margin / _640 | at least 50 deg | 56.9 / 56.7 | 55.8 / 57.0 | 56.3 / 53.2 | met |
+| band_order (bands bench) | at least 0.5 % | 4.16 | 4.25 | 4.14 | met |
+| dummy_load | at most 0.1 % | 0.0025 | 0.0010 | 0.0235 | met |
+| dummy_load_mismatch_800 / _640 (mean of 10 samples) | within +/-0.1 % | +0.012 / +0.020 | | | met |
+| logic_bench / logic_reset (RTL) | 0 / 0 | 0 / 0 | | | met |
+| injection_range_low / _high at 800 MHz (stretch; model bench's search) | printed | 0.875 / 1.250 % | 0.875 / 1.000 % | 0.750 / 1.250 % | printed |
+| relock from standby / cold lock (model; cold lock with the main ring 2 % off and its trim search; the stretch row asks 20 us) | at most 2 us / 20 us (stretch) | 1.38 / 21.05 | 1.49 / 16.27 | 1.37 / 22.93 | met / missed at tt and ff (stretch, gates nothing) |
+
+The logic bench's cases (RTL around its loop model, whose parameters come from a signoff sim of
+the model bench at tt on this tree): rtl/README.md has the table. In short: cold lock 14.01 /
+11.42 / 12.00 us at REF 80 / 90 / 100 MHz, of which the trim search 5.2-6.5 us; the trim from
+main-ring offsets of -5.4 to +5.5 % took 5.6-9.3 us and left the main ring within 0.19 % of
+8 x REF at every rising INJ_EN; offsets of +6.5 / -6.4 %, beyond the trim's range, end in
+trim_fail and cal_fail with INJ_EN never raised; relock from standby at 80 MHz within 1.68 us at
+every lock setting LOCKCFG accepts; REF stopped for 2 us: CP_EN, INJ_EN and locked low within
+150 ns, relock 1.25 us after REF returns from the kept band and trim; REF 180 degrees later or
+earlier and REF +/-1 % are recovered from but not flagged (signoff/pending main_slip_flag).
+
+The model bench (model, parameters from each corner's transistor blocks; model/README.md): the
+main ring's trim step measured at each corner, 0.0904 / 0.0850 / 0.0888 % a code; in each of
+its four logic runs the main ring starts 2 % off (a stated parameter, about 2.6 sigma of the
+untrimmed mismatch) and the logic's trim search chose codes within two of the cancelling code
+(tt: 42, 84, 44, 86 against 41.9 and 86.1); relock 1.38 / 1.49 / 1.37 us, cold lock 21.05 /
+16.27 / 22.93 us. REF's disturbances after lock, at tt only (model_run.DISTURB_CORNERS): REF
+half a cycle later, earlier, +1 % and -1 %: recovered 0.87, 0.89, 0.66 and 0.72 us after the
+disturbance, `locked` high throughout, the main ring back on its lock point but after REF
+earlier, where it ended one lock point on (+179.1 output degrees: I and IB swapped against
+REF, not flagged); REF stopped for 2 us: `locked` fell 0.049 us after REF stopped and the loop
+recovered 1.27 us after REF returned (the main ring on the other lock point, 179.4 degrees
+modulo 360).
+
+The fault stage caught band_bits_swapped (band_order), cpb_diode_doubled (loop_bandwidth) and
+inj_en_before_lock (logic_bench) in 275 s. Cost of this run, on a quiet machine: 85.75 minutes
+of wall time on 8 cores and 589.3 single-core CPU minutes (GNU time of `make test`, build/ci_time.txt): loop 181.1,
+model 116.3 (the trim step, the longer logic runs, the disturbances at tt), rings 109.1,
+tuning 58.5, buffers 51.4, dummyload 38.5, loopgain 15.2, bands 2.3, logic 2.9, faults 15.9
+(signoff's cost table). On 2 cores that CPU is at least 295 minutes, past CI's hard limit of
+120 (signoff/pending, ci_minutes).
+
 ### The sink-fed rings with the segmented trim: the CI run of 647a695 (SIGNOFF FAIL)
 
 `.ci/run` on a clean clone of commit 647a695 (the segmented main-ring trim, the 135-degree REF
@@ -68,8 +137,8 @@ at ff_n40C_1v89, 0.52 % against at most 0.1 %. The bench held each band code 6 n
 ring was still falling 1-2 % a period when it was read (failure note 125). The bench now holds a
 code 12 ns; in a signoff sim of that bench (commit f223726, schematic, mismatch samples not run)
 it reads 0.023 % at ff_n40C_1v89 and 0.0025 % at tt_025C_1v80, and its ten mismatch samples at tt
-give means of +0.012 / +0.020 % (dummy_load_mismatch_800 / _640). No whole `.ci/run` of f223726 or later has finished: one was started on a clean clone and had
-not ended when this was written.
+give means of +0.012 / +0.020 % (dummy_load_mismatch_800 / _640). The CI of the landing of bb8b716 passed; the CI run of 44a7fca above reads this row 0.0235 % at
+ff_n40C_1v89.
 
 | row (specification or project) | limit | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | status in this run |
 |---|---|---|---|---|---|

@@ -128,11 +128,10 @@ spur is -50.5 dBc or below.
 
 ## Performance
 
-Schematic figures unless marked, from the CI run of 647a695 (the sink-fed rings with the
-segmented trim; `signoff run signoff/ugari.toml` in `.ci/run` on a clean clone, the README's
-results section). That run ended SIGNOFF FAIL on dummy_load at ff_n40C_1v89 (0.52 %), a bench
-that read two rings still settling after a band step; the bench now holds each code 12 ns and
-reads 0.023 % there (signoff sim of that bench, failure note 125).
+Schematic figures unless marked, from the CI run of 44a7fca (the sink-fed rings with the
+segmented trim, the logic's trim calibration; `signoff run signoff/ugari.toml` in `.ci/run` on
+a clean clone, the README's results section). That run ended SIGNOFF OPEN: every failed item is
+an unbuilt row on signoff/pending (quadrature, jitter, the logic's flow).
 
 | row (specification or project) | limit | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | status in this run |
 |---|---|---|---|---|---|
@@ -151,11 +150,11 @@ reads 0.023 % there (signoff sim of that bench, failure note 125).
 | loop_bandwidth / _640 (loopgain bench) | 1.4 to 2.6 MHz | 2.49 / 1.94 | 2.38 / 1.83 | 2.33 / 1.72 | met |
 | loop_phase_margin / _640 | at least 50 deg | 56.9 / 56.7 | 55.8 / 57.0 | 56.3 / 53.2 | met |
 | band_order (bands bench) | at least 0.5 % | 4.16 | 4.25 | 4.14 | met |
-| dummy_load | at most 0.1 % | 0.0028 | 0.0019 | **0.5229** | **failed at ff** (the bench compared two rings still settling after a band step; failure note 125, fixed after the run) |
-| dummy_load_mismatch_800 / _640 (mean of 10 samples) | within +/-0.1 % | +0.032 / -0.037 | | | met |
+| dummy_load | at most 0.1 % | 0.0025 | 0.0010 | 0.0235 | met |
+| dummy_load_mismatch_800 / _640 (mean of 10 samples) | within +/-0.1 % | +0.012 / +0.020 | | | met |
 | logic_bench / logic_reset (RTL) | 0 / 0 | 0 / 0 | | | met |
 | injection_range_low / _high at 800 MHz (stretch; model bench's search) | printed | 0.875 / 1.250 % | 0.875 / 1.000 % | 0.750 / 1.250 % | printed |
-| relock from standby / cold lock (model) | at most 2 us / printed | 1.38 / 7.20 | 1.39 / 7.53 | 1.37 / 7.26 | met / printed |
+| relock from standby / cold lock (model; cold lock with the main ring 2 % off and its trim search; the stretch row asks 20 us) | at most 2 us / 20 us (stretch) | 1.38 / 21.05 | 1.49 / 16.27 | 1.37 / 22.93 | met / missed at tt and ff (stretch, gates nothing) |
 
 The starved rings' figures before (the CI run of bb352fd) are in the README.
 

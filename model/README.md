@@ -254,6 +254,20 @@ Verilator build of the logic), against 32.6 for the whole bench in the CI run of
 commit, whose four logic runs of 25.4 us without the trim search took about 160 CPU s each
 with the Icarus build.
 
+The CI run of 44a7fca (`.ci/run` on a clean clone; model with each corner's transistor blocks,
+schematic) printed the same figures at tt_025C_1v80, and at the other corners (no
+disturbances run there):
+
+| corner | trim_step_pct | trim codes chosen (cancelling) | relock_us | cold_lock_us |
+|---|---|---|---|---|
+| tt_025C_1v80 | 0.0904 | 42, 84, 44, 86 (41.9, 86.1) | 1.379 | 21.05 |
+| ss_105C_1v71 | 0.0850 | 40, 88, 40, 88 (40.5, 87.5) | 1.486 | 16.27 |
+| ff_n40C_1v89 | 0.0888 | 42, 86, 42, 86 (41.5, 86.5) | 1.374 | 22.93 |
+
+The stretch row cold_lock (20 us, it gates nothing) is missed at tt and ff
+(signoff/pending cold_lock_stretch); relock meets its 2 us at every corner. The bench took
+56.4 / 28.8 / 31.1 single-core CPU minutes at tt / ss / ff in that run.
+
 ## Agreement with the transistor loop (bench `loop`)
 
 The loop bench (`python3 benches/loop.py`) makes the block measurements above at the corner

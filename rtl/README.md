@@ -284,8 +284,8 @@ cases and `+trace` prints the sequencer's states (developers' runs; the bench ru
 **Run** (Icarus 13.0, Verilator 5.046, Yosys 0.69 with read_slang, on this machine):
 `signoff sim signoff/ugari.toml logic --corner tt_025C_1v80` on the tree of this text: lint
 clean, `failures = 0`, `reset_unknowns = 0`, rows logic_bench and logic_reset met (RTL),
-4.31 CPU minutes (about 620 us of simulated time). From the bench's own lines (RTL around the
-loop model):
+4.31 CPU minutes (about 620 us of simulated time); the CI run of 44a7fca printed the same
+lines (2.92 CPU minutes there). From the bench's own lines (RTL around the loop model):
 
 | case | result |
 |---|---|
