@@ -82,7 +82,7 @@ module ugari_regs (
   localparam logic [3:0] A_TRIM  = 4'hB;
   localparam logic [3:0] A_TCFG  = 4'hC;
 
-  logic [3:0] kmin_w, kmax_w, klock_w, ktmin_w, ktmax_w;
+  logic [3:0] kmin_w, kmax_w, klock_w;   // kmin_w, kmax_w: KWIN's and TRIMCFG's clamp
   logic [2:0] lockn_w, lockn_max, wd_n;
   logic [7:0] rdata_n;
   logic [3:0] wd_lo, wd_hi;
@@ -91,7 +91,7 @@ module ugari_regs (
   assign wd_hi = reg_wdata[7:4];
   assign wd_n  = reg_wdata[6:4];
 
-  // clamped write values
+  // clamped write values (KWIN and TRIMCFG share one clamp: 2 <= low <= high <= 10)
   always_comb begin
     kmin_w = wd_lo;
     if (kmin_w < 4'd2)  kmin_w = 4'd2;
@@ -112,12 +112,6 @@ module ugari_regs (
     lockn_w = wd_n;
     if (lockn_w == 3'd0)      lockn_w = 3'd1;
     if (lockn_w > lockn_max)  lockn_w = lockn_max;
-    ktmin_w = wd_lo;
-    if (ktmin_w < 4'd2)  ktmin_w = 4'd2;
-    if (ktmin_w > 4'd10) ktmin_w = 4'd10;
-    ktmax_w = wd_hi;
-    if (ktmax_w > 4'd10)   ktmax_w = 4'd10;
-    if (ktmax_w < ktmin_w) ktmax_w = ktmin_w;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -160,8 +154,8 @@ module ugari_regs (
             tovr_code <= reg_wdata[6:0];
           end
           A_TCFG: begin
-            k_tmin <= ktmin_w;
-            k_tmax <= ktmax_w;
+            k_tmin <= kmin_w;
+            k_tmax <= kmax_w;
           end
           default: ;
         endcase

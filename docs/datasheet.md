@@ -27,7 +27,7 @@ open row and part.
 | INJ_EN | in | injection pulses enable (the logic raises it once the replica locks and the main ring's trim is set; it changes at REF's falling edge, away from the pulse) |
 | LF_PRE | in | presets VCTRL and the filter's C1 to VDD/2 (band search) |
 | BAND0..BAND3 | in | band code, BAND0 the LSB; a larger code is a higher frequency (the bias cell's band current, for both rings); it also sets the pump's current (2 + 0.75 BAND units) |
-| MT0..MT6 | in | the main ring's trim code, MT0 the LSB: about 0.115 % of the ring's sink current a code (0.130 to 0.102 % at VBNR 0.6 to 0.8 V, DC operating points at tt), code 64 the replica's; from the logic's calibration (`mtrim`) or its TRIM register's override |
+| MT0..MT6 | in | the main ring's trim code, MT0 the LSB: about 0.115 % of the ring's sink current a code (0.130 to 0.102 % at VBNR 0.6 to 0.8 V, scratch DC operating points at tt, schematic), 0.090 / 0.085 / 0.089 % of its frequency a code at tt / ss / ff (the model bench's trim-step block in the CI run of 44a7fca, schematic), code 64 the replica's; from the logic's calibration (`mtrim`) or its TRIM register's override |
 | QT0..QT4, IQ_CLK | in | Q trim and I/Q comparator clock: not built yet, tie low |
 | IQ_OUT | out | I/Q comparator decision: not built yet, not driven |
 | VDD, VSS | supply | 1.8 V +/-5 %, -40 to 105 C |
