@@ -49,8 +49,9 @@ with the band holds the loop gain, and so the bandwidth, close to constant over 
 (docs/loopctl.md).
 
 The two rings match to their sinks and stages, not to their band devices: the main ring's
-free-running error against the replica is about 1 % (sigma, ten mismatch samples at tt,
-schematic, docs/ring.md), and the main ring's own seven-bit trim (MT0..MT6, about 0.115 % of
+free-running error against the replica is about 0.8 % (sigma 0.76 % of the rings bench's ten
+mismatch samples at tt in the CI run of 44a7fca, schematic; 1.0 % in the scratch study of
+docs/ring.md), and the main ring's own seven-bit trim (MT0..MT6, about 0.115 % of
 its sink current a code) takes it out: the logic calibrates it after the replica locks and
 before it raises INJ_EN, by counting MFB, the main ring's divided clock, against REF with
 injection off (rtl/README.md; the bench `rings` makes the same search on transistors).
@@ -389,12 +390,13 @@ rows; same run):
 | relock from standby / cold lock, worst of four runs (model) | 1.36 / 10.13 us | 1.49 / 7.09 us | 1.36 / 10.64 us |
 | minutes, wall (CPU): loopgain; model bench | 6.9 (4.6); 22.0 (25.2) | 6.1 (4.5); 21.2 (24.7) | 5.4 (3.8); 21.8 (27.0) |
 
-The charge pump gives (1 + 0.75 BAND) units, with its output cascodes and switches sized for
-three units, and the filter is 19.3 kohm, 14.6 pF and 1.40 pF (docs/loopctl.md, failure notes
-50 and 51): every bandwidth lies within 1.75-2.25 MHz with at least 54.8 degrees. Relock from
-standby is mostly the logic's wait: it enables injection 128 reference cycles (1.28 us) after
-standby ends. The loop, model and loopgain benches take I_CP from the own pump deck, which read
-within 0.4 % of the pump-gain bench (benches/cp_gain.sp) at every corner in the CI run of
+In that run the charge pump gave (1 + 0.75 BAND) units, with its output cascodes and switches
+sized for three units, and the filter was 19.3 kohm (L 18.4 um), 14.6 pF and 1.40 pF
+(docs/loopctl.md, failure notes 50 and 51; now 2 + 0.75 BAND units and 16.4 kohm, L 15.5 um):
+every bandwidth lies within 1.75-2.25 MHz with at least 54.8 degrees. Relock from standby is
+mostly the logic's wait: it enables injection 128 reference cycles (1.28 us) after standby ends.
+The loop, model and loopgain benches take I_CP from the own pump deck, which read within 0.4 %
+of the pump-gain bench (benches/cp_gain.sp) at every corner in the CI run of
 5b72426.
 
 Model against transistors (the loop bench; same run): the loop bench's block figures, its
@@ -438,10 +440,13 @@ the same `signoff run`). The points inside each band are read before the ring ha
 settled, which flattens the curves between 0.4 and 0.6 V (failure note 68); the judged
 figures are close. `make plots` redraws both from the latest runs.
 
-The rings are drawn (`layout/ugari_rings.tcl`, `make layout`; layout/README.md): main and
-replica ring side by side, stage beside twin stage, 119.0 x 123.3 um (14,674 um2). In one run
+The rings of the stage before the sink-fed stage are drawn (`layout/ugari_rings.tcl`, `make
+layout`; layout/README.md): main and replica ring side by side, stage beside twin stage, with
+the 2/4 um injection switch of that stage, 119.0 x 123.3 um (14,674 um2); the present stage,
+ugari_sink and the 4/8 um switch are not drawn, and the drawing no longer matches
+spice/ugari_rings.spice (signoff/pending rings_layout). In one run
 of `sh layout/check.sh` on the working tree of ad2f7dd (extracted layout): Magic's full DRC 0
-errors, the kit's KLayout deck 0 items, netgen LVS against spice/ugari_rings.spice
+errors, the kit's KLayout deck 0 items, netgen LVS against spice/ugari_rings.spice of that tree
 "Circuits match uniquely" (328 devices, 141 nets, after dropping 40 shorted dummies); the tap
 wires carry 20.7 to 39.2 fF, main and replica within 0.15 % (capacitance-only extraction of
 a flattened copy). The extracted block is not yet simulated or put back into the loop.
@@ -476,10 +481,10 @@ block list, with their reasons:
 
 | block | port | change | reason |
 |---|---|---|---|
-| `ugari_cp` | `BAND0..BAND3` | added after `CPB`, before the supplies | the pump's current follows the band code (1 + 0.75 BAND units), so that the loop bandwidth holds over corners |
+| `ugari_cp` | `BAND0..BAND3` | added after `CPB`, before the supplies | the pump's current follows the band code (2 + 0.75 BAND units), so that the loop bandwidth holds over corners |
 | `ugari_ctrl` | all | as the block list gives them; `reg_addr` 4 bits, `reg_wdata`/`reg_rdata` 8 bits | register map in `rtl/README.md` |
 | `ugari_ctrl` | `mfb` after `fb`; `mtrim[6:0]` after `band[3:0]` | added | `mfb`: the main ring's divided clock, counted on both edges against REF for the trim search and the main ring's lock; `mtrim`: the trim code on ugari_core's `MT0..MT6` |
-| `ugari_bufdum` | INP, INN, VDD, VSS | a leaf cell the block list does not name: ugari_buf's input half, with no outputs | the tap load of the five ring taps whose buffers would drive nothing; a whole buffer there cost a sixth of the closed loop's Newton iterations at ff, and the dummy gives the ring the same frequency (row dummy_load; docs/clock_cells.md) |
+| `ugari_bufdum` | INP, INN, VDD, VSS | a leaf cell the block list does not name: ugari_buf's input half, with no outputs | the tap load of the four ring taps whose buffers would drive nothing (main ring tap 3, replica taps 1-3); a whole buffer there cost a sixth of the closed loop's Newton iterations at ff, and the dummy gives the ring the same frequency (row dummy_load; docs/clock_cells.md) |
 | `ugari_core` | `MFB` after `FB`; `MT0..MT6` after `BAND3` | added | `MFB`: the main ring's divided clock (tap 1 through a ugari_buf and a second ugari_div8), which the logic counts against REF to calibrate the main ring's trim with injection off; `MT0..MT6`: that trim code, from the logic |
 | `ugari_rings` | `VBNR`, `MT0..MT6` in place of `VBNF VBPF VBNC VBPC BAND0..BAND3` | changed | the rings are fed by one current sink each, whose gate VBNR the bias cell makes from the band code and VCTRL once for both rings (the band code acts in the bias cell); the main ring's trim code |
 | `ugari_ring` | `VBNR`, `T0..T6` in place of the four starve biases and the band code | changed | as above; the replica's `T0..T6` are tied to code 64 inside `ugari_rings` |

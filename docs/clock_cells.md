@@ -81,7 +81,8 @@ low, the main ring's trim at its middle code): 54 nA at tt_025C_1v80, 214 nA at 
 both TSPC dividers, whose dynamic nodes a DC operating point leaves at mid-rail; a transient of a
 long standby is not run (signoff/pending). With EN high the same points draw 2.2-6.9 mA (the
 rings at rest at their DC point). The switches' on-resistance (some kohm) is nothing against the
-800 kOhm; the buffers bench's duty cycle at tt after the change: 0.18 % (signoff sim, schematic).
+800 kOhm; the buffers bench's duty cycle at tt with the switches: 0.18 % in the CI run of 00fd7ed,
+0.19 % in that of 44a7fca (schematic).
 
 ### The buffers bench (sign-off)
 
@@ -177,14 +178,17 @@ thread, trap:
 
 ### The dummy tap load of ugari_core (ugari_bufdum)
 
-Five tap pairs of ugari_core carry a buffer whose outputs would drive nothing (the main ring's
-taps 1 and 3, the replica's taps 1-3): it is there so that every tap of both rings carries the
-same load. As whole ugari_buf they were 100 of the core's 667 FETs and, with outputs that drive
-only the 3 fF wire estimate, the cause of a sixth of the closed loop's Newton iterations at
-ff_n40C_1v89 (failure note on the ff rejected time points). They are now ugari_bufdum, the
-buffer's input half (12 FETs: coupling capacitors, bias resistors, first inverters, first
+Four tap pairs of ugari_core carry a load whose outputs would drive nothing (the main ring's
+tap 3, the replica's taps 1-3; the main ring's tap 1 now drives a whole buffer into the second
+divider, MFB): it is there so that every tap of both rings carries the same load. As whole
+ugari_buf (then five, on the main ring's taps 1 and 3 and the replica's 1-3) they were 100 of
+the core's 667 FETs and, with outputs that drive only the 3 fF wire estimate, the cause of a
+sixth of the closed loop's Newton iterations at ff_n40C_1v89 (failure note on the ff rejected
+time points). They are now ugari_bufdum, the buffer's input half (18 FETs against the buffer's
+26: coupling capacitors, bias resistors with their standby switches, first inverters, first
 latch and second inverters, device for device as in the buffer, with 20 fF on the second
-inverters' outputs for the drivers' gates); the core has 627 FETs.
+inverters' outputs for the drivers' gates); the core has 661 FETs (netlist count of this tree:
+four ugari_buf, four ugari_bufdum, two ugari_div8, the two rings with their sinks and trims).
 
 What a ring tap sees of a buffer is its input half: the coupling capacitor into the
 self-biased first inverter, whose Miller capacitance follows that inverter's gain and so what
@@ -192,8 +196,10 @@ it drives. The bench `dummyload` (benches/dummyload.sp, ugari_meas.dummyload) ho
 dummy to it: one ring as the replica, its taps 1-3 wired to both a whole buffer and a dummy
 through resistors (1 ohm to the load in use, 1 Tohm to the other), the band code counted down
 at mid-range VCTRL, run once with each load in one deck (alterparam and reset keep the
-netlist and a mismatch sample's every draw). `signoff sim signoff/ugari.toml dummyload`
-(schematic, 2026-12-20), frequency with the dummies against whole buffers:
+netlist and a mismatch sample's every draw). On the starved rings, `signoff sim
+signoff/ugari.toml dummyload` (schematic, 2026-12-20, the bench then holding each band code
+6 ns; the CI run of bb352fd read the same rows: 0.0075 / 0.0089 / 0.020 %, means +0.066 /
++0.017 %), frequency with the dummies against whole buffers:
 
 | corner | band nearest 800 MHz | difference | band nearest 640 MHz | difference | largest over all 16 bands |
 |---|---|---|---|---|---|
@@ -213,6 +219,10 @@ deck, the same runs) gave exactly the first set's frequency at the three corners
 whole buffers and a set of dummies. So in the mismatch run the rows hold the dummy's own
 offset, the mean of the signed difference over the samples, within 0.1 %
 (dummy_load_mismatch_800 and _640), and each corner's difference within 0.1 % (dummy_load).
+
+On the sink-fed rings, with 12 ns a band code (failure note 125), the CI run of 44a7fca reads
+dummy_load 0.0025 / 0.0010 / 0.0235 % at tt / ss / ff and, over the ten samples at tt, means of
++0.012 / +0.020 % at the bands nearest 800 / 640 MHz (schematic; README, results).
 
 The dummy has no layout (nor has the buffer): its drawing must be the buffer's own input half
 with the drivers' gates drawn as in the buffer, so that the extracted tap loads stay alike.
@@ -389,10 +399,10 @@ Mismatch, 20 samples (seeds 1-20, decks `pul_mm_<corner>.cir`): tt 138-164 ps (m
   own temperatures; the other temperature ends, 640 MHz, delay, edges, power and the replica
   buffer were run only with the earlier sizes and the ring-tap stand-in, not with the present
   buffer.
-- The buffers' standby current (0.26-0.51 mA each with the ring stopped) is not addressed.
-- The convergence of a buffer whose outputs drive nothing (the dummy buffers of `ugari_core`)
-  rests on the 3 fF output wire estimate, which the extraction will replace; the cheaper
-  dummy above is not built.
+- The buffers' standby state is a DC operating point only (section "Standby"); a transient of
+  a long standby is not run.
+- The 3 fF output wire estimate (CWO, CWOB), on which a bare output's convergence at ff rested,
+  awaits the extraction; the taps whose buffers would drive nothing carry ugari_bufdum.
 - The divider's maximum frequency is bounded from below by the inverter-driven bench, not
   characterised to its limit.
 - Mismatch runs have 20 samples each.

@@ -6,12 +6,13 @@ from an 80-100 MHz reference (N = 8), each into 50 fF.
 
 **Status of this cut.** Every analog block is a transistor-level schematic (xschem leaf cells,
 hand-written SPICE above them). The rings are the sink-fed stage (docs/ring.md), not drawn yet:
-the layout in layout/ draws the stage before. Every analog figure here is from the
-**schematic** (estimated wire loads of the compact drawing, junction areas), or from the
-**model** where it says so.
-The logic `ugari_ctrl` is built (sequencer, band search, lock detection, standby, registers;
-RTL figures from its Icarus bench); its quadrature integrator, the quadrature stage, the
-layout, the jitter estimate and the logic's flow are not built. `signoff/pending` lists every
+the layout in layout/ draws the stage before (with the earlier 2/4 um injection switch). Every
+analog figure here is from the **schematic** (estimated wire loads of the compact drawing,
+junction areas), or from the **model** where it says so.
+The logic `ugari_ctrl` is built (sequencer, band search, lock detection of both rings, the
+main ring's trim calibration, the REF watchdog, standby, registers; RTL figures from its Icarus
+bench); its quadrature integrator, the quadrature stage, the layout, the jitter estimate and
+the logic's flow are not built. `signoff/pending` lists every
 open row and part.
 
 ## Pins (`ugari_core`)
@@ -44,7 +45,7 @@ rtl/README.md.
 |---|---|---|
 | reset released | all low | reset synchroniser |
 | EN | en | T_EN 16 cycles (bias and ring start) |
-| preset | en, lf_pre | T_PRE 128 cycles (the preset's 240 ns time constant, five of them) |
+| preset | en, lf_pre | T_PRE 128 cycles (the preset's time constant is about 200 ns: 201 ns, the preset's 12.6 kohm on C1 + C2 = 15.9 pF in the model bench at tt_025C_1v80 on the tree of 44a7fca, schematic; six of them at 100 MHz) |
 | band search | en, lf_pre, band | windows of 2^k REF cycles, k 4 to 8; FB - REF within +/-1 undecided: the window is lengthened (the metastable range); 8 cycles after each band step |
 | loop closed | en, cp_en | T_LOCK 128 cycles, then lock windows of 32 cycles, two good in a row |
 | trim search | en, cp_en, mtrim | the main ring's trim, MSB first from code 64: MFB's count on both edges against REF over windows of 16 cycles added up until the sum passes +/-1 half count, at most 512 cycles a code (8 x REF within 0.1 %); 8 cycles after each code |
@@ -54,9 +55,9 @@ rtl/README.md.
 | calibration fails | en, lf_pre, cal_fail | no band reaches the reference, or no trim code brings the main ring to 8 x REF (trim_fail); inj_en never raised |
 
 From the logic bench (RTL, around its SystemVerilog loop stand-in with the model bench's tt
-parameters; `signoff sim signoff/ugari.toml logic --corner tt_025C_1v80`): cold lock 14.01 /
-11.42 / 12.00 us at REF 80 / 90 / 100 MHz with the main ring at its replica's frequency, of
-which the trim search 6.53 / 5.80 / 5.22 us; over main-ring offsets of -5.4 to +5.5 % the search
+parameters; `signoff sim signoff/ugari.toml logic --corner tt_025C_1v80`, and the same lines
+in the CI run of 44a7fca): cold lock 14.01 / 11.42 / 12.00 us at REF 80 / 90 / 100 MHz with
+the main ring at its replica's frequency, of which the trim search 6.53 / 5.80 / 5.22 us; over main-ring offsets of -5.4 to +5.5 % the search
 took 5.6 to 9.3 us at 100 MHz; the main ring within 0.19 % of 8 x REF at every rising INJ_EN;
 INJ_EN 1.48 us after standby ends (90 MHz), and the main ring held within 5 degrees at most
 1.68 us after standby at 80 MHz over every accepted lock setting; REF stopped
@@ -71,15 +72,15 @@ main_slip_flag).
 | `ugari_delay` | pseudo-differential stage: two CMOS inverters (lvt NMOS 4 um, PMOS 8 um), a cross-coupled pair and diode-connected loads; NMOS sources on the ring's sink node NS; no current-setting device of its own |
 | `ugari_sink` | one ring's current sink: a saturated NMOS of 480 um2 (24 x 20/1) on VBNR, 4 x the bias cell's diode, with a 7-bit segmented trim (four binary bits below seven segments of 16 codes, decoded in the cell) of about 0.115 % of the sink's current a code; the replica's at code 64 |
 | `ugari_ring` / `ugari_rings` | four stages, one crossed connection, taps 45 degrees apart, one sink; main ring with the pulse switch on stage 3 and its trim, replica with the same switch held off and its trim at code 64, one VBNR for both |
-| `ugari_injsw` | transmission gate across stage 3's outputs, 2/4 um |
+| `ugari_injsw` | transmission gate across stage 3's outputs, NMOS 4 / PMOS 8 um (L 0.15, nf 2), with a local inverter for the PMOS gate; in the replica held off |
 | `ugari_pulse` | REF AND NOT(delayed REF) AND INJ_EN: about 150 ps at tt |
 | `ugari_pfd` | tristate PFD, dynamic arming/state nodes with keepers, NOR reset with a deliberate delay (no dead zone) |
 | `ugari_cp` | current-steering cascoded charge pump, (2 + 0.75 BAND) units of the bias cell's CPB current (two whole units always on, binary weights of 0.75 unit; the pump follows the rings' (2 + BAND) current, so the loop gain holds over corners), output cascodes and switches sized for three units, CP_EN gates the steering only |
-| `ugari_lf` | R1 18.0 kohm (high-sheet poly, L 17.1 um) + C1 14.6 pF (8 MIM squares of 30 um), C2 1.40 pF (MIM 30 x 23 um), LF_PRE preset to VDD/2 |
+| `ugari_lf` | R1 16.4 kohm (high-sheet poly, 0.35 x 15.5 um) + C1 14.6 pF (8 MIM squares of 30 um), C2 1.40 pF (MIM 30 x 23 um), LF_PRE preset to VDD/2 |
 | `ugari_bias` | resistor-referenced mirror; offset (2 units) and band (1, 2, 4, 8 units) PMOS units and the fine current of a source-degenerated V-to-I, summed once for both rings into the diode VBNR; the charge pump's CPB; EN off state |
 | `ugari_div8` | three TSPC divide-by-2 stages; one on the replica (FB), one on the main ring (MFB) |
 | `ugari_buf` | input inverters self-biased through 800 kohm, a cross-coupled restoring latch (L 0.3 um), driver into 50 fF; EN low opens the bias resistors and pulls the inputs to the rails; on the tap pairs whose outputs are used (main ring taps 0, 1 and 2, replica tap 0) |
-| `ugari_bufdum` | the buffer's input half (coupling capacitors, self-biased inverters, first latch, second inverters, 20 fF for the drivers' gates; 12 FETs against 20): the same tap load on every other tap pair of both rings (main ring tap 3, replica taps 1-3), at a fraction of the simulation time |
+| `ugari_bufdum` | the buffer's input half (coupling capacitors, self-biased inverters, first latch, second inverters, 20 fF for the drivers' gates, the same standby switches; 18 FETs against the buffer's 26): the same tap load on every other tap pair of both rings (main ring tap 3, replica taps 1-3), at a fraction of the simulation time |
 | `ugari_ctrl` | SystemVerilog: FB and both edges of MFB counted in their own clock domains (Gray code, two-flop synchronisers), windows of 2^k REF cycles, sequencer, band search, lock detectors of both rings, the main ring's trim search (successive approximation on MFB's count), a watchdog of REF clocked by FB, registers |
 
 Block notes: `docs/ring.md` (delay stage, rings, switch, bias, injection bench),
@@ -89,17 +90,18 @@ and the loop design).
 
 ## Loop per corner (model, from the blocks measured at that corner)
 
-**The figures of this section, of Injection and of Performance below are those of the starved
-rings before (the CI run of bb352fd).** The sink-fed rings' figures, from the CI run of 647a695,
-are in the README's results section and under Performance below: loop bandwidth 1.72-2.49 MHz
-and phase margin 53.2-57.0 deg over the 640 and 800 MHz points of the three corners (pump 2 +
-0.75 BAND units, R1 16.4 kohm), injection lock range at 800 MHz -0.75 to -0.875 % and +1.0 to
-+1.25 %.
+**The figures of this section and of Injection below are those of the starved rings before
+(the CI run of bb352fd).** The sink-fed rings' figures, from the CI run of 44a7fca (whose
+transistor figures repeat those of the CI run of 647a695), are in the README's results section
+and under Performance below: loop bandwidth 1.72-2.49 MHz and phase margin 53.2-57.0 deg over
+the 640 and 800 MHz points of the three corners (loopgain bench, schematic blocks and the loop
+equations; pump 2 + 0.75 BAND units, R1 16.4 kohm), injection lock range at 800 MHz -0.75 to
+-0.875 % and +1.0 to +1.25 % (the model bench's search, schematic).
 
 The charge pump's current follows the band code, (1 + 0.75 BAND) units: in the starved ring a
 slow corner holds a frequency only in a higher band, where K_VCO is lower by about the factor
 the band raises the starve current, so the loop gain I_CP x K_VCO holds closer over corners
-(docs/loopctl.md, failure notes 50 and 51). From the loopgain bench of the README's named run
+(docs/loopctl.md, failure notes 50 and 51). From the loopgain bench of the CI run of bb352fd
 (K_VCO and I_CP measured on the schematic at the corner, I_CP from the own pump deck of
 benches/model.py at each frequency's own band, model/loop_design.py's equations, the filter as
 measured at the corner):
@@ -117,8 +119,8 @@ frequency. Relock from standby takes 1.36-1.49 us and cold lock 7.1-10.6 us (mod
 
 ## Injection
 
-The main ring's injection lock range at 800 MHz (the model bench's search, schematic,
-README's named run): with REF x 8 up to 1.5 % above the free-running ring it locks at tt and
+The starved ring's injection lock range at 800 MHz (the model bench's search, schematic, the CI
+run of bb352fd): with REF x 8 up to 1.5 % above the free-running ring it locks at tt and
 ss and up to 1.75 % at ff (1.75 % and 2 % do not), and up to 0.375 % below at every corner
 (0.5 % does not). At 640 MHz the injection bench gave 0.25 % below and 1.75 / 1.5 / 1.5 %
 above at tt / ss / ff (the CI run of a41ddd9; `make injection` runs it). The aim is +/-2 %;
@@ -158,17 +160,17 @@ an unbuilt row on signoff/pending (quadrature, jitter, the logic's flow).
 
 The starved rings' figures before (the CI run of bb352fd) are in the README.
 
-Other figures (schematic; starved rings, the CI run of bb352fd, except where the table above
-gives them): power 4.02 mW at tt in the loop (the specification's case), 3.83 mW at ss, 4.66
-mW at ff; ring tuning, band plan and K_VCO per band in docs/ring.md; pump
-gain per band in docs/loopctl.md; buffer duty cycle, input charge and static current in
+Other figures: ring tuning, band plan and the main ring's trim in docs/ring.md; pump gain per
+band in docs/loopctl.md; buffer duty cycle, input charge and static current in
 docs/clock_cells.md; injection pulse 155 ps at tt, 202 ps at ss, 123 ps at ff and divider delay
-281 / 370 / 220 ps (model bench's block runs).
+281 / 370 / 220 ps (the model bench's block runs in the CI run of bb352fd, schematic, with the
+2/4 um injection switch of the starved rings as the pulse's load).
 
 ## Not yet measured or built
 
 Everything in `signoff/pending`: the drawing of the sink-fed rings and their extraction back
-into the loop, the logic's calibration of the main ring's trim (today the bench `rings` runs the
-same search), the quadrature stage, the jitter estimate, the logic's flow and the quadrature
-integrator, the injection range of +/-2 %, the dividers' state in a long standby, and the run
-times (one loop run within 15 minutes, CI within 30).
+into the loop, the quadrature stage, the jitter estimate, the logic's flow and the quadrature
+integrator, the injection range of +/-2 %, a flag for the main ring's slips after a REF jump,
+the trim at the other bands and temperature ends, the dividers' state in a long standby, cold
+lock within the stretch row's 20 us, and the run times (one loop run within 15 minutes, CI
+within 30).

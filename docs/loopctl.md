@@ -14,10 +14,11 @@ switches at mult 3, and the filter is R1 16.4 kohm (L 15.5 um), C1 14.6 pF (8 sq
 1.40 pF (30 x 23 um), centred on the sink-fed rings (next section, failure note 120); C1 and C2 as
 first designed for every corner at 640 and 800 MHz from the model bench's K_VCO and the pump's
 measured I_CP: next section. The sections after it were measured on earlier states of the
-cells and say which: a 4-unit pump (40 uA nominal) with the filter for 227 MHz/V, the 2-unit
-pump (17.1 uA of charge gain at tt, 15.0 at ss, 21.1 at ff) with the filter for 411 MHz/V
-(R1 14.9 kohm, C1 20.1 pF, C2 1.52 pF), and the (0.75 + BAND) pump with R1 16.9 kohm, C1
-14.6 pF, C2 1.83 pF. The PFD is unchanged.
+cells and say which: the (1 + 0.75 BAND) pump with R1 19.3 kohm (L 18.4 um) on the starved
+rings, a 4-unit pump (40 uA nominal) with the filter for 227 MHz/V, the 2-unit pump (17.1 uA of
+charge gain at tt, 15.0 at ss, 21.1 at ff) with the filter for 411 MHz/V (R1 14.9 kohm, C1
+20.1 pF, C2 1.52 pF), and the (0.75 + BAND) pump with R1 16.9 kohm, C1 14.6 pF, C2 1.83 pF.
+The PFD is unchanged.
 
 Corners: tt 1.8 V 25 C (also -40 and 105 C where temperature matters), ss 1.71 V 105 C with
 high resistors and capacitors, ff 1.89 V -40 C with low resistors and capacitors; models as the
@@ -37,7 +38,11 @@ BAND) units per direction, two whole units always on (MNCS with MNCSH, MPCS with
 equal to the unit) and the binary weights of 0.75 unit as before. The bias cell's MPCP (the
 pump's reference) is 0.52/0.3 um (0.86 before) and the filter's R1 15.5 um (16.4 kohm; 18.4 um
 before); C1 and C2 are unchanged. The attempts and the loopgain bench's figures on the way are
-in failure note 120; the kept design's loop per corner is in the README's named run.
+in failure note 120. The kept design's loop per corner (loopgain bench in the CI run of 44a7fca,
+the same figures as in that of 647a695; K_VCO, I_CP and the filter measured on the schematic at
+the corner, bandwidth and phase margin from the loop equations): 2.49 / 1.94 MHz at tt, 2.38 /
+1.83 MHz at ss, 2.33 / 1.72 MHz at ff (800 / 640 MHz), phase margin 53.2-57.0 deg; the
+README's results section has the rows.
 
 ## Band-weighted charge pump on the starved rings (the design before)
 
@@ -50,7 +55,8 @@ weights are N W 1.54 L 1 (a W 1.5 copy gives only 0.727 .. 0.735 of a unit over 
 W 1.54 gives 0.747 .. 0.756; DC, drain at 0.3 V, scratch decks /tmp/work/pumpw/dcn/, schematic)
 and P three of the unit's four 6 um fingers; the 3 and 6 unit weights are whole units. The
 output cascodes and steering switches went from mult 2 to mult 3 (failure note 51). ugari_lf
-now holds R1 19.3 kohm (L 18.4 um), C1 14.6 pF (8 squares, as before), C2 1.40 pF (30 x 23 um).
+then held R1 19.3 kohm (L 18.4 um; 15.5 um, 16.4 kohm, on the sink-fed rings), C1 14.6 pF
+(8 squares, as before), C2 1.40 pF (30 x 23 um).
 The mirrors, cascode biases and CP_EN's gating of the steering only (failure note 65) are as
 before.
 
@@ -199,8 +205,10 @@ and restarted at 0.07 after the cycle slip; DN stayed at the 0.03 .. 0.05 of the
 
 ## ugari_cp: current-steering charge pump
 
-**Topology.** The NMOS mirror gates sit on CPB itself (gate of the bias cell's 10 uA NMOS
-diode, nfet W 2 L 1). The mirrors, the PMOS reference and the cascode biases therefore run
+**Topology.** The NMOS mirror gates sit on CPB itself (gate of the bias cell's NMOS diode
+MNCPB, nfet W 2 L 1, fed by MPCP 0.52/0.3 um: 6.2 uA at tt_025C_1v80 in a DC operating point of
+ugari_bias on commit 9eaba3f, schematic; about 5.4 uA of charge gain a unit in the pump, the
+cell's note). The mirrors, the PMOS reference and the cascode biases therefore run
 whenever the bias cell runs (EN high) and carry no current in standby (EN low: the bias cell
 pulls CPB to VSS). CP_EN gates only the steering: each of the four switch gates is driven
 from the PFD through a transmission gate that CP_EN opens (N 1 / P 2 um); with CP_EN low the
@@ -365,19 +373,25 @@ PMOS branch also has the least headroom. The DC mismatch explains only 0.4 fC of
 
 ## ugari_lf: loop filter with preset
 
-**Topology.** R1 (res_high_po_0p35, L 18.4 um, 19.3 kohm) from VCTRL to VC1, C1 (MIM, 8 squares
-of 30 x 30 um, 14.6 pF) from VC1 to VSS, C2 (MIM 30 x 23 um, 1.40 pF) from VCTRL to VSS (the
-values of the section "Band-weighted charge pump"; measured at each corner by the model bench:
-tt 19.24 kohm / 14.55 / 1.400 pF, ss 22.16 / 16.32 / 1.572, ff 16.53 / 12.87 / 1.237; the rest
-of this section was measured on the earlier R1 14 um, C1 11 squares, C2 30 x 25 um and before
-that). Preset:
+**Topology.** R1 (res_high_po_0p35, 0.35 x 15.5 um, 16.4 kohm) from VCTRL to VC1, C1 (MIM, 8
+squares of 30 x 30 um, 14.6 pF) from VC1 to VSS, C2 (MIM 30 x 23 um, 1.40 pF) from VCTRL to VSS
+(the values of the section "Band-weighted charge pump and the loop per corner"). R1 at each
+corner: 16.37 kohm at tt_025C_1v80, 18.86 kohm at ss_105C_1v71, 14.07 kohm at ff_n40C_1v89 (DC
+operating points of R1's netlist line with the corner's kit models and temperature, commit
+9eaba3f, schematic; the model bench at tt read 16.36 kohm on the tree of 44a7fca). C1 / C2 as
+the model bench measured them in the CI run of bb352fd (the same capacitors): tt 14.55 /
+1.400 pF, ss 16.32 / 1.572, ff 12.87 / 1.237 (R1 was then 18.4 um: 19.24 / 22.16 / 16.53
+kohm). The rest of this section was measured on the earlier R1 14 um, C1 11 squares, C2 30 x
+25 um and before that. Preset:
 LF_PRE high switches on a divider of two equal poly resistors (0.35 x 21 um, 22 kohm each)
 between VDD and VSS and connects its midpoint to VCTRL and to VC1 through transmission gates
 (N 2 / P 4 um); LF_PRE low opens the gates and both ends of the divider, which then draws no
-current. C1 + C2 = 21.6 pF of MIM (about 10,650 um2). These are the committed values, from
-`model/loop_design.py` with K_VCO = 411 MHz/V (model/README.md); the figures that follow were
-measured on the earlier filter (R1 12.6 um, 13.5 kohm; C1 12 squares, 21.9 pF; C2 30 x 28 um,
-1.71 pF) and have not been rerun on the committed one.
+current. C1 + C2 = 16.0 pF of MIM (7,890 um2 drawn: 8 x 900 + 690). C1 and C2 come from
+`model/loop_design.py` for the (1 + 0.75 BAND) pump (model/README.md, "Loop design"), R1 from
+the loopgain bench on the sink-fed rings (failure note 120); the preset figures that follow were
+measured on an earlier filter (R1 12.6 um, 13.5 kohm; C1 12 squares, 21.9 pF; C2 30 x 28 um,
+1.71 pF) and have not been rerun on the committed one (the model bench at tt on the tree of
+44a7fca reads a preset resistance of 12.6 kohm, a time constant of 201 ns on C1 + C2).
 
 **Earlier values** from `model/loop_design.py` with K_VCO = 227 MHz/V (the replica ring's gain at tt,
 band 3, lock point VCTRL = 0.96 V, from the ring's tuning bench `benches/tuning.sp` at tt) and
@@ -454,9 +468,12 @@ corner at 105 C; the cells inside the whole loop (that is the loop bench's).
   for the current pump): tt 640 MHz in band 0 gives 0.97 MHz and 46.9 deg
   (outside), tt 800 MHz in band 1 1.50 MHz, ss 640 MHz in band 2 1.58 MHz, ss 800 MHz in band
   4 1.94 MHz (52 to 53 deg). The logic's band search must keep the nearest-at-mid-range rule.
-- The loop design's margins: the model bench gives 1.74 .. 2.24 MHz and at least 54.8 deg at the
-  six points (13 % of the 30 % window used at worst); other temperatures of each corner and
-  mismatch are not included.
+- The loop design's margins: on the sink-fed rings the loopgain bench gives 1.72 .. 2.49 MHz and
+  at least 53.2 deg at the six points in the CI run of 44a7fca (schematic blocks, loop
+  equations; 24.5 % of the 30 % window used at worst, tt 800 MHz high), against 1.74 .. 2.24 MHz
+  and 54.8 deg (13 %) on the starved rings (the model bench's runs in the section "Band-weighted
+  charge pump on the starved rings"); other temperatures of each corner and mismatch are not
+  included.
 
 - The zero-offset charge at the top of the range at ss (-5.7 fC) would shrink if the output
   cascode's source node were held at its on voltage while off (cascode gate switched to the

@@ -57,8 +57,8 @@ the repository.
 | main inverters MN1/MN2 (lvt), MP1/MP2 | 4 (nf 2) / 8 (nf 4) | the top band must reach 880 MHz at ss, 1.71 V, -40 C with the sink 100 mV past saturation: the ring's span VDD - NS at a given frequency is set by the standard-threshold PMOS and the NMOS threshold at ss, cold (failure note 118); lvt NMOS here only |
 | cross-coupled pair MN3/MN4, MP3/MP4 | 1.4 / 2.8 | 0.35 x the main inverter: keeps P/N complementary |
 | diode inverters MN5/MN6 (lvt), MP5/MP6 | 1.4 / 2.8 | 0.35 x the main inverter: their static current comes out of the ring's fixed current, so their thresholds set most of the rings' mismatch (0.7 x gave sigma 2.99 %, 0.35 x 1.02 %; failure note 122); lvt, so that they still pull the common-mode latched pattern apart at ss, 105 C (standard-threshold ones held it; checked below) |
-| ring sink MNS | 24 x 20/1 (nf 4) | 480 um2: its area sets the rings' match; W/L 480 keeps it 0.17 V past saturation at the top band at ss, 1.71 V, -40 C; L 1 for flicker noise and output resistance |
-| trim MNT0..6 / switches MNTS0..6 | 2^k x 0.8/1 / 2^k x 0.42/0.15 | 0.15 % of the ring's current a code (code 0..127, the replica at 64: -9.6 % to +9.5 %), the same L and current density as MNS; binary copies of one LSB device, so the steps stay monotonic |
+| ring sink MNS | 24 x 20/1 (nf 4) | 480 um2: its area sets the rings' match; W/L 480 keeps it 0.28 V past saturation at the top band at ss, 1.71 V, -40 C (0.27 V with every trim unit on; section "Headroom"); L 1 for flicker noise and output resistance |
+| trim units MNT0..MNT3 / MNH1..MNH7, switches MNTS0..MNTS3 / MNHS1..MNHS7 | 2^k x 1.15/2.5 (k = 0..3) and 7 segments of 16 x 1.15/2.5 (365 um2 a ring); switches 0.42/0.15 a unit | about 0.115 % of the sink's current a code (0.130 / 0.115 / 0.102 % at VBNR 0.6 / 0.7 / 0.8 V, DC operating points at tt); code 0..127, the replica at 64: -5.79 % / +5.64 % of frequency at code 0 / 127 at tt (rings bench, below); segmented so that a carry replaces 15 units by 16 (failure note 123); the unit's area (3.6 times the 0.8/1 unit before) for a unit spread of about 5 % at the low overdrive that the sink's headroom leaves; L 2.5, longer than MNS, so its share falls a little as the current rises |
 | band units MPO, MPB0..3 (bias) | 2/0.3 x 2, 1, 2, 4, 8 | offset 2 units: the lowest band stays under 580 MHz at ff, 1.89 V, 105 C; L 0.3 for matching and flicker noise |
 | fine MPDF / MPF (bias) | 2/0.3 x 1 / x 4 | fine range about 2.6 band units at VCTRL 1.4 V at tt: above one band step, for the bands' overlap at every corner (failure note 119) |
 | MNR (bias) | 6 x 20/1 | the sinks' unit, so the ratio 4 holds over corners |
@@ -66,11 +66,11 @@ the repository.
 | injection switch MNSW/MPSW | 4 / 8 (nf 2) | twice the switch of the stage before, as the stage is twice as wide: 640 MHz locked from -0.75 % against -0.625 % with 2/4 (injection bench at tt) |
 | stage switching devices' length | 0.15 | twice the minimum (0.3) gave 517 against 955 MHz at 1 mA, ss, 1.71 V, -40 C (scratch runs of one ring): the speed does not allow it here; the sink, the band units and the V-to-I, whose noise sets the ring's current, are long |
 
-## Band coverage (tuning bench, the README's named run)
+## Band coverage (tuning bench, the CI run of 44a7fca)
 
 `benches/tuning.sp` (one ring, its tap loads as the main ring's in ugari_core, every band over
-VCTRL 0.4-1.4 V), in the CI run of the README's results section, schematic, with the wire
-estimate below:
+VCTRL 0.4-1.4 V), in the CI run of 44a7fca (README, results; the same figures as the CI run of
+647a695), schematic, with the wire estimate below:
 
 | corner | temperature | lowest band's lowest | highest band's highest | least overlap in 640-800 MHz |
 |---|---:|---:|---:|---:|
@@ -165,7 +165,7 @@ main ring's phase at each reference edge; supply noise faster than the loop move
 frequency by this much. A reference that does not follow VDD (a constant-gm or bandgap-derived
 current) is not built; the jitter estimate takes this figure.
 
-## Main ring against the replica, and its trim (rings bench, the README's named run)
+## Main ring against the replica, and its trim (rings bench, the CI run of 647a695)
 
 Bench `rings` (benches/rings.sp, measured by ugari_meas.rings): ugari_bias and ugari_rings, every
 tap loaded as in ugari_core, injection off; the replica held at 8 x REF = 800 MHz by the bench's
@@ -173,7 +173,8 @@ own band and VCTRL search (to within 0.05 %), the main ring free-running at the 
 band; then the main ring's trim search as the logic is to make it on its counts (binary, MSB
 first, a bit kept where the main ring is not faster than 8 x REF), and code 0, the codes either
 side of every carry between the segments (15/16, 31/32, .. 111/112) and code 127 for the trim's
-range and steps. Schematic, the CI run of the README's results section (commit 647a695):
+range and steps. Schematic, the CI run of 647a695 (README, results; the CI run of 44a7fca
+printed the same rows: main_free_run 0.039 / 0.038 / 0.072 %, worst sample 0.128 %):
 
 | run | band, VCTRL | untrimmed (main at code 64 against 8 x REF) | code found | trimmed | trim range (code 0 / 127 against 64) | mean step | least carry step | largest step read |
 |---|---|---:|---:|---:|---|---:|---:|---:|
@@ -221,7 +222,7 @@ MC_MM_SWITCH=1), for the stage as first drawn and for variants of its loads (fai
 
 The kept stage's ten samples: -0.155, +0.102, -0.905, -1.397, -0.607, +1.202, +0.359, +0.063,
 -0.671, +2.048 %. The trim (seven bits, segmented; about 0.090 % of frequency a code, -5.8 % to +5.6 % in all at tt
-in the rings bench of the README's named run) spans more than +/-4 sigma (+/-4.1 %). The rings bench measures the untrimmed and trimmed figures in each of its own
+in the rings bench of the CI run of 647a695) spans more than +/-4 sigma (+/-4.1 %). The rings bench measures the untrimmed and trimmed figures in each of its own
 mismatch samples (README, results).
 
 ## Mismatch budget of the first sink-fed stage (diode loads 0.7 x)

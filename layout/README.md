@@ -1,8 +1,10 @@
 # Layout of ugari_rings
 
 **This layout draws the stage before the sink-fed rings**: ugari_delay with its own starve and
-band devices in every stage (docs/failures, note 118). The present ugari_delay, ugari_sink and
-the main ring's trim are not drawn, so `make layout`'s LVS against spice/ugari_rings.spice no
+band devices in every stage (docs/failures, note 118), and the injection switch of that stage,
+MNSW 2/0.15 and MPSW 4/0.15 um (the script's own device list; the present ugari_injsw is
+4/0.15 and 8/0.15 um, nf 2). The present ugari_delay, ugari_sink with the main ring's trim and
+the present switch are not drawn, so `make layout`'s LVS against spice/ugari_rings.spice no
 longer matches; everything below describes the drawing of the earlier stage and the runs made
 on it. Its measured wire loads (about 33.8 fF a tap, P-N coupling counted twice) are what the
 present schematic's wire estimate is scaled from (docs/ring.md).
@@ -45,7 +47,7 @@ No router, no schematic writer: every wire is drawn at coordinates the script co
 
 ## Running it
 
-    cd /work/main && make netlists     # build/ugari_delay.spice, build/ugari_injsw.spice (xschem)
+    make netlists                      # build/ugari_delay.spice, build/ugari_injsw.spice (xschem)
     sh layout/check.sh                 # draw, both DRCs, extraction, LVS, tap capacitances
     $PYTHON_EXE layout/render.py       # docs/img/ugari_rings_layout.png
 
@@ -79,7 +81,7 @@ ad2f7dd) and are from the **extracted layout**; none comes from a simulation.
 | check | result |
 |---|---|
 | bounding box | (0, -114.90) to (119.04, 8.37) um: 119.04 x 123.27 um, 14674 um2 |
-| leaf cells | `ugari_delay` 58.02 x 20.84 um, `ugari_injsw` 9.52 x 16.34 um |
+| leaf cells | `ugari_delay` 58.02 x 20.84 um, `ugari_injsw` (2/4 um) 9.52 x 16.34 um |
 | Magic DRC, drc(full) | 0 errors |
 | KLayout, sky130A_mr.drc (feol, beol, offgrid) | 0 items |
 | netgen LVS | Circuits match uniquely: 328 devices and 141 nets on both sides after netgen's parallel merging (752 extracted transistors, 40 of them the shorted dummies dropped before the comparison: four in each stage and each switch) |
@@ -104,9 +106,10 @@ PULSE-to-VSS jumper, the one drawn difference.
 
 What the figures say beyond the match:
 
-- The drawn wiring is far above the schematic's estimate: the delay stage's CWP/CWN are 3 fF,
-  the drawn taps carry 20.7 to 39.2 fF (this sum counts the coupling between a tap pair, e.g.
-  P0 to N0, once). The bands were set on the schematic with the lighter estimate; the drawn
+- The drawn wiring is far above the schematic's estimate of that stage: its CWP/CWN were 3 fF
+  (the present stage's estimate is 10 fF and 2 fF of P-N coupling, 14 fF effective a tap,
+  scaled from this drawing; docs/ring.md), the drawn taps carry 20.7 to 39.2 fF (this sum
+  counts the coupling between a tap pair, e.g. P0 to N0, once). The bands were set on the schematic with the lighter estimate; the drawn
   rings' frequencies are still to be measured on the extracted block.
 - Within a ring, N taps carry 1.5 to 3.6 fF more than their P twins: the delay stage's rows are
   not mirror-symmetric about OUTP/OUTN (the cell's own tracks differ).
@@ -133,7 +136,7 @@ for that run and not kept; capacitance only; `signoff extract` runs its match be
 the netlist) and once on the schematic (over 20 periods). The schematic rings ran at 795.6 MHz, the extracted ones at
 400.5 MHz (main) and 400.5 MHz (replica, within 0.01 %): **0.50 of the schematic's speed**,
 inside the 0.45 to 0.8 that the project's notes give, and far enough that the band plan must be
-re-centred (the drawn taps' 20.7-39.2 fF against the 3 fF estimate).
+re-centred (the drawn taps' 20.7-39.2 fF against that stage's 3 fF estimate).
 
 ## Not done
 

@@ -407,19 +407,22 @@ loop closes with was tried first as the step, and failed (failure note 116).
 ## The pump follows the band
 
 The loop gain is I_CP K_VCO. With one pump current the ring's K_VCO alone spread the gain by
-about 9 over the corners (failure note 50). In the starved ring f rises with the starve
-current, (1 + BAND) units of the bias cell's reference plus the fine current, and at a given
-frequency K_VCO is lower by nearly the factor that the band raises that current; so ugari_cp
-makes its current from the band code, I_CP = (1 + 0.75 BAND) I_u: one whole unit always on
-and binary weights of 0.75 unit, I_u one copy of the bias cell's CPB current (7.6 uA of charge
-gain at tt band 2, benches/cp_gain.sp, schematic). The weights come from the current that puts
-each corner's measured point at 2 MHz (bw_pm solved for I_CP with the model bench's settled
-K_VCO and each corner's measured filter, clean CI run, schematic): about 1.2 units at ff band
-0, 2.2 and 2.5 at tt bands 1 and 2, 4.0 and 4.8 at ss bands 3 and 5, a line of about 0.75
-unit a band through about 1 unit. The earlier 0.75 + BAND had been sized with the tuning
-bench's K_VCO, twice the settled one at ff, and gave ff 1.29 MHz and 47.0 deg. What is left is
-the step of the band code between 640 and 800 MHz at one corner (tt: band 1 at 640, band 2 at
-800 MHz).
+about 9 over the corners (failure note 50). In the starved ring f rises with the starve current,
+(1 + BAND) units of the bias cell's reference plus the fine current, and at a given frequency
+K_VCO is lower by nearly the factor that the band raises that current; so ugari_cp made its
+current from the band code, I_CP = (1 + 0.75 BAND) I_u: one whole unit always on and binary
+weights of 0.75 unit, I_u one copy of the bias cell's CPB current (7.6 uA of charge gain at tt
+band 2, benches/cp_gain.sp, schematic, with MPCP 0.86/0.3 um then). The weights come from the
+current that puts each corner's measured point at 2 MHz (bw_pm solved for I_CP with the model
+bench's settled K_VCO and each corner's measured filter, clean CI run, schematic): about 1.2
+units at ff band 0, 2.2 and 2.5 at tt bands 1 and 2, 4.0 and 4.8 at ss bands 3 and 5, a line of
+about 0.75 unit a band through about 1 unit. The earlier 0.75 + BAND had been sized with the
+tuning bench's K_VCO, twice the settled one at ff, and gave ff 1.29 MHz and 47.0 deg. What is
+left is the step of the band code between 640 and 800 MHz at one corner (tt: band 1 at 640, band
+2 at 800 MHz). On the sink-fed rings the ring current is (2 + BAND) band units plus the fine
+current, and ugari_cp gives I_CP = (2 + 0.75 BAND) I_u, two whole units always on, with MPCP
+0.52/0.3 um (about 5.4 uA of charge gain a unit at tt, the cell's note; section "Chosen
+values").
 
 ## Inputs, and where they come from
 
