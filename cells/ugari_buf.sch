@@ -59,7 +59,8 @@ SIZES (L = 0.15 um unless given):
    Newton after each such bare edge (a few ps): 11.5 Newton iterations a time point with 2 fF, 5.1
    with 3 fF (tt: 4.5).
    The extraction of the drawn cell replaces the estimate.
- The five taps of ugari_core whose buffers would drive nothing carry ugari_bufdum, this cell's
+ The four tap pairs of ugari_core whose buffers would drive nothing (main ring tap 3, replica
+   taps 1-3) carry ugari_bufdum, this cell's
    input half (its notes; bench dummyload), not whole buffers.} -200 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -250 -200 0 0 {name=CCA model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} -250 -230 0 0 {name=l1 lab=INP}

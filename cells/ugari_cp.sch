@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {ugari_cp: current-steering charge pump with cascoded mirrors that stay on while EN is high.
-TOPOLOGY: the NMOS mirror gates sit on CPB itself (the gate of the bias cell's 10 uA diode,
-nfet W 2 L 1), so the mirrors, the PMOS reference and the cascode biases run whenever the
+TOPOLOGY: the NMOS mirror gates sit on CPB itself (the gate of the bias cell's CPB diode,
+nfet W 2 L 1, about 6.2 uA at tt in a DC operating point of ugari_bias), so the mirrors, the PMOS reference and the cascode biases run whenever the
 bias cell does (EN high) and carry no current when EN is low (the bias cell pulls CPB to
 VSS).  CP_EN gates only the steering: each of the four switch gates is driven from the
 PFD through a transmission gate (MNGD/MPGD DN -> DNS, MNGDB/MPGDB DNB -> DNBS, MNGU/MPGU
@@ -38,7 +38,7 @@ unit's four 6 um fingers; N W 1.54 L 1, since a W 1.5 copy of the W 2 unit gives
 sink-fed rings the current is (2 + BAND) units of the bias cell plus the fine current, and at a
 given frequency K_VCO is lower by nearly the factor that the band raises that current, so a
 pump current in proportion to (2 + BAND) holds I_CP K_VCO nearly constant over the corners and
-bands. Measured (loopgain bench, signoff sim at each corner, schematic, R1 18.4 um): with the
+bands. Measured (loopgain bench, signoff sim at each corner, schematic, with the earlier R1 of 18.4 um): with the
 earlier (1 + 0.75 BAND) pump the loop bandwidth spread 1.49 .. 3.08 MHz over the 640 and 800 MHz
 points of the three corners (ff at band 0 lowest), with 1.5 + 0.75 BAND 1.59 .. 2.80 MHz, with
 2 + 0.75 BAND 1.69 .. 2.64 MHz (docs/loopctl.md). The band
@@ -54,7 +54,7 @@ cascodes L 0.5 (N W 4, P W 8 nf 2) and steering switches W 1 L 0.15, each mult 3
 reference branch's NRC and the down current 3.8 % below up at 0.9 V (5.1 % at 0.4 V); mult 3
 brings the up/down match within 2.5 % in the bands in use (DC, 0.4 .. 1.4 V, tt, ss_105C_1v71,
 ff_n40C_1v89); more would share more charge at each switching event (failure note 23) and
-lift the 1-unit band 0 further above its reference (mult 1, one unit).  Gate transmission
+lift the 2-unit band 0 further above its reference.  Gate transmission
 gates N 1 / P 2 um: a few kohm into the few fF of a switch pair, a few ps, equal in all
 four paths so UP/UPB and DN/DNB still cross together; holds W 0.42 (they only hold a static
 level).  MNBS W 2: on with CPB (0.78 V) at its gate, it drops a few mV of RP's 0.29 V.  Bias

@@ -19,7 +19,7 @@ TOPOLOGY
   dVt / (VDD - NS), three times less than a stage fed from a fixed voltage.
 - CWP, CWN: estimated wire load of each output to VSS, 10 fF; CPN: estimated coupling between OUTP and OUTN, 2 fF (it counts twice for
   the differential swing: 14 fF effective a tap). ESTIMATE for the compact drawing of this stage: switching devices together (rows of
-  6 devices, about 16 um of NMOS and 33 um of PMOS width in fingers, about 20 um wide), the sink and its trim apart from the taps, rows
+  6 devices, about 13.6 um of NMOS and 27.2 um of PMOS width in fingers, about 20 um wide), the sink and its trim apart from the taps, rows
   mirrored about OUTP/OUTN. Scaled from the first drawn stage, whose taps carried about 33.8 fF of wire with P-N coupling counted
   twice, 95 % of it inside a 58 um wide stage with 22-device rows: 20/58 x 32 fF + 1.7 fF outside = about 12.7 fF; 14 fF is kept as margin.
 SIZES AND WHY (L = 0.15: the switching devices need the speed; twice the minimum length (0.3) gave 517 against 955 MHz at 1 mA, ss, 1.71 V, -40 C, in scratch runs of one ring)

@@ -18,7 +18,7 @@ SIZES (L = 0.15 um unless given):
    width follows the corners as an inverter delay does (about 120 ps at ff, 200 ps at ss) and
    hardly moves with temperature; no capacitor is needed.
  NAND3 Wn=1 (three in series) Wp=1; OUT Wn=1 Wp=2.4 drives the injection switch gate
-   (NMOS W=2-4 um, about 5 fF) and 5 fF of wire with 20-80 % edges of 30-55 ps.
+   (NMOS W=4 um nf=2 and its local inverter's input) and 5 fF of wire with 20-80 % edges of 30-55 ps.
  CW*: estimated wire loads (0.5 fF each), plain capacitors by intent.} 0 -600 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -40 0 0 {name=MPIN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -10 0 0 {name=l1 lab=REFB}

@@ -15,10 +15,9 @@
 *   Every ring tap pair carries the same load, so that all eight stages of both rings match:
 *   a ugari_buf on the taps whose outputs are used (main ring taps 0, 1 and 2, replica tap 0),
 *   and on every other tap (main ring tap 3, replica taps 1-3) ugari_bufdum, the
-*   buffer's input half: what a tap sees of a buffer is its input half, and the left-out
-*   second latch and drivers of the five dummies cost a sixth of the closed loop's Newton
-*   iterations at ff_n40C_1v89 (failure note on the ff rejected time points). The four
-*   dummies left are ugari_bufdum. The dummy gives
+*   buffer's input half: what a tap sees of a buffer is its input half, and a whole buffer's
+*   second latch and drivers on a tap that drives nothing cost Newton iterations at
+*   ff_n40C_1v89 (failure note on the ff rejected time points). The dummy gives
 *   the ring the frequency of a whole buffer within 0.1 % at every corner and in the mismatch
 *   run (bench dummyload, row dummy_load).
 *

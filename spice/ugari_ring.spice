@@ -16,7 +16,7 @@
 * one buffer outside this subcircuit (ugari_buf where its outputs are used, ugari_bufdum
 * elsewhere), so every stage is equally loaded.
 *
-* Trim: T0..T6 add 0..127 codes of about 0.15 % each to the sink's current (ugari_sink: four
+* Trim: T0..T6 add 0..127 codes of about 0.115 % each to the sink's current (ugari_sink: four
 * binary bits below seven equal segments of 16 codes, decoded in the cell, which takes VDD for
 * its decoder). The main ring's code comes from calibration against REF with injection off; the
 * replica ring carries the same sink at the fixed code 64 (ugari_rings), so that both rings

@@ -13,7 +13,7 @@
 *     at VSS, so that both rings carry the same switch junction load on the same
 *     stage and match in frequency. Its trim is held at the fixed code 64 (T6 high,
 *     T0..T5 low), the middle of the main ring's range.
-* The tap buffers (one ugari_buf on each tap pair of each ring) are outside this
+* The tap buffers (ugari_buf or its input half ugari_bufdum on each tap pair of each ring) are outside this
 * subcircuit, on the taps; this block is the part drawn later in one layout so
 * that the parasitics of both rings match.
 .subckt ugari_rings MP0 MN0 MP1 MN1 MP2 MN2 MP3 MN3 RP0 RN0 RP1 RN1 RP2 RN2 RP3 RN3 PULSE VBNR MT0 MT1 MT2 MT3 MT4 MT5 MT6 VDD VSS
