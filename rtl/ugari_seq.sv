@@ -34,6 +34,19 @@
 //     the synchronisers, INJ_EN rises about 133 REF cycles after standby ends with the
 //     default lock setting; the register block admits only lock settings of at most 64
 //     cycles of lock windows, so that this stays inside the 2 us relock at 80 MHz.
+//   T_SETTLE = 112 (1.12-1.4 us): the least time from the loop's closing (CP_EN high) to
+//     INJ_EN, whatever the lock setting. The lock windows judge frequency only: an FB one
+//     count from REF over a window may still be most of a cycle from REF's edge. After standby
+//     or a lost reference the dividers restart at any phase, and the tristate PFD may take the
+//     error the long way (up to a whole REF cycle). A phase window needs a time base finer
+//     than REF (a delay line, or the PFD's pulses), which this logic does not have, so the
+//     phase is given a settling time instead. From the closing, the replica's PFD pulse stayed
+//     below 5 % of REF after at most 0.93 us over 112 relocks at REF 80 MHz (eight wake phases
+//     at each lock setting) in the logic bench's loop model, and the model bench (ngspice,
+//     tt) had the loop back 0.87 to 0.89 us after a half-cycle REF jump: 112 cycles, 1.4 us
+//     at 80 MHz and 1.12 us at 100 MHz, hold 1.5 times the first and more than the second.
+//     It equals T_RELOCK and the reset lock windows (48 + 64), so it binds only the shorter
+//     lock settings, and INJ_EN still rises within 2 us of standby's end at 80 MHz.
 //   T_TSET = 8 (80-100 ns): after a trim code change the main ring's sink current and the
 //     ring settle (the sink's bias node takes about 12 ns at ff, failure note 125), and the
 //     divided main ring's count of the old code leaves the synchroniser.
@@ -56,7 +69,8 @@
 // Replica lock (windows of 2^k_lock REF cycles back to back): a window is good when |d| <= 1
 // and the sum of d since the first good window stays within +/-1 (a phase-locked FB never
 // slips a cycle against REF; each sample is off by at most one count). lock_n good windows in
-// a row: the replica is locked. In TRIM and LOCKED, a window with |d| > 1 or a running sum
+// a row, and T_SETTLE cycles since the loop closed (the phase's settling, above): the replica
+// is locked. In TRIM and LOCKED, a window with |d| > 1 or a running sum
 // outside +/-1 (a cycle slip) is the replica's loss of lock: INJ_EN and CP_EN fall and a new
 // band search starts (PRE). A lock attempt that times out starts one new band search; a
 // second failure in a row, or a failure at an end band tried as above, is FAIL.
@@ -80,9 +94,16 @@
 // Main ring lock (LOCKED): md over windows of 2^k_lock REF cycles, good when |md| <= 1 and
 // its running sum stays within +/-1 (half MFB cycles). A window outside that is the main
 // ring's loss of lock (its lock is lost when the ring beats against the injection: a slip of
-// half an MFB cycle or more, 8 of its lock points). Policy: INJ_EN and locked fall, CP_EN
-// stays (the replica is still locked), and the trim is searched again (TRIM), then INJ_EN.
-// The sticky flag main_loss records it.
+// half an MFB cycle or more, 8 of its lock points). The sticky flag main_loss records it.
+// Policy: INJ_EN and locked fall, CP_EN stays (the replica is still locked), and the trim is
+// searched again (TRIM), then INJ_EN. With the trim override on, the code is the register's
+// and no search is made (a search could not change mtrim): MHOLD, with INJ_EN and CP_EN
+// still high and locked low, reads the main ring's windows on; lock_n good windows in a row
+// (the replica's criterion, on md) take it back to LOCKED. So an override code that the
+// injection can't hold leaves the logic in MHOLD (locked low, main_loss set, no cal_fail),
+// until the code is written nearer, the override is cleared, or a restart or standby. With
+// the override cleared and no searched code kept, the search runs (TSET) from LOCKED or
+// MHOLD.
 //
 // Lost reference: ugari_refwd, clocked by FB (which runs on with CP_EN low), sees REF
 // missing for two FB cycles and drops CP_EN, INJ_EN and locked at once (ugari_ctrl gates
@@ -102,6 +123,7 @@ module ugari_seq #(
   parameter int T_BAND       = 8,
   parameter int T_LOCK       = 128,
   parameter int T_RELOCK     = 48,
+  parameter int T_SETTLE     = 112,
   parameter int T_TSET       = 8,
   parameter int LOCK_TIMEOUT = 16
 ) (
@@ -168,6 +190,7 @@ module ugari_seq #(
   localparam logic [3:0] S_TRIM    = 4'd11;
   localparam logic [3:0] S_TSET    = 4'd12;
   localparam logic [3:0] S_REFWAIT = 4'd13;
+  localparam logic [3:0] S_MHOLD   = 4'd14;
 
   localparam logic [1:0] DIR_NONE = 2'd0;
   localparam logic [1:0] DIR_DOWN = 2'd1;
@@ -179,6 +202,7 @@ module ugari_seq #(
   localparam logic [7:0] TM_LOCK   = 8'(T_LOCK - 1);
   localparam logic [7:0] TM_RELOCK = 8'(T_RELOCK - 1);
   localparam logic [7:0] TM_TSET   = 8'(T_TSET - 1);
+  localparam logic [7:0] TM_SETTLE = 8'(T_SETTLE - 1);
   localparam logic [4:0] WIN_LIMIT = 5'(LOCK_TIMEOUT - 1);
 
   // registered state
@@ -198,7 +222,10 @@ module ugari_seq #(
   logic        tzero;       // code 0 on trial, after the search
   logic signed [13:0] tacc; // sum of md over the trial's span
   logic [8:0]  twin;        // windows in the trial's span so far
-  logic signed [2:0] mcum;  // sum of md in LOCKED, within +/-1
+  logic signed [2:0] mcum;  // sum of md in LOCKED and MHOLD, within +/-1
+  logic [2:0]  mgood;       // good main-ring windows in a row (MHOLD)
+  logic [7:0]  settle;      // cycles left of T_SETTLE since the loop closed
+  logic        lock_ok;     // LOCKCHK: lock_n good windows seen, T_SETTLE not yet over
   logic        en_p, cp_en_p, inj_en_p, lf_pre_p, locked_p;   // rising-edge decode
 
   // next values
@@ -207,7 +234,9 @@ module ugari_seq #(
   logic [15:0] pm_n;
   logic        end_band_n, fail_once_n, valid_n, fail_n, run_n, mrun_n;
   logic [7:0]  timer_n;
-  logic [2:0]  good_n;
+  logic [2:0]  good_n, mgood_n;
+  logic [7:0]  settle_n;
+  logic        lock_ok_n;
   logic signed [2:0] cum_n, mcum_n;
   logic [4:0]  wins_n;
   logic [6:0]  tcode_n;
@@ -254,7 +283,7 @@ module ugari_seq #(
                      (msum >= -15'sd1) && (msum <= 15'sd1);
 
   assign win_k  = (state == S_SEARCH) ? kc : k_lock;
-  assign mwin_k = (state == S_LOCKED) ? k_lock : k_tmin;
+  assign mwin_k = (state == S_LOCKED || state == S_MHOLD) ? k_lock : k_tmin;
   assign band   = ovr_en ? ovr_band : band_r;
   assign mtrim  = tovr_en ? tovr_code : tcode;
 
@@ -273,6 +302,9 @@ module ugari_seq #(
     mrun_n      = 1'b0;
     timer_n     = (timer != 8'd0) ? timer - 8'd1 : 8'd0;
     good_n      = good;
+    mgood_n     = mgood;
+    settle_n    = (settle != 8'd0) ? settle - 8'd1 : 8'd0;
+    lock_ok_n   = lock_ok;
     cum_n       = cum;
     mcum_n      = mcum;
     wins_n      = wins;
@@ -394,25 +426,13 @@ module ugari_seq #(
         if (win_done) begin
           wins_n = wins + 5'd1;
           if (rep_good) begin
-            good_n = good + 3'd1;
+            good_n = (good + 3'd1 >= lock_n) ? good : good + 3'd1;
             cum_n  = 3'(sum);
-            if (good + 3'd1 >= lock_n) begin
-              valid_n     = 1'b1;
-              fail_once_n = 1'b0;
-              if (trim_valid || tovr_en) begin
-                state_n = S_LOCKED;
-                mcum_n  = 3'sd0;
-              end else begin
-                state_n = S_TSET;             // the trim search, code 64 first
-                timer_n = TM_TSET;
-                tcode_n = 7'd64;
-                tbit_n  = 3'd6;
-                tzero_n = 1'b0;
-              end
-            end
+            if (good + 3'd1 >= lock_n) lock_ok_n = 1'b1;
           end else begin
-            good_n = 3'd0;
-            cum_n  = 3'sd0;
+            good_n    = 3'd0;
+            cum_n     = 3'sd0;
+            lock_ok_n = 1'b0;
             if (wins >= WIN_LIMIT) begin
               run_n = 1'b0;
               if (end_band || fail_once || ovr_en) begin
@@ -424,6 +444,22 @@ module ugari_seq #(
                 timer_n     = TM_PRE;
               end
             end
+          end
+        end
+        // locked: lock_n good windows in a row (the last one may end now) and T_SETTLE over
+        if (lock_ok_n && settle == 8'd0 && state_n == S_LOCKCHK) begin
+          valid_n     = 1'b1;
+          fail_once_n = 1'b0;
+          lock_ok_n   = 1'b0;
+          if (trim_valid || tovr_en) begin
+            state_n = S_LOCKED;
+            mcum_n  = 3'sd0;
+          end else begin
+            state_n = S_TSET;                 // the trim search, code 64 first
+            timer_n = TM_TSET;
+            tcode_n = 7'd64;
+            tbit_n  = 3'd6;
+            tzero_n = 1'b0;
           end
         end
       end
@@ -490,15 +526,58 @@ module ugari_seq #(
         run_n  = 1'b1;
         mrun_n = 1'b1;
         if (mwin_done && main_good) mcum_n = 3'(msum);
-        if (mwin_done && !main_good) begin
-          mainl_n = 1'b1;                     // main ring's loss of lock: the trim again
+        if (!tovr_en && !trim_valid) begin
+          // the override cleared with no searched code kept: the search
           mrun_n  = 1'b0;
           state_n = S_TSET;
           timer_n = TM_TSET;
           tcode_n = 7'd64;
           tbit_n  = 3'd6;
           tzero_n = 1'b0;
-          tvalid_n = 1'b0;
+        end else if (mwin_done && !main_good) begin
+          mainl_n = 1'b1;                     // main ring's loss of lock
+          mcum_n  = 3'sd0;
+          if (tovr_en) begin
+            // the override's code stays: no search; injection on, locked low, windows on
+            state_n = S_MHOLD;
+            mgood_n = 3'd0;
+          end else begin
+            mrun_n   = 1'b0;                  // the trim again
+            state_n  = S_TSET;
+            timer_n  = TM_TSET;
+            tcode_n  = 7'd64;
+            tbit_n   = 3'd6;
+            tzero_n  = 1'b0;
+            tvalid_n = 1'b0;
+          end
+        end
+      end
+      S_MHOLD: begin
+        // the main ring lost its lock with the trim overridden: INJ_EN and CP_EN stay high,
+        // locked is low; lock_n good windows of md in a row: LOCKED again
+        run_n  = 1'b1;
+        mrun_n = 1'b1;
+        if (!tovr_en && !trim_valid) begin
+          mrun_n  = 1'b0;
+          state_n = S_TSET;
+          timer_n = TM_TSET;
+          tcode_n = 7'd64;
+          tbit_n  = 3'd6;
+          tzero_n = 1'b0;
+        end else if (mwin_done) begin
+          if (main_good) begin
+            mcum_n = 3'(msum);
+            if (mgood + 3'd1 >= lock_n) begin
+              state_n = S_LOCKED;
+              mcum_n  = 3'sd0;
+              mgood_n = 3'd0;
+            end else begin
+              mgood_n = mgood + 3'd1;
+            end
+          end else begin
+            mcum_n  = 3'sd0;
+            mgood_n = 3'd0;
+          end
         end
       end
       S_STANDBY: begin
@@ -539,7 +618,8 @@ module ugari_seq #(
 
     // the replica's windows while the trim is searched and in LOCKED: a window outside the
     // lock criterion is the replica's loss of lock, and a new band search starts
-    if ((state == S_TSET || state == S_TRIM || state == S_LOCKED) && win_done) begin
+    if ((state == S_TSET || state == S_TRIM || state == S_LOCKED || state == S_MHOLD) &&
+        win_done) begin
       if (rep_good) begin
         cum_n = 3'(sum);
       end else begin
@@ -561,6 +641,11 @@ module ugari_seq #(
       refl_n  = 1'b0;
       mainl_n = 1'b0;
       repl_n  = 1'b0;
+    end
+    // the phase's settling time starts where the loop closes
+    if (state_n == S_CLOSE && state != S_CLOSE) begin
+      settle_n  = TM_SETTLE;
+      lock_ok_n = 1'b0;
     end
     // a restart command or standby overrides everything above
     if (restart && state != S_STANDBY) begin
@@ -594,6 +679,9 @@ module ugari_seq #(
       good       <= 3'd0;
       cum        <= 3'sd0;
       mcum       <= 3'sd0;
+      mgood      <= 3'd0;
+      settle     <= 8'd0;
+      lock_ok    <= 1'b0;
       wins       <= 5'd0;
       last_d     <= 8'sd0;
       tcode      <= 7'd64;
@@ -631,6 +719,9 @@ module ugari_seq #(
       good       <= good_n;
       cum        <= cum_n;
       mcum       <= mcum_n;
+      mgood      <= mgood_n;
+      settle     <= settle_n;
+      lock_ok    <= lock_ok_n;
       wins       <= wins_n;
       tcode      <= tcode_n;
       tbit       <= tbit_n;
@@ -649,15 +740,15 @@ module ugari_seq #(
       // nor at an end band tried with the loop closed, where FB may run at twice REF or more)
       wd_arm   <= !end_band_n && ((state_n == S_CLOSE) || (state_n == S_LOCKCHK) ||
                   (state_n == S_TSET) || (state_n == S_TRIM) || (state_n == S_LOCKED) ||
-                  (state_n == S_REFWAIT));
+                  (state_n == S_MHOLD) || (state_n == S_REFWAIT));
       ref_ack  <= (state_n == S_REFWAIT);
       // outputs decoded from the next state: no decoding glitch reaches the analog blocks
       en_p     <= (state_n != S_OFF) && (state_n != S_STANDBY);
       lf_pre_p <= (state_n == S_PRE) || (state_n == S_SEARCH) || (state_n == S_SETTLE) ||
                   (state_n == S_FAIL);
       cp_en_p  <= (state_n == S_CLOSE) || (state_n == S_LOCKCHK) || (state_n == S_TSET) ||
-                  (state_n == S_TRIM) || (state_n == S_LOCKED);
-      inj_en_p <= (state_n == S_LOCKED);
+                  (state_n == S_TRIM) || (state_n == S_LOCKED) || (state_n == S_MHOLD);
+      inj_en_p <= (state_n == S_LOCKED) || (state_n == S_MHOLD);
       locked_p <= (state_n == S_LOCKED);
     end
   end

@@ -11,7 +11,8 @@
 //     is overridden, the main ring's free-running frequency is within TRIM_TOL of 8 x REF;
 //   - every INJ_EN edge comes with REF low, at least 1 ns after REF's rising edge (outside
 //     ugari_pulse's window, 160 to 470 ps after that edge);
-//   - INJ_EN is never high without CP_EN and EN, nor while LF_PRE is high;
+//   - INJ_EN is never high without CP_EN and EN, nor while LF_PRE is high, and it never rises
+//     less than T_SETTLE REF cycles after CP_EN rose (the phase's settling time);
 //   - iq_clk stays low.
 module tb_ugari_ctrl;
   logic       clk = 1'b0;
@@ -74,6 +75,9 @@ module tb_ugari_ctrl;
   int    band_min = 15, band_max = 0;
   real   t_inj_rise = 0.0;
   real   perr_at_inj = 0.0;            // the model's last PFD pulse at the last rising INJ_EN
+  real   t_cp_rise = 0.0;              // last rising CP_EN
+  real   t_unsettled = 0.0;            // last REF edge with CP_EN high and the PFD pulse over 5 % of REF
+  localparam int T_SETTLE = 112;       // ugari_seq's settling time, REF cycles
 
   task automatic check(input bit ok, input string what);
     if (!ok) begin
@@ -121,6 +125,9 @@ module tb_ugari_ctrl;
     perr_at_inj = model.perr_ns;
     check(model_locked(), $sformatf("injection enabled before the replica locked (PFD pulse %0.3f ns, FB period %0.3f ns, REF %0.3f ns)",
                                     model.perr_ns, model.fb_period_ns, tref_ns));
+    check($realtime - t_cp_rise >= (T_SETTLE - 1) * tref_ns,
+          $sformatf("INJ_EN rose %0.3f us after CP_EN, less than the settling time of %0d REF cycles",
+                    ($realtime - t_cp_rise) / 1000.0, T_SETTLE));
     e = main_err();
     main_err_at_inj = e;
     if (dut.u_regs.tovr_en !== 1'b1) begin
@@ -150,6 +157,14 @@ module tb_ugari_ctrl;
       t_trim_len = $realtime - t_trim0;
       in_trim = 1'b0;
     end
+  end
+  always @(posedge cp_en) t_cp_rise = $realtime;
+  always @(posedge clk) begin
+    real e;
+    #0.1;
+    e = model.perr_ns;
+    if (e < 0.0) e = -e;
+    if (cp_en === 1'b1 && e > 0.05 * tref_ns) t_unsettled = $realtime;
   end
   always @(posedge lf_pre) lfpre_rises++;
   always @(negedge locked) locked_falls++;
@@ -600,6 +615,56 @@ module tb_ugari_ctrl;
     end_case($sformatf("override code %0d on mtrim, no search, locked after %0.2f us", mtrim, t / 1000.0));
   endtask
 
+  // the trim override set far off while locked: the main ring can't be held at that code; the
+  // logic keeps the code (no search, no trim_fail, no FAIL), drops locked, keeps INJ_EN and
+  // CP_EN high (MHOLD), and is locked again once the override is cleared
+  task automatic case_trim_override_far();
+    real t, t0, tl, tloss, tback;
+    int  c0, ocode, fails_seen;
+    logic [7:0] d;
+    begin_case("trim_override_far_off_while_locked");
+    cold(10.0, 1.0, 0.35, 0.0, 0.01);
+    wait_locked(60000.0, t);
+    check(t > 0.0, "no lock within 60 us");
+    cycles(300);
+    reg_write(4'h9, 8'h02);            // clear the sticky flags
+    c0 = mtrim;
+    ocode = (c0 >= 64) ? 0 : 127;      // 64 steps or more from the searched code
+    trim_runs = 0; locked_falls = 0; lfpre_rises = 0; inj_rises = 0;
+    reg_write(4'hB, 8'h80 | 8'(ocode));
+    t0 = $realtime;
+    tloss = -1.0;
+    fails_seen = 0;
+    while ($realtime - t0 < 10000.0) begin
+      @(posedge clk);
+      if (tloss < 0.0 && locked !== 1'b1) tloss = $realtime - t0;
+      if (cal_fail === 1'b1 || dut.u_seq.state == 4'd10) fails_seen++;
+      check(mtrim == 7'(ocode), "the override code left mtrim");
+    end
+    check(tloss >= 0.0 && tloss < 2000.0, "locked did not fall within 2 us of the far override");
+    check(locked === 1'b0, "locked high with the main ring far off");
+    check(trim_runs == 0, $sformatf("%0d trim searches with the override on", trim_runs));
+    check(fails_seen == 0 && cal_fail === 1'b0, "FAIL or cal_fail with the override on");
+    check(inj_en === 1'b1 && cp_en === 1'b1 && lf_pre === 1'b0 && lfpre_rises == 0,
+          "not INJ_EN and CP_EN high without a band search while the main ring is off");
+    check(model_locked(), "replica not locked with the main ring off");
+    reg_read(4'hA, d);  check(d[2] == 1'b1 && d[0] == 1'b0, "FLAGS not main_loss without trim_fail");
+    reg_read(4'h6, d);  check(d[3:0] == 4'd14 && d[4] == 1'b0 && d[5] == 1'b0,
+                              "STATUS not MHOLD, locked low, no cal_fail");
+    reg_read(4'hB, d);  check(d == (8'h80 | 8'(ocode)), "TRIM does not read the override");
+    // the override cleared: the searched code is kept (trim valid), locked again, no search
+    reg_write(4'hB, 8'h40);
+    t0 = $realtime;
+    wait_locked(10000.0, tback);
+    check(tback > 0.0, "not locked again within 10 us of clearing the override");
+    check(mtrim == 7'(c0), "the searched code not back on mtrim");
+    wait_main_locked(5000.0, tl);
+    check(tl >= 0.0, "the main ring not held after the override was cleared");
+    check(trim_runs == 0 && lfpre_rises == 0, "a trim or band search ran after the override was cleared");
+    end_case($sformatf("searched code %0d, override %0d written while locked: locked low %0.2f us later, no search, no cal_fail, MHOLD with INJ_EN high for 10 us; the override cleared: code %0d, locked again %0.2f us later",
+                       c0, ocode, tloss / 1000.0, mtrim, tback / 1000.0));
+  endtask
+
   // a disturbance of REF after lock: the loop must come back locked with injection and the
   // main ring held; what the logic flagged is reported
   task automatic case_ref_disturb(input string name, input int kind);
@@ -706,40 +771,50 @@ module tb_ugari_ctrl;
                        1000.0 * (v0 - vs), 1000.0 * (v1 - v0), band, mtrim, tw / 1000.0));
   endtask
 
-  // relock from standby at every lock setting that LOCKCFG accepts, at REF 80 MHz
+  // relock from standby at every lock setting that LOCKCFG accepts, at REF 80 MHz, each from
+  // eight phases of the dividers' restart against REF
   task automatic case_relock_settings();
-    real t, t0, tw, tl, worst;
-    int  k, n, nmax, wk, wn;
+    real t, t0, tw, tl, worst, pe, pworst, st, sworst;
+    int  k, n, nmax, wk, wn, wp, ph, runs;
     logic [7:0] d;
     begin_case("relock_every_lock_setting");
     cold(12.5, 1.0, 0.6, 0.0, 0.008);
     wait_locked(60000.0, t);
     check(t > 0.0, "no lock within 60 us");
-    worst = 0.0; wk = 0; wn = 0;
+    worst = 0.0; wk = 0; wn = 0; wp = 0; pworst = 0.0; sworst = 0.0; runs = 0;
     for (k = 3; k <= 6; k++) begin
       nmax = (k == 3) ? 7 : (64 >> k);
       for (n = 1; n <= nmax; n++) begin
         reg_write(4'h4, 8'((n << 4) | k));
         reg_read(4'h4, d);
         check(d == 8'((n << 4) | k), $sformatf("LOCKCFG k_lock %0d, %0d windows not accepted", k, n));
-        cycles(100);
-        standby = 1'b1;
-        wait_ns(1000.0);
-        model.phi0 = 0.1 + 0.07 * n + 0.13 * k;   // the dividers restart at other phases
-        model.mphi0 = 0.5 + 0.11 * n;
-        trim_runs = 0; lfpre_rises = 0;
-        leave_standby(6000.0, t0, tw);
-        wait_main_locked(3000.0, tl);
-        t = (tw > 0.0 && tl >= 0.0) ? $realtime - t0 - 20.0 * tref_ns : -1.0;
-        check(tw > 0.0 && tl >= 0.0, $sformatf("k_lock %0d, %0d windows: no relock", k, n));
-        check(t < 2000.0, $sformatf("k_lock %0d, %0d windows: main ring held %0.2f us after standby", k, n, t / 1000.0));
-        check(trim_runs == 0 && lfpre_rises == 0, "a band or trim search ran after standby");
-        if (t > worst) begin worst = t; wk = k; wn = n; end
+        for (ph = 0; ph < 8; ph++) begin
+          cycles(40);
+          standby = 1'b1;
+          wait_ns(300.0);
+          model.phi0 = 0.125 * ph;              // the dividers restart at eight phases
+          model.mphi0 = 0.5 + 0.11 * n + 0.3 * ph;
+          trim_runs = 0; lfpre_rises = 0;
+          leave_standby(6000.0, t0, tw);
+          pe = perr_at_inj;
+          if (pe < 0.0) pe = -pe;
+          wait_main_locked(3000.0, tl);
+          t = (tw > 0.0 && tl >= 0.0) ? $realtime - t0 - 20.0 * tref_ns : -1.0;
+          st = (t_unsettled > t_cp_rise) ? t_unsettled - t_cp_rise : 0.0;
+          check(tw > 0.0 && tl >= 0.0, $sformatf("k_lock %0d, %0d windows, phase %0d: no relock", k, n, ph));
+          check(t < 2000.0, $sformatf("k_lock %0d, %0d windows, phase %0d: main ring held %0.2f us after standby",
+                                      k, n, ph, t / 1000.0));
+          check(trim_runs == 0 && lfpre_rises == 0, "a band or trim search ran after standby");
+          if (t > worst) begin worst = t; wk = k; wn = n; wp = ph; end
+          if (pe > pworst) pworst = pe;
+          if (st > sworst) sworst = st;
+          runs++;
+        end
       end
     end
     reg_write(4'h4, 8'h25);
-    end_case($sformatf("14 lock settings at REF 80 MHz, the main ring held within 5 degrees after standby at worst %0.2f us (k_lock %0d, %0d windows)",
-                       worst / 1000.0, wk, wn));
+    end_case($sformatf("%0d relocks (14 lock settings, 8 wake phases each) at REF 80 MHz: the main ring held within 5 degrees at worst %0.2f us after standby (k_lock %0d, %0d windows, phase %0d); the PFD pulse at INJ_EN at most %0.3f ns (%0.1f %% of REF); after CP_EN rose, the PFD pulse over 5 %% of REF at most %0.2f us later",
+                       runs, worst / 1000.0, wk, wn, wp, pworst, 100.0 * pworst / tref_ns, sworst / 1000.0));
   endtask
 
   // +trace prints every state change of the sequencer (a developer's run)
@@ -777,6 +852,7 @@ module tb_ugari_ctrl;
     if (run_case("case_trim_fail")) case_trim_fail("trim_out_of_range_fast", 72.0 * P_TSTEP);
     if (run_case("case_trim_fail")) case_trim_fail("trim_out_of_range_slow", -71.0 * P_TSTEP);
     if (run_case("case_trim_override")) case_trim_override();
+    if (run_case("case_trim_override_far")) case_trim_override_far();
     if (run_case("case_ref_disturb")) case_ref_disturb("ref_180deg_later", 0);
     if (run_case("case_ref_disturb")) case_ref_disturb("ref_180deg_earlier", 1);
     if (run_case("case_ref_disturb")) case_ref_disturb("ref_step_up_1pct", 2);

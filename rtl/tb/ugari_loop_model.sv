@@ -8,7 +8,13 @@
 //   rings:   f(band, VCTRL) = scale * F_band * r(VCTRL), the form of the ngspice model's rings
 //            (model/ring_phase.va): F_band the measured band frequencies at mid-range VCTRL,
 //            r the measured tuning curve of the 800 MHz band normalised there (five points,
-//            piecewise linear), held flat outside its points. scale stands for a corner or a
+//            piecewise linear; its end pieces go on for one segment past the end points, 0.12 V,
+//            and it is flat beyond). The ngspice model's ring extends its end pieces without
+//            bound; a curve flat from the end points on has no gain there, so that a loop whose
+//            lock point lies near an end point, as at REF 80 and 90 MHz, settles its phase
+//            several times more slowly; one segment gives the swings of a relock their gain and
+//            keeps the range a reference must fall in to lock within one segment of the
+//            measured points. scale stands for a corner or a
 //            drift (1.0: as measured). The main ring runs at
 //            f * (1 + moff + TSTEP * (mtrim - 64)): moff its free-running offset (set by the
 //            bench), TSTEP the measured trim step a code.
@@ -80,13 +86,18 @@ module ugari_loop_model (
   function real rcurve(input real v);
     real x;
     int  k;
-    if (v <= vpt[1]) rcurve = rpt[1];
-    else if (v >= vpt[5]) rcurve = rpt[5];
+    real vc;
+    // the end pieces go on for one segment past the end points, flat beyond
+    vc = v;
+    if (vc < 2.0 * vpt[1] - vpt[2]) vc = 2.0 * vpt[1] - vpt[2];
+    if (vc > 2.0 * vpt[5] - vpt[4]) vc = 2.0 * vpt[5] - vpt[4];
+    if (vc <= vpt[2]) rcurve = rpt[1] + (rpt[2] - rpt[1]) * (vc - vpt[1]) / (vpt[2] - vpt[1]);
+    else if (vc >= vpt[4]) rcurve = rpt[4] + (rpt[5] - rpt[4]) * (vc - vpt[4]) / (vpt[5] - vpt[4]);
     else begin
       rcurve = rpt[5];
       for (k = 1; k < 5; k++) begin
-        if (v >= vpt[k] && v <= vpt[k + 1]) begin
-          x = (v - vpt[k]) / (vpt[k + 1] - vpt[k]);
+        if (vc >= vpt[k] && vc <= vpt[k + 1]) begin
+          x = (vc - vpt[k]) / (vpt[k + 1] - vpt[k]);
           rcurve = rpt[k] * (1.0 - x) + rpt[k + 1] * x;
         end
       end

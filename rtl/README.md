@@ -71,10 +71,11 @@ REF cycle after `reg_addr`).
 | 3 | SEARCH | 1 | 1 | 0 | 0 | 0 | SETTLE (band step or longer window), CLOSE (band taken) |
 | 4 | SETTLE | 1 | 1 | 0 | 0 | 0 | SEARCH after T_BAND (band step) or 1 cycle (k + 1) |
 | 5 | CLOSE | 1 | 0 | 1 | 0 | 0 | LOCKCHK after T_LOCK (cold) or T_RELOCK (after standby or a lost REF) |
-| 6 | LOCKCHK | 1 | 0 | 1 | 0 | 0 | LOCKED (trim valid or overridden), else TSET (trim search); PRE (one new search) or FAIL on time-out |
+| 6 | LOCKCHK | 1 | 0 | 1 | 0 | 0 | once the lock windows have passed and T_SETTLE has run out since CP_EN rose: LOCKED (trim valid or overridden), else TSET (trim search); PRE (one new search) or FAIL on time-out |
 | 12 | TSET | 1 | 0 | 1 | 0 | 0 | TRIM after T_TSET (a trial code set) |
 | 11 | TRIM | 1 | 0 | 1 | 0 | 0 | TSET (next bit), LOCKED (code found), FAIL (no code reaches 8 x REF: trim_fail) |
-| 7 | LOCKED | 1 | 0 | 1 | 1 | 1 | PRE on the replica's loss of lock (new band search); TSET on the main ring's (trim again) |
+| 7 | LOCKED | 1 | 0 | 1 | 1 | 1 | PRE on the replica's loss of lock (new band search); on the main ring's, TSET (trim again), or MHOLD with the trim override on; TSET when the override is cleared with no searched code kept |
+| 14 | MHOLD | 1 | 0 | 1 | 1 | 0 | the main ring lost its lock with the trim override on (no search): LOCKED after lock_n good main-ring windows in a row; TSET when the override is cleared with no searched code kept; PRE on the replica's loss of lock |
 | 13 | REFWAIT | 1 | 0 | 0 | 0 | 0 | CLOSE (T_RELOCK) once the watchdog's flag has fallen, PRE with no band found |
 | 8 | STANDBY | 0 | 0 | 0 | 0 | 0 | WAKE with a band found, else OFF (cold start) |
 | 9 | WAKE | 1 | 0 | 0 | 0 | 0 | CLOSE after T_EN (no band search) |
@@ -82,8 +83,8 @@ REF cycle after `reg_addr`).
 
 `standby` high takes every state to STANDBY (band, trim code, VCTRL on the filter and the
 registers kept; the filter holds VCTRL because CP_EN is low); a restart (CMD) takes every
-state but STANDBY to OFF. INJ_EN is high in LOCKED only. The replica's windows run on in
-TSET, TRIM and LOCKED: a window outside the lock criterion there is the replica's loss of
+state but STANDBY to OFF. INJ_EN is high in LOCKED and MHOLD only. The replica's windows run
+on in TSET, TRIM, LOCKED and MHOLD: a window outside the lock criterion there is the replica's loss of
 lock. While the watchdog's flag is high (REF missing), CP_EN, INJ_EN and locked are low
 whatever the state; the REF domain itself is stopped.
 
@@ -115,16 +116,31 @@ With LF_PRE high (VCTRL at mid-range), windows of 2^k REF cycles compare the FB 
 Windows of 2^k_lock REF cycles (5: 32 cycles) run back to back from the end of T_LOCK; the sum
 of their d telescopes to the count difference over the whole span. A window is good when
 |d| <= 1 and the running sum stays within +/-1: a phase-locked FB never slips a cycle against
-REF, and each end of the span is off by at most one count. lock_n (2) good windows in a row:
-LOCKED, INJ_EN high. In LOCKED a window with |d| > 1 or a running sum beyond +/-1 (a cycle
+REF, and each end of the span is off by at most one count. lock_n (2) good windows in a row,
+and T_SETTLE (112) REF cycles since CP_EN rose: LOCKED, INJ_EN high. In LOCKED a window with |d| > 1 or a running sum beyond +/-1 (a cycle
 slip, which any lasting frequency error makes) is loss of lock: INJ_EN and CP_EN fall at once
 and a new band search starts (PRE) from the band in use. A lock attempt without lock after 16
 windows starts one new search; a second failure in a row, a failure at an end band or with
 the override on is FAIL.
 
-In TSET, TRIM and LOCKED the replica's windows run on with the same criterion: a window
+In TSET, TRIM, LOCKED and MHOLD the replica's windows run on with the same criterion: a window
 outside it is the replica's loss of lock (sticky flag `rep_loss`), and a new band search
 starts.
+
+**The phase before INJ_EN.** The lock windows judge frequency: an FB within one count of REF
+over a window may still be most of a cycle from REF's edge. After standby or a lost reference
+the dividers restart at any phase, and the tristate PFD may take that error the long way (up
+to a whole REF cycle), so the windows can pass while the phase is still settling. A window on
+the phase (FB's edge within a stated time of REF's) needs a time base finer than REF: a delay
+line, or the PFD's UP and DN, which are not ports of this logic; sampling FB with REF gives
+only the sign of the error. The logic therefore gives the phase a settling time, T_SETTLE =
+112 REF cycles from CP_EN's rise, which the lock windows' pass must also wait for. It comes
+from the loop's measured settling: in the bench's relock case (112 relocks at REF 80 MHz,
+eight wake phases at each lock setting, RTL around the loop model) the replica's PFD pulse
+stayed below 5 % of REF at most 0.94 us after CP_EN rose, and the model bench (ngspice model,
+tt, the CI run of 44a7fca) had the loop back 0.87 to 0.89 us after a half-cycle REF jump;
+112 cycles are 1.4 us at 80 MHz and 1.12 us at 100 MHz. It equals T_RELOCK plus the reset
+lock windows (48 + 64), so it binds only the shorter lock settings (failure note 151).
 
 ## The main ring's trim (TSET, TRIM)
 
@@ -151,7 +167,7 @@ the count over the whole span):
 The code found is kept in standby and through a lost reference (no search after either), and
 is searched again after a new band search or the main ring's loss of lock. The TRIM register
 reads the code in use; its override (bit 7) puts its own code on `mtrim` and skips the
-search.
+search, at lock and after a loss of the main ring's lock alike (MHOLD, below).
 
 ## The main ring's lock (LOCKED)
 
@@ -160,7 +176,15 @@ when |md| <= 1 and the running sum of md stays within +/-1 (half MFB cycles). A 
 beats against the injection (off by more than its lock range) slips a whole MFB cycle or more
 within a few windows and fails it: INJ_EN and locked fall, CP_EN stays on (the replica is
 still locked), the sticky flag `main_loss` is set and the trim is searched again, then INJ_EN
-rises. A slip of fewer than 8 of the main ring's lock points (half an MFB cycle) is below the
+rises.
+
+With the trim override on, the code is the register's and no search is made (a search could
+not change `mtrim`): the logic goes to MHOLD, where INJ_EN and CP_EN stay high, locked is low,
+`main_loss` is set and `cal_fail` and `trim_fail` are not, and the main ring's windows are read
+on; lock_n good windows in a row (the replica's criterion, on md) take it back to LOCKED. An
+override code that the injection can't hold leaves it in MHOLD until the code is written
+nearer, the override is cleared (with a searched code kept, its windows then pass with that
+code; with none, the search runs), a restart or standby (failure note 150). A slip of fewer than 8 of the main ring's lock points (half an MFB cycle) is below the
 resolution of MFB's count and is not seen: the REF disturbances of the bench's cases (a REF
 phase jump of half a cycle, a REF step of 1 %) make the main ring slip 2 to 9 lock points
 without a flag, and injection holds it again on its own (the bench's cases below; signoff/pending).
@@ -194,11 +218,12 @@ valid; PRE when no band was found yet).
 | T_RELOCK: after standby | 48 | 0.48 / 0.6 us | VCTRL held, band kept: phase only, about 0.36 us for 180 to 5 degrees at 2 MHz, zeta 0.8 |
 | lock windows | 2 x 32 | 0.64 / 0.8 us | frequency within a count over 64 cycles |
 | lock time-out | 16 x 32 | 5.1 / 6.4 us | after T_LOCK |
+| T_SETTLE: CP_EN's rise to INJ_EN, at least | 112 | 1.12 / 1.4 us | the phase's settling after the loop closes (the lock windows judge frequency only): the replica's PFD pulse below 5 % of REF at most 0.94 us after CP_EN rose over the bench's 112 relocks at 80 MHz; the loop back 0.87-0.89 us after a half-cycle REF jump in the model bench (tt) |
 | T_TSET: after a trim code change | 8 | 80 / 100 ns | the sink's bias node and the main ring settle (about 12 ns at ff); the old code's count leaves the synchroniser |
 | trim windows | 2^k_tmin (16), spans up to 2^k_tmax (512) | | k_tmin 4, k_tmax 9: 8 x REF within 0.1 % |
 | trim search | about 520 to 930 | 5.2 to 9.3 us at 100 MHz over the bench's in-range offsets | measured in the bench (cases below); at most 7 x (8 + 512) cycles |
 | REF missing to CP_EN, INJ_EN, locked low | about 4 FB cycles | 40 / 50 ns | two-flop synchroniser and two FB cycles without REF |
-| standby end to INJ_EN | about 133 | 1.33 / 1.66 us | measured 1.48 us at 90 MHz in the bench; inside the 2 us relock of the specification; the register block admits no lock setting longer than 64 cycles of windows |
+| standby end to INJ_EN | about 133 | 1.33 / 1.66 us | T_EN, T_SETTLE (or T_RELOCK and the lock windows, no longer than it) and the synchronisers, at every lock setting; measured 1.48 us at 90 MHz in the bench; inside the 2 us relock of the specification; the register block admits no lock setting longer than 64 cycles of windows |
 | standby start to outputs low | 3 | 30 / 38 ns | standby synchroniser |
 
 ## Register map
@@ -240,7 +265,10 @@ tree (schematic; trim step 0.0904 % a code, I_CP 40.4 uA, R 16.4 kohm, C1 + C2 1
 range -0.875 / +1.25 %). Both rings run at
 f(band, VCTRL) = scale x F_band x r(VCTRL), the form of the ngspice model's rings (F_band the
 measured band frequencies at mid-range VCTRL, r the 800 MHz band's measured tuning curve,
-piecewise linear over its five points and flat outside), the main ring at
+piecewise linear over its five points (0.66 to 1.14 V), its end pieces going on for one segment
+(0.12 V) past the end points and flat beyond: the ngspice model extends them without bound,
+and a curve flat from the end points on left the relock's swings past them with no gain,
+failure note 152), the main ring at
 f x (1 + moff + TSTEP (mtrim - 64)) with its offset moff set by the bench and TSTEP the
 measured trim step; a divide-by-8 of each whose start phase the bench sets when EN rises; an
 ideal tristate PFD; while CP_EN is high a pump of the measured I_CP into the measured R and
@@ -255,8 +283,9 @@ judged against the transistors.
 **Cases**, each checking its outcome. In every case, at each rising INJ_EN, the model's replica
 is locked (last PFD pulse under 5 % of a REF period, FB period within 1 %) and, unless the trim
 is overridden, the main ring's free-running frequency is within 2/1024 + TSTEP (0.29 %) of
-8 x REF; every INJ_EN edge comes with REF low and at least 1 ns after REF's rising edge; INJ_EN
-is never high without CP_EN and EN or with LF_PRE. The cases: cold start at REF 80, 90 and 100
+8 x REF, and INJ_EN rises no less than T_SETTLE (112) REF cycles after CP_EN rose; every
+INJ_EN edge comes with REF low and at least 1 ns after REF's rising edge; INJ_EN is never high
+without CP_EN and EN or with LF_PRE. The cases: cold start at REF 80, 90 and 100
 MHz (searches down from band 8; the band nearest 8 x REF at mid-range VCTRL, or its neighbour
 across the target when the two errors are within the search's resolution, failure note 126); a
 search up from band 0; two starts in the metastable range (band 1 at mid-range exactly 8 x REF,
@@ -271,43 +300,54 @@ search from main-ring offsets of +3 and -3 % (the code within two of the nearest
 held at a lock point after INJ_EN, TRIM and FLAGS read back), at the range's ends (61 and -60
 trim steps: +5.52 and -5.43 %) and outside it (72 and -71 steps: +6.51 and -6.42 %: trim_fail
 and cal_fail, INJ_EN never raised, the end code); the
-trim override (no search, the override code on `mtrim`); REF 180 degrees later and earlier (a
+trim override (no search, the override code on `mtrim`); the trim override set far off while
+locked (a code 64 or more steps from the searched one, beyond the injection's range: locked low
+within 2 us, no trim search, no FAIL, cal_fail or trim_fail, `mtrim` the override code for 10
+us, INJ_EN and CP_EN high, the replica locked, STATUS MHOLD and FLAGS main_loss; then the
+override cleared: the searched code back on `mtrim`, locked again and the main ring held, no
+search); REF 180 degrees later and earlier (a
 phase jump of half a REF cycle) and REF +1 % and -1 % after lock (the loop recovers: locked and
 INJ_EN high, the replica locked and the main ring held within 5 degrees of a lock point; what
 was flagged is printed, not checked: signoff/pending main_slip_flag); REF stopped for 2 us
 after lock (CP_EN, INJ_EN and locked low within 150 ns, VCTRL held while stopped, ref_loss in
 FLAGS, then relock with INJ_EN from the kept band and trim within 10 us, no band or trim search);
-relock from standby at REF 80 MHz at each of the 14 lock settings that LOCKCFG accepts (the main
-ring held within 5 degrees less than 2 us after standby ends). `+only=TASK` runs one task's
+relock from standby at REF 80 MHz at each of the 14 lock settings that LOCKCFG accepts, each
+from eight phases of the dividers' restart against REF (0, 1/8, ... 7/8 of a cycle): 112
+relocks, each with the main ring held within 5 degrees less than 2 us after standby ends, the
+replica's phase checked at INJ_EN as in every case; the case prints the largest PFD pulse at
+INJ_EN and the latest REF edge after CP_EN's rise with the pulse over 5 % of REF. `+only=TASK` runs one task's
 cases and `+trace` prints the sequencer's states (developers' runs; the bench runs all).
 
 **Run** (Icarus 13.0, Verilator 5.046, Yosys 0.69 with read_slang, on this machine):
-`signoff sim signoff/ugari.toml logic --corner tt_025C_1v80` on the tree of this text: lint
-clean, `failures = 0`, `reset_unknowns = 0`, rows logic_bench and logic_reset met (RTL),
-4.31 CPU minutes (about 620 us of simulated time); the CI run of 44a7fca printed the same
-lines (2.92 CPU minutes there). From the bench's own lines (RTL around the loop model):
+`signoff sim signoff/ugari.toml logic --corner tt_025C_1v80` on commit RUNCOMMIT: lint clean,
+`failures = 0`, `reset_unknowns = 0`, rows logic_bench and logic_reset met (RTL), RUNCPU CPU
+minutes (about 880 us of simulated time). From the bench's own lines (RTL around the loop
+model):
 
 | case | result |
 |---|---|
-| cold start 80 / 90 / 100 MHz | locked after 14.01 / 11.42 / 12.00 us, of which the trim search 6.53 / 5.80 / 5.22 us (main ring offset 0); bands 4, 5, 7 |
+| cold start 80 / 90 / 100 MHz | locked after 14.01 / 12.17 / 12.00 us, of which the trim search 6.53 / 5.80 / 5.22 us (main ring offset 0); bands 5, 6, 7 (band 5 at 80 MHz is 5.8 % above 8 x REF at mid-range VCTRL, band 4 5.0 % below: the ranking of failure note 126) |
 | trim from +3 / -3 % | codes 32 / 96 (nearest 31 / 97) after searches of 5.64 / 5.64 us; the main ring 0.107 % off 8 x REF at INJ_EN; locked after 12.42 us |
-| trim at the range's ends, +5.52 / -5.43 % | codes 4 / 124 (nearest 3 / 124), 8.50 / 9.30 us; 0.090 / 0.000 % off |
+| trim at the range's ends, +5.52 / -5.43 % | codes 4 / 124 (nearest 3 / 124), 8.82 / 9.46 us; 0.090 / 0.000 % off |
 | trim outside the range, +6.51 / -6.42 % | trim_fail and cal_fail after 18.05 / 17.32 us at codes 0 / 127, INJ_EN never raised |
 | trim override | no search; locked after 6.76 us |
+| trim override set far off while locked (searched code 52, override 127) | locked low 0.20 us after the write; no search, no FAIL, cal_fail or trim_fail; MHOLD with INJ_EN high and the override on `mtrim` for 10 us; the override cleared: code 52 back, locked again 0.68 us later, the main ring held |
 | main ring at rising INJ_EN, every case with the trim searched | at most 0.192 % off 8 x REF |
 | standby 5 us at 90 MHz | band 6 and trim code 44 kept, VCTRL held, INJ_EN 1.48 us after standby ends |
-| relock from standby at every accepted lock setting, 80 MHz | the main ring held within 5 degrees at worst 1.68 us after standby ends (k_lock 5, two windows) |
-| REF 180 degrees later / earlier | not flagged; the main ring slipped 9 / 1 lock points and was held again 0.26 / 0.31 us after the jump |
-| REF +1 % / -1 % | not flagged; no slip; held again 0.04 / 0.12 us after the step |
-| REF stopped 2 us | CP_EN, INJ_EN, locked low within 150 ns; VCTRL fell 92.5 mV before CP_EN fell (the PFD's DN from FB's first edge without REF), then held; relocked with INJ_EN 1.25 us after REF returned, band 7 and trim 80 kept |
-| REF 100 to 80 MHz | loss of lock 0.25 us after the step, new search, locked again 12.86 us later in band 5 |
+| relock from standby, 80 MHz, 14 lock settings x 8 wake phases | the main ring held within 5 degrees at worst 1.73 us after standby ends (k_lock 5, two windows, phase 1/8); the PFD pulse at INJ_EN at most 0.032 ns (0.3 % of REF); the pulse over 5 % of REF at most 0.94 us after CP_EN rose |
+| REF 180 degrees later / earlier | not flagged; the main ring slipped 3 / 2 lock points and was held again 0.27 / 0.23 us after the jump |
+| REF +1 % / -1 % | not flagged; no slip; held again 0.04 / 0.10 us after the step |
+| REF stopped 2 us | CP_EN, INJ_EN, locked low within 150 ns; VCTRL fell 95.2 mV before CP_EN fell (the PFD's DN from FB's first edge without REF), then held; relocked with INJ_EN 1.25 us after REF returned, band 7 and trim 80 kept |
+| REF 100 to 80 MHz | loss of lock 0.25 us after the step, new search, locked again 13.70 us later in band 5 |
 | cal_fail, 30 / 250 MHz | after 50.52 / 5.96 us in bands 0 / 15 |
 
 **Fault** `inj_en_before_lock` (`tests/faults/inj_en_before_lock.patch`, a deliberate test
-bug: INJ_EN decoded from CLOSE and LOCKCHK as well as LOCKED): applied to a copy of the tree
-(`patch -p1` in /tmp/fl/main) and the bench's Icarus run made there: `failures = 62` (the check
-at each rising INJ_EN in every case, INJ_EN raised in the calibration-failure cases), so row
-logic_bench fails. signoff's own faults check runs in the CI run.
+bug: INJ_EN decoded from CLOSE and LOCKCHK as well as LOCKED and MHOLD): applied with
+`patch -p1` to a copy of the tree of commit RUNCOMMIT (in /tmp/fl), and the bench's command
+(`python3 benches/logic.py`) run there: `failures = 289` (the checks at each rising INJ_EN in
+every case: the replica unlocked and INJ_EN less than T_SETTLE after CP_EN; INJ_EN raised in the
+calibration-failure cases), so row logic_bench fails. signoff's own faults check runs in the CI
+run.
 
 **Not run or not built:** the quadrature integrator; the OpenROAD flow (bench `flow`); a
 formal proof; a detector of the main ring's slips below half an MFB cycle (failure note 127).
