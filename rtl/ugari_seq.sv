@@ -103,7 +103,7 @@
 // injection can't hold leaves the logic in MHOLD (locked low, main_loss set, no cal_fail),
 // until the code is written nearer, the override is cleared, or a restart or standby. With
 // the override cleared and no searched code kept, the search runs (TSET) from LOCKED or
-// MHOLD.
+// MHOLD; the override set during a search ends it (LOCKED, the trim not valid).
 //
 // Lost reference: ugari_refwd, clocked by FB (which runs on with CP_EN low), sees REF
 // missing for two FB cycles and drops CP_EN, INJ_EN and locked at once (ugari_ctrl gates
@@ -465,7 +465,10 @@ module ugari_seq #(
       end
       S_TSET: begin
         run_n = 1'b1;                         // the replica's windows go on
-        if (timer == 8'd0) begin
+        if (tovr_en) begin
+          state_n = S_LOCKED;                 // the override set during a search: no search
+          mcum_n  = 3'sd0;
+        end else if (timer == 8'd0) begin
           state_n = S_TRIM;
           mrun_n  = 1'b1;
           tacc_n  = 14'sd0;
@@ -475,7 +478,11 @@ module ugari_seq #(
       S_TRIM: begin
         run_n  = 1'b1;
         mrun_n = 1'b1;
-        if (mwin_done) begin
+        if (tovr_en) begin
+          mrun_n  = 1'b0;                     // the override set during a search: no search
+          state_n = S_LOCKED;
+          mcum_n  = 3'sd0;
+        end else if (mwin_done) begin
           if (!tfast && !tslow && !tfull) begin
             tacc_n = 14'(tsum);               // undecided: the span goes on
             twin_n = twin + 9'd1;

@@ -665,6 +665,39 @@ module tb_ugari_ctrl;
                        c0, ocode, tloss / 1000.0, mtrim, tback / 1000.0));
   endtask
 
+  // the trim override set during the trim search: the search ends (LOCKED with the override's
+  // code, trim not valid); the override cleared: the search runs and its code is used
+  task automatic case_trim_override_in_search();
+    real t, t0;
+    int  oc;
+    logic [7:0] d;
+    begin_case("trim_override_during_search");
+    cold(10.0, 1.0, 0.35, 0.0, 0.03);
+    t0 = $realtime;
+    while ($realtime - t0 < 60000.0 && dut.u_seq.state != 4'd11) @(posedge clk);
+    check(dut.u_seq.state == 4'd11, "no trim search within 60 us");
+    cycles(100);
+    oc = ideal_code(0.03);
+    reg_write(4'hB, 8'h80 | 8'(oc));
+    wait_locked(5000.0, t);
+    check(t >= 0.0, "not locked within 5 us of the override written during the search");
+    cycles(300);
+    check(locked === 1'b1 && inj_en === 1'b1 && cal_fail === 1'b0 && mtrim == 7'(oc),
+          "not locked with injection at the override's code");
+    check(trim_runs == 1, $sformatf("%0d trim searches before the override was cleared", trim_runs));
+    reg_read(4'hA, d);  check(d[4] == 1'b0 && d[0] == 1'b0, "FLAGS not trim invalid without trim_fail");
+    reg_write(4'hB, 8'h40);
+    t0 = $realtime;
+    wait_ns(200.0);
+    wait_locked(30000.0, t);
+    check(t >= 0.0, "not locked within 30 us of clearing the override");
+    check(trim_runs == 2, $sformatf("%0d trim searches, not one more after the override was cleared", trim_runs));
+    check(mtrim >= oc - 2 && mtrim <= oc + 2, $sformatf("trim code %0d after the search, nearest %0d", mtrim, oc));
+    reg_read(4'hA, d);  check(d[4] == 1'b1, "FLAGS not trim valid after the search");
+    end_case($sformatf("override %0d written during the search: locked with it, no trim_fail; the override cleared: a new search, code %0d, locked %0.2f us later",
+                       oc, mtrim, ($realtime - t0) / 1000.0));
+  endtask
+
   // a disturbance of REF after lock: the loop must come back locked with injection and the
   // main ring held; what the logic flagged is reported
   task automatic case_ref_disturb(input string name, input int kind);
@@ -853,6 +886,7 @@ module tb_ugari_ctrl;
     if (run_case("case_trim_fail")) case_trim_fail("trim_out_of_range_slow", -71.0 * P_TSTEP);
     if (run_case("case_trim_override")) case_trim_override();
     if (run_case("case_trim_override_far")) case_trim_override_far();
+    if (run_case("case_trim_override_in_search")) case_trim_override_in_search();
     if (run_case("case_ref_disturb")) case_ref_disturb("ref_180deg_later", 0);
     if (run_case("case_ref_disturb")) case_ref_disturb("ref_180deg_earlier", 1);
     if (run_case("case_ref_disturb")) case_ref_disturb("ref_step_up_1pct", 2);

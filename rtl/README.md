@@ -72,8 +72,8 @@ REF cycle after `reg_addr`).
 | 4 | SETTLE | 1 | 1 | 0 | 0 | 0 | SEARCH after T_BAND (band step) or 1 cycle (k + 1) |
 | 5 | CLOSE | 1 | 0 | 1 | 0 | 0 | LOCKCHK after T_LOCK (cold) or T_RELOCK (after standby or a lost REF) |
 | 6 | LOCKCHK | 1 | 0 | 1 | 0 | 0 | once the lock windows have passed and T_SETTLE has run out since CP_EN rose: LOCKED (trim valid or overridden), else TSET (trim search); PRE (one new search) or FAIL on time-out |
-| 12 | TSET | 1 | 0 | 1 | 0 | 0 | TRIM after T_TSET (a trial code set) |
-| 11 | TRIM | 1 | 0 | 1 | 0 | 0 | TSET (next bit), LOCKED (code found), FAIL (no code reaches 8 x REF: trim_fail) |
+| 12 | TSET | 1 | 0 | 1 | 0 | 0 | TRIM after T_TSET (a trial code set); LOCKED when the trim override is set (the search ends, the trim not valid) |
+| 11 | TRIM | 1 | 0 | 1 | 0 | 0 | TSET (next bit), LOCKED (code found), FAIL (no code reaches 8 x REF: trim_fail); LOCKED when the trim override is set (the search ends, the trim not valid) |
 | 7 | LOCKED | 1 | 0 | 1 | 1 | 1 | PRE on the replica's loss of lock (new band search); on the main ring's, TSET (trim again), or MHOLD with the trim override on; TSET when the override is cleared with no searched code kept |
 | 14 | MHOLD | 1 | 0 | 1 | 1 | 0 | the main ring lost its lock with the trim override on (no search): LOCKED after lock_n good main-ring windows in a row; TSET when the override is cleared with no searched code kept; PRE on the replica's loss of lock |
 | 13 | REFWAIT | 1 | 0 | 0 | 0 | 0 | CLOSE (T_RELOCK) once the watchdog's flag has fallen, PRE with no band found |
@@ -167,7 +167,8 @@ the count over the whole span):
 The code found is kept in standby and through a lost reference (no search after either), and
 is searched again after a new band search or the main ring's loss of lock. The TRIM register
 reads the code in use; its override (bit 7) puts its own code on `mtrim` and skips the
-search, at lock and after a loss of the main ring's lock alike (MHOLD, below).
+search, at lock and after a loss of the main ring's lock alike (MHOLD, below); set during a
+search, it ends the search (LOCKED with its code, the trim not valid).
 
 ## The main ring's lock (LOCKED)
 
@@ -305,7 +306,9 @@ locked (a code 64 or more steps from the searched one, beyond the injection's ra
 within 2 us, no trim search, no FAIL, cal_fail or trim_fail, `mtrim` the override code for 10
 us, INJ_EN and CP_EN high, the replica locked, STATUS MHOLD and FLAGS main_loss; then the
 override cleared: the searched code back on `mtrim`, locked again and the main ring held, no
-search); REF 180 degrees later and earlier (a
+search); the trim override written during the trim search (locked with its code, no
+trim_fail, the trim not valid; the override cleared: one more search, its code within two of
+the nearest, trim valid); REF 180 degrees later and earlier (a
 phase jump of half a REF cycle) and REF +1 % and -1 % after lock (the loop recovers: locked and
 INJ_EN high, the replica locked and the main ring held within 5 degrees of a lock point; what
 was flagged is printed, not checked: signoff/pending main_slip_flag); REF stopped for 2 us
@@ -332,6 +335,7 @@ model):
 | trim outside the range, +6.51 / -6.42 % | trim_fail and cal_fail after 18.05 / 17.32 us at codes 0 / 127, INJ_EN never raised |
 | trim override | no search; locked after 6.76 us |
 | trim override set far off while locked (searched code 52, override 127) | locked low 0.20 us after the write; no search, no FAIL, cal_fail or trim_fail; MHOLD with INJ_EN high and the override on `mtrim` for 10 us; the override cleared: code 52 back, locked again 0.68 us later, the main ring held |
+| trim override written during the search (main ring +3 %) | locked with the override's code 31, no trim_fail; the override cleared: a new search, code 32, locked 5.83 us later |
 | main ring at rising INJ_EN, every case with the trim searched | at most 0.192 % off 8 x REF |
 | standby 5 us at 90 MHz | band 6 and trim code 44 kept, VCTRL held, INJ_EN 1.48 us after standby ends |
 | relock from standby, 80 MHz, 14 lock settings x 8 wake phases | the main ring held within 5 degrees at worst 1.73 us after standby ends (k_lock 5, two windows, phase 1/8); the PFD pulse at INJ_EN at most 0.032 ns (0.3 % of REF); the pulse over 5 % of REF at most 0.94 us after CP_EN rose |
