@@ -41,7 +41,7 @@
 //     error the long way (up to a whole REF cycle). A phase window needs a time base finer
 //     than REF (a delay line, or the PFD's pulses), which this logic does not have, so the
 //     phase is given a settling time instead. From the closing, the replica's PFD pulse stayed
-//     below 5 % of REF after at most 0.93 us over 112 relocks at REF 80 MHz (eight wake phases
+//     below 5 % of REF after at most 0.94 us over 112 relocks at REF 80 MHz (eight wake phases
 //     at each lock setting) in the logic bench's loop model, and the model bench (ngspice,
 //     tt) had the loop back 0.87 to 0.89 us after a half-cycle REF jump: 112 cycles, 1.4 us
 //     at 80 MHz and 1.12 us at 100 MHz, hold 1.5 times the first and more than the second.

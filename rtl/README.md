@@ -322,9 +322,9 @@ INJ_EN and the latest REF edge after CP_EN's rise with the pulse over 5 % of REF
 cases and `+trace` prints the sequencer's states (developers' runs; the bench runs all).
 
 **Run** (Icarus 13.0, Verilator 5.046, Yosys 0.69 with read_slang, on this machine):
-`signoff sim signoff/ugari.toml logic --corner tt_025C_1v80` on commit RUNCOMMIT: lint clean,
-`failures = 0`, `reset_unknowns = 0`, rows logic_bench and logic_reset met (RTL), RUNCPU CPU
-minutes (about 880 us of simulated time). From the bench's own lines (RTL around the loop
+`signoff sim signoff/ugari.toml logic --corner tt_025C_1v80` on commit 0584e2c: lint clean,
+`failures = 0`, `reset_unknowns = 0`, rows logic_bench and logic_reset met (RTL), 3.35 CPU
+minutes (about 900 us of simulated time). From the bench's own lines (RTL around the loop
 model):
 
 | case | result |
@@ -335,7 +335,7 @@ model):
 | trim outside the range, +6.51 / -6.42 % | trim_fail and cal_fail after 18.05 / 17.32 us at codes 0 / 127, INJ_EN never raised |
 | trim override | no search; locked after 6.76 us |
 | trim override set far off while locked (searched code 52, override 127) | locked low 0.20 us after the write; no search, no FAIL, cal_fail or trim_fail; MHOLD with INJ_EN high and the override on `mtrim` for 10 us; the override cleared: code 52 back, locked again 0.68 us later, the main ring held |
-| trim override written during the search (main ring +3 %) | locked with the override's code 31, no trim_fail; the override cleared: a new search, code 32, locked 5.83 us later |
+| trim override written during the search (main ring +3 %) | locked with the override's code 31, no trim_fail; the override cleared: a new search, code 32, locked 5.67 us later |
 | main ring at rising INJ_EN, every case with the trim searched | at most 0.192 % off 8 x REF |
 | standby 5 us at 90 MHz | band 6 and trim code 44 kept, VCTRL held, INJ_EN 1.48 us after standby ends |
 | relock from standby, 80 MHz, 14 lock settings x 8 wake phases | the main ring held within 5 degrees at worst 1.73 us after standby ends (k_lock 5, two windows, phase 1/8); the PFD pulse at INJ_EN at most 0.032 ns (0.3 % of REF); the pulse over 5 % of REF at most 0.94 us after CP_EN rose |
@@ -347,8 +347,8 @@ model):
 
 **Fault** `inj_en_before_lock` (`tests/faults/inj_en_before_lock.patch`, a deliberate test
 bug: INJ_EN decoded from CLOSE and LOCKCHK as well as LOCKED and MHOLD): applied with
-`patch -p1` to a copy of the tree of commit RUNCOMMIT (in /tmp/fl), and the bench's command
-(`python3 benches/logic.py`) run there: `failures = 289` (the checks at each rising INJ_EN in
+`patch -p1` to a copy of the tree of commit 0584e2c (in /tmp/fl), and the bench's command
+(`python3 benches/logic.py`) run there: `failures = 292` (the checks at each rising INJ_EN in
 every case: the replica unlocked and INJ_EN less than T_SETTLE after CP_EN; INJ_EN raised in the
 calibration-failure cases), so row logic_bench fails. signoff's own faults check runs in the CI
 run.

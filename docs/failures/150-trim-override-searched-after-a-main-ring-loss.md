@@ -26,4 +26,4 @@ rtl/README.md): searched code 52, override 127 written while locked: locked low 
 no search, no FAIL, MHOLD for 10 us with the override on `mtrim`; the override cleared: code
 52 back and locked again 0.68 us later with the main ring held. Case
 trim_override_during_search: locked with the override's code 31; the override cleared: a new
-search, code 32, locked 5.83 us later.
+search, code 32, locked 5.67 us later.
