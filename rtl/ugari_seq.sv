@@ -29,11 +29,11 @@
 //     mid-range VCTRL to the lock point (up to half a band step, a few percent of frequency)
 //     and settling the phase takes about 1 to 2 us; the lock windows that follow confirm it.
 //   T_RELOCK = 48 (0.48-0.6 us): after standby VCTRL was held and the band kept, so only the
-//     phase (at most one FB cycle) is left to settle: about 3.6 / (zeta * wn) = 0.36 us for
-//     180 to 5 degrees with zeta 0.8 at 2 MHz, with margin. With T_EN, the lock windows and
-//     the synchronisers, INJ_EN rises about 133 REF cycles after standby ends with the
-//     default lock setting; the register block admits only lock settings of at most 64
-//     cycles of lock windows, so that this stays inside the 2 us relock at 80 MHz.
+//     phase (up to one REF cycle) is left to settle before the lock windows start (their
+//     frequency check passes early in the phase's settling; T_SETTLE below waits for the
+//     rest). With T_EN, T_SETTLE and the synchronisers, INJ_EN rises about 133 REF cycles
+//     after standby ends at every lock setting; the register block admits only lock settings
+//     of at most 64 cycles of lock windows, so that this stays inside the 2 us relock at 80 MHz.
 //   T_SETTLE = 112 (1.12-1.4 us): the least time from the loop's closing (CP_EN high) to
 //     INJ_EN, whatever the lock setting. The lock windows judge frequency only: an FB one
 //     count from REF over a window may still be most of a cycle from REF's edge. After standby

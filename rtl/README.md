@@ -170,14 +170,17 @@ reads the code in use; its override (bit 7) puts its own code on `mtrim` and ski
 search, at lock and after a loss of the main ring's lock alike (MHOLD, below); set during a
 search, it ends the search (LOCKED with its code, the trim not valid).
 
-## The main ring's lock (LOCKED)
+## The main ring's lock (LOCKED, MHOLD)
 
 In LOCKED the main ring's md is read over windows of 2^k_lock REF cycles: a window is good
 when |md| <= 1 and the running sum of md stays within +/-1 (half MFB cycles). A main ring that
 beats against the injection (off by more than its lock range) slips a whole MFB cycle or more
 within a few windows and fails it: INJ_EN and locked fall, CP_EN stays on (the replica is
 still locked), the sticky flag `main_loss` is set and the trim is searched again, then INJ_EN
-rises.
+rises. A slip of fewer than 8 of the main ring's lock points (half an MFB cycle) is below the
+resolution of MFB's count and is not seen: the REF disturbances of the bench's cases (a REF
+phase jump of half a cycle, a REF step of 1 %) make the main ring slip 2 to 3 lock points
+without a flag, and injection holds it again on its own (the bench's cases below; signoff/pending).
 
 With the trim override on, the code is the register's and no search is made (a search could
 not change `mtrim`): the logic goes to MHOLD, where INJ_EN and CP_EN stay high, locked is low,
@@ -185,10 +188,7 @@ not change `mtrim`): the logic goes to MHOLD, where INJ_EN and CP_EN stay high, 
 on; lock_n good windows in a row (the replica's criterion, on md) take it back to LOCKED. An
 override code that the injection can't hold leaves it in MHOLD until the code is written
 nearer, the override is cleared (with a searched code kept, its windows then pass with that
-code; with none, the search runs), a restart or standby (failure note 150). A slip of fewer than 8 of the main ring's lock points (half an MFB cycle) is below the
-resolution of MFB's count and is not seen: the REF disturbances of the bench's cases (a REF
-phase jump of half a cycle, a REF step of 1 %) make the main ring slip 2 to 9 lock points
-without a flag, and injection holds it again on its own (the bench's cases below; signoff/pending).
+code; with none, the search runs), a restart or standby (failure note 150).
 
 ## A lost reference (ugari_refwd, REFWAIT)
 
@@ -216,7 +216,7 @@ valid; PRE when no band was found yet).
 | search window | 2^k (16 to 256) + 1 | | k_min 4 to k_max 8 |
 | T_BAND: after a band step | 8 | 80 / 100 ns | starve bias nodes and ring settle; the old band's count leaves the synchroniser |
 | T_LOCK: CP_EN before the lock windows (cold) | 128 | 1.28 / 1.6 us | 2 MHz loop: pull-in from mid-range VCTRL and phase settling, about 1 to 2 us |
-| T_RELOCK: after standby | 48 | 0.48 / 0.6 us | VCTRL held, band kept: phase only, about 0.36 us for 180 to 5 degrees at 2 MHz, zeta 0.8 |
+| T_RELOCK: after standby | 48 | 0.48 / 0.6 us | VCTRL held, band kept: the phase (up to one REF cycle) settles, the lock windows start after it; T_SETTLE waits for the rest of the phase's settling |
 | lock windows | 2 x 32 | 0.64 / 0.8 us | frequency within a count over 64 cycles |
 | lock time-out | 16 x 32 | 5.1 / 6.4 us | after T_LOCK |
 | T_SETTLE: CP_EN's rise to INJ_EN, at least | 112 | 1.12 / 1.4 us | the phase's settling after the loop closes (the lock windows judge frequency only): the replica's PFD pulse below 5 % of REF at most 0.94 us after CP_EN rose over the bench's 112 relocks at 80 MHz; the loop back 0.87-0.89 us after a half-cycle REF jump in the model bench (tt) |
