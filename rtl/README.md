@@ -322,10 +322,11 @@ INJ_EN and the latest REF edge after CP_EN's rise with the pulse over 5 % of REF
 cases and `+trace` prints the sequencer's states (developers' runs; the bench runs all).
 
 **Run** (Icarus 13.0, Verilator 5.046, Yosys 0.69 with read_slang, on this machine):
-`signoff sim signoff/ugari.toml logic --corner tt_025C_1v80` on commit 0584e2c: lint clean,
-`failures = 0`, `reset_unknowns = 0`, rows logic_bench and logic_reset met (RTL), 3.35 CPU
-minutes (about 900 us of simulated time). From the bench's own lines (RTL around the loop
-model):
+`signoff sim signoff/ugari.toml logic --corner tt_025C_1v80` on commit c92f185: lint clean,
+`failures = 0`, `reset_unknowns = 0`, rows logic_bench and logic_reset met (RTL), 3.26 CPU
+minutes (about 900 us of simulated time); the same run on commit 0584e2c (the same logic and
+bench, older comments) printed the same lines in 3.35 CPU minutes. From the bench's own lines
+(RTL around the loop model):
 
 | case | result |
 |---|---|
