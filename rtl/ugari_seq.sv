@@ -18,11 +18,11 @@
 //     after EN; when an earlier pump started its whole bias from off, its nodes settled within
 //     5 ns and its PMOS gate VBP within about 110 ns (docs/loopctl.md), and a ring starts
 //     oscillating within a few ns.
-//   T_PRE = 128 (1.28-1.6 us): LF_PRE connects VCTRL and C1 to a divider of two 22 kohm
-//     resistors, 11 kohm against 21.6 pF: a time constant of about 240 ns. 128 cycles are at
-//     least 5 time constants at tt (VCTRL within 1 % of VDD/2 from 0 V; measured 1.23 us to 1 %
-//     at tt, 1.62 us at ss_105C_1v71); the search's first, short windows tolerate the rest,
-//     and LF_PRE stays high through the search.
+//   T_PRE = 128 (1.28-1.6 us): LF_PRE connects VCTRL and C1 to a resistive divider at
+//     VDD/2, about 12.6 kohm against C1 + C2 of 15.9 pF (the model bench's filter measurement
+//     at tt): a time constant of about 200 ns, so 128 cycles are at least 6 time constants
+//     (VCTRL within 1 % of VDD/2 from 0 V takes 4.6); the search's first, short windows
+//     tolerate the rest, and LF_PRE stays high through the search.
 //   T_BAND = 8 (80-100 ns): after a band change the starve bias nodes and the ring settle
 //     (tens of ns) and the divider's count of the old band is out of the synchroniser.
 //   T_LOCK = 128 (1.28-1.6 us): the replica loop has a 2 MHz bandwidth: pulling in from
