@@ -2,34 +2,37 @@
 """Command of the signoff bench `injection`: injection lock range of the main ring.
 
 The main ring (ugari_ring with its tap loads as in ugari_core: ugari_buf on taps 0 and 2,
-50 fF on each buffer output, ugari_bufdum on taps 1 and 3; and ugari_bias), injected by the real ugari_pulse from a reference through 50 ohm with 100 ps
-edges, INJ_EN high (benches/injection.sp). Everything it presets comes from its own runs at
-the corner it is given:
+50 fF on each buffer output, ugari_bufdum on taps 1 and 3; and ugari_bias), injected by the
+real ugari_pulse from a reference through 50 ohm with 100 ps edges (benches/injection.sp).
+Everything it presets comes from its own runs at the corner it is given:
 
 1. band search: the band code stepped 0..15 at mid-range VCTRL (vdd/2), injection off; for each
    target (640 and 800 MHz) the band nearest it (ugari_meas.presets, as the loop bench does);
 2. VCTRL search: for each target its band at five VCTRL values around mid-range, held 16 ns
    each; the VCTRL for the target by interpolation;
-3. free run at both presets (injection off): the ring's free-running frequency f_free over
-   the last 12 ns of 50 ns, the figure the offsets are taken from;
-4. lock runs: REF at (1 + offset) x f_free / 8 with injection on from the start, START_NS of
-   start-up and then RUN_REF reference periods; ugari_meas.injection judges lock over the last
-   WINDOW of them (bounded phase against REF). On each side of 0 a search of SEARCH_STEPS runs:
-   first FIRST_PCT, then STEP_PCT further out while locked, and bisection between the furthest
-   locked offset (0 at first) and the nearest failed one after a failure (1 % -> 2 % or
-   0.5 % -> 3 %, 1.5 %, 0.75 % or 0.25 % -> 4 %, 2.5 %, 1.75 %, 1.25 %, 0.875 %, 0.625 %,
-   0.375 % or 0.125 %: an eighth of a percent near 0, where the ring's range on its weak side
-   ends, and a quarter above 1 %); the figure is the furthest locked offset of that side
-   (every nearer offset tried locked too). Sixteen lock runs a corner.
+3. the lock range at each target's band and VCTRL, one run (Bench.lock_range, which the model
+   and loop benches call at their own 800 MHz preset): the ring free-runs with injection off
+   for FREE_NS (its start-up, note 67) and f_free is read over the last FREE_READ_NS of it;
+   INJ_EN then rises between two REF edges, and REF, each of its edges placed by a
+   piecewise-linear source, holds target / 8 for HOLD_REF periods and is ramped out to
+   +RAMP_PCT over RAMP_REF periods, then holds target / 8 again and is ramped out to
+   -RAMP_PCT (ramp_offsets). ugari_meas.injection reads the phase correction of each pulse
+   from the ring's zero crossings before and after it, and the lock range from the curve's
+   two extremes. On each ramp the ring follows its lock point out to the edge of its range and
+   slips there; where it lingers, near the edge, the pulses sample the curve's extreme. The
+   ramps' step, RAMP_PCT / RAMP_REF = 0.21 % of offset a period, sets how densely: on known
+   curves the extremes read within 0.002 cycles a pulse, 0.025 % of offset
+   (tests/test_injection.py), and at tt_025C_1v80 a ramp three times as slow moved the range by
+   0.011 % (failure note 135). One run of about 375 ns at 800 MHz, 450 ns at 640 MHz.
 
-Figures: inj_low_pct / inj_high_pct (the magnitudes of the furthest locked offsets below and
-above, the worse of 640 and 800 MHz), each target's pair (inj_low_640_pct, ...), the presets,
-f_free, a spur estimate from the edge phases of the locked run nearest 0 on each side
-(inj_spur_est_dbc, the worse), and sim_minutes. It exits non-zero when ngspice or a measure
-fails.
+Figures: inj_low_pct / inj_high_pct (the magnitudes of the range below and above the
+free-running ring, the worse of 640 and 800 MHz), each target's pair (inj_low_640_pct, ...),
+its curve's extremes (inj_c_max_640_cyc, inj_c_min_640_cyc: output cycles a pulse) and the
+steepest slope between them (inj_slope_640), the presets, f_free, pulses read, sim_minutes
+and cpu_minutes. It exits non-zero when ngspice or a measure fails.
 
 measure(folder, header, netlist, corner, vdd) runs it all and returns the figures, for use by
-other scripts (the model's parameters).
+other scripts.
 """
 import os
 import re
@@ -51,12 +54,16 @@ SEARCH_START_NS = 40.0
 BAND_SEG_NS, BAND_READ_NS = 6.0, 4.5
 VCTRL_SEG_NS, VCTRL_READ_NS = 16.0, 6.0
 VCTRL_STEPS_V = (-0.24, -0.12, 0.0, 0.12, 0.24)
-FREE_NS, FREE_READ_NS = 100.0, 30.0   # the ring creeps for about 40 ns after a step (note 67)
-START_NS = 40.0          # start-up before the first reference edge is counted (note 67)
-RUN_REF = 24             # reference periods after the start-up
-FIRST_PCT = 1.0          # the first offset tried on each side
-STEP_PCT = 1.0           # then this far out while locked; after a failure, bisection
-SEARCH_STEPS = 4         # runs on each side of each target (0.125 % resolution near 0)
+# lock-range run: the ring's frequency still rises 0.03 % from 35 to 45 ns after the kick and
+# holds within 0.01 % after that (tt_025C_1v80, schematic; note 67)
+FREE_NS, FREE_READ_NS = 72.0, 14.0
+# REF's ramps, percent about target / 8: past the +/-2 % the design aims at, with room for the
+# main ring's free-running offset against the target
+RAMP_PCT = 2.5
+RAMP_REF = 12            # reference periods of each ramp (0.208 % of offset a period)
+HOLD_REF = 3             # periods at 0 offset before each ramp
+REF_EDGE_NS = 0.1
+REF_FIRST_NS = 2.0       # REF's first rising edge
 KICK_V = 0.2
 COLUMNS = ["p0", "n0", "ref"]
 
@@ -93,12 +100,18 @@ def deck(corner, vdd, header, netlist, levels, stimulus, params):
     return "\n".join(lines) + "\n" + body
 
 
+def search_reference(vdd, tref_ns=10.0, tdel_ns=20.0):
+    """REF for the searches (injection off): a pulse train, INJ_EN low."""
+    return [f"VREF REFS 0 PULSE(0 {vdd} {tdel_ns}n {REF_EDGE_NS}n {REF_EDGE_NS}n "
+            f"{tref_ns / 2 - REF_EDGE_NS}n {tref_ns}n)", "VIE IES 0 0"]
+
+
 def stepped(vdd, segments, seg_ns):
     """Sources for [(band, vctrl), ...] held seg_ns each after the start-up."""
     stim = [f"VCS VCS 0 {pwl([v for _, v in segments], SEARCH_START_NS, seg_ns)}"]
     for bit in range(4):
         stim.append(f"VB{bit} B{bit}S 0 {pwl([vdd * ((b >> bit) & 1) for b, _ in segments], SEARCH_START_NS, seg_ns)}")
-    return stim
+    return stim + search_reference(vdd)
 
 
 def constant(vdd, band, vctrl):
@@ -107,9 +120,62 @@ def constant(vdd, band, vctrl):
     return stim
 
 
+def ramp_offsets(ramp_pct=None, periods=None, hold=None):
+    """REF's offset (a fraction of f_target / N) in each reference period of the injected part:
+    `hold` periods at 0, a ramp out to +ramp_pct over `periods` periods, `hold` at 0 again and
+    a ramp out to -ramp_pct. Each ramp leaves the lock range from inside it, so that the ring
+    follows its lock point to that edge and slips there. The defaults are RAMP_PCT, RAMP_REF
+    and HOLD_REF."""
+    ramp_pct = RAMP_PCT if ramp_pct is None else ramp_pct
+    periods = RAMP_REF if periods is None else periods
+    hold = HOLD_REF if hold is None else hold
+    if periods < 2 or hold < 1 or not ramp_pct > 0:
+        raise MeasureError("ramp_offsets: each ramp needs two or more periods, a hold and a span")
+    out = np.linspace(0.0, ramp_pct / 100.0, periods + 1)[1:]
+    zero = np.zeros(hold)
+    return np.concatenate([zero, out, zero, -out])
+
+
+def ramp_edges(f_target, free_ns=None, offsets=None):
+    """REF's rising edges (s) of the lock-range run and the time INJ_EN rises: REF at
+    f_target / N from REF_FIRST_NS on, then one period at each of `offsets` (ramp_offsets()
+    by default) and a last edge that ends the last period. INJ_EN rises midway through the
+    period before the first of `offsets`, at free_ns (default FREE_NS) or later."""
+    free_ns = FREE_NS if free_ns is None else free_ns
+    offsets = ramp_offsets() if offsets is None else np.asarray(offsets, dtype=float)
+    if offsets.size < 2 or not f_target > 0:
+        raise MeasureError("ramp_edges: two or more periods and a target are needed")
+    t_refs = injection.N_DIV / (f_target * (1.0 + offsets))
+    t_free = injection.N_DIV / f_target
+    t = REF_FIRST_NS * 1e-9
+    edges = []
+    while t < free_ns * 1e-9 + 0.5 * t_free:
+        edges.append(t)
+        t += t_free
+    t_on = t - 0.5 * t_free
+    for period in t_refs:
+        edges.append(t)
+        t += period
+    edges.append(t)
+    return np.array(edges), t_on
+
+
+def ramp_sources(vdd, edges, t_on):
+    """REF as a piecewise-linear source with every rising edge given (high for half of the
+    period that follows it), and INJ_EN rising at t_on."""
+    points = [(0.0, 0.0)]
+    periods = np.diff(edges)
+    for e, period in zip(edges, np.append(periods, periods[-1])):
+        points += [(e, 0.0), (e + REF_EDGE_NS * 1e-9, vdd),
+                   (e + 0.5 * period, vdd), (e + 0.5 * period + REF_EDGE_NS * 1e-9, 0.0)]
+    ref = "VREF REFS 0 PWL(" + " ".join(f"{a * 1e9:.5f}n {v:.4f}" for a, v in points) + ")"
+    inj = (f"VIE IES 0 PWL(0 0 {t_on * 1e9:.4f}n 0 {t_on * 1e9 + REF_EDGE_NS:.4f}n {vdd:.4f})")
+    return [ref, inj]
+
+
 def ngspice(folder, name, text):
-    # each run writes a data file of its own name, so that runs side by side (the model
-    # bench's two sides) do not share one
+    # each run writes a data file of its own name, so that runs side by side in one folder
+    # do not share one
     text, data = spice.own_data(text, "inj.dat", name)
     kept = spice.run_deck(folder, name, text, [data], kept={data: f"{name}.dat"})
     return read_columns(kept[data], COLUMNS)
@@ -130,7 +196,7 @@ class Bench:
 
     def search(self, name, segments, seg_ns, read_ns):
         tstop = SEARCH_START_NS + len(segments) * seg_ns + 0.5
-        data = self.run(name, stepped(self.vdd, segments, seg_ns), {"tstop": f"{tstop:.4f}n", "inj_en": 0})
+        data = self.run(name, stepped(self.vdd, segments, seg_ns), {"tstop": f"{tstop:.4f}n"})
         d = data["p0"] - data["n0"]
         out = []
         for k in range(len(segments)):
@@ -139,7 +205,7 @@ class Bench:
         return np.array(out)
 
     def presets(self, targets_hz):
-        """{target: (band, vctrl, f_free)} from the band, VCTRL and free-run searches."""
+        """{target: (band, vctrl)} from the band and VCTRL searches."""
         mid = 0.5 * self.vdd
         f_bands = self.search("search_band", [(b, mid) for b in range(BANDS)], BAND_SEG_NS, BAND_READ_NS)
         for b, f in enumerate(f_bands):
@@ -149,67 +215,40 @@ class Bench:
         segments = [(b, v) for b in bands for v in v_points]
         f_points = self.search("search_vctrl", segments, VCTRL_SEG_NS, VCTRL_READ_NS)
         out = {}
-        vctrls = []
         for k, (f_t, b) in enumerate(zip(targets_hz, bands)):
             f_k = f_points[k * len(v_points):(k + 1) * len(v_points)]
             for v, f in zip(v_points, f_k):
                 self.log(f"injection: VCTRL search: band {b} at {v:.3f} V: {f / 1e6:8.2f} MHz")
             v_t, _ = presets.vctrl_for(v_points, f_k, f_t)
-            vctrls.append(v_t)
-        # free run at each preset: one segment each, FREE_NS long
-        segments = list(zip(bands, vctrls))
-        f_free = self.search("free_run", segments, FREE_NS, FREE_READ_NS)
-        for f_t, b, v, f in zip(targets_hz, bands, vctrls, f_free):
-            if not f > 0:
-                raise MeasureError(f"the ring did not oscillate at band {b}, VCTRL {v:.3f} V")
-            out[f_t] = (b, v, float(f))
+            out[f_t] = (b, v_t)
         return out
 
-    def lock(self, name, band, vctrl, f_free, offset_pct):
-        """Judge lock with REF at (1 + offset) f_free / 8; returns the judgement and the spur
-        estimate of a locked run (None when not locked)."""
-        tref = injection.N_DIV / (f_free * (1.0 + offset_pct / 100.0))
-        tdel = START_NS * 1e-9 - 20 * tref / injection.N_DIV   # first edges during start-up
-        tdel = max(tdel, 2e-9)
-        tstop = START_NS * 1e-9 + (RUN_REF + 0.3) * tref
-        data = self.run(name, constant(self.vdd, band, vctrl), {
-            "tstop": f"{tstop * 1e9:.4f}n", "tref": f"{tref * 1e9:.6f}n",
-            "tdel": f"{tdel * 1e9:.4f}n", "inj_en": 1})
+    def lock_range(self, name, band, vctrl, f_target):
+        """The lock range at one band and VCTRL from one run (the module's step 3):
+        ugari_meas.injection.measure's dict (inj_low_pct, inj_high_pct, f_free, ...)."""
+        edges, t_on = ramp_edges(f_target)
+        tstop = edges[-1] + 0.3e-9
+        data = self.run(name, constant(self.vdd, band, vctrl) + ramp_sources(self.vdd, edges, t_on),
+                        {"tstop": f"{tstop * 1e9:.4f}n"})
         d = data["p0"] - data["n0"]
-        result = injection.judge(data["t"], d, data["ref"], self.vdd)
-        spur = None
-        if result["locked"]:
-            try:
-                spur = injection.spur_from_edges(data["t"], d, data["ref"], self.vdd)
-            except MeasureError:
-                result["locked"] = False
-        self.log(f"injection: {name}: offset {offset_pct:+.3f} %: locked {result['locked']}, "
-                 f"span {result['span_deg']:.1f} deg, drift {result['drift_deg']:.1f} deg, "
-                 f"f/(8 fref) {result['f_ratio']:.5f}" + (f", spur estimate {spur:.1f} dBc" if spur is not None else ""))
-        return result, spur
+        free = (FREE_NS - FREE_READ_NS) * 1e-9, FREE_NS * 1e-9
+        if not free[1] < t_on:
+            raise MeasureError("the free-running window ends after injection starts")
+        out = injection.measure(data["t"], d, data["ref"], self.vdd, t_on, free)
+        self.log(f"injection: {name}: band {band}, VCTRL {vctrl:.4f} V: f_free {out['f_free'] / 1e6:.4f} MHz, "
+                 f"{out['pulses']} pulses, phase correction {out['c_min']:+.4f} to {out['c_max']:+.4f} "
+                 f"cycles (at {out['psi_min']:.3f} and {out['psi_max']:.3f}), steepest slope "
+                 f"{out['slope_min']:.2f}: lock range -{out['inj_low_pct']:.3f} % to "
+                 f"+{out['inj_high_pct']:.3f} %")
+        return out
 
-    def side(self, tag, band, vctrl, f_free, sign):
-        """Binary search on one side: the furthest locked offset (magnitude, %) and the spur
-        estimate of the locked run nearest 0 (None if none locked)."""
-        tried, spurs = {}, {}
-        offset, lo, hi = FIRST_PCT, 0.0, None
-        for k in range(SEARCH_STEPS):
-            result, spur = self.lock(f"lock_{tag}_{'m' if sign < 0 else 'p'}{k}", band, vctrl, f_free,
-                                     sign * offset)
-            tried[sign * offset] = result["locked"]
-            if spur is not None:
-                spurs[offset] = spur
-            if result["locked"]:
-                lo = offset
-                offset = offset + STEP_PCT if hi is None else 0.5 * (lo + hi)
-            else:
-                hi = offset
-                offset = 0.5 * (lo + hi)
-        locked = sorted(o for o, ok in tried.items() if ok)
-        failed = sorted(abs(o) for o, ok in tried.items() if not ok)
-        best = max((abs(o) for o in locked if not failed or abs(o) < min(failed)), default=0.0)
-        near = spurs[min(spurs)] if spurs else None
-        return best, near
+
+def worst(ranges):
+    """The narrower side of each over several ranges [(low_pct, high_pct), ...]: (low, high)."""
+    ranges = list(ranges)
+    if not ranges:
+        raise MeasureError("worst: no lock range")
+    return min(r[0] for r in ranges), min(r[1] for r in ranges)
 
 
 def measure(folder, header, netlist, corner, vdd, levels=None, log=print):
@@ -217,24 +256,22 @@ def measure(folder, header, netlist, corner, vdd, levels=None, log=print):
     bench = Bench(folder, header, netlist, corner, vdd, levels, log)
     figures = {}
     found = bench.presets([f * 1e6 for f in TARGETS_MHZ])
-    lows, highs, spurs = [], [], []
+    ranges = []
     for f_t in TARGETS_MHZ:
-        band, vctrl, f_free = found[f_t * 1e6]
+        band, vctrl = found[f_t * 1e6]
         tag = f"{f_t:.0f}"
+        got = bench.lock_range(f"lock_{tag}", band, vctrl, f_t * 1e6)
         figures[f"band_{tag}"] = float(band)
         figures[f"vctrl_{tag}_v"] = vctrl
-        figures[f"f_free_{tag}_mhz"] = f_free / 1e6
-        low, s_low = bench.side(tag, band, vctrl, f_free, -1)
-        high, s_high = bench.side(tag, band, vctrl, f_free, +1)
-        figures[f"inj_low_{tag}_pct"] = low
-        figures[f"inj_high_{tag}_pct"] = high
-        lows.append(low)
-        highs.append(high)
-        spurs += [s for s in (s_low, s_high) if s is not None]
-    figures["inj_low_pct"] = min(lows)
-    figures["inj_high_pct"] = min(highs)
-    if spurs:
-        figures["inj_spur_est_dbc"] = max(spurs)
+        figures[f"f_free_{tag}_mhz"] = got["f_free"] / 1e6
+        figures[f"inj_low_{tag}_pct"] = got["inj_low_pct"]
+        figures[f"inj_high_{tag}_pct"] = got["inj_high_pct"]
+        figures[f"inj_c_max_{tag}_cyc"] = got["c_max"]
+        figures[f"inj_c_min_{tag}_cyc"] = got["c_min"]
+        figures[f"inj_slope_{tag}"] = got["slope_min"]
+        figures[f"inj_pulses_{tag}"] = float(got["pulses"])
+        ranges.append((got["inj_low_pct"], got["inj_high_pct"]))
+    figures["inj_low_pct"], figures["inj_high_pct"] = worst(ranges)
     return figures
 
 

@@ -1,32 +1,34 @@
 * Ugari ring injection bench: the main ring with its loads, the real pulse cell and a reference
 *
-* Run by benches/injection.py (bench "injection") several times at one corner. injection.py
-* puts the kit header, the leaf cells and ugari_ring ahead of this deck, sets the .param lines
-* below and replaces the line "* STIMULUS" with the VCTRL and band-bit sources of the run
-* (piecewise-linear steps for the band and VCTRL searches, constants for a lock run).
+* Run by benches/injection.py (bench "injection", and the model and loop benches' block
+* measurement through it). injection.py puts the kit header, the leaf cells and ugari_ring
+* ahead of this deck, sets the .param line below and replaces the line "* STIMULUS" with the
+* run's sources: VCTRL and the band bits (piecewise-linear steps for the band and VCTRL
+* searches, constants for the lock-range run), REF's source (a pulse train for the searches, a
+* piecewise-linear train whose every edge injection.py places for the lock-range run) and
+* INJ_EN's (low, or rising once between two REF edges).
 *
 * Circuit: as the main ring in ugari_core. One ugari_bias feeding one ugari_ring, a ugari_buf
 * on taps 0 and 2 (I and Q) with 50 fF on each buffer output (the distribution load) and the
 * dummy tap load ugari_bufdum on taps 1 and 3, as in the core; ugari_pulse makes
 * PULSE from REF and INJ_EN and drives the ring's ugari_injsw (the short across stage 3).
-* REF comes from a source through 50 ohm with 100 ps edges; INJ_EN through 1 kohm (a logic
+* REF comes from its source through 50 ohm with 100 ps edges; INJ_EN through 1 kohm (a logic
 * output). VCTRL through 14.9 kohm (the loop filter's resistor), band bits through 1 kohm.
 * The ring starts from a kick on tap 0 (.ic 0.2 V either side of vdd/2, set by injection.py).
 *
 * Output: inj.dat (time, P0, N0, REF); injection.py measures it (ugari_meas.presets for the
-* searches, ugari_meas.injection for lock). Trap, at most 25 ps a step (50 steps a cycle at
+* searches, ugari_meas.injection for the lock range). Trap, at most 25 ps a step (50 steps a cycle at
 * 800 MHz, 62 at 640 MHz).
 
-.param tstop=100n tref=10n tdel=20n inj_en=0
+.param tstop=100n
 
 VDDA VDD 0 {vdd}
 VEN ENS 0 {vdd}
 REN ENS EN 1k
-VIE IES 0 {inj_en*vdd}
+* injection enable (source VIE at IES, in the stimulus): through 1 kohm
 RIE IES INJ_EN 1k
 
-* reference: 100 ps edges, half period high, from tdel on, through 50 ohm
-VREF REFS 0 PULSE(0 {vdd} {tdel} 100p 100p {tref/2-100p} {tref})
+* reference (source VREF at REFS, in the stimulus): through 50 ohm
 RREF REFS REF 50
 
 * STIMULUS

@@ -394,24 +394,18 @@ def divider(folder, corner, vdd, header, netlist):
 
 def lock_range(folder, corner, vdd, header, netlist, band, vctrl):
     """(inj_low_pct, inj_high_pct, f_free) at the 800 MHz preset from benches/injection.py's
-    measurement (its Bench: a free run of the main ring with its loads at this band and VCTRL,
-    then its binary search of the furthest locked REF offset on each side), or None when that
-    bench is not there.  inj_low_pct: REF x 8 below the free-running ring (the ring is pulled
-    down); inj_high_pct: above."""
+    measurement (its Bench.lock_range: one run of the main ring with its loads at this band and
+    VCTRL, free-running first (f_free), then injected while REF's frequency is ramped across
+    the lock range; the range from the two extremes of the pulses' phase correction,
+    ugari_meas.injection), or None when that bench is not there.  inj_low_pct: REF x 8 below
+    the free-running ring (the ring is pulled down); inj_high_pct: above."""
     bench_module = load_bench("injection")
     cls = getattr(bench_module, "Bench", None) if bench_module is not None else None
-    if cls is None:
+    if cls is None or not hasattr(cls, "lock_range"):
         return None
     bench = cls(folder, header, netlist, corner, vdd, log=lambda s: print(s, flush=True))
-    f_free = bench.search("inj_free_run", [(band, vctrl)], bench_module.FREE_NS,
-                          bench_module.FREE_READ_NS)[0]
-    if not f_free > 0:
-        raise MeasureError(f"the main ring did not oscillate at band {band}, VCTRL {vctrl:.3f} V")
-    # the two sides' searches are independent: run side by side (two ngspice runs at once)
-    (low, _), (high, _) = spice.side_by_side(
-        [lambda: bench.side("800", band, vctrl, f_free, -1),
-         lambda: bench.side("800", band, vctrl, f_free, +1)], workers=2)
-    return float(low), float(high), float(f_free)
+    got = bench.lock_range("inj_lock_800", band, vctrl, F_TARGET)
+    return float(got["inj_low_pct"]), float(got["inj_high_pct"]), float(got["f_free"])
 
 
 # --- 7. the trim's step ---------------------------------------------------------------------
