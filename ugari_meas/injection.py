@@ -35,8 +35,8 @@ ring to settle.
                     its reference period, from SKIP_S after REF's edge to the next edge) and
                     need (N - f_free T_ref of that period)
   extreme           the greatest (or least) value of C: a parabola through the samples within
-                    EXT_HALF of the extreme sample, its vertex where it lies among them, else the
-                    extreme sample
+                    EXT_HALF of the extreme sample, its vertex where it lies among them and does
+                    not rise implausibly above that sample, else the extreme sample
   lock_range        (inj_low_pct, inj_high_pct) and the figures behind them, with the checks that
                     the ramp reached past both ends of the range and that the falling side is stable
 
