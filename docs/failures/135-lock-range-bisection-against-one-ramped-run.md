@@ -60,6 +60,12 @@ bench (its band and VCTRL searches, then one lock-range run at each frequency: 8
 800 MHz, 102-113 at 640), where the bisection's eight lock runs at 800 MHz alone cost 6.3, 6.1
 and 7.7 in the runs above.
 
+In the model bench itself (`signoff sim signoff/ugari.toml model --corner tt_025C_1v80` of
+commit ad61c06, schematic, stopped after its block measurements), at its own 800 MHz preset
+(band 7, VCTRL 0.8249 V, beside the pump and trim runs): f_free 799.869 MHz, inj_low_pct 0.854,
+inj_high_pct 1.273, the run 90 CPU s (the CI run of 44a7fca read 0.875 / 1.250 with the
+bisection there).
+
 **Run.** Bisection: benches/injection.py of commit 9eaba3f (an unchanged copy), its Bench's
 presets at 800 MHz and then its search on each side, one after the other; one run: benches/
 model.py's lock_range() of commit 302c04d at the same band and VCTRL; each outside signoff with
