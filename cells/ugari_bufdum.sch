@@ -4,32 +4,41 @@ K {}
 V {}
 S {}
 E {}
-T {ugari_bufdum: dummy tap load, the input half of ugari_buf, on the ring taps whose buffers drive nothing.
-PURPOSE: every tap of both rings carries the same load (main ring tap 3, replica taps 1-3 in
-ugari_core; taps 0, 1 and 2 of the main ring and tap 0 of the replica carry whole ugari_buf). What a ring
-tap sees of a buffer is its input half: the coupling capacitor into the self-biased first inverter,
-whose gain (the Miller multiplication of its gate-drain capacitance) follows what its output drives,
-the XA/XB latch and the second inverters. The second latch and the output drivers sit two stages
-further on and do not reach the tap; in a dummy they only cost simulation time: the drivers of the
-five dummies, whose outputs drive nothing but their wire, made a sixth of the closed loop's Newton
-iterations at ff_n40C_1v89 (failure note on the ff rejected time points).
-TOPOLOGY AND STANDBY (EN low): the ring stops and each self-biased input inverter would sit at its trip point, 0.26-0.51 mA a buffer.
-Each feedback resistor is split in two halves (RBA1/RBA2, RBB1/RBB2, 70 um each) with an NMOS switch MNRA/MNRB (0.42/0.15, gate EN)
-between them, at the resistor's middle, away from the fast nodes; EN low opens it, MNSA (0.42/0.15, gate ENB) pulls GA to VSS and
-MPSB (0.42/0.15, gate EN) pulls GB to VDD, so XA is high and XB low, the state that the XA/XB latch holds: no path but leakage.
-ENB from the local inverter MPE/MNE (0.84/0.42). The switches' on-resistance (some kohm) is nothing against 800 kohm.
-SIZES: those of ugari_buf, device for device and in its order (its notes give the reasons):
-INP -> MIM CCA 4.5 x 4.5 um -> GA, RBA xhigh_po 0.35 x 140 um from XA to GA; inverter MP1A W=2.4 /
-MN1A W=0.84 -> XA; the same on INN -> GB -> XB; latch MPLA/MNLA, MPLB/MNLB W=1 / 0.42 L=0.3; second
-inverters MP2A/MN2A, MP2B/MN2B W=2.9 (nf=2) / 1 -> YA, YB; wire estimates CWXA..CWYB 0.5 fF.
-CGYA, CGYB: 20 fF each on YA and YB in place of the left-out drivers' gates (MP3 W=8.6 nf=4 and MN3
-W=3 nf=2) and the YA/YB latch, plain capacitors by intent, as the wire estimates: the figure that
-gave a ring loaded by this dummy the frequency of the ring loaded by whole buffers within 0.006 % at
-tt_025C_1v80, ss_105C_1v71 and ff_n40C_1v89 (15 fF: within 0.014 %; nothing on YA/YB without the
-drivers: up to 0.059 %), scratch one-ring runs of that failure note, schematic. The mismatch run
-of the dummyload bench holds it to 0.1 % (README). 12 FETs against the buffer's 20.
-LAYOUT: not drawn (nor is ugari_buf). Its drawing must be the buffer's own input half, with the
-drivers' gates drawn as in the buffer, so that the extracted tap loads stay alike.} -200 -700 0 0 0.3 0.3 {}
+T {ugari_bufdum: dummy tap load on the ring taps whose buffers drive nothing: ugari_buf without its YA/YB latch and with its drivers' outputs tied.
+PURPOSE: every tap of both rings carries the same load (main ring tap 3, replica taps 1-3 in ugari_core; taps 0, 1 and 2 of the
+main ring and tap 0 of the replica carry whole ugari_buf), so that all eight stages of both rings match.
+TOPOLOGY: ugari_buf device for device, in its order and at its sizes (its notes give the reasons for them), all kit devices:
+INP -> MIM CCA -> GA, RBA1/RBA2 (with the standby switch MNRA) from XA to GA, input inverter MP1A/MN1A -> XA; the same on
+INN -> GB -> XB; XA/XB latch MPLA/MNLA, MPLB/MNLB; second inverters MP2A/MN2A, MP2B/MN2B -> YA, YB; drivers MP3A/MN3A (gate
+YB) and MP3B/MN3B (gate YA), each with its drain on its own source: the drivers' outputs are tied, MP3A's and MP3B's drains to
+VDD, MN3A's and MN3B's to VSS. No output pins. Left out: the YA/YB latch MPYA/MNYA, MPYB/MNYB.
+WHY THESE STAGES: what a ring tap sees is the coupling capacitor into the self-biased first inverter, whose gate-drain (Miller)
+capacitance follows that inverter's gain and so the edge of XA; XA's edge follows what XA drives (the first latch, the second
+inverter and its own Miller capacitance), and that follows YA's edge and so YA's load, the drivers' gates above all (MP3 W=8.6
+nf=4 and MN3 W=3 nf=2 on each of YA and YB). So the dummy carries all of them as the buffer's own devices.
+WHY NO YA/YB LATCH: it does not load the tap path measurably. With the latch in as well (the buffer's 20 signal FETs), a
+ring loaded by the dummy read the frequency of a ring loaded by this cell within 0.001 % at tt_025C_1v80 and ff_n40C_1v89
+(failure note on the dummy's ideal capacitors; both 0.002 and 0.014 % under whole buffers there); the latch's 4 FETs a dummy
+would be 16 more FETs in ugari_core for nothing the ring sees.
+WHY TIED OUTPUTS: a driver whose output drives only its wire makes a bare edge each half period; the dummies' drivers so made a
+sixth of the closed loop's Newton iterations at ff_n40C_1v89 (failure note on the ff rejected time points). With its drain on
+its source a driver device is a gate capacitor over the same channel: when on it is in the state of the buffer's conducting
+driver device (drain at its source's rail, Vds near 0), when off its gate overlaps a drain on a rail as in the buffer. What
+differs is the Miller part of the drivers' gate-drain overlap while OUT swings, a few fF against the drivers' gates on YA or YB.
+No static path: each tied device has Vds = 0.
+STANDBY (EN low): as in ugari_buf: each feedback resistor is split in two halves (RBA1/RBA2, RBB1/RBB2, 70 um each) with an
+NMOS switch MNRA/MNRB (0.42/0.15, gate EN) between them; EN low opens it, MNSA (0.42/0.15, gate ENB) pulls GA to VSS and MPSB
+(0.42/0.15, gate EN) pulls GB to VDD, so XA is high and XB low, the state that the XA/XB latch holds; ENB from the local
+inverter MPE/MNE (0.84/0.42).
+SIZES (L = 0.15 um unless given), those of ugari_buf: CCA, CCB MIM 4.5 x 4.5 um; RBA, RBB xhigh_po 0.35 x 140 um; input
+inverters Wn=0.84 Wp=2.4; XA/XB latch Wn=0.42 Wp=1 L=0.3; second inverters Wn=1 Wp=2.9 (nf=2); drivers Wn=3 (nf=2) Wp=8.6
+(nf=4). CWXA..CWYB: the buffer's estimated wire loads of the internal nets (0.5 fF each), plain capacitors by intent; the
+buffer's OUT and OUTB estimates have no net here. 16 signal FETs against the buffer's 20, and its six standby devices
+(22 FETs in all against 26).
+The bench dummyload holds a ring loaded by this cell to the ring loaded by whole buffers (rows dummy_load and
+dummy_load_mismatch_800 and _640, 0.1 %).
+LAYOUT: not drawn (nor is ugari_buf). Its drawing is the buffer's without the YA/YB latch, with the drivers' drains strapped
+to their sources in place of the OUT and OUTB straps, so that the extracted tap loads stay alike.} -200 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -250 -200 0 0 {name=CCA model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} -250 -230 0 0 {name=l1 lab=INP}
 C {lab_pin.sym} -250 -170 0 0 {name=l2 lab=GA}
@@ -112,6 +121,26 @@ C {lab_pin.sym} 520 210 0 0 {name=l47 lab=YB}
 C {lab_pin.sym} 480 240 0 0 {name=l48 lab=XB}
 C {lab_pin.sym} 520 270 0 0 {name=l49 lab=VSS}
 C {lab_pin.sym} 520 240 0 0 {name=l50 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -240 0 0 {name=MP3A L=0.15 W=8.6 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -210 0 0 {name=l51 lab=VDD}
+C {lab_pin.sym} 980 -240 0 0 {name=l52 lab=YB}
+C {lab_pin.sym} 1020 -270 0 0 {name=l53 lab=VDD}
+C {lab_pin.sym} 1020 -240 0 0 {name=l54 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -160 0 0 {name=MN3A L=0.15 W=3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -190 0 0 {name=l55 lab=VSS}
+C {lab_pin.sym} 980 -160 0 0 {name=l56 lab=YB}
+C {lab_pin.sym} 1020 -130 0 0 {name=l57 lab=VSS}
+C {lab_pin.sym} 1020 -160 0 0 {name=l58 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 160 0 0 {name=MP3B L=0.15 W=8.6 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 190 0 0 {name=l59 lab=VDD}
+C {lab_pin.sym} 980 160 0 0 {name=l60 lab=YA}
+C {lab_pin.sym} 1020 130 0 0 {name=l61 lab=VDD}
+C {lab_pin.sym} 1020 160 0 0 {name=l62 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 240 0 0 {name=MN3B L=0.15 W=3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 210 0 0 {name=l63 lab=VSS}
+C {lab_pin.sym} 980 240 0 0 {name=l64 lab=YA}
+C {lab_pin.sym} 1020 270 0 0 {name=l65 lab=VSS}
+C {lab_pin.sym} 1020 240 0 0 {name=l66 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 250 -240 0 0 {name=MPLA L=0.3 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 270 -210 0 0 {name=l67 lab=XB}
 C {lab_pin.sym} 230 -240 0 0 {name=l68 lab=XA}
@@ -144,12 +173,6 @@ C {lab_pin.sym} 500 430 0 0 {name=l104 lab=VSS}
 C {capa.sym} 750 400 0 0 {name=CWYB m=1 value=0.5f footprint=1206 device="estimated wire load: estimated wire load of net YB"}
 C {lab_pin.sym} 750 370 0 0 {name=l105 lab=YB}
 C {lab_pin.sym} 750 430 0 0 {name=l106 lab=VSS}
-C {capa.sym} 1000 400 0 0 {name=CGYA m=1 value=20f footprint=1206 device="gates of the left-out drivers on net YA"}
-C {lab_pin.sym} 1000 370 0 0 {name=l201 lab=YA}
-C {lab_pin.sym} 1000 430 0 0 {name=l202 lab=VSS}
-C {capa.sym} 1250 400 0 0 {name=CGYB m=1 value=20f footprint=1206 device="gates of the left-out drivers on net YB"}
-C {lab_pin.sym} 1250 370 0 0 {name=l203 lab=YB}
-C {lab_pin.sym} 1250 430 0 0 {name=l204 lab=VSS}
 C {ipin.sym} -300 -400 0 0 {name=p1 lab=INP}
 C {ipin.sym} -300 -370 0 0 {name=p2 lab=INN}
 C {ipin.sym} -300 -340 0 0 {name=p7 lab=EN}
@@ -165,3 +188,4 @@ C {lab_pin.sym} -880 -480 0 0 {name=lsF0 lab=ENB}
 C {lab_pin.sym} -920 -450 0 0 {name=lsF1 lab=EN}
 C {lab_pin.sym} -880 -420 0 0 {name=lsF2 lab=VSS}
 C {lab_pin.sym} -880 -450 0 0 {name=lsF3 lab=VSS}
+

@@ -38,9 +38,9 @@ reference edge.
 ```
 
 Every tap pair of both rings carries the same load: a ugari_buf where its outputs are used
-(main ring taps 0, 1 and 2, replica tap 0), and ugari_bufdum, the buffer's input half, on the
-other four (docs/clock_cells.md; the bench `dummyload` holds its ring frequency to a whole
-buffer's).
+(main ring taps 0, 1 and 2, replica tap 0), and ugari_bufdum, the buffer with its drivers'
+outputs tied to the rails and no second latch, on the other four (docs/clock_cells.md; the
+bench `dummyload` holds its ring frequency to a whole buffer's).
 
 The charge pump's current follows the band code (2 + 0.75 BAND units, in proportion to the
 rings' 2 + BAND units of band current): the ring's frequency follows its current, so K_VCO at a
@@ -479,7 +479,7 @@ block list, with their reasons:
 | `ugari_cp` | `BAND0..BAND3` | added after `CPB`, before the supplies | the pump's current follows the band code (1 + 0.75 BAND units), so that the loop bandwidth holds over corners |
 | `ugari_ctrl` | all | as the block list gives them; `reg_addr` 4 bits, `reg_wdata`/`reg_rdata` 8 bits | register map in `rtl/README.md` |
 | `ugari_ctrl` | `mfb` after `fb`; `mtrim[6:0]` after `band[3:0]` | added | `mfb`: the main ring's divided clock, counted on both edges against REF for the trim search and the main ring's lock; `mtrim`: the trim code on ugari_core's `MT0..MT6` |
-| `ugari_bufdum` | INP, INN, VDD, VSS | a leaf cell the block list does not name: ugari_buf's input half, with no outputs | the tap load of the five ring taps whose buffers would drive nothing; a whole buffer there cost a sixth of the closed loop's Newton iterations at ff, and the dummy gives the ring the same frequency (row dummy_load; docs/clock_cells.md) |
+| `ugari_bufdum` | INP, INN, VDD, VSS | a leaf cell the block list does not name: ugari_buf with no outputs (its drivers' drains on their sources, no YA/YB latch) | the tap load of the five ring taps whose buffers would drive nothing; a whole buffer there cost a sixth of the closed loop's Newton iterations at ff, and the dummy gives the ring the same frequency (row dummy_load; docs/clock_cells.md) |
 | `ugari_core` | `MFB` after `FB`; `MT0..MT6` after `BAND3` | added | `MFB`: the main ring's divided clock (tap 1 through a ugari_buf and a second ugari_div8), which the logic counts against REF to calibrate the main ring's trim with injection off; `MT0..MT6`: that trim code, from the logic |
 | `ugari_rings` | `VBNR`, `MT0..MT6` in place of `VBNF VBPF VBNC VBPC BAND0..BAND3` | changed | the rings are fed by one current sink each, whose gate VBNR the bias cell makes from the band code and VCTRL once for both rings (the band code acts in the bias cell); the main ring's trim code |
 | `ugari_ring` | `VBNR`, `T0..T6` in place of the four starve biases and the band code | changed | as above; the replica's `T0..T6` are tied to code 64 inside `ugari_rings` |
