@@ -36,9 +36,11 @@ Ugari dummy-load bench: a ring loaded by ugari_bufdum against the same ring load
 *      with the 800 kohm feedback (time constant about 8 ns at tt_025C_1v80 and 13 ns at
 *      ss_105C_1v71): at 20 ns the ring drifts by about 0.01 % a period (0.012 % at ss), and the
 *      reading's two halves must agree within 0.05 % (checked by the post). Both loads' readings
-*      cover the same periods of the same stimulus, so the drift, the same in both (the
-*      dummy's input half is the buffer's), drops out of their ratio: failure note on the
-*      dummy-load bench that read an unsettled ring.
+*      cover the same periods of the same stimulus, so the drift, much the same in both (the
+*      dummy's input half is the buffer's), mostly drops out of their ratio (failure note on
+*      the dummy-load bench that read an unsettled ring); at ff_n40C_1v89 the difference itself
+*      still moves by about 0.02 % after 20 ns (failure note on the ring started from its
+*      operating point), a hold that settles it there too costs more than the bench's budget.
 *   Output: dummyload_probe_<band>.dat (each probe's P0, N0), dummyload_<load>_<target>.dat
 *   for load whole or dummy and target 800 or 640 (P0, N0), and dummyload_seg.txt (one line a
 *   probe: band and the deck's figure; the picks; HOLD and KP). The deck prints no figure;

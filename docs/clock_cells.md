@@ -177,46 +177,88 @@ thread, trap:
 
 ### The dummy tap load of ugari_core (ugari_bufdum)
 
-Five tap pairs of ugari_core carry a buffer whose outputs would drive nothing (the main ring's
-taps 1 and 3, the replica's taps 1-3): it is there so that every tap of both rings carries the
-same load. As whole ugari_buf they were 100 of the core's 667 FETs and, with outputs that drive
-only the 3 fF wire estimate, the cause of a sixth of the closed loop's Newton iterations at
-ff_n40C_1v89 (failure note on the ff rejected time points). They are now ugari_bufdum, the
-buffer's input half (12 FETs: coupling capacitors, bias resistors, first inverters, first
-latch and second inverters, device for device as in the buffer, with 20 fF on the second
-inverters' outputs for the drivers' gates); the core has 627 FETs.
+Four tap pairs of ugari_core carry a load whose outputs would drive nothing (the main ring's
+tap 3, the replica's taps 1-3): it is there so that every tap of both rings carries the same
+load. As whole ugari_buf, whose outputs drive only their 3 fF wire estimate, they made a sixth
+of the closed loop's Newton iterations at ff_n40C_1v89 (failure note on the ff rejected time
+points). ugari_bufdum is the buffer without its outputs, all of kit devices: the coupling
+capacitors, bias resistors, first inverters, first latch and second inverters device for
+device, and the drivers' devices with each drain on its own source (the drivers' outputs tied,
+PMOS to VDD and NMOS to VSS), so that YA and YB carry the drivers' own gates with no output edge
+and no static path; the YA/YB latch is left out (16 signal FETs against the buffer's 20, and
+the same six standby devices). Its text block gives the reasons; failure note on the dummy's
+ideal capacitors records the cell it replaces (the input half with two plain 20 fF capacitors
+for the drivers' gates).
 
-What a ring tap sees of a buffer is its input half: the coupling capacitor into the
-self-biased first inverter, whose Miller capacitance follows that inverter's gain and so what
-it drives. The bench `dummyload` (benches/dummyload.sp, ugari_meas.dummyload) holds the
-dummy to it: one ring as the replica, its taps 1-3 wired to both a whole buffer and a dummy
-through resistors (1 ohm to the load in use, 1 Tohm to the other), the band code counted down
-at mid-range VCTRL, run once with each load in one deck (alterparam and reset keep the
-netlist and a mismatch sample's every draw). `signoff sim signoff/ugari.toml dummyload`
-(schematic, 2026-12-20), frequency with the dummies against whole buffers:
+What a ring tap sees of a buffer is the coupling capacitor into the self-biased first
+inverter, whose Miller capacitance follows that inverter's gain and so the edges behind it. In
+scratch runs of the bench's circuit (failure note on the dummy's ideal capacitors; schematic,
+eight periods read 22 ns after a start from the operating point) the ring with the dummy on
+taps 1-3 read 0.0021 % under whole buffers at tt_025C_1v80 (band 7) and 0.0143 % under at
+ff_n40C_1v89 (band 4); the same dummy with the YA/YB latch in as well read within 0.0006 and
+0.0004 % of it, so the latch does not load the tap path measurably and is left out.
 
-| corner | band nearest 800 MHz | difference | band nearest 640 MHz | difference | largest over all 16 bands |
-|---|---|---|---|---|---|
-| tt_025C_1v80 | 2 (798.87 MHz) | -0.0036 % | 1 (680.28 MHz) | -0.0075 % | 0.0075 % |
-| ss_105C_1v71 | 5 (782.60 MHz) | -0.0089 % | 3 (646.79 MHz) | -0.0076 % | 0.0095 % |
-| ff_n40C_1v89 | 0 (811.64 MHz) | +0.020 % | 0 | +0.020 % | 0.156 % (band 15, 2.22 GHz) |
+**The bench `dummyload`** (benches/dummyload.sp, ugari_meas.dummyload) holds the dummy to a
+whole buffer: one ring as the replica (ugari_bias, ugari_ring, the tap-0 buffer into 5 fF), its
+taps 1-3 wired to both a whole buffer and a dummy through resistors (1 ohm to the load in use,
+1 Tohm to the other, which is held in standby), run with each load in one deck (the resistors
+swapped by `alter`: one netlist and, in a mismatch sample, one draw). A bisection of short
+probes on the whole buffers (each a transient from the operating point at one band code, read
+as one period 2 to 4 ns in) finds the band codes nearest 800 and 640 MHz at mid-range VCTRL;
+each of the two is then read with each load in a transient of its own from the operating
+point, held 20 ns and read over four periods. The hold is set by the loads' own start-up: in
+the operating point their first latches sit latched, and their inputs return to their
+self-biased points through the 800 kohm feedback with a time constant of about 8 ns at tt and
+13 ns at ss, the ring's frequency falling 0.2 to 0.3 % meanwhile (failure note on the ring
+started from its operating point). At 20 ns it drifts by about 0.01 % a period, the same with
+either load; both loads' readings cover the same periods of the same stimulus, and the post
+refuses a reading whose two halves differ by more than 0.05 %, a pick that is not the rule's by
+the probes, and probes that do not rise with the code. The frequencies printed are those 20 ns
+after the start: 0.06 % above the ring 30 ns later at tt and at least 0.12 % at ss in the
+scratch runs of that note, none at ff.
 
-In the ten mismatch samples at tt the difference at the band nearest 800 MHz was +0.059,
-+0.170, -0.019, +0.253, +0.295, +0.053, -0.064, -0.046, +0.029 and -0.072 % (mean +0.066 %,
-sigma 0.132 %), and at the band nearest 640 MHz +0.079, +0.065, -0.031, +0.229, -0.077,
-+0.052, -0.167, -0.001, +0.149 and -0.126 % (mean +0.017 %, sigma 0.123 %). In a single sample
-the difference is set by the loads' own devices, which are other devices with other draws: the
-same deck with a second set of whole buffers in place of the dummies (a scratch copy of the
-deck, the same runs) gave exactly the first set's frequency at the three corners (within
-3e-5 %) and, in the ten samples, -0.027 to +0.563 % at 800 MHz (sigma 0.175 %) and -0.261 to
-+0.376 % at 640 MHz (sigma 0.160 %): two sets of whole buffers differ by more than a set of
-whole buffers and a set of dummies. So in the mismatch run the rows hold the dummy's own
-offset, the mean of the signed difference over the samples, within 0.1 %
-(dummy_load_mismatch_800 and _640), and each corner's difference within 0.1 % (dummy_load).
+`signoff sim signoff/ugari.toml dummyload` on commit 103c15f (schematic), the ring's frequency
+with the dummies against whole buffers:
 
-The dummy has no layout (nor has the buffer): its drawing must be the buffer's own input half
-with the drivers' gates drawn as in the buffer, so that the extracted tap loads stay alike.
-When the ring stage is redesigned, the rows rerun the equivalence on the new stage.
+| corner | band nearest 800 MHz | whole / dummy | difference | band nearest 640 MHz | whole / dummy | difference | halves apart (largest) |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 7 | 816.390 / 816.359 MHz | -0.0037 % | 4 | 621.819 / 621.819 MHz | -0.00002 % | 0.019 % |
+| ff_n40C_1v89 (`--samples 0`) | 4 | 826.107 / 826.151 MHz | +0.0054 % | 2 | 655.418 / 655.406 MHz | -0.0019 % | 0.013 % |
+
+ss_105C_1v71 was not run with this dummy and this bench. In the ten mismatch samples at tt (the
+same run) the difference at the band nearest 800 MHz was +0.044, +0.015, +0.023, +0.018,
++0.003, +0.027, +0.036, +0.007, -0.004 and -0.016 % (bands 6 to 8; mean +0.0154 %,
+dummy_load_mismatch_800), and at the band nearest 640 MHz +0.039, +0.015, +0.018, +0.019,
+-0.005, +0.024, +0.041, +0.010, -0.015 and -0.003 % (bands 3 to 5; mean +0.0143 %,
+dummy_load_mismatch_640). In a single sample the difference is set by the loads' own devices,
+which are other devices with other draws; the rows hold the dummy's own offset, the mean over
+the samples, within 0.1 %, and each corner's difference within 0.1 % (dummy_load).
+
+**Not settled at ff.** At ff_n40C_1v89 the two loads' difference still moves after 20 ns: in
+the scratch runs above, with the loads started from the operating point, it read about
++0.01 % at 20 ns and -0.020 to -0.023 % from 30 ns on, while the ring's frequency with whole
+buffers stood still from 20 ns (826.11 to 826.14 MHz); the deck of commit 103c15f with a
+32 ns hold (a copy of its run.sp at ff_n40C_1v89, mismatch off) read -0.0175 % at 800 MHz and
++0.0065 % at 640 MHz against +0.0054 and -0.0019 % with 20 ns. At tt and ss the difference
+stood within 0.005 % from 5 ns on. So the row at ff reads the dummy within a fifth of its limit
+either way, but before the loads have settled; a longer hold in every run, or a start of every
+tap at its band's common mode (which settled the readings within 0.01 % by 16 ns but made the
+probes read 0.4 to 2 % high), costs more than the bench's budget (failure note on the ring
+started from its operating point).
+
+Cost: the bench's eleven runs at tt took 548.1 CPU seconds (GNU time of that signoff sim, user
++ system, with signoff and the post script; 49.8 s a run) and its run at ff_n40C_1v89 66.1 s,
+beside other runs on the eight cores (load average about 15); ngspice counted 22.9 to 24.5
+thousand Newton iterations a run at tt (5.4 to 5.9 thousand time points) and 28.5 thousand at
+ff. With ss taken as one tt run, a sign-off run's 13 runs come to about 11.1 single-core
+minutes, against 38.5 in the CI run of 44a7fca with the bench as it was (every band read with
+each load, 12 ns a code; 141.8 + 1.2 CPU seconds for its tt run in a signoff sim on 9eaba3f at
+a load of about 7). Failure note on the dummy-load bench's cost.
+
+The dummy has no layout (nor has the buffer): its drawing must be the buffer's without the
+YA/YB latch and with the drivers' drains strapped to their sources, so that the extracted tap
+loads stay alike. When the ring stage is redesigned, the rows rerun the equivalence on the new
+stage.
 
 ### Earlier sizes (stand-in runs, not re-run with the present buffer)
 
@@ -390,9 +432,11 @@ Mismatch, 20 samples (seeds 1-20, decks `pul_mm_<corner>.cir`): tt 138-164 ps (m
   buffer were run only with the earlier sizes and the ring-tap stand-in, not with the present
   buffer.
 - The buffers' standby current (0.26-0.51 mA each with the ring stopped) is not addressed.
-- The convergence of a buffer whose outputs drive nothing (the dummy buffers of `ugari_core`)
-  rests on the 3 fF output wire estimate, which the extraction will replace; the cheaper
-  dummy above is not built.
+- The convergence of a whole buffer's output that drives nothing (RCKB of the replica's buffer
+  and MCKB of the main ring's tap-1 buffer in `ugari_core`) rests on the 3 fF output wire
+  estimate, which the extraction will replace; the dummies (`ugari_bufdum`) have no output node.
+- The dummy-load rows are read at ff_n40C_1v89 before the loads have settled, and were not run
+  at ss_105C_1v71 with the present dummy and bench (section on the dummy tap load).
 - The divider's maximum frequency is bounded from below by the inverter-driven bench, not
   characterised to its limit.
 - Mismatch runs have 20 samples each.
