@@ -60,8 +60,8 @@ SIZES (L = 0.15 um unless given):
    with 3 fF (tt: 4.5).
    The extraction of the drawn cell replaces the estimate.
  The four tap pairs of ugari_core whose buffers would drive nothing (main ring tap 3, replica
-   taps 1-3) carry ugari_bufdum, this cell's
-   input half (its notes; bench dummyload), not whole buffers.} -200 -700 0 0 0.3 0.3 {}
+   taps 1-3) carry ugari_bufdum, this cell
+   without its outputs (its notes; bench dummyload), not whole buffers.} -200 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -250 -200 0 0 {name=CCA model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} -250 -230 0 0 {name=l1 lab=INP}
 C {lab_pin.sym} -250 -170 0 0 {name=l2 lab=GA}

@@ -80,7 +80,7 @@ main_slip_flag).
 | `ugari_bias` | resistor-referenced mirror; offset (2 units) and band (1, 2, 4, 8 units) PMOS units and the fine current of a source-degenerated V-to-I, summed once for both rings into the diode VBNR; the charge pump's CPB; EN off state |
 | `ugari_div8` | three TSPC divide-by-2 stages; one on the replica (FB), one on the main ring (MFB) |
 | `ugari_buf` | input inverters self-biased through 800 kohm, a cross-coupled restoring latch (L 0.3 um), driver into 50 fF; EN low opens the bias resistors and pulls the inputs to the rails; on the tap pairs whose outputs are used (main ring taps 0, 1 and 2, replica tap 0) |
-| `ugari_bufdum` | the buffer's input half (coupling capacitors, self-biased inverters, first latch, second inverters, 20 fF for the drivers' gates, the same standby switches; 18 FETs against the buffer's 26): the same tap load on every other tap pair of both rings (main ring tap 3, replica taps 1-3), at a fraction of the simulation time |
+| `ugari_bufdum` | the buffer without its outputs, all of kit devices (coupling capacitors, self-biased inverters, first latch, second inverters, the drivers' devices with each drain on its own source, the same standby switches; no YA/YB latch; 16 signal FETs against the buffer's 20, and the same six standby devices): the same tap load on every other tap pair of both rings (main ring tap 3, replica taps 1-3), at a fraction of the simulation time |
 | `ugari_ctrl` | SystemVerilog: FB and both edges of MFB counted in their own clock domains (Gray code, two-flop synchronisers), windows of 2^k REF cycles, sequencer, band search, lock detectors of both rings, the main ring's trim search (successive approximation on MFB's count), a watchdog of REF clocked by FB, registers |
 
 Block notes: `docs/ring.md` (delay stage, rings, switch, bias, injection bench),
