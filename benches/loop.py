@@ -16,7 +16,9 @@ Runs, each block once (benches/model.py's block measurements are the model's par
    frequency is nearest 8 x REF; that band at five VCTRL values around mid-range, 24 ns each;
    the VCTRL for 8 x REF by interpolation, and the local K_VCO; the pulse and the divider
    beside it;
-2. the model's other blocks (pump, filter, injection lock range), side by side with 3-5;
+2. the own pump deck (benches/model.py) beside the first open-loop run of 3: the loop run's
+   start and length need its I_CP and zero-offset charge; the model's other blocks (filter,
+   injection lock range) side by side with 3-5;
 3. two open-loop runs of ugari_core itself (loop.sp, REF held low, CP_EN and INJ_EN low):
    with VCTRL preset at that value, the replica's frequency, read from its taps over the
    run's last 12 ns, corrects the preset by (8 x REF - f) / K_VCO; then at the corrected
@@ -27,18 +29,22 @@ Runs, each block once (benches/model.py's block measurements are the model's par
    tap 0 against REF once injection-locked, which places the main ring's two lock points (180
    degrees apart) against REF;
 5. the loop run (loop.sp, REF's source a PWL of every edge): first the lock run. VCTRL preset
-   at the corrected value, REF's rising edges placed ahead of the free-running FB edges by the
-   replica's start, the loop closed and injection enabled together at t_cp, 3 ns before such
-   an edge. Both rings are kicked alike, so REF's placement sets both starting errors: the
-   replica's start is chosen at REPLICA_START_MIN_DEG or up to 180 degrees more, so that the
-   main ring's tap, predicted from the open-loop run, starts MAIN_START_DEG past one of its two
-   lock points (near midway; the midpoint itself is the injection's unstable balance). It lasts
-   the settling time of the linear loop for the replica's start (model/loop_design.py, with the
-   searched K_VCO and the loop's drawn values), within SETTLE_MIN_US .. SETTLE_MAX_US, plus the
-   hold window of HOLD_CYCLES reference cycles, from which the lock rows are read (both
-   starting errors too, the main ring's also against the nearer lock point, failure note 66).
-   Then the step: from REF's first edge after the hold window every edge comes STEP_DEG
-   output degrees earlier, and the run goes on WINDOW_CYCLES reference cycles;
+   at the corrected value, REF's rising edges placed against the free-running FB edges, the
+   loop closed and injection enabled together at t_cp, 3 ns before such an edge. The replica
+   locks with REF ahead of FB by the pump's static offset (-q0 / I_CP, the own pump deck), and
+   its start is taken against that lock phase. Both rings are kicked alike, so REF's
+   placement sets both starting errors: the replica's start is the least, of either sign,
+   from REPLICA_START_MIN_DEG on, that puts the main ring's tap, predicted from the open-loop
+   run, MAIN_START_MIN_DEG to MAIN_START_MAX_DEG from the nearer of its two lock points
+   (ugari_meas.presets.start_choice; the midpoint between them is the injection's unstable
+   balance, failure note 66). The PFD starts with the leading edge pending (UP where REF
+   leads FB, DN where FB leads; failure note 121). The lock run lasts the settling time of the
+   linear loop for the replica's start to SETTLED_DEG (model/loop_design.py, with the
+   measured K_VCO and I_CP and the filter's drawn values), within SETTLE_MIN_US ..
+   SETTLE_MAX_US, plus the hold window of HOLD_CYCLES reference cycles, from which the lock
+   rows are read (both starting errors too, the main ring's also against the nearer lock
+   point). Then the step: from REF's first edge after the hold window every edge comes
+   STEP_DEG output degrees earlier, and the run goes on WINDOW_CYCLES reference cycles;
 6. the model's same step (model/model_run.py step_run, beside the loop run): the model with
    this corner's block parameters, started at lock, both rings moved back by the step after
    MODEL_PRE_CYCLES reference cycles, read for WINDOW_CYCLES;
@@ -97,9 +103,18 @@ FB_AFTER_NS = 55.0
 LOCK_RUN_NS = 200.0
 LOCK_READ_CYCLES = 4
 LOCK_MAX_PP_DEG = 6.0
-# The loop run.
-REPLICA_START_MIN_DEG = 55.0  # REF at least this far ahead of the free-running FB edges, output degrees
-MAIN_START_DEG = 87.0       # the main ring's start past its lock point: near midway between its two
+# The loop run. The replica starts REPLICA_START_MIN_DEG or more from its lock phase (the
+# pump's static offset included), of either sign, the least start that puts the main ring
+# MAIN_START_MIN_DEG to MAIN_START_MAX_DEG from the nearer of its two lock points: both rings are
+# kicked alike, so REF's placement sets both starts, and a span of 60 degrees for the main ring
+# is reached by some start within 25 degrees of either sign (ugari_meas.presets.start_choice).
+# 20 degrees is four times the lock rows' 5 degrees; the main ring starts at least 25 degrees
+# from a lock point and clear of the injection's unstable balance midway (failure note 66).
+# A smaller start settles sooner: the linear loop's error decays with its complex pair's time
+# constant (about 0.13 us at tt), so each halving of the start saves about 0.09 us.
+REPLICA_START_MIN_DEG = 20.0
+MAIN_START_MIN_DEG = 25.0
+MAIN_START_MAX_DEG = 85.0
 # The reference phase step after the hold window (the model's comparison): every REF edge from
 # the first after the hold window on comes STEP_DEG output degrees (468.75 ps) earlier, and the
 # run goes on WINDOW_CYCLES reference cycles; the model runs MODEL_PRE_CYCLES at lock first.
@@ -109,21 +124,25 @@ MAIN_START_DEG = 87.0       # the main ring's start past its lock point: near mi
 # After 135 degrees the main ring lies 45 degrees ahead of its other lock point and is pulled
 # back to it against the loop's push; 120 degrees left the model's ring at ff_n40C_1v89 within
 # 8 degrees of its balance on that side, and it slipped (note 124).
+# 20 cycles: the step's own cycle, where the largest difference of the main ring's responses
+# fell at every corner (the pulse moves the transistors' ring within the cycle, the model's
+# phase-averaged pull over several), the main ring's return to its other lock point within
+# the first few cycles, and the loop's push on it while the replica catches up (the linear
+# loop crosses the step 0.12-0.15 us after it and is near its overshoot peak at 0.2 us).
 STEP_DEG = 135.0
-WINDOW_CYCLES = 40
+WINDOW_CYCLES = 20
 MODEL_PRE_CYCLES = 12
 CLOSE_BEFORE_NS = 3.0       # the loop closes this long before that FB edge
 INJ_AFTER_CP_NS = 0.0       # injection enabled with the loop (its start error is then the kick's)
-SETTLED_DEG = 1.0           # the linear loop's error within this: the hold window may start. The
-                            # measured start is the set one plus the replica's static lock offset
-                            # (about 20 degrees at tt), and the transistor loop's tail after the
-                            # overshoot is slower than the linear loop's: with 3 degrees the tt
-                            # replica still moved 5.06 degrees over the hold window (note 60)
-SETTLE_MIN_US = 0.4
-SETTLE_MAX_US = 1.1
-# The loop's drawn values, for the run length only, come from model/loop_design.py: the pump's
-# units at the band (PUMP_OFFSET_UNITS + BAND, I_CP_EFF_PER_UNIT each) and the filter's R, C1
-# and C2 (drawn()).
+SETTLED_DEG = 2.0           # the linear loop's error within this: the hold window may start.
+                            # Under half the lock rows' 5 degrees: the transistor loop's tail
+                            # after its overshoot runs about 1.2 times the linear loop's
+                            # (failure note 60), and the replica's steady wander of up to 1.8
+                            # degrees (ss_105C_1v71) comes on top of it
+SETTLE_MIN_US = 0.3
+SETTLE_MAX_US = 0.8
+# The run's length comes from model/loop_design.py's linear loop with this corner's measured
+# K_VCO and I_CP (the own pump deck) and the filter's drawn R, C1 and C2 (drawn()).
 KICK_V = 0.2                # each ring's tap 0 starts this far either side of vdd/2
 RING_COLUMNS = ["rp0", "rn0", "mp0", "mn0"]
 TREF_NS = 1e9 / FREF
@@ -131,7 +150,7 @@ TREF_NS = 1e9 / FREF
 # the open-loop runs and the lock-point run, then the loop run. These keep the bench's
 # priority; its other decks (pulse, divider, pump, filter, the injection search, the model's
 # step), whose results the loop run does not wait for, and every other bench yield to them.
-CHAIN_DECKS = ("model_band", "model_vctrl", "open_loop", "open_loop_preset", "lock_point", "loop")
+CHAIN_DECKS = ("model_band", "model_vctrl", "model_pump", "open_loop", "open_loop_preset", "lock_point", "loop")
 
 
 def env(name):
@@ -236,8 +255,11 @@ def lock_point(folder, name, corner, vdd, header, netlist, band, vctrl):
     return lock_deg, pp, float(lag.mean())
 
 
-def loop_deck(corner, vdd, header, netlist, band, vctrl, params, ref_source=None):
-    """The loop deck at this preset; ref_source, when given, replaces REF's source line."""
+def loop_deck(corner, vdd, header, netlist, band, vctrl, params, ref_source=None, pending="up"):
+    """The loop deck at this preset; ref_source, when given, replaces REF's source line;
+    pending ("up" or "down") the PFD's starting state."""
+    if pending not in ("up", "down"):
+        raise MeasureError(f"the PFD starts with UP or DN pending, not {pending!r}")
     mid = 0.5 * vdd
     body = body_of("loop.sp")
     if ref_source is not None:
@@ -254,14 +276,17 @@ def loop_deck(corner, vdd, header, netlist, band, vctrl, params, ref_source=None
         f".ic v(xdut.VCTRL)={vctrl:.5f} v(xdut.xlf.VC1)={vctrl:.5f}",
         f".ic v(xdut.RP0)={mid + KICK_V:.3f} v(xdut.RN0)={mid - KICK_V:.3f} "
         f"v(xdut.MP0)={mid + KICK_V:.3f} v(xdut.MN0)={mid - KICK_V:.3f}",
-        # the PFD starts with UP pending (its state node BU low, BD high): the DC operating
-        # point may leave a tristate PFD in either latched state, and a DN latched by an FB
-        # edge before the first REF edge pairs every REF edge with the FB edge before it, so
-        # that the loop closes on a 335-degree error (ff_n40C_1v89: DN from the operating point;
+        # the PFD starts with the edge that leads pending: UP (its state node BU low, BD high)
+        # where REF leads FB, DN (BD low, BU high) where FB leads. The DC operating point may
+        # leave a tristate PFD in either latched state, and a DN latched by an FB edge before
+        # the first REF edge pairs every REF edge with the FB edge before it, so that the loop
+        # closes on a 335-degree error (ff_n40C_1v89: DN from the operating point;
         # tt_025C_1v80: FB's first edge 9 ns before REF's). With UP pending, the first FB edge
         # resets it, whether it comes before or after the first REF edge, and every REF edge
-        # then pairs with the FB edge after it (failure note 121)
-        f".ic v(xdut.xpfd.BU)=0 v(xdut.xpfd.BD)={vdd:.3f}",
+        # then pairs with the FB edge after it (failure note 121); with DN pending, the first
+        # REF edge resets it and every FB edge pairs with the REF edge after it
+        f".ic v(xdut.xpfd.BU)={0.0 if pending == 'up' else vdd:.3f} "
+        f"v(xdut.xpfd.BD)={vdd if pending == 'up' else 0.0:.3f}",
     ]
     return "\n".join(lines) + "\n" + body
 
@@ -328,14 +353,13 @@ def place_ref(fb_edge, start_deg):
     return first_ref
 
 
-def settle_us(kvco_hz_per_v, band, start_deg):
+def settle_us(kvco_hz_per_v, icp, start_deg):
     """Settling time of the linear loop after a start_deg step, within SETTLED_DEG: the loop
-    equations of model/loop_design.py with this corner's measured K_VCO, the pump's units at
-    this band and the filter's drawn values."""
-    icp = loop_design.I_CP_EFF_PER_UNIT * loop_design.pump_units(band)
+    equations of model/loop_design.py with this corner's measured K_VCO and I_CP and the
+    filter's drawn values, within SETTLE_MIN_US .. SETTLE_MAX_US."""
     rc = loop_design.drawn()
     t = loop_design.closed_loop_step(icp, kvco_hz_per_v, rc["r"], rc["c1"], rc["c2"],
-                                     phase_step_out_deg=start_deg, tol_out_deg=SETTLED_DEG)
+                                     phase_step_out_deg=abs(start_deg), tol_out_deg=SETTLED_DEG)
     return float(np.clip(t * 1e6, SETTLE_MIN_US, SETTLE_MAX_US))
 
 
@@ -354,9 +378,11 @@ def load_model():
     return module
 
 
-def presets_from(folder, corner, vdd, header, netlist, band, v_search, kvco):
+def presets_from(folder, corner, vdd, header, netlist, band, v_search, kvco, pump):
     """Steps 3 and 4: the open-loop runs of the core and the lock-point run; the loop run's
-    placement from them. Returns its presets as a dict."""
+    placement from them, and its length from the linear loop with the pump's measured gain.
+    pump is the own pump deck's (I_CP, zero-offset charge, reset overlap). Returns its presets
+    as a dict."""
     # 3. the core, open loop, at the searched VCTRL; the replica's frequency corrects the preset
     f_open, _, _ = open_loop(folder, "open_loop", corner, vdd, header, netlist, band, v_search)
     vctrl = v_search + (F_TARGET - f_open) / kvco
@@ -369,23 +395,28 @@ def presets_from(folder, corner, vdd, header, netlist, band, v_search, kvco):
         lambda: open_loop(folder, "open_loop_preset", corner, vdd, header, netlist, band, vctrl,
                           tstop_ns=PRESET_RUN_NS),
         lambda: lock_point(folder, "lock_point", corner, vdd, header, netlist, band, vctrl)], workers=2)
-    # 5. the replica's start (at least REPLICA_START_MIN_DEG) is chosen so that the main ring,
-    # kicked as the replica, starts MAIN_START_DEG past one of its two lock points
+    # 5. the replica's start against its lock phase (REF static_deg ahead of FB at lock, from
+    # the pump's zero-offset charge) is the least, from REPLICA_START_MIN_DEG on, that puts the
+    # main ring, kicked as the replica, MAIN_START_MIN_DEG to MAIN_START_MAX_DEG from a lock point
+    icp, q0, _ = pump
+    static_deg = presets.static_offset_deg(q0, icp, F_TARGET)
     fb_edge = fb[0]
     t_cp = fb_edge - CLOSE_BEFORE_NS * 1e-9
     t_inj = t_cp + INJ_AFTER_CP_NS * 1e-9
-    main_at_floor = main_phase_at(main_tap, place_ref(fb_edge, REPLICA_START_MIN_DEG), t_inj)
-    start_deg = presets.replica_start_for(main_at_floor, lock_deg, REPLICA_START_MIN_DEG, MAIN_START_DEG)
-    first_ref = place_ref(fb_edge, start_deg)
+    main_at_zero = main_phase_at(main_tap, place_ref(fb_edge, 0.0), t_inj)
+    set_deg, start_deg, _ = presets.start_choice(main_at_zero, lock_deg, static_deg, REPLICA_START_MIN_DEG,
+                                                 MAIN_START_MIN_DEG, MAIN_START_MAX_DEG)
+    first_ref = place_ref(fb_edge, set_deg)
     main_pred = main_phase_at(main_tap, first_ref, t_inj)
-    settle = settle_us(kvco, band, start_deg)
+    settle = settle_us(kvco, icp, start_deg)
     # the lock run ends with the hold window; REF's step comes at its first edge after that,
     # edge k_step counted from first_ref
     t_ref = TREF_NS * 1e-9
     t_hold_end = t_cp + settle * 1e-6 + (loop.HOLD_CYCLES + 0.6) * t_ref
     k_step = int(np.ceil((t_hold_end - first_ref) / t_ref))
     return dict(f_open=f_open, f_preset=f_preset, vctrl=vctrl, lock_deg=lock_deg, lock_pp=lock_pp,
-                ref_lag=ref_lag, start_deg=start_deg,
+                ref_lag=ref_lag, static_deg=static_deg, set_deg=set_deg, start_deg=start_deg,
+                pending="up" if set_deg >= 0.0 else "down",
                 main_pred=presets.nearer_lock_distance(main_pred, lock_deg), settle=settle,
                 t_cp=t_cp, t_inj=t_inj, first_ref=first_ref, k_step=k_step,
                 t_split=first_ref + (k_step - 0.5) * t_ref,
@@ -493,17 +524,21 @@ def main():
     spice.urgent_only(CHAIN_DECKS)
     from concurrent.futures import ThreadPoolExecutor
     try:
-        with ThreadPoolExecutor(4) as pool:
+        with ThreadPoolExecutor(5) as pool:
             # 1-2. the model bench's tuning points (band search at mid-range VCTRL, then five
             # VCTRL points in the band nearest 800 MHz), the pulse and the divider beside them
             early = model.start_early(pool, folder, corner, vdd, header, netlist, model.MODEL_PARTS)
             tun = model.tuning(folder, corner, vdd, header, netlist, with_640=False)
             model.print_bands(tun, vdd)
             band, v_search, kvco = tun["band"], tun["vctrl"], tun["kvco"]
-            # the model's other blocks beside the presets' runs and the loop run
+            # the pump first, beside the first open-loop run: the loop run's start and length
+            # need its gain and zero-offset charge; the model's other blocks beside the presets'
+            # runs and the loop run (after_tuning takes the pump from `early`, measured once)
+            early["pump"] = pool.submit(model.pump_job(folder, corner, vdd, header, netlist, tun))
             blocks = pool.submit(model.after_tuning, folder, corner, vdd, header, netlist, tun,
                                  model.MODEL_PARTS, early)
-            pre = presets_from(folder, corner, vdd, header, netlist, band, v_search, kvco)
+            pre = presets_from(folder, corner, vdd, header, netlist, band, v_search, kvco,
+                               early["pump"].result())
             # the presets go out before the long run, so that a run stopped by its time-out
             # still leaves them in its log
             report({
@@ -511,10 +546,13 @@ def main():
                 "f_open_loop_mhz": pre["f_open"] / 1e6, "f_preset_mhz": pre["f_preset"] / 1e6,
                 "vctrl_preset_v": pre["vctrl"], "main_lock_phase_deg": pre["lock_deg"],
                 "main_lock_point_pp_deg": pre["lock_pp"], "ref_lag_ps": pre["ref_lag"] * 1e12,
-                "replica_start_set_deg": pre["start_deg"], "main_start_predicted_deg": pre["main_pred"],
+                "replica_static_offset_deg": pre["static_deg"],
+                "replica_start_aimed_deg": pre["start_deg"], "replica_start_set_deg": pre["set_deg"],
+                "main_start_predicted_deg": pre["main_pred"],
                 "settle_us": pre["settle"], "t_cp_ns": pre["t_cp"] * 1e9, "t_inj_ns": pre["t_inj"] * 1e9,
                 "t_step_ns": pre["t_step"] * 1e9, "loop_run_ns": pre["tstop"] * 1e9,
             })
+            print(f"loop: the PFD starts with {pre['pending'].upper()} pending", flush=True)
             # 5. the loop run: the lock run, then REF's step (its source a PWL of every edge)
             shift = STEP_DEG / 360.0 / F_TARGET
             source = ref_pwl(vdd, pre["first_ref"] - pre["ref_lag"], pre["k_step"],
@@ -522,7 +560,7 @@ def main():
             loop_run = pool.submit(ngspice, folder, "loop", loop_deck(
                 corner, vdd, header, netlist, band, pre["vctrl"], {
                     "t_cp": f"{pre['t_cp'] * 1e9:.4f}n", "t_inj": f"{pre['t_inj'] * 1e9:.4f}n",
-                    "tstop": f"{pre['tstop'] * 1e9:.2f}n"}, ref_source=source),
+                    "tstop": f"{pre['tstop'] * 1e9:.2f}n"}, ref_source=source, pending=pre["pending"]),
                 {"loop.dat": loop.COLUMNS, "ring.dat": RING_COLUMNS})
             # 6. the model's blocks, then its run of the same step beside the loop run
             p = dict(tun)

@@ -9,8 +9,8 @@
 * - REF: a 0..vdd source with 100 ps edges through 50 ohm (the reference buffer's output
 *   impedance), on its own supply; it also loads the REF pin's PFD and pulse inputs. In the
 *   loop run loop.py replaces this PULSE by a PWL of the same edges, every edge from the
-*   first after the hold window on 90 output degrees (312.5 ps) earlier (the reference phase
-*   step on which the model is compared), and the run goes on 40 reference cycles;
+*   first after the hold window on 135 output degrees (468.75 ps) earlier (the reference phase
+*   step on which the model is compared), and the run goes on 20 reference cycles;
 * - each of I, IB, Q, QB into 50 fF of distribution load; FB and MFB into 5 fF (the logic's inputs);
 * - static controls through 1 kohm; CP_EN rises at t_cp and INJ_EN at t_inj, each with a
 *   200 ps edge (the logic's sequencer is stood in for by these sources: this bench starts
@@ -20,13 +20,14 @@
 * Start: band and VCTRL preset (VCTRL and C1 through .ic) at the lock value that loop.py
 * finds in its own runs at this corner (a search on one ring, an open-loop run of this deck
 * and a lock-point run of the search deck), one kick on each ring's tap 0 (.ic, 0.2 V either
-* side of vdd/2) so that both start at a known phase, and the loop open (CP_EN low): the rings
-* and the divider run freely at the preset. loop.py puts REF's edges (tdel_ref) ahead of the
-* free-running FB edges by the replica's start (at least 55 output degrees), chosen so that
-* the main ring's tap, predicted from the open-loop run, sits 87 degrees past one of its two
-* injection lock points (near midway) when the loop closes and injection is enabled together at t_cp
-* (= t_inj); the loop pulls the replica in and the pulses pull the main ring in (loop.py
-* prints both starting errors as measured here).
+* side of vdd/2) so that both start at a known phase, the PFD with its leading input's edge
+* pending (.ic on its state nodes), and the loop open (CP_EN low): the rings and the divider
+* run freely at the preset. loop.py places REF's edges (tdel_ref) against the free-running FB
+* edges so that the replica starts 20 to 25 output degrees (either sign) from its lock phase
+* (the pump's static offset included) and the main ring's tap, predicted from the open-loop
+* run, 25 to 85 degrees from the nearer of its two injection lock points when the loop closes
+* and injection is enabled together at t_cp (= t_inj); the loop pulls the replica in and the
+* pulses pull the main ring in (loop.py prints both starting errors as measured here).
 * Trap integration with at most 25 ps a step (50 steps an output cycle); the hold window is
 * the 50 reference cycles before the step, after the settling time that loop.py gives the run.
 

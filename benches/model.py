@@ -536,14 +536,14 @@ def after_tuning(folder, corner, vdd, header, netlist, tun, parts=MODEL_PARTS, e
     own pump deck's I_CP, zero-offset charge and PFD reset overlap), the filter, and those of `parts` among
     the pump at the 640 MHz band ("pump_640", when that band differs), the pulse, the divider
     and the injection lock range. `early` ({name: future}) holds the ones already started
-    beside the tuning points (early_jobs). Returns the parameters as a dict."""
+    beside the tuning points (early_jobs, or the loop bench's pump): those are not run again.
+    Returns the parameters as a dict."""
     p = {}
     # the pump's current follows the band: the 640 MHz point has its own I_CP when its band differs
     own_640 = ("pump_640" in parts and tun["kvco_low"] is not None
                and tun["band_low"] != tun["band"])
     jobs = {
-        "pump": _timed("the charge pump at the 800 MHz band", lambda: pump_gain(
-            folder, corner, vdd, header, netlist, tun["band"], tun["vctrl"])),
+        "pump": pump_job(folder, corner, vdd, header, netlist, tun),
         "filter": _timed("the loop filter", lambda: loop_filter(
             folder, corner, vdd, header, netlist, tun["vctrl"])),
     }
@@ -559,6 +559,8 @@ def after_tuning(folder, corner, vdd, header, netlist, tun, parts=MODEL_PARTS, e
             folder, corner, vdd, header, netlist, tun["band"], tun["vctrl"]))
         lf = jobs["filter"]
         jobs["filter"] = lambda: (lf(), trim())
+    # a block already started (early) is not measured again
+    jobs = {name: call for name, call in jobs.items() if name not in (early or {})}
     done = dict(zip(jobs, spice.side_by_side(list(jobs.values()), workers=len(jobs))))
     if "trim" in parts:
         done["filter"], done["trim"] = done["filter"]
@@ -580,6 +582,13 @@ def after_tuning(folder, corner, vdd, header, netlist, tun, parts=MODEL_PARTS, e
     if "trim" in parts:
         p["trim_step"], p["trim_freqs"] = done["trim"]
     return p
+
+
+def pump_job(folder, corner, vdd, header, netlist, tun):
+    """The own pump deck at the 800 MHz band and VCTRL of the tuning points tun, as a call
+    (after_tuning's "pump"; the loop bench starts it early, for its run's start and length)."""
+    return _timed("the charge pump at the 800 MHz band", lambda: pump_gain(
+        folder, corner, vdd, header, netlist, tun["band"], tun["vctrl"]))
 
 
 def start_early(pool, folder, corner, vdd, header, netlist, parts):

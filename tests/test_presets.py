@@ -98,7 +98,7 @@ def test_vctrl_for_garbled_fails():
         presets.vctrl_for([0.8, float("nan")], [790e6, 810e6], 800e6)
 
 
-# --- phases against REF: tap_phase, lock_phase, replica_start_for, nearer_lock_distance ---
+# --- phases against REF: tap_phase, lock_phase, start_choice, static_offset_deg, nearer_lock_distance ---
 
 T_REF = 10e-9
 T_OUT = T_REF / 8
@@ -151,19 +151,39 @@ def test_lock_phase_needs_its_cycles_and_rising_times():
         presets.tap_phase(refs, np.array([]), T_OUT)
 
 
-def test_replica_start_puts_main_midway():
-    # main at 100 deg against REF with the replica at its floor of 55, lock point at 30:
-    # it is 70 past the lock point; 20 more degrees of replica start make it 90
-    start = presets.replica_start_for(100.0, 30.0, 55.0)
-    assert start == pytest.approx(75.0)
-    assert presets.nearer_lock_distance(100.0 + (start - 55.0), 30.0) == pytest.approx(90.0)
-    # past the midway point: the next solution is up to 180 degrees on, never below the floor
-    start = presets.replica_start_for(130.0, 30.0, 55.0)
-    assert start == pytest.approx(55.0 + 170.0)
-    for main in np.linspace(0.0, 359.0, 37):
-        s = presets.replica_start_for(main, 250.0, 55.0)
-        assert 55.0 <= s < 235.0
-        assert presets.nearer_lock_distance(main + s - 55.0, 250.0) == pytest.approx(90.0)
+def test_start_choice_least_start_that_places_the_main_ring():
+    # main ring at 100 deg against REF with REF on FB (set 0), lock point at 30, the replica
+    # locking with REF 20 deg behind FB (static -20): a start of +20 is set 0 and puts the main
+    # ring 70 from its lock point, inside 25..85
+    set_deg, start, main = presets.start_choice(100.0, 30.0, -20.0, 20.0, 25.0, 85.0)
+    assert (set_deg, start, main) == (pytest.approx(0.0), pytest.approx(20.0), pytest.approx(70.0))
+    # main ring at 30 (on its lock point at set 0): +20 gives set 0 and main 0; -20 gives set -40
+    # and main 40 from the lock point: the negative start is taken
+    set_deg, start, main = presets.start_choice(30.0, 30.0, -20.0, 20.0, 25.0, 85.0)
+    assert (set_deg, start, main) == (pytest.approx(-40.0), pytest.approx(-20.0), pytest.approx(40.0))
+    # main ring 10 past its lock point at set 0 with no static offset: +20 puts it 30 past,
+    # inside the span; the same with the span from 35 needs +25
+    assert presets.start_choice(40.0, 30.0, 0.0, 20.0, 25.0, 85.0)[1] == pytest.approx(20.0)
+    assert presets.start_choice(40.0, 30.0, 0.0, 20.0, 35.0, 85.0)[1] == pytest.approx(25.0, abs=1e-6)
+    # the main ring just short of its balance: +20 would put it at 88, past 85; -20 puts it at 48
+    assert presets.start_choice(98.0, 30.0, 0.0, 20.0, 25.0, 85.0)[1] == pytest.approx(-20.0)
+
+
+def test_start_choice_reaches_every_main_phase_within_25_degrees():
+    for main in np.linspace(0.0, 359.0, 73):
+        for static in (-25.0, 0.0, 12.0):
+            set_deg, start, dist = presets.start_choice(main, 250.0, static, 20.0, 25.0, 85.0)
+            assert 20.0 <= abs(start) <= 25.0 + 1e-9
+            assert set_deg == pytest.approx(start + static)
+            assert 25.0 <= dist <= 85.0
+            assert presets.nearer_lock_distance(main + set_deg, 250.0) == pytest.approx(dist)
+
+
+def test_static_offset_known_answer_and_sign():
+    # +1.41 fC a cycle at zero offset against 18.88 uA: REF 74.7 ps behind FB, -21.5 deg at 800 MHz
+    assert presets.static_offset_deg(1.41e-15, 18.88e-6, 800e6) == pytest.approx(-21.51, abs=0.01)
+    assert presets.static_offset_deg(-1.41e-15, 18.88e-6, 800e6) == pytest.approx(21.51, abs=0.01)
+    assert presets.static_offset_deg(1.41e-15, 2 * 18.88e-6, 800e6) == pytest.approx(-10.75, abs=0.01)
 
 
 def test_nearer_lock_distance_both_sides():
@@ -173,11 +193,21 @@ def test_nearer_lock_distance_both_sides():
     assert presets.nearer_lock_distance(120.0, 30.0) == pytest.approx(90.0)
 
 
-def test_replica_start_rejects_bad_input():
+def test_start_choice_and_static_offset_reject_bad_input():
     with pytest.raises(MeasureError):
-        presets.replica_start_for(float("nan"), 30.0, 55.0)
+        presets.start_choice(float("nan"), 30.0, 0.0, 20.0, 25.0, 85.0)
     with pytest.raises(MeasureError):
-        presets.replica_start_for(10.0, 30.0, 55.0, target_deg=180.0)
+        presets.start_choice(10.0, 30.0, 0.0, 20.0, 85.0, 25.0)      # span reversed
+    with pytest.raises(MeasureError):
+        presets.start_choice(10.0, 30.0, 0.0, 20.0, 25.0, 95.0)      # past the balance
+    with pytest.raises(MeasureError):
+        presets.start_choice(10.0, 30.0, 0.0, -5.0, 25.0, 85.0)
+    with pytest.raises(MeasureError):
+        presets.static_offset_deg(1e-15, 0.0, 800e6)
+    with pytest.raises(MeasureError):
+        presets.static_offset_deg(1e-15, -18e-6, 800e6)                # pump sign wrong
+    with pytest.raises(MeasureError):
+        presets.static_offset_deg(float("inf"), 18e-6, 800e6)
 
 
 # --- band_step_least -------------------------------------------------------------------

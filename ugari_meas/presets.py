@@ -16,8 +16,11 @@ They read transistor runs of the corner at hand and nothing else.
                      their peak-to-peak (a ring that has not locked fails)
   band_step_least    the least rise of frequency from one band code to the next (percent of
                      the lower), and the code it rises from
-  replica_start_for  the replica's start (REF ahead of FB positive, output degrees, from a floor)
-                     that puts the main ring's tap midway between its two lock points
+  start_choice       the smallest replica start against its lock phase, of either sign, from
+                     a least magnitude on, that puts the main ring's tap within a span of
+                     distances from the nearer of its two lock points
+  static_offset_deg  the replica's static lock offset (REF ahead of FB at lock, output degrees)
+                     from the pump's zero-offset charge and its gain
 """
 import numpy as np
 
@@ -141,23 +144,51 @@ def lock_phase(ref_edges, tap_edges, t_out, cycles, max_pp_deg):
     return float(np.mean(last) % 360.0), pp
 
 
-def replica_start_for(main_deg_at_floor, lock_deg, floor_deg, target_deg=90.0):
-    """The replica's start (output degrees, REF ahead of FB) at or above floor_deg, within 180
-    degrees of it, that puts the main ring target_deg past one of its two lock points (lock_deg
-    and lock_deg + 180, the short's two zero crossings). main_deg_at_floor is the main ring's
-    predicted tap phase against REF when the replica starts at floor_deg: moving REF earlier
-    by one more output degree of replica start raises the main ring's phase against REF by
-    one degree, so the main ring's distance past its lock point is
-    (main_deg_at_floor + (start - floor_deg) - lock_deg) mod 180."""
-    for name, value in (("main phase", main_deg_at_floor), ("lock phase", lock_deg), ("floor", floor_deg),
-                        ("target", target_deg)):
-        finite(name, value)
-    if not 0.0 < target_deg < 180.0:
-        raise MeasureError("the target lies between the two lock points: 0 to 180 degrees")
-    return float(floor_deg + (target_deg + lock_deg - main_deg_at_floor) % 180.0)
-
-
 def nearer_lock_distance(main_deg, lock_deg):
     """Distance (degrees, 0..90) of a main-ring phase from the nearer of its two lock points."""
     d = (float(main_deg) - float(lock_deg)) % 180.0
     return float(min(d, 180.0 - d))
+
+
+START_STEP_DEG = 0.05     # start_choice's search step (output degrees)
+
+
+def start_choice(main_deg_at_zero, lock_deg, static_deg, least_deg, main_least_deg, main_most_deg):
+    """(set, start, main): the replica's start against its lock phase, `start` (output degrees,
+    REF ahead of FB positive), of the least magnitude at or above least_deg, either sign (the
+    positive one first at equal magnitude), for which the main ring's tap starts main_least_deg
+    to main_most_deg from the nearer of its two lock points (lock_deg and lock_deg + 180);
+    `set` = start + static_deg is REF's lead over the free-running FB edge that gives it (the
+    replica locks with REF static_deg ahead of FB), and `main` the main ring's distance.
+    main_deg_at_zero is the main ring's predicted tap phase against REF when REF's edge falls on
+    FB's (set 0): REF one degree earlier raises it by one degree, so at `set` it is
+    main_deg_at_zero + set. Searched in steps of START_STEP_DEG up to least_deg + 180; a span
+    that no start reaches fails."""
+    for name, value in (("main phase", main_deg_at_zero), ("lock phase", lock_deg),
+                        ("static offset", static_deg), ("least start", least_deg),
+                        ("main least", main_least_deg), ("main most", main_most_deg)):
+        finite(name, value)
+    if not 0.0 <= main_least_deg < main_most_deg <= 90.0:
+        raise MeasureError("the main ring's span must lie within 0 to 90 degrees of its lock point "
+                           f"(given {main_least_deg} to {main_most_deg})")
+    if not least_deg >= 0.0:
+        raise MeasureError(f"the least replica start must not be negative (given {least_deg})")
+    for k in range(int(round(180.0 / START_STEP_DEG)) + 1):
+        magnitude = least_deg + k * START_STEP_DEG
+        for start in (magnitude, -magnitude):
+            set_deg = start + static_deg
+            main = nearer_lock_distance(main_deg_at_zero + set_deg, lock_deg)
+            if main_least_deg <= main <= main_most_deg:
+                return float(set_deg), float(start), float(main)
+    raise MeasureError(f"no replica start from {least_deg} degrees on puts the main ring "
+                       f"{main_least_deg} to {main_most_deg} degrees from its lock point")
+
+
+def static_offset_deg(q0, icp, f_out):
+    """REF's lead over FB (output degrees at f_out) at which the pump's charge a cycle,
+    q0 + icp x (REF's lead in seconds), is zero: -q0 / icp. A gain that is not positive fails."""
+    finite("zero-offset charge", q0)
+    finite("pump gain", icp)
+    if not icp > 0 or not f_out > 0:
+        raise MeasureError(f"the pump's gain ({icp:.4g} A) and the output frequency must be positive")
+    return float(-q0 / icp * f_out * 360.0)
