@@ -126,6 +126,17 @@ tuning 58.5, buffers 51.4, dummyload 38.5, loopgain 15.2, bands 2.3, logic 2.9, 
 (signoff's cost table). On 2 cores that CPU is at least 295 minutes, past CI's hard limit of
 120 (signoff/pending, ci_minutes).
 
+The loop bench's shorter closed-loop run (failure note 147): the replica starts 20 to 25
+output degrees from its lock phase (the pump's static offset included), the least start that
+puts the main ring 25 to 85 degrees from a lock point, the lock run lasts the linear loop's
+settling to 2 degrees, and 20 reference cycles follow REF's step. In signoff sim of the loop
+bench on commit 65ede75 (schematic; model for the model's figures), tt_025C_1v80 then
+ff_n40C_1v89: the closed-loop run 1122 / 1112 ns and 15.5 / 22.6 single-core CPU minutes (26.6
+/ 38.2 in the CI run above), the whole bench 29.4 / 41.9 (the injection lock range 8.9 / 13.0
+of it, the other blocks and presets 4.9 / 6.1); lock_replica 1.28 / 3.38 deg, lock_main 0.19 /
+0.70 deg, ref_spur -54.1 / -55.6 dBc, power 6.14 / 6.31 mW, model_agreement 7.20 / 7.88 %.
+ss_105C_1v71 was not run with it.
+
 ### The sink-fed rings with the segmented trim: the CI run of 647a695 (SIGNOFF FAIL)
 
 `.ci/run` on a clean clone of commit 647a695 (the segmented main-ring trim, the 135-degree REF
@@ -410,9 +421,9 @@ sines that meet at the lock point (model/ring_phase.va; failure note 111).
 
 ![Agreement at tt](docs/img/agreement_tt.png)
 
-Reference phase step at tt_025C_1v80 (the loop bench of the same run): the main ring's I phase
-and the divided replica's phase per reference cycle, as a share of the step, on the schematic
-and in the model.
+Reference phase step of 135 output degrees at tt_025C_1v80 (signoff sim of the loop bench on
+commit 65ede75, 20 reference cycles after the step): the main ring's I phase and the divided
+replica's phase per reference cycle, as a share of the step, on the schematic and in the model.
 
 Injection lock range: the model bench's search at 800 MHz (benches/injection.py's search: a
 free run of the main ring with its loads, then four lock runs on each side, an eighth of a
@@ -426,10 +437,11 @@ schematic), so it holds lock there; the drawn rings' matching decides it after l
 
 ![Lock transient at tt](docs/img/lock_transient.png)
 
-Lock transient at tt_025C_1v80 (schematic; the loop run of the results above, up to REF's
-step): VCTRL, the replica's phase at the PFD and the main ring's I phase per reference cycle,
-against their hold-window means. The loop closes and injection starts at 55 ns; the grey band
-is the 50-cycle hold window.
+Lock transient at tt_025C_1v80 (schematic; signoff sim of the loop bench on commit 65ede75, up
+to REF's step): VCTRL, the replica's phase at the PFD and the main ring's I phase per reference
+cycle, against their hold-window means. The loop closes and injection starts at 58 ns, the
+replica 20.4 degrees and the main ring 69.4 degrees from lock; the grey band is the 50-cycle
+hold window.
 
 ![Tuning curves](docs/img/tuning.png)
 
