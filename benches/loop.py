@@ -147,8 +147,8 @@ KICK_V = 0.2                # each ring's tap 0 starts this far either side of v
 RING_COLUMNS = ["rp0", "rn0", "mp0", "mn0"]
 TREF_NS = 1e9 / FREF
 # The chain of runs that ends the sign-off (ugari_meas.spice's priority): the tuning points,
-# the open-loop runs and the lock-point run, then the loop run. These keep the bench's
-# priority; its other decks (pulse, divider, pump, filter, the injection search, the model's
+# the pump, the open-loop runs and the lock-point run, then the loop run. These keep the
+# bench's priority; its other decks (pulse, divider, filter, the injection search, the model's
 # step), whose results the loop run does not wait for, and every other bench yield to them.
 CHAIN_DECKS = ("model_band", "model_vctrl", "model_pump", "open_loop", "open_loop_preset", "lock_point", "loop")
 

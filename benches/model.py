@@ -17,7 +17,8 @@ Block measurements, each a short transistor-level run of the leaf cells at this 
 $SIGNOFF_DIR (every parameter of the model comes from these runs; nothing is carried over).
 Each block is measured once in a bench, each run on one thread and writing data files of its
 own: the pulse and the divider beside step 1, then steps 2, 3 (and 7 after it, bench `model`) and
-6 side by side (ugari_meas.spice.side_by_side), at most four ngspice runs at once:
+6 side by side (ugari_meas.spice.side_by_side), at most four ngspice runs at once (the loop
+bench starts step 2 itself, beside its first open-loop run, and after_tuning takes it from there):
 1. tuning points (benches/loop_search.sp through benches/loop.py's search, the replica ring
    with its bias and tap buffers): every band at mid-range VCTRL, then five VCTRL points in
    the band nearest 800 MHz and (loopgain only) in the band nearest 640 MHz, 24 ns each, each
