@@ -17,7 +17,8 @@ Block measurements, each a short transistor-level run of the leaf cells at this 
 $SIGNOFF_DIR (every parameter of the model comes from these runs; nothing is carried over).
 Each block is measured once in a bench, each run on one thread and writing data files of its
 own: the pulse and the divider beside step 1, then steps 2, 3 (and 7 after it, bench `model`) and
-6 side by side (ugari_meas.spice.side_by_side), at most four ngspice runs at once:
+6 side by side (ugari_meas.spice.side_by_side), at most four ngspice runs at once (the loop
+bench starts step 2 itself, beside its first open-loop run, and after_tuning takes it from there):
 1. tuning points (benches/loop_search.sp through benches/loop.py's search, the replica ring
    with its bias and tap buffers): every band at mid-range VCTRL, then five VCTRL points in
    the band nearest 800 MHz and (loopgain only) in the band nearest 640 MHz, 24 ns each, each
@@ -530,14 +531,14 @@ def after_tuning(folder, corner, vdd, header, netlist, tun, parts=MODEL_PARTS, e
     own pump deck's I_CP, zero-offset charge and PFD reset overlap), the filter, and those of `parts` among
     the pump at the 640 MHz band ("pump_640", when that band differs), the pulse, the divider
     and the injection lock range. `early` ({name: future}) holds the ones already started
-    beside the tuning points (early_jobs). Returns the parameters as a dict."""
+    beside the tuning points (early_jobs, or the loop bench's pump): those are not run again.
+    Returns the parameters as a dict."""
     p = {}
     # the pump's current follows the band: the 640 MHz point has its own I_CP when its band differs
     own_640 = ("pump_640" in parts and tun["kvco_low"] is not None
                and tun["band_low"] != tun["band"])
     jobs = {
-        "pump": _timed("the charge pump at the 800 MHz band", lambda: pump_gain(
-            folder, corner, vdd, header, netlist, tun["band"], tun["vctrl"])),
+        "pump": pump_job(folder, corner, vdd, header, netlist, tun),
         "filter": _timed("the loop filter", lambda: loop_filter(
             folder, corner, vdd, header, netlist, tun["vctrl"])),
     }
@@ -553,6 +554,8 @@ def after_tuning(folder, corner, vdd, header, netlist, tun, parts=MODEL_PARTS, e
             folder, corner, vdd, header, netlist, tun["band"], tun["vctrl"]))
         lf = jobs["filter"]
         jobs["filter"] = lambda: (lf(), trim())
+    # a block already started (early) is not measured again
+    jobs = {name: call for name, call in jobs.items() if name not in (early or {})}
     done = dict(zip(jobs, spice.side_by_side(list(jobs.values()), workers=len(jobs))))
     if "trim" in parts:
         done["filter"], done["trim"] = done["filter"]
@@ -574,6 +577,13 @@ def after_tuning(folder, corner, vdd, header, netlist, tun, parts=MODEL_PARTS, e
     if "trim" in parts:
         p["trim_step"], p["trim_freqs"] = done["trim"]
     return p
+
+
+def pump_job(folder, corner, vdd, header, netlist, tun):
+    """The own pump deck at the 800 MHz band and VCTRL of the tuning points tun, as a call
+    (after_tuning's "pump"; the loop bench starts it early, for its run's start and length)."""
+    return _timed("the charge pump at the 800 MHz band", lambda: pump_gain(
+        folder, corner, vdd, header, netlist, tun["band"], tun["vctrl"]))
 
 
 def start_early(pool, folder, corner, vdd, header, netlist, parts):
