@@ -57,9 +57,11 @@ own: the pulse and the divider beside step 1, then steps 2, 3 (and 7 after it, b
    ugari_sink's segmented trim, so no binary bit's error enters), the model's TSTEP.
 
 Model runs (model/ugari_model.sp written with these parameters, model/ring_phase.va compiled
-by openvaf and the logic by Verilator into $SIGNOFF_DIR): four runs with the logic (cold lock
-with the trim search of a main ring MOFF +-2 % off, standby, relock) and five disturbances of
-REF after lock, four at a time; see model/README.md.
+by openvaf and the logic by Verilator into $SIGNOFF_DIR; the model's PFD and pump in the phase
+domain, its time step at most 1 ns): four runs with the logic (cold lock with the trim search
+of a main ring MOFF +-2 % off, standby, relock), four at a time, then five disturbances of REF,
+each from lock with the band and trim code of a cold lock above on the logic's override
+registers; see model/README.md.
 
 Figures (`name = value`): the measured parameters, bw_mhz and pm_deg (model/loop_design.py's
 bw_pm with the measured K_VCO and I_CP at 800 MHz and the filter's measured R, C1, C2),

@@ -14,16 +14,21 @@ parameters that benches/model.py measured at one corner, and the lock times read
   logic_deck      one run with the logic: reset, cold lock (band search, trim search of the
                   main ring's free-running offset MOFF, injection), standby, relock
   logic_figures   its cold-lock and relock times and the trim code the logic chose
+  register_port   the logic's register port: idle, or writes (override_writes: the band and
+                  the trim on override)
   reference_wave  REF's edges as a PWL for a REF phase phi_ref(t) (a phase move, a frequency
-                  step) or a REF that stops for a while
-  disturb_deck    one run with the logic: cold lock, then a disturbance of REF
+                  step) or a REF that stops for a while (reference_lines)
+  disturb_deck    one run with the logic from lock (band and trim on override), then a
+                  disturbance of REF
   disturb_figures its recovery time, whether `locked` fell, the main ring's net slip
   run_models      behavioural runs, four at a time
   bench_relock    relock with the sequence set by the bench (no logic): EN and CP_EN at 0,
                   INJ_EN INJ_AFTER_CYCLES reference cycles later
+  cold_choice     the band and trim code at a logic run's cold-lock end
   run_all         the figures of bench `model`
   step_controls   controls of the reference-step run (bench `loop`): the loop closed and
-                  injecting, EN's short dip that moves both rings' phases
+                  injecting
+  step_reference  REF earlier by the step (phi_ref's ramp and REF's edges)
   step_run        the model's reference phase step, started at lock (bench `loop`)
 
 Lock: both rings within LOCK_DEG of their lock points from that time to the end of the
@@ -52,7 +57,11 @@ N_DIV = 8
 LOCKS = 2.0                 # lock points of the injected ring an output cycle
 LOCK_DEG = 5.0              # the specification's lock tolerance (output degrees)
 HOLD_US = 0.4               # a lock time needs this much record after it, within tolerance
-T_MAX_STEP = 10e-12         # largest time step: an FB edge is placed within one step
+# largest time step: REF's edges are breakpoints, each half cycle's charge is integrated between
+# them and FB's and MFB's edges keep their order against REF's (model/ugari_model.sp), so the
+# step follows the loop's pace (the phases, the filter), not where an edge falls
+# (model/README.md, time step)
+T_MAX_STEP = 1e-9
 TOUT = 1e-9                 # the record's grid (the phases are smooth at this scale)
 TREF0 = 5e-9                # REF's first rising edge
 COLUMNS = ["thr", "thm", "dfm", "vctrl", "inj", "cpen", "en", "lfpre", "b0", "b1", "b2", "b3",
@@ -79,8 +88,14 @@ LOGIC_STARTS = ((0.125, 80.0, 0.625, -80.0), (0.375, -80.0, 0.875, 80.0),
 # untrimmed sigma (0.76 %) of the schematic's mismatch run, beyond the injection's lock range
 # (about -0.9 / +1.25 % at 800 MHz), so that the cold lock needs the trim search
 LOGIC_MOFF = (+0.02, -0.02, +0.02, -0.02)
-# disturbances of REF after the cold lock (each one logic run, no standby), at the first rising
-# edge of REF from T_DIST on; the run goes on T_RECOVER after the disturbance's end.
+# disturbances of REF after lock (each one logic run, no standby), at the first rising edge of
+# REF from T_DIST on; the run goes on T_RECOVER after the disturbance's end. Each starts from
+# lock, not from a cold lock: both rings at their lock phases and VCTRL at the tuning search's,
+# and the band and trim code that the logic chose in the same bench's cold lock with the same
+# MOFF (DISTURB_FROM) written to its override registers after reset (override_writes), so that
+# the logic goes from PRE to CLOSE and from its lock windows to LOCKED, INJ_EN high, without
+# a band or trim search: T_EN + T_PRE + T_LOCK + two windows of 32, 336 REF cycles (3.4 us)
+# after reset; T_DIST leaves 2.6 us more for the lock windows and the main ring.
 #   ref_late / ref_early: REF's phase moves by -/+ half a reference cycle over half a cycle
 #     (REF frozen for half a cycle, or at twice its frequency: no glitch; every later edge
 #     comes half a cycle late or early), a ramp of phi_ref;
@@ -88,18 +103,16 @@ LOGIC_MOFF = (+0.02, -0.02, +0.02, -0.02)
 #   ref_stop: REF held low for T_STOP from the falling edge after T_DIST, back on its own grid
 #     at its first rising edge after that (no injection while it is stopped); its recovery is
 #     read from REF's return.
-T_DIST = T_SB_ON
+T_DIST = 6e-6
 T_RECOVER = 6e-6
 T_STOP = 2e-6
 FSTEP = 0.01
 DISTURB_CASES = ("ref_late", "ref_early", "ref_up1", "ref_dn1", "ref_stop")
 DISTURB_MOFF = {"ref_late": +0.02, "ref_early": -0.02, "ref_up1": +0.02, "ref_dn1": -0.02,
                 "ref_stop": +0.02}
-DISTURB_STARTS = (0.125, 80.0)
-# the disturbances run at the typical corner only: their figures gate nothing (no row), and
-# at every corner their five runs would add about 55 single-core minutes to a CI run (326 to
-# 335 CPU s each at tt in signoff sim of the model bench)
-DISTURB_CORNERS = ("tt_025C_1v80",)
+# the logic run whose cold lock gives each MOFF's band and trim code (LOGIC_MOFF)
+DISTURB_FROM = {+0.02: "s0", -0.02: "s1"}
+DISTURB_CORNERS = ("tt_025C_1v80", "ss_105C_1v71", "ff_n40C_1v89")
 # bench-sequenced relock (no logic)
 INJ_AFTER_CYCLES = 64
 RELOCK_US = 3.0
@@ -187,8 +200,12 @@ def write_deck(folder, name, p, vdd, controls, ic, tstop, f_off=(0.0, 0.0), fref
     ringm.update(K_LOW=high / 100.0 * f_nom, K_HIGH=low / 100.0 * f_nom, LOCKS=LOCKS, THETA0=0.0,
                  F_OFF=f_off[1], MOFF=moff)
     r_pre = max(p["r_pre"] - p["r"], 100.0)
+    y_max = 1.0 - fref * p["pfd_overlap"]
+    if not 0.5 < y_max < 1.0:
+        raise MeasureError(f"the PFD's reset overlap ({p['pfd_overlap'] * 1e12:.1f} ps) leaves it a "
+                           f"range of {y_max:.3f} reference cycles a side (0.5 to 1 expected)")
     params = dict(FREF=fref, N=N_DIV, VDD=vdd, TREF0=TREF0, T_DIV=p["div_delay"],
-                  T_RST=p["pfd_overlap"], CP_I=p["icp"], Q0=p["q0"], R_LF=p["r"], C1_LF=p["c1"],
+                  Y_MAX=y_max, CP_I=p["icp"], Q0=p["q0"], R_LF=p["r"], C1_LF=p["c1"],
                   C2_LF=p["c2"], V_PRE=p["v_pre"], R_PRE=r_pre, V_SAT=V_SAT, T_MAX_STEP=T_MAX_STEP,
                   TOUT=TOUT, TSTOP=tstop)
     body = open(os.path.join(HERE, "ugari_model.sp")).read()
@@ -363,22 +380,76 @@ def lock_time_or_best(run, p, t0, t1, main=True, rate=0.0):
 ICARUS_SIM = 'simulation="ivlng" sim_args=["ugari_ctrl"]'
 
 
-def logic_controls(standby=True, sim=ICARUS_SIM):
+# register writes (model/ugari_ctrl_cosim.sv's port): the first at REF's rising edge
+# WRITE_EDGE (85 ns, after the reset synchroniser has released the register block), one a
+# cycle, each word set up from the falling edge before
+WRITE_EDGE = 8
+A_BAND_OVR, A_TRIM = 0x1, 0xB
+OVERRIDE = 0x80
+
+
+def override_writes(band, code):
+    """The register writes that put the band and the main ring's trim on override
+    (rtl/README.md, register map): BAND_OVR and TRIM with bit 7 set."""
+    if not 0 <= int(band) <= 15:
+        raise MeasureError(f"band {band} outside 0..15")
+    if not 0 <= int(code) <= 127:
+        raise MeasureError(f"trim code {code} outside 0..127")
+    return [(A_BAND_OVR, OVERRIDE | int(band)), (A_TRIM, OVERRIDE | int(code))]
+
+
+def register_port(writes=(), fref=FREF):
+    """(lines, digital nets MSB first) of the register port's 13 inputs, din's reg_we,
+    reg_addr[3:0] and reg_wdata[7:0]: idle (low) without writes, else each write's word held
+    from the falling edge of REF before its rising edge (WRITE_EDGE on, one a cycle) to the
+    falling edge after it."""
+    names = ["WE"] + [f"RA{k}" for k in range(3, -1, -1)] + [f"RD{k}" for k in range(7, -1, -1)]
+    nets = [f"REG{n}D" for n in names]
+    if not writes:
+        return [], ["LO"] * len(nets)
+    t_ref = 1.0 / fref
+    levels = {n: [(0.0, 0)] for n in names}
+    for i, (addr, data) in enumerate(writes):
+        if not (0 <= addr <= 15 and 0 <= data <= 255):
+            raise MeasureError(f"register write {addr:#x} <- {data:#x} out of range")
+        t_a = TREF0 + (WRITE_EDGE + i - 0.5) * t_ref
+        bits = {"WE": 1, **{f"RA{k}": (addr >> k) & 1 for k in range(4)},
+                **{f"RD{k}": (data >> k) & 1 for k in range(8)}}
+        for n in names:
+            levels[n].append((t_a, bits[n]))
+    t_end = TREF0 + (WRITE_EDGE + len(writes) - 0.5) * t_ref
+    lines = []
+    for n in names:
+        points = [(0.0, 0.0)]
+        last = 0
+        for t, v in levels[n][1:] + [(t_end, 0)]:
+            if v != last:
+                points += [(t, last), (t + 100e-12, v)]
+                last = v
+        lines.append(f"VREG{n} REG{n}A 0 {pwl(points)}")
+    lines.append("AREG [" + " ".join(f"REG{n}A" for n in names) + "] [" + " ".join(nets) + "] adch")
+    return lines, nets
+
+
+def logic_controls(standby=True, sim=ICARUS_SIM, writes=()):
     """The logic's lines: reset released at T_RST, standby from T_SB_ON for T_SB (none when
-    standby is False), d_cosim on din = {REF, rst_n, FB, MFB, standby, iq_out} and dout =
-    {en, cp_en, inj_en, lf_pre, band[3:0], mtrim[6:0], locked, cal_fail}, the bridges to the
-    model's controls (mtrim to the main ring's trim inputs MT0..MT6, 0 or VDD like the band).
-    sim: the ctrl model's simulation arguments (compile_logic's first result)."""
+    standby is False), d_cosim on din = {REF, rst_n, FB, MFB, standby, iq_out, reg_we,
+    reg_addr[3:0], reg_wdata[7:0]} and dout = {en, cp_en, inj_en, lf_pre, band[3:0],
+    mtrim[6:0], locked, cal_fail}, the bridges to the model's controls (mtrim to the main
+    ring's trim inputs MT0..MT6, 0 or VDD like the band), and the register port: idle, or
+    `writes` [(addr, data), ...] (register_port). sim: the ctrl model's simulation arguments
+    (compile_logic's first result)."""
     t_off = T_SB_ON + T_SB
     sb = ([(0, 0), (T_SB_ON, 0), (T_SB_ON + 100e-12, 1), (t_off, 1), (t_off + 100e-12, 0)]
           if standby else [(0, 0), (1e-9, 0)])
     trim_d = " ".join(f"MT{k}D" for k in range(6, -1, -1))
-    return [
+    reg_lines, reg_nets = register_port(writes)
+    return reg_lines + [
         f"VRST RSTA 0 {pwl([(0, 0), (T_RST, 0), (T_RST + 100e-12, 1)])}",
         f"VSB SBA 0 {pwl(sb)}",
         "ACTLIN [RSTA SBA] [RSTD SBD] adch",
-        f"ACTRL [REFD RSTD FBD MFBD SBD LO] [END CPEND INJD LFPRED B3D B2D B1D B0D {trim_d} "
-        "LOCKD CALFD] null ctrl",
+        f"ACTRL [REFD RSTD FBD MFBD SBD LO {' '.join(reg_nets)}] [END CPEND INJD LFPRED B3D B2D "
+        f"B1D B0D {trim_d} LOCKD CALFD] null ctrl",
         f".model ctrl d_cosim {sim} delay=10e-12",
         "ACTLOUT [END CPEND INJD LFPRED LOCKD CALFD] [EN CPEN INJ LFPRE LOCKED CALFAIL] dacb",
         "ABAND [B0D B1D B2D B3D] [B0 B1 B2 B3] dacv",
@@ -514,6 +585,14 @@ def reference_wave(case, tstop, fref=FREF):
         edges = [(t, lv) for t, lv in edges if not t_s < t < t_r]
         refon = f"VREFON REFON 0 {pwl([(0, 1), (t_s, 1), (t_s + 100e-12, 0), (t_r, 0), (t_r + 100e-12, 1)])}"
         t_e = t_r
+    lines = reference_lines(edges, points, refon)
+    move = {"ref_late": -0.5, "ref_early": 0.5}.get(case, 0.0)
+    return lines, (t_k, t_e, move), points
+
+
+def reference_lines(edges, points, refon="VREFON REFON 0 DC 1"):
+    """REF's lines: REFA as a PWL of its level changes [(t, level), ...] (1 ps edges, as the
+    pulse's), PHR as the PWL of phi_ref's points, and the REFON line."""
     wave = [(0.0, 0.0)]
     level = 0
     for t, lv in edges:
@@ -526,8 +605,7 @@ def reference_wave(case, tstop, fref=FREF):
     lines += ["+ " + " ".join(f"{t:.12e} {v}" for t, v in c) for c in chunks[1:]]
     lines[-1] += ")"
     lines += [f"VPHR PHR 0 PWL(" + " ".join(f"{t:.12e} {v:.9g}" for t, v in points) + ")", refon]
-    move = {"ref_late": -0.5, "ref_early": 0.5}.get(case, 0.0)
-    return lines, (t_k, t_e, move), points
+    return lines
 
 
 def phase_rate(points, t):
@@ -539,18 +617,20 @@ def phase_rate(points, t):
     return slope[k]
 
 
-def disturb_deck(folder, p, vdd, case, sim=ICARUS_SIM):
-    """The deck of one disturbance run: the cold lock from reset (DISTURB_STARTS, the main
-    ring at DISTURB_MOFF[case]), no standby, the disturbance from T_DIST on, T_RECOVER of
-    record after its end. Returns (name, deck, (t_dist, t_from, phi_move), phi points)."""
-    u_c, m_c = DISTURB_STARTS
+def disturb_deck(folder, p, vdd, case, band, code, sim=ICARUS_SIM):
+    """The deck of one disturbance run: from lock (the rings at their lock phases, VCTRL and
+    C1 at the tuning search's VCTRL, the main ring at DISTURB_MOFF[case]; the logic from reset
+    with `band` and the trim `code` on override, override_writes), no standby, the
+    disturbance from T_DIST on, T_RECOVER of record after its end. Returns (name, deck,
+    (t_dist, t_from, phi_move), phi points)."""
     t_ref = 1.0 / FREF
     tstop = T_DIST + t_ref + (T_STOP if case == "ref_stop" else 0.0) + T_RECOVER
     reference, times, points = reference_wave(case, tstop)
-    ic = {"THR": replica_lock_theta(p) + u_c * N_DIV, "THM": m_c / 360.0, "VCTRL": 0.0, "VC1": 0.0}
+    ic = {"THR": replica_lock_theta(p), "THM": 0.0, "VCTRL": p["vctrl"], "VC1": p["vctrl"]}
     name = f"model_{case}"
-    deck = write_deck(folder, name, p, vdd, logic_controls(standby=False, sim=sim), ic, tstop,
-                      moff=DISTURB_MOFF[case], reference=reference, trim_step=need_trim_step(p))
+    controls = logic_controls(standby=False, sim=sim, writes=override_writes(band, code))
+    deck = write_deck(folder, name, p, vdd, controls, ic, tstop, moff=DISTURB_MOFF[case],
+                      reference=reference, trim_step=need_trim_step(p))
     return name, deck, times, points
 
 
@@ -663,24 +743,24 @@ def bench_relock(folder, p, vdd):
 
 # --- reference phase step (bench `loop`) ----------------------------------------------
 
-STEP_DIP_EDGE = 10e-12      # EN's edges in the model's phase move (s)
-STEP_DIP_HOLD = 20e-12      # EN held low between them (s)
+STEP_RAMP = 40e-12          # REF's phase move in the step run takes this long (s)
 
 
-def step_controls(p, vdd, t_move, step):
-    """Controls of the step run: CP_EN and INJ_EN high, LF_PRE low, the band of the tuning
-    search, and EN high but for a dip of STEP_DIP_HOLD + 2 STEP_DIP_EDGE centred on t_move.
-    While EN is low each ring's theta moves at -F_OFF; over the dip the integral of (1 - EN)
-    is STEP_DIP_HOLD + STEP_DIP_EDGE, so F_OFF = step / that moves both rings back by `step`
-    output cycles (trap integrates the piecewise-linear EN exactly). Returns (controls,
-    F_OFF)."""
-    e, h = STEP_DIP_EDGE, STEP_DIP_HOLD
-    t_a = t_move - 0.5 * (h + 2 * e)
-    en = pwl([(0, 1), (t_a, 1), (t_a + e, 0), (t_a + e + h, 0), (t_a + 2 * e + h, 1)])
-    controls = [f"VEN EN 0 {en}", "VCPEN CPEN 0 DC 1", "VINJ INJ 0 DC 1", "VLFPRE LFPRE 0 DC 0"]
+def step_controls(p, vdd):
+    """Controls of the step run: EN, CP_EN and INJ_EN high, LF_PRE low, the band of the tuning
+    search, the main ring's trim at TRIM_MID."""
+    controls = ["VEN EN 0 DC 1", "VCPEN CPEN 0 DC 1", "VINJ INJ 0 DC 1", "VLFPRE LFPRE 0 DC 0"]
     controls += [f"VB{k} B{k} 0 DC {vdd * ((p['band'] >> k) & 1)}" for k in range(4)]
     controls += trim_sources(vdd)
-    return controls, step / (h + e)
+    return controls
+
+
+def step_reference(t_move, step, tstop, fref=FREF):
+    """REF's lines of the step run: REF's phase phi_ref rises by step / N reference cycles
+    (REF `step` output cycles earlier) over STEP_RAMP from t_move; REF's edges from that phase
+    (ref_transitions), PHR the same ramp. Returns (lines, phi points)."""
+    points = [(0.0, 0.0), (t_move, 0.0), (t_move + STEP_RAMP, step / N_DIV), (tstop, step / N_DIV)]
+    return reference_lines(ref_transitions(points, tstop, fref), points), points
 
 
 def step_run(folder, p, vdd, k_step, step, window_cycles, name="model_step"):
@@ -692,24 +772,23 @@ def step_run(folder, p, vdd, k_step, step, window_cycles, name="model_step"):
     rings share f_free, so once the replica holds N x REF the main ring's offset is zero),
     VCTRL and C1 at the VCTRL of the tuning search, where f_free is N x REF.
 
-    The step: the model's rings are phases against REF's grid (FNOM t), and REF's edges
-    enter only through that grid and the PFD; REF moving earlier by D output cycles is, from
-    the moved grid, both rings' phases and FB's edges moved back by D. So REF keeps its grid
-    here and both rings are moved back by D in EN's dip (step_controls), a quarter of a
-    reference cycle before REF's edge k_step less the divider delay: there the divider's
-    sine is at its minimum, FB stays low through the dip and the move (D / N of a
-    reference cycle), and FB's next edge and REF's edge k_step are the first that the PFD
-    sees moved. Returns (record, t_move)."""
+    The step: REF's phase phi_ref (node PHR) rises by step / N over STEP_RAMP, a quarter of a
+    reference cycle before REF's edge k_step less the divider delay, where REF is low, so
+    that edge k_step and every later one come `step` output cycles earlier (step_reference).
+    The rings' phases are held against REF's actual grid: each theta falls by `step` there,
+    the rings themselves (and FB, MFB) do not move; PFD and injection see REF's move from
+    edge k_step on. Returns (record, t_move): thr and thm against REF's moved grid after the
+    step, as the comparison reads them."""
     t_ref = 1.0 / FREF
     t_move = TREF0 + k_step * t_ref - 0.25 * t_ref - p["div_delay"]
-    controls, f_move = step_controls(p, vdd, t_move, step)
     ic = {"THR": replica_lock_theta(p), "THM": 0.0, "VCTRL": p["vctrl"], "VC1": p["vctrl"]}
     tstop = TREF0 + (k_step + window_cycles + 1) * t_ref
-    deck = write_deck(folder, name, p, vdd, controls, ic, tstop, f_off=(f_move, f_move))
+    reference, _ = step_reference(t_move, step, tstop)
+    deck = write_deck(folder, name, p, vdd, step_controls(p, vdd), ic, tstop, reference=reference)
     run = run_model(folder, name, deck)
-    # the move must be the step: theta either side of the dip, 1 ns out (in lock the loop
-    # moves the replica by well under 1e-3 output cycles in 2 ns; the main ring's injection
-    # may move it by up to its two strengths times 2 ns)
+    # the move must be the step: theta either side of it, 1 ns out (in lock the loop moves
+    # the replica by well under 1e-3 output cycles in 2 ns; the main ring's injection may
+    # move it by up to its two strengths times 2 ns)
     f_nom = N_DIV * FREF
     k_sum = (p["inj"][0] + p["inj"][1]) / 100.0 * f_nom
     for ring, slack in (("thr", 0.0), ("thm", k_sum * 2e-9)):
@@ -721,13 +800,24 @@ def step_run(folder, p, vdd, k_step, step, window_cycles, name="model_step"):
     return run, t_move
 
 
+def cold_choice(run, vdd, t_at=T_SB_ON - 1e-9):
+    """(band, trim code) on the logic's outputs at t_at, the cold lock's end in a logic run,
+    or None where INJ_EN had not risen by then (no trim chosen)."""
+    if np.max(run["inj"][run["t"] < t_at]) < 0.5:
+        return None
+    k = min(int(np.searchsorted(run["t"], t_at)), run["t"].size - 1)
+    band = sum(int(run[f"b{b}"][k] > 0.5 * vdd) << b for b in range(4))
+    return band, trim_code(run, vdd, t_at)
+
+
 def run_all(folder, corner, vdd, p):
     """Figures of bench `model`: with the logic when rtl/ugari_ctrl.sv is there (relock_us and
-    cold_lock_us, the worst over LOGIC_STARTS with the main ring at LOGIC_MOFF, and each
-    disturbance's figures, disturb_figures), else the bench-sequenced relock alone
-    (bench_relock_us; relock_us and cold_lock_us need the logic and are not printed). Where a
-    logic run's cold lock or relock does not settle, the disturbances' figures are printed
-    and MeasureError is raised (relock_us and cold_lock_us are not printed)."""
+    cold_lock_us, the worst over LOGIC_STARTS with the main ring at LOGIC_MOFF; then, at
+    DISTURB_CORNERS, each disturbance's figures, disturb_figures, each run from lock with the
+    band and trim code of the cold lock of DISTURB_FROM), else the bench-sequenced relock
+    alone (bench_relock_us; relock_us and cold_lock_us need the logic and are not printed).
+    Where a logic run's cold lock or relock does not settle, the disturbances' figures are
+    printed and MeasureError is raised (relock_us and cold_lock_us are not printed)."""
     compile_ring(folder)
     out = {}
     if logic_sources() is None:
@@ -737,18 +827,14 @@ def run_all(folder, corner, vdd, p):
         return out
     sim, built = compile_logic(folder)
     print(f"model: the logic for d_cosim: {os.path.basename(built)}", flush=True)
-    colds, relocks, unsettled = {}, {}, []
-    decks = [logic_deck(folder, p, vdd, starts, f"s{k}", LOGIC_MOFF[k], sim)
-             for k, starts in enumerate(LOGIC_STARTS)]
-    if corner in DISTURB_CORNERS:
-        disturbs = {case: disturb_deck(folder, p, vdd, case, sim) for case in DISTURB_CASES}
-    else:
-        disturbs = {}
-        print(f"model: the disturbances of REF are not run at {corner} (they run at "
-              f"{', '.join(DISTURB_CORNERS)} only)", flush=True)
-    runs = run_models(folder, decks + [(d[0], d[1]) for d in disturbs.values()])
-    for (name, _), starts, moff in zip(decks, LOGIC_STARTS, LOGIC_MOFF):
+    colds, relocks, unsettled, chosen = {}, {}, [], {}
+    tags = [f"s{k}" for k in range(len(LOGIC_STARTS))]
+    decks = [logic_deck(folder, p, vdd, starts, tag, LOGIC_MOFF[k], sim)
+             for k, (starts, tag) in enumerate(zip(LOGIC_STARTS, tags))]
+    runs = run_models(folder, decks)
+    for (name, _), starts, moff, tag in zip(decks, LOGIC_STARTS, LOGIC_MOFF, tags):
         cold, relock, band, _ = logic_figures(runs[name], p, vdd, name, starts, moff)
+        chosen[tag] = cold_choice(runs[name], vdd)
         if band != p["band"]:
             print(f"model: the logic chose band {band}; the tuning search's band is {p['band']}")
         if cold is None or relock is None:
@@ -756,8 +842,25 @@ def run_all(folder, corner, vdd, p):
             continue
         colds[name], relocks[name] = cold, relock
     figures = {}
-    for case, (name, _, times, points) in disturbs.items():
-        figures.update(disturb_figures(runs[name], p, vdd, case, times, points))
+    if corner in DISTURB_CORNERS:
+        disturbs = {}
+        for case in DISTURB_CASES:
+            tag = DISTURB_FROM[DISTURB_MOFF[case]]
+            if chosen[tag] is None:
+                print(f"model: {case} not run: the cold lock of model_logic_{tag} chose no trim "
+                      "(INJ_EN never rose)", flush=True)
+                unsettled.append(f"{case} (no band and trim from model_logic_{tag})")
+                continue
+            band, code = chosen[tag]
+            print(f"model: {case} from lock: band {band} and trim {code} on override (the cold "
+                  f"lock of model_logic_{tag}, MOFF {DISTURB_MOFF[case] * 100:+.0f} %)", flush=True)
+            disturbs[case] = disturb_deck(folder, p, vdd, case, band, code, sim)
+        druns = run_models(folder, [(d[0], d[1]) for d in disturbs.values()])
+        for case, (name, _, times, points) in disturbs.items():
+            figures.update(disturb_figures(druns[name], p, vdd, case, times, points))
+    else:
+        print(f"model: the disturbances of REF are not run at {corner} (they run at "
+              f"{', '.join(DISTURB_CORNERS)} only)", flush=True)
     if unsettled:
         for key, value in figures.items():
             print(f"{key} = {value:.6g}", flush=True)

@@ -209,23 +209,32 @@ def test_compare_garbled():
         agreement.compare(np.ones(30), bad)
 
 
-# --- the model's phase move (model/model_run.py step_controls) ----------------------------
+# --- the model's reference step (model/model_run.py step_reference) -----------------------
 
-def test_model_move_is_the_step():
+def test_model_step_moves_ref_earlier():
     import os
-    import re
     import sys
     sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
     import model_run
-    p = {"band": 5}
-    controls, f_move = model_run.step_controls(p, 1.8, 100e-9, STEP)
-    en = [c for c in controls if c.startswith("VEN ")]
-    assert len(en) == 1
-    words = [float(w) for w in re.search(r"PWL\((.*)\)", en[0]).group(1).split()]
-    t, v = np.array(words[0::2]), np.array(words[1::2])
-    # the ring's theta moves at -F_OFF (1 - EN): over the dip it moves back by the step
-    assert f_move * np.trapezoid(1.0 - v, t) == pytest.approx(STEP, rel=1e-9)
-    assert 0.5 * (t[1] + t[-1]) == pytest.approx(100e-9, abs=1e-15)     # centred on t_move
+    t_ref = 1.0 / model_run.FREF
+    k_step = 12
+    t_move = model_run.TREF0 + k_step * t_ref - 0.25 * t_ref - 280e-12
+    tstop = model_run.TREF0 + 20 * t_ref
+    lines, points = model_run.step_reference(t_move, STEP, tstop)
+    edges = model_run.ref_transitions(points, tstop)
+    up = np.array([t for t, level in edges if level == 1])
+    grid = model_run.TREF0 + np.arange(up.size) * t_ref
+    # before the move every rising edge on the grid; from edge k_step on, STEP / N of a
+    # reference cycle earlier (REF earlier by STEP output cycles), none lost or added
+    assert np.allclose(up[:k_step], grid[:k_step], atol=1e-15)
+    assert np.allclose(grid[k_step:] - up[k_step:], STEP / model_run.N_DIV * t_ref, atol=1e-15)
+    # REF is low through the move: no level change within a quarter cycle of it
+    t_all = np.array([t for t, _ in edges])
+    assert np.min(np.abs(t_all - t_move)) > 0.2 * t_ref
+    # PHR ends at STEP / N
+    phr = [l for l in lines if l.startswith("VPHR ")][0]
+    assert float(phr.rstrip(")").split()[-1]) == pytest.approx(STEP / model_run.N_DIV, rel=1e-9)
     # band 5 = bits 0 and 2 high
+    controls = model_run.step_controls({"band": 5}, 1.8)
     levels = {c.split()[0]: float(c.split()[-1]) for c in controls if c.startswith("VB")}
     assert levels == {"VB0": 1.8, "VB1": 0.0, "VB2": 1.8, "VB3": 0.0}

@@ -337,15 +337,57 @@ def test_logic_vectors_match_the_wrapper():
     import re
     line = [c for c in model_run.logic_controls() if c.startswith("ACTRL ")][0]
     din, dout = re.findall(r"\[([^\]]*)\]", line)
-    assert din.split() == ["REFD", "RSTD", "FBD", "MFBD", "SBD", "LO"]
+    din = din.split()
+    assert din[:6] == ["REFD", "RSTD", "FBD", "MFBD", "SBD", "LO"]
+    assert din[6:] == ["LO"] * 13                                     # register port idle
     dout = dout.split()
     assert len(dout) == 17 and dout[:4] == ["END", "CPEND", "INJD", "LFPRED"]
     assert dout[4:8] == ["B3D", "B2D", "B1D", "B0D"]
     assert dout[8:15] == [f"MT{k}D" for k in range(6, -1, -1)]      # mtrim, MSB first
     assert dout[15:] == ["LOCKD", "CALFD"]
     wrapper = open(os.path.join(os.path.dirname(model_run.__file__), "ugari_ctrl_cosim.sv")).read()
-    assert "input  logic [5:0]  din" in wrapper and "output logic [16:0] dout" in wrapper
-    assert ".mtrim(dout[8:2])" in wrapper and ".mfb(din[2])" in wrapper
+    assert "input  logic [18:0] din" in wrapper and "output logic [16:0] dout" in wrapper
+    assert ".mtrim(dout[8:2])" in wrapper and ".mfb(din[15])" in wrapper
+    assert ".reg_we(din[12])" in wrapper and ".reg_addr(din[11:8])" in wrapper
+    assert ".reg_wdata(din[7:0])" in wrapper
+    # with writes: reg_we, reg_addr[3:0] (MSB first), reg_wdata[7:0] (MSB first)
+    line = [c for c in model_run.logic_controls(writes=[(1, 0x87)]) if c.startswith("ACTRL ")][0]
+    din = re.findall(r"\[([^\]]*)\]", line)[0].split()
+    assert din[6:] == ["REGWED", "REGRA3D", "REGRA2D", "REGRA1D", "REGRA0D"] + \
+        [f"REGRD{k}D" for k in range(7, -1, -1)]
+
+
+def pwl_at(line, t):
+    """The value of a source line's PWL at time t."""
+    import re
+    words = [float(w) for w in re.search(r"PWL\((.*)\)", line).group(1).split()]
+    return float(np.interp(t, words[0::2], words[1::2]))
+
+
+def test_register_writes_of_the_overrides():
+    writes = model_run.override_writes(7, 42)
+    assert writes == [(0x1, 0x87), (0xB, 0x80 | 42)]
+    lines, nets = model_run.register_port(writes)
+    src = {l.split()[0]: l for l in lines if l.startswith("VREG")}
+    t_ref = 1.0 / model_run.FREF
+
+    def word(t):
+        we = pwl_at(src["VREGWE"], t)
+        addr = sum(int(pwl_at(src[f"VREGRA{k}"], t) > 0.5) << k for k in range(4))
+        data = sum(int(pwl_at(src[f"VREGRD{k}"], t) > 0.5) << k for k in range(8))
+        return we, addr, data
+
+    edge = model_run.TREF0 + model_run.WRITE_EDGE * t_ref
+    assert word(edge) == (1.0, 0x1, 0x87)                 # at the rising edges of REF
+    assert word(edge + t_ref) == (1.0, 0xB, 0xAA)
+    assert word(edge - t_ref)[0] == 0.0 and word(edge + 2 * t_ref)[0] == 0.0
+    # held a quarter cycle either side of each edge (set up at the falling edge before)
+    assert word(edge - 0.25 * t_ref) == word(edge) and word(edge + 0.25 * t_ref) == word(edge)
+    with pytest.raises(MeasureError):
+        model_run.override_writes(16, 42)
+    with pytest.raises(MeasureError):
+        model_run.override_writes(7, 128)
+    assert model_run.register_port([]) == ([], ["LO"] * 13)
 
 
 def rising(edges):
@@ -466,3 +508,17 @@ def test_disturb_figures_slip_and_locked(capsys):
     out = model_run.disturb_figures(run, p, 1.8, "ref_early", (t_d, t_from, 0.5), points)
     assert out["slip_ref_early_deg"] == pytest.approx(0.0, abs=1e-6)
     assert out["locked_fell_ref_early"] == 0.0
+
+
+def test_cold_choice_reads_band_and_trim_before_standby():
+    t = np.arange(0, 45e-6, 1e-8)
+    run = {"t": t, "inj": np.where((t > 20e-6) & (t < model_run.T_SB_ON), 1.0, 0.0)}
+    # band 7 and trim 42 during the cold lock, other codes after standby (not read)
+    after = t > model_run.T_SB_ON + 1e-7
+    for b in range(4):
+        run[f"b{b}"] = np.where(after, 1.8 * ((3 >> b) & 1), 1.8 * ((7 >> b) & 1))
+    for b in range(7):
+        run[f"mt{b}"] = np.where(after, 1.8 * ((99 >> b) & 1), 1.8 * ((42 >> b) & 1))
+    assert model_run.cold_choice(run, 1.8) == (7, 42)
+    run["inj"] = np.zeros(t.size)                     # INJ_EN never rose: no trim chosen
+    assert model_run.cold_choice(run, 1.8) is None

@@ -4,12 +4,13 @@ Files:
 
 - `ring_phase.va`: a ring as a phase that integrates its frequency (Verilog-A, continuous time
   only, compiled by OpenVAF at run time into the run folder; never committed as `.osdi`).
-- `ugari_model.sp`: the behavioural loop in ngspice: two rings, divider, PFD, charge pump,
-  filter, and the control block (the logic through d_cosim, or sources set by the bench).
+- `ugari_model.sp`: the behavioural loop in ngspice: two rings, the PFD and charge pump in
+  the phase domain, filter, dividers for the logic, and the control block (the logic through
+  d_cosim, or sources set by the bench). Its header states its equations.
 - `ugari_ctrl_cosim.sv`: the wrapper that gives the logic (`rtl/ugari_ctrl.sv`) one input
-  vector and one output vector for d_cosim (Icarus, `simulation="ivlng"`), most significant
-  bit first: din = {REF, rst_n, FB, MFB, standby, iq_out}, dout = {en, cp_en, inj_en, lf_pre,
-  band[3:0], mtrim[6:0], locked, cal_fail}.
+  vector and one output vector for d_cosim, most significant bit first: din = {REF, rst_n, FB,
+  MFB, standby, iq_out, reg_we, reg_addr[3:0], reg_wdata[7:0]}, dout = {en, cp_en, inj_en,
+  lf_pre, band[3:0], mtrim[6:0], locked, cal_fail}.
 - `model_run.py`: writes the model decks with the block parameters of one corner, runs them
   and reads the lock times.
 - `loop_design.py`: the linear equations of the loop (bandwidth, phase margin, filter values).
@@ -68,32 +69,71 @@ compiled model at known offsets and starts on both sides of the unstable point, 
 rings at known trim codes, offsets MOFF and a ramp of phi_ref). THETA0 = 0 (the pulse's delay only moves
 the lock point, not the lock time).
 
-**Dividers.** FB's analog phase is sin(2 pi (f_REF t + phi_ref + theta_r / N)) while EN is
-high; an adc_bridge makes its edge and a d_buffer delays it by the measured divider delay. MFB,
-the main ring's divided clock, is made from theta_m the same way, with the same delay.
 **Reference.** REF is a pulse train (rising edges at TREF0 + k / f_REF, 1 ps edges) or, in the
-disturbance runs, a PWL of its edges: high while frac(f_REF (t - TREF0) + phi_ref) < 1/2, with
-phi_ref the same PWL as node PHR, and held low while stopped.
+disturbance and step runs, a PWL of its edges: high while frac(f_REF (t - TREF0) + phi_ref) <
+1/2, with phi_ref the same PWL as node PHR, and held low while stopped. REF's edges are the
+transient's breakpoints.
 
-**PFD.** Two D flip-flops clocked by REF and FB (data high), reset by their AND after the
-measured reset overlap. **Charge pump.** I = I_CP (UP - DN) CP_EN into VCTRL, plus the measured
-zero-offset charge Q0 once a reference cycle as a steady current Q0 f_REF while CP_EN is high.
-UP's current falls linearly to zero over the last V_SAT = 0.1 V below VDD and DN's over the
-last 0.1 V above 0 (assumed, not measured: the pump's output leaving saturation; it acts only
-where VCTRL runs to a rail, as when REF stops and the pump stays on).
+**PFD (phase domain).** The model steps at the loop's pace: no edge of FB's sets a time point.
+
+    E = f_REF (T_DIV - TREF0) - (theta_r - T_DIV DF_r) / N            (reference cycles)
+    Y = E - PB, wrapped into [-1, 1)
+
+E is REF's phase less FB's: FB's edge is the divided replica's, late by the measured divider
+delay T_DIV, over which the replica runs DF_r = f_r - FNOM off REF's grid. Y is this cycle's
+phase difference: UP is high for Y T_REF (Y > 0, REF led), DN for -Y T_REF (FB led). PB (0 or
+1) is the tristate PFD's memory of which input led, two toggle flip-flops through an XOR: at a
+rising edge of REF with |Y| at or past Y_MAX = 1 - f_REF T_RST, PB toggles and Y steps by one
+cycle to the other side. That is where an edge falls into the reset overlap T_RST (the
+measured UP width at zero offset) after the other input's and is lost: the PFD's range, and the
+sawtooth of a frequency error, whose side stays that of the input that leads. With REF
+stopped the PFD holds DN (FB's edges and none of REF's: Y is put in (-1, 0] at once, where the
+PFD stands when REF returns); with the ring stopped (EN low) it holds UP (Y in [0, 1)).
+**Charge pump.** Each cycle's charge I_CP Y T_REF, UP's while REF is high (the half cycle after
+its rising edge, where UP's pulse lies), DN's while REF is low (the half cycle before it):
+
+    I = CP_EN (I_CP 2 (max(Y, 0) REF S_UP + min(Y, 0) (1 - REF) S_DN) + Q0 f_REF)   (REF running)
+    I = CP_EN (-I_CP S_DN + Q0 f_REF)                                                 (REF stopped)
+
+into VCTRL, Q0 the measured zero-offset charge a cycle. S_UP falls linearly from 1 to 0 over the
+last V_SAT = 0.1 V below VDD and S_DN over the last 0.1 V above 0 (assumed, not measured: the
+pump's output leaving saturation; it acts only where VCTRL runs to a rail, as when REF stops
+and the pump stays on). A half cycle's charge is integrated between two breakpoints, so its
+amount does not depend on the time step; where it lies within the half cycle does (the
+transistor pump's pulse is Y T_REF wide at REF's edge: the model spreads the same charge over
+the half cycle, and the filter's R moves VCTRL by less for longer). tests/test_pfd_model.py
+runs the deck with a replica at known phase and frequency offsets and REF stopped.
 **Filter.** R from VCTRL to C1, C2 on VCTRL. LF_PRE holds C1 at the measured preset voltage
-through R_PRE (VCTRL follows through R). Every XSPICE gate and bridge has its delay set
-(1 ps, 10 ps for d_cosim, the divider and the reset overlap as measured).
+through R_PRE (VCTRL follows through R).
+
+**Dividers, for the logic.** FB = sin(2 pi phi_FB) > 0 while EN is high, with phi_FB = f_REF
+(t - T_DIV) + phi_ref + (theta_r - T_DIV DF_r) / N, the divided replica late by the divider
+delay; MFB the same from theta_m (DF_m its free-running offset: the injection's pull, at most
+the lock range, would move MFB's edge by under 3 ps over the delay and is left out). An
+adc_bridge puts each edge at the first time point past its crossing, at most a time step late.
+The logic counts FB and MFB in windows of REF cycles, and only an edge's order against REF's
+edges decides a count; since REF's edges are time points, an FB edge that precedes a REF edge
+is placed before it (REF's own event lies 2 ps after its edge, an FB edge at most 1 ps after
+the time point that saw it). With the divider's delay as an XSPICE buffer after the bridge (the
+model's earlier form) an FB crossing just before a REF edge, seen at that edge's time point,
+came out after REF's event: in lock FB's edge lies Q0 / I_CP (about 50 ps) before REF's, so
+the order turned on the time step (failure note 131). Every XSPICE gate and bridge has its
+delay set (1 ps, 10 ps for d_cosim).
 
 **Logic.** rtl/ugari_ctrl.sv runs in the model through d_cosim: clocked by REF, counting FB
 and MFB; its EN, CP_EN, INJ_EN, LF_PRE, BAND and MTRIM drive the model, and LOCKED is in the
-record. The register port is idle (reset values). The logic is built in the run folder with
+record. The register port is idle (reset values) in the logic runs; in the disturbance runs it
+writes BAND_OVR and TRIM with their override bits (0x1 <- 0x80 | band, 0xB <- 0x80 | code) at
+REF's 8th and 9th rising edges (85 and 95 ns, after the reset synchroniser has released the
+register block), each word set up from the falling edge before. The logic is built in the run
+folder with
 Verilator through ngspice's vlnggen script (model/ugari_ctrl_cosim.vlt: lint warnings do not
 stop the build), or with Icarus where verilator is not on the PATH. Icarus runs the logic in
 a thread of its own, and each of REF's, FB's and MFB's edges is a hand-over between the two
 threads: one logic deck of 6.5 us (tt, MOFF +2 %, scratch run) took 81.8 CPU s with the
 Icarus build and 35.8 with the Verilator build, with the same record (the rings' phases
-within 7e-5 output cycles) but for the outputs' levels before REF's first edge.
+within 7e-5 output cycles) but for the outputs' levels before REF's first edge (both with the
+model's earlier 10 ps time step).
 
 **Lock.** The replica's lock point: FB's edge, late by the divider delay, on REF's edge, moved
 by the time Q0 / I_CP in which the pump cancels its zero-offset charge (static offset). The main
@@ -123,14 +163,25 @@ point (next to the unstable point at 90 degrees, where Adler's lock time grows w
 bound). `cold_lock_us` is the worst lock time after reset, `relock_us` the worst after standby;
 a segment that does not settle prints its best reading (the error at its end, its longest
 stretch within 5 degrees) and the two figures are not printed.
-Time step at most 10 ps (an FB edge is placed within one step).
 
-**Disturbances after lock** (model_run.disturb_deck, one logic run each, no standby; the cold
-lock as above from the first starting pair, MOFF +2 % or -2 %), at the first rising edge of
-REF from 40.5 us on, each read for 6 us after the disturbance's end. They run at
-tt_025C_1v80 only (model_run.DISTURB_CORNERS): their figures gate nothing, and at every corner
-their five runs would add about 55 single-core minutes to a CI run; the model bench prints at
-ss and ff that they were not run.
+**Time step** at most 1 ns (model_run.T_MAX_STEP), with REF's edges as breakpoints: about 44
+time points a reference cycle, most of them where the step grows again after REF's two edges
+(198k points in a logic run of 45.4 us at tt, against 4.5 million at the earlier 10 ps). At tt
+(the block parameters of the scratch signoff sim below) the four logic runs gave the same
+band, trim codes, cold lock (to 2 ns) and relock (to 1 ns) at 0.25 and 1 ns as the earlier
+model at 10 ps (s0 at 2 ns too); ref_early gave the same figures at 0.1, 0.25, 0.5 and 1 ns,
+and the step run's responses agreed within 1e-4 of the step at 0.1, 1 and 2 ns. A larger step
+gains nothing (2 ns: the same CPU time).
+
+**Disturbances after lock** (model_run.disturb_deck, one logic run each, no standby), at the
+first rising edge of REF from 6 us on, each read for 6 us after the disturbance's end. Each
+starts from lock, not from a cold lock: both rings at their lock phases, VCTRL and C1 at the
+tuning search's VCTRL, the main ring MOFF +2 % or -2 % off, and the band and the trim code
+that the logic chose in the same bench's cold lock with that MOFF (run s0 for +2 %, s1 for
+-2 %: model_run.DISTURB_FROM) on the logic's override registers. The logic then goes from PRE
+to CLOSE (no band search) and from its lock windows to LOCKED (no trim search): INJ_EN rises
+336 REF cycles after reset (3.46 us at tt). They run after the four logic runs, at every
+corner (model_run.DISTURB_CORNERS), about 5 CPU s each.
 
 | case | REF | figure (us) |
 |---|---|---|
@@ -301,11 +352,14 @@ lock range) and slipped.
 
 **Model run** (model_run.step_run). The same controls held (EN, CP_EN, INJ_EN high, LF_PRE
 low, the same band), started at lock (the replica at its lock phase, the main ring at THETA0,
-VCTRL and C1 at the searched VCTRL), and the same step after 12 reference cycles. The model's
-rings are phases against REF's grid, so REF moving earlier by D output cycles is, seen from
-the moved grid, both rings moved back by D: REF keeps its grid and EN dips for 40 ps (10 ps
-edges) with F_OFF = D / 30 ps in both rings, a quarter of a reference cycle (less the divider
-delay) before REF's edge, where FB is low; the bench checks that both phases moved by D.
+VCTRL and C1 at the searched VCTRL), and the same step after 12 reference cycles: REF's phase
+phi_ref (node PHR) rises by D / N reference cycles over 40 ps, a quarter of a reference cycle
+(less the divider delay) before REF's edge 12, where REF is low, and REF's edges follow it
+(model_run.step_reference), so that edge 12 and every later one come D output cycles earlier.
+The rings are phases against REF's actual grid: both thetas fall by D there while the rings
+themselves (and FB, MFB) do not move; the bench checks that both phases moved by D. (The
+model's earlier form moved both rings back by D in a 40 ps dip of EN with REF on its grid:
+the same record, but a dip of EN now holds the PFD on its UP side.)
 
 **Comparison** (ugari_meas/agreement.py). Each ring's phase once a reference cycle against
 REF's pre-step grid: transistors, the circular mean of I's rising edges in the cycle and the
@@ -381,7 +435,16 @@ loop closes with was tried first as the step, and failed (failure note 116).
   acts at once on the main ring (the transistors' sink node takes about 12 ns at ff), and does
   not disturb the replica through the shared VBNR.
 - A REF disturbance is a phase input: the injection's lock points follow REF at once; the
-  PFD sees REF's edges as they come.
+  PFD sees REF's phase and its edges as they come.
+- The PFD and pump are phase-domain: a cycle's charge is exact, but it flows over the half
+  cycle after REF's edge (UP) or before it (DN) at 2 I_CP Y, not as the pump's pulse of width
+  Y T_REF at I_CP; the filter's R then moves VCTRL by less for longer within the cycle, and
+  while Y changes within a half cycle (a large frequency error, a jump of REF's phase) that
+  half cycle's charge follows Y as it changes. A slip of the PFD (an edge lost in the reset
+  overlap) moves its pairing at REF's edge, never inside a charge window.
+- FB's and MFB's edges for the logic lie up to one time step (1 ns) after their crossings,
+  in their order against REF's edges: a count over a window is exact, an edge's time within a
+  cycle is not (the watchdog samples REF's toggle at FB's falling edge, half a cycle away).
 - No noise; VCTRL does not droop in standby (no leakage); the rings start at once with EN.
 - The preset path is held by one resistance fitted to the cell's 1 kHz admittance; its
   settling from 0 V is faster in the model than in the cell, inside the logic's fixed preset
