@@ -165,9 +165,9 @@ a segment that does not settle prints its best reading (the error at its end, it
 stretch within 5 degrees) and the two figures are not printed.
 
 **Time step** at most 1 ns (model_run.T_MAX_STEP), with REF's edges as breakpoints: about 44
-time points a reference cycle, most of them where the step grows again after REF's two edges
-(198k points in a logic run of 45.4 us at tt, against 4.5 million at the earlier 10 ps). At tt
-(the block parameters of the scratch signoff sim below) the four logic runs gave the same
+time points a reference cycle (198k points in a logic run of 45.4 us at tt, against 4.5 million at the earlier 10 ps). At tt
+(block parameters of a signoff sim of the bench's block measurements on this tree, the same
+figures as in the run of commit f8d3d9f below) the four logic runs gave the same
 band, trim codes, cold lock (to 2 ns) and relock (to 1 ns) at 0.25 and 1 ns as the earlier
 model at 10 ps (s0 at 2 ns too); ref_early gave the same figures at 0.1, 0.25, 0.5 and 1 ns,
 and the step run's responses agreed within 1e-4 of the step at 0.1, 1 and 2 ns. A larger step
@@ -220,6 +220,72 @@ recovery time. No row judges these figures.
 | MOFF | a parameter of each logic run (+2 % or -2 %), not measured |
 
 ## What was run
+
+### The model at the loop's pace (commit f8d3d9f)
+
+`signoff sim signoff/ugari.toml model --corner tt_025C_1v80 --samples 0` on commit f8d3d9f,
+2026-12-21 (block figures from transistor-level runs of the schematics, no extracted layout;
+lock times and disturbance figures from the model with those parameters; run folder
+build/signoff/model_tt/spec/model/tt_025C_1v80/). The block figures are those of the trim
+search's run below (band 7, VCTRL 0.825 V, K_VCO 211.4 MHz/V, I_CP 40.40 uA, lock range 0.875
+/ 1.25 %, trim step 0.0904 % a code).
+
+| run | MOFF | trim chosen (cancelling code) | cold lock | relock | CPU s |
+|---|---|---|---|---|---|
+| model_logic_s0 | +2 % | 42 (41.9) | 21.047 us | 1.351 us | 12.9 |
+| model_logic_s1 | -2 % | 84 (86.1) | 18.109 us | 1.379 us | 12.8 |
+| model_logic_s2 | +2 % | 44 (41.9) | 18.896 us | 1.360 us | 13.0 |
+| model_logic_s3 | -2 % | 86 (86.1) | 20.887 us | 1.352 us | 13.0 |
+
+relock_us = 1.379 and cold_lock_us = 21.05, as with the model's earlier 10 ps step (the same
+codes, the lock times within 2 ns; 211 to 216 CPU s a run then).
+
+| case, from lock (band 7 and trim on override) | recovery | locked | main ring's net move against its lock point | CPU s |
+|---|---|---|---|---|
+| ref_late (MOFF +2 %, trim 42 of s0) | 0.895 us | stayed high | 0.0 deg | 4.4 |
+| ref_early (MOFF -2 %, trim 84 of s1) | 0.862 us | stayed high | +180.0 deg (one lock period: I and IB swapped against REF) | 4.7 |
+| ref_up1 (MOFF +2 %, trim 42) | 0.697 us | stayed high | -0.5 deg | 4.5 |
+| ref_dn1 (MOFF -2 %, trim 84) | 0.696 us | stayed high | -0.5 deg | 4.6 |
+| ref_stop (MOFF +2 %, trim 42) | 1.269 us after REF's return | fell 0.050 us after REF stopped, high again 3.246 us after it | -19980.5 deg (the free-running rings' drift while REF was away; modulo 360 it is 179.5: the other lock point) | 4.8 |
+
+From lock rather than after the cold lock, and with the new PFD, the recoveries differ from
+the earlier runs' (0.869, 0.893, 0.660, 0.719 and 1.269 us) by up to 0.04 us; ref_early ends
+on the other lock point in both. The bench took 15.7 single-core CPU minutes (cpu_minutes;
+GNU time of signoff sim 944 s) and 27 minutes of wall time beside the loop bench's runs on a
+loaded machine, its block measurements 14.4 CPU minutes of it (the injection search's 16 lock
+runs the most) and the model's nine runs 1.2; in the CI run of 44a7fca the bench took 56.4
+CPU minutes at tt.
+
+The same bench at the other corners (`signoff sim ... model --corner C --samples 0` on the same
+commit, one corner a run, the two side by side; schematic blocks, model):
+
+| figure | ss_105C_1v71 | ff_n40C_1v89 |
+|---|---|---|
+| band, trim step, lock range | 10, 0.0850 % a code, -0.875 / +1.0 % | 4, 0.0888 % a code, -0.75 / +1.25 % |
+| trim chosen (cancelling), s0..s3 | 40, 88, 40, 88 (40.5, 87.5) | 42, 86, 42, 86 (41.5, 86.5) |
+| cold_lock_us / relock_us | 16.27 / 1.432 | 22.93 / 1.372 |
+| ref_late: recovery, locked, net move | 1.298 us, fell 0.047 us after it (high again 1.271 us after), -180.0 deg | 0.617 us, stayed high, 0.0 deg |
+| ref_early | 1.112 us, stayed high, +180.0 deg | 0.599 us, stayed high, +360.0 deg |
+| ref_up1 / ref_dn1 | 0.960 / 0.950 us, stayed high, -0.5 deg | 0.474 / 0.467 us, stayed high, -0.5 / -0.4 deg |
+| ref_stop (from REF's return) | 1.354 us, fell 0.049 us after REF stopped | 1.305 us, fell 0.050 us after REF stopped |
+| CPU s: a logic run / a disturbance run | 12.9-13.5 / 4.0-4.5 | 12.5-12.8 / 3.1-4.2 |
+| bench: single-core CPU minutes (cpu_minutes), wall minutes | 12.4, 8.5 | 14.4, 9.7 |
+
+The trim codes and cold lock are those of the CI run of 44a7fca at both corners (relock 1.486
+and 1.374 us there). At ss the worst relock (run s2) is 0.054 us shorter: the same run on the
+earlier model (scratch, the deck rebuilt from this run's parameters) reads 1.486 us, its
+replica sitting 1.35 degrees off its lock point before standby (FB's edge quantised to the
+10 ps step; the new model's -0.02), so that its relock's slow tail crossed 5 degrees later.
+At ss REF half a cycle late makes `locked` fall for 1.2 us and the main ring end a lock
+period back; no row judges these figures
+(signoff/pending main_slip_flag).
+
+`signoff sim signoff/ugari.toml loop --corner tt_025C_1v80 --samples 0` on the same commit
+(transistor run on the schematic, the model's step run beside it): step_err_pct = 6.60 (in the
+step's own cycle: transistors' main ring -17.9 % of the step, the model's -11.3 %; 7.5 in the
+CI run of 44a7fca), replica_step_err_pct = 8.85 (at 0.06 us), main ring settled -33.9 / -33.8 %
+(model / transistors), replica settled 107.9 / 108.0 %; the lock rows as before (main 0.040,
+replica 0.323 degrees). The model's step run took 0.17 CPU s (docs/img/agreement_tt.png).
 
 Bench `model` in `signoff run signoff/ugari.toml` (`.ci/run` on a clean clone of commit
 bb352fd, 2026-12-20; the README's named run): block figures from transistor-level runs of the

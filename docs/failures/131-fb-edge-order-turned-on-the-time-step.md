@@ -4,8 +4,8 @@
 divider's delay still an XSPICE buffer after FB's adc_bridge, the four logic runs at
 tt_025C_1v80 (block parameters of a scratch signoff sim of the model bench, schematic; model)
 at largest time steps of 1, 0.5 and 0.25 ns: run s0 chose trim 44, 42 and 44 and read a cold
-lock of 17.88, 21.05 and 18.07 us; the worst cold lock of the four moved between 21.1 and
-21.7 us. The disturbance ref_early (REF half a cycle earlier, trim 84) read `locked` falling
+lock of 17.88, 21.05 and 18.07 us; the worst cold lock of the four read 21.71 us at 0.5 ns
+and 21.11 us at 0.25 ns (s2 and s1). The disturbance ref_early (REF half a cycle earlier, trim 84) read `locked` falling
 34 ns after the disturbance and a slip of -720 output degrees at 0.25 and 0.5 ns, `locked`
 high and +180 degrees at 0.1 and 1 ns.
 
