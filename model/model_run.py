@@ -94,8 +94,8 @@ LOGIC_MOFF = (+0.02, -0.02, +0.02, -0.02)
 # and the band and trim code that the logic chose in the same bench's cold lock with the same
 # MOFF (DISTURB_FROM) written to its override registers after reset (override_writes), so that
 # the logic goes from PRE to CLOSE and from its lock windows to LOCKED, INJ_EN high, without
-# a band or trim search: T_EN + T_PRE + T_LOCK + two windows of 32, 336 REF cycles (3.4 us)
-# after reset; T_DIST leaves 2.6 us more for the lock windows and the main ring.
+# a band or trim search: T_EN + T_PRE + T_LOCK + two windows of 32, about 336 REF cycles
+# after reset (INJ_EN at 3.46 us at tt); T_DIST leaves 2.5 us more for the main ring.
 #   ref_late / ref_early: REF's phase moves by -/+ half a reference cycle over half a cycle
 #     (REF frozen for half a cycle, or at twice its frequency: no glitch; every later edge
 #     comes half a cycle late or early), a ramp of phi_ref;

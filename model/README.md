@@ -124,8 +124,8 @@ delay set (1 ps, 10 ps for d_cosim).
 and MFB; its EN, CP_EN, INJ_EN, LF_PRE, BAND and MTRIM drive the model, and LOCKED is in the
 record. The register port is idle (reset values) in the logic runs; in the disturbance runs it
 writes BAND_OVR and TRIM with their override bits (0x1 <- 0x80 | band, 0xB <- 0x80 | code) at
-REF's 8th and 9th rising edges (85 and 95 ns, after the reset synchroniser has released the
-register block), each word set up from the falling edge before. The logic is built in the run
+REF's rising edges at 85 and 95 ns (after the reset synchroniser has released the register
+block), each word set up from the falling edge before. The logic is built in the run
 folder with
 Verilator through ngspice's vlnggen script (model/ugari_ctrl_cosim.vlt: lint warnings do not
 stop the build), or with Icarus where verilator is not on the PATH. Icarus runs the logic in
@@ -180,7 +180,7 @@ tuning search's VCTRL, the main ring MOFF +2 % or -2 % off, and the band and the
 that the logic chose in the same bench's cold lock with that MOFF (run s0 for +2 %, s1 for
 -2 %: model_run.DISTURB_FROM) on the logic's override registers. The logic then goes from PRE
 to CLOSE (no band search) and from its lock windows to LOCKED (no trim search): INJ_EN rises
-336 REF cycles after reset (3.46 us at tt). They run after the four logic runs, at every
+about 336 REF cycles after reset (at 3.46 us at tt). They run after the four logic runs, at every
 corner (model_run.DISTURB_CORNERS), about 5 CPU s each.
 
 | case | REF | figure (us) |

@@ -15,9 +15,9 @@ applied to a locked loop; 40.5 us left room for the slowest cold lock.
 **Fix.** A disturbance run starts from lock: the rings at their lock phases, VCTRL and C1 at
 the tuning search's VCTRL, and the band and trim code that the logic chose in the bench's own
 cold lock with the same MOFF (run s0 for +2 %, s1 for -2 %) written to its override registers
-(BAND_OVR and TRIM, bit 7) at REF's 8th and 9th edges after reset. The logic goes from PRE to
-CLOSE and from its lock windows to LOCKED without a band or trim search (INJ_EN 3.46 us after
-reset at tt), and the disturbance comes at 6 us. The register port is driven through
+(BAND_OVR and TRIM, bit 7) at REF's rising edges at 85 and 95 ns, after reset. The logic goes from PRE to
+CLOSE and from its lock windows to LOCKED without a band or trim search (INJ_EN at 3.46 us at
+tt), and the disturbance comes at 6 us. The register port is driven through
 model/ugari_ctrl_cosim.sv's input vector (19 bits). With the model's PFD in the phase domain
 (failure note 130) a disturbance run of 12 to 14 us costs about 5 CPU s, and the five run at
 every corner.
