@@ -4,12 +4,13 @@ Files:
 
 - `ring_phase.va`: a ring as a phase that integrates its frequency (Verilog-A, continuous time
   only, compiled by OpenVAF at run time into the run folder; never committed as `.osdi`).
-- `ugari_model.sp`: the behavioural loop in ngspice: two rings, divider, PFD, charge pump,
-  filter, and the control block (the logic through d_cosim, or sources set by the bench).
+- `ugari_model.sp`: the behavioural loop in ngspice: two rings, the PFD and charge pump in
+  the phase domain, filter, dividers for the logic, and the control block (the logic through
+  d_cosim, or sources set by the bench). Its header states its equations.
 - `ugari_ctrl_cosim.sv`: the wrapper that gives the logic (`rtl/ugari_ctrl.sv`) one input
-  vector and one output vector for d_cosim (Icarus, `simulation="ivlng"`), most significant
-  bit first: din = {REF, rst_n, FB, MFB, standby, iq_out}, dout = {en, cp_en, inj_en, lf_pre,
-  band[3:0], mtrim[6:0], locked, cal_fail}.
+  vector and one output vector for d_cosim, most significant bit first: din = {REF, rst_n, FB,
+  MFB, standby, iq_out, reg_we, reg_addr[3:0], reg_wdata[7:0]}, dout = {en, cp_en, inj_en,
+  lf_pre, band[3:0], mtrim[6:0], locked, cal_fail}.
 - `model_run.py`: writes the model decks with the block parameters of one corner, runs them
   and reads the lock times.
 - `loop_design.py`: the linear equations of the loop (bandwidth, phase margin, filter values).
@@ -68,32 +69,71 @@ compiled model at known offsets and starts on both sides of the unstable point, 
 rings at known trim codes, offsets MOFF and a ramp of phi_ref). THETA0 = 0 (the pulse's delay only moves
 the lock point, not the lock time).
 
-**Dividers.** FB's analog phase is sin(2 pi (f_REF t + phi_ref + theta_r / N)) while EN is
-high; an adc_bridge makes its edge and a d_buffer delays it by the measured divider delay. MFB,
-the main ring's divided clock, is made from theta_m the same way, with the same delay.
 **Reference.** REF is a pulse train (rising edges at TREF0 + k / f_REF, 1 ps edges) or, in the
-disturbance runs, a PWL of its edges: high while frac(f_REF (t - TREF0) + phi_ref) < 1/2, with
-phi_ref the same PWL as node PHR, and held low while stopped.
+disturbance and step runs, a PWL of its edges: high while frac(f_REF (t - TREF0) + phi_ref) <
+1/2, with phi_ref the same PWL as node PHR, and held low while stopped. REF's edges are the
+transient's breakpoints.
 
-**PFD.** Two D flip-flops clocked by REF and FB (data high), reset by their AND after the
-measured reset overlap. **Charge pump.** I = I_CP (UP - DN) CP_EN into VCTRL, plus the measured
-zero-offset charge Q0 once a reference cycle as a steady current Q0 f_REF while CP_EN is high.
-UP's current falls linearly to zero over the last V_SAT = 0.1 V below VDD and DN's over the
-last 0.1 V above 0 (assumed, not measured: the pump's output leaving saturation; it acts only
-where VCTRL runs to a rail, as when REF stops and the pump stays on).
+**PFD (phase domain).** The model steps at the loop's pace: no edge of FB's sets a time point.
+
+    E = f_REF (T_DIV - TREF0) - (theta_r - T_DIV DF_r) / N            (reference cycles)
+    Y = E - PB, wrapped into [-1, 1)
+
+E is REF's phase less FB's: FB's edge is the divided replica's, late by the measured divider
+delay T_DIV, over which the replica runs DF_r = f_r - FNOM off REF's grid. Y is this cycle's
+phase difference: UP is high for Y T_REF (Y > 0, REF led), DN for -Y T_REF (FB led). PB (0 or
+1) is the tristate PFD's memory of which input led, two toggle flip-flops through an XOR: at a
+rising edge of REF with |Y| at or past Y_MAX = 1 - f_REF T_RST, PB toggles and Y steps by one
+cycle to the other side. That is where an edge falls into the reset overlap T_RST (the
+measured UP width at zero offset) after the other input's and is lost: the PFD's range, and the
+sawtooth of a frequency error, whose side stays that of the input that leads. With REF
+stopped the PFD holds DN (FB's edges and none of REF's: Y is put in (-1, 0] at once, where the
+PFD stands when REF returns); with the ring stopped (EN low) it holds UP (Y in [0, 1)).
+**Charge pump.** Each cycle's charge I_CP Y T_REF, UP's while REF is high (the half cycle after
+its rising edge, where UP's pulse lies), DN's while REF is low (the half cycle before it):
+
+    I = CP_EN (I_CP 2 (max(Y, 0) REF S_UP + min(Y, 0) (1 - REF) S_DN) + Q0 f_REF)   (REF running)
+    I = CP_EN (-I_CP S_DN + Q0 f_REF)                                                 (REF stopped)
+
+into VCTRL, Q0 the measured zero-offset charge a cycle. S_UP falls linearly from 1 to 0 over the
+last V_SAT = 0.1 V below VDD and S_DN over the last 0.1 V above 0 (assumed, not measured: the
+pump's output leaving saturation; it acts only where VCTRL runs to a rail, as when REF stops
+and the pump stays on). A half cycle's charge is integrated between two breakpoints, so its
+amount does not depend on the time step; where it lies within the half cycle does (the
+transistor pump's pulse is Y T_REF wide at REF's edge: the model spreads the same charge over
+the half cycle, and the filter's R moves VCTRL by less for longer). tests/test_pfd_model.py
+runs the deck with a replica at known phase and frequency offsets and REF stopped.
 **Filter.** R from VCTRL to C1, C2 on VCTRL. LF_PRE holds C1 at the measured preset voltage
-through R_PRE (VCTRL follows through R). Every XSPICE gate and bridge has its delay set
-(1 ps, 10 ps for d_cosim, the divider and the reset overlap as measured).
+through R_PRE (VCTRL follows through R).
+
+**Dividers, for the logic.** FB = sin(2 pi phi_FB) > 0 while EN is high, with phi_FB = f_REF
+(t - T_DIV) + phi_ref + (theta_r - T_DIV DF_r) / N, the divided replica late by the divider
+delay; MFB the same from theta_m (DF_m its free-running offset: the injection's pull, at most
+the lock range, would move MFB's edge by under 3 ps over the delay and is left out). An
+adc_bridge puts each edge at the first time point past its crossing, at most a time step late.
+The logic counts FB and MFB in windows of REF cycles, and only an edge's order against REF's
+edges decides a count; since REF's edges are time points, an FB edge that precedes a REF edge
+is placed before it (REF's own event lies 2 ps after its edge, an FB edge at most 1 ps after
+the time point that saw it). With the divider's delay as an XSPICE buffer after the bridge (the
+model's earlier form) an FB crossing just before a REF edge, seen at that edge's time point,
+came out after REF's event: in lock FB's edge lies Q0 / I_CP (about 50 ps) before REF's, so
+the order turned on the time step (failure note 131). Every XSPICE gate and bridge has its
+delay set (1 ps, 10 ps for d_cosim).
 
 **Logic.** rtl/ugari_ctrl.sv runs in the model through d_cosim: clocked by REF, counting FB
 and MFB; its EN, CP_EN, INJ_EN, LF_PRE, BAND and MTRIM drive the model, and LOCKED is in the
-record. The register port is idle (reset values). The logic is built in the run folder with
+record. The register port is idle (reset values) in the logic runs; in the disturbance runs it
+writes BAND_OVR and TRIM with their override bits (0x1 <- 0x80 | band, 0xB <- 0x80 | code) at
+REF's rising edges at 85 and 95 ns (after the reset synchroniser has released the register
+block), each word set up from the falling edge before. The logic is built in the run
+folder with
 Verilator through ngspice's vlnggen script (model/ugari_ctrl_cosim.vlt: lint warnings do not
 stop the build), or with Icarus where verilator is not on the PATH. Icarus runs the logic in
 a thread of its own, and each of REF's, FB's and MFB's edges is a hand-over between the two
 threads: one logic deck of 6.5 us (tt, MOFF +2 %, scratch run) took 81.8 CPU s with the
 Icarus build and 35.8 with the Verilator build, with the same record (the rings' phases
-within 7e-5 output cycles) but for the outputs' levels before REF's first edge.
+within 7e-5 output cycles) but for the outputs' levels before REF's first edge (both with the
+model's earlier 10 ps time step).
 
 **Lock.** The replica's lock point: FB's edge, late by the divider delay, on REF's edge, moved
 by the time Q0 / I_CP in which the pump cancels its zero-offset charge (static offset). The main
@@ -123,14 +163,25 @@ point (next to the unstable point at 90 degrees, where Adler's lock time grows w
 bound). `cold_lock_us` is the worst lock time after reset, `relock_us` the worst after standby;
 a segment that does not settle prints its best reading (the error at its end, its longest
 stretch within 5 degrees) and the two figures are not printed.
-Time step at most 10 ps (an FB edge is placed within one step).
 
-**Disturbances after lock** (model_run.disturb_deck, one logic run each, no standby; the cold
-lock as above from the first starting pair, MOFF +2 % or -2 %), at the first rising edge of
-REF from 40.5 us on, each read for 6 us after the disturbance's end. They run at
-tt_025C_1v80 only (model_run.DISTURB_CORNERS): their figures gate nothing, and at every corner
-their five runs would add about 55 single-core minutes to a CI run; the model bench prints at
-ss and ff that they were not run.
+**Time step** at most 1 ns (model_run.T_MAX_STEP), with REF's edges as breakpoints: about 44
+time points a reference cycle (198k points in a logic run of 45.4 us at tt, against 4.5 million at the earlier 10 ps). At tt
+(block parameters of a signoff sim of the bench's block measurements on this tree, the same
+figures as in the run of commit f8d3d9f below) the four logic runs gave the same
+band, trim codes, cold lock (to 2 ns) and relock (to 1 ns) at 0.25 and 1 ns as the earlier
+model at 10 ps (s0 at 2 ns too); ref_early gave the same figures at 0.1, 0.25, 0.5 and 1 ns,
+and the step run's responses agreed within 1e-4 of the step at 0.1, 1 and 2 ns. A larger step
+gains nothing (2 ns: the same CPU time).
+
+**Disturbances after lock** (model_run.disturb_deck, one logic run each, no standby), at the
+first rising edge of REF from 6 us on, each read for 6 us after the disturbance's end. Each
+starts from lock, not from a cold lock: both rings at their lock phases, VCTRL and C1 at the
+tuning search's VCTRL, the main ring MOFF +2 % or -2 % off, and the band and the trim code
+that the logic chose in the same bench's cold lock with that MOFF (run s0 for +2 %, s1 for
+-2 %: model_run.DISTURB_FROM) on the logic's override registers. The logic then goes from PRE
+to CLOSE (no band search) and from its lock windows to LOCKED (no trim search): INJ_EN rises
+about 336 REF cycles after reset (at 3.46 us at tt). They run after the four logic runs, at every
+corner (model_run.DISTURB_CORNERS), about 5 CPU s each.
 
 | case | REF | figure (us) |
 |---|---|---|
@@ -169,6 +220,72 @@ recovery time. No row judges these figures.
 | MOFF | a parameter of each logic run (+2 % or -2 %), not measured |
 
 ## What was run
+
+### The model at the loop's pace (commit f8d3d9f)
+
+`signoff sim signoff/ugari.toml model --corner tt_025C_1v80 --samples 0` on commit f8d3d9f,
+2026-12-21 (block figures from transistor-level runs of the schematics, no extracted layout;
+lock times and disturbance figures from the model with those parameters; run folder
+build/signoff/model_tt/spec/model/tt_025C_1v80/). The block figures are those of the trim
+search's run below (band 7, VCTRL 0.825 V, K_VCO 211.4 MHz/V, I_CP 40.40 uA, lock range 0.875
+/ 1.25 %, trim step 0.0904 % a code).
+
+| run | MOFF | trim chosen (cancelling code) | cold lock | relock | CPU s |
+|---|---|---|---|---|---|
+| model_logic_s0 | +2 % | 42 (41.9) | 21.047 us | 1.351 us | 12.9 |
+| model_logic_s1 | -2 % | 84 (86.1) | 18.109 us | 1.379 us | 12.8 |
+| model_logic_s2 | +2 % | 44 (41.9) | 18.896 us | 1.360 us | 13.0 |
+| model_logic_s3 | -2 % | 86 (86.1) | 20.887 us | 1.352 us | 13.0 |
+
+relock_us = 1.379 and cold_lock_us = 21.05, as with the model's earlier 10 ps step (the same
+codes, the lock times within 2 ns; 211 to 216 CPU s a run then).
+
+| case, from lock (band 7 and trim on override) | recovery | locked | main ring's net move against its lock point | CPU s |
+|---|---|---|---|---|
+| ref_late (MOFF +2 %, trim 42 of s0) | 0.895 us | stayed high | 0.0 deg | 4.4 |
+| ref_early (MOFF -2 %, trim 84 of s1) | 0.862 us | stayed high | +180.0 deg (one lock period: I and IB swapped against REF) | 4.7 |
+| ref_up1 (MOFF +2 %, trim 42) | 0.697 us | stayed high | -0.5 deg | 4.5 |
+| ref_dn1 (MOFF -2 %, trim 84) | 0.696 us | stayed high | -0.5 deg | 4.6 |
+| ref_stop (MOFF +2 %, trim 42) | 1.269 us after REF's return | fell 0.050 us after REF stopped, high again 3.246 us after it | -19980.5 deg (the free-running rings' drift while REF was away; modulo 360 it is 179.5: the other lock point) | 4.8 |
+
+From lock rather than after the cold lock, and with the new PFD, the recoveries differ from
+the earlier runs' (0.869, 0.893, 0.660, 0.719 and 1.269 us) by up to 0.04 us; ref_early ends
+on the other lock point in both. The bench took 15.7 single-core CPU minutes (cpu_minutes;
+GNU time of signoff sim 944 s) and 27 minutes of wall time beside the loop bench's runs on a
+loaded machine, its block measurements 14.4 CPU minutes of it (the injection search's 16 lock
+runs the most) and the model's nine runs 1.2; in the CI run of 44a7fca the bench took 56.4
+CPU minutes at tt.
+
+The same bench at the other corners (`signoff sim ... model --corner C --samples 0` on the same
+commit, one corner a run, the two side by side; schematic blocks, model):
+
+| figure | ss_105C_1v71 | ff_n40C_1v89 |
+|---|---|---|
+| band, trim step, lock range | 10, 0.0850 % a code, -0.875 / +1.0 % | 4, 0.0888 % a code, -0.75 / +1.25 % |
+| trim chosen (cancelling), s0..s3 | 40, 88, 40, 88 (40.5, 87.5) | 42, 86, 42, 86 (41.5, 86.5) |
+| cold_lock_us / relock_us | 16.27 / 1.432 | 22.93 / 1.372 |
+| ref_late: recovery, locked, net move | 1.298 us, fell 0.047 us after it (high again 1.271 us after), -180.0 deg | 0.617 us, stayed high, 0.0 deg |
+| ref_early | 1.112 us, stayed high, +180.0 deg | 0.599 us, stayed high, +360.0 deg |
+| ref_up1 / ref_dn1 | 0.960 / 0.950 us, stayed high, -0.5 deg | 0.474 / 0.467 us, stayed high, -0.5 / -0.4 deg |
+| ref_stop (from REF's return) | 1.354 us, fell 0.049 us after REF stopped | 1.305 us, fell 0.050 us after REF stopped |
+| CPU s: a logic run / a disturbance run | 12.9-13.5 / 4.0-4.5 | 12.5-12.8 / 3.1-4.2 |
+| bench: single-core CPU minutes (cpu_minutes), wall minutes | 12.4, 8.5 | 14.4, 9.7 |
+
+The trim codes and cold lock are those of the CI run of 44a7fca at both corners (relock 1.486
+and 1.374 us there). At ss the worst relock (run s2) is 0.054 us shorter: the same run on the
+earlier model (scratch, the deck rebuilt from this run's parameters) reads 1.486 us, its
+replica sitting 1.35 degrees off its lock point before standby (FB's edge quantised to the
+10 ps step; the new model's -0.02), so that its relock's slow tail crossed 5 degrees later.
+At ss REF half a cycle late makes `locked` fall for 1.2 us and the main ring end a lock
+period back; no row judges these figures
+(signoff/pending main_slip_flag).
+
+`signoff sim signoff/ugari.toml loop --corner tt_025C_1v80 --samples 0` on the same commit
+(transistor run on the schematic, the model's step run beside it): step_err_pct = 6.60 (in the
+step's own cycle: transistors' main ring -17.9 % of the step, the model's -11.3 %; 7.5 in the
+CI run of 44a7fca), replica_step_err_pct = 8.85 (at 0.06 us), main ring settled -33.9 / -33.8 %
+(model / transistors), replica settled 107.9 / 108.0 %; the lock rows as before (main 0.040,
+replica 0.323 degrees). The model's step run took 0.17 CPU s (docs/img/agreement_tt.png).
 
 Bench `model` in `signoff run signoff/ugari.toml` (`.ci/run` on a clean clone of commit
 bb352fd, 2026-12-20; the README's named run): block figures from transistor-level runs of the
@@ -301,11 +418,14 @@ lock range) and slipped.
 
 **Model run** (model_run.step_run). The same controls held (EN, CP_EN, INJ_EN high, LF_PRE
 low, the same band), started at lock (the replica at its lock phase, the main ring at THETA0,
-VCTRL and C1 at the searched VCTRL), and the same step after 12 reference cycles. The model's
-rings are phases against REF's grid, so REF moving earlier by D output cycles is, seen from
-the moved grid, both rings moved back by D: REF keeps its grid and EN dips for 40 ps (10 ps
-edges) with F_OFF = D / 30 ps in both rings, a quarter of a reference cycle (less the divider
-delay) before REF's edge, where FB is low; the bench checks that both phases moved by D.
+VCTRL and C1 at the searched VCTRL), and the same step after 12 reference cycles: REF's phase
+phi_ref (node PHR) rises by D / N reference cycles over 40 ps, a quarter of a reference cycle
+(less the divider delay) before REF's edge 12, where REF is low, and REF's edges follow it
+(model_run.step_reference), so that edge 12 and every later one come D output cycles earlier.
+The rings are phases against REF's actual grid: both thetas fall by D there while the rings
+themselves (and FB, MFB) do not move; the bench checks that both phases moved by D. (The
+model's earlier form moved both rings back by D in a 40 ps dip of EN with REF on its grid:
+the same record, but a dip of EN now holds the PFD on its UP side.)
 
 **Comparison** (ugari_meas/agreement.py). Each ring's phase once a reference cycle against
 REF's pre-step grid: transistors, the circular mean of I's rising edges in the cycle and the
@@ -381,7 +501,16 @@ loop closes with was tried first as the step, and failed (failure note 116).
   acts at once on the main ring (the transistors' sink node takes about 12 ns at ff), and does
   not disturb the replica through the shared VBNR.
 - A REF disturbance is a phase input: the injection's lock points follow REF at once; the
-  PFD sees REF's edges as they come.
+  PFD sees REF's phase and its edges as they come.
+- The PFD and pump are phase-domain: a cycle's charge is exact, but it flows over the half
+  cycle after REF's edge (UP) or before it (DN) at 2 I_CP Y, not as the pump's pulse of width
+  Y T_REF at I_CP; the filter's R then moves VCTRL by less for longer within the cycle, and
+  while Y changes within a half cycle (a large frequency error, a jump of REF's phase) that
+  half cycle's charge follows Y as it changes. A slip of the PFD (an edge lost in the reset
+  overlap) moves its pairing at REF's edge, never inside a charge window.
+- FB's and MFB's edges for the logic lie up to one time step (1 ns) after their crossings,
+  in their order against REF's edges: a count over a window is exact, an edge's time within a
+  cycle is not (the watchdog samples REF's toggle at FB's falling edge, half a cycle away).
 - No noise; VCTRL does not droop in standby (no leakage); the rings start at once with EN.
 - The preset path is held by one resistance fitted to the cell's 1 kHz admittance; its
   settling from 0 V is faster in the model than in the cell, inside the logic's fixed preset
