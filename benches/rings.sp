@@ -17,71 +17,69 @@ Ugari rings bench: the main ring free-running under the replica's control, and i
 *   segments: at the end of each the run is stopped (`stop when time > ...`), the deck reads
 *   the taps, sets the next levels (`alter` of the sources' PWL lists, each edge in the
 *   future) and resumes. The rings run on from their settled state, so that no segment pays
-*   for a start-up (a deck of alterparam runs would restart the rings for each of its ten or
-*   more readings, each start-up about 25 ns). The run keeps its mismatch sample throughout.
+*   for a start-up. The run keeps its mismatch sample throughout; a mismatch sample (the kit's
+*   MC_MM_SWITCH = 1 in the run's header) makes steps 1 to 3 only, the nominal run all four.
+*   A precise reading reads both rings over one window [ts, tw] on a 0.1 ns grid: each ring's
+*   phase counts its rising zero crossings of P0 - N0 (linear between samples), interpolated
+*   between the two crossings around ts and the two around tw (the run goes on until both rings
+*   have crossed after tw). Reading both rings over the same window matters: a trim step moves
+*   both rings alike through the sinks' shared gate VBNR (the replica 1.6 % fast 1 ns after a
+*   step of 15 codes, relaxing with about 5 ns), which drops out of their ratio only where both
+*   are read over the same time (at tt_025C_1v80 the ratio over 2.5 ns windows lay within
+*   160 ppm of its figure 11 ns later from 3 ns after every step of the range, and within
+*   450 ppm from 2 ns; a trim step is about 900 ppm); a phase extrapolated at tw from the
+*   period before it read up to 3800 ppm off there while the rings still drift.
 *   1. Band search on the replica, VCTRL at vdd/2, counted down as in the buffers and
-*      dummy-load benches, with shorter codes: band 15
-*      from the kick to 10 ns (read over 7-10 ns), then the band code counts down, one
-*      code a segment, each read as one period of the replica's tap 0 (zero crossings of RP0 -
-*      RN0) over the segment's last 3 ns: 3 ns a code while the band above read over 1 GHz
-*      (a quarter above 800 MHz: those codes only bring the ring down, never starting it at
-*      a low band; failure note on the band search that read a ring not started at band 0),
-*      6 ns a code below (a 3 ns code's figure lags the falling ring by up to 6 %: in a run of
-*      mismatch sample 5 at tt_025C_1v80 with the stage as netlisted then, band 7 read 845 MHz
-*      after a 3 ns code at 888 MHz, and band 6 settled at 757 MHz at vdd/2). The count stops at the first code that reads under 800 MHz (or
-*      reads no period, which is slower still) or at code 0, and keeps the nearer to 800 MHz
-*      of that code and the one above. The stepped figures only rank the bands (they lag the
-*      settled ring by about 1 % when falling); a band held 6 ns that reads above the band
-*      above it refuses the run.
+*      dummy-load benches, with shorter codes: band 15 from the kick to 10 ns (read over
+*      7-10 ns), then the band code counts down, one code a segment, each read as one period
+*      of the replica's tap 0 (zero crossings of RP0 - RN0) over the segment's last 3 ns: 3 ns
+*      a code while the band above read over 1 GHz (a quarter above 800 MHz: those codes only
+*      bring the ring down, never starting it at a low band; failure note on the band search
+*      that read a ring not started at band 0), 6 ns a code below (a 3 ns code's figure lags
+*      the falling ring by up to 6 %: in a run of mismatch sample 5 at tt_025C_1v80 with the
+*      stage as netlisted then, band 7 read 845 MHz after a 3 ns code at 888 MHz, and band 6
+*      settled at 757 MHz at vdd/2). The count stops at the first code that reads under
+*      800 MHz (or reads no period, which is slower still) or at code 0, and keeps the nearer
+*      to 800 MHz of that code and the one above. The stepped figures only rank the bands;
+*      a band held 6 ns that reads above the band above it refuses the run.
 *   2. VCTRL search on the replica in that band: each point held 12 ns + 40 ns/V x its VCTRL
-*      step (14 ns for the first, after the band step), then read as 3 periods of the
-*      replica's tap 0 from its second rising crossing after the hold (the main ring likewise,
-*      3 periods of MP0 - MN0; about +-0.006 % from one reading to the next in a settled run,
-*      a tenth of a trim step). After a VCTRL step the rings settle with a tail of about 4 ns:
-*      after 0.09 V (2.4 %) at tt_025C_1v80 they read 321 ppm low at 10 ns, 69 ppm at 16 ns;
-*      a secant on points read too early takes more points (six at ff_n40C_1v89 with 9 ns).
-*      First point vdd/2, the second one step of (800 MHz - f) / (250 MHz/V) (clipped to
-*      0.3 V; about 216 MHz/V at tt_025C_1v80 and 450 at ff_n40C_1v89 near 800 MHz), then
-*      the secant of the last two points, VCTRL kept within 0.4-1.4 V (the
-*      tuning bench's control range); it ends at the first point whose replica lies within
-*      0.05 % of 800 MHz. A search that has not ended within eight points, whose frequency
-*      does not rise with VCTRL, or that stops at the end of the control range refuses the run.
+*      step (14 ns for the first, after the band step), then read over 3.75 ns (3 periods of
+*      800 MHz). After a VCTRL step the rings settle with a tail of about 4 ns: after 0.09 V
+*      (2.4 %) at tt_025C_1v80 they read 321 ppm low at 10 ns, 69 ppm at 16 ns. First point
+*      vdd/2, the second one step of (800 MHz - f) / (250 MHz/V) (clipped to 0.3 V; about 216
+*      MHz/V at tt_025C_1v80 and 450 at ff_n40C_1v89 near 800 MHz), then the secant of the
+*      last two points, VCTRL kept within 0.4-1.4 V (the tuning bench's control range); it
+*      ends at the first point whose replica lies within 0.05 % of 800 MHz; that point's
+*      replica figure is the replica's settled frequency for what follows (its band, VCTRL and
+*      code no longer change). A search that has not ended within eight points, whose
+*      frequency does not rise with VCTRL, or that stops at the end of the control range
+*      refuses the run.
 *   3. The main ring, at code 64 during the VCTRL search, runs free at the replica's VBNR and
 *      band: the reading at the search's last point is the untrimmed figure. Trim search as
 *      the logic does it on its counts: binary, MSB first, the code starting at 0; for bit 6..0
-*      the bit is set and, if the main ring then runs faster than 8 x REF (the sign of
-*      f_main / 8 - f_ref, the sign of the count difference the logic sees), cleared again.
-*      Bit 6's reading is the code-64 reading above; each later bit k is held 6 + 1.2 k ns
-*      after its code step (12 ns for bit 5, 6 ns for bit 0) and read as 3 periods of the main
-*      ring's tap 0. A trim step moves the replica as much as the main ring for several ns
-*      (through the sinks' shared gate VBNR): with a trim of 0.5/1 um a code, 6 ns after a step
-*      of 16 codes both rings read up to 0.08 % off their figures 16 ns later, about 45 ppm a
-*      code, falling with a time constant of about 2 ns; hence the holds that grow with the
-*      step (the trim's unit of 1.15/2.5 um moves more charge a code).
-*   4. The trim's range and carries: code 0, then for each carry of the segmented trim
-*      (ugari_sink: four binary bits below seven segments of 16 codes; a carry at each
-*      multiple of 16) the code below it and the carry's code, 15, 16, 31, 32, .. 111, 112 (63
-*      and 64 among them), then 127, each held 12 ns and read the same way (read at once where
-*      the code is already set). Each carry's step is read so that a trim going backwards
+*      the bit is set and, if the main ring then runs faster than 8 x REF, cleared again. The
+*      logic counts over windows of microseconds, long after a step has settled; the bench
+*      takes the main ring's settled frequency as its ratio to the replica in the reading times
+*      the replica's settled frequency (step 2), and decides on the sign of that over 8 minus
+*      f_ref. Bit 6's reading is the VCTRL search's last; each later bit is held 3 ns after its
+*      code step and read over 2.5 ns (its decision needs half a trim step, about 450 ppm).
+*      Then the final code is read over 5 ns (held 3 ns where the last bit was cleared): the
+*      row's figure, the main ring's settled frequency there against 8 x REF.
+*   4. Nominal run only: the trim's range and carries: code 0 (held 4 ns: a step of many
+*      codes), then for each carry of the segmented trim (ugari_sink: four binary bits below
+*      seven segments of 16 codes; a carry at each multiple of 16) the code below it and the
+*      carry's code, 15, 16, 31, 32, .. 111, 112 (63 and 64 among them), then 127, each held
+*      3 ns and read over 2.5 ns. Each carry's step is read so that a trim going backwards
 *      anywhere between segments shows; the steps inside the four binary bits compare 8 units
-*      with 7 at most and are not read. After code 0 every step is of 15 codes or of one: with
+*      with 7 at most and are not read. After code 0 every step is of 15 codes or of one (with
 *      the carries read after a step from 63 down to 15, the carry into 16 read about half the
-*      others' at every corner with mismatch off (a run of this deck with that order). The
-*      trim's figures are ratios of the main ring to the replica in the same reading, from
-*      which most of the shared VBNR's disturbance drops out (8 ns after a step of 63 codes of
-*      0.5/1 um the rings read 562 and 598 ppm off, their ratio 36 ppm), but not all: in a
-*      mismatch sample the ratio at code 31 of the 6-bit trim read 450 ppm apart 6 and 11.6 ns
-*      after the step. Code 64 is read again here, next to 63: the VCTRL search's reading at 64
-*      came about 100 ns earlier, and at ff_n40C_1v89 (mismatch off) its ratio lay 0.04 %
-*      above the line through 63 and 65.
-*   The final code's frequency is the reading at that code (a search reading, or the code-0
-*   reading, the first of the range's, where every bit was cleared): the binary search
-*   always reads its final code.
+*      others' at every corner with mismatch off, in a run of this deck with that order). The
+*      trim's figures are ratios of the main ring to the replica in the same reading.
 *   Output: rings.dat (the taps MP0, MN0, RP0, RN0 and the control inputs VCTRL, BAND0..3,
-*   MT0..MT6) and rings_seg.txt, one line per reading (its kind, levels, window, periods and
-*   the deck's figures and decisions). The deck prints no figure; ugari_meas.rings recomputes
-*   every reading from rings.dat, checks the band choice, the VCTRL search's end and every
-*   trim decision against the rule, and prints the figures.
+*   MT0..MT6) and rings_seg.txt, one line per reading (its kind, levels, window and the deck's
+*   figures and decisions). The deck prints no figure; ugari_meas.rings recomputes every
+*   reading from rings.dat, checks the band choice, the VCTRL search's end and every trim
+*   decision against the rule, and prints the figures.
 * Time step at most 25 ps (about 50 steps a cycle at 800 MHz), trap; crossings interpolated.
 * Supply {vdd} and the temperature come from the sign-off header of each corner.
 * ngspice's statistics (rusage) are printed at the end: the one transient is never reset, so
@@ -91,6 +89,7 @@ Ugari rings bench: the main ring free-running under the replica's control, and i
 .include $ROOT/spice/ugari_rings.spice
 
 .csparam vddc={vdd}
+.csparam mmsw={MC_MM_SWITCH}
 
 VDDA VDD 0 {vdd}
 VENS ENS 0 {vdd}
@@ -157,13 +156,15 @@ shell rm -f rings.dat rings_seg.txt
 save MP0 MN0 RP0 RN0 VCTRL BAND0 BAND1 BAND2 BAND3 MT0 MT1 MT2 MT3 MT4 MT5 MT6
 let fref = 100e6
 let ftarget = 8*fref
-* a precise reading: kp periods from the second rising crossing after its start (ngspice's
-* measure places a first crossing that lies between the first two samples after its delay on
-* the line through the next pair of samples: 1.5 ps early in a band reading of 1.5 GHz at
-* ff_n40C_1v89; the second crossing is placed exactly)
-let kp = 3
-let kpp = kp + 2
-set kppv = "$&kpp"
+* a mismatch sample (the kit's MC_MM_SWITCH = 1) reads the trim search and its final code only
+let mism = mmsw
+* the windows of a precise reading: VCTRL search 3 periods of 800 MHz, trim search and range 2,
+* final code 4; the hold after a trim step, and before the range's code 0 (a step of many codes)
+let wvc = 3/ftarget
+let wtr = 2/ftarget
+let wfin = 4/ftarget
+let htrim = 3n
+let hzero = 4n
 * the trim: bits, the replica's code (the middle), the top code
 let nbits = 7
 let cmid = 2^(nbits - 1)
@@ -176,30 +177,29 @@ let ncarry = 2^nbits/cseg - 1
 let band = 15
 let code = cmid
 let vc = vddc/2
-* phase: 0 band count-down, 1 VCTRL search, 2 trim search, 3 trim range, 4 done
+* phase: 0 band count-down, 1 VCTRL search, 2 trim search, 3 final code, 4 trim range, 5 done
 let phase = 0
 * the next segment: band, code, VCTRL, hold before the reading, reading kind (0 one period
-* over the window, 1 precise), window of a one-period reading
+* over the window, 1 precise), window (s)
 let nband = 15
 let ncode = cmid
 let nvc = vc
 let hold = 0
 let kind = 0
-let wband = 3n
-* the last figures of each ring (estimates for the next window)
-let fr_est = 0
-let fm_est = 0
+let wr = 3n
 * band search: the previous code's figure; the choice
 let fprev = 0
 let pick = -1
-* VCTRL search: points so far, the previous point
+* VCTRL search: points so far, the previous point; the replica at its last point
 let npt = 0
 let vprev = 0
 let frprev = 0
+let frset = 0
 * trim search: the bit being decided; the final code; the trim-range readings so far
 let tbit = nbits - 1
 let fcode = -1
 let nchar = 0
+echo "mode $&mism" >> rings_seg.txt
 
 * ---- band 15 from the kick until 10 ns, read over 7-10 ns ----
 stop when time > 10n
@@ -220,15 +220,13 @@ if fb eq 0
   quit 1
 end
 let fprev = fb
-let fr_est = fb
-let fm_est = fb
 let nband = 14
 let hold = 0
 if fb < 1.25*ftarget
   let hold = 3n
 end
 
-while phase < 4
+while phase < 5
 * ---- set the next segment's levels: each changed source gets a 100 ps edge from tc ----
   let tnow = time[length(time)-1]
   let tc = (ceil(tnow/0.1n) + 1)*0.1n
@@ -271,12 +269,13 @@ while phase < 4
   let band = nband
   let code = ncode
   let vc = nvc
-* ---- run to the end of the window and read it ----
-  let ts = tc + hold
+* ---- run to the end of the window and read it (window edges on a 0.1 ns grid, so that the
+* logged times are the ones read) ----
+  let ts = tc + ceil(hold/0.1n - 1e-6)*0.1n
+  let tw = ts + wr
   set tsv = "$&ts"
+  set twv = "$&tw"
   if kind eq 0
-    let tw = ts + wband
-    set twv = "$&tw"
     stop when time > $twv
     resume
     delete all
@@ -291,42 +290,93 @@ while phase < 4
     echo "band $&band $tsv $&tend $&fb" >> rings_seg.txt
     echo "rings: band search: band $&band at vdd/2 reads $&fb Hz"
   else
-* kp periods of each ring from its second rising crossing after ts; the window allows 10 %
-* below the slower ring's last figure, and is lengthened once by two periods if short
-    let fmin = fr_est
-    if fm_est < fmin
-      let fmin = fm_est
-    end
-    let tw = ts + (2 + 1.1*kp)/fmin
+* both rings over the same window [ts, tw]: each ring's phase counts its rising zero crossings
+* of P0 - N0 (linear between samples), interpolated between the two crossings around ts and
+* the two around tw; the run goes on in steps of 0.3 ns until both rings have crossed after tw
+    let tstop = tw + 0.3n
     let ntry = 0
     let ok = 0
-    while ntry < 2
-      set twv = "$&tw"
-      stop when time > $twv
+    while ntry < 12
+      set tpv = "$&tstop"
+      stop when time > $tpv
       resume
       delete all
       let dr = v(rp0) - v(rn0)
       let dm = v(mp0) - v(mn0)
-      let rd_pr = 0
-      let rd_pm = 0
-      meas tran rd_pr trig dr val=0 td=$tsv rise=2 targ dr val=0 td=$tsv rise=$kppv > /dev/null
-      meas tran rd_pm trig dm val=0 td=$tsv rise=2 targ dm val=0 td=$tsv rise=$kppv > /dev/null
+      let n = length(time)
+      let i = n - 1
+      let tlo = ts - 3n
+      while time[i] > tlo
+        let i = i - 1
+      end
+      let rj = 0
+      let rc = 0
+      let rua = 0
+      let run = 0
+      let ru1 = 0
+      let rub = 0
+      let mj = 0
+      let mc = 0
+      let mua = 0
+      let mun = 0
+      let mu1 = 0
+      let mub = 0
+      let k = i
+      while k < n - 1
+        if (dr[k] < 0) and (dr[k+1] >= 0)
+          let u = time[k] - dr[k]*(time[k+1] - time[k])/(dr[k+1] - dr[k])
+          if u <= tw
+            let rc = rc + 1
+            let ru1 = u
+            if u <= ts
+              let rj = rj + 1
+              let rua = u
+            else
+              if rc eq rj + 1
+                let run = u
+              end
+            end
+          else
+            if rub eq 0
+              let rub = u
+            end
+          end
+        end
+        if (dm[k] < 0) and (dm[k+1] >= 0)
+          let u = time[k] - dm[k]*(time[k+1] - time[k])/(dm[k+1] - dm[k])
+          if u <= tw
+            let mc = mc + 1
+            let mu1 = u
+            if u <= ts
+              let mj = mj + 1
+              let mua = u
+            else
+              if mc eq mj + 1
+                let mun = u
+              end
+            end
+          else
+            if mub eq 0
+              let mub = u
+            end
+          end
+        end
+        let k = k + 1
+      end
       let ntry = ntry + 1
-      if (rd_pr > 0) and (rd_pm > 0)
+      if (rub > 0) and (mub > 0)
         let ok = 1
-        let ntry = 2
+        let ntry = 12
       else
-        let tw = tw + 2/fmin
+        let tstop = tstop + 0.3n
       end
     end
-    if ok eq 0
-      echo "rings: error: a reading from $tsv s holds fewer than $&kpp rising crossings of a ring's tap 0: a ring has stopped or runs far slower than expected"
+    if (ok eq 0) or (rj < 1) or (mj < 1) or (rc < rj + 1) or (mc < mj + 1)
+      echo "rings: error: the reading over $tsv - $twv s lacks a rising crossing of a ring's tap 0 within 3 ns before it, inside it or within 3.6 ns after it: a ring has stopped or runs far slower than expected"
       quit 1
     end
-    let fr = kp/rd_pr
-    let fm = kp/rd_pm
-    let fr_est = fr
-    let fm_est = fm
+    let fr = ((rc - rj) + (tw - ru1)/(rub - ru1) - (ts - rua)/(run - rua))/(tw - ts)
+    let fm = ((mc - mj) + (tw - mu1)/(mub - mu1) - (ts - mua)/(mun - mua))/(tw - ts)
   end
 * ---- the phase's decision and the next segment ----
   if phase eq 0
@@ -365,7 +415,6 @@ while phase < 4
         let hold = 3n
       end
       let fprev = fb
-      let fr_est = fb
     else
       echo "pick $&pick" >> rings_seg.txt
       echo "rings: band search: band $&pick kept (nearest 800 MHz of the codes read)"
@@ -373,24 +422,18 @@ while phase < 4
       let nband = pick
       let hold = 14n
       let kind = 1
-      let fr_est = fb
-      if fprev > fb
-        let fr_est = fprev
-      end
-      if fr_est < ftarget
-        let fr_est = ftarget
-      end
-      let fm_est = 0.95*fr_est
+      let wr = wvc
     end
   else
     if phase eq 1
 * VCTRL search on the replica
       let npt = npt + 1
-      echo "vctrl $&npt $&band $&code $&vc $tsv $&kp $&fr $&fm" >> rings_seg.txt
+      echo "vctrl $&npt $&band $&code $&vc $tsv $twv $&fr $&fm" >> rings_seg.txt
       echo "rings: VCTRL search: point $&npt at $&vc V: replica $&fr Hz, main ring $&fm Hz (code $&code)"
       let err = fr/ftarget - 1
       if abs(err) <= 5e-4
         let phase = 2
+        let frset = fr
       else
         if npt >= 8
           echo "rings: error: VCTRL search: the replica is not within 0.05 % of 800 MHz after 8 points"
@@ -431,61 +474,77 @@ while phase < 4
       end
     end
     if phase eq 2
-* trim search on the main ring: bit tbit was set for this reading; cleared where faster
+* trim search on the main ring: bit tbit was set for this reading; cleared where the main ring
+* runs faster than 8 x REF. Its settled frequency is taken as its ratio to the replica in this
+* window times the replica's figure at the VCTRL search's last point (the replica's inputs do
+* not change here; what a trim step moves in both rings through VBNR drops out of the ratio)
+      let fmset = fm*frset/fr
       let keep = 1
-      if fm/8 > fref
+      if fmset/8 > fref
         let keep = 0
       end
-      echo "trim $&tbit $&band $&code $&vc $tsv $&kp $&fr $&fm $&keep" >> rings_seg.txt
+      echo "trim $&tbit $&band $&code $&vc $tsv $twv $&fr $&fm $&keep" >> rings_seg.txt
       if keep eq 1
-        echo "rings: trim search: bit $&tbit, code $&code: main ring $&fm Hz, not faster than 8 x REF: the bit is kept"
+        echo "rings: trim search: bit $&tbit, code $&code: main ring $&fmset Hz settled, not faster than 8 x REF: the bit is kept"
         let ncode = code
       else
-        echo "rings: trim search: bit $&tbit, code $&code: main ring $&fm Hz, faster than 8 x REF: the bit is cleared"
+        echo "rings: trim search: bit $&tbit, code $&code: main ring $&fmset Hz settled, faster than 8 x REF: the bit is cleared"
         let ncode = code - 2^tbit
       end
       if tbit > 0
         let tbit = tbit - 1
         let ncode = ncode + 2^tbit
-        let hold = 6n + tbit*1.2n
+        let hold = htrim
+        let wr = wtr
       else
         let fcode = ncode
         echo "final $&fcode" >> rings_seg.txt
         echo "rings: trim search: final code $&fcode"
         let phase = 3
-* the range's codes: 0, then each carry of the segmented trim (the code one below each
-* multiple of the segment, 16, and that multiple: 15, 16, 31, 32, .. 111, 112, cmid - 1 and
-* cmid among them), then ctop: every step after the first is of 15 codes or of one (a step of
-* many codes disturbs the shared VBNR for longer; in a run with the carries read after a step
-* from code 63 to 15, the carry into 16 read half the others' at every corner with mismatch
-* off); 0 is read at once where the search ended there
-        let ncode = 0
-        let hold = 12n
+        let hold = htrim
         if ncode eq code
           let hold = 0
         end
+        let wr = wfin
       end
     else
       if phase eq 3
+* the final code's reading, from which the row's figure comes
+        echo "fin $&band $&code $&vc $tsv $twv $&fr $&fm" >> rings_seg.txt
+        let fmset = fm*frset/fr
+        echo "rings: final code $&code: main ring $&fmset Hz settled"
+        let phase = 5
+        if mism eq 0
+* the range's codes: 0, then each carry of the segmented trim (the code one below each
+* multiple of the segment, 16, and that multiple: 15, 16, 31, 32, .. 111, 112, cmid - 1 and
+* cmid among them), then ctop: every step after the first is of 15 codes or of one
+          let phase = 4
+          let ncode = 0
+          let hold = hzero
+          if ncode eq code
+            let hold = 0
+          end
+          let wr = wtr
+        end
+      else
+        if phase eq 4
 * the trim's range and steps
-        echo "char $&band $&code $&vc $tsv $&kp $&fr $&fm" >> rings_seg.txt
-        echo "rings: trim range: code $&code: main ring $&fm Hz, replica $&fr Hz"
-        let nchar = nchar + 1
+          echo "char $&band $&code $&vc $tsv $twv $&fr $&fm" >> rings_seg.txt
+          echo "rings: trim range: code $&code: main ring $&fm Hz, replica $&fr Hz"
+          let nchar = nchar + 1
 * the next code: reading nchar + 1 of the sequence (nchar readings made: 0 and nchar - 1 codes
 * of the carries)
-        let ichar = nchar - 1
-        if ichar < 2*ncarry
-          let ncode = cseg*(floor(ichar/2) + 1) - 1 + (ichar - 2*floor(ichar/2))
-        end
-        if ichar eq 2*ncarry
-          let ncode = ctop
-        end
-        if nchar eq 2*ncarry + 2
-          let phase = 4
-        end
-        let hold = 12n
-        if ncode eq code
-          let hold = 0
+          let ichar = nchar - 1
+          if ichar < 2*ncarry
+            let ncode = cseg*(floor(ichar/2) + 1) - 1 + (ichar - 2*floor(ichar/2))
+          end
+          if ichar eq 2*ncarry
+            let ncode = ctop
+          end
+          if nchar eq 2*ncarry + 2
+            let phase = 5
+          end
+          let hold = htrim
         end
       end
     end

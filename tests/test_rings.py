@@ -1,11 +1,14 @@
 """ugari_meas.rings: synthetic records of the rings deck (band count-down, VCTRL search, trim
-search, trim range) with known frequencies, in a tmp folder. Known answers for a main ring
+search, the final code's reading, the trim range in the nominal run) with known frequencies, in a
+tmp folder. Known answers for a main ring
 slower and faster than 8 x REF (the sign of untrimmed_err_pct and the two ways of the search),
 one faster at every code (final code 0, read from the range's code-0 reading), for the 7-bit
 trim and a 6-bit one; the band kept
 from above and from below 800 MHz; the reading's edge and period count; and a missing or
 garbled input, a decision against the rule, a figure the waveform does not give and inputs not
-at their logged levels, which must fail."""
+at their logged levels, which must fail; a mismatch sample (mode 1) without the range, and the
+range where it does not belong or missing where it does, which must fail; the reading over one
+window for both rings (interpolated at its start, extrapolated at its end)."""
 import numpy as np
 import pytest
 
@@ -83,17 +86,24 @@ def range_order(bits):
     return [0] + [c for k in carries for c in (k - 1, k)] + [top]
 
 
+HOLD = 3e-9                              # the synthetic deck's hold before a precise reading
+W_VCTRL, W_TRIM, W_FIN = 3.75e-9, 2.5e-9, 5e-9
+
+
 def deck(offset, band_f=BAND_F, flip_bit=None, pick_shift=0, log_scale=1.0, main_dev=None,
-         rep_dev=None, bits=BITS, early=0.0):
+         rep_dev=None, bits=BITS, early=0.0, mode=0):
     """A record as the deck makes it: count-down from band 15 (3 ns a code above 1 GHz, 6 ns
     below, read over each code's last 3 ns) to the first code under 800 MHz, the nearer band,
     a VCTRL search of three points (0.9 V, 0.95 V, V_FINAL), the trim search by the rule on
-    the known main-ring frequencies, then the range's codes (range_order: 0, each carry of the
-    segmented trim and the code below it, then the top code T). flip_bit: the deck decides that bit
-    against the rule; pick_shift: the deck keeps a band that many codes off; log_scale: the
-    deck logs its main-ring figures scaled by that; main_dev, rep_dev: {code: share of 800 MHz}
-    added to the main ring and the replica in the trim readings at that code; early: a share of
-    800 MHz added to the main ring in the VCTRL search's readings alone (a slow drift)."""
+    the known main-ring frequencies (the main ring's settled frequency: its ratio to the replica
+    in the reading times the replica at the last VCTRL point), the final code's reading, then,
+    in mode 0, the range's codes (range_order: 0, each carry of the segmented trim and the code
+    below it, then the top code T). Each precise reading starts HOLD into its segment. flip_bit:
+    the deck decides that bit against the rule; pick_shift: the deck keeps a band that many
+    codes off; log_scale: the deck logs its main-ring figures scaled by that; main_dev, rep_dev:
+    {code: share of 800 MHz} added to the main ring and the replica in the trim readings at
+    that code (search, final and range); early: a share of 800 MHz added to the main ring in the
+    VCTRL search's readings alone (a slow drift); mode: 1 for a mismatch sample (no range)."""
     main_dev = main_dev or {}
     rep_dev = rep_dev or {}
     mid, top = 1 << (bits - 1), (1 << bits) - 1
@@ -102,6 +112,7 @@ def deck(offset, band_f=BAND_F, flip_bit=None, pick_shift=0, log_scale=1.0, main
         return main_f(code, offset, vc, bits) + F_T * main_dev.get(code, 0.0)
 
     rec = Record(bits)
+    rec.lines.append(f"mode {mode}")
     prev = None
     band = 15
     while True:
@@ -121,33 +132,38 @@ def deck(offset, band_f=BAND_F, flip_bit=None, pick_shift=0, log_scale=1.0, main
     else:
         pick = band
     rec.lines.append(f"pick {pick + pick_shift}")
-    hold = 3e-9
 
-    def reading(code, vc, length=10e-9, drift=0.0):
-        fr, fm = replica_f(vc) + F_T * rep_dev.get(code, 0.0), fm_true(code, vc) + F_T * drift
+    def reading(code, vc, window, length=10e-9, drift=0.0, vctrl=False):
+        dev = 0.0 if vctrl else rep_dev.get(code, 0.0)
+        fr = replica_f(vc) + F_T * dev
+        fm = fm_true(code, vc) + F_T * drift
         t0 = rec.segment(length, fr, fm, pick, code, vc)
-        return t0 + hold, fr, fm * log_scale
+        ts = t0 + HOLD
+        return ts, ts + window, fr, fm
 
     for n, vc in enumerate((0.9, 0.95, V_FINAL), 1):
-        ts, fr, fm = reading(mid, vc, 14e-9, early)
-        rec.lines.append(f"vctrl {n} {pick} {mid} {vc:.9g} {ts:.6e} 3 {fr:.7e} {fm:.7e}")
+        ts, tw, fr, fm = reading(mid, vc, W_VCTRL, 14e-9, early, vctrl=True)
+        rec.lines.append(f"vctrl {n} {pick} {mid} {vc:.9g} {ts:.6e} {tw:.6e} {fr:.7e} {fm * log_scale:.7e}")
+    f_set = fr
     prefix = 0
     for bit in range(bits - 1, -1, -1):
         code = prefix | (1 << bit)
-        if bit == bits - 1:
-            fr, fm = replica_f(V_FINAL), (fm_true(mid) + F_T * early) * log_scale
-        else:
-            ts, fr, fm = reading(code, V_FINAL)
-        keep = int(not (fm_true(code) + (F_T * early if bit == bits - 1 else 0.0)) / 8 > 100e6)
+        if bit != bits - 1:
+            ts, tw, fr, fm = reading(code, V_FINAL, W_TRIM)
+        keep = int(not fm * f_set / fr / 8 > 100e6)
         if bit == flip_bit:
             keep = 1 - keep
-        rec.lines.append(f"trim {bit} {pick} {code} {V_FINAL:.9g} {ts:.6e} 3 {fr:.7e} {fm:.7e} {keep}")
+        rec.lines.append(f"trim {bit} {pick} {code} {V_FINAL:.9g} {ts:.6e} {tw:.6e} {fr:.7e} "
+                         f"{fm * log_scale:.7e} {keep}")
         if keep:
             prefix = code
     rec.lines.append(f"final {prefix}")
-    for c in range_order(bits):
-        ts, fr, fm = reading(c, V_FINAL)
-        rec.lines.append(f"char {pick} {c} {V_FINAL:.9g} {ts:.6e} 3 {fr:.7e} {fm:.7e}")
+    ts, tw, fr, fm = reading(prefix, V_FINAL, W_FIN)
+    rec.lines.append(f"fin {pick} {prefix} {V_FINAL:.9g} {ts:.6e} {tw:.6e} {fr:.7e} {fm * log_scale:.7e}")
+    if mode == 0:
+        for c in range_order(bits):
+            ts, tw, fr, fm = reading(c, V_FINAL, W_TRIM)
+            rec.lines.append(f"char {pick} {c} {V_FINAL:.9g} {ts:.6e} {tw:.6e} {fr:.7e} {fm * log_scale:.7e}")
     rec.segment(2e-9, replica_f(V_FINAL), fm_true(0), pick, 0, V_FINAL)
     rec.lines.append(f"end {rec.t:.6e}")
     return rec, prefix
@@ -229,12 +245,25 @@ def test_the_least_one_code_step_wherever_it_lies(tmp_path, where):
     assert msb == pytest.approx(share / (2 if where == 63 else 1), rel=2e-3)
 
 
-@pytest.mark.parametrize("devs", [{96: 2e-4, 72: -5e-4}, {96: -5e-4, 72: 2e-4}])
-def test_the_replica_worst_over_the_trim_readings_in_both_orders(tmp_path, devs):
-    rec, _ = deck(-0.0093, rep_dev=devs)
+def test_a_disturbance_both_rings_share_does_not_move_a_decision(tmp_path):
+    # at bit 0 (code 79) the main ring lies 0.03 % under 800 MHz: the bit stays. Both rings
+    # 0.2 % fast in that reading (VBNR still moving after the step): its settled frequency, the
+    # ratio times the replica's figure at the last VCTRL point, is unchanged and the bit stays
+    share = 1 - 0.0093 + 15 * STEP                # f_main(79) / 800 MHz
+    rec, final = deck(-0.0093, main_dev={79: 2e-3 * share}, rep_dev={79: 2e-3})
+    assert final == 79
     out = run(tmp_path, rec)
-    assert out["replica_err_max_pct"] == pytest.approx(0.05, abs=1e-4)
-    assert out["replica_err_pct"] == pytest.approx(0.0, abs=1e-4)   # at the final code, 79
+    assert out["trim_code"] == 79
+    assert out["free_run_err_pct"] == pytest.approx(100 * (1 - share), abs=2e-4)
+    # the main ring alone 0.2 % fast there: faster than 8 x REF, the bit is cleared
+    rec, final = deck(-0.0093, main_dev={79: 2e-3 * share})
+    assert final == 78
+    assert run(tmp_path, rec)["trim_code"] == 78
+    # a deck that decided on the raw figure under the shared disturbance (bit 0 cleared) fails
+    rec, final = deck(-0.0093, main_dev={79: 2e-3 * share}, rep_dev={79: 2e-3}, flip_bit=0)
+    assert final == 78
+    with pytest.raises(MeasureError, match="bit 0 at code 79.*against the rule"):
+        run(tmp_path, rec)
 
 
 def test_the_trim_figures_drop_what_both_rings_share(tmp_path):
@@ -371,19 +400,71 @@ def test_inputs_not_at_their_logged_code_fail(tmp_path):
         run(tmp_path, rec, data_edit=stuck_bit)
 
 
-def test_the_reading_starts_on_a_rising_edge_and_counts_whole_periods():
-    f = 800e6
-    t = np.arange(0, 20e-9, DT)
-    d = -np.sin(2 * np.pi * f * t)               # falls through 0 at 0, rises at half a period
-    got, first, last = rings.period_frequency(t, d, 0.1e-9, 4)
-    assert got == pytest.approx(f, rel=1e-6)
-    # the second rising crossing after the start, then four whole periods
-    assert first == pytest.approx(1.5 / f, abs=1e-13)
-    assert last == pytest.approx(5.5 / f, abs=1e-13)
-    assert rings.one_period(t, d, 0.1e-9, 3e-9) == pytest.approx(f, rel=1e-6)
-    assert rings.one_period(t, d, 0.1e-9, 1.5e-9) == 0.0
-    with pytest.raises(MeasureError, match="rising crossings"):
-        rings.period_frequency(t, d, 15e-9, 3)
+def test_the_window_reading_interpolates_the_phase_at_both_ends():
+    # 800 MHz until 10 ns, then 400 MHz (half): a window inside each reads its own frequency,
+    # whatever fraction of a period its edges cut
+    t = np.arange(0, 30e-9, DT)
+    f = np.where(t < 10e-9, 800e6, 400e6)
+    phase = 2 * np.pi * np.concatenate([[0.0], np.cumsum(f[:-1]) * DT])
+    d = np.sin(phase - 0.3)
+    for ts in (1.03e-9, 1.6e-9, 2.21e-9):
+        got, first, last = rings.window_frequency(t, d, ts, ts + 2.5e-9)
+        assert got == pytest.approx(800e6, rel=2e-5)
+        assert first <= ts and ts - first < 1.25e-9 and last > ts + 2.5e-9
+    got, _, _ = rings.window_frequency(t, d, 14.2e-9, 19.2e-9)
+    assert got == pytest.approx(400e6, rel=2e-5)
+    # a window whose crossing after tw lies in the slow part: the phase at tw is interpolated
+    # between the crossings around it, not carried on from the period before
+    up = rings.crossings(t, d, 0.0, rising=True)
+    k = int(np.searchsorted(up, 10e-9))          # the first crossing after the change
+    tw = up[k - 1] + 0.5 * (up[k] - up[k - 1])
+    got, _, _ = rings.window_frequency(t, d, tw - 2.5e-9, tw)
+    cycles = (k - 1 + 0.5) - np.interp(tw - 2.5e-9, up, np.arange(up.size))
+    assert got == pytest.approx(cycles / 2.5e-9, rel=1e-9)
+    assert got < 800e6 * (1 - 0.005)            # a phase carried on from the period before reads 800
+    # no crossing after tw, none inside the window, none within 3 ns before ts: refused
+    with pytest.raises(MeasureError, match="lacks a rising crossing"):
+        rings.window_frequency(t, d, 28.5e-9, t[-1] - 1e-12)
+    flat = np.where(t < 5e-9, d, -1.0)
+    with pytest.raises(MeasureError, match="lacks a rising crossing"):
+        rings.window_frequency(t, flat, 10e-9, 12.5e-9)
+    with pytest.raises(MeasureError, match="does not move on"):
+        rings.window_frequency(t, d, 2e-9, 2e-9)
+
+
+def test_a_mismatch_sample_reads_no_range_and_prints_none(tmp_path):
+    rec, final = deck(-0.0093, mode=1)
+    assert final == 79 and not [line for line in rec.lines if line.startswith("char")]
+    out = run(tmp_path, rec)
+    want = expected(-0.0093, 79)
+    for name in ("untrimmed_err_pct", "trim_code", "free_run_err_pct", "f_main_mhz"):
+        assert out[name] == pytest.approx(want[name], abs=2e-4), name
+    assert not [name for name in out if name.startswith("trim_") and name != "trim_code"
+                and name != "trim_bits"]
+    # the range in a mismatch sample, or none in the nominal run, fails
+    rec, _ = deck(-0.0093, mode=0)
+    rec.write(tmp_path, seg_lines=lambda lines: ["mode 1"] + lines[1:])
+    rows = rings.read_segments(tmp_path / rings.SEGMENTS)
+    data = rings.read_columns(tmp_path / rings.DATA, rings.columns(rings.trim_bits(rows)))
+    with pytest.raises(MeasureError, match="mismatch sample"):
+        rings.figures(data, rows)
+    rec, _ = deck(-0.0093, mode=1)
+    rec.write(tmp_path, seg_lines=lambda lines: ["mode 0"] + lines[1:])
+    rows = rings.read_segments(tmp_path / rings.SEGMENTS)
+    data = rings.read_columns(tmp_path / rings.DATA, rings.columns(rings.trim_bits(rows)))
+    with pytest.raises(MeasureError, match="trim range: codes"):
+        rings.figures(data, rows)
+
+
+def test_the_final_code_must_be_read(tmp_path):
+    rec, _ = deck(-0.0093, mode=1)
+    for edit, message in ((lambda ls: [x for x in ls if not x.startswith("fin ")], "readings at the final code"),
+                          (lambda ls: [x.replace("fin 7 79 ", "fin 7 78 ") for x in ls], "code")):
+        rec.write(tmp_path, seg_lines=edit)
+        rows = rings.read_segments(tmp_path / rings.SEGMENTS)
+        data = rings.read_columns(tmp_path / rings.DATA, rings.columns(rings.trim_bits(rows)))
+        with pytest.raises(MeasureError, match=message):
+            rings.figures(data, rows)
 
 
 def test_main_prints_and_fails_on_missing_or_garbled_files(tmp_path, monkeypatch, capsys):
@@ -405,7 +486,9 @@ def test_main_prints_and_fails_on_missing_or_garbled_files(tmp_path, monkeypatch
                          (text + "what 1 2\n", "unknown line"),
                          (text.replace("pick 7", "pick"), "fields"),
                          (text.replace("pick 7", "pick 7.5"), "whole number"),
-                         (text.rsplit("end", 1)[0], "no end line")):
+                         (text.rsplit("end", 1)[0], "no end line"),
+                         (text.replace("mode 0\n", ""), "mode line"),
+                         (text.replace("mode 0", "mode 2"), "mode 2")):
         (tmp_path / rings.SEGMENTS).write_text(bad)
         assert rings.main() == 1
         assert message in capsys.readouterr().err

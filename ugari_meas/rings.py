@@ -2,51 +2,57 @@
 the bench `rings`).
 
 The deck benches/rings.sp runs both rings of ugari_rings in one transient of segments (band
-search on the replica, VCTRL search on the replica, the main ring's binary trim search, then
-the trim's range) and writes:
+search on the replica, VCTRL search on the replica, the main ring's binary trim search and a
+reading at its final code, then, in the nominal run only, the trim's range) and writes:
 
   rings.dat      MP0, MN0, RP0, RN0 (tap 0 of the main ring and the replica), VCTRL, BAND0..3
                  and MT0..MT(n-1) (the control inputs after their source resistors; n trim
                  bits, n taken from the log's first trim line, bit n - 1)
   rings_seg.txt  one line per reading:
+                   mode  MM                        0: the nominal run (the range is read),
+                                                   1: a mismatch sample (it is not)
                    band  BAND TS TW F              band count-down: one period of the replica
                                                    over [TS, TW], TW the run's end then
                                                    (F = 0: no period)
                    pick  BAND                      the band kept
-                   vctrl N BAND CODE VC TS K FR FM VCTRL search point N
-                   trim  BIT BAND CODE VC TS K FR FM KEEP
+                   vctrl N BAND CODE VC TS TW FR FM
+                                                   VCTRL search point N
+                   trim  BIT BAND CODE VC TS TW FR FM KEEP
                                                    trim search: BIT set, code CODE; KEEP 1 where
                                                    the bit stays, 0 where it was cleared
                    final CODE                      the trim search's final code
-                   char  BAND CODE VC TS K FR FM   the trim's range and carries: range_codes()
+                   fin   BAND CODE VC TS TW FR FM  the reading at the final code
+                   char  BAND CODE VC TS TW FR FM  the trim's range and carries: range_codes()
                                                    (0, each segment carry c - 1, c for c a
                                                    multiple of SEGMENT below 2^n, then T)
                    end   T                         the run reached its end at T
-                 (FR, FM: the replica's and the main ring's frequency, K periods from the
-                 second rising zero crossing of tap 0 after TS; Hz, V, s; M = 2^(n-1) the
-                 replica's code, T = 2^n - 1 the top code)
+                 (FR, FM: the replica's and the main ring's frequency over the window [TS, TW],
+                 window_frequency; Hz, V, s; M = 2^(n-1) the replica's code, T = 2^n - 1 the
+                 top code)
 
 This module recomputes every reading from rings.dat (rising zero crossings of P0 - N0,
 interpolated), checks that the deck read what it logged (each frequency within 5 ppm, 0.1 % for
-the band search's one-period figures, the
-control inputs at the logged band, code and VCTRL over each window), that the band kept is the
-nearer to 800 MHz of the last two codes of a count-down that fell with the code (where a code
-was held 6 ns: below 1 GHz), that the VCTRL
-search ended at its first point within 0.05 % of 800 MHz, and that every trim decision follows
-the rule (bit k set; cleared where f_main / 8 - f_ref > 0), and prints, as `name = number`
-(M the replica's code, T the top code):
+the band search's one-period figures, the control inputs at the logged band, code and VCTRL over
+each window), that the band kept is the nearer to 800 MHz of the last two codes of a count-down
+that fell with the code (where a code was held 6 ns: below 1 GHz), that the VCTRL search ended at
+its first point within 0.05 % of 800 MHz, that every trim decision follows the rule (bit k set;
+cleared where the main ring's settled frequency f_main f_R / f_replica over 8 exceeds f_ref, f_R
+the replica at the VCTRL search's last point), that the final code is read, and that the range is
+read in the nominal run and only there, and prints, as `name = number` (M the replica's code, T
+the top code):
 
   band, vctrl_v           the replica's band and VCTRL
-  f_replica_mhz           the replica at the VCTRL search's last point
+  f_replica_mhz           f_R, the replica at the VCTRL search's last point (its settled
+                          frequency: its inputs do not change after it)
   trim_bits               n
   untrimmed_err_pct       100 (f_main / (8 f_ref) - 1) at code M (the replica's code), signed
   main_replica_pct        100 (f_main / f_replica - 1) in that reading: the rings' own mismatch
   trim_code               the final code
-  f_main_mhz              the main ring at the final code
-  free_run_err_pct        100 |f_main / (8 f_ref) - 1| at the final code (row main_free_run)
-  replica_err_pct         100 |f_replica / (8 f_ref) - 1| in that same reading
-  replica_err_max_pct     the largest of those over the trim search's readings (the
-                          replica must stay put while the main ring's trim moves)
+  f_main_mhz              the main ring's settled frequency at the final code, from the reading
+                          there: f_main f_R / f_replica
+  free_run_err_pct        100 |f_main_mhz / (8 f_ref) - 1| (rows main_free_run and _mismatch)
+  replica_err_pct         100 |f_R / (8 f_ref) - 1|
+and in the nominal run only (from the range's readings; a mismatch sample does not read them):
   trim_low_pct, trim_high_pct   100 (f(0) / f(M) - 1), 100 (f(T) / f(M) - 1), f(M) the range's
   trim_step_pct           100 (f(T) - f(0)) / T / f(M), the mean step
   trim_msb_step_pct       100 (f(M) - f(M - 1)) / f(M), the carry step into the replica's code
@@ -88,15 +94,18 @@ VCTRL_LEVEL_V = 2e-3       # VCTRL at its logged level over a window
 SLOW_BELOW = 1.25          # the count-down holds a code 6 ns below 1.25 x 800 MHz, else 3 ns
 MAX_BITS = 10
 SEGMENT = 16               # ugari_sink: four binary bits below equal segments of 16 codes
+LOOK_BACK = 3e-9           # a precise reading needs a rising crossing this close before its start
 
 # fields after the kind, and the kind's converters
 FIELDS = {
+    "mode": (int,),
     "band": (int, float, float, float),
     "pick": (int,),
-    "vctrl": (int, int, int, float, float, int, float, float),
-    "trim": (int, int, int, float, float, int, float, float, int),
+    "vctrl": (int, int, int, float, float, float, float, float),
+    "trim": (int, int, int, float, float, float, float, float, int),
     "final": (int,),
-    "char": (int, int, float, float, int, float, float),
+    "fin": (int, int, float, float, float, float, float),
+    "char": (int, int, float, float, float, float, float),
     "end": (float,),
 }
 
@@ -143,6 +152,10 @@ def read_segments(path):
             out.append((kind, values))
     if not out:
         raise MeasureError(f"{path}: empty")
+    if out[0][0] != "mode" or [kind for kind, _ in out].count("mode") != 1:
+        raise MeasureError(f"{path}: the log does not start with its one mode line")
+    if out[0][1][0] not in (0, 1):
+        raise MeasureError(f"{path}: mode {out[0][1][0]}, not 0 (nominal) or 1 (mismatch sample)")
     if out[-1][0] != "end":
         raise MeasureError(f"{path}: no end line: the deck did not reach its end")
     return out
@@ -159,19 +172,6 @@ def rising_after(t, d, ts, t_end=None):
     if np.count_nonzero(sel) < 2:
         return np.array([])
     return crossings(t[sel], d[sel], 0.0, rising=True)
-
-
-def period_frequency(t, d, ts, k):
-    """Frequency (Hz) of d over k periods from its second rising zero crossing after ts (the
-    deck's reading: ngspice's measure places a first crossing that lies between the first two
-    samples after its delay by the next pair of samples, so the deck starts at the second);
-    also the first and last crossing's times."""
-    if k < 1:
-        raise MeasureError("a reading needs one period or more")
-    up = rising_after(t, d, ts)
-    if up.size < k + 2:
-        raise MeasureError(f"fewer than {k + 2} rising crossings after {ts * 1e9:.2f} ns")
-    return float(k / (up[k + 1] - up[1])), float(up[1]), float(up[k + 1])
 
 
 def first_rise_as_ngspice(t, d, ts, t_end=None):
@@ -250,24 +250,48 @@ def levels(data, t0, t1, high):
     return band, trim, float(vc.min()), float(vc.max())
 
 
-class Reading:
-    """One precise reading of both rings, recomputed from the waveforms and checked against
-    the deck's line."""
+def window_frequency(t, d, ts, tw, up=None):
+    """The deck's precise reading: the frequency (Hz) of d over the window [ts, tw], and the
+    first and last rising crossing it uses. The phase counts the rising zero crossings u_1,
+    u_2, .. of d (linear between samples) and is interpolated between the two crossings around
+    ts (the one before it no more than LOOK_BACK earlier) and between the two around tw.
+    up: the crossings of d, where already known."""
+    if not tw > ts:
+        raise MeasureError(f"a reading window [{ts * 1e9:.3f}, {tw * 1e9:.3f}] ns that does not move on")
+    if up is None:
+        up = crossings(t, d, 0.0, rising=True)
+    j = int(np.searchsorted(up, ts, side="right")) - 1       # last crossing <= ts
+    m = int(np.searchsorted(up, tw, side="right")) - 1       # last crossing <= tw
+    if j < 0 or up[j] < ts - LOOK_BACK or m < j + 1 or m + 1 >= up.size:
+        raise MeasureError(f"the window [{ts * 1e9:.3f}, {tw * 1e9:.3f}] ns lacks a rising crossing "
+                           "just before it, inside it or after it: a ring has stopped")
+    phase_ts = j + (ts - up[j]) / (up[j + 1] - up[j])
+    phase_tw = m + (tw - up[m]) / (up[m + 1] - up[m])
+    return float((phase_tw - phase_ts) / (tw - ts)), float(up[j]), float(up[m + 1])
 
-    def __init__(self, data, high, kind, band, code, vc, ts, k, fr_deck, fm_deck):
-        self.kind, self.band, self.code, self.vc, self.ts, self.k = kind, band, code, vc, ts, k
+
+class Reading:
+    """One precise reading of both rings over the same window, recomputed from the waveforms
+    and checked against the deck's line."""
+
+    def __init__(self, data, high, kind, band, code, vc, ts, tw, fr_deck, fm_deck):
+        self.kind, self.band, self.code, self.vc, self.ts, self.tw = kind, band, code, vc, ts, tw
         t = data["t"]
-        self.fr, r0, r1 = period_frequency(t, data["rp0"] - data["rn0"], ts, k)
-        self.fm, m0, m1 = period_frequency(t, data["mp0"] - data["mn0"], ts, k)
+        self.fr, r0, r1 = window_frequency(t, None, ts, tw, data["up_r"])
+        self.fm, m0, m1 = window_frequency(t, None, ts, tw, data["up_m"])
         where = f"{kind} reading at {ts * 1e9:.2f} ns"
         agree(f"{where}, replica", fr_deck, self.fr)
         agree(f"{where}, main ring", fm_deck, self.fm)
-        got_band, got_code, vmin, vmax = levels(data, ts, max(r1, m1), high)
+        got_band, got_code, vmin, vmax = levels(data, min(r0, m0), max(r1, m1), high)
         if got_band != band or got_code != code:
             raise MeasureError(f"{where}: the inputs read band {got_band} and code {got_code}, "
                                f"the deck logged band {band} and code {code}")
         if vmin < vc - VCTRL_LEVEL_V or vmax > vc + VCTRL_LEVEL_V:
             raise MeasureError(f"{where}: VCTRL lies at {vmin:.4f}-{vmax:.4f} V, the deck logged {vc:.4f} V")
+
+    @property
+    def ratio(self):
+        return self.fm / self.fr
 
 
 def err_pct(f):
@@ -322,9 +346,10 @@ def check_band_search(data, rows):
     return expect, freqs
 
 
-def trim_path(readings, n):
+def trim_path(readings, n, f_set):
     """Check the binary search's decisions (bit n - 1..0; each bit set, then cleared where the
-    main ring runs faster than 8 x REF) and return the final code."""
+    main ring's settled frequency, its ratio to the replica times f_set, runs faster than
+    8 x REF) and return the final code."""
     if [r.bit for r in readings] != list(range(n - 1, -1, -1)):
         raise MeasureError(f"the trim search does not read bits {n - 1} to 0 in that order")
     prefix = 0
@@ -332,13 +357,14 @@ def trim_path(readings, n):
         expect = prefix | (1 << r.bit)
         if r.code != expect:
             raise MeasureError(f"trim search: bit {r.bit} read at code {r.code}, the search sets {expect}")
-        diff = r.fm / N_DIV - F_REF            # the count difference's sign the logic sees
+        settled = r.ratio * f_set
+        diff = settled / N_DIV - F_REF          # the count difference's sign the logic sees
         faster = diff > 0
-        tie = abs(r.fm / F_TARGET - 1.0) < TIE
+        tie = abs(settled / F_TARGET - 1.0) < TIE
         if not tie and r.keep == int(faster):
             raise MeasureError(
-                f"trim search: bit {r.bit} at code {r.code}: the main ring runs at {r.fm / 1e6:.4f} MHz, "
-                f"{'faster' if faster else 'not faster'} than 8 x REF, and the deck "
+                f"trim search: bit {r.bit} at code {r.code}: the main ring runs at {settled / 1e6:.4f} MHz "
+                f"settled, {'faster' if faster else 'not faster'} than 8 x REF, and the deck "
                 f"{'kept' if r.keep else 'cleared'} the bit: against the rule")
         prefix = expect if r.keep else prefix
     return prefix
@@ -348,6 +374,7 @@ def figures(data, rows):
     """The printed figures from the waveforms and the deck's log (see the module's text)."""
     n = trim_bits(rows)
     mid, top = 1 << (n - 1), (1 << n) - 1
+    mode = rows[0][1][0]
     data = dict(data)
     missing = [name for name in columns(n) if name not in data]
     if missing:
@@ -355,13 +382,15 @@ def figures(data, rows):
     data["high"] = max(float(np.max(data[name])) for name in columns(n)[5:])
     if not data["high"] > 0.5:
         raise MeasureError("the band and trim inputs never go high: not this deck's record")
+    data["up_r"] = crossings(data["t"], data["rp0"] - data["rn0"], 0.0, rising=True)
+    data["up_m"] = crossings(data["t"], data["mp0"] - data["mn0"], 0.0, rising=True)
     band, _ = check_band_search(data, rows)
 
     vpoints = []
     for kind, v in rows:
         if kind == "vctrl":
-            point, b, code, vc, ts, k, fr, fm = v
-            r = Reading(data, data["high"], "vctrl", b, code, vc, ts, k, fr, fm)
+            point, b, code, vc, ts, tw, fr, fm = v
+            r = Reading(data, data["high"], "vctrl", b, code, vc, ts, tw, fr, fm)
             r.n = point
             vpoints.append(r)
     if not vpoints:
@@ -380,73 +409,87 @@ def figures(data, rows):
     if abs(last.fr / F_TARGET - 1.0) > VCTRL_TOL:
         raise MeasureError(f"VCTRL search: its last point reads {last.fr / 1e6:.4f} MHz, "
                            "not within 0.05 % of 800 MHz")
+    f_set = last.fr
+
+    def same_setting(r, what):
+        if r.band != band or abs(r.vc - last.vc) > 1e-9:
+            raise MeasureError(f"{what} at band {r.band} and {r.vc:.4f} V, not at the replica's "
+                               f"band {band} and {last.vc:.4f} V")
 
     trims = []
     for kind, v in rows:
         if kind == "trim":
-            bit, b, code, vc, ts, k, fr, fm, keep = v
+            bit, b, code, vc, ts, tw, fr, fm, keep = v
             if keep not in (0, 1):
                 raise MeasureError(f"trim search: bit {bit} has decision {keep}, not 0 or 1")
-            r = Reading(data, data["high"], "trim", b, code, vc, ts, k, fr, fm)
+            r = Reading(data, data["high"], "trim", b, code, vc, ts, tw, fr, fm)
             r.bit, r.keep = bit, keep
+            same_setting(r, f"trim search: bit {bit}")
             trims.append(r)
     if not trims:
         raise MeasureError("the trim search holds no reading")
-    if trims[0].ts != last.ts:
+    if trims[0].ts != last.ts or trims[0].tw != last.tw:
         raise MeasureError(f"trim search: bit {n - 1}'s reading is not the VCTRL search's last point")
-    for r in trims:
-        if r.band != band or abs(r.vc - last.vc) > 1e-9:
-            raise MeasureError(f"trim search: bit {r.bit} at band {r.band} and {r.vc:.4f} V, not at the "
-                               f"replica's band {band} and {last.vc:.4f} V")
-    final = trim_path(trims, n)
+    final = trim_path(trims, n, f_set)
     finals = [v[0] for kind, v in rows if kind == "final"]
     if finals != [final]:
         raise MeasureError(f"trim search: the deck's final code {finals} is not the search's {final}")
+    fins = [Reading(data, data["high"], "fin", *v) for kind, v in rows if kind == "fin"]
+    if len(fins) != 1:
+        raise MeasureError(f"{len(fins)} readings at the final code, expected one")
+    fin = fins[0]
+    same_setting(fin, "the final code's reading")
+    if fin.code != final:
+        raise MeasureError(f"the final code's reading is at code {fin.code}, the search ended at {final}")
+    if not fin.ts > trims[-1].tw:
+        raise MeasureError("the final code's reading does not follow the trim search")
 
-    chars = {}
-    for kind, v in rows:
-        if kind == "char":
-            b, code, vc, ts, k, fr, fm = v
-            r = Reading(data, data["high"], "char", b, code, vc, ts, k, fr, fm)
-            if r.band != band or abs(r.vc - last.vc) > 1e-9:
-                raise MeasureError(f"trim range: code {code} not at the replica's band and VCTRL")
-            chars[code] = r
-    order = [v[1] for kind, v in rows if kind == "char"]
-    expect = range_codes(n)
-    if order != expect:
-        raise MeasureError(f"trim range: codes {order} read, {expect} expected after a final code {final}")
-
-    # the final code's reading: the search's latest at that code, else the range's
-    at_final = [r for r in trims if r.code == final] or ([chars[final]] if final in chars else [])
-    if not at_final:
-        raise MeasureError(f"no reading at the final code {final}")
-    fin = at_final[-1]
-    # the trim's figures compare the main ring at different codes, each reading as its ratio
-    # to the replica in the same window (the replica's code stays M): what both rings share,
-    # the sinks' gate VBNR and VCTRL, drops out (a trim step moves both rings alike for a few
-    # ns, and VCTRL settles with a tail). They take the trim search's readings after its first
-    # (that one is the VCTRL search's last point, about 100 ns earlier) and the range's, which
-    # read M again next to M - 1
-    q = {r.code: r.fm / r.fr for r in trims[1:]}
-    q.update({code: r.fm / r.fr for code, r in chars.items()})
-    qm = q[mid]
+    settled = fin.ratio * f_set
     out = {
         "band": float(band),
         "vctrl_v": last.vc,
-        "f_replica_mhz": last.fr / 1e6,
+        "f_replica_mhz": f_set / 1e6,
         "trim_bits": float(n),
         "untrimmed_err_pct": err_pct(trims[0].fm),
-        "main_replica_pct": 100.0 * (trims[0].fm / trims[0].fr - 1.0),
+        "main_replica_pct": 100.0 * (trims[0].ratio - 1.0),
         "trim_code": float(final),
-        "f_main_mhz": fin.fm / 1e6,
-        "free_run_err_pct": abs(err_pct(fin.fm)),
-        "replica_err_pct": abs(err_pct(fin.fr)),
-        "replica_err_max_pct": max(abs(err_pct(r.fr)) for r in trims),
+        "f_main_mhz": settled / 1e6,
+        "free_run_err_pct": abs(err_pct(settled)),
+        "replica_err_pct": abs(err_pct(f_set)),
+    }
+
+    chars = {}
+    order = []
+    for kind, v in rows:
+        if kind == "char":
+            r = Reading(data, data["high"], "char", *v)
+            same_setting(r, f"trim range: code {r.code}")
+            if not r.ts > fin.tw:
+                raise MeasureError(f"trim range: code {r.code} read before the final code's reading")
+            chars[r.code] = r
+            order.append(r.code)
+    if mode == 1:
+        if order:
+            raise MeasureError("a mismatch sample (mode 1) holds readings of the trim's range")
+        return out
+    expect = range_codes(n)
+    if order != expect:
+        raise MeasureError(f"trim range: codes {order} read, {expect} expected in the nominal run")
+    # the trim's figures compare the main ring at different codes, each reading as its ratio
+    # to the replica in the same window (the replica's code stays M): what both rings share,
+    # the sinks' gate VBNR and VCTRL, drops out. They take the trim search's readings after its
+    # first (that one is the VCTRL search's last point, long before), the final code's and the
+    # range's, which read M again next to M - 1
+    q = {r.code: r.ratio for r in trims[1:]}
+    q[fin.code] = fin.ratio
+    q.update({code: r.ratio for code, r in chars.items()})
+    qm = q[mid]
+    out.update({
         "trim_low_pct": 100.0 * (q[0] / qm - 1.0),
         "trim_high_pct": 100.0 * (q[top] / qm - 1.0),
         "trim_step_pct": 100.0 * (q[top] - q[0]) / top / qm,
         "trim_msb_step_pct": 100.0 * (qm - q[mid - 1]) / qm,
-    }
+    })
     # the carries between segments, and steps of one code among the codes read (every carry;
     # the search's last bits')
     out["trim_carry_min_pct"] = min(100.0 * (q[c] - q[c - 1]) / qm for c in carry_codes(n))
@@ -466,7 +509,7 @@ def main():
         print(f"rings: error: {error}", file=sys.stderr)
         return 1
     print(f"rings: band {values['band']:.0f}, VCTRL {values['vctrl_v']:.4f} V, replica "
-          f"{values['f_replica_mhz']:.4f} MHz; main ring {values['f_main_mhz']:.4f} MHz at code "
+          f"{values['f_replica_mhz']:.4f} MHz; main ring {values['f_main_mhz']:.4f} MHz settled at code "
           f"{values['trim_code']:.0f}")
     print_figures(values)
     return 0
