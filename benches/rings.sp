@@ -31,7 +31,11 @@ Ugari rings bench: the main ring free-running under the replica's control, and i
 *   period before it read up to 3800 ppm off there while the rings still drift.
 *   1. Band search on the replica, VCTRL at vdd/2, counted down as in the buffers and
 *      dummy-load benches, with shorter codes: band 15 from the kick to 10 ns (read over
-*      7-10 ns), then the band code counts down, one code a segment, each read as one period
+*      7-10 ns), then from the lowest code b whose bound f_15 (2 + b) / 17 still reaches
+*      800 MHz (the band current is 2 + BAND units beside VCTRL's fine current, and a ring's
+*      frequency rises no faster than its current: at tt_025C_1v80 band 9 reads 1016 MHz
+*      against its bound of 816; the codes above it are not read; that code is held 6 ns), the
+*      band code counts down, one code a segment, each read as one period
 *      of the replica's tap 0 (zero crossings of RP0 - RN0) over the segment's last 3 ns: 3 ns
 *      a code while the band above read over 1 GHz (a quarter above 800 MHz: those codes only
 *      bring the ring down, never starting it at a low band; failure note on the band search
@@ -49,7 +53,10 @@ Ugari rings bench: the main ring free-running under the replica's control, and i
 *      vdd/2, the second one step of (800 MHz - f) / (250 MHz/V) (clipped to 0.3 V; about 216
 *      MHz/V at tt_025C_1v80 and 450 at ff_n40C_1v89 near 800 MHz), then the secant of the
 *      last two points, VCTRL kept within 0.4-1.4 V (the tuning bench's control range); it
-*      ends at the first point whose replica lies within 0.05 % of 800 MHz; that point's
+*      ends at the first point whose replica lies within 0.1 % of 800 MHz (about a trim step:
+*      the trim search compares the main ring with 8 x REF itself, so that the replica's offset
+*      moves the operating point alone, by some 3 mV of VCTRL; within 0.05 % the secant's third
+*      point read 0.06 to 0.13 % off in four of six runs, each then paying a fourth); that point's
 *      replica figure is the replica's settled frequency for what follows (its band, VCTRL and
 *      code no longer change). A search that has not ended within eight points, whose
 *      frequency does not rise with VCTRL, or that stops at the end of the control range
@@ -68,8 +75,11 @@ Ugari rings bench: the main ring free-running under the replica's control, and i
 *   4. Nominal run only: the trim's range and carries: code 0 (held 4 ns: a step of many
 *      codes), then for each carry of the segmented trim (ugari_sink: four binary bits below
 *      seven segments of 16 codes; a carry at each multiple of 16) the code below it and the
-*      carry's code, 15, 16, 31, 32, .. 111, 112 (63 and 64 among them), then 127, each held
-*      3 ns and read over 2.5 ns. Each carry's step is read so that a trim going backwards
+*      carry's code, 15, 16, 31, 32, .. 111, 112 (63 and 64 among them), then 127, each read
+*      over 2.5 ns, a carry's code held 3 ns, the others 2 ns (a step of the binary bits alone:
+*      the ratio lay within 170 ppm of its figure 12 ns later from 2 ns after each such step
+*      of the range at tt_025C_1v80, the carries up to 443 ppm off at 2 ns and 157 at 3 ns).
+*      Each carry's step is read so that a trim going backwards
 *      anywhere between segments shows; the steps inside the four binary bits compare 8 units
 *      with 7 at most and are not read. After code 0 every step is of 15 codes or of one (with
 *      the carries read after a step from 63 down to 15, the carry into 16 read about half the
@@ -159,11 +169,13 @@ let ftarget = 8*fref
 * a mismatch sample (the kit's MC_MM_SWITCH = 1) reads the trim search and its final code only
 let mism = mmsw
 * the windows of a precise reading: VCTRL search 3 periods of 800 MHz, trim search and range 2,
-* final code 4; the hold after a trim step, and before the range's code 0 (a step of many codes)
+* final code 4; the hold after a trim step, after a range step of the binary bits alone, and
+* before the range's code 0 (a step of many codes)
 let wvc = 3/ftarget
 let wtr = 2/ftarget
 let wfin = 4/ftarget
 let htrim = 3n
+let hbin = 2n
 let hzero = 4n
 * the trim: bits, the replica's code (the middle), the top code
 let nbits = 7
@@ -220,11 +232,19 @@ if fb eq 0
   quit 1
 end
 let fprev = fb
-let nband = 14
-let hold = 0
-if fb < 1.25*ftarget
-  let hold = 3n
+* the count-down goes on from the lowest code that must still run at 800 MHz or more: the band
+* current is 2 + BAND units (ugari_bias) beside a fine current of VCTRL's, and a ring's
+* frequency rises no faster than its current, so band b runs at fb (2 + b) / 17 or more
+let nband = ceil(17*ftarget/fb - 2 - 1e-9)
+if nband > 14
+  let nband = 14
 end
+if nband < 0
+  let nband = 0
+end
+let bjump = nband
+* the code after the jump is held 6 ns (a step of several codes, whose figure lags longer)
+let hold = 3n
 
 while phase < 5
 * ---- set the next segment's levels: each changed source gets a 100 ps edge from tc ----
@@ -394,6 +414,12 @@ while phase < 5
     end
     let stopcount = 0
     if fb < ftarget
+      if band eq bjump
+        if band < 14
+          echo "rings: error: band search: band $&band, the first code after band 15, reads $&fb Hz, under 800 MHz: the lower bound from band 15 failed"
+          quit 1
+        end
+      end
       let stopcount = 1
       let pick = band + 1
       if fb > 0
@@ -419,8 +445,11 @@ while phase < 5
       echo "pick $&pick" >> rings_seg.txt
       echo "rings: band search: band $&pick kept (nearest 800 MHz of the codes read)"
       let phase = 1
-      let nband = pick
+* 14 ns, after the band step or, where the band kept is the code just read, after that code's
+* 6 ns (8 ns there left the first point falling: 0.24 % high at tt_025C_1v80, and the secant
+* then took a fourth point in each of four runs)
       let hold = 14n
+      let nband = pick
       let kind = 1
       let wr = wvc
     end
@@ -431,12 +460,12 @@ while phase < 5
       echo "vctrl $&npt $&band $&code $&vc $tsv $twv $&fr $&fm" >> rings_seg.txt
       echo "rings: VCTRL search: point $&npt at $&vc V: replica $&fr Hz, main ring $&fm Hz (code $&code)"
       let err = fr/ftarget - 1
-      if abs(err) <= 5e-4
+      if abs(err) <= 1e-3
         let phase = 2
         let frset = fr
       else
         if npt >= 8
-          echo "rings: error: VCTRL search: the replica is not within 0.05 % of 800 MHz after 8 points"
+          echo "rings: error: VCTRL search: the replica is not within 0.1 % of 800 MHz after 8 points"
           quit 1
         end
         if npt eq 1
@@ -544,7 +573,11 @@ while phase < 5
           if nchar eq 2*ncarry + 2
             let phase = 5
           end
-          let hold = htrim
+* 3 ns into a carry's code (a multiple of the segment), 2 ns after a step of the binary bits
+          let hold = hbin
+          if ncode eq cseg*floor(ncode/cseg)
+            let hold = htrim
+          end
         end
       end
     end

@@ -91,9 +91,10 @@ W_VCTRL, W_TRIM, W_FIN = 3.75e-9, 2.5e-9, 5e-9
 
 
 def deck(offset, band_f=BAND_F, flip_bit=None, pick_shift=0, log_scale=1.0, main_dev=None,
-         rep_dev=None, bits=BITS, early=0.0, mode=0):
-    """A record as the deck makes it: count-down from band 15 (3 ns a code above 1 GHz, 6 ns
-    below, read over each code's last 3 ns) to the first code under 800 MHz, the nearer band,
+         rep_dev=None, bits=BITS, early=0.0, mode=0, vpoints=(0.9, 0.95, V_FINAL)):
+    """A record as the deck makes it: band 15, then a count-down from the lowest code whose
+    bound from band 15 reaches 800 MHz (3 ns a code above 1 GHz, 6 ns below, read over each
+    code's last 3 ns) to the first code under 800 MHz, the nearer band,
     a VCTRL search of three points (0.9 V, 0.95 V, V_FINAL), the trim search by the rule on
     the known main-ring frequencies (the main ring's settled frequency: its ratio to the replica
     in the reading times the replica at the last VCTRL point), the final code's reading, then,
@@ -103,7 +104,8 @@ def deck(offset, band_f=BAND_F, flip_bit=None, pick_shift=0, log_scale=1.0, main
     codes off; log_scale: the deck logs its main-ring figures scaled by that; main_dev, rep_dev:
     {code: share of 800 MHz} added to the main ring and the replica in the trim readings at
     that code (search, final and range); early: a share of 800 MHz added to the main ring in the
-    VCTRL search's readings alone (a slow drift); mode: 1 for a mismatch sample (no range)."""
+    VCTRL search's readings alone (a slow drift); mode: 1 for a mismatch sample (no range);
+    vpoints: the VCTRL search's points."""
     main_dev = main_dev or {}
     rep_dev = rep_dev or {}
     mid, top = 1 << (bits - 1), (1 << bits) - 1
@@ -113,11 +115,11 @@ def deck(offset, band_f=BAND_F, flip_bit=None, pick_shift=0, log_scale=1.0, main
 
     rec = Record(bits)
     rec.lines.append(f"mode {mode}")
-    prev = None
+    prev, prev_band = None, None
     band = 15
     while True:
         f = band_f[band]
-        long = prev is not None and prev < rings.SLOW_BELOW * F_T
+        long = prev is not None and (prev < rings.SLOW_BELOW * F_T or prev_band == 15)
         length = 6e-9 if long or band == 15 else 3e-9
         if band == 15:
             length = 10e-9
@@ -125,8 +127,9 @@ def deck(offset, band_f=BAND_F, flip_bit=None, pick_shift=0, log_scale=1.0, main
         rec.lines.append(f"band {band} {t0 + length - 3e-9:.6e} {t0 + length - 1e-12:.6e} {f:.7e}")
         if (f < F_T and band < 15) or band == 0:
             break
-        prev = f
-        band -= 1
+        prev, prev_band = f, band
+        # after band 15, the lowest code whose bound f_15 (2 + b) / 17 reaches 800 MHz
+        band = min(14, int(np.ceil(17 * F_T / f - 2 - 1e-9))) if band == 15 else band - 1
     if band_f[band] < F_T and band < 15 and abs(band_f[band + 1] - F_T) < abs(band_f[band] - F_T):
         pick = band + 1
     else:
@@ -141,7 +144,7 @@ def deck(offset, band_f=BAND_F, flip_bit=None, pick_shift=0, log_scale=1.0, main
         ts = t0 + HOLD
         return ts, ts + window, fr, fm
 
-    for n, vc in enumerate((0.9, 0.95, V_FINAL), 1):
+    for n, vc in enumerate(vpoints, 1):
         ts, tw, fr, fm = reading(mid, vc, W_VCTRL, 14e-9, early, vctrl=True)
         rec.lines.append(f"vctrl {n} {pick} {mid} {vc:.9g} {ts:.6e} {tw:.6e} {fr:.7e} {fm * log_scale:.7e}")
     f_set = fr
@@ -354,6 +357,17 @@ def test_a_range_without_the_carries_fails(tmp_path):
         rings.figures(data, rows)
 
 
+def test_the_vctrl_search_ends_at_its_first_point_within_0_1_pct(tmp_path):
+    # the second point at 799.4 MHz (-0.075 %) already ends it; the search went on: refused
+    rec, _ = deck(-0.0093, vpoints=(0.9, 0.9 + 9.4e6 / 120e6, V_FINAL))
+    with pytest.raises(MeasureError, match="already lies within 0.1 %"):
+        run(tmp_path, rec)
+    # a last point at 801.3 MHz (+0.16 %) is not within: refused
+    rec, _ = deck(-0.0093, vpoints=(0.9, 0.95, 0.9 + 11.3e6 / 120e6))
+    with pytest.raises(MeasureError, match="not within 0.1 %"):
+        run(tmp_path, rec)
+
+
 def test_a_top_band_under_800_mhz_is_kept_after_band_14(tmp_path):
     slow = BAND_F * 0.7                         # band 15 at 777 MHz, band 14 at 763 MHz
     rec, _ = deck(-0.0093, band_f=slow)
@@ -370,9 +384,29 @@ def test_a_count_down_that_does_not_fall_fails_where_codes_are_held_6_ns(tmp_pat
         run(tmp_path, rec)
     # a 3 ns code above 1 GHz may read above the one before it (the ring's start-up creeps)
     creep = BAND_F.copy()
-    creep[14] = 1115e6
+    creep[11] = 1115e6                           # the first code after band 15's 1110 MHz
     rec, _ = deck(-0.0093, band_f=creep)
     assert run(tmp_path, rec)["band"] == 7
+
+
+def test_the_count_down_starts_from_the_bound_of_band_15(tmp_path):
+    # band 15 at 1110 MHz: band b runs at 1110 (2 + b) / 17 MHz or more, 800 MHz from b = 11
+    rec, _ = deck(-0.0093)
+    assert [int(line.split()[1]) for line in rec.lines if line.startswith("band")] == [15, 11, 10, 9, 8, 7, 6]
+    assert run(tmp_path, rec)["band"] == 7
+    # a count-down that reads the codes the bound skips is not this deck's
+    rec.write(tmp_path, seg_lines=lambda lines: [line.replace("band 11 ", "band 14 ", 1) for line in lines])
+    rows = rings.read_segments(tmp_path / rings.SEGMENTS)
+    data = rings.read_columns(tmp_path / rings.DATA, rings.columns(rings.trim_bits(rows)))
+    with pytest.raises(MeasureError, match="the count-down reads 11"):
+        rings.figures(data, rows)
+    # the bound failing (band 11 under 800 MHz): band 12 was never read, the run is refused
+    low = BAND_F.copy()
+    low[11] = 790e6
+    low[:11] = np.linspace(560e6, 780e6, 11)
+    rec, _ = deck(-0.0093, band_f=low)
+    with pytest.raises(MeasureError, match="the band above it was not read"):
+        run(tmp_path, rec)
 
 
 @pytest.mark.parametrize("bit", [6, 3, 0])

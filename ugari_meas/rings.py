@@ -35,7 +35,7 @@ interpolated), checks that the deck read what it logged (each frequency within 5
 the band search's one-period figures, the control inputs at the logged band, code and VCTRL over
 each window), that the band kept is the nearer to 800 MHz of the last two codes of a count-down
 that fell with the code (where a code was held 6 ns: below 1 GHz), that the VCTRL search ended at
-its first point within 0.05 % of 800 MHz, that every trim decision follows the rule (bit k set;
+its first point within 0.1 % of 800 MHz, that every trim decision follows the rule (bit k set;
 cleared where the main ring's settled frequency f_main f_R / f_replica over 8 exceeds f_ref, f_R
 the replica at the VCTRL search's last point), that the final code is read, and that the range is
 read in the nominal run and only there, and prints, as `name = number` (M the replica's code, T
@@ -84,7 +84,7 @@ BASE_COLUMNS = ["mp0", "mn0", "rp0", "rn0", "vctrl", "band0", "band1", "band2", 
 F_REF = 100e6
 N_DIV = 8
 F_TARGET = N_DIV * F_REF
-VCTRL_TOL = 5e-4           # the VCTRL search ends within 0.05 % of 8 x REF
+VCTRL_TOL = 1e-3           # the VCTRL search ends within 0.1 % of 8 x REF
 AGREE = 5e-6               # the deck's frequencies (printed to 6 digits) against the recomputed ones
 AGREE_BAND = 1e-3          # the same for the band search's one-period figures (their first
                            # crossing placed as ngspice places it: first_rise_as_ngspice); they
@@ -306,10 +306,15 @@ def check_band_search(data, rows):
     if not bands or len(picks) != 1:
         raise MeasureError("the band search holds no reading or not one pick line")
     d = data["rp0"] - data["rn0"]
+    # after band 15 the count goes on from the lowest code whose bound f_15 (2 + b) / 17 (the
+    # deck's figure of band 15) reaches 800 MHz
+    jump = min(14, max(0, int(np.ceil(17.0 * F_TARGET / bands[0][3] - 2.0 - 1e-9)))) if bands[0][3] > 0 else 14
+    sequence = [15] + list(range(jump, -1, -1))
     freqs = []
     for n, (band, t0, t1, f_deck) in enumerate(bands):
-        if band != 15 - n:
-            raise MeasureError(f"band search: reading {n + 1} is band {band}, the count-down reads {15 - n}")
+        if n >= len(sequence) or band != sequence[n]:
+            raise MeasureError(f"band search: reading {n + 1} is band {band}, the count-down reads "
+                               f"{sequence[n] if n < len(sequence) else 'no more'}")
         f = one_period(data["t"], d, t0, t1)
         agree(f"band search, band {band}", f_deck, f, AGREE_BAND)
         freqs.append(f)
@@ -324,15 +329,18 @@ def check_band_search(data, rows):
         # the deck holds a code 6 ns where the band above read under 1 GHz, and judges the
         # order there (a 3 ns code's figure lags the ring)
         if freqs[n] > 0 and freqs[n - 1] < SLOW_BELOW * F_TARGET and freqs[n] >= freqs[n - 1]:
-            raise MeasureError(f"band search: band {15 - n} reads {freqs[n] / 1e6:.2f} MHz, not below "
-                               f"the band above ({freqs[n - 1] / 1e6:.2f} MHz)")
-    # the count goes on while a code reads 800 MHz or more; band 14 is always read (the deck's
-    # first decision comes after it)
+            raise MeasureError(f"band search: band {sequence[n]} reads {freqs[n] / 1e6:.2f} MHz, not below "
+                               f"the band read before ({freqs[n - 1] / 1e6:.2f} MHz)")
+    # the count goes on while a code reads 800 MHz or more; the first code after band 15 is
+    # always read (the deck's first decision comes after it)
     for n in range(1, len(freqs) - 1):
         if not freqs[n] >= F_TARGET:
-            raise MeasureError(f"band search: the count went on below band {15 - n}, which reads under 800 MHz")
+            raise MeasureError(f"band search: the count went on below band {sequence[n]}, which reads under 800 MHz")
     last = len(freqs) - 1
-    band_last = 15 - last
+    band_last = sequence[last]
+    if last == 1 and jump < 14 and freqs[last] < F_TARGET:
+        raise MeasureError(f"band search: band {jump}, the first code after band 15, reads "
+                           f"{freqs[last] / 1e6:.2f} MHz, under 800 MHz: the band above it was not read")
     if freqs[last] >= F_TARGET and band_last != 0:
         raise MeasureError(f"band search: the count stopped at band {band_last}, above 800 MHz and not at band 0")
     if freqs[last] >= F_TARGET or last == 0:
@@ -403,12 +411,12 @@ def figures(data, rows):
                                f"the search runs at band {band} with the main ring at code {mid}")
     for r in vpoints[:-1]:
         if abs(r.fr / F_TARGET - 1.0) <= VCTRL_TOL:
-            raise MeasureError(f"VCTRL search: point {r.n} already lies within 0.05 % of 800 MHz, "
+            raise MeasureError(f"VCTRL search: point {r.n} already lies within 0.1 % of 800 MHz, "
                                "and the search went on")
     last = vpoints[-1]
     if abs(last.fr / F_TARGET - 1.0) > VCTRL_TOL:
         raise MeasureError(f"VCTRL search: its last point reads {last.fr / 1e6:.4f} MHz, "
-                           "not within 0.05 % of 800 MHz")
+                           "not within 0.1 % of 800 MHz")
     f_set = last.fr
 
     def same_setting(r, what):

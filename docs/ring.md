@@ -171,9 +171,19 @@ Bench `rings` (benches/rings.sp, measured by ugari_meas.rings): ugari_bias and u
 tap loaded as in ugari_core, injection off; the replica held at 8 x REF = 800 MHz by the bench's
 own band and VCTRL search (to within 0.05 %), the main ring free-running at the same VBNR and
 band; then the main ring's trim search as the logic is to make it on its counts (binary, MSB
-first, a bit kept where the main ring is not faster than 8 x REF), and code 0, the codes either
-side of every carry between the segments (15/16, 31/32, .. 111/112) and code 127 for the trim's
-range and steps. Schematic, the CI run of the README's results section (commit 647a695):
+first, a bit kept where the main ring is not faster than 8 x REF), a reading at the final code
+(the rows' figure), and, in the nominal run at each corner only, code 0, the codes either side
+of every carry between the segments (15/16, 31/32, .. 111/112) and code 127 for the trim's range
+and steps; a mismatch sample reads the trim search and its final code only. Both rings are read
+over the same window (2.5 ns, 2 or 3 ns after a trim step; 5 ns at the final code), so that what a
+trim step moves in both rings through their shared VBNR (the replica 1.6 % fast 1 ns after a step
+of 15 codes, relaxing with about 5 ns) drops out of their ratio; the logic counts over
+microseconds, long after a step has settled, so the bench takes the main ring's settled frequency
+as that ratio times the replica's figure at the VCTRL search's last point, whose inputs no longer
+change (failure note 138 on the window's ends). The table below is from the CI run of the README's
+results section (commit 647a695, schematic), with the bench as it was then: the range read in every
+sample, each trim reading held 6 to 12 ns and read as 3 periods of each ring; the bench as it is
+now follows it.
 
 | run | band, VCTRL | untrimmed (main at code 64 against 8 x REF) | code found | trimmed | trim range (code 0 / 127 against 64) | mean step | least carry step | largest step read |
 |---|---|---:|---:|---:|---|---:|---:|---:|
