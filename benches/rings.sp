@@ -47,7 +47,7 @@ Ugari rings bench: the main ring free-running under the replica's control, and i
 *      to 800 MHz of that code and the one above. The stepped figures only rank the bands;
 *      a band held 6 ns that reads above the band above it refuses the run.
 *   2. VCTRL search on the replica in that band: each point held 12 ns + 40 ns/V x its VCTRL
-*      step (14 ns for the first, after the band step), then read over 3.75 ns (3 periods of
+*      step (14 ns for the first, after the band step), then read over 2.5 ns (2 periods of
 *      800 MHz). After a VCTRL step the rings settle with a tail of about 4 ns: after 0.09 V
 *      (2.4 %) at tt_025C_1v80 they read 321 ppm low at 10 ns, 69 ppm at 16 ns. First point
 *      vdd/2, the second one step of (800 MHz - f) / (250 MHz/V) (clipped to 0.3 V; about 216
@@ -69,17 +69,17 @@ Ugari rings bench: the main ring free-running under the replica's control, and i
 *      takes the main ring's settled frequency as its ratio to the replica in the reading times
 *      the replica's settled frequency (step 2), and decides on the sign of that over 8 minus
 *      f_ref. Bit 6's reading is the VCTRL search's last; each later bit is held 3 ns after its
-*      code step and read over 2.5 ns (its decision needs half a trim step, about 450 ppm).
+*      code step and read over 2 ns (its decision needs half a trim step, about 450 ppm).
 *      Then the final code is read over 5 ns (held 3 ns where the last bit was cleared): the
 *      row's figure, the main ring's settled frequency there against 8 x REF.
-*   4. Nominal run only: the trim's range and carries: code 0 (held 4 ns: a step of many
+*   4. Nominal run only: the trim's range and carries: code 0 (held 3 ns: a step of many
 *      codes), then for each carry of the segmented trim (ugari_sink: four binary bits below
 *      seven segments of 16 codes; a carry at each multiple of 16) the code below it and the
 *      carry's code, 15, 16, 31, 32, .. 111, 112 (63 and 64 among them), then 127, each read
 *      over 2.5 ns, a carry's code held 3 ns, the others 2 ns (a step of the binary bits alone:
-*      the ratio lay within 170 ppm of its figure 12 ns later from 2 ns after each such step
-*      of the range at tt_025C_1v80, the carries up to 443 ppm off at 2 ns and 157 at 3 ns).
-*      Each carry's step is read so that a trim going backwards
+*      over 2.5 ns windows the ratio lay within 170 ppm of its figure 12 ns later from 2 ns
+*      after each such step of the range at tt_025C_1v80, the carries up to 443 ppm off at
+*      2 ns and 157 at 3 ns). Each carry's step is read so that a trim going backwards
 *      anywhere between segments shows; the steps inside the four binary bits compare 8 units
 *      with 7 at most and are not read. After code 0 every step is of 15 codes or of one (with
 *      the carries read after a step from 63 down to 15, the carry into 16 read about half the
@@ -168,15 +168,16 @@ let fref = 100e6
 let ftarget = 8*fref
 * a mismatch sample (the kit's MC_MM_SWITCH = 1) reads the trim search and its final code only
 let mism = mmsw
-* the windows of a precise reading: VCTRL search 3 periods of 800 MHz, trim search and range 2,
-* final code 4; the hold after a trim step, after a range step of the binary bits alone, and
+* the windows of a precise reading: VCTRL search 2 periods of 800 MHz, trim search 1.6, final
+* code 4, range 2; the hold after a trim step, after a range step of the binary bits alone, and
 * before the range's code 0 (a step of many codes)
-let wvc = 3/ftarget
-let wtr = 2/ftarget
+let wvc = 2/ftarget
+let wtr = 1.6/ftarget
 let wfin = 4/ftarget
+let wrange = 2/ftarget
 let htrim = 3n
 let hbin = 2n
-let hzero = 4n
+let hzero = 3n
 * the trim: bits, the replica's code (the middle), the top code
 let nbits = 7
 let cmid = 2^(nbits - 1)
@@ -211,6 +212,8 @@ let frset = 0
 let tbit = nbits - 1
 let fcode = -1
 let nchar = 0
+* the number of samples when the last reading ended
+let nprev = 0
 echo "mode $&mism" >> rings_seg.txt
 
 * ---- band 15 from the kick until 10 ns, read over 7-10 ns ----
@@ -309,14 +312,32 @@ while phase < 5
     end
     echo "band $&band $tsv $&tend $&fb" >> rings_seg.txt
     echo "rings: band search: band $&band at vdd/2 reads $&fb Hz"
+    let nprev = length(time)
   else
 * both rings over the same window [ts, tw]: each ring's phase counts its rising zero crossings
 * of P0 - N0 (linear between samples), interpolated between the two crossings around ts and
-* the two around tw; the run goes on in steps of 0.3 ns until both rings have crossed after tw
-    let tstop = tw + 0.3n
+* the two around tw; the run goes on in steps of 0.2 ns until both rings have crossed after tw.
+* The samples are scanned once, from the last one at or before ts - 2 ns (found from where the
+* last reading ended), each step scanning only the samples it added (the control language's
+* loops cost about 0.2 ms a sample)
+    let tstop = tw + 0.2n
     let ntry = 0
     let ok = 0
-    while ntry < 12
+    let kscan = -1
+    let rj = 0
+    let rc = 0
+    let rua = 0
+    let run = 0
+    let ru1 = 0
+    let rub = 0
+    let mj = 0
+    let mc = 0
+    let mua = 0
+    let mun = 0
+    let mu1 = 0
+    let mub = 0
+    let tlo = ts - 2n
+    while ntry < 18
       set tpv = "$&tstop"
       stop when time > $tpv
       resume
@@ -324,24 +345,27 @@ while phase < 5
       let dr = v(rp0) - v(rn0)
       let dm = v(mp0) - v(mn0)
       let n = length(time)
-      let i = n - 1
-      let tlo = ts - 3n
-      while time[i] > tlo
-        let i = i - 1
+      if kscan < 0
+        let i = nprev - 1
+        if (i < 0) or (i > n - 1)
+          let i = n - 1
+        end
+        while time[i] > tlo
+          let i = i - 1
+        end
+        let go = 1
+        while go > 0
+          let go = 0
+          if i < n - 2
+            if time[i+1] <= tlo
+              let i = i + 1
+              let go = 1
+            end
+          end
+        end
+        let kscan = i
       end
-      let rj = 0
-      let rc = 0
-      let rua = 0
-      let run = 0
-      let ru1 = 0
-      let rub = 0
-      let mj = 0
-      let mc = 0
-      let mua = 0
-      let mun = 0
-      let mu1 = 0
-      let mub = 0
-      let k = i
+      let k = kscan
       while k < n - 1
         if (dr[k] < 0) and (dr[k+1] >= 0)
           let u = time[k] - dr[k]*(time[k+1] - time[k])/(dr[k+1] - dr[k])
@@ -383,16 +407,18 @@ while phase < 5
         end
         let k = k + 1
       end
+      let kscan = n - 1
       let ntry = ntry + 1
       if (rub > 0) and (mub > 0)
         let ok = 1
-        let ntry = 12
+        let ntry = 18
       else
-        let tstop = tstop + 0.3n
+        let tstop = tstop + 0.2n
       end
     end
+    let nprev = n
     if (ok eq 0) or (rj < 1) or (mj < 1) or (rc < rj + 1) or (mc < mj + 1)
-      echo "rings: error: the reading over $tsv - $twv s lacks a rising crossing of a ring's tap 0 within 3 ns before it, inside it or within 3.6 ns after it: a ring has stopped or runs far slower than expected"
+      echo "rings: error: the reading over $tsv - $twv s lacks a rising crossing of a ring's tap 0 within 2 ns before it, inside it or within 3.6 ns after it: a ring has stopped or runs far slower than expected"
       quit 1
     end
     let fr = ((rc - rj) + (tw - ru1)/(rub - ru1) - (ts - rua)/(run - rua))/(tw - ts)
@@ -553,7 +579,7 @@ while phase < 5
           if ncode eq code
             let hold = 0
           end
-          let wr = wtr
+          let wr = wrange
         end
       else
         if phase eq 4

@@ -87,7 +87,7 @@ def range_order(bits):
 
 
 HOLD = 3e-9                              # the synthetic deck's hold before a precise reading
-W_VCTRL, W_TRIM, W_FIN = 3.75e-9, 2.5e-9, 5e-9
+W_VCTRL, W_TRIM, W_FIN = 2.5e-9, 2e-9, 5e-9
 
 
 def deck(offset, band_f=BAND_F, flip_bit=None, pick_shift=0, log_scale=1.0, main_dev=None,

@@ -94,7 +94,8 @@ VCTRL_LEVEL_V = 2e-3       # VCTRL at its logged level over a window
 SLOW_BELOW = 1.25          # the count-down holds a code 6 ns below 1.25 x 800 MHz, else 3 ns
 MAX_BITS = 10
 SEGMENT = 16               # ugari_sink: four binary bits below equal segments of 16 codes
-LOOK_BACK = 3e-9           # a precise reading needs a rising crossing this close before its start
+LOOK_BACK = 2e-9           # a precise reading needs a rising crossing this close before its start
+LOOK_SLACK = 1e-10         # and the deck scans from the last sample at or before that time
 
 # fields after the kind, and the kind's converters
 FIELDS = {
@@ -262,7 +263,7 @@ def window_frequency(t, d, ts, tw, up=None):
         up = crossings(t, d, 0.0, rising=True)
     j = int(np.searchsorted(up, ts, side="right")) - 1       # last crossing <= ts
     m = int(np.searchsorted(up, tw, side="right")) - 1       # last crossing <= tw
-    if j < 0 or up[j] < ts - LOOK_BACK or m < j + 1 or m + 1 >= up.size:
+    if j < 0 or up[j] < ts - LOOK_BACK - LOOK_SLACK or m < j + 1 or m + 1 >= up.size:
         raise MeasureError(f"the window [{ts * 1e9:.3f}, {tw * 1e9:.3f}] ns lacks a rising crossing "
                            "just before it, inside it or after it: a ring has stopped")
     phase_ts = j + (ts - up[j]) / (up[j + 1] - up[j])
