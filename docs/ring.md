@@ -169,21 +169,21 @@ current) is not built; the jitter estimate takes this figure.
 
 Bench `rings` (benches/rings.sp, measured by ugari_meas.rings): ugari_bias and ugari_rings, every
 tap loaded as in ugari_core, injection off; the replica held at 8 x REF = 800 MHz by the bench's
-own band and VCTRL search (to within 0.05 %), the main ring free-running at the same VBNR and
+own band and VCTRL search (to within 0.1 %), the main ring free-running at the same VBNR and
 band; then the main ring's trim search as the logic is to make it on its counts (binary, MSB
 first, a bit kept where the main ring is not faster than 8 x REF), a reading at the final code
 (the rows' figure), and, in the nominal run at each corner only, code 0, the codes either side
 of every carry between the segments (15/16, 31/32, .. 111/112) and code 127 for the trim's range
 and steps; a mismatch sample reads the trim search and its final code only. Both rings are read
-over the same window (2.5 ns, 2 or 3 ns after a trim step; 5 ns at the final code), so that what a
-trim step moves in both rings through their shared VBNR (the replica 1.6 % fast 1 ns after a step
+over the same window (2 ns in the trim search, 2.5 ns in the range, 2 or 3 ns after a trim step;
+5 ns at the final code), so that what a trim step moves in both rings through their shared VBNR (the replica 1.6 % fast 1 ns after a step
 of 15 codes, relaxing with about 5 ns) drops out of their ratio; the logic counts over
 microseconds, long after a step has settled, so the bench takes the main ring's settled frequency
 as that ratio times the replica's figure at the VCTRL search's last point, whose inputs no longer
 change (failure note 138 on the window's ends). The table below is from the CI run of the README's
 results section (commit 647a695, schematic), with the bench as it was then: the range read in every
-sample, each trim reading held 6 to 12 ns and read as 3 periods of each ring; the bench as it is
-now follows it.
+sample, each trim reading held 6 to 12 ns and read as 3 periods of each ring, the VCTRL search
+ended within 0.05 %; the bench as it is now follows it.
 
 | run | band, VCTRL | untrimmed (main at code 64 against 8 x REF) | code found | trimmed | trim range (code 0 / 127 against 64) | mean step | least carry step | largest step read |
 |---|---|---:|---:|---:|---|---:|---:|---:|
@@ -213,6 +213,35 @@ is 0.085-0.092 %, every step read is at most 0.140 % (under 0.15 %), and every c
 segments reads a step of +0.044 % or more at every corner and in every sample: monotonic where
 it was read (the steps inside the four binary bits are not read). Not run: the other bands and
 both temperature ends (signoff/pending, trim_every_band).
+
+The bench as it is now (the readings over one window for both rings, the decisions on the main
+ring's settled frequency, the range in the nominal runs only): signoff sim of the rings bench on
+commit a9d5747 at each corner without samples, and at tt_025C_1v80 with samples 1-3 on the tree
+just before it (its mismatch samples, which do not read the range, ran the same deck); schematic,
+the machine shared with other runs at a load of 10 to 15 on 8 cores. CPU: user + system of the
+signoff sim (one run); for the samples, ngspice's analysis time, which it counts as elapsed time.
+
+| run | band, VCTRL | untrimmed | code found | trimmed | trim range (code 0 / 127 against 64) | mean step | least carry step | largest step read | transient | CPU |
+|---|---|---:|---:|---:|---|---:|---:|---:|---:|---:|
+| tt_025C_1v80 | 6, 1.108 V | +0.054 % | 63 | 0.040 % | -5.89 / +5.63 % | 0.091 % | +0.080 % | 0.106 % | 226 ns | 168 s |
+| ss_105C_1v71 | 9, 1.029 V | +0.064 % | 63 | 0.024 % | -5.55 / +5.27 % | 0.085 % | +0.071 % | 0.107 % | 243 ns | 158 s |
+| ff_n40C_1v89 | 3, 1.146 V | +0.095 % | 62 | 0.082 % | -5.69 / +5.60 % | 0.089 % | +0.035 % | 0.108 % | 241 ns | 191 s |
+| tt sample 1 | 6, 1.104 V | +0.853 % | 54 | 0.036 % | not read | | | | 137 ns | 111 s |
+| tt sample 2 | 6, 1.079 V | +0.224 % | 61 | 0.035 % | not read | | | | 131 ns | 87 s |
+| tt sample 3 | 5, 1.084 V | +0.692 % | 56 | 0.041 % | not read | | | | 132 ns | 78 s |
+
+The earlier bench, rerun by signoff sim on commit 9eaba3f at tt_025C_1v80 with samples 1 and 2
+(schematic), read 0.039 % (code 63), 0.028 % (code 54) and 0.082 % (code 61) trimmed, in 508-512 ns
+and 356-372 s of ngspice's analysis a run: the same codes in each run, the trimmed figures within
+0.06 % of each other. The trimmed figure is now the main ring's settled frequency at the final
+code, its ratio to the replica over 5 ns times the replica's figure at the VCTRL search's last
+point, which lies within 0.1 % of 800 MHz (0.05 % before). At ff_n40C_1v89 the range's steps are
+coarse: 3 ns after a carry the ratio was still rising there (0.99838, 0.99937 and 0.99958 over
+the periods 2.1, 3.4 and 4.7 ns after the carry into 64, in this run), so that the carry into 64
+read +0.035 % in this run and +0.102 % and +0.125 % in two runs of the deck with other windows,
+where the earlier bench read +0.069 % or more at every carry; at tt and ss the steps lie within
+0.012 % of the earlier bench's (the CI run of 647a695, table above) and the range's ends within
+0.1 %. A reading of the carries settled at ff (holds of 5 ns or more) is not built.
 
 ## Mismatch of the kept stage
 

@@ -13,7 +13,10 @@ further than a step of one code, and they settle over several ns: the code after
 read the ring before it had fallen, and so did the codes after it, one of which then read
 above 1 GHz and left the next code at 3 ns where the count-down from band 14 held it 6 ns.
 
-**Fix.** The code after the jump is held 6 ns (3 ns more). Both runs kept band 3 at ff; the
-band kept still comes from stepped figures that lag the settled ring (the earlier count-down's
-band 3 read 5 % above its VCTRL search's first point), as the bench's comment says: they only
-rank the bands.
+**Fix.** The code after the jump is held 6 ns (3 ns more). In the next run of the deck at
+ff_n40C_1v89 (nominal, schematic) band 7 read 1191.2 MHz, band 5 1004.2, band 4 (still held
+3 ns) 929.2 and band 3 801.0 MHz, so that band 2 (703.7 MHz) was read too; band 3 was kept in
+every run of either deck at ff, and the count-down ended at 38.2 ns against 54.4 ns from band 14. The band kept
+still comes from stepped figures that lag the settled ring (the count-down from band 14 read
+band 3 5 % above its VCTRL search's first point), as the bench's comment says: they only rank
+the bands.
