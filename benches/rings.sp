@@ -55,8 +55,8 @@ Ugari rings bench: the main ring free-running under the replica's control, and i
 *      last two points, VCTRL kept within 0.4-1.4 V (the tuning bench's control range); it
 *      ends at the first point whose replica lies within 0.1 % of 800 MHz (about a trim step:
 *      the trim search compares the main ring with 8 x REF itself, so that the replica's offset
-*      moves the operating point alone, by some 3 mV of VCTRL; within 0.05 % the secant's third
-*      point read 0.06 to 0.13 % off in four of six runs, each then paying a fourth); that point's
+*      moves the operating point alone, by some 3 mV of VCTRL; with 0.05 % the secant's third
+*      point lay 0.05 to 0.09 % off in three of seven runs, each then paying a fourth); that point's
 *      replica figure is the replica's settled frequency for what follows (its band, VCTRL and
 *      code no longer change). A search that has not ended within eight points, whose
 *      frequency does not rise with VCTRL, or that stops at the end of the control range
@@ -472,8 +472,8 @@ while phase < 5
       echo "rings: band search: band $&pick kept (nearest 800 MHz of the codes read)"
       let phase = 1
 * 14 ns, after the band step or, where the band kept is the code just read, after that code's
-* 6 ns (8 ns there left the first point falling: 0.24 % high at tt_025C_1v80, and the secant
-* then took a fourth point in each of four runs)
+* 6 ns (8 ns there left the first point still falling, 0.24 % high at tt_025C_1v80, and the
+* secant's third point 0.07 to 0.13 % off in each of four runs)
       let hold = 14n
       let nband = pick
       let kind = 1
