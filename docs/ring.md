@@ -216,24 +216,28 @@ both temperature ends (signoff/pending, trim_every_band).
 
 The bench as it is now (the readings over one window for both rings, the decisions on the main
 ring's settled frequency, the range in the nominal runs only): signoff sim of the rings bench on
-commit a9d5747 at each corner without samples, and at tt_025C_1v80 with samples 1-3 on the tree
-just before it (its mismatch samples, which do not read the range, ran the same deck); schematic,
-the machine shared with other runs at a load of 10 to 15 on 8 cores. CPU: user + system of the
-signoff sim (one run); for the samples, ngspice's analysis time, which it counts as elapsed time.
+commit a9d5747 at each corner without samples, and at tt_025C_1v80 with samples 1-6 (772 CPU s
+for its seven runs); schematic, the machine shared with other runs at a load of 10 to 15 on 8
+cores. CPU: user + system of the signoff sim (one run); for the samples, ngspice's analysis
+time, which it counts as elapsed time.
 
 | run | band, VCTRL | untrimmed | code found | trimmed | trim range (code 0 / 127 against 64) | mean step | least carry step | largest step read | transient | CPU |
 |---|---|---:|---:|---:|---|---:|---:|---:|---:|---:|
 | tt_025C_1v80 | 6, 1.108 V | +0.054 % | 63 | 0.040 % | -5.89 / +5.63 % | 0.091 % | +0.080 % | 0.106 % | 226 ns | 168 s |
 | ss_105C_1v71 | 9, 1.029 V | +0.064 % | 63 | 0.024 % | -5.55 / +5.27 % | 0.085 % | +0.071 % | 0.107 % | 243 ns | 158 s |
 | ff_n40C_1v89 | 3, 1.146 V | +0.095 % | 62 | 0.082 % | -5.69 / +5.60 % | 0.089 % | +0.035 % | 0.108 % | 241 ns | 191 s |
-| tt sample 1 | 6, 1.104 V | +0.853 % | 54 | 0.036 % | not read | | | | 137 ns | 111 s |
-| tt sample 2 | 6, 1.079 V | +0.224 % | 61 | 0.035 % | not read | | | | 131 ns | 87 s |
-| tt sample 3 | 5, 1.084 V | +0.692 % | 56 | 0.041 % | not read | | | | 132 ns | 78 s |
+| tt sample 1 | 6, 1.104 V | +0.853 % | 54 | 0.036 % | not read | | | | 137 ns | 91 s |
+| tt sample 2 | 6, 1.079 V | +0.224 % | 61 | 0.035 % | not read | | | | 131 ns | 92 s |
+| tt sample 3 | 5, 1.084 V | +0.692 % | 56 | 0.041 % | not read | | | | 132 ns | 99 s |
+| tt sample 4 | 6, 1.133 V | -0.998 % | 75 | 0.018 % | not read | | | | 133 ns | 107 s |
+| tt sample 5 | 6, 1.098 V | -0.547 % | 69 | 0.092 % | not read | | | | 133 ns | 113 s |
+| tt sample 6 | 6, 0.980 V | +1.847 % | 43 | 0.066 % | not read | | | | 131 ns | 106 s |
 
 The earlier bench, rerun by signoff sim on commit 9eaba3f at tt_025C_1v80 with samples 1 and 2
 (schematic), read 0.039 % (code 63), 0.028 % (code 54) and 0.082 % (code 61) trimmed, in 508-512 ns
-and 356-372 s of ngspice's analysis a run: the same codes in each run, the trimmed figures within
-0.06 % of each other. The trimmed figure is now the main ring's settled frequency at the final
+and 356-372 s of ngspice's analysis a run; in the CI run of 647a695 (table above) samples 1-6 found
+codes 54, 61, 57, 75, 69 and 43: the same codes but in sample 3 (56), the trimmed figures within
+0.06 % of each other, the worst of the six 0.092 % (0.128 % there). The trimmed figure is now the main ring's settled frequency at the final
 code, its ratio to the replica over 5 ns times the replica's figure at the VCTRL search's last
 point, which lies within 0.1 % of 800 MHz (0.05 % before). At ff_n40C_1v89 the range's steps are
 coarse: 3 ns after a carry the ratio was still rising there (0.99838, 0.99937 and 0.99958 over

@@ -25,9 +25,10 @@ search ends within 0.1 %; the trim search's windows are 2 ns, the VCTRL search's
 2.5 ns. Signoff sim of the bench on commit a9d5747 (schematic; the machine shared, at a load of
 10 to 15 on 8 cores): 226 ns, 44,962 Newton iterations and 168 CPU s (user + system) for the
 nominal run at tt_025C_1v80 (511.7 ns and 99,321 iterations before), 243 ns and 158 s at
-ss_105C_1v71, 241 ns and 191 s at ff_n40C_1v89; mismatch samples 1-3 at tt 131-137 ns and 78-111
-s of ngspice's analysis (508-512 ns and 368-372 s before). Rows: main_free_run 0.040 / 0.024 /
-0.082 % at tt / ss / ff (0.039 / 0.038 / 0.072 % in the CI run of 44a7fca), samples 1-3 0.036,
-0.035 and 0.041 % with the same codes as the earlier bench's in samples 1 and 2. At ff the
+ss_105C_1v71, 241 ns and 191 s at ff_n40C_1v89; mismatch samples 1-6 at tt 131-137 ns and 91-113
+s of ngspice's analysis (508-512 ns and 368-372 s in samples 1 and 2 before), 772 CPU s for the
+seven runs of that signoff sim. Rows: main_free_run 0.040 / 0.024 / 0.082 % at tt / ss / ff
+(0.039 / 0.038 / 0.072 % in the CI run of 44a7fca), samples 1-6 0.018 to 0.092 % with the codes
+the earlier bench found in the CI run of 647a695 but in sample 3 (56 against 57). At ff the
 range's carries read coarser than before (the ring notes' section on the main ring against the
 replica).
