@@ -27,19 +27,23 @@ Ugari buffers bench: untrimmed duty cycle of I, IB, Q, QB on the injection-locke
 *      reads no period or the figures do not fall with the band code: a band not below every
 *      higher one, a band at 444 MHz or more below one that read 0, or a 0 below a band read
 *      at 666 MHz or more (the ring stopped).
-*   2. VCTRL search in that band, injection off: vdd/2 until 200 ns, then 0.1 V towards
-*      800 MHz (by the band search's figure) until 300 ns, each read over its last 20 ns; run
+*   2. VCTRL search in that band, injection off: vdd/2 until 60 ns, then 0.1 V towards
+*      800 MHz (by the band search's figure) until 110 ns, each read over its last 20 ns; run
 *      again with the second point on the other side where the settled figure at vdd/2 lies
 *      on the other side of 800 MHz; the VCTRL for 800 MHz by linear interpolation
 *      (extrapolated at most 0.3 V from vdd/2).
-*   3. free run at that VCTRL, injection off, 200 ns: the settled frequency f_ring over
-*      180-200 ns (started by the kick alone at band 0, the ring at ff, -40 C rose from 794
-*      to 838 MHz between 40 and 200 ns and by 0.01 % over the last 20 ns).
+*   3. free run at that VCTRL, injection off, 60 ns: the settled frequency f_ring over
+*      40-60 ns.
+*      Holds of 2 and 3: from the start at band 15, the ring read over 40-50 ns lay within
+*      0.04 % of its figure over 180-190 ns at tt_025C_1v80 and within 0.02 % at
+*      ff_n40C_1v89 (at vdd/2 and in the free run), and 20-30 ns after the VCTRL step within
+*      0.01 % of its figure 60 ns later (failure note 142).
 *   4. the duty run: REF = f_ring/8, so that the ring locks with no frequency offset,
 *      injection on from the start; 210 ns, of which the last 50 ns (about 40 output cycles)
-*      are written to buffers.dat (REF, I, IB, Q, QB). The buffers' AC coupling needs about
-*      150 ns after the ring starts (failure note on the ring run length), and the ring's
-*      own settling is as long.
+*      are written to buffers.dat (REF, I, IB, Q, QB). The outputs' duty cycle follows the
+*      buffers' AC coupling as it settles after the ring starts: the largest error read 0.41,
+*      0.28 and 0.19 points over 100-140, 120-160 and 160-210 ns at tt_025C_1v80 (failure
+*      note 142), so this run is not shortened.
 *   The deck prints the band, the VCTRL and f_ring as figures; ugari_meas.duty prints the
 *   duty cycles, duty_err_pct and the lock of the outputs to 8 x REF (it fails a run that is
 *   not locked).
@@ -61,8 +65,8 @@ VDDA VDD 0 {vdd}
 VENS ENS 0 {vdd}
 REN ENS EN 1k
 
-* VCTRL: vca until 200 ns, then vcb (the two points of the VCTRL search), 100 ps step
-VCS VCS 0 PWL(0 {vca} 200n {vca} 200.1n {vcb})
+* VCTRL: vca until 60 ns, then vcb (the two points of the VCTRL search), 100 ps step
+VCS VCS 0 PWL(0 {vca} 60n {vca} 60.1n {vcb})
 RVC VCS VCTRL 14.9k
 
 * band bits: in mode 0 a binary count down, band 15 - k from t0 + k x tseg (band 15 from
@@ -205,8 +209,8 @@ end
 set midv = "$&mid"
 set vav = "$&va"
 set vbv = "$&vb"
-* ---- 2. VCTRL search in that band, injection off: vdd/2 until 200 ns, then the second
-* point until 300 ns; each read over its last 20 ns ----
+* ---- 2. VCTRL search in that band, injection off: vdd/2 until 60 ns, then the second
+* point until 110 ns; each read over its last 20 ns ----
 alterparam mode=1
 alterparam band=$bandv
 alterparam vca=$vav
@@ -214,13 +218,13 @@ alterparam vcb=$vbv
 rusage time
 reset
 save P0 N0
-tran 25p 300.5n 0 25p
+tran 25p 110.5n 0 25p
 let d = v(p0) - v(n0)
 * ten periods inside each 20 ns window (down to 500 MHz)
-meas tran vs_a1 when d=0 rise=1 from=180n to=200n > /dev/null
-meas tran vs_a2 when d=0 rise=11 from=180n to=200n > /dev/null
-meas tran vs_b1 when d=0 rise=1 from=280n to=300n > /dev/null
-meas tran vs_b2 when d=0 rise=11 from=280n to=300n > /dev/null
+meas tran vs_a1 when d=0 rise=1 from=40n to=60n > /dev/null
+meas tran vs_a2 when d=0 rise=11 from=40n to=60n > /dev/null
+meas tran vs_b1 when d=0 rise=1 from=90n to=110n > /dev/null
+meas tran vs_b2 when d=0 rise=11 from=90n to=110n > /dev/null
 let fa = 10/(vs_a2 - vs_a1)
 let fbb = 10/(vs_b2 - vs_b1)
 * the second point lies on the side of 800 MHz that the band search's stepped figure showed;
@@ -238,12 +242,12 @@ if side > 0
   rusage time
   reset
   save P0 N0
-  tran 25p 300.5n 0 25p
+  tran 25p 110.5n 0 25p
   let d = v(p0) - v(n0)
-  meas tran vs_a1 when d=0 rise=1 from=180n to=200n > /dev/null
-  meas tran vs_a2 when d=0 rise=11 from=180n to=200n > /dev/null
-  meas tran vs_b1 when d=0 rise=1 from=280n to=300n > /dev/null
-  meas tran vs_b2 when d=0 rise=11 from=280n to=300n > /dev/null
+  meas tran vs_a1 when d=0 rise=1 from=40n to=60n > /dev/null
+  meas tran vs_a2 when d=0 rise=11 from=40n to=60n > /dev/null
+  meas tran vs_b1 when d=0 rise=1 from=90n to=110n > /dev/null
+  meas tran vs_b2 when d=0 rise=11 from=90n to=110n > /dev/null
   let fa = 10/(vs_a2 - vs_a1)
   let fbb = 10/(vs_b2 - vs_b1)
 end
@@ -259,16 +263,16 @@ let f_mid_mhz = fa/1e6
 let f_second_mhz = fbb/1e6
 print f_mid_mhz
 print f_second_mhz
-* ---- 3. free run at that VCTRL: the settled frequency f_ring over 180-200 ns ----
+* ---- 3. free run at that VCTRL: the settled frequency f_ring over 40-60 ns ----
 alterparam vca=$vcv
 alterparam vcb=$vcv
 rusage time
 reset
 save P0 N0
-tran 25p 200.5n 0 25p
+tran 25p 60.5n 0 25p
 let d = v(p0) - v(n0)
-meas tran fr_t1 when d=0 rise=1 from=180n to=200n > /dev/null
-meas tran fr_t2 when d=0 rise=11 from=180n to=200n > /dev/null
+meas tran fr_t1 when d=0 rise=1 from=40n to=60n > /dev/null
+meas tran fr_t2 when d=0 rise=11 from=40n to=60n > /dev/null
 let fring = 10/(fr_t2 - fr_t1)
 let tr = 8/fring
 set trefv = "$&tr"

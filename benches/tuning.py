@@ -1,29 +1,25 @@
 #!/usr/bin/env python3
-"""Command of the signoff bench `tuning`: benches/tuning.sp in four decks side by side.
+"""Command of the signoff bench `tuning`: benches/tuning.sp at both ends of the control range.
 
-benches/tuning.sp steps one ring (with its tap loads as the main ring's: buffers on taps 0 and 2
-into 50 fF, the dummy tap load on taps 1 and 3; biased by
-ugari_bias from VCTRL through 10 kohm) through every band code, six VCTRL points in each, in
-one transient. This command runs it as four decks of four bands each (bands 4g .. 4g + 3 in
-deck g), side by side, each ngspice run on one thread, and joins their tuning.dat lines in
-band order into $SIGNOFF_DIR/tuning.dat, which ugari_meas.tuning then reads (its figures are
-printed as the bench's).
+benches/tuning.sp holds one ring (with its tap loads as the main ring's: buffers on taps 0 and 2
+into 50 fF, the dummy tap load on taps 1 and 3; biased by ugari_bias, VCTRL through 10 kohm,
+band bits and EN through 1 kohm) at one VCTRL and steps the band code 0..15 in one transient.
+This command writes two decks of it, VCTRL = 0.4 V and 1.4 V (the ends of the control range),
+with the band sources and the transient of schedule(), runs them side by side (one thread each),
+reads each band over the end of its hold (ugari_meas.tuning.band_points: whole periods of
+P0 - N0, and the drift between the two halves of the window), refuses the run when a point has
+not settled (check_settled), and writes $SIGNOFF_DIR/tuning.dat (`band vctrl_v freq_mhz`, in
+band order), which ugari_meas.tuning then reads; its figures are printed as the bench's, with
+settle_max_pct, the largest drift of any point.
 
-Each deck is tuning.sp with: BAND2 and BAND3 held at the group's bits (BAND0 and BAND1 step
-as in the first four bands of the whole deck, as they do in every group of four); the
-transient and its measuring loop cut to four bands (30 ns of start-up, 4 x 6 steps of 10 ns,
-8 ns after the last); the band printed as 4g + b; its own data file. Every group starts with
-an even band, so VCTRL's staircase (up in even bands, down in odd) is the whole deck's first
-240 ns in each. What differs from one transient: each group's first point follows the ring's
-start-up (30 ns) rather than a band step (3 ns of settling).
+Why two decks of band steps: a band step settles within about 10 to 30 ns (the longest at the
+low codes, where the current is least), a VCTRL step near 0.4 V takes about 30 ns, so VCTRL is
+never stepped; the rows need only each band's two ends.
 
-Why: the fault stage of `signoff run` gives each fault's rerun two cores, and the band-weight
-fault reruns this bench at nine corners and temperatures; four shorter decks side by side
-take about a quarter of one long deck's time on free cores.
-
-Exits non-zero when a deck fails or its data is missing, and when a band is missing from the
-joined table.
+Exits non-zero when a deck fails, its waveform is missing or garbled, a band shows no
+oscillation or fewer than two whole periods in its window, or a point is not settled.
 """
+import math
 import os
 import re
 import sys
@@ -34,11 +30,99 @@ sys.path.insert(0, ROOT)
 from ugari_meas import MeasureError  # noqa: E402
 from ugari_meas import spice  # noqa: E402
 from ugari_meas import tuning as tuning_meas  # noqa: E402
+from ugari_meas.waveform import read_columns  # noqa: E402
 
 DECK = os.path.join(ROOT, "benches", "tuning.sp")
 BANDS = 16
-GROUP = 4                    # bands a deck
-START_NS, SEG_NS, POINTS, TAIL_NS = 30.0, 10.0, 6, 8.0
+LEVELS_V = (0.4, 1.4)        # the ends of the control range
+# The fine branch's current at each level in band units (ugari_bias: about 2.6 units at 1.4 V,
+# at tt; nearly off at 0.4 V)
+FINE_UNITS = {0.4: 0.0, 1.4: 2.6}
+EDGE_NS = 0.1                # band bits' edges
+
+
+def hold_ns(band, vc):
+    """(hold, read window) of a band code in ns at VCTRL = vc: a settling time, then the read
+    window. The ring's current is u = 2 + band band units plus the fine branch's FINE_UNITS at
+    vc. After a step to band b, VBNR and the ring settle with a time constant about inversely
+    proportional to u (at tt_025C_1v80, 0.4 V: about 4.6 ns at band 1 and 2.8 ns at band 3,
+    failure note 141): 100 / u ns, about seven time constants. Band 0 starts from the DC
+    operating point, and its settling is the ring's start-up, 40 ns (at ss_105C_1v71, -40 C,
+    1.4 V the ring rose 0.6 % over its first 18 ns and fell back with a time constant of about
+    5 ns). The read window,
+    50 / u + 1.5 ns, holds three periods or more at the slowest corner's frequency of that
+    code (ss_105C_1v71 at -40 C, about 68 % of tt's). Each is rounded up to 0.5 ns."""
+    u = 2 + band + FINE_UNITS[vc]
+    settle = 40.0 if band == 0 else math.ceil(2.0 * 100.0 / u) / 2.0
+    read = math.ceil(2.0 * (50.0 / u + 1.5)) / 2.0
+    return settle + read, read
+
+
+def schedule(vc):
+    """[(band, start, stop, read start)] in ns at VCTRL = vc, bands 0..15 one after the other
+    from t = 0."""
+    out, t = [], 0.0
+    for band in range(BANDS):
+        hold, read = hold_ns(band, vc)
+        out.append((band, t, t + hold, t + hold - read))
+        t += hold
+    return out
+
+
+def band_sources(vdd, slots):
+    """PWL sources VB0..VB3 (nodes B0S..B3S) that hold each band of slots over its hold."""
+    lines = []
+    for bit in range(4):
+        level = [vdd * ((band >> bit) & 1) for band, *_ in slots]
+        points = [(0.0, level[0])]
+        for k in range(1, len(slots)):
+            if level[k] != level[k - 1]:
+                start = slots[k][1]
+                points += [(start, level[k - 1]), (start + EDGE_NS, level[k])]
+        text = " ".join(f"{t:g}n {v:g}" for t, v in points)
+        lines.append(f"VB{bit} B{bit}S 0 PWL({text})")
+    return lines
+
+
+def replace_one(text, pattern, new, what):
+    text, count = re.subn(pattern, lambda _: new, text, flags=re.M)
+    if count != 1:
+        raise MeasureError(f"benches/tuning.sp: {count} matches for {what}, expected one")
+    return text
+
+
+def level_deck(body, header, netlist, vdd, vc, slots):
+    """The deck at VCTRL = vc from tuning.sp's body (its text after the title line), and the
+    name of its waveform file."""
+    data = f"tuning_{vc:g}".replace(".", "p") + ".dat"
+    stop = slots[-1][2]
+    text = body.replace("$ROOT", ROOT)
+    text = replace_one(text, r"^\.param vc=.*$", f".param vc={vc:g}", "the VCTRL level")
+    text = replace_one(text, r"^\* BAND SOURCES$", "\n".join(band_sources(vdd, slots)), "the band sources")
+    text = replace_one(text, r"^tran 25p \S+ 0 25p$", f"tran 25p {stop + 0.5:g}n 0 25p", "the transient")
+    text = replace_one(text, r"^shell rm -f tuning_wave\.dat$", f"shell rm -f {data}", "the rm line")
+    text = replace_one(text, r"^wrdata tuning_wave\.dat d$", f"wrdata {data} d", "the wrdata line")
+    lines = [f"* Ugari tuning bench at VCTRL = {vc:g} V (written by benches/tuning.py from benches/tuning.sp)",
+             f'.include "{header}"', f'.include "{netlist}"', f".param vdd={vdd}"]
+    return "\n".join(lines) + "\n" + text, data
+
+
+def read_level(path, vc, slots):
+    """The points of one level's waveform file."""
+    wave = read_columns(path, ["d"])
+    windows = [(band, read * 1e-9, stop * 1e-9) for band, _, stop, read in slots]
+    return tuning_meas.band_points(wave["t"], wave["d"], windows, vc)
+
+
+def table(points):
+    """tuning.dat's lines in band order, VCTRL rising; every band must hold every level."""
+    by_band = {}
+    for band, vc, f, _ in points:
+        by_band.setdefault(band, []).append((vc, f))
+    missing = [b for b in range(BANDS) if sorted(v for v, _ in by_band.get(b, [])) != sorted(LEVELS_V)]
+    if missing:
+        raise MeasureError(f"bands {missing} lack a point at {' or '.join(f'{v:g}' for v in LEVELS_V)} V")
+    return [f"{b} {vc:g} {f:.6f}" for b in range(BANDS) for vc, f in sorted(by_band[b])]
 
 
 def env(name):
@@ -48,45 +132,6 @@ def env(name):
     return value
 
 
-def replace_one(text, pattern, new, what):
-    text, count = re.subn(pattern, new, text, flags=re.M)
-    if count != 1:
-        raise MeasureError(f"benches/tuning.sp: {count} matches for {what}, expected one")
-    return text
-
-
-def group_deck(body, header, netlist, vdd, g):
-    """The deck of bands GROUP g .. GROUP g + GROUP - 1 from tuning.sp's body (its text after
-    the title line)."""
-    b0 = GROUP * g
-    data = f"tuning_{g}.dat"
-    tstop = START_NS + GROUP * POINTS * SEG_NS + TAIL_NS
-    text = body.replace("$ROOT", ROOT)
-    text = replace_one(text, r"^VB2 BAND2 0 PULSE\(.*\)$", f"VB2 BAND2 0 {vdd * ((b0 >> 2) & 1)}", "VB2")
-    text = replace_one(text, r"^VB3 BAND3 0 PULSE\(.*\)$", f"VB3 BAND3 0 {vdd * ((b0 >> 3) & 1)}", "VB3")
-    text = replace_one(text, r"^tran 25p 998n 0 25p$", f"tran 25p {tstop:g}n 0 25p", "the transient")
-    text = replace_one(text, r"^while b < 16$", f"while b < {GROUP}", "the band loop")
-    text = replace_one(text, r'^    echo "\$&b \$&vc \$&f" >> tuning\.dat$',
-                       f'    let bb = b + {b0}\n    echo "$&bb $&vc $&f" >> {data}', "the echo line")
-    text = replace_one(text, r"^shell rm -f tuning\.dat$", f"shell rm -f {data}", "the rm line")
-    lines = [f"* Ugari tuning bench, bands {b0}..{b0 + GROUP - 1} (written by benches/tuning.py "
-             "from benches/tuning.sp)",
-             f'.include "{header}"', f'.include "{netlist}"', f".param vdd={vdd}"]
-    return "\n".join(lines) + "\n" + text, data
-
-
-def join(rows_by_group):
-    """The groups' lines in band order; every band 0..15 must be there with POINTS points."""
-    rows = [row for rows in rows_by_group for row in rows]
-    bands = {}
-    for row in rows:
-        bands.setdefault(int(float(row.split()[0])), []).append(row)
-    missing = [b for b in range(BANDS) if len(bands.get(b, [])) != POINTS]
-    if missing:
-        raise MeasureError(f"bands {missing} lack their {POINTS} points in the decks' tables")
-    return [row for b in range(BANDS) for row in bands[b]]
-
-
 def main():
     folder, header, netlist = env("SIGNOFF_DIR"), env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     vdd = float(env("SIGNOFF_VDD"))
@@ -94,21 +139,26 @@ def main():
     # not on the loop bench's chain of runs: this bench's runs yield to it (ugari_meas.spice)
     spice.yield_priority()
     try:
-        decks = [group_deck(body, header, netlist, vdd, g) for g in range(BANDS // GROUP)]
+        decks = [(vc, *level_deck(body, header, netlist, vdd, vc, schedule(vc))) for vc in LEVELS_V]
 
-        def run(g, text, data):
-            kept = spice.run_deck(folder, f"tuning_{g}", text, [data], kept={data: data})
-            return [line for line in open(kept[data]).read().splitlines() if line.strip()]
+        def run(vc, text, data):
+            name = data[:-len(".dat")]
+            kept = spice.run_deck(folder, name, text, [data], kept={data: data})
+            return read_level(kept[data], vc, schedule(vc))
 
-        rows = spice.side_by_side([lambda g=g, d=d: run(g, *d) for g, d in enumerate(decks)],
-                                  workers=len(decks))
+        found = spice.side_by_side([lambda d=d: run(*d) for d in decks], workers=len(decks))
+        points = [p for level in found for p in level]
         with open(os.path.join(folder, "tuning.dat"), "w") as handle:
-            handle.write("\n".join(join(rows)) + "\n")
+            handle.write("\n".join(table(points)) + "\n")
+        for band, vc, f, drift in points:
+            print(f"tuning: band {band:2d} at {vc:g} V: {f:9.3f} MHz, drift {drift:+.4f} %")
+        settle = tuning_meas.check_settled(points)
     except MeasureError as error:
         print(f"tuning: error: {error}", file=sys.stderr)
         return 1
     status = tuning_meas.main([os.path.join(folder, "tuning.dat")])
-    # the bench's cost: this process and its four decks (ugari_meas.spice.cpu_minutes)
+    print(f"settle_max_pct = {settle:.6g}")
+    # the bench's cost: this process and its two decks (ugari_meas.spice.cpu_minutes)
     print(f"cpu_minutes = {spice.cpu_minutes():.6g}")
     return status
 

@@ -28,11 +28,15 @@ def test_known_ranges_give_known_figures(tmp_path):
     assert values["f_high_mhz"] == pytest.approx(500 * 1.08**15 * 1.15)
     # every pair overlaps by (1.15 - 1.08) / mean(1.15, 1.08) of the edge
     assert values["overlap_min_pct"] == pytest.approx(100 * 0.07 / 1.115, rel=1e-6)
-    # slope of the band holding 800 MHz: (hi - lo) / 1 V
-    band = values["band_800"]
-    lo, hi = ranges[band]
-    assert lo <= 800 <= hi
-    assert values["kvco_mhz_per_v"] == pytest.approx(hi - lo, rel=1e-6)
+    assert sorted(values) == ["f_high_mhz", "f_low_mhz", "overlap_min_pct"]
+
+
+def test_the_bench_s_two_ends_a_band_give_the_same_figures(tmp_path):
+    path = tmp_path / "tuning.dat"
+    write_bands(path, geometric(), points=2)
+    values = tuning.figures(tuning.read(str(path)))
+    assert values["f_low_mhz"] == pytest.approx(500.0)
+    assert values["overlap_min_pct"] == pytest.approx(100 * 0.07 / 1.115, rel=1e-6)
 
 
 @pytest.mark.parametrize("where", ["first", "last"])
@@ -120,3 +124,65 @@ def test_main_prints_figures(tmp_path, capsys):
     assert tuning.main([str(path)]) == 0
     out = capsys.readouterr().out
     assert "f_low_mhz = 500" in out and "overlap_min_pct = " in out
+
+
+# --- reading a point from the waveform ---------------------------------------------------
+
+def ring(f_of_t, t_stop=60e-9, step=25e-12, amp=0.4):
+    """A differential tap of amplitude amp whose frequency follows f_of_t (Hz), sampled every
+    step: its phase is the integral of the frequency."""
+    t = np.arange(0.0, t_stop, step)
+    f = np.array([f_of_t(x) for x in t])
+    phase = 2 * np.pi * np.concatenate([[0.0], np.cumsum(0.5 * (f[1:] + f[:-1]) * step)])
+    return t, amp * np.sin(phase + 0.3)
+
+
+def test_a_steady_ring_reads_its_frequency_and_no_drift():
+    t, d = ring(lambda x: 800e6)
+    f, drift = tuning.segment_frequency(t, d, 40e-9, 60e-9)
+    assert f == pytest.approx(800e6, rel=2e-5)
+    assert abs(drift) < 0.005
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_a_settling_ring_reads_its_drift_with_its_sign(sign):
+    # 1 % over the last 20 ns: the later half of the window reads about 0.5 % off the earlier
+    t, d = ring(lambda x: 800e6 * (1 + sign * 0.01 * max(0.0, x - 40e-9) / 20e-9))
+    f, drift = tuning.segment_frequency(t, d, 40e-9, 60e-9)
+    assert sign * drift == pytest.approx(0.5, rel=0.2)
+    assert f == pytest.approx(800e6 * (1 + sign * 0.005), rel=1e-3)
+
+
+def test_a_factor_of_two_is_read():
+    t, d = ring(lambda x: 400e6)
+    assert tuning.segment_frequency(t, d, 30e-9, 60e-9)[0] == pytest.approx(400e6, rel=2e-5)
+
+
+def test_a_still_ring_or_too_short_a_window_fails():
+    t, d = ring(lambda x: 800e6, amp=0.1)
+    with pytest.raises(MeasureError, match="no oscillation"):
+        tuning.segment_frequency(t, d, 40e-9, 60e-9)
+    t, d = ring(lambda x: 200e6)
+    with pytest.raises(MeasureError, match="two needed"):
+        tuning.segment_frequency(t, d, 50e-9, 58e-9)
+    with pytest.raises(MeasureError, match="no samples"):
+        tuning.segment_frequency(t, d, 70e-9, 80e-9)
+
+
+def test_band_points_name_the_band_that_fails():
+    t, d = ring(lambda x: 800e6 if x < 30e-9 else 0.0)
+    points = tuning.band_points(t, d, [(3, 10e-9, 30e-9)], 0.4)
+    assert points[0][:2] == (3, 0.4) and points[0][2] == pytest.approx(800, rel=1e-4)
+    with pytest.raises(MeasureError, match="band 4 at VCTRL 0.4 V"):
+        tuning.band_points(t, d, [(3, 10e-9, 30e-9), (4, 40e-9, 60e-9)], 0.4)
+
+
+@pytest.mark.parametrize("order", [+1, -1])
+def test_check_settled_refuses_the_unsettled_point_in_either_order(order):
+    good, bad = (2, 0.4, 700.0, 0.02), (3, 0.4, 760.0, -0.25 * order)
+    points = [good, bad][::order]
+    with pytest.raises(MeasureError, match=r"band 3 at 0.4 V"):
+        tuning.check_settled(points)
+    assert tuning.check_settled([good, (3, 0.4, 760.0, -0.05 * order)][::order]) == pytest.approx(0.05)
+    with pytest.raises(MeasureError):
+        tuning.check_settled([])

@@ -1,6 +1,7 @@
 """Tuning bench figures: the range of the lowest and highest bands and the band overlap.
 
-Input: `tuning.dat`, one line per point, `band vctrl_v freq_mhz`, written by benches/tuning.sp.
+Input: `tuning.dat`, one line per point, `band vctrl_v freq_mhz` (benches/tuning.py writes it
+from the waveforms of benches/tuning.sp, read here by band_points).
 
   f_low_mhz        lowest frequency of the lowest band over the control range
   f_high_mhz       highest frequency of the highest band over the control range
@@ -9,8 +10,11 @@ Input: `tuning.dat`, one line per point, `band vctrl_v freq_mhz`, written by ben
                    shared edge frequency (the mean of those two), in percent; negative is a gap.
                    Where one band holds all of 640-800 MHz, so that no shared edge lies
                    within it, the pairs that band makes with its neighbours count instead
-  kvco_mhz_per_v   oscillator gain at 800 MHz of the band that holds 800 MHz nearest the
-                   middle of its control range (slope of the tuning curve there)
+
+Reading a point (band_points): the frequency over the whole periods (rising zero crossings of
+the differential tap P0 - N0) inside the point's read window, and its drift: the frequency of
+the window's second half of those periods against its first half. A point is settled when
+its drift is at most SETTLED_PCT; check_settled refuses the points that are not.
 
 Usage: python3 -m ugari_meas.tuning [FILE]   (default: $SIGNOFF_DIR/tuning.dat)
 """
@@ -20,9 +24,64 @@ import sys
 import numpy as np
 
 from . import MeasureError, print_figures
+from .waveform import crossings
 
 BAND_EDGE_LOW_MHZ = 640.0
 BAND_EDGE_HIGH_MHZ = 800.0
+# Below this differential peak-to-peak (V) in its read window the ring does not oscillate.
+MIN_PP_V = 0.3
+# Settled: the two halves of a point's read window differ by at most this (%). It is the
+# reading's resolution in the 640-800 MHz range where the overlap is judged: at 25 ps a step
+# the frequency reads 0.07 % low at 816 MHz against 12.5 ps (scratch runs at tt, 25 C, schematic).
+SETTLED_PCT = 0.1
+
+
+def segment_frequency(t, d, start, stop):
+    """(frequency Hz, drift %) of the differential signal d over [start, stop]: the whole
+    periods between its first and last rising zero crossing there, and the frequency of the
+    later half of those periods against the earlier half. Raises MeasureError where d swings
+    less than MIN_PP_V there (no oscillation) or holds fewer than two whole periods."""
+    t = np.asarray(t, dtype=float)
+    d = np.asarray(d, dtype=float)
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"no samples within {start * 1e9:.3f}-{stop * 1e9:.3f} ns")
+    swing = float(d[inside].max() - d[inside].min())
+    if swing < MIN_PP_V:
+        raise MeasureError(f"no oscillation within {start * 1e9:.3f}-{stop * 1e9:.3f} ns "
+                           f"(P0 - N0 swings {swing:.3f} V)")
+    up = crossings(t[inside], d[inside], 0.0, rising=True)
+    periods = up.size - 1
+    if periods < 2:
+        raise MeasureError(f"{max(periods, 0)} whole periods within {start * 1e9:.3f}-"
+                           f"{stop * 1e9:.3f} ns, two needed")
+    half = periods // 2
+    early = half / (up[half] - up[0])
+    late = (periods - half) / (up[-1] - up[half])
+    return periods / (up[-1] - up[0]), 100.0 * (late / early - 1.0)
+
+
+def band_points(t, d, windows, vctrl):
+    """[(band, vctrl, freq MHz, drift %)] of each (band, start, stop) read window of one
+    transient at VCTRL = vctrl."""
+    points = []
+    for band, start, stop in windows:
+        try:
+            f, drift = segment_frequency(t, d, start, stop)
+        except MeasureError as error:
+            raise MeasureError(f"band {band} at VCTRL {vctrl:g} V: {error}") from None
+        points.append((band, vctrl, f / 1e6, drift))
+    return points
+
+
+def check_settled(points, bound=SETTLED_PCT):
+    """The largest |drift| (%) of the points; MeasureError naming every point past bound."""
+    if not points:
+        raise MeasureError("no points to judge")
+    late = [f"band {b} at {v:g} V ({drift:+.3f} %)" for b, v, _, drift in points if not abs(drift) <= bound]
+    if late:
+        raise MeasureError(f"not settled within {bound:g} % over the read window: {', '.join(late)}")
+    return max(abs(p[3]) for p in points)
 
 
 def read(path):
@@ -92,35 +151,13 @@ def overlap_min_pct(bands, low=BAND_EDGE_LOW_MHZ, high=BAND_EDGE_HIGH_MHZ):
     return min(share(k, k1) for k, k1 in inside)
 
 
-def kvco_at(bands, f_target=800.0):
-    """(band, vctrl, slope MHz/V) for the band that holds f_target nearest the middle of its range."""
-    best = None
-    for band, (v, f) in bands.items():
-        if not (f.min() <= f_target <= f.max()):
-            continue
-        order = np.argsort(f)
-        v_at = float(np.interp(f_target, f[order], v[order]))
-        mid = 0.5 * (v.min() + v.max())
-        slope = float(np.interp(v_at, 0.5 * (v[1:] + v[:-1]), np.diff(f) / np.diff(v)))
-        score = abs(v_at - mid)
-        if best is None or score < best[0]:
-            best = (score, band, v_at, slope)
-    if best is None:
-        raise MeasureError(f"no band holds {f_target:g} MHz")
-    return best[1], best[2], best[3]
-
-
 def figures(bands):
     codes = check(bands)
     ranges = band_ranges(bands)
-    band, v_at, slope = kvco_at(bands)
     return {
         "f_low_mhz": ranges[codes[0]][0],
         "f_high_mhz": ranges[codes[-1]][1],
         "overlap_min_pct": overlap_min_pct(bands),
-        "band_800": band,
-        "vctrl_800_v": v_at,
-        "kvco_mhz_per_v": slope,
     }
 
 
