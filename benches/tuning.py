@@ -45,16 +45,17 @@ def hold_ns(band, vc):
     """(hold, read window) of a band code in ns at VCTRL = vc: a settling time, then the read
     window. The ring's current is u = 2 + band band units plus the fine branch's FINE_UNITS at
     vc. After a step to band b, VBNR and the ring settle with a time constant about inversely
-    proportional to u (at tt_025C_1v80, 0.4 V: about 4.6 ns at band 1 and 2.8 ns at band 3,
-    failure note 141): 100 / u ns, about seven time constants. Band 0 starts from the DC
-    operating point, and its settling is the ring's start-up, 40 ns (at ss_105C_1v71, -40 C,
-    1.4 V the ring rose 0.6 % over its first 18 ns and fell back with a time constant of about
-    5 ns). The read window,
-    50 / u + 1.5 ns, holds three periods or more at the slowest corner's frequency of that
-    code (ss_105C_1v71 at -40 C, about 68 % of tt's). Each is rounded up to 0.5 ns."""
+    proportional to u, the longest at ss_105C_1v71, 105 C: about 7 ns at band 1 and 2.2 ns at
+    band 8 at 0.4 V there (4.6 and 1.9 ns at tt_025C_1v80, 25 C; failure note 141). The settling
+    time is 120 / u ns. Band 0 starts from the DC operating point, and its settling is the
+    ring's start-up, 40 ns (at ss_105C_1v71, -40 C, 1.4 V the ring rose 0.6 % over its first
+    18 ns and fell back with a time constant of about 5 ns). The read window, 42 / u + 1.5 ns,
+    holds two and a half periods or more at the slowest corner's frequency of that code
+    (ss_105C_1v71 at -40 C, about 68 % of tt's), so two whole periods. Each is rounded up to
+    0.5 ns."""
     u = 2 + band + FINE_UNITS[vc]
-    settle = 40.0 if band == 0 else math.ceil(2.0 * 100.0 / u) / 2.0
-    read = math.ceil(2.0 * (50.0 / u + 1.5)) / 2.0
+    settle = 40.0 if band == 0 else math.ceil(2.0 * 120.0 / u) / 2.0
+    read = math.ceil(2.0 * (42.0 / u + 1.5)) / 2.0
     return settle + read, read
 
 

@@ -16,7 +16,7 @@ Ugari tuning bench: one ring with its tap loads as the main ring's, every band a
 *   Holds: after a band step VBNR (the gates of the ring's sink and of the bias cell's MNR,
 *   about 600 um2) and the ring settle with a time constant about inversely proportional
 *   to the ring's current, so the holds are longest at the low codes and at 0.4 V
-*   (benches/tuning.py's hold_ns: 52 ns at band 1, 10.5 ns at band 15, at 0.4 V). The deck
+*   (benches/tuning.py's hold_ns: 55.5 ns at band 1, 11.5 ns at band 15, at 0.4 V). The deck
 *   writes P0 - N0 (tuning_wave.dat); ugari_meas.tuning reads each band over the end of its
 *   hold, in whole periods, and refuses a point whose two halves of that window differ by
 *   more than the reading's resolution.
@@ -76,7 +76,7 @@ CLB2 OB2 0 50f
 set num_threads=1
 shell rm -f tuning_wave.dat
 save P0 N0
-tran 25p 387n 0 25p
+tran 25p 403.5n 0 25p
 let d = v(p0) - v(n0)
 wrdata tuning_wave.dat d
 .endc

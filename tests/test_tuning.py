@@ -158,6 +158,14 @@ def test_a_factor_of_two_is_read():
     assert tuning.segment_frequency(t, d, 30e-9, 60e-9)[0] == pytest.approx(400e6, rel=2e-5)
 
 
+def test_two_and_a_half_periods_hold_two_whole_ones():
+    # 200 MHz: 12.5 ns hold five zero crossings whatever the phase, 8 ns at most four
+    t, d = ring(lambda x: 200e6)
+    for start in (40e-9, 41.3e-9, 42.6e-9):
+        f, _ = tuning.segment_frequency(t, d, start, start + 12.5e-9)
+        assert f == pytest.approx(200e6, rel=2e-4)
+
+
 def test_a_still_ring_or_too_short_a_window_fails():
     t, d = ring(lambda x: 800e6, amp=0.1)
     with pytest.raises(MeasureError, match="no oscillation"):

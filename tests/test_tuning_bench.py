@@ -29,14 +29,15 @@ def test_schedule_holds_every_band_in_turn_longest_at_the_low_codes(vc):
 
 def test_schedule_settles_by_the_ring_s_current():
     low, high = bench.schedule(0.4), bench.schedule(1.4)
-    # 100 / (2 + b) ns before the read window at 0.4 V (band 1: 33.5, band 15: 6), less at
-    # 1.4 V, where the fine branch adds its current; band 0 starts from the operating point
-    assert low[1][3] - low[1][1] == pytest.approx(33.5)
-    assert low[15][3] - low[15][1] == pytest.approx(6.0)
-    assert high[1][3] - high[1][1] == pytest.approx(18.0)
+    # 120 / (2 + b) ns before the read window at 0.4 V (band 1: 40, band 15: 7.06 -> 7.5),
+    # less at 1.4 V, where the fine branch adds its current (band 1: 21.4 -> 21.5); band 0
+    # starts from the operating point
+    assert low[1][3] - low[1][1] == pytest.approx(40.0)
+    assert low[15][3] - low[15][1] == pytest.approx(7.5)
+    assert high[1][3] - high[1][1] == pytest.approx(21.5)
     assert low[0][3] == high[0][3] == pytest.approx(40.0)
-    # the read window: 50 / (2 + b) + 1.5 ns (band 1 at 0.4 V: 18.17, rounded up to 18.5)
-    assert low[1][2] - low[1][3] == pytest.approx(18.5)
+    # the read window: 42 / (2 + b) + 1.5 ns (band 1 at 0.4 V: 15.5)
+    assert low[1][2] - low[1][3] == pytest.approx(15.5)
     assert high[-1][2] < low[-1][2]
 
 

@@ -11,9 +11,9 @@ from the waveforms of benches/tuning.sp, read here by band_points).
                    Where one band holds all of 640-800 MHz, so that no shared edge lies
                    within it, the pairs that band makes with its neighbours count instead
 
-Reading a point (band_points): the frequency over the whole periods (rising zero crossings of
-the differential tap P0 - N0) inside the point's read window, and its drift: the frequency of
-the window's second half of those periods against its first half. A point is settled when
+Reading a point (band_points): the frequency over the whole periods (between zero crossings of
+the differential tap P0 - N0 of the same direction) inside the point's read window, and its
+drift: the frequency of the window's second half of those periods against its first half. A point is settled when
 its drift is at most SETTLED_PCT; check_settled refuses the points that are not.
 
 Usage: python3 -m ugari_meas.tuning [FILE]   (default: $SIGNOFF_DIR/tuning.dat)
@@ -38,9 +38,11 @@ SETTLED_PCT = 0.1
 
 def segment_frequency(t, d, start, stop):
     """(frequency Hz, drift %) of the differential signal d over [start, stop]: the whole
-    periods between its first and last rising zero crossing there, and the frequency of the
-    later half of those periods against the earlier half. Raises MeasureError where d swings
-    less than MIN_PP_V there (no oscillation) or holds fewer than two whole periods."""
+    periods between its first zero crossing there and the last one of the same direction
+    (rising and falling crossings both count, so that a window of two and a half periods holds
+    two), and the frequency of the later half of those periods against the earlier half.
+    Raises MeasureError where d swings less than MIN_PP_V there (no oscillation) or holds fewer
+    than two whole periods."""
     t = np.asarray(t, dtype=float)
     d = np.asarray(d, dtype=float)
     inside = (t >= start) & (t <= stop)
@@ -50,15 +52,17 @@ def segment_frequency(t, d, start, stop):
     if swing < MIN_PP_V:
         raise MeasureError(f"no oscillation within {start * 1e9:.3f}-{stop * 1e9:.3f} ns "
                            f"(P0 - N0 swings {swing:.3f} V)")
-    up = crossings(t[inside], d[inside], 0.0, rising=True)
-    periods = up.size - 1
+    edges = np.sort(np.concatenate([crossings(t[inside], d[inside], 0.0, rising=True),
+                                    crossings(t[inside], d[inside], 0.0, rising=False)]))
+    periods = (edges.size - 1) // 2
     if periods < 2:
         raise MeasureError(f"{max(periods, 0)} whole periods within {start * 1e9:.3f}-"
                            f"{stop * 1e9:.3f} ns, two needed")
     half = periods // 2
-    early = half / (up[half] - up[0])
-    late = (periods - half) / (up[-1] - up[half])
-    return periods / (up[-1] - up[0]), 100.0 * (late / early - 1.0)
+    first, mid, last = edges[0], edges[2 * half], edges[2 * periods]
+    early = half / (mid - first)
+    late = (periods - half) / (last - mid)
+    return periods / (last - first), 100.0 * (late / early - 1.0)
 
 
 def band_points(t, d, windows, vctrl):
