@@ -3,7 +3,7 @@
 
 Usage: plot_tuning.py RUNS_FOLDER OUT.png
 RUNS_FOLDER is signoff's folder of the tuning bench (build/signoff/<run>/spec/tuning); each
-run folder in it holds the tuning.dat that benches/tuning.sp wrote.
+run folder in it holds the tuning.dat that benches/tuning.py wrote (each band's two ends).
 """
 import glob
 import os

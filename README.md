@@ -436,7 +436,9 @@ is the 50-cycle hold window.
 Tuning of every band at each corner, at -40, 25 and 105 C (schematic; the nine tuning runs of
 the same `signoff run`). The points inside each band are read before the ring has fully
 settled, which flattens the curves between 0.4 and 0.6 V (failure note 68); the judged
-figures are close. `make plots` redraws both from the latest runs.
+figures are close. The tuning bench now reads only each band's two ends, settled (failure
+note 141), so `make plots` redraws each band as a line between them. `make plots` redraws both
+from the latest runs.
 
 The rings are drawn (`layout/ugari_rings.tcl`, `make layout`; layout/README.md): main and
 replica ring side by side, stage beside twin stage, 119.0 x 123.3 um (14,674 um2). In one run

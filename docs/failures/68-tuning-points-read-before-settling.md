@@ -19,6 +19,9 @@ holds after each VCTRL step) was tried: 2.2 to 3.2 times faster at tt and ss, 1.
 but its 3.5 ns inner slots hold no whole period below 330 MHz and misread band 0 at ss. The
 loop bench does not use these points: it reads its own presets (benches/loop.py).
 
+**Later.** Fixed by failure note 141: the bench reads each band's two ends only, at VCTRL held
+at 0.4 and 1.4 V, with holds that follow the ring's current, and refuses a point not settled.
+
 **Run.** Scratch copies of the tuning bench through `signoff sim` at tt_025C_1v80 (25 C),
 ss_105C_1v71 (105 C) and ff_n40C_1v89 (-40 C), and the reference runs (/tmp/work/tune, not
 kept); schematic.
