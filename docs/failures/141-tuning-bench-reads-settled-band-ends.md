@@ -63,18 +63,26 @@ at their presets.
 5. Settling 120 / u, windows of two and a half periods at ss, -40 C (both directions of zero
    crossing counted, so that two whole periods fit): this bench.
 
+**The rows at tt_025C_1v80** (band_low / band_high / band_overlap, this bench against the CI run
+of 44a7fca, schematic): -40 C 235.62 / 1257.8 MHz / 12.84 % against 236.1 / 1254.4 / 11.8;
+25 C 231.78 / 1345.8 / 14.85 against 232.4 / 1341.9 / 12.7; 105 C 257.21 / 1445.2 / 16.14
+against 258.3 / 1440.7 / 14.8. At ss_105C_1v71 -40 and 105 C: 158.43 / 926.41 / 8.55 and
+186.05 / 1112.1 / 12.27; at ff_n40C_1v89 -40 C: 356.46 / 1701.8 / 17.73. All met, the overlap
+read 1.0 to 2.2 points wider at tt than the unsettled bench read it.
+
 **Cost.** Single-core minutes (GNU time, user + system) of one run, on a machine shared by other
-designers' runs (load 10 to 20 on 8 cores, which inflates the CPU time of a run by up to about
-1.6): this bench 2.81 at tt_025C_1v80, 25 C (167.8 + 0.8 s), 2.65 at ss_105C_1v71, 105 C, 1.83
-at ss, -40 C and 3.12 at ff_n40C_1v89, -40 C. Nine runs, each corner's three temperatures
-counted at its figures here: 3 x 2.81 + 3 x 2.24 + 3 x 3.12 = 24.5 minutes. The old bench and
-attempt 4 run side by side at tt, 25 C (the same load): 5.60 and 3.17 minutes; this bench holds
-4.5 % more simulated time than attempt 4 (705 against 674.5 ns in its two decks), so about
-3.3 there, 30 over nine runs at that load, against 50.4 for the old bench (58.5 in the CI run of
-44a7fca).
+designers' runs (load 7 to 20 on 8 cores, which inflates the CPU time of a run by up to about
+1.6): this bench 3.12, 2.81 and 3.08 at tt_025C_1v80, -40, 25 and 105 C (cpu_minutes of the
+bench); 1.83 and 2.65 at ss_105C_1v71, -40 and 105 C, and 3.12 at ff_n40C_1v89, -40 C (GNU
+time). Nine runs, ss at 25 C counted at the mean of its two ends and ff's three temperatures
+at its -40 C figure: 9.01 + 6.72 + 9.36 = 25.1 minutes. The old bench and attempt 4 run side
+by side at tt, 25 C (the same load): 5.60 and 3.17 minutes; this bench holds 4.5 % more
+simulated time than attempt 4 (705 against 674.5 ns in its two decks), so about 3.3 there, 30
+over nine runs at that load, against 50.4 for the old bench (58.5 in the CI run of 44a7fca).
 
 **Runs.** `signoff sim signoff/ugari.toml tuning --corner C --at temp=T` at tt_025C_1v80
-(25 C), ss_105C_1v71 (-40 and 105 C) and ff_n40C_1v89 (-40 C), schematic, of commit 0b0453b
+(-40, 25 and 105 C), ss_105C_1v71 (-40 and 105 C) and ff_n40C_1v89 (-40 C), schematic, of commit
+0b0453b
 (this bench), ebcfa85 (attempt 4) and the working tree before (attempts 1-3); the old bench
 from commit 9eaba3f through a scratch configuration; the doubled holds and the single points
 in scratch folders (not kept).
