@@ -37,14 +37,17 @@ against the bench before (commit 9eaba3f):
 | ff_n40C_1v89 | 0.33 (CI run of 44a7fca) | 0.330 | 800.65 after |
 
 The samples' f_ring 800.83-801.05 MHz after, 800.29-800.65 before; every run locked (lock_err_ppm
-18 to 56).
+18 to 56). All ten samples at tt after (a second signoff sim, `--samples 10`): duty_err_pct 0.319
+to 1.095 (the worst sample 2; 1.11 in the CI run of 44a7fca), f_ring 799.95-801.05 MHz, bands 5
+to 8, samples 4 and 6 running the VCTRL search twice.
 
 **Cost.** Single-core minutes (GNU time, user + system), on a machine shared by other designers'
-runs (load 10 to 20 on 8 cores): the nominal run and samples 1 and 2 at tt, one after another,
-5.36 minutes after (318.4 + 1.7 s) and 9.48 before (566.7 + 2.4 s), 1.78 and 3.16 a run;
-ss_105C_1v71 1.95 and ff_n40C_1v89 2.39 after. Thirteen runs, the eleven at tt counted at
-1.78: 11 x 1.78 + 1.95 + 2.39 = 23.9 minutes (41 before at the same rate; 51.4 in the CI run of
-44a7fca, read from ngspice's statistics).
+runs (load 7 to 20 on 8 cores): the nominal run and samples 1 and 2 at tt, one after another,
+5.36 minutes after (318.4 + 1.7 s) and 9.48 before (566.7 + 2.4 s), 1.78 and 3.16 a run; the
+nominal run and all ten samples after, two at a time, 19.06 minutes (1137.3 + 6.1 s), 1.73 a
+run; ss_105C_1v71 1.95 and ff_n40C_1v89 2.39 after. The thirteen runs of a sign-off: 19.06 +
+1.95 + 2.39 = 23.4 minutes, eleven of them measured together (about 41 before at the rate of
+the three runs above; 51.4 in the CI run of 44a7fca, read from ngspice's statistics).
 
 **Runs.** `signoff sim signoff/ugari.toml buffers --corner C --samples N` (schematic; `-j 1`
 for the samples), the bench before through a scratch configuration; the scratch copies of the
