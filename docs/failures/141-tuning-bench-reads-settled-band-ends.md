@@ -63,26 +63,35 @@ at their presets.
 5. Settling 120 / u, windows of two and a half periods at ss, -40 C (both directions of zero
    crossing counted, so that two whole periods fit): this bench.
 
-**The rows at tt_025C_1v80** (band_low / band_high / band_overlap, this bench against the CI run
-of 44a7fca, schematic): -40 C 235.62 / 1257.8 MHz / 12.84 % against 236.1 / 1254.4 / 11.8;
-25 C 231.78 / 1345.8 / 14.85 against 232.4 / 1341.9 / 12.7; 105 C 257.21 / 1445.2 / 16.14
-against 258.3 / 1440.7 / 14.8. At ss_105C_1v71 -40 and 105 C: 158.43 / 926.41 / 8.55 and
-186.05 / 1112.1 / 12.27; at ff_n40C_1v89 -40 C: 356.46 / 1701.8 / 17.73. All met, the overlap
-read 1.0 to 2.2 points wider at tt than the unsettled bench read it.
+**The rows** (band_low / band_high / band_overlap, this bench against the CI run of 44a7fca,
+schematic), met in all nine runs:
 
-**Cost.** Single-core minutes (GNU time, user + system) of one run, on a machine shared by other
-designers' runs (load 7 to 20 on 8 cores, which inflates the CPU time of a run by up to about
-1.6): this bench 3.12, 2.81 and 3.08 at tt_025C_1v80, -40, 25 and 105 C (cpu_minutes of the
-bench); 1.83 and 2.65 at ss_105C_1v71, -40 and 105 C, and 3.12 at ff_n40C_1v89, -40 C (GNU
-time). Nine runs, ss at 25 C counted at the mean of its two ends and ff's three temperatures
-at its -40 C figure: 9.01 + 6.72 + 9.36 = 25.1 minutes. The old bench and attempt 4 run side
-by side at tt, 25 C (the same load): 5.60 and 3.17 minutes; this bench holds 4.5 % more
-simulated time than attempt 4 (705 against 674.5 ns in its two decks), so about 3.3 there, 30
-over nine runs at that load, against 50.4 for the old bench (58.5 in the CI run of 44a7fca).
+| corner | temperature | this bench | CI run of 44a7fca |
+|---|---:|---|---|
+| tt_025C_1v80 | -40 C | 235.62 / 1257.8 MHz / 12.84 % | 236.1 / 1254.4 / 11.8 |
+| tt_025C_1v80 | 25 C | 231.78 / 1345.8 / 14.85 | 232.4 / 1341.9 / 12.7 |
+| tt_025C_1v80 | 105 C | 257.21 / 1445.2 / 16.14 | 258.3 / 1440.7 / 14.8 |
+| ss_105C_1v71 | -40 C | 158.43 / 926.41 / 8.55 | 159.6 / 925.0 / 7.6 |
+| ss_105C_1v71 | 25 C | 162.77 / 1013.6 / 10.46 | 163.8 / 1010.1 / 9.1 |
+| ss_105C_1v71 | 105 C | 186.05 / 1112.1 / 12.27 | 187.9 / 1108.3 / 11.2 |
+| ff_n40C_1v89 | -40 C | 356.46 / 1701.8 / 17.73 | 356.8 / 1699.4 / 16.4 |
+| ff_n40C_1v89 | 25 C | 339.09 / 1784.4 / 18.80 | 339.4 / 1781.3 / 17.7 |
+| ff_n40C_1v89 | 105 C | 367.95 / 1875.2 / 21.45 | 368.6 / 1871.7 / 18.2 |
 
-**Runs.** `signoff sim signoff/ugari.toml tuning --corner C --at temp=T` at tt_025C_1v80
-(-40, 25 and 105 C), ss_105C_1v71 (-40 and 105 C) and ff_n40C_1v89 (-40 C), schematic, of commit
-0b0453b
+The settled overlap reads 0.9 to 3.3 points wider than the unsettled bench read it; the
+bench's own check, the largest drift of a point, was 0.015 to 0.051 % over the nine runs.
+
+**Cost.** Single-core minutes of each of the nine runs (the bench's cpu_minutes: its process
+and both decks, user + system), in signoff sim on a machine shared by other designers' runs
+(load 4 to 20 on 8 cores, which inflates the CPU time of a run by up to about 1.6): tt 3.12,
+2.79, 3.08; ss 1.81, 1.98, 2.63; ff 3.10, 2.00, 2.11 at -40, 25 and 105 C: 22.6 minutes in all.
+The old bench and attempt 4 run side by side at tt, 25 C (the same load): 5.60 and 3.17
+minutes (GNU time); this bench holds 4.5 % more simulated time than attempt 4 (705 against
+674.5 ns in its two decks), so about 3.3 there, 30 over nine runs at that load, against 50.4
+for the old bench (58.5 in the CI run of 44a7fca).
+
+**Runs.** `signoff sim signoff/ugari.toml tuning --corner C --at temp=T` at tt_025C_1v80,
+ss_105C_1v71 and ff_n40C_1v89, each at -40, 25 and 105 C, schematic, of commit 0b0453b
 (this bench), ebcfa85 (attempt 4) and the working tree before (attempts 1-3); the old bench
 from commit 9eaba3f through a scratch configuration; the doubled holds and the single points
 in scratch folders (not kept).
