@@ -47,22 +47,25 @@ rtl/README.md.
 | EN | en | T_EN 16 cycles (bias and ring start) |
 | preset | en, lf_pre | T_PRE 128 cycles (the preset's time constant is about 200 ns: 201 ns, the preset's 12.6 kohm on C1 + C2 = 15.9 pF in the model bench at tt_025C_1v80 on the tree of 44a7fca, schematic; six of them at 100 MHz) |
 | band search | en, lf_pre, band | windows of 2^k REF cycles, k 4 to 8; FB - REF within +/-1 undecided: the window is lengthened (the metastable range); 8 cycles after each band step |
-| loop closed | en, cp_en | T_LOCK 128 cycles, then lock windows of 32 cycles, two good in a row |
+| loop closed | en, cp_en | T_LOCK 128 cycles, then lock windows of 32 cycles, two good in a row; injection waits at least T_SETTLE 112 cycles from cp_en (the phase's settling: the lock windows judge frequency) |
 | trim search | en, cp_en, mtrim | the main ring's trim, MSB first from code 64: MFB's count on both edges against REF over windows of 16 cycles added up until the sum passes +/-1 half count, at most 512 cycles a code (8 x REF within 0.1 %); 8 cycles after each code |
-| locked | en, cp_en, inj_en, locked | the replica: a window off by more than one count or a cycle slip: loss of lock, new search; the main ring: a window or running sum of MFB beyond one half count: inj_en low, the trim searched again |
+| locked | en, cp_en, inj_en, locked | the replica: a window off by more than one count or a cycle slip: loss of lock, new search; the main ring: a window or running sum of MFB beyond one half count: inj_en low, the trim searched again; with the TRIM override on, no search (MHOLD: inj_en kept, locked low, back to locked after the lock windows pass) |
 | REF missing | en; cp_en, inj_en, locked low within about 4 FB cycles (the watchdog, clocked by FB) | when REF is back: the lock check after T_RELOCK from the kept band and trim code |
-| standby | all low, band, trim code and VCTRL kept | on leaving: en, then cp_en after T_EN, lock check after T_RELOCK 48 cycles, then inj_en |
+| standby | all low, band, trim code and VCTRL kept | on leaving: en, then cp_en after T_EN, lock check after T_RELOCK 48 cycles, then inj_en once T_SETTLE has run out since cp_en |
 | calibration fails | en, lf_pre, cal_fail | no band reaches the reference, or no trim code brings the main ring to 8 x REF (trim_fail); inj_en never raised |
 
 From the logic bench (RTL, around its SystemVerilog loop stand-in with the model bench's tt
-parameters; `signoff sim signoff/ugari.toml logic --corner tt_025C_1v80`, and the same lines
-in the CI run of 44a7fca): cold lock 14.01 / 11.42 / 12.00 us at REF 80 / 90 / 100 MHz with
-the main ring at its replica's frequency, of which the trim search 6.53 / 5.80 / 5.22 us; over main-ring offsets of -5.4 to +5.5 % the search
-took 5.6 to 9.3 us at 100 MHz; the main ring within 0.19 % of 8 x REF at every rising INJ_EN;
-INJ_EN 1.48 us after standby ends (90 MHz), and the main ring held within 5 degrees at most
-1.68 us after standby at 80 MHz over every accepted lock setting; REF stopped
-for 2 us: CP_EN, INJ_EN and locked low within 150 ns, relock 1.25 us after REF returns. A REF
-phase jump of half a cycle or a 1 % REF step is recovered from but not flagged (signoff/pending
+parameters; `signoff sim signoff/ugari.toml logic --corner tt_025C_1v80` on commit c92f185,
+rtl/README.md): cold lock 14.01 / 12.17 / 12.00 us at REF 80 / 90 / 100 MHz with the main ring
+at its replica's frequency, of which the trim search 6.53 / 5.80 / 5.22 us; over main-ring
+offsets of -5.4 to +5.5 % the search took 5.6 to 9.5 us at 100 MHz; the main ring within
+0.192 % of 8 x REF at every rising INJ_EN, and INJ_EN never earlier than T_SETTLE (112 REF
+cycles) after CP_EN; INJ_EN 1.48 us after standby ends (90 MHz), and the main ring held within
+5 degrees at most 1.73 us after standby at 80 MHz over every accepted lock setting and eight
+wake phases each; with the TRIM override set far off while locked, no search and no FAIL
+(state MHOLD: INJ_EN kept, locked low) until the override is cleared; REF stopped for 2 us:
+CP_EN, INJ_EN and locked low within 150 ns, relock 1.25 us after REF returns. A REF phase jump
+of half a cycle or a 1 % REF step is recovered from but not flagged (signoff/pending
 main_slip_flag).
 
 ## Architecture
