@@ -42,9 +42,10 @@ bench starts step 2 itself, beside its first open-loop run, and after_tuning tak
 5. the divider (ugari_div8 clocked by a ugari_buf driven by an 800 MHz differential sine, FB
    loading a ugari_pfd and 5 fF): the delay of FB's rising edge from the clock edge that
    launched it;
-6. the injection lock range: benches/injection.py's Bench at the 800 MHz band and VCTRL (a
-   free run of the main ring with its loads, then its search of the furthest locked REF offset
-   on each side, the two sides side by side); without that bench it is reported as not
+6. the injection lock range: benches/injection.py's Bench at the 800 MHz band and VCTRL (one
+   run of the main ring with its loads: a free run for f_free, then REF ramped out of the lock
+   range on each side in turn, the range from the extremes of each pulse's phase correction,
+   ugari_meas.injection); without that bench it is reported as not
    measured, no figure is printed for it, and the model's lock figures, which need it, are not
    printed (the bench fails). A range that is empty on one side leaves the main ring without a
    lock point there: the model then prints the replica's lock times (replica_relock_us,
@@ -603,7 +604,7 @@ def measure_blocks(folder, corner, vdd, header, netlist, parts=MODEL_PARTS, with
     """The block measurements, each once: step 1 (the tuning points) with the pulse and the
     divider beside it (they need no tuning point), then steps 2-3 and the injection lock range
     side by side (after_tuning). Each step's minutes are printed as it ends. Each is one
-    ngspice run at a time on one thread (the injection search's two sides two)."""
+    ngspice run on one thread."""
     from concurrent.futures import ThreadPoolExecutor
 
     start = time.monotonic()
