@@ -396,7 +396,7 @@ one closed-loop transistor run a corner serves the lock rows and this comparison
 an output cycle), the loop bench's own run: the lock run from its presets (failure notes 60
 and 66; its hold window gives the lock rows), then, from REF's first edge after the hold
 window, every edge 135 output degrees (468.75 ps) earlier (REF's source a PWL of every edge,
-100 ps edges, through the same 50 ohm), read for 40 reference cycles.
+100 ps edges, through the same 50 ohm), read for 20 reference cycles (the step's own cycle, the main ring's pull back to its other lock point and the replica's peak; failure note 147).
 
 Why a REF step after the hold window, and not the phase error that the loop closes with (no
 transistor time added): that was tried, and the model's main ring slipped a lock point where
@@ -433,7 +433,7 @@ rising FB edge nearest the grid time; model, the main ring's theta averaged over
 and the replica's theta at the grid time. Each minus its own mean over ten cycles before the
 step (a ring that moves more than 5 output degrees there fails the run: not locked), divided
 by the step. `step_err_pct` is 100 times the largest |model - transistors| of the main ring
-over the 40 cycles after the step, `replica_step_err_pct` the same for the replica at the
+over the 20 cycles after the step, `replica_step_err_pct` the same for the replica at the
 PFD; both settled values (mean of the last five cycles) are printed, and agreement.png is
 drawn in the run folder (docs/img/agreement_tt.png at tt).
 
