@@ -58,6 +58,139 @@ injection off (rtl/README.md; the bench `rings` makes the same search on transis
 
 ## Results
 
+### Room for the rest of the specification: the CI run of dec89bb (SIGNOFF OPEN)
+
+`.ci/run` on a clean clone of commit dec89bb, with an empty HOME and only ../shared beside it,
+2026-12-21 (per-corner figures from each bench's `command.log`, `run.log` and `post.log`, the
+cost from scripts/ci_cost.py and GNU time, build/ci_time.txt). Every figure is from the
+**schematic** except those marked **model** and **RTL**; none is from an extracted layout. It
+ended **SIGNOFF OPEN** (exit 0): spec stage 25 of 32 items passed, and the seven failed items
+are the unbuilt rows on signoff/pending (quad_error, quad_error_mismatch, jitter and the
+logic's four flow rows); lock check passed; fault stage 3 of 3 caught. The run took **36.1
+minutes of wall time on 8 cores and 227.5 single-core CPU minutes** (6.3 cores busy on
+average; the counted runs explain 98.6 % of GNU time's CPU), against 85.75 and 589.3 in the
+CI run of 44a7fca below. What changed, by block:
+
+- the model steps at the loop's pace: its PFD and pump read the phase difference of REF and
+  FB and deliver each cycle's charge, keeping the tristate PFD's range and its memory of which
+  input led; FB and MFB are still real edges for the logic through d_cosim, and the largest
+  time step is 1 ns instead of 10 ps (model/README.md; failure notes 130-133);
+- the model's disturbances of REF start from lock (band and trim of the same bench's cold
+  lock on the logic's override registers) and run at every corner;
+- one injection lock-range run a corner in place of the bisection of eight lock runs: a free
+  run, then REF ramped out of the range on each side while each pulse's phase correction is
+  read (failure note 135);
+- the rings bench reads the trim's range and every carry in the nominal runs only, both rings
+  over one window, each reading as long as its resolution needs (failure notes 138-140);
+- the tuning bench holds VCTRL at each end of the control range and steps the band, each code
+  read settled, BAND and EN through 1 kohm (failure notes 141-143; bench_tuning_settling has
+  left the pending list); the buffers bench's VCTRL search and free run hold 110 and 60 ns;
+- the dummy tap load ugari_bufdum is all kit devices (the buffer without its outputs: its
+  drivers' drains on their own sources, in place of two ideal 20 fF capacitors; failure note
+  144), and the dummy-load bench reads only the bands nearest 800 and 640 MHz (notes 145, 146);
+- the loop bench's closed-loop run starts the replica 20-25 degrees from its lock phase (the
+  pump's static offset included), settles to 2 degrees, holds the 50-cycle window and reads 20
+  cycles after the 135-degree REF step: about 1.12 us in place of 1.72-1.92 (failure note 147);
+- the logic: with the TRIM override on, a main-ring loss holds (state MHOLD, no search and no
+  FAIL), and INJ_EN waits T_SETTLE (112 REF cycles) after CP_EN, so that the phase has settled
+  before injection (failure notes 150-152; rtl/README.md).
+
+| row (specification or project) | limit | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | before (CI run of 44a7fca, tt / ss / ff) |
+|---|---|---|---|---|---|
+| lock_main (main ring I, p-p over 50 REF cycles) | at most 5 deg | 0.18 | 0.08 | 0.65 | 0.04 / 0.05 / 0.27 |
+| lock_replica (divided replica, p-p) | at most 5 deg | 1.18 | 1.94 | 3.48 | 0.32 / 1.77 / 0.78 |
+| ref_spur | at most -30 dBc | -54.1 | -56.9 | -55.6 | -53.9 / -56.7 / -56.6 |
+| power, 800 MHz | at most 20 mW | 5.99 | (5.71, not judged) | (6.15, not judged) | 6.14 / (5.84) / (6.31) |
+| band_low (-40/25/105 C) | at most 640 MHz | 231.8-257.2 | 158.4-186.1 | 339.1-368.0 | 232.4-258.3 / 159.6-187.9 / 339.4-368.6 |
+| band_high (-40/25/105 C) | at least 800 MHz | 1257.9-1445.2 | 926.4-1112.1 | 1701.8-1875.3 | 1254.4-1440.7 / 925.0-1108.3 / 1699.4-1871.7 |
+| band_overlap (least over -40/25/105 C) | at least 3 % | 12.84 | 8.55 | 17.73 | 11.8 / 7.6 / 16.4 (read unsettled then) |
+| main_free_run (rings bench) | at most 1.5 % | 0.040 | 0.022 | 0.084 | 0.039 / 0.038 / 0.072 |
+| main_free_run_mismatch (10 samples at tt) | at most 1.5 % | worst 0.067 | | | worst 0.128 |
+| duty_cycle | at most 3 % | 0.19 | 0.47 | 0.33 | 0.19 / 0.48 / 0.33 |
+| duty_cycle_mismatch (10 samples) | at most 3 % | worst 0.88 | | | worst 1.11 |
+| model_agreement (135-degree REF step, main ring I; model against schematic) | at most 20 % | 6.57 | 6.68 | 7.41 | 7.5 / 8.7 / 7.8 |
+| relock from standby (model) | at most 2 us | 1.36 | 1.43 | 1.37 | 1.38 / 1.49 / 1.37 |
+| cold lock (model; stretch, main ring 2 % off, trim search) | at most 20 us (stretch) | 21.09 | 16.27 | 22.83 | 21.05 / 16.27 / 22.93 |
+| loop_bandwidth / _640 (loopgain bench) | 1.4 to 2.6 MHz | 2.50 / 1.94 | 2.38 / 1.83 | 2.34 / 1.72 | the same |
+| loop_phase_margin / _640 | at least 50 deg | 56.9 / 56.7 | 55.8 / 57.0 | 56.3 / 53.2 | the same |
+| band_order (bands bench) | at least 0.5 % | 4.15 | 4.25 | 4.14 | 4.16 / 4.25 / 4.14 |
+| dummy_load | at most 0.1 % | 0.0037 | 0.0022 | 0.0054 | 0.0025 / 0.0010 / 0.0235 |
+| dummy_load_mismatch_800 / _640 (mean of 10) | within +/-0.1 % | +0.015 / +0.014 | | | +0.012 / +0.020 |
+| logic_bench / logic_reset (RTL) | 0 / 0 | 0 / 0 | | | 0 / 0 |
+| injection_range_low / _high, 800 MHz (stretch; model bench's block) | printed | 0.853 / 1.272 % | 0.966 / 1.165 % | 0.731 / 1.339 % | 0.875 / 1.250, 0.875 / 1.000, 0.750 / 1.250 % (bisection) |
+
+Power at ss and ff is printed, not judged (the specification states it at typical). The replica's
+wander at ff, 3.48 degrees, is the largest against its limit: with the shorter run it still
+creeps by about 3 degrees through the hold window, a slow tail that the loop's linear settling
+does not show (failure note 147). The injection lock range, by the old bisection and by the new
+run at the injection bench's own presets (failure note 135): -0.875 / +1.250 against -0.864 /
++1.248 % at tt, -0.875 / +1.000 against -0.962 / +1.168 % at ss, -0.750 / +1.250 against -0.732
+/ +1.335 % at ff, every pair within the bisection's resolution (an eighth of a percent near 0,
+a quarter above 1 %).
+
+The model's disturbances of REF after lock (model; each from lock with the band and trim of a
+cold lock on override; recovered after REF half a cycle later / earlier / +1 % / -1 %, and
+after REF returns from a 2 us stop): tt 0.90 / 0.86 / 0.70 / 0.70 / 1.27 us, ss 1.30 / 1.11 /
+0.96 / 0.95 / 1.35 us, ff 0.62 / 0.60 / 0.47 / 0.47 / 1.28 us; `locked` fell after REF early at
+tt (the main ring's loss held in MHOLD with the trim on override) and after REF late at ss, and
+in every stop; none of the slips of the main ring is flagged as a slip (signoff/pending
+main_slip_flag).
+
+The fault stage caught band_bits_swapped (band_order -47.7 / -38.6 / -49.9 % at tt / ss / ff),
+cpb_diode_doubled (loop_bandwidth 1.22 / 1.21 / 1.16 MHz) and inj_en_before_lock (logic_bench,
+292 failed checks) in 266 s.
+
+**Cost, before and after** (single-core CPU minutes of all a bench's runs, and the wall minutes
+of its longest run; signoff's cost table from scripts/ci_cost.py; deck benches are counted by
+ngspice's analysis time, an elapsed time, so on a loaded machine a little more than their CPU):
+
+| bench (runs) | CPU, CI run of 44a7fca | CPU, this run | longest run, wall | this work's target | per run, this run |
+|---|---|---|---|---|---|
+| loop (3) | 181.1 | **81.5** | 30.4 (ff) | closed loop at most 25 a corner, blocks and presets at most 8 | closed-loop run 17.5 / 17.4 / 24.9 at tt / ss / ff (kernel's CPU of loop.sp); the rest 7.1 / 6.3 / 8.4, of which the injection run 1.6 / 1.7 / 1.9 |
+| model (3) | 116.3 | **19.8** | 6.7 | logic run at most 30 CPU s | 6.4 / 6.3 / 7.1 a corner; logic runs 9.8-12.9 s, disturbance runs 3.0-4.6 s, the injection run 1.8 / 1.8 / 2.05 |
+| rings (13) | 109.1 | **27.4** | 4.8 | at most 3.5 a run | nominal 2.4 / 3.1 / 4.8 minutes of ngspice's elapsed analysis time at tt / ss / ff beside the other runs; the ff run alone on a quiet machine: 3.2 CPU minutes (GNU time of its signoff sim, same figures) |
+| tuning (9) | 58.5 | **27.0** | 4.4 | at most 30 | 2.7-3.5 a run |
+| buffers (13) | 51.4 | **23.7** | 2.3 | at most 25 | 1.6-2.3 a run |
+| dummyload (13) | 38.5 | **11.4** | 1.0 | at most 12 | 0.7-1.0 a run |
+| loopgain (3) | 15.2 | **12.8** | 4.1 | | 4.1 / 4.1 / 4.6 |
+| bands (3) | 2.3 | **1.9** | 1.0 | | 0.6 / 0.6 / 0.7 |
+| logic (1) | 2.9 | **2.9** | 4.5 | | |
+| faults: cpb_diode_doubled, band_bits_swapped, inj_en_before_lock | 15.9 | **16.0** (11.3, 1.8, 2.8) | stage 4.4 | | |
+| the whole `make test` (GNU time) | 589.3; 85.75 wall | **227.5; 36.1 wall** | | at most 300 and 45 | at least 114 minutes on 2 cores |
+
+The targets of this work (300 single-core minutes, 45 minutes on 8 cores) are met; the
+specification's aim of 30 minutes on 8 cores is not (36.1), and on 2 cores the run could not
+take less than 114 minutes (its CPU over two), within CI's hard limit of 120 only in principle
+(signoff/pending, ci_minutes). What sets the end of the run is the loop bench at ff_n40C_1v89
+(30.4 minutes, its closed-loop run 24.9 CPU minutes), then the fault stage.
+
+### Cost plan for the rest of the specification
+
+Single-core CPU minutes of a whole sign-off run. Measured: this run (above). Budgets: what the
+benches still to come may cost, estimated from the rates measured here (ugari_core at about
+0.9 CPU s a simulated ns at tt and 1.3 at ff, one ring with its buffers at about 0.3-0.5).
+
+| part | single-core minutes | how it is reckoned |
+|---|---|---|
+| today's benches and faults (schematic) | 227.5 measured | this run |
+| the extracted rings in every bench that holds them (loop, model's blocks, loopgain, bands, tuning, buffers, dummyload, rings, and the faults' reruns of loopgain and bands) | +40 | the project's own merged netlist (`extracted = "path"`, `ext2spice merge conservative`) ran at about 1.17 times the schematic's CPU on the earlier drawn stage (KNOWN, run time); 17 % of the 214 minutes those benches cost now; the re-centred bands keep the same frequencies, so the same cycles |
+| ringpair (signoff/rings.toml: ugari_rings alone, both rings free-running at three band codes, every corner, extracted) and the drawn block's DRC, LVS and extraction | 10 | three short transients of 328 FETs a corner, about 1.5 minutes each, and about 5 minutes of Magic, KLayout and netgen |
+| jitter (command bench, every corner) | 15 | one transient of the main ring and its buffers with 20-50 small charge kicks (about 300 ns at about 0.5 CPU s a ns) and `.noise` at the cycle's bias points, about 4-5 minutes a corner |
+| quadrature, with its 10 mismatch samples (13 runs) | 45 | the main ring and buffers with injection, the I/Q detector, comparator and Q trim: a five-bit trim search of about 400 ns at about 0.5 CPU s a ns, about 3.5 minutes a run |
+| flow (the logic's OpenROAD flow, its slow and fast corners, one run) | 10 | synthesis, placement, clock tree, routing and two timing corners of a logic of a few thousand cells |
+| area | 1 | reads the layouts, the flow's report and the device sizes |
+| the layout fault (LVS of a patched copy, and its row rerun) | 5 | one extraction and LVS, or the ringpair bench's three corners |
+| **the finished specification** | **about 354** | within the 400 single-core minutes this plan allows, 46 to spare |
+
+Wall time on 8 cores: the loop bench at ff stays the longest chain (30.4 minutes now, about 36
+with the extracted rings), and with the fault stage the run would end after about 41 minutes
+if the other benches fit beside it; but 354 single-core minutes at the 6.3 cores this run kept
+busy take 56 minutes, so the plan's 55 minutes on 8 cores needs the benches to keep about 6.5
+cores busy, or the budgets above to come in lower. On 2 cores the finished specification would
+take at least 177 minutes, past CI's hard limit of 120: ci_minutes stays on the pending list,
+and the next costs to cut are the loop bench's closed-loop run (its device count a simulated
+nanosecond) and the quadrature bench's mismatch runs.
+
 ### The logic holds the main ring: the CI run of 44a7fca (SIGNOFF OPEN)
 
 `.ci/run` on a clean clone of commit 44a7fca (the logic's trim calibration of the main ring, its
@@ -423,13 +556,14 @@ sines that meet at the lock point (model/ring_phase.va; failure note 111).
 
 ![Agreement at tt](docs/img/agreement_tt.png)
 
-Reference phase step of 135 output degrees at tt_025C_1v80 (signoff sim of the loop bench on
-commit 65ede75, 20 reference cycles after the step): the main ring's I phase and the divided
+Reference phase step of 135 output degrees at tt_025C_1v80 (the loop bench's run at tt in the CI
+run of dec89bb, 20 reference cycles after the step; step_err_pct 6.57 %): the main ring's I phase and the divided
 replica's phase per reference cycle, as a share of the step, on the schematic and in the model.
 
-Injection lock range: the model bench's search at 800 MHz (benches/injection.py's search: a
-free run of the main ring with its loads, then four lock runs on each side, an eighth of a
-percent near 0; same run) locks with REF x 8 up to 1.5 % above the free-running ring at tt
+Injection lock range, in that run (the CI run of bb352fd): the model bench's search at 800 MHz
+(benches/injection.py's search then: a free run of the main ring with its loads, then four lock
+runs on each side, an eighth of a percent near 0; one lock-range run a corner since, failure
+note 135) locks with REF x 8 up to 1.5 % above the free-running ring at tt
 and ss and 1.75 % at ff, and 0.375 % below it at every corner, far from the +/-2 % aimed at
 (failure note 13). At 640 MHz the injection
 bench (`make injection`; both frequencies) gave 0.25 / 1.75 % at tt and 0.25 / 1.5 % at ss and
@@ -439,20 +573,20 @@ schematic), so it holds lock there; the drawn rings' matching decides it after l
 
 ![Lock transient at tt](docs/img/lock_transient.png)
 
-Lock transient at tt_025C_1v80 (schematic; signoff sim of the loop bench on commit 65ede75, up
-to REF's step): VCTRL, the replica's phase at the PFD and the main ring's I phase per reference
-cycle, against their hold-window means. The loop closes and injection starts at 58 ns, the
-replica 20.4 degrees and the main ring 69.4 degrees from lock; the grey band is the 50-cycle
+Lock transient at tt_025C_1v80 (schematic; the loop bench's run at tt in the CI run of dec89bb,
+up to REF's step): VCTRL, the replica's phase at the PFD and the main ring's I phase per
+reference cycle, against their hold-window means. The loop closes and injection starts at 58 ns,
+the replica 20.4 degrees and the main ring 69.4 degrees from lock; the grey band is the 50-cycle
 hold window.
 
 ![Tuning curves](docs/img/tuning.png)
 
-Tuning of every band at each corner, at -40, 25 and 105 C (schematic; the nine tuning runs of
-the same `signoff run`). The points inside each band are read before the ring has fully
-settled, which flattens the curves between 0.4 and 0.6 V (failure note 68); the judged
-figures are close. The tuning bench now reads only each band's two ends, settled (failure
-note 141), so `make plots` redraws each band as a line between them. `make plots` redraws both
-from the latest runs.
+The band plan: every band's frequency at the two ends of the control range, VCTRL 0.4 and
+1.4 V, at each corner at -40, 25 and 105 C (schematic; the nine tuning runs of the CI run of
+dec89bb, each point read settled, failure note 141), drawn as a line between the two; grey:
+640-800 MHz. The tuning bench reads only the ends; the curve inside a band is read by the model
+and loop benches' five VCTRL points at the 800 MHz band (K_VCO 212 / 163 / 273 MHz/V at tt / ss
+/ ff in the loop bench of that run).
 
 The rings of the stage before the sink-fed stage are drawn (`layout/ugari_rings.tcl`, `make
 layout`; layout/README.md): main and replica ring side by side, stage beside twin stage, with

@@ -93,81 +93,77 @@ and the loop design).
 
 ## Loop per corner (model, from the blocks measured at that corner)
 
-**The figures of this section and of Injection below are those of the starved rings before
-(the CI run of bb352fd).** The sink-fed rings' figures, from the CI run of 44a7fca (whose
-transistor figures repeat those of the CI run of 647a695), are in the README's results section
-and under Performance below: loop bandwidth 1.72-2.49 MHz and phase margin 53.2-57.0 deg over
-the 640 and 800 MHz points of the three corners (loopgain bench, schematic blocks and the loop
-equations; pump 2 + 0.75 BAND units, R1 16.4 kohm), injection lock range at 800 MHz -0.75 to
--0.875 % and +1.0 to +1.25 % (the model bench's search, schematic).
+The charge pump's current follows the band code, (2 + 0.75 BAND) units, in proportion to the
+rings' (2 + BAND) units of band current: at a given frequency K_VCO falls as the band's share of
+the ring's current rises, so a pump current that rises with the band holds the loop gain
+I_CP x K_VCO, and so the bandwidth, close over corners (docs/loopctl.md). From the loopgain
+bench of the CI run of dec89bb (K_VCO from the VCTRL search's five points and I_CP from the
+own pump deck of benches/model.py, each at the frequency's own band, measured on the schematic
+at the corner; model/loop_design.py's equations with the filter as measured there):
 
-The charge pump's current follows the band code, (1 + 0.75 BAND) units: in the starved ring a
-slow corner holds a frequency only in a higher band, where K_VCO is lower by about the factor
-the band raises the starve current, so the loop gain I_CP x K_VCO holds closer over corners
-(docs/loopctl.md, failure notes 50 and 51). From the loopgain bench of the CI run of bb352fd
-(K_VCO and I_CP measured on the schematic at the corner, I_CP from the own pump deck of
-benches/model.py at each frequency's own band, model/loop_design.py's equations, the filter as
-measured at the corner):
-
-| corner | 800 MHz: band, K_VCO, I_CP | bandwidth / margin | 640 MHz: band, K_VCO, I_CP | bandwidth / margin |
+| corner | 800 MHz: band, VCTRL, K_VCO, I_CP | bandwidth / margin | 640 MHz: band, K_VCO, I_CP | bandwidth / margin |
 |---|---|---|---|---|
-| tt_025C_1v80 | 2, 335 MHz/V, 18.96 uA | 2.17 MHz / 56.8 deg | 1, 394 MHz/V, 12.54 uA | 1.75 MHz / 56.9 deg |
-| ss_105C_1v71 | 5, 196 MHz/V, 30.66 uA | 2.25 MHz / 54.8 deg | 3, 237 MHz/V, 19.94 uA | 1.84 MHz / 56.4 deg |
-| ff_n40C_1v89 | 0, 648 MHz/V, 9.54 uA | 1.94 MHz / 56.1 deg | 0, 632 MHz/V, 9.54 uA | 1.90 MHz / 55.9 deg |
+| tt_025C_1v80 | 7, 0.825 V, 212 MHz/V, 40.4 uA | 2.50 MHz / 56.9 deg | 5, 205 MHz/V, 31.2 uA | 1.94 MHz / 56.7 deg |
+| ss_105C_1v71 | 10, 0.754 V, 163 MHz/V, 44.8 uA | 2.38 MHz / 55.8 deg | 7, 159 MHz/V, 33.8 uA | 1.83 MHz / 57.0 deg |
+| ff_n40C_1v89 | 4, 0.850 V, 273 MHz/V, 32.2 uA | 2.34 MHz / 56.3 deg | 2, 292 MHz/V, 20.9 uA | 1.72 MHz / 53.2 deg |
 
 2 MHz +/-30 % and 50 degrees are met at every corner at both frequencies (the project's rows
-loop_bandwidth and loop_phase_margin). Not run: other temperatures (at ss, -40 C the tuning
-bench puts 800 MHz in band 10), mismatch, and the neighbouring band that also holds a
-frequency. Relock from standby takes 1.36-1.49 us and cold lock 7.1-10.6 us (model).
+loop_bandwidth and loop_phase_margin). Not run: other temperatures, mismatch, and the
+neighbouring band that also holds a frequency. Relock from standby takes 1.36-1.43 us and cold
+lock 16.3-22.8 us with the main ring's trim search (model, the same run). The starved rings'
+figures before are in the README (the CI run of bb352fd).
 
 ## Injection
 
-The starved ring's injection lock range at 800 MHz (the model bench's search, schematic, the CI
-run of bb352fd): with REF x 8 up to 1.5 % above the free-running ring it locks at tt and
-ss and up to 1.75 % at ff (1.75 % and 2 % do not), and up to 0.375 % below at every corner
-(0.5 % does not). At 640 MHz the injection bench gave 0.25 % below and 1.75 / 1.5 / 1.5 %
-above at tt / ss / ff (the CI run of a41ddd9; `make injection` runs it). The aim is +/-2 %;
-failure note 13 records the attempts. Locked in the loop (the two rings matched on the
-schematic), the main ring's I output wanders 0.1-0.3 degrees peak-to-peak and the reference
-spur is -50.5 dBc or below.
+The main ring's injection lock range at 800 MHz (the model bench's one lock-range run in the CI
+run of dec89bb, schematic; failure note 135): with REF x 8 up to 1.272 / 1.165 / 1.339 % above
+the free-running ring at tt / ss / ff and 0.853 / 0.966 / 0.731 % below it. At 640 MHz the
+injection bench read +1.287 / +1.182 / +1.353 % and -0.815 / -0.977 / -0.687 % (signoff sim of
+the injection bench at each corner on commit 302c04d; `make injection` runs it). The aim is
++/-2 % (signoff/pending injection_lock_range; failure note 13 records the attempts). The main
+ring's free-running error after its trim stays within 0.084 % at every corner and 0.067 % in
+the ten mismatch samples (rings bench, the same CI run), well inside that range; locked in the
+loop its I output wanders 0.08-0.65 degrees peak-to-peak and the reference spur is -54.1 dBc or
+below (loop bench, the same run).
 
 ## Performance
 
-Schematic figures unless marked, from the CI run of 44a7fca (the sink-fed rings with the
-segmented trim, the logic's trim calibration; `signoff run signoff/ugari.toml` in `.ci/run` on
-a clean clone, the README's results section). That run ended SIGNOFF OPEN: every failed item is
-an unbuilt row on signoff/pending (quadrature, jitter, the logic's flow).
+Schematic figures unless marked, from the CI run of dec89bb (`signoff run signoff/ugari.toml`
+in `.ci/run` on a clean clone, the README's results section; the benches and the model at the
+cost of that run, the dummy tap load of kit devices). That run ended SIGNOFF OPEN: every failed
+item is an unbuilt row on signoff/pending (quadrature, jitter, the logic's flow). The figures
+of the CI run of 44a7fca before it stand beside these in the README.
 
 | row (specification or project) | limit | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | status in this run |
 |---|---|---|---|---|---|
-| lock_typical_main / lock_main: main ring I, p-p over 50 REF cycles | at most 5 deg | 0.04 | 0.05 | 0.27 | met |
-| lock_typical_replica / lock_replica: divided replica, p-p | at most 5 deg | 0.32 | 1.77 | 0.78 | met |
-| ref_spur | at most -30 dBc | -53.9 | -56.7 | -56.6 | met |
-| power, 800 MHz | at most 20 mW | 6.14 | 5.84 | 6.31 | met |
-| band_low (-40/25/105 C) | at most 640 MHz | 232.4-258.3 | 159.6-187.9 | 339.4-368.6 | met |
-| band_high (-40/25/105 C) | at least 800 MHz | 1254.4-1440.7 | 925.0-1108.3 | 1699.4-1871.7 | met |
-| band_overlap (least over -40/25/105 C) | at least 3 % | 11.8 | 7.6 | 16.4 | met |
-| main_free_run: main ring against 8 x REF after its trim, injection off (rings bench) | at most 1.5 % | 0.039 | 0.038 | 0.072 | met |
-| main_free_run_mismatch (10 samples at tt) | at most 1.5 % | worst 0.128 (untrimmed -1.016 to +1.823 %, sigma 0.76 %) | | | met |
-| duty_cycle | at most 3 % | 0.19 | 0.48 | 0.33 | met |
-| duty_cycle_mismatch (10 samples) | at most 3 % | worst 1.11 | | | met |
-| model_agreement: 135-degree REF step, main ring I (model against schematic) | at most 20 % | 7.5 | 8.7 | 7.8 | met |
-| loop_bandwidth / _640 (loopgain bench) | 1.4 to 2.6 MHz | 2.49 / 1.94 | 2.38 / 1.83 | 2.33 / 1.72 | met |
+| lock_typical_main / lock_main: main ring I, p-p over 50 REF cycles | at most 5 deg | 0.18 | 0.08 | 0.65 | met |
+| lock_typical_replica / lock_replica: divided replica, p-p | at most 5 deg | 1.18 | 1.94 | 3.48 | met |
+| ref_spur | at most -30 dBc | -54.1 | -56.9 | -55.6 | met |
+| power, 800 MHz | at most 20 mW | 5.99 | (5.71) | (6.15) | met (judged at tt) |
+| band_low (-40/25/105 C) | at most 640 MHz | 231.8-257.2 | 158.4-186.1 | 339.1-368.0 | met |
+| band_high (-40/25/105 C) | at least 800 MHz | 1257.9-1445.2 | 926.4-1112.1 | 1701.8-1875.3 | met |
+| band_overlap (least over -40/25/105 C) | at least 3 % | 12.84 | 8.55 | 17.73 | met |
+| main_free_run: main ring against 8 x REF after its trim, injection off (rings bench) | at most 1.5 % | 0.040 | 0.022 | 0.084 | met |
+| main_free_run_mismatch (10 samples at tt) | at most 1.5 % | worst 0.067 (untrimmed -1.019 to +1.810 %, sigma 0.79 %) | | | met |
+| duty_cycle | at most 3 % | 0.19 | 0.47 | 0.33 | met |
+| duty_cycle_mismatch (10 samples) | at most 3 % | worst 0.88 | | | met |
+| model_agreement: 135-degree REF step, main ring I (model against schematic) | at most 20 % | 6.57 | 6.68 | 7.41 | met |
+| loop_bandwidth / _640 (loopgain bench) | 1.4 to 2.6 MHz | 2.50 / 1.94 | 2.38 / 1.83 | 2.34 / 1.72 | met |
 | loop_phase_margin / _640 | at least 50 deg | 56.9 / 56.7 | 55.8 / 57.0 | 56.3 / 53.2 | met |
-| band_order (bands bench) | at least 0.5 % | 4.16 | 4.25 | 4.14 | met |
-| dummy_load | at most 0.1 % | 0.0025 | 0.0010 | 0.0235 | met |
-| dummy_load_mismatch_800 / _640 (mean of 10 samples) | within +/-0.1 % | +0.012 / +0.020 | | | met |
+| band_order (bands bench) | at least 0.5 % | 4.15 | 4.25 | 4.14 | met |
+| dummy_load | at most 0.1 % | 0.0037 | 0.0022 | 0.0054 | met |
+| dummy_load_mismatch_800 / _640 (mean of 10 samples) | within +/-0.1 % | +0.015 / +0.014 | | | met |
 | logic_bench / logic_reset (RTL) | 0 / 0 | 0 / 0 | | | met |
-| injection_range_low / _high at 800 MHz (stretch; model bench's search) | printed | 0.875 / 1.250 % | 0.875 / 1.000 % | 0.750 / 1.250 % | printed |
-| relock from standby / cold lock (model; cold lock with the main ring 2 % off and its trim search; the stretch row asks 20 us) | at most 2 us / 20 us (stretch) | 1.38 / 21.05 | 1.49 / 16.27 | 1.37 / 22.93 | met / missed at tt and ff (stretch, gates nothing) |
+| injection_range_low / _high at 800 MHz (stretch; the model bench's one lock-range run) | printed | 0.853 / 1.272 % | 0.966 / 1.165 % | 0.731 / 1.339 % | printed |
+| relock from standby / cold lock (model; cold lock with the main ring 2 % off and its trim search; the stretch row asks 20 us) | at most 2 us / 20 us (stretch) | 1.36 / 21.09 | 1.43 / 16.27 | 1.37 / 22.83 | met / missed at tt and ff (stretch, gates nothing) |
 
 The starved rings' figures before (the CI run of bb352fd) are in the README.
 
 Other figures: ring tuning, band plan and the main ring's trim in docs/ring.md; pump gain per
 band in docs/loopctl.md; buffer duty cycle, input charge and static current in
-docs/clock_cells.md; injection pulse 155 ps at tt, 202 ps at ss, 123 ps at ff and divider delay
-281 / 370 / 220 ps (the model bench's block runs in the CI run of bb352fd, schematic, with the
-2/4 um injection switch of the starved rings as the pulse's load).
+docs/clock_cells.md; injection pulse 155 ps at tt, 202 ps at ss, 122 ps at ff, its delay from
+REF 193 / 252 / 153 ps, and divider delay 280 / 370 / 220 ps (the model bench's block runs in
+the CI run of dec89bb, schematic, with the 4/8 um injection switch as the pulse's load).
 
 ## Not yet measured or built
 

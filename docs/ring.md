@@ -66,27 +66,32 @@ the repository.
 | injection switch MNSW/MPSW | 4 / 8 (nf 2) | twice the switch of the stage before, as the stage is twice as wide: 640 MHz locked from -0.75 % against -0.625 % with 2/4 (injection bench at tt) |
 | stage switching devices' length | 0.15 | twice the minimum (0.3) gave 517 against 955 MHz at 1 mA, ss, 1.71 V, -40 C (scratch runs of one ring): the speed does not allow it here; the sink, the band units and the V-to-I, whose noise sets the ring's current, are long |
 
-## Band coverage (tuning bench, the CI run of 44a7fca)
+## Band coverage (tuning bench, the CI run of dec89bb)
 
-`benches/tuning.sp` (one ring, its tap loads as the main ring's in ugari_core, every band over
-VCTRL 0.4-1.4 V), in the CI run of 44a7fca (README, results; the same figures as the CI run of
-647a695), schematic, with the wire estimate below:
+`benches/tuning.sp` (one ring, its tap loads as the main ring's in ugari_core; VCTRL held at
+0.4 V in one deck and 1.4 V in another, the band code stepped 0..15 in each, every code read
+settled; failure note 141), in the CI run of dec89bb (README, results), schematic, with the
+wire estimate below:
 
 | corner | temperature | lowest band's lowest | highest band's highest | least overlap in 640-800 MHz |
 |---|---:|---:|---:|---:|
-| tt_025C_1v80 | -40 C | 236.1 MHz | 1254.4 MHz | 11.8 % |
-| tt_025C_1v80 | 25 C | 232.4 MHz | 1341.9 MHz | 12.7 % |
-| tt_025C_1v80 | 105 C | 258.3 MHz | 1440.7 MHz | 14.8 % |
-| ss_105C_1v71 (1.71 V) | -40 C | 159.6 MHz | **925.0 MHz** | 7.6 % |
-| ss_105C_1v71 | 25 C | 163.8 MHz | 1010.1 MHz | 9.1 % |
-| ss_105C_1v71 | 105 C | 187.9 MHz | 1108.3 MHz | 11.2 % |
-| ff_n40C_1v89 (1.89 V) | -40 C | 356.8 MHz | 1699.4 MHz | 16.4 % |
-| ff_n40C_1v89 | 25 C | 339.4 MHz | 1781.3 MHz | 17.7 % |
-| ff_n40C_1v89 | 105 C | **368.6 MHz** | 1871.7 MHz | 18.2 % |
+| tt_025C_1v80 | -40 C | 235.6 MHz | 1257.9 MHz | 12.8 % |
+| tt_025C_1v80 | 25 C | 231.8 MHz | 1345.8 MHz | 14.8 % |
+| tt_025C_1v80 | 105 C | 257.2 MHz | 1445.2 MHz | 16.1 % |
+| ss_105C_1v71 (1.71 V) | -40 C | 158.4 MHz | **926.4 MHz** | 8.5 % |
+| ss_105C_1v71 | 25 C | 162.8 MHz | 1013.6 MHz | 10.5 % |
+| ss_105C_1v71 | 105 C | 186.0 MHz | 1112.1 MHz | 12.3 % |
+| ff_n40C_1v89 (1.89 V) | -40 C | 356.5 MHz | 1701.8 MHz | 17.7 % |
+| ff_n40C_1v89 | 25 C | 339.1 MHz | 1784.5 MHz | 18.8 % |
+| ff_n40C_1v89 | 105 C | **368.0 MHz** | 1875.3 MHz | 21.5 % |
 
-The design margins on this schematic: the top band at ss, 1.71 V, -40 C reaches 925.0 MHz (at
-least 880), the bottom band at ff, 1.89 V, 105 C starts at 368.6 MHz (at most 580), adjacent
-bands overlap by 7.6 % or more (at least 3). Against the CI run of 00fd7ed (binary trim of
+The bench before read each VCTRL point 3 ns after its step (failure note 68): in the CI run of
+44a7fca it gave 925.0 MHz at ss, -40 C, 368.6 MHz at ff, 105 C and a least overlap of 7.6 %;
+the settled overlaps read 0.9 to 3.3 points wider.
+
+The design margins on this schematic: the top band at ss, 1.71 V, -40 C reaches 926.4 MHz (at
+least 880), the bottom band at ff, 1.89 V, 105 C starts at 368.0 MHz (at most 580), adjacent
+bands overlap by 8.5 % or more (at least 3). Against the CI run of 00fd7ed (binary trim of
 0.8/1 um units, 928.9 MHz, 376.0 MHz and 7.8 %): the segmented trim's 64 units at the replica's
 code carry about a tenth less current than the 0.8/1 units did, so every band is about 0.5-2 %
 slower. The drawn ring will be slower than this schematic

@@ -285,7 +285,8 @@ period back; no row judges these figures
 step's own cycle: transistors' main ring -17.9 % of the step, the model's -11.3 %; 7.5 in the
 CI run of 44a7fca), replica_step_err_pct = 8.85 (at 0.06 us), main ring settled -33.9 / -33.8 %
 (model / transistors), replica settled 107.9 / 108.0 %; the lock rows as before (main 0.040,
-replica 0.323 degrees). The model's step run took 0.17 CPU s (docs/img/agreement_tt.png).
+replica 0.323 degrees). The model's step run took 0.17 CPU s. docs/img/agreement_tt.png is the
+same comparison in the CI run of dec89bb (step_err_pct 6.57 %, README, results).
 
 Bench `model` in `signoff run signoff/ugari.toml` (`.ci/run` on a clean clone of commit
 bb352fd, 2026-12-20; the README's named run): block figures from transistor-level runs of the
