@@ -1,114 +1,67 @@
-# ugari_rings.tcl: layout of ugari_rings (main ring + replica ring, each four ugari_delay stages and
-# one ugari_injsw), sky130A, Magic batch script. Writes build/layout/ugari_rings.mag and .gds.
+# ugari_rings.tcl: layout of the Ugari rings on SKY130 (sky130A), Magic batch script.
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ugari_rings.tcl
+# Writes build/layout/ugari_delay.mag and ugari_delay.gds (and one .mag per generated device).
 #
-# Devices come from the kit's generators (sky130::sky130_fd_pr__{n,p}fet_01v8_draw); every wire is
-# drawn at coordinates computed here (no router).
+# This script draws the sink-fed delay stage, ugari_delay (cells/ugari_delay.sch), alone: the first
+# step of the rings' layout, so that the stage's tap capacitance is measured before the block
+# (four stages a ring, ugari_injsw, ugari_sink with its trim and decoder, two rings) is drawn.
 #
-# Leaf cells (ugari_delay, ugari_injsw), drawn by one proc from their device lists:
-#   a PMOS row over an NMOS row, a shorted dummy at both ends of each row; horizontal metal2 track
-#   channels PG (PMOS gates) / PSD / NSD (S/D) / NG (NMOS gates), one metal1 vertical and via1 per
-#   terminal, a metal3 vertical joining the tracks of a net that has several; li tap strips.
-#   Every port net gets a PIN: a via2+via3 stack on one of its tracks, with a metal4 pad, at an x of
-#   its own (no two pins, joins or pass-through lines closer than 0.8 um), so that metal4 lines run
-#   vertically over the cell without touching anything but their own pin. The delay stage's tap nets
-#   (INP INN OUTP OUTN) have one pin on their top track and one on their bottom track.
-# Floorplan of the block (y grows upwards):
-#   column 0 = main ring, column 1 = replica ring, same orientation, one a pure translation of the
-#   other (3 um apart), so stage k of the main ring sits beside stage k of the replica and every tap
-#   wire of one ring is a translated copy of its twin's. In each column, top to bottom:
-#     top strip : ten metal3 lines across both columns, one per shared net (BAND0..3, VBNF VBPF VBNC
-#                 VBPC VDD VSS), on the two columns' metal4 straps; the block's ports for these nets
-#     stage 0, gap g1 (P0/N0; the crossed return P3 -> INN, N3 -> INP of stage 0),
-#     stage 1, gap g2 (P1/N1 leaving stage 1; P3/N3 leaving stage 3; the switch with its lines
-#                 VDD VSS PULSE: ugari_injsw across P3/N3, drawn identically in both columns, the
-#                 replica's PULSE line tied to its VSS line by one metal4 jumper, its gate held off),
-#     stage 3, gap g3 (P1/N1 into stage 2; P2/N2), stage 2.
-#   This order gives every pair of successive stages one short tap (one gap) and one long tap (g2
-#   and one stage passed over): see the floorplan section.
-#   metal4 runs vertically only (straps, tap wires from a pin to its gap line, the lines that pass
-#   over a stage); metal3 runs horizontally only outside the cells (inside them it is the cells' own
-#   short vertical joins).
+# Devices come from the kit's generators (sky130::sky130_fd_pr__{pfet_01v8,nfet_01v8_lvt}_draw, no
+# guard rings), each device one multi-finger instance with the schematic's W, L and nf, so that
+# fingers share diffusion and the drains are the inner strips (the schematic's ad/as: outer strips
+# are sources). Below L = 0.26 um the generator alternates a multi-finger device's gate contacts
+# between its top and bottom ends; every device therefore gets an li bar over its gate contacts on
+# each end, an li strap beside its last diffusion strip joining the two bars, and one mcon + metal1
+# gate tap on that strap, on the end facing the stage's middle.
+#
+# Stage plan (y grows upwards):
+#   top channel   : metal2 track of VDD (PMOS sources, n-tap strip)
+#   PMOS row      : dummy, MP6 MP4 MP1 | MP2 MP3 MP5, dummy   (mirrored about the middle)
+#   middle        : metal2 tracks of OUTP OUTN INP INN under the PMOS row (PMOS drains and gates) and
+#                   over the NMOS row (NMOS drains and gates), joined by short metal3 verticals
+#   NMOS row      : dummy, MN6 MN4 MN1 | MN2 MN3 MN5, dummy   (centred under the PMOS row)
+#   bottom channel: metal2 tracks of NS (NMOS sources) and VSS (p-tap strip, dummies)
+# OUTN is driven by the left half (MP1/MN1, MP4/MN4, MP6/MN6), OUTP by the right half; the inputs'
+# devices (MP1/MN1, MP2/MN2) sit at the middle, where the previous stage's wires arrive. Only the
+# signal nets cross the middle, and no device row runs past OUTP and OUTN: every terminal reaches
+# its track by one metal1 vertical with a via1 (no router; every wire is drawn at coordinates
+# computed here). Every port (INP INN OUTP OUTN NS VDD VSS) gets a pin: a via2 + via3 stack on one
+# of its tracks with a metal4 pad, labelled on metal4.
 
 set outdir [file normalize [file join [file dirname [file normalize [info script]]] .. build layout]]
 file mkdir $outdir
 cd $outdir
 
-# ---------------------------------------------------------------- devices (cells/*.sch)
-# name type w l count drain gate source
+# ---------------------------------------------------------------- devices (cells/ugari_delay.sch)
+# name type W L nf drain gate source tap-side (type p = pfet_01v8, nl = nfet_01v8_lvt; W total,
+# W/nf a finger; tap side: the end of the device that carries its gate tap, towards the middle)
 set DELAY_P {
-  DUMP p 2   0.15 1 VDD    VDD    VDD
-  MP1  p 4   0.15 1 OUTN   INP    PS
-  MP2  p 4   0.15 1 OUTP   INN    PS
-  MP3  p 1.4 0.15 1 OUTP   OUTN   PS
-  MP4  p 1.4 0.15 1 OUTN   OUTP   PS
-  MP5  p 2.8 0.15 1 OUTP   OUTP   PS
-  MP6  p 2.8 0.15 1 OUTN   OUTN   PS
-  MPO  p 2   0.3  1 PS     VBPC   VDD
-  MPF  p 2   0.3  3 PS     VBPF   VDD
-  MPB0 p 2   0.3  1 PS     VBPC   XP0
-  MPS0 p 2   0.15 1 XP0    BANDB0 VDD
-  MPB1 p 2   0.3  2 PS     VBPC   XP1
-  MPS1 p 2   0.15 2 XP1    BANDB1 VDD
-  MPB2 p 2   0.3  4 PS     VBPC   XP2
-  MPS2 p 2   0.15 4 XP2    BANDB2 VDD
-  MPB3 p 2   0.3  8 PS     VBPC   XP3
-  MPS3 p 2   0.15 8 XP3    BANDB3 VDD
-  MPI0 p 0.84 0.15 1 BANDB0 BAND0 VDD
-  MPI1 p 0.84 0.15 1 BANDB1 BAND1 VDD
-  MPI2 p 0.84 0.15 1 BANDB2 BAND2 VDD
-  MPI3 p 0.84 0.15 1 BANDB3 BAND3 VDD
-  DUMP p 2   0.15 1 VDD    VDD    VDD
+  DUMP p  1.4 0.15 1 VDD  VDD  VDD L
+  MP6  p  2.8 0.15 2 OUTN OUTN VDD R
+  MP1  p  8   0.15 4 OUTN INP  VDD R
+  MP4  p  2.8 0.15 2 OUTN OUTP VDD R
+  MP3  p  2.8 0.15 2 OUTP OUTN VDD L
+  MP2  p  8   0.15 4 OUTP INN  VDD L
+  MP5  p  2.8 0.15 2 OUTP OUTP VDD L
+  DUMP p  1.4 0.15 1 VDD  VDD  VDD R
 }
 set DELAY_N {
-  DUMN n 1   0.15 1 VSS    VSS    VSS
-  MN1  n 2   0.15 1 OUTN   INP    NS
-  MN2  n 2   0.15 1 OUTP   INN    NS
-  MN3  n 0.7 0.15 1 OUTP   OUTN   NS
-  MN4  n 0.7 0.15 1 OUTN   OUTP   NS
-  MN5  n 1.4 0.15 1 OUTP   OUTP   NS
-  MN6  n 1.4 0.15 1 OUTN   OUTN   NS
-  MNO  n 1   0.3  1 NS     VBNC   VSS
-  MNF  n 1   0.3  3 NS     VBNF   VSS
-  MNB0 n 1   0.3  1 NS     VBNC   XN0
-  MNS0 n 1   0.15 1 XN0    BAND0  VSS
-  MNB1 n 1   0.3  2 NS     VBNC   XN1
-  MNS1 n 1   0.15 2 XN1    BAND1  VSS
-  MNB2 n 1   0.3  4 NS     VBNC   XN2
-  MNS2 n 1   0.15 4 XN2    BAND2  VSS
-  MNB3 n 1   0.3  8 NS     VBNC   XN3
-  MNS3 n 1   0.15 8 XN3    BAND3  VSS
-  MNI0 n 0.42 0.15 1 BANDB0 BAND0 VSS
-  MNI1 n 0.42 0.15 1 BANDB1 BAND1 VSS
-  MNI2 n 0.42 0.15 1 BANDB2 BAND2 VSS
-  MNI3 n 0.42 0.15 1 BANDB3 BAND3 VSS
-  DUMN n 1   0.15 1 VSS    VSS    VSS
+  DUMN nl 1.4 0.15 1 VSS  VSS  VSS L
+  MN6  nl 1.4 0.15 1 OUTN OUTN NS  R
+  MN1  nl 4   0.15 2 OUTN INP  NS  R
+  MN4  nl 1.4 0.15 1 OUTN OUTP NS  R
+  MN3  nl 1.4 0.15 1 OUTP OUTN NS  L
+  MN2  nl 4   0.15 2 OUTP INN  NS  L
+  MN5  nl 1.4 0.15 1 OUTP OUTP NS  L
+  DUMN nl 1.4 0.15 1 VSS  VSS  VSS R
 }
-set SHARED {BAND0 BAND1 BAND2 BAND3 VBNF VBPF VBNC VBPC VDD VSS}
-# pins: name, net, channel (PG/NG, top = its highest channel, wide = its widest span, none = a
-# reserved pass-through x without via), x target (mid = middle of the span, or a pin chosen before).
-# Every tap net has a pin on its top (PG, _T) and bottom (NG, _B) tracks, so that a stage is reached
-# from the gap above or below it; PA_*/PB_* are the x of the lines that pass over a stage (below).
-set DELAY_PINS {INP_T INP PG mid  INN_T INN PG mid  OUTP_B OUTP NG INP_T  OUTN_B OUTN NG INN_T
-  INP_B INP NG INP_T  INN_B INN NG INN_T  OUTP_T OUTP PG INP_B  OUTN_T OUTN PG INN_B
-  PA_P - none INP_T  PA_N - none INN_T  PB_P - none INN_B  PB_N - none INP_B}
-foreach n $SHARED { lappend DELAY_PINS $n $n wide mid }
-set DELAY_PORTS {INP INN OUTP OUTN BAND0 BAND1 BAND2 BAND3 VBNF VBPF VBNC VBPC VDD VSS}
-
-set INJSW_P {
-  DUMP p 4   0.15 1 VDD    VDD    VDD
-  MPSW p 4   0.15 1 N      PULSEB P
-  MPI  p 1   0.15 1 PULSEB PULSE  VDD
-  DUMP p 1   0.15 1 VDD    VDD    VDD
-}
-set INJSW_N {
-  DUMN n 2   0.15 1 VSS    VSS    VSS
-  MNSW n 2   0.15 1 P      PULSE  N
-  MNI  n 0.5 0.15 1 PULSEB PULSE  VSS
-  DUMN n 0.5 0.15 1 VSS    VSS    VSS
-}
-set INJSW_PINS {P P top mid  N N top mid  PULSE PULSE top mid  VDD VDD top mid  VSS VSS top mid}
-set INJSW_PORTS {P N PULSE VDD VSS}
+# nets of the outer channels (top for the PMOS row, bottom for the NMOS row); every other net is
+# wired in the middle
+set OUTER {VDD VSS NS}
+# pins: key net channel x-target (mid = middle of the net's span on that channel)
+set DELAY_PINS {INP INP PSD mid  INN INN PSD mid  OUTP OUTP NSD mid  OUTN OUTN NSD mid
+  VDD VDD PG mid  NS NS NG mid  VSS VSS NG mid}
+set DELAY_PORTS {INP INN OUTP OUTN NS VDD VSS}
 
 # ---------------------------------------------------------------- drawing procs (um)
 proc q {v} { return [expr {round($v * 200.0) / 200.0}] }   ;# snap to the 0.005 um grid
@@ -133,7 +86,7 @@ proc putlabel {name layer x y} {
   label $name c $layer
 }
 
-# Read a generated device cell back: gate pads and S/D contact columns (um, relative to the cell origin)
+# Read a generated device cell back: gate contacts, S/D contact columns, bounding box (um, cell coordinates)
 proc devgeom {name} {
   set f [open $name.mag]; set txt [read $f]; close $f
   set sec ""; set gate {}; set sd {}; set all {}
@@ -154,55 +107,95 @@ proc devgeom {name} {
   return [dict create gates $gate sd [lsort -real -index 0 $sd] bbox [list $x1 $y1 $x2 $y2]]
 }
 
-# One generated cell per device size. L >= 0.26 um: the units share diffusion (nf = count, one
-# instance); L = 0.15 um: one instance per unit (the kit alternates gate contacts for nf > 1 there).
+# One generated cell per device size and tap side: the kit's generator, then the gate straps (li
+# bars over the gate contacts of each end, an li strap 0.255 um beside the last S/D contact column
+# joining them, an mcon with its metal1 pad on the strap at the end facing the middle: the bottom
+# end of a PMOS, the top end of an NMOS). The pad is 0.195 um from the S/D metal1 column.
 set cells {}
-proc devcell {type w l nf} {
+proc devcell {type w l nf side} {
   global cells
-  set name [string map {. p} "ugd_${type}fet_w${w}_l${l}_nf${nf}"]
+  set name [string map {. p} "ugd_${type}_w${w}_l${l}_nf${nf}_$side"]
   if {[dict exists $cells $name]} { return $name }
-  if {$type eq "p"} { set tc 1; set bc 0 } else { set tc 0; set bc 1 }
-  set p [dict merge [sky130::sky130_fd_pr__${type}fet_01v8_defaults] \
-         [dict create w $w l $l nf $nf m 1 guard 0 topc $tc botc $bc]]
+  set gen [dict get {p pfet_01v8 n nfet_01v8 nl nfet_01v8_lvt} $type]
+  if {$type eq "p"} { set tc 0; set bc 1 } else { set tc 1; set bc 0 }
+  # mcon and metal1 over the half of each S/D column on its track's side only (+ lower half, - upper
+  # half): PMOS sources up, drains down; NMOS sources down, drains up. The generator's drain
+  # columns are the outer ones (our sources) except on a single-finger device tapped on the left.
+  if {$type eq "p"} { set vs -50; set vd +50 } else { set vs +50; set vd -50 }
+  if {!($nf % 2 == 1 && $side eq "L")} { lassign [list $vs $vd] vd vs }
+  set p [dict merge [sky130::sky130_fd_pr__${gen}_defaults] \
+         [dict create w $w l $l nf $nf m 1 guard 0 topc $tc botc $bc viagate 0 viadrn $vd viasrc $vs]]
   cellname create $name
   load $name
-  sky130::sky130_fd_pr__${type}fet_01v8_draw $p
+  sky130::sky130_fd_pr__${gen}_draw $p
   save $name
-  dict set cells $name [devgeom $name]
+  set geo [devgeom $name]
+  set sd [dict get $geo sd]
+  if {$side eq "R"} { set xc [expr {[lindex $sd end 2] + 0.34}] } else { set xc [expr {[lindex $sd 0 0] - 0.34}] }
+  set face [expr {$type eq "p" ? -1 : 1}]
+  set ys {}; set yface 0
+  foreach end {-1 1} {
+    set xs {}; set yb {}
+    foreach g [dict get $geo gates] {
+      lassign $g gx1 gy1 gx2 gy2
+      if {($gy1 + $gy2) * $end > 0} { lappend xs $gx1 $gx2; set yb [list $gy1 $gy2] }
+    }
+    if {$xs eq {}} continue
+    lassign $yb gy1 gy2
+    rect li [expr {min([tcl::mathfunc::min {*}$xs] - 0.08, $xc - 0.085)}] $gy1 \
+            [expr {max([tcl::mathfunc::max {*}$xs] + 0.08, $xc + 0.085)}] $gy2
+    lappend ys $gy1 $gy2
+    if {$end == $face} { set yface [expr {($gy1 + $gy2) / 2.0}] }
+  }
+  rect li [expr {$xc - 0.085}] [tcl::mathfunc::min {*}$ys] [expr {$xc + 0.085}] [tcl::mathfunc::max {*}$ys]
+  cbox mcon $xc $yface 0.085 0.085
+  cbox m1 $xc $yface 0.115 0.145
+  save $name
+  set geo [devgeom $name]
+  dict set geo tap [list $xc $yface]
+  dict set cells $name $geo
   return $name
 }
 
 # ---------------------------------------------------------------- leaf cell from its device rows
 set GAP 0.36     ;# space between device bounding boxes in a row (diffusion spacing 0.27)
 set TP 0.50      ;# metal2 track pitch
-set X0 1.5       ;# left end of the rows (room for the tap connections)
+set X0 1.5       ;# left end of the rows (room for the tap strips' contacts)
 set TRGAP 0.70   ;# least distance between the end points of two nets sharing a track slot
-set MINX 0.8     ;# least distance between two metal4/metal3 verticals (pins, joins, pass-throughs)
+set MINX 0.8     ;# least distance between two metal3/metal4 verticals (pins, joins)
 
-proc plan_row {devs row gatech sdch} {
-  global cells GAP X0 terms insts
-  set x $X0
-  foreach {nm t w l c d g s} $devs {
-    if {$l >= 0.26} { set nf $c; set ninst 1 } else { set nf 1; set ninst $c }
-    set cell [devcell $t $w $l $nf]
+proc row_len {devs} {
+  global cells GAP
+  set x 0
+  foreach {nm t w l nf d g s side} $devs {
+    set cell [devcell $t [expr {$w / $nf}] $l $nf $side]
+    lassign [dict get $cells $cell bbox] bx1 by1 bx2 by2
+    set x [expr {$x + $bx2 - $bx1 + $GAP}]
+  }
+  return $x
+}
+# places a row from x0; a terminal on an OUTER net goes to the row's outer channel, every other to
+# its middle channel. S/D columns alternate source, drain from the left (outer strips are sources),
+# a single-finger device with its tap on the left has its drain on the left.
+proc plan_row {devs row midch outch x0} {
+  global cells GAP terms insts OUTER
+  set x $x0
+  foreach {nm t w l nf d g s side} $devs {
+    set cell [devcell $t [expr {$w / $nf}] $l $nf $side]
     set geo [dict get $cells $cell]
     lassign [dict get $geo bbox] bx1 by1 bx2 by2
-    for {set k 0} {$k < $ninst} {incr k} {
-      set ox [expr {$x - $bx1}]
-      lappend insts [list $cell $ox $row]
-      foreach gr [dict get $geo gates] {
-        lassign $gr gx1 gy1 gx2 gy2
-        lappend terms [list $g $gatech [expr {$ox+($gx1+$gx2)/2}] [expr {($gy1+$gy2)/2}] [expr {$gx2-$gx1+0.12}] $row]
-      }
-      set j 0
-      foreach r [dict get $geo sd] {
-        lassign $r dx1 dy1 dx2 dy2
-        set net [expr {$j % 2 == 0 ? $d : $s}]
-        lappend terms [list $net $sdch [expr {$ox+($dx1+$dx2)/2}] [expr {($dy1+$dy2)/2}] [expr {$dx2-$dx1+0.06}] $row]
-        incr j
-      }
-      set x [expr {$ox + $bx2 + $GAP}]
+    set ox [expr {$x - $bx1}]
+    lappend insts [list $cell $ox $row]
+    lassign [dict get $geo tap] tx ty
+    lappend terms [list $g [expr {$g in $OUTER ? $outch : $midch}] [expr {$ox+$tx}] $ty 0.23 $row]
+    set j [expr {$nf % 2 == 1 && $side eq "L" ? 1 : 0}]
+    foreach r [dict get $geo sd] {
+      lassign $r dx1 dy1 dx2 dy2
+      set net [expr {$j % 2 == 0 ? $s : $d}]
+      lappend terms [list $net [expr {$net in $OUTER ? $outch : $midch}] [expr {$ox+($dx1+$dx2)/2}] [expr {($dy1+$dy2)/2}] [expr {$dx2-$dx1+0.06}] $row]
+      incr j
     }
+    set x [expr {$ox + $bx2 + $GAP}]
   }
   return $x
 }
@@ -230,10 +223,11 @@ proc free_x {target avoid own lo hi} {
 
 # draws cell NAME (pins and joins may lie up to EXTRA um right of the rows); returns {bbox {x1 y1 x2 y2} pins {net {x y}}} in um, cell coordinates
 proc draw_cell {name pdevs ndevs pinspec ports {extra 0}} {
-  global terms insts span chans slot cells TP TRGAP yPG0 yPSD0 yNSD0 yNG0
+  global terms insts span chans slot cells TP TRGAP yPG0 yPSD0 yNSD0 yNG0 X0 yN
   set terms {}; set insts {}; set span {}; set chans {}; set slot {}; set termx {}
-  set xendP [plan_row $pdevs P PG PSD]
-  set xendN [plan_row $ndevs N NG NSD]
+  set lenP [row_len $pdevs]; set lenN [row_len $ndevs]
+  set xendP [plan_row $pdevs P PSD PG $X0]
+  set xendN [plan_row $ndevs N NSD NG [expr {$X0 + ($lenP - $lenN) / 2.0}]]
   set xend [expr {max($xendP, $xendN)}]
   lappend terms [list VDD PG 0.585 TAP 0.29 P] [list VSS NG 0.585 TAP 0.29 N]   ;# tap strips
   foreach t $terms { span_add [lindex $t 0] [lindex $t 1] [lindex $t 2]; dict lappend termx [lindex $t 0] [lindex $t 2] }
@@ -387,148 +381,11 @@ proc track_y {net ch} {
   }
 }
 
+
 set D [draw_cell ugari_delay $DELAY_P $DELAY_N $DELAY_PINS $DELAY_PORTS]
-set S [draw_cell ugari_injsw $INJSW_P $INJSW_N $INJSW_PINS $INJSW_PORTS 6.0]
-lassign [dict get $D bbox] dx1 dy1 dx2 dy2
-lassign [dict get $S bbox] sx1 sy1 sx2 sy2
-proc dp {net} { global D; return [dict get $D pins $net] }   ;# stage pin {x y}
-proc sp {net} { global S; return [dict get $S pins $net] }   ;# switch pin {x y}
-
-# ---------------------------------------------------------------- floorplan (um)
-# Each column, top to bottom: stage 0, gap g1, stage 1, gap g2 (with the switch), stage 3, gap g3,
-# stage 2. Inputs are taken from the pin on the side of the gap the wire comes from, so that
-#   P0/N0 (0 -> 1) and P2/N2 (2 -> 3) cross one gap (g1, g3: short taps),
-#   P1/N1 (1 -> 2) and P3/N3 (3 -> 0, crossed) cross g2 and pass over one stage (3 or 1): long taps,
-# and every pair of successive stages (0+1, 1+2, 2+3, 3+0) drives one short and one long tap: I
-# (stage 0) to Q (stage 2) runs through stages 1 and 2 (long + short tap), Q to IB through stages 3
-# and 0 (long + short), so the wiring leaves the quarter period alone but for the switch's own
-# wiring on P3/N3 (a straight stack 0-1-2-3 would put all the extra length of the return on P3/N3).
-# The switch lies in g2, under the P3/N3 lines.
-set LP 0.8                                   ;# pitch of the metal3 lines
-set H  [expr {$dy2 - $dy1}]
-set COLX [list 0.0 [expr {$dx2 - $dx1 + 3.0}]]   ;# column offsets (bbox left edges)
-set T0 0.0;                       set B0 [expr {$T0 - $H}]
-set T1 [expr {$B0 - 5*$LP}];      set B1 [expr {$T1 - $H}]
-set swtop [expr {$B1 - 8*$LP}];   set swy [expr {$swtop - $sy2}]   ;# switch under the g2 lines
-set T2 [expr {$swtop - ($sy2 - $sy1) - $LP}]; set B2 [expr {$T2 - $H}]
-set T3 [expr {$B2 - 5*$LP}]
-set STAGE_TOP [list $T0 $T1 $T3 $T2]         ;# bbox top of stage 0, 1, 2, 3
-proc stage_y {k} { global dy2 STAGE_TOP; return [expr {[lindex $STAGE_TOP $k] - $dy2}] }
-set Y [dict create]
-foreach {b names} [list $B0 {P0 N0 P3b N3b} $B1 {P1 N1 P3 N3 VDD VSS PULSE} $B2 {P1b N1b P2 N2}] {
-  set i 1; foreach n $names { dict set Y $n [expr {$b - $i*$LP}]; incr i }
-}
-set YSTRIP [expr {$T0 + $LP + 0.2}]          ;# lowest line of the top strip
-# switch x offset in the column: its pins clear of every stage x with metal4 in g2 under the P3 line
-# (the straps, both pass-throughs, stage 3's OUT_T pins), as close to stage 3's OUTP_T as that allows
-set allx {}; foreach n [concat $SHARED {PA_P PA_N PB_P PB_N OUTP_T OUTN_T}] { lappend allx [lindex [dp $n] 0] }
-for {set k 0} {$k < 4000} {incr k} {
-  set sdx [q [expr {[lindex [dp OUTP_T] 0] - [lindex [sp P] 0] + ($k % 2 ? -1 : 1) * ($k/2) * 0.05}]]
-  if {$sdx + $sx1 < $dx1 || $sdx + $sx2 > $dx2} continue
-  set ok 1
-  foreach n {P N PULSE VDD VSS} { foreach u $allx { if {abs([lindex [sp $n] 0] + $sdx - $u) < $MINX} { set ok 0 } } }
-  if {$ok} break
-}
-if {!$ok} { error "no place for the switch" }
-set swpins {}; foreach n {P N PULSE VDD VSS} { lappend swpins [expr {[lindex [sp $n] 0] + $sdx}] }
-# x of the replica's PULSE-to-VSS jumper: left of the switch's PULSE pin, clear of every vertical there
-set xtie [free_x [expr {$dx1 + 1.0}] [concat $allx $swpins] {} [expr {$dx1 + 0.6}] [expr {$sdx + [lindex [sp PULSE] 0] - 0.5}]]
-puts "SWITCH x offset $sdx, pins $swpins, PULSE-VSS jumper x $xtie"
-
-# ---------------------------------------------------------------- top cell
-cellname create ugari_rings
-load ugari_rings
-box values 0 0 0 0
-set ports {}        ;# port name -> label {layer x y}
-proc port_at {name layer x y} { global ports; dict set ports $name [list $layer $x $y] }
-# a metal3 line at y through the points {x y2 ...}: a via3 at each x and a metal4 line from (x, y) to
-# y2; y2 "" = via only (a metal4 line drawn elsewhere), "none" = no via (the line only reaches x)
-proc line {y xys} {
-  set xs {}
-  foreach {x y2} $xys {
-    lappend xs $x
-    if {$y2 ne "none"} { via3_at $x $y }
-    if {$y2 ne "none" && $y2 ne ""} { m4v $x $y $y2 }
-  }
-  m3h [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y
-  return [tcl::mathfunc::min {*}$xs]
-}
-proc y {p k} { return [expr {[stage_y $k] + [lindex [dp $p] 1]}] }   ;# y of pin p of stage k
-proc sy {n} { global swy; return [expr {$swy + [lindex [sp $n] 1]}] }  ;# y of switch pin n
-proc draw_column {c pre pulse_to_vss} {
-  global COLX dx1 LP Y swy sdx xtie SHARED D YSTRIP
-  set X [expr {[lindex $COLX $c] - $dx1}]     ;# x of the stage origins
-  for {set k 0} {$k < 4} {incr k} {
-    box position [q $X]um [q [stage_y $k]]um
-    getcell ugari_delay child 0 0
-  }
-  box position [q [expr {$X + $sdx}]]um [q $swy]um
-  getcell ugari_injsw child 0 0
-  set px [dict create]                        ;# x of every pin in the column
-  dict for {n p} [dict get $D pins] { dict set px $n [expr {$X + [lindex $p 0]}] }
-  foreach n {P N PULSE VDD VSS} { dict set px sw$n [expr {$X + $sdx + [lindex [sp $n] 0]}] }
-  set L {}
-  # g1: stage 0 -> stage 1; the crossed return into stage 0 (P3 -> INN, N3 -> INP)
-  dict set L P0  [list [dict get $px OUTP_B] [y OUTP_B 0] [dict get $px INP_T] [y INP_T 1]]
-  dict set L N0  [list [dict get $px OUTN_B] [y OUTN_B 0] [dict get $px INN_T] [y INN_T 1]]
-  dict set L P3b [list [dict get $px PB_P] "" [dict get $px INN_B] [y INN_B 0]]
-  dict set L N3b [list [dict get $px PB_N] "" [dict get $px INP_B] [y INP_B 0]]
-  # g2: stage 1 -> down over stage 3; stage 3 -> up over stage 1; the switch's lines
-  dict set L P1  [list [dict get $px OUTP_B] [y OUTP_B 1] [dict get $px PA_P] [dict get $Y P1b]]
-  dict set L N1  [list [dict get $px OUTN_B] [y OUTN_B 1] [dict get $px PA_N] [dict get $Y N1b]]
-  dict set L P3  [list [dict get $px OUTP_T] [y OUTP_T 3] [dict get $px PB_P] [dict get $Y P3b] [dict get $px swP] [sy P]]
-  dict set L N3  [list [dict get $px OUTN_T] [y OUTN_T 3] [dict get $px PB_N] [dict get $Y N3b] [dict get $px swN] [sy N]]
-  dict set L VDD [list [dict get $px VDD] "" [dict get $px swVDD] [sy VDD]]
-  dict set L VSS [list [dict get $px VSS] "" [dict get $px swVSS] [sy VSS] [expr {$X + $xtie}] none]
-  dict set L PULSE [list [expr {$X + $dx1 + 0.3}] none [dict get $px swPULSE] [sy PULSE]]
-  # g3: the pass over stage 3 into stage 2; stage 2 -> stage 3
-  dict set L P1b [list [dict get $px PA_P] "" [dict get $px INP_T] [y INP_T 2]]
-  dict set L N1b [list [dict get $px PA_N] "" [dict get $px INN_T] [y INN_T 2]]
-  dict set L P2  [list [dict get $px OUTP_T] [y OUTP_T 2] [dict get $px INP_B] [y INP_B 3]]
-  dict set L N2  [list [dict get $px OUTN_T] [y OUTN_T 2] [dict get $px INN_B] [y INN_B 3]]
-  dict for {n pts} $L {
-    set x [line [dict get $Y $n] $pts]
-    if {[regexp {^[PN][0-3]$} $n]} { port_at $pre$n met3 $x [dict get $Y $n] }
-    if {$n eq "PULSE" && !$pulse_to_vss} { port_at PULSE met3 $x [dict get $Y $n] }
-  }
-  if {$pulse_to_vss} {
-    foreach n {VSS PULSE} { via3_at [expr {$X + $xtie}] [dict get $Y $n] }
-    m4v [expr {$X + $xtie}] [dict get $Y VSS] [dict get $Y PULSE]
-  }
-  # shared straps: metal4 from the top strip down to the lowest pin (stage 2's)
-  set i 0
-  foreach n $SHARED {
-    set ytop [expr {$YSTRIP + $i*$LP}]
-    m4v [dict get $px $n] $ytop [y $n 2]
-    via3_at [dict get $px $n] $ytop
-    incr i
-  }
-  return $px
-}
-set pinM [draw_column 0 M 0]
-set pinR [draw_column 1 R 1]
-# top strip: one metal3 line per shared net across both columns (so that the lines over the main
-# column and over the replica are alike), joining the two columns' straps
-set i 0
-foreach n $SHARED {
-  set y [expr {$YSTRIP + $i*$LP}]
-  set xl [expr {[lindex $COLX 0] + 0.3}]
-  m3h $xl [expr {[lindex $COLX 1] + $dx2 - $dx1 - 0.3}] $y
-  port_at $n met3 $xl $y
-  incr i
-}
-# ports of ugari_rings, in the order of its subcircuit
-set idx 1
-foreach n {MP0 MN0 MP1 MN1 MP2 MN2 MP3 MN3 RP0 RN0 RP1 RN1 RP2 RN2 RP3 RN3 PULSE VBNF VBPF VBNC VBPC BAND0 BAND1 BAND2 BAND3 VDD VSS} {
-  lassign [dict get $ports $n] layer x y
-  putlabel $n $layer [expr {$x + 0.45}] $y      ;# on the line, beside the via at its left end
-  port make $idx; incr idx
-}
-select top cell
-set bb {}; foreach v [box values] { lappend bb [expr {$v*0.005}] }
-save ugari_rings
-gds write ugari_rings.gds
-lassign $bb x1 y1 x2 y2
+save ugari_delay
+gds write ugari_delay.gds
+lassign [dict get $D bbox] x1 y1 x2 y2
 puts [format "BBOX_UM = %.3f %.3f %.3f %.3f" $x1 $y1 $x2 $y2]
-puts [format "SIZE: %.2f x %.2f um, area %.0f um2" [expr {$x2-$x1}] [expr {$y2-$y1}] [expr {($x2-$x1)*($y2-$y1)}]]
+puts [format "SIZE: %.2f x %.2f um, area %.1f um2" [expr {$x2-$x1}] [expr {$y2-$y1}] [expr {($x2-$x1)*($y2-$y1)}]]
 quit -noprompt

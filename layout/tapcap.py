@@ -1,0 +1,119 @@
+"""Tap capacitances of the drawn delay stage, read from Magic's capacitance-only netlist.
+
+Usage: python3 layout/tapcap.py build/layout/ugari_delay.cext.spice
+
+The netlist is the flat extraction of one ugari_delay (ext2spice, cthresh 0): every capacitor line
+`Cname node1 node2 value` is read. A tap of the ring is one stage's output joined to the next
+stage's input (P_k = OUTP of stage k = INP of stage k + 1), so a tap's wire is this stage's output
+net plus its input net of the same polarity (the next stage is the same drawing):
+  tap P: OUTP + INP,  tap N: OUTN + INN.
+For each tap it prints
+  ground    : coupling to VDD, VSS and NS (AC ground),
+  cross     : coupling to the neighbouring taps (OUTP-INP, OUTP-INN, INP-OUTP, INP-OUTN for P),
+  pn        : coupling between the tap pair (OUTP-OUTN + INP-INN),
+  effective : ground + cross + 2 pn (the pair's coupling counts twice for the differential swing,
+              the convention of the schematic's estimate: 10 fF + 2 x 2 fF = 14 fF),
+  weighted  : as effective, but each coupling to a neighbouring tap weighted by the voltage across
+              it for sinusoidal taps 45 degrees apart (|1 - exp(j phi)|): 0.765 to a tap of the same
+              sense 45 degrees away (OUTP-INP), 1.848 to one of the opposite sense 135 degrees away
+              (OUTP-INN, the inverter's own gate-drain coupling), 2 to the pair,
+all in fF, and the stage's pairwise capacitances of OUTP and OUTN. Wiring between stages and the
+tap buffer's input are not in the stage and are not counted. Exit status 1 on a missing file, a
+line it cannot parse, a missing port or a missing capacitance between OUTP and OUTN.
+"""
+import math
+import sys
+
+PORTS = ("INP", "INN", "OUTP", "OUTN", "NS", "VDD", "VSS")
+GROUND = ("VDD", "VSS", "NS")
+UNITS = {"a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6, "u": 1e9}
+
+
+def value_ff(text):
+    """A SPICE capacitance value in fF ('0.53f', '12a', '1.2p' or a plain number in farad)."""
+    t = text.strip().lower()
+    if t and t[-1] in UNITS:
+        return float(t[:-1]) * UNITS[t[-1]]
+    return float(t) * 1e15
+
+
+def read_caps(path):
+    """Pairwise capacitance {frozenset({a, b}): fF} and the subcircuit's ports."""
+    caps, ports = {}, None
+    with open(path) as f:
+        for n, line in enumerate(f, 1):
+            w = line.split()
+            if not w or w[0].startswith("*"):
+                continue
+            if w[0].lower() == ".subckt":
+                ports = w[2:]
+            elif w[0][0] in "Cc":
+                if len(w) < 4:
+                    raise ValueError("%s:%d: capacitor line without a value: %r" % (path, n, line))
+                try:
+                    v = value_ff(w[3])
+                except ValueError:
+                    raise ValueError("%s:%d: unparsed value %r" % (path, n, w[3]))
+                key = frozenset((w[1], w[2]))
+                caps[key] = caps.get(key, 0.0) + v
+    if ports is None:
+        raise ValueError("%s: no .subckt line" % path)
+    missing = [p for p in PORTS if p not in ports]
+    if missing:
+        raise ValueError("%s: ports missing: %s" % (path, " ".join(missing)))
+    if not caps:
+        raise ValueError("%s: no capacitor lines" % path)
+    if frozenset(("OUTP", "OUTN")) not in caps:
+        raise ValueError("%s: no capacitance between OUTP and OUTN" % path)
+    return caps, ports
+
+
+def c(caps, a, b):
+    return caps.get(frozenset((a, b)), 0.0)
+
+
+def tap(caps, pol):
+    """Figures of tap P (pol 'P') or N (pol 'N'), fF."""
+    out, inp = ("OUTP", "INP") if pol == "P" else ("OUTN", "INN")
+    out_o, inp_o = ("OUTN", "INN") if pol == "P" else ("OUTP", "INP")
+    ground = sum(c(caps, n, g) for n in (out, inp) for g in GROUND)
+    cross = c(caps, out, inp) + c(caps, out, inp_o) + c(caps, inp, out) + c(caps, inp, out_o)
+    pn = c(caps, out, out_o) + c(caps, inp, inp_o)
+    same = c(caps, out, inp) + c(caps, inp, out)
+    opposite = c(caps, out, inp_o) + c(caps, inp, out_o)
+    weighted = (ground + 2 * math.sin(math.radians(22.5)) * same
+                + 2 * math.sin(math.radians(67.5)) * opposite + 2 * pn)
+    return {"ground": ground, "cross": cross, "pn": pn, "effective": ground + cross + 2 * pn,
+            "weighted": weighted}
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: tapcap.py NETLIST", file=sys.stderr)
+        return 1
+    try:
+        caps, _ = read_caps(argv[1])
+    except (OSError, ValueError) as e:
+        print("tapcap: error: %s" % e, file=sys.stderr)
+        return 1
+    for net in ("OUTP", "OUTN", "INP", "INN"):
+        parts = sorted((n, v) for k, v in caps.items() if net in k
+                       for n in k if n != net)
+        total = sum(v for _, v in parts)
+        print("net %s: total %.2f fF (%s)" % (net, total, ", ".join("%s %.2f" % p for p in parts)))
+    eff = []
+    for pol in ("P", "N"):
+        t = tap(caps, pol)
+        eff.append(t["effective"])
+        print("tap_%s_ground = %.2f fF" % (pol.lower(), t["ground"]))
+        print("tap_%s_cross = %.2f fF" % (pol.lower(), t["cross"]))
+        print("tap_%s_pn = %.2f fF" % (pol.lower(), t["pn"]))
+        print("tap_%s_effective = %.2f fF" % (pol.lower(), t["effective"]))
+        print("tap_%s_weighted = %.2f fF" % (pol.lower(), t["weighted"]))
+    print("effective tap capacitance of the stage's wiring: P %.2f fF, N %.2f fF, largest %.2f fF"
+          % (eff[0], eff[1], max(eff)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
