@@ -16,14 +16,18 @@
 #
 # Stage plan (y grows upwards):
 #   top channel   : metal2 track of VDD (PMOS sources, n-tap strip)
-#   PMOS row      : dummy, MP6 MP4 MP1 | MP2 MP3 MP5, dummy   (mirrored about the middle)
+#   PMOS row      : dummy, MP6 MP1 MP4 | MP3 MP2 MP5, dummy   (mirrored about the middle)
 #   middle        : metal2 tracks of OUTP OUTN INP INN under the PMOS row (PMOS drains and gates) and
 #                   over the NMOS row (NMOS drains and gates), joined by short metal3 verticals
-#   NMOS row      : dummy, MN6 MN4 MN1 | MN2 MN3 MN5, dummy   (centred under the PMOS row)
+#   NMOS row      : dummy, MN6 MN1 MN4 | MN3 MN2 MN5, dummy   (centred under the PMOS row)
 #   bottom channel: metal2 tracks of NS (NMOS sources) and VSS (p-tap strip, dummies)
-# OUTN is driven by the left half (MP1/MN1, MP4/MN4, MP6/MN6), OUTP by the right half; the inputs'
-# devices (MP1/MN1, MP2/MN2) sit at the middle, where the previous stage's wires arrive. Only the
-# signal nets cross the middle, and no device row runs past OUTP and OUTN: every terminal reaches
+# OUTN is driven by the left half (MP1/MN1, MP4/MN4, MP6/MN6), OUTP by the right half. The
+# cross-coupled pair sits at the middle with its gate taps on its inner ends, so that OUTP's and
+# OUTN's middle tracks (each spanning its own half and the other's gate tap) overlap only there;
+# the inverters (INP, INN) are one device from the middle. The generator's mcon and metal1 cover
+# only the half of each S/D column on its track's side, so that a drain's metal1 does not run
+# beside its neighbouring source's over the whole finger. Only the signal nets cross the middle,
+# and no device row runs past OUTP and OUTN: every terminal reaches
 # its track by one metal1 vertical with a via1 (no router; every wire is drawn at coordinates
 # computed here). Every port (INP INN OUTP OUTN NS VDD VSS) gets a pin: a via2 + via3 stack on one
 # of its tracks with a metal4 pad, labelled on metal4.

@@ -108,6 +108,19 @@ and trim lie apart from the taps, and the rows are mirrored about OUTP/OUTN, so 
 1.7 fF outside the stage = about 12.7 fF; 14 fF is kept as margin. The schematic before carried
 3 fF, about ten times low against the drawing.
 
+The drawn stage (Layout of the Ugari rings; `sh layout/check.sh` on commit 87fbf60, **extracted
+layout** of ugari_delay alone, flat capacitance-only extraction, no simulation): 19.96 x 13.02
+um, rows of six devices and two dummies mirrored about the middle, DRC clean (Magic drc(full) and
+the kit's KLayout deck) and LVS-matched against the stage's netlist. A tap inside the stages (one
+stage's output and the next stage's input) carries 7.6 fF to ground, 1.57 fF between the pair
+and 2.66 fF to the neighbouring taps: 13.43 fF effective in the estimate's count (15.54 fF with
+the neighbouring taps weighted by their phase), against the estimate's 14 fF for the whole tap.
+The wires between stages, the tap buffer's input and the switch's wiring are not drawn yet: they
+have 0.6 fF left within the estimate and 8.6 fF within the 22 fF at which the top band still
+holds 800 MHz at ss, 1.71 V, -40 C (Known here, Rings, loops and noise), so the bands stay
+centred on the 14 fF schematic until the block is drawn and its rings simulated (failure note
+160).
+
 ## Headroom at 1.71 V, -40 C (ss)
 
 Scratch transients of one ring with its bias cell and tap loads as in the tuning bench (40 ns,

@@ -1,148 +1,168 @@
-# Layout of ugari_rings
+# Layout of the Ugari rings: the sink-fed delay stage, drawn alone
 
-**This layout draws the stage before the sink-fed rings**: ugari_delay with its own starve and
-band devices in every stage (docs/failures, note 118), and the injection switch of that stage,
-MNSW 2/0.15 and MPSW 4/0.15 um (the script's own device list; the present ugari_injsw is
-4/0.15 and 8/0.15 um, nf 2). The present ugari_delay, ugari_sink with the main ring's trim and
-the present switch are not drawn, so `make layout`'s LVS against spice/ugari_rings.spice no
-longer matches; everything below describes the drawing of the earlier stage and the runs made
-on it. Its measured wire loads (about 33.8 fF a tap, P-N coupling counted twice) are what the
-present schematic's wire estimate is scaled from (docs/ring.md).
+The rings' layout is built one cell at a time. What is drawn now is the delay stage of the
+sink-fed rings, `ugari_delay` (cells/ugari_delay.sch: two inverters MP1/MN1 and MP2/MN2, the
+cross-coupled pair MP3/MN3, MP4/MN4, the diode loads MP5/MN5, MP6/MN6; PMOS sources on VDD,
+NMOS sources on the ring's sink node NS), alone, so that its tap capacitance is read before the
+rest of the block is drawn. `ugari_injsw` (4/8 um, nf 2, with its inverter), `ugari_sink` (the
+saturated sink, the 7-bit segmented trim and its decoder) and the block of two rings are not
+drawn; spice/ugari_rings.spice has no layout.
 
-The layout of `ugari_rings` (spice/ugari_rings.spice): the main ring and the replica ring, each
-four `ugari_delay` stages with one crossed connection and one `ugari_injsw` across stage 3's
-outputs; the replica's switch has its gate tied to VSS. One Magic Tcl script,
-`layout/ugari_rings.tcl`, draws the whole block on SKY130 (sky130A):
+One Magic Tcl script, `layout/ugari_rings.tcl`, draws the stage on SKY130 (sky130A):
 
-- **Leaf cells.** `ugari_delay` and `ugari_injsw` are drawn by one proc from their device lists
-  (the schematics' sizes): devices from the kit's generators
-  (`sky130::sky130_fd_pr__{n,p}fet_01v8_draw`, no guard rings), a PMOS row over an NMOS row, a
-  shorted dummy at both ends of every row, horizontal metal2 track channels (PMOS gates, PMOS
-  S/D, NMOS S/D, NMOS gates), one metal1 vertical per terminal, short metal3 joins between a
-  net's channels, li tap strips. Every port net gets a pin (via2 + via3 stack and a metal4 pad)
-  at an x of its own; the delay stage's INP, INN, OUTP and OUTN have one pin on their top and
-  one on their bottom track. L = 0.3 um devices are one multi-finger device; L = 0.15 um units
-  are single devices (the kit's generator alternates the gate contacts of multi-finger devices
-  below L = 0.26 um).
-- **Floorplan.** Two columns 3 um apart, main ring left, replica right; the replica column is a
-  pure translation of the main one, so stage k of the main ring sits beside stage k of the
-  replica in the same orientation, and every tap wire, the switch and its wires are drawn the
-  same in both. The only difference is one metal4 jumper that ties the replica's PULSE line to
-  its VSS line. Top to bottom in a column: the strip of ten shared lines (BAND0..3, VBNF, VBPF,
-  VBNC, VBPC, VDD, VSS, metal3, across both columns), stage 0, gap g1, stage 1, gap g2 (with the
-  switch and its VDD, VSS, PULSE lines), stage 3, gap g3, stage 2.
-- **Wiring.** metal4 runs vertically only, metal3 horizontally only (outside the cells). The
-  shared nets are metal4 straps down each column, through one pin of every stage. In the order
-  0, 1, 3, 2 each stage is reached from the gap next to it: P0/N0 (stage 0 to 1) and P2/N2
-  (2 to 3) cross one gap (short taps); P1/N1 (1 to 2) and P3/N3 (3 to 0, crossed) cross g2 and
-  pass over one stage (long taps). So every pair of successive stages drives one short and one
-  long tap: I (stage 0) to Q (stage 2) runs through stages 1 and 2, Q to IB through stages 3
-  and 0, and the wiring keeps the two halves alike except for the switch's own wiring on P3/N3.
-  A straight stack 0-1-2-3 would put all of the return's length on P3/N3.
-- **Ports.** All 27 ports of `ugari_rings` are labelled on metal3 in the top cell (`label` +
-  `port make`, in the subcircuit's order): the tap ports on the tap lines in the gaps, PULSE on
-  the main column's PULSE line, the shared nets on the top strip.
+- **Devices.** The schematic's 12 devices with its W, L and nf, each one multi-finger instance
+  of the kit's generators (`sky130::sky130_fd_pr__pfet_01v8_draw`,
+  `sky130::sky130_fd_pr__nfet_01v8_lvt_draw`, no guard rings): fingers share diffusion and the
+  drains are the inner strips, as the schematic's ad/as assume; a shorted dummy (1.4/0.15, the
+  row's own device type) at both ends of each row.
+- **Gate straps.** Below L = 0.26 um the generator puts a multi-finger device's gate contacts
+  alternately at its top and bottom end. Each device gets an li bar over the gate contacts of
+  each end, an li strap beside its last diffusion strip joining the two bars, and one mcon with
+  its metal1 pad on that strap (the gate tap), at the end that faces the middle of the stage.
+- **Rows.** PMOS over NMOS, each row mirrored about the middle: dummy, MP6, MP1, MP4 | MP3, MP2,
+  MP5, dummy (and the same for the NMOS, centred under the PMOS row). The left half drives OUTN,
+  the right half OUTP; the cross-coupled pair sits at the middle, so that the gate tap of the
+  device whose gate is the other output (MP4, MP3) is next to the middle and OUTP's and OUTN's
+  tracks overlap only there; the inverters' gates (INP, INN) are one device from the middle.
+- **Wiring.** Four metal2 channels: VDD above the PMOS row (sources, n-tap strip), the middle
+  (under the PMOS row and over the NMOS row: OUTP, OUTN, INP, INN; drains and gate taps), NS and
+  VSS under the NMOS row (sources, p-tap strip, dummies). Every terminal reaches its track by one
+  metal1 vertical and a via1; a net with tracks on both sides of the middle is joined by a short
+  metal3 vertical. The generator's mcon and metal1 cover only the half of each S/D column on its
+  track's side (PMOS drains and NMOS sources the lower half, the others the upper half), so that
+  a drain's metal1 does not run beside its neighbouring source's for the finger's whole width.
+- **Ports.** INP, INN, OUTP, OUTN, NS, VDD and VSS each have one pin (a via2 + via3 stack on one
+  of its tracks, with a metal4 pad), labelled on metal4 and made a port in the subcircuit's
+  order.
 
 No router, no schematic writer: every wire is drawn at coordinates the script computes.
 
+![ugari_delay layout](../docs/img/ugari_delay_layout.png)
+
+The stage (KLayout, the kit's layer colours; `layout/render.py` from the GDS of the run below):
+PMOS row on top, NMOS row under it, the middle channel between them, VDD on top, NS and VSS at
+the bottom.
+
 ## Running it
 
-    make netlists                      # build/ugari_delay.spice, build/ugari_injsw.spice (xschem)
+    make netlists                      # build/ugari_delay.spice (xschem)
     sh layout/check.sh                 # draw, both DRCs, extraction, LVS, tap capacitances
-    $PYTHON_EXE layout/render.py       # docs/img/ugari_rings_layout.png
+    $PYTHON_EXE layout/render.py       # docs/img/ugari_delay_layout.png
 
-The script alone:
+(`make layout` runs the last two.) The script alone:
 `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ugari_rings.tcl`.
-Everything it and the checks write goes to `build/layout/` (`ugari_rings.mag`, `ugari_rings.gds`,
-the cells' `.mag`, `.ext`, netlists, reports); only the picture goes to `docs/img/`.
+Everything it and the checks write goes to `build/layout/` (`ugari_delay.mag`, `ugari_delay.gds`,
+the devices' `.mag`, `.ext`, netlists, reports); only the picture goes to `docs/img/`.
 
 `layout/check.sh` does, one tool at a time:
 1. the script (`draw.log`);
 2. Magic on the saved `.mag`: `drc style drc(full)`, `drc check`, the count of all errors
    (`magic_drc.txt` lists them by rule); `extract all` (no resistance) and `ext2spice lvs` of the
-   cells as drawn for LVS; then the same of a flattened copy with `ext2spice cthresh 0` (every
-   capacitance kept) for the capacitances;
-3. netgen LVS with the kit's `sky130A_setup.tcl` against spice/ugari_rings.spice,
-   spice/ugari_ring.spice and the xschem leaves, with the delay stage's two estimated wire loads
-   CWP/CWN left out (the drawn wires replace them). netgen keeps shorted dummies (every terminal
-   on one net) as devices, so they are dropped from the extracted netlist before the comparison;
+   cell for LVS; then the same of a flattened copy with `ext2spice cthresh 0` (every capacitance
+   kept): `ugari_delay.cext.spice`;
+3. netgen LVS with the kit's `sky130A_setup.tcl` against build/ugari_delay.spice without its
+   estimated wire loads CWP, CWN and CPN (the drawn wires replace them); netgen keeps shorted
+   dummies (every terminal on one net) as devices, so they are dropped from the extracted
+   netlist first;
 4. the kit's KLayout deck `sky130A_mr.drc` with feol, beol and offgrid on the GDS;
-5. per tap net of each ring, the sum of every capacitance on the net in the capacitance-only
-   netlist (to ground and coupling to every other net), main against replica (`tap_caps.txt`).
+5. `layout/tapcap.py` on the capacitance-only netlist (`tap_caps.txt`; its tests are
+   tests/test_layout_tapcap.py).
 
-It ends with one `SUMMARY` line per check, and exits non-zero unless both DRC counts are 0 and LVS
-matches uniquely (a count that is missing fails too). The whole run took about 25 s on a free core.
+It ends with one `SUMMARY` line per check and exits non-zero unless both DRC counts are 0, LVS
+matches uniquely and the capacitances were read (a count that is missing fails too).
 
 ## Results
 
-All figures below come from one run of `sh layout/check.sh` on 2026-12-20 (working tree on commit
-ad2f7dd) and are from the **extracted layout**; none comes from a simulation.
+All figures below come from one run of `sh layout/check.sh` on commit 87fbf60 (clean tree,
+2026-12-21) and are from the **extracted layout** of the stage alone; none comes from a
+simulation. The run cost 7.8 CPU seconds (GNU time, user + system).
 
 | check | result |
 |---|---|
-| bounding box | (0, -114.90) to (119.04, 8.37) um: 119.04 x 123.27 um, 14674 um2 |
-| leaf cells | `ugari_delay` 58.02 x 20.84 um, `ugari_injsw` (2/4 um) 9.52 x 16.34 um |
+| size | 19.96 x 13.02 um, 259.9 um2 (bounding box (0, -9.75) to (19.96, 3.27) um) |
 | Magic DRC, drc(full) | 0 errors |
 | KLayout, sky130A_mr.drc (feol, beol, offgrid) | 0 items |
-| netgen LVS | Circuits match uniquely: 328 devices and 141 nets on both sides after netgen's parallel merging (752 extracted transistors, 40 of them the shorted dummies dropped before the comparison: four in each stage and each switch) |
+| netgen LVS against build/ugari_delay.spice (CWP, CWN, CPN left out) | Circuits match uniquely: 12 devices and 7 nets on both sides after netgen's parallel merging (Magic extracts each finger: 16 PMOS and 8 NMOS, and 4 shorted dummies dropped before the comparison) |
 
-Wiring capacitance of each tap net (fF; every capacitance on the net summed, the stage's own
-wiring on that net included; flat capacitance-only extraction):
+### Capacitance of the tap nets
 
-| tap | main | replica | replica / main - 1 |
-|---|---|---|---|
-| P0 | 20.68 | 20.68 | -0.00 % |
-| N0 | 23.66 | 23.66 | +0.00 % |
-| P1 | 30.27 | 30.27 | -0.00 % |
-| N1 | 31.76 | 31.76 | +0.00 % |
-| P2 | 21.99 | 21.99 | -0.01 % |
-| N2 | 23.51 | 23.51 | +0.00 % |
-| P3 | 35.60 | 35.65 | +0.15 % |
-| N3 | 39.24 | 39.23 | -0.00 % |
+Read by `layout/tapcap.py` from the flat capacitance-only netlist (every coupling capacitor
+Magic wrote, cthresh 0; fF). The extraction holds wire only: the devices' junctions and gates are
+in their models (the extracted ad/pd, below).
 
-Main and replica taps match within 0.15 %. The largest difference, P3 (+0.05 fF), lies wholly in
-P3's coupling to VSS and PULSE (main 8.06 + 0.18 fF, replica 8.30 fF to VSS): the replica's
-PULSE-to-VSS jumper, the one drawn difference.
+| net | total | to VDD | to VSS | to NS | to OUTP/OUTN (pair) | to INP | to INN |
+|---|---|---|---|---|---|---|---|
+| OUTP | 8.13 | 2.88 | 1.57 | 0.79 | 1.56 | 0.07 | 1.26 |
+| OUTN | 8.10 | 2.98 | 1.45 | 0.78 | 1.56 | 1.26 | 0.07 |
+| INP | 3.73 | 1.11 | 0.89 | 0.37 | 0.07 / 1.26 | - | 0.02 |
+| INN | 3.75 | 1.20 | 0.85 | 0.35 | 1.26 / 0.07 | 0.02 | - |
 
-What the figures say beyond the match:
+A tap of the ring is one stage's output joined to the next stage's input (P_k is OUTP of stage
+k and INP of stage k+1; spice/ugari_ring.spice), and every stage is this drawing, so a tap's wire
+inside the stages is OUTP + INP (tap P) or OUTN + INN (tap N):
 
-- The drawn wiring is far above the schematic's estimate of that stage: its CWP/CWN were 3 fF
-  (the present stage's estimate is 10 fF and 2 fF of P-N coupling, 14 fF effective a tap,
-  scaled from this drawing; docs/ring.md), the drawn taps carry 20.7 to 39.2 fF (this sum
-  counts the coupling between a tap pair, e.g. P0 to N0, once). The bands were set on the schematic with the lighter estimate; the drawn
-  rings' frequencies are still to be measured on the extracted block.
-- Within a ring, N taps carry 1.5 to 3.6 fF more than their P twins: the delay stage's rows are
-  not mirror-symmetric about OUTP/OUTN (the cell's own tracks differ).
-- Long taps carry about 8 to 10 fF more than short ones, and P3/N3 another 5 to 7.5 fF for the
-  switch's wiring (its junctions are in the schematic already). The halves of the period:
-  stages 1 + 2 drive 52.3 fF (P) / 55.3 fF (N), stages 3 + 0 drive 56.3 / 62.9 fF.
-- Magic's hierarchical extraction of the same cells (the same run's `.mag` files, extracted
-  without flattening, cthresh 0) gives main/replica differences up to 1.23 % (P2: 22.00 against
-  21.72 fF) that the flat extraction does not show; check.sh therefore reads the capacitances
-  from the flattened copy.
+| tap (stage output + next stage's input) | P | N |
+|---|---|---|
+| to AC ground (VDD, VSS, NS) | 7.62 | 7.60 |
+| of which the output / the next input | 5.24 / 2.37 | 5.21 / 2.40 |
+| to the neighbouring taps (OUTP-INP, OUTP-INN, INP-OUTP, INP-OUTN) | 2.66 | 2.67 |
+| between the pair (OUTP-OUTN 1.56 + INP-INN 0.02) | 1.57 | 1.57 |
+| **effective: ground + neighbours + 2 x pair** (the schematic estimate's convention) | **13.43** | **13.42** |
+| weighted: neighbours by the voltage across them for taps 45 degrees apart (x 0.765 same sense, x 1.848 opposite) | 15.54 | 15.53 |
 
-![ugari_rings layout](../docs/img/ugari_rings_layout.png)
+Against the schematic's estimate and the limit of Known here (Rings, loops and noise):
 
-The layout (KLayout, the kit's layer colours; `layout/render.py` from the same run's GDS): main
-ring left, replica right, the shared-net strip on top, the switches in the gaps under stage 1.
+- The schematic's estimate for the whole tap is CWP/CWN 10 fF to VSS and CPN 2 fF between the
+  outputs, 14 fF effective. The drawn stage with the next stage's input carries 13.43 fF in the
+  same count: 7.6 fF to ground (against 10), 1.57 fF between the pair (against 2), and 2.66 fF
+  to the neighbouring taps that the estimate does not have. That leaves 0.6 fF for the wires
+  between stages, the tap buffer's input and the switch's wiring within the estimate: the
+  whole tap will be above 14 fF.
+- The largest single coupling is an inverter's gate to its drain, OUTP-INN and OUTN-INP
+  (1.26 fF, 1.03 of it in the stage's wiring: INN's middle tracks, metal3 join and pin beside
+  OUTP's). It joins two taps of opposite sense 135 degrees apart and counts as about 1.85 times
+  its value; weighted so, the stage's tap is 15.54 fF.
+- The limit (Known here, Rings, loops and noise): the sink-fed stage's period grows 21.4 ps for each fF of effective tap wire,
+  and at ss, 1.71 V, -40 C the top band holds 800 MHz only up to about 22 fF a tap (928 MHz at
+  14 fF; the tuning runs behind those figures are schematic runs with the wire load varied).
+  The stage leaves 22 - 13.4 = 8.6 fF (6.5 fF in the weighted count) for the wires between
+  stages, the buffer's input wire and the switch. By that slope the stage alone would put the
+  top band at about 939 MHz there (1077.6 ps at 14 fF, less 0.57 fF x 21.4 ps: an inference
+  from those figures, not a simulation of the extracted stage), and every fF of inter-stage wire takes
+  about 19 MHz off it near 940 MHz, 14 MHz near 800.
+- Where the capacitance lies (a hierarchical extraction of the same cells, cthresh 0, read by
+  the same script: a scratch run on the cells of the run above, which puts the devices' own
+  capacitance in the devices' cells): about three fifths of OUTP's and OUTN's total (4.8 of
+  8.1 fF) is inside the generated devices (their S/D li and metal1 columns beside each other at
+  the 0.48 um finger pitch, over the n-well and the substrate), mostly to VDD and NS; the stage's
+  own wiring carries 3.4 fF: the pair's coupling (1.37 of 1.56 fF, the OUTP and OUTN tracks
+  and joins where they meet at the middle), the gate-drain coupling above (1.03) and 0.9 fF to
+  VDD. No device row runs past OUTP and OUTN: each output's track spans its own half of the
+  stage and the two overlap only at the middle.
+- The devices' drain junctions (extracted ad/pd against the schematic's formulas) are slightly
+  larger: OUTN's PMOS drains 2.24 um2 against 1.97 (the multi-finger devices' inner strips are
+  0.33 um wide, the formula's 0.29), its NMOS drains 1.47 um2 against 1.39; OUTP the same.
+  Perimeters within 2 % (PMOS 16.2 against 15.9 um).
 
-## First look at the extracted block's speed
+Three arrangements were drawn and extracted on the way (failure note 160): the cross-coupled
+pair at the row ends (19.4 fF effective), at the middle (14.9 fF), and at the middle with the
+half-column metal (13.4 fF, this drawing).
 
-A scratch ngspice deck (not a bench of the project): the block with ugari_bias from VCTRL =
-0.9 V, band 2, injection off, a ugari_buf on each of its eight tap pairs and 50 fF on the main
-ring's I, IB, Q, QB, at tt_025C_1v80, read on tap 0 from 40 ns, once on the netlist that
-`signoff extract` wrote from this layout (over 5 periods; a configuration of the block written
-for that run and not kept; capacitance only; `signoff extract` runs its match before it writes
-the netlist) and once on the schematic (over 20 periods). The schematic rings ran at 795.6 MHz, the extracted ones at
-400.5 MHz (main) and 400.5 MHz (replica, within 0.01 %): **0.50 of the schematic's speed**,
-inside the 0.45 to 0.8 that the project's notes give, and far enough that the band plan must be
-re-centred (the drawn taps' 20.7-39.2 fF against that stage's 3 fF estimate).
+## Not done; what the next step needs
 
-## Not done
-
-- No bench of the project runs the extracted block yet (the scratch runs above only); the
-  configuration of kind analog (`signoff/rings.toml`) is not written, and `signoff/ugari.toml`
-  has no `layout` key for this block yet.
-- The taps are reachable on their metal3 lines inside the gaps; no route to the block's edge for
-  the tap buffers is drawn.
-- The delay stage's rows are not mirrored about OUTP/OUTN (the P/N difference above).
+- **The switch** `ugari_injsw` (MNSW 4/0.15, MPSW 8/0.15, nf 2, its PULSE inverter) across one
+  tap pair: its drains add to that pair only; draw it beside stage 3 so that its wires to
+  P3/N3 are a few um, and give the replica's copy the same wires (gate held off).
+- **The sink** `ugari_sink` (the large saturated NMOS on VBNR) and its 7-bit segmented trim with
+  the static CMOS decoder: apart from the taps, on NS only (NS is a port of every stage, on the
+  bottom track), with MNR's Kelvin ground (Known here, Rings, loops and noise).
+- **The block**: four stages a ring, with the crossed return; a floorplan whose inter-stage
+  wires stay within the 8.6 fF left a tap (the earlier drawing's long taps, over a stage,
+  carried 8-10 fF more than its short ones, so every tap must be short: the stages side by side
+  with each output's half next to the next stage's input, or a mirrored pair of stacks); the
+  tap buffers' inputs (ugari_buf's 4.5 x 4.5 um MIM coupling capacitors) close to their taps;
+  the two rings as translations of one drawing. Then the block's extraction, its capacitances
+  tap by tap, its LVS against spice/ugari_rings.spice, and a simulation of the extracted rings
+  (their frequency at ss, 1.71 V, -40 C against 800 MHz).
+- The stage has one pin per net; the block will need each tap net reachable from the side its
+  neighbour lies on.
