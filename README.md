@@ -588,18 +588,19 @@ dec89bb, each point read settled, failure note 141), drawn as a line between the
 and loop benches' five VCTRL points at the 800 MHz band (K_VCO 212 / 163 / 273 MHz/V at tt / ss
 / ff in the loop bench of that run).
 
-The rings of the stage before the sink-fed stage are drawn (`layout/ugari_rings.tcl`, `make
-layout`; layout/README.md): main and replica ring side by side, stage beside twin stage, with
-the 2/4 um injection switch of that stage, 119.0 x 123.3 um (14,674 um2); the present stage,
-ugari_sink and the 4/8 um switch are not drawn, and the drawing no longer matches
-spice/ugari_rings.spice (signoff/pending rings_layout). In one run
-of `sh layout/check.sh` on the working tree of ad2f7dd (extracted layout): Magic's full DRC 0
-errors, the kit's KLayout deck 0 items, netgen LVS against spice/ugari_rings.spice of that tree
-"Circuits match uniquely" (328 devices, 141 nets, after dropping 40 shorted dummies); the tap
-wires carry 20.7 to 39.2 fF, main and replica within 0.15 % (capacitance-only extraction of
-a flattened copy). The extracted block is not yet simulated or put back into the loop.
+The first step of the drawn rings: the sink-fed delay stage ugari_delay alone, drawn by
+`layout/ugari_rings.tcl` (`make layout`; layout/README.md) from its schematic's device list with
+the kit's device generators, 19.96 x 13.02 um. In one run of `sh layout/check.sh` on commit
+87fbf60 (extracted layout, capacitance only; no simulation): Magic's full DRC 0 errors, the
+kit's KLayout deck 0 items, netgen LVS against build/ugari_delay.spice "Circuits match uniquely"
+(12 devices, 7 nets, after dropping 4 shorted dummies); a tap (one stage's output and the next
+stage's input) 13.43 fF effective, against the schematic's estimate of 14 fF and the 22 fF at
+which the top band at ss, -40 C would fall under 800 MHz (failure note 160). The injection
+switch, the sinks with the trim and its decoder, the block of two rings, its extraction back
+into the loop and the ringpair bench are not drawn or built (signoff/pending rings_layout,
+bench_ringpair).
 
-![Rings layout](docs/img/ugari_rings_layout.png)
+![Delay stage layout](docs/img/ugari_delay_layout.png)
 
 ## Set-up and use
 
@@ -613,7 +614,7 @@ kit and `signoff` come with it):
 then runs `make deps test`. Other targets: `make netlists` (xschem leaf cells into `build/`),
 `make tuning`, `make lint` and `make logic` (the logic: lint, then its bench through signoff),
 `make injection` (the injection bench at 640 and 800 MHz at every corner, through `signoff sim`;
-no row of `signoff run` names it), `make layout` (the drawn rings: draw, both DRCs, extraction,
+no row of `signoff run` names it), `make layout` (the drawn delay stage: draw, both DRCs, extraction,
 LVS, tap capacitances, the picture), `make model` (the loop design), `make loopdesign` (the
 filter from measured tuning and pump gain), `make plots`, `make clean`.
 
@@ -648,7 +649,7 @@ block list, with their reasons:
 | `cells/` | leaf cells, hand-written xschem schematics (`make netlists` writes `build/NAME.spice`) |
 | `spice/` | the levels above: `ugari_ring`, `ugari_rings`, `ugari_core` (hand-written SPICE) |
 | `benches/` | ngspice benches: `tuning.sp` (run by `tuning.py` as four decks side by side); `loop.sp` and `loop_search.sp` (run by `loop.py`); `injection.sp` (run by `injection.py`); `buffers.sp`; `dummyload.sp` (the dummy tap load against whole buffers); `cp_gain.sp` (the pump-gain bench, for `make loopdesign`); `model.py` (the model, loopgain and band-code benches, and the block measurements of the loop bench); `logic.py` (the logic bench); `ring_startup.sp` |
-| `layout/` | the drawn rings: `ugari_rings.tcl` (Magic Tcl), `check.sh` (DRC, extraction, LVS, tap capacitances), `render.py` (the picture), `README.md` (floorplan and results); everything they write goes to `build/layout/` |
+| `layout/` | the drawn rings, so far the delay stage: `ugari_rings.tcl` (Magic Tcl), `check.sh` (DRC, extraction, LVS, tap capacitances), `render.py` (the picture), `README.md` (floorplan and results); everything they write goes to `build/layout/` |
 | `rtl/` | the logic `ugari_ctrl` (SystemVerilog, one module a file) and its benches in `rtl/tb/` |
 | `ugari_meas/` | measurement code of the benches (Python), tested in `tests/`; `ugari_meas.spice` runs every ngspice deck of the bench scripts |
 | `scripts/` | the plots (`plot_tuning.py`, `plot_lock.py`) and the cost of a run (`ci_cost.py`: wall and single-core CPU minutes of each bench and fault from signoff's run folders, and of the whole run from GNU time; `.ci/run` prints it), tested in `tests/` |
