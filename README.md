@@ -49,9 +49,9 @@ with the band holds the loop gain, and so the bandwidth, close to constant over 
 (docs/loopctl.md).
 
 The two rings match to their sinks and stages, not to their band devices: the main ring's
-free-running error against the replica is about 0.8 % (sigma 0.76 % of the rings bench's ten
-mismatch samples at tt in the CI run of 44a7fca, schematic; 1.0 % in the scratch study of
-docs/ring.md), and the main ring's own seven-bit trim (MT0..MT6, about 0.115 % of
+free-running error against 8 x REF before its trim is about 0.8 % (sigma 0.81 % of the rings
+bench's ten mismatch samples at tt in the CI run of dec89bb, -1.02 to +1.81 %, schematic; 1.0 %
+in the scratch study of docs/ring.md), and the main ring's own seven-bit trim (MT0..MT6, about 0.115 % of
 its sink current a code) takes it out: the logic calibrates it after the replica locks and
 before it raises INJ_EN, by counting MFB, the main ring's divided clock, against REF with
 injection off (rtl/README.md; the bench `rings` makes the same search on transistors).
