@@ -144,7 +144,7 @@ of the CI run of 44a7fca before it stand beside these in the README.
 | band_high (-40/25/105 C) | at least 800 MHz | 1257.9-1445.2 | 926.4-1112.1 | 1701.8-1875.3 | met |
 | band_overlap (least over -40/25/105 C) | at least 3 % | 12.84 | 8.55 | 17.73 | met |
 | main_free_run: main ring against 8 x REF after its trim, injection off (rings bench) | at most 1.5 % | 0.040 | 0.022 | 0.084 | met |
-| main_free_run_mismatch (10 samples at tt) | at most 1.5 % | worst 0.067 (untrimmed -1.019 to +1.810 %, sigma 0.79 %) | | | met |
+| main_free_run_mismatch (10 samples at tt) | at most 1.5 % | worst 0.067 (untrimmed -1.019 to +1.810 %, sigma 0.81 %) | | | met |
 | duty_cycle | at most 3 % | 0.19 | 0.47 | 0.33 | met |
 | duty_cycle_mismatch (10 samples) | at most 3 % | worst 0.88 | | | met |
 | model_agreement: 135-degree REF step, main ring I (model against schematic) | at most 20 % | 6.57 | 6.68 | 7.41 | met |
