@@ -69,7 +69,11 @@ are the unbuilt rows on signoff/pending (quad_error, quad_error_mismatch, jitter
 logic's four flow rows); lock check passed; fault stage 3 of 3 caught. The run took **36.1
 minutes of wall time on 8 cores and 227.5 single-core CPU minutes** (6.3 cores busy on
 average; the counted runs explain 98.6 % of GNU time's CPU), against 85.75 and 589.3 in the
-CI run of 44a7fca below. What changed, by block:
+CI run of 44a7fca below. `.ci/run` was run once more, on a clean clone of f992362 (the same
+circuits, benches and model; the first drawn delay stage in layout/ and its tests, which no
+configuration reads yet; documents): exit 0, SIGNOFF OPEN, every row's figure the same to the
+digits printed, 34.3 minutes on 8 cores and 224.7 single-core CPU minutes, pytest 316 passed.
+What changed, by block:
 
 - the model steps at the loop's pace: its PFD and pump read the phase difference of REF and
   FB and deliver each cycle's charge, keeping the tristate PFD's range and its memory of which
