@@ -1,89 +1,144 @@
 #!/bin/sh
-# Checks of the drawn delay stage (ugari_delay, sink-fed); every output goes to build/layout/.
-# Run from anywhere, after `make netlists`:
+# Checks of the drawn cells of the rings, the sink-fed delay stage (ugari_delay) and the injection
+# switch (ugari_injsw); every output goes to build/layout/. Run from anywhere, after `make netlists`:
 #   sh layout/check.sh
-# 1 draw (layout/ugari_rings.tcl), 2 Magic DRC drc(full) and extraction (no resistance): for LVS the
-# cell as drawn, for the capacitances a flattened copy with every coupling kept (cthresh 0),
-# 3 netgen LVS against build/ugari_delay.spice without its estimated wire loads CWP/CWN/CPN,
-# 4 the kit's KLayout DRC deck (feol, beol, offgrid) on the GDS, 5 the tap nets' capacitances
-# (layout/tapcap.py). One summary line per check at the end; exit status non-zero unless both DRC
-# counts are 0, LVS matches uniquely and the capacitances were read.
+# 1 draw both cells (layout/ugari_rings.tcl); for each cell 2 Magic DRC drc(full) and extraction
+# (no resistance): for LVS the cell as drawn, for the capacitances a flattened copy with every
+# coupling kept (cthresh 0), 3 netgen LVS against build/CELL.spice (the stage's without its
+# estimated wire loads CWP/CWN/CPN), 4 the kit's KLayout DRC deck (feol, beol, offgrid) on the GDS;
+# 5 the stage's tap capacitances (layout/tapcap.py), 6 the switch's off-state terminal capacitances:
+# one ngspice AC run of its flat extraction (devices with their extracted junctions, and the wire
+# capacitors) at 800 MHz, tt models, 1.8 V, P and N at 0.8 V, PULSE at VSS, read with the wire
+# capacitors by layout/tapcap.py --switch, which adds them to the stage's taps. One summary line
+# per check at the end; exit status non-zero unless every DRC count is 0, both LVS runs match
+# uniquely and the capacitances were read.
 set -u
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
 OUT=$ROOT/build/layout
-REF=$ROOT/build/ugari_delay.spice
-[ -s "$REF" ] || { echo "layout: error: no $REF (run make netlists)" >&2; exit 1; }
+CELLS="ugari_delay ugari_injsw"
 mkdir -p "$OUT"
 cd "$OUT"
-rm -f draw.log check.log magic_drc.txt ugari_delay.lvs.spice ugari_delay.cext.spice lvs_report.txt \
-  klayout_drc.lyrdb tap_caps.txt
+for cell in $CELLS; do
+  rm -f $cell.mag $cell.gds $cell.magic_drc.txt $cell.lvs.spice $cell.cext.spice $cell.lvs_report.txt \
+    $cell.klayout_drc.lyrdb
+done
+rm -f draw.log tap_caps.txt switch_caps.txt ugari_injsw.ac.log
 RC=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC="nice -n 19 magic -dnull -noconsole -rcfile $RC"
 PY=${PYTHON:-python3}
 
 # 1 draw
 $MAGIC "$ROOT/layout/ugari_rings.tcl" > draw.log 2>&1
-SIZE=$(grep '^SIZE:' draw.log)
 
-# 2 Magic DRC (full rules) on the saved cell, then extraction
-cat > check.tcl <<'TCL'
-load ugari_delay
+# 2-4 for each cell: Magic DRC (full rules) on the saved cell, extraction, LVS, the KLayout deck.
+# Every file of a cell is named after it (CELL.magic_drc.txt, CELL.lvs_report.txt, ...).
+check_cell() {
+  cell=$1
+  # 2 Magic DRC and extraction: the cell as drawn for LVS, a flattened copy with every
+  # coupling kept (cthresh 0) for the capacitances
+  cat > $cell.check.tcl <<TCL
+load $cell
 select top cell
 expand
 drc style drc(full)
 drc check
 drc catchup
 puts "MAGIC_DRC_COUNT [drc list count total]"
-set f [open magic_drc.txt w]
-foreach {why boxes} [drc listall why] { puts $f "[llength $boxes] $why" }
-close $f
+set f [open $cell.magic_drc.txt w]
+foreach {why boxes} [drc listall why] { puts \$f "[llength \$boxes] \$why" }
+close \$f
 extract all
 ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on
-ext2spice -o ugari_delay.lvs.spice
-# capacitances from a flattened copy (every device cell's wiring and the stage's in one extraction)
-flatten ugari_delay_flat
-load ugari_delay_flat
+ext2spice -o $cell.lvs.spice
+flatten ${cell}_flat
+load ${cell}_flat
 extract all
 ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
-ext2spice -o ugari_delay.cext.spice
+ext2spice -o $cell.cext.spice
 quit -noprompt
 TCL
-$MAGIC check.tcl > check.log 2>&1
-NDRC=$(awk '/^MAGIC_DRC_COUNT/ {print $2}' check.log)
+  $MAGIC $cell.check.tcl > $cell.check.log 2>&1
+  NDRC=$(awk '/^MAGIC_DRC_COUNT/ {print $2}' $cell.check.log)
+  # 3 LVS against the xschem netlist without the estimated wire loads (the drawn wires replace
+  # them). netgen keeps shorted dummies (every terminal on one net) as devices: they are dropped first.
+  grep -v -E '^C(WP|WN|PN) ' "$ROOT/build/$cell.spice" > $cell.ref.spice
+  if [ -s $cell.lvs.spice ]; then
+    awk '!($1 ~ /^X/ && $2 == $3 && $3 == $4 && $4 == $5)' $cell.lvs.spice > $cell.lvs.nodummy.spice
+    NDUMMY=$(( $(grep -c '^X' $cell.lvs.spice) - $(grep -c '^X' $cell.lvs.nodummy.spice) ))
+    nice -n 19 netgen -batch lvs "$cell.lvs.nodummy.spice $cell" "$cell.ref.spice $cell" \
+      $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl $cell.lvs_report.txt > $cell.netgen.log 2>&1
+  else NDUMMY=missing; fi
+  if [ -f $cell.lvs_report.txt ] && grep -q "Netlists match uniquely" $cell.lvs_report.txt; then LVS="match uniquely"
+  elif [ -f $cell.lvs_report.txt ] && grep -q "Netlists match" $cell.lvs_report.txt; then LVS="match (not uniquely)"
+  else LVS="NO MATCH (see build/layout/$cell.lvs_report.txt)"; fi
+  # 4 the kit's KLayout deck
+  nice -n 19 klayout -b -r $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc -rd input=$cell.gds \
+    -rd top_cell=$cell -rd report=$cell.klayout_drc.lyrdb -rd feol=1 -rd beol=1 -rd offgrid=1 > $cell.klayout_drc.log 2>&1
+  if [ -f $cell.klayout_drc.lyrdb ]; then NKL=$(grep -c '<item>' $cell.klayout_drc.lyrdb); else NKL=missing; fi
+  SUMMARY="$SUMMARY
+SUMMARY $cell size: $(grep "^SIZE $cell:" draw.log | sed 's/^SIZE [^:]*: //' || true)
+SUMMARY $cell magic_drc_full = ${NDRC:-missing}
+SUMMARY $cell lvs (netgen, $NDUMMY shorted dummies dropped): $LVS
+SUMMARY $cell klayout_drc_items = $NKL"
+  [ "${NDRC:-missing}" = 0 ] && [ "$NKL" = 0 ] && [ "$LVS" = "match uniquely" ] || FAIL=1
+}
+SUMMARY=""; FAIL=0
+for cell in $CELLS; do
+  [ -s "$ROOT/build/$cell.spice" ] || { echo "layout: error: no build/$cell.spice (run make netlists)" >&2; exit 1; }
+  [ -s $cell.gds ] && [ -s $cell.mag ] || { echo "layout: error: the script drew no $cell (see build/layout/draw.log)" >&2; exit 1; }
+  check_cell $cell
+done
 
-# 3 LVS against the xschem netlist without the estimated wire loads (the drawn wires replace them).
-# netgen keeps shorted dummies (every terminal on one net) as devices: they are dropped first.
-grep -v -E '^C(WP|WN|PN) ' "$REF" > ugari_delay.ref.spice
-if [ -s ugari_delay.lvs.spice ]; then
-  awk '!($1 ~ /^X/ && $2 == $3 && $3 == $4 && $4 == $5)' ugari_delay.lvs.spice > ugari_delay.lvs.nodummy.spice
-  NDUMMY=$(( $(grep -c '^X' ugari_delay.lvs.spice) - $(grep -c '^X' ugari_delay.lvs.nodummy.spice) ))
-  nice -n 19 netgen -batch lvs "ugari_delay.lvs.nodummy.spice ugari_delay" "ugari_delay.ref.spice ugari_delay" \
-    $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl lvs_report.txt > netgen.log 2>&1
-else NDUMMY=missing; fi
-if [ -f lvs_report.txt ] && grep -q "Netlists match uniquely" lvs_report.txt; then LVS="match uniquely"
-elif [ -f lvs_report.txt ] && grep -q "Netlists match" lvs_report.txt; then LVS="match (not uniquely)"
-else LVS="NO MATCH (see build/layout/lvs_report.txt)"; fi
-
-# 4 the kit's KLayout deck
-nice -n 19 klayout -b -r $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc -rd input=ugari_delay.gds \
-  -rd top_cell=ugari_delay -rd report=klayout_drc.lyrdb -rd feol=1 -rd beol=1 -rd offgrid=1 > klayout_drc.log 2>&1
-if [ -f klayout_drc.lyrdb ]; then NKL=$(grep -c '<item>' klayout_drc.lyrdb); else NKL=missing; fi
-
-# 5 the tap nets' capacitances from the capacitance-only netlist
+# 5 the stage's tap nets' capacitances from its capacitance-only netlist
 $PY "$ROOT/layout/tapcap.py" ugari_delay.cext.spice > tap_caps.txt 2> tapcap.err
 CAPRC=$?
 cat tap_caps.txt tapcap.err
 
-echo "SUMMARY size: ${SIZE#SIZE: }"
-echo "SUMMARY magic_drc_full = ${NDRC:-missing}"
-echo "SUMMARY lvs (netgen, $NDUMMY shorted dummies dropped): $LVS"
-echo "SUMMARY klayout_drc_items = $NKL"
-echo "SUMMARY tap capacitance: $(grep '^effective' tap_caps.txt || echo missing)"
+# 6 the switch's off-state capacitances: AC runs of its flat extraction, P driven with N held and
+# N driven with P held (each terminal's total and the pair's coupling)
+SUBCKT=$(awk 'tolower($1) == ".subckt" {print $2; exit}' ugari_injsw.cext.spice 2>/dev/null)
+cat > ugari_injsw.ac.sp <<SP
+* Off-state terminal capacitances of the drawn ugari_injsw (written by layout/check.sh)
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ugari_injsw.cext.spice
+.param vcm=0.8
+X1 P N PULSE VDD VSS ${SUBCKT:-missing}
+VDD VDD 0 1.8
+VSS VSS 0 0
+VPU PULSE 0 0
+VP P 0 DC {vcm} AC 1
+VN N 0 DC {vcm} AC 0
+.temp 25
+.control
+set num_threads=1
+ac lin 1 800e6 800e6
+let c_pp = -imag(i(vp))/(2*pi*800e6)
+let c_np = -imag(i(vn))/(2*pi*800e6)
+print c_pp c_np
+alter vp acmag=0
+alter vn acmag=1
+ac lin 1 800e6 800e6
+let c_nn = -imag(i(vn))/(2*pi*800e6)
+let c_pn = -imag(i(vp))/(2*pi*800e6)
+print c_nn c_pn
+quit
+.endc
+.end
+SP
+nice -n 19 ngspice -b ugari_injsw.ac.sp > ugari_injsw.ac.log 2>&1
+$PY "$ROOT/layout/tapcap.py" --switch ugari_injsw.cext.spice ugari_injsw.ac.log ugari_delay.cext.spice \
+  > switch_caps.txt 2> switchcap.err
+SWRC=$?
+cat switch_caps.txt switchcap.err
 
-[ "${NDRC:-missing}" = 0 ] && [ "$NKL" = 0 ] && [ "$LVS" = "match uniquely" ] && [ "$CAPRC" = 0 ] || {
+echo "$SUMMARY" | sed '/^$/d'
+echo "SUMMARY ugari_delay tap capacitance: $(grep '^effective' tap_caps.txt || echo missing)"
+grep '^stage 3' switch_caps.txt | sed 's/^/SUMMARY ugari_injsw on /' | grep . || echo "SUMMARY ugari_injsw on stage 3: missing"
+
+[ "$FAIL" = 0 ] && [ "$CAPRC" = 0 ] && [ "$SWRC" = 0 ] || {
   echo "layout: error: a check failed or did not run (see the SUMMARY lines above)" >&2; exit 1; }

@@ -1,6 +1,8 @@
-"""Tap capacitances of the drawn delay stage, read from Magic's capacitance-only netlist.
+"""Tap capacitances of the drawn delay stage and of the injection switch on stage 3, read from
+Magic's capacitance-only netlists and an ngspice AC run.
 
 Usage: python3 layout/tapcap.py build/layout/ugari_delay.cext.spice
+       python3 layout/tapcap.py --switch ugari_injsw.cext.spice ugari_injsw.ac.log ugari_delay.cext.spice
 
 The netlist is the flat extraction of one ugari_delay (ext2spice, cthresh 0): every capacitor line
 `Cname node1 node2 value` is read. A tap of the ring is one stage's output joined to the next
@@ -20,6 +22,20 @@ For each tap it prints
 all in fF, and the stage's pairwise capacitances of OUTP and OUTN. Wiring between stages and the
 tap buffer's input are not in the stage and are not counted. Exit status 1 on a missing file, a
 line it cannot parse, a missing port or a missing capacitance between OUTP and OUTN.
+
+With --switch it reads the flat extraction of ugari_injsw (ports P N PULSE VDD VSS) and the log of
+layout/check.sh's AC run of that netlist (the switch off: PULSE at VSS, its inverter's output at VDD,
+P and N at a DC level; P driven with N held, then N driven with P held). Off, every net but the
+other terminal is AC ground, so for terminal P (N the same with the roles swapped)
+  wire      : from the capacitor lines: ground = P to every net but N, pn = P-N,
+              effective = ground + 2 pn (the stage's convention);
+  total     : from the AC run (devices with their extracted junctions, gates and overlaps, and the
+              wire): c_pp = ground + pn (the current into P), pn = -c_np (the current into the held N),
+              effective = c_pp + pn;
+  devices   : total - wire.
+The switch's P sits on the stage's OUTP (tap P3), its N on OUTN (tap N3): the stage's taps with
+the switch carry the stage's effective wire plus the switch's, and the switch's devices besides
+(the schematic has those devices too). Exit status 1 on a missing or garbled AC figure as well.
 """
 import math
 import sys
@@ -37,8 +53,9 @@ def value_ff(text):
     return float(t) * 1e15
 
 
-def read_caps(path):
-    """Pairwise capacitance {frozenset({a, b}): fF} and the subcircuit's ports."""
+def read_caps(path, need=PORTS, pair=("OUTP", "OUTN")):
+    """Pairwise capacitance {frozenset({a, b}): fF} and the subcircuit's ports; the ports in need
+    and a capacitance between the nets of pair must be there."""
     caps, ports = {}, None
     with open(path) as f:
         for n, line in enumerate(f, 1):
@@ -58,14 +75,79 @@ def read_caps(path):
                 caps[key] = caps.get(key, 0.0) + v
     if ports is None:
         raise ValueError("%s: no .subckt line" % path)
-    missing = [p for p in PORTS if p not in ports]
+    missing = [p for p in need if p not in ports]
     if missing:
         raise ValueError("%s: ports missing: %s" % (path, " ".join(missing)))
     if not caps:
         raise ValueError("%s: no capacitor lines" % path)
-    if frozenset(("OUTP", "OUTN")) not in caps:
-        raise ValueError("%s: no capacitance between OUTP and OUTN" % path)
+    if frozenset(pair) not in caps:
+        raise ValueError("%s: no capacitance between %s and %s" % (path, pair[0], pair[1]))
     return caps, ports
+
+
+SWITCH_PORTS = ("P", "N", "PULSE", "VDD", "VSS")
+AC_NAMES = ("c_pp", "c_np", "c_nn", "c_pn")
+
+
+def switch_wire(caps, term):
+    """Wire figures of switch terminal term ('P' or 'N'), fF: every other net but the other
+    terminal is AC ground while the switch is off."""
+    other = "N" if term == "P" else "P"
+    ground = sum(v for k, v in caps.items() if term in k and other not in k and len(k) == 2)
+    pn = c(caps, term, other)
+    return {"ground": ground, "pn": pn, "effective": ground + 2 * pn}
+
+
+def read_ac(path):
+    """The four capacitances (fF) printed by the AC run: c_pp, c_np (P driven), c_nn, c_pn (N
+    driven), each from ngspice's 'name = value' line, in farad."""
+    vals = {}
+    with open(path) as f:
+        for line in f:
+            w = line.split()
+            if len(w) == 3 and w[1] == "=" and w[0] in AC_NAMES:
+                try:
+                    vals[w[0]] = float(w[2]) * 1e15
+                except ValueError:
+                    raise ValueError("%s: unparsed value %r for %s" % (path, w[2], w[0]))
+    missing = [n for n in AC_NAMES if n not in vals]
+    if missing:
+        raise ValueError("%s: AC figures missing: %s" % (path, " ".join(missing)))
+    if vals["c_pp"] <= 0 or vals["c_nn"] <= 0:
+        raise ValueError("%s: a driven terminal's capacitance is not positive" % path)
+    return vals
+
+
+def switch_total(ac, term):
+    """Figures of terminal term from the AC run, fF (devices and wire)."""
+    if term == "P":
+        se, pn = ac["c_pp"], -ac["c_np"]
+    else:
+        se, pn = ac["c_nn"], -ac["c_pn"]
+    return {"ground": se - pn, "pn": pn, "effective": se + pn}
+
+
+def main_switch(argv):
+    if len(argv) != 5:
+        print("usage: tapcap.py --switch SWITCH_NETLIST AC_LOG STAGE_NETLIST", file=sys.stderr)
+        return 1
+    try:
+        caps, _ = read_caps(argv[2], SWITCH_PORTS, ("P", "N"))
+        ac = read_ac(argv[3])
+        stage, _ = read_caps(argv[4])
+    except (OSError, ValueError) as e:
+        print("tapcap: error: %s" % e, file=sys.stderr)
+        return 1
+    for term, pol in (("P", "P"), ("N", "N")):
+        w, t = switch_wire(caps, term), switch_total(ac, term)
+        dev = {k: t[k] - w[k] for k in t}
+        s = tap(stage, pol)["effective"]
+        for kind, f in (("wire", w), ("total", t), ("devices", dev)):
+            print("switch_%s_%s: ground %.2f fF, pn %.2f fF, effective %.2f fF"
+                  % (term.lower(), kind, f["ground"], f["pn"], f["effective"]))
+        print("stage 3 tap %s: wire %.2f fF (stage %.2f + switch %.2f), switch devices %.2f fF"
+              % (pol, s + w["effective"], s, w["effective"], dev["effective"]))
+    return 0
 
 
 def c(caps, a, b):
@@ -88,6 +170,8 @@ def tap(caps, pol):
 
 
 def main(argv):
+    if len(argv) > 1 and argv[1] == "--switch":
+        return main_switch(argv)
     if len(argv) != 2:
         print("usage: tapcap.py NETLIST", file=sys.stderr)
         return 1

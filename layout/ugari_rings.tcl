@@ -59,13 +59,46 @@ set DELAY_N {
   MN5  nl 1.4 0.15 1 OUTP OUTP NS  L
   DUMN nl 1.4 0.15 1 VSS  VSS  VSS R
 }
-# nets of the outer channels (top for the PMOS row, bottom for the NMOS row); every other net is
-# wired in the middle
-set OUTER {VDD VSS NS}
+# nets of the outer channels, by row (P: the top channel of the PMOS row, N: the bottom channel of
+# the NMOS row; OUTER is set to the cell's lists before it is drawn); every other net is wired in
+# the middle
 # pins: key net channel x-target (mid = middle of the net's span on that channel)
 set DELAY_PINS {INP INP PSD mid  INN INN PSD mid  OUTP OUTP NSD mid  OUTN OUTN NSD mid
   VDD VDD PG mid  NS NS NG mid  VSS VSS NG mid}
 set DELAY_PORTS {INP INN OUTP OUTN NS VDD VSS}
+set DELAY_OUTER {P {VDD VSS NS} N {VDD VSS NS}}
+set OUTER $DELAY_OUTER
+
+# ---------------------------------------------------------------- devices (cells/ugari_injsw.sch)
+# The injection switch: the transmission gate MNSW 4/0.15 (nf 2, gate PULSE, drain P, source N) and
+# MPSW 8/0.15 (nf 2, gate PULSEB, drain N, source P), the inverter MPI 1/0.15 and MNI 0.5/0.15 making
+# PULSEB (build/ugari_injsw.spice). The switch pair sits at the left end of its rows, next to the
+# stage it shorts, the inverter at the right; shorted dummies of the row's own type at both ends.
+# The outer strips of MNSW are N, of MPSW P, so each terminal has one inner and two outer strips of
+# the pair's columns. P and N do not share a channel: P takes the top channel of the PMOS row (its
+# MPSW strips) and the middle channel over the NMOS row (MNSW's drain), N the middle channel under
+# the PMOS row (MPSW's drain) and the bottom channel (MNSW's sources), each pair of channels joined
+# by a metal3 vertical. Their metal2 tracks never run side by side, and every device keeps a source
+# column's metal on one half and a drain's on the other, as in the stage: the pair's coupling,
+# which counts twice in a tap, stays in the devices.
+set INJSW_P {
+  DUMP p  1.4 0.15 1 VDD    VDD    VDD L
+  MPSW p  8   0.15 2 N      PULSEB P   R
+  MPI  p  1   0.15 1 PULSEB PULSE  VDD L
+  DUMP p  1.4 0.15 1 VDD    VDD    VDD R
+}
+set INJSW_N {
+  DUMN n  1.4 0.15 1 VSS    VSS    VSS L
+  MNSW n  4   0.15 2 P      PULSE  N   R
+  MNI  n  0.5 0.15 1 PULSEB PULSE  VSS L
+  DUMN n  1.4 0.15 1 VSS    VSS    VSS R
+}
+# P and N pins at the left end (the side the stage lies on), P on the middle channel over the NMOS
+# row (the channel of the stage's OUTP and OUTN pins), N on the one under the PMOS row
+set INJSW_PINS {P P NSD 0.6  N N PSD 0.6  PULSE PULSE PSD mid  VDD VDD PG mid  VSS VSS NG mid}
+set INJSW_PORTS {P N PULSE VDD VSS}
+set INJSW_OUTER {P {VDD VSS P} N {VDD VSS N}}
+set INJSW_EXTRA 1.5
 
 # ---------------------------------------------------------------- drawing procs (um)
 proc q {v} { return [expr {round($v * 200.0) / 200.0}] }   ;# snap to the 0.005 um grid
@@ -168,6 +201,7 @@ set X0 1.5       ;# left end of the rows (room for the tap strips' contacts)
 set TRGAP 0.70   ;# least distance between the end points of two nets sharing a track slot
 set MINX 0.8     ;# least distance between two metal3/metal4 verticals (pins, joins)
 
+# 1 when a device's drain and source both go to the middle channel
 proc row_len {devs} {
   global cells GAP
   set x 0
@@ -183,6 +217,7 @@ proc row_len {devs} {
 # a single-finger device with its tap on the left has its drain on the left.
 proc plan_row {devs row midch outch x0} {
   global cells GAP terms insts OUTER
+  set outer [dict get $OUTER $row]
   set x $x0
   foreach {nm t w l nf d g s side} $devs {
     set cell [devcell $t [expr {$w / $nf}] $l $nf $side]
@@ -191,12 +226,12 @@ proc plan_row {devs row midch outch x0} {
     set ox [expr {$x - $bx1}]
     lappend insts [list $cell $ox $row]
     lassign [dict get $geo tap] tx ty
-    lappend terms [list $g [expr {$g in $OUTER ? $outch : $midch}] [expr {$ox+$tx}] $ty 0.23 $row]
+    lappend terms [list $g [expr {$g in $outer ? $outch : $midch}] [expr {$ox+$tx}] $ty 0.23 $row]
     set j [expr {$nf % 2 == 1 && $side eq "L" ? 1 : 0}]
     foreach r [dict get $geo sd] {
       lassign $r dx1 dy1 dx2 dy2
       set net [expr {$j % 2 == 0 ? $s : $d}]
-      lappend terms [list $net [expr {$net in $OUTER ? $outch : $midch}] [expr {$ox+($dx1+$dx2)/2}] [expr {($dy1+$dy2)/2}] [expr {$dx2-$dx1+0.06}] $row]
+      lappend terms [list $net [expr {$net in $outer ? $outch : $midch}] [expr {$ox+($dx1+$dx2)/2}] [expr {($dy1+$dy2)/2}] [expr {$dx2-$dx1+0.06}] $row]
       incr j
     }
     set x [expr {$ox + $bx2 + $GAP}]
@@ -386,10 +421,16 @@ proc track_y {net ch} {
 }
 
 
-set D [draw_cell ugari_delay $DELAY_P $DELAY_N $DELAY_PINS $DELAY_PORTS]
-save ugari_delay
-gds write ugari_delay.gds
-lassign [dict get $D bbox] x1 y1 x2 y2
-puts [format "BBOX_UM = %.3f %.3f %.3f %.3f" $x1 $y1 $x2 $y2]
-puts [format "SIZE: %.2f x %.2f um, area %.1f um2" [expr {$x2-$x1}] [expr {$y2-$y1}] [expr {($x2-$x1)*($y2-$y1)}]]
+# the switch's rows are short for its four metal3 joins and five pins: EXTRA um more to the right
+foreach {cell pdevs ndevs pins ports outer extra} [list \
+    ugari_delay $DELAY_P $DELAY_N $DELAY_PINS $DELAY_PORTS $DELAY_OUTER 0 \
+    ugari_injsw $INJSW_P $INJSW_N $INJSW_PINS $INJSW_PORTS $INJSW_OUTER $INJSW_EXTRA] {
+  set OUTER $outer
+  set D [draw_cell $cell $pdevs $ndevs $pins $ports $extra]
+  save $cell
+  gds write $cell.gds
+  lassign [dict get $D bbox] x1 y1 x2 y2
+  puts [format "BBOX_UM %s = %.3f %.3f %.3f %.3f" $cell $x1 $y1 $x2 $y2]
+  puts [format "SIZE %s: %.2f x %.2f um, area %.1f um2" $cell [expr {$x2-$x1}] [expr {$y2-$y1}] [expr {($x2-$x1)*($y2-$y1)}]]
+}
 quit -noprompt
