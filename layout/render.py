@@ -23,10 +23,10 @@ for cell in ("ugari_delay", "ugari_injsw"):
     if os.path.exists(lyp):
         view.load_layer_props(lyp)
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
-    w = int(round((box.width()) * PX_PER_UM))
-    h = int(round((box.height()) * PX_PER_UM))
+    # the cell's bounding box with a 0.5 um margin, at PX_PER_UM
+    box = view.cellview(0).layout().top_cell().dbbox().enlarged(0.5, 0.5)
+    w = int(round(box.width() * PX_PER_UM))
+    h = int(round(box.height() * PX_PER_UM))
     png = os.path.join(outdir, cell + "_layout.png")
-    view.save_image(png, w, h)
+    view.save_image_with_options(png, w, h, 0, 0, 0, box, False)
     print("wrote", png, os.path.getsize(png), "bytes")

@@ -68,6 +68,7 @@ set DELAY_PINS {INP INP PSD mid  INN INN PSD mid  OUTP OUTP NSD mid  OUTN OUTN N
 set DELAY_PORTS {INP INN OUTP OUTN NS VDD VSS}
 set DELAY_OUTER {P {VDD VSS NS} N {VDD VSS NS}}
 set OUTER $DELAY_OUTER
+set DELAY_NEAR {}
 
 # ---------------------------------------------------------------- devices (cells/ugari_injsw.sch)
 # The injection switch: the transmission gate MNSW 4/0.15 (nf 2, gate PULSE, drain P, source N) and
@@ -99,6 +100,9 @@ set INJSW_PINS {P P NSD 0.6  N N PSD 0.6  PULSE PULSE PSD mid  VDD VDD PG mid  V
 set INJSW_PORTS {P N PULSE VDD VSS}
 set INJSW_OUTER {P {VDD VSS P} N {VDD VSS N}}
 set INJSW_EXTRA 1.5
+# P and N take the slot next to their row in every channel, inside the rails' tracks (VDD's on top,
+# VSS's at the bottom), so that their columns' metal1 does not cross a rail's metal2 track
+set INJSW_NEAR {P N}
 
 # ---------------------------------------------------------------- drawing procs (um)
 proc q {v} { return [expr {round($v * 200.0) / 200.0}] }   ;# snap to the 0.005 um grid
@@ -262,7 +266,7 @@ proc free_x {target avoid own lo hi} {
 
 # draws cell NAME (pins and joins may lie up to EXTRA um right of the rows); returns {bbox {x1 y1 x2 y2} pins {net {x y}}} in um, cell coordinates
 proc draw_cell {name pdevs ndevs pinspec ports {extra 0}} {
-  global terms insts span chans slot cells TP TRGAP yPG0 yPSD0 yNSD0 yNG0 X0 yN
+  global terms insts span chans slot cells TP TRGAP yPG0 yPSD0 yNSD0 yNG0 X0 yN NEAR
   set terms {}; set insts {}; set span {}; set chans {}; set slot {}; set termx {}
   set lenP [row_len $pdevs]; set lenN [row_len $ndevs]
   set xendP [plan_row $pdevs P PSD PG $X0]
@@ -306,13 +310,19 @@ proc draw_cell {name pdevs ndevs pinspec ports {extra 0}} {
     dict set pins $key [list $x 0]; dict set pinch $key $ch; dict set pinnet $key $net
     if {$ch ne ""} { span_add $net $ch $x }
   }
-  # left-edge packing of each channel into track slots; slot 0 is next to the row
+  # left-edge packing of each channel into track slots; slot 0 is next to the row. The nets of
+  # NEAR are packed first, so that they take slot 0 (their terminals' metal1 does not cross
+  # another net's track)
   set nslots {PG 0 PSD 0 NSD 0 NG 0}
   foreach ch {PG PSD NSD NG} {
     set list {}
     dict for {key sp} $span { if {[lindex [split $key /] 1] eq $ch} { lappend list [list $key {*}$sp] } }
     set ends {}
+    set first {}; set rest {}
     foreach it [lsort -real -index 1 $list] {
+      if {[lindex [split [lindex $it 0] /] 0] in $NEAR} { lappend first $it } else { lappend rest $it }
+    }
+    foreach it [concat $first $rest] {
       lassign $it key a b
       set k 0
       while {$k < [llength $ends] && [lindex $ends $k] + $TRGAP > $a} { incr k }
@@ -422,10 +432,10 @@ proc track_y {net ch} {
 
 
 # the switch's rows are short for its four metal3 joins and five pins: EXTRA um more to the right
-foreach {cell pdevs ndevs pins ports outer extra} [list \
-    ugari_delay $DELAY_P $DELAY_N $DELAY_PINS $DELAY_PORTS $DELAY_OUTER 0 \
-    ugari_injsw $INJSW_P $INJSW_N $INJSW_PINS $INJSW_PORTS $INJSW_OUTER $INJSW_EXTRA] {
-  set OUTER $outer
+foreach {cell pdevs ndevs pins ports outer extra near} [list \
+    ugari_delay $DELAY_P $DELAY_N $DELAY_PINS $DELAY_PORTS $DELAY_OUTER 0 $DELAY_NEAR \
+    ugari_injsw $INJSW_P $INJSW_N $INJSW_PINS $INJSW_PORTS $INJSW_OUTER $INJSW_EXTRA $INJSW_NEAR] {
+  set OUTER $outer; set NEAR $near
   set D [draw_cell $cell $pdevs $ndevs $pins $ports $extra]
   save $cell
   gds write $cell.gds
