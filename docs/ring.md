@@ -115,11 +115,20 @@ the kit's KLayout deck) and LVS-matched against the stage's netlist. A tap insid
 stage's output and the next stage's input) carries 7.6 fF to ground, 1.57 fF between the pair
 and 2.66 fF to the neighbouring taps: 13.43 fF effective in the estimate's count (15.54 fF with
 the neighbouring taps weighted by their phase), against the estimate's 14 fF for the whole tap.
-The wires between stages, the tap buffer's input and the switch's wiring are not drawn yet: they
-have 0.6 fF left within the estimate and 8.6 fF within the 22 fF at which the top band still
+The wires between stages, the tap buffer's input and the switch's wiring (drawn since, below)
+had 0.6 fF left within the estimate and 8.6 fF within the 22 fF at which the top band still
 holds 800 MHz at ss, 1.71 V, -40 C (Known here, Rings, loops and noise), so the bands stay
 centred on the 14 fF schematic until the block is drawn and its rings simulated (failure note
 160).
+
+The drawn injection switch (Layout of the Ugari rings, The switch; `sh layout/check.sh` on commit
+0c68994, **extracted layout** of ugari_injsw alone, 9.69 x 16.02 um, DRC clean in both decks and
+LVS-matched against its netlist): off, each of its terminals adds 5.6 fF of wire in the same
+count (P 5.63, N 5.60 fF: 3.0 fF to AC ground and 1.31 fF P-N counted twice), besides its devices'
+6.00 and 5.45 fF, which the schematic has too (an ngspice AC run of the extracted switch at tt,
+25 C, P and N at 0.8 V). Stage 3's taps of both rings carry 19.06 fF of wire inside the stage
+and the switch, 2.9 fF short of the 22 fF limit before any wire between cells, against the
+other taps' 13.43 fF; the rings' mean tap is 14.8 fF (failure note 163).
 
 ## Headroom at 1.71 V, -40 C (ss)
 

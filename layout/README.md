@@ -1,14 +1,17 @@
-# Layout of the Ugari rings: the sink-fed delay stage, drawn alone
+# Layout of the Ugari rings: the sink-fed delay stage and the injection switch, drawn alone
 
-The rings' layout is built one cell at a time. What is drawn now is the delay stage of the
-sink-fed rings, `ugari_delay` (cells/ugari_delay.sch: two inverters MP1/MN1 and MP2/MN2, the
-cross-coupled pair MP3/MN3, MP4/MN4, the diode loads MP5/MN5, MP6/MN6; PMOS sources on VDD,
-NMOS sources on the ring's sink node NS), alone, so that its tap capacitance is read before the
-rest of the block is drawn. `ugari_injsw` (4/8 um, nf 2, with its inverter), `ugari_sink` (the
-saturated sink, the 7-bit segmented trim and its decoder) and the block of two rings are not
-drawn; spice/ugari_rings.spice has no layout.
+The rings' layout is built one cell at a time. What is drawn now, each cell alone, is the delay
+stage of the sink-fed rings, `ugari_delay` (cells/ugari_delay.sch: two inverters MP1/MN1 and
+MP2/MN2, the cross-coupled pair MP3/MN3, MP4/MN4, the diode loads MP5/MN5, MP6/MN6; PMOS sources
+on VDD, NMOS sources on the ring's sink node NS), and the injection switch, `ugari_injsw`
+(cells/ugari_injsw.sch: the transmission gate MNSW 4/0.15 and MPSW 8/0.15, nf 2, between P and N,
+and the inverter MPI 1/0.15, MNI 0.5/0.15 that makes PULSEB), so that the load each puts on the
+ring's taps is read before the block is drawn. `ugari_sink` (the saturated sink, the 7-bit
+segmented trim and its decoder) and the block of two rings are not drawn; spice/ugari_rings.spice
+has no layout.
 
-One Magic Tcl script, `layout/ugari_rings.tcl`, draws the stage on SKY130 (sky130A):
+One Magic Tcl script, `layout/ugari_rings.tcl`, draws both cells on SKY130 (sky130A) with the
+same procedures; the stage:
 
 - **Devices.** The schematic's 12 devices with its W, L and nf, each one multi-finger instance
   of the kit's generators (`sky130::sky130_fd_pr__pfet_01v8_draw`,
@@ -35,47 +38,80 @@ One Magic Tcl script, `layout/ugari_rings.tcl`, draws the stage on SKY130 (sky13
   of its tracks, with a metal4 pad), labelled on metal4 and made a port in the subcircuit's
   order.
 
+The switch, from the device lines of cells/ugari_injsw.sch and build/ugari_injsw.spice (the same
+kit generators; its NMOS are the standard nfet_01v8 of the schematic):
+
+- **Rows.** PMOS: dummy, MPSW, MPI, dummy; NMOS: dummy, MNSW, MNI, dummy (shorted dummies
+  1.4/0.15 of the row's type). The switch pair sits at the left end, the side its stage lies on,
+  the inverter at the right.
+- **Wiring.** MNSW's outer strips are N and its inner strip P; MPSW's outer strips are P and its
+  inner strip N (the schematic's drains and sources). The outer channels are chosen by row: the
+  PMOS row's top channel carries VDD and P, its middle channel N, PULSE and PULSEB; the NMOS row's
+  middle channel carries P, PULSE and PULSEB, its bottom channel N and VSS; P and N take the track
+  next to their row in every channel (inside VDD's and VSS's tracks, so that no column's metal1
+  crosses a rail's track). So P and N never share a metal2 channel, each device keeps a source column's metal on one half and its drain's
+  on the other as in the stage, and each terminal is joined across the cell by one metal3
+  vertical (P from the top channel to the NMOS row's middle, N from the PMOS row's middle to the
+  bottom).
+- **Ports.** P, N, PULSE, VDD and VSS, one pin each as in the stage, labelled on metal4, in the
+  subcircuit's order. P's pin is at the left end of the middle channel over the NMOS row (the
+  channel of the stage's OUTP and OUTN pins), N's at the left end of the middle channel under the
+  PMOS row.
+
 No router, no schematic writer: every wire is drawn at coordinates the script computes.
 
 ![ugari_delay layout](../docs/img/ugari_delay_layout.png)
 
-The stage (KLayout, the kit's layer colours; `layout/render.py` from the GDS of the run below):
-PMOS row on top, NMOS row under it, the middle channel between them, VDD on top, NS and VSS at
-the bottom.
+![ugari_injsw layout](../docs/img/ugari_injsw_layout.png)
+
+The stage and the switch (KLayout, the kit's layer colours, the same scale; `layout/render.py`
+from the GDS of the run below): PMOS row on top, NMOS row under it, the middle channels between
+them, VDD on top, VSS (and the stage's NS) at the bottom.
 
 ## Running it
 
-    make netlists                      # build/ugari_delay.spice (xschem)
-    sh layout/check.sh                 # draw, both DRCs, extraction, LVS, tap capacitances
-    $PYTHON_EXE layout/render.py       # docs/img/ugari_delay_layout.png
+    make netlists                      # build/ugari_delay.spice, build/ugari_injsw.spice (xschem)
+    sh layout/check.sh                 # draw, both DRCs, extraction, LVS, capacitances
+    $PYTHON_EXE layout/render.py       # docs/img/ugari_delay_layout.png, ugari_injsw_layout.png
 
 (`make layout` runs the last two.) The script alone:
 `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ugari_rings.tcl`.
-Everything it and the checks write goes to `build/layout/` (`ugari_delay.mag`, `ugari_delay.gds`,
-the devices' `.mag`, `.ext`, netlists, reports); only the picture goes to `docs/img/`.
+Everything it and the checks write goes to `build/layout/` (`ugari_delay.mag`, `.gds`,
+`ugari_injsw.mag`, `.gds`, the devices' `.mag`, `.ext`, netlists, reports, each named after its
+cell); only the pictures go to `docs/img/`.
 
 `layout/check.sh` does, one tool at a time:
 1. the script (`draw.log`);
-2. Magic on the saved `.mag`: `drc style drc(full)`, `drc check`, the count of all errors
-   (`magic_drc.txt` lists them by rule); `extract all` (no resistance) and `ext2spice lvs` of the
-   cell for LVS; then the same of a flattened copy with `ext2spice cthresh 0` (every capacitance
-   kept): `ugari_delay.cext.spice`;
-3. netgen LVS with the kit's `sky130A_setup.tcl` against build/ugari_delay.spice without its
-   estimated wire loads CWP, CWN and CPN (the drawn wires replace them); netgen keeps shorted
-   dummies (every terminal on one net) as devices, so they are dropped from the extracted
-   netlist first;
+2. for each cell, Magic on the saved `.mag`: `drc style drc(full)`, `drc check`, the count of all
+   errors (`CELL.magic_drc.txt` lists them by rule); `extract all` (no resistance) and
+   `ext2spice lvs` of the cell for LVS; then the same of a flattened copy with
+   `ext2spice cthresh 0` (every capacitance kept): `CELL.cext.spice`;
+3. netgen LVS with the kit's `sky130A_setup.tcl` against build/CELL.spice (the stage's without
+   its estimated wire loads CWP, CWN and CPN, which the drawn wires replace); netgen keeps
+   shorted dummies (every terminal on one net) as devices, so they are dropped from the
+   extracted netlist first;
 4. the kit's KLayout deck `sky130A_mr.drc` with feol, beol and offgrid on the GDS;
-5. `layout/tapcap.py` on the capacitance-only netlist (`tap_caps.txt`; its tests are
-   tests/test_layout_tapcap.py).
+5. `layout/tapcap.py` on the stage's capacitance-only netlist (`tap_caps.txt`);
+6. one ngspice AC run (`ugari_injsw.ac.sp`, written by check.sh) of the switch's flat extraction,
+   its devices with their extracted junctions and every wire capacitor: tt models (the kit's
+   combined library), 25 C, VDD 1.8 V, PULSE at VSS (the switch off, as between pulses and in
+   the replica), P and N at 0.8 V DC (the ring's common mode), 800 MHz; P driven with N held,
+   then N driven with P held; then `layout/tapcap.py --switch` on the switch's netlist, that
+   log and the stage's netlist (`switch_caps.txt`). The tests of both readers are
+   tests/test_layout_tapcap.py.
 
-It ends with one `SUMMARY` line per check and exits non-zero unless both DRC counts are 0, LVS
-matches uniquely and the capacitances were read (a count that is missing fails too).
+It ends with one `SUMMARY` line per check and exits non-zero unless all four DRC counts are 0,
+both LVS runs match uniquely and the capacitances were read (a count that is missing fails too).
 
 ## Results
 
-All figures below come from one run of `sh layout/check.sh` on commit 87fbf60 (clean tree,
-2026-12-21) and are from the **extracted layout** of the stage alone; none comes from a
-simulation. The run cost 7.8 CPU seconds (GNU time, user + system).
+### The stage
+
+The stage's figures below come from one run of `sh layout/check.sh` on commit 87fbf60 (clean
+tree, 2026-12-21) and are from the **extracted layout** of the stage alone; none comes from a
+simulation. The run cost 7.8 CPU seconds (GNU time, user + system). The run on commit 0c68994
+(below, with the switch) printed the same size, counts, LVS result and capacitances to the
+digits printed.
 
 | check | result |
 |---|---|
@@ -148,16 +184,72 @@ Three arrangements were drawn and extracted on the way (failure note 160): the c
 pair at the row ends (19.4 fF effective), at the middle (14.9 fF), and at the middle with the
 half-column metal (13.4 fF, this drawing).
 
+### The switch
+
+From one run of `sh layout/check.sh` on commit 0c68994 (clean tree, 2026-12-21; both cells, 12.8
+CPU seconds, GNU time, user + system): **extracted layout** of ugari_injsw alone; the
+capacitances from the capacitor lines of its flat extraction and from the AC run of step 6 (a
+simulation of that extracted netlist, tt, 25 C).
+
+| check | result |
+|---|---|
+| size | 9.69 x 16.02 um, 155.2 um2 (bounding box (0, -11.25) to (9.69, 4.77) um); 3.0 um taller than the stage |
+| Magic DRC, drc(full) | 0 errors |
+| KLayout, sky130A_mr.drc (feol, beol, offgrid) | 0 items |
+| netgen LVS against build/ugari_injsw.spice | Circuits match uniquely: 4 devices and 6 nets on both sides after netgen's parallel merging (Magic extracts 10 devices: each finger of MNSW and MPSW, MPI, MNI and 4 shorted dummies, dropped before the comparison) |
+
+Off (PULSE low), every net of the switch but the other terminal is AC ground, so each terminal
+adds its capacitance to ground plus the P-N coupling twice (the stage's convention; fF):
+
+| switch terminal (tap) | wire: to VDD / VSS / PULSE / PULSEB | wire: P-N | **wire, effective** | devices and wire (AC run): ground / P-N / effective | **devices, effective** |
+|---|---|---|---|---|---|
+| P (on OUTP of stage 3, tap P3) | 1.23 / 0.95 / 0.30 / 0.53 (3.00) | 1.31 | **5.63** | 8.99 / 1.32 / 11.63 | **6.00** |
+| N (on OUTN of stage 3, tap N3) | 0.26 / 1.53 / 0.82 / 0.36 (2.97) | 1.31 | **5.60** | 8.41 / 1.32 / 11.05 | **5.45** |
+
+- The devices' part (junctions, gate overlaps of MNSW and MPSW; the AC run less the wire) is
+  in the schematic already, with the schematic's ad/as formulas: the same deck run on
+  build/ugari_injsw.spice instead of the extraction (a scratch run on commit 0c68994, schematic)
+  gives 5.83 fF at P and 5.27 fF at N; the drawn devices carry 0.17-0.18 fF more. The devices
+  add no P-N coupling of their own (the off channel: 0.01 fF).
+- The wire is what the drawing adds: **stage 3's taps carry 13.43 + 5.63 = 19.06 fF (P3) and
+  13.42 + 5.60 = 19.02 fF (N3) of wire** inside the stage and the switch, before the wires
+  between stages, between the stage and the switch and to the tap buffer. The replica's stage 3
+  carries the same: its dummy switch is this drawing with PULSE at VSS, which is the state of
+  this run.
+- Against the 22 fF at which the top band still holds 800 MHz at ss, 1.71 V, -40 C (Known here,
+  Rings, loops and noise; schematic runs with the wire load varied on every tap), stage 3's taps
+  have 2.9 fF left for the wires between stages and the buffer's input, the other taps 8.6 fF.
+  That limit was read with every tap loaded alike; the ring's mean tap, (19.06 + 3 x 13.43) / 4
+  = 14.8 fF, is within it with 7.2 fF to spare, and by the slope of 21.4 ps of period for each fF
+  on every tap, the switch's 5.6 fF on one tap pair of four adds about 5.6 / 4 x 21.4 = 30 ps
+  to the period (an inference from those schematic figures, not a simulation of the extracted
+  cells).
+- Where it lies (a hierarchical extraction of the same cells, cthresh 0, a scratch run on
+  commit 0c68994, which keeps each generated device's own capacitance in its cell): the P-N
+  coupling is mostly in the devices, 0.98 of 1.31 fF, where MNSW's and MPSW's P and N strips
+  alternate at the 0.48 um finger pitch (their li columns run the whole finger); the rails' are
+  mostly in the cell's wiring: P-VDD 1.13 of 1.23 fF (P's metal1 columns over the n-tap strip up
+  to its top track and its metal3 join across the PMOS row), N-VSS 1.21 of 1.53 fF (the same at
+  the bottom). The first arrangement, with P and N both on the two middle channels, coupled them
+  by 2.54 fF and carried 7.1 fF effective a terminal (failure note 163).
+
 ## Not done; what the next step needs
 
-- **The switch** `ugari_injsw` (MNSW 4/0.15, MPSW 8/0.15, nf 2, its PULSE inverter) across one
-  tap pair: its drains add to that pair only; draw it beside stage 3 so that its wires to
-  P3/N3 are a few um, and give the replica's copy the same wires (gate held off).
+- **The switch's wire** (5.6 fF effective a terminal) is 42 % of the stage's own and takes most of
+  stage 3's margin: the devices' own P-N coupling and P's and N's crossings of the tap strips
+  and rails are where it lies. Not tried: the tap strips broken where P's and N's columns cross
+  them, a wider finger pitch in the switch pair, the switch drawn inside stage 3's rows (its P
+  and N strips beside the stage's own OUTP and OUTN tracks), and a cell no taller than the stage
+  (13.02 um against 16.02).
+- **Between the stage and the switch**: the switch's P pin lies at the left end of the middle
+  channel over its NMOS row, N's under its PMOS row; the stage's OUTP and OUTN pins are in the
+  middle of its own channels (11.66 and 9.35 um from its left edge). The wires between them, and
+  the replica's identical ones, are drawn with the block.
 - **The sink** `ugari_sink` (the large saturated NMOS on VBNR) and its 7-bit segmented trim with
   the static CMOS decoder: apart from the taps, on NS only (NS is a port of every stage, on the
   bottom track), with MNR's Kelvin ground (Known here, Rings, loops and noise).
 - **The block**: four stages a ring, with the crossed return; a floorplan whose inter-stage
-  wires stay within the 8.6 fF left a tap (the earlier drawing's long taps, over a stage,
+  wires stay within the 8.6 fF left a tap, 2.9 fF at stage 3's taps with the switch (the earlier drawing's long taps, over a stage,
   carried 8-10 fF more than its short ones, so every tap must be short: the stages side by side
   with each output's half next to the next stage's input, or a mirrored pair of stacks); the
   tap buffers' inputs (ugari_buf's 4.5 x 4.5 um MIM coupling capacitors) close to their taps;
