@@ -228,17 +228,19 @@ adds its capacitance to ground plus the P-N coupling twice (the stage's conventi
   commit 0c68994, which keeps each generated device's own capacitance in its cell): the P-N
   coupling is mostly in the devices, 0.98 of 1.31 fF, where MNSW's and MPSW's P and N strips
   alternate at the 0.48 um finger pitch (their li columns run the whole finger); the rails' are
-  mostly in the cell's wiring: P-VDD 1.13 of 1.23 fF (P's metal1 columns over the n-tap strip up
-  to its top track and its metal3 join across the PMOS row), N-VSS 1.21 of 1.53 fF (the same at
-  the bottom). The first arrangement, with P and N both on the two middle channels, coupled them
+  mostly at the cell's level: P-VDD 1.13 of 1.23 fF, N-VSS 1.21 of 1.53 fF. That level holds the
+  n-well (on VDD) and the substrate (VSS) under the devices' columns as well as P's and N's
+  metal1 columns, tracks and joins beside the rails' tap strips and tracks, so this split does
+  not tell the two apart. The first arrangement, with P and N both on the two middle channels, coupled them
   by 2.54 fF and carried 7.1 fF effective a terminal (failure note 163).
 
 ## Not done; what the next step needs
 
 - **The switch's wire** (5.6 fF effective a terminal) is 42 % of the stage's own and takes most of
-  stage 3's margin: the devices' own P-N coupling and P's and N's crossings of the tap strips
-  and rails are where it lies. Not tried: the tap strips broken where P's and N's columns cross
-  them, a wider finger pitch in the switch pair, the switch drawn inside stage 3's rows (its P
+  stage 3's margin: the devices' own P-N coupling and P-VDD and N-VSS at the cell's level are
+  where it lies. Not tried: a split of the cell's level between the well or substrate and the
+  wiring beside the rails, the tap strips broken where P's and N's columns cross them, a wider
+  finger pitch in the switch pair, the switch drawn inside stage 3's rows (its P
   and N strips beside the stage's own OUTP and OUTN tracks), and a cell no taller than the stage
   (13.02 um against 16.02).
 - **Between the stage and the switch**: the switch's P pin lies at the left end of the middle

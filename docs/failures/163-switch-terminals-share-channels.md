@@ -22,7 +22,7 @@ N share no channel and every device keeps its source and drain metal on opposite
 1.29 fF, 5.83 and 5.81 fF of wire effective at P and N, 9.69 x 15.66 um (`sh layout/check.sh` on
 commit b4fd29a). Then P and N on the track next to their rows, inside VDD's and VSS's: 5.63 and
 5.60 fF, 9.69 x 16.02 um (on commit 0c68994; Layout of the Ugari rings, The switch). What remains
-is the devices' own P-N coupling (0.98 of 1.31 fF) and P's and N's crossings of the tap strips
-(P-VDD 1.23, N-VSS 1.53 fF); stage 3's taps carry 19.06 fF of wire against the 22 fF limit before
+is the devices' own P-N coupling (0.98 of 1.31 fF) and P-VDD and N-VSS (1.23 and 1.53 fF, mostly
+at the cell's level: the well and the substrate under the columns, the tracks beside the rails); stage 3's taps carry 19.06 fF of wire against the 22 fF limit before
 any wire between cells, so the switch's wiring is still to be made smaller or stage 3's other
 wires kept very short.
