@@ -7,9 +7,9 @@
 #   make injection  injection-lock-range bench at every corner, through signoff sim (no row of
 #                   `signoff run` names it: the model bench's search gives the 800 MHz rows)
 #   make plots      PNG plots from the latest runs
-#   make layout     the drawn delay stage, the first step of the rings (layout/ugari_rings.tcl): draw,
-#                   Magic and KLayout DRC, extraction, netgen LVS and tap capacitances into build/layout/,
-#                   then the layout's PNG
+#   make layout     the drawn cells of the rings so far, the delay stage and the injection switch
+#                   (layout/ugari_rings.tcl): draw, Magic and KLayout DRC, extraction, netgen LVS and
+#                   tap capacitances into build/layout/, then the cells' PNGs
 #   make loopdesign loop filter from measured tuning (TUNING) and pump gain (ICP_TABLE)
 #   make clean      remove build/
 

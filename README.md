@@ -592,7 +592,7 @@ dec89bb, each point read settled, failure note 141), drawn as a line between the
 and loop benches' five VCTRL points at the 800 MHz band (K_VCO 212 / 163 / 273 MHz/V at tt / ss
 / ff in the loop bench of that run).
 
-The first step of the drawn rings: the sink-fed delay stage ugari_delay alone, drawn by
+The first steps of the drawn rings: the sink-fed delay stage ugari_delay, drawn by
 `layout/ugari_rings.tcl` (`make layout`; layout/README.md) from its schematic's device list with
 the kit's device generators, 19.96 x 13.02 um. In one run of `sh layout/check.sh` on commit
 87fbf60 (extracted layout, capacitance only; no simulation): Magic's full DRC 0 errors, the
@@ -600,8 +600,12 @@ kit's KLayout deck 0 items, netgen LVS against build/ugari_delay.spice "Circuits
 (12 devices, 7 nets, after dropping 4 shorted dummies); a tap (one stage's output and the next
 stage's input) 13.43 fF effective, against the schematic's estimate of 14 fF and the 22 fF at
 which the top band at ss, -40 C would fall under 800 MHz (failure note 160). The injection
-switch, the sinks with the trim and its decoder, the block of two rings, its extraction back
-into the loop and the ringpair bench are not drawn or built (signoff/pending rings_layout,
+switch ugari_injsw is drawn by the same script, 9.69 x 16.02 um (check.sh on commit 0c68994:
+both DRCs 0, LVS unique match against build/ugari_injsw.spice, 4 devices and 6 nets): off, its
+wires add 5.6 fF a terminal, so that stage 3's taps carry 19.06 / 19.02 fF of wire, 2.9 fF
+short of that limit before the wires between the cells and to the tap buffer (failure note
+163). The sinks with the trim and its decoder, the block of two rings, its extraction back into
+the loop and the ringpair bench are not drawn or built (signoff/pending rings_layout,
 bench_ringpair).
 
 ![Delay stage layout](docs/img/ugari_delay_layout.png)
@@ -653,7 +657,7 @@ block list, with their reasons:
 | `cells/` | leaf cells, hand-written xschem schematics (`make netlists` writes `build/NAME.spice`) |
 | `spice/` | the levels above: `ugari_ring`, `ugari_rings`, `ugari_core` (hand-written SPICE) |
 | `benches/` | ngspice benches: `tuning.sp` (run by `tuning.py` as four decks side by side); `loop.sp` and `loop_search.sp` (run by `loop.py`); `injection.sp` (run by `injection.py`); `buffers.sp`; `dummyload.sp` (the dummy tap load against whole buffers); `cp_gain.sp` (the pump-gain bench, for `make loopdesign`); `model.py` (the model, loopgain and band-code benches, and the block measurements of the loop bench); `logic.py` (the logic bench); `ring_startup.sp` |
-| `layout/` | the drawn rings, so far the delay stage: `ugari_rings.tcl` (Magic Tcl), `check.sh` (DRC, extraction, LVS, tap capacitances), `render.py` (the picture), `README.md` (floorplan and results); everything they write goes to `build/layout/` |
+| `layout/` | the drawn rings, so far the delay stage and the injection switch: `ugari_rings.tcl` (Magic Tcl), `check.sh` (DRC, extraction, LVS, tap capacitances), `render.py` (the picture), `README.md` (floorplan and results); everything they write goes to `build/layout/` |
 | `rtl/` | the logic `ugari_ctrl` (SystemVerilog, one module a file) and its benches in `rtl/tb/` |
 | `ugari_meas/` | measurement code of the benches (Python), tested in `tests/`; `ugari_meas.spice` runs every ngspice deck of the bench scripts |
 | `scripts/` | the plots (`plot_tuning.py`, `plot_lock.py`) and the cost of a run (`ci_cost.py`: wall and single-core CPU minutes of each bench and fault from signoff's run folders, and of the whole run from GNU time; `.ci/run` prints it), tested in `tests/` |
