@@ -237,6 +237,7 @@ module ugari_seq #(
   logic [2:0]  good_n, mgood_n;
   logic [7:0]  settle_n;
   logic        lock_ok_n;
+  logic        trim_top;    // this cycle starts a trim search from its top
   logic signed [2:0] cum_n, mcum_n;
   logic [4:0]  wins_n;
   logic [6:0]  tcode_n;
@@ -288,6 +289,7 @@ module ugari_seq #(
   assign mtrim  = tovr_en ? tovr_code : tcode;
 
   always_comb begin
+    trim_top    = 1'b0;
     state_n     = state;
     band_n      = band_r;
     kc_n        = kc;
@@ -455,11 +457,7 @@ module ugari_seq #(
             state_n = S_LOCKED;
             mcum_n  = 3'sd0;
           end else begin
-            state_n = S_TSET;                 // the trim search, code 64 first
-            timer_n = TM_TSET;
-            tcode_n = 7'd64;
-            tbit_n  = 3'd6;
-            tzero_n = 1'b0;
+            trim_top = 1'b1;                  // the trim search, code 64 first
           end
         end
       end
@@ -535,12 +533,8 @@ module ugari_seq #(
         if (mwin_done && main_good) mcum_n = 3'(msum);
         if (!tovr_en && !trim_valid) begin
           // the override cleared with no searched code kept: the search
-          mrun_n  = 1'b0;
-          state_n = S_TSET;
-          timer_n = TM_TSET;
-          tcode_n = 7'd64;
-          tbit_n  = 3'd6;
-          tzero_n = 1'b0;
+          mrun_n   = 1'b0;
+          trim_top = 1'b1;
         end else if (mwin_done && !main_good) begin
           mainl_n = 1'b1;                     // main ring's loss of lock
           mcum_n  = 3'sd0;
@@ -550,11 +544,7 @@ module ugari_seq #(
             mgood_n = 3'd0;
           end else begin
             mrun_n   = 1'b0;                  // the trim again
-            state_n  = S_TSET;
-            timer_n  = TM_TSET;
-            tcode_n  = 7'd64;
-            tbit_n   = 3'd6;
-            tzero_n  = 1'b0;
+            trim_top = 1'b1;
             tvalid_n = 1'b0;
           end
         end
@@ -565,12 +555,8 @@ module ugari_seq #(
         run_n  = 1'b1;
         mrun_n = 1'b1;
         if (!tovr_en && !trim_valid) begin
-          mrun_n  = 1'b0;
-          state_n = S_TSET;
-          timer_n = TM_TSET;
-          tcode_n = 7'd64;
-          tbit_n  = 3'd6;
-          tzero_n = 1'b0;
+          mrun_n   = 1'b0;
+          trim_top = 1'b1;
         end else if (mwin_done) begin
           if (main_good) begin
             mcum_n = 3'(msum);
@@ -622,6 +608,16 @@ module ugari_seq #(
         state_n = S_OFF;
       end
     endcase
+
+    // a trim search from its top (LOCKCHK without a valid code, LOCKED and MHOLD): code 64,
+    // the MSB on trial first
+    if (trim_top) begin
+      state_n = S_TSET;
+      timer_n = TM_TSET;
+      tcode_n = 7'd64;
+      tbit_n  = 3'd6;
+      tzero_n = 1'b0;
+    end
 
     // the replica's windows while the trim is searched and in LOCKED: a window outside the
     // lock criterion is the replica's loss of lock, and a new band search starts
