@@ -73,6 +73,14 @@ CI run of 44a7fca below. `.ci/run` was run once more, on a clean clone of f99236
 circuits, benches and model; the first drawn delay stage in layout/ and its tests, which no
 configuration reads yet; documents): exit 0, SIGNOFF OPEN, every row's figure the same to the
 digits printed, 34.3 minutes on 8 cores and 224.7 single-core CPU minutes, pytest 316 passed.
+A third, on a clean clone of d26761c (the trim search's start written once in ugari_seq, the
+drawn injection switch in layout/): exit 0, SIGNOFF OPEN, every row's figure again the same to
+the digits printed, pytest 324 passed, but **15.7 minutes on 8 cores and 108.3 single-core CPU
+minutes**: every bench took about half the CPU of the two runs before (the tt loop run 396 CPU
+seconds against 1047 and 1061, the RTL-only logic bench 1.8 against 2.9 minutes) for the same
+time points and results, so this machine's speed varied by a factor of 2 to 2.6 between runs
+on the same afternoon. The cost figures below and the cost plan keep to the slower run of
+dec89bb.
 What changed, by block:
 
 - the model steps at the loop's pace: its PFD and pump read the phase difference of REF and
