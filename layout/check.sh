@@ -15,7 +15,7 @@
 set -u
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
 OUT=$ROOT/build/layout
-CELLS="ugari_delay ugari_injsw"
+CELLS="ugari_delay ugari_injsw ugari_sink"
 mkdir -p "$OUT"
 cd "$OUT"
 for cell in $CELLS; do
@@ -68,7 +68,7 @@ TCL
   # them). netgen keeps shorted dummies (every terminal on one net) as devices: they are dropped first.
   grep -v -E '^C(WP|WN|PN) ' "$ROOT/build/$cell.spice" > $cell.ref.spice
   if [ -s $cell.lvs.spice ]; then
-    awk '!($1 ~ /^X/ && $2 == $3 && $3 == $4 && $4 == $5)' $cell.lvs.spice > $cell.lvs.nodummy.spice
+    awk '!($1 ~ /^X/ && $2 == $3 && $3 == $4)' $cell.lvs.spice > $cell.lvs.nodummy.spice
     NDUMMY=$(( $(grep -c '^X' $cell.lvs.spice) - $(grep -c '^X' $cell.lvs.nodummy.spice) ))
     nice -n 19 netgen -batch lvs "$cell.lvs.nodummy.spice $cell" "$cell.ref.spice $cell" \
       $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl $cell.lvs_report.txt > $cell.netgen.log 2>&1

@@ -134,10 +134,12 @@ proc putlabel {name layer x y} {
 proc devgeom {name} {
   set f [open $name.mag]; set txt [read $f]; close $f
   set sec ""; set gate {}; set sd {}; set all {}
+  set u 0.01   ;# the file's unit: 0.01 um, or 0.01 * n / d under "magscale n d"
   foreach line [split $txt \n] {
+    if {[regexp {^magscale (\d+) (\d+)} $line -> mn md]} { set u [expr {0.01 * $mn / $md}]; continue }
     if {[regexp {^<< (\S+) >>} $line -> sec]} continue
     if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
-      set r [list [expr {$a*0.005}] [expr {$b*0.005}] [expr {$c*0.005}] [expr {$d*0.005}]]
+      set r [list [expr {$a*$u}] [expr {$b*$u}] [expr {$c*$u}] [expr {$d*$u}]]
       if {$sec eq "polycont"} { lappend gate $r }
       if {$sec eq "pdiffc" || $sec eq "ndiffc"} { lappend sd $r }
       if {$sec ne "checkpaint"} { lappend all $r }
@@ -156,9 +158,9 @@ proc devgeom {name} {
 # joining them, an mcon with its metal1 pad on the strap at the end facing the middle: the bottom
 # end of a PMOS, the top end of an NMOS). The pad is 0.195 um from the S/D metal1 column.
 set cells {}
-proc devcell {type w l nf side} {
+proc devcell {type w l nf side {full 0}} {
   global cells
-  set name [string map {. p} "ugd_${type}_w${w}_l${l}_nf${nf}_$side"]
+  set name [string map {. p} "ugd_${type}_w${w}_l${l}_nf${nf}_$side[expr {$full ? {_f} : {}}]"]
   if {[dict exists $cells $name]} { return $name }
   set gen [dict get {p pfet_01v8 n nfet_01v8 nl nfet_01v8_lvt} $type]
   if {$type eq "p"} { set tc 0; set bc 1 } else { set tc 1; set bc 0 }
@@ -167,6 +169,7 @@ proc devcell {type w l nf side} {
   # columns are the outer ones (our sources) except on a single-finger device tapped on the left.
   if {$type eq "p"} { set vs -50; set vd +50 } else { set vs +50; set vd -50 }
   if {!($nf % 2 == 1 && $side eq "L")} { lassign [list $vs $vd] vd vs }
+  if {$full} { set vs 100; set vd 100 }   ;# full columns (the sink's rows: tracks over the devices)
   set p [dict merge [sky130::sky130_fd_pr__${gen}_defaults] \
          [dict create w $w l $l nf $nf m 1 guard 0 topc $tc botc $bc viagate 0 viadrn $vd viasrc $vs]]
   cellname create $name
@@ -207,6 +210,7 @@ set TP 0.50      ;# metal2 track pitch
 set X0 1.5       ;# left end of the rows (room for the tap strips' contacts)
 set TRGAP 0.70   ;# least distance between the end points of two nets sharing a track slot
 set MINX 0.8     ;# least distance between two metal3/metal4 verticals (pins, joins)
+set DC_AVOID {}; set DC_FORCE {}; set DC_M4 1   ;# see draw_cell (set by the sink's decoder only)
 
 # 1 when a device's drain and source both go to the middle channel
 proc row_len {devs} {
@@ -285,10 +289,14 @@ proc draw_cell {name pdevs ndevs pinspec ports {extra 0}} {
     foreach ch $chs { lassign [dict get $span $net/$ch] a b; set lo [expr {max($lo,$a)}]; set hi [expr {min($hi,$b)}] }
     lappend jl [list $net $lo $hi]
   }
-  set used {}; set joined {}
+  # DC_AVOID: x of the parent's metal3 lanes over the cell; DC_FORCE: net -> x of its join or pin
+  # (on the parent's lane of that net); both empty for the cells drawn alone
+  global DC_AVOID DC_FORCE DC_M4
+  set used $DC_AVOID; set joined {}
   foreach it [lsort -real -index 1 $jl] {
     lassign $it net lo hi
-    set xm [free_x [expr {($lo+$hi)/2.0}] $used [dict get $termx $net] 0.6 [expr {$xend+$extra}]]
+    if {[dict exists $DC_FORCE $net]} { set xm [dict get $DC_FORCE $net] } else {
+    set xm [free_x [expr {($lo+$hi)/2.0}] $used [dict get $termx $net] 0.6 [expr {$xend+$extra}]] }
     lappend used $xm; dict set joined $net $xm
     foreach ch [dict get $chans $net] { span_add $net $ch $xm }
   }
@@ -308,7 +316,8 @@ proc draw_cell {name pdevs ndevs pinspec ports {extra 0}} {
     }
     if {$target eq "mid"} { lassign [dict get $span $net/$ch] a b; set target [expr {($a+$b)/2.0}] } \
     elseif {![string is double $target]} { set target [lindex [dict get $pins $target] 0] }
-    set x [free_x $target $avoid $own 0.6 [expr {$xend-0.3+$extra}]]
+    if {[dict exists $DC_FORCE $key]} { set x [dict get $DC_FORCE $key] } else {
+    set x [free_x $target $avoid $own 0.6 [expr {$xend-0.3+$extra}]] }
     lappend avoid $x
     dict set pins $key [list $x 0]; dict set pinch $key $ch; dict set pinnet $key $net
     if {$ch ne ""} { span_add $net $ch $x }
@@ -397,14 +406,14 @@ proc draw_cell {name pdevs ndevs pinspec ports {extra 0}} {
     set net [dict get $pinnet $key]
     set x [lindex $p 0]; set y [track_y $net $ch]
     dict set pins $key [list $x $y]
-    pin_at $x $y
+    if {$DC_M4} { pin_at $x $y } else { via2_at $x $y; cbox m3 $x $y 0.19 0.28 }
     if {![dict exists $first $net]} { dict set first $net [list $x $y] }
   }
   # port labels: on the net's first pin (metal4 pad), else on metal2 at the left end of its first track
   set idx 1
   foreach net $ports {
     if {[dict exists $first $net]} {
-      putlabel $net met4 {*}[dict get $first $net]
+      putlabel $net [expr {$DC_M4 ? "met4" : "met3"}] {*}[dict get $first $net]
       port make $idx; incr idx
       continue
     }
@@ -446,4 +455,504 @@ foreach {cell pdevs ndevs pins ports outer extra near} [list \
   puts [format "BBOX_UM %s = %.3f %.3f %.3f %.3f" $cell $x1 $y1 $x2 $y2]
   puts [format "SIZE %s: %.2f x %.2f um, area %.1f um2" $cell [expr {$x2-$x1}] [expr {$y2-$y1}] [expr {($x2-$x1)*($y2-$y1)}]]
 }
+
+# ================================================================ ugari_sink (cells/ugari_sink.sch)
+# The current sink of one ring: MNS (24 x 20/1 nf 4, 480/1 in all, gate VBNR, drain NS, source
+# VSS), the 127 trim units 1.15/2.5 on VBNR (MNT0..MNT3: 1, 2, 4, 8 units, drains TD0..TD3;
+# MNH1..MNH7: 16 units each, drains HD1..HD7), their switches 0.42/0.15 a unit between NS and the
+# unit drains (gates T0..T3, H1..H7), and the static CMOS decoder of T6..T4 into H1..H7 (NMOS
+# 0.42/0.15, PMOS 0.84/0.15), from build/ugari_sink.spice.
+#
+# Sink plan (y grows upwards; the cell is 24 um wide at most and sits under a column of stages):
+#   top edge      : metal3 NS bar with three NS pads (metal4, two via3 a side each)
+#   MNS           : four rows of one 14-finger device W 10 / L 1 (12 fingers of MNS, a dummy finger
+#                   at each end: 48 x 10 = 480 um), p-tap strips between the rows; over each row
+#                   three NS and three VSS metal2 tracks 0.8 um wide, alternating
+#   trim array    : 22 rows of one device W 1.15 / L 2.5 (unit fingers and a dummy finger at each
+#                   end); 21 rows of 6 units (three drain columns, each shared by two units of one
+#                   bit or segment) and one row with T0's single unit; p-tap strips between pairs
+#   switch row    : the switches, one multi-finger device per bit or segment (TS0 0.42 nf 1, TS1
+#                   0.84 nf 1, TS2 0.84 x 2, TS3 1.68 x 2, HS1..HS7 3.36 x 2: the schematic's
+#                   0.42 a unit in total), shorted dummies 1.4/0.15 at the ends
+#   decoder       : three rows of PMOS over NMOS drawn by draw_cell (X1 X2 H4 | H1 H2 H3 | H5 H6
+#                   H7, top), each row with shorted dummies of its own sizes at its ends
+#   bottom edge   : pads of VBNR, T0..T6, VDD and VSS (metal4 on the bottom end of each lane)
+# Wiring: metal1 within the rows (each S/D column or gate tap reaches its track by one metal1
+# vertical and a via1), metal2 horizontal tracks over the rows, metal3 vertical lanes at fixed x
+# joining the rows' tracks (a via2 where a track meets its lane), metal4 only at the pads.
+# VSS is one metal3 strap 2.0 um wide at the right edge from its pad to the top MNS row: every
+# source of MNS, of the trim units and of the decoder's NMOS (and every p-tap) reaches it by its
+# row's VSS track, so the sink's ground is the one strap to its pad (the Kelvin ground of MNR and
+# both sinks is joined at that pad). NS is a metal3 strap 2.0 um wide over the MNS rows (from the
+# NS bar) that goes on, 0.5 um wide, to the switch row (the trim current only). VBNR is one metal1
+# vertical over a finger centre of every MNS and trim row (an mcon on each row's gate bar), fed
+# by its metal3 lane from the pad.
+# Current: MNS carries up to 3 mA. The kit's technology LEF (sky130_fd_sc_hd, nominal) gives
+# 2.8 mA/um for metal1 and metal2 and 6.8 mA/um for metal3 (average, Tj 90 C), 0.29 mA a via1,
+# 0.48 mA a via2 or via3: the NS and VSS straps (2.0 um of metal3) carry 13.6 mA at that density,
+# 4.5 times 3 mA; each MNS row (0.75 mA) has three 0.8 um NS and three 0.8 um VSS tracks
+# (6.7 mA each way), a via1 on every column at every track of its net (a drain column carries
+# 1/6 of a row's current, 0.125 mA, over three via1) and four via2 at each track's strap; the NS
+# and VSS pads carry 3 mA over six and eight via3.
+# Matching: every trim unit is one finger 1.15/2.5 of a row of identical fingers, with a dummy
+# finger (same L, gate and diffusion tied to its outer strip) at each end of every row; MNS's rows
+# likewise. The 63 unit pairs (a drain column and its two fingers) lie on 21 rows x 3 columns in
+# point-symmetric couples: the pair at (row r, column c) has its partner of the same bit or
+# segment at (20 - r, 2 - c), so that a linear gradient in x or y moves every bit's and segment's
+# current alike (each centroid at the array's centre). The lower half's 30 pairs are dealt round
+# robin over the segments (H1..H7, T3, H1..H7, T3, H1..H7, H1..H7), so each segment's pairs
+# spread over the rows; T2 takes the centre row's outer couple and T1 its centre pair; T0's unit
+# is the one finger of a short row next to the centre row (0.5 row pitch from the centre).
+
+# -------------------------------------------------------------- devices
+# a row of one generated multi-finger NMOS: gate contacts on the top end, full S/D contact
+# columns; an li bar over the gate contacts of the inner fingers (the gate), an mcon and metal1
+# pad on the bar over the centre of finger TAPF; with DUM, the end fingers are dummies, their gate
+# contact tied by li to their outer strip
+proc rowcell {w l nf dum tapf} {
+  global cells
+  set name [string map {. p} "ugs_row_w${w}_l${l}_nf${nf}_d${dum}_t${tapf}"]
+  if {[dict exists $cells $name]} { return $name }
+  set p [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] \
+         [dict create w $w l $l nf $nf m 1 guard 0 topc 1 botc 0 viagate 0 viadrn 100 viasrc 100]]
+  cellname create $name
+  load $name
+  sky130::sky130_fd_pr__nfet_01v8_draw $p
+  save $name
+  set geo [devgeom $name]
+  set sd [dict get $geo sd]
+  set gates [lsort -real -index 0 [dict get $geo gates]]
+  if {[llength $gates] != $nf} { error "rowcell $name: [llength $gates] gate contacts, $nf fingers" }
+  lassign [lindex $gates 0] gx1 gy1 gx2 gy2
+  set f0 [expr {$dum ? 1 : 0}]; set f1 [expr {$dum ? $nf - 2 : $nf - 1}]
+  rect li [lindex $gates $f0 0] $gy1 [lindex $gates $f1 2] $gy2
+  if {$dum} {
+    foreach {g c} [list 0 0 [expr {$nf-1}] $nf] {
+      lassign [lindex $gates $g] ax1 ay1 ax2 ay2
+      lassign [lindex $sd $c] cx1 cy1 cx2 cy2
+      rect li [expr {min($ax1,$cx1)}] $ay1 [expr {max($ax2,$cx2)}] $ay2
+      rect li $cx1 $cy2 $cx2 $ay2
+    }
+  }
+  set fx [expr {([lindex $sd $tapf 2] + [lindex $sd [expr {$tapf+1}] 0]) / 2.0}]
+  set gy [expr {($gy1 + $gy2) / 2.0}]
+  cbox mcon $fx $gy 0.085 0.085
+  cbox m1 $fx $gy 0.145 0.115
+  save $name
+  set geo [devgeom $name]
+  dict set geo tap [list $fx $gy]
+  dict set cells $name $geo
+  return $name
+}
+
+# -------------------------------------------------------------- routing of one band of rows
+# TERMS: {net x y wd} in the sink's um; SLOTS: track centres (y); LANES: net -> {x hw} (hw > 0: a
+# strap of that half-width, via2 over all of it); FIXED: net -> slot index; TW: net -> track width.
+# Each net's metal2 track spans its terminals and its lane; tracks are packed left edge first into
+# the slots. Records the lanes' y in LANEY.
+proc band_route {terms slots lanes {fixed {}} {tw {}}} {
+  global LANEY TRGAP
+  set span {}
+  foreach t $terms {
+    lassign $t net x
+    if {[dict exists $span $net]} { lassign [dict get $span $net] a b; dict set span $net [list [expr {min($a,$x)}] [expr {max($b,$x)}]] } \
+    else { dict set span $net [list $x $x] }
+  }
+  dict for {net sp} $span {
+    if {![dict exists $lanes $net]} continue
+    lassign $sp a b; lassign [dict get $lanes $net] lx hw
+    dict set span $net [list [expr {min($a,$lx-$hw)}] [expr {max($b,$lx+$hw)}]]
+  }
+  set ends [lrepeat [llength $slots] -1e9]
+  set slotof {}
+  dict for {net k} $fixed { if {[dict exists $span $net]} { dict set slotof $net $k; lset ends $k 1e9 } }
+  foreach it [lsort -real -index 1 [lmap {n sp} $span {list $n [lindex $sp 0]}]] {
+    set net [lindex $it 0]
+    if {[dict exists $slotof $net]} continue
+    lassign [dict get $span $net] a b
+    set k 0
+    while {$k < [llength $slots] && [lindex $ends $k] + $TRGAP > $a} { incr k }
+    if {$k == [llength $slots]} { error "band_route: no slot for $net ([llength $slots] slots)" }
+    lset ends $k $b; dict set slotof $net $k
+  }
+  foreach t $terms {
+    lassign $t net x y wd
+    set ty [lindex $slots [dict get $slotof $net]]
+    rect m1 [expr {$x-$wd/2.0}] [expr {min($y,$ty)}] [expr {$x+$wd/2.0}] [expr {max($y,$ty)}]
+    via1_at $x $ty
+  }
+  dict for {net k} $slotof {
+    set ty [lindex $slots $k]
+    lassign [dict get $span $net] a b
+    set hw [expr {[dict exists $tw $net] ? [dict get $tw $net] / 2.0 : 0.13}]
+    rect m2 [expr {$a-0.18}] [expr {$ty-$hw}] [expr {$b+0.18}] [expr {$ty+$hw}]
+    if {[dict exists $lanes $net]} {
+      lassign [dict get $lanes $net] lx lhw
+      if {$lhw > 0} {
+        set nv [expr {int(($lhw*2 - 0.38) / 0.56) + 1}]
+        set rows [expr {$hw > 0.3 ? 2 : 1}]
+        for {set i 0} {$i < $nv} {incr i} {
+          set vx [expr {$lx - ($nv-1)*0.28 + $i*0.56}]
+          for {set j 0} {$j < $rows} {incr j} { via2_at $vx [expr {$ty + ($rows > 1 ? ($j - 0.5) * 0.5 : 0)}] }
+        }
+      } else { via2_at $lx $ty }
+      dict lappend LANEY $net $ty
+    }
+  }
+  return $slotof
+}
+# a p-tap strip (VSS) from x1 to x2 with its bottom at y: p+ tap, contact bar and li
+proc ptap {x1 x2 y} {
+  rect psd $x1 [expr {$y-0.12}] $x2 [expr {$y+0.29}]
+  rect psc [expr {$x1+0.12}] $y [expr {$x2-0.12}] [expr {$y+0.17}]
+  rect li [expr {$x1+0.04}] $y [expr {$x2-0.04}] [expr {$y+0.17}]
+}
+
+# -------------------------------------------------------------- lanes (metal3, x in um)
+# pads' lanes at 1.0 um pitch, the decoder's own at 0.8, the unit drains' above the decoder
+set SK_W 24.0
+set LANE [dict create T0 20.8 T1 19.8 T2 18.8 T3 17.8 VBNR 16.185 T4 15.2 T5 14.2 T6 13.2 VDD 12.2 \
+  H7 11.4 H6 10.6 H5 9.8 H4 9.0 H3 8.2 H2 7.4 H1 6.6 X2 5.8 X1 5.0 \
+  HD1 1.45 HD2 2.25 HD3 3.05 HD4 3.85 HD5 5.0 HD6 5.8 HD7 12.2 TD3 13.2 TD2 14.2 TD1 15.2 TD0 17.0 \
+  NS 0.65]
+set VSSX 22.7; set VSSHW 1.0       ;# the VSS strap: 21.7 .. 23.7
+set NSX 1.4; set NSHW 1.0          ;# the NS strap over the MNS rows: 0.4 .. 2.4
+set LANEY {}
+
+# -------------------------------------------------------------- decoder (build/ugari_sink.spice)
+set DEC_A_P {
+  DUMP  p 0.84 0.15 1 VDD  VDD  VDD  L
+  MPDX1NA p 0.84 0.15 1 X1Nm T5 VDD R
+  MPDX1NB p 0.84 0.15 1 x1n  T4 X1Nm R
+  MPDX1 p 0.84 0.15 1 X1   x1n  VDD  R
+  MPDX2NA p 0.84 0.15 1 x2n T5 VDD R
+  MPDX2NB p 0.84 0.15 1 x2n T4 VDD R
+  MPDX2 p 0.84 0.15 1 X2   x2n  VDD  R
+  MPDH4N p 0.84 0.15 1 h4n T6 VDD R
+  MPDH4 p 0.84 0.15 1 H4   h4n  VDD  R
+  DUMP  p 0.84 0.15 1 VDD  VDD  VDD  R
+}
+set DEC_A_N {
+  DUMN  n 0.42 0.15 1 VSS  VSS  VSS  L
+  MNDX1NA n 0.42 0.15 1 x1n T5 VSS R
+  MNDX1NB n 0.42 0.15 1 x1n T4 VSS R
+  MNDX1 n 0.42 0.15 1 X1   x1n  VSS  R
+  MNDX2NA n 0.42 0.15 1 x2n T5 X2Nm R
+  MNDX2NB n 0.42 0.15 1 X2Nm T4 VSS R
+  MNDX2 n 0.42 0.15 1 X2   x2n  VSS  R
+  MNDH4N n 0.42 0.15 1 h4n T6 VSS R
+  MNDH4 n 0.42 0.15 1 H4   h4n  VSS  R
+  DUMN  n 0.42 0.15 1 VSS  VSS  VSS  R
+}
+# an OR (NOR2 of a = T6 and B, then an inverter) or an AND (NAND2, then an inverter)
+proc dec_gate {kind k b} {
+  set p {}; set n {}
+  if {$kind eq "or"} {
+    lappend p MPDH${k}NA p 0.84 0.15 1 H${k}Nm T6 VDD R  MPDH${k}NB p 0.84 0.15 1 h${k}n $b H${k}Nm R
+    lappend n MNDH${k}NA n 0.42 0.15 1 h${k}n T6 VSS R  MNDH${k}NB n 0.42 0.15 1 h${k}n $b VSS R
+  } else {
+    lappend p MPDH${k}NA p 0.84 0.15 1 h${k}n T6 VDD R  MPDH${k}NB p 0.84 0.15 1 h${k}n $b VDD R
+    lappend n MNDH${k}NA n 0.42 0.15 1 h${k}n T6 H${k}Nm R  MNDH${k}NB n 0.42 0.15 1 H${k}Nm $b VSS R
+  }
+  lappend p MPDH$k p 0.84 0.15 1 H$k h${k}n VDD R
+  lappend n MNDH$k n 0.42 0.15 1 H$k h${k}n VSS R
+  return [list $p $n]
+}
+set DEC_B_P {DUMP p 0.84 0.15 1 VDD VDD VDD L}; set DEC_B_N {DUMN n 0.42 0.15 1 VSS VSS VSS L}
+set DEC_C_P $DEC_B_P; set DEC_C_N $DEC_B_N
+foreach {k b} {1 X1 2 T5 3 X2} { lassign [dec_gate or $k $b] p n; lappend DEC_B_P {*}$p; lappend DEC_B_N {*}$n }
+foreach {k b} {5 X1 6 T5 7 X2} { lassign [dec_gate and $k $b] p n; lappend DEC_C_P {*}$p; lappend DEC_C_N {*}$n }
+lappend DEC_B_P DUMP p 0.84 0.15 1 VDD VDD VDD R; lappend DEC_B_N DUMN n 0.42 0.15 1 VSS VSS VSS R
+lappend DEC_C_P DUMP p 0.84 0.15 1 VDD VDD VDD R; lappend DEC_C_N DUMN n 0.42 0.15 1 VSS VSS VSS R
+
+# lanes over the decoder: its joins and pins keep MINX from them; each lane net's join lies on its lane
+set DC_AVOID {}
+foreach net {T0 T1 T2 T3 VBNR T4 T5 T6 VDD H7 H6 H5 H4 H3 H2 H1 X2 X1} { lappend DC_AVOID [dict get $LANE $net] }
+for {set x 21.7} {$x <= 23.71} {set x [expr {$x + 0.4}]} { lappend DC_AVOID $x }
+set DC_FORCE {}
+foreach net {T4 T5 T6 VDD H7 H6 H5 H4 H3 H2 H1 X2 X1} { dict set DC_FORCE $net [dict get $LANE $net] }
+dict set DC_FORCE VSS $VSSX
+set DC_M4 0
+set OUTER {P {VDD} N {VSS}}; set NEAR {}
+set DEC {}
+foreach {sub pd nd ports} [list \
+    ugs_dec_a $DEC_A_P $DEC_A_N {T4 T5 T6 X1 X2 H4 VDD VSS} \
+    ugs_dec_b $DEC_B_P $DEC_B_N {T5 T6 X1 X2 H1 H2 H3 VDD VSS} \
+    ugs_dec_c $DEC_C_P $DEC_C_N {T5 T6 X1 X2 H5 H6 H7 VDD VSS}] {
+  set D [draw_cell $sub $pd $nd {VDD VDD PG 0 VSS VSS NG 0} $ports [expr {$SK_W - 20.0}]]
+  # the y of each lane net's metal2 tracks in this cell (cell coordinates)
+  set ty {}
+  dict for {key sl} $slot { lassign [split $key /] net ch; dict lappend ty $net [track_y $net $ch] }
+  dict set DEC $sub [dict create bbox [dict get $D bbox] ty $ty]
+}
+set DC_AVOID {}; set DC_FORCE {}; set DC_M4 1
+
+# -------------------------------------------------------------- the trim array's assignment
+# lower half: 30 pairs round robin; couples (r, c) <-> (20 - r, 2 - c); centre row 10: T2 T1 T2
+set deal {}
+foreach round {{H1 H2 H3 H4 H5 H6 H7 T3} {H1 H2 H3 H4 H5 H6 H7 T3} {H1 H2 H3 H4 H5 H6 H7} {H1 H2 H3 H4 H5 H6 H7}} { lappend deal {*}$round }
+set TRIM {}
+for {set k 0} {$k < 30} {incr k} {
+  set r [expr {$k / 3}]; set c [expr {$k % 3}]
+  dict set TRIM $r,$c [lindex $deal $k]; dict set TRIM [expr {20-$r}],[expr {2-$c}] [lindex $deal $k]
+}
+dict set TRIM 10,0 T2; dict set TRIM 10,1 T1; dict set TRIM 10,2 T2
+proc drain_net {seg} { return [expr {[string index $seg 0] eq "H" ? "HD[string index $seg 1]" : "TD[string index $seg 1]"}] }
+
+# the switch row: name W nf drain gate source tap-side (a multi-finger device a bit or segment)
+set SW {
+  DUMN  1.4  1 VSS VSS  VSS L
+  HS1   3.36 2 NS  H1   HD1 R
+  HS2   3.36 2 NS  H2   HD2 R
+  HS3   3.36 2 NS  H3   HD3 R
+  HS4   3.36 2 NS  H4   HD4 R
+  HS5   3.36 2 NS  H5   HD5 R
+  HS6   3.36 2 NS  H6   HD6 R
+  HS7   3.36 2 NS  H7   HD7 R
+  TS3   1.68 2 NS  T3   TD3 R
+  TS2   0.84 2 NS  T2   TD2 R
+  TS1   0.84 1 NS  T1   TD1 R
+  TS0   0.42 1 NS  T0   TD0 R
+  DUMN  1.4  1 VSS VSS  VSS R
+}
+
+# -------------------------------------------------------------- draw ugari_sink
+# the rows' device cells first (each generator call loads its own cell)
+set TRC [rowcell 1.15 2.5 8 1 5]
+set T0C [rowcell 1.15 2.5 3 1 1]
+set MNC [rowcell 10 1 14 1 10]
+foreach {nm w nf d g s side} $SW { devcell n $w 0.15 $nf $side 1 }
+cellname create ugari_sink
+load ugari_sink
+box values 0 0 0 0
+proc place {cell x y} { box position [q $x]um [q $y]um; getcell $cell child 0 0 }
+
+# decoder, from y = 1.6 (room for the pads below)
+set y 1.6
+set DECY {}
+foreach sub {ugs_dec_a ugs_dec_b ugs_dec_c} {
+  lassign [dict get $DEC $sub bbox] bx1 by1 bx2 by2
+  set oy [expr {$y - $by1}]
+  place $sub 0 $oy
+  dict set DECY $sub $oy
+  dict for {net ys} [dict get $DEC $sub ty] {
+    if {$net eq "VSS" || [dict exists $LANE $net]} { foreach t $ys { dict lappend LANEY $net [expr {$t + $oy}] } }
+  }
+  set y [expr {$oy + $by2 + 0.5}]
+}
+
+set x 1.2; set swi {}; set top -1e9; set bot 1e9
+foreach {nm w nf d g s side} $SW {
+  set cell [devcell n $w 0.15 $nf $side 1]
+  lassign [dict get $cells $cell bbox] bx1 by1 bx2 by2
+  lappend swi [list $cell [expr {$x - $bx1}] $d $g $s $side $nf]
+  set top [expr {max($top,$by2)}]; set bot [expr {min($bot,$by1)}]
+  set x [expr {$x - $bx1 + $bx2 + $GAP}]
+}
+set ytap [expr {$y + 0.12}]
+ptap 0.3 [expr {$x - $GAP + 0.2}] $ytap
+set swy [expr {$ytap + 0.29 + 0.40 - $bot}]
+set terms [list [list VSS 0.585 [expr {$ytap + 0.085}] 0.23]]
+rect mcon 0.5 $ytap 0.67 [expr {$ytap+0.17}]
+rect m1 0.44 [expr {$ytap-0.06}] 0.73 [expr {$ytap+0.23}]
+foreach i $swi {
+  lassign $i cell ox d g s side nf
+  place $cell $ox $swy
+  lassign [dict get $cells $cell tap] tx ty
+  lappend terms [list $g [expr {$ox+$tx}] [expr {$swy+$ty}] 0.23]
+  set j [expr {$nf % 2 == 1 && $side eq "L" ? 1 : 0}]
+  foreach r [dict get $cells $cell sd] {
+    lassign $r dx1 dy1 dx2 dy2
+    lappend terms [list [expr {$j % 2 == 0 ? $s : $d}] [expr {$ox+($dx1+$dx2)/2}] [expr {$swy+($dy1+$dy2)/2}] [expr {$dx2-$dx1+0.06}]]
+    incr j
+  }
+}
+set nsl 12
+set slots {}
+for {set k 0} {$k < $nsl} {incr k} { lappend slots [expr {$swy + $bot + 0.13 + $k * 0.5}] }
+set lanes {}
+foreach net {T0 T1 T2 T3 H1 H2 H3 H4 H5 H6 H7 TD0 TD1 TD2 TD3 HD1 HD2 HD3 HD4 HD5 HD6 HD7 NS} { dict set lanes $net [list [dict get $LANE $net] 0] }
+dict set lanes VSS [list $VSSX $VSSHW]
+band_route $terms $slots $lanes
+set y [expr {max([lindex $slots end] + 0.13, $swy + $top) + 0.9}]
+
+# trim rows: 21 rows of 6 units (dummy, 3 pairs, dummy) and T0's row (dummy, T0, dummy) after row 10
+lassign [dict get $cells $TRC bbox] bx1 by1 bx2 by2
+set rowh [expr {$by2 - $by1}]
+# the trim row's finger 5 centre on the VBNR lane
+set trx [expr {[dict get $LANE VBNR] - [lindex [dict get $cells $TRC tap] 0]}]
+set vbnr_y0 [expr {$y + 0.1}]
+set vbnr_taps {}
+set y [expr {$y + 0.8}]
+set trows {}
+for {set r 0} {$r <= 20} {incr r} { lappend trows $r; if {$r == 10} { lappend trows T0 } }
+set k 0
+foreach r $trows {
+  set cell [expr {$r eq "T0" ? $T0C : $TRC}]
+  lassign [dict get $cells $cell bbox] bx1 by1 bx2 by2
+  set sd [dict get $cells $cell sd]
+  # T0's row: its finger 1 centre on the lane as well
+  set ox [expr {$r eq "T0" ? [dict get $LANE VBNR] - [lindex [dict get $cells $T0C tap] 0] : $trx}]
+  set oy [expr {$y - $by1}]
+  place $cell $ox $oy
+  set nets {}
+  if {$r eq "T0"} { set nets {VSS VSS TD0 TD0} } else {
+    set nets {VSS VSS}
+    foreach c {0 1 2} { lappend nets [drain_net [dict get $TRIM $r,$c]] VSS }
+    lset nets end VSS; lappend nets VSS
+  }
+  set terms {}
+  foreach col $sd net $nets {
+    lassign $col dx1 dy1 dx2 dy2
+    lappend terms [list $net [expr {$ox+($dx1+$dx2)/2}] [expr {$oy+($dy1+$dy2)/2}] [expr {$dx2-$dx1+0.06}]]
+  }
+  set yc [expr {$oy + ($by1+$by2)/2.0}]
+  set slots [list [expr {$yc-0.75}] [expr {$yc-0.25}] [expr {$yc+0.25}] [expr {$yc+0.75}]]
+  set lanes [dict create VSS [list $VSSX $VSSHW]]
+  foreach net {TD0 TD1 TD2 TD3 HD1 HD2 HD3 HD4 HD5 HD6 HD7} { dict set lanes $net [list [dict get $LANE $net] 0] }
+  band_route $terms $slots $lanes [dict create VSS 0]
+  # VBNR: an mcon on the bar (in the cell) and the metal1 vertical through every row
+  lassign [dict get $cells $cell tap] tx tyy
+  lappend vbnr_taps [expr {$oy + $tyy}]
+  # p-tap strip above every even row (between the rows of a pair), tied to the outer strip of
+  # the row above by li
+  set ytop [expr {$oy + $by2}]
+  if {$k % 2 == 0} {
+    set yt [expr {$ytop + 0.40 + 0.12}]
+    ptap [expr {$trx + $bx1}] [expr {$trx + $bx2}] $yt
+    set ptap_y $yt
+    set y [expr {$yt + 0.29 + 0.40}]
+  } else {
+    if {[info exists ptap_y]} {
+      # this row's outer strips down to the tap strip below it
+      foreach col [list [lindex $sd 0] [lindex $sd end]] net [list [lindex $nets 0] [lindex $nets end]] {
+        if {$net ne "VSS"} continue
+        lassign $col dx1 dy1 dx2 dy2
+        rect li [expr {$ox+$dx1}] [expr {$ptap_y}] [expr {$ox+$dx2}] [expr {$oy+$dy1}]
+      }
+      unset ptap_y
+    }
+    set y [expr {$ytop + 0.36}]
+  }
+  incr k
+}
+
+# MNS: four rows of 14 fingers (a dummy at each end), finger 10's centre on the VBNR lane; a p-tap
+# strip under each row, tied by li to the row's outer strips
+lassign [dict get $cells $MNC bbox] bx1 by1 bx2 by2
+set sd [dict get $cells $MNC sd]
+set mnx [expr {[dict get $LANE VBNR] - [lindex [dict get $cells $MNC tap] 0]}]
+set y [expr {$y + 0.8}]
+set nets {}
+for {set c 0} {$c <= 14} {incr c} { lappend nets [expr {$c % 2 == 0 && $c > 0 && $c < 14 ? "NS" : "VSS"}] }
+set ns_lo 1e9
+for {set r 0} {$r < 4} {incr r} {
+  set yt [expr {$y + 0.12}]
+  ptap [expr {$mnx + $bx1}] [expr {$mnx + $bx2}] $yt
+  set oy [expr {$yt + 0.29 + 0.40 - $by1}]
+  place $MNC $mnx $oy
+  foreach col [list [lindex $sd 0] [lindex $sd end]] {
+    lassign $col dx1 dy1 dx2 dy2
+    rect li [expr {$mnx+$dx1}] $yt [expr {$mnx+$dx2}] [expr {$oy+$dy1}]
+  }
+  lassign [lindex $sd 0] dx1 dy1 dx2 dy2
+  set yc [expr {$oy + ($dy1+$dy2)/2.0}]
+  foreach {sv sn} {-4.0 -2.4 -0.8 0.8 2.4 4.0} {
+    set terms {}
+    foreach col $sd net $nets {
+      lassign $col dx1 dy1 dx2 dy2
+      lappend terms [list $net [expr {$mnx+($dx1+$dx2)/2}] [expr {$oy+($dy1+$dy2)/2}] [expr {$dx2-$dx1+0.06}]]
+    }
+    band_route $terms [list [expr {$yc+$sv}] [expr {$yc+$sn}]] \
+      [dict create NS [list $NSX $NSHW] VSS [list $VSSX $VSSHW]] [dict create VSS 0 NS 1] [dict create NS 0.8 VSS 0.8]
+    set ns_lo [expr {min($ns_lo, $yc+$sn)}]
+  }
+  lassign [dict get $cells $MNC tap] tx tyy
+  lappend vbnr_taps [expr {$oy + $tyy}]
+  set y [expr {$oy + $by2 + 0.40}]
+}
+set mns_top [expr {$y - 0.40}]
+
+# VBNR: metal3 lane from its pad to a via2 + via1 stack under the trim array, then one metal1
+# vertical over the finger centres of every trim and MNS row (an mcon on each row's bar)
+set vx [dict get $LANE VBNR]
+via2_at $vx $vbnr_y0
+via1_at $vx $vbnr_y0
+dict lappend LANEY VBNR $vbnr_y0
+rect m1 [expr {$vx-0.115}] [expr {$vbnr_y0-0.18}] [expr {$vx+0.115}] [tcl::mathfunc::max {*}$vbnr_taps]
+
+# NS: the bar along the top edge and the strap down over the MNS rows
+set ybar [expr {$mns_top + 0.6}]
+rect m3 0.4 $ybar 23.6 [expr {$ybar + 1.2}]
+rect m3 [expr {$NSX-$NSHW}] [expr {$ns_lo - 0.5}] [expr {$NSX+$NSHW}] [expr {$ybar + 0.1}]
+
+# pads: the pin stack (pin_at) with more via3 where the current needs them
+set PADY 0.6
+set PADS {}
+foreach net {VBNR T0 T1 T2 T3 T4 T5 T6 VDD} {
+  set x [dict get $LANE $net]
+  pin_at $x $PADY
+  dict lappend LANEY $net $PADY
+  dict set PADS $net [list $x $PADY]
+}
+# VSS: nine via3 (3 x 3 at 0.55 um) on the strap's foot
+set vy [expr {$PADY + 0.55}]
+pin_at $VSSX $vy
+foreach dx {-0.55 0 0.55} { foreach dy {-0.55 0 0.55} { via3_at [expr {$VSSX+$dx}] [expr {$vy+$dy}] } }
+rect m4 [expr {$VSSX-0.72}] [expr {$vy-0.72}] [expr {$VSSX+0.72}] [expr {$vy+0.72}]
+dict set PADS VSS [list $VSSX $vy]
+rect m3 [expr {$VSSX-$VSSHW}] [expr {$PADY-0.2}] [expr {$VSSX+$VSSHW}] [expr {$mns_top - 0.1}]
+# NS: three pads on the bar, three via3 each
+set nsy [expr {$ybar + 0.6}]
+set NSPADS {}
+foreach x {4.0 12.0 20.0} {
+  pin_at $x $nsy
+  foreach dx {-0.55 0.55} { via3_at [expr {$x+$dx}] $nsy }
+  rect m4 [expr {$x-0.72}] [expr {$nsy-0.36}] [expr {$x+0.72}] [expr {$nsy+0.36}]
+  lappend NSPADS $x $nsy
+}
+
+# lanes
+dict for {net ys} $LANEY {
+  if {$net eq "VSS"} continue
+  set x [dict get $LANE $net]
+  set hw [expr {$net eq "NS" ? 0.25 : 0.15}]
+  rect m3 [expr {$x-$hw}] [expr {[tcl::mathfunc::min {*}$ys] - 0.165}] [expr {$x+$hw}] [expr {[tcl::mathfunc::max {*}$ys] + 0.165}]
+}
+
+# the cell's lower-left corner to (0, 0)
+select top cell
+set bb {}; foreach v [box values] { lappend bb [expr {$v*0.005}] }
+lassign $bb sx1 sy1 sx2 sy2
+box values [q $sx1]um [q $sy1]um [q $sx2]um [q $sy2]um
+select area
+move to 0 0
+select clear
+# labels and ports on the metal4 pads, in the subcircuit's order
+array set SINK_PIN {}
+set idx 1
+foreach net {NS VBNR T0 T1 T2 T3 T4 T5 T6 VDD VSS} {
+  if {$net eq "NS"} {
+    set SINK_PIN(NS) {}
+    foreach {x y} $NSPADS { lappend SINK_PIN(NS) [q [expr {$x-$sx1}]] [q [expr {$y-$sy1}]] }
+    set first 1
+    foreach {x y} $SINK_PIN(NS) { putlabel NS met4 $x $y; if {$first} { port make $idx; set first 0 } }
+  } else {
+    lassign [dict get $PADS $net] x y
+    set SINK_PIN($net) [list [q [expr {$x-$sx1}]] [q [expr {$y-$sy1}]]]
+    putlabel $net met4 {*}$SINK_PIN($net)
+    port make $idx
+  }
+  incr idx
+}
+select top cell
+set bb {}; foreach v [box values] { lappend bb [expr {$v*0.005}] }
+lassign $bb x1 y1 x2 y2
+set SINK_SIZE [list [expr {$x2-$x1}] [expr {$y2-$y1}]]
+save ugari_sink
+gds write ugari_sink.gds
+puts [format "BBOX_UM %s = %.3f %.3f %.3f %.3f" ugari_sink $x1 $y1 $x2 $y2]
+puts [format "SIZE %s: %.2f x %.2f um, area %.1f um2" ugari_sink [expr {$x2-$x1}] [expr {$y2-$y1}] [expr {($x2-$x1)*($y2-$y1)}]]
+puts "PINS ugari_sink: [lmap n {NS VBNR T0 T1 T2 T3 T4 T5 T6 VDD VSS} {list $n $SINK_PIN($n)}]"
+
 quit -noprompt
