@@ -611,12 +611,13 @@ proc ptap {x1 x2 y} {
 # -------------------------------------------------------------- lanes (metal3, x in um)
 # pads' lanes at 1.0 um pitch, the decoder's own at 0.8, the unit drains' above the decoder
 set SK_W 24.0
-set LANE [dict create T0 20.8 T1 19.8 T2 18.8 T3 17.8 VBNR 16.185 T4 15.2 T5 14.2 T6 13.2 VDD 12.2 \
+set LANE [dict create T0 20.8 T1 19.8 T2 18.8 T3 17.8 VBNR 16.2 T4 15.2 T5 14.2 T6 13.2 VDD 12.2 \
   H7 11.4 H6 10.6 H5 9.8 H4 9.0 H3 8.2 H2 7.4 H1 6.6 X2 5.8 X1 5.0 \
   HD1 1.45 HD2 2.25 HD3 3.05 HD4 3.85 HD5 5.0 HD6 5.8 HD7 12.2 TD3 13.2 TD2 14.2 TD1 15.2 TD0 17.0 \
   NS 0.65]
 set VSSX 22.7; set VSSHW 1.0       ;# the VSS strap: 21.7 .. 23.7
 set NSX 1.4; set NSHW 1.0          ;# the NS strap over the MNS rows: 0.4 .. 2.4
+set VBNR_M1X 16.515                ;# VBNR's metal1 vertical: a finger centre of every trim and MNS row
 set LANEY {}
 
 # -------------------------------------------------------------- decoder (build/ugari_sink.spice)
@@ -666,9 +667,11 @@ lappend DEC_B_P DUMP p 0.84 0.15 1 VDD VDD VDD R; lappend DEC_B_N DUMN n 0.42 0.
 lappend DEC_C_P DUMP p 0.84 0.15 1 VDD VDD VDD R; lappend DEC_C_N DUMN n 0.42 0.15 1 VSS VSS VSS R
 
 # lanes over the decoder: its joins and pins keep MINX from them; each lane net's join lies on its lane
-set DC_AVOID {}
-foreach net {T0 T1 T2 T3 VBNR T4 T5 T6 VDD H7 H6 H5 H4 H3 H2 H1 X2 X1} { lappend DC_AVOID [dict get $LANE $net] }
-for {set x 21.7} {$x <= 23.71} {set x [expr {$x + 0.4}]} { lappend DC_AVOID $x }
+# the lanes over each decoder row (those that pass it or start in it)
+set DEC_LANES [dict create \
+  ugs_dec_a {T0 T1 T2 T3 VBNR T4 T5 T6 VDD X1 X2 H4} \
+  ugs_dec_b {T0 T1 T2 T3 VBNR T5 T6 VDD X1 X2 H4 H1 H2 H3} \
+  ugs_dec_c {T0 T1 T2 T3 VBNR T5 T6 VDD X1 X2 H1 H2 H3 H4 H5 H6 H7}]
 set DC_FORCE {}
 foreach net {T4 T5 T6 VDD H7 H6 H5 H4 H3 H2 H1 X2 X1} { dict set DC_FORCE $net [dict get $LANE $net] }
 dict set DC_FORCE VSS $VSSX
@@ -679,6 +682,9 @@ foreach {sub pd nd ports} [list \
     ugs_dec_a $DEC_A_P $DEC_A_N {T4 T5 T6 X1 X2 H4 VDD VSS} \
     ugs_dec_b $DEC_B_P $DEC_B_N {T5 T6 X1 X2 H1 H2 H3 VDD VSS} \
     ugs_dec_c $DEC_C_P $DEC_C_N {T5 T6 X1 X2 H5 H6 H7 VDD VSS}] {
+  set DC_AVOID {}
+  foreach net [dict get $DEC_LANES $sub] { lappend DC_AVOID [dict get $LANE $net] }
+  for {set x 21.7} {$x <= 23.71} {set x [expr {$x + 0.4}]} { lappend DC_AVOID $x }
   set D [draw_cell $sub $pd $nd {VDD VDD PG 0 VSS VSS NG 0} $ports [expr {$SK_W - 20.0}]]
   # the y of each lane net's metal2 tracks in this cell (cell coordinates)
   set ty {}
@@ -709,8 +715,8 @@ set SW {
   HS5   3.36 2 NS  H5   HD5 R
   HS6   3.36 2 NS  H6   HD6 R
   HS7   3.36 2 NS  H7   HD7 R
-  TS3   1.68 2 NS  T3   TD3 R
-  TS2   0.84 2 NS  T2   TD2 R
+  TS3   3.36 1 NS  T3   TD3 R
+  TS2   1.68 1 NS  T2   TD2 R
   TS1   0.84 1 NS  T1   TD1 R
   TS0   0.42 1 NS  T0   TD0 R
   DUMN  1.4  1 VSS VSS  VSS R
@@ -720,7 +726,7 @@ set SW {
 # the rows' device cells first (each generator call loads its own cell)
 set TRC [rowcell 1.15 2.5 8 1 5]
 set T0C [rowcell 1.15 2.5 3 1 1]
-set MNC [rowcell 10 1 14 1 10]
+set MNC [rowcell 10 1 18 1 12]
 foreach {nm w nf d g s side} $SW { devcell n $w 0.15 $nf $side 1 }
 cellname create ugari_sink
 load ugari_sink
@@ -741,16 +747,17 @@ foreach sub {ugs_dec_a ugs_dec_b ugs_dec_c} {
   set y [expr {$oy + $by2 + 0.5}]
 }
 
-set x 1.2; set swi {}; set top -1e9; set bot 1e9
+set SWGAP 0.27   ;# between the switch row's devices (diffusion spacing 0.27)
+set x 0.95; set swi {}; set top -1e9; set bot 1e9
 foreach {nm w nf d g s side} $SW {
   set cell [devcell n $w 0.15 $nf $side 1]
   lassign [dict get $cells $cell bbox] bx1 by1 bx2 by2
   lappend swi [list $cell [expr {$x - $bx1}] $d $g $s $side $nf]
   set top [expr {max($top,$by2)}]; set bot [expr {min($bot,$by1)}]
-  set x [expr {$x - $bx1 + $bx2 + $GAP}]
+  set x [expr {$x - $bx1 + $bx2 + $SWGAP}]
 }
 set ytap [expr {$y + 0.12}]
-ptap 0.3 [expr {$x - $GAP + 0.2}] $ytap
+ptap 0.3 [expr {$x - $SWGAP + 0.2}] $ytap
 set swy [expr {$ytap + 0.29 + 0.40 - $bot}]
 set terms [list [list VSS 0.585 [expr {$ytap + 0.085}] 0.23]]
 rect mcon 0.5 $ytap 0.67 [expr {$ytap+0.17}]
@@ -773,14 +780,16 @@ for {set k 0} {$k < $nsl} {incr k} { lappend slots [expr {$swy + $bot + 0.13 + $
 set lanes {}
 foreach net {T0 T1 T2 T3 H1 H2 H3 H4 H5 H6 H7 TD0 TD1 TD2 TD3 HD1 HD2 HD3 HD4 HD5 HD6 HD7 NS} { dict set lanes $net [list [dict get $LANE $net] 0] }
 dict set lanes VSS [list $VSSX $VSSHW]
-band_route $terms $slots $lanes
-set y [expr {max([lindex $slots end] + 0.13, $swy + $top) + 0.9}]
+set used [band_route $terms $slots $lanes]
+set nused [expr {[tcl::mathfunc::max {*}[dict values $used]] + 1}]
+puts "SWITCH ROW: $nused of $nsl track slots"
+set y [expr {max([lindex $slots [expr {$nused-1}]] + 0.13, $swy + $top) + 0.9}]
 
 # trim rows: 21 rows of 6 units (dummy, 3 pairs, dummy) and T0's row (dummy, T0, dummy) after row 10
 lassign [dict get $cells $TRC bbox] bx1 by1 bx2 by2
 set rowh [expr {$by2 - $by1}]
 # the trim row's finger 5 centre on the VBNR lane
-set trx [expr {[dict get $LANE VBNR] - [lindex [dict get $cells $TRC tap] 0]}]
+set trx [expr {$VBNR_M1X - [lindex [dict get $cells $TRC tap] 0]}]
 set vbnr_y0 [expr {$y + 0.1}]
 set vbnr_taps {}
 set y [expr {$y + 0.8}]
@@ -792,7 +801,7 @@ foreach r $trows {
   lassign [dict get $cells $cell bbox] bx1 by1 bx2 by2
   set sd [dict get $cells $cell sd]
   # T0's row: its finger 1 centre on the lane as well
-  set ox [expr {$r eq "T0" ? [dict get $LANE VBNR] - [lindex [dict get $cells $T0C tap] 0] : $trx}]
+  set ox [expr {$r eq "T0" ? $VBNR_M1X - [lindex [dict get $cells $T0C tap] 0] : $trx}]
   set oy [expr {$y - $by1}]
   place $cell $ox $oy
   set nets {}
@@ -817,13 +826,13 @@ foreach r $trows {
   # p-tap strip above every even row (between the rows of a pair), tied to the outer strip of
   # the row above by li
   set ytop [expr {$oy + $by2}]
-  if {$k % 2 == 0} {
+  if {$k % 4 == 1 && $k < 21} {
     set yt [expr {$ytop + 0.40 + 0.12}]
     ptap [expr {$trx + $bx1}] [expr {$trx + $bx2}] $yt
     set ptap_y $yt
     set y [expr {$yt + 0.29 + 0.40}]
   } else {
-    if {[info exists ptap_y]} {
+    if {[info exists ptap_y] && $k % 4 == 2} {
       # this row's outer strips down to the tap strip below it
       foreach col [list [lindex $sd 0] [lindex $sd end]] net [list [lindex $nets 0] [lindex $nets end]] {
         if {$net ne "VSS"} continue
@@ -841,12 +850,12 @@ foreach r $trows {
 # strip under each row, tied by li to the row's outer strips
 lassign [dict get $cells $MNC bbox] bx1 by1 bx2 by2
 set sd [dict get $cells $MNC sd]
-set mnx [expr {[dict get $LANE VBNR] - [lindex [dict get $cells $MNC tap] 0]}]
+set mnx [expr {$VBNR_M1X - [lindex [dict get $cells $MNC tap] 0]}]
 set y [expr {$y + 0.8}]
 set nets {}
-for {set c 0} {$c <= 14} {incr c} { lappend nets [expr {$c % 2 == 0 && $c > 0 && $c < 14 ? "NS" : "VSS"}] }
+for {set c 0} {$c <= 18} {incr c} { lappend nets [expr {$c % 2 == 0 && $c > 0 && $c < 18 ? "NS" : "VSS"}] }
 set ns_lo 1e9
-for {set r 0} {$r < 4} {incr r} {
+for {set r 0} {$r < 3} {incr r} {
   set yt [expr {$y + 0.12}]
   ptap [expr {$mnx + $bx1}] [expr {$mnx + $bx2}] $yt
   set oy [expr {$yt + 0.29 + 0.40 - $by1}]
@@ -877,9 +886,10 @@ set mns_top [expr {$y - 0.40}]
 # vertical over the finger centres of every trim and MNS row (an mcon on each row's bar)
 set vx [dict get $LANE VBNR]
 via2_at $vx $vbnr_y0
-via1_at $vx $vbnr_y0
+via1_at $VBNR_M1X $vbnr_y0
+rect m2 [expr {$vx-0.19}] [expr {$vbnr_y0-0.14}] [expr {$VBNR_M1X+0.18}] [expr {$vbnr_y0+0.14}]
 dict lappend LANEY VBNR $vbnr_y0
-rect m1 [expr {$vx-0.115}] [expr {$vbnr_y0-0.18}] [expr {$vx+0.115}] [tcl::mathfunc::max {*}$vbnr_taps]
+rect m1 [expr {$VBNR_M1X-0.115}] [expr {$vbnr_y0-0.18}] [expr {$VBNR_M1X+0.115}] [tcl::mathfunc::max {*}$vbnr_taps]
 
 # NS: the bar along the top edge and the strap down over the MNS rows
 set ybar [expr {$mns_top + 0.6}]
