@@ -611,13 +611,14 @@ proc ptap {x1 x2 y} {
 # -------------------------------------------------------------- lanes (metal3, x in um)
 # pads' lanes at 1.0 um pitch, the decoder's own at 0.8, the unit drains' above the decoder
 set SK_W 24.0
-set LANE [dict create T0 20.8 T1 19.8 T2 18.8 T3 17.8 VBNR 16.2 T4 15.2 T5 14.2 T6 13.2 VDD 12.2 \
-  H7 11.4 H6 10.6 H5 9.8 H4 9.0 H3 8.2 H2 7.4 H1 6.6 X2 5.8 X1 5.0 \
-  HD1 1.45 HD2 2.25 HD3 3.05 HD4 3.85 HD5 5.0 HD6 5.8 HD7 12.2 TD3 13.2 TD2 14.2 TD1 15.2 TD0 17.0 \
+set LANE [dict create T0 20.8 T1 19.8 T2 18.8 T3 17.8 VBNR 2.6 VDD 3.6 T4 7.8 T5 9.4 T6 13.4 \
+  X1 4.6 H1 7.0 H5 7.8 H2 11.0 H6 11.8 X2 12.6 H4 15.0 H3 15.8 H7 16.6 \
+  HD1 1.45 HD5 3.4 HD2 4.2 HD6 5.0 HD4 5.8 HD3 8.6 HD7 9.4 TD3 10.2 TD2 12.6 TD1 13.4 TD0 14.2 \
   NS 0.65]
 set VSSX 22.7; set VSSHW 1.0       ;# the VSS strap: 21.7 .. 23.7
 set NSX 1.4; set NSHW 1.0          ;# the NS strap over the MNS rows: 0.4 .. 2.4
 set VBNR_M1X 16.515                ;# VBNR's metal1 vertical: a finger centre of every trim and MNS row
+set TAPCL 0.25                      ;# a p-tap strip to the box of the device row beside it
 set LANEY {}
 
 # -------------------------------------------------------------- decoder (build/ugari_sink.spice)
@@ -709,11 +710,11 @@ proc drain_net {seg} { return [expr {[string index $seg 0] eq "H" ? "HD[string i
 set SW {
   DUMN  1.4  1 VSS VSS  VSS L
   HS1   3.36 2 NS  H1   HD1 R
-  HS2   3.36 2 NS  H2   HD2 R
-  HS3   3.36 2 NS  H3   HD3 R
-  HS4   3.36 2 NS  H4   HD4 R
   HS5   3.36 2 NS  H5   HD5 R
+  HS2   3.36 2 NS  H2   HD2 R
   HS6   3.36 2 NS  H6   HD6 R
+  HS4   3.36 2 NS  H4   HD4 R
+  HS3   3.36 2 NS  H3   HD3 R
   HS7   3.36 2 NS  H7   HD7 R
   TS3   3.36 1 NS  T3   TD3 R
   TS2   1.68 1 NS  T2   TD2 R
@@ -725,6 +726,7 @@ set SW {
 # -------------------------------------------------------------- draw ugari_sink
 # the rows' device cells first (each generator call loads its own cell)
 set TRC [rowcell 1.15 2.5 8 1 5]
+set TRGAPY 0.22; set TRTP 0.45     ;# trim rows: space between the rows' boxes, track pitch over a row
 set T0C [rowcell 1.15 2.5 3 1 1]
 set MNC [rowcell 10 1 18 1 12]
 foreach {nm w nf d g s side} $SW { devcell n $w 0.15 $nf $side 1 }
@@ -733,19 +735,56 @@ load ugari_sink
 box values 0 0 0 0
 proc place {cell x y} { box position [q $x]um [q $y]um; getcell $cell child 0 0 }
 
-# decoder, from y = 1.6 (room for the pads below)
-set y 1.6
-set DECY {}
-foreach sub {ugs_dec_a ugs_dec_b ugs_dec_c} {
-  lassign [dict get $DEC $sub bbox] bx1 by1 bx2 by2
-  set oy [expr {$y - $by1}]
-  place $sub 0 $oy
-  dict set DECY $sub $oy
-  dict for {net ys} [dict get $DEC $sub ty] {
-    if {$net eq "VSS" || [dict exists $LANE $net]} { foreach t $ys { dict lappend LANEY $net [expr {$t + $oy}] } }
+# decoder, from y = 1.0 (room for the pads below): row A as drawn, row B upside down on it (their
+# VDD tracks on one line, one n-well), row C as drawn on B (their VSS tracks on one line)
+proc place_flip {cell x y} { box position [q $x]um [q $y]um; getcell $cell child 0 0; upsidedown }
+# the n-well's box of a drawn cell (um)
+proc well_box {cell} {
+  set f [open $cell.mag]; set t [read $f]; close $f
+  set u 0.01; regexp {magscale (\d+) (\d+)} $t -> mn md; set u [expr {0.01 * $mn / $md}]
+  set sec ""; set b {1e9 1e9 -1e9 -1e9}
+  foreach line [split $t \n] {
+    if {[regexp {^<< (\S+) >>} $line -> sec]} continue
+    if {$sec eq "nwell" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a c d e]} {
+      set b [list [expr {min([lindex $b 0],$a*$u)}] [expr {min([lindex $b 1],$c*$u)}] [expr {max([lindex $b 2],$d*$u)}] [expr {max([lindex $b 3],$e*$u)}]]
+    }
   }
-  set y [expr {$oy + $by2 + 0.5}]
+  return $b
 }
+set y 1.0
+set yline {}
+foreach sub {ugs_dec_a ugs_dec_b ugs_dec_c} flip {0 1 0} {
+  lassign [dict get $DEC $sub bbox] bx1 by1 bx2 by2
+  set ty [dict get $DEC $sub ty]
+  set ypg [lindex [dict get $ty VDD] 0]; set yng [lindex [dict get $ty VSS] 0]
+  if {$sub eq "ugs_dec_a"} { set oy [expr {$y - $by1}] } \
+  elseif {$flip} { set oy [expr {$yline - $by1 - $by2 + $ypg}] } \
+  else { set oy [expr {$yline - $yng}] }
+  if {$flip} {
+    place_flip $sub 0 $oy
+    # a cell turned upside down within its box: y -> oy + by1 + by2 - y
+    set map [list $oy [expr {-1}] [expr {$by1 + $by2}]]
+    set yline [expr {$oy + $by1 + $by2 - $yng}]
+    set top [expr {$oy + $by2}]
+  } else {
+    place $sub 0 $oy
+    set map [list $oy 1 0]
+    set yline [expr {$oy + $ypg}]
+    set top [expr {$oy + $by2}]
+  }
+  lassign $map o sg k
+  dict for {net ys} $ty {
+    if {$net eq "VSS" || [dict exists $LANE $net]} { foreach t $ys { dict lappend LANEY $net [expr {$o + $sg * $t + $k}] } }
+  }
+  dict set DEC $sub wellmap [list $map [well_box $sub]]
+  set y $top
+}
+# one n-well over A's and B's shared VDD line
+lassign [dict get $DEC ugs_dec_a wellmap] mapa wa
+lassign [dict get $DEC ugs_dec_b wellmap] mapb wb
+set wtop_a [expr {[lindex $mapa 0] + [lindex $wa 3]}]
+set wbot_b [expr {[lindex $mapb 0] - [lindex $wb 3] + [lindex $mapb 2]}]
+rect nwell 0.0 [expr {$wtop_a - 0.2}] [expr {min([lindex $wa 2], [lindex $wb 2])}] [expr {$wbot_b + 0.2}]
 
 set SWGAP 0.27   ;# between the switch row's devices (diffusion spacing 0.27)
 set x 0.95; set swi {}; set top -1e9; set bot 1e9
@@ -758,7 +797,7 @@ foreach {nm w nf d g s side} $SW {
 }
 set ytap [expr {$y + 0.12}]
 ptap 0.3 [expr {$x - $SWGAP + 0.2}] $ytap
-set swy [expr {$ytap + 0.29 + 0.40 - $bot}]
+set swy [expr {$ytap + 0.29 + $TAPCL - $bot}]
 set terms [list [list VSS 0.585 [expr {$ytap + 0.085}] 0.23]]
 rect mcon 0.5 $ytap 0.67 [expr {$ytap+0.17}]
 rect m1 0.44 [expr {$ytap-0.06}] 0.73 [expr {$ytap+0.23}]
@@ -783,7 +822,7 @@ dict set lanes VSS [list $VSSX $VSSHW]
 set used [band_route $terms $slots $lanes]
 set nused [expr {[tcl::mathfunc::max {*}[dict values $used]] + 1}]
 puts "SWITCH ROW: $nused of $nsl track slots"
-set y [expr {max([lindex $slots [expr {$nused-1}]] + 0.13, $swy + $top) + 0.9}]
+set y [expr {max([lindex $slots [expr {$nused-1}]] + 0.13, $swy + $top) + 0.45}]
 
 # trim rows: 21 rows of 6 units (dummy, 3 pairs, dummy) and T0's row (dummy, T0, dummy) after row 10
 lassign [dict get $cells $TRC bbox] bx1 by1 bx2 by2
@@ -792,7 +831,7 @@ set rowh [expr {$by2 - $by1}]
 set trx [expr {$VBNR_M1X - [lindex [dict get $cells $TRC tap] 0]}]
 set vbnr_y0 [expr {$y + 0.1}]
 set vbnr_taps {}
-set y [expr {$y + 0.8}]
+set y [expr {$y + 0.5}]
 set trows {}
 for {set r 0} {$r <= 20} {incr r} { lappend trows $r; if {$r == 10} { lappend trows T0 } }
 set k 0
@@ -816,7 +855,7 @@ foreach r $trows {
     lappend terms [list $net [expr {$ox+($dx1+$dx2)/2}] [expr {$oy+($dy1+$dy2)/2}] [expr {$dx2-$dx1+0.06}]]
   }
   set yc [expr {$oy + ($by1+$by2)/2.0}]
-  set slots [list [expr {$yc-0.75}] [expr {$yc-0.25}] [expr {$yc+0.25}] [expr {$yc+0.75}]]
+  set slots [list [expr {$yc-1.5*$TRTP}] [expr {$yc-0.5*$TRTP}] [expr {$yc+0.5*$TRTP}] [expr {$yc+1.5*$TRTP}]]
   set lanes [dict create VSS [list $VSSX $VSSHW]]
   foreach net {TD0 TD1 TD2 TD3 HD1 HD2 HD3 HD4 HD5 HD6 HD7} { dict set lanes $net [list [dict get $LANE $net] 0] }
   band_route $terms $slots $lanes [dict create VSS 0]
@@ -826,13 +865,13 @@ foreach r $trows {
   # p-tap strip above every even row (between the rows of a pair), tied to the outer strip of
   # the row above by li
   set ytop [expr {$oy + $by2}]
-  if {$k % 4 == 1 && $k < 21} {
-    set yt [expr {$ytop + 0.40 + 0.12}]
+  if {$k % 6 == 2 && $k < 21} {
+    set yt [expr {$ytop + $TAPCL + 0.12}]
     ptap [expr {$trx + $bx1}] [expr {$trx + $bx2}] $yt
     set ptap_y $yt
-    set y [expr {$yt + 0.29 + 0.40}]
+    set y [expr {$yt + 0.29 + $TAPCL}]
   } else {
-    if {[info exists ptap_y] && $k % 4 == 2} {
+    if {[info exists ptap_y] && $k % 6 == 3} {
       # this row's outer strips down to the tap strip below it
       foreach col [list [lindex $sd 0] [lindex $sd end]] net [list [lindex $nets 0] [lindex $nets end]] {
         if {$net ne "VSS"} continue
@@ -841,7 +880,7 @@ foreach r $trows {
       }
       unset ptap_y
     }
-    set y [expr {$ytop + 0.36}]
+    set y [expr {$ytop + $TRGAPY}]
   }
   incr k
 }
@@ -851,18 +890,22 @@ foreach r $trows {
 lassign [dict get $cells $MNC bbox] bx1 by1 bx2 by2
 set sd [dict get $cells $MNC sd]
 set mnx [expr {$VBNR_M1X - [lindex [dict get $cells $MNC tap] 0]}]
-set y [expr {$y + 0.8}]
+set y [expr {$y + 0.2}]
 set nets {}
 for {set c 0} {$c <= 18} {incr c} { lappend nets [expr {$c % 2 == 0 && $c > 0 && $c < 18 ? "NS" : "VSS"}] }
 set ns_lo 1e9
 for {set r 0} {$r < 3} {incr r} {
-  set yt [expr {$y + 0.12}]
-  ptap [expr {$mnx + $bx1}] [expr {$mnx + $bx2}] $yt
-  set oy [expr {$yt + 0.29 + 0.40 - $by1}]
+  if {$r != 1} {
+    set yt [expr {$y + 0.12}]
+    ptap [expr {$mnx + $bx1}] [expr {$mnx + $bx2}] $yt
+    set oy [expr {$yt + 0.29 + $TAPCL - $by1}]
+  } else { set oy [expr {$y - $by1}] }
   place $MNC $mnx $oy
-  foreach col [list [lindex $sd 0] [lindex $sd end]] {
-    lassign $col dx1 dy1 dx2 dy2
-    rect li [expr {$mnx+$dx1}] $yt [expr {$mnx+$dx2}] [expr {$oy+$dy1}]
+  if {$r != 1} {
+    foreach col [list [lindex $sd 0] [lindex $sd end]] {
+      lassign $col dx1 dy1 dx2 dy2
+      rect li [expr {$mnx+$dx1}] $yt [expr {$mnx+$dx2}] [expr {$oy+$dy1}]
+    }
   }
   lassign [lindex $sd 0] dx1 dy1 dx2 dy2
   set yc [expr {$oy + ($dy1+$dy2)/2.0}]
@@ -875,12 +918,13 @@ for {set r 0} {$r < 3} {incr r} {
     band_route $terms [list [expr {$yc+$sv}] [expr {$yc+$sn}]] \
       [dict create NS [list $NSX $NSHW] VSS [list $VSSX $VSSHW]] [dict create VSS 0 NS 1] [dict create NS 0.8 VSS 0.8]
     set ns_lo [expr {min($ns_lo, $yc+$sn)}]
+    set vss_hi [expr {$yc+$sv}]
   }
   lassign [dict get $cells $MNC tap] tx tyy
   lappend vbnr_taps [expr {$oy + $tyy}]
-  set y [expr {$oy + $by2 + 0.40}]
+  set y [expr {$oy + $by2 + $TAPCL}]
 }
-set mns_top [expr {$y - 0.40}]
+set mns_top [expr {$y - $TAPCL}]
 
 # VBNR: metal3 lane from its pad to a via2 + via1 stack under the trim array, then one metal1
 # vertical over the finger centres of every trim and MNS row (an mcon on each row's bar)
@@ -892,8 +936,9 @@ dict lappend LANEY VBNR $vbnr_y0
 rect m1 [expr {$VBNR_M1X-0.115}] [expr {$vbnr_y0-0.18}] [expr {$VBNR_M1X+0.115}] [tcl::mathfunc::max {*}$vbnr_taps]
 
 # NS: the bar along the top edge and the strap down over the MNS rows
-set ybar [expr {$mns_top + 0.6}]
-rect m3 0.4 $ybar 23.6 [expr {$ybar + 1.2}]
+# the bar lies over the top MNS row, above its top VSS track and on its top NS track
+set ybar [expr {$vss_hi + 0.8}]
+rect m3 0.4 $ybar 23.6 [expr {$ybar + 1.4}]
 rect m3 [expr {$NSX-$NSHW}] [expr {$ns_lo - 0.5}] [expr {$NSX+$NSHW}] [expr {$ybar + 0.1}]
 
 # pads: the pin stack (pin_at) with more via3 where the current needs them
@@ -905,15 +950,15 @@ foreach net {VBNR T0 T1 T2 T3 T4 T5 T6 VDD} {
   dict lappend LANEY $net $PADY
   dict set PADS $net [list $x $PADY]
 }
-# VSS: nine via3 (3 x 3 at 0.55 um) on the strap's foot
-set vy [expr {$PADY + 0.55}]
-pin_at $VSSX $vy
-foreach dx {-0.55 0 0.55} { foreach dy {-0.55 0 0.55} { via3_at [expr {$VSSX+$dx}] [expr {$vy+$dy}] } }
-rect m4 [expr {$VSSX-0.72}] [expr {$vy-0.72}] [expr {$VSSX+0.72}] [expr {$vy+0.72}]
+# VSS: eight via3 (4 x 2 at 0.55 um) on the strap's foot
+set vy [expr {$PADY + 0.275}]
+pin_at $VSSX $PADY
+foreach dx {-0.79 -0.265 0.265 0.79} { foreach dy {-0.275 0.275} { via3_at [expr {$VSSX+$dx}] [expr {$vy+$dy}] } }
+rect m4 [expr {$VSSX-0.96}] [expr {$PADY-0.36}] [expr {$VSSX+0.96}] [expr {$vy+0.445}]
 dict set PADS VSS [list $VSSX $vy]
-rect m3 [expr {$VSSX-$VSSHW}] [expr {$PADY-0.2}] [expr {$VSSX+$VSSHW}] [expr {$mns_top - 0.1}]
+rect m3 [expr {$VSSX-$VSSHW}] [expr {$PADY-0.2}] [expr {$VSSX+$VSSHW}] [expr {$vss_hi + 0.45}]
 # NS: three pads on the bar, three via3 each
-set nsy [expr {$ybar + 0.6}]
+set nsy [expr {$ybar + 0.7}]
 set NSPADS {}
 foreach x {4.0 12.0 20.0} {
   pin_at $x $nsy
