@@ -726,7 +726,7 @@ set SW {
 # -------------------------------------------------------------- draw ugari_sink
 # the rows' device cells first (each generator call loads its own cell)
 set TRC [rowcell 1.15 2.5 8 1 5]
-set TRGAPY 0.22; set TRTP 0.45     ;# trim rows: space between the rows' boxes, track pitch over a row
+set TRGAPY 0.21; set TRTP 0.45     ;# trim rows: space between the rows' boxes, track pitch over a row
 set T0C [rowcell 1.15 2.5 3 1 1]
 set MNC [rowcell 10 1 18 1 12]
 foreach {nm w nf d g s side} $SW { devcell n $w 0.15 $nf $side 1 }
@@ -751,7 +751,7 @@ proc well_box {cell} {
   }
   return $b
 }
-set y 1.0
+set y 0.9
 set yline {}
 foreach sub {ugs_dec_a ugs_dec_b ugs_dec_c} flip {0 1 0} {
   lassign [dict get $DEC $sub bbox] bx1 by1 bx2 by2
@@ -822,7 +822,7 @@ dict set lanes VSS [list $VSSX $VSSHW]
 set used [band_route $terms $slots $lanes]
 set nused [expr {[tcl::mathfunc::max {*}[dict values $used]] + 1}]
 puts "SWITCH ROW: $nused of $nsl track slots"
-set y [expr {max([lindex $slots [expr {$nused-1}]] + 0.13, $swy + $top) + 0.45}]
+set y [expr {max([lindex $slots [expr {$nused-1}]] + 0.13, $swy + $top) + 0.3}]
 
 # trim rows: 21 rows of 6 units (dummy, 3 pairs, dummy) and T0's row (dummy, T0, dummy) after row 10
 lassign [dict get $cells $TRC bbox] bx1 by1 bx2 by2
@@ -831,7 +831,7 @@ set rowh [expr {$by2 - $by1}]
 set trx [expr {$VBNR_M1X - [lindex [dict get $cells $TRC tap] 0]}]
 set vbnr_y0 [expr {$y + 0.1}]
 set vbnr_taps {}
-set y [expr {$y + 0.5}]
+set y [expr {$y + 0.4}]
 set trows {}
 for {set r 0} {$r <= 20} {incr r} { lappend trows $r; if {$r == 10} { lappend trows T0 } }
 set k 0
@@ -895,13 +895,13 @@ set nets {}
 for {set c 0} {$c <= 18} {incr c} { lappend nets [expr {$c % 2 == 0 && $c > 0 && $c < 18 ? "NS" : "VSS"}] }
 set ns_lo 1e9
 for {set r 0} {$r < 3} {incr r} {
-  if {$r != 1} {
+  if {$r == 2} {
     set yt [expr {$y + 0.12}]
     ptap [expr {$mnx + $bx1}] [expr {$mnx + $bx2}] $yt
     set oy [expr {$yt + 0.29 + $TAPCL - $by1}]
   } else { set oy [expr {$y - $by1}] }
   place $MNC $mnx $oy
-  if {$r != 1} {
+  if {$r == 2} {
     foreach col [list [lindex $sd 0] [lindex $sd end]] {
       lassign $col dx1 dy1 dx2 dy2
       rect li [expr {$mnx+$dx1}] $yt [expr {$mnx+$dx2}] [expr {$oy+$dy1}]
