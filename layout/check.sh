@@ -1,16 +1,19 @@
 #!/bin/sh
-# Checks of the drawn cells of the rings, the sink-fed delay stage (ugari_delay) and the injection
-# switch (ugari_injsw); every output goes to build/layout/. Run from anywhere, after `make netlists`:
+# Checks of the drawn cells of the rings, the sink-fed delay stage (ugari_delay), the injection
+# switch (ugari_injsw) and the current sink (ugari_sink); every output goes to build/layout/. Run
+# from anywhere, after `make netlists`:
 #   sh layout/check.sh
-# 1 draw both cells (layout/ugari_rings.tcl); for each cell 2 Magic DRC drc(full) and extraction
+# 1 draw the cells (layout/ugari_rings.tcl); for each cell 2 Magic DRC drc(full) and extraction
 # (no resistance): for LVS the cell as drawn, for the capacitances a flattened copy with every
 # coupling kept (cthresh 0), 3 netgen LVS against build/CELL.spice (the stage's without its
 # estimated wire loads CWP/CWN/CPN), 4 the kit's KLayout DRC deck (feol, beol, offgrid) on the GDS;
 # 5 the stage's tap capacitances (layout/tapcap.py), 6 the switch's off-state terminal capacitances:
 # one ngspice AC run of its flat extraction (devices with their extracted junctions, and the wire
 # capacitors) at 800 MHz, tt models, 1.8 V, P and N at 0.8 V, PULSE at VSS, read with the wire
-# capacitors by layout/tapcap.py --switch, which adds them to the stage's taps. One summary line
-# per check at the end; exit status non-zero unless every DRC count is 0, both LVS runs match
+# capacitors by layout/tapcap.py --switch, which adds them to the stage's taps; 7 the sink's NS wire
+# capacitance (layout/sinkcap.py on its flat extraction). netgen keeps shorted dummies (drain, gate
+# and source on one net) as devices: they are dropped before the comparison. One summary line per
+# check at the end; exit status non-zero unless every DRC count is 0, every LVS run matches
 # uniquely and the capacitances were read.
 set -u
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
@@ -22,7 +25,7 @@ for cell in $CELLS; do
   rm -f $cell.mag $cell.gds $cell.magic_drc.txt $cell.lvs.spice $cell.cext.spice $cell.lvs_report.txt \
     $cell.klayout_drc.lyrdb
 done
-rm -f draw.log tap_caps.txt switch_caps.txt ugari_injsw.ac.log
+rm -f draw.log tap_caps.txt switch_caps.txt ugari_injsw.ac.log sink_caps.txt
 RC=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC="nice -n 19 magic -dnull -noconsole -rcfile $RC"
 PY=${PYTHON:-python3}
@@ -65,7 +68,9 @@ TCL
   $MAGIC $cell.check.tcl > $cell.check.log 2>&1
   NDRC=$(awk '/^MAGIC_DRC_COUNT/ {print $2}' $cell.check.log)
   # 3 LVS against the xschem netlist without the estimated wire loads (the drawn wires replace
-  # them). netgen keeps shorted dummies (every terminal on one net) as devices: they are dropped first.
+  # them). netgen keeps shorted dummies (drain, gate and source on one net: the stage's and the
+  # switch's on their rail, the sink's dummy fingers on their outer strip's net) as devices: they
+  # are dropped first.
   grep -v -E '^C(WP|WN|PN) ' "$ROOT/build/$cell.spice" > $cell.ref.spice
   if [ -s $cell.lvs.spice ]; then
     awk '!($1 ~ /^X/ && $2 == $3 && $3 == $4)' $cell.lvs.spice > $cell.lvs.nodummy.spice
@@ -136,9 +141,15 @@ $PY "$ROOT/layout/tapcap.py" --switch ugari_injsw.cext.spice ugari_injsw.ac.log 
 SWRC=$?
 cat switch_caps.txt switchcap.err
 
+# 7 the sink's NS node: its wire capacitance from the flat extraction
+$PY "$ROOT/layout/sinkcap.py" ugari_sink.cext.spice > sink_caps.txt 2> sinkcap.err
+SKRC=$?
+cat sink_caps.txt sinkcap.err
+
 echo "$SUMMARY" | sed '/^$/d'
 echo "SUMMARY ugari_delay tap capacitance: $(grep '^effective' tap_caps.txt || echo missing)"
 grep '^stage 3' switch_caps.txt | sed 's/^/SUMMARY ugari_injsw on /' | grep . || echo "SUMMARY ugari_injsw on stage 3: missing"
+echo "SUMMARY ugari_sink NS wire capacitance: $(tr '\n' ' ' < sink_caps.txt | grep . || echo missing)"
 
-[ "$FAIL" = 0 ] && [ "$CAPRC" = 0 ] && [ "$SWRC" = 0 ] || {
+[ "$FAIL" = 0 ] && [ "$CAPRC" = 0 ] && [ "$SWRC" = 0 ] && [ "$SKRC" = 0 ] || {
   echo "layout: error: a check failed or did not run (see the SUMMARY lines above)" >&2; exit 1; }

@@ -1,9 +1,10 @@
 """Pictures of the drawn cells of the rings (KLayout's Python module, the kit's layer colours).
 
-Reads build/layout/ugari_delay.gds and build/layout/ugari_injsw.gds (written by
-layout/ugari_rings.tcl) and writes docs/img/ugari_delay_layout.png and
-docs/img/ugari_injsw_layout.png (or into the folder given as the first argument), each at the same
-scale, so that the two can be set side by side. Run with the Python that has the klayout module:
+Reads build/layout/ugari_delay.gds, ugari_injsw.gds and ugari_sink.gds (written by
+layout/ugari_rings.tcl) and writes docs/img/ugari_delay_layout.png, ugari_injsw_layout.png and
+ugari_sink_layout.png (or into the folder given as the first argument): the stage and the switch at
+the same scale, so that the two can be set side by side, the sink (about 24 x 120 um) at a seventh
+of it. Run with the Python that has the klayout module:
     $PYTHON_EXE layout/render.py
 """
 import os
@@ -13,8 +14,10 @@ import klayout.lay as lay
 root = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 outdir = sys.argv[1] if len(sys.argv) > 1 else os.path.join(root, "docs", "img")
 lyp = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
-PX_PER_UM = 70.0   # the stage (about 20 x 13 um) at 1400 pixels wide: every track and contact visible
-for cell in ("ugari_delay", "ugari_injsw"):
+# the stage (about 20 x 13 um) at 1400 pixels wide: every track and contact visible; the sink at
+# 10 pixels a um (240 x 1200 pixels): its rows, tracks and lanes
+PX_PER_UM = {"ugari_delay": 70.0, "ugari_injsw": 70.0, "ugari_sink": 10.0}
+for cell in ("ugari_delay", "ugari_injsw", "ugari_sink"):
     gds = os.path.join(root, "build", "layout", cell + ".gds")
     if not os.path.exists(gds):
         sys.exit("render: no GDS at %s (run layout/check.sh first)" % gds)
@@ -25,8 +28,8 @@ for cell in ("ugari_delay", "ugari_injsw"):
     view.max_hier()
     # the cell's bounding box with a 0.5 um margin, at PX_PER_UM
     box = view.cellview(0).layout().top_cell().dbbox().enlarged(0.5, 0.5)
-    w = int(round(box.width() * PX_PER_UM))
-    h = int(round(box.height() * PX_PER_UM))
+    w = int(round(box.width() * PX_PER_UM[cell]))
+    h = int(round(box.height() * PX_PER_UM[cell]))
     png = os.path.join(outdir, cell + "_layout.png")
     view.save_image_with_options(png, w, h, 0, 0, 0, box, False)
     print("wrote", png, os.path.getsize(png), "bytes")

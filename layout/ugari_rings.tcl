@@ -829,6 +829,7 @@ lassign [dict get $cells $TRC bbox] bx1 by1 bx2 by2
 set rowh [expr {$by2 - $by1}]
 # the trim row's finger 5 centre on the VBNR lane
 set trx [expr {$VBNR_M1X - [lindex [dict get $cells $TRC tap] 0]}]
+set T0X [expr {$trx + ([lindex [dict get $cells $TRC bbox] 0] + [lindex [dict get $cells $TRC bbox] 2]) / 2.0 - 0.43}]
 set vbnr_y0 [expr {$y + 0.1}]
 set vbnr_taps {}
 set y [expr {$y + 0.4}]
@@ -840,7 +841,9 @@ foreach r $trows {
   lassign [dict get $cells $cell bbox] bx1 by1 bx2 by2
   set sd [dict get $cells $cell sd]
   # T0's row: its finger 1 centre on the lane as well
-  set ox [expr {$r eq "T0" ? $VBNR_M1X - [lindex [dict get $cells $T0C tap] 0] : $trx}]
+  # T0's row: its unit 0.43 um left of the array's centre line (its outer strip clear of VBNR's
+  # metal1 vertical), its gate tap joined to that vertical by metal1 along the bar
+  set ox [expr {$r eq "T0" ? $T0X - [lindex [dict get $cells $T0C tap] 0] : $trx}]
   set oy [expr {$y - $by1}]
   place $cell $ox $oy
   set nets {}
@@ -862,16 +865,17 @@ foreach r $trows {
   # VBNR: an mcon on the bar (in the cell) and the metal1 vertical through every row
   lassign [dict get $cells $cell tap] tx tyy
   lappend vbnr_taps [expr {$oy + $tyy}]
+  if {$r eq "T0"} { rect m1 [expr {$ox + $tx}] [expr {$oy + $tyy - 0.115}] [expr {$VBNR_M1X + 0.115}] [expr {$oy + $tyy + 0.115}] }
   # p-tap strip above every even row (between the rows of a pair), tied to the outer strip of
   # the row above by li
   set ytop [expr {$oy + $by2}]
-  if {$k % 6 == 2 && $k < 21} {
+  if {$k in {2 7 13 18}} {
     set yt [expr {$ytop + $TAPCL + 0.12}]
     ptap [expr {$trx + $bx1}] [expr {$trx + $bx2}] $yt
     set ptap_y $yt
     set y [expr {$yt + 0.29 + $TAPCL}]
   } else {
-    if {[info exists ptap_y] && $k % 6 == 3} {
+    if {[info exists ptap_y] && $k in {3 8 14 19}} {
       # this row's outer strips down to the tap strip below it
       foreach col [list [lindex $sd 0] [lindex $sd end]] net [list [lindex $nets 0] [lindex $nets end]] {
         if {$net ne "VSS"} continue
