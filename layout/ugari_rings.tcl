@@ -1,13 +1,14 @@
 # ugari_rings.tcl: layout of the Ugari rings on SKY130 (sky130A), Magic batch script.
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ugari_rings.tcl
-# Writes build/layout/ugari_delay.mag, .gds and ugari_injsw.mag, .gds (and one .mag per generated
-# device).
+# Writes build/layout/ugari_delay.mag, .gds, ugari_injsw.mag, .gds and ugari_sink.mag, .gds (and
+# one .mag per generated device and per decoder row of the sink).
 #
-# This script draws the sink-fed delay stage, ugari_delay (cells/ugari_delay.sch), and the
-# injection switch, ugari_injsw (cells/ugari_injsw.sch), each alone, with the same procedures, so
-# that the load each puts on the ring's taps is measured before the block (four stages a ring,
-# ugari_sink with its trim and decoder, two rings) is drawn. The stage's plan follows; the
-# switch's is given with its device list.
+# This script draws the sink-fed delay stage, ugari_delay (cells/ugari_delay.sch), the injection
+# switch, ugari_injsw (cells/ugari_injsw.sch), and the ring's current sink with its trim and
+# decoder, ugari_sink (cells/ugari_sink.sch), each alone, with the same procedures, so that the
+# load each puts on the ring is measured before the block (four stages a ring, two rings) is
+# drawn. The stage's plan follows; the switch's is given with its device list, the sink's in its
+# own section, which sets SINK_PIN(NET) (pad centres, um) and SINK_SIZE {w h} for the block.
 #
 # Devices come from the kit's generators (sky130::sky130_fd_pr__{pfet_01v8,nfet_01v8_lvt}_draw, no
 # guard rings), each device one multi-finger instance with the schematic's W, L and nf, so that
@@ -464,45 +465,54 @@ foreach {cell pdevs ndevs pins ports outer extra near} [list \
 # 0.42/0.15, PMOS 0.84/0.15), from build/ugari_sink.spice.
 #
 # Sink plan (y grows upwards; the cell is 24 um wide at most and sits under a column of stages):
-#   top edge      : metal3 NS bar with three NS pads (metal4, two via3 a side each)
-#   MNS           : four rows of one 14-finger device W 10 / L 1 (12 fingers of MNS, a dummy finger
-#                   at each end: 48 x 10 = 480 um), p-tap strips between the rows; over each row
-#                   three NS and three VSS metal2 tracks 0.8 um wide, alternating
+#   top edge      : metal3 NS bar over the top MNS row with three NS pads (metal4, three via3 each)
+#   MNS           : three rows of one 18-finger device W 10 / L 1 (16 fingers of MNS, a dummy
+#                   finger at each end: 48 x 10 = 480 um), a p-tap strip under the top row; over
+#                   each row three NS and three VSS metal2 tracks 0.8 um wide, alternating
 #   trim array    : 22 rows of one device W 1.15 / L 2.5 (unit fingers and a dummy finger at each
-#                   end); 21 rows of 6 units (three drain columns, each shared by two units of one
-#                   bit or segment) and one row with T0's single unit; p-tap strips between pairs
-#   switch row    : the switches, one multi-finger device per bit or segment (TS0 0.42 nf 1, TS1
-#                   0.84 nf 1, TS2 0.84 x 2, TS3 1.68 x 2, HS1..HS7 3.36 x 2: the schematic's
-#                   0.42 a unit in total), shorted dummies 1.4/0.15 at the ends
-#   decoder       : three rows of PMOS over NMOS drawn by draw_cell (X1 X2 H4 | H1 H2 H3 | H5 H6
-#                   H7, top), each row with shorted dummies of its own sizes at its ends
-#   bottom edge   : pads of VBNR, T0..T6, VDD and VSS (metal4 on the bottom end of each lane)
+#                   end): 21 rows of 6 units (three drain columns, each shared by two units of one
+#                   bit or segment) and, next to the centre row, one row with T0's single unit;
+#                   p-tap strips after rows 3, 8, 14 and 19 of the 22 (symmetric about the centre)
+#   switch row    : the switches, one device per bit or segment (HS1..HS7 3.36 x 2 fingers, TS3
+#                   3.36, TS2 1.68, TS1 0.84, TS0 0.42: the schematic's 0.42 a unit in total; in
+#                   the order of their gate lanes HS1 HS5 HS2 HS6 HS4 HS3 HS7 TS3 TS2 TS1 TS0),
+#                   shorted dummies 1.4/0.15 at the ends, a p-tap strip under the row
+#   decoder       : three rows of PMOS over NMOS drawn by draw_cell, each with shorted dummies of
+#                   its own sizes at its ends: A (X1 X2 H4) as drawn, B (H1 H2 H3) upside down on A
+#                   (one VDD track and one n-well for both), C (H5 H6 H7) as drawn on B (one VSS
+#                   track for both)
+#   bottom edge   : pads of VBNR, VDD, T4, T5, T6, T3, T2, T1, T0 and VSS (metal4 on the bottom end
+#                   of each lane, centres 1.0 um apart or more)
 # Wiring: metal1 within the rows (each S/D column or gate tap reaches its track by one metal1
 # vertical and a via1), metal2 horizontal tracks over the rows, metal3 vertical lanes at fixed x
-# joining the rows' tracks (a via2 where a track meets its lane), metal4 only at the pads.
+# joining the rows' tracks (a via2 where a track meets its lane), metal4 only at the pads. The
+# lanes' x are chosen so that each lies near the devices it serves (LANE below), and the decoder's
+# joins keep MINX from the lanes that pass over its rows (DC_AVOID; a lane net's join is its lane).
 # VSS is one metal3 strap 2.0 um wide at the right edge from its pad to the top MNS row: every
 # source of MNS, of the trim units and of the decoder's NMOS (and every p-tap) reaches it by its
 # row's VSS track, so the sink's ground is the one strap to its pad (the Kelvin ground of MNR and
 # both sinks is joined at that pad). NS is a metal3 strap 2.0 um wide over the MNS rows (from the
 # NS bar) that goes on, 0.5 um wide, to the switch row (the trim current only). VBNR is one metal1
 # vertical over a finger centre of every MNS and trim row (an mcon on each row's gate bar), fed
-# by its metal3 lane from the pad.
+# by its metal3 lane from the pad through a via1 + via2 and a metal2 jog under the trim array.
 # Current: MNS carries up to 3 mA. The kit's technology LEF (sky130_fd_sc_hd, nominal) gives
 # 2.8 mA/um for metal1 and metal2 and 6.8 mA/um for metal3 (average, Tj 90 C), 0.29 mA a via1,
 # 0.48 mA a via2 or via3: the NS and VSS straps (2.0 um of metal3) carry 13.6 mA at that density,
-# 4.5 times 3 mA; each MNS row (0.75 mA) has three 0.8 um NS and three 0.8 um VSS tracks
-# (6.7 mA each way), a via1 on every column at every track of its net (a drain column carries
-# 1/6 of a row's current, 0.125 mA, over three via1) and four via2 at each track's strap; the NS
-# and VSS pads carry 3 mA over six and eight via3.
+# 4.5 times 3 mA; each MNS row (1 mA) has three 0.8 um NS and three 0.8 um VSS tracks (6.7 mA each
+# way), a via1 on every column at every track of its net (a drain column carries 1/8 of a row's
+# current, 0.125 mA, over three via1) and six via2 at each track's strap (18 a row and net); the
+# NS pads carry 3 mA over nine via3, the VSS pad over eight or more.
 # Matching: every trim unit is one finger 1.15/2.5 of a row of identical fingers, with a dummy
 # finger (same L, gate and diffusion tied to its outer strip) at each end of every row; MNS's rows
 # likewise. The 63 unit pairs (a drain column and its two fingers) lie on 21 rows x 3 columns in
 # point-symmetric couples: the pair at (row r, column c) has its partner of the same bit or
-# segment at (20 - r, 2 - c), so that a linear gradient in x or y moves every bit's and segment's
-# current alike (each centroid at the array's centre). The lower half's 30 pairs are dealt round
+# segment at (20 - r, 2 - c), and the rows' pitch, tap strips included, is symmetric about the
+# centre, so that a linear gradient in x or y moves every bit's and segment's current alike
+# (every couple's centroid at the array's centre). The lower half's 30 pairs are dealt round
 # robin over the segments (H1..H7, T3, H1..H7, T3, H1..H7, H1..H7), so each segment's pairs
-# spread over the rows; T2 takes the centre row's outer couple and T1 its centre pair; T0's unit
-# is the one finger of a short row next to the centre row (0.5 row pitch from the centre).
+# spread over the rows; T2 takes the centre row's outer couple and T1 its centre pair (half a row
+# pitch below the array's centre); T0's unit is the one unit finger of the row above the centre
+# row (half a row pitch above the centre, 0.43 um left of the centre line).
 
 # -------------------------------------------------------------- devices
 # a row of one generated multi-finger NMOS: gate contacts on the top end, full S/D contact
@@ -609,7 +619,10 @@ proc ptap {x1 x2 y} {
 }
 
 # -------------------------------------------------------------- lanes (metal3, x in um)
-# pads' lanes at 1.0 um pitch, the decoder's own at 0.8, the unit drains' above the decoder
+# lanes: the pads' 1.0 um apart or more, the others 0.8 (MINX); the decoder's where its rows use
+# them (inputs T4..T6, X1, X2 and outputs H1..H7, with free x beside them for its own joins), the
+# unit drains' (TD, HD) above the decoder near their switches; x of lanes whose spans do not meet
+# may repeat or lie closer (T4 and H5, T5 and HD7, X2 and TD2, T6 and TD1; VDD and HD5, X1 and HD2)
 set SK_W 24.0
 set LANE [dict create T0 20.8 T1 19.8 T2 18.8 T3 17.8 VBNR 2.6 VDD 3.6 T4 7.8 T5 9.4 T6 13.4 \
   X1 4.6 H1 7.0 H5 7.8 H2 11.0 H6 11.8 X2 12.6 H4 15.0 H3 15.8 H7 16.6 \
@@ -735,7 +748,7 @@ load ugari_sink
 box values 0 0 0 0
 proc place {cell x y} { box position [q $x]um [q $y]um; getcell $cell child 0 0 }
 
-# decoder, from y = 1.0 (room for the pads below): row A as drawn, row B upside down on it (their
+# decoder, from y = 0.9 (room for the pads below): row A as drawn, row B upside down on it (their
 # VDD tracks on one line, one n-well), row C as drawn on B (their VSS tracks on one line)
 proc place_flip {cell x y} { box position [q $x]um [q $y]um; getcell $cell child 0 0; upsidedown }
 # the n-well's box of a drawn cell (um)
@@ -827,7 +840,7 @@ set y [expr {max([lindex $slots [expr {$nused-1}]] + 0.13, $swy + $top) + 0.3}]
 # trim rows: 21 rows of 6 units (dummy, 3 pairs, dummy) and T0's row (dummy, T0, dummy) after row 10
 lassign [dict get $cells $TRC bbox] bx1 by1 bx2 by2
 set rowh [expr {$by2 - $by1}]
-# the trim row's finger 5 centre on the VBNR lane
+# the trim row's finger 5 centre on VBNR's metal1 vertical
 set trx [expr {$VBNR_M1X - [lindex [dict get $cells $TRC tap] 0]}]
 set T0X [expr {$trx + ([lindex [dict get $cells $TRC bbox] 0] + [lindex [dict get $cells $TRC bbox] 2]) / 2.0 - 0.43}]
 set vbnr_y0 [expr {$y + 0.1}]
@@ -840,7 +853,6 @@ foreach r $trows {
   set cell [expr {$r eq "T0" ? $T0C : $TRC}]
   lassign [dict get $cells $cell bbox] bx1 by1 bx2 by2
   set sd [dict get $cells $cell sd]
-  # T0's row: its finger 1 centre on the lane as well
   # T0's row: its unit 0.43 um left of the array's centre line (its outer strip clear of VBNR's
   # metal1 vertical), its gate tap joined to that vertical by metal1 along the bar
   set ox [expr {$r eq "T0" ? $T0X - [lindex [dict get $cells $T0C tap] 0] : $trx}]
@@ -866,8 +878,8 @@ foreach r $trows {
   lassign [dict get $cells $cell tap] tx tyy
   lappend vbnr_taps [expr {$oy + $tyy}]
   if {$r eq "T0"} { rect m1 [expr {$ox + $tx}] [expr {$oy + $tyy - 0.115}] [expr {$VBNR_M1X + 0.115}] [expr {$oy + $tyy + 0.115}] }
-  # p-tap strip above every even row (between the rows of a pair), tied to the outer strip of
-  # the row above by li
+  # p-tap strips after rows 2, 7, 13 and 18 (from 0), tied by li to the outer VSS strips of the
+  # row above them
   set ytop [expr {$oy + $by2}]
   if {$k in {2 7 13 18}} {
     set yt [expr {$ytop + $TAPCL + 0.12}]
@@ -889,8 +901,9 @@ foreach r $trows {
   incr k
 }
 
-# MNS: four rows of 14 fingers (a dummy at each end), finger 10's centre on the VBNR lane; a p-tap
-# strip under each row, tied by li to the row's outer strips
+# MNS: three rows of 18 fingers (a dummy at each end), finger 12's centre on VBNR's metal1
+# vertical; a p-tap strip under the top row, tied by li to its outer strips (the trim's top strip
+# is the bottom rows' tap: Magic's LU.2, 15 um)
 lassign [dict get $cells $MNC bbox] bx1 by1 bx2 by2
 set sd [dict get $cells $MNC sd]
 set mnx [expr {$VBNR_M1X - [lindex [dict get $cells $MNC tap] 0]}]
