@@ -1,4 +1,4 @@
-# Layout of the Ugari rings: the sink-fed delay stage and the injection switch, drawn alone
+# Layout of the Ugari rings: the sink-fed delay stage, the injection switch and the current sink, drawn alone
 
 The rings' layout is built one cell at a time. What is drawn now, each cell alone, is the delay
 stage of the sink-fed rings, `ugari_delay` (cells/ugari_delay.sch: two inverters MP1/MN1 and
@@ -6,12 +6,13 @@ MP2/MN2, the cross-coupled pair MP3/MN3, MP4/MN4, the diode loads MP5/MN5, MP6/M
 on VDD, NMOS sources on the ring's sink node NS), and the injection switch, `ugari_injsw`
 (cells/ugari_injsw.sch: the transmission gate MNSW 4/0.15 and MPSW 8/0.15, nf 2, between P and N,
 and the inverter MPI 1/0.15, MNI 0.5/0.15 that makes PULSEB), so that the load each puts on the
-ring's taps is read before the block is drawn. `ugari_sink` (the saturated sink, the 7-bit
-segmented trim and its decoder) and the block of two rings are not drawn; spice/ugari_rings.spice
-has no layout.
+ring's taps is read before the block is drawn, and the current sink, `ugari_sink`
+(cells/ugari_sink.sch: the saturated MNS, the 7-bit segmented trim with its switches and the
+static CMOS decoder), to the interface the block is drawn against. The block of two rings is not
+drawn; spice/ugari_rings.spice has no layout.
 
-One Magic Tcl script, `layout/ugari_rings.tcl`, draws both cells on SKY130 (sky130A) with the
-same procedures; the stage:
+One Magic Tcl script, `layout/ugari_rings.tcl`, draws the three cells on SKY130 (sky130A) with
+the same procedures; the stage:
 
 - **Devices.** The schematic's 12 devices with its W, L and nf, each one multi-finger instance
   of the kit's generators (`sky130::sky130_fd_pr__pfet_01v8_draw`,
@@ -58,27 +59,86 @@ kit generators; its NMOS are the standard nfet_01v8 of the schematic):
   channel of the stage's OUTP and OUTN pins), N's at the left end of the middle channel under the
   PMOS row.
 
+The sink, from the device lines of build/ugari_sink.spice (75 devices; the kit's nfet_01v8 and
+pfet_01v8 generators; its plan comment in the script's sink section):
+
+- **MNS** (24 x 20/1 nf 4, 480/1 in all): three rows of one 18-finger device W 10 / L 1, 16
+  fingers of MNS and a dummy finger at each end (same L, gate and diffusion tied to its outer
+  strip by li): 48 x 10 um = 480 um. Over each row three NS and three VSS metal2 tracks 0.8 um
+  wide, alternating, a via1 on every S/D column at every track of its net.
+- **Trim units** (127 x 1.15/2.5): 22 rows of one device W 1.15 / L 2.5 with a dummy finger at
+  each end. 21 rows hold 6 units each as three drain columns, each shared by two units of one bit
+  or segment (a pair); the 22nd, next to the centre row, holds T0's single unit. The 63 pairs lie
+  in point-symmetric couples, (row r, column c) and (20 - r, 2 - c) of one bit or segment, and the
+  rows' pitch (tap strips included) is symmetric about the array's centre, so that a linear
+  gradient in x or y moves every bit's and segment's current alike; the lower half's 30 pairs are
+  dealt round robin over H1..H7 and T3, so each segment's pairs spread over the rows; T2's couple
+  and T1's pair take the centre row, T0 the row above it (half a row pitch from the centre,
+  0.43 um left of its centre line). Four tracks over each row: VSS and its drain nets.
+- **Switches** (0.42/0.15 a unit): one device a bit or segment with the schematic's width
+  (HS1..HS7 3.36 x 2 fingers = 6.72 um, TS3 3.36, TS2 1.68, TS1 0.84, TS0 0.42), drains on NS,
+  in one row in the order of their gate lanes, shorted dummies 1.4/0.15 at the ends.
+- **Decoder** (26 PMOS 0.84/0.15, 26 NMOS 0.42/0.15): three rows of PMOS over NMOS drawn by the
+  stage's own `draw_cell` (X1 X2 H4; H1 H2 H3; H5 H6 H7, each with shorted dummies of its own
+  sizes), the middle one upside down, so that it shares its VDD track and n-well with the row
+  below and its VSS track with the row above.
+- **Wiring.** Metal1 within the rows, metal2 tracks over them, metal3 vertical lanes at fixed x
+  joining the rows' tracks (a via2 where a track meets its lane), each lane beside the devices it
+  serves; the decoder's own joins keep 0.8 um from the lanes over its rows. VSS is one metal3
+  strap 2.0 um wide at the right edge, from its pad to the top MNS row: every source of MNS, of
+  the trim units and of the decoder's NMOS, and every p-tap, reaches it by its row's VSS track, so
+  the sink's ground reaches its pad on that one strap (the block joins MNR's and both sinks'
+  grounds there: Known here, Rings, loops and noise). NS is a metal3 strap 2.0 um wide over the
+  MNS rows, from the NS bar along the top edge, and 0.5 um wide on to the switch row (the trim's
+  current only). VBNR is one metal1 vertical over a finger centre of every MNS and trim row (an
+  mcon on each row's gate bar), fed by its lane from the pad.
+- **Current.** MNS carries up to 3 mA. The kit's technology LEF (sky130_fd_sc_hd, nominal) gives
+  2.8 mA/um for metal1 and metal2 and 6.8 mA/um for metal3 (average, Tj 90 C), 0.29 mA a via1
+  and 0.48 mA a via2 or via3. The NS and VSS straps (2.0 um of metal3) carry 13.6 mA at that
+  density, 4.5 times 3 mA; each MNS row (1 mA) has 2.4 um of metal2 for NS and for VSS (6.7 mA),
+  a drain column 0.125 mA over three via1, eighteen via2 for each net at the straps; the three NS
+  pads have nine via3 (4.3 mA), the VSS pad eight or more (3.8 mA).
+- **Interface** (the block is drawn against it): cell `ugari_sink`, its box's lower-left corner at
+  (0, 0), 23.88 x 119.85 um; every port a metal4 pad (the script's `pin_at`) labelled on metal4;
+  no metal4 or metal5 elsewhere. After drawing, the script sets `SINK_PIN(NET)` to each pad's
+  centre {x y} in the cell's um (NS: its three pads, {x1 y1 x2 y2 x3 y3}) and `SINK_SIZE` to
+  {w h}, and prints `SIZE ugari_sink: ...` to the draw log:
+
+  | port | pad centre (um) | edge |
+  |---|---|---|
+  | NS | (4.0, 118.31), (12.0, 118.31), (20.0, 118.31); metal4 1.44 x 0.72 um each | top (1.54 um below it) |
+  | VBNR, VDD, T4, T5, T6 | (2.6, 0.36), (3.6, 0.36), (7.8, 0.36), (9.4, 0.36), (13.4, 0.36) | bottom |
+  | T3, T2, T1, T0 | (17.8, 0.36), (18.8, 0.36), (19.8, 0.36), (20.8, 0.36) | bottom |
+  | VSS | (22.7, 0.635); metal4 1.92 x 1.08 um | bottom |
+
+  The bottom pads' centres are 1.0 um apart or more (0.66 um between the metal4 of VBNR and VDD,
+  and of T3..T0); their metal4 reaches the bottom edge.
+
 No router, no schematic writer: every wire is drawn at coordinates the script computes.
 
 ![ugari_delay layout](../docs/img/ugari_delay_layout.png)
 
 ![ugari_injsw layout](../docs/img/ugari_injsw_layout.png)
 
+![ugari_sink layout](../docs/img/ugari_sink_layout.png)
+
 The stage and the switch (KLayout, the kit's layer colours, the same scale; `layout/render.py`
 from the GDS of the run below): PMOS row on top, NMOS row under it, the middle channels between
-them, VDD on top, VSS (and the stage's NS) at the bottom.
+them, VDD on top, VSS (and the stage's NS) at the bottom. The sink at a seventh of that scale:
+MNS's three rows at the top, the trim array, the switch row, the decoder's three rows, the pads
+along the bottom edge; the VSS strap at the right edge.
 
 ## Running it
 
-    make netlists                      # build/ugari_delay.spice, build/ugari_injsw.spice (xschem)
+    make netlists                      # build/ugari_delay.spice, ugari_injsw.spice, ugari_sink.spice (xschem)
     sh layout/check.sh                 # draw, both DRCs, extraction, LVS, capacitances
-    $PYTHON_EXE layout/render.py       # docs/img/ugari_delay_layout.png, ugari_injsw_layout.png
+    $PYTHON_EXE layout/render.py       # docs/img/ugari_delay_layout.png, ugari_injsw_layout.png, ugari_sink_layout.png
 
 (`make layout` runs the last two.) The script alone:
 `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ugari_rings.tcl`.
 Everything it and the checks write goes to `build/layout/` (`ugari_delay.mag`, `.gds`,
-`ugari_injsw.mag`, `.gds`, the devices' `.mag`, `.ext`, netlists, reports, each named after its
-cell); only the pictures go to `docs/img/`.
+`ugari_injsw.mag`, `.gds`, `ugari_sink.mag`, `.gds`, the devices' and the decoder rows' `.mag`,
+`.ext`, netlists, reports, each named after its cell); only the pictures go to `docs/img/`.
 
 `layout/check.sh` does, one tool at a time:
 1. the script (`draw.log`);
@@ -88,8 +148,9 @@ cell); only the pictures go to `docs/img/`.
    `ext2spice cthresh 0` (every capacitance kept): `CELL.cext.spice`;
 3. netgen LVS with the kit's `sky130A_setup.tcl` against build/CELL.spice (the stage's without
    its estimated wire loads CWP, CWN and CPN, which the drawn wires replace); netgen keeps
-   shorted dummies (every terminal on one net) as devices, so they are dropped from the
-   extracted netlist first;
+   shorted dummies (drain, gate and source on one net: the stage's and the switch's on a rail,
+   the sink's dummy fingers on their outer strip's net, VSS or, beside T0's unit, TD0) as
+   devices, so they are dropped from the extracted netlist first;
 4. the kit's KLayout deck `sky130A_mr.drc` with feol, beol and offgrid on the GDS;
 5. `layout/tapcap.py` on the stage's capacitance-only netlist (`tap_caps.txt`);
 6. one ngspice AC run (`ugari_injsw.ac.sp`, written by check.sh) of the switch's flat extraction,
@@ -98,10 +159,14 @@ cell); only the pictures go to `docs/img/`.
    the replica), P and N at 0.8 V DC (the ring's common mode), 800 MHz; P driven with N held,
    then N driven with P held; then `layout/tapcap.py --switch` on the switch's netlist, that
    log and the stage's netlist (`switch_caps.txt`). The tests of both readers are
-   tests/test_layout_tapcap.py.
+   tests/test_layout_tapcap.py;
+7. `layout/sinkcap.py` on the sink's flat capacitance-only netlist: NS's wire capacitance to VSS,
+   to VBNR, to every other net and in all (`sink_caps.txt`; its tests are
+   tests/test_layout_sinkcap.py).
 
-It ends with one `SUMMARY` line per check and exits non-zero unless all four DRC counts are 0,
-both LVS runs match uniquely and the capacitances were read (a count that is missing fails too).
+It ends with one `SUMMARY` line per check and exits non-zero unless all six DRC counts are 0,
+the three LVS runs match uniquely and the capacitances were read (a count that is missing fails
+too).
 
 ## Results
 
@@ -234,6 +299,36 @@ adds its capacitance to ground plus the P-N coupling twice (the stage's conventi
   not tell the two apart. The first arrangement, with P and N both on the two middle channels, coupled them
   by 2.54 fF and carried 7.1 fF effective a terminal (failure note 163).
 
+### The sink
+
+From one run of `sh layout/check.sh` on commit b5b793e (clean tree but for the picture,
+2026-12-21; the three cells, 24.2 CPU seconds, GNU time, user + system): **extracted layout** of
+ugari_sink alone; the capacitances are wire only, from the capacitor lines of its flat
+extraction (cthresh 0). The stage's and the switch's figures of that run are those above, to
+the digits printed, and their drawn cells are the same as before the sink was added (their .mag
+files compared without timestamps).
+
+| check | result |
+|---|---|
+| size | 23.88 x 119.85 um, 2862.0 um2 (bounding box (0, 0) to (23.88, 119.85) um) |
+| Magic DRC, drc(full) | 0 errors (its LU.2 check, n-diffusion within 15 um of a p-tap, included) |
+| KLayout, sky130A_mr.drc (feol, beol, offgrid) | 0 items |
+| netgen LVS against build/ugari_sink.spice | Circuits match uniquely: 75 devices and 48 nets on both sides after netgen's parallel merging (Magic extracts 309 devices: 48 fingers of MNS, 127 unit fingers, 18 switch fingers, the decoder's 52 devices, and 64 shorted dummies, dropped before the comparison) |
+
+The NS node's wire capacitance (`sink_caps.txt`, fF):
+
+| NS to | VSS | VBNR | every other net (the unit drains, the decoder, VDD) | total |
+|---|---|---|---|---|
+| wire, extracted | **74.64** | 37.36 | 19.07 | 131.07 |
+
+- NS's junctions are in the devices' models: the extracted drains on NS (MNS's 24 drain strips
+  and the switches') have 105.3 um2 and 747 um of perimeter in all (their ad and pd in the
+  extracted netlist), against 85.1 um2 and 688 um by the schematic's formulas; the drawn strips
+  are wider than the formula's 0.29 um, as in the stage.
+- NS-VBNR (37.36 fF) is MNS's drain columns and NS tracks beside its gate bars and VBNR's metal1
+  vertical over each row; VBNR is shared by both sinks and the bias cell's mirror, so the block's
+  VBNR decoupling sees it from both rings.
+
 ## Not done; what the next step needs
 
 - **The switch's wire** (5.6 fF effective a terminal) is 42 % of the stage's own and takes most of
@@ -247,9 +342,11 @@ adds its capacitance to ground plus the P-N coupling twice (the stage's conventi
   channel over its NMOS row, N's under its PMOS row; the stage's OUTP and OUTN pins are in the
   middle of its own channels (11.66 and 9.35 um from its left edge). The wires between them, and
   the replica's identical ones, are drawn with the block.
-- **The sink** `ugari_sink` (the large saturated NMOS on VBNR) and its 7-bit segmented trim with
-  the static CMOS decoder: apart from the taps, on NS only (NS is a port of every stage, on the
-  bottom track), with MNR's Kelvin ground (Known here, Rings, loops and noise).
+- **The sink** is drawn and checked alone; not done: NS's whole capacitance with the devices (an
+  AC run of the extraction, as for the switch) and a simulation of the extracted sink (its current
+  and trim step against the schematic's at VBNR 0.6 to 0.8 V); the block joins its NS pads to the
+  four stages' NS tracks above it and its VSS pad to MNR's Kelvin ground (Known here, Rings,
+  loops and noise). The pads' centres are 1.0 um apart (0.66 um between their metal4).
 - **The block**: four stages a ring, with the crossed return; a floorplan whose inter-stage
   wires stay within the 8.6 fF left a tap, 2.9 fF at stage 3's taps with the switch (the earlier drawing's long taps, over a stage,
   carried 8-10 fF more than its short ones, so every tap must be short: the stages side by side
