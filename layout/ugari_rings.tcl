@@ -741,7 +741,7 @@ set SW {
 set TRC [rowcell 1.15 2.5 8 1 5]
 set TRGAPY 0.21; set TRTP 0.45     ;# trim rows: space between the rows' boxes, track pitch over a row
 set T0C [rowcell 1.15 2.5 3 1 1]
-set MNC [rowcell 10 1 18 1 12]
+set MNC [rowcell 5 1 18 1 12]
 foreach {nm w nf d g s side} $SW { devcell n $w 0.15 $nf $side 1 }
 cellname create ugari_sink
 load ugari_sink
@@ -881,13 +881,13 @@ foreach r $trows {
   # p-tap strips after rows 2, 7, 13 and 18 (from 0), tied by li to the outer VSS strips of the
   # row above them
   set ytop [expr {$oy + $by2}]
-  if {$k in {2 7 13 18}} {
+  if {$k in {4 10 16}} {
     set yt [expr {$ytop + $TAPCL + 0.12}]
     ptap [expr {$trx + $bx1}] [expr {$trx + $bx2}] $yt
     set ptap_y $yt
     set y [expr {$yt + 0.29 + $TAPCL}]
   } else {
-    if {[info exists ptap_y] && $k in {3 8 14 19}} {
+    if {[info exists ptap_y] && $k in {5 11 17}} {
       # this row's outer strips down to the tap strip below it
       foreach col [list [lindex $sd 0] [lindex $sd end]] net [list [lindex $nets 0] [lindex $nets end]] {
         if {$net ne "VSS"} continue
@@ -911,14 +911,14 @@ set y [expr {$y + 0.2}]
 set nets {}
 for {set c 0} {$c <= 18} {incr c} { lappend nets [expr {$c % 2 == 0 && $c > 0 && $c < 18 ? "NS" : "VSS"}] }
 set ns_lo 1e9
-for {set r 0} {$r < 3} {incr r} {
-  if {$r == 2} {
+for {set r 0} {$r < 6} {incr r} {
+  if {$r == 2 || $r == 4} {
     set yt [expr {$y + 0.12}]
     ptap [expr {$mnx + $bx1}] [expr {$mnx + $bx2}] $yt
     set oy [expr {$yt + 0.29 + $TAPCL - $by1}]
   } else { set oy [expr {$y - $by1}] }
   place $MNC $mnx $oy
-  if {$r == 2} {
+  if {$r == 2 || $r == 4} {
     foreach col [list [lindex $sd 0] [lindex $sd end]] {
       lassign $col dx1 dy1 dx2 dy2
       rect li [expr {$mnx+$dx1}] $yt [expr {$mnx+$dx2}] [expr {$oy+$dy1}]
@@ -926,7 +926,7 @@ for {set r 0} {$r < 3} {incr r} {
   }
   lassign [lindex $sd 0] dx1 dy1 dx2 dy2
   set yc [expr {$oy + ($dy1+$dy2)/2.0}]
-  foreach {sv sn} {-4.0 -2.4 -0.8 0.8 2.4 4.0} {
+  foreach {sv sn} {-1.8 -0.6 0.6 1.8} {
     set terms {}
     foreach col $sd net $nets {
       lassign $col dx1 dy1 dx2 dy2
