@@ -515,16 +515,16 @@ foreach {cell pdevs ndevs pins ports outer extra near} [list \
 # row (half a row pitch above the centre, 0.43 um left of the centre line).
 
 # -------------------------------------------------------------- devices
-# a row of one generated multi-finger NMOS: gate contacts on the top end, full S/D contact
-# columns; an li bar over the gate contacts of the inner fingers (the gate), an mcon and metal1
+# a row of one generated multi-finger NMOS: gate contacts on the top end (BOT: the bottom end),
+# full S/D contact columns; an li bar over the gate contacts of the inner fingers (the gate), an mcon and metal1
 # pad on the bar over the centre of finger TAPF; with DUM, the end fingers are dummies, their gate
 # contact tied by li to their outer strip
-proc rowcell {w l nf dum tapf} {
+proc rowcell {w l nf dum tapf {bot 0}} {
   global cells
-  set name [string map {. p} "ugs_row_w${w}_l${l}_nf${nf}_d${dum}_t${tapf}"]
+  set name [string map {. p} "ugs_row_w${w}_l${l}_nf${nf}_d${dum}_t${tapf}[expr {$bot ? {_b} : {}}]"]
   if {[dict exists $cells $name]} { return $name }
   set p [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] \
-         [dict create w $w l $l nf $nf m 1 guard 0 topc 1 botc 0 viagate 0 viadrn 100 viasrc 100]]
+         [dict create w $w l $l nf $nf m 1 guard 0 topc [expr {!$bot}] botc $bot viagate 0 viadrn 100 viasrc 100]]
   cellname create $name
   load $name
   sky130::sky130_fd_pr__nfet_01v8_draw $p
@@ -541,7 +541,7 @@ proc rowcell {w l nf dum tapf} {
       lassign [lindex $gates $g] ax1 ay1 ax2 ay2
       lassign [lindex $sd $c] cx1 cy1 cx2 cy2
       rect li [expr {min($ax1,$cx1)}] $ay1 [expr {max($ax2,$cx2)}] $ay2
-      rect li $cx1 $cy2 $cx2 $ay2
+      if {$ay1 > $cy2} { rect li $cx1 $cy2 $cx2 $ay2 } else { rect li $cx1 $ay1 $cx2 $cy1 }
     }
   }
   set fx [expr {([lindex $sd $tapf 2] + [lindex $sd [expr {$tapf+1}] 0]) / 2.0}]
@@ -739,8 +739,21 @@ set SW {
 # -------------------------------------------------------------- draw ugari_sink
 # the rows' device cells first (each generator call loads its own cell)
 set TRC [rowcell 1.15 2.5 8 1 5]
-set TRGAPY 0.21; set TRTP 0.45     ;# trim rows: space between the rows' boxes, track pitch over a row
-set T0C [rowcell 1.15 2.5 3 1 1]
+set TRCB [rowcell 1.15 2.5 8 1 5 1]
+set TRTP 0.42                      ;# trim rows: track pitch over a row's diffusion
+set T0C [rowcell 1.15 2.5 3 1 1 1]
+# a pair of trim rows in one flat cell: the lower row's gate contacts on its top end, the upper
+# row's on its bottom end, on the same shapes (one gate bar for both rows)
+set PAIRDY [expr {[lindex [dict get $cells $TRC tap] 1] - [lindex [dict get $cells $TRCB tap] 1]}]
+cellname create ugs_trim_pair_h
+load ugs_trim_pair_h
+box values 0 0 0 0
+getcell $TRC child 0 0
+box position 0 [q $PAIRDY]um
+getcell $TRCB child 0 0
+flatten ugs_trim_pair
+load ugs_trim_pair
+save ugs_trim_pair
 set MNC [rowcell 5 1 18 1 12]
 foreach {nm w nf d g s side} $SW { devcell n $w 0.15 $nf $side 1 }
 cellname create ugari_sink
@@ -837,69 +850,92 @@ set nused [expr {[tcl::mathfunc::max {*}[dict values $used]] + 1}]
 puts "SWITCH ROW: $nused of $nsl track slots"
 set y [expr {max([lindex $slots [expr {$nused-1}]] + 0.13, $swy + $top) + 0.3}]
 
-# trim rows: 21 rows of 6 units (dummy, 3 pairs, dummy) and T0's row (dummy, T0, dummy) after row 10
-lassign [dict get $cells $TRC bbox] bx1 by1 bx2 by2
-set rowh [expr {$by2 - $by1}]
-# the trim row's finger 5 centre on VBNR's metal1 vertical
+# trim rows: k = 0..21 bottom up, row r of the plan at k = r up to 10, T0's row at k = 11, row r at
+# k = r + 1 above; rows 2p and 2p + 1 are a pair facing each other with their gate contacts: one
+# flat pair cell (one gate bar), but for the centre pair (row 10 and T0's row, two cells 0.21 um
+# apart). Each row's drain columns reach three tracks over its own diffusion; its VSS columns
+# reach a VSS track on its outer side, one track for the two rows beside it. p-tap strips on the
+# VSS lines between pairs 2 and 3 and between pairs 7 and 8 (symmetric about the centre).
 set trx [expr {$VBNR_M1X - [lindex [dict get $cells $TRC tap] 0]}]
+# T0's unit 0.43 um left of the array's centre line (its outer strip clear of VBNR's metal1
+# vertical), its gate tap joined to that vertical by metal1 along its bar
 set T0X [expr {$trx + ([lindex [dict get $cells $TRC bbox] 0] + [lindex [dict get $cells $TRC bbox] 2]) / 2.0 - 0.43}]
-set vbnr_y0 [expr {$y + 0.1}]
-set vbnr_taps {}
-set y [expr {$y + 0.4}]
-set trows {}
-for {set r 0} {$r <= 20} {incr r} { lappend trows $r; if {$r == 10} { lappend trows T0 } }
-set k 0
-foreach r $trows {
-  set cell [expr {$r eq "T0" ? $T0C : $TRC}]
-  lassign [dict get $cells $cell bbox] bx1 by1 bx2 by2
-  set sd [dict get $cells $cell sd]
-  # T0's row: its unit 0.43 um left of the array's centre line (its outer strip clear of VBNR's
-  # metal1 vertical), its gate tap joined to that vertical by metal1 along the bar
-  set ox [expr {$r eq "T0" ? $T0X - [lindex [dict get $cells $T0C tap] 0] : $trx}]
-  set oy [expr {$y - $by1}]
-  place $cell $ox $oy
-  set nets {}
-  if {$r eq "T0"} { set nets {VSS VSS TD0 TD0} } else {
-    set nets {VSS VSS}
-    foreach c {0 1 2} { lappend nets [drain_net [dict get $TRIM $r,$c]] VSS }
-    lset nets end VSS; lappend nets VSS
-  }
+set t0x [expr {$T0X - [lindex [dict get $cells $T0C tap] 0]}]
+set lanes [dict create VSS [list $VSSX $VSSHW]]
+foreach net {TD0 TD1 TD2 TD3 HD1 HD2 HD3 HD4 HD5 HD6 HD7} { dict set lanes $net [list [dict get $LANE $net] 0] }
+proc trim_nets {k} {
+  global TRIM
+  if {$k == 11} { return {VSS VSS TD0 TD0} }
+  set r [expr {$k < 11 ? $k : $k - 1}]
+  set nets {VSS VSS}
+  foreach c {0 1 2} { lappend nets [drain_net [dict get $TRIM $r,$c]] VSS }
+  lappend nets VSS
+  return $nets
+}
+# one row's routing: drains to the slots over its diffusion (the slot on its outer side first),
+# VSS to the track at yv
+proc trim_route {cell ox oy k yv} {
+  global cells lanes TRTP
   set terms {}
-  foreach col $sd net $nets {
+  foreach col [dict get $cells $cell sd] net [trim_nets $k] {
     lassign $col dx1 dy1 dx2 dy2
     lappend terms [list $net [expr {$ox+($dx1+$dx2)/2}] [expr {$oy+($dy1+$dy2)/2}] [expr {$dx2-$dx1+0.06}]]
   }
-  set yc [expr {$oy + ($by1+$by2)/2.0}]
-  set slots [list [expr {$yc-1.5*$TRTP}] [expr {$yc-0.5*$TRTP}] [expr {$yc+0.5*$TRTP}] [expr {$yc+1.5*$TRTP}]]
-  set lanes [dict create VSS [list $VSSX $VSSHW]]
-  foreach net {TD0 TD1 TD2 TD3 HD1 HD2 HD3 HD4 HD5 HD6 HD7} { dict set lanes $net [list [dict get $LANE $net] 0] }
-  band_route $terms $slots $lanes [dict create VSS 0]
-  # VBNR: an mcon on the bar (in the cell) and the metal1 vertical through every row
-  lassign [dict get $cells $cell tap] tx tyy
-  lappend vbnr_taps [expr {$oy + $tyy}]
-  if {$r eq "T0"} { rect m1 [expr {$ox + $tx}] [expr {$oy + $tyy - 0.115}] [expr {$VBNR_M1X + 0.115}] [expr {$oy + $tyy + 0.115}] }
-  # p-tap strips after rows 2, 7, 13 and 18 (from 0), tied by li to the outer VSS strips of the
-  # row above them
-  set ytop [expr {$oy + $by2}]
-  if {$k in {4 10 16}} {
-    set yt [expr {$ytop + $TAPCL + 0.12}]
-    ptap [expr {$trx + $bx1}] [expr {$trx + $bx2}] $yt
-    set ptap_y $yt
-    set y [expr {$yt + 0.29 + $TAPCL}]
-  } else {
-    if {[info exists ptap_y] && $k in {5 11 17}} {
-      # this row's outer strips down to the tap strip below it
-      foreach col [list [lindex $sd 0] [lindex $sd end]] net [list [lindex $nets 0] [lindex $nets end]] {
-        if {$net ne "VSS"} continue
-        lassign $col dx1 dy1 dx2 dy2
-        rect li [expr {$ox+$dx1}] [expr {$ptap_y}] [expr {$ox+$dx2}] [expr {$oy+$dy1}]
-      }
-      unset ptap_y
-    }
-    set y [expr {$ytop + $TRGAPY}]
-  }
-  incr k
+  lassign [lindex [dict get $cells $cell sd] 0] dx1 dy1 dx2 dy2
+  set yd [expr {$oy + ($dy1+$dy2)/2.0}]
+  if {$yv < $yd} { set sl [list $yv [expr {$yd-$TRTP}] $yd [expr {$yd+$TRTP}]] } \
+  else { set sl [list $yv [expr {$yd+$TRTP}] $yd [expr {$yd-$TRTP}]] }
+  band_route $terms $sl $lanes [dict create VSS 0]
+  return $yd
 }
+# the diffusion's centre and half height of a trim row (cell coordinates)
+lassign [lindex [dict get $cells $TRC sd] 0] dx1 dy1 dx2 dy2
+set dcA [expr {($dy1+$dy2)/2.0}]
+lassign [lindex [dict get $cells $TRCB sd] 0] dx1 dy1 dx2 dy2
+set dcB [expr {($dy1+$dy2)/2.0}]
+set DH 0.575                        ;# half of W 1.15
+set VSSD 0.84                       ;# a VSS track's centre from the diffusion centre beside it
+set vbnr_y0 [expr {$y + 0.1}]
+set vbnr_taps {}
+set yv [expr {$vbnr_y0 + 0.45}]     ;# the VSS track under the first row
+for {set p 0} {$p <= 10} {incr p} {
+  set kA [expr {2*$p}]; set kB [expr {2*$p + 1}]
+  if {[info exists ydA_next]} { set ydA $ydA_next; unset ydA_next } else { set ydA [expr {$yv + $VSSD}] }
+  set oyA [expr {$ydA - $dcA}]
+  if {$p != 5} {
+    place ugs_trim_pair $trx $oyA
+    set cB $TRCB; set oxB $trx; set oyB [expr {$oyA + $PAIRDY}]
+  } else {
+    place $TRC $trx $oyA
+    set cB $T0C; set oxB $t0x
+    set oyB [expr {$oyA + [lindex [dict get $cells $TRC bbox] 3] + 0.21 - [lindex [dict get $cells $T0C bbox] 1]}]
+    place $T0C $oxB $oyB
+    lassign [dict get $cells $T0C tap] tx ty
+    rect m1 [expr {$oxB + $tx}] [expr {$oyB + $ty - 0.115}] [expr {$VBNR_M1X + 0.115}] [expr {$oyB + $ty + 0.115}]
+    lappend vbnr_taps [expr {$oyB + $ty}]
+  }
+  lappend vbnr_taps [expr {$oyA + [lindex [dict get $cells $TRC tap] 1]}]
+  trim_route $TRC $trx $oyA $kA $yv
+  set ydB [expr {$oyB + $dcB}]
+  if {$p == 2 || $p == 7} {
+    # a p-tap strip on the VSS line above this pair, an mcon on it under each VSS column's metal1
+    set yt [expr {$ydB + $DH + 0.13 + $TAPCL + 0.12}]
+    ptap [expr {$trx + [lindex [dict get $cells $TRC bbox] 0]}] [expr {$trx + [lindex [dict get $cells $TRC bbox] 2]}] $yt
+    set yv [expr {$yt + 0.085}]
+    foreach col [dict get $cells $TRCB sd] net [trim_nets $kB] {
+      if {$net ne "VSS"} continue
+      lassign $col dx1 dy1 dx2 dy2
+      cbox mcon [expr {$trx + ($dx1+$dx2)/2}] $yv 0.085 0.085
+    }
+    trim_route $cB $oxB $oyB $kB $yv
+    # the next pair's VSS columns come down to the same track, over the strip
+    set ydA_next [expr {$yt + 0.29 + $TAPCL + 0.13 + $DH}]
+  } else {
+    set yv [expr {$ydB + $VSSD}]
+    trim_route $cB $oxB $oyB $kB $yv
+  }
+}
+set y [expr {$yv + 0.45}]
 
 # MNS: three rows of 18 fingers (a dummy at each end), finger 12's centre on VBNR's metal1
 # vertical; a p-tap strip under the top row, tied by li to its outer strips (the trim's top strip
