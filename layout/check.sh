@@ -10,8 +10,12 @@
 # 5 the stage's tap capacitances (layout/tapcap.py), 6 the switch's off-state terminal capacitances:
 # one ngspice AC run of its flat extraction (devices with their extracted junctions, and the wire
 # capacitors) at 800 MHz, tt models, 1.8 V, P and N at 0.8 V, PULSE at VSS, read with the wire
-# capacitors by layout/tapcap.py --switch, which adds them to the stage's taps; 7 the sink's NS wire
-# capacitance (layout/sinkcap.py on its flat extraction). netgen keeps shorted dummies (drain, gate
+# capacitors by layout/tapcap.py --switch, which adds them to the stage's taps; 7 the sink's NS node:
+# its wire capacitance from the flat extraction, and two ngspice runs (an op, then AC at 1.6 GHz,
+# twice 800 MHz, as NS moves at twice the ring's frequency) of the flat extraction and of the
+# schematic's netlist, tt models, 25 C, VDD 1.8 V, VBNR 0.7 V, NS 0.45 V, code 64 (T6 high, the
+# replica's code): the sink's current and NS's whole capacitance, read by layout/sinkcap.py.
+# netgen keeps shorted dummies (drain, gate
 # and source on one net) as devices: they are dropped before the comparison. One summary line per
 # check at the end; exit status non-zero unless every DRC count is 0, every LVS run matches
 # uniquely and the capacitances were read.
@@ -25,7 +29,7 @@ for cell in $CELLS; do
   rm -f $cell.mag $cell.gds $cell.magic_drc.txt $cell.lvs.spice $cell.cext.spice $cell.lvs_report.txt \
     $cell.klayout_drc.lyrdb
 done
-rm -f draw.log tap_caps.txt switch_caps.txt ugari_injsw.ac.log sink_caps.txt
+rm -f draw.log tap_caps.txt switch_caps.txt ugari_injsw.ac.log sink_caps.txt ugari_sink.ac_lay.log ugari_sink.ac_sch.log
 RC=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC="nice -n 19 magic -dnull -noconsole -rcfile $RC"
 PY=${PYTHON:-python3}
@@ -141,15 +145,49 @@ $PY "$ROOT/layout/tapcap.py" --switch ugari_injsw.cext.spice ugari_injsw.ac.log 
 SWRC=$?
 cat switch_caps.txt switchcap.err
 
-# 7 the sink's NS node: its wire capacitance from the flat extraction
-$PY "$ROOT/layout/sinkcap.py" ugari_sink.cext.spice > sink_caps.txt 2> sinkcap.err
+# 7 the sink's NS node: its wire capacitance from the flat extraction; its current and whole
+# capacitance from an op and an AC run of the extraction and of the schematic's netlist
+SKSUB=$(awk 'tolower($1) == ".subckt" {print $2; exit}' ugari_sink.cext.spice 2>/dev/null)
+for view in lay sch; do
+  if [ $view = lay ]; then NET=ugari_sink.cext.spice; SUB=${SKSUB:-missing}; else NET="$ROOT/build/ugari_sink.spice"; SUB=ugari_sink; fi
+  cat > ugari_sink.ac_$view.sp <<SP
+* The sink's current and NS's capacitance (written by layout/check.sh): $NET
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $NET
+X1 NS VBNR T0 T1 T2 T3 T4 T5 T6 VDD VSS $SUB
+VDD VDD 0 1.8
+VSS VSS 0 0
+VB VBNR 0 0.7
+VT0 T0 0 0
+VT1 T1 0 0
+VT2 T2 0 0
+VT3 T3 0 0
+VT4 T4 0 0
+VT5 T5 0 0
+VT6 T6 0 1.8
+VNS NS 0 DC 0.45 AC 1
+.temp 25
+.control
+set num_threads=1
+op
+print i(vns)
+ac lin 1 1.6e9 1.6e9
+let c_ns = -imag(i(vns))/(2*pi*1.6e9)
+print c_ns
+quit
+.endc
+.end
+SP
+  nice -n 19 ngspice -b ugari_sink.ac_$view.sp > ugari_sink.ac_$view.log 2>&1
+done
+$PY "$ROOT/layout/sinkcap.py" ugari_sink.cext.spice ugari_sink.ac_lay.log ugari_sink.ac_sch.log > sink_caps.txt 2> sinkcap.err
 SKRC=$?
 cat sink_caps.txt sinkcap.err
 
 echo "$SUMMARY" | sed '/^$/d'
 echo "SUMMARY ugari_delay tap capacitance: $(grep '^effective' tap_caps.txt || echo missing)"
 grep '^stage 3' switch_caps.txt | sed 's/^/SUMMARY ugari_injsw on /' | grep . || echo "SUMMARY ugari_injsw on stage 3: missing"
-echo "SUMMARY ugari_sink NS wire capacitance: $(tr '\n' ' ' < sink_caps.txt | grep . || echo missing)"
+grep . sink_caps.txt | sed 's/^/SUMMARY ugari_sink NS: /' | grep . || echo "SUMMARY ugari_sink NS: missing"
 
 [ "$FAIL" = 0 ] && [ "$CAPRC" = 0 ] && [ "$SWRC" = 0 ] && [ "$SKRC" = 0 ] || {
   echo "layout: error: a check failed or did not run (see the SUMMARY lines above)" >&2; exit 1; }

@@ -44,3 +44,34 @@ def test_bad_input_fails(name, capsys):
 
 def test_no_argument_fails(capsys):
     assert sinkcap.main(["sinkcap.py"]) == 1
+
+
+def test_ac_runs(capsys):
+    assert sinkcap.main(["sinkcap.py", os.path.join(HERE, "known.spice"),
+                         os.path.join(HERE, "ac_layout.log"), os.path.join(HERE, "ac_schematic.log")]) == 0
+    out = capsys.readouterr().out
+    # current in uA from minus i(vns); the layout's 1.55 % above the schematic's
+    assert "i_sink_layout = 1038.34 uA, i_sink_schematic = 1022.52 uA, difference +1.547 %" in out
+    assert "ns_ac_layout = 615.9 fF, ns_ac_schematic = 440.5 fF, difference +175.4 fF" in out
+
+
+def test_ac_runs_in_the_other_order(capsys):
+    # the layout's log is the first: swapped, every difference turns its sign
+    assert sinkcap.main(["sinkcap.py", os.path.join(HERE, "known.spice"),
+                         os.path.join(HERE, "ac_schematic.log"), os.path.join(HERE, "ac_layout.log")]) == 0
+    out = capsys.readouterr().out
+    assert "difference -1.524 %" in out
+    assert "difference -175.4 fF" in out
+
+
+@pytest.mark.parametrize("name", ["ac_garbled.log", "ac_no_current.log", "ac_wrong_sign.log",
+                                  "ac_missing.log"])
+def test_bad_ac_log_fails(name, capsys):
+    assert sinkcap.main(["sinkcap.py", os.path.join(HERE, "known.spice"),
+                         os.path.join(HERE, "ac_layout.log"), os.path.join(HERE, name)]) == 1
+    assert "sinkcap: error" in capsys.readouterr().err
+
+
+def test_one_ac_log_alone_fails(capsys):
+    assert sinkcap.main(["sinkcap.py", os.path.join(HERE, "known.spice"),
+                         os.path.join(HERE, "ac_layout.log")]) == 1
