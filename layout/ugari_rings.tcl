@@ -466,13 +466,16 @@ foreach {cell pdevs ndevs pins ports outer extra near} [list \
 #
 # Sink plan (y grows upwards; the cell is 24 um wide at most and sits under a column of stages):
 #   top edge      : metal3 NS bar over the top MNS row with three NS pads (metal4, three via3 each)
-#   MNS           : three rows of one 18-finger device W 10 / L 1 (16 fingers of MNS, a dummy
-#                   finger at each end: 48 x 10 = 480 um), a p-tap strip under the top row; over
-#                   each row three NS and three VSS metal2 tracks 0.8 um wide, alternating
+#   MNS           : six rows of one 18-finger device W 5 / L 1 (16 fingers of MNS, the
+#                   schematic's 5 um finger, and a dummy finger at each end: 96 x 5 = 480 um),
+#                   p-tap strips under the third and the fifth row; over each row two NS and two
+#                   VSS metal2 tracks 0.8 um wide, alternating
 #   trim array    : 22 rows of one device W 1.15 / L 2.5 (unit fingers and a dummy finger at each
 #                   end): 21 rows of 6 units (three drain columns, each shared by two units of one
 #                   bit or segment) and, next to the centre row, one row with T0's single unit;
-#                   p-tap strips after rows 3, 8, 14 and 19 of the 22 (symmetric about the centre)
+#                   rows in facing pairs with one gate bar between them (a flat pair cell), drains
+#                   on three tracks over each row's diffusion, VSS on one track between pairs;
+#                   p-tap strips on the VSS lines after the third and the eighth pair
 #   switch row    : the switches, one device per bit or segment (HS1..HS7 3.36 x 2 fingers, TS3
 #                   3.36, TS2 1.68, TS1 0.84, TS0 0.42: the schematic's 0.42 a unit in total; in
 #                   the order of their gate lanes HS1 HS5 HS2 HS6 HS4 HS3 HS7 TS3 TS2 TS1 TS0),
@@ -498,16 +501,16 @@ foreach {cell pdevs ndevs pins ports outer extra near} [list \
 # Current: MNS carries up to 3 mA. The kit's technology LEF (sky130_fd_sc_hd, nominal) gives
 # 2.8 mA/um for metal1 and metal2 and 6.8 mA/um for metal3 (average, Tj 90 C), 0.29 mA a via1,
 # 0.48 mA a via2 or via3: the NS and VSS straps (2.0 um of metal3) carry 13.6 mA at that density,
-# 4.5 times 3 mA; each MNS row (1 mA) has three 0.8 um NS and three 0.8 um VSS tracks (6.7 mA each
+# 4.5 times 3 mA; each MNS row (0.5 mA) has two 0.8 um NS and two 0.8 um VSS tracks (4.5 mA each
 # way), a via1 on every column at every track of its net (a drain column carries 1/8 of a row's
-# current, 0.125 mA, over three via1) and six via2 at each track's strap (18 a row and net); the
+# current, 0.0625 mA, over two via1) and six via2 at each track's strap (12 a row and net); the
 # NS pads carry 3 mA over nine via3, the VSS pad over eight or more.
 # Matching: every trim unit is one finger 1.15/2.5 of a row of identical fingers, with a dummy
 # finger (same L, gate and diffusion tied to its outer strip) at each end of every row; MNS's rows
 # likewise. The 63 unit pairs (a drain column and its two fingers) lie on 21 rows x 3 columns in
 # point-symmetric couples: the pair at (row r, column c) has its partner of the same bit or
-# segment at (20 - r, 2 - c), and the rows' pitch, tap strips included, is symmetric about the
-# centre, so that a linear gradient in x or y moves every bit's and segment's current alike
+# segment at (20 - r, 2 - c), and the rows' pitch, pairs and tap strips included, is symmetric
+# about the centre, so that a linear gradient in x or y moves every bit's and segment's current alike
 # (every couple's centroid at the array's centre). The lower half's 30 pairs are dealt round
 # robin over the segments (H1..H7, T3, H1..H7, T3, H1..H7, H1..H7), so each segment's pairs
 # spread over the rows; T2 takes the centre row's outer couple and T1 its centre pair (half a row
@@ -937,9 +940,9 @@ for {set p 0} {$p <= 10} {incr p} {
 }
 set y [expr {$yv + 0.45}]
 
-# MNS: three rows of 18 fingers (a dummy at each end), finger 12's centre on VBNR's metal1
-# vertical; a p-tap strip under the top row, tied by li to its outer strips (the trim's top strip
-# is the bottom rows' tap: Magic's LU.2, 15 um)
+# MNS: six rows of 18 fingers (a dummy at each end), finger 12's centre on VBNR's metal1
+# vertical; p-tap strips under the third and fifth rows, tied by li to their outer strips (every
+# n-diffusion within 15 um of a p-tap: Magic's LU.2)
 lassign [dict get $cells $MNC bbox] bx1 by1 bx2 by2
 set sd [dict get $cells $MNC sd]
 set mnx [expr {$VBNR_M1X - [lindex [dict get $cells $MNC tap] 0]}]

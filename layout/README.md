@@ -62,10 +62,12 @@ kit generators; its NMOS are the standard nfet_01v8 of the schematic):
 The sink, from the device lines of build/ugari_sink.spice (75 devices; the kit's nfet_01v8 and
 pfet_01v8 generators; its plan comment in the script's sink section):
 
-- **MNS** (24 x 20/1 nf 4, 480/1 in all): three rows of one 18-finger device W 10 / L 1, 16
-  fingers of MNS and a dummy finger at each end (same L, gate and diffusion tied to its outer
-  strip by li): 48 x 10 um = 480 um. Over each row three NS and three VSS metal2 tracks 0.8 um
-  wide, alternating, a via1 on every S/D column at every track of its net.
+- **MNS** (24 x 20/1 nf 4, 480/1 in all): six rows of one 18-finger device W 5 / L 1, the
+  schematic's 5 um finger: 16 fingers of MNS and a dummy finger at each end (same L, gate and
+  diffusion tied to its outer strip by li), 96 x 5 um = 480 um. Over each row two NS and two VSS
+  metal2 tracks 0.8 um wide, alternating, a via1 on every S/D column at every track of its net.
+  (Drawn with 10 um fingers first, the extraction drew 1.6 % more current than the schematic at
+  the same VBNR, 5 um fingers 4.5 % less: failure note 174.)
 - **Trim units** (127 x 1.15/2.5): 22 rows of one device W 1.15 / L 2.5 with a dummy finger at
   each end. 21 rows hold 6 units each as three drain columns, each shared by two units of one bit
   or segment (a pair); the 22nd, next to the centre row, holds T0's single unit. The 63 pairs lie
@@ -73,8 +75,11 @@ pfet_01v8 generators; its plan comment in the script's sink section):
   rows' pitch (tap strips included) is symmetric about the array's centre, so that a linear
   gradient in x or y moves every bit's and segment's current alike; the lower half's 30 pairs are
   dealt round robin over H1..H7 and T3, so each segment's pairs spread over the rows; T2's couple
-  and T1's pair take the centre row, T0 the row above it (half a row pitch from the centre,
-  0.43 um left of its centre line). Four tracks over each row: VSS and its drain nets.
+  and T1's pair take the centre row, T0 the row above it (half the centre pair's pitch from the
+  centre, 0.43 um left of its centre line). The rows are in facing pairs with one gate bar between
+  them (a flat cell of two generated rows; the centre pair, row 10 and T0's row, as two cells
+  0.21 um apart); each row's drains reach three tracks over its own diffusion, its VSS strips one
+  track on its outer side, shared with the next pair.
 - **Switches** (0.42/0.15 a unit): one device a bit or segment with the schematic's width
   (HS1..HS7 3.36 x 2 fingers = 6.72 um, TS3 3.36, TS2 1.68, TS1 0.84, TS0 0.42), drains on NS,
   in one row in the order of their gate lanes, shorted dummies 1.4/0.15 at the ends.
@@ -95,18 +100,18 @@ pfet_01v8 generators; its plan comment in the script's sink section):
 - **Current.** MNS carries up to 3 mA. The kit's technology LEF (sky130_fd_sc_hd, nominal) gives
   2.8 mA/um for metal1 and metal2 and 6.8 mA/um for metal3 (average, Tj 90 C), 0.29 mA a via1
   and 0.48 mA a via2 or via3. The NS and VSS straps (2.0 um of metal3) carry 13.6 mA at that
-  density, 4.5 times 3 mA; each MNS row (1 mA) has 2.4 um of metal2 for NS and for VSS (6.7 mA),
-  a drain column 0.125 mA over three via1, eighteen via2 for each net at the straps; the three NS
-  pads have nine via3 (4.3 mA), the VSS pad eight or more (3.8 mA).
+  density, 4.5 times 3 mA; each MNS row (0.5 mA) has 1.6 um of metal2 for NS and for VSS
+  (4.5 mA), a drain column 0.0625 mA over two via1, twelve via2 for each net at the straps; the
+  three NS pads have nine via3 (4.3 mA), the VSS pad eight or more (3.8 mA).
 - **Interface** (the block is drawn against it): cell `ugari_sink`, its box's lower-left corner at
-  (0, 0), 23.88 x 119.85 um; every port a metal4 pad (the script's `pin_at`) labelled on metal4;
+  (0, 0), 23.88 x 117.31 um; every port a metal4 pad (the script's `pin_at`) labelled on metal4;
   no metal4 or metal5 elsewhere. After drawing, the script sets `SINK_PIN(NET)` to each pad's
   centre {x y} in the cell's um (NS: its three pads, {x1 y1 x2 y2 x3 y3}) and `SINK_SIZE` to
   {w h}, and prints `SIZE ugari_sink: ...` to the draw log:
 
   | port | pad centre (um) | edge |
   |---|---|---|
-  | NS | (4.0, 118.31), (12.0, 118.31), (20.0, 118.31); metal4 1.44 x 0.72 um each | top (1.54 um below it) |
+  | NS | (4.0, 116.47), (12.0, 116.47), (20.0, 116.47); metal4 1.44 x 0.72 um each | top (0.84 um below it) |
   | VBNR, VDD, T4, T5, T6 | (2.6, 0.36), (3.6, 0.36), (7.8, 0.36), (9.4, 0.36), (13.4, 0.36) | bottom |
   | T3, T2, T1, T0 | (17.8, 0.36), (18.8, 0.36), (19.8, 0.36), (20.8, 0.36) | bottom |
   | VSS | (22.7, 0.635); metal4 1.92 x 1.08 um | bottom |
@@ -301,33 +306,46 @@ adds its capacitance to ground plus the P-N coupling twice (the stage's conventi
 
 ### The sink
 
-From one run of `sh layout/check.sh` on commit b5b793e (clean tree but for the picture,
-2026-12-21; the three cells, 24.2 CPU seconds, GNU time, user + system): **extracted layout** of
-ugari_sink alone; the capacitances are wire only, from the capacitor lines of its flat
-extraction (cthresh 0). The stage's and the switch's figures of that run are those above, to
-the digits printed, and their drawn cells are the same as before the sink was added (their .mag
-files compared without timestamps).
+From one run of `sh layout/check.sh` on commit 7f0a204 (clean tree, 2026-12-21; the three cells,
+40.2 CPU seconds, GNU time, user + system): **extracted layout** of ugari_sink alone; the wire
+capacitances from the capacitor lines of its flat extraction (cthresh 0), the current and NS's
+whole capacitance from the op and AC runs of step 7 (a simulation of that extracted netlist and,
+beside it, of the schematic's netlist build/ugari_sink.spice: tt, 25 C, VDD 1.8 V, VBNR 0.7 V,
+NS 0.45 V, code 64, 1.6 GHz). The stage's and the switch's figures of that run are those above,
+to the digits printed, and their drawn cells are the same as before the sink was added (their
+.mag files compared without timestamps).
 
 | check | result |
 |---|---|
-| size | 23.88 x 119.85 um, 2862.0 um2 (bounding box (0, 0) to (23.88, 119.85) um) |
+| size | 23.88 x 117.31 um, 2801.4 um2 (bounding box (0, 0) to (23.88, 117.31) um) |
 | Magic DRC, drc(full) | 0 errors (its LU.2 check, n-diffusion within 15 um of a p-tap, included) |
 | KLayout, sky130A_mr.drc (feol, beol, offgrid) | 0 items |
-| netgen LVS against build/ugari_sink.spice | Circuits match uniquely: 75 devices and 48 nets on both sides after netgen's parallel merging (Magic extracts 309 devices: 48 fingers of MNS, 127 unit fingers, 18 switch fingers, the decoder's 52 devices, and 64 shorted dummies, dropped before the comparison) |
+| netgen LVS against build/ugari_sink.spice | Circuits match uniquely: 75 devices and 48 nets on both sides after netgen's parallel merging (Magic extracts 363 devices: 96 fingers of MNS, 127 unit fingers, 18 switch fingers, the decoder's 52 devices, and 70 shorted dummies, dropped before the comparison) |
 
-The NS node's wire capacitance (`sink_caps.txt`, fF):
+NS (`sink_caps.txt`; fF, and the sink's current):
 
-| NS to | VSS | VBNR | every other net (the unit drains, the decoder, VDD) | total |
-|---|---|---|---|---|
-| wire, extracted | **74.64** | 37.36 | 19.07 | 131.07 |
+| | layout (extracted) | schematic | difference |
+|---|---|---|---|
+| NS wire to VSS | **95.81** | - | - |
+| NS wire to VBNR / to every other net / in all | 39.06 / 18.57 / 153.44 | - | - |
+| NS to AC ground, devices and wire (AC run, 1.6 GHz) | 630.0 | 440.5 | +189.5 |
+| sink current (op, code 64) | 976.14 uA | 1022.52 uA | -4.54 % |
 
-- NS's junctions are in the devices' models: the extracted drains on NS (MNS's 24 drain strips
-  and the switches') have 105.3 um2 and 747 um of perimeter in all (their ad and pd in the
-  extracted netlist), against 85.1 um2 and 688 um by the schematic's formulas; the drawn strips
-  are wider than the formula's 0.29 um, as in the stage.
-- NS-VBNR (37.36 fF) is MNS's drain columns and NS tracks beside its gate bars and VBNR's metal1
-  vertical over each row; VBNR is shared by both sinks and the bias cell's mirror, so the block's
-  VBNR decoupling sees it from both rings.
+- The 189.5 fF more at NS is the wire (153.4 fF) and the drawn drains: MNS's and the switches'
+  drains on NS have 93.7 um2 and 681 um of perimeter in the extraction (ad, pd) against 85.1 um2
+  and 688 um by the schematic's formulas.
+- NS-VBNR (39.06 fF) is MNS's drain columns and NS tracks beside its gate bars and VBNR's
+  metal1 vertical over each row; VBNR is shared by both sinks and the bias cell's mirror, so the
+  block's VBNR sees it from both rings.
+- The current: the trim's part is the same (70.0 uA at code 64 in both, the op at code 0 less
+  that at code 64, a scratch run of the same decks); MNS's is 4.9 % lower in the extraction
+  (906.1 against 952.6 uA at code 0, the same scratch run). The devices are the same (96 fingers
+  of 5/1 against 24 x 20/1 nf 4), but the project's ngspice runs bin a multi-finger device by its
+  whole W: the schematic's W = 20, nf = 4 takes the W = 20 bin of the kit's model, each extracted
+  finger the W = 5 bin; with `.option wnflag=1` (binning by W/nf) the two agree to 0.2 % (a
+  scratch deck of the one device, tt, 0.7 V, 0.45 V). Failure note 174. The bias cell's MNR
+  (6 x 20/1 nf 4) mirrors VBNR to both sinks: drawn with the same 5 um fingers it keeps the ratio
+  in the extraction.
 
 ## Not done; what the next step needs
 
@@ -346,7 +364,9 @@ The NS node's wire capacitance (`sink_caps.txt`, fF):
   AC run of the extraction, as for the switch) and a simulation of the extracted sink (its current
   and trim step against the schematic's at VBNR 0.6 to 0.8 V); the block joins its NS pads to the
   four stages' NS tracks above it and its VSS pad to MNR's Kelvin ground (Known here, Rings,
-  loops and noise). The pads' centres are 1.0 um apart (0.66 um between their metal4).
+  loops and noise). The pads' centres are 1.0 um apart (0.66 um between their metal4). Every
+  extracted simulation of the rings will see MNS's current 4.9 % below the schematic's at the
+  same VBNR unless the benches bin by W/nf (failure note 174).
 - **The block**: four stages a ring, with the crossed return; a floorplan whose inter-stage
   wires stay within the 8.6 fF left a tap, 2.9 fF at stage 3's taps with the switch (the earlier drawing's long taps, over a stage,
   carried 8-10 fF more than its short ones, so every tap must be short: the stages side by side
