@@ -130,7 +130,7 @@ No router, no schematic writer: every wire is drawn at coordinates the script co
 The stage and the switch (KLayout, the kit's layer colours, the same scale; `layout/render.py`
 from the GDS of the run below): PMOS row on top, NMOS row under it, the middle channels between
 them, VDD on top, VSS (and the stage's NS) at the bottom. The sink at a seventh of that scale:
-MNS's three rows at the top, the trim array, the switch row, the decoder's three rows, the pads
+MNS's six rows at the top, the trim array, the switch row, the decoder's three rows, the pads
 along the bottom edge; the VSS strap at the right edge.
 
 ## Running it

@@ -21,4 +21,6 @@ VDD tracks on one line under one n-well, B's and C's VSS tracks on one line), th
 tap strips 0.25 um from their rows, 0.21 um between trim rows and a 0.45 um track pitch over
 them, one tap strip among the MNS rows and the NS bar over the top MNS row: 23.88 x 121.04 um
 (commit d1a347b) and 23.88 x 119.85 um (commit dff6aae), both DRCs 0 and a unique LVS match
-(`sh layout/check.sh` on each).
+(`sh layout/check.sh` on each). MNS redrawn in the schematic's 5 um fingers (failure note 174)
+added 2.4 um (122.27 um, commit 4a8fdcc); the trim rows in facing pairs with one gate bar between
+them then took 5.0 um off: 23.88 x 117.31 um (commit b9dc42d).
