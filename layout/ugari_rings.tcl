@@ -440,10 +440,371 @@ foreach {cell pdevs ndevs pins ports outer extra near} [list \
     ugari_injsw $INJSW_P $INJSW_N $INJSW_PINS $INJSW_PORTS $INJSW_OUTER $INJSW_EXTRA $INJSW_NEAR] {
   set OUTER $outer; set NEAR $near
   set D [draw_cell $cell $pdevs $ndevs $pins $ports $extra]
+  set CELLD($cell) $D; set CELLT($cell) $terms   ;# pins and terminals, for the block below
   save $cell
   gds write $cell.gds
   lassign [dict get $D bbox] x1 y1 x2 y2
   puts [format "BBOX_UM %s = %.3f %.3f %.3f %.3f" $cell $x1 $y1 $x2 $y2]
   puts [format "SIZE %s: %.2f x %.2f um, area %.1f um2" $cell [expr {$x2-$x1}] [expr {$y2-$y1}] [expr {($x2-$x1)*($y2-$y1)}]]
 }
+
+# ================================================================ the block ugari_rings
+# The block of spice/ugari_rings.spice: the main ring and the replica ring, each the layout cell
+# ugari_ring (spice/ugari_ring.spice: four ugari_delay, one ugari_injsw across stage 3's outputs,
+# one ugari_sink), placed twice as translations of one drawing, so that every tap of the replica
+# has the same wires as its main twin. Block-level wiring, all at coordinates computed here:
+#
+# Ring plan (ring coordinates, um; stage k is Sk, "m" a stage mirrored left to right):
+#     row 1:   S0          | S1 (m)          taps P0/N0 cross between the columns over the PMOS rows
+#     row 0:   S3          | S2              taps P2/N2 cross between the columns over the NMOS rows
+#     below:   switch (turned, under S3)  | ugari_sink (under S2)
+#   The crossed return (S3 -> S0) is a column's vertical tap: S3's OUTP sits under S0's INN and
+#   S3's OUTN under S0's INP when both have the same orientation, so stage 3 sits next to stage 0
+#   and the return is as short as a straight tap. The straight vertical tap S1 -> S2 needs S1
+#   mirrored. The switch is turned (90 degrees and mirrored) so that its P and N pins, at the end
+#   of the cell that faces the stage, lie under stage 3's OUTP and OUTN pins: its branch of the
+#   tap is a short vertical.
+#   Vertical segments are metal4, horizontal ones metal3 (via3 at each corner), so that two taps
+#   cross without a bridge; P and N of a tap run on opposite sides (the vertical taps jog apart
+#   right after they leave a stage, the horizontal ones run over the two ends of a device row).
+# Supplies: over every row a metal3 strap on the stages' VDD tracks (top) and on their NS tracks
+#   (bottom), each joined to the stage's metal2 track by extra via2s, so that a stage's 0.75 mA
+#   does not go through its pin's single via; a metal3 strap on the stages' VSS pins (the body
+#   ties, no DC current). The two rows' NS straps are joined by a metal4 vertical between the
+#   columns, the bottom row's NS strap goes to the sink's NS pads by 1 um metal4 verticals (the
+#   tech LEF's limits at 90 C: metal3/4 6.8 mA/um, via2/via3 0.48 mA a cut). VDD and the stages'
+#   VSS leave each ring by metal4 trunks on its left side.
+# Below the rings (top level): metal3 buses for VBNR, the sinks' VSS (Kelvin: their own strap),
+#   VDD and the stages' VSS; the two VSS buses meet only at the block's VSS pin. The main ring's
+#   trim and PULSE go straight down to pins; the replica's switch gate goes to VSS (its ring's VSS
+#   line under the switch), its trim T0..T5 to the sinks' VSS and T6 to VDD (code 64).
+# Ports: the 16 taps on metal4 pads along the block's top edge (the side of the tap buffers),
+#   PULSE, VBNR, MT0..MT6, VDD and VSS on metal4 pads along its bottom edge.
+
+proc place {cell x y {orient ""}} {
+  box values 0 0 0 0
+  box position [q $x]um [q $y]um
+  if {$orient eq ""} { getcell $cell child 0 0 } else { getcell $cell $orient child 0 0 }
+}
+# a wire: x0 y0 L1 x1 y1 L2 x2 y2 ...; each segment on metal L (3 or 4), 0.34 um wide (w, the
+# width of the via3 and pin pads, so that no notch is left beside a pad), square ends; a via3
+# wherever two segments change layer
+proc route {pts {w 0.34}} {
+  set hw [expr {$w / 2.0}]
+  lassign [lrange $pts 0 1] x0 y0
+  set prev ""
+  foreach {L x y} [lrange $pts 2 end] {
+    rect m$L [expr {min($x0,$x)-$hw}] [expr {min($y0,$y)-$hw}] [expr {max($x0,$x)+$hw}] [expr {max($y0,$y)+$hw}]
+    if {$prev ne "" && $prev ne $L} { via3_at $x0 $y0 }
+    set prev $L; set x0 $x; set y0 $y
+  }
+}
+# a via3 array over the rectangle (um), with the metal3 and metal4 around it
+proc via3_box {x1 y1 x2 y2} {
+  rect via3 $x1 $y1 $x2 $y2
+  rect m3 [expr {$x1-0.06}] [expr {$y1-0.06}] [expr {$x2+0.06}] [expr {$y2+0.06}]
+  rect m4 [expr {$x1-0.065}] [expr {$y1-0.065}] [expr {$x2+0.065}] [expr {$y2+0.065}]
+}
+# a port's metal4 pad; its label is written with the others in the subcircuit's port order
+set BPINS {}
+proc pad4 {name x y {hw 0.3}} {
+  global BPINS
+  cbox m4 $x $y $hw $hw
+  dict set BPINS $name [list $x $y]
+}
+
+# ---------------------------------------------------------------- STAND-IN for ugari_sink
+# STAND-IN, replaced by the real cell: an empty ugari_sink of the interface's size (24 x 100 um)
+# with labelled metal4 pads (NS twice on the top edge, the other ports along the bottom edge),
+# setting SINK_PIN and SINK_SIZE as the real cell's procedure does. It has no devices, so the
+# block's LVS with it leaves the sink out on both sides (layout/check.sh says so and fails).
+# Drawn only when no ugari_sink was drawn before this section.
+proc draw_sink_standin {} {
+  global SINK_PIN SINK_SIZE
+  set w 24.0; set h 100.0
+  cellname create ugari_sink
+  load ugari_sink
+  set SINK_SIZE [list $w $h]
+  set SINK_PIN(NS) [list 6.0 [expr {$h-0.8}] 18.0 [expr {$h-0.8}]]
+  foreach {x y} $SINK_PIN(NS) { cbox m4 $x $y 1.0 0.6 }
+  putlabel NS met4 6.0 [expr {$h-0.8}]
+  port make 1
+  set i 2
+  foreach net {VBNR T0 T1 T2 T3 T4 T5 T6 VDD VSS} {
+    set x [expr {1.7 + ($i-2) * 2.29}]
+    set SINK_PIN($net) [list $x 0.8]
+    cbox m4 $x 0.8 0.4 0.4
+    putlabel $net met4 $x 0.8
+    port make $i; incr i
+  }
+  property FIXED_BBOX "0 0 [expr {round($w*200)}] [expr {round($h*200)}]"
+  save ugari_sink
+  puts "SINK_STANDIN ugari_sink: empty stand-in, $w x $h um"
+}
+if {![info exists SINK_SIZE]} { draw_sink_standin }
+
+# ---------------------------------------------------------------- ring geometry
+set SW 19.96                      ;# stage width (bounding box x 0 .. SW, y -9.75 .. 3.27)
+set GC 1.0                        ;# gap between the two columns (the NS vertical runs in it)
+set XB [expr {$SW + $GC}]         ;# x of column B
+set H 14.0                        ;# row pitch: the bottom row's VDD strap and the top row's NS strap 0.35 apart
+set YM 3.8                        ;# y between the rows (the NS straps' joins)
+# stages: x y mirrored
+set STG [dict create 0 [list 0 $H 0] 1 [list $XB $H 1] 2 [list $XB 0 0] 3 [list 0 0 0]]
+proc spin {k net} {
+  global STG CELLD SW
+  lassign [dict get $STG $k] x y m
+  lassign [dict get $CELLD(ugari_delay) pins $net] px py
+  if {$m} { return [list [expr {$x + $SW - $px}] [expr {$y + $py}]] }
+  return [list [expr {$x + $px}] [expr {$y + $py}]]
+}
+proc sx {k net} { return [lindex [spin $k $net] 0] }
+proc sy {k net} { return [lindex [spin $k $net] 1] }
+# the switch, turned (90h: x, y -> TX - y, TY - x), its P and N pins under OUTP and OUTN of stage 3
+set TX [expr {[sx 3 OUTP] - 5.0}]
+set TY -10.6
+proc swpin {net} {
+  global CELLD TX TY
+  lassign [dict get $CELLD(ugari_injsw) pins $net] px py
+  return [list [expr {$TX - $py}] [expr {$TY - $px}]]
+}
+lassign $SINK_SIZE SKW SKH
+set SKX [expr {$TX + 11.25 + 1.5}]    ;# the sink 1.5 um right of the switch (its right edge at TX + 11.25)
+set SKY [expr {-11.1 - $SKH}]         ;# its top edge 0.6 um under the bottom row's NS strap
+proc skpin {net {i 0}} {
+  global SINK_PIN SKX SKY
+  set p $SINK_PIN($net)
+  return [list [expr {$SKX + [lindex $p [expr {2*$i}]]}] [expr {$SKY + [lindex $p [expr {2*$i+1}]]}]]
+}
+set XL -3.1                           ;# left edge of the ring cell (the VSS trunk)
+set XVDD -1.2; set XVSS -2.8          ;# the VDD trunk (1 um) and the stages' VSS trunk (0.6 um)
+set XR [expr {max($XB + $SW, $SKX + $SKW)}]
+set YTOP [expr {$H + 4.35}]           ;# the tap pins' row
+
+# x positions of the extra via2s on a stage track: away from the net's via1s (0.4 um), from its
+# pin (0.7 um) and from the keep-out ranges, 0.8 um apart
+proc track_vias {k net lo hi keep} {
+  global CELLT STG SW
+  lassign [dict get $STG $k] x0 y0 m
+  set own {}
+  foreach t $CELLT(ugari_delay) { if {[lindex $t 0] eq $net} { lappend own [lindex $t 2] } }
+  lappend keep [list [expr {[lindex [dict get $::CELLD(ugari_delay) pins $net] 0] - 0.7}] \
+                     [expr {[lindex [dict get $::CELLD(ugari_delay) pins $net] 0] + 0.7}]]
+  set xs {}; set last -1e9
+  for {set x $lo} {$x <= $hi} {set x [expr {$x + 0.05}]} {
+    set ok [expr {$x - $last >= 0.8}]
+    foreach u $own { if {abs($u - $x) < 0.4} { set ok 0 } }
+    foreach r $keep { if {$x > [lindex $r 0] && $x < [lindex $r 1]} { set ok 0 } }
+    if {$ok} { lappend xs [q $x]; set last $x }
+  }
+  return [lmap x $xs { expr {$m ? $x0 + $SW - $x : $x0 + $x} }]
+}
+
+# ---------------------------------------------------------------- the ring cell
+cellname create ugari_ring
+load ugari_ring
+dict for {k s} $STG {
+  lassign $s x y m
+  if {$m} { place ugari_delay [expr {$x + $SW}] $y h } else { place ugari_delay $x $y }
+}
+place ugari_injsw $TX $TY 90h
+place ugari_sink $SKX $SKY
+
+# supplies of each row
+set NSLO [expr {min(0.0, $SKX)}]
+set NSHI $XR
+foreach row {0 1} {
+  set y [expr {$row * $H}]
+  set ks [expr {$row ? {0 1} : {3 2}}]
+  # VDD strap (metal3, 0.6 um) over the stages' VDD tracks (y 2.91), to the VDD trunk
+  rect m3 [expr {$XVDD - 0.5}] [expr {$y + 2.745}] [expr {$XB + $SW}] [expr {$y + 3.345}]
+  via3_box [expr {$XVDD - 0.36}] [expr {$y + 2.85}] [expr {$XVDD + 0.36}] [expr {$y + 3.24}]
+  # NS strap (metal3) under the stages' NS tracks (y -9.39); the bottom row's is 1 um tall
+  # (3 mA to the sink), the top row's 0.8 um (1.5 mA)
+  set nsb [expr {$row ? $y - 10.3 : $y - 10.5}]
+  rect m3 [expr {$row ? 0.0 : $NSLO}] $nsb [expr {$row ? $XB + $SW : $NSHI}] [expr {$y - 9.49}]
+  # VSS strap (metal3, 0.6 um) over the stages' VSS pins (y -8.89), to the VSS trunk
+  rect m3 [expr {$XVSS - 0.3}] [expr {$y - 8.75}] [expr {$XB + $SW}] [expr {$y - 8.15}]
+  via3_box [expr {$XVSS - 0.16}] [expr {$y - 8.64}] [expr {$XVSS + 0.16}] [expr {$y - 8.26}]
+  foreach k $ks {
+    lassign [dict get $STG $k] x0 y0 m
+    # extra via2s on the VDD track and the NS track
+    foreach xv [track_vias $k VDD 0.9 19.0 {}] { via2_at $xv [sy $k VDD] }
+    foreach xv [track_vias $k NS 6.0 15.4 {{5.2 6.7}}] { via2_at $xv [sy $k NS] }
+  }
+}
+# one n-well across the column gap in each row (the two stages' wells are closer than the well spacing)
+foreach row {0 1} { rect nwell [expr {$SW - 0.5}] [expr {$row*$H - 1.7}] [expr {$XB + 0.5}] [expr {$row*$H + 2.37}] }
+# the NS join of the two rows, between the columns (1 um metal4, a via3 array at each strap)
+rect m4 $SW [expr {-10.5}] $XB [expr {$H - 9.49}]
+via3_box [expr {$SW + 0.1}] -10.35 [expr {$XB - 0.1}] -9.64
+via3_box [expr {$SW + 0.1}] [expr {$H - 10.15}] [expr {$XB - 0.1}] [expr {$H - 9.64}]
+# the bottom row's NS strap to the sink's NS pads (1 um metal4 each)
+set n [expr {[llength $SINK_PIN(NS)] / 2}]
+for {set i 0} {$i < $n} {incr i} {
+  lassign [skpin NS $i] x y
+  rect m4 [expr {$x - 0.5}] $y [expr {$x + 0.5}] -9.6
+  via3_box [expr {$x - 0.36}] -10.35 [expr {$x + 0.36}] -9.72
+  # a stage's NS pin close beside it: one piece of metal4 with it (no notch between the two)
+  foreach k {2 3} {
+    set xp [sx $k NS]
+    if {abs($xp - $x) < 1.5} {
+      rect m4 [expr {min($xp - 0.17, $x - 0.5)}] -10.05 [expr {max($xp + 0.17, $x + 0.5)}] -9.45
+    }
+  }
+}
+# trunks: VDD (1 um) and the stages' VSS (0.6 um) from the top row's straps to the ring's bottom
+set YBOT [expr {$SKY - 0.5}]
+rect m4 [expr {$XVDD - 0.5}] $YBOT [expr {$XVDD + 0.5}] [expr {$H + 3.345}]
+rect m4 [expr {$XVSS - 0.3}] $YBOT [expr {$XVSS + 0.3}] [expr {$H - 8.15}]
+# the switch's supplies: VDD by metal4 to the VDD trunk, VSS by a metal3 line under the switch
+# to the stages' VSS trunk (the replica's switch gate lands on that line)
+lassign [swpin VDD] x y
+route [list $x $y 4 $XVDD $y]
+lassign [swpin VSS] x y
+set YSWVSS $y
+via3_at $x $y
+route [list $x $y 3 $XVSS $y]
+via3_at $XVSS $y
+
+# taps (see the plan above); each ends in a branch up to the tap pins' row
+set yP0 [expr {$H - 1.3}]; set yN0 [expr {$H + 2.1}]   ;# P0 / N0 over the two ends of the PMOS rows
+set yP2 -4.8; set yN2 -7.6                             ;# P2 / N2 over the two ends of the NMOS rows
+set yJ 0.2                                             ;# the vertical taps' jogs over a PMOS row
+set yJ1 [expr {$H - 6.5}]                              ;# S1's jogs over its NMOS row
+set xN1 [expr {$XB + 14.9}]                            ;# N1 passes right of S1's VSS pin
+set xP2 [expr {$XB + 17.0}]; set xN2 [expr {$XB + 2.5}] ;# P2's and N2's branches up
+set TAPX {}
+# P3: S3.OUTP -> S0.INN, and the switch's P
+lassign [spin 3 OUTP] x y
+lassign [spin 0 INN] xa ya
+lassign [swpin P] xs ys
+route [list $xs $ys 4 $x $ys 4 $x $yJ 3 $xa $yJ 4 $xa $YTOP]
+dict set TAPX P3 $xa
+# N3: S3.OUTN -> S0.INP, and the switch's N (a metal4 jog under the stage)
+lassign [spin 3 OUTN] x y
+lassign [spin 0 INP] xa ya
+lassign [swpin N] xs ys
+route [list $xs $ys 4 $xs -10.95 4 $x -10.95 4 $x $yJ 3 $xa $yJ 4 $xa $YTOP]
+dict set TAPX N3 $xa
+# P0: S0.OUTP -> S1.INP
+lassign [spin 0 OUTP] x y
+lassign [spin 1 INP] xa ya
+route [list $x $y 4 $x $yP0 3 $xa $yP0 4 $xa $ya]
+route [list $xa $yP0 4 $xa $YTOP]
+dict set TAPX P0 $xa
+# N0: S0.OUTN -> S1.INN
+lassign [spin 0 OUTN] x y
+lassign [spin 1 INN] xa ya
+route [list $x $y 4 $x $yN0 3 $xa $yN0 4 $xa $ya]
+route [list $xa $yN0 4 $xa $YTOP]
+dict set TAPX N0 $xa
+# P1: S1.OUTP -> S2.INP
+lassign [spin 1 OUTP] x y
+lassign [spin 2 INP] xa ya
+route [list $x $YTOP 4 $x $yJ1 3 $xa $yJ1 4 $xa $ya]
+dict set TAPX P1 $x
+# N1: S1.OUTN -> S2.INN
+lassign [spin 1 OUTN] x y
+lassign [spin 2 INN] xa ya
+route [list $x $YTOP 4 $x $yJ1 3 $xN1 $yJ1 4 $xN1 $yJ 3 $xa $yJ 4 $xa $ya]
+dict set TAPX N1 $x
+# P2: S2.OUTP -> S3.INP, its branch up at the right of column B
+lassign [spin 2 OUTP] x y
+lassign [spin 3 INP] xa ya
+route [list $x $y 4 $x $yP2 3 $xa $yP2 4 $xa $ya]
+route [list $x $yP2 3 $xP2 $yP2 4 $xP2 $YTOP]
+dict set TAPX P2 $xP2
+# N2: S2.OUTN -> S3.INN, its branch up at the left of column B
+lassign [spin 2 OUTN] x y
+lassign [spin 3 INN] xa ya
+route [list $x $y 4 $x $yN2 3 $xa $yN2 4 $xa $ya]
+route [list $xN2 $yN2 4 $xN2 $YTOP]
+via3_at $xN2 $yN2
+dict set TAPX N2 $xN2
+save ugari_ring
+select top cell
+set RBB {}; foreach v [box values] { lappend RBB [expr {$v*0.005}] }
+puts "CELL ugari_ring: bbox $RBB"
+
+# ---------------------------------------------------------------- the block
+set DX [expr {$XR - $XL + 8.5}]       ;# the replica ring's offset (room for the VBNR and VSS pins between the rings)
+cellname create ugari_rings
+load ugari_rings
+place ugari_ring 0 0
+place ugari_ring $DX 0
+# the buses under the sinks
+set yB1 [expr {$SKY - 1.5}]; set yB2 [expr {$SKY - 3.0}]; set yB3 [expr {$SKY - 5.0}]
+set yB4 [expr {$SKY - 7.0}]; set yE [expr {$SKY - 9.0}]
+set xK [expr {$XR + 3.0}]             ;# the Kelvin point: the block's VSS pin
+set xVB [expr {$XR + 1.2}]            ;# the VBNR pin
+proc hbus {y hw x1 x2} { rect m3 [expr {min($x1,$x2)-0.5}] [expr {$y-$hw}] [expr {max($x1,$x2)+0.5}] [expr {$y+$hw}] }
+set vbx {}; set svx {}; set vdx [list $XVDD [expr {$DX + $XVDD}]]
+foreach ox [list 0 $DX] {
+  foreach net {VBNR VSS VDD} {
+    lassign [skpin $net] x y
+    set x [expr {$x + $ox}]
+    switch $net {
+      VBNR { rect m4 [expr {$x-0.2}] $yB1 [expr {$x+0.2}] $y; via3_box [expr {$x-0.16}] [expr {$yB1-0.16}] [expr {$x+0.16}] [expr {$yB1+0.16}]; lappend vbx $x }
+      VSS  { rect m4 [expr {$x-0.5}] [expr {$yB2-0.7}] [expr {$x+0.5}] $y; via3_box [expr {$x-0.36}] [expr {$yB2-0.6}] [expr {$x+0.36}] [expr {$yB2+0.6}]; lappend svx $x }
+      VDD  { rect m4 [expr {$x-0.3}] [expr {$yB3-0.7}] [expr {$x+0.3}] $y; via3_box [expr {$x-0.16}] [expr {$yB3-0.6}] [expr {$x+0.16}] [expr {$yB3+0.6}]; lappend vdx $x }
+    }
+  }
+  # the ring's trunks to the VDD bus and the stages' VSS bus
+  rect m4 [expr {$ox+$XVDD-0.5}] [expr {$yB3-0.75}] [expr {$ox+$XVDD+0.5}] $YBOT
+  via3_box [expr {$ox+$XVDD-0.36}] [expr {$yB3-0.6}] [expr {$ox+$XVDD+0.36}] [expr {$yB3+0.6}]
+  rect m4 [expr {$ox+$XVSS-0.3}] [expr {$yB4-0.3}] [expr {$ox+$XVSS+0.3}] $YBOT
+  via3_box [expr {$ox+$XVSS-0.16}] [expr {$yB4-0.16}] [expr {$ox+$XVSS+0.16}] [expr {$yB4+0.16}]
+}
+hbus $yB1 0.25 [tcl::mathfunc::min {*}$vbx $xVB] [tcl::mathfunc::max {*}$vbx $xVB]
+hbus $yB2 0.75 [tcl::mathfunc::min {*}$svx $xK] [tcl::mathfunc::max {*}$svx $xK]
+hbus $yB3 0.75 [tcl::mathfunc::min {*}$vdx] [tcl::mathfunc::max {*}$vdx]
+hbus $yB4 0.3 $XVSS [expr {$DX + $XVSS}]
+# the main ring's trim and switch gate to their pins; the replica's to the rails
+foreach i {0 1 2 3 4 5 6} {
+  lassign [skpin T$i] x y
+  rect m4 [expr {$x-0.15}] $yE [expr {$x+0.15}] $y
+  pad4 MT$i $x $yE
+  set x [expr {$x + $DX}]
+  if {$i < 6} { set yb $yB2 } else { set yb $yB3 }
+  rect m4 [expr {$x-0.15}] $yb [expr {$x+0.15}] $y
+  via3_at $x $yb
+}
+lassign [swpin PULSE] x y
+rect m4 [expr {$x-0.15}] $yE [expr {$x+0.15}] $y
+pad4 PULSE $x $yE
+set x [expr {$x + $DX}]
+rect m4 [expr {$x-0.15}] $YSWVSS [expr {$x+0.15}] $y
+via3_at $x $YSWVSS
+# VBNR, VDD and VSS pins; the two VSS buses meet only at the VSS pin's stub
+rect m4 [expr {$xVB-0.2}] $yE [expr {$xVB+0.2}] $yB1
+pad4 VBNR $xVB $yE
+rect m4 [expr {$XVDD-0.5}] $yE [expr {$XVDD+0.5}] $yB3
+pad4 VDD $XVDD $yE 0.5
+rect m4 [expr {$xK-0.5}] $yE [expr {$xK+0.5}] [expr {$yB2+0.75}]
+via3_box [expr {$xK-0.36}] [expr {$yB2-0.6}] [expr {$xK+0.36}] [expr {$yB2+0.6}]
+via3_box [expr {$xK-0.36}] [expr {$yB4-0.16}] [expr {$xK+0.36}] [expr {$yB4+0.16}]
+pad4 VSS $xK $yE 0.5
+# the taps' pins along the top edge
+foreach {pre ox} [list M 0 R $DX] {
+  foreach t {P0 N0 P1 N1 P2 N2 P3 N3} {
+    set x [expr {[dict get $TAPX $t] + $ox}]
+    pad4 $pre$t $x $YTOP
+  }
+}
+# labels and ports in the order of spice/ugari_rings.spice
+set idx 1
+foreach net {MP0 MN0 MP1 MN1 MP2 MN2 MP3 MN3 RP0 RN0 RP1 RN1 RP2 RN2 RP3 RN3 PULSE VBNR
+             MT0 MT1 MT2 MT3 MT4 MT5 MT6 VDD VSS} {
+  putlabel $net met4 {*}[dict get $BPINS $net]
+  port make $idx; incr idx
+}
+select top cell
+set bb {}; foreach v [box values] { lappend bb [expr {$v*0.005}] }
+save ugari_rings
+gds write ugari_rings.gds
+lassign $bb x1 y1 x2 y2
+puts [format "BBOX_UM ugari_rings = %.3f %.3f %.3f %.3f" $x1 $y1 $x2 $y2]
+puts [format "SIZE ugari_rings: %.2f x %.2f um, area %.1f um2" [expr {$x2-$x1}] [expr {$y2-$y1}] [expr {($x2-$x1)*($y2-$y1)}]]
+puts "PINS ugari_rings: [lsort -real -index 1 [lmap {k p} $BPINS {list $k [format %.2f [lindex $p 0]] [format %.2f [lindex $p 1]]}]]"
 quit -noprompt
