@@ -22,7 +22,10 @@ for cell in $CELLS; do
   rm -f $cell.mag $cell.gds $cell.magic_drc.txt $cell.lvs.spice $cell.cext.spice $cell.lvs_report.txt \
     $cell.klayout_drc.lyrdb
 done
-rm -f draw.log tap_caps.txt switch_caps.txt ugari_injsw.ac.log
+rm -f draw.log tap_caps.txt switch_caps.txt ugari_injsw.ac.log block_caps.txt ugari_rings.mag ugari_rings.gds \
+  ugari_ring.mag ugari_sink.mag ugari_rings.lvs.spice ugari_rings.cext.spice ugari_rings.pexraw.spice \
+  ugari_rings.pex.spice ugari_rings.magic_drc.txt ugari_rings.lvs_report.txt ugari_rings.pex_lvs_report.txt \
+  ugari_rings.klayout_drc.lyrdb
 RC=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC="nice -n 19 magic -dnull -noconsole -rcfile $RC"
 PY=${PYTHON:-python3}
@@ -136,9 +139,114 @@ $PY "$ROOT/layout/tapcap.py" --switch ugari_injsw.cext.spice ugari_injsw.ac.log 
 SWRC=$?
 cat switch_caps.txt switchcap.err
 
+# 7-11 the block ugari_rings (two ugari_ring cells: stages, switches, sinks and their wiring)
+BLK=ugari_rings
+# 7 Magic DRC (full rules) of the block as drawn; a flattened copy extracted three times: for LVS
+# (no parasitics), with every capacitance (cthresh 0) and with parallel devices merged
+# (ext2spice merge conservative, every capacitance kept) for simulation
+cat > $BLK.check.tcl <<TCL
+load $BLK
+select top cell
+expand
+drc style drc(full)
+drc check
+drc catchup
+puts "MAGIC_DRC_COUNT [drc list count total]"
+set f [open $BLK.magic_drc.txt w]
+foreach {why boxes} [drc listall why] { puts \$f "[llength \$boxes] \$why" }
+close \$f
+flatten ${BLK}_flat
+load ${BLK}_flat
+extract all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice -o $BLK.lvs.spice
+ext2spice cthresh 0
+ext2spice -o $BLK.cext.spice
+ext2spice merge conservative
+ext2spice -o $BLK.pexraw.spice
+quit -noprompt
+TCL
+if [ -s $BLK.mag ] && [ -s $BLK.gds ]; then
+  $MAGIC $BLK.check.tcl > $BLK.check.log 2>&1
+  NDRC=$(awk '/^MAGIC_DRC_COUNT/ {print $2}' $BLK.check.log)
+else NDRC=missing; echo "layout: error: the script drew no $BLK (see build/layout/draw.log)" >&2; fi
+# 8 LVS of the flat extraction against spice/ugari_rings.spice, spice/ugari_ring.spice and the
+# leaves' netlists (the stage's without CWP/CWN/CPN). While the sink is the script's stand-in (an
+# empty cell of the interface's size), its reference is an empty subcircuit: the sink's devices
+# are then out of both sides, and the check fails below.
+if grep -q '^SINK_STANDIN' draw.log; then SINK="STAND-IN (no devices; the sink's devices left out of both sides)"
+  printf '* the stand-in ugari_sink of layout/ugari_rings.tcl: ports only\n.subckt ugari_sink NS VBNR T0 T1 T2 T3 T4 T5 T6 VDD VSS\n.ends\n' > ugari_sink.ref.spice
+else SINK="drawn"; cp "$ROOT/build/ugari_sink.spice" ugari_sink.ref.spice; fi
+cat "$ROOT/spice/ugari_rings.spice" "$ROOT/spice/ugari_ring.spice" ugari_delay.ref.spice \
+  "$ROOT/build/ugari_injsw.spice" ugari_sink.ref.spice > $BLK.ref.spice
+# netgen: circuit names, the two sides, the kit's setup, the report; prints the verdict
+lvs_block() {
+  rm -f $3
+  nice -n 19 netgen -batch lvs "$1 $2" "$BLK.ref.spice $BLK" \
+    $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl $3 > ${3%.txt}.log 2>&1
+  if [ -f $3 ] && grep -q "Netlists match uniquely" $3; then echo "match uniquely"
+  elif [ -f $3 ] && grep -q "Netlists match" $3; then echo "match (not uniquely)"
+  else echo "NO MATCH (see build/layout/$3)"; fi
+}
+if [ -s $BLK.lvs.spice ]; then
+  awk '!($1 ~ /^X/ && $2 == $3 && $3 == $4 && $4 == $5)' $BLK.lvs.spice > $BLK.lvs.nodummy.spice
+  BNDUMMY=$(( $(grep -c '^X' $BLK.lvs.spice) - $(grep -c '^X' $BLK.lvs.nodummy.spice) ))
+  BLVS=$(lvs_block $BLK.lvs.nodummy.spice ${BLK}_flat $BLK.lvs_report.txt)
+else BNDUMMY=missing; BLVS="NO MATCH (no extraction)"; fi
+# every port of the sinks but NS must be on a port of the block (checked by name, so that a
+# stand-in without devices cannot hide an open trim, VBNR or supply wire)
+if [ -s $BLK.cext.spice ]; then
+  SINKOPEN=$(grep -o -E 'ugari_sink_[0-9]+\.(VBNR|T[0-6]|VDD|VSS)' $BLK.cext.spice | sort -u | tr '\n' ' ')
+else SINKOPEN="no extraction"; fi
+# 9 the kit's KLayout deck on the block's GDS
+nice -n 19 klayout -b -r $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc -rd input=$BLK.gds \
+  -rd top_cell=$BLK -rd report=$BLK.klayout_drc.lyrdb -rd feol=1 -rd beol=1 -rd offgrid=1 > $BLK.klayout_drc.log 2>&1
+if [ -f $BLK.klayout_drc.lyrdb ]; then BNKL=$(grep -c '<item>' $BLK.klayout_drc.lyrdb); else BNKL=missing; fi
+# 10 the taps of both rings from the flat capacitance-only netlist
+$PY "$ROOT/layout/tapcap.py" --block $BLK.cext.spice > block_caps.txt 2> blockcap.err
+BCAPRC=$?
+cat block_caps.txt blockcap.err
+# 11 the merged netlist for simulation: the plain subcircuit ugari_rings in the block's port order,
+# netgen against the same reference (its capacitors left out), its total capacitance against the
+# flat extraction's
+PEX=$BLK.pex.spice
+rm -f $PEX
+if [ -s $BLK.pexraw.spice ]; then
+  { echo "* ugari_rings: extracted layout for simulation, generated by layout/check.sh from the drawing of"
+    echo "* layout/ugari_rings.tcl (Magic, flattened, ext2spice merge conservative, cthresh 0; sink: $SINK)"
+    sed -e 's/^\.subckt ugari_rings_flat /.subckt ugari_rings /' -e 's/^\.ends ugari_rings_flat/.ends ugari_rings/' $BLK.pexraw.spice; } > $PEX
+  grep -v '^C' $PEX | awk '!($1 ~ /^X/ && $2 == $3 && $3 == $4 && $4 == $5)' > $BLK.pex.nocap.spice
+  PLVS=$(lvs_block $BLK.pex.nocap.spice $BLK $BLK.pex_lvs_report.txt)
+  PFET=$(grep -c '^X' $PEX)
+  # the port order of the schematic's subcircuit against the netlist's
+  PORTS_REF=$(awk 'tolower($1)==".subckt" && $2=="ugari_rings" {for (i=3;i<=NF;i++) printf "%s ", $i; exit}' "$ROOT/spice/ugari_rings.spice")
+  PORTS_PEX=$(awk 'BEGIN{h=0} tolower($1)==".subckt" {h=1; for (i=3;i<=NF;i++) printf "%s ", $i; next}
+                   h && $1=="+" {for (i=2;i<=NF;i++) printf "%s ", $i; next} {h=0}' $PEX)
+  [ "$PORTS_REF" = "$PORTS_PEX" ] && PORDER=same || PORDER="DIFFERENT ($PORTS_PEX)"
+  CTOT=$($PY "$ROOT/layout/tapcap.py" --total $BLK.cext.spice 2>/dev/null)
+  PTOT=$($PY "$ROOT/layout/tapcap.py" --total $PEX 2>/dev/null)
+else PLVS="NO MATCH (no merged extraction)"; PFET=missing; PORDER=missing; CTOT=""; PTOT=""; fi
+CAPOK=$(awk -v a="$CTOT" -v b="$PTOT" 'BEGIN { if (a != "" && b != "" && a > 0 && b >= 0.5 * a) print "yes"; else print "NO" }')
+
 echo "$SUMMARY" | sed '/^$/d'
 echo "SUMMARY ugari_delay tap capacitance: $(grep '^effective' tap_caps.txt || echo missing)"
 grep '^stage 3' switch_caps.txt | sed 's/^/SUMMARY ugari_injsw on /' | grep . || echo "SUMMARY ugari_injsw on stage 3: missing"
+echo "SUMMARY $BLK size: $(grep "^SIZE $BLK:" draw.log | sed 's/^SIZE [^:]*: //' || true)"
+echo "SUMMARY $BLK sink: $SINK"
+echo "SUMMARY $BLK magic_drc_full = ${NDRC:-missing}"
+echo "SUMMARY $BLK klayout_drc_items = $BNKL"
+echo "SUMMARY $BLK lvs (netgen, flat extraction, $BNDUMMY shorted dummies dropped): $BLVS"
+echo "SUMMARY $BLK sink ports not on a block port: ${SINKOPEN:-none}"
+grep -E '^(largest|twin)' block_caps.txt | sed "s/^/SUMMARY $BLK taps: /" | grep . || echo "SUMMARY $BLK taps: missing"
+echo "SUMMARY $BLK merged netlist $PEX: $PFET devices, port order ${PORDER}, lvs (netgen, capacitors left out): $PLVS"
+echo "SUMMARY $BLK total capacitance: flat extraction ${CTOT:-missing} fF, merged netlist ${PTOT:-missing} fF, at least half: $CAPOK"
 
+[ "${NDRC:-missing}" = 0 ] && [ "$BNKL" = 0 ] && [ "$BLVS" = "match uniquely" ] && [ -z "$SINKOPEN" ] \
+  && [ "$BCAPRC" = 0 ] && [ "$PLVS" = "match uniquely" ] && [ "$PORDER" = same ] && [ "$CAPOK" = yes ] || FAIL=1
 [ "$FAIL" = 0 ] && [ "$CAPRC" = 0 ] && [ "$SWRC" = 0 ] || {
   echo "layout: error: a check failed or did not run (see the SUMMARY lines above)" >&2; exit 1; }
+case "$SINK" in STAND-IN*)
+  echo "layout: error: ugari_sink is the script's stand-in: the block's LVS and its merged netlist lack the sink's devices" >&2; exit 1;;
+esac

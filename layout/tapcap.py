@@ -3,6 +3,8 @@ Magic's capacitance-only netlists and an ngspice AC run.
 
 Usage: python3 layout/tapcap.py build/layout/ugari_delay.cext.spice
        python3 layout/tapcap.py --switch ugari_injsw.cext.spice ugari_injsw.ac.log ugari_delay.cext.spice
+       python3 layout/tapcap.py --block ugari_rings.cext.spice
+       python3 layout/tapcap.py --total NETLIST        (the sum of its capacitors, fF)
 
 The netlist is the flat extraction of one ugari_delay (ext2spice, cthresh 0): every capacitor line
 `Cname node1 node2 value` is read. A tap of the ring is one stage's output joined to the next
@@ -36,6 +38,16 @@ other terminal is AC ground, so for terminal P (N the same with the roles swappe
 The switch's P sits on the stage's OUTP (tap P3), its N on OUTN (tap N3): the stage's taps with
 the switch carry the stage's effective wire plus the switch's, and the switch's devices besides
 (the schematic has those devices too). Exit status 1 on a missing or garbled AC figure as well.
+
+With --block it reads the flat capacitance-only extraction of the block ugari_rings (its 27 ports;
+taps MP0..MN3 of the main ring, RP0..RN3 of the replica). Each tap net there is the whole tap: the
+stage's output, the next stage's input, the wires between them, the switch on tap 3 and the
+branch to the tap's pin. For each tap: ground (every net that is not a tap: supplies, NS, PULSE,
+the switch's PULSEB, the sink's nets), pn (the same stage's other polarity of its own ring),
+cross (the other taps of its ring), other (the other ring's taps), effective = ground + cross +
+other + 2 pn; then main against replica tap by tap, the largest twin difference (by magnitude)
+and the largest tap. Exit status 1 on a missing file or port, an unparsed line, or a tap without
+a capacitance to its pair.
 """
 import math
 import sys
@@ -57,14 +69,20 @@ def read_caps(path, need=PORTS, pair=("OUTP", "OUTN")):
     """Pairwise capacitance {frozenset({a, b}): fF} and the subcircuit's ports; the ports in need
     and a capacitance between the nets of pair must be there."""
     caps, ports = {}, None
+    header = False   # on the .subckt line or its continuation lines
     with open(path) as f:
         for n, line in enumerate(f, 1):
             w = line.split()
             if not w or w[0].startswith("*"):
                 continue
             if w[0].lower() == ".subckt":
-                ports = w[2:]
-            elif w[0][0] in "Cc":
+                ports, header = w[2:], True
+                continue
+            if w[0] == "+" and header:
+                ports += w[1:]
+                continue
+            header = False
+            if w[0][0] in "Cc":
                 if len(w) < 4:
                     raise ValueError("%s:%d: capacitor line without a value: %r" % (path, n, line))
                 try:
@@ -169,9 +187,106 @@ def tap(caps, pol):
             "weighted": weighted}
 
 
+BLOCK_PORTS = tuple("%s%s%d" % (r, p, k) for r in "MR" for k in range(4) for p in "PN") + (
+    "PULSE", "VBNR") + tuple("MT%d" % i for i in range(7)) + ("VDD", "VSS")
+TAPS = [t for t in BLOCK_PORTS if t[0] in "MR" and t[1] in "PN" and len(t) == 3]
+
+
+def block_tap(caps, net):
+    """Figures of the block's tap net (e.g. 'MP0', 'RN3'), fF: every net that is not a tap is AC
+    ground; pn is the coupling to the same ring's tap of the other polarity and the same stage,
+    counted twice in effective (the stage's convention); cross is the coupling to the other taps
+    of the same ring, other the coupling to the other ring's taps."""
+    ring, pol, k = net[0], net[1], net[2]
+    pair = ring + ("N" if pol == "P" else "P") + k
+    ground = cross = other = 0.0
+    for key, v in caps.items():
+        if net not in key or len(key) != 2:
+            continue
+        (b,) = key - {net}
+        if b == pair:
+            continue
+        if b in TAPS:
+            if b[0] == ring:
+                cross += v
+            else:
+                other += v
+        else:
+            ground += v
+    pn = c(caps, net, pair)
+    return {"ground": ground, "cross": cross, "other": other, "pn": pn,
+            "effective": ground + cross + other + 2 * pn}
+
+
+def main_block(argv):
+    """The block's taps, main ring against replica, from the block's flat capacitance-only
+    netlist (ports of ugari_rings); prints each tap's figures, the twins side by side and the
+    largest twin difference and the largest tap."""
+    if len(argv) != 3:
+        print("usage: tapcap.py --block BLOCK_NETLIST", file=sys.stderr)
+        return 1
+    try:
+        caps, _ = read_caps(argv[2], BLOCK_PORTS, ("MP3", "MN3"))
+        for t in TAPS:
+            pair = t[0] + ("N" if t[1] == "P" else "P") + t[2]
+            if frozenset((t, pair)) not in caps:
+                raise ValueError("%s: no capacitance between %s and %s" % (argv[2], t, pair))
+    except (OSError, ValueError) as e:
+        print("tapcap: error: %s" % e, file=sys.stderr)
+        return 1
+    fig = {t: block_tap(caps, t) for t in TAPS}
+    for t in TAPS:
+        f = fig[t]
+        print("tap %s: ground %.2f fF, pn %.2f fF, cross %.2f fF, other ring %.2f fF, "
+              "effective %.2f fF" % (t, f["ground"], f["pn"], f["cross"], f["other"],
+                                     f["effective"]))
+    worst_d, worst_t = -1.0, None
+    for k in range(4):
+        for pol in "PN":
+            m, r = fig["M%s%d" % (pol, k)]["effective"], fig["R%s%d" % (pol, k)]["effective"]
+            d = m - r
+            print("twin %s%d: main %.2f fF, replica %.2f fF, difference %+.2f fF" % (pol, k, m, r, d))
+            if abs(d) > worst_d:
+                worst_d, worst_t = abs(d), "%s%d" % (pol, k)
+    top = max(TAPS, key=lambda t: fig[t]["effective"])
+    print("largest twin difference: %.2f fF (tap %s)" % (worst_d, worst_t))
+    print("largest tap: %.2f fF (%s)" % (fig[top]["effective"], top))
+    return 0
+
+
+def total_caps(path):
+    """The sum of every capacitor's value in a netlist, fF; a capacitor line without a value or
+    with one it cannot parse, or a netlist without capacitors, is an error."""
+    total, n_caps = 0.0, 0
+    with open(path) as f:
+        for n, line in enumerate(f, 1):
+            w = line.split()
+            if not w or w[0][0] not in "Cc":
+                continue
+            if len(w) < 4:
+                raise ValueError("%s:%d: capacitor line without a value: %r" % (path, n, line))
+            try:
+                total += value_ff(w[3])
+            except ValueError:
+                raise ValueError("%s:%d: unparsed value %r" % (path, n, w[3]))
+            n_caps += 1
+    if not n_caps:
+        raise ValueError("%s: no capacitor lines" % path)
+    return total
+
+
 def main(argv):
+    if len(argv) == 3 and argv[1] == "--total":
+        try:
+            print("%.2f" % total_caps(argv[2]))
+        except (OSError, ValueError) as e:
+            print("tapcap: error: %s" % e, file=sys.stderr)
+            return 1
+        return 0
     if len(argv) > 1 and argv[1] == "--switch":
         return main_switch(argv)
+    if len(argv) > 1 and argv[1] == "--block":
+        return main_block(argv)
     if len(argv) != 2:
         print("usage: tapcap.py NETLIST", file=sys.stderr)
         return 1

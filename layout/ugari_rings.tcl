@@ -778,6 +778,7 @@ rect m4 [expr {$x-0.15}] $YSWVSS [expr {$x+0.15}] $y
 via3_at $x $YSWVSS
 # VBNR, VDD and VSS pins; the two VSS buses meet only at the VSS pin's stub
 rect m4 [expr {$xVB-0.2}] $yE [expr {$xVB+0.2}] $yB1
+via3_at $xVB $yB1
 pad4 VBNR $xVB $yE
 rect m4 [expr {$XVDD-0.5}] $yE [expr {$XVDD+0.5}] $yB3
 pad4 VDD $XVDD $yE 0.5
