@@ -110,3 +110,57 @@ def test_switch_bad_input_fails(log, net, capsys):
             os.path.join(HERE, "known.spice")]
     assert tapcap.main(args) == 1
     assert "tapcap: error" in capsys.readouterr().err
+
+
+# the block: made-up flat extractions of ugari_rings (tests/cases/tapcap/block_*.spice)
+def test_block_known():
+    caps, ports = tapcap.read_caps(os.path.join(HERE, "block_known.spice"), tapcap.BLOCK_PORTS,
+                                   ("MP3", "MN3"))
+    assert ports[-2:] == ["VDD", "VSS"] and len(ports) == 27   # the .subckt line's continuation
+    f = tapcap.block_tap(caps, "MP0")
+    assert f["ground"] == pytest.approx(5.5, abs=1e-9)
+    assert f["cross"] == pytest.approx(0.5, abs=1e-9)
+    assert f["other"] == pytest.approx(0.25, abs=1e-9)
+    assert f["pn"] == pytest.approx(2.0, abs=1e-9)
+    assert f["effective"] == pytest.approx(10.25, abs=1e-9)
+    # the other side of each coupling: MP3 sees MN0 as a neighbouring tap, RN2 sees MP0 as the
+    # other ring's; MN0's pair is MP0 (counted twice), not ground
+    assert tapcap.block_tap(caps, "MN0")["effective"] == pytest.approx(9.0, abs=1e-9)
+    assert tapcap.block_tap(caps, "MP3")["cross"] == pytest.approx(1.0, abs=1e-9)
+    assert tapcap.block_tap(caps, "RN2")["other"] == pytest.approx(0.25, abs=1e-9)
+    assert tapcap.block_tap(caps, "RN2")["effective"] == pytest.approx(4.25, abs=1e-9)
+
+
+def test_block_main_prints_twins(capsys):
+    assert tapcap.main(["tapcap.py", "--block", os.path.join(HERE, "block_known.spice")]) == 0
+    out = capsys.readouterr().out
+    assert "twin P0: main 10.25 fF, replica 4.00 fF, difference +6.25 fF" in out
+    assert "twin N2: main 4.00 fF, replica 4.25 fF, difference -0.25 fF" in out
+    assert "largest twin difference: 6.25 fF (tap P0)" in out
+    assert "largest tap: 10.25 fF (MP0)" in out
+
+
+def test_block_worst_in_both_orders(capsys):
+    # the replica carries the large taps: the largest difference is negative, the small one positive
+    assert tapcap.main(["tapcap.py", "--block", os.path.join(HERE, "block_swapped.spice")]) == 0
+    out = capsys.readouterr().out
+    assert "twin P0: main 4.00 fF, replica 10.25 fF, difference -6.25 fF" in out
+    assert "twin N2: main 4.25 fF, replica 4.00 fF, difference +0.25 fF" in out
+    assert "largest twin difference: 6.25 fF (tap P0)" in out
+    assert "largest tap: 10.25 fF (RP0)" in out
+
+
+@pytest.mark.parametrize("name", ["block_garbled.spice", "block_no_pair.spice",
+                                  "block_missing_port.spice", "no_such_file.spice"])
+def test_block_bad_input_fails(name, capsys):
+    assert tapcap.main(["tapcap.py", "--block", os.path.join(HERE, name)]) == 1
+    assert "tapcap: error" in capsys.readouterr().err
+
+
+def test_total_known_and_bad(capsys):
+    # block_known: MP0 8.25 (with its pair) + MN0 5.0 + the other 14 taps' 2.0 each and their 7 pairs' 1.0 each
+    assert tapcap.total_caps(os.path.join(HERE, "block_known.spice")) == pytest.approx(48.25)
+    assert tapcap.main(["tapcap.py", "--total", os.path.join(HERE, "block_known.spice")]) == 0
+    assert capsys.readouterr().out.strip() == "48.25"
+    assert tapcap.main(["tapcap.py", "--total", os.path.join(HERE, "block_garbled.spice")]) == 1
+    assert tapcap.main(["tapcap.py", "--total", os.path.join(HERE, "no_such_file.spice")]) == 1
