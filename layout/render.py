@@ -1,9 +1,10 @@
 """Pictures of the drawn cells of the rings (KLayout's Python module, the kit's layer colours).
 
-Reads build/layout/ugari_delay.gds and build/layout/ugari_injsw.gds (written by
-layout/ugari_rings.tcl) and writes docs/img/ugari_delay_layout.png and
-docs/img/ugari_injsw_layout.png (or into the folder given as the first argument), each at the same
-scale, so that the two can be set side by side. Run with the Python that has the klayout module:
+Reads build/layout/ugari_delay.gds, build/layout/ugari_injsw.gds and build/layout/ugari_rings.gds
+(written by layout/ugari_rings.tcl) and writes docs/img/ugari_delay_layout.png,
+docs/img/ugari_injsw_layout.png (the two cells at the same scale, so that they can be set side by
+side) and docs/img/ugari_rings_layout.png (the block, at a small scale), or into the folder given
+as the first argument. Run with the Python that has the klayout module:
     $PYTHON_EXE layout/render.py
 """
 import os
@@ -13,8 +14,10 @@ import klayout.lay as lay
 root = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 outdir = sys.argv[1] if len(sys.argv) > 1 else os.path.join(root, "docs", "img")
 lyp = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
-PX_PER_UM = 70.0   # the stage (about 20 x 13 um) at 1400 pixels wide: every track and contact visible
-for cell in ("ugari_delay", "ugari_injsw"):
+# the stage (about 20 x 13 um) at 1400 pixels wide: every track and contact visible; the block
+# (about 100 x 140 um) at about 600 pixels wide: the floorplan and the wires between the cells
+SCALE = {"ugari_delay": 70.0, "ugari_injsw": 70.0, "ugari_rings": 6.0}
+for cell, PX_PER_UM in SCALE.items():
     gds = os.path.join(root, "build", "layout", cell + ".gds")
     if not os.path.exists(gds):
         sys.exit("render: no GDS at %s (run layout/check.sh first)" % gds)

@@ -728,15 +728,18 @@ set RBB {}; foreach v [box values] { lappend RBB [expr {$v*0.005}] }
 puts "CELL ugari_ring: bbox $RBB"
 
 # ---------------------------------------------------------------- the block
-set DX [expr {$XR - $XL + 8.5}]       ;# the replica ring's offset (room for the VBNR and VSS pins between the rings)
+set DX [expr {$XR - $XL + 4.5}]       ;# the replica ring's offset (room for the VBNR pin between the rings)
 cellname create ugari_rings
 load ugari_rings
 place ugari_ring 0 0
 place ugari_ring $DX 0
 # the buses under the sinks
-set yB1 [expr {$SKY - 1.5}]; set yB2 [expr {$SKY - 3.0}]; set yB3 [expr {$SKY - 5.0}]
-set yB4 [expr {$SKY - 7.0}]; set yE [expr {$SKY - 9.0}]
-set xK [expr {$XR + 3.0}]             ;# the Kelvin point: the block's VSS pin
+set yB1 [expr {$SKY - 1.5}]; set yB2 [expr {$SKY - 3.8}]; set yB3 [expr {$SKY - 7.0}]
+set yB4 [expr {$SKY - 9.0}]; set yE [expr {$SKY - 11.0}]
+# the Kelvin point, the block's VSS pin, halfway between the two sinks' VSS pads: each sink's
+# current reaches it through the same length of the 3 um strap (about 0.4 ohm, 1.2 mV at 3 mA
+# by the LEF's 0.047 ohm a square), so the two sinks' sources sit at the same voltage
+set xK [expr {[lindex [skpin VSS] 0] + $DX / 2.0}]
 set xVB [expr {$XR + 1.2}]            ;# the VBNR pin
 proc hbus {y hw x1 x2} { rect m3 [expr {min($x1,$x2)-0.5}] [expr {$y-$hw}] [expr {max($x1,$x2)+0.5}] [expr {$y+$hw}] }
 set vbx {}; set svx {}; set vdx [list $XVDD [expr {$DX + $XVDD}]]
@@ -746,7 +749,7 @@ foreach ox [list 0 $DX] {
     set x [expr {$x + $ox}]
     switch $net {
       VBNR { rect m4 [expr {$x-0.2}] $yB1 [expr {$x+0.2}] $y; via3_box [expr {$x-0.16}] [expr {$yB1-0.16}] [expr {$x+0.16}] [expr {$yB1+0.16}]; lappend vbx $x }
-      VSS  { rect m4 [expr {$x-0.5}] [expr {$yB2-0.7}] [expr {$x+0.5}] $y; via3_box [expr {$x-0.36}] [expr {$yB2-0.6}] [expr {$x+0.36}] [expr {$yB2+0.6}]; lappend svx $x }
+      VSS  { rect m4 [expr {$x-0.5}] [expr {$yB2-1.4}] [expr {$x+0.5}] $y; via3_box [expr {$x-0.36}] [expr {$yB2-1.3}] [expr {$x+0.36}] [expr {$yB2+1.3}]; lappend svx $x }
       VDD  { rect m4 [expr {$x-0.3}] [expr {$yB3-0.7}] [expr {$x+0.3}] $y; via3_box [expr {$x-0.16}] [expr {$yB3-0.6}] [expr {$x+0.16}] [expr {$yB3+0.6}]; lappend vdx $x }
     }
   }
@@ -757,9 +760,9 @@ foreach ox [list 0 $DX] {
   via3_box [expr {$ox+$XVSS-0.16}] [expr {$yB4-0.16}] [expr {$ox+$XVSS+0.16}] [expr {$yB4+0.16}]
 }
 hbus $yB1 0.25 [tcl::mathfunc::min {*}$vbx $xVB] [tcl::mathfunc::max {*}$vbx $xVB]
-hbus $yB2 0.75 [tcl::mathfunc::min {*}$svx $xK] [tcl::mathfunc::max {*}$svx $xK]
+hbus $yB2 1.5 [tcl::mathfunc::min {*}$svx $xK] [tcl::mathfunc::max {*}$svx $xK]
 hbus $yB3 0.75 [tcl::mathfunc::min {*}$vdx] [tcl::mathfunc::max {*}$vdx]
-hbus $yB4 0.3 $XVSS [expr {$DX + $XVSS}]
+hbus $yB4 0.3 $XVSS [expr {max($DX + $XVSS, $xK)}]
 # the main ring's trim and switch gate to their pins; the replica's to the rails
 foreach i {0 1 2 3 4 5 6} {
   lassign [skpin T$i] x y
@@ -782,8 +785,8 @@ via3_at $xVB $yB1
 pad4 VBNR $xVB $yE
 rect m4 [expr {$XVDD-0.5}] $yE [expr {$XVDD+0.5}] $yB3
 pad4 VDD $XVDD $yE 0.5
-rect m4 [expr {$xK-0.5}] $yE [expr {$xK+0.5}] [expr {$yB2+0.75}]
-via3_box [expr {$xK-0.36}] [expr {$yB2-0.6}] [expr {$xK+0.36}] [expr {$yB2+0.6}]
+rect m4 [expr {$xK-0.5}] $yE [expr {$xK+0.5}] [expr {$yB2+1.4}]
+via3_box [expr {$xK-0.36}] [expr {$yB2-1.3}] [expr {$xK+0.36}] [expr {$yB2+1.3}]
 via3_box [expr {$xK-0.36}] [expr {$yB4-0.16}] [expr {$xK+0.36}] [expr {$yB4+0.16}]
 pad4 VSS $xK $yE 0.5
 # the taps' pins along the top edge
