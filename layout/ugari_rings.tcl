@@ -467,13 +467,13 @@ foreach {cell pdevs ndevs pins ports outer extra near} [list \
 #   Vertical segments are metal4, horizontal ones metal3 (via3 at each corner), so that two taps
 #   cross without a bridge; P and N of a tap run on opposite sides (the vertical taps jog apart
 #   right after they leave a stage, the horizontal ones run over the two ends of a device row).
-# Supplies: over every row a metal3 strap on the stages' VDD tracks (top) and on their NS tracks
-#   (bottom), each joined to the stage's metal2 track by extra via2s, so that a stage's 0.75 mA
-#   does not go through its pin's single via; a metal3 strap on the stages' VSS pins (the body
-#   ties, no DC current). The two rows' NS straps are joined by a metal4 vertical between the
-#   columns, the bottom row's NS strap goes to the sink's NS pads by 1 um metal4 verticals (the
-#   tech LEF's limits at 90 C: metal3/4 6.8 mA/um, via2/via3 0.48 mA a cut). VDD and the stages'
-#   VSS leave each ring by metal4 trunks on its left side.
+# Supplies: over every row metal2 straps merged with the stages' VDD tracks (top) and NS tracks
+#   (bottom), so that a stage's 0.75 mA does not go through its pin's single via and the taps'
+#   metal4 cross the rails two layers down; the stages' VSS tracks (the body ties, no DC current)
+#   joined across the column gap. The two rows' NS straps are joined by a metal4 vertical between
+#   the columns, the bottom row's NS strap goes to the sink's NS pads by 1 um metal4 verticals
+#   (the tech LEF's limits at 90 C: metal2 2.8 mA/um, metal3/4 6.8 mA/um, via2/via3 0.48 mA a
+#   cut). VDD and the stages' VSS leave each ring by metal4 trunks on its left side.
 # Below the rings (top level): metal3 buses for VBNR, the sinks' VSS (Kelvin: their own strap),
 #   VDD and the stages' VSS; the two VSS buses meet only at the block's VSS pin. The main ring's
 #   trim and PULSE go straight down to pins; the replica's switch gate goes to VSS (its ring's VSS
@@ -581,25 +581,6 @@ set XVDD -1.2; set XVSS -2.8          ;# the VDD trunk (1 um) and the stages' VS
 set XR [expr {max($XB + $SW, $SKX + $SKW)}]
 set YTOP [expr {$H + 4.35}]           ;# the tap pins' row
 
-# x positions of the extra via2s on a stage track: away from the net's via1s (0.4 um), from its
-# pin (0.7 um) and from the keep-out ranges, 0.8 um apart
-proc track_vias {k net lo hi keep} {
-  global CELLT STG SW
-  lassign [dict get $STG $k] x0 y0 m
-  set own {}
-  foreach t $CELLT(ugari_delay) { if {[lindex $t 0] eq $net} { lappend own [lindex $t 2] } }
-  lappend keep [list [expr {[lindex [dict get $::CELLD(ugari_delay) pins $net] 0] - 0.7}] \
-                     [expr {[lindex [dict get $::CELLD(ugari_delay) pins $net] 0] + 0.7}]]
-  set xs {}; set last -1e9
-  for {set x $lo} {$x <= $hi} {set x [expr {$x + 0.05}]} {
-    set ok [expr {$x - $last >= 0.8}]
-    foreach u $own { if {abs($u - $x) < 0.4} { set ok 0 } }
-    foreach r $keep { if {$x > [lindex $r 0] && $x < [lindex $r 1]} { set ok 0 } }
-    if {$ok} { lappend xs [q $x]; set last $x }
-  }
-  return [lmap x $xs { expr {$m ? $x0 + $SW - $x : $x0 + $x} }]
-}
-
 # ---------------------------------------------------------------- the ring cell
 cellname create ugari_ring
 load ugari_ring
@@ -610,53 +591,58 @@ dict for {k s} $STG {
 place ugari_injsw $TX $TY 90h
 place ugari_sink $SKX $SKY
 
-# supplies of each row
+# supplies of each row, on metal2, merged with the stages' own metal2 rail tracks (so that a
+# stage's current needs no via of its own and the taps' metal4 verticals cross the rails two
+# layers down): VDD, a strap on the VDD tracks (y 2.91) to the VDD trunk; NS, a strap under the NS
+# tracks (y -9.39), 1.34 um in the bottom row (3 mA to the sink at 2.8 mA/um), 0.8 um in the top
+# row (1.5 mA); VSS (the body ties, no DC current), the stages' VSS tracks (y -8.89) joined across
+# the column gap and to the stages' VSS trunk.
 set NSLO [expr {min(0.0, $SKX)}]
 set NSHI $XR
+# via2 + via3 arrays over the rectangle, with metal2, metal3 and metal4 around them
+proc via234_box {x1 y1 x2 y2} {
+  rect via2 $x1 $y1 $x2 $y2
+  rect m2 [expr {$x1-0.085}] [expr {$y1-0.085}] [expr {$x2+0.085}] [expr {$y2+0.085}]
+  via3_box $x1 $y1 $x2 $y2
+}
 foreach row {0 1} {
   set y [expr {$row * $H}]
   set ks [expr {$row ? {0 1} : {3 2}}]
-  # VDD strap (metal3, 0.6 um) over the stages' VDD tracks (y 2.91), to the VDD trunk
-  rect m3 [expr {$XVDD - 0.5}] [expr {$y + 2.745}] [expr {$XB + $SW}] [expr {$y + 3.345}]
-  via3_box [expr {$XVDD - 0.36}] [expr {$y + 2.85}] [expr {$XVDD + 0.36}] [expr {$y + 3.24}]
-  # NS strap (metal3) under the stages' NS tracks (y -9.39); the bottom row's is 1 um tall
-  # (3 mA to the sink), the top row's 0.8 um (1.5 mA)
-  set nsb [expr {$row ? $y - 10.3 : $y - 10.5}]
-  rect m3 [expr {$row ? 0.0 : $NSLO}] $nsb [expr {$row ? $XB + $SW : $NSHI}] [expr {$y - 9.49}]
-  # VSS strap (metal3, 0.6 um) over the stages' VSS pins (y -8.89), to the VSS trunk
-  rect m3 [expr {$XVSS - 0.3}] [expr {$y - 8.75}] [expr {$XB + $SW}] [expr {$y - 8.15}]
-  via3_box [expr {$XVSS - 0.16}] [expr {$y - 8.64}] [expr {$XVSS + 0.16}] [expr {$y - 8.26}]
-  foreach k $ks {
-    lassign [dict get $STG $k] x0 y0 m
-    # extra via2s on the VDD track and the NS track
-    foreach xv [track_vias $k VDD 0.9 19.0 {}] { via2_at $xv [sy $k VDD] }
-    foreach xv [track_vias $k NS 6.0 15.4 {{5.2 6.7}}] { via2_at $xv [sy $k NS] }
-  }
+  rect m2 [expr {$XVDD - 0.5}] [expr {$y + 2.78}] [expr {$XB + $SW}] [expr {$y + 3.5}]
+  via234_box [expr {$XVDD - 0.35}] [expr {$y + 2.9}] [expr {$XVDD + 0.35}] [expr {$y + 3.38}]
+  if {$row} { rect m2 0.0 [expr {$y - 10.06}] [expr {$XB + $SW}] [expr {$y - 9.26}] } \
+  else      { rect m2 $NSLO -10.6 $NSHI -9.26 }
+  # VSS: each stage's track is x 0.585 .. 16.665 (mirrored 3.295 .. 19.375); joined across the gap
+  set a [expr {[lindex [dict get $STG [lindex $ks 1]] 2] ? $XB + 3.295 : $XB + 0.585}]
+  rect m2 16.5 [expr {$y - 9.02}] [expr {$a + 0.2}] [expr {$y - 8.76}]
+  rect m2 [expr {$XVSS - 0.3}] [expr {$y - 9.02}] 0.8 [expr {$y - 8.76}]
+  via2_at $XVSS [expr {$y - 8.89}]; via3_at $XVSS [expr {$y - 8.89}]; cbox m3 $XVSS [expr {$y - 8.89}] 0.22 0.28
 }
 # one n-well across the column gap in each row (the two stages' wells are closer than the well spacing)
 foreach row {0 1} { rect nwell [expr {$SW - 0.5}] [expr {$row*$H - 1.7}] [expr {$XB + 0.5}] [expr {$row*$H + 2.37}] }
-# the NS join of the two rows, between the columns (1 um metal4, a via3 array at each strap)
-rect m4 $SW [expr {-10.5}] $XB [expr {$H - 9.49}]
-via3_box [expr {$SW + 0.1}] -10.35 [expr {$XB - 0.1}] -9.64
-via3_box [expr {$SW + 0.1}] [expr {$H - 10.15}] [expr {$XB - 0.1}] [expr {$H - 9.64}]
-# the bottom row's NS strap to the sink's NS pads (1 um metal4 each)
+# the NS join of the two rows, between the columns (1 um metal4, via2 + via3 arrays at each strap)
+rect m4 $SW -10.6 $XB [expr {$H - 9.26}]
+via234_box [expr {$SW + 0.15}] -10.45 [expr {$XB - 0.15}] -9.41
+via234_box [expr {$SW + 0.15}] [expr {$H - 9.91}] [expr {$XB - 0.15}] [expr {$H - 9.41}]
+# the bottom row's NS strap to the sink's NS pads (1 um metal4 each, via2 + via3 arrays)
 set n [expr {[llength $SINK_PIN(NS)] / 2}]
 for {set i 0} {$i < $n} {incr i} {
   lassign [skpin NS $i] x y
   rect m4 [expr {$x - 0.5}] $y [expr {$x + 0.5}] -9.6
-  via3_box [expr {$x - 0.36}] -10.35 [expr {$x + 0.36}] -9.72
+  via234_box [expr {$x - 0.35}] -10.45 [expr {$x + 0.35}] -9.75
   # a stage's NS pin close beside it: one piece of metal4 with it (no notch between the two)
   foreach k {2 3} {
     set xp [sx $k NS]
     if {abs($xp - $x) < 1.5} {
       rect m4 [expr {min($xp - 0.17, $x - 0.5)}] -10.05 [expr {max($xp + 0.17, $x + 0.5)}] -9.45
+      rect m3 [expr {min($xp - 0.22, $x - 0.5)}] -10.05 [expr {max($xp + 0.22, $x + 0.5)}] -9.45
     }
   }
 }
-# trunks: VDD (1 um) and the stages' VSS (0.6 um) from the top row's straps to the ring's bottom
+# trunks: VDD (1 um) and the stages' VSS (0.6 um) from the top row's rails to the ring's bottom
 set YBOT [expr {$SKY - 0.5}]
-rect m4 [expr {$XVDD - 0.5}] $YBOT [expr {$XVDD + 0.5}] [expr {$H + 3.345}]
-rect m4 [expr {$XVSS - 0.3}] $YBOT [expr {$XVSS + 0.3}] [expr {$H - 8.15}]
+rect m4 [expr {$XVDD - 0.5}] $YBOT [expr {$XVDD + 0.5}] [expr {$H + 3.5}]
+rect m4 [expr {$XVSS - 0.3}] $YBOT [expr {$XVSS + 0.3}] [expr {$H - 8.55}]
 # the switch's supplies: VDD by metal4 to the VDD trunk, VSS by a metal3 line under the switch
 # to the stages' VSS trunk (the replica's switch gate lands on that line)
 lassign [swpin VDD] x y
