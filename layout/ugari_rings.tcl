@@ -1,13 +1,15 @@
 # ugari_rings.tcl: layout of the Ugari rings on SKY130 (sky130A), Magic batch script.
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ugari_rings.tcl
-# Writes build/layout/ugari_delay.mag, .gds and ugari_injsw.mag, .gds (and one .mag per generated
-# device).
+# Writes build/layout/ugari_delay.mag, .gds, ugari_injsw.mag, .gds (and one .mag per generated
+# device), and the block: ugari_ring.mag, ugari_rings.mag, .gds (and a stand-in ugari_sink.mag
+# where no sink was drawn before the block's section).
 #
 # This script draws the sink-fed delay stage, ugari_delay (cells/ugari_delay.sch), and the
 # injection switch, ugari_injsw (cells/ugari_injsw.sch), each alone, with the same procedures, so
-# that the load each puts on the ring's taps is measured before the block (four stages a ring,
-# ugari_sink with its trim and decoder, two rings) is drawn. The stage's plan follows; the
-# switch's is given with its device list.
+# that the load each puts on the ring's taps is measured on its own; then the block ugari_rings
+# (spice/ugari_rings.spice: two rings of four stages, a switch and a sink each), whose plan is given
+# in its own section at the end. The stage's plan follows; the switch's is given with its device
+# list.
 #
 # Devices come from the kit's generators (sky130::sky130_fd_pr__{pfet_01v8,nfet_01v8_lvt}_draw, no
 # guard rings), each device one multi-finger instance with the schematic's W, L and nf, so that

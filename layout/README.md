@@ -1,4 +1,4 @@
-# Layout of the Ugari rings: the sink-fed delay stage and the injection switch, drawn alone
+# Layout of the Ugari rings: the delay stage, the injection switch and the block of two rings
 
 The rings' layout is built one cell at a time. What is drawn now, each cell alone, is the delay
 stage of the sink-fed rings, `ugari_delay` (cells/ugari_delay.sch: two inverters MP1/MN1 and
@@ -6,9 +6,12 @@ MP2/MN2, the cross-coupled pair MP3/MN3, MP4/MN4, the diode loads MP5/MN5, MP6/M
 on VDD, NMOS sources on the ring's sink node NS), and the injection switch, `ugari_injsw`
 (cells/ugari_injsw.sch: the transmission gate MNSW 4/0.15 and MPSW 8/0.15, nf 2, between P and N,
 and the inverter MPI 1/0.15, MNI 0.5/0.15 that makes PULSEB), so that the load each puts on the
-ring's taps is read before the block is drawn. `ugari_sink` (the saturated sink, the 7-bit
-segmented trim and its decoder) and the block of two rings are not drawn; spice/ugari_rings.spice
-has no layout.
+ring's taps is read before the block is drawn. The block `ugari_rings` (spice/ugari_rings.spice:
+the main and the replica ring, each four stages, a switch and a sink) is drawn from them (The
+block, below). Its sink `ugari_sink` (the saturated sink, the 7-bit segmented trim and its
+decoder) has its own section of the script; where that section is not there, the block section
+draws a stand-in of the same interface (an empty cell of 24 x 100 um with the sink's metal4 pads),
+and the block's checks say so and fail.
 
 One Magic Tcl script, `layout/ugari_rings.tcl`, draws both cells on SKY130 (sky130A) with the
 same procedures; the stage:
@@ -68,11 +71,65 @@ The stage and the switch (KLayout, the kit's layer colours, the same scale; `lay
 from the GDS of the run below): PMOS row on top, NMOS row under it, the middle channels between
 them, VDD on top, VSS (and the stage's NS) at the bottom.
 
+## The block
+
+`ugari_rings` places the layout cell `ugari_ring` twice, the replica 51.0 um right of the main
+ring: the two rings are translations of one drawing, so every tap of the replica carries the wires
+of its main twin. A ring (ring coordinates; `m` a stage mirrored left to right):
+
+| | column A | column B |
+|---|---|---|
+| row 1 | stage 0 | stage 1 (m) |
+| row 0 | stage 3 | stage 2 |
+| under row 0 | the switch, turned, under stage 3 | the sink, under stage 2 |
+
+- **Taps.** The crossed return (stage 3's OUTP to stage 0's INN, OUTN to INP) is column A's
+  vertical tap: with both stages the same way round, stage 3's OUTP pin lies under stage 0's INN
+  pin and OUTN under INP, so stage 3 sits next to stage 0 and the return is as short as a
+  straight tap. Column B's straight tap (stage 1 to stage 2) needs stage 1 mirrored. Taps 0 and
+  2 cross between the columns, tap 0 over the PMOS rows, tap 2 over the NMOS rows. Vertical
+  segments are metal4, horizontal ones metal3 (a via3 at each corner), 0.34 um, so that two taps
+  cross without a bridge. P and N of a tap keep apart where they run together: the vertical taps
+  jog apart (P right, N left) over the first PMOS row they cross, the horizontal ones take the
+  two halves of a row's height (in a stage's coordinates, whose origin is the middle of its PMOS
+  row: tap 0's P at -1.3 um and N at +2.1 um, over the PMOS rows; tap 2's P at -4.8 um and N at
+  -7.6 um, over the NMOS rows).
+- **Switch.** `ugari_injsw` is turned (Magic orientation 90h, x, y to -y, -x) under stage 3, so
+  that its P and N pins, at the end of the cell that faced the stage, lie 1.9 um apart under
+  stage 3's OUTP and OUTN pins: its branch of taps P3 and N3 is a 7 um metal4 vertical each.
+- **Sink.** `ugari_sink` 1.5 um right of the switch, its top edge 0.6 um under the bottom row's
+  NS strap; its NS pads are joined to that strap by 1 um metal4 verticals.
+- **Supplies.** Over each row, metal2 straps merged with the stages' own metal2 rail tracks: VDD
+  (0.72 um) on the VDD tracks, NS under the NS tracks (1.34 um in the bottom row, which carries
+  the ring's 3 mA to the sink, 0.8 um in the top row's 1.5 mA; the tech LEF's limits at 90 C:
+  metal2 2.8 mA/um, metal3 and metal4 6.8 mA/um, via2 and via3 0.48 mA a cut), the stages' VSS
+  tracks (the body ties, no DC current) joined across the column gap. Merged with the tracks, a
+  stage's 0.75 mA does not pass through its pin's single via2 and via3, and the taps' metal4 cross
+  the rails two layers down. The two rows' NS straps are joined by a 1 um metal4 vertical in the
+  column gap (via2 and via3 arrays); VDD (1 um) and the stages' VSS (0.6 um) leave each ring by
+  metal4 trunks on its left side.
+- **Under the rings** (the block's level): metal3 buses for VBNR (both sinks), the sinks' VSS (3
+  um), VDD and the stages' VSS. The sinks' VSS bus is the Kelvin strap: it meets the stages' VSS
+  only at the stub of the block's VSS pin, which lies halfway between the two sinks' VSS pads, so
+  that each sink's current reaches it through the same length of strap (26 um, about 0.4 ohm by
+  the LEF's 0.047 ohm a square: 1.2 mV at 3 mA for each sink alike). The main ring's trim
+  MT0..MT6 and PULSE go straight down to their pins; the replica's switch gate lands on its
+  ring's VSS line under the switch, its T0..T5 on the sinks' VSS bus and T6 on VDD (code 64).
+- **Ports.** The 16 taps on metal4 pads along the top edge (the tap buffers' side), each reached
+  by a metal4 branch from its tap; PULSE, VBNR, MT0..MT6, VDD and VSS on metal4 pads along the
+  bottom edge; all labelled on metal4 in the top cell, in the order of spice/ugari_rings.spice.
+
+![ugari_rings layout](../docs/img/ugari_rings_layout.png)
+
+The block (KLayout, the kit's layer colours, 6 pixels a um; `layout/render.py`): main ring
+left, replica right; in each the four stages on top, the turned switch under stage 3 (left) and
+the sink's stand-in (hatched, empty) under stage 2; the buses and the bottom pins under the sinks.
+
 ## Running it
 
-    make netlists                      # build/ugari_delay.spice, build/ugari_injsw.spice (xschem)
+    make netlists                      # build/ugari_delay.spice, build/ugari_injsw.spice, build/ugari_sink.spice (xschem)
     sh layout/check.sh                 # draw, both DRCs, extraction, LVS, capacitances
-    $PYTHON_EXE layout/render.py       # docs/img/ugari_delay_layout.png, ugari_injsw_layout.png
+    $PYTHON_EXE layout/render.py       # docs/img/ugari_delay_layout.png, ugari_injsw_layout.png, ugari_rings_layout.png
 
 (`make layout` runs the last two.) The script alone:
 `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ugari_rings.tcl`.
@@ -100,8 +157,29 @@ cell); only the pictures go to `docs/img/`.
    log and the stage's netlist (`switch_caps.txt`). The tests of both readers are
    tests/test_layout_tapcap.py.
 
-It ends with one `SUMMARY` line per check and exits non-zero unless all four DRC counts are 0,
-both LVS runs match uniquely and the capacitances were read (a count that is missing fails too).
+Then the block (`ugari_rings.mag`, `.gds`, with `ugari_ring.mag` and `ugari_sink.mag`):
+7. Magic on `ugari_rings.mag`: `drc(full)` as for the cells; a flattened copy, `extract all` and
+   three netlists of it: `ext2spice lvs` (`ugari_rings.lvs.spice`), the same with `cthresh 0`
+   (`ugari_rings.cext.spice`) and with `merge conservative` as well (the merged netlist below);
+8. netgen LVS of the flat extraction (shorted dummies dropped) against spice/ugari_rings.spice,
+   spice/ugari_ring.spice, build/ugari_delay.spice without CWP, CWN and CPN,
+   build/ugari_injsw.spice and build/ugari_sink.spice (an empty `ugari_sink` subcircuit while the
+   sink is the stand-in); and a check by name that every port of both sinks but NS is on a port
+   of the block (the flat netlist keeps no `ugari_sink_0.VBNR`, `.T0`.. `.T6`, `.VDD`, `.VSS`
+   node), which holds for the stand-in too;
+9. the kit's KLayout deck on `ugari_rings.gds`;
+10. `layout/tapcap.py --block` on the capacitance-only netlist (`block_caps.txt`): every tap of
+    both rings, the twins side by side, the largest twin difference;
+11. the merged netlist `build/layout/ugari_rings.pex.spice`: the flat extraction with
+    `ext2spice merge conservative` and every capacitance, renamed to the plain subcircuit
+    `ugari_rings` (the kit's device names, ports in the order of spice/ugari_rings.spice, checked);
+    netgen LVS of it (capacitors left out) against the same reference, and its total capacitance
+    against the flat extraction's (`tapcap.py --total`; at least half).
+
+It ends with one `SUMMARY` line per check and exits non-zero unless every DRC count is 0, every
+LVS run matches uniquely, no sink port is left off the block's ports, the capacitances were read,
+the merged netlist's ports are in order and its capacitance at least half the flat one (a count
+that is missing fails too), and it fails while the sink is the stand-in.
 
 ## Results
 
@@ -234,6 +312,60 @@ adds its capacitance to ground plus the P-N coupling twice (the stage's conventi
   not tell the two apart. The first arrangement, with P and N both on the two middle channels, coupled them
   by 2.54 fF and carried 7.1 fF effective a terminal (failure note 163).
 
+### The block
+
+From one run of `sh layout/check.sh` on commit 95fbe71 (clean tree, 2026-12-21; 18.1 + 2.3 CPU
+seconds for the whole script, cells and block, GNU time, user + system): **extracted layout**,
+with the stand-in sink (no devices); none of it comes from a simulation.
+
+| check | result |
+|---|---|
+| size | 97.72 x 141.25 um, 13803.0 um2 (bounding box (-3.30, -122.60) to (94.42, 18.65) um); the stand-in sink's 100 um height sets most of it |
+| Magic DRC, drc(full) | 0 errors |
+| KLayout, sky130A_mr.drc (feol, beol, offgrid) | 0 items |
+| netgen LVS of the flat extraction against the block's reference | Circuits match uniquely: 104 devices and 23 nets on both sides (40 shorted dummies dropped first); the sinks' devices are out of both sides (stand-in), so 8 of the block's pins (VBNR, MT0..MT6) reach no device |
+| sinks' ports off the block's ports | none |
+| merged netlist build/layout/ugari_rings.pex.spice | 107 devices (244 unmerged, with the dummies), ports in the schematic's order, netgen (capacitors left out) a unique match; capacitance 454.27 fF, the flat extraction's 454.27 fF |
+
+The check exits non-zero, because the sink is the stand-in: the block's LVS and the merged
+netlist are complete only with the drawn sink.
+
+Tap capacitances (fF), from `layout/tapcap.py --block` on the flat capacitance-only netlist: each
+tap net is the whole tap (the stage's output, the next stage's input, the wires between them, on
+tap 3 the switch's wires, and the branch to the tap's pin); ground is every net that is not a
+tap, pn the same tap's other polarity (counted twice), cross the ring's other taps; the other
+ring's taps couple by 0.00 fF to every tap. The switch's devices and the tap buffers are not in
+these figures (wire only, the stage's convention).
+
+| tap | ground | pn | cross | **effective, main** | **effective, replica** | twin difference |
+|---|---|---|---|---|---|---|
+| P0 | 8.95 | 2.30 | 4.40 | **17.95** | **17.95** | 0.00 |
+| N0 | 9.58 | 2.30 | 3.79 | **17.97** | **17.97** | 0.00 |
+| P1 | 8.37 | 2.14 | 3.87 | **16.52** | **16.52** | 0.00 |
+| N1 | 8.66 | 2.14 | 3.99 | **16.91** | **16.91** | 0.00 |
+| P2 | 10.87 | 2.57 | 4.42 | **20.43** | **20.43** | 0.00 |
+| N2 | 10.93 | 2.57 | 3.87 | **19.95** | **19.95** | 0.00 |
+| P3 | 12.17 | 3.54 | 4.03 | **23.28** | **23.28** | 0.00 |
+| N3 | 12.27 | 3.54 | 3.47 | **22.82** | **22.82** | 0.00 |
+
+- **Twins**: the largest twin difference is 0.00 fF (to the digits printed): the replica is a
+  translation of the main ring, its dummy switch the same drawing with its gate on VSS, and the
+  two rings do not couple.
+- **Against the 22 fF limit** (Known here, Rings, loops and noise; read with every tap loaded
+  alike): stage 3's taps are over it, 23.28 and 22.82 fF (the stage and the switch alone carried
+  19.06 / 19.02 fF; the block adds 4.2 / 3.8 fF: 0.55 fF to VDD, 0.5 to VSS, 0.5 to NS, 0.65
+  more P-N coupling counted twice, 1.4 to the neighbouring taps); the other taps are 16.5 to
+  20.4 fF. The ring's mean tap is 19.48 fF. By the slope of 21.4 ps of period for each fF on every
+  tap (1077.6 ps at 14 fF at ss, 1.71 V, -40 C in the top band), the mean would put the top band
+  at about 837 MHz there: an inference from those schematic runs, not a simulation of the
+  extracted block.
+- **Unequal taps**: within a ring the taps differ by up to 6.8 fF (tap 1 16.5, tap 3 23.3): tap
+  2's branch to the top edge is the longest (about 24 um, from the bottom row over the top row),
+  tap 3 carries the switch. A stage's delay grows with its tap's load, so the taps' phases are
+  not 45 degrees apart; how far (I on tap 0, Q on tap 2) is not simulated.
+- Failure notes 175 (stage 3's taps over the limit, what was tried), 176 (the VBNR pin left open
+  behind the stand-in) and 177 (the first Kelvin point beside one sink).
+
 ## Not done; what the next step needs
 
 - **The switch's wire** (5.6 fF effective a terminal) is 42 % of the stage's own and takes most of
@@ -243,20 +375,17 @@ adds its capacitance to ground plus the P-N coupling twice (the stage's conventi
   finger pitch in the switch pair, the switch drawn inside stage 3's rows (its P
   and N strips beside the stage's own OUTP and OUTN tracks), and a cell no taller than the stage
   (13.02 um against 16.02).
-- **Between the stage and the switch**: the switch's P pin lies at the left end of the middle
-  channel over its NMOS row, N's under its PMOS row; the stage's OUTP and OUTN pins are in the
-  middle of its own channels (11.66 and 9.35 um from its left edge). The wires between them, and
-  the replica's identical ones, are drawn with the block.
 - **The sink** `ugari_sink` (the large saturated NMOS on VBNR) and its 7-bit segmented trim with
   the static CMOS decoder: apart from the taps, on NS only (NS is a port of every stage, on the
   bottom track), with MNR's Kelvin ground (Known here, Rings, loops and noise).
-- **The block**: four stages a ring, with the crossed return; a floorplan whose inter-stage
-  wires stay within the 8.6 fF left a tap, 2.9 fF at stage 3's taps with the switch (the earlier drawing's long taps, over a stage,
-  carried 8-10 fF more than its short ones, so every tap must be short: the stages side by side
-  with each output's half next to the next stage's input, or a mirrored pair of stacks); the
-  tap buffers' inputs (ugari_buf's 4.5 x 4.5 um MIM coupling capacitors) close to their taps;
-  the two rings as translations of one drawing. Then the block's extraction, its capacitances
-  tap by tap, its LVS against spice/ugari_rings.spice, and a simulation of the extracted rings
-  (their frequency at ss, 1.71 V, -40 C against 800 MHz).
-- The stage has one pin per net; the block will need each tap net reachable from the side its
-  neighbour lies on.
+- **The block with the drawn sink**: `sh layout/check.sh` after the sink's section is merged (the
+  stand-in's procedure goes): the block's LVS with the sink's devices, the merged netlist for
+  simulation (334 FETs against 752 unmerged in Known here), and the floorplan's size with the
+  sink's real height (the block places it from SINK_SIZE and SINK_PIN).
+- **Stage 3's taps** (23.3 / 22.8 fF against 22): not tried: the switch's P and N pins moved to
+  the ends of its left edge (its branch 1.9 um apart now), taps 3's pins taken from the switch's
+  side, the top row's VDD strap broken where the taps' branches cross it; tried and worse: P3 and
+  N3 taken from the outer ends of stage 3's tracks (failure note 175).
+- **Unequal taps** (16.5 to 23.3 fF): tap 2's long branch to the top edge and tap 3's switch;
+  the quadrature error they cause, and a simulation of the extracted rings (their frequency at
+  ss, 1.71 V, -40 C against 800 MHz, and their phase spacing) with the tap buffers' inputs.
