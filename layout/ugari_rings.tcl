@@ -729,6 +729,19 @@ set yB4 [expr {$SKY - 9.0}]; set yE [expr {$SKY - 11.0}]
 # by the LEF's 0.047 ohm a square), so the two sinks' sources sit at the same voltage
 set xK [expr {[lindex [skpin VSS] 0] + $DX / 2.0}]
 set xVB [expr {$XR + 1.2}]            ;# the VBNR pin
+# clear of the metal4 that crosses the bus rows there (the VBNR pin's stub, the replica's trunks
+# and its sink's stubs): moved right in 0.1 um steps if need be, and the move printed
+set busy [list $xVB [expr {$DX + $XVDD}] [expr {$DX + $XVSS}]]
+foreach net {VBNR T0 T1 T2 T3 T4 T5 T6 VDD VSS} { lappend busy [expr {[lindex [skpin $net] 0] + $DX}] }
+set xK0 $xK
+for {set k 0} {$k < 200} {incr k} {
+  set ok 1
+  foreach u $busy { if {abs($u - $xK) < 1.5} { set ok 0 } }
+  if {$ok} break
+  set xK [expr {$xK + 0.1}]
+}
+if {!$ok} { error "no room for the VSS pin near x $xK0" }
+if {$xK != $xK0} { puts [format "KELVIN the VSS pin moved %.1f um right of the midpoint" [expr {$xK - $xK0}]] }
 proc hbus {y hw x1 x2} { rect m3 [expr {min($x1,$x2)-0.5}] [expr {$y-$hw}] [expr {max($x1,$x2)+0.5}] [expr {$y+$hw}] }
 set vbx {}; set svx {}; set vdx [list $XVDD [expr {$DX + $XVDD}]]
 foreach ox [list 0 $DX] {
@@ -747,20 +760,21 @@ foreach ox [list 0 $DX] {
   rect m4 [expr {$ox+$XVSS-0.3}] [expr {$yB4-0.3}] [expr {$ox+$XVSS+0.3}] $YBOT
   via3_box [expr {$ox+$XVSS-0.16}] [expr {$yB4-0.16}] [expr {$ox+$XVSS+0.16}] [expr {$yB4+0.16}]
 }
-hbus $yB1 0.25 [tcl::mathfunc::min {*}$vbx $xVB] [tcl::mathfunc::max {*}$vbx $xVB]
-hbus $yB2 1.5 [tcl::mathfunc::min {*}$svx $xK] [tcl::mathfunc::max {*}$svx $xK]
-hbus $yB3 0.75 [tcl::mathfunc::min {*}$vdx] [tcl::mathfunc::max {*}$vdx]
-hbus $yB4 0.3 $XVSS [expr {max($DX + $XVSS, $xK)}]
-# the main ring's trim and switch gate to their pins; the replica's to the rails
+# the main ring's trim to its pins; the replica's to the rails (T0..T5 on the sinks' VSS, T6 on VDD)
 foreach i {0 1 2 3 4 5 6} {
   lassign [skpin T$i] x y
   rect m4 [expr {$x-0.15}] $yE [expr {$x+0.15}] $y
   pad4 MT$i $x $yE
   set x [expr {$x + $DX}]
-  if {$i < 6} { set yb $yB2 } else { set yb $yB3 }
+  if {$i < 6} { set yb $yB2; lappend svx $x } else { set yb $yB3; lappend vdx $x }
   rect m4 [expr {$x-0.15}] $yb [expr {$x+0.15}] $y
   via3_at $x $yb
 }
+# the buses, each over every stub that lands on it
+hbus $yB1 0.25 [tcl::mathfunc::min {*}$vbx $xVB] [tcl::mathfunc::max {*}$vbx $xVB]
+hbus $yB2 1.5 [tcl::mathfunc::min {*}$svx $xK] [tcl::mathfunc::max {*}$svx $xK]
+hbus $yB3 0.75 [tcl::mathfunc::min {*}$vdx] [tcl::mathfunc::max {*}$vdx]
+hbus $yB4 0.3 $XVSS [expr {max($DX + $XVSS, $xK)}]
 lassign [swpin PULSE] x y
 rect m4 [expr {$x-0.15}] $yE [expr {$x+0.15}] $y
 pad4 PULSE $x $yE
