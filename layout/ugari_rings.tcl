@@ -611,7 +611,7 @@ foreach row {0 1} {
   set y [expr {$row * $H}]
   set ks [expr {$row ? {0 1} : {3 2}}]
   rect m2 [expr {$XVDD - 0.5}] [expr {$y + 2.78}] [expr {$XB + $SW}] [expr {$y + 3.5}]
-  via234_box [expr {$XVDD - 0.35}] [expr {$y + 2.9}] [expr {$XVDD + 0.35}] [expr {$y + 3.38}]
+  via234_box [expr {$XVDD - 0.7}] [expr {$y + 2.92}] [expr {$XVDD + 1.0}] [expr {$y + 3.36}]   ;# 4 cuts each (1.5 mA)
   if {$row} { rect m2 0.0 [expr {$y - 10.06}] [expr {$XB + $SW}] [expr {$y - 9.26}] } \
   else      { rect m2 $NSLO -10.6 $NSHI -9.26 }
   # VSS: each stage's track is x 0.585 .. 16.665 (mirrored 3.295 .. 19.375); joined across the gap
@@ -624,14 +624,15 @@ foreach row {0 1} {
 foreach row {0 1} { rect nwell [expr {$SW - 0.5}] [expr {$row*$H - 1.7}] [expr {$XB + 0.5}] [expr {$row*$H + 2.37}] }
 # the NS join of the two rows, between the columns (1 um metal4, via2 + via3 arrays at each strap)
 rect m4 $SW -10.6 $XB [expr {$H - 9.26}]
-via234_box [expr {$SW + 0.15}] -10.45 [expr {$XB - 0.15}] -9.41
-via234_box [expr {$SW + 0.15}] [expr {$H - 9.91}] [expr {$XB - 0.15}] [expr {$H - 9.41}]
+# (via arrays 2.9 um long, 7 cuts each, for the top row's 1.5 mA)
+via234_box [expr {$SW - 0.95}] -10.45 [expr {$XB + 0.95}] -10.0
+via234_box [expr {$SW - 0.95}] [expr {$H - 9.95}] [expr {$XB + 0.95}] [expr {$H - 9.5}]
 # the bottom row's NS strap to the sink's NS pads (1 um metal4 each, via2 + via3 arrays)
 set n [expr {[llength $SINK_PIN(NS)] / 2}]
 for {set i 0} {$i < $n} {incr i} {
   lassign [skpin NS $i] x y
   rect m4 [expr {$x - 0.5}] $y [expr {$x + 0.5}] -9.6
-  via234_box [expr {$x - 0.35}] -10.45 [expr {$x + 0.35}] -9.75
+  via234_box [expr {$x - 1.1}] -10.45 [expr {$x + 1.1}] -10.0   ;# 4 cuts each (1.5 mA a pad with two pads)
   # a stage's NS pin close beside it: one piece of metal4 with it (no notch between the two)
   foreach k {2 3} {
     set xp [sx $k NS]
@@ -736,7 +737,7 @@ foreach net {VBNR T0 T1 T2 T3 T4 T5 T6 VDD VSS} { lappend busy [expr {[lindex [s
 set xK0 $xK
 for {set k 0} {$k < 200} {incr k} {
   set ok 1
-  foreach u $busy { if {abs($u - $xK) < 1.5} { set ok 0 } }
+  foreach u $busy { if {abs($u - $xK) < 1.8} { set ok 0 } }
   if {$ok} break
   set xK [expr {$xK + 0.1}]
 }
@@ -745,6 +746,7 @@ if {$xK != $xK0} { puts [format "KELVIN the VSS pin moved %.1f um right of the m
 proc hbus {y hw x1 x2} { rect m3 [expr {min($x1,$x2)-0.5}] [expr {$y-$hw}] [expr {max($x1,$x2)+0.5}] [expr {$y+$hw}] }
 set vbx {}; set svx {}; set vdx [list $XVDD [expr {$DX + $XVDD}]]
 foreach ox [list 0 $DX] {
+  # the sink's VBNR, VSS (1 um, a via3 array of 12 cuts for 3 mA) and VDD pads to their buses
   foreach net {VBNR VSS VDD} {
     lassign [skpin $net] x y
     set x [expr {$x + $ox}]
@@ -756,7 +758,7 @@ foreach ox [list 0 $DX] {
   }
   # the ring's trunks to the VDD bus and the stages' VSS bus
   rect m4 [expr {$ox+$XVDD-0.5}] [expr {$yB3-0.75}] [expr {$ox+$XVDD+0.5}] $YBOT
-  via3_box [expr {$ox+$XVDD-0.36}] [expr {$yB3-0.6}] [expr {$ox+$XVDD+0.36}] [expr {$yB3+0.6}]
+  via3_box [expr {$ox+$XVDD-0.85}] [expr {$yB3-0.65}] [expr {$ox+$XVDD+0.85}] [expr {$yB3+0.65}]   ;# 12 cuts (3 mA)
   rect m4 [expr {$ox+$XVSS-0.3}] [expr {$yB4-0.3}] [expr {$ox+$XVSS+0.3}] $YBOT
   via3_box [expr {$ox+$XVSS-0.16}] [expr {$yB4-0.16}] [expr {$ox+$XVSS+0.16}] [expr {$yB4+0.16}]
 }
@@ -785,12 +787,12 @@ via3_at $x $YSWVSS
 rect m4 [expr {$xVB-0.2}] $yE [expr {$xVB+0.2}] $yB1
 via3_at $xVB $yB1
 pad4 VBNR $xVB $yE
-rect m4 [expr {$XVDD-0.5}] $yE [expr {$XVDD+0.5}] $yB3
-pad4 VDD $XVDD $yE 0.5
-rect m4 [expr {$xK-0.5}] $yE [expr {$xK+0.5}] [expr {$yB2+1.4}]
-via3_box [expr {$xK-0.36}] [expr {$yB2-1.3}] [expr {$xK+0.36}] [expr {$yB2+1.3}]
+rect m4 [expr {$XVDD-0.8}] $yE [expr {$XVDD+0.8}] $yB3   ;# both rings' 6 mA
+pad4 VDD $XVDD $yE 0.8
+rect m4 [expr {$xK-1.0}] $yE [expr {$xK+1.0}] [expr {$yB2+1.4}]
+via3_box [expr {$xK-0.85}] [expr {$yB2-1.3}] [expr {$xK+0.85}] [expr {$yB2+1.3}]   ;# 24 cuts (both sinks' 6 mA)
 via3_box [expr {$xK-0.36}] [expr {$yB4-0.16}] [expr {$xK+0.36}] [expr {$yB4+0.16}]
-pad4 VSS $xK $yE 0.5
+pad4 VSS $xK $yE 1.0
 # the taps' pins along the top edge
 foreach {pre ox} [list M 0 R $DX] {
   foreach t {P0 N0 P1 N1 P2 N2 P3 N3} {
