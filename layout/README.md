@@ -106,8 +106,11 @@ of its main twin. A ring (ring coordinates; `m` a stage mirrored left to right):
   tracks (the body ties, no DC current) joined across the column gap. Merged with the tracks, a
   stage's 0.75 mA does not pass through its pin's single via2 and via3, and the taps' metal4 cross
   the rails two layers down. The two rows' NS straps are joined by a 1 um metal4 vertical in the
-  column gap (via2 and via3 arrays); VDD (1 um) and the stages' VSS (0.6 um) leave each ring by
-  metal4 trunks on its left side.
+  column gap; VDD (1 um) and the stages' VSS (0.6 um) leave each ring by metal4 trunks on its
+  left side. The via arrays are sized by their cuts, counted in the GDS (0.48 mA a cut): 5 via2
+  and 5 via3 at each sink NS pad, 7 at each end of the rows' NS join, 4 where a row's VDD meets
+  its trunk, 12 where a trunk meets the VDD bus and at each sink's VSS stub, 24 at the Kelvin
+  stub (both sinks' 6 mA).
 - **Under the rings** (the block's level): metal3 buses for VBNR (both sinks), the sinks' VSS (3
   um), VDD and the stages' VSS. The sinks' VSS bus is the Kelvin strap: it meets the stages' VSS
   only at the stub of the block's VSS pin, which lies halfway between the two sinks' VSS pads, so
@@ -314,18 +317,18 @@ adds its capacitance to ground plus the P-N coupling twice (the stage's conventi
 
 ### The block
 
-From one run of `sh layout/check.sh` on commit 95fbe71 (clean tree, 2026-12-21; 18.1 + 2.3 CPU
+From one run of `sh layout/check.sh` on commit d62f469 (clean tree, 2026-12-21; 18.6 + 2.3 CPU
 seconds for the whole script, cells and block, GNU time, user + system): **extracted layout**,
 with the stand-in sink (no devices); none of it comes from a simulation.
 
 | check | result |
 |---|---|
-| size | 97.72 x 141.25 um, 13803.0 um2 (bounding box (-3.30, -122.60) to (94.42, 18.65) um); the stand-in sink's 100 um height sets most of it |
+| size | 97.72 x 141.75 um, 13851.8 um2 (bounding box (-3.30, -123.10) to (94.42, 18.65) um); the stand-in sink's 100 um height sets most of it |
 | Magic DRC, drc(full) | 0 errors |
 | KLayout, sky130A_mr.drc (feol, beol, offgrid) | 0 items |
 | netgen LVS of the flat extraction against the block's reference | Circuits match uniquely: 104 devices and 23 nets on both sides (40 shorted dummies dropped first); the sinks' devices are out of both sides (stand-in), so 8 of the block's pins (VBNR, MT0..MT6) reach no device |
 | sinks' ports off the block's ports | none |
-| merged netlist build/layout/ugari_rings.pex.spice | 107 devices (244 unmerged, with the dummies), ports in the schematic's order, netgen (capacitors left out) a unique match; capacitance 454.27 fF, the flat extraction's 454.27 fF |
+| merged netlist build/layout/ugari_rings.pex.spice | 107 devices (244 unmerged, with the dummies), ports in the schematic's order, netgen (capacitors left out) a unique match; capacitance 457.15 fF, the flat extraction's 457.15 fF |
 
 The check exits non-zero, because the sink is the stand-in: the block's LVS and the merged
 netlist are complete only with the drawn sink.
@@ -339,12 +342,12 @@ these figures (wire only, the stage's convention).
 
 | tap | ground | pn | cross | **effective, main** | **effective, replica** | twin difference |
 |---|---|---|---|---|---|---|
-| P0 | 8.95 | 2.30 | 4.40 | **17.95** | **17.95** | 0.00 |
+| P0 | 8.94 | 2.30 | 4.40 | **17.95** | **17.95** | 0.00 |
 | N0 | 9.58 | 2.30 | 3.79 | **17.97** | **17.97** | 0.00 |
 | P1 | 8.37 | 2.14 | 3.87 | **16.52** | **16.52** | 0.00 |
 | N1 | 8.66 | 2.14 | 3.99 | **16.91** | **16.91** | 0.00 |
 | P2 | 10.87 | 2.57 | 4.42 | **20.43** | **20.43** | 0.00 |
-| N2 | 10.93 | 2.57 | 3.87 | **19.95** | **19.95** | 0.00 |
+| N2 | 10.94 | 2.57 | 3.87 | **19.96** | **19.96** | 0.00 |
 | P3 | 12.17 | 3.54 | 4.03 | **23.28** | **23.28** | 0.00 |
 | N3 | 12.27 | 3.54 | 3.47 | **22.82** | **22.82** | 0.00 |
 
