@@ -581,7 +581,7 @@ proc skpin {net {i 0}} {
 set XL -3.1                           ;# left edge of the ring cell (the VSS trunk)
 set XVDD -1.2; set XVSS -2.8          ;# the VDD trunk (1 um) and the stages' VSS trunk (0.6 um)
 set XR [expr {max($XB + $SW, $SKX + $SKW)}]
-set YTOP [expr {$H + 4.35}]           ;# the tap pins' row
+set YTOP [expr {$H + 3.3}]            ;# the tap pins' row, over the top row's VDD strap (metal2)
 
 # ---------------------------------------------------------------- the ring cell
 cellname create ugari_ring
