@@ -466,9 +466,10 @@ foreach {cell pdevs ndevs pins ports outer extra near} [list \
 #   mirrored. The switch is turned (90 degrees and mirrored) so that its P and N pins, at the end
 #   of the cell that faces the stage, lie under stage 3's OUTP and OUTN pins: its branch of the
 #   tap is a short vertical.
-#   Vertical segments are metal4, horizontal ones metal3 (via3 at each corner), so that two taps
-#   cross without a bridge; P and N of a tap run on opposite sides (the vertical taps jog apart
-#   right after they leave a stage, the horizontal ones run over the two ends of a device row).
+#   Vertical segments are metal4, the horizontal taps' runs metal3 (via3 at each corner), so that
+#   two taps cross without a bridge; the vertical taps' short jogs, which cross nothing, stay on
+#   metal4. P and N of a tap run on opposite sides (the vertical taps jog apart right after they
+#   leave a stage, the horizontal ones run over the two halves of a device row's height).
 # Supplies: over every row metal2 straps merged with the stages' VDD tracks (top) and NS tracks
 #   (bottom), so that a stage's 0.75 mA does not go through its pin's single via and the taps'
 #   metal4 cross the rails two layers down; the stages' VSS tracks (the body ties, no DC current)
@@ -668,13 +669,13 @@ set TAPX {}
 lassign [spin 3 OUTP] x y
 lassign [spin 0 INN] xa ya
 lassign [swpin P] xs ys
-route [list $xs $ys 4 $x $ys 4 $x $yJ 3 $xa $yJ 4 $xa $YTOP]
+route [list $xs $ys 4 $x $ys 4 $x $yJ 4 $xa $yJ 4 $xa $YTOP]
 dict set TAPX P3 $xa
 # N3: S3.OUTN -> S0.INP, and the switch's N (a metal4 jog under the stage)
 lassign [spin 3 OUTN] x y
 lassign [spin 0 INP] xa ya
 lassign [swpin N] xs ys
-route [list $xs $ys 4 $xs -10.95 4 $x -10.95 4 $x $yJ 3 $xa $yJ 4 $xa $YTOP]
+route [list $xs $ys 4 $xs -10.95 4 $x -10.95 4 $x $yJ 4 $xa $yJ 4 $xa $YTOP]
 dict set TAPX N3 $xa
 # P0: S0.OUTP -> S1.INP
 lassign [spin 0 OUTP] x y
@@ -691,12 +692,12 @@ dict set TAPX N0 $xa
 # P1: S1.OUTP -> S2.INP
 lassign [spin 1 OUTP] x y
 lassign [spin 2 INP] xa ya
-route [list $x $YTOP 4 $x $yJ1 3 $xa $yJ1 4 $xa $ya]
+route [list $x $YTOP 4 $x $yJ1 4 $xa $yJ1 4 $xa $ya]
 dict set TAPX P1 $x
 # N1: S1.OUTN -> S2.INN
 lassign [spin 1 OUTN] x y
 lassign [spin 2 INN] xa ya
-route [list $x $YTOP 4 $x $yJ1 3 $xN1 $yJ1 4 $xN1 $yJ 3 $xa $yJ 4 $xa $ya]
+route [list $x $YTOP 4 $x $yJ1 4 $xN1 $yJ1 4 $xN1 $yJ 4 $xa $yJ 4 $xa $ya]
 dict set TAPX N1 $x
 # P2: S2.OUTP -> S3.INP, its branch up at the right of column B
 lassign [spin 2 OUTP] x y
