@@ -88,8 +88,9 @@ of its main twin. A ring (ring coordinates; `m` a stage mirrored left to right):
   pin and OUTN under INP, so stage 3 sits next to stage 0 and the return is as short as a
   straight tap. Column B's straight tap (stage 1 to stage 2) needs stage 1 mirrored. Taps 0 and
   2 cross between the columns, tap 0 over the PMOS rows, tap 2 over the NMOS rows. Vertical
-  segments are metal4, horizontal ones metal3 (a via3 at each corner), 0.34 um, so that two taps
-  cross without a bridge. P and N of a tap keep apart where they run together: the vertical taps
+  segments are metal4, the horizontal taps' runs metal3 (a via3 at each corner), 0.34 um, so
+  that two taps cross without a bridge; the vertical taps' short jogs, which cross nothing, stay
+  on metal4. P and N of a tap keep apart where they run together: the vertical taps
   jog apart (P right, N left) over the first PMOS row they cross, the horizontal ones take the
   two halves of a row's height (in a stage's coordinates, whose origin is the middle of its PMOS
   row: tap 0's P at -1.3 um and N at +2.1 um, over the PMOS rows; tap 2's P at -4.8 um and N at
@@ -118,8 +119,8 @@ of its main twin. A ring (ring coordinates; `m` a stage mirrored left to right):
   the LEF's 0.047 ohm a square: 1.2 mV at 3 mA for each sink alike). The main ring's trim
   MT0..MT6 and PULSE go straight down to their pins; the replica's switch gate lands on its
   ring's VSS line under the switch, its T0..T5 on the sinks' VSS bus and T6 on VDD (code 64).
-- **Ports.** The 16 taps on metal4 pads along the top edge (the tap buffers' side), each reached
-  by a metal4 branch from its tap; PULSE, VBNR, MT0..MT6, VDD and VSS on metal4 pads along the
+- **Ports.** The 16 taps on metal4 pads along the top edge (the tap buffers' side, over the top
+  row's VDD strap), each reached by a metal4 branch from its tap; PULSE, VBNR, MT0..MT6, VDD and VSS on metal4 pads along the
   bottom edge; all labelled on metal4 in the top cell, in the order of spice/ugari_rings.spice.
 
 ![ugari_rings layout](../docs/img/ugari_rings_layout.png)
@@ -317,18 +318,18 @@ adds its capacitance to ground plus the P-N coupling twice (the stage's conventi
 
 ### The block
 
-From one run of `sh layout/check.sh` on commit d62f469 (clean tree, 2026-12-21; 18.6 + 2.3 CPU
+From one run of `sh layout/check.sh` on commit b7e6924 (clean tree, 2026-12-21; 18.3 + 2.1 CPU
 seconds for the whole script, cells and block, GNU time, user + system): **extracted layout**,
 with the stand-in sink (no devices); none of it comes from a simulation.
 
 | check | result |
 |---|---|
-| size | 97.72 x 141.75 um, 13851.8 um2 (bounding box (-3.30, -123.10) to (94.42, 18.65) um); the stand-in sink's 100 um height sets most of it |
+| size | 97.72 x 140.70 um, 13749.2 um2 (bounding box (-3.30, -123.10) to (94.42, 17.60) um); the stand-in sink's 100 um height sets most of it |
 | Magic DRC, drc(full) | 0 errors |
 | KLayout, sky130A_mr.drc (feol, beol, offgrid) | 0 items |
 | netgen LVS of the flat extraction against the block's reference | Circuits match uniquely: 104 devices and 23 nets on both sides (40 shorted dummies dropped first); the sinks' devices are out of both sides (stand-in), so 8 of the block's pins (VBNR, MT0..MT6) reach no device |
 | sinks' ports off the block's ports | none |
-| merged netlist build/layout/ugari_rings.pex.spice | 107 devices (244 unmerged, with the dummies), ports in the schematic's order, netgen (capacitors left out) a unique match; capacitance 457.15 fF, the flat extraction's 457.15 fF |
+| merged netlist build/layout/ugari_rings.pex.spice | 107 devices (244 unmerged, with the dummies), ports in the schematic's order, netgen (capacitors left out) a unique match; capacitance 455.56 fF, the flat extraction's 455.56 fF |
 
 The check exits non-zero, because the sink is the stand-in: the block's LVS and the merged
 netlist are complete only with the drawn sink.
@@ -342,28 +343,29 @@ these figures (wire only, the stage's convention).
 
 | tap | ground | pn | cross | **effective, main** | **effective, replica** | twin difference |
 |---|---|---|---|---|---|---|
-| P0 | 8.94 | 2.30 | 4.40 | **17.95** | **17.95** | 0.00 |
-| N0 | 9.58 | 2.30 | 3.79 | **17.97** | **17.97** | 0.00 |
-| P1 | 8.37 | 2.14 | 3.87 | **16.52** | **16.52** | 0.00 |
-| N1 | 8.66 | 2.14 | 3.99 | **16.91** | **16.91** | 0.00 |
-| P2 | 10.87 | 2.57 | 4.42 | **20.43** | **20.43** | 0.00 |
-| N2 | 10.94 | 2.57 | 3.87 | **19.96** | **19.96** | 0.00 |
-| P3 | 12.17 | 3.54 | 4.03 | **23.28** | **23.28** | 0.00 |
-| N3 | 12.27 | 3.54 | 3.47 | **22.82** | **22.82** | 0.00 |
+| P0 | 8.96 | 2.30 | 4.29 | **17.86** | **17.86** | 0.00 |
+| N0 | 9.56 | 2.30 | 3.71 | **17.88** | **17.88** | 0.00 |
+| P1 | 8.32 | 2.08 | 3.81 | **16.29** | **16.29** | 0.00 |
+| N1 | 8.52 | 2.08 | 3.88 | **16.56** | **16.56** | 0.00 |
+| P2 | 10.89 | 2.57 | 4.30 | **20.33** | **20.33** | 0.00 |
+| N2 | 10.91 | 2.57 | 3.81 | **19.86** | **19.86** | 0.00 |
+| P3 | 12.08 | 3.50 | 3.98 | **23.06** | **23.06** | 0.00 |
+| N3 | 12.18 | 3.50 | 3.43 | **22.61** | **22.61** | 0.00 |
 
 - **Twins**: the largest twin difference is 0.00 fF (to the digits printed): the replica is a
   translation of the main ring, its dummy switch the same drawing with its gate on VSS, and the
   two rings do not couple.
 - **Against the 22 fF limit** (Known here, Rings, loops and noise; read with every tap loaded
-  alike): stage 3's taps are over it, 23.28 and 22.82 fF (the stage and the switch alone carried
-  19.06 / 19.02 fF; the block adds 4.2 / 3.8 fF: 0.55 fF to VDD, 0.5 to VSS, 0.5 to NS, 0.65
-  more P-N coupling counted twice, 1.4 to the neighbouring taps); the other taps are 16.5 to
-  20.4 fF. The ring's mean tap is 19.48 fF. By the slope of 21.4 ps of period for each fF on every
-  tap (1077.6 ps at 14 fF at ss, 1.71 V, -40 C in the top band), the mean would put the top band
-  at about 837 MHz there: an inference from those schematic runs, not a simulation of the
-  extracted block.
-- **Unequal taps**: within a ring the taps differ by up to 6.8 fF (tap 1 16.5, tap 3 23.3): tap
-  2's branch to the top edge is the longest (about 24 um, from the bottom row over the top row),
+  alike): stage 3's taps are over it, 23.06 and 22.61 fF. The stage and the switch alone carried
+  19.06 / 19.02 fF; the block adds 4.0 / 3.6 fF (on P3: 0.48 fF to VDD, 0.47 to VSS, 0.48 to NS,
+  0.61 more P-N coupling counted twice, 1.32 to the neighbouring taps, of which 0.44 to P0 where
+  P3's branch to its pin crosses stage 0's PMOS row). The other taps are 16.3 to 20.3 fF. The
+  ring's mean tap is 19.31 fF. By the slope of 21.4 ps of period for each fF on every tap
+  (1077.6 ps at 14 fF at ss, 1.71 V, -40 C in the top band), the mean would put the top band at
+  about 840 MHz there: an inference from those schematic runs, not a simulation of the extracted
+  block.
+- **Unequal taps**: within a ring the taps differ by up to 6.8 fF (tap 1 16.3, tap 3 23.1): tap
+  2's branch to the top edge is the longest (about 23 um, from the bottom row over the top row),
   tap 3 carries the switch. A stage's delay grows with its tap's load, so the taps' phases are
   not 45 degrees apart; how far (I on tap 0, Q on tap 2) is not simulated.
 - Failure notes 175 (stage 3's taps over the limit, what was tried), 176 (the VBNR pin left open
@@ -385,10 +387,11 @@ these figures (wire only, the stage's convention).
   stand-in's procedure goes): the block's LVS with the sink's devices, the merged netlist for
   simulation (334 FETs against 752 unmerged in Known here), and the floorplan's size with the
   sink's real height (the block places it from SINK_SIZE and SINK_PIN).
-- **Stage 3's taps** (23.3 / 22.8 fF against 22): not tried: the switch's P and N pins moved to
-  the ends of its left edge (its branch 1.9 um apart now), taps 3's pins taken from the switch's
-  side, the top row's VDD strap broken where the taps' branches cross it; tried and worse: P3 and
-  N3 taken from the outer ends of stage 3's tracks (failure note 175).
-- **Unequal taps** (16.5 to 23.3 fF): tap 2's long branch to the top edge and tap 3's switch;
+- **Stage 3's taps** (23.06 / 22.61 fF against 22): the switch's own wire (5.6 fF a terminal,
+  above) is the largest lever; in the block, not tried: the switch's P and N pins moved to the
+  ends of its left edge (its branch runs 1.9 um apart now), tap 3's pins taken from the switch's
+  side; tried and worse: P3 and N3 taken from the outer ends of stage 3's tracks (failure note
+  175).
+- **Unequal taps** (16.3 to 23.1 fF): tap 2's long branch to the top edge and tap 3's switch;
   the quadrature error they cause, and a simulation of the extracted rings (their frequency at
   ss, 1.71 V, -40 C against 800 MHz, and their phase spacing) with the tap buffers' inputs.

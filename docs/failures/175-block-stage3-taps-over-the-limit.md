@@ -21,5 +21,7 @@ less (16.52 to 20.43 fF; `sh layout/check.sh` on commit 95fbe71). Tried and wors
 taken from the outer ends of stage 3's PSD tracks (a via stack 3.56 um from the stage's right
 edge, 5.0 um from its left edge) instead of its pins, one metal4 vertical each up to the return
 and down to the switch: the pair's coupling fell to 3.11 fF, but the longer wires put 0.8 fF more
-on ground, 23.42 / 22.71 fF (a scratch run of the script on commit 95fbe71). Stage 3's taps stay
-over the limit; the ring's mean tap is 19.48 fF.
+on ground, 23.42 / 22.71 fF (a scratch run of the script on commit 95fbe71). Then the tap pins'
+row 1.05 um lower, over the top row's VDD strap, and the vertical taps' jogs on metal4: 23.06 /
+22.61 fF, every other tap 16.29 to 20.33 fF (`sh layout/check.sh` on commit b7e6924). Stage 3's
+taps stay over the limit; the ring's mean tap is 19.31 fF.
