@@ -1,6 +1,7 @@
 #!/bin/sh
 # Checks of the drawn cells of the rings, the sink-fed delay stage (ugari_delay) and the injection
-# switch (ugari_injsw); every output goes to build/layout/. Run from anywhere, after `make netlists`:
+# switch (ugari_injsw), and of the block ugari_rings; every output goes to build/layout/. Run from
+# anywhere, after `make netlists`:
 #   sh layout/check.sh
 # 1 draw both cells (layout/ugari_rings.tcl); for each cell 2 Magic DRC drc(full) and extraction
 # (no resistance): for LVS the cell as drawn, for the capacitances a flattened copy with every
@@ -9,9 +10,15 @@
 # 5 the stage's tap capacitances (layout/tapcap.py), 6 the switch's off-state terminal capacitances:
 # one ngspice AC run of its flat extraction (devices with their extracted junctions, and the wire
 # capacitors) at 800 MHz, tt models, 1.8 V, P and N at 0.8 V, PULSE at VSS, read with the wire
-# capacitors by layout/tapcap.py --switch, which adds them to the stage's taps. One summary line
-# per check at the end; exit status non-zero unless every DRC count is 0, both LVS runs match
-# uniquely and the capacitances were read.
+# capacitors by layout/tapcap.py --switch, which adds them to the stage's taps. The block: 7 Magic
+# DRC drc(full) and three extractions of a flattened copy (for LVS, cthresh 0, merge
+# conservative), 8 netgen LVS of the flat extraction against spice/ugari_rings.spice,
+# spice/ugari_ring.spice and the leaves' netlists, and a check that every sink port but NS is on a
+# block port, 9 the KLayout deck, 10 the taps of both rings (layout/tapcap.py --block), 11 the
+# merged netlist ugari_rings.pex.spice for simulation (its LVS, port order and total capacitance).
+# One summary line per check at the end; exit status non-zero unless every DRC count is 0, every
+# LVS run matches uniquely and the capacitances were read, and while ugari_sink is the script's
+# stand-in (an empty cell: the block's LVS and merged netlist then lack the sink's devices).
 set -u
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
 OUT=$ROOT/build/layout

@@ -135,7 +135,8 @@ the sink's stand-in (hatched, empty) under stage 2; the buses and the bottom pin
     sh layout/check.sh                 # draw, both DRCs, extraction, LVS, capacitances
     $PYTHON_EXE layout/render.py       # docs/img/ugari_delay_layout.png, ugari_injsw_layout.png, ugari_rings_layout.png
 
-(`make layout` runs the last two.) The script alone:
+(`make layout` runs the last two; while the sink is the stand-in, `layout/check.sh` exits non-zero
+and `make layout` stops before the pictures.) The script alone:
 `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ugari_rings.tcl`.
 Everything it and the checks write goes to `build/layout/` (`ugari_delay.mag`, `.gds`,
 `ugari_injsw.mag`, `.gds`, the devices' `.mag`, `.ext`, netlists, reports, each named after its
