@@ -369,6 +369,17 @@ these figures (wire only, the stage's convention).
   2's branch to the top edge is the longest (about 23 um, from the bottom row over the top row),
   tap 3 carries the switch. A stage's delay grows with its tap's load, so the taps' phases are
   not 45 degrees apart; how far (I on tap 0, Q on tap 2) is not simulated.
+- **Frequency, a scratch comparison** (not a bench; ngspice, one thread, tt models, 25 C, 1.8 V,
+  on the merged netlist of the run above with the schematic's ugari_sink netlist put in for each
+  stand-in, against spice/ugari_rings.spice with its estimated wire loads; both rings
+  free-running from a kick, VBNR from a fixed source, PULSE at VSS, the main ring's trim at code
+  64, no tap buffers; frequency from the 12th to the 22nd rising crossing of P0 - N0): the
+  extracted block runs 14 % slower than the schematic at the same VBNR (589 against 686 MHz at
+  0.66 V, 964 against 1122 MHz at 0.70 V, 1528 against 1765 MHz at 0.75 V), and its main ring and
+  replica agree within 1 ppm (963.8313 and 963.8322 MHz at 0.70 V). The schematic's tap estimate
+  is 14 fF, the extraction's mean 19.3 fF, and the switch's wire is on tap 3 alone; with the
+  buffers' inputs on every tap the share of the wire is smaller. Whether the top band still holds
+  800 MHz at ss, 1.71 V, -40 C needs the rings bench on the extracted block.
 - Failure notes 175 (stage 3's taps over the limit, what was tried), 176 (the VBNR pin left open
   behind the stand-in) and 177 (the first Kelvin point beside one sink).
 
