@@ -205,7 +205,8 @@ else BNDUMMY=missing; BLVS="NO MATCH (no extraction)"; fi
 # every port of the sinks but NS must be on a port of the block (checked by name, so that a
 # stand-in without devices cannot hide an open trim, VBNR or supply wire)
 if [ -s $BLK.cext.spice ]; then
-  SINKOPEN=$(grep -o -E 'ugari_sink_[0-9]+\.(VBNR|T[0-6]|VDD|VSS)' $BLK.cext.spice | sort -u | tr '\n' ' ')
+  SINKOPEN=$(grep -o -E 'ugari_sink_[0-9]+\.(VBNR|T[0-6]|VDD|VSS)([^A-Za-z0-9_]|$)' $BLK.cext.spice \
+    | sed 's/[^A-Za-z0-9_]$//' | sort -u | tr '\n' ' ')
 else SINKOPEN="no extraction"; fi
 # 9 the kit's KLayout deck on the block's GDS
 nice -n 19 klayout -b -r $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc -rd input=$BLK.gds \
