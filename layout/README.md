@@ -91,14 +91,16 @@ of its main twin. A ring (ring coordinates; `m` a stage mirrored left to right):
   segments are metal4, the horizontal taps' runs metal3 (a via3 at each corner), 0.34 um, so
   that two taps cross without a bridge; the vertical taps' short jogs, which cross nothing, stay
   on metal4. P and N of a tap keep apart where they run together: the vertical taps
-  jog apart (P right, N left) over the first PMOS row they cross, the horizontal ones take the
+  jog apart over the first device row they cross after leaving a stage (P3 right and N3 left
+  over stage 3's PMOS row, P1 left and N1 right over stage 1's NMOS row), the horizontal ones take the
   two halves of a row's height (in a stage's coordinates, whose origin is the middle of its PMOS
   row: tap 0's P at -1.3 um and N at +2.1 um, over the PMOS rows; tap 2's P at -4.8 um and N at
   -7.6 um, over the NMOS rows).
 - **Switch.** `ugari_injsw` is turned (Magic orientation 90h, x, y to -y, -x) under stage 3, so
   that its P and N pins, at the end of the cell that faced the stage, lie 1.9 um apart under
-  stage 3's OUTP and OUTN pins: its branch of taps P3 and N3 is a 7 um metal4 vertical each.
-- **Sink.** `ugari_sink` 1.5 um right of the switch, its top edge 0.6 um under the bottom row's
+  stage 3's OUTP and OUTN pins: its branch of taps P3 and N3 is a metal4 vertical of 7.2 and
+  8.6 um.
+- **Sink.** `ugari_sink` 1.5 um right of the switch, its top edge 0.5 um under the bottom row's
   NS strap; its NS pads are joined to that strap by 1 um metal4 verticals.
 - **Supplies.** Over each row, metal2 straps merged with the stages' own metal2 rail tracks: VDD
   (0.72 um) on the VDD tracks, NS under the NS tracks (1.34 um in the bottom row, which carries
@@ -120,8 +122,9 @@ of its main twin. A ring (ring coordinates; `m` a stage mirrored left to right):
   MT0..MT6 and PULSE go straight down to their pins; the replica's switch gate lands on its
   ring's VSS line under the switch, its T0..T5 on the sinks' VSS bus and T6 on VDD (code 64).
 - **Ports.** The 16 taps on metal4 pads along the top edge (the tap buffers' side, over the top
-  row's VDD strap), each reached by a metal4 branch from its tap; PULSE, VBNR, MT0..MT6, VDD and VSS on metal4 pads along the
-  bottom edge; all labelled on metal4 in the top cell, in the order of spice/ugari_rings.spice.
+  row's VDD strap), each reached by a metal4 branch from its tap; PULSE, VBNR, MT0..MT6, VDD and
+  VSS on metal4 pads along the bottom edge; all labelled on metal4 in the top cell, in the order
+  of spice/ugari_rings.spice.
 
 ![ugari_rings layout](../docs/img/ugari_rings_layout.png)
 
