@@ -550,8 +550,7 @@ if {![info exists SINK_SIZE]} { draw_sink_standin }
 set SW 19.96                      ;# stage width (bounding box x 0 .. SW, y -9.75 .. 3.27)
 set GC 1.0                        ;# gap between the two columns (the NS vertical runs in it)
 set XB [expr {$SW + $GC}]         ;# x of column B
-set H 14.0                        ;# row pitch: the bottom row's VDD strap and the top row's NS strap 0.35 apart
-set YM 3.8                        ;# y between the rows (the NS straps' joins)
+set H 14.0                        ;# row pitch: the bottom row's VDD strap and the top row's NS strap (metal2) 0.44 um apart
 # stages: x y mirrored
 set STG [dict create 0 [list 0 $H 0] 1 [list $XB $H 1] 2 [list $XB 0 0] 3 [list 0 0 0]]
 proc spin {k net} {
@@ -573,7 +572,7 @@ proc swpin {net} {
 }
 lassign $SINK_SIZE SKW SKH
 set SKX [expr {$TX + 11.25 + 1.5}]    ;# the sink 1.5 um right of the switch (its right edge at TX + 11.25)
-set SKY [expr {-11.1 - $SKH}]         ;# its top edge 0.6 um under the bottom row's NS strap
+set SKY [expr {-11.1 - $SKH}]         ;# its top edge 0.5 um under the bottom row's NS strap (metal2)
 proc skpin {net {i 0}} {
   global SINK_PIN SKX SKY
   set p $SINK_PIN($net)
