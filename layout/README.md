@@ -1,4 +1,5 @@
 # Layout of the Ugari rings: the sink-fed delay stage, the injection switch and the current sink, drawn alone
+# Layout of the Ugari rings: the delay stage, the injection switch and the block of two rings
 
 The rings' layout is built one cell at a time. What is drawn now, each cell alone, is the delay
 stage of the sink-fed rings, `ugari_delay` (cells/ugari_delay.sch: two inverters MP1/MN1 and
@@ -10,6 +11,12 @@ ring's taps is read before the block is drawn, and the current sink, `ugari_sink
 (cells/ugari_sink.sch: the saturated MNS, the 7-bit segmented trim with its switches and the
 static CMOS decoder), to the interface the block is drawn against. The block of two rings is not
 drawn; spice/ugari_rings.spice has no layout.
+ring's taps is read before the block is drawn. The block `ugari_rings` (spice/ugari_rings.spice:
+the main and the replica ring, each four stages, a switch and a sink) is drawn from them (The
+block, below). Its sink `ugari_sink` (the saturated sink, the 7-bit segmented trim and its
+decoder) has its own section of the script; where that section is not there, the block section
+draws a stand-in of the same interface (an empty cell of 24 x 100 um with the sink's metal4 pads),
+and the block's checks say so and fail.
 
 One Magic Tcl script, `layout/ugari_rings.tcl`, draws the three cells on SKY130 (sky130A) with
 the same procedures; the stage:
@@ -133,13 +140,78 @@ them, VDD on top, VSS (and the stage's NS) at the bottom. The sink at a seventh 
 MNS's six rows at the top, the trim array, the switch row, the decoder's three rows, the pads
 along the bottom edge; the VSS strap at the right edge.
 
+## The block
+
+`ugari_rings` places the layout cell `ugari_ring` twice, the replica 51.0 um right of the main
+ring: the two rings are translations of one drawing, so every tap of the replica carries the wires
+of its main twin. A ring (ring coordinates; `m` a stage mirrored left to right):
+
+| | column A | column B |
+|---|---|---|
+| row 1 | stage 0 | stage 1 (m) |
+| row 0 | stage 3 | stage 2 |
+| under row 0 | the switch, turned, under stage 3 | the sink, under stage 2 |
+
+- **Taps.** The crossed return (stage 3's OUTP to stage 0's INN, OUTN to INP) is column A's
+  vertical tap: with both stages the same way round, stage 3's OUTP pin lies under stage 0's INN
+  pin and OUTN under INP, so stage 3 sits next to stage 0 and the return is as short as a
+  straight tap. Column B's straight tap (stage 1 to stage 2) needs stage 1 mirrored. Taps 0 and
+  2 cross between the columns, tap 0 over the PMOS rows, tap 2 over the NMOS rows. Vertical
+  segments are metal4, the horizontal taps' runs metal3 (a via3 at each corner), 0.34 um, so
+  that two taps cross without a bridge; the vertical taps' short jogs, which cross nothing, stay
+  on metal4. P and N of a tap keep apart where they run together: the vertical taps
+  jog apart over the first device row they cross after leaving a stage (P3 right and N3 left
+  over stage 3's PMOS row, P1 left and N1 right over stage 1's NMOS row), the horizontal ones take the
+  two halves of a row's height (in a stage's coordinates, whose origin is the middle of its PMOS
+  row: tap 0's P at -1.3 um and N at +2.1 um, over the PMOS rows; tap 2's P at -4.8 um and N at
+  -7.6 um, over the NMOS rows).
+- **Switch.** `ugari_injsw` is turned (Magic orientation 90h, x, y to -y, -x) under stage 3, so
+  that its P and N pins, at the end of the cell that faced the stage, lie 1.9 um apart under
+  stage 3's OUTP and OUTN pins: its branch of taps P3 and N3 is a metal4 vertical of 7.2 and
+  8.6 um.
+- **Sink.** `ugari_sink` 1.5 um right of the switch, its top edge 0.5 um under the bottom row's
+  NS strap; its NS pads are joined to that strap by 1 um metal4 verticals.
+- **Supplies.** Over each row, metal2 straps merged with the stages' own metal2 rail tracks: VDD
+  (0.72 um) on the VDD tracks, NS under the NS tracks (1.34 um in the bottom row, which carries
+  the ring's 3 mA to the sink, 0.8 um in the top row's 1.5 mA; the tech LEF's limits at 90 C:
+  metal2 2.8 mA/um, metal3 and metal4 6.8 mA/um, via2 and via3 0.48 mA a cut), the stages' VSS
+  tracks (the body ties, no DC current) joined across the column gap. Merged with the tracks, a
+  stage's 0.75 mA does not pass through its pin's single via2 and via3, and the taps' metal4 cross
+  the rails two layers down. The two rows' NS straps are joined by a 1 um metal4 vertical in the
+  column gap; VDD (1 um) and the stages' VSS (0.6 um) leave each ring by metal4 trunks on its
+  left side. The via arrays are sized by their cuts, counted in the GDS (0.48 mA a cut): 5 via2
+  and 5 via3 at each sink NS pad, 7 at each end of the rows' NS join, 4 where a row's VDD meets
+  its trunk, 12 where a trunk meets the VDD bus and at each sink's VSS stub, 24 at the Kelvin
+  stub (both sinks' 6 mA).
+- **Under the rings** (the block's level): metal3 buses for VBNR (both sinks), the sinks' VSS (3
+  um), VDD and the stages' VSS. The sinks' VSS bus is the Kelvin strap: it meets the stages' VSS
+  only at the stub of the block's VSS pin, which lies halfway between the two sinks' VSS pads, so
+  that each sink's current reaches it through the same length of strap (26 um, about 0.4 ohm by
+  the LEF's 0.047 ohm a square: 1.2 mV at 3 mA for each sink alike). The main ring's trim
+  MT0..MT6 and PULSE go straight down to their pins; the replica's switch gate lands on its
+  ring's VSS line under the switch, its T0..T5 on the sinks' VSS bus and T6 on VDD (code 64).
+- **Ports.** The 16 taps on metal4 pads along the top edge (the tap buffers' side, over the top
+  row's VDD strap), each reached by a metal4 branch from its tap; PULSE, VBNR, MT0..MT6, VDD and
+  VSS on metal4 pads along the bottom edge; all labelled on metal4 in the top cell, in the order
+  of spice/ugari_rings.spice.
+
+![ugari_rings layout](../docs/img/ugari_rings_layout.png)
+
+The block (KLayout, the kit's layer colours, 6 pixels a um; `layout/render.py`): main ring
+left, replica right; in each the four stages on top, the turned switch under stage 3 (left) and
+the sink's stand-in (hatched, empty) under stage 2; the buses and the bottom pins under the sinks.
+
 ## Running it
 
     make netlists                      # build/ugari_delay.spice, ugari_injsw.spice, ugari_sink.spice (xschem)
     sh layout/check.sh                 # draw, both DRCs, extraction, LVS, capacitances
     $PYTHON_EXE layout/render.py       # docs/img/ugari_delay_layout.png, ugari_injsw_layout.png, ugari_sink_layout.png
+    make netlists                      # build/ugari_delay.spice, build/ugari_injsw.spice, build/ugari_sink.spice (xschem)
+    sh layout/check.sh                 # draw, both DRCs, extraction, LVS, capacitances
+    $PYTHON_EXE layout/render.py       # docs/img/ugari_delay_layout.png, ugari_injsw_layout.png, ugari_rings_layout.png
 
-(`make layout` runs the last two.) The script alone:
+(`make layout` runs the last two; while the sink is the stand-in, `layout/check.sh` exits non-zero
+and `make layout` stops before the pictures.) The script alone:
 `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ugari_rings.tcl`.
 Everything it and the checks write goes to `build/layout/` (`ugari_delay.mag`, `.gds`,
 `ugari_injsw.mag`, `.gds`, `ugari_sink.mag`, `.gds`, the devices' and the decoder rows' `.mag`,
@@ -172,6 +244,29 @@ Everything it and the checks write goes to `build/layout/` (`ugari_delay.mag`, `
 It ends with one `SUMMARY` line per check and exits non-zero unless all six DRC counts are 0,
 the three LVS runs match uniquely and the capacitances were read (a count that is missing fails
 too).
+Then the block (`ugari_rings.mag`, `.gds`, with `ugari_ring.mag` and `ugari_sink.mag`):
+7. Magic on `ugari_rings.mag`: `drc(full)` as for the cells; a flattened copy, `extract all` and
+   three netlists of it: `ext2spice lvs` (`ugari_rings.lvs.spice`), the same with `cthresh 0`
+   (`ugari_rings.cext.spice`) and with `merge conservative` as well (the merged netlist below);
+8. netgen LVS of the flat extraction (shorted dummies dropped) against spice/ugari_rings.spice,
+   spice/ugari_ring.spice, build/ugari_delay.spice without CWP, CWN and CPN,
+   build/ugari_injsw.spice and build/ugari_sink.spice (an empty `ugari_sink` subcircuit while the
+   sink is the stand-in); and a check by name that every port of both sinks but NS is on a port
+   of the block (the flat netlist keeps no `ugari_sink_0.VBNR`, `.T0`.. `.T6`, `.VDD`, `.VSS`
+   node), which holds for the stand-in too;
+9. the kit's KLayout deck on `ugari_rings.gds`;
+10. `layout/tapcap.py --block` on the capacitance-only netlist (`block_caps.txt`): every tap of
+    both rings, the twins side by side, the largest twin difference;
+11. the merged netlist `build/layout/ugari_rings.pex.spice`: the flat extraction with
+    `ext2spice merge conservative` and every capacitance, renamed to the plain subcircuit
+    `ugari_rings` (the kit's device names, ports in the order of spice/ugari_rings.spice, checked);
+    netgen LVS of it (capacitors left out) against the same reference, and its total capacitance
+    against the flat extraction's (`tapcap.py --total`; at least half).
+
+It ends with one `SUMMARY` line per check and exits non-zero unless every DRC count is 0, every
+LVS run matches uniquely, no sink port is left off the block's ports, the capacitances were read,
+the merged netlist's ports are in order and its capacitance at least half the flat one (a count
+that is missing fails too), and it fails while the sink is the stand-in.
 
 ## Results
 
@@ -346,6 +441,71 @@ NS (`sink_caps.txt`; fF, and the sink's current):
   scratch deck of the one device, tt, 0.7 V, 0.45 V). Failure note 174. The bias cell's MNR
   (6 x 20/1 nf 4) mirrors VBNR to both sinks: drawn with the same 5 um fingers it keeps the ratio
   in the extraction.
+### The block
+
+From one run of `sh layout/check.sh` on commit b7e6924 (clean tree, 2026-12-21; 18.3 + 2.1 CPU
+seconds for the whole script, cells and block, GNU time, user + system): **extracted layout**,
+with the stand-in sink (no devices); none of it comes from a simulation.
+
+| check | result |
+|---|---|
+| size | 97.72 x 140.70 um, 13749.2 um2 (bounding box (-3.30, -123.10) to (94.42, 17.60) um); the stand-in sink's 100 um height sets most of it |
+| Magic DRC, drc(full) | 0 errors |
+| KLayout, sky130A_mr.drc (feol, beol, offgrid) | 0 items |
+| netgen LVS of the flat extraction against the block's reference | Circuits match uniquely: 104 devices and 23 nets on both sides (40 shorted dummies dropped first); the sinks' devices are out of both sides (stand-in), so 8 of the block's pins (VBNR, MT0..MT6) reach no device |
+| sinks' ports off the block's ports | none |
+| merged netlist build/layout/ugari_rings.pex.spice | 107 devices (244 unmerged, with the dummies), ports in the schematic's order, netgen (capacitors left out) a unique match; capacitance 455.56 fF, the flat extraction's 455.56 fF |
+
+The check exits non-zero, because the sink is the stand-in: the block's LVS and the merged
+netlist are complete only with the drawn sink.
+
+Tap capacitances (fF), from `layout/tapcap.py --block` on the flat capacitance-only netlist: each
+tap net is the whole tap (the stage's output, the next stage's input, the wires between them, on
+tap 3 the switch's wires, and the branch to the tap's pin); ground is every net that is not a
+tap, pn the same tap's other polarity (counted twice), cross the ring's other taps; the other
+ring's taps couple by 0.00 fF to every tap. The switch's devices and the tap buffers are not in
+these figures (wire only, the stage's convention).
+
+| tap | ground | pn | cross | **effective, main** | **effective, replica** | twin difference |
+|---|---|---|---|---|---|---|
+| P0 | 8.96 | 2.30 | 4.29 | **17.86** | **17.86** | 0.00 |
+| N0 | 9.56 | 2.30 | 3.71 | **17.88** | **17.88** | 0.00 |
+| P1 | 8.32 | 2.08 | 3.81 | **16.29** | **16.29** | 0.00 |
+| N1 | 8.52 | 2.08 | 3.88 | **16.56** | **16.56** | 0.00 |
+| P2 | 10.89 | 2.57 | 4.30 | **20.33** | **20.33** | 0.00 |
+| N2 | 10.91 | 2.57 | 3.81 | **19.86** | **19.86** | 0.00 |
+| P3 | 12.08 | 3.50 | 3.98 | **23.06** | **23.06** | 0.00 |
+| N3 | 12.18 | 3.50 | 3.43 | **22.61** | **22.61** | 0.00 |
+
+- **Twins**: the largest twin difference is 0.00 fF (to the digits printed): the replica is a
+  translation of the main ring, its dummy switch the same drawing with its gate on VSS, and the
+  two rings do not couple.
+- **Against the 22 fF limit** (Known here, Rings, loops and noise; read with every tap loaded
+  alike): stage 3's taps are over it, 23.06 and 22.61 fF. The stage and the switch alone carried
+  19.06 / 19.02 fF; the block adds 4.0 / 3.6 fF (on P3: 0.48 fF to VDD, 0.47 to VSS, 0.48 to NS,
+  0.61 more P-N coupling counted twice, 1.32 to the neighbouring taps, of which 0.44 to P0 where
+  P3's branch to its pin crosses stage 0's PMOS row). The other taps are 16.3 to 20.3 fF. The
+  ring's mean tap is 19.31 fF. By the slope of 21.4 ps of period for each fF on every tap
+  (1077.6 ps at 14 fF at ss, 1.71 V, -40 C in the top band), the mean would put the top band at
+  about 840 MHz there: an inference from those schematic runs, not a simulation of the extracted
+  block.
+- **Unequal taps**: within a ring the taps differ by up to 6.8 fF (tap 1 16.3, tap 3 23.1): tap
+  2's branch to the top edge is the longest (about 23 um, from the bottom row over the top row),
+  tap 3 carries the switch. A stage's delay grows with its tap's load, so the taps' phases are
+  not 45 degrees apart; how far (I on tap 0, Q on tap 2) is not simulated.
+- **Frequency, a scratch comparison** (not a bench; ngspice, one thread, tt models, 25 C, 1.8 V,
+  on the merged netlist of the run above with the schematic's ugari_sink netlist put in for each
+  stand-in, against spice/ugari_rings.spice with its estimated wire loads; both rings
+  free-running from a kick, VBNR from a fixed source, PULSE at VSS, the main ring's trim at code
+  64, no tap buffers; frequency from the 12th to the 22nd rising crossing of P0 - N0): the
+  extracted block runs 14 % slower than the schematic at the same VBNR (589 against 686 MHz at
+  0.66 V, 964 against 1122 MHz at 0.70 V, 1528 against 1765 MHz at 0.75 V), and its main ring and
+  replica agree within 1 ppm (963.8313 and 963.8322 MHz at 0.70 V). The schematic's tap estimate
+  is 14 fF, the extraction's mean 19.3 fF, and the switch's wire is on tap 3 alone; with the
+  buffers' inputs on every tap the share of the wire is smaller. Whether the top band still holds
+  800 MHz at ss, 1.71 V, -40 C needs the rings bench on the extracted block.
+- Failure notes 175 (stage 3's taps over the limit, what was tried), 176 (the VBNR pin left open
+  behind the stand-in) and 177 (the first Kelvin point beside one sink).
 
 ## Not done; what the next step needs
 
@@ -377,3 +537,18 @@ NS (`sink_caps.txt`; fF, and the sink's current):
   (their frequency at ss, 1.71 V, -40 C against 800 MHz).
 - The stage has one pin per net; the block will need each tap net reachable from the side its
   neighbour lies on.
+- **The sink** `ugari_sink` (the large saturated NMOS on VBNR) and its 7-bit segmented trim with
+  the static CMOS decoder: apart from the taps, on NS only (NS is a port of every stage, on the
+  bottom track), with MNR's Kelvin ground (Known here, Rings, loops and noise).
+- **The block with the drawn sink**: `sh layout/check.sh` after the sink's section is merged (the
+  stand-in's procedure goes): the block's LVS with the sink's devices, the merged netlist for
+  simulation (334 FETs against 752 unmerged in Known here), and the floorplan's size with the
+  sink's real height (the block places it from SINK_SIZE and SINK_PIN).
+- **Stage 3's taps** (23.06 / 22.61 fF against 22): the switch's own wire (5.6 fF a terminal,
+  above) is the largest lever; in the block, not tried: the switch's P and N pins moved to the
+  ends of its left edge (its branch runs 1.9 um apart now), tap 3's pins taken from the switch's
+  side; tried and worse: P3 and N3 taken from the outer ends of stage 3's tracks (failure note
+  175).
+- **Unequal taps** (16.3 to 23.1 fF): tap 2's long branch to the top edge and tap 3's switch;
+  the quadrature error they cause, and a simulation of the extracted rings (their frequency at
+  ss, 1.71 V, -40 C against 800 MHz, and their phase spacing) with the tap buffers' inputs.
