@@ -1,7 +1,8 @@
 # Ugari: everything is driven from here.
 #   make deps       pip: scipy, matplotlib, pytest
 #   make netlists   xschem leaf cells -> build/NAME.spice (subcircuits)
-#   make test       measurement-code tests (pytest) and the whole sign-off run
+#   make test       measurement-code tests (pytest) and the whole sign-off runs of
+#                   signoff/ugari.toml and signoff/rings.toml
 #   make tuning     tuning bench at typical, through signoff
 #   make loop       loop bench at typical, through signoff, and the lock-transient plot
 #   make injection  injection-lock-range bench at every corner, through signoff sim (no row of
@@ -59,7 +60,7 @@ pytest:
 signoff: netlists
 	signoff run signoff/ugari.toml
 
-test: netlists pytest signoff
+test: netlists pytest signoff rings
 
 tuning: netlists
 	signoff sim signoff/ugari.toml tuning --corner $(TT)

@@ -186,7 +186,7 @@ benches still to come may cost, estimated from the rates measured here (ugari_co
 |---|---|---|
 | today's benches and faults (schematic) | 227.5 measured | this run |
 | the extracted rings in every bench that holds them (loop, model's blocks, loopgain, bands, tuning, buffers, dummyload, rings, and the faults' reruns of loopgain and bands) | +40 | the project's own merged netlist (`extracted = "path"`, `ext2spice merge conservative`) ran at about 1.17 times the schematic's CPU on the earlier drawn stage (KNOWN, run time); 17 % of the 214 minutes those benches cost now; the re-centred bands keep the same frequencies, so the same cycles |
-| ringpair (signoff/rings.toml: ugari_rings alone, both rings free-running at three band codes, every corner, extracted) and the drawn block's DRC, LVS and extraction | 10 | three short transients of 328 FETs a corner, about 1.5 minutes each, and about 5 minutes of Magic, KLayout and netgen |
+| ringpair (signoff/rings.toml: ugari_rings alone, both rings free-running at three band codes, every corner, extracted) and the drawn block's DRC, LVS and extraction | 10 | measured on the schematic: 1.01 / 1.01 / 1.25 single-core minutes at tt / ss / ff (a DC run of the bias cell and two transients a corner; signoff sim of the bench on commit a8c3ef9), about 4 over the corners at the extraction's 1.2 times, and about 5 minutes of Magic, KLayout and netgen |
 | jitter (command bench, every corner) | 15 | one transient of the main ring and its buffers with 20-50 small charge kicks (about 300 ns at about 0.5 CPU s a ns) and `.noise` at the cycle's bias points, about 4-5 minutes a corner |
 | quadrature, with its 10 mismatch samples (13 runs) | 45 | the main ring and buffers with injection, the I/Q detector, comparator and Q trim: a five-bit trim search of about 400 ns at about 0.5 CPU s a ns, about 3.5 minutes a run |
 | flow (the logic's OpenROAD flow, its slow and fast corners, one run) | 10 | synthesis, placement, clock tree, routing and two timing corners of a logic of a few thousand cells |
@@ -612,11 +612,57 @@ switch ugari_injsw is drawn by the same script, 9.69 x 16.02 um (check.sh on com
 both DRCs 0, LVS unique match against build/ugari_injsw.spice, 4 devices and 6 nets): off, its
 wires add 5.6 fF a terminal, so that stage 3's taps carry 19.06 / 19.02 fF of wire, 2.9 fF
 short of that limit before the wires between the cells and to the tap buffer (failure note
-163). The sinks with the trim and its decoder, the block of two rings, its extraction back into
-the loop and the ringpair bench are not drawn or built (signoff/pending rings_layout,
-bench_ringpair).
+163). The sinks with the trim and its decoder, the block of two rings and its extraction back
+into the loop are not drawn yet (signoff/pending rings_layout).
 
 ![Delay stage layout](docs/img/ugari_delay_layout.png)
+
+### The drawn block's own sign-off: signoff/rings.toml and the bench ringpair
+
+`signoff/rings.toml` (kind analog; the corners and the row ring_pair_match come from the locked
+`rings.limits.toml`) judges the block `ugari_rings` alone; `make rings` runs it. Its schematic
+view is `build/ugari_rings.spice`, which `make netlists` writes from `spice/ugari_rings.spice`,
+`spice/ugari_ring.spice` and the netlists of `ugari_delay`, `ugari_injsw` and `ugari_sink`. Its
+`layout` key is empty until `layout/ugari_rings.tcl` draws the block: signoff notes the missing
+layout and holds the schematic to the row (item ring_pair_match/schematic). When the drawing
+lands, the cell's `layout` and `extracted` keys (build/layout/ugari_rings.gds and the project's
+merged extraction build/layout/ugari_rings.pex.spice) are all that change in the configuration,
+and the estimated wire loads of `ugari_delay` (CWP, CWN, CPN) go in the same change, since the
+schematic that LVS compares may hold no ideal element and the drawn wires replace them.
+
+The bench `ringpair` (`benches/ringpair.py` around `benches/ringpair.sp`; `ugari_meas.ringpair`,
+tested in `tests/test_ringpair.py`) holds both rings at one sink bias VBNR with injection off
+(PULSE at VSS) and the main ring's trim at the replica's code 64. VBNR comes from a source at
+the voltage of a DC run of `ugari_bias` at the same corner (every band code over VCTRL 0.4-1.4 V
+in 5 mV steps), not from the bias cell in the transient: the row is on the block alone, and both
+sinks see one gate voltage as in the loop. Every tap is loaded as in `ugari_core`: `ugari_buf`
+on main taps 0-2 (50 fF on I, IB, Q, QB; tap 1's buffer drives a `ugari_div8`) and on replica
+tap 0 (its `ugari_div8`, FB), `ugari_bufdum` on main tap 3 and replica taps 1-3; whole cells,
+since the dummy stands for a whole buffer only within the 0.1 % of the row dummy_load. These
+loads and the bias cell are the bench's, included from their netlists in `build/`, not cells of
+the configuration, so that the drawn block is the only view signoff swaps. One transient
+surveys every band code at VCTRL 0.9 V (both rings over the same windows: their ratio over each
+half of a window must agree within 0.01 %, and neither ring may drift by more than 0.1 %,
+at the readings that are figures); the band whose replica lies nearest 800 MHz there and the
+VCTRL of the grid that puts the replica at 800 MHz in that band come from the survey, and a
+second transient reads that point. Figures, from `signoff sim` of the bench at each corner on
+commit a8c3ef9 (**schematic**; 100 |f_main / f_replica - 1| in %):
+
+| corner | band (VCTRL) that holds 800 MHz, replica | match_800_pct | band 0 at 0.9 V: replica, match_low_pct | band 15 at 0.9 V: replica, match_high_pct | match_err_pct | resolution_pct | single-core minutes |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 7 (0.825 V), 800.43 MHz | 0.00032 | 327.67 MHz, 0.00017 | 1262.0 MHz, 0.00037 | 0.00037 | 0.0010 | 1.01 |
+| ss_105C_1v71 | 9 (1.025 V), 801.01 MHz | 0.0016 | 278.68 MHz, 0.00016 | 1043.5 MHz, 0.00034 | 0.0016 | 0.00075 | 1.01 |
+| ff_n40C_1v89 | 4 (0.850 V), 800.06 MHz | 0.00059 | 457.12 MHz, 0.00098 | 1599.7 MHz, 0.0018 | 0.0018 | 0.00088 | 1.25 |
+
+On the schematic the two rings are one netlist apart from their tap loads (whole buffers against
+dummies on taps 1 and 2), so these figures show that difference and the reading's resolution,
+about 0.001 %, far under the row's 1.5 %: what the row is for, the two drawn rings' parasitics,
+shows only on the extracted netlist. The row stays on the pending list until then
+(rings:spec:ring_pair_match). The bench cost about 1.0 single-core minute at tt and ss and
+1.25 at ff (its cpu_minutes; ngspice's account of its three runs: the bias table about 3 s,
+the survey, about 160 ns, 45-61 s, the 800 MHz point 10-11 s); on the extracted netlist an
+estimated 1.2 times that (the merged extraction's rate on the earlier drawn stage).
+
 
 ## Set-up and use
 
@@ -624,14 +670,16 @@ Two commands set up and run everything on a fresh machine of this kind (the EDA 
 kit and `signoff` come with it):
 
     make deps loop      # the main job: netlists, the whole loop at typical, the lock plot
-    make deps test      # the tests: pytest on the measurement code, then `signoff run` whole
+    make deps test      # the tests: pytest on the measurement code, then `signoff run` whole,
+                        # on signoff/ugari.toml and on signoff/rings.toml
 
 `.ci/run` installs what the project uses (apt: make, patch; pip: scipy, matplotlib, pytest) and
 then runs `make deps test`. Other targets: `make netlists` (xschem leaf cells into `build/`),
 `make tuning`, `make lint` and `make logic` (the logic: lint, then its bench through signoff),
 `make injection` (the injection bench at 640 and 800 MHz at every corner, through `signoff sim`;
 no row of `signoff run` names it), `make layout` (the drawn delay stage: draw, both DRCs, extraction,
-LVS, tap capacitances, the picture), `make model` (the loop design), `make loopdesign` (the
+LVS, tap capacitances, the picture), `make rings` (the drawn block's own sign-off,
+`signoff run signoff/rings.toml`), `make model` (the loop design), `make loopdesign` (the
 filter from measured tuning and pump gain), `make plots`, `make clean`.
 
 The project needs `signoff`, the sign-off command of this machine: it judges every row of the
@@ -664,13 +712,13 @@ block list, with their reasons:
 |---|---|
 | `cells/` | leaf cells, hand-written xschem schematics (`make netlists` writes `build/NAME.spice`) |
 | `spice/` | the levels above: `ugari_ring`, `ugari_rings`, `ugari_core` (hand-written SPICE) |
-| `benches/` | ngspice benches: `tuning.sp` (run by `tuning.py` as four decks side by side); `loop.sp` and `loop_search.sp` (run by `loop.py`); `injection.sp` (run by `injection.py`); `buffers.sp`; `dummyload.sp` (the dummy tap load against whole buffers); `cp_gain.sp` (the pump-gain bench, for `make loopdesign`); `model.py` (the model, loopgain and band-code benches, and the block measurements of the loop bench); `logic.py` (the logic bench); `ring_startup.sp` |
+| `benches/` | ngspice benches: `tuning.sp` (run by `tuning.py` as four decks side by side); `loop.sp` and `loop_search.sp` (run by `loop.py`); `injection.sp` (run by `injection.py`); `buffers.sp`; `dummyload.sp` (the dummy tap load against whole buffers); `ringpair.sp` (run by `ringpair.py`: the drawn block's bench, signoff/rings.toml); `cp_gain.sp` (the pump-gain bench, for `make loopdesign`); `model.py` (the model, loopgain and band-code benches, and the block measurements of the loop bench); `logic.py` (the logic bench); `ring_startup.sp` |
 | `layout/` | the drawn rings, so far the delay stage and the injection switch: `ugari_rings.tcl` (Magic Tcl), `check.sh` (DRC, extraction, LVS, tap capacitances), `render.py` (the picture), `README.md` (floorplan and results); everything they write goes to `build/layout/` |
 | `rtl/` | the logic `ugari_ctrl` (SystemVerilog, one module a file) and its benches in `rtl/tb/` |
 | `ugari_meas/` | measurement code of the benches (Python), tested in `tests/`; `ugari_meas.spice` runs every ngspice deck of the bench scripts |
 | `scripts/` | the plots (`plot_tuning.py`, `plot_lock.py`) and the cost of a run (`ci_cost.py`: wall and single-core CPU minutes of each bench and fault from signoff's run folders, and of the whole run from GNU time; `.ci/run` prints it), tested in `tests/` |
 | `model/` | the behavioural loop (ngspice, Verilog-A rings, the logic through d_cosim), its runner, and the loop-filter design script |
-| `signoff/` | `ugari.limits.toml` and `rings.limits.toml` (the specification's locked rows, unchanged; the second is to be included by `rings.toml`, the drawn rings' configuration, not written yet), `ugari.toml`, `pending` |
+| `signoff/` | `ugari.limits.toml` and `rings.limits.toml` (the specification's locked rows, unchanged; the second is included by `rings.toml`, the drawn rings' configuration), `ugari.toml`, `rings.toml`, `pending` |
 | `docs/` | datasheet, block notes, design-failure notes (`docs/failures/`), plots (`docs/img/`) |
 
 ## Package substitutions
