@@ -451,7 +451,7 @@ def main():
         duty = overlap * FREF
         p = dict(ring_thermal_free=white, ring_flicker_free=flicker, s_sink=s_sink, s_bias=s_bias,
                  k_i=k_i, s_cp_on=s_cp, cp_duty=duty, kvco=kvco, icp=icp, r=lf["r"], c1=lf["c1"],
-                 c2=lf["c2"], inj_low_pct=inj_low, inj_high_pct=inj_high, temp_c=temp)
+                 c2=lf["c2"], inj_low_pct=inj_low, inj_high_pct=inj_high, temp_k=temp + 273.15)
         spectra, derived = noise_budget.budget(f, p)
         rms = noise_budget.rms_table(f, spectra)
         # each device's share of the ring's flicker jitter at the output (same transfer)

@@ -139,7 +139,7 @@ def jitter_ps(f, s, f0=F_OUT, f_lo=F_INT[0], f_hi=F_INT[1]):
 
 REQUIRED = ("ring_thermal_free", "ring_flicker_free", "s_sink", "s_bias", "k_i",
             "s_cp_on", "cp_duty", "kvco", "icp", "r", "c1", "c2", "inj_low_pct",
-            "inj_high_pct", "temp_c")
+            "inj_high_pct", "temp_k")
 
 
 def budget(f, p, f0=F_OUT):
@@ -152,7 +152,7 @@ def budget(f, p, f0=F_OUT):
                          fraction of a REF period they are on
       kvco (Hz/V), icp (A), r, c1, c2     the loop
       inj_low_pct, inj_high_pct           the injection lock range
-      temp_c             the corner's temperature (the resistor's 4 k T R)
+      temp_k             the corner's temperature in kelvin (the resistor's 4 k T R)
     Returns ({source: S_phi}, {name: derived number})."""
     missing = [k for k in REQUIRED if k not in p]
     if missing:
@@ -164,7 +164,7 @@ def budget(f, p, f0=F_OUT):
             raise BudgetError(f"budget: {k} is neither a number nor an array on the grid")
         if not np.all(np.isfinite(v)) or np.any(v < 0):
             raise BudgetError(f"budget: {k} is negative, nan or inf")
-    for k in ("kvco", "icp", "r", "c1", "c2", "k_i"):
+    for k in ("kvco", "icp", "r", "c1", "c2", "k_i", "temp_k"):
         if not float(p[k]) > 0:
             raise BudgetError(f"budget: {k} must be positive")
     g = open_loop(f, p["icp"], p["kvco"], p["r"], p["c1"], p["c2"])
@@ -177,7 +177,7 @@ def budget(f, p, f0=F_OUT):
     z = loop_design.loop_filter(s, p["r"], p["c1"], p["c2"])
     r, c1, c2 = p["r"], p["c1"], p["c2"]
     s_vc_cp = p["s_cp_on"] * p["cp_duty"] * np.abs(z * e) ** 2
-    s_vr = 4 * K_BOLTZ * (p["temp_c"] + 273.15) * r
+    s_vr = 4 * K_BOLTZ * p["temp_k"] * r
     s_vc_r = s_vr * np.abs(c1 / (c1 + c2 + s * r * c1 * c2) * e) ** 2
     both = 1 + np.abs(t) ** 2
     out = {

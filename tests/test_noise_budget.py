@@ -52,7 +52,7 @@ def inputs(**over):
     p = dict(ring_thermal_free=1e-2 / F ** 2, ring_flicker_free=1e2 / F ** 3,
              s_sink=np.full_like(F, 1e-22), s_bias=np.full_like(F, 1e-20), k_i=8e11,
              s_cp_on=np.full_like(F, 1e-22), cp_duty=0.02, kvco=216e6, icp=31e-6,
-             r=16.4e3, c1=7.3e-12, c2=1.4e-12, inj_low_pct=0.85, inj_high_pct=1.27, temp_c=25.0)
+             r=16.4e3, c1=7.3e-12, c2=1.4e-12, inj_low_pct=0.85, inj_high_pct=1.27, temp_k=298.15)
     p.update(over)
     return p
 
@@ -98,6 +98,15 @@ def test_budget_inputs_fail():
         nb.budget(F, inputs(s_sink=np.ones(3)))
     with pytest.raises(nb.BudgetError):
         nb.budget(F, inputs(inj_low_pct=0.0))
+    with pytest.raises(nb.BudgetError):
+        nb.budget(F, inputs(temp_k=-40.0))
+
+
+def test_resistor_noise_follows_temperature():
+    # -40 C is a corner (kelvin in, so no negative input); 4 k T R scales with T
+    cold, _ = nb.budget(F, inputs(temp_k=233.15))
+    warm, _ = nb.budget(F, inputs(temp_k=378.15))
+    assert np.allclose(warm["filter_resistor"] / cold["filter_resistor"], 378.15 / 233.15)
 
 
 def test_spectra_file_round_trip_and_garbled(tmp_path):
