@@ -11,8 +11,8 @@ analog figure here is from the **schematic** (estimated wire loads of the compac
 junction areas), or from the **model** where it says so.
 The logic `ugari_ctrl` is built (sequencer, band search, lock detection of both rings, the
 main ring's trim calibration, the REF watchdog, standby, registers; RTL figures from its Icarus
-bench); its quadrature integrator, the quadrature stage, the layout, the jitter estimate and
-the logic's flow are not built. `signoff/pending` lists every
+bench); its quadrature integrator, the quadrature stage, the layout and the logic's flow are
+not built; the jitter estimate is built and misses its row (below). `signoff/pending` lists every
 open row and part.
 
 ## Pins (`ugari_core`)
@@ -165,10 +165,22 @@ docs/clock_cells.md; injection pulse 155 ps at tt, 202 ps at ss, 122 ps at ff, i
 REF 193 / 252 / 153 ps, and divider delay 280 / 370 / 220 ps (the model bench's block runs in
 the CI run of dec89bb, schematic, with the 4/8 um injection switch as the pulse's load).
 
+## Jitter (an estimate from .noise and the ISF, schematic)
+
+Integrated jitter of I at 800 MHz, 10 kHz to 40 MHz: **14.66 ps rms at tt_025C_1v80, 15.02 at
+ss_105C_1v71, 13.58 at ff_n40C_1v89** (signoff sim of the jitter bench on commits 3caa2ad and
+d26a2bc, schematic), against the specification's 8 ps: **not met**. The bias cell's noise on
+VBNR sets 13.2 to 14.7 ps of it; every other source together 2.95 to 3.35 ps (docs/jitter.md).
+ngspice has no periodic noise analysis: this is an estimate, not a simulated random jitter.
+
+**Input requirement on REF** (assumed by the estimate; 0.29 ps of it at the output): phase
+noise at 100 MHz at or below -120 dBc/Hz at 1 kHz, -135 dBc/Hz at 10 kHz, -145 dBc/Hz at
+100 kHz and -150 dBc/Hz from 1 MHz up.
+
 ## Not yet measured or built
 
 Everything in `signoff/pending`: the drawing of the sink-fed rings and their extraction back
-into the loop, the quadrature stage, the jitter estimate, the logic's flow and the quadrature
+into the loop, the quadrature stage, the jitter row (an estimate that misses 8 ps), the logic's flow and the quadrature
 integrator, the injection range of +/-2 %, a flag for the main ring's slips after a REF jump,
 the trim at the other bands and temperature ends, the dividers' state in a long standby, cold
 lock within the stretch row's 20 us, and the run times (one loop run within 15 minutes, CI
