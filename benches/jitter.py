@@ -22,8 +22,9 @@ over from other runs or benches):
       sparse solver: the header's `klu` dropped) of one ugari_delay stage with its inputs,
       outputs and source held at the replica's voltages at NOISE_POINTS points of one cycle
       (the noise current into the tap OUTP, white and flicker, by device), and of the bias
-      cell with the rings' sinks at the run's VBNR (the sink's current noise, with and without
-      the bias cell's, and its gain from VCTRL);
+      cell with both rings' sinks on VBNR, their NS held at the run's mean (the first sink's
+      current noise, split into the sink's own devices and the rest, each bias FET's part
+      read, and the sink current's gain from VCTRL);
    b. the charge pump (benches/model.py's own pump deck: I_CP and the PFD's reset overlap),
       the loop filter (its R, C1, C2), `.noise` of the pump and its bias with UP and DN on (the
       overlap at lock) into VCTRL held at the preset, and the injection lock range at the
@@ -41,7 +42,8 @@ rms_ring_flicker_ps, rms_ring_sinks_ps, rms_bias_cell_ps, rms_charge_pump_ps,
 rms_filter_resistor_ps, rms_reference_ps), the inputs (gamma_rms, gamma_dc, q_max_fc, c_tap_ff,
 v_swing_v, kvco_mhz_per_v, icp_ua, lf_*, inj_low_pct, inj_high_pct, f_inj_mhz, k_i_mhz_per_ua,
 cp_duty_pct), the ISF's checks (isf_linearity_pct, isf_settle_pct), the phase noise at 1 MHz,
-each stage device's share of the ring's flicker jitter (flicker_share_<device>_pct), each
+each stage device's share of the ring's flicker and thermal jitter (flicker_share_<device>_pct,
+thermal_share_<device>_pct; shares under 0.1 % are not printed), each
 bias-cell FET's share of the bias cell's jitter and the flicker's (bias_share_<device>_pct,
 bias_share_flicker_pct),
 sim_minutes and cpu_minutes. The spectra go to phase_noise.dat in $SIGNOFF_DIR
@@ -269,7 +271,7 @@ def noise_cmd(out, src):
 
 
 def stage_deck(header, netlist, vdd, pts, fets, name):
-    vec = lambda inst, model: f"onoise.m.x0.{inst}.m{model}.1overf"  # noqa: E731
+    vec = lambda inst, model: f"onoise.m.x0.{inst}.m{model}"  # noqa: E731
     lines = head("Ugari jitter bench: noise current of one stage into its tap OUTP", header,
                  netlist, vdd) + [
         "VDDA VDD 0 {vdd}",
@@ -289,20 +291,22 @@ def stage_deck(header, netlist, vdd, pts, fets, name):
                       f"alter VON dc = {pts['outn'][j]:.5f}"]
         lines += [noise_cmd("NP", "VINP"), f"setplot noise{2 * j + 1}",
                   f"wrdata {name}_{j:02d}.dat onoise_spectrum "
+                  + " ".join(vec(i, m) + ".1overf" for i, m in fets) + " "
                   + " ".join(vec(i, m) for i, m in fets)]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def stage_noise(folder, header, netlist, vdd, pts):
-    """{x, f, s_w (points x f), s_fl {device: points x f}} of the noise current into OUTP."""
+    """{x, f, s_w (points x f), s_fl {device: points x f}, s_wd {device: points x f}} of the
+    noise current into OUTP: white (all but flicker) and flicker, and each device's white."""
     fets = fets_of(netlist, "ugari_delay")
     name = "jitter_stage"
     files = [f"{name}_{j:02d}.dat" for j in range(len(pts["x"]))]
     kept = spice.run_deck(folder, name, stage_deck(header, netlist, vdd, pts, fets, name), files)
-    f, s_w, s_fl = None, [], {i: [] for i, _ in fets}
+    f, s_w, s_fl, s_wd = None, [], {i: [] for i, _ in fets}, {i: [] for i, _ in fets}
     for j, file in enumerate(files):
-        data = read_columns(kept[file], ["tot"] + [i for i, _ in fets])
+        data = read_columns(kept[file], ["tot"] + [i for i, _ in fets] + [f"t_{i}" for i, _ in fets])
         if f is None:
             f = data["t"]
         elif data["t"].shape != f.shape or np.max(np.abs(data["t"] / f - 1)) > 1e-9:
@@ -311,8 +315,10 @@ def stage_noise(folder, header, netlist, vdd, pts):
         s_w.append(np.maximum(data["tot"] ** 2 - fl, 0.0))
         for i, _ in fets:
             s_fl[i].append(data[i] ** 2)
+            s_wd[i].append(np.maximum(data[f"t_{i}"] ** 2 - data[i] ** 2, 0.0))
     return {"x": pts["x"], "f": f, "s_w": np.array(s_w),
-            "s_fl": {i: np.array(v) for i, v in s_fl.items()}}
+            "s_fl": {i: np.array(v) for i, v in s_fl.items()},
+            "s_wd": {i: np.array(v) for i, v in s_wd.items()}}
 
 
 def sink_deck(header, netlist, vdd, band, vctrl, ns, sink_fets, bias_fets):
@@ -397,7 +403,9 @@ def ring_spectra(got, noise, f):
     white = taps * isf.white_phase(got["fit"], got["q_max"], noise["x"], noise["s_w"], f)
     per_dev = {d: taps * isf.flicker_phase(got["fit"], got["q_max"], noise["x"], s, f)
                for d, s in noise["s_fl"].items()}
-    return white, sum(per_dev.values()), per_dev
+    white_dev = {d: taps * isf.white_phase(got["fit"], got["q_max"], noise["x"], s, f)
+                 for d, s in noise["s_wd"].items()}
+    return white, sum(per_dev.values()), per_dev, white_dev
 
 
 def side_a(folder, corner, vdd, header, sparse, netlist, band, vctrl):
@@ -446,7 +454,7 @@ def main():
         for name, grid_f in (("sink", f_s), ("pump", f_p)):
             if grid_f.shape != f.shape or np.max(np.abs(grid_f / f - 1)) > 1e-6:
                 raise MeasureError(f"the {name}'s .noise grid is not the budget's")
-        white, flicker, per_dev = ring_spectra(got, noise, f)
+        white, flicker, per_dev, white_dev = ring_spectra(got, noise, f)
         k_i = kvco / di_dv
         duty = overlap * FREF
         p = dict(ring_thermal_free=white, ring_flicker_free=flicker, s_sink=s_sink, s_bias=s_bias,
@@ -458,6 +466,9 @@ def main():
         tr = spectra["ring_flicker"] / np.maximum(flicker, 1e-300)
         fl_total = noise_budget.integrate(f, spectra["ring_flicker"])
         shares = {d: 100 * noise_budget.integrate(f, s * tr) / fl_total for d, s in per_dev.items()}
+        th_tr = spectra["ring_thermal"] / np.maximum(white, 1e-300)
+        th_total = noise_budget.integrate(f, spectra["ring_thermal"])
+        th_shares = {d: 100 * noise_budget.integrate(f, s * th_tr) / th_total for d, s in white_dev.items()}
         # each bias-cell FET's share of the bias cell's jitter (its density over the total's)
         b_total = noise_budget.integrate(f, spectra["bias_cell"])
         b_tr = spectra["bias_cell"] / np.maximum(s_bias, 1e-300)
@@ -488,6 +499,7 @@ def main():
             "l_total_1mhz_dbc": at(spectra["total"], 1e6),
             "l_ring_free_1mhz_dbc": at(white + flicker, 1e6),
             **{f"flicker_share_{d}_pct": v for d, v in shares.items() if v >= 0.1},
+            **{f"thermal_share_{d}_pct": v for d, v in th_shares.items() if v >= 0.1},
             **{f"bias_share_{d}_pct": v for d, v in b_shares.items() if v >= 1.0},
         }
     except (MeasureError, noise_budget.BudgetError) as error:

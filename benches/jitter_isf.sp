@@ -17,9 +17,9 @@
 * shifts. VCTRL through 14.9 kohm (the loop filter's resistor), band bits through 1 kohm.
 * Both rings start from the same kick on tap 0 (.ic 0.2 V either side of vdd/2).
 *
-* Output: isf.dat (time, both rings' P0 and N0, the main ring's P3, N3 for stage 0's inputs,
-* the replica's P3, N3 and its shared stage source node, VBNR). Trap, at most STEP a step
-* (200 steps a cycle at 800 MHz, for jitter).
+* Output: isf.dat (time, both rings' P0 and N0; the replica's P3 and N3, stage 0's inputs, VBNR
+* and the replica's shared stage source node NS, for the noise decks' bias points). Trap, at
+* most STEP a step (200 steps a cycle at 800 MHz, for jitter).
 
 .param tstop=100n step=6.25p
 

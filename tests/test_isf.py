@@ -169,3 +169,20 @@ def test_white_and_flicker_phase_of_known_noise():
         isf.white_phase(fit, Q_MAX, x_pts, -np.ones((12, 2)), f)
     with pytest.raises(MeasureError):
         isf.white_phase(fit, Q_MAX, x_pts, np.ones((11, 2)), f)
+
+
+def test_known_isf_and_noise_give_a_known_jitter():
+    import sys
+    sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
+    import noise_budget as nb
+    fit = (0.1, np.array([0.5, 0.0]), np.array([0.0, 0.0]))    # Gamma_rms^2 = 0.01 + 0.125
+    x_pts = np.linspace(0, 2 * math.pi, 12, endpoint=False)
+    f = nb.grid(1e3, 1e8, 10)
+    s0 = 4e-24
+    s_phi = isf.white_phase(fit, Q_MAX, x_pts, np.full((12, f.size), s0), f)
+    a = 0.135 * s0 / Q_MAX ** 2 / (2 * math.pi) ** 2          # S_phi = a / f^2
+    want = math.sqrt(a * (1 / 1e4 - 1 / 4e7)) / (2 * math.pi * 800e6) * 1e12
+    assert nb.jitter_ps(f, s_phi) == pytest.approx(want, rel=1e-3)
+    # twice the noise density reads sqrt(2) more
+    assert nb.jitter_ps(f, isf.white_phase(fit, Q_MAX, x_pts, np.full((12, f.size), 2 * s0), f)) == \
+        pytest.approx(math.sqrt(2) * want, rel=1e-3)

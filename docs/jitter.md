@@ -45,7 +45,9 @@ hundred kHz, or the band and fine mirrors' gain into VBNR lowered. The cells are
 ![Phase noise by source at tt](img/phase_noise.png)
 
 (docs/img/phase_noise.png: drawn by scripts/plot_phase_noise.py from the phase_noise.dat of the
-signoff sim of the jitter bench at tt_025C_1v80 on commit 3caa2ad, schematic.)
+signoff sim of the jitter bench at tt_025C_1v80 on commit 3caa2ad, schematic:
+`python3 scripts/plot_phase_noise.py build/signoff/NAME/spec/jitter/tt_025C_1v80/phase_noise.dat
+docs/img/phase_noise.png "signoff sim of the jitter bench at tt_025C_1v80 on commit 3caa2ad"`.)
 
 Inputs read by the same runs (tt / ss / ff):
 
