@@ -183,12 +183,12 @@ from 30 charge kicks in one run of ugari_rings, the replica its unkicked twin, `
 stage at 12 points of the cycle (cyclostationary), of the sinks with the bias cell and of the
 pump, this corner's K_VCO, I_CP, filter and injection lock range, and the noise budget
 (model/noise_budget.py). An estimate, labelled as one. `signoff sim signoff/ugari.toml jitter`
-at tt_025C_1v80 and ss_105C_1v71 on commit 3caa2ad and at ff_n40C_1v89 on d26a2bc, schematic:
+at tt_025C_1v80, ss_105C_1v71 and ff_n40C_1v89 on commit ff8b9c8, schematic:
 rms_ps **14.66 / 15.02 / 13.58 ps** against at most 8 (stretch 6): **missed** at every corner,
 on signoff/pending. The bias cell's noise on VBNR (flicker of its reference mirror, MNMC and
 MNREF) sets 14.33 / 14.73 / 13.16 ps of it; the rings, their sinks, the pump, the filter
 resistor and the reference (an assumed REF, stated on the datasheet) together 3.07 / 2.95 /
-3.35 ps (failure note 187). 3.9 / 4.5 / 4.3 single-core CPU minutes a corner.
+3.35 ps (failure note 187). 4.2 / 3.9 / 4.4 single-core CPU minutes at tt / ss / ff.
 
 ![Phase noise by source at tt](docs/img/phase_noise.png)
 
@@ -203,7 +203,7 @@ benches still to come may cost, estimated from the rates measured here (ugari_co
 | today's benches and faults (schematic) | 227.5 measured | this run |
 | the extracted rings in every bench that holds them (loop, model's blocks, loopgain, bands, tuning, buffers, dummyload, rings, and the faults' reruns of loopgain and bands) | +40 | the project's own merged netlist (`extracted = "path"`, `ext2spice merge conservative`) ran at about 1.17 times the schematic's CPU on the earlier drawn stage (KNOWN, run time); 17 % of the 214 minutes those benches cost now; the re-centred bands keep the same frequencies, so the same cycles |
 | ringpair (signoff/rings.toml: ugari_rings alone, both rings free-running at three band codes, every corner, extracted) and the drawn block's DRC, LVS and extraction | 10 | three short transients of 328 FETs a corner, about 1.5 minutes each, and about 5 minutes of Magic, KLayout and netgen |
-| jitter (command bench, every corner) | 12.7 measured | 3.9 / 4.5 / 4.3 single-core minutes at tt / ss / ff (signoff sim of the jitter bench, schematic): the tuning points, the pump, filter and lock-range runs, one ISF run of ugari_rings (about 150 ns at 6.25 ps steps, 1.8-2.5 minutes) and the `.noise` decks |
+| jitter (command bench, every corner) | 12.5 measured | 4.2 / 3.9 / 4.4 single-core minutes at tt / ss / ff (signoff sim of the jitter bench on ff8b9c8, schematic): the tuning points, the pump, filter and lock-range runs, one ISF run of ugari_rings (about 150 ns at 6.25 ps steps, 1.8-2.5 minutes) and the `.noise` decks |
 | quadrature, with its 10 mismatch samples (13 runs) | 45 | the main ring and buffers with injection, the I/Q detector, comparator and Q trim: a five-bit trim search of about 400 ns at about 0.5 CPU s a ns, about 3.5 minutes a run |
 | flow (the logic's OpenROAD flow, its slow and fast corners, one run) | 10 | synthesis, placement, clock tree, routing and two timing corners of a logic of a few thousand cells |
 | area | 1 | reads the layouts, the flow's report and the device sizes |

@@ -168,8 +168,8 @@ the CI run of dec89bb, schematic, with the 4/8 um injection switch as the pulse'
 ## Jitter (an estimate from .noise and the ISF, schematic)
 
 Integrated jitter of I at 800 MHz, 10 kHz to 40 MHz: **14.66 ps rms at tt_025C_1v80, 15.02 at
-ss_105C_1v71, 13.58 at ff_n40C_1v89** (signoff sim of the jitter bench on commits 3caa2ad and
-d26a2bc, schematic), against the specification's 8 ps: **not met**. The bias cell's noise on
+ss_105C_1v71, 13.58 at ff_n40C_1v89** (signoff sim of the jitter bench at each corner on commit
+ff8b9c8, schematic), against the specification's 8 ps: **not met**. The bias cell's noise on
 VBNR sets 13.2 to 14.7 ps of it; every other source together 2.95 to 3.35 ps (docs/jitter.md).
 ngspice has no periodic noise analysis: this is an estimate, not a simulated random jitter.
 

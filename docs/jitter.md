@@ -10,9 +10,8 @@ their junction areas and estimated wire loads); none is from an extracted layout
 ## Result
 
 signoff sim of the jitter bench (`signoff sim signoff/ugari.toml jitter --corner C --samples 0`)
-at tt_025C_1v80 and ss_105C_1v71 on commit 3caa2ad, and at ff_n40C_1v89 on commit d26a2bc (the
-same bench with the budget's temperature in kelvin, failure note 186; tt and ss do not depend on
-that change), schematic:
+at each corner on commit ff8b9c8, schematic (the runs on 3caa2ad at tt and ss and on d26a2bc at
+ff, before the thermal shares were printed, gave the same figures to the digits printed):
 
 | figure (ps rms, 10 kHz to 40 MHz, I output) | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
@@ -45,9 +44,9 @@ hundred kHz, or the band and fine mirrors' gain into VBNR lowered. The cells are
 ![Phase noise by source at tt](img/phase_noise.png)
 
 (docs/img/phase_noise.png: drawn by scripts/plot_phase_noise.py from the phase_noise.dat of the
-signoff sim of the jitter bench at tt_025C_1v80 on commit 3caa2ad, schematic:
+signoff sim of the jitter bench at tt_025C_1v80 on commit ff8b9c8, schematic:
 `python3 scripts/plot_phase_noise.py build/signoff/NAME/spec/jitter/tt_025C_1v80/phase_noise.dat
-docs/img/phase_noise.png "signoff sim of the jitter bench at tt_025C_1v80 on commit 3caa2ad"`.)
+docs/img/phase_noise.png "signoff sim of the jitter bench at tt_025C_1v80 on commit ff8b9c8"`.)
 
 Inputs read by the same runs (tt / ss / ff):
 
@@ -66,8 +65,9 @@ Inputs read by the same runs (tt / ss / ff):
 | K_I = df/dI_sink; dI_sink/dVCTRL | 0.822 MHz/uA; 257 uA/V | 0.775; 211 | 0.880; 310 | sink deck's ac gain and K_VCO |
 | free-running ring (one ring's taps), L at 1 MHz | -97.0 dBc/Hz | -97.0 | -96.1 | ISF and stage .noise |
 
-Cost: 3.90 / 4.50 / 4.26 single-core CPU minutes at tt / ss / ff (the bench's cpu_minutes; GNU
-time of each signoff sim 3.92 / 4.52 / 4.29), 2.6 to 3.1 minutes of wall time on two threads.
+Cost: 4.18 / 3.90 / 4.44 single-core CPU minutes at tt / ss / ff (the bench's cpu_minutes; GNU
+time of each signoff sim 4.20 / 3.93 / 4.47; the runs before on the same bench, 3.90 / 4.50 /
+4.26, on the same shared machine), 2.5 to 3.0 minutes of wall time on two threads.
 
 ## Method (benches/jitter.py, ugari_meas/isf.py, model/noise_budget.py)
 
@@ -90,6 +90,10 @@ dphi/dq = Gamma / q_max only, so q_max scales the printed Gamma and nothing else
 positive kick must advance the ring while the tap rises (the ISF's peak within 90 degrees of
 x = 0, its trough of 180: a swapped kick, tap or phase sign fails the bench), the check kicks
 within 25 % of the ISF's peak at their phases, and every kick settled to 5 % of the rms shift.
+The time step: the tt run's ISF deck run again at 3.125 ps steps (a scratch run, 4.3 CPU
+minutes, not in the repository) read Gamma_rms 0.3483 against 0.3502 and Gamma_dc -0.1221
+against -0.1225, the cycle's mean of (dphi/dq)^2, which scales the ring's thermal part, 0.4 %
+lower: the 200 steps a cycle of the bench resolve the ISF.
 
 **Ring noise.** `.noise` (the sparse solver: the header's `klu` dropped) of one `ugari_delay`
 with INP, INN, OUTP, OUTN and NS held by sources at the replica's stage-0 voltages at 12 points
@@ -101,7 +105,9 @@ white S_phi = mean_x[g^2 S_w] / (2 pi f)^2, flicker S_phi = sum over devices of
 all eight taps of a ring (four equal stages, two equal sides each, every tap equally loaded;
 not read tap by tap). The ring's flicker comes from the stage's NMOS (lvt): XMN2, the input
 device, 53 / 67 / 37 % and XMN5, the diode load, 40 / 28 / 51 % at tt / ss / ff; it is 0.9 ps at
-the output, because the injection takes out the ring's own noise below 8 MHz.
+the output, because the injection takes out the ring's own noise below 8 MHz. Its thermal part:
+XMN2 45 / 51 / 34 %, XMN5 20 / 17 / 24 %, XMP2 13 / 13 / 14 %, the cross-coupled pair XMP3 and
+XMN3 and the load XMP5 the rest (thermal_share_*).
 
 **Sinks and bias cell.** `.noise` of `ugari_bias` with both rings' sinks on VBNR (NS held at the
 ISF run's mean): the first sink's current noise, split into the sink's own devices and the rest

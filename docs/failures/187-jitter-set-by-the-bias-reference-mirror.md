@@ -1,7 +1,7 @@
 # 187 The jitter estimate misses 8 ps on the bias cell's reference mirror
 
-**Seen.** signoff sim of the jitter bench (schematic) at tt_025C_1v80 and ss_105C_1v71 on commit
-3caa2ad and at ff_n40C_1v89 on commit d26a2bc: rms_ps 14.66 / 15.02 / 13.58 ps against at most 8
+**Seen.** signoff sim of the jitter bench (schematic) at tt_025C_1v80, ss_105C_1v71 and
+ff_n40C_1v89 on commit ff8b9c8 (the same figures on 3caa2ad and d26a2bc before): rms_ps 14.66 / 15.02 / 13.58 ps against at most 8
 (stretch 6), of which the bias cell's part is 14.33 / 14.73 / 13.16 ps; every other source
 together is 3.07 / 2.95 / 3.35 ps. The bias cell's phase noise at the I output peaks at about
 -94 dBc/Hz near 3 MHz at tt (docs/img/phase_noise.png).
