@@ -37,9 +37,10 @@ near 3 MHz at tt (the picture below). Without it the estimate is 2.95 to 3.35 ps
 
 A scratch what-if (not in the repository: the tt run's sink deck with MNREF and MNMC at 4 x W and
 4 x L, 4/1.2 um, the other inputs of the tt run) gives the bias cell's part as 8.50 ps against
-14.33: the reference mirror's devices need to be much larger, or VBNC / VBPC filtered below a few
-hundred kHz, or the band and fine mirrors' gain into VBNR lowered. The cells are not changed here
-(failure note 187).
+14.33: the reference mirror's devices would need to be much larger, or VBNC / VBPC filtered well
+below the loop's 2 MHz, or the band and fine mirrors' gain into VBNR lowered (none of these was
+run). The rings' own flicker is 0.9 ps, so longer ring devices would gain little here. The cells
+are not changed here (failure note 187).
 
 ![Phase noise by source at tt](img/phase_noise.png)
 

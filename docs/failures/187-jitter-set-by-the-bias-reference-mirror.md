@@ -20,8 +20,10 @@ against the diodes' transconductance were not read).
 **Fix.** Not made: the bias cell is not changed by the jitter bench. A scratch what-if (the tt
 run's sink deck with MNREF and MNMC at 4/1.2 um, every other input of that run unchanged, not in
 the repository) gives the bias cell's part as 8.50 ps against 14.33: larger reference-mirror
-devices alone are not enough. What would reach the row: a reference whose noise is filtered
-below a few hundred kHz before the mirrors (a larger RC on VBNC / VBPC, which the loop does not
-see), lower-noise (larger, longer) mirror devices throughout, or a wider injection lock range (its tracking pole up from 8 MHz; the
-design's aim of +/-2 % would put it near 16 MHz). signoff/pending keeps ugari:spec:jitter and
-jitter_stretch with the worst figure, 15.02 ps at ss_105C_1v71.
+devices alone are not enough. The rings' own flicker is 0.9 ps at the output (the injection
+takes the ring's own noise out below 8 MHz), so longer ring devices would gain little. What
+might reach the row (not run): a reference whose noise is filtered well below the loop's 2 MHz
+before the mirrors (a larger RC on VBNC / VBPC, which the loop does not see), lower-noise
+(larger, longer) mirror devices throughout, or a wider injection lock range (its tracking pole
+up from 8 MHz; the design's aim of +/-2 % would put it near 16 MHz). signoff/pending keeps
+ugari:spec:jitter and jitter_stretch with the worst figure, 15.02 ps at ss_105C_1v71.
