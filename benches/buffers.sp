@@ -1,13 +1,17 @@
 Ugari buffers bench: untrimmed duty cycle of I, IB, Q, QB on the injection-locked main ring
 * What it does (sign-off bench "buffers"; post script ugari_meas.duty)
-*   Circuit: as the main ring in ugari_core. One ugari_bias feeding one ugari_ring whose
-*   ugari_injsw is driven by a real ugari_pulse; REF from a pulse source (100 ps edges)
-*   through 50 ohm into the pulse generator, INJ_EN through 1 kohm. A ugari_buf on taps 0
-*   and 2 (I/IB and Q/QB), 50 fF on each of their four outputs, and the dummy tap load
-*   ugari_bufdum on taps 1 and 3, as in the core. VCTRL through 14.9 kohm (the
-*   loop filter's resistor), band bits and EN through 1 kohm. Every transient starts the
-*   ring at band 15 from a kick on tap 0 (0.2 V either side of vdd/2, failure note on the
-*   hard start kick): started by the kick alone at the lowest currents, the ring may stay
+*   Circuit: as the rings in ugari_core without the loop. One ugari_bias feeding ugari_rings
+*   (the main ring and the replica on one VBNR; the replica's switch held off and its trim at
+*   code 64 inside the block), the main ring's trim at code 64 (MT6 high) and its ugari_injsw
+*   driven by a real ugari_pulse; REF from a pulse source (100 ps edges) through 50 ohm into
+*   the pulse generator, INJ_EN through 1 kohm. Every tap pair loaded as in ugari_core: a
+*   ugari_buf on main ring taps 0 and 2 (I/IB and Q/QB, 50 fF on each of their four outputs)
+*   and 1 (its clock into 5 fF, the estimate of the divider's input) and on replica tap 0 (its
+*   clock into 5 fF), the dummy tap load ugari_bufdum on main ring tap 3 and replica taps 1-3.
+*   Every search, run and reading below is of the main ring; the replica free-runs beside it
+*   on the same VBNR. VCTRL through 14.9 kohm (the loop filter's resistor), band bits and EN
+*   through 1 kohm. Every transient starts both rings at band 15 from a kick on tap 0 (0.2 V
+*   either side of vdd/2, failure note on the hard start kick): started by the kick alone at the lowest currents, the ring may stay
 *   still for over 150 ns, and at band 0 it may stop again (failure notes on the forced
 *   latch at the lowest current and on this bench's band search); at band 15 it ran from
 *   the first nanosecond in every run tried. The band search holds band 15 for 40 ns, the
@@ -51,6 +55,7 @@ Ugari buffers bench: untrimmed duty cycle of I, IB, Q, QB on the injection-locke
 * Supply {vdd} and the temperature come from the sign-off header of each corner.
 
 .include $ROOT/spice/ugari_ring.spice
+.include $ROOT/spice/ugari_rings.spice
 
 .param tref=10n
 * mode: 0 band search (band bits count down), 1 fixed band; inj: injection enable (0/1)
@@ -93,17 +98,26 @@ RINJ INJS INJ_EN 1k
 
 XBIAS VCTRL EN BAND0 BAND1 BAND2 BAND3 VBNR CPB VDD 0 ugari_bias
 XPULSE REF INJ_EN PULSE VDD 0 ugari_pulse
-XRING P0 N0 P1 N1 P2 N2 P3 N3 PULSE VBNR 0 0 0 0 0 0 VDD VDD 0 ugari_ring
-XBI P0 N0 I IB VDD VDD 0 ugari_buf
-XB1 P1 N1 VDD VDD 0 ugari_bufdum
-XBQ P2 N2 Q QB VDD VDD 0 ugari_buf
-XB3 P3 N3 VDD VDD 0 ugari_bufdum
+XRINGS MP0 MN0 MP1 MN1 MP2 MN2 MP3 MN3 RP0 RN0 RP1 RN1 RP2 RN2 RP3 RN3 PULSE VBNR
++ 0 0 0 0 0 0 VDD VDD 0 ugari_rings
+* main ring: I/IB and Q/QB into 50 fF each, tap 1's clock into 5 fF, a dummy on tap 3
+XBI MP0 MN0 I IB VDD VDD 0 ugari_buf
+XBM1 MP1 MN1 MCK MCKB VDD VDD 0 ugari_buf
+XBQ MP2 MN2 Q QB VDD VDD 0 ugari_buf
+XBM3 MP3 MN3 VDD VDD 0 ugari_bufdum
 CLI I 0 50f
 CLIB IB 0 50f
 CLQ Q 0 50f
 CLQB QB 0 50f
+CMCK MCK 0 5f
+* replica: its clock into 5 fF, dummies on taps 1-3
+XBR0 RP0 RN0 RCK RCKB VDD VDD 0 ugari_buf
+XBR1 RP1 RN1 VDD VDD 0 ugari_bufdum
+XBR2 RP2 RN2 VDD VDD 0 ugari_bufdum
+XBR3 RP3 RN3 VDD VDD 0 ugari_bufdum
+CRCK RCK 0 5f
 
-.ic v(P0)={vdd/2+0.2} v(N0)={vdd/2-0.2}
+.ic v(MP0)={vdd/2+0.2} v(MN0)={vdd/2-0.2} v(RP0)={vdd/2+0.2} v(RN0)={vdd/2-0.2}
 
 .control
 * ngspice's statistics (rusage) are printed before every reset, which starts them afresh, and
@@ -113,9 +127,9 @@ shell rm -f buffers.dat
 let ftarget = 800e6
 * ---- 1. band search: injection off, VCTRL at vdd/2, band 15 to 40 ns, then the band code
 * counting down from t0 + tseg = 40 ns, 6 ns a band: band b from 34 ns + (15 - b) x 6 ns ----
-save P0 N0
+save MP0 MN0
 tran 25p 130.5n 0 25p
-let d = v(p0) - v(n0)
+let d = v(mp0) - v(mn0)
 let best = -1
 let bestdf = 1e12
 let bestf = 0
@@ -217,9 +231,9 @@ alterparam vca=$vav
 alterparam vcb=$vbv
 rusage time
 reset
-save P0 N0
+save MP0 MN0
 tran 25p 110.5n 0 25p
-let d = v(p0) - v(n0)
+let d = v(mp0) - v(mn0)
 * ten periods inside each 20 ns window (down to 500 MHz)
 meas tran vs_a1 when d=0 rise=1 from=40n to=60n > /dev/null
 meas tran vs_a2 when d=0 rise=11 from=40n to=60n > /dev/null
@@ -241,9 +255,9 @@ if side > 0
   alterparam vcb=$vbv
   rusage time
   reset
-  save P0 N0
+  save MP0 MN0
   tran 25p 110.5n 0 25p
-  let d = v(p0) - v(n0)
+  let d = v(mp0) - v(mn0)
   meas tran vs_a1 when d=0 rise=1 from=40n to=60n > /dev/null
   meas tran vs_a2 when d=0 rise=11 from=40n to=60n > /dev/null
   meas tran vs_b1 when d=0 rise=1 from=90n to=110n > /dev/null
@@ -268,9 +282,9 @@ alterparam vca=$vcv
 alterparam vcb=$vcv
 rusage time
 reset
-save P0 N0
+save MP0 MN0
 tran 25p 60.5n 0 25p
-let d = v(p0) - v(n0)
+let d = v(mp0) - v(mn0)
 meas tran fr_t1 when d=0 rise=1 from=40n to=60n > /dev/null
 meas tran fr_t2 when d=0 rise=11 from=40n to=60n > /dev/null
 let fring = 10/(fr_t2 - fr_t1)

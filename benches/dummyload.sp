@@ -1,14 +1,18 @@
-Ugari dummy-load bench: a ring loaded by ugari_bufdum against the same ring loaded by whole buffers
+Ugari dummy-load bench: the replica loaded by ugari_bufdum against the same ring loaded by whole buffers
 * What it does (sign-off bench "dummyload"; post script ugari_meas.dummyload)
 *   The dummy tap load ugari_bufdum (ugari_buf with its driver outputs tied) stands in
 *   ugari_core for the four buffers that drive nothing (main ring tap 3, replica taps 1-3). It
 *   may do so only while a ring loaded by it runs at the frequency of the ring loaded by whole
 *   buffers, within 0.1 %, at the bands nearest 800 and 640 MHz at mid-range VCTRL, at every
 *   corner and in the mismatch run (rows dummy_load, dummy_load_mismatch_800 and _640).
-*   Circuit: as the replica in ugari_core (and the search deck of the loop bench). One
-*   ugari_bias feeding one ugari_ring, whose ugari_injsw gets no pulse (PULSE held at VSS:
-*   injection off); the tap-0 ugari_buf drives 5 fF (the divider input's estimate). Each of
-*   taps 1-3 is wired to two loads, a whole ugari_buf (its outputs driving nothing but their
+*   Circuit: as the rings in ugari_core without the loop (and the search deck of the loop
+*   bench). One ugari_bias feeding ugari_rings (the main ring and the replica on one VBNR,
+*   both trims at code 64), the main ring's ugari_injsw given no pulse (PULSE held at VSS:
+*   injection off), the replica's held off inside the block. The main ring is loaded as in
+*   ugari_core (a ugari_buf on taps 0 and 2 with 50 fF on each output and on tap 1 with its
+*   clock into 5 fF, the estimate of the divider's input; ugari_bufdum on tap 3) and runs
+*   beside the replica, which is the ring read. The replica's tap-0 ugari_buf drives 5 fF.
+*   Each of the replica's taps 1-3 (where ugari_core has ugari_bufdum) is wired to two loads, a whole ugari_buf (its outputs driving nothing but their
 *   wire estimates) and a ugari_bufdum, each through its own pair of resistors: 1 ohm to the
 *   load in use and 1 Tohm to the other (a 1 ohm resistor into the 40 fF coupling capacitor is
 *   a 40 fs time constant; through 1 Tohm the idle load draws no charge from the tap). The
@@ -17,10 +21,10 @@ Ugari dummy-load bench: a ring loaded by ugari_bufdum against the same ring load
 *   oscillator of its own (GA 0.72 to 0.90 V, about 7 ns a cycle at tt_025C_1v80). The
 *   deck starts with the whole buffers in use (dum = 0) and then swaps the twelve resistors'
 *   values (alter, no reset): one netlist and, in a mismatch sample, every device's draw, so
-*   that what differs is only which load the taps see. VCTRL at vdd/2 through 14.9 kohm, band bits through 1 kohm,
+*   that what differs is only which load the replica's taps see. VCTRL at vdd/2 through 14.9 kohm, band bits through 1 kohm,
 *   EN high through 1 kohm. Every transient starts from the operating point at its band with
-*   a kick on tap 0 (0.2 V either side of vdd/2); the ring runs from the first nanosecond at
-*   every band, band 0 included.
+*   a kick on tap 0 of each ring (0.2 V either side of vdd/2); the ring runs from the first
+*   nanosecond at every band, band 0 included.
 *   1. Band search, whole buffers: a probe is a transient from the operating point at one band
 *      code, read as one period (zero crossings of P0 - N0 of either sign, the second to the
 *      fourth after 1.5 ns) in 4.5 ns, lengthened by 1.5 ns while it holds too few. The
@@ -41,6 +45,8 @@ Ugari dummy-load bench: a ring loaded by ugari_bufdum against the same ring load
 *      the dummy-load bench that read an unsettled ring); at ff_n40C_1v89 the difference itself
 *      still moves by about 0.02 % after 20 ns (failure note on the ring started from its
 *      operating point), a hold that settles it there too costs more than the bench's budget.
+*   Every probe and reading is of the replica's tap 0 (its taps are P0/N0 .. P3/N3 in this
+*   deck, the main ring's MP0/MN0 .. MP3/MN3).
 *   Output: dummyload_probe_<band>.dat (each probe's P0, N0), dummyload_<load>_<target>.dat
 *   for load whole or dummy and target 800 or 640 (P0, N0), and dummyload_seg.txt (one line a
 *   probe: band and the deck's figure; the picks; HOLD and KP). The deck prints no figure;
@@ -51,6 +57,7 @@ Ugari dummy-load bench: a ring loaded by ugari_bufdum against the same ring load
 * ngspice's statistics (rusage) are printed at the end of the run.
 
 .include $ROOT/spice/ugari_ring.spice
+.include $ROOT/spice/ugari_rings.spice
 
 .csparam vddc={vdd}
 .param dum=0
@@ -79,7 +86,19 @@ RB3 B3S BAND3 1k
 VPUL PULSE 0 0
 
 XBIAS VCTRL EN BAND0 BAND1 BAND2 BAND3 VBNR CPB VDD 0 ugari_bias
-XRING P0 N0 P1 N1 P2 N2 P3 N3 PULSE VBNR 0 0 0 0 0 0 VDD VDD 0 ugari_ring
+XRINGS MP0 MN0 MP1 MN1 MP2 MN2 MP3 MN3 P0 N0 P1 N1 P2 N2 P3 N3 PULSE VBNR
++ 0 0 0 0 0 0 VDD VDD 0 ugari_rings
+* main ring: I/IB and Q/QB into 50 fF each, tap 1's clock into 5 fF, a dummy on tap 3
+XBI MP0 MN0 I IB VDD VDD 0 ugari_buf
+XBM1 MP1 MN1 MCK MCKB VDD VDD 0 ugari_buf
+XBQ MP2 MN2 Q QB VDD VDD 0 ugari_buf
+XBM3 MP3 MN3 VDD VDD 0 ugari_bufdum
+CLI I 0 50f
+CLIB IB 0 50f
+CLQ Q 0 50f
+CLQB QB 0 50f
+CMCK MCK 0 5f
+* replica (taps P0/N0 .. P3/N3 here): its tap-0 buffer's clock into 5 fF; taps 1-3 below
 XB0 P0 N0 O0 OB0 VDD VDD 0 ugari_buf
 CL0 O0 0 5f
 
@@ -103,7 +122,7 @@ RD3P P3 D3P {rdummy}
 RD3N N3 D3N {rdummy}
 XD3 D3P D3N END VDD 0 ugari_bufdum
 
-.ic v(P0)={vdd/2+0.2} v(N0)={vdd/2-0.2}
+.ic v(P0)={vdd/2+0.2} v(N0)={vdd/2-0.2} v(MP0)={vdd/2+0.2} v(MN0)={vdd/2-0.2}
 
 .control
 set num_threads=1

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Command of the signoff bench `injection`: injection lock range of the main ring.
 
-The main ring (ugari_ring with its tap loads as in ugari_core: ugari_buf on taps 0 and 2,
-50 fF on each buffer output, ugari_bufdum on taps 1 and 3; and ugari_bias), injected by the
-real ugari_pulse from a reference through 50 ohm with 100 ps edges (benches/injection.sp).
+The main ring of ugari_rings (both rings with their tap loads as in ugari_core: ugari_buf on
+main ring taps 0, 1 and 2 and replica tap 0, 50 fF on each I/Q buffer output, ugari_bufdum on
+the other taps; and ugari_bias; the replica free-running beside it), injected by the real
+ugari_pulse from a reference through 50 ohm with 100 ps edges (benches/injection.sp).
 Everything it presets comes from its own runs at the corner it is given:
 
 1. band search: the band code stepped 0..15 at mid-range VCTRL (vdd/2), injection off; for each
@@ -46,6 +47,7 @@ sys.path.insert(0, ROOT)
 
 from ugari_meas import MeasureError  # noqa: E402
 from ugari_meas import injection, presets, spice  # noqa: E402
+from ugari_meas import levels as levels_of  # noqa: E402
 from ugari_meas.waveform import read_columns  # noqa: E402
 
 TARGETS_MHZ = (640.0, 800.0)
@@ -65,7 +67,8 @@ HOLD_REF = 3             # periods at 0 offset before each ramp
 REF_EDGE_NS = 0.1
 REF_FIRST_NS = 2.0       # REF's first rising edge
 KICK_V = 0.2
-COLUMNS = ["p0", "n0", "ref"]
+COLUMNS = ["mp0", "mn0", "ref"]     # inj.dat: the main ring's tap 0, REF
+LEVELS = ["ugari_ring", "ugari_rings"]  # the SPICE levels above the leaf cells
 
 
 def set_param(text, values):
@@ -96,7 +99,8 @@ def deck(corner, vdd, header, netlist, levels, stimulus, params):
              f'.include "{header}"', f'.include "{netlist}"',
              *(f'.include "{path}"' for path in levels),
              f".param vdd={vdd}",
-             f".ic v(P0)={mid + KICK_V:.3f} v(N0)={mid - KICK_V:.3f}"]
+             f".ic v(MP0)={mid + KICK_V:.3f} v(MN0)={mid - KICK_V:.3f} "
+             f"v(RP0)={mid + KICK_V:.3f} v(RN0)={mid - KICK_V:.3f}"]
     return "\n".join(lines) + "\n" + body
 
 
@@ -182,12 +186,13 @@ def ngspice(folder, name, text):
 
 
 class Bench:
-    """One corner's runs; levels are the SPICE files above the leaf cells (ugari_ring)."""
+    """One corner's runs; levels are the SPICE files above the leaf cells (by default those of
+    LEVELS that the netlist does not supply, ugari_meas.levels.above)."""
 
     def __init__(self, folder, header, netlist, corner, vdd, levels=None, log=print):
         self.folder, self.header, self.netlist = folder, header, netlist
         self.corner, self.vdd = corner, float(vdd)
-        self.levels = levels or [os.path.join(ROOT, "spice", "ugari_ring.spice")]
+        self.levels = levels or levels_of.above(netlist, LEVELS)
         self.log = log
 
     def run(self, name, stimulus, params):
@@ -197,7 +202,7 @@ class Bench:
     def search(self, name, segments, seg_ns, read_ns):
         tstop = SEARCH_START_NS + len(segments) * seg_ns + 0.5
         data = self.run(name, stepped(self.vdd, segments, seg_ns), {"tstop": f"{tstop:.4f}n"})
-        d = data["p0"] - data["n0"]
+        d = data["mp0"] - data["mn0"]
         out = []
         for k in range(len(segments)):
             t1 = (SEARCH_START_NS + (k + 1) * seg_ns) * 1e-9
@@ -230,7 +235,7 @@ class Bench:
         tstop = edges[-1] + 0.3e-9
         data = self.run(name, constant(self.vdd, band, vctrl) + ramp_sources(self.vdd, edges, t_on),
                         {"tstop": f"{tstop * 1e9:.4f}n"})
-        d = data["p0"] - data["n0"]
+        d = data["mp0"] - data["mn0"]
         free = (FREE_NS - FREE_READ_NS) * 1e-9, FREE_NS * 1e-9
         if not free[1] < t_on:
             raise MeasureError("the free-running window ends after injection starts")

@@ -1,22 +1,27 @@
 * Ugari ring injection bench: the main ring with its loads, the real pulse cell and a reference
 *
 * Run by benches/injection.py (bench "injection", and the model and loop benches' block
-* measurement through it). injection.py puts the kit header, the leaf cells and ugari_ring
-* ahead of this deck, sets the .param line below and replaces the line "* STIMULUS" with the
+* measurement through it). injection.py puts the kit header, the leaf cells and the SPICE
+* levels above them (ugari_ring, ugari_rings) ahead of this deck, sets the .param line below and replaces the line "* STIMULUS" with the
 * run's sources: VCTRL and the band bits (piecewise-linear steps for the band and VCTRL
 * searches, constants for the lock-range run), REF's source (a pulse train for the searches, a
 * piecewise-linear train whose every edge injection.py places for the lock-range run) and
 * INJ_EN's (low, or rising once between two REF edges).
 *
-* Circuit: as the main ring in ugari_core. One ugari_bias feeding one ugari_ring, a ugari_buf
-* on taps 0 and 2 (I and Q) with 50 fF on each buffer output (the distribution load) and the
-* dummy tap load ugari_bufdum on taps 1 and 3, as in the core; ugari_pulse makes
-* PULSE from REF and INJ_EN and drives the ring's ugari_injsw (the short across stage 3).
+* Circuit: as the rings in ugari_core without the loop. One ugari_bias feeding ugari_rings (the
+* main ring and the replica on one VBNR; the replica's switch held off and its trim at code 64
+* inside the block), the main ring's trim at code 64 (MT6 high); ugari_pulse makes PULSE from
+* REF and INJ_EN and drives the main ring's ugari_injsw (the short across its stage 3). Every
+* tap pair loaded as in ugari_core: a ugari_buf on main ring taps 0, 1 and 2 (I/IB and Q/QB
+* with 50 fF on each output, the distribution load; tap 1's clock into 5 fF, the estimate of
+* the divider's input) and on replica tap 0 (its clock into 5 fF), the dummy tap load
+* ugari_bufdum on main ring tap 3 and replica taps 1-3. The replica free-runs beside the main
+* ring; only the main ring is read.
 * REF comes from its source through 50 ohm with 100 ps edges; INJ_EN through 1 kohm (a logic
 * output). VCTRL through 14.9 kohm (the loop filter's resistor), band bits through 1 kohm.
-* The ring starts from a kick on tap 0 (.ic 0.2 V either side of vdd/2, set by injection.py).
+* Both rings start from a kick on tap 0 (.ic 0.2 V either side of vdd/2, set by injection.py).
 *
-* Output: inj.dat (time, P0, N0, REF); injection.py measures it (ugari_meas.presets for the
+* Output: inj.dat (time, the main ring's MP0 and MN0, REF); injection.py measures it (ugari_meas.presets for the
 * searches, ugari_meas.injection for the lock range). Trap, at most 25 ps a step (50 steps a cycle at
 * 800 MHz, 62 at 640 MHz).
 
@@ -41,23 +46,32 @@ RB3 B3S BAND3 1k
 
 XBIAS VCTRL EN BAND0 BAND1 BAND2 BAND3 VBNR CPB VDD 0 ugari_bias
 XPUL REF INJ_EN PULSE VDD 0 ugari_pulse
-XRING P0 N0 P1 N1 P2 N2 P3 N3 PULSE VBNR 0 0 0 0 0 0 VDD VDD 0 ugari_ring
-XB0 P0 N0 O0 OB0 VDD VDD 0 ugari_buf
-XB1 P1 N1 VDD VDD 0 ugari_bufdum
-XB2 P2 N2 O2 OB2 VDD VDD 0 ugari_buf
-XB3 P3 N3 VDD VDD 0 ugari_bufdum
-CL0 O0 0 50f
-CLB0 OB0 0 50f
-CL2 O2 0 50f
-CLB2 OB2 0 50f
+XRINGS MP0 MN0 MP1 MN1 MP2 MN2 MP3 MN3 RP0 RN0 RP1 RN1 RP2 RN2 RP3 RN3 PULSE VBNR
++ 0 0 0 0 0 0 VDD VDD 0 ugari_rings
+* main ring: I/IB and Q/QB into 50 fF each, tap 1's clock into 5 fF, a dummy on tap 3
+XBI MP0 MN0 I IB VDD VDD 0 ugari_buf
+XBM1 MP1 MN1 MCK MCKB VDD VDD 0 ugari_buf
+XBQ MP2 MN2 Q QB VDD VDD 0 ugari_buf
+XBM3 MP3 MN3 VDD VDD 0 ugari_bufdum
+CLI I 0 50f
+CLIB IB 0 50f
+CLQ Q 0 50f
+CLQB QB 0 50f
+CMCK MCK 0 5f
+* replica: its clock into 5 fF, dummies on taps 1-3
+XBR0 RP0 RN0 RCK RCKB VDD VDD 0 ugari_buf
+XBR1 RP1 RN1 VDD VDD 0 ugari_bufdum
+XBR2 RP2 RN2 VDD VDD 0 ugari_bufdum
+XBR3 RP3 RN3 VDD VDD 0 ugari_bufdum
+CRCK RCK 0 5f
 
 .options method=trap
 .tran 25p {tstop} 0 25p
 
 .control
 set num_threads=1
-save P0 N0 REF
+save MP0 MN0 REF
 run
-wrdata inj.dat v(P0) v(N0) v(REF)
+wrdata inj.dat v(MP0) v(MN0) v(REF)
 .endc
 .end

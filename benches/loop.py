@@ -76,11 +76,16 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 from ugari_meas import MeasureError  # noqa: E402
-from ugari_meas import loop, presets, spice  # noqa: E402
+from ugari_meas import levels, loop, presets, spice  # noqa: E402
 from ugari_meas.waveform import crossings, read_columns  # noqa: E402
 import loop_design  # noqa: E402
 
-LEVELS = ["ugari_ring.spice", "ugari_rings.spice", "ugari_core.spice"]
+# The SPICE levels above the leaf cells (ugari_meas.levels drops those the netlist supplies):
+# the loop deck's ugari_core, the search deck's ring pair
+LEVELS = ["ugari_ring", "ugari_rings", "ugari_core"]
+SEARCH_LEVELS = ["ugari_ring", "ugari_rings"]
+# the search deck's search.dat: the replica's tap 0, the main ring's tap 0, REF
+SEARCH_COLUMNS = ["rp0", "rn0", "mp0", "mn0", "ref"]
 FREF = 100e6
 F_TARGET = loop.DIVIDE * FREF
 BANDS = 16
@@ -172,12 +177,14 @@ def body_of(name):
     return open(os.path.join(ROOT, "benches", name)).read().split("\n", 1)[1]
 
 
-def head(title, header, netlist, vdd, levels):
+def head(title, header, netlist, vdd, names):
+    """The deck's first lines: the kit header, the netlist of the listed cells, and those of the
+    SPICE levels `names` that the netlist does not supply (ugari_meas.levels.above)."""
     return [
         f"* {title} (written by benches/loop.py)",
         f'.include "{header}"',
         f'.include "{netlist}"',
-        *(f'.include "{os.path.join(ROOT, "spice", name)}"' for name in levels),
+        *(f'.include "{path}"' for path in levels.above(netlist, names)),
         f".param vdd={vdd}",
     ]
 
@@ -216,17 +223,18 @@ def search_deck(corner, vdd, header, netlist, segments, seg_ns, ref_start_ns=Non
     tstop = tstop_ns if tstop_ns is not None else SEARCH_START_NS + len(segments) * seg_ns + 0.5
     body = set_param(body, "tstop", f"{tstop:.4f}n", "benches/loop_search.sp")
     mid = 0.5 * vdd
-    lines = head(f"Ugari loop preset search at {corner}", header, netlist, vdd, ["ugari_ring.spice"])
-    lines.append(f".ic v(P0)={mid + KICK_V:.3f} v(N0)={mid - KICK_V:.3f}")
+    lines = head(f"Ugari loop preset search at {corner}", header, netlist, vdd, SEARCH_LEVELS)
+    lines.append(f".ic v(RP0)={mid + KICK_V:.3f} v(RN0)={mid - KICK_V:.3f} "
+                 f"v(MP0)={mid + KICK_V:.3f} v(MN0)={mid - KICK_V:.3f}")
     return "\n".join(lines) + "\n" + body
 
 
 def search(folder, name, corner, vdd, header, netlist, segments, seg_ns, read_ns):
-    """The ring's frequency (Hz) in each segment, over the last read_ns of it."""
+    """The replica's frequency (Hz) in each segment, over the last read_ns of it."""
     file = f"{name}.search.dat"
     data = ngspice(folder, name, search_deck(corner, vdd, header, netlist, segments, seg_ns, name=name),
-                   {file: ["p0", "n0", "ref"]}, kept={file: file})[file]
-    d = data["p0"] - data["n0"]
+                   {file: SEARCH_COLUMNS}, kept={file: file})[file]
+    d = data["rp0"] - data["rn0"]
     freqs = []
     for k in range(len(segments)):
         t1 = (SEARCH_START_NS + (k + 1) * seg_ns) * 1e-9
@@ -243,9 +251,9 @@ def lock_point(folder, name, corner, vdd, header, netlist, band, vctrl):
     file = f"{name}.search.dat"
     data = ngspice(folder, name, search_deck(corner, vdd, header, netlist, [(band, vctrl)], LOCK_RUN_NS,
                                              ref_start_ns=SEARCH_START_NS, tstop_ns=tstop, name=name),
-                   {file: ["p0", "n0", "ref"]}, kept={file: file})[file]
+                   {file: SEARCH_COLUMNS}, kept={file: file})[file]
     ref = crossings(data["t"], data["ref"], 0.5 * vdd)
-    tap = crossings(data["t"], data["p0"] - data["n0"], 0.0)
+    tap = crossings(data["t"], data["mp0"] - data["mn0"], 0.0)
     lock_deg, pp = presets.lock_phase(ref, tap, TREF_NS * 1e-9 / loop.DIVIDE, LOCK_READ_CYCLES, LOCK_MAX_PP_DEG)
     # REF's mid-supply crossing lags its source's start by half its edge and the 50 ohm's delay
     starts = (SEARCH_START_NS + TREF_NS * np.arange(ref.size)) * 1e-9

@@ -19,8 +19,9 @@ Each block is measured once in a bench, each run on one thread and writing data 
 own: the pulse and the divider beside step 1, then steps 2, 3 (and 7 after it, bench `model`) and
 6 side by side (ugari_meas.spice.side_by_side), at most four ngspice runs at once (the loop
 bench starts step 2 itself, beside its first open-loop run, and after_tuning takes it from there):
-1. tuning points (benches/loop_search.sp through benches/loop.py's search, the replica ring
-   with its bias and tap buffers): every band at mid-range VCTRL, then five VCTRL points in
+1. tuning points (benches/loop_search.sp through benches/loop.py's search: ugari_rings, both
+   rings with their tap loads as in ugari_core and the bias cell, the replica read): every band
+   at mid-range VCTRL, then five VCTRL points in
    the band nearest 800 MHz and (loopgain only) in the band nearest 640 MHz, 24 ns each, each
    set after one extra segment at its first point; the VCTRL of each target and K_VCO there
    (ugari_meas.presets);
@@ -50,12 +51,12 @@ bench starts step 2 itself, beside its first open-loop run, and after_tuning tak
    printed (the bench fails). A range that is empty on one side leaves the main ring without a
    lock point there: the model then prints the replica's lock times (replica_relock_us,
    replica_cold_lock_us) and not relock_us or cold_lock_us, and the bench fails;
-7. (bench `model` only, after step 3 in its thread, beside steps 2 and 6) the trim's step: the search deck's ring
-   (benches/loop_search.sp, the replica ring with its bias and tap buffers, as in step 1) at
-   the 800 MHz band and VCTRL with its trim inputs T0..T6 driven through 1 kohm, one
-   transient in segments of VCTRL_SEG_NS at codes 64 (start-up, dropped), 48, 64 and 80,
-   each read over its last VCTRL_READ_NS: trim_step = (f_80 - f_48) / (32 f_64), the relative
-   frequency step a code around the replica's code 64 (48 and 80 are whole segments of
+7. (bench `model` only, after step 3 in its thread, beside steps 2 and 6) the trim's step: the search deck
+   (benches/loop_search.sp, the ring pair as in step 1) at the 800 MHz band and VCTRL with the
+   main ring's trim inputs MT0..MT6 driven through 1 kohm, one transient in segments of
+   VCTRL_SEG_NS at codes 64 (start-up, dropped), 48, 64 and 80, the main ring read over each
+   segment's last VCTRL_READ_NS: trim_step = (f_80 - f_48) / (32 f_64), the relative
+   frequency step a code around code 64, the replica's fixed code (48 and 80 are whole segments of
    ugari_sink's segmented trim, so no binary bit's error enters), the model's TSTEP.
 
 Model runs (model/ugari_model.sp written with these parameters, model/ring_phase.va compiled
@@ -415,7 +416,8 @@ def lock_range(folder, corner, vdd, header, netlist, band, vctrl):
 # --- 7. the trim's step ---------------------------------------------------------------------
 
 TRIM_CODES = (64, 48, 64, 80)      # the first segment is the ring's start-up, read and dropped
-TRIM_RING_LINE = "PULSE VBNR 0 0 0 0 0 0 VDD VDD 0 ugari_ring"
+# the search deck's seven sources of the main ring's trim at code 64 (benches/loop_search.sp)
+TRIM_SOURCES = [f"VMT{k} MT{k} 0 {{vdd}}" if k == 6 else f"VMT{k} MT{k} 0 0" for k in range(7)]
 
 
 def trim_step_from(codes, freqs, mid=64):
@@ -446,24 +448,20 @@ def trim_step_from(codes, freqs, mid=64):
 
 def trim_deck(corner, vdd, header, netlist, band, vctrl, name):
     """The search deck (benches/loop_search.sp through benches/loop.py's search_deck) at one
-    band and VCTRL with the ring's trim inputs T0..T6 driven through 1 kohm, a code a segment
-    (TRIM_CODES)."""
+    band and VCTRL with the main ring's trim inputs MT0..MT6 driven through 1 kohm, a code a
+    segment (TRIM_CODES), in place of its seven sources at code 64."""
     segments = [(band, vctrl)] * len(TRIM_CODES)
     text = LOOP.search_deck(corner, vdd, header, netlist, segments, VCTRL_SEG_NS, name=name)
-    if text.count(TRIM_RING_LINE) != 1:
-        raise MeasureError(f"benches/loop_search.sp holds no ring line ending '{TRIM_RING_LINE}' "
-                           "(the replica's trim at code 64): the trim can't be driven")
-    text = text.replace(TRIM_RING_LINE, "PULSE VBNR " + " ".join(f"TRIM{k}" for k in range(7))
-                        + " VDD 0 ugari_ring")
-    sources = []
-    for k in range(7):
+    for k, line in enumerate(TRIM_SOURCES):
+        found = len(re.findall(rf"(?m)^{re.escape(line)}$", text))
+        if found != 1:
+            raise MeasureError(f"benches/loop_search.sp holds {found} lines '{line}' (the main ring's "
+                               "trim at code 64), expected one: the trim can't be driven")
         levels = [vdd * ((c >> k) & 1) for c in TRIM_CODES]
-        sources += [f"VTRIM{k} TRIMS{k} 0 {LOOP.pwl(levels, LOOP.SEARCH_START_NS, VCTRL_SEG_NS)}",
-                    f"RTRIM{k} TRIMS{k} TRIM{k} 1k"]
-    marker = "XBIAS "
-    if text.count(marker) != 1:
-        raise MeasureError("benches/loop_search.sp holds no single XBIAS line")
-    return text.replace(marker, "\n".join(sources) + "\n" + marker)
+        text = re.sub(rf"(?m)^{re.escape(line)}$",
+                      f"VTRIM{k} TRIMS{k} 0 {LOOP.pwl(levels, LOOP.SEARCH_START_NS, VCTRL_SEG_NS)}\n"
+                      f"RTRIM{k} TRIMS{k} MT{k} 1k", text)
+    return text
 
 
 def trim_step(folder, corner, vdd, header, netlist, band, vctrl):
@@ -472,8 +470,8 @@ def trim_step(folder, corner, vdd, header, netlist, band, vctrl):
     name = "model_trim"
     file = f"{name}.search.dat"
     data = LOOP.ngspice(folder, name, trim_deck(corner, vdd, header, netlist, band, vctrl, name),
-                        {file: ["p0", "n0", "ref"]}, kept={file: file})[file]
-    d = data["p0"] - data["n0"]
+                        {file: LOOP.SEARCH_COLUMNS}, kept={file: file})[file]
+    d = data["mp0"] - data["mn0"]
     freqs = []
     for k in range(len(TRIM_CODES)):
         t1 = (LOOP.SEARCH_START_NS + (k + 1) * VCTRL_SEG_NS) * 1e-9

@@ -1,12 +1,16 @@
 Ugari ring start-up and injection bench: supply ramp from rest, with and without injection
 * What it does (plain ngspice, own measure lines; not a sign-off bench)
-*   One ugari_ring with an ugari_buf on each tap pair (50 fF on each buffer output),
-*   biased by ugari_bias; band code BAND (0..15) and VCTRL set by .param below, VCTRL
+*   ugari_rings (the main ring and the replica on one VBNR; the replica's switch held off and
+*   both trims at code 64) with every tap pair loaded as in ugari_core (a ugari_buf on main
+*   ring taps 0, 1 and 2 and replica tap 0, 50 fF on each I/Q output, each clock into 5 fF,
+*   the estimate of the divider's input; ugari_bufdum on main ring tap 3 and replica taps
+*   1-3), biased by ugari_bias; the main ring is read and takes the pulses; band code BAND (0..15) and VCTRL set by .param below, VCTRL
 *   through 10 kohm. All supplies and EN ramp from 0 to vdd in 2 ns at t = 0 and the
 *   transient starts from zero volts everywhere (uic, no initial condition on any
 *   node): the ring has to leave rest by itself.
-*   Run 1, no injection (PULSE held at 0 through 50 ohm): P0-N0 peak-to-peak swing in
-*     early and late windows, free-running frequency, ring and bias supply power.
+*   Run 1, no injection (PULSE held at 0 through 50 ohm): MP0-MN0 peak-to-peak swing in
+*     early and late windows, free-running frequency, the rings' (both together) and the
+*     bias cell's supply power.
 *   Run 2, injection on from the start: pulses of ~150 ps (50 ps edges, 100 ps top,
 *     through 50 ohm) at fref = f_free/8 from t = 0, the same ramp from rest; swing
 *     and frequency against 8 x fref.
@@ -18,6 +22,7 @@ Ugari ring start-up and injection bench: supply ramp from rest, with and without
 *   prepend them; the sign-off header would do the same).
 
 .include $ROOT/spice/ugari_ring.spice
+.include $ROOT/spice/ugari_rings.spice
 
 .param band=5 vctrl=0.9 tref=10n inj=0
 .param b0={band-2*floor(band/2)} b1={floor(band/2)-2*floor(band/4)}
@@ -40,27 +45,32 @@ VPUL PS0 0 PULSE(0 {inj*vdd} {tref} 50p 50p 100p {tref})
 RPUL PS0 PULSE 50
 
 XBIAS VCTRL EN BAND0 BAND1 BAND2 BAND3 VBNR CPB VDDB 0 ugari_bias
-XRING P0 N0 P1 N1 P2 N2 P3 N3 PULSE VBNR 0 0 0 0 0 0 VDDR VDDR 0 ugari_ring
-XB0 P0 N0 O0 OB0 VDDO VDDO 0 ugari_buf
-XB1 P1 N1 O1 OB1 VDDO VDDO 0 ugari_buf
-XB2 P2 N2 O2 OB2 VDDO VDDO 0 ugari_buf
-XB3 P3 N3 O3 OB3 VDDO VDDO 0 ugari_buf
-CL0 O0 0 50f
-CLB0 OB0 0 50f
-CL1 O1 0 50f
-CLB1 OB1 0 50f
-CL2 O2 0 50f
-CLB2 OB2 0 50f
-CL3 O3 0 50f
-CLB3 OB3 0 50f
+XRINGS MP0 MN0 MP1 MN1 MP2 MN2 MP3 MN3 RP0 RN0 RP1 RN1 RP2 RN2 RP3 RN3 PULSE VBNR
++ 0 0 0 0 0 0 VDDR VDDR 0 ugari_rings
+* main ring: I/IB and Q/QB into 50 fF each, tap 1's clock into 5 fF, a dummy on tap 3
+XBI MP0 MN0 I IB VDDO VDDO 0 ugari_buf
+XBM1 MP1 MN1 MCK MCKB VDDO VDDO 0 ugari_buf
+XBQ MP2 MN2 Q QB VDDO VDDO 0 ugari_buf
+XBM3 MP3 MN3 VDDO VDDO 0 ugari_bufdum
+CLI I 0 50f
+CLIB IB 0 50f
+CLQ Q 0 50f
+CLQB QB 0 50f
+CMCK MCK 0 5f
+* replica: its clock into 5 fF, dummies on taps 1-3
+XBR0 RP0 RN0 RCK RCKB VDDO VDDO 0 ugari_buf
+XBR1 RP1 RN1 VDDO VDDO 0 ugari_bufdum
+XBR2 RP2 RN2 VDDO VDDO 0 ugari_bufdum
+XBR3 RP3 RN3 VDDO VDDO 0 ugari_bufdum
+CRCK RCK 0 5f
 
 .options method=trap
 .control
 set num_threads=1
-save P0 N0 VDDR vddr#branch vddb#branch
+save MP0 MN0 VDDR vddr#branch vddb#branch
 * ---- run 1: no injection, from rest ----
 tran 12p 200n 0 12p uic
-let d = v(p0) - v(n0)
+let d = v(mp0) - v(mn0)
 meas tran a1 max d from=20n to=40n > /dev/null
 meas tran a2 min d from=20n to=40n > /dev/null
 meas tran a3 max d from=180n to=200n > /dev/null
@@ -85,7 +95,7 @@ alterparam inj=1
 alterparam tref=$tr0v
 reset
 tran 12p 200n 0 12p uic
-let d = v(p0) - v(n0)
+let d = v(mp0) - v(mn0)
 meas tran a1 max d from=20n to=40n > /dev/null
 meas tran a2 min d from=20n to=40n > /dev/null
 meas tran a3 max d from=180n to=200n > /dev/null
@@ -102,7 +112,7 @@ foreach off -2 -1 -0.5 0.5 1 2
   alterparam tref=$trxv
   reset
   tran 12p 250n 0 12p uic
-  let d = v(p0) - v(n0)
+  let d = v(mp0) - v(mn0)
   let fr8 = 8/$trxv
   meas tran ta trig d val=0 rise=1 td=130n targ d val=0 rise=41 td=130n > /dev/null
   meas tran tb trig d val=0 rise=1 td=190n targ d val=0 rise=41 td=190n > /dev/null

@@ -1,13 +1,13 @@
 #!/usr/bin/env python3
 """Command of the signoff bench `tuning`: benches/tuning.sp at both ends of the control range.
 
-benches/tuning.sp holds one ring (with its tap loads as the main ring's: buffers on taps 0 and 2
-into 50 fF, the dummy tap load on taps 1 and 3; biased by ugari_bias, VCTRL through 10 kohm,
-band bits and EN through 1 kohm) at one VCTRL and steps the band code 0..15 in one transient.
+benches/tuning.sp holds ugari_rings (both rings, switches off, every tap pair loaded as in
+ugari_core; biased by ugari_bias, VCTRL through 10 kohm, band bits and EN through 1 kohm) at one
+VCTRL and steps the band code 0..15 in one transient; the main ring is read.
 This command writes two decks of it, VCTRL = 0.4 V and 1.4 V (the ends of the control range),
 with the band sources and the transient of schedule(), runs them side by side (one thread each),
 reads each band over the end of its hold (ugari_meas.tuning.band_points: whole periods of
-P0 - N0, and the drift between the two halves of the window), refuses the run when a point has
+the main ring's MP0 - MN0, and the drift between the two halves of the window), refuses the run when a point has
 not settled (check_settled), and writes $SIGNOFF_DIR/tuning.dat (`band vctrl_v freq_mhz`, in
 band order), which ugari_meas.tuning then reads; its figures are printed as the bench's, with
 settle_max_pct, the largest drift of any point.
@@ -28,6 +28,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from ugari_meas import MeasureError  # noqa: E402
+from ugari_meas import levels  # noqa: E402
 from ugari_meas import spice  # noqa: E402
 from ugari_meas import tuning as tuning_meas  # noqa: E402
 from ugari_meas.waveform import read_columns  # noqa: E402
@@ -39,22 +40,29 @@ LEVELS_V = (0.4, 1.4)        # the ends of the control range
 # at tt; nearly off at 0.4 V)
 FINE_UNITS = {0.4: 0.0, 1.4: 2.6}
 EDGE_NS = 0.1                # band bits' edges
+SETTLE_UNITS_NS = 210.0      # a band's settling, ns x band units of current (hold_ns)
 
 
 def hold_ns(band, vc):
     """(hold, read window) of a band code in ns at VCTRL = vc: a settling time, then the read
     window. The ring's current is u = 2 + band band units plus the fine branch's FINE_UNITS at
     vc. After a step to band b, VBNR and the ring settle with a time constant about inversely
-    proportional to u, the longest at ss_105C_1v71, 105 C: about 7 ns at band 1 and 2.2 ns at
-    band 8 at 0.4 V there (4.6 and 1.9 ns at tt_025C_1v80, 25 C; failure note 141). The settling
-    time is 120 / u ns. Band 0 starts from the DC operating point, and its settling is the
+    proportional to u, the longest at ss_105C_1v71, 105 C. With one ring on VBNR it was about
+    7 ns at band 1 and 2.2 ns at band 8 at 0.4 V there (4.6 and 1.9 ns at tt_025C_1v80, 25 C;
+    failure note 141), and 120 / u ns settled every point within a sixth of the reading's
+    resolution at tt. VBNR now carries both rings' sinks beside the bias cell's MNR, about 1.7
+    times the gate (each sink about 52 um2 with its trim devices, MNR 20 um2), and the time
+    constant grows with it: 120 / u ns left the points at tt_025C_1v80 drifting 0.10 to 0.25 %
+    over their read windows, about ten times as much as with one ring (failure note 190). The
+    settling time is SETTLE_UNITS_NS / u ns, 210 / u: the same number of the pair's time
+    constants as 120 / u was of one ring's. Band 0 starts from the DC operating point, and its settling is the
     ring's start-up, 40 ns (at ss_105C_1v71, -40 C, 1.4 V the ring rose 0.6 % over its first
     18 ns and fell back with a time constant of about 5 ns). The read window, 42 / u + 1.5 ns,
     holds two and a half periods or more at the slowest corner's frequency of that code
     (ss_105C_1v71 at -40 C, about 68 % of tt's), so two whole periods. Each is rounded up to
     0.5 ns."""
     u = 2 + band + FINE_UNITS[vc]
-    settle = 40.0 if band == 0 else math.ceil(2.0 * 120.0 / u) / 2.0
+    settle = 40.0 if band == 0 else math.ceil(2.0 * SETTLE_UNITS_NS / u) / 2.0
     read = math.ceil(2.0 * (42.0 / u + 1.5)) / 2.0
     return settle + read, read
 
@@ -103,6 +111,8 @@ def level_deck(body, header, netlist, vdd, vc, slots):
     text = replace_one(text, r"^tran 25p \S+ 0 25p$", f"tran 25p {stop + 0.5:g}n 0 25p", "the transient")
     text = replace_one(text, r"^shell rm -f tuning_wave\.dat$", f"shell rm -f {data}", "the rm line")
     text = replace_one(text, r"^wrdata tuning_wave\.dat d$", f"wrdata {data} d", "the wrdata line")
+    # the levels of spice/ that the netlist of the listed cells supplies are not included again
+    text = levels.drop_supplied(text, netlist)
     lines = [f"* Ugari tuning bench at VCTRL = {vc:g} V (written by benches/tuning.py from benches/tuning.sp)",
              f'.include "{header}"', f'.include "{netlist}"', f".param vdd={vdd}"]
     return "\n".join(lines) + "\n" + text, data

@@ -29,12 +29,12 @@ def test_schedule_holds_every_band_in_turn_longest_at_the_low_codes(vc):
 
 def test_schedule_settles_by_the_ring_s_current():
     low, high = bench.schedule(0.4), bench.schedule(1.4)
-    # 120 / (2 + b) ns before the read window at 0.4 V (band 1: 40, band 15: 7.06 -> 7.5),
-    # less at 1.4 V, where the fine branch adds its current (band 1: 21.4 -> 21.5); band 0
-    # starts from the operating point
-    assert low[1][3] - low[1][1] == pytest.approx(40.0)
-    assert low[15][3] - low[15][1] == pytest.approx(7.5)
-    assert high[1][3] - high[1][1] == pytest.approx(21.5)
+    # 210 / (2 + b) ns before the read window at 0.4 V (band 1: 70, band 15: 12.35 -> 12.5),
+    # less at 1.4 V, where the fine branch adds its current (band 1: 37.5); band 0 starts
+    # from the operating point
+    assert low[1][3] - low[1][1] == pytest.approx(70.0)
+    assert low[15][3] - low[15][1] == pytest.approx(12.5)
+    assert high[1][3] - high[1][1] == pytest.approx(37.5)
     assert low[0][3] == high[0][3] == pytest.approx(40.0)
     # the read window: 42 / (2 + b) + 1.5 ns (band 1 at 0.4 V: 15.5)
     assert low[1][2] - low[1][3] == pytest.approx(15.5)
@@ -59,11 +59,20 @@ def test_band_sources_count_the_bands_up_in_binary():
         assert code == band
 
 
+LEAVES = ".subckt ugari_delay INP INN OUTP OUTN NS VDD VSS\n.ends\n"
+
+
 @pytest.mark.parametrize("vc,name", [(0.4, "tuning_0p4.dat"), (1.4, "tuning_1p4.dat")])
-def test_level_deck_holds_its_vctrl_and_its_own_file(vc, name):
+def test_level_deck_holds_its_vctrl_and_its_own_file(vc, name, tmp_path):
     slots = bench.schedule(vc)
-    text, data = bench.level_deck(BODY, "/h/header.spice", "/h/cells.spice", 1.8, vc, slots)
+    cells = tmp_path / "cells.spice"
+    cells.write_text(LEAVES)
+    text, data = bench.level_deck(BODY, "/h/header.spice", str(cells), 1.8, vc, slots)
     lines = text.splitlines()
+    # the netlist holds only the leaves: both levels of the pair come from spice/
+    assert f".include {bench.ROOT}/spice/ugari_ring.spice" in lines
+    assert f".include {bench.ROOT}/spice/ugari_rings.spice" in lines
+    assert any(line.startswith("XRINGS ") for line in lines)
     assert data == name
     assert f".param vc={vc:g}" in lines
     assert sum(line.startswith(f"VB{bit} B{bit}S 0 PWL(") for line in lines for bit in range(4)) == 4
@@ -75,6 +84,19 @@ def test_level_deck_holds_its_vctrl_and_its_own_file(vc, name):
     assert '.include "/h/header.spice"' in lines
     # BAND and EN through 1 kohm
     assert "RB0 B0S BAND0 1k" in lines and "REN ENS EN 1k" in lines
+
+
+def test_level_deck_leaves_out_the_levels_that_the_netlist_supplies(tmp_path):
+    # ugari_rings listed as a cell (its drawn netlist): neither it nor ugari_ring comes again
+    cells = tmp_path / "cells.spice"
+    cells.write_text(LEAVES + ".SUBCKT ugari_rings A B\n.ends\n")
+    text, _ = bench.level_deck(BODY, "/h/header.spice", str(cells), 1.8, 0.4, bench.schedule(0.4))
+    assert "spice/ugari_ring.spice" not in text and "spice/ugari_rings.spice" not in text
+
+
+def test_level_deck_fails_without_its_netlist(tmp_path):
+    with pytest.raises(MeasureError, match="no such netlist"):
+        bench.level_deck(BODY, "/h/header.spice", str(tmp_path / "none.spice"), 1.8, 0.4, bench.schedule(0.4))
 
 
 def test_level_deck_refuses_a_changed_template():

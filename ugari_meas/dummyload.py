@@ -1,7 +1,8 @@
-"""The ring's frequency under the dummy tap load against whole buffers (post script of the
+"""The replica's frequency under the dummy tap load against whole buffers (post script of the
 bench `dummyload`).
 
-The deck benches/dummyload.sp searches, with whole buffers on taps 1-3, the band codes nearest
+The deck benches/dummyload.sp (ugari_rings, the replica read; its taps are P0/N0 .. P3/N3 in
+that deck) searches, with whole buffers on taps 1-3, the band codes nearest
 800 and 640 MHz at mid-range VCTRL (probes: one short transient a code, bisection), then reads
 each picked band in a transient of its own, held HOLD and read over KP periods, once with whole
 ugari_buf and once with ugari_bufdum on taps 1-3. It writes:

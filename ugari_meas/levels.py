@@ -1,0 +1,64 @@
+"""The hand-written SPICE levels above the leaf cells that a bench includes after signoff's netlist.
+
+The levels of spice/ hold one another bottom-up (LEVELS): ugari_ring (four ugari_delay, one
+ugari_injsw, one ugari_sink), ugari_rings (the main ring and the replica on one VBNR, the block
+drawn in one layout) and ugari_core (the whole IP). signoff supplies the listed leaf cells in
+$SIGNOFF_NETLIST. Once a level is itself a listed cell (ugari_rings, with its layout: its
+extracted netlist is what the benches must simulate), its copy in spice/ must not come again,
+nor the levels under it: ngspice keeps the first definition of a subcircuit and ignores a later
+one with a warning, so a copy included after the netlist is left out only by that order, and
+a copy included before it would replace what was drawn.
+
+above(netlist, names) gives the files of spice/ for those of `names` that lie above every level
+the netlist defines, in the order of LEVELS. drop_supplied(text, netlist) removes from a deck's
+text the `.include` lines of spice/'s levels that the netlist supplies (at or below the highest
+level it defines). A netlist that is missing fails (MeasureError).
+"""
+import os
+import re
+
+from . import MeasureError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SPICE = os.path.join(ROOT, "spice")
+LEVELS = ("ugari_ring", "ugari_rings", "ugari_core")
+
+_SUBCKT = re.compile(r"(?im)^\s*\.subckt\s+(\S+)")
+_INCLUDE = re.compile(r"(?im)^\s*\.include\s+\"?(?:\$ROOT|[^\s\"]*?)/spice/(\w+)\.spice\"?\s*$")
+
+
+def defined(netlist):
+    """The subcircuit names (lower case) that the netlist file defines."""
+    if not os.path.isfile(netlist):
+        raise MeasureError(f"{netlist}: no such netlist")
+    return {name.lower() for name in _SUBCKT.findall(open(netlist, errors="replace").read())}
+
+
+def highest(netlist):
+    """The index in LEVELS of the highest level the netlist defines, -1 for none."""
+    have = defined(netlist)
+    found = [k for k, name in enumerate(LEVELS) if name in have]
+    return max(found) if found else -1
+
+
+def above(netlist, names):
+    """The paths of spice/NAME.spice for those of `names` above every level the netlist
+    defines, in the order of LEVELS. A name that is not a level fails."""
+    unknown = [n for n in names if n not in LEVELS]
+    if unknown:
+        raise MeasureError(f"{unknown} are not levels of spice/ (levels: {', '.join(LEVELS)})")
+    top = highest(netlist)
+    return [os.path.join(SPICE, f"{n}.spice") for n in LEVELS if n in names and LEVELS.index(n) > top]
+
+
+def drop_supplied(text, netlist):
+    """The deck text without the `.include` lines of spice/'s levels that the netlist supplies."""
+    top = highest(netlist)
+
+    def keep(match):
+        name = match.group(1)
+        if name in LEVELS and LEVELS.index(name) <= top:
+            return f"* {name} comes from the netlist of the listed cells"
+        return match.group(0)
+
+    return _INCLUDE.sub(keep, text)
