@@ -42,6 +42,16 @@ Every tap pair of both rings carries the same load: a ugari_buf where its output
 outputs tied to the rails and no second latch, on the other four (docs/clock_cells.md; the
 bench `dummyload` holds its ring frequency to a whole buffer's).
 
+Every bench that holds a ring holds the pair ugari_rings with those loads: the tuning,
+injection, buffers, dummy-load and rings decks, the search deck of the loop, model, loopgain and
+bands benches (benches/loop_search.sp), and ugari_core in the loop run. A bench reads the main
+ring where it injects or judges the outputs (tuning, injection, buffers, the loop bench's
+lock-point run, the trim step on MT0..MT6) and the replica where the loop acts on it (the band
+and VCTRL searches, bands, dummyload). Each includes only the SPICE levels above the cells that
+signoff supplies (ugari_meas.levels), so that once the pair is drawn and listed as a leaf cell
+every bench simulates its extracted netlist (the model and loop benches' pulse deck loads
+ugari_pulse with a lone ugari_injsw, which then needs a listing of its own).
+
 The charge pump's current follows the band code (2 + 0.75 BAND units, in proportion to the
 rings' 2 + BAND units of band current): the ring's frequency follows its current, so K_VCO at a
 given frequency falls as the band's share of that current rises, and a pump current that rises
@@ -57,6 +67,74 @@ before it raises INJ_EN, by counting MFB, the main ring's divided clock, against
 injection off (rtl/README.md; the bench `rings` makes the same search on transistors).
 
 ## Results
+
+### Every ring bench on the ring pair: signoff sim at tt_025C_1v80 of a45d915
+
+Each bench that held one ugari_ring now holds ugari_rings with both rings' taps loaded as in
+ugari_core (above). `signoff sim signoff/ugari.toml BENCH --corner tt_025C_1v80 --samples 0`
+of each bench on commit a45d915 (the pair) against the same on an unchanged copy of commit
+f2f07f0 (one ring), on the same machine within the same two hours; every figure from the
+**schematic** (model figures are the model's, with parameters from those transistor runs).
+The loop bench was run on a45d915 only; its one-ring figures are those of the CI run of dec89bb.
+The tuning bench settles each band 210 / u ns in place of 120 / u: both sinks on VBNR settle
+about 1.7 times as slowly (failure note 190). The short search segments read the pair's band
+and trim steps less settled (failure note 191).
+
+| bench | figure | one ring (f2f07f0) | pair (a45d915) |
+|---|---|---|---|
+| tuning (-40 / 25 / 105 C) | f_low, MHz | 235.62 / 231.78 / 257.21 | 235.42 / 231.65 / 257.18 |
+| | f_high, MHz | 1257.8 / 1345.8 / 1445.2 | 1257.8 / 1345.5 / 1444.7 |
+| | overlap_min, % | 12.842 / 14.849 / 16.141 | 12.811 / 14.844 / 16.138 |
+| | settle_max, % | 0.013 / 0.018 / 0.027 | 0.055 / 0.026 / 0.040 |
+| buffers | duty_err, % (band, VCTRL, f_ring) | 0.1873 (6, 1.1076 V, 800.82 MHz) | 0.1886 (6, 1.1081 V, 801.10 MHz) |
+| dummyload | err, % (diff_800 / diff_640) | 0.0037 (-0.0037 / -0.0000) | 0.0014 (-0.0014 / -0.0014) |
+| injection | 640 MHz range, % | -0.815 / +1.286 | -0.824 / +1.274 |
+| | 800 MHz range, % (f_free, MHz) | -0.865 / +1.247 (800.12) | -0.861 / +1.268 (801.57) |
+| bands | step_min, % (band 7, MHz) | 4.151 (801.77) | 4.238 (779.14) |
+| loopgain | bw / bw_640, MHz | 2.4965 / 1.941 | 2.4995 / 1.908 |
+| | pm / pm_640, deg (K_VCO / K_VCO_640, MHz/V) | 56.86 / 56.70 (211.6 / 204.7) | 56.86 / 56.63 (211.9 / 200.7) |
+| model | trim_step, % a code | 0.0904 | 0.0919 |
+| | injection range at 800 MHz, % | -0.853 / +1.272 | -0.860 / +1.243 |
+| | relock / cold lock, us (model) | 1.359 / 21.09 | 1.342 / 21.35 |
+| loop | lock_main / lock_replica, deg | 0.18 / 1.18 (CI run of dec89bb) | 0.189 / 1.256 |
+| | ref_spur, dBc; power, mW; model_agreement, % | -54.1; 5.99; 6.57 (CI run of dec89bb) | -54.12; 5.990; 6.46 |
+
+The figures agree within the pair's loading (main ring tap 1 now a whole buffer, the replica
+beside it on VBNR) and the benches' own resolution, except where a short segment reads a
+settling ring (failure note 191): the band search's stepped figures (band 7 4.5 % under its
+settled 815.65 MHz at 0.900 V, against 1.7 % with one ring), the trim step (+1.7 %; 0.0903 %
+taken as the main ring's ratio to the replica over the same window), the injection bench's
+free run 0.18 % above 800 MHz. K_VCO at 640 MHz is a difference of two VCTRL points 0.12 V
+apart that each moved by 0.07 %. The loop's lock figures come from its own presets and kick,
+and the rows hold the same margins.
+
+Cost (single-core CPU minutes at tt_025C_1v80: the commands' cpu_minutes, for the deck benches
+GNU time of the signoff sim):
+
+| bench (runs at tt) | CI run of dec89bb | one ring, this machine | pair, this machine | ratio |
+|---|---|---|---|---|
+| tuning (3) | 2.7-3.5 a run | 4.41 (1.47 a run) | 14.44 (4.69-5.07 a run) | 3.3 |
+| injection (1) | 4.4 | 2.52 | 5.61 | 2.2 |
+| buffers (1) | 1.6-2.3 a run | 1.12 | 2.34 | 2.1 |
+| dummyload (1) | 0.7-1.0 a run | 0.42 | 0.77 | 1.9 |
+| bands (1) | 0.6 | 0.29 | 0.60-0.84 (two runs) | 2.1-2.9 |
+| loopgain (1) | 4.1 | 2.12 | 3.68 | 1.7 |
+| model (1) | 6.4 | 3.56 | 5.21 | 1.5 |
+| loop (1) | 24.6 (closed-loop run 17.5) | | 14.88 (closed-loop run 8.52) | |
+
+This machine ran the one-ring benches at about half the CPU of the CI run of dec89bb, and the
+same deck's CPU varied by up to 40 % with the load beside it (the bands bench 0.60 and 0.84;
+the loop bench's closed-loop run, which did not change, 8.52 minutes against 6.6 in the CI run
+of d26761c). Each ring deck costs about twice as much (the pair's 254 kit devices and eight
+tap loads against 127 and four); the tuning bench's longer holds add a factor of 1.4. The loop
+bench's decks on the pair (band and VCTRL search, lock point, injection) cost 4.4 of its 14.9 minutes,
+about twice their one-ring cost by the same decks' ratio in the model bench. Scaled by these
+ratios, the benches and faults of the CI run of dec89bb would cost about 140 single-core
+minutes more over a whole run (tuning about +61, buffers +26, dummyload +10, loopgain and the
+cpb_diode_doubled fault's loopgain reruns +18, model +9, loop +13, bands and band_bits_swapped
++6): about 370 against 227.5, so at least 185 minutes on 2 cores (signoff/pending ci_minutes).
+The cost plan below still reckons the jitter and quadrature benches with one ring and its
+buffers; on the pair each would cost about twice as much.
 
 ### Room for the rest of the specification: the CI run of dec89bb (SIGNOFF OPEN)
 
