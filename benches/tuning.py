@@ -50,14 +50,14 @@ def hold_ns(band, vc):
     proportional to u, the longest at ss_105C_1v71, 105 C. With one ring on VBNR it was about
     7 ns at band 1 and 2.2 ns at band 8 at 0.4 V there (4.6 and 1.9 ns at tt_025C_1v80, 25 C;
     failure note 141), and 120 / u ns settled every point within a sixth of the reading's
-    resolution at tt. VBNR now carries both rings' sinks beside the bias cell's MNR, about 1.7
-    times the gate (each sink about 52 um2 with its trim devices, MNR 20 um2), and the time
+    resolution at tt. VBNR now carries both rings' sinks beside the bias cell's MNR, about 1.9
+    times the gate (each sink about 845 um2 with its trim devices, MNR 120 um2), and the time
     constant grows with it: 120 / u ns left the points at tt_025C_1v80 drifting 0.10 to 0.25 %
     over their read windows, about ten times as much as with one ring (failure note 190). The
-    settling time is SETTLE_UNITS_NS / u ns, 210 / u: the same number of the pair's time
-    constants as 120 / u was of one ring's. Band 0 starts from the DC operating point, and its settling is the
-    ring's start-up, 40 ns (at ss_105C_1v71, -40 C, 1.4 V the ring rose 0.6 % over its first
-    18 ns and fell back with a time constant of about 5 ns). The read window, 42 / u + 1.5 ns,
+    settling time is SETTLE_UNITS_NS / u ns, 210 / u, 1.75 times as long. Band 0 starts from
+    the DC operating point, and its settling is the ring's start-up, 40 ns (at ss_105C_1v71,
+    -40 C, 1.4 V the ring rose 0.6 % over its first 18 ns and fell back with a time constant of
+    about 5 ns). The read window, 42 / u + 1.5 ns,
     holds two and a half periods or more at the slowest corner's frequency of that code
     (ss_105C_1v71 at -40 C, about 68 % of tt's), so two whole periods. Each is rounded up to
     0.5 ns."""

@@ -76,8 +76,8 @@ of each bench on commit a45d915 (the pair) against the same on an unchanged copy
 f2f07f0 (one ring), on the same machine within the same two hours; every figure from the
 **schematic** (model figures are the model's, with parameters from those transistor runs).
 The loop bench was run on a45d915 only; its one-ring figures are those of the CI run of dec89bb.
-The tuning bench settles each band 210 / u ns in place of 120 / u: both sinks on VBNR settle
-about 1.7 times as slowly (failure note 190). The short search segments read the pair's band
+The tuning bench settles each band 210 / u ns in place of 120 / u: with both sinks on it VBNR
+carries 1.9 times the gate and settles more slowly (failure note 190). The short search segments read the pair's band
 and trim steps less settled (failure note 191).
 
 | bench | figure | one ring (f2f07f0) | pair (a45d915) |
@@ -135,6 +135,20 @@ cpb_diode_doubled fault's loopgain reruns +18, model +9, loop +13, bands and ban
 +6): about 370 against 227.5, so at least 185 minutes on 2 cores (signoff/pending ci_minutes).
 The cost plan below still reckons the jitter and quadrature benches with one ring and its
 buffers; on the pair each would cost about twice as much.
+
+With ugari_rings listed as a leaf cell: a scratch configuration (not committed) listing
+ugari_rings as a cell whose schematic is one file of spice/ugari_rings.spice,
+spice/ugari_ring.spice and the netlists of ugari_delay, ugari_injsw and ugari_sink, in place of
+those three cells. `signoff sim` of it at tt_025C_1v80 (--samples 0, commit a45d915) ran the
+bands, dummyload, buffers, injection, tuning and model benches unchanged, every figure the same
+to the digits printed as with the leaves listed; the loopgain bench's decks are the model
+bench's, and the loop bench's decks, written against that netlist, ran in ngspice (a few ns
+each). The command benches include no level that the netlist supplies (ugari_meas.levels); in
+the deck benches (buffers, dummyload, rings) signoff drops the deck's own ugari_rings and keeps
+its ugari_ring, which ngspice ignores with a warning as a redefinition (the listed file comes
+first) and which, beside a flat extracted ugari_rings, no instance uses. What the drawn block
+will still need: the model and loop benches' pulse deck loads ugari_pulse with a lone
+ugari_injsw, which the schematic file holds and an extracted ugari_rings does not.
 
 ### Room for the rest of the specification: the CI run of dec89bb (SIGNOFF OPEN)
 

@@ -14,8 +14,8 @@ readings moved by more than the pair's loading, in signoff sim of each bench at 
 - the injection bench's VCTRL search (16 ns a point) put the main ring's free run at 800 MHz at
   801.57 MHz against 800.12.
 
-**Cause.** VBNR carries 1.7 times the gate with both sinks on it and settles about 1.7 times
-as slowly after a step (failure note 190). A band step moves VBNR by the step's whole share; a
+**Cause.** VBNR carries 1.9 times the gate with both sinks on it and settles more slowly after
+a step (failure note 190). A band step moves VBNR by the step's whole share; a
 trim step of the main ring kicks it through its trim devices' gate capacitance, and the kick
 moves both rings alike: over the last 6 ns of the code-80 segment the replica, whose code never
 moves, read 800.290 MHz against its settled 800.125 MHz, and the main ring as much faster.
