@@ -16,7 +16,8 @@ two extremes, whatever its shape:
 as long as every lock point on the falling side is stable (the slope of C above -2; steeper,
 the ring would overcorrect and alternate: checked, and refused).
 
-Input: one transient of the ring (tap 0, d = P0 - N0, a signal around 0) and its reference:
+Input: one transient of the ring (tap 0, d = P0 - N0, a signal around 0; in benches/injection.sp
+the main ring's MP0 - MN0) and its reference:
 free-running with injection off first (f_free is read there), then injected while REF's
 frequency is ramped out of the lock range on each side in turn (benches/injection.py). The
 ramps only set where the pulses land: on each the ring follows its lock point to the edge of

@@ -12,7 +12,8 @@ from the waveforms of benches/tuning.sp, read here by band_points).
                    within it, the pairs that band makes with its neighbours count instead
 
 Reading a point (band_points): the frequency over the whole periods (between zero crossings of
-the differential tap P0 - N0 of the same direction) inside the point's read window, and its
+the differential tap P0 - N0 of the same direction; in benches/tuning.sp the main ring's
+MP0 - MN0) inside the point's read window, and its
 drift: the frequency of the window's second half of those periods against its first half. A point is settled when
 its drift is at most SETTLED_PCT; check_settled refuses the points that are not.
 
