@@ -7,8 +7,8 @@ VCTRL and steps the band code 0..15 in one transient; the main ring is read.
 This command writes two decks of it, VCTRL = 0.4 V and 1.4 V (the ends of the control range),
 with the band sources and the transient of schedule(), runs them side by side (one thread each),
 reads each band over the end of its hold (ugari_meas.tuning.band_points: whole periods of
-the main ring's MP0 - MN0, and the drift between the two halves of the window), refuses the run when a point has
-not settled (check_settled), and writes $SIGNOFF_DIR/tuning.dat (`band vctrl_v freq_mhz`, in
+the main ring's MP0 - MN0, and the drift between the two halves of the window), refuses the
+run when a point has not settled (check_settled), and writes $SIGNOFF_DIR/tuning.dat (`band vctrl_v freq_mhz`, in
 band order), which ugari_meas.tuning then reads; its figures are printed as the bench's, with
 settle_max_pct, the largest drift of any point.
 

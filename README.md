@@ -75,10 +75,9 @@ ugari_core (above). `signoff sim signoff/ugari.toml BENCH --corner tt_025C_1v80 
 of each bench on commit a45d915 (the pair) against the same on an unchanged copy of commit
 f2f07f0 (one ring), on the same machine within the same two hours; every figure from the
 **schematic** (model figures are the model's, with parameters from those transistor runs).
-The loop bench was run on a45d915 only; its one-ring figures are those of the CI run of dec89bb.
 The tuning bench settles each band 210 / u ns in place of 120 / u: with both sinks on it VBNR
-carries 1.9 times the gate and settles more slowly (failure note 190). The short search segments read the pair's band
-and trim steps less settled (failure note 191).
+carries 1.9 times the gate and settles more slowly (failure note 190). The short search
+segments read the pair's band and trim steps less settled (failure note 191).
 
 | bench | figure | one ring (f2f07f0) | pair (a45d915) |
 |---|---|---|---|
@@ -96,8 +95,8 @@ and trim steps less settled (failure note 191).
 | model | trim_step, % a code | 0.0904 | 0.0919 |
 | | injection range at 800 MHz, % | -0.853 / +1.272 | -0.860 / +1.243 |
 | | relock / cold lock, us (model) | 1.359 / 21.09 | 1.342 / 21.35 |
-| loop | lock_main / lock_replica, deg | 0.18 / 1.18 (CI run of dec89bb) | 0.189 / 1.256 |
-| | ref_spur, dBc; power, mW; model_agreement, % | -54.1; 5.99; 6.57 (CI run of dec89bb) | -54.12; 5.990; 6.46 |
+| loop | lock_main / lock_replica, deg | 0.184 / 1.184 | 0.189 / 1.256 |
+| | ref_spur, dBc; power, mW; model_agreement, % | -54.12; 5.990; 6.57 | -54.12; 5.990; 6.46 |
 
 The figures agree within the pair's loading (main ring tap 1 now a whole buffer, the replica
 beside it on VBNR) and the benches' own resolution, except where a short segment reads a
@@ -105,8 +104,9 @@ settling ring (failure note 191): the band search's stepped figures (band 7 4.5 
 settled 815.65 MHz at 0.900 V, against 1.7 % with one ring), the trim step (+1.7 %; 0.0903 %
 taken as the main ring's ratio to the replica over the same window), the injection bench's
 free run 0.18 % above 800 MHz. K_VCO at 640 MHz is a difference of two VCTRL points 0.12 V
-apart that each moved by 0.07 %. The loop's lock figures come from its own presets and kick,
-and the rows hold the same margins.
+apart that each moved by 0.07 %. The loop run itself (ugari_core) did not change; its presets
+moved by 25 uV of VCTRL and 0.03 degrees of the main ring's lock point, and the replica's
+wander over the hold window, the tail of its settling, by 0.07 degrees.
 
 Cost (single-core CPU minutes at tt_025C_1v80: the commands' cpu_minutes, for the deck benches
 GNU time of the signoff sim):
@@ -120,19 +120,19 @@ GNU time of the signoff sim):
 | bands (1) | 0.6 | 0.29 | 0.60-0.84 (two runs) | 2.1-2.9 |
 | loopgain (1) | 4.1 | 2.12 | 3.68 | 1.7 |
 | model (1) | 6.4 | 3.56 | 5.21 | 1.5 |
-| loop (1) | 24.6 (closed-loop run 17.5) | | 14.88 (closed-loop run 8.52) | |
+| loop (1) | 24.6 (closed-loop run 17.5) | 12.16 (closed-loop run 8.34) | 14.88 (closed-loop run 8.52) | 1.22 |
 
 This machine ran the one-ring benches at about half the CPU of the CI run of dec89bb, and the
 same deck's CPU varied by up to 40 % with the load beside it (the bands bench 0.60 and 0.84;
-the loop bench's closed-loop run, which did not change, 8.52 minutes against 6.6 in the CI run
-of d26761c). Each ring deck costs about twice as much (the pair's 254 kit devices and eight
-tap loads against 127 and four); the tuning bench's longer holds add a factor of 1.4. The loop
-bench's decks on the pair (band and VCTRL search, lock point, injection) cost 4.4 of its 14.9 minutes,
-about twice their one-ring cost by the same decks' ratio in the model bench. Scaled by these
-ratios, the benches and faults of the CI run of dec89bb would cost about 140 single-core
-minutes more over a whole run (tuning about +61, buffers +26, dummyload +10, loopgain and the
-cpb_diode_doubled fault's loopgain reruns +18, model +9, loop +13, bands and band_bits_swapped
-+6): about 370 against 227.5, so at least 185 minutes on 2 cores (signoff/pending ci_minutes).
+the loop bench's closed-loop run, which did not change, 8.34 and 8.52 minutes here against 6.6
+in the CI run of d26761c). Each ring deck costs about twice as much (the pair's 254 kit devices
+and eight tap loads against 127 and four); the tuning bench's longer holds add a factor of 1.4.
+The loop bench's decks on the pair (band and VCTRL search, lock point, injection) cost 4.4 of
+its 14.9 minutes, against 2.0 of 12.2 on one ring. Scaled by these ratios, the benches and
+faults of the CI run of dec89bb would cost about 140 single-core minutes more over a whole run
+(tuning about +61, buffers +26, dummyload +10, loopgain and the cpb_diode_doubled fault's
+loopgain reruns +18, model +9, loop +14, bands and band_bits_swapped +6): about 370 against
+227.5, so at least 185 minutes on 2 cores (signoff/pending ci_minutes).
 The cost plan below still reckons the jitter and quadrature benches with one ring and its
 buffers; on the pair each would cost about twice as much.
 
