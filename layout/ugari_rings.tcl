@@ -476,7 +476,8 @@ foreach {cell pdevs ndevs pins ports outer extra near} [list \
 #                   VSS metal2 tracks 0.8 um wide, alternating
 #   trim array    : 22 rows of one device W 1.15 / L 2.5 (unit fingers and a dummy finger at each
 #                   end): 21 rows of 6 units (three drain columns, each shared by two units of one
-#                   bit or segment) and, next to the centre row, one row with T0's single unit;
+#                   bit or segment) and, next to the centre row, one row with T0's single unit
+#                   (its dummy on the source side only, its drain the row's right end strip);
 #                   rows in facing pairs with one gate bar between them (a flat pair cell), drains
 #                   on three tracks over each row's diffusion, VSS on one track between pairs;
 #                   p-tap strips on the VSS lines after the third and the eighth pair
@@ -510,8 +511,8 @@ foreach {cell pdevs ndevs pins ports outer extra near} [list \
 # current, 0.0625 mA, over two via1) and six via2 at each track's strap (12 a row and net); the
 # NS pads carry 3 mA over nine via3, the VSS pad over eight or more.
 # Matching: every trim unit is one finger 1.15/2.5 of a row of identical fingers, with a dummy
-# finger (same L, gate and diffusion tied to its outer strip) at each end of every row; MNS's rows
-# likewise. The 63 unit pairs (a drain column and its two fingers) lie on 21 rows x 3 columns in
+# finger (same L, gate and diffusion tied to its outer strip) at each end of every row (T0's row:
+# at its source end only, so that no dummy shares T0's drain); MNS's rows likewise. The 63 unit pairs (a drain column and its two fingers) lie on 21 rows x 3 columns in
 # point-symmetric couples: the pair at (row r, column c) has its partner of the same bit or
 # segment at (20 - r, 2 - c), and the rows' pitch, pairs and tap strips included, is symmetric
 # about the centre, so that a linear gradient in x or y moves every bit's and segment's current alike
@@ -524,8 +525,9 @@ foreach {cell pdevs ndevs pins ports outer extra near} [list \
 # -------------------------------------------------------------- devices
 # a row of one generated multi-finger NMOS: gate contacts on the top end (BOT: the bottom end),
 # full S/D contact columns; an li bar over the gate contacts of the inner fingers (the gate), an mcon and metal1
-# pad on the bar over the centre of finger TAPF; with DUM, the end fingers are dummies, their gate
-# contact tied by li to their outer strip
+# pad on the bar over the centre of finger TAPF; with DUM 1, the end fingers are dummies, their gate
+# contact tied by li to their outer strip; with DUM 2, the left end finger only (a row whose right
+# end strip is a drain: a dummy there would have its inner strip on that drain)
 proc rowcell {w l nf dum tapf {bot 0}} {
   global cells
   set name [string map {. p} "ugs_row_w${w}_l${l}_nf${nf}_d${dum}_t${tapf}[expr {$bot ? {_b} : {}}]"]
@@ -541,10 +543,10 @@ proc rowcell {w l nf dum tapf {bot 0}} {
   set gates [lsort -real -index 0 [dict get $geo gates]]
   if {[llength $gates] != $nf} { error "rowcell $name: [llength $gates] gate contacts, $nf fingers" }
   lassign [lindex $gates 0] gx1 gy1 gx2 gy2
-  set f0 [expr {$dum ? 1 : 0}]; set f1 [expr {$dum ? $nf - 2 : $nf - 1}]
+  set f0 [expr {$dum ? 1 : 0}]; set f1 [expr {$dum == 1 ? $nf - 2 : $nf - 1}]
   rect li [lindex $gates $f0 0] $gy1 [lindex $gates $f1 2] $gy2
   if {$dum} {
-    foreach {g c} [list 0 0 [expr {$nf-1}] $nf] {
+    foreach {g c} [expr {$dum == 1 ? [list 0 0 [expr {$nf-1}] $nf] : [list 0 0]}] {
       lassign [lindex $gates $g] ax1 ay1 ax2 ay2
       lassign [lindex $sd $c] cx1 cy1 cx2 cy2
       rect li [expr {min($ax1,$cx1)}] $ay1 [expr {max($ax2,$cx2)}] $ay2
@@ -748,7 +750,9 @@ set SW {
 set TRC [rowcell 1.15 2.5 8 1 5]
 set TRCB [rowcell 1.15 2.5 8 1 5 1]
 set TRTP 0.42                      ;# trim rows: track pitch over a row's diffusion
-set T0C [rowcell 1.15 2.5 3 1 1 1]
+# T0's row: its one unit with a dummy on its source side only (strips VSS, VSS, TD0): a dummy
+# beside its drain would share the drain strip and sit on TD0, a device the schematic does not have
+set T0C [rowcell 1.15 2.5 2 2 1 1]
 # a pair of trim rows in one flat cell: the lower row's gate contacts on its top end, the upper
 # row's on its bottom end, on the same shapes (one gate bar for both rows)
 set PAIRDY [expr {[lindex [dict get $cells $TRC tap] 1] - [lindex [dict get $cells $TRCB tap] 1]}]
@@ -872,7 +876,7 @@ set lanes [dict create VSS [list $VSSX $VSSHW]]
 foreach net {TD0 TD1 TD2 TD3 HD1 HD2 HD3 HD4 HD5 HD6 HD7} { dict set lanes $net [list [dict get $LANE $net] 0] }
 proc trim_nets {k} {
   global TRIM
-  if {$k == 11} { return {VSS VSS TD0 TD0} }
+  if {$k == 11} { return {VSS VSS TD0} }
   set r [expr {$k < 11 ? $k : $k - 1}]
   set nets {VSS VSS}
   foreach c {0 1 2} { lappend nets [drain_net [dict get $TRIM $r,$c]] VSS }
@@ -1162,7 +1166,7 @@ proc swpin {net} {
   return [list [expr {$TX - $py}] [expr {$TY - $px}]]
 }
 lassign $SINK_SIZE SKW SKH
-set SKX [expr {$TX + 11.25 + 1.5}]    ;# the sink 1.5 um right of the switch (its right edge at TX + 11.25)
+set SKX [expr {$TX + 11.25 + 0.5}]    ;# the sink 0.5 um right of the switch (its right edge at TX + 11.25)
 set SKY [expr {-11.1 - $SKH}]         ;# its top edge 0.5 um under the bottom row's NS strap (metal2)
 proc skpin {net {i 0}} {
   global SINK_PIN SKX SKY
@@ -1215,15 +1219,16 @@ foreach row {0 1} {
 foreach row {0 1} { rect nwell [expr {$SW - 0.5}] [expr {$row*$H - 1.7}] [expr {$XB + 0.5}] [expr {$row*$H + 2.37}] }
 # the NS join of the two rows, between the columns (1 um metal4, via2 + via3 arrays at each strap)
 rect m4 $SW -10.6 $XB [expr {$H - 9.26}]
-# (via arrays 2.9 um long, 7 cuts each, for the top row's 1.5 mA)
-via234_box [expr {$SW - 0.95}] -10.45 [expr {$XB + 0.95}] -10.0
+# (via arrays 2.9 um long, 7 cuts each, for the top row's 1.5 mA; the bottom row's is drawn with
+# the sink's below)
 via234_box [expr {$SW - 0.95}] [expr {$H - 9.95}] [expr {$XB + 0.95}] [expr {$H - 9.5}]
 # the bottom row's NS strap to the sink's NS pads (1 um metal4 each, via2 + via3 arrays)
 set n [expr {[llength $SINK_PIN(NS)] / 2}]
+set nsvia [list [expr {$SW - 0.95}] [expr {$XB + 0.95}]]   ;# the via arrays on the bottom row's NS strap (x1 x2 ...)
 for {set i 0} {$i < $n} {incr i} {
   lassign [skpin NS $i] x y
   rect m4 [expr {$x - 0.5}] $y [expr {$x + 0.5}] -9.6
-  via234_box [expr {$x - 1.1}] -10.45 [expr {$x + 1.1}] -10.0   ;# 4 cuts each (1.5 mA a pad with two pads)
+  lappend nsvia [expr {$x - 1.1}] [expr {$x + 1.1}]   ;# 4 cuts each (1.5 mA a pad with two pads)
   # a stage's NS pin close beside it: one piece of metal4 with it (no notch between the two)
   foreach k {2 3} {
     set xp [sx $k NS]
@@ -1233,6 +1238,15 @@ for {set i 0} {$i < $n} {incr i} {
     }
   }
 }
+# the via arrays on the bottom row's NS strap, each closer than 0.5 um to the next one merged into
+# one array (two arrays 0.3 um apart or less would leave their metal3 and metal4 too close)
+set nsvia [lsort -real -stride 2 -index 0 $nsvia]
+lassign [lrange $nsvia 0 1] a b
+foreach {c d} [lrange $nsvia 2 end] {
+  if {$c - $b < 0.5} { set b [expr {max($b, $d)}]; continue }
+  via234_box $a -10.45 $b -10.0; set a $c; set b $d
+}
+via234_box $a -10.45 $b -10.0
 # trunks: VDD (1 um) and the stages' VSS (0.6 um) from the top row's rails to the ring's bottom
 set YBOT [expr {$SKY - 0.5}]
 rect m4 [expr {$XVDD - 0.5}] $YBOT [expr {$XVDD + 0.5}] [expr {$H + 3.5}]
@@ -1308,19 +1322,28 @@ set RBB {}; foreach v [box values] { lappend RBB [expr {$v*0.005}] }
 puts "CELL ugari_ring: bbox $RBB"
 
 # ---------------------------------------------------------------- the block
-set DX [expr {$XR - $XL + 4.5}]       ;# the replica ring's offset (room for the VBNR pin between the rings)
+# the replica ring's offset: its left trunks' metal3 0.48 um or more from the main sink's right
+# edge, and 8.3 um or more from the main ring's rightmost tap metal (P2's branch up): the kit's
+# extraction style couples a wire to every other within its side halo of 8 um, so a replica trunk
+# nearer than that would load the main P2 and not its twin
+set SIDEHALO 8.0
+set XTR [expr {[tcl::mathfunc::max $xP2 $xN1 {*}[dict values $TAPX]] + 0.17}]
+set DX [expr {max($XR - $XL + 0.4, $XTR + $SIDEHALO + 0.3 - $XL)}]
+puts [format "RING_OFFSET %.3f (ring cell %.3f wide, rightmost tap metal at %.3f)" $DX [expr {$XR - $XL}] $XTR]
 cellname create ugari_rings
 load ugari_rings
 place ugari_ring 0 0
 place ugari_ring $DX 0
 # the buses under the sinks
-set yB1 [expr {$SKY - 1.5}]; set yB2 [expr {$SKY - 3.8}]; set yB3 [expr {$SKY - 7.0}]
-set yB4 [expr {$SKY - 9.0}]; set yE [expr {$SKY - 11.0}]
+# (VBNR 0.5 um, the sinks' VSS 3 um, VDD 1.5 um, the stages' VSS 0.6 um, 0.3 um of metal3 apart,
+# the first 0.47 um under the sinks' lowest metal3; the pads under them)
+set yB1 [expr {$SKY - 0.8}]; set yB2 [expr {$SKY - 2.85}]; set yB3 [expr {$SKY - 5.4}]
+set yB4 [expr {$SKY - 6.75}]; set yE [expr {$SKY - 8.4}]
 # the Kelvin point, the block's VSS pin, halfway between the two sinks' VSS pads: each sink's
 # current reaches it through the same length of the 3 um strap (about 0.4 ohm, 1.2 mV at 3 mA
 # by the LEF's 0.047 ohm a square), so the two sinks' sources sit at the same voltage
 set xK [expr {[lindex [skpin VSS] 0] + $DX / 2.0}]
-set xVB [expr {$XR + 1.2}]            ;# the VBNR pin
+set xVB [expr {$SKX + 1.2}]           ;# the VBNR pin, under the main sink left of its VBNR pad
 # clear of the metal4 that crosses the bus rows there (the VBNR pin's stub, the replica's trunks
 # and its sink's stubs): moved right in 0.1 um steps if need be, and the move printed
 set busy [list $xVB [expr {$DX + $XVDD}] [expr {$DX + $XVSS}]]
