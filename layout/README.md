@@ -1,5 +1,4 @@
-# Layout of the Ugari rings: the sink-fed delay stage, the injection switch and the current sink, drawn alone
-# Layout of the Ugari rings: the delay stage, the injection switch and the block of two rings
+# Layout of the Ugari rings: the delay stage, the injection switch, the current sink and the block of two rings
 
 The rings' layout is built one cell at a time. What is drawn now, each cell alone, is the delay
 stage of the sink-fed rings, `ugari_delay` (cells/ugari_delay.sch: two inverters MP1/MN1 and
@@ -9,14 +8,9 @@ on VDD, NMOS sources on the ring's sink node NS), and the injection switch, `uga
 and the inverter MPI 1/0.15, MNI 0.5/0.15 that makes PULSEB), so that the load each puts on the
 ring's taps is read before the block is drawn, and the current sink, `ugari_sink`
 (cells/ugari_sink.sch: the saturated MNS, the 7-bit segmented trim with its switches and the
-static CMOS decoder), to the interface the block is drawn against. The block of two rings is not
-drawn; spice/ugari_rings.spice has no layout.
-ring's taps is read before the block is drawn. The block `ugari_rings` (spice/ugari_rings.spice:
-the main and the replica ring, each four stages, a switch and a sink) is drawn from them (The
-block, below). Its sink `ugari_sink` (the saturated sink, the 7-bit segmented trim and its
-decoder) has its own section of the script; where that section is not there, the block section
-draws a stand-in of the same interface (an empty cell of 24 x 100 um with the sink's metal4 pads),
-and the block's checks say so and fail.
+static CMOS decoder), to the interface the block is drawn against. The block `ugari_rings`
+(spice/ugari_rings.spice: the main and the replica ring, each four stages, a switch and a sink)
+is drawn from these three cells (The block, below).
 
 One Magic Tcl script, `layout/ugari_rings.tcl`, draws the three cells on SKY130 (sky130A) with
 the same procedures; the stage:
@@ -76,7 +70,8 @@ pfet_01v8 generators; its plan comment in the script's sink section):
   (Drawn with 10 um fingers first, the extraction drew 1.6 % more current than the schematic at
   the same VBNR, 5 um fingers 4.5 % less: failure note 174.)
 - **Trim units** (127 x 1.15/2.5): 22 rows of one device W 1.15 / L 2.5 with a dummy finger at
-  each end. 21 rows hold 6 units each as three drain columns, each shared by two units of one bit
+  each end (T0's row at its source end only: a dummy beside T0's drain would share its strip and
+  sit on TD0, a device the schematic does not have; failure note 196). 21 rows hold 6 units each as three drain columns, each shared by two units of one bit
   or segment (a pair); the 22nd, next to the centre row, holds T0's single unit. The 63 pairs lie
   in point-symmetric couples, (row r, column c) and (20 - r, 2 - c) of one bit or segment, and the
   rows' pitch (tap strips included) is symmetric about the array's centre, so that a linear
@@ -142,9 +137,12 @@ along the bottom edge; the VSS strap at the right edge.
 
 ## The block
 
-`ugari_rings` places the layout cell `ugari_ring` twice, the replica 51.0 um right of the main
+`ugari_rings` places the layout cell `ugari_ring` twice, the replica 49.53 um right of the main
 ring: the two rings are translations of one drawing, so every tap of the replica carries the wires
-of its main twin. A ring (ring coordinates; `m` a stage mirrored left to right):
+of its main twin. The offset is the larger of the ring cell's width + 0.4 um and the main ring's
+rightmost tap metal (P2's branch up) + 8.3 um: the kit's extraction couples a wire to all metal
+within its side halo of 8 um, and a replica trunk inside it loaded the main P2 by 0.07 fF more
+than its twin (failure note 197). A ring (ring coordinates; `m` a stage mirrored left to right):
 
 | | column A | column B |
 |---|---|---|
@@ -169,7 +167,7 @@ of its main twin. A ring (ring coordinates; `m` a stage mirrored left to right):
   that its P and N pins, at the end of the cell that faced the stage, lie 1.9 um apart under
   stage 3's OUTP and OUTN pins: its branch of taps P3 and N3 is a metal4 vertical of 7.2 and
   8.6 um.
-- **Sink.** `ugari_sink` 1.5 um right of the switch, its top edge 0.5 um under the bottom row's
+- **Sink.** `ugari_sink` 0.5 um right of the switch, its top edge 0.5 um under the bottom row's
   NS strap; its NS pads are joined to that strap by 1 um metal4 verticals.
 - **Supplies.** Over each row, metal2 straps merged with the stages' own metal2 rail tracks: VDD
   (0.72 um) on the VDD tracks, NS under the NS tracks (1.34 um in the bottom row, which carries
@@ -179,15 +177,20 @@ of its main twin. A ring (ring coordinates; `m` a stage mirrored left to right):
   stage's 0.75 mA does not pass through its pin's single via2 and via3, and the taps' metal4 cross
   the rails two layers down. The two rows' NS straps are joined by a 1 um metal4 vertical in the
   column gap; VDD (1 um) and the stages' VSS (0.6 um) leave each ring by metal4 trunks on its
-  left side. The via arrays are sized by their cuts, counted in the GDS (0.48 mA a cut): 5 via2
-  and 5 via3 at each sink NS pad, 7 at each end of the rows' NS join, 4 where a row's VDD meets
+  left side. The via arrays are sized by their cuts, counted in the GDS (0.48 mA a cut): one
+  array of 11 via2 and 11 via3 for the bottom row's end of the rows' NS join and the sink's first
+  NS pad (their own arrays would have been 0.28 um apart: failure note 195), 5 via2 and 5 via3 at
+  each of the other two NS pads, 7 at the top row's end of the join, 4 where a row's VDD meets
   its trunk, 12 where a trunk meets the VDD bus and at each sink's VSS stub, 24 at the Kelvin
   stub (both sinks' 6 mA).
-- **Under the rings** (the block's level): metal3 buses for VBNR (both sinks), the sinks' VSS (3
-  um), VDD and the stages' VSS. The sinks' VSS bus is the Kelvin strap: it meets the stages' VSS
-  only at the stub of the block's VSS pin, which lies halfway between the two sinks' VSS pads, so
-  that each sink's current reaches it through the same length of strap (26 um, about 0.4 ohm by
-  the LEF's 0.047 ohm a square: 1.2 mV at 3 mA for each sink alike). The main ring's trim
+- **Under the rings** (the block's level): metal3 buses for VBNR (both sinks; 0.5 um), the sinks'
+  VSS (3 um), VDD (1.5 um) and the stages' VSS (0.6 um), 0.3 um apart, the first 0.47 um under
+  the sinks' lowest metal3, and the bottom pads under them. The sinks' VSS bus is the Kelvin
+  strap: it meets the stages' VSS only at the stub of the block's VSS pin, which lies halfway
+  between the two sinks' VSS pads, so that each sink's current reaches it through the same length
+  of strap (24.8 um, about 0.39 ohm by the LEF's 0.047 ohm a square: 1.2 mV at 3 mA for each sink
+  alike). The VBNR pin's stub lands on its bus under the main sink, 1.4 um left of that sink's
+  VBNR pad. The main ring's trim
   MT0..MT6 and PULSE go straight down to their pins; the replica's switch gate lands on its
   ring's VSS line under the switch, its T0..T5 on the sinks' VSS bus and T6 on VDD (code 64).
 - **Ports.** The 16 taps on metal4 pads along the top edge (the tap buffers' side, over the top
@@ -197,24 +200,25 @@ of its main twin. A ring (ring coordinates; `m` a stage mirrored left to right):
 
 ![ugari_rings layout](../docs/img/ugari_rings_layout.png)
 
-The block (KLayout, the kit's layer colours, 6 pixels a um; `layout/render.py`): main ring
+The block (KLayout, the kit's layer colours, 4 pixels a um; `layout/render.py`): main ring
 left, replica right; in each the four stages on top, the turned switch under stage 3 (left) and
-the sink's stand-in (hatched, empty) under stage 2; the buses and the bottom pins under the sinks.
+the sink under stage 2 (MNS's rows at its top, the trim array, the decoder at its bottom); the
+buses and the bottom pins under the sinks. Under each ring's column A, below the switch, about 19 x
+108 um hold nothing but the main ring's PULSE line: the sink is 117.3 um tall against the two
+rows' 27 um, and it fills only its own column.
 
 ## Running it
 
-    make netlists                      # build/ugari_delay.spice, ugari_injsw.spice, ugari_sink.spice (xschem)
-    sh layout/check.sh                 # draw, both DRCs, extraction, LVS, capacitances
-    $PYTHON_EXE layout/render.py       # docs/img/ugari_delay_layout.png, ugari_injsw_layout.png, ugari_sink_layout.png
     make netlists                      # build/ugari_delay.spice, build/ugari_injsw.spice, build/ugari_sink.spice (xschem)
     sh layout/check.sh                 # draw, both DRCs, extraction, LVS, capacitances
-    $PYTHON_EXE layout/render.py       # docs/img/ugari_delay_layout.png, ugari_injsw_layout.png, ugari_rings_layout.png
+    $PYTHON_EXE layout/render.py       # docs/img/ugari_delay_layout.png, ugari_injsw_layout.png, ugari_sink_layout.png, ugari_rings_layout.png
 
-(`make layout` runs the last two; while the sink is the stand-in, `layout/check.sh` exits non-zero
-and `make layout` stops before the pictures.) The script alone:
+(`make layout` runs the last two, and stops before the pictures when `layout/check.sh` exits
+non-zero.) The script alone:
 `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ugari_rings.tcl`.
 Everything it and the checks write goes to `build/layout/` (`ugari_delay.mag`, `.gds`,
-`ugari_injsw.mag`, `.gds`, `ugari_sink.mag`, `.gds`, the devices' and the decoder rows' `.mag`,
+`ugari_injsw.mag`, `.gds`, `ugari_sink.mag`, `.gds`, `ugari_ring.mag`, `ugari_rings.mag`, `.gds`,
+the devices' and the decoder rows' `.mag`,
 `.ext`, netlists, reports, each named after its cell); only the pictures go to `docs/img/`.
 
 `layout/check.sh` does, one tool at a time:
@@ -226,7 +230,7 @@ Everything it and the checks write goes to `build/layout/` (`ugari_delay.mag`, `
 3. netgen LVS with the kit's `sky130A_setup.tcl` against build/CELL.spice (the stage's without
    its estimated wire loads CWP, CWN and CPN, which the drawn wires replace); netgen keeps
    shorted dummies (drain, gate and source on one net: the stage's and the switch's on a rail,
-   the sink's dummy fingers on their outer strip's net, VSS or, beside T0's unit, TD0) as
+   the sink's dummy fingers on VSS, their outer strip's net) as
    devices, so they are dropped from the extracted netlist first;
 4. the kit's KLayout deck `sky130A_mr.drc` with feol, beol and offgrid on the GDS;
 5. `layout/tapcap.py` on the stage's capacitance-only netlist (`tap_caps.txt`);
@@ -237,36 +241,35 @@ Everything it and the checks write goes to `build/layout/` (`ugari_delay.mag`, `
    then N driven with P held; then `layout/tapcap.py --switch` on the switch's netlist, that
    log and the stage's netlist (`switch_caps.txt`). The tests of both readers are
    tests/test_layout_tapcap.py;
-7. `layout/sinkcap.py` on the sink's flat capacitance-only netlist: NS's wire capacitance to VSS,
-   to VBNR, to every other net and in all (`sink_caps.txt`; its tests are
-   tests/test_layout_sinkcap.py).
+7. two ngspice runs of the sink (an op, then AC at 1.6 GHz; tt, 25 C, VDD 1.8 V, VBNR 0.7 V,
+   NS 0.45 V, code 64), of its flat extraction and of build/ugari_sink.spice, and
+   `layout/sinkcap.py` on the sink's flat capacitance-only netlist and both logs: NS's wire
+   capacitance to VSS, to VBNR, to every other net and in all, NS's whole capacitance and the
+   sink's current in both views (`sink_caps.txt`; its tests are tests/test_layout_sinkcap.py).
 
-It ends with one `SUMMARY` line per check and exits non-zero unless all six DRC counts are 0,
-the three LVS runs match uniquely and the capacitances were read (a count that is missing fails
-too).
 Then the block (`ugari_rings.mag`, `.gds`, with `ugari_ring.mag` and `ugari_sink.mag`):
-7. Magic on `ugari_rings.mag`: `drc(full)` as for the cells; a flattened copy, `extract all` and
+8. Magic on `ugari_rings.mag`: `drc(full)` as for the cells; a flattened copy, `extract all` and
    three netlists of it: `ext2spice lvs` (`ugari_rings.lvs.spice`), the same with `cthresh 0`
    (`ugari_rings.cext.spice`) and with `merge conservative` as well (the merged netlist below);
-8. netgen LVS of the flat extraction (shorted dummies dropped) against spice/ugari_rings.spice,
-   spice/ugari_ring.spice, build/ugari_delay.spice without CWP, CWN and CPN,
-   build/ugari_injsw.spice and build/ugari_sink.spice (an empty `ugari_sink` subcircuit while the
-   sink is the stand-in); and a check by name that every port of both sinks but NS is on a port
+9. netgen LVS of the flat extraction (shorted dummies, drain, gate, source and body on one net,
+   dropped first) against spice/ugari_rings.spice, spice/ugari_ring.spice,
+   build/ugari_delay.spice without CWP, CWN and CPN, build/ugari_injsw.spice and
+   build/ugari_sink.spice; and a check by name that every port of both sinks but NS is on a port
    of the block (the flat netlist keeps no `ugari_sink_0.VBNR`, `.T0`.. `.T6`, `.VDD`, `.VSS`
-   node), which holds for the stand-in too;
-9. the kit's KLayout deck on `ugari_rings.gds`;
-10. `layout/tapcap.py --block` on the capacitance-only netlist (`block_caps.txt`): every tap of
+   node);
+10. the kit's KLayout deck on `ugari_rings.gds`;
+11. `layout/tapcap.py --block` on the capacitance-only netlist (`block_caps.txt`): every tap of
     both rings, the twins side by side, the largest twin difference;
-11. the merged netlist `build/layout/ugari_rings.pex.spice`: the flat extraction with
+12. the merged netlist `build/layout/ugari_rings.pex.spice`: the flat extraction with
     `ext2spice merge conservative` and every capacitance, renamed to the plain subcircuit
     `ugari_rings` (the kit's device names, ports in the order of spice/ugari_rings.spice, checked);
     netgen LVS of it (capacitors left out) against the same reference, and its total capacitance
     against the flat extraction's (`tapcap.py --total`; at least half).
 
-It ends with one `SUMMARY` line per check and exits non-zero unless every DRC count is 0, every
-LVS run matches uniquely, no sink port is left off the block's ports, the capacitances were read,
-the merged netlist's ports are in order and its capacitance at least half the flat one (a count
-that is missing fails too), and it fails while the sink is the stand-in.
+It ends with one `SUMMARY` line per check and exits non-zero unless every DRC count of the cells
+and the block is 0, every LVS run matches uniquely, no sink port is left off the block's ports,
+the capacitances were read, the merged netlist's ports are in order and its capacitance at least
+half the flat one (a count that is missing fails too).
 
 ## Results
 
@@ -408,14 +411,17 @@ whole capacitance from the op and AC runs of step 7 (a simulation of that extrac
 beside it, of the schematic's netlist build/ugari_sink.spice: tt, 25 C, VDD 1.8 V, VBNR 0.7 V,
 NS 0.45 V, code 64, 1.6 GHz). The stage's and the switch's figures of that run are those above,
 to the digits printed, and their drawn cells are the same as before the sink was added (their
-.mag files compared without timestamps).
+.mag files compared without timestamps). The run on commit 162a7da (The block, below), with T0's
+row drawn without its drain-side dummy (failure note 196), printed the same figures to the digits
+printed but for the extracted devices and the shorted dummies, 362 and 69 instead of 363 and 70
+(the table's LVS row is that run's).
 
 | check | result |
 |---|---|
 | size | 23.88 x 117.31 um, 2801.4 um2 (bounding box (0, 0) to (23.88, 117.31) um) |
 | Magic DRC, drc(full) | 0 errors (its LU.2 check, n-diffusion within 15 um of a p-tap, included) |
 | KLayout, sky130A_mr.drc (feol, beol, offgrid) | 0 items |
-| netgen LVS against build/ugari_sink.spice | Circuits match uniquely: 75 devices and 48 nets on both sides after netgen's parallel merging (Magic extracts 363 devices: 96 fingers of MNS, 127 unit fingers, 18 switch fingers, the decoder's 52 devices, and 70 shorted dummies, dropped before the comparison) |
+| netgen LVS against build/ugari_sink.spice | Circuits match uniquely: 75 devices and 48 nets on both sides after netgen's parallel merging (Magic extracts 362 devices: 96 fingers of MNS, 127 unit fingers, 18 switch fingers, the decoder's 52 devices, and 69 shorted dummies, dropped before the comparison) |
 
 NS (`sink_caps.txt`; fF, and the sink's current):
 
@@ -443,21 +449,21 @@ NS (`sink_caps.txt`; fF, and the sink's current):
   in the extraction.
 ### The block
 
-From one run of `sh layout/check.sh` on commit b7e6924 (clean tree, 2026-12-21; 18.3 + 2.1 CPU
-seconds for the whole script, cells and block, GNU time, user + system): **extracted layout**,
-with the stand-in sink (no devices); none of it comes from a simulation.
+From one run of `sh layout/check.sh` on commit 162a7da (the tree differing from it only in this
+file, 2026-12-21; 41.2 + 3.5 CPU seconds for the whole script, cells and block, GNU time, user +
+system): **extracted layout** of the block with the drawn sinks; none of it comes from a
+simulation. The cells' figures of that run are those above to the digits printed, but for the
+sink's device count (362 extracted devices, 69 shorted dummies: T0's row lost its drain-side
+dummy, failure note 196).
 
 | check | result |
 |---|---|
-| size | 97.72 x 140.70 um, 13749.2 um2 (bounding box (-3.30, -123.10) to (94.42, 17.60) um); the stand-in sink's 100 um height sets most of it |
+| size | 95.12 x 155.41 um, 14782.6 um2 (bounding box (-3.30, -137.81) to (91.82, 17.60) um); the sink's 117.31 um height sets most of it (with the stand-in sink of 100 um, check.sh on commit b7e6924: 97.72 x 140.70 um; the drawn sink first put in its place, on commit 1aa8373: 97.48 x 158.01 um, 15402.8 um2) |
 | Magic DRC, drc(full) | 0 errors |
 | KLayout, sky130A_mr.drc (feol, beol, offgrid) | 0 items |
-| netgen LVS of the flat extraction against the block's reference | Circuits match uniquely: 104 devices and 23 nets on both sides (40 shorted dummies dropped first); the sinks' devices are out of both sides (stand-in), so 8 of the block's pins (VBNR, MT0..MT6) reach no device |
+| netgen LVS of the flat extraction against the block's reference | Circuits match uniquely: 252 devices and 105 nets on both sides after netgen's parallel merging (968 extracted devices, 178 shorted dummies dropped first) |
 | sinks' ports off the block's ports | none |
-| merged netlist build/layout/ugari_rings.pex.spice | 107 devices (244 unmerged, with the dummies), ports in the schematic's order, netgen (capacitors left out) a unique match; capacitance 455.56 fF, the flat extraction's 455.56 fF |
-
-The check exits non-zero, because the sink is the stand-in: the block's LVS and the merged
-netlist are complete only with the drawn sink.
+| merged netlist build/layout/ugari_rings.pex.spice | 259 device lines (merge conservative, with an M multiplier; 968 fingers in all, 7 lines of shorted dummies), ports in the schematic's order, netgen (capacitors left out, shorted dummies dropped) a unique match, 252 devices and 105 nets; capacitance 1577.40 fF in 1205 capacitors, the flat extraction's 1577.40 fF |
 
 Tap capacitances (fF), from `layout/tapcap.py --block` on the flat capacitance-only netlist: each
 tap net is the whole tap (the stage's output, the next stage's input, the wires between them, on
@@ -470,85 +476,80 @@ these figures (wire only, the stage's convention).
 |---|---|---|---|---|---|---|
 | P0 | 8.96 | 2.30 | 4.29 | **17.86** | **17.86** | 0.00 |
 | N0 | 9.56 | 2.30 | 3.71 | **17.88** | **17.88** | 0.00 |
-| P1 | 8.32 | 2.08 | 3.81 | **16.29** | **16.29** | 0.00 |
-| N1 | 8.52 | 2.08 | 3.88 | **16.56** | **16.56** | 0.00 |
-| P2 | 10.89 | 2.57 | 4.30 | **20.33** | **20.33** | 0.00 |
-| N2 | 10.91 | 2.57 | 3.81 | **19.86** | **19.86** | 0.00 |
+| P1 | 8.32 | 2.08 | 3.81 | **16.30** | **16.30** | 0.00 |
+| N1 | 8.53 | 2.08 | 3.88 | **16.57** | **16.57** | 0.00 |
+| P2 | 10.88 | 2.57 | 4.30 | **20.32** | **20.32** | 0.00 |
+| N2 | 10.90 | 2.57 | 3.81 | **19.86** | **19.86** | 0.00 |
 | P3 | 12.08 | 3.50 | 3.98 | **23.06** | **23.06** | 0.00 |
-| N3 | 12.18 | 3.50 | 3.43 | **22.61** | **22.61** | 0.00 |
+| N3 | 12.20 | 3.50 | 3.43 | **22.63** | **22.63** | 0.00 |
 
 - **Twins**: the largest twin difference is 0.00 fF (to the digits printed): the replica is a
-  translation of the main ring, its dummy switch the same drawing with its gate on VSS, and the
-  two rings do not couple.
+  translation of the main ring, its dummy switch the same drawing with its gate on VSS, the two
+  rings do not couple, and no metal of the replica lies within the extraction's 8 um side halo
+  of a main ring's tap (failure note 197).
 - **Against the 22 fF limit** (Known here, Rings, loops and noise; read with every tap loaded
-  alike): stage 3's taps are over it, 23.06 and 22.61 fF. The stage and the switch alone carried
-  19.06 / 19.02 fF; the block adds 4.0 / 3.6 fF (on P3: 0.48 fF to VDD, 0.47 to VSS, 0.48 to NS,
-  0.61 more P-N coupling counted twice, 1.32 to the neighbouring taps, of which 0.44 to P0 where
-  P3's branch to its pin crosses stage 0's PMOS row). The other taps are 16.3 to 20.3 fF. The
-  ring's mean tap is 19.31 fF. By the slope of 21.4 ps of period for each fF on every tap
-  (1077.6 ps at 14 fF at ss, 1.71 V, -40 C in the top band), the mean would put the top band at
-  about 840 MHz there: an inference from those schematic runs, not a simulation of the extracted
-  block.
+  alike): stage 3's taps are over it, 23.06 and 22.63 fF. The stage and the switch alone carried
+  19.06 / 19.02 fF; the block adds 4.0 / 3.6 fF. P3 by net: VDD 5.79, VSS 3.83, the sink's NS
+  1.63, PULSE 0.30, PULSEB 0.53; N3 3.50 (counted twice); P0 1.70, N2 1.61, P2 0.42, N0 0.25
+  (stage 0's INN-OUTP and stage 3's OUTP-INN couplings inside the stages are 1.26 fF each). The
+  vertical taps' jog moved lower or into the gap between the rows changed them by -0.03 / +0.16
+  fF (failure note 198). The other taps are 16.3 to 20.3 fF; each tap is within 0.02 fF of its
+  figure with the stand-in sink (commit b7e6924). The ring's mean tap is 19.31 fF. By the slope
+  of 21.4 ps of period for each fF on every tap (1077.6 ps at 14 fF at ss, 1.71 V, -40 C in the
+  top band), the mean would put the top band at about 840 MHz there: an inference from those
+  schematic runs, not a simulation of the extracted block.
 - **Unequal taps**: within a ring the taps differ by up to 6.8 fF (tap 1 16.3, tap 3 23.1): tap
   2's branch to the top edge is the longest (about 23 um, from the bottom row over the top row),
   tap 3 carries the switch. A stage's delay grows with its tap's load, so the taps' phases are
   not 45 degrees apart; how far (I on tap 0, Q on tap 2) is not simulated.
+- **Compaction**: against the first drawing with the real sink (97.48 x 158.01 um), the sink sits
+  0.5 um right of the switch instead of 1.5, the VBNR pin under the main sink instead of between
+  the rings, the replica 49.53 um right of the main ring instead of 50.89 (the side halo sets it),
+  and the buses under the sinks 0.3 um apart (9.4 um from the sinks' bottom edge to the pads'
+  instead of 12.0): 95.12 x 155.41 um, 4.0 % less area. The space under each ring's column A,
+  below the switch (about 19 x 108 um), stays empty: the ring's two columns are 41 um wide, the
+  sink 24 um, and it is 4.3 times as tall as the two rows.
 - **Frequency, a scratch comparison** (not a bench; ngspice, one thread, tt models, 25 C, 1.8 V,
-  on the merged netlist of the run above with the schematic's ugari_sink netlist put in for each
-  stand-in, against spice/ugari_rings.spice with its estimated wire loads; both rings
-  free-running from a kick, VBNR from a fixed source, PULSE at VSS, the main ring's trim at code
-  64, no tap buffers; frequency from the 12th to the 22nd rising crossing of P0 - N0): the
-  extracted block runs 14 % slower than the schematic at the same VBNR (589 against 686 MHz at
-  0.66 V, 964 against 1122 MHz at 0.70 V, 1528 against 1765 MHz at 0.75 V), and its main ring and
-  replica agree within 1 ppm (963.8313 and 963.8322 MHz at 0.70 V). The schematic's tap estimate
-  is 14 fF, the extraction's mean 19.3 fF, and the switch's wire is on tap 3 alone; with the
-  buffers' inputs on every tap the share of the wire is smaller. Whether the top band still holds
+  on the merged netlist of the run above, with the drawn sinks, against spice/ugari_rings.spice
+  with its estimated wire loads and the schematic's cells; both rings free-running from a 100 uA
+  current kick on P0, VBNR from a fixed source, PULSE at VSS, the main ring's trim at code 64 like
+  the replica's, no tap buffers; frequency from the 12th to the 22nd rising crossing of P0 - N0;
+  10 runs, about 3.5 CPU minutes): the extracted block runs 16 to 17 % slower than the
+  schematic at the same VBNR (569.85 against 686.04 MHz at 0.66 V, 930.24 against 1121.53 MHz
+  at 0.70 V, 1477.32 against 1765.06 MHz at 0.75 V), and its main ring and replica agree within
+  0.15 ppm. With the stand-in sink and the schematic's sink put in its place (the run on commit
+  b7e6924) it was 14 % (964 against 1122 MHz at 0.70 V): the drawn sink draws 4.5 % less current
+  than the schematic's at the same VBNR (the sink alone at VBNR 0.7 V, NS 0.45 V, above; its MNS
+  fingers binned by their own W, failure note 174), and its NS carries 190 fF more. The
+  schematic's tap estimate is 14 fF, the extraction's mean 19.3 fF; with the buffers' inputs on
+  every tap the share of the wire is smaller. Whether the top band still holds
   800 MHz at ss, 1.71 V, -40 C needs the rings bench on the extracted block.
 - Failure notes 175 (stage 3's taps over the limit, what was tried), 176 (the VBNR pin left open
-  behind the stand-in) and 177 (the first Kelvin point beside one sink).
+  behind the stand-in), 177 (the first Kelvin point beside one sink), 195 (the NS via arrays
+  0.28 um apart), 196 (T0's dummy on TD0), 197 (the replica inside the side halo) and 198 (stage
+  3's taps with the drawn sink).
 
 ## Not done; what the next step needs
 
-- **The switch's wire** (5.6 fF effective a terminal) is 42 % of the stage's own and takes most of
-  stage 3's margin: the devices' own P-N coupling and P-VDD and N-VSS at the cell's level are
-  where it lies. Not tried: a split of the cell's level between the well or substrate and the
-  wiring beside the rails, the tap strips broken where P's and N's columns cross them, a wider
-  finger pitch in the switch pair, the switch drawn inside stage 3's rows (its P
-  and N strips beside the stage's own OUTP and OUTN tracks), and a cell no taller than the stage
-  (13.02 um against 16.02).
-- **Between the stage and the switch**: the switch's P pin lies at the left end of the middle
-  channel over its NMOS row, N's under its PMOS row; the stage's OUTP and OUTN pins are in the
-  middle of its own channels (11.66 and 9.35 um from its left edge). The wires between them, and
-  the replica's identical ones, are drawn with the block.
-- **The sink** is drawn and checked alone; not done: NS's whole capacitance with the devices (an
-  AC run of the extraction, as for the switch) and a simulation of the extracted sink (its current
-  and trim step against the schematic's at VBNR 0.6 to 0.8 V); the block joins its NS pads to the
-  four stages' NS tracks above it and its VSS pad to MNR's Kelvin ground (Known here, Rings,
-  loops and noise). The pads' centres are 1.0 um apart (0.66 um between their metal4). Every
-  extracted simulation of the rings will see MNS's current 4.9 % below the schematic's at the
-  same VBNR unless the benches bin by W/nf (failure note 174).
-- **The block**: four stages a ring, with the crossed return; a floorplan whose inter-stage
-  wires stay within the 8.6 fF left a tap, 2.9 fF at stage 3's taps with the switch (the earlier drawing's long taps, over a stage,
-  carried 8-10 fF more than its short ones, so every tap must be short: the stages side by side
-  with each output's half next to the next stage's input, or a mirrored pair of stacks); the
-  tap buffers' inputs (ugari_buf's 4.5 x 4.5 um MIM coupling capacitors) close to their taps;
-  the two rings as translations of one drawing. Then the block's extraction, its capacitances
-  tap by tap, its LVS against spice/ugari_rings.spice, and a simulation of the extracted rings
-  (their frequency at ss, 1.71 V, -40 C against 800 MHz).
-- The stage has one pin per net; the block will need each tap net reachable from the side its
-  neighbour lies on.
-- **The sink** `ugari_sink` (the large saturated NMOS on VBNR) and its 7-bit segmented trim with
-  the static CMOS decoder: apart from the taps, on NS only (NS is a port of every stage, on the
-  bottom track), with MNR's Kelvin ground (Known here, Rings, loops and noise).
-- **The block with the drawn sink**: `sh layout/check.sh` after the sink's section is merged (the
-  stand-in's procedure goes): the block's LVS with the sink's devices, the merged netlist for
-  simulation (334 FETs against 752 unmerged in Known here), and the floorplan's size with the
-  sink's real height (the block places it from SINK_SIZE and SINK_PIN).
-- **Stage 3's taps** (23.06 / 22.61 fF against 22): the switch's own wire (5.6 fF a terminal,
-  above) is the largest lever; in the block, not tried: the switch's P and N pins moved to the
-  ends of its left edge (its branch runs 1.9 um apart now), tap 3's pins taken from the switch's
-  side; tried and worse: P3 and N3 taken from the outer ends of stage 3's tracks (failure note
-  175).
+- **Stage 3's taps** (23.06 / 22.63 fF against 22): the switch's own wire (5.6 fF effective a
+  terminal, 42 % of the stage's own) is the largest lever: its devices' P-N coupling (MNSW's and
+  MPSW's P and N strips, with their full-length local interconnect columns, face each other
+  across every gate) and P-VDD and N-VSS at the cell's level. Not tried: contacts over part of
+  each strip of the switch pair (weighed against its series resistance and the injection's
+  strength), the tap strips broken where P's and N's columns cross them, the switch drawn inside
+  stage 3's rows, a cell no taller than the stage (13.02 um against 16.02), the switch's P and N
+  pins at the ends of its left edge. Tried and worse or no better: P3 and N3 from the outer ends
+  of stage 3's tracks (failure note 175), the vertical taps' jog lower or in the row gap (failure
+  note 198).
 - **Unequal taps** (16.3 to 23.1 fF): tap 2's long branch to the top edge and tap 3's switch;
-  the quadrature error they cause, and a simulation of the extracted rings (their frequency at
-  ss, 1.71 V, -40 C against 800 MHz, and their phase spacing) with the tap buffers' inputs.
+  the quadrature error they cause is not simulated.
+- **The extracted rings in the benches**: the rings bench (or the ringpair bench) on
+  build/layout/ugari_rings.pex.spice with the tap buffers' inputs, for the top band at ss,
+  1.71 V, -40 C against 800 MHz and the taps' phase spacing; the kind-analog configuration
+  (signoff/rings.toml). Every extracted simulation will see MNS's current about 4.5 % below the
+  schematic's at the same VBNR unless the benches bin by W/nf (failure note 174); the extracted
+  sink's trim step against the schematic's at VBNR 0.6 to 0.8 V is not run.
+- **Area**: the space under each ring's column A below the switch (about 19 x 108 um) is empty;
+  a sink of the rings' width (about 41 um, then about 68 um tall), or other cells of the IP placed
+  there by the block that holds ugari_rings, would use it. The pins along the bottom edge could
+  move onto the buses (2.4 um less height), at the cost of pins inside the block's outline.
