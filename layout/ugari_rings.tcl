@@ -110,6 +110,11 @@ set INJSW_EXTRA 1.5
 # P and N take the slot next to their row in every channel, inside the rails' tracks (VDD's on top,
 # VSS's at the bottom), so that their columns' metal1 does not cross a rail's metal2 track
 set INJSW_NEAR {P N}
+# the switch pair's gate straps 0.74 um from their last S/D column instead of the stage's 0.34: the
+# strap (PULSE on MNSW, PULSEB on MPSW) runs the finger's whole height beside the outer strip (N,
+# P), and PULSE and PULSEB are AC ground between pulses, so its coupling loads the tap (0.4 um
+# further: 0.39 fF less on N3, 0.13 fF on P3 in the block; failure note 198)
+set INJSW_STRAP {MPSW 0.74 MNSW 0.74}
 
 # ---------------------------------------------------------------- drawing procs (um)
 proc q {v} { return [expr {round($v * 200.0) / 200.0}] }   ;# snap to the 0.005 um grid
@@ -160,11 +165,12 @@ proc devgeom {name} {
 # One generated cell per device size and tap side: the kit's generator, then the gate straps (li
 # bars over the gate contacts of each end, an li strap 0.255 um beside the last S/D contact column
 # joining them, an mcon with its metal1 pad on the strap at the end facing the middle: the bottom
-# end of a PMOS, the top end of an NMOS). The pad is 0.195 um from the S/D metal1 column.
+# end of a PMOS, the top end of an NMOS). The pad is 0.195 um from the S/D metal1 column. STRAP
+# (um, 0.34 unless given) is the strap's centre from the last S/D contact column's outer edge.
 set cells {}
-proc devcell {type w l nf side {full 0}} {
+proc devcell {type w l nf side {full 0} {strap 0.34}} {
   global cells
-  set name [string map {. p} "ugd_${type}_w${w}_l${l}_nf${nf}_$side[expr {$full ? {_f} : {}}]"]
+  set name [string map {. p} "ugd_${type}_w${w}_l${l}_nf${nf}_$side[expr {$full ? {_f} : {}}][expr {$strap != 0.34 ? "_s$strap" : {}}]"]
   if {[dict exists $cells $name]} { return $name }
   set gen [dict get {p pfet_01v8 n nfet_01v8 nl nfet_01v8_lvt} $type]
   if {$type eq "p"} { set tc 0; set bc 1 } else { set tc 1; set bc 0 }
@@ -182,7 +188,7 @@ proc devcell {type w l nf side {full 0}} {
   save $name
   set geo [devgeom $name]
   set sd [dict get $geo sd]
-  if {$side eq "R"} { set xc [expr {[lindex $sd end 2] + 0.34}] } else { set xc [expr {[lindex $sd 0 0] - 0.34}] }
+  if {$side eq "R"} { set xc [expr {[lindex $sd end 2] + $strap}] } else { set xc [expr {[lindex $sd 0 0] - $strap}] }
   set face [expr {$type eq "p" ? -1 : 1}]
   set ys {}; set yface 0
   foreach end {-1 1} {
@@ -218,10 +224,10 @@ set DC_AVOID {}; set DC_FORCE {}; set DC_M4 1   ;# see draw_cell (set by the sin
 
 # 1 when a device's drain and source both go to the middle channel
 proc row_len {devs} {
-  global cells GAP
+  global cells GAP STRAP
   set x 0
   foreach {nm t w l nf d g s side} $devs {
-    set cell [devcell $t [expr {$w / $nf}] $l $nf $side]
+    set cell [devcell $t [expr {$w / $nf}] $l $nf $side 0 [expr {[dict exists $STRAP $nm] ? [dict get $STRAP $nm] : 0.34}]]
     lassign [dict get $cells $cell bbox] bx1 by1 bx2 by2
     set x [expr {$x + $bx2 - $bx1 + $GAP}]
   }
@@ -231,11 +237,11 @@ proc row_len {devs} {
 # its middle channel. S/D columns alternate source, drain from the left (outer strips are sources),
 # a single-finger device with its tap on the left has its drain on the left.
 proc plan_row {devs row midch outch x0} {
-  global cells GAP terms insts OUTER
+  global cells GAP terms insts OUTER STRAP
   set outer [dict get $OUTER $row]
   set x $x0
   foreach {nm t w l nf d g s side} $devs {
-    set cell [devcell $t [expr {$w / $nf}] $l $nf $side]
+    set cell [devcell $t [expr {$w / $nf}] $l $nf $side 0 [expr {[dict exists $STRAP $nm] ? [dict get $STRAP $nm] : 0.34}]]
     set geo [dict get $cells $cell]
     lassign [dict get $geo bbox] bx1 by1 bx2 by2
     set ox [expr {$x - $bx1}]
@@ -448,10 +454,10 @@ proc track_y {net ch} {
 
 
 # the switch's rows are short for its four metal3 joins and five pins: EXTRA um more to the right
-foreach {cell pdevs ndevs pins ports outer extra near} [list \
-    ugari_delay $DELAY_P $DELAY_N $DELAY_PINS $DELAY_PORTS $DELAY_OUTER 0 $DELAY_NEAR \
-    ugari_injsw $INJSW_P $INJSW_N $INJSW_PINS $INJSW_PORTS $INJSW_OUTER $INJSW_EXTRA $INJSW_NEAR] {
-  set OUTER $outer; set NEAR $near
+foreach {cell pdevs ndevs pins ports outer extra near strap} [list \
+    ugari_delay $DELAY_P $DELAY_N $DELAY_PINS $DELAY_PORTS $DELAY_OUTER 0 $DELAY_NEAR {} \
+    ugari_injsw $INJSW_P $INJSW_N $INJSW_PINS $INJSW_PORTS $INJSW_OUTER $INJSW_EXTRA $INJSW_NEAR $INJSW_STRAP] {
+  set OUTER $outer; set NEAR $near; set STRAP $strap
   set D [draw_cell $cell $pdevs $ndevs $pins $ports $extra]
   set CELLD($cell) $D; set CELLT($cell) $terms   ;# pins and terminals, for the block below
   save $cell
@@ -460,6 +466,8 @@ foreach {cell pdevs ndevs pins ports outer extra near} [list \
   puts [format "BBOX_UM %s = %.3f %.3f %.3f %.3f" $cell $x1 $y1 $x2 $y2]
   puts [format "SIZE %s: %.2f x %.2f um, area %.1f um2" $cell [expr {$x2-$x1}] [expr {$y2-$y1}] [expr {($x2-$x1)*($y2-$y1)}]]
 }
+
+set STRAP {}   ;# the sink's rows keep the stage's gate straps
 
 # ================================================================ ugari_sink (cells/ugari_sink.sch)
 # The current sink of one ring: MNS (24 x 20/1 nf 4, 480/1 in all, gate VBNR, drain NS, source
@@ -1158,7 +1166,7 @@ proc spin {k net} {
 proc sx {k net} { return [lindex [spin $k $net] 0] }
 proc sy {k net} { return [lindex [spin $k $net] 1] }
 # the switch, turned (90h: x, y -> TX - y, TY - x), its P and N pins under OUTP and OUTN of stage 3
-set TX [expr {[sx 3 OUTP] - 5.0}]
+set TX [expr {[sx 3 OUTP] + [lindex [dict get $CELLD(ugari_injsw) pins P] 1]}]
 set TY -10.6
 proc swpin {net} {
   global CELLD TX TY
@@ -1166,7 +1174,7 @@ proc swpin {net} {
   return [list [expr {$TX - $py}] [expr {$TY - $px}]]
 }
 lassign $SINK_SIZE SKW SKH
-set SKX [expr {$TX + 11.25 + 0.5}]    ;# the sink 0.5 um right of the switch (its right edge at TX + 11.25)
+set SKX [expr {$TX - [lindex [dict get $CELLD(ugari_injsw) bbox] 1] + 0.5}]   ;# the sink 0.5 um right of the switch (its right edge at TX - its cell's bottom)
 set SKY [expr {-11.1 - $SKH}]         ;# its top edge 0.5 um under the bottom row's NS strap (metal2)
 proc skpin {net {i 0}} {
   global SINK_PIN SKX SKY
