@@ -110,6 +110,11 @@ set INJSW_EXTRA 1.5
 # P and N take the slot next to their row in every channel, inside the rails' tracks (VDD's on top,
 # VSS's at the bottom), so that their columns' metal1 does not cross a rail's metal2 track
 set INJSW_NEAR {P N}
+# the switch pair's gate straps 0.74 um from their last S/D column instead of the stage's 0.34: the
+# strap (PULSE on MNSW, PULSEB on MPSW) runs the finger's whole height beside the outer strip (N,
+# P), and PULSE and PULSEB are AC ground between pulses, so its coupling loads the tap (0.4 um
+# further: 0.39 fF less on N3, 0.13 fF on P3 in the block; failure note 198)
+set INJSW_STRAP {MPSW 0.74 MNSW 0.74}
 
 # ---------------------------------------------------------------- drawing procs (um)
 proc q {v} { return [expr {round($v * 200.0) / 200.0}] }   ;# snap to the 0.005 um grid
@@ -160,11 +165,12 @@ proc devgeom {name} {
 # One generated cell per device size and tap side: the kit's generator, then the gate straps (li
 # bars over the gate contacts of each end, an li strap 0.255 um beside the last S/D contact column
 # joining them, an mcon with its metal1 pad on the strap at the end facing the middle: the bottom
-# end of a PMOS, the top end of an NMOS). The pad is 0.195 um from the S/D metal1 column.
+# end of a PMOS, the top end of an NMOS). The pad is 0.195 um from the S/D metal1 column. STRAP
+# (um, 0.34 unless given) is the strap's centre from the last S/D contact column's outer edge.
 set cells {}
-proc devcell {type w l nf side {full 0}} {
+proc devcell {type w l nf side {full 0} {strap 0.34}} {
   global cells
-  set name [string map {. p} "ugd_${type}_w${w}_l${l}_nf${nf}_$side[expr {$full ? {_f} : {}}]"]
+  set name [string map {. p} "ugd_${type}_w${w}_l${l}_nf${nf}_$side[expr {$full ? {_f} : {}}][expr {$strap != 0.34 ? "_s$strap" : {}}]"]
   if {[dict exists $cells $name]} { return $name }
   set gen [dict get {p pfet_01v8 n nfet_01v8 nl nfet_01v8_lvt} $type]
   if {$type eq "p"} { set tc 0; set bc 1 } else { set tc 1; set bc 0 }
@@ -182,7 +188,7 @@ proc devcell {type w l nf side {full 0}} {
   save $name
   set geo [devgeom $name]
   set sd [dict get $geo sd]
-  if {$side eq "R"} { set xc [expr {[lindex $sd end 2] + 0.34}] } else { set xc [expr {[lindex $sd 0 0] - 0.34}] }
+  if {$side eq "R"} { set xc [expr {[lindex $sd end 2] + $strap}] } else { set xc [expr {[lindex $sd 0 0] - $strap}] }
   set face [expr {$type eq "p" ? -1 : 1}]
   set ys {}; set yface 0
   foreach end {-1 1} {
@@ -218,10 +224,10 @@ set DC_AVOID {}; set DC_FORCE {}; set DC_M4 1   ;# see draw_cell (set by the sin
 
 # 1 when a device's drain and source both go to the middle channel
 proc row_len {devs} {
-  global cells GAP
+  global cells GAP STRAP
   set x 0
   foreach {nm t w l nf d g s side} $devs {
-    set cell [devcell $t [expr {$w / $nf}] $l $nf $side]
+    set cell [devcell $t [expr {$w / $nf}] $l $nf $side 0 [expr {[dict exists $STRAP $nm] ? [dict get $STRAP $nm] : 0.34}]]
     lassign [dict get $cells $cell bbox] bx1 by1 bx2 by2
     set x [expr {$x + $bx2 - $bx1 + $GAP}]
   }
@@ -231,11 +237,11 @@ proc row_len {devs} {
 # its middle channel. S/D columns alternate source, drain from the left (outer strips are sources),
 # a single-finger device with its tap on the left has its drain on the left.
 proc plan_row {devs row midch outch x0} {
-  global cells GAP terms insts OUTER
+  global cells GAP terms insts OUTER STRAP
   set outer [dict get $OUTER $row]
   set x $x0
   foreach {nm t w l nf d g s side} $devs {
-    set cell [devcell $t [expr {$w / $nf}] $l $nf $side]
+    set cell [devcell $t [expr {$w / $nf}] $l $nf $side 0 [expr {[dict exists $STRAP $nm] ? [dict get $STRAP $nm] : 0.34}]]
     set geo [dict get $cells $cell]
     lassign [dict get $geo bbox] bx1 by1 bx2 by2
     set ox [expr {$x - $bx1}]
@@ -448,10 +454,10 @@ proc track_y {net ch} {
 
 
 # the switch's rows are short for its four metal3 joins and five pins: EXTRA um more to the right
-foreach {cell pdevs ndevs pins ports outer extra near} [list \
-    ugari_delay $DELAY_P $DELAY_N $DELAY_PINS $DELAY_PORTS $DELAY_OUTER 0 $DELAY_NEAR \
-    ugari_injsw $INJSW_P $INJSW_N $INJSW_PINS $INJSW_PORTS $INJSW_OUTER $INJSW_EXTRA $INJSW_NEAR] {
-  set OUTER $outer; set NEAR $near
+foreach {cell pdevs ndevs pins ports outer extra near strap} [list \
+    ugari_delay $DELAY_P $DELAY_N $DELAY_PINS $DELAY_PORTS $DELAY_OUTER 0 $DELAY_NEAR {} \
+    ugari_injsw $INJSW_P $INJSW_N $INJSW_PINS $INJSW_PORTS $INJSW_OUTER $INJSW_EXTRA $INJSW_NEAR $INJSW_STRAP] {
+  set OUTER $outer; set NEAR $near; set STRAP $strap
   set D [draw_cell $cell $pdevs $ndevs $pins $ports $extra]
   set CELLD($cell) $D; set CELLT($cell) $terms   ;# pins and terminals, for the block below
   save $cell
@@ -460,6 +466,8 @@ foreach {cell pdevs ndevs pins ports outer extra near} [list \
   puts [format "BBOX_UM %s = %.3f %.3f %.3f %.3f" $cell $x1 $y1 $x2 $y2]
   puts [format "SIZE %s: %.2f x %.2f um, area %.1f um2" $cell [expr {$x2-$x1}] [expr {$y2-$y1}] [expr {($x2-$x1)*($y2-$y1)}]]
 }
+
+set STRAP {}   ;# the sink's rows keep the stage's gate straps
 
 # ================================================================ ugari_sink (cells/ugari_sink.sch)
 # The current sink of one ring: MNS (24 x 20/1 nf 4, 480/1 in all, gate VBNR, drain NS, source
@@ -476,7 +484,8 @@ foreach {cell pdevs ndevs pins ports outer extra near} [list \
 #                   VSS metal2 tracks 0.8 um wide, alternating
 #   trim array    : 22 rows of one device W 1.15 / L 2.5 (unit fingers and a dummy finger at each
 #                   end): 21 rows of 6 units (three drain columns, each shared by two units of one
-#                   bit or segment) and, next to the centre row, one row with T0's single unit;
+#                   bit or segment) and, next to the centre row, one row with T0's single unit
+#                   (its dummy on the source side only, its drain the row's right end strip);
 #                   rows in facing pairs with one gate bar between them (a flat pair cell), drains
 #                   on three tracks over each row's diffusion, VSS on one track between pairs;
 #                   p-tap strips on the VSS lines after the third and the eighth pair
@@ -510,8 +519,8 @@ foreach {cell pdevs ndevs pins ports outer extra near} [list \
 # current, 0.0625 mA, over two via1) and six via2 at each track's strap (12 a row and net); the
 # NS pads carry 3 mA over nine via3, the VSS pad over eight or more.
 # Matching: every trim unit is one finger 1.15/2.5 of a row of identical fingers, with a dummy
-# finger (same L, gate and diffusion tied to its outer strip) at each end of every row; MNS's rows
-# likewise. The 63 unit pairs (a drain column and its two fingers) lie on 21 rows x 3 columns in
+# finger (same L, gate and diffusion tied to its outer strip) at each end of every row (T0's row:
+# at its source end only, so that no dummy shares T0's drain); MNS's rows likewise. The 63 unit pairs (a drain column and its two fingers) lie on 21 rows x 3 columns in
 # point-symmetric couples: the pair at (row r, column c) has its partner of the same bit or
 # segment at (20 - r, 2 - c), and the rows' pitch, pairs and tap strips included, is symmetric
 # about the centre, so that a linear gradient in x or y moves every bit's and segment's current alike
@@ -524,8 +533,9 @@ foreach {cell pdevs ndevs pins ports outer extra near} [list \
 # -------------------------------------------------------------- devices
 # a row of one generated multi-finger NMOS: gate contacts on the top end (BOT: the bottom end),
 # full S/D contact columns; an li bar over the gate contacts of the inner fingers (the gate), an mcon and metal1
-# pad on the bar over the centre of finger TAPF; with DUM, the end fingers are dummies, their gate
-# contact tied by li to their outer strip
+# pad on the bar over the centre of finger TAPF; with DUM 1, the end fingers are dummies, their gate
+# contact tied by li to their outer strip; with DUM 2, the left end finger only (a row whose right
+# end strip is a drain: a dummy there would have its inner strip on that drain)
 proc rowcell {w l nf dum tapf {bot 0}} {
   global cells
   set name [string map {. p} "ugs_row_w${w}_l${l}_nf${nf}_d${dum}_t${tapf}[expr {$bot ? {_b} : {}}]"]
@@ -541,10 +551,10 @@ proc rowcell {w l nf dum tapf {bot 0}} {
   set gates [lsort -real -index 0 [dict get $geo gates]]
   if {[llength $gates] != $nf} { error "rowcell $name: [llength $gates] gate contacts, $nf fingers" }
   lassign [lindex $gates 0] gx1 gy1 gx2 gy2
-  set f0 [expr {$dum ? 1 : 0}]; set f1 [expr {$dum ? $nf - 2 : $nf - 1}]
+  set f0 [expr {$dum ? 1 : 0}]; set f1 [expr {$dum == 1 ? $nf - 2 : $nf - 1}]
   rect li [lindex $gates $f0 0] $gy1 [lindex $gates $f1 2] $gy2
   if {$dum} {
-    foreach {g c} [list 0 0 [expr {$nf-1}] $nf] {
+    foreach {g c} [expr {$dum == 1 ? [list 0 0 [expr {$nf-1}] $nf] : [list 0 0]}] {
       lassign [lindex $gates $g] ax1 ay1 ax2 ay2
       lassign [lindex $sd $c] cx1 cy1 cx2 cy2
       rect li [expr {min($ax1,$cx1)}] $ay1 [expr {max($ax2,$cx2)}] $ay2
@@ -748,7 +758,9 @@ set SW {
 set TRC [rowcell 1.15 2.5 8 1 5]
 set TRCB [rowcell 1.15 2.5 8 1 5 1]
 set TRTP 0.42                      ;# trim rows: track pitch over a row's diffusion
-set T0C [rowcell 1.15 2.5 3 1 1 1]
+# T0's row: its one unit with a dummy on its source side only (strips VSS, VSS, TD0): a dummy
+# beside its drain would share the drain strip and sit on TD0, a device the schematic does not have
+set T0C [rowcell 1.15 2.5 2 2 1 1]
 # a pair of trim rows in one flat cell: the lower row's gate contacts on its top end, the upper
 # row's on its bottom end, on the same shapes (one gate bar for both rows)
 set PAIRDY [expr {[lindex [dict get $cells $TRC tap] 1] - [lindex [dict get $cells $TRCB tap] 1]}]
@@ -872,7 +884,7 @@ set lanes [dict create VSS [list $VSSX $VSSHW]]
 foreach net {TD0 TD1 TD2 TD3 HD1 HD2 HD3 HD4 HD5 HD6 HD7} { dict set lanes $net [list [dict get $LANE $net] 0] }
 proc trim_nets {k} {
   global TRIM
-  if {$k == 11} { return {VSS VSS TD0 TD0} }
+  if {$k == 11} { return {VSS VSS TD0} }
   set r [expr {$k < 11 ? $k : $k - 1}]
   set nets {VSS VSS}
   foreach c {0 1 2} { lappend nets [drain_net [dict get $TRIM $r,$c]] VSS }
@@ -1154,7 +1166,7 @@ proc spin {k net} {
 proc sx {k net} { return [lindex [spin $k $net] 0] }
 proc sy {k net} { return [lindex [spin $k $net] 1] }
 # the switch, turned (90h: x, y -> TX - y, TY - x), its P and N pins under OUTP and OUTN of stage 3
-set TX [expr {[sx 3 OUTP] - 5.0}]
+set TX [expr {[sx 3 OUTP] + [lindex [dict get $CELLD(ugari_injsw) pins P] 1]}]
 set TY -10.6
 proc swpin {net} {
   global CELLD TX TY
@@ -1162,7 +1174,7 @@ proc swpin {net} {
   return [list [expr {$TX - $py}] [expr {$TY - $px}]]
 }
 lassign $SINK_SIZE SKW SKH
-set SKX [expr {$TX + 11.25 + 1.5}]    ;# the sink 1.5 um right of the switch (its right edge at TX + 11.25)
+set SKX [expr {$TX - [lindex [dict get $CELLD(ugari_injsw) bbox] 1] + 0.5}]   ;# the sink 0.5 um right of the switch (its right edge at TX - its cell's bottom)
 set SKY [expr {-11.1 - $SKH}]         ;# its top edge 0.5 um under the bottom row's NS strap (metal2)
 proc skpin {net {i 0}} {
   global SINK_PIN SKX SKY
@@ -1215,15 +1227,16 @@ foreach row {0 1} {
 foreach row {0 1} { rect nwell [expr {$SW - 0.5}] [expr {$row*$H - 1.7}] [expr {$XB + 0.5}] [expr {$row*$H + 2.37}] }
 # the NS join of the two rows, between the columns (1 um metal4, via2 + via3 arrays at each strap)
 rect m4 $SW -10.6 $XB [expr {$H - 9.26}]
-# (via arrays 2.9 um long, 7 cuts each, for the top row's 1.5 mA)
-via234_box [expr {$SW - 0.95}] -10.45 [expr {$XB + 0.95}] -10.0
+# (via arrays 2.9 um long, 7 cuts each, for the top row's 1.5 mA; the bottom row's is drawn with
+# the sink's below)
 via234_box [expr {$SW - 0.95}] [expr {$H - 9.95}] [expr {$XB + 0.95}] [expr {$H - 9.5}]
 # the bottom row's NS strap to the sink's NS pads (1 um metal4 each, via2 + via3 arrays)
 set n [expr {[llength $SINK_PIN(NS)] / 2}]
+set nsvia [list [expr {$SW - 0.95}] [expr {$XB + 0.95}]]   ;# the via arrays on the bottom row's NS strap (x1 x2 ...)
 for {set i 0} {$i < $n} {incr i} {
   lassign [skpin NS $i] x y
   rect m4 [expr {$x - 0.5}] $y [expr {$x + 0.5}] -9.6
-  via234_box [expr {$x - 1.1}] -10.45 [expr {$x + 1.1}] -10.0   ;# 4 cuts each (1.5 mA a pad with two pads)
+  lappend nsvia [expr {$x - 1.1}] [expr {$x + 1.1}]   ;# 4 cuts each (1.5 mA a pad with two pads)
   # a stage's NS pin close beside it: one piece of metal4 with it (no notch between the two)
   foreach k {2 3} {
     set xp [sx $k NS]
@@ -1233,6 +1246,15 @@ for {set i 0} {$i < $n} {incr i} {
     }
   }
 }
+# the via arrays on the bottom row's NS strap, each closer than 0.5 um to the next one merged into
+# one array (two arrays 0.3 um apart or less would leave their metal3 and metal4 too close)
+set nsvia [lsort -real -stride 2 -index 0 $nsvia]
+lassign [lrange $nsvia 0 1] a b
+foreach {c d} [lrange $nsvia 2 end] {
+  if {$c - $b < 0.5} { set b [expr {max($b, $d)}]; continue }
+  via234_box $a -10.45 $b -10.0; set a $c; set b $d
+}
+via234_box $a -10.45 $b -10.0
 # trunks: VDD (1 um) and the stages' VSS (0.6 um) from the top row's rails to the ring's bottom
 set YBOT [expr {$SKY - 0.5}]
 rect m4 [expr {$XVDD - 0.5}] $YBOT [expr {$XVDD + 0.5}] [expr {$H + 3.5}]
@@ -1308,19 +1330,28 @@ set RBB {}; foreach v [box values] { lappend RBB [expr {$v*0.005}] }
 puts "CELL ugari_ring: bbox $RBB"
 
 # ---------------------------------------------------------------- the block
-set DX [expr {$XR - $XL + 4.5}]       ;# the replica ring's offset (room for the VBNR pin between the rings)
+# the replica ring's offset: its left trunks' metal3 0.48 um or more from the main sink's right
+# edge, and 8.3 um or more from the main ring's rightmost tap metal (P2's branch up): the kit's
+# extraction style couples a wire to every other within its side halo of 8 um, so a replica trunk
+# nearer than that would load the main P2 and not its twin
+set SIDEHALO 8.0
+set XTR [expr {[tcl::mathfunc::max $xP2 $xN1 {*}[dict values $TAPX]] + 0.17}]
+set DX [expr {max($XR - $XL + 0.4, $XTR + $SIDEHALO + 0.3 - $XL)}]
+puts [format "RING_OFFSET %.3f (ring cell %.3f wide, rightmost tap metal at %.3f)" $DX [expr {$XR - $XL}] $XTR]
 cellname create ugari_rings
 load ugari_rings
 place ugari_ring 0 0
 place ugari_ring $DX 0
 # the buses under the sinks
-set yB1 [expr {$SKY - 1.5}]; set yB2 [expr {$SKY - 3.8}]; set yB3 [expr {$SKY - 7.0}]
-set yB4 [expr {$SKY - 9.0}]; set yE [expr {$SKY - 11.0}]
+# (VBNR 0.5 um, the sinks' VSS 3 um, VDD 1.5 um, the stages' VSS 0.6 um, 0.3 um of metal3 apart,
+# the first 0.47 um under the sinks' lowest metal3; the pads under them)
+set yB1 [expr {$SKY - 0.8}]; set yB2 [expr {$SKY - 2.85}]; set yB3 [expr {$SKY - 5.4}]
+set yB4 [expr {$SKY - 6.75}]; set yE [expr {$SKY - 8.4}]
 # the Kelvin point, the block's VSS pin, halfway between the two sinks' VSS pads: each sink's
 # current reaches it through the same length of the 3 um strap (about 0.4 ohm, 1.2 mV at 3 mA
 # by the LEF's 0.047 ohm a square), so the two sinks' sources sit at the same voltage
 set xK [expr {[lindex [skpin VSS] 0] + $DX / 2.0}]
-set xVB [expr {$XR + 1.2}]            ;# the VBNR pin
+set xVB [expr {$SKX + 1.2}]           ;# the VBNR pin, under the main sink left of its VBNR pad
 # clear of the metal4 that crosses the bus rows there (the VBNR pin's stub, the replica's trunks
 # and its sink's stubs): moved right in 0.1 um steps if need be, and the move printed
 set busy [list $xVB [expr {$DX + $XVDD}] [expr {$DX + $XVSS}]]
