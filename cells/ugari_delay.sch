@@ -17,11 +17,11 @@ TOPOLOGY
   devices of every stage (those sat in triode and made the rings differ by 2-7 % in mismatch). With a fixed current I the stage's
   supply span VDD - NS settles where the ring draws I, so a threshold offset of a stage device moves the frequency by about
   dVt / (VDD - NS), three times less than a stage fed from a fixed voltage.
-- CWP, CWN: estimated wire load of each output to VSS, 10 fF; CPN: estimated coupling between OUTP and OUTN, 2 fF (it counts twice for
-  the differential swing: 14 fF effective a tap). ESTIMATE for the compact drawing of this stage: switching devices together (rows of
-  6 devices, about 13.6 um of NMOS and 27.2 um of PMOS width in fingers, about 20 um wide), the sink and its trim apart from the taps, rows
-  mirrored about OUTP/OUTN. Scaled from the first drawn stage, whose taps carried about 33.8 fF of wire with P-N coupling counted
-  twice, 95 % of it inside a 58 um wide stage with 22-device rows: 20/58 x 32 fF + 1.7 fF outside = about 12.7 fF; 14 fF is kept as margin.
+- No wire load in the schematic: the drawn stage's wires replace the estimate it carried (10 fF from each output to VSS and 2 fF
+  between OUTP and OUTN, 14 fF effective a tap). The stage is drawn as part of the block ugari_rings (layout/ugari_rings.tcl), whose
+  extracted netlist signoff simulates (signoff/rings.toml); the drawn stage's taps carry 13.43 fF of effective wire with the P-N
+  coupling counted twice (sh layout/check.sh on commit 87fbf60, extracted layout), against the 22 fF at which the top band at ss,
+  1.71 V, -40 C would fall under 800 MHz. LVS compares the drawing with this schematic, which may hold no ideal element.
 SIZES AND WHY (L = 0.15: the switching devices need the speed; twice the minimum length (0.3) gave 517 against 955 MHz at 1 mA, ss, 1.71 V, -40 C, in scratch runs of one ring)
 - Main inverters NMOS 4/0.15 (nfet_01v8_lvt, nf 2), PMOS 8/0.15 (nf 4): the top band must reach 880 MHz at ss, 1.71 V, -40 C with the
   sink still saturated with 100 mV to spare. The ring's span VDD - NS at a given frequency is set by the standard-threshold PMOS and
@@ -96,15 +96,6 @@ C {lab_pin.sym} 620 220 0 0 {name=l45 lab=OUTN}
 C {lab_pin.sym} 580 250 0 0 {name=l46 lab=OUTN}
 C {lab_pin.sym} 620 280 0 0 {name=l47 lab=NS}
 C {lab_pin.sym} 620 250 0 0 {name=l48 lab=VSS}
-C {capa.sym} 800 250 0 0 {name=CWP m=1 value=10f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 800 220 0 0 {name=l49 lab=OUTP}
-C {lab_pin.sym} 800 280 0 0 {name=l50 lab=VSS}
-C {capa.sym} 1000 250 0 0 {name=CWN m=1 value=10f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 1000 220 0 0 {name=l51 lab=OUTN}
-C {lab_pin.sym} 1000 280 0 0 {name=l52 lab=VSS}
-C {capa.sym} 1200 250 0 0 {name=CPN m=1 value=2f footprint=1206 device="estimated wire coupling"}
-C {lab_pin.sym} 1200 220 0 0 {name=l53 lab=OUTP}
-C {lab_pin.sym} 1200 280 0 0 {name=l54 lab=OUTN}
 C {ipin.sym} -700 -800 0 0 {name=p1 lab=INP}
 C {ipin.sym} -700 -760 0 0 {name=p2 lab=INN}
 C {opin.sym} -700 -720 0 0 {name=p3 lab=OUTP}
