@@ -45,7 +45,10 @@ kit generators; its NMOS are the standard nfet_01v8 of the schematic):
 
 - **Rows.** PMOS: dummy, MPSW, MPI, dummy; NMOS: dummy, MNSW, MNI, dummy (shorted dummies
   1.4/0.15 of the row's type). The switch pair sits at the left end, the side its stage lies on,
-  the inverter at the right.
+  the inverter at the right. The switch pair's gate straps (PULSE on MNSW, PULSEB on MPSW, which
+  run the finger's height beside its outer strip, N or P) lie 0.74 um from the last S/D contact
+  column instead of the stage's 0.34 um: PULSE and PULSEB are AC ground between pulses, so that
+  coupling loads the tap (failure note 198).
 - **Wiring.** MNSW's outer strips are N and its inner strip P; MPSW's outer strips are P and its
   inner strip N (the schematic's drains and sources). The outer channels are chosen by row: the
   PMOS row's top channel carries VDD and P, its middle channel N, PULSE and PULSEB; the NMOS row's
@@ -164,9 +167,10 @@ than its twin (failure note 197). A ring (ring coordinates; `m` a stage mirrored
   row: tap 0's P at -1.3 um and N at +2.1 um, over the PMOS rows; tap 2's P at -4.8 um and N at
   -7.6 um, over the NMOS rows).
 - **Switch.** `ugari_injsw` is turned (Magic orientation 90h, x, y to -y, -x) under stage 3, so
-  that its P and N pins, at the end of the cell that faced the stage, lie 1.9 um apart under
-  stage 3's OUTP and OUTN pins: its branch of taps P3 and N3 is a metal4 vertical of 7.2 and
-  8.6 um.
+  that its P and N pins, at the end of the cell that faced the stage, lie under stage 3's OUTP
+  pin and 0.9 um right of its OUTN pin (the switch placed from its P pin's position in the cell):
+  its branch of tap P3 is a metal4 vertical of 7.2 um, that of N3 9.5 um with its jog under the
+  stage.
 - **Sink.** `ugari_sink` 0.5 um right of the switch, its top edge 0.5 um under the bottom row's
   NS strap; its NS pads are joined to that strap by 1 um metal4 verticals.
 - **Supplies.** Over each row, metal2 straps merged with the stages' own metal2 rail tracks: VDD
@@ -354,14 +358,16 @@ half-column metal (13.4 fF, this drawing).
 
 ### The switch
 
-From one run of `sh layout/check.sh` on commit 0c68994 (clean tree, 2026-12-21; both cells, 12.8
-CPU seconds, GNU time, user + system): **extracted layout** of ugari_injsw alone; the
+From one run of `sh layout/check.sh` on commit a68d6a5 (clean tree, 2026-12-21; the cells and the
+block, 59.5 CPU seconds, GNU time, user + system): **extracted layout** of ugari_injsw alone; the
 capacitances from the capacitor lines of its flat extraction and from the AC run of step 6 (a
-simulation of that extracted netlist, tt, 25 C).
+simulation of that extracted netlist, tt, 25 C). With the switch pair's gate straps 0.34 um from
+their last column, as in the stage (commit 0c68994 and every run up to 162a7da), the cell was
+9.69 x 16.02 um and its wire 5.63 / 5.60 fF effective at P / N.
 
 | check | result |
 |---|---|
-| size | 9.69 x 16.02 um, 155.2 um2 (bounding box (0, -11.25) to (9.69, 4.77) um); 3.0 um taller than the stage |
+| size | 9.18 x 15.52 um, 142.5 um2 (bounding box (0, -10.75) to (9.18, 4.77) um); 2.5 um taller than the stage (the straps further out, the gate taps left the PULSE and PULSEB tracks room in fewer slots: PG 2, PSD 2, NSD 2, NG 2) |
 | Magic DRC, drc(full) | 0 errors |
 | KLayout, sky130A_mr.drc (feol, beol, offgrid) | 0 items |
 | netgen LVS against build/ugari_injsw.spice | Circuits match uniquely: 4 devices and 6 nets on both sides after netgen's parallel merging (Magic extracts 10 devices: each finger of MNSW and MPSW, MPI, MNI and 4 shorted dummies, dropped before the comparison) |
@@ -371,36 +377,38 @@ adds its capacitance to ground plus the P-N coupling twice (the stage's conventi
 
 | switch terminal (tap) | wire: to VDD / VSS / PULSE / PULSEB | wire: P-N | **wire, effective** | devices and wire (AC run): ground / P-N / effective | **devices, effective** |
 |---|---|---|---|---|---|
-| P (on OUTP of stage 3, tap P3) | 1.23 / 0.95 / 0.30 / 0.53 (3.00) | 1.31 | **5.63** | 8.99 / 1.32 / 11.63 | **6.00** |
-| N (on OUTN of stage 3, tap N3) | 0.26 / 1.53 / 0.82 / 0.36 (2.97) | 1.31 | **5.60** | 8.41 / 1.32 / 11.05 | **5.45** |
+| P (on OUTP of stage 3, tap P3) | 1.27 / 0.91 / 0.19 / 0.37 (2.75) | 1.36 | **5.46** | 8.74 / 1.36 / 11.46 | **6.00** |
+| N (on OUTN of stage 3, tap N3) | 0.28 / 1.52 / 0.45 / 0.28 (2.53) | 1.36 | **5.25** | 7.97 / 1.36 / 10.69 | **5.45** |
 
 - The devices' part (junctions, gate overlaps of MNSW and MPSW; the AC run less the wire) is
   in the schematic already, with the schematic's ad/as formulas: the same deck run on
   build/ugari_injsw.spice instead of the extraction (a scratch run on commit 0c68994, schematic)
   gives 5.83 fF at P and 5.27 fF at N; the drawn devices carry 0.17-0.18 fF more. The devices
   add no P-N coupling of their own (the off channel: 0.01 fF).
-- The wire is what the drawing adds: **stage 3's taps carry 13.43 + 5.63 = 19.06 fF (P3) and
-  13.42 + 5.60 = 19.02 fF (N3) of wire** inside the stage and the switch, before the wires
+- The wire is what the drawing adds: **stage 3's taps carry 13.43 + 5.46 = 18.89 fF (P3) and
+  13.42 + 5.25 = 18.67 fF (N3) of wire** inside the stage and the switch, before the wires
   between stages, between the stage and the switch and to the tap buffer. The replica's stage 3
   carries the same: its dummy switch is this drawing with PULSE at VSS, which is the state of
   this run.
 - Against the 22 fF at which the top band still holds 800 MHz at ss, 1.71 V, -40 C (Known here,
   Rings, loops and noise; schematic runs with the wire load varied on every tap), stage 3's taps
-  have 2.9 fF left for the wires between stages and the buffer's input, the other taps 8.6 fF.
-  That limit was read with every tap loaded alike; the ring's mean tap, (19.06 + 3 x 13.43) / 4
+  have 3.1 fF left for the wires between stages and the buffer's input, the other taps 8.6 fF.
+  That limit was read with every tap loaded alike; the ring's mean tap, (18.89 + 3 x 13.43) / 4
   = 14.8 fF, is within it with 7.2 fF to spare, and by the slope of 21.4 ps of period for each fF
-  on every tap, the switch's 5.6 fF on one tap pair of four adds about 5.6 / 4 x 21.4 = 30 ps
+  on every tap, the switch's 5.5 fF on one tap pair of four adds about 5.5 / 4 x 21.4 = 29 ps
   to the period (an inference from those schematic figures, not a simulation of the extracted
   cells).
-- Where it lies (a hierarchical extraction of the same cells, cthresh 0, a scratch run on
-  commit 0c68994, which keeps each generated device's own capacitance in its cell): the P-N
+- Where it lay with the straps at 0.34 um (a hierarchical extraction of the same cells, cthresh
+  0, a scratch run on commit 0c68994, which keeps each generated device's own capacitance in its
+  cell): the P-N
   coupling is mostly in the devices, 0.98 of 1.31 fF, where MNSW's and MPSW's P and N strips
   alternate at the 0.48 um finger pitch (their li columns run the whole finger); the rails' are
   mostly at the cell's level: P-VDD 1.13 of 1.23 fF, N-VSS 1.21 of 1.53 fF. That level holds the
   n-well (on VDD) and the substrate (VSS) under the devices' columns as well as P's and N's
   metal1 columns, tracks and joins beside the rails' tap strips and tracks, so this split does
-  not tell the two apart. The first arrangement, with P and N both on the two middle channels, coupled them
-  by 2.54 fF and carried 7.1 fF effective a terminal (failure note 163).
+  not tell the two apart. The straps moved out took 0.27 and 0.45 fF of PULSE and PULSEB off P
+  and N (the P-N coupling rose by 0.05 fF). The first arrangement, with P and N both on the two middle channels, coupled them by
+  2.54 fF and carried 7.1 fF effective a terminal (failure note 163).
 
 ### The sink
 
@@ -449,12 +457,12 @@ NS (`sink_caps.txt`; fF, and the sink's current):
   in the extraction.
 ### The block
 
-From one run of `sh layout/check.sh` on commit 162a7da (the tree differing from it only in this
-file, 2026-12-21; 41.2 + 3.5 CPU seconds for the whole script, cells and block, GNU time, user +
-system): **extracted layout** of the block with the drawn sinks; none of it comes from a
-simulation. The cells' figures of that run are those above to the digits printed, but for the
-sink's device count (362 extracted devices, 69 shorted dummies: T0's row lost its drain-side
-dummy, failure note 196).
+From one run of `sh layout/check.sh` on commit a68d6a5 (clean tree, 2026-12-21; 55.4 + 4.1 CPU
+seconds for the whole script, cells and block, GNU time, user + system): **extracted layout** of
+the block with the drawn sinks; none of it comes from a simulation. The cells' figures of that
+run are those above. The run on commit 162a7da, with the switch's gate straps at 0.34 um, printed
+the same size, counts and LVS results, every tap but stage 3's the same to the digits printed,
+and P3 / N3 23.06 / 22.63 fF, 1577.40 fF in all.
 
 | check | result |
 |---|---|
@@ -463,7 +471,7 @@ dummy, failure note 196).
 | KLayout, sky130A_mr.drc (feol, beol, offgrid) | 0 items |
 | netgen LVS of the flat extraction against the block's reference | Circuits match uniquely: 252 devices and 105 nets on both sides after netgen's parallel merging (968 extracted devices, 178 shorted dummies dropped first) |
 | sinks' ports off the block's ports | none |
-| merged netlist build/layout/ugari_rings.pex.spice | 259 device lines (merge conservative, with an M multiplier; 968 fingers in all, 7 lines of shorted dummies), ports in the schematic's order, netgen (capacitors left out, shorted dummies dropped) a unique match, 252 devices and 105 nets; capacitance 1577.40 fF in 1205 capacitors, the flat extraction's 1577.40 fF |
+| merged netlist build/layout/ugari_rings.pex.spice | 259 device lines (merge conservative, with an M multiplier; 968 fingers in all, 7 lines of shorted dummies), ports in the schematic's order, netgen (capacitors left out, shorted dummies dropped) a unique match, 252 devices and 105 nets; capacitance 1576.71 fF, the flat extraction's 1576.71 fF |
 
 Tap capacitances (fF), from `layout/tapcap.py --block` on the flat capacitance-only netlist: each
 tap net is the whole tap (the stage's output, the next stage's input, the wires between them, on
@@ -480,21 +488,22 @@ these figures (wire only, the stage's convention).
 | N1 | 8.53 | 2.08 | 3.88 | **16.57** | **16.57** | 0.00 |
 | P2 | 10.88 | 2.57 | 4.30 | **20.32** | **20.32** | 0.00 |
 | N2 | 10.90 | 2.57 | 3.81 | **19.86** | **19.86** | 0.00 |
-| P3 | 12.08 | 3.50 | 3.98 | **23.06** | **23.06** | 0.00 |
-| N3 | 12.20 | 3.50 | 3.43 | **22.63** | **22.63** | 0.00 |
+| P3 | 11.82 | 3.56 | 3.98 | **22.91** | **22.91** | 0.00 |
+| N3 | 11.76 | 3.56 | 3.43 | **22.30** | **22.30** | 0.00 |
 
 - **Twins**: the largest twin difference is 0.00 fF (to the digits printed): the replica is a
   translation of the main ring, its dummy switch the same drawing with its gate on VSS, the two
   rings do not couple, and no metal of the replica lies within the extraction's 8 um side halo
   of a main ring's tap (failure note 197).
 - **Against the 22 fF limit** (Known here, Rings, loops and noise; read with every tap loaded
-  alike): stage 3's taps are over it, 23.06 and 22.63 fF. The stage and the switch alone carried
-  19.06 / 19.02 fF; the block adds 4.0 / 3.6 fF. P3 by net: VDD 5.79, VSS 3.83, the sink's NS
-  1.63, PULSE 0.30, PULSEB 0.53; N3 3.50 (counted twice); P0 1.70, N2 1.61, P2 0.42, N0 0.25
-  (stage 0's INN-OUTP and stage 3's OUTP-INN couplings inside the stages are 1.26 fF each). The
-  vertical taps' jog moved lower or into the gap between the rows changed them by -0.03 / +0.16
-  fF (failure note 198). The other taps are 16.3 to 20.3 fF; each tap is within 0.02 fF of its
-  figure with the stand-in sink (commit b7e6924). The ring's mean tap is 19.31 fF. By the slope
+  alike): stage 3's taps are over it, 22.91 and 22.30 fF (23.06 and 22.63 with the switch's
+  gate straps at 0.34 um). The stage and the switch alone carry 18.89 / 18.67 fF; the block adds
+  4.0 / 3.6 fF. P3 by net: VDD 5.83, VSS 3.80, the sink's NS 1.63, PULSE 0.19, PULSEB 0.37; N3
+  3.56 (counted twice); P0 1.70, N2 1.61, P2 0.42, N0 0.25 (stage 0's INN-OUTP and stage 3's
+  OUTP-INN couplings inside the stages are 1.26 fF each). The vertical taps' jog moved lower or
+  into the gap between the rows changed them by -0.03 / +0.16 fF (failure note 198). The other
+  taps are 16.3 to 20.3 fF, each within 0.02 fF of its figure with the stand-in sink (commit
+  b7e6924). The ring's mean tap is 19.25 fF. By the slope
   of 21.4 ps of period for each fF on every tap (1077.6 ps at 14 fF at ss, 1.71 V, -40 C in the
   top band), the mean would put the top band at about 840 MHz there: an inference from those
   schematic runs, not a simulation of the extracted block.
@@ -514,10 +523,11 @@ these figures (wire only, the stage's convention).
   with its estimated wire loads and the schematic's cells; both rings free-running from a 100 uA
   current kick on P0, VBNR from a fixed source, PULSE at VSS, the main ring's trim at code 64 like
   the replica's, no tap buffers; frequency from the 12th to the 22nd rising crossing of P0 - N0;
-  10 runs, about 3.5 CPU minutes): the extracted block runs 16 to 17 % slower than the
-  schematic at the same VBNR (569.85 against 686.04 MHz at 0.66 V, 930.24 against 1121.53 MHz
-  at 0.70 V, 1477.32 against 1765.06 MHz at 0.75 V), and its main ring and replica agree within
-  0.15 ppm. With the stand-in sink and the schematic's sink put in its place (the run on commit
+  each run about 20 to 30 CPU seconds): the extracted block runs 16 to 17 % slower than the
+  schematic at the same VBNR (570.46 against 686.04 MHz at 0.66 V, 931.23 against 1121.53 MHz
+  at 0.70 V, 1478.86 against 1765.06 MHz at 0.75 V), and its main ring and replica agree within
+  1 ppm. (The same runs on the merged netlist of commit 162a7da, the switch's straps at 0.34 um:
+  569.85, 930.24 and 1477.32 MHz.) With the stand-in sink and the schematic's sink put in its place (the run on commit
   b7e6924) it was 14 % (964 against 1122 MHz at 0.70 V): the drawn sink draws 4.5 % less current
   than the schematic's at the same VBNR (the sink alone at VBNR 0.7 V, NS 0.45 V, above; its MNS
   fingers binned by their own W, failure note 174), and its NS carries 190 fF more. The
@@ -531,8 +541,8 @@ these figures (wire only, the stage's convention).
 
 ## Not done; what the next step needs
 
-- **Stage 3's taps** (23.06 / 22.63 fF against 22): the switch's own wire (5.6 fF effective a
-  terminal, 42 % of the stage's own) is the largest lever: its devices' P-N coupling (MNSW's and
+- **Stage 3's taps** (22.91 / 22.30 fF against 22): the switch's own wire (5.46 / 5.25 fF effective
+  at P / N, about 40 % of the stage's own) is the largest lever: its devices' P-N coupling (MNSW's and
   MPSW's P and N strips, with their full-length local interconnect columns, face each other
   across every gate) and P-VDD and N-VSS at the cell's level. Not tried: contacts over part of
   each strip of the switch pair (weighed against its series resistance and the injection's
