@@ -507,7 +507,7 @@ these figures (wire only, the stage's convention).
   of 21.4 ps of period for each fF on every tap (1077.6 ps at 14 fF at ss, 1.71 V, -40 C in the
   top band), the mean would put the top band at about 840 MHz there: an inference from those
   schematic runs, not a simulation of the extracted block.
-- **Unequal taps**: within a ring the taps differ by up to 6.8 fF (tap 1 16.3, tap 3 23.1): tap
+- **Unequal taps**: within a ring the taps differ by up to 6.6 fF (tap 1 16.3, tap 3 22.9): tap
   2's branch to the top edge is the longest (about 23 um, from the bottom row over the top row),
   tap 3 carries the switch. A stage's delay grows with its tap's load, so the taps' phases are
   not 45 degrees apart; how far (I on tap 0, Q on tap 2) is not simulated.
@@ -547,11 +547,12 @@ these figures (wire only, the stage's convention).
   across every gate) and P-VDD and N-VSS at the cell's level. Not tried: contacts over part of
   each strip of the switch pair (weighed against its series resistance and the injection's
   strength), the tap strips broken where P's and N's columns cross them, the switch drawn inside
-  stage 3's rows, a cell no taller than the stage (13.02 um against 16.02), the switch's P and N
-  pins at the ends of its left edge. Tried and worse or no better: P3 and N3 from the outer ends
-  of stage 3's tracks (failure note 175), the vertical taps' jog lower or in the row gap (failure
-  note 198).
-- **Unequal taps** (16.3 to 23.1 fF): tap 2's long branch to the top edge and tap 3's switch;
+  stage 3's rows, a cell no taller than the stage (13.02 um against 15.52; MPSW's 4 um fingers at
+  nf 2 set most of it), the switch's P and N pins at the ends of its left edge. Tried: the switch
+  pair's gate straps moved out (kept: 23.06 / 22.63 to 22.91 / 22.30 fF), with more space beside
+  the pair (no better); P3 and N3 from the outer ends of stage 3's tracks (failure note 175) and
+  the vertical taps' jog lower or in the row gap (failure note 198), worse or no better.
+- **Unequal taps** (16.3 to 22.9 fF): tap 2's long branch to the top edge and tap 3's switch;
   the quadrature error they cause is not simulated.
 - **The extracted rings in the benches**: the rings bench (or the ringpair bench) on
   build/layout/ugari_rings.pex.spice with the tap buffers' inputs, for the top band at ss,
