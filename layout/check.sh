@@ -20,8 +20,9 @@
 # spice/ugari_ring.spice and the leaves' netlists, and a check that every sink port but NS is on a
 # block port, 10 the KLayout deck, 11 the taps of both rings (layout/tapcap.py --block), 12 the
 # merged netlist ugari_rings.pex.spice for simulation (its LVS, port order and total capacitance).
-# netgen keeps shorted dummies (drain, gate and source on one net) as devices: they are dropped
-# before each comparison. One summary line per check at the end; exit status non-zero unless every
+# netgen keeps shorted dummies (drain, gate, source and body on one net) as devices: they are
+# dropped before each comparison (in the cells and in the block alike, so that a dummy on a signal
+# net, which the schematic does not have, fails the cell's LVS too; failure note 196). One summary line per check at the end; exit status non-zero unless every
 # DRC count is 0, every LVS run matches uniquely and the capacitances were read.
 set -u
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
@@ -80,12 +81,11 @@ TCL
   $MAGIC $cell.check.tcl > $cell.check.log 2>&1
   NDRC=$(awk '/^MAGIC_DRC_COUNT/ {print $2}' $cell.check.log)
   # 3 LVS against the xschem netlist without the estimated wire loads (the drawn wires replace
-  # them). netgen keeps shorted dummies (drain, gate and source on one net: the stage's and the
-  # switch's on their rail, the sink's dummy fingers on their outer strip's net) as devices: they
-  # are dropped first.
+  # them). netgen keeps shorted dummies (drain, gate, source and body on one net: the stage's and
+  # the switch's on their rail, the sink's dummy fingers on VSS) as devices: they are dropped first.
   grep -v -E '^C(WP|WN|PN) ' "$ROOT/build/$cell.spice" > $cell.ref.spice
   if [ -s $cell.lvs.spice ]; then
-    awk '!($1 ~ /^X/ && $2 == $3 && $3 == $4)' $cell.lvs.spice > $cell.lvs.nodummy.spice
+    awk '!($1 ~ /^X/ && $2 == $3 && $3 == $4 && $4 == $5)' $cell.lvs.spice > $cell.lvs.nodummy.spice
     NDUMMY=$(( $(grep -c '^X' $cell.lvs.spice) - $(grep -c '^X' $cell.lvs.nodummy.spice) ))
     nice -n 19 netgen -batch lvs "$cell.lvs.nodummy.spice $cell" "$cell.ref.spice $cell" \
       $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl $cell.lvs_report.txt > $cell.netgen.log 2>&1

@@ -233,9 +233,10 @@ the devices' and the decoder rows' `.mag`,
    `ext2spice cthresh 0` (every capacitance kept): `CELL.cext.spice`;
 3. netgen LVS with the kit's `sky130A_setup.tcl` against build/CELL.spice (the stage's without
    its estimated wire loads CWP, CWN and CPN, which the drawn wires replace); netgen keeps
-   shorted dummies (drain, gate and source on one net: the stage's and the switch's on a rail,
-   the sink's dummy fingers on VSS, their outer strip's net) as
-   devices, so they are dropped from the extracted netlist first;
+   shorted dummies (drain, gate, source and body on one net: the stage's and the switch's on a
+   rail, the sink's dummy fingers on VSS) as devices, so they are dropped from the extracted
+   netlist first, as in the block (a dummy on a signal net stays and fails the comparison:
+   failure note 196);
 4. the kit's KLayout deck `sky130A_mr.drc` with feol, beol and offgrid on the GDS;
 5. `layout/tapcap.py` on the stage's capacitance-only netlist (`tap_caps.txt`);
 6. one ngspice AC run (`ugari_injsw.ac.sp`, written by check.sh) of the switch's flat extraction,

@@ -19,4 +19,5 @@ sink is on VSS. The sink alone: 69 shorted dummies dropped instead of 70, LVS un
 0, its size and its NS and current figures the same to the digits printed; the block: LVS a
 unique match, 252 devices and 105 nets on both sides, for the flat extraction and the merged
 netlist (`sh layout/check.sh` on commit b760893). The unit's drain side has no dummy finger; T0
-is the least bit (one unit of 127).
+is the least bit (one unit of 127). check.sh now drops a cell's shorted dummies only when their
+body is on the same net too, as in the block, so such a device fails the cell's own LVS.
