@@ -1096,8 +1096,8 @@ puts "PINS ugari_sink: [lmap n {NS VBNR T0 T1 T2 T3 T4 T5 T6 VDD VSS} {list $n $
 #   S3's OUTN under S0's INP when both have the same orientation, so stage 3 sits next to stage 0
 #   and the return is as short as a straight tap. The straight vertical tap S1 -> S2 needs S1
 #   mirrored. The switch is turned (90 degrees and mirrored) so that its P and N pins, at the end
-#   of the cell that faces the stage, lie under stage 3's OUTP and OUTN pins: its branch of the
-#   tap is a short vertical.
+#   of the cell that faces the stage, lie under stage 3's OUTP pin and between it and OUTN: its
+#   branch of the tap is a short vertical (N3's with a jog under the stage).
 #   Vertical segments are metal4, the horizontal taps' runs metal3 (via3 at each corner), so that
 #   two taps cross without a bridge; the vertical taps' short jogs, which cross nothing, stay on
 #   metal4. P and N of a tap run on opposite sides (the vertical taps jog apart right after they
@@ -1165,7 +1165,8 @@ proc spin {k net} {
 }
 proc sx {k net} { return [lindex [spin $k $net] 0] }
 proc sy {k net} { return [lindex [spin $k $net] 1] }
-# the switch, turned (90h: x, y -> TX - y, TY - x), its P and N pins under OUTP and OUTN of stage 3
+# the switch, turned (90h: x, y -> TX - y, TY - x), its P pin under OUTP of stage 3 (TX from the P
+# pin's place in the cell), its N pin between OUTP and OUTN (N3's branch jogs under the stage)
 set TX [expr {[sx 3 OUTP] + [lindex [dict get $CELLD(ugari_injsw) pins P] 1]}]
 set TY -10.6
 proc swpin {net} {
