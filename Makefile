@@ -8,11 +8,13 @@
 #   make injection  injection-lock-range bench at every corner, through signoff sim (no row of
 #                   `signoff run` names it: the model bench's search gives the 800 MHz rows)
 #   make plots      PNG plots from the latest runs
-#   make rings      the drawn block's own sign-off (signoff/rings.toml: ugari_rings and its bench
-#                   ringpair), from its schematic file build/ugari_rings.spice
-#   make layout     the drawn cells of the rings so far, the delay stage and the injection switch
-#                   (layout/ugari_rings.tcl): draw, Magic and KLayout DRC, extraction, netgen LVS and
-#                   tap capacitances into build/layout/, then the cells' PNGs
+#   make rings      the drawn block's own sign-off (signoff/rings.toml: ugari_rings, its layout and
+#                   its bench ringpair)
+#   make gds        the drawn rings (layout/ugari_rings.tcl): the stage, the switch, the sink and
+#                   the block ugari_rings drawn into build/layout/, the cells' own DRC and LVS,
+#                   the block's extraction for simulation (ugari_rings.pex.spice) and the tap
+#                   capacitances (layout/check.sh); every bench that holds the rings needs it
+#   make layout     make gds, then the cells' and the block's PNGs (layout/render.py)
 #   make loopdesign loop filter from measured tuning (TUNING) and pump gain (ICP_TABLE)
 #   make clean      remove build/
 
@@ -25,7 +27,7 @@ CELLS     := ugari_delay ugari_sink ugari_injsw ugari_pulse ugari_pfd ugari_cp u
 NETLISTS  := $(patsubst %,build/%.spice,$(CELLS))
 TT        := tt_025C_1v80
 
-.PHONY: deps netlists test pytest signoff tuning loop injection plots clean model loopdesign layout rings
+.PHONY: deps netlists test pytest signoff tuning loop injection plots clean model loopdesign gds layout rings
 
 # Python packages the scripts import (numpy comes with the machine).
 deps:
@@ -57,26 +59,28 @@ build/ugari_rings.spice: $(RINGS_PARTS)
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists gds
 	signoff run signoff/ugari.toml
 
-test: netlists pytest signoff rings
+test: netlists gds pytest signoff rings
 
-tuning: netlists
+tuning: netlists gds
 	signoff sim signoff/ugari.toml tuning --corner $(TT)
 
-loop: netlists
+loop: netlists gds
 	signoff sim signoff/ugari.toml loop --corner $(TT)
 	$(PYTHON) scripts/plot_lock.py build/signoff/ugari.sim.loop/spec/loop/$(TT) docs/img/lock_transient.png
 
-rings: netlists
+rings: netlists gds
 	signoff run signoff/rings.toml
 
-layout: netlists
+gds: netlists
 	sh layout/check.sh
+
+layout: gds
 	$${PYTHON_EXE:-python3} layout/render.py
 
-injection: netlists
+injection: netlists gds
 	signoff sim signoff/ugari.toml injection --corner tt_025C_1v80,ss_105C_1v71,ff_n40C_1v89
 
 model:

@@ -63,7 +63,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 from ugari_meas import MeasureError  # noqa: E402
-from ugari_meas import isf, spice  # noqa: E402
+from ugari_meas import isf, levels, spice  # noqa: E402
 from ugari_meas.waveform import read_columns  # noqa: E402
 import noise_budget  # noqa: E402
 
@@ -414,10 +414,14 @@ def side_a(folder, corner, vdd, header, sparse, netlist, band, vctrl):
     log(f"the ISF run took {(time.monotonic() - start) / 60:.2f} minutes")
     got = measure_isf(data, kicks)
     pts = cycle_points(data)
-    noise = stage_noise(folder, sparse, netlist, vdd, pts)
+    # one stage's and one sink's device noise alone: the drawn block's flat extraction defines
+    # neither leaf, so these two decks take their schematic netlists (the same devices; the drawn
+    # wires add capacitance, not noise) after the listed cells' netlist
+    leafnet = levels.with_leaves(netlist, ["ugari_delay", "ugari_sink"], folder)
+    noise = stage_noise(folder, sparse, leafnet, vdd, pts)
     free = (data["t"] >= DRIFT_FROM_NS * 1e-9) & (data["t"] < FIRST_KICK_NS * 1e-9)
     vbnr, ns = float(np.mean(data["vbnr"][free])), float(np.mean(data["ns"][free]))
-    sink = sink_noise(folder, sparse, netlist, vdd, band, vctrl, ns)
+    sink = sink_noise(folder, sparse, leafnet, vdd, band, vctrl, ns)
     return got, noise, sink, (vbnr, ns)
 
 

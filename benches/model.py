@@ -89,7 +89,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 from ugari_meas import MeasureError  # noqa: E402
-from ugari_meas import blocks, presets, spice  # noqa: E402
+from ugari_meas import blocks, levels, presets, spice  # noqa: E402
 from ugari_meas.waveform import crossings  # noqa: E402
 import loop_design  # noqa: E402
 
@@ -356,6 +356,9 @@ def pulse_deck(corner, vdd, header, netlist):
 
 
 def pulse(folder, corner, vdd, header, netlist):
+    # the pulse into one switch's gate: the drawn block's flat extraction holds no ugari_injsw of
+    # its own, so that load is the switch's schematic netlist (ugari_meas.levels.with_leaves)
+    netlist = levels.with_leaves(netlist, ["ugari_injsw"], folder)
     run = ngspice(folder, "model_pulse", pulse_deck(corner, vdd, header, netlist),
                   {"pulse.dat": ["ref", "pulse"]})["pulse.dat"]
     t0 = PULSE_AFTER_NS * 1e-9

@@ -55,14 +55,15 @@ def hold_ns(band, vc):
     constant grows with it: 120 / u ns left the points at tt_025C_1v80 drifting 0.10 to 0.25 %
     over their read windows, about ten times as much as with one ring (failure note 190). The
     settling time is SETTLE_UNITS_NS / u ns, 210 / u, 1.75 times as long. Band 0 starts from
-    the DC operating point, and its settling is the ring's start-up, 40 ns (at ss_105C_1v71,
-    -40 C, 1.4 V the ring rose 0.6 % over its first 18 ns and fell back with a time constant of
-    about 5 ns). The read window, 42 / u + 1.5 ns,
+    the DC operating point, and its settling is the ring's start-up, 80 ns (at ss_105C_1v71,
+    -40 C, 1.4 V the schematic ring rose 0.6 % over its first 18 ns and fell back with a time
+    constant of about 5 ns; the drawn pair at 0.4 V there still drifted 0.107 % after 40 ns:
+    failure note 205). The read window, 42 / u + 1.5 ns,
     holds two and a half periods or more at the slowest corner's frequency of that code
     (ss_105C_1v71 at -40 C, about 68 % of tt's), so two whole periods. Each is rounded up to
     0.5 ns."""
     u = 2 + band + FINE_UNITS[vc]
-    settle = 40.0 if band == 0 else math.ceil(2.0 * SETTLE_UNITS_NS / u) / 2.0
+    settle = 80.0 if band == 0 else math.ceil(2.0 * SETTLE_UNITS_NS / u) / 2.0
     read = math.ceil(2.0 * (42.0 / u + 1.5)) / 2.0
     return settle + read, read
 

@@ -81,3 +81,50 @@ def test_drop_supplied_removes_only_the_supplied_levels_include_lines(tmp_path):
 
 def test_drop_supplied_keeps_every_level_over_the_leaves(tmp_path):
     assert levels.drop_supplied(DECK, netlist(tmp_path, LEAVES)) == DECK
+
+
+# with_leaves: a deck that measures one leaf of the drawn block alone gets the leaf's schematic
+# netlist after a flat extraction that lacks it, and nothing added where the netlist has it.
+FLAT = ".subckt ugari_rings MP0 MN0 VDD VSS\nX0 MP0 MN0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n"
+
+
+def test_with_leaves_keeps_a_netlist_that_defines_the_leaves(tmp_path):
+    cells = netlist(tmp_path, LEAVES)
+    assert levels.with_leaves(cells, ["ugari_delay", "ugari_sink"], str(tmp_path)) == cells
+
+
+def test_with_leaves_appends_only_the_missing_leaf(tmp_path, monkeypatch):
+    build = tmp_path / "build"
+    build.mkdir()
+    (build / "ugari_injsw.spice").write_text(".subckt ugari_injsw P N PULSE VDD VSS\n.ends\n")
+    (build / "ugari_delay.spice").write_text(".subckt ugari_delay INP INN OUTP OUTN NS VDD VSS\n.ends\n")
+    monkeypatch.setattr(levels, "BUILD", str(build))
+    cells = netlist(tmp_path, FLAT + ".subckt ugari_delay INP INN OUTP OUTN NS VDD VSS\n.ends\n")
+    out = levels.with_leaves(cells, ["ugari_delay", "ugari_injsw"], str(tmp_path))
+    assert out != cells
+    text = open(out).read()
+    assert text.splitlines()[0].startswith("* written by ugari_meas.levels.with_leaves")
+    assert text.index(".subckt ugari_rings") < text.index(".subckt ugari_injsw")
+    assert text.lower().count(".subckt ugari_delay") == 1
+    assert levels.defined(out) == {"ugari_rings", "ugari_delay", "ugari_injsw"}
+
+
+def test_with_leaves_fails_without_the_leaf_netlist(tmp_path, monkeypatch):
+    monkeypatch.setattr(levels, "BUILD", str(tmp_path / "nobuild"))
+    cells = netlist(tmp_path, FLAT)
+    with pytest.raises(MeasureError):
+        levels.with_leaves(cells, ["ugari_injsw"], str(tmp_path))
+
+
+def test_with_leaves_fails_on_a_leaf_netlist_without_its_subckt(tmp_path, monkeypatch):
+    build = tmp_path / "build"
+    build.mkdir()
+    (build / "ugari_injsw.spice").write_text("* garbled: no subcircuit here\n")
+    monkeypatch.setattr(levels, "BUILD", str(build))
+    with pytest.raises(MeasureError):
+        levels.with_leaves(netlist(tmp_path, FLAT), ["ugari_injsw"], str(tmp_path))
+
+
+def test_with_leaves_fails_on_a_missing_netlist(tmp_path):
+    with pytest.raises(MeasureError):
+        levels.with_leaves(str(tmp_path / "none.spice"), ["ugari_injsw"], str(tmp_path))

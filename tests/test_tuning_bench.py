@@ -35,7 +35,7 @@ def test_schedule_settles_by_the_ring_s_current():
     assert low[1][3] - low[1][1] == pytest.approx(70.0)
     assert low[15][3] - low[15][1] == pytest.approx(12.5)
     assert high[1][3] - high[1][1] == pytest.approx(37.5)
-    assert low[0][3] == high[0][3] == pytest.approx(40.0)
+    assert low[0][3] == high[0][3] == pytest.approx(80.0)
     # the read window: 42 / (2 + b) + 1.5 ns (band 1 at 0.4 V: 15.5)
     assert low[1][2] - low[1][3] == pytest.approx(15.5)
     assert high[-1][2] < low[-1][2]

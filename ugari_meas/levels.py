@@ -62,3 +62,37 @@ def drop_supplied(text, netlist):
         return match.group(0)
 
     return _INCLUDE.sub(keep, text)
+
+
+BUILD = os.path.join(ROOT, "build")
+
+
+def with_leaves(netlist, names, folder):
+    """A netlist for a deck that measures one leaf cell of the drawn block on its own (the
+    injection pulse into one switch's gate, one stage's or one sink's device noise).
+
+    The drawn block's extraction is flat: it defines ugari_rings and none of the leaves inside
+    it, so a deck that instantiates such a leaf alone takes the leaf's schematic netlist from
+    build/NAME.spice (written by `make netlists`). Returns `netlist` itself when it defines every
+    one of `names`; otherwise a file in `folder` holding the netlist followed by the netlists of
+    the leaves it lacks (netlist_with_NAMES.spice), whose first line says so. A missing netlist or leaf netlist fails."""
+    have = defined(netlist)
+    missing = [n for n in names if n.lower() not in have]
+    if not missing:
+        return netlist
+    parts = []
+    for name in missing:
+        path = os.path.join(BUILD, f"{name}.spice")
+        if not os.path.isfile(path):
+            raise MeasureError(f"{path}: no netlist of the leaf {name} (run make netlists)")
+        if name.lower() not in defined(path):
+            raise MeasureError(f"{path}: holds no .subckt {name}")
+        parts.append(path)
+    out = os.path.join(folder, "netlist_with_" + "_".join(missing) + ".spice")
+    with open(out, "w") as f:
+        f.write(f"* written by ugari_meas.levels.with_leaves: {netlist}, then the schematic "
+                f"netlists of {', '.join(missing)}, which it does not define\n")
+        f.write(open(netlist, errors="replace").read().rstrip("\n") + "\n")
+        for path in parts:
+            f.write(f"* ---- {path}\n" + open(path, errors="replace").read().rstrip("\n") + "\n")
+    return out
