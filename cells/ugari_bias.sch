@@ -9,8 +9,9 @@ TOPOLOGY
 - Reference: VDD -> MPEN (EN switch) -> RREF (res_xhigh_po_0p35, L 2.85) -> MNREF (NMOS diode, 2 units of 1/0.3) = VBNC.
   A resistor-referenced mirror, not a beta multiplier: I = (VDD - Vgs)/R; it needs no start-up circuit and has no second operating
   point. CDN (MIM 20x20) filters VBNC.
-- VBPD: MNMC (copy of MNREF) into the PMOS diode MPDC (2 units of 2/0.3). VBPC, the gate line of every PMOS mirror (offset, band,
-  pump bias), is VBPD through the low-pass RF (res_xhigh_po_0p35, L 60) and CDP (MIM 25x25, to VDD): no DC current flows in RF, so
+- VBPD: MNMC (8 units of 1/0.3: 4 x MNREF's current) into the PMOS diode MPDC (8 units of 2/0.3). VBPC, the gate line of every PMOS
+  mirror (offset, band, pump bias), is VBPD through the low-pass RF (res_xhigh_po_0p35, L 15) and CDP (MIM 50x50, to VDD): no DC
+  current flows in RF, so
   VBPC = VBPD and every mirror ratio holds, while the noise of MNREF, MNMC and MPDC (the reference's flicker) reaches the mirrors
   only below the filter's pole, where the replica loop takes it out of both rings.
 - Start-up of the filter: EN through RDLY (res_xhigh_po_0p35, L 50) into CDLY (MIM 20x20) = ENDL; the inverter MPSI/MNSI gives SUX,
@@ -31,11 +32,12 @@ TOPOLOGY
   MPOFFC, MPOFFF pull VBPD, VBPF to VDD, and VBPC follows VBPD through RF and MNSU; RDLY pulls ENDL to EN (low), MPSI pulls SUX
   to VDD. No current flows in standby but leakage, and the rings stop with their sinks off.
 SIZES AND WHY
-- Units L 0.3 for matching; their flicker is filtered by RF/CDP where it comes from the reference. Ratios by device count. Offset 2 units: the lowest band stays under 580 MHz at ff,
+- Units L 0.3 for matching; the reference's flicker is filtered by RF/CDP. Ratios by device count. Offset 2 units: the lowest band stays under 580 MHz at ff,
   1.89 V, 105 C. Fine 4 units (the fine diode carries about 11.5 uA at VCTRL 1.4 V at tt, a band unit about 18 uA): the fine range
   exceeds one band step, for the bands' overlap.
 - Band switches 2/0.15 x 2^k (PMOS). HEADROOM at ss, 1.71 V, -40 C, band 15 (scratch operating points of the first sink-fed stage;
-  this cell unchanged since): VBNR 0.74-0.75 V; MPB3
+  the filter RF/CDP carries no DC current and MPDC carries the units' current density as before, so they hold: VBNR 0.7455 / 0.7496 /
+  0.7553 V at VCTRL 0.4 / 0.9 / 1.4 V with both rings' sinks, scratch operating points of this cell): VBNR 0.74-0.75 V; MPB3
   vds - vdsat 0.315 V (the switch MPS3 in series takes 0.42 V and stays saturated itself), MPO 0.74 V, MPF 0.78 V, MNR 0.65 V.
   MNVI, the V-to-I, keeps 0.32 V at VCTRL 0.9 V but leaves saturation above about 1.2 V there (vds 0.02 V at 1.4 V: the PMOS diode
   MPDF takes 1.2 V at ss, cold), which ends the fine range near 1.2 V at that corner, as in the stage before.
@@ -46,21 +48,27 @@ SIZES AND WHY
 - MNR 6 x 20/1: L 1 as the sinks, so the ratio 4 holds over the corners; VBNR's pole (the sinks' gates, about 8 pF, against MNR's
   transconductance) lies above 40 MHz by estimate, far above the 2 MHz loop bandwidth.
 - MNVI 8/1: long and wide for low flicker noise (its noise is the VCTRL-referred noise of both rings) and a Vgs near threshold.
-- RF 60 (about 442 kohm) and CDP 25x25 (about 1.27 pF, with the mirrors' gates about 1.4 pF): the pole from VBPD to VBNR lies near
-  270 kHz at tt, a decade below the replica loop's 2 MHz bandwidth, so that the reference's noise is filtered in the 2 to 8 MHz gap
+- RF 15 (about 110 kohm) and CDP 50x50 (about 5.1 pF, with the mirrors' gates about 5.2 pF): the pole from VBPD to VBNR lies near
+  280 kHz at tt (a scratch ac run of the cell, band 15), a decade below the replica loop's 2 MHz bandwidth, so that the reference's noise is filtered in the 2 to 8 MHz gap
   between the loop's bandwidth and the main ring's injection tracking pole (about 8 MHz), where neither removes a noise common to
   both rings. A larger RC gains little: what is left is MNR's thermal noise (the sinks mirror it 4 x) and the mirrors' own units.
-  CDP is kept small and RF long because at EN MNMC alone (about 36 uA) pulls CDP down from VDD: 1.27 pF slews in about 50 ns.
-- MPOFFC pulls VBPD, not VBPC: at 105 C, ff, its off-state leakage into the 442 kohm node would offset VBPC by about 10 mV.
+- CDP large against the band units' gates: a band unit switched on or off moves its channel charge onto VBPC, and the filter gives
+  that charge back only with its time constant (about 0.6 us); with 5.1 pF a step of one code leaves under 0.2 % after 20 ns.
+- MNMC and MPDC 4 x the reference (about 144 uA at tt, about 108 uA more than a 1:1 copy): at EN, MNMC alone pulls CDP down from
+  VDD, and 4 x the current slews the 5.1 pF as fast as a 1:1 copy slewed 1.27 pF (about 50 ns); MPDC keeps the units' current density.
+- MPOFFC pulls VBPD, not VBPC: at 105 C, ff, its off-state leakage into the filtered node would offset VBPC through RF.
 - RDLY 50 (about 369 kohm) and CDLY 20x20 (about 0.81 pF): ENDL's time constant is 0.3 us, so MNSU opens about 0.2 us after EN,
-  after VBPC has slewed and settled at every corner; MNSU 1/0.15 and the slow fall of SUX keep its charge injection into CDP small.
-- SETTLING (scratch transients of this cell with both rings' sinks on VBNR, NS held, the sink current read): after EN, within 1 % in
-  0.09 to 0.19 us and within 0.3 % after 0.2 us; after a band step of one code (7 to 8, every switch toggles) within 1 % in 9 ns
-  and within 0.25 % after 80 ns, the rest decaying with the filter's time constant (about 0.6 us); a jump 0 to 15 (register
-  override only; the band search steps one code) leaves 2.7 % after 80 ns and 1 % after 0.66 us. The band search's windows resolve
-  6 % (16 REF cycles) to 0.4 % (256 cycles), so the tail of a one-code step stays under their resolution.
-- The band search waits T_EN and T_PRE (at least 1.4 us) after EN; after standby the loop closes after T_EN (0.16 us), when VBNR is
-  within about 1 %, and the lock windows follow T_RELOCK later.
+  after VBPC has slewed and settled at every corner; MNSU 2/0.15 shorts RF against 5.1 pF within about 10 ns, and the slow fall of
+  SUX keeps its charge injection into CDP small.
+- SETTLING (scratch transients of this cell with both rings' sinks on VBNR, NS held, the sink current read, at tt, ss and ff at -40
+  and 105 C and at the resistor and capacitor corners): after EN the sink current is within 1 % in
+  93 to 165 ns and within 0.2 % in 102 to 191 ns at band 7, within 1 % in 125 to 214 ns at band 0 (166 to 187 ns without the filter:
+  VBNR's own slew at the lowest current); after a step of one code (7 to 8 and back, every switch toggles) within 1 % in 6 to 10 ns
+  and within 0.2 % in 11 to 17 ns, as without the filter; a jump 0 to 15 (a register override; the band search steps one code)
+  within 1 % in 11 to 15 ns, 0.6 to 0.7 % left after 80 ns, within 0.2 % after 0.6 to 0.9 us.
+- The band search waits T_EN and T_PRE (at least 1.4 us) after EN. After standby the loop closes after T_EN (0.16 to 0.2 us): VBNR
+  is then within 1 % at band 7; at band 0, ss, -40 C, res and cap high, 3.6 % off at 0.2 us (0.3 % without the filter) and within
+  1 % 27 ns later than without it, which the loop pulls in before the lock windows that follow T_RELOCK.
 - EN switches minimum size (0.42/0.84); MPEN 2/0.15 and MNENF 2/0.15 with a small drop.
 } -1400 -1450 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPI L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -95,12 +103,12 @@ C {lab_pin.sym} 1020 0 0 0 {name=l23 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=CDN model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l24 lab=VBNC}
 C {lab_pin.sym} 1200 30 0 0 {name=l25 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MNMC L=0.3 W=1.0 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MNMC L=0.3 W=1.0 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 0 {name=l26 lab=VBPD}
 C {lab_pin.sym} 1380 0 0 0 {name=l27 lab=VBNC}
 C {lab_pin.sym} 1420 30 0 0 {name=l28 lab=VSS}
 C {lab_pin.sym} 1420 0 0 0 {name=l29 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 250 0 0 {name=MPDC L=0.3 W=2.0 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 250 0 0 {name=MPDC L=0.3 W=2.0 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 220 0 0 {name=l30 lab=VDD}
 C {lab_pin.sym} -20 250 0 0 {name=l31 lab=VBPD}
 C {lab_pin.sym} 20 280 0 0 {name=l32 lab=VBPD}
@@ -110,7 +118,7 @@ C {lab_pin.sym} 220 220 0 0 {name=l34 lab=VDD}
 C {lab_pin.sym} 180 250 0 0 {name=l35 lab=EN}
 C {lab_pin.sym} 220 280 0 0 {name=l36 lab=VBPD}
 C {lab_pin.sym} 220 250 0 0 {name=l37 lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 250 0 0 {name=CDP model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 250 0 0 {name=CDP model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 220 0 0 {name=l38 lab=VDD}
 C {lab_pin.sym} 400 280 0 0 {name=l39 lab=VBPC}
 C {sky130_fd_pr/pfet_01v8.sym} 600 250 0 0 {name=MPCP L=0.3 W=0.52 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -252,11 +260,11 @@ C {lab_pin.sym} 1220 970 0 0 {name=l147 lab=VBNR}
 C {lab_pin.sym} 1180 1000 0 0 {name=l148 lab=ENB}
 C {lab_pin.sym} 1220 1030 0 0 {name=l149 lab=VSS}
 C {lab_pin.sym} 1220 1000 0 0 {name=l150 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 1250 0 0 {name=RF L=60 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 1250 0 0 {name=RF L=15 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1220 0 0 {name=l151 lab=VBPD}
 C {lab_pin.sym} 0 1280 0 0 {name=l152 lab=VBPC}
 C {lab_pin.sym} -20 1250 0 0 {name=l153 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1250 0 0 {name=MNSU L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1250 0 0 {name=MNSU L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1220 0 0 {name=l154 lab=VBPC}
 C {lab_pin.sym} 180 1250 0 0 {name=l155 lab=SUX}
 C {lab_pin.sym} 220 1280 0 0 {name=l156 lab=VBPD}
