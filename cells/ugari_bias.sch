@@ -62,8 +62,8 @@ SIZES AND WHY
   SUX keeps its charge injection into CDP small.
 - SETTLING (scratch transients of this cell with both rings' sinks on VBNR, NS held, the sink current read, at tt, ss and ff at -40
   and 105 C and at the resistor and capacitor corners): after EN the sink current is within 1 % in
-  93 to 165 ns and within 0.2 % in 102 to 191 ns at band 7, within 1 % in 125 to 214 ns at band 0 (166 to 187 ns without the filter:
-  VBNR's own slew at the lowest current); after a step of one code (7 to 8 and back, every switch toggles) within 1 % in 6 to 10 ns
+  93 to 165 ns and within 0.2 % in 102 to 191 ns at band 7, within 1 % in 125 to 214 ns at band 0 (126 to 187 ns without the filter
+  at ff and ss, -40 C: VBNR's own slew at the lowest current); after a step of one code (7 to 8 and back, every switch toggles) within 1 % in 6 to 10 ns
   and within 0.2 % in 11 to 17 ns, as without the filter; a jump 0 to 15 (a register override; the band search steps one code)
   within 1 % in 11 to 15 ns, 0.6 to 0.7 % left after 80 ns, within 0.2 % after 0.6 to 0.9 us.
 - The band search waits T_EN and T_PRE (at least 1.4 us) after EN. After standby the loop closes after T_EN (0.16 to 0.2 us): VBNR

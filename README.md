@@ -183,12 +183,21 @@ from 30 charge kicks in one run of ugari_rings, the replica its unkicked twin, `
 stage at 12 points of the cycle (cyclostationary), of the sinks with the bias cell and of the
 pump, this corner's K_VCO, I_CP, filter and injection lock range, and the noise budget
 (model/noise_budget.py). An estimate, labelled as one. `signoff sim signoff/ugari.toml jitter`
-at tt_025C_1v80, ss_105C_1v71 and ff_n40C_1v89 on commit ff8b9c8, schematic:
-rms_ps **14.66 / 15.02 / 13.58 ps** against at most 8 (stretch 6): **missed** at every corner,
-on signoff/pending. The bias cell's noise on VBNR (flicker of its reference mirror, MNMC and
-MNREF) sets 14.33 / 14.73 / 13.16 ps of it; the rings, their sinks, the pump, the filter
-resistor and the reference (an assumed REF, stated on the datasheet) together 3.07 / 2.95 /
-3.35 ps (failure note 187). 4.2 / 3.9 / 4.4 single-core CPU minutes at tt / ss / ff.
+at tt_025C_1v80, ss_105C_1v71 and ff_n40C_1v89 on commit f6dcd05, schematic:
+rms_ps **4.84 / 4.70 / 5.11 ps** against at most 8 (stretch 6): **met** at every corner, and
+the stretch too. The bias cell's noise on VBNR is still the largest part, 3.76 / 3.67 / 3.88 ps,
+now mostly the thermal noise of MNR, the diode that sets VBNR; the rings, their sinks, the pump,
+the filter resistor and the reference (an assumed REF, stated on the datasheet) together 3.05 /
+2.93 / 3.33 ps. Before (the same bench on ff8b9c8, schematic) 14.66 / 15.02 / 13.58 ps, the bias
+cell's part 14.33 / 14.73 / 13.16 ps, mostly the flicker of its reference mirror (failure note
+187). The change: in ugari_bias, an RC low-pass (res_xhigh_po 110 kohm, MIM 5.1 pF, its pole near
+280 kHz, a decade below the loop's 2 MHz bandwidth) between the reference's PMOS diode and the
+gate line of the offset, band and pump mirrors, with a start-up switch that shorts it for about
+0.2 us after EN; the control path from VCTRL to VBNR is not filtered (the loopgain bench at tt
+on f6dcd05: 2.50 / 1.94 MHz, 56.9 / 56.7 degrees at 800 / 640 MHz, as before; the tuning bench at
+tt on f6dcd05: band_low, band_high and band_overlap met), failure notes 200 to 204. 3.9 / 5.0 /
+5.4 single-core CPU minutes at tt / ss / ff (3.8 at tt on b7b5c8e, 4.2 / 3.9 / 4.4 on ff8b9c8:
+the same decks on a shared machine).
 
 ![Phase noise by source at tt](docs/img/phase_noise.png)
 
@@ -203,7 +212,7 @@ benches still to come may cost, estimated from the rates measured here (ugari_co
 | today's benches and faults (schematic) | 227.5 measured | this run |
 | the extracted rings in every bench that holds them (loop, model's blocks, loopgain, bands, tuning, buffers, dummyload, rings, and the faults' reruns of loopgain and bands) | +40 | the project's own merged netlist (`extracted = "path"`, `ext2spice merge conservative`) ran at about 1.17 times the schematic's CPU on the earlier drawn stage (KNOWN, run time); 17 % of the 214 minutes those benches cost now; the re-centred bands keep the same frequencies, so the same cycles |
 | ringpair (signoff/rings.toml: ugari_rings alone, both rings free-running at three band codes, every corner, extracted) and the drawn block's DRC, LVS and extraction | 10 | measured on the schematic: 1.01 / 1.01 / 1.25 single-core minutes at tt / ss / ff (a DC run of the bias cell and two transients a corner; signoff sim of the bench on commit a8c3ef9), about 4 over the corners at the extraction's 1.2 times, and about 5 minutes of Magic, KLayout and netgen |
-| jitter (command bench, every corner) | 12.5 measured | 4.2 / 3.9 / 4.4 single-core minutes at tt / ss / ff (signoff sim of the jitter bench on ff8b9c8, schematic): the tuning points, the pump, filter and lock-range runs, one ISF run of ugari_rings (about 150 ns at 6.25 ps steps, 1.8-2.5 minutes) and the `.noise` decks |
+| jitter (command bench, every corner) | 14.2 measured | 3.9 / 5.0 / 5.4 single-core minutes at tt / ss / ff (signoff sim of the jitter bench on f6dcd05, schematic; 4.2 / 3.9 / 4.4 on ff8b9c8): the tuning points, the pump, filter and lock-range runs, one ISF run of ugari_rings (about 150 ns at 6.25 ps steps, 1.8-2.5 minutes) and the `.noise` decks |
 | quadrature, with its 10 mismatch samples (13 runs) | 45 | the main ring and buffers with injection, the I/Q detector, comparator and Q trim: a five-bit trim search of about 400 ns at about 0.5 CPU s a ns, about 3.5 minutes a run |
 | flow (the logic's OpenROAD flow, its slow and fast corners, one run) | 10 | synthesis, placement, clock tree, routing and two timing corners of a logic of a few thousand cells |
 | area | 1 | reads the layouts, the flow's report and the device sizes |

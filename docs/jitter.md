@@ -10,44 +10,70 @@ their junction areas and estimated wire loads); none is from an extracted layout
 ## Result
 
 signoff sim of the jitter bench (`signoff sim signoff/ugari.toml jitter --corner C --samples 0`)
-at each corner on commit ff8b9c8, schematic (the runs on 3caa2ad at tt and ss and on d26a2bc at
-ff, before the thermal shares were printed, gave the same figures to the digits printed):
+at each corner on commit f6dcd05, schematic:
 
 | figure (ps rms, 10 kHz to 40 MHz, I output) | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| **rms_ps** (row jitter: at most 8; stretch 6) | **14.66** | **15.02** | **13.58** |
+| **rms_ps** (row jitter: at most 8; stretch 6) | **4.84** | **4.70** | **5.11** |
 | ring thermal (both rings' stage devices) | 1.73 | 1.70 | 2.03 |
 | ring flicker | 0.86 | 0.86 | 0.90 |
 | ring sinks (each ring's own sink) | 2.25 | 2.10 | 2.39 |
-| bias cell (its noise on VBNR, both rings) | 14.33 | 14.73 | 13.16 |
-| charge pump | 0.68 | 0.69 | 0.62 |
+| bias cell (its noise on VBNR, both rings) | 3.76 | 3.67 | 3.88 |
+| charge pump | 0.60 | 0.63 | 0.56 |
 | filter resistor (4 k T R) | 0.19 | 0.16 | 0.22 |
 | reference (the assumed REF below, x 8) | 0.29 | 0.29 | 0.29 |
-| all but the bias cell (root sum of squares) | 3.07 | 2.95 | 3.35 |
+| all but the bias cell (root sum of squares) | 3.05 | 2.93 | 3.33 |
 
-The row is **missed at every corner**: the worst is 15.02 ps at ss_105C_1v71 (signoff/pending
-keeps ugari:spec:jitter and jitter_stretch with that figure). One source sets it: the bias cell's
-noise on VBNR, 84 / 78 / 87 % of it flicker noise (tt / ss / ff), and of that jitter 51 / 52 / 50 %
-from MNMC and 40 / 38 / 40 % from MNREF, the reference mirror's two 2 x 1/0.3 um NMOS (then MNR
-5-6 %, MPDC 2-4 %; figures bias_share_*). VBNR is the gate of both rings' sinks, each 4 x MNR, so the
-mirror's current noise reaches each ring's current, and a frequency noise common to both rings is
-taken out only by the replica loop (below its 2 MHz bandwidth) and by the main ring's injection
-(below its tracking pole near 8 MHz): between the two it passes, L(f) peaking at about -94 dBc/Hz
-near 3 MHz at tt (the picture below). Without it the estimate is 2.95 to 3.35 ps.
+The row is **met at every corner**, and so is the stretch: the worst is 5.11 ps at ff_n40C_1v89
+(at most 8, stretch 6). The bias cell is still the largest source, 3.76 / 3.67 / 3.88 ps (tt / ss
+/ ff), but no longer most of the total: its noise on VBNR is now 61 to 76 % thermal, and of its
+jitter 71 / 73 / 68 % comes from MNR, the NMOS diode that sets VBNR (its noise current reaches
+each ring's sink 4 x), then MPDF, the fine branch's PMOS diode, 7.1 / 5.5 / 8.5 %, MNREF 5.8 / 4.1 / 8.7 %,
+the band and offset units MPB0..MPB3 and MPO 1 to 9 % each, MNMC 1 to 3 % (figures
+bias_share_*). Without the bias cell the estimate is 2.93 to 3.33 ps.
 
-A scratch what-if (not in the repository: the tt run's sink deck with MNREF and MNMC at 4 x W and
-4 x L, 4/1.2 um, the other inputs of the tt run) gives the bias cell's part as 8.50 ps against
-14.33: the reference mirror's devices would need to be much larger, or VBNC / VBPC filtered well
-below the loop's 2 MHz, or the band and fine mirrors' gain into VBNR lowered (none of these was
-run). The rings' own flicker is 0.9 ps, so longer ring devices would gain little here. The cells
-are not changed here (failure note 187).
+Before (signoff sim of the jitter bench on commit ff8b9c8 at every corner, and on b7b5c8e at tt
+with the same figures, schematic) the row was missed at every corner: rms_ps 14.66 / 15.02 /
+13.58 ps, of which the bias cell's part was 14.33 / 14.73 / 13.16 ps, 78 to 87 % flicker, about
+half from MNMC and two fifths from MNREF, the reference mirror's 2 x 1/0.3 um NMOS (failure
+note 187). VBNR is the gate of both rings' sinks, so the reference's current noise reached both
+rings' currents alike, and a frequency noise common to both rings is taken out only by the
+replica loop (below its 2 MHz bandwidth) and by the main ring's injection (below its tracking
+pole near 8 MHz): between the two it passed, the bias cell's L(f) peaking at -93.7 dBc/Hz near
+3 MHz at tt; it now peaks at -106.7 dBc/Hz there (the picture below).
+
+**The change (ugari_bias, the cell's notes give the sizes' reasons).** The reference's PMOS
+diode MPDC (now 8 units, on the node VBPD, fed by MNMC at 8 units, 4 x MNREF's current) reaches
+the gate line VBPC of every PMOS mirror (offset, band, pump bias) through a low-pass, RF
+(res_xhigh_po_0p35, L 15 um, about 110 kohm) and CDP (MIM 50x50 um, about 5.1 pF, to VDD): its
+pole lies near 280 kHz at tt, a decade below the loop's bandwidth, so the noise of MNREF, MNMC
+and MPDC is filtered in the 2 to 8 MHz gap and what passes below the pole is common noise that
+the loop takes out. RF carries no DC current, so every mirror ratio and operating point is the
+cell's before (VBNR at ss, -40 C, 1.71 V, band 15 the same to 0.1 uV, scratch operating points).
+The control path VCTRL -> MNVI -> MPDF -> MPF -> MNR -> VBNR is not filtered: signoff sim of the
+loopgain bench at tt_025C_1v80 on f6dcd05 (schematic) read the loop bandwidth 2.50 / 1.94 MHz at
+800 / 640 MHz and the phase margin 56.9 / 56.7 degrees (the README's figures before: 2.50 / 1.94
+MHz, 56.9 / 56.7 degrees), K_VCO 211.6 MHz/V. A start-up switch MNSU shorts RF for about 0.2 us
+after EN (EN delayed by RDLY and CDLY, an inverter), so that VBPC follows the diode then; the
+standby pull-up MPOFFC sits on VBPD. The cell draws about 108 uA more at tt (MNMC at 4 x). Its
+settling (scratch transients of the cell with both rings' sinks on VBNR, NS held, at tt, ss and
+ff at -40 and 105 C and at the resistor and capacitor corners, not in the repository): after EN
+the sink current is within 1 % in 93 to 165 ns at band 7 and in 125 to 214 ns at band 0 (126 to
+187 ns before, at ff and ss, -40 C), after a one-code band step within 0.2 % in 11 to 17 ns as before, after a jump
+from 0 to 15 (a register override; the band search steps one code) within 1 % in 11 to 15 ns
+and within 0.2 % after 0.6 to 0.9 us. signoff sim of the tuning bench at tt_025C_1v80 on
+f6dcd05: band_low 231.78-257.23 MHz, band_high 1262.9-1450.0 MHz, band_overlap 12.75 % (met;
+the run on b7b5c8e, before the change, read 231.78-257.21 MHz, 1257.8-1445.2 MHz and 12.84 %:
+the bench steps the band code from 0 to 15 in holds of 11.5 to 55.5 ns, and the tails that
+the filter leaves of those steps add up to at most +0.47 % at band 15; the band search steps
+one code at a time with T_BAND and windows of at least 16 REF cycles between steps). The attempts on the way: failure notes 200 to 204.
 
 ![Phase noise by source at tt](img/phase_noise.png)
 
 (docs/img/phase_noise.png: drawn by scripts/plot_phase_noise.py from the phase_noise.dat of the
-signoff sim of the jitter bench at tt_025C_1v80 on commit ff8b9c8, schematic:
+signoff sim of the jitter bench at tt_025C_1v80 on commit f6dcd05, schematic:
 `python3 scripts/plot_phase_noise.py build/signoff/NAME/spec/jitter/tt_025C_1v80/phase_noise.dat
-docs/img/phase_noise.png "signoff sim of the jitter bench at tt_025C_1v80 on commit ff8b9c8"`.)
+docs/img/phase_noise.png "signoff sim of the jitter bench at tt_025C_1v80 on commit f6dcd05"`.)
 
 Inputs read by the same runs (tt / ss / ff):
 
@@ -57,18 +83,20 @@ Inputs read by the same runs (tt / ss / ff):
 | K_VCO | 211.6 MHz/V | 163.5 MHz/V | 272.7 MHz/V | the same |
 | I_CP; PFD reset overlap (pump duty) | 40.4 uA; 387 ps (3.9 %) | 44.8 uA; 489 ps (4.9 %) | 32.2 uA; 336 ps (3.4 %) | benches/model.py's own pump deck |
 | loop filter R, C1, C2 | 16.36 k, 14.55 p, 1.40 p | 18.84 k, 16.32 p, 1.57 p | 14.06 k, 12.87 p, 1.24 p | benches/model.py's filter runs |
-| injection lock range (below / above) | 0.853 / 1.272 % | 0.966 / 1.165 % | 0.731 / 1.339 % | benches/injection.py's lock-range run |
+| injection lock range (below / above) | 0.853 / 1.272 % | 0.966 / 1.164 % | 0.731 / 1.338 % | benches/injection.py's lock-range run |
 | injection tracking pole f_inj | 8.33 MHz | 8.48 MHz | 7.91 MHz | Adler, sqrt of the product |
-| ISF frequency (both rings, ugari_rings) | 800.5 MHz | 800.9 MHz | 799.8 MHz | the ISF run |
-| Gamma_rms / Gamma_dc | 0.350 / -0.123 | 0.327 / -0.114 | 0.382 / -0.107 | the kicks |
-| q_max = C_tap x V_swing | 46.5 fC = 50.2 fF x 0.925 V | 49.2 fC | 38.9 fC | the kicks (below) |
-| check kicks against the ISF / settling | 6.2 % / 0.9 % | 3.1 % / 1.6 % | 6.0 % / 1.1 % | of the ISF's peak / of the rms shift |
-| K_I = df/dI_sink; dI_sink/dVCTRL | 0.822 MHz/uA; 257 uA/V | 0.775; 211 | 0.880; 310 | sink deck's ac gain and K_VCO |
-| free-running ring (one ring's taps), L at 1 MHz | -97.0 dBc/Hz | -97.0 | -96.1 | ISF and stage .noise |
+| ISF frequency (both rings, ugari_rings) | 800.5 MHz | 801.0 MHz | 799.8 MHz | the ISF run |
+| Gamma_rms / Gamma_dc | 0.350 / -0.122 | 0.328 / -0.114 | 0.382 / -0.107 | the kicks |
+| q_max = C_tap x V_swing | 46.5 fC = 50.2 fF x 0.925 V | 49.3 fC = 51.9 fF x 0.951 V | 38.9 fC = 45.8 fF x 0.849 V | the kicks (below) |
+| check kicks against the ISF / settling | 6.3 % / 1.0 % | 3.2 % / 1.5 % | 6.1 % / 1.0 % | of the ISF's peak / of the rms shift |
+| K_I = df/dI_sink; dI_sink/dVCTRL | 0.822 MHz/uA; 257 uA/V | 0.775 MHz/uA; 211 uA/V | 0.880 MHz/uA; 310 uA/V | sink deck's ac gain and K_VCO |
+| free-running ring (one ring's taps), L at 1 MHz | -97.0 dBc/Hz | -97.0 dBc/Hz | -96.1 dBc/Hz | ISF and stage .noise |
+| total at the I output, L at 1 MHz | -105.4 dBc/Hz | -106.1 dBc/Hz | -104.0 dBc/Hz | the budget |
 
-Cost: 4.18 / 3.90 / 4.44 single-core CPU minutes at tt / ss / ff (the bench's cpu_minutes; GNU
-time of each signoff sim 4.20 / 3.93 / 4.47; the runs before on the same bench, 3.90 / 4.50 /
-4.26, on the same shared machine), 2.5 to 3.0 minutes of wall time on two threads.
+Cost: 3.91 / 4.95 / 5.38 single-core CPU minutes at tt / ss / ff (the bench's cpu_minutes; GNU
+time of each signoff sim 3.93 / 4.98 / 5.41; the runs on ff8b9c8 4.18 / 3.90 / 4.44 and the run
+on b7b5c8e at tt 3.76, the same decks on the same shared machine), 2.5 to 3.5 minutes of wall
+time on two threads.
 
 ## Method (benches/jitter.py, ugari_meas/isf.py, model/noise_budget.py)
 
