@@ -54,7 +54,8 @@ SIZES AND WHY
   both rings. A larger RC gains little: what is left is MNR's thermal noise (the sinks mirror it 4 x) and the mirrors' own units.
 - CDP large against the band units' gates: a band unit switched on or off moves its channel charge onto VBPC, and the filter gives
   that charge back only with its time constant (about 0.6 us); with 5.1 pF a step of one code leaves under 0.2 % after 20 ns.
-- MNMC and MPDC 4 x the reference (about 144 uA at tt, about 108 uA more than a 1:1 copy): at EN, MNMC alone pulls CDP down from
+- MNMC and MPDC 4 x the reference (about 144 uA at tt; the cell draws 389 uA at tt, band 7, against
+  274 uA with a 1:1 copy, a scratch operating point): at EN, MNMC alone pulls CDP down from
   VDD, and 4 x the current slews the 5.1 pF as fast as a 1:1 copy slewed 1.27 pF (about 50 ns); MPDC keeps the units' current density.
 - MPOFFC pulls VBPD, not VBPC: at 105 C, ff, its off-state leakage into the filtered node would offset VBPC through RF.
 - RDLY 50 (about 369 kohm) and CDLY 20x20 (about 0.81 pF): ENDL's time constant is 0.3 us, so MNSU opens about 0.2 us after EN,

@@ -55,7 +55,8 @@ loopgain bench at tt_025C_1v80 on f6dcd05 (schematic) read the loop bandwidth 2.
 800 / 640 MHz and the phase margin 56.9 / 56.7 degrees (the README's figures before: 2.50 / 1.94
 MHz, 56.9 / 56.7 degrees), K_VCO 211.6 MHz/V. A start-up switch MNSU shorts RF for about 0.2 us
 after EN (EN delayed by RDLY and CDLY, an inverter), so that VBPC follows the diode then; the
-standby pull-up MPOFFC sits on VBPD. The cell draws about 108 uA more at tt (MNMC at 4 x). Its
+standby pull-up MPOFFC sits on VBPD. The cell draws 389 uA at tt, band 7, against 274 uA before (MNMC at 4 x; in
+standby 1.1 nA as before; scratch operating points of the cell alone). Its
 settling (scratch transients of the cell with both rings' sinks on VBNR, NS held, at tt, ss and
 ff at -40 and 105 C and at the resistor and capacitor corners, not in the repository): after EN
 the sink current is within 1 % in 93 to 165 ns at band 7 and in 125 to 214 ns at band 0 (126 to

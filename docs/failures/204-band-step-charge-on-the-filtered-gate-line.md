@@ -17,7 +17,8 @@ direction add up: 15 units' charge on 1.27 pF moved VBPC by a few mV, 2.5 % of t
 
 **Fix.** CDP at 50x50 um (about 5.1 pF) and RF at L 15 um (about 110 kohm), the same pole (near
 280 kHz at tt, a scratch ac run of the cell), so the same charge moves VBPC 4 x less; MNMC and
-MPDC at 8 units (4 x the reference's current, about 108 uA more at tt) so that CDP slews as fast
+MPDC at 8 units (4 x the reference's current; the cell draws 389 uA
+at tt, band 7, against 274 uA) so that CDP slews as fast
 at EN; MNSU 2/0.15. In the same transients (commit f6dcd05): after a one-code step within 0.2 %
 in 11 to 17 ns, as without the filter; after 0 to 15 within 1 % in 11 to 15 ns, 0.6 to 0.7 % off
 after 80 ns; after EN within 1 % in 93 to 165 ns at band 7 and in 125 to 214 ns at band 0 (126
