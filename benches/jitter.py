@@ -160,6 +160,22 @@ def kick_source(kicks):
 ISF_COLUMNS = ["mp0", "mn0", "rp0", "rn0", "rp3", "rn3", "vbnr", "ns"]
 
 
+def ns_probe(netlist):
+    """The replica's NS node in the ISF run: xrings.xrepl.ns in the schematic, xrings.nsr in the
+    drawn block's flat extraction (the label of layout/ugari_rings.tcl's top cell)."""
+    if not os.path.isfile(netlist):
+        raise MeasureError(f"{netlist}: no such netlist")
+    text = open(netlist, errors="replace").read().replace("\n+", " ")
+    body = re.search(r"(?ims)^\s*\.subckt\s+ugari_rings\s.*?^\s*\.ends", text)
+    if body is None:
+        raise MeasureError(f"{netlist}: defines no ugari_rings")
+    if re.search(r"(?im)^\s*x\S*\s+xrepl\b|^\s*xrepl\s", body.group(0)):
+        return "xrings.xrepl.ns"
+    if re.search(r"(?i)\bNSR\b", body.group(0)):
+        return "xrings.nsr"
+    raise MeasureError(f"{netlist}: ugari_rings has neither an instance XREPL nor a net NSR")
+
+
 def isf_deck(corner, vdd, header, netlist, band, vctrl, kicks, tstop):
     body = open(os.path.join(ROOT, "benches", "jitter_isf.sp")).read().split("\n", 1)[1]
     if body.count("* STIMULUS\n") != 1:
@@ -167,6 +183,7 @@ def isf_deck(corner, vdd, header, netlist, band, vctrl, kicks, tstop):
     stim = [f"VCS VCS 0 {vctrl:.5f}"] + [f"VB{b} B{b}S 0 {vdd * ((band >> b) & 1):.4f}"
                                           for b in range(4)] + [kick_source(kicks)]
     body = body.replace("* STIMULUS\n", "\n".join(stim) + "\n")
+    body = body.replace("xrings.xrepl.ns", ns_probe(netlist))
     body, count = re.subn(r"(?m)^\.param tstop=\S+ step=\S+",
                           f".param tstop={tstop * 1e9:.4f}n step={STEP_PS}p", body)
     if count != 1:

@@ -337,7 +337,7 @@ def ngspice_rows(folder, name, text, files, width):
 
 # --- 4. pulse -----------------------------------------------------------------------------
 
-def pulse_deck(corner, vdd, header, netlist):
+def pulse_deck(corner, vdd, header, netlist, c_wire=0.0):
     tref = 1e9 / FREF
     tstop = 2.0 + PULSE_CYCLES * tref
     lines = head(f"Ugari model bench: injection pulse at {corner}", header, netlist, vdd) + [
@@ -348,6 +348,7 @@ def pulse_deck(corner, vdd, header, netlist):
         "VMID MID 0 {vdd/2}",
         "XPUL REF INJ_EN PULSE VDD 0 ugari_pulse",
         "XSW MID MID PULSE VDD 0 ugari_injsw",
+        f"CWP PULSE 0 {c_wire * 1e15:.3f}f",
         ".options method=trap",
         f".tran 2p {tstop:.4f}n 0 2p",
         ".control", "set num_threads=1", "run",
@@ -358,8 +359,10 @@ def pulse_deck(corner, vdd, header, netlist):
 def pulse(folder, corner, vdd, header, netlist):
     # the pulse into one switch's gate: the drawn block's flat extraction holds no ugari_injsw of
     # its own, so that load is the switch's schematic netlist (ugari_meas.levels.with_leaves)
+    # and the drawn PULSE net's wire, the extraction's capacitance on it (none in the schematic)
+    c_wire = levels.net_capacitance(netlist, "ugari_rings", "PULSE")
     netlist = levels.with_leaves(netlist, ["ugari_injsw"], folder)
-    run = ngspice(folder, "model_pulse", pulse_deck(corner, vdd, header, netlist),
+    run = ngspice(folder, "model_pulse", pulse_deck(corner, vdd, header, netlist, c_wire),
                   {"pulse.dat": ["ref", "pulse"]})["pulse.dat"]
     t0 = PULSE_AFTER_NS * 1e-9
     width = blocks.pulse_width(run["t"], run["pulse"], 0.5 * vdd, t0=t0)

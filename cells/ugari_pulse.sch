@@ -17,8 +17,12 @@ SIZES (L = 0.15 um unless given):
    510 ps and L=0.15 130 ps at tt; L=0.18 gives about 150 ps. Wp=2 Wn balances rise and fall. The
    width follows the corners as an inverter delay does (about 120 ps at ff, 200 ps at ss) and
    hardly moves with temperature; no capacitor is needed.
- NAND3 Wn=1 (three in series) Wp=1; OUT Wn=1 Wp=2.4 drives the injection switch gate
-   (NMOS W=4 um nf=2 and its local inverter's input) and 5 fF of wire with 20-80 % edges of 30-55 ps.
+ NAND3 Wn=2 (three in series) Wp=2; OUT Wn=2.5 Wp=6 drives the drawn block's PULSE net: the
+   injection switch gate (NMOS W=4 um nf=2 and its local inverter's input) and about 13 fF of drawn
+   wire (the extraction of ugari_rings). With the earlier OUT Wn=1 Wp=2.4 and NAND3 1/1 (sized for 5 fF
+   of wire) the pulse peaked at 1.45 V, above VDD/2 for about 75 ps, into the drawn load at tt, and
+   the switch no longer shorted stage 3 (failure note 206); these sizes give a full-swing pulse there
+   (1.82 V peak, above 0.9 V for about 175 ps; scratch transient of the injection bench's deck).
  CW*: estimated wire loads (0.5 fF each), plain capacitors by intent.} 0 -600 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -40 0 0 {name=MPIN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -10 0 0 {name=l1 lab=REFB}
@@ -85,32 +89,32 @@ C {lab_pin.sym} 360 230 0 0 {name=l48 lab=VSS}
 C {capa.sym} 480 200 0 0 {name=CWRDB m=1 value=0.5f footprint=1206 device="estimated wire load: estimated wire load"}
 C {lab_pin.sym} 480 170 0 0 {name=l49 lab=RDB}
 C {lab_pin.sym} 480 230 0 0 {name=l50 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 840 -80 0 0 {name=MPN1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 -80 0 0 {name=MPN1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 -50 0 0 {name=l51 lab=PB}
 C {lab_pin.sym} 820 -80 0 0 {name=l52 lab=R1}
 C {lab_pin.sym} 860 -110 0 0 {name=l53 lab=VDD}
 C {lab_pin.sym} 860 -80 0 0 {name=l54 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 960 -80 0 0 {name=MPN2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 960 -80 0 0 {name=MPN2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 -50 0 0 {name=l55 lab=PB}
 C {lab_pin.sym} 940 -80 0 0 {name=l56 lab=RDB}
 C {lab_pin.sym} 980 -110 0 0 {name=l57 lab=VDD}
 C {lab_pin.sym} 980 -80 0 0 {name=l58 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 -80 0 0 {name=MPN3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 -80 0 0 {name=MPN3 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1100 -50 0 0 {name=l59 lab=PB}
 C {lab_pin.sym} 1060 -80 0 0 {name=l60 lab=INJ_EN}
 C {lab_pin.sym} 1100 -110 0 0 {name=l61 lab=VDD}
 C {lab_pin.sym} 1100 -80 0 0 {name=l62 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 840 40 0 0 {name=MNN1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 840 40 0 0 {name=MNN1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 10 0 0 {name=l63 lab=PB}
 C {lab_pin.sym} 820 40 0 0 {name=l64 lab=R1}
 C {lab_pin.sym} 860 70 0 0 {name=l65 lab=NS1}
 C {lab_pin.sym} 860 40 0 0 {name=l66 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 840 140 0 0 {name=MNN2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 840 140 0 0 {name=MNN2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 110 0 0 {name=l67 lab=NS1}
 C {lab_pin.sym} 820 140 0 0 {name=l68 lab=RDB}
 C {lab_pin.sym} 860 170 0 0 {name=l69 lab=NS2}
 C {lab_pin.sym} 860 140 0 0 {name=l70 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 840 240 0 0 {name=MNN3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 840 240 0 0 {name=MNN3 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 210 0 0 {name=l71 lab=NS2}
 C {lab_pin.sym} 820 240 0 0 {name=l72 lab=INJ_EN}
 C {lab_pin.sym} 860 270 0 0 {name=l73 lab=VSS}
@@ -118,12 +122,12 @@ C {lab_pin.sym} 860 240 0 0 {name=l74 lab=VSS}
 C {capa.sym} 960 200 0 0 {name=CWPB m=1 value=0.5f footprint=1206 device="estimated wire load: estimated wire load"}
 C {lab_pin.sym} 960 170 0 0 {name=l75 lab=PB}
 C {lab_pin.sym} 960 230 0 0 {name=l76 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 -40 0 0 {name=MPOUT L=0.15 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -40 0 0 {name=MPOUT L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 -10 0 0 {name=l77 lab=PULSE}
 C {lab_pin.sym} 1220 -40 0 0 {name=l78 lab=PB}
 C {lab_pin.sym} 1260 -70 0 0 {name=l79 lab=VDD}
 C {lab_pin.sym} 1260 -40 0 0 {name=l80 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 40 0 0 {name=MNOUT L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 40 0 0 {name=MNOUT L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 10 0 0 {name=l81 lab=PULSE}
 C {lab_pin.sym} 1220 40 0 0 {name=l82 lab=PB}
 C {lab_pin.sym} 1260 70 0 0 {name=l83 lab=VSS}

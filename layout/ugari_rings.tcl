@@ -1423,6 +1423,15 @@ foreach {pre ox} [list M 0 R $DX] {
     pad4 $pre$t $x $YTOP
   }
 }
+# the rings' NS nodes named in the top cell, not ports: NSM (the main ring's), NSR (the
+# replica's), each a label on a patch of metal4 over its sink's first NS pad, so that a bench
+# can probe them in the extraction (xrings.nsm, xrings.nsr)
+foreach {name ox} [list NSM 0 NSR $DX] {
+  lassign [skpin NS] x y
+  set x [expr {$x + $ox}]
+  cbox m4 $x $y 0.3 0.3
+  putlabel $name met4 $x $y
+}
 # labels and ports in the order of spice/ugari_rings.spice
 set idx 1
 foreach net {MP0 MN0 MP1 MN1 MP2 MN2 MP3 MN3 RP0 RN0 RP1 RN1 RP2 RN2 RP3 RN3 PULSE VBNR

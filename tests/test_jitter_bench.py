@@ -48,3 +48,22 @@ def test_fets_of_reads_the_stage(tmp_path):
                                                    ("xmn1", "sky130_fd_pr__nfet_01v8_lvt")]
     with pytest.raises(jb.MeasureError):
         jb.fets_of(str(net), "ugari_bias")
+
+
+CASES = os.path.join(ROOT, "tests", "cases", "jitter")
+
+
+def test_ns_probe_follows_the_view_of_the_rings():
+    jb = load()
+    assert jb.ns_probe(os.path.join(CASES, "rings_schematic.spice")) == "xrings.xrepl.ns"
+    assert jb.ns_probe(os.path.join(CASES, "rings_extracted.spice")) == "xrings.nsr"
+
+
+def test_ns_probe_fails_without_the_replica_s_ns():
+    jb = load()
+    with pytest.raises(jb.MeasureError):
+        jb.ns_probe(os.path.join(CASES, "rings_unlabelled.spice"))
+    with pytest.raises(jb.MeasureError):
+        jb.ns_probe(os.path.join(CASES, "isf_garbled.dat"))
+    with pytest.raises(jb.MeasureError):
+        jb.ns_probe(os.path.join(CASES, "no_such_netlist.spice"))

@@ -128,3 +128,25 @@ def test_with_leaves_fails_on_a_leaf_netlist_without_its_subckt(tmp_path, monkey
 def test_with_leaves_fails_on_a_missing_netlist(tmp_path):
     with pytest.raises(MeasureError):
         levels.with_leaves(str(tmp_path / "none.spice"), ["ugari_injsw"], str(tmp_path))
+
+
+# net_capacitance: the wire capacitance on one net of the extraction, in farads.
+PEX = (".subckt ugari_rings MP0 MN0 PULSE VDD VSS\n"
+       "X1 MN0 PULSE MP0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 M=2\n"
+       "C1 PULSE VSS 10.0f\nC2 MN0 PULSE 2.5f\nC3 MP0 MN0 7f\nC4 VDD pulse 0.5fF\n.ends\n")
+
+
+def test_net_capacitance_sums_the_net_s_capacitors(tmp_path):
+    cells = netlist(tmp_path, PEX)
+    assert levels.net_capacitance(cells, "ugari_rings", "PULSE") == pytest.approx(13.0e-15)
+    assert levels.net_capacitance(cells, "ugari_rings", "MP0") == pytest.approx(7.0e-15)
+    assert levels.net_capacitance(cells, "ugari_rings", "VBNR") == 0.0
+
+
+def test_net_capacitance_fails_on_a_garbled_value_or_a_missing_subckt(tmp_path):
+    with pytest.raises(MeasureError):
+        levels.net_capacitance(netlist(tmp_path, PEX.replace("10.0f", "ten")), "ugari_rings", "PULSE")
+    with pytest.raises(MeasureError):
+        levels.net_capacitance(netlist(tmp_path, LEAVES), "ugari_rings", "PULSE")
+    with pytest.raises(MeasureError):
+        levels.net_capacitance(str(tmp_path / "none.spice"), "ugari_rings", "PULSE")

@@ -96,3 +96,31 @@ def with_leaves(netlist, names, folder):
         for path in parts:
             f.write(f"* ---- {path}\n" + open(path, errors="replace").read().rstrip("\n") + "\n")
     return out
+
+
+_UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18, "": 1.0}
+
+
+def net_capacitance(netlist, subckt, net):
+    """The capacitance (F) of the capacitors in `subckt` of the netlist that have `net` at either
+    end, to whatever the other end is (an extraction's wire capacitance on a port, such as the
+    drawn PULSE net; zero for a schematic without wire capacitors). A netlist without the
+    subcircuit, or a capacitor whose value is not a number, fails."""
+    text = open(netlist, errors="replace").read().replace("\n+", " ") if os.path.isfile(netlist) else None
+    if text is None:
+        raise MeasureError(f"{netlist}: no such netlist")
+    body = re.search(rf"(?ims)^\s*\.subckt\s+{re.escape(subckt)}\s.*?^\s*\.ends", text)
+    if body is None:
+        raise MeasureError(f"{netlist}: defines no {subckt}")
+    total = 0.0
+    for line in body.group(0).splitlines():
+        words = line.split()
+        if not words or not words[0].upper().startswith("C") or len(words) < 4:
+            continue
+        if net.lower() not in (words[1].lower(), words[2].lower()):
+            continue
+        m = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]?)[a-zA-Z]*", words[3])
+        if m is None or m.group(2).lower() not in _UNITS:
+            raise MeasureError(f"{netlist}: capacitor value not read: {line.strip()}")
+        total += float(m.group(1)) * _UNITS[m.group(2).lower()]
+    return total
