@@ -14,6 +14,7 @@
 #                   the block ugari_rings drawn into build/layout/, the cells' own DRC and LVS,
 #                   the block's extraction for simulation (ugari_rings.pex.spice) and the tap
 #                   capacitances (layout/check.sh); every bench that holds the rings needs it
+#   make draw       the drawing alone, without the checks (the layout fault's build)
 #   make layout     make gds, then the cells' and the block's PNGs (layout/render.py)
 #   make loopdesign loop filter from measured tuning (TUNING) and pump gain (ICP_TABLE)
 #   make clean      remove build/
@@ -27,7 +28,7 @@ CELLS     := ugari_delay ugari_sink ugari_injsw ugari_pulse ugari_pfd ugari_cp u
 NETLISTS  := $(patsubst %,build/%.spice,$(CELLS))
 TT        := tt_025C_1v80
 
-.PHONY: deps netlists test pytest signoff tuning loop injection plots clean model loopdesign gds layout rings
+.PHONY: deps netlists test pytest signoff tuning loop injection plots clean model loopdesign gds draw layout rings
 
 # Python packages the scripts import (numpy comes with the machine).
 deps:
@@ -76,6 +77,14 @@ rings: netlists gds
 
 gds: netlists
 	sh layout/check.sh
+
+# The drawing alone (the GDS and .mag files into build/layout/), without the checks: the layout
+# fault's build.
+draw:
+	@mkdir -p build/layout
+	nice -n 19 magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/ugari_rings.tcl > build/layout/draw.log 2>&1
+	@test -s build/layout/ugari_rings.gds || { echo "error: the drawing wrote no build/layout/ugari_rings.gds (see build/layout/draw.log)" >&2; exit 1; }
 
 layout: gds
 	$${PYTHON_EXE:-python3} layout/render.py

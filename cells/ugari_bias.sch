@@ -25,8 +25,8 @@ TOPOLOGY
   MPB0..MPB3 (1, 2, 4, 8 units) switched at their drains by MPS0..MPS3 (gate BANDkB, local inverters MPIk/MNIk), BAND0 the LSB.
 - Fine: source-degenerated V-to-I. MNVI (8/1, gate VCTRL) with RVI (res_xhigh_po_0p35, L 5.9) in its source, through MNENF into the
   PMOS diode MPDF (1 unit 2/0.3) = VBPF, copied by MPF (4 units) into the sum.
-- The sum of offset, band and fine currents flows into the NMOS diode MNR (6 x 20/1) = VBNR, the gate of both rings' sinks
-  (ugari_sink: 24 x 20/1 each, so each ring carries 4 x the sum). Band and VCTRL are summed here, once, for both rings: the band
+- The sum of offset, band and fine currents flows into the NMOS diode MNR (5 x 20/1) = VBNR, the gate of both rings' sinks
+  (ugari_sink: 24 x 20/1 each, so each ring carries 4.8 x the sum). Band and VCTRL are summed here, once, for both rings: the band
   weights' mismatch moves both rings alike, and the rings differ only by their sinks and stages.
 - EN low: ENB = VDD; MPEN and MNENF open the reference and V-to-I branches; MNOFFC, MNOFFR, MNOFFCP pull VBNC, VBNR, CPB to VSS;
   MPOFFC, MPOFFF pull VBPD, VBPF to VDD, and VBPC follows VBPD through RF and MNSU; RDLY pulls ENDL to EN (low), MPSI pulls SUX
@@ -45,13 +45,16 @@ SIZES AND WHY
   the ring's frequency moves by 787 MHz/V (95 %/V) at tt_025C_1v80 (band 7, VCTRL 0.90 V), 758 MHz/V (95 %/V) at ss_105C_1v71
   (band 9, 0.91 V), 687 MHz/V (83 %/V) at ff_n40C_1v89 (band 4, 0.87 V); VDD +/-50 mV, scratch transients of one ring, schematic.
   The replica loop takes out what is slower than its bandwidth; faster supply noise reaches both rings' frequency.
-- MNR 6 x 20/1: L 1 as the sinks, so the ratio 4 holds over the corners; VBNR's pole (the sinks' gates, about 8 pF, against MNR's
+- MNR 5 x 20/1: L 1 as the sinks, so the ratio 4.8 holds over the corners. 5 units, not 6: the drawn rings
+  (extracted) ran 16-17 % slower than the schematic at one VBNR, and with 6 units (ratio 4) the top band reached
+  only 800.6 MHz at ss_105C_1v71, -40 C, VCTRL 1.4 V (the tuning bench on the extraction; failure note 207); the
+  ratio 4.8 gives every band 20 % more current and leaves the lowest band far under 640 MHz; VBNR's pole (the sinks' gates, about 8 pF, against MNR's
   transconductance) lies above 40 MHz by estimate, far above the 2 MHz loop bandwidth.
 - MNVI 8/1: long and wide for low flicker noise (its noise is the VCTRL-referred noise of both rings) and a Vgs near threshold.
 - RF 15 (about 110 kohm) and CDP 50x50 (about 5.1 pF, with the mirrors' gates about 5.2 pF): the pole from VBPD to VBNR lies near
   280 kHz at tt (a scratch ac run of the cell, band 15), a decade below the replica loop's 2 MHz bandwidth, so that the reference's noise is filtered in the 2 to 8 MHz gap
   between the loop's bandwidth and the main ring's injection tracking pole (about 8 MHz), where neither removes a noise common to
-  both rings. A larger RC gains little: what is left is MNR's thermal noise (the sinks mirror it 4 x) and the mirrors' own units.
+  both rings. A larger RC gains little: what is left is MNR's thermal noise (the sinks mirror it 4.8 x) and the mirrors' own units.
 - CDP large against the band units' gates: a band unit switched on or off moves its channel charge onto VBPC, and the filter gives
   that charge back only with its time constant (about 0.6 us); with 5.1 pF a step of one code leaves under 0.2 % after 20 ns.
 - MNMC and MPDC 4 x the reference (about 144 uA at tt; the cell draws 389 uA at tt, band 7, against
@@ -251,7 +254,7 @@ C {lab_pin.sym} 820 970 0 0 {name=l139 lab=VDD}
 C {lab_pin.sym} 780 1000 0 0 {name=l140 lab=VBPF}
 C {lab_pin.sym} 820 1030 0 0 {name=l141 lab=VBNR}
 C {lab_pin.sym} 820 1000 0 0 {name=l142 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1000 0 0 {name=MNR L=1 W=20 nf=4 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1000 0 0 {name=MNR L=1 W=20 nf=4 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 970 0 0 {name=l143 lab=VBNR}
 C {lab_pin.sym} 980 1000 0 0 {name=l144 lab=VBNR}
 C {lab_pin.sym} 1020 1030 0 0 {name=l145 lab=VSS}
