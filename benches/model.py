@@ -172,6 +172,11 @@ def tuning(folder, corner, vdd, header, netlist, with_640=True):
          for name, b in sets.items()], workers=2)
     f_hi = found[0][1:n + 1]
     f_lo = found[1][1:n + 1] if with_640 else None
+    band, f_hi = settled_band(folder, "model_vctrl_next", corner, vdd, header, netlist, band,
+                              v_points, f_hi, F_TARGET)
+    if with_640:
+        band_low, f_lo = settled_band(folder, "model_vctrl_640_next", corner, vdd, header, netlist,
+                                      band_low, v_points, f_lo, F_LOW)
     v_hi, k_hi = presets.vctrl_for(v_points, f_hi, F_TARGET)
     if not with_640:
         return dict(f_bands=np.asarray(f_bands), band=band, band_low=band_low, v_points=v_points,
@@ -186,6 +191,32 @@ def tuning(folder, corner, vdd, header, netlist, with_640=True):
     return dict(f_bands=np.asarray(f_bands), band=band, band_low=band_low, v_points=v_points,
                 f_hi=np.asarray(f_hi), f_lo=np.asarray(f_lo), vctrl=v_hi, kvco=k_hi,
                 vctrl_low=v_lo, kvco_low=k_lo)
+
+
+def settled_band(folder, name, corner, vdd, header, netlist, band, v_points, f_points, target):
+    """(band, its VCTRL points' frequencies) for the target: the band of the stepped search if
+    its settled VCTRL points reach the target (presets.vctrl_for), else the next band towards it,
+    read in one more deck. The stepped band search reads the pair a few per cent below its settled frequency
+    (failure notes 191 and 208), so near the edge of a band it can pick a code whose VCTRL
+    range misses the target; one step more is tried, and then the caller's reading fails."""
+    f = np.asarray(f_points, dtype=float)
+    if f.size < 2 or not np.all(np.isfinite(f)):
+        raise MeasureError(f"{name}: the VCTRL points of band {band} were not read")
+    try:
+        presets.vctrl_for(v_points, f, target)
+        return band, f_points
+    except MeasureError:
+        pass
+    step = -1 if target < f.min() else 1
+    nxt = band + step
+    if not 0 <= nxt < BANDS:
+        return band, f_points
+    print(f"model: {target / 1e6:.1f} MHz lies outside band {band}'s VCTRL points "
+          f"({f.min() / 1e6:.1f}-{f.max() / 1e6:.1f} MHz); band {nxt} read as well")
+    found = LOOP.search(folder, name, corner, vdd, header, netlist,
+                        [(nxt, v_points[0])] + [(nxt, v) for v in v_points],
+                        VCTRL_SEG_NS, VCTRL_READ_NS)
+    return nxt, found[1:len(v_points) + 1]
 
 
 # --- 2. charge pump -----------------------------------------------------------------------

@@ -105,3 +105,37 @@ def test_injection_deck_takes_the_levels_the_netlist_lacks(leaves, pair_listed):
         assert includes(text) == want
         assert ".ic v(MP0)=1.100 v(MN0)=0.700 v(RP0)=1.100 v(RN0)=0.700" in text.splitlines()
         assert "wrdata inj.dat v(MP0) v(MN0) v(REF)" in text.splitlines()
+
+
+# model.settled_band: a band whose settled VCTRL points miss the target gives way to the next
+# band towards it, read in one more deck; a band that reaches it is kept and nothing is run.
+V_POINTS = [0.66, 0.78, 0.9, 1.02, 1.14]
+
+
+def _curve(band):
+    # each band 60 MHz higher than the one below, 100 MHz over the VCTRL points (Hz)
+    return [(500 + 60 * band + 25 * k) * 1e6 for k in range(5)]
+
+
+def test_settled_band_keeps_a_band_that_reaches_the_target(monkeypatch):
+    monkeypatch.setattr(model.LOOP, "search", lambda *a, **k: pytest.fail("no deck expected"))
+    band, f = model.settled_band("x", "n", "tt", 1.8, "h", "net", 3, V_POINTS, _curve(3), 720e6)
+    assert band == 3 and f == _curve(3)
+
+
+@pytest.mark.parametrize("start, target, expect", [(3, 640e6, 2), (3, 900e6, 4), (5, 700e6, 4)])
+def test_settled_band_steps_towards_the_target(monkeypatch, start, target, expect):
+    asked = []
+
+    def search(folder, name, corner, vdd, header, netlist, segments, seg, read):
+        asked.append({b for b, _ in segments})
+        return [0.0] + _curve(segments[0][0])
+    monkeypatch.setattr(model.LOOP, "search", search)
+    band, f = model.settled_band("x", "n", "tt", 1.8, "h", "net", start, V_POINTS, _curve(start), target)
+    assert band == expect and asked == [{expect}]
+    assert f == _curve(expect)
+
+
+def test_settled_band_fails_on_unread_points():
+    with pytest.raises(MeasureError):
+        model.settled_band("x", "n", "tt", 1.8, "h", "net", 3, V_POINTS, [float("nan")] * 5, 700e6)

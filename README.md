@@ -43,14 +43,20 @@ outputs tied to the rails and no second latch, on the other four (docs/clock_cel
 bench `dummyload` holds its ring frequency to a whole buffer's).
 
 Every bench that holds a ring holds the pair ugari_rings with those loads: the tuning,
-injection, buffers, dummy-load and rings decks, the search deck of the loop, model, loopgain and
-bands benches (benches/loop_search.sp), and ugari_core in the loop run. A bench reads the main
-ring where it injects or judges the outputs (tuning, injection, buffers, the loop bench's
+injection, buffers, dummy-load, rings and jitter decks, the search deck of the loop, model,
+loopgain and bands benches (benches/loop_search.sp), and ugari_core in the loop run. A bench reads
+the main ring where it injects or judges the outputs (tuning, injection, buffers, the loop bench's
 lock-point run, the trim step on MT0..MT6) and the replica where the loop acts on it (the band
-and VCTRL searches, bands, dummyload). Each includes only the SPICE levels above the cells that
-signoff supplies (ugari_meas.levels), so that once the pair is drawn and listed as a leaf cell
-every bench simulates its extracted netlist (the model and loop benches' pulse deck loads
-ugari_pulse with a lone ugari_injsw, which then needs a listing of its own).
+and VCTRL searches, bands, dummyload). ugari_rings is drawn (layout/ugari_rings.tcl, `make
+layout`; layout/README.md) and is the leaf that signoff/ugari.toml lists with its layout: every
+bench simulates the project's own extraction of it (capacitance only, parallel devices merged),
+which signoff matches against the schematic first, and each includes only the SPICE levels above
+it (ugari_meas.levels). Two decks measure one leaf of the block alone and take that leaf's
+schematic netlist: the pulse deck (ugari_pulse into one ugari_injsw, with the drawn PULSE wire's
+capacitance read from the extraction) and the jitter bench's `.noise` of one stage and one sink
+(device noise; the drawn wires add capacitance, not noise). The block has its own sign-off,
+signoff/rings.toml (DRC, LVS, extraction, the row ring_pair_match on the extraction, and the
+layout fault).
 
 The charge pump's current follows the band code (2 + 0.75 BAND units, in proportion to the
 rings' 2 + BAND units of band current): the ring's frequency follows its current, so K_VCO at a
@@ -830,7 +836,7 @@ block list, with their reasons:
 | `cells/` | leaf cells, hand-written xschem schematics (`make netlists` writes `build/NAME.spice`) |
 | `spice/` | the levels above: `ugari_ring`, `ugari_rings`, `ugari_core` (hand-written SPICE) |
 | `benches/` | ngspice benches: `tuning.sp` (run by `tuning.py` as four decks side by side); `loop.sp` and `loop_search.sp` (run by `loop.py`); `injection.sp` (run by `injection.py`); `buffers.sp`; `dummyload.sp` (the dummy tap load against whole buffers); `ringpair.sp` (run by `ringpair.py`: the drawn block's bench, signoff/rings.toml); `cp_gain.sp` (the pump-gain bench, for `make loopdesign`); `model.py` (the model, loopgain and band-code benches, and the block measurements of the loop bench); `logic.py` (the logic bench); `ring_startup.sp` |
-| `layout/` | the drawn rings, so far the delay stage and the injection switch: `ugari_rings.tcl` (Magic Tcl), `check.sh` (DRC, extraction, LVS, tap capacitances), `render.py` (the picture), `README.md` (floorplan and results); everything they write goes to `build/layout/` |
+| `layout/` | the drawn rings: the stage, the switch, the sink and the block ugari_rings, `ugari_rings.tcl` (Magic Tcl), `check.sh` (the cells' DRC and LVS, the block's extraction for simulation, tap capacitances; `make gds`), `render.py` (the picture), `README.md` (floorplan and results); everything they write goes to `build/layout/` |
 | `rtl/` | the logic `ugari_ctrl` (SystemVerilog, one module a file) and its benches in `rtl/tb/` |
 | `ugari_meas/` | measurement code of the benches (Python), tested in `tests/`; `ugari_meas.spice` runs every ngspice deck of the bench scripts |
 | `scripts/` | the plots (`plot_tuning.py`, `plot_lock.py`) and the cost of a run (`ci_cost.py`: wall and single-core CPU minutes of each bench and fault from signoff's run folders, and of the whole run from GNU time; `.ci/run` prints it), tested in `tests/` |
