@@ -139,11 +139,13 @@ WINDOW_CYCLES = 20
 MODEL_PRE_CYCLES = 12
 CLOSE_BEFORE_NS = 3.0       # the loop closes this long before that FB edge
 INJ_AFTER_CP_NS = 0.0       # injection enabled with the loop (its start error is then the kick's)
-SETTLED_DEG = 2.0           # the linear loop's error within this: the hold window may start.
-                            # Under half the lock rows' 5 degrees: the transistor loop's tail
+SETTLED_DEG = 1.0           # the linear loop's error within this: the hold window may start.
+                            # A fifth of the lock rows' 5 degrees: the transistor loop's tail
                             # after its overshoot runs about 1.2 times the linear loop's
-                            # (failure note 60), and the replica's steady wander of up to 1.8
-                            # degrees (ss_105C_1v71) comes on top of it
+                            # (failure note 60), and the replica's steady wander comes on top
+                            # of it; with 2 degrees the drawn rings' replica at ff_n40C_1v89
+                            # was still creeping back through the hold window (5.9 degrees
+                            # p-p; failure note 209)
 SETTLE_MIN_US = 0.3
 SETTLE_MAX_US = 0.8
 # The run's length comes from model/loop_design.py's linear loop with this corner's measured

@@ -200,7 +200,10 @@ than its twin (failure note 197). A ring (ring coordinates; `m` a stage mirrored
 - **Ports.** The 16 taps on metal4 pads along the top edge (the tap buffers' side, over the top
   row's VDD strap), each reached by a metal4 branch from its tap; PULSE, VBNR, MT0..MT6, VDD and
   VSS on metal4 pads along the bottom edge; all labelled on metal4 in the top cell, in the order
-  of spice/ugari_rings.spice.
+  of spice/ugari_rings.spice. Two more labels in the top cell name inner nets, not ports: NSM and
+  NSR, the main ring's and the replica's NS, each on a metal4 patch over its sink's first NS pad,
+  so that a bench can probe them in the flat extraction (the jitter bench's ISF run reads the
+  replica's NS as xrings.nsr).
 
 ![ugari_rings layout](../docs/img/ugari_rings_layout.png)
 
