@@ -4,7 +4,7 @@ ring's I phase, per reference cycle, with the hold window shaded. The lock run e
 step begins (the bench's printed t_step_ns, less half a reference period); the step after it
 is not drawn.
 
-Usage: plot_lock.py RUN_FOLDER OUT.png   (RUN_FOLDER holds loop.loop.dat, the loop run of
+Usage: plot_lock.py RUN_FOLDER OUT.png [SOURCE]   (SOURCE names the run and view in the title; RUN_FOLDER holds loop.loop.dat, the loop run of
 benches/loop.py, and command.log, the bench's output)
 """
 import os
@@ -23,7 +23,7 @@ from ugari_meas.waveform import crossings, read_columns  # noqa: E402
 
 
 def main(argv):
-    if len(argv) != 2:
+    if len(argv) not in (2, 3):
         print(__doc__, file=sys.stderr)
         return 2
     path = os.path.join(argv[0], "loop.loop.dat")
@@ -59,7 +59,7 @@ def main(argv):
     for ax in axes[1:]:
         ax.axhline(2.5, color="k", lw=0.5, ls=":")
         ax.axhline(-2.5, color="k", lw=0.5, ls=":")
-    fig.suptitle(f"Ugari lock transient (schematic, loop bench): {os.path.basename(os.path.normpath(argv[0]))}\n"
+    fig.suptitle(f"Ugari lock transient ({argv[2] if len(argv) == 3 else 'loop bench'}): {os.path.basename(os.path.normpath(argv[0]))}\n"
                  "phase against its hold-window mean; grey: hold window", fontsize=9)
     fig.tight_layout()
     fig.savefig(argv[1], dpi=80)

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Draw the tuning curves of every tuning run found under a folder (one panel per run).
 
-Usage: plot_tuning.py RUNS_FOLDER OUT.png
+Usage: plot_tuning.py RUNS_FOLDER OUT.png [SOURCE]
 RUNS_FOLDER is signoff's folder of the tuning bench (build/signoff/<run>/spec/tuning); each
 run folder in it holds the tuning.dat that benches/tuning.py wrote (each band's two ends).
+SOURCE names the run and view in the title (default: "tuning bench").
 """
 import glob
 import os
@@ -19,7 +20,7 @@ from ugari_meas import MeasureError, tuning  # noqa: E402
 
 
 def main(argv):
-    if len(argv) != 2:
+    if len(argv) not in (2, 3):
         print(__doc__, file=sys.stderr)
         return 2
     files = sorted(glob.glob(os.path.join(argv[0], "*", "tuning.dat")))
@@ -46,7 +47,8 @@ def main(argv):
         ax.set_ylabel("ring frequency (MHz)")
     for ax in list(axes.flat)[n:]:
         ax.axis("off")
-    fig.suptitle("Ugari ring tuning, every band (schematic, tuning bench); grey: 640-800 MHz", fontsize=10)
+    source = argv[2] if len(argv) == 3 else "tuning bench"
+    fig.suptitle(f"Ugari ring tuning, every band ({source}); grey: 640-800 MHz", fontsize=10)
     fig.tight_layout()
     fig.savefig(argv[1], dpi=80)
     return 0

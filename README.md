@@ -74,6 +74,92 @@ injection off (rtl/README.md; the bench `rings` makes the same search on transis
 
 ## Results
 
+### The drawn rings in the loop: the CI run of d2104e2 (SIGNOFF OPEN)
+
+`.ci/run` on a clean clone of commit d2104e2, with an empty HOME and only ../shared beside it,
+2026-12-22 (figures from each bench's `command.log`, `run.log` and `post.log` and from
+build/signoff/ugari/spec/values.csv; the cost from scripts/ci_cost.py and GNU time). The block
+ugari_rings (both rings, their switches and sinks) is **drawn** (layout/ugari_rings.tcl) and every
+bench that holds a ring simulates the project's own **extraction** of it (capacitance only,
+parallel devices merged; signoff matched it against the schematic before each run); every other
+block is its **schematic**. The column "schematic" is the CI run of dec89bb (the figures of the
+clean-clone runs of dec89bb and d26761c, which agree to the digits printed): the same rows on the
+schematic rings with their estimated wire loads, one ring in the benches that held one, the bias
+cell before its filter, MNR 6 units and no wnflag. Both runs are SIGNOFF OPEN; in this one the
+spec stage passed 26 of 32 items, the six failed items being the unbuilt rows on signoff/pending
+(quad_error, quad_error_mismatch and the logic's four flow rows), the jitter row now met; the
+fault stage caught 3 of 3; signoff/rings.toml (the drawn block alone) passed DRC, LVS, extraction,
+its row and its layout fault. Values are tt / ss / ff.
+
+What changed for the drawn block (failure notes 170-209):
+- the block ugari_rings drawn in one Magic Tcl script with the kit's device generators: the stage,
+  the switch and the sink each drawn once and checked alone, the two rings stage beside twin
+  stage (95.12 x 155.41 um, 14783 um2; Magic drc(full) 0, the kit's KLayout deck 0, netgen LVS a
+  unique match; taps 16.30 to 22.91 fF effective, twin taps equal to 0.00 fF; layout/README.md);
+- signoff/ugari.toml lists ugari_rings with its layout and extraction in place of ugari_delay,
+  ugari_sink and ugari_injsw, whose estimated wire loads are gone; every ring bench holds the
+  pair (failure notes 190, 191); wnflag=1 bins every multi-finger device by its finger, as the
+  drawn fingers are extracted (failure note 174);
+- the extracted pair runs at 0.63 to 0.65 of the bare schematic pair (no wire loads) at one VBNR,
+  band 0 to 15 (signoff sim of the ringpair bench on the extraction and with --schematic at
+  tt_025C_1v80 and ss_105C_1v71 on commit 235904e; at ff_n40C_1v89 the schematic's band 15 was
+  refused by the bench's settling check), and at about 0.83 of the schematic with its estimated
+  wire loads (scratch runs of the block alone at tt, layout/README.md): the bands re-centred by
+  the bias cell's MNR, 5 units in place of 6 (the sinks 4.8 x its sum; failure note 207);
+- ugari_pulse's output stage sized for the drawn PULSE net (failure note 206), without which the
+  injection lock range fell to -0.03 / +0.06 %;
+- the bias cell's reference filtered (110 kohm, 5.1 pF, a pole near 280 kHz) so that its flicker
+  noise no longer passes between the loop's bandwidth and the injection's tracking pole (failure
+  notes 200-204): the jitter estimate reads 4.87 ps at tt on the extraction, 14.66 ps on the
+  schematic before the filter;
+- the loop bench's hold window starts once the linear loop is within 1 degree (failure note 209);
+  the model's tuning points take the next band when the stepped band search's misses its target
+  (failure note 208); the tuning bench's band 0 holds 80 ns (failure note 205).
+
+| row (specification or project) | limit | extracted: tt / ss / ff (this run) | schematic: tt / ss / ff (dec89bb) |
+|---|---|---|---|
+| lock_main (main ring I, p-p over 50 REF cycles) | at most 5 deg | 0.03 / 0.01 / 0.82 | 0.18 / 0.08 / 0.65 |
+| lock_replica (divided replica, p-p) | at most 5 deg | 1.12 / 0.55 / 3.12 | 1.18 / 1.94 / 3.48 |
+| ref_spur (the edge-time floor; no spur above it) | at most -30 dBc | -54.2 / -57.8 / -53.1 | -54.1 / -56.9 / -55.6 |
+| power at 800 MHz (judged at tt) | at most 20 mW | 6.70 / (6.39) / (6.90) | 5.99 |
+| model_agreement (135-degree REF step) | at most 20 % | 6.07 / 5.98 / 6.37 | 6.57 / 6.68 / 7.41 |
+| band_low (-40 / 25 / 105 C, the least) | at most 640 MHz | 231.0-260.0 / 153.2-184.1 / 342.8-378.1 | 231.8-257.2 / 158.4-186.1 / 339.1-368.0 |
+| band_high (the least over -40 / 25 / 105 C) | at least 800 MHz | 1272.3 / 926.1 / 1733.1 | 1257.9 / 926.4 / 1701.8 |
+| band_overlap (the least) | at least 3 % | 12.86 / 8.52 / 18.00 | 12.84 / 8.55 / 17.73 |
+| main_free_run (after the trim, injection off) | at most 1.5 % | 0.011 / 0.054 / 0.043 | 0.040 / 0.022 / 0.084 |
+| main_free_run_mismatch (10 samples at tt) | at most 1.5 % | worst 0.103 | worst 0.067 |
+| duty_cycle | at most 3 % | 0.19 / 0.54 / 0.35 | 0.19 / 0.47 / 0.33 |
+| duty_cycle_mismatch (10 samples) | at most 3 % | worst 1.17 | worst 0.88 |
+| jitter (estimate from .noise and the ISF; stretch 6 ps) | at most 8 ps | 4.87 / 4.74 / 4.68 | not built (14.66 / 15.02 / 13.58 on the schematic before the filter) |
+| relock from standby (model) | at most 2 us | 1.35 / 1.43 / 1.37 | 1.36 / 1.43 / 1.37 |
+| cold_lock (model, stretch) | 20 us | 20.97 / 20.43 / 20.16 | 21.09 / 16.27 / 22.83 |
+| loop_bandwidth / _640 | 1.4 to 2.6 MHz | 2.52 / 1.90, 2.37 / 1.75, 2.21 / 1.78 | 2.50 / 1.94, 2.38 / 1.83, 2.34 / 1.72 |
+| loop_phase_margin / _640 | at least 50 deg | 56.8 / 56.6, 55.8 / 57.0, 55.9 / 53.6 | 56.9 / 56.7, 55.8 / 57.0, 56.3 / 53.2 |
+| band_order | at least 0.5 % | 4.43 / 4.49 / 4.29 | 4.15 / 4.25 / 4.14 |
+| dummy_load | at most 0.1 % | 0.0011 / 0.0019 / 0.0095 | 0.0037 / 0.0022 / 0.0054 |
+| dummy_load_mismatch_800 / _640 (mean of 10 samples) | within +/-0.1 % | +0.004 / +0.005 | +0.015 / +0.014 |
+| injection range at 800 MHz, below / above (stretch rows, model bench's run) | printed | 0.860 / 1.206, 0.884 / 1.110, 0.751 / 1.338 % | 0.853 / 1.272, 0.966 / 1.165, 0.731 / 1.339 % |
+| ring_pair_match (signoff/rings.toml, the block alone, extracted) | at most 1.5 % | 0.00053 / 0.00104 / 0.00147 (SIGNOFF PASS) | not drawn |
+| logic_bench / logic_reset (RTL) | 0 / 0 | 0 / 0 | 0 / 0 |
+
+The reference spur that the worst mismatch sample would give is not run in a loop of its own:
+by the injection's correction of the phase drifted over eight cycles, about 20 log10(8 e) for a
+free-running error e, the worst sample's 0.103 % gives about -42 dBc, under the -30 dBc limit
+(an estimate, signoff/pending spur_worst_sample).
+
+Cost: **41.0 minutes of wall time on 8 cores and 273.7 single-core CPU minutes** (GNU time of
+`make test`, both configurations; 6.67 cores busy on average), against 36.1 and 227.5 in the CI
+run of dec89bb. By bench (single-core minutes, scripts/ci_cost.py): tuning 70.1, loop 61.9
+(18.3 / 18.2 / 25.4 at tt / ss / ff), buffers 36.5, jitter 20.6, model 19.7, loopgain 13.6, rings
+13.1, dummyload 10.2, bands 2.4, logic 1.8, faults 16.8, and signoff/rings.toml about 5 (its
+ringpair runs and the drawn block's checks). The pair doubled the ring devices of the tuning,
+buffers, dummy-load and search decks (failure notes 190, 191) and the extraction added its
+capacitors; this machine ran about as fast as on the day of d26761c, so the figures are not a
+measure of the extraction's cost alone. pytest: 428 passed. The first clean-clone run, of
+779467f, failed lock_replica at ff (5.92 degrees; failure note 209) and is the reason for the
+last commit.
+
+
 ### Every ring bench on the ring pair: signoff sim at tt_025C_1v80 of a45d915
 
 Each bench that held one ugari_ring now holds ugari_rings with both rings' taps loaded as in
@@ -300,6 +386,12 @@ the same decks on a shared machine).
 ![Phase noise by source at tt](docs/img/phase_noise.png)
 
 ### Cost plan for the rest of the specification
+
+Where it stands after the drawn rings (the CI run of d2104e2, above): 273.7 single-core minutes
+measured for today's benches, the extracted rings on the pair, ringpair, jitter and the layout
+fault, on a machine about twice as fast as on the day of dec89bb; still to come: the quadrature
+bench with its samples (about 45 on the earlier machine, more on the pair), the flow (10) and
+the area (1). The plan as it was written for the run of dec89bb follows.
 
 Single-core CPU minutes of a whole sign-off run. Measured: this run (above). Budgets: what the
 benches still to come may cost, estimated from the rates measured here (ugari_core at about

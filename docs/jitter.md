@@ -7,7 +7,31 @@ the impulse sensitivity function (ISF) read from charge kicks; no noiseless tran
 given as random jitter. Every figure below is from the **schematic** (the xschem leaf cells with
 their junction areas and estimated wire loads); none is from an extracted layout.
 
-## Result
+## Result on the drawn rings
+
+The jitter bench of the clean-clone `.ci/run` of commit d2104e2: the ISF run on the project's
+extraction of the drawn block ugari_rings, the stage's and sink's `.noise` on their schematic
+devices (the drawn wires add capacitance, not noise), the bias cell (with its filtered reference
+and the 5-unit MNR of failure note 207), the pump and the filter as schematics:
+
+| figure (ps rms, 10 kHz to 40 MHz, I output) | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| **rms_ps** (row jitter: at most 8; stretch 6) | **4.87** | **4.74** | **4.68** |
+| ring thermal | 1.53 | 1.58 | 1.67 |
+| ring flicker | 0.83 | 0.91 | 0.81 |
+| ring sinks | 2.20 | 2.04 | 2.09 |
+| bias cell (its noise on VBNR) | 3.91 | 3.80 | 3.70 |
+| charge pump | 0.62 | 0.66 | 0.53 |
+| filter resistor | 0.20 | 0.17 | 0.21 |
+| reference (the assumed REF, x 8) | 0.29 | 0.28 | 0.29 |
+| Gamma_rms of the extracted main ring | 0.323 | 0.312 | 0.347 |
+| K_VCO (MHz/V) / I_CP (uA) | 214.3 / 40.4 | 163.0 / 44.8 | 255.4 / 32.2 |
+| lock range below / above (%) | 0.860 / 1.206 | 0.884 / 1.110 | 0.751 / 1.338 |
+
+The row and the stretch are met at every corner; docs/img/phase_noise.png is drawn from this
+run's tt record. The schematic figures below are those of the runs before the drawn block.
+
+## Result on the schematic rings
 
 signoff sim of the jitter bench (`signoff sim signoff/ugari.toml jitter --corner C --samples 0`)
 at each corner on commit f6dcd05, schematic:
@@ -176,10 +200,10 @@ garbled file (tests/cases/jitter/), the cyclostationary weighting of known noise
 integrals of power laws and a known jitter, the budget's transfers at their limits, and missing,
 negative and off-grid inputs, which fail.
 
-## Switching to the drawn block
+## The drawn block
 
-The ISF run instantiates the pair `ugari_rings` (spice/ugari_rings.spice) as ugari_core does: once
-the drawn block is the leaf ugari_rings in signoff/ugari.toml, the bench's cell list names it in
-place of ugari_delay, ugari_sink and ugari_injsw. The stage, sink and bias `.noise` decks take
-the schematic leaves ugari_delay, ugari_sink and ugari_bias by name: with the drawn block they
-need those leaves' schematics still in the netlist, or the stage read out of the extraction.
+The ISF run instantiates the pair `ugari_rings` as ugari_core does, and signoff supplies the drawn
+block's extraction for it; the replica's NS node, which the run records for the sink's `.noise`,
+is the label NSR of the block's top cell there (xrings.nsr; xrings.xrepl.ns in the schematic). The
+stage and sink `.noise` decks take those leaves' schematic netlists after the listed cells'
+netlist (ugari_meas.levels.with_leaves), since the flat extraction defines neither leaf.
