@@ -159,6 +159,17 @@ measure of the extraction's cost alone. pytest: 428 passed. The first clean-clon
 779467f, failed lock_replica at ff (5.92 degrees; failure note 209) and is the reason for the
 last commit.
 
+A last clean-clone `.ci/run`, of e71ed8e (this section, the datasheet, pending, the bench
+comments, the plot scripts' title argument and the pictures after d2104e2): exit 0, ugari
+SIGNOFF OPEN with the same 26 of 32 and 3 of 3 faults, rings SIGNOFF PASS, 39.0 minutes on 8
+cores and 261.8 single-core minutes. Every figure at tt_025C_1v80 and ss_105C_1v71 came out the
+same to the digits printed; at ff_n40C_1v89 the same benches read differently (lock_replica 3.72
+against 3.12 deg, lock_main 0.71 against 0.82, cold_lock 23.29 against 20.16 us, relock 1.34
+against 1.37 us, ref_spur -52.7 against -53.1 dBc, model_agreement 6.28 against 6.37 %, the
+injection range -0.752 / +1.336 against -0.751 / +1.338 %, band_high 1733.0 against 1733.1 MHz):
+every row still met, but the ff runs do not repeat, and the cause is not found (signoff/pending
+ff_repeatability).
+
 
 ### Every ring bench on the ring pair: signoff sim at tt_025C_1v80 of a45d915
 
