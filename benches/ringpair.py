@@ -52,7 +52,7 @@ sys.path.insert(0, ROOT)
 from ugari_meas import MeasureError, print_figures  # noqa: E402
 from ugari_meas import ringpair as rp  # noqa: E402
 from ugari_meas import spice  # noqa: E402
-from ugari_meas.waveform import read_columns  # noqa: E402
+from ugari_meas.waveform import read_columns, read_rows  # noqa: E402
 
 DECK = os.path.join(ROOT, "benches", "ringpair.sp")
 BIAS_NETLIST = os.path.join(ROOT, "build", "ugari_bias.spice")
@@ -190,21 +190,11 @@ def bias_table(raw, path):
     """ringpair_bias.dat (wrdata rows: VCTRL, band, VCTRL, VBNR; one sweep a band, appended) to
     the table `band vctrl_v vbnr_v` at path, VCTRL to 0.1 mV; the table is then read and checked
     by ugari_meas.ringpair.read_bias. A row that is not four numbers fails."""
-    if not os.path.isfile(raw):
-        raise MeasureError(f"{raw}: no such file")
     rows = []
-    with open(raw) as handle:
-        for number, line in enumerate(handle, 1):
-            words = line.split()
-            if not words:
-                continue
-            try:
-                values = [float(word) for word in words]
-            except ValueError:
-                raise MeasureError(f"{raw}:{number}: not a row of numbers: {line.strip()[:60]!r}") from None
-            if len(values) != 4 or values[0] != values[2]:
-                raise MeasureError(f"{raw}:{number}: not a row `vctrl band vctrl vbnr`")
-            rows.append(f"{values[1]:.0f} {round(values[0], 4):.4f} {values[3]:.7f}")
+    for number, values in read_rows(raw):
+        if len(values) != 4 or values[0] != values[2]:
+            raise MeasureError(f"{raw}:{number}: not a row `vctrl band vctrl vbnr`")
+        rows.append(f"{values[1]:.0f} {round(values[0], 4):.4f} {values[3]:.7f}")
     with open(path, "w") as handle:
         handle.write("\n".join(rows) + "\n")
     return rp.read_bias(path)

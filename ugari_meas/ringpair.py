@@ -30,12 +30,11 @@ Every function raises MeasureError on input it can't judge (missing, garbled, to
 settled, out of range), so that the bench fails instead of printing a figure.
 """
 import math
-import os
 
 import numpy as np
 
 from . import MeasureError
-from .waveform import crossings
+from .waveform import crossings, read_rows
 
 BANDS = 16
 # Settled: the ratio f_main / f_replica over the window's first half against its second half
@@ -66,25 +65,16 @@ def read_bias(path):
     vbnr_v`). Every band code 0..15 over the same VCTRL grid of equal rising steps, VBNR rising
     with VCTRL in each band and with the band code at each VCTRL; MeasureError otherwise and on
     a missing, empty or garbled file."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
     rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            words = line.split()
-            if not words:
-                continue
-            if len(words) != 3:
-                raise MeasureError(f"{path}:{number}: {len(words)} fields, expected 3 (band vctrl_v vbnr_v)")
-            try:
-                band, vc, vb = float(words[0]), float(words[1]), float(words[2])
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]!r}") from None
-            if not all(math.isfinite(x) for x in (band, vc, vb)):
-                raise MeasureError(f"{path}:{number}: holds nan or inf")
-            if band != round(band) or not 0 <= band < BANDS:
-                raise MeasureError(f"{path}:{number}: band {words[0]} is not a code 0..{BANDS - 1}")
-            rows.append((int(band), vc, vb))
+    for number, values in read_rows(path):
+        if len(values) != 3:
+            raise MeasureError(f"{path}:{number}: {len(values)} fields, expected 3 (band vctrl_v vbnr_v)")
+        band, vc, vb = values
+        if not all(math.isfinite(x) for x in (band, vc, vb)):
+            raise MeasureError(f"{path}:{number}: holds nan or inf")
+        if band != round(band) or not 0 <= band < BANDS:
+            raise MeasureError(f"{path}:{number}: band {band:g} is not a code 0..{BANDS - 1}")
+        rows.append((int(band), vc, vb))
     if not rows:
         raise MeasureError(f"{path}: empty")
     table = {}

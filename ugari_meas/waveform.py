@@ -7,13 +7,10 @@ import numpy as np
 from . import MeasureError
 
 
-def read_columns(path, names):
-    """Read an ngspice `wrdata` file written as `wrdata FILE v(a) v(b) ...`.
-
-    ngspice writes a time column before every vector, so a row holds 2*len(names) numbers:
-    t a t b ... . Returns {"t": t, name: values, ...}. Raises MeasureError on a missing or
-    empty file, a line that is not numbers, a row of the wrong width, or time that goes back.
-    """
+def read_rows(path, width=None):
+    """The rows of a file of numbers (blank lines skipped): a list of (line number, [floats]).
+    Raises MeasureError on a missing file, a line that is not numbers, or (where width is
+    given) a row of another width."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
     rows = []
@@ -26,9 +23,20 @@ def read_columns(path, names):
                 values = [float(word) for word in words]
             except ValueError:
                 raise MeasureError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]!r}") from None
-            if len(values) != 2 * len(names):
-                raise MeasureError(f"{path}:{number}: {len(values)} columns, expected {2 * len(names)}")
-            rows.append(values)
+            if width is not None and len(values) != width:
+                raise MeasureError(f"{path}:{number}: {len(values)} columns, expected {width}")
+            rows.append((number, values))
+    return rows
+
+
+def read_columns(path, names):
+    """Read an ngspice `wrdata` file written as `wrdata FILE v(a) v(b) ...`.
+
+    ngspice writes a time column before every vector, so a row holds 2*len(names) numbers:
+    t a t b ... . Returns {"t": t, name: values, ...}. Raises MeasureError on a missing or
+    empty file, a line that is not numbers, a row of the wrong width, or time that goes back.
+    """
+    rows = [values for _, values in read_rows(path, 2 * len(names))]
     if len(rows) < 2:
         raise MeasureError(f"{path}: fewer than two rows")
     data = np.array(rows)
