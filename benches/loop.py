@@ -265,9 +265,34 @@ def lock_point(folder, name, corner, vdd, header, netlist, band, vctrl):
     return lock_deg, pp, float(lag.mean())
 
 
-def loop_deck(corner, vdd, header, netlist, band, vctrl, params, ref_source=None, pending="up"):
+def split_core(folder, lines, body):
+    """The loop run's deck lines and body with ugari_core's copy in `folder` that carries a 0 V
+    source in each block's supply line (ugari_meas.levels.split_supplies: the same circuit),
+    and a wrdata line that writes the blocks' supply currents to power.dat. Returns the lines,
+    the body and the block instances, in the order of the columns."""
+    core = os.path.join(ROOT, "spice", "ugari_core.spice")
+    include = f'.include "{core}"'
+    if lines.count(include) != 1:
+        raise MeasureError("the loop deck does not include spice/ugari_core.spice once: its blocks' power can't be read")
+    text, blocks = levels.split_supplies(open(core).read())
+    path = os.path.join(folder, "ugari_core_split.spice")
+    with open(path, "w") as f:
+        f.write(text)
+    lines = [f'.include "{path}"' if line == include else line for line in lines]
+    anchor = [line for line in body.splitlines() if line.startswith("wrdata ring.dat ")]
+    if len(anchor) != 1:
+        raise MeasureError("benches/loop.sp holds no single line 'wrdata ring.dat ...'")
+    currents = " ".join(f"i(v.xdut.vam_{inst.lower()})" for inst, _ in blocks)
+    body = body.replace(anchor[0], anchor[0] + "\nwrdata power.dat " + currents)
+    return lines, body, [inst.lower() for inst, _ in blocks]
+
+
+def loop_deck(corner, vdd, header, netlist, band, vctrl, params, ref_source=None, pending="up",
+              split=None):
     """The loop deck at this preset; ref_source, when given, replaces REF's source line;
-    pending ("up" or "down") the PFD's starting state."""
+    pending ("up" or "down") the PFD's starting state; split, a folder, gives the deck the copy
+    of ugari_core that reads each block's supply current (split_core) and returns (deck, the
+    blocks) in place of the deck."""
     if pending not in ("up", "down"):
         raise MeasureError(f"the PFD starts with UP or DN pending, not {pending!r}")
     mid = 0.5 * vdd
@@ -298,7 +323,10 @@ def loop_deck(corner, vdd, header, netlist, band, vctrl, params, ref_source=None
         f".ic v(xdut.xpfd.BU)={0.0 if pending == 'up' else vdd:.3f} "
         f"v(xdut.xpfd.BD)={vdd if pending == 'up' else 0.0:.3f}",
     ]
-    return "\n".join(lines) + "\n" + body
+    if split is None:
+        return "\n".join(lines) + "\n" + body
+    lines, body, blocks = split_core(split, lines, body)
+    return "\n".join(lines) + "\n" + body, blocks
 
 
 def ngspice(folder, name, text, outputs, kept=None):
@@ -567,11 +595,15 @@ def main():
             shift = STEP_DEG / 360.0 / F_TARGET
             source = ref_pwl(vdd, pre["first_ref"] - pre["ref_lag"], pre["k_step"],
                              pre["k_step"] + WINDOW_CYCLES + 2, shift)
-            loop_run = pool.submit(ngspice, folder, "loop", loop_deck(
+            # the loop run reads each block's supply current too (the power by block)
+            loop_text, blocks_on_supply = loop_deck(
                 corner, vdd, header, netlist, band, pre["vctrl"], {
                     "t_cp": f"{pre['t_cp'] * 1e9:.4f}n", "t_inj": f"{pre['t_inj'] * 1e9:.4f}n",
-                    "tstop": f"{pre['tstop'] * 1e9:.2f}n"}, ref_source=source, pending=pre["pending"]),
-                {"loop.dat": loop.COLUMNS, "ring.dat": RING_COLUMNS})
+                    "tstop": f"{pre['tstop'] * 1e9:.2f}n"}, ref_source=source, pending=pre["pending"],
+                split=folder)
+            loop_run = pool.submit(ngspice, folder, "loop", loop_text,
+                                   {"loop.dat": loop.COLUMNS, "ring.dat": RING_COLUMNS,
+                                    "power.dat": blocks_on_supply})
             # 6. the model's blocks, then its run of the same step beside the loop run
             p = dict(tun)
             p.update(blocks.result())
@@ -582,9 +614,16 @@ def main():
                                    "is not there): the model's main ring can't be run")
             report({"inj_low_pct": p["inj"][0], "inj_high_pct": p["inj"][1]})
             mo = model_responses(folder, p, vdd)
-            run = loop_run.result()["loop.dat"]
+            runs = loop_run.result()
+            run = runs["loop.dat"]
         # the lock rows: the hold window of the lock run, the 50 cycles before REF's step
         values.update(loop.figures(run, vdd, t_end=pre["t_split"]))
+        # the power of each block of ugari_core over the same hold window
+        _, hold = loop.hold_edges(run, vdd, t_end=pre["t_split"])
+        by_block = loop.block_power(runs["power.dat"], vdd, float(hold[0]), float(hold[-1]))
+        for inst, p_mw in by_block.items():
+            values[f"power_{inst}_mw"] = p_mw
+        values["power_blocks_sum_mw"] = sum(by_block.values())
         values.update(loop.start_errors(run, vdd, pre["t_cp"], pre["t_inj"], t_end=pre["t_split"]))
         # against the nearer of the main ring's two lock points (180 degrees apart)
         error = values["main_start_error_deg"]

@@ -221,3 +221,25 @@ def test_hold_window_ends_before_t_end():
     assert loop.figures(data, VDD)["main_wander_deg"] > 35.0
     with pytest.raises(MeasureError):
         loop.figures(data, VDD, t_end=0.0)
+
+
+def test_block_power_reads_each_blocks_mean_current_over_the_window():
+    from ugari_meas.loop import block_power
+    t = np.linspace(0, 100e-9, 1001)
+    # block a: 1 mA steady; block b: 2 mA square wave of 50 % duty (1 mA mean); both positive into the block
+    currents = {"t": t, "a": np.full_like(t, 1e-3), "b": np.where((t % 10e-9) < 5e-9, 2e-3, 0.0)}
+    p = block_power(currents, 1.8, 20e-9, 80e-9)
+    assert p["a"] == pytest.approx(1.8, rel=1e-6)
+    assert p["b"] == pytest.approx(1.8, rel=0.02)
+    # outside the window the current does not count
+    currents["a"][t < 20e-9] = 1.0
+    assert block_power(currents, 1.8, 20e-9, 80e-9)["a"] == pytest.approx(1.8, rel=0.01)
+
+
+def test_block_power_fails_without_blocks_or_window():
+    from ugari_meas.loop import block_power
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasureError):
+        block_power({"t": t}, 1.8, 0, 1e-9)
+    with pytest.raises(MeasureError):
+        block_power({"t": t, "a": np.ones_like(t)}, 1.8, 2e-9, 3e-9)

@@ -124,3 +124,38 @@ def net_capacitance(netlist, subckt, net):
             raise MeasureError(f"{netlist}: capacitor value not read: {line.strip()}")
         total += float(m.group(1)) * _UNITS[m.group(2).lower()]
     return total
+
+
+def split_supplies(text, subckt="ugari_core", supply="VDD", folder=None):
+    """A copy of a subcircuit with a 0 V source (an ammeter) in the supply line of each
+    instance, for a bench that reads the power block by block.
+
+    Every instance line (X...) of `subckt` in `text` whose supply node (the second-last node
+    before the cell's name: the project's port order ends `VDD VSS`) is `supply` gets its own
+    supply node SUPPLY_INST, fed from `supply` through `Vam_INST SUPPLY SUPPLY_INST 0`; nothing
+    else changes, so the circuit is the same and the currents of the sources are the blocks'
+    supply currents (i(v.XDUT.vam_inst) from the instance XDUT of the subcircuit: positive
+    into the block). Returns (the new text, [(instance, cell), ...] in the order of the
+    subcircuit). A text without the subcircuit, or a subcircuit with no instance on that
+    supply, fails."""
+    joined = re.sub(r"\n[ \t]*\+", " ", text)
+    match = re.search(rf"(?ims)^(\s*\.subckt\s+{re.escape(subckt)}\s[^\n]*\n)(.*?)(^\s*\.ends\b[^\n]*)", joined)
+    if match is None:
+        raise MeasureError(f"the text defines no subcircuit {subckt}")
+    lines_out, blocks = [], []
+    for line in match.group(2).split("\n"):
+        words = line.split()
+        if words and words[0][0] in "xX" and len(words) >= 4 and words[-3] == supply:
+            inst, cell = words[0], words[-1]
+            node = f"{supply}_{inst}"
+            lines_out.append(f"Vam_{inst} {supply} {node} 0")
+            lines_out.append(" ".join(words[:-3] + [node] + words[-2:]))
+            blocks.append((inst, cell))
+        else:
+            lines_out.append(line)
+    if not blocks:
+        raise MeasureError(f"{subckt} has no instance on the supply {supply}")
+    head = (f"* written by ugari_meas.levels.split_supplies: {subckt} with a 0 V source in the "
+            f"supply line of each of its {len(blocks)} blocks (their currents read; the circuit unchanged)\n")
+    new = joined[:match.start()] + head + match.group(1) + "\n".join(lines_out) + match.group(3) + joined[match.end():]
+    return new, blocks

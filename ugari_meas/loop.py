@@ -128,14 +128,39 @@ def _before(data, t_end):
     return {name: np.asarray(values)[keep] for name, values in data.items()}
 
 
+def hold_edges(data, vdd, cycles=HOLD_CYCLES, t_end=None):
+    """REF's rising edges of the run up to t_end, and those of the hold window: the last
+    cycles + 1 of them."""
+    data = _before(data, t_end)
+    ref_edges = crossings(data["t"], data["ref"], 0.5 * vdd)
+    if len(ref_edges) < cycles + 2:
+        raise MeasureError(f"the run holds {len(ref_edges)} reference edges; the hold window needs {cycles + 2}")
+    return ref_edges, ref_edges[-(cycles + 1):]
+
+
+def block_power(currents, vdd, t0, t1):
+    """{block: mean power (mW)} over t0..t1 from each block's supply current (an ammeter's
+    current, positive into the block: ugari_meas.levels.split_supplies), in a dict with "t"."""
+    t = np.asarray(currents["t"])
+    sel = (t >= t0) & (t <= t1)
+    if sel.sum() < 2:
+        raise MeasureError("the power window holds fewer than two samples")
+    out = {}
+    for name, i in currents.items():
+        if name == "t":
+            continue
+        mean_i = np.trapezoid(np.asarray(i)[sel], t[sel]) / (t[sel][-1] - t[sel][0])
+        out[name] = finite(f"power of {name}", float(mean_i * vdd * 1e3))
+    if not out:
+        raise MeasureError("no block currents to read")
+    return out
+
+
 def figures(data, vdd, cycles=HOLD_CYCLES, t_end=None):
+    ref_edges, hold = hold_edges(data, vdd, cycles, t_end)
     data = _before(data, t_end)
     t = data["t"]
     half = 0.5 * vdd
-    ref_edges = crossings(t, data["ref"], half)
-    if len(ref_edges) < cycles + 2:
-        raise MeasureError(f"the run holds {len(ref_edges)} reference edges; the hold window needs {cycles + 2}")
-    hold = ref_edges[-(cycles + 1):]
     t_ref = ref_period(hold)
     t_out = t_ref / DIVIDE
     hold_start, hold_end = float(hold[0]), float(hold[-1])
