@@ -10,15 +10,20 @@
 //   the main ring's lock
 //   REF --> a toggle --> ugari_refwd (clocked by FB): REF missing for two FB cycles drops
 //   cp_en, inj_en and locked at once, from the FB domain
-//   reg_* <--> ugari_regs (override, start band, k, lock windows, trim, qtrim, status, flags,
-//   restart)
+//   reg_* <--> ugari_regs (override, start band, k, lock windows, trim, Q trim override and
+//   configuration, status, flags, restart)
+//   iq_out --> ugari_sync (2 flops) --> ugari_qcal (the quadrature integrator: iq_clk, qtrim),
+//   run while the sequencer is in LOCKED (both rings locked, INJ_EN high)
 //
 // standby and iq_out are asynchronous inputs: each passes a two-flop synchroniser. rst_n is
 // asynchronous: it resets at once, and its release is synchronised to REF (ugari_rst_sync).
 //
-// Quadrature: the integrator that reads iq_out and moves qtrim belongs to a later stage. Until
-// it is built, qtrim is driven from the QTRIM register (reset value 16, mid-code), iq_clk is
-// held low, and iq_out is only synchronised and readable in the status register.
+// Quadrature: ugari_qcal clocks the I/Q detector's comparator (iq_clk, REF / 2) and sets qtrim
+// from its decisions (iq_out, synchronised), a binary search then tracking. It runs while the
+// sequencer is in LOCKED (the replica and the main ring locked, INJ_EN high) and REF is not
+// missing; any other state (a loss of lock, standby, a restart, a lost reference, FAIL) stops
+// it with its code held. The QTRIM register's override puts its own code on qtrim. iq_clk is
+// low while the integrator is idle, and gated low with CP_EN and INJ_EN while REF is missing.
 //
 // Ports are those of the block list, with mfb and mtrim for the main ring's trim (a later
 // stage co-simulates this module in ngspice).
@@ -67,6 +72,10 @@ module ugari_ctrl (
   logic [3:0]  k_tmin, k_tmax;
   logic        ref_tgl, wd_arm, ref_ack, wd_lost, wd_lost_g, wd_lost_ref;
   logic        cp_en_s, inj_en_s, locked_s;
+  // quadrature integrator
+  logic        qovr, qcal_run, qcal_clk, qcal_done, qcal_limit;
+  logic [4:0]  qovr_code;
+  logic [1:0]  qsettle_log2, qvotes_log2;
 
   ugari_rst_sync u_rst (
     .clk(clk), .rst_n_in(rst_n), .rst_n_out(rst_n_ref)
@@ -164,14 +173,27 @@ module ugari_ctrl (
     .clk(clk), .rst_n(rst_n_ref), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
     .reg_we(reg_we), .reg_rdata(reg_rdata),
     .ovr_en(ovr_en), .ovr_band(ovr_band), .start_band(start_band), .k_min(k_min),
-    .k_max(k_max), .k_lock(k_lock), .lock_n(lock_n), .qtrim(qtrim), .restart(restart),
+    .k_max(k_max), .k_lock(k_lock), .lock_n(lock_n), .restart(restart),
     .clr_flags(clr_flags), .tovr_en(tovr_en), .tovr_code(tovr_code), .k_tmin(k_tmin),
-    .k_tmax(k_tmax),
+    .k_tmax(k_tmax), .qovr(qovr), .qovr_code(qovr_code), .qsettle_log2(qsettle_log2),
+    .qvotes_log2(qvotes_log2),
     .state(state), .locked(locked), .cal_fail(cal_fail), .band_valid(band_valid),
     .iq_sync(iq_ref), .band(band), .k_use(win_k), .last_d(last_d),
     .mtrim(mtrim), .trim_valid(trim_valid), .trim_fail(trim_fail), .ref_loss(ref_loss),
-    .main_loss(main_loss), .rep_loss(rep_loss), .ref_lost_now(wd_lost_ref)
+    .main_loss(main_loss), .rep_loss(rep_loss), .ref_lost_now(wd_lost_ref),
+    .qtrim(qtrim), .qcal_done(qcal_done), .qtrim_limit(qcal_limit)
   );
 
-  assign iq_clk = 1'b0;
+  // the integrator runs in LOCKED (state 7: both rings locked, INJ_EN high) with REF present;
+  // both terms are REF-domain flops
+  assign qcal_run = (state == 4'd7) && !wd_lost_ref;
+
+  ugari_qcal u_qcal (
+    .clk(clk), .rst_n(rst_n_ref), .start(qcal_run), .iq_out(iq_ref), .ovr(qovr),
+    .ovr_code(qovr_code), .settle_log2(qsettle_log2), .votes_log2(qvotes_log2),
+    .iq_clk(qcal_clk), .qtrim(qtrim), .done(qcal_done), .qtrim_limit(qcal_limit)
+  );
+
+  // the comparator's clock stops at once with REF missing, as CP_EN and INJ_EN do
+  assign iq_clk = qcal_clk & ~wd_lost_g;
 endmodule

@@ -12,8 +12,8 @@
 //                      a write is clamped to 3 <= k_lock <= 6 and 1 <= lock windows <=
 //                      64 / 2^k_lock (at most 7): at most 64 REF cycles of lock windows, so
 //                      that relock from standby stays within 2 us at 80 MHz (133 cycles)
-//   0x5 QTRIM      rw  [4:0] Q trim code (drives qtrim until the quadrature  reset 0x10
-//                      integrator is built)
+//   0x5 QTRIM      rw  write [7] Q trim override enable, [4:0] override code;      reset 0x10
+//                      read [7] override enable, [4:0] the code on qtrim
 //   0x6 STATUS     ro  [3:0] sequencer state, [4] locked, [5] cal_fail, [6] band valid,
 //                      [7] iq_out (synchronised)
 //   0x7 BAND       ro  [3:0] band in use, [7:4] window exponent in use
@@ -23,11 +23,17 @@
 //   0xA FLAGS      ro  [0] trim_fail (no trim code brings the main ring to 8 x REF),
 //                      [1] ref_loss, [2] main_loss, [3] rep_loss (sticky: REF was lost,
 //                      the main ring / the replica lost its lock), [4] trim valid,
-//                      [5] REF lost now (the watchdog's flag, synchronised)
+//                      [5] REF lost now (the watchdog's flag, synchronised),
+//                      [6] qtrim_limit (sticky: the Q trim at an end of its range with the
+//                      comparator's majority beyond it), [7] Q trim search done (the
+//                      quadrature integrator's binary search over, now)
 //   0xB TRIM       rw  write [7] trim override enable, [6:0] override code;         reset 0x40
 //                      read [7] override enable, [6:0] the code on mtrim
 //   0xC TRIMCFG    rw  [3:0] k_tmin, [7:4] k_tmax: trim windows of 2^k_tmin REF       reset 0x94
 //                      cycles, spans up to 2^k_tmax; clamped to 2 <= k_tmin <= k_tmax <= 10
+//   0xD QCFG       rw  [1:0] settle_log2, [5:4] votes_log2 of the quadrature      reset 0x22
+//                      integrator: SETTLE = 2^settle_log2 REF cycles after each Q trim
+//                      code change, VOTES = 2^votes_log2 comparator decisions a step
 //   others         ro  0x00
 module ugari_regs (
   input  logic              clk,
@@ -44,13 +50,16 @@ module ugari_regs (
   output logic [3:0]        k_max,
   output logic [3:0]        k_lock,
   output logic [2:0]        lock_n,
-  output logic [4:0]        qtrim,
   output logic              restart,
   output logic              clr_flags,
   output logic              tovr_en,
   output logic [6:0]        tovr_code,
   output logic [3:0]        k_tmin,
   output logic [3:0]        k_tmax,
+  output logic              qovr,        // Q trim override
+  output logic [4:0]        qovr_code,
+  output logic [1:0]        qsettle_log2,
+  output logic [1:0]        qvotes_log2,
   // status
   input  logic [3:0]        state,
   input  logic              locked,
@@ -66,7 +75,10 @@ module ugari_regs (
   input  logic              ref_loss,
   input  logic              main_loss,
   input  logic              rep_loss,
-  input  logic              ref_lost_now
+  input  logic              ref_lost_now,
+  input  logic [4:0]        qtrim,       // the Q trim code in use
+  input  logic              qcal_done,
+  input  logic              qtrim_limit
 );
   localparam logic [3:0] A_ID    = 4'h0;
   localparam logic [3:0] A_OVR   = 4'h1;
@@ -81,11 +93,13 @@ module ugari_regs (
   localparam logic [3:0] A_FLAGS = 4'hA;
   localparam logic [3:0] A_TRIM  = 4'hB;
   localparam logic [3:0] A_TCFG  = 4'hC;
+  localparam logic [3:0] A_QCFG  = 4'hD;
 
   logic [3:0] kmin_w, kmax_w, klock_w;   // kmin_w, kmax_w: KWIN's and TRIMCFG's clamp
   logic [2:0] lockn_w, lockn_max, wd_n;
   logic [7:0] rdata_n;
   logic [3:0] wd_lo, wd_hi;
+  logic       qlim_flag;                 // sticky qtrim_limit
 
   assign wd_lo = reg_wdata[3:0];
   assign wd_hi = reg_wdata[7:4];
@@ -123,7 +137,11 @@ module ugari_regs (
       k_max      <= 4'd8;
       k_lock     <= 4'd5;
       lock_n     <= 3'd2;
-      qtrim      <= 5'd16;
+      qovr       <= 1'b0;
+      qovr_code  <= 5'd16;
+      qsettle_log2 <= 2'd2;
+      qvotes_log2  <= 2'd2;
+      qlim_flag  <= 1'b0;
       restart    <= 1'b0;
       clr_flags  <= 1'b0;
       tovr_en    <= 1'b0;
@@ -133,6 +151,9 @@ module ugari_regs (
     end else begin
       restart   <= reg_we && (reg_addr == A_CMD) && reg_wdata[0];
       clr_flags <= reg_we && (reg_addr == A_CMD) && reg_wdata[1];
+      // set while the integrator's flag is high, cleared by CMD (clr_flags) like the
+      // sequencer's sticky flags; a flag still high sets it again at the next edge
+      qlim_flag <= clr_flags ? 1'b0 : (qlim_flag | qtrim_limit);
       if (reg_we) begin
         case (reg_addr)
           A_OVR: begin
@@ -148,7 +169,14 @@ module ugari_regs (
             k_lock <= klock_w;
             lock_n <= lockn_w;
           end
-          A_QTRIM: qtrim <= reg_wdata[4:0];
+          A_QTRIM: begin
+            qovr      <= reg_wdata[7];
+            qovr_code <= reg_wdata[4:0];
+          end
+          A_QCFG: begin
+            qsettle_log2 <= reg_wdata[1:0];
+            qvotes_log2  <= reg_wdata[5:4];
+          end
           A_TRIM: begin
             tovr_en   <= reg_wdata[7];
             tovr_code <= reg_wdata[6:0];
@@ -170,13 +198,14 @@ module ugari_regs (
       A_START: rdata_n = {4'd0, start_band};
       A_KWIN:  rdata_n = {k_max, k_min};
       A_LOCK:  rdata_n = {1'b0, lock_n, k_lock};
-      A_QTRIM: rdata_n = {3'd0, qtrim};
+      A_QTRIM: rdata_n = {qovr, 2'd0, qtrim};
       A_STAT:  rdata_n = {iq_sync, band_valid, cal_fail, locked, state};
       A_BAND:  rdata_n = {k_use, band};
       A_LASTD: rdata_n = last_d;
-      A_FLAGS: rdata_n = {2'd0, ref_lost_now, trim_valid, rep_loss, main_loss, ref_loss, trim_fail};
+      A_FLAGS: rdata_n = {qcal_done, qlim_flag, ref_lost_now, trim_valid, rep_loss, main_loss, ref_loss, trim_fail};
       A_TRIM:  rdata_n = {tovr_en, mtrim};
       A_TCFG:  rdata_n = {k_tmax, k_tmin};
+      A_QCFG:  rdata_n = {2'd0, qvotes_log2, 2'd0, qsettle_log2};
       default: rdata_n = 8'h00;
     endcase
   end

@@ -1,7 +1,8 @@
 `timescale 1ns/1ps
 // tb_ugari_ctrl: self-checking bench of ugari_ctrl, the loops closed around ugari_loop_model
 // (the behavioural loop: both rings from the measured tuning, dividers, PFD, pump, filter,
-// preset, injection, trim, standby; its parameters generated from a model-bench run). Each
+// preset, injection, trim, standby, and the I/Q detector's error and comparator; its loop
+// parameters generated from a model-bench run). Each
 // case checks its outcome; at the end it prints one line "failures = N" and nothing else
 // with an equals sign: one words-only line per case, and one per failed check.
 //
@@ -13,12 +14,15 @@
 //     ugari_pulse's window, 160 to 470 ps after that edge);
 //   - INJ_EN is never high without CP_EN and EN, nor while LF_PRE is high, and it never rises
 //     less than T_SETTLE REF cycles after CP_EN rose (the phase's settling time);
-//   - iq_clk stays low.
+//   - iq_clk is low whenever the quadrature integrator is idle (ugari_ctrl's start of it low
+//     at the edge before), and while it runs it toggles at every REF edge (REF / 2, high for
+//     one REF period); no X on it after reset;
+//   - the Q trim code holds while the integrator is idle, unless the QTRIM override is set.
 module tb_ugari_ctrl;
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       standby = 1'b0;
-  logic       iq_out = 1'b0;
+  logic       iq_out;                  // the model's comparator
   logic [3:0] reg_addr = 4'h0;
   logic [7:0] reg_wdata = 8'h00;
   logic       reg_we = 1'b0;
@@ -42,7 +46,7 @@ module tb_ugari_ctrl;
 
   ugari_loop_model model (
     .ref_clk(clk), .en(en), .cp_en(cp_en), .lf_pre(lf_pre), .inj_en(inj_en), .band(band),
-    .mtrim(mtrim), .fb(fb), .mfb(mfb)
+    .mtrim(mtrim), .qtrim(qtrim), .iq_clk(iq_clk), .fb(fb), .mfb(mfb), .iq_out(iq_out)
   );
 
   // REF: half periods of tref_ns / 2; one period stretched or shrunk by ref_dt (a phase jump
@@ -176,8 +180,30 @@ module tb_ugari_ctrl;
   always @(negedge clk) begin
     if (rst_n) begin
       if (inj_en && (!cp_en || !en || lf_pre)) check(1'b0, "INJ_EN high without CP_EN and EN, or with LF_PRE");
-      if (iq_clk !== 1'b0) check(1'b0, "iq_clk not held low");
     end
+  end
+  // the integrator's clock and code against its start (ugari_ctrl's qcal_run, a REF-domain
+  // decode): run1 / run2 are the start as sampled after the last and the last but one edge
+  bit         run1 = 1'b0, run2 = 1'b0, qclk1 = 1'b0, qovr1 = 1'b0, qovr2 = 1'b0;
+  logic [4:0] qtrim1 = 5'd16;
+  int         qcal_starts = 0;
+  always @(posedge clk) begin
+    #0.1;
+    if (rst_n === 1'b1 && dut.rst_n_ref === 1'b1) begin
+      if (iq_clk !== 1'b0 && iq_clk !== 1'b1) check(1'b0, "iq_clk unknown after reset");
+      if (!run1 && iq_clk !== 1'b0) check(1'b0, "iq_clk high with the quadrature integrator idle");
+      if (run1 && run2 && dut.u_qcal.iq_clk === qclk1)
+        check(1'b0, "iq_clk did not toggle at a REF edge while the integrator runs");
+      if (!run1 && !qovr1 && !qovr2 && dut.u_regs.qovr !== 1'b1 && qtrim !== qtrim1)
+        check(1'b0, $sformatf("the Q trim code moved from %0d to %0d with the integrator idle", qtrim1, qtrim));
+      if (dut.qcal_run === 1'b1 && !run1) qcal_starts++;
+    end
+    run2 = run1;
+    run1 = (dut.qcal_run === 1'b1);
+    qclk1 = dut.u_qcal.iq_clk;
+    qovr2 = qovr1;
+    qovr1 = (dut.u_regs.qovr === 1'b1);
+    qtrim1 = qtrim;
   end
 
   // ---------------------------------------------------------------- helpers
@@ -216,6 +242,11 @@ module tb_ugari_ctrl;
     model.phi0 = ph;
     model.mphi0 = ph + 0.37;
     model.moff = moff;
+    model.iq_e0 = 0.0;
+    model.iq_step = 0.6;
+    model.iq_off = 0.0;
+    model.iq_delay_ns = 35.0;
+    model.iq_stuck = -1;
     cycles(4);
     model.init(v0);
     cycles(4);
@@ -470,17 +501,29 @@ module tb_ugari_ctrl;
     reg_write(4'h4, 8'h73);
     reg_read(4'h4, d);  check(d == 8'h73, "LOCKCFG k_lock 3, seven windows did not read back");
     reg_write(4'h4, 8'h25);
-    reg_read(4'h5, d);  check(d == 8'h10 && qtrim == 5'd16, "QTRIM reset value not 16");
+    reg_read(4'h5, d);  check(d == 8'h10 && qtrim == 5'd16, "QTRIM reset value not 16, override off");
+    reg_read(4'hD, d);  check(d == 8'h22, "QCFG reset value not settle_log2 2, votes_log2 2");
+    reg_write(4'hD, 8'hFF);
+    reg_read(4'hD, d);  check(d == 8'h33, "QCFG did not read back settle_log2 3, votes_log2 3");
+    reg_write(4'hD, 8'h22);
     reg_write(4'h5, 8'h07);
-    reg_read(4'h5, d);  check(d == 8'h07 && qtrim == 5'd7, "QTRIM write not on qtrim");
+    reg_read(4'h5, d);  check(d == 8'h10 && qtrim == 5'd16, "QTRIM code written without the override reached qtrim");
+    reg_write(4'h5, 8'h87);
+    reg_read(4'h5, d);  check(d == 8'h87 && qtrim == 5'd7, "QTRIM override code not on qtrim, or not read back");
+    reg_write(4'h5, 8'h10);
+    reg_read(4'h5, d);  check(d == 8'h10 && qtrim == 5'd16, "QTRIM override cleared: the integrator's code 16 not back");
+    reg_read(4'hA, d);  check(d[7:6] == 2'b00, "FLAGS shows the Q trim search done, or qtrim_limit, before lock");
     reg_write(4'h3, 8'hF1);
     reg_read(4'h3, d);  check(d == 8'hA2, "KWIN write not clamped to k_min 2, k_max 10");
     reg_write(4'h3, 8'h96);
     reg_read(4'h3, d);  check(d == 8'h96, "KWIN did not read back k_min 6, k_max 9");
-    iq_out = 1'b1;
+    model.iq_stuck = 1;
     cycles(4);
-    reg_read(4'h6, d);  check(d[7] == 1'b1, "iq_out not seen in STATUS");
-    iq_out = 1'b0;
+    reg_read(4'h6, d);  check(d[7] == 1'b1, "iq_out high not seen in STATUS");
+    model.iq_stuck = 0;
+    cycles(4);
+    reg_read(4'h6, d);  check(d[7] == 1'b0, "iq_out low not seen in STATUS");
+    model.iq_stuck = -1;
     OVR_LO = $rtoi(P_BAND_800) - 1;
     // band override: a REF that two adjacent bands reach within the tuning curve's points;
     // the search takes the one nearer at mid-range VCTRL, the override the other
@@ -506,7 +549,7 @@ module tb_ugari_ctrl;
     wait_locked(60000.0, t);
     check(t > 0.0, "no lock after the override was cleared");
     check(band_ok(tref, band), $sformatf("band %0d after the search, expected %0d", band, best_band(tref)));
-    end_case($sformatf("ID, reset values, QTRIM, KWIN clamp and read-back, iq_out, override band %0d at REF %0.2f MHz, STATUS, BAND, restart",
+    end_case($sformatf("ID, reset values, QTRIM override and QCFG, KWIN clamp and read-back, iq_out, override band %0d at REF %0.2f MHz, STATUS, BAND, restart",
                        ob, 1000.0 / tref));
   endtask
 
@@ -850,6 +893,198 @@ module tb_ugari_ctrl;
                        runs, worst / 1000.0, wk, wn, wp, pworst, 100.0 * pworst / tref_ns, sworst / 1000.0));
   endtask
 
+
+  // ---------------------------------------------------------------- quadrature cases
+  // The model's I/Q error e(code) = iq_e0 + iq_step * (code - 16), its detector's delay and
+  // comparator (ugari_loop_model); the integrator starts when the sequencer reaches LOCKED.
+  function automatic real absr(input real x);
+    absr = (x < 0.0) ? -x : x;
+  endfunction
+
+  // the least |e - iq_off| over the 32 codes
+  function automatic real iq_best_err();
+    real b, e;
+    b = 1.0e9;
+    for (int c = 0; c < 32; c++) begin
+      e = absr(model.iq_err(5'(c)) - model.iq_off);
+      if (e < b) b = e;
+    end
+    iq_best_err = b;
+  endfunction
+
+  // lock from a cold start with the I/Q error given, then wait for the integrator's search
+  // (done); t_lock and t_done (after lock) in ns, or -1
+  task automatic qcal_lock(input real tref, input real e0, input real stp, input int stuck,
+                           output real t_lock, output real t_done);
+    real t0;
+    cold(tref, 1.0, 0.35, 0.0);
+    model.iq_e0 = e0;
+    model.iq_step = stp;
+    model.iq_stuck = stuck;
+    qcal_starts = 0;
+    wait_locked(60000.0, t_lock);
+    check(t_lock > 0.0, "no lock within 60 us");
+    t0 = $realtime;
+    t_done = -1.0;
+    while ($realtime - t0 < 5000.0) begin
+      @(posedge clk);
+      if (dut.qcal_done === 1'b1) begin
+        t_done = $realtime - t0;
+        break;
+      end
+    end
+    check(t_done > 0.0, "the quadrature integrator's search not done within 5 us of lock");
+    check(qcal_starts == 1, $sformatf("the integrator started %0d times", qcal_starts));
+  endtask
+
+  // track for tns after the search: the largest |e - iq_off| seen and the code changes
+  task automatic qcal_track(input real tns, output real emax, output int moves);
+    real t0, e;
+    logic [4:0] q0;
+    t0 = $realtime;
+    emax = 0.0;
+    moves = 0;
+    q0 = qtrim;
+    while ($realtime - t0 < tns) begin
+      @(posedge clk);
+      e = absr(model.iq_err(qtrim) - model.iq_off);
+      if (e > emax) emax = e;
+      if (qtrim != q0) moves++;
+      q0 = qtrim;
+    end
+  endtask
+
+  // a trim from an I/Q error inside the range: the code after the search and while it
+  // tracks within one step of the best
+  task automatic case_qtrim(input string name, input real tref, input real e0, input real stp);
+    real tlk, tdn, ed, emax, best;
+    int  cd, moves;
+    logic [7:0] d;
+    begin_case(name);
+    qcal_lock(tref, e0, stp, -1, tlk, tdn);
+    cd = qtrim;
+    best = iq_best_err();
+    ed = absr(model.iq_err(qtrim) - model.iq_off);
+    check(ed <= best + stp + 1.0e-9,
+          $sformatf("code %0d after the search: |e| %0.3f deg, the best %0.3f deg", cd, ed, best));
+    check((e0 < 0.0) ? (qtrim > 5'd16) : (qtrim < 5'd16),
+          $sformatf("code %0d after the search, not on the side of 16 that the error %0.2f deg wants", cd, e0));
+    qcal_track(3000.0, emax, moves);
+    check(emax <= best + stp + 1.0e-9,
+          $sformatf("tracking: |e| up to %0.3f deg, more than one step (%0.2f) from the best %0.3f", emax, stp, best));
+    check(moves > 0, "tracking made no step in 3 us");
+    check(locked === 1'b1 && inj_en === 1'b1 && cal_fail === 1'b0, "not locked with injection while the Q trim tracks");
+    reg_read(4'hA, d);  check(d[7] == 1'b1 && d[6] == 1'b0, "FLAGS not the Q trim search done without qtrim_limit");
+    reg_read(4'h5, d);  check(d == {3'd0, qtrim}, "QTRIM does not read the code in use");
+    end_case($sformatf("REF %0.1f MHz, e0 %0.2f deg, step %0.2f deg: search done %0.2f us after lock at code %0d (|e| %0.3f deg, the best code's %0.3f), tracking 3 us: %0d code changes, |e| at most %0.3f deg",
+                       1000.0 / tref, e0, stp, tdn / 1000.0, cd, ed, best, moves, emax));
+  endtask
+
+  // an I/Q error beyond the trim's range (or a stuck comparator): the code at the end,
+  // qtrim_limit in FLAGS, no cal_fail; then the error brought inside the range (or the
+  // comparator freed): the code leaves the end, FLAGS[6] cleared by CMD, and within one step
+  // of the best
+  task automatic case_qtrim_limit(input string name, input real e0, input int stuck,
+                                  input int end_code);
+    real tlk, tdn, emax, t0, best;
+    int  moves;
+    string what;
+    logic [7:0] d;
+    begin_case(name);
+    qcal_lock(10.0, e0, 0.6, stuck, tlk, tdn);
+    check(qtrim == 5'(end_code), $sformatf("code %0d after the search, not the end code %0d", qtrim, end_code));
+    qcal_track(2000.0, emax, moves);
+    check(qtrim == 5'(end_code) && moves == 0, $sformatf("code %0d, %0d changes while tracking at the end", qtrim, moves));
+    check(dut.qcal_limit === 1'b1, "the integrator's qtrim_limit not high at the end");
+    reg_read(4'hA, d);  check(d[6] == 1'b1 && d[7] == 1'b1, "FLAGS does not show qtrim_limit and the search done");
+    reg_write(4'h9, 8'h02);
+    cycles(2);                         // the clear's edge, then the integrator's flag sets it again
+    reg_read(4'hA, d);  check(d[6] == 1'b1, "FLAGS qtrim_limit not set again after a clear with the code still at the end");
+    check(locked === 1'b1 && inj_en === 1'b1 && cal_fail === 1'b0, "the Q trim's end of range took locked, INJ_EN or cal_fail");
+    // the error back inside the range
+    model.iq_stuck = -1;
+    model.iq_e0 = (end_code == 0) ? 2.0 : -2.0;
+    t0 = $realtime;
+    while ($realtime - t0 < 2000.0 && qtrim == 5'(end_code)) @(posedge clk);
+    check(qtrim != 5'(end_code), "the code did not leave the end within 2 us");
+    cycles(40);
+    reg_write(4'h9, 8'h02);
+    reg_read(4'hA, d);  check(d[6] == 1'b0, "FLAGS qtrim_limit not cleared by CMD once the code left the end");
+    wait_ns(4000.0);
+    best = iq_best_err();
+    qcal_track(1000.0, emax, moves);
+    check(emax <= best + 0.6 + 1.0e-9, $sformatf("after the end: |e| up to %0.3f deg, the best %0.3f", emax, best));
+    if (stuck >= 0) what = $sformatf("comparator stuck at %0d", stuck);
+    else            what = $sformatf("e0 %0.1f deg", e0);
+    end_case($sformatf("%s: code %0d after the search (%0.2f us after lock), qtrim_limit set, no cal_fail; the error brought to %0.1f deg: code %0d, flag cleared, |e| at most %0.3f deg",
+                       what, end_code, tdn / 1000.0, model.iq_e0, qtrim, emax));
+  endtask
+
+  // the QTRIM override while the integrator tracks: the register's code on qtrim, the
+  // integrator held (its code kept, no decision); cleared: the held code back, tracking on
+  task automatic case_qtrim_override();
+    real tlk, tdn, emax, t0, best;
+    int  moves, oc, held;
+    logic [4:0] c0;
+    logic [7:0] d;
+    begin_case("qtrim_override");
+    qcal_lock(10.0, 3.1, 0.6, -1, tlk, tdn);
+    cycles(100);
+    oc = (qtrim >= 5'd16) ? 2 : 29;
+    reg_write(4'h5, 8'h80 | 8'(oc));
+    cycles(4);
+    c0 = dut.u_qcal.code;
+    held = 1;
+    t0 = $realtime;
+    while ($realtime - t0 < 2000.0) begin
+      @(posedge clk);
+      if (qtrim != 5'(oc)) held = 0;
+      if (dut.u_qcal.code !== c0) held = 0;
+    end
+    check(held == 1, "the override code not on qtrim, or the integrator's code moved, for 2 us");
+    reg_read(4'h5, d);  check(d == (8'h80 | 8'(oc)), "QTRIM does not read the override and its code");
+    reg_write(4'h5, 8'h00);
+    cycles(4);
+    check(qtrim == c0, $sformatf("override cleared: code %0d on qtrim, the integrator held %0d", qtrim, c0));
+    best = iq_best_err();
+    qcal_track(2000.0, emax, moves);
+    check(moves > 0 && emax <= best + 0.6 + 1.0e-9,
+          $sformatf("after the override: %0d code changes, |e| up to %0.3f deg", moves, emax));
+    check(locked === 1'b1 && cal_fail === 1'b0, "not locked through the Q trim override");
+    end_case($sformatf("override code %0d on qtrim for 2 us with the integrator held at %0d; cleared: code %0d back, %0d code changes in 2 us, |e| at most %0.3f deg",
+                       oc, c0, c0, moves, emax));
+  endtask
+
+  // the bench's own sensitivity: SETTLE 2 and one vote at REF 100 MHz read each decision
+  // 30 ns after the code changed, within the model detector's 35 ns: the search answers for
+  // stale codes and misses the best by more than a step; QCFG back to its reset value, the
+  // tracking comes within one step of the best
+  task automatic case_qtrim_settle_short();
+    real tlk, tdn, ed, emax, best;
+    int  moves, cd;
+    begin_case("qtrim_settle_too_short_seen");
+    cold(10.0, 1.0, 0.35, 0.0);
+    reg_write(4'hD, 8'h01);            // settle_log2 1, votes_log2 0
+    qcal_starts = 0;
+    model.iq_e0 = -5.0;
+    wait_locked(60000.0, tlk);
+    check(tlk > 0.0, "no lock within 60 us");
+    tdn = $realtime;
+    while ($realtime - tdn < 5000.0 && dut.qcal_done !== 1'b1) @(posedge clk);
+    tdn = $realtime - tdn;
+    check(dut.qcal_done === 1'b1, "the search not done within 5 us of lock");
+    cd = qtrim;
+    best = iq_best_err();
+    ed = absr(model.iq_err(qtrim));
+    check(ed > best + 0.6, $sformatf("SETTLE 2 at 100 MHz not seen: code %0d, |e| %0.3f deg, the best %0.3f", cd, ed, best));
+    reg_write(4'hD, 8'h22);
+    wait_ns(3000.0);
+    qcal_track(2000.0, emax, moves);
+    check(emax <= best + 0.6 + 1.0e-9, $sformatf("QCFG back to reset: |e| up to %0.3f deg, the best %0.3f", emax, best));
+    end_case($sformatf("SETTLE 2, one vote at 100 MHz: code %0d after the search (|e| %0.3f deg, the best %0.3f); QCFG 0x22 again: |e| at most %0.3f deg",
+                       cd, ed, best, emax));
+  endtask
+
   // +trace prints every state change of the sequencer (a developer's run)
   bit trace = 1'b0;
   always @(dut.u_seq.state) if (trace)
@@ -893,6 +1128,14 @@ module tb_ugari_ctrl;
     if (run_case("case_ref_disturb")) case_ref_disturb("ref_step_down_1pct", 3);
     if (run_case("case_ref_stop")) case_ref_stop();
     if (run_case("case_relock_settings")) case_relock_settings();
+    if (run_case("case_qtrim")) case_qtrim("qtrim_up_80MHz", 12.5, -5.3, 0.62);
+    if (run_case("case_qtrim")) case_qtrim("qtrim_down_100MHz", 10.0, 4.1, 0.57);
+    if (run_case("case_qtrim_limit")) case_qtrim_limit("qtrim_range_low_end", 12.0, -1, 0);
+    if (run_case("case_qtrim_limit")) case_qtrim_limit("qtrim_range_high_end", -12.0, -1, 31);
+    if (run_case("case_qtrim_limit")) case_qtrim_limit("qtrim_comparator_stuck_1", 0.0, 1, 0);
+    if (run_case("case_qtrim_limit")) case_qtrim_limit("qtrim_comparator_stuck_0", 0.0, 0, 31);
+    if (run_case("case_qtrim_override")) case_qtrim_override();
+    if (run_case("case_qtrim_settle_short")) case_qtrim_settle_short();
     $display("main ring at rising INJ_EN with the trim searched: at most %0.3f %% off 8 x REF", 100.0 * main_err_max);
     $display("failures = %0d", failures);
     $finish;

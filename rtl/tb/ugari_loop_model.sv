@@ -36,6 +36,17 @@
 //   standby: EN low stops both rings (FB and MFB hold their level) and the PFD; CP_EN low
 //            leaves the filter holding VCTRL (no leakage is modelled).
 //   REF:     the bench drives ref_clk; ref_ok low (REF stopped) gives no pulse.
+//   I/Q:     the main ring's quadrature error e (degrees, Q's lag behind I minus 90: e > 0 is
+//            Q late) as the Q trim sets it, e = iq_e0 + iq_step * (code - 16) (a higher code
+//            makes Q later; iq_e0 and iq_step set by the bench, the step near 0.6 degree a
+//            code), seen by the detector after a transport delay iq_delay_ns: its XOR outputs'
+//            RC averages settle in about 30 to 40 ns after the code changes, and the delay
+//            stands for that settling, so that a decision made less than iq_delay_ns after a
+//            code change still answers for the old code. The clocked comparator decides on
+//            iq_clk's rising edge, iq_out = (e > iq_off) (iq_off its offset, in degrees),
+//            0.3 ns after the edge, and holds its decision until the next rising edge;
+//            iq_stuck 1 or 0 holds iq_out there whatever the clock (a stuck comparator),
+//            -1 (the default) lets it decide.
 module ugari_loop_model (
   input  logic       ref_clk,
   input  logic       en,
@@ -44,8 +55,11 @@ module ugari_loop_model (
   input  logic       inj_en,
   input  logic [3:0] band,
   input  logic [6:0] mtrim,
+  input  logic [4:0] qtrim,
+  input  logic       iq_clk,
   output logic       fb,
-  output logic       mfb
+  output logic       mfb,
+  output logic       iq_out
 );
   `include "ugari_loop_params.svh"
 
@@ -81,6 +95,24 @@ module ugari_loop_model (
   real  t_step = 0.0;                  // time up to which mph has been advanced
   logic [3:0] c_band = 4'd0;
   logic [6:0] c_code = 7'd0;
+
+  // I/Q detector and comparator, set by the bench
+  real  iq_e0 = 0.0;                   // e at code 16, degrees
+  real  iq_step = 0.6;                 // e's rise a code, degrees
+  real  iq_off = 0.0;                  // the comparator's offset, degrees
+  real  iq_delay_ns = 35.0;            // the detector's settling after a code change
+  int   iq_stuck = -1;                 // 1 or 0: the comparator stuck there
+  logic [4:0] qtrim_seen = 5'd16;      // the code the detector's output answers for
+  logic cmp_q = 1'b0;
+
+  function automatic real iq_err(input logic [4:0] code);
+    iq_err = iq_e0 + iq_step * ($itor(code) - 16.0);
+  endfunction
+
+  // transport delay: every change of the code reaches the detector's output iq_delay_ns later
+  always @(qtrim) qtrim_seen <= #(iq_delay_ns) qtrim;
+  always @(posedge iq_clk) cmp_q <= #(0.3) (iq_err(qtrim_seen) > iq_off);
+  assign iq_out = (iq_stuck == 1) ? 1'b1 : (iq_stuck == 0) ? 1'b0 : cmp_q;
 
 
   function real rcurve(input real v);
