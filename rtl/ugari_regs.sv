@@ -19,7 +19,7 @@
 //   0x7 BAND       ro  [3:0] band in use, [7:4] window exponent in use
 //   0x8 LAST_D     ro  last window's count difference FB - REF, signed, saturated to 8 bits
 //   0x9 CMD        wo  write [0] = 1: restart (a cold start with a new band search);
-//                      [1] = 1: clear the sticky flags of FLAGS [3:1]; reads 0
+//                      [1] = 1: clear the sticky flags of FLAGS [3:1] and [6]; reads 0
 //   0xA FLAGS      ro  [0] trim_fail (no trim code brings the main ring to 8 x REF),
 //                      [1] ref_loss, [2] main_loss, [3] rep_loss (sticky: REF was lost,
 //                      the main ring / the replica lost its lock), [4] trim valid,
