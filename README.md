@@ -31,8 +31,8 @@ reference edge.
                                                                      I IB Q QB, 50 fF each, 640-800 MHz
  ugari_ctrl (SystemVerilog, rtl/): sequencer, counter band search with metastable-range
  detection, lock / loss of lock of both rings, the main ring's trim search, injection enable,
- a watchdog of REF, standby, registers (the quadrature integrator is not built yet); clocked
- by REF, counts FB and MFB in their own clock domains.
+ a watchdog of REF, standby, registers, the quadrature integrator (IQ_CLK, QT[4:0] from
+ iq_out, in lock); clocked by REF, counts FB and MFB in their own clock domains.
        REF, FB, MFB, standby, iq_out, register port --> ugari_ctrl --> EN, CP_EN, LF_PRE, INJ_EN,
                                                  BAND[3:0], MT[6:0], QT[4:0], IQ_CLK, locked, cal_fail
 ```

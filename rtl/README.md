@@ -86,7 +86,7 @@ REF cycle after `reg_addr`).
 
 `standby` high takes every state to STANDBY (band, trim code, VCTRL on the filter and the
 registers kept; the filter holds VCTRL because CP_EN is low); a restart (CMD) takes every
-state but STANDBY to OFF. INJ_EN is high in LOCKED and MHOLD only. The replica's windows run
+state but STANDBY to OFF. INJ_EN is high in LOCKED and MHOLD only; the quadrature integrator runs in LOCKED only. The replica's windows run
 on in TSET, TRIM, LOCKED and MHOLD: a window outside the lock criterion there is the replica's loss of
 lock. While the watchdog's flag is high (REF missing), CP_EN, INJ_EN and locked are low
 whatever the state; the REF domain itself is stopped.
@@ -366,15 +366,23 @@ constant; at each rising REF edge with INJ_EN high a pull of the main ring's pha
 nearer of its two lock points an output cycle, whose strength holds a ring off by the measured
 injection range at the edge of lock; EN low stops the rings and the PFD, CP_EN low holds VCTRL
 (no leakage). The phases advance in 50 ps steps (FB's edges fall on that grid; the main ring's
-phase at a REF edge is interpolated). It is not the specification's ngspice model and is not
-judged against the transistors.
+phase at a REF edge is interpolated). The I/Q detector and comparator: the main ring's
+quadrature error e = e0 + step x (qtrim - 16) degrees (e0, step and the comparator's offset set
+by each case, the step near 0.6 degree a code), seen by the detector through a transport delay
+of 35 ns (the RC averages' settling of about 30 to 40 ns: a decision taken sooner after a code
+change answers for the old code), and a comparator that sets iq_out = (e > offset) 0.3 ns after
+iq_clk's rising edge and holds it, or is held stuck at 1 or 0. It is not the specification's
+ngspice model and is not judged against the transistors.
 
 **Cases**, each checking its outcome. In every case, at each rising INJ_EN, the model's replica
 is locked (last PFD pulse under 5 % of a REF period, FB period within 1 %) and, unless the trim
 is overridden, the main ring's free-running frequency is within 2/1024 + TSTEP (0.29 %) of
 8 x REF, and INJ_EN rises no less than T_SETTLE (112) REF cycles after CP_EN rose; every
 INJ_EN edge comes with REF low and at least 1 ns after REF's rising edge; INJ_EN is never high
-without CP_EN and EN or with LF_PRE. The cases: cold start at REF 80, 90 and 100
+without CP_EN and EN or with LF_PRE; at every REF edge, `iq_clk` is low unless the integrator's
+start was high at the edge before, toggles at every edge while it runs (REF / 2), is never
+unknown after reset, and `qtrim` holds while the integrator is idle unless the QTRIM override
+changed. The cases: cold start at REF 80, 90 and 100
 MHz (searches down from band 8; the band nearest 8 x REF at mid-range VCTRL, or its neighbour
 across the target when the two errors are within the search's resolution, failure note 126); a
 search up from band 0; two starts in the metastable range (band 1 at mid-range exactly 8 x REF,
@@ -382,8 +390,9 @@ FB first edges offset two ways: the band must never leave band 1); references no
 (30 MHz and 250 MHz: cal_fail, INJ_EN never raised, end band 0 and 15); a 2 % drift that the
 loop follows (no loss of lock); a REF step 100 to 80 MHz (loss of lock, new search, relock);
 standby for 5 us and relock (band and trim code kept, VCTRL held, no LF_PRE, no trim search,
-INJ_EN within 2 us); register access (ID, reset values, QTRIM on `qtrim`, KWIN, TRIMCFG and
-LOCKCFG clamps and read-back, iq_out in STATUS, band override locking in the other of two bands
+INJ_EN within 2 us); register access (ID, reset values, QTRIM's code kept off `qtrim` without
+the override and on it with the override, QCFG read-back, FLAGS[7:6] clear before lock, KWIN,
+TRIMCFG and LOCKCFG clamps and read-back, iq_out high and low in STATUS, band override locking in the other of two bands
 that reach the reference, STATUS, BAND, restart, a search with k_min 6 and k_max 9); the trim
 search from main-ring offsets of +3 and -3 % (the code within two of the nearest, the main ring
 held at a lock point after INJ_EN, TRIM and FLAGS read back), at the range's ends (61 and -60
@@ -406,15 +415,30 @@ relock from standby at REF 80 MHz at each of the 14 lock settings that LOCKCFG a
 from eight phases of the dividers' restart against REF (0, 1/8, ... 7/8 of a cycle): 112
 relocks, each with the main ring held within 5 degrees less than 2 us after standby ends, the
 replica's phase checked at INJ_EN as in every case; the case prints the largest PFD pulse at
-INJ_EN and the latest REF edge after CP_EN's rise with the pulse over 5 % of REF. `+only=TASK` runs one task's
+INJ_EN and the latest REF edge after CP_EN's rise with the pulse over 5 % of REF. The quadrature
+cases, each from a cold start, the integrator started by LOCKED: a trim up (REF 80 MHz, e0
+-5.3 degrees, step 0.62) and down (100 MHz, +4.1, step 0.57): the search done within 5 us of
+lock, its code on the side of 16 the error wants and its |e| within one step of the best
+code's, and 3 us of tracking with code changes and |e| within one step of the best throughout,
+FLAGS search done without qtrim_limit, QTRIM reading the code; the range's ends (e0 +12 and -12
+degrees, step 0.6: no code reaches e = 0) and a comparator stuck at 1 and at 0: the code 0 or 31
+after the search and for 2 us of tracking, qtrim_limit in the integrator and in FLAGS (set again
+after a clear while still at the end), locked, INJ_EN high and no cal_fail; then the error
+brought inside the range (or the comparator freed): the code leaves the end, FLAGS[6] cleared
+by CMD, |e| within one step of the best; the override while tracking (the register's code on
+`qtrim` and the integrator's code unmoved for 2 us, QTRIM reading it; cleared: the held code back
+and tracking within one step of the best); and the bench's sensitivity to SETTLE: QCFG
+settle_log2 1 and one vote at 100 MHz (each decision read 30 ns after the change, inside the
+model's 35 ns), the search must miss the best code by more than a step, and QCFG back at 0x22
+the tracking must come within a step of the best. `+only=TASK` runs one task's
 cases and `+trace` prints the sequencer's states (developers' runs; the bench runs all).
 
 **Run** (Icarus 13.0, Verilator 5.046, Yosys 0.69 with read_slang, on this machine):
-`signoff sim signoff/ugari.toml logic --corner tt_025C_1v80` on commit c92f185: lint clean,
-`failures = 0`, `reset_unknowns = 0`, rows logic_bench and logic_reset met (RTL), 3.26 CPU
-minutes (about 900 us of simulated time); the same run on commit 0584e2c (the same logic and
-bench, older comments) printed the same lines in 3.35 CPU minutes. From the bench's own lines
-(RTL around the loop model):
+`signoff sim signoff/ugari.toml logic --corner tt_025C_1v80` on commit 3fc0346: lint clean,
+`failures = 0`, `reset_unknowns = 0`, rows logic_bench and logic_reset met (RTL), 2.09 CPU
+minutes (about 1.05 ms of simulated time), against 1.78 for the bench before the integrator
+(the same run on commit 8891318). From the bench's own lines (RTL around the loop model; the
+quadrature figures are of the model's I/Q error, not of transistors):
 
 | case | result |
 |---|---|
@@ -433,16 +457,22 @@ bench, older comments) printed the same lines in 3.35 CPU minutes. From the benc
 | REF stopped 2 us | CP_EN, INJ_EN, locked low within 150 ns; VCTRL fell 95.2 mV before CP_EN fell (the PFD's DN from FB's first edge without REF), then held; relocked with INJ_EN 1.25 us after REF returned, band 7 and trim 80 kept |
 | REF 100 to 80 MHz | loss of lock 0.25 us after the step, new search, locked again 13.70 us later in band 5 |
 | cal_fail, 30 / 250 MHz | after 50.52 / 5.96 us in bands 0 / 15 |
+| Q trim up, 80 MHz, e0 -5.3 deg, step 0.62 | search done 0.89 us after lock at code 24 (\|e\| 0.34 deg, the best code's 0.28); 3 us of tracking: 17 code changes, \|e\| at most 0.34 deg |
+| Q trim down, 100 MHz, e0 +4.1 deg, step 0.57 | search done 0.71 us after lock at code 8 (\|e\| 0.46 deg, the best code's 0.11); 3 us of tracking: 21 code changes, \|e\| at most 0.46 deg |
+| Q trim beyond its range, e0 +12 / -12 deg; comparator stuck at 1 / 0 | codes 0 / 31 and 0 / 31 after the search (0.71 us after lock) and held, qtrim_limit set, no cal_fail; the error brought to +2 / -2 deg: codes 13 / 20, the flag cleared, \|e\| at most 0.40 deg |
+| Q trim override while tracking (e0 +3.1 deg) | override code 29 on `qtrim` for 2 us, the integrator held at 11; cleared: code 11 back, 14 code changes in 2 us, \|e\| at most 0.50 deg |
+| SETTLE 2, one vote, 100 MHz (e0 -5.0 deg) | code 28 after the search, \|e\| 2.20 deg against the best code's 0.20: the too-short settle seen; QCFG back at 0x22: \|e\| at most 0.40 deg |
 
 **Fault** `inj_en_before_lock` (`tests/faults/inj_en_before_lock.patch`, a deliberate test
 bug: INJ_EN decoded from CLOSE and LOCKCHK as well as LOCKED and MHOLD): applied with
-`patch -p1` to a copy of the tree of commit 0584e2c (in /tmp/fl), and the bench's command
-(`python3 benches/logic.py`) run there: `failures = 292` (the checks at each rising INJ_EN in
+`patch -p1` to a throwaway worktree of commit 8a0750a, and the bench's command
+(`python3 benches/logic.py`) run there: `failures = 308` (the checks at each rising INJ_EN in
 every case: the replica unlocked and INJ_EN less than T_SETTLE after CP_EN; INJ_EN raised in the
 calibration-failure cases), so row logic_bench fails. signoff's own faults check runs in the CI
 run.
 
-**Not run or not built:** the quadrature integrator; the OpenROAD flow (bench `flow`); a
+**Not run or not built:** the quadrature integrator against the transistor detector and
+comparator (the bench `quadrature` co-simulates ugari_qcal alone in d_cosim); the OpenROAD flow (bench `flow`); a
 formal proof; a detector of the main ring's slips below half an MFB cycle (failure note 127).
 (The co-simulation in ngspice through d_cosim is the model bench's: model/README.md.) The
 bench's loop model holds one corner's tuning (a scale factor stands for drift), and its PFD has
