@@ -1,0 +1,6 @@
+# Test inputs of ugari_meas.iqcells
+
+Written for tests/test_iqcells.py (the waveforms with known answers are made by the tests
+themselves): a settings file with a garbled number (`seg_garbled.txt`), one without its ramp
+line (`seg_no_ramp.txt`), one with two detector segments only (`seg_two_segments.txt`) and a
+detector record with a garbled number (`det_garbled_row.dat`).
