@@ -15,8 +15,10 @@ Ugari iqcells bench: the I/Q detector ugari_iqdet and the clocked comparator uga
 *   a step of e moves the next edges without a glitch (0.5 ns ramps between levels).
 *   Three transients, one netlist (a mismatch sample keeps its draw across alterparam/reset):
 *   0. detector: e = 0 from 0 to 60 ns (DP and DN start equal at vcm0, so the reading at e = 0
-*      holds no step's tail), then -6, -3, +3, +6 degrees, 50 ns each (steps of 6, 3, 6 and
-*      3 degrees); the comparator on DP/DN with CLK low (its idle load). Time step at most
+*      holds no step's tail), then -6, -3, +3, +6 degrees (steps of 6, 3, 6 and 3 degrees,
+*      65 ns after a 6-degree step and 50 ns after a 3-degree one, so that each level is read
+*      settled at ss_105C_1v71 too); the comparator on DP/DN with CLK low (its idle load); the
+*      current into the detector's I and Q inputs through 0 V sources (its input load). Time step at most
 *      10 ps (about 120 steps an input period): DP - DN at e = 0 moved 0.6 mV (0.03 degree)
 *      against 2 ps in a scratch run at tt_025C_1v80.
 *   1. comparator ramp: the detector's sources stopped (run = 0; static, leakage only); the
@@ -25,12 +27,13 @@ Ugari iqcells bench: the I/Q detector ugari_iqdet and the clocked comparator uga
 *      pF at tt, without the gates' own 2-3 kohm), so that its kickback lands on what the
 *      detector presents; a differential ramp about vcm (the detector's common mode read in
 *      transient 0): -vr held to t_up, up to +vr over tramp, held, down to -vr over tramp,
-*      held; 0.25 mV a decision at 50 MHz.
+*      held; 0.25 mV a decision at 50 MHz. Time step at most 0.2 ns: with 1 ns one mismatch
+*      sample's run left the solution during a decision (INN at -23 V, then -8.6 kV).
 *   2. comparator delay: stiff inputs (50 ohm sources, no network), the difference at the
 *      offset read from transient 1 plus and minus 2 mV, switched every 40 ns (two decisions
 *      each), 9 ns before a rising CLK edge.
 *   Output: iqcells_seg.txt (the deck's settings and each transient's segment times),
-*   iqcells_det.dat (DP, DN), iqcells_cmp.dat (the comparator's inputs, CLK, OUT) and
+*   iqcells_det.dat (DP, DN, the currents into I and Q), iqcells_cmp.dat (the comparator's inputs, CLK, OUT) and
 *   iqcells_dly.dat (the same for transient 2). The deck prints no figure; ugari_meas.iqcells
 *   reads the files and prints them.
 * Supply {vdd} and the temperature come from the sign-off header of each corner.
@@ -53,8 +56,9 @@ Ugari iqcells bench: the I/Q detector ugari_iqdet and the clocked comparator uga
 VDDA VDD 0 {vdd}
 VRUN RUN 0 {run}
 
-* e(t), degrees as volts: 0 to 60 ns, then -6, -3, +3, +6, 50 ns each
-VE EDEG 0 PWL(0 0 60n 0 60.5n -6 110n -6 110.5n -3 160n -3 160.5n 3 210n 3 210.5n 6)
+* e(t), degrees as volts: 0 to 60 ns, then -6, -3, +3, +6: 65 ns after a 6-degree step, 50 ns
+* after a 3-degree one
+VE EDEG 0 PWL(0 0 60n 0 60.5n -6 125n -6 125.5n -3 175n -3 175.5n 3 240n 3 240.5n 6)
 * a trapezoid of phase p (periods): high over p in [0, 1/2), edges of wedge periods centred
 * on p = 0 and 1/2; u = p + 1/4 - floor(p + 1/4) - 1/4 lies in [-1/4, 3/4)
 BI IS 0 V = v(run)*{vdd}*min(1, max(0, 0.5 + min(time*{fin}+0.25-floor(time*{fin}+0.25)-0.25,
@@ -72,7 +76,10 @@ CIB IB 0 50f
 CQ Q 0 50f
 CQB QB 0 50f
 
-XDET I IB Q QB DP DN VDD 0 ugari_iqdet
+* 0 V sources in series with the detector's I and Q inputs: the charge it draws (its input load)
+VMI I IDI 0
+VMQ Q IDQ 0
+XDET IDI IB IDQ QB DP DN VDD 0 ugari_iqdet
 
 * the comparator's inputs: from the detector, the replica network or the stiff sources
 RDP DP CINP {rdet}
@@ -111,16 +118,16 @@ COUT OUT 0 5f
 .control
 set num_threads=1
 shell rm -f iqcells_seg.txt iqcells_det.dat iqcells_cmp.dat iqcells_dly.dat
-echo "fin 800e6 edge 50e-12 clk_t0 10.025e-9 clk_period 20e-9" >> iqcells_seg.txt
+echo "fin 800e6 edge 50e-12 clk_t0 10.025e-9 clk_period 20e-9 vdd $&vddc" >> iqcells_seg.txt
 echo "detseg 0 60e-9 0" >> iqcells_seg.txt
-echo "detseg 60.5e-9 110e-9 -6" >> iqcells_seg.txt
-echo "detseg 110.5e-9 160e-9 -3" >> iqcells_seg.txt
-echo "detseg 160.5e-9 210e-9 3" >> iqcells_seg.txt
-echo "detseg 210.5e-9 260e-9 6" >> iqcells_seg.txt
+echo "detseg 60.5e-9 125e-9 -6" >> iqcells_seg.txt
+echo "detseg 125.5e-9 175e-9 -3" >> iqcells_seg.txt
+echo "detseg 175.5e-9 240e-9 3" >> iqcells_seg.txt
+echo "detseg 240.5e-9 290e-9 6" >> iqcells_seg.txt
 * ---- 0. the detector ----
-save DP DN
-tran 10p 260n 0 10p
-wrdata iqcells_det.dat v(DP) v(DN)
+save DP DN I Q i(VMI) i(VMQ)
+tran 10p 290n 0 10p
+wrdata iqcells_det.dat v(DP) v(DN) i(VMI) i(VMQ)
 * the common mode at e = 0 (last 5 ns of the first segment) for the ramp
 let dcmv = (v(DP) + v(DN))/2
 meas tran dcm avg dcmv from=55n to=60n > /dev/null
@@ -135,17 +142,51 @@ reset
 save CINP CINN CLK OUT
 let tend = tupc + 2*trampc + 2*tholdc
 set tendv = "$&tend"
-tran 20p $tendv 0 1n
+tran 20p $tendv 0 0.2n
 wrdata iqcells_cmp.dat v(CINP) v(CINN) v(CLK) v(OUT)
 let t1 = tupc
 let t2 = tupc + trampc + tholdc
 set t1v = "$&t1"
 set t2v = "$&t2"
 echo "ramp $t1v $&trampc $&tholdc $&vrc" >> iqcells_seg.txt
-* the first rise of OUT on the way up and its first fall on the way down; each decision is
-* taken at the last rising CLK edge before it, the flip between that and the one before
-meas tran tu when v(OUT)=0.9 rise=1 from=$t1v > /dev/null
-meas tran td when v(OUT)=0.9 fall=1 from=$t2v > /dev/null
+* the first rise of OUT on the way up that holds 5 ns, and its first such fall on the way down
+* (OUT may pulse for a nanosecond while the latch resolves a decision within about 0.2 mV of
+* its flip); each decision is taken at the last rising CLK edge before it, the flip between
+* that and the one before
+let half = vddc/2
+set halfv = "$&half"
+let r = 1
+let found = 0
+while found < 0.5
+  set rv = "$&r"
+  meas tran tu when v(OUT)=$halfv rise=$rv from=$t1v > /dev/null
+  let tuh = tu + 5n
+  meas tran ouh find v(OUT) at=$&tuh > /dev/null
+  if ouh > half
+    let found = 1
+  end
+  let r = r + 1
+  if r > 20
+    echo "iqcells: error: OUT never holds high on the ramp up"
+    quit 1
+  end
+end
+let r = 1
+let found = 0
+while found < 0.5
+  set rv = "$&r"
+  meas tran td when v(OUT)=$halfv fall=$rv from=$t2v > /dev/null
+  let tdh = td + 5n
+  meas tran odh find v(OUT) at=$&tdh > /dev/null
+  if odh < half
+    let found = 1
+  end
+  let r = r + 1
+  if r > 20
+    echo "iqcells: error: OUT never holds low on the ramp down"
+    quit 1
+  end
+end
 let ku = floor((tu - 10.025n)/20n)
 let kd = floor((td - 10.025n)/20n)
 let tku = 10.025n + 20n*ku - 20p

@@ -25,7 +25,7 @@ pull-down resistance: these move the common mode, not DP - DN, and DP = DN at e 
 inverters' own rise/fall skew is the same on all four signals (each pair's two members pass
 through equal inverters, one rising while the other falls), so it cancels as well. Each buffered
 signal drives one top and one bottom NMOS and PMOS (one of each in each gate): equal loads.
-SIZES (L = 0.15 um): inverters Wn 0.6 / Wp 1.2 um: about 3 fF on each of I, IB, Q, QB
+SIZES (L = 0.15 um): inverters Wn 1 / Wp 2 um: about 5 fF on each of I, IB, Q, QB
 (small against their 50 fF). Gate stacks Wn 1.5 / Wp 3 um: the stacks' resistance (about 1 and
 3 kohm) is a part of R1's path and only moves the common mode and the gain (DP - DN stays
 symmetric); stronger gates would load the inverters more. R1 high_po 0.35 x 1.8 um (about 2.1
@@ -45,42 +45,42 @@ C {opin.sym} -600 -280 0 0 {name=p5 lab=DP}
 C {opin.sym} -600 -250 0 0 {name=p6 lab=DN}
 C {iopin.sym} -600 -220 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -600 -190 0 0 {name=p8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -800 0 0 {name=MPII L=0.15 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -800 0 0 {name=MPII L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -770 0 0 {name=l1 lab=A}
 C {lab_pin.sym} 20 -830 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} -20 -800 0 0 {name=l3 lab=I}
 C {lab_pin.sym} 20 -800 0 0 {name=l4 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -650 0 0 {name=MNII L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -650 0 0 {name=MNII L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -680 0 0 {name=l5 lab=A}
 C {lab_pin.sym} 20 -620 0 0 {name=l6 lab=VSS}
 C {lab_pin.sym} -20 -650 0 0 {name=l7 lab=I}
 C {lab_pin.sym} 20 -650 0 0 {name=l8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -800 0 0 {name=MPIIB L=0.15 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -800 0 0 {name=MPIIB L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -770 0 0 {name=l9 lab=AB}
 C {lab_pin.sym} 220 -830 0 0 {name=l10 lab=VDD}
 C {lab_pin.sym} 180 -800 0 0 {name=l11 lab=IB}
 C {lab_pin.sym} 220 -800 0 0 {name=l12 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -650 0 0 {name=MNIIB L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -650 0 0 {name=MNIIB L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -680 0 0 {name=l13 lab=AB}
 C {lab_pin.sym} 220 -620 0 0 {name=l14 lab=VSS}
 C {lab_pin.sym} 180 -650 0 0 {name=l15 lab=IB}
 C {lab_pin.sym} 220 -650 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -800 0 0 {name=MPIQ L=0.15 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -800 0 0 {name=MPIQ L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -770 0 0 {name=l17 lab=C}
 C {lab_pin.sym} 420 -830 0 0 {name=l18 lab=VDD}
 C {lab_pin.sym} 380 -800 0 0 {name=l19 lab=Q}
 C {lab_pin.sym} 420 -800 0 0 {name=l20 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -650 0 0 {name=MNIQ L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -650 0 0 {name=MNIQ L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -680 0 0 {name=l21 lab=C}
 C {lab_pin.sym} 420 -620 0 0 {name=l22 lab=VSS}
 C {lab_pin.sym} 380 -650 0 0 {name=l23 lab=Q}
 C {lab_pin.sym} 420 -650 0 0 {name=l24 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -800 0 0 {name=MPIQB L=0.15 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -800 0 0 {name=MPIQB L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -770 0 0 {name=l25 lab=CB}
 C {lab_pin.sym} 620 -830 0 0 {name=l26 lab=VDD}
 C {lab_pin.sym} 580 -800 0 0 {name=l27 lab=QB}
 C {lab_pin.sym} 620 -800 0 0 {name=l28 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -650 0 0 {name=MNIQB L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -650 0 0 {name=MNIQB L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -680 0 0 {name=l29 lab=CB}
 C {lab_pin.sym} 620 -620 0 0 {name=l30 lab=VSS}
 C {lab_pin.sym} 580 -650 0 0 {name=l31 lab=QB}

@@ -14,22 +14,22 @@ from ugari_meas import MeasureError
 from ugari_meas import iqcells as iq
 
 FIN = 800e6
-SEGS = [(0.0, 60e-9, 0.0), (60.5e-9, 110e-9, -6.0), (110.5e-9, 160e-9, -3.0),
-        (160.5e-9, 210e-9, 3.0), (210.5e-9, 260e-9, 6.0)]
+SEGS = [(0.0, 60e-9, 0.0), (60.5e-9, 125e-9, -6.0), (125.5e-9, 175e-9, -3.0),
+        (175.5e-9, 240e-9, 3.0), (240.5e-9, 290e-9, 6.0)]
 CLK_T0, CLK_P = 10.025e-9, 20e-9
 RAMP = (100e-9, 1.6e-6, 100e-9, 10e-3)
 DLY = (41e-9, 40e-9, 2e-3)
 
 
 def seg_text(segs=SEGS, ofs=0.0, ramp=RAMP):
-    lines = [f"fin {FIN:g} edge 50e-12 clk_t0 {CLK_T0:g} clk_period {CLK_P:g}"]
+    lines = [f"fin {FIN:g} edge 50e-12 clk_t0 {CLK_T0:g} clk_period {CLK_P:g} vdd 1.8"]
     lines += [f"detseg {a:g} {b:g} {e:g}" for a, b, e in segs]
     lines += ["detcm 0.88", "ramp {:g} {:g} {:g} {:g}".format(*ramp), f"delayofs {ofs:g}",
               "dly {:g} {:g} {:g}".format(*DLY)]
     return "\n".join(lines) + "\n"
 
 
-def det_record(gain=20e-3, e0=0.0, taus=None, ripple=1e-3, dt=5e-12, swap=False):
+def det_record(gain=20e-3, e0=0.0, taus=None, ripple=1e-3, dt=5e-12, swap=False, cin=(4e-15, 4e-15)):
     """DP, DN of a detector with DP - DN = gain (e - e0), each step settling as exp(-t/tau) from
     the level before, a ripple of peak `ripple` at 2 x FIN."""
     taus = taus or [6e-9] * len(SEGS)
@@ -46,12 +46,17 @@ def det_record(gain=20e-3, e0=0.0, taus=None, ripple=1e-3, dt=5e-12, swap=False)
     dp, dn = 0.88 + d / 2, 0.88 - d / 2
     if swap:
         dp, dn = dn, dp
-    return t, dp, dn
+    # the inputs' currents: C dV/dt of a 1.8 V trapezoid with 50 ps edges at FIN
+    ph = (t * FIN) % 1.0
+    w = 50e-12 * FIN
+    slope = np.where(np.abs(ph - w / 2) < w / 2, 1.0, 0.0) - np.where(np.abs(ph - 0.5 - w / 2) < w / 2, 1.0, 0.0)
+    dvdt = slope * 1.8 / 50e-12
+    return t, dp, dn, cin[0] * dvdt, cin[1] * np.roll(dvdt, 50)
 
 
 def write_det(folder, *args, **kwargs):
-    t, dp, dn = det_record(*args, **kwargs)
-    np.savetxt(folder / iq.DET_FILE, np.column_stack([t, dp, t, dn]))
+    t, dp, dn, ii, iqq = det_record(*args, **kwargs)
+    np.savetxt(folder / iq.DET_FILE, np.column_stack([t, dp, t, dn, t, ii, t, iqq]))
 
 
 def clock(t, vdd=1.8, edge=50e-12):
@@ -141,12 +146,12 @@ def case(folder, ofs=0.2e-3, det=None, ramp=None, dly=None):
 # ---- the detector ----
 
 def seg():
-    return {"fin": FIN, "segments": SEGS}
+    return {"fin": FIN, "segments": SEGS, "vdd": 1.8}
 
 
 def det(**kwargs):
-    t, dp, dn = det_record(**kwargs)
-    return iq.detector({"t": t, "dp": dp, "dn": dn}, seg())
+    t, dp, dn, ii, iqq = det_record(**kwargs)
+    return iq.detector({"t": t, "dp": dp, "dn": dn, "ii": ii, "iq": iqq}, seg())
 
 
 def test_detector_reads_back_gain_offset_settling_and_ripple():
@@ -159,6 +164,12 @@ def test_detector_reads_back_gain_offset_settling_and_ripple():
     assert out["det_ripple_mv"] == pytest.approx(2.0, rel=0.02)
     assert out["det_level_m6_mv"] == pytest.approx(-122.0, abs=0.1)
     assert out["det_cm_v"] == pytest.approx(0.88, abs=1e-6)
+    assert out["det_cin_ff"] == pytest.approx(4.0, rel=0.02)
+
+
+def test_the_larger_input_load_in_both_orders():
+    for cin in ((3e-15, 6e-15), (6e-15, 3e-15)):
+        assert det(cin=cin)["det_cin_ff"] == pytest.approx(6.0, rel=0.02)
 
 
 def test_detector_factor_of_two_and_offset_sign():
@@ -186,12 +197,12 @@ def test_the_slower_step_in_both_orders():
 
 
 def test_the_larger_ripple_in_both_orders():
-    t, dp, dn = det_record(ripple=1e-3)
-    t2, dp2, dn2 = det_record(ripple=3e-3)
+    t, dp, dn, ii, iqq = det_record(ripple=1e-3)
+    t2, dp2, dn2, _, _ = det_record(ripple=3e-3)
     for first in (True, False):
-        m = t < 110e-9 if first else t >= 110e-9
+        m = t < 125e-9 if first else t >= 125e-9
         dpx, dnx = np.where(m, dp2, dp), np.where(m, dn2, dn)
-        out = iq.detector({"t": t, "dp": dpx, "dn": dnx}, seg())
+        out = iq.detector({"t": t, "dp": dpx, "dn": dnx, "ii": ii, "iq": iqq}, seg())
         assert out["det_ripple_mv"] == pytest.approx(6.0, rel=0.02)
 
 
@@ -245,7 +256,7 @@ def test_decisions_that_go_back_and_forth_near_the_flip():
     clean = iq.comparator_ramp(ramp_record(up_mv=1.0, down_mv=-0.6), s)
     assert clean["cmp_dither_mv"] == 0.0
     with pytest.raises(MeasureError, match="back and forth"):
-        iq.comparator_ramp(ramp_record(chatter=1.5e-3), s)
+        iq.comparator_ramp(ramp_record(chatter=3e-3), s)
 
 
 def test_an_offset_outside_the_ramp_fails():

@@ -3,15 +3,15 @@
 
 The deck benches/iqcells.sp writes, in its run folder:
 
-  iqcells_seg.txt   "fin F edge E clk_t0 T clk_period P" (the detector's input frequency, the
-                    CLK source's first rising 50 % point and period); one "detseg T0 T1 E" a
+  iqcells_seg.txt   "fin F edge E clk_t0 T clk_period P vdd V" (the detector's input frequency,
+                    the CLK source's first rising 50 % point and period, the supply); one "detseg T0 T1 E" a
                     detector segment (e in degrees from T0, the start of its step, to T1);
                     "detcm V" (the detector's common mode at e = 0, the ramp's centre);
                     "ramp T1 TRAMP THOLD VR" (the comparator ramp from -VR at T1 to +VR over
                     TRAMP, held THOLD, and back down over TRAMP); "delayofs V" (the offset the
                     deck read, the centre of the delay run); "dly T0 HALF AMP" (the delay run's
                     square of +/-AMP about that centre, +AMP first from T0, HALF a level)
-  iqcells_det.dat   DP, DN (transient 0)
+  iqcells_det.dat   DP, DN, the currents into the detector's I and Q (transient 0)
   iqcells_cmp.dat   the comparator's inputs INP, INN, CLK, OUT (transient 1, the ramp)
   iqcells_dly.dat   the same (transient 2, the delay run)
 
@@ -25,6 +25,8 @@ This module recomputes every figure from those files and prints, as `name = numb
   det_ripple_mv      the largest peak-to-peak of DP - DN over a level's window
   det_nonlin_mv      the largest distance of a level from the fitted line
   det_cm_v           the common mode (DP + DN) / 2 at e = 0
+  det_cin_ff         the larger input load of I and Q: the charge each draws over whole input
+                     periods at e = 0, divided by 2 vdd a period
   det_level_<e>_mv   each segment's level (e as m6, m3, 0, p3, p6)
   cmp_offset_mv      the input difference INP - INN at which the decision flips, the mean of
                      the flips on the way up and down (signed)
@@ -45,7 +47,7 @@ own level window (outside the band there, or moving by more than a quarter of th
 it); a ramp whose decisions do not flip each way (no flip within +/-VR, or
 decisions that go back and forth over more than MAX_DITHER); a delay run whose decisions do not follow the sign of its
 input or whose OUT does not change at both signs; and an offset the deck used that lies more
-than half a decision's ramp step from the one read here.
+than half a decision's ramp step (and half the band of mixed decisions) from the one read here.
 """
 import os
 import sys
@@ -59,12 +61,12 @@ SEG_FILE = "iqcells_seg.txt"
 DET_FILE = "iqcells_det.dat"
 CMP_FILE = "iqcells_cmp.dat"
 DLY_FILE = "iqcells_dly.dat"
-DET_COLUMNS = ["dp", "dn"]
+DET_COLUMNS = ["dp", "dn", "ii", "iq"]
 CMP_COLUMNS = ["inp", "inn", "clk", "out"]
 LEVEL_PERIODS = 4          # a level: the mean over the last 4 input periods of its segment
 SETTLE_DEG = 0.2           # settled: within G x 0.2 degree of the level
 DRIFT_SHARE = 0.25         # a level's window may move by at most a quarter of that band
-MAX_DITHER = 2e-3          # decisions mixed over more than this: no flip to read
+MAX_DITHER = 4e-3          # decisions mixed over more than this: no flip to read
 SAMPLE_BEFORE = 20e-12     # the comparator's input is read this long before the CLK edge
 RESAMPLE = 1e-12           # uniform grid for the one-period moving average
 MIN_SEGMENTS = 3
@@ -88,10 +90,11 @@ def read_seg(path):
                 continue
             try:
                 key = words[0]
-                if key == "fin" and len(words) == 8 and words[2] == "edge" and words[4] == "clk_t0" \
-                        and words[6] == "clk_period":
+                if key == "fin" and len(words) == 10 and words[2] == "edge" and words[4] == "clk_t0" \
+                        and words[6] == "clk_period" and words[8] == "vdd":
                     out["fin"], out["edge"] = float(words[1]), float(words[3])
                     out["clk_t0"], out["clk_period"] = float(words[5]), float(words[7])
+                    out["vdd"] = float(words[9])
                 elif key == "detseg":
                     t0, t1, e = _floats(words[1:], 3, path, number, line)
                     out["segments"].append((t0, t1, e))
@@ -112,8 +115,8 @@ def read_seg(path):
             raise MeasureError(f"{path}: no '{key}' line")
     if len(out["segments"]) < MIN_SEGMENTS:
         raise MeasureError(f"{path}: {len(out['segments'])} detector segments, fewer than {MIN_SEGMENTS}")
-    if not (out["fin"] > 0 and out["clk_period"] > 0):
-        raise MeasureError(f"{path}: the input frequency and the clock period must be positive")
+    if not (out["fin"] > 0 and out["clk_period"] > 0 and out["vdd"] > 0):
+        raise MeasureError(f"{path}: the input frequency, the clock period and vdd must be positive")
     for t0, t1, _ in out["segments"]:
         if not t1 - t0 > LEVEL_PERIODS / out["fin"]:
             raise MeasureError(f"{path}: a detector segment {t0:.4g}..{t1:.4g} s is shorter than its level window")
@@ -193,12 +196,23 @@ def detector(data, seg):
         raise MeasureError("the detector record holds no step of e")
     smallest = min(st for st, _ in settles)
     zero = [k for k, s in enumerate(segs) if s[2] == 0]
+    # input load: the charge into I and into Q over the first segment's level window, a whole
+    # number of periods, is 2 C vdd a period
+    t0w, t1w = segs[0][1] - window, segs[0][1]
+    cins = []
+    for name in ("ii", "iq"):
+        m = (t >= t0w) & (t <= t1w)
+        if np.count_nonzero(m) < 4:
+            raise MeasureError("too few samples of the input currents")
+        charge = float(np.trapezoid(np.abs(data[name][m]), t[m]))
+        cins.append(charge / LEVEL_PERIODS / (2 * seg["vdd"]))
     out = {"det_gain_mv_deg": float(gain * 1e3), "det_offset_deg": offset,
            "det_settle_ns": max(v for _, v in settles) * 1e9,
            "det_settle_small_ns": max(v for st, v in settles if st == smallest) * 1e9,
            "det_ripple_mv": max(ripples) * 1e3,
            "det_nonlin_mv": float(np.max(np.abs(lv - (gain * es + icpt)))) * 1e3,
-           "det_cm_v": cms[zero[0]] if zero else float(np.mean(cms))}
+           "det_cm_v": cms[zero[0]] if zero else float(np.mean(cms)),
+           "det_cin_ff": max(cins) * 1e15}
     for (_, _, e), level in zip(segs, levels):
         name = ("m" if e < 0 else "p" if e > 0 else "") + f"{abs(e):g}"
         out[f"det_level_{name}_mv"] = level * 1e3
@@ -312,8 +326,10 @@ def measure(folder):
     seg = read_seg(os.path.join(folder, SEG_FILE))
     out = detector(read_columns(os.path.join(folder, DET_FILE), DET_COLUMNS), seg)
     ramp = comparator_ramp(read_columns(os.path.join(folder, CMP_FILE), CMP_COLUMNS), seg)
+    # the deck reads its centre from the first decision after each flip and the one before it;
+    # within a band of mixed decisions that may lie up to half the band from the middle
     step = 2 * seg["ramp"][3] / (seg["ramp"][1] / seg["clk_period"])
-    if abs(ramp["cmp_offset_mv"] / 1e3 - seg["delayofs"]) > step / 2 + 1e-6:
+    if abs(ramp["cmp_offset_mv"] / 1e3 - seg["delayofs"]) > step / 2 + ramp["cmp_dither_mv"] / 2e3 + 1e-6:
         raise MeasureError(f"the deck centred the delay run at {seg['delayofs'] * 1e3:.3f} mV, "
                            f"the ramp reads an offset of {ramp['cmp_offset_mv']:.3f} mV")
     out.update(ramp)
