@@ -46,12 +46,17 @@ def det_record(gain=20e-3, e0=0.0, taus=None, ripple=1e-3, dt=5e-12, swap=False,
     dp, dn = 0.88 + d / 2, 0.88 - d / 2
     if swap:
         dp, dn = dn, dp
-    # the inputs' currents: C dV/dt of a 1.8 V trapezoid with 50 ps edges at FIN
-    ph = (t * FIN) % 1.0
+    # the inputs' currents: C dV/dt of 1.8 V trapezoids with 50 ps edges centred on whole periods
+    # (I) and a quarter period later (Q), with a current alternating in sign from sample to sample
+    # (as the trapezoidal rule leaves it in a 0 V source) on top
     w = 50e-12 * FIN
-    slope = np.where(np.abs(ph - w / 2) < w / 2, 1.0, 0.0) - np.where(np.abs(ph - 0.5 - w / 2) < w / 2, 1.0, 0.0)
-    dvdt = slope * 1.8 / 50e-12
-    return t, dp, dn, cin[0] * dvdt, cin[1] * np.roll(dvdt, 50)
+    currents = []
+    for c, lag in zip(cin, (0.0, 0.25)):
+        ph = (t * FIN - lag + 0.25) % 1.0 - 0.25
+        slope = np.where(np.abs(ph) < w / 2, 1.0, 0.0) - np.where(np.abs(ph - 0.5) < w / 2, 1.0, 0.0)
+        alt = 20e-6 * (-1.0) ** np.arange(t.size)
+        currents.append(c * slope * 1.8 / 50e-12 + alt)
+    return t, dp, dn, currents[0], currents[1]
 
 
 def write_det(folder, *args, **kwargs):

@@ -25,8 +25,8 @@ This module recomputes every figure from those files and prints, as `name = numb
   det_ripple_mv      the largest peak-to-peak of DP - DN over a level's window
   det_nonlin_mv      the largest distance of a level from the fitted line
   det_cm_v           the common mode (DP + DN) / 2 at e = 0
-  det_cin_ff         the larger input load of I and Q: the charge each draws over whole input
-                     periods at e = 0, divided by 2 vdd a period
+  det_cin_ff         the larger input load of I and Q: the charge each draws over its rising
+                     edges less that over its falling edges at e = 0, divided by 2 vdd a period
   det_level_<e>_mv   each segment's level (e as m6, m3, 0, p3, p6)
   cmp_offset_mv      the input difference INP - INN at which the decision flips, the mean of
                      the flips on the way up and down (signed)
@@ -196,16 +196,22 @@ def detector(data, seg):
         raise MeasureError("the detector record holds no step of e")
     smallest = min(st for st, _ in settles)
     zero = [k for k, s in enumerate(segs) if s[2] == 0]
-    # input load: the charge into I and into Q over the first segment's level window, a whole
-    # number of periods, is 2 C vdd a period
-    t0w, t1w = segs[0][1] - window, segs[0][1]
+    # input load: the charge into I over the half periods around its rising edges (the deck's I
+    # rises at whole periods) less that around its falling edges, over the first segment's level
+    # window, is 2 C vdd a period; the same for Q a quarter period later (e = 0 there). Signed
+    # integrals: the trapezoidal rule leaves the current in a 0 V source alternating from step to
+    # step, which cancels in them and not in an integral of its magnitude
+    t1w = segs[0][1]
     cins = []
-    for name in ("ii", "iq"):
-        m = (t >= t0w) & (t <= t1w)
-        if np.count_nonzero(m) < 4:
-            raise MeasureError("too few samples of the input currents")
-        charge = float(np.trapezoid(np.abs(data[name][m]), t[m]))
-        cins.append(charge / LEVEL_PERIODS / (2 * seg["vdd"]))
+    for name, lag in (("ii", 0.0), ("iq", (90.0 + segs[0][2]) / 360.0)):
+        k0 = int(np.ceil((t1w - window) * seg["fin"] - lag + 0.25))
+        charge = 0.0
+        for k in range(k0, k0 + LEVEL_PERIODS - 1):
+            te = (k + lag) * period
+            rise, _ = _mean(t, data[name], te - period / 4, te + period / 4)
+            fall, _ = _mean(t, data[name], te + period / 4, te + 3 * period / 4)
+            charge += (rise - fall) * period / 2
+        cins.append(charge / (LEVEL_PERIODS - 1) / (2 * seg["vdd"]))
     out = {"det_gain_mv_deg": float(gain * 1e3), "det_offset_deg": offset,
            "det_settle_ns": max(v for _, v in settles) * 1e9,
            "det_settle_small_ns": max(v for st, v in settles if st == smallest) * 1e9,
