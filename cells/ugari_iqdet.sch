@@ -25,15 +25,15 @@ pull-down resistance: these move the common mode, not DP - DN, and DP = DN at e 
 inverters' own rise/fall skew is the same on all four signals (each pair's two members pass
 through equal inverters, one rising while the other falls), so it cancels as well. Each buffered
 signal drives one top and one bottom NMOS and PMOS (one of each in each gate): equal loads.
-SIZES (L = 0.15 um): inverters Wn 1 / Wp 2 um: about 5 fF on each of I, IB, Q, QB
-(small against their 50 fF). Gate stacks Wn 1.5 / Wp 3 um: the stacks' resistance (about 1 and
-3 kohm) is a part of R1's path and only moves the common mode and the gain (DP - DN stays
-symmetric); stronger gates would load the inverters more. R1 high_po 0.35 x 1.8 um (about 2.1
-kohm), C1 MIM 18 x 18 um (about 0.67 pF); R2 xhigh_po 0.35 x 2.7 um (19.7 kohm), C2 MIM
+SIZES (L = 0.15 um): inverters Wn 1 / Wp 2 um: about 4 fF on each of I, IB, Q, QB
+(small against their 50 fF); narrower ones gave the detector about twice the offset in mismatch. Gate stacks Wn 1.5 / Wp 3 um: the stacks' resistance (about 1.2 and
+3.2 kohm at tt) is a part of R1's path and only moves the common mode and the gain (DP - DN stays
+symmetric); stronger gates would load the inverters more. R1 high_po 0.35 x 1.8 um (about 2.75
+kohm), C1 MIM 18 x 18 um (0.66 pF); R2 xhigh_po 0.35 x 2.7 um (19.7 kohm), C2 MIM
 10 x 10 um (0.21 pF): the second stage at a higher impedance than the first (its load on C1
-small), the poles near 5 and 3 ns with the gates' resistance and the comparator's input: the
-ripple at 2 x 800 MHz about 3 mV peak-to-peak in DP - DN, the settling after a 3-degree step
-within 0.2 degree in about 25 ns (the bench iqcells). C2 holds the comparator's kickback; a
+small, R1 x C2 short): the ripple at 2 x 800 MHz about 3 mV peak-to-peak in DP - DN, the
+settling after a 3-degree step within 0.2 degree in about 25 ns at tt and 31 ns at ss (the bench
+iqcells). C2 holds the comparator's kickback; a
 larger C2 with the same R2 settles more slowly (R1 x C2 couples the two poles).
 CW*: estimated wire loads, plain capacitors by intent.
 No enable: with the rings stopped the inputs are static and the cell draws leakage only.} -600 -1600 0 0 0.3 0.3 {}

@@ -17,7 +17,7 @@ slow pole to 12-14 ns, where two separate poles of the same product (the same ri
 been near 5 ns each.
 
 **Fix.** The first stage at a low impedance and the second at a high one: R1 high_po 1.8 um
-(about 2.1 kohm) into C1 18 x 18 um (0.67 pF), R2 xhigh_po 2.7 um (19.7 kohm) into C2 10 x 10
+(2.75 kohm) into C1 18 x 18 um (0.66 pF), R2 xhigh_po 2.7 um (19.7 kohm) into C2 10 x 10
 um (0.21 pF), the gates (Wn 1.5 / Wp 3 um stacks) driven by an inverter on each input. signoff
 sim of the bench iqcells at tt_025C_1v80 on commit cce5a29 (schematic): 24.9 ns after a 3-degree
 step, 30.5 ns after a 6-degree one, ripple 3.18 mV peak-to-peak. The bench's segments after a
