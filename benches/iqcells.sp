@@ -22,10 +22,10 @@ Ugari iqcells bench: the I/Q detector ugari_iqdet and the clocked comparator uga
 *      10 ps (about 120 steps an input period): DP - DN at e = 0 moved 0.6 mV (0.03 degree)
 *      against 2 ps in a scratch run at tt_025C_1v80.
 *   1. comparator ramp: the detector's sources stopped (run = 0; static, leakage only); the
-*      comparator's inputs through the replica of the detector's output network (the kit's
-*      resistors and MIM capacitors of its sizes, R1 19.7 kohm, C1 0.21 pF, R2 24.8 kohm, C2 0.21
-*      pF at tt, without the gates' own 2-3 kohm), so that its kickback lands on what the
-*      detector presents; a differential ramp about vcm (the detector's common mode read in
+*      comparator's inputs through a replica of the detector's output network (2 kohm for the
+*      gates' resistance, about 1.2 kohm down and 3.2 up at tt, then the kit's resistors and
+*      MIM capacitors of the cell's sizes: R1 high_po 1.8 um, C1 18 x 18 um, R2 xhigh_po 2.7 um,
+*      C2 10 x 10 um), so that its kickback lands on what the detector presents; a differential ramp about vcm (the detector's common mode read in
 *      transient 0): -vr held to t_up, up to +vr over tramp, held, down to -vr over tramp,
 *      held; 0.25 mV a decision at 50 MHz. Time step at most 0.2 ns: with 1 ns one mismatch
 *      sample's run left the solution during a decision (INN at -23 V, then -8.6 kV).
@@ -94,14 +94,17 @@ VRMP RMP 0 PWL(0 {-1} {tup} {-1} {tup+tramp} 1 {tup+tramp+thold} 1 {tup+2*tramp+
 VSQ SQ 0 PULSE(1 -1 41n 10p 10p 40n 80n)
 BSP SPS 0 V = {vcm} + 0.5*({kr}*{vr}*v(rmp) + {ks}*v(sq) + {ofs})
 BSN SNS 0 V = {vcm} - 0.5*({kr}*{vr}*v(rmp) + {ks}*v(sq) + {ofs})
-* mode 1: the replica of the detector's output network, the kit's devices at its sizes
-XRP1 SPS RPA 0 sky130_fd_pr__res_xhigh_po_0p35 L=2.7 mult=1
-XCP1 RPA 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-XRP2 RPA RPP 0 sky130_fd_pr__res_xhigh_po_0p35 L=3.4 mult=1
+* mode 1: the replica of the detector's output network: the gates' resistance, then the kit's
+* devices at the cell's sizes
+RGP SPS SPG 2k
+XRP1 SPG RPA 0 sky130_fd_pr__res_high_po_0p35 L=1.8 mult=1
+XCP1 RPA 0 sky130_fd_pr__cap_mim_m3_1 W=18 L=18 MF=1
+XRP2 RPA RPP 0 sky130_fd_pr__res_xhigh_po_0p35 L=2.7 mult=1
 XCP2 RPP 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-XRN1 SNS RNA 0 sky130_fd_pr__res_xhigh_po_0p35 L=2.7 mult=1
-XCN1 RNA 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-XRN2 RNA RPN 0 sky130_fd_pr__res_xhigh_po_0p35 L=3.4 mult=1
+RGN SNS SNG 2k
+XRN1 SNG RNA 0 sky130_fd_pr__res_high_po_0p35 L=1.8 mult=1
+XCN1 RNA 0 sky130_fd_pr__cap_mim_m3_1 W=18 L=18 MF=1
+XRN2 RNA RPN 0 sky130_fd_pr__res_xhigh_po_0p35 L=2.7 mult=1
 XCN2 RPN 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 * mode 2: 50 ohm sources
 RDSP SPS SDP 50
