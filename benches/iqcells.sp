@@ -19,8 +19,8 @@ Ugari iqcells bench: the I/Q detector ugari_iqdet and the clocked comparator uga
 *      65 ns after a 6-degree step and 50 ns after a 3-degree one, so that each level is read
 *      settled at ss_105C_1v71 too); the comparator on DP/DN with CLK low (its idle load); the
 *      current into the detector's I and Q inputs through 0 V sources (its input load). Time step at most
-*      10 ps (about 120 steps an input period): DP - DN at e = 0 moved 0.6 mV (0.03 degree)
-*      against 2 ps in a scratch run at tt_025C_1v80.
+*      10 ps (about 120 steps an input period): DP - DN at e = 0 moved 0.42 mV (0.016 degree)
+*      against 2 ps in a scratch run at tt_025C_1v80; 20 ps moved the offset by 0.09 degree.
 *   1. comparator ramp: the detector's sources stopped (run = 0; static, leakage only); the
 *      comparator's inputs through a replica of the detector's output network (2 kohm for the
 *      gates' resistance, about 1.2 kohm down and 3.2 up at tt, then the kit's resistors and

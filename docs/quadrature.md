@@ -11,10 +11,10 @@ each size in its text block; `make netlists` writes `build/ugari_iqdet.spice` an
 Every figure below comes from the **schematic** (the netlisted xschem cells with the kit's
 device models, their junction-area expressions and the cells' estimated wire loads) in the
 project's bench `iqcells` (`benches/iqcells.sp`, read by `ugari_meas.iqcells`), run by
-`signoff sim signoff/ugari.toml iqcells --corner C` on commit 7399652, and once at
-tt_025C_1v80 with ten mismatch samples (`--samples 10`, seeds 1 to 10). No row of the
-specification reads the bench; its figures are printed for the datasheet. A few design
-comparisons come from scratch runs, named as such.
+`signoff sim signoff/ugari.toml iqcells --corner C` on commit 6db3303, and once at tt_025C_1v80
+with ten mismatch samples (`--samples 10`, seeds 1 to 10) on the same commit. No row of the specification
+reads the bench; its figures are printed for the datasheet. A few design comparisons come from
+scratch runs, named as such.
 
 ## Interface
 
@@ -28,27 +28,28 @@ comparisons come from scratch runs, named as such.
 ## ugari_iqdet
 
 **Topology.** Each input drives one inverter (A = not I, AB = not IB, C = not Q, CB = not QB).
-The DP gate is a static CMOS XOR of the buffered signals (pull-down A.C | AB.CB, pull-up
-AB.C | A.CB): XP = XOR(I, Q), high for (90 + e) / 180 of a period. The DN gate is the same network
-with C and CB exchanged: XN = XNOR(I, Q), high for (90 - e) / 180. Each output is averaged by a
+The DP gate is a static CMOS XOR of the buffered signals (pull-down A.C | AB.CB, pull-up AB.C |
+A.CB): XP = XOR(I, Q), high for (90 + e) / 180 of a period. The DN gate is the same network with
+C and CB exchanged: XN = XNOR(I, Q), high for (90 - e) / 180. Each output is averaged by a
 two-pole ladder of the kit's poly resistors and MIM capacitors (X -> R1 -> A, C1 to VSS -> R2 ->
 D, C2 to VSS), and DP, DN are the C2 nodes. A full-swing pair would give G = 2 VDD / 180 = 20
 mV/degree.
 
 **Why the offset cancels between DP and DN.** In every stack of the XOR the A pair (from I) sits
 next to the output; in every stack of the XNOR the C pair (from Q) does. XP rises on an edge of
-the I pair and falls on an edge of the Q pair, XN the other way round; so each gate rises through
-the PMOS next to its output, turned on by the falling member of a pair, and falls through the
-NMOS at the rail, turned on by the rising member. A shift of a quarter period maps I to Q and Q
-to IB, and maps the XOR with the I pair on top onto the XNOR with the Q pair on top, device for
-device. Both outputs therefore carry the same rise and fall delays, the same delay of an input's
-place in a stack and the same pull-up / pull-down resistance into R1: these move the common mode
-(0.74 V, where a gate with equal pull-up and pull-down would give 0.9), not DP - DN. The
-inverters' own rise/fall skew is the same on all four signals, and each buffered signal drives
-one NMOS and one PMOS at the top of a stack and one of each at the bottom: all four inputs see
-the same load. The detector's offset at e = 0 read +0.015, -0.010 and -0.012 degree at tt, ss and
-ff (table below): the residue of the settling after the start and of the time step (DP - DN at
-e = 0 moved 0.42 mV, 0.016 degree, between steps of 10 and 2 ps in a scratch run at tt).
+the I pair and falls on an edge of the Q pair, XN the other way round; so each gate rises
+through the PMOS next to its output, turned on by the falling member of a pair, and falls
+through the NMOS at the rail, turned on by the rising member. A shift of a quarter period maps I
+to Q and Q to IB, and maps the XOR with the I pair on top onto the XNOR with the Q pair on top,
+device for device. Both outputs therefore carry the same rise and fall delays, the same delay of
+an input's place in a stack and the same pull-up / pull-down resistance into R1: these move the
+common mode (0.74 V, where a gate with equal pull-up and pull-down would give 0.9), not DP - DN.
+The inverters' own rise/fall skew is the same on all four signals, and each buffered signal
+drives one NMOS and one PMOS at the top of a stack and one of each at the bottom: all four
+inputs see the same load. The detector's offset at e = 0 read +0.015, -0.010 and -0.012 degree
+at tt, ss and ff (table below): the residue of the settling after the start and of the time step
+(DP - DN at e = 0 moved 0.42 mV, 0.016 degree, between steps of 10 and 2 ps in a scratch run at
+tt).
 
 **Sizes** (L = 0.15 um).
 
@@ -73,27 +74,28 @@ comparator on DP / DN with CLK low):
 | figure | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | ten samples at tt: mean / sigma / range |
 |---|---|---|---|---|
 | det_gain_mv_deg (slope over the five levels) | 25.84 | 26.66 | 25.98 | 25.81 / 0.12 / 25.60 to 25.98 |
-| det_offset_deg (e at DP = DN) | +0.015 | -0.010 | -0.012 | -0.133 / 0.351 / -0.559 to +0.447 |
-| det_settle_ns, 6-degree steps (to G x 0.2 degree) | 30.1 | 40.0 | 21.7 | 30.2 / 0.5 / 29.5 to 31.0 |
-| det_settle_small_ns, 3-degree steps | 24.3 | 30.9 | 17.7 | |
-| det_ripple_mv (DP - DN, peak-to-peak) | 3.00 | 2.23 | 5.57 | 2.99 / 0.11 / 2.81 to 3.12 |
+| det_offset_deg (e at DP = DN) | +0.015 | -0.010 | -0.012 | -0.133 / 0.351 / -0.559 to +0.448 |
+| det_settle_ns, 6-degree steps (to G x 0.2 degree) | 30.1 | 40.0 | 21.7 | 30.1 / 0.4 / 29.4 to 30.8 |
+| det_settle_small_ns, 3-degree steps | 24.3 | 30.9 | 17.7 | 24.4 / 0.3 / 23.8 to 24.8 |
+| det_ripple_mv (DP - DN, peak-to-peak) | 3.00 | 2.23 | 5.57 | 3.00 / 0.10 / 2.85 to 3.19 |
 | det_nonlin_mv (largest level off the line) | 0.34 | 1.45 | 0.37 | |
 | det_cm_v | 0.739 | 0.746 | 0.742 | |
-| det_cin_ff | 3.84 | 3.84 | 3.88 | |
+| det_cin_ff | 3.84 | 3.84 | 3.88 | 3.85 / 0.01 / 3.83 to 3.86 |
 
 The ripple at the sampling instant is a fixed offset, since IQ_CLK is synchronous with the ring:
-at most half the peak-to-peak, 1.5 mV (0.06 degree) at tt and 2.8 mV (0.11 degree) at ff, at
-800 MHz; at 640 MHz it is about 1.6 times that (two poles). Settling: 3-degree steps within
-0.2 degree in 24-31 ns, 6-degree steps in 22-40 ns (ss the slowest: the kit's high resistors and
+at most half the peak-to-peak, 1.5 mV (0.06 degree) at tt and 2.8 mV (0.11 degree) at ff, at 800
+MHz; at 640 MHz it is about 1.6 times that (two poles). Settling: 3-degree steps within 0.2
+degree in 24-31 ns, 6-degree steps in 22-40 ns (ss the slowest: the kit's high resistors and
 capacitors and the slower gates). The integrator waits SETTLE REF cycles of 10-12.5 ns; four
 cover a 3-degree step at every corner, a trim step of one code is smaller.
 
 **Mismatch.** The detector's own offset over the ten samples: sigma 0.35 degree, worst -0.56
 degree, from the inverters' and stacks' threshold mismatch, which moves their edges (about 1 ps
 is 0.3 degree at 800 MHz). It adds directly to the quadrature error after trim: the loop trims
-to DP = DN. With inverters of 0.6 / 1.2 um (about 3 fF of input load, estimated) the seven samples
-of the same bench that passed on commit cce5a29 read sigma 0.70 degree (-0.77 to +0.98); lowering it further costs input load
-(the sigma falls about as the square root of the gate area and with a faster inverter).
+to DP = DN. With inverters of 0.6 / 1.2 um (about 3 fF of input load, estimated) the seven
+samples of the same bench that passed on commit cce5a29 read sigma 0.70 degree (-0.77 to +0.98);
+lowering it further costs input load (the sigma falls about as the square root of the gate area
+and with a faster inverter).
 
 ## ugari_cmp
 
@@ -104,53 +106,59 @@ PMOS M5 / M6 regenerate ON and OP to the rails (INP > INN: ON falls, OP stays hi
 each drive one equal inverter, skewed low (Wn 1 / Wp 0.42 um), whose input load does not depend
 on the stored state (a NAND SR latch on ON / OP gave about 10 mV of hysteresis, failure note
 210) and whose low threshold keeps the common dip of ON and OP from raising both outputs
-(failure note 212); the inverters set and reset a NOR2 SR latch, and OUT is its output through an
-inverter (an equal inverter on the other output balances it).
+(failure note 212); the inverters set and reset a NOR2 SR latch, and OUT is its output through
+an inverter (an equal inverter on the other output balances it).
 
 **Sizes.** Input pair W 8 um (two fingers) L 1 um: the kit's threshold mismatch (3.356 mV um /
 sqrt(W L) a device for nfet_01v8) gives 1.68 mV sigma for the pair; with the latch devices'
 share divided by the pair's gain the expected input-referred sigma is about 1.7-2 mV, against
-the aim of 6 mV at three sigma (G x 1 degree is 26 mV). Latch NMOS and PMOS 2 / 0.5 um, tail
-4 / 0.15 um, reset PMOS 1 / 0.15 um, logic 0.42-1.68 um at minimum length (OUT drives the logic's
+the aim of 6 mV at three sigma (G x 1 degree is 26 mV). Latch NMOS and PMOS 2 / 0.5 um, tail 4 /
+0.15 um, reset PMOS 1 / 0.15 um, logic 0.42-1.68 um at minimum length (OUT drives the logic's
 synchroniser and its wire, about 5 fF).
 
 **Measured** (bench iqcells: a differential ramp of +/-10 mV about the detector's common mode,
-0.25 mV a decision at 50 MHz, through a replica of the detector's output network of the kit's
-devices; the delay with 2 mV about the offset from stiff sources):
+0.25 mV a decision at 50 MHz, through a replica of the detector's output network: 2 kohm for the
+gates' resistance, then the kit's resistors and MIM capacitors at the cell's sizes; the delay
+with 2 mV about the offset from stiff sources):
 
 | figure | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | ten samples at tt: mean / sigma / range |
 |---|---|---|---|---|
-| cmp_offset_mv (INP - INN at the flip, signed) | +0.002 | -0.001 | +0.000 | -1.02 / 1.42 / -3.31 to +1.13 |
-| cmp_hyst_mv (flip up less flip down) | -0.19 | -0.03 | -0.12 | +0.01 / 0.14 / -0.21 to +0.19 |
+| cmp_offset_mv (INP - INN at the flip, signed) | -0.000 | +0.000 | -0.000 | -0.27 / 1.89 / -2.86 to +2.79 |
+| cmp_hyst_mv (flip up less flip down) | +0.04 | +0.01 | +0.08 | +0.00 / 0.06 / -0.09 to +0.04 |
 | cmp_dither_mv (band of mixed decisions) | 0 | 0 | 0 | 0 in every sample |
-| cmp_kick_mv (peak differential kick on the inputs) | 13.5 | 13.0 | 13.9 | 13.9 / 0.3 / 13.4 to 14.4 |
-| cmp_kick_cm_mv (peak common-mode kick) | 48.4 | 51.9 | 47.9 | |
-| cmp_delay_ps (CLK to OUT at 2 mV, the slower edge) | 1809 | 1880 | 1679 | 1803 / 103 / 1656 to 1997 |
+| cmp_kick_mv (peak differential kick on the inputs) | 13.4 | 12.9 | 13.8 | 13.7 / 0.5 / 13.1 to 14.6 |
+| cmp_kick_cm_mv (peak common-mode kick) | 44.5 | 48.1 | 42.1 | 44.2 / 1.4 / 41.4 to 46.2 |
+| cmp_delay_ps (CLK to OUT at 2 mV, the slower edge) | 1809 | 1880 | 1679 | 1804 / 100 / 1655 to 1980 |
 
-The comparator's offset over the samples: mean -1.02 mV, sigma 1.42 mV, worst -3.31 mV (0.13
-degree of the detector); three sigma 4.2 mV, within the aim of about 6 mV and the 1.7-2 mV
-sigma expected. It decides within 2 ns at 2 mV at every corner, against a REF half period of 5
-to 6.25 ns. The kickback peaks at 13-14 mV (differential) and 48-52 mV (common mode) on the
+The comparator's offset over the samples: mean -0.27 mV, sigma 1.89 mV, worst -2.86 mV (0.11
+degree of the detector); three sigma 5.7 mV, just within the aim of about 6 mV, and the sigma
+within the 1.7-2 mV expected. (A run of the same seeds on commit 7399652, whose ramp replica
+held the first ladder's R1 and C1, drew the comparator's devices differently: mean -1.02, sigma
+1.42, worst -3.31 mV.) It decides within 2 ns at 2 mV at every corner, against a REF half period
+of 5 to 6.25 ns. The kickback peaks at 13-15 mV (differential) and 41-48 mV (common mode) on the
 detector's 0.21 pF, about 2 ns after the edge, more than the few mV aimed at; what is left of it
-at the next decision lies within the ramp's resolution (the hysteresis, at most 0.21 mV: 0.008
-degree). Failure note 214 gives its cause and the attempt that did not lower it. Within about
-0.2 mV of the flip, OUT may pulse high for up to a nanosecond after the CLK edge while the latch
-resolves (failure note 212); the logic's synchroniser samples it a REF cycle later.
+at the next decision lies within the ramp's resolution (the hysteresis, at most 0.09 mV over the
+samples: 0.004 degree). Failure note 214 gives its cause and the two attempts that did not keep
+it to a few mV. Within about 0.2 mV of the flip, OUT may pulse high for up to a nanosecond after
+the CLK edge while the latch resolves (failure note 212); the logic's synchroniser samples it a
+REF cycle later.
 
 ## The reference
 
 The thesis on fast hopping synthesis (Fast Hopping Frequency Synthesis Techniques Using
-Injection Locking, chapter 7, Quadrature Injection Locked Oscillator, section 8.1.1, Quadrature DCO, and
-section 8.2, Measurement Results) reaches its quadrature accuracy by the coupled oscillators themselves
-(under 1 degree with 0.1 % of tank mismatch in simulation, 0.45 degree measured when locked) and
-measures it off chip, from the two outputs down-converted to a 10 MHz IF and sampled; it has no
-detector or trim on chip. Ugari's quadrature comes from taps of one ring, whose spacing follows
-the stages' mismatch and their unequal drawn wire, so it measures the error on chip and trims it:
-XOR averaging turns the phase into a voltage, and the comparator gives the integrator its sign.
+Injection Locking, chapter 7, Quadrature Injection Locked Oscillator, section 8.1.1, Quadrature
+DCO, and section 8.2, Measurement Results) reaches its quadrature accuracy by the coupled
+oscillators themselves (under 1 degree with 0.1 % of tank mismatch in simulation, 0.45 degree
+measured when locked) and measures it off chip, from the two outputs down-converted to a 10 MHz
+IF and sampled; it has no detector or trim on chip. Ugari's quadrature comes from taps of one
+ring, whose spacing follows the stages' mismatch and their unequal drawn wire, so it measures
+the error on chip and trims it: XOR averaging turns the phase into a voltage, and the comparator
+gives the integrator its sign.
 
 ## Cost
 
-The bench costs 29.6, 27.7 and 31.9 single-core CPU seconds at tt, ss and ff (GNU time of
-signoff sim) and 281 s for its ten mismatch samples: the detector's 290 ns transient at steps of
-at most 10 ps is about 55 % of it (20 ps moved the offset by 0.09 degree and saved 12 %, scratch
-run at tt), the comparator's 3.5 us ramp the rest.
+The bench costs 25.5, 25.6 and 28.1 single-core CPU seconds at tt, ss and ff (GNU time of
+signoff sim on commit 6db3303) and 245 s for its ten mismatch samples, against the aim of a few
+seconds: the detector's 290 ns transient at steps of at most 10 ps is about 55 % of it (20 ps
+moved the offset by 0.09 degree and saved 12 %, a scratch run at tt), the comparator's 3.5 us
+ramp at steps of at most 0.2 ns (failure note 213) most of the rest.
