@@ -33,9 +33,10 @@ Ugari iqcells bench: the I/Q detector ugari_iqdet and the clocked comparator uga
 *      offset read from transient 1 plus and minus 2 mV, switched every 40 ns (two decisions
 *      each), 9 ns before a rising CLK edge.
 *   Output: iqcells_seg.txt (the deck's settings and each transient's segment times),
-*   iqcells_det.dat (DP, DN, the currents into I and Q), iqcells_cmp.dat (the comparator's inputs, CLK, OUT) and
-*   iqcells_dly.dat (the same for transient 2). The deck prints no figure; ugari_meas.iqcells
-*   reads the files and prints them.
+*   iqcells_det.dat (DP, DN, the currents into I and Q), iqcells_cmp.dat (the comparator's
+*   inputs, CLK, OUT) and iqcells_dly.dat (the same for transient 2), each with the currents of
+*   the detector's supply VDDD and the comparator's VDDC. The deck prints no figure;
+*   ugari_meas.iqcells reads the files and prints them.
 * Supply {vdd} and the temperature come from the sign-off header of each corner.
 * ngspice's statistics (rusage) are printed before every reset and at the end.
 
@@ -53,7 +54,9 @@ Ugari iqcells bench: the I/Q detector ugari_iqdet and the clocked comparator uga
 .param rdet={mode < 0.5 ? 1 : 1e12} rrep={mode > 0.5 && mode < 1.5 ? 1 : 1e12} rdir={mode > 1.5 ? 1 : 1e12}
 .param kr={mode > 0.5 && mode < 1.5 ? 1 : 0} ks={mode > 1.5 ? 2m : 0}
 
-VDDA VDD 0 {vdd}
+* the detector and the comparator on supplies of their own (VDDD, VDDC): their currents
+VDDD VDD 0 {vdd}
+VDDC VDDCM 0 {vdd}
 VRUN RUN 0 {run}
 
 * e(t), degrees as volts: 0 to 60 ns, then -6, -3, +3, +6: 65 ns after a 6-degree step, 50 ns
@@ -113,7 +116,7 @@ RDSN SNS SDN 50
 * CLK: 50 MHz, rising from 10 ns, 50 ps edges, through 50 ohm; low in mode 0
 VCK CKS 0 PULSE(0 {ck*vdd} 10n 50p 50p 9.95n 20n)
 RCK CKS CLK 50
-XCMP CINP CINN CLK OUT VDD 0 ugari_cmp
+XCMP CINP CINN CLK OUT VDDCM 0 ugari_cmp
 COUT OUT 0 5f
 
 .ic v(DP)={vcm0} v(DN)={vcm0} v(xdet.AP)={vcm0} v(xdet.AN)={vcm0}
@@ -128,9 +131,9 @@ echo "detseg 125.5e-9 175e-9 -3" >> iqcells_seg.txt
 echo "detseg 175.5e-9 240e-9 3" >> iqcells_seg.txt
 echo "detseg 240.5e-9 290e-9 6" >> iqcells_seg.txt
 * ---- 0. the detector ----
-save DP DN I Q i(VMI) i(VMQ)
+save DP DN I Q i(VMI) i(VMQ) i(VDDD) i(VDDC)
 tran 10p 290n 0 10p
-wrdata iqcells_det.dat v(DP) v(DN) i(VMI) i(VMQ)
+wrdata iqcells_det.dat v(DP) v(DN) i(VMI) i(VMQ) i(VDDD) i(VDDC)
 * the common mode at e = 0 (last 5 ns of the first segment) for the ramp
 let dcmv = (v(DP) + v(DN))/2
 meas tran dcm avg dcmv from=55n to=60n > /dev/null
@@ -142,11 +145,11 @@ alterparam mode=1
 alterparam vcm=$cmv
 rusage time
 reset
-save CINP CINN CLK OUT
+save CINP CINN CLK OUT i(VDDD) i(VDDC)
 let tend = tupc + 2*trampc + 2*tholdc
 set tendv = "$&tend"
 tran 20p $tendv 0 0.2n
-wrdata iqcells_cmp.dat v(CINP) v(CINN) v(CLK) v(OUT)
+wrdata iqcells_cmp.dat v(CINP) v(CINN) v(CLK) v(OUT) i(VDDD) i(VDDC)
 let t1 = tupc
 let t2 = tupc + trampc + tholdc
 set t1v = "$&t1"
@@ -210,9 +213,9 @@ alterparam mode=2
 alterparam ofs=$offv
 rusage time
 reset
-save CINP CINN CLK OUT
+save CINP CINN CLK OUT i(VDDD) i(VDDC)
 tran 10p 200n 0 200p
-wrdata iqcells_dly.dat v(CINP) v(CINN) v(CLK) v(OUT)
+wrdata iqcells_dly.dat v(CINP) v(CINN) v(CLK) v(OUT) i(VDDD) i(VDDC)
 echo "dly 41e-9 40e-9 2e-3" >> iqcells_seg.txt
 rusage all
 .endc

@@ -56,12 +56,12 @@ def det_record(gain=20e-3, e0=0.0, taus=None, ripple=1e-3, dt=5e-12, swap=False,
         slope = np.where(np.abs(ph) < w / 2, 1.0, 0.0) - np.where(np.abs(ph - 0.5) < w / 2, 1.0, 0.0)
         alt = 20e-6 * (-1.0) ** np.arange(t.size)
         currents.append(c * slope * 1.8 / 50e-12 + alt)
-    return t, dp, dn, currents[0], currents[1]
+    return t, dp, dn, currents[0], currents[1], np.full_like(t, -300e-6), np.full_like(t, -2e-9)
 
 
 def write_det(folder, *args, **kwargs):
-    t, dp, dn, ii, iqq = det_record(*args, **kwargs)
-    np.savetxt(folder / iq.DET_FILE, np.column_stack([t, dp, t, dn, t, ii, t, iqq]))
+    t, dp, dn, ii, iqq, idd, idc = det_record(*args, **kwargs)
+    np.savetxt(folder / iq.DET_FILE, np.column_stack([t, dp, t, dn, t, ii, t, iqq, t, idd, t, idc]))
 
 
 def clock(t, vdd=1.8, edge=50e-12):
@@ -120,6 +120,7 @@ def ramp_record(up_mv=1.0, down_mv=-0.6, chatter=False, swap=False, invert=False
     if swap:
         inp, inn = inn, inp
     return {"t": t, "inp": inp, "inn": inn, "clk": clock(t), "out": out_wave(t, edges, decs, delays),
+            "iddd": np.full_like(t, -5e-9), "iddc": np.full_like(t, -20e-6),
             "vin": vin, "dec": np.array(decs), "edges": edges}
 
 
@@ -133,12 +134,13 @@ def dly_record(delays=(900e-12, 1100e-12), ofs=0.0, wrong=False, dt=10e-12):
     if wrong:
         decs[5] = 1 - decs[5]
     return {"t": t, "inp": 0.88 + vd / 2, "inn": 0.88 - vd / 2, "clk": clock(t),
-            "out": out_wave(t, edges, decs, delays)}
+            "out": out_wave(t, edges, decs, delays), "iddd": np.zeros_like(t), "iddc": np.zeros_like(t)}
 
 
 def write_cmp(path, rec):
     np.savetxt(path, np.column_stack([rec["t"], rec["inp"], rec["t"], rec["inn"],
-                                      rec["t"], rec["clk"], rec["t"], rec["out"]]))
+                                      rec["t"], rec["clk"], rec["t"], rec["out"],
+                                      rec["t"], rec["iddd"], rec["t"], rec["iddc"]]))
 
 
 def case(folder, ofs=0.2e-3, det=None, ramp=None, dly=None):
@@ -155,8 +157,8 @@ def seg():
 
 
 def det(**kwargs):
-    t, dp, dn, ii, iqq = det_record(**kwargs)
-    return iq.detector({"t": t, "dp": dp, "dn": dn, "ii": ii, "iq": iqq}, seg())
+    t, dp, dn, ii, iqq, idd, idc = det_record(**kwargs)
+    return iq.detector({"t": t, "dp": dp, "dn": dn, "ii": ii, "iq": iqq, "iddd": idd, "iddc": idc}, seg())
 
 
 def test_detector_reads_back_gain_offset_settling_and_ripple():
@@ -170,6 +172,8 @@ def test_detector_reads_back_gain_offset_settling_and_ripple():
     assert out["det_level_m6_mv"] == pytest.approx(-122.0, abs=0.1)
     assert out["det_cm_v"] == pytest.approx(0.88, abs=1e-6)
     assert out["det_cin_ff"] == pytest.approx(4.0, rel=0.02)
+    assert out["det_power_uw"] == pytest.approx(540.0, rel=1e-6)
+    assert out["cmp_idle_na"] == pytest.approx(2.0, rel=1e-6)
 
 
 def test_the_larger_input_load_in_both_orders():
@@ -202,12 +206,12 @@ def test_the_slower_step_in_both_orders():
 
 
 def test_the_larger_ripple_in_both_orders():
-    t, dp, dn, ii, iqq = det_record(ripple=1e-3)
-    t2, dp2, dn2, _, _ = det_record(ripple=3e-3)
+    t, dp, dn, ii, iqq, idd, idc = det_record(ripple=1e-3)
+    t2, dp2, dn2, _, _, _, _ = det_record(ripple=3e-3)
     for first in (True, False):
         m = t < 125e-9 if first else t >= 125e-9
         dpx, dnx = np.where(m, dp2, dp), np.where(m, dn2, dn)
-        out = iq.detector({"t": t, "dp": dpx, "dn": dnx, "ii": ii, "iq": iqq}, seg())
+        out = iq.detector({"t": t, "dp": dpx, "dn": dnx, "ii": ii, "iq": iqq, "iddd": idd, "iddc": idc}, seg())
         assert out["det_ripple_mv"] == pytest.approx(6.0, rel=0.02)
 
 
@@ -224,7 +228,7 @@ def test_levels_that_do_not_bracket_zero_fail():
 # ---- the comparator ----
 
 def test_ramp_reads_offset_and_hysteresis_of_either_sign():
-    s = {"clk_period": CLK_P, "ramp": RAMP}
+    s = {"clk_period": CLK_P, "ramp": RAMP, "vdd": 1.8}
     out = iq.comparator_ramp(ramp_record(up_mv=1.0, down_mv=-0.6), s)
     # flips between decisions 0.25 mV apart: read to within half a step
     assert out["cmp_offset_mv"] == pytest.approx(0.2, abs=0.13)
@@ -238,16 +242,16 @@ def test_ramp_reads_offset_and_hysteresis_of_either_sign():
 
 def test_a_swapped_comparator_fails():
     with pytest.raises(MeasureError, match="does not flip"):
-        iq.comparator_ramp(ramp_record(invert=True), {"clk_period": CLK_P, "ramp": RAMP})
+        iq.comparator_ramp(ramp_record(invert=True), {"clk_period": CLK_P, "ramp": RAMP, "vdd": 1.8})
 
 
 def test_swapped_input_records_fail():
     with pytest.raises(MeasureError, match="falls on the way up"):
-        iq.comparator_ramp(ramp_record(swap=True), {"clk_period": CLK_P, "ramp": RAMP})
+        iq.comparator_ramp(ramp_record(swap=True), {"clk_period": CLK_P, "ramp": RAMP, "vdd": 1.8})
 
 
 def test_decisions_that_go_back_and_forth_near_the_flip():
-    s = {"clk_period": CLK_P, "ramp": RAMP}
+    s = {"clk_period": CLK_P, "ramp": RAMP, "vdd": 1.8}
     # mixed within +/-0.6 mV of the flip (1 mV up): read as the middle of the mixed band
     rec = ramp_record(up_mv=1.0, down_mv=-0.6, chatter=0.6e-3)
     up = (rec["edges"] >= RAMP[0]) & (rec["edges"] <= RAMP[0] + RAMP[1])
@@ -266,7 +270,7 @@ def test_decisions_that_go_back_and_forth_near_the_flip():
 
 def test_an_offset_outside_the_ramp_fails():
     with pytest.raises(MeasureError, match="does not flip"):
-        iq.comparator_ramp(ramp_record(up_mv=12.0, down_mv=11.0), {"clk_period": CLK_P, "ramp": RAMP})
+        iq.comparator_ramp(ramp_record(up_mv=12.0, down_mv=11.0), {"clk_period": CLK_P, "ramp": RAMP, "vdd": 1.8})
 
 
 def test_delay_the_larger_of_rise_and_fall_in_both_orders():
@@ -291,6 +295,8 @@ def test_a_whole_folder(tmp_path):
     assert out["det_gain_mv_deg"] == pytest.approx(20.0, rel=2e-3)
     assert out["cmp_offset_mv"] == pytest.approx(0.2, abs=0.13)
     assert out["cmp_delay_ps"] == pytest.approx(1100, abs=3)
+    assert out["det_idle_na"] == pytest.approx(5.0, rel=1e-6)
+    assert out["cmp_power_uw"] == pytest.approx(36.0, rel=1e-6)
 
 
 def test_the_deck_centred_elsewhere_fails(tmp_path):

@@ -14,6 +14,8 @@ The deck benches/iqcells.sp writes, in its run folder:
   iqcells_det.dat   DP, DN, the currents into the detector's I and Q (transient 0)
   iqcells_cmp.dat   the comparator's inputs INP, INN, CLK, OUT (transient 1, the ramp)
   iqcells_dly.dat   the same (transient 2, the delay run)
+                    each record ends with the currents of the detector's supply (VDDD) and the
+                    comparator's (VDDC), as ngspice gives them (negative when drawn)
 
 This module recomputes every figure from those files and prints, as `name = number` lines:
 
@@ -28,6 +30,10 @@ This module recomputes every figure from those files and prints, as `name = numb
   det_cin_ff         the larger input load of I and Q: the charge each draws over its rising
                      edges less that over its falling edges at e = 0, divided by 2 vdd a period
   det_level_<e>_mv   each segment's level (e as m6, m3, 0, p3, p6)
+  det_power_uw       the detector's supply power at e = 0 (800 MHz inputs), over the level window
+  det_idle_na        the detector's supply current with its inputs static (the ramp's top hold)
+  cmp_idle_na        the comparator's supply current with CLK low (transient 0's level window)
+  cmp_power_uw       the comparator's supply power clocked at 50 MHz (the ramp up)
   cmp_offset_mv      the input difference INP - INN at which the decision flips, the mean of
                      the flips on the way up and down (signed)
   cmp_hyst_mv        the flip on the way up less the flip on the way down
@@ -61,8 +67,8 @@ SEG_FILE = "iqcells_seg.txt"
 DET_FILE = "iqcells_det.dat"
 CMP_FILE = "iqcells_cmp.dat"
 DLY_FILE = "iqcells_dly.dat"
-DET_COLUMNS = ["dp", "dn", "ii", "iq"]
-CMP_COLUMNS = ["inp", "inn", "clk", "out"]
+DET_COLUMNS = ["dp", "dn", "ii", "iq", "iddd", "iddc"]
+CMP_COLUMNS = ["inp", "inn", "clk", "out", "iddd", "iddc"]
 LEVEL_PERIODS = 4          # a level: the mean over the last 4 input periods of its segment
 SETTLE_DEG = 0.2           # settled: within G x 0.2 degree of the level
 DRIFT_SHARE = 0.25         # a level's window may move by at most a quarter of that band
@@ -218,7 +224,9 @@ def detector(data, seg):
            "det_ripple_mv": max(ripples) * 1e3,
            "det_nonlin_mv": float(np.max(np.abs(lv - (gain * es + icpt)))) * 1e3,
            "det_cm_v": cms[zero[0]] if zero else float(np.mean(cms)),
-           "det_cin_ff": max(cins) * 1e15}
+           "det_cin_ff": max(cins) * 1e15,
+           "det_power_uw": -_mean(t, data["iddd"], segs[0][1] - window, segs[0][1])[0] * seg["vdd"] * 1e6,
+           "cmp_idle_na": -_mean(t, data["iddc"], segs[0][1] - window, segs[0][1])[0] * 1e9}
     for (_, _, e), level in zip(segs, levels):
         name = ("m" if e < 0 else "p" if e > 0 else "") + f"{abs(e):g}"
         out[f"det_level_{name}_mv"] = level * 1e3
@@ -295,7 +303,10 @@ def comparator_ramp(data, seg):
                 kick = max(kick, dev)
             else:
                 kick_cm = max(kick_cm, dev)
+    idle, _ = _mean(t, data["iddd"], t1 + tramp, t1 + tramp + thold)
+    clocked, _ = _mean(t, data["iddc"], t1, t1 + tramp)
     return {"cmp_offset_mv": (v_up + v_dn) / 2 * 1e3, "cmp_hyst_mv": (v_up - v_dn) * 1e3,
+            "det_idle_na": -idle * 1e9, "cmp_power_uw": -clocked * seg["vdd"] * 1e6,
             "cmp_dither_mv": max(dith_up, dith_dn) * 1e3,
             "cmp_kick_mv": kick * 1e3, "cmp_kick_cm_mv": kick_cm * 1e3}
 
