@@ -11,8 +11,8 @@ each size in its text block; `make netlists` writes `build/ugari_iqdet.spice` an
 Every figure below comes from the **schematic** (the netlisted xschem cells with the kit's
 device models, their junction-area expressions and the cells' estimated wire loads) in the
 project's bench `iqcells` (`benches/iqcells.sp`, read by `ugari_meas.iqcells`), run by
-`signoff sim signoff/ugari.toml iqcells --corner C` on commit 6db3303, and once at tt_025C_1v80
-with ten mismatch samples (`--samples 10`, seeds 1 to 10) on the same commit. No row of the specification
+`signoff sim signoff/ugari.toml iqcells --corner C` on commit c4b9917, and once at tt_025C_1v80 with ten
+mismatch samples (`--samples 10`, seeds 1 to 10) on the same commit. No row of the specification
 reads the bench; its figures are printed for the datasheet. A few design comparisons come from
 scratch runs, named as such.
 
@@ -81,13 +81,17 @@ comparator on DP / DN with CLK low):
 | det_nonlin_mv (largest level off the line) | 0.34 | 1.45 | 0.37 | |
 | det_cm_v | 0.739 | 0.746 | 0.742 | |
 | det_cin_ff | 3.84 | 3.84 | 3.88 | 3.85 / 0.01 / 3.83 to 3.86 |
+| det_power_uw (supply, 800 MHz inputs, e = 0) | 449.7 | 363.1 | 554.7 | 450.0 / 2.3 / 446.3 to 454.7 |
+| det_idle_na (supply, inputs static) | 0.16 | 0.97 | 0.15 | 0.08 / 0.06 / 0.04 to 0.16 |
 
-The ripple at the sampling instant is a fixed offset, since IQ_CLK is synchronous with the ring:
-at most half the peak-to-peak, 1.5 mV (0.06 degree) at tt and 2.8 mV (0.11 degree) at ff, at 800
-MHz; at 640 MHz it is about 1.6 times that (two poles). Settling: 3-degree steps within 0.2
-degree in 24-31 ns, 6-degree steps in 22-40 ns (ss the slowest: the kit's high resistors and
-capacitors and the slower gates). The integrator waits SETTLE REF cycles of 10-12.5 ns; four
-cover a 3-degree step at every corner, a trim step of one code is smaller.
+The detector's 0.36-0.55 mW at 800 MHz (its stacks driving R1, and the gate capacitance of its
+inverters and stacks) is a part of the IP's power at 800 MHz; with the rings stopped it draws
+under 1 nA. The ripple at the sampling instant is a fixed offset, since IQ_CLK is synchronous
+with the ring: at most half the peak-to-peak, 1.5 mV (0.06 degree) at tt and 2.8 mV (0.11
+degree) at ff, at 800 MHz; at 640 MHz it is about 1.6 times that (two poles). Settling: 3-degree
+steps within 0.2 degree in 24-31 ns, 6-degree steps in 22-40 ns (ss the slowest: the kit's high
+resistors and capacitors and the slower gates). The integrator waits SETTLE REF cycles of
+10-12.5 ns; four cover a 3-degree step at every corner, a trim step of one code is smaller.
 
 **Mismatch.** The detector's own offset over the ten samples: sigma 0.35 degree, worst -0.56
 degree, from the inverters' and stacks' threshold mismatch, which moves their edges (about 1 ps
@@ -129,13 +133,16 @@ with 2 mV about the offset from stiff sources):
 | cmp_kick_mv (peak differential kick on the inputs) | 13.4 | 12.9 | 13.8 | 13.7 / 0.5 / 13.1 to 14.6 |
 | cmp_kick_cm_mv (peak common-mode kick) | 44.5 | 48.1 | 42.1 | 44.2 / 1.4 / 41.4 to 46.2 |
 | cmp_delay_ps (CLK to OUT at 2 mV, the slower edge) | 1809 | 1880 | 1679 | 1804 / 100 / 1655 to 1980 |
+| cmp_idle_na (supply, CLK low) | 0.89 | 6.11 | 0.34 | 0.89 / 0.13 / 0.69 to 1.05 |
+| cmp_power_uw (supply, clocked at 50 MHz) | 9.87 | 9.83 | 10.24 | 9.83 / 0.07 / 9.73 to 9.93 |
 
-The comparator's offset over the samples: mean -0.27 mV, sigma 1.89 mV, worst -2.86 mV (0.11
-degree of the detector); three sigma 5.7 mV, just within the aim of about 6 mV, and the sigma
-within the 1.7-2 mV expected. (A run of the same seeds on commit 7399652, whose ramp replica
-held the first ladder's R1 and C1, drew the comparator's devices differently: mean -1.02, sigma
-1.42, worst -3.31 mV.) It decides within 2 ns at 2 mV at every corner, against a REF half period
-of 5 to 6.25 ns. The kickback peaks at 13-15 mV (differential) and 41-48 mV (common mode) on the
+With CLK low the comparator draws 0.3-6 nA (leakage; ss at 105 C the most). The comparator's
+offset over the samples: mean -0.27 mV, sigma 1.89 mV, worst -2.86 mV (0.11 degree of the
+detector); three sigma 5.7 mV, just within the aim of about 6 mV, and the sigma within the 1.7-2
+mV expected. (A run of the same seeds on commit 7399652, whose ramp replica held the first
+ladder's R1 and C1, drew the comparator's devices differently: mean -1.02, sigma 1.42, worst
+-3.31 mV.) It decides within 2 ns at 2 mV at every corner, against a REF half period of 5 to
+6.25 ns. The kickback peaks at 13-15 mV (differential) and 41-48 mV (common mode) on the
 detector's 0.21 pF, about 2 ns after the edge, more than the few mV aimed at; what is left of it
 at the next decision lies within the ramp's resolution (the hysteresis, at most 0.09 mV over the
 samples: 0.004 degree). Failure note 214 gives its cause and the two attempts that did not keep
@@ -157,8 +164,8 @@ gives the integrator its sign.
 
 ## Cost
 
-The bench costs 25.5, 25.6 and 28.1 single-core CPU seconds at tt, ss and ff (GNU time of
-signoff sim on commit 6db3303) and 245 s for its ten mismatch samples, against the aim of a few
+The bench costs 25.8, 25.5 and 29.5 single-core CPU seconds at tt, ss and ff (GNU time of
+signoff sim on commit c4b9917) and 260 s for its ten mismatch samples, against the aim of a few
 seconds: the detector's 290 ns transient at steps of at most 10 ps is about 55 % of it (20 ps
 moved the offset by 0.09 degree and saved 12 %, a scratch run at tt), the comparator's 3.5 us
 ramp at steps of at most 0.2 ns (failure note 213) most of the rest.
