@@ -6,25 +6,25 @@ S {}
 E {}
 T {ugari_cmp: clocked comparator, StrongARM latch with an SR latch output. OUT = 1 when INP > INN,
 decided at CLK's rising edge and held through CLK's low phase.
-TOPOLOGY: CLK low (reset): MR1..MR4 precharge ON, OP, XA, XB to VDD, the tail MT is off: no
-path from VDD to VSS, leakage only. CLK high: MT pulls TS down, the input pair M1 (INP) / M2
-(INN) discharges XA / XB, the cross-coupled NMOS M3 / M4 (sources on XA / XB) and PMOS M5 / M6
+TOPOLOGY: CLK low (reset): MR1..MR4 precharge ON, OP, XA, XB to VDD, the tail MT is off: no path
+from VDD to VSS, leakage only. CLK high: MT pulls TS down, the input pair M1 (INP) / M2 (INN)
+discharges XA / XB, the cross-coupled NMOS M3 / M4 (sources on XA / XB) and PMOS M5 / M6
 regenerate ON / OP to the rails: INP > INN discharges XA, and so ON, faster, so ON falls and OP
 stays high. ON and OP each drive one equal inverter (SX = not ON, RX = not OP: the latch nodes
-see a load that does not depend on the stored state; a NAND SR latch on ON / OP directly loaded
-them by its state and gave about 10 mV of hysteresis in a scratch ramp at tt), skewed low
-(Wn 1 / Wp 0.42: threshold about 0.65 V) so that the common dip of ON and OP before they part
-does not raise both SX and RX. SR latch of two NOR2 (QS = NOR(RX, QR), QR = NOR(SX, QS)): SX
-high sets QS, RX high resets it, both low in reset hold it. OUT = not QR (= QS) through an
-inverter; QD, an equal inverter on QS, balances the latch's two outputs.
+see a load that does not depend on the stored state; a NAND SR latch on ON / OP directly would
+load them by its state, a hysteresis: failure note 210), skewed low (Wn 1 / Wp 0.42: threshold
+about 0.65 V) so that the common dip of ON and OP before they part does not raise both SX and RX
+(failure note 212). SR latch of two NOR2 (QS = NOR(RX, QR), QR = NOR(SX, QS)): SX high sets QS,
+RX high resets it, both low in reset hold it. OUT = not QR (= QS) through an inverter; QD, an
+equal inverter on QS, balances the latch's two outputs.
 SIZES: input pair W 8 um (2 fingers) L 1 um: the kit's Vth mismatch (3.36 mV um / sqrt(W L) a
 device) gives about 1.7 mV sigma for the pair, against the aim of 6 mV at three sigma with the
-latch devices' share; L 1 um keeps the pair's own rise of gm slow next to the latch. Latch M3 /
-M4 nfet 2 / 0.5 um and M5 / M6 pfet 2 / 0.5 um: W L 1 um2, their mismatch divided by the pair's
-gain before they regenerate. Tail MT 4 / 0.15 um: the pair's source falls within about 100 ps.
-Reset PMOS 1 / 0.15 um: ON, OP, XA, XB back at VDD within a nanosecond. Inverters, NOR2 and
-output 0.42-1.68 um minimum-length logic: OUT drives the logic's synchroniser input and its wire
-(about 5 fF).
+latch devices' share; L 1 um gives that area at 8 um of width. Latch M3 / M4 nfet 2 / 0.5 um and
+M5 / M6 pfet 2 / 0.5 um: W L 1 um2, their mismatch divided by the pair's gain before they
+regenerate. Tail MT 4 / 0.15 um: strong against the pair, so the integration starts with the
+edge. Reset PMOS 1 / 0.15 um: ON, OP, XA, XB back at VDD well within the low phase. Inverters,
+NOR2 and output 0.42-1.68 um minimum-length logic: OUT drives the logic's synchroniser input and
+its wire (about 5 fF).
 CW*: estimated wire loads, plain capacitors by intent.} -600 -1600 0 0 0.3 0.3 {}
 C {ipin.sym} -600 -400 0 0 {name=p1 lab=INP}
 C {ipin.sym} -600 -370 0 0 {name=p2 lab=INN}

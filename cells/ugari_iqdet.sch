@@ -5,18 +5,18 @@ V {}
 S {}
 E {}
 T {ugari_iqdet: XOR-averaged I/Q detector, differential (DP - DN = G x e about e = 0; e > 0: Q late).
-TOPOLOGY: each of I, IB, Q, QB drives one inverter (MPI*/MNI*: A = not I, AB = not IB, C = not Q,
-CB = not QB), so that every input sees one equal gate load whatever the gates behind it do.
+TOPOLOGY: each of I, IB, Q, QB drives one inverter (MPI*/MNI*: A = not I, AB = not IB, C = not
+Q, CB = not QB), so that every input sees one equal gate load whatever the gates behind it do.
 The DP gate is a static CMOS XOR of the four buffered signals: pull-down A.C | AB.CB (stacks
-MNP1/MNP2, MNP3/MNP4), pull-up AB.C | A.CB (MPP1/MPP2, MPP3/MPP4): XP = XOR(I, Q), high for
-(90 + e) / 180 of a period. The DN gate is the same network with C and CB exchanged: XN =
-XNOR(I, Q), high for (90 - e) / 180. Each output is averaged by a two-pole ladder of the kit's
-poly resistors and MIM capacitors: X -> R1 (res_high_po) -> A, C1 (MIM) to VSS -> R2
-(res_xhigh_po) -> D, C2 (MIM) to VSS; DP and DN are the C2 nodes.
+MNP1/MNP2, MNP3/MNP4), pull-up AB.C | A.CB (MPP1/MPP2, MPP3/MPP4): XP = XOR(I, Q), high for (90
++ e) / 180 of a period. The DN gate is the same network with C and CB exchanged: XN = XNOR(I,
+Q), high for (90 - e) / 180. Each output is averaged by a two-pole ladder of the kit's poly
+resistors and MIM capacitors: X -> R1 (res_high_po) -> A, C1 (MIM) to VSS -> R2 (res_xhigh_po)
+-> D, C2 (MIM) to VSS; DP and DN are the C2 nodes.
 WHY THE OFFSET CANCELS: the A pair (from I) sits next to the output in every stack of the XOR,
 the C pair (from Q) next to the output in every stack of the XNOR. XP rises on an edge of the I
-pair and falls on an edge of the Q pair; XN rises on the Q pair and falls on the I pair. With the
-stacks swapped that way, each gate rises through a PMOS next to its output turned on by the
+pair and falls on an edge of the Q pair; XN rises on the Q pair and falls on the I pair. With
+the stacks swapped that way, each gate rises through a PMOS next to its output turned on by the
 falling signal of a pair and falls through the NMOS at the rail turned on by the rising one:
 shifting time by a quarter period maps I -> Q, Q -> IB, and the XOR with the I pair on top onto
 the XNOR with the Q pair on top, device for device. Both outputs therefore carry the same rise
@@ -25,16 +25,16 @@ pull-down resistance: these move the common mode, not DP - DN, and DP = DN at e 
 inverters' own rise/fall skew is the same on all four signals (each pair's two members pass
 through equal inverters, one rising while the other falls), so it cancels as well. Each buffered
 signal drives one top and one bottom NMOS and PMOS (one of each in each gate): equal loads.
-SIZES (L = 0.15 um): inverters Wn 1 / Wp 2 um: about 4 fF on each of I, IB, Q, QB
-(small against their 50 fF); narrower ones gave the detector about twice the offset in mismatch. Gate stacks Wn 1.5 / Wp 3 um: the stacks' resistance (about 1.2 and
-3.2 kohm at tt) is a part of R1's path and only moves the common mode and the gain (DP - DN stays
-symmetric); stronger gates would load the inverters more. R1 high_po 0.35 x 1.8 um (about 2.75
-kohm), C1 MIM 18 x 18 um (0.66 pF); R2 xhigh_po 0.35 x 2.7 um (19.7 kohm), C2 MIM
-10 x 10 um (0.21 pF): the second stage at a higher impedance than the first (its load on C1
-small, R1 x C2 short): the ripple at 2 x 800 MHz about 3 mV peak-to-peak in DP - DN, the
-settling after a 3-degree step within 0.2 degree in about 25 ns at tt and 31 ns at ss (the bench
-iqcells). C2 holds the comparator's kickback; a
-larger C2 with the same R2 settles more slowly (R1 x C2 couples the two poles).
+SIZES (L = 0.15 um): inverters Wn 1 / Wp 2 um: about 4 fF on each of I, IB, Q, QB (small against
+their 50 fF); narrower ones gave the detector about twice the offset in mismatch. Gate stacks Wn
+1.5 / Wp 3 um: the stacks' resistance (about 1.2 and 3.2 kohm at tt) is a part of R1's path and
+only moves the common mode and the gain (DP - DN stays symmetric); stronger gates would load the
+inverters more. R1 high_po 0.35 x 1.8 um (about 2.75 kohm), C1 MIM 18 x 18 um (0.66 pF); R2
+xhigh_po 0.35 x 2.7 um (19.7 kohm), C2 MIM 10 x 10 um (0.21 pF): the second stage at a higher
+impedance than the first (its load on C1 small, R1 x C2 short): the ripple at 2 x 800 MHz about
+3 mV peak-to-peak in DP - DN, the settling after a 3-degree step within 0.2 degree in about 25
+ns at tt and 31 ns at ss (the bench iqcells). C2 holds the comparator's kickback; a larger C2
+with the same R2 settles more slowly (R1 x C2 couples the two poles).
 CW*: estimated wire loads, plain capacitors by intent.
 No enable: with the rings stopped the inputs are static and the cell draws leakage only.} -600 -1600 0 0 0.3 0.3 {}
 C {ipin.sym} -600 -400 0 0 {name=p1 lab=I}
