@@ -17,6 +17,9 @@
 #   make draw       the drawing alone, without the checks (the layout fault's build)
 #   make layout     make gds, then the cells' and the block's PNGs (layout/render.py)
 #   make loopdesign loop filter from measured tuning (TUNING) and pump gain (ICP_TABLE)
+#   make flow       the logic (rtl/) through the kit's OpenROAD flow (flow/run.sh) into
+#                   build/flow/, under GNU time (build/flow_time.txt); the benches flow and
+#                   area read its reports
 #   make clean      remove build/
 
 SHELL     := /bin/bash
@@ -28,7 +31,7 @@ CELLS     := ugari_delay ugari_sink ugari_injsw ugari_pulse ugari_pfd ugari_cp u
 NETLISTS  := $(patsubst %,build/%.spice,$(CELLS))
 TT        := tt_025C_1v80
 
-.PHONY: deps netlists test pytest signoff tuning loop injection plots clean model loopdesign gds draw layout rings
+.PHONY: deps netlists test pytest signoff tuning loop injection plots clean model loopdesign gds draw layout rings flow
 
 # Python packages the scripts import (numpy comes with the machine).
 deps:
@@ -60,10 +63,10 @@ build/ugari_rings.spice: $(RINGS_PARTS)
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists gds
+signoff: netlists gds flow
 	signoff run signoff/ugari.toml
 
-test: netlists gds pytest signoff rings
+test: netlists gds flow pytest signoff rings
 
 tuning: netlists gds
 	signoff sim signoff/ugari.toml tuning --corner $(TT)
@@ -87,6 +90,12 @@ draw:
 	@test -s build/layout/ugari_rings.gds || { echo "error: the drawing wrote no build/layout/ugari_rings.gds (see build/layout/draw.log)" >&2; exit 1; }
 
 layout: gds
+
+# The logic through the kit's stock OpenROAD flow (flow/run.sh: a fresh build/flow/ each run);
+# its wall, user and system seconds (GNU time) in build/flow_time.txt
+flow:
+	@mkdir -p build
+	/usr/bin/time -f "%e %U %S" -o build/flow_time.txt ./flow/run.sh
 	$${PYTHON_EXE:-python3} layout/render.py
 
 injection: netlists gds

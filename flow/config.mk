@@ -1,0 +1,51 @@
+# ugari_ctrl (rtl/*.sv) through the kit's stock OpenROAD flow scripts (ORFS) on sky130hd.
+# Read by $(FLOW_HOME)/Makefile as DESIGN_CONFIG; flow/run.sh sets WORK_HOME (build/flow) and
+# UGARI_ROOT (the project's root) and calls it.
+export DESIGN_NAME     = ugari_ctrl
+export DESIGN_NICKNAME = ugari_ctrl
+export PLATFORM        = sky130hd
+
+# SystemVerilog through Yosys's built-in read_slang, the frontend of the logic bench's own lint
+# and synthesis, so that the flow synthesises the same elaboration of the same files.
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES      = $(sort $(wildcard $(UGARI_ROOT)/rtl/*.sv))
+export SDC_FILE           = $(UGARI_ROOT)/flow/constraint.sdc
+# the SDC's path under a name of the project's own: ORFS unsets SDC_FILE after synthesis, and
+# flow/post_cts.tcl sources the SDC again once the clock tree is built
+export UGARI_SDC          = $(UGARI_ROOT)/flow/constraint.sdc
+
+# Both of the kit's extreme Liberty corners, timed and repaired together: slow is ss, 1.60 V,
+# 100 C and fast is ff, 1.95 V, -40 C, each beyond the IP's own supply and temperature range
+# (1.71 to 1.89 V, -40 to 105 C; the kit has no ss at 105 C nor ff at 1.89 V), so that setup
+# is judged at its slowest and hold at its fastest. The typical view stays LIB_FILES (synthesis).
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# Synthesis maps onto the slow Liberty, the corner where setup binds, so that ABC's
+# delay-driven mapping weighs the cells as they are slowest (LIB_FILES is read by synthesis
+# alone once CORNERS is set; `override`: the platform's config sets the typical view later).
+# The platform's adder map (ripple-carry full-adder cells) is left out: ABC maps the adders
+# from Yosys's Brent-Kung carry lookahead instead (the counts' subtractions in ugari_fcmp are
+# the longest paths; failure notes of docs/flow.md).
+override export LIB_FILES = $(SLOW_LIB_FILES)
+export ADDER_MAP_FILE :=
+
+# Floorplan and placement: a small block of a few thousand cells, spread at 40 % so that the
+# router has room (the flow's figures in docs/flow.md)
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY    = 0.60
+
+# Hold repaired to 100 ps past zero at both corners: the repair is made on the flow's own
+# estimates, and the final slack is read on the RCX extraction of the routed design.
+export HOLD_SLACK_MARGIN  = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+# Timing repair after the clock tree in flow/post_cts.tcl, with the SDC read again on the
+# built tree (propagated clocks), instead of the stock step's repair on the synthesis SDC.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(UGARI_ROOT)/flow/post_cts.tcl
+
+# After the final report (RCX parasitics read): each Liberty corner's worst setup and hold
+# slack, the routed design's areas and cell count, in one report that ugari_meas.flow reads.
+export POST_FINAL_REPORT_TCL  = $(UGARI_ROOT)/flow/final_figures.tcl
