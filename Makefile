@@ -90,13 +90,13 @@ draw:
 	@test -s build/layout/ugari_rings.gds || { echo "error: the drawing wrote no build/layout/ugari_rings.gds (see build/layout/draw.log)" >&2; exit 1; }
 
 layout: gds
+	$${PYTHON_EXE:-python3} layout/render.py
 
 # The logic through the kit's stock OpenROAD flow (flow/run.sh: a fresh build/flow/ each run);
 # its wall, user and system seconds (GNU time) in build/flow_time.txt
 flow:
 	@mkdir -p build
 	/usr/bin/time -f "%e %U %S" -o build/flow_time.txt ./flow/run.sh
-	$${PYTHON_EXE:-python3} layout/render.py
 
 injection: netlists gds
 	signoff sim signoff/ugari.toml injection --corner tt_025C_1v80,ss_105C_1v71,ff_n40C_1v89

@@ -30,6 +30,23 @@ export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_
 # the longest paths; failure notes of docs/flow.md).
 override export LIB_FILES = $(SLOW_LIB_FILES)
 export ADDER_MAP_FILE :=
+# Left out of synthesis and repair as well: the cells slowest at the slow corner, those with
+# three or four PMOS in series (nor3, or3, nor4, or4 and their inverted-input forms, o41a/ai,
+# a2111o/oi), four NMOS in series (o2111a/ai), or several stages in one cell (maj3, xor3, xnor3,
+# mux4): ABC built the counts' carry chains of maj3 cells (0.7 ns each at ss, 1.60 V, 100 C) and
+# long paths of or3, or4 and mux4 (0.7 to 1.4 ns each); without them it maps the same logic
+# with shorter cells (failure notes of docs/flow.md).
+export DONT_USE_CELLS += sky130_fd_sc_hd__maj3_* sky130_fd_sc_hd__xor3_* \
+  sky130_fd_sc_hd__xnor3_* sky130_fd_sc_hd__mux4_* \
+  sky130_fd_sc_hd__or3_* sky130_fd_sc_hd__or3b_* sky130_fd_sc_hd__nor3_* sky130_fd_sc_hd__nor3b_* \
+  sky130_fd_sc_hd__or4_* sky130_fd_sc_hd__or4b_* sky130_fd_sc_hd__or4bb_* \
+  sky130_fd_sc_hd__nor4_* sky130_fd_sc_hd__nor4b_* sky130_fd_sc_hd__nor4bb_* \
+  sky130_fd_sc_hd__o41a_* sky130_fd_sc_hd__o41ai_* sky130_fd_sc_hd__a2111o_* \
+  sky130_fd_sc_hd__a2111oi_* sky130_fd_sc_hd__o2111a_* sky130_fd_sc_hd__o2111ai_*
+
+# Timing repair may size a cell into one of another footprint (the platform holds each cell to
+# its own footprint); the detailed placement after each repair legalises the wider cells.
+override export MATCH_CELL_FOOTPRINT = 0
 
 # Floorplan and placement: a small block of a few thousand cells, spread at 40 % so that the
 # router has room (the flow's figures in docs/flow.md)
