@@ -22,8 +22,9 @@ set_clock_uncertainty -setup 0.2  [all_clocks]
 set_clock_uncertainty -hold  0.05 [all_clocks]
 
 # The edges that drive the clock ports: REF and the TSPC dividers' outputs (ugari_div8's output
-# inverter into the PFD and this block), taken at 0.3 ns, a bound slower than such an
-# inverter into a few fF, not a measured figure.
+# inverter into the PFD and this block), taken at 0.3 ns: ugari_div8's FB edge into 15 fF
+# read 0.10 / 0.08 ns (10-90 %, rise / fall) at tt, 1.80 V, 27 C and 0.14 / 0.12 ns at ss,
+# 1.71 V, 105 C (scratch ngspice runs of its schematic netlist); REF comes from outside the IP.
 set_clock_transition 0.3 [get_clocks {ref fb mfb}]
 set_input_transition 0.3 [get_ports {clk fb mfb}]
 
