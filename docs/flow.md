@@ -57,8 +57,11 @@ flow_hold_slack, flow_route_drc and flow_antenna) and `area` (the stretch row ar
   two-flop synchroniser of a level (REF's toggle and the watchdog's arm into FB, the flag into
   REF, the counters' clear into FB and MFB), so no path between the domains is timed.
 - **Uncertainty:** 0.2 ns setup, 0.05 ns hold, on top of the propagated tree.
-- **Transitions:** 0.3 ns on clk, fb, mfb and the other inputs: a bound slower than the TSPC
-  dividers' output inverter into a few fF (stated, not measured).
+- **Transitions:** 0.3 ns on clk, fb, mfb and the other inputs, a bound over the analog edges:
+  ugari_div8's FB edge into 15 fF (the PFD's FB gate, a logic pin and wire) read 0.10 / 0.08 ns
+  (10-90 %, rise / fall) at tt, 1.80 V, 27 C and 0.14 / 0.12 ns at ss, 1.71 V, 105 C (scratch
+  ngspice runs of the divider's schematic netlist driven by an ideal 800 MHz clock, not a
+  signoff bench); REF comes from outside the IP.
 - **Asynchronous inputs:** rst_n (asserted at once, released through ugari_rst_sync), standby
   and iq_out (two-flop synchronisers): `set_false_path -from` them. check_setup lists them as
   inputs without a delay and the two first flops of their synchroniser (u_insync.meta) as
@@ -114,9 +117,10 @@ an undefined block, the factor).
 
 ## Figures
 
-Flow: `make flow` on the tree of commit 4ddd3cf (the logic with ugari_qcal, merged from h/logic),
-then `signoff sim signoff/ugari.toml flow --corner tt_025C_1v80` on commit 4ddd3cf, the routed
-design with its RCX extraction (OpenROAD's timing, not signoff's):
+Flow: `make flow` on the tree of commit 076ca05 (the logic with ugari_qcal, merged from h/logic),
+then `signoff sim signoff/ugari.toml flow --corner tt_025C_1v80` on commit 076ca05, the routed
+design with its RCX extraction (OpenROAD's timing, not signoff's); `make flow` on the tree of
+4ddd3cf (the same flow and logic, one SDC comment apart) gave the same figures to the digit:
 
 | figure | slow (ss, 1.60 V, 100 C) | fast (ff, 1.95 V, -40 C) | row |
 |---|---:|---:|---|
@@ -127,7 +131,7 @@ design with its RCX extraction (OpenROAD's timing, not signoff's):
 
 4870 cells (43258 um2 of cells), core 92218 um2, die 94769 um2 (307.8 um square).
 
-Area: `signoff sim signoff/ugari.toml area --corner tt_025C_1v80` on commit 4ddd3cf (the drawn
+Area: `signoff sim signoff/ugari.toml area --corner tt_025C_1v80` on commit 076ca05 (the drawn
 rings' layout, the flow above, the schematics' device sizes): rings_um2 14783 (95.12 x 155.41
 um), logic_um2 94769, undrawn_um2 111466 (an estimate: overhead factor 8.356 from 1769.1 um2
 of the rings' devices), total_um2 221017. By block (um2, estimate): xlf 66122, xbias 28945,
@@ -136,10 +140,11 @@ xcp 6478, each ugari_buf (xbi, xbq, xbm1, xbr0) 1218.7, each ugari_bufdum (xbm3,
 
 ## Cost
 
-The run of `make flow` above: 18.9 single-core CPU minutes (GNU time: 1122.1 s user and 12.3 s
-system) in 18.9 minutes of wall time on one thread, on a machine shared with another flow run;
-detailed routing 13.6 minutes of it, global routing with its repair 3.8, synthesis 0.2, the
-rest about a minute together. The first run (failure note 227) took 15.2. In `make test` the
+The run of `make flow` on the tree of 076ca05: 18.8 single-core CPU minutes (GNU time: 1113.6 s
+user and 11.8 s system) in 18.7 minutes of wall time on one thread; detailed routing 13.5
+minutes of it, global routing with its repair 3.8, synthesis 0.2, the rest about a minute
+together. The run on the tree of 4ddd3cf, beside another flow run on the machine, took 18.9.
+The first run (failure note 227) took 15.2. In `make test` the
 flow runs before signoff, one process, so its wall time adds to the CI run's; the benches
 `flow` and `area` cost well under a CPU minute each.
 
