@@ -7,7 +7,8 @@
 # build/flow/reports/sky130hd/ugari_ctrl/base/ugari_figures.rpt, which the bench `flow`
 # (python3 -m ugari_meas.flow) reads. Run by `make flow`; a fresh run each time (the old
 # build/flow is removed first), so no stage is reused from an older tree.
-# NUM_CORES (default 1): OpenROAD's threads, so that the flow's CPU cost is known.
+# NUM_CORES (default 2): OpenROAD's threads; its CPU cost is about that of one thread, its wall
+# time about half of it in detailed routing (docs/flow.md).
 set -euo pipefail
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
 : "${FLOW_HOME:?FLOW_HOME is not set (the OpenROAD flow scripts)}"
@@ -28,7 +29,7 @@ make -f "$FLOW_HOME/Makefile" \
   DESIGN_CONFIG="$ROOT/flow/config.mk" \
   WORK_HOME="$WORK" \
   OPENROAD_EXE="$(command -v openroad)" YOSYS_EXE="$(command -v yosys)" \
-  NUM_CORES="${NUM_CORES:-1}" \
+  NUM_CORES="${NUM_CORES:-2}" \
   finish > "$WORK/flow.log" 2>&1 || {
     echo "flow: error: the OpenROAD flow failed (build/flow/flow.log):" >&2
     tail -30 "$WORK/flow.log" >&2
