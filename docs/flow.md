@@ -10,7 +10,7 @@ flow_hold_slack, flow_route_drc and flow_antenna) and `area` (the stretch row ar
 
 | file | what it is |
 |---|---|
-| flow/run.sh | the script `make flow` runs: `make -f $FLOW_HOME/Makefile finish` with DESIGN_CONFIG = flow/config.mk and WORK_HOME = build/flow, so that every log, object, report and result stays under build/flow/ and nothing is written into `$FLOW_HOME`; a fresh build/flow/ each run; NUM_CORES 1 (OpenROAD's threads) unless set |
+| flow/run.sh | the script `make flow` runs: `make -f $FLOW_HOME/Makefile finish` with DESIGN_CONFIG = flow/config.mk and WORK_HOME = build/flow, so that every log, object, report and result stays under build/flow/ and nothing is written into `$FLOW_HOME`; a fresh build/flow/ each run; NUM_CORES 2 (OpenROAD's threads) unless set |
 | flow/config.mk | the design's ORFS variables (below) |
 | flow/constraint.sdc | the timing constraints (below) |
 | flow/post_cts.tcl | ORFS's POST_CTS_TCL: with the tree built, the SDC read again (propagated clocks), setup and hold repair, detailed placement |
@@ -117,10 +117,11 @@ an undefined block, the factor).
 
 ## Figures
 
-Flow: `make flow` on the tree of commit 076ca05 (the logic with ugari_qcal, merged from h/logic),
-then `signoff sim signoff/ugari.toml flow --corner tt_025C_1v80` on commit 076ca05, the routed
-design with its RCX extraction (OpenROAD's timing, not signoff's); `make flow` on the tree of
-4ddd3cf (the same flow and logic, one SDC comment apart) gave the same figures to the digit:
+Flow: `make flow` on the tree of commit ebb9edc (the logic with ugari_qcal, merged from h/logic;
+OpenROAD on two threads), then `signoff sim signoff/ugari.toml flow --corner tt_025C_1v80` on
+commit ebb9edc, the routed design with its RCX extraction (OpenROAD's timing, not signoff's).
+`make flow` on one thread on the trees of 076ca05 and 4ddd3cf (the same flow and logic, a
+comment apart) gave the same figures to the digit:
 
 | figure | slow (ss, 1.60 V, 100 C) | fast (ff, 1.95 V, -40 C) | row |
 |---|---:|---:|---|
@@ -131,7 +132,7 @@ design with its RCX extraction (OpenROAD's timing, not signoff's); `make flow` o
 
 4870 cells (43258 um2 of cells), core 92218 um2, die 94769 um2 (307.8 um square).
 
-Area: `signoff sim signoff/ugari.toml area --corner tt_025C_1v80` on commit 076ca05 (the drawn
+Area: `signoff sim signoff/ugari.toml area --corner tt_025C_1v80` on commit ebb9edc (the drawn
 rings' layout, the flow above, the schematics' device sizes): rings_um2 14783 (95.12 x 155.41
 um), logic_um2 94769, undrawn_um2 111466 (an estimate: overhead factor 8.356 from 1769.1 um2
 of the rings' devices), total_um2 221017. By block (um2, estimate): xlf 66122, xbias 28945,
@@ -140,13 +141,15 @@ xcp 6478, each ugari_buf (xbi, xbq, xbm1, xbr0) 1218.7, each ugari_bufdum (xbm3,
 
 ## Cost
 
-The run of `make flow` on the tree of 076ca05: 18.8 single-core CPU minutes (GNU time: 1113.6 s
-user and 11.8 s system) in 18.7 minutes of wall time on one thread; detailed routing 13.5
-minutes of it, global routing with its repair 3.8, synthesis 0.2, the rest about a minute
-together. The run on the tree of 4ddd3cf, beside another flow run on the machine, took 18.9.
-The first run (failure note 227) took 15.2. In `make test` the
-flow runs before signoff, one process, so its wall time adds to the CI run's; the benches
-`flow` and `area` cost well under a CPU minute each.
+`make flow` on the tree of ebb9edc (two threads): 19.4 single-core CPU minutes (GNU time:
+1135.5 s user and 30.3 s system) in 11.1 minutes of wall time; detailed routing 7.2 minutes of
+wall time, global routing with its repair 2.4. On one thread (the tree of 076ca05, run alone)
+the same flow took 18.8 single-core minutes (1113.6 s user, 11.8 s system) in 18.7 minutes of
+wall time, detailed routing 13.5 of them, global routing 3.8, synthesis 0.2, the rest about a
+minute together; on the tree of 4ddd3cf, beside another flow run on the machine, 18.9. The
+first run (failure note 227) took 15.2. In `make test` the flow runs before signoff, alone, so
+its wall time adds to the CI run's; the benches `flow` and `area` cost well under a CPU minute
+each.
 
 ## Not done
 
