@@ -1,4 +1,4 @@
-# ORFS POST_FINAL_REPORT_TCL of ugari_ctrl: runs in the final report's session, on the routed
+# ORFS POST_FINAL_REPORT_TCL of ugari_ctrl: runs in the final report's OpenROAD run, on the routed
 # and filled design with the RCX parasitics of the routed nets read (6_final.spef) and the
 # clocks propagated. It writes $REPORTS_DIR/ugari_figures.rpt, which ugari_meas.flow reads:
 # one line "NAME CORNER VALUE" for each Liberty corner's worst setup and hold slack (ns), and

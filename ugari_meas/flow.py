@@ -4,7 +4,7 @@
 this module reads what that run left, and fails where it can't:
 
 - the figures of flow/final_figures.tcl (REPORTS/ugari_figures.rpt), written in the final
-  report's session on the routed design with its RCX parasitics: one line
+  report's OpenROAD run on the routed design with its RCX parasitics: one line
   `setup_slack_ns CORNER VALUE` and `hold_slack_ns CORNER VALUE` for each Liberty corner,
   `antenna_violations N`, `cells N`, `die_area_um2 A`, `core_area_um2 A`, `cell_area_um2 A`,
   `die_size_um W H`, comments (`#`), and the closing line `# end of figures`;
