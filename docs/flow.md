@@ -14,7 +14,7 @@ flow_hold_slack, flow_route_drc and flow_antenna) and `area` (the stretch row ar
 | flow/config.mk | the design's ORFS variables (below) |
 | flow/constraint.sdc | the timing constraints (below) |
 | flow/post_cts.tcl | ORFS's POST_CTS_TCL: with the tree built, the SDC read again (propagated clocks), setup and hold repair, detailed placement |
-| flow/final_figures.tcl | ORFS's POST_FINAL_REPORT_TCL: in the final report's session (RCX parasitics read), each corner's worst setup and hold slack, the antenna check, the cell count and the areas into reports/.../ugari_figures.rpt, and each corner's worst paths and check_setup beside it |
+| flow/final_figures.tcl | ORFS's POST_FINAL_REPORT_TCL: in the final report's OpenROAD run (RCX parasitics read), each corner's worst setup and hold slack, the antenna check, the cell count and the areas into reports/.../ugari_figures.rpt, and each corner's worst paths and check_setup beside it |
 | ugari_meas/flow.py | the reader of those reports, and the bench `flow`'s command (`python3 -m ugari_meas.flow`) |
 | ugari_meas/area.py, benches/area.py | device areas of the netlists, and the bench `area` |
 
@@ -117,11 +117,11 @@ an undefined block, the factor).
 
 ## Figures
 
-Flow: `make flow` on the tree of commit ebb9edc (the logic with ugari_qcal, merged from h/logic;
+Flow: `make flow` on the tree of commit 3bdfbc8 (the logic with ugari_qcal, merged from h/logic;
 OpenROAD on two threads), then `signoff sim signoff/ugari.toml flow --corner tt_025C_1v80` on
-commit ebb9edc, the routed design with its RCX extraction (OpenROAD's timing, not signoff's).
-`make flow` on one thread on the trees of 076ca05 and 4ddd3cf (the same flow and logic, a
-comment apart) gave the same figures to the digit:
+commit 3bdfbc8, the routed design with its RCX extraction (OpenROAD's timing, not signoff's).
+`make flow` on the tree of ebb9edc (two threads) and on one thread on the trees of 076ca05 and
+4ddd3cf (the same flow and logic, comments apart) gave the same figures to the digit:
 
 | figure | slow (ss, 1.60 V, 100 C) | fast (ff, 1.95 V, -40 C) | row |
 |---|---:|---:|---|
@@ -132,7 +132,7 @@ comment apart) gave the same figures to the digit:
 
 4870 cells (43258 um2 of cells), core 92218 um2, die 94769 um2 (307.8 um square).
 
-Area: `signoff sim signoff/ugari.toml area --corner tt_025C_1v80` on commit ebb9edc (the drawn
+Area: `signoff sim signoff/ugari.toml area --corner tt_025C_1v80` on commit 3bdfbc8 (the drawn
 rings' layout, the flow above, the schematics' device sizes): rings_um2 14783 (95.12 x 155.41
 um), logic_um2 94769, undrawn_um2 111466 (an estimate: overhead factor 8.356 from 1769.1 um2
 of the rings' devices), total_um2 221017. By block (um2, estimate): xlf 66122, xbias 28945,
@@ -141,9 +141,9 @@ xcp 6478, each ugari_buf (xbi, xbq, xbm1, xbr0) 1218.7, each ugari_bufdum (xbm3,
 
 ## Cost
 
-`make flow` on the tree of ebb9edc (two threads): 19.4 single-core CPU minutes (GNU time:
-1135.5 s user and 30.3 s system) in 11.1 minutes of wall time; detailed routing 7.2 minutes of
-wall time, global routing with its repair 2.4. On one thread (the tree of 076ca05, run alone)
+`make flow` on the tree of 3bdfbc8 (two threads): 19.8 single-core CPU minutes (GNU time:
+1157.2 s user and 28.9 s system) in 11.3 minutes of wall time; on the tree of ebb9edc 19.4 and
+11.1 (detailed routing 7.2 minutes of wall time, global routing with its repair 2.4). On one thread (the tree of 076ca05, run alone)
 the same flow took 18.8 single-core minutes (1113.6 s user, 11.8 s system) in 18.7 minutes of
 wall time, detailed routing 13.5 of them, global routing 3.8, synthesis 0.2, the rest about a
 minute together; on the tree of 4ddd3cf, beside another flow run on the machine, 18.9. The
