@@ -1,7 +1,8 @@
 # Ugari: everything is driven from here.
 #   make deps       pip: scipy, matplotlib, pytest
 #   make netlists   xschem leaf cells -> build/NAME.spice (subcircuits)
-#   make test       measurement-code tests (pytest) and the whole sign-off runs of
+#   make test       the netlists, the drawn block's checks and the logic's flow (side by
+#                   side), the measurement-code tests (pytest) and the whole sign-off runs of
 #                   signoff/ugari.toml and signoff/rings.toml
 #   make tuning     tuning bench at typical, through signoff
 #   make loop       loop bench at typical, through signoff, and the lock-transient plot
@@ -66,7 +67,12 @@ pytest:
 signoff: netlists gds flow
 	signoff run signoff/ugari.toml
 
-test: netlists gds flow pytest signoff rings
+# The drawn block's checks (gds) and the logic's flow share no file: they run side by side, and
+# the sign-off runs after both.
+test:
+	$(MAKE) netlists
+	$(MAKE) -j2 gds flow
+	$(MAKE) pytest signoff rings
 
 tuning: netlists gds
 	signoff sim signoff/ugari.toml tuning --corner $(TT)
