@@ -10,9 +10,11 @@ figure (um2):
 - undrawn_um2: an estimate for every block of ugari_core not drawn yet: each instance's device
   area (ugari_meas.area: FETs W x L x mult, MIM capacitors W x L x MF, poly resistors width x
   L, over the leaf cells' netlists build/*.spice and the instances of spice/ugari_core.spice)
-  times an overhead factor for wiring and spacing, which is taken from the drawn rings: their
-  bounding box over their own device area by the same sum (the schematic view
-  build/ugari_rings.spice). Each block's estimate is printed (est_INSTANCE_um2).
+  with the FETs times an overhead factor for wiring and spacing, which is taken from the drawn
+  rings: their bounding box over their own device area by the same sum (the schematic view
+  build/ugari_rings.spice), and the MIM capacitors and poly resistors times the factors of
+  MIM_FACTOR and RES_FACTOR (the kit's spacing and enclosure rules, below), which the rings,
+  of FETs only, do not measure. Each block's estimate is printed (est_INSTANCE_um2).
 
 total_um2 is the sum of the three (the blocks' own areas, nothing for the space between them;
 the quadrature stage is not built and not counted). No transistor corner bears on it; the row
@@ -73,9 +75,20 @@ def gds_bbox(path, cell):
     return w, h
 
 
+# The overhead of the passive devices, which the drawn rings (FETs only) do not measure: a MIM
+# capacitor of the kit is a plate in metal 3 under a capm plate, 0.84 um from the next and
+# enclosed by 0.14 um of metal 3, so that an array of the loop filter's 30 um squares is
+# (30 + 0.84 + 0.28)^2 / 30^2 = 1.08 times its plates, and 1.2 with its top plates' contacts
+# and routes; a high-sheet poly resistor 0.35 um wide needs its implant's enclosure and its
+# spacing to the next (about a micrometre on each side), so about four times its width.
+MIM_FACTOR = 1.2
+RES_FACTOR = 4.0
+
+
 def estimate(subs, rings_box_um2, drawn=DRAWN, core=CORE):
     """The undrawn blocks' estimates: (factor, drawn device area, [(instance, cell, device
-    um2, estimate um2)]) with factor = the drawn block's box over its device area."""
+    um2, estimate um2)]) with factor = the drawn block's box over its device area, applied to
+    the FETs; the MIM capacitors and poly resistors at MIM_FACTOR and RES_FACTOR."""
     drawn_dev = area.subckt_area(subs, drawn)
     if not drawn_dev > 0:
         raise MeasureError("the drawn block %s has no device area" % drawn)
@@ -87,7 +100,10 @@ def estimate(subs, rings_box_um2, drawn=DRAWN, core=CORE):
             seen_drawn = True
             continue
         dev = mult * area.subckt_area(subs, cell)
-        blocks.append((inst, cell, dev, dev * factor))
+        fet = mult * area.subckt_area(subs, cell, "fet")
+        mim = mult * area.subckt_area(subs, cell, "mim")
+        res = mult * area.subckt_area(subs, cell, "res")
+        blocks.append((inst, cell, dev, fet * factor + mim * MIM_FACTOR + res * RES_FACTOR))
     if not seen_drawn:
         raise MeasureError("%s holds no instance of the drawn block %s" % (core, drawn))
     return factor, drawn_dev, blocks
@@ -107,7 +123,8 @@ def main():
     undrawn = sum(b[3] for b in blocks)
     print("drawn %s: bounding box %.2f x %.2f um; device area %.1f um2 (schematic)"
           % (DRAWN, w, h, drawn_dev))
-    print("undrawn blocks: device area times the drawn block's overhead factor")
+    print("undrawn blocks: FET area times the drawn block's overhead factor, MIM area times %g, "
+          "poly resistor area times %g" % (MIM_FACTOR, RES_FACTOR))
     for inst, cell, dev, est in blocks:
         print("est_%s_um2 = %.1f" % (inst.lower(), est))
         print("  %s (%s): device area %.1f um2" % (inst, cell, dev))

@@ -71,14 +71,14 @@ def test_device_without_length_fails():
 
 def test_estimate_takes_the_drawn_blocks_factor():
     subs = area.read_netlists([case("leaf_known.spice")])
-    # the drawn block leaf_a in a box of twice its 108.6 um2 of devices: factor 2, so leaf_b's
-    # 16 um2 (instance xb1) is estimated at 32 um2
+    # the drawn block leaf_a in a box of twice its 108.6 um2 of devices: factor 2, applied to
+    # leaf_b's 6 um2 of FETs (instance xb1), and its 10 um2 of resistor times RES_FACTOR
     factor, drawn_dev, blocks = bench.estimate(subs, 217.2, drawn="leaf_a", core="top")
     assert factor == pytest.approx(2.0, rel=1e-9)
     assert drawn_dev == pytest.approx(108.6, rel=1e-9)
     assert [(b[0], b[1]) for b in blocks] == [("xb1", "leaf_b")]
     assert blocks[0][2] == pytest.approx(16.0, rel=1e-9)
-    assert blocks[0][3] == pytest.approx(32.0, rel=1e-9)
+    assert blocks[0][3] == pytest.approx(6.0 * 2.0 + 10.0 * bench.RES_FACTOR, rel=1e-9)
 
 
 def test_estimate_without_the_drawn_block_fails():
@@ -86,3 +86,15 @@ def test_estimate_without_the_drawn_block_fails():
     subs.update(area.parse_netlist(".subckt top2 IN OUT VDD VSS\nxb1 IN OUT VDD VSS leaf_b\n.ends\n"))
     with pytest.raises(MeasureError):
         bench.estimate(subs, 100.0, drawn="leaf_a", core="top2")
+
+
+def test_device_kinds_are_summed_apart():
+    subs = area.read_netlists([case("leaf_known.spice")])
+    assert area.subckt_area(subs, "leaf_a", "fet") == pytest.approx(1.6, rel=1e-9)
+    assert area.subckt_area(subs, "leaf_a", "mim") == pytest.approx(100.0, rel=1e-9)
+    assert area.subckt_area(subs, "leaf_a", "res") == pytest.approx(7.0, rel=1e-9)
+    # through the level above: leaf_a twice and leaf_b once
+    assert area.subckt_area(subs, "top", "res") == pytest.approx(2 * 7.0 + 10.0, rel=1e-9)
+    assert area.subckt_area(subs, "top", "mim") == pytest.approx(200.0, rel=1e-9)
+    with pytest.raises(MeasureError):
+        area.device_kind("sky130_fd_pr__diode_pw2nd_05v5")

@@ -118,6 +118,17 @@ def count(element, params):
     return m
 
 
+def device_kind(model):
+    """"fet", "mim" or "res" for a kit device's model name; MeasureError for another."""
+    if re.match(r"^sky130_fd_pr__[np]fet_", model):
+        return "fet"
+    if model.startswith("sky130_fd_pr__cap_mim"):
+        return "mim"
+    if re.match(r"^sky130_fd_pr__res_\w*po", model):
+        return "res"
+    raise MeasureError("model %s is not counted" % model)
+
+
 def device_area(element, model, params):
     """Drawn area (um2) of one kit device, by the rules of this module's docstring."""
     mult = count(element, params)
@@ -141,8 +152,9 @@ def device_area(element, model, params):
     return area * mult
 
 
-def subckt_area(subs, name, _stack=()):
-    """Device area (um2) of subcircuit `name` with everything it holds."""
+def subckt_area(subs, name, kind=None, _stack=()):
+    """Device area (um2) of subcircuit `name` with everything it holds; with `kind` ("fet",
+    "mim" or "res", device_kind), of that kind of device alone."""
     name = name.lower()
     if name not in subs:
         raise MeasureError("subcircuit %s is not defined" % name)
@@ -153,9 +165,10 @@ def subckt_area(subs, name, _stack=()):
         if model == "wire_c":
             continue
         if model.startswith("sky130_fd_pr__"):
-            total += device_area(element, model, params)
+            if kind is None or device_kind(model) == kind:
+                total += device_area(element, model, params)
         elif model in subs:
-            total += count(element, params) * subckt_area(subs, model, _stack + (name,))
+            total += count(element, params) * subckt_area(subs, model, kind, _stack + (name,))
         else:
             raise MeasureError("instance %s of %s: subcircuit %s is not defined"
                                % (element, name, model))

@@ -103,17 +103,19 @@ A command bench (the row names tt_025C_1v80; no corner bears on it). total_um2 i
 - **undrawn_um2:** for every other instance of ugari_core (spice/ugari_core.spice), its device
   area from the leaf netlists build/*.spice (FETs W x L x m, W being the whole width over the
   fingers; MIM capacitors W x L x m; poly resistors width x L x m; each device counted m times,
-  ngspice's multiplier, with mult and MF required to agree with it) times an overhead factor
-  for wiring and spacing taken from the drawn rings: their bounding box over their own device
-  area by the same sum (the schematic view build/ugari_rings.spice). Each block's estimate is
+  ngspice's multiplier, with mult and MF required to agree with it), the FETs times an overhead
+  factor for wiring and spacing taken from the drawn rings (their bounding box over their own
+  device area by the same sum, the schematic view build/ugari_rings.spice: a block of FETs
+  only), the MIM capacitors times 1.2 and the poly resistors times 4 (benches/area.py: the
+  kit's spacing and enclosure rules, which the rings do not measure). Each block's estimate is
   printed as est_INSTANCE_um2.
 
 The rings' factor, 8.36, comes from a block of small devices with long rows of wire between
 them; applied to the loop filter's and the bias cell's MIM capacitors (7890 and 3300 um2 of
-capacitor) it overstates them, so undrawn_um2 is an upper estimate. The quadrature stage is
-not built and not counted, and nothing is counted for the space between the blocks. The reader
-is tested in tests/test_area.py (known areas, W and m doubled, mult against m, a missing file,
-an undefined block, the factor).
+capacitor) it would give them 66122 and 27600 um2, so the capacitors and resistors take factors
+of their own. Nothing is counted for the space between the blocks. The reader is tested in
+tests/test_area.py (known areas, W and m doubled, mult against m, a missing file, an undefined
+block, the factor, the kinds of device apart).
 
 ## Figures
 
