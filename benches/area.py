@@ -16,8 +16,8 @@ figure (um2):
   MIM_FACTOR and RES_FACTOR (the kit's spacing and enclosure rules, below), which the rings,
   of FETs only, do not measure. Each block's estimate is printed (est_INSTANCE_um2).
 
-total_um2 is the sum of the three (the blocks' own areas, nothing for the space between them;
-the quadrature stage is not built and not counted). No transistor corner bears on it; the row
+total_um2 is the sum of the three (the blocks' own areas, nothing for the space between them).
+The leaf netlists are those of the cells that signoff/ugari.toml lists. No transistor corner bears on it; the row
 names tt_025C_1v80. It exits non-zero, printing no figure, when a file is missing or can't be
 read.
 """
@@ -35,11 +35,20 @@ from ugari_meas.spice import cpu_minutes  # noqa: E402
 GDS = os.path.join("build", "layout", "ugari_rings.gds")
 DRAWN = "ugari_rings"
 CORE = "ugari_core"
-# the schematic levels and the leaf netlists that ugari_core holds (build/ugari_rings.spice
-# carries the rings' own leaves: ugari_delay, ugari_injsw, ugari_sink)
-NETLISTS = ["spice/ugari_core.spice", "build/ugari_rings.spice"] + [
-    "build/%s.spice" % c for c in ("ugari_pulse", "ugari_pfd", "ugari_cp", "ugari_lf",
-                                   "ugari_bias", "ugari_div8", "ugari_buf", "ugari_bufdum")]
+# the schematic levels and the leaf netlists that ugari_core holds: its level, the drawn
+# block's schematic view (build/ugari_rings.spice carries the rings' own leaves: ugari_delay,
+# ugari_injsw, ugari_sink), and the netlist of every other leaf cell that signoff/ugari.toml lists
+
+
+def netlists(config=os.path.join(ROOT, "signoff", "ugari.toml")):
+    import tomllib
+    with open(config, "rb") as handle:
+        cells = tomllib.load(handle).get("library", {}).get("cells", [])
+    if DRAWN not in cells:
+        raise MeasureError("%s lists no cell %s" % (config, DRAWN))
+    return ["spice/ugari_core.spice", "build/ugari_rings.spice"] + [
+        "build/%s.spice" % c for c in cells if c != DRAWN]
+
 
 _BBOX_SCRIPT = r"""
 import json, sys
@@ -114,7 +123,7 @@ def main():
     try:
         w, h = gds_bbox(GDS, DRAWN)
         rings = w * h
-        subs = area.read_netlists(NETLISTS)
+        subs = area.read_netlists(netlists())
         factor, drawn_dev, blocks = estimate(subs, rings)
         logic = flow.read_flow()["die_area_um2"]
     except (MeasureError, OSError, subprocess.TimeoutExpired) as e:
