@@ -24,7 +24,7 @@ PYTHON    ?= python3
 PDK_ROOT  ?= /opt/pdk
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS     := ugari_delay ugari_sink ugari_injsw ugari_pulse ugari_pfd ugari_cp ugari_lf \
-             ugari_bias ugari_div8 ugari_buf ugari_bufdum ugari_iqdet ugari_cmp
+             ugari_bias ugari_div8 ugari_buf ugari_bufdum ugari_iqdet ugari_cmp ugari_qtrim
 NETLISTS  := $(patsubst %,build/%.spice,$(CELLS))
 TT        := tt_025C_1v80
 

@@ -8,6 +8,8 @@ Ugari buffers bench: untrimmed duty cycle of I, IB, Q, QB on the injection-locke
 *   ugari_buf on main ring taps 0 and 2 (I/IB and Q/QB, 50 fF on each of their four outputs)
 *   and 1 (its clock into 5 fF, the estimate of the divider's input) and on replica tap 0 (its
 *   clock into 5 fF), the dummy tap load ugari_bufdum on main ring tap 3 and replica taps 1-3.
+*   The outputs carry the quadrature stage as in ugari_core: ugari_iqdet on I, IB, Q and QB
+*   (its comparator after it, clock low) and ugari_qtrim on both buffers at code 16.
 *   Every search, run and reading below is of the main ring; the replica free-runs beside it
 *   on the same VBNR. VCTRL through 14.9 kohm (the loop filter's resistor), band bits and EN
 *   through 1 kohm. Every transient starts both rings at band 15 from a kick on tap 0 (0.2 V
@@ -116,6 +118,13 @@ XBR1 RP1 RN1 VDD VDD 0 ugari_bufdum
 XBR2 RP2 RN2 VDD VDD 0 ugari_bufdum
 XBR3 RP3 RN3 VDD VDD 0 ugari_bufdum
 CRCK RCK 0 5f
+* the quadrature stage's loads on the outputs, as in ugari_core: the detector on I, IB, Q and
+* QB, the trims on both buffers at code 16 (QT4 high), the comparator on DP/DN with its clock low
+XIQDET I IB Q QB DP DN VDD 0 ugari_iqdet
+XIQCMP DP DN 0 IQ_OUT VDD 0 ugari_cmp
+XQTQ Q QB 0 0 0 0 VDD VDD 0 ugari_qtrim
+XQTI I IB 0 0 0 0 VDD VDD 0 ugari_qtrim
+CIQO IQ_OUT 0 5f
 
 .ic v(MP0)={vdd/2+0.2} v(MN0)={vdd/2-0.2} v(RP0)={vdd/2+0.2} v(RN0)={vdd/2-0.2}
 

@@ -15,7 +15,9 @@
 * - static controls through 1 kohm; CP_EN rises at t_cp and INJ_EN at t_inj, each with a
 *   200 ps edge (the logic's sequencer is stood in for by these sources: this bench starts
 *   from preset codes, as the specification's loop run does);
-* - quadrature-stage pins (not built yet): QT0..4 and IQ_CLK held low, IQ_OUT into 1 Mohm.
+* - quadrature-stage pins: QT0..QT4 at code 16, mid-range (QT4 high, the others low), each
+*   through 1 kohm (a logic output), IQ_CLK held low through 1 kohm (the integrator idle),
+*   IQ_OUT into 5 fF and 1 Mohm (the logic's synchroniser input).
 *
 * Start: band and VCTRL preset (VCTRL and C1 through .ic) at the lock value that loop.py
 * finds in its own runs at this corner (a search on one ring, an open-loop run of this deck
@@ -83,14 +85,17 @@ RMT5 MT5S MT5 1k
 VMT6 MT6S 0 {vdd*(floor(mtrim/64) - 2*floor(mtrim/128))}
 RMT6 MT6S MT6 1k
 
+* Q trim at code 16, comparator clock low (the integrator idle)
 VQT QTS 0 0
+VQTH QTH 0 {vdd}
 RQT0 QTS QT0 1k
 RQT1 QTS QT1 1k
 RQT2 QTS QT2 1k
 RQT3 QTS QT3 1k
-RQT4 QTS QT4 1k
+RQT4 QTH QT4 1k
 RIQC QTS IQ_CLK 1k
 RIQO IQ_OUT 0 1meg
+CIQO IQ_OUT 0 5f
 
 xdut REF I IB Q QB FB MFB EN CP_EN INJ_EN LF_PRE BAND0 BAND1 BAND2 BAND3
 + MT0 MT1 MT2 MT3 MT4 MT5 MT6 QT0 QT1 QT2 QT3 QT4 IQ_CLK IQ_OUT VDD 0 ugari_core
