@@ -83,7 +83,7 @@ SETTLE_LOG2, VOTES_LOG2 = 2, 0
 SKIP_REF = 1             # REF periods left out at the start of each span
 TAIL_REF = 2             # REF periods after the first tracking step's decision
 CODES = 32
-COLUMNS = ["i", "q", "dp", "dn", "qt0", "qt1", "qt2", "qt3", "qt4", "iqclk", "iqout", "done", "limit", "ref"]
+COLUMNS = ["i", "q", "ib", "qb", "dp", "dn", "qt0", "qt1", "qt2", "qt3", "qt4", "iqclk", "iqout", "done", "limit", "ref"]
 LEVELS = ["ugari_ring", "ugari_rings"]
 RTL = os.path.join(ROOT, "rtl", "ugari_qcal.sv")
 
@@ -151,7 +151,10 @@ def stimulus(vdd, band, vctrl, f_target, t_start, sim):
     stim += [f"VB{bit} B{bit}S 0 {vdd * ((band >> bit) & 1):.4f}" for bit in range(4)]
     stim.append(f"VREF REFS 0 PULSE(0 {vdd} {REF_FIRST_NS}n {REF_EDGE_NS}n {REF_EDGE_NS}n "
                 f"{t_ref * 1e9 / 2 - REF_EDGE_NS:.6f}n {t_ref * 1e9:.6f}n)")
-    stim.append(f"VRST RSTS 0 PWL(0 0 {RESET_NS}n 0 {RESET_NS + 0.1}n {vdd})")
+    # a reset pulse (high, low from RESET_NS / 2 to RESET_NS, high): the integrator's
+    # asynchronous reset acts on rst_n's falling edge, which a level low from t = 0 would not give
+    stim.append(f"VRST RSTS 0 PWL(0 {vdd} {RESET_NS / 2}n {vdd} {RESET_NS / 2 + 0.1}n 0 "
+                f"{RESET_NS}n 0 {RESET_NS + 0.1}n {vdd})")
     stim.append(f"VST STS 0 PWL(0 0 {t_start * 1e9:.4f}n 0 {t_start * 1e9 + 0.1:.4f}n {vdd})")
     stim.append(f".model qcal d_cosim {sim} delay=10e-12")
     return stim
@@ -172,9 +175,13 @@ def deck(corner, vdd, header, netlist, levels, stim, params):
     return "\n".join(lines) + "\n" + body
 
 
-def window(span, t_ref, skip_ref=SKIP_REF):
-    """The last whole REF periods of a span after skip_ref: (t0, t1, REF periods)."""
+def window(span, t_ref, t_end, skip_ref=SKIP_REF):
+    """The last whole REF periods of a span after skip_ref: (t0, t1, REF periods); a span that
+    runs to the record's end t_end ends one REF period earlier, so that Q's edge after each
+    of I's edges in it lies inside the record."""
     t_a, t_b, _ = span
+    if t_b >= t_end:
+        t_b -= t_ref
     n = int(np.floor((t_b - t_a) / t_ref + 1e-9)) - skip_ref
     if n < 1:
         raise MeasureError(f"quadrature: the span {t_a * 1e9:.2f} to {t_b * 1e9:.2f} ns holds no whole "
@@ -183,10 +190,12 @@ def window(span, t_ref, skip_ref=SKIP_REF):
 
 
 def read_span(data, span, t_ref, vdd):
-    t0, t1, n = window(span, t_ref)
     t = data["t"]
+    t0, t1, n = window(span, t_ref, t[-1])
     rise = quadrature.iq_error(t, data["i"], data["q"], vdd / 2, t0, t1, rising=True)
     fall = quadrature.iq_error(t, data["i"], data["q"], vdd / 2, t0, t1, rising=False)
+    # the complementary pair: QB's lag behind IB (the same convention), from its rising edges
+    comp = quadrature.iq_error(t, data["ib"], data["qb"], vdd / 2, t0, t1, rising=True)
     sel = (t >= t0) & (t <= t1)
     if np.count_nonzero(sel) < 2:
         raise MeasureError("quadrature: no samples of DP - DN in a window")
@@ -194,7 +203,8 @@ def read_span(data, span, t_ref, vdd):
     # time-weighted mean of DP - DN over the window
     dpdn = float(np.trapezoid(d, t[sel]) / (t[sel][-1] - t[sel][0]))
     return {"code": span[2], "t0": t0, "t1": t1, "ref_periods": n, "rise": rise["err_deg"],
-            "fall": fall["err_deg"], "drift": rise["drift_deg"], "edges": rise["edges"],
+            "fall": fall["err_deg"], "comp": comp["err_deg"], "drift": rise["drift_deg"],
+            "edges": rise["edges"],
             "dpdn_v": dpdn}
 
 
@@ -203,8 +213,11 @@ def analyse(data, vdd, f_target, t_start, settle_log2, votes_log2, log=print):
     t_ref = N_DIV / f_target
     t = data["t"]
     spans = quadrature.code_spans(t, [data[f"qt{k}"] for k in range(5)], vdd / 2)
-    if spans[0][2] != 16:
-        raise MeasureError(f"quadrature: the trim code starts at {spans[0][2]}, not at the reset code 16")
+    # from the span that holds the start on (before the logic's first event its outputs read 0)
+    spans = [s for s in spans if s[1] > t_start]
+    if not spans or spans[0][0] > t_start or spans[0][2] != 16:
+        raise MeasureError(f"quadrature: the trim code at the start is {spans[0][2] if spans else None}, "
+                           "not the reset code 16")
     above = np.nonzero(data["done"] > vdd / 2)[0]
     if above.size == 0:
         raise MeasureError("quadrature: the integrator's search did not end (done never rose) in the run")
@@ -215,8 +228,8 @@ def analyse(data, vdd, f_target, t_start, settle_log2, votes_log2, log=print):
     if k_end is None or k_end < 1:
         raise MeasureError("quadrature: no span of the final code after done rose")
     step = step_ref(settle_log2, votes_log2)
-    if len(spans) - 1 < 1 or spans[1][0] < t_start:
-        raise MeasureError("quadrature: the code changed before the integrator was started")
+    if len(spans) < 2:
+        raise MeasureError("quadrature: the code never changed after the start")
     searched = spans[:k_end + 1]
     for span in searched[:-1]:
         if span is not searched[0] and abs((span[1] - span[0]) / t_ref - step) > 1.0:
@@ -234,7 +247,7 @@ def analyse(data, vdd, f_target, t_start, settle_log2, votes_log2, log=print):
     for r in reads:
         log(f"quadrature: code {r['code']:2d} over {r['t0'] * 1e9:7.2f} to {r['t1'] * 1e9:7.2f} ns "
             f"({r['ref_periods']} REF periods, {r['edges']} rising edges): e {r['rise']:+.3f} deg rising, "
-            f"{r['fall']:+.3f} deg falling, drift {r['drift']:+.3f} deg, DP - DN {r['dpdn_v'] * 1e3:+.2f} mV")
+            f"{r['fall']:+.3f} deg falling, IB/QB {r['comp']:+.3f} deg, drift {r['drift']:+.3f} deg, DP - DN {r['dpdn_v'] * 1e3:+.2f} mV")
     codes = np.array([r["code"] for r in reads], dtype=float)
     e_mean = np.array([0.5 * (r["rise"] + r["fall"]) for r in reads])
     dpdn = np.array([r["dpdn_v"] for r in reads])
@@ -246,11 +259,13 @@ def analyse(data, vdd, f_target, t_start, settle_log2, votes_log2, log=print):
         "untrimmed_err_deg": abs(untrimmed["rise"]),
         "untrimmed_err_signed_deg": untrimmed["rise"],
         "untrimmed_fall_err_signed_deg": untrimmed["fall"],
+        "untrimmed_ibqb_err_signed_deg": untrimmed["comp"],
         "untrimmed_drift_deg": untrimmed["drift"],
         "trimmed_err_deg": abs(trimmed["rise"]),
         "trimmed_err_signed_deg": trimmed["rise"],
         "trimmed_fall_err_signed_deg": trimmed["fall"],
         "trimmed_err_worst_deg": abs(quadrature.worst([trimmed["rise"], trimmed["fall"]])),
+        "trimmed_ibqb_err_signed_deg": trimmed["comp"],
         "trimmed_drift_deg": trimmed["drift"],
         "qtrim_code": float(trimmed["code"]),
         "qtrim_step_deg": step_deg,

@@ -25,7 +25,7 @@
 * default is 1 ns). ovr low; SETTLE and VOTES from the .param line (settle_log2, votes_log2).
 * Both rings start from a kick on tap 0 (.ic 0.2 V either side of vdd/2, set by the script).
 *
-* Output: quad.dat (time, I, Q, DP, DN, QT0..QT4, IQ_CLK, IQ_OUT, DONE, LIMIT, REF); quadrature.py
+* Output: quad.dat (time, I, Q, IB, QB, DP, DN, QT0..QT4, IQ_CLK, IQ_OUT, DONE, LIMIT, REF); quadrature.py
 * reads the I/Q error from I's and Q's edge times (ugari_meas.quadrature) in each span of one
 * code. Trap, at most 25 ps a step (50 steps a cycle at 800 MHz).
 
@@ -114,8 +114,8 @@ RLIMIT LIMIT 0 1e6
 
 .control
 set num_threads=1
-save I Q DP DN QT0 QT1 QT2 QT3 QT4 IQ_CLK IQ_OUT DONE LIMIT REF
+save I Q IB QB DP DN QT0 QT1 QT2 QT3 QT4 IQ_CLK IQ_OUT DONE LIMIT REF
 run
-wrdata quad.dat v(I) v(Q) v(DP) v(DN) v(QT0) v(QT1) v(QT2) v(QT3) v(QT4) v(IQ_CLK) v(IQ_OUT) v(DONE) v(LIMIT) v(REF)
+wrdata quad.dat v(I) v(Q) v(IB) v(QB) v(DP) v(DN) v(QT0) v(QT1) v(QT2) v(QT3) v(QT4) v(IQ_CLK) v(IQ_OUT) v(DONE) v(LIMIT) v(REF)
 .endc
 .end

@@ -192,7 +192,7 @@ def search_record(e16, step_deg, gain_mv, settle_log2=1, votes_log2=0, t_start=4
     # Q's lag follows the code of the moment
     phase_q = ((t - t_i) / T_OUT - (90.0 + e) / 360.0) % 1.0
     vq = square(phase_q * T_OUT, 0.0)
-    data = {"t": t, "i": vi, "q": vq, "dp": 0.9 + 0.5e-3 * gain_mv * e, "dn": 0.9 - 0.5e-3 * gain_mv * e,
+    data = {"t": t, "i": vi, "q": vq, "ib": VDD - vi, "qb": VDD - vq, "dp": 0.9 + 0.5e-3 * gain_mv * e, "dn": 0.9 - 0.5e-3 * gain_mv * e,
             "done": VDD * (t >= t_done), "limit": np.zeros_like(t)}
     for k in range(5):
         data[f"qt{k}"] = VDD * ((codes >> k) & 1)
