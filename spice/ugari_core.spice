@@ -22,12 +22,13 @@
 *   run (bench dummyload, row dummy_load).
 *
 *   Quadrature stage: ugari_iqdet reads I, IB, Q and QB (each input loaded alike) and gives
-*   DP - DN, which rises with the I/Q error e (Q's lag behind I less 90 degrees); ugari_cmp
-*   decides DP > DN at each rising IQ_CLK (from the logic's integrator) and holds it on IQ_OUT
-*   (1: Q late). ugari_qtrim on the Q buffer's outputs Q/QB takes the logic's code QT0..QT4 (a
-*   higher code makes Q later); the same cell on the I buffer's outputs I/IB stands at the fixed
-*   code 16, mid-range, tied here, so that I and Q carry equal loads at mid-code and their
-*   outputs' edges match (ugari_qtrim's notes: why the buffers' outputs and those sizes).
+*   IQDP - IQDN (its DP - DN; the names keep clear of the PFD's DN), which rises with the I/Q
+*   error e (Q's lag behind I less 90 degrees); ugari_cmp decides IQDP > IQDN at each rising
+*   IQ_CLK (from the logic's integrator) and holds it on IQ_OUT (1: Q late). ugari_qtrim on
+*   the Q buffer's outputs Q/QB takes the logic's code QT0..QT4 (a higher code makes Q later);
+*   the same cell on the I buffer's outputs I/IB stands at the fixed code 16, mid-range, tied
+*   here, so that I and Q carry equal loads at mid-code and their outputs' edges match
+*   (ugari_qtrim's notes: why the buffers' outputs and those sizes).
 .subckt ugari_core REF I IB Q QB FB MFB EN CP_EN INJ_EN LF_PRE BAND0 BAND1 BAND2 BAND3
 + MT0 MT1 MT2 MT3 MT4 MT5 MT6 QT0 QT1 QT2 QT3 QT4 IQ_CLK IQ_OUT VDD VSS
 
@@ -59,8 +60,8 @@ xbm3   MP3 MN3 EN VDD VSS ugari_bufdum
 
 * quadrature stage: detector on the four outputs, comparator, the Q trim from QT0..QT4 and the
 * I buffer's trim at code 16 (QT4 high)
-xiqdet I IB Q QB DP DN VDD VSS ugari_iqdet
-xiqcmp DP DN IQ_CLK IQ_OUT VDD VSS ugari_cmp
+xiqdet I IB Q QB IQDP IQDN VDD VSS ugari_iqdet
+xiqcmp IQDP IQDN IQ_CLK IQ_OUT VDD VSS ugari_cmp
 xqtq   Q QB QT0 QT1 QT2 QT3 QT4 VDD VSS ugari_qtrim
 xqti   I IB VSS VSS VSS VSS VDD VDD VSS ugari_qtrim
 .ends ugari_core
