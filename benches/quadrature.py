@@ -212,7 +212,8 @@ def analyse(data, vdd, f_target, t_start, settle_log2, votes_log2, log=print):
     """The figures of one transient (a dict of name -> number)."""
     t_ref = N_DIV / f_target
     t = data["t"]
-    spans = quadrature.code_spans(t, [data[f"qt{k}"] for k in range(5)], vdd / 2)
+    # a code held less than a quarter of a REF period is one passing while bits change together
+    spans = quadrature.code_spans(t, [data[f"qt{k}"] for k in range(5)], vdd / 2, min_span=0.25 * t_ref)
     # from the span that holds the start on (before the logic's first event its outputs read 0)
     spans = [s for s in spans if s[1] > t_start]
     if not spans or spans[0][0] > t_start or spans[0][2] != 16:

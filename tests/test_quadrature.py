@@ -143,6 +143,16 @@ def test_code_spans_and_slopes():
     assert [s[2] for s in spans] == [16, 24, 20]
     assert spans[1][0] == pytest.approx(3e-9, abs=2e-11)
     assert spans[2][0] == pytest.approx(6e-9, abs=2e-11)
+    # bits that change together cross a little apart: 20 -> 22 passing through 23 for 10 ps
+    t2 = np.linspace(0, 10e-9, 100001)
+    c2 = np.where(t2 < 4e-9, 20, np.where(t2 < 4.01e-9, 23, 22))
+    got = code_spans(t2, [VDD * ((c2 >> k) & 1) for k in range(5)], VDD / 2, min_span=2.5e-9)
+    assert [s[2] for s in got] == [20, 22]
+    assert got[1][0] == pytest.approx(4e-9, abs=1e-12)
+    # a passing code back to the code before it is one span
+    c3 = np.where((t2 > 4e-9) & (t2 < 4.01e-9), 28, 24)
+    assert [s[2] for s in code_spans(t2, [VDD * ((c3 >> k) & 1) for k in range(5)], VDD / 2,
+                                     min_span=2.5e-9)] == [24]
     # MSB and LSB not swapped: code 1 reads 1, not 16
     one = code_spans(t, [VDD * np.ones_like(t)] + [np.zeros_like(t)] * 4, VDD / 2)
     assert one[0][2] == 1

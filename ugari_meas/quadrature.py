@@ -92,11 +92,14 @@ def worst(errors):
     return max(errors, key=abs)
 
 
-def code_spans(t, bits, level):
+def code_spans(t, bits, level, min_span=0.0):
     """The trim code's spans from the recorded levels of QT0..QT4 (bits[0] the least
     significant): [(t_start, t_end, code), ...] in time order, a new span wherever the code
     read at the threshold changes. A bit between its levels is read on its side of level, so
-    a change shows at its midpoint."""
+    a change shows at its midpoint. Bits that change together cross the threshold a little
+    apart (each through its own bridge and resistor): a span shorter than min_span is such a
+    passing code, and is given to the span after it (which then starts where the change
+    started); two neighbours of one code are one span."""
     if len(bits) != 5:
         raise MeasureError(f"quadrature: {len(bits)} trim bits, expected 5")
     t, bits = _arrays(t, *bits)
@@ -105,9 +108,19 @@ def code_spans(t, bits, level):
         code += (b > level).astype(int) << k
     change = np.nonzero(np.diff(code))[0] + 1
     edges = np.concatenate([[0], change, [t.size - 1]])
+    raw = [(float(t[a]), float(t[b]), int(code[a])) for a, b in zip(edges[:-1], edges[1:])]
     spans = []
-    for a, b in zip(edges[:-1], edges[1:]):
-        spans.append((float(t[a]), float(t[b]), int(code[a])))
+    start = None
+    for k, (a, b, c) in enumerate(raw):
+        if b - a < min_span and k < len(raw) - 1:
+            start = a if start is None else start
+            continue
+        a = a if start is None else start
+        start = None
+        if spans and spans[-1][2] == c:
+            spans[-1] = (spans[-1][0], b, c)
+        else:
+            spans.append((a, b, c))
     return spans
 
 
