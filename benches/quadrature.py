@@ -9,8 +9,10 @@ on I, IB, Q, QB, ugari_cmp from DP/DN clocked by IQ_CLK, ugari_qtrim on Q/QB at 
 integrator's code and on I/IB at code 16. Everything it presets comes from its own runs at the
 corner it is given:
 
-1. the band and VCTRL for 800 MHz: benches/injection.py's band and VCTRL searches on the
-   injection deck (Bench.presets: the main ring, injection off);
+1. the band and VCTRL for 800 MHz: benches/injection.py's band and VCTRL searches (its
+   Bench.presets: the main ring, injection off) run on this bench's own circuit, the deck with
+   the integrator's lines replaced by ties (the Q trim at code 16, IQ_CLK low), so that a
+   mismatch sample is the same devices in the searches and the transient (failure note 218);
 2. one transient at that band and VCTRL with REF at 800 MHz / 8, so that the main ring is
    injection-locked from the start (both rings kicked at t = 0), and the integrator
    rtl/ugari_qcal.sv co-simulated in d_cosim (built in the run folder with Verilator, around
@@ -153,6 +155,7 @@ def stimulus(vdd, band, vctrl, f_target, t_start, sim):
                 f"{t_ref * 1e9 / 2 - REF_EDGE_NS:.6f}n {t_ref * 1e9:.6f}n)")
     # a reset pulse (high, low from RESET_NS / 2 to RESET_NS, high): the integrator's
     # asynchronous reset acts on rst_n's falling edge, which a level low from t = 0 would not give
+    stim.append(f"VIE IES 0 {vdd}")
     stim.append(f"VRST RSTS 0 PWL(0 {vdd} {RESET_NS / 2}n {vdd} {RESET_NS / 2 + 0.1}n 0 "
                 f"{RESET_NS}n 0 {RESET_NS + 0.1}n {vdd})")
     stim.append(f"VST STS 0 PWL(0 0 {t_start * 1e9:.4f}n 0 {t_start * 1e9 + 0.1:.4f}n {vdd})")
@@ -160,10 +163,28 @@ def stimulus(vdd, band, vctrl, f_target, t_start, sim):
     return stim
 
 
-def deck(corner, vdd, header, netlist, levels, stim, params):
+# the search decks' ties in place of the integrator: the Q trim at code 16 and IQ_CLK low, each
+# through 1 kohm as the integrator's outputs are
+SEARCH_TIES = ["VQTL QTL 0 0", "VQTH QTH 0 {vdd}", "RQT0 QTL QT0 1k", "RQT1 QTL QT1 1k",
+               "RQT2 QTL QT2 1k", "RQT3 QTL QT3 1k", "RQT4 QTH QT4 1k", "RIQC QTL IQ_CLK 1k"]
+SEARCH_CONTROL = [".control", "set num_threads=1", "save MP0 MN0 REF", "run",
+                  "wrdata inj.dat v(MP0) v(MN0) v(REF)", ".endc", ".end"]
+
+
+def deck(corner, vdd, header, netlist, levels, stim, params, search=False):
+    """The deck of one run: the transient with the integrator, or (search) the same circuit
+    with the integrator's lines replaced by SEARCH_TIES, for injection.py's searches."""
     body = open(os.path.join(ROOT, "benches", "quadrature.sp")).read().split("\n", 1)[1]
     if body.count("* STIMULUS\n") != 1:
         raise MeasureError("benches/quadrature.sp must hold one line '* STIMULUS'")
+    if search:
+        m = re.search(r"(?ms)^\* INTEGRATOR .*?^\* END INTEGRATOR\n", body)
+        c = re.search(r"(?ms)^\.control\n.*", body)
+        if m is None or c is None:
+            raise MeasureError("benches/quadrature.sp must hold its integrator's lines between "
+                               "'* INTEGRATOR' and '* END INTEGRATOR', and a .control block")
+        body = (body[:m.start()] + "\n".join(SEARCH_TIES) + "\n" + body[m.end():c.start()]
+                + "\n".join(SEARCH_CONTROL) + "\n")
     body = set_param(body.replace("* STIMULUS\n", "\n".join(stim) + "\n"), params)
     mid = 0.5 * vdd
     lines = [f"* Ugari quadrature bench at {corner} (written by benches/quadrature.py)",
@@ -279,10 +300,26 @@ def analyse(data, vdd, f_target, t_start, settle_log2, votes_log2, log=print):
     }
 
 
+def search_bench(folder, header, netlist, corner, vdd, levels, log):
+    """benches/injection.py's Bench (its band and VCTRL searches, presets) on this bench's own
+    circuit: its run() writes the search deck of benches/quadrature.sp, so that the searches
+    and the transient hold the same transistors in the same order (a mismatch sample's draw
+    follows the devices' order in the deck; failure note 218)."""
+    inj = _injection_bench()
+
+    class SearchBench(inj.Bench):
+        def run(self, name, stimulus, params):
+            text = deck(self.corner, self.vdd, self.header, self.netlist, self.levels, stimulus,
+                        {"tstop": params["tstop"]}, search=True)
+            return inj.ngspice(self.folder, name, text)
+
+    return SearchBench(folder, header, netlist, corner, vdd, levels, log)
+
+
 def measure(folder, header, netlist, corner, vdd, levels=None, log=print):
     levels = levels or levels_of.above(netlist, LEVELS)
     f_target = TARGET_MHZ * 1e6
-    found = _injection_bench().Bench(folder, header, netlist, corner, vdd, levels, log).presets([f_target])
+    found = search_bench(folder, header, netlist, corner, vdd, levels, log).presets([f_target])
     band, vctrl = found[f_target]
     sim = compile_logic(folder)
     t_ref = N_DIV / f_target

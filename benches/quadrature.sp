@@ -24,6 +24,10 @@
 * vdd/2. Every bridge and the d_cosim instance have a delay of their own (10 ps; XSPICE's
 * default is 1 ns). ovr low; SETTLE and VOTES from the .param line (settle_log2, votes_log2).
 * Both rings start from a kick on tap 0 (.ic 0.2 V either side of vdd/2, set by the script).
+* The band and VCTRL searches run on this deck too (the same transistors in the same order, so
+* that a mismatch sample draws the same devices in every run of the bench: failure note 218),
+* with the integrator's lines replaced by ties (the Q trim at code 16 through 1 kohm, IQ_CLK
+* low), injection off and the main ring's taps written in place of quad.dat.
 *
 * Output: quad.dat (time, I, Q, IB, QB, DP, DN, QT0..QT4, IQ_CLK, IQ_OUT, DONE, LIMIT, REF); quadrature.py
 * reads the I/Q error from I's and Q's edge times (ugari_meas.quadrature) in each span of one
@@ -34,7 +38,7 @@
 VDDA VDD 0 {vdd}
 VEN ENS 0 {vdd}
 REN ENS EN 1k
-VIE IES 0 {vdd}
+* injection enable (source VIE at IES, in the stimulus): through 1 kohm
 RIE IES INJ_EN 1k
 
 * reference (source VREF at REFS, in the stimulus): through 50 ohm
@@ -76,6 +80,7 @@ XQTQ Q QB QT0 QT1 QT2 QT3 QT4 VDD 0 ugari_qtrim
 XQTI I IB 0 0 0 0 VDD VDD 0 ugari_qtrim
 CIQO IQ_OUT 0 5f
 
+* INTEGRATOR (to the line END INTEGRATOR; quadrature.py's search decks put ties in its place)
 * the integrator: din = {clk, rst_n, start, iq_out, ovr, ovr_code[4:0], settle_log2[1:0],
 * votes_log2[1:0]}, dout = {iq_clk, qtrim[4:0], done, qtrim_limit} (the wrapper
 * ugari_qcal_cosim that quadrature.py writes beside the deck); reset released at RSTS's edge,
@@ -108,6 +113,7 @@ RLIMIT LIMIT 0 1e6
 .model dacq dac_bridge out_low=0 out_high={vdd} t_rise=100e-12 t_fall=100e-12 input_load=0
 .model qhi d_pullup load=0
 .model qlo d_pulldown load=0
+* END INTEGRATOR
 
 .options method=trap
 .tran 25p {tstop} 0 25p
