@@ -21,4 +21,4 @@ points a nanosecond, the one without any 42; why ngspice steps so is not found.
 the transistors (d_cosim, its bridges). The transient is already as short as the logic allows
 (SETTLE 4, the shortest over the detector's settling; VOTES 1; start at 100 ns, once the ring
 is locked and the buffers' coupling has settled). The 13 runs of a sign-off (three corners,
-ten samples) cost about 90 single-core minutes.
+ten samples) cost about 103 single-core minutes (signoff sim on commit b82c79c).
