@@ -229,17 +229,22 @@ of the rising and falling edges' figures) against the code over the codes visite
 detector's gain that of DP - DN against the same e.
 
 Figures from `signoff sim signoff/ugari.toml quadrature --corner C --samples 0` on commit
-b82c79c, the drawn rings' extraction and every other block's schematic (signoff labels the run
-"schematic" since not every block is drawn); e signed, rising edges unless named:
+1ccc5f0 (the detector's input inverters at 1 / 2 um, as merged), the drawn rings' extraction and
+every other block's schematic (signoff labels the run "schematic" since not every block is
+drawn); e signed, rising edges unless named:
 
 | corner | band, VCTRL | untrimmed e (falling, IB/QB) | codes visited | final code | trimmed e (falling, IB/QB) | step, range | detector gain | CPU minutes |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 7, 0.796 V | -4.33 (-4.57, -4.61) | 16, 24, 20, 22, 21 | 20 | -1.75 (-1.95, -1.77) | 0.660, 20.5 deg | 41.3 mV/deg | 8.10 |
-| ss_105C_1v71 | 10, 0.765 V | -4.13 (-4.87, -5.27) | 16, 24, 20, 18, 19 | 19 | -1.65 (-1.67, -1.81) | 0.908, 28.1 deg | 44.7 mV/deg | 6.48 |
-| ff_n40C_1v89 | 4, 0.820 V | -4.51 (-4.75, -4.71) | 16, 24, 20, 22, 23 | 23 | -1.27 (-1.86, -1.34) | 0.439, 13.6 deg | 38.4 mV/deg | 9.54 |
+| tt_025C_1v80 | 7, 0.796 V | -4.35 (-4.60, -4.64) | 16, 24, 20, 22, 21 | 20 | -1.75 (-1.96, -1.76) | 0.664, 20.6 deg | 35.3 mV/deg | 8.15 |
+| ss_105C_1v71 | 10, 0.765 V | -4.13 (-4.87, -5.27) | 16, 24, 20, 18, 19 | 19 | -1.66 (-1.70, -1.82) | 0.904, 28.0 deg | 37.4 mV/deg | 6.68 |
+| ff_n40C_1v89 | 4, 0.820 V | -4.55 (-4.75, -4.71) | 16, 24, 20, 22, 23 | 23 | -1.27 (-1.86, -1.34) | 0.439, 13.6 deg | 33.5 mV/deg | 9.75 |
 
-quad_error (at most 3 degrees) is met at the three corners: 1.75 / 1.65 / 1.27 degrees. The
-same runs on commit b336e2a (the searches on the injection bench's deck) read 1.76 / 1.65 / 1.29.
+quad_error (at most 3 degrees) is met at the three corners: 1.75 / 1.66 / 1.27 degrees. The
+same runs on commit b82c79c (the detector's inverters at 0.6 / 1.2 um, before the merge) read
+1.75 / 1.65 / 1.27 degrees with the same codes and a gain of 41.3 / 44.7 / 38.4 mV/deg; on
+b336e2a (the searches on the injection bench's deck) 1.76 / 1.65 / 1.29. The mismatch samples,
+the buffers and the loop runs below are of the earlier detector (commits b82c79c, 98b9d35,
+4da2dd2) and were not run again.
 The edge reading holds at a finer time step: a scratch run of the tt deck with the integrator
 idle (code 16) at a 10 ps limit in place of 25 read e -4.37 against -4.33 degrees and DP - DN
 -132.1 against -130.8 mV.
@@ -258,19 +263,21 @@ shortens the lag from tap 0 to tap 2 (stages 1 and 2) against the half period (a
 
 The search ends 1.3 to 1.8 degrees from e = 0, always with Q early, where its resolution alone
 would leave at most one step (0.44 to 0.91 degree): in the circuit the detector's DP - DN crosses
-zero with e near -1.5 degrees (tt: +11.9 mV at e = -1.05, -16.9 mV at -1.75; ss: -12.3 mV at
--1.65, +52.4 mV at -0.78; ff: -8.1 mV at -1.27), and the four phases agree with the I/Q figure
+zero with e near -0.9 to -1.5 degrees (on 1ccc5f0, tt: +3.1 mV at e = -1.05, -22.6 mV at
+-1.75; ss: -19.4 mV at -1.66, +30.7 mV at -0.77; ff: -13.8 mV at -1.27; on b82c79c, tt: +11.9 mV
+at -1.05, -16.9 mV at -1.75), and the four phases agree with the I/Q figure
 (at tt at code 20 the rising edges' spacing less 90 reads -1.76 from I to Q, +1.99 from Q to IB,
 -1.84 from IB to QB, +1.58 from QB to I; commit b336e2a), so the offset is the detector's in the
 circuit, with these outputs' edges of about 100 ps: its own bench (iqcells: trapezoids of 50 ps
-edges, IB and QB exact complements) reads an offset of -0.004 degree. Its gain in the circuit,
-38 to 45 mV/deg, is also above the 27.7 of that bench and the 20 mV/deg of a full-swing XOR
-average.
+edges, IB and QB exact complements) reads an offset of +0.015 / -0.010 / -0.012 degree. Its
+gain in the circuit, 33.5 to 37.4 mV/deg (38 to 45 with the earlier inverters), is also above the 25.8 of that
+bench and the 20 mV/deg of a full-swing XOR average.
 
 ### Mismatch
 
 `signoff sim signoff/ugari.toml quadrature --corner tt_025C_1v80 --samples 10` on commit
-b82c79c (the drawn rings' extraction; the nominal run repeats the table's tt figures): after
+b82c79c (the drawn rings' extraction, the detector's earlier inverters; the nominal run repeats
+the tt figures of b82c79c): after
 the search the rising edges read 1.39, 5.06, 0.99, 1.32, 0.41, 2.24, 2.22, 2.64, 0.18 and 2.11
 degrees in samples 1 to 10 (all Q early), so quad_error_mismatch (at most 3 in every sample) is
 missed in sample 2 alone; before the search 2.59, 9.56, 3.03, 3.90, 2.39, 2.73, 8.83, 4.53,
@@ -298,7 +305,7 @@ the PFD's net of that name (failure note 216).
 
 ### Cost
 
-A run costs 6.5 to 9.5 single-core CPU minutes (above), against an aim of 2: the searches about
+A run costs 6.7 to 9.8 single-core CPU minutes (above), against an aim of 2: the searches about
 1.25, the transient of 600 ns the rest (403 CPU s at tt). ngspice takes 75 time points a
 nanosecond in the transient where the same transistors without the integrator's XSPICE parts take 42 (failure
 note 217). The three corners and ten samples of a sign-off cost about 103 single-core minutes
