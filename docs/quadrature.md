@@ -242,9 +242,10 @@ drawn); e signed, rising edges unless named:
 quad_error (at most 3 degrees) is met at the three corners: 1.75 / 1.66 / 1.27 degrees. The
 same runs on commit b82c79c (the detector's inverters at 0.6 / 1.2 um, before the merge) read
 1.75 / 1.65 / 1.27 degrees with the same codes and a gain of 41.3 / 44.7 / 38.4 mV/deg; on
-b336e2a (the searches on the injection bench's deck) 1.76 / 1.65 / 1.29. The mismatch samples,
-the buffers and the loop runs below are of the earlier detector (commits b82c79c, 98b9d35,
-4da2dd2) and were not run again.
+b336e2a (the searches on the injection bench's deck) 1.76 / 1.65 / 1.29. The mismatch samples
+below are of the earlier detector (commit b82c79c) and were not run again; the buffers and loop
+benches were run with both (commits 98b9d35 / 4da2dd2 and 5b764d3).
+
 The edge reading holds at a finer time step: a scratch run of the tt deck with the integrator
 idle (code 16) at a 10 ps limit in place of 25 read e -4.37 against -4.33 degrees and DP - DN
 -132.1 against -130.8 mV.
@@ -295,11 +296,13 @@ of lock with presets from another draw of the mismatch (failure note 218).
 
 The loop and the buffers benches with the stage's loads (`signoff sim ... --samples 0` at
 tt_025C_1v80): the buffers bench, now with the detector on I, IB, Q, QB and both trims at
-code 16, reads duty_err_pct 0.1822 on commit 98b9d35 against 0.1859 on commit 8891318 before
-(band 6, 800.8 MHz in both). The loop bench (QT at code 16 through 1 kohm, IQ_CLK low, IQ_OUT
-into 5 fF) on commit 4da2dd2 locks: lock_main 0.058 degree, lock_replica 1.20 degrees,
-ref_spur -63.4 dBc, power 7.84 mW (6.70 in the CI run of d2104e2; by estimate the detector's gates and the
-trims' 63 fF at code 16 on each output), model_agreement 6.25 %, 13.7 CPU minutes. Its first
+code 16, reads duty_err_pct 0.1921 on commit 5b764d3 (the merged detector) and 0.1822 on
+commit 98b9d35 (the earlier one) against 0.1859 on commit 8891318 before (band 6, 800.8 MHz in
+each). The loop bench (QT at code 16 through 1 kohm, IQ_CLK low, IQ_OUT
+into 5 fF) locks: on commit 5b764d3 lock_main 0.056 degree, lock_replica 1.20 degrees, ref_spur
+-63.4 dBc, power 7.88 mW, model_agreement 6.24 %, 13.5 CPU minutes; on commit 4da2dd2 0.058, 1.20, -63.4 dBc,
+7.84 mW, 6.25 %, 13.7 CPU minutes (power 6.70 mW in the CI run of d2104e2; by estimate the
+detector's gates and the trims' 63 fF at code 16 on each output). Its first
 run, on commit 98b9d35, missed lock_replica (5.50 degrees) because the detector's output DN was
 the PFD's net of that name (failure note 216).
 
