@@ -72,8 +72,9 @@ set_output_delay -clock ref -min 0.0 $ana_out
 # EN 3.77 um2 (31 fF), CP_EN 0.94 (7.8 fF), INJ_EN 0.60 (5.0 fF), LF_PRE 1.11 (9.2 fF),
 # BAND0..3 0.55 / 1.00 / 1.75 / 5.80 um2 (4.6 / 8.3 / 14.5 / 48 fF), MT0..6 0.06 / 0.25 /
 # 1.01 / 4.03 / 0.38 / 0.76 / 1.32 um2 (0.5 / 2.1 / 8.4 / 33.5 / 3.1 / 6.3 / 11.0 fF). qtrim
-# and iq_clk drive the quadrature stage, whose cells (detector, comparator, Q trim) are not
-# built yet, and locked and cal_fail leave the IP: 10 fF each.
+# drives the Q trim's switch gates (two 0.42 / 0.15 um NMOS a bit, about 1 fF) and iq_clk the
+# comparator's clock gates (8 x 0.15 um2, 10.0 fF); locked and cal_fail leave the IP: 10 fF
+# each.
 set_load 0.036 [get_ports en]
 set_load 0.012 [get_ports {cp_en inj_en}]
 set_load 0.014 [get_ports lf_pre]

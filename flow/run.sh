@@ -24,7 +24,10 @@ WORK="$ROOT/build/flow"
 rm -rf "$WORK"
 mkdir -p "$WORK"
 cd "$WORK"
-make -f "$FLOW_HOME/Makefile" \
+# The stock flow's steps run one after the other: the caller's make flags (a parallel make's
+# jobserver in MAKEFLAGS) are dropped, for under `make -j2` the stock Makefile started a step
+# before the one whose output it needs (failure note 234).
+env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -j1 -f "$FLOW_HOME/Makefile" \
   FLOW_HOME="$FLOW_HOME" \
   DESIGN_CONFIG="$ROOT/flow/config.mk" \
   WORK_HOME="$WORK" \

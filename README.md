@@ -27,8 +27,11 @@ reference edge.
        +--> ugari_pulse --PULSE--> ugari_injsw on one stage of the main ring: 4 x ugari_delay,
               ^ INJ_EN                    ugari_sink with trim MT[6:0] |     |          |
                                   MFB <-- ugari_div8 <-- ugari_buf (tap 1)  ugari_buf (I, IB)  ugari_buf (Q, QB)
+                                                    ugari_qtrim (code 16) |          | ugari_qtrim (QT[4:0])
                                                                             |          |
                                                                      I IB Q QB, 50 fF each, 640-800 MHz
+                                                                            |          |
+                                       IQ_OUT <-- ugari_cmp (IQ_CLK) <-- ugari_iqdet (XOR / XNOR, RC averaged)
  ugari_ctrl (SystemVerilog, rtl/): sequencer, counter band search with metastable-range
  detection, lock / loss of lock of both rings, the main ring's trim search, injection enable,
  a watchdog of REF, standby, registers, the quadrature integrator (IQ_CLK, QT[4:0] from
@@ -71,6 +74,19 @@ in the scratch study of docs/ring.md), and the main ring's own seven-bit trim (M
 its sink current a code) takes it out: the logic calibrates it after the replica locks and
 before it raises INJ_EN, by counting MFB, the main ring's divided clock, against REF with
 injection off (rtl/README.md; the bench `rings` makes the same search on transistors).
+
+The quadrature stage measures and trims the I/Q phase on chip. ugari_iqdet takes an XOR of I
+and Q and an XNOR (its complement, built from the same four inputs so that each input sees the
+same load and the gates' own skews cancel between its two outputs), each averaged by a two-pole
+ladder of the kit's poly resistors and MIM capacitors: IQDP - IQDN rises with Q's lag behind I
+less 90 degrees. ugari_cmp, a StrongARM latch with a set/reset output, decides its sign at each
+rising IQ_CLK and holds it on IQ_OUT. The logic's integrator (rtl/ugari_qcal.sv, in
+ugari_ctrl) clocks the comparator at REF / 2 once both rings are locked, runs a binary search of
+the five bits of QT[4:0] from code 16, then tracks by one code a step; ugari_qtrim's five
+binary-weighted MIM capacitors on Q and QB (the same cell at code 16 on I and IB) move Q's
+edges, a higher code later (docs/quadrature.md). The XOR detector nulls the mean of the rising
+and falling edges' error, so a difference between the I and Q buffers' duty cycles stays in the
+rising edges after the trim (failure note 219).
 
 ## Results
 
@@ -902,6 +918,7 @@ kit and `signoff` come with it):
 `.ci/run` installs what the project uses (apt: make, patch; pip: scipy, matplotlib, pytest) and
 then runs `make deps test`. Other targets: `make netlists` (xschem leaf cells into `build/`),
 `make tuning`, `make lint` and `make logic` (the logic: lint, then its bench through signoff),
+`make flow` (the logic through the kit's OpenROAD flow; `make test` runs it beside the drawn block's checks),
 `make injection` (the injection bench at 640 and 800 MHz at every corner, through `signoff sim`;
 no row of `signoff run` names it), `make layout` (the drawn delay stage: draw, both DRCs, extraction,
 LVS, tap capacitances, the picture), `make rings` (the drawn block's own sign-off,
@@ -938,11 +955,12 @@ block list, with their reasons:
 |---|---|
 | `cells/` | leaf cells, hand-written xschem schematics (`make netlists` writes `build/NAME.spice`) |
 | `spice/` | the levels above: `ugari_ring`, `ugari_rings`, `ugari_core` (hand-written SPICE) |
-| `benches/` | ngspice benches: `tuning.sp` (run by `tuning.py` as four decks side by side); `loop.sp` and `loop_search.sp` (run by `loop.py`); `injection.sp` (run by `injection.py`); `buffers.sp`; `dummyload.sp` (the dummy tap load against whole buffers); `ringpair.sp` (run by `ringpair.py`: the drawn block's bench, signoff/rings.toml); `cp_gain.sp` (the pump-gain bench, for `make loopdesign`); `model.py` (the model, loopgain and band-code benches, and the block measurements of the loop bench); `logic.py` (the logic bench); `ring_startup.sp` |
+| `benches/` | ngspice benches: `tuning.sp` (run by `tuning.py` as four decks side by side); `loop.sp` and `loop_search.sp` (run by `loop.py`); `injection.sp` (run by `injection.py`); `buffers.sp`; `dummyload.sp` (the dummy tap load against whole buffers); `quadrature.sp` (run by `quadrature.py`: the I/Q error before and after the integrator's trim search); `iqcells.sp` (the I/Q detector and comparator alone); `ringpair.sp` (run by `ringpair.py`: the drawn block's bench, signoff/rings.toml); `cp_gain.sp` (the pump-gain bench, for `make loopdesign`); `model.py` (the model, loopgain and band-code benches, and the block measurements of the loop bench); `logic.py` (the logic bench); `area.py` (the area); `ring_startup.sp` |
 | `layout/` | the drawn rings: the stage, the switch, the sink and the block ugari_rings, `ugari_rings.tcl` (Magic Tcl), `check.sh` (the cells' DRC and LVS, the block's extraction for simulation, tap capacitances; `make gds`), `render.py` (the picture), `README.md` (floorplan and results); everything they write goes to `build/layout/` |
 | `rtl/` | the logic `ugari_ctrl` (SystemVerilog, one module a file) and its benches in `rtl/tb/` |
+| `flow/` | the logic through the kit's stock OpenROAD flow on sky130hd (`run.sh`, `config.mk`, the SDC; `make flow`, outputs in `build/flow/`; docs/flow.md) |
 | `ugari_meas/` | measurement code of the benches (Python), tested in `tests/`; `ugari_meas.spice` runs every ngspice deck of the bench scripts |
-| `scripts/` | the plots (`plot_tuning.py`, `plot_lock.py`) and the cost of a run (`ci_cost.py`: wall and single-core CPU minutes of each bench and fault from signoff's run folders, and of the whole run from GNU time; `.ci/run` prints it), tested in `tests/` |
+| `scripts/` | the plots (`plot_tuning.py`, `plot_lock.py`, `plot_phase_noise.py`, `plot_quadrature.py`), the datasheet's table of rows (`datasheet_rows.py`) and the cost of a run (`ci_cost.py`: wall and single-core CPU minutes of each bench and fault from signoff's run folders, and of the whole run from GNU time; `.ci/run` prints it), tested in `tests/` |
 | `model/` | the behavioural loop (ngspice, Verilog-A rings, the logic through d_cosim), its runner, and the loop-filter design script |
 | `signoff/` | `ugari.limits.toml` and `rings.limits.toml` (the specification's locked rows, unchanged; the second is included by `rings.toml`, the drawn rings' configuration), `ugari.toml`, `rings.toml`, `pending` |
 | `docs/` | datasheet, block notes, design-failure notes (`docs/failures/`), plots (`docs/img/`) |

@@ -74,8 +74,9 @@ flow_hold_slack, flow_route_drc and flow_antenna) and `area` (the stretch row ar
   control drives in ugari_core (W x L x m over the gates on the net, from the leaf netlists) at
   8.3 fF/um2, rounded up with a few fF of wire: EN 31 fF of gates (36 fF set), CP_EN 7.8 (12),
   INJ_EN 5.0 (12), LF_PRE 9.2 (14), BAND0..3 4.6 / 8.3 / 14.5 / 48 (9 / 13 / 20 / 53), MT0..6
-  0.5 / 2.1 / 8.4 / 33.5 / 3.1 / 6.3 / 11.0 (5 / 5 / 13 / 38 / 8 / 11 / 16); 10 fF on qtrim and
-  iq_clk (the quadrature stage's cells are not built) and on locked and cal_fail.
+  0.5 / 2.1 / 8.4 / 33.5 / 3.1 / 6.3 / 11.0 (5 / 5 / 13 / 38 / 8 / 11 / 16); 10 fF on qtrim (the
+  Q trim's switch gates, about 1 fF a bit) and iq_clk (the comparator's clock gates, 10.0 fF),
+  and on locked and cal_fail.
 
 ## The bench `flow`
 

@@ -472,8 +472,8 @@ calibration-failure cases), so row logic_bench fails. signoff's own faults check
 run.
 
 **Not run or not built:** the quadrature integrator against the transistor detector and
-comparator (the bench `quadrature` co-simulates ugari_qcal alone in d_cosim); the OpenROAD flow (bench `flow`); a
-formal proof; a detector of the main ring's slips below half an MFB cycle (failure note 127).
+comparator through ugari_ctrl (the bench `quadrature` co-simulates ugari_qcal alone in d_cosim
+with the transistors; the OpenROAD flow of the whole logic is docs/flow.md); a formal proof; a detector of the main ring's slips below half an MFB cycle (failure note 127).
 (The co-simulation in ngspice through d_cosim is the model bench's: model/README.md.) The
 bench's loop model holds one corner's tuning (a scale factor stands for drift), and its PFD has
 no reset delay or dead zone. For a co-simulation: `rst_n` may start low with no falling edge
