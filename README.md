@@ -90,6 +90,70 @@ rising edges after the trim (failure note 219).
 
 ## Results
 
+### The quadrature stage, the logic's flow and the area: the CI run of 1ae37ed (SIGNOFF OPEN)
+
+`.ci/run` on a clean clone of **1ae37ed** (empty HOME, only ../shared beside it): exit 0.
+signoff/ugari.toml **SIGNOFF OPEN** (spec 31 of 32 items, the one failed item quad_error_mismatch, on signoff/pending; faults 3 of 3 caught; lock pass); signoff/rings.toml **SIGNOFF PASS**.
+**74.7 minutes wall on 8 cores, 407.3 single-core CPU minutes** (GNU time of make test).
+pytest 519 passed. Every figure below is from that run unless it names another: the rings
+**extracted** (the project's merged extraction of the drawn block), every other block its
+**schematic**, the logic **RTL** or **flow**, the loop's timing **model**.
+
+Built for this run: the quadrature stage in transistors (ugari_iqdet, ugari_cmp, ugari_qtrim,
+wired into ugari_core; docs/quadrature.md), the quadrature integrator in the logic
+(rtl/ugari_qcal.sv in ugari_ctrl, with its logic-bench cases), the benches quadrature (the
+integrator co-simulated in d_cosim with the transistors) and iqcells (the detector and
+comparator alone), the logic through the kit's stock OpenROAD flow (flow/, `make flow`, the
+bench flow; docs/flow.md), the bench area, the loop bench's power by block, the datasheet
+(docs/datasheet.md, its table of rows generated from this run by scripts/datasheet_rows.py).
+
+| row or figure | limit | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | source |
+|---|---|---|---|---|---|
+| quad_error: after the trim, rising edges (untrimmed) | at most 3 deg | 1.76 (4.35) | 1.65 (4.13) | 1.27 (4.55) | transistors, met |
+| quad_error_mismatch: ten samples at tt (untrimmed, the stretch row) | at most 3 deg | 0.40 to 4.41, sample 2 over (2.40 to 9.60) | | | transistors, **not met** |
+| the Q trim's final code, step, range | | 20, 0.664, 20.6 deg | 19, 0.903, 28.0 | 23, 0.438, 13.6 | transistors |
+| the detector's gain in the circuit | | 35.2 mV/deg | 40.0 | 33.5 | transistors |
+| flow_setup_slack / flow_hold_slack (worse of slow and fast, 5 % derate) | at least 0 ns | +0.2504 / +0.0711 | | | flow, met |
+| flow_route_drc / flow_antenna | 0 / 0 | 0 / 0 (4870 cells, 94769 um2 die) | | | flow, met |
+| area (stretch): rings + logic + undrawn estimate | printed | 14783 + 94769 + 27014 = 136565 um2 | | | layout, flow, estimate |
+| power (the quadrature stage and its trims in ugari_core) | at most 20 mW | 7.88 (6.70 before) | (7.56) | (8.09) | transistors, met |
+| duty_cycle (the trims' 58 fF at code 16 on each output) | at most 3 % | 0.19 | 1.36 | 0.66 | transistors, met |
+| lock_main / lock_replica | at most 5 deg | 0.06 / 1.20 | 0.01 / 0.56 | 0.05 / 0.46 | transistors, met |
+| ref_spur | at most -30 dBc | -63.4 | -58.0 | -65.8 | transistors, met |
+
+Every other row holds its figure of the CI run of d2104e2 to within a few per cent (the
+datasheet's table lists them all, generated from this run by scripts/datasheet_rows.py): jitter
+4.87 / 4.74 / 4.68 ps, bandwidth 2.52 / 2.37 / 2.21 MHz and margin 56.8 / 55.8 / 55.9 degrees at
+800 MHz, relock 1.35 / 1.43 / 1.34 us, model agreement 6.24 / 5.96 / 6.58 %. The ff corner's
+figures moved once more, and will not again: the extraction's capacitors are now written in one
+order (failure note 233).
+
+The logic bench (RTL): failures 0, reset_unknowns 0, with the integrator's cases (trim up and
+down, both range ends flagged, the comparator stuck at 1 and at 0, the override, a SETTLE too
+short); the fault inj_en_before_lock still caught. The detector and comparator alone (bench
+iqcells; signoff run does not run it, as no row reads it: `signoff sim` on commit c4b9917,
+schematic): gain 25.8 / 26.7 / 26.0 mV/deg, offset within 0.015 degree, the comparator's
+offset in ten mismatch samples sigma 1.89 mV (worst -2.86 mV, 0.11 degree at that gain).
+
+Two causes keep the quadrature error after the trim off zero, both recorded: the trim on the
+outputs slows Q's edges against I's, and the detector's input inverters read a slower edge later,
+so the search ends with Q early by 1.3 to 1.8 degrees (failure note 235); in mismatch, the I and
+Q buffers' duty difference splits the rising edges' error from the falling edges', and the XOR
+detector nulls only their mean (failure note 219): sample 2 ends at 4.41 degrees on its rising
+edges and 0.00 on its falling.
+
+**Cost.** Single-core CPU minutes by bench (signoff's cost table in the run's log): quadrature
+119.9 (13 runs of 6.8 to 10.4), tuning 55.1, loop 49.2 (15.2 / 14.5 / 19.4 a corner), buffers
+43.0, jitter 20.2, model 19.2, loopgain 12.8, rings 12.2, dummyload 10.5, bands 2.2, logic 2.1,
+faults 15.3; `make flow` 19.3 (GNU time; 658 s of wall time). The run spent about 14 minutes of
+its wall time and about 22 CPU minutes on a second pass of the drawn block's checks and of the
+flow: `make test` runs them side by side, and then again as prerequisites of its targets
+signoff and rings in the make that follows (found in this run, not mended in it:
+signoff/pending ci_minutes). On 2 cores the run would take at least 204 minutes (407 / 2), past
+CI's hard limit of 120; the quadrature bench's XSPICE parts nearly double its time points a
+nanosecond (failure note 217).
+
+
 ### The drawn rings in the loop: the CI run of d2104e2 (SIGNOFF OPEN)
 
 `.ci/run` on a clean clone of commit d2104e2, with an empty HOME and only ../shared beside it,
@@ -413,6 +477,10 @@ the same decks on a shared machine).
 ![Phase noise by source at tt](docs/img/phase_noise.png)
 
 ### Cost plan for the rest of the specification
+
+What it came to: the CI run of 1ae37ed (above) built the whole specification in 407.3
+single-core minutes against this plan's 354 (the quadrature bench 119.9 against its 45, the
+flow 19.3 against 10). The plan as it stood before follows.
 
 Where it stands after the drawn rings (the CI run of d2104e2, above): 273.7 single-core minutes
 measured for today's benches, the extracted rings on the pair, ringpair, jitter and the layout

@@ -1,190 +1,385 @@
-# Ugari datasheet (second cut)
+# Ugari datasheet
 
 Ugari is the shared receive-clock PLL of a four-lane 3.2 Gb/s quarter-rate receiver on SKY130:
 an injection-locked charge-pump PLL with a replica ring, giving I, Q, IB and QB at 640-800 MHz
-from an 80-100 MHz reference (N = 8), each into 50 fF.
+from an 80-100 MHz reference (N = 8), each into 50 fF, with its I/Q phase measured and trimmed
+on chip.
 
-**Status of this cut.** The rings, their injection switches and their sinks are **drawn**: one
-block, ugari_rings (layout/ugari_rings.tcl; 95.12 x 155.41 um, 14783 um2; both DRCs 0, LVS a
-unique match; layout/README.md), whose extraction (capacitance only) is what every bench
-simulates. Every other analog block is a transistor-level schematic (xschem leaf cells with
-junction areas, hand-written SPICE above them). Figures say whether they come from the
-**extracted** rings (with the other blocks' schematics), the **schematic**, or the **model**.
-The logic `ugari_ctrl` is built (sequencer, band search, lock detection of both rings, the
-main ring's trim calibration, the REF watchdog, standby, registers; RTL figures from its Icarus
-bench); its quadrature integrator, the quadrature stage and the logic's flow are not built.
-`signoff/pending` lists every open row and part.
+**Sources of the figures.** The two rings, their injection switches and their sinks are
+**drawn**: one block, ugari_rings (layout/ugari_rings.tcl; 95.12 x 155.41 um, 14783 um2; both
+DRCs 0, LVS a unique match; layout/README.md), whose extraction (capacitance only, parallel
+devices merged) is what every bench simulates. Every other analog block is a transistor-level
+**schematic** (xschem leaf cells with junction areas, hand-written SPICE above them). In the
+tables, "transistors" means the extracted rings with the other blocks' schematics; "model" is
+the behavioural loop in ngspice with parameters that the same run measured on the transistors
+at that corner; "RTL" is the logic in Icarus; "flow" the logic placed and routed by the kit's
+stock OpenROAD flow. Every figure names its run. The figures of the tables come from
+the CI run of 1ae37ed unless a row says otherwise (`.ci/run` on a clean clone: signoff/ugari.toml
+SIGNOFF OPEN, 31 of 32 items, the one failed item quad_error_mismatch on signoff/pending; faults
+3 of 3; signoff/rings.toml SIGNOFF PASS).
 
 ## Pins (`ugari_core`)
 
 | pin | dir | function |
 |---|---|---|
 | REF | in | reference, 80-100 MHz CMOS |
-| I, IB, Q, QB | out | four-phase clock, 640-800 MHz, 50 fF each |
+| I, IB, Q, QB | out | four-phase clock, 640-800 MHz, 50 fF each; Q lags I by 90 degrees (I at the main ring's tap 0, Q at tap 2) |
 | FB | out | divided replica (REF rate), to the PFD and to the logic's counters |
-| MFB | out | divided main ring (tap 1 through its own buffer and divider, REF rate): the logic counts it against REF to calibrate the main ring's trim with injection off |
+| MFB | out | divided main ring (tap 1 through its own buffer and divider, REF rate): the logic counts it against REF to calibrate the main ring's trim with injection off, and to watch the main ring's lock |
 | EN | in | low: standby (bias, rings, charge pump and buffers off, filter holds VCTRL) |
 | CP_EN | in | charge pump enable |
 | INJ_EN | in | injection pulses enable (the logic raises it once the replica locks and the main ring's trim is set; it changes at REF's falling edge, away from the pulse) |
 | LF_PRE | in | presets VCTRL and the filter's C1 to VDD/2 (band search) |
 | BAND0..BAND3 | in | band code, BAND0 the LSB; a larger code is a higher frequency (the bias cell's band current, for both rings); it also sets the pump's current (2 + 0.75 BAND units) |
-| MT0..MT6 | in | the main ring's trim code, MT0 the LSB: about 0.115 % of the ring's sink current a code (0.130 to 0.102 % at VBNR 0.6 to 0.8 V, scratch DC operating points at tt, schematic), 0.090 / 0.085 / 0.089 % of its frequency a code at tt / ss / ff (the model bench's trim-step block in the CI run of 44a7fca, schematic), code 64 the replica's; from the logic's calibration (`mtrim`) or its TRIM register's override |
-| QT0..QT4, IQ_CLK | in | Q trim and I/Q comparator clock: not built yet, tie low |
-| IQ_OUT | out | I/Q comparator decision: not built yet, not driven |
+| MT0..MT6 | in | the main ring's trim code, MT0 the LSB: about 0.09 % of its frequency a code, code 64 the replica's; from the logic's calibration (`mtrim`) or its TRIM register's override |
+| QT0..QT4 | in | the Q trim code, QT0 the LSB (ugari_qtrim: binary-weighted MIM capacitors on Q and QB); a higher code makes Q later; 16 is mid-range, the I outputs carry the same trim at the fixed code 16; from the logic's quadrature integrator or its QTRIM register's override |
+| IQ_CLK | in | the I/Q comparator's clock (REF / 2 from the logic while its integrator runs, low when idle) |
+| IQ_OUT | out | the I/Q comparator's decision, held between rising IQ_CLK edges: 1 = Q late (more than 90 degrees after I) |
 | VDD, VSS | supply | 1.8 V +/-5 %, -40 to 105 C |
 
-The logic `ugari_ctrl` (rtl/) drives EN, CP_EN, LF_PRE, INJ_EN, BAND0..3, MT0..6 and QT0..4
-and counts FB and MFB: in clk (REF), rst_n, fb, mfb, standby, iq_out, reg_addr[3:0],
-reg_wdata[7:0], reg_we; out reg_rdata[7:0], en, cp_en, inj_en, lf_pre, band[3:0], mtrim[6:0],
-qtrim[4:0], iq_clk (held low), locked, cal_fail. Register map, states and flags:
-rtl/README.md.
+The logic `ugari_ctrl` (rtl/) drives EN, CP_EN, LF_PRE, INJ_EN, BAND0..3, MT0..6, QT0..4 and
+IQ_CLK, and reads FB, MFB and IQ_OUT: in clk (REF), rst_n, fb, mfb, standby, iq_out,
+reg_addr[3:0], reg_wdata[7:0], reg_we; out reg_rdata[7:0], en, cp_en, inj_en, lf_pre,
+band[3:0], mtrim[6:0], qtrim[4:0], iq_clk, locked, cal_fail.
 
-## Start-up sequence (logic, in REF cycles; RTL)
+## Modes
+
+| mode | how it is entered | outputs | what runs |
+|---|---|---|---|
+| reset | rst_n low (asynchronous; released through a synchroniser to REF) | all low, codes at their reset values | nothing: leakage only |
+| calibration | reset released, or CMD restart | en; lf_pre during the band search; cp_en once the band is chosen; the main ring's trim search with injection off | the band search, the loop's lock, the main ring's trim search (start-up sequence below) |
+| locked | the replica's lock windows pass, the trim is set, INJ_EN raised | en, cp_en, inj_en, locked | the loop tracks REF; the main ring is injection-locked; the quadrature integrator searches the Q trim and then tracks it |
+| standby | `standby` high | all low; band, trim codes and VCTRL kept | leakage only (the IP draws 54 nA at tt, 0.21 uA at ss, 10.7 uA at ff 105 C, 81 uA at ff -40 C: signoff/pending standby_dividers) |
+| override | BAND_OVR, TRIM or QTRIM override bits set | the register's code on band, mtrim or qtrim | the searches skipped or held; with the TRIM override set while locked: state MHOLD (inj_en kept, locked low) |
+| REF missing | REF absent for about two FB cycles | cp_en, inj_en, locked low (VCTRL holds) | the watchdog (clocked by FB); on REF's return the lock check from the kept codes |
+| calibration failed | no band reaches REF, or no trim code brings the main ring to 8 x REF | en, lf_pre, cal_fail; inj_en never raised | nothing more until a restart |
+
+The states, flags and every timing constant are in rtl/README.md.
+
+## Start-up sequence and its timing (model)
+
+The sequence, as the logic runs it (REF cycles; RTL, rtl/README.md):
 
 | step | outputs | wait |
 |---|---|---|
 | reset released | all low | reset synchroniser |
 | EN | en | T_EN 16 cycles (bias and ring start) |
-| preset | en, lf_pre | T_PRE 128 cycles (the preset's time constant is about 200 ns: 201 ns, the preset's 12.6 kohm on C1 + C2 = 15.9 pF in the model bench at tt_025C_1v80 on the tree of 44a7fca, schematic; six of them at 100 MHz) |
+| preset | en, lf_pre | T_PRE 128 cycles (the preset's time constant, about 200 ns) |
 | band search | en, lf_pre, band | windows of 2^k REF cycles, k 4 to 8; FB - REF within +/-1 undecided: the window is lengthened (the metastable range); 8 cycles after each band step |
-| loop closed | en, cp_en | T_LOCK 128 cycles, then lock windows of 32 cycles, two good in a row; injection waits at least T_SETTLE 112 cycles from cp_en (the phase's settling: the lock windows judge frequency) |
-| trim search | en, cp_en, mtrim | the main ring's trim, MSB first from code 64: MFB's count on both edges against REF over windows of 16 cycles added up until the sum passes +/-1 half count, at most 512 cycles a code (8 x REF within 0.1 %); 8 cycles after each code |
-| locked | en, cp_en, inj_en, locked | the replica: a window off by more than one count or a cycle slip: loss of lock, new search; the main ring: a window or running sum of MFB beyond one half count: inj_en low, the trim searched again; with the TRIM override on, no search (MHOLD: inj_en kept, locked low, back to locked after the lock windows pass) |
-| REF missing | en; cp_en, inj_en, locked low within about 4 FB cycles (the watchdog, clocked by FB) | when REF is back: the lock check after T_RELOCK from the kept band and trim code |
-| standby | all low, band, trim code and VCTRL kept | on leaving: en, then cp_en after T_EN, lock check after T_RELOCK 48 cycles, then inj_en once T_SETTLE has run out since cp_en |
-| calibration fails | en, lf_pre, cal_fail | no band reaches the reference, or no trim code brings the main ring to 8 x REF (trim_fail); inj_en never raised |
+| loop closed | en, cp_en | T_LOCK 128 cycles, then lock windows of 32 cycles, two good in a row; injection waits at least T_SETTLE 112 cycles from cp_en |
+| trim search | en, cp_en, mtrim | the main ring's trim, MSB first from code 64: MFB's count on both edges against REF over windows of 16 cycles added up until the sum passes +/-1 half count, at most 512 cycles a code; 8 cycles after each code |
+| locked | en, cp_en, inj_en, locked | the quadrature integrator starts: a binary search of QT4..QT0 from code 16, one step of SETTLE + 2 VOTES + 1 REF cycles (14 at the reset values SETTLE 4, VOTES 4: 140 ns at 100 MHz), so about 0.7-0.9 us (FLAGS[7] rises when it is done), then one code a step while locked |
+| standby | all low, codes and VCTRL kept | on leaving: en, then cp_en after T_EN, lock check after T_RELOCK 48 cycles, inj_en once T_SETTLE has run out since cp_en; the quadrature integrator searches again from code 16 |
 
-From the logic bench (RTL, around its SystemVerilog loop stand-in with the model bench's tt
-parameters; `signoff sim signoff/ugari.toml logic --corner tt_025C_1v80` on commit c92f185,
-rtl/README.md): cold lock 14.01 / 12.17 / 12.00 us at REF 80 / 90 / 100 MHz with the main ring
-at its replica's frequency, of which the trim search 6.53 / 5.80 / 5.22 us; over main-ring
-offsets of -5.4 to +5.5 % the search took 5.6 to 9.5 us at 100 MHz; the main ring within
-0.192 % of 8 x REF at every rising INJ_EN, and INJ_EN never earlier than T_SETTLE (112 REF
-cycles) after CP_EN; INJ_EN 1.48 us after standby ends (90 MHz), and the main ring held within
-5 degrees at most 1.73 us after standby at 80 MHz over every accepted lock setting and eight
-wake phases each; with the TRIM override set far off while locked, no search and no FAIL
-(state MHOLD: INJ_EN kept, locked low) until the override is cleared; REF stopped for 2 us:
-CP_EN, INJ_EN and locked low within 150 ns, relock 1.25 us after REF returns. A REF phase jump
-of half a cycle or a 1 % REF step is recovered from but not flagged (signoff/pending
-main_slip_flag).
+**Timing from the model** (the model bench's cold-lock run with the logic in d_cosim, the main
+ring 2 % off its replica so that its trim search works: `python3 -m ugari_meas.startup` on the
+run's record NAME.out.dat, model_logic_s0 of each corner in the CI run of 1ae37ed; times after reset is
+released):
+
+| event (us after reset) | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| EN rises | 0.081 | 0.081 | 0.081 |
+| LF_PRE rises: preset, band search | 0.241 | 0.241 | 0.241 |
+| LF_PRE falls: band chosen | 3.591 | 4.901 | 4.371 |
+| CP_EN rises: replica loop closed | 3.591 | 4.901 | 4.371 |
+| the main ring's trim: first code change | 6.106 | 7.256 | 6.886 |
+| the main ring's trim: last code change | 14.026 | 10.016 | 15.766 |
+| INJ_EN rises | 19.251 | 15.241 | 20.991 |
+| locked rises | 19.251 | 15.241 | 20.991 |
+| EN falls: standby | 40.531 | 40.531 | 40.531 |
+| EN rises: wake-up | 41.031 | 41.031 | 41.031 |
+| CP_EN rises after the wake | 41.191 | 41.191 | 41.191 |
+| INJ_EN rises after the wake | 42.331 | 42.331 | 42.331 |
+| locked rises after the wake | 42.331 | 42.331 | 42.331 |
+| codes at the steps | band 7 at CP_EN, the main ring's trim code 42 at INJ_EN | band 10 at CP_EN, the main ring's trim code 40 at INJ_EN | band 4 at CP_EN, the main ring's trim code 42 at INJ_EN |
+
+The quadrature integrator then runs: its binary search takes 0.71 to 0.89 us after `locked` rises at the register defaults (the logic bench, RTL; rtl/README.md); cold lock and relock below (rows cold_lock, relock) are the main ring's phase within 5 degrees of REF.
+
+The model has no I/Q detector: its `iq_out` is tied low, so its quadrature integrator runs to
+code 31 and sets qtrim_limit; the integrator's own time (0.71-0.89 us after lock) is from the
+logic bench (RTL, rtl/README.md). Cold lock (the main ring within 5 degrees of REF, rows cold_lock)
+and relock from standby (row relock) are in the table of rows below.
+
+## Register map
+
+Port: `reg_addr[3:0]`, `reg_wdata[7:0]`, `reg_we`, `reg_rdata[7:0]`, synchronous to REF (a write
+at the REF edge where `reg_we` is high; `reg_rdata` one REF cycle after `reg_addr`).
+
+| addr | name | access | bits | reset |
+|---|---|---|---|---|
+| 0x0 | ID | ro | 0x55 | 0x55 |
+| 0x1 | BAND_OVR | rw | [7] override enable, [3:0] override band (on `band` at once; the next search is skipped) | 0x00 |
+| 0x2 | START_BAND | rw | [3:0] first band of a cold search | 0x08 |
+| 0x3 | KWIN | rw | [3:0] k_min, [7:4] k_max; a write is clamped to 2 <= k_min <= k_max <= 10 | 0x84 |
+| 0x4 | LOCKCFG | rw | [3:0] k_lock, [6:4] good lock windows in a row; a write is clamped to 3 <= k_lock <= 6 and 1 <= windows <= 64 / 2^k_lock (7, 4, 2, 1 at k_lock 3, 4, 5, 6): no setting of more than 64 REF cycles of lock windows, so that relock from standby stays within 2 us at 80 MHz (the bench's case at every accepted setting) | 0x25 |
+| 0x5 | QTRIM | rw | write [7] Q trim override enable, [4:0] override code (on `qtrim` at once when idle, at the next falling edge of `iq_clk` while the integrator runs; the integrator held); read [7] override enable, [4:0] the code on `qtrim` | 0x10 |
+| 0x6 | STATUS | ro | [3:0] state, [4] locked, [5] cal_fail, [6] band valid, [7] iq_out (synchronised) | |
+| 0x7 | BAND | ro | [3:0] band in use, [7:4] window exponent in use | |
+| 0x8 | LAST_D | ro | last window's FB - REF count difference, signed, saturated to 8 bits | 0x00 |
+| 0x9 | CMD | wo | write [0] = 1: restart (cold start, new band search); [1] = 1: clear the sticky flags FLAGS[3:1] and FLAGS[6]; reads 0 | |
+| 0xA | FLAGS | ro | [0] trim_fail (no trim code brings the main ring to 8 x REF), [1] ref_loss, [2] main_loss, [3] rep_loss (sticky: REF was lost, the main ring or the replica lost its lock), [4] trim valid, [5] REF missing now (the watchdog's flag, synchronised), [6] qtrim_limit (sticky: the Q trim at 0 with a majority "Q late" or at 31 with a majority "Q early"; cleared by CMD [1] like [3:1]), [7] the quadrature integrator's search done (now) | 0x00 |
+| 0xB | TRIM | rw | write [7] override enable, [6:0] override code; read [7] override enable, [6:0] the code on `mtrim` | 0x40 |
+| 0xC | TRIMCFG | rw | [3:0] k_tmin, [7:4] k_tmax: trim windows of 2^k_tmin REF cycles, spans up to 2^k_tmax; a write is clamped to 2 <= k_tmin <= k_tmax <= 10 | 0x94 |
+| 0xD | QCFG | rw | [1:0] settle_log2, [5:4] votes_log2 of the quadrature integrator: SETTLE = 2^settle_log2 REF cycles after each Q trim code change, VOTES = 2^votes_log2 decisions a step (every value accepted) | 0x22 |
+| 0xE-0xF | | ro | 0x00 | |
+
+States and flags: rtl/README.md.
 
 ## Architecture
 
 | block | topology (details in the block notes) |
 |---|---|
-| `ugari_delay` | pseudo-differential stage: two CMOS inverters (lvt NMOS 4 um, PMOS 8 um), a cross-coupled pair and diode-connected loads; NMOS sources on the ring's sink node NS; no current-setting device of its own |
-| `ugari_sink` | one ring's current sink: a saturated NMOS of 480 um2 (24 x 20/1) on VBNR, 4.8 x the bias cell's diode (5 x 20/1), with a 7-bit segmented trim (four binary bits below seven segments of 16 codes, decoded in the cell) of about 0.115 % of the sink's current a code; the replica's at code 64 |
-| `ugari_ring` / `ugari_rings` | four stages, one crossed connection, taps 45 degrees apart, one sink; main ring with the pulse switch on stage 3 and its trim, replica with the same switch held off and its trim at code 64, one VBNR for both |
-| `ugari_injsw` | transmission gate across stage 3's outputs, NMOS 4 / PMOS 8 um (L 0.15, nf 2), with a local inverter for the PMOS gate; in the replica held off |
-| `ugari_pulse` | REF AND NOT(delayed REF) AND INJ_EN: about 180 ps at tt into the drawn PULSE net (its output stage 2.5 / 6 um) |
+| `ugari_delay` | pseudo-differential stage: two CMOS inverters (lvt NMOS 4 um, PMOS 8 um), a cross-coupled pair and diode-connected loads; NMOS sources on the ring's sink node NS |
+| `ugari_sink` | one ring's current sink: a saturated NMOS of 480 um2 (24 x 20/1) on VBNR, 4.8 x the bias cell's diode, with a 7-bit segmented trim of about 0.115 % of the sink's current a code; the replica's at code 64 |
+| `ugari_ring` / `ugari_rings` | four stages, one crossed connection, taps 45 degrees apart, one sink; main ring with the pulse switch on stage 3 and its trim, replica with the same switch held off and its trim at code 64, one VBNR for both; drawn together |
+| `ugari_injsw` | transmission gate across stage 3's outputs, NMOS 4 / PMOS 8 um (L 0.15, nf 2) |
+| `ugari_pulse` | REF AND NOT(delayed REF) AND INJ_EN: about 180 ps at tt into the drawn PULSE net |
 | `ugari_pfd` | tristate PFD, dynamic arming/state nodes with keepers, NOR reset with a deliberate delay (no dead zone) |
-| `ugari_cp` | current-steering cascoded charge pump, (2 + 0.75 BAND) units of the bias cell's CPB current (two whole units always on, binary weights of 0.75 unit; the pump follows the rings' (2 + BAND) current, so the loop gain holds over corners), output cascodes and switches sized for three units, CP_EN gates the steering only |
-| `ugari_lf` | R1 16.4 kohm (high-sheet poly, 0.35 x 15.5 um) + C1 14.6 pF (8 MIM squares of 30 um), C2 1.40 pF (MIM 30 x 23 um), LF_PRE preset to VDD/2 |
-| `ugari_bias` | resistor-referenced mirror whose PMOS gate line is low-pass filtered (110 kohm, 5.1 pF MIM: a pole near 280 kHz, shorted for 0.2 us after EN) so that the reference's flicker noise stays out of the rings; offset (2 units) and band (1, 2, 4, 8 units) PMOS units and the fine current of a source-degenerated V-to-I (unfiltered), summed once for both rings into the diode MNR (5 x 20/1) = VBNR; the charge pump's CPB; EN off state |
+| `ugari_cp` | current-steering cascoded charge pump, (2 + 0.75 BAND) units of the bias cell's CPB current, CP_EN gates the steering |
+| `ugari_lf` | R1 16.4 kohm (high-sheet poly) + C1 14.6 pF (MIM), C2 1.40 pF (MIM), LF_PRE preset to VDD/2 |
+| `ugari_bias` | resistor-referenced mirror with its PMOS gate line filtered (110 kohm, 5.1 pF MIM), offset, band and fine (VCTRL) currents summed once for both rings into the diode MNR = VBNR; the pump's CPB; EN off state |
 | `ugari_div8` | three TSPC divide-by-2 stages; one on the replica (FB), one on the main ring (MFB) |
-| `ugari_buf` | input inverters self-biased through 800 kohm, a cross-coupled restoring latch (L 0.3 um), driver into 50 fF; EN low opens the bias resistors and pulls the inputs to the rails; on the tap pairs whose outputs are used (main ring taps 0, 1 and 2, replica tap 0) |
-| `ugari_bufdum` | the buffer without its outputs, all of kit devices (coupling capacitors, self-biased inverters, first latch, second inverters, the drivers' devices with each drain on its own source, the same standby switches; no YA/YB latch; 16 signal FETs against the buffer's 20, and the same six standby devices): the same tap load on every other tap pair of both rings (main ring tap 3, replica taps 1-3), at a fraction of the simulation time |
-| `ugari_ctrl` | SystemVerilog: FB and both edges of MFB counted in their own clock domains (Gray code, two-flop synchronisers), windows of 2^k REF cycles, sequencer, band search, lock detectors of both rings, the main ring's trim search (successive approximation on MFB's count), a watchdog of REF clocked by FB, registers |
+| `ugari_buf` | input inverters self-biased through 800 kohm, a cross-coupled restoring latch, driver into 50 fF |
+| `ugari_bufdum` | the buffer without its outputs: the same tap load on the tap pairs whose buffer drives nothing |
+| `ugari_qtrim` | five binary-weighted bits of switched kit MIM capacitors on the Q buffer's outputs Q and QB (bit k: 2^k units of a 1.25 x 1.25 um MIM, about 3.9 fF, each behind a 0.42/0.15 um NMOS switch to VSS: about 3.6 fF switched a unit); the same cell at the fixed code 16 on I and IB, so that I and Q are equally loaded at mid-code; a higher code makes Q later (0.44 to 0.90 degree a code over the corners, transistors; docs/quadrature.md) |
+| `ugari_iqdet` | an inverter on each of I, IB, Q, QB, then a static CMOS XOR (DP side) and XNOR (DN side) of the buffered signals, each averaged by a two-pole ladder of kit poly resistors and MIM capacitors (2.75 kohm / 0.66 pF, 19.7 kohm / 0.21 pF); the gates are laid out so that a quarter-period shift maps one onto the other device for device, which cancels their own skews in DP - DN; 3.84 fF on each input (docs/quadrature.md) |
+| `ugari_cmp` | StrongARM latch (CLK low precharges: no static current), equal low-threshold inverters, NOR set/reset latch: IQ_OUT holds its decision between rising IQ_CLK edges |
+| `ugari_ctrl` | SystemVerilog: FB and both edges of MFB counted in their own clock domains, windows of 2^k REF cycles, sequencer, band search, lock detectors of both rings, the main ring's trim search, the REF watchdog, the quadrature integrator ugari_qcal, registers |
 
-Block notes: `docs/ring.md` (delay stage, rings, switch, bias, injection bench),
-`docs/loopctl.md` (PFD, charge pump, filter, the loop per corner), `docs/clock_cells.md`
-(buffer, divider, pulse), `rtl/README.md` (logic), `model/README.md` (the behavioural model
-and the loop design).
+Block notes: `docs/ring.md`, `docs/loopctl.md`, `docs/clock_cells.md`, `docs/quadrature.md`,
+`docs/jitter.md`, `docs/flow.md`, `rtl/README.md`, `model/README.md`, `layout/README.md`.
 
-## Loop per corner (model, from the blocks measured at that corner)
+## Every row at every corner
 
-The charge pump's current follows the band code, (2 + 0.75 BAND) units, in proportion to the
-rings' (2 + BAND) units of band current: at a given frequency K_VCO falls as the band's share of
-the ring's current rises, so a pump current that rises with the band holds the loop gain
-I_CP x K_VCO, and so the bandwidth, close over corners (docs/loopctl.md). From the loopgain
-bench of the CI run of d2104e2 (K_VCO from the VCTRL search's five points on the **extracted**
-rings and I_CP from the own pump deck of benches/model.py, each at the frequency's own band, at
-the corner; model/loop_design.py's equations with the filter as measured there):
+<!-- rows: begin -->
+<!-- generated by scripts/datasheet_rows.py from the CI run of 1ae37ed; do not edit by hand -->
+Every row of the specification's limits, from the CI run of 1ae37ed.
 
-| corner | 800 MHz: band, VCTRL, K_VCO, I_CP | bandwidth / margin | 640 MHz: band, K_VCO, I_CP | bandwidth / margin |
-|---|---|---|---|---|
-| tt_025C_1v80 | 7, 0.786 V, 214 MHz/V, 40.4 uA | 2.52 MHz / 56.8 deg | 5, 200 MHz/V, 31.2 uA | 1.90 MHz / 56.6 deg |
-| ss_105C_1v71 | 10, 0.754 V, 163 MHz/V, 44.8 uA | 2.37 MHz / 55.8 deg | 7, 152 MHz/V, 33.7 uA | 1.75 MHz / 57.0 deg |
-| ff_n40C_1v89 | 4, 0.812 V, 255 MHz/V, 32.2 uA | 2.21 MHz / 55.9 deg | 2, 303 MHz/V, 20.9 uA | 1.78 MHz / 53.6 deg |
+| row | limit | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | mismatch (tt) | source | status |
+|---|---|---|---|---|---|---|---|
+| lock_typical_main | at most 5 deg | 0.0556 |  |  |  | transistors | met |
+| lock_typical_replica | at most 5 deg | 1.20 |  |  |  | transistors | met |
+| lock_main | at most 5 deg | 0.0556 | 0.0130 | 0.0486 |  | transistors | met |
+| lock_replica | at most 5 deg | 1.20 | 0.560 | 0.460 |  | transistors | met |
+| band_low | at most 640 MHz | 231 to 260 | 153 to 184 | 343 to 378 |  | transistors | met |
+| band_high | at least 800 MHz | 1272 to 1456 | 926 to 1113 | 1733 to 1892 |  | transistors | met |
+| band_overlap | at least 3 % | 12.9 to 15.9 | 8.52 to 12.2 | 18.0 to 21.1 |  | transistors | met |
+| main_free_run | at most 1.5 % | 0.0106 | 0.0544 | 0.0503 |  | transistors | met |
+| main_free_run_mismatch | at most 1.5 % |  |  |  | worst 0.103 (sample 7) of 10 | transistors | met |
+| ref_spur | at most -30 dBc | -63.4 | -58.0 | -65.8 |  | transistors | met |
+| quad_error | at most 3 deg | 1.76 | 1.65 | 1.27 |  | transistors | met |
+| quad_error_mismatch | at most 3 deg |  |  |  | worst 4.41 (sample 2) of 10 | transistors | **not met** |
+| quad_error_untrimmed_mismatch | printed (stretch) |  |  |  | worst 9.60 (sample 2) of 10 | transistors | printed |
+| duty_cycle | at most 3 % | 0.192 | 1.36 | 0.663 |  | transistors | met |
+| duty_cycle_mismatch | at most 3 % |  |  |  | worst 1.16 (sample 10) of 10 | transistors | met |
+| jitter | at most 8 ps | 4.87 | 4.74 | 4.68 |  | estimate (.noise and ISF) | met |
+| jitter_stretch | at most 6 ps (stretch) | 4.87 | 4.74 | 4.68 |  | estimate (.noise and ISF) | met (stretch) |
+| relock | at most 2 us | 1.35 | 1.43 | 1.34 |  | model (transistor parameters) | met |
+| cold_lock | at most 20 us (stretch) | 21.0 | 20.4 | 22.4 |  | model (transistor parameters) | **not met** (stretch) |
+| power | at most 20 mW | 7.88 |  |  |  | transistors | met |
+| model_agreement | at most 20 % | 6.24 | 5.96 | 6.58 |  | model against transistors | met |
+| logic_bench | at most 0 | 0 |  |  |  | RTL | met |
+| logic_reset | at most 0 | 0 |  |  |  | RTL | met |
+| flow_setup_slack | at least 0 ns | 0.250 |  |  |  | flow (OpenROAD) | met |
+| flow_hold_slack | at least 0 ns | 0.0711 |  |  |  | flow (OpenROAD) | met |
+| flow_route_drc | at most 0 | 0 |  |  |  | flow (OpenROAD) | met |
+| flow_antenna | at most 0 | 0 |  |  |  | flow (OpenROAD) | met |
+| area | printed (stretch) | 136565 |  |  |  | layout, flow and estimate | printed |
+| loop_bandwidth | 1.4 to 2.6 MHz | 2.52 | 2.37 | 2.21 |  | model (transistor parameters) | met |
+| loop_bandwidth_640 | 1.4 to 2.6 MHz | 1.90 | 1.75 | 1.78 |  | model (transistor parameters) | met |
+| loop_phase_margin | at least 50 deg | 56.8 | 55.8 | 55.9 |  | model (transistor parameters) | met |
+| loop_phase_margin_640 | at least 50 deg | 56.6 | 57.0 | 53.6 |  | model (transistor parameters) | met |
+| band_order | at least 0.5 % | 4.43 | 4.49 | 4.30 |  | transistors | met |
+| dummy_load | at most 0.1 % | 0.00111 | 0.00189 | 0.00949 |  | transistors | met |
+| dummy_load_mismatch_800 | -0.1 to 0.1 % (mean of the samples) |  |  |  | 0.00391 (mean of 10 samples) | transistors | met |
+| dummy_load_mismatch_640 | -0.1 to 0.1 % (mean of the samples) |  |  |  | 0.00509 (mean of 10 samples) | transistors | met |
+| injection_range_low | printed (stretch) | 0.860 | 0.884 | 0.752 |  | transistors | printed |
+| injection_range_high | printed (stretch) | 1.21 | 1.11 | 1.34 |  | transistors | printed |
+<!-- rows: end -->
 
-2 MHz +/-30 % and 50 degrees are met at every corner at both frequencies (the project's rows
-loop_bandwidth and loop_phase_margin). Not run: other temperatures, mismatch, and the
-neighbouring band that also holds a frequency. Relock from standby takes 1.35-1.43 us and cold
-lock 20.2-21.0 us with the main ring's trim search (model, the same run).
+Mismatch samples are ten fixed seeds at tt_025C_1v80 (signoff's samples 1 to 10). Rows that the
+specification judges at one corner (power, the logic's, the flow's, area) show that corner only.
 
-## Injection
+## Frequency range, lock range, bandwidth and phase margin over the corners
 
-The main ring's injection lock range at 800 MHz on the extracted rings (the model bench's one
-lock-range run in the CI run of d2104e2; failure note 135): with REF x 8 up to 1.206 / 1.110 /
-1.338 % above the free-running ring at tt / ss / ff and 0.860 / 0.884 / 0.751 % below it. At
-640 MHz the injection bench read -0.821 / +1.253 % at tt (signoff sim of the injection bench at
-tt_025C_1v80 on commit 5123f30, extracted; `make injection` runs every corner). The aim is
-+/-2 % (signoff/pending injection_lock_range; failure note 13 records the attempts). The main
-ring's free-running error after its trim stays within 0.054 % at every corner and 0.103 % in
-the ten mismatch samples (rings bench, the same CI run, extracted), well inside that range;
-locked in the loop its I output wanders 0.01-0.82 degrees peak-to-peak and the reference spur
-lies at or below the -53 to -58 dBc that the edge times resolve (loop bench, the same run).
-
-## Performance
-
-From the CI run of d2104e2 (`.ci/run` on a clean clone, the README's results section, where the
-schematic figures of the CI run of dec89bb stand beside these): the rings **extracted**, every
-other block its schematic, unless marked model or RTL. That run ended SIGNOFF OPEN: every failed
-item is an unbuilt row on signoff/pending (quadrature and the logic's flow).
-
-| row (specification or project) | limit | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | status in this run |
+| corner | 800 MHz: band, VCTRL, K_VCO, I_CP | bandwidth / margin | 640 MHz: band, K_VCO, I_CP | bandwidth / margin | injection lock range at 800 MHz |
 |---|---|---|---|---|---|
-| lock_typical_main / lock_main: main ring I, p-p over 50 REF cycles | at most 5 deg | 0.03 | 0.01 | 0.82 | met |
-| lock_typical_replica / lock_replica: divided replica, p-p | at most 5 deg | 1.12 | 0.55 | 3.12 | met |
-| ref_spur (the edge-time floor; no spur above it) | at most -30 dBc | -54.2 | -57.8 | -53.1 | met |
-| power, 800 MHz | at most 20 mW | 6.70 | (6.39) | (6.90) | met (judged at tt) |
-| band_low (-40/25/105 C) | at most 640 MHz | 231.0-260.0 | 153.2-184.1 | 342.8-378.1 | met |
-| band_high (-40/25/105 C) | at least 800 MHz | 1272.3-1456.1 | 926.1-1112.7 | 1733.1-1892.3 | met |
-| band_overlap (least over -40/25/105 C) | at least 3 % | 12.86 | 8.52 | 18.00 | met |
-| main_free_run: main ring against 8 x REF after its trim, injection off (rings bench) | at most 1.5 % | 0.011 | 0.054 | 0.043 | met |
-| main_free_run_mismatch (10 samples at tt) | at most 1.5 % | worst 0.103 | | | met |
-| duty_cycle | at most 3 % | 0.19 | 0.54 | 0.35 | met |
-| duty_cycle_mismatch (10 samples) | at most 3 % | worst 1.17 | | | met |
-| jitter: I, 10 kHz to 40 MHz (an estimate from .noise and the ISF; stretch 6 ps) | at most 8 ps | 4.87 | 4.74 | 4.68 | met |
-| model_agreement: 135-degree REF step, main ring I (model against transistors) | at most 20 % | 6.07 | 5.98 | 6.37 | met |
-| loop_bandwidth / _640 (loopgain bench) | 1.4 to 2.6 MHz | 2.52 / 1.90 | 2.37 / 1.75 | 2.21 / 1.78 | met |
-| loop_phase_margin / _640 | at least 50 deg | 56.8 / 56.6 | 55.8 / 57.0 | 55.9 / 53.6 | met |
-| band_order (bands bench) | at least 0.5 % | 4.43 | 4.49 | 4.29 | met |
-| dummy_load | at most 0.1 % | 0.0011 | 0.0019 | 0.0095 | met |
-| dummy_load_mismatch_800 / _640 (mean of 10 samples) | within +/-0.1 % | +0.004 / +0.005 | | | met |
-| ring_pair_match (signoff/rings.toml: the block alone, both rings free-running, extracted) | at most 1.5 % | 0.00053 | 0.00104 | 0.00147 | met (signoff/rings.toml: SIGNOFF PASS) |
-| logic_bench / logic_reset (RTL) | 0 / 0 | 0 / 0 | | | met |
-| injection_range_low / _high at 800 MHz (stretch; the model bench's one lock-range run) | printed | 0.860 / 1.206 % | 0.884 / 1.110 % | 0.751 / 1.338 % | printed |
-| relock from standby / cold lock (model; cold lock with the main ring 2 % off and its trim search; the stretch row asks 20 us) | at most 2 us / 20 us (stretch) | 1.35 / 20.97 | 1.43 / 20.43 | 1.37 / 20.16 | met / missed (stretch, gates nothing) |
+| tt_025C_1v80 | 7, 0.786 V, 214 MHz/V, 40.4 uA | 2.52 MHz / 56.8 deg | 5, 200 MHz/V, 31.2 uA | 1.90 MHz / 56.6 deg | -0.860 / +1.206 % |
+| ss_105C_1v71 | 10, 0.754 V, 163 MHz/V, 44.8 uA | 2.37 MHz / 55.8 deg | 7, 152 MHz/V, 33.7 uA | 1.75 MHz / 57.0 deg | -0.884 / +1.110 % |
+| ff_n40C_1v89 | 4, 0.812 V, 255 MHz/V, 32.2 uA | 2.21 MHz / 55.9 deg | 2, 303 MHz/V, 20.9 uA | 1.78 MHz / 53.6 deg | -0.752 / +1.338 % |
 
-The starved rings' figures before (the CI run of bb352fd) are in the README.
+From the loopgain bench (K_VCO from the VCTRL search's five points on the extracted rings, I_CP
+from the pump deck at the same corner and band, model/loop_design.py's equations with the filter
+as drawn) and the model bench's lock-range run (the injection lock range of the extracted main
+ring, REF ramped out of the range on each side; the aim of +/-2 % is not met: signoff/pending
+injection_lock_range). Frequency range (tuning bench, transistors, -40 / 25 / 105 C): the lowest
+band's lowest frequency at most 260.0 / 184.1 / 378.1 MHz and the highest band's highest at
+least 1272.3 / 926.1 / 1733.1 MHz at tt / ss / ff, adjacent bands overlapping by at least 12.9 /
+8.5 / 18.0 % (the table of rows below).
 
-Other figures: ring tuning, band plan and the main ring's trim in docs/ring.md; pump gain per
-band in docs/loopctl.md; buffer duty cycle, input charge and static current in
-docs/clock_cells.md; injection pulse 180 ps at tt, 240 ps at ss, 138 ps at ff, its delay from
-REF 220 / 281 / 177 ps, and divider delay 280 / 370 / 220 ps (the model bench's block runs in
-the CI run of d2104e2, schematic, with the switch's schematic and the drawn PULSE wire's 12.8 fF
-as the pulse's load).
+## Power by block (transistors, the loop run)
+
+The loop bench's closed-loop run reads each block's supply current over the 50 REF cycles of
+its hold window at 800 MHz (its copy of ugari_core carries a 0 V source in each block's supply
+line: ugari_meas.levels.split_supplies; the blocks' sum equals the IP's supply power), in
+the CI run of 1ae37ed:
+
+| block | instance (mW) | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|---|
+| PFD | xpfd | 0.043 | 0.040 | 0.048 |
+| charge pump | xcp | 0.185 | 0.185 | 0.170 |
+| loop filter (its preset switch) | xlf | 0.000 | 0.000 | 0.000 |
+| bias cell | xbias | 0.684 | 0.606 | 0.773 |
+| both rings (ugari_rings) | xrings | 3.296 | 3.302 | 3.065 |
+| replica buffer (to the divider) | xbr0 | 0.282 | 0.253 | 0.323 |
+| replica dummy buffer, tap 1 | xbr1 | 0.178 | 0.160 | 0.207 |
+| replica dummy buffer, tap 2 | xbr2 | 0.178 | 0.161 | 0.207 |
+| replica dummy buffer, tap 3 | xbr3 | 0.180 | 0.162 | 0.210 |
+| replica divider (FB) | xdiv | 0.062 | 0.057 | 0.065 |
+| pulse generator | xpulse | 0.022 | 0.021 | 0.024 |
+| I/IB buffer, 50 fF + trim at code 16 on each output | xbi | 0.908 | 0.895 | 0.930 |
+| main tap-1 buffer (to its divider) | xbm1 | 0.279 | 0.253 | 0.322 |
+| main divider (MFB) | xmdiv | 0.061 | 0.057 | 0.065 |
+| Q/QB buffer, 50 fF + its trim on each output | xbq | 0.908 | 0.895 | 0.929 |
+| main dummy buffer, tap 3 | xbm3 | 0.180 | 0.162 | 0.211 |
+| I/Q detector | xiqdet | 0.431 | 0.345 | 0.535 |
+| comparator (IQ_CLK held low in the loop run) | xiqcmp | 0.000 | 0.003 | 0.004 |
+| Q trim | xqtq | 0.000 | 0.000 | 0.000 |
+| I trim | xqti | 0.000 | 0.000 | 0.000 |
+| sum of the blocks | | 7.88 | 7.56 | 8.09 |
+| the IP's supply (row power) | | 7.88 | 7.56 | 8.09 |
+
+The row power (at most 20 mW, judged at tt) reads 7.88 mW. The rings take 42 %, the four whole buffers 31 % (their 50 fF loads and the trims' 58 fF at code 16 on each output), the bias cell 9 % and the I/Q detector 5 %; the comparator's clock is held low in the loop run (its decisions at REF / 2 add a few uW: the bench iqcells). Against the CI run of d2104e2 (6.70 mW) the quadrature stage added 1.18 mW: the trims' capacitance on the outputs and the detector.
+
+## Quadrature
+
+The main ring's I/Q error at 800 MHz before and after the integrator's trim search, from the
+edge times of I and Q (the bench quadrature: the drawn rings' extraction with their tap loads,
+the real pulse cell with injection on, the quadrature stage's schematics, and the logic's
+integrator rtl/ugari_qcal.sv co-simulated in d_cosim with SETTLE 4 and VOTES 1; the CI run of 1ae37ed). e
+is Q's lag behind I less 90 degrees (negative: Q early), from the rising edges unless named;
+the row quad_error reads |e| after the trim:
+
+| run | untrimmed e, rising / falling (deg) | codes: final | trimmed e, rising / falling / IB-QB rising (deg) | step, range (deg) | detector gain in the circuit (mV/deg) |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | -4.35 / -4.60 | 20 | -1.76 / -1.96 / -1.77 | 0.664, 20.6 | 35.2 |
+| ss_105C_1v71 | -4.13 / -4.87 | 19 | -1.65 / -1.69 / -1.81 | 0.903, 28.0 | 40.0 |
+| ff_n40C_1v89 | -4.55 / -4.74 | 23 | -1.27 / -1.87 / -1.35 | 0.438, 13.6 | 33.5 |
+samples trimmed: 1.39, 4.41, 1.00, 1.32, 0.40, 2.25, 1.55, 2.63, 0.52, 2.11
+samples untrimmed: 2.61, 9.60, 3.04, 3.92, 2.40, 2.74, 8.85, 4.54, 2.80, 6.19
+samples codes: 18, 24, 19, 20, 19, 17, 27, 19, 21, 22
+samples fall: -1.06, -0.00, -1.94, -0.71, -0.76, -0.23, -3.84, +1.59, -0.44, -1.17
+samples cpu: 8.4, 8.4, 8.9, 9.1, 9.2, 9.8, 9.7, 10.4, 10.2, 10.4
+
+Mismatch, ten samples at tt (signoff's samples 1 to 10): after the trim the rising edges read
+1.39, 4.41, 1.00, 1.32, 0.40, 2.25, 1.55, 2.63, 0.52 and 2.11 degrees (sample 2 over the row's
+3); before it 2.61, 9.60, 3.04, 3.92, 2.40, 2.74, 8.85, 4.54, 2.80 and 6.19 (the stretch row
+quad_error_untrimmed_mismatch: worst 9.60); final codes 17 to 27, steps 0.658 to 0.675 degree,
+the detector's gain in the circuit 34.3 to 36.8 mV/deg. Each run cost 6.8 to 10.4 single-core
+minutes.
+
+At the three corners the search ends 1.3 to 1.8 degrees from quadrature, with Q early, where the trim's step alone
+would leave at most one step: the trim slows Q's edges against I's, and the detector's input
+inverters read a slower edge later, so the detector balances with Q early (failure note 235;
+by scratch runs of the detector alone, -1.07 degrees with Q's edges 15 % slower than I's). In
+the mismatch samples a difference between the I and Q buffers' duty cycles splits the rising
+edges' error from the falling edges' (the XOR detector nulls their mean; failure note 219): in
+sample 2 the rising edges keep 4.41 degrees after the trim, over the row's 3, while the falling
+edges read 0.00 (quad_error_mismatch is not met: signoff/pending).
+
+The detector and comparator alone (the bench iqcells: four trapezoids of equal 50 ps edges
+through 50 ohm into 50 fF, Q stepped over -6 to +6 degrees; the comparator from a slow ramp;
+schematic):
+
+| figure | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| detector gain (mV/deg) | 25.84 | 26.66 | 25.98 |
+| detector offset at e = 0 (deg) | +0.015 | -0.010 | -0.012 |
+| detector settling after a 6-degree step (ns) | 30.1 | 40.0 | 21.7 |
+| ripple at the comparator's input, p-p (mV) | 3.00 | 2.23 | 5.57 |
+| load on each of I, IB, Q, QB (fF) | 3.84 | 3.84 | 3.88 |
+| comparator offset (mV) | -0.000 | +0.000 | -0.000 |
+| comparator hysteresis (mV) | +0.04 | +0.01 | +0.08 |
+| comparator delay at 2 mV (ps) | 1809 | 1880 | 1679 |
+| comparator current with CLK low (nA) | 0.89 | 6.1 | 0.34 |
+
+(`signoff sim signoff/ugari.toml iqcells` on commit c4b9917, the cells as in this run; `signoff
+run` runs only the benches that a row reads, so the CI run does not run iqcells.)
+
+Over ten mismatch samples at tt (signoff sim of iqcells with --samples 10 on commit c4b9917,
+docs/quadrature.md) the detector's offset read a mean of -0.13 degree, sigma 0.35, worst -0.56,
+and the comparator's offset a mean of -0.27 mV, sigma 1.89 mV, worst -2.86 mV (0.11 degree at
+the detector's 26 mV/degree). The comparator kicks its input back by 13 to 14 mV
+differential (about 44 mV common mode) 2 ns after each rising IQ_CLK edge; what is left at the
+next decision lies within the ramp's 0.25 mV resolution (its hysteresis reads under 0.1 mV;
+failure note 214). After a relock the integrator searches again from code 16 (0.7 to 0.9 us,
+FLAGS[7] shows when it is done): the Q trim's code moves over that time.
+
+docs/img/quadrature_trim.png: the trim's steps at the three corners and in sample 2.
 
 ## Jitter (an estimate from .noise and the ISF, extracted rings)
 
-Integrated jitter of I at 800 MHz, 10 kHz to 40 MHz: **4.87 ps rms at tt_025C_1v80, 4.74 at
-ss_105C_1v71, 4.68 at ff_n40C_1v89** (the jitter bench of the CI run of d2104e2: the ISF of the
-extracted main ring, the device noise of the stage's and sink's schematic devices at the cycle's
-bias points), against the specification's 8 ps and the stretch's 6 ps: met. By source at tt: the
-bias cell 3.91, the rings' sinks 2.20, ring thermal 1.53, ring flicker 0.83, the charge pump 0.62,
-the reference 0.29 and the filter resistor 0.20 ps (docs/jitter.md, docs/img/phase_noise.png).
+Integrated jitter of I at 800 MHz, 10 kHz to 40 MHz, by source (ps rms; the jitter bench of
+the CI run of 1ae37ed: the ISF of the extracted main ring from 30 charge kicks, the device noise of the
+stage's, the sink's, the bias cell's and the pump's schematic devices at the cycle's bias
+points, the injection's tracking from the measured lock range; docs/jitter.md,
+docs/img/phase_noise.png):
+
+| source | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| total | 4.87 | 4.74 | 4.68 |
+| bias cell | 3.91 | 3.80 | 3.70 |
+| ring sinks | 2.20 | 2.04 | 2.09 |
+| ring thermal | 1.53 | 1.58 | 1.67 |
+| ring flicker | 0.83 | 0.91 | 0.81 |
+| charge pump | 0.62 | 0.66 | 0.53 |
+| filter resistor | 0.20 | 0.17 | 0.21 |
+| reference (the input requirement below) | 0.29 | 0.28 | 0.29 |
+| ISF rms (Gamma_rms) | 0.323 | 0.312 | 0.347 |
+
+The specification's 8 ps and the stretch's 6 ps are met at every corner.
+
 ngspice has no periodic noise analysis: this is an estimate, not a simulated random jitter.
 
 **Input requirement on REF** (assumed by the estimate; 0.29 ps of it at the output): phase
 noise at 100 MHz at or below -120 dBc/Hz at 1 kHz, -135 dBc/Hz at 10 kHz, -145 dBc/Hz at
 100 kHz and -150 dBc/Hz from 1 MHz up.
 
-## Not yet measured or built
+## Area
 
-Everything in `signoff/pending`: the quadrature stage and its integrator, the logic's flow and
-the area, the injection range of +/-2 %, a flag for the main ring's slips after a REF jump, the
-trim at the other bands and temperature ends, the dividers' state in a long standby, cold lock
-within the stretch row's 20 us, the taps' unequal drawn wire within a ring, the spur of the worst
-mismatch sample in a loop run of its own, and the run times (one loop run within 15 minutes, CI
-within 30).
+The bench area (the CI run of 1ae37ed; benches/area.py, docs/flow.md): **total 136565 um2**, the sum of
+
+| part | um2 | from |
+|---|---|---|
+| the drawn rings, ugari_rings | 14783 | their layout's bounding box (95.12 x 155.41 um), extracted layout |
+| the logic, ugari_ctrl | 94769 | the routed design's die (the flow: 4870 cells) |
+| every block not drawn | 27014 | an estimate: each block's device area from its schematic, the FETs times the drawn rings' own overhead factor (8.36: their box over their device area), the MIM capacitors times 1.2 and the poly resistors times 4 (the kit's spacing and enclosure) |
+
+By block (estimate, um2): the loop filter xlf 9573, the pump xcp 6453, the bias cell xbias 5218, the detector xiqdet 1090, each ugari_buf (xbi, xbq, xbm1, xbr0) 502, each ugari_bufdum (xbm3, xbr1..3) 498, the comparator xiqcmp 194, each Q trim (xqtq, xqti) 149, the PFD xpfd 61, each divider (xdiv, xmdiv) 45, the pulse cell xpulse 35. Nothing is counted for the space between the blocks.
+
+## Plots
+
+| plot | what | from |
+|---|---|---|
+| docs/img/tuning.png | tuning curves, every band, three corners | the CI run of 1ae37ed, tuning bench (transistors) |
+| docs/img/lock_transient.png | the loop's lock at tt | the CI run of 1ae37ed, loop bench (transistors) |
+| docs/img/agreement_tt.png | the model against the transistors on a 135-degree REF step | the CI run of 1ae37ed, loop bench |
+| docs/img/phase_noise.png | phase noise by source (estimate) | the CI run of 1ae37ed, jitter bench |
+| docs/img/quadrature_trim.png | the quadrature trim's steps: the code and the I/Q error in each step | the CI run of 1ae37ed, quadrature bench at tt (transistors) |
+| docs/img/ugari_rings_layout.png and the cells' | the drawn rings | `make layout` |
+
+## Not met
+
+Everything still open is in `signoff/pending`, each row with its best figure and its records:
+
+| item | best figure | why it stays open |
+|---|---|---|
+| quad_error_mismatch (specification) | 4.41 degrees in sample 2 of ten (the others 0.40 to 2.63) | the buffers' duty difference splits the rising edges' error from the falling edges' (failure note 219) and the trim on the outputs biases the detector (failure note 235); the fixes named there are not built |
+| injection_lock_range (the project's aim of +/-2 %) | -0.752 to +1.338 % at 800 MHz over the corners (above) | failure notes 13, 100, 206: pulse widths, a weaker latch, an lvt stage, extra shorts, a wider switch; the main ring's free-running error after its trim (0.103 % worst) lies well inside the range reached |
+| cold_lock (stretch, 20 us) | 20.43 / 20.97 / 22.36 us at ss / tt / ff | the main ring's trim search: its last bits take up to 512 REF cycles each; a shorter longest span is not tried |
+| loop_run_minutes, ci_minutes (the project's run-time aims) | the loop bench 14.5 to 19.4 single-core minutes a corner; the whole CI run as the README gives | the closed loop's device count a nanosecond; the quadrature bench's XSPICE parts (failure note 217) |
+| main_slip_flag | a REF jump of half a cycle or a 1 % step is recovered from, not flagged | a phase sample of the main ring at REF's edge is not built |
+| spur_worst_sample | about -42 dBc by estimate (the nominal rings: -58.0 to -65.8 dBc, the edge-time floor) | a closed-loop run of the worst mismatch sample is not run |
+| cp_up_down_match, trim_every_band, standby_dividers, band_search_ranking | as signoff/pending gives them | known limits of built blocks and benches, each with its figures there |
+
+The README's results section gives the run's cost and the figures against the earlier runs.

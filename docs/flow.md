@@ -135,12 +135,21 @@ commit 3bdfbc8, the routed design with its RCX extraction (OpenROAD's timing, no
 
 4870 cells (43258 um2 of cells), core 92218 um2, die 94769 um2 (307.8 um square).
 
-Area: `signoff sim signoff/ugari.toml area --corner tt_025C_1v80` on commit 3bdfbc8 (the drawn
-rings' layout, the flow above, the schematics' device sizes): rings_um2 14783 (95.12 x 155.41
-um), logic_um2 94769, undrawn_um2 111466 (an estimate: overhead factor 8.356 from 1769.1 um2
-of the rings' devices), total_um2 221017. By block (um2, estimate): xlf 66122, xbias 28945,
-xcp 6478, each ugari_buf (xbi, xbq, xbm1, xbr0) 1218.7, each ugari_bufdum (xbm3, xbr1..3)
-1215.1, xpfd 61.2, xdiv and xmdiv 45.3 each, xpulse 34.9.
+The CI run of 1ae37ed (`make flow` inside `make test`, the logic as above) read the same
+figures: setup +0.2504 ns, hold +0.0711 ns, 0 route DRC, 0 antenna violations, 4870 cells; its
+flow took 658 s of wall time and 19.3 single-core minutes (GNU time, build/flow_time.txt). That
+`make test` ran the flow, and the drawn block's checks, twice: once side by side, and again as
+prerequisites of its targets signoff and rings in the make that followed (signoff/pending
+ci_minutes).
+
+Area: the bench area in the CI run of 1ae37ed (the drawn rings' layout, the flow above, the
+schematics' device sizes): rings_um2 14783 (95.12 x 155.41 um), logic_um2 94769, undrawn_um2
+27014 (an estimate: the FETs times the overhead factor 8.356 from 1769.1 um2 of the rings'
+devices, the MIM capacitors times 1.2, the poly resistors times 4), total_um2 136565. By block
+(um2, estimate): xlf 9573, xcp 6453, xbias 5218, xiqdet 1090, each ugari_buf (xbi, xbq, xbm1,
+xbr0) 502, each ugari_bufdum (xbm3, xbr1..3) 498, xiqcmp 194, each ugari_qtrim (xqtq, xqti)
+149, xpfd 61, xdiv and xmdiv 45 each, xpulse 35. (Before the passive devices took factors of
+their own, signoff sim of area on 3bdfbc8 read undrawn_um2 111466 and total_um2 221017.)
 
 ## Cost
 
