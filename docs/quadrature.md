@@ -292,6 +292,12 @@ mean (failure note 219). Sample 7 shows the split the other way (rising -2.22, f
 Before these runs, with the searches on the injection bench's deck, samples 1 and 3 ran out
 of lock with presets from another draw of the mismatch (failure note 218).
 
+With the detector as merged (its inputs' inverters at 1 / 2 um), the CI run of 1ae37ed read
+after the search 1.39, 4.41, 1.00, 1.32, 0.40, 2.25, 1.55, 2.63, 0.52 and 2.11 degrees (sample 2
+over the limit: its falling edges 0.00), before it 2.61, 9.60, 3.04, 3.92, 2.40, 2.74, 8.85,
+4.54, 2.80 and 6.19, final codes 17 to 27; at the corners 1.76 / 1.65 / 1.27 degrees (codes 20 /
+19 / 23). Why the search ends with Q early at every corner: failure note 235.
+
 ### The duty cycle and the loop
 
 The loop and the buffers benches with the stage's loads (`signoff sim ... --samples 0` at
