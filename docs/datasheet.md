@@ -249,7 +249,7 @@ the CI run of 1ae37ed:
 | sum of the blocks | | 7.88 | 7.56 | 8.09 |
 | the IP's supply (row power) | | 7.88 | 7.56 | 8.09 |
 
-The row power (at most 20 mW, judged at tt) reads 7.88 mW. The rings take 42 %, the four whole buffers 31 % (their 50 fF loads and the trims' 58 fF at code 16 on each output), the bias cell 9 % and the I/Q detector 5 %; the comparator's clock is held low in the loop run (clocked at 50 MHz it draws 9.9 uW: the bench iqcells, signoff sim on commit c4b9917, schematic). Against the CI run of d2104e2 (6.70 mW) the quadrature stage added 1.18 mW: the trims' capacitance on the outputs and the detector.
+The row power (at most 20 mW, judged at tt) reads 7.88 mW. The rings take 42 %, the four whole buffers 30 % (their 50 fF loads and the trims' 58 fF at code 16 on each output), the bias cell 9 % and the I/Q detector 5 %; the comparator's clock is held low in the loop run (clocked at 50 MHz it draws 9.9 uW: the bench iqcells, signoff sim on commit c4b9917, schematic). Against the CI run of d2104e2 (6.70 mW) the quadrature stage added 1.18 mW: the trims' capacitance on the outputs and the detector.
 
 ## Quadrature
 
