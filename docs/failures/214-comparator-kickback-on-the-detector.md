@@ -27,3 +27,8 @@ steps 28.0 / 34.0 ns (against 24.3 / 30.9), R1 x C2 lengthening the slow pole: h
 a few mV, for about 5 ns more of every settling the integrator waits. Kept at 0.21 pF: the
 residual at the decisions, what the integrator reads, is within 0.1 mV either way. A
 preamplifier before the latch would isolate the kick but draws current with CLK low.
+
+**Fix.** None built: the input pair stays at W 8 / L 1 um and C2 at 0.21 pF, since what the
+integrator reads, the residual at the next decision, lies within 0.1 mV (0.004 degree) either
+way, and the larger C2 would lengthen every settling the integrator waits. A preamplifier, or a
+latch whose two sides discharge alike, would isolate the kick; neither is built.
