@@ -8,6 +8,10 @@
 #   make loop       loop bench at typical, through signoff, and the lock-transient plot
 #   make injection  injection-lock-range bench at every corner, through signoff sim (no row of
 #                   `signoff run` names it: the model bench's search gives the 800 MHz rows)
+#   make loop-ends  the loop bench at ss -40 C and ff 105 C, at 800 and 640 MHz (signoff sim;
+#                   make -j4 loop-ends runs the four side by side)
+#   make spur-worst the loop bench on the mismatch sample whose main ring sits farthest from its
+#                   replica (benches/spur.toml, benches/spur.py; docs/spur_worst.md)
 #   make plots      PNG plots from the latest runs
 #   make rings      the drawn block's own sign-off (signoff/rings.toml: ugari_rings, its layout and
 #                   its bench ringpair)
@@ -32,7 +36,7 @@ CELLS     := ugari_delay ugari_sink ugari_injsw ugari_pulse ugari_pfd ugari_cp u
 NETLISTS  := $(patsubst %,build/%.spice,$(CELLS))
 TT        := tt_025C_1v80
 
-.PHONY: deps netlists test pytest signoff tuning loop injection plots clean model loopdesign gds draw layout rings flow
+.PHONY: deps netlists test pytest signoff tuning loop injection loop-ends spur-worst plots clean model loopdesign gds draw layout rings flow
 
 # Python packages the scripts import (numpy comes with the machine).
 deps:
@@ -127,6 +131,41 @@ flow:
 
 injection: netlists gds
 	signoff sim signoff/ugari.toml injection --corner tt_025C_1v80,ss_105C_1v71,ff_n40C_1v89
+
+# The reference spur of the worst mismatch sample (benches/spur.toml, benches/spur.py): the
+# ranking bench spur_rank on SPUR_DRAWS draws of two samples each (the main ring's free-running
+# offset from the replica in the loop deck's own draw, at the loop deck's trim code), then the
+# loop bench on the draw that holds the worst sample (its partner runs too: a row takes two
+# samples or more), then the spur and the offset of both. About 3 single-core minutes a ranked
+# sample and 30 a loop run (60 where the bench reruns an unsettled lock): 105 in one run.
+SPUR_DRAWS ?= 0 1 2 3 4
+SPUR_OUT   ?= build/signoff/spur
+SPUR_J     ?= 2
+SPUR_RANKS  = $(patsubst %,$(SPUR_OUT)-rank-%,$(SPUR_DRAWS))
+spur-worst: netlists gds
+	@for s in $(SPUR_DRAWS); do \
+	  signoff sim benches/spur.toml spur_rank --seed $$s -j $(SPUR_J) --out $(SPUR_OUT)-rank-$$s || exit 1; \
+	done
+	@draw=$$($(PYTHON) benches/spur.py pick $(SPUR_RANKS)) || exit 1; \
+	echo "signoff sim benches/spur.toml loop --seed $$draw (the draw of the worst sample)"; \
+	signoff sim benches/spur.toml loop --seed $$draw -j $(SPUR_J) --out $(SPUR_OUT)-loop; rc=$$?; \
+	$(PYTHON) benches/spur.py summary $(SPUR_OUT)-loop $(SPUR_RANKS) || exit 1; \
+	exit $$rc
+
+# The loop at the IP's slowest and fastest points, the temperature ends that CI's corners do
+# not pair (ss_105C_1v71 at -40 C, ff_n40C_1v89 at 105 C), each at 800 and 640 MHz (REF 100
+# and 80 MHz: the loop bench's parameter fref_mhz, ugari_meas.reference): four runs of the loop
+# bench through signoff sim, each into its own folder build/signoff/loop-end-NAME; `make -j4
+# loop-ends` runs them side by side (about 25 to 40 single-core minutes each).
+LOOP_ENDS := ss-n40-800 ss-n40-640 ff-105-800 ff-105-640
+loop_end_corner = $(if $(findstring ss-,$(1)),ss_105C_1v71 --at temp=-40,ff_n40C_1v89 --at temp=105)
+loop_end_fref = $(if $(findstring -640,$(1)),80,100)
+
+loop-ends: $(patsubst %,loop-end-%,$(LOOP_ENDS))
+
+loop-end-%: netlists gds
+	signoff sim signoff/ugari.toml loop --corner $(call loop_end_corner,$*) \
+	  --at fref_mhz=$(call loop_end_fref,$*) --samples 0 --out build/signoff/loop-end-$*
 
 model:
 	$(PYTHON) model/loop_design.py

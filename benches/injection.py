@@ -20,10 +20,7 @@ Everything it presets comes from its own runs at the corner it is given:
 2. VCTRL search: for each target its band at five VCTRL values around mid-range, held
    VCTRL_SEG_NS each and read over the last VCTRL_READ_NS; where the target is not inside
    the measured points, more points widen the span (never an extrapolation); the VCTRL for the
-   target by interpolation between the two points that bracket it. With check, a constant run
-   at that band and VCTRL (the ring kicked at t = 0, injection off, read from CHECK_FROM_NS to
-   CHECK_NS) measures the preset itself, and VCTRL is refined from the measured points until
-   the ring sits within PRESET_TOL_PCT of the target (the quadrature bench's presets);
+   target by interpolation between the two points that bracket it;
 3. the lock range at each target's band and VCTRL, one run (Bench.lock_range, which the model
    and loop benches call at their own 800 MHz preset): the ring free-runs with injection off
    for FREE_NS (its start-up, note 67) and f_free is read over the last FREE_READ_NS of it;
@@ -37,7 +34,11 @@ Everything it presets comes from its own runs at the corner it is given:
    ramps' step, RAMP_PCT / RAMP_REF = 0.21 % of offset a period, sets how densely: on known
    curves the extremes read within 0.002 cycles a pulse, 0.025 % of offset
    (tests/test_injection.py), and at tt_025C_1v80 a ramp three times as slow moved the range by
-   0.011 % (failure note 135). One run of about 375 ns at 800 MHz, 450 ns at 640 MHz.
+   0.011 % (failure note 135). One run of about 375 ns at 800 MHz, 450 ns at 640 MHz. Where
+   the range reaches past a ramp's end (the ring did not slip on that side: the offset from
+   its free-running frequency to the target takes part of the ramp), the run is made again
+   with both ramps RAMP_WIDEN times as far at the same step a period, at most RAMP_WIDENINGS
+   times (inj_ramp_640_pct, inj_ramp_800_pct: the ramp that found both sides).
 
 Figures: inj_low_pct / inj_high_pct (the magnitudes of the range below and above the
 free-running ring, the worse of 640 and 800 MHz), each target's pair (inj_low_640_pct, ...),
@@ -49,9 +50,7 @@ measure(folder, header, netlist, corner, vdd) runs it all and returns the figure
 other scripts.
 """
 import os
-import re
 import sys
-import time
 
 import numpy as np
 
@@ -61,6 +60,7 @@ sys.path.insert(0, ROOT)
 from ugari_meas import MeasureError  # noqa: E402
 from ugari_meas import injection, presets, spice  # noqa: E402
 from ugari_meas import levels as levels_of  # noqa: E402
+from ugari_meas.script import run_command_bench, signoff_env  # noqa: E402
 from ugari_meas.waveform import read_columns  # noqa: E402
 
 TARGETS_MHZ = (640.0, 800.0)
@@ -78,12 +78,6 @@ VCTRL_WIDEN_V = 0.12      # each widening of a VCTRL search that does not bracke
 VCTRL_MARGIN_V = 0.4      # VCTRL searched within [VCTRL_MARGIN_V, vdd - VCTRL_MARGIN_V]
 SEARCH_AGREE_PCT = 0.2    # the band search and the VCTRL search at the same band and VCTRL
 BAND_MOVES = 3            # moves of the band search's window before it fails
-# the preset's check: a constant run from t = 0 read after the ring's start-up (its frequency
-# holds within 0.01 % from 40 ns on: tt_025C_1v80, drawn rings), refined while it is off the
-# target by more than PRESET_TOL_PCT (under the replica loop's trimmed residual, 0.13 %)
-CHECK_FROM_NS, CHECK_NS = 40.0, 56.0
-PRESET_TOL_PCT = 0.1
-PRESET_REFINES = 3
 # lock-range run: the ring's frequency still rises 0.03 % from 35 to 45 ns after the kick and
 # holds within 0.01 % after that (tt_025C_1v80, schematic; note 67)
 FREE_NS, FREE_READ_NS = 72.0, 14.0
@@ -91,6 +85,11 @@ FREE_NS, FREE_READ_NS = 72.0, 14.0
 # main ring's free-running offset against the target
 RAMP_PCT = 2.5
 RAMP_REF = 12            # reference periods of each ramp (0.208 % of offset a period)
+# A range that reaches past a ramp's end on either side (the ring did not slip there:
+# ugari_meas.injection.RampShort) is run again with both ramps RAMP_WIDEN times as far and as
+# many periods longer, the same 0.208 % a period, at most RAMP_WIDENINGS times
+RAMP_WIDEN = 1.6
+RAMP_WIDENINGS = 2
 HOLD_REF = 3             # periods at 0 offset before each ramp
 REF_EDGE_NS = 0.1
 REF_FIRST_NS = 2.0       # REF's first rising edge
@@ -99,29 +98,12 @@ COLUMNS = ["mp0", "mn0", "ref"]     # inj.dat: the main ring's tap 0, REF
 LEVELS = ["ugari_ring", "ugari_rings"]  # the SPICE levels above the leaf cells
 
 
-def set_param(text, values):
-    """Rewrite the deck's `.param` line entries named in values."""
-    for name, value in values.items():
-        text, count = re.subn(rf"(?m)^(\.param .*\b{name}=)\S+", rf"\g<1>{value}", text)
-        if count != 1:
-            raise MeasureError(f"benches/injection.sp has {count} .param entries {name}=..., expected one")
-    return text
-
-
-def pwl(levels, start_ns, seg_ns, edge_ns=0.1):
-    points = [(0.0, levels[0])]
-    for k in range(1, len(levels)):
-        t = start_ns + k * seg_ns
-        points += [(t, levels[k - 1]), (t + edge_ns, levels[k])]
-    return "PWL(" + " ".join(f"{t:.4f}n {v:.4f}" for t, v in points) + ")"
-
-
 def deck(corner, vdd, header, netlist, levels, stimulus, params):
     body = open(os.path.join(ROOT, "benches", "injection.sp")).read().split("\n", 1)[1]
     if body.count("* STIMULUS\n") != 1:
         raise MeasureError("benches/injection.sp must hold one line '* STIMULUS'")
     body = body.replace("* STIMULUS\n", "\n".join(stimulus) + "\n")
-    body = set_param(body, params)
+    body = spice.set_params(body, params, "benches/injection.sp")
     mid = 0.5 * vdd
     lines = [f"* Ugari injection bench at {corner} (written by benches/injection.py)",
              f'.include "{header}"', f'.include "{netlist}"',
@@ -140,9 +122,9 @@ def search_reference(vdd, tref_ns=10.0, tdel_ns=20.0):
 
 def stepped(vdd, segments, seg_ns):
     """Sources for [(band, vctrl), ...] held seg_ns each after the start-up."""
-    stim = [f"VCS VCS 0 {pwl([v for _, v in segments], SEARCH_START_NS, seg_ns)}"]
+    stim = [f"VCS VCS 0 {spice.pwl([v for _, v in segments], SEARCH_START_NS, seg_ns)}"]
     for bit in range(4):
-        stim.append(f"VB{bit} B{bit}S 0 {pwl([vdd * ((b >> bit) & 1) for b, _ in segments], SEARCH_START_NS, seg_ns)}")
+        stim.append(f"VB{bit} B{bit}S 0 {spice.pwl([vdd * ((b >> bit) & 1) for b, _ in segments], SEARCH_START_NS, seg_ns)}")
     return stim + search_reference(vdd)
 
 
@@ -237,12 +219,11 @@ class Bench:
             out.append(presets.segment_frequency(data["t"], d, t1 - read_ns * 1e-9, t1))
         return np.array(out)
 
-    def presets(self, targets_hz, check=False):
+    def presets(self, targets_hz):
         """{target: (band, vctrl)} from the band and VCTRL searches (the module's steps 1 and
-        2); with check, VCTRL refined by constant runs at the preset. What each target's
-        searches read is kept in self.found[target] (a dict: band, vctrl, f_band_hz (the band
-        search at mid-range), f_vctrl_mid_hz (the VCTRL search there), agree_pct, points,
-        and with check f_check_hz, preset_err_pct (signed) and checks)."""
+        2). What each target's searches read is kept in self.found[target] (a dict: band,
+        vctrl, f_band_hz (the band search at mid-range), f_vctrl_mid_hz (the VCTRL search
+        there), agree_pct, points)."""
         mid = 0.5 * self.vdd
         targets_hz = [float(f) for f in targets_hz]
         f_scan = self.search("search_band_scan", [(b, mid) for b in range(BANDS)],
@@ -255,7 +236,7 @@ class Bench:
         out = {}
         for f_t, b, f_b in zip(targets_hz, bands, f_bands):
             v_pts, f_pts = curves[f_t]
-            v_t, slope = presets.vctrl_for(v_pts, f_pts, f_t)
+            v_t, _ = presets.vctrl_for(v_pts, f_pts, f_t)
             f_mid = dict(zip(np.round(v_pts, 6), f_pts))[round(mid, 6)]
             agree = 100.0 * (f_b / f_mid - 1.0)
             self.log(f"injection: band {b} at {mid:.3f} V reads {f_b / 1e6:.3f} MHz in the band search "
@@ -266,8 +247,6 @@ class Bench:
                                    "not settled")
             info = {"band": b, "vctrl": v_t, "f_band_hz": f_b, "f_vctrl_mid_hz": f_mid,
                     "agree_pct": agree, "points": len(v_pts)}
-            if check:
-                v_t, info = self.refine(f_t, b, v_t, slope, v_pts, info)
             self.found[f_t] = info
             out[f_t] = (b, v_t)
         return out
@@ -348,58 +327,33 @@ class Bench:
             run += 1
         return {f_t: (np.array(c[0]), np.array(c[1])) for f_t, c in curves.items()}
 
-    def check(self, name, band, vctrl):
-        """The ring's frequency at a constant band and VCTRL from t = 0, injection off, read from
-        CHECK_FROM_NS to CHECK_NS (Hz)."""
-        data = self.run(name, constant(self.vdd, band, vctrl) + search_reference(self.vdd),
-                        {"tstop": f"{CHECK_NS + 0.5:.4f}n"})
-        d = data["mp0"] - data["mn0"]
-        f = presets.segment_frequency(data["t"], d, CHECK_FROM_NS * 1e-9, CHECK_NS * 1e-9)
-        if not f > 0:
-            raise MeasureError(f"{name}: the ring does not run at band {band}, VCTRL {vctrl:.4f} V")
-        return f
-
-    def refine(self, f_t, band, vctrl, slope, v_pts, info):
-        """VCTRL for f_t from constant runs: each measured point refines it (the search's
-        slope, then the secant of the last two measured points) until the ring is within
-        PRESET_TOL_PCT of f_t or PRESET_REFINES refinements are spent. Returns (vctrl, info)."""
-        tag = f"{f_t / 1e6:.0f}"
-        lo, hi = float(np.min(v_pts)), float(np.max(v_pts))
-        measured = []
-        v = vctrl
-        for k in range(PRESET_REFINES + 1):
-            f = self.check(f"preset_{tag}_{k}", band, v)
-            err = 100.0 * (f / f_t - 1.0)
-            measured.append((v, f))
-            self.log(f"injection: preset check {k}: band {band} at {v:.5f} V: {f / 1e6:.4f} MHz "
-                     f"({err:+.4f} % from {f_t / 1e6:.1f} MHz)")
-            if abs(err) <= PRESET_TOL_PCT or k == PRESET_REFINES:
-                break
-            if len(measured) >= 2 and measured[-1][1] != measured[-2][1]:
-                (v1, f1), (v2, f2) = measured[-2], measured[-1]
-                step_slope = (f2 - f1) / (v2 - v1)
-                if step_slope > 0:
-                    slope = step_slope
-            v_next = v - (f - f_t) / slope
-            if not lo <= v_next <= hi:
-                raise MeasureError(f"the preset's refinement would leave the measured VCTRL span "
-                                   f"{lo:.3f} to {hi:.3f} V ({v_next:.4f} V)")
-            v = float(v_next)
-        info = dict(info, vctrl=v, f_check_hz=f, preset_err_pct=err, checks=len(measured))
-        return v, info
-
     def lock_range(self, name, band, vctrl, f_target):
-        """The lock range at one band and VCTRL from one run (the module's step 3):
-        ugari_meas.injection.measure's dict (inj_low_pct, inj_high_pct, f_free, ...)."""
-        edges, t_on = ramp_edges(f_target)
-        tstop = edges[-1] + 0.3e-9
-        data = self.run(name, constant(self.vdd, band, vctrl) + ramp_sources(self.vdd, edges, t_on),
-                        {"tstop": f"{tstop * 1e9:.4f}n"})
-        d = data["mp0"] - data["mn0"]
-        free = (FREE_NS - FREE_READ_NS) * 1e-9, FREE_NS * 1e-9
-        if not free[1] < t_on:
-            raise MeasureError("the free-running window ends after injection starts")
-        out = injection.measure(data["t"], d, data["ref"], self.vdd, t_on, free)
+        """The lock range at one band and VCTRL from one run (the module's step 3), or from a
+        run with wider ramps where the range reached past an end of them (RAMP_WIDEN, at most
+        RAMP_WIDENINGS more runs, NAME_wide1, ...): ugari_meas.injection.measure's dict
+        (inj_low_pct, inj_high_pct, f_free, ..., ramp_pct)."""
+        ramp = RAMP_PCT
+        for widening in range(RAMP_WIDENINGS + 1):
+            run_name = name if widening == 0 else f"{name}_wide{widening}"
+            periods = int(round(RAMP_REF * ramp / RAMP_PCT))
+            edges, t_on = ramp_edges(f_target, offsets=ramp_offsets(ramp, periods))
+            tstop = edges[-1] + 0.3e-9
+            data = self.run(run_name, constant(self.vdd, band, vctrl) + ramp_sources(self.vdd, edges, t_on),
+                            {"tstop": f"{tstop * 1e9:.4f}n"})
+            d = data["mp0"] - data["mn0"]
+            free = (FREE_NS - FREE_READ_NS) * 1e-9, FREE_NS * 1e-9
+            if not free[1] < t_on:
+                raise MeasureError("the free-running window ends after injection starts")
+            try:
+                out = injection.measure(data["t"], d, data["ref"], self.vdd, t_on, free)
+                break
+            except injection.RampShort as short:
+                if widening == RAMP_WIDENINGS:
+                    raise
+                self.log(f"injection: {run_name}: the lock range reaches past the +/-{ramp:.2f} % "
+                         f"ramp on its {short.side} side: again with +/-{ramp * RAMP_WIDEN:.2f} %")
+                ramp *= RAMP_WIDEN
+        out["ramp_pct"] = ramp
         self.log(f"injection: {name}: band {band}, VCTRL {vctrl:.4f} V: f_free {out['f_free'] / 1e6:.4f} MHz, "
                  f"{out['pulses']} pulses, phase correction {out['c_min']:+.4f} to {out['c_max']:+.4f} "
                  f"cycles (at {out['psi_min']:.3f} and {out['psi_max']:.3f}), steepest slope "
@@ -435,32 +389,16 @@ def measure(folder, header, netlist, corner, vdd, levels=None, log=print):
         figures[f"inj_c_min_{tag}_cyc"] = got["c_min"]
         figures[f"inj_slope_{tag}"] = got["slope_min"]
         figures[f"inj_pulses_{tag}"] = float(got["pulses"])
+        figures[f"inj_ramp_{tag}_pct"] = got["ramp_pct"]
         ranges.append((got["inj_low_pct"], got["inj_high_pct"]))
     figures["inj_low_pct"], figures["inj_high_pct"] = worst(ranges)
     return figures
 
 
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"injection: error: ${name} is not set (run this through signoff)")
-    return value
-
-
 def main():
-    corner, vdd = env("SIGNOFF_CORNER"), float(env("SIGNOFF_VDD"))
-    folder, header, netlist = env("SIGNOFF_DIR"), env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
-    start = time.monotonic()
-    try:
-        figures = measure(folder, header, netlist, corner, vdd, log=lambda s: print(s, flush=True))
-    except MeasureError as error:
-        print(f"injection: error: {error}", file=sys.stderr)
-        return 1
-    figures["sim_minutes"] = (time.monotonic() - start) / 60.0
-    figures["cpu_minutes"] = spice.cpu_minutes()
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}", flush=True)
-    return 0
+    corner, vdd, folder, header, netlist = signoff_env("injection", "corner", "vdd", "dir", "header", "netlist")
+    return run_command_bench("injection", lambda: measure(folder, header, netlist, corner, vdd,
+                                                          log=lambda s: print(s, flush=True)))
 
 
 if __name__ == "__main__":

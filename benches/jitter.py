@@ -49,7 +49,6 @@ bias_share_flicker_pct),
 sim_minutes and cpu_minutes. The spectra go to phase_noise.dat in $SIGNOFF_DIR
 (scripts/plot_phase_noise.py draws them). It exits non-zero when a run or a measure fails.
 """
-import importlib.util
 import math
 import os
 import re
@@ -64,16 +63,9 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 
 from ugari_meas import MeasureError  # noqa: E402
 from ugari_meas import isf, levels, spice  # noqa: E402
+from ugari_meas.script import load_bench, run_command_bench, signoff_env  # noqa: E402
 from ugari_meas.waveform import read_columns  # noqa: E402
 import noise_budget  # noqa: E402
-
-
-def load_bench(name):
-    path = os.path.join(ROOT, "benches", f"{name}.py")
-    spec = importlib.util.spec_from_file_location(f"ugari_bench_{name}", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 MODEL = load_bench("model")        # the block measurements (tuning points, pump, filter, lock range)
@@ -98,13 +90,6 @@ LINEARITY_MAX = 0.25               # the check kicks' Gamma within 25 % of the I
 SETTLE_MAX = 0.05                  # the delay's change over the last cycle before a kick
 NOISE_POINTS = 12
 NOISE_F = (1e3, 1e8, 10)           # .noise: from, to, points a decade (the budget's grid)
-
-
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"jitter: error: ${name} is not set (run this through signoff)")
-    return value
 
 
 def log(text):
@@ -454,85 +439,82 @@ def side_b(folder, corner, vdd, header, sparse, netlist, band, vctrl):
     return icp, overlap, lf, pump, inj
 
 
-def main():
-    corner, vdd = env("SIGNOFF_CORNER"), float(env("SIGNOFF_VDD"))
-    temp = float(env("SIGNOFF_TEMP"))
-    folder, header, netlist = env("SIGNOFF_DIR"), env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+def measure(corner, vdd, temp, folder, header, netlist):
+    """The bench's figures at one corner (see the module's docstring)."""
     start = time.monotonic()
+    sparse = sparse_header(folder, header)
+    tun = MODEL.tuning(folder, corner, vdd, header, netlist, with_640=False)
+    band, vctrl, kvco = tun["band"], tun["vctrl"], tun["kvco"]
+    log(f"the tuning points took {(time.monotonic() - start) / 60:.2f} minutes: band {band}, "
+        f"VCTRL {vctrl:.4f} V, K_VCO {kvco / 1e6:.1f} MHz/V")
+    a, b = spice.side_by_side(
+        [lambda: side_a(folder, corner, vdd, header, sparse, netlist, band, vctrl),
+         lambda: side_b(folder, corner, vdd, header, sparse, netlist, band, vctrl)], workers=2)
+    got, noise, (f_s, s_sink, s_bias, bias_fets, di_dv), (vbnr, ns) = a
+    icp, overlap, lf, (f_p, s_cp), (inj_low, inj_high, f_free) = b
+    f = noise_budget.grid(NOISE_F[0], NOISE_F[1], NOISE_F[2])
+    for name, grid_f in (("sink", f_s), ("pump", f_p)):
+        if grid_f.shape != f.shape or np.max(np.abs(grid_f / f - 1)) > 1e-6:
+            raise MeasureError(f"the {name}'s .noise grid is not the budget's")
+    white, flicker, per_dev, white_dev = ring_spectra(got, noise, f)
+    k_i = kvco / di_dv
+    duty = overlap * FREF
+    p = dict(ring_thermal_free=white, ring_flicker_free=flicker, s_sink=s_sink, s_bias=s_bias,
+             k_i=k_i, s_cp_on=s_cp, cp_duty=duty, kvco=kvco, icp=icp, r=lf["r"], c1=lf["c1"],
+             c2=lf["c2"], inj_low_pct=inj_low, inj_high_pct=inj_high, temp_k=temp + 273.15)
+    spectra, derived = noise_budget.budget(f, p)
+    rms = noise_budget.rms_table(f, spectra)
+    # each device's share of the ring's flicker jitter at the output (same transfer)
+    tr = spectra["ring_flicker"] / np.maximum(flicker, 1e-300)
+    fl_total = noise_budget.integrate(f, spectra["ring_flicker"])
+    shares = {d: 100 * noise_budget.integrate(f, s * tr) / fl_total for d, s in per_dev.items()}
+    th_tr = spectra["ring_thermal"] / np.maximum(white, 1e-300)
+    th_total = noise_budget.integrate(f, spectra["ring_thermal"])
+    th_shares = {d: 100 * noise_budget.integrate(f, s * th_tr) / th_total for d, s in white_dev.items()}
+    # each bias-cell FET's share of the bias cell's jitter (its density over the total's)
+    b_total = noise_budget.integrate(f, spectra["bias_cell"])
+    b_tr = spectra["bias_cell"] / np.maximum(s_bias, 1e-300)
+    b_shares = {d: 100 * noise_budget.integrate(f, s * b_tr) / b_total for d, s in bias_fets.items()}
+    noise_budget.write_spectra(
+        os.path.join(folder, "phase_noise.dat"), f, spectra,
+        [f"corner {corner}: an estimate from .noise (ugari_delay and ugari_sink on their "
+         "schematics) and the ISF (the ring pair of the listed cells' netlist)",
+         f"gamma_rms {got['gamma_rms']:.4f} gamma_dc {got['gamma_dc']:.4f} "
+         f"rms_ps {rms['total']:.3f} f_inj_hz {derived['f_inj_hz']:.4e}"])
+    at = lambda s, hz: 10 * math.log10(float(np.interp(math.log10(hz), np.log10(f), s)) / 2)  # noqa: E731
+    figures = {
+        "rms_ps": rms["total"],
+        **{f"rms_{k}_ps": rms[k] for k in noise_budget.SOURCES},
+        "gamma_rms": got["gamma_rms"], "gamma_dc": got["gamma_dc"],
+        "q_max_fc": got["q_max"] * 1e15, "c_tap_ff": got["c_tap"] * 1e15,
+        "v_swing_v": got["v_swing"], "kick_fc": KICK_Q * 1e15,
+        "kick_of_q_max_pct": 100 * KICK_Q / got["q_max"],
+        "isf_kicks": float(KICKS_MAIN + len(KICKS_CHECK)),
+        "isf_linearity_pct": 100 * got["linearity"], "isf_settle_pct": 100 * got["settle"],
+        "f_isf_mhz": 1e-6 / got["period"],
+        "band_800": float(band), "vctrl_800_v": vctrl, "kvco_mhz_per_v": kvco / 1e6,
+        "icp_ua": icp * 1e6, "pfd_overlap_ps": overlap * 1e12, "cp_duty_pct": 100 * duty,
+        "lf_r_kohm": lf["r"] / 1e3, "lf_c1_pf": lf["c1"] * 1e12, "lf_c2_pf": lf["c2"] * 1e12,
+        "inj_low_pct": inj_low, "inj_high_pct": inj_high, "f_free_main_mhz": f_free / 1e6,
+        "f_inj_mhz": derived["f_inj_hz"] / 1e6,
+        "vbnr_v": vbnr, "ns_v": ns, "sink_gain_ua_per_v": di_dv * 1e6,
+        "k_i_mhz_per_ua": k_i * 1e-12,
+        "l_total_1mhz_dbc": at(spectra["total"], 1e6),
+        "l_ring_free_1mhz_dbc": at(white + flicker, 1e6),
+        **{f"flicker_share_{d}_pct": v for d, v in shares.items() if v >= 0.1},
+        **{f"thermal_share_{d}_pct": v for d, v in th_shares.items() if v >= 0.1},
+        **{f"bias_share_{d}_pct": v for d, v in b_shares.items() if v >= 1.0},
+    }
+    return figures
+
+
+def main():
+    settings = signoff_env("jitter", "corner", "vdd", "temp", "dir", "header", "netlist")
+    # not on the loop bench's chain of runs: this bench's runs yield to it (ugari_meas.spice)
     spice.yield_priority()
-    try:
-        sparse = sparse_header(folder, header)
-        tun = MODEL.tuning(folder, corner, vdd, header, netlist, with_640=False)
-        band, vctrl, kvco = tun["band"], tun["vctrl"], tun["kvco"]
-        log(f"the tuning points took {(time.monotonic() - start) / 60:.2f} minutes: band {band}, "
-            f"VCTRL {vctrl:.4f} V, K_VCO {kvco / 1e6:.1f} MHz/V")
-        a, b = spice.side_by_side(
-            [lambda: side_a(folder, corner, vdd, header, sparse, netlist, band, vctrl),
-             lambda: side_b(folder, corner, vdd, header, sparse, netlist, band, vctrl)], workers=2)
-        got, noise, (f_s, s_sink, s_bias, bias_fets, di_dv), (vbnr, ns) = a
-        icp, overlap, lf, (f_p, s_cp), (inj_low, inj_high, f_free) = b
-        f = noise_budget.grid(NOISE_F[0], NOISE_F[1], NOISE_F[2])
-        for name, grid_f in (("sink", f_s), ("pump", f_p)):
-            if grid_f.shape != f.shape or np.max(np.abs(grid_f / f - 1)) > 1e-6:
-                raise MeasureError(f"the {name}'s .noise grid is not the budget's")
-        white, flicker, per_dev, white_dev = ring_spectra(got, noise, f)
-        k_i = kvco / di_dv
-        duty = overlap * FREF
-        p = dict(ring_thermal_free=white, ring_flicker_free=flicker, s_sink=s_sink, s_bias=s_bias,
-                 k_i=k_i, s_cp_on=s_cp, cp_duty=duty, kvco=kvco, icp=icp, r=lf["r"], c1=lf["c1"],
-                 c2=lf["c2"], inj_low_pct=inj_low, inj_high_pct=inj_high, temp_k=temp + 273.15)
-        spectra, derived = noise_budget.budget(f, p)
-        rms = noise_budget.rms_table(f, spectra)
-        # each device's share of the ring's flicker jitter at the output (same transfer)
-        tr = spectra["ring_flicker"] / np.maximum(flicker, 1e-300)
-        fl_total = noise_budget.integrate(f, spectra["ring_flicker"])
-        shares = {d: 100 * noise_budget.integrate(f, s * tr) / fl_total for d, s in per_dev.items()}
-        th_tr = spectra["ring_thermal"] / np.maximum(white, 1e-300)
-        th_total = noise_budget.integrate(f, spectra["ring_thermal"])
-        th_shares = {d: 100 * noise_budget.integrate(f, s * th_tr) / th_total for d, s in white_dev.items()}
-        # each bias-cell FET's share of the bias cell's jitter (its density over the total's)
-        b_total = noise_budget.integrate(f, spectra["bias_cell"])
-        b_tr = spectra["bias_cell"] / np.maximum(s_bias, 1e-300)
-        b_shares = {d: 100 * noise_budget.integrate(f, s * b_tr) / b_total for d, s in bias_fets.items()}
-        noise_budget.write_spectra(
-            os.path.join(folder, "phase_noise.dat"), f, spectra,
-            [f"corner {corner}: an estimate from .noise (ugari_delay and ugari_sink on their "
-             "schematics) and the ISF (the ring pair of the listed cells' netlist)",
-             f"gamma_rms {got['gamma_rms']:.4f} gamma_dc {got['gamma_dc']:.4f} "
-             f"rms_ps {rms['total']:.3f} f_inj_hz {derived['f_inj_hz']:.4e}"])
-        at = lambda s, hz: 10 * math.log10(float(np.interp(math.log10(hz), np.log10(f), s)) / 2)  # noqa: E731
-        figures = {
-            "rms_ps": rms["total"],
-            **{f"rms_{k}_ps": rms[k] for k in noise_budget.SOURCES},
-            "gamma_rms": got["gamma_rms"], "gamma_dc": got["gamma_dc"],
-            "q_max_fc": got["q_max"] * 1e15, "c_tap_ff": got["c_tap"] * 1e15,
-            "v_swing_v": got["v_swing"], "kick_fc": KICK_Q * 1e15,
-            "kick_of_q_max_pct": 100 * KICK_Q / got["q_max"],
-            "isf_kicks": float(KICKS_MAIN + len(KICKS_CHECK)),
-            "isf_linearity_pct": 100 * got["linearity"], "isf_settle_pct": 100 * got["settle"],
-            "f_isf_mhz": 1e-6 / got["period"],
-            "band_800": float(band), "vctrl_800_v": vctrl, "kvco_mhz_per_v": kvco / 1e6,
-            "icp_ua": icp * 1e6, "pfd_overlap_ps": overlap * 1e12, "cp_duty_pct": 100 * duty,
-            "lf_r_kohm": lf["r"] / 1e3, "lf_c1_pf": lf["c1"] * 1e12, "lf_c2_pf": lf["c2"] * 1e12,
-            "inj_low_pct": inj_low, "inj_high_pct": inj_high, "f_free_main_mhz": f_free / 1e6,
-            "f_inj_mhz": derived["f_inj_hz"] / 1e6,
-            "vbnr_v": vbnr, "ns_v": ns, "sink_gain_ua_per_v": di_dv * 1e6,
-            "k_i_mhz_per_ua": k_i * 1e-12,
-            "l_total_1mhz_dbc": at(spectra["total"], 1e6),
-            "l_ring_free_1mhz_dbc": at(white + flicker, 1e6),
-            **{f"flicker_share_{d}_pct": v for d, v in shares.items() if v >= 0.1},
-            **{f"thermal_share_{d}_pct": v for d, v in th_shares.items() if v >= 0.1},
-            **{f"bias_share_{d}_pct": v for d, v in b_shares.items() if v >= 1.0},
-        }
-    except (MeasureError, noise_budget.BudgetError) as error:
-        print(f"jitter: error: {error}", file=sys.stderr)
-        return 1
-    figures["sim_minutes"] = (time.monotonic() - start) / 60.0
-    figures["cpu_minutes"] = spice.cpu_minutes()
-    log("an estimate from .noise and the impulse sensitivity function, not a noisy transient")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}", flush=True)
-    return 0
+    return run_command_bench(
+        "jitter", lambda: measure(*settings), errors=(MeasureError, noise_budget.BudgetError),
+        before=lambda: log("an estimate from .noise and the impulse sensitivity function, not a noisy transient"))
 
 
 if __name__ == "__main__":

@@ -38,16 +38,25 @@ Runs, each block once (benches/model.py's block measurements are the model's par
    run, MAIN_START_MIN_DEG to MAIN_START_MAX_DEG from the nearer of its two lock points
    (ugari_meas.presets.start_choice; the midpoint between them is the injection's unstable
    balance, failure note 66). The PFD starts with the leading edge pending (UP where REF
-   leads FB, DN where FB leads; failure note 121). The lock run lasts the settling time of the
-   linear loop for the replica's start to SETTLED_DEG (model/loop_design.py, with the
-   measured K_VCO and I_CP and the filter's drawn values), within SETTLE_MIN_US ..
-   SETTLE_MAX_US, plus the hold window of HOLD_CYCLES reference cycles, from which the lock
-   rows are read (both starting errors too, the main ring's also against the nearer lock
-   point). Then the step: from REF's first edge after the hold window every edge comes
-   STEP_DEG output degrees earlier, and the run goes on WINDOW_CYCLES reference cycles;
+   leads FB, DN where FB leads; failure note 121). The lock run lasts SETTLE_MARGIN times the
+   settling time of the linear loop for the replica's start to SETTLED_DEG
+   (model/loop_design.py, with the measured K_VCO and I_CP and the filter's drawn values),
+   within SETTLE_MIN_US .. SETTLE_MAX_US, plus the hold window of HOLD_CYCLES reference
+   cycles, from which the lock rows are read (both starting errors too, the main ring's also
+   against the nearer lock point). Then the step: from REF's first edge after the hold window
+   every edge comes STEP_DEG output degrees earlier, and the run goes on WINDOW_CYCLES
+   reference cycles. The settling is measured before the window is judged: each ring's drift
+   over the hold window (ugari_meas.loop.settling: the mean phase of its last ten cycles less
+   that of its first ten) must lie within SETTLE_DRIFT_DEG; where it does not, the run is made
+   again with a settling time RERUN_FACTOR times longer (loop_longer), at most LOCK_RERUNS
+   times (not where a drift past UNLOCKED_DEG shows a loop that has not locked), and the
+   drifts, `settled` and `lock_runs` are printed with the lock figures;
 6. the model's same step (model/model_run.py step_run, beside the loop run): the model with
-   this corner's block parameters, started at lock, both rings moved back by the step after
-   MODEL_PRE_CYCLES reference cycles, read for WINDOW_CYCLES;
+   this corner's block parameters, started at lock (the replica's lock phase modulo 2N, on
+   its PFD memory's side: failure note 240), both rings moved back by the step after
+   MODEL_PRE_CYCLES reference cycles, read for WINDOW_CYCLES; where either ring's phase moved
+   by more than MODEL_STEADY_DEG peak-to-peak before the step, again after twice as many
+   cycles (model_step_longer);
 7. the comparison (ugari_meas.agreement): each ring's phase once a reference cycle against
    REF's pre-step grid (transistors: the main ring's I, the circular mean of its rising edges in
    the cycle, and the divided replica's FB edge; model: the main ring's theta averaged over the
@@ -55,7 +64,13 @@ Runs, each block once (benches/model.py's block measurements are the model's par
    as a share of the step. step_err_pct = 100 x the largest |model - transistors| of the main
    ring's I over the WINDOW_CYCLES after the step; replica_step_err_pct the same for the
    replica at the PFD. Plot: agreement.png in the run folder (a copy in
-   docs/img/agreement_tt.png at tt_025C_1v80).
+   docs/img/agreement_tt.png at tt_025C_1v80 with the nominal devices, REF 100 MHz). A failure
+   of the model's runs or of the comparison fails model_agreement alone: the bench prints the
+   error, leaves the comparison's figures out (so that row has no value, and fails) and prints
+   every transistor figure.
+The reference: 100 MHz (800 MHz out), or the frequency that signoff's parameter fref_mhz sets
+within the specification's 80-100 MHz (`--at fref_mhz=80`: the 640 MHz case;
+ugari_meas.reference), for the bench's runs and the model's alike.
 Why a REF step after the hold window: the step of the phase error that the loop closes with
 was tried and failed (failure note 116). Why 135 degrees (the row asks for 90 or more): the
 sink-fed main ring's unstable balance lies within a few degrees of 90 from its lock point, so
@@ -76,7 +91,8 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 from ugari_meas import MeasureError  # noqa: E402
-from ugari_meas import levels, loop, presets, spice  # noqa: E402
+from ugari_meas import levels, loop, presets, reference, spice  # noqa: E402
+from ugari_meas.script import load_script, run_command_bench, signoff_env  # noqa: E402
 from ugari_meas.waveform import crossings, read_columns  # noqa: E402
 import loop_design  # noqa: E402
 
@@ -86,7 +102,9 @@ LEVELS = ["ugari_ring", "ugari_rings", "ugari_core"]
 SEARCH_LEVELS = ["ugari_ring", "ugari_rings"]
 # the search deck's search.dat: the replica's tap 0, the main ring's tap 0, REF
 SEARCH_COLUMNS = ["rp0", "rn0", "mp0", "mn0", "ref"]
-FREF = 100e6
+# REF: 100 MHz, the 800 MHz case, or signoff's parameter fref_mhz (`--at fref_mhz=80`: the
+# 640 MHz case; ugari_meas.reference)
+FREF = reference.fref_hz()
 F_TARGET = loop.DIVIDE * FREF
 BANDS = 16
 # Search runs (search_deck, run by benches/model.py's tuning points and by the band-code
@@ -147,9 +165,30 @@ SETTLED_DEG = 1.0           # the linear loop's error within this: the hold wind
                             # was still creeping back through the hold window (5.9 degrees
                             # p-p; failure note 209)
 SETTLE_MIN_US = 0.3
-SETTLE_MAX_US = 0.8
+SETTLE_MAX_US = 1.0
 # The run's length comes from model/loop_design.py's linear loop with this corner's measured
-# K_VCO and I_CP (the own pump deck) and the filter's drawn R, C1 and C2 (drawn()).
+# K_VCO and I_CP (the own pump deck) and the filter's drawn R, C1 and C2 (drawn()), times
+# SETTLE_MARGIN: the transistor loop's tail runs longer than the linear loop's, 1.2 times
+# (failure note 60) and up to 1.37 at ss_105C_1v71, -40 C, where the loop gain at the lock
+# point is 0.78 of the bench's figures and the preset is read before the ring has settled
+# (failure note 240); at ff_n40C_1v89 the replica still rang through the hold window after
+# 1.4 times (its drift +1.27 degrees, against +0.35 to +0.44 at the other corners and ends).
+SETTLE_MARGIN = 1.8
+# The settling is measured, not assumed: each ring's mean phase over the hold window's last
+# ten cycles must lie within SETTLE_DRIFT_DEG of its first ten's (ugari_meas.loop.settling),
+# a fifth of the lock rows' 5 degrees. Where it does not, the lock run is run again with the
+# settling time RERUN_FACTOR times longer, at most LOCK_RERUNS times; a run still moving after
+# those is judged as it is, and its drift is printed with it.
+SETTLE_DRIFT_DEG = 1.0
+LOCK_RERUNS = 1
+RERUN_FACTOR = 1.4
+# a drift past UNLOCKED_DEG is no settling tail but a loop that has not locked (a ring slipping
+# cycles): it is judged as it is, without the longer run
+UNLOCKED_DEG = 90.0
+# The model's run of the step is judged only from a steady start: the peak-to-peak of each
+# ring's phase over the cycles before the step (ugari_meas.agreement) within
+# MODEL_STEADY_DEG, else it is run again from MODEL_PRE_CYCLES twice as long, at most once.
+MODEL_STEADY_DEG = 1.0
 KICK_V = 0.2                # each ring's tap 0 starts this far either side of vdd/2
 RING_COLUMNS = ["rp0", "rn0", "mp0", "mn0"]
 TREF_NS = 1e9 / FREF
@@ -157,14 +196,8 @@ TREF_NS = 1e9 / FREF
 # the pump, the open-loop runs and the lock-point run, then the loop run. These keep the
 # bench's priority; its other decks (pulse, divider, filter, the injection search, the model's
 # step), whose results the loop run does not wait for, and every other bench yield to them.
-CHAIN_DECKS = ("model_band", "model_vctrl", "model_pump", "open_loop", "open_loop_preset", "lock_point", "loop")
-
-
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"loop: error: ${name} is not set (run this through signoff)")
-    return value
+CHAIN_DECKS = ("model_band", "model_vctrl", "model_pump", "open_loop", "open_loop_preset", "lock_point", "loop",
+               "loop_longer")
 
 
 def set_param(text, name, value, deck="benches/loop.sp"):
@@ -191,15 +224,6 @@ def head(title, header, netlist, vdd, names):
     ]
 
 
-def pwl(levels, start_ns, seg_ns, edge_ns=0.1):
-    """PWL points: levels[0] until start_ns, then levels[k] from start_ns + k*seg_ns on."""
-    points = [(0.0, levels[0])]
-    for k in range(1, len(levels)):
-        t = start_ns + k * seg_ns
-        points += [(t, levels[k - 1]), (t + edge_ns, levels[k])]
-    return "PWL(" + " ".join(f"{t:.4f}n {v:.4f}" for t, v in points) + ")"
-
-
 def search_deck(corner, vdd, header, netlist, segments, seg_ns, ref_start_ns=None, tstop_ns=None,
                 name=None):
     """The search deck for [(band, vctrl), ...], one segment of seg_ns each after the start-up.
@@ -208,10 +232,10 @@ def search_deck(corner, vdd, header, netlist, segments, seg_ns, ref_start_ns=Non
     NAME.search.dat (runs side by side need files of their own; ugari_meas.spice.own_data)."""
     bands = [b for b, _ in segments]
     vctrls = [v for _, v in segments]
-    stim = [f"VCS VCS 0 {pwl(vctrls, SEARCH_START_NS, seg_ns)}"]
+    stim = [f"VCS VCS 0 {spice.pwl(vctrls, SEARCH_START_NS, seg_ns)}"]
     for bit in range(4):
         levels = [vdd * ((b >> bit) & 1) for b in bands]
-        stim.append(f"VB{bit} B{bit}S 0 {pwl(levels, SEARCH_START_NS, seg_ns)}")
+        stim.append(f"VB{bit} B{bit}S 0 {spice.pwl(levels, SEARCH_START_NS, seg_ns)}")
     if ref_start_ns is None:
         stim.append("VREFS REFS 0 0")
     else:
@@ -302,6 +326,7 @@ def loop_deck(corner, vdd, header, netlist, band, vctrl, params, ref_source=None
         if len(lines) != 1:
             raise MeasureError(f"benches/loop.sp holds {len(lines)} lines 'VREFS ...', expected one")
         body = body.replace(lines[0], ref_source)
+    body = set_param(body, "fref", f"{FREF:.6g}")
     body = set_param(body, "band_pre", band)
     body = set_param(body, "vctrl_pre", f"{vctrl:.5f}")
     for name, value in params.items():
@@ -392,13 +417,26 @@ def place_ref(fb_edge, start_deg):
 
 
 def settle_us(kvco_hz_per_v, icp, start_deg):
-    """Settling time of the linear loop after a start_deg step, within SETTLED_DEG: the loop
-    equations of model/loop_design.py with this corner's measured K_VCO and I_CP and the
-    filter's drawn values, within SETTLE_MIN_US .. SETTLE_MAX_US."""
+    """The lock run's settling time: SETTLE_MARGIN times the linear loop's after a start_deg
+    step, within SETTLED_DEG (the loop equations of model/loop_design.py with this corner's
+    measured K_VCO and I_CP and the filter's drawn values), within SETTLE_MIN_US ..
+    SETTLE_MAX_US."""
     rc = loop_design.drawn()
     t = loop_design.closed_loop_step(icp, kvco_hz_per_v, rc["r"], rc["c1"], rc["c2"],
                                      phase_step_out_deg=abs(start_deg), tol_out_deg=SETTLED_DEG)
-    return float(np.clip(t * 1e6, SETTLE_MIN_US, SETTLE_MAX_US))
+    return float(np.clip(SETTLE_MARGIN * t * 1e6, SETTLE_MIN_US, SETTLE_MAX_US))
+
+
+def lock_timing(t_cp, first_ref, settle):
+    """The lock run's times for a settling time of `settle` us after the loop closes at t_cp:
+    the hold window's end, REF's step at its first edge after that (edge k_step counted from
+    first_ref), the split between the two and the run's end WINDOW_CYCLES after the step."""
+    t_ref = TREF_NS * 1e-9
+    t_hold_end = t_cp + settle * 1e-6 + (loop.HOLD_CYCLES + 0.6) * t_ref
+    k_step = int(np.ceil((t_hold_end - first_ref) / t_ref))
+    return dict(settle=settle, k_step=k_step, t_split=first_ref + (k_step - 0.5) * t_ref,
+                t_step=first_ref + k_step * t_ref,
+                tstop=first_ref + (k_step + WINDOW_CYCLES) * t_ref + 1e-9)
 
 
 def report(values):
@@ -408,12 +446,7 @@ def report(values):
 
 def load_model():
     """benches/model.py as a module (its block measurements, the model's parameters)."""
-    import importlib.util
-    path = os.path.join(ROOT, "benches", "model.py")
-    spec = importlib.util.spec_from_file_location("ugari_bench_model_for_loop", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script("benches/model.py", "ugari_bench_model_for_loop")
 
 
 def presets_from(folder, corner, vdd, header, netlist, band, v_search, kvco, pump):
@@ -446,20 +479,14 @@ def presets_from(folder, corner, vdd, header, netlist, band, v_search, kvco, pum
                                                  MAIN_START_MIN_DEG, MAIN_START_MAX_DEG)
     first_ref = place_ref(fb_edge, set_deg)
     main_pred = main_phase_at(main_tap, first_ref, t_inj)
-    settle = settle_us(kvco, icp, start_deg)
-    # the lock run ends with the hold window; REF's step comes at its first edge after that,
-    # edge k_step counted from first_ref
-    t_ref = TREF_NS * 1e-9
-    t_hold_end = t_cp + settle * 1e-6 + (loop.HOLD_CYCLES + 0.6) * t_ref
-    k_step = int(np.ceil((t_hold_end - first_ref) / t_ref))
-    return dict(f_open=f_open, f_preset=f_preset, vctrl=vctrl, lock_deg=lock_deg, lock_pp=lock_pp,
-                ref_lag=ref_lag, static_deg=static_deg, set_deg=set_deg, start_deg=start_deg,
-                pending="up" if set_deg >= 0.0 else "down",
-                main_pred=presets.nearer_lock_distance(main_pred, lock_deg), settle=settle,
-                t_cp=t_cp, t_inj=t_inj, first_ref=first_ref, k_step=k_step,
-                t_split=first_ref + (k_step - 0.5) * t_ref,
-                t_step=first_ref + k_step * t_ref,
-                tstop=first_ref + (k_step + WINDOW_CYCLES) * t_ref + 1e-9)
+    # the lock run ends with the hold window; REF's step comes at its first edge after that
+    pre = dict(f_open=f_open, f_preset=f_preset, vctrl=vctrl, lock_deg=lock_deg, lock_pp=lock_pp,
+               ref_lag=ref_lag, static_deg=static_deg, set_deg=set_deg, start_deg=start_deg,
+               pending="up" if set_deg >= 0.0 else "down",
+               main_pred=presets.nearer_lock_distance(main_pred, lock_deg),
+               t_cp=t_cp, t_inj=t_inj, first_ref=first_ref)
+    pre.update(lock_timing(t_cp, first_ref, settle_us(kvco, icp, start_deg)))
+    return pre
 
 
 def ref_pwl(vdd, first_source, k_step, n_edges, shift):
@@ -498,19 +525,94 @@ def transistor_responses(run, vdd, pre):
     return dict(main=r_main, rep=r_rep, step=step, pp_main=pp_main, pp_rep=pp_rep)
 
 
-def model_responses(folder, p, vdd):
-    """Both rings' responses to the same step in the model (model/model_run.py step_run)."""
+def model_responses(folder, p, vdd, pre_cycles=MODEL_PRE_CYCLES, name="model_step"):
+    """Both rings' responses to the same step in the model (model/model_run.py step_run),
+    the step pre_cycles reference cycles after the model's start at lock."""
     from ugari_meas import agreement
     import model_run  # noqa: E402  (model/model_run.py)
     step = STEP_DEG / 360.0
     model_run.compile_ring(folder)
-    rec, _ = model_run.step_run(folder, p, vdd, MODEL_PRE_CYCLES, step, WINDOW_CYCLES)
+    rec, _ = model_run.step_run(folder, p, vdd, pre_cycles, step, WINDOW_CYCLES, name=name)
     j, main, rep = agreement.model_phases(rec["t"], rec["thr"], rec["thm"], model_run.TREF0,
-                                          TREF_NS * 1e-9, MODEL_PRE_CYCLES, step,
+                                          TREF_NS * 1e-9, pre_cycles, step,
                                           agreement.PRE_CYCLES, WINDOW_CYCLES)
     r_main, pp_main = agreement.response(j, main, step, "model, main ring")
     r_rep, pp_rep = agreement.response(j, rep, step, "model, replica")
-    return dict(main=r_main, rep=r_rep, pp_main=pp_main, pp_rep=pp_rep)
+    return dict(main=r_main, rep=r_rep, pp_main=pp_main, pp_rep=pp_rep, pre_cycles=pre_cycles)
+
+
+def steady_model(folder, p, vdd):
+    """The model's step from a steady start: run from MODEL_PRE_CYCLES at lock, and again from
+    twice as many where either ring's phase before the step moved by more than
+    MODEL_STEADY_DEG peak-to-peak. Returns model_responses' dict with `steady` (1 or 0)."""
+    mo = model_responses(folder, p, vdd)
+    if max(mo["pp_main"], mo["pp_rep"]) > MODEL_STEADY_DEG:
+        print(f"loop: the model's rings moved {mo['pp_main']:.3f} (main) and {mo['pp_rep']:.3f} "
+              f"(replica) degrees peak-to-peak before the step, more than {MODEL_STEADY_DEG}: its "
+              f"step again from {2 * MODEL_PRE_CYCLES} cycles at lock", flush=True)
+        mo = model_responses(folder, p, vdd, 2 * MODEL_PRE_CYCLES, name="model_step_longer")
+    mo["steady"] = float(max(mo["pp_main"], mo["pp_rep"]) <= MODEL_STEADY_DEG)
+    return mo
+
+
+def model_part(folder, p, vdd, start):
+    """The model's blocks' figures, then its step (steady_model); p holds the tuning points and
+    the blocks' measurements."""
+    model = load_model()
+    model.print_vctrl(p)
+    report({**model.block_figures(p), "block_minutes": (time.monotonic() - start) / 60.0})
+    if p["inj"] is None:
+        raise MeasureError("the injection lock range is not measured (benches/injection.py "
+                           "is not there): the model's main ring can't be run")
+    report({"inj_low_pct": p["inj"][0], "inj_high_pct": p["inj"][1]})
+    return steady_model(folder, p, vdd)
+
+
+def run_lock(folder, corner, vdd, header, netlist, band, pre, name="loop"):
+    """The loop run (step 5) at these presets and times: the lock run, then REF's step (its
+    source a PWL of every edge); it reads each block's supply current too (the power by
+    block). Returns ngspice's dict of its data files."""
+    shift = STEP_DEG / 360.0 / F_TARGET
+    source = ref_pwl(vdd, pre["first_ref"] - pre["ref_lag"], pre["k_step"],
+                     pre["k_step"] + WINDOW_CYCLES + 2, shift)
+    text, blocks_on_supply = loop_deck(
+        corner, vdd, header, netlist, band, pre["vctrl"], {
+            "t_cp": f"{pre['t_cp'] * 1e9:.4f}n", "t_inj": f"{pre['t_inj'] * 1e9:.4f}n",
+            "tstop": f"{pre['tstop'] * 1e9:.2f}n"}, ref_source=source, pending=pre["pending"],
+        split=folder)
+    return ngspice(folder, name, text, {"loop.dat": loop.COLUMNS, "ring.dat": RING_COLUMNS,
+                                        "power.dat": blocks_on_supply})
+
+
+def settled_lock(folder, corner, vdd, header, netlist, band, pre, runs):
+    """The lock run judged only once settled: its rings' drift over the hold window
+    (ugari_meas.loop.settling) within SETTLE_DRIFT_DEG, else run again with the settling time
+    RERUN_FACTOR times longer, at most LOCK_RERUNS times. Returns (runs, pre, drift figures)."""
+    for rerun in range(LOCK_RERUNS + 1):
+        drift = loop.settling(runs["loop.dat"], vdd, t_end=pre["t_split"])
+        moving = {k: v for k, v in drift.items() if abs(v) > SETTLE_DRIFT_DEG}
+        if not moving or rerun == LOCK_RERUNS:
+            break
+        if max(abs(v) for v in drift.values()) > UNLOCKED_DEG:
+            print(f"loop: over the hold window the rings moved {drift['replica_drift_deg']:+.3f} "
+                  f"(replica) and {drift['main_drift_deg']:+.3f} (main) degrees: the loop has not "
+                  f"locked, and a longer run is not made", flush=True)
+            break
+        longer = pre["settle"] * RERUN_FACTOR
+        print(f"loop: over the hold window after {pre['settle']:.3f} us of settling the rings moved "
+              f"{drift['replica_drift_deg']:+.3f} (replica) and {drift['main_drift_deg']:+.3f} (main) "
+              f"degrees, more than {SETTLE_DRIFT_DEG}: the lock run again with {longer:.3f} us",
+              flush=True)
+        pre = dict(pre, **lock_timing(pre["t_cp"], pre["first_ref"], longer))
+        report({"settle_us": pre["settle"], "t_step_ns": pre["t_step"] * 1e9, "loop_run_ns": pre["tstop"] * 1e9})
+        runs = run_lock(folder, corner, vdd, header, netlist, band, pre, name="loop_longer")
+    if moving:
+        print(f"loop: the rings still moved {drift['replica_drift_deg']:+.3f} (replica) and "
+              f"{drift['main_drift_deg']:+.3f} (main) degrees over the hold window after "
+              f"{LOCK_RERUNS} longer run(s): the lock rows are read from a window not settled",
+              flush=True)
+    figures = dict(drift, settled=float(not moving), lock_runs=float(rerun + 1))
+    return runs, pre, figures
 
 
 def comparison(tr, mo):
@@ -536,111 +638,129 @@ def plot_agreement(path, tr, mo, corner):
     sys.path.insert(0, os.path.join(ROOT, "scripts"))
     import plot_agreement as drawing
     import plot_labels
-    folder = env("SIGNOFF_DIR")
+    folder, netlist = signoff_env("loop", "dir", "netlist")
     responses = {"cycle": np.arange(len(tr["main"]), dtype=float),
                  "main_transistors": tr["main"], "main_model": mo["main"],
                  "replica_transistors": tr["rep"], "replica_model": mo["rep"]}
     try:
-        view = plot_labels.view_label(env("SIGNOFF_NETLIST"))
+        view = plot_labels.view_label(netlist)
         drawing.draw(path, responses, corner, tr["step"] * 360.0, view,
                      os.path.relpath(folder, ROOT) if folder.startswith(ROOT) else folder)
     except plot_labels.LabelError as error:
         raise MeasureError(f"agreement.png: {error}") from None
 
 
-def main():
-    corner, vdd = env("SIGNOFF_CORNER"), float(env("SIGNOFF_VDD"))
-    folder, header, netlist = env("SIGNOFF_DIR"), env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+def nominal_devices():
+    """Whether this run's kit header holds the nominal devices (MC_MM_SWITCH 0: not a mismatch
+    sample); a header that says neither fails."""
+    header, = signoff_env("loop", "header")
+    m = re.search(r"(?mi)^\.param\s+mc_mm_switch\s*=\s*(\S+)", open(header).read())
+    if m is None:
+        raise MeasureError(f"the kit header {header} sets no MC_MM_SWITCH: nominal or mismatch is not known")
+    return float(m.group(1)) == 0.0
+
+
+def agreement_figures(folder, corner, run, vdd, pre, mo):
+    """Step 7: the model against the transistors on REF's step, its plot (agreement.png; a copy
+    in docs/img/agreement_tt.png at tt_025C_1v80 with the nominal devices and REF at 100 MHz)
+    and responses (agreement_responses.dat)."""
+    tr = transistor_responses(run, vdd, pre)
+    values = comparison(tr, mo)
+    values["model_pre_cycles"] = float(mo["pre_cycles"])
+    values["model_steady"] = mo["steady"]
+    path = os.path.join(folder, "agreement.png")
+    plot_agreement(path, tr, mo, corner)
+    if corner.startswith("tt_") and FREF == reference.DEFAULT_MHZ * 1e6 and nominal_devices():
+        shutil.copyfile(path, os.path.join(ROOT, "docs", "img", "agreement_tt.png"))
+    np.savetxt(os.path.join(folder, "agreement_responses.dat"),
+               np.column_stack([np.arange(WINDOW_CYCLES), tr["main"], mo["main"], tr["rep"], mo["rep"]]),
+               header="cycle_after_step main_transistors main_model replica_transistors "
+                      "replica_model (share of the step)")
+    return values
+
+
+def measure(corner, vdd, folder, header, netlist):
+    """Every run of the bench at one corner and its figures (a dict of name -> number); the
+    presets and the blocks' figures are printed as they come."""
     start = time.monotonic()
     values = {}
     model = load_model()
     spice.urgent_only(CHAIN_DECKS)
     from concurrent.futures import ThreadPoolExecutor
-    try:
-        with ThreadPoolExecutor(5) as pool:
-            # 1-2. the model bench's tuning points (band search at mid-range VCTRL, then five
-            # VCTRL points in the band nearest 800 MHz), the pulse and the divider beside them
-            early = model.start_early(pool, folder, corner, vdd, header, netlist, model.MODEL_PARTS)
-            tun = model.tuning(folder, corner, vdd, header, netlist, with_640=False)
-            model.print_bands(tun, vdd)
-            band, v_search, kvco = tun["band"], tun["vctrl"], tun["kvco"]
-            # the pump first, beside the first open-loop run: the loop run's start and length
-            # need its gain and zero-offset charge; the model's other blocks beside the presets'
-            # runs and the loop run (after_tuning takes the pump from `early`, measured once)
-            early["pump"] = pool.submit(model.pump_job(folder, corner, vdd, header, netlist, tun))
-            blocks = pool.submit(model.after_tuning, folder, corner, vdd, header, netlist, tun,
-                                 model.MODEL_PARTS, early)
-            pre = presets_from(folder, corner, vdd, header, netlist, band, v_search, kvco,
-                               early["pump"].result())
-            # the presets go out before the long run, so that a run stopped by its time-out
-            # still leaves them in its log
-            report({
-                "band_preset": float(band), "vctrl_search_v": v_search, "kvco_mhz_per_v": kvco / 1e6,
-                "f_open_loop_mhz": pre["f_open"] / 1e6, "f_preset_mhz": pre["f_preset"] / 1e6,
-                "vctrl_preset_v": pre["vctrl"], "main_lock_phase_deg": pre["lock_deg"],
-                "main_lock_point_pp_deg": pre["lock_pp"], "ref_lag_ps": pre["ref_lag"] * 1e12,
-                "replica_static_offset_deg": pre["static_deg"],
-                "replica_start_aimed_deg": pre["start_deg"], "replica_start_set_deg": pre["set_deg"],
-                "main_start_predicted_deg": pre["main_pred"],
-                "settle_us": pre["settle"], "t_cp_ns": pre["t_cp"] * 1e9, "t_inj_ns": pre["t_inj"] * 1e9,
-                "t_step_ns": pre["t_step"] * 1e9, "loop_run_ns": pre["tstop"] * 1e9,
-            })
-            print(f"loop: the PFD starts with {pre['pending'].upper()} pending", flush=True)
-            # 5. the loop run: the lock run, then REF's step (its source a PWL of every edge)
-            shift = STEP_DEG / 360.0 / F_TARGET
-            source = ref_pwl(vdd, pre["first_ref"] - pre["ref_lag"], pre["k_step"],
-                             pre["k_step"] + WINDOW_CYCLES + 2, shift)
-            # the loop run reads each block's supply current too (the power by block)
-            loop_text, blocks_on_supply = loop_deck(
-                corner, vdd, header, netlist, band, pre["vctrl"], {
-                    "t_cp": f"{pre['t_cp'] * 1e9:.4f}n", "t_inj": f"{pre['t_inj'] * 1e9:.4f}n",
-                    "tstop": f"{pre['tstop'] * 1e9:.2f}n"}, ref_source=source, pending=pre["pending"],
-                split=folder)
-            loop_run = pool.submit(ngspice, folder, "loop", loop_text,
-                                   {"loop.dat": loop.COLUMNS, "ring.dat": RING_COLUMNS,
-                                    "power.dat": blocks_on_supply})
-            # 6. the model's blocks, then its run of the same step beside the loop run
+    with ThreadPoolExecutor(5) as pool:
+        # 1-2. the model bench's tuning points (band search at mid-range VCTRL, then five
+        # VCTRL points in the band nearest 800 MHz), the pulse and the divider beside them
+        early = model.start_early(pool, folder, corner, vdd, header, netlist, model.MODEL_PARTS)
+        tun = model.tuning(folder, corner, vdd, header, netlist, with_640=False)
+        model.print_bands(tun, vdd)
+        band, v_search, kvco = tun["band"], tun["vctrl"], tun["kvco"]
+        # the pump first, beside the first open-loop run: the loop run's start and length
+        # need its gain and zero-offset charge; the model's other blocks beside the presets'
+        # runs and the loop run (after_tuning takes the pump from `early`, measured once)
+        early["pump"] = pool.submit(model.pump_job(folder, corner, vdd, header, netlist, tun))
+        blocks = pool.submit(model.after_tuning, folder, corner, vdd, header, netlist, tun,
+                             model.MODEL_PARTS, early)
+        pre = presets_from(folder, corner, vdd, header, netlist, band, v_search, kvco,
+                           early["pump"].result())
+        # the presets go out before the long run, so that a run stopped by its time-out
+        # still leaves them in its log
+        report({
+            "band_preset": float(band), "vctrl_search_v": v_search, "kvco_mhz_per_v": kvco / 1e6,
+            "f_open_loop_mhz": pre["f_open"] / 1e6, "f_preset_mhz": pre["f_preset"] / 1e6,
+            "vctrl_preset_v": pre["vctrl"], "main_lock_phase_deg": pre["lock_deg"],
+            "main_lock_point_pp_deg": pre["lock_pp"], "ref_lag_ps": pre["ref_lag"] * 1e12,
+            "replica_static_offset_deg": pre["static_deg"],
+            "replica_start_aimed_deg": pre["start_deg"], "replica_start_set_deg": pre["set_deg"],
+            "main_start_predicted_deg": pre["main_pred"],
+            "settle_us": pre["settle"], "t_cp_ns": pre["t_cp"] * 1e9, "t_inj_ns": pre["t_inj"] * 1e9,
+            "t_step_ns": pre["t_step"] * 1e9, "loop_run_ns": pre["tstop"] * 1e9,
+        })
+        print(f"loop: the PFD starts with {pre['pending'].upper()} pending", flush=True)
+        # 5. the loop run: the lock run, then REF's step
+        loop_run = pool.submit(run_lock, folder, corner, vdd, header, netlist, band, pre)
+        # 6. the model's blocks, then its run of the same step beside the loop run. A
+        # failure of the model or of the comparison fails the agreement row alone: its
+        # figures are not printed, and every transistor figure still is
+        mo, model_error = None, None
+        try:
             p = dict(tun)
             p.update(blocks.result())
-            model.print_vctrl(p)
-            report({**model.block_figures(p), "block_minutes": (time.monotonic() - start) / 60.0})
-            if p["inj"] is None:
-                raise MeasureError("the injection lock range is not measured (benches/injection.py "
-                                   "is not there): the model's main ring can't be run")
-            report({"inj_low_pct": p["inj"][0], "inj_high_pct": p["inj"][1]})
-            mo = model_responses(folder, p, vdd)
-            runs = loop_run.result()
-            run = runs["loop.dat"]
-        # the lock rows: the hold window of the lock run, the 50 cycles before REF's step
-        values.update(loop.figures(run, vdd, t_end=pre["t_split"]))
-        # the power of each block of ugari_core over the same hold window
-        _, hold = loop.hold_edges(run, vdd, t_end=pre["t_split"])
-        by_block = loop.block_power(runs["power.dat"], vdd, float(hold[0]), float(hold[-1]))
-        for inst, p_mw in by_block.items():
-            values[f"power_{inst}_mw"] = p_mw
-        values["power_blocks_sum_mw"] = sum(by_block.values())
-        values.update(loop.start_errors(run, vdd, pre["t_cp"], pre["t_inj"], t_end=pre["t_split"]))
-        # against the nearer of the main ring's two lock points (180 degrees apart)
-        error = values["main_start_error_deg"]
-        values["main_start_nearer_deg"] = min(error, 180.0 - error)
-        # 7. the model against the transistors on REF's step
-        tr = transistor_responses(run, vdd, pre)
-        values.update(comparison(tr, mo))
-        path = os.path.join(folder, "agreement.png")
-        plot_agreement(path, tr, mo, corner)
-        if corner.startswith("tt_"):
-            shutil.copyfile(path, os.path.join(ROOT, "docs", "img", "agreement_tt.png"))
-        np.savetxt(os.path.join(folder, "agreement_responses.dat"),
-                   np.column_stack([np.arange(WINDOW_CYCLES), tr["main"], mo["main"], tr["rep"], mo["rep"]]),
-                   header="cycle_after_step main_transistors main_model replica_transistors "
-                          "replica_model (share of the step)")
-    except MeasureError as error:
-        print(f"loop: error: {error}", file=sys.stderr)
-        return 1
-    values["sim_minutes"] = (time.monotonic() - start) / 60.0
-    values["cpu_minutes"] = spice.cpu_minutes()
-    report(values)
-    return 0
+            mo = model_part(folder, p, vdd, start)
+        except MeasureError as error:
+            model_error = error
+        runs, pre, settling = settled_lock(folder, corner, vdd, header, netlist, band, pre,
+                                           loop_run.result())
+        run = runs["loop.dat"]
+    # the lock rows: the hold window of the lock run, the 50 cycles before REF's step
+    values.update(settling)
+    values.update(loop.figures(run, vdd, t_end=pre["t_split"]))
+    # the power of each block of ugari_core over the same hold window
+    _, hold = loop.hold_edges(run, vdd, t_end=pre["t_split"])
+    by_block = loop.block_power(runs["power.dat"], vdd, float(hold[0]), float(hold[-1]))
+    for inst, p_mw in by_block.items():
+        values[f"power_{inst}_mw"] = p_mw
+    values["power_blocks_sum_mw"] = sum(by_block.values())
+    values.update(loop.start_errors(run, vdd, pre["t_cp"], pre["t_inj"], t_end=pre["t_split"]))
+    # against the nearer of the main ring's two lock points (180 degrees apart)
+    error = values["main_start_error_deg"]
+    values["main_start_nearer_deg"] = min(error, 180.0 - error)
+    # 7. the model against the transistors on REF's step
+    if model_error is None:
+        try:
+            values.update(agreement_figures(folder, corner, run, vdd, pre, mo))
+        except MeasureError as error:
+            model_error = error
+    if model_error is not None:
+        # (no "name = number" in the words: signoff reads such a line as a figure)
+        words = str(model_error).replace(" = ", ": ")
+        print(f"loop: error: the model's comparison failed, so model_agreement has no value: "
+              f"{words}", file=sys.stderr, flush=True)
+    return values
+
+
+def main():
+    corner, vdd, folder, header, netlist = signoff_env("loop", "corner", "vdd", "dir", "header", "netlist")
+    return run_command_bench("loop", lambda: measure(corner, vdd, folder, header, netlist))
 
 
 if __name__ == "__main__":

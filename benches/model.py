@@ -16,9 +16,10 @@ order of the bands.
 Block measurements, each a short transistor-level run of the leaf cells at this corner, in
 $SIGNOFF_DIR (every parameter of the model comes from these runs; nothing is carried over).
 Each block is measured once in a bench, each run on one thread and writing data files of its
-own: the pulse and the divider beside step 1, then steps 2, 3 (and 7 after it, bench `model`) and
-6 side by side (ugari_meas.spice.side_by_side), at most four ngspice runs at once (the loop
-bench starts step 2 itself, beside its first open-loop run, and after_tuning takes it from there):
+own: the pulse and the divider beside step 1, then steps 2 (and 8 after it, bench `model`), 3
+(and 7 after it, bench `model`) and 6 side by side (ugari_meas.spice.side_by_side), at most four
+ngspice runs at once (the loop bench starts step 2 itself, beside its first open-loop run, and
+after_tuning takes it from there):
 1. tuning points (benches/loop_search.sp through benches/loop.py's search: ugari_rings, both
    rings with their tap loads as in ugari_core and the bias cell, the replica read): every band
    at mid-range VCTRL, then five VCTRL points in
@@ -57,7 +58,16 @@ bench starts step 2 itself, beside its first open-loop run, and after_tuning tak
    VCTRL_SEG_NS at codes 64 (start-up, dropped), 48, 64 and 80, the main ring read over each
    segment's last VCTRL_READ_NS: trim_step = (f_80 - f_48) / (32 f_64), the relative
    frequency step a code around code 64, the replica's fixed code (48 and 80 are whole segments of
-   ugari_sink's segmented trim, so no binary bit's error enters), the model's TSTEP.
+   ugari_sink's segmented trim, so no binary bit's error enters), the model's TSTEP;
+8. (bench `model` only, after step 2 in its thread) the I/Q errors, the model's I/Q detector
+   (iq_deck): benches/quadrature.sp's circuit (the ring pair with its tap loads, the pulse
+   with injection on, the I, Q and dummy buffers, ugari_iqdet, the comparators with IQ_CLK
+   low, the four ugari_qtrim, as in ugari_core) at the 800 MHz band and VCTRL with REF at
+   100 MHz, the logic's lines replaced by sources of Q's and QB's codes: one transient of
+   IQ_SEG_NS segments at IQ_CODES (20, 12, 16), the rings started from the operating point,
+   each segment read over its last IQ_READ_REF REF periods (ugari_meas.quadrature.iq_error,
+   rising edges: Q's error I to Q, QB's IB to QB): e0 = the error at code 16, step = the
+   least-squares slope a code (iq_params_from), for Q and for QB.
 
 Model runs (model/ugari_model.sp written with these parameters, model/ring_phase.va compiled
 by openvaf and the logic by Verilator into $SIGNOFF_DIR; the model's PFD and pump in the phase
@@ -69,14 +79,17 @@ registers; see model/README.md.
 Figures (`name = value`): the measured parameters, bw_mhz and pm_deg (model/loop_design.py's
 bw_pm with the measured K_VCO and I_CP at 800 MHz and the filter's measured R, C1, C2),
 bw_640_mhz and pm_640_deg (loopgain: K_VCO and I_CP at 640 MHz, icp_640_ua), inj_low_pct,
-inj_high_pct, trim_step_pct (step 7, percent a code), relock_us and cold_lock_us (the worst of
-the model's runs with the logic, model/model_run.py), the disturbances' recover_<case>_us,
+inj_high_pct, trim_step_pct (step 7, percent a code), model_iq_e0_deg, model_iq_step_deg,
+model_iqb_e0_deg and model_iqb_step_deg (step 8), relock_us and cold_lock_us (the worst of the
+model's runs with the logic, model/model_run.py), the quadrature searches of those runs with
+the model's detector (model_qtrim_code, model_qbtrim_code, model_qtrim_limit,
+model_qcal_done, model_qcal_us: model/model_run.py quad_figures; no row reads them, nor the
+four detector parameters), the disturbances' recover_<case>_us,
 locked_fell_<case> and slip_<case>_deg (model/model_run.py disturb_figures; no row judges
 them), the bands' frequencies and step_min_pct (bands), block_minutes,
 sim_minutes and cpu_minutes (the CPU minutes of the bench's command and every run it waited
 for); each step's minutes on a line of its own ("model: the pulse took ... minutes").
 """
-import importlib.util
 import os
 import re
 import sys
@@ -89,25 +102,17 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 from ugari_meas import MeasureError  # noqa: E402
-from ugari_meas import blocks, levels, presets, spice  # noqa: E402
+from ugari_meas import blocks, levels, presets, reference, spice  # noqa: E402
+from ugari_meas.script import load_bench, signoff_env  # noqa: E402
 from ugari_meas.waveform import crossings  # noqa: E402
 import loop_design  # noqa: E402
 
 
-def load_bench(name):
-    """A sibling bench script as a module (benches/NAME.py), or None when it is not there."""
-    path = os.path.join(ROOT, "benches", f"{name}.py")
-    if not os.path.isfile(path):
-        return None
-    spec = importlib.util.spec_from_file_location(f"ugari_bench_{name}", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+LOOP = load_bench("loop", missing_ok=True)   # its search decks and ngspice runner
 
-
-LOOP = load_bench("loop")          # its search decks and ngspice runner
-
-FREF = 100e6                       # Hz, the 800 MHz case (the top of the reference range)
+# Hz: the 800 MHz case (100 MHz, the top of the reference range), or the reference that
+# signoff's parameter fref_mhz sets (ugari_meas.reference: `--at fref_mhz=80`, the 640 MHz case)
+FREF = reference.fref_hz()
 FREF_640 = 80e6                    # Hz, the 640 MHz case
 N_DIV = 8
 F_TARGET = N_DIV * FREF
@@ -128,13 +133,6 @@ DIV_NS, DIV_AFTER_NS = 40.0, 12.0
 PULSE_CYCLES, PULSE_AFTER_NS = 5, 15.0
 # filter admittance frequencies
 LF_F_LOW, LF_F_HIGH = 1e3, 1e9
-
-
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"model: error: ${name} is not set (run this through signoff)")
-    return value
 
 
 def head(title, header, netlist, vdd):
@@ -441,12 +439,12 @@ def lock_range(folder, corner, vdd, header, netlist, band, vctrl):
     the lock range; the range from the two extremes of the pulses' phase correction,
     ugari_meas.injection), or None when that bench is not there.  inj_low_pct: REF x 8 below
     the free-running ring (the ring is pulled down); inj_high_pct: above."""
-    bench_module = load_bench("injection")
+    bench_module = load_bench("injection", missing_ok=True)
     cls = getattr(bench_module, "Bench", None) if bench_module is not None else None
     if cls is None or not hasattr(cls, "lock_range"):
         return None
     bench = cls(folder, header, netlist, corner, vdd, log=lambda s: print(s, flush=True))
-    got = bench.lock_range("inj_lock_800", band, vctrl, F_TARGET)
+    got = bench.lock_range(f"inj_lock_{F_TARGET / 1e6:.0f}", band, vctrl, F_TARGET)
     return float(got["inj_low_pct"]), float(got["inj_high_pct"]), float(got["f_free"])
 
 
@@ -496,7 +494,7 @@ def trim_deck(corner, vdd, header, netlist, band, vctrl, name):
                                "trim at code 64), expected one: the trim can't be driven")
         levels = [vdd * ((c >> k) & 1) for c in TRIM_CODES]
         text = re.sub(rf"(?m)^{re.escape(line)}$",
-                      f"VTRIM{k} TRIMS{k} 0 {LOOP.pwl(levels, LOOP.SEARCH_START_NS, VCTRL_SEG_NS)}\n"
+                      f"VTRIM{k} TRIMS{k} 0 {spice.pwl(levels, LOOP.SEARCH_START_NS, VCTRL_SEG_NS)}\n"
                       f"RTRIM{k} TRIMS{k} MT{k} 1k", text)
     return text
 
@@ -519,6 +517,159 @@ def trim_step(folder, corner, vdd, header, netlist, band, vctrl):
     return trim_step_from(codes, freqs), dict(zip(codes, freqs))
 
 
+# --- 8. the I/Q detector's errors ---------------------------------------------------------
+
+# Q's and QB's codes (both alike) a segment of one transient, and each segment's length. The
+# first holds the rings' start (about 20 ns at tt), their injection lock and most of the
+# buffers' settling from the operating point: the I/Q error then still moves by about 0.01
+# degree a REF period for Q and 0.03 for QB (a scratch run of this deck at tt, codes 16
+# throughout: +0.590, +0.621, +0.639, +0.645 degrees over the REF periods from 51, 61, 71 and
+# 81 ns; a 200 ns run started from the quadrature bench's initial condition, settling from
+# above, read +0.650 at 181 ns). A code change moves the trimmed edges within a nanosecond (the
+# REF period from 1 ns after it reads as the next). So the reset code, e0's reading, comes
+# last, where the error has settled most, and the step comes from codes 20 and 12 either side
+# of it: 108 ns of transient, about 62 CPU s at the 0.57 CPU s a ns of a 160 ns scratch run at
+# tt; 86 / 75 / 96 CPU s at tt / ss / ff in the bench's runs on a loaded machine.
+IQ_CODES = (20, 12, 16)
+IQ_SEG_NS = (64.0, 22.0, 22.0)
+IQ_READ_REF = 2                    # REF periods read at each segment's end
+IQ_GUARD_NS = 1.0                  # the read ends this long before the segment's end
+IQ_MID = 16                        # the codes' reset value, where e0 is read
+IQ_COLUMNS = ["i", "q", "ib", "qb"]
+IQ_LEVELS = ["ugari_ring", "ugari_rings"]
+IQ_STEP_PS = 16.667                # the quadrature bench's transient step (its deck, on the time step)
+IQ_KICK_UA, IQ_KICK_NS = 100.0, 0.2   # the rings' start: a current pulse into tap 0
+
+
+def iq_deck(corner, vdd, header, netlist, band, vctrl, codes=IQ_CODES, seg_ns=IQ_SEG_NS):
+    """The quadrature bench's circuit (benches/quadrature.sp: the ring pair with its tap loads,
+    the pulse with injection on, the I, Q and dummy buffers, ugari_iqdet, the two comparators
+    and the four ugari_qtrim, as in ugari_core) at one band and VCTRL with REF at 800 MHz / 8,
+    the logic's lines (between '* INTEGRATOR' and '* END INTEGRATOR') replaced by sources:
+    Q's and QB's codes (QT0..QT4, QBT0..QBT4, both at codes[k] in segment k of seg_ns[k] ns,
+    through 1 kohm as the logic's outputs are) and IQ_CLK low; I, Q, IB and QB written.
+
+    The rings start from the operating point (every buffer self-biased at its trip point, its
+    coupling capacitors charged to it) by a current pulse of IQ_KICK_UA for IQ_KICK_NS into
+    each ring's tap 0, not from the quadrature bench's initial condition on tap 0, whose
+    operating point holds tap 0 (the I buffer's input) 0.2 V either side of vdd/2 and tap 2
+    (the Q buffer's) not: from it the rising-edge I/Q error read +20.6 degrees over 11-21 ns
+    and +0.78 over 111-121 ns, settling with a time constant of about 25 ns, and from the
+    operating point +0.13 over 21-31 ns and +0.645 over 81-91 ns (scratch runs of this deck at
+    tt_025C_1v80, codes 16, band 7, VCTRL 0.786 V)."""
+    if len(codes) != len(seg_ns) or len(codes) < 2:
+        raise MeasureError("the I/Q deck needs one length a code segment, two or more segments")
+    if any(not 0 <= int(c) <= 31 for c in codes):
+        raise MeasureError(f"Q codes {codes} outside 0..31")
+    body = open(os.path.join(ROOT, "benches", "quadrature.sp")).read().split("\n", 1)[1]
+    t_ref_ns = 1e9 / FREF
+    stim = [f"VCS VCS 0 {vctrl:.5f}"]
+    stim += [f"VB{bit} B{bit}S 0 {vdd * ((band >> bit) & 1):.4f}" for bit in range(4)]
+    stim.append(f"VREF REFS 0 PULSE(0 {vdd} 2n 0.1n 0.1n {t_ref_ns / 2 - 0.1:.6f}n {t_ref_ns:.6f}n)")
+    stim.append(f"VIE IES 0 {vdd}")
+    kick = (f"PWL(0 0 0.1n 0 0.15n {IQ_KICK_UA}u {0.15 + IQ_KICK_NS:.3f}n {IQ_KICK_UA}u "
+            f"{0.2 + IQ_KICK_NS:.3f}n 0)")
+    stim += [f"IKICKM MN0 MP0 {kick}", f"IKICKR RN0 RP0 {kick}"]
+    if body.count("* STIMULUS\n") != 1:
+        raise MeasureError("benches/quadrature.sp must hold one line '* STIMULUS'")
+    body = body.replace("* STIMULUS\n", "\n".join(stim) + "\n")
+    tstop = float(np.sum(seg_ns))
+    for name, value in (("tstop", f"{tstop:.4f}n"), ("tmax", f"{IQ_STEP_PS}p")):
+        body, count = re.subn(rf"(?m)^(\.param .*\b{name}=)\S+", rf"\g<1>{value}", body)
+        if count != 1:
+            raise MeasureError(f"benches/quadrature.sp has {count} .param entries {name}=..., expected one")
+    m = re.search(r"(?ms)^\* INTEGRATOR .*?^\* END INTEGRATOR\n", body)
+    c = re.search(r"(?ms)^\.control\n.*", body)
+    if m is None or c is None:
+        raise MeasureError("benches/quadrature.sp must hold its logic's lines between "
+                           "'* INTEGRATOR' and '* END INTEGRATOR', and a .control block")
+    ties = ["VQTL QTL 0 0", "RIQC QTL IQ_CLK 1k"]
+    for k in range(5):
+        lv = [vdd * ((int(code) >> k) & 1) for code in codes]
+        points = [(0.0, lv[0])]
+        t = 0.0
+        for j in range(1, len(codes)):
+            t += seg_ns[j - 1]
+            points += [(t, lv[j - 1]), (t + 0.1, lv[j])]
+        wave = "PWL(" + " ".join(f"{a:.4f}n {b:.4f}" for a, b in points) + ")"
+        ties += [f"VQTS{k} QTS{k} 0 {wave}", f"RQT{k} QTS{k} QT{k} 1k",
+                 f"VQBTS{k} QBTS{k} 0 {wave}", f"RQBT{k} QBTS{k} QBT{k} 1k"]
+    control = [".control", "set num_threads=1", "save I Q IB QB", "run",
+               "wrdata iq.dat v(I) v(Q) v(IB) v(QB)", ".endc", ".end"]
+    lines = [f"* Ugari model bench: I/Q errors at Q/QB codes at {corner} (written by benches/model.py "
+             "from benches/quadrature.sp)",
+             f'.include "{header}"', f'.include "{netlist}"',
+             *(f'.include "{path}"' for path in levels.above(netlist, IQ_LEVELS)),
+             f".param vdd={vdd}"]
+    return ("\n".join(lines) + "\n" + body[:m.start()] + "\n".join(ties) + "\n"
+            + body[m.end():c.start()] + "\n".join(control) + "\n")
+
+
+def iq_windows(seg_ns=IQ_SEG_NS, read_ref=IQ_READ_REF, guard_ns=IQ_GUARD_NS):
+    """(t0, t1) in s of each segment's read: its last read_ref REF periods, ending guard_ns
+    before the segment ends (Q's edge after I's last one then lies in the same segment)."""
+    out, t_end = [], 0.0
+    for seg in seg_ns:
+        t_end += seg
+        t1 = (t_end - guard_ns) * 1e-9
+        t0 = t1 - read_ref / FREF
+        if t0 <= (t_end - seg) * 1e-9:
+            raise MeasureError(f"a segment of {seg} ns is shorter than its read of {read_ref} REF "
+                               "periods")
+        out.append((t0, t1))
+    return out
+
+
+def iq_params_from(codes, e_q, e_qb, mid=IQ_MID):
+    """The model's detector parameters from the I/Q errors read at Q/QB codes: a dict with
+    e0_q and e0_qb (degrees, the errors read at code `mid`, the mean where it was read more
+    than once) and step_q and step_qb (degrees a code, least-squares slopes over every code
+    read), so that e = e0 + step (code - mid). e_q is Q's rising-edge I/Q error (> 0: Q late),
+    e_qb QB's lag behind IB less 90 (> 0: QB late). A higher code makes the edge later, so a
+    step that is not positive fails (the trim bits swapped or inverted), as do readings that
+    are not finite, of unequal counts, with no code `mid` or fewer than two distinct codes."""
+    codes = np.asarray(codes, dtype=float)
+    out = {}
+    for name, e in (("q", e_q), ("qb", e_qb)):
+        e = np.asarray(e, dtype=float)
+        if e.shape != codes.shape or codes.ndim != 1:
+            raise MeasureError(f"the {name.upper()} errors ({e.size}) are not one a code ({codes.size})")
+        if not (np.all(np.isfinite(e)) and np.all(np.isfinite(codes))):
+            raise MeasureError(f"a {name.upper()} error or code is not finite: {e}, {codes}")
+        if not np.any(codes == mid):
+            raise MeasureError(f"no {name.upper()} reading at code {mid}")
+        if np.unique(codes).size < 2:
+            raise MeasureError(f"the {name.upper()} step needs two or more distinct codes")
+        step = float(np.polyfit(codes, e, 1)[0])
+        if not step > 0:
+            raise MeasureError(f"{name.upper()}'s edge comes earlier at higher codes ({step:+.3f} "
+                               "degrees a code): the trim bits are swapped or inverted")
+        out[f"e0_{name}"] = float(np.mean(e[codes == mid]))
+        out[f"step_{name}"] = step
+    return out
+
+
+def iq_detector(folder, corner, vdd, header, netlist, band, vctrl):
+    """({e0_q, step_q, e0_qb, step_qb}, [(code, e_q, e_qb), ...]) from the I/Q deck at this band
+    and VCTRL: each segment's errors over its read window (ugari_meas.quadrature.iq_error,
+    rising edges: I to Q, and IB to QB)."""
+    from ugari_meas import quadrature
+
+    name = "model_iq"
+    run = ngspice(folder, name, iq_deck(corner, vdd, header, netlist, band, vctrl),
+                  {"iq.dat": IQ_COLUMNS})["iq.dat"]
+    level = 0.5 * vdd
+    reads = []
+    for code, (t0, t1) in zip(IQ_CODES, iq_windows()):
+        e_q = quadrature.iq_error(run["t"], run["i"], run["q"], level, t0, t1)["err_deg"]
+        e_qb = quadrature.iq_error(run["t"], run["ib"], run["qb"], level, t0, t1)["err_deg"]
+        print(f"model: I/Q detector: codes Q = QB = {code:2d} over {t0 * 1e9:.2f} to {t1 * 1e9:.2f} ns: "
+              f"e {e_q:+.3f} deg (I/Q, rising), {e_qb:+.3f} deg (IB/QB, rising)", flush=True)
+        reads.append((code, e_q, e_qb))
+    params = iq_params_from([r[0] for r in reads], [r[1] for r in reads], [r[2] for r in reads])
+    return params, reads
+
+
 # --- loop equations -----------------------------------------------------------------------
 
 def bw_pm(icp, kvco, r, c1, c2):
@@ -536,7 +687,8 @@ def report(values):
 
 
 MODEL_PARTS = ("pulse", "divider", "injection")
-MODEL_BENCH_PARTS = MODEL_PARTS + ("trim",)      # bench `model` alone: the trim step too
+# bench `model` alone: the trim step and the I/Q errors too
+MODEL_BENCH_PARTS = MODEL_PARTS + ("trim", "iq")
 LOOPGAIN_PARTS = ("pump_640",)
 
 
@@ -592,11 +744,24 @@ def after_tuning(folder, corner, vdd, header, netlist, tun, parts=MODEL_PARTS, e
             folder, corner, vdd, header, netlist, tun["band"], tun["vctrl"]))
         lf = jobs["filter"]
         jobs["filter"] = lambda: (lf(), trim())
+    iq_after_pump = False
+    if "iq" in parts:
+        # after the pump, in its thread (a run of its own where the pump was started early)
+        iq = _timed("the I/Q errors", lambda: iq_detector(
+            folder, corner, vdd, header, netlist, tun["band"], tun["vctrl"]))
+        if "pump" in (early or {}):
+            jobs["iq"] = iq
+        else:
+            pump = jobs["pump"]
+            jobs["pump"] = lambda: (pump(), iq())
+            iq_after_pump = True
     # a block already started (early) is not measured again
     jobs = {name: call for name, call in jobs.items() if name not in (early or {})}
     done = dict(zip(jobs, spice.side_by_side(list(jobs.values()), workers=len(jobs))))
     if "trim" in parts:
         done["filter"], done["trim"] = done["filter"]
+    if iq_after_pump:
+        done["pump"], done["iq"] = done["pump"]
     for name, future in (early or {}).items():
         done[name] = future.result()
     icp, q0, overlap = done["pump"]
@@ -614,6 +779,8 @@ def after_tuning(folder, corner, vdd, header, netlist, tun, parts=MODEL_PARTS, e
         p["f_free_main"] = None if inj is None else inj[2]
     if "trim" in parts:
         p["trim_step"], p["trim_freqs"] = done["trim"]
+    if "iq" in parts:
+        p["iq"], p["iq_reads"] = done["iq"]
     return p
 
 
@@ -682,9 +849,13 @@ def print_vctrl(p):
 def block_figures(p):
     """The model's block figures (the loop bench prints them too)."""
     trim = {"trim_step_pct": p["trim_step"] * 100.0} if "trim_step" in p else {}
+    iq = {}
+    if "iq" in p:
+        iq = {"model_iq_e0_deg": p["iq"]["e0_q"], "model_iq_step_deg": p["iq"]["step_q"],
+              "model_iqb_e0_deg": p["iq"]["e0_qb"], "model_iqb_step_deg": p["iq"]["step_qb"]}
     return {**loop_gain_figures(p),
             "pulse_width_ps": p["pulse_width"] * 1e12, "pulse_delay_ps": p["pulse_delay"] * 1e12,
-            "div_delay_ps": p["div_delay"] * 1e12, **trim}
+            "div_delay_ps": p["div_delay"] * 1e12, **trim, **iq}
 
 
 def bands(folder, corner, vdd, header, netlist):
@@ -707,8 +878,7 @@ def main(argv=None):
         print("model: error: usage: benches/model.py model|loopgain|bands", file=sys.stderr)
         return 2
     mode = argv[0]
-    corner, vdd = env("SIGNOFF_CORNER"), float(env("SIGNOFF_VDD"))
-    folder, header, netlist = env("SIGNOFF_DIR"), env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    corner, vdd, folder, header, netlist = signoff_env("model", "corner", "vdd", "dir", "header", "netlist")
     start = time.monotonic()
     # not on the loop bench's chain of runs: this bench's runs yield to it (ugari_meas.spice)
     spice.yield_priority()

@@ -11,29 +11,34 @@ ugari_qtrim on the Q buffer's drivers' gates (YB at the logic's Q code, YA at it
 on the I buffer's at the fixed code ICODE. Everything it presets comes from its own runs at the
 corner it is given:
 
-1. the band and VCTRL for 800 MHz: benches/injection.py's band and VCTRL searches and the
-   preset's check (its Bench.presets with check: the main ring, injection off) run on this
-   bench's own circuit, the deck with the logic's lines replaced by ties (both Q codes at 16,
-   IQ_CLK low), so that a mismatch sample is the same devices in the searches and the
-   transient (failure note 218). The preset is a measured point: a constant run at the band
-   and VCTRL reads the free-running ring within PRESET_TOL_PCT of 8 x REF (preset_err_pct),
-   VCTRL refined from measured points until it does;
+1. the band and VCTRL for 800 MHz from one search run and the preset's checks (search_presets;
+   the schedule in the comment above SEARCH_BAND_FIRST), on this bench's own circuit, the deck
+   with the logic's lines replaced by ties (both Q codes at 16, IQ_CLK low), so that a mismatch
+   sample is the same devices in the searches and the transient (failure note 218), injection
+   off. The search run is one transient that its control block steers with stop / alter /
+   resume: a binary search by the band code, the two bands about the target read again
+   settled and the nearer kept, and a tuning curve at that band from mid-range VCTRL towards
+   the target; every reading and decision of it is made again from its record (read_search).
+   The preset is a measured point: a constant run at the band and VCTRL from t = 0, as the
+   transient starts, reads the free-running ring within PRESET_TOL_PCT of 8 x REF
+   (preset_err_pct), VCTRL refined from measured points until it does;
 2. one transient at that band and VCTRL with REF at 800 MHz / 8, so that the main ring is
    injection-locked from the start (both rings kicked at t = 0), and the quadrature logic
    rtl/ugari_quad.sv (its two synchronisers and two ugari_qcal integrators) co-simulated in
    d_cosim (built in the run folder with Verilator, around the wrapper ugari_quad_cosim
    written there, which holds its register inputs: SETTLE_LOG2 at the register default,
-   VOTES_LOG2 at one vote a step (VOTES_LOG2's comment says why), no override, clear low): reset released at 1 ns, start raised at START_NS, once
-   the ring is locked and the buffers' coupling has settled. Both codes' first trial is 16,
+   VOTES_LOG2 at one vote a step (VOTES_LOG2's comment says why), no override, clear low):
+   reset released at 1 ns, start raised at START_NS, once the ring is locked and the buffers'
+   coupling has mostly settled (START_NS's comment). Both codes' first trial is 16,
    their reset code, so the span of codes (16, 16) from the start to the first decision is the
    untrimmed state; each search then sets its five bits from the MSB, one step of SETTLE +
    2 VOTES + 1 REF cycles (ugari_qcal's timing) each, both step for step, and done rises
    with the codes they end on, which hold for the next step (the first step of tracking). The
    transient ends TAIL_REF REF cycles after that step's decision would fall.
 
-Time step: at most EDGE_STEP_PS in the transient and the preset's check (the edges, and the
-frequency the transient runs at), SEARCH_STEP_PS in the searches (benches/quadrature.sp, on the
-time step).
+Time step: at most EDGE_STEP_PS in the transient and the preset's checks (the edges, and the
+frequency the transient runs at), SEARCH_STEP_PS in the search run (benches/quadrature.sp, on
+the time step).
 
 Reading (ugari_meas.quadrature): the codes in each span from the recorded QT0..QT4 and
 QBT0..QBT4; in each span, over its last whole REF periods after SKIP_REF, the I/Q error from
@@ -61,18 +66,16 @@ det_offset_deg, detb_offset_deg (the error at which the detector reads 0, interp
 the two codes visited that read it on either side, nearest in error: where the search's
 decisions turn; not printed, and said so, where no two codes do); inj_sawtooth_deg (the main ring's
 phase against REF within a REF period, peak to peak, over the untrimmed window); the presets
-(band_800, vctrl_800_v, preset_err_pct, preset_checks, search_agree_pct), icode,
+(band_800, vctrl_800_v, preset_err_pct, preset_checks, search_ns: the search run's length), icode,
 codes_visited, periods_read, done_ns, qtrim_limit, sim_minutes and cpu_minutes. It exits
 non-zero when ngspice, the logic's build or a measure fails, or the searches do not end in the
 run.
 """
-import importlib.util
 import os
 import re
 import shutil
 import subprocess
 import sys
-import time
 
 import numpy as np
 
@@ -80,18 +83,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from ugari_meas import MeasureError  # noqa: E402
-from ugari_meas import quadrature, spice  # noqa: E402
+from ugari_meas import presets, quadrature, spice  # noqa: E402
 from ugari_meas import levels as levels_of  # noqa: E402
+from ugari_meas.script import run_command_bench, signoff_env  # noqa: E402
 from ugari_meas.waveform import crossings, read_columns  # noqa: E402
-
-
-def _injection_bench():
-    """benches/injection.py (its Bench: the band and VCTRL searches), loaded by path."""
-    path = os.path.join(ROOT, "benches", "injection.py")
-    spec = importlib.util.spec_from_file_location("ugari_bench_injection", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 TARGET_MHZ = 800.0
@@ -100,9 +95,12 @@ REF_EDGE_NS = 0.1
 REF_FIRST_NS = 2.0
 RESET_NS = 1.0
 KICK_V = 0.2
-# The logic's start: the ring injection-locked and the buffers' AC coupling settled (their duty
+# The logic's start: the ring injection-locked and the buffers' AC coupling settling (their duty
 # cycle settles over about 150 ns after the start; benches/buffers.sp); the first decision
-# falls a step later still.
+# falls a step later still. The untrimmed window (the step before it) still moves with the
+# coupling: over 7 REF periods ending at 142 and at 182 ns the I/Q rising error read 1.03 and
+# 0.81 degree at tt_025C_1v80, 3.18 and 2.50 at ss_105C_1v71, -0.42 and -0.47 at ff_n40C_1v89
+# (the record of the CI run of 3553e58), so an earlier start moves the untrimmed figures.
 START_NS = 100.0
 # SETTLE = 2^SETTLE_LOG2 REF cycles, VOTES = 2^VOTES_LOG2 decisions a step. SETTLE is the
 # register default (QCFG settle_log2 2: the detector's ladder settles a 3-degree step in 24 to
@@ -124,8 +122,9 @@ LEVELS = ["ugari_ring", "ugari_rings"]
 RTL = [os.path.join(ROOT, "rtl", name) for name in ("ugari_sync.sv", "ugari_qcal.sv", "ugari_quad.sv")]
 # d_cosim's output delay: about a flip-flop's clock to output
 COSIM_DELAY_S = 100e-12
-# the largest time step: the searches read frequencies (50 steps a cycle); the transient and the
-# preset's check the edges (100 a cycle: benches/quadrature.sp, on the time step)
+# the largest time step: the search run reads frequencies (50 steps a cycle); the transient and
+# the preset's checks the edges and the frequency the transient runs at (75 a cycle:
+# benches/quadrature.sp, on the time step)
 SEARCH_STEP_PS, EDGE_STEP_PS = 25.0, 16.667
 
 # One input vector and one output vector (d_cosim), bits listed from the most significant down
@@ -182,14 +181,6 @@ def compile_logic(folder):
     return f'simulation="./{LOGIC_SO}"'
 
 
-def set_param(text, values):
-    for name, value in values.items():
-        text, count = re.subn(rf"(?m)^(\.param .*\b{name}=)\S+", rf"\g<1>{value}", text)
-        if count != 1:
-            raise MeasureError(f"benches/quadrature.sp has {count} .param entries {name}=..., expected one")
-    return text
-
-
 def stimulus(vdd, band, vctrl, f_target, t_start, sim):
     t_ref = N_DIV / f_target
     stim = [f"VCS VCS 0 {vctrl:.5f}"]
@@ -206,31 +197,482 @@ def stimulus(vdd, band, vctrl, f_target, t_start, sim):
     return stim
 
 
-# the search decks' ties in place of the logic: both Q codes at 16 and IQ_CLK low, each
+# the search deck's ties in place of the logic: both Q codes at 16 and IQ_CLK low, each
 # through 1 kohm as the logic's outputs are
 SEARCH_TIES = (["VQTL QTL 0 0", "VQTH QTH 0 {vdd}"]
                + [f"RQT{k} {'QTH' if k == 4 else 'QTL'} QT{k} 1k" for k in range(5)]
                + [f"RQBT{k} {'QTH' if k == 4 else 'QTL'} QBT{k} 1k" for k in range(5)]
                + ["RIQC QTL IQ_CLK 1k"])
-SEARCH_CONTROL = [".control", "set num_threads=1", "save MP0 MN0 REF", "run",
-                  "wrdata inj.dat v(MP0) v(MN0) v(REF)", ".endc", ".end"]
+SEARCH_COLUMNS = ["mp0", "mn0", "ref"]
+
+# --- the presets: one search transient and the preset's checks -------------------------------
+# The search run is one transient of the search deck, injection off, at SEARCH_STEP_PS (50
+# steps a cycle: it reads frequencies only), which its control block stops at the end of each
+# segment (stop when time = ...), reads (meas: the main ring's tap 0, the first and the last of
+# n + 1 rising zero crossings in a window at the segment's end), sets the band bits and VCTRL
+# for the next (alter) and resumes: the ring's 40 ns start-up (failure note 67) is paid once,
+# not in each of three runs. Its segments:
+#   start  band 15 from the kick, SEARCH_FIRST_NS, read from SEARCH_FIRST_READ_NS on: at band
+#          15 the ring runs from the first nanosecond (started by the kick alone at the lowest
+#          currents it may stay still; benches/buffers.sp); it must read above the target;
+#   probe  a binary search by the band code (lo -1, hi 15 to begin): four probes of PROBE_NS,
+#          each read over its last PROBE_READ_NS (three periods: a band at 667 MHz or more
+#          always reads; one that reads none counts as below the target), leave lo and hi one
+#          code apart about the target. The probes step 8, 4, 2 and 1 bands; after a band step
+#          the frequency settles with a time constant of about 4.6 ns, so an early probe read
+#          14-20 ns after a large step lies within about 1.1 % of its settled figure and only
+#          ranks its band (a band misranked so lies within that of the target, and stays one of
+#          the pair);
+#   settled, other  the last probe (a step of one band, held HOLD_NS) read again over its last
+#          HOLD_READ_NS, and the other band of the pair held HOLD_NS (one band from it) and read
+#          alike: both read 16-24 ns after a one-band step, as the 24 ns segments of a band
+#          search over three neighbours read. Of the two the one nearer the target is the band
+#          (where both reads lie on one side of the target, the nearer must lie within
+#          UNBRACKETED_SHARE of their spacing of it, else the run fails);
+#   vctrl  the tuning curve at that band: its mid-range point (the other band's segment, or a
+#          segment of its own where the band is the last probe's), then VCTRL_STEP_V towards the
+#          target, held HOLD_NS and read alike, widened by VCTRL_STEP_V at most VCTRL_WIDENINGS
+#          times (within VCTRL_MARGIN_V of the rails) until the target lies within the points or
+#          no further beyond them than presets.vctrl_for extrapolates; VCTRL for the target from
+#          the last two points (the piece of the measured curve that holds it).
+# Every segment's line in the run's log ("quadsearch: ROLE band B vctrl V from T0 to T1 read TR
+# periods N freq F") is read back: each reading is made again from the record (search.dat) and
+# the run's decisions again from those readings (read_search), so that a garbled log or a
+# decision the control block got wrong fails the bench.
+# The preset's check is a run of its own (preset_800_K), as the transient starts: constant band
+# and VCTRL from the kick at t = 0, injection off, at EDGE_STEP_PS, read from CHECK_FROM_NS to
+# CHECK_NS, refined from measured points (the search's slope, then the secant of the last two
+# checks) until the ring free-runs within PRESET_TOL_PCT of the target. Not a segment at the
+# search run's end: there the ring carries the search's history. At tt_025C_1v80 such a segment
+# (band 7 at 0.78767 V, read 20-36 ns after a step of 7.7 mV at the end of a search at
+# EDGE_STEP_PS) read 799.50 MHz, where a constant run from t = 0 at that band and VCTRL reads
+# 801.31 MHz over 40-56 ns and holds it within 0.004 % to 200 ns (scratch runs of this deck):
+# 0.23 % apart. The tolerance is tighter than the 0.1 % of benches/injection.py: the figures
+# follow the main ring's free-running offset against 8 x REF (each injection pulse corrects
+# about 8 x 360 x offset degrees), and at tt_025C_1v80 the transient at that preset, 0.16 %
+# above 800 MHz by the constant run, read the trimmed four-edge figure 0.86 degree (worst
+# period 2.75) against 0.28 (0.55) at a preset 0.0015 % off (signoff sim of the bench with the
+# check at the search run's end, against the CI run of 3553e58), so a preset anywhere within
+# 0.1 % would move them by up to about 0.3 degree from one search to another.
+SEARCH_BAND_FIRST = 15
+SEARCH_FIRST_NS, SEARCH_FIRST_READ_NS, SEARCH_FIRST_PERIODS = 10.0, 2.0, 3
+PROBE_NS = (20.0, 20.0, 20.0, 24.0)
+PROBE_READ_NS, PROBE_PERIODS = 6.0, 3
+HOLD_NS, HOLD_READ_NS, HOLD_PERIODS = 24.0, 8.0, 4
+UNBRACKETED_SHARE = 0.4
+VCTRL_STEP_V = 0.12
+VCTRL_WIDENINGS = 2
+VCTRL_MARGIN_V = 0.4
+CHECK_FROM_NS, CHECK_NS = 40.0, 56.0
+PRESET_TOL_PCT = 0.02
+PRESET_REFINES = 3
+# the search run's readings made again from its record agree with the control block's within
+# this share (both interpolate the same samples linearly and the log prints six digits, but
+# where a crossing lies at a window's edge the two may take the next one: in a segment still
+# settling after a step, 1.0e-4 apart at tt_025C_1v80 sample 2); the decisions are made again
+# from the logged readings so checked
+READ_AGREE = 1e-3
+# a VCTRL the control block printed agrees with the one made again from the readings within
+VCTRL_AGREE_V = 5e-4
+BANDS = 16
+SEARCH_ROLES = ("start", "probe", "settled", "other", "vctrl")
+SEARCH_LINE = re.compile(r"^quadsearch: (\w+) band (\S+) vctrl (\S+) from (\S+) to (\S+) read (\S+) "
+                         r"periods (\d+) freq (\S+)\s*$")
+SEARCH_BAND_LINE = re.compile(r"^quadsearch: band chosen (\S+)\s*$")
+SEARCH_PRESET_LINE = re.compile(r"^quadsearch: preset band (\S+) vctrl (\S+)\s*$")
 
 
-def deck(corner, vdd, header, netlist, levels, stim, params, search=False):
+def search_tstop_ns():
+    """The search run's longest schedule (every widening), plus 1 ns."""
+    return SEARCH_FIRST_NS + sum(PROBE_NS) + 2 * HOLD_NS + (1 + VCTRL_WIDENINGS) * HOLD_NS + 1.0
+
+
+def search_stimulus(vdd):
+    """The search run's sources at its start (band 15, VCTRL at vdd/2), REF a 100 MHz pulse
+    train (injection off: INJ_EN low)."""
+    stim = [f"VCS VCS 0 {0.5 * vdd:.5f}"]
+    stim += [f"VB{bit} B{bit}S 0 {vdd * ((SEARCH_BAND_FIRST >> bit) & 1):.4f}" for bit in range(4)]
+    stim += [f"VREF REFS 0 PULSE(0 {vdd} 20n {REF_EDGE_NS}n {REF_EDGE_NS}n {5.0 - REF_EDGE_NS}n 10n)",
+             "VIE IES 0 0"]
+    return stim
+
+
+def search_control(vdd, f_target):
+    """The search run's control block (the lines from .control to .end): the schedule above."""
+    out = []
+
+    def add(*lines):
+        out.extend(lines)
+
+    def fail(text):
+        add(f'  echo "quadsearch: error: {text}"', "  quit 1")
+
+    def set_band(var):
+        add(f"let s_b0 = s_vdd*({var} - 2*floor({var}/2))",
+            f"let s_b1 = s_vdd*(floor({var}/2) - 2*floor({var}/4))",
+            f"let s_b2 = s_vdd*(floor({var}/4) - 2*floor({var}/8))",
+            f"let s_b3 = s_vdd*floor({var}/8)")
+        for bit in range(4):
+            add(f'set s_b{bit}v = "$&s_b{bit}"', f"alter VB{bit} dc = $s_b{bit}v")
+
+    def set_vctrl(var):
+        add(f"let s_vnow = {var}", 'set s_vv = "$&s_vnow"', "alter VCS dc = $s_vv")
+
+    def hold(seconds):
+        add("let s_tprev = s_tnow", f"let s_tnow = s_tnow + {seconds}", 'set s_tv = "$&s_tnow"',
+            "stop when time = $s_tv", "resume")
+
+    def read(var, role, window_s, periods, ts=None):
+        # the rising crossings between samples inside the window are counted first (a meas
+        # that finds no crossing prints an error line, which fails the run), and meas reads
+        # the first and the (periods + 1)-th only where they are there: a window that holds
+        # fewer reads 0
+        add("let s_d = v(MP0) - v(MN0)", f"let s_ts = {ts if ts is not None else f's_tnow - {window_s}'}",
+            "let s_i1 = length(s_d) - 1", "let s_i0 = length(s_d) - 2",
+            'set s_i1v = "$&s_i1"', 'set s_i0v = "$&s_i0"',
+            "let s_da = s_d[0,$s_i0v]", "let s_db = s_d[1,$s_i1v]",
+            "let s_t0 = time[0,$s_i0v]", "let s_t1 = time[1,$s_i1v]",
+            "let s_up = (s_da lt 0) * (s_db ge 0) * (s_t0 ge s_ts) * (s_t1 le s_tnow)",
+            "let s_cnt = mean(s_up)*length(s_up)",
+            "let s_ta = 0", "let s_tb = 0", f"if s_cnt > {periods + 0.5}",
+            "  meas tran s_ta when s_d=0 rise=1 from=$&s_ts to=$&s_tnow > /dev/null",
+            f"  meas tran s_tb when s_d=0 rise={periods + 1} from=$&s_ts to=$&s_tnow > /dev/null", "end",
+            f"let {var} = 0", "if s_tb > s_ta", f"  let {var} = {periods}/(s_tb - s_ta)", "end",
+            f'echo "quadsearch: {role} band $&s_bnow vctrl $&s_vnow from $&s_tprev to $&s_tnow '
+            f'read $&s_ts periods {periods} freq $&{var}"')
+
+    add(".control", "set num_threads=1", "save MP0 MN0 REF",
+        f"let s_ft = {f_target:.6e}", f"let s_vdd = {vdd}", f"let s_mid = {0.5 * vdd}",
+        f"let s_tol = {PRESET_TOL_PCT}", f"let s_vlo = {VCTRL_MARGIN_V}",
+        f"let s_vhi = {vdd - VCTRL_MARGIN_V}",
+        f"let s_bnow = {SEARCH_BAND_FIRST}", "let s_vnow = s_mid", "let s_tprev = 0",
+        f"let s_tnow = {SEARCH_FIRST_NS}e-9", 'set s_tv = "$&s_tnow"', "stop when time = $s_tv", "run")
+    # start: band 15 must run, above the target
+    read("s_f15", "start", None, SEARCH_FIRST_PERIODS, ts=f"{SEARCH_FIRST_READ_NS}e-9")
+    add("if s_f15 <= s_ft")
+    fail("band 15 reads $&s_f15 Hz at vdd/2 from the kick, not above the target (or not running)")
+    add("end")
+    # probe: the binary search by the band code
+    add("let s_lo = -1", "let s_flo = 0", "let s_hi = 15", "let s_fhi = s_f15", "let s_k = 0",
+        "while s_k < 4", "let s_bnow = floor((s_lo + s_hi)/2)")
+    set_band("s_bnow")
+    add(f"let s_tp = {PROBE_NS[0]}e-9")
+    for k in range(1, 4):
+        add(f"if s_k eq {k}", f"  let s_tp = {PROBE_NS[k]}e-9", "end")
+    hold("s_tp")
+    read("s_fp", "probe", f"{PROBE_READ_NS}e-9", PROBE_PERIODS)
+    add("if s_fp > s_ft", "  let s_hi = s_bnow", "  let s_fhi = s_fp", "else", "  let s_lo = s_bnow",
+        "  let s_flo = s_fp", "end", "let s_k = s_k + 1", "end")
+    add("if s_lo < 0")
+    fail("every probe reads above the target: band 0 is above it")
+    add("end")
+    # settled, other: both bands of the pair read 16-24 ns after a one-band step
+    read("s_fps", "settled", f"{HOLD_READ_NS}e-9", HOLD_PERIODS)
+    add("let s_bp = s_bnow", "let s_bo = s_lo", "if s_bp eq s_lo", "  let s_bo = s_hi", "end",
+        "let s_bnow = s_bo")
+    set_band("s_bnow")
+    hold(f"{HOLD_NS}e-9")
+    read("s_fo", "other", f"{HOLD_READ_NS}e-9", HOLD_PERIODS)
+    add("let s_fl = s_fo", "let s_fh = s_fps", "if s_bp eq s_lo", "  let s_fl = s_fps",
+        "  let s_fh = s_fo", "end", "if s_fl <= 0")
+    fail("band $&s_lo reads no period in its settled segment")
+    add("end", "if s_fh <= s_fl")
+    fail("band $&s_hi reads $&s_fh Hz, not above the $&s_fl Hz of band $&s_lo (settled)")
+    add("end", "let s_bc = s_hi", "let s_fc = s_fh", "if abs(s_ft - s_fl) < abs(s_fh - s_ft)",
+        "  let s_bc = s_lo", "  let s_fc = s_fl", "end",
+        "let s_out = 0", "if s_fl >= s_ft", "  let s_out = 1", "end", "if s_fh <= s_ft", "  let s_out = 1",
+        "end", "if s_out > 0", f"  if abs(s_fc - s_ft) > {UNBRACKETED_SHARE}*(s_fh - s_fl)")
+    fail("the settled reads of bands $&s_lo and $&s_hi lie on one side of the target, the nearer "
+         "too far from it")
+    add("  end", "end", 'echo "quadsearch: band chosen $&s_bc"')
+    # vctrl: the tuning curve at that band from its mid-range point
+    add("let s_vl = s_mid", "if s_bc eq s_bo", "  let s_fv = s_fo", "else", "  let s_bnow = s_bc")
+    set_band("s_bnow")
+    hold(f"{HOLD_NS}e-9")
+    read("s_fv", "vctrl", f"{HOLD_READ_NS}e-9", HOLD_PERIODS)
+    add("end", "if s_fv <= 0")
+    fail("band $&s_bc reads no period at vdd/2")
+    add("end", f"let s_vs = -{VCTRL_STEP_V}", "if s_fv < s_ft", f"  let s_vs = {VCTRL_STEP_V}", "end",
+        "let s_vmn = s_mid", "let s_vmx = s_mid", "let s_w = 0", "let s_more = 1",
+        "while s_more > 0", "let s_vn = s_vl + s_vs", "if s_vn < s_vlo")
+    fail("the VCTRL search would leave its span below $&s_vlo V")
+    add("end", "if s_vn > s_vhi")
+    fail("the VCTRL search would leave its span above $&s_vhi V")
+    add("end")
+    set_vctrl("s_vn")
+    hold(f"{HOLD_NS}e-9")
+    read("s_fn", "vctrl", f"{HOLD_READ_NS}e-9", HOLD_PERIODS)
+    add("if s_fn <= 0")
+    fail("band $&s_bc reads no period at $&s_vn V")
+    add("end", "let s_vp = s_vl", "let s_fpp = s_fv", "let s_vl = s_vn", "let s_fv = s_fn",
+        "if s_vn < s_vmn", "  let s_vmn = s_vn", "end", "if s_vn > s_vmx", "  let s_vmx = s_vn", "end",
+        "let s_sl = (s_fv - s_fpp)/(s_vl - s_vp)", "if s_sl <= 0")
+    fail("the frequency does not rise with VCTRL at band $&s_bc")
+    add("end", "let s_vt = s_vl + (s_ft - s_fv)/s_sl", "let s_span = s_vmx - s_vmn", "let s_more = 0",
+        f"if s_vt < s_vmn - {presets.EXTRAPOLATE_SHARE}*s_span", "  let s_more = 1", "end",
+        f"if s_vt > s_vmx + {presets.EXTRAPOLATE_SHARE}*s_span", "  let s_more = 1", "end",
+        "if s_more > 0", "  let s_w = s_w + 1", f"  if s_w > {VCTRL_WIDENINGS}")
+    fail("the target lies beyond the VCTRL search's points after its widenings")
+    add("  end", "end", "end")
+    add('echo "quadsearch: preset band $&s_bc vctrl $&s_vt"',
+        "wrdata inj.dat v(MP0) v(MN0) v(REF)", ".endc", ".end")
+    return out
+
+
+def periods_frequency(t, d, t0, t1, periods):
+    """The frequency (Hz) of d (a differential signal about 0) from the first and the
+    (periods + 1)-th rising zero crossing between the samples inside [t0, t1], as the search
+    run's meas reads it; 0 where the window holds fewer crossings."""
+    t = np.asarray(t, dtype=float)
+    d = np.asarray(d, dtype=float)
+    if not t1 > t0 or periods < 1:
+        raise MeasureError(f"a search reading needs a window and one or more periods ({t0}, {t1}, {periods})")
+    if t.size < 2 or t[0] > t0 or t[-1] < t1 - 1e-13:
+        raise MeasureError(f"the search record does not cover the window [{t0:.4g}, {t1:.4g}] s")
+    sel = (t >= t0) & (t <= t1 + 1e-13)
+    if np.count_nonzero(sel) < 2:
+        return 0.0
+    up = crossings(t[sel], d[sel], 0.0, rising=True)
+    if up.size < periods + 1:
+        return 0.0
+    return float(periods / (up[periods] - up[0]))
+
+
+def parse_search_log(text):
+    """The search run's log: {"segments": [dict(role, band, vctrl, t0, t1, tr, periods, f)],
+    "band": the band chosen, "preset": (band, vctrl), "errors": [the control block's error
+    lines]}. A line "quadsearch: ..." of no known form, or a missing choice or preset where
+    no error is logged, fails."""
+    segments, band, preset, errors = [], None, None, []
+    for line in text.splitlines():
+        if not line.startswith("quadsearch: "):
+            continue
+        if line.startswith("quadsearch: error: "):
+            errors.append(line[len("quadsearch: error: "):].strip())
+            continue
+        m = SEARCH_LINE.match(line)
+        try:
+            if m:
+                if m.group(1) not in SEARCH_ROLES:
+                    raise ValueError
+                v = [float(m.group(k)) for k in (2, 3, 4, 5, 6, 8)]
+                segments.append({"role": m.group(1), "band": int(round(v[0])), "vctrl": v[1],
+                                 "t0": v[2], "t1": v[3], "tr": v[4], "periods": int(m.group(7)),
+                                 "f": v[5]})
+                continue
+            m = SEARCH_BAND_LINE.match(line)
+            if m:
+                band = int(round(float(m.group(1))))
+                continue
+            m = SEARCH_PRESET_LINE.match(line)
+            if m:
+                preset = (int(round(float(m.group(1)))), float(m.group(2)))
+                continue
+        except ValueError:
+            pass
+        raise MeasureError(f"the search run's log holds a garbled line: {line[:100]!r}")
+    if not errors and (band is None or preset is None or not segments):
+        raise MeasureError("the search run's log holds no band chosen or no preset")
+    return {"segments": segments, "band": band, "preset": preset, "errors": errors}
+
+
+def nearest_band(lo, f_lo, hi, f_hi, f_target):
+    """The band of the adjacent pair lo, hi (settled reads f_lo < f_hi) nearer f_target: where
+    both reads lie on one side of it, the nearer must lie within UNBRACKETED_SHARE of their
+    spacing of it (else the band beyond might be nearer), else this fails."""
+    if not 0 < f_lo < f_hi:
+        raise MeasureError(f"band {hi} reads {f_hi / 1e6:.2f} MHz, not above the {f_lo / 1e6:.2f} MHz "
+                           f"of band {lo} (settled)")
+    band, f = (lo, f_lo) if abs(f_target - f_lo) < abs(f_hi - f_target) else (hi, f_hi)
+    if not f_lo < f_target < f_hi and abs(f - f_target) > UNBRACKETED_SHARE * (f_hi - f_lo):
+        raise MeasureError(f"the settled reads of bands {lo} and {hi} ({f_lo / 1e6:.2f}, {f_hi / 1e6:.2f} MHz) "
+                           f"lie on one side of {f_target / 1e6:.1f} MHz, the nearer too far from it")
+    return band
+
+
+def read_search(log_text, data, f_target):
+    """The band and VCTRL from the search run: its log's segments (parse_search_log) read again
+    from the record data ({"t", "mp0", "mn0"}) and its decisions made again from those readings:
+    the binary path of the probes, the pair's nearer band, the tuning curve's VCTRL for the
+    target. Returns (band, vctrl, info): info holds band, vctrl, slope (Hz/V, of the curve's
+    piece used), f_band_hz (the band's settled read at mid-range), points and v_points (the
+    curve's VCTRL points) and search_ns (the run's length). Any disagreement fails."""
+    got = parse_search_log(log_text)
+    if got["errors"]:
+        raise MeasureError("the search run refused: " + "; ".join(got["errors"]))
+    segs = got["segments"]
+    t, d = data["t"], data["mp0"] - data["mn0"]
+    end = 0.0
+    for k, s in enumerate(segs):
+        if s["role"] == "settled":
+            if k == 0 or (segs[k - 1]["role"], segs[k - 1]["t1"]) != ("probe", s["t1"]):
+                raise MeasureError("the search run's settled read does not follow its last probe")
+        elif abs(s["t0"] - end) > 1e-12:
+            raise MeasureError(f"the search run's segments do not follow each other at {s['t0'] * 1e9:.3f} ns")
+        end = s["t1"]
+        f = periods_frequency(t, d, s["tr"], s["t1"], s["periods"])
+        if (f == 0) != (s["f"] == 0) or abs(f - s["f"]) > READ_AGREE * max(f, s["f"]):
+            raise MeasureError(f"the search run's {s['role']} segment at band {s['band']} reads "
+                               f"{f / 1e6:.4f} MHz from its record, {s['f'] / 1e6:.4f} MHz in its log")
+        s["f_read"] = s["f"]
+    roles = [s["role"] for s in segs]
+    if roles[:1] != ["start"] or roles[1:5] != ["probe"] * 4 or roles[5:7] != ["settled", "other"]:
+        raise MeasureError(f"the search run's segments are not start, four probes, settled, other: {roles[:7]}")
+    start, probes, settled, other = segs[0], segs[1:5], segs[5], segs[6]
+    if start["band"] != SEARCH_BAND_FIRST or not start["f_read"] > f_target:
+        raise MeasureError("the search run's start is not band 15 above the target")
+    lo, hi, f_hi = -1, SEARCH_BAND_FIRST, start["f_read"]
+    for p in probes:
+        want = (lo + hi) // 2
+        if p["band"] != want:
+            raise MeasureError(f"the search run probed band {p['band']} where its binary search "
+                               f"gives band {want}")
+        if p["f_read"] >= f_hi:
+            raise MeasureError(f"band {p['band']} reads {p['f_read'] / 1e6:.2f} MHz, not below the "
+                               f"{f_hi / 1e6:.2f} MHz of band {hi}")
+        if p["f_read"] > f_target:
+            hi, f_hi = p["band"], p["f_read"]
+        else:
+            lo = p["band"]
+    if lo < 0:
+        raise MeasureError("every probe reads above the target: band 0 is above it")
+    if settled["band"] != probes[-1]["band"] or other["band"] != ({lo, hi} - {settled["band"]}).pop():
+        raise MeasureError("the search run's settled and other segments are not the pair about the target")
+    reads = {settled["band"]: settled["f_read"], other["band"]: other["f_read"]}
+    band = nearest_band(lo, reads[lo], hi, reads[hi], f_target)
+    if got["band"] != band:
+        raise MeasureError(f"the search run chose band {got['band']} where its reads give band {band}")
+    mid_v = start["vctrl"]
+    curve = segs[7:]
+    if any(c["role"] != "vctrl" for c in curve):
+        raise MeasureError("the search run's segments after the band's are not all VCTRL points")
+    points = ([other] if other["band"] == band else []) + curve
+    if any(c["band"] != band for c in curve) or abs(points[0]["vctrl"] - mid_v) > 1e-9:
+        raise MeasureError("the search run's tuning curve is not at its band from mid-range")
+    if not 2 <= len(points) <= 2 + VCTRL_WIDENINGS:
+        raise MeasureError(f"the search run's tuning curve holds {len(points)} points")
+    v_pts = np.array([c["vctrl"] for c in points])
+    f_pts = np.array([c["f_read"] for c in points])
+    v_t, slope = presets.vctrl_for(v_pts, f_pts, f_target)
+    if got["preset"] is None or got["preset"][0] != band or abs(got["preset"][1] - v_t) > VCTRL_AGREE_V:
+        raise MeasureError(f"the search run's preset {got['preset']} is not band {band} at the "
+                           f"{v_t:.5f} V that its tuning curve gives")
+    info = {"band": band, "vctrl": v_t, "slope": slope, "f_band_hz": reads[band],
+            "points": len(points), "v_points": v_pts, "search_ns": end * 1e9}
+    return band, v_t, info
+
+
+def refine_step(v, f, f_target, slope, previous=None):
+    """The next VCTRL of the preset's refinement from a check (v, f): by the secant of the last
+    two checks (previous, then this) where it rises, else by `slope` (Hz/V, the search's).
+    Returns (vctrl, the slope used)."""
+    if previous is not None and f != previous[1] and v != previous[0]:
+        secant = (f - previous[1]) / (v - previous[0])
+        if secant > 0:
+            slope = secant
+    if not slope > 0:
+        raise MeasureError("the preset's refinement has no rising slope")
+    return float(v - (f - f_target) / slope), slope
+
+
+def check_run(folder, header, netlist, corner, vdd, levels, name, band, vctrl):
+    """The ring's frequency (Hz) at a constant band and VCTRL from the kick at t = 0 (the
+    transient's start), injection off, read from CHECK_FROM_NS to CHECK_NS at EDGE_STEP_PS."""
+    stim = [f"VCS VCS 0 {vctrl:.5f}"]
+    stim += [f"VB{bit} B{bit}S 0 {vdd * ((band >> bit) & 1):.4f}" for bit in range(4)]
+    stim += search_stimulus(vdd)[5:]
+    control = [".control", "set num_threads=1", "save MP0 MN0 REF", "run",
+               "wrdata inj.dat v(MP0) v(MN0) v(REF)", ".endc", ".end"]
+    text = deck(corner, vdd, header, netlist, levels, stim,
+                {"tstop": f"{CHECK_NS + 0.5:.4f}n", "tmax": f"{EDGE_STEP_PS}p"}, search=True,
+                control=control)
+    text, data_file = spice.own_data(text, "inj.dat", name)
+    kept = spice.run_deck(folder, name, text, [data_file], kept={data_file: f"{name}.dat"})
+    data = read_columns(kept[data_file], SEARCH_COLUMNS)
+    f = presets.segment_frequency(data["t"], data["mp0"] - data["mn0"], CHECK_FROM_NS * 1e-9,
+                                  CHECK_NS * 1e-9)
+    if not f > 0:
+        raise MeasureError(f"{name}: the ring does not run at band {band}, VCTRL {vctrl:.4f} V")
+    return f
+
+
+def refine(check, f_target, band, vctrl, slope, v_points, log=print):
+    """VCTRL for f_target from the preset's checks (check(name, band, vctrl) -> Hz): each
+    measured point refines it (refine_step) until the ring is within PRESET_TOL_PCT of
+    f_target; a refinement outside the measured VCTRL span (widened by the share that
+    presets.vctrl_for extrapolates), or a ring still off after PRESET_REFINES refinements,
+    fails. Returns (vctrl, {f_check_hz, preset_err_pct, checks})."""
+    lo, hi = float(np.min(v_points)), float(np.max(v_points))
+    margin = presets.EXTRAPOLATE_SHARE * (hi - lo)
+    v, previous = vctrl, None
+    for k in range(PRESET_REFINES + 1):
+        f = check(f"preset_{f_target / 1e6:.0f}_{k}", band, v)
+        err = 100.0 * (f / f_target - 1.0)
+        log(f"quadrature: preset check {k}: band {band} at {v:.5f} V: {f / 1e6:.4f} MHz "
+            f"({err:+.4f} % from {f_target / 1e6:.1f} MHz)")
+        if abs(err) <= PRESET_TOL_PCT:
+            return v, {"f_check_hz": f, "preset_err_pct": err, "checks": k + 1}
+        if k == PRESET_REFINES:
+            break
+        v_next, slope = refine_step(v, f, f_target, slope, previous)
+        if not lo - margin <= v_next <= hi + margin:
+            raise MeasureError(f"the preset's refinement would leave the measured VCTRL span "
+                               f"{lo:.3f} to {hi:.3f} V ({v_next:.4f} V)")
+        previous, v = (v, f), v_next
+    raise MeasureError(f"the preset's check is still {err:+.4f} % off {f_target / 1e6:.1f} MHz after "
+                       f"{PRESET_REFINES} refinements (tolerance {PRESET_TOL_PCT} %)")
+
+
+def search_presets(folder, header, netlist, corner, vdd, levels, f_target, log=print):
+    """The band and VCTRL for f_target from the search run and the preset's checks on this
+    bench's own deck (the same transistors in the same order as the transient: failure note
+    218): (band, vctrl, info)."""
+    name = "search"
+    text = deck(corner, vdd, header, netlist, levels, search_stimulus(vdd),
+                {"tstop": f"{search_tstop_ns():.4f}n", "tmax": f"{SEARCH_STEP_PS}p"},
+                search=True, control=search_control(vdd, f_target))
+    text, data_file = spice.own_data(text, "inj.dat", name)
+    log_path = os.path.join(folder, f"{name}.log")
+    try:
+        kept = spice.run_deck(folder, name, text, [data_file], kept={data_file: f"{name}.dat"})
+    except MeasureError as error:
+        refused = parse_search_log(open(log_path, errors="replace").read())["errors"] \
+            if os.path.isfile(log_path) else []
+        if refused:
+            raise MeasureError("the search run refused: " + "; ".join(refused)) from None
+        raise error
+    log_text = open(log_path, errors="replace").read()
+    for seg in parse_search_log(log_text)["segments"]:
+        log(f"quadrature: search: {seg['role']:7s} band {seg['band']:2d} at {seg['vctrl']:.5f} V over "
+            f"{seg['t0'] * 1e9:6.1f} to {seg['t1'] * 1e9:6.1f} ns: {seg['f'] / 1e6:9.4f} MHz")
+    data = read_columns(kept[data_file], SEARCH_COLUMNS)
+    band, v_t, info = read_search(log_text, data, f_target)
+
+    def check(run_name, b, v):
+        return check_run(folder, header, netlist, corner, vdd, levels, run_name, b, v)
+
+    vctrl, found = refine(check, f_target, band, v_t, info["slope"], info["v_points"], log)
+    info.update(found, vctrl=vctrl)
+    return band, vctrl, info
+
+
+def deck(corner, vdd, header, netlist, levels, stim, params, search=False, control=None):
     """The deck of one run: the transient with the logic, or (search) the same circuit with
-    the logic's lines replaced by SEARCH_TIES, for injection.py's searches."""
+    the logic's lines replaced by SEARCH_TIES and its control block by `control` (the lines
+    from .control to .end: search_control's)."""
     body = open(os.path.join(ROOT, "benches", "quadrature.sp")).read().split("\n", 1)[1]
     if body.count("* STIMULUS\n") != 1:
         raise MeasureError("benches/quadrature.sp must hold one line '* STIMULUS'")
     if search:
         m = re.search(r"(?ms)^\* INTEGRATOR .*?^\* END INTEGRATOR\n", body)
         c = re.search(r"(?ms)^\.control\n.*", body)
-        if m is None or c is None:
+        if m is None or c is None or not control:
             raise MeasureError("benches/quadrature.sp must hold its logic's lines between "
                                "'* INTEGRATOR' and '* END INTEGRATOR', and a .control block")
         body = (body[:m.start()] + "\n".join(SEARCH_TIES) + "\n" + body[m.end():c.start()]
-                + "\n".join(SEARCH_CONTROL) + "\n")
-    body = set_param(body.replace("* STIMULUS\n", "\n".join(stim) + "\n"), dict(params, icode=ICODE))
+                + "\n".join(control) + "\n")
+    body = spice.set_params(body.replace("* STIMULUS\n", "\n".join(stim) + "\n"), dict(params, icode=ICODE),
+                            "benches/quadrature.sp")
     mid = 0.5 * vdd
     lines = [f"* Ugari quadrature bench at {corner} (written by benches/quadrature.py)",
              f'.include "{header}"', f'.include "{netlist}"',
@@ -416,38 +858,10 @@ def analyse(data, vdd, f_target, t_start, settle_log2, votes_log2, log=print):
     return figures
 
 
-def search_bench(folder, header, netlist, corner, vdd, levels, log):
-    """benches/injection.py's Bench (its band and VCTRL searches, presets and their check) on
-    this bench's own circuit: its run() writes the search deck of benches/quadrature.sp, so
-    that the searches and the transient hold the same transistors in the same order (a
-    mismatch sample's draw follows the devices' order in the deck; failure note 218)."""
-    inj = _injection_bench()
-
-    class SearchBench(inj.Bench):
-        step_ps = SEARCH_STEP_PS
-
-        def run(self, name, stimulus, params):
-            text = deck(self.corner, self.vdd, self.header, self.netlist, self.levels, stimulus,
-                        {"tstop": params["tstop"], "tmax": f"{self.step_ps}p"}, search=True)
-            return inj.ngspice(self.folder, name, text)
-
-        def check(self, name, band, vctrl):
-            # the preset's check at the transient's step: the frequency the transient will see
-            self.step_ps = EDGE_STEP_PS
-            try:
-                return super().check(name, band, vctrl)
-            finally:
-                self.step_ps = SEARCH_STEP_PS
-
-    return SearchBench(folder, header, netlist, corner, vdd, levels, log)
-
-
 def measure(folder, header, netlist, corner, vdd, levels=None, log=print):
     levels = levels or levels_of.above(netlist, LEVELS)
     f_target = TARGET_MHZ * 1e6
-    bench = search_bench(folder, header, netlist, corner, vdd, levels, log)
-    band, vctrl = bench.presets([f_target], check=True)[f_target]
-    found = bench.found[f_target]
+    band, vctrl, found = search_presets(folder, header, netlist, corner, vdd, levels, f_target, log)
     sim = compile_logic(folder)
     t_ref = N_DIV / f_target
     t_start = START_NS * 1e-9
@@ -470,34 +884,17 @@ def measure(folder, header, netlist, corner, vdd, levels=None, log=print):
     figures["vctrl_800_v"] = vctrl
     figures["preset_err_pct"] = abs(found["preset_err_pct"])
     figures["preset_checks"] = float(found["checks"])
-    figures["search_agree_pct"] = abs(found["agree_pct"])
+    figures["search_ns"] = found["search_ns"]
     figures["settle_ref"] = float(1 << SETTLE_LOG2)
     figures["votes"] = float(1 << VOTES_LOG2)
     figures["icode"] = float(ICODE)
     return figures
 
 
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"quadrature: error: ${name} is not set (run this through signoff)")
-    return value
-
-
 def main():
-    corner, vdd = env("SIGNOFF_CORNER"), float(env("SIGNOFF_VDD"))
-    folder, header, netlist = env("SIGNOFF_DIR"), env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
-    start = time.monotonic()
-    try:
-        figures = measure(folder, header, netlist, corner, vdd, log=lambda s: print(s, flush=True))
-    except MeasureError as error:
-        print(f"quadrature: error: {error}", file=sys.stderr)
-        return 1
-    figures["sim_minutes"] = (time.monotonic() - start) / 60.0
-    figures["cpu_minutes"] = spice.cpu_minutes()
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}", flush=True)
-    return 0
+    corner, vdd, folder, header, netlist = signoff_env("quadrature", "corner", "vdd", "dir", "header", "netlist")
+    return run_command_bench("quadrature", lambda: measure(folder, header, netlist, corner, vdd,
+                                                           log=lambda s: print(s, flush=True)))
 
 
 if __name__ == "__main__":

@@ -27,18 +27,20 @@
 * outputs); IQ_OUT and IQB_OUT enter through the adc_bridge at vdd/2. Delays (XSPICE's default
 * is 1 ns): 10 ps in the adc_bridge and 100 ps in d_cosim, about a flip-flop's clock to output.
 * Both rings start from a kick on tap 0 (.ic 0.2 V either side of vdd/2, set by the script).
-* The band and VCTRL searches and the preset's check run on this deck too (the same transistors
-* in the same order, so that a mismatch sample draws the same devices in every run of the
-* bench: failure note 218), with the logic's lines replaced by ties (both Q codes at 16 through
-* 1 kohm, IQ_CLK low), injection off and the main ring's taps written in place of quad.dat.
+* The search run (the band and VCTRL searches in one transient) and the preset's checks run on
+* this deck too (the same transistors in the same order, so that a mismatch sample draws the
+* same devices in every run of the bench: failure note 218), with the logic's lines replaced by
+* ties (both Q codes at 16 through 1 kohm, IQ_CLK low), injection off, and the control block
+* below replaced by the search run's (stop / alter / resume between its segments) or the
+* check's, which write the main ring's tap 0 in place of quad.dat.
 *
 * Time step: trap, at most tmax a step (.param line): 16.667 ps (75 steps a cycle at 800 MHz)
-* in the transient and the preset's check, 25 ps (50) in the searches, which read frequencies
-* only. The four edges need the finer step: the injection pulse (about 175 ps wide, from about
-* 0.22 ns after REF's edge at tt) displaces the edges of the output period it falls in by up
-* to 3 degrees, and at 25 ps a step that period's edges read up to 1.3 degrees short of a run
-* at chgtol 1e-15 (157 time points a nanosecond), the window's mean I/Q error 0.12 degree
-* high; at 16.7 ps 0.6 and 0.03, at 12.5 ps 0.3 and 0.03 (scratch runs of this deck at
+* in the transient and the preset's checks, 25 ps (50) in the search run, which reads
+* frequencies only. The four edges need the finer step: the injection pulse (about 175 ps
+* wide, from about 0.22 ns after REF's edge at tt) displaces the edges of the output period it
+* falls in by up to 3 degrees, and at 25 ps a step that period's edges read up to 1.3 degrees
+* short of a run at chgtol 1e-15 (157 time points a nanosecond), the window's mean I/Q error
+* 0.12 degree high; at 16.7 ps 0.6 and 0.03, at 12.5 ps 0.3 and 0.03 (scratch runs of this deck at
 * tt_025C_1v80, 180 ns). The rows read the window's means: at tt_025C_1v80 the bench at
 * 16.667 ps read every code pair it shares with the run at 12.5 ps within 0.07 degree (I/Q
 * rising +0.814 against +0.811 untrimmed, -0.469 against -0.436 at codes 14, 14; IB/QB +0.624

@@ -49,9 +49,10 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from ugari_meas import MeasureError, print_figures  # noqa: E402
+from ugari_meas import MeasureError  # noqa: E402
 from ugari_meas import ringpair as rp  # noqa: E402
 from ugari_meas import spice  # noqa: E402
+from ugari_meas.script import run_command_bench, signoff_env  # noqa: E402
 from ugari_meas.waveform import read_columns, read_rows  # noqa: E402
 
 DECK = os.path.join(ROOT, "benches", "ringpair.sp")
@@ -231,75 +232,66 @@ def describe(what, band, vc, vbnr, r):
             f"{r['res_pct']:.5f} %, drift {r['drift_pct']:.4f} %")
 
 
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"ringpair: error: ${name} is not set (run this through signoff)")
-    return value
+def measure(folder, header, netlist, vdd, body):
+    """The bench's figures (ugari_meas.ringpair.figures) from its three runs."""
+    for path in (BIAS_NETLIST,):
+        if not os.path.isfile(path):
+            raise MeasureError(f"{path} is missing: run `make netlists` first")
+    # 1. the bias cell's DC table at this corner
+    kept = spice.run_deck(folder, "ringpair_bias", bias_deck(header, vdd), ["ringpair_bias.dat"],
+                          kept={"ringpair_bias.dat": "ringpair_bias.dat"})
+    table = bias_table(kept["ringpair_bias.dat"], os.path.join(folder, "ringpair_bias.txt"))
+
+    # 2. the survey: every band at mid-range VCTRL, 15 down to 0
+    slots = survey_schedule()
+    levels = [(start, rp.bias_at(table, band, VCTRL_MID)) for band, start, _, _ in slots]
+    stop = slots[-1][3] + hold_ns(slots[-1][0])[2]
+    text = ring_deck(body, header, netlist, vdd, levels, stop, "ringpair_survey.dat",
+                     f"survey of every band at VCTRL {VCTRL_MID} V")
+    kept = spice.run_deck(folder, "ringpair_survey", text, ["ringpair_survey.dat"],
+                          kept={"ringpair_survey.dat": "ringpair_survey.dat"})
+    wave = read_wave(kept["ringpair_survey.dat"])
+    survey = {}
+    for (band, _, ts, tw), (_, vbnr) in zip(slots, levels):
+        if band in FIGURE_BANDS:
+            r = reading(wave, ts, tw, vbnr, f"survey, band {band}")
+        else:
+            r = reading(wave, ts, tw, vbnr, f"survey, band {band}", rp.MIN_PERIODS_RANK,
+                        rp.RANK_RESOLUTION_PCT, rp.RANK_DRIFT_PCT)
+        survey[band] = (vbnr, r)
+        print(describe("survey", band, VCTRL_MID, vbnr, r))
+    low_band, high_band = 0, rp.BANDS - 1
+
+    # the band that holds 800 MHz and its VCTRL
+    band = rp.pick_band({b: r["f_replica"] for b, (_, r) in survey.items()}, F_TARGET)
+    vbnr_target = rp.vbnr_for([(vb, r["f_replica"]) for vb, r in survey.values()], F_TARGET)
+    vc = rp.vctrl_for(table, band, vbnr_target)
+    vbnr = rp.bias_at(table, band, vc)
+    print(f"ringpair: band {band} lies nearest 800 MHz at VCTRL {VCTRL_MID} V; 800 MHz at VBNR "
+          f"{vbnr_target:.6f} V between the survey's readings, VCTRL {vc:.3f} V in band {band} "
+          f"gives {vbnr:.6f} V")
+
+    # 3. the 800 MHz point
+    stop = POINT_SETTLE_NS + POINT_WINDOW_NS
+    text = ring_deck(body, header, netlist, vdd, [(0.0, vbnr)], stop + 2.0, "ringpair_800.dat",
+                     f"band {band} at VCTRL {vc:.3f} V")
+    kept = spice.run_deck(folder, "ringpair_800", text, ["ringpair_800.dat"],
+                          kept={"ringpair_800.dat": "ringpair_800.dat"})
+    mid = reading(read_wave(kept["ringpair_800.dat"]), POINT_SETTLE_NS, stop, vbnr, "the 800 MHz point")
+    print(describe("800 MHz point", band, vc, vbnr, mid))
+    off = 100.0 * abs(mid["f_replica"] / F_TARGET - 1.0)
+    if off > F_HOLD_PCT:
+        raise MeasureError(f"the 800 MHz point's replica reads {mid['f_replica'] / 1e6:.3f} MHz, "
+                           f"{off:.3f} % off 800 MHz (at most {F_HOLD_PCT:g} %)")
+    return rp.figures(survey[low_band][1], mid, survey[high_band][1], low_band, band, high_band, vc)
 
 
 def main():
-    folder, header, netlist = env("SIGNOFF_DIR"), env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
-    vdd = float(env("SIGNOFF_VDD"))
+    folder, header, netlist, vdd = signoff_env("ringpair", "dir", "header", "netlist", "vdd")
     body = open(DECK).read().split("\n", 1)[1]
-    try:
-        for path in (BIAS_NETLIST,):
-            if not os.path.isfile(path):
-                raise MeasureError(f"{path} is missing: run `make netlists` first")
-        # 1. the bias cell's DC table at this corner
-        kept = spice.run_deck(folder, "ringpair_bias", bias_deck(header, vdd), ["ringpair_bias.dat"],
-                              kept={"ringpair_bias.dat": "ringpair_bias.dat"})
-        table = bias_table(kept["ringpair_bias.dat"], os.path.join(folder, "ringpair_bias.txt"))
-
-        # 2. the survey: every band at mid-range VCTRL, 15 down to 0
-        slots = survey_schedule()
-        levels = [(start, rp.bias_at(table, band, VCTRL_MID)) for band, start, _, _ in slots]
-        stop = slots[-1][3] + hold_ns(slots[-1][0])[2]
-        text = ring_deck(body, header, netlist, vdd, levels, stop, "ringpair_survey.dat",
-                         f"survey of every band at VCTRL {VCTRL_MID} V")
-        kept = spice.run_deck(folder, "ringpair_survey", text, ["ringpair_survey.dat"],
-                              kept={"ringpair_survey.dat": "ringpair_survey.dat"})
-        wave = read_wave(kept["ringpair_survey.dat"])
-        survey = {}
-        for (band, _, ts, tw), (_, vbnr) in zip(slots, levels):
-            if band in FIGURE_BANDS:
-                r = reading(wave, ts, tw, vbnr, f"survey, band {band}")
-            else:
-                r = reading(wave, ts, tw, vbnr, f"survey, band {band}", rp.MIN_PERIODS_RANK,
-                            rp.RANK_RESOLUTION_PCT, rp.RANK_DRIFT_PCT)
-            survey[band] = (vbnr, r)
-            print(describe("survey", band, VCTRL_MID, vbnr, r))
-        low_band, high_band = 0, rp.BANDS - 1
-
-        # the band that holds 800 MHz and its VCTRL
-        band = rp.pick_band({b: r["f_replica"] for b, (_, r) in survey.items()}, F_TARGET)
-        vbnr_target = rp.vbnr_for([(vb, r["f_replica"]) for vb, r in survey.values()], F_TARGET)
-        vc = rp.vctrl_for(table, band, vbnr_target)
-        vbnr = rp.bias_at(table, band, vc)
-        print(f"ringpair: band {band} lies nearest 800 MHz at VCTRL {VCTRL_MID} V; 800 MHz at VBNR "
-              f"{vbnr_target:.6f} V between the survey's readings, VCTRL {vc:.3f} V in band {band} "
-              f"gives {vbnr:.6f} V")
-
-        # 3. the 800 MHz point
-        stop = POINT_SETTLE_NS + POINT_WINDOW_NS
-        text = ring_deck(body, header, netlist, vdd, [(0.0, vbnr)], stop + 2.0, "ringpair_800.dat",
-                         f"band {band} at VCTRL {vc:.3f} V")
-        kept = spice.run_deck(folder, "ringpair_800", text, ["ringpair_800.dat"],
-                              kept={"ringpair_800.dat": "ringpair_800.dat"})
-        mid = reading(read_wave(kept["ringpair_800.dat"]), POINT_SETTLE_NS, stop, vbnr, "the 800 MHz point")
-        print(describe("800 MHz point", band, vc, vbnr, mid))
-        off = 100.0 * abs(mid["f_replica"] / F_TARGET - 1.0)
-        if off > F_HOLD_PCT:
-            raise MeasureError(f"the 800 MHz point's replica reads {mid['f_replica'] / 1e6:.3f} MHz, "
-                               f"{off:.3f} % off 800 MHz (at most {F_HOLD_PCT:g} %)")
-        values = rp.figures(survey[low_band][1], mid, survey[high_band][1], low_band, band, high_band, vc)
-    except MeasureError as error:
-        print(f"ringpair: error: {error}", file=sys.stderr)
-        return 1
-    print_figures(values)
-    # the bench's cost: this process and its three ngspice runs (ugari_meas.spice.cpu_minutes)
-    print(f"cpu_minutes = {spice.cpu_minutes():.6g}")
-    return 0
+    # the bench's cost: this process and its three ngspice runs (cpu_minutes), no sim_minutes
+    return run_command_bench("ringpair", lambda: measure(folder, header, netlist, vdd, body),
+                             sim_minutes=False)
 
 
 if __name__ == "__main__":

@@ -42,6 +42,7 @@ from ugari_meas import MeasureError  # noqa: E402
 from ugari_meas import levels  # noqa: E402
 from ugari_meas import spice  # noqa: E402
 from ugari_meas import tuning as tuning_meas  # noqa: E402
+from ugari_meas.script import run_command_bench, signoff_env  # noqa: E402
 from ugari_meas.waveform import read_columns  # noqa: E402
 
 DECK = os.path.join(ROOT, "benches", "tuning.sp")
@@ -160,42 +161,36 @@ def table(points):
     return [f"{b} {vc:g} {f:.6f}" for b in range(BANDS) for vc, f in sorted(by_band[b])]
 
 
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"tuning: error: ${name} is not set (run this through signoff)")
-    return value
+def measure(folder, header, netlist, vdd, body):
+    """The bench's figures: ugari_meas.tuning's from the tuning.dat it writes, then
+    settle_max_pct."""
+    decks = [(vc, *level_deck(body, header, netlist, vdd, vc, schedule(vc))) for vc in LEVELS_V]
+
+    def run(vc, text, data):
+        name = data[:-len(".dat")]
+        kept = spice.run_deck(folder, name, text, [data], kept={data: data})
+        return read_level(kept[data], vc, schedule(vc))
+
+    found = spice.side_by_side([lambda d=d: run(*d) for d in decks], workers=len(decks))
+    points = [p for level in found for p in level]
+    path = os.path.join(folder, "tuning.dat")
+    with open(path, "w") as handle:
+        handle.write("\n".join(table(points)) + "\n")
+    for band, vc, f, drift in points:
+        print(f"tuning: band {band:2d} at {vc:g} V: {f:9.3f} MHz, drift {drift:+.4f} %")
+    settle = tuning_meas.check_settled(points)
+    # the figures from the file as written, as `python3 -m ugari_meas.tuning` reads them
+    return {**tuning_meas.figures(tuning_meas.read(path)), "settle_max_pct": settle}
 
 
 def main():
-    folder, header, netlist = env("SIGNOFF_DIR"), env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
-    vdd = float(env("SIGNOFF_VDD"))
+    folder, header, netlist, vdd = signoff_env("tuning", "dir", "header", "netlist", "vdd")
     body = open(DECK).read().split("\n", 1)[1]
     # not on the loop bench's chain of runs: this bench's runs yield to it (ugari_meas.spice)
     spice.yield_priority()
-    try:
-        decks = [(vc, *level_deck(body, header, netlist, vdd, vc, schedule(vc))) for vc in LEVELS_V]
-
-        def run(vc, text, data):
-            name = data[:-len(".dat")]
-            kept = spice.run_deck(folder, name, text, [data], kept={data: data})
-            return read_level(kept[data], vc, schedule(vc))
-
-        found = spice.side_by_side([lambda d=d: run(*d) for d in decks], workers=len(decks))
-        points = [p for level in found for p in level]
-        with open(os.path.join(folder, "tuning.dat"), "w") as handle:
-            handle.write("\n".join(table(points)) + "\n")
-        for band, vc, f, drift in points:
-            print(f"tuning: band {band:2d} at {vc:g} V: {f:9.3f} MHz, drift {drift:+.4f} %")
-        settle = tuning_meas.check_settled(points)
-    except MeasureError as error:
-        print(f"tuning: error: {error}", file=sys.stderr)
-        return 1
-    status = tuning_meas.main([os.path.join(folder, "tuning.dat")])
-    print(f"settle_max_pct = {settle:.6g}")
-    # the bench's cost: this process and its two decks (ugari_meas.spice.cpu_minutes)
-    print(f"cpu_minutes = {spice.cpu_minutes():.6g}")
-    return status
+    # the bench's cost: this process and its two decks (cpu_minutes), no sim_minutes
+    return run_command_bench("tuning", lambda: measure(folder, header, netlist, vdd, body),
+                             sim_minutes=False)
 
 
 if __name__ == "__main__":

@@ -20,14 +20,13 @@ layout's run, wire; from 'c_ns = value' in farad), and their differences layout 
 Exit status 1 on a missing file, a line it cannot parse, a missing port (NS, VBNR, VSS), no
 capacitance between NS and VSS, or a missing, garbled or non-positive AC figure or current.
 """
-import importlib.util
 import os
 import sys
 
-_spec = importlib.util.spec_from_file_location(
-    "tapcap", os.path.join(os.path.dirname(os.path.abspath(__file__)), "tapcap.py"))
-tapcap = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(tapcap)
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from ugari_meas.script import load_script  # noqa: E402
+
+tapcap = load_script("layout/tapcap.py", "tapcap")
 
 PORTS = ("NS", "VBNR", "VSS")
 

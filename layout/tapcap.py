@@ -50,19 +50,30 @@ and the largest tap. Exit status 1 on a missing file or port, an unparsed line, 
 a capacitance to its pair.
 """
 import math
+import os
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from ugari_meas.levels import capacitor, farad  # noqa: E402
 
 PORTS = ("INP", "INN", "OUTP", "OUTN", "NS", "VDD", "VSS")
 GROUND = ("VDD", "VSS", "NS")
-UNITS = {"a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6, "u": 1e9}
 
 
 def value_ff(text):
-    """A SPICE capacitance value in fF ('0.53f', '12a', '1.2p' or a plain number in farad)."""
-    t = text.strip().lower()
-    if t and t[-1] in UNITS:
-        return float(t[:-1]) * UNITS[t[-1]]
-    return float(t) * 1e15
+    """A SPICE capacitance value in fF ('0.53f', '12a', '1.2p' or a plain number in farad;
+    ugari_meas.levels.farad)."""
+    return farad(text) * 1e15
+
+
+def capacitor_ff(path, number, words):
+    """(node, node, fF) of a capacitor line (ugari_meas.levels.capacitor), None for another
+    line; ValueError naming the file and line where its value is missing or garbled."""
+    try:
+        cap = capacitor(words)
+    except ValueError as e:
+        raise ValueError("%s:%d: %s: %r" % (path, number, e, " ".join(words)))
+    return None if cap is None else (cap[0], cap[1], cap[2] * 1e15)
 
 
 def read_caps(path, need=PORTS, pair=("OUTP", "OUTN")):
@@ -82,15 +93,10 @@ def read_caps(path, need=PORTS, pair=("OUTP", "OUTN")):
                 ports += w[1:]
                 continue
             header = False
-            if w[0][0] in "Cc":
-                if len(w) < 4:
-                    raise ValueError("%s:%d: capacitor line without a value: %r" % (path, n, line))
-                try:
-                    v = value_ff(w[3])
-                except ValueError:
-                    raise ValueError("%s:%d: unparsed value %r" % (path, n, w[3]))
-                key = frozenset((w[1], w[2]))
-                caps[key] = caps.get(key, 0.0) + v
+            cap = capacitor_ff(path, n, w)
+            if cap is not None:
+                key = frozenset(cap[:2])
+                caps[key] = caps.get(key, 0.0) + cap[2]
     if ports is None:
         raise ValueError("%s: no .subckt line" % path)
     missing = [p for p in need if p not in ports]
@@ -260,16 +266,10 @@ def total_caps(path):
     total, n_caps = 0.0, 0
     with open(path) as f:
         for n, line in enumerate(f, 1):
-            w = line.split()
-            if not w or w[0][0] not in "Cc":
-                continue
-            if len(w) < 4:
-                raise ValueError("%s:%d: capacitor line without a value: %r" % (path, n, line))
-            try:
-                total += value_ff(w[3])
-            except ValueError:
-                raise ValueError("%s:%d: unparsed value %r" % (path, n, w[3]))
-            n_caps += 1
+            cap = capacitor_ff(path, n, line.split())
+            if cap is not None:
+                total += cap[2]
+                n_caps += 1
     if not n_caps:
         raise ValueError("%s: no capacitor lines" % path)
     return total

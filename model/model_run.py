@@ -14,6 +14,12 @@ parameters that benches/model.py measured at one corner, and the lock times read
   logic_deck      one run with the logic: reset, cold lock (band search, trim search of the
                   main ring's free-running offset MOFF, injection), standby, relock
   logic_figures   its cold-lock and relock times and the trim code the logic chose
+  detector_lines  the I/Q detector (with the logic): iq_out and iqb_out, the signs of the
+                  errors e0 + step (code - 16) of the logic's Q and QB codes, latched at
+                  iq_clk's rising edges (need_iq: p["iq"], benches/model.py's I/Q errors)
+  quad_reading    the quadrature searches in a logic run's record (done, qtrim_limit, codes)
+  quad_figures    their figures (no row reads them), the codes against iq_search_end, where
+                  the detector's error changes sign
   register_port   the logic's register port: idle, or writes (override_writes: the band and
                   the trim on override)
   reference_wave  REF's edges as a PWL for a REF phase phi_ref(t) (a phase move, a frequency
@@ -47,12 +53,14 @@ import numpy as np
 
 from ugari_meas import MeasureError
 from ugari_meas import blocks
+from ugari_meas.reference import fref_hz
 from ugari_meas.spice import run_deck, wait_cpu
 from ugari_meas.waveform import read_columns
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
-FREF = 100e6
+# REF: 100 MHz (the 800 MHz case), or signoff's parameter fref_mhz (ugari_meas.reference)
+FREF = fref_hz()
 N_DIV = 8
 LOCKS = 2.0                 # lock points of the injected ring an output cycle
 LOCK_DEG = 5.0              # the specification's lock tolerance (output degrees)
@@ -65,7 +73,8 @@ T_MAX_STEP = 1e-9
 TOUT = 1e-9                 # the record's grid (the phases are smooth at this scale)
 TREF0 = 5e-9                # REF's first rising edge
 COLUMNS = ["thr", "thm", "dfm", "vctrl", "inj", "cpen", "en", "lfpre", "b0", "b1", "b2", "b3",
-           "mt0", "mt1", "mt2", "mt3", "mt4", "mt5", "mt6", "locked", "refon", "phr"]
+           "mt0", "mt1", "mt2", "mt3", "mt4", "mt5", "mt6", "locked", "refon", "phr",
+           "qcode", "qbcode", "qdone", "qlim"]
 TRIM_MID = 64               # the replica's trim code (the main ring's before its trim search)
 # logic runs: reset released at T_RST; standby from T_SB_ON for T_SB; the run ends T_AFTER
 # after standby. Each segment is long enough that a lock time past its limit is measured, not
@@ -208,6 +217,10 @@ def write_deck(folder, name, p, vdd, controls, ic, tstop, f_off=(0.0, 0.0), fref
                   Y_MAX=y_max, CP_I=p["icp"], Q0=p["q0"], R_LF=p["r"], C1_LF=p["c1"],
                   C2_LF=p["c2"], V_PRE=p["v_pre"], R_PRE=r_pre, V_SAT=V_SAT, T_MAX_STEP=T_MAX_STEP,
                   TOUT=TOUT, TSTOP=tstop)
+    if p.get("iq") is not None:
+        # the I/Q detector's errors (the logic's runs; logic_controls)
+        params.update(IQ_E0=p["iq"]["e0_q"], IQ_STEP=p["iq"]["step_q"],
+                      IQB_E0=p["iq"]["e0_qb"], IQB_STEP=p["iq"]["step_qb"])
     body = open(os.path.join(HERE, "ugari_model.sp")).read()
     for mark in ("* CONTROL\n", "* REFERENCE\n"):
         if body.count(mark) != 1:
@@ -431,31 +444,57 @@ def register_port(writes=(), fref=FREF):
     return lines, nets
 
 
+def detector_lines():
+    """The I/Q detector's lines (model/ugari_model.sp, its header): the logic's qtrim and
+    qbtrim (QT4D..QT0D, QBT4D..QBT0D) as codes QCODE and QBCODE, the errors
+    EQ = IQ_E0 + IQ_STEP (QCODE - 16) and EQB = IQB_E0 + IQB_STEP (QBCODE - 16) (degrees, > 0:
+    late; write_deck's parameters from the block measurement, p["iq"]), their signs (1 =
+    late) latched by a flip-flop each at the rising edge of the logic's iq_clk (IQCD) into
+    iq_out (IQOD) and iqb_out (IQBOD), as the clocked comparators decide and hold; the
+    searches' done and qtrim_limit (QDOND, QLIMD) to QDONE and QLIM for the record."""
+    bits = [f"QT{k}" for k in range(5)] + [f"QBT{k}" for k in range(5)]
+    return [
+        "AQSTATE [" + " ".join(f"{b}D" for b in bits) + " QDOND QLIMD] ["
+        + " ".join(bits) + " QDONE QLIM] dacb",
+        "BQCODE QCODE 0 V={V(QT0) + 2*V(QT1) + 4*V(QT2) + 8*V(QT3) + 16*V(QT4)}",
+        "BQBCODE QBCODE 0 V={V(QBT0) + 2*V(QBT1) + 4*V(QBT2) + 8*V(QBT3) + 16*V(QBT4)}",
+        "BEQ EQ 0 V={IQ_E0 + IQ_STEP*(V(QCODE) - 16)}",
+        "BEQB EQB 0 V={IQB_E0 + IQB_STEP*(V(QBCODE) - 16)}",
+        "AEQ [EQ EQB] [EQD EQBD] adcb",
+        "AIQ EQD IQCD LO LO IQOD IQODN dff",
+        "AIQB EQBD IQCD LO LO IQBOD IQBODN dff",
+    ]
+
+
 def logic_controls(standby=True, sim=ICARUS_SIM, writes=()):
     """The logic's lines: reset released at T_RST, standby from T_SB_ON for T_SB (none when
-    standby is False), d_cosim on din = {REF, rst_n, FB, MFB, standby, iq_out, reg_we,
-    reg_addr[3:0], reg_wdata[7:0]} and dout = {en, cp_en, inj_en, lf_pre, band[3:0],
-    mtrim[6:0], locked, cal_fail}, the bridges to the model's controls (mtrim to the main
-    ring's trim inputs MT0..MT6, 0 or VDD like the band), and the register port: idle, or
-    `writes` [(addr, data), ...] (register_port). sim: the ctrl model's simulation arguments
-    (compile_logic's first result)."""
+    standby is False), d_cosim on din = {REF, rst_n, FB, MFB, standby, iq_out, iqb_out,
+    reg_we, reg_addr[3:0], reg_wdata[7:0]} and dout = {en, cp_en, inj_en, lf_pre, band[3:0],
+    mtrim[6:0], locked, cal_fail, iq_clk, qtrim[4:0], qbtrim[4:0], qcal_done, qtrim_limit},
+    the bridges to the model's controls (mtrim to the main ring's trim inputs MT0..MT6, 0 or
+    VDD like the band), the I/Q detector (detector_lines: iq_out and iqb_out from qtrim,
+    qbtrim and iq_clk), and the register port: idle, or `writes` [(addr, data), ...]
+    (register_port). sim: the ctrl model's simulation arguments (compile_logic's first
+    result). The deck needs the detector's parameters (write_deck with p["iq"])."""
     t_off = T_SB_ON + T_SB
     sb = ([(0, 0), (T_SB_ON, 0), (T_SB_ON + 100e-12, 1), (t_off, 1), (t_off + 100e-12, 0)]
           if standby else [(0, 0), (1e-9, 0)])
     trim_d = " ".join(f"MT{k}D" for k in range(6, -1, -1))
+    q_d = " ".join(f"QT{k}D" for k in range(4, -1, -1))
+    qb_d = " ".join(f"QBT{k}D" for k in range(4, -1, -1))
     reg_lines, reg_nets = register_port(writes)
     return reg_lines + [
         f"VRST RSTA 0 {pwl([(0, 0), (T_RST, 0), (T_RST + 100e-12, 1)])}",
         f"VSB SBA 0 {pwl(sb)}",
         "ACTLIN [RSTA SBA] [RSTD SBD] adch",
-        f"ACTRL [REFD RSTD FBD MFBD SBD LO {' '.join(reg_nets)}] [END CPEND INJD LFPRED B3D B2D "
-        f"B1D B0D {trim_d} LOCKD CALFD] null ctrl",
+        f"ACTRL [REFD RSTD FBD MFBD SBD IQOD IQBOD {' '.join(reg_nets)}] [END CPEND INJD LFPRED "
+        f"B3D B2D B1D B0D {trim_d} LOCKD CALFD IQCD {q_d} {qb_d} QDOND QLIMD] null ctrl",
         f".model ctrl d_cosim {sim} delay=10e-12",
         "ACTLOUT [END CPEND INJD LFPRED LOCKD CALFD] [EN CPEN INJ LFPRE LOCKED CALFAIL] dacb",
         "ABAND [B0D B1D B2D B3D] [B0 B1 B2 B3] dacv",
         "AMTRIM [" + " ".join(f"MT{k}D" for k in range(7)) + "] ["
         + " ".join(f"MT{k}" for k in range(7)) + "] dacv",
-    ]
+    ] + detector_lines()
 
 
 def need_trim_step(p):
@@ -464,6 +503,35 @@ def need_trim_step(p):
         raise MeasureError(f"the logic runs need the main ring's measured trim step a code "
                            f"(p['trim_step'] = {step}): a higher code must run faster")
     return float(step)
+
+
+IQ_MID = 16                 # the quadrature codes' reset value (rtl/ugari_qcal.sv)
+IQ_CODES = 32
+
+
+def need_iq(p):
+    """The I/Q detector's parameters p["iq"] (benches/model.py, the I/Q errors): e0 finite and
+    the step a code positive (a higher code makes the edge later), for Q and QB."""
+    iq = p.get("iq")
+    keys = ("e0_q", "step_q", "e0_qb", "step_qb")
+    if iq is None or any(k not in iq or not np.isfinite(iq[k]) for k in keys):
+        raise MeasureError(f"the logic runs need the I/Q detector's measured errors (p['iq'] = {iq})")
+    if not (iq["step_q"] > 0 and iq["step_qb"] > 0):
+        raise MeasureError(f"the I/Q detector's steps a code must be positive: {iq}")
+    return iq
+
+
+def iq_error_at(iq, side, code):
+    """The detector's error (degrees, > 0: late) of side "q" or "qb" at a code."""
+    return iq[f"e0_{side}"] + iq[f"step_{side}"] * (code - IQ_MID)
+
+
+def iq_search_end(iq, side):
+    """The code that the binary search from the MSB ends on with this detector: the highest
+    code whose error is not late (e <= 0), 0 where every code is late (rtl/ugari_qcal.sv: a
+    trial bit cleared on "late")."""
+    early = [c for c in range(IQ_CODES) if iq_error_at(iq, side, c) <= 0.0]
+    return max(early) if early else 0
 
 
 def logic_deck(folder, p, vdd, starts, tag, moff=0.0, sim=ICARUS_SIM):
@@ -478,6 +546,7 @@ def logic_deck(folder, p, vdd, starts, tag, moff=0.0, sim=ICARUS_SIM):
     ic = {"THR": theta_r + u_c * N_DIV, "THM": m_c / 360.0, "VCTRL": 0.0, "VC1": 0.0}
     t_end = T_SB_ON + T_SB + T_AFTER
     name = f"model_logic_{tag}"
+    need_iq(p)
     return name, write_deck(folder, name, p, vdd, logic_controls(sim=sim), ic, t_end, f_off, moff=moff,
                             trim_step=need_trim_step(p))
 
@@ -493,6 +562,91 @@ def trim_code(run, vdd, at=None):
 def trim_expected(p, moff):
     """The trim code that cancels a free-running offset moff (relative), unrounded."""
     return TRIM_MID - moff / p["trim_step"]
+
+
+def record_code(value, what):
+    """A code read from the record's QCODE or QBCODE (the sum of its bits at 0 or 1)."""
+    code = int(round(float(value)))
+    if not abs(float(value) - code) < 0.1 or not 0 <= code < IQ_CODES:
+        raise MeasureError(f"{what} reads {float(value):.3f} in the record, not a code 0..31")
+    return code
+
+
+def quad_reading(run, name):
+    """The quadrature searches in one logic run's record: a dict with t_locked (s, `locked`'s
+    first rise after reset, where the searches start; None where it does not rise before
+    standby), t_done (done's first rise after reset; None where it does not rise before
+    standby), q and qb (the codes the searches ended on, read 2 ns after done rose), and at the
+    cold lock's end (1 ns before standby) and at the record's end: done, limit (qtrim_limit)
+    and the codes."""
+    t = run["t"]
+    cold = (t > T_RST) & (t < T_SB_ON)
+
+    def first(flag):
+        idx = np.nonzero(cold & (flag > 0.5))[0]
+        return float(t[idx[0]]) if idx.size else None
+
+    def state(k):
+        return {"done": bool(run["qdone"][k] > 0.5), "limit": bool(run["qlim"][k] > 0.5),
+                "q": record_code(run["qcode"][k], f"{name}: QCODE"),
+                "qb": record_code(run["qbcode"][k], f"{name}: QBCODE")}
+
+    out = {"name": name, "t_locked": first(run["locked"]), "t_done": first(run["qdone"]),
+           "q": None, "qb": None}
+    if out["t_done"] is not None:
+        k = min(int(np.searchsorted(t, out["t_done"] + 2e-9)), t.size - 1)
+        at = state(k)
+        out["q"], out["qb"] = at["q"], at["qb"]
+    out["cold_end"] = state(min(int(np.searchsorted(t, T_SB_ON - 1e-9)), t.size - 1))
+    out["end"] = state(t.size - 1)
+    return out
+
+
+def quad_figures(readings, iq):
+    """The model's quadrature figures from the logic runs' readings (quad_reading), printed
+    with a line a run (no row reads them): model_qcal_done (1 where every run's searches were
+    done at its cold lock's end and at its record's end, else 0), model_qtrim_limit (1 where
+    qtrim_limit was high at either time in any run, else 0), model_qtrim_code and
+    model_qbtrim_code (the codes the searches ended on, where every run's did, on the same
+    codes) and model_qcal_us (the longest time from `locked`'s rise to done's). The codes are
+    set against where the detector's error changes sign (iq_search_end)."""
+    expect = {side: iq_search_end(iq, side) for side in ("q", "qb")}
+    for side, code in expect.items():
+        lo, hi = iq_error_at(iq, side, code), iq_error_at(iq, side, code + 1)
+        print(f"model: I/Q detector {side.upper()}: e {lo:+.3f} deg at code {code}, {hi:+.3f} at "
+              f"{code + 1} (zero at {IQ_MID - iq[f'e0_{side}'] / iq[f'step_{side}']:.2f}): the search "
+              f"ends on {code} where e changes sign there", flush=True)
+    out = {}
+    done_all, limit_any, times = True, False, []
+    for r in readings:
+        ce, en = r["cold_end"], r["end"]
+        done_all &= ce["done"] and en["done"] and r["t_done"] is not None
+        limit_any |= ce["limit"] or en["limit"]
+        if r["t_done"] is None:
+            print(f"model: {r['name']}: the quadrature searches did not end before standby", flush=True)
+            continue
+        took = None if r["t_locked"] is None else r["t_done"] - r["t_locked"]
+        if took is not None:
+            times.append(took)
+        where = "where e changes sign" if (r["q"], r["qb"]) == (expect["q"], expect["qb"]) else             f"NOT where e changes sign ({expect['q']}, {expect['qb']})"
+        print(f"model: {r['name']}: quadrature searches done at {r['t_done'] * 1e6:.3f} us"
+              + (f" ({took * 1e6:.3f} us after locked rose)" if took is not None else "")
+              + f", on codes Q {r['q']} QB {r['qb']} ({where}); at the cold lock's end codes "
+              f"{ce['q']}, {ce['qb']}, done {int(ce['done'])}, qtrim_limit {int(ce['limit'])}; at the "
+              f"end codes {en['q']}, {en['qb']}, done {int(en['done'])}, qtrim_limit "
+              f"{int(en['limit'])}", flush=True)
+    out["model_qcal_done"] = 1.0 if done_all and readings else 0.0
+    out["model_qtrim_limit"] = 1.0 if limit_any else 0.0
+    ends = {(r["q"], r["qb"]) for r in readings if r["t_done"] is not None}
+    if len(ends) == 1 and all(r["t_done"] is not None for r in readings):
+        q, qb = ends.pop()
+        out["model_qtrim_code"], out["model_qbtrim_code"] = float(q), float(qb)
+    else:
+        print(f"model: the runs' quadrature searches did not all end, on one pair of codes "
+              f"({sorted(ends)}): model_qtrim_code and model_qbtrim_code are not printed", flush=True)
+    if times and len(times) == len(readings):
+        out["model_qcal_us"] = max(times) * 1e6
+    return out
 
 
 def logic_figures(run, p, vdd, name, starts, moff=0.0):
@@ -628,6 +782,7 @@ def disturb_deck(folder, p, vdd, case, band, code, sim=ICARUS_SIM):
     reference, times, points = reference_wave(case, tstop)
     ic = {"THR": replica_lock_theta(p), "THM": 0.0, "VCTRL": p["vctrl"], "VC1": p["vctrl"]}
     name = f"model_{case}"
+    need_iq(p)
     controls = logic_controls(standby=False, sim=sim, writes=override_writes(band, code))
     deck = write_deck(folder, name, p, vdd, controls, ic, tstop, moff=DISTURB_MOFF[case],
                       reference=reference, trim_step=need_trim_step(p))
@@ -767,7 +922,7 @@ def step_run(folder, p, vdd, k_step, step, window_cycles, name="model_step"):
     """The model's reference phase step of `step` output cycles (REF earlier) at REF's rising
     edge k_step, read for window_cycles reference cycles after it.
 
-    Start at lock: the replica at replica_lock_theta, the main ring at its Adler lock point
+    Start at lock: the replica at replica_lock_theta + N (modulo 2N), the main ring at its Adler lock point
     for a free-running offset of zero (THETA0, whatever the two strengths: in the model both
     rings share f_free, so once the replica holds N x REF the main ring's offset is zero),
     VCTRL and C1 at the VCTRL of the tuning search, where f_free is N x REF.
@@ -781,7 +936,11 @@ def step_run(folder, p, vdd, k_step, step, window_cycles, name="model_step"):
     step, as the comparison reads them."""
     t_ref = 1.0 / FREF
     t_move = TREF0 + k_step * t_ref - 0.25 * t_ref - p["div_delay"]
-    ic = {"THR": replica_lock_theta(p), "THM": 0.0, "VCTRL": p["vctrl"], "VC1": p["vctrl"]}
+    # the replica's lock phase taken modulo 2N (one more N): the model's PFD memory then starts
+    # on its own side of lock, whichever sign the pump's zero-offset charge has (modulo N, a
+    # negative charge put it on the DN side, and DN pulled VCTRL off lock before the step:
+    # failure note 240)
+    ic = {"THR": replica_lock_theta(p) + N_DIV, "THM": 0.0, "VCTRL": p["vctrl"], "VC1": p["vctrl"]}
     tstop = TREF0 + (k_step + window_cycles + 1) * t_ref
     reference, _ = step_reference(t_move, step, tstop)
     deck = write_deck(folder, name, p, vdd, step_controls(p, vdd), ic, tstop, reference=reference)
@@ -841,7 +1000,8 @@ def run_all(folder, corner, vdd, p):
             unsettled.append(name)
             continue
         colds[name], relocks[name] = cold, relock
-    figures = {}
+    # the quadrature searches of the same runs (the model's I/Q detector; no row reads them)
+    figures = quad_figures([quad_reading(runs[name], name) for name, _ in decks], need_iq(p))
     if corner in DISTURB_CORNERS:
         disturbs = {}
         for case in DISTURB_CASES:

@@ -48,6 +48,18 @@
 *   control sources that model_run.py writes (a sequence set by the bench) or from the logic,
 *   rtl/ugari_ctrl.sv through model/ugari_ctrl_cosim.sv in d_cosim, clocked by REF and
 *   counting FB and MFB (the CONTROL line below is replaced by model_run.py).
+* I/Q detector (with the logic only; model_run.py detector_lines, among the control lines): the
+*   logic's Q and QB trim codes (qtrim, qbtrim: dac_bridges to QT0..QT4, QBT0..QBT4, summed
+*   into QCODE and QBCODE) set the quadrature errors, degrees (> 0: the edge late),
+*     EQ  = IQ_E0  + IQ_STEP  (QCODE  - 16)   Q's rising edge against I's, less 90
+*     EQB = IQB_E0 + IQB_STEP (QBCODE - 16)   QB's rising edge against IB's, less 90
+*   with IQ_E0, IQ_STEP, IQB_E0, IQB_STEP measured on transistors at the corner
+*   (benches/model.py, the I/Q errors); each sign (1 = late, an adc_bridge at 0) is latched at
+*   the rising edge of the logic's iq_clk by a flip-flop, iq_out and iqb_out, as the two
+*   clocked comparators decide and hold their decisions (the convention of rtl/ugari_quad.sv:
+*   1 = late, a higher code later). The error follows a code change at once (the detector's RC
+*   average and the comparators' offsets are not modelled). Without the logic QCODE, QBCODE,
+*   QDONE and QLIM (the searches' done and qtrim_limit, for the record) stay at 0.
 
 * --- reference -----------------------------------------------------------------------
 * REFERENCE
@@ -65,6 +77,10 @@ RTM THM 0 1e12
 RDR DFR 0 1e6
 RDM DFM 0 1e6
 RLOCKED LOCKED 0 1e6
+RQCODE QCODE 0 1e6
+RQBCODE QBCODE 0 1e6
+RQDONE QDONE 0 1e6
+RQLIM QLIM 0 1e6
 * --- PFD, phase domain ------------------------------------------------------------------
 BE E 0 V={FREF*(T_DIV - TREF0) - (V(THR) - T_DIV*1e6*V(DFR))/N}
 BY Y 0 V={V(E) - V(PB) - 2*floor(0.5*(V(E) - V(PB) + 1))}
@@ -99,6 +115,8 @@ AMFB [MFBA] [MFBD] adcb
 .model tff d_tff clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12
 + t_load=0 clk_load=0 set_load=0 reset_load=0
 .model side d_xor rise_delay=1e-12 fall_delay=1e-12 input_load=0
+.model dff d_dff clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=0 rise_delay=1e-12
++ fall_delay=1e-12 data_load=0 clk_load=0 set_load=0 reset_load=0
 .model pullup d_pullup load=0
 .model dacv dac_bridge out_low=0 out_high={VDD} t_rise=1e-12 t_fall=1e-12 input_load=0
 .model pulldown d_pulldown load=0
@@ -110,6 +128,6 @@ AMFB [MFBA] [MFBD] adcb
 .control
 set num_threads=1
 run
-wrdata model.dat v(THR) v(THM) v(DFM) v(VCTRL) v(INJ) v(CPEN) v(EN) v(LFPRE) v(B0) v(B1) v(B2) v(B3) v(MT0) v(MT1) v(MT2) v(MT3) v(MT4) v(MT5) v(MT6) v(LOCKED) v(REFON) v(PHR)
+wrdata model.dat v(THR) v(THM) v(DFM) v(VCTRL) v(INJ) v(CPEN) v(EN) v(LFPRE) v(B0) v(B1) v(B2) v(B3) v(MT0) v(MT1) v(MT2) v(MT3) v(MT4) v(MT5) v(MT6) v(LOCKED) v(REFON) v(PHR) v(QCODE) v(QBCODE) v(QDONE) v(QLIM)
 .endc
 .end

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES
+import signals
 from ugari_meas import MeasureError
 from ugari_meas.duty import duty_cycle, figures, worst
 
@@ -9,21 +10,13 @@ VDD = 1.8
 F_OUT = 800e6
 
 
-def square(t, duty, period=1 / F_OUT, edge=70e-12, delay=0.1e-9):
-    """A clock of the given duty cycle (at vdd/2) with linear edges of `edge` 0-100 %."""
-    phase = ((t - delay) % period)
-    high = duty * period
-    rise = np.clip((phase + edge / 2) / edge, 0, 1)            # rising edge centred at phase 0
-    fall = np.clip((high + edge / 2 - phase) / edge, 0, 1)     # falling edge centred at `high`
-    wrap = np.clip((phase - (period - edge / 2)) / edge, 0, 1)  # next rising edge starting early
-    return VDD * np.maximum(np.minimum(rise, fall), wrap)
+def square(t, duty, period=1 / F_OUT, edge=70e-12):
+    """A clock of the given duty cycle (at vdd/2), rising at 0.1 ns + k period (signals.square)."""
+    return signals.square(t, 0.1e-9, duty, period, edge, VDD)
 
 
-def uneven_time(t_end, step=25e-12, seed=3):
-    rng = np.random.default_rng(seed)
-    steps = step * rng.uniform(0.3, 1.0, size=int(2 * t_end / step))
-    t = np.concatenate([[0.0], np.cumsum(steps)])
-    return t[t <= t_end]
+def uneven_time(t_end):
+    return signals.uneven_time(t_end, seed=3)
 
 
 def record(duties, t_end=40e-9):

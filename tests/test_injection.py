@@ -267,3 +267,64 @@ def test_garbled_file_fails():
 def test_missing_file_fails():
     with pytest.raises(MeasureError):
         read_columns(os.path.join(CASES, "injection_missing.dat"), ["p0", "n0", "ref"])
+
+
+def test_a_ramp_short_of_the_range_names_its_side():
+    # REF's ramp of 0.6 % stays inside the curve's range on both sides: the low side is the
+    # first that is checked, so it is named
+    t, d, ref, t_on, free = ramp_run(curve, ramp_pct=0.6, periods=10)
+    with pytest.raises(injection.RampShort) as short:
+        injection.measure(t, d, ref, VDD, t_on, free)
+    assert short.value.side == "low"
+    # a ring 2 % below the ramp's centre: the -2.5 % ramp reaches only 0.5 % under it, short
+    # of the range's -0.88 % on the low side, while the high side is reached
+    t, d, ref, t_on, free = ramp_run(curve, f_free=F_FREE * 0.98, f_target=F_FREE)
+    with pytest.raises(injection.RampShort) as short:
+        injection.measure(t, d, ref, VDD, t_on, free)
+    assert short.value.side == "low"
+
+
+class _SyntheticBench:
+    """benches/injection.py's Bench with its ngspice run replaced by the synthetic ring of
+    ring_run, driven by the REF edges and INJ_EN time of the run's own sources."""
+
+    def __new__(cls, f_free):
+        bench = load_bench()
+
+        class Fake(bench.Bench):
+            runs = []
+
+            def run(self, name, stimulus, params):
+                import re
+                ref_line = next(line for line in stimulus if line.startswith("VREF "))
+                inj_line = next(line for line in stimulus if line.startswith("VIE "))
+                pts = [(float(a) * 1e-9, float(b)) for a, b in re.findall(r"([-\d.]+)n ([-\d.]+)", ref_line)]
+                edges = [t0 for (t0, v0), (t1, v1) in zip(pts, pts[1:]) if v0 == 0.0 and v1 > 0.0]
+                t_on = float(re.findall(r"([-\d.]+)n", inj_line)[1]) * 1e-9
+                t, d, ref = ring_run(curve, np.array(edges), t_on, f_free)
+                self.runs.append(name)
+                return {"t": t, "mp0": 0.5 * d, "mn0": -0.5 * d, "ref": ref}
+
+        return Fake("/nonexistent", "h", "n", "tt_025C_1v80", VDD, levels=["x"], log=lambda s: None)
+
+
+def test_lock_range_widens_its_ramp_until_both_sides_are_found():
+    c_max, c_min = extremes(curve)
+    bench = _SyntheticBench(F_FREE * 0.98)
+    got = bench.lock_range("lock", 7, 0.9, F_FREE)
+    assert bench.runs == ["lock", "lock_wide1"]
+    assert got["ramp_pct"] == pytest.approx(2.5 * 1.6)
+    assert got["inj_low_pct"] == pytest.approx(low_pct(c_min), abs=0.03)
+    assert got["inj_high_pct"] == pytest.approx(high_pct(c_max), abs=0.03)
+    # centred, the first ramp finds both sides
+    bench = _SyntheticBench(F_FREE)
+    assert bench.lock_range("lock", 7, 0.9, F_FREE)["ramp_pct"] == pytest.approx(2.5)
+    assert bench.runs == ["lock"]
+
+
+def test_lock_range_gives_up_after_its_widenings():
+    # 9 % below the centre: not even the last ramp (2.5 x 1.6^2 = 6.4 %) reaches its low side
+    bench = _SyntheticBench(F_FREE * 0.91)
+    with pytest.raises(injection.RampShort):
+        bench.lock_range("lock", 7, 0.9, F_FREE)
+    assert bench.runs == ["lock", "lock_wide1", "lock_wide2"]

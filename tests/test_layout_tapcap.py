@@ -1,16 +1,13 @@
 """Tests of the tap-capacitance reader of the drawn delay stage (layout/tapcap.py) on made-up
 capacitance-only netlists in tests/cases/tapcap/."""
-import importlib.util
 import os
 
 import pytest
 
-from conftest import CASES
+from conftest import CASES, assert_figures
+from ugari_meas.script import load_script
 
-_PATH = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "layout", "tapcap.py")
-_spec = importlib.util.spec_from_file_location("tapcap", _PATH)
-tapcap = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(tapcap)
+tapcap = load_script("layout/tapcap.py")
 
 HERE = os.path.join(CASES, "tapcap")
 
@@ -18,14 +15,9 @@ HERE = os.path.join(CASES, "tapcap")
 def test_known_taps():
     caps, _ = tapcap.read_caps(os.path.join(HERE, "known.spice"))
     p, n = tapcap.tap(caps, "P"), tapcap.tap(caps, "N")
-    assert p["ground"] == pytest.approx(7.2, abs=1e-9)
-    assert p["cross"] == pytest.approx(2.1, abs=1e-9)
-    assert p["pn"] == pytest.approx(2.5, abs=1e-9)
-    assert p["effective"] == pytest.approx(14.3, abs=1e-9)
+    assert_figures(p, ground=7.2, cross=2.1, pn=2.5, effective=14.3)
     # N differs from P in every part: a swapped polarity or a pair counted once shows
-    assert n["ground"] == pytest.approx(3.6, abs=1e-9)
-    assert n["cross"] == pytest.approx(2.3, abs=1e-9)
-    assert n["effective"] == pytest.approx(10.9, abs=1e-9)
+    assert_figures(n, ground=3.6, cross=2.3, effective=10.9)
     # 0.2 fF same sense x 0.765, 1.9 fF opposite x 1.848, 2.5 fF pair x 2; N has 0.4 fF same sense
     assert p["weighted"] == pytest.approx(15.8638, abs=1e-3)
     assert n["weighted"] == pytest.approx(12.4169, abs=1e-3)
@@ -38,11 +30,14 @@ def test_units():
     assert tapcap.value_ff("0.53385f") == pytest.approx(0.53385)
 
 
-def test_main_prints_the_larger_tap(capsys):
-    assert tapcap.main(["tapcap.py", os.path.join(HERE, "known.spice")]) == 0
+# swapped.spice is known.spice with P and N swapped: the larger tap is N there
+@pytest.mark.parametrize("name, p_ff, n_ff", [("known.spice", "14.30", "10.90"),
+                                              ("swapped.spice", "10.90", "14.30")])
+def test_main_prints_the_larger_tap_in_both_orders(name, p_ff, n_ff, capsys):
+    assert tapcap.main(["tapcap.py", os.path.join(HERE, name)]) == 0
     out = capsys.readouterr().out
-    assert "tap_p_effective = 14.30 fF" in out
-    assert "tap_n_effective = 10.90 fF" in out
+    assert f"tap_p_effective = {p_ff} fF" in out
+    assert f"tap_n_effective = {n_ff} fF" in out
     assert "largest 14.30 fF" in out
 
 
@@ -52,36 +47,21 @@ def test_bad_input_fails(name, capsys):
     assert "tapcap: error" in capsys.readouterr().err
 
 
-def test_largest_in_both_orders(capsys):
-    assert tapcap.main(["tapcap.py", os.path.join(HERE, "swapped.spice")]) == 0
-    out = capsys.readouterr().out
-    assert "tap_n_effective = 14.30 fF" in out
-    assert "tap_p_effective = 10.90 fF" in out
-    assert "largest 14.30 fF" in out
-
-
 # The injection switch on stage 3 (tapcap.py --switch): wire figures from its capacitor lines, totals
 # from the AC run's log, the devices as the difference, and stage 3's taps.
 
 def test_switch_wire_known():
     caps, _ = tapcap.read_caps(os.path.join(HERE, "switch_known.spice"), tapcap.SWITCH_PORTS, ("P", "N"))
     p, n = tapcap.switch_wire(caps, "P"), tapcap.switch_wire(caps, "N")
-    assert p["ground"] == pytest.approx(2.0, abs=1e-9)
-    assert p["pn"] == pytest.approx(1.0, abs=1e-9)
-    assert p["effective"] == pytest.approx(4.0, abs=1e-9)
-    assert n["ground"] == pytest.approx(3.0, abs=1e-9)
-    assert n["effective"] == pytest.approx(5.0, abs=1e-9)
+    assert_figures(p, ground=2.0, pn=1.0, effective=4.0)
+    assert_figures(n, ground=3.0, effective=5.0)
 
 
 def test_switch_ac_known():
     ac = tapcap.read_ac(os.path.join(HERE, "switch_ac.log"))
     p, n = tapcap.switch_total(ac, "P"), tapcap.switch_total(ac, "N")
-    assert p["ground"] == pytest.approx(8.0, abs=1e-9)
-    assert p["pn"] == pytest.approx(1.0, abs=1e-9)
-    assert p["effective"] == pytest.approx(10.0, abs=1e-9)
-    assert n["ground"] == pytest.approx(7.3, abs=1e-9)
-    assert n["pn"] == pytest.approx(1.2, abs=1e-9)
-    assert n["effective"] == pytest.approx(9.7, abs=1e-9)
+    assert_figures(p, ground=8.0, pn=1.0, effective=10.0)
+    assert_figures(n, ground=7.3, pn=1.2, effective=9.7)
 
 
 def test_switch_ac_both_orders():
@@ -117,12 +97,8 @@ def test_block_known():
     caps, ports = tapcap.read_caps(os.path.join(HERE, "block_known.spice"), tapcap.BLOCK_PORTS,
                                    ("MP3", "MN3"))
     assert ports[-2:] == ["VDD", "VSS"] and len(ports) == 27   # the .subckt line's continuation
-    f = tapcap.block_tap(caps, "MP0")
-    assert f["ground"] == pytest.approx(5.5, abs=1e-9)
-    assert f["cross"] == pytest.approx(0.5, abs=1e-9)
-    assert f["other"] == pytest.approx(0.25, abs=1e-9)
-    assert f["pn"] == pytest.approx(2.0, abs=1e-9)
-    assert f["effective"] == pytest.approx(10.25, abs=1e-9)
+    assert_figures(tapcap.block_tap(caps, "MP0"), ground=5.5, cross=0.5, other=0.25, pn=2.0,
+                   effective=10.25)
     # the other side of each coupling: MP3 sees MN0 as a neighbouring tap, RN2 sees MP0 as the
     # other ring's; MN0's pair is MP0 (counted twice), not ground
     assert tapcap.block_tap(caps, "MN0")["effective"] == pytest.approx(9.0, abs=1e-9)
@@ -131,23 +107,20 @@ def test_block_known():
     assert tapcap.block_tap(caps, "RN2")["effective"] == pytest.approx(4.25, abs=1e-9)
 
 
-def test_block_main_prints_twins(capsys):
-    assert tapcap.main(["tapcap.py", "--block", os.path.join(HERE, "block_known.spice")]) == 0
-    out = capsys.readouterr().out
-    assert "twin P0: main 10.25 fF, replica 4.00 fF, difference +6.25 fF" in out
-    assert "twin N2: main 4.00 fF, replica 4.25 fF, difference -0.25 fF" in out
-    assert "largest twin difference: 6.25 fF (tap P0)" in out
-    assert "largest tap: 10.25 fF (MP0)" in out
-
-
-def test_block_worst_in_both_orders(capsys):
-    # the replica carries the large taps: the largest difference is negative, the small one positive
-    assert tapcap.main(["tapcap.py", "--block", os.path.join(HERE, "block_swapped.spice")]) == 0
-    out = capsys.readouterr().out
-    assert "twin P0: main 4.00 fF, replica 10.25 fF, difference -6.25 fF" in out
-    assert "twin N2: main 4.25 fF, replica 4.00 fF, difference +0.25 fF" in out
-    assert "largest twin difference: 6.25 fF (tap P0)" in out
-    assert "largest tap: 10.25 fF (RP0)" in out
+# block_swapped: the replica carries the large taps, so the largest difference is negative and
+# the small one positive; the largest twin difference is a magnitude either way
+@pytest.mark.parametrize("name, lines", [
+    ("block_known.spice", ["twin P0: main 10.25 fF, replica 4.00 fF, difference +6.25 fF",
+                           "twin N2: main 4.00 fF, replica 4.25 fF, difference -0.25 fF",
+                           "largest twin difference: 6.25 fF (tap P0)", "largest tap: 10.25 fF (MP0)"]),
+    ("block_swapped.spice", ["twin P0: main 4.00 fF, replica 10.25 fF, difference -6.25 fF",
+                             "twin N2: main 4.25 fF, replica 4.00 fF, difference +0.25 fF",
+                             "largest twin difference: 6.25 fF (tap P0)", "largest tap: 10.25 fF (RP0)"]),
+])
+def test_block_main_prints_twins_in_both_orders(name, lines, capsys):
+    assert tapcap.main(["tapcap.py", "--block", os.path.join(HERE, name)]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert all(line in out for line in lines)
 
 
 @pytest.mark.parametrize("name", ["block_garbled.spice", "block_no_pair.spice",

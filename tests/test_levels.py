@@ -150,3 +150,24 @@ def test_net_capacitance_fails_on_a_garbled_value_or_a_missing_subckt(tmp_path):
         levels.net_capacitance(netlist(tmp_path, LEAVES), "ugari_rings", "PULSE")
     with pytest.raises(MeasureError):
         levels.net_capacitance(str(tmp_path / "none.spice"), "ugari_rings", "PULSE")
+
+
+# farad and capacitor: the one reader of a capacitor line (the levels' and layout/tapcap.py's)
+def test_farad_reads_each_scale_and_unit():
+    assert levels.farad("12a") == pytest.approx(12e-18)
+    assert levels.farad("0.53385f") == pytest.approx(0.53385e-15)
+    assert levels.farad("1.5pF") == pytest.approx(1.5e-12)
+    assert levels.farad("2e-15") == pytest.approx(2e-15)
+    assert levels.farad("3N") == pytest.approx(3e-9)
+    for text in ("2x", "ten", "0.2.5f", "1meg", ""):
+        with pytest.raises(ValueError):
+            levels.farad(text)
+
+
+def test_capacitor_lines_and_others():
+    assert levels.capacitor("C3 MP0 MN0 7f".split()) == ("MP0", "MN0", pytest.approx(7e-15))
+    assert levels.capacitor("c1 a b 1p m=1".split()) == ("a", "b", pytest.approx(1e-12))
+    assert levels.capacitor("X1 a b cell".split()) is None
+    assert levels.capacitor([]) is None
+    with pytest.raises(ValueError):
+        levels.capacitor("C1 a b".split())

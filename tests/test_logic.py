@@ -1,14 +1,9 @@
 """Tests of the logic bench's reading of its benches' output (benches/logic.py, parse_output)."""
-import importlib.util
-import os
-
 import pytest
 
-_PATH = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
-                     "benches", "logic.py")
-_spec = importlib.util.spec_from_file_location("logic_bench", _PATH)
-logic = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(logic)
+from ugari_meas.script import load_bench
+
+logic = load_bench("logic")
 
 
 def test_known_count_and_words():
@@ -28,28 +23,14 @@ def test_zero_and_other_figure_name():
     assert value == 0 and words == ["reset test sampled 10 cycles"]
 
 
-def test_missing_figure_fails():
+@pytest.mark.parametrize("text, figure", [
+    ("case a: pass\n", "failures"),                             # no figure
+    ("reset_unknowns = 0\n", "failures"),                       # another figure's name
+    *(("case a: pass\n%s\n" % line, "failures")                 # garbled
+      for line in ["failures = x", "failures = -1", "failures = 2.5", "failures=2", "failures = "]),
+    ("failures = 0\nfailures = 1\n", "failures"),                # repeated
+    ("case a: pass, band = 2\nfailures = 0\n", "failures"),      # a stray '=' in a words line
+])
+def test_bad_output_fails(text, figure):
     with pytest.raises(logic.BenchError):
-        logic.parse_output("case a: pass\n", "failures")
-
-
-def test_wrong_figure_name_fails():
-    with pytest.raises(logic.BenchError):
-        logic.parse_output("reset_unknowns = 0\n", "failures")
-
-
-@pytest.mark.parametrize("line", ["failures = x", "failures = -1", "failures = 2.5",
-                                  "failures=2", "failures = "])
-def test_garbled_figure_fails(line):
-    with pytest.raises(logic.BenchError):
-        logic.parse_output("case a: pass\n%s\n" % line, "failures")
-
-
-def test_repeated_figure_fails():
-    with pytest.raises(logic.BenchError):
-        logic.parse_output("failures = 0\nfailures = 1\n", "failures")
-
-
-def test_stray_equals_line_fails():
-    with pytest.raises(logic.BenchError):
-        logic.parse_output("case a: pass, band = 2\nfailures = 0\n", "failures")
+        logic.parse_output(text, figure)

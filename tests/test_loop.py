@@ -243,3 +243,36 @@ def test_block_power_fails_without_blocks_or_window():
         block_power({"t": t}, 1.8, 0, 1e-9)
     with pytest.raises(MeasureError):
         block_power({"t": t, "a": np.ones_like(t)}, 1.8, 2e-9, 3e-9)
+
+
+def test_settling_of_a_tail_reads_its_drift_with_its_sign():
+    # the replica's phase ramps from -3 degrees at cycle 10 towards 0 at 60; the hold window is
+    # REF edges 9..59 of 60, so its first ten cycles (9..18) hold a mean of -2.784 degrees and
+    # its last ten (50..59) -0.33: a drift of +2.454; the main ring, steady, reads 0; FB
+    # ramping the other way reads -2.454
+    ramp = lambda k: (-3.0 + 3.0 * np.clip((k - 10) / 50.0, 0.0, 1.0)) / 360.0 * T_OUT
+    got = loop.settling(waves(fb_delay=ramp), VDD)
+    phase = lambda k: -3.0 + 3.0 * np.clip((k - 10) / 50.0, 0.0, 1.0)
+    want = np.mean(phase(np.arange(50, 60))) - np.mean(phase(np.arange(9, 19)))
+    assert want == pytest.approx(2.454)
+    assert got["replica_drift_deg"] == pytest.approx(want, abs=0.05)
+    assert got["main_drift_deg"] == pytest.approx(0.0, abs=0.02)
+    back = loop.settling(waves(fb_delay=lambda k: -ramp(k)), VDD)
+    assert back["replica_drift_deg"] == pytest.approx(-want, abs=0.05)
+
+
+def test_settling_of_the_main_ring_and_of_a_steady_wander():
+    # a main ring still moving 4 degrees over the window: its per-cycle phases run over the
+    # window's 50 cycles, 9..58, so it reads 3.48 - 0.288 = +3.192 degrees; a replica's sine wander of
+    # whole periods within each end reads near 0, not its 2.7-degree peak-to-peak
+    main = lambda k: 4.0 * np.clip((k - 10) / 50.0, 0.0, 1.0)
+    assert loop.settling(waves(main_phase_deg=main), VDD)["main_drift_deg"] == pytest.approx(3.192, abs=0.03)
+    sine = lambda k: 10e-12 + 5e-12 * np.sin(2 * np.pi * k / 10)
+    assert abs(loop.settling(waves(fb_delay=sine), VDD)["replica_drift_deg"]) < 0.05
+
+
+def test_settling_needs_a_long_enough_window():
+    with pytest.raises(MeasureError):
+        loop.settling(waves(), VDD, part=30)
+    with pytest.raises(MeasureError):
+        loop.settling(waves(cycles=20), VDD)

@@ -338,22 +338,35 @@ def test_logic_vectors_match_the_wrapper():
     line = [c for c in model_run.logic_controls() if c.startswith("ACTRL ")][0]
     din, dout = re.findall(r"\[([^\]]*)\]", line)
     din = din.split()
-    assert din[:6] == ["REFD", "RSTD", "FBD", "MFBD", "SBD", "LO"]
-    assert din[6:] == ["LO"] * 13                                     # register port idle
+    assert len(din) == 20
+    assert din[:7] == ["REFD", "RSTD", "FBD", "MFBD", "SBD", "IQOD", "IQBOD"]
+    assert din[7:] == ["LO"] * 13                                     # register port idle
     dout = dout.split()
-    assert len(dout) == 17 and dout[:4] == ["END", "CPEND", "INJD", "LFPRED"]
+    assert len(dout) == 30 and dout[:4] == ["END", "CPEND", "INJD", "LFPRED"]
     assert dout[4:8] == ["B3D", "B2D", "B1D", "B0D"]
     assert dout[8:15] == [f"MT{k}D" for k in range(6, -1, -1)]      # mtrim, MSB first
-    assert dout[15:] == ["LOCKD", "CALFD"]
+    assert dout[15:17] == ["LOCKD", "CALFD"]
+    assert dout[17] == "IQCD"
+    assert dout[18:23] == [f"QT{k}D" for k in range(4, -1, -1)]     # qtrim, MSB first
+    assert dout[23:28] == [f"QBT{k}D" for k in range(4, -1, -1)]    # qbtrim, MSB first
+    assert dout[28:] == ["QDOND", "QLIMD"]
     wrapper = open(os.path.join(os.path.dirname(model_run.__file__), "ugari_ctrl_cosim.sv")).read()
-    assert "input  logic [18:0] din" in wrapper and "output logic [16:0] dout" in wrapper
-    assert ".mtrim(dout[8:2])" in wrapper and ".mfb(din[15])" in wrapper
+    assert "input  logic [19:0] din" in wrapper and "output logic [29:0] dout" in wrapper
+    assert ".mtrim(dout[21:15])" in wrapper and ".mfb(din[16])" in wrapper
+    assert ".iq_out(din[14])" in wrapper and ".iqb_out(din[13])" in wrapper
+    assert ".iq_clk(dout[12])" in wrapper and ".qtrim(dout[11:7])" in wrapper
+    assert ".qbtrim(dout[6:2])" in wrapper
+    assert "dout[1] = u_ctrl.qcal_done" in wrapper and "dout[0] = u_ctrl.qcal_limit" in wrapper
     assert ".reg_we(din[12])" in wrapper and ".reg_addr(din[11:8])" in wrapper
     assert ".reg_wdata(din[7:0])" in wrapper
+    # the detector: its comparators clocked by iq_clk, their decisions into iq_out and iqb_out
+    lines = model_run.logic_controls()
+    assert "AIQ EQD IQCD LO LO IQOD IQODN dff" in lines
+    assert "AIQB EQBD IQCD LO LO IQBOD IQBODN dff" in lines
     # with writes: reg_we, reg_addr[3:0] (MSB first), reg_wdata[7:0] (MSB first)
     line = [c for c in model_run.logic_controls(writes=[(1, 0x87)]) if c.startswith("ACTRL ")][0]
     din = re.findall(r"\[([^\]]*)\]", line)[0].split()
-    assert din[6:] == ["REGWED", "REGRA3D", "REGRA2D", "REGRA1D", "REGRA0D"] + \
+    assert din[7:] == ["REGWED", "REGRA3D", "REGRA2D", "REGRA1D", "REGRA0D"] + \
         [f"REGRD{k}D" for k in range(7, -1, -1)]
 
 

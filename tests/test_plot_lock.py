@@ -1,10 +1,6 @@
-import importlib.util
-import os
+from ugari_meas.script import load_script
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-_spec = importlib.util.spec_from_file_location("plot_lock", os.path.join(ROOT, "scripts", "plot_lock.py"))
-plot = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(plot)
+plot = load_script("scripts/plot_lock.py")
 
 CELLS = ("* The cells of bench loop\n* ugari_rings, extracted by the project\n* ugari_rings\n"
          ".subckt ugari_rings A B VDD VSS\nM1 A B VSS VSS nfet\n.ends\n* ugari_pfd\n"

@@ -1,12 +1,8 @@
-import importlib.util
-import os
-
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-_spec = importlib.util.spec_from_file_location("plot_quadrature", os.path.join(ROOT, "scripts", "plot_quadrature.py"))
-plot = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(plot)
+from ugari_meas.script import load_script
+
+plot = load_script("scripts/plot_quadrature.py")
 
 FIRST = ("quadrature: codes Q 16 QB 16 over  110.00 to  240.00 ns (13 REF periods, 104 rising edges): "
          "e -4.329 deg rising, -4.571 deg falling, IB/QB +1.611 deg, four-edge 2.702 deg (I +0.319 "

@@ -1,14 +1,16 @@
 """ugari_meas.quadrature (the I/Q error from edge times) and the quadrature bench's reading of
 one transient (benches/quadrature.py analyse), on signals with known answers."""
-import importlib.util
 import os
+import re
 
 import numpy as np
 import pytest
 
 from conftest import CASES
+from signals import square, uneven_time
 from ugari_meas import MeasureError
 from ugari_meas.quadrature import code_spans, fit_slope, iq_error, worst
+from ugari_meas.script import load_bench, load_script
 from ugari_meas.waveform import read_columns
 
 VDD = 1.8
@@ -16,25 +18,6 @@ F_OUT = 800e6
 T_OUT = 1 / F_OUT
 T_REF = 8 * T_OUT
 QCASES = os.path.join(CASES, "quadrature")
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-
-
-def square(t, delay, duty=0.5, period=T_OUT, edge=70e-12):
-    """A clock rising through vdd/2 at delay + k period, high for duty x period, with linear
-    edges of `edge` 0-100 %."""
-    phase = (t - delay) % period
-    high = duty * period
-    rise = np.clip((phase + edge / 2) / edge, 0, 1)
-    fall = np.clip((high + edge / 2 - phase) / edge, 0, 1)
-    wrap = np.clip((phase - (period - edge / 2)) / edge, 0, 1)
-    return VDD * np.maximum(np.minimum(rise, fall), wrap)
-
-
-def uneven_time(t_end, step=25e-12, seed=5):
-    rng = np.random.default_rng(seed)
-    steps = step * rng.uniform(0.3, 1.0, size=int(2 * t_end / step))
-    t = np.concatenate([[0.0], np.cumsum(steps)])
-    return t[t <= t_end]
 
 
 def pair(e_deg, t_end=40e-9, q_duty=0.5, period=T_OUT):
@@ -168,14 +151,6 @@ def test_code_spans_and_slopes():
 
 # --- the bench's reading of one transient (benches/quadrature.py analyse) -------------------
 
-def load_bench():
-    spec = importlib.util.spec_from_file_location("ugari_bench_quadrature",
-                                                  os.path.join(ROOT, "benches", "quadrature.py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def searched(e16, step_deg, n_steps):
     """The codes of a binary search on e(code) = e16 + step (code - 16), from 16: the list of
     codes, one a step (the first 16, the last the code it ends on)."""
@@ -195,7 +170,7 @@ def search_record(q=(-2.6, 0.65), qb=(1.4, 0.5), gains=(18.0, 12.0), settle_log2
     degrees and QB's by qb[0] + qb[1] (code - 16), each code a binary search on its own error,
     step for step; the codes' bits, done, QP - QN and BP - BN at gains x those errors (mV/deg),
     I and IB on their grid, REF at 100 MHz."""
-    bench = load_bench()
+    bench = load_bench("quadrature")
     step = bench.step_ref(settle_log2, votes_log2)
     q_codes = searched(q[0], q[1], 5)
     qb_codes = searched(qb[0], qb[1], 5)
@@ -297,10 +272,7 @@ def test_the_step_line_is_what_the_plot_reads():
     bench, data, _, _, t_start = search_record()
     lines = []
     bench.analyse(data, VDD, F_OUT, t_start, 1, 0, log=lines.append)
-    spec = importlib.util.spec_from_file_location("plot_quadrature",
-                                                  os.path.join(ROOT, "scripts", "plot_quadrature.py"))
-    plot = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(plot)
+    plot = load_script("scripts/plot_quadrature.py")
     steps = [plot.LINE.match(line) for line in lines if line.startswith("quadrature: codes")]
     assert len(steps) == 6 and all(steps)
     assert all(" = " not in line for line in lines)
@@ -427,21 +399,13 @@ def test_sawtooth_known_peak_to_peak():
         sawtooth(ref[:1], np.array(edges), 8)
 
 
-# --- the presets: benches/injection.py's band and VCTRL searches and the preset's check ------
+# --- benches/injection.py's band and VCTRL searches (Bench.presets) ---
 
-def load_injection():
-    spec = importlib.util.spec_from_file_location("ugari_bench_injection",
-                                                  os.path.join(ROOT, "benches", "injection.py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-def fake_bench(ring, scan_low=0.05, search_low=0.0, check_of=None):
+def fake_bench(ring, scan_low=0.05, search_low=0.0):
     """injection.Bench with its runs replaced: ring(band, vctrl) is the settled frequency (Hz);
-    the band scan reads scan_low under it, the searches search_low under it, a check reads
-    check_of(band, vctrl) (default the ring). Every run is logged in bench.calls."""
-    inj = load_injection()
+    the band scan reads scan_low under it, the searches search_low under it. Every run is
+    logged in bench.calls."""
+    inj = load_bench("injection")
 
     class Fake(inj.Bench):
         def __init__(self):
@@ -453,10 +417,6 @@ def fake_bench(ring, scan_low=0.05, search_low=0.0, check_of=None):
             low = scan_low if seg_ns < inj.BAND_SEG_NS else search_low
             return np.array([ring(b, v) * (1.0 - low) for b, v in segments])
 
-        def check(self, name, band, vctrl):
-            self.calls.append((name, band, vctrl))
-            return (check_of or ring)(band, vctrl)
-
     return inj, Fake()
 
 
@@ -465,21 +425,19 @@ def ring_a(band, vctrl):
     return 560e6 * 1.07 ** band * (1.0 + 0.25 * (vctrl - 0.9) - 0.05 * (vctrl - 0.9) ** 2)
 
 
-def test_presets_are_measured_points():
+def test_presets_interpolate_the_vctrl_search():
     inj, bench = fake_bench(ring_a)
-    band, vctrl = bench.presets([800e6], check=True)[800e6]
+    band, vctrl = bench.presets([800e6])[800e6]
     info = bench.found[800e6]
     assert band == int(np.argmin([abs(ring_a(b, 0.9) - 800e6) for b in range(16)]))
-    assert abs(ring_a(band, vctrl) / 800e6 - 1.0) <= inj.PRESET_TOL_PCT / 100
-    assert info["preset_err_pct"] == pytest.approx(100 * (ring_a(band, vctrl) / 800e6 - 1.0))
+    # between two measured points 0.12 V apart on a curve bent by 5 %/V^2: within 0.02 %
+    assert abs(ring_a(band, vctrl) / 800e6 - 1.0) < 2e-4
     assert abs(info["agree_pct"]) < 1e-9
     # the band search proper and the VCTRL search hold their points alike
     names = [c[0] for c in bench.calls]
-    assert names[:3] == ["search_band_scan", "search_band", "search_vctrl"]
-    seg = {c[0]: c[2] for c in bench.calls if len(c) == 3 and isinstance(c[2], float)}
+    assert names == ["search_band_scan", "search_band", "search_vctrl"]
+    seg = {c[0]: c[2] for c in bench.calls}
     assert seg["search_band"] == seg["search_vctrl"] == inj.VCTRL_SEG_NS
-    # the check ran at the preset it returns, within the measured VCTRL points
-    assert bench.calls[-1][1:] == (band, vctrl)
     assert 0.66 - 1e-9 <= vctrl <= 1.14 + 1e-9
 
 
@@ -487,7 +445,7 @@ def test_the_scan_off_by_two_bands_moves_the_window():
     # the scan reads 14 % low: its band is two above the nearest; the band search's window
     # moves down until the target lies inside it
     inj, bench = fake_bench(ring_a, scan_low=0.14)
-    band, _ = bench.presets([800e6], check=True)[800e6]
+    band, _ = bench.presets([800e6])[800e6]
     assert band == int(np.argmin([abs(ring_a(b, 0.9) - 800e6) for b in range(16)]))
     assert sum(1 for c in bench.calls if c[0].startswith("search_band") and c[0] != "search_band_scan") >= 2
 
@@ -498,23 +456,11 @@ def test_an_unbracketed_target_widens_the_vctrl_search():
         return 560e6 * 1.07 ** band * (1.0 + 0.12 * (vctrl - 0.9))
     inj, bench = fake_bench(flat)
     f_t = flat(5, 0.9) * 1.034
-    band, vctrl = bench.presets([f_t], check=True)[f_t]
+    band, vctrl = bench.presets([f_t])[f_t]
     assert band == 5
     assert vctrl > 0.9 + 0.24
     assert any(c[0] == "search_vctrl1" for c in bench.calls)
-    assert abs(flat(band, vctrl) / f_t - 1.0) <= inj.PRESET_TOL_PCT / 100
-
-
-def test_a_check_off_the_search_refines_vctrl():
-    # the constant run reads 0.7 % above the searches (their points still settling): the preset
-    # is refined from the measured checks until within 0.1 %
-    def high(band, vctrl):
-        return ring_a(band, vctrl) * 1.007
-    inj, bench = fake_bench(ring_a, check_of=high)
-    band, vctrl = bench.presets([800e6], check=True)[800e6]
-    info = bench.found[800e6]
-    assert info["checks"] >= 2
-    assert abs(high(band, vctrl) / 800e6 - 1.0) <= inj.PRESET_TOL_PCT / 100
+    assert abs(flat(band, vctrl) / f_t - 1.0) < 1e-6    # a straight line: exact
 
 
 def test_searches_that_disagree_fail():
@@ -526,18 +472,227 @@ def test_searches_that_disagree_fail():
         return f * (0.99 if name.startswith("search_vctrl") else 1.0)
     bench.search = skewed
     with pytest.raises(MeasureError, match="apart"):
-        bench.presets([800e6], check=True)
+        bench.presets([800e6])
 
 
 def test_a_target_out_of_reach_fails():
     inj, bench = fake_bench(ring_a)
     with pytest.raises(MeasureError, match="above the VCTRL search"):
-        bench.presets([ring_a(15, 1.4) * 1.2], check=True)
+        bench.presets([ring_a(15, 1.4) * 1.2])
 
 
 def test_balance_between_the_nearest_reads_of_either_sign():
-    bench = load_bench()
+    bench = load_bench("quadrature")
     # reads in search order, not sorted; the crossing between -1.2 (-6 mV) and -0.4 (+2 mV)
     assert bench.balance([1.9, -4.1, -1.2, 0.3, -0.4], [19.0, -46.0, -6.0, 7.0, 2.0]) == pytest.approx(-0.6)
     assert bench.balance([-0.4, -1.2], [2.0, -6.0]) == pytest.approx(-0.6)
     assert bench.balance([1.0, 2.0], [3.0, 5.0]) is None
+
+
+# --- the presets' search run (benches/quadrature.py search_control, read_search) ----------------
+
+# A ring of known tuning for the search run's control block: its frequency
+# scale x 560 MHz x 1.07^band x (1 + gain (VCTRL - 0.9) + curve (VCTRL - 0.9)^2), the band bits and
+# VCTRL each through a 4.6 ns RC (the settling after a step), its phase integrated into a
+# differential sine on MP0 / MN0 (the nodes the control block reads).
+TOY_RING = """RVC VCS VC 1k
+CVC VC 0 4.6p
+RB0 B0S B0 1k
+CB0 B0 0 4.6p
+RB1 B1S B1 1k
+CB1 B1 0 4.6p
+RB2 B2S B2 1k
+CB2 B2 0 4.6p
+RB3 B3S B3 1k
+CB3 B3 0 4.6p
+RREF REFS REF 50
+RIE IES 0 1k
+BF F 0 V={scale}*560e6*pow(1.07,(v(B0)+2*v(B1)+4*v(B2)+8*v(B3))/1.8)*(1+{gain}*(v(VC)-0.9)+{curve}*(v(VC)-0.9)*(v(VC)-0.9))
+GPH 0 PH value={{6.283185307*v(F)*1e-9}}
+CPH PH 0 1e-9
+BP MP0 0 V=0.9+0.5*sin(v(PH))
+BN MN0 0 V=0.9-0.5*sin(v(PH))
+.options method=trap
+"""
+
+
+def toy_ring(band, vctrl, curve=0.0, scale=1.0, gain=0.25):
+    x = vctrl - 0.9
+    return scale * 560e6 * 1.07 ** band * (1.0 + gain * x + curve * x * x)
+
+
+def toy_search(tmp_path, f_target=800e6, curve=0.0, scale=1.0, gain=0.25):
+    """The search run of benches/quadrature.py on the toy ring: (bench, log text, record)."""
+    from ugari_meas import spice
+    bench = load_bench("quadrature")
+    text = "\n".join(["* the search run's control block on a ring of known tuning", ".param vdd=1.8",
+                      *bench.search_stimulus(VDD), TOY_RING.format(curve=curve, scale=scale, gain=gain),
+                      f".tran 16.667p {bench.search_tstop_ns():.4f}n 0 16.667p",
+                      *bench.search_control(VDD, f_target)]) + "\n"
+    folder = str(tmp_path)
+    try:
+        kept = spice.run_deck(folder, "search", text, ["inj.dat"])
+    except MeasureError:
+        kept = None
+    log_text = open(os.path.join(folder, "search.log")).read()
+    data = read_columns(kept["inj.dat"], bench.SEARCH_COLUMNS) if kept else None
+    return bench, log_text, data
+
+
+@pytest.fixture(scope="module")
+def toy_run(tmp_path_factory):
+    return toy_search(tmp_path_factory.mktemp("toy"))
+
+
+def test_search_run_finds_the_nearest_band_and_its_vctrl(toy_run):
+    bench, log_text, data = toy_run
+    band, vctrl, info = bench.read_search(log_text, data, 800e6)
+    assert band == int(np.argmin([abs(toy_ring(b, 0.9) - 800e6) for b in range(16)]))
+    # the tuning curve's points read the settled ring: VCTRL within 0.1 % of the target's
+    assert abs(toy_ring(band, vctrl) / 800e6 - 1.0) < 1e-3
+    assert info["slope"] == pytest.approx(0.25 * toy_ring(band, 0.9), rel=0.08)
+    assert info["points"] >= 2 and info["f_band_hz"] == pytest.approx(toy_ring(band, 0.9), rel=2e-3)
+    # a binary search from band 15: four probes (8, 4, 2 and 1 bands apart)
+    probes = [s["band"] for s in bench.parse_search_log(log_text)["segments"] if s["role"] == "probe"]
+    assert probes[0] == 7 and len(probes) == 4
+    assert [abs(a - b) for a, b in zip(probes, probes[1:])] == [4, 2, 1]
+
+
+def test_a_flat_curve_widens_the_vctrl_search(tmp_path):
+    # 10 %/V: a target 2 % above band 5 at mid-range lies beyond mid + 0.12 V: one widening
+    f_t = toy_ring(5, 0.9) * 1.02
+    bench, log_text, data = toy_search(tmp_path, f_target=f_t, gain=0.1)
+    band, vctrl, info = bench.read_search(log_text, data, f_t)
+    assert band == 5 and info["points"] == 3 and vctrl > 0.9 + 0.12
+    assert abs(toy_ring(band, vctrl, gain=0.1) / f_t - 1.0) < 1e-3
+
+
+def test_a_target_out_of_reach_is_refused(tmp_path):
+    bench, log_text, data = toy_search(tmp_path, f_target=2.0e9)
+    assert data is None
+    assert any("band 15" in e for e in bench.parse_search_log(log_text)["errors"])
+    with pytest.raises(MeasureError, match="refused"):
+        bench.read_search(log_text, {"t": np.zeros(2), "mp0": np.zeros(2), "mn0": np.zeros(2)}, 2.0e9)
+
+
+def edit_line(log_text, role, k, old, new):
+    """The log with the k-th line of `role` edited (old -> new, once)."""
+    lines = log_text.splitlines()
+    hits = [i for i, line in enumerate(lines) if line.startswith(f"quadsearch: {role} ")]
+    i = hits[k]
+    assert old in lines[i]
+    lines[i] = lines[i].replace(old, new, 1)
+    return "\n".join(lines) + "\n"
+
+
+def test_a_garbled_or_altered_search_log_fails(toy_run):
+    bench, log_text, data = toy_run
+    got = bench.parse_search_log(log_text)
+    probe = next(s for s in got["segments"] if s["role"] == "probe")
+    first = next(line for line in log_text.splitlines() if line.startswith("quadsearch: probe "))
+    # a reading that its record does not give (a factor of 2)
+    with pytest.raises(MeasureError, match="record"):
+        bench.read_search(edit_line(log_text, "probe", 0, re.search(r"freq \S+", first).group(0),
+                                    f"freq {2 * probe['f']:.6g}"), data, 800e6)
+    # a probe of another band than the binary search gives
+    with pytest.raises(MeasureError):
+        bench.read_search(edit_line(log_text, "probe", 0, "band 7 ", "band 8 "), data, 800e6)
+    # another band chosen
+    with pytest.raises(MeasureError, match="chose"):
+        bench.read_search(log_text.replace(f"quadsearch: band chosen {got['band']}",
+                                           f"quadsearch: band chosen {got['band'] + 1}"), data, 800e6)
+    # a preset at a VCTRL its points do not give
+    v = got["preset"][1]
+    preset = next(line for line in log_text.splitlines() if line.startswith("quadsearch: preset "))
+    with pytest.raises(MeasureError, match="tuning curve gives"):
+        bench.read_search(log_text.replace(preset, preset.split(" vctrl ")[0] + f" vctrl {v + 0.01:.6g}"),
+                          data, 800e6)
+    # a line of no known form, and a log without its preset
+    with pytest.raises(MeasureError, match="garbled"):
+        bench.parse_search_log(log_text + "quadsearch: probe band seven\n")
+    with pytest.raises(MeasureError, match="no band chosen or no preset"):
+        bench.parse_search_log("\n".join(line for line in log_text.splitlines()
+                                         if not line.startswith("quadsearch: preset")))
+    # a record that is not the run's (every reading 1 % off)
+    with pytest.raises(MeasureError, match="record"):
+        bench.read_search(log_text, {"t": data["t"] * 1.01, "mp0": data["mp0"], "mn0": data["mn0"]}, 800e6)
+
+
+def test_the_preset_is_refined_to_a_measured_point():
+    bench = load_bench("quadrature")
+    calls = []
+
+    def check(name, band, vctrl):
+        # the constant run reads 0.3 % above the search's curve, a little curved
+        calls.append((name, vctrl))
+        return toy_ring(band, vctrl, curve=0.1) * 1.003
+    v0 = 0.9 + (800e6 / toy_ring(6, 0.9) - 1.0) / 0.25
+    vctrl, found = bench.refine(check, 800e6, 6, v0, 0.25 * toy_ring(6, 0.9), [0.9, 0.66],
+                                log=lambda s: None)
+    assert abs(found["preset_err_pct"]) <= bench.PRESET_TOL_PCT
+    assert found["f_check_hz"] == pytest.approx(toy_ring(6, vctrl, curve=0.1) * 1.003)
+    assert found["checks"] == len(calls) >= 2 and calls[-1][1] == vctrl
+    assert [c[0] for c in calls][:2] == ["preset_800_0", "preset_800_1"]
+
+
+def test_a_preset_that_does_not_converge_fails():
+    bench = load_bench("quadrature")
+    # a check that reads the same whatever VCTRL: the refinement leaves the measured span
+    with pytest.raises(MeasureError, match="span"):
+        bench.refine(lambda n, b, v: 790e6, 800e6, 7, 0.8, 200e6, [0.9, 0.78], log=lambda s: None)
+    # a check 0.05 % off whichever VCTRL it is given: refused after the refinements
+    with pytest.raises(MeasureError, match="still"):
+        bench.refine(lambda n, b, v: 800.4e6, 800e6, 7, 0.8, 1e12, [0.9, 0.78], log=lambda s: None)
+
+
+def test_refine_step_secant_and_slope():
+    bench = load_bench("quadrature")
+    # no previous check: the search's slope; with one, the secant where it rises
+    assert bench.refine_step(0.8, 801e6, 800e6, 200e6) == pytest.approx((0.795, 200e6))
+    v, slope = bench.refine_step(0.795, 800.5e6, 800e6, 200e6, previous=(0.8, 801e6))
+    assert slope == pytest.approx(100e6) and v == pytest.approx(0.79)
+    # a falling secant keeps the slope; no rising slope fails
+    assert bench.refine_step(0.795, 801.5e6, 800e6, 200e6, previous=(0.8, 801e6))[1] == 200e6
+    with pytest.raises(MeasureError):
+        bench.refine_step(0.8, 801e6, 800e6, 0.0)
+
+
+def test_nearest_band_of_a_pair_in_both_orders():
+    bench = load_bench("quadrature")
+    assert bench.nearest_band(6, 761e6, 7, 824e6, 800e6) == 7
+    assert bench.nearest_band(6, 781e6, 7, 844e6, 800e6) == 6
+    # both reads above the target: the lower is kept where it lies near it, refused where the
+    # band below might be nearer
+    assert bench.nearest_band(6, 805e6, 7, 866e6, 800e6) == 6
+    with pytest.raises(MeasureError, match="one side"):
+        bench.nearest_band(6, 835e6, 7, 896e6, 800e6)
+    with pytest.raises(MeasureError, match="not above"):
+        bench.nearest_band(6, 824e6, 7, 761e6, 800e6)
+
+
+def test_periods_frequency_known_and_short_windows():
+    bench = load_bench("quadrature")
+    t = uneven_time(60e-9, step=16.667e-12, seed=3)
+    d = np.sin(2 * np.pi * 800e6 * t + 0.3)
+    assert bench.periods_frequency(t, d, 10e-9, 26e-9, 11) == pytest.approx(800e6, rel=1e-5)
+    assert bench.periods_frequency(t, np.sin(2 * np.pi * 400e6 * t), 10e-9, 26e-9, 4) == \
+        pytest.approx(400e6, rel=1e-5)
+    # a window that holds fewer crossings than asked reads 0; one outside the record fails
+    assert bench.periods_frequency(t, d, 10e-9, 12e-9, 3) == 0.0
+    with pytest.raises(MeasureError):
+        bench.periods_frequency(t, d, 50e-9, 70e-9, 3)
+    with pytest.raises(MeasureError):
+        bench.periods_frequency(t, d, 20e-9, 10e-9, 3)
+
+
+def test_a_probe_too_slow_to_read_counts_below_and_fails_nothing(tmp_path):
+    # at half speed band 7 runs at 450 MHz: fewer than four rising crossings in its 6 ns window,
+    # so it reads 0 (below the target) without a failed measure in the log, and the search
+    # goes on up to the pair about the target
+    bench, log_text, data = toy_search(tmp_path, f_target=700e6, scale=0.5)
+    assert "rror" not in log_text
+    seg = bench.parse_search_log(log_text)["segments"]
+    assert seg[1]["role"] == "probe" and seg[1]["band"] == 7 and seg[1]["f"] == 0
+    band, vctrl, info = bench.read_search(log_text, data, 700e6)
+    assert band == int(np.argmin([abs(toy_ring(b, 0.9, scale=0.5) - 700e6) for b in range(16)]))
+    assert abs(toy_ring(band, vctrl, scale=0.5) / 700e6 - 1.0) < 1e-3

@@ -46,12 +46,17 @@ def deck(osdi):
     return "\n".join(lines) + "\n"
 
 
-@pytest.fixture(scope="module")
-def record(tmp_path_factory):
+def compiled_ring(tmp_path_factory, name):
+    """(a new folder, the ring model compiled in it); fails where openvaf or ngspice is missing."""
     if shutil.which("openvaf") is None or shutil.which("ngspice") is None:
         pytest.fail("openvaf and ngspice are needed for the ring model's test")
-    folder = str(tmp_path_factory.mktemp("ring_model"))
-    osdi = model_run.compile_ring(folder)
+    folder = str(tmp_path_factory.mktemp(name))
+    return folder, model_run.compile_ring(folder)
+
+
+@pytest.fixture(scope="module")
+def record(tmp_path_factory):
+    folder, osdi = compiled_ring(tmp_path_factory, "ring_model")
     kept = run_deck(folder, "pull", deck(os.path.basename(osdi)), ["ring.dat"])
     return read_columns(kept["ring.dat"], [f"th{k}" for k in range(len(CASES))])
 
@@ -98,10 +103,7 @@ def free_deck(osdi, k):
 
 @pytest.fixture(scope="module")
 def free_records(tmp_path_factory):
-    if shutil.which("openvaf") is None or shutil.which("ngspice") is None:
-        pytest.fail("openvaf and ngspice are needed for the ring model's test")
-    folder = str(tmp_path_factory.mktemp("ring_free"))
-    osdi = model_run.compile_ring(folder)
+    folder, osdi = compiled_ring(tmp_path_factory, "ring_free")
     out = []
     for k in range(len(FREE)):
         kept = run_deck(folder, f"free{k}", free_deck(os.path.basename(osdi), k), ["free.dat"])

@@ -174,9 +174,7 @@ def deck(offset, band_f=BAND_F, flip_bit=None, pick_shift=0, log_scale=1.0, main
 
 def run(folder, rec, **kw):
     rec.write(folder, **kw)
-    rows = rings.read_segments(folder / rings.SEGMENTS)
-    data = rings.read_columns(folder / rings.DATA, rings.columns(rings.trim_bits(rows)))
-    return rings.figures(data, rows)
+    return rings.measure(folder)
 
 
 def expected(offset, final, bits=BITS):
@@ -351,10 +349,8 @@ def test_a_range_without_the_carries_fails(tmp_path):
         return [line for line in lines if not line.startswith("char") or line in keep]
     rec, _ = deck(-0.0093)
     rec.write(tmp_path, seg_lines=four_codes)
-    rows = rings.read_segments(tmp_path / rings.SEGMENTS)
-    data = rings.read_columns(tmp_path / rings.DATA, rings.columns(rings.trim_bits(rows)))
     with pytest.raises(MeasureError, match="trim range: codes"):
-        rings.figures(data, rows)
+        rings.measure(tmp_path)
 
 
 def test_the_vctrl_search_ends_at_its_first_point_within_0_1_pct(tmp_path):
@@ -396,10 +392,8 @@ def test_the_count_down_starts_from_the_bound_of_band_15(tmp_path):
     assert run(tmp_path, rec)["band"] == 7
     # a count-down that reads the codes the bound skips is not this deck's
     rec.write(tmp_path, seg_lines=lambda lines: [line.replace("band 11 ", "band 14 ", 1) for line in lines])
-    rows = rings.read_segments(tmp_path / rings.SEGMENTS)
-    data = rings.read_columns(tmp_path / rings.DATA, rings.columns(rings.trim_bits(rows)))
     with pytest.raises(MeasureError, match="the count-down reads 11"):
-        rings.figures(data, rows)
+        rings.measure(tmp_path)
     # the bound failing (band 11 under 800 MHz): band 12 was never read, the run is refused
     low = BAND_F.copy()
     low[11] = 790e6
@@ -478,16 +472,12 @@ def test_a_mismatch_sample_reads_no_range_and_prints_none(tmp_path):
     # the range in a mismatch sample, or none in the nominal run, fails
     rec, _ = deck(-0.0093, mode=0)
     rec.write(tmp_path, seg_lines=lambda lines: ["mode 1"] + lines[1:])
-    rows = rings.read_segments(tmp_path / rings.SEGMENTS)
-    data = rings.read_columns(tmp_path / rings.DATA, rings.columns(rings.trim_bits(rows)))
     with pytest.raises(MeasureError, match="mismatch sample"):
-        rings.figures(data, rows)
+        rings.measure(tmp_path)
     rec, _ = deck(-0.0093, mode=1)
     rec.write(tmp_path, seg_lines=lambda lines: ["mode 0"] + lines[1:])
-    rows = rings.read_segments(tmp_path / rings.SEGMENTS)
-    data = rings.read_columns(tmp_path / rings.DATA, rings.columns(rings.trim_bits(rows)))
     with pytest.raises(MeasureError, match="trim range: codes"):
-        rings.figures(data, rows)
+        rings.measure(tmp_path)
 
 
 def test_the_final_code_must_be_read(tmp_path):
@@ -495,10 +485,8 @@ def test_the_final_code_must_be_read(tmp_path):
     for edit, message in ((lambda ls: [x for x in ls if not x.startswith("fin ")], "readings at the final code"),
                           (lambda ls: [x.replace("fin 7 79 ", "fin 7 78 ") for x in ls], "code")):
         rec.write(tmp_path, seg_lines=edit)
-        rows = rings.read_segments(tmp_path / rings.SEGMENTS)
-        data = rings.read_columns(tmp_path / rings.DATA, rings.columns(rings.trim_bits(rows)))
         with pytest.raises(MeasureError, match=message):
-            rings.figures(data, rows)
+            rings.measure(tmp_path)
 
 
 def test_main_prints_and_fails_on_missing_or_garbled_files(tmp_path, monkeypatch, capsys):

@@ -186,3 +186,19 @@ def test_urgent_only_with_no_names_fails(monkeypatch):
     with pytest.raises(MeasureError, match="names of the decks"):
         spice.urgent_only([])
     assert spice._URGENT is None
+
+
+def test_pwl_steps_each_level_at_its_time():
+    assert spice.pwl([0.0, 1.8, 0.9], 2.0, 10.0) == (
+        "PWL(0.0000n 0.0000 12.0000n 0.0000 12.1000n 1.8000 22.0000n 1.8000 22.1000n 0.9000)")
+    assert spice.pwl([0.4], 2.0, 10.0) == "PWL(0.0000n 0.4000)"
+
+
+def test_set_params_sets_one_entry_each_and_refuses_a_missing_or_repeated_one():
+    text = "* deck\n.param vdd=1.8 band=0 vctrl=0.9\n.param tstop=10n\nR1 a b 1k\n"
+    out = spice.set_params(text, {"band": 7, "tstop": "200n"}, "demo.sp")
+    assert ".param vdd=1.8 band=7 vctrl=0.9\n.param tstop=200n\n" in out
+    with pytest.raises(MeasureError, match="demo.sp has 0 .param entries icode"):
+        spice.set_params(text, {"icode": 3}, "demo.sp")
+    with pytest.raises(MeasureError, match="has 2 .param entries band"):
+        spice.set_params(text + ".param band=1\n", {"band": 7}, "demo.sp")

@@ -1,16 +1,14 @@
 """Tests of scripts/tb_params.py: the logic bench's loop parameters from a model-bench run."""
-import importlib.util
 import os
 import shutil
 
 import pytest
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-_spec = importlib.util.spec_from_file_location(
-    "tb_params", os.path.join(os.path.dirname(HERE), "scripts", "tb_params.py"))
-tb_params = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(tb_params)
-CASE = os.path.join(HERE, "cases", "tb_params")
+from conftest import CASES
+from ugari_meas.script import load_script
+
+tb_params = load_script("scripts/tb_params.py")
+CASE = os.path.join(CASES, "tb_params")
 
 
 def _run(folder, tmp_path):
@@ -56,28 +54,16 @@ def _copy(tmp_path, edit_log=None, edit_deck=None):
     return folder
 
 
-def test_missing_figure_fails(tmp_path):
-    folder = _copy(tmp_path, edit_log=lambda t: t.replace("trim_step_pct = 0.115\n", ""))
-    assert _run(folder, tmp_path)[0] == 1
-
-
-def test_garbled_figure_fails(tmp_path):
-    folder = _copy(tmp_path, edit_log=lambda t: t.replace("icp_ua = 40.0", "icp_ua = 4O.0"))
-    assert _run(folder, tmp_path)[0] == 1
-
-
-def test_repeated_figure_fails(tmp_path):
-    folder = _copy(tmp_path, edit_log=lambda t: t + "icp_ua = 41.0\n")
-    assert _run(folder, tmp_path)[0] == 1
-
-
-def test_missing_ring_model_fails(tmp_path):
-    folder = _copy(tmp_path, edit_deck=lambda t: t.replace(".model ringr", ".model ringx"))
-    assert _run(folder, tmp_path)[0] == 1
-
-
-def test_ring_parameter_missing_fails(tmp_path):
-    folder = _copy(tmp_path, edit_deck=lambda t: t.replace(" V5=1.14", ""))
+@pytest.mark.parametrize("edit_log, edit_deck", [
+    (lambda t: t.replace("trim_step_pct = 0.115\n", ""), None),          # a missing figure
+    (lambda t: t.replace("icp_ua = 40.0", "icp_ua = 4O.0"), None),        # a garbled figure
+    (lambda t: t + "icp_ua = 41.0\n", None),                              # a repeated figure
+    (None, lambda t: t.replace(".model ringr", ".model ringx")),          # no ring model
+    (None, lambda t: t.replace(" V5=1.14", "")),                          # a ring parameter missing
+], ids=["missing_figure", "garbled_figure", "repeated_figure", "missing_ring_model",
+        "ring_parameter_missing"])
+def test_a_bad_run_fails(tmp_path, edit_log, edit_deck):
+    folder = _copy(tmp_path, edit_log=edit_log, edit_deck=edit_deck)
     assert _run(folder, tmp_path)[0] == 1
 
 

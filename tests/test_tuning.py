@@ -168,7 +168,7 @@ def test_two_and_a_half_periods_hold_two_whole_ones():
 
 def test_a_still_ring_or_too_short_a_window_fails():
     t, d = ring(lambda x: 800e6, amp=0.1)
-    with pytest.raises(MeasureError, match="no oscillation"):
+    with pytest.raises(MeasureError, match="does not oscillate"):
         tuning.segment_frequency(t, d, 40e-9, 60e-9)
     t, d = ring(lambda x: 200e6)
     with pytest.raises(MeasureError, match="two needed"):

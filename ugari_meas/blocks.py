@@ -23,19 +23,12 @@ needed), so that a bench that can't measure fails instead of printing a figure.
 import numpy as np
 
 from . import MeasureError
-from .waveform import crossings, finite
+from .waveform import crossings, finite, signal_arrays
 
 
 def _record(t, v, what, least=3):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < least:
-        raise MeasureError(f"{what}: time and value must be equal 1-D arrays of {least} or more samples")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise MeasureError(f"{what}: the record holds nan or inf")
-    if np.any(np.diff(t) < 0):
-        raise MeasureError(f"{what}: time goes backwards")
-    return t, v
+    """t and v checked (waveform.signal_arrays): time may hold a point twice, not go back."""
+    return signal_arrays(t, v, what, least, rising=False)
 
 
 def pulse_widths(t, v, level, t0=-np.inf, t1=np.inf):

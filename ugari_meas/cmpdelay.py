@@ -99,8 +99,9 @@ import sys
 
 import numpy as np
 
-from . import MeasureError, print_figures
-from .waveform import crossings, read_columns
+from . import MeasureError
+from .script import run_folder, run_post
+from .waveform import crossings, read_columns, read_lines
 
 COLUMNS = ["d", "clk", "out", "on", "op", "xa", "xb", "sx", "rx", "i"]
 V0 = 1e-3                 # the reference input of the fit: t0 is the fitted delay at 1 mV
@@ -136,28 +137,22 @@ def label(m):
 
 def read_seg(path):
     """The deck's clock and decision list: (clk dict, [d0, d1, ...])."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
-    clk = None
-    decs = {}
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            words = line.split()
-            if not words:
-                continue
-            try:
-                if words[0] == "clk" and len(words) == 8 and words[4] == "vdd" and words[6] == "vcm":
-                    clk = {"t0": float(words[1]), "period": float(words[2]), "high": float(words[3]),
-                           "vdd": float(words[5]), "vcm": float(words[7])}
-                elif words[0] == "dec" and len(words) == 3:
-                    k = int(words[1])
-                    if k in decs:
-                        raise ValueError
-                    decs[k] = float(words[2])
-                else:
-                    raise ValueError
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: not a line of the deck: {line.strip()[:60]!r}") from None
+    found = {"clk": None, "decs": {}}
+
+    def line(words):
+        if words[0] == "clk" and len(words) == 8 and words[4] == "vdd" and words[6] == "vcm":
+            found["clk"] = {"t0": float(words[1]), "period": float(words[2]), "high": float(words[3]),
+                            "vdd": float(words[5]), "vcm": float(words[7])}
+        elif words[0] == "dec" and len(words) == 3:
+            k = int(words[1])
+            if k in found["decs"]:
+                raise ValueError
+            found["decs"][k] = float(words[2])
+        else:
+            raise ValueError
+
+    read_lines(path, line)
+    clk, decs = found["clk"], found["decs"]
     if clk is None:
         raise MeasureError(f"{path}: no 'clk' line")
     if not all(math.isfinite(v) for v in clk.values()) or min(clk["period"], clk["high"], clk["vdd"]) <= 0 \
@@ -392,14 +387,7 @@ def measure(folder, process=None):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR") or "."
-    try:
-        values = measure(folder)
-    except MeasureError as error:
-        print(f"cmpdelay: error: {error}", file=sys.stderr)
-        return 1
-    print_figures(values)
-    return 0
+    return run_post("cmpdelay", lambda: measure(run_folder()))
 
 
 if __name__ == "__main__":

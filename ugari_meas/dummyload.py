@@ -34,8 +34,9 @@ import sys
 
 import numpy as np
 
-from . import MeasureError, print_figures
-from .waveform import crossings, read_columns
+from . import MeasureError
+from .script import run_folder, run_post
+from .waveform import crossings, read_columns, read_lines
 
 SEG_FILE = "dummyload_seg.txt"
 COLUMNS = ["p0", "n0"]
@@ -50,31 +51,23 @@ SETTLE_PCT = 0.05        # largest change between a reading's two halves
 
 def read_seg(path):
     """{'hold': s, 'kp': int, 'probes': {band: Hz}, 'picks': {tag: band}} from dummyload_seg.txt."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
     out = {"hold": None, "kp": None, "probes": {}, "picks": {}}
     tags = {800e6: "800", 640e6: "640"}
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            words = line.split()
-            if not words:
-                continue
-            try:
-                if words[0] == "hold" and len(words) == 4 and words[2] == "kp":
-                    out["hold"], out["kp"] = float(words[1]), int(round(float(words[3])))
-                elif words[0] == "probe" and len(words) == 3:
-                    out["probes"][int(round(float(words[1])))] = float(words[2])
-                elif words[0] == "pick" and len(words) == 3:
-                    tag = tags.get(float(words[1]))
-                    if tag is None:
-                        raise ValueError
-                    out["picks"][tag] = int(round(float(words[2])))
-                elif words[0] == "read" and len(words) == 5:
-                    pass
-                else:
-                    raise ValueError
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: not a line of the deck: {line.strip()[:60]!r}") from None
+
+    def line(words):
+        if words[0] == "hold" and len(words) == 4 and words[2] == "kp":
+            out["hold"], out["kp"] = float(words[1]), int(round(float(words[3])))
+        elif words[0] == "probe" and len(words) == 3:
+            out["probes"][int(round(float(words[1])))] = float(words[2])
+        elif words[0] == "pick" and len(words) == 3:
+            tag = tags.get(float(words[1]))
+            if tag is None:
+                raise ValueError
+            out["picks"][tag] = int(round(float(words[2])))
+        elif not (words[0] == "read" and len(words) == 5):
+            raise ValueError
+
+    read_lines(path, line)
     if out["hold"] is None or not out["kp"] or out["kp"] < 2 or out["kp"] % 2:
         raise MeasureError(f"{path}: no line 'hold H kp K' with an even K of 2 or more")
     if set(out["picks"]) != {tag for tag, _ in TARGETS}:
@@ -199,14 +192,7 @@ def measure(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR") or "."
-    try:
-        values = measure(folder)
-    except MeasureError as error:
-        print(f"dummyload: error: {error}", file=sys.stderr)
-        return 1
-    print_figures(values)
-    return 0
+    return run_post("dummyload", lambda: measure(run_folder()))
 
 
 if __name__ == "__main__":

@@ -21,7 +21,8 @@ import sys
 
 import numpy as np
 
-from . import MeasureError, print_figures
+from . import MeasureError
+from .script import run_folder, run_post, signoff_vdd
 from .waveform import crossings, finite, read_columns
 
 OUTPUTS = ("i", "ib", "q", "qb")
@@ -95,19 +96,13 @@ def figures(data, vdd, min_cycles=MIN_CYCLES):
     return values
 
 
+def measure(folder, vdd):
+    """The figures of the run folder's buffers.dat at the supply vdd (V)."""
+    return figures(read_columns(os.path.join(folder, DATA), COLUMNS), vdd)
+
+
 def main():
-    try:
-        folder = os.environ.get("SIGNOFF_DIR") or "."
-        vdd_text = os.environ.get("SIGNOFF_VDD")
-        if not vdd_text:
-            raise MeasureError("$SIGNOFF_VDD is not set")
-        data = read_columns(os.path.join(folder, DATA), COLUMNS)
-        values = figures(data, float(vdd_text))
-    except (MeasureError, ValueError) as error:
-        print(f"duty: error: {error}", file=sys.stderr)
-        return 1
-    print_figures(values)
-    return 0
+    return run_post("duty", lambda: measure(run_folder(), signoff_vdd()), errors=(MeasureError, ValueError))
 
 
 if __name__ == "__main__":

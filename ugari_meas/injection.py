@@ -210,6 +210,15 @@ def falling_slope_min(psi, c, psi_max, psi_min):
     return float(min(slopes))
 
 
+class RampShort(MeasureError):
+    """REF's ramp did not carry the ring far enough past one end of its lock range to slip
+    there (`side`: "low" or "high"), so that end is not sampled: a wider ramp is needed."""
+
+    def __init__(self, message, side):
+        super().__init__(message)
+        self.side = side
+
+
 def lock_range(psi, c, need, n=N_DIV):
     """The lock range from the curve's samples: a dict with inj_low_pct, inj_high_pct (magnitudes,
     percent of REF x N against the free-running ring), c_max, c_min (cycles), psi_max, psi_min
@@ -232,9 +241,9 @@ def lock_range(psi, c, need, n=N_DIV):
     walk_high = float(np.sum((need - c)[need > c_max]))
     for side, walk in (("low", walk_low), ("high", walk_high)):
         if not walk >= SLIP_MIN:
-            raise MeasureError(f"lock_range: REF's ramp did not reach far enough past the {side} side "
-                               f"of the lock range (the ring slipped {walk:.3f} cycles there, "
-                               f"{SLIP_MIN} needed): that end is not sampled")
+            raise RampShort(f"lock_range: REF's ramp did not reach far enough past the {side} side "
+                            f"of the lock range (the ring slipped {walk:.3f} cycles there, "
+                            f"{SLIP_MIN} needed): that end is not sampled", side)
     slope = falling_slope_min(psi, c, psi_max, psi_min)
     if slope <= SLOPE_MIN:
         raise MeasureError(f"lock_range: the curve falls at {slope:.2f} a cycle between its extremes: "

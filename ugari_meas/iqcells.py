@@ -78,8 +78,9 @@ import sys
 
 import numpy as np
 
-from . import MeasureError, print_figures
-from .waveform import crossings, read_columns
+from . import MeasureError
+from .script import run_folder, run_post
+from .waveform import crossings, read_columns, read_lines
 
 SEG_FILE = "iqcells_seg.txt"
 DET_FILE = "iqcells_det.dat"
@@ -108,36 +109,30 @@ def _floats(words, count):
 
 def read_seg(path):
     """The deck's settings from iqcells_seg.txt (see the module's docstring)."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
     out = {"segments": []}
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            words = line.split()
-            if not words:
-                continue
-            try:
-                key = words[0]
-                if key == "fin" and len(words) == 10 and words[2] == "edge" and words[4] == "clk_t0" \
-                        and words[6] == "clk_period" and words[8] == "vdd":
-                    out["fin"], out["edge"] = float(words[1]), float(words[3])
-                    out["clk_t0"], out["clk_period"] = float(words[5]), float(words[7])
-                    out["vdd"] = float(words[9])
-                elif key == "detseg" and len(words) == 6 and words[5] in KINDS:
-                    t0, t1, eq, eb = _floats(words[1:5], 4)
-                    out["segments"].append((t0, t1, eq, eb, words[5]))
-                elif key == "detcm":
-                    (out["detcm"],) = _floats(words[1:], 1)
-                elif key == "ramp":
-                    out["ramp"] = tuple(_floats(words[1:], 4))
-                elif key == "delayofs":
-                    (out["delayofs"],) = _floats(words[1:], 1)
-                elif key == "dly":
-                    out["dly"] = tuple(_floats(words[1:], 3))
-                else:
-                    raise ValueError
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: not a line of the deck: {line.strip()[:60]!r}") from None
+
+    def line(words):
+        key = words[0]
+        if key == "fin" and len(words) == 10 and words[2] == "edge" and words[4] == "clk_t0" \
+                and words[6] == "clk_period" and words[8] == "vdd":
+            out["fin"], out["edge"] = float(words[1]), float(words[3])
+            out["clk_t0"], out["clk_period"] = float(words[5]), float(words[7])
+            out["vdd"] = float(words[9])
+        elif key == "detseg" and len(words) == 6 and words[5] in KINDS:
+            t0, t1, eq, eb = _floats(words[1:5], 4)
+            out["segments"].append((t0, t1, eq, eb, words[5]))
+        elif key == "detcm":
+            (out["detcm"],) = _floats(words[1:], 1)
+        elif key == "ramp":
+            out["ramp"] = tuple(_floats(words[1:], 4))
+        elif key == "delayofs":
+            (out["delayofs"],) = _floats(words[1:], 1)
+        elif key == "dly":
+            out["dly"] = tuple(_floats(words[1:], 3))
+        else:
+            raise ValueError
+
+    read_lines(path, line)
     for key in ("fin", "ramp", "delayofs", "dly"):
         if key not in out:
             raise MeasureError(f"{path}: no '{key}' line")
@@ -428,14 +423,7 @@ def measure(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR") or "."
-    try:
-        values = measure(folder)
-    except MeasureError as error:
-        print(f"iqcells: error: {error}", file=sys.stderr)
-        return 1
-    print_figures(values)
-    return 0
+    return run_post("iqcells", lambda: measure(run_folder()))
 
 
 if __name__ == "__main__":

@@ -43,6 +43,7 @@ import math
 import numpy as np
 
 from . import MeasureError
+from .waveform import signal_arrays
 
 HARMONICS = 6          # Fourier terms of the fitted ISF (needs 2 H + 3 kicks or more)
 
@@ -50,14 +51,7 @@ HARMONICS = 6          # Fourier terms of the fitted ISF (needs 2 H + 3 kicks or
 def zero_crossings(t, d):
     """(times, directions) of every zero crossing of d (both edges, +1 rising, -1 falling), by
     linear interpolation between samples."""
-    t = np.asarray(t, dtype=float)
-    d = np.asarray(d, dtype=float)
-    if t.ndim != 1 or t.shape != d.shape or t.size < 3:
-        raise MeasureError("zero_crossings: time and value must be equal arrays of three or more samples")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(d))):
-        raise MeasureError("zero_crossings: the waveform holds nan or inf")
-    if np.any(np.diff(t) <= 0):
-        raise MeasureError("zero_crossings: time does not rise")
+    t, d = signal_arrays(t, d, "zero_crossings")
     up = np.nonzero((d[:-1] < 0) & (d[1:] >= 0))[0]
     dn = np.nonzero((d[:-1] > 0) & (d[1:] <= 0))[0]
     idx = np.concatenate([up, dn])

@@ -98,14 +98,38 @@ def with_leaves(netlist, names, folder):
     return out
 
 
-_UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18, "": 1.0}
+_SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "": 1.0}
+
+
+def farad(text):
+    """A SPICE capacitance in farads: a number, an optional scale letter (a f p n u) and any
+    unit letters after it ('0.53f', '12a', '1.5pF', '2e-15'); ValueError on anything else."""
+    m = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]?)[a-zA-Z]*", text.strip())
+    if m is not None and m.group(2).lower() in _SCALE:
+        try:
+            return float(m.group(1)) * _SCALE[m.group(2).lower()]
+        except ValueError:          # such as '0.2.5f'
+            pass
+    raise ValueError(f"not a capacitance: {text!r}")
+
+
+def capacitor(words):
+    """(node, node, farads) of a capacitor line `Cname n1 n2 value ...` given as its words,
+    None for any other line: the one reader of the capacitance in the project's netlists and
+    Magic's extractions. ValueError on a capacitor line without a value or with one that is
+    not a capacitance (farad)."""
+    if not words or words[0][0] not in "Cc":
+        return None
+    if len(words) < 4:
+        raise ValueError("capacitor line without a value")
+    return words[1], words[2], farad(words[3])
 
 
 def net_capacitance(netlist, subckt, net):
     """The capacitance (F) of the capacitors in `subckt` of the netlist that have `net` at either
     end, to whatever the other end is (an extraction's wire capacitance on a port, such as the
     drawn PULSE net; zero for a schematic without wire capacitors). A netlist without the
-    subcircuit, or a capacitor whose value is not a number, fails."""
+    subcircuit, or a capacitor line that capacitor() cannot read, fails."""
     text = open(netlist, errors="replace").read().replace("\n+", " ") if os.path.isfile(netlist) else None
     if text is None:
         raise MeasureError(f"{netlist}: no such netlist")
@@ -114,15 +138,12 @@ def net_capacitance(netlist, subckt, net):
         raise MeasureError(f"{netlist}: defines no {subckt}")
     total = 0.0
     for line in body.group(0).splitlines():
-        words = line.split()
-        if not words or not words[0].upper().startswith("C") or len(words) < 4:
-            continue
-        if net.lower() not in (words[1].lower(), words[2].lower()):
-            continue
-        m = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]?)[a-zA-Z]*", words[3])
-        if m is None or m.group(2).lower() not in _UNITS:
-            raise MeasureError(f"{netlist}: capacitor value not read: {line.strip()}")
-        total += float(m.group(1)) * _UNITS[m.group(2).lower()]
+        try:
+            cap = capacitor(line.split())
+        except ValueError as error:
+            raise MeasureError(f"{netlist}: capacitor value not read ({error}): {line.strip()}") from None
+        if cap is not None and net.lower() in (cap[0].lower(), cap[1].lower()):
+            total += cap[2]
     return total
 
 

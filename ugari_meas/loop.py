@@ -22,6 +22,10 @@ last of them before t_end: what follows is not read.
   replica_lock_us / main_lock_us
                       the time after which the per-cycle phase stays within 2.5 output degrees
                       of its hold-window mean (reported only)
+  replica_drift_deg / main_drift_deg (settling)
+                      the mean phase over the hold window's last SETTLE_PART cycles less that
+                      over its first SETTLE_PART: how far the ring still moves in the window
+                      (the loop bench reruns a lock run whose rings have not settled)
 
 Usage: python3 -m ugari_meas.loop FILE --vdd VOLTS [--cycles N]
 """
@@ -38,6 +42,7 @@ COLUMNS = ["ref", "fb", "i", "ib", "vctrl", "ivdd"]
 HOLD_CYCLES = 50
 DIVIDE = 8
 SETTLED_DEG = 2.5
+SETTLE_PART = 10        # cycles at each end of the hold window that settling compares
 
 
 def ref_period(ref_edges):
@@ -196,6 +201,31 @@ def figures(data, vdd, cycles=HOLD_CYCLES, t_end=None):
         if np.isfinite(settled):
             values[name] = settled * 1e6
     return values
+
+
+def settling(data, vdd, cycles=HOLD_CYCLES, t_end=None, part=SETTLE_PART):
+    """How far each ring still moves over the hold window: the mean phase over the window's
+    last `part` reference cycles less that over its first `part` (output degrees; the replica
+    at the PFD, the main ring's I per cycle, as figures reads them). A loop still settling
+    when its hold window starts moves by its tail's size; a settled one by its steady wander's
+    difference between two means, far less. Returns {"replica_drift_deg", "main_drift_deg"}."""
+    if part < 2 or 2 * part > cycles:
+        raise MeasureError(f"settling: {part} cycles at each end of a {cycles}-cycle window")
+    ref_edges, hold = hold_edges(data, vdd, cycles, t_end)
+    data = _before(data, t_end)
+    t = data["t"]
+    half = 0.5 * vdd
+    t_out = ref_period(hold) / DIVIDE
+    fb_times, fb_phase = replica_phases(ref_edges, crossings(t, data["fb"], half), t_out)
+    rep = fb_phase[(fb_times >= hold[0]) & (fb_times <= hold[-1])]
+    _, main, _ = main_phases(hold, crossings(t, data["i"], half), t_out)
+    out = {}
+    for name, phase in (("replica_drift_deg", rep), ("main_drift_deg", main)):
+        if phase.size < 2 * part:
+            raise MeasureError(f"settling: {phase.size} cycles of {name[:-10]} phase in the hold "
+                               f"window, {2 * part} needed")
+        out[name] = finite(name, float(np.mean(phase[-part:]) - np.mean(phase[:part])))
+    return out
 
 
 def series(data, vdd):

@@ -46,8 +46,9 @@ import sys
 
 import numpy as np
 
-from . import MeasureError, print_figures
-from .waveform import crossings, read_columns
+from . import MeasureError
+from .script import run_folder, run_post
+from .waveform import crossings, read_columns, read_lines
 
 RUNS_FILE = "qtrim_runs.txt"
 COLUMNS = ["inp", "inn", "out", "outb", "idd"]
@@ -60,27 +61,23 @@ SIDES = ((0, "out", "outb"), (1, "outb", "out"))   # side, output swept, the oth
 
 def read_runs(path):
     """The header {fin, vdd, t0, t1} and the list of (side, codea, codeb, file) of qtrim_runs.txt."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
-    head, runs = None, []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            words = line.split()
-            if not words:
-                continue
-            try:
-                if words[0] == "fin" and len(words) == 8 and words[2::2] == ["vdd", "t0", "t1"]:
-                    head = {"fin": float(words[1]), "vdd": float(words[3]),
-                            "t0": float(words[5]), "t1": float(words[7])}
-                elif words[0] == "run" and len(words) == 5:
-                    side, codea, codeb = (float(w) for w in words[1:4])
-                    if not all(v == int(v) for v in (side, codea, codeb)) or side not in (0, 1):
-                        raise ValueError
-                    runs.append((int(side), int(codea), int(codeb), words[4]))
-                else:
-                    raise ValueError
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: not a line of the deck: {line.strip()[:60]!r}") from None
+    found = {"head": None}
+    runs = []
+
+    def line(words):
+        if words[0] == "fin" and len(words) == 8 and words[2::2] == ["vdd", "t0", "t1"]:
+            found["head"] = {"fin": float(words[1]), "vdd": float(words[3]),
+                             "t0": float(words[5]), "t1": float(words[7])}
+        elif words[0] == "run" and len(words) == 5:
+            side, codea, codeb = (float(w) for w in words[1:4])
+            if not all(v == int(v) for v in (side, codea, codeb)) or side not in (0, 1):
+                raise ValueError
+            runs.append((int(side), int(codea), int(codeb), words[4]))
+        else:
+            raise ValueError
+
+    read_lines(path, line)
+    head = found["head"]
     if head is None:
         raise MeasureError(f"{path}: no line 'fin ... vdd ... t0 ... t1 ...'")
     if not (head["fin"] > 0 and head["vdd"] > 0 and head["t1"] > head["t0"]):
@@ -224,14 +221,7 @@ def measure(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR") or "."
-    try:
-        values = measure(folder)
-    except MeasureError as error:
-        print(f"qtrim: error: {error}", file=sys.stderr)
-        return 1
-    print_figures(values)
-    return 0
+    return run_post("qtrim", lambda: measure(run_folder()))
 
 
 if __name__ == "__main__":

@@ -66,16 +66,13 @@ def _arrays(t, *values):
     return t, out
 
 
-def iq_error(t, vi, vq, level, t0, t1, rising=True, min_edges=MIN_EDGES):
-    """The I/Q error over [t0, t1] from the edges of one direction: a dict with err_deg (the
-    mean of e, signed, degrees), edges (how many I edges it averages), period_s (the mean
-    period of I), spread_deg (max - min of e over the edges) and drift_deg (the mean of e over
-    the window's second half less that over its first half: a settled window reads near 0)."""
-    t, (vi, vq) = _arrays(t, vi, vq)
+def steady_edges(t, vi, level, t0, t1, rising=True, min_edges=MIN_EDGES):
+    """(the edges of I of one direction in [t0, t1], their mean period): at least
+    max(min_edges, 2) edges, every period within PERIOD_TOL of the mean (a locked ring);
+    MeasureError otherwise and on an empty window."""
     if not t1 > t0:
         raise MeasureError(f"quadrature: empty window {t0:.4g} to {t1:.4g} s")
     ti = crossings(t, vi, level, rising)
-    tq = crossings(t, vq, level, rising)
     ti = ti[(ti >= t0) & (ti <= t1)]
     kind = "rising" if rising else "falling"
     if ti.size < max(min_edges, 2):
@@ -87,6 +84,18 @@ def iq_error(t, vi, vq, level, t0, t1, rising=True, min_edges=MIN_EDGES):
         raise MeasureError(f"quadrature: I's {kind} periods are not steady in the window "
                            f"(from {np.min(periods) * 1e12:.1f} to {np.max(periods) * 1e12:.1f} ps): "
                            "the ring is not locked")
+    return ti, period
+
+
+def iq_error(t, vi, vq, level, t0, t1, rising=True, min_edges=MIN_EDGES):
+    """The I/Q error over [t0, t1] from the edges of one direction: a dict with err_deg (the
+    mean of e, signed, degrees), edges (how many I edges it averages), period_s (the mean
+    period of I), spread_deg (max - min of e over the edges) and drift_deg (the mean of e over
+    the window's second half less that over its first half: a settled window reads near 0)."""
+    t, (vi, vq) = _arrays(t, vi, vq)
+    ti, period = steady_edges(t, vi, level, t0, t1, rising, min_edges)
+    tq = crossings(t, vq, level, rising)
+    kind = "rising" if rising else "falling"
     # every edge of I inside the window (a window of whole REF periods holds each of the eight
     # output periods of a REF period equally often); Q's edge after it may fall past the window
     starts = ti
@@ -171,19 +180,7 @@ def rising_edge_sets(t, vi, vq, vib, vqb, level, t0, t1, min_edges=MIN_EDGES):
     (t_I, t_Q, t_IB, t_QB, t_I') for each rising edge t_I of I in the window (t_I' the next one;
     the others the first of their signal after t_I) and T the window's mean period of I."""
     t, (vi, vq, vib, vqb) = _arrays(t, vi, vq, vib, vqb)
-    if not t1 > t0:
-        raise MeasureError(f"quadrature: empty window {t0:.4g} to {t1:.4g} s")
-    ti_all = crossings(t, vi, level, True)
-    ti = ti_all[(ti_all >= t0) & (ti_all <= t1)]
-    if ti.size < max(min_edges, 2):
-        raise MeasureError(f"quadrature: {ti.size} rising edges of I in the window "
-                           f"{t0 * 1e9:.2f} to {t1 * 1e9:.2f} ns, at least {max(min_edges, 2)} needed")
-    periods = np.diff(ti)
-    period = float(np.mean(periods))
-    if not period > 0 or np.max(np.abs(periods / period - 1.0)) > PERIOD_TOL:
-        raise MeasureError(f"quadrature: I's rising periods are not steady in the window "
-                           f"(from {np.min(periods) * 1e12:.1f} to {np.max(periods) * 1e12:.1f} ps): "
-                           "the ring is not locked")
+    ti, period = steady_edges(t, vi, level, t0, t1, True, min_edges)
     cols = [ti]
     for name, v in (("Q", vq), ("IB", vib), ("QB", vqb), ("I", vi)):
         edges = crossings(t, v, level, True)

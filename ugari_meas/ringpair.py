@@ -34,6 +34,7 @@ import math
 import numpy as np
 
 from . import MeasureError
+from .tuning import oscillating
 from .waveform import crossings, read_rows
 
 BANDS = 16
@@ -46,8 +47,8 @@ DRIFT_PCT = 0.1
 # as long after its step): its replica figure needs 0.1 %, and the 800 MHz point is read again.
 RANK_RESOLUTION_PCT = 0.1
 RANK_DRIFT_PCT = 0.5
-# Below this differential peak-to-peak (V) in its window a ring does not oscillate.
-MIN_PP_V = 0.3
+# A ring does not oscillate below ugari_meas.tuning.MIN_PP_V differential peak-to-peak in its
+# window (ugari_meas.tuning.oscillating).
 # The periods of each ring that a window must span: a figure's reading, a reading that only
 # ranks the bands.
 MIN_PERIODS = 3
@@ -136,13 +137,7 @@ def phase_frequency(up, ts, tw):
 
 
 def _ring(t, d, ts, tw, name, min_periods):
-    inside = (t >= ts) & (t <= tw)
-    if np.count_nonzero(inside) < 2:
-        raise MeasureError(f"no samples within {ts * 1e9:.3f}-{tw * 1e9:.3f} ns")
-    swing = float(d[inside].max() - d[inside].min())
-    if swing < MIN_PP_V:
-        raise MeasureError(f"the {name} does not oscillate within {ts * 1e9:.3f}-{tw * 1e9:.3f} ns "
-                           f"(P0 - N0 swings {swing:.3f} V)")
+    oscillating(t, d, ts, tw, name)
     up = crossings(t, d, 0.0, rising=True)
     mid = 0.5 * (ts + tw)
     try:
@@ -163,7 +158,7 @@ def pair_reading(t, d_main, d_replica, ts, tw, min_periods=MIN_PERIODS):
     f_replica over the window), diff_pct (100 (ratio - 1), signed), err_pct (its magnitude),
     res_pct (100 |ratio over the second half / ratio over the first half - 1|) and drift_pct
     (the larger of the two rings' 100 |f second half / f first half - 1|). A ring that swings
-    less than MIN_PP_V or spans fewer than min_periods periods in the window fails."""
+    less than tuning.MIN_PP_V or spans fewer than min_periods periods in the window fails."""
     t = np.asarray(t, dtype=float)
     d_main = np.asarray(d_main, dtype=float)
     d_replica = np.asarray(d_replica, dtype=float)

@@ -75,8 +75,9 @@ import sys
 
 import numpy as np
 
-from . import MeasureError, print_figures
-from .waveform import crossings, read_columns
+from . import MeasureError
+from .script import run_folder, run_post
+from .waveform import BadLine, crossings, read_columns, read_lines
 
 DATA = "rings.dat"
 SEGMENTS = "rings_seg.txt"
@@ -125,32 +126,22 @@ def range_codes(n):
 
 def read_segments(path):
     """The deck's log as a list of (kind, fields); MeasureError on a missing or garbled file."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
-    out = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            words = line.split()
-            if not words:
-                continue
-            kind = words[0]
-            if kind not in FIELDS:
-                raise MeasureError(f"{path}:{number}: unknown line {line.strip()[:60]!r}")
-            types = FIELDS[kind]
-            if len(words) - 1 != len(types):
-                raise MeasureError(f"{path}:{number}: {kind} line with {len(words) - 1} fields, "
-                                   f"expected {len(types)}")
-            try:
-                numbers = [float(word) for word in words[1:]]
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]!r}") from None
-            if not all(np.isfinite(v) for v in numbers):
-                raise MeasureError(f"{path}:{number}: holds nan or inf")
-            if any(conv is int and v != round(v) for conv, v in zip(types, numbers)):
-                raise MeasureError(f"{path}:{number}: a band, code, count or decision that is not "
-                                   f"a whole number: {line.strip()[:60]!r}")
-            values = tuple(int(round(v)) if conv is int else v for conv, v in zip(types, numbers))
-            out.append((kind, values))
+    def line(words):
+        kind = words[0]
+        text = " ".join(words)[:60]
+        if kind not in FIELDS:
+            raise BadLine(f"unknown line {text!r}")
+        types = FIELDS[kind]
+        if len(words) - 1 != len(types):
+            raise BadLine(f"{kind} line with {len(words) - 1} fields, expected {len(types)}")
+        numbers = [float(word) for word in words[1:]]
+        if not all(np.isfinite(v) for v in numbers):
+            raise BadLine("holds nan or inf")
+        if any(conv is int and v != round(v) for conv, v in zip(types, numbers)):
+            raise BadLine(f"a band, code, count or decision that is not a whole number: {text!r}")
+        return kind, tuple(int(round(v)) if conv is int else v for conv, v in zip(types, numbers))
+
+    out = [row for _, row in read_lines(path, line, "not a row of numbers")]
     if not out:
         raise MeasureError(f"{path}: empty")
     if out[0][0] != "mode" or [kind for kind, _ in out].count("mode") != 1:
@@ -508,20 +499,22 @@ def figures(data, rows):
     return out
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR") or "."
-    try:
-        rows = read_segments(os.path.join(folder, SEGMENTS))
-        data = read_columns(os.path.join(folder, DATA), columns(trim_bits(rows)))
-        values = figures(data, rows)
-    except MeasureError as error:
-        print(f"rings: error: {error}", file=sys.stderr)
-        return 1
+def measure(folder):
+    """The figures of the run folder's deck log and waveforms (read_segments, figures)."""
+    rows = read_segments(os.path.join(folder, SEGMENTS))
+    data = read_columns(os.path.join(folder, DATA), columns(trim_bits(rows)))
+    return figures(data, rows)
+
+
+def summary(values):
+    """The run's one line of words ahead of its figures."""
     print(f"rings: band {values['band']:.0f}, VCTRL {values['vctrl_v']:.4f} V, replica "
           f"{values['f_replica_mhz']:.4f} MHz; main ring {values['f_main_mhz']:.4f} MHz settled at code "
           f"{values['trim_code']:.0f}")
-    print_figures(values)
-    return 0
+
+
+def main():
+    return run_post("rings", lambda: measure(run_folder()), before=summary)
 
 
 if __name__ == "__main__":

@@ -13,6 +13,9 @@ end of its log. cpu_minutes() gives the CPU minutes of this process and of every
 waited for (os.times): what a bench's command has cost, all its ngspice runs included.
 
 The thread count is ngspice's own setting (the decks and signoff's .spiceinit set one thread).
+pwl(levels, ...) and set_params(text, values, deck) write a deck's stepped sources and its
+`.param` entries.
+
 side_by_side(calls, workers) runs independent runs at once, each on its own thread. Runs
 side by side in one folder must write data files of different names (own_data renames a deck's
 one data file after the run): a run that would write a file that another running deck of this
@@ -76,6 +79,27 @@ def own_data(text, file, name):
     if count != 1:
         raise MeasureError(f"{name}.sp has {count} lines 'wrdata {file} ...', expected one")
     return text, own
+
+
+def pwl(levels, start_ns, seg_ns, edge_ns=0.1):
+    """A PWL source's value text for stepped levels: levels[0] until start_ns, then levels[k]
+    from start_ns + k * seg_ns on, each step an edge of edge_ns (times in ns)."""
+    points = [(0.0, levels[0])]
+    for k in range(1, len(levels)):
+        t = start_ns + k * seg_ns
+        points += [(t, levels[k - 1]), (t + edge_ns, levels[k])]
+    return "PWL(" + " ".join(f"{t:.4f}n {v:.4f}" for t, v in points) + ")"
+
+
+def set_params(text, values, deck):
+    """The deck text with each entry NAME=... of its `.param` lines named in `values` set to
+    its value; MeasureError where a name is not on exactly one `.param` line (`deck` names the
+    deck, such as benches/injection.sp, in the message)."""
+    for name, value in values.items():
+        text, count = re.subn(rf"(?m)^(\.param .*\b{name}=)\S+", rf"\g<1>{value}", text)
+        if count != 1:
+            raise MeasureError(f"{deck} has {count} .param entries {name}=..., expected one")
+    return text
 
 
 def run_deck(folder, name, text, files, kept=None):

@@ -24,8 +24,9 @@ import sys
 
 import numpy as np
 
-from . import MeasureError, print_figures
-from .waveform import crossings
+from . import MeasureError
+from .script import run_folder, run_post
+from .waveform import crossings, read_rows
 
 BAND_EDGE_LOW_MHZ = 640.0
 BAND_EDGE_HIGH_MHZ = 800.0
@@ -37,22 +38,30 @@ MIN_PP_V = 0.3
 SETTLED_PCT = 0.1
 
 
-def segment_frequency(t, d, start, stop):
-    """(frequency Hz, drift %) of the differential signal d over [start, stop]: the whole
-    periods between its first zero crossing there and the last one of the same direction
-    (rising and falling crossings both count, so that a window of two and a half periods holds
-    two), and the frequency of the later half of those periods against the earlier half.
-    Raises MeasureError where d swings less than MIN_PP_V there (no oscillation) or holds fewer
-    than two whole periods."""
-    t = np.asarray(t, dtype=float)
-    d = np.asarray(d, dtype=float)
+def oscillating(t, d, start, stop, what="ring"):
+    """The mask of d's samples within [start, stop] (s), where d (a ring's P0 - N0) oscillates
+    there; MeasureError where the window holds fewer than two samples or d swings less than
+    MIN_PP_V in it (`what` names the ring)."""
     inside = (t >= start) & (t <= stop)
     if np.count_nonzero(inside) < 2:
         raise MeasureError(f"no samples within {start * 1e9:.3f}-{stop * 1e9:.3f} ns")
     swing = float(d[inside].max() - d[inside].min())
     if swing < MIN_PP_V:
-        raise MeasureError(f"no oscillation within {start * 1e9:.3f}-{stop * 1e9:.3f} ns "
+        raise MeasureError(f"the {what} does not oscillate within {start * 1e9:.3f}-{stop * 1e9:.3f} ns "
                            f"(P0 - N0 swings {swing:.3f} V)")
+    return inside
+
+
+def segment_frequency(t, d, start, stop):
+    """(frequency Hz, drift %) of the differential signal d over [start, stop]: the whole
+    periods between its first zero crossing there and the last one of the same direction
+    (rising and falling crossings both count, so that a window of two and a half periods holds
+    two), and the frequency of the later half of those periods against the earlier half.
+    Raises MeasureError where d does not oscillate there (oscillating) or holds fewer than two
+    whole periods."""
+    t = np.asarray(t, dtype=float)
+    d = np.asarray(d, dtype=float)
+    inside = oscillating(t, d, start, stop)
     edges = np.sort(np.concatenate([crossings(t[inside], d[inside], 0.0, rising=True),
                                     crossings(t[inside], d[inside], 0.0, rising=False)]))
     periods = (edges.size - 1) // 2
@@ -91,23 +100,14 @@ def check_settled(points, bound=SETTLED_PCT):
 
 def read(path):
     """Return {band: (vctrl array, freq array)} sorted by vctrl."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
     bands = {}
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            words = line.split()
-            if not words:
-                continue
-            if len(words) != 3:
-                raise MeasureError(f"{path}:{number}: expected 'band vctrl_v freq_mhz': {line.strip()[:60]!r}")
-            try:
-                band_f, vctrl, freq = (float(word) for word in words)
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: not numbers: {line.strip()[:60]!r}") from None
-            if band_f != int(band_f) or not np.isfinite([vctrl, freq]).all():
-                raise MeasureError(f"{path}:{number}: garbled point: {line.strip()[:60]!r}")
-            bands.setdefault(int(band_f), []).append((vctrl, freq))
+    for number, values in read_rows(path):
+        if len(values) != 3:
+            raise MeasureError(f"{path}:{number}: {len(values)} columns, expected 3 (band vctrl_v freq_mhz)")
+        band_f, vctrl, freq = values
+        if not np.isfinite(values).all() or band_f != int(band_f):
+            raise MeasureError(f"{path}:{number}: garbled point: {band_f:g} {vctrl:g} {freq:g}")
+        bands.setdefault(int(band_f), []).append((vctrl, freq))
     if not bands:
         raise MeasureError(f"{path}: no points")
     out = {}
@@ -168,14 +168,8 @@ def figures(bands):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    path = argv[0] if argv else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "tuning.dat")
-    try:
-        values = figures(read(path))
-    except MeasureError as error:
-        print(f"tuning: error: {error}", file=sys.stderr)
-        return 1
-    print_figures(values)
-    return 0
+    path = argv[0] if argv else os.path.join(run_folder(), "tuning.dat")
+    return run_post("tuning", lambda: figures(read(path)))
 
 
 if __name__ == "__main__":

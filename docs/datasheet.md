@@ -99,10 +99,16 @@ released):
 
 The quadrature integrator then runs: its binary search takes 0.71 to 0.89 us after `locked` rises at the register defaults (the logic bench, RTL; rtl/README.md); cold lock and relock below (rows cold_lock, relock) are the main ring's phase within 5 degrees of REF.
 
-The model has no I/Q detector: its `iq_out` is tied low, so its quadrature integrator runs to
-code 31 and sets qtrim_limit; the integrator's own time (0.71-0.89 us after lock) is from the
-logic bench (RTL, rtl/README.md). Cold lock (the main ring within 5 degrees of REF, rows cold_lock)
-and relock from standby (row relock) are in the table of rows below.
+The model's I/Q detector (model/README.md) forms each quadrature error as e0 + step x (code -
+16) from a short run of the quadrature circuit at codes 20, 12 and 16 at the corner, and
+drives iq_out and iqb_out with its sign at IQ_CLK's rising edge; no row reads its figures. In
+`signoff sim` of the bench model at tt / ss / ff (schematic blocks and the rings' extraction,
+the tree of this datasheet's commit in a scratch copy) the model's searches end with done high
+and qtrim_limit low on codes Q / QB 14 / 15, 13 / 13 and 17 / 17, 0.705 us after `locked`
+rises, against 14 / 14, 13 / 13 and 16 / 17 in the transistors' quadrature bench; cold lock
+(the main ring within 5 degrees of REF, row cold_lock) and relock from standby (row relock),
+in the table of rows below, do not move with it (the searches start after lock and move the
+outputs' edges, not the rings).
 
 ## Register map
 

@@ -343,11 +343,11 @@ two integrators agreed with the step's first (read from their records at IQ_CLK'
 edges), so one vote a step gives the same decisions in 8 REF cycles a step against 14 (failure
 note 238).
 Its presets are measured points on its own deck (the same transistors in the same order, so
-that a mismatch sample is the same devices in every run; failure note 218): a 6 ns scan of the
-bands narrows the choice, a band search over three bands with the same 24 ns segments as the
-VCTRL search must agree with it within 0.2 %, the VCTRL search widens until 800 MHz is bracketed
-(never extrapolated), and a constant run at the preset with injection off is refined until the
-main ring free-runs within 0.1 % of 8 x REF (preset_err_pct). The transient is 600 ns at steps
+that a mismatch sample is the same devices in every run; failure note 218): a binary search by
+band code in one search transient (steered by stop / alter / resume), the two bands about 800
+MHz read again settled and the nearer kept, a two-point tuning curve widened until 800 MHz lies
+within reach, and constant runs from t = 0 at the preset with injection off refined until the
+main ring free-runs within 0.02 % of 8 x REF (preset_err_pct). The transient is 600 ns at steps
 of at most 16.667 ps, 75 an output period (the period that the injection pulse disturbs needs
 fine steps; at 16.667 ps the windows' means read within 0.07 degree of runs at 12.5 ps at every
 code pair both visited at tt: deck header) with chgtol 1e-13 (failure note 217).
@@ -486,10 +486,20 @@ figures at every corner are in the README and the datasheet.
 
 ### Cost
 
-A run costs 10.4 to 13.0 single-core CPU minutes in the CI run of 3553e58 (152.7 for the three
+A run cost 10.4 to 13.0 single-core CPU minutes in the CI run of 3553e58 (152.7 for the three
 corners and ten samples, the machine shared by that run's eight workers), against 17.9 to 25.2
-(269.7) for the bench at VOTES 4 and 12.5 ps in the CI run of 22b181a (failure note 238): the
-band and VCTRL searches and the preset's checks about 4 to 5 minutes of it (about 23 000 time
-points at 25 and 16.667 ps), the 600 ns transient the rest (36 896 time points at tt, against
-78 236). The searches are now about 40 % of a run; they are benches/injection.py's, shared with
-the injection bench, and are not shortened here.
+(269.7) for the bench at VOTES 4 and 12.5 ps in the CI run of 22b181a (failure note 238). The
+600 ns transient is 36 896 time points (420.7, 433.1 and 459.2 CPU seconds at tt, ss and ff in
+that run). Its presets then took a band scan, a band search and a VCTRL search in three runs at
+25 ps and one or two constant runs at 16.667 ps: 23 836 time points (20 390 at ff, one check),
+284 to 310 CPU seconds. They now take one search run at 25 ps (the binary band search, the pair
+about 800 MHz read again and a two-point tuning curve, in one transient steered by stop / alter
+/ resume: 5 847 time points at tt, 6 840 at ss and ff) and two constant-run checks of 3 446
+time points (the first lands 0.15 to 0.24 % off 800 MHz, the search's curve reading low after
+its history; the second within 0.013 %): 12 739 to 13 732 time points. At tt they cost 139.9
+CPU seconds against 303.3 (search 62.4, checks 31.5 and 46.1; the transient 417.4 against
+420.7 in the same run: a run of 9.3 minutes by ngspice's count, 9.5 by the bench's
+cpu_minutes, against 12.2), and 144.5 against 299.5 in mismatch sample 1 (signoff sim of the
+bench, tt_025C_1v80 --samples 2). Thirteen runs now cost about 120 minutes; the transients are
+about 90 of them.
+

@@ -9,10 +9,11 @@ Files:
   d_cosim, or sources set by the bench). Its header states its equations.
 - `ugari_ctrl_cosim.sv`: the wrapper that gives the logic (`rtl/ugari_ctrl.sv`) one input
   vector and one output vector for d_cosim, most significant bit first: din = {REF, rst_n, FB,
-  MFB, standby, iq_out and iqb_out, reg_we, reg_addr[3:0], reg_wdata[7:0]}, dout = {en, cp_en,
-  inj_en, lf_pre, band[3:0], mtrim[6:0], locked, cal_fail}. The model has no I/Q detector: one
-  din bit, tied low, drives both comparator inputs (iq_out, iqb_out), and qtrim, qbtrim and
-  iq_clk are unused.
+  MFB, standby, iq_out, iqb_out, reg_we, reg_addr[3:0], reg_wdata[7:0]}, dout = {en, cp_en,
+  inj_en, lf_pre, band[3:0], mtrim[6:0], locked, cal_fail, iq_clk, qtrim[4:0], qbtrim[4:0],
+  qcal_done, qtrim_limit}. iq_out and iqb_out come from the model's I/Q detector (below);
+  qcal_done and qtrim_limit, the quadrature searches' state inside the logic, are taken out of
+  it for the record.
 - `model_run.py`: writes the model decks with the block parameters of one corner, runs them
   and reads the lock times.
 - `loop_design.py`: the linear equations of the loop (bandwidth, phase margin, filter values).
@@ -137,6 +138,30 @@ Icarus build and 35.8 with the Verilator build, with the same record (the rings'
 within 7e-5 output cycles) but for the outputs' levels before REF's first edge (both with the
 model's earlier 10 ps time step).
 
+**I/Q detector** (with the logic only; model_run.detector_lines). The logic's Q and QB trim
+codes set the quadrature errors, in degrees (> 0: the edge late):
+
+    e_Q  = E0_Q  + STEP_Q  (qtrim  - 16)     Q's rising edge against I's, less 90
+    e_QB = E0_QB + STEP_QB (qbtrim - 16)     QB's rising edge against IB's, less 90
+
+Each sign (1 = late) is latched at the rising edge of the logic's iq_clk by a flip-flop into
+iq_out and iqb_out, as the two clocked comparators decide and hold their decisions: the
+convention of rtl/ugari_quad.sv (1 = late, a higher code makes the edge later), so that the
+searches converge. E0 and STEP are measured on transistors at the corner (the bench's I/Q
+errors, below). The logic's binary search from the MSB then ends on the highest code whose
+error is not late, where e changes sign, and its tracking moves between that code and the next.
+The codes leave d_cosim through dac_bridges (QT0..QT4, QBT0..QBT4), a B-source each sums them
+(QCODE, QBCODE) and another forms e; an adc_bridge at 0 gives the sign. Only a code change
+(about six in a logic run) and iq_clk's edges are events, and iq_clk's add no time point:
+a logic run at tt took 198311 time points against 197619 without the detector, and about
+1.2 times the CPU (its 20 more unknowns in a small matrix; scratch runs of model_logic_s0 with
+the tt block figures of the CI run of 3553e58). The error follows a code change at once: the
+detector's RC average (settled within SETTLE) and the comparators' offsets (det_offset_deg,
+about 0.1 degree in the quadrature bench) are not modelled, and the comparators of the chip
+decide on Q's and QB's rising edges against the midpoints of I's and IB's, which the
+quadrature bench reads within about 0.05 degree of these errors at the codes its searches end
+on (CI run of 3553e58, tt, ss and ff).
+
 **Lock.** The replica's lock point: FB's edge, late by the divider delay, on REF's edge, moved
 by the time Q0 / I_CP in which the pump cancels its zero-offset charge (static offset). The main
 ring's: theta* above for its free-running offset at that moment (DFM, the trim and MOFF in
@@ -159,7 +184,14 @@ ran out of record at ff). MOFF is a parameter of the model, not a measured
 figure: about 2.6 times the untrimmed sigma (0.76 %) of the schematic's mismatch run, beyond
 the injection's lock range (about -0.9 / +1.25 % at 800 MHz), so that the cold lock needs
 the trim; the code that cancels it is 64 - MOFF / TSTEP. Each run prints the trim code that
-the logic chose (from MT0..MT6 in the record). Starting phases: the replica's divider at 1/8, 3/8, 5/8 and 7/8 of a
+the logic chose (from MT0..MT6 in the record). In LOCKED the logic's two quadrature searches
+run on the model's I/Q detector (at the register defaults SETTLE 4 and VOTES 4: five steps of
+14 REF cycles, 0.705 us from `locked`'s rise to done, then tracking, which moves each code
+between the one where e changes sign and the next); each run prints the codes they ended on,
+done and qtrim_limit at the cold lock's end and at the record's end, and the bench prints
+model_qtrim_code, model_qbtrim_code, model_qtrim_limit, model_qcal_done and model_qcal_us
+(model_run.quad_figures), which no row reads. The searches act on Q's and QB's edges alone,
+not on the rings, so the lock times do not move with them. Starting phases: the replica's divider at 1/8, 3/8, 5/8 and 7/8 of a
 reference cycle from its lock point, the main ring 80 degrees either side of its nearer lock
 point (next to the unstable point at 90 degrees, where Adler's lock time grows without
 bound). `cold_lock_us` is the worst lock time after reset, `relock_us` the worst after standby;
@@ -220,8 +252,45 @@ recovery time. No row judges these figures.
 | bw_mhz, pm_deg (the loopgain bench: and the 640 MHz pair) | model/loop_design.py's equations with I_CP, K_VCO at 800 (640) MHz and the measured R, C1, C2 |
 | TSTEP (trim_step_pct, bench `model` only) | the search deck's ring (benches/loop_search.sp, the replica ring with its bias and tap buffers) at the 800 MHz band and VCTRL with its trim inputs T0..T6 driven through 1 kohm: one transient, 24 ns a code (read over the last 6 ns) at codes 64 (start-up, dropped), 48, 64, 80: (f_80 - f_48) / (32 f_64). 48 and 80 are whole segments of ugari_sink's trim (no binary bit's error enters); the model's trim is linear in the code |
 | MOFF | a parameter of each logic run (+2 % or -2 %), not measured |
+| E0_Q, STEP_Q, E0_QB, STEP_QB (model_iq_e0_deg, model_iq_step_deg, model_iqb_e0_deg, model_iqb_step_deg; bench `model` only) | benches/quadrature.sp's circuit (the ring pair with its tap loads, ugari_pulse with injection on, the I, Q and dummy buffers, ugari_iqdet, the comparators with IQ_CLK low, the four ugari_qtrim) at the 800 MHz band and VCTRL of the tuning points, REF at 100 MHz, the logic's lines replaced by sources: one transient of 108 ns, Q's and QB's codes both at 20 (64 ns: the rings' start from the operating point by a current pulse, their injection lock, the buffers' settling), 12 (22 ns) and 16 (22 ns), each read over its last two REF periods ending 1 ns before the next change (ugari_meas.quadrature.iq_error, rising edges: I to Q, IB to QB). E0 is the error read at 16, STEP the least-squares slope over the three codes (model_iq.dat) |
 
 ## What was run
+
+### The I/Q detector (tt_025C_1v80, ss_105C_1v71, ff_n40C_1v89)
+
+`signoff sim signoff/ugari.toml model --corner C --samples 0 -j 1`, one corner at a time, on
+2026-12-22 in a scratch copy of commit ce4d22c with the I/Q detector of this README and the
+bench's cells extended by ugari_qtrim, ugari_iqdet and ugari_cmp (block figures from
+transistor-level runs of the schematics, the drawn rings' extraction; the quadrature figures
+from the model with those parameters). The detector's parameters come from model_iq.sp
+(transistors), the rest from the model; no row reads any of them. The transistors' codes are
+the quadrature bench's in the CI run of 3553e58 (schematic).
+
+| figure | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| I/Q error at codes 20 / 12 / 16 (Q; QB), degrees | +3.109 / -1.781 / +0.658; +2.861 / -1.872 / +0.586 | +5.123 / -1.152 / +2.028; +4.968 / -1.281 / +1.929 | +1.551 / -2.487 / -0.565; +1.265 / -2.514 / -0.550 |
+| model_iq_e0_deg, model_iq_step_deg | +0.658, 0.611 | +2.028, 0.784 | -0.565, 0.505 |
+| model_iqb_e0_deg, model_iqb_step_deg | +0.586, 0.592 | +1.929, 0.781 | -0.550, 0.472 |
+| the quadrature bench's qtrim_step_deg, qbtrim_step_deg | 0.609, 0.599 | 0.816, 0.736 | 0.483, 0.488 |
+| where e changes sign (Q; QB) | 14.92; 15.01 | 13.41; 13.53 | 17.12; 17.17 |
+| model_qtrim_code, model_qbtrim_code (all four logic runs) | 14, 15 | 13, 13 | 17, 17 |
+| the quadrature bench's qtrim_code, qbtrim_code | 14, 14 | 13, 13 | 16, 17 |
+| model_qcal_done, model_qtrim_limit | 1, 0 | 1, 0 | 1, 0 |
+| model_qcal_us (locked's rise to done) | 0.705 | 0.705 | 0.705 |
+| relock_us, cold_lock_us | 1.351, 20.854 | 1.427, 15.916 | 1.397, 20.499 |
+| model_iq.sp, CPU s | 85.7 | 75.3 | 96.4 |
+| the model's nine runs, CPU s | 73.4 | 54.9 | 55.2 |
+| bench, single-core CPU minutes (cpu_minutes) | 8.94 | 8.30 | 9.24 |
+
+Without the detector (the CI run of 3553e58: the logic's iq_out and iqb_out tied low, every
+decision early, so by ugari_qcal's rule the searches end at 31 and qtrim_limit rises) relock_us and cold_lock_us were the same to the last digit at
+every corner: the searches start in LOCKED, after the rings' lock, and act on Q's and QB's
+edges alone. The bench took 7.20, 6.56 and 7.67 CPU minutes there, its nine model runs 43.2,
+43.5 and 44.1 CPU s; here the machine was loaded (load average 6 to 18 on 8 cores), which
+puts the disturbances' runs, the same decks, at 3.0 to 4.9 CPU s against 2.3 to 2.6. The same
+bench on commit ce4d22c as committed (no detector), run the same way at tt right after, took
+7.82 CPU minutes (logic runs 10.4-11.7 CPU s, relock_us and cold_lock_us as above). The
+added cost is model_iq.sp's run and about a fifth more CPU in each logic run.
 
 ### The model at the loop's pace (commit f8d3d9f)
 
@@ -514,6 +583,12 @@ loop closes with was tried first as the step, and failed (failure note 116).
 - FB's and MFB's edges for the logic lie up to one time step (1 ns) after their crossings,
   in their order against REF's edges: a count over a window is exact, an edge's time within a
   cycle is not (the watchdog samples REF's toggle at FB's falling edge, half a cycle away).
+- The I/Q detector is the sign of a straight line in each code, measured at one band and
+  VCTRL (the tuning points') with the rings injection-locked and not yet fully settled (its
+  errors still move by about 0.01 degree a REF period for Q, 0.03 for QB, where e0 is read);
+  it does not follow VCTRL, the band, MOFF or the main trim, and has no noise, no offset and
+  no settling: the model's searches end where that line changes sign, within a code of the
+  transistors'.
 - No noise; VCTRL does not droop in standby (no leakage); the rings start at once with EN.
 - The preset path is held by one resistance fitted to the cell's 1 kHz admittance; its
   settling from 0 V is faster in the model than in the cell, inside the logic's fixed preset

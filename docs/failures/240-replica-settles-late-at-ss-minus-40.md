@@ -69,7 +69,6 @@ mends it.
   +15 % the bandwidth rises to 2.0 MHz, but the slow pole falls to 4.3 Mrad/s and the settling
   with the preset error grows from 0.69 to 0.73 us.
 
-Not built.
 
 **Run.** `signoff sim signoff/ugari.toml loop --corner ss_105C_1v71 --at temp=-40 --out
 build/signoff/h10-loop-ss-40 -j 2` and `... loopgain ... --out build/signoff/h10-ss-40`, on the
@@ -77,7 +76,7 @@ tree of 3553e58 (the drawn rings' extraction, the other cells schematic). The sc
 (the search deck at the preset for 1.3 us, the bias cell's ac run, and bias + PFD + pump for
 1.6 us) were run at that corner from those runs' headers and cells.
 
-**Tried on a copy, not built.** A clone of 6bf54f5 with two one-line changes: the loop bench's
+**Tried on a copy first.** A clone of 6bf54f5 with two one-line changes: the loop bench's
 run length from the linear loop times 1.4 (benches/loop.py, settle_us: 0.64 / 0.72 / 0.66 us
 at tt / ss / ff and 0.73 at ss -40 C, against about 0.46 / 0.51 / 0.48 and 0.52), and the
 model's step run started at replica_lock_theta + N (model/model_run.py, step_run: modulo 2N).
@@ -97,3 +96,44 @@ The bench then ends at ss -40 C with every figure printed, and every row it judg
 more margin at the CI's corners (lock_replica at ff 2.47 against 4.52). Not in the tree: the
 copy was run too late for a CI run of it; the preset's creep correction and a run length from
 the gain at lock are not tried.
+
+**Built.** benches/loop.py and model/model_run.py:
+- the lock run lasts SETTLE_MARGIN = 1.8 times the linear loop's settling (within 0.3 to 1.0
+  us): at ff_n40C_1v89 the replica still rang through the hold window after 1.4 times (its mean
+  over the window's last ten cycles 1.27 degrees above that over its first ten, read from the
+  copy's run above; 0.35 to 0.44 at the other corners and ends);
+- the settling is measured before the window is judged (ugari_meas.loop.settling: each ring's
+  drift, the mean phase of the window's last ten cycles less that of its first ten, within 1
+  degree), and a run that has not settled is made again with a settling time 1.4 times longer,
+  at most once; the drifts, `settled` and `lock_runs` are printed with the lock figures;
+- the model's step run starts at the replica's lock phase + N (modulo 2N), and is judged only
+  from a steady start (each ring within 1 degree peak-to-peak over the cycles before the
+  step, else again from 24 cycles at lock);
+- a failure of the model's runs or of the comparison fails model_agreement alone (its figures
+  are left out, the error printed), and every transistor figure is still printed;
+- the injection lock range's ramps widen (1.6 times, at most twice) until the ring slips on
+  both sides (benches/injection.py, ugari_meas.injection.RampShort);
+- the bench takes REF from signoff's parameter fref_mhz (`--at fref_mhz=80`, the 640 MHz case;
+  ugari_meas.reference), and `make loop-ends` runs it at ss -40 C and ff 105 C at 800 and 640
+  MHz.
+
+Runs of the built bench (`signoff sim signoff/ugari.toml loop`, the drawn rings' extraction,
+every other block's schematic; the bench as committed with this note but for its start-up lines, which
+moved to ugari_meas.script afterwards; CPU minutes on a machine loaded by 10 to 16 runs on 8 cores):
+
+| run | settle (us) | replica drift / wander (deg) | main wander (deg) | ref_spur (dBc) | power (mW) | model_agreement (%) | CPU min |
+|---|---|---|---|---|---|---|---|
+| ss_105C_1v71, -40 C, 800 MHz | 0.938 | -0.057 / 0.065 | 0.006 | -57.2 | 6.82 | 7.52 | 28.2 |
+| ff_n40C_1v89, 105 C, 800 MHz | 0.780 | +0.017 / 0.025 | 0.002 | -64.3 | 8.26 | 7.90 | 26.4 |
+| ff_n40C_1v89, 800 MHz | 0.855 | -0.657 / 0.742 | 0.112 | -72.3 | 7.51 | 6.90 | 37.1 |
+| ss_105C_1v71, -40 C, 640 MHz | 1.000 (the bound) | +0.013 / 0.015 | 0.003 | -76.8 | 5.41 | 6.42 | 33.3 |
+| ff_n40C_1v89, 105 C, 640 MHz | 0.955 | +0.003 / 0.012 | 0.001 | -68.9 | 6.89 | 7.59 | 38.8 |
+
+Every run settled in its first lock run. At ff, 105 C, 640 MHz the lock range reached past the
++/-2.5 % ramp on its high side, and the ramp of +/-4 % found it: -0.875 / +1.330 %.
+
+**Not built.** The preset's creep correction (the preset is still read at 58-70 ns; the longer
+run absorbs it); a run length from the loop gain at lock. The design's share of the slow
+settling, the pump's up/down mismatch at the high bands that lowers the loop gain at the lock
+point to 0.78 of the bench's figures at band 14, is not mended (signoff/pending
+cp_up_down_match).
