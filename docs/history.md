@@ -6,7 +6,153 @@ their figures: the latest named run, with every row at every corner, is in the R
 datasheet. Where a section says "above" or "below", it means the sections of this file; the
 design it describes is the one of its own commit. The plots are redrawn after named runs: the
 phase-noise, lock-transient, tuning and agreement plots linked here now show the CI run of
-22b181a (the datasheet's list of plots), not the run that their captions name.
+87d2ac2 (the datasheet's list of plots), not the run that their captions name.
+
+## Room in CI: the CI run of 3553e58 (SIGNOFF PASS)
+
+`.ci/run` on a clean clone of **3553e58** (empty HOME, only ../shared beside it): exit 0.
+signoff/ugari.toml **SIGNOFF PASS** (spec 32 of 32 items, faults 3 of 3 caught, lock pass);
+signoff/rings.toml **SIGNOFF PASS**. pytest 585 passed. **71.2 minutes wall on 8 cores, 484.7
+single-core CPU minutes** (GNU time of make test; the whole .ci/run about 73 minutes), on a
+machine that also ran three quadrature runs of another draw of samples at a lower priority
+(nice 15) through the run.
+Every figure is from that run unless it names another: the rings **extracted** (the project's
+merged extraction of the drawn block), every other block its **schematic**, the logic **RTL**
+or **flow**, the loop's timing **model**: in the table, "transistors" is the drawn rings'
+extraction with every other block's schematic.
+
+The table is the one in [docs/datasheet.md](datasheet.md) ("Every row at every corner"),
+which has the rest of the datasheet (pins, modes, start-up, registers, the loop per corner,
+power by block, quadrature, jitter, area). scripts/datasheet_rows.py writes it, here and there,
+between the `rows` markers, from the run's values (`signoff run` leaves them under
+`build/signoff/ugari/spec/` and `build/signoff/rings/spec/`):
+
+    python3 scripts/datasheet_rows.py build/signoff/ugari/spec/values.csv "the CI run of 3553e58" \
+        --rings build/signoff/rings/spec/values.csv --doc README.md
+
+(The table as scripts/datasheet_rows.py wrote it from that run.)
+
+Every row of the specification's limits, from the CI run of 3553e58.
+
+| row | limit | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | mismatch (tt) | source | status |
+|---|---|---|---|---|---|---|---|
+| lock_typical_main | at most 5 deg | 0.0150 |  |  |  | transistors | met |
+| lock_typical_replica | at most 5 deg | 1.01 |  |  |  | transistors | met |
+| lock_main | at most 5 deg | 0.0150 | 0.0158 | 0.422 |  | transistors | met |
+| lock_replica | at most 5 deg | 1.01 | 1.13 | 4.52 |  | transistors | met |
+| band_low | at most 640 MHz | 231 to 260 | 153 to 184 | 343 to 378 |  | transistors | met |
+| band_high | at least 800 MHz | 1272 to 1456 | 926 to 1113 | 1732 to 1892 |  | transistors | met |
+| band_overlap | at least 3 % | 12.8 to 15.9 | 8.52 to 12.2 | 18.0 to 21.1 |  | transistors | met |
+| main_free_run | at most 1.5 % | 0.0186 | 0.0563 | 0.0430 |  | transistors | met |
+| main_free_run_mismatch | at most 1.5 % |  |  |  | worst 0.103 (sample 7) of 10 | transistors | met |
+| ref_spur | at most -30 dBc | -62.2 | -56.8 | -74.4 |  | transistors | met |
+| quad_error | at most 3 deg | 0.470 | 0.148 | 0.432 |  | transistors | met |
+| quad_error_mismatch | at most 3 deg |  |  |  | worst 2.43 (sample 10) of 10 | transistors | met |
+| quad_error_untrimmed_mismatch | printed (stretch) |  |  |  | worst 5.29 (sample 2) of 10 | transistors | printed |
+| duty_cycle | at most 3 % | 0.0978 | 0.659 | 0.278 |  | transistors | met |
+| duty_cycle_mismatch | at most 3 % |  |  |  | worst 1.22 (sample 7) of 10 | transistors | met |
+| jitter | at most 8 ps | 4.86 | 4.75 | 4.74 |  | estimate (.noise and ISF) | met |
+| jitter_stretch | at most 6 ps (stretch) | 4.86 | 4.75 | 4.74 |  | estimate (.noise and ISF) | met (stretch) |
+| relock | at most 2 us | 1.35 | 1.43 | 1.40 |  | model (transistor parameters) | met |
+| cold_lock | at most 20 us (stretch) | 20.9 | 15.9 | 20.5 |  | model (transistor parameters) | **not met** (stretch) |
+| power | at most 20 mW | 7.21 |  |  |  | transistors | met |
+| model_agreement | at most 20 % | 6.14 | 5.96 | 6.64 |  | model against transistors | met |
+| logic_bench | at most 0 | 0 |  |  |  | RTL | met |
+| logic_reset | at most 0 | 0 |  |  |  | RTL | met |
+| flow_setup_slack | at least 0 ns | 0.119 |  |  |  | flow (OpenROAD) | met |
+| flow_hold_slack | at least 0 ns | 0.121 |  |  |  | flow (OpenROAD) | met |
+| flow_route_drc | at most 0 | 0 |  |  |  | flow (OpenROAD) | met |
+| flow_antenna | at most 0 | 0 |  |  |  | flow (OpenROAD) | met |
+| area | printed (stretch) | 129878 |  |  |  | layout, flow and estimate | printed |
+| loop_bandwidth | 1.4 to 2.6 MHz | 2.52 | 2.37 | 2.21 |  | model (transistor parameters) | met |
+| loop_bandwidth_640 | 1.4 to 2.6 MHz | 1.90 | 1.75 | 1.78 |  | model (transistor parameters) | met |
+| loop_phase_margin | at least 50 deg | 56.8 | 55.8 | 55.9 |  | model (transistor parameters) | met |
+| loop_phase_margin_640 | at least 50 deg | 56.6 | 57.0 | 53.6 |  | model (transistor parameters) | met |
+| band_order | at least 0.5 % | 4.42 | 4.49 | 4.31 |  | transistors | met |
+| dummy_load | at most 0.1 % | 0.00145 | 0.00101 | 0.00255 |  | transistors | met |
+| dummy_load_mismatch_800 | -0.1 to 0.1 % (mean of the samples) |  |  |  | 0.00583 (mean of 10 samples) | transistors | met |
+| dummy_load_mismatch_640 | -0.1 to 0.1 % (mean of the samples) |  |  |  | 0.00583 (mean of 10 samples) | transistors | met |
+| injection_range_low | printed (stretch) | 0.865 | 0.879 | 0.736 |  | transistors | printed |
+| injection_range_high | printed (stretch) | 1.20 | 1.11 | 1.32 |  | transistors | printed |
+
+| row | limit | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | mismatch (tt) | source | status |
+|---|---|---|---|---|---|---|---|
+| ring_pair_match | at most 1.5 % | 0.00027 | 0.00076 | 0.00073 |  | transistors (the drawn block alone) | met |
+
+Beside the rows, from the same run (figures that no row judges, or judges at another corner):
+- the quadrature error of the rising edges, I to Q, before the trims: 0.81 / 2.49 / 0.42 deg at
+  tt / ss / ff; in the ten samples at tt 0.36 to 5.29 before and 0.28 to 2.43 after (sample 10
+  the worst after);
+- the four edges from their grid after the trims, mean (worst period), against the project's
+  target of 2 deg: 0.28 (0.55) / 0.15 (0.58) / 0.34 (1.17); in the ten samples at tt 0.58 to
+  2.29, sample 10 over: **not met** (signoff/pending four_edge_error; more samples below);
+- the final codes QT, QBT and their steps: 14, 14 and 0.61, 0.60 deg at tt; 13, 13 and 0.82,
+  0.74 at ss; 16, 17 and 0.48, 0.49 at ff; the detector's balance in the circuit, Q / QB:
+  -0.03 / +0.04 deg at tt, -0.11 / +0.07 at ss, -0.11 / +0.09 at ff;
+- duty_cycle is read untrimmed (the Q codes at 16);
+- power, judged at tt: 7.21 mW; at ss and ff, printed and not judged, 6.82 and 7.51 mW;
+- the flow: 5022 cells on an 87536 um2 die.
+
+Built for this run (the design is that of 22b181a; its benches and its CI changed):
+- the bench quadrature runs the logic at VOTES 1 (the register default is 4: a noiseless
+  transient's votes repeat one decision, as every vote of the 78 steps of the run of 22b181a
+  did) and 16.667 ps steps, a 600 ns transient against 960 ns at 12.5 ps (failure note 238):
+  the same codes at tt and ss (figures within 0.07 degree at tt; at ss the trimmed window within
+  0.03, the untrimmed one 0.13 higher), one code apart at ff and in five of the ten samples
+  (docs/quadrature.md);
+- the bench buffers is one 240 ns transient with a binary band search (failure note 239: the
+  earlier deck's search kept a band one too low and its duty read had not settled);
+- the tuning bench's band-0 start and read windows shortened (6 % fewer time points);
+- `make test` runs the logic's flow, pytest and signoff/rings.toml beside the sign-off of
+  signoff/ugari.toml (the benches flow and area wait on the flow's lock, build/flow.lock);
+- the bench cmpdelay: the comparator's decision time from 10 uV to 10 mV, its regeneration
+  time constant (222 / 241 / 205 ps) and its MTBF at the logic's synchroniser
+  (docs/quadrature.md, "Decision time and metastability"); no row reads it;
+- one README (the earlier runs' results in docs/history.md), the plots' titles, legends and
+  panels from their runs' data, the layout pictures labelled.
+
+lock_replica at ff_n40C_1v89 reads 4.52 degrees (the same as in the CI run of 22b181a: the loop
+bench and the blocks it holds are unchanged): the replica started 17.8 degrees from lock and
+wandered 4.52 degrees over the 50-cycle hold window, so the row is met with little margin.
+Whether the replica had settled before the window is not measured (the bench's run length
+comes from the linear loop). At ss, -40 C (outside CI's corners) the replica comes within 1
+degree of lock 0.71 us after the loop closes, where the bench's run ends at 0.52 us: its preset
+is read in the ring's start-up trough and the loop's gain at lock is 0.78 of the bench's
+figures (failure note 240; signoff/pending loop_settling). Tried on a copy and not yet in the
+tree: a run 1.4 times the linear loop's settling and the model's step run started on the right
+side of its PFD end the bench at ss -40 C with every figure printed (replica wander 0.72
+degree) and read 0.45 / 0.55 / 2.47 degrees at tt / ss / ff (signoff sim on that copy).
+
+**The four edges.** The searches end within one step of the edges' balance at every corner, and
+the detector balances within 0.11 degree of the edges' midpoints in the circuit. In mismatch the
+detector's own offset, up to 1.5 degrees, and the I buffer's pair skew set what the trims leave
+(failure note 237): four_edge_error is missed in sample 10 at tt (2.29), in one of two samples
+at ss (2.29) and in one of ten samples of a second draw at tt (2.03, `--seed 2`); quad_error's
+3 degrees held in every one of those runs (docs/quadrature.md, "Mismatch").
+
+**Open items.** signoff/pending holds the project's own open items: its design targets not yet
+met, the parts not built and the known faults of built benches (`.ci/run` prints it at its
+start). In this run every row that gates the sign-off is met; of the open items the run read
+four_edge_error (above) and ci_minutes (its cost, below).
+
+**Cost.** Single-core CPU minutes by bench (signoff's cost table in the run's log): quadrature
+152.7 (13 runs, 10.4 to 13.0 each, the longest 13.4 minutes of wall time), loop 92.3 (29.6 the
+longest), tuning 78.2, buffers 23.2, jitter 23.1, model 21.4, rings 16.3, loopgain 13.6,
+dummyload 10.7, bands 2.5, logic 2.5, faults 15.3; the spec stage spanned 65.1 minutes and
+the fault stage 5.1. Against the CI run of 22b181a (114.9 minutes, 664.7 CPU minutes) the
+quadrature bench cost 117 CPU minutes less and the buffers bench 47, and the flow's 14 minutes
+of wall time now overlap the sign-off. The project's own aims for the run's cost (within 45
+minutes on 8 cores and 300 single-core minutes; ci_minutes: 30 minutes on 8 cores and 120 on 2)
+are not met: on 2 cores this run would take at least 242 minutes (signoff/pending ci_minutes).
+
+The results of the earlier named runs, each as it was recorded then, are in
+this file.
+
+Pictures (each from the run that the datasheet's list of plots names): from the CI run of
+22b181a, the [tuning curves](img/tuning.png), the [lock transient at tt](img/lock_transient.png),
+the [model against the transistors on a REF step](img/agreement_tt.png) and the
+[phase noise by source](img/phase_noise.png) (an estimate); the drawn
+[delay stage](img/ugari_delay_layout.png), from `make layout`.
 
 ## The sampling edges in place: the CI run of 22b181a (SIGNOFF PASS)
 

@@ -395,6 +395,20 @@ range 18.9 / 25.3 / 15.0 degrees over the 31 steps). The four edges end within 0
 0.34 degree of their grid on average (0.55 / 0.58 / 1.17 in the worst output period: the period
 the injection pulse falls in).
 
+The bench with its presets in one search run and within 0.02 % of 800 MHz (failure note 242), in
+the CI run of 87d2ac2 (the same views; nothing else ran on the machine):
+
+| run | band, VCTRL | untrimmed I/Q rising (falling, IB/QB) | untrimmed four-edge (worst cycle) | codes QT, QBT | trimmed I/Q rising (falling, IB/QB) | trimmed four-edge (worst cycle) | edges I / Q / IB / QB from the grid | duty I / Q / IB / QB (%) | step Q, QB | detector offset Q, QB | CPU min |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 7, 0.781 V | +0.82 (+0.39, +0.63) | 0.54 (0.92) | 14, 14 | -0.47 (-0.77, -0.42) | 0.27 (0.38) | +0.22 / -0.25 / +0.22 / -0.19 | 50.04 / 49.95 / 50.06 / 49.99 | 0.610, 0.599 | -0.06, +0.10 | 8.2 |
+| ss_105C_1v71 | 10, 0.745 V | +2.51 (+0.79, +1.45) | 1.94 (3.10) | 13, 13 | -0.12 (-1.01, -0.20) | 0.16 (0.45) | +0.03 / -0.10 / +0.14 / -0.07 | 50.67 / 50.43 / 50.65 / 50.48 | 0.816, 0.735 | -0.12, +0.09 | 8.3 |
+| ff_n40C_1v89 | 4, 0.810 V | -0.44 (-0.29, -0.43) | 0.30 (1.95) | 17, 16 | -0.05 (+0.05, -0.38) | 0.29 (0.42) | +0.13 / +0.08 / +0.08 / -0.29 | 49.74 / 49.77 / 49.78 / 49.85 | 0.479, 0.483 | -0.03, +0.02 | 9.3 |
+
+The codes at tt and ss are those above; the windows' means lie within 0.03 degree of them but
+ss's trimmed I/Q (-0.12 against -0.15), the detector's balance within 0.06, the worst single
+periods up to 0.17 apart; at ff the preset moved from +0.058 to +0.008 % off 800
+MHz, the codes to 17 / 16 and the trimmed I/Q error to -0.05 degree.
+
 ### Mismatch
 
 `signoff sim signoff/ugari.toml quadrature --corner tt_025C_1v80 --samples 10` on the tree
@@ -429,6 +443,26 @@ the grid): the detector's own offset in mismatch, up to 1.5 degrees where the no
 about 0.1, sets what the trims leave, with the I buffer's pair skew in sample 10 (failure note
 237). No search ended at a range end (qtrim_limit 0 in every run): the codes span 8 to 27 (QB)
 and 9 to 24 (Q), inside 0 to 31 with the I buffer at code 8.
+
+The same ten samples in the CI run of 87d2ac2 (the presets within 0.02 %): the same codes in
+every sample, the windows' means within 0.05 degree of the table above (sample 10's trimmed
+I/Q -2.39 against -2.43, its four-edge error 2.27 against 2.29), the worst single periods up
+to 0.18 apart; sample 1's band is 7 at 0.710 V
+against 6 at 1.044 V (the two bands lie about as far from 800 MHz), its figures within 0.01:
+
+| run | band, VCTRL | untrimmed I/Q rising (falling, IB/QB) | untrimmed four-edge (worst cycle) | codes QT, QBT | trimmed I/Q rising (falling, IB/QB) | trimmed four-edge (worst cycle) | edges I / Q / IB / QB from the grid | duty I / Q / IB / QB (%) | step Q, QB | detector offset Q, QB | CPU min |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 7, 0.781 V | +0.82 (+0.39, +0.63) | 0.54 (0.92) | 14, 14 | -0.47 (-0.77, -0.42) | 0.27 (0.38) | +0.22 / -0.25 / +0.22 / -0.19 | 50.04 / 49.95 / 50.06 / 49.99 | 0.610, 0.599 | -0.06, +0.10 | 8.2 |
+| tt sample 1 | 7, 0.710 V | +2.21 (+2.21, +0.76) | 1.22 (1.41) | 12, 11 | -0.28 (-0.15, -1.92) | 1.07 (1.33) | +0.03 / -0.25 / +1.07 / -0.85 | 50.10 / 50.13 / 49.25 / 50.17 | 0.587, 0.559 | +0.12, -1.42 | 8.4 |
+| tt sample 2 | 6, 1.015 V | -5.30 (+0.19, -0.30) | 2.96 (3.17) | 23, 18 | -1.60 (+3.57, +1.39) | 1.55 (1.59) | +1.55 / -0.06 / -1.44 / -0.05 | 49.54 / 50.98 / 50.65 / 49.86 | 0.549, 0.593 | -0.26, -0.22 | 9.3 |
+| tt sample 3 | 6, 0.960 V | +2.01 (+1.32, +1.95) | 1.34 (1.66) | 9, 14 | -1.94 (-2.04, +0.63) | 1.42 (1.55) | +0.53 / -1.42 / +0.13 / +0.76 | 49.99 / 49.97 / 50.48 / 49.77 | 0.578, 0.578 | -1.08, +0.37 | 8.8 |
+| tt sample 4 | 7, 1.015 V | +1.11 (+0.77, +2.14) | 1.87 (2.04) | 14, 10 | -0.35 (-0.90, -1.13) | 0.99 (1.26) | -0.25 / -0.60 / +0.99 / -0.14 | 50.07 / 49.92 / 49.70 / 49.21 | 0.577, 0.577 | -0.16, +0.04 | 8.9 |
+| tt sample 5 | 6, 0.873 V | +2.80 (+1.74, +1.68) | 2.28 (2.56) | 10, 15 | -0.61 (-1.01, +0.89) | 0.58 (0.63) | +0.44 / -0.17 / -0.58 / +0.31 | 49.76 / 49.65 / 50.17 / 49.93 | 0.603, 0.573 | +0.13, +1.00 | 9.6 |
+| tt sample 6 | 6, 0.787 V | +2.24 (+3.88, +2.53) | 1.52 (1.85) | 14, 8 | +0.54 (+2.05, -1.76) | 1.69 (1.93) | +0.54 / +1.08 / +0.07 / -1.69 | 49.38 / 49.80 / 49.97 / 50.06 | 0.585, 0.552 | +1.32, -0.82 | 8.9 |
+| tt sample 7 | 6, 0.997 V | -3.60 (-5.69, -7.89) | 4.09 (4.37) | 24, 27 | +1.41 (-0.90, -1.40) | 1.27 (1.54) | -1.25 / +0.15 / +1.25 / -0.15 | 50.59 / 49.95 / 48.84 / 50.50 | 0.611, 0.600 | +0.12, +0.23 | 9.2 |
+| tt sample 8 | 9, 0.827 V | +0.37 (+5.89, +3.72) | 2.48 (2.71) | 14, 12 | -1.08 (+4.35, +1.40) | 1.19 (1.26) | +0.05 / -1.03 / -0.21 / +1.19 | 49.54 / 51.05 / 50.41 / 49.04 | 0.598, 0.620 | -0.40, +1.23 | 8.6 |
+| tt sample 9 | 6, 0.907 V | +3.26 (+1.09, +0.20) | 3.18 (3.57) | 10, 14 | -0.44 (-1.78, -1.10) | 1.39 (1.56) | +1.06 / +0.62 / -0.29 / -1.39 | 49.55 / 49.18 / 50.79 / 50.36 | 0.636, 0.551 | +0.21, -1.50 | 8.6 |
+| tt sample 10 | 6, 0.920 V | -0.69 (-0.56, -0.50) | 1.94 (2.47) | 13, 16 | -2.39 (-1.74, -0.47) | 2.27 (2.30) | +2.27 / -0.12 / -0.84 / -1.31 | 49.05 / 49.23 / 51.06 / 51.08 | 0.520, 0.450 | -0.94, -1.47 | 9.0 |
 
 Two samples at each of the other corners (`--corner ss_105C_1v71,ff_n40C_1v89 --samples 2`,
 the same tree):

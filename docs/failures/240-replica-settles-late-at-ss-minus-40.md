@@ -118,8 +118,9 @@ the gain at lock are not tried.
   MHz.
 
 Runs of the built bench (`signoff sim signoff/ugari.toml loop`, the drawn rings' extraction,
-every other block's schematic; the bench as committed with this note but for its start-up lines, which
-moved to ugari_meas.script afterwards; CPU minutes on a machine loaded by 10 to 16 runs on 8 cores):
+every other block's schematic; the working tree before 87d2ac2, whose loop bench differs from these
+runs' only in its start-up lines, its plot's copy and its guard against a longer run of a loop that
+has not locked; CPU minutes on a machine loaded by 10 to 16 runs on 8 cores):
 
 | run | settle (us) | replica drift / wander (deg) | main wander (deg) | ref_spur (dBc) | power (mW) | model_agreement (%) | CPU min |
 |---|---|---|---|---|---|---|---|
