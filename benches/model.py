@@ -574,10 +574,8 @@ def iq_deck(corner, vdd, header, netlist, band, vctrl, codes=IQ_CODES, seg_ns=IQ
         raise MeasureError("benches/quadrature.sp must hold one line '* STIMULUS'")
     body = body.replace("* STIMULUS\n", "\n".join(stim) + "\n")
     tstop = float(np.sum(seg_ns))
-    for name, value in (("tstop", f"{tstop:.4f}n"), ("tmax", f"{IQ_STEP_PS}p")):
-        body, count = re.subn(rf"(?m)^(\.param .*\b{name}=)\S+", rf"\g<1>{value}", body)
-        if count != 1:
-            raise MeasureError(f"benches/quadrature.sp has {count} .param entries {name}=..., expected one")
+    body = spice.set_params(body, {"tstop": f"{tstop:.4f}n", "tmax": f"{IQ_STEP_PS}p"},
+                            "benches/quadrature.sp")
     m = re.search(r"(?ms)^\* INTEGRATOR .*?^\* END INTEGRATOR\n", body)
     c = re.search(r"(?ms)^\.control\n.*", body)
     if m is None or c is None:

@@ -101,8 +101,8 @@ The quadrature integrator then runs: its binary search takes 0.71 to 0.89 us aft
 The model's I/Q detector (model/README.md) forms each quadrature error as e0 + step x (code -
 16) from a short run of the quadrature circuit at codes 20, 12 and 16 at the corner, and
 drives iq_out and iqb_out with its sign at IQ_CLK's rising edge; no row reads its figures. In
-`signoff sim` of the bench model at tt / ss / ff (schematic blocks and the rings' extraction,
-the tree of this datasheet's commit in a scratch copy) the model's searches end with done high
+the CI run of 87d2ac2 (the model bench at tt / ss / ff, its parameters from the schematic blocks
+and the rings' extraction) the model's searches end with done high
 and qtrim_limit low on codes Q / QB 14 / 15, 13 / 13 and 17 / 17, 0.705 us after `locked`
 rises, against 14 / 14, 13 / 13 and 16 / 17 in the transistors' quadrature bench; cold lock
 (the main ring within 5 degrees of REF, row cold_lock) and relock from standby (row relock),
