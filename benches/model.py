@@ -67,21 +67,32 @@ after_tuning takes it from there):
    IQ_SEG_NS segments at IQ_CODES (20, 12, 16), the rings started from the operating point,
    each segment read over its last IQ_READ_REF REF periods (ugari_meas.quadrature.iq_error,
    rising edges: Q's error I to Q, QB's IB to QB): e0 = the error at code 16, step = the
-   least-squares slope a code (iq_params_from), for Q and for QB.
+   least-squares slope a code (iq_params_from), for Q and for QB;
+9. (bench `model` only, after step 6 in its thread) the bias cell's wake (wake_profiles): one
+   deck for each standby length of the model's runs and one for the cold wake, each ugari_bias
+   at the 800 MHz band and VCTRL with both rings' sinks on VBNR and the charge pump on CPB (its
+   UP and DN pulsed in turn into a source at VCTRL), EN from a source through 1 kohm, low for
+   the standby: the sinks' current deficit and the pump's up and down currents against their
+   steady values after EN rises (ugari_meas.wake), and the sink current's slope with VCTRL;
+   the model's DF_W, C_UP and C_DN (model/README.md, the bias cell's wake).
 
 Model runs (model/ugari_model.sp written with these parameters, model/ring_phase.va compiled
 by openvaf and the logic by Verilator into $SIGNOFF_DIR; the model's PFD and pump in the phase
 domain, its time step at most 1 ns): four runs with the logic (cold lock with the trim search
-of a main ring MOFF +-2 % off, standby, relock), four at a time, then five disturbances of REF,
-each from lock with the band and trim code of a cold lock above on the logic's override
-registers; see model/README.md.
+of a main ring MOFF +-2 % off, standby, relock), four at a time, then five disturbances of REF
+and ten short standbys (five lengths, two restart phases), each from lock with the band and
+trim code of a cold lock above on the logic's override registers; every run with the bias
+cell's wake after each rise of EN; see model/README.md.
 
 Figures (`name = value`): the measured parameters, bw_mhz and pm_deg (model/loop_design.py's
 bw_pm with the measured K_VCO and I_CP at 800 MHz and the filter's measured R, C1, C2),
 bw_640_mhz and pm_640_deg (loopgain: K_VCO and I_CP at 640 MHz, icp_640_ua), inj_low_pct,
 inj_high_pct, trim_step_pct (step 7, percent a code), model_iq_e0_deg, model_iq_step_deg,
-model_iqb_e0_deg and model_iqb_step_deg (step 8), relock_us and cold_lock_us (the worst of the
-model's runs with the logic, model/model_run.py), the quadrature searches of those runs with
+model_iqb_e0_deg and model_iqb_step_deg (step 8), wake_<L>_sink_1pct_ns and
+wake_<L>_sink_0p2pct_ns (step 9: when the sinks' current stays within 1 and 0.2 % after the wake
+that follows a standby of L ns, or the cold wake), wake_sink_rel_per_v and wake_alpha,
+relock_us and cold_lock_us (the worst of the model's runs with the logic, model/model_run.py),
+relock_short_us (the worst relock after the short standbys), the quadrature searches of those runs with
 the model's detector (model_qtrim_code, model_qbtrim_code, model_qtrim_limit,
 model_qcal_done, model_qcal_us: model/model_run.py quad_figures; no row reads them, nor the
 four detector parameters), the disturbances' recover_<case>_us,
@@ -668,6 +679,166 @@ def iq_detector(folder, corner, vdd, header, netlist, band, vctrl):
     return params, reads
 
 
+# --- 9. the bias cell's wake after a standby ------------------------------------------------
+
+# One deck a standby length (ns) and one for the cold wake (EN low in the operating point, the
+# bias cell as at power-up). ugari_bias at the 800 MHz band and VCTRL, both rings' sinks on VBNR
+# (ugari_sink's schematic netlist, trim code 64, NS held at WAKE_NS_V: the sink saturated, as in
+# the running ring) and ugari_pump on CPB, its output into a source at VCTRL, CP_EN high (it gates
+# only the pump's steering, not its mirrors), UP and DN pulsed in turn (WAKE_PULSE_NS each,
+# every WAKE_PERIOD_NS, DN half a period after UP) so that both directions' currents are read
+# on the one pump that loads CPB. EN from a source through 1 kohm (the logic's output, as in the
+# pump deck): high from the operating point, low from WAKE_T0_NS for the standby, high again;
+# WAKE_AFTER_NS of record after EN rises. The standby decks' steady values are their readings
+# before EN falls; the cold deck takes those of the first standby deck (the same circuit,
+# band and VCTRL). The sink current's slope with VCTRL (a DC sweep of WAKE_DV_V either side of
+# the lock VCTRL in the first standby deck) turns its deficit d = 1 - I / I0 into the rings'
+# frequency: f = F (I / I0)^alpha, F = 8 x REF, with alpha = K_VCO / (g F) from K_VCO of the
+# tuning points and g = (dI / dVCTRL) / I at the lock point (the local slope of f against I;
+# a ring with no current stands still), so df = F (1 - (1 - d)^alpha).
+WAKE_T0_NS = 200.0
+WAKE_AFTER_NS = 1500.0
+WAKE_NS_V = 0.45
+WAKE_PULSE_NS, WAKE_PERIOD_NS, WAKE_UP0_NS, WAKE_MARGIN_NS = 12.0, 80.0, 5.0, 3.0
+WAKE_DV_V = 0.05
+WAKE_MAX_STEP_NS = 2.0
+WAKE_SINK_SPAN_NS = 20.0       # the steady sink current: its mean over this before EN falls
+
+
+def wake_deck(corner, vdd, header, netlist, band, vctrl, standby_ns, data, with_dc=False):
+    """The wake deck: a standby of standby_ns from WAKE_T0_NS (None: the cold wake, EN low in
+    the operating point and rising at WAKE_T0_NS); writes `data` (EN, the first sink's current,
+    the pump's output current) and, with_dc, wake_dc.dat (the sink current at VCTRL - WAKE_DV_V,
+    VCTRL, VCTRL + WAKE_DV_V, EN high)."""
+    t0 = WAKE_T0_NS
+    if standby_ns is None:
+        en = f"PWL(0 0 {t0}n 0 {t0 + 0.1:.4f}n {vdd})"
+        t_rise = t0
+    else:
+        t_rise = t0 + standby_ns
+        en = (f"PWL(0 {vdd} {t0}n {vdd} {t0 + 0.1:.4f}n 0 {t_rise:.4f}n 0 "
+              f"{t_rise + 0.1:.4f}n {vdd})")
+    tstop = t_rise + WAKE_AFTER_NS
+    w, per = WAKE_PULSE_NS, WAKE_PERIOD_NS
+    up0, dn0 = WAKE_UP0_NS, WAKE_UP0_NS + 0.5 * per
+    pulse = lambda lo, hi, d: f"PULSE({lo} {hi} {d}n 100p 100p {w - 0.1:.4f}n {per}n)"  # noqa: E731
+    sink = "0 0 0 0 0 0 T6 VDD 0 ugari_sink"
+    title = "the cold wake" if standby_ns is None else f"the wake after a standby of {standby_ns:g} ns"
+    dc = []
+    if with_dc:
+        dc = [f"dc VVC {vctrl - WAKE_DV_V:.5f} {vctrl + WAKE_DV_V + 1e-6:.5f} {WAKE_DV_V:.5f}",
+              "wrdata wake_dc.dat i(VNA)", "destroy all"]
+    lines = head(f"Ugari model bench: the bias cell's wake, {title}, at {corner}", header, netlist, vdd) + [
+        "VDDA VDD 0 {vdd}",
+        f"VENS ENS 0 {en}", "REN ENS EN 1k",
+        "VCPEN CPS 0 {vdd}", "RCPEN CPS CP_EN 1k",
+        f"VVC VCTRL 0 {vctrl:.5f}",
+        *(f"VB{k} BAND{k} 0 {vdd * ((band >> k) & 1)}" for k in range(4)),
+        "VT6 T6 0 {vdd}",
+        "XBIAS VCTRL EN BAND0 BAND1 BAND2 BAND3 VBNR CPB VDD 0 ugari_bias",
+        f"XSA NSA VBNR {sink}", f"VNA NSA 0 {WAKE_NS_V}",
+        f"XSB NSB VBNR {sink}", f"VNB NSB 0 {WAKE_NS_V}",
+        f"VUPS UPS 0 {pulse(0, vdd, up0)}", "RUP UPS UP 50",
+        f"VUPBS UPBS 0 {pulse(vdd, 0, up0)}", "RUPB UPBS UPB 50",
+        f"VDNS DNS 0 {pulse(0, vdd, dn0)}", "RDN DNS DN 50",
+        f"VDNBS DNBS 0 {pulse(vdd, 0, dn0)}", "RDNB DNBS DNB 50",
+        f"VCP CPO 0 {vctrl:.5f}",
+        instance(netlist, "ugari_cp", "XCP", {"VCTRL": "CPO"}),
+        ".options method=trap",
+        f".tran 0.5n {tstop:.4f}n 0 {WAKE_MAX_STEP_NS}n",
+        ".control", "set num_threads=1", *dc, "run",
+        f"wrdata {data} v(EN) i(VNA) i(VCP)",
+        ".endc", ".end"]
+    return "\n".join(lines) + "\n", t_rise * 1e-9
+
+
+def wake_windows(t_end):
+    """The up and down reading windows of the wake deck's pulses (s), up to t_end."""
+    from ugari_meas import wake
+
+    ns = 1e-9
+    up = wake.pulse_windows(WAKE_UP0_NS * ns, WAKE_PERIOD_NS * ns, WAKE_PULSE_NS * ns, t_end,
+                            WAKE_MARGIN_NS * ns)
+    dn = wake.pulse_windows((WAKE_UP0_NS + 0.5 * WAKE_PERIOD_NS) * ns, WAKE_PERIOD_NS * ns,
+                            WAKE_PULSE_NS * ns, t_end, WAKE_MARGIN_NS * ns)
+    return up, dn
+
+
+def wake_run(folder, corner, vdd, header, netlist, band, vctrl, standby_ns, with_dc=False):
+    """One wake deck's record, EN's edges checked (a standby deck: one fall at WAKE_T0_NS and
+    one rise after it; the cold deck: one rise, no fall), and the time EN rose (s)."""
+    from ugari_meas import wake
+
+    tag = "cold" if standby_ns is None else f"{standby_ns:g}".replace(".", "p")
+    name, data = f"model_wake_{tag}", f"wake_{tag}.dat"
+    text, t_rise = wake_deck(corner, vdd, header, netlist, band, vctrl, standby_ns, data, with_dc)
+    files = {data: ["en", "i_sink", "i_cp"]}
+    if with_dc:
+        files["wake_dc.dat"] = ["i_dc"]
+    run = ngspice(folder, name, text, files)
+    rec = run[data]
+    falls, rises = wake.en_edges(rec["t"], rec["en"], vdd)
+    want_falls = 0 if standby_ns is None else 1
+    if falls.size != want_falls or rises.size != 1 or abs(rises[0] - t_rise) > 1e-9:
+        raise MeasureError(f"{name}: EN fell {falls.size} and rose {rises.size} times "
+                           f"({want_falls} and 1 at {t_rise * 1e9:.1f} ns expected)")
+    return rec, float(rises[0]), run.get("wake_dc.dat")
+
+
+def wake_profiles(folder, corner, vdd, header, netlist, band, vctrl, kvco, lengths_ns):
+    """The bias cell's wake at this band and VCTRL: {standby (ns, or None for the cold wake):
+    profile} with each profile a dict of t_s, deficit, t_up, c_up, t_dn, c_dn (ugari_meas.wake
+    wake_profile) and df_hz (the rings' frequency deficit on t_s: F (1 - (1 - deficit)^alpha)), and the
+    figures of the wake. The standby decks run first (the first with the DC sweep), then the
+    cold deck with the first's steady values."""
+    from ugari_meas import wake
+
+    lengths = list(lengths_ns)
+    if not lengths or any(not L > 0 for L in lengths):
+        raise MeasureError(f"the wake needs one or more positive standby lengths ({lengths})")
+    figures, profiles, ref = {}, {}, None
+    g = None
+    for k, L in enumerate([*lengths, None]):
+        rec, t_rise, dc = wake_run(folder, corner, vdd, header, netlist, band, vctrl, L, with_dc=k == 0)
+        up, dn = wake_windows(rec["t"][-1])
+        if L is not None:
+            t_fall = (WAKE_T0_NS - 1.0) * 1e-9      # 1 ns before EN starts to fall
+            here = wake.steady(rec["t"], rec["i_sink"], rec["i_cp"], t_fall, up, dn,
+                               WAKE_SINK_SPAN_NS * 1e-9)
+            ref = ref or here
+        if dc is not None:
+            i = np.asarray(dc["i_dc"], dtype=float)
+            if i.size != 3:
+                raise MeasureError(f"the wake deck's DC sweep gave {i.size} points, 3 expected")
+            # the sink draws its current out of the source VNA (a negative reading): the slope of
+            # the current's magnitude, relative to it at the lock VCTRL
+            g = float((i[2] - i[0]) / (2 * WAKE_DV_V) / i[1])
+            if not g > 0:
+                raise MeasureError(f"the sink current falls as VCTRL rises (g = {g:.4g} /V)")
+        prof = wake.wake_profile(rec["t"], rec["i_sink"], rec["i_cp"], t_rise,
+                                 here if L is not None else ref, up, dn)
+        alpha = kvco / (g * F_TARGET)
+        prof["df_hz"] = F_TARGET * (1.0 - np.clip(1.0 - prof["deficit"], 0.0, None) ** alpha)
+        profiles[L] = prof
+        tag = "cold" if L is None else f"{L:g}".replace(".", "p")
+        for tol, key in ((0.01, "1pct"), (0.002, "0p2pct")):
+            settled = wake.settle_after(prof["t_s"], prof["deficit"], tol)
+            if settled is None:
+                print(f"model: wake {tag}: the sink current is not within {tol * 100:g} % of its "
+                      f"steady value at the record's end ({WAKE_AFTER_NS:g} ns after EN rose)", flush=True)
+            else:
+                figures[f"wake_{tag}_sink_{key}_ns"] = settled * 1e9
+        at = lambda ts, v, x: float(np.interp(x, ts, v))  # noqa: E731
+        print(f"model: wake {tag}: sink current deficit "
+              + ", ".join(f"{at(prof['t_s'], prof['deficit'], x * 1e-9) * 100:+.2f} %" for x in (50, 100, 200, 500, 1000))
+              + " at 50, 100, 200, 500, 1000 ns after EN rose; pump up / down "
+              + ", ".join(f"{at(prof['t_up'], prof['c_up'], x * 1e-9):.3f} / {at(prof['t_dn'], prof['c_dn'], x * 1e-9):.3f}"
+                          for x in (100, 200, 1000)) + " of steady at 100, 200, 1000 ns", flush=True)
+    figures["wake_sink_rel_per_v"] = g
+    figures["wake_alpha"] = kvco / (g * F_TARGET)
+    return profiles, figures
+
+
 # --- loop equations -----------------------------------------------------------------------
 
 def bw_pm(icp, kvco, r, c1, c2):
@@ -686,7 +857,7 @@ def report(values):
 
 MODEL_PARTS = ("pulse", "divider", "injection")
 # bench `model` alone: the trim step and the I/Q errors too
-MODEL_BENCH_PARTS = MODEL_PARTS + ("trim", "iq")
+MODEL_BENCH_PARTS = MODEL_PARTS + ("trim", "iq", "wake")
 LOOPGAIN_PARTS = ("pump_640",)
 
 
@@ -742,6 +913,15 @@ def after_tuning(folder, corner, vdd, header, netlist, tun, parts=MODEL_PARTS, e
             folder, corner, vdd, header, netlist, tun["band"], tun["vctrl"]))
         lf = jobs["filter"]
         jobs["filter"] = lambda: (lf(), trim())
+    if "wake" in parts:
+        # after the injection lock range, in its thread: at most four ngspice runs at once
+        import model_run  # noqa: E402  (model/model_run.py: the model's standby lengths)
+        lengths = [L * 1e9 for L in model_run.short_lengths()] + [model_run.T_SB * 1e9]
+        wk = _timed("the bias cell's wake", lambda: wake_profiles(
+            folder, corner, vdd, header, levels.with_leaves(netlist, ["ugari_sink"], folder),
+            tun["band"], tun["vctrl"], tun["kvco"], lengths))
+        inj = jobs["injection"]
+        jobs["injection"] = lambda: (inj(), wk())
     iq_after_pump = False
     if "iq" in parts:
         # after the pump, in its thread (a run of its own where the pump was started early)
@@ -758,6 +938,8 @@ def after_tuning(folder, corner, vdd, header, netlist, tun, parts=MODEL_PARTS, e
     done = dict(zip(jobs, spice.side_by_side(list(jobs.values()), workers=len(jobs))))
     if "trim" in parts:
         done["filter"], done["trim"] = done["filter"]
+    if "wake" in parts:
+        done["injection"], done["wake"] = done["injection"]
     if iq_after_pump:
         done["pump"], done["iq"] = done["pump"]
     for name, future in (early or {}).items():
@@ -779,6 +961,10 @@ def after_tuning(folder, corner, vdd, header, netlist, tun, parts=MODEL_PARTS, e
         p["trim_step"], p["trim_freqs"] = done["trim"]
     if "iq" in parts:
         p["iq"], p["iq_reads"] = done["iq"]
+    if "wake" in parts:
+        profiles, p["wake_figures"] = done["wake"]
+        p["wake"] = {(None if L is None else model_run.wake_key(L * 1e-9)): model_run.wake_table(prof)
+                     for L, prof in profiles.items()}
     return p
 
 
@@ -853,7 +1039,7 @@ def block_figures(p):
               "model_iqb_e0_deg": p["iq"]["e0_qb"], "model_iqb_step_deg": p["iq"]["step_qb"]}
     return {**loop_gain_figures(p),
             "pulse_width_ps": p["pulse_width"] * 1e12, "pulse_delay_ps": p["pulse_delay"] * 1e12,
-            "div_delay_ps": p["div_delay"] * 1e12, **trim, **iq}
+            "div_delay_ps": p["div_delay"] * 1e12, **trim, **iq, **p.get("wake_figures", {})}
 
 
 def bands(folder, corner, vdd, header, netlist):

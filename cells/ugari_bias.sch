@@ -16,7 +16,9 @@ TOPOLOGY
   only below the filter's pole, where the replica loop takes it out of both rings.
 - Start-up of the filter: EN through RDLY (res_xhigh_po_0p35, L 50) into CDLY (MIM 20x20) = ENDL; the inverter MPSI/MNSI gives SUX,
   high while ENDL is low, and the NMOS MNSU (gate SUX) shorts RF then: after EN rises, VBPC follows VBPD at the diode's speed until
-  ENDL crosses the inverter's threshold (about 0.2 us), then RF and CDP filter. In standby (ENDL low) MNSU is on.
+  ENDL crosses the inverter's threshold (about 0.2 us), then RF and CDP filter. ENDL rises slowly (RDLY) and falls at once: MNDR
+  (NMOS, gate ENB) empties CDLY within 1.2 to 1.6 ns of EN's fall, so MNSU is on through every standby and, after every wake, for
+  ENDL's whole delay, however short the standby was (one REF cycle or more: the logic holds EN low for whole REF cycles).
   MNSU is an NMOS because VBPC sits at 0.4 to 0.8 V, below a PMOS switch's threshold from either rail.
 - The control path VCTRL -> MNVI -> MPDF -> MPF -> MNR -> VBNR has no filter: the loop sees only its own poles (above 40 MHz).
 - CPB: MPCP (PMOS 0.52/0.3 on VBPC) feeds the NMOS diode MNCPB (2/1): the charge pump mirrors CPB. MPCP sets the loop's
@@ -29,8 +31,8 @@ TOPOLOGY
   (ugari_sink: 24 x 20/1 each, so each ring carries 4.8 x the sum). Band and VCTRL are summed here, once, for both rings: the band
   weights' mismatch moves both rings alike, and the rings differ only by their sinks and stages.
 - EN low: ENB = VDD; MPEN and MNENF open the reference and V-to-I branches; MNOFFC, MNOFFR, MNOFFCP pull VBNC, VBNR, CPB to VSS;
-  MPOFFC, MPOFFF pull VBPD, VBPF to VDD, and VBPC follows VBPD through RF and MNSU; RDLY pulls ENDL to EN (low), MPSI pulls SUX
-  to VDD. No current flows in standby but leakage, and the rings stop with their sinks off.
+  MPOFFC, MPOFFF pull VBPD, VBPF to VDD, and VBPC follows VBPD through RF and MNSU; MNDR pulls ENDL to VSS (RDLY to EN, low, as
+  well), MPSI pulls SUX to VDD. No current flows in standby but leakage, and the rings stop with their sinks off.
 SIZES AND WHY
 - Units L 0.3 for matching; the reference's flicker is filtered by RF/CDP. Ratios by device count. Offset 2 units: the lowest band stays under 580 MHz at ff,
   1.89 V, 105 C. Fine 4 units (the fine diode carries about 11.5 uA at VCTRL 1.4 V at tt, a band unit about 18 uA): the fine range
@@ -64,6 +66,14 @@ SIZES AND WHY
 - RDLY 50 (about 369 kohm) and CDLY 20x20 (about 0.81 pF): ENDL's time constant is 0.3 us, so MNSU opens about 0.2 us after EN,
   after VBPC has slewed and settled at every corner; MNSU 2/0.15 shorts RF against 5.1 pF within about 10 ns, and the slow fall of
   SUX keeps its charge injection into CDP small.
+- MNDR 2/0.15: SUX high 1.2 to 1.6 ns after EN falls at tt, ss and ff at -40 and 105 C (0.42/0.15: 3.6 to 9 ns, and 1/0.15: 3.4 ns
+  at ss, 105 C, where a standby of 3 ns then left the sink current 1 % low for over 1.4 us). A standby shorter than that moves VBPC
+  by RF alone, a few mV. Without MNDR, RDLY alone emptied CDLY: a standby shorter than ENDL's fall to the inverter's threshold
+  (173 to 288 ns over the corners) never turned MNSU on, VBPC rose through RF towards VDD and came back through RF alone, and the
+  sink current was still 1 to 3 % low 1.5 us after EN (failure note 243). Off in operation, its leakage drops under 1 mV on RDLY.
+- AFTER A STANDBY OF L (scratch transients of this cell with both rings' sinks on VBNR, NS held at 0.45 V, and the pump on CPB, at
+  tt_025C_1v80, ss_105C_1v71, ff_n40C_1v89, ss 1.71 V -40 C and ff 1.89 V 105 C): for L of 3 ns to 500 ns the sink current is
+  within 1 % 41 to 159 ns after EN rises and within 0.2 % after 51 to 191 ns; the bench model measures it at each corner (wake).
 - SETTLING (scratch transients of this cell with both rings' sinks on VBNR, NS held, the sink current read, at tt, ss and ff at -40
   and 105 C and at the resistor and capacitor corners): after EN the sink current is within 1 % in
   93 to 165 ns and within 0.2 % in 102 to 191 ns at band 7, within 1 % in 125 to 214 ns at band 0 (126 to 187 ns without the filter
@@ -290,6 +300,11 @@ C {lab_pin.sym} 1020 1220 0 0 {name=l167 lab=SUX}
 C {lab_pin.sym} 980 1250 0 0 {name=l168 lab=ENDL}
 C {lab_pin.sym} 1020 1280 0 0 {name=l169 lab=VSS}
 C {lab_pin.sym} 1020 1250 0 0 {name=l170 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1250 0 0 {name=MNDR L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1220 0 0 {name=l171 lab=ENDL}
+C {lab_pin.sym} 1180 1250 0 0 {name=l172 lab=ENB}
+C {lab_pin.sym} 1220 1280 0 0 {name=l173 lab=VSS}
+C {lab_pin.sym} 1220 1250 0 0 {name=l174 lab=VSS}
 C {ipin.sym} -700 -800 0 0 {name=p1 lab=VCTRL}
 C {ipin.sym} -700 -760 0 0 {name=p2 lab=EN}
 C {ipin.sym} -700 -720 0 0 {name=p3 lab=BAND0}

@@ -2,7 +2,12 @@
 parameters that benches/model.py measured at one corner, and the lock times read from them.
 
   ring_params     the two rings' Verilog-A parameters from the tuning points
-  write_deck      the model deck: parameters, ring models, control block, run length
+  wake_table      a wake profile of the bias cell (benches/model.py's wake decks) on the
+                  model's grid: the rings' frequency deficit, the pump's up and down ratios
+  wake_lines      the model's wake: the time since EN's last rise and the profile for it
+                  (the cold wake, then the wake after the run's standby), or none
+  need_wake       the wake tables that a run with standbys needs (p["wake"])
+  write_deck      the model deck: parameters, ring models, wake, control block, run length
   compile_ring    openvaf: model/ring_phase.va into the run folder
   compile_logic   Verilator (ngspice's vlnggen) or iverilog: rtl/*.sv and
                   model/ugari_ctrl_cosim.sv into the run folder
@@ -27,6 +32,8 @@ parameters that benches/model.py measured at one corner, and the lock times read
   disturb_deck    one run with the logic from lock (band and trim on override), then a
                   disturbance of REF
   disturb_figures its recovery time, whether `locked` fell, the main ring's net slip
+  short_deck      one run with the logic from lock, then a short standby (SHORT_CYCLES)
+  short_figures   its relock time from the standby's end (the rings locked before it)
   run_models      behavioural runs, four at a time
   bench_relock    relock with the sequence set by the bench (no logic): EN and CP_EN at 0,
                   INJ_EN INJ_AFTER_CYCLES reference cycles later
@@ -88,6 +95,18 @@ T_RST = 20e-9
 T_SB_ON = 40.5e-6
 T_SB = 0.5e-6
 T_AFTER = 4.4e-6
+# the bias cell's wake (wake_lines): its profiles on a grid of times since EN's rise, every
+# 5 ns to 0.5 us, then every 25 ns to 1.5 us (the wake decks' record; the last value held after)
+WAKE_FINE_S, WAKE_FINE_TO_S, WAKE_COARSE_S, WAKE_TO_S = 5e-9, 0.5e-6, 25e-9, 1.5e-6
+# short standbys (standby_deck): from lock, each for a whole number of REF cycles, shorter than
+# the 0.5 us of the logic runs: one cycle (the least the logic's EN makes), and lengths about the
+# bias cell's start-up delay (ENDL's fall to its inverter's threshold through RDLY alone, 173 to
+# 288 ns over the corners before its fast reset MNDR: failure note 243), at T_SBS from the run's
+# start, T_AFTER of record after each; two restart phases each (SHORT_STARTS: the replica's
+# divider against REF, the main ring against its nearer lock point)
+SHORT_CYCLES = (1, 5, 14, 18, 21)
+T_SBS = 6e-6
+SHORT_STARTS = ((0.625, -80.0), (0.875, 80.0))
 # starting phases: the replica's divider against REF (reference cycles) and the main ring's
 # start against its nearer lock point (output degrees), one pair for the cold start and one
 # for the restart after standby in each run
@@ -192,12 +211,81 @@ def trim_sources(vdd, code=TRIM_MID):
     return [f"VMT{k} MT{k} 0 DC {vdd * ((int(code) >> k) & 1)}" for k in range(7)]
 
 
+def wake_grid():
+    """Times since EN's rise (s) at which the wake's profiles are given to the model: every
+    WAKE_FINE_S up to WAKE_FINE_TO_S, then every WAKE_COARSE_S up to WAKE_TO_S."""
+    fine = np.arange(0.0, WAKE_FINE_TO_S, WAKE_FINE_S)
+    return np.concatenate((fine, np.arange(WAKE_FINE_TO_S, WAKE_TO_S + 0.5 * WAKE_COARSE_S, WAKE_COARSE_S)))
+
+
+def wake_table(profile):
+    """A wake profile for the model ({"t_s", "df_hz", "t_up", "c_up", "t_dn", "c_dn"}, as
+    benches/model.py measures it) on wake_grid(): {"t_us", "df_mhz", "c_up", "c_dn"}. The pump's
+    ratios must lie in [0, 1.5] and the frequency deficit must be finite."""
+    from ugari_meas import wake
+
+    grid = wake_grid()
+    out = {"t_us": grid * 1e6,
+           "df_mhz": wake.resample(profile["t_s"], profile["df_hz"], grid) / 1e6,
+           "c_up": wake.resample(profile["t_up"], profile["c_up"], grid),
+           "c_dn": wake.resample(profile["t_dn"], profile["c_dn"], grid)}
+    for key in ("c_up", "c_dn"):
+        if np.any(out[key] < -0.05) or np.any(out[key] > 1.5):
+            raise MeasureError(f"the wake's pump ratio {key} leaves [0, 1.5]: "
+                               f"{out[key].min():.3f} to {out[key].max():.3f}")
+    return out
+
+
+def _pwl_of_tw(t_us, v):
+    """ngspice's pwl() of V(TW) through the points, held flat before the first and after the
+    last (pwl() extends its end pieces)."""
+    pts = [(-1.0, v[0])] + list(zip(t_us, v)) + [(1e6, v[-1])]
+    return "pwl(V(TW), " + ", ".join(f"{t:.6g}, {x:.6g}" for t, x in pts) + ")"
+
+
+def wake_lines(wake=None):
+    """The model's lines of the bias cell's wake (model/ugari_model.sp, its header).
+
+    wake None: WK = 0 (no frequency deficit), CWU = CWD = 1 (the pump at its steady current):
+    the runs that start at lock and keep EN high (the step run, the bench-sequenced relock).
+    Else (first, after): each a wake_table, first for EN's first rise (the cold wake), after for
+    its rise after the run's standby (None where the run has no standby). TW (us) counts the
+    time since EN's last rise (0 within a nanosecond of EN's fall); WSEL (0, then 1 after EN's
+    first fall: a toggle flip-flop clocked by EN's falling edge) picks the profile."""
+    if wake is None:
+        return ["VWK WK 0 DC 0", "VCWU CWU 0 DC 1", "VCWD CWD 0 DC 1"]
+    first, after = wake
+    # TW's current is smooth in EN (0..1): a switch on EN's level stalled the time step at EN's edge
+    lines = ["CTW TW 0 1", "BTW 0 TW I={1e6*V(EN) - 1e9*(1 - V(EN))*V(TW)}",
+             "AWEN [EN] [WEND] adch", "AWENF WEND WENF invw",
+             "AWSEL HI WENF LO LO WSELD WSELND tff", "AWSELA [WSELD] [WSEL] dacb", "RWSEL WSEL 0 1e6"]
+    for node, key in (("WK", "df_mhz"), ("CWU", "c_up"), ("CWD", "c_dn")):
+        cold = _pwl_of_tw(first["t_us"], first[key])
+        if after is None:
+            expr = cold
+        else:
+            expr = f"V(WSEL) < 0.5 ? {cold} : {_pwl_of_tw(after['t_us'], after[key])}"
+        text = f"B{node} {node} 0 V={{{expr}}}"
+        # continuation lines of at most about 100 characters
+        words, line, out = text.split(" "), "", []
+        for w in words:
+            if line and len(line) + len(w) > 100:
+                out.append(line)
+                line = "+ " + w
+            else:
+                line = f"{line} {w}" if line else w
+        out.append(line)
+        lines += out + [f"R{node} {node} 0 1e6"]
+    return lines
+
+
 def write_deck(folder, name, p, vdd, controls, ic, tstop, f_off=(0.0, 0.0), fref=FREF,
-               moff=0.0, reference=None, trim_step=None):
+               moff=0.0, reference=None, trim_step=None, wake=None):
     """The model deck NAME.sp: the parameters of p, the two rings' model lines (the main ring
     with the free-running offset moff and the trim step trim_step, or p["trim_step"]; 0 when
-    p holds none, for the runs whose trim stays at TRIM_MID), the control lines and REF's
-    lines (default_reference when None)."""
+    p holds none, for the runs whose trim stays at TRIM_MID), the control lines, REF's lines
+    (default_reference when None) and the bias cell's wake (wake_lines(wake): none when wake
+    is None)."""
     f_nom = N_DIV * fref
     ringr = ring_params(p, vdd, f_nom)
     step = trim_step if trim_step is not None else p.get("trim_step", 0.0)
@@ -222,10 +310,11 @@ def write_deck(folder, name, p, vdd, controls, ic, tstop, f_off=(0.0, 0.0), fref
         params.update(IQ_E0=p["iq"]["e0_q"], IQ_STEP=p["iq"]["step_q"],
                       IQB_E0=p["iq"]["e0_qb"], IQB_STEP=p["iq"]["step_qb"])
     body = open(os.path.join(HERE, "ugari_model.sp")).read()
-    for mark in ("* CONTROL\n", "* REFERENCE\n"):
+    for mark in ("* CONTROL\n", "* REFERENCE\n", "* WAKE\n"):
         if body.count(mark) != 1:
             raise MeasureError(f"model/ugari_model.sp must hold one line '{mark.strip()}'")
     body = body.replace("* CONTROL\n", "\n".join(controls) + "\n")
+    body = body.replace("* WAKE\n", "\n".join(wake_lines(wake)) + "\n")
     body = body.replace("* REFERENCE\n", "\n".join(reference or default_reference()) + "\n")
     lines = [f"* Ugari loop model run {name} (written by model/model_run.py)",
              ".control", "pre_osdi ring_phase.osdi", ".endc",
@@ -466,9 +555,9 @@ def detector_lines():
     ]
 
 
-def logic_controls(standby=True, sim=ICARUS_SIM, writes=()):
-    """The logic's lines: reset released at T_RST, standby from T_SB_ON for T_SB (none when
-    standby is False), d_cosim on din = {REF, rst_n, FB, MFB, standby, iq_out, iqb_out,
+def logic_controls(standby=(T_SB_ON, T_SB), sim=ICARUS_SIM, writes=()):
+    """The logic's lines: reset released at T_RST, standby from standby[0] for standby[1]
+    seconds (none when standby is None), d_cosim on din = {REF, rst_n, FB, MFB, standby, iq_out, iqb_out,
     reg_we, reg_addr[3:0], reg_wdata[7:0]} and dout = {en, cp_en, inj_en, lf_pre, band[3:0],
     mtrim[6:0], locked, cal_fail, iq_clk, qtrim[4:0], qbtrim[4:0], qcal_done, qtrim_limit},
     the bridges to the model's controls (mtrim to the main ring's trim inputs MT0..MT6, 0 or
@@ -476,9 +565,11 @@ def logic_controls(standby=True, sim=ICARUS_SIM, writes=()):
     qbtrim and iq_clk), and the register port: idle, or `writes` [(addr, data), ...]
     (register_port). sim: the ctrl model's simulation arguments (compile_logic's first
     result). The deck needs the detector's parameters (write_deck with p["iq"])."""
-    t_off = T_SB_ON + T_SB
-    sb = ([(0, 0), (T_SB_ON, 0), (T_SB_ON + 100e-12, 1), (t_off, 1), (t_off + 100e-12, 0)]
-          if standby else [(0, 0), (1e-9, 0)])
+    if standby is not None:
+        t_on, t_off = standby[0], standby[0] + standby[1]
+        sb = [(0, 0), (t_on, 0), (t_on + 100e-12, 1), (t_off, 1), (t_off + 100e-12, 0)]
+    else:
+        sb = [(0, 0), (1e-9, 0)]
     trim_d = " ".join(f"MT{k}D" for k in range(6, -1, -1))
     q_d = " ".join(f"QT{k}D" for k in range(4, -1, -1))
     qb_d = " ".join(f"QBT{k}D" for k in range(4, -1, -1))
@@ -534,11 +625,30 @@ def iq_search_end(iq, side):
     return max(early) if early else 0
 
 
+def need_wake(p, *lengths):
+    """The bias cell's wake tables for EN's first rise (the cold wake) and, for each standby
+    length (s) given, for its rise after that standby (p["wake"], benches/model.py's wake decks:
+    {standby in ns, or None for the cold wake: wake_table})."""
+    w = p.get("wake")
+    keys = [None] + [wake_key(L) for L in lengths]
+    if w is None or any(k not in w for k in keys):
+        have = sorted(str(k) for k in (w or {}))
+        raise MeasureError(f"the logic runs need the bias cell's wake measured after the standbys "
+                           f"{[str(k) for k in keys]} (p['wake'] has {have})")
+    return [w[k] for k in keys]
+
+
+def wake_key(length_s):
+    """The wake tables' key of a standby length (s): whole nanoseconds."""
+    return int(round(length_s * 1e9))
+
+
 def logic_deck(folder, p, vdd, starts, tag, moff=0.0, sim=ICARUS_SIM):
     """The deck of one run with the logic: reset released at T_RST (VCTRL and C1 empty, rings
     stopped at the cold starting phases, the main ring with the free-running offset moff),
     cold lock, standby from T_SB_ON for T_SB, relock. The rings restart after standby at the
-    second pair of starting phases (F_OFF moves them there during standby)."""
+    second pair of starting phases (F_OFF moves them there during standby); the bias cell's
+    wake after reset (the cold wake) and after the standby (p["wake"], need_wake)."""
     u_c, m_c, u_r, m_r = starts
     theta_r = replica_lock_theta(p)
     # during standby theta moves at -F_OFF: from the lock point to the restart phase
@@ -547,8 +657,9 @@ def logic_deck(folder, p, vdd, starts, tag, moff=0.0, sim=ICARUS_SIM):
     t_end = T_SB_ON + T_SB + T_AFTER
     name = f"model_logic_{tag}"
     need_iq(p)
+    cold, after = need_wake(p, T_SB)
     return name, write_deck(folder, name, p, vdd, logic_controls(sim=sim), ic, t_end, f_off, moff=moff,
-                            trim_step=need_trim_step(p))
+                            trim_step=need_trim_step(p), wake=(cold, after))
 
 
 def trim_code(run, vdd, at=None):
@@ -783,9 +894,10 @@ def disturb_deck(folder, p, vdd, case, band, code, sim=ICARUS_SIM):
     ic = {"THR": replica_lock_theta(p), "THM": 0.0, "VCTRL": p["vctrl"], "VC1": p["vctrl"]}
     name = f"model_{case}"
     need_iq(p)
-    controls = logic_controls(standby=False, sim=sim, writes=override_writes(band, code))
+    controls = logic_controls(standby=None, sim=sim, writes=override_writes(band, code))
     deck = write_deck(folder, name, p, vdd, controls, ic, tstop, moff=DISTURB_MOFF[case],
-                      reference=reference, trim_step=need_trim_step(p))
+                      reference=reference, trim_step=need_trim_step(p),
+                      wake=(need_wake(p)[0], None))
     return name, deck, times, points
 
 
@@ -842,6 +954,62 @@ def disturb_figures(run, p, vdd, case, times, points):
           f"{N_DIV * move:+g} output cycles, {text_r}; {text_l}; main ring's net move against its "
           f"lock point {slip:+.1f} output degrees ({slip / 180.0:+.2f} lock periods)", flush=True)
     return out
+
+
+# --- short standbys from lock ---------------------------------------------------------
+
+def short_lengths(fref=FREF):
+    """The short standbys' lengths (s): SHORT_CYCLES reference cycles."""
+    return [c / fref for c in SHORT_CYCLES]
+
+
+def short_deck(folder, p, vdd, length, k_start, band, code, moff, sim=ICARUS_SIM):
+    """The deck of one short standby: from lock as the disturbances (the rings at their lock
+    phases, VCTRL and C1 at the tuning search's VCTRL, the main ring at moff, the logic from
+    reset with `band` and the trim `code` on override; INJ_EN rises at about 3.5 us), standby
+    from T_SBS for `length` (s), T_AFTER of record after it; the rings restart at the pair
+    SHORT_STARTS[k_start] (F_OFF moves them there during standby); the bias cell's cold wake
+    after reset and its wake after a standby of that length (need_wake). Returns (name, deck)."""
+    u_r, m_r = SHORT_STARTS[k_start]
+    f_off = (-(u_r * N_DIV) / length, -(m_r / 360.0) / length)
+    ic = {"THR": replica_lock_theta(p), "THM": 0.0, "VCTRL": p["vctrl"], "VC1": p["vctrl"]}
+    name = f"model_short_{wake_key(length)}ns_r{k_start}"
+    need_iq(p)
+    cold, after = need_wake(p, length)
+    controls = logic_controls(standby=(T_SBS, length), sim=sim, writes=override_writes(band, code))
+    deck = write_deck(folder, name, p, vdd, controls, ic, T_SBS + length + T_AFTER, f_off, moff=moff,
+                      trim_step=need_trim_step(p), wake=(cold, after))
+    return name, deck
+
+
+def en_low_time(run, t0, t1):
+    """How long EN was low (s) inside [t0, t1] of a record."""
+    t = run["t"]
+    sel = (t >= t0) & (t <= t1)
+    if np.count_nonzero(sel) < 2:
+        raise MeasureError("en_low_time: the window holds fewer than two samples")
+    low = (run["en"][sel] < 0.5).astype(float)
+    return float(np.trapezoid(low, t[sel]))
+
+
+def short_figures(run, p, name, length, k_start):
+    """(relock time (s, from the standby's end) or None, the line that says it): the rings
+    must be locked before the standby (both within LOCK_DEG from some time after reset to
+    1 ns before it), and EN must have gone low in it."""
+    main = lock_range_ok(p)
+    t_end = T_SBS + length + T_AFTER
+    pre, why_pre = lock_time_or_best(run, p, T_RST, T_SBS - 1e-9, main)
+    low = en_low_time(run, T_SBS, T_SBS + length + 20.0 / FREF)
+    head = (f"model: {name}: standby {length * 1e9:.1f} ns ({length * FREF:.0f} REF cycles; EN low "
+            f"{low * 1e9:.1f} ns), restart at {SHORT_STARTS[k_start]}")
+    if pre is None:
+        return None, f"{head}: not locked before the standby ({why_pre})"
+    if not low > 0:
+        return None, f"{head}: EN did not go low"
+    rel, why = lock_time_or_best(run, p, T_SBS + length, t_end, main)
+    if rel is None:
+        return None, f"{head}: relock {why}"
+    return rel, f"{head}: relock {rel * 1e6:.3f} us"
 
 
 def run_models(folder, decks, parallel=4):
@@ -1021,6 +1189,32 @@ def run_all(folder, corner, vdd, p):
     else:
         print(f"model: the disturbances of REF are not run at {corner} (they run at "
               f"{', '.join(DISTURB_CORNERS)} only)", flush=True)
+    # the short standbys, each from lock with the band and trim code of a cold lock above
+    # (restart pair 0 with MOFF +2 %, pair 1 with -2 %)
+    shorts, short_times, short_missing = [], {}, []
+    for length in short_lengths():
+        for k_start, moff in enumerate((+0.02, -0.02)):
+            tag = DISTURB_FROM[moff]
+            if chosen[tag] is None:
+                short_missing.append(f"{length * 1e9:.0f} ns (no band and trim from model_logic_{tag})")
+                continue
+            band, code = chosen[tag]
+            shorts.append((length, k_start) + short_deck(folder, p, vdd, length, k_start, band, code, moff, sim))
+    sruns = run_models(folder, [(name, deck) for _, _, name, deck in shorts])
+    for length, k_start, name, _ in shorts:
+        rel, line = short_figures(sruns[name], p, name, length, k_start)
+        print(line, flush=True)
+        if rel is None:
+            short_missing.append(name)
+        else:
+            short_times[name] = rel
+    if short_missing or not short_times:
+        print(f"model: relock_short_us is not printed: no relock in {', '.join(short_missing) or 'any run'}",
+              flush=True)
+    elif lock_range_ok(p):
+        name_s, t_short = blocks.worst(short_times)
+        print(f"model: worst relock after a short standby in run {name_s}", flush=True)
+        figures["relock_short_us"] = t_short * 1e6
     if unsettled:
         for key, value in figures.items():
             print(f"{key} = {value:.6g}", flush=True)

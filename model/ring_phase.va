@@ -1,7 +1,8 @@
 // Ugari ring, behavioural: the phase of a ring that integrates its frequency.
 //
 //   f_free(band, VCTRL, code) = FB_band * r(VCTRL) * (1 + MOFF + TSTEP * (code - TMID))   [Hz]
-//   d(theta + N * phi_ref)/dt = en * (f_free - FNOM - inj * g(x)) - (1 - en) * F_OFF
+//   f_run = max(f_free - DF_W, 0)
+//   d(theta + N * phi_ref)/dt = en * (f_run - FNOM - inj * g(x)) - (1 - en) * F_OFF
 //   x = LOCKS (theta - THETA0), wrapped into [w - 1, w),   w = K_HIGH / (K_LOW + K_HIGH)
 //   g(x) = K_HIGH sin(pi x / w)         for x >= 0   (ahead of the lock point)
 //   g(x) = K_LOW  sin(pi x / (1 - w))   for x <  0   (behind it)
@@ -40,7 +41,11 @@
 // g is continuous (zero at x = 0, w and w - 1), so the wrap does not jump.  inj (input INJ,
 // 0..1) is the injection enable.  The replica ring has INJ tied to 0.
 //
-// Output DF (volts = Hz / 1e6): the free-running offset f_free - FNOM, for the lock point's
+// Wake: DF_W (input WK, volts = MHz) is the ring's frequency deficit while the bias cell comes
+// back after EN rises (model/model_run.py wake_lines, from the bias cell's wake measured on
+// transistors); 0 when steady.  A ring runs no slower than standing still (f_run >= 0).
+//
+// Output DF (volts = Hz / 1e6): the free-running offset f_run - FNOM, for the lock point's
 // reading (against N x REF's nominal frequency: a bench that ramps phi_ref subtracts
 // N * d(phi_ref)/dt itself).
 //
@@ -48,10 +53,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module ugari_ring_phase(vctrl, b0, b1, b2, b3, t0, t1, t2, t3, t4, t5, t6, en, inj, phr, th, df);
-    input vctrl, b0, b1, b2, b3, t0, t1, t2, t3, t4, t5, t6, en, inj, phr;
+module ugari_ring_phase(vctrl, b0, b1, b2, b3, t0, t1, t2, t3, t4, t5, t6, en, inj, phr, wk, th, df);
+    input vctrl, b0, b1, b2, b3, t0, t1, t2, t3, t4, t5, t6, en, inj, phr, wk;
     output th, df;
-    electrical vctrl, b0, b1, b2, b3, t0, t1, t2, t3, t4, t5, t6, en, inj, phr, th, df;
+    electrical vctrl, b0, b1, b2, b3, t0, t1, t2, t3, t4, t5, t6, en, inj, phr, wk, th, df;
 
     parameter real FNOM = 800e6;
     parameter real VDD = 1.8;
@@ -92,7 +97,7 @@ module ugari_ring_phase(vctrl, b0, b1, b2, b3, t0, t1, t2, t3, t4, t5, t6, en, i
     parameter real MOFF = 0.0;
     parameter real N = 8.0;
 
-    real code, tcode, fb, v, r, ffree, w, x, g, pull;
+    real code, tcode, fb, v, r, ffree, frun, w, x, g, pull;
 
     analog begin
         code = 0.0;
@@ -134,6 +139,8 @@ module ugari_ring_phase(vctrl, b0, b1, b2, b3, t0, t1, t2, t3, t4, t5, t6, en, i
         if (V(t6) > 0.5 * VDD) tcode = tcode + 64.0;
 
         ffree = fb * r * (1.0 + MOFF + TSTEP * (tcode - TMID));
+        frun = ffree - V(wk) * 1e6;
+        if (frun < 0.0) frun = 0.0;
         // the half-sine pull; with a side of zero strength its half is zero (w = 0 or 1)
         if (K_LOW + K_HIGH > 0.0) w = K_HIGH / (K_LOW + K_HIGH);
         else w = 0.5;
@@ -151,7 +158,7 @@ module ugari_ring_phase(vctrl, b0, b1, b2, b3, t0, t1, t2, t3, t4, t5, t6, en, i
         // theta' as a 1 F capacitor charged by that current; theta + N phi_ref is the phase
         // against the grid FNOM * t
         I(th) <+ ddt(V(th) + N * V(phr));
-        I(th) <+ -(V(en) * (ffree - FNOM - pull) - (1.0 - V(en)) * F_OFF);
-        V(df) <+ (ffree - FNOM) * 1e-6;
+        I(th) <+ -(V(en) * (frun - FNOM - pull) - (1.0 - V(en)) * F_OFF);
+        V(df) <+ (frun - FNOM) * 1e-6;
     end
 endmodule

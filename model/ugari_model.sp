@@ -7,7 +7,7 @@
 *   phase PHR (reference cycles against FREF t; 0 but where REF moves) and REFON (1 while REF
 *   runs) come from model_run.py (the REFERENCE line below is replaced).
 * Rings (model/ring_phase.va, OpenVAF): replica TR and main TM, phases theta against REF's
-*   grid (FNOM t + N PHR, FNOM = N FREF), each integrating f(band, VCTRL, trim) - FNOM; the
+*   grid (FNOM t + N PHR, FNOM = N FREF), each integrating f(band, VCTRL, trim) - WK - FNOM; the
 *   main ring is pulled to the reference by Adler's equation with the measured asymmetric lock
 *   range (a half sine on each side of the lock point) while INJ_EN is high and REF runs. The
 *   replica's trim is code 64 (T6 high) and its offset 0; the main ring's trim MT0..MT6 comes
@@ -27,8 +27,8 @@
 *   returns), with the ring stopped UP (Y kept in [0, 1)).
 * Charge pump: each cycle's charge I_CP Y T_REF, UP's while REF is high (the half cycle after
 *   its rising edge, where UP's pulse lies), DN's while REF is low (the half cycle before it):
-*     I = CP_EN (I_CP 2 (max(Y, 0) REF S_UP + min(Y, 0) (1 - REF) S_DN) + Q0 FREF)
-*   with REF running, I = CP_EN (-I_CP S_DN + Q0 FREF) with REF stopped; Q0 the measured
+*     I = CP_EN (I_CP 2 (max(Y, 0) REF S_UP C_UP + min(Y, 0) (1 - REF) S_DN C_DN) + Q0 FREF)
+*   with REF running, I = CP_EN (-I_CP S_DN C_DN + Q0 FREF) with REF stopped; Q0 the measured
 *   zero-offset charge a cycle. S_UP falls from 1 to 0 over the last V_SAT below VDD and S_DN
 *   over the last V_SAT above 0 (the pump's output leaving saturation; V_SAT = 0.1 V is
 *   assumed, not measured: it acts only where VCTRL runs to a rail). REF's edges are the
@@ -44,6 +44,13 @@
 *   each edge at the first time point past its crossing: at most T_MAX_STEP late, and never
 *   past a REF edge that it precedes, since REF's edges are time points; the logic counts
 *   FB and MFB in REF's windows, which only that order decides.
+* Wake (the WAKE line below is replaced by model_run.py wake_lines): after EN rises the bias
+*   cell's mirrors come back over some 100 ns (their filtered gate line; its start-up switch);
+*   WK (MHz) is the rings' frequency deficit and C_UP, C_DN (nodes CWU, CWD) the pump's up and
+*   down currents over their steady values, each a PWL of the time since EN's last rise (node
+*   TW, us), measured on transistors at the corner (benches/model.py, the bias cell's wake):
+*   one profile for EN's first rise (the cold wake) and one for its rise after the run's
+*   standby (node WSEL, toggled at EN's fall). Without them WK = 0 and C_UP = C_DN = 1.
 * Controls EN, CP_EN, INJ_EN, LF_PRE (0..1), BAND0..3 and MT0..MT6 (0 or VDD) come from the
 *   control sources that model_run.py writes (a sequence set by the bench) or from the logic,
 *   rtl/ugari_ctrl.sv through model/ugari_ctrl_cosim.sv in d_cosim, clocked by REF and
@@ -69,9 +76,9 @@ RPHR PHR 0 1e6
 RREFON REFON 0 1e6
 * --- rings -----------------------------------------------------------------------------
 VTHI TRHI 0 {VDD}
-NTR VCTRL B0 B1 B2 B3 0 0 0 0 0 0 TRHI EN 0 PHR THR DFR ringr
+NTR VCTRL B0 B1 B2 B3 0 0 0 0 0 0 TRHI EN 0 PHR WK THR DFR ringr
 BINJ INJX 0 V={V(INJ)*V(REFON)}
-NTM VCTRL B0 B1 B2 B3 MT0 MT1 MT2 MT3 MT4 MT5 MT6 EN INJX PHR THM DFM ringm
+NTM VCTRL B0 B1 B2 B3 MT0 MT1 MT2 MT3 MT4 MT5 MT6 EN INJX PHR WK THM DFM ringm
 RTR THR 0 1e12
 RTM THM 0 1e12
 RDR DFR 0 1e6
@@ -96,7 +103,7 @@ ASIDEA [PBD] [PB] dacb
 * --- charge pump and filter ------------------------------------------------------------
 BSU SU 0 V={min(1, max(0, (VDD - V(VCTRL))/V_SAT))}
 BSD SD 0 V={min(1, max(0, V(VCTRL)/V_SAT))}
-BCP 0 VCTRL I={V(CPEN)*(CP_I*(V(REFON) > 0.5 ? 2*(max(V(Y), 0)*V(REFA)*V(SU) + min(V(Y), 0)*(1 - V(REFA))*V(SD)) : -V(SD)) + Q0*FREF)}
+BCP 0 VCTRL I={V(CPEN)*(CP_I*(V(REFON) > 0.5 ? 2*(max(V(Y), 0)*V(REFA)*V(SU)*V(CWU) + min(V(Y), 0)*(1 - V(REFA))*V(SD)*V(CWD)) : -V(SD)*V(CWD)) + Q0*FREF)}
 RLF VCTRL VC1 {R_LF}
 CLF1 VC1 0 {C1_LF}
 CLF2 VCTRL 0 {C2_LF}
@@ -106,6 +113,8 @@ BFB FBA 0 V={V(EN) > 0.5 ? sin(2*pi*(FREF*(time - T_DIV) + V(PHR) + (V(THR) - T_
 AFB [FBA] [FBD] adcb
 BMFB MFBA 0 V={V(EN) > 0.5 ? sin(2*pi*(FREF*(time - T_DIV) + V(PHR) + (V(THM) - T_DIV*1e6*V(DFM))/N)) : -1}
 AMFB [MFBA] [MFBD] adcb
+* --- the bias cell's wake ---------------------------------------------------------------
+* WAKE
 * --- controls ----------------------------------------------------------------------------
 * CONTROL
 
@@ -120,6 +129,7 @@ AMFB [MFBA] [MFBD] adcb
 .model pullup d_pullup load=0
 .model dacv dac_bridge out_low=0 out_high={VDD} t_rise=1e-12 t_fall=1e-12 input_load=0
 .model pulldown d_pulldown load=0
+.model invw d_inverter rise_delay=1e-12 fall_delay=1e-12 input_load=0
 
 .options method=trap reltol=1e-5 abstol=1e-15 vntol=1e-9 interp
 * internal steps of at most T_MAX_STEP; the record is interpolated onto a TOUT grid

@@ -35,7 +35,7 @@ def deck(osdi):
     for k, (df, th0, _) in enumerate(CASES):
         f = FNOM + df * 1e6
         bands = " ".join(f"F{b}={f:.9g}" for b in range(16))
-        lines += [f"N{k} VC B B B B B B B B B B HI EN INJ B TH{k} DF{k} ring{k}", f"R{k} TH{k} 0 1e12",
+        lines += [f"N{k} VC B B B B B B B B B B HI EN INJ B B TH{k} DF{k} ring{k}", f"R{k} TH{k} 0 1e12",
                   f"RD{k} DF{k} 0 1e6",
                   f".model ring{k} ugari_ring_phase FNOM={FNOM:.9g} VDD=1.8 VMID=0.9 {bands} "
                   f"K_HIGH=8e6 K_LOW=16e6 LOCKS=2 THETA0=0"]
@@ -89,7 +89,7 @@ def free_deck(osdi, k):
         lines.append(f"VT{bit} T{bit} 0 {1.8 * ((code >> bit) & 1)}")
         trims.append(f"T{bit}")
     lines += [f"VP P 0 PWL(0 0 100n {rate * 100e-9:.9g})",
-              f"N0 VC B B B B {' '.join(trims)} EN INJ P TH DF free",
+              f"N0 VC B B B B {' '.join(trims)} EN INJ P B TH DF free",
               "R0 TH 0 1e12", "RD DF 0 1e6",
               f".model free ugari_ring_phase FNOM={FNOM:.9g} VDD=1.8 VMID=0.9 {bands} "
               f"K_HIGH=8e6 K_LOW=16e6 LOCKS=2 THETA0=0 TSTEP={TSTEP} TMID=64 MOFF={moff} N=8"]

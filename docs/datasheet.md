@@ -52,7 +52,7 @@ inj_en, lf_pre, band[3:0], mtrim[6:0], qtrim[4:0], qbtrim[4:0], iq_clk, locked, 
 | reset | rst_n low (asynchronous; released through a synchroniser to REF) | all low, codes at their reset values | nothing: leakage only |
 | calibration | reset released, or CMD restart | en; lf_pre during the band search; cp_en once the band is chosen; the main ring's trim search with injection off | the band search, the loop's lock, the main ring's trim search (start-up sequence below) |
 | locked | the replica's lock windows pass, the trim is set, INJ_EN raised | en, cp_en, inj_en, locked | the loop tracks REF; the main ring is injection-locked; the two quadrature integrators search the Q and QB trims together (after a wake or relock they resume tracking from the kept codes) and then track them |
-| standby | `standby` high | all low; band, trim and quadrature codes and VCTRL kept | leakage only (the IP draws 54 nA at tt, 0.21 uA at ss, 10.7 uA at ff 105 C, 81 uA at ff -40 C: signoff/pending standby_dividers) |
+| standby | `standby` high, for one REF cycle or longer | all low; band, trim and quadrature codes and VCTRL kept | leakage only (the IP draws 54 nA at tt, 0.21 uA at ss, 10.7 uA at ff 105 C, 81 uA at ff -40 C: signoff/pending standby_dividers) |
 | override | BAND_OVR, TRIM, QTRIM or QBTRIM override bits set | the register's code on band, mtrim, qtrim or qbtrim | the searches skipped or held; with the TRIM override set while locked: state MHOLD (inj_en kept, locked low) |
 | REF missing | REF absent for about two FB cycles | cp_en, inj_en, locked low (VCTRL holds) | the watchdog (clocked by FB); on REF's return the lock check from the kept codes |
 | calibration failed | no band reaches REF, or no trim code brings the main ring to 8 x REF | en, lf_pre, cal_fail; inj_en never raised | nothing more until a restart |
@@ -147,7 +147,7 @@ States and flags: rtl/README.md.
 | `ugari_pfd` | tristate PFD, dynamic arming/state nodes with keepers, NOR reset with a deliberate delay (no dead zone) |
 | `ugari_cp` | current-steering cascoded charge pump, (2 + 0.75 BAND) units of the bias cell's CPB current, CP_EN gates the steering |
 | `ugari_lf` | R1 16.4 kohm (high-sheet poly) + C1 14.6 pF (MIM), C2 1.40 pF (MIM), LF_PRE preset to VDD/2 |
-| `ugari_bias` | resistor-referenced mirror with its PMOS gate line filtered (110 kohm, 5.1 pF MIM), offset, band and fine (VCTRL) currents summed once for both rings into the diode MNR = VBNR; the pump's CPB; EN off state |
+| `ugari_bias` | resistor-referenced mirror with its PMOS gate line filtered (110 kohm, 5.1 pF MIM), offset, band and fine (VCTRL) currents summed once for both rings into the diode MNR = VBNR; the pump's CPB; EN off state; a start-up switch across the filter, on through standby and for about 0.2 us after EN after a standby of any length (its delay emptied within 2 ns of EN's fall) |
 | `ugari_div8` | three TSPC divide-by-2 stages; one on the replica (FB), one on the main ring (MFB) |
 | `ugari_buf` | input inverters self-biased through 800 kohm, a cross-coupled restoring latch, a second stage with its own latch onto the drivers' gates YA / YB (brought out for the trims), drivers Wn 1.5 / Wp 4.3 um into 50 fF and the detector |
 | `ugari_bufdum` | the buffer without its outputs: the same tap load on the tap pairs whose buffer drives nothing |

@@ -77,8 +77,9 @@ cell's before (VBNR at ss, -40 C, 1.71 V, band 15 the same to 0.1 uV, scratch op
 The control path VCTRL -> MNVI -> MPDF -> MPF -> MNR -> VBNR is not filtered: signoff sim of the
 loopgain bench at tt_025C_1v80 on f6dcd05 (schematic) read the loop bandwidth 2.50 / 1.94 MHz at
 800 / 640 MHz and the phase margin 56.9 / 56.7 degrees (the README's figures before: 2.50 / 1.94
-MHz, 56.9 / 56.7 degrees), K_VCO 211.6 MHz/V. A start-up switch MNSU shorts RF for about 0.2 us
-after EN (EN delayed by RDLY and CDLY, an inverter), so that VBPC follows the diode then; the
+MHz, 56.9 / 56.7 degrees), K_VCO 211.6 MHz/V. A start-up switch MNSU shorts RF through standby and for about 0.2 us
+after EN (EN delayed by RDLY and CDLY, an inverter; MNDR empties CDLY within 2 ns of EN's fall,
+so the delay is whole after a standby of any length), so that VBPC follows the diode then; the
 standby pull-up MPOFFC sits on VBPD. The cell draws 389 uA at tt, band 7, against 274 uA before (MNMC at 4 x; in
 standby 1.1 nA as before; scratch operating points of the cell alone). Its
 settling (scratch transients of the cell with both rings' sinks on VBNR, NS held, at tt, ss and

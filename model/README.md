@@ -30,7 +30,8 @@ decks. The model is not the IP: B-sources and XSPICE are used only here.
 N phi_ref, with FNOM = N f_REF (N = 8), so that theta stays small once locked:
 
     f_free(band, VCTRL, code) = F_band * r(VCTRL) * (1 + MOFF + TSTEP (code - TMID))
-    d(theta + N phi_ref)/dt = en * (f_free - FNOM - inj * refon * g(x)) - (1 - en) * F_OFF
+    f_run = max(f_free - DF_W(t_w), 0)
+    d(theta + N phi_ref)/dt = en * (f_run - FNOM - inj * refon * g(x)) - (1 - en) * F_OFF
     x = LOCKS (theta - THETA0) wrapped into [w - 1, w),   w = K_HIGH / (K_LOW + K_HIGH),   LOCKS = 2
     g(x) = K_HIGH sin(pi x / w) for x >= 0,   K_LOW sin(pi x / (1 - w)) for x < 0
 
@@ -95,8 +96,8 @@ PFD stands when REF returns); with the ring stopped (EN low) it holds UP (Y in [
 **Charge pump.** Each cycle's charge I_CP Y T_REF, UP's while REF is high (the half cycle after
 its rising edge, where UP's pulse lies), DN's while REF is low (the half cycle before it):
 
-    I = CP_EN (I_CP 2 (max(Y, 0) REF S_UP + min(Y, 0) (1 - REF) S_DN) + Q0 f_REF)   (REF running)
-    I = CP_EN (-I_CP S_DN + Q0 f_REF)                                                 (REF stopped)
+    I = CP_EN (I_CP 2 (max(Y, 0) REF S_UP C_UP + min(Y, 0) (1 - REF) S_DN C_DN) + Q0 f_REF)   (REF running)
+    I = CP_EN (-I_CP S_DN C_DN + Q0 f_REF)                                                      (REF stopped)
 
 into VCTRL, Q0 the measured zero-offset charge a cycle. S_UP falls linearly from 1 to 0 over the
 last V_SAT = 0.1 V below VDD and S_DN over the last 0.1 V above 0 (assumed, not measured: the
@@ -106,6 +107,27 @@ amount does not depend on the time step; where it lies within the half cycle doe
 transistor pump's pulse is Y T_REF wide at REF's edge: the model spreads the same charge over
 the half cycle, and the filter's R moves VCTRL by less for longer). tests/test_pfd_model.py
 runs the deck with a replica at known phase and frequency offsets and REF stopped.
+C_UP and C_DN are the pump's currents over their steady values while the bias cell wakes
+(below), 1 when steady; Q0 is not scaled.
+**The bias cell's wake.** After EN rises the bias cell's mirrors come back over some 100 ns
+(the filtered PMOS gate line VBPC and its start-up switch, cells/ugari_bias.sch), and with
+them the rings' sink current and the pump's. t_w is the time since EN's last rise (node TW,
+in us: a capacitor charged at 1 V/us while EN is high and emptied within a nanosecond while
+it is low). With d(t_w) = 1 - I_sink / I_sink0, the sinks' current deficit measured on
+transistors at the corner (benches/model.py, the wake decks),
+
+    DF_W = FNOM (1 - (1 - d)^alpha),   alpha = K_VCO / (g FNOM),   g = (dI_sink / dVCTRL) / I_sink0
+
+the rings' frequency as a power of their sink current, f = FNOM (I / I0)^alpha, whose slope
+at the lock point is the measured K_VCO (a ring with no current stands still); both rings
+take the same DF_W (their sinks share VBNR). C_UP(t_w) and C_DN(t_w) are the pump's up and
+down currents over their steady values, from the same decks. Each is a PWL of t_w (every 5 ns
+to 0.5 us, then every 25 ns to 1.5 us, the decks' record, its last value held after). A run
+holds two profiles (node WSEL, a toggle flip-flop clocked by EN's fall, picks the second after
+EN first falls): the cold wake for EN's first rise after reset (the bias cell from EN low in
+its operating point, as at power-up) and the wake after the run's standby of its length.
+Runs without the wake lines (the step run, the bench-sequenced relock, tests) have DF_W = 0
+and C_UP = C_DN = 1.
 **Filter.** R from VCTRL to C1, C2 on VCTRL. LF_PRE holds C1 at the measured preset voltage
 through R_PRE (VCTRL follows through R).
 
@@ -207,6 +229,19 @@ model at 10 ps (s0 at 2 ns too); ref_early gave the same figures at 0.1, 0.25, 0
 and the step run's responses agreed within 1e-4 of the step at 0.1, 1 and 2 ns. A larger step
 gains nothing (2 ns: the same CPU time).
 
+**Short standbys from lock** (model_run.short_deck, one logic run each): a standby of 1, 5,
+14, 18 and 21 REF cycles (SHORT_CYCLES: one cycle, the least the logic's EN makes, and
+lengths about the bias cell's start-up delay before its fast reset: failure note 243) at 6 us,
+each run from lock as the disturbances (below: the rings at their lock phases, VCTRL at the
+tuning search's, the band and the trim code of the cold lock of s0 or s1 on override, INJ_EN
+at about 3.5 us), at two restart phases (the replica's divider 5/8 and 7/8 of a reference
+cycle from its lock point with the main ring 80 degrees behind its lock point and MOFF +2 %,
+or 80 degrees ahead and MOFF -2 %), 4.4 us of record after the standby, with the bias cell's
+cold wake after reset and its wake after a standby of that length. Each run prints its EN-low
+time and relock (from the standby's end until both rings are within 5 degrees, 0.4 us held);
+it must be locked before the standby. `relock_short_us` is the worst of the ten, the figure of
+the project's row relock_short_standby (2 us); where one does not relock it is not printed.
+
 **Disturbances after lock** (model_run.disturb_deck, one logic run each, no standby), at the
 first rising edge of REF from 6 us on, each read for 6 us after the disturbance's end. Each
 starts from lock, not from a cold lock: both rings at their lock phases, VCTRL and C1 at the
@@ -252,6 +287,7 @@ recovery time. No row judges these figures.
 | bw_mhz, pm_deg (the loopgain bench: and the 640 MHz pair) | model/loop_design.py's equations with I_CP, K_VCO at 800 (640) MHz and the measured R, C1, C2 |
 | TSTEP (trim_step_pct, bench `model` only) | the search deck's ring (benches/loop_search.sp, the replica ring with its bias and tap buffers) at the 800 MHz band and VCTRL with its trim inputs T0..T6 driven through 1 kohm: one transient, 24 ns a code (read over the last 6 ns) at codes 64 (start-up, dropped), 48, 64, 80: (f_80 - f_48) / (32 f_64). 48 and 80 are whole segments of ugari_sink's trim (no binary bit's error enters); the model's trim is linear in the code |
 | MOFF | a parameter of each logic run (+2 % or -2 %), not measured |
+| DF_W, C_UP, C_DN (bench `model` only; wake_<L>_sink_1pct_ns, wake_<L>_sink_0p2pct_ns, wake_sink_rel_per_v, wake_alpha) | the wake decks (benches/model.py, step 9): ugari_bias at the 800 MHz band and VCTRL with both rings' sinks on VBNR (ugari_sink's schematic netlist, code 64, NS held at 0.45 V) and ugari_cp on CPB, its output into a source at VCTRL, UP and DN pulsed in turn (12 ns each every 80 ns), EN from a source through 1 kohm: one deck for each standby length of the runs (the short standbys and the logic runs' 0.5 us; EN high in the operating point, low from 200 ns for the standby, 1.5 us of record after it rises) and one for the cold wake (EN low in the operating point). Each deck's steady values are its readings before EN falls (the cold deck's, the first deck's); d on the record's points, C_UP and C_DN at the middle of each pulse; g from a DC sweep of VCTRL +/-50 mV in the first deck, K_VCO from the tuning points |
 | E0_Q, STEP_Q, E0_QB, STEP_QB (model_iq_e0_deg, model_iq_step_deg, model_iqb_e0_deg, model_iqb_step_deg; bench `model` only) | benches/quadrature.sp's circuit (the ring pair with its tap loads, ugari_pulse with injection on, the I, Q and dummy buffers, ugari_iqdet, the comparators with IQ_CLK low, the four ugari_qtrim) at the 800 MHz band and VCTRL of the tuning points, REF at 100 MHz, the logic's lines replaced by sources: one transient of 108 ns, Q's and QB's codes both at 20 (64 ns: the rings' start from the operating point by a current pulse, their injection lock, the buffers' settling), 12 (22 ns) and 16 (22 ns), each read over its last two REF periods ending 1 ns before the next change (ugari_meas.quadrature.iq_error, rising edges: I to Q, IB to QB). E0 is the error read at 16, STEP the least-squares slope over the three codes (model_iq.dat) |
 
 ## What was run
@@ -589,7 +625,13 @@ loop closes with was tried first as the step, and failed (failure note 116).
   it does not follow VCTRL, the band, MOFF or the main trim, and has no noise, no offset and
   no settling: the model's searches end where that line changes sign, within a code of the
   transistors'.
-- No noise; VCTRL does not droop in standby (no leakage); the rings start at once with EN.
+- No noise; VCTRL does not droop in standby (no leakage). A ring starts at once with EN, at
+  the frequency that the bias cell's wake gives it (its own start from rest, a few ns, is not
+  modelled). The wake is measured at the lock VCTRL held and applied at every VCTRL alike
+  (the deficit is in the band and offset mirrors, the fine path comes back at once), with the
+  rings' frequency as the power alpha of their current that the slope at the lock point
+  gives; after the decks' 1.5 us of record its last value is held. The pump's current is read
+  every 80 ns; Q0 is not scaled.
 - The preset path is held by one resistance fitted to the cell's 1 kHz admittance; its
   settling from 0 V is faster in the model than in the cell, inside the logic's fixed preset
   wait either way.
