@@ -267,10 +267,14 @@ CHECK_FROM_NS, CHECK_NS = 40.0, 56.0
 PRESET_TOL_PCT = 0.02
 PRESET_REFINES = 3
 # the search run's readings made again from its record agree with the control block's within
-# this share (both interpolate the same samples linearly and the log prints six digits, but
-# where a crossing lies at a window's edge the two may take the next one: in a segment still
+# this share (both read the same samples and the log prints six digits; in a segment still
 # settling after a step, 1.0e-4 apart at tt_025C_1v80 sample 2); the decisions are made again
-# from the logged readings so checked
+# from the logged readings so checked. Where a crossing that the reading uses lies within one
+# sample of the window's start or end, ngspice's meas places it apart from the samples' line
+# (a start segment's first crossing 9.9 ps after the window's start, on samples 25 ps apart,
+# came 3.4 ps earlier in meas than on the line through the samples: 1255.77 against
+# 1257.56 MHz; failure note 244), so there the share is that sample's length over the read
+# span (read_tolerance)
 READ_AGREE = 1e-3
 # a VCTRL the control block printed agrees with the one made again from the readings within
 VCTRL_AGREE_V = 5e-4
@@ -438,6 +442,33 @@ def periods_frequency(t, d, t0, t1, periods):
     return float(periods / (up[periods] - up[0]))
 
 
+def read_tolerance(t, d, t0, t1, periods):
+    """The share within which a reading of the record over [t0, t1] (periods_frequency) and
+    the control block's agree: READ_AGREE, or, where the first or the last crossing used lies
+    within one sample of the window's start or end, that sample's length over the read span
+    (whichever is larger)."""
+    t = np.asarray(t, dtype=float)
+    d = np.asarray(d, dtype=float)
+    sel = (t >= t0) & (t <= t1 + 1e-13)
+    if np.count_nonzero(sel) < 2:
+        return READ_AGREE
+    ts = t[sel]
+    up = crossings(ts, d[sel], 0.0, rising=True)
+    if up.size < periods + 1:
+        return READ_AGREE
+    first, last = up[0], up[periods]
+    k0 = min(int(np.searchsorted(ts, first)), ts.size - 1)
+    k1 = min(int(np.searchsorted(ts, last)), ts.size - 1)
+    step0 = ts[k0] - ts[max(k0 - 1, 0)]
+    step1 = ts[k1] - ts[max(k1 - 1, 0)]
+    share = READ_AGREE
+    if first - t0 <= step0:
+        share = max(share, step0 / (last - first))
+    if t1 - last <= step1:
+        share = max(share, step1 / (last - first))
+    return share
+
+
 def parse_search_log(text):
     """The search run's log: {"segments": [dict(role, band, vctrl, t0, t1, tr, periods, f)],
     "band": the band chosen, "preset": (band, vctrl), "errors": [the control block's error
@@ -511,7 +542,8 @@ def read_search(log_text, data, f_target):
             raise MeasureError(f"the search run's segments do not follow each other at {s['t0'] * 1e9:.3f} ns")
         end = s["t1"]
         f = periods_frequency(t, d, s["tr"], s["t1"], s["periods"])
-        if (f == 0) != (s["f"] == 0) or abs(f - s["f"]) > READ_AGREE * max(f, s["f"]):
+        share = read_tolerance(t, d, s["tr"], s["t1"], s["periods"])
+        if (f == 0) != (s["f"] == 0) or abs(f - s["f"]) > share * max(f, s["f"]):
             raise MeasureError(f"the search run's {s['role']} segment at band {s['band']} reads "
                                f"{f / 1e6:.4f} MHz from its record, {s['f'] / 1e6:.4f} MHz in its log")
         s["f_read"] = s["f"]

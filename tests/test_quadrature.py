@@ -685,6 +685,24 @@ def test_periods_frequency_known_and_short_windows():
         bench.periods_frequency(t, d, 20e-9, 10e-9, 3)
 
 
+def test_read_tolerance_widens_only_at_a_windows_edge():
+    bench = load_bench("quadrature")
+    step = 25e-12
+    t = np.arange(0.0, 20e-9, step)
+    d = np.sin(2 * np.pi * 800e6 * (t - 0.3105e-9))   # rising crossings at 0.3105 + 1.25 k ns
+    span = 3 * 1.25e-9
+    # crossings well inside the window: the share of equal samples
+    assert bench.read_tolerance(t, d, 2.0e-9, 8.0e-9, 3) == bench.READ_AGREE
+    # the first crossing used (5.3105 ns) 10.5 ps after the window's start: one sample over the span
+    assert bench.read_tolerance(t, d, 5.30e-9, 12.0e-9, 3) == pytest.approx(step / span, rel=1e-6)
+    # the last crossing used (9.0605 ns) 19.5 ps before the window's end (its next sample inside)
+    assert bench.read_tolerance(t, d, 5.0e-9, 9.08e-9, 3) == pytest.approx(step / span, rel=1e-6)
+    # a window with fewer crossings than asked: the share of equal samples (the reading is 0)
+    assert bench.read_tolerance(t, d, 5.0e-9, 6.0e-9, 3) == bench.READ_AGREE
+    # even at an edge a factor of 2 is far outside it
+    assert step / span < 0.5
+
+
 def test_a_probe_too_slow_to_read_counts_below_and_fails_nothing(tmp_path):
     # at half speed band 7 runs at 450 MHz: fewer than four rising crossings in its 6 ns window,
     # so it reads 0 (below the target) without a failed measure in the log, and the search

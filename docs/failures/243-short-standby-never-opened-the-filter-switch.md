@@ -14,8 +14,12 @@ cell before the fix, signoff sim of the model bench at tt_025C_1v80 (schematic b
 rings' extraction) read the sinks' current 28.8 % low 1 us after EN after a standby of 180 ns
 (2.7 % after 10 ns, 32.3 % after 210 ns; within 0.2 % 111 ns after EN after 0.5 us) and
 relock_short_us 2.506 us (2.056 us after one REF cycle, 2.44 to 2.51 us after 18 and 21), while
-relock_us, after 0.5 us, read 1.351 us. The same bench at ss_105C_1v71 and ff_n40C_1v89 is given
-below.
+relock_us, after 0.5 us, read 1.351 us. At ss_105C_1v71 the same bench read relock_short_us
+2.906 us (2.33 us after one REF cycle, 2.89 to 2.91 us after 21) and relock_us 2.007 us: there
+even the 0.5 us standby ended with ENDL only part of the way down, the switch closed about 0.1
+us after EN, and the sinks' current was within 1 % only 778 ns after EN. At ff_n40C_1v89 it read
+relock_short_us 2.263 us and relock_us 1.366 us. (These three runs: signoff sim of the model
+bench on a copy of the tree with the bench and model of the fix's commit and the bias cell before the fix.)
 
 **Cause.** MNSU, the NMOS that shorts the filter resistor RF (110 kohm) of VBPC (CDP, 5.1 pF),
 conducted only while ENDL lay below its inverter's threshold, and ENDL fell only through RDLY
