@@ -8,6 +8,176 @@ design it describes is the one of its own commit. The plots are redrawn after na
 phase-noise, lock-transient, tuning and agreement plots linked here now show the CI run of
 87d2ac2 (the datasheet's list of plots), not the run that their captions name.
 
+## The loop judged settled: the CI run of 87d2ac2 (SIGNOFF PASS)
+
+`.ci/run` on a clean clone of **87d2ac2** (empty HOME, only ../shared beside it): exit 0.
+signoff/ugari.toml **SIGNOFF PASS** (spec 32 of 32 items, faults 3 of 3 caught, lock pass);
+signoff/rings.toml **SIGNOFF PASS**. pytest 649 passed. **55.5 minutes wall on 8 cores, 403.8
+single-core CPU minutes** (GNU time of make test; the whole .ci/run 55.5 minutes from its start to its last line), on a
+machine that ran nothing else through it.
+Every figure is from that run unless it names another: the rings **extracted** (the project's
+merged extraction of the drawn block), every other block its **schematic**, the logic **RTL**
+or **flow**, the loop's timing **model**: in the table, "transistors" is the drawn rings'
+extraction with every other block's schematic.
+
+The table is the one in [docs/datasheet.md](datasheet.md) ("Every row at every corner"),
+which has the rest of the datasheet (pins, modes, start-up, registers, the loop per corner,
+power by block, quadrature, jitter, area). scripts/datasheet_rows.py writes it, here and there,
+between the `rows` markers, from the run's values (`signoff run` leaves them under
+`build/signoff/ugari/spec/` and `build/signoff/rings/spec/`):
+
+    python3 scripts/datasheet_rows.py build/signoff/ugari/spec/values.csv "the CI run of 87d2ac2" \
+        --rings build/signoff/rings/spec/values.csv --doc README.md
+
+(The table as scripts/datasheet_rows.py wrote it from that run.)
+
+Every row of the specification's limits, from the CI run of 87d2ac2.
+
+| row | limit | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | mismatch (tt) | source | status |
+|---|---|---|---|---|---|---|---|
+| lock_typical_main | at most 5 deg | 0.00893 |  |  |  | transistors | met |
+| lock_typical_replica | at most 5 deg | 0.156 |  |  |  | transistors | met |
+| lock_main | at most 5 deg | 0.00893 | 0.00619 | 0.112 |  | transistors | met |
+| lock_replica | at most 5 deg | 0.156 | 0.261 | 0.742 |  | transistors | met |
+| band_low | at most 640 MHz | 231 to 260 | 153 to 184 | 343 to 378 |  | transistors | met |
+| band_high | at least 800 MHz | 1272 to 1456 | 926 to 1113 | 1732 to 1892 |  | transistors | met |
+| band_overlap | at least 3 % | 12.8 to 15.9 | 8.52 to 12.2 | 18.0 to 21.1 |  | transistors | met |
+| main_free_run | at most 1.5 % | 0.0186 | 0.0563 | 0.0430 |  | transistors | met |
+| main_free_run_mismatch | at most 1.5 % |  |  |  | worst 0.103 (sample 7) of 10 | transistors | met |
+| ref_spur | at most -30 dBc | -62.0 | -56.9 | -72.3 |  | transistors | met |
+| quad_error | at most 3 deg | 0.467 | 0.124 | 0.0473 |  | transistors | met |
+| quad_error_mismatch | at most 3 deg |  |  |  | worst 2.39 (sample 10) of 10 | transistors | met |
+| quad_error_untrimmed_mismatch | printed (stretch) |  |  |  | worst 5.30 (sample 2) of 10 | transistors | printed |
+| duty_cycle | at most 3 % | 0.0978 | 0.659 | 0.278 |  | transistors | met |
+| duty_cycle_mismatch | at most 3 % |  |  |  | worst 1.22 (sample 7) of 10 | transistors | met |
+| jitter | at most 8 ps | 4.86 | 4.75 | 4.74 |  | estimate (.noise and ISF) | met |
+| jitter_stretch | at most 6 ps (stretch) | 4.86 | 4.75 | 4.74 |  | estimate (.noise and ISF) | met (stretch) |
+| relock | at most 2 us | 1.35 | 1.43 | 1.40 |  | model (transistor parameters) | met |
+| cold_lock | at most 20 us (stretch) | 20.9 | 15.9 | 20.5 |  | model (transistor parameters) | **not met** (stretch) |
+| power | at most 20 mW | 7.22 |  |  |  | transistors | met |
+| model_agreement | at most 20 % | 6.40 | 6.28 | 6.90 |  | model against transistors | met |
+| logic_bench | at most 0 | 0 |  |  |  | RTL | met |
+| logic_reset | at most 0 | 0 |  |  |  | RTL | met |
+| flow_setup_slack | at least 0 ns | 0.119 |  |  |  | flow (OpenROAD) | met |
+| flow_hold_slack | at least 0 ns | 0.121 |  |  |  | flow (OpenROAD) | met |
+| flow_route_drc | at most 0 | 0 |  |  |  | flow (OpenROAD) | met |
+| flow_antenna | at most 0 | 0 |  |  |  | flow (OpenROAD) | met |
+| area | printed (stretch) | 129878 |  |  |  | layout, flow and estimate | printed |
+| loop_bandwidth | 1.4 to 2.6 MHz | 2.52 | 2.37 | 2.21 |  | model (transistor parameters) | met |
+| loop_bandwidth_640 | 1.4 to 2.6 MHz | 1.90 | 1.75 | 1.78 |  | model (transistor parameters) | met |
+| loop_phase_margin | at least 50 deg | 56.8 | 55.8 | 55.9 |  | model (transistor parameters) | met |
+| loop_phase_margin_640 | at least 50 deg | 56.6 | 57.0 | 53.6 |  | model (transistor parameters) | met |
+| band_order | at least 0.5 % | 4.42 | 4.49 | 4.31 |  | transistors | met |
+| dummy_load | at most 0.1 % | 0.00145 | 0.00101 | 0.00255 |  | transistors | met |
+| dummy_load_mismatch_800 | -0.1 to 0.1 % (mean of the samples) |  |  |  | 0.00583 (mean of 10 samples) | transistors | met |
+| dummy_load_mismatch_640 | -0.1 to 0.1 % (mean of the samples) |  |  |  | 0.00583 (mean of 10 samples) | transistors | met |
+| injection_range_low | printed (stretch) | 0.865 | 0.879 | 0.736 |  | transistors | printed |
+| injection_range_high | printed (stretch) | 1.20 | 1.11 | 1.32 |  | transistors | printed |
+
+| row | limit | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | mismatch (tt) | source | status |
+|---|---|---|---|---|---|---|---|
+| ring_pair_match | at most 1.5 % | 0.00027 | 0.00076 | 0.00073 |  | transistors (the drawn block alone) | met |
+
+Beside the rows, from the same run (figures that no row judges, or judges at another corner):
+- the loop is judged settled at every corner: each ring's drift over the hold window (the mean
+  phase of its last ten cycles less that of its first ten) -0.66 to +0.11 degree for the
+  replica, within 0.033 for the main ring, each in its first lock run of 0.83 / 0.92 / 0.85 us
+  of settling at tt / ss / ff (1.8 times the linear loop's);
+- the quadrature error of the rising edges, I to Q, before the trims: 0.82 / 2.51 / 0.44 deg at
+  tt / ss / ff; in the ten samples at tt 0.37 to 5.30 before and 0.28 to 2.39 after (sample 10
+  the worst after);
+- the four edges from their grid after the trims, mean (worst period), against the project's
+  target of 2 deg: 0.27 (0.38) / 0.16 (0.45) / 0.29 (0.42); in the ten samples at tt 0.58 to
+  2.27, sample 10 over: **not met** (signoff/pending four_edge_error);
+- the final codes QT, QBT and their steps: 14, 14 and 0.61, 0.60 deg at tt; 13, 13 and 0.82,
+  0.74 at ss; 17, 16 and 0.48, 0.48 at ff; the detector's balance in the circuit, Q / QB:
+  -0.06 / +0.10 deg at tt, -0.12 / +0.09 at ss, -0.03 / +0.02 at ff; the preset within 0.011 /
+  0.012 / 0.008 % of 800 MHz;
+- the model's quadrature searches (its I/Q detector from a short run of the quadrature circuit
+  at each corner) end with done high and qtrim_limit low on codes 14 / 15, 13 / 13 and 17 / 17,
+  0.705 us after `locked`;
+- duty_cycle is read untrimmed (the Q codes at 16);
+- power, judged at tt: 7.22 mW; at ss and ff, printed and not judged, 6.82 and 7.51 mW;
+- the flow: 5022 cells on an 87536 um2 die.
+
+Built for this run (the circuits are those of 3553e58; the benches, the model and the scripts changed):
+- the loop bench measures its settling before it judges (failure note 240): the lock run lasts
+  1.8 times the linear loop's settling time, each ring's drift over the hold window (the mean
+  phase of its last ten cycles less that of its first ten) must lie within 1 degree, else the
+  run is made again 1.4 times longer (once at most); the model's step run starts at lock (the
+  replica's lock phase modulo 2N) and is judged only from a steady start; a failure of the model
+  comparison fails model_agreement alone, every transistor figure still printed; REF from the
+  bench's parameter fref_mhz (`--at fref_mhz=80`, the 640 MHz case), and `make loop-ends`;
+- the injection lock range's ramps widen until the ring slips on both sides;
+- the quadrature bench's presets in one search run steered by stop / alter / resume, and its
+  checks within 0.02 % of 800 MHz (failure note 242);
+- the model's I/Q detector: the quadrature errors e0 + step x (code - 16) from a short run of the
+  quadrature circuit at three codes at the corner, so that the model's searches end as the
+  transistors' do (model/README.md); no row reads its figures;
+- `make spur-worst`: the loop bench on the mismatch sample whose main ring sits farthest from its
+  replica (docs/spur_worst.md);
+- the scripts' shared start-up and end (ugari_meas.script), one waveform reader, one capacitor
+  reader.
+
+**The loop beyond CI's corners** (`make loop-ends`: the loop bench through signoff sim at the
+temperature ends that CI's corners do not pair, at 800 MHz and, with the bench's parameter
+fref_mhz = 80, at 640 MHz; the drawn rings' extraction, every other block's schematic, the
+working tree before 87d2ac2, whose loop bench differs from these runs' only in its start-up
+lines, its plot's copy and its guard against a longer run of a loop that has not locked, none
+of which acts in them; failure note 240). Every run settled in its first lock
+run (its drift over the hold window within 1 degree) and meets every loop row there:
+
+| run | band | replica wander (deg) | main wander (deg) | ref_spur (dBc) | power (mW) | model_agreement (%) | injection range (%) |
+|---|---|---|---|---|---|---|---|
+| ss_105C_1v71, -40 C, 800 MHz | 14 | 0.065 | 0.006 | -57.2 | 6.82 | 7.52 | -1.050 / +1.044 |
+| ff_n40C_1v89, 105 C, 800 MHz | 3 | 0.025 | 0.002 | -64.3 | 8.26 | 7.90 | -0.913 / +1.332 |
+| ss_105C_1v71, -40 C, 640 MHz | 10 | 0.015 | 0.003 | -76.8 | 5.41 | 6.42 | -0.866 / +1.063 |
+| ff_n40C_1v89, 105 C, 640 MHz | 1 | 0.012 | 0.001 | -68.9 | 6.89 | 7.59 | -0.875 / +1.330 |
+
+The injection range is the model's block measurement in each run, short of the design's +/-2 %
+on both sides (signoff/pending injection_lock_range); at ff, 105 C, 640 MHz its high side lay
+past the first +/-2.5 % ramp, and the widened ramp of +/-4 % found it. Power is judged at tt
+only. Before, at ss -40 C the bench exited with the model's error (its step run did not start at
+lock) and the replica wandered 3.33 degrees (failure note 240).
+
+quad_error at ff_n40C_1v89 reads 0.047 degree against 0.432 in the CI run of 3553e58, and the
+codes there are 17 / 16 against 16 / 17: the bench's preset now lies within 0.02 % of 800 MHz
+(0.008 % at ff) where 0.1 % let +0.058 % pass, and the quadrature figures follow the main ring's
+offset at that level (failure note 242).
+
+**The four edges.** The searches end within one step of the edges' balance at every corner, and
+the detector balances within 0.12 degree of the edges' midpoints in the circuit. In mismatch the
+detector's own offset, up to 1.5 degrees, and the I buffer's pair skew set what the trims leave
+(failure note 237): four_edge_error is missed in sample 10 at tt (2.27, its I edge +2.27 from the
+grid); quad_error's 3 degrees held in every sample (docs/quadrature.md, "Mismatch").
+
+**Open items.** [signoff/pending](../signoff/pending) holds the project's own open items: its design targets not yet
+met, the parts not built and the known faults of built benches (`.ci/run` prints it at its
+start). In this run every row that gates the sign-off is met; of the open items the run read
+four_edge_error (above) and ci_minutes (its cost, below).
+
+**Cost.** Single-core CPU minutes by bench (signoff's cost table in the run's log): quadrature
+115.2 (13 runs, the longest 9.6 minutes of wall time), loop 75.1 (its longest run 24.8 minutes
+of wall time), tuning 57.0, model 25.5, buffers 22.3, jitter 22.3, loopgain 13.3, rings 12.1,
+dummyload 10.7, logic 2.6, bands 2.4, faults 16.8; the spec stage spanned 49.0 minutes and the
+fault stage 5.8. Against the CI run of 3553e58 (71.2 minutes, 484.7 CPU minutes, three
+quadrature runs of another draw beside it at a lower priority) the quadrature bench's presets
+cost half as much, the loop bench's lock runs are longer (1.8 times the linear loop's
+settling; its CPU minutes fell nonetheless, on a machine with nothing beside the run) and the
+model bench holds the I/Q detector's run. The project's own aims for the run's cost (within
+45 minutes on 8 cores and 300 single-core minutes; ci_minutes: 30 minutes on 8 cores and 120 on
+2) are not met: on 2 cores this run would take at least 202 minutes (signoff/pending
+ci_minutes).
+
+The results of the earlier named runs, each as it was recorded then, are in
+this file.
+
+Pictures (each from the run that the datasheet's list of plots names): from the CI run of
+87d2ac2, the [tuning curves](img/tuning.png), the [lock transient at tt](img/lock_transient.png),
+the [model against the transistors on a REF step](img/agreement_tt.png) and the
+[phase noise by source](img/phase_noise.png) (an estimate); the drawn
+[delay stage](img/ugari_delay_layout.png), from `make layout`.
+
 ## Room in CI: the CI run of 3553e58 (SIGNOFF PASS)
 
 `.ci/run` on a clean clone of **3553e58** (empty HOME, only ../shared beside it): exit 0.

@@ -411,6 +411,18 @@ MHz, the codes to 17 / 16 and the trimmed I/Q error to -0.05 degree.
 
 ### Mismatch
 
+**A new draw (the CI run of a0e5fdd).** The bias cell gained a device (failure note 243); the
+quadrature deck instantiates the bias cell first, and with one device more every later device
+takes the next one's random values, so signoff's samples 1 to 10 are other circuits than in the
+runs below (failure note 245). After the searches I to Q reads 3.68, 3.89, 2.56, 0.21, 1.15, 0.22,
+1.61, 1.00, 1.34 and 0.20 degrees (quad_error_mismatch, at most 3: not met in samples 1 and 2;
+signoff/pending), before them 2.08, 0.11, 0.13, 3.28, 2.91, 1.09, 2.99, 3.28, 0.31 and 1.27. In
+sample 1 the untrimmed edges lie at I -1.84, Q +0.24, IB +1.57, QB +0.03 degrees from their grid:
+the I buffer's pair skew puts IB 3.4 degrees off I's opposite, the trim places Q between I and
+IB as the detector reads them, and Q against I ends 3.68 off (four-edge 1.84 before, 2.15
+after); in sample 2 IB lies -1.93 and QB +1.24 from the grid. The nominal corners read as in the
+CI run of 87d2ac2 to the last digit.
+
 `signoff sim signoff/ugari.toml quadrature --corner tt_025C_1v80 --samples 10` on the tree
 committed as 3553e58 (signoff's samples 1 to 10; the drawn rings' extraction, every other
 block's schematic; e signed, degrees; "four-edge" is four_edge_err_deg averaged over the window,

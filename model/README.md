@@ -292,6 +292,27 @@ recovery time. No row judges these figures.
 
 ## What was run
 
+### The bias cell's wake and the short standbys (the CI run of a0e5fdd)
+
+The model bench in the CI run of a0e5fdd (`.ci/run` on a clean clone; block figures from
+transistor-level runs of the schematics and the drawn rings' extraction, lock times from the
+model with those parameters):
+
+| figure | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| wake_sink_rel_per_v (g, 1/V) | 0.328 | 0.258 | 0.454 |
+| wake_alpha | 0.818 | 0.789 | 0.704 |
+| the sinks within 1 % after standbys of 10 / 50 / 140 / 180 / 210 / 500 ns, ns after EN | 71 / 83 / 89 / 91 / 93 / 103 | 105 / 123 / 135 / 139 / 143 / 163 | 51 / 71 / 73 / 74 / 75 / 83 |
+| the same after the cold start, ns | 119 | 203 | 88 |
+| relock_short_us (worst of ten), us | 1.352 | 1.449 | 1.377 |
+| relock_us (0.5 us of standby), us | 1.352 | 1.393 | 1.365 |
+| cold_lock_us, us | 19.78 | 15.08 | 21.15 |
+| the wake decks and the short standbys' runs, CPU s | 91 + 43 | 81 + 50 | 76 + 43 |
+
+On the bias cell before its fast reset MNDR (signoff sim of the model bench at each corner on a
+copy of that tree with the earlier cell; failure note 243): relock_short_us 2.506 / 2.906 /
+2.263 us and relock_us 1.351 / 2.007 / 1.366 us.
+
 ### The I/Q detector (tt_025C_1v80, ss_105C_1v71, ff_n40C_1v89)
 
 `signoff sim signoff/ugari.toml model --corner C --samples 0 -j 1`, one corner at a time, on

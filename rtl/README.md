@@ -346,7 +346,7 @@ if no code is valid; PRE when no band was found yet).
 | wait | cycles | at 100 / 80 MHz | from the analog loop |
 |---|---:|---|---|
 | reset release to EN | a few | | reset and standby synchronisers |
-| T_EN: EN before LF_PRE, and before CP_EN after standby | 16 | 160 / 200 ns | bias mirrors and pump bias: the rings' sink current within 1 % of its steady value 41 to 159 ns after EN rises, after a standby of 3 to 500 ns (scratch transients of the bias cell with both sinks and the pump, schematic, at the three corners and ss -40 C, ff 105 C; the model bench reads it at each corner); the ring starts within a few ns |
+| T_EN: EN before LF_PRE, and before CP_EN after standby | 16 | 160 / 200 ns | bias mirrors and pump bias: the rings' sink current within 1 % of its steady value 51 to 163 ns after EN rises after a standby of 10 to 500 ns at the three corners (the model bench's wake decks, schematic, in the CI run of a0e5fdd; 41 to 159 ns after 3 to 500 ns in scratch transients that added ss -40 C and ff 105 C), 88 to 203 ns after a cold start; the ring starts within a few ns |
 | T_PRE: LF_PRE before the first window | 128 | 1.28 / 1.6 us | the preset's 12.6 kohm on C1 + C2 = 15.9 pF (both measured by the model bench at tt on the tree of 44a7fca, schematic): a 201 ns time constant, six of them at 100 MHz (on an earlier filter of 23.6 pF the preset reached 1 % in 1.23 us at tt, 1.62 us at ss) |
 | search window | 2^k (16 to 256) + 1 | | k_min 4 to k_max 8 |
 | T_BAND: after a band step | 8 | 80 / 100 ns | starve bias nodes and ring settle; the old band's count leaves the synchroniser |

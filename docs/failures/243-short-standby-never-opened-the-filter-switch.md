@@ -42,7 +42,10 @@ with no window after EN. In scratch transients of the fixed cell (both sinks on 
 105 C; standbys of 3, 10, 20, 60, 180 and 500 ns) the sink current was within 1 % of its steady
 value 41 to 159 ns after EN and within 0.2 % after 51 to 191 ns. signoff sim of the model bench
 at tt_025C_1v80 on the fixed cell read relock_short_us 1.352 us (every length and both restart
-phases 1.350 to 1.352 us) and relock_us 1.352 us.
+phases 1.350 to 1.352 us) and relock_us 1.352 us; the CI run of a0e5fdd read relock_short_us
+1.352 / 1.449 / 1.377 us and relock_us 1.352 / 1.393 / 1.365 us at tt / ss / ff, the sinks'
+current within 1 % 71 to 103, 105 to 163 and 51 to 83 ns after EN after standbys of 10 to 500
+ns. The added device moved the mismatch samples' draw (failure note 245).
 
 In the model, a ring's frequency after EN is now that of its sinks' measured current (the wake),
 and the pump's current follows the measured up and down currents (model/README.md). The time
