@@ -55,7 +55,7 @@ inj_en, lf_pre, band[3:0], mtrim[6:0], qtrim[4:0], qbtrim[4:0], iq_clk, locked, 
 |---|---|---|---|
 | reset | rst_n low (asynchronous; released through a synchroniser to REF) | all low, codes at their reset values | nothing: leakage only |
 | calibration | reset released, or CMD restart | en; lf_pre during the band search; cp_en once the band is chosen; the main ring's trim search with injection off | the band search, the loop's lock, the main ring's trim search (start-up sequence below) |
-| locked | the replica's lock windows pass, the trim is set, INJ_EN raised | en, cp_en, inj_en, locked | the loop tracks REF; the main ring is injection-locked; the two quadrature integrators search the Q and QB trims together (after a wake or relock they resume tracking from the kept codes) and then track them |
+| locked | the replica's lock windows pass, the trim is set, INJ_EN raised | en, cp_en, inj_en, locked | the loop tracks REF; the main ring is injection-locked; the two quadrature integrators search the Q and QB trims together (after a wake or relock they resume tracking from the kept codes) and then track them. The band is chosen at the temperature of the search and held while locked; a change of temperature that takes 8 x REF out of the held band's fine range ends in a loss of lock and a new search of band and trim (the quadrature codes kept), with the outputs unlocked meanwhile (rtl/README.md, "Lock and loss of lock", for how far the temperature may move) |
 | standby | `standby` high, for one REF cycle or longer | all low; band, trim and quadrature codes and VCTRL kept | leakage only (the IP draws 54 nA at tt, 0.21 uA at ss, 10.7 uA at ff 105 C, 81 uA at ff -40 C: signoff/pending standby_dividers) |
 | override | BAND_OVR, TRIM, QTRIM or QBTRIM override bits set | the register's code on band, mtrim, qtrim or qbtrim | the searches skipped or held; with the TRIM override set while locked: state MHOLD (inj_en kept, locked low) |
 | REF missing | REF absent for about two FB cycles | cp_en, inj_en, locked low (VCTRL holds) | the watchdog (clocked by FB); on REF's return the lock check from the kept codes |

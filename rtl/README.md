@@ -136,6 +136,19 @@ In TSET, TRIM, LOCKED and MHOLD the replica's windows run on with the same crite
 outside it is the replica's loss of lock (sticky flag `rep_loss`), and a new band search
 starts.
 
+**Temperature while locked.** The band is chosen at the temperature of the search and held
+while locked; a change of temperature that takes 8 x REF out of the held band's fine range ends
+in a loss of lock (the replica's windows fail) and a new search of band and trim, with the
+outputs unlocked meanwhile (INJ_EN, CP_EN and `locked` low until the next LOCKED; the quadrature codes
+are kept and their tracking resumes there). How far the temperature may move, from the tuning
+bench of the CI run of a0e5fdd (transistors, each band at VCTRL 0.4 and 1.4 V, at -40, 25 and
+105 C): at tt_025C_1v80 band 7, which the search takes at 25 C (753 to 933 MHz), reads 700 to
+863 MHz at -40 C and 832 to 1021 MHz at 105 C; at ss, 1.71 V, band 10, taken at 105 C (763 to
+906 MHz), reads 684 to 815 MHz at 25 C and 623 to 738 MHz at -40 C; at ff, 1.89 V, band 4, taken
+at -40 C (741 to 970 MHz), reads 778 to 1026 MHz at 25 C and 853 to 1110 MHz at 105 C. So a move
+of 65 to 80 C kept 800 MHz in reach at each of these three, and a move across the whole range
+(145 C), or at tt from 25 to 105 C, did not; the temperatures between were not run.
+
 **The phase before INJ_EN.** The lock windows judge frequency: an FB within one count of REF
 over a window may still be most of a cycle from REF's edge. After standby or a lost reference
 the dividers restart at any phase, and the tristate PFD may take that error the long way (up
